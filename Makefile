@@ -1,0 +1,46 @@
+# kiloclock-fracn: top Makefile. Block benches and builds live in mk/*.mk, one fragment a part.
+#
+#   make build            the measurement tool and the Verilated logic (everything CI builds from source)
+#   make test             the project's own tests (measurement code, logic bench, loop-bench helpers)
+#   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
+#   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
+#   make signoff          the sign-off command on every configuration in signoff/
+#   make plots            the committed PNGs (needs gnuplot)
+
+SHELL := /bin/bash
+ROOT := $(abspath .)
+BUILD := $(ROOT)/build
+CORNER ?= tt
+export ROOT BUILD
+
+.PHONY: all build test loop loop-behavioural signoff plots clean spiceinit
+
+all: build
+
+include $(sort $(wildcard mk/*.mk))
+
+build: meas logic
+
+# ngspice start-up file for the project's own runs (signoff writes its own).
+spiceinit: $(BUILD)/spice/.spiceinit
+$(BUILD)/spice/.spiceinit: scripts/spiceinit.sh
+	@mkdir -p $(dir $@)
+	bash scripts/spiceinit.sh > $@
+
+loop: build spiceinit
+	bash benches/loop/run.sh $(CORNER)
+
+loop-behavioural: build spiceinit
+	KC_BEHAVIOURAL=1 bash benches/loop/run.sh $(CORNER)
+
+test: meas-test logic-test
+
+signoff: build
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run -j $$(nproc) $$c || exit 1; done
+
+plots:
+	bash scripts/plots.sh
+
+clean:
+	rm -rf $(BUILD)

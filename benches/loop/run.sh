@@ -1,0 +1,244 @@
+#!/usr/bin/env bash
+# benches/loop/run.sh [CORNER]: the whole loop of kiloclock-fracn in ngspice, every analog block as
+# transistors (kc_analog over the leaves in circuits/), the logic (logic/kc_logic.sv, Verilated) co-simulated
+# through XSPICE d_cosim, fractional word 16.4 (4.1 GHz from 250 MHz).
+#
+# Under the sign-off command it is a command bench: it reads the corner from SIGNOFF_CORNER, the kit's models,
+# temperature and corner parameters from $SIGNOFF_HEADER and the leaf blocks from $SIGNOFF_NETLIST, and works in
+# $SIGNOFF_DIR. Run by hand (make loop CORNER=tt) it writes the same header with scripts/header.sh and
+# collects the leaves from circuits/ itself, in build/loop/CORNER/.
+#
+# Steps, all counted, none timed:
+#  1. Preset. The band code for the corner comes from the table below (from the oscillator bench). Two
+#     open-loop runs of the same ring, buffer and divider at two control voltages give the control voltage V0
+#     for 4.1 GHz by the secant rule; a third run at V0 checks it and gives the time of the divider's first
+#     rising edge, t1. Each run is 8 ns, the ring and divider starting from the same state as in the loop.
+#  2. The loop. Filter nodes preset to V0; DAC trim preset to 16 (nominal); the reference's first rising edge
+#     at t1 - 20 ps, so the loop starts locked in frequency with a 20 ps phase error (divider late). It runs
+#     KC_CYCLES reference cycles (40 unless set).
+#  3. Figures: build/meas/kcmeas loop over the last 20 reference cycles: locked (criterion in README.md),
+#     spe_mean_ps, phase_final_ps and the power of each budget line.
+#
+# KC_BEHAVIOURAL=1 (or a list such as "ring pfd") swaps behavioural blocks from circuits/behavioural/ in for
+# the transistor ones: a development aid, refused under the sign-off command. The divider and the filter are
+# always the real ones.
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+corner=${SIGNOFF_CORNER:-${1:-tt}}
+cycles=${KC_CYCLES:-40}
+behavioural=${KC_BEHAVIOURAL:-}
+kcmeas=$root/build/meas/kcmeas
+logic_so=$root/build/logic/kc_logic.so
+fail() { echo "loop bench: $*" >&2; exit 1; }
+
+[ -x "$kcmeas" ] || fail "no $kcmeas: run 'make build' first"
+[ -f "$logic_so" ] || fail "no $logic_so: run 'make build' first"
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
+  dir=$SIGNOFF_DIR
+else
+  dir=$root/build/loop/$corner${behavioural:+-behavioural}
+  mkdir -p "$dir"
+  export SPICE_USERINIT_DIR=$root/build/spice
+  [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+fi
+cd "$dir"
+ln -sf "$logic_so" kc_logic.so
+
+# ---- header: models, temperature, vdd, rspread, cspread
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+  header=$SIGNOFF_HEADER
+else
+  bash "$root/scripts/header.sh" "$corner" > header.sp
+  header=$dir/header.sp
+fi
+vdd=$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
+[ -n "$vdd" ] || fail "the header $header sets no vdd"
+
+# ---- netlist of the leaf blocks
+leaves="kc_pfd kc_cp kc_dac kc_lf kc_ring kc_div kc_cmp kc_bias kc_buf"
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+  netlist=$SIGNOFF_NETLIST
+else
+  netlist=$dir/netlist.sp
+  : > "$netlist"
+  for leaf in $leaves; do
+    short=${leaf#kc_}
+    src=$root/circuits/$leaf.sp
+    if [ "$behavioural" = 1 ] || [[ " $behavioural " == *" $short "* ]]; then
+      # kc_lf is R and C only; the divider has no behavioural stand-in (docs/failures/two-cosim-libraries.md)
+      case $leaf in kc_lf|kc_div) ;; *) src=$root/circuits/behavioural/$leaf.sp ;; esac
+    fi
+    [ -f "$src" ] || fail "no $src"
+    cat "$src" >> "$netlist"
+  done
+fi
+
+# ---- corner presets: the band whose 0.35 V point is nearest 4.1 GHz (oscillator bench), two control voltages about it
+case $corner in
+  tt) band=11 va=0.33 vb=0.37 ;;   # 4.100 GHz at 0.35 V (make osc CORNER=tt)
+  ss) band=14 va=0.33 vb=0.37 ;;   # 4.063 GHz at 0.35 V (make osc CORNER=ss, quick set)
+  ff) band=4  va=0.33 vb=0.37 ;;   # 4.095 GHz at 0.35 V (make osc CORNER=ff)
+  *) fail "unknown corner $corner" ;;
+esac
+[ -z "${KC_BAND:-}" ] || band=$KC_BAND
+nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz
+fref=250e6
+ftarget=$(awk -v n=$nint -v f=$frac -v r=$fref 'BEGIN { printf "%.9e", (n + f / 65536) * r }')
+bit() { echo $(( ($1 >> $2) & 1 )); }
+lvl() { if [ "$1" = 1 ]; then echo "$vdd"; else echo 0; fi; }
+
+# Start: the divider's TSPC nodes have no DC path with the clock still, so no deck with it can solve an
+# operating point (docs/failures/div-no-dc-operating-point.md). Every supply ramps up from 0 in 100 ps and the
+# transient starts with uic; the filter's nodes start at their preset (.ic), and the ring and divider start
+# from power-up, with the .ic lines their headers give ("* loop-ic:"), if any.
+ring_ic=$(sed -n 's/^\*[[:space:]]*loop-ic:[[:space:]]*//p' "$root/circuits/kc_ring.sp" "$root/circuits/kc_div.sp" 2>/dev/null \
+          | sed 's/XRING\./xa.xring./g; s/XDIV\./xa.xdiv./g' | tr '\n' ' ')
+prerun_ic=$(sed -n 's/^\*[[:space:]]*loop-ic:[[:space:]]*//p' "$root/circuits/kc_ring.sp" "$root/circuits/kc_div.sp" 2>/dev/null \
+          | sed 's/XRING\./xring./g; s/XDIV\./xdiv./g' | tr '\n' ' ')
+
+# ---- step 1: open-loop preset runs
+prerun() {  # prerun NAME VC TSTOP: ring, buffer and divider at vca = vcb = VC, m = nint; freq_ghz (and R3's time)
+  local name=$1 vc=$2
+  {
+    echo "* loop bench preset run $name at vc = $vc, corner $corner"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".param wirescale=${KC_WIRESCALE:-1}"
+    echo "Vring vdd_ring 0 PWL(0 0 100p {vdd})"
+    echo "Vdiv vdd_div 0 PWL(0 0 100p {vdd})"
+    echo "Vbuf vdd_buf 0 PWL(0 0 100p {vdd})"
+    echo "Vvc vc 0 $vc"
+    for k in 0 1 2 3; do echo "Vb$k b$k 0 $(lvl "$(bit $band $k)")"; done
+    for k in 0 1 2 3 4; do echo "Vm$k m$k 0 $(lvl "$(bit $nint $k)")"; done
+    echo "xring vc vc b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
+    echo "xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div"
+    echo "xbuf op on out vdd_buf 0 kc_buf"
+    echo "Cload out 0 10f"
+    echo "Cw_op op 0 {0.15f*wirescale*cspread}"
+    echo "Cw_on on 0 {0.15f*wirescale*cspread}"
+    [ -z "$prerun_ic" ] || echo ".ic $prerun_ic"
+    echo ".options method=trap"
+    echo ".tran 1p $3 uic"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=12"
+    echo "run"
+    echo "wrdata $dir/pre_$name.txt v(op) v(divo)"
+    echo ".endc"
+    echo ".end"
+  } > "pre_$name.sp"
+  ngspice -b "pre_$name.sp" > "pre_$name.log" 2>&1 || fail "ngspice failed on pre_$name.sp (see $dir/pre_$name.log)"
+  if grep -Eiq 'aborted|timestep too small|^error' "pre_$name.log"; then fail "ngspice aborted pre_$name.sp (see $dir/pre_$name.log)"; fi
+  "$kcmeas" freq --wave "pre_$name.txt" --sig 'v(op)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --skip 6 --cycles 16 > "pre_$name.fig"
+  if [ "$name" = r3 ]; then
+    # R0: the divider's first rising edge after its power-up glitches (the first 0.5 ns); R3: the fourth, the
+    # logic's first modulated edge when its reset lifts between the glitches and R0 (logic/README.md)
+    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 0.5e-9 --nth 1 \
+      | sed 's/^edge_s/r0_s/' >> "pre_$name.fig"
+    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 0.5e-9 --nth 4 \
+      | sed 's/^edge_s/r3_s/' >> "pre_$name.fig"
+  fi
+}
+figure() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
+
+# Secant search on 9 ns runs until the ring is within 200 ppm of 4.1 GHz (at most five runs), then one
+# 21 ns run at that voltage for the time of R3.
+prerun a "$va" 9n; fa=$(figure freq_ghz pre_a.fig)
+prerun b "$vb" 9n; fb=$(figure freq_ghz pre_b.fig)
+log="f($va) = $fa GHz, f($vb) = $fb GHz"
+for step in c d e f g; do
+  v0=$(awk -v a=$va -v b=$vb -v fa=$fa -v fb=$fb -v ft=$ftarget 'BEGIN {
+    if (fb == fa) exit 1; v = b + (ft / 1e9 - fb) * (b - a) / (fb - fa); printf "%.5f", v }') \
+    || fail "the ring's frequency does not move with its control voltage ($fa, $fb GHz)"
+  awk -v v=$v0 'BEGIN { exit !(v > 0.1 && v < 0.6) }' || fail "the preset search left the control range: V0 = $v0 V ($log)"
+  prerun $step "$v0" 9n; f0=$(figure freq_ghz pre_$step.fig)
+  log="$log, f($v0) = $f0 GHz"
+  awk -v f=$f0 -v ft=$ftarget 'BEGIN { e = f * 1e9 / ft - 1; exit !(e < 2e-4 && e > -2e-4) }' && break
+  va=$vb fa=$fb vb=$v0 fb=$f0
+done
+prerun r3 "$v0" 26n; fc=$(figure freq_ghz pre_r3.fig); t0=$(figure r0_s pre_r3.fig); t3=$(figure r3_s pre_r3.fig)
+[ -n "$t0" ] && [ -n "$t3" ] || fail "no fourth divider edge after power-up in the preset run"
+echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, divider edges R0 at $t0 s, R3 at $t3 s" > preset.txt
+
+# ---- step 2: the loop
+# The logic's reset lifts 300 ps before R0 (after the divider's power-up glitches, with divo low). The
+# reference edge that meets R3 (the first modulated divider edge) comes 20 ps before it; three reference
+# edges come before that one, meeting R0..R2 (m = nint, no cancellation yet), and none before those: the
+# reference is held low until a quarter period before its first edge.
+trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')
+tref1=$(awk -v t=$t3 'BEGIN { printf "%.6e", t - 20e-12 - 3 * 4e-9 }')
+awk -v r=$trst -v t=$tref1 'BEGIN { exit !(r > 0.5e-9 && t - 1e-9 > 0.3e-9) }' \
+  || fail "no room for the reset and three reference edges before R3 (R0 $t0 s, R3 $t3 s)"
+tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e-9 }')
+{
+  echo "* kiloclock-fracn whole loop, corner $corner, fractional word 16.4, $cycles reference cycles"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".include $root/circuits/kc_analog.sp"
+  echo ".param wirescale=${KC_WIRESCALE:-1}"
+  echo "* supplies, one a budget line"
+  for s in ring div buf cp pfd; do echo "Vs_$s vdd_$s 0 PWL(0 0 100p {vdd})"; done
+  echo "* the SoC's 10 uA bias current, drawn from the pump's line"
+  echo "Iiref vdd_cp iref 10u"
+  echo "* the reference clock from the SoC, 250 MHz, rising through vdd/2 at $tref1 s + k * 4 ns: a smooth edge (tanh of a"
+  echo "* sine, about 45 ps from 10 to 90%) with no corners (docs/failures/loop-pulse-corner-timestep.md)"
+  echo "Bref ref 0 V = (time > $tref1 - 1n ? {vdd}*0.5*(1 + tanh(30*sin(6.283185307179586*250e6*(time - $tref1)))) : 0)"
+  echo "xa ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
+  echo "+ divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 kc_analog"
+  echo "Cload out 0 10f"
+  for n in m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 divo q out; do
+    echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
+  done
+  echo "* the logic, Verilated, through d_cosim: one input vector and one output vector, MSB first (logic/README.md)"
+  echo "Vrst rstv 0 PWL(0 0 $trst 0 {$trst + 10p} {vdd})"
+  echo "Ain [divo rstv q] [l_clk l_rst l_q] lg_in"
+  echo "Ahi l_hi lg_hi"
+  echo "Alo l_lo lg_lo"
+  const() { [ "$(bit "$1" "$2")" = 1 ] && echo l_hi || echo l_lo; }
+  ins="l_hi"                                                      # din[33] cancel_en
+  for k in $(seq 15 -1 0); do ins="$ins $(const $frac $k)"; done   # din[32:17] frac
+  for k in 4 3 2 1 0; do ins="$ins $(const $nint $k)"; done        # din[16:12] nint
+  for k in 4 3 2 1 0; do ins="$ins $(const $trim $k)"; done        # din[11:7] trim preset
+  for k in 3 2 1 0; do ins="$ins $(const $band $k)"; done          # din[6:3] band preset
+  ins="$ins l_q l_rst l_clk"                                       # din[2:0]
+  outs="t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
+  louts=$(for n in $outs; do printf 'l_%s ' "$n"; done)
+  echo "Alogic [$ins] [$louts] lg_logic"
+  echo "Aout [$louts] [$outs] lg_out"
+  echo ".model lg_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)"
+  echo ".model lg_hi d_pullup"
+  echo ".model lg_lo d_pulldown"
+  echo ".model lg_logic d_cosim simulation=\"./kc_logic.so\" delay=10p"
+  echo ".model lg_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)"
+  echo "* preset filter: both halves and their taps at V0"
+  echo ".ic v(xa.lfa)=$v0 v(xa.lfb)=$v0 v(xa.xlf.za)=$v0 v(xa.xlf.zb)=$v0 v(xa.cala)=$v0 v(xa.calb)=$v0"
+  [ -z "$ring_ic" ] || echo ".ic $ring_ic"
+  echo ".options method=trap"
+  echo ".tran 1p $tstop uic"
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "option numdgt=12"
+  echo "run"
+  echo "wrdata $dir/loop.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd)"
+  echo ".endc"
+  echo ".end"
+} > loop.sp
+ngspice -b loop.sp > loop.log 2>&1 || fail "ngspice failed on loop.sp (see $dir/loop.log)"
+if grep -Eiq 'aborted|timestep too small|^error' loop.log; then fail "ngspice aborted loop.sp (see $dir/loop.log)"; fi
+
+# ---- step 3: figures
+"$kcmeas" loop --wave loop.txt --ref 'v(ref)' --div 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
+  --fref $fref --nfrac "$(awk -v n=$nint -v f=$frac 'BEGIN{printf "%.9f", n + f / 65536}')" --window 20 --vdd "$vdd" \
+  --supply ring='i(vs_ring)' --supply divider='i(vs_div)' --supply buffer='i(vs_buf)' \
+  --supply pump_dac_bias='i(vs_cp)' --supply pfd_comparator='i(vs_pfd)' --series phase.csv > figures.txt \
+  || fail "kcmeas loop failed on $dir/loop.txt"
+cat figures.txt
+echo "band = $band"
+echo "v0_v = $v0"
+echo "f_preset_ghz = $fc"

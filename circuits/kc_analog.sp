@@ -1,0 +1,52 @@
+* kc_analog: the analog hierarchy of kiloclock-fracn. Hierarchy only: it instantiates the leaf blocks and
+* wires them; it holds no device of its own but the wire load of each net it owns.
+*
+* Ports:
+*   ref                250 MHz reference clock input (full swing, from the SoC)
+*   iref               10 uA bias current input (sourced by the SoC into the pin)
+*   m0..m4             divide value from the logic (captured by the divider at divo's rising edge)
+*   d0..d5 sgn         DAC magnitude and sign from the logic's requantizer
+*   csel cselb         correlation sign from the logic: steers pump and DAC into filter half a or b
+*   b0..b3             ring capacitor band from the logic
+*   t0..t4             DAC gain trim from the logic
+*   divo               divider output, to the logic (its clock) and to the PFD
+*   q                  calibration comparator output, to the logic
+*   out                the IP's clock output (full-swing CMOS, kc_buf)
+*   vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd   one supply a budget line (vdd_cp feeds pump, DAC and bias;
+*                      vdd_pfd feeds PFD and comparator); vss common
+*
+* Signal path: ref and divo -> kc_pfd -> up/dn -> kc_cp -> filter half lfa or lfb (csel) -> kc_lf ->
+* ring tuning inputs vca = lfa, vcb = lfb -> kc_ring -> op/on -> kc_div (divo, en) and kc_buf (out).
+* The DAC (kc_dac) adds its pulse (en, two VCO periods) into the same filter half. The comparator
+* (kc_cmp) reads the filter's taps cala/calb on the falling edge of ref, mid reference period, when the
+* pump and DAC pulses of that period are over.
+*
+* Every net owned here carries the wire load {cw} (0.15 fF a net, times wirescale and cspread).
+.param cw={0.15f*wirescale*cspread}
+.subckt kc_analog ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4
++ divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd vss
+xpfd ref divo up upb dn dnb vdd_pfd vss kc_pfd
+xcp up upb dn dnb csel cselb lfa lfb ibcp vdd_cp vss kc_cp
+xdac d0 d1 d2 d3 d4 d5 sgn en t0 t1 t2 t3 t4 csel cselb lfa lfb ibdac vdd_cp vss kc_dac
+xlf lfa lfb cala calb vss kc_lf
+xring lfa lfb b0 b1 b2 b3 op on vdd_ring vss kc_ring
+xdiv op on m0 m1 m2 m3 m4 divo en vdd_div vss kc_div
+xcmp ref cala calb q ibcmp vdd_pfd vss kc_cmp
+xbias iref ibcp ibdac ibcmp vdd_cp vss kc_bias
+xbuf op on out vdd_buf vss kc_buf
+* wire loads of the nets this level owns
+Cw_up up vss {cw}
+Cw_upb upb vss {cw}
+Cw_dn dn vss {cw}
+Cw_dnb dnb vss {cw}
+Cw_lfa lfa vss {cw}
+Cw_lfb lfb vss {cw}
+Cw_cala cala vss {cw}
+Cw_calb calb vss {cw}
+Cw_op op vss {cw}
+Cw_on on vss {cw}
+Cw_en en vss {cw}
+Cw_ibcp ibcp vss {cw}
+Cw_ibdac ibdac vss {cw}
+Cw_ibcmp ibcmp vss {cw}
+.ends kc_analog

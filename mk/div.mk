@@ -1,0 +1,11 @@
+# kc_div block bench: make div CORNER=tt|ss|ff  ->  build/div/$(CORNER)/summary.txt
+# One ngspice process at a time (the runner is sequential). The suite at one corner: the
+# cover (11..21) and MASH-like sequences with a square clock, the MASH sequence with a sine
+# clock, and (tt, ss) the highest working input frequency for N = 11 and N = 21.
+CORNER ?= tt
+DIV_OUT := build/div/$(CORNER)
+
+.PHONY: div
+div:
+	@mkdir -p $(DIV_OUT)
+	benches/div/run.sh $(CORNER) $(DIV_OUT) suite | tee $(DIV_OUT)/summary.txt

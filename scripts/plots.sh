@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# scripts/plots.sh [RUN_FOLDER]: draws docs/plots/lock_transient_tt.png from a loop run folder
+# (build/loop/tt unless given): the phase error at each reference edge and the two filter halves' voltages
+# against reference cycles. Needs gnuplot (Debian's gnuplot-nox). The PNG is generated: this script and the
+# run folder named in its title are its sources.
+set -euo pipefail
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+run=${1:-$root/build/loop/tt}
+out=$root/docs/plots
+command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
+for f in phase.csv loop.txt figures.txt; do
+  [ -s "$run/$f" ] || { echo "plots: no $run/$f (run make loop first)" >&2; exit 1; }
+done
+mkdir -p "$out"
+t0=$(sed -n '2p' "$run/phase.csv" | cut -d, -f2)   # first paired reference edge, ns
+locked=$(sed -n 's/^locked = //p' "$run/figures.txt")
+spe=$(sed -n 's/^spe_mean_ps = //p' "$run/figures.txt")
+corner=$(basename "$run")
+# the filter voltages, thinned to one point in 20 (the wrdata file holds every time point)
+awk -v t0="$t0" 'NR > 1 && NR % 20 == 0 { printf "%.6f %.6f %.6f\n", ($1 * 1e9 - t0) / 4.0, $4, $5 }' "$run/loop.txt" > "$run/filter.dat"
+gnuplot <<END
+set terminal pngcairo size 900,600 font ",10" noenhanced
+set output "$out/lock_transient_$corner.png"
+set multiplot layout 2,1 title "kiloclock-fracn whole loop on transistors (schematic), corner $corner, fractional word 16.4: locked = $locked, |mean phase error| = $spe ps over the last 20 cycles (run: $run)"
+set grid
+set ylabel "phase error t(div) - t(ref) (ps)"
+set xlabel "reference cycle"
+plot "$run/phase.csv" using 1:3 every ::1 with linespoints pt 7 ps 0.6 title "at each reference edge (includes the modulator's pattern, cancelled in charge by the DAC)"
+set ylabel "filter halves (V)"
+plot "$run/filter.dat" using 1:2 with lines title "v(lfa) = vca", "" using 1:3 with lines title "v(lfb) = vcb"
+unset multiplot
+END
+echo "plots: wrote $out/lock_transient_$corner.png"

@@ -1,0 +1,585 @@
+// test_meas: known-answer tests of kcmeas and its library.
+// Every signal is written by this program to a temporary folder, in the exact
+// layout ngspice's wrdata uses with wr_singlescale and wr_vecnames (a header of
+// names, then " %.8e" columns). Waveforms are piecewise linear with a sample at
+// every corner, so linear interpolation gives exact crossing times and exact
+// trapezoid integrals: the tolerances below are tight (0.1 ps, 1e-6 mW, ...)
+// and catch a factor of 2, a swapped edge or a swapped sign.
+// Usage: test_meas --kcmeas PATH/kcmeas
+// Last line: "N passed, M failed"; exit status 1 if M > 0.
+#include <sys/stat.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "figures.h"
+#include "wave.h"
+
+namespace {
+
+int g_pass = 0, g_fail = 0;
+std::string g_kcmeas, g_tmp;
+
+void check(bool ok, const std::string& what) {
+  if (ok) {
+    ++g_pass;
+  } else {
+    ++g_fail;
+    std::printf("FAIL: %s\n", what.c_str());
+  }
+}
+
+void near(double got, double want, double tol, const std::string& what) {
+  std::ostringstream s;
+  s << what << ": got " << got << ", want " << want << " +- " << tol;
+  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
+}
+
+// ---- piecewise-linear signals ------------------------------------------------
+using Pwl = std::vector<std::pair<double, double>>;  // (t, v) corners, t non-decreasing
+
+// Value of a PWL signal at t (held flat outside its corners).
+double pwl_at(const Pwl& p, double t) {
+  if (t <= p.front().first) return p.front().second;
+  if (t >= p.back().first) return p.back().second;
+  auto it = std::upper_bound(p.begin(), p.end(), t,
+                             [](double x, const std::pair<double, double>& c) { return x < c.first; });
+  const auto& b = *it;
+  const auto& a = *(it - 1);
+  if (b.first == a.first) return b.second;
+  return a.second + (b.second - a.second) * (t - a.first) / (b.first - a.first);
+}
+
+// A logic clock 0..vdd: rising edges start at each rise[k] (10%..90% is not
+// modelled: the ramp is linear over tr), high for `high` measured at mid-swing.
+Pwl clock_pwl(const std::vector<double>& rise, double high, double tr, double vdd) {
+  Pwl p{{0.0, 0.0}};
+  for (double r : rise) {
+    const double t0 = r - tr / 2;  // mid-swing crossing exactly at r
+    p.push_back({t0, 0.0});
+    p.push_back({t0 + tr, vdd});
+    p.push_back({t0 + high, vdd});
+    p.push_back({t0 + high + tr, 0.0});
+  }
+  return p;
+}
+
+struct Col {
+  std::string name;
+  std::function<double(double)> f;
+};
+
+// Samples columns on the union of `corners` and a uniform grid of step dt
+// over [0, tend], and writes them like ngspice wrdata.
+std::string write_wave(const std::string& file, double tend, double dt,
+                       std::vector<double> corners, const std::vector<Col>& cols) {
+  for (double t = 0; t <= tend; t += dt) corners.push_back(t);
+  corners.push_back(tend);
+  std::sort(corners.begin(), corners.end());
+  std::vector<double> ts;
+  for (double t : corners)
+    if (t >= 0 && t <= tend && (ts.empty() || t - ts.back() > 1e-16)) ts.push_back(t);
+  const std::string path = g_tmp + "/" + file;
+  std::FILE* f = std::fopen(path.c_str(), "w");
+  std::fprintf(f, " %-15s", "time");
+  for (const auto& c : cols) std::fprintf(f, " %-15s", c.name.c_str());
+  std::fprintf(f, "\n");
+  for (double t : ts) {
+    std::fprintf(f, " %.8e ", t);
+    for (const auto& c : cols) std::fprintf(f, " %.8e ", c.f(t));
+    std::fprintf(f, "\n");
+  }
+  std::fclose(f);
+  return path;
+}
+
+std::vector<double> corners_of(const Pwl& p) {
+  std::vector<double> t;
+  for (const auto& c : p) t.push_back(c.first);
+  return t;
+}
+
+void write_text(const std::string& path, const std::string& text) {
+  std::ofstream(path) << text;
+}
+
+// ---- running the tool ------------------------------------------------------
+struct Run {
+  int status = -1;
+  std::string out, err;
+  std::map<std::string, double> fig;
+  double get(const std::string& k) const {
+    auto it = fig.find(k);
+    return it == fig.end() ? NAN : it->second;
+  }
+};
+
+std::string quote(const std::string& s) {
+  std::string q = "'";
+  for (char c : s) q += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return q + "'";
+}
+
+std::string slurp(const std::string& path) {
+  std::ifstream f(path);
+  std::ostringstream s;
+  s << f.rdbuf();
+  return s.str();
+}
+
+Run kcmeas(const std::vector<std::string>& args) {
+  std::string cmd = quote(g_kcmeas);
+  for (const auto& a : args) cmd += " " + quote(a);
+  const std::string o = g_tmp + "/stdout.txt", e = g_tmp + "/stderr.txt";
+  cmd += " >" + quote(o) + " 2>" + quote(e);
+  Run r;
+  const int st = std::system(cmd.c_str());
+  r.status = WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+  r.out = slurp(o);
+  r.err = slurp(e);
+  std::istringstream is(r.out);
+  std::string name, eq, val;
+  while (is >> name >> eq >> val)
+    if (eq == "=") r.fig[name] = std::strtod(val.c_str(), nullptr);
+  return r;
+}
+
+// A failure: non-zero exit, a message on stderr, and no figure on stdout.
+void fails(const std::vector<std::string>& args, const std::string& what) {
+  const Run r = kcmeas(args);
+  check(r.status != 0 && r.out.empty() && !r.err.empty(),
+        what + " must fail (status " + std::to_string(r.status) + ", stdout '" + r.out + "')");
+}
+
+// ---- the loop cases ----------------------------------------------------------
+const double kTref = 4e-9;  // 250 MHz
+
+// ref edges at 1 ns + k Tref; div edges at 1 ns + k Tdiv + delay; supplies.
+std::string loop_wave(const std::string& file, int n, double delay, double tdiv) {
+  std::vector<double> re, de;
+  for (int k = 0; k < n; ++k) {
+    re.push_back(1e-9 + k * kTref);
+    de.push_back(1e-9 + k * tdiv + delay);
+  }
+  const double tend = 1e-9 + n * kTref;
+  const Pwl ref = clock_pwl(re, 2e-9, 20e-12, 0.7);
+  const Pwl div = clock_pwl(de, 0.98e-9, 20e-12, 0.7);  // 4 VCO periods high at 4.1 GHz
+  auto c = corners_of(ref);
+  auto d = corners_of(div);
+  c.insert(c.end(), d.begin(), d.end());
+  return write_wave(file, tend, 13e-12, c,
+                    {{"v(ref)", [ref](double t) { return pwl_at(ref, t); }},
+                     {"v(divo)", [div](double t) { return pwl_at(div, t); }},
+                     {"i(vdd_ring)", [](double) { return -1e-3; }},
+                     // ramp: -(0.5 + 0.5 t / tend) mA
+                     {"i(vdd_div)", [tend](double t) { return -(0.5e-3 + 0.5e-3 * t / tend); }}});
+}
+
+void test_loop() {
+  const std::string late = loop_wave("late.txt", 40, 20e-12, kTref);
+  Run r = kcmeas({"loop", "--wave", late, "--ref", "v(ref)", "--div", "v(divo)", "--vth", "0.35",
+                  "--fref", "250e6", "--nfrac", "16.4", "--window", "20", "--supply",
+                  "ring=i(vdd_ring)", "--supply", "divider=i(vdd_div)", "--vdd", "0.7", "--series",
+                  g_tmp + "/series.csv"});
+  check(r.status == 0, "loop late: status 0 (" + r.err + ")");
+  near(r.get("phase_mean_ps"), 20.0, 0.1, "loop late: phase_mean_ps");
+  near(r.get("spe_mean_ps"), 20.0, 0.1, "loop late: spe_mean_ps");
+  near(r.get("phase_final_ps"), 20.0, 0.1, "loop late: phase_final_ps");
+  near(r.get("pe_rms_ps"), 20.0, 0.1, "loop late: pe_rms_ps");
+  near(r.get("pe_max_ps"), 20.0, 0.1, "loop late: pe_max_ps");
+  near(r.get("drift_ps"), 0.0, 0.01, "loop late: drift_ps");
+  near(r.get("fdiv_err_ppm"), 0.0, 1.0, "loop late: fdiv_err_ppm");
+  near(r.get("fout_ghz"), 4.1, 1e-5, "loop late: fout_ghz = 16.4 x 250 MHz");
+  near(r.get("locked"), 1, 0, "loop late: locked");
+  near(r.get("cycles"), 40, 0, "loop late: cycles");
+  near(r.get("ring_mw"), 0.7, 1e-6, "loop: -1 mA at 0.7 V is +0.7 mW");
+  // window = last 20 ref edges: t from 1 + 20*4 = 81 ns to 1 + 39*4 = 157 ns of 161 ns.
+  const double tend = 161e-9, ta = 81e-9, tb = 157e-9;
+  const double div_mw = (0.5 + 0.5 * (ta + tb) / 2 / tend) * 0.7;
+  near(r.get("divider_mw"), div_mw, 1e-6, "loop: ramp current averaged over the window only");
+  near(r.get("power_mw"), 0.7 + div_mw, 1e-6, "loop: power_mw is the sum");
+  {
+    std::istringstream s(slurp(g_tmp + "/series.csv"));
+    std::string line;
+    std::vector<std::string> lines;
+    while (std::getline(s, line)) lines.push_back(line);
+    check(lines.size() == 41 && lines[0] == "k,t_ref_ns,pe_ps", "loop: series has header + 40 rows");
+    if (lines.size() > 1) {
+      double k, t, pe;
+      check(std::sscanf(lines[1].c_str(), "%lf,%lf,%lf", &k, &t, &pe) == 3 && k == 0 &&
+                std::fabs(t - 1.0) < 1e-6 && std::fabs(pe - 20.0) < 0.1,
+            "loop: series row 0 is 0,1,20");
+    }
+  }
+
+  const std::string early = loop_wave("early.txt", 40, -20e-12, kTref);
+  r = kcmeas({"loop", "--wave", early, "--window", "20"});
+  near(r.get("phase_mean_ps"), -20.0, 0.1, "loop early: phase_mean_ps (sign)");
+  near(r.get("spe_mean_ps"), 20.0, 0.1, "loop early: spe_mean_ps");
+  near(r.get("locked"), 1, 0, "loop early: locked");
+  check(r.fig.count("power_mw") == 0, "loop: no power_mw without --supply");
+
+  // Swapping the columns must swap the sign.
+  r = kcmeas({"loop", "--wave", late, "--ref", "v(divo)", "--div", "v(ref)", "--window", "20"});
+  near(r.get("phase_mean_ps"), -20.0, 0.1, "loop swapped columns: sign flips");
+
+  // Divider 1000 ppm slow: period 4.004 ns, pe grows 4 ps a cycle.
+  const std::string drift = loop_wave("drift.txt", 40, 0.0, kTref * 1.001);
+  r = kcmeas({"loop", "--wave", drift, "--window", "20"});
+  check(r.status == 0, "loop drift: status 0");
+  near(r.get("fdiv_err_ppm"), 1000.0, 1.0, "loop drift: fdiv_err_ppm");
+  near(r.get("drift_ps"), 40.0, 0.05, "loop drift: drift_ps = 10 cycles x 4 ps");
+  near(r.get("phase_final_ps"), 4.0 * 37, 0.1, "loop drift: phase_final_ps = mean pe of cycles 35..39");
+  near(r.get("pe_max_ps"), 4.0 * 39, 0.1, "loop drift: pe_max_ps");
+  near(r.get("fout_ghz"), 4.1 / 1.001, 1e-5, "loop drift: fout_ghz");
+  near(r.get("locked"), 0, 0, "loop drift: locked = 0");
+  // Each lock condition alone: drift and ppm within limits but pe_max over slip.
+  r = kcmeas({"loop", "--wave", late, "--window", "20", "--slip-ps", "10"});
+  near(r.get("locked"), 0, 0, "loop: pe_max over --slip-ps unlocks");
+  r = kcmeas({"loop", "--wave", drift, "--window", "20", "--settle-ps", "50", "--ppm", "2000"});
+  near(r.get("locked"), 1, 0, "loop drift with loose limits: locked");
+  r = kcmeas({"loop", "--wave", drift, "--window", "20", "--settle-ps", "50", "--ppm", "900"});
+  near(r.get("locked"), 0, 0, "loop drift: fdiv over --ppm unlocks");
+
+  fails({"loop", "--wave", late, "--window", "41"}, "loop: window longer than the run");
+  fails({"loop", "--wave", late, "--window", "20", "--supply", "ring=i(vdd_nope)"},
+        "loop: missing supply column");
+  fails({"loop", "--wave", late, "--window", "20", "--supply", "ring"}, "loop: bad --supply");
+  fails({"loop", "--wave", late, "--window", "20", "--bogus", "1"}, "loop: unknown option");
+  fails({"loop", "--wave", late, "--window", "2x"}, "loop: garbled option value");
+}
+
+// ---- freq ---------------------------------------------------------------------
+void test_freq() {
+  const double T = 1.0 / 4.1e9;
+  std::vector<double> re;
+  for (int k = 0; k < 30; ++k) re.push_back(50e-12 + k * T);
+  const Pwl clk = clock_pwl(re, 0.4 * T, 15e-12, 0.7);
+  const std::string f = write_wave("f41.txt", 50e-12 + 30 * T, 1e-12, corners_of(clk),
+                                   {{"v(op)", [clk](double t) { return pwl_at(clk, t); }}});
+  Run r = kcmeas({"freq", "--wave", f, "--sig", "v(op)", "--vth", "0.35", "--skip", "5", "--cycles", "10"});
+  check(r.status == 0, "freq: status 0 (" + r.err + ")");
+  near(r.get("freq_ghz"), 4.1, 1e-4, "freq: 4.1 GHz");
+  near(r.get("period_ps"), T * 1e12, 0.01, "freq: period_ps");
+  near(r.get("duty_pct"), 40.0, 0.05, "freq: duty 40% (not 60%)");
+  fails({"freq", "--wave", f, "--sig", "v(op)", "--skip", "5", "--cycles", "40"}, "freq: too few cycles");
+  fails({"freq", "--wave", f, "--sig", "v(on)"}, "freq: missing column");
+
+  // Ringing: each rising edge overshoots, dips to 0.32 V (above vth - 0.07 V)
+  // and rises again; it must count once.
+  Pwl ring{{0, 0}};
+  const double Tr = 1e-9 / 3.3;
+  for (int k = 0; k < 20; ++k) {
+    const double t0 = 20e-12 + k * Tr;
+    ring.push_back({t0, 0});
+    ring.push_back({t0 + 5e-12, 0.40});
+    ring.push_back({t0 + 8e-12, 0.32});
+    ring.push_back({t0 + 14e-12, 0.7});
+    ring.push_back({t0 + Tr / 2, 0.7});
+    ring.push_back({t0 + Tr / 2 + 10e-12, 0});
+  }
+  const std::string rw = write_wave("ring.txt", 20e-12 + 20 * Tr, 2e-12, corners_of(ring),
+                                    {{"v(op)", [ring](double t) { return pwl_at(ring, t); }}});
+  r = kcmeas({"freq", "--wave", rw, "--sig", "v(op)", "--skip", "2", "--cycles", "15"});
+  near(r.get("freq_ghz"), 3.3, 1e-4, "freq: ringing edge counted once (hysteresis)");
+}
+
+// ---- edge ---------------------------------------------------------------------
+// Rising edges at 1 ns + k * 4 ns (mid-swing); the 4th is at 13 ns, not the 3rd or 5th.
+void test_edge() {
+  std::vector<double> re;
+  for (int k = 0; k < 5; ++k) re.push_back(1e-9 + k * 4e-9);
+  const Pwl clk = clock_pwl(re, 1e-9, 20e-12, 0.7);
+  const std::string f = write_wave("edge.txt", 21e-9, 5e-12, corners_of(clk),
+                                   {{"v(divo)", [clk](double t) { return pwl_at(clk, t); }}});
+  Run r = kcmeas({"edge", "--wave", f, "--sig", "v(divo)", "--vth", "0.35", "--nth", "4"});
+  check(r.status == 0, "edge: status 0 (" + r.err + ")");
+  near(r.get("edge_s") * 1e9, 13.0, 1e-3, "edge: 4th rising edge at 13 ns");
+  near(r.get("edges"), 5, 0, "edge: 5 rising edges counted");
+  r = kcmeas({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "1"});
+  near(r.get("edge_s") * 1e9, 1.0, 1e-3, "edge: 1st rising edge at 1 ns (a rising, not falling, edge)");
+  r = kcmeas({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "2", "--after", "6e-9"});
+  near(r.get("edge_s") * 1e9, 13.0, 1e-3, "edge: 2nd rising edge after 6 ns at 13 ns");
+  near(r.get("edges"), 3, 0, "edge: 3 rising edges after 6 ns");
+  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "4", "--after", "6e-9"}, "edge: fewer edges after the time than asked");
+  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "6"}, "edge: fewer edges than asked");
+  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "0"}, "edge: nth 0");
+  fails({"edge", "--wave", f, "--sig", "v(ref)", "--nth", "1"}, "edge: missing column");
+  fails({"edge", "--wave", f, "--sig", "v(divo)"}, "edge: no --nth");
+}
+
+// ---- bands --------------------------------------------------------------------
+// 16 bands: fmin(k) = 2.5 * 1.05^k, fmax = 1.12 fmin, so adjacent overlap is
+// 1.12/1.05 - 1 = 6.67%; bands above `k1` and `k2` are shifted up so that
+// pairs (k1,k1+1) and (k2,k2+1) overlap by exactly ov1 and ov2 percent.
+// Rows at vc = 0.2, 0.35, 0.5 (f linear in vc) and an out-of-range vc = 0.6.
+std::vector<std::string> band_rows(int k1, double ov1, int k2, double ov2, double* fmax15) {
+  std::vector<std::string> rows;
+  double g = 1.0;
+  for (int k = 0; k < 16; ++k) {
+    if (k == k1 + 1) g *= 1.12 / (1.05 * (1 + ov1 / 100));
+    if (k == k2 + 1) g *= 1.12 / (1.05 * (1 + ov2 / 100));
+    const double lo = 2.5 * std::pow(1.05, k) * g, hi = 1.12 * lo;
+    const double vc[4] = {0.2, 0.35, 0.5, 0.6};
+    for (double v : vc) {
+      const double fr = v > 0.55 ? 5.0 * hi : lo + (hi - lo) * (v - 0.2) / 0.3;
+      char b[80];
+      std::snprintf(b, sizeof b, "%d,%.3f,%.12g", k, v, fr);
+      rows.push_back(b);
+    }
+    if (k == 15 && fmax15) *fmax15 = hi;
+  }
+  return rows;
+}
+
+std::string band_table(const std::string& file, std::vector<std::string> rows, bool reverse) {
+  if (reverse) std::reverse(rows.begin(), rows.end());
+  std::string text = "band,vc,f_ghz\n";
+  for (const auto& r : rows) text += r + "\n";
+  const std::string path = g_tmp + "/" + file;
+  write_text(path, text);
+  return path;
+}
+
+void test_bands() {
+  double fmax15 = 0;
+  // Pair 3 overlaps by +1%, pair 11 has a 2% gap: worst is 11.
+  const auto rows = band_rows(3, 1.0, 11, -2.0, &fmax15);
+  for (bool rev : {false, true}) {
+    const std::string tag = rev ? " (rows reversed)" : " (rows in order)";
+    const std::string t = band_table(rev ? "b1r.csv" : "b1.csv", rows, rev);
+    Run r = kcmeas({"bands", "--table", t, "--vlo", "0.2", "--vhi", "0.5"});
+    check(r.status == 0, "bands: status 0" + tag + " " + r.err);
+    near(r.get("overlap_min_pct"), -2.0, 1e-6, "bands: gap gives -2%" + tag);
+    near(r.get("worst_pair"), 11, 0, "bands: worst pair 11" + tag);
+    near(r.get("fmin_ghz"), 2.5, 1e-9, "bands: fmin_ghz" + tag);
+    near(r.get("fmax_ghz"), fmax15, 1e-6, "bands: fmax_ghz" + tag);
+    near(r.get("monotonic"), 1, 0, "bands: monotonic" + tag);
+    near(r.get("bands"), 16, 0, "bands: 16 bands" + tag);
+  }
+  // Two gaps of unequal size, in both band orders: (-3%, -2%) -> pair 3,
+  // (-2%, -3%) -> pair 11; a "first gap found" or "last gap found" bug fails one.
+  struct Gaps {
+    double ov3, ov11, worst;
+    int pair;
+  };
+  for (const Gaps& gp : {Gaps{-3.0, -2.0, -3.0, 3}, Gaps{-2.0, -3.0, -3.0, 11}}) {
+    const auto rows2 = band_rows(3, gp.ov3, 11, gp.ov11, nullptr);
+    for (bool rev : {false, true}) {
+      const std::string tag = " (gaps " + std::to_string(gp.ov3) + "," + std::to_string(gp.ov11) +
+                              (rev ? ", rows reversed)" : ", rows in order)");
+      Run r = kcmeas({"bands", "--table", band_table("b2.csv", rows2, rev), "--vlo", "0.2", "--vhi", "0.5"});
+      near(r.get("overlap_min_pct"), gp.worst, 1e-6, "bands: worst overlap" + tag);
+      near(r.get("worst_pair"), gp.pair, 0, "bands: worst pair" + tag);
+    }
+  }
+  // Without --vhi the vc = 0.6 rows (5x fmax) count.
+  Run r = kcmeas({"bands", "--table", band_table("b3.csv", rows, false)});
+  near(r.get("fmax_ghz"), 5 * fmax15, 1e-5, "bands: rows outside [vlo,vhi] count without the limits");
+  // Non-monotonic: band 7's rows raised above band 8.
+  {
+    auto bad = rows;
+    for (auto& s : bad)
+      if (s.rfind("7,", 0) == 0) {
+        char b[80];
+        double v, fr;
+        std::sscanf(s.c_str() + 2, "%lf,%lf", &v, &fr);
+        std::snprintf(b, sizeof b, "7,%.3f,%.12g", v, fr * 1.2);
+        s = b;
+      }
+    r = kcmeas({"bands", "--table", band_table("b4.csv", bad, false), "--vlo", "0.2", "--vhi", "0.5"});
+    near(r.get("monotonic"), 0, 0, "bands: band 7 above band 8 is not monotonic");
+  }
+  // Missing band, single vc, malformed rows.
+  {
+    std::vector<std::string> miss, one;
+    for (const auto& s : rows) {
+      if (s.rfind("6,", 0) != 0) miss.push_back(s);
+      if (s.rfind("9,", 0) != 0 || s.find(",0.200,") != std::string::npos) one.push_back(s);
+    }
+    fails({"bands", "--table", band_table("m.csv", miss, false)}, "bands: band 6 missing");
+    fails({"bands", "--table", band_table("o.csv", one, false)}, "bands: band 9 with one vc");
+    auto g1 = rows;
+    g1[17] = "4,0.35,4.1GHz";
+    fails({"bands", "--table", band_table("g1.csv", g1, false)}, "bands: garbled frequency");
+    auto g2 = rows;
+    g2[5] = "1,0.35";
+    fails({"bands", "--table", band_table("g2.csv", g2, false)}, "bands: short row");
+    auto g3 = rows;
+    g3[9] = "2.5,0.35,3.0";
+    fails({"bands", "--table", band_table("g3.csv", g3, false)}, "bands: non-integer band");
+    write_text(g_tmp + "/nohead.csv", "0,0.2,3.0\n0,0.5,3.3\n1,0.2,3.2\n1,0.5,3.5\n");
+    fails({"bands", "--table", g_tmp + "/nohead.csv"}, "bands: no header");
+    write_text(g_tmp + "/empty.csv", "");
+    fails({"bands", "--table", g_tmp + "/empty.csv"}, "bands: empty table");
+  }
+}
+
+// ---- intervals ------------------------------------------------------------------
+void test_intervals() {
+  const double T = 1.0 / 4.1e9;
+  const std::vector<int> seq = {16, 17, 15, 16, 18, 14};
+  std::vector<double> ce, de;
+  for (int k = 0; k < 230; ++k) ce.push_back(100e-12 + k * T);
+  int at = 3;
+  for (int i = 0; i < 12; ++i) {  // div rises 15 ps after clock edge `at`
+    de.push_back(ce[at] + 15e-12);
+    at += seq[i % seq.size()];
+  }
+  const Pwl clk = clock_pwl(ce, T / 2, 12e-12, 0.7);
+  const Pwl div = clock_pwl(de, 4 * T, 12e-12, 0.7);
+  auto c = corners_of(clk);
+  auto d = corners_of(div);
+  c.insert(c.end(), d.begin(), d.end());
+  const std::string w =
+      write_wave("iv.txt", ce.back() + T / 4, 3e-12, c,
+                 {{"v(ckp)", [clk](double t) { return pwl_at(clk, t); }},
+                  {"v(divo)", [div](double t) { return pwl_at(div, t); }}});
+  Run r = kcmeas({"intervals", "--wave", w, "--clk", "v(ckp)", "--div", "v(divo)", "--vth", "0.35",
+                  "--expect", "16,17,15,16,18,14"});
+  check(r.status == 0, "intervals: status 0 " + r.err);
+  near(r.get("count"), 11, 0, "intervals: 11 intervals between 12 div edges");
+  near(r.get("errors"), 0, 0, "intervals: matching sequence");
+  near(r.get("first_error"), -1, 0, "intervals: no first error");
+  near(r.get("high_periods_min"), 4.0, 0, "intervals: div high 4 periods (min)");
+  near(r.get("high_periods_max"), 4.0, 0, "intervals: div high 4 periods (max)");
+  near(r.get("clk_period_ps"), T * 1e12, 0.01, "intervals: clock period");
+  r = kcmeas({"intervals", "--wave", w, "--expect", "16,17,15,16,18,15"});
+  near(r.get("errors"), 1, 0, "intervals: one wrong entry (index 5 only)");
+  near(r.get("first_error"), 5, 0, "intervals: first error at 5");
+  r = kcmeas({"intervals", "--wave", w, "--expect", "17,15,16,18,14,16"});
+  near(r.get("errors"), 11, 0, "intervals: sequence shifted by one: every interval wrong");
+  r = kcmeas({"intervals", "--wave", w, "--expect", "17,15,16,18,14,16", "--skip", "1"});
+  near(r.get("errors"), 0, 0, "intervals: --skip 1 realigns");
+  fails({"intervals", "--wave", w, "--expect", "16,x,15"}, "intervals: garbled --expect");
+  fails({"intervals", "--wave", w}, "intervals: no --expect");
+}
+
+// ---- charge --------------------------------------------------------------------
+void test_charge() {
+  // Triangle pulses of 100 ps base at 10.5 ns + p*4 ns: peak -90..-110 uA,
+  // area = 0.5 * 100 ps * peak = -5 fC at 100 uA.
+  const double peaks[5] = {100e-6, 90e-6, 110e-6, 100e-6, 100e-6};
+  Pwl p{{0, 0}};
+  for (int k = 0; k < 5; ++k) {
+    const double t0 = 10.5e-9 + k * 4e-9;
+    p.push_back({t0, 0});
+    p.push_back({t0 + 50e-12, -peaks[k]});
+    p.push_back({t0 + 100e-12, 0});
+  }
+  const std::string w = write_wave("q.txt", 32e-9, 7e-12, corners_of(p),
+                                   {{"i(vout)", [p](double t) { return pwl_at(p, t); }}});
+  Run r = kcmeas({"charge", "--wave", w, "--current", "i(vout)", "--t0", "10e-9", "--period", "4e-9",
+                  "--periods", "5"});
+  check(r.status == 0, "charge: status 0 " + r.err);
+  near(r.get("charge_fc"), -5.0, 1e-6, "charge: -5 fC per period (sign, factor)");
+  near(r.get("charge_spread_fc"), 1.0, 1e-6, "charge: spread 5.5 - 4.5 fC");
+  fails({"charge", "--wave", w, "--current", "i(vout)", "--t0", "10e-9", "--period", "4e-9",
+         "--periods", "6"},
+        "charge: periods past the end of the record");
+  fails({"charge", "--wave", w, "--current", "i(vx)", "--t0", "10e-9", "--period", "4e-9",
+         "--periods", "5"},
+        "charge: missing column");
+}
+
+// ---- malformed wave files and library primitives ---------------------------------
+void test_inputs() {
+  const std::string good =
+      " time            v(op)          \n"
+      " 0.00000000e+00  0.00000000e+00 \n"
+      " 1.00000000e-10  7.00000000e-01 \n"
+      " 1.00000000e-10  7.00000000e-01 \n"  // repeated time point: accepted
+      " 2.00000000e-10  0.00000000e+00 \n"
+      " 3.00000000e-10  7.00000000e-01 \n"
+      " 4.00000000e-10  0.00000000e+00 \n"
+      " 5.00000000e-10  7.00000000e-01 \n";
+  write_text(g_tmp + "/good.txt", good);
+  Run r = kcmeas({"freq", "--wave", g_tmp + "/good.txt", "--sig", "V(OP)", "--skip", "0", "--cycles", "2"});
+  near(r.get("freq_ghz"), 5.0, 1e-6, "input: repeated time point accepted, names case-blind");
+  near(r.get("duty_pct"), 50.0, 1e-6, "input: triangle duty 50%");
+
+  struct Bad {
+    std::string name, text;
+  };
+  const std::vector<Bad> bad = {
+      {"empty file", ""},
+      {"blank file", "\n  \n"},
+      {"no header", " 0.00000000e+00  0.00000000e+00 \n 1.00000000e-10  7.00000000e-01 \n"},
+      {"header only", " time v(op)\n"},
+      {"garbled number", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 7.0e-0x\n 2.0e-10 0.0\n"},
+      {"nan", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 nan\n 2.0e-10 0.0\n"},
+      {"truncated row", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 7.0e-01\n 2.0e-10\n"},
+      {"extra field", " time v(op)\n 0.0e+00 0.0e+00 1\n 1.0e-10 7.0e-01\n"},
+      {"decreasing time", " time v(op)\n 0.0e+00 0.0\n 2.0e-10 0.7\n 1.0e-10 0.0\n 3.0e-10 0.7\n"},
+  };
+  for (const auto& b : bad) {
+    write_text(g_tmp + "/bad.txt", b.text);
+    fails({"freq", "--wave", g_tmp + "/bad.txt", "--sig", "v(op)", "--skip", "0", "--cycles", "1"},
+          "input: " + b.name);
+    bool threw = false;
+    try {
+      kc::parse_wave(b.text, b.name);
+    } catch (const kc::MeasError&) {
+      threw = true;
+    }
+    check(threw, "library: parse_wave throws on " + b.name);
+  }
+  fails({"freq", "--wave", g_tmp + "/does-not-exist.txt", "--sig", "v(op)"}, "input: missing file");
+  fails({"nosuch"}, "cli: unknown subcommand");
+  fails({}, "cli: no subcommand");
+
+  // Trapezoid over non-uniform steps, partial end steps interpolated.
+  const std::vector<double> t = {0, 1, 1, 3, 6}, v = {0, 2, 2, 2, 8};
+  near(kc::integrate(t, v, 0, 6), 1 + 4 + 15, 1e-12, "integrate: whole record");
+  near(kc::integrate(t, v, 0.5, 4.5), 0.5 * (1 + 2) / 2 + 4 + 1.5 * (2 + 5) / 2, 1e-12,
+       "integrate: partial steps");
+  // Hysteresis arming: a signal starting above vth - hyst has no first edge.
+  const std::vector<double> tt = {0, 1, 2, 3, 4}, vv = {0.3, 0.7, 0.0, 0.7, 0.0};
+  const auto e = kc::rising_edges(tt, vv, 0.35, 0.07);
+  check(e.size() == 1 && std::fabs(e[0] - 2.5) < 1e-12, "edges: not armed at 0.3 V, one edge at 2.5");
+  const auto fe = kc::falling_edges(tt, vv, 0.35, 0.07);
+  check(fe.size() == 2 && std::fabs(fe[0] - 1.5) < 1e-12 && std::fabs(fe[1] - 3.5) < 1e-12,
+        "edges: falling at 1.5 and 3.5");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  for (int i = 1; i + 1 < argc; i += 2) {
+    const std::string a = argv[i];
+    if (a == "--kcmeas") g_kcmeas = argv[i + 1];
+  }
+  if (g_kcmeas.empty()) {
+    std::printf("usage: test_meas --kcmeas PATH\n0 passed, 1 failed\n");
+    return 1;
+  }
+  const char* base = std::getenv("TMPDIR");
+  std::string tmpl = std::string(base && *base ? base : "/tmp") + "/kcmeas_test.XXXXXX";
+  std::vector<char> buf(tmpl.begin(), tmpl.end());
+  buf.push_back('\0');
+  if (!mkdtemp(buf.data())) {
+    std::printf("cannot make a temporary folder\n0 passed, 1 failed\n");
+    return 1;
+  }
+  g_tmp = buf.data();
+  test_inputs();
+  test_loop();
+  test_freq();
+  test_edge();
+  test_bands();
+  test_intervals();
+  test_charge();
+  std::system(("rm -rf " + quote(g_tmp)).c_str());
+  std::printf("%d passed, %d failed\n", g_pass, g_fail);
+  return g_fail > 0 ? 1 : 0;
+}

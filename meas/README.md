@@ -1,0 +1,113 @@
+# kcmeas: the measurement tool of kiloclock-fracn
+
+C++17, built by `make meas` (build/meas/kcmeas) and tested by `make meas-test`
+(tests/meas/test_meas.cpp; last line "N passed, M failed"). Sources: wave.{h,cpp}
+(wrdata reader, edges, trapezoid integral), figures.{h,cpp} (one function a
+subcommand), kcmeas.cpp (command line).
+
+## Input
+
+An ngspice `wrdata` file written after `set wr_singlescale` and `set wr_vecnames`:
+a header of names (first `time`), then rows of numbers. Columns are found by name,
+case-blind (`v(ref)`, `i(vdd_ring)`). A repeated time point is accepted, a
+decreasing one is not. Missing file or column, empty file, no header, a row with
+the wrong field count, a non-number (nan and inf included), fewer than 2 rows, or
+too few edges/cycles for the figure asked: a message on stderr, nothing on
+stdout, exit status 1 (2 for a usage error).
+
+Output: `name = number` lines, `%.10g`.
+
+## Edges
+
+A rising edge is the upward crossing of `--vth` (default 0.35 V), its time
+interpolated linearly between the two samples around it. After an edge the
+detector is re-armed only when the signal has gone below `vth - hyst`, with
+`hyst = 0.2 * vth` (70 mV at 0.35 V) unless `--hyst V` is given, so ringing
+around the threshold counts once. At the start it is armed only if the first
+sample is below `vth - hyst` (a signal that starts high gives no edge until it
+has gone low). Falling edges are the mirror image (re-armed above `vth + hyst`).
+
+## Subcommands
+
+```
+kcmeas loop --wave F [--ref v(ref)] [--div v(divo)] [--vth 0.35] [--hyst V]
+            [--fref 250e6] [--nfrac 16.4] [--window 20]
+            [--supply NAME=COLUMN ...] [--vdd 0.7] [--series out.csv]
+            [--settle-ps 5] [--ppm 200] [--slip-ps 500]
+kcmeas freq --wave F --sig COLUMN [--vth 0.35] [--hyst V] [--skip 5] [--cycles 10]
+kcmeas edge --wave F --sig COLUMN --nth N [--after S] [--vth 0.35] [--hyst V]
+kcmeas bands --table F.csv [--vlo V] [--vhi V]
+kcmeas intervals --wave F --expect 16,17,15,... [--clk v(ckp)] [--div v(divo)]
+            [--vth 0.35] [--hyst V] [--skip 0]
+kcmeas charge --wave F --current COLUMN --t0 S --period S --periods N
+```
+
+### loop
+
+Each ref rising edge is paired with the nearest div rising edge if
+|t_div - t_ref| < Tref/2, Tref = 1/fref (a div edge nearest to two ref edges
+stays with the closer). pe = t_div - t_ref, positive when the divider is late
+(docs/conventions.md). Over the last `window` paired cycles (fails if fewer):
+
+- `phase_mean_ps` signed mean of pe; `spe_mean_ps` = |phase_mean_ps|;
+  `phase_final_ps` mean of the last 5 pe (all of them if window < 5); `pe_rms_ps` = sqrt(mean(pe^2)) (about
+  zero, so it includes the mean); `pe_max_ps` largest |pe|;
+- `drift_ps` = mean of the last floor(window/2) pe - mean of the first
+  floor(window/2) (an odd window leaves the middle cycle out);
+- `fdiv_err_ppm` = (Tdiv / Tref - 1) * 1e6, Tdiv = (last - first div edge of the
+  window) / (div periods between them, counted in div edges, so a missing pair
+  does not bias it); `fout_ghz` = nfrac / Tdiv / 1e9;
+- `locked`, see below; `cycles` = paired cycles in the whole file;
+- per `--supply NAME=COLUMN`: `NAME_mw` = -(1/(tb - ta)) * integral of i dt * vdd * 1e3
+  over ta = first and tb = last ref edge of the window (trapezoid over the file's
+  own steps, ends interpolated); ngspice reports a source that delivers power with
+  a negative current, so a delivering supply gives a positive mW. `power_mw` = sum
+  (printed only with at least one --supply).
+- `--series out.csv`: `k,t_ref_ns,pe_ps` for every paired cycle of the file.
+
+**Lock criterion.** The run counts as locked when, over the last `window`
+paired reference cycles, the mean phase error of the second half differs from
+that of the first half by less than `--settle-ps` (5 ps), the mean divider
+frequency is within `--ppm` (200 ppm) of the reference, and no cycle has a phase
+error of `--slip-ps` (500 ps) or more in magnitude. A cycle slip of more than
+half a reference period shows as a missing pair and a divider frequency error.
+
+### freq
+
+After `skip` rising edges, over exactly `cycles` periods (needs skip+cycles+1
+rising edges): `freq_ghz`, `period_ps` (mean), `duty_pct` = sum of high times
+(rising edge to the next falling edge, which must come before the next rising
+edge) / span * 100.
+
+### edge
+
+The time of the `nth` rising edge later than `--after` (default: from the start of the file), as `edge_s`,
+and `edges`, the count of rising edges after that time. Fewer than `nth` such edges is an error. The loop
+bench uses it for the divider's first modulated edge in its preset run.
+
+### bands
+
+CSV with the header `band,vc,f_ghz`, rows in any order. Only rows with
+vlo <= vc <= vhi count (no limit if not given). Per band fmin and fmax over vc.
+Prints `bands` (count), `fmin_ghz` (lowest band's fmin), `fmax_ghz` (highest
+band's fmax), `overlap_min_pct` = min over k of (fmax(k) - fmin(k+1)) / fmin(k+1) * 100
+(negative for a gap), `worst_pair` (its k; the lowest k on a tie), `monotonic`
+(1 if fmin and fmax both rise strictly with band). Fails on a band missing
+between the lowest and highest, fewer than 2 vc values in a band, a single band,
+a malformed row, a non-integer or negative band, a frequency <= 0.
+
+### intervals
+
+Counts clk rising edges in (div edge j, div edge j+1] after `skip` div edges;
+interval j is compared with expect[j mod len] (the first counted div edge
+starts the list). Prints `count` (intervals), `errors`, `first_error` (index,
+-1 if none), `high_periods_min`/`high_periods_max` (div rising to falling edge
+in mean clock periods over the counted span, rounded to 0.01), `clk_period_ps`.
+
+### charge
+
+Q_p = integral of the current over [t0 + p T, t0 + (p+1) T], p = 0..periods-1.
+Prints `charge_fc` (mean Q_p in fC) and `charge_spread_fc` (max - min). Sign is
+ngspice's: i(vx) is positive for current that flows into the source's positive
+terminal and through it to its negative terminal, so charge_fc > 0 is charge
+delivered into the + terminal. Fails if the span leaves the record.
