@@ -33,7 +33,7 @@ loop: build spiceinit
 loop-behavioural: build spiceinit
 	KC_BEHAVIOURAL=1 bash benches/loop/run.sh $(CORNER)
 
-test: meas-test logic-test
+test: meas-test logic-test cosim-smoke
 
 signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

@@ -89,40 +89,65 @@ nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 
 fref=250e6
 ftarget=$(awk -v n=$nint -v f=$frac -v r=$fref 'BEGIN { printf "%.9e", (n + f / 65536) * r }')
 bit() { echo $(( ($1 >> $2) & 1 )); }
-lvl() { if [ "$1" = 1 ]; then echo "$vdd"; else echo 0; fi; }
 
-# Start: the divider's TSPC nodes have no DC path with the clock still, so no deck with it can solve an
-# operating point (docs/failures/div-no-dc-operating-point.md). Every supply ramps up from 0 in 100 ps and the
-# transient starts with uic; the filter's nodes start at their preset (.ic), and the ring and divider start
-# from power-up, with the .ic lines their headers give ("* loop-ic:"), if any.
-ring_ic=$(sed -n 's/^\*[[:space:]]*loop-ic:[[:space:]]*//p' "$root/circuits/kc_ring.sp" "$root/circuits/kc_div.sp" 2>/dev/null \
-          | sed 's/XRING\./xa.xring./g; s/XDIV\./xa.xdiv./g' | tr '\n' ' ')
-prerun_ic=$(sed -n 's/^\*[[:space:]]*loop-ic:[[:space:]]*//p' "$root/circuits/kc_ring.sp" "$root/circuits/kc_div.sp" 2>/dev/null \
-          | sed 's/XRING\./xring./g; s/XDIV\./xdiv./g' | tr '\n' ' ')
+# Start: an operating point, then the transient. The divider's TSPC nodes have no DC path with the clock still
+# (docs/failures/div-no-dc-operating-point.md), so the decks carry rshunt = 1e10 Ohm on every node (70 pA at
+# 0.7 V: 0.07 fC in the longest hold of a dynamic node, 1 ns). Held at the operating point: the filter's nodes at
+# their preset (.ic), the ring's outputs apart (op high, on low) so that it starts at once, and the PFD's two
+# flip-flops in their reset state. Bias, pump and DAC then start at their DC bias, not from 0 V
+# (docs/failures/loop-bias-from-zero.md).
+ring_kick_pre="v(op)={vdd} v(on)=0"
+ring_kick_loop="v(xa.op)={vdd} v(xa.on)=0 v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"
+
+# The logic, Verilated, through d_cosim: one input vector and one output vector, MSB first (logic/README.md).
+# Its constant inputs come through adc_bridges from DC sources (d_pullup and d_pulldown gave the logic its
+# inputs only 1 ns into the run: docs/failures/loop-logic-inputs-late.md). The preset runs hold the same block
+# in reset, so that ring and divider start exactly as in the loop.
+logic_block() {  # logic_block RST_SOURCE CMP_NODE
+  echo "* the logic (kc_logic through d_cosim), its reset and its bridges"
+  echo "Vrst rstv 0 $1"
+  echo "Vl_hi v_hi 0 {vdd}"
+  echo "Vl_lo v_lo 0 0"
+  echo "Ain [divo rstv $2 v_hi v_lo] [l_clk l_rst l_q l_hi l_lo] lg_in"
+  const() { [ "$(bit "$1" "$2")" = 1 ] && echo l_hi || echo l_lo; }
+  local ins="l_hi" k n outs louts                                 # din[33] cancel_en
+  for k in $(seq 15 -1 0); do ins="$ins $(const $frac $k)"; done   # din[32:17] frac
+  for k in 4 3 2 1 0; do ins="$ins $(const $nint $k)"; done        # din[16:12] nint
+  for k in 4 3 2 1 0; do ins="$ins $(const $trim $k)"; done        # din[11:7] trim preset
+  for k in 3 2 1 0; do ins="$ins $(const $band $k)"; done          # din[6:3] band preset
+  ins="$ins l_q l_rst l_clk"                                       # din[2:0]
+  outs="t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
+  louts=$(for n in $outs; do printf 'l_%s ' "$n"; done)
+  echo "Alogic [$ins] [$louts] lg_logic"
+  echo "Aout [$louts] [$outs] lg_out"
+  echo ".model lg_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)"
+  echo ".model lg_logic d_cosim simulation=\"./kc_logic.so\" delay=10p"
+  echo ".model lg_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)"
+}
 
 # ---- step 1: open-loop preset runs
-prerun() {  # prerun NAME VC TSTOP: ring, buffer and divider at vca = vcb = VC, m = nint; freq_ghz (and R3's time)
+prerun() {  # prerun NAME VC TSTOP: ring, buffer and divider at vca = vcb = VC, the logic held in reset (m = nint,
+            # the preset band): freq_ghz (and the times of R0 and R3)
   local name=$1 vc=$2
   {
     echo "* loop bench preset run $name at vc = $vc, corner $corner"
     echo ".include $header"
     echo ".include $netlist"
     echo ".param wirescale=${KC_WIRESCALE:-1}"
-    echo "Vring vdd_ring 0 PWL(0 0 100p {vdd})"
-    echo "Vdiv vdd_div 0 PWL(0 0 100p {vdd})"
-    echo "Vbuf vdd_buf 0 PWL(0 0 100p {vdd})"
+    echo "Vring vdd_ring 0 {vdd}"
+    echo "Vdiv vdd_div 0 {vdd}"
+    echo "Vbuf vdd_buf 0 {vdd}"
     echo "Vvc vc 0 $vc"
-    for k in 0 1 2 3; do echo "Vb$k b$k 0 $(lvl "$(bit $band $k)")"; done
-    for k in 0 1 2 3 4; do echo "Vm$k m$k 0 $(lvl "$(bit $nint $k)")"; done
+    logic_block 0 v_lo
     echo "xring vc vc b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
     echo "xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div"
     echo "xbuf op on out vdd_buf 0 kc_buf"
     echo "Cload out 0 10f"
     echo "Cw_op op 0 {0.15f*wirescale*cspread}"
     echo "Cw_on on 0 {0.15f*wirescale*cspread}"
-    [ -z "$prerun_ic" ] || echo ".ic $prerun_ic"
-    echo ".options method=trap"
-    echo ".tran 1p $3 uic"
+    echo ".ic $ring_kick_pre"
+    echo ".options method=trap rshunt=1e10"
+    echo ".tran 1p $3"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
@@ -136,11 +161,11 @@ prerun() {  # prerun NAME VC TSTOP: ring, buffer and divider at vca = vcb = VC, 
   if grep -Eiq 'aborted|timestep too small|^error' "pre_$name.log"; then fail "ngspice aborted pre_$name.sp (see $dir/pre_$name.log)"; fi
   "$kcmeas" freq --wave "pre_$name.txt" --sig 'v(op)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --skip 6 --cycles 16 > "pre_$name.fig"
   if [ "$name" = r3 ]; then
-    # R0: the divider's first rising edge after its power-up glitches (the first 0.5 ns); R3: the fourth, the
+    # R0: the divider's first rising edge after 1.6 ns (room for the reset and a quiet reference); R3: the fourth, the
     # logic's first modulated edge when its reset lifts between the glitches and R0 (logic/README.md)
-    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 0.5e-9 --nth 1 \
+    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 1.6e-9 --nth 1 \
       | sed 's/^edge_s/r0_s/' >> "pre_$name.fig"
-    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 0.5e-9 --nth 4 \
+    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 1.6e-9 --nth 4 \
       | sed 's/^edge_s/r3_s/' >> "pre_$name.fig"
   fi
 }
@@ -182,7 +207,7 @@ tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e
   echo ".include $root/circuits/kc_analog.sp"
   echo ".param wirescale=${KC_WIRESCALE:-1}"
   echo "* supplies, one a budget line"
-  for s in ring div buf cp pfd; do echo "Vs_$s vdd_$s 0 PWL(0 0 100p {vdd})"; done
+  for s in ring div buf cp pfd; do echo "Vs_$s vdd_$s 0 {vdd}"; done
   echo "* the SoC's 10 uA bias current, drawn from the pump's line"
   echo "Iiref vdd_cp iref 10u"
   echo "* the reference clock from the SoC, 250 MHz, rising through vdd/2 at $tref1 s + k * 4 ns: a smooth edge (tanh of a"
@@ -194,32 +219,12 @@ tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e
   for n in m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 divo q out; do
     echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
   done
-  echo "* the logic, Verilated, through d_cosim: one input vector and one output vector, MSB first (logic/README.md)"
-  echo "Vrst rstv 0 PWL(0 0 $trst 0 {$trst + 10p} {vdd})"
-  echo "Ain [divo rstv q] [l_clk l_rst l_q] lg_in"
-  echo "Ahi l_hi lg_hi"
-  echo "Alo l_lo lg_lo"
-  const() { [ "$(bit "$1" "$2")" = 1 ] && echo l_hi || echo l_lo; }
-  ins="l_hi"                                                      # din[33] cancel_en
-  for k in $(seq 15 -1 0); do ins="$ins $(const $frac $k)"; done   # din[32:17] frac
-  for k in 4 3 2 1 0; do ins="$ins $(const $nint $k)"; done        # din[16:12] nint
-  for k in 4 3 2 1 0; do ins="$ins $(const $trim $k)"; done        # din[11:7] trim preset
-  for k in 3 2 1 0; do ins="$ins $(const $band $k)"; done          # din[6:3] band preset
-  ins="$ins l_q l_rst l_clk"                                       # din[2:0]
-  outs="t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
-  louts=$(for n in $outs; do printf 'l_%s ' "$n"; done)
-  echo "Alogic [$ins] [$louts] lg_logic"
-  echo "Aout [$louts] [$outs] lg_out"
-  echo ".model lg_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)"
-  echo ".model lg_hi d_pullup"
-  echo ".model lg_lo d_pulldown"
-  echo ".model lg_logic d_cosim simulation=\"./kc_logic.so\" delay=10p"
-  echo ".model lg_out dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)"
+  logic_block "PWL(0 0 $trst 0 {$trst + 10p} {vdd})" q
   echo "* preset filter: both halves and their taps at V0"
   echo ".ic v(xa.lfa)=$v0 v(xa.lfb)=$v0 v(xa.xlf.za)=$v0 v(xa.xlf.zb)=$v0 v(xa.cala)=$v0 v(xa.calb)=$v0"
-  [ -z "$ring_ic" ] || echo ".ic $ring_ic"
-  echo ".options method=trap"
-  echo ".tran 1p $tstop uic"
+  echo ".ic $ring_kick_loop"
+  echo ".options method=trap rshunt=1e10"
+  echo ".tran 1p $tstop"
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
