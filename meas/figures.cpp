@@ -112,9 +112,12 @@ Figures loop_figures(const Wave& w, const LoopArgs& a, std::vector<PairedCycle>*
   const size_t h = n / 2;  // odd window: the middle cycle is in neither half
   const double drift = mean(pe, n - h, n) - mean(pe, 0, h);
 
-  // Mean divider period: span of the window's div edges over the div periods in it.
-  const size_t j0 = win.front().idiv, j1 = win.back().idiv;
-  const double tdiv = (div[j1] - div[j0]) / static_cast<double>(j1 - j0);
+  // Mean divider period over `window` whole divider periods, ending at the window's last divider edge: in
+  // fractional mode the modulator's pattern (period 5 at x = 0.4, any divisor of the window) then drops out,
+  // where the span of the window's own edges (one period fewer) would carry E(last) - E(first).
+  const size_t j1 = win.back().idiv;
+  if (j1 < n) throw MeasError("loop: needs a divider edge before the window, to span window whole periods");
+  const double tdiv = (div[j1] - div[j1 - n]) / static_cast<double>(n);
   const double fdiv_err_ppm = (tdiv / tref - 1.0) * 1e6;
   const double fout_ghz = a.nfrac / tdiv / 1e9;
   const bool locked = std::fabs(drift) < a.settle_ps && std::fabs(fdiv_err_ppm) < a.ppm &&

@@ -11,11 +11,13 @@
 # Steps, all counted, none timed:
 #  1. Preset. The band code for the corner comes from the table below (from the oscillator bench). Two
 #     open-loop runs of the same ring, buffer and divider at two control voltages give the control voltage V0
-#     for 4.1 GHz by the secant rule; a third run at V0 checks it and gives the time of the divider's first
-#     rising edge, t1. Each run is 8 ns, the ring and divider starting from the same state as in the loop.
-#  2. The loop. Filter nodes preset to V0; DAC trim preset to 16 (nominal); the reference's first rising edge
-#     at t1 - 20 ps, so the loop starts locked in frequency with a 20 ps phase error (divider late). It runs
-#     KC_CYCLES reference cycles (40 unless set).
+#     for 4.1 GHz by the secant rule (repeated to 200 ppm); a longer run at V0 gives the divider's settled edges,
+#     and a last one stops mid-period after them for a snapshot of every node of ring, buffer and divider,
+#     from which the loop starts.
+#  2. The loop. Filter nodes preset to V0; DAC trim preset to 16 (nominal); a reference rising edge comes
+#     20 ps before the divider's first modulated edge (R3, logic/README.md), so the loop starts locked in frequency
+#     with a 20 ps phase error (divider late); the three reference edges before it meet the reset cycles. It
+#     runs KC_CYCLES reference cycles (40 unless set) from its first reference edge.
 #  3. Figures: build/meas/kcmeas loop over the last 20 reference cycles: locked (criterion in README.md),
 #     spe_mean_ps, phase_final_ps and the power of each budget line.
 #
@@ -89,15 +91,16 @@ nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 
 fref=250e6
 ftarget=$(awk -v n=$nint -v f=$frac -v r=$fref 'BEGIN { printf "%.9e", (n + f / 65536) * r }')
 bit() { echo $(( ($1 >> $2) & 1 )); }
+vth=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
 
 # Start: an operating point, then the transient. The divider's TSPC nodes have no DC path with the clock still
 # (docs/failures/div-no-dc-operating-point.md), so the decks carry rshunt = 1e10 Ohm on every node (70 pA at
 # 0.7 V: 0.07 fC in the longest hold of a dynamic node, 1 ns). Held at the operating point: the filter's nodes at
-# their preset (.ic), the ring's outputs apart (op high, on low) so that it starts at once, and the PFD's two
+# their preset (.ic); in the preset runs the ring's outputs apart (op high, on low) so that it starts at once;
+# in the loop ring, buffer and divider at a snapshot of the last preset run (below), and the PFD's two
 # flip-flops in their reset state. Bias, pump and DAC then start at their DC bias, not from 0 V
 # (docs/failures/loop-bias-from-zero.md).
 ring_kick_pre="v(op)={vdd} v(on)=0"
-ring_kick_loop="v(xa.op)={vdd} v(xa.on)=0 v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"
 
 # The logic, Verilated, through d_cosim: one input vector and one output vector, MSB first (logic/README.md).
 # Its constant inputs come through adc_bridges from DC sources (d_pullup and d_pulldown gave the logic its
@@ -126,9 +129,11 @@ logic_block() {  # logic_block RST_SOURCE CMP_NODE
 }
 
 # ---- step 1: open-loop preset runs
-prerun() {  # prerun NAME VC TSTOP: ring, buffer and divider at vca = vcb = VC, the logic held in reset (m = nint,
+prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vcb = VC, vca = VC - dva (0 but for the last
+            # two runs), the logic held in reset (m = nint,
             # the preset band): freq_ghz (and the times of R0 and R3)
-  local name=$1 vc=$2
+  local name=$1 vc=$2 vca
+  vca=$(awk -v v=$2 -v d=$dva 'BEGIN { printf "%.6f", v - d }')
   {
     echo "* loop bench preset run $name at vc = $vc, corner $corner"
     echo ".include $header"
@@ -137,9 +142,10 @@ prerun() {  # prerun NAME VC TSTOP: ring, buffer and divider at vca = vcb = VC, 
     echo "Vring vdd_ring 0 {vdd}"
     echo "Vdiv vdd_div 0 {vdd}"
     echo "Vbuf vdd_buf 0 {vdd}"
-    echo "Vvc vc 0 $vc"
+    echo "Vvca vca 0 $vca"
+    echo "Vvcb vcb 0 $vc"
     logic_block 0 v_lo
-    echo "xring vc vc b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
+    echo "xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
     echo "xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div"
     echo "xbuf op on out vdd_buf 0 kc_buf"
     echo "Cload out 0 10f"
@@ -153,24 +159,20 @@ prerun() {  # prerun NAME VC TSTOP: ring, buffer and divider at vca = vcb = VC, 
     echo "set wr_vecnames"
     echo "option numdgt=12"
     echo "run"
-    echo "wrdata $dir/pre_$name.txt v(op) v(divo)"
+    if [ "${4:-}" = snap ]; then echo "wrdata $dir/pre_$name.txt all"; else echo "wrdata $dir/pre_$name.txt v(op) v(divo)"; fi
     echo ".endc"
     echo ".end"
   } > "pre_$name.sp"
   ngspice -b "pre_$name.sp" > "pre_$name.log" 2>&1 || fail "ngspice failed on pre_$name.sp (see $dir/pre_$name.log)"
   if grep -Eiq 'aborted|timestep too small|^error' "pre_$name.log"; then fail "ngspice aborted pre_$name.sp (see $dir/pre_$name.log)"; fi
-  "$kcmeas" freq --wave "pre_$name.txt" --sig 'v(op)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --skip 6 --cycles 16 > "pre_$name.fig"
-  if [ "$name" = r3 ]; then
-    # R0: the divider's first rising edge after 1.6 ns (room for the reset and a quiet reference); R3: the fourth, the
-    # logic's first modulated edge when its reset lifts between the glitches and R0 (logic/README.md)
-    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 1.6e-9 --nth 1 \
-      | sed 's/^edge_s/r0_s/' >> "pre_$name.fig"
-    "$kcmeas" edge --wave "pre_$name.txt" --sig 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" --after 1.6e-9 --nth 4 \
-      | sed 's/^edge_s/r3_s/' >> "pre_$name.fig"
-  fi
+  [ "${4:-}" = snap ] || "$kcmeas" freq --wave "pre_$name.txt" --sig 'v(op)' --vth "$vth" --skip 6 --cycles 16 > "pre_$name.fig"
+}
+edge_after() {  # edge_after WAVE TIME N: the time of the Nth rising edge of divo after TIME
+  "$kcmeas" edge --wave "$1" --sig 'v(divo)' --vth "$vth" --after "$2" --nth "$3" | sed -n 's/^edge_s = //p'
 }
 figure() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
 
+dva=0
 # Secant search on 9 ns runs until the ring is within 200 ppm of 4.1 GHz (at most five runs), then one
 # 21 ns run at that voltage for the time of R3.
 prerun a "$va" 9n; fa=$(figure freq_ghz pre_a.fig)
@@ -186,18 +188,49 @@ for step in c d e f g; do
   awk -v f=$f0 -v ft=$ftarget 'BEGIN { e = f * 1e9 / ft - 1; exit !(e < 2e-4 && e > -2e-4) }' && break
   va=$vb fa=$fb vb=$v0 fb=$f0
 done
-prerun r3 "$v0" 26n; fc=$(figure freq_ghz pre_r3.fig); t0=$(figure r0_s pre_r3.fig); t3=$(figure r3_s pre_r3.fig)
-[ -n "$t0" ] && [ -n "$t3" ] || fail "no fourth divider edge after power-up in the preset run"
-echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, divider edges R0 at $t0 s, R3 at $t3 s" > preset.txt
+# The divider's start from the operating point can give a few irregular edges (seen at ss), which would meet
+# no reference edge. So the loop starts from a snapshot of ring, buffer and divider taken mid-period after
+# the divider has settled: Rs, the first divider edge after 5 ns of a 26 ns run at V0 (logic held in reset,
+# m = nint), must begin three regular intervals of nint VCO periods; the snapshot is taken 1.5 ns after Rs
+# (divo low) by a second run that stops there. In the loop, time 0 is the snapshot's instant.
+# The three reset cycles R0..R2 (m = nint, no cancellation yet) meet their reference edges late by 20 ps +
+# (3 - k) (x) Tvco: the pump puts Icp (3 * 20 ps + 6 x Tvco) into half a (csel = 1 in reset) before the first
+# modulated edge. Half a starts that much lower, dva = Q / (C1h + C2h), so that after those pulses both halves
+# stand at V0 and the loop starts with the 20 ps phase error alone (docs/failures/loop-slow-start-tail.md).
+c1h=$(sed -n 's/^C1a za vss {\([0-9.]*\)p\*cspread}$/\1/p' "$root/circuits/kc_lf.sp")
+c2h=$(sed -n 's/^C2a lfa vss {\([0-9.]*\)p\*cspread}$/\1/p' "$root/circuits/kc_lf.sp")
+cspread=$(sed -n 's/^\.param cspread=\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
+[ -n "$c1h" ] && [ -n "$c2h" ] && [ -n "$cspread" ] || fail "cannot read C1h, C2h (circuits/kc_lf.sp) or cspread (header)"
+dva=$(awk -v f=$f0 -v x=$frac -v c1=$c1h -v c2=$c2h -v cs=$cspread 'BEGIN {
+  q = 100e-6 * (3 * 20e-12 + 6 * (x / 65536) / (f * 1e9)); printf "%.6f", q / ((c1 + c2) * 1e-12 * cs) }')
+prerun r3 "$v0" 26n; fc=$(figure freq_ghz pre_r3.fig)
+rs=$(edge_after pre_r3.txt 5e-9 1); r1=$(edge_after pre_r3.txt 5e-9 2); r4=$(edge_after pre_r3.txt 5e-9 5)
+[ -n "$rs" ] && [ -n "$r1" ] && [ -n "$r4" ] || fail "fewer than five divider edges after 5 ns in the preset run"
+awk -v a=$rs -v b=$r1 -v d=$r4 -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01 && (d - b) / (3 * t) > 0.99 && (d - b) / (3 * t) < 1.01) }' \
+  || fail "the divider's intervals after 5 ns are not nint VCO periods (edges $rs, $r1, $r4 s)"
+tsnap=$(awk -v t=$rs 'BEGIN { printf "%.6e", t + 1.5e-9 }')
+prerun snap "$v0" "$tsnap" snap
+# .ic for every node of ring, buffer and divider (the loop's xa.xring, xa.xbuf, xa.xdiv) and the nets between
+# them, at the snapshot's last time point
+snap_ic=$(awk 'NR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; next } { for (i = 1; i <= NF; i++) last[i] = $i }
+  END { for (i = 2; i <= NF; i++) { n = name[i]; if (n ~ /#/ || n == "time") continue
+          if (n ~ /^x(ring|div|buf)\./) m = "xa." n; else if (n == "op" || n == "on" || n == "en") m = "xa." n
+          else if (n == "divo" || n == "out") m = n; else continue
+          printf "v(%s)=%s ", m, last[i] } }' pre_snap.txt)
+[ -n "$snap_ic" ] || fail "the snapshot run gave no node voltages"
+v0a=$(awk -v v=$v0 -v d=$dva 'BEGIN { printf "%.6f", v - d }')
+t0=$(awk -v a=$r1 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')     # R0 in the loop's time
+t3=$(awk -v a=$r4 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')     # R3 in the loop's time
+echo "preset: band $band, $log; V0 = $v0 V (half a $v0a V), f(V0) = $fc GHz; snapshot at $tsnap s of the preset run; loop divider edges R0 at $t0 s, R3 at $t3 s" > preset.txt
 
 # ---- step 2: the loop
 # The logic's reset lifts 300 ps before R0 (after the divider's power-up glitches, with divo low). The
 # reference edge that meets R3 (the first modulated divider edge) comes 20 ps before it; three reference
 # edges come before that one, meeting R0..R2 (m = nint, no cancellation yet), and none before those: the
 # reference is held low until a quarter period before its first edge.
-trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')
+trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')     # divo is low from the snapshot until R0
 tref1=$(awk -v t=$t3 'BEGIN { printf "%.6e", t - 20e-12 - 3 * 4e-9 }')
-awk -v r=$trst -v t=$tref1 'BEGIN { exit !(r > 0.5e-9 && t - 1e-9 > 0.3e-9) }' \
+awk -v r=$trst -v t=$tref1 'BEGIN { exit !(r > 0.3e-9 && t - 1e-9 > 0.1e-9) }' \
   || fail "no room for the reset and three reference edges before R3 (R0 $t0 s, R3 $t3 s)"
 tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e-9 }')
 {
@@ -221,8 +254,10 @@ tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e
   done
   logic_block "PWL(0 0 $trst 0 {$trst + 10p} {vdd})" q
   echo "* preset filter: both halves and their taps at V0"
-  echo ".ic v(xa.lfa)=$v0 v(xa.lfb)=$v0 v(xa.xlf.za)=$v0 v(xa.xlf.zb)=$v0 v(xa.cala)=$v0 v(xa.calb)=$v0"
-  echo ".ic $ring_kick_loop"
+  echo ".ic v(xa.lfa)=$v0a v(xa.lfb)=$v0 v(xa.xlf.za)=$v0a v(xa.xlf.zb)=$v0 v(xa.cala)=$v0a v(xa.calb)=$v0"
+  echo "* the snapshot of ring, buffer and divider, and the PFD's flip-flops in reset"
+  echo ".ic $snap_ic"
+  echo ".ic v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"
   echo ".options method=trap rshunt=1e10"
   echo ".tran 1p $tstop"
   echo ".control"

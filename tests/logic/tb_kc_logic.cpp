@@ -2,7 +2,7 @@
 //
 // Drives din the way the divider and the SoC do, models the divider by recording the outputs
 // present at each rising edge of divo (sampled before the edge, checked unchanged after it and
-// through the high phase), and checks each case of cases.txt with checker.h. Also:
+// through the high phase), and checks each case of tests/cases/logic/cases.txt with checker.h. Also:
 //   - m = nint and d = 0 at once when rst_n falls (before any clock edge), and at every edge in
 //     reset and in the synchroniser's latency (R0..R2 after rst_n rises);
 //   - band/trim equal to the presets;

@@ -251,6 +251,32 @@ void test_loop() {
   r = kcmeas({"loop", "--wave", drift, "--window", "20", "--settle-ps", "50", "--ppm", "900"});
   near(r.get("locked"), 0, 0, "loop drift: fdiv over --ppm unlocks");
 
+  // Fractional mode: the divider edges carry the modulator's zero-mean pattern E[k] * Tvco (period 5 at
+  // x = 0.4: E = 0, -0.4, 0.2, -0.2, 0.4 VCO periods) on top of a 20 ps delay, at exactly the reference's
+  // mean frequency. The window's whole periods drop the pattern out of the mean period and the drift.
+  {
+    const double tvco = kTref / 16.4, pat[5] = {0.0, -0.4, 0.2, -0.2, 0.4};
+    std::vector<double> re, de;
+    for (int k = 0; k < 40; ++k) {
+      re.push_back(1e-9 + k * kTref);
+      de.push_back(1e-9 + k * kTref + 20e-12 + pat[k % 5] * tvco);
+    }
+    const Pwl ref = clock_pwl(re, 2e-9, 20e-12, 0.7), div = clock_pwl(de, 0.98e-9, 20e-12, 0.7);
+    auto c = corners_of(ref);
+    auto d = corners_of(div);
+    c.insert(c.end(), d.begin(), d.end());
+    const std::string frac = write_wave("frac.txt", 1e-9 + 40 * kTref, 13e-12, c,
+                                        {{"v(ref)", [ref](double t) { return pwl_at(ref, t); }},
+                                         {"v(divo)", [div](double t) { return pwl_at(div, t); }}});
+    r = kcmeas({"loop", "--wave", frac, "--window", "20"});
+    check(r.status == 0, "loop fractional: status 0 (" + r.err + ")");
+    near(r.get("phase_mean_ps"), 20.0, 0.1, "loop fractional: the pattern's mean is 0, phase_mean_ps = 20");
+    near(r.get("fdiv_err_ppm"), 0.0, 1.0, "loop fractional: no frequency error from the pattern");
+    near(r.get("drift_ps"), 0.0, 0.05, "loop fractional: no drift from the pattern");
+    near(r.get("pe_max_ps"), 20.0 + 0.4 * tvco * 1e12, 0.1, "loop fractional: pe_max_ps = 20 ps + 0.4 Tvco");
+    near(r.get("locked"), 1, 0, "loop fractional: locked");
+  }
+  fails({"loop", "--wave", late, "--window", "40"}, "loop: no divider edge before a window of every cycle");
   fails({"loop", "--wave", late, "--window", "41"}, "loop: window longer than the run");
   fails({"loop", "--wave", late, "--window", "20", "--supply", "ring=i(vdd_nope)"},
         "loop: missing supply column");

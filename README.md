@@ -63,7 +63,8 @@ pairing each reference edge with the nearest divider edge, phase error pe = t(di
 - the mean phase error of the second ten cycles differs from that of the first ten by less than 5 ps (the
   phase has settled; ten cycles are two whole periods of the modulator's pattern at 16.4, so the
   deterministic quantization pattern drops out of both means);
-- the mean divider frequency over the window is within 200 ppm of the reference's;
+- the mean divider frequency, over 20 whole divider periods ending at the window's last divider edge (so
+  the modulator's zero-mean pattern drops out), is within 200 ppm of the reference's;
 - no cycle's |pe| reaches 500 ps (no cycle slip).
 `locked = 1` when all three hold. `spe_mean_ps` is |mean pe| over the same window, in fractional mode.
 

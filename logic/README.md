@@ -80,7 +80,7 @@ path relative to ngspice's working directory (the smoke bench links the library 
 
 ## Checks
 
-- `make logic-test`: tests/logic (Verilator, C++ checker of the contract, cases.txt); last line
+- `make logic-test`: tests/logic (Verilator, C++ checker of the contract, its cases in tests/cases/logic/cases.txt); last line
   "N passed, M failed".
 - `make cosim-smoke`: benches/cosim, 20 cycles at 250 MHz in ngspice; m/d/sgn/csel at R0..R19 must
   equal the Verilator bench's for frac 26214, band/trim the presets.

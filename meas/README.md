@@ -54,9 +54,12 @@ stays with the closer). pe = t_div - t_ref, positive when the divider is late
   zero, so it includes the mean); `pe_max_ps` largest |pe|;
 - `drift_ps` = mean of the last floor(window/2) pe - mean of the first
   floor(window/2) (an odd window leaves the middle cycle out);
-- `fdiv_err_ppm` = (Tdiv / Tref - 1) * 1e6, Tdiv = (last - first div edge of the
-  window) / (div periods between them, counted in div edges, so a missing pair
-  does not bias it); `fout_ghz` = nfrac / Tdiv / 1e9;
+- `fdiv_err_ppm` = (Tdiv / Tref - 1) * 1e6, Tdiv = (the window's last div edge - the div
+  edge `window` div periods before it, counted in div edges) / `window`: whole periods, so a
+  fractional modulator's zero-mean pattern whose period divides the window drops out (the
+  span of the window's own edges, one period fewer, carried E(last) - E(first) and read
+  1400 ppm on a settled loop); a divider edge before the window is needed;
+  `fout_ghz` = nfrac / Tdiv / 1e9;
 - `locked`, see below; `cycles` = paired cycles in the whole file;
 - per `--supply NAME=COLUMN`: `NAME_mw` = -(1/(tb - ta)) * integral of i dt * vdd * 1e3
   over ta = first and tb = last ref edge of the window (trapezoid over the file's
