@@ -33,7 +33,8 @@ loop: build spiceinit
 loop-behavioural: build spiceinit
 	KC_BEHAVIOURAL=1 bash benches/loop/run.sh $(CORNER)
 
-test: meas-test logic-test cosim-smoke
+test:
+	bash scripts/run-tests.sh
 
 signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

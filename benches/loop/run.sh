@@ -48,7 +48,7 @@ else
   [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
 fi
 cd "$dir"
-ln -sf "$logic_so" kc_logic.so
+rm -f kc_logic.so; cp "$logic_so" kc_logic.so    # a copy: a rebuild during the run must not touch the library ngspice has loaded
 
 # ---- header: models, temperature, vdd, rspread, cspread
 if [ -n "${SIGNOFF_HEADER:-}" ]; then
@@ -257,7 +257,8 @@ tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e
   echo ".ic v(xa.lfa)=$v0a v(xa.lfb)=$v0 v(xa.xlf.za)=$v0a v(xa.xlf.zb)=$v0 v(xa.cala)=$v0a v(xa.calb)=$v0"
   echo "* the snapshot of ring, buffer and divider, and the PFD's flip-flops in reset"
   echo ".ic $snap_ic"
-  echo ".ic v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"
+  # the transistor PFD's flip-flop nodes (kc_pfd's header); the behavioural PFD has none
+  if grep -Eq '[[:space:]]yu[[:space:]]' "$netlist"; then echo ".ic v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"; fi
   echo ".options method=trap rshunt=1e10"
   echo ".tran 1p $tstop"
   echo ".control"

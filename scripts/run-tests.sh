@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# scripts/run-tests.sh: the project's tests (make test). Runs each suite, prints its output, and closes with one
+# line "N passed, M failed" over all of them: a suite's own closing line counts its cases; the d_cosim smoke
+# deck counts as one case. A suite that fails to build or run, or prints no closing line, counts as failed.
+set -uo pipefail
+cd "$(dirname "${BASH_SOURCE[0]}")/.."
+passed=0 failed=0
+suite() {  # suite NAME MAKE-TARGET KIND(count|one)
+  local out rc line
+  echo "== $1 (make $2)"
+  out=$(make --no-print-directory "$2" 2>&1); rc=$?
+  printf '%s\n' "$out"
+  if [ "$3" = one ]; then
+    if [ $rc -eq 0 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); fi
+    return
+  fi
+  line=$(printf '%s\n' "$out" | grep -E '^[0-9]+ passed, [0-9]+ failed$' | tail -n 1)
+  if [ -z "$line" ]; then
+    echo "run-tests: $1 printed no closing line (exit $rc): counted as one failure"
+    failed=$((failed + 1)); return
+  fi
+  passed=$((passed + ${line%% passed*}))
+  local f=${line#*, }; f=${f%% failed}
+  failed=$((failed + f))
+  if [ $rc -ne 0 ] && [ "$f" -eq 0 ]; then failed=$((failed + 1)); fi
+}
+suite "measurement code" meas-test count
+suite "logic bench" logic-test count
+suite "d_cosim smoke deck" cosim-smoke one
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -36,7 +36,42 @@ the C++ model; layout: an extracted netlist) and the run that made it. No block 
 here is from a layout. ngspice's devices are silent in transient: nothing below is a random-jitter or
 phase-noise figure.
 
-RESULTS_TABLE
+Figures of the whole-loop bench come from `signoff run signoff/kiloclock.toml` (CI), bench loop
+(benches/loop/run.sh), the same as `make loop CORNER=...`; block figures from the block benches run by hand
+(`make osc`, `make pump`, `make dac`, `make div`), named in the last column. "open" rows stand in
+signoff/pending with their reason.
+
+| specification row | limit | figure | from | run |
+|---|---|---|---|---|
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift 0.5 ps, 18 ppm, worst pe 155 ps) | schematic | bench loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ff 1, **ss 0 (open)**: drift 5.6 ps against 5 ps, still settling | schematic | bench loop, tt ss ff |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 8.2, ss 12.7, ff 17.4 ps | schematic | bench loop, tt ss ff |
+| spe_pump: 3 sigma of pump mismatch as phase offset | <= 25 ps | open: no mismatch bench yet (offset without mismatch -0.33 ps at tt) | schematic | make pump |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | open: needs spe_pump | | |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 0.58 mW | schematic | bench loop, ff |
+| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 0.364 / 0.027 / 0.036 / 0.137 / 0.018 mW | schematic | bench loop, ff |
+| power_logic (stretch) | <= 0.2 mW | open: logic not through the flow yet | | |
+| goal power_total_mw | <= 8 mW | open: needs power_logic | | |
+| range_low / range_high: band 0 lowest, band 15 highest | <= 3.2 / >= 4.8 GHz | open (no sign-off bench): 1.66 / 7.66 tt, 2.91 / 10.47 ff, 0.98 / 5.41 ss | schematic | make osc, by hand |
+| band_overlap: worst adjacent pair | >= 5% | open (no sign-off bench): 21.7% tt, 25.0% ff, ss not measured | schematic | make osc, by hand |
+| duty_low / duty_high at 4.8 GHz, 3 sigma mismatch | 46 / 54% | open: no mismatch bench (49.3% at 4.76 GHz tt without mismatch) | schematic | make osc, by hand |
+| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | open: the model is not built | | |
+| cancellation gain after calibration | >= 6 dB | open: the model is not built | | |
+| lock_time with calibration settled / cal_error | <= 20 us / <= 2% | open: model, sequencer and calibration not built | | |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | not built | | |
+| model_agreement, 20 ps phase step | <= 20% | open: the model is not built | | |
+| logic_failures / logic_calfail | 0 / 1 | open: the logic bench around the model is not built | | |
+| flow_violations / slack_slow / slack_fast | 0 / >= 0 / >= 0 ns | open: the flow script is not built | | |
+
+Power at tt, for reference (bench loop, tt): 0.43 mW in all (ring 0.224, divider 0.024, buffer 0.031, pump, DAC
+and bias 0.130, PFD and comparator 0.017 mW).
+
+![lock transient at tt](docs/plots/lock_transient_tt.png)
+
+The plot (scripts/plots.sh, from the run folder of `make loop CORNER=tt`) shows the phase error at each
+reference edge, which carries the modulator's pattern (+-1 VCO period, its charge cancelled by the DAC),
+and the two filter halves.
+
 
 ## Use
 

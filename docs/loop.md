@@ -65,4 +65,23 @@ LSB charge 0.382/0.391 fC against the ideal 0.387 fC: a gain error of -1.3%/+0.9
 
 ## The whole loop
 
-LOOP_RESULTS
+Runs: `make loop CORNER=tt|ss|ff` (benches/loop/run.sh, 40 reference cycles from the first reference edge,
+figures over the last 20), all blocks as transistors, the logic co-simulated. Schematic, noiseless.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, preset V0 (half a lowered for the reset cycles) | 11, 0.35109 V (0.35038) | 14, 0.35836 V (0.35776) | 4, 0.35113 V (0.35024) |
+| locked | 1 | 0 | 1 |
+| mean phase error over the last 20 cycles | +8.2 ps | -12.7 ps | +17.4 ps |
+| drift between the halves of the window (limit 5 ps) | 0.5 ps | 5.6 ps | -4.2 ps |
+| mean divider frequency error over 20 periods (limit 200 ppm) | 18 ppm | 137 ppm | -93 ppm |
+| largest phase error (the modulator's pattern, +-1 VCO period) | 155 ps | 164 ps | 166 ps |
+| five-cycle means of the phase error, cycles 0-39 | 111, -5, 0, 5, 7, 8, 8, 8 | 121, -8, -19, -20, -18, -15, -12, -9 | 105, 3, 15, 20, 21, 19, 17, 15 |
+| power: ring / divider / buffer / pump, DAC, bias / PFD, comparator (mW) | 0.224 / 0.024 / 0.031 / 0.130 / 0.017 | 0.144 / 0.022 / 0.028 / 0.125 / 0.016 | 0.364 / 0.027 / 0.036 / 0.137 / 0.018 |
+
+The first five-cycle mean holds the three reset cycles (313, 215, 117 ps late by design, see the bench). At tt the
+loop has settled by cycle 25. At ss and ff a slow tail of the loop's zero (R C1 = 127 ns) is still running at
+the end of the 40 cycles, 20 ps at its largest; at ss it keeps the drift just over the lock criterion's 5 ps, so
+lock at every corner stays open. Wall time: 28 to 30 minutes a corner on one thread each, three corners at
+once on this machine.
+
