@@ -68,6 +68,10 @@ and bias 0.130, PFD and comparator 0.017 mW).
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
+CI's run of `signoff run signoff/kiloclock.toml` on a clean clone ends SIGNOFF OPEN: lock_typical, spe_loop
+and power_analog met; everything else is in signoff/pending. The behavioural loop (`make loop-behavioural`,
+not signed off) locks at tt with a mean phase error of -2.3 ps.
+
 The plot (scripts/plots.sh, from the run folder of `make loop CORNER=tt`) shows the phase error at each
 reference edge, which carries the modulator's pattern (+-1 VCO period, its charge cancelled by the DAC),
 and the two filter halves.

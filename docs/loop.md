@@ -85,3 +85,11 @@ the end of the 40 cycles, 20 ps at its largest; at ss it keeps the drift just ov
 lock at every corner stays open. Wall time: 28 to 30 minutes a corner on one thread each, three corners at
 once on this machine.
 
+The behavioural loop (`make loop-behavioural`: ideal ring, PFD, pump, DAC, bias, comparator and buffer from
+circuits/behavioural/, the transistor divider and the filter; a development aid, never signed off) locks at tt:
+mean phase error -2.3 ps, drift 2.4 ps, 58 ppm, over the same window (run at the end of this issue, 11 minutes).
+
+Figures confirmed by the CI run of the final commit (`signoff run signoff/kiloclock.toml`, on a clean clone):
+SIGNOFF OPEN with lock_typical, spe_loop and power_analog met; worst spe_loop 17.4 ps (ff), power at ff
+0.582 mW, lock_corners 0 at ss; the same figures as the runs above, to the last digit. CI took 1914 s.
+
