@@ -41,6 +41,7 @@ $(LOGIC_BUILD)/kc_logic.so: $(LOGIC_SV) $(LOGIC_MK)
 	cp $(LOGIC_BUILD)/vl/kc_logic.so $@
 
 LOGIC_TB := $(LOGIC_BUILD)/test/tb_kc_logic
+LOGIC_CASES := $(LOGIC_ROOT)/tests/cases/logic/cases.txt
 
 $(LOGIC_TB): $(LOGIC_SV) $(LOGIC_ROOT)/tests/logic/tb_kc_logic.cpp $(LOGIC_ROOT)/tests/logic/checker.h
 	mkdir -p $(LOGIC_BUILD)/test
@@ -49,10 +50,10 @@ $(LOGIC_TB): $(LOGIC_SV) $(LOGIC_ROOT)/tests/logic/tb_kc_logic.cpp $(LOGIC_ROOT)
 	    > $(LOGIC_BUILD)/test/build.log 2>&1 || { tail -30 $(LOGIC_BUILD)/test/build.log; exit 1; }
 
 logic-test: $(LOGIC_TB)
-	$(LOGIC_TB) $(LOGIC_ROOT)/tests/cases/logic/cases.txt $(LOGIC_BUILD)/test/mseq_frac26214.txt
+	$(LOGIC_TB) $(LOGIC_CASES) $(LOGIC_BUILD)/test/mseq_frac26214.txt
 
-$(LOGIC_BUILD)/test/mseq_frac26214.txt: $(LOGIC_TB) $(LOGIC_ROOT)/tests/cases/logic/cases.txt
-	$(LOGIC_TB) $(LOGIC_ROOT)/tests/cases/logic/cases.txt $@ > $(LOGIC_BUILD)/test/run.log
+$(LOGIC_BUILD)/test/mseq_frac26214.txt: $(LOGIC_TB) $(LOGIC_CASES)
+	$(LOGIC_TB) $(LOGIC_CASES) $@ > $(LOGIC_BUILD)/test/run.log
 
 cosim-smoke: $(LOGIC_BUILD)/kc_logic.so $(LOGIC_BUILD)/test/mseq_frac26214.txt
 	$(LOGIC_ROOT)/benches/cosim/run.sh $(LOGIC_BUILD)/kc_logic.so $(LOGIC_BUILD)/test/mseq_frac26214.txt

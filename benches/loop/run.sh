@@ -88,6 +88,8 @@ case $corner in
 esac
 [ -z "${KC_BAND:-}" ] || band=$KC_BAND
 nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz
+pe0=20e-12                           # the phase error the loop starts from (divider late), at R3
+icp=100e-6                           # the pump's design current (kc_cp), for the reset cycles' charge
 fref=250e6
 ftarget=$(awk -v n=$nint -v f=$frac -v r=$fref 'BEGIN { printf "%.9e", (n + f / 65536) * r }')
 bit() { echo $(( ($1 >> $2) & 1 )); }
@@ -129,9 +131,9 @@ logic_block() {  # logic_block RST_SOURCE CMP_NODE
 }
 
 # ---- step 1: open-loop preset runs
-prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vcb = VC, vca = VC - dva (0 but for the last
-            # two runs), the logic held in reset (m = nint,
-            # the preset band): freq_ghz (and the times of R0 and R3)
+prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vcb = VC and vca = VC - dva (dva is 0 but
+            # for the last two runs), the logic held in reset (m = nint, the preset band); writes pre_NAME.txt
+            # (v(op), v(divo); every vector with snap) and, but for snap, freq_ghz in pre_NAME.fig
   local name=$1 vc=$2 vca
   vca=$(awk -v v=$2 -v d=$dva 'BEGIN { printf "%.6f", v - d }')
   {
@@ -173,8 +175,7 @@ edge_after() {  # edge_after WAVE TIME N: the time of the Nth rising edge of div
 figure() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
 
 dva=0
-# Secant search on 9 ns runs until the ring is within 200 ppm of 4.1 GHz (at most five runs), then one
-# 21 ns run at that voltage for the time of R3.
+# Secant search on 9 ns runs until the ring is within 200 ppm of 4.1 GHz (at most five runs).
 prerun a "$va" 9n; fa=$(figure freq_ghz pre_a.fig)
 prerun b "$vb" 9n; fb=$(figure freq_ghz pre_b.fig)
 log="f($va) = $fa GHz, f($vb) = $fb GHz"
@@ -194,15 +195,15 @@ done
 # m = nint), must begin three regular intervals of nint VCO periods; the snapshot is taken 1.5 ns after Rs
 # (divo low) by a second run that stops there. In the loop, time 0 is the snapshot's instant.
 # The three reset cycles R0..R2 (m = nint, no cancellation yet) meet their reference edges late by 20 ps +
-# (3 - k) (x) Tvco: the pump puts Icp (3 * 20 ps + 6 x Tvco) into half a (csel = 1 in reset) before the first
+# (3 - k) (x) Tvco: the pump puts Icp (3 pe0 + 6 x Tvco) into half a (csel = 1 in reset) before the first
 # modulated edge. Half a starts that much lower, dva = Q / (C1h + C2h), so that after those pulses both halves
 # stand at V0 and the loop starts with the 20 ps phase error alone (docs/failures/loop-slow-start-tail.md).
 c1h=$(sed -n 's/^C1a za vss {\([0-9.]*\)p\*cspread}$/\1/p' "$root/circuits/kc_lf.sp")
 c2h=$(sed -n 's/^C2a lfa vss {\([0-9.]*\)p\*cspread}$/\1/p' "$root/circuits/kc_lf.sp")
 cspread=$(sed -n 's/^\.param cspread=\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
 [ -n "$c1h" ] && [ -n "$c2h" ] && [ -n "$cspread" ] || fail "cannot read C1h, C2h (circuits/kc_lf.sp) or cspread (header)"
-dva=$(awk -v f=$f0 -v x=$frac -v c1=$c1h -v c2=$c2h -v cs=$cspread 'BEGIN {
-  q = 100e-6 * (3 * 20e-12 + 6 * (x / 65536) / (f * 1e9)); printf "%.6f", q / ((c1 + c2) * 1e-12 * cs) }')
+dva=$(awk -v f=$f0 -v x=$frac -v c1=$c1h -v c2=$c2h -v cs=$cspread -v i=$icp -v p=$pe0 'BEGIN {
+  q = i * (3 * p + 6 * (x / 65536) / (f * 1e9)); printf "%.6f", q / ((c1 + c2) * 1e-12 * cs) }')
 prerun r3 "$v0" 26n; fc=$(figure freq_ghz pre_r3.fig)
 rs=$(edge_after pre_r3.txt 5e-9 1); r1=$(edge_after pre_r3.txt 5e-9 2); r4=$(edge_after pre_r3.txt 5e-9 5)
 [ -n "$rs" ] && [ -n "$r1" ] && [ -n "$r4" ] || fail "fewer than five divider edges after 5 ns in the preset run"
@@ -224,12 +225,12 @@ t3=$(awk -v a=$r4 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')     # R3 in the 
 echo "preset: band $band, $log; V0 = $v0 V (half a $v0a V), f(V0) = $fc GHz; snapshot at $tsnap s of the preset run; loop divider edges R0 at $t0 s, R3 at $t3 s" > preset.txt
 
 # ---- step 2: the loop
-# The logic's reset lifts 300 ps before R0 (after the divider's power-up glitches, with divo low). The
-# reference edge that meets R3 (the first modulated divider edge) comes 20 ps before it; three reference
+# The logic's reset lifts 300 ps before R0 (divo is low from the snapshot until R0). The reference edge
+# that meets R3 (the first modulated divider edge) comes pe0 = 20 ps before it; three reference
 # edges come before that one, meeting R0..R2 (m = nint, no cancellation yet), and none before those: the
 # reference is held low until a quarter period before its first edge.
-trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')     # divo is low from the snapshot until R0
-tref1=$(awk -v t=$t3 'BEGIN { printf "%.6e", t - 20e-12 - 3 * 4e-9 }')
+trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')
+tref1=$(awk -v t=$t3 -v p=$pe0 'BEGIN { printf "%.6e", t - p - 3 * 4e-9 }')
 awk -v r=$trst -v t=$tref1 'BEGIN { exit !(r > 0.3e-9 && t - 1e-9 > 0.1e-9) }' \
   || fail "no room for the reset and three reference edges before R3 (R0 $t0 s, R3 $t3 s)"
 tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e-9 }')
@@ -253,7 +254,7 @@ tstop=$(awk -v t=$tref1 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 + 0.5e
     echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
   done
   logic_block "PWL(0 0 $trst 0 {$trst + 10p} {vdd})" q
-  echo "* preset filter: both halves and their taps at V0"
+  echo "* preset filter: half b and its tap at V0, half a and its tap lower by dva (the reset cycles' charge)"
   echo ".ic v(xa.lfa)=$v0a v(xa.lfb)=$v0 v(xa.xlf.za)=$v0a v(xa.xlf.zb)=$v0 v(xa.cala)=$v0a v(xa.calb)=$v0"
   echo "* the snapshot of ring, buffer and divider, and the PFD's flip-flops in reset"
   echo ".ic $snap_ic"
@@ -274,7 +275,7 @@ ngspice -b loop.sp > loop.log 2>&1 || fail "ngspice failed on loop.sp (see $dir/
 if grep -Eiq 'aborted|timestep too small|^error' loop.log; then fail "ngspice aborted loop.sp (see $dir/loop.log)"; fi
 
 # ---- step 3: figures
-"$kcmeas" loop --wave loop.txt --ref 'v(ref)' --div 'v(divo)' --vth "$(awk -v v=$vdd 'BEGIN{print v/2}')" \
+"$kcmeas" loop --wave loop.txt --ref 'v(ref)' --div 'v(divo)' --vth "$vth" \
   --fref $fref --nfrac "$(awk -v n=$nint -v f=$frac 'BEGIN{printf "%.9f", n + f / 65536}')" --window 20 --vdd "$vdd" \
   --supply ring='i(vs_ring)' --supply divider='i(vs_div)' --supply buffer='i(vs_buf)' \
   --supply pump_dac_bias='i(vs_cp)' --supply pfd_comparator='i(vs_pfd)' --series phase.csv > figures.txt \
