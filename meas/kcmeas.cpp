@@ -21,14 +21,15 @@
 #include <string>
 #include <vector>
 
+#include "cli.h"
 #include "figures.h"
 #include "wave.h"
 
 namespace {
 
-struct Usage : std::runtime_error {
-  using std::runtime_error::runtime_error;
-};
+using kc::Opts;
+using kc::Usage;
+using kc::parse_opts;
 
 const char* kUsage =
     "usage:\n"
@@ -41,51 +42,6 @@ const char* kUsage =
     "  kcmeas intervals --wave F --expect 16,17,15,... [--clk v(ckp)] [--div v(divo)]\n"
     "              [--vth 0.35] [--hyst V] [--skip 0]\n"
     "  kcmeas charge --wave F --current COLUMN --t0 S --period S --periods N\n";
-
-// Options of one subcommand: each known option once, except those in `multi`.
-struct Opts {
-  std::map<std::string, std::string> one;
-  std::map<std::string, std::vector<std::string>> many;
-  bool has(const std::string& k) const { return one.count(k) != 0; }
-  std::string str(const std::string& k, const std::string& def, bool required = false) const {
-    auto it = one.find(k);
-    if (it != one.end()) return it->second;
-    if (required) throw Usage("missing --" + k);
-    return def;
-  }
-  double num(const std::string& k, double def, bool required = false) const {
-    if (!has(k)) {
-      if (required) throw Usage("missing --" + k);
-      return def;
-    }
-    return kc::parse_number(one.at(k), "--" + k);
-  }
-  int integer(const std::string& k, int def, bool required = false) const {
-    const double x = num(k, def, required);
-    if (x != static_cast<double>(static_cast<int>(x))) throw Usage("--" + k + " must be an integer");
-    return static_cast<int>(x);
-  }
-};
-
-Opts parse_opts(int argc, char** argv, const std::vector<std::string>& known,
-                const std::vector<std::string>& multi) {
-  Opts o;
-  for (int i = 2; i < argc; i += 2) {
-    const std::string a = argv[i];
-    if (a.rfind("--", 0) != 0) throw Usage("unexpected argument '" + a + "'");
-    const std::string k = a.substr(2);
-    bool ok = false, rep = false;
-    for (const auto& n : known) ok = ok || n == k;
-    for (const auto& n : multi) rep = rep || n == k;
-    if (!ok && !rep) throw Usage("unknown option --" + k);
-    if (i + 1 >= argc) throw Usage("--" + k + " needs a value");
-    if (rep)
-      o.many[k].push_back(argv[i + 1]);
-    else if (!o.one.emplace(k, argv[i + 1]).second)
-      throw Usage("--" + k + " given twice");
-  }
-  return o;
-}
 
 void print(const kc::Figures& f) {
   for (const auto& x : f) std::printf("%s = %.10g\n", x.name.c_str(), x.value);
@@ -185,6 +141,13 @@ kc::Figures run_charge(int argc, char** argv) {
 
 }  // namespace
 
+// The usage text: the first subcommands' lines, then each registered subcommand's.
+std::string usage_text() {
+  std::string u = kUsage;
+  for (const auto& s : kc::subcommands()) u += "  kcmeas " + s.second.usage + "\n";
+  return u;
+}
+
 int main(int argc, char** argv) {
   try {
     if (argc < 2) throw Usage("no subcommand");
@@ -202,15 +165,17 @@ int main(int argc, char** argv) {
       f = run_intervals(argc, argv);
     else if (cmd == "charge")
       f = run_charge(argc, argv);
+    else if (kc::subcommands().count(cmd))
+      f = kc::subcommands().at(cmd).run(argc, argv);
     else if (cmd == "-h" || cmd == "--help" || cmd == "help") {
-      std::fputs(kUsage, stdout);
+      std::fputs(usage_text().c_str(), stdout);
       return 0;
     } else
       throw Usage("unknown subcommand '" + cmd + "'");
     print(f);
     return 0;
   } catch (const Usage& e) {
-    std::fprintf(stderr, "kcmeas: %s\n%s", e.what(), kUsage);
+    std::fprintf(stderr, "kcmeas: %s\n%s", e.what(), usage_text().c_str());
     return 2;
   } catch (const std::exception& e) {
     std::fprintf(stderr, "kcmeas: error: %s\n", e.what());
