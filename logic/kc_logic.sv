@@ -1,88 +1,126 @@
-// kc_logic: top of the kiloclock-fracn logic, modulator path (this issue).
+// kc_logic: top of the kiloclock-fracn logic: registers, start-up sequencer, band search, lock
+// detector, gain calibration and the modulator path (MASH 1-1 and dithered requantizer).
 //
 // One input vector and one output vector, because ngspice's d_cosim (through vlnggen) flattens
-// ports in an order of its own; see logic/README.md for the bit map and the d_cosim bit order.
-//   din[0]      clk        divider output divo; every flop runs on its FALLING edge
-//   din[1]      rst_n      asynchronous active-low reset (released through a 2-flop synchroniser)
-//   din[2]      cmp_q      clocked comparator output (registered, unused in this issue)
-//   din[6:3]    band_preset
-//   din[11:7]   trim_preset
-//   din[16:12]  nint       integer part of the divide value (1..29, so that nint-1..nint+2 fits)
-//   din[32:17]  frac       fraction word, x = frac / 65536
-//   din[33]     cancel_en  1: DAC cancels the quantization error; 0: d = 0
-//   dout[4:0]   m          divide value for the divider (captured on divo's rising edge)
-//   dout[10:5]  d          DAC magnitude
-//   dout[11]    sgn        1: DAC sinks (E > 0, late divider edge)
-//   dout[12]    csel       1: E >= 0, pump and DAC into filter half a
-//   dout[13]    cselb      !csel
-//   dout[17:14] band       band_preset, passed through
-//   dout[22:18] trim       trim_preset, passed through
-// Timing: the divider captures m on divo's rising edge k; m sets the length N_k of the interval
-// from edge k to k+1. After the falling edge that follows edge k the logic presents
-// m = N_{k+1} = nint + y and the DAC code, sgn and csel for edge k+1, computed from
-// E[k+1] = sum over j <= k of (N_j - nint - x). All outputs change only just after a falling edge.
-// m is the registered MASH output y_q added to the static configuration input nint (so that
-// m = nint holds at once while reset is low, before any clock edge); the adder output settles
-// right after the falling edge, far from the next rising edge.
-// Reset: rst_n low clears the synchroniser at once (asynchronously); accumulators, E, LFSR go to
-// fixed states, y_q = 0 (m = nint), d = 0. After rst_n rises, the internal reset lifts with the
-// second falling edge, and the third falling edge takes the first MASH step: counting R0 as the
-// first rising edge after rst_n rises, R0..R2 carry m = nint, d = 0; R3 is modulated edge 0
-// (E[0] = 0). band and trim are the static presets passed straight through (this issue has no band
-// search or calibration), so they hold from power-up and through reset.
+// ports in an order of its own; logic/README.md has the bit map, the d_cosim bit order (MSB first),
+// the clock domains and every crossing.
+//   din[0] divo (clk_div)   din[1] ref (clk_ref)   din[2] rst_n (power-on reset, asynchronous, low)
+//   din[3] pll_en (asynchronous, synchronised in each domain)   din[4] cmp_q (comparator, clocked
+//   by ref, evaluates on ref's falling edge)   din[5] cfg_clk   din[6] cfg_we   din[9:7] cfg_addr
+//   din[25:10] cfg_wdata
+//   dout[4:0] m  [10:5] d  [11] sgn  [12] csel  [13] cselb  [17:14] band  [22:18] trim  [23] eq
+//   [24] eqb  [25] hold  [26] holdb  [31:27] os  [32] oss  [33] lock  [34] cal_done  [35] cal_fail
+//   [36] cfg_err  [37] lol  [41:38] state
+// Clock domains: divider (divo, falling edges: modulator, requantizer, m, divider monitor),
+// reference (ref, falling edges: sequencer, band search, lock detector, calibration; cmp_q sampled
+// on ref's rising edge), configuration (cfg_clk, rising edges: registers).
+// Modulator timing contract (unchanged from the modulator-only logic, with pll_en in the place of
+// the old rst_n): counting R0 as the first rising divo edge after pll_en rises, R0..R2 carry
+// m = nint and d = 0; R3 is modulated edge 0 (E[0] = 0). While pll_en = 0 (or cfg_err): m = nint
+// (clamped to 12..19), d = 0, sgn = 0, csel = 1.
 module kc_logic (
-    input  wire [33:0] din,
-    output wire [22:0] dout
+    input  wire [25:0] din,
+    output wire [41:0] dout
 );
-    wire        clk         = din[0];
-    wire        rst_n       = din[1];
-    wire        cmp_q       = din[2];
-    wire [3:0]  band_preset = din[6:3];
-    wire [4:0]  trim_preset = din[11:7];
-    wire [4:0]  nint        = din[16:12];
-    wire [15:0] frac        = din[32:17];
-    wire        cancel_en   = din[33];
+    wire        clk_div   = din[0];
+    wire        clk_ref   = din[1];
+    wire        rst_n     = din[2];
+    wire        pll_en    = din[3];
+    wire        cmp_q     = din[4];
+    wire        cfg_clk   = din[5];
+    wire        cfg_we    = din[6];
+    wire [2:0]  cfg_addr  = din[9:7];
+    wire [15:0] cfg_wdata = din[25:10];
 
-    // Reset synchroniser: asserts asynchronously, releases on the falling edge.
-    logic [1:0] rsync;
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) rsync <= 2'b00;
-        else        rsync <= {rsync[0], 1'b1};
-    end
-    wire rst_int_n = rsync[1];
+    // ---------------- registers (cfg_clk domain) ----------------
+    logic [15:0] frac;
+    logic [4:0]  nint_c;
+    logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en;
+    logic [3:0]  band_ovr;
+    logic [4:0]  trim_ovr;
+    logic [5:0]  os_ovr;
+    logic [3:0]  settle_lg, bwin_lg, bwait_lg, lockk_lg, lolwin_lg, lol_bad, oslen_lg, dump_lg;
+    logic [3:0]  win0_lg, wint_lg, fail_n, close_lg;
+    logic [2:0]  step0_lg;
+    logic        os_refresh, maj3, cfg_err;
 
-    // Comparator sample (for the gain calibration of a later issue).
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic cmp_r;  // kept for the gain calibration; synthesis removes it until then
-    /* verilator lint_on UNUSEDSIGNAL */
-    always_ff @(negedge clk or negedge rst_int_n) begin
-        if (!rst_int_n) cmp_r <= 1'b0;
-        else            cmp_r <= cmp_q;
-    end
+    kc_regs u_regs (
+        .cfg_clk    (cfg_clk),
+        .rst_n      (rst_n),
+        .pll_en     (pll_en),
+        .we         (cfg_we),
+        .addr       (cfg_addr),
+        .wdata      (cfg_wdata),
+        .frac       (frac),
+        .nint_c     (nint_c),
+        .cancel_en  (cancel_en),
+        .cal_en     (cal_en),
+        .manual     (manual),
+        .band_ovr_en(band_ovr_en),
+        .trim_ovr_en(trim_ovr_en),
+        .os_ovr_en  (os_ovr_en),
+        .band_ovr   (band_ovr),
+        .trim_ovr   (trim_ovr),
+        .os_ovr     (os_ovr),
+        .settle_lg  (settle_lg),
+        .bwin_lg    (bwin_lg),
+        .bwait_lg   (bwait_lg),
+        .lockk_lg   (lockk_lg),
+        .lolwin_lg  (lolwin_lg),
+        .lol_bad    (lol_bad),
+        .oslen_lg   (oslen_lg),
+        .dump_lg    (dump_lg),
+        .win0_lg    (win0_lg),
+        .wint_lg    (wint_lg),
+        .fail_n     (fail_n),
+        .os_refresh (os_refresh),
+        .maj3       (maj3),
+        .close_lg   (close_lg),
+        .step0_lg   (step0_lg),
+        .cfg_err    (cfg_err)
+    );
 
-    // Modulator.
+    // ---------------- reset synchronisers ----------------
+    // Each domain is cleared at once (asynchronously) by rst_n = 0 or pll_en = 0, and leaves reset
+    // at the second active edge of its own clock after both are 1, provided the configuration is
+    // good (cfg_err = 0: quasi-static, ordered by the same synchroniser).
+    wire en_n = rst_n & pll_en;
+    logic div_rst_n, ref_rst_n;
+    kc_sync #(.W(1), .FALL(1'b1)) u_div_rsync (
+        .clk  (clk_div),
+        .rst_n(en_n),
+        .d    (~cfg_err),
+        .q    (div_rst_n)
+    );
+    kc_sync #(.W(1), .FALL(1'b1)) u_ref_rsync (
+        .clk  (clk_ref),
+        .rst_n(en_n),
+        .d    (~cfg_err),
+        .q    (ref_rst_n)
+    );
+
+    // ---------------- divider domain: modulator path ----------------
     logic signed [2:0]  y_nx;
     logic signed [16:0] e_nx;
     kc_mash11 u_mash (
-        .clk  (clk),
-        .rst_n(rst_int_n),
+        .clk  (clk_div),
+        .rst_n(div_rst_n),
         .x    (frac),
         .y_nx (y_nx),
         .e_nx (e_nx)
     );
 
     logic signed [2:0] y_q;
-    always_ff @(negedge clk or negedge rst_int_n) begin
-        if (!rst_int_n) y_q <= 3'sd0;
+    always_ff @(negedge clk_div or negedge div_rst_n) begin
+        if (!div_rst_n) y_q <= 3'sd0;
         else            y_q <= y_nx;
     end
 
-    // DAC code for the same edge.
     logic [5:0] d;
     logic       sgn, csel, cselb;
     kc_requant u_rq (
-        .clk      (clk),
-        .rst_n    (rst_int_n),
+        .clk      (clk_div),
+        .rst_n    (div_rst_n),
         .e        (e_nx),
         .cancel_en(cancel_en),
         .d        (d),
@@ -91,14 +129,141 @@ module kc_logic (
         .cselb    (cselb)
     );
 
-    // Band and trim: the static presets, passed straight through, so the ring and the DAC hold their
-    // preset codes from power-up, before the divider gives its first edge (a registered copy gave the ring
-    // band 0 until the first falling edge of divo: docs/failures/logic-band-late-at-power-up.md). The band
-    // search and the gain calibration (next issue) take these outputs over.
-    wire [3:0] band = band_preset;
-    wire [4:0] trim = trim_preset;
+    // m: the registered MASH output added to the static nint (m = nint at once while in reset).
+    wire [4:0] m = nint_c + {{2{y_q[2]}}, y_q};
 
-    wire [4:0] m = nint + {{2{y_q[2]}}, y_q};
+    // ---------------- divider domain: monitor for the reference domain ----------------
+    logic [15:0] div_gray;
+    logic        div_ph;
+    kc_divmon u_divmon (
+        .clk   (clk_div),
+        .rst_n (div_rst_n),
+        .ref_in(clk_ref),
+        .gray  (div_gray),
+        .ph_ok (div_ph)
+    );
 
-    assign dout = {trim, band, cselb, csel, sgn, d, m};
+    // ---------------- crossings into the reference domain ----------------
+    logic [15:0] gray_s;
+    logic        ph_s;
+    kc_sync #(.W(16), .FALL(1'b1)) u_gray_sync (
+        .clk  (clk_ref),
+        .rst_n(ref_rst_n),
+        .d    (div_gray),
+        .q    (gray_s)
+    );
+    kc_sync #(.W(1), .FALL(1'b1)) u_ph_sync (
+        .clk  (clk_ref),
+        .rst_n(ref_rst_n),
+        .d    (div_ph),
+        .q    (ph_s)
+    );
+    // Gray to binary (combinational, in the reference domain, from the synchronised flops).
+    function automatic logic [15:0] gray2bin(input logic [15:0] g);
+        logic [15:0] b;
+        b[15] = g[15];
+        for (int i = 14; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+        return b;
+    endfunction
+    wire [15:0] div_cnt = gray2bin(gray_s);
+
+    // ---------------- reference domain ----------------
+    wire cal_on = cal_en & ~trim_ovr_en & ~manual;
+
+    logic [3:0] state;
+    logic       hold, band_run, ld_clr, cal_run, lock, lol;
+    logic       band_done, band_act, ld_lock, ld_loss;
+    logic [3:0] band_s;
+    logic [1:0] cal_phase;
+    logic [4:0] trim_c;
+    logic [5:0] os_c;
+    logic       eq_c, cal_act, os_act, cal_done, cal_fail;
+
+    kc_seq u_seq (
+        .clk        (clk_ref),
+        .rst_n      (ref_rst_n),
+        .manual     (manual),
+        .band_ovr_en(band_ovr_en),
+        .cal_on     (cal_on),
+        .settle_lg  (settle_lg),
+        .close_lg   (close_lg),
+        .band_done  (band_done),
+        .ld_lock    (ld_lock),
+        .ld_loss    (ld_loss),
+        .cal_phase  (cal_phase),
+        .state      (state),
+        .hold       (hold),
+        .band_run   (band_run),
+        .ld_clr     (ld_clr),
+        .cal_run    (cal_run),
+        .lock       (lock),
+        .lol        (lol)
+    );
+
+    kc_band u_band (
+        .clk     (clk_ref),
+        .rst_n   (ref_rst_n),
+        .run     (band_run),
+        .cnt     (div_cnt),
+        .bwin_lg (bwin_lg),
+        .bwait_lg(bwait_lg),
+        .band    (band_s),
+        .band_act(band_act),
+        .done    (band_done)
+    );
+
+    kc_lockdet u_ld (
+        .clk      (clk_ref),
+        .rst_n    (ref_rst_n),
+        .clr      (ld_clr),
+        .cnt      (div_cnt),
+        .ph_ok    (ph_s),
+        .lockk_lg (lockk_lg),
+        .lolwin_lg(lolwin_lg),
+        .lol_bad  (lol_bad),
+        .lock     (ld_lock),
+        .loss     (ld_loss)
+    );
+
+    kc_gaincal u_cal (
+        .clk       (clk_ref),
+        .rst_n     (ref_rst_n),
+        .run       (cal_run),
+        .cmp_q     (cmp_q),
+        .os_skip   (os_ovr_en),
+        .trim_init (trim_ovr),
+        .os_init   (os_ovr),
+        .oslen_lg  (oslen_lg),
+        .dump_lg   (dump_lg),
+        .win0_lg   (win0_lg),
+        .wint_lg   (wint_lg),
+        .fail_n    (fail_n),
+        .step0_lg  (step0_lg),
+        .os_refresh(os_refresh),
+        .maj3      (maj3),
+        .trim      (trim_c),
+        .os_code   (os_c),
+        .eq        (eq_c),
+        .cal_act   (cal_act),
+        .os_act    (os_act),
+        .phase     (cal_phase),
+        .cal_done  (cal_done),
+        .cal_fail  (cal_fail)
+    );
+
+    // ---------------- output selection ----------------
+    // Overrides and manual mode take the register values at once (also while pll_en = 0, so the
+    // ring holds its band from the first register write); a search or calibration result replaces
+    // them only once that block has started (band_act, cal_act, os_act: cleared with pll_en).
+    wire [3:0] band = (manual | band_ovr_en | ~band_act) ? band_ovr : band_s;
+    wire [4:0] trim = (~cal_on | ~cal_act) ? trim_ovr : trim_c;
+    wire [5:0] os_t = (manual | os_ovr_en | ~os_act) ? os_ovr : os_c;
+    // Signed 6-bit offset code to sign-magnitude: oss = 1 for a positive code; -32 acts as -31.
+    wire [4:0] os_neg = 5'd0 - os_t[4:0];
+    wire [4:0] os  = os_t[5] ? ((os_t == 6'b100000) ? 5'd31 : os_neg) : os_t[4:0];
+    wire       oss = ~os_t[5] & (os_t != 6'd0);
+    wire       eq  = eq_c & ~manual;
+
+    assign dout = {state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
+                   trim, band, cselb, csel, sgn, d, m};
 endmodule

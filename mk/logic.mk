@@ -1,49 +1,91 @@
-# mk/logic.mk: the modulator-path logic (kiloclock-fracn).
-#   make -f mk/logic.mk logic        d_cosim library build/logic/kc_logic.so (through ngspice vlnggen)
-#   make -f mk/logic.mk logic-test   self-checking Verilator bench (tests/logic), prints "N passed, M failed"
-#   make -f mk/logic.mk cosim-smoke  ngspice deck benches/cosim: d_cosim runs the library, m/d vs the bench
-#   make -f mk/logic.mk logic-synth  yosys generic synthesis check (cell count in build/logic/yosys.log)
+# mk/logic.mk: the kiloclock-fracn logic (registers, sequencer, band search, lock detector, gain
+# calibration, modulator path).
+#   make logic            d_cosim library build/logic/kc_logic.so (through ngspice vlnggen)
+#   make logic-vl         Verilated C++ model of kc_logic for the C++ model (build/logic/vlcc/)
+#   make logic-test       self-checking Verilator bench (tests/logic), prints "N passed, M failed"
+#   make logic-path-test  builds the d_cosim library from a copy in a folder with capital letters
+#   make cosim-smoke      ngspice deck benches/cosim: d_cosim runs the library, m/d vs the bench
+#   make logic-synth      yosys synthesis check (read_slang; cell count; fails on error or latch)
 # Can be included from the top Makefile (paths are relative to this file's parent).
 
 LOGIC_MK    := $(abspath $(lastword $(MAKEFILE_LIST)))
 LOGIC_ROOT  := $(abspath $(dir $(LOGIC_MK))/..)
 LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
-LOGIC_SV    := $(LOGIC_ROOT)/logic/kc_mash11.sv $(LOGIC_ROOT)/logic/kc_requant.sv $(LOGIC_ROOT)/logic/kc_logic.sv
+# Every module but the top, then the top (kc_logic.sv) last.
+LOGIC_MODS  := kc_sync kc_regs kc_mash11 kc_requant kc_divmon kc_seq kc_band kc_lockdet kc_gaincal
+LOGIC_SV    := $(foreach m,$(LOGIC_MODS),$(LOGIC_ROOT)/logic/$(m).sv) $(LOGIC_ROOT)/logic/kc_logic.sv
 VERILATOR   ?= verilator
 NGSPICE     ?= ngspice
 YOSYS       ?= yosys
 NG_SCRIPTS  ?= /usr/local/share/ngspice/scripts
 
-.PHONY: logic logic-test cosim-smoke logic-synth
+.PHONY: logic logic-vl logic-test logic-path-test cosim-smoke logic-synth
 
 logic: $(LOGIC_BUILD)/kc_logic.so
 
-# vlnggen's shim (verilator_shim.cpp) packs each d_cosim input bit with an int "1 << bit":
-# for a port wider than 31 bits (din is 34) that shift overflows and din[33:31] land on the
-# wrong bits (docs/failures/vlnggen-shim-int-shift.md). We build with a copy of the shim whose
-# shifts are 64-bit; vlnggen finds it first through $sourcepath (set in the .spiceinit below).
-# vlnggen names the library after the first "*.v" argument, so kc_logic.sv is linked as
-# kc_logic.v (parsed as SystemVerilog by --default-language); the library is kc_logic.so.
-$(LOGIC_BUILD)/kc_logic.so: $(LOGIC_SV) $(LOGIC_MK)
-	rm -rf $(LOGIC_BUILD)/vl && mkdir -p $(LOGIC_BUILD)/vl/shim/ngspice
+# The d_cosim library, built by ngspice's vlnggen in folder $(1) from the sources in folder $(2).
+# vlnggen's shim (verilator_shim.cpp) packs each d_cosim bit with an int "1 << bit": for a port
+# wider than 31 bits (dout is 42) that shift overflows (docs/failures/vlnggen-shim-int-shift.md).
+# We build with a copy of the shim whose shifts are 64-bit; vlnggen finds it first through
+# $sourcepath, set in the build folder's .spiceinit. ngspice lowercases every word of
+# `set sourcepath = ( ... )`, so an absolute path with a capital letter would no longer name the
+# copy: the entry is "./shim", relative to the folder vlnggen runs in (all lowercase; vlnggen then
+# passes -I../shim to the compiler, relative to its object folder). The sources are linked into
+# the build folder and named relatively for the same reason. vlnggen names the library after the
+# first "*.v" argument, so kc_logic.sv is linked as kc_logic.v (parsed as SystemVerilog by
+# --default-language); the library is kc_logic.so. The log must show the copy was compiled.
+define logic_so_recipe
+	rm -rf $(1) && mkdir -p $(1)/shim/ngspice
 	sed -e 's/(1 << (msb - index))/((uint64_t)1 << (msb - index))/g' \
 	    -e 's/(1 << i)/((uint64_t)1 << i)/g' \
-	    $(NG_SCRIPTS)/src/verilator_shim.cpp > $(LOGIC_BUILD)/vl/shim/verilator_shim.cpp
-	! grep -n '(1 <<' $(LOGIC_BUILD)/vl/shim/verilator_shim.cpp
-	cp $(NG_SCRIPTS)/src/verilator_main.cpp $(LOGIC_BUILD)/vl/shim/
-	cp $(NG_SCRIPTS)/src/ngspice/*.h $(LOGIC_BUILD)/vl/shim/ngspice/
-	ln -sf $(LOGIC_ROOT)/logic/kc_logic.sv $(LOGIC_BUILD)/vl/kc_logic.v
-	printf 'set num_threads=1\nset sourcepath = ( %s $$sourcepath )\n' $(LOGIC_BUILD)/vl/shim > $(LOGIC_BUILD)/vl/.spiceinit
-	cd $(LOGIC_BUILD)/vl && $(NGSPICE) vlnggen -- --default-language 1800-2017 --top-module kc_logic \
-	    $(LOGIC_ROOT)/logic/kc_mash11.sv $(LOGIC_ROOT)/logic/kc_requant.sv kc_logic.v > vlnggen.log 2>&1
-	grep -q 'shim/verilator_shim.cpp' $(LOGIC_BUILD)/vl/vlnggen.log || { echo "vlnggen did not use the 64-bit shim"; exit 1; }
-	test -f $(LOGIC_BUILD)/vl/kc_logic.so || { tail -20 $(LOGIC_BUILD)/vl/vlnggen.log; exit 1; }
+	    $(NG_SCRIPTS)/src/verilator_shim.cpp > $(1)/shim/verilator_shim.cpp
+	! grep -n '(1 <<' $(1)/shim/verilator_shim.cpp
+	cp $(NG_SCRIPTS)/src/verilator_main.cpp $(1)/shim/
+	cp $(NG_SCRIPTS)/src/ngspice/*.h $(1)/shim/ngspice/
+	for m in $(LOGIC_MODS); do ln -sf $(2)/$$m.sv $(1)/$$m.sv; done
+	ln -sf $(2)/kc_logic.sv $(1)/kc_logic.v
+	printf 'set num_threads=1\nset sourcepath = ( ./shim $$sourcepath )\n' > $(1)/.spiceinit
+	cd $(1) && $(NGSPICE) vlnggen -- --default-language 1800-2017 --top-module kc_logic \
+	    kc_logic.v $(foreach m,$(LOGIC_MODS),$(m).sv) > vlnggen.log 2>&1
+	grep -q '\./shim/verilator_shim\.cpp' $(1)/vlnggen.log || { tail -20 $(1)/vlnggen.log; echo "vlnggen did not use the 64-bit shim"; exit 1; }
+	test -f $(1)/kc_logic.so || { tail -20 $(1)/vlnggen.log; echo "vlnggen made no kc_logic.so"; exit 1; }
+endef
+
+$(LOGIC_BUILD)/kc_logic.so: $(LOGIC_SV) $(LOGIC_MK)
+	$(call logic_so_recipe,$(LOGIC_BUILD)/vl,$(LOGIC_ROOT)/logic)
 	cp $(LOGIC_BUILD)/vl/kc_logic.so $@
+
+# The same recipe from a copy of the sources in a folder whose path has capital letters (the
+# failure of a checkout under such a path: the shim's entry in $sourcepath was lowercased).
+LOGIC_PT := $(LOGIC_BUILD)/PathTest/Checkout
+logic-path-test: $(LOGIC_SV) $(LOGIC_MK)
+	rm -rf $(LOGIC_BUILD)/PathTest && mkdir -p $(LOGIC_PT)/Logic
+	cp $(LOGIC_SV) $(LOGIC_PT)/Logic/
+	$(call logic_so_recipe,$(LOGIC_PT)/Build/Vl,$(LOGIC_PT)/Logic)
+	@echo "logic-path-test: PASS (library built in $(LOGIC_PT)/Build/Vl with the 64-bit shim copy)"
+
+# Verilated C++ model of kc_logic for the C++ model (model/): a static library, no main.
+# Link line for a program that includes "Vkc_logic.h" and "verilated.h":
+#   compile with $(LOGIC_VL_CXXFLAGS), link with $(LOGIC_VL_LIBS)
+LOGIC_VL_DIR      := $(LOGIC_BUILD)/vlcc
+LOGIC_VL_ROOT     := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+LOGIC_VL_CXXFLAGS := -I$(LOGIC_VL_DIR) -I$(LOGIC_VL_ROOT)/include -I$(LOGIC_VL_ROOT)/include/vltstd
+LOGIC_VL_LIBS     := $(LOGIC_VL_DIR)/libVkc_logic.a $(LOGIC_VL_DIR)/libverilated.a -pthread
+LOGIC_VL_LIB      := $(LOGIC_VL_DIR)/libVkc_logic.a
+
+logic-vl: $(LOGIC_VL_LIB)
+
+$(LOGIC_VL_LIB): $(LOGIC_SV) $(LOGIC_MK)
+	rm -rf $(LOGIC_VL_DIR) && mkdir -p $(LOGIC_VL_DIR)
+	$(VERILATOR) --cc --build -j 1 -Wall --top-module kc_logic --Mdir $(LOGIC_VL_DIR) \
+	    -CFLAGS "-O2" $(LOGIC_SV) > $(LOGIC_BUILD)/vlcc.log 2>&1 || { tail -30 $(LOGIC_BUILD)/vlcc.log; exit 1; }
+	test -f $(LOGIC_VL_DIR)/libverilated.a
 
 LOGIC_TB := $(LOGIC_BUILD)/test/tb_kc_logic
 LOGIC_CASES := $(LOGIC_ROOT)/tests/cases/logic/cases.txt
+LOGIC_TB_SRC := $(wildcard $(LOGIC_ROOT)/tests/logic/*.cpp) $(wildcard $(LOGIC_ROOT)/tests/logic/*.h)
 
-$(LOGIC_TB): $(LOGIC_SV) $(LOGIC_ROOT)/tests/logic/tb_kc_logic.cpp $(LOGIC_ROOT)/tests/logic/checker.h
+$(LOGIC_TB): $(LOGIC_SV) $(LOGIC_TB_SRC)
 	mkdir -p $(LOGIC_BUILD)/test
 	$(VERILATOR) --cc --exe --build -j 1 -Wall --top-module kc_logic --Mdir $(LOGIC_BUILD)/test/obj \
 	    -CFLAGS "-O1 -I$(LOGIC_ROOT)/tests/logic" -o $@ $(LOGIC_SV) $(LOGIC_ROOT)/tests/logic/tb_kc_logic.cpp \
@@ -58,8 +100,14 @@ $(LOGIC_BUILD)/test/mseq_frac26214.txt: $(LOGIC_TB) $(LOGIC_CASES)
 cosim-smoke: $(LOGIC_BUILD)/kc_logic.so $(LOGIC_BUILD)/test/mseq_frac26214.txt
 	$(LOGIC_ROOT)/benches/cosim/run.sh $(LOGIC_BUILD)/kc_logic.so $(LOGIC_BUILD)/test/mseq_frac26214.txt
 
+# Synthesis check: yosys with the slang front end (read_slang), generic synth; fails on any
+# error, on a latch, or when no cell count is printed. Log: build/logic/yosys.log.
 logic-synth: $(LOGIC_SV)
 	mkdir -p $(LOGIC_BUILD)
-	cd $(LOGIC_BUILD) && $(YOSYS) -p "read_verilog -sv $(LOGIC_SV); synth -top kc_logic; stat" > yosys.log 2>&1
-	! grep -n 'ERROR' $(LOGIC_BUILD)/yosys.log
-	sed -n '/=== design hierarchy ===/,/End of script/p' $(LOGIC_BUILD)/yosys.log | grep -E '^ +[0-9]+ +(cells|.*DFF)' | tail -4
+	cd $(LOGIC_BUILD) && $(YOSYS) -m slang -p "read_slang --top kc_logic $(LOGIC_SV); synth -top kc_logic; check -assert; stat" \
+	    > yosys.log 2>&1 || { grep -n -i -B2 -A4 'error' $(LOGIC_BUILD)/yosys.log | head -40; echo "logic-synth: FAIL (yosys)"; exit 1; }
+	! grep -n -i 'error\b' $(LOGIC_BUILD)/yosys.log | grep -v '0 errors'
+	! grep -n -E '\$$_DLATCH|\$$dlatch|Latch inferred' $(LOGIC_BUILD)/yosys.log
+	@n=$$(sed -n '/=== kc_logic ===/,/End of script/p' $(LOGIC_BUILD)/yosys.log | grep -E -m1 '^ +[0-9]+ +cells$$|Number of cells' | grep -oE '[0-9]+' | head -1); \
+	  test -n "$$n" || { echo "logic-synth: FAIL (no cell count in the log)"; exit 1; }; \
+	  echo "logic-synth: PASS, kc_logic $$n cells (yosys read_slang, generic synth, no latch)"

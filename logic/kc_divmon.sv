@@ -1,0 +1,43 @@
+// kc_divmon: divider-domain monitor (kiloclock-fracn logic): a Gray-coded count of divider edges
+// and a sample of the reference's level at each divider edge, for the band search and the lock
+// detector, which run in the reference domain.
+//
+// Clock: clk = divo; every flop on its FALLING edge (as the modulator), reset rst_n (the divider
+// domain's synchronised reset).
+//   gray : count of divo falling edges (one per divider cycle), 16-bit Gray code, a flop output, so
+//          that exactly one bit changes per divider cycle and the reference domain can sample it
+//          through a 2-flop synchroniser (kc_sync) and always read a count that is either the one
+//          before or the one after the edge it races with.
+//   ph_ok: ref's level sampled at divo's falling edge (first flop; may go metastable when ref's edge
+//          is close to divo's fall, i.e. at the window's border, where either answer is right),
+//          resolved by a second flop. divo is high for 4 VCO periods after its rising edge, so
+//          ph_ok = 1 means ref was high at t_div + 4 Tvco, i.e. the divider's rising edge lies in
+//          [t_ref - 4 Tvco, t_ref + Tref/2 - 4 Tvco): the lock detector's phase window
+//          (about -1.0 .. +1.0 ns at 4.1 GHz with a 250 MHz, 50% duty reference).
+module kc_divmon (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ref_in,
+    output logic [15:0] gray,
+    output logic        ph_ok
+);
+    logic [15:0] bin;
+    logic [15:0] bin_nx;
+    logic [1:0]  ph_s;
+
+    assign bin_nx = bin + 16'd1;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            bin  <= 16'd0;
+            gray <= 16'd0;
+            ph_s <= 2'b00;
+        end else begin
+            bin  <= bin_nx;
+            gray <= bin_nx ^ (bin_nx >> 1);
+            ph_s <= {ph_s[0], ref_in};
+        end
+    end
+
+    assign ph_ok = ph_s[1];
+endmodule
