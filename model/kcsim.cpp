@@ -1,0 +1,109 @@
+// model/kcsim.cpp: build/kcsim, the command line of the model (model/README.md).
+//   build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on|off [--cancel on|off] [--time-us T]
+//               [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
+//   build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
+//               [--v0 V] --series out.csv
+// Figures on stdout as "name = number"; errors on stderr, exit 2, no figures.
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <string>
+
+#include "fit.h"
+#include "loop.h"
+
+namespace {
+
+[[noreturn]] void die(const std::string& msg) {
+    std::fprintf(stderr, "kcsim: %s\n", msg.c_str());
+    std::exit(2);
+}
+
+double number(const std::string& flag, const char* s) {
+    char* end = nullptr;
+    double v = std::strtod(s, &end);
+    if (end == s || *end != '\0' || !std::isfinite(v)) die("flag " + flag + ": '" + s + "' is not a number");
+    return v;
+}
+
+long integer(const std::string& flag, const char* s) {
+    char* end = nullptr;
+    long v = std::strtol(s, &end, 0);
+    if (end == s || *end != '\0') die("flag " + flag + ": '" + s + "' is not an integer");
+    return v;
+}
+
+bool onoff(const std::string& flag, const char* s) {
+    if (!std::strcmp(s, "on")) return true;
+    if (!std::strcmp(s, "off")) return false;
+    die("flag " + flag + ": expected on or off, got '" + std::string(s) + "'");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::string fit_path = "build/model/fit.txt", series;
+    kc::RunConfig cfg;
+    cfg.progress = true;
+    bool fcw_given = false;
+    for (int i = 1; i < argc; ++i) {
+        std::string a = argv[i];
+        auto val = [&]() -> const char* {
+            if (i + 1 >= argc) die("flag " + a + " needs a value");
+            return argv[++i];
+        };
+        if (a == "--fit") fit_path = val();
+        else if (a == "--fcw") { cfg.fcw = number(a, val()); fcw_given = true; }
+        else if (a == "--dac-mismatch") cfg.dac_mismatch = number(a, val());
+        else if (a == "--cal") cfg.cal = onoff(a, val());
+        else if (a == "--cancel") cfg.cancel = onoff(a, val());
+        else if (a == "--time-us") cfg.time_us = number(a, val());
+        else if (a == "--seed") cfg.seed = static_cast<uint64_t>(integer(a, val()));
+        else if (a == "--cmp-offset-mv") { cfg.cmp_offset_mv = number(a, val()); cfg.cmp_offset_given = true; }
+        else if (a == "--cmp-noise-mv") { cfg.cmp_noise_mv = number(a, val()); cfg.cmp_noise_given = true; }
+        else if (a == "--v-start") cfg.v_start = number(a, val());
+        else if (a == "--reg") {
+            std::string w = val();
+            size_t eq = w.find('=');
+            if (eq == std::string::npos) die("flag --reg: expected ADDR=VALUE, got '" + w + "'");
+            long ad = integer(a, w.substr(0, eq).c_str()), v = integer(a, w.substr(eq + 1).c_str());
+            if (ad < 0 || ad > 7 || v < 0 || v > 65535) die("flag --reg: address 0..7, value 0..65535: '" + w + "'");
+            cfg.regs.emplace_back(static_cast<int>(ad), static_cast<int>(v));
+        }
+        else if (a == "--series") series = val();
+        else if (a == "--step") cfg.step = true;
+        else if (a == "--band") cfg.band = static_cast<int>(integer(a, val()));
+        else if (a == "--trim") cfg.trim = static_cast<int>(integer(a, val()));
+        else if (a == "--cycles") cfg.cycles = static_cast<int>(integer(a, val()));
+        else if (a == "--step-ps") cfg.step_ps = number(a, val());
+        else if (a == "--dva-mv") { cfg.dva_v = number(a, val()) * 1e-3; cfg.dva_given = true; }
+        else if (a == "--v0") { cfg.v0_v = number(a, val()); cfg.v0_given = true; }
+        else if (a == "--quiet") cfg.progress = false;
+        else die("unknown flag '" + a + "'");
+    }
+    if (!fcw_given) die("--fcw is required");
+    int nint, frac;
+    if (!kc::fcw_words(cfg.fcw, nint, frac))
+        die("fractional word " + std::to_string(cfg.fcw) + " is outside 12.8..19.2 (the logic's cfg_err would flag it)");
+    if (cfg.time_us <= 0 || cfg.time_us > 10000) die("--time-us must be in (0, 10000]");
+    if (cfg.step) {
+        if (cfg.band < 0 || cfg.band > 15) die("--step needs --band 0..15");
+        if (cfg.trim < 0 || cfg.trim > 31) die("--trim must be 0..31");
+        if (cfg.cycles < 4 || cfg.cycles > 100000) die("--cycles must be 4..100000");
+    }
+    if (cfg.dac_mismatch <= -1 || cfg.dac_mismatch >= 1) die("--dac-mismatch must be in (-1, 1)");
+    kc::Fit fit;
+    try {
+        fit = kc::read_fit(fit_path);
+    } catch (const kc::FitError& e) {
+        die(e.what());
+    }
+    kc::Result r = kc::run_case(fit, cfg);
+    if (!r.ok) die(r.error);
+    if (!series.empty() && !kc::write_series(r.s, cfg.step, series)) die("cannot write " + series);
+    kc::print_figures(r.fig, cfg.step, stdout);
+    std::fprintf(stderr, "kcsim: %.3f s wall, %ld events, fit %s (corner %s)\n", r.fig.wall_s, r.fig.events,
+                 fit_path.c_str(), fit.corner.empty() ? "?" : fit.corner.c_str());
+    return 0;
+}

@@ -1,0 +1,103 @@
+// model/logic.cpp: the Verilated kc_logic and its bit map (logic.h).
+#include "logic.h"
+
+#include <type_traits>
+
+#include "Vkc_logic.h"
+#include "verilated.h"
+
+namespace kc {
+
+namespace {
+// dout is 64-bit wide in the contract's top (42 bits) and 32-bit in the earlier top (23 bits)
+using DoutT = std::remove_reference_t<decltype(std::declval<Vkc_logic>().dout)>;
+constexpr bool kNewTop = sizeof(DoutT) == 8;
+
+inline int bits(uint64_t v, int lo, int n) { return static_cast<int>((v >> lo) & ((1ull << n) - 1)); }
+}  // namespace
+
+struct Logic::Impl {
+    VerilatedContext ctx;
+    Vkc_logic top{&ctx, "kc_logic"};
+};
+
+// Verilator acts on an asynchronous reset's edge: rst_n starts at 1 (evaluated), then the run pulls it low
+// and high again (set_rst_n), which loads the registers' reset values.
+Logic::Logic() : impl_(std::make_unique<Impl>()) { eval(); }
+Logic::~Logic() { impl_->top.final(); }
+
+bool Logic::has_sequencer() { return kNewTop; }
+
+void Logic::eval() {
+    auto& top = impl_->top;
+    uint64_t din = 0;
+    if constexpr (kNewTop) {
+        din |= uint64_t(divo_) << 0;
+        din |= uint64_t(ref_) << 1;
+        din |= uint64_t(rst_n_) << 2;
+        din |= uint64_t(pll_en_) << 3;
+        din |= uint64_t(cmp_q_) << 4;
+        din |= uint64_t(cfg_clk_) << 5;
+        din |= uint64_t(cfg_we_) << 6;
+        din |= uint64_t(cfg_addr_ & 7) << 7;
+        din |= uint64_t(cfg_data_ & 0xFFFF) << 10;
+    } else {
+        // earlier top: [0] clk [1] rst_n [2] cmp_q [6:3] band [11:7] trim [16:12] nint [32:17] frac [33] cancel_en
+        int ctrl = regs_[2], ovr = regs_[3];
+        din |= uint64_t(divo_) << 0;
+        din |= uint64_t(rst_n_ && pll_en_) << 1;
+        din |= uint64_t(cmp_q_) << 2;
+        din |= uint64_t(ovr & 0xF) << 3;
+        din |= uint64_t((ovr >> 4) & 0x1F) << 7;
+        din |= uint64_t(regs_[1] & 0x1F) << 12;
+        din |= uint64_t(regs_[0] & 0xFFFF) << 17;
+        din |= uint64_t(ctrl & 1) << 33;
+    }
+    top.din = static_cast<std::remove_reference_t<decltype(top.din)>>(din);
+    top.eval();
+    uint64_t o = top.dout;
+    out_.m = bits(o, 0, 5);
+    out_.d = bits(o, 5, 6);
+    out_.sgn = bits(o, 11, 1);
+    out_.csel = bits(o, 12, 1);
+    out_.cselb = bits(o, 13, 1);
+    out_.band = bits(o, 14, 4);
+    out_.trim = bits(o, 18, 5);
+    if constexpr (kNewTop) {
+        out_.eq = bits(o, 23, 1);
+        out_.eqb = bits(o, 24, 1);
+        out_.hold = bits(o, 25, 1);
+        out_.holdb = bits(o, 26, 1);
+        out_.os = bits(o, 27, 5);
+        out_.oss = bits(o, 32, 1);
+        out_.lock = bits(o, 33, 1);
+        out_.cal_done = bits(o, 34, 1);
+        out_.cal_fail = bits(o, 35, 1);
+        out_.cfg_err = bits(o, 36, 1);
+        out_.lol = bits(o, 37, 1);
+        out_.state = bits(o, 38, 4);
+    } else {
+        int os = (regs_[3] >> 9) & 0x3F;  // os_ovr, signed 6-bit
+        if (os & 0x20) os -= 64;
+        out_.os = os < 0 ? -os : os;
+        out_.oss = os > 0;
+        out_.eq = false; out_.eqb = true; out_.hold = false; out_.holdb = true;
+    }
+}
+
+void Logic::set_divo(bool v) { if (v != divo_) { divo_ = v; eval(); } }
+void Logic::set_ref(bool v) { if (v != ref_) { ref_ = v; eval(); } }
+void Logic::set_rst_n(bool v) { rst_n_ = v; eval(); }
+void Logic::set_pll_en(bool v) { pll_en_ = v; eval(); }
+void Logic::set_cmp_q(bool v) { if (v != cmp_q_) { cmp_q_ = v; eval(); } }
+
+void Logic::cfg_write(int addr, int data) {
+    regs_[addr & 7] = data & 0xFFFF;
+    cfg_clk_ = false; eval();
+    cfg_addr_ = addr & 7; cfg_data_ = data & 0xFFFF; cfg_we_ = true; eval();
+    cfg_clk_ = true; eval();
+    cfg_clk_ = false; eval();
+    cfg_we_ = false; eval();
+}
+
+}  // namespace kc

@@ -1,0 +1,519 @@
+// model/loop.cpp: the event-driven loop around the Verilated logic (loop.h).
+//
+// Time advances from event to event: reference edges (250 MHz), the divider's edges (found by integrating
+// the ring's phase until it reaches the count the divider waits for), the PFD's reset, the end of the DAC's
+// en, the comparator's decision, and at most 1 ns (and 2 mV of control voltage) at a time in between. Over
+// each interval the pump's and DAC's currents are constant (rectangular pulses) and the filter is solved
+// exactly (model/filter.h); the ring's phase is the integral of f(vc) over the interval (model/ring.h).
+#include "loop.h"
+
+#include <algorithm>
+#include <array>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <limits>
+
+#include "comparator.h"
+#include "dac.h"
+#include "divider.h"
+#include "filter.h"
+#include "linear.h"
+#include "logic.h"
+#include "pfd.h"
+#include "pump.h"
+#include "ring.h"
+
+namespace kc {
+
+bool fcw_words(double fcw, int& nint, int& frac) {
+    if (!(fcw >= 12.8 && fcw <= 19.2)) return false;
+    nint = static_cast<int>(std::floor(fcw));
+    frac = static_cast<int>(std::lround((fcw - nint) * 65536.0));
+    if (frac >= 65536) { nint += 1; frac -= 65536; }
+    return true;
+}
+
+namespace {
+
+constexpr double kInf = std::numeric_limits<double>::infinity();
+constexpr double kMaxStep = 1e-9;   // s
+constexpr double kMaxDv = 2e-3;     // V of vc in one interval (the ring's linearisation)
+
+class Sim {
+public:
+    Sim(const Fit& fit, const RunConfig& cfg)
+        : fit_(fit), cfg_(cfg), ring_(fit), pump_(fit), dac_(fit, cfg.dac_mismatch), pfd_(fit, pump_),
+          filt_(fit), cmp_(fit, cfg.seed), div_(fit.div_delay_ps * 1e-12) {
+        if (cfg.cmp_offset_given) cmp_.set_offset_mv(cfg.cmp_offset_mv);
+        if (cfg.cmp_noise_given) cmp_.set_noise_mv(cfg.cmp_noise_mv);
+    }
+    Result run();
+
+private:
+    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, NEV };
+    const Fit& fit_;
+    const RunConfig& cfg_;
+    Ring ring_;
+    Pump pump_;
+    Dac dac_;
+    Pfd pfd_;
+    SplitFilter filt_;
+    Comparator cmp_;
+    Divider div_;
+    Logic logic_;
+
+    double t_ = 0, phi_ = 0;
+    std::array<double, NEV> tev_;
+    int nint_ = 16, frac_ = 0;
+    double x_frac_ = 0;
+    // DAC pulse in flight: current into the half latched at en's rise
+    bool en_ = false;
+    double i_dac_ = 0;
+    bool dac_half_a_ = true;
+    int pending_code_ = 0;
+    bool cmp_next_ = false;
+    // modulator error of the next divider edge (running sum, model/README.md)
+    double e_next_ = 0;
+    // records
+    std::vector<double> div_t_, div_e_;
+    std::vector<int> div_code_;
+    double q_pump_acc_ = 0, q_dac_acc_ = 0;
+    Series s_;
+    long events_ = 0;
+    double next_progress_ = 0;
+
+    void sync();                 // logic outputs -> filter mode
+    double pump_current(bool& half_a) const;
+    void advance_to(double t_limit, bool& vco_hit);
+    void on_vco();
+    void on_event(int e);
+    void schedule_ref(double t_first);
+    Figures figures(double t_end);
+    double t_en_ = 0;
+};
+
+void Sim::sync() {
+    const LogicOut& o = logic_.out();
+    if (o.eq != filt_.eq() || o.hold != filt_.hold()) filt_.set_mode(o.eq, o.hold);
+}
+
+double Sim::pump_current(bool& half_a) const {
+    half_a = logic_.out().csel;  // csel = 1 steers into half a
+    if (!pfd_.up() && !pfd_.dn()) return 0.0;
+    double v = filt_.v(half_a ? SplitFilter::LFA : SplitFilter::LFB);
+    return pump_.current(pfd_.up(), pfd_.dn(), v);  // +I_up - I_dn at the half's voltage
+}
+
+// Advance from t_ toward t_limit; stops early where the ring's phase reaches the divider's next count.
+void Sim::advance_to(double t_limit, bool& vco_hit) {
+    vco_hit = false;
+    double dt = std::min(t_limit - t_, kMaxStep);
+    if (dt <= 0) return;
+    bool pa;
+    double ip = pump_current(pa);
+    double ia = (pa ? ip : 0.0) + (en_ && dac_half_a_ ? i_dac_ : 0.0);
+    double ib = (pa ? 0.0 : ip) + (en_ && !dac_half_a_ ? i_dac_ : 0.0);
+    filt_.begin(ia, ib);
+    const int band = logic_.out().band;
+    const double v0 = filt_.vr();
+    const double f0 = ring_.freq_hz(band, v0), k = ring_.kvco_hz_per_v(band, v0);
+    // phase(tau) = phi + f0 tau + K (integral of vr - v0 tau): f(vc) linearised at the interval's start
+    auto phase = [&](double tau) { return phi_ + f0 * tau + k * (filt_.ivr_at(tau) - v0 * tau); };
+    while (dt > 1e-15 && std::fabs(filt_.vr_at(dt) - v0) > kMaxDv) dt *= 0.5;
+    const double target = div_.next_phase();
+    double tau = dt;
+    if (phase(dt) >= target) {
+        // Newton on phase(tau) = target, kept inside [0, dt]
+        double lo = 0, hi = dt;
+        tau = std::clamp((target - phi_) / std::max(f0, 1.0), 0.0, dt);
+        for (int i = 0; i < 40; ++i) {
+            double g = phase(tau) - target;
+            if (g > 0) hi = tau; else lo = tau;
+            if (std::fabs(g) < 1e-12) break;
+            double d = f0 + k * (filt_.vr_at(tau) - v0);
+            double nt = d > 0 ? tau - g / d : 0.5 * (lo + hi);
+            if (!(nt > lo && nt < hi)) nt = 0.5 * (lo + hi);
+            tau = nt;
+            if (hi - lo < 1e-16) break;
+        }
+        vco_hit = true;
+    }
+    filt_.commit(tau);
+    phi_ = vco_hit ? target : phase(tau);
+    q_pump_acc_ += ip * tau;
+    q_dac_acc_ += (en_ ? i_dac_ : 0.0) * tau;
+    t_ += tau;
+}
+
+void Sim::on_vco() {
+    Divider::Event e = div_.at_phase(logic_.out().m);
+    const double d = div_.delay();
+    if (e == Divider::EDGE) {
+        tev_[DIVO_RISE] = t_ + d;
+        tev_[PFD_DIV] = t_ + std::max(0.0, d + pfd_.skew());  // the divider edge as the PFD sees it
+        // the modulator's error of this edge, then of the next: E[k+1] = E[k] + (N_k - nint - x)
+        div_e_.push_back(e_next_);
+        e_next_ += div_.last_m() - nint_ - x_frac_;
+    } else if (e == Divider::EN_OFF) {
+        tev_[EN_OFF] = t_ + d;
+    } else if (e == Divider::FALL) {
+        tev_[DIVO_FALL] = t_ + d;
+    }
+}
+
+void Sim::on_event(int e) {
+    ++events_;
+    switch (e) {
+    case REF_RISE: {
+        tev_[REF_RISE] = t_ + 1.0 / kFref;
+        logic_.set_ref(true);
+        sync();
+        if (pfd_.ref_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
+        if (cfg_.record) {
+            const LogicOut& o = logic_.out();
+            s_.t_ref.push_back(t_);
+            s_.vc.push_back(filt_.vr());
+            s_.vd.push_back(filt_.vd_cal());
+            double v = filt_.vr();
+            double iu = pump_.i_up(v), id = pump_.i_dn(v);
+            double is = dac_.current(63, true, o.trim, v), ir = dac_.current(63, false, o.trim, v);
+            s_.g.push_back(2.0 * (is + ir) / (iu + id));  // g = Q_dac(63) / (Icp T_vco), both signs
+            s_.band.push_back(o.band);
+            s_.trim.push_back(o.trim);
+            s_.os.push_back(o.oss ? o.os : -o.os);
+            s_.state.push_back(o.state);
+            s_.lock.push_back(o.lock);
+            s_.cal_done.push_back(o.cal_done);
+            s_.eq.push_back(o.eq);
+            s_.hold.push_back(o.hold);
+        }
+        break;
+    }
+    case REF_FALL: {
+        tev_[REF_FALL] = t_ + 1.0 / kFref;
+        // period k's charges: from the fall before its rising edge to the fall after it, so that every
+        // pulse of divider edge k (early or late by less than Tref/2) counts in period k
+        if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
+            s_.q_pump.push_back(q_pump_acc_);
+            s_.q_dac.push_back(q_dac_acc_);
+            q_pump_acc_ = q_dac_acc_ = 0;
+        }
+        logic_.set_ref(false);
+        sync();
+        const LogicOut& o = logic_.out();
+        cmp_next_ = cmp_.decide(filt_.vd_cal(), o.os, o.oss);  // samples cala - calb now
+        tev_[CMP_OUT] = t_ + cmp_.delay();
+        break;
+    }
+    case CMP_OUT:
+        tev_[CMP_OUT] = kInf;
+        logic_.set_cmp_q(cmp_next_);
+        sync();
+        break;
+    case DIVO_RISE: {
+        tev_[DIVO_RISE] = kInf;
+        const LogicOut& o = logic_.out();  // stable around the rising edge (changes after the fall)
+        int code = o.d;
+        bool sink = o.sgn;
+        dac_half_a_ = o.csel;
+        double v = filt_.v(dac_half_a_ ? SplitFilter::LFA : SplitFilter::LFB);
+        i_dac_ = dac_.current_into(code, sink, o.trim, v);
+        en_ = code > 0;
+        div_t_.push_back(t_);
+        div_code_.push_back(sink ? code : -code);
+        logic_.set_divo(true);
+        sync();
+        break;
+    }
+    case PFD_DIV:
+        tev_[PFD_DIV] = kInf;
+        if (pfd_.div_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
+        break;
+    case EN_OFF:
+        tev_[EN_OFF] = kInf;
+        en_ = false;
+        i_dac_ = 0;
+        break;
+    case DIVO_FALL:
+        tev_[DIVO_FALL] = kInf;
+        logic_.set_divo(false);
+        sync();
+        break;
+    case PFD_RESET:
+        tev_[PFD_RESET] = kInf;
+        pfd_.reset();
+        break;
+    case PLL_EN:
+        tev_[PLL_EN] = kInf;
+        logic_.set_pll_en(true);
+        sync();
+        break;
+    default: break;
+    }
+}
+
+void Sim::schedule_ref(double t_first) {
+    tev_[REF_RISE] = t_first;
+    tev_[REF_FALL] = t_first + 0.5 / kFref;
+}
+
+Result Sim::run() {
+    Result r;
+    auto wall0 = std::chrono::steady_clock::now();
+    if (!fcw_words(cfg_.fcw, nint_, frac_)) {
+        r.error = "fractional word " + std::to_string(cfg_.fcw) + " is outside 12.8..19.2";
+        return r;
+    }
+    x_frac_ = frac_ / 65536.0;
+    const double fcw = nint_ + x_frac_;
+    tev_.fill(kInf);
+
+    // registers (written while pll_en = 0)
+    logic_.set_rst_n(false);
+    logic_.set_rst_n(true);
+    logic_.cfg_write(0, frac_);
+    logic_.cfg_write(1, nint_);
+    double t_end;
+    if (!cfg_.step) {
+        if (!Logic::has_sequencer()) {
+            r.error = "the Verilated kc_logic has no sequencer (the earlier 34/23-bit top): a cold start needs "
+                      "the contract's top; only --step runs with it";
+            return r;
+        }
+        logic_.cfg_write(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0));  // manual = 0, no overrides
+        for (auto& w : cfg_.regs) logic_.cfg_write(w.first, w.second);
+        sync();
+        filt_.set_all(cfg_.v_start);
+        div_.start(static_cast<double>(nint_));
+        phi_ = 0;
+        const double t_en = 100e-9;  // pll_en rises 100 ns after the register writes
+        tev_[PLL_EN] = t_en;
+        schedule_ref(1e-9);
+        r.fig.t_en = t_en;
+        t_en_ = t_en;
+        t_end = t_en + cfg_.time_us * 1e-6;
+    } else {
+        // Step mode: as the transistor loop bench (model/README.md "Step mode")
+        const int band = cfg_.band;
+        if (band < 0 || band > 15) { r.error = "step mode needs --band 0..15"; return r; }
+        const int trim = std::clamp(cfg_.trim, 0, 31);
+        logic_.cfg_write(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32);  // manual, overrides on, cal off
+        logic_.cfg_write(3, band | (trim << 4));                        // os_ovr = 0
+        for (auto& w : cfg_.regs) logic_.cfg_write(w.first, w.second);
+        sync();
+        const double ftarget = fcw * kFref;
+        double v0 = cfg_.v0_v;
+        if (!cfg_.v0_given && !ring_.vc_for(band, ftarget, v0)) {
+            r.error = "band " + std::to_string(band) + " of the fit does not reach " + std::to_string(ftarget / 1e9) + " GHz";
+            return r;
+        }
+        const double pe0 = cfg_.step_ps * 1e-12;
+        // the loop bench's preset: dva = Icp (3 pe0 + 6 x Tvco) / (C1h + C2h), Icp its design 100 uA
+        double dva = cfg_.dva_given ? cfg_.dva_v
+                                    : 100e-6 * (3 * pe0 + 6 * x_frac_ / ftarget) / ((fit_.lf_c1_pf + fit_.lf_c2_pf) * 1e-12);
+        for (int n : {SplitFilter::LFA, SplitFilter::ZA, SplitFilter::CALA}) filt_.set(n, v0 - dva);
+        for (int n : {SplitFilter::LFB, SplitFilter::ZB, SplitFilter::CALB}) filt_.set(n, v0);
+        // the ring at the preset's control (vca = V0 - dva, vcb = V0): R0 comes nint periods after the edge
+        // before it, 1.5 ns of which lie before time 0 (the bench's snapshot)
+        const double fpre = ring_.freq_hz(band, v0 - 0.5 * dva);
+        phi_ = 1.5e-9 * fpre;
+        div_.start(static_cast<double>(nint_));
+        const double t_r0 = (nint_ - phi_) / fpre;           // VCO edge of R0
+        const double t3 = t_r0 + 3.0 * nint_ / fpre + div_.delay();  // R3's divo edge, predicted open loop
+        const double tref1 = t3 - pe0 - 3.0 / kFref;
+        if (t_r0 - 300e-12 <= 0 || tref1 <= 0) { r.error = "step mode: no room before R0"; return r; }
+        tev_[PLL_EN] = t_r0 + div_.delay() - 300e-12;  // pll_en (reset release) 300 ps before R0
+        schedule_ref(tref1);
+        // anchor the modulator error at R3 = 0: R0..R2 carry (3 - k) x (the running sum continued back)
+        e_next_ = 3 * x_frac_;
+        r.fig.t_en = tref1;
+        t_en_ = tref1;
+        r.fig.v0_v = v0;
+        r.fig.dva_v = dva;
+        t_end = tref1 + cfg_.cycles / kFref + 0.5e-9;
+    }
+
+    next_progress_ = r.fig.t_en + 10e-6;
+    const bool progress = cfg_.progress && (t_end - r.fig.t_en) > 30e-6;
+    while (t_ < t_end) {
+        double tn = t_end;
+        for (double te : tev_) tn = std::min(tn, te);
+        bool hit;
+        advance_to(tn, hit);
+        if (hit) on_vco();
+        // every timed event due now (a VCO count can land on the same instant)
+        for (;;) {
+            int first = -1;
+            double tf = kInf;
+            for (int e = 0; e < NEV; ++e)
+                if (tev_[e] <= t_ + 1e-18 && tev_[e] < tf) { tf = tev_[e]; first = e; }
+            if (first < 0) break;
+            on_event(first);
+        }
+        if (progress && t_ >= next_progress_) {
+            const LogicOut& o = logic_.out();
+            std::fprintf(stderr, "kcsim: %.0f of %.0f us, state %d band %d trim %d lock %d cal_done %d\n",
+                         (t_ - r.fig.t_en) * 1e6, (t_end - r.fig.t_en) * 1e6, o.state, o.band, o.trim, o.lock,
+                         o.cal_done);
+            next_progress_ += 10e-6;
+        }
+    }
+    if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
+        s_.q_pump.push_back(q_pump_acc_);
+        s_.q_dac.push_back(q_dac_acc_);
+    }
+
+    // pair each reference edge with the nearest divider edge within Tref/2
+    const size_t n = s_.t_ref.size();
+    s_.pe.assign(n, std::nan(""));
+    s_.E.assign(n, std::nan(""));
+    s_.code.assign(n, 0);
+    size_t j = 0;
+    for (size_t k = 0; k < n; ++k) {
+        const double tr = s_.t_ref[k];
+        while (j + 1 < div_t_.size() && std::fabs(div_t_[j + 1] - tr) <= std::fabs(div_t_[j] - tr)) ++j;
+        if (j < div_t_.size() && std::fabs(div_t_[j] - tr) < 0.5 / kFref) {
+            s_.pe[k] = div_t_[j] - tr;
+            s_.E[k] = j < div_e_.size() ? div_e_[j] : std::nan("");
+            s_.code[k] = div_code_[j];
+        }
+    }
+    r.fig = [&] { Figures f = figures(t_end); f.t_en = r.fig.t_en; f.v0_v = r.fig.v0_v; f.dva_v = r.fig.dva_v; return f; }();
+    r.fig.events = events_;
+    r.fig.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+    r.s = std::move(s_);
+    r.ok = true;
+    return r;
+}
+
+Figures Sim::figures(double t_end) {
+    Figures f;
+    const LogicOut& o = logic_.out();
+    f.band = o.band;
+    f.trim = o.trim;
+    f.os = o.oss ? o.os : -o.os;
+    f.lock = o.lock;
+    f.cal_done = o.cal_done;
+    f.cal_fail = o.cal_fail;
+    f.cfg_err = o.cfg_err;
+    f.lol = o.lol;
+    f.state = o.state;
+    const size_t n = s_.t_ref.size();
+    const double fcw = nint_ + x_frac_;
+    if (n == 0) return f;
+    // the last quarter of the run (at least one period)
+    size_t k0 = n - std::max<size_t>(1, n / 4);
+    if (cfg_.step) k0 = n > 20 ? n - 20 : 0;  // step mode: the last 20 cycles, as the loop bench
+    double sv = 0, sg = 0, gmax = 0;
+    double spe = 0, spe2 = 0;
+    int npe = 0;
+    // remove the running sum's constant from E in a cold start: mean of E over the window is 0
+    double emean = 0;
+    int ne = 0;
+    if (!cfg_.step)
+        for (size_t k = k0; k < n; ++k)
+            if (!std::isnan(s_.E[k])) { emean += s_.E[k]; ++ne; }
+    if (ne) emean /= ne;
+    if (!cfg_.step)
+        for (auto& e : s_.E) if (!std::isnan(e)) e -= emean;
+    for (size_t k = k0; k < n; ++k) {
+        sv += s_.vc[k];
+        double ge = std::fabs(s_.g[k] - 1);
+        sg += ge;
+        gmax = std::max(gmax, ge);
+    }
+    const double m = static_cast<double>(n - k0);
+    f.vc_lock_v = sv / m;
+    f.cal_error_pct = 100 * sg / m;
+    f.cal_error_max_pct = 100 * gmax;
+    f.g_final = s_.g.back();
+    const double tvco = 1.0 / (fcw * kFref);
+    for (size_t k = k0; k < n; ++k)
+        if (!std::isnan(s_.pe[k])) {
+            double p = s_.pe[k] - s_.E[k] * tvco;  // the loop's own phase, the modulator's pattern out
+            spe += p; spe2 += p * p; ++npe;
+        }
+    if (npe) {
+        f.pe_mean_ps = spe / npe * 1e12;
+        f.pe_rms_ps = std::sqrt(std::max(0.0, spe2 / npe - (spe / npe) * (spe / npe))) * 1e12;
+    }
+    // lock time: from pll_en to the start of the last unbroken stretch with lock = 1 and |g - 1| <= 2%
+    if (!cfg_.step) {
+        long last_bad = -1;
+        for (size_t k = 0; k < n; ++k)
+            if (s_.t_ref[k] >= f.t_en && !(s_.lock[k] && std::fabs(s_.g[k] - 1) <= 0.02)) last_bad = static_cast<long>(k);
+        if (last_bad + 1 < static_cast<long>(n)) {
+            size_t kg = static_cast<size_t>(last_bad + 1);
+            f.lock_time_us = std::max(0.0, s_.t_ref[kg] - t_en_) * 1e6;
+        }
+    }
+    // the linearised loop at the lock point
+    const double v = f.vc_lock_v;
+    const int band = cfg_.step ? cfg_.band : o.band;
+    f.kvco_ghz_v = ring_.kvco_hz_per_v(band, v) / 1e9;
+    f.icp_ua = pump_.i_cp(v) * 1e6;
+    LinearLoop ll(fit_, pump_.i_cp(v), ring_.kvco_hz_per_v(band, v), fcw, kFref);
+    f.bandwidth_mhz = ll.bandwidth_hz() / 1e6;
+    f.phase_margin_deg = ll.phase_margin_deg();
+    (void)t_end;
+    return f;
+}
+
+}  // namespace
+
+Result run_case(const Fit& fit, const RunConfig& cfg) {
+    Sim sim(fit, cfg);
+    return sim.run();
+}
+
+void print_figures(const Figures& f, bool step, FILE* out) {
+    auto p = [&](const char* n, double v) { std::fprintf(out, "%s = %.6g\n", n, v); };
+    if (!step) {
+        p("lock_time_us", f.lock_time_us);
+        p("cal_error_pct", f.cal_error_pct);
+        p("cal_error_max_pct", f.cal_error_max_pct);
+        p("band", f.band);
+        p("trim", f.trim);
+        p("os", f.os);
+        p("cal_done", f.cal_done);
+        p("cal_fail", f.cal_fail);
+        p("lock", f.lock);
+        p("lol", f.lol);
+        p("cfg_err", f.cfg_err);
+        p("state", f.state);
+        p("g_final", f.g_final);
+    } else {
+        p("v0_v", f.v0_v);
+        p("dva_v", f.dva_v);
+    }
+    p("vc_lock_v", f.vc_lock_v);
+    p("kvco_ghz_per_v", f.kvco_ghz_v);
+    p("icp_ua", f.icp_ua);
+    p("bandwidth_mhz", f.bandwidth_mhz);
+    p("phase_margin_deg", f.phase_margin_deg);
+    p("pe_mean_ps", f.pe_mean_ps);
+    p("pe_rms_ps", f.pe_rms_ps);
+}
+
+bool write_series(const Series& s, bool step, const std::string& path) {
+    FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) return false;
+    if (step) {
+        std::fprintf(f, "k,t_ref_ns,pe_ps,E,vc_v\n");
+        for (size_t k = 0; k < s.size(); ++k)
+            std::fprintf(f, "%zu,%.6f,%.4f,%.8f,%.7f\n", k, s.t_ref[k] * 1e9, s.pe[k] * 1e12, s.E[k], s.vc[k]);
+    } else {
+        std::fprintf(f, "k,t_ref_ns,pe_ps,E,code,q_pump_fc,q_dac_fc,vc_v,vd_mv,g,band,trim,os,state,lock,cal_done,eq,hold\n");
+        for (size_t k = 0; k < s.size(); ++k)
+            std::fprintf(f, "%zu,%.4f,%.4f,%.6f,%d,%.5f,%.5f,%.6f,%.5f,%.6f,%d,%d,%d,%d,%d,%d,%d,%d\n", k,
+                         s.t_ref[k] * 1e9, s.pe[k] * 1e12, s.E[k], s.code[k], s.q_pump[k] * 1e15, s.q_dac[k] * 1e15,
+                         s.vc[k], s.vd[k] * 1e3, s.g[k], s.band[k], s.trim[k], s.os[k], s.state[k], s.lock[k],
+                         s.cal_done[k], s.eq[k], s.hold[k]);
+    }
+    std::fclose(f);
+    return true;
+}
+
+}  // namespace kc

@@ -1,0 +1,97 @@
+// model/loop.h: kcsim's library API. One call runs one scenario of the whole loop (ring, divider, PFD,
+// pump, DAC, split filter, comparator and the reference around the Verilated kc_logic) and returns its
+// figures and, per reference period, its sequences. Used by build/kcsim (model/kcsim.cpp), the noise part
+// (model/noise*.cpp) and the logic bench around the model.
+#pragma once
+#include <cstdint>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "fit.h"
+
+namespace kc {
+
+struct RunConfig {
+    double fcw = 16.4;           // fractional word: NINT = floor, FRAC = round(65536 * rest)
+    double dac_mismatch = 0.0;   // preset DAC gain mismatch x: the DAC's charge times (1 + x)
+    bool cal = true;             // CTRL cal_en
+    bool cancel = true;          // CTRL cancel_en
+    double time_us = 20.0;       // run length after pll_en (cold start)
+    uint64_t seed = 1;           // comparator noise
+    bool cmp_offset_given = false;
+    double cmp_offset_mv = 0.0;  // overrides the fit's comparator offset
+    bool cmp_noise_given = false;
+    double cmp_noise_mv = 0.0;   // overrides the fit's comparator noise (rms)
+    double v_start = 0.0;        // filter nodes at the start of a cold start (V)
+    std::vector<std::pair<int, int>> regs;  // register writes (addr, value) after the model's own, before pll_en
+    bool record = true;          // keep the per-period series
+    bool progress = false;       // a progress line on stderr every 10 us of simulated time
+    // step mode (the model-agreement start; model/README.md "Step mode")
+    bool step = false;
+    int band = -1;               // step: band (required)
+    int trim = 16;               // step: DAC trim
+    int cycles = 40;             // step: reference cycles from the first reference edge
+    double step_ps = 20.0;       // step: divider edge R3 late on its reference edge by this
+    bool dva_given = false;
+    double dva_v = 0.0;          // step: half a below V0 by this (default: the loop bench's formula)
+    bool v0_given = false;
+    double v0_v = 0.0;           // step: the start voltage (default: the fit's ring at fcw * fref)
+};
+
+// Per reference period k, centred on the reference's rising edge k: from the falling edge before it to the
+// falling edge after it, so that the pump's and DAC's pulses of divider edge k count in period k. Charges
+// are into the filter (positive: sourced), in coulombs; times in seconds.
+struct Series {
+    std::vector<double> t_ref;   // rising edge k of the reference
+    std::vector<double> pe;      // t(divo rise) - t(ref) of the nearest divider edge within Tref/2 (NaN: none)
+    std::vector<double> E;       // the modulator's error of that divider edge, VCO periods (model/README.md)
+    std::vector<int> code;       // its DAC code, signed: + sinks (sgn = 1), - sources
+    std::vector<double> q_pump;  // pump charge in the period; q_pump + q_dac: the charge error into the loop
+    std::vector<double> q_dac;   // DAC charge in the period (negative when it sinks)
+    std::vector<double> vc;      // ring control (v(lfa) + v(lfb))/2 at edge k
+    std::vector<double> vd;      // v(cala) - v(calb) at edge k
+    std::vector<double> g;       // the DAC's gain ratio g at that trim and vc (model/README.md)
+    std::vector<int> band, trim, os, state;  // os signed (oss ? + : -)
+    std::vector<char> lock, cal_done, eq, hold;
+    size_t size() const { return t_ref.size(); }
+};
+
+struct Figures {
+    double t_en = 0;             // pll_en's rise (s)
+    double lock_time_us = 1e9;   // 1e9: never settled within the run
+    double cal_error_pct = -1;   // mean |g - 1| * 100 over the last quarter of the run
+    double cal_error_max_pct = -1;
+    double g_final = 0;
+    int band = 0, trim = 0, os = 0;
+    bool lock = false, cal_done = false, cal_fail = false, cfg_err = false, lol = false;
+    int state = 0;
+    double vc_lock_v = 0;        // mean ring control over the last quarter
+    double kvco_ghz_v = 0, icp_ua = 0, bandwidth_mhz = 0, phase_margin_deg = 0;
+    double pe_mean_ps = 0, pe_rms_ps = 0;  // over the last quarter (pe - E*Tvco: the loop's own phase)
+    double v0_v = 0, dva_v = 0;  // step mode start
+    double wall_s = 0;
+    long events = 0;
+};
+
+struct Result {
+    bool ok = false;
+    std::string error;  // when !ok
+    Figures fig;
+    Series s;
+};
+
+// Runs one scenario. Never throws for a bad scenario: returns ok = false with the reason.
+Result run_case(const Fit& fit, const RunConfig& cfg);
+
+// The register words for a fractional word (NINT, FRAC); false if outside 12.8..19.2.
+bool fcw_words(double fcw, int& nint, int& frac);
+
+// Print figures as "name = number" lines.
+void print_figures(const Figures& f, bool step, FILE* out);
+// Write the series as CSV (step mode: k,t_ref_ns,pe_ps,E,vc_v; otherwise every column).
+bool write_series(const Series& s, bool step, const std::string& path);
+
+constexpr double kFref = 250e6;
+
+}  // namespace kc

@@ -1,0 +1,177 @@
+// model/noise.h: the loop's transfer functions, the noise sources and the jitter, cancellation and spur
+// figures of kcsim. Every noise figure is an ESTIMATE: the sources come from .noise and the ring's impulse
+// sensitivity function (fit keys of the noise benches), taken through the loop's linear transfer; the
+// modulator's own error comes from the model's time-domain run after lock. No figure is the jitter of a
+// noiseless transient. Equations and what is not modelled: model/README.md, "Noise and jitter (estimates)".
+//
+// Units: SI throughout (Hz, s, A, V, F, Ohm, C); phase in rad. S_* are one-sided phase spectral densities
+// at the output (rad^2/Hz); the single-sideband phase noise is L(f) = S_phi(f) / 2 (dBc/Hz as 10 log10 L).
+#pragma once
+#include <complex>
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "spur.h"
+
+namespace kc::noise {
+
+// ---------------------------------------------------------------------------------------------------------
+// Fit file values ("name = v1 v2 ..." lines; '#' starts a comment). The model's own reader may be used
+// instead: everything here takes the map.
+using FitMap = std::map<std::string, std::vector<double>>;
+FitMap read_fit_file(const std::string& path);                  // throws "fit: ..." on a bad line or file
+const std::vector<double>& fit_values(const FitMap& fit, const std::string& key);  // throws on a missing key
+double fit_value(const FitMap& fit, const std::string& key);    // a one-number key
+
+// ---------------------------------------------------------------------------------------------------------
+// The loop filter seen as one (docs/loop.md, "The loop filter"; circuits/kc_lf.sp's header): the ring follows
+// the mean of the two halves, and each half takes the whole current of its period, so the mean responds as
+// one filter of half the resistances and twice the capacitances:
+//     R = Rz/2, C1 = 2 C1h, C2 = 2 C2h, Rc = Rch/2, Cc = 2 Cch.
+// The tap (Rc to Cc, the comparator's) hangs on the integrating node z, as in kc_lf:
+//     Z(f) = 1/(j w C2) || ( R + 1/(j w C1) || (Rc + 1/(j w Cc)) ),  w = 2 pi f
+// A zero capacitance means the branch is absent (C2 = 0; Cc = 0 removes the tap).
+struct LoopFilter {
+  double r_ohm = 0, c1_f = 0, c2_f = 0, rc_ohm = 0, cc_f = 0;
+};
+LoopFilter equivalent_filter(double rz_half_ohm, double c1_half_f, double c2_half_f, double rc_half_ohm,
+                             double cc_half_f);
+std::complex<double> filter_z(const LoopFilter& lf, double f_hz);
+
+// Open loop (charge-pump PLL, phase in rad at the PFD; Kpd = Icp / 2 pi A/rad, the ring 2 pi Kvco rad/s/V,
+// the divider 1/N, the PFD's sampling and the divider's delay as e^(-j w Td)):
+//     L(f) = (Icp / 2 pi) * Z(f) * (2 pi Kvco) / (N * j 2 pi f) * e^(-j 2 pi f Td)
+//          = Icp * Kvco * Z(f) / (j 2 pi f N) * e^(-j 2 pi f Td)
+// Td = Tref/2 (the PFD samples once a period: a zero-order hold, docs/loop.md) + the divider's delay.
+struct LoopGain {
+  double icp_a = 0, kvco_hz_v = 0, n = 0, fref_hz = 0, delay_s = 0;
+  LoopFilter lf;
+  double f0_hz() const { return n * fref_hz; }
+};
+std::complex<double> open_loop(const LoopGain& g, double f_hz);
+double open_loop_phase_deg(const LoopGain& g, double f_hz);  // unwrapped: arg Z - 90 - 360 f Td
+// From a phase (or time) error at the PFD to the output, times N: G(f) = L / (1 + L)  (low-pass).
+std::complex<double> lowpass(const LoopGain& g, double f_hz);
+// From the ring's own phase to the output: 1 / (1 + L)  (high-pass).
+std::complex<double> highpass(const LoopGain& g, double f_hz);
+
+// bandwidth: the lowest f with |L(f)| = 1 (searched on a log grid from 1 kHz to fref/2, then bisected);
+// phase margin = 180 + arg L(fc) in degrees. Throws "loop: ..." if |L| does not cross 1 there.
+struct Crossing {
+  double bandwidth_hz = 0, phase_margin_deg = 0;
+};
+Crossing unity_crossing(const LoopGain& g);
+
+// The loop at a band and lock voltage from the fit (the same table reading as the model's ring and pump,
+// model/table.h: Kvco = dT_b/dvc, the central difference at a table point): Kvco from ring_f_ghz_b<band>
+// against ring_vc_v, Icp = (Iup + Idn)/2 from the pump table at vc, the filter from lf_* (one half, corner
+// spread included), Td = 1/(2 fref) + div_delay_ps (0 if the key is absent).
+LoopGain loop_gain_from_fit(const FitMap& fit, int band, double vc_v, double n, double fref_hz);
+
+struct PumpParams {
+  double iup_a = 0, idn_a = 0, t_reset_s = 0;
+  double icp_a() const { return 0.5 * (iup_a + idn_a); }
+};
+PumpParams pump_from_fit(const FitMap& fit, double vc_v);  // cp_iup_ua, cp_idn_ua at vc; pfd_reset_ps
+
+// ---------------------------------------------------------------------------------------------------------
+// Noise keys of the fit (contract of the fit file: the noise benches append them).
+struct NoiseFit {
+  double ring_pn_dbc_hz_1mhz = 0;  // the ring's 1/f^2 phase noise at 1 MHz offset, free running
+  double ring_flicker_corner_hz = 0;
+  double ring_f_noise_ghz = 0;     // the frequency at which it was made
+  double cp_in_a2_hz = 0;          // pump output current noise, one leg on (one-sided A^2/Hz)
+  double cp_flicker_corner_hz = 0;
+  double dac_in_a2_hz = 0;         // DAC output current noise at full scale, on
+  double dac_flicker_corner_hz = 0;
+  bool fixture = false;            // the values are a fixture, not a bench's (a "# fixture" comment line)
+};
+NoiseFit noise_fit_from(const FitMap& fit);  // throws "noise fit: missing key '...'" or a bad value
+
+// Per reference period after lock, from the model's time-domain run (one entry a period).
+struct PeriodSeries {
+  std::vector<double> pe_s;      // phase error t(div) - t(ref), s
+  std::vector<double> e;         // the modulator's accumulated error E, VCO periods
+  std::vector<double> q_dac_c;   // the DAC's charge into the filter, sourced positive, C (0 with cancel off)
+  std::vector<double> dac_code;  // signed DAC code (its magnitude sets the noise share)
+  std::vector<double> q_err_c;   // optional: the modulator's charge error directly (else from e and q_dac)
+  double tvco_s = 0;             // VCO period at lock
+};
+
+// The modulator's charge error of period k: the pump charge of the divider edge E[k] VCO periods late
+// (Iup for E > 0, Idn for E < 0) plus the DAC's charge (negative when it cancels):
+//     q_err[k] = I(E) * E[k] * Tvco + q_dac[k]
+// With cancellation off q_dac = 0 and q_err is the pump charge of E alone.
+std::vector<double> modulator_charge(const PeriodSeries& s, const PumpParams& p);
+
+// Sources at the output (one-sided S_phi, rad^2/Hz). Each takes its transfer from LoopGain.
+//  ring:  L_free(f) = 10^(pn/10) * (1 MHz / f)^2 * (f0 / f_noise)^2 * (1 + f_flicker / f)
+//         S = 2 L_free |1/(1+L)|^2
+//  pump:  on for the reset overlap with both legs and |pe| with one leg: the mean current noise
+//         S_i = in2 * (1 + fc/f) * (2 tr + mean|pe|) * fref;  S = (2 pi N / Icp)^2 S_i |G|^2
+//  DAC:   on 2 Tvco a period, its noise in proportion to the code's share of full scale:
+//         S_i = in2_fs * (1 + fc/f) * 2 Tvco * fref * mean(|code|) / code_fs;  S likewise
+//  modulator: t_eq[k] = q_err[k] / Icp (the equivalent time error at the PFD, s) as a sequence at fref;
+//         its Welch PSD S_t (s^2/Hz) is that of the equivalent impulse train below fref/2, and
+//         S = (2 pi f0)^2 S_t(f) |G(f)|^2   (f0 = N fref, so 2 pi f0 t = N * 2 pi fref t)
+double ring_free_ssb(const NoiseFit& nf, double f0_hz, double f_hz);  // L_free (linear, 1/Hz)
+double s_ring(const LoopGain& g, const NoiseFit& nf, double f_hz);
+double s_current(const LoopGain& g, double si_a2_hz, double f_hz);    // (2 pi N/Icp)^2 S_i |G|^2
+double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_abs_pe_s, double fref_hz, double f_hz);
+double dac_si(const NoiseFit& nf, double mean_abs_code, double code_fs, double tvco_s, double fref_hz, double f_hz);
+
+// Integrals: over a grid assumed piecewise power law between points (exact for any f^b between two
+// points, so exact for flat and 1/f^n spectra); and over Welch bins (each bin k covers
+// [f_k - b/2, f_k + b/2], cut to [f_lo, f_hi]).
+double integrate_powerlaw(const std::vector<double>& f, const std::vector<double>& s);
+double integrate_bins(const std::vector<double>& f, const std::vector<double>& s, double bin_hz, double f_lo,
+                      double f_hi);
+std::vector<double> log_grid(double f_lo, double f_hi, int per_decade);
+// jitter = sqrt(2 * integral L df) / (2 pi f0) = sqrt(integral S_phi df) / (2 pi f0)
+double jitter_s(double phase_var_rad2, double f0_hz);
+// FoM = 10 log10( (jitter / 1 s)^2 * (power / 1 mW) ) dB (Gao, Klumperink, Geraedts and Nauta, TCAS-II 2009)
+double fom_db(double jitter_s, double power_mw);
+
+// ---------------------------------------------------------------------------------------------------------
+struct NoiseInputs {
+  LoopGain loop;
+  NoiseFit fit;
+  PumpParams pump;
+  double dac_code_fs = 63;  // full-scale DAC code magnitude
+  PeriodSeries on;          // cancellation on, after calibration
+  PeriodSeries off;         // the same run with cancel_en = 0
+  double f_lo_hz = 1e4, f_hi_hz = 125e6;
+  double max_bin_hz = 1e4;  // Welch bin at most this (segment from welch_segment_for)
+  double overlap = 0.5;
+  double power_mw = 0;      // for the FoM; 0: not given
+};
+
+struct Budget {
+  double f0_hz = 0, bandwidth_hz = 0, phase_margin_deg = 0;
+  // integrated phase variance, rad^2, f_lo..f_hi
+  double var_ring = 0, var_pump_on = 0, var_pump_off = 0, var_dac = 0, var_mod_on = 0, var_mod_off = 0;
+  double jitter_ps = 0, jitter_off_ps = 0, cancel_gain_db = 0, cancel_gain_modulator_db = 0;
+  double jitter_ring_ps = 0, jitter_pump_ps = 0, jitter_dac_ps = 0, jitter_modulator_on_ps = 0,
+         jitter_modulator_off_ps = 0;
+  double ref_spur_dbc = 0, ref_spur_v1_v = 0;
+  bool frac_spur_found = false;
+  double frac_spur_dbc = 0, frac_spur_hz = 0, frac_spur_bound_dbc = 0;
+  double fom_db = 0;  // 0 if no power given
+  bool fixture = false;
+  std::string welch;  // Welch::describe() of the modulator spectra
+  // the phase noise by source on a log grid, L(f) linear (1/Hz)
+  std::vector<double> f_hz, l_ring, l_pump, l_dac, l_mod_on, l_mod_off, l_total_on, l_total_off;
+};
+
+// Throws std::runtime_error "noise: ..." on a missing source (an empty series, no fit) or a PSD that is
+// not finite, naming the source.
+Budget noise_budget(const NoiseInputs& in);
+
+// "name = number" lines (kcsim prints them), each noise figure preceded by a comment saying it is an
+// estimate; and the phase-noise-by-source CSV for scripts/plot_noise.sh (kcsim --pn-csv FILE).
+void print_figures(std::ostream& os, const Budget& b);
+void write_pn_csv(const std::string& path, const Budget& b, const std::string& run_label);
+
+}  // namespace kc::noise

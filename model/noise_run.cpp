@@ -1,0 +1,109 @@
+// model/noise_run.cpp: the model's two runs for the noise estimate (noise_run.h).
+#include "noise_run.h"
+
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+namespace kc::noise {
+
+namespace {
+[[noreturn]] void fail(const std::string& m) { throw std::runtime_error("noise run: " + m); }
+}  // namespace
+
+std::size_t first_settled(const Series& s, bool need_cal) {
+  std::size_t k = s.size();
+  while (k > 0 && s.lock[k - 1] && (!need_cal || s.cal_done[k - 1])) --k;
+  return k;
+}
+
+PeriodSeries period_series(const Series& s, std::size_t first, std::size_t n, double tvco_s, bool ideal_cal) {
+  if (first + n > s.size()) fail("asked for periods beyond the run");
+  PeriodSeries p;
+  p.tvco_s = tvco_s;
+  for (std::size_t k = first; k < first + n; ++k) {
+    if (!std::isfinite(s.pe[k])) fail("period " + std::to_string(k) + " has no divider edge (pe NaN) after lock");
+    p.pe_s.push_back(s.pe[k]);
+    p.e.push_back(s.E[k]);
+    p.dac_code.push_back(s.code[k]);
+    double q = s.q_dac[k];  // into the filter, negative when it sinks
+    if (ideal_cal) {
+      if (!(s.g[k] > 0)) fail("period " + std::to_string(k) + ": DAC gain ratio g is not positive");
+      q /= s.g[k];  // g = Q_dac(63) / (Icp Tvco): the DAC as if calibrated exactly
+    }
+    p.q_dac_c.push_back(q);
+  }
+  return p;
+}
+
+NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const NoiseRunConfig& n) {
+  int nint = 0, frac = 0;
+  if (!fcw_words(cfg_in.fcw, nint, frac)) fail("the word is outside 12.8..19.2");
+  const double N = nint + frac / 65536.0, tvco = 1 / (N * kFref);
+  const std::size_t need = n.periods;
+  RunConfig cfg = cfg_in;
+  cfg.step = false;
+  cfg.record = true;
+  cfg.time_us = n.settle_us + n.margin_us + static_cast<double>(need) / kFref * 1e6 + 1;
+  const std::size_t skip = static_cast<std::size_t>(std::ceil(n.margin_us * 1e-6 * kFref));
+
+  auto run = [&](bool cancel, const char* name, std::size_t& first) {
+    RunConfig c = cfg;
+    c.cancel = cancel;
+    Result r = run_case(fit, c);
+    if (!r.ok) fail(std::string(name) + " run failed: " + r.error);
+    const std::size_t k0 = first_settled(r.s, cancel && c.cal);
+    if (k0 >= r.s.size()) fail(std::string(name) + " run never settled (lock" + (cancel && c.cal ? " and cal_done" : "") + ")");
+    first = k0 + skip;
+    if (first + need > r.s.size())
+      fail(std::string(name) + " run: " + std::to_string(r.s.size() > first ? r.s.size() - first : 0) +
+           " periods after settling, " + std::to_string(need) + " needed (raise settle_us)");
+    return r;
+  };
+  std::size_t f_on = 0, f_off = 0;
+  const Result on = run(true, "cancellation-on", f_on);
+  const Result off = run(false, "cancellation-off", f_off);
+
+  FitMap values = fit.values;
+  bool fixture = false;
+  if (!n.noise_keys.empty()) {
+    const FitMap extra = read_fit_file(n.noise_keys);
+    for (const auto& kv : extra) values[kv.first] = kv.second;
+    fixture = extra.count("#fixture") > 0;
+  }
+  NoiseInputs in;
+  in.fit = noise_fit_from(values);
+  in.fit.fixture = in.fit.fixture || fixture;
+  // the loop at the on-run's band and mean control voltage over the periods used
+  double vc = 0;
+  for (std::size_t k = f_on; k < f_on + need; ++k) vc += on.s.vc[k];
+  vc /= static_cast<double>(need);
+  const int band = on.s.band[f_on + need - 1];
+  in.loop = loop_gain_from_fit(values, band, vc, N, kFref);
+  in.pump = pump_from_fit(values, vc);
+  in.on = period_series(on.s, f_on, need, tvco);
+  in.off = period_series(off.s, f_off, need, tvco);
+  in.max_bin_hz = n.max_bin_hz;
+  in.power_mw = n.power_mw;
+  NoiseRunResult out;
+  out.budget = noise_budget(in);
+  out.on = on.fig;
+  out.off = off.fig;
+  out.cal_error_pct = on.fig.cal_error_pct;
+  if (n.ideal_cal) {
+    NoiseInputs id = in;
+    id.on = period_series(on.s, f_on, need, tvco, true);
+    out.budget_ideal = noise_budget(id);
+  }
+  std::ostringstream l;
+  l << "kcsim --fcw " << cfg_in.fcw << " --dac-mismatch " << cfg_in.dac_mismatch << " --cal "
+    << (cfg_in.cal ? "on" : "off") << " --seed " << cfg_in.seed << " (fit " << fit.path << ", corner "
+    << (fit.corner.empty() ? "?" : fit.corner) << "): band " << band << ", vc " << vc << " V, " << need
+    << " periods after lock from " << f_on << " (on) and " << f_off << " (off)";
+  if (!n.noise_keys.empty()) l << ", noise keys from " << n.noise_keys;
+  out.label = l.str();
+  return out;
+}
+
+}  // namespace kc::noise
