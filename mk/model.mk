@@ -32,3 +32,17 @@ $(MODEL_BUILD)/test_model: tests/model/test_model.cpp $(MODEL_LIB_OBJ) $(LOGIC_V
 
 model-test: $(MODEL_BUILD)/test_model build/kcsim
 	$(MODEL_BUILD)/test_model --cases tests/cases/model --kcsim build/kcsim
+
+# The noise part's tests (model/noise.h, model/spur.h; the noise helper's rule): known-answer tests of the
+# loop's transfer, the noise sources, the jitter integral, Welch spectra and spurs. They link no logic.
+#   make model-noise-test   builds and runs build/model/test_noise, last line "N passed, M failed"
+MODEL_NOISE_OBJ := $(addprefix $(MODEL_BUILD)/obj/,noise.o spur.o table.o linear.o fit.o)
+
+.PHONY: model-noise-test
+
+$(MODEL_BUILD)/test_noise: tests/model/test_noise.cpp $(MODEL_NOISE_OBJ) $(MODEL_HDR)
+	@mkdir -p $(dir $@)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) -Imodel tests/model/test_noise.cpp $(MODEL_NOISE_OBJ) -o $@
+
+model-noise-test: $(MODEL_BUILD)/test_noise
+	$(MODEL_BUILD)/test_noise --cases tests/cases/model
