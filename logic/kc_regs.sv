@@ -75,8 +75,8 @@ module kc_regs (
     localparam logic [4:0]  TRIM_RST   = 5'd16;      // nominal DAC gain
     localparam logic [5:0]  OS_RST     = 6'd0;       // comparator offset trim
     localparam logic [3:0]  SETTLE_LG  = 4'd8;       // 256 periods (1.02 us): bias and vmid settle, hold = 1
-    localparam logic [3:0]  BWIN_LG    = 4'd7;       // 128-period band count window (0.8% a count)
-    localparam logic [3:0]  BWAIT_LG   = 4'd4;       // 16 periods after each band change
+    localparam logic [3:0]  BWIN_LG    = 4'd6;       // 64-period band count window (1.6% a count)
+    localparam logic [3:0]  BWAIT_LG   = 4'd3;       // 8 periods after each band change
     localparam logic [3:0]  LOCKK_LG   = 4'd8;       // lock after 256 good periods in a row
     localparam logic [3:0]  LOLWIN_LG  = 4'd6;       // loss-of-lock block: 64 periods
     localparam logic [3:0]  LOL_BAD    = 4'd4;       // loss when 4 bad periods fall in one block

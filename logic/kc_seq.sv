@@ -1,4 +1,26 @@
-// kc_seq: STUB (ports final; behaviour follows)
+// kc_seq: start-up sequencer of kiloclock-fracn (reference domain).
+//
+// Clock: clk = ref; every flop on its FALLING edge (so hold and the status it drives change half a
+// reference period away from the PFD's rising edge). rst_n: the reference domain's synchronised
+// reset (low while rst_n or pll_en is low or cfg_err is set, released at the second falling edge of
+// ref after they clear). All counts are in reference periods, 2^*_lg of them (kc_regs).
+//
+// States and their 4-bit codes (dout[41:38], see logic/README.md):
+//   0 IDLE     in reset: pll_en = 0, rst_n = 0 or cfg_err = 1. hold = 0.
+//   1 MANUAL   manual = 1 (transistor loop bench): no hold, no band search, no calibration; the
+//              lock detector runs, lock = its flag, lol = a loss seen after it locked.
+//   2 SETTLE   hold = 1 for 2^settle_lg periods: bias and vmid settle, the held halves reach vmid.
+//   3 SEARCH   hold = 1, kc_band runs (band_run = 1) until it is done.
+//   4 CLOSE    hold = 0, the loop closes; waits for the lock detector (cleared on entry). No lock
+//              within 2^close_lg periods: back to SETTLE (a new search).
+//   5 LOCKED   lock = 1; calibration (cal_run = 1) when cal_on. With the calibration running the
+//              code shows its phase instead: 6 CAL_OS (offset trim), 7 CAL_SEARCH (binary search),
+//              8 CAL_TRACK (tracking). The lock detector's flag falling (loss of lock): lol = 1
+//              (sticky until pll_en falls), calibration frozen, back to SETTLE (hold = 1, the held
+//              halves return to vmid) and a new search.
+// band_ovr_en = 1: SETTLE goes straight to CLOSE (no search; the band is the override).
+// Outputs hold, band_run, ld_clr, cal_run, lock are flops loaded with the decode of the next state,
+// so they change together with the state, glitch-free.
 module kc_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -19,10 +41,75 @@ module kc_seq (
     output logic       lock,
     output logic       lol
 );
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic unused;
-    assign unused = ^{clk, rst_n, manual, band_ovr_en, cal_on, settle_lg, close_lg, band_done, ld_lock, ld_loss, cal_phase};
-    /* verilator lint_on UNUSEDSIGNAL */
-    assign state = 4'd0; assign hold = 1'b0; assign band_run = 1'b0; assign ld_clr = 1'b0;
-    assign cal_run = 1'b0; assign lock = 1'b0; assign lol = 1'b0;
+    typedef enum logic [2:0] {
+        S_IDLE   = 3'd0,
+        S_MANUAL = 3'd1,
+        S_SETTLE = 3'd2,
+        S_SEARCH = 3'd3,
+        S_CLOSE  = 3'd4,
+        S_LOCKED = 3'd5
+    } st_t;
+
+    st_t         st, st_nx;
+    logic [15:0] n, n_nx;
+    logic        lol_nx;
+
+    function automatic logic [15:0] lim(input logic [3:0] lg);
+        return (16'd1 << lg) - 16'd1;
+    endfunction
+
+    always_comb begin
+        st_nx  = st;
+        n_nx   = 16'd0;
+        lol_nx = lol;
+        case (st)
+            S_IDLE:   st_nx = manual ? S_MANUAL : S_SETTLE;
+            S_MANUAL: if (ld_loss) lol_nx = 1'b1;
+            S_SETTLE: begin
+                if (n == lim(settle_lg)) st_nx = band_ovr_en ? S_CLOSE : S_SEARCH;
+                else n_nx = n + 16'd1;
+            end
+            S_SEARCH: if (band_done) st_nx = S_CLOSE;
+            S_CLOSE: begin
+                if (ld_lock) st_nx = S_LOCKED;
+                else if (n == lim(close_lg)) st_nx = S_SETTLE;
+                else n_nx = n + 16'd1;
+            end
+            S_LOCKED: begin
+                if (!ld_lock) begin
+                    st_nx  = S_SETTLE;
+                    lol_nx = 1'b1;
+                end
+            end
+            default: st_nx = S_IDLE;
+        endcase
+    end
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st       <= S_IDLE;
+            n        <= 16'd0;
+            lol      <= 1'b0;
+            hold     <= 1'b0;
+            band_run <= 1'b0;
+            ld_clr   <= 1'b1;
+            cal_run  <= 1'b0;
+            lock     <= 1'b0;
+        end else begin
+            st       <= st_nx;
+            n        <= n_nx;
+            lol      <= lol_nx;
+            hold     <= (st_nx == S_SETTLE) || (st_nx == S_SEARCH);
+            band_run <= (st_nx == S_SEARCH);
+            ld_clr   <= !((st_nx == S_MANUAL) || (st_nx == S_CLOSE) || (st_nx == S_LOCKED));
+            cal_run  <= (st_nx == S_LOCKED) && cal_on;
+            lock     <= (st_nx == S_MANUAL) ? ld_lock : (st_nx == S_LOCKED);
+        end
+    end
+
+    // Status code: the state, or in LOCKED with the calibration started, its phase (6, 7, 8).
+    always_comb begin
+        if (st == S_LOCKED && cal_on && cal_phase != 2'd0) state = 4'd5 + {2'd0, cal_phase};
+        else                                              state = {1'b0, st};
+    end
 endmodule

@@ -45,7 +45,7 @@ define logic_so_recipe
 	for m in $(LOGIC_MODS); do ln -sf $(2)/$$m.sv $(1)/$$m.sv; done
 	ln -sf $(2)/kc_logic.sv $(1)/kc_logic.v
 	printf 'set num_threads=1\nset sourcepath = ( ./shim $$sourcepath )\n' > $(1)/.spiceinit
-	cd $(1) && $(NGSPICE) vlnggen -- --default-language 1800-2017 --top-module kc_logic \
+	cd $(1) && $(NGSPICE) vlnggen -- --default-language 1800-2017 --x-initial-edge --top-module kc_logic \
 	    kc_logic.v $(foreach m,$(LOGIC_MODS),$(m).sv) > vlnggen.log 2>&1
 	grep -q '\./shim/verilator_shim\.cpp' $(1)/vlnggen.log || { tail -20 $(1)/vlnggen.log; echo "vlnggen did not use the 64-bit shim"; exit 1; }
 	test -f $(1)/kc_logic.so || { tail -20 $(1)/vlnggen.log; echo "vlnggen made no kc_logic.so"; exit 1; }
@@ -64,6 +64,11 @@ logic-path-test: $(LOGIC_SV) $(LOGIC_MK)
 	$(call logic_so_recipe,$(LOGIC_PT)/Build/Vl,$(LOGIC_PT)/Logic)
 	@echo "logic-path-test: PASS (library built in $(LOGIC_PT)/Build/Vl with the 64-bit shim copy)"
 
+# Every Verilated build of kc_logic (this library, the bench, the d_cosim library) uses
+# --x-initial-edge: a signal that starts at 0 counts as a falling edge at time zero, so the first
+# evaluation with rst_n = 0 (and pll_en = 0) applies every asynchronous reset, as the hardware's
+# reset level does (without it, a domain whose synchronised reset starts at 0 never sees an edge
+# and its flops start at 0 instead of their reset values: the dither seed, csel = 1).
 # Verilated C++ model of kc_logic for the C++ model (model/): a static library, no main.
 # Link line for a program that includes "Vkc_logic.h" and "verilated.h":
 #   compile with $(LOGIC_VL_CXXFLAGS), link with $(LOGIC_VL_LIBS)
@@ -77,7 +82,7 @@ logic-vl: $(LOGIC_VL_LIB)
 
 $(LOGIC_VL_LIB): $(LOGIC_SV) $(LOGIC_MK)
 	rm -rf $(LOGIC_VL_DIR) && mkdir -p $(LOGIC_VL_DIR)
-	$(VERILATOR) --cc --build -j 1 -Wall --top-module kc_logic --Mdir $(LOGIC_VL_DIR) \
+	$(VERILATOR) --cc --build -j 1 -Wall --x-initial-edge --top-module kc_logic --Mdir $(LOGIC_VL_DIR) \
 	    -CFLAGS "-O2" $(LOGIC_SV) > $(LOGIC_BUILD)/vlcc.log 2>&1 || { tail -30 $(LOGIC_BUILD)/vlcc.log; exit 1; }
 	test -f $(LOGIC_VL_DIR)/libverilated.a
 
@@ -87,7 +92,7 @@ LOGIC_TB_SRC := $(wildcard $(LOGIC_ROOT)/tests/logic/*.cpp) $(wildcard $(LOGIC_R
 
 $(LOGIC_TB): $(LOGIC_SV) $(LOGIC_TB_SRC)
 	mkdir -p $(LOGIC_BUILD)/test
-	$(VERILATOR) --cc --exe --build -j 1 -Wall --top-module kc_logic --Mdir $(LOGIC_BUILD)/test/obj \
+	$(VERILATOR) --cc --exe --build -j 1 -Wall --x-initial-edge --top-module kc_logic --Mdir $(LOGIC_BUILD)/test/obj \
 	    -CFLAGS "-O1 -I$(LOGIC_ROOT)/tests/logic" -o $@ $(LOGIC_SV) $(LOGIC_ROOT)/tests/logic/tb_kc_logic.cpp \
 	    > $(LOGIC_BUILD)/test/build.log 2>&1 || { tail -30 $(LOGIC_BUILD)/test/build.log; exit 1; }
 

@@ -10,6 +10,10 @@
 //                  E > 0 and 0 when E < 0 (for d != 0), mean of (c - 63 E) within 0.05 LSB;
 //   cancel_en = 0: d = 0;
 //   csel = (E >= 0), cselb = !csel.
+// It also counts the edges whose requantization error |c - 63 E| exceeds half an LSB
+// (over_half): a dithered requantizer has such edges (about a quarter of them for a uniform
+// dither and E spread over many values), a rounding one (a fixed half-LSB offset) never does. The
+// bench holds the fraction and the mean to stated bounds on the long cases (tb_kc_logic.cpp).
 #pragma once
 #include <cmath>
 #include <cstdint>
@@ -26,6 +30,7 @@ struct CheckStats {
     double max_abs_e = 0;        // VCO periods
     double mean_rq_err = 0;      // LSB
     double max_abs_rq_err = 0;   // LSB
+    int64_t over_half = 0;       // edges with |c - 63 E| > 1/2 LSB (exactly)
     int count_y[4] = {0, 0, 0, 0};  // y = -1, 0, +1, +2
     double mean_n = 0;           // mean of N - nint
 };
@@ -63,6 +68,7 @@ inline std::vector<std::string> check_records(const std::vector<Rec>& r, int nin
             int64_t diff = 63 * e - c * 65536;
             if (std::llabs(diff) > 65536) fail(k, "|63 E - code| > 1 LSB", e);
             if (q.d != 0 && q.sgn != (e > 0 ? 1 : 0)) fail(k, "sgn != (E > 0) with d != 0", e);
+            if (2 * std::llabs(diff) > 65536) st.over_half++;
             double rq = c - 63.0 * e / 65536.0;
             sum_rq += rq;
             st.max_abs_rq_err = std::fmax(st.max_abs_rq_err, std::fabs(rq));

@@ -1,155 +1,178 @@
-// Self-checking Verilator bench of kc_logic (kiloclock-fracn modulator path).
+// Self-checking Verilator bench of kc_logic (kiloclock-fracn logic).
 //
-// Drives din the way the divider and the SoC do, models the divider by recording the outputs
-// present at each rising edge of divo (sampled before the edge, checked unchanged after it and
-// through the high phase), and checks each case of tests/cases/logic/cases.txt with checker.h. Also:
-//   - m = nint and d = 0 at once when rst_n falls (before any clock edge), and at every edge in
-//     reset and in the synchroniser's latency (R0..R2 after rst_n rises);
-//   - band/trim equal to the presets;
-//   - the m sequence equal to an independent C++ MASH 1-1 from zero state;
-//   - the checker itself fails on a garbled record (one sign swapped).
+// Part 1, the modulator contract (cases in tests/cases/logic/cases.txt), in manual mode as the
+// transistor loop bench uses it: the registers are written through cfg_clk while pll_en = 0
+// (NINT, FRAC, CTRL with manual = 1, OVR with the case's band and trim), then pll_en rises. The
+// bench models the divider by recording the outputs present at each rising edge of divo (sampled
+// before the edge, checked unchanged after it and through the high phase) and checks with
+// checker.h: m = nint and d = 0 at once when pll_en falls and at R0..R2 after it rises; band/trim
+// equal to the registers; the m sequence equal to an independent C++ MASH 1-1 from zero state; on
+// the cases marked rqcheck, the requantizer's statistics (edges beyond half an LSB, the mean).
+// Part 2, tests of the registers, cfg_err, state codes, the case reader and the checker itself.
+// Part 3, unit checks of the sequencer, band search, lock detector and calibration against the
+// simple event-driven plant of dut.h (not the closed loop of the model: that is the logic bench
+// around the model).
 // Usage: tb_kc_logic CASES_FILE [MSEQ_OUT]   (MSEQ_OUT: first 20 edges of case frac26214)
 // Prints one line per test and, last, exactly "N passed, M failed"; exits non-zero on failure.
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <memory>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
-#include "Vkc_logic.h"
 #include "checker.h"
-#include "verilated.h"
+#include "dut.h"
+
+using namespace kcl;
 
 namespace {
+
+int g_passed = 0, g_failed = 0;
+
+void report(const std::string& name, const std::vector<std::string>& err, const std::string& info = "") {
+    bool ok = err.empty();
+    printf("test %s: %s%s%s\n", name.c_str(), info.c_str(), info.empty() ? "" : ": ", ok ? "PASS" : "FAIL");
+    for (const auto& e : err) printf("    %s\n", e.c_str());
+    (ok ? g_passed : g_failed)++;
+}
 
 struct Case {
     std::string name;
     int nint;
     uint32_t frac;
-    int cancel_en, cycles, band, trim, reset_mid;
+    int cancel_en, cycles, band, trim, reset_mid, rqcheck;
 };
 
-class Bench {
-public:
-    explicit Bench(VerilatedContext* ctx) : top_(new Vkc_logic{ctx}) {}
-    void set(int lo, int width, uint64_t v) {
-        uint64_t mask = ((width == 64) ? ~0ull : ((1ull << width) - 1)) << lo;
-        din_ = (din_ & ~mask) | ((v << lo) & mask);
-        top_->din = din_;
-        top_->eval();
+// Reads the case file: "#" comments and blank lines skipped; every other line must be exactly
+// nine fields, a name and eight integers in range, or the reader throws with the file, the line
+// number and what is wrong (a garbled line is never dropped).
+std::vector<Case> read_cases(const std::string& path) {
+    std::ifstream f(path);
+    if (!f) throw std::runtime_error(path + ": cannot open the case file");
+    std::vector<Case> v;
+    std::string line;
+    int lineno = 0;
+    while (std::getline(f, line)) {
+        ++lineno;
+        size_t p = line.find_first_not_of(" \t\r");
+        if (p == std::string::npos || line[p] == '#') continue;
+        std::istringstream s(line);
+        std::vector<std::string> tok;
+        std::string w;
+        while (s >> w) tok.push_back(w);
+        auto bad = [&](const std::string& why) {
+            return std::runtime_error(path + ":" + std::to_string(lineno) + ": garbled case line (" + why +
+                                      "): " + line);
+        };
+        if (tok.size() != 9) throw bad("expected 9 fields, got " + std::to_string(tok.size()));
+        long val[8];
+        for (int i = 0; i < 8; ++i) {
+            const std::string& t = tok[i + 1];
+            char* end = nullptr;
+            val[i] = std::strtol(t.c_str(), &end, 10);
+            if (t.empty() || *end != '\0') throw bad("field " + std::to_string(i + 2) + " '" + t + "' is not an integer");
+        }
+        Case c{tok[0], (int)val[0], (uint32_t)val[1], (int)val[2], (int)val[3], (int)val[4], (int)val[5], (int)val[6], (int)val[7]};
+        if (val[0] < 0 || val[0] > 31 || val[1] < 0 || val[1] > 65535 || (val[2] != 0 && val[2] != 1) ||
+            val[3] < 1 || val[4] < 0 || val[4] > 15 || val[5] < 0 || val[5] > 31 || val[6] < 0 ||
+            (val[7] != 0 && val[7] != 1))
+            throw bad("a field out of range");
+        v.push_back(c);
     }
-    Rec out() const {
-        uint32_t o = top_->dout;
-        return Rec{(int)(o & 31), (int)((o >> 5) & 63), (int)((o >> 11) & 1), (int)((o >> 12) & 1),
-                   (int)((o >> 13) & 1), (int)((o >> 14) & 15), (int)((o >> 18) & 31)};
-    }
-    uint32_t raw() const { return top_->dout; }
-
-private:
-    std::unique_ptr<Vkc_logic> top_;
-    uint64_t din_ = 0;
-};
+    return v;
+}
 
 bool same(const Rec& a, const Rec& b) {
     return a.m == b.m && a.d == b.d && a.sgn == b.sgn && a.csel == b.csel && a.cselb == b.cselb &&
            a.band == b.band && a.trim == b.trim;
 }
 
+Rec rec(const Out& o) { return Rec{o.m(), o.d(), o.sgn(), o.csel(), o.cselb(), o.band(), o.trim()}; }
+
 struct Run {
     std::vector<std::string> err;
-    std::vector<Rec> seg[2];   // modulated records, before and after a mid-run reset
-    std::vector<Rec> first20;  // the first 20 edges after rst_n rises (incl. latency edges)
+    std::vector<Rec> seg[2];
+    std::vector<Rec> first20;
+    std::vector<int> state_trace;
 };
 
-// One divo cycle: low phase (outputs sampled = what the divider captures), rising edge
-// (checked unchanged), high phase, falling edge (outputs may change just after it).
-Rec cycle(Bench& b, std::vector<std::string>& err, const char* where) {
-    Rec before = b.out();
-    b.set(0, 1, 1);  // rising edge
-    Rec after = b.out();
+// One divo cycle with the reference in step: ref rises, the outputs are sampled (what the divider
+// captures), divo rises (outputs checked unchanged), cmp_q toggles in the high phase (must not
+// disturb anything), divo falls (outputs may change just after it), ref falls.
+Rec cycle(Dut& b, std::vector<std::string>& err, const char* where) {
+    b.set(I_REF, 1);
+    Rec before = rec(b.out());
+    b.set(I_DIVO, 1);
+    Rec after = rec(b.out());
     if (!same(before, after) && err.size() < 20)
         err.push_back(std::string(where) + ": outputs changed across a rising edge");
-    b.set(2, 1, 1);  // cmp_q toggles in the high phase: must not disturb anything
-    b.set(2, 1, 0);
-    if (!same(before, b.out()) && err.size() < 20)
+    b.set(I_CMPQ, 1);
+    b.set(I_CMPQ, 0);
+    if (!same(before, rec(b.out())) && err.size() < 20)
         err.push_back(std::string(where) + ": outputs changed in the high phase");
-    b.set(0, 1, 0);  // falling edge
+    b.set(I_DIVO, 0);
+    b.set(I_REF, 0);
     return before;
+}
+
+void setup_manual(Dut& b, int nint, uint32_t frac, int cancel_en, int band, int trim) {
+    b.write(1, (uint32_t)nint);
+    b.write(0, frac);
+    b.write(2, C_MANUAL | (cancel_en ? C_CANCEL : 0) | C_CAL);
+    b.write(3, ovr_word(band, trim, 0));
 }
 
 Run run_case(VerilatedContext* ctx, const Case& c) {
     Run r;
-    Bench b(ctx);
-    b.set(0, 1, 0);
-    b.set(1, 1, 1);
-    b.set(3, 4, c.band);
-    b.set(7, 5, c.trim);
-    b.set(12, 5, c.nint);
-    b.set(17, 16, c.frac);
-    b.set(33, 1, c.cancel_en);
+    Dut b(ctx);
+    setup_manual(b, c.nint, c.frac, c.cancel_en, c.band, c.trim);
+    {
+        Out o = b.out();
+        if (o.band() != c.band || o.trim() != c.trim) r.err.push_back("band/trim not the registers' at once (pll_en = 0)");
+        if (o.cfg_err()) r.err.push_back("cfg_err set for a good word");
+    }
+    b.set(I_PLLEN, 1);
     for (int seg = 0; seg < (c.reset_mid > 0 ? 2 : 1); ++seg) {
-        // Asynchronous reset, in the high phase of divo for the mid-run one.
-        if (seg == 1) b.set(0, 1, 1);
-        b.set(1, 1, 0);
-        Rec q = b.out();
-        if (q.m != c.nint || q.d != 0) r.err.push_back("m != nint or d != 0 at once when rst_n falls");
-        if (seg == 1) b.set(0, 1, 0);
+        // pll_en falls: asynchronously, in the high phase of divo for the mid-run one.
+        if (seg == 1) b.set(I_DIVO, 1);
+        b.set(I_PLLEN, 0);
+        Out q = b.out();
+        if (q.m() != c.nint || q.d() != 0) r.err.push_back("m != nint or d != 0 at once when pll_en falls");
+        if (seg == 1) b.set(I_DIVO, 0);
         for (int i = 0; i < 3; ++i) {
-            q = cycle(b, r.err, "in reset");
-            if (q.m != c.nint || q.d != 0) r.err.push_back("m != nint or d != 0 in reset");
+            Rec z = cycle(b, r.err, "pll_en low");
+            if (z.m != c.nint || z.d != 0) r.err.push_back("m != nint or d != 0 while pll_en = 0");
+            if (b.out().state() != 0) r.err.push_back("state != 0 (IDLE) while pll_en = 0");
         }
-        b.set(1, 1, 1);  // release in the low phase
+        b.set(I_PLLEN, 1);  // rises in the low phase
         int total = 3 + (seg == 0 && c.reset_mid > 0 ? c.reset_mid : c.cycles);
         for (int k = 0; k < total; ++k) {
-            q = cycle(b, r.err, "running");
-            if (seg == 0 && k < 20) r.first20.push_back(q);
-            if (q.band != c.band || q.trim != c.trim) {
-                if (r.err.size() < 20) r.err.push_back("band/trim differ from the presets");
-            }
+            Rec z = cycle(b, r.err, "running");
+            if (seg == 0 && k < 20) r.first20.push_back(z);
+            if (seg == 0 && k < 8) r.state_trace.push_back(b.out().state());
+            if ((z.band != c.band || z.trim != c.trim) && r.err.size() < 20)
+                r.err.push_back("band/trim differ from the registers");
+            Out o = b.out();
+            if ((o.hold() || o.eq() || !o.holdb() || !o.eqb()) && r.err.size() < 20)
+                r.err.push_back("hold or eq raised in manual mode");
             if (k < 3) {
-                if (q.m != c.nint || q.d != 0) r.err.push_back("m != nint or d != 0 in reset latency");
+                if (z.m != c.nint || z.d != 0) r.err.push_back("m != nint or d != 0 in the synchroniser's latency");
                 continue;
             }
-            r.seg[seg].push_back(q);
+            r.seg[seg].push_back(z);
         }
     }
     return r;
 }
 
-std::vector<Case> read_cases(const char* path) {
-    std::vector<Case> v;
-    std::ifstream f(path);
-    std::string line;
-    while (std::getline(f, line)) {
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream s(line);
-        Case c;
-        if (s >> c.name >> c.nint >> c.frac >> c.cancel_en >> c.cycles >> c.band >> c.trim >> c.reset_mid)
-            v.push_back(c);
-    }
-    return v;
-}
-
-}  // namespace
-
-int main(int argc, char** argv) {
-    if (argc < 2) {
-        fprintf(stderr, "usage: %s CASES_FILE [MSEQ_OUT]\n", argv[0]);
-        return 2;
-    }
-    auto ctx = std::make_unique<VerilatedContext>();
-    std::vector<Case> cases = read_cases(argv[1]);
-    int passed = 0, failed = 0;
-    std::vector<Rec> garble_src;
-    Case garble_case{};
-    if (cases.empty()) {
-        printf("no cases read from %s\n", argv[1]);
-        failed++;
-    }
+void modulator_cases(VerilatedContext* ctx, const std::vector<Case>& cases, const char* mseq_out,
+                     std::vector<Rec>& garble_src, Case& garble_case) {
     for (const Case& c : cases) {
-        Run r = run_case(ctx.get(), c);
+        Run r = run_case(ctx, c);
         std::vector<std::string> err = r.err;
         CheckStats st[2];
         for (int s = 0; s < 2; ++s) {
@@ -163,45 +186,496 @@ int main(int argc, char** argv) {
                     break;
                 }
         }
+        // Requantizer statistics (rqcheck): a dither spreads the error beyond half an LSB on about a
+        // quarter of the edges (0.15..0.35 accepted), a fixed half-LSB offset never; the mean over
+        // the run within 0.02 LSB.
+        double frac_over = st[0].n ? (double)st[0].over_half / st[0].n : 0;
+        if (c.rqcheck) {
+            if (frac_over < 0.15 || frac_over > 0.35) {
+                char b[160];
+                snprintf(b, sizeof b, "requantization error beyond 1/2 LSB on %.4f of the edges, outside 0.15..0.35", frac_over);
+                err.push_back(b);
+            }
+            if (std::fabs(st[0].mean_rq_err) > 0.02) {
+                char b[120];
+                snprintf(b, sizeof b, "mean requantization error %.5f LSB outside +-0.02", st[0].mean_rq_err);
+                err.push_back(b);
+            }
+        }
         printf("case %-10s nint=%d frac=%u cancel_en=%d edges=%zu+%zu: max|E| = %.5f, mean(N-nint) = %.6f "
-               "(x = %.6f), y[-1,0,1,2] = %d %d %d %d, mean rq err = %.5f LSB, max|rq err| = %.4f LSB: %s\n",
-               c.name.c_str(), c.nint, c.frac, c.cancel_en, r.seg[0].size(), r.seg[1].size(),
-               st[0].max_abs_e, st[0].mean_n, c.frac / 65536.0, st[0].count_y[0], st[0].count_y[1],
-               st[0].count_y[2], st[0].count_y[3], st[0].mean_rq_err, st[0].max_abs_rq_err,
-               err.empty() ? "PASS" : "FAIL");
+               "(x = %.6f), y[-1,0,1,2] = %d %d %d %d, mean rq err = %.5f LSB, max|rq err| = %.4f LSB, "
+               "beyond 1/2 LSB %.4f: %s\n",
+               c.name.c_str(), c.nint, c.frac, c.cancel_en, r.seg[0].size(), r.seg[1].size(), st[0].max_abs_e,
+               st[0].mean_n, c.frac / 65536.0, st[0].count_y[0], st[0].count_y[1], st[0].count_y[2],
+               st[0].count_y[3], st[0].mean_rq_err, st[0].max_abs_rq_err, frac_over, err.empty() ? "PASS" : "FAIL");
         for (const auto& e : err) printf("    %s\n", e.c_str());
-        (err.empty() ? passed : failed)++;
+        (err.empty() ? g_passed : g_failed)++;
         if (c.name == "frac26214") {
             garble_src = r.seg[0];
             garble_case = c;
-            if (argc > 2) {
-                FILE* f = fopen(argv[2], "w");
+            // State codes in manual mode: 0 (IDLE) until the reference domain leaves reset, then 1.
+            std::vector<std::string> se;
+            std::string tr;
+            for (int s : r.state_trace) tr += std::to_string(s) + " ";
+            if (r.state_trace.size() < 8 || r.state_trace[0] != 0 || r.state_trace.back() != 1)
+                se.push_back("state codes after pll_en rises: " + tr + "(expected 0 ... then 1)");
+            report("state-manual", se, "codes " + tr);
+            if (mseq_out) {
+                FILE* f = fopen(mseq_out, "w");
                 if (f) {
                     for (size_t k = 0; k < r.first20.size(); ++k)
-                        fprintf(f, "edge %zu m = %d d = %d sgn = %d csel = %d\n", k, r.first20[k].m,
-                                r.first20[k].d, r.first20[k].sgn, r.first20[k].csel);
+                        fprintf(f, "edge %zu m = %d d = %d sgn = %d csel = %d\n", k, r.first20[k].m, r.first20[k].d,
+                                r.first20[k].sgn, r.first20[k].csel);
                     fclose(f);
                 }
             }
         }
     }
-    // The checker must fail on a garbled record: swap the sign of the first edge with d != 0.
-    {
-        bool ok = false;
-        std::string why = "no frac26214 record with d != 0 to garble";
-        for (size_t k = 0; k < garble_src.size(); ++k) {
-            if (garble_src[k].d == 0) continue;
-            std::vector<Rec> g = garble_src;
-            g[k].sgn ^= 1;
-            CheckStats st;
-            auto e = check_records(g, garble_case.nint, garble_case.frac, 1, st);
-            ok = !e.empty();
-            why = ok ? "checker rejected it: " + e[0] : "checker accepted a swapped sign";
-            break;
-        }
-        printf("test garbled-sign: %s: %s\n", why.c_str(), ok ? "PASS" : "FAIL");
-        (ok ? passed : failed)++;
+}
+
+// ---------------- Part 2 ----------------
+
+void test_checker_garbled(const std::vector<Rec>& src, const Case& c) {
+    std::vector<std::string> err;
+    std::string info = "no frac26214 record with d != 0 to garble";
+    bool ok = false;
+    for (size_t k = 0; k < src.size(); ++k) {
+        if (src[k].d == 0) continue;
+        std::vector<Rec> g = src;
+        g[k].sgn ^= 1;
+        CheckStats st;
+        auto e = check_records(g, c.nint, c.frac, 1, st);
+        for (const auto& m : e)
+            if (m.find("sgn != (E > 0)") != std::string::npos) {
+                ok = true;
+                info = "checker rejected it: " + m;
+            }
+        if (!ok) info = e.empty() ? "checker accepted a swapped sign" : "checker rejected it for another reason: " + e[0];
+        break;
     }
-    printf("%d passed, %d failed\n", passed, failed);
-    return failed ? 1 : 0;
+    if (!ok) err.push_back(info);
+    report("garbled-sign", err, ok ? info : "");
+}
+
+void test_read_cases_garbled(const std::string& dir) {
+    struct T {
+        const char* name;
+        const char* text;
+        const char* want;  // substring of the error
+    } ts[] = {
+        {"extra-field", "# c\nok 16 26214 1 100 5 19 0 0\nbad 16 26214 1 100 5 19 0 0 7\n", ":3: garbled case line (expected 9 fields, got 10)"},
+        {"not-integer", "ok 16 26214 1 100 5 19 0 0\n\nbad 16 26x14 1 100 5 19 0 0\n", ":3: garbled case line (field 3 '26x14' is not an integer)"},
+        {"short", "bad 16 26214 1 100 5 19\n", ":1: garbled case line (expected 9 fields, got 7)"},
+        {"range", "bad 16 70000 1 100 5 19 0 0\n", ":1: garbled case line (a field out of range)"},
+    };
+    for (const T& t : ts) {
+        std::string p = dir + "/garbled_" + t.name + ".txt";
+        {
+            std::ofstream f(p);
+            f << t.text;
+        }
+        std::vector<std::string> err;
+        std::string got;
+        try {
+            read_cases(p);
+            err.push_back("read_cases accepted a garbled line");
+        } catch (const std::exception& e) {
+            got = e.what();
+            if (got.find(t.want) == std::string::npos) err.push_back("error text '" + got + "' lacks '" + t.want + "'");
+        }
+        report(std::string("read-cases-") + t.name, err, got);
+    }
+    std::vector<std::string> err;
+    std::string got;
+    try {
+        read_cases(dir + "/no_such_case_file.txt");
+        err.push_back("read_cases accepted a missing file");
+    } catch (const std::exception& e) {
+        got = e.what();
+        if (got.find("cannot open the case file") == std::string::npos) err.push_back("error text '" + got + "'");
+    }
+    report("read-cases-missing", err, got);
+}
+
+void test_regs(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Out o = b.out();
+    char info[200];
+    snprintf(info, sizeof info, "after reset m=%d band=%d trim=%d os=%d oss=%d d=%d csel=%d state=%d cfg_err=%d", o.m(),
+             o.band(), o.trim(), o.os(), o.oss(), o.d(), o.csel(), o.state(), o.cfg_err());
+    if (o.m() != 16 || o.band() != 8 || o.trim() != 16 || o.os() != 0 || o.oss() != 0 || o.d() != 0 ||
+        o.csel() != 1 || o.cselb() != 0 || o.state() != 0 || o.cfg_err() || o.hold() || o.eq() || o.lock() ||
+        o.lol() || o.cal_done() || o.cal_fail())
+        err.push_back("reset values differ from the register map");
+    report("regs-reset", err, info);
+
+    err.clear();
+    struct W {
+        int band, trim, os, want_os, want_oss;
+    } ws[] = {{11, 7, -5, 5, 0}, {3, 29, 9, 9, 1}, {0, 0, -32, 31, 0}, {15, 31, 31, 31, 1}, {6, 16, 0, 0, 0}};
+    for (const W& w : ws) {
+        b.write(3, ovr_word(w.band, w.trim, w.os));
+        o = b.out();
+        if (o.band() != w.band || o.trim() != w.trim || o.os() != w.want_os || o.oss() != w.want_oss) {
+            snprintf(info, sizeof info, "OVR band %d trim %d os %d read back band %d trim %d os %d oss %d", w.band,
+                     w.trim, w.os, o.band(), o.trim(), o.os(), o.oss());
+            err.push_back(info);
+        }
+    }
+    b.write(1, 13);
+    b.write(0, 40000);
+    if (b.out().m() != 13) err.push_back("NINT = 13 not on m at once");
+    b.write(1, 18);
+    if (b.out().m() != 18) err.push_back("NINT = 18 not on m at once");
+    report("regs-readback", err, "OVR through band/trim/os/oss, NINT through m");
+
+    // Writes while pll_en = 1 are ignored (from the second cfg_clk edge after pll_en rises).
+    err.clear();
+    b.write(3, ovr_word(4, 20, 3));
+    b.set(I_PLLEN, 1);
+    b.set(I_CFGCLK, 1);
+    b.set(I_CFGCLK, 0);
+    b.set(I_CFGCLK, 1);
+    b.set(I_CFGCLK, 0);
+    b.write(3, ovr_word(9, 9, 9));
+    b.write(1, 14);
+    b.set(I_PLLEN, 0);
+    o = b.out();
+    if (o.band() != 4 || o.trim() != 20 || o.os() != 3 || o.m() != 18)
+        err.push_back("a write while pll_en = 1 changed a register");
+    b.set(I_CFGCLK, 1);
+    b.set(I_CFGCLK, 0);
+    b.set(I_CFGCLK, 1);
+    b.set(I_CFGCLK, 0);
+    b.write(3, ovr_word(9, 9, 9));
+    if (b.out().band() != 9) err.push_back("a write after pll_en fell was not taken");
+    report("regs-write-blocked-while-enabled", err);
+}
+
+void test_cfg_err(VerilatedContext* ctx) {
+    struct W {
+        const char* what;
+        int nint;
+        uint32_t frac;
+        int want;
+    } ws[] = {
+        {"12.79", 12, 51773, 1}, {"19.21", 19, 13763, 1}, {"12.8 (52428)", 12, 52428, 0}, {"12.8 (52429)", 12, 52429, 0},
+        {"19.2 (13107)", 19, 13107, 0}, {"19.2 (13108)", 19, 13108, 0}, {"12.0", 12, 0, 1}, {"20.0", 20, 0, 1},
+        {"16.4", 16, 26214, 0}, {"31.0", 31, 0, 1}, {"5.5", 5, 32768, 1},
+    };
+    for (const W& w : ws) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        b.write(1, (uint32_t)w.nint);
+        b.write(0, w.frac);
+        Out o = b.out();
+        int clamp = w.nint < 12 ? 12 : (w.nint > 19 ? 19 : w.nint);
+        if (o.cfg_err() != w.want) err.push_back("cfg_err = " + std::to_string(o.cfg_err()));
+        if (o.m() != clamp) err.push_back("m = " + std::to_string(o.m()) + ", not clamp(NINT) = " + std::to_string(clamp));
+        if (w.want) {
+            // The sequencer refuses to start: IDLE, m constant, d = 0, hold = 0, eq = 0, for 300 cycles.
+            b.set(I_PLLEN, 1);
+            std::vector<std::string> e2;
+            for (int k = 0; k < 300; ++k) {
+                Rec z = cycle(b, e2, "cfg_err");
+                Out q = b.out();
+                if ((z.m != clamp || z.d != 0 || q.state() != 0 || q.hold() || q.eq() || !q.csel()) && err.size() < 3)
+                    err.push_back("with cfg_err and pll_en = 1 at cycle " + std::to_string(k) + ": m=" + std::to_string(z.m) +
+                                  " d=" + std::to_string(z.d) + " state=" + std::to_string(q.state()));
+            }
+        }
+        report(std::string("cfg-err-") + w.what, err, "cfg_err " + std::to_string(o.cfg_err()) + ", m " + std::to_string(o.m()));
+    }
+    // A bad tuning field: lol_bad = 0 in register 5.
+    std::vector<std::string> err;
+    Dut b(ctx);
+    b.write(5, 0x4706 & ~0x00F0u);
+    if (!b.out().cfg_err()) err.push_back("cfg_err not set by lol_bad = 0");
+    b.write(5, 0x4746);
+    if (b.out().cfg_err()) err.push_back("cfg_err stays with lol_bad = 4");
+    report("cfg-err-lol-bad-zero", err);
+}
+
+// ---------------- Part 3: the plant ----------------
+
+// Band table: f(b) = f0 * r^b GHz at the held voltage.
+std::vector<double> table(double f0, double r) {
+    std::vector<double> t(16);
+    for (int b = 0; b < 16; ++b) t[b] = f0 * std::pow(r, b);
+    return t;
+}
+
+int closest_band(const std::vector<double>& t, double f) {
+    int best = 0;
+    for (int b = 1; b < 16; ++b)
+        if (std::fabs(t[b] - f) < std::fabs(t[best] - f)) best = b;
+    return best;
+}
+
+struct ColdStart {
+    std::vector<int> states;    // distinct codes in order
+    std::vector<double> t_state; // time (us) each code was entered
+    int band = -1;
+    bool hold_bad = false, eq_bad = false;
+    double t_lock = -1, t_done = -1;
+};
+
+// Cold start (manual = 0) with the plant; records the state codes and checks that hold = 1 only in
+// SETTLE/SEARCH and eq = 1 only in the calibration's states.
+ColdStart cold_start(Plant& p, double t_end_us, uint32_t ctrl = C_CANCEL | C_CAL) {
+    ColdStart cs;
+    p.u.write(1, (uint32_t)p.nint);
+    p.u.write(0, p.frac);
+    p.u.write(2, ctrl);
+    p.pll_en(1);
+    int last = -1;
+    p.on_ref_fall = [&](Plant& q) {
+        Out o = q.u.out();
+        int s = o.state();
+        if (s != last) {
+            cs.states.push_back(s);
+            cs.t_state.push_back(q.t * 1e-6);
+            if (last == 3) cs.band = o.band();
+            last = s;
+        }
+        if (o.hold() != (s == 2 || s == 3)) cs.hold_bad = true;
+        if (o.eq() && !(s == 6 || s == 7 || s == 8)) cs.eq_bad = true;
+        if (o.hold() == o.holdb() || o.eq() == o.eqb()) cs.hold_bad = true;
+        if (o.lock() && cs.t_lock < 0) cs.t_lock = q.t * 1e-6;
+        if (o.cal_done() && cs.t_done < 0) cs.t_done = q.t * 1e-6;
+    };
+    p.run_until(t_end_us * 1e6);
+    p.on_ref_fall = nullptr;
+    return cs;
+}
+
+std::string codes(const ColdStart& cs) {
+    std::string s;
+    for (size_t i = 0; i < cs.states.size() && i < 24; ++i) {
+        char b[40];
+        snprintf(b, sizeof b, "%d@%.2f ", cs.states[i], cs.t_state[i]);
+        s += b;
+    }
+    return s;
+}
+
+void test_band_search(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        int nint;
+        uint32_t frac;
+        double f0, r;
+        int want;  // -1: the closest of the table
+    } ts[] = {
+        {"16.4-6pct", 16, 26214, 2.9, 1.06, -1},
+        {"12.8-7pct", 12, 52429, 2.6, 1.07, -1},
+        {"19.2-5pct", 19, 13107, 3.3, 1.05, -1},
+        {"17.2-below", 17, 13107, 3.0, 1.045, -1},
+        {"all-fast", 16, 26214, 4.6, 1.03, 0},
+        {"all-slow", 16, 26214, 2.0, 1.02, 15},
+    };
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.nint = t.nint;
+        p.frac = t.frac;
+        p.fband_ghz = table(t.f0, t.r);
+        p.allow_close = false;  // the loop stays open: only the search is checked here
+        ColdStart cs = cold_start(p, 6.0, C_CANCEL);
+        double ft = p.word() * 0.25;
+        int want = t.want >= 0 ? t.want : closest_band(p.fband_ghz, ft);
+        // the second closest must be clearly farther (the test is meaningful)
+        if (cs.band != want) err.push_back("band " + std::to_string(cs.band) + ", closest " + std::to_string(want));
+        if (cs.states.size() < 4 || cs.states[0] != 0 || cs.states[1] != 2 || cs.states[2] != 3 || cs.states[3] != 4)
+            err.push_back("state codes " + codes(cs) + "(want 0 2 3 4 ...)");
+        if (cs.hold_bad) err.push_back("hold/holdb wrong for a state");
+        char info[160];
+        snprintf(info, sizeof info, "target %.4f GHz, band %d (%.4f GHz), codes %s", ft, cs.band,
+                 cs.band >= 0 ? p.fband_ghz[cs.band] : 0.0, codes(cs).c_str());
+        report(std::string("band-search-") + t.name, err, info);
+    }
+}
+
+void test_cold_start_and_cal(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        double g16, offset_mv;
+        int want_fail;
+    } ts[] = {
+        {"dac-5pct-low", 0.95, 2.0, 0}, {"dac-5pct-high", 1.05, -3.0, 0}, {"dac-10pct-low", 0.90, 0.5, 0},
+        {"dac-10pct-high", 1.10, 1.0, 0}, {"calfail-dac-30pct-low", 0.70, 1.0, 1},
+    };
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.g16 = t.g16;
+        p.offset_v = t.offset_mv * 1e-3;
+        p.noise_v = 0.05e-3;
+        double t_end = t.want_fail ? 90.0 : 40.0;
+        ColdStart cs = cold_start(p, t_end);
+        Out o = b.out();
+        // ideal trim: g(t) = 1
+        double t_ideal = 16 + (1.0 / t.g16 - 1.0) / p.tstep;
+        double gerr = (p.g(o.trim()) - 1.0) * 100;
+        int os_ideal = (int)std::lround(-p.offset_v / p.os_lsb_v);
+        std::vector<int> want = {0, 2, 3, 4, 5, 6, 7, 8};
+        std::vector<int> got(cs.states.begin(), cs.states.end());
+        if (got.size() < want.size() || !std::equal(want.begin(), want.end(), got.begin()))
+            err.push_back("state codes " + codes(cs) + "(want 0 2 3 4 5 6 7 8)");
+        if (cs.hold_bad) err.push_back("hold/holdb wrong for a state");
+        if (cs.eq_bad) err.push_back("eq = 1 outside the calibration");
+        if (!t.want_fail) {
+            if (std::fabs(o.trim() - t_ideal) > 1.0) err.push_back("trim " + std::to_string(o.trim()) + " not within 1 of the ideal");
+            if (!o.cal_done()) err.push_back("cal_done not set");
+            if (o.cal_fail()) err.push_back("cal_fail set");
+            if (std::abs(o.os_val() - os_ideal) > 1) err.push_back("offset code " + std::to_string(o.os_val()) + ", ideal " + std::to_string(os_ideal));
+        } else {
+            if (!o.cal_fail()) err.push_back("cal_fail not set with the trim out of range");
+            if (o.trim() != 31) err.push_back("trim " + std::to_string(o.trim()) + ", not 31");
+        }
+        if (!o.lock() || o.lol()) err.push_back("lock " + std::to_string(o.lock()) + " lol " + std::to_string(o.lol()));
+        char info[300];
+        snprintf(info, sizeof info, "trim %d (ideal %.2f, gain error %+.2f%%), os %d (ideal %d), lock at %.2f us, cal_done at %.2f us, "
+                 "cal_fail %d, codes %s", o.trim(), t_ideal, gerr, o.os_val(), os_ideal, cs.t_lock, cs.t_done, o.cal_fail(),
+                 codes(cs).c_str());
+        report(std::string("cal-") + t.name, err, info);
+    }
+}
+
+void test_loss_of_lock(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    ColdStart cs = cold_start(p, 12.0);
+    if (!b.out().lock()) err.push_back("no lock before the disturbance");
+    // A 1% frequency error: the phase walks out of the window within about 50 periods.
+    p.ferr = 0.01;
+    int s_seen2 = 0;
+    double t_lol = -1, t_relock = -1;
+    p.on_ref_fall = [&](Plant& q) {
+        Out o = q.u.out();
+        if (o.lol() && t_lol < 0) t_lol = q.t * 1e-6;
+        if (o.state() == 2 && !s_seen2) {
+            s_seen2 = 1;
+            q.ferr = 0;  // the disturbance ends; the sequencer searches again
+        }
+        if (s_seen2 && o.lock() && t_relock < 0) t_relock = q.t * 1e-6;
+    };
+    double t0 = p.t * 1e-6;
+    p.run_until(p.t + 15e6);
+    Out o = b.out();
+    if (t_lol < 0) err.push_back("lol never set");
+    if (!s_seen2) err.push_back("the sequencer did not go back to SETTLE");
+    if (t_relock < 0) err.push_back("no relock");
+    if (!o.lol()) err.push_back("lol not sticky");
+    if (!o.cal_done()) err.push_back("cal_done lost");
+    char info[200];
+    snprintf(info, sizeof info, "disturbance at %.2f us, lol at %.2f us, relock at %.2f us, state %d", t0, t_lol, t_relock, o.state());
+    report("loss-of-lock-and-recovery", err, info);
+    (void)cs;
+}
+
+// Lock detector in manual mode: ideal loop with a static phase offset; the window is
+// [-4 Tvco, 2 ns - 4 Tvco): at 16.4 (Tvco 244 ps) about -0.98..+1.02 ns, the modulator adding +-0.24 ns.
+void test_lockdet(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        double phoff_ps, ferr;
+        int want_lock;
+    } ts[] = {
+        {"phase-0", 0, 0, 1}, {"phase+600ps", 600, 0, 1}, {"phase-600ps", -600, 0, 1},
+        {"phase+1300ps", 1300, 0, 0}, {"phase-1300ps", -1300, 0, 0}, {"freq+0.5pct", 0, 0.005, 0},
+        {"freq-0.5pct", 0, -0.005, 0},
+    };
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        setup_manual(b, 16, 26214, 1, 8, 16);
+        p.phoff_ps = t.phoff_ps;
+        p.ferr = t.ferr;
+        p.pll_en(1);
+        double t_lock = -1;
+        int lock_drops = 0, last = 0;
+        p.on_ref_fall = [&](Plant& q) {
+            int l = q.u.out().lock();
+            if (l && t_lock < 0) t_lock = q.t * 1e-6;
+            if (last && !l) lock_drops++;
+            last = l;
+        };
+        p.run_periods(2000);
+        Out o = b.out();
+        int locked = t_lock >= 0;
+        if (locked != t.want_lock) err.push_back(std::string("lock ") + (locked ? "seen" : "never seen"));
+        if (t.want_lock && (lock_drops || o.lol() || !o.lock())) err.push_back("lock dropped");
+        // K = 256 good periods: lock no earlier than 256 periods (1.02 us) after pll_en.
+        if (t.want_lock && t_lock < 1.02) err.push_back("lock earlier than 256 periods");
+        char info[120];
+        snprintf(info, sizeof info, "lock at %.3f us, drops %d, state %d", t_lock, lock_drops, o.state());
+        report(std::string("lockdet-") + t.name, err, info);
+    }
+}
+
+void test_cal_off(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    b.write(3, ovr_word(8, 21, -4));
+    int eq_seen = 0, trim_moved = 0;
+    ColdStart cs = cold_start(p, 8.0, C_CANCEL);  // cal_en = 0
+    (void)cs;
+    p.on_ref_fall = [&](Plant& q) {
+        Out o = q.u.out();
+        eq_seen |= o.eq();
+        trim_moved |= (o.trim() != 21 || o.os_val() != -4);
+    };
+    p.run_periods(3000);
+    Out o = b.out();
+    if (eq_seen) err.push_back("eq raised with cal_en = 0");
+    if (trim_moved) err.push_back("trim or offset code moved with cal_en = 0");
+    if (o.state() != 5) err.push_back("state " + std::to_string(o.state()) + ", not 5 (LOCKED, calibration off)");
+    report("cal-off-locked-state-5", err, "state " + std::to_string(o.state()));
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        fprintf(stderr, "usage: %s CASES_FILE [MSEQ_OUT]\n", argv[0]);
+        return 2;
+    }
+    auto ctx = std::make_unique<VerilatedContext>();
+    std::string dir = argv[0];
+    dir = dir.find('/') == std::string::npos ? "." : dir.substr(0, dir.rfind('/'));
+    std::vector<Case> cases;
+    try {
+        cases = read_cases(argv[1]);
+    } catch (const std::exception& e) {
+        printf("test read-cases: %s: FAIL\n", e.what());
+        g_failed++;
+    }
+    if (cases.empty() && g_failed == 0) {
+        printf("test read-cases: no cases read from %s: FAIL\n", argv[1]);
+        g_failed++;
+    }
+    std::vector<Rec> garble_src;
+    Case garble_case{};
+    modulator_cases(ctx.get(), cases, argc > 2 ? argv[2] : nullptr, garble_src, garble_case);
+    test_checker_garbled(garble_src, garble_case);
+    test_read_cases_garbled(dir);
+    test_regs(ctx.get());
+    test_cfg_err(ctx.get());
+    test_lockdet(ctx.get());
+    test_band_search(ctx.get());
+    test_cold_start_and_cal(ctx.get());
+    test_cal_off(ctx.get());
+    test_loss_of_lock(ctx.get());
+    printf("%d passed, %d failed\n", g_passed, g_failed);
+    return g_failed ? 1 : 0;
 }

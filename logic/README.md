@@ -43,8 +43,8 @@ gain calibration. The vector map and the section "For the C++ model" below are f
 Use: `#include "Vkc_logic.h"` and `"verilated.h"`; `VerilatedContext ctx; Vkc_logic top{&ctx};`
 `top.din` is a `uint32_t` (26 bits), `top.dout` a `uint64_t` (42 bits); set `din`, call
 `top.eval()` after every change of an input (one edge at a time: change one clock bit, eval).
-Asynchronous resets act on their edge in Verilator: start with rst_n = 1 and eval, then rst_n = 0
-and eval (this loads the register reset values), then rst_n = 1. pll_en = 0 until the registers
-are written. A register write: set cfg_addr, cfg_wdata, cfg_we = 1 with cfg_clk = 0, eval; cfg_clk
+The library is Verilated with `--x-initial-edge`: the first `eval()` with rst_n = 0 and pll_en = 0
+(din = 0) applies every asynchronous reset (registers to their reset values, modulator, dither
+seed, csel = 1); then set rst_n = 1 and keep pll_en = 0 until the registers are written. A register write: set cfg_addr, cfg_wdata, cfg_we = 1 with cfg_clk = 0, eval; cfg_clk
 = 1, eval; cfg_clk = 0, cfg_we = 0, eval (while pll_en = 0; the write is ignored from the second
 cfg_clk edge after pll_en rises).
