@@ -126,13 +126,161 @@ void test_loop() {
     near(r.get("pe_max_ps"), 20.0 + 0.4 * tvco * 1e12, 0.1, "loop fractional: pe_max_ps = 20 ps + 0.4 Tvco");
     near(r.get("locked"), 1, 0, "loop fractional: locked");
   }
-  fails({"loop", "--wave", late, "--window", "40"}, "loop: no divider edge before a window of every cycle");
-  fails({"loop", "--wave", late, "--window", "41"}, "loop: window longer than the run");
+  fails({"loop", "--wave", late, "--window", "40"}, "loop: no divider edge before a window of every cycle", 1,
+        "loop: needs a divider edge before the window");
+  fails({"loop", "--wave", late, "--window", "41"}, "loop: window longer than the run", 1,
+        "loop: only 40 paired reference cycles, window needs 41");
   fails({"loop", "--wave", late, "--window", "20", "--supply", "ring=i(vdd_nope)"},
-        "loop: missing supply column");
-  fails({"loop", "--wave", late, "--window", "20", "--supply", "ring"}, "loop: bad --supply");
-  fails({"loop", "--wave", late, "--window", "20", "--bogus", "1"}, "loop: unknown option");
-  fails({"loop", "--wave", late, "--window", "2x"}, "loop: garbled option value");
+        "loop: missing supply column", 1, "no column 'i(vdd_nope)' in the wave file");
+  fails({"loop", "--wave", late, "--window", "20", "--supply", "ring"}, "loop: bad --supply", 2,
+        "--supply wants NAME=COLUMN, got 'ring'");
+  fails({"loop", "--wave", late, "--window", "20", "--bogus", "1"}, "loop: unknown option", 2, "unknown option --bogus");
+  fails({"loop", "--wave", late, "--window", "2x"}, "loop: garbled option value", 1,
+        "--window: not a finite number: '2x'");
+}
+
+// A loop wave from explicit edge lists: ref pulses `ref_high` wide, div pulses 0.98 ns wide (4 VCO periods
+// at 4.1 GHz), every crossing of 0.35 V exactly at the listed time.
+std::string edges_wave(const std::string& file, const std::vector<double>& re, double ref_high,
+                       const std::vector<double>& de) {
+  const Pwl ref = clock_pwl(re, ref_high, 20e-12, 0.7), div = clock_pwl(de, 0.98e-9, 20e-12, 0.7);
+  auto c = corners_of(ref);
+  auto d = corners_of(div);
+  c.insert(c.end(), d.begin(), d.end());
+  const double tend = std::max(re.back() + 2 * ref_high, de.back() + 1.2e-9);
+  return write_wave(file, tend, 13e-12, c,
+                    {{"v(ref)", [ref](double t) { return pwl_at(ref, t); }},
+                     {"v(divo)", [div](double t) { return pwl_at(div, t); }}});
+}
+
+// Rows "k,t_ref_ns,pe_ps" of a --series file (header dropped).
+std::vector<std::vector<double>> series_rows(const std::string& path) {
+  std::istringstream s(slurp(path));
+  std::string line;
+  std::vector<std::vector<double>> rows;
+  std::getline(s, line);
+  while (std::getline(s, line)) {
+    double k, t, pe;
+    if (std::sscanf(line.c_str(), "%lf,%lf,%lf", &k, &t, &pe) == 3) rows.push_back({k, t, pe});
+  }
+  return rows;
+}
+
+// Each lock condition alone, in both signs, and pe_rms against the mean of |pe|.
+void test_loop_lock() {
+  // A phase step of +-10 ps at cycle 30 of 40: the window (cycles 20..39) has pe = 20 ps in its first half
+  // and 20 +- 10 ps in its second, so drift_ps = +-10 (over 5 ps) while the divider's mean period over the
+  // window's 20 whole periods is off by only 10 ps / 20 = 0.5 ps, 125 ppm (under 200), and no |pe| nears
+  // 500 ps: the drift alone unlocks, whatever its sign.
+  for (double step : {10e-12, -10e-12}) {
+    std::vector<double> re, de;
+    for (int k = 0; k < 40; ++k) {
+      re.push_back(1e-9 + k * kTref);
+      de.push_back(1e-9 + k * kTref + 20e-12 + (k >= 30 ? step : 0.0));
+    }
+    const std::string tag = step > 0 ? "loop step +10 ps: " : "loop step -10 ps: ";
+    const std::string w = edges_wave(step > 0 ? "stepp.txt" : "stepn.txt", re, 2e-9, de);
+    Run r = kcmeas({"loop", "--wave", w, "--window", "20"});
+    check(r.status == 0, tag + "status 0 (" + r.err + ")");
+    near(r.get("drift_ps"), step * 1e12, 0.01, tag + "drift_ps (sign)");
+    near(r.get("fdiv_err_ppm"), step / 20 / kTref * 1e6, 1.0, tag + "fdiv_err_ppm = step / 20 periods");
+    near(r.get("phase_final_ps"), 20 + step * 1e12, 0.01, tag + "phase_final_ps");
+    near(r.get("phase_mean_ps"), 20 + step * 1e12 / 2, 0.01, tag + "phase_mean_ps");
+    // pe = 20 ps and 20 +- 10 ps, ten each: rms sqrt((400 + (20 +- 10)^2) / 2), not the mean of |pe|.
+    const double hi = 20 + step * 1e12;
+    near(r.get("pe_rms_ps"), std::sqrt((400 + hi * hi) / 2), 0.01, tag + "pe_rms_ps is the rms");
+    near(r.get("locked"), 0, 0, tag + "drift over --settle-ps alone unlocks");
+    r = kcmeas({"loop", "--wave", w, "--window", "20", "--settle-ps", "10.5"});
+    near(r.get("locked"), 1, 0, tag + "locked with --settle-ps 10.5 (the drift was the only cause)");
+    r = kcmeas({"loop", "--wave", w, "--window", "20", "--settle-ps", "10.5", "--ppm", "120"});
+    near(r.get("locked"), 0, 0, tag + "125 ppm over --ppm 120 unlocks (sign of the frequency error)");
+  }
+  // A step to the other side of zero: pe = +15 ps then -15 ps. |pe| is 15 everywhere, so a mean of |pe|
+  // reads 15 and the rms 15 too; the rms of a pattern with a mean: pe = 10 and 30 ps alternating gives
+  // rms sqrt(500) = 22.36, mean |pe| 20.
+  {
+    std::vector<double> re, de;
+    for (int k = 0; k < 40; ++k) {
+      re.push_back(1e-9 + k * kTref);
+      de.push_back(1e-9 + k * kTref + (k % 2 ? 30e-12 : 10e-12));
+    }
+    Run r = kcmeas({"loop", "--wave", edges_wave("alt.txt", re, 2e-9, de), "--window", "20"});
+    near(r.get("pe_rms_ps"), std::sqrt(500.0), 0.01, "loop 10/30 ps alternating: pe_rms_ps = sqrt(500)");
+    near(r.get("phase_mean_ps"), 20, 0.01, "loop 10/30 ps alternating: phase_mean_ps");
+    near(r.get("pe_max_ps"), 30, 0.01, "loop 10/30 ps alternating: pe_max_ps");
+    near(r.get("drift_ps"), 0, 0.01, "loop 10/30 ps alternating: drift_ps (5 of each in each half)");
+  }
+  // The divider 1000 ppm fast: fdiv_err_ppm = -1000 and drift_ps = -40, both negative.
+  const std::string fast = loop_wave("fast.txt", 40, 200e-12, kTref * 0.999);
+  Run r = kcmeas({"loop", "--wave", fast, "--window", "20"});
+  near(r.get("fdiv_err_ppm"), -1000.0, 1.0, "loop fast divider: fdiv_err_ppm");
+  near(r.get("drift_ps"), -40.0, 0.05, "loop fast divider: drift_ps");
+  near(r.get("locked"), 0, 0, "loop fast divider: locked = 0");
+  r = kcmeas({"loop", "--wave", fast, "--window", "20", "--settle-ps", "50", "--ppm", "900"});
+  near(r.get("locked"), 0, 0, "loop fast divider: -1000 ppm over --ppm 900 unlocks (|fdiv_err|)");
+  r = kcmeas({"loop", "--wave", fast, "--window", "20", "--settle-ps", "39", "--ppm", "2000"});
+  near(r.get("locked"), 0, 0, "loop fast divider: drift -40 ps over --settle-ps 39 unlocks (|drift|)");
+  r = kcmeas({"loop", "--wave", fast, "--window", "20", "--settle-ps", "41", "--ppm", "2000"});
+  near(r.get("locked"), 1, 0, "loop fast divider with loose limits: locked");
+  // A divider 20 ps early (negative pe) over --slip-ps 10 unlocks: the slip limit is on |pe|.
+  r = kcmeas({"loop", "--wave", loop_wave("early2.txt", 40, -20e-12, kTref), "--window", "20", "--slip-ps",
+              "10"});
+  near(r.get("locked"), 0, 0, "loop early: |pe| over --slip-ps unlocks");
+}
+
+// Pairing: only a div edge within Tref/2 of a ref edge pairs with it, and a div edge nearest to two ref
+// edges stays with the closer one.
+void test_loop_pairing() {
+  // Div edges 20 ps after each ref edge, except edge 10, moved 0.45 Tref later (1.8 ns: paired, pe 1820
+  // ps), edge 25 moved 0.7 Tref earlier (2.8 ns: too far, unpaired) and edge 30 moved 0.7 Tref later
+  // (unpaired). 38 of 40 ref edges pair; the last 20 pairs (ref edges 18..39 but 25 and 30) have pe = 20.
+  {
+    std::vector<double> re, de;
+    for (int k = 0; k < 40; ++k) {
+      re.push_back(1e-9 + k * kTref);
+      const double move = k == 10 ? 0.45 : k == 25 ? -0.7 : k == 30 ? 0.7 : 0.0;
+      de.push_back(1e-9 + (k + move) * kTref + 20e-12);
+    }
+    const std::string w = edges_wave("far.txt", re, 2e-9, de);
+    Run r = kcmeas({"loop", "--wave", w, "--window", "20", "--series", g_tmp + "/far.csv"});
+    check(r.status == 0, "loop far edges: status 0 (" + r.err + ")");
+    near(r.get("cycles"), 38, 0, "loop far edges: 0.7 Tref away does not pair, 0.45 Tref does");
+    near(r.get("pe_max_ps"), 20, 0.01, "loop far edges: no unpaired edge in the window");
+    near(r.get("phase_mean_ps"), 20, 0.01, "loop far edges: phase_mean_ps");
+    near(r.get("fdiv_err_ppm"), 0, 1.0, "loop far edges: whole periods counted in div edges");
+    const auto rows = series_rows(g_tmp + "/far.csv");
+    check(rows.size() == 38, "loop far edges: 38 series rows (" + std::to_string(rows.size()) + ")");
+    if (rows.size() == 38) {
+      near(rows[10][1], 41.0, 1e-6, "loop far edges: series row 10 is ref edge 10 (41 ns)");
+      near(rows[10][2], 0.45 * 4000 + 20, 0.01, "loop far edges: pe of the edge 0.45 Tref late");
+      near(rows[25][1], 105.0, 1e-6, "loop far edges: series row 25 is ref edge 26 (25 unpaired)");
+      near(rows[29][1], 125.0, 1e-6, "loop far edges: series row 29 is ref edge 31 (30 unpaired)");
+    }
+  }
+  // Two ref edges nearest to one div edge: an extra ref pulse 0.3 Tref before ref edge 26 (1.22 ns from div
+  // edge 26, which stays with ref edge 26: 20 ps, the later and closer one) and one 0.3 Tref after ref edge 30
+  // (1.18 ns from div edge 30, which stays with ref edge 30: the earlier and closer one). Ref pulses 0.5 ns
+  // wide so that the extra ones are separate pulses.
+  {
+    std::vector<double> re, de;
+    for (int k = 0; k < 40; ++k) {
+      if (k == 26) re.push_back(1e-9 + 25.7 * kTref);
+      re.push_back(1e-9 + k * kTref);
+      if (k == 30) re.push_back(1e-9 + 30.3 * kTref);
+      de.push_back(1e-9 + k * kTref + 20e-12);
+    }
+    const std::string w = edges_wave("tworef.txt", re, 0.5e-9, de);
+    Run r = kcmeas({"loop", "--wave", w, "--window", "20", "--series", g_tmp + "/tworef.csv"});
+    check(r.status == 0, "loop two ref edges: status 0 (" + r.err + ")");
+    near(r.get("cycles"), 40, 0, "loop two ref edges: one pair a div edge");
+    near(r.get("pe_max_ps"), 20, 0.01, "loop two ref edges: each div edge keeps its closer ref edge");
+    near(r.get("pe_rms_ps"), 20, 0.01, "loop two ref edges: pe_rms_ps");
+    near(r.get("locked"), 1, 0, "loop two ref edges: locked");
+    const auto rows = series_rows(g_tmp + "/tworef.csv");
+    bool all20 = rows.size() == 40;
+    for (const auto& x : rows) all20 = all20 && std::fabs(x[2] - 20) < 0.01;
+    check(all20, "loop two ref edges: 40 series rows, each pe 20 ps");
+  }
 }
 
 // ---- freq ---------------------------------------------------------------------
@@ -148,8 +296,36 @@ void test_freq() {
   near(r.get("freq_ghz"), 4.1, 1e-4, "freq: 4.1 GHz");
   near(r.get("period_ps"), T * 1e12, 0.01, "freq: period_ps");
   near(r.get("duty_pct"), 40.0, 0.05, "freq: duty 40% (not 60%)");
-  fails({"freq", "--wave", f, "--sig", "v(op)", "--skip", "5", "--cycles", "40"}, "freq: too few cycles");
-  fails({"freq", "--wave", f, "--sig", "v(on)"}, "freq: missing column");
+  // A chirp: period k is 200 + 4 k ps, so the mean period over `cycles` periods after `skip` edges is
+  // 200 + 4 (skip + (cycles - 1) / 2) ps: skip 3, cycles 4 gives 218 ps (skip 0 would give 206, the default
+  // skip 5 226); high 80 ps each, duty 80 / 218.
+  {
+    std::vector<double> ce{30e-12};
+    for (int k = 0; k < 20; ++k) ce.push_back(ce.back() + 200e-12 + 4e-12 * k);
+    const Pwl ch = clock_pwl(ce, 80e-12, 10e-12, 0.7);
+    const std::string cw = write_wave("chirp.txt", ce.back() + 150e-12, 1e-12, corners_of(ch),
+                                      {{"v(op)", [ch](double t) { return pwl_at(ch, t); }}});
+    Run c = kcmeas({"freq", "--wave", cw, "--sig", "v(op)", "--skip", "3", "--cycles", "4"});
+    check(c.status == 0, "freq chirp: status 0 (" + c.err + ")");
+    near(c.get("period_ps"), 218.0, 0.01, "freq chirp: --skip 3 --cycles 4: mean period 218 ps");
+    near(c.get("freq_ghz"), 1e3 / 218.0, 1e-6, "freq chirp: freq_ghz");
+    near(c.get("duty_pct"), 80.0 / 218.0 * 100, 0.01, "freq chirp: duty_pct");
+    c = kcmeas({"freq", "--wave", cw, "--sig", "v(op)", "--cycles", "4"});
+    near(c.get("period_ps"), 226.0, 0.01, "freq chirp: default skip 5: mean period 226 ps");
+    c = kcmeas({"freq", "--wave", cw, "--sig", "v(op)", "--skip", "0", "--cycles", "2"});
+    near(c.get("period_ps"), 202.0, 0.01, "freq chirp: --skip 0 --cycles 2: mean period 202 ps");
+    fails({"freq", "--wave", cw, "--sig", "v(op)", "--skip", "17", "--cycles", "4"},
+          "freq chirp: 21 edges cannot give skip 17 + 4 cycles", 1, "freq: 21 rising edges, need 22");
+    fails({"freq", "--wave", cw, "--sig", "v(op)", "--skip", "-1"}, "freq: negative --skip", 1,
+          "freq: need --cycles >= 1 and --skip >= 0");
+    fails({"freq", "--wave", cw, "--sig", "v(op)", "--cycles", "0"}, "freq: --cycles 0", 1,
+          "freq: need --cycles >= 1 and --skip >= 0");
+    fails({"freq", "--wave", cw, "--sig", "v(op)", "--skip", "1.5"}, "freq: non-integer --skip", 2,
+          "--skip must be an integer");
+  }
+  fails({"freq", "--wave", f, "--sig", "v(op)", "--skip", "5", "--cycles", "40"}, "freq: too few cycles", 1,
+        "freq: 30 rising edges, need 46");
+  fails({"freq", "--wave", f, "--sig", "v(on)"}, "freq: missing column", 1, "no column 'v(on)'");
 
   // Ringing: each rising edge overshoots, dips to 0.32 V (above vth - 0.07 V)
   // and rises again; it must count once.
@@ -187,11 +363,13 @@ void test_edge() {
   r = kcmeas({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "2", "--after", "6e-9"});
   near(r.get("edge_s") * 1e9, 13.0, 1e-3, "edge: 2nd rising edge after 6 ns at 13 ns");
   near(r.get("edges"), 3, 0, "edge: 3 rising edges after 6 ns");
-  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "4", "--after", "6e-9"}, "edge: fewer edges after the time than asked");
-  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "6"}, "edge: fewer edges than asked");
-  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "0"}, "edge: nth 0");
-  fails({"edge", "--wave", f, "--sig", "v(ref)", "--nth", "1"}, "edge: missing column");
-  fails({"edge", "--wave", f, "--sig", "v(divo)"}, "edge: no --nth");
+  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "4", "--after", "6e-9"}, "edge: fewer edges after the time than asked", 1,
+        "edge: 3 rising edges, need 4");
+  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "6"}, "edge: fewer edges than asked", 1,
+        "edge: 5 rising edges, need 6");
+  fails({"edge", "--wave", f, "--sig", "v(divo)", "--nth", "0"}, "edge: nth 0", 1, "edge: need --nth >= 1");
+  fails({"edge", "--wave", f, "--sig", "v(ref)", "--nth", "1"}, "edge: missing column", 1, "no column 'v(ref)'");
+  fails({"edge", "--wave", f, "--sig", "v(divo)"}, "edge: no --nth", 2, "missing --nth");
 }
 
 // ---- bands --------------------------------------------------------------------
@@ -283,21 +461,25 @@ void test_bands() {
       if (s.rfind("6,", 0) != 0) miss.push_back(s);
       if (s.rfind("9,", 0) != 0 || s.find(",0.200,") != std::string::npos) one.push_back(s);
     }
-    fails({"bands", "--table", band_table("m.csv", miss, false)}, "bands: band 6 missing");
-    fails({"bands", "--table", band_table("o.csv", one, false)}, "bands: band 9 with one vc");
+    fails({"bands", "--table", band_table("m.csv", miss, false)}, "bands: band 6 missing", 1, "bands: band 6 missing");
+    fails({"bands", "--table", band_table("o.csv", one, false)}, "bands: band 9 with one vc", 1,
+          "bands: band 9 has fewer than 2 vc values");
     auto g1 = rows;
     g1[17] = "4,0.35,4.1GHz";
-    fails({"bands", "--table", band_table("g1.csv", g1, false)}, "bands: garbled frequency");
+    fails({"bands", "--table", band_table("g1.csv", g1, false)}, "bands: garbled frequency", 1,
+          "line 19: not a finite number: '4.1GHz'");
     auto g2 = rows;
     g2[5] = "1,0.35";
-    fails({"bands", "--table", band_table("g2.csv", g2, false)}, "bands: short row");
+    fails({"bands", "--table", band_table("g2.csv", g2, false)}, "bands: short row", 1, "line 7: 2 fields, need 3");
     auto g3 = rows;
     g3[9] = "2.5,0.35,3.0";
-    fails({"bands", "--table", band_table("g3.csv", g3, false)}, "bands: non-integer band");
+    fails({"bands", "--table", band_table("g3.csv", g3, false)}, "bands: non-integer band", 1,
+          "line 11: not an integer: '2.5'");
     write_text(g_tmp + "/nohead.csv", "0,0.2,3.0\n0,0.5,3.3\n1,0.2,3.2\n1,0.5,3.5\n");
-    fails({"bands", "--table", g_tmp + "/nohead.csv"}, "bands: no header");
+    fails({"bands", "--table", g_tmp + "/nohead.csv"}, "bands: no header", 1,
+          "line 1: header must be 'band,vc,f_ghz'");
     write_text(g_tmp + "/empty.csv", "");
-    fails({"bands", "--table", g_tmp + "/empty.csv"}, "bands: empty table");
+    fails({"bands", "--table", g_tmp + "/empty.csv"}, "bands: empty table", 1, "empty.csv: empty table");
   }
 }
 
@@ -337,8 +519,9 @@ void test_intervals() {
   near(r.get("errors"), 11, 0, "intervals: sequence shifted by one: every interval wrong");
   r = kcmeas({"intervals", "--wave", w, "--expect", "17,15,16,18,14,16", "--skip", "1"});
   near(r.get("errors"), 0, 0, "intervals: --skip 1 realigns");
-  fails({"intervals", "--wave", w, "--expect", "16,x,15"}, "intervals: garbled --expect");
-  fails({"intervals", "--wave", w}, "intervals: no --expect");
+  fails({"intervals", "--wave", w, "--expect", "16,x,15"}, "intervals: garbled --expect", 1,
+        "--expect: not a finite number: 'x'");
+  fails({"intervals", "--wave", w}, "intervals: no --expect", 2, "missing --expect");
 }
 
 // ---- charge --------------------------------------------------------------------
@@ -362,10 +545,11 @@ void test_charge() {
   near(r.get("charge_spread_fc"), 1.0, 1e-6, "charge: spread 5.5 - 4.5 fC");
   fails({"charge", "--wave", w, "--current", "i(vout)", "--t0", "10e-9", "--period", "4e-9",
          "--periods", "6"},
-        "charge: periods past the end of the record");
+        "charge: periods past the end of the record", 1,
+        "charge: span [t0, t0 + periods*period] is outside the record");
   fails({"charge", "--wave", w, "--current", "i(vx)", "--t0", "10e-9", "--period", "4e-9",
          "--periods", "5"},
-        "charge: missing column");
+        "charge: missing column", 1, "no column 'i(vx)'");
 }
 
 // ---- malformed wave files and library primitives ---------------------------------
@@ -385,34 +569,33 @@ void test_inputs() {
   near(r.get("duty_pct"), 50.0, 1e-6, "input: triangle duty 50%");
 
   struct Bad {
-    std::string name, text;
+    std::string name, text, expect;  // expect: the message after the file's name
   };
   const std::vector<Bad> bad = {
-      {"empty file", ""},
-      {"blank file", "\n  \n"},
-      {"no header", " 0.00000000e+00  0.00000000e+00 \n 1.00000000e-10  7.00000000e-01 \n"},
-      {"header only", " time v(op)\n"},
-      {"garbled number", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 7.0e-0x\n 2.0e-10 0.0\n"},
-      {"nan", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 nan\n 2.0e-10 0.0\n"},
-      {"truncated row", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 7.0e-01\n 2.0e-10\n"},
-      {"extra field", " time v(op)\n 0.0e+00 0.0e+00 1\n 1.0e-10 7.0e-01\n"},
-      {"decreasing time", " time v(op)\n 0.0e+00 0.0\n 2.0e-10 0.7\n 1.0e-10 0.0\n 3.0e-10 0.7\n"},
+      {"empty file", "", ": empty file"},
+      {"blank file", "\n  \n", ": empty file"},
+      {"no header", " 0.00000000e+00  0.00000000e+00 \n 1.00000000e-10  7.00000000e-01 \n",
+       ": no header line starting with 'time'"},
+      {"header only", " time v(op)\n", ": fewer than 2 data rows"},
+      {"garbled number", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 7.0e-0x\n 2.0e-10 0.0\n",
+       " line 3: not a finite number: '7.0e-0x'"},
+      {"nan", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 nan\n 2.0e-10 0.0\n", " line 3: not a finite number: 'nan'"},
+      {"truncated row", " time v(op)\n 0.0e+00 0.0e+00\n 1.0e-10 7.0e-01\n 2.0e-10\n",
+       " line 4: 1 fields, header has 2"},
+      {"extra field", " time v(op)\n 0.0e+00 0.0e+00 1\n 1.0e-10 7.0e-01\n", " line 2: 3 fields, header has 2"},
+      {"decreasing time", " time v(op)\n 0.0e+00 0.0\n 2.0e-10 0.7\n 1.0e-10 0.0\n 3.0e-10 0.7\n",
+       " line 4: time decreases"},
   };
   for (const auto& b : bad) {
     write_text(g_tmp + "/bad.txt", b.text);
     fails({"freq", "--wave", g_tmp + "/bad.txt", "--sig", "v(op)", "--skip", "0", "--cycles", "1"},
-          "input: " + b.name);
-    bool threw = false;
-    try {
-      kc::parse_wave(b.text, b.name);
-    } catch (const kc::MeasError&) {
-      threw = true;
-    }
-    check(threw, "library: parse_wave throws on " + b.name);
+          "input: " + b.name, 1, "kcmeas: error: " + g_tmp + "/bad.txt" + b.expect);
+    throws([&] { kc::parse_wave(b.text, b.name); }, "library: parse_wave on " + b.name, b.name + b.expect);
   }
-  fails({"freq", "--wave", g_tmp + "/does-not-exist.txt", "--sig", "v(op)"}, "input: missing file");
-  fails({"nosuch"}, "cli: unknown subcommand");
-  fails({}, "cli: no subcommand");
+  fails({"freq", "--wave", g_tmp + "/does-not-exist.txt", "--sig", "v(op)"}, "input: missing file", 1,
+        "cannot open wave file '" + g_tmp + "/does-not-exist.txt'");
+  fails({"nosuch"}, "cli: unknown subcommand", 2, "unknown subcommand 'nosuch'");
+  fails({}, "cli: no subcommand", 2, "kcmeas: no subcommand\nusage:");
 
   // Trapezoid over non-uniform steps, partial end steps interpolated.
   const std::vector<double> t = {0, 1, 1, 3, 6}, v = {0, 2, 2, 2, 8};
@@ -434,6 +617,8 @@ int main(int argc, char** argv) {
   return test_main(argc, argv, "test_meas", [] {
     test_inputs();
     test_loop();
+    test_loop_lock();
+    test_loop_pairing();
     test_freq();
     test_edge();
     test_bands();

@@ -12,6 +12,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <fstream>
 #include <functional>
 #include <map>
@@ -149,7 +150,33 @@ inline Run kcmeas(const std::vector<std::string>& args) {
   return r;
 }
 
-// A failure: non-zero exit, a message on stderr, and no figure on stdout.
+// A failure with its message checked: exit status `status` (1: bad input or a figure that cannot be
+// measured, 2: a usage error), no figure on stdout, and `expect` (a part of the message, not empty) on
+// stderr. A test that only sees "some failure" passes for the wrong reason too (a typo in the option, a
+// missing file), so every bad-input case names the message it expects.
+inline void fails(const std::vector<std::string>& args, const std::string& what, int status,
+                  const std::string& expect) {
+  const Run r = kcmeas(args);
+  check(!expect.empty() && r.status == status && r.out.empty() && r.err.find(expect) != std::string::npos,
+        what + " must fail with status " + std::to_string(status) + " and '" + expect + "' on stderr (status " +
+            std::to_string(r.status) + ", stdout '" + r.out + "', stderr '" + r.err + "')");
+}
+
+// The same for a library call: `f` must throw a std::exception whose what() holds `expect`.
+inline void throws(const std::function<void()>& f, const std::string& what, const std::string& expect) {
+  std::string msg = "(nothing thrown)";
+  bool ok = false;
+  try {
+    f();
+  } catch (const std::exception& e) {
+    msg = e.what();
+    ok = !expect.empty() && msg.find(expect) != std::string::npos;
+  }
+  check(ok, what + " must throw '" + expect + "' (got '" + msg + "')");
+}
+
+// The old form checks only that it failed, not why: give the status and the expected message instead.
+[[deprecated("give the exit status and the expected error text: fails(args, what, status, expect)")]]
 inline void fails(const std::vector<std::string>& args, const std::string& what) {
   const Run r = kcmeas(args);
   check(r.status != 0 && r.out.empty() && !r.err.empty(),
