@@ -116,32 +116,16 @@ void Sim::advance_to(double t_limit, bool& vco_hit) {
     double ia = (pa ? ip : 0.0) + (en_ && dac_half_a_ ? i_dac_ : 0.0);
     double ib = (pa ? 0.0 : ip) + (en_ && !dac_half_a_ ? i_dac_ : 0.0);
     filt_.begin(ia, ib);
-    const int band = logic_.out().band;
-    const double v0 = filt_.vr();
-    const double f0 = ring_.freq_hz(band, v0), k = ring_.kvco_hz_per_v(band, v0);
-    // phase(tau) = phi + f0 tau + K (integral of vr - v0 tau): f(vc) linearised at the interval's start
-    auto phase = [&](double tau) { return phi_ + f0 * tau + k * (filt_.ivr_at(tau) - v0 * tau); };
-    while (dt > 1e-15 && std::fabs(filt_.vr_at(dt) - v0) > kMaxDv) dt *= 0.5;
+    const RingPhase ph(ring_, logic_.out().band, filt_, phi_);
+    while (dt > 1e-15 && std::fabs(filt_.vr_at(dt) - ph.v0) > kMaxDv) dt *= 0.5;
     const double target = div_.next_phase();
     double tau = dt;
-    if (phase(dt) >= target) {
-        // Newton on phase(tau) = target, kept inside [0, dt]
-        double lo = 0, hi = dt;
-        tau = std::clamp((target - phi_) / std::max(f0, 1.0), 0.0, dt);
-        for (int i = 0; i < 40; ++i) {
-            double g = phase(tau) - target;
-            if (g > 0) hi = tau; else lo = tau;
-            if (std::fabs(g) < 1e-12) break;
-            double d = f0 + k * (filt_.vr_at(tau) - v0);
-            double nt = d > 0 ? tau - g / d : 0.5 * (lo + hi);
-            if (!(nt > lo && nt < hi)) nt = 0.5 * (lo + hi);
-            tau = nt;
-            if (hi - lo < 1e-16) break;
-        }
+    if (ph.at(dt) >= target) {
+        tau = ph.reach(target, dt);
         vco_hit = true;
     }
     filt_.commit(tau);
-    phi_ = vco_hit ? target : phase(tau);
+    phi_ = vco_hit ? target : ph.at(tau);
     q_pump_acc_ += ip * tau;
     q_dac_acc_ += (en_ ? i_dac_ : 0.0) * tau;
     t_ += tau;

@@ -2,6 +2,7 @@
 #include "ring.h"
 
 #include <algorithm>
+#include <cmath>
 
 namespace kc {
 
@@ -35,6 +36,29 @@ bool Ring::vc_for(int band, double f_hz, double& vc) const {
     }
     vc = 0.5 * (lo + hi);
     return true;
+}
+
+RingPhase::RingPhase(const Ring& ring, int band, const SplitFilter& f, double phi)
+    : filt(f), phi0(phi), v0(f.vr()), f0(ring.freq_hz(band, v0)), k(ring.kvco_hz_per_v(band, v0)) {}
+
+double RingPhase::at(double tau) const { return phi0 + f0 * tau + k * (filt.ivr_at(tau) - v0 * tau); }
+
+double RingPhase::rate(double tau) const { return f0 + k * (filt.vr_at(tau) - v0); }
+
+double RingPhase::reach(double target, double dt) const {
+    double lo = 0, hi = dt;
+    double tau = std::clamp((target - phi0) / std::max(f0, 1.0), 0.0, dt);
+    for (int i = 0; i < 40; ++i) {
+        double g = at(tau) - target;
+        if (g > 0) hi = tau; else lo = tau;
+        if (std::fabs(g) < 1e-12) break;
+        double d = rate(tau);
+        double nt = d > 0 ? tau - g / d : 0.5 * (lo + hi);
+        if (!(nt > lo && nt < hi)) nt = 0.5 * (lo + hi);
+        tau = nt;
+        if (hi - lo < 1e-16) break;
+    }
+    return tau;
 }
 
 }  // namespace kc

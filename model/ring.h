@@ -14,6 +14,7 @@
 #pragma once
 #include <vector>
 
+#include "filter.h"
 #include "fit.h"
 #include "table.h"
 
@@ -34,6 +35,18 @@ public:
 private:
     std::vector<Table> tab_;  // Hz against V
     std::vector<double> floor_;
+};
+
+// The ring's phase over one interval of the filter (after SplitFilter::begin), f linearised at its start:
+//   phi(tau) = phi0 + f0 tau + K (integral_0^tau vr dt - v0 tau),   f0 = f(b, v0), K = Kvco(b, v0)
+struct RingPhase {
+    RingPhase(const Ring& ring, int band, const SplitFilter& filt, double phi0);
+    double at(double tau) const;    // phase (VCO cycles)
+    double rate(double tau) const;  // frequency (Hz)
+    // the tau in [0, dt] where the phase reaches target (phase(dt) >= target assumed), Newton kept in the bracket
+    double reach(double target, double dt) const;
+    const SplitFilter& filt;
+    double phi0, v0, f0, k;
 };
 
 }  // namespace kc

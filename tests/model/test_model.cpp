@@ -1,1 +1,351 @@
-int main(){return 0;}
+// tests/model/test_model.cpp: known-answer tests of the model's block equations, its fit reader, its
+// command line and two whole-loop runs. Last line "N passed, M failed".
+//   build/model/test_model --cases tests/cases/model --kcsim build/kcsim
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+
+#include "comparator.h"
+#include "dac.h"
+#include "divider.h"
+#include "filter.h"
+#include "fit.h"
+#include "linear.h"
+#include "loop.h"
+#include "pfd.h"
+#include "pump.h"
+#include "ring.h"
+
+namespace {
+
+int passed = 0, failed = 0;
+std::string cases = "tests/cases/model", kcsim = "build/kcsim";
+
+void check(bool ok, const std::string& what) {
+    if (ok) ++passed; else { ++failed; std::printf("FAIL: %s\n", what.c_str()); }
+}
+bool near(double a, double b, double tol) { return std::fabs(a - b) <= tol; }
+void check_near(double got, double want, double tol, const std::string& what) {
+    bool ok = near(got, want, tol);
+    if (!ok) std::printf("  %s: got %.9g, want %.9g (tol %.3g)\n", what.c_str(), got, want, tol);
+    check(ok, what);
+}
+
+std::string slurp(const std::string& p) {
+    std::ifstream in(p);
+    std::stringstream ss;
+    ss << in.rdbuf();
+    return ss.str();
+}
+
+kc::Fit example() { return kc::read_fit(cases + "/fit_example.txt"); }
+
+// the fixture with one line changed (key's line replaced by `repl`, or removed if repl is empty)
+std::string edited(const std::string& key, const std::string& repl) {
+    std::istringstream in(slurp(cases + "/fit_example.txt"));
+    std::string line, out;
+    while (std::getline(in, line)) {
+        if (line.rfind(key + " =", 0) == 0) { if (!repl.empty()) out += repl + "\n"; continue; }
+        out += line + "\n";
+    }
+    return out;
+}
+
+std::string fit_error(const std::string& text) {
+    std::istringstream in(text);
+    try { kc::parse_fit(in, "T"); } catch (const kc::FitError& e) { return e.what(); }
+    return "";
+}
+
+void test_fit_reader() {
+    kc::Fit f = example();
+    check(f.corner == "tt", "fit: corner from '# corner tt'");
+    check(f.ring_f_ghz.size() == 16 && f.ring_f_ghz[11][2] == 4.1, "fit: ring table band 11 at 0.35 V is 4.1 GHz");
+    check(f.dac_code_snk_fc.size() == 64 && f.dac_trim_ratio.size() == 32, "fit: DAC arrays 64 and 32 long");
+    check(f.has("cp_in_a2_hz") && near(f.scalar("cp_in_a2_hz"), 1.6e-23, 1e-30), "fit: noise keys kept by name");
+    auto err = fit_error(edited("lf_c1_pf", ""));
+    check(err == "fit T: missing key 'lf_c1_pf'", "fit: missing key names it (" + err + ")");
+    err = fit_error(edited("lf_c1_pf", "lf_c1_pf = 8x5"));
+    check(err.find("key 'lf_c1_pf': '8x5' is not a number") != std::string::npos, "fit: garbled number (" + err + ")");
+    err = fit_error(edited("lf_c1_pf", "lf_c1_pf 85"));
+    check(err.find("expected 'name = value'") != std::string::npos, "fit: line without '=' (" + err + ")");
+    err = fit_error(edited("dac_trim_ratio", "dac_trim_ratio = 1 2 3"));
+    check(err == "fit T: key 'dac_trim_ratio' has 3 values, expected 32", "fit: short array (" + err + ")");
+    err = fit_error(edited("ring_f_ghz_b3", "ring_f_ghz_b3 = 1 2 3 4"));
+    check(err == "fit T: key 'ring_f_ghz_b3' has 4 values, expected 5", "fit: ring row against ring_vc_v (" + err + ")");
+    err = fit_error(slurp(cases + "/fit_example.txt") + "vmid_v = 0.3\n");
+    check(err.find("key 'vmid_v' given twice") != std::string::npos, "fit: duplicate key (" + err + ")");
+    err = fit_error(edited("lf_rz_ohm", "lf_rz_ohm ="));
+    check(err.find("key 'lf_rz_ohm' has no value") != std::string::npos, "fit: empty value (" + err + ")");
+    err = fit_error(edited("cmp_polarity", "cmp_polarity = 0"));
+    check(err == "fit T: key 'cmp_polarity' must be +1 or -1", "fit: polarity checked (" + err + ")");
+    try { kc::read_fit(cases + "/no_such_fit.txt"); check(false, "fit: missing file throws"); }
+    catch (const kc::FitError& e) {
+        check(std::string(e.what()) == "fit " + cases + "/no_such_fit.txt: cannot open", "fit: missing file text");
+    }
+}
+
+void test_table_ring() {
+    kc::Fit f = example();
+    kc::Ring r(f);
+    check_near(r.freq_hz(11, 0.35), 4.1e9, 1, "ring: f(11, 0.35 V) = 4.1 GHz (a table point)");
+    // Kvco at a table point is the central difference: (5.135 - 3.0650) GHz... at 0.275/0.425: (4.6175-3.5825)/0.15
+    check_near(r.kvco_hz_per_v(11, 0.35), (4.6175e9 - 3.5825e9) / 0.15, 1e3, "ring: Kvco at 0.35 V = central difference");
+    double vc = 0;
+    check(r.vc_for(11, 4.1e9, vc) && near(vc, 0.35, 1e-9), "ring: vc_for(11, 4.1 GHz) = 0.35 V");
+    check(r.freq_hz(12, 0.35) > r.freq_hz(11, 0.35), "ring: higher band, higher frequency");
+    check(r.freq_hz(0, -5.0) > 0, "ring: frequency held at its floor far below the table");
+    // a constant-frequency ring: filter still at 0.35 V, no current: phase = f t
+    kc::SplitFilter filt(f);
+    filt.set_all(0.35);
+    filt.begin(0, 0);
+    kc::RingPhase ph(r, 11, filt, 0.0);
+    check_near(ph.at(1e-9), 4.1, 1e-9, "ring phase: 4.1 cycles in 1 ns at 4.1 GHz");
+    check_near(ph.reach(16.0, 5e-9), 16.0 / 4.1e9, 1e-16, "ring phase: 16 cycles at 3.902 ns");
+    // a current into half a: vr = va/2 rises as I t / (2 C2h) at first: extra phase K I tau^2 / (4 C2h)
+    const double i = 100e-6, tau = 0.1e-9, c2 = f.lf_c2_pf * 1e-12;
+    filt.begin(i, 0);
+    kc::RingPhase ph2(r, 11, filt, 0.0);
+    double extra = ph2.at(tau) - 4.1e9 * tau, want = r.kvco_hz_per_v(11, 0.35) * i * tau * tau / (4 * c2);
+    check_near(extra / want, 1.0, 0.02, "ring phase: the ring reads the mean of the halves (K I tau^2 / 4 C2h)");
+}
+
+void test_filter() {
+    kc::Fit f = example();
+    kc::SplitFilter filt(f);
+    filt.set_all(0.3);
+    filt.set(kc::SplitFilter::LFB, 0.4);
+    double q0 = filt.charge();
+    filt.advance(3e-9, 100e-6, -40e-6);
+    check_near((filt.charge() - q0) / 1e-15, (100e-6 - 40e-6) * 3e-9 / 1e-15, 1e-6, "filter: charge conserved (fC in = fC stored)");
+    filt.set_mode(true, false);  // eq: charge still conserved
+    q0 = filt.charge();
+    filt.advance(5e-9, 30e-6, 0);
+    check_near((filt.charge() - q0) / 1e-15, 30e-6 * 5e-9 / 1e-15, 1e-6, "filter: charge conserved with eq on");
+    // eq for long: the halves meet, common mode kept
+    filt.set_all(0.3);
+    filt.set(kc::SplitFilter::ZA, 0.31);
+    double cm = filt.charge();
+    filt.advance(5e-6, 0, 0);
+    check_near(filt.v(kc::SplitFilter::ZA) - filt.v(kc::SplitFilter::ZB), 0.0, 1e-9, "filter: eq equalises za and zb");
+    check_near(filt.charge(), cm, 1e-20, "filter: eq keeps the common charge");
+    // hold: every node to vmid
+    filt.set_mode(false, true);
+    filt.advance(50e-6, 0, 0);
+    check_near(filt.v(kc::SplitFilter::CALB), f.vmid_v, 1e-9, "filter: hold ties the halves to vmid");
+    // RC time constant: tap decoupled (Rc huge), lf at 1 V, z at 0: v(lf) - v(z) decays with Rz C1 C2/(C1+C2)
+    const double rz = 1500, c1 = 85e-12, c2 = 5.3e-12;
+    kc::SplitFilter rc(rz, c1, c2, 1e15, 1e-15, 1e3, 1e3, 0.35);
+    rc.set_all(0);
+    rc.set(kc::SplitFilter::LFA, 1.0);
+    double tc = rz * c1 * c2 / (c1 + c2);
+    rc.advance(tc, 0, 0);
+    check_near(rc.v(kc::SplitFilter::LFA) - rc.v(kc::SplitFilter::ZA), std::exp(-1.0), 1e-6, "filter: Rz C1h C2h/(C1h + C2h) time constant");
+    check_near(rc.v(kc::SplitFilter::LFB), 0.0, 1e-12, "filter: halves apart without eq");
+    // vr and its integral against the committed state
+    kc::SplitFilter a(f), b(f);
+    a.set_all(0.35); b.set_all(0.35);
+    a.begin(50e-6, 0);
+    double v_mid = a.vr_at(2e-9);
+    b.advance(2e-9, 50e-6, 0);
+    check_near(v_mid, b.vr(), 1e-12, "filter: vr_at(tau) = vr after commit(tau)");
+    // integral: trapezoid of many small steps
+    double integ = 0, prev = a.vr_at(0);
+    for (int k = 1; k <= 2000; ++k) { double v = a.vr_at(k * 1e-12); integ += 0.5 * (prev + v) * 1e-12; prev = v; }
+    check_near(a.ivr_at(2e-9), integ, 1e-18, "filter: ivr_at = integral of vr_at");
+}
+
+void test_divider() {
+    kc::Divider d(35e-12);
+    d.start(16);
+    check(d.next_phase() == 16, "divider: first edge at its start count");
+    check(d.at_phase(17) == kc::Divider::EDGE, "divider: EDGE at the count");
+    check(d.next_phase() == 18, "divider: en ends 2 VCO periods after the edge");
+    check(d.at_phase(0) == kc::Divider::EN_OFF, "divider: EN_OFF");
+    check(d.next_phase() == 20, "divider: divo falls 4 VCO periods after the edge");
+    check(d.at_phase(0) == kc::Divider::FALL, "divider: FALL");
+    check(d.next_phase() == 33, "divider: next edge m = 17 periods after the last (captured at the edge)");
+    // a constant-frequency ring: edge times are k m / f
+    const double f = 4.1e9;
+    kc::Divider e(0);
+    e.start(0);
+    double t_last = 0;
+    int edges = 0;
+    for (int i = 0; i < 30; ++i) {
+        double phi = e.next_phase();
+        if (e.at_phase(16) == kc::Divider::EDGE) { t_last = phi / f; ++edges; }
+    }
+    check(edges == 10 && near(t_last, 9 * 16 / f, 1e-18), "divider: 10 edges 16 VCO periods apart");
+}
+
+void test_pfd() {
+    kc::Pfd p(91e-12, 0);
+    // divider 30 ps late: up from the ref edge, dn from the divider's, both reset 91 ps after the later
+    p.ref_edge(0);
+    check(p.up() && !p.dn(), "pfd: ref edge sets up");
+    check(p.div_edge(30e-12), "pfd: both on schedules the reset");
+    check_near(p.reset_time(), 121e-12, 1e-18, "pfd: up width = pe + t_rst = 121 ps");
+    check_near(p.reset_time() - 30e-12, 91e-12, 1e-18, "pfd: dn width = t_rst = 91 ps");
+    check(!p.ref_edge(100e-12) && p.up() && p.dn(), "pfd: an edge during the reset is lost");
+    p.reset();
+    check(!p.up() && !p.dn(), "pfd: reset clears both");
+    // divider 50 ps early: dn first
+    p.div_edge(1e-9);
+    check(p.dn() && !p.up(), "pfd: divider edge first sets dn");
+    p.ref_edge(1.05e-9);
+    check_near(p.reset_time() - 1e-9, 141e-12, 1e-18, "pfd: dn width = |pe| + t_rst = 141 ps");
+    // the skew from the fit: offset minus the pump's own mismatch over the overlap
+    kc::Fit f = example();
+    kc::Pump pump(f);
+    kc::Pfd q(f, pump);
+    check_near(q.skew(), (-0.33 - 91 * (100.4 - 100.2) / 100.2) * 1e-12, 1e-16, "pfd: skew = offset - t_rst (Idn - Iup)/Iup");
+    check_near(pump.i_up(0.35), 100.2e-6, 1e-12, "pump: I_up at 0.35 V");
+    check_near(pump.current(true, true, 0.35), (100.2 - 100.4) * 1e-6, 1e-12, "pump: both on: I_up - I_dn");
+    check(pump.current(false, true, 0.35) < 0, "pump: dn sinks");
+}
+
+void test_dac() {
+    kc::Fit f = example();
+    const double tb = f.dac_pulse_ps * 1e-12, tvco = tb / 2;  // the bench's own pulse: its charges come back
+    kc::Dac d(f, 0.0);
+    check_near(d.charge(63, false, 16, 0.35, tvco) / 1e-15, 24.1, 1e-9, "dac: code 63 sources 24.1 fC at trim 16");
+    check_near(d.charge(63, true, 16, 0.35, tvco) / 1e-15, 24.6, 1e-9, "dac: code 63 sinks 24.6 fC at trim 16");
+    check_near(d.charge(63, false, 0, 0.35, tvco) / 1e-15, 24.1 * 0.851, 1e-9, "dac: trim 0 is 85.1%");
+    check_near(d.charge(63, false, 31, 0.35, tvco) / 1e-15, 24.1 * 1.138, 1e-9, "dac: trim 31 is 113.8%");
+    check_near(d.charge(63, false, 16, 0.35, 2 * tvco) / 1e-15, 48.2, 1e-9, "dac: charge scales with the VCO period");
+    check_near(d.charge(0, false, 16, 0.35, tvco), 0.0, 1e-30, "dac: code 0 gives nothing");
+    check_near(d.charge(63, false, 16, 0.5, tvco) / d.charge(63, false, 16, 0.35, tvco), 0.375 / 0.382, 1e-9,
+               "dac: LSB against filter voltage");
+    kc::Dac m(f, 0.05);
+    check_near(m.charge(63, true, 16, 0.35, tvco) / 1e-15, 24.6 * 1.05, 1e-9, "dac: --dac-mismatch 0.05 multiplies by 1.05");
+    check(m.current_into(10, true, 16, 0.35) < 0 && m.current_into(10, false, 16, 0.35) > 0, "dac: sgn = 1 sinks");
+}
+
+void test_comparator() {
+    kc::Fit f = example();
+    kc::Comparator c(f, 1);
+    c.set_noise_mv(0);
+    c.set_offset_mv(0);
+    check(c.decide(1e-3, 0, false) && !c.decide(-1e-3, 0, false), "cmp: q = 1 when cala > calb");
+    c.set_offset_mv(2);
+    check(c.decide(-1e-3, 0, false) && !c.decide(-3e-3, 0, false), "cmp: +2 mV offset acts as added input");
+    c.set_offset_mv(0);
+    check_near(c.trim_v(10, true), 1.5e-3, 1e-12, "cmp: os 10, oss 1: +1.5 mV");
+    check(c.decide(-1e-3, 10, true) && !c.decide(1e-3, 10, false), "cmp: trim sign by oss");
+    kc::Fit g = f;
+    g.cmp_polarity = -1;
+    kc::Comparator n(g, 1);
+    n.set_noise_mv(0);
+    check(!n.decide(1e-3, 0, false) && n.decide(-1e-3, 0, false), "cmp: polarity -1 inverts");
+    // noise: 0.3 mV rms at 0.3 mV input: P(q = 1) = Phi(1) = 0.841
+    kc::Comparator z(f, 7);
+    int ones = 0;
+    for (int i = 0; i < 20000; ++i) ones += z.decide(0.3e-3, 0, false);
+    check_near(ones / 20000.0, 0.8413, 0.01, "cmp: gaussian noise of cmp_noise_mv rms");
+}
+
+void test_linear() {
+    kc::Fit f = example();
+    // the docs' numbers: Icp 100 uA, Kvco 6.9 GHz/V, N 16.4: fc = Icp R Kvco / (2 pi N) with R = Rz/2 = 750 Ohm, 5.0 MHz
+    kc::LinearLoop l(f, 100e-6, 6.9e9, 16.4, 250e6);
+    double fc = l.bandwidth_hz();
+    check_near(std::abs(l.open_loop(fc)), 1.0, 1e-6, "linear: |L| = 1 at the bandwidth");
+    check_near(fc / 1e6, 100e-6 * 750 * 6.9e9 / (2 * M_PI * 16.4) / 1e6, 0.6, "linear: bandwidth near Icp R Kvco / (2 pi N) (5 MHz)");
+    // the tap removed (Cc tiny): phase margin = atan(fc/fz) - atan(fc/fp) - 360 fc Td
+    kc::LinearLoop t = l;
+    t.cc = 1e-30;
+    double fc2 = t.bandwidth_hz(), r = 750, c1 = 170e-12, c2 = 10.6e-12, cs = c1 * c2 / (c1 + c2);
+    double pm = (std::atan(2 * M_PI * fc2 * r * c1) - std::atan(2 * M_PI * fc2 * r * cs)) * 180 / M_PI - 360 * fc2 * 2e-9;
+    check_near(t.phase_margin_deg(), pm, 1e-6, "linear: phase margin = zero - pole - sampling delay");
+    kc::LinearLoop h = t;
+    h.kvco *= 2;
+    check(h.bandwidth_hz() > 1.5 * fc2, "linear: twice Kvco, higher bandwidth");
+}
+
+int run_kcsim(const std::string& args, std::string& out, std::string& err) {
+    std::string cmd = kcsim + " " + args + " > /tmp/kc_test_out.$$ 2> /tmp/kc_test_err.$$; rc=$?; cat /tmp/kc_test_out.$$; echo '@@'; cat /tmp/kc_test_err.$$; rm -f /tmp/kc_test_out.$$ /tmp/kc_test_err.$$; exit $rc";
+    FILE* p = popen(cmd.c_str(), "r");
+    if (!p) return -1;
+    std::string all;
+    char buf[4096];
+    size_t n;
+    while ((n = fread(buf, 1, sizeof buf, p)) > 0) all.append(buf, n);
+    int st = pclose(p);
+    size_t at = all.find("@@\n");
+    out = all.substr(0, at);
+    err = at == std::string::npos ? "" : all.substr(at + 3);
+    return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+}
+
+void test_cli() {
+    std::string out, err, fit = "--fit " + cases + "/fit_example.txt";
+    int rc = run_kcsim("--fit " + cases + "/no_such_fit.txt --fcw 16.4", out, err);
+    check(rc == 2 && out.empty() && err.find("cannot open") != std::string::npos, "cli: missing fit fails plainly (" + err + ")");
+    rc = run_kcsim(fit + " --fcw 19.5", out, err);
+    check(rc == 2 && out.empty() && err.find("outside 12.8..19.2") != std::string::npos, "cli: word outside 12.8..19.2 (" + err + ")");
+    rc = run_kcsim(fit + " --fcw 16.4 --frob 1", out, err);
+    check(rc == 2 && out.empty() && err.find("unknown flag '--frob'") != std::string::npos, "cli: unknown flag (" + err + ")");
+    rc = run_kcsim(fit + " --fcw 16.4 --dac-mismatch 0.0x5", out, err);
+    check(rc == 2 && out.empty() && err.find("'0.0x5' is not a number") != std::string::npos, "cli: malformed number (" + err + ")");
+    rc = run_kcsim(fit + " --fcw 16.4 --cal maybe", out, err);
+    check(rc == 2 && out.empty() && err.find("expected on or off") != std::string::npos, "cli: on/off flag (" + err + ")");
+    std::ofstream(cases + "/../../../build/model/garbled_fit.txt") << edited("lf_c2_pf", "lf_c2_pf = five");
+    rc = run_kcsim("--fit build/model/garbled_fit.txt --fcw 16.4", out, err);
+    check(rc == 2 && out.empty() && err.find("'five' is not a number") != std::string::npos, "cli: garbled fit (" + err + ")");
+    rc = run_kcsim(fit + " --step --fcw 16.39999 --band 11 --cycles 40 --quiet", out, err);
+    check(rc == 0 && out.find("bandwidth_mhz = ") != std::string::npos, "cli: step mode runs and prints figures");
+}
+
+void test_loop() {
+    kc::Fit f = example();
+    // step mode, as the transistor loop bench: R0 late by 20 ps + 3 x Tvco (open loop at the preset), then
+    // locked: after 200 cycles the phase follows the modulator's pattern E Tvco within a few ps
+    kc::RunConfig c;
+    c.step = true; c.band = 11; c.fcw = 16.39999; c.cycles = 200;
+    kc::Result r = kc::run_case(f, c);
+    check(r.ok && r.s.size() >= 200, "loop: step mode runs 200 cycles");
+    if (!r.ok) return;
+    const double tvco = 1 / (16.39999 * 250e6);
+    check(near(r.s.E[3], 0.0, 1e-12) && near(r.s.E[0], 3 * 26214 / 65536.0, 1e-12), "loop: E anchored at R3 = 0, R0 = 3x");
+    check(r.s.pe[0] > 250e-12 && r.s.pe[0] < 330e-12, "loop: R0 late by about 20 ps + 3 x Tvco");
+    double worst = 0;
+    for (size_t k = 150; k < 200; ++k) worst = std::max(worst, std::fabs(r.s.pe[k] - r.s.E[k] * tvco - r.fig.pe_mean_ps * 1e-12));
+    check(worst < 5e-12, "loop: settled phase = modulator pattern + static offset (within 5 ps)");
+    double qp = 0, qe = 0;
+    for (size_t k = 150; k < 200; ++k) { qp += std::fabs(r.s.q_pump[k]); qe += std::fabs(r.s.q_pump[k] + r.s.q_dac[k]); }
+    check(qe < 0.1 * qp, "loop: the DAC cancels over 90% of the pump's charge");
+    c.cancel = false;
+    kc::Result o = kc::run_case(f, c);
+    double qo = 0;
+    for (size_t k = 150; k < 200; ++k) qo += std::fabs(o.s.q_pump[k] + o.s.q_dac[k]);
+    check(o.ok && qo > 5 * qe, "loop: cancellation off leaves the pump's charge");
+    // cold start at 16.4: band 11 of the fixture, locked
+    kc::RunConfig cs;
+    cs.fcw = 16.4; cs.time_us = 20;
+    kc::Result s = kc::run_case(f, cs);
+    check(s.ok && s.fig.band == 11 && s.fig.lock, "loop: cold start at 16.4 locks in band 11");
+    check(s.ok && near(s.fig.vc_lock_v, 0.35, 0.01), "loop: lock voltage near 0.35 V");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    for (int i = 1; i + 1 < argc; i += 2) {
+        std::string a = argv[i];
+        if (a == "--cases") cases = argv[i + 1];
+        else if (a == "--kcsim") kcsim = argv[i + 1];
+    }
+    std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
+                                      test_dac, test_comparator, test_linear, test_cli, test_loop};
+    for (auto& s : suites) {
+        try { s(); } catch (const std::exception& e) { ++failed; std::printf("FAIL: exception %s\n", e.what()); }
+    }
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}
