@@ -58,11 +58,18 @@ $(LOGIC_BUILD)/kc_logic.so: $(LOGIC_SV) $(LOGIC_MK)
 # The same recipe from a copy of the sources in a folder whose path has capital letters (the
 # failure of a checkout under such a path: the shim's entry in $sourcepath was lowercased).
 LOGIC_PT := $(LOGIC_BUILD)/PathTest/Checkout
+# Control first: in that folder, an absolute path in $$sourcepath comes back lowercased (so the old
+# recipe's entry would have missed the copy); then the recipe must still pick the copy.
 logic-path-test: $(LOGIC_SV) $(LOGIC_MK)
-	rm -rf $(LOGIC_BUILD)/PathTest && mkdir -p $(LOGIC_PT)/Logic
+	rm -rf $(LOGIC_BUILD)/PathTest && mkdir -p $(LOGIC_PT)/Logic $(LOGIC_PT)/Control
 	cp $(LOGIC_SV) $(LOGIC_PT)/Logic/
+	printf 'set num_threads=1\nset sourcepath = ( %s/Control/shim $$sourcepath )\n' $(LOGIC_PT) > $(LOGIC_PT)/Control/.spiceinit
+	printf '* sourcepath control\n.control\necho sourcepath: $$sourcepath\nquit\n.endc\n.end\n' > $(LOGIC_PT)/Control/sp.cir
+	cd $(LOGIC_PT)/Control && $(NGSPICE) -b sp.cir > sp.log 2>&1; \
+	  grep -q "sourcepath: $$(echo $(LOGIC_PT) | tr A-Z a-z)/control/shim" $(LOGIC_PT)/Control/sp.log || \
+	  { cat $(LOGIC_PT)/Control/sp.log; echo "logic-path-test: FAIL (control: ngspice did not lowercase the absolute path; the test folder proves nothing)"; exit 1; }
 	$(call logic_so_recipe,$(LOGIC_PT)/Build/Vl,$(LOGIC_PT)/Logic)
-	@echo "logic-path-test: PASS (library built in $(LOGIC_PT)/Build/Vl with the 64-bit shim copy)"
+	@echo "logic-path-test: PASS (ngspice lowercased an absolute sourcepath entry in $(LOGIC_PT); the library was built there with the 64-bit shim copy)"
 
 # Every Verilated build of kc_logic (this library, the bench, the d_cosim library) uses
 # --x-initial-edge: a signal that starts at 0 counts as a falling edge at time zero, so the first
