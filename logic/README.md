@@ -1,37 +1,276 @@
 # logic/: the kiloclock-fracn logic (synthesisable SystemVerilog)
 
-(This file is being rewritten for the full logic: registers, sequencer, band search, lock detector,
-gain calibration. The vector map and the section "For the C++ model" below are final.)
+Registers, start-up sequencer, band search, lock and loss-of-lock detection, the gain
+calibration, and the modulator path (MASH 1-1 and the dithered requantizer to the DAC's 6 bits),
+behind one input vector and one output vector (d_cosim flattens ports in an order of its own).
+One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys finds no latch.
 
-## Vector bit map (final)
+## Modules
+
+| file | module | clock | does |
+|---|---|---|---|
+| kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings, the output selection |
+| kc_regs.sv | kc_regs | cfg_clk rising | the eight registers, writes only while pll_en = 0, cfg_err |
+| kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
+| kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y |
+| kc_requant.sv | kc_requant | divo falling | v = 63 E + an 8-bit LFSR dither below the integer cut, floor, clamp; d, sgn, csel, cselb |
+| kc_divmon.sv | kc_divmon | divo falling | Gray-coded count of divider cycles; ref's level at divo's fall (phase sample) |
+| kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol |
+| kc_band.sv | kc_band | ref falling | band search (binary, then the closer of two neighbours) |
+| kc_lockdet.sv | kc_lockdet | ref falling | lock after K good periods in a row, loss after L bad in a block |
+| kc_gaincal.sv | kc_gaincal | ref falling (cmp_q sampled on ref rising) | comparator offset trim, then gain windows: binary search and tracking; cal_done, cal_fail |
+
+## Clocks
+
+- **clk_div = divo** (din[0]): every flop on its **falling** edge. The divider captures m on divo's
+  rising edge and the pump and the DAC act around it, so m, d, sgn, csel, cselb change only just
+  after a falling edge (31 ps after the falling crossing in the d_cosim smoke deck: adc_bridge
+  10 ps, d_cosim 10 ps, half the 20 ps dac_bridge ramp).
+- **clk_ref = ref** (din[1], 250 MHz, assumed 50% duty): the sequencer, band search, lock detector
+  and calibration on its **falling** edge, so hold, band, trim, eq and os change half a reference
+  period (2 ns) away from the PFD's rising edge. One flop (cmp_r in kc_gaincal) on its rising edge.
+- **cfg_clk** (din[5]): the SoC's register clock, rising edge.
+
+## Clock-domain crossings
+
+| from | to | signal | how | why it is safe |
+|---|---|---|---|---|
+| pin | every domain | rst_n, pll_en | asynchronous clear of each domain; release through a 2-flop synchroniser (kc_sync) in that domain: divo falling (u_div_rsync), ref falling (u_ref_rsync) | assertion needs no clock; release is synchronous to each domain |
+| pin | cfg_clk | pll_en | 2-flop synchroniser on cfg_clk rising (kc_regs u_en_sync), gates writes | writes are blocked from the second cfg_clk edge after pll_en rises |
+| cfg_clk | divo, ref | all register fields, cfg_err | quasi-static: no synchroniser | they change only while pll_en = 0, when both domains are held in reset; the domains leave reset only through their own synchronisers of pll_en, two clocks later (cfg_err also enters those synchronisers' D inputs) |
+| cfg_clk | outputs | band, trim, os while overridden or idle, m = nint while idle | combinational from register flops | static while the loop runs |
+| divo | ref | divider cycle count (16 bits) | Gray code, a flop output in divo's domain (kc_divmon), 16-bit 2-flop synchroniser on ref falling (u_gray_sync), Gray to binary in ref's domain | one bit changes per divider cycle, cycles are at least 2 ns apart, so every sample is the count just before or just after the edge it races |
+| pin ref | divo | ref's level at divo's fall (phase sample) | sampled by a flop on divo falling and resolved by a second (kc_divmon) | the first flop may go metastable only when ref's edge is near divo's fall, at the border of the phase window, where either answer is right |
+| divo | ref | the phase sample | 2-flop synchroniser on ref falling (u_ph_sync) | a level that changes at most once a divider cycle; either value is right near a change |
+| comparator | ref | cmp_q | one flop on ref's **rising** edge (cmp_r) | the comparator is clocked by ref and evaluates on its falling edge, q held until the next fall: sampled 2 ns after the launch and 2 ns before the next change, a synchronous path (comparator delay must stay below 2 ns minus setup) |
+| ref | divo | none | | the divider domain takes nothing from the reference domain |
+
+For static timing: the quasi-static register paths and the reset release are false paths between
+domains; the Gray bus needs a maximum delay of one divo period between its bits; cmp_q is an
+input constrained to ref's falling edge plus the comparator's delay.
+
+## Vector bit map
 
 | din bits | name | | dout bits | name |
 |---|---|---|---|---|
 | 0 | divo (clk_div) | | 4:0 | m (divide value) |
 | 1 | ref (clk_ref) | | 10:5 | d (DAC magnitude) |
-| 2 | rst_n (power-on reset, async, active low) | | 11 | sgn (1: DAC sinks) |
-| 3 | pll_en (async, synchronised in each domain) | | 12 | csel |
+| 2 | rst_n (power-on reset, async, active low: registers and all state) | | 11 | sgn (1: DAC sinks) |
+| 3 | pll_en (async, synchronised in each domain) | | 12 | csel (1: pump and DAC into half a) |
 | 4 | cmp_q (comparator, clocked by ref, evaluates on ref's fall) | | 13 | cselb |
 | 5 | cfg_clk | | 17:14 | band |
 | 6 | cfg_we | | 22:18 | trim |
-| 9:7 | cfg_addr | | 23 | eq |
+| 9:7 | cfg_addr | | 23 | eq (equalise the halves) |
 | 25:10 | cfg_wdata | | 24 | eqb |
-| | | | 25 | hold |
+| | | | 25 | hold (halves held at vmid) |
 | | | | 26 | holdb |
-| | | | 31:27 | os (offset trim magnitude) |
-| | | | 32 | oss (offset trim sign, 1: positive) |
+| | | | 31:27 | os (comparator offset trim, magnitude) |
+| | | | 32 | oss (offset trim sign, 1: positive code) |
 | | | | 33 | lock |
 | | | | 34 | cal_done |
 | | | | 35 | cal_fail |
 | | | | 36 | cfg_err |
-| | | | 37 | lol (sticky until pll_en falls) |
-| | | | 41:38 | state |
+| | | | 37 | lol (loss of lock seen; sticky until pll_en falls) |
+| | | | 41:38 | state (sequencer state code) |
+
+The offset code is signed, -31..+31: oss = 1 and os = c for c > 0, oss = 0 and os = -c for
+c <= 0 (raising the code with oss = 1 acts as a positive input offset of the comparator).
+
+## Registers
+
+Sixteen bits, written on cfg_clk's rising edge when cfg_we = 1, only while pll_en = 0 (a write
+from the second cfg_clk edge after pll_en rises until the second after it falls is ignored);
+reset by rst_n. There is no read bus: the status outputs show the registers (band, trim, os and
+m while idle or overridden). A field named *_lg is a base-2 logarithm: 2^field reference
+periods (4 ns each). The reset values of registers 4..7 are the design's numbers, all in one
+localparam block of kc_regs.sv; the model confirms or changes them.
+
+| addr | bits | field | reset | meaning |
+|---|---|---|---|---|
+| 0 | 15:0 | FRAC | 26214 | fraction, x = FRAC / 65536 |
+| 1 | 4:0 | NINT | 16 | integer part (N = 16.4 with FRAC's reset) |
+| 2 | 0 | cancel_en | 1 | the DAC cancels the modulator's error (0: d = 0) |
+| 2 | 1 | cal_en | 1 | gain calibration after lock |
+| 2 | 2 | manual | 0 | 1: the transistor loop bench's mode (below) |
+| 2 | 3 | band_ovr_en | 0 | band = band_ovr, no search |
+| 2 | 4 | trim_ovr_en | 0 | trim = trim_ovr, no calibration |
+| 2 | 5 | os_ovr_en | 0 | offset code = os_ovr, no offset trim |
+| 3 | 3:0 | band_ovr | 8 | band while idle or overridden |
+| 3 | 8:4 | trim_ovr | 16 | trim while idle or overridden; the calibration's start |
+| 3 | 14:9 | os_ovr | 0 | signed offset code (-32 acts as -31); the offset trim's start |
+| 4 | 3:0 | settle_lg | 8 | SETTLE: 256 periods (1.02 us) with hold = 1 |
+| 4 | 7:4 | bwin_lg | 6 | band count window 64 periods (1.6% of the target a count) |
+| 4 | 11:8 | bwait_lg | 3 | wait 8 periods after each band change (use >= 2) |
+| 4 | 15:12 | lockk_lg | 8 | lock after 256 good periods in a row |
+| 5 | 3:0 | lolwin_lg | 6 | loss-of-lock block: 64 periods |
+| 5 | 7:4 | lol_bad | 4 | loss when the 4th bad period falls in one block |
+| 5 | 11:8 | oslen_lg | 7 | offset trim: 128 periods (64 steps) |
+| 5 | 15:12 | dump_lg | 4 | dump (eq = 1) 16 periods before each window |
+| 6 | 3:0 | win0_lg | 8 | first gain window 256 periods; the search's windows double: 256, 512, 1024, 2048 |
+| 6 | 7:4 | wint_lg | 11 | tracking window 2048 periods |
+| 6 | 11:8 | fail_n | 4 | cal_fail after 4 windows in a row asking beyond 0 or 31 |
+| 6 | 12 | os_refresh | 0 | 1: one offset step at the end of each dump |
+| 6 | 13 | maj3 | 1 | decision = majority of the window's last three evaluations |
+| 7 | 3:0 | close_lg | 12 | no lock within 4096 periods (16.4 us) of closing: search again |
+| 7 | 6:4 | step0_lg | 3 | binary search steps 8, 4, 2, 1 |
+
+**cfg_err** (dout[36]) = 1 when the word N = NINT + FRAC/65536 is outside 12.8..19.2, that is
+below 838860 or above 1258292 in units of 2^-16 (floor(12.8 x 65536) and ceil(19.2 x 65536), so
+12.8 and 19.2 rounded either way are accepted; this also bounds NINT to 12..19, so m = NINT-1..
+NINT+2 stays within the divider's 11..21), or lol_bad = 0, fail_n = 0, bwin_lg > 14 (the 16-bit
+band count would wrap) or step0_lg > 4. Defined behaviour: the sequencer refuses to start: both
+the divider and the reference domains stay in reset whatever pll_en does, state = 0 (IDLE),
+m = NINT clamped to 12..19, d = 0, sgn = 0, csel = 1, hold = 0, eq = 0, band/trim/os the
+registers'. Never a silent wrap.
+
+## Sequencer states (dout[41:38])
+
+| code | state | hold | eq | what happens |
+|---|---|---|---|---|
+| 0 | IDLE | 0 | 0 | reset: pll_en = 0, rst_n = 0 or cfg_err; band/trim/os the registers' |
+| 1 | MANUAL | 0 | 0 | manual = 1 (below) |
+| 2 | SETTLE | 1 | 0 | 2^settle_lg periods: bias and vmid settle, the held halves reach vmid |
+| 3 | SEARCH | 1 | 0 | kc_band: band search with the modulator running |
+| 4 | CLOSE | 0 | 0 | the loop closes; the lock detector (cleared on entry) must lock within 2^close_lg periods, else SETTLE again |
+| 5 | LOCKED | 0 | 0 | lock = 1; calibration off (cal_en = 0, trim_ovr_en = 1) or not yet started (one period) |
+| 6 | CAL_OS | 0 | 1 | locked, comparator offset trim |
+| 7 | CAL_SEARCH | 0 | 0/1 | locked, gain binary search (eq = 1 in the dumps) |
+| 8 | CAL_TRACK | 0 | 0/1 | locked, gain tracking; cal_done = 1 |
+
+From 5..8, the lock detector's flag falling (loss of lock): lol = 1 (sticky until pll_en falls),
+calibration frozen (eq = 0, trim and offset code held), back to SETTLE (hold = 1, the halves back
+to vmid), a new search, CLOSE, and after relock the calibration resumes in its phase with a new
+window (cal_done stays). band_ovr_en = 1: SETTLE goes straight to CLOSE. The cold start with the
+defaults and an ideal loop (the bench's plant): SETTLE 1.02 us, SEARCH 1.16 us (4 x (8 + 64)
+periods + 2), lock 1.03 us after closing (256 periods plus the synchronisers), offset trim 0.58 us
+(16 + 128 periods), gain search 15.6 us (4 dumps of 16, windows 256 + 512 + 1024 + 2048):
+cal_done 19.4 us after pll_en; within two trim steps (1.9%) after the third window, 11.2 us after
+pll_en. These are the logic's own counts; the loop's settling comes on top (the model measures it).
+
+## Band search (kc_band)
+
+With hold = 1 and the modulator running (the divider's mean frequency fvco/N), for each trial
+band: wait 2^bwait_lg periods, count the divider's cycles over W = 2^bwin_lg reference periods
+(difference of two samples of the synchronised Gray count, both with the same latency). The trial
+passes when count <= W (the ring at vmid runs at or below N fref). Binary search over the 4-bit
+band (0 = lowest frequency, 15 = highest): trials 8, then +-4, +-2, +-1; the largest passing band
+b and its count c_lo are kept, and the last failing trial is always b + 1 with count c_hi.
+Result: the band **closest** to the target: b when W - c_lo <= c_hi - W (a tie to the lower),
+else b + 1; 0 when no trial passed, 15 when all did.
+
+## Lock detector (kc_lockdet)
+
+A reference period is **good** when exactly one divider cycle was counted in it (none or two: the
+frequencies differ or a cycle slipped) and the phase sample says the divider's rising edge lies
+in the window [t_ref - 4 Tvco, t_ref + Tref/2 - 4 Tvco) (ref high at divo's fall; divo is high for
+4 VCO periods). At 250 MHz: -0.83..+1.17 ns at 4.8 GHz, -0.98..+1.02 ns at 4.1 GHz,
+-1.25..+0.75 ns at 3.2 GHz; the modulator moves the edge by up to +-1 VCO period (+-0.31 ns at
+3.2 GHz) and the static phase error is tens of ps, so at least 0.4 ns is left each side.
+Lock: 2^lockk_lg = 256 good periods in a row (a frequency error f walks the phase 4 ns x f a
+period through the 2 ns window, so this bounds f below 0.2%). Loss: while locked, periods go in
+blocks of 2^lolwin_lg = 64; the lol_bad = 4th bad period in one block drops lock. Cleared by the
+sequencer outside CLOSE, LOCKED and MANUAL (an open loop near the right frequency never shows
+lock).
+
+## Gain calibration (kc_gaincal)
+
+csel = sgn(E) steers the pump's charge for the modulator's error and the DAC's cancelling charge
+into half a (E >= 0) or b; the halves' differential voltage integrates (1 - g) sum|E| Icp Tvco /
+C1h, so q = 1 (cala > calb) means the DAC gain g is too low and the trim goes **up** (trim 0..31,
+16 nominal, about 0.94% a step). An integrate-and-dump loop whose error does not depend on the
+comparator's offset:
+
+1. Frozen until lock (runs only in LOCKED, with cal_en = 1 and trim_ovr_en = 0; frozen with eq = 0
+   on loss of lock, the window in progress restarted on relock).
+2. Offset trim (skipped with os_ovr_en): eq = 1 for a dump of 16 periods, then eq = 1 for 128
+   periods of steps, starting from os_ovr: with the inputs equalised, q = 1 means a positive offset,
+   so the signed code moves one LSB down on q = 1 and up on q = 0, against the decision. One step
+   every second period: a code changed at ref fall k races the comparator's evaluation at fall k,
+   so that decision is skipped and the next one (made 4 ns after the change) is used. 64 steps
+   cover the code's range twice; the code ends within one LSB of the balance and is kept
+   (os_refresh = 1 adds one step at the end of every dump).
+3. Gain windows: a dump of D = 16 periods (eq = 1), then eq = 0 for M periods; the decision at the
+   window's end is the majority of the comparator's last three evaluations with eq = 0 (maj3); the
+   trim moves, and the next dump begins at the same ref fall. Binary search from trim_ovr (16):
+   steps 8, 4, 2, 1 with M = 256, 512, 1024, 2048 (16 +- 8 +- 4 +- 2 +- 1 reaches 1..31); cal_done
+   after the +-1 step; then tracking: +-1 steps with M = 2048, for ever (it reaches 0 and 31).
+4. cal_fail (sticky until pll_en falls) after fail_n = 4 windows in a row whose decision asks beyond
+   the trim's end (up at 31 or down at 0); the calibration keeps tracking.
+
+Orientation from the bench's simple plant (tests/logic/dut.h: ideal dump, a charge gain of
+0.29 mV per VCO period of uncancelled error, 0.05 mV rms comparator noise, 0.15 mV offset LSB;
+not the model): DAC 5% low with 2 mV offset: trim 21 (ideal 21.6, -0.54%), offset code -12
+(ideal -13); 5% high with -3 mV: trim 11 (ideal 10.9, +0.07%); 10% low: trim 27 (-0.69%); 10%
+high: trim 7 (+0.69%); 30% low: trim 31, cal_fail = 1. The model (benches/logic) confirms or
+changes these numbers.
+
+## Manual mode and the reset timing contract
+
+manual = 1 (the transistor loop bench): no hold, no eq, no band search, no calibration; band =
+band_ovr, trim = trim_ovr, offset code = os_ovr, from the register write on (also while pll_en =
+0, so the ring holds its band from the first write). The lock detector runs (lock, lol).
+
+rst_n low: every register to its reset value and every domain into reset at once. pll_en low
+(or rst_n low, or cfg_err): the divider domain's synchroniser clears at once and with it the
+MASH accumulators (E = 0), the y register (m = NINT at once, before any clock edge), the DAC
+outputs (d = 0, sgn = 0, csel = 1, cselb = 0) and the dither LFSR (seed 0x2B5C93A1); the
+reference domain likewise (state 0, hold = 0, eq = 0, lock = 0, lol = 0, cal_done = cal_fail = 0).
+pll_en rising: the divider domain's synchroniser lifts its reset at the second falling edge of
+divo after pll_en rises; the third takes the first MASH step. **Counting R0 as the first rising
+divo edge after pll_en rises, R0, R1, R2 carry m = NINT and d = 0, and R3 is modulated edge 0,
+with E[0] = 0** (the same contract as the modulator-only logic had after its rst_n rose). The
+reference domain leaves reset at the second falling edge of ref after pll_en rises, and the
+state goes 0 -> 1 (manual) or 0 -> 2 (cold start) at the next fall.
+
+## Modulator timing contract (divider edge k = k-th modulated rising edge of divo)
+
+The m present at edge k sets the length N_k (VCO periods) from edge k to k+1. After the falling
+edge that follows edge k the logic presents m = N_{k+1} = nint + y and, for edge k+1, the DAC code
+from E[k+1] = sum over j <= k of (N_j - nint - x), x = frac/65536. E > 0: the divider edge is
+late, the pump sources, the DAC sinks: sgn = 1 (code > 0, only possible when E > 0); d = |code|.
+csel = 1 when E >= 0, cselb = !csel, with the same edge's code. cancel_en = 0: d = 0 (sgn, csel
+still follow E). The requantizer: v = 63 E plus a uniform 8-bit dither u in [0, 1) LSB below the
+integer cut, floor: the error c - 63 E lies in (-1, 1) LSB, beyond half an LSB on about a quarter
+of the edges, mean zero (the bench holds both).
+
+## d_cosim (ngspice 45): library, syntax and bit order
+
+`make logic` builds `build/logic/kc_logic.so` with `ngspice vlnggen` (in build/logic/vl/; the
+name is vlnggen's own, from the `kc_logic.v` link to kc_logic.sv). It uses a copy of vlnggen's
+shim with 64-bit bit masks, because the stock shim's `1 << bit` cannot reach bits above 30 of a
+port (dout is 42 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
+a bare `ngspice vlnggen`**. vlnggen finds the copy through `set sourcepath = ( ./shim ... )` in
+the build folder's .spiceinit: a path relative to the folder vlnggen runs in, because ngspice
+lowercases every word of that command and an absolute path with a capital letter would miss the
+copy (`make logic-path-test` builds from a folder with capitals, after a control run showing the
+lowercasing). Every Verilated build of kc_logic uses `--x-initial-edge`: the first evaluation
+with rst_n = 0 applies every asynchronous reset (without it a domain whose reset starts low never
+sees an edge and its flops start at 0, not at their reset values).
+
+The vector elements in SPICE go **MSB first**: element 0 of the input list is din[25], the last
+is din[0]; element 0 of the output list is dout[41], the last is dout[0]. From
+benches/cosim/smoke.cir:
+
+```
+Alogic [ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  a2 a1 a0  we cfgclk cmpq pllen rstn ref divo ]
++ [ s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
++   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
+.model kclogic d_cosim simulation="./kc_logic.so" delay=10p
+```
+
+(all digital nodes; analog signals enter through `adc_bridge(in_low=0.35 in_high=0.35
+rise_delay=10p fall_delay=10p)` and leave through `dac_bridge(out_low=0 out_high=0.7
+t_rise=20p t_fall=20p)`; XSPICE's default 1 ns delays must not be left in). `simulation=` is a
+path relative to ngspice's working directory. A register write in a deck: PWL sources on
+cfg_wdata, cfg_addr and cfg_we (through the adc_bridge) valid around a cfg_clk rising edge, all
+while pll_en = 0; the smoke deck writes CTRL (manual) and OVR that way. A deck that keeps FRAC and
+NINT at 16.4 needs only those two writes.
 
 ## For the C++ model
 
-`make logic-vl` (mk/logic.mk) Verilates kc_logic (`verilator --cc --build`, no main, -O2) into
-`build/logic/vlcc/` and leaves two static libraries there. Make variables, defined in mk/logic.mk
-(included by the top Makefile, so usable from mk/model.mk):
+`make logic-vl` (mk/logic.mk) Verilates kc_logic (`verilator --cc --build --x-initial-edge`, no
+main, -O2) into `build/logic/vlcc/` and leaves two static libraries there. Make variables, defined
+in mk/logic.mk (included by the top Makefile, so usable from mk/model.mk):
 
 | variable | value |
 |---|---|
@@ -43,8 +282,27 @@ gain calibration. The vector map and the section "For the C++ model" below are f
 Use: `#include "Vkc_logic.h"` and `"verilated.h"`; `VerilatedContext ctx; Vkc_logic top{&ctx};`
 `top.din` is a `uint32_t` (26 bits), `top.dout` a `uint64_t` (42 bits); set `din`, call
 `top.eval()` after every change of an input (one edge at a time: change one clock bit, eval).
-The library is Verilated with `--x-initial-edge`: the first `eval()` with rst_n = 0 and pll_en = 0
-(din = 0) applies every asynchronous reset (registers to their reset values, modulator, dither
-seed, csel = 1); then set rst_n = 1 and keep pll_en = 0 until the registers are written. A register write: set cfg_addr, cfg_wdata, cfg_we = 1 with cfg_clk = 0, eval; cfg_clk
-= 1, eval; cfg_clk = 0, cfg_we = 0, eval (while pll_en = 0; the write is ignored from the second
-cfg_clk edge after pll_en rises).
+Power-on: the first `eval()` with din = 0 (rst_n = 0, pll_en = 0) applies every asynchronous reset
+(registers to their reset values, modulator, dither seed, csel = 1); then set rst_n = 1 and keep
+pll_en = 0 until the registers are written. A register write: set cfg_addr, cfg_wdata, cfg_we = 1
+with cfg_clk = 0, eval; cfg_clk = 1, eval; cfg_clk = 0, cfg_we = 0, eval (while pll_en = 0). The
+comparator's q must change only just after ref's falling edge (its evaluation); the logic samples
+it on ref's rising edge. tests/logic/dut.h is a worked example (a driver and an event-driven
+plant).
+
+## Checks
+
+- `make logic-test`: tests/logic (Verilator; a C++ checker of the modulator contract with its cases in
+  tests/cases/logic/cases.txt, and tests of the registers, cfg_err, state codes, case reader, band
+  search, lock detector and calibration against the event-driven plant of tests/logic/dut.h); last
+  line "N passed, M failed".
+- `make cosim-smoke`: benches/cosim, 20 cycles at 250 MHz in ngspice, manual mode with registers
+  written through cfg_clk; m/d/sgn/csel at R0..R19 must equal the Verilator bench's for frac
+  26214, and band/trim/os/state the registers' and MANUAL.
+- `make logic-path-test`: the d_cosim library built from a copy of the sources in a folder whose
+  path has capital letters, with the 64-bit shim.
+- `make logic-synth`: yosys with the slang front end (`read_slang`), generic `synth -top kc_logic`,
+  `check -assert`; fails on any error or latch; prints the cell count (log build/logic/yosys.log).
+- The closed-loop cases (cold start at several words, band search at each corner's fitted ring,
+  loss of lock, calibration from +-5% and +-10%, the failing calibration) belong to the logic
+  bench around the model (benches/logic).
