@@ -217,8 +217,12 @@ void modulator_cases(VerilatedContext* ctx, const std::vector<Case>& cases, cons
             std::vector<std::string> se;
             std::string tr;
             for (int s : r.state_trace) tr += std::to_string(s) + " ";
-            if (r.state_trace.size() < 8 || r.state_trace[0] != 0 || r.state_trace.back() != 1)
-                se.push_back("state codes after pll_en rises: " + tr + "(expected 0 ... then 1)");
+            // ref falls once a cycle: the reference domain leaves reset at the second fall after
+            // pll_en rises and the sequencer goes IDLE -> MANUAL at the third.
+            const int want[8] = {0, 0, 1, 1, 1, 1, 1, 1};
+            bool ok = r.state_trace.size() == 8;
+            for (size_t i = 0; ok && i < 8; ++i) ok = r.state_trace[i] == want[i];
+            if (!ok) se.push_back("state codes after pll_en rises: " + tr + "(expected 0 0 1 1 1 1 1 1)");
             report("state-manual", se, "codes " + tr);
             if (mseq_out) {
                 FILE* f = fopen(mseq_out, "w");
@@ -621,6 +625,46 @@ void test_lockdet(VerilatedContext* ctx) {
     }
 }
 
+// Manual mode: lock, then a 1% frequency error: lock falls, lol rises and stays, the state stays 1.
+void test_manual_loss(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    setup_manual(b, 16, 26214, 1, 8, 16);
+    p.pll_en(1);
+    p.run_periods(1000);
+    if (!b.out().lock() || b.out().lol()) err.push_back("no clean lock before the disturbance");
+    p.ferr = 0.01;
+    p.run_periods(300);
+    p.ferr = 0;
+    p.run_periods(50);
+    Out o = b.out();
+    if (o.lock()) err.push_back("lock still 1 after a 1% frequency error");
+    if (!o.lol()) err.push_back("lol not set");
+    if (o.state() != 1 || o.hold() || o.eq()) err.push_back("manual mode left: state " + std::to_string(o.state()));
+    b.set(I_PLLEN, 0);
+    if (b.out().lol()) err.push_back("lol not cleared when pll_en falls");
+    report("manual-loss-of-lock", err, "lock " + std::to_string(o.lock()) + " lol " + std::to_string(o.lol()));
+}
+
+// Overrides in cold start: band_ovr_en skips the search (codes 0 2 4 5 ...), os_ovr_en skips the
+// offset trim (... 5 7 8, the offset code the register's).
+void test_overrides(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    b.write(3, ovr_word(6, 16, 5));
+    ColdStart cs = cold_start(p, 25.0, C_CANCEL | C_CAL | C_BANDOVR | C_OSOVR);
+    Out o = b.out();
+    std::vector<int> want = {0, 2, 4, 5, 7, 8};
+    if (cs.states != want) err.push_back("state codes " + codes(cs) + "(want 0 2 4 5 7 8)");
+    if (o.band() != 6) err.push_back("band " + std::to_string(o.band()) + ", not the override 6");
+    if (o.os_val() != 5) err.push_back("offset code " + std::to_string(o.os_val()) + ", not the override 5");
+    if (!o.cal_done()) err.push_back("cal_done not set");
+    report("overrides-band-os", err, "codes " + codes(cs));
+}
+
 void test_cal_off(VerilatedContext* ctx) {
     std::vector<std::string> err;
     Dut b(ctx);
@@ -675,6 +719,8 @@ int main(int argc, char** argv) {
     test_band_search(ctx.get());
     test_cold_start_and_cal(ctx.get());
     test_cal_off(ctx.get());
+    test_manual_loss(ctx.get());
+    test_overrides(ctx.get());
     test_loss_of_lock(ctx.get());
     printf("%d passed, %d failed\n", g_passed, g_failed);
     return g_failed ? 1 : 0;
