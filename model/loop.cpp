@@ -91,6 +91,8 @@ private:
     void on_event(int e);
     void schedule_ref(double t_first);
     Figures figures(double t_end);
+    std::array<long, 64> hist_snk_{}, hist_src_{}, hist_all_snk_{}, hist_all_src_{};
+    double gain(int trim, double v, bool locked_codes) const;
     double t_en_ = 0;
 };
 
@@ -160,10 +162,6 @@ void Sim::on_event(int e) {
             s_.t_ref.push_back(t_);
             s_.vc.push_back(filt_.vr());
             s_.vd.push_back(filt_.vd_cal());
-            double v = filt_.vr();
-            double iu = pump_.i_up(v), id = pump_.i_dn(v);
-            double is = dac_.current(63, true, o.trim, v), ir = dac_.current(63, false, o.trim, v);
-            s_.g.push_back(2.0 * (is + ir) / (iu + id));  // g = Q_dac(63) / (Icp T_vco), both signs
             s_.band.push_back(o.band);
             s_.trim.push_back(o.trim);
             s_.os.push_back(o.oss ? o.os : -o.os);
@@ -205,6 +203,8 @@ void Sim::on_event(int e) {
         double v = filt_.v(dac_half_a_ ? SplitFilter::LFA : SplitFilter::LFB);
         i_dac_ = dac_.current_into(code, sink, o.trim, v);
         en_ = code > 0;
+        (sink ? hist_all_snk_ : hist_all_src_)[code]++;
+        if (o.lock) (sink ? hist_snk_ : hist_src_)[code]++;
         div_t_.push_back(t_);
         div_code_.push_back(sink ? code : -code);
         logic_.set_divo(true);
@@ -299,10 +299,10 @@ Result Sim::run() {
                                     : 100e-6 * (3 * pe0 + 6 * x_frac_ / ftarget) / ((fit_.lf_c1_pf + fit_.lf_c2_pf) * 1e-12);
         for (int n : {SplitFilter::LFA, SplitFilter::ZA, SplitFilter::CALA}) filt_.set(n, v0 - dva);
         for (int n : {SplitFilter::LFB, SplitFilter::ZB, SplitFilter::CALB}) filt_.set(n, v0);
-        // the ring at the preset's control (vca = V0 - dva, vcb = V0): R0 comes nint periods after the edge
-        // before it, 1.5 ns of which lie before time 0 (the bench's snapshot)
+        // the ring at the preset's control (vca = V0 - dva, vcb = V0): time 0 is the bench's snapshot, 1.5 ns
+        // after the divo edge before R0 (whose VCO edge came div_delay before it); R0 is nint periods later
         const double fpre = ring_.freq_hz(band, v0 - 0.5 * dva);
-        phi_ = 1.5e-9 * fpre;
+        phi_ = (1.5e-9 + div_.delay()) * fpre;
         div_.start(static_cast<double>(nint_));
         const double t_r0 = (nint_ - phi_) / fpre;           // VCO edge of R0
         const double t3 = t_r0 + 3.0 * nint_ / fpre + div_.delay();  // R3's divo edge, predicted open loop
@@ -364,12 +364,39 @@ Result Sim::run() {
             s_.code[k] = div_code_[j];
         }
     }
+    s_.g.resize(n);
+    for (size_t k = 0; k < n; ++k) s_.g[k] = gain(s_.trim[k], s_.vc[k], true);
     r.fig = [&] { Figures f = figures(t_end); f.t_en = r.fig.t_en; f.v0_v = r.fig.v0_v; f.dva_v = r.fig.dva_v; return f; }();
     r.fig.events = events_;
     r.fig.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
     r.s = std::move(s_);
     r.ok = true;
     return r;
+}
+
+// The DAC's true gain ratio g at trim t and filter voltage v (model/README.md "The gain ratio g"): the DAC's
+// charge over the ideal cancellation charge, summed over the codes the run used (its histogram of codes
+// and signs while lock = 1; all codes if it never locked; codes 1..63 of both signs if it used none):
+//   g = sum_c [n_snk(c) Q_snk(c) + n_src(c) Q_src(c)] / sum_c [n_snk(c) I_up + n_src(c) I_dn] (c/63) T_vco
+// with Q = I(c, t, v) (1 + x) 2 T_vco from the DAC table, I_up, I_dn from the pump table at v.
+double Sim::gain(int trim, double v, bool locked_codes) const {
+    const auto* hs = &hist_snk_;
+    const auto* hr = &hist_src_;
+    long used = 0;
+    for (int c = 1; c < 64; ++c) used += hist_snk_[c] + hist_src_[c];
+    if (!locked_codes || used == 0) {
+        hs = &hist_all_snk_; hr = &hist_all_src_;
+        used = 0;
+        for (int c = 1; c < 64; ++c) used += hist_all_snk_[c] + hist_all_src_[c];
+    }
+    const double iu = pump_.i_up(v), id = pump_.i_dn(v);
+    double num = 0, den = 0;
+    for (int c = 1; c < 64; ++c) {
+        double ns = used ? (*hs)[c] : 1.0, nr = used ? (*hr)[c] : 1.0;
+        num += 2.0 * (ns * dac_.current(c, true, trim, v) + nr * dac_.current(c, false, trim, v));  // / T_vco
+        den += (ns * iu + nr * id) * c / 63.0;
+    }
+    return den > 0 ? num / den : 0.0;
 }
 
 Figures Sim::figures(double t_end) {
@@ -433,6 +460,16 @@ Figures Sim::figures(double t_end) {
             f.lock_time_us = std::max(0.0, s_.t_ref[kg] - t_en_) * 1e6;
         }
     }
+    // cal_done's last rise, and the trim the model says is best
+    for (size_t k = n; k-- > 0;) {
+        if (!s_.cal_done[k]) { if (k + 1 < n) f.cal_done_us = (s_.t_ref[k + 1] - t_en_) * 1e6; break; }
+        if (k == 0) f.cal_done_us = 0;
+    }
+    double best = 1e9;
+    for (int t = 0; t < 32; ++t) {
+        double g = gain(t, f.vc_lock_v, true);
+        if (std::fabs(g - 1) < best) { best = std::fabs(g - 1); f.trim_best = t; f.g_best = g; }
+    }
     // the linearised loop at the lock point
     const double v = f.vc_lock_v;
     const int band = cfg_.step ? cfg_.band : o.band;
@@ -468,6 +505,9 @@ void print_figures(const Figures& f, bool step, FILE* out) {
         p("cfg_err", f.cfg_err);
         p("state", f.state);
         p("g_final", f.g_final);
+        p("cal_done_us", f.cal_done_us);
+        p("trim_best", f.trim_best);
+        p("g_best", f.g_best);
     } else {
         p("v0_v", f.v0_v);
         p("dva_v", f.dva_v);

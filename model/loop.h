@@ -63,6 +63,9 @@ struct Figures {
     double cal_error_pct = -1;   // mean |g - 1| * 100 over the last quarter of the run
     double cal_error_max_pct = -1;
     double g_final = 0;
+    double cal_done_us = 1e9;    // from pll_en to cal_done's last rise (1e9: never)
+    int trim_best = 0;           // the trim whose g is nearest 1 at the lock voltage (the model's truth)
+    double g_best = 0;
     int band = 0, trim = 0, os = 0;
     bool lock = false, cal_done = false, cal_fail = false, cfg_err = false, lol = false;
     int state = 0;
