@@ -266,6 +266,22 @@ cfg_wdata, cfg_addr and cfg_we (through the adc_bridge) valid around a cfg_clk r
 while pll_en = 0; the smoke deck writes CTRL (manual) and OVR that way. A deck that keeps FRAC and
 NINT at 16.4 needs only those two writes.
 
+## For the transistor loop bench (manual mode)
+
+- The presets are registers now: write OVR (addr 3: band_ovr [3:0], trim_ovr [8:4], os_ovr [14:9])
+  first, then CTRL (addr 2: manual = 1 with cancel_en = 1: 5), and NINT/FRAC only for a word
+  other than 16.4 (their reset values). band and trim follow the OVR write at once (one cfg_clk
+  edge plus d_cosim's delay), so writes early in the run (for example cfg_clk edges 50 ps apart
+  from 50 ps on) give the ring its preset band within a few hundred ps; before the first write the
+  outputs carry the reset values (band 8, trim 16), and at the operating point every d_cosim output
+  is 0 (docs/failures/loop-logic-inputs-late.md).
+- Hold the logic with **pll_en = 0**, not rst_n: rst_n = 0 clears the registers (band back to 8).
+  rst_n = 0 only at the very start (the power-on evaluation), pll_en = 0 until the loop starts;
+  the R0..R3 contract counts from pll_en's rise. A preset run that must start like the loop needs
+  the same writes at the same times.
+- ref must run (din[1]) for the state code to reach 1 and for lock/lol; it does not touch m, d, sgn,
+  csel, band or trim in manual mode.
+
 ## For the C++ model
 
 `make logic-vl` (mk/logic.mk) Verilates kc_logic (`verilator --cc --build --x-initial-edge`, no
