@@ -242,6 +242,36 @@ double s_ring(const LoopGain& g, const NoiseFit& nf, double f_hz) {
   return 2 * ring_free_ssb(nf, g.f0_hz(), f_hz) * std::norm(highpass(g, f_hz));  // S = 2 L |1/(1+L)|^2
 }
 
+double corner_temp_k(const std::string& corner) {
+  if (corner == "tt") return 273.15 + 25;
+  if (corner == "ss") return 273.15 + 125;
+  if (corner == "ff") return 273.15 - 40;
+  fail("noise: unknown corner '" + corner + "' (tt, ss or ff) for the filter's temperature");
+}
+
+double filter_vc_psd(const LoopFilter& lf, double temp_k, double f_hz) {
+  constexpr double kB = 1.380649e-23;
+  const std::complex<double> jw = kJ * (2 * kPi * f_hz);
+  // nodes lf (C2 to ground) and z (C1 to ground, the tap Rc - Cc to ground), R between them.
+  // A noise source e in series with R: a current e/R from z into lf (Norton); with Rc: a current e * Ytap
+  // into z. Nodal matrix [[Ylf + G, -G], [-G, Yz + G]] with G = 1/R, Ylf = jw C2, Yz = jw C1 + Ytap.
+  const std::complex<double> G = 1.0 / lf.r_ohm, ylf = jw * lf.c2_f;
+  const std::complex<double> ytap = lf.cc_f > 0 ? 1.0 / (lf.rc_ohm + 1.0 / (jw * lf.cc_f)) : 0.0;
+  const std::complex<double> yz = jw * lf.c1_f + ytap;
+  const std::complex<double> det = (ylf + G) * (yz + G) - G * G;
+  // v(lf) for a current i1 into lf and i2 into z: ((yz + G) i1 + G i2) / det
+  const std::complex<double> t_r = ((yz + G) * G - G * G) / det;  // i1 = e G, i2 = -e G
+  const std::complex<double> t_rc = (G * ytap) / det;               // i2 = e Ytap
+  double s = 4 * kB * temp_k * lf.r_ohm * std::norm(t_r);
+  if (lf.cc_f > 0) s += 4 * kB * temp_k * lf.rc_ohm * std::norm(t_rc);
+  return s;
+}
+
+double s_filter(const LoopGain& g, double temp_k, double f_hz) {
+  const double k = g.kvco_hz_v / f_hz;  // phi = 2 pi Kvco / (j 2 pi f) vc
+  return k * k * filter_vc_psd(g.lf, temp_k, f_hz) * std::norm(highpass(g, f_hz));
+}
+
 double s_current(const LoopGain& g, double si_a2_hz, double f_hz) {
   const double k = 2 * kPi * g.n / g.icp_a;  // current at the PFD output to output phase: (2 pi / Icp) * N
   return k * k * si_a2_hz * std::norm(lowpass(g, f_hz));
@@ -409,7 +439,9 @@ Budget noise_budget(const NoiseInputs& in) {
   auto pump_on = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_on, fr, f), f); };
   auto pump_off = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_off, fr, f), f); };
   auto dac = [&](double f) { return s_current(g, dac_si(nf, code_on, in.dac_code_fs, in.on.tvco_s, fr, f), f); };
+  auto filt = [&](double f) { return s_filter(g, in.temp_k, f); };
   b.var_ring = integrate_powerlaw(fi, source_on(fi, "ring", ring));
+  b.var_filter = integrate_powerlaw(fi, source_on(fi, "filter", filt));
   b.var_pump_on = integrate_powerlaw(fi, source_on(fi, "pump", pump_on));
   b.var_pump_off = integrate_powerlaw(fi, source_on(fi, "pump (cancellation off)", pump_off));
   b.var_dac = integrate_powerlaw(fi, source_on(fi, "dac", dac));
@@ -423,13 +455,14 @@ Budget noise_budget(const NoiseInputs& in) {
 
   const double f0 = b.f0_hz, ps = 1e12;
   b.jitter_ring_ps = ps * jitter_s(b.var_ring, f0);
+  b.jitter_filter_ps = ps * jitter_s(b.var_filter, f0);
   b.jitter_pump_ps = ps * jitter_s(b.var_pump_on, f0);
   b.jitter_dac_ps = ps * jitter_s(b.var_dac, f0);
   b.jitter_modulator_on_ps = ps * jitter_s(b.var_mod_on, f0);
   b.jitter_modulator_off_ps = ps * jitter_s(b.var_mod_off, f0);
   // cancellation on: every source; off: the DAC is idle (cancel_en = 0), so no DAC noise
-  b.jitter_ps = ps * jitter_s(b.var_ring + b.var_pump_on + b.var_dac + b.var_mod_on, f0);
-  b.jitter_off_ps = ps * jitter_s(b.var_ring + b.var_pump_off + b.var_mod_off, f0);
+  b.jitter_ps = ps * jitter_s(b.var_ring + b.var_filter + b.var_pump_on + b.var_dac + b.var_mod_on, f0);
+  b.jitter_off_ps = ps * jitter_s(b.var_ring + b.var_filter + b.var_pump_off + b.var_mod_off, f0);
   b.cancel_gain_db = 20 * std::log10(b.jitter_off_ps / b.jitter_ps);
   b.cancel_gain_modulator_db = b.jitter_modulator_on_ps > 0
                                    ? 20 * std::log10(b.jitter_modulator_off_ps / b.jitter_modulator_on_ps)
@@ -461,6 +494,7 @@ Budget noise_budget(const NoiseInputs& in) {
     return v;
   };
   b.l_ring = half(source_on(b.f_hz, "ring", ring));
+  b.l_filter = half(source_on(b.f_hz, "filter", filt));
   b.l_pump = half(source_on(b.f_hz, "pump", pump_on));
   b.l_dac = half(source_on(b.f_hz, "dac", dac));
   b.l_mod_on = half(onto_grid(b.f_hz, mon));
@@ -469,8 +503,8 @@ Budget noise_budget(const NoiseInputs& in) {
   b.l_total_on.resize(b.f_hz.size());
   b.l_total_off.resize(b.f_hz.size());
   for (std::size_t i = 0; i < b.f_hz.size(); ++i) {
-    b.l_total_on[i] = b.l_ring[i] + b.l_pump[i] + b.l_dac[i] + b.l_mod_on[i];
-    b.l_total_off[i] = b.l_ring[i] + l_pump_off[i] + b.l_mod_off[i];
+    b.l_total_on[i] = b.l_ring[i] + b.l_filter[i] + b.l_pump[i] + b.l_dac[i] + b.l_mod_on[i];
+    b.l_total_off[i] = b.l_ring[i] + b.l_filter[i] + l_pump_off[i] + b.l_mod_off[i];
   }
   return b;
 }
@@ -490,6 +524,7 @@ void print_figures(std::ostream& os, const Budget& b) {
   line("jitter_off_ps", b.jitter_off_ps, 4);
   line("cancel_gain_db", b.cancel_gain_db, 3);
   line("jitter_ring_ps", b.jitter_ring_ps, 4);
+  line("jitter_filter_ps", b.jitter_filter_ps, 4);
   line("jitter_pump_ps", b.jitter_pump_ps, 4);
   line("jitter_dac_ps", b.jitter_dac_ps, 4);
   line("jitter_modulator_on_ps", b.jitter_modulator_on_ps, 4);
@@ -522,13 +557,13 @@ void write_pn_csv(const std::string& path, const Budget& b, const std::string& r
   o << "# f0_hz " << num(b.f0_hz) << " bandwidth_mhz " << num(b.bandwidth_hz / 1e6) << " phase_margin_deg "
     << num(b.phase_margin_deg) << " jitter_ps " << num(b.jitter_ps) << " jitter_off_ps " << num(b.jitter_off_ps)
     << " cancel_gain_db " << num(b.cancel_gain_db) << " jitter_ring_ps " << num(b.jitter_ring_ps)
-    << " jitter_pump_ps " << num(b.jitter_pump_ps) << " jitter_dac_ps " << num(b.jitter_dac_ps)
+    << " jitter_filter_ps " << num(b.jitter_filter_ps) << " jitter_pump_ps " << num(b.jitter_pump_ps) << " jitter_dac_ps " << num(b.jitter_dac_ps)
     << " jitter_modulator_on_ps " << num(b.jitter_modulator_on_ps) << " jitter_modulator_off_ps "
     << num(b.jitter_modulator_off_ps) << " fixture " << (b.fixture ? 1 : 0) << "\n";
-  o << "f_hz,ring,pump,dac,modulator_on,modulator_off,total_on,total_off\n";
+  o << "f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,total_off\n";
   auto db = [](double l) { return l > 0 ? 10 * std::log10(l) : -400.0; };
   for (std::size_t i = 0; i < b.f_hz.size(); ++i) {
-    o << num(b.f_hz[i]) << "," << db(b.l_ring[i]) << "," << db(b.l_pump[i]) << "," << db(b.l_dac[i]) << ","
+    o << num(b.f_hz[i]) << "," << db(b.l_ring[i]) << "," << db(b.l_filter[i]) << "," << db(b.l_pump[i]) << "," << db(b.l_dac[i]) << ","
       << db(b.l_mod_on[i]) << "," << db(b.l_mod_off[i]) << "," << db(b.l_total_on[i]) << ","
       << db(b.l_total_off[i]) << "\n";
   }

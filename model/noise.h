@@ -116,7 +116,16 @@ std::vector<double> modulator_charge(const PeriodSeries& s, const PumpParams& p)
 //  modulator: t_eq[k] = q_err[k] / Icp (the equivalent time error at the PFD, s) as a sequence at fref;
 //         its Welch PSD S_t (s^2/Hz) is that of the equivalent impulse train below fref/2, and
 //         S = (2 pi f0)^2 S_t(f) |G(f)|^2   (f0 = N fref, so 2 pi f0 t = N * 2 pi fref t)
+//  filter: the thermal noise of the filter's resistors (4 k T R, R and Rc of the equivalent filter, kT at
+//         the corner's temperature) reaches the ring's control through the network (the pump and DAC are
+//         current sources: open) and the output as the ring's own phase does:
+//         S = (Kvco / f)^2 * S_vc(f) * |1/(1+L)|^2,  phi = 2 pi Kvco * integral vc dt
+//         S_vc = 4 k T R |T_R|^2 + 4 k T Rc |T_Rc|^2, T_R = v(lf) / e_R and T_Rc = v(lf) / e_Rc
+//         (a source in series with each resistor; nodal analysis of lf and z)
 double ring_free_ssb(const NoiseFit& nf, double f0_hz, double f_hz);  // L_free (linear, 1/Hz)
+double filter_vc_psd(const LoopFilter& lf, double temp_k, double f_hz);  // S_vc, V^2/Hz one-sided
+double s_filter(const LoopGain& g, double temp_k, double f_hz);
+double corner_temp_k(const std::string& corner);  // tt 25 C, ss 125 C, ff -40 C (docs/conventions.md); throws
 double s_ring(const LoopGain& g, const NoiseFit& nf, double f_hz);
 double s_current(const LoopGain& g, double si_a2_hz, double f_hz);    // (2 pi N/Icp)^2 S_i |G|^2
 double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_abs_pe_s, double fref_hz, double f_hz);
@@ -146,14 +155,15 @@ struct NoiseInputs {
   double max_bin_hz = 1e4;  // Welch bin at most this (segment from welch_segment_for)
   double overlap = 0.5;
   double power_mw = 0;      // for the FoM; 0: not given
+  double temp_k = 298.15;   // the corner's temperature, for the filter's resistors
 };
 
 struct Budget {
   double f0_hz = 0, bandwidth_hz = 0, phase_margin_deg = 0;
   // integrated phase variance, rad^2, f_lo..f_hi
-  double var_ring = 0, var_pump_on = 0, var_pump_off = 0, var_dac = 0, var_mod_on = 0, var_mod_off = 0;
+  double var_ring = 0, var_filter = 0, var_pump_on = 0, var_pump_off = 0, var_dac = 0, var_mod_on = 0, var_mod_off = 0;
   double jitter_ps = 0, jitter_off_ps = 0, cancel_gain_db = 0, cancel_gain_modulator_db = 0;
-  double jitter_ring_ps = 0, jitter_pump_ps = 0, jitter_dac_ps = 0, jitter_modulator_on_ps = 0,
+  double jitter_ring_ps = 0, jitter_filter_ps = 0, jitter_pump_ps = 0, jitter_dac_ps = 0, jitter_modulator_on_ps = 0,
          jitter_modulator_off_ps = 0;
   double ref_spur_dbc = 0, ref_spur_v1_v = 0;
   bool frac_spur_found = false;
@@ -162,7 +172,7 @@ struct Budget {
   bool fixture = false;
   std::string welch;  // Welch::describe() of the modulator spectra
   // the phase noise by source on a log grid, L(f) linear (1/Hz)
-  std::vector<double> f_hz, l_ring, l_pump, l_dac, l_mod_on, l_mod_off, l_total_on, l_total_off;
+  std::vector<double> f_hz, l_ring, l_filter, l_pump, l_dac, l_mod_on, l_mod_off, l_total_on, l_total_off;
 };
 
 // Throws std::runtime_error "noise: ..." on a missing source (an empty series, no fit) or a PSD that is

@@ -85,6 +85,7 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   in.on = period_series(on.s, f_on, need, tvco);
   in.off = period_series(off.s, f_off, need, tvco);
   in.max_bin_hz = n.max_bin_hz;
+  in.temp_k = corner_temp_k(fit.corner.empty() ? "tt" : fit.corner);
   in.power_mw = n.power_mw;
   NoiseRunResult out;
   out.budget = noise_budget(in);

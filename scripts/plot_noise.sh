@@ -4,7 +4,7 @@
 #
 #   scripts/plot_noise.sh --pn PN.csv [--corner C]       -> docs/plots/phase_noise_C.png
 #        PN.csv from `build/kcsim ... --noise --pn-csv PN.csv` (model/noise.h, write_pn_csv): phase noise by
-#        source (ring, pump, DAC, modulator with cancellation on and off, totals), L(f) in dBc/Hz. Every
+#        source (ring, filter resistors, pump, DAC, modulator with cancellation on and off, totals), L(f) in dBc/Hz. Every
 #        curve is an ESTIMATE from .noise and the ring's impulse sensitivity function through the loop.
 #   scripts/plot_noise.sh --series S.csv [--corner C]    -> docs/plots/cold_start_C.png
 #        S.csv from `build/kcsim ... --series S.csv` (model/loop.h, write_series): band, control voltage,
@@ -33,8 +33,8 @@ mkdir -p "$out"
 
 if [ -n "$pn" ]; then
   [ -s "$pn" ] || { echo "plot_noise: no phase-noise CSV $pn" >&2; exit 1; }
-  head -n 4 "$pn" | grep -q '^f_hz,ring,pump,dac,modulator_on,modulator_off,total_on,total_off$' ||
-    { echo "plot_noise: $pn is not a phase-noise CSV (header f_hz,ring,pump,dac,modulator_on,...)" >&2; exit 1; }
+  head -n 4 "$pn" | grep -q '^f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,total_off$' ||
+    { echo "plot_noise: $pn is not a phase-noise CSV (header f_hz,ring,filter,pump,dac,modulator_on,...)" >&2; exit 1; }
   run=$(sed -n 's/^# run: //p' "$pn" | head -n 1)
   c=${corner:-$(printf '%s\n' "$run" | sed -n 's/.*corner \([a-z]*\).*/\1/p')}
   c=${c:-tt}
@@ -61,12 +61,13 @@ set xrange [1e4:1.25e8]
 set yrange [-170:-70]
 set key bottom left font ",8"
 plot "$pn" using 1:2 every ::1 with lines lw 2 title "ring (through 1/(1+L))", \
-     "" using 1:3 every ::1 with lines lw 2 title "pump", \
-     "" using 1:4 every ::1 with lines lw 2 title "DAC", \
-     "" using 1:5 every ::1 with lines lw 2 title "modulator, cancellation on", \
-     "" using 1:6 every ::1 with lines lw 1 dt 2 title "modulator, cancellation off", \
-     "" using 1:7 every ::1 with lines lw 3 lc rgb "black" title "total, cancellation on", \
-     "" using 1:8 every ::1 with lines lw 2 dt 3 lc rgb "black" title "total, cancellation off"
+     "" using 1:3 every ::1 with lines lw 2 title "filter resistors (4kTR)", \
+     "" using 1:4 every ::1 with lines lw 2 title "pump", \
+     "" using 1:5 every ::1 with lines lw 2 title "DAC", \
+     "" using 1:6 every ::1 with lines lw 2 title "modulator, cancellation on", \
+     "" using 1:7 every ::1 with lines lw 1 dt 2 title "modulator, cancellation off", \
+     "" using 1:8 every ::1 with lines lw 3 lc rgb "black" title "total, cancellation on", \
+     "" using 1:9 every ::1 with lines lw 2 dt 3 lc rgb "black" title "total, cancellation off"
 END
   echo "plot_noise: wrote $png"
 fi

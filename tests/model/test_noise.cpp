@@ -3,6 +3,8 @@
 // (one-sided against two-sided spectra, 2 pi, L against S_phi, N, the duty of the pump) fails.
 // Usage: test_noise [--cases DIR] (DIR holds noise_example.txt; default tests/cases/model).
 // Last line: "N passed, M failed".
+#include <unistd.h>
+
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -127,6 +129,7 @@ PeriodSeries series_from(const std::vector<double>& e, double tvco, double dac_g
 }
 
 std::string g_cases = "tests/cases/model";
+std::string g_tmp;  // a fresh folder for the files the tests write (mkdtemp)
 
 // ---------------------------------------------------------------------------------------------------------
 void test_integrator() {
@@ -161,6 +164,35 @@ void test_ring_source() {
   nf.ring_flicker_corner_hz = 0;
   near_rel(s_ring(g, nf, 120e6), 2 * ring_free_ssb(nf, g.f0_hz(), 120e6), 0.02, "ring at 120 MHz: S = 2 L, the loop gone");
   check(s_ring(g, nf, 1e4) < 1e-3 * 2 * ring_free_ssb(nf, g.f0_hz(), 1e4), "ring at 10 kHz: suppressed by the loop");
+}
+
+void test_filter_source() {
+  // with C1 a short (1 F) and no tap, R's noise reaches lf through R and C2: |T|^2 = 1 / (1 + (w R C2)^2);
+  // at w R C2 = 1 half of 4 k T R; kT at 25 C: 4 k T * 750 Ohm = 1.2349e-17 V^2/Hz
+  LoopFilter lf;
+  lf.r_ohm = 750;
+  lf.c1_f = 1;
+  lf.c2_f = 10.6e-12;
+  const double f = 1 / (2 * kPi * 750 * 10.6e-12);
+  near_rel(filter_vc_psd(lf, 298.15, f), 0.5 * 1.2349e-17, 1e-3, "filter: half of 4kTR at w R C2 = 1");
+  near_rel(filter_vc_psd(lf, 398.15, f), 0.5 * 1.2349e-17 * 398.15 / 298.15, 1e-3, "filter: kT at 125 C");
+  // at low frequency the capacitive divider (C1 + Cc) / (C1 + C2 + Cc) on the design filter (the tap hangs on z)
+  const LoopFilter d = equivalent_filter(1500, 85e-12, 5.3e-12, 20e3, 1e-12);
+  const double kt4r = 4 * 1.380649e-23 * 298.15 * 750;
+  near_rel(filter_vc_psd(d, 298.15, 1), kt4r * std::pow((170 + 2) / (170 + 10.6 + 2), 2), 0.01,
+           "filter at 1 Hz: R's noise through (C1+Cc)/(C1+C2+Cc)");
+  // the tap's resistor: 4 k T Rc through Cc into z, small against R's at mid band
+  LoopFilter nt = d;
+  nt.cc_f = 0;
+  check(filter_vc_psd(d, 298.15, 5e6) < 1.1 * filter_vc_psd(nt, 298.15, 5e6), "filter: the tap adds little");
+  // through the ring: S = (Kvco / f)^2 S_vc |1/(1+L)|^2; with no loop gain |1/(1+L)| = 1
+  LoopGain g = second_order(0);
+  g.icp_a = 1e-15;
+  g.lf = lf;
+  near_rel(s_filter(g, 298.15, f), std::pow(6.9e9 / f, 2) * 0.5 * 1.2349e-17, 1e-3, "filter to phase: (Kvco/f)^2 S_vc");
+  near(corner_temp_k("ss"), 398.15, 1e-9, "ss at 125 C");
+  near(corner_temp_k("ff"), 233.15, 1e-9, "ff at -40 C");
+  throws([] { corner_temp_k("xx"); }, "unknown corner 'xx'", "unknown corner");
 }
 
 void test_current_sources() {
@@ -342,9 +374,13 @@ void test_modulator_path() {
   near_rel(b.jitter_modulator_on_ps, 0.05 * b.jitter_modulator_off_ps, 1e-3, "on = 0.05 off");
   // the DAC idle when off: the off total has no DAC noise; the on total all four
   near_rel(b.jitter_ps * b.jitter_ps,
-           std::pow(b.jitter_ring_ps, 2) + std::pow(b.jitter_pump_ps, 2) + std::pow(b.jitter_dac_ps, 2) +
-               std::pow(b.jitter_modulator_on_ps, 2),
-           1e-9, "jitter on: root sum of squares of the four");
+           std::pow(b.jitter_ring_ps, 2) + std::pow(b.jitter_filter_ps, 2) + std::pow(b.jitter_pump_ps, 2) +
+               std::pow(b.jitter_dac_ps, 2) + std::pow(b.jitter_modulator_on_ps, 2),
+           1e-9, "jitter on: root sum of squares of the five");
+  near_rel(b.jitter_off_ps * b.jitter_off_ps,
+           std::pow(b.jitter_ring_ps, 2) + std::pow(b.jitter_filter_ps, 2) + b.var_pump_off * std::pow(1e12 / (2 * kPi * g.f0_hz()), 2) +
+               std::pow(b.jitter_modulator_off_ps, 2),
+           1e-9, "jitter off: no DAC noise");
   near(b.cancel_gain_db, 20 * std::log10(b.jitter_off_ps / b.jitter_ps), 1e-9, "cancel_gain_db = 20 log10(off/on)");
   check(b.welch.find("32768-sample") != std::string::npos && b.welch.find("50% overlap") != std::string::npos,
         "Welch's description names its length and overlap: " + b.welch);
@@ -410,7 +446,7 @@ void test_missing_and_nan() {
   check(noise_fit_from(fm).fixture, "the example's '# fixture' line marks it a fixture");
   fm.erase("cp_in_a2_hz");
   throws([&] { noise_fit_from(fm); }, "missing key 'cp_in_a2_hz'", "fit without the pump's noise");
-  const std::string bad = "build/noise/bad_fit.txt";
+  const std::string bad = g_tmp + "/bad_fit.txt";
   {
     std::ofstream o(bad);
     o << "ring_pn_dbc_hz_1mhz = -80\ncp_in_a2_hz = 2e-23x\n";
@@ -421,7 +457,7 @@ void test_missing_and_nan() {
     o << "ring_pn_dbc_hz_1mhz -80\n";
   }
   throws([&] { read_fit_file(bad); }, "no '='", "line without '='");
-  throws([&] { read_fit_file("build/noise/none.txt"); }, "cannot read", "no fit file");
+  throws([&] { read_fit_file(g_tmp + "/none.txt"); }, "cannot read", "no fit file");
   FitMap pos = read_fit_file(g_cases + "/noise_example.txt");
   pos["ring_pn_dbc_hz_1mhz"] = {10};
   throws([&] { noise_fit_from(pos); }, "must be negative", "ring noise in the wrong sign");
@@ -473,6 +509,40 @@ void test_fixture_budget(const std::string& csv) {
     mean += x;
   }
   check(mx <= 1.0 && std::fabs(mean / e.size()) < 0.05, "MASH 1-1 E within -1..1, mean near 0");
+  {
+    // the CSV: header, and each total the sum of its sources (in linear units), and its integral near the jitter
+    const std::string f = g_tmp + "/pn.csv";
+    write_pn_csv(f, b, "test");
+    std::ifstream is(f);
+    std::string line, hdr;
+    int rows = 0, bad_sum = 0;
+    std::vector<double> fr, lt;
+    while (std::getline(is, line)) {
+      if (line.empty() || line[0] == '#') continue;
+      if (hdr.empty()) {
+        hdr = line;
+        continue;
+      }
+      std::vector<double> v;
+      std::stringstream ss(line);
+      std::string c;
+      while (std::getline(ss, c, ',')) v.push_back(std::stod(c));
+      if (v.size() != 9) {
+        ++bad_sum;
+        continue;
+      }
+      auto lin = [](double db) { return std::pow(10.0, db / 10); };
+      const double on = lin(v[1]) + lin(v[2]) + lin(v[3]) + lin(v[4]) + lin(v[5]);
+      if (std::fabs(10 * std::log10(on) - v[7]) > 0.01) ++bad_sum;
+      fr.push_back(v[0]);
+      lt.push_back(2 * lin(v[7]));
+      ++rows;
+    }
+    check(hdr == "f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,total_off", "CSV header: " + hdr);
+    check(rows > 100 && bad_sum == 0, "CSV rows: total_on is the sum of ring, filter, pump, DAC, modulator on");
+    if (rows > 2) near_rel(1e12 * jitter_s(integrate_powerlaw(fr, lt), b.f0_hz), b.jitter_ps, 0.05,
+                           "CSV's total integrates to jitter_ps (40 points a decade)");
+  }
   if (!csv.empty()) {
     write_pn_csv(csv, b, "tests/model/test_noise fixture: design loop, MASH 1-1 at 16.4, open-loop pattern");
     std::printf("info: fixture budget (NOT MEASURED: noise keys are a fixture, loop the design values)\n");
@@ -506,9 +576,16 @@ int main(int argc, char** argv) {
       return 2;
     }
   }
+  char tmpl[] = "/tmp/test_noise.XXXXXX";
+  if (!mkdtemp(tmpl)) {
+    std::fprintf(stderr, "test_noise: cannot make a temporary folder\n");
+    return 2;
+  }
+  g_tmp = tmpl;
   std::vector<std::pair<const char*, std::function<void()>>> tests = {
       {"integrator", test_integrator},       {"ring source", test_ring_source},
-      {"current sources", test_current_sources}, {"loop", test_loop},
+      {"current sources", test_current_sources}, {"filter source", test_filter_source},
+      {"loop", test_loop},
       {"Welch sine", test_welch_sine},       {"Welch white", test_welch_white},
       {"modulator path", test_modulator_path}, {"missing and NaN", test_missing_and_nan},
       {"reference spur", test_ref_spur},     {"fixture budget", [&] { test_fixture_budget(csv); }},
@@ -520,6 +597,9 @@ int main(int argc, char** argv) {
       check(false, std::string(t.first) + ": threw " + e.what());
     }
   }
+  std::remove((g_tmp + "/bad_fit.txt").c_str());
+  std::remove((g_tmp + "/pn.csv").c_str());
+  rmdir(g_tmp.c_str());
   std::printf("%d passed, %d failed\n", g_pass, g_fail);
   return g_fail == 0 ? 0 : 1;
 }
