@@ -39,8 +39,8 @@
 // cal_fail (sticky until reset): fail_n windows in a row whose decision asks to go beyond the trim's
 // end (up at 31, or down at 0).
 // cal_act: the trim output is the calibration's (from the start on); os_act: the offset code is.
-// The three evaluations of maj3 are those at the window's last three falls but one: all made with
-// eq = 0 (needs M >= 4).
+// The three evaluations of maj3 are the comparator's at the three falls before the one that ends the
+// window (read at the last three falls): all made with eq = 0 (needs M >= 4).
 module kc_gaincal (
     input  logic       clk,
     input  logic       rst_n,

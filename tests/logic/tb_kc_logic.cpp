@@ -559,10 +559,12 @@ void test_loss_of_lock(VerilatedContext* ctx) {
     if (!b.out().lock()) err.push_back("no lock before the disturbance");
     // A 1% frequency error: the phase walks out of the window within about 50 periods.
     p.ferr = 0.01;
-    int s_seen2 = 0;
+    int s_seen2 = 0, trim0 = b.out().trim(), frozen_bad = 0;
     double t_lol = -1, t_relock = -1;
     p.on_ref_fall = [&](Plant& q) {
         Out o = q.u.out();
+        // frozen while not locked: eq = 0 and the trim held
+        if ((o.state() == 2 || o.state() == 3 || o.state() == 4) && (o.eq() || o.trim() != trim0)) frozen_bad = 1;
         if (o.lol() && t_lol < 0) t_lol = q.t * 1e-6;
         if (o.state() == 2 && !s_seen2) {
             s_seen2 = 1;
@@ -578,6 +580,7 @@ void test_loss_of_lock(VerilatedContext* ctx) {
     if (t_relock < 0) err.push_back("no relock");
     if (!o.lol()) err.push_back("lol not sticky");
     if (!o.cal_done()) err.push_back("cal_done lost");
+    if (frozen_bad) err.push_back("eq raised or trim moved while not locked");
     char info[200];
     snprintf(info, sizeof info, "disturbance at %.2f us, lol at %.2f us, relock at %.2f us, state %d", t0, t_lol, t_relock, o.state());
     report("loss-of-lock-and-recovery", err, info);
