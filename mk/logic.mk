@@ -6,6 +6,7 @@
 #   make logic-path-test  builds the d_cosim library from a copy in a folder with capital letters
 #   make cosim-smoke      ngspice deck benches/cosim: d_cosim runs the library, m/d vs the bench
 #   make logic-synth      yosys synthesis check (read_slang; cell count; fails on error or latch)
+#   make logic-lint       verilator --lint-only -Wall on the design (fails on any warning)
 # Can be included from the top Makefile (paths are relative to this file's parent).
 
 LOGIC_MK    := $(abspath $(lastword $(MAKEFILE_LIST)))
@@ -19,7 +20,7 @@ NGSPICE     ?= ngspice
 YOSYS       ?= yosys
 NG_SCRIPTS  ?= /usr/local/share/ngspice/scripts
 
-.PHONY: logic logic-vl logic-test logic-path-test cosim-smoke logic-synth
+.PHONY: logic logic-vl logic-test logic-path-test cosim-smoke logic-synth logic-lint
 
 logic: $(LOGIC_BUILD)/kc_logic.so
 
@@ -123,3 +124,7 @@ logic-synth: $(LOGIC_SV)
 	@n=$$(sed -n '/=== kc_logic ===/,/End of script/p' $(LOGIC_BUILD)/yosys.log | grep -E -m1 '^ +[0-9]+ +cells$$|Number of cells' | grep -oE '[0-9]+' | head -1); \
 	  test -n "$$n" || { echo "logic-synth: FAIL (no cell count in the log)"; exit 1; }; \
 	  echo "logic-synth: PASS, kc_logic $$n cells (yosys read_slang, generic synth, no latch)"
+
+logic-lint: $(LOGIC_SV)
+	$(VERILATOR) --lint-only -Wall --top-module kc_logic $(LOGIC_SV)
+	@echo "logic-lint: PASS (verilator -Wall, no warning)"
