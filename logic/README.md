@@ -317,6 +317,7 @@ plant).
   26214, and band/trim/os/state the registers' and MANUAL.
 - `make logic-path-test`: the d_cosim library built from a copy of the sources in a folder whose
   path has capital letters, with the 64-bit shim.
+- `make logic-lint`: `verilator --lint-only -Wall` on the design; fails on any warning.
 - `make logic-synth`: yosys with the slang front end (`read_slang`), generic `synth -top kc_logic`,
   `check -assert`; fails on any error or latch; prints the cell count (log build/logic/yosys.log).
 - The closed-loop cases (cold start at several words, band search at each corner's fitted ring,
