@@ -1,0 +1,432 @@
+# model/: kcsim, the event-driven model of the whole loop
+
+A C++17 model of kiloclock-fracn's loop around the same Verilated logic as the transistor loop
+(logic/*.sv, `make logic-vl`). Analog blocks by equations, one file a block, every parameter from the
+fit file of one corner (the issue's working contract, "Model fit file"; `make model CORNER=...` writes
+build/model/fit.txt from the block benches). Noise, jitter and spurs are in model/noise*.cpp (their own
+README section, by their author); this page is the loop.
+
+    make model-build          # build/kcsim and build/model/test_model
+    make model-test           # unit tests, last line "N passed, M failed"
+    build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
+                [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
+    build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
+                [--v0 V] --series out.csv
+
+The default fit is build/model/fit.txt. Figures go to stdout as `name = number`. Runs longer than 30 us
+print a progress line to stderr every 10 us of simulated time, and every run ends with one stderr line
+giving the wall time and the fit. Errors go to stderr with exit code 2 and no figures: a fit that is
+missing, garbled, has a missing key or an array of the wrong length (the message names the key and the
+line); a word outside 12.8..19.2 (the logic's cfg_err would also flag it); an unknown flag; a malformed
+number; on/off given anything else.
+
+## Files (one a block)
+
+| file | block | equations |
+|---|---|---|
+| fit.h/.cpp | fit reader | `name = value` lines, arrays, `# corner X`; every key checked (below) |
+| table.h/.cpp | measured curves | cubic Hermite through every point, with the three-point slope at inner points |
+| ring.h/.cpp | kc_ring | f(b, vc) from the table, vc = (v(lfa) + v(lfb))/2, Kvco = df/dvc, the phase integral |
+| divider.h | kc_div | counts VCO periods, captures m at its edge, divo high 4 periods, en 2 periods, delay |
+| pfd.h/.cpp | kc_pfd | tri-state, reset overlap, static offset as a timing skew |
+| pump.h/.cpp | kc_cp | I_up(v), I_dn(v) of the selected half, steered by csel |
+| dac.h/.cpp | kc_dac | charge by code (INL in the table), sign, trim ratio, voltage, preset mismatch |
+| filter.h/.cpp | kc_lf | two halves (Rz, C1h, C2h, tap Rc/Cc), eq and hold switches, exact between events |
+| comparator.h/.cpp | kc_cmp | cala - calb at ref's fall, offset + trim, polarity, seeded noise, delay |
+| logic.h/.cpp | kc_logic | the Verilated logic; the vector bit map in this one place |
+| loop.h/.cpp | the loop | events, the reference (250 MHz), the runs, the figures; the API `run_case` |
+| linear.h/.cpp | linear loop | bandwidth and phase margin at the lock point |
+| kcsim.cpp | command line | flags, errors |
+| calruns.sh | calibration design runs | below, "Calibration runs" |
+
+## The equations
+
+Every equation is also written where it is coded.
+
+- **Ring.** f(b, vc) = T_b(vc), where T_b is the table `ring_f_ghz_b<b>` at `ring_vc_v`. It is read as a
+  cubic Hermite curve that passes through every point, and its slope at an inner point is the central
+  difference that the oscillator bench quotes. Outside the table the curve is extended as a straight
+  line, held at a floor of 0.1 T_b(first point). The ring follows vc = (v(lfa) + v(lfb))/2. Its phase
+  is the integral of f(vc(t)) dt. Over one interval the model uses f(vc0) + Kvco(vc0)(vc(t) - vc0), and
+  it integrates the filter's exact vc(t) analytically. Intervals are at most 1 ns long and are cut so
+  that vc moves less than 2 mV in one.
+- **Divider.** Output edge k falls at the VCO edge of count Phi_k, and Phi_{k+1} = Phi_k + m_k, with m_k
+  the logic's m at that edge. divo rises div_delay_ps after the VCO edge and falls at the VCO edge
+  Phi_k + 4 (plus the delay). The DAC's en runs from divo's rise to the VCO edge Phi_k + 2 (plus the
+  delay). The time of each count comes from the ring's phase, by Newton's method inside its bracket.
+- **PFD.** A ref edge sets up; a divider edge sets dn. Once both are set, both reset t_rst =
+  pfd_reset_ps later, so up lasts pe + t_rst and dn lasts t_rst when pe > 0. An edge that arrives
+  during the reset is lost. The fit's pfd_offset_ps holds both the pump's own up/down mismatch over the
+  overlap (which the pump table already produces) and a timing part. So the PFD sees the divider's edge
+  shifted by t_s = pfd_offset_ps - t_rst (I_dn - I_up)/I_up, with both currents at 0.35 V.
+- **Pump.** The current into the half that csel selects is +I_up(v) while up is on and -I_dn(v) while
+  dn is on, with v that half's voltage. Both flow during the reset overlap. The current is taken at the
+  start of each interval, so pulses are rectangular.
+- **DAC.** I = Q_b(code, sink) * dac_trim_ratio[t] * r(v) * (1 + x) / T_b. Q_b is `dac_code_snk_fc` or
+  `dac_code_src_fc`, taken at 0.35 V and trim 16, with the INL inside them. r(v) = T_lsb(v)/T_lsb(0.35 V)
+  comes from `dac_lsb_*_fc` at `dac_vc_v`. T_b = dac_pulse_ps is the DAC bench's pulse, and x is
+  `--dac-mismatch`. The DAC sinks when sgn = 1, into the half that csel selected at divo's rise. It
+  flows for en = 2 VCO periods, so Q = I * 2 Tvco, which scales with Tvco like the pump's charge.
+- **Split filter.** The filter has six nodes (lf, z and cal in each half) and C dx/dt = -G x + s. Rz
+  joins lf and z, Rc joins z and cal, C2h sits on lf, C1h on z and Cc on cal. eq adds lf_eq_ohm between
+  lfa-lfb, za-zb and cala-calb. hold ties lfa, lfb, za and zb each to vmid_v through lf_hold_ohm; vmid's
+  own resistance counts as part of lf_hold_ohm. With y = C^(1/2) x and C^(-1/2) G C^(-1/2) = V Λ V^T (one
+  Jacobi decomposition per switch state), the modes obey z(τ) = e^(-λτ) z(0) + b τ φ1(λτ), and vc and
+  its integral are sums over the modes. This is exact for constant currents: charge is conserved to
+  rounding.
+- **Comparator.** It samples vd = v(cala) - v(calb) at the reference's falling edge. q = [polarity
+  (vd + v_off + (oss ? +1 : -1) os cmp_os_lsb_mv + n) > 0], with v_off = cmp_offset_mv or
+  `--cmp-offset-mv`, and n a seeded gaussian of cmp_noise_mv rms. q is set cmp_delay_ps later and held
+  until the next decision.
+- **Reference.** 250 MHz. Rising edges clock the PFD, falling edges the comparator. Both go to the
+  logic (din[1]).
+- **Logic.** Every edge of divo, ref and cfg_clk, and every change of cmp_q, is one `eval()`. After each
+  one the model reads m, d, sgn, csel, band, trim, eq, hold, os, oss, lock, cal_done, cal_fail, cfg_err,
+  lol and state. The band switches at once. d, sgn and csel are latched at divo's rise, where the DAC
+  starts.
+- **Linear loop** (bandwidth_mhz, phase_margin_deg). L(s) = Icp Kvco Z(s) / (N s) e^(-s Tref/2), where
+  Icp = (I_up + I_dn)/2 from the pump table and Kvco is the ring table's slope, both at the chosen band
+  and the lock voltage (the mean vc over the run's last quarter), and N is the word. Z = Zh/2, with Zh
+  one half including its tap (each period the current lands in one half, and the ring reads the mean).
+  The PFD's sampling delay is Tref/2, half a reference period. The bandwidth is where |L| = 1; the
+  phase margin is 180 + arg L there. At the docs' numbers (100 uA, 6.9 GHz/V, 16.4) this gives
+  4.79 MHz and 59.4 degrees; the 5.0 MHz and 59 degrees in docs/loop.md leave the tap out. Note that
+  docs/loop.md writes R = 2 pi fc N / (Icp 2 pi Kvco): that formula drops a 2 pi, because the
+  unity-gain frequency is fc = Icp R Kvco / (2 pi N) (the test "linear: bandwidth near ..." checks this).
+
+## The gain ratio g, lock_time_us and cal_error_pct
+
+g is the DAC's charge over the ideal cancellation charge, summed over the DAC codes that the run
+actually used, at the trim and the filter voltage v of each reference period:
+
+    g(t, v) = sum_c [n_snk(c) Q_snk(c, t, v) + n_src(c) Q_src(c, t, v)] / sum_c [n_snk(c) I_up(v) + n_src(c) I_dn(v)] (c/63) Tvco
+
+- n_snk(c) and n_src(c) count divider edges with code c, sinking or sourcing, while lock = 1 (all edges
+  if the run never locked; codes 1..63 of both signs if it used none).
+- Q = I(c, t, v) (1 + x) 2 Tvco is the DAC's charge. It includes the trim and the preset mismatch x
+  (`--dac-mismatch`), and the table's INL.
+- (c/63) Tvco I_pump is the pump's charge for the error E = c/63 that code c stands for.
+
+So g = 1 when the DAC cancels the pump's charge of the modulator's error exactly, for the codes that
+occur. It weights each code by how often it is used: the fixture's INL bow (+0.3 LSB at mid-scale)
+makes g about 1% higher than its full-scale value. This g is the truth the model computes from the
+fit; the calibration never sees it.
+
+- **lock_time_us**: from pll_en's rise to the reference edge that begins the last unbroken stretch
+  (running to the end of the run) in which lock = 1 and |g - 1| <= 2% at every period. It prints 1e9 if
+  the last period fails either condition (never settled in the run). The run must go on long enough
+  after that edge for "stays" to mean something: use --time-us >= 40 for the row.
+- **cal_error_pct**: the mean of |g - 1| * 100 over the reference periods of the run's last quarter.
+  That covers at least one tracking window of 2048 periods (8.2 us) when --time-us >= 40. The tracking
+  toggles between the two trims next to the balance, and the mean covers both.
+- **cal_error_max_pct**: the largest |g - 1| * 100 over the same periods.
+- **cal_done_us**: when cal_done last rose. **trim_best** and **g_best**: the trim whose g is nearest 1
+  at the lock voltage (the model's truth, for comparison with the trim the calibration chose).
+- Other figures: band, trim, os (signed), cal_done, cal_fail, lock, lol, cfg_err and state, all at the
+  run's end. vc_lock_v, kvco_ghz_per_v, icp_ua, bandwidth_mhz and phase_margin_deg belong to the lock
+  point. pe_mean_ps and pe_rms_ps come from the last quarter: the phase error with the modulator's
+  pattern E Tvco taken out, for the loop's own static phase error. g_final is the last period's g.
+
+## Runs
+
+- **Cold start** (default). rst_n is pulsed at t = 0. The model writes FRAC and NINT from --fcw
+  (NINT = floor, FRAC = round(65536 x rest)), then CTRL = cancel_en | cal_en << 1 (manual = 0, no
+  overrides), then every `--reg A=V` in order. pll_en rises at 100 ns and the run lasts --time-us after
+  that. The filter starts at --v-start (0 V by default) on all six nodes. The ring runs from t = 0 in
+  the register's band (while pll_en = 0 the logic gives band and m = nint), so the logic is clocked
+  before pll_en too. From pll_en on, the logic sequences settle (hold), band search, close, lock, the
+  comparator's offset trim (eq) and the gain windows.
+- **Step mode** (below) is the transistor loop bench's start.
+
+## Step mode (the model-agreement start)
+
+`build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N --series out.csv` starts the
+model the way the transistor loop bench does (its steps 1 and 2):
+
+- The registers are written with manual = 1 and band, trim and os overrides (band B, trim, os 0),
+  cancel_en on and no calibration.
+- V0 is the vc at which the fit's ring gives fcw x 250 MHz in band B (`--v0` overrides it).
+  dva = Icp (3 pe0 + 6 x Tvco) / (C1h + C2h), with Icp the bench's design value 100 uA, pe0 = --step-ps
+  (20 ps), x the fraction, and C1h, C2h from the fit (`--dva-mv` overrides it). lfb, zb and calb start
+  at V0; lfa, za and cala at V0 - dva.
+- Time 0 is the bench's snapshot: 1.5 ns after the divo edge before R0, the ring at f(V0 - dva/2), the
+  mean of vca = V0 - dva and vcb = V0. R0 is the next divo edge, and pll_en rises 300 ps before it.
+- R3's divo edge is predicted as the bench predicts it: three intervals of nint periods at the preset
+  frequency. The reference's first rising edge comes 3 Tref + pe0 before that prediction, then every
+  4 ns; the reference is low before it. The run lasts --cycles reference periods from that first edge,
+  plus 0.5 ns.
+- The series (`--series`) holds one line per reference edge: `k,t_ref_ns,pe_ps,E,vc_v`.
+  - k counts from 0 at the first reference edge.
+  - t_ref_ns is that edge's time.
+  - pe_ps = t(divo rise) - t(ref) of the nearest divo edge within 2 ns.
+  - E is the modulator's error of that divider edge in VCO periods, the model's own running sum
+    E[k+1] = E[k] + (m_k - nint - x). It is anchored at R3 = 0, so the reset edges R0..R2 carry
+    (3 - k) x: pe - E Tvco is then the loop's phase step response from the first edge on.
+  - vc_v is the ring's control at the reference edge.
+  - Tvco for the subtraction is 1/(fcw x 250 MHz).
+- The figures are v0_v, dva_v, the linear loop at V0's neighbourhood, and pe_mean_ps and pe_rms_ps
+  over the last 20 cycles.
+
+At the fixture (tt, band 11, 16.39999) R0 comes 305 ps late (20 ps plus 3 (Tref - 16/f(V0 - dva/2))).
+Yet R3 comes 30 ps early, not 20 ps late. The three reset pulses (305, 195 and 81 ps of up current, 58 fC
+in all) land on C2h of half a first. Before they relax into C1h (Rz C2h = 8 ns) they speed the ring: a
+phase advance of about (Kvco/2) Q Rz, 0.16 VCO periods (38 ps) for the first pulse alone. The preset dva
+makes up only for the part that stays on C1h. This is the issue's repair 4 seen from the model (the
+bench's open-loop prediction of R3 ignores the pulses' transient). The model repeats the bench's start
+exactly, so a transistor run with the same start should show the same early R3. The comparison (helper
+E's bench) is made point by point on pe - E Tvco.
+
+## API (loop.h)
+
+```c++
+kc::Fit fit = kc::read_fit("build/model/fit.txt");   // throws kc::FitError with the reason
+kc::RunConfig cfg;  cfg.fcw = 16.4;  cfg.dac_mismatch = 0.05;  cfg.time_us = 120;
+kc::Result r = kc::run_case(fit, cfg);               // r.ok, r.error, r.fig (Figures), r.s (Series)
+```
+
+`Series` holds one entry per reference period k. Each period runs from the reference's falling edge
+before rising edge k to the falling edge after it, so every pulse of divider edge k counts in period k.
+The vectors:
+
+| vector | content | unit |
+|---|---|---|
+| t_ref | rising edge k | s |
+| pe | t(divo) - t(ref) | s; NaN when no divo edge lies within Tref/2 |
+| E | modulator error | VCO periods; in a cold start its constant is removed so that its mean over the last quarter is 0 |
+| code | DAC code | + sinks, - sources |
+| q_pump, q_dac | charge into the filter in the period | C; q_pump + q_dac is the charge error into the loop |
+| vc | ring control | V |
+| vd | cala - calb | V |
+| g | gain ratio (above) | |
+| band, trim, os, state | logic outputs | os signed |
+| lock, cal_done, eq, hold | logic flags | |
+
+`Figures` holds every printed figure. `fcw_words()` gives the register words. `print_figures()` and
+`write_series()` print and write, and `kc::LinearLoop` (linear.h) gives L(f), Z(f), the bandwidth and
+the phase margin for the noise part. `run_case` never throws for a bad scenario: it returns ok = false
+with the reason.
+
+**make calfail**: `run_case` with `dac_mismatch = 0.40` (beyond the trim's reach of 85..114%) and
+`time_us = 80` ends with cal_fail = 1 at the fixture (the trim reaches 0). The failure needs fail_n = 4
+tracking windows of 2048 periods asking below 0 after the search, so it rises about 50 us after pll_en
+with the logic's reset values. With 40 us it has not risen yet.
+
+## Fit keys used
+
+vdd_v, rspread, cspread (read and checked, not used by the equations: the spread is already inside the
+filter's values); ring_vc_v, ring_f_ghz_b0..b15; cp_vc_v, cp_iup_ua, cp_idn_ua; pfd_reset_ps,
+pfd_offset_ps; dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_code_src_fc (64), dac_code_snk_fc (64),
+dac_trim_ratio (32), dac_pulse_ps (optional: 487.8 ps, 2 VCO periods at 4.1 GHz, if absent);
+cmp_offset_mv, cmp_polarity (+1 or -1), cmp_os_lsb_mv, cmp_delay_ps, cmp_noise_mv; lf_rz_ohm, lf_c1_pf,
+lf_c2_pf, lf_rc_ohm, lf_cc_pf, lf_eq_ohm, lf_hold_ohm, vmid_v; div_delay_ps. Any other key is kept and
+can be read by name (the noise keys).
+
+tests/cases/model/fit_example.txt is a hand-written fit for tests only. Its header states what comes
+from docs/loop.md and what was made up: the bands between 0, 11 and 15, the voltage slopes, the INL bow,
+the comparator, the switches, the divider delay and the noise.
+
+## What is an estimate
+
+- **Ring.** f(vc) is linearised within each interval (< 2 mV of vc). The ring reads the mean of its two
+  inputs exactly (it is a table at vca = vcb); it is not a table over (vca, vcb). Below the table the
+  curve is extrapolated and then held at a floor.
+- **Pulses.** Currents are rectangular: taken at the half's voltage at each interval's start (the
+  pump) or at en's rise (the DAC). No edge shapes, no charge injection or clock feedthrough except
+  what the benches' charges contain.
+- **PFD.** The static offset is a timing skew derived from the fit, as above. The dead zone is whatever
+  the reset overlap makes.
+- **Filter switches.** hold and eq are ideal resistors (lf_hold_ohm, lf_eq_ohm), with vmid a stiff
+  source behind lf_hold_ohm.
+- **Comparator.** Gaussian noise, one draw a decision; no metastability, no kickback.
+- **Pump before pll_en.** The pump runs whenever the PFD gets edges; before pll_en the filter moves
+  from --v-start.
+- **Noise.** Model noise (jitter, spurs, phase noise) is model/noise*.cpp's. The loop here is
+  noiseless except for the comparator.
+
+## Calibration runs (review item 1, with the logic as built)
+
+All runs are on the hand-written fixture (tests/cases/model/fit_example.txt: comparator 0.15 mV an
+offset LSB, 0.3 mV rms noise, eq switches of 1 kOhm). They are not yet on a bench fit, because none
+existed when this was written. Word 16.4, --time-us 40. `model/calruns.sh FIT 40` runs the whole matrix:
+offsets 0, +-0.5, +-2 and +-5 mV, mismatch -10, -5, 0, +5 and +10%, and seeds 1..3 (105 runs a setting,
+about 25 s). The table gives the worst over mismatch and seed.
+
+| setting | offsets (mV) | lock_time_us (worst) | cal_done_us | cal_error_pct (worst mean) | cal_error_max_pct | cal_fail |
+|---|---|---|---|---|---|---|
+| logic's reset values (win0_lg 8, wint_lg 11, dump 16, os trim 128, steps 8-4-2-1) | 0, +-0.5, +-2, +-5 | 19.4 | 19.4 | 0.49 to 1.13 | 0.84 to 1.53 | 0 |
+| recommended: win0_lg 7 (windows 128, 256, 512, 1024), the rest as reset | 0, +-0.5, +-2, -5 | 11.7 | 11.7 | 0.61 to 0.86 | 0.84 to 1.22 | 0 |
+| recommended | +5 (beyond the trim's 4.65 mV: os = -31) | 1e9 (2 of 15 runs end 4.1% off) | 11.7 | 4.1 | 4.5 | 0 |
+| recommended, offset LSB 0.2 mV (range 6.2 mV; fixture edited) | 0, +2, +-5 | 11.7 | 11.7 | 0.86 | 1.22 | 0 |
+| win0_lg 7, wint_lg 10 | 0, +-0.5, +-2, -5 | 11.7 | 11.7 | 0.67 to 0.96 | 1.22 to 1.53 | 0 |
+| win0_lg 7, wint_lg 10 | +5 | 32.5 | 11.7 | 1.46 | 2.51 | 0 |
+| win0_lg 6 (windows from 64) | 0, +-2 | 24.5, and 1e9 at +2 | | up to 5.4 | 6.3 | 0 |
+| offset trim off (os_ovr_en = 1), win0_lg 7, mismatch -5 and +5% | 0 / 0.5 / 1 and 2 / 4 | 4.9 / 27.7 / 1e9 / 1e9 | | 0.5 / 1.2 / 4.1 / 4.7 to 11.9 | | |
+
+(Rows "recommended" and "reset values": the full matrix of `model/calruns.sh`, 15 runs an offset. The
+other rows: the same mismatches and seeds at the offsets named, run by hand with `--reg`; the last row
+at two mismatches and seed 1.)
+
+What the runs show:
+
+- **Time.** With the reset values, the cold start reaches lock 3.2 us after pll_en: settle 1.02 us,
+  band search about 1.2 us, close to lock about 1.0 us. The offset trim ends at 3.8 us. The four search
+  windows end at 4.9, 7.0, 11.2 and 19.4 us.
+  - Within 2% needs the third window in the worst case: a mismatch whose balance sits one or two steps
+    from the search's path, as at -10%, where a wrong decision at trim 28 (+0.4% error, 0.36 mV of
+    signal against 0.3 mV rms of noise) costs the fourth window. So lock_time reaches 19.4 us, against
+    the 20 us row: no margin.
+  - With the first window at 128 periods (win0_lg = 7) the windows end by 11.7 us, and the worst
+    lock_time over the matrix is 11.7 us.
+  - A first window of 64 periods is too short: early decisions at 5 to 7% error are wrong often enough
+    to leave the trim 5% off.
+- **Residual.** The tracking toggles between the two trims next to the balance (0.92% a step). The
+  mean |g - 1| is 0.5 to 1.1% and the largest is 1.5%, inside the 2% row.
+  - The balance the comparator finds sits about 0.5% (half a step) from the model's best trim
+    (trim_best), in both directions. That is the residual of the charge that the pump's and DAC's
+    mismatch and the static phase error correlate with csel; with no comparator noise the trim still
+    ends one step from trim_best.
+  - Keep wint_lg = 11 (2048 periods): 1024-period tracking windows let one run at +5 mV wander to 2.5%.
+- **Offset.** The offset trim removes offsets within its range (31 LSB = 4.65 mV at the fixture's
+  0.15 mV LSB). Across +-2 mV the results match the zero-offset runs decision for decision.
+  - At +-5 mV the trim saturates (os = +-31) and leaves 0.35 mV. The reset values' longer first
+    windows still tolerate that; the recommended 128-period first window does not, in 2 of 15 runs at
+    +5 mV. With a 0.2 mV LSB (range 6.2 mV) the +-5 mV runs match the zero-offset ones. So the
+    comparator's offset-trim range must cover the offset: 3 sigma of its input offset below 31 LSB, or
+    5 mV needs an LSB of at least 0.17 mV.
+  - Without the offset trim, the model reproduces the review's orientation figures in kind: within 2%
+    quickly at 0 mV, late or never from 0.5 to 1 mV, never at 2 to 4 mV (4 to 12% error). The trim is
+    what makes the calibration independent of the offset, provided its range covers the offset: 3 sigma
+    of the comparator's input offset must stay below 31 LSB.
+- **Dump.** 16 periods (64 ns) against the differential time constant of the eq switches, Req C1h / 2:
+  42 ns at the fixture's made-up 1 kOhm, so a dump leaves e^-1.5 = 22% of the last window's signal.
+  This is harmless in the runs above. For a clean dump Req C1h / 2 must stay below 16 periods / 5, that
+  is Req <= 300 Ohm with C1h = 85 pF (the circuit's switch decides), or dump_lg = 5 (32 periods; the
+  run gave 12.1 us worst lock time and the same residual).
+- **cal_fail.** At 40% mismatch the trim reaches 0 within the search and cal_fail rises after four
+  tracking windows, about 50 us after pll_en. The flag works, but slowly. The logic could count the
+  search's last windows too, or fail_n could be 2; for `make calfail`, run 80 us.
+
+Recommended register values, for the logic's reset (helper A decides):
+- register 6: win0_lg = 7, with wint_lg = 11, fail_n = 4, os_refresh = 0 and maj3 = 1 as now (word
+  9399). This holds provided the comparator's offset-trim range covers its offset with margin; if it
+  does not, keep win0_lg = 8 and give up the lock-time margin (19.4 us against 20);
+- every other register as reset.
+- The lock-time figure these give is 11.7 us worst on the fixture. It must be rerun on each corner's
+  bench fit (`model/calruns.sh build/model/fit.txt 40`), with the comparator's measured offset LSB,
+  noise and eq resistance.
+
+## Noise and jitter (estimates)
+
+Every noise, jitter and spur figure of kcsim is an **estimate**. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the sources come from `.noise` and from the ring's impulse
+sensitivity function (the noise benches' keys of the fit file), and the model takes them through the
+loop's linear transfer at the lock point. The modulator's own error comes from the model's time-domain run
+after lock. No figure here is the jitter of a noiseless transient. Code: model/noise.h (transfer, sources,
+integrals, budget), model/spur.h (Welch spectra, line search, reference spur), model/noise_run.h (the two
+runs around `run_case`); tests: tests/model/test_noise.cpp (`make model-noise-test`).
+
+### The loop at the lock point
+
+The split filter seen as one filter (the ring follows the mean of the halves, each half takes the whole
+current of its period): R = Rz/2, C1 = 2 C1h, C2 = 2 C2h, Rc = Rch/2, Cc = 2 Cch, with the comparator's tap
+on the integrating node, as in kc_lf:
+
+    Z(f) = 1/(j w C2) || ( R + 1/(j w C1) || (Rc + 1/(j w Cc)) ),   w = 2 pi f
+    L(f) = Icp * Kvco * Z(f) / (j 2 pi f N) * exp(-j 2 pi f Td)       (Kpd = Icp / 2 pi, the ring 2 pi Kvco)
+    Td   = Tref / 2 (the PFD samples once a period) + div_delay_ps
+    G(f) = L / (1 + L)   from a phase (time) error at the PFD, times N, to the output (low-pass)
+    1 / (1 + L)          from the ring's own phase to the output (high-pass)
+
+Kvco is the slope of the ring's table at the run's band and mean control voltage (model/table.h's reading,
+the central difference at a table point); Icp = (Iup + Idn)/2 from the pump's table there. bandwidth_mhz is
+the lowest f with |L| = 1, phase_margin_deg = 180 + arg L there (arg Z - 90 - 360 f Td, unwrapped).
+
+### Sources
+
+One-sided phase spectra at the output, S_phi (rad^2/Hz); L(f) = S_phi / 2 (dBc/Hz as 10 log10 L).
+
+| source | equation | from |
+|---|---|---|
+| ring | L_free(f) = 10^(pn/10) (1 MHz / f)^2 (f0 / f_noise)^2 (1 + f_flicker / f); S = 2 L_free abs(1/(1+L))^2 | ring_pn_dbc_hz_1mhz, ring_f_noise_ghz, ring_flicker_corner_hz (ISF and .noise) |
+| filter resistors | S_vc = 4 k T R abs(T_R)^2 + 4 k T Rc abs(T_Rc)^2 (T = v(lf) / e for a source in series with each resistor, nodal analysis); S = (Kvco / f)^2 S_vc abs(1/(1+L))^2 | lf_rz_ohm, lf_rc_ohm and the capacitors; T of the corner (tt 25 C, ss 125 C, ff -40 C) |
+| pump | S_i = in2 (1 + fc/f) (2 tr + mean abs(pe)) fref (both legs over the reset overlap, one over abs(pe)); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
+| DAC | S_i = in2_fs (1 + fc/f) 2 Tvco fref mean(abs(code)) / 63 (on two VCO periods, noise in proportion to the cells on); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
+| modulator | q_err[k] = I(E) E[k] Tvco + q_dac[k] (Iup for E > 0, Idn for E < 0; q_dac = 0 with cancellation off); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's E and DAC charge per period after lock |
+
+The modulator's sequence is the charge that its pattern leaves in the filter (the pump charge of a divider
+edge E VCO periods late, less what the DAC takes out), not the loop's own correction: so it is a source, and
+it goes through G once. The Welch PSD of a sequence at fref is the PSD of the equivalent impulse train below
+fref/2, so S_t needs no further scaling. Welch: Hann windows (periodic), segments of the smallest power of two
+with fref/nseg <= 10 kHz (32768 periods, 7.63 kHz bins, ENBW 1.5 bins), 50% overlap, each segment's mean
+removed, one-sided (Parseval: the bins sum to the variance); the length, overlap and segment count are printed
+with the figures. The noise run uses 131072 periods after lock and calibration (7 segments).
+
+### Figures
+
+    jitter = sqrt(2 * integral of L(f) df, 10 kHz..125 MHz) / (2 pi f0) = sqrt(integral S_phi df) / (2 pi f0)
+
+the analytic sources integrated on a 400-point-a-decade grid as piecewise power laws (exact for flat and
+1/f^n spectra), the modulator over its Welch bins (each bin [f_k - b/2, f_k + b/2] cut to the band).
+Uncorrelated sources add in variance.
+
+- `jitter_ps`: all sources, cancellation on, after calibration (the periods from which lock and cal_done
+  hold to the end of the run, 2 us later).
+- `jitter_off_ps`: the same run with cancel_en = 0 (the DAC idle: no DAC noise), periods after lock.
+- `cancel_gain_db` = 20 log10(jitter_off / jitter_on) (integrated jitter). `cancel_gain_modulator_db`: the
+  same for the modulator's part alone (what cancellation itself achieves, the ring's noise left out).
+- `jitter_ring_ps`, `jitter_filter_ps`, `jitter_pump_ps`, `jitter_dac_ps`, `jitter_modulator_on_ps`,
+  `jitter_modulator_off_ps`: each source alone.
+- An ideal calibration: the same runs with each DAC charge divided by the DAC's gain ratio g (model/loop.h),
+  so that its mean gain is exactly the pump's; its INL, source/sink asymmetry and the requantizer's error
+  stay (noise_run.h, `ideal_cal`).
+- `ref_spur_dbc`: the reference spur in narrowband FM. Each period's pump and DAC current i_k(t) from its
+  reference edge (PFD: pe >= 0 up on [0, pe + tr], down on [pe, pe + tr]; pe < 0 down on [pe, tr], up on
+  [0, tr]; the DAC's charge spread over [pe, pe + 2 Tvco]) gives the fundamental
+  c1 = (2/Tref) mean_k integral i_k(t) exp(-j 2 pi fref t) dt, the ripple V1 = abs(Z(fref)) abs(c1), and
+  ref_spur_dbc = 20 log10( Kvco V1 / (2 fref) ). A steady leakage has no fundamental.
+- `frac_spur_dbc`: the largest line of the modulator path's output phase spectrum (cancellation on), from the
+  same Welch spectrum: the floor at bin k is the median of bins k-32..k+32 without k-4..k+4; bin k is a line
+  if it is the largest within +-3 bins and 10 dB over the floor; its mean square phase P is the sum of
+  (S - floor) over k-3..k+3 times the bin width (the Hann main lobe holds more than 99.9% of a line there),
+  and dBc = 10 log10(P / 2) (a phase tone A sin: P = A^2/2, each sideband 20 log10(A/2)). With no line the
+  printed figure is the detection bound (the smallest line the search would have reported), said so in a
+  comment line.
+- `fom_db` = 10 log10( (jitter / 1 s)^2 (power / 1 mW) ) when a power is given (Gao, Klumperink, Geraedts
+  and Nauta, TCAS-II 2009).
+
+The phase noise by source (L(f) of each source, totals with cancellation on and off, 40 points a decade)
+goes to a CSV (`write_pn_csv`, columns f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,
+total_off, comment lines naming the run and the figures); scripts/plot_noise.sh draws it
+(docs/plots/phase_noise_CORNER.png) and the cold start from the series CSV (docs/plots/cold_start_CORNER.png).
+
+### Not modelled
+
+The reference clock's own phase noise and the divider's, PFD's and buffer's jitter; the bias block's noise
+except as it is part of the pump's and DAC's measured output noise; the comparator's noise on the loop (it
+only moves the trim, which the run includes); the ring's noise from its supply; cyclostationary shaping of
+the pump's and DAC's noise beyond their duty (white noise gated by a duty d is taken as d times its PSD);
+the pump's and DAC's flicker as a corner on their white level; noise folding by the PFD's and pump's
+nonlinearity (the modulator's pattern through Iup/Idn is in q_err; the circuit noise is taken linear);
+spurs from charge sharing and clock feedthrough (not in the block tables); images above fref/2 (the band
+ends at 125 MHz = fref/2). The filter resistors' noise is an addition of this model (not a fit key).
+
+### Until the noise benches exist
+
+The noise keys in tests/cases/model/noise_example.txt are a **fixture** (plausible values, not measured;
+its `# fixture` line marks it, and every figure printed from it says "NOISE KEYS ARE A FIXTURE").
+
+### API (noise_run.h, noise.h)
+
+```c++
+kc::noise::NoiseRunConfig n;          // periods = 131072 after settling, settle_us = 40, max_bin_hz = 1e4
+n.noise_keys = "tests/cases/model/noise_example.txt";   // merged over the fit's keys ("" = the fit's own)
+n.power_mw = 0.43;                    // for fom_db (0: not printed)
+kc::noise::NoiseRunResult r = kc::noise::noise_from_runs(fit, cfg, n);   // throws "noise run: ..."
+kc::noise::print_figures(std::cout, r.budget);            // the run's calibration as it is
+kc::noise::print_figures(std::cout, r.budget_ideal);      // the same runs, calibration ideal
+kc::noise::write_pn_csv("pn.csv", r.budget, r.label);     // for scripts/plot_noise.sh --pn
+```
+
+`noise_budget(NoiseInputs)` is the same without the runs (the loop, the fit's noise keys, the pump and two
+`PeriodSeries`); a missing source (no periods, no noise keys, no pump current), a NaN or negative PSD, a
+run shorter than one Welch segment all throw with the source named.
