@@ -1,21 +1,20 @@
-# mk/osc.mk: oscillator + buffer tuning-curve bench (kc_ring, kc_buf), included by the Makefile.
-#   make osc CORNER=tt|ss|ff [OSC_MODE=full|quick] [OSC_IC=op|inner|none]
-# Outputs under build/osc/$(CORNER)/: tuning.csv (band,vc,f_ghz), results.txt ("name = value" lines),
-# pts/*.sp and pts/*.log (one ngspice run a point). Needs the meas target (build/meas/kcmeas, mk/meas.mk)
-# for fmin_ghz / fmax_ghz / overlap_min_pct.
-# Default mode: full (16 bands x 5 control voltages, ~80 runs, ~10 min) at tt; quick (bands 0 and 15 at
-# the extreme control voltages plus the bands nearest 4.1 and 4.8 GHz) at ss and ff.
+# mk/osc.mk: the oscillator bench (benches/osc/run.sh), included by the Makefile.
+#   make osc CORNER=tt|ss|ff        every band at the control window's two ends: fmin_ghz, fmax_ghz,
+#                                   overlap_min_pct (the sign-off rows); build/osc/CORNER/
+#   make osc-full CORNER=tt|ss|ff   five control voltages (tuning curves) and Kvco per band at the window's
+#                                   centre; build/osc/CORNER-full/
+#   make plot-tuning CORNER=tt      docs/plots/tuning_CORNER.png from build/osc/CORNER-full (gnuplot)
+# Each run writes tuning.csv (band,vc,f_ghz), the decks, logs and waves of its transients, and prints the
+# figures as "name = value" lines.
 CORNER ?= tt
-ifeq ($(CORNER),tt)
-OSC_MODE ?= full
-else
-OSC_MODE ?= quick
-endif
-OSC_IC ?= op
 
-.PHONY: osc
-osc: build/osc/$(CORNER)/tuning.csv
+.PHONY: osc osc-full plot-tuning
 
-build/osc/$(CORNER)/tuning.csv: circuits/kc_ring.sp circuits/kc_buf.sp benches/osc/osc_body.sp \
-		benches/osc/run.sh benches/osc/bands_summary.sh | meas
-	IC=$(OSC_IC) sh benches/osc/run.sh $(CORNER) $(OSC_MODE)
+osc: meas spiceinit
+	bash benches/osc/run.sh $(CORNER)
+
+osc-full: meas spiceinit
+	bash benches/osc/run.sh $(CORNER) full
+
+plot-tuning:
+	bash scripts/plot_tuning.sh build/osc/$(CORNER)-full

@@ -1,131 +1,85 @@
-#!/bin/sh
-# benches/osc/run.sh CORNER [MODE] [IC]
-#   CORNER: tt | ss | ff
-#   MODE:   full  (16 bands x 5 vc, then the 4.1/4.8 GHz points)      default at tt
-#           quick (bands 0 and 15 at the extreme vc, the bands nearest 4.1 and 4.8 GHz)
-#           point BAND VCA VCB  (one point, printed)
-#   IC:     op (default: .ic on the op/on pair) | inner (on p1/n1) | none
-# Writes build/osc/CORNER/{header.sp,.spiceinit,pts/,tuning.csv,results.txt}.
-# Each point is one ngspice run; figures are printed by ngspice ("name = value").
-set -e
-CORNER=${1:-tt}
-MODE=${2:-full}
-ROOT=$(cd "$(dirname "$0")/../.." && pwd)
-OUT=$ROOT/build/osc/$CORNER
-IC=${IC:-op}
-mkdir -p "$OUT/pts"
-case $CORNER in
-  tt) MOD=TT; TEMP=25;  VDD=0.7;   SPR=1.0; SCALE=100 ;;
-  ss) MOD=SS; TEMP=125; VDD=0.665; SPR=1.2; SCALE=55 ;;
-  ff) MOD=FF; TEMP=-40; VDD=0.735; SPR=0.8; SCALE=125 ;;
-  *) echo "unknown corner $CORNER" >&2; exit 2 ;;
+#!/usr/bin/env bash
+# benches/osc/run.sh [CORNER] [MODE]: the oscillator bench of kiloclock-fracn. kc_ring with its real loads
+# (kc_buf, kc_div's input stage, wire loads: benches/osc/table.sh), every band measured at the control
+# voltages of the mode, vca = vcb:
+#   default  the window's two ends (benches/osc/window.sh: 0.20 and 0.50 V): two transients, all that the
+#            rows need;
+#   full     five control voltages across the window (tuning curves, scripts/plot_tuning.sh) and the gain
+#            per band at the window's centre.
+# Prints, from kcmeas bands over the window: fmin_ghz (band 0 at the window's low end), fmax_ghz (band 15 at
+# its high end), overlap_min_pct (the worst adjacent pair: (fmax(k) - fmin(k+1)) / fmin(k+1) over the
+# window), with bands, worst_pair and monotonic; the sweep checks settle_ppm_max and points_per_cycle_min
+# (the worst over the transients); in full mode kvco_ghz_per_v_bK per band at the centre (kcmeas kvco).
+#
+# Under the sign-off command it is a command bench: the corner from SIGNOFF_CORNER, the models, temperature,
+# vdd and corner parameters from $SIGNOFF_HEADER, the leaf blocks from $SIGNOFF_NETLIST, run folder
+# $SIGNOFF_DIR. By hand (make osc CORNER=tt, make osc-full CORNER=tt) it writes the header with
+# scripts/header.sh and collects circuits/*.sp itself, in build/osc/CORNER (build/osc/CORNER-full).
+# Exit status non-zero on any ngspice or measurement failure.
+set -euo pipefail
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+. "$root/benches/osc/window.sh"
+corner=${SIGNOFF_CORNER:-${1:-tt}}
+mode=${OSC_MODE:-${2:-default}}
+kcmeas=$root/build/meas/kcmeas
+fail() { echo "osc bench: $*" >&2; exit 1; }
+case $mode in
+  default) vcs="$OSC_VLO $OSC_VHI" ;;
+  full) vcs=$OSC_VFULL ;;
+  *) fail "unknown mode '$mode' (default or full)" ;;
 esac
-WIRESCALE=${WIRESCALE:-1}
-cat > "$OUT/header.sp" <<EOH
-* corner $CORNER (written by benches/osc/run.sh)
-.include ${PDK_ROOT:-/opt/pdk}/asap7/models/ngspice/7nm_$MOD.pm
-.temp $TEMP
-.param vdd=$VDD rspread=$SPR cspread=$SPR wirescale=$WIRESCALE
-EOH
-cat > "$OUT/.spiceinit" <<EOH
-set num_threads=1
-set ng_nomodcheck
-osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi
-EOH
-case $IC in
-  op)    ICLINE=".ic v(op)={vdd} v(on)=0" ;;
-  inner) ICLINE=".ic v(xr.p1)={vdd} v(xr.n1)=0" ;;
-  none)  ICLINE="* no .ic" ;;
-esac
+[ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
 
-# sim length: 19 cycles of a pessimistic (low) frequency guess for the band, in ps;
-# a point whose measure fails is rerun once with 2.5x the length.
-tstop_ps() { # band mult
-  echo $(( (19000000 / ((2000 + 250 * $1) * SCALE / 100)) * $2 / 10 ))
-}
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  dir=$SIGNOFF_DIR
+else
+  dir=$root/build/osc/$corner
+  [ "$mode" = default ] || dir=$root/build/osc/$corner-$mode
+  mkdir -p "$dir"
+  export SPICE_USERINIT_DIR=$root/build/spice
+  [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+fi
+cd "$dir"
 
-# run_point NAME BAND VCA VCB -> prints the point's figures, leaves pts/NAME.log
-run_point() {
-  name=$1; b=$2; va=$3; vb=$4
-  for mult in 10 25; do
-    ts=$(tstop_ps "$b" $mult)p
-    {
-      echo "* osc point $name: corner $CORNER band $b vca $va vcb $vb"
-      echo ".include header.sp"
-      echo ".param vca_v=$va vcb_v=$vb bcode=$b"
-      echo ".include $ROOT/circuits/kc_ring.sp"
-      echo ".include $ROOT/circuits/kc_buf.sp"
-      sed -e "s|@TSTOP@|$ts|g" -e "s|@IC@|$ICLINE|" "$ROOT/benches/osc/osc_body.sp"
-    } > "$OUT/pts/$name.sp"
-    ( cd "$OUT" && ngspice -b "pts/$name.sp" > "pts/$name.log" 2>&1 ) || true
-    if grep -q -i -E "error|aborted|timestep too small" "$OUT/pts/$name.log"; then
-      continue
-    fi
-    grep -E "^(f_ghz|p_ring_uw|p_buf_uw|duty_pct|vop_max|vop_min|vsr_avg) = [^ ]+$" "$OUT/pts/$name.log" \
-      | sed "s/^/$name./"
-    return 0
+# ---- header: models, temperature, vdd, rspread, cspread
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+  header=$SIGNOFF_HEADER
+else
+  bash "$root/scripts/header.sh" "$corner" > header.sp
+  header=$dir/header.sp
+fi
+# ---- netlist of the leaf blocks: ring, buffer, divider
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+  netlist=$SIGNOFF_NETLIST
+else
+  netlist=$dir/netlist.sp
+  : > "$netlist"
+  for leaf in kc_ring kc_buf kc_div; do
+    [ -f "$root/circuits/$leaf.sp" ] || fail "no $root/circuits/$leaf.sp"
+    cat "$root/circuits/$leaf.sp" >> "$netlist"
   done
-  echo "$name.failed = 1   (see $OUT/pts/$name.log)"
-  return 0
-}
+fi
 
-fval() { # name -> f_ghz of an already printed point
-  sed -n "s/^$1\.f_ghz *= *//p" "$OUT/results.txt" | head -1
-}
-lt() { awk "BEGIN{exit !($1 < $2)}"; }   # numeric comparison only (picks points; computes no figure)
-
-VCS="0.20 0.275 0.35 0.425 0.50"
-case $MODE in
-  point) run_point "p_b$3_a$4_b$5" "$3" "$4" "$5"; exit 0 ;;
-esac
-: > "$OUT/results.txt"
-START=$(date +%s)
-NPTS=0
-if [ "$MODE" = full ]; then BANDS="0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"; else BANDS=""; fi
-for b in $BANDS; do
-  for v in $VCS; do
-    run_point "b${b}_v$v" $b $v $v >> "$OUT/results.txt"; NPTS=$((NPTS+1))
-  done
+# the maximum step: 50 points a cycle or more at each corner's fastest point (band 15 at 0.50 V: 7.6, 5.4 and
+# 10.4 GHz at tt, ss and ff); table.sh checks it on the written time axis and reruns a sweep that falls short
+case $corner in ss) export OSC_TMAX_PS=${OSC_TMAX_PS:-3} ;; ff) export OSC_TMAX_PS=${OSC_TMAX_PS:-1.8} ;; esac
+# shellcheck disable=SC2086
+bash "$root/benches/osc/table.sh" "$dir" "$header" "$netlist" "$dir/tuning.csv" $vcs || fail "the band sweep failed"
+"$kcmeas" bands --table "$dir/tuning.csv" --vlo "$OSC_VLO" --vhi "$OSC_VHI" > bands.fig || fail "kcmeas bands failed"
+cat bands.fig
+# the sweeps' own checks, the worst over the transients
+settle=0 points=1e9
+for vc in $vcs; do
+  s=$(sed -n 's/^settle_ppm_max = //p' "sweep_$vc.fig"); p=$(sed -n 's/^points_per_cycle_min = //p' "sweep_$vc.fig")
+  [ -n "$s" ] && [ -n "$p" ] || fail "no sweep figures for $vc V"
+  settle=$(awk -v a="$settle" -v b="$s" 'BEGIN { print (b > a) ? b : a }')
+  points=$(awk -v a="$points" -v b="$p" 'BEGIN { print (b < a) ? b : a }')
 done
-if [ "$MODE" = quick ]; then
-  for b in 0 15; do for v in 0.20 0.50; do
-    run_point "b${b}_v$v" $b $v $v >> "$OUT/results.txt"; NPTS=$((NPTS+1))
-  done; done
+echo "settle_ppm_max = $settle"
+echo "points_per_cycle_min = $points"
+if [ "$mode" = full ]; then
+  "$kcmeas" kvco --table "$dir/tuning.csv" --vc "$OSC_VMID" > kvco.fig || fail "kcmeas kvco failed"
+  cat kvco.fig
 fi
-# band nearest a target at vc = 0.35: bisection on the (monotonic) band code
-nearest() { # target -> band
-  lo=0; hi=15
-  while [ $((hi - lo)) -gt 1 ]; do
-    mid=$(( (lo + hi) / 2 ))
-    f=$(fval "b${mid}_v0.35")
-    if [ -z "$f" ]; then run_point "b${mid}_v0.35" $mid 0.35 0.35 >> "$OUT/results.txt"; NPTS=$((NPTS+1)); f=$(fval "b${mid}_v0.35"); fi
-    if lt "$f" "$1"; then lo=$mid; else hi=$mid; fi
-  done
-  for e in $lo $hi; do
-    if [ -z "$(fval "b${e}_v0.35")" ]; then run_point "b${e}_v0.35" $e 0.35 0.35 >> "$OUT/results.txt"; NPTS=$((NPTS+1)); fi
-  done
-  flo=$(fval "b${lo}_v0.35"); fhi=$(fval "b${hi}_v0.35")
-  if awk "BEGIN{exit !(($1 - $flo) < ($fhi - $1))}"; then echo $lo; else echo $hi; fi
-}
-B41=$(nearest 4.1)
-B48=$(nearest 4.8)
-echo "band_4g1 = $B41" >> "$OUT/results.txt"
-echo "band_4g8 = $B48" >> "$OUT/results.txt"
-# split-input differential sensitivity at the 4.1 GHz band: (0.30, 0.40) against (0.35, 0.35)
-run_point "split_b${B41}" $B41 0.30 0.40 >> "$OUT/results.txt"; NPTS=$((NPTS+1))
-run_point "splitrev_b${B41}" $B41 0.40 0.30 >> "$OUT/results.txt"; NPTS=$((NPTS+1))
-END=$(date +%s)
-NPTS=$(grep -c "\.f_ghz = " "$OUT/results.txt" || true)
-echo "points_run = $NPTS" >> "$OUT/results.txt"
-echo "wall_s_per_point = $(( (END - START) / (NPTS > 0 ? NPTS : 1) ))" >> "$OUT/results.txt"
-# compact table: band, vc, f_ghz (reformatting of printed values only)
-echo "band,vc,f_ghz" > "$OUT/tuning.csv"
-sed -n 's/^b\([0-9]*\)_v\([0-9.]*\)\.f_ghz *= *\(.*\)$/\1,\2,\3/p' "$OUT/results.txt" | sort -t, -k1,1n -k2,2n >> "$OUT/tuning.csv"
-# band figures: kcmeas when built, else the interim ngspice summary deck
-# (the ngspice summary deck also gives kvco per band, which kcmeas bands does not; its band
-#  figures, prefixed "bands.", are a cross-check of kcmeas)
-if [ -x "$ROOT/build/meas/kcmeas" ]; then
-  "$ROOT/build/meas/kcmeas" bands --table "$OUT/tuning.csv" >> "$OUT/results.txt" 2>&1 || true
-fi
-sh "$ROOT/benches/osc/bands_summary.sh" "$OUT" >> "$OUT/results.txt"
-cat "$OUT/results.txt"
+# CPU time of this bench and its children (ngspice), for the record (stderr)
+times >&2

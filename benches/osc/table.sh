@@ -1,0 +1,166 @@
+#!/usr/bin/env bash
+# benches/osc/table.sh DIR HEADER NETLIST OUT.csv VC [VC ...]
+#
+# The ring's tuning table: writes OUT.csv with the header band,vc,f_ghz and one row per band (0..15) at each
+# control voltage VC (vca = vcb = VC), measured in DIR (created if needed) from the kit header HEADER (models,
+# .temp, vdd, rspread, cspread: $SIGNOFF_HEADER or scripts/header.sh's output) and the leaf netlist NETLIST
+# (kc_ring, kc_buf and kc_div at least: $SIGNOFF_NETLIST or circuits/*.sp). Shared by the oscillator bench
+# (benches/osc/run.sh) and the model's fit bench, each in its own run folder: benches share this code,
+# never its results. Exit status non-zero, with a message on stderr, on any ngspice failure.
+#
+# One transient per control voltage, the band code stepped inside it. The ring carries its real loads:
+#   - kc_buf on op/on, its output loaded with 10 fF + one wire load;
+#   - kc_div's input stage, taken from NETLIST's own kc_div by benches/osc/div_front.sh (every element on
+#     ckp/ckn, every element on the nets those drive, and the wire capacitors of the nets reached): the
+#     3+3-fin inverter on each of op and on, the 8-fin inverter behind the ckp one, their wire loads. The divider's counter behind its
+#     internal clock ck is left out: the ring's frequency with the whole kc_div (m = 16) and with this input
+#     stage differed by 6 ppm at tt, band 11, 0.35 V (README.md), and the whole divider costs three times
+#     the CPU. OSC_DIV=full instantiates the whole kc_div (m = 16) instead, for that cross-check.
+#   - wire loads 0.15 fF * wirescale * cspread on op and on (the parent level's, as in kc_analog).
+# The band code (b0..b3) is a bench stimulus: a counter on the buffer's output (an adc_bridge, an XSPICE
+# divide-by-OSC_SLOT and four toggle flip-flops, a dac_bridge with 20 ps edges onto the band pins), so that
+# each band lasts exactly OSC_SLOT output periods, counted, whatever its frequency. The counter starts at
+# band 15 (the ring's start-up slot, the shortest), then steps 0, 1, ..., 15; a fifth flip-flop stops the
+# transient (ngspice `stop when`) once band 15 has had its slot again. kcmeas sweep then measures each band
+# on its last slot: OSC_SETTLE periods dropped after the change, OSC_CYCLES periods counted (window.sh).
+# The transient's time limit is only a cap (a ring slower than 0.5 GHz would reach it, and the run fails).
+# Maximum step OSC_TMAX_PS (window.sh; the oscillator bench sets it per corner); a sweep whose fastest band
+# got fewer than OSC_MIN_POINTS (50) points a cycle is run once more with the step scaled to give 55.
+set -euo pipefail
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+. "$root/benches/osc/window.sh"
+fail() { echo "osc table: $*" >&2; exit 1; }
+[ $# -ge 5 ] || { echo "usage: table.sh DIR HEADER NETLIST OUT.csv VC [VC ...]" >&2; exit 2; }
+dir=$1 header=$2 netlist=$3 out=$4
+shift 4
+kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
+jobs=${OSC_JOBS:-2}
+[ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
+[ -f "$header" ] || fail "no header $header"
+[ -f "$netlist" ] || fail "no netlist $netlist"
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+mkdir -p "$dir"
+dir=$(cd "$dir" && pwd)
+header=$(cd "$(dirname "$header")" && pwd)/$(basename "$header")
+netlist=$(cd "$(dirname "$netlist")" && pwd)/$(basename "$netlist")
+vdd=$(sed -n 's/^\.param vdd *= *\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
+[ -n "$vdd" ] || fail "the header $header sets no vdd"
+for leaf in kc_ring kc_buf kc_div; do
+  grep -Eiq "^\.subckt +$leaf( |$)" "$netlist" || fail "the netlist $netlist holds no $leaf"
+done
+
+# ---- the divider's input stage, from the netlist's kc_div (benches/osc/div_front.sh)
+front=$dir/div_front.sp
+bash "$root/benches/osc/div_front.sh" "$netlist" > "$front" || fail "no input stage of kc_div in $netlist"
+
+if [ "${OSC_DIV:-front}" = full ]; then
+  divload="xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div
+Vm0 m0 0 0
+Vm1 m1 0 0
+Vm2 m2 0 0
+Vm3 m3 0 0
+Vm4 m4 0 {vdd}
+Cw_divo divo 0 {0.15f*wirescale*cspread}
+Cw_en en 0 {0.15f*wirescale*cspread}"
+else
+  divload=".include $front
+xdiv op on vdd_div 0 kc_div_front"
+fi
+
+# the cap on the transient: 17 slots of OSC_SLOT periods at 0.5 GHz
+cap_ns=$(( 17 * OSC_SLOT * 2 ))
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+deck() {  # deck VC TMAX_PS -> sweep_VC.sp
+  local vc=$1 tmax=$2
+  cat <<END
+* kiloclock-fracn oscillator band sweep at vca = vcb = $vc V (benches/osc/table.sh)
+.include $header
+.include $netlist
+.param wirescale=${KC_WIRESCALE:-1}
+* supplies, one a budget line
+Vs_ring vdd_ring 0 {vdd}
+Vs_buf vdd_buf 0 {vdd}
+Vs_div vdd_div 0 {vdd}
+Vvca vca 0 $vc
+Vvcb vcb 0 $vc
+xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
+xbuf op on out vdd_buf 0 kc_buf
+$divload
+Cw_op op 0 {0.15f*wirescale*cspread}
+Cw_on on 0 {0.15f*wirescale*cspread}
+Cload out 0 {10f+0.15f*wirescale*cspread}
+* the band counter (bench stimulus): out -> /OSC_SLOT (first tick on the OSC_SLOT-th edge) -> four toggle
+* flip-flops (b0 the LSB, each clocked by the previous one's complement: an up counter), started at 15;
+* a fifth one marks the first wrap (15 -> 0), a sixth raises 'done' at the second
+Aadc [out] [d_out] osc_adc
+Adiv d_out d_tick osc_div
+Ahi d_hi osc_hi
+At0 d_hi d_tick  null null d_q0 d_n0 osc_tff
+At1 d_hi d_n0    null null d_q1 d_n1 osc_tff
+At2 d_hi d_n1    null null d_q2 d_n2 osc_tff
+At3 d_hi d_n2    null null d_q3 d_n3 osc_tff
+At4 d_hi d_n3    null null d_q4 d_n4 osc_tff0
+At5 d_hi d_n4    null null d_q5 d_n5 osc_tff0
+Adac [d_q0 d_q1 d_q2 d_q3 d_q5] [b0 b1 b2 b3 done] osc_dac
+Rdone done 0 1meg
+.model osc_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
+.model osc_div d_fdiv(div_factor=$OSC_SLOT high_cycles=1 i_count=1 rise_delay=1p fall_delay=1p)
+.model osc_hi d_pullup
+.model osc_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
+.model osc_tff0 d_tff(clk_delay=1p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model osc_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
+* start-up kick of the ring
+.ic v(op)={vdd} v(on)=0
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+stop when v(done) > $half
+tran 1p ${cap_ns}n 0 ${tmax}p
+wrdata $dir/sweep_$vc.txt v(out) v(b0) v(b1) v(b2) v(b3) v(done)
+.endc
+.end
+END
+}
+
+run_one() {  # run_one VC: the transient and its table rows (sweep_VC.csv); a run with fewer than
+            # OSC_MIN_POINTS points a cycle at its fastest band is run once more with a step scaled to 55
+  local vc=$1 log=$dir/sweep_$1.log tmax=$OSC_TMAX_PS try pts
+  for try in 1 2; do
+    deck "$vc" "$tmax" > "$dir/sweep_$vc.sp"
+    rm -f "$dir/sweep_$vc.txt" "$dir/sweep_$vc.csv"
+    if ! (cd "$dir" && ngspice -b "sweep_$vc.sp" > "$log" 2>&1); then
+      echo "osc table: ngspice failed on $dir/sweep_$vc.sp (see $log)" >&2; return 1
+    fi
+    if grep -Eiq 'aborted|timestep too small|^error|unknown model type|unable to find definition' "$log"; then
+      echo "osc table: ngspice failed on $dir/sweep_$vc.sp (see $log)" >&2; return 1
+    fi
+    if ! grep -q 'condition met: stop' "$log"; then
+      echo "osc table: the sweep at $vc V reached its cap of $cap_ns ns before band 15's last slot (see $log)" >&2
+      return 1
+    fi
+    "$kcmeas" sweep --wave "$dir/sweep_$vc.txt" --sig 'v(out)' --bits 'v(b0),v(b1),v(b2),v(b3)' \
+      --vth "$half" --vc "$vc" --settle "$OSC_SETTLE" --cycles "$OSC_CYCLES" \
+      --table "$dir/sweep_$vc.csv" > "$dir/sweep_$vc.fig" \
+      || { echo "osc table: kcmeas sweep failed on $dir/sweep_$vc.txt" >&2; return 1; }
+    pts=$(sed -n 's/^points_per_cycle_min = //p' "$dir/sweep_$vc.fig")
+    awk -v p="$pts" -v m="$OSC_MIN_POINTS" 'BEGIN { exit !(p >= m) }' && break
+    [ $try = 1 ] || { echo "osc table: only $pts points a cycle at $vc V with a ${tmax} ps step" >&2; return 1; }
+    tmax=$(awk -v t="$tmax" -v p="$pts" 'BEGIN { printf "%.3f", t * p / 55 }')
+    echo "osc table: $pts points a cycle at $vc V, run again with a ${tmax} ps step" >&2
+  done
+  echo "tmax_ps = $tmax" >> "$dir/sweep_$vc.fig"
+}
+
+vcs=("$@")
+for vc in "${vcs[@]}"; do
+  rm -f "$dir/sweep_$vc.ok"
+  ( run_one "$vc" && touch "$dir/sweep_$vc.ok" ) &
+  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
+done
+wait
+for vc in "${vcs[@]}"; do [ -f "$dir/sweep_$vc.ok" ] || fail "the sweep at $vc V failed"; done
+echo "band,vc,f_ghz" > "$out"
+for vc in "${vcs[@]}"; do sed 1d "$dir/sweep_$vc.csv" >> "$out"; done

@@ -1,0 +1,24 @@
+# benches/osc/window.sh: the oscillator's design constants, written once and sourced by every script that
+# needs them (benches/osc/run.sh, benches/osc/table.sh, scripts/plot_tuning.sh, the model's fit bench).
+#
+# The control window: the loop filter's voltage range that the charge pump can drive while staying in
+# compliance (circuits/kc_cp.sp's header: output compliance 0.20 .. 0.50 V; docs/loop.md). The band rows
+# (fmin at band 0 and the window's low end, fmax at band 15 and its high end, the worst adjacent overlap)
+# are judged over this window only.
+OSC_VLO=0.20
+OSC_VHI=0.50
+# The control voltages of the full mode (tuning curves and Kvco): the window's ends, its centre and the
+# two quarter points. Kvco is printed at the centre.
+OSC_VFULL="0.20 0.275 0.35 0.425 0.50"
+OSC_VMID=0.35
+# The band sweep inside one transient (benches/osc/table.sh): each band holds for OSC_SLOT rising edges of
+# the buffer's output; after a band change the first OSC_SETTLE periods are dropped and the next
+# OSC_CYCLES periods are counted (OSC_SETTLE + OSC_CYCLES + 1 edges must fit in a slot).
+# (Each may be set from the environment: the model's fit bench runs a shorter sweep, benches/model/fit.sh.)
+OSC_SLOT=${OSC_SLOT:-13}
+OSC_SETTLE=${OSC_SETTLE:-3}
+OSC_CYCLES=${OSC_CYCLES:-8}
+# Maximum time step (ps): at least 50 points a cycle at the fastest point of a sweep (checked after each run
+# from the written time axis by kcmeas sweep --min-points).
+OSC_TMAX_PS=2
+OSC_MIN_POINTS=50
