@@ -1,8 +1,12 @@
 // model/kcsim.cpp: build/kcsim, the command line of the model (model/README.md).
 //   build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on|off [--cancel on|off] [--time-us T]
 //               [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
+//               [--kick-us T --kick-mv X] (every filter node steps by X mV at T us after pll_en: loss of lock)
 //   build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
 //               [--v0 V] --series out.csv
+//   noise (model/noise_run.h, model/README.md "Noise and jitter (estimates)"): add --noise to a cold start
+//               [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]: two more runs (cancellation
+//               on and off), the jitter, cancellation and spur figures, the phase noise by source in F.csv
 // Figures on stdout as "name = number"; errors on stderr, exit 2, no figures.
 #include <cmath>
 #include <cstdio>
@@ -10,8 +14,12 @@
 #include <cstring>
 #include <string>
 
+#include <iostream>
+#include <sstream>
+
 #include "fit.h"
 #include "loop.h"
+#include "noise_run.h"
 
 namespace {
 
@@ -47,6 +55,9 @@ int main(int argc, char** argv) {
     kc::RunConfig cfg;
     cfg.progress = true;
     bool fcw_given = false;
+    bool noise = false;  // the noise estimate (noise_run.h)
+    std::string pn_csv;
+    kc::noise::NoiseRunConfig ncfg;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
         auto val = [&]() -> const char* {
@@ -72,6 +83,8 @@ int main(int argc, char** argv) {
             cfg.regs.emplace_back(static_cast<int>(ad), static_cast<int>(v));
         }
         else if (a == "--series") series = val();
+        else if (a == "--kick-us") cfg.kick_us = number(a, val());
+        else if (a == "--kick-mv") cfg.kick_v = number(a, val()) * 1e-3;
         else if (a == "--step") cfg.step = true;
         else if (a == "--band") cfg.band = static_cast<int>(integer(a, val()));
         else if (a == "--trim") cfg.trim = static_cast<int>(integer(a, val()));
@@ -80,6 +93,15 @@ int main(int argc, char** argv) {
         else if (a == "--dva-mv") { cfg.dva_v = number(a, val()) * 1e-3; cfg.dva_given = true; }
         else if (a == "--v0") { cfg.v0_v = number(a, val()); cfg.v0_given = true; }
         else if (a == "--quiet") cfg.progress = false;
+        else if (a == "--noise") noise = true;
+        else if (a == "--pn-csv") { pn_csv = val(); noise = true; }
+        else if (a == "--noise-keys") { ncfg.noise_keys = val(); noise = true; }
+        else if (a == "--power-mw") ncfg.power_mw = number(a, val());
+        else if (a == "--noise-periods") {
+            long np = integer(a, val());
+            if (np < 32768 || np > 4194304) die("--noise-periods must be 32768..4194304");
+            ncfg.periods = static_cast<size_t>(np);
+        }
         else die("unknown flag '" + a + "'");
     }
     if (!fcw_given) die("--fcw is required");
@@ -103,6 +125,22 @@ int main(int argc, char** argv) {
     if (!r.ok) die(r.error);
     if (!series.empty() && !kc::write_series(r.s, cfg.step, series)) die("cannot write " + series);
     kc::print_figures(r.fig, cfg.step, stdout);
+    if (noise) {
+        if (cfg.step) die("--noise needs a cold start, not --step");
+        std::fflush(stdout);
+        try {
+            kc::noise::NoiseRunResult nr = kc::noise::noise_from_runs(fit, cfg, ncfg);
+            std::ostringstream os;
+            kc::noise::print_figures(os, nr.budget);
+            kc::noise::print_ideal_figures(os, nr.budget_ideal);
+            std::fputs(os.str().c_str(), stdout);
+            if (!pn_csv.empty()) kc::noise::write_pn_csv(pn_csv, nr.budget, nr.label);
+            std::fprintf(stderr, "kcsim: noise runs %.3f s + %.3f s wall: %s\n", nr.on.wall_s, nr.off.wall_s,
+                         nr.label.c_str());
+        } catch (const std::exception& e) {
+            die(e.what());
+        }
+    }
     std::fprintf(stderr, "kcsim: %.3f s wall, %ld events, fit %s (corner %s)\n", r.fig.wall_s, r.fig.events,
                  fit_path.c_str(), fit.corner.empty() ? "?" : fit.corner.c_str());
     return 0;

@@ -52,7 +52,7 @@ public:
     Result run();
 
 private:
-    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, NEV };
+    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, NEV };
     const Fit& fit_;
     const RunConfig& cfg_;
     Ring ring_;
@@ -229,6 +229,10 @@ void Sim::on_event(int e) {
         tev_[PFD_RESET] = kInf;
         pfd_.reset();
         break;
+    case KICK:  // the disturbance: every filter node steps by kick_v
+        tev_[KICK] = kInf;
+        for (int i = 0; i < SplitFilter::N; ++i) filt_.set(i, filt_.v(i) + cfg_.kick_v);
+        break;
     case PLL_EN:
         tev_[PLL_EN] = kInf;
         logic_.set_pll_en(true);
@@ -319,6 +323,7 @@ Result Sim::run() {
         t_end = tref1 + cfg_.cycles / kFref + 0.5e-9;
     }
 
+    if (cfg_.kick_us >= 0) tev_[KICK] = r.fig.t_en + cfg_.kick_us * 1e-6;
     next_progress_ = r.fig.t_en + 10e-6;
     const bool progress = cfg_.progress && (t_end - r.fig.t_en) > 30e-6;
     while (t_ < t_end) {

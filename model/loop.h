@@ -25,6 +25,8 @@ struct RunConfig {
     double cmp_noise_mv = 0.0;   // overrides the fit's comparator noise (rms)
     double v_start = 0.0;        // filter nodes at the start of a cold start (V)
     std::vector<std::pair<int, int>> regs;  // register writes (addr, value) after the model's own, before pll_en
+    double kick_us = -1;         // a disturbance: at this time after pll_en (< 0: none) every filter node
+    double kick_v = 0;           // moves by kick_v (a common-mode step: the ring's frequency jumps)
     bool record = true;          // keep the per-period series
     bool progress = false;       // a progress line on stderr every 10 us of simulated time
     // step mode (the model-agreement start; model/README.md "Step mode")

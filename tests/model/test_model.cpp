@@ -295,7 +295,7 @@ void test_cli() {
     check(rc == 2 && out.empty() && err.find("'0.0x5' is not a number") != std::string::npos, "cli: malformed number (" + err + ")");
     rc = run_kcsim(fit + " --fcw 16.4 --cal maybe", out, err);
     check(rc == 2 && out.empty() && err.find("expected on or off") != std::string::npos, "cli: on/off flag (" + err + ")");
-    std::ofstream(cases + "/../../../build/model/garbled_fit.txt") << edited("lf_c2_pf", "lf_c2_pf = five");
+    std::ofstream("build/model/garbled_fit.txt") << edited("lf_c2_pf", "lf_c2_pf = five");
     rc = run_kcsim("--fit build/model/garbled_fit.txt --fcw 16.4", out, err);
     check(rc == 2 && out.empty() && err.find("'five' is not a number") != std::string::npos, "cli: garbled fit (" + err + ")");
     rc = run_kcsim(fit + " --step --fcw 16.39999 --band 11 --cycles 40 --quiet", out, err);
@@ -331,6 +331,30 @@ void test_loop() {
     kc::Result s = kc::run_case(f, cs);
     check(s.ok && s.fig.band == 11 && s.fig.lock, "loop: cold start at 16.4 locks in band 11");
     check(s.ok && near(s.fig.vc_lock_v, 0.35, 0.01), "loop: lock voltage near 0.35 V");
+    // calibration from +5% mismatch: the trim comes down from 16 to within a step of the model's best
+    kc::RunConfig cm;
+    cm.fcw = 16.4; cm.time_us = 40; cm.dac_mismatch = 0.05;
+    kc::Result g = kc::run_case(f, cm);
+    check(g.ok && g.fig.cal_done && g.fig.trim < 16 && std::abs(g.fig.trim - g.fig.trim_best) <= 1,
+          "loop: calibration from +5% brings the trim down to within one step of the best");
+    check(g.ok && g.fig.cal_error_pct < 2 && g.fig.lock_time_us < 40, "loop: within 2%, lock_time inside the run");
+    cm.dac_mismatch = -0.05;
+    kc::Result h = kc::run_case(f, cm);
+    check(h.ok && h.fig.trim > 16 && std::abs(h.fig.trim - h.fig.trim_best) <= 1, "loop: calibration from -5% raises the trim");
+    // cal_fail: 40% beyond the trim's reach
+    cm.dac_mismatch = 0.40; cm.time_us = 80;
+    kc::Result cf = kc::run_case(f, cm);
+    check(cf.ok && cf.fig.cal_fail && cf.fig.trim == 0 && cf.fig.lock_time_us == 1e9, "loop: --dac-mismatch 0.40 raises cal_fail");
+    // the bit map: a word out of range written through the registers sets cfg_err (dout[36]), no lock
+    kc::RunConfig ce;
+    ce.fcw = 16.4; ce.time_us = 5; ce.regs = {{1, 25}};
+    kc::Result e = kc::run_case(f, ce);
+    check(e.ok && e.fig.cfg_err && !e.fig.lock && e.fig.state == 0, "loop: NINT = 25 by register: cfg_err, idle");
+    // loss of lock and recovery: a 100 mV step on the filter at 25 us
+    kc::RunConfig k;
+    k.fcw = 16.4; k.time_us = 40; k.kick_us = 25; k.kick_v = 0.1;
+    kc::Result kr = kc::run_case(f, k);
+    check(kr.ok && kr.fig.lol && kr.fig.lock && kr.fig.band == 11, "loop: a 100 mV kick loses lock (lol) and relocks");
 }
 
 }  // namespace

@@ -10,6 +10,7 @@ README section, by their author); this page is the loop.
     make model-test           # unit tests, last line "N passed, M failed"
     build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
+                [--kick-us T --kick-mv X]
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
 
@@ -136,6 +137,10 @@ fit; the calibration never sees it.
   the register's band (while pll_en = 0 the logic gives band and m = nint), so the logic is clocked
   before pll_en too. From pll_en on, the logic sequences settle (hold), band search, close, lock, the
   comparator's offset trim (eq) and the gain windows.
+- **A disturbance** (`--kick-us T --kick-mv X`, RunConfig kick_us/kick_v): at T us after pll_en every
+  filter node steps by X mV. At the fixture, 100 mV at 25 us loses lock (lol = 1). The logic holds,
+  searches the band again and relocks at 28.3 us, and the calibration resumes (the case "loss of lock
+  and recovery").
 - **Step mode** (below) is the transistor loop bench's start.
 
 ## Step mode (the model-agreement start)
