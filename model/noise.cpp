@@ -518,8 +518,9 @@ void print_figures(std::ostream& os, const Budget& b) {
         "transient"
      << (b.fixture ? "; NOISE KEYS ARE A FIXTURE (plausible values, not a bench's)" : "") << "\n";
   os << "# " << b.welch << "\n";
-  line("bandwidth_mhz", b.bandwidth_hz / 1e6, 3);
-  line("phase_margin_deg", b.phase_margin_deg, 2);
+  // bandwidth_mhz and phase_margin_deg are the loop's own figures (kcsim prints them); here as a comment
+  os << "# the noise's loop: bandwidth " << b.bandwidth_hz / 1e6 << " MHz, phase margin " << b.phase_margin_deg
+     << " deg (with the divider's delay), f0 " << b.f0_hz / 1e9 << " GHz\n";
   line("jitter_ps", b.jitter_ps, 4);
   line("jitter_off_ps", b.jitter_off_ps, 4);
   line("cancel_gain_db", b.cancel_gain_db, 3);
@@ -545,6 +546,18 @@ void print_figures(std::ostream& os, const Budget& b) {
     line("frac_spur_dbc", b.frac_spur_bound_dbc, 2);
   }
   if (b.fom_db != 0) line("fom_db", b.fom_db, 2);
+}
+
+void print_ideal_figures(std::ostream& os, const Budget& b) {
+  auto line = [&](const char* name, double v, int prec) {
+    os << name << " = " << std::fixed << std::setprecision(prec) << v << std::defaultfloat << "\n";
+  };
+  os << "# the same runs with the DAC's charge divided by its gain ratio g (calibration ideal; INL, source/sink "
+        "asymmetry and requantization left)\n";
+  line("jitter_ideal_cal_ps", b.jitter_ps, 4);
+  line("cancel_gain_ideal_cal_db", b.cancel_gain_db, 3);
+  line("jitter_modulator_on_ideal_cal_ps", b.jitter_modulator_on_ps, 4);
+  line("cancel_gain_modulator_ideal_cal_db", b.cancel_gain_modulator_db, 3);
 }
 
 void write_pn_csv(const std::string& path, const Budget& b, const std::string& run_label) {

@@ -182,6 +182,9 @@ Budget noise_budget(const NoiseInputs& in);
 // "name = number" lines (kcsim prints them), each noise figure preceded by a comment saying it is an
 // estimate; and the phase-noise-by-source CSV for scripts/plot_noise.sh (kcsim --pn-csv FILE).
 void print_figures(std::ostream& os, const Budget& b);
+// The ideal-calibration figures of the same runs: jitter_ideal_cal_ps, cancel_gain_ideal_cal_db,
+// jitter_modulator_on_ideal_cal_ps, cancel_gain_modulator_ideal_cal_db.
+void print_ideal_figures(std::ostream& os, const Budget& ideal);
 void write_pn_csv(const std::string& path, const Budget& b, const std::string& run_label);
 
 }  // namespace kc::noise

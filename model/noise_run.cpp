@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -37,6 +38,19 @@ PeriodSeries period_series(const Series& s, std::size_t first, std::size_t n, do
   return p;
 }
 
+bool fit_is_fixture(const std::string& path) {
+  std::ifstream in(path);
+  std::string line;
+  while (std::getline(in, line)) {
+    const auto b = line.find_first_not_of(" \t");
+    if (b == std::string::npos || line[b] != '#') continue;
+    std::string c = line.substr(b + 1);
+    c.erase(0, c.find_first_not_of(" \t"));
+    if (c.rfind("fixture", 0) == 0 || c.find("FOR TESTS ONLY") != std::string::npos) return true;
+  }
+  return false;
+}
+
 NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const NoiseRunConfig& n) {
   int nint = 0, frac = 0;
   if (!fcw_words(cfg_in.fcw, nint, frac)) fail("the word is outside 12.8..19.2");
@@ -66,11 +80,11 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   const Result off = run(false, "cancellation-off", f_off);
 
   FitMap values = fit.values;
-  bool fixture = false;
+  bool fixture = !fit.path.empty() && fit_is_fixture(fit.path);
   if (!n.noise_keys.empty()) {
     const FitMap extra = read_fit_file(n.noise_keys);
     for (const auto& kv : extra) values[kv.first] = kv.second;
-    fixture = extra.count("#fixture") > 0;
+    fixture = fixture || extra.count("#fixture") > 0;
   }
   NoiseInputs in;
   in.fit = noise_fit_from(values);

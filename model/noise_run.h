@@ -32,6 +32,10 @@ std::size_t first_settled(const Series& s, bool need_cal);
 // ideal_cal: q_dac[k] / g[k] in place of q_dac[k].
 PeriodSeries period_series(const Series& s, std::size_t first, std::size_t n, double tvco_s, bool ideal_cal = false);
 
+// A fit (or noise-key file) whose comment lines say "# fixture ..." or "FOR TESTS ONLY" holds made-up values:
+// every noise figure from it says so.
+bool fit_is_fixture(const std::string& path);
+
 struct NoiseRunResult {
   Budget budget;          // the run as it is (the calibration's own residual)
   Budget budget_ideal;    // the same runs, calibration ideal (if ideal_cal)
