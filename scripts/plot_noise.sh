@@ -11,12 +11,13 @@
 #        DAC trim and phase error at each reference edge of a cold start.
 #        The phase error is drawn as measured (dots, the modulator's pattern of +-1 VCO period in it) and
 #        as the loop's own phase pe - E * Tvco (a line; Tvco = 1 / (fcw * 250 MHz), --fcw, default 16.4).
-#   --out DIR puts the PNGs elsewhere (default docs/plots). Both inputs may be given at once.
+#   --label TEXT names the run in the cold start's title (the command and its fit; the series CSV has no
+#        header for it). --out DIR puts the PNGs elsewhere (default docs/plots). Both inputs may be given at once.
 # The corner defaults to the one the CSV names ("corner X" in its run line), else "tt". Needs gnuplot
 # (Debian's gnuplot-nox). Small PNGs, 800 x 500.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-pn="" series="" corner="" out="$root/docs/plots" fcw=16.4
+pn="" series="" corner="" out="$root/docs/plots" fcw=16.4 label=""
 while [ $# -gt 0 ]; do
   case $1 in
     --pn) pn=${2:?--pn needs a file}; shift 2 ;;
@@ -24,7 +25,8 @@ while [ $# -gt 0 ]; do
     --corner) corner=${2:?--corner needs a name}; shift 2 ;;
     --out) out=${2:?--out needs a folder}; shift 2 ;;
     --fcw) fcw=${2:?--fcw needs a word}; shift 2 ;;
-    *) echo "plot_noise: unknown argument '$1' (use --pn F, --series F, --corner C, --out DIR)" >&2; exit 2 ;;
+    --label) label=${2:?--label needs a text}; shift 2 ;;
+    *) echo "plot_noise: unknown argument '$1' (use --pn F, --series F, --corner C, --fcw W, --label T, --out DIR)" >&2; exit 2 ;;
   esac
 done
 [ -n "$pn$series" ] || { echo "plot_noise: give --pn PN.csv and/or --series S.csv" >&2; exit 2; }
@@ -36,6 +38,7 @@ if [ -n "$pn" ]; then
   head -n 4 "$pn" | grep -q '^f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,total_off$' ||
     { echo "plot_noise: $pn is not a phase-noise CSV (header f_hz,ring,filter,pump,dac,modulator_on,...)" >&2; exit 1; }
   run=$(sed -n 's/^# run: //p' "$pn" | head -n 1)
+  runt=$(printf '%s\n' "$run" | fold -s -w 120 | sed 's/"/'"'"'/g' | awk 'NR > 1 { printf "\\n" } { printf "%s", $0 }')
   c=${corner:-$(printf '%s\n' "$run" | sed -n 's/.*corner \([a-z]*\).*/\1/p')}
   c=${c:-tt}
   # figures from the "# f0_hz ..." line: name value pairs
@@ -49,7 +52,7 @@ if [ -n "$pn" ]; then
   gnuplot <<END
 set terminal pngcairo size 800,500 font ",9" noenhanced
 set output "$png"
-set title "kiloclock-fracn phase noise by source, corner $c: $tag\njitter 10 kHz-125 MHz $jit ps (cancellation off $joff ps, gain $gain dB), bandwidth $bw MHz, margin $pm deg\n$run" font ",8"
+set title "kiloclock-fracn phase noise by source, corner $c: $tag\njitter 10 kHz-125 MHz $jit ps (cancellation off $joff ps, gain $gain dB), bandwidth $bw MHz, margin $pm deg\n$runt" font ",8"
 set datafile separator ","
 set logscale x
 set format x "10^{%L}"
@@ -60,12 +63,12 @@ set grid
 set xrange [1e4:1.25e8]
 set yrange [-170:-70]
 set key bottom left font ",8"
-plot "$pn" using 1:2 every ::1 with lines lw 2 title "ring (through 1/(1+L))", \
-     "" using 1:3 every ::1 with lines lw 2 title "filter resistors (4kTR)", \
-     "" using 1:4 every ::1 with lines lw 2 title "pump", \
-     "" using 1:5 every ::1 with lines lw 2 title "DAC", \
-     "" using 1:6 every ::1 with lines lw 2 title "modulator, cancellation on", \
-     "" using 1:7 every ::1 with lines lw 1 dt 2 title "modulator, cancellation off", \
+plot "$pn" using 1:2 every ::1 with lines lw 2 lc rgb "#7b2fbe" title "ring (through 1/(1+L))", \
+     "" using 1:3 every ::1 with lines lw 2 lc rgb "#009e73" title "filter resistors (4kTR)", \
+     "" using 1:4 every ::1 with lines lw 2 lc rgb "#56b4e9" title "pump", \
+     "" using 1:5 every ::1 with lines lw 2 lc rgb "#e69f00" title "DAC", \
+     "" using 1:6 every ::1 with lines lw 2 lc rgb "#d55e00" title "modulator, cancellation on", \
+     "" using 1:7 every ::1 with lines lw 1 dt 2 lc rgb "#d55e00" title "modulator, cancellation off", \
      "" using 1:8 every ::1 with lines lw 3 lc rgb "black" title "total, cancellation on", \
      "" using 1:9 every ::1 with lines lw 2 dt 3 lc rgb "black" title "total, cancellation off"
 END
@@ -92,7 +95,7 @@ if [ -n "$series" ]; then
 set terminal pngcairo size 800,500 font ",9" noenhanced
 set output "$png"
 set datafile separator ","
-set multiplot layout 4,1 title "kiloclock-fracn cold start in the model (kcsim), corner $c: $marks\n$(basename "$series")" font ",9"
+set multiplot layout 4,1 title "kiloclock-fracn cold start in the model (kcsim), corner $c: $marks\n${label:-$(basename "$series")}" font ",8"
 set grid
 set lmargin 10
 set xrange [0:$tmax]
@@ -108,7 +111,7 @@ set xlabel "time from the start (us)"
 set ylabel "pe (ps)"
 set yrange [-300:300]
 plot "$series" using (\$$ct/1e3):$cpe every ::1 with dots lc rgb "gray" title "pe as measured", \
-     "" using (\$$ct/1e3):(\$$cpe - \$$ce * $tvco_ps) every ::1 with lines lw 1 lc rgb "black" title "pe - E Tvco"
+     "" using (\$$ct/1e3):(\$$cl == 1 ? \$$cpe - \$$ce * $tvco_ps : NaN) every ::1 with lines lw 1 lc rgb "black" title "pe - E Tvco (locked)"
 unset multiplot
 END
   echo "plot_noise: wrote $png"
