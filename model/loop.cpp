@@ -90,6 +90,13 @@ private:
     void on_vco();
     void on_event(int e);
     void schedule_ref(double t_first);
+    // the reference: optional single edges first (step mode: the reset cycles), then 250 MHz from per0_
+    std::vector<double> pre_rise_, pre_fall_;
+    size_t ir_ = 0, if_ = 0;
+    long jr_ = 0, jf_ = 0;
+    double per0_ = 0;
+    double next_rise() { return ir_ < pre_rise_.size() ? pre_rise_[ir_++] : per0_ + (jr_++) / kFref; }
+    double next_fall() { return if_ < pre_fall_.size() ? pre_fall_[if_++] : per0_ + (jf_++ + 0.5) / kFref; }
     Figures figures(double t_end);
     std::array<long, 64> hist_snk_{}, hist_src_{}, hist_all_snk_{}, hist_all_src_{};
     double gain(int trim, double v, bool locked_codes) const;
@@ -153,7 +160,7 @@ void Sim::on_event(int e) {
     ++events_;
     switch (e) {
     case REF_RISE: {
-        tev_[REF_RISE] = t_ + 1.0 / kFref;
+        tev_[REF_RISE] = next_rise();
         logic_.set_ref(true);
         sync();
         if (pfd_.ref_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
@@ -174,7 +181,7 @@ void Sim::on_event(int e) {
         break;
     }
     case REF_FALL: {
-        tev_[REF_FALL] = t_ + 1.0 / kFref;
+        tev_[REF_FALL] = next_fall();
         // period k's charges: from the fall before its rising edge to the fall after it, so that every
         // pulse of divider edge k (early or late by less than Tref/2) counts in period k
         if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
@@ -243,8 +250,9 @@ void Sim::on_event(int e) {
 }
 
 void Sim::schedule_ref(double t_first) {
-    tev_[REF_RISE] = t_first;
-    tev_[REF_FALL] = t_first + 0.5 / kFref;
+    per0_ = t_first;
+    tev_[REF_RISE] = next_rise();
+    tev_[REF_FALL] = next_fall();
 }
 
 Result Sim::run() {
@@ -298,29 +306,33 @@ Result Sim::run() {
             return r;
         }
         const double pe0 = cfg_.step_ps * 1e-12;
-        // the loop bench's preset: dva = Icp (3 pe0 + 6 x Tvco) / (C1h + C2h), Icp its design 100 uA
-        double dva = cfg_.dva_given ? cfg_.dva_v
-                                    : 100e-6 * (3 * pe0 + 6 * x_frac_ / ftarget) / ((fit_.lf_c1_pf + fit_.lf_c2_pf) * 1e-12);
+        // the filter at rest at V0 (the loop bench's clean start); --dva-mv lowers half a by dva
+        double dva = cfg_.dva_given ? cfg_.dva_v : 0.0;
         for (int n : {SplitFilter::LFA, SplitFilter::ZA, SplitFilter::CALA}) filt_.set(n, v0 - dva);
         for (int n : {SplitFilter::LFB, SplitFilter::ZB, SplitFilter::CALB}) filt_.set(n, v0);
-        // the ring at the preset's control (vca = V0 - dva, vcb = V0): time 0 is the bench's snapshot, 1.5 ns
-        // after the divo edge before R0 (whose VCO edge came div_delay before it); R0 is nint periods later
+        // time 0 is the bench's snapshot: 1.5 ns after the divo edge before R0 (whose VCO edge came div_delay
+        // before it); the ring at the preset's control f(V0 - dva/2); R0 is nint VCO periods after that edge
         const double fpre = ring_.freq_hz(band, v0 - 0.5 * dva);
         phi_ = (1.5e-9 + div_.delay()) * fpre;
         div_.start(static_cast<double>(nint_));
-        const double t_r0 = (nint_ - phi_) / fpre;           // VCO edge of R0
-        const double t3 = t_r0 + 3.0 * nint_ / fpre + div_.delay();  // R3's divo edge, predicted open loop
-        const double tref1 = t3 - pe0 - 3.0 / kFref;
-        if (t_r0 - 300e-12 <= 0 || tref1 <= 0) { r.error = "step mode: no room before R0"; return r; }
-        tev_[PLL_EN] = t_r0 + div_.delay() - 300e-12;  // pll_en (reset release) 300 ps before R0
-        schedule_ref(tref1);
+        // R0..R3's divo edges where the open-loop preset run puts them (nint periods apart at f_pre)
+        double rk[4];
+        for (int k = 0; k < 4; ++k) rk[k] = (nint_ - phi_ + k * nint_) / fpre + div_.delay();
+        if (rk[0] - 300e-12 <= 0) { r.error = "step mode: no room before R0"; return r; }
+        tev_[PLL_EN] = rk[0] - 300e-12;  // pll_en (the logic's reset release) 300 ps before R0
+        // the reference: an edge at R0, R1 and R2 each (zero phase error in the reset cycles, pulses 2 ns
+        // high), then 250 MHz from pe0 before R3 (the divider late by pe0 there)
+        const double tref3 = rk[3] - pe0;
+        for (int k = 0; k < 3; ++k) { pre_rise_.push_back(rk[k]); pre_fall_.push_back(rk[k] + 2e-9); }
+        schedule_ref(tref3);
         // anchor the modulator error at R3 = 0: R0..R2 carry (3 - k) x (the running sum continued back)
         e_next_ = 3 * x_frac_;
+        const double tref1 = rk[0];
         r.fig.t_en = tref1;
         t_en_ = tref1;
         r.fig.v0_v = v0;
         r.fig.dva_v = dva;
-        t_end = tref1 + cfg_.cycles / kFref + 0.5e-9;
+        t_end = tref3 + (cfg_.cycles - 3) / kFref - 0.5e-9;  // cycles reference edges in all
     }
 
     if (cfg_.kick_us >= 0) tev_[KICK] = r.fig.t_en + cfg_.kick_us * 1e-6;

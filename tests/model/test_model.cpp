@@ -304,16 +304,17 @@ void test_cli() {
 
 void test_loop() {
     kc::Fit f = example();
-    // step mode, as the transistor loop bench: R0 late by 20 ps + 3 x Tvco (open loop at the preset), then
-    // locked: after 200 cycles the phase follows the modulator's pattern E Tvco within a few ps
+    // step mode, as the transistor loop bench: the reference meets R0..R2 (no phase error), R3 20 ps late,
+    // then locked: after 200 cycles the phase follows the modulator's pattern E Tvco within a few ps
     kc::RunConfig c;
     c.step = true; c.band = 11; c.fcw = 16.39999; c.cycles = 200;
     kc::Result r = kc::run_case(f, c);
-    check(r.ok && r.s.size() >= 200, "loop: step mode runs 200 cycles");
+    check(r.ok && r.s.size() == 200, "loop: step mode gives 200 reference cycles");
     if (!r.ok) return;
     const double tvco = 1 / (16.39999 * 250e6);
     check(near(r.s.E[3], 0.0, 1e-12) && near(r.s.E[0], 3 * 26214 / 65536.0, 1e-12), "loop: E anchored at R3 = 0, R0 = 3x");
-    check(r.s.pe[0] > 250e-12 && r.s.pe[0] < 330e-12, "loop: R0 late by about 20 ps + 3 x Tvco");
+    check(std::fabs(r.s.pe[0]) < 0.5e-12 && std::fabs(r.s.pe[2]) < 0.5e-12, "loop: the reference meets R0 and R2");
+    check(std::fabs(r.s.pe[3] - 20e-12) < 0.5e-12, "loop: R3 20 ps late (the step)");
     double worst = 0;
     for (size_t k = 150; k < 200; ++k) worst = std::max(worst, std::fabs(r.s.pe[k] - r.s.E[k] * tvco - r.fig.pe_mean_ps * 1e-12));
     check(worst < 5e-12, "loop: settled phase = modulator pattern + static offset (within 5 ps)");

@@ -146,40 +146,41 @@ fit; the calibration never sees it.
 ## Step mode (the model-agreement start)
 
 `build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N --series out.csv` starts the
-model the way the transistor loop bench does (its steps 1 and 2):
+model the way the transistor loop bench does (benches/loop/deck.sh, its steps 1 and 2, the clean start):
 
 - The registers are written with manual = 1 and band, trim and os overrides (band B, trim, os 0),
   cancel_en on and no calibration.
-- V0 is the vc at which the fit's ring gives fcw x 250 MHz in band B (`--v0` overrides it).
-  dva = Icp (3 pe0 + 6 x Tvco) / (C1h + C2h), with Icp the bench's design value 100 uA, pe0 = --step-ps
-  (20 ps), x the fraction, and C1h, C2h from the fit (`--dva-mv` overrides it). lfb, zb and calb start
-  at V0; lfa, za and cala at V0 - dva.
-- Time 0 is the bench's snapshot: 1.5 ns after the divo edge before R0, the ring at f(V0 - dva/2), the
-  mean of vca = V0 - dva and vcb = V0. R0 is the next divo edge, and pll_en rises 300 ps before it.
-- R3's divo edge is predicted as the bench predicts it: three intervals of nint periods at the preset
-  frequency. The reference's first rising edge comes 3 Tref + pe0 before that prediction, then every
-  4 ns; the reference is low before it. The run lasts --cycles reference periods from that first edge,
-  plus 0.5 ns.
+- V0 is the vc at which the fit's ring gives fcw x 250 MHz in band B (`--v0` overrides it: the compare
+  bench passes the transistor preset's V0). Every filter node (both halves, their C1 nodes and their
+  taps) starts at V0. `--dva-mv X` lowers half a by X, for the older start.
+- Time 0 is the bench's snapshot: 1.5 ns after the divo edge before R0, with the ring at f(V0). R0 is
+  the next divo edge, and pll_en rises 300 ps before it. R0..R3 are placed where the open-loop preset
+  run puts them, nint VCO periods apart at f(V0).
+- The reference rises once at R0, R1 and R2 each (pulses 2 ns high: zero phase error in the reset
+  cycles, so the pump gives only its reset overlap). It then runs at 250 MHz from pe0 = --step-ps
+  (20 ps) before R3, so the divider is 20 ps late at R3. The run holds --cycles reference edges in all.
 - The series (`--series`) holds one line per reference edge: `k,t_ref_ns,pe_ps,E,vc_v`.
-  - k counts from 0 at the first reference edge.
+  - k counts from 0 at R0's edge; R3 is row 3.
   - t_ref_ns is that edge's time.
   - pe_ps = t(divo rise) - t(ref) of the nearest divo edge within 2 ns.
   - E is the modulator's error of that divider edge in VCO periods, the model's own running sum
-    E[k+1] = E[k] + (m_k - nint - x). It is anchored at R3 = 0, so the reset edges R0..R2 carry
-    (3 - k) x: pe - E Tvco is then the loop's phase step response from the first edge on.
+    E[k+1] = E[k] + (m_k - nint - x). It is anchored at R3 = 0, so R0..R2 carry (3 - k) x, as the
+    compare bench reads E from the transistor run's m. pe - E Tvco is then the loop's own step response.
   - vc_v is the ring's control at the reference edge.
   - Tvco for the subtraction is 1/(fcw x 250 MHz).
-- The figures are v0_v, dva_v, the linear loop at V0's neighbourhood, and pe_mean_ps and pe_rms_ps
-  over the last 20 cycles.
+- The figures are v0_v, dva_v, the linear loop at the lock point, and pe_mean_ps and pe_rms_ps over the
+  last 20 cycles.
 
-At the fixture (tt, band 11, 16.39999) R0 comes 305 ps late (20 ps plus 3 (Tref - 16/f(V0 - dva/2))).
-Yet R3 comes 30 ps early, not 20 ps late. The three reset pulses (305, 195 and 81 ps of up current, 58 fC
-in all) land on C2h of half a first. Before they relax into C1h (Rz C2h = 8 ns) they speed the ring: a
-phase advance of about (Kvco/2) Q Rz, 0.16 VCO periods (38 ps) for the first pulse alone. The preset dva
-makes up only for the part that stays on C1h. This is the issue's repair 4 seen from the model (the
-bench's open-loop prediction of R3 ignores the pulses' transient). The model repeats the bench's start
-exactly, so a transistor run with the same start should show the same early R3. The comparison (helper
-E's bench) is made point by point on pe - E Tvco.
+At the fixture (tt, band 11, 16.39999), R3 comes 20.15 ps late. pe - E Tvco then runs 19.2, 17.9, ...
+12.7 (cycle 8), 10.6 (cycle 9) and reaches -0.7 ps by cycle 43.
+
+**The earlier start** (half a preset lower by dva = Icp (3 pe0 + 6 x Tvco)/(C1h + C2h), the reference
+only from 3 Tref + pe0 before R3, the reset cycles 313/215/117 ps late) is what the issue's repair 4
+found unclean. The model's first step mode mirrored that start (commit "Model kcsim: fit reader, ..."), and
+in it R3 came 30 ps early instead of 20 ps late. The three
+reset pulses (58 fC in all) land on C2h of half a first. Before they relax into C1h (Rz C2h = 8 ns) they
+speed the ring: a phase advance of about (Kvco/2) Q Rz, 0.16 VCO periods (38 ps) for the first pulse
+alone. The preset made up only for the part that stays on C1h.
 
 ## API (loop.h)
 
