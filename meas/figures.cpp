@@ -1,4 +1,4 @@
-// figures.cpp: the five kiloclock-fracn measurements. Times inside are in
+// figures.cpp: the first six kiloclock-fracn measurements. Times inside are in
 // seconds; figures are scaled at the end (ps, GHz, mW, fC, ppm, %).
 #include "figures.h"
 

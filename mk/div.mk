@@ -1,11 +1,12 @@
 # kc_div block bench: make div CORNER=tt|ss|ff  ->  build/div/$(CORNER)/summary.txt
 # One ngspice process at a time (the runner is sequential). The suite at one corner: the
 # cover (11..21) and MASH-like sequences with a square clock, the MASH sequence with a sine
-# clock, and (tt, ss) the highest working input frequency for N = 11 and N = 21.
+# clock, and (tt, ss) the highest working input frequency for N = 11 and N = 21. The divider's intervals
+# are counted by build/meas/kcmeas intervals (so the target builds kcmeas first).
 CORNER ?= tt
 DIV_OUT := build/div/$(CORNER)
 
 .PHONY: div
-div:
+div: meas
 	@mkdir -p $(DIV_OUT)
 	benches/div/run.sh $(CORNER) $(DIV_OUT) suite | tee $(DIV_OUT)/summary.txt

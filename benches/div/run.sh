@@ -7,18 +7,23 @@
 # CORNER: tt | ss | ff. WAVE: sq (rail to rail, 20 ps edges) | sin (0.7 V pp). DLY: delay of the m
 # change after each divo rising edge, an ngspice expression (1n, 4*tp+20p, 4*tp+300p).
 # Prints "name = value" lines; logs and decks stay under OUTDIR.
+# The corner header is scripts/header.sh's (the lines the sign-off command writes), then wirescale and
+# the run's own parameters. The divider's intervals are counted by kcmeas intervals (build/meas/kcmeas,
+# `make meas`) on a wrdata file of ckp and divo: clock rising edges between successive divo rising edges,
+# from the third divo edge on, compared with the expected m sequence. ngspice's .meas lines give the divo
+# and en high times and en's position; every run's log is checked for errors and aborts.
 set -u
 BENCH=$(cd "$(dirname "$0")" && pwd)
 ROOT=$(cd "$BENCH/../.." && pwd)
 CORNER=$1; OUT=$2; MODE=$3; shift 3
 mkdir -p "$OUT"; OUT=$(cd "$OUT" && pwd)
-PDK=${PDK_ROOT:-/opt/pdk}
-case $CORNER in
-  tt) MOD=TT; TEMP=25;  VDD=0.7;   SPR=1.0 ;;
-  ss) MOD=SS; TEMP=125; VDD=0.665; SPR=1.2 ;;
-  ff) MOD=FF; TEMP=-40; VDD=0.735; SPR=0.8 ;;
-  *) echo "unknown corner $CORNER"; exit 2 ;;
-esac
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+PDK=$PDK_ROOT
+KCMEAS=${KCMEAS:-$ROOT/build/meas/kcmeas}
+[ -x "$KCMEAS" ] || { echo "run.sh: no $KCMEAS (make meas)" >&2; exit 2; }
+HEADER=$(bash "$ROOT/scripts/header.sh" "$CORNER") || exit 2
+VDD=$(printf '%s\n' "$HEADER" | sed -n 's/^\.param vdd=\([0-9.]*\)$/\1/p')
+[ -n "$VDD" ] || { echo "run.sh: the corner header sets no vdd" >&2; exit 2; }
 N0=16   # startup modulus: every run starts with m = 16 for the first three edges
 
 spiceinit() { cat > "$1/.spiceinit" <<EOT
@@ -29,33 +34,43 @@ EOT
 }
 header() { # dir fin_ghz tstop tmax tpw extra
   cat > "$1/header.sp" <<EOT
-.include $PDK/asap7/models/ngspice/7nm_$MOD.pm
-.temp $TEMP
-.param vdd=$VDD rspread=$SPR cspread=$SPR wirescale=1
+$HEADER
+.param wirescale=1
 $6
 .param fin=${2}e9 tp={1/fin}
 .param tstop=$3 tmax=$4 tpw=$5
 EOT
 }
-deck() { # dir wave
+deck() { # dir wave [wave]: with a third argument, the run also writes ckp and divo to iv.txt for kcmeas
+  local ctl=""
+  [ -n "${3:-}" ] && ctl=".control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata iv.txt v(ckp) v(divo)
+quit
+.endc"
   cat > "$1/deck.sp" <<EOT
 * kc_div bench, corner $CORNER
 .include header.sp
 .include $ROOT/circuits/kc_div.sp
 .include $BENCH/clk_$2.sp
 .include stim.sp
+$ctl
 .include $BENCH/div_tb.sp
 EOT
 }
 bits() { # N -> "m0 m1 m2 m3 m4" as 0/1
   local n=$1; echo $((n&1)) $(((n>>1)&1)) $(((n>>2)&1)) $(((n>>3)&1)) $(((n>>4)&1)); }
 runng() { # dir -> runs ngspice, checks log, returns 0 if clean
+  # A deck's .control block (run, wrdata, quit) runs the .tran once: its quit ends ngspice before the
+  # batch mode's own run of it.
   ( cd "$1" && ngspice -b deck.sp > log.txt 2>&1 )
   if grep -qE "Error|ERROR|aborted|imestep too small" "$1/log.txt"; then echo "sim_error = 1 ($1/log.txt)"; return 1; fi
   return 0; }
-# checks over rises [first..first+L]: intervals vs expected list, high times of divo and en
+# checks over rises [first..first+L]: high times of divo and en (the intervals are kcmeas's)
 meas_lines() { # first expected... ; if E0 is set (seq mode), en is measured at each expected edge
-  local first=$1; shift; local j=0 errs="0" his="0" ens="0" S=0
+  local first=$1; shift; local j=0 his="0" ens="0" S=0
   for ((j=0;j<=$#;j++)); do echo ".meas tran r$((first+j)) when v(divo)={vdd/2} rise=$((first+j))"; done; j=0
   for n in "$@"; do
     local a=$((first+j)) b=$((first+j+1))
@@ -69,19 +84,27 @@ meas_lines() { # first expected... ; if E0 is set (seq mode), en is measured at 
     else
       echo ".meas tran eh$a trig v(en) val={vdd/2} rise=$a targ v(en) val={vdd/2} fall=$a"
     fi
-    echo ".meas tran n$a param='(r$b-r$a)/tp'"
-    echo ".meas tran er$a param='abs((r$b-r$a)/tp-$n) > 0.25 ? 1 : 0'"
-    errs="$errs+er$a"; his="$his+(abs(hi$a/tp-4)>0.25?1:0)"; ens="$ens+(abs(eh$a/tp-2)>0.25?1:0)"
+    his="$his+(abs(hi$a/tp-4)>0.25?1:0)"; ens="$ens+(abs(eh$a/tp-2)>0.25?1:0)"
     j=$((j+1)); S=$((S+n))
   done
-  echo ".meas tran errors param='$errs'"
   echo ".meas tran hi_errors param='$his'"
   echo ".meas tran en_errors param='$ens'"
   echo ".meas tran divo_high_periods param='hi$first/tp'"
   echo ".meas tran en_high_periods param='eh$first/tp'"
   [ -n "${E0:-}" ] && echo ".meas tran en_minus_divo_ps param='(enr$first-r$first)*1e12'"; true
 }
-figs() { grep -E "^(errors|hi_errors|en_errors|divo_high_periods|en_high_periods|en_minus_divo_ps|power_mw|e0) " "$1/log.txt" | awk '{print $1" = "$3}'; }
+figs() { grep -E "^(hi_errors|en_errors|divo_high_periods|en_high_periods|en_minus_divo_ps|power_mw|e0) " "$1/log.txt" | awk '{print $1" = "$3}'; }
+# kcmeas intervals on the run's iv.txt: dir expected-list(comma) min-count -> prints errors and
+# intervals_counted; returns 1 if kcmeas cannot measure or counts fewer intervals than min-count.
+intervals() {
+  local vth; vth=$(echo "$VDD/2" | bc -l)
+  if ! "$KCMEAS" intervals --wave "$1/iv.txt" --clk 'v(ckp)' --div 'v(divo)' --vth "$vth" --skip 2 \
+       --expect "$2" > "$1/intervals.txt" 2> "$1/intervals.err"; then
+    echo "kcmeas_failed = 1 ($1/intervals.err: $(head -c 200 "$1/intervals.err"))"; return 1; fi
+  local n; n=$(sed -n 's/^count = //p' "$1/intervals.txt")
+  sed -n 's/^errors = /errors = /p; s/^count = /intervals_counted = /p' "$1/intervals.txt"
+  [ "$n" -ge "$3" ] || { echo "too_few_intervals = 1 ($n counted, $3 needed)"; return 1; }
+}
 tp_ps() { echo "1000/$1" | bc -l; }
 
 do_fix() { # fin wave N
@@ -91,11 +114,12 @@ do_fix() { # fin wave N
   read b0 b1 b2 b3 b4 <<< "$(bits $n)"
   { for i in 0 1 2 3 4; do eval v=\$b$i; echo "Vm$i m$i 0 $( [ $v = 1 ] && echo '{vdd}' || echo 0 )"; done
     meas_lines 3 $n $n $n; } > "$d/stim.sp"
-  deck "$d" "$wave"; local t0=$SECONDS
+  deck "$d" "$wave" iv; local t0=$SECONDS
   runng "$d" || { echo "pass = 0"; return 1; }
   if grep -q "failed" "$d/log.txt"; then echo "meas_failed = 1"; echo "pass = 0"; return 1; fi
   figs "$d"; echo "wall_s = $((SECONDS-t0))"
-  local e; e=$(grep -E "^(errors|hi_errors|en_errors) " "$d/log.txt" | awk '{s+=$3} END{print s+0}')
+  intervals "$d" "$n" 3 || { echo "pass = 0"; return 1; }
+  local e; e=$( { grep -E "^(hi_errors|en_errors) " "$d/log.txt"; grep -E "^errors " "$d/intervals.txt"; } | awk '{s+=$3} END{print s+0}')
   [ "$e" = 0 ] && echo "pass = 1" || echo "pass = 0"
 }
 
@@ -129,11 +153,13 @@ do_seq() { # fin wave seqfile dly
       echo "$line)"
     done
     E0=$e0 meas_lines 3 "${seq[@]}"; } > "$d/stim.sp"
-  deck "$d" "$wave"
+  deck "$d" "$wave" iv
   runng "$d" || { echo "pass = 0"; return 1; }
   if grep -q "failed" "$d/log.txt"; then echo "meas_failed = 1"; grep failed "$d/log.txt" | head -3; echo "pass = 0"; return 1; fi
   figs "$d"; echo "intervals_checked = $L"; echo "wall_s = $((SECONDS-ts))"
-  local e; e=$(grep -E "^(errors|hi_errors|en_errors) " "$d/log.txt" | awk '{s+=$3} END{print s+0}')
+  local list; list=$(IFS=,; echo "${seq[*]}")
+  intervals "$d" "$list" "$L" || { echo "pass = 0"; return 1; }
+  local e; e=$( { grep -E "^(hi_errors|en_errors) " "$d/log.txt"; grep -E "^errors " "$d/intervals.txt"; } | awk '{s+=$3} END{print s+0}')
   [ "$e" = 0 ] && echo "pass = 1" || echo "pass = 0"
 }
 

@@ -1,9 +1,11 @@
 # kcmeas: the measurement tool of kiloclock-fracn
 
 C++17, built by `make meas` (build/meas/kcmeas) and tested by `make meas-test`
-(tests/meas/test_meas.cpp; last line "N passed, M failed"). Sources: wave.{h,cpp}
-(wrdata reader, edges, trapezoid integral), figures.{h,cpp} (one function a
-subcommand), kcmeas.cpp (command line).
+(tests/meas/test_*.cpp, one program a subcommand file, each closing with "N passed,
+M failed"; meas-test's last line sums them). Sources: wave.{h,cpp} (wrdata reader,
+edges, trapezoid integral), figures.{h,cpp} (one function for each of the first six
+subcommands), kcmeas.cpp (command line), cli.h (options and the registry through
+which each later subcommand, meas/sub_NAME.cpp, adds itself).
 
 ## Input
 
@@ -101,7 +103,7 @@ a malformed row, a non-integer or negative band, a frequency <= 0.
 
 ### intervals
 
-Counts clk rising edges in (div edge j, div edge j+1] after `skip` div edges;
+The divider bench (benches/div) counts the divider's intervals with it. Counts clk rising edges in (div edge j, div edge j+1] after `skip` div edges;
 interval j is compared with expect[j mod len] (the first counted div edge
 starts the list). Prints `count` (intervals), `errors`, `first_error` (index,
 -1 if none), `high_periods_min`/`high_periods_max` (div rising to falling edge
