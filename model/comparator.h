@@ -1,6 +1,6 @@
 // model/comparator.h: the calibration comparator (kc_cmp), clocked by the reference.
 //
-// Equations (contract: q = 1 when v(inp) > v(inn) plus the trim; inp = cala, inn = calb):
+// Equations (kc_cmp's ports: q = 1 when v(inp) > v(inn) plus the trim; inp = cala, inn = calb):
 //   sampled at the reference's falling edge t_s:  vd = v(cala) - v(calb)
 //   trim offset  v_os = (oss ? +1 : -1) * os * cmp_os_lsb_mv      (raising os with oss = 1: q = 1 more likely)
 //   q = [ polarity * (vd + v_off + v_os + n) > 0 ]   polarity = cmp_polarity (+1 as built),

@@ -30,7 +30,7 @@ public:
     }
     double mismatch() const { return mis_; }
     double trim_ratio(int trim) const;
-    static constexpr double kCodeVc = 0.35;  // the code table's filter voltage (contract)
+    static constexpr double kCodeVc = 0.35;  // the code table's filter voltage (the fit's convention)
 
 private:
     const Fit& fit_;

@@ -1,6 +1,6 @@
 // model/fit.h: the model's fit file (block figures at one corner), read and checked.
 //
-// Format (the working contract, section "Model fit file"): "name = value" lines, arrays as
+// Format (model/README.md, "Fit keys used"): "name = value" lines, arrays as
 // space-separated numbers, '#' starts a comment; the corner as a comment line "# corner tt". Every key the
 // model uses must be present exactly once and numeric; arrays must have their stated lengths. Any other
 // key (the noise figures, tags) is kept and can be read by name (Fit::has, Fit::scalar, Fit::array).

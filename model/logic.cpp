@@ -9,7 +9,7 @@
 namespace kc {
 
 namespace {
-// dout is 64-bit wide in the contract's top (42 bits) and 32-bit in the earlier top (23 bits)
+// dout is 64-bit wide in the full top (42 bits) and 32-bit in the earlier top (23 bits)
 using DoutT = std::remove_reference_t<decltype(std::declval<Vkc_logic>().dout)>;
 constexpr bool kNewTop = sizeof(DoutT) == 8;
 

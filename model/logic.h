@@ -2,11 +2,11 @@
 //
 // The model drives the SAME logic as the transistor loop (logic/*.sv through Verilator). Two tops are
 // handled, told apart by the width of dout at compile time:
-//   the contract's top: din[25:0], dout[41:0] (registers, sequencer, band search, lock, calibration)
+//   the full top:    din[25:0], dout[41:0] (registers, sequencer, band search, lock, calibration)
 //   the earlier top:    din[33:0], dout[22:0] (modulator only; presets on pins, rst_n): only manual runs
 //                       (step mode) work with it; the wrapper maps pll_en to rst_n and the registers'
 //                       band/trim/nint/frac/cancel_en to the preset pins.
-// Bit maps (contract, section "Logic vectors"):
+// Bit maps (logic/README.md, "Vector bit map"):
 //   din  [0] divo [1] ref [2] rst_n [3] pll_en [4] cmp_q [5] cfg_clk [6] cfg_we [9:7] cfg_addr [25:10] wdata
 //   dout [4:0] m [10:5] d [11] sgn [12] csel [13] cselb [17:14] band [22:18] trim [23] eq [24] eqb
 //        [25] hold [26] holdb [31:27] os [32] oss [33] lock [34] cal_done [35] cal_fail [36] cfg_err
@@ -32,7 +32,7 @@ class Logic {
 public:
     Logic();
     ~Logic();
-    static bool has_sequencer();  // true for the contract's top
+    static bool has_sequencer();  // true for the full top
     // inputs; each setter evaluates the logic at once (an edge on a clock input clocks it)
     void set_divo(bool v);
     void set_ref(bool v);
@@ -49,7 +49,7 @@ private:
     struct Impl;
     std::unique_ptr<Impl> impl_;
     LogicOut out_;
-    int regs_[8] = {26214, 16, 3, (8 | (16 << 4)), 0, 0, 0, 0};  // the contract's reset values
+    int regs_[8] = {26214, 16, 3, (8 | (16 << 4)), 0, 0, 0, 0};  // the registers' reset values (logic/README.md)
     bool divo_ = false, ref_ = false, rst_n_ = true, pll_en_ = false, cmp_q_ = false;
     bool cfg_clk_ = false, cfg_we_ = false;
     int cfg_addr_ = 0, cfg_data_ = 0;

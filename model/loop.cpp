@@ -275,7 +275,7 @@ Result Sim::run() {
     if (!cfg_.step) {
         if (!Logic::has_sequencer()) {
             r.error = "the Verilated kc_logic has no sequencer (the earlier 34/23-bit top): a cold start needs "
-                      "the contract's top; only --step runs with it";
+                      "the full 26/42-bit top; only --step runs with it";
             return r;
         }
         logic_.cfg_write(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0));  // manual = 0, no overrides

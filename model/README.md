@@ -2,7 +2,7 @@
 
 A C++17 model of kiloclock-fracn's loop around the same Verilated logic as the transistor loop
 (logic/*.sv, `make logic-vl`). Analog blocks by equations, one file a block, every parameter from the
-fit file of one corner (the issue's working contract, "Model fit file"; `make model CORNER=...` writes
+fit file of one corner (format and keys below, "Fit keys used"; `make model CORNER=...` writes
 build/model/fit.txt from the block benches). Noise, jitter and spurs are in model/noise*.cpp (their own
 README section, by their author); this page is the loop.
 
@@ -219,6 +219,11 @@ with the logic's reset values. With 40 us it has not risen yet.
 
 ## Fit keys used
 
+The fit file holds `name = value` lines, with arrays as space-separated numbers. `#` starts a comment,
+and the corner is a comment line `# corner tt` (or ss, ff). Every value comes from a bench at that
+corner, with its unit in its name. Every key the model uses must appear exactly once and be numeric;
+ring rows must be as long as ring_vc_v and pump and DAC rows as long as their voltage list. The keys:
+
 vdd_v, rspread, cspread (read and checked, not used by the equations: the spread is already inside the
 filter's values); ring_vc_v, ring_f_ghz_b0..b15; cp_vc_v, cp_iup_ua, cp_idn_ua; pfd_reset_ps,
 pfd_offset_ps; dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_code_src_fc (64), dac_code_snk_fc (64),
@@ -312,7 +317,7 @@ What the runs show:
   tracking windows, about 50 us after pll_en. The flag works, but slowly. The logic could count the
   search's last windows too, or fail_n could be 2; for `make calfail`, run 80 us.
 
-Recommended register values, for the logic's reset (helper A decides):
+Recommended register values, for the logic's reset values (the logic's owner decides):
 - register 6: win0_lg = 7, with wint_lg = 11, fail_n = 4, os_refresh = 0 and maj3 = 1 as now (word
   9399). This holds provided the comparator's offset-trim range covers its offset with margin; if it
   does not, keep win0_lg = 8 and give up the lock-time margin (19.4 us against 20);
