@@ -485,6 +485,7 @@ Budget noise_budget(const NoiseInputs& in) {
     b.frac_spur_dbc = lines.front().dbc;
     b.frac_spur_hz = lines.front().f_hz;
   }
+  b.frac_spur_max_dbc = b.var_mod_on > 0 ? 10 * std::log10(b.var_mod_on / 2) : -1e300;
   if (in.power_mw > 0) b.fom_db = fom_db(b.jitter_ps * 1e-12, in.power_mw);
 
   // phase noise by source for the plot: 40 points a decade
@@ -545,6 +546,9 @@ void print_figures(std::ostream& os, const Budget& b) {
           "detection bound\n";
     line("frac_spur_dbc", b.frac_spur_bound_dbc, 2);
   }
+  os << "# frac_spur_max_dbc: an upper bound on any fractional spur, 10 kHz..125 MHz: all of the modulator path's "
+        "phase variance (cancellation on) taken as one line\n";
+  line("frac_spur_max_dbc", b.frac_spur_max_dbc, 2);
   if (b.fom_db != 0) line("fom_db", b.fom_db, 2);
 }
 

@@ -168,6 +168,7 @@ struct Budget {
   double ref_spur_dbc = 0, ref_spur_v1_v = 0;
   bool frac_spur_found = false;
   double frac_spur_dbc = 0, frac_spur_hz = 0, frac_spur_bound_dbc = 0;
+  double frac_spur_max_dbc = 0;  // 10 log10(var_mod_on / 2): the whole modulator path as one line (an upper bound)
   double fom_db = 0;  // 0 if no power given
   bool fixture = false;
   std::string welch;  // Welch::describe() of the modulator spectra

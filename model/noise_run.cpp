@@ -62,18 +62,27 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   cfg.time_us = n.settle_us + n.margin_us + static_cast<double>(need) / kFref * 1e6 + 1;
   const std::size_t skip = static_cast<std::size_t>(std::ceil(n.margin_us * 1e-6 * kFref));
 
+  // a run long enough for `need` periods after it settles: if the first is short, one more run lengthened by
+  // the shortfall (the runs are deterministic: fixed seeds), at most 4 ms of simulated time
   auto run = [&](bool cancel, const char* name, std::size_t& first) {
     RunConfig c = cfg;
     c.cancel = cancel;
-    Result r = run_case(fit, c);
-    if (!r.ok) fail(std::string(name) + " run failed: " + r.error);
-    const std::size_t k0 = first_settled(r.s, cancel && c.cal);
-    if (k0 >= r.s.size()) fail(std::string(name) + " run never settled (lock" + (cancel && c.cal ? " and cal_done" : "") + ")");
-    first = k0 + skip;
-    if (first + need > r.s.size())
-      fail(std::string(name) + " run: " + std::to_string(r.s.size() > first ? r.s.size() - first : 0) +
-           " periods after settling, " + std::to_string(need) + " needed (raise settle_us)");
-    return r;
+    const bool need_cal = cancel && c.cal;
+    for (int attempt = 0;; ++attempt) {
+      Result r = run_case(fit, c);
+      if (!r.ok) fail(std::string(name) + " run failed: " + r.error);
+      const std::size_t k0 = first_settled(r.s, need_cal);
+      if (k0 >= r.s.size())
+        fail(std::string(name) + " run never settled (lock" + (need_cal ? " and cal_done" : "") + " to its end, " +
+             std::to_string(c.time_us) + " us)");
+      first = k0 + skip;
+      if (first + need <= r.s.size()) return r;
+      const double short_us = static_cast<double>(first + need - r.s.size()) / kFref * 1e6;
+      if (attempt > 0 || c.time_us + short_us + 5 > 4000)
+        fail(std::string(name) + " run: " + std::to_string(r.s.size() > first ? r.s.size() - first : 0) +
+             " periods after settling in " + std::to_string(c.time_us) + " us, " + std::to_string(need) + " needed");
+      c.time_us += short_us + 5;
+    }
   };
   std::size_t f_on = 0, f_off = 0;
   const Result on = run(true, "cancellation-on", f_on);
