@@ -77,7 +77,7 @@ struct PumpParams {
 PumpParams pump_from_fit(const FitMap& fit, double vc_v);  // cp_iup_ua, cp_idn_ua at vc; pfd_reset_ps
 
 // ---------------------------------------------------------------------------------------------------------
-// Noise keys of the fit (contract of the fit file: the noise benches append them).
+// Noise keys of the fit (model/README.md, "Fit keys used": the noise benches append them).
 struct NoiseFit {
   double ring_pn_dbc_hz_1mhz = 0;  // the ring's 1/f^2 phase noise at 1 MHz offset, free running
   double ring_flicker_corner_hz = 0;

@@ -85,8 +85,7 @@ NoiseFit plain_fit() {
   return f;
 }
 
-// MASH 1-1 at 16 + frac/65536 (the logic's modulator, as the reference's Chapter 1 describes it): the
-// divider's extra count y[k] = c1[k] + c2[k] - c2[k-1], and the divider edge's error in VCO periods
+// MASH 1-1 at 16 + frac/65536 (two cascaded 16-bit accumulators, the logic's modulator): the divider's extra count y[k] = c1[k] + c2[k] - c2[k-1], and the divider edge's error in VCO periods
 // E[k] = sum_{i<k} (y[i] - frac/65536) (late positive), within -1..+1.
 std::vector<double> mash11(int frac, std::size_t n) {
   std::vector<double> e(n);
