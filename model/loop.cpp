@@ -332,6 +332,7 @@ Result Sim::run() {
         t_en_ = tref1;
         r.fig.v0_v = v0;
         r.fig.dva_v = dva;
+        r.fig.v0_freq_err_ppm = (ring_.freq_hz(band, v0) / ftarget - 1) * 1e6;
         t_end = tref3 + (cfg_.cycles - 3) / kFref - 0.5e-9;  // cycles reference edges in all
     }
 
@@ -383,7 +384,7 @@ Result Sim::run() {
     }
     s_.g.resize(n);
     for (size_t k = 0; k < n; ++k) s_.g[k] = gain(s_.trim[k], s_.vc[k], true);
-    r.fig = [&] { Figures f = figures(t_end); f.t_en = r.fig.t_en; f.v0_v = r.fig.v0_v; f.dva_v = r.fig.dva_v; return f; }();
+    r.fig = [&] { Figures f = figures(t_end); f.t_en = r.fig.t_en; f.v0_v = r.fig.v0_v; f.dva_v = r.fig.dva_v; f.v0_freq_err_ppm = r.fig.v0_freq_err_ppm; return f; }();
     r.fig.events = events_;
     r.fig.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
     r.s = std::move(s_);
@@ -528,6 +529,7 @@ void print_figures(const Figures& f, bool step, FILE* out) {
     } else {
         p("v0_v", f.v0_v);
         p("dva_v", f.dva_v);
+        p("v0_freq_err_ppm", f.v0_freq_err_ppm);
     }
     p("vc_lock_v", f.vc_lock_v);
     p("kvco_ghz_per_v", f.kvco_ghz_v);

@@ -75,6 +75,7 @@ struct Figures {
     double kvco_ghz_v = 0, icp_ua = 0, bandwidth_mhz = 0, phase_margin_deg = 0;
     double pe_mean_ps = 0, pe_rms_ps = 0;  // over the last quarter (pe - E*Tvco: the loop's own phase)
     double v0_v = 0, dva_v = 0;  // step mode start
+    double v0_freq_err_ppm = 0;  // step mode: the fit's ring at V0 against fcw * fref (0 unless --v0 is given)
     double wall_s = 0;
     long events = 0;
 };

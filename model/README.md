@@ -169,7 +169,11 @@ model the way the transistor loop bench does (benches/loop/deck.sh, its steps 1 
   - vc_v is the ring's control at the reference edge.
   - Tvco for the subtraction is 1/(fcw x 250 MHz).
 - The figures are v0_v, dva_v, the linear loop at the lock point, and pe_mean_ps and pe_rms_ps over the
-  last 20 cycles.
+  last 20 cycles. They also include v0_freq_err_ppm, the fit's ring at V0 against fcw x 250 MHz (0 unless
+  --v0 is given). With the transistor preset's V0, any error of the fitted ring table shows up there as
+  a start off in frequency: 100 ppm is 0.4 MHz, 0.4 ps more phase every cycle until the loop pulls it
+  in. Left out, --v0 lets the model start locked in frequency on its own ring, as the transistor starts
+  on its own.
 
 At the fixture (tt, band 11, 16.39999), R3 comes 20.15 ps late. pe - E Tvco then runs 19.2, 17.9, ...
 12.7 (cycle 8), 10.6 (cycle 9) and reaches -0.7 ps by cycle 43.
@@ -276,6 +280,9 @@ about 25 s). The table gives the worst over mismatch and seed.
 (Rows "recommended" and "reset values": the full matrix of `model/calruns.sh`, 15 runs an offset. The
 other rows: the same mismatches and seeds at the offsets named, run by hand with `--reg`; the last row
 at two mismatches and seed 1.)
+
+The signal: over a locked run at 16.4 the model's mean |E| is 0.331. So 1% of gain error leaves
+0.331 x 100 uA x 243.9 ps / 85 pF = 0.95 uV a period on the halves' difference, the review's figure.
 
 What the runs show:
 
@@ -402,6 +409,10 @@ Uncorrelated sources add in variance.
   and dBc = 10 log10(P / 2) (a phase tone A sin: P = A^2/2, each sideband 20 log10(A/2)). With no line the
   printed figure is the detection bound (the smallest line the search would have reported), said so in a
   comment line.
+- `frac_spur_max_dbc` = 10 log10(var_mod_on / 2): all of the modulator path's phase variance (cancellation
+  on, 10 kHz..125 MHz) taken as one line, an upper bound on any fractional spur there. The line search can
+  miss a comb whose lines are as dense as the bins (at 16.4, 26214/65536, the pattern repeats every 32768
+  periods: a line every 7.63 kHz, one a bin); the bound cannot.
 - `fom_db` = 10 log10( (jitter / 1 s)^2 (power / 1 mW) ) when a power is given (Gao, Klumperink, Geraedts
   and Nauta, TCAS-II 2009).
 
@@ -425,6 +436,18 @@ ends at 125 MHz = fref/2). The filter resistors' noise is an addition of this mo
 
 The noise keys in tests/cases/model/noise_example.txt are a **fixture** (plausible values, not measured;
 its `# fixture` line marks it, and every figure printed from it says "NOISE KEYS ARE A FIXTURE").
+
+### Command line
+
+    build/kcsim --fcw 16.4 --dac-mismatch 0.05 --cal on --noise [--pn-csv F.csv] [--noise-keys F]
+                [--power-mw X] [--noise-periods N]
+
+runs the cold start as without --noise and prints its figures, then two more cold starts (cancellation on,
+then off) of 40 us + 2 us + N periods (N = 131072 by default; a run that settles later is rerun once,
+lengthened by the shortfall, up to 4 ms) and prints the noise figures above, the ideal-calibration ones, and
+with --pn-csv the phase noise by source. --noise-keys merges a file's keys over the fit's (the fixture until
+the noise benches exist); --pn-csv and --noise-keys imply --noise. On the hand-written test fit both noise
+runs take about 2.5 s of wall time each on one core.
 
 ### API (noise_run.h, noise.h)
 
