@@ -532,6 +532,10 @@ void print_figures(std::ostream& os, const Budget& b) {
   line("jitter_modulator_on_ps", b.jitter_modulator_on_ps, 4);
   line("jitter_modulator_off_ps", b.jitter_modulator_off_ps, 4);
   line("cancel_gain_modulator_db", b.cancel_gain_modulator_db, 3);
+  if (b.td_modulator_on_ps >= 0)
+    os << "# cross-check of the modulator path in the time domain: the runs' own pe - E Tvco over the same periods, "
+          "10 kHz..125 MHz: "
+       << b.td_modulator_on_ps << " ps (cancellation on), " << b.td_modulator_off_ps << " ps (off)\n";
   os << "# ref_spur_dbc: narrowband FM, 20 log10(Kvco V1 / (2 fref)), V1 = |Z(fref)| |fundamental of the mean "
         "per-period pump and DAC current| = "
      << b.ref_spur_v1_v << " V\n";

@@ -170,6 +170,9 @@ struct Budget {
   double frac_spur_dbc = 0, frac_spur_hz = 0, frac_spur_bound_dbc = 0;
   double frac_spur_max_dbc = 0;  // 10 log10(var_mod_on / 2): the whole modulator path as one line (an upper bound)
   double fom_db = 0;  // 0 if no power given
+  // cross-check (filled by noise_from_runs): the runs' own output timing error pe - E Tvco (the loop's response
+  // to the modulator, the model's loop being noiseless but for its comparator), Welch, 10 kHz..125 MHz; < 0: none
+  double td_modulator_on_ps = -1, td_modulator_off_ps = -1;
   bool fixture = false;
   std::string welch;  // Welch::describe() of the modulator spectra
   // the phase noise by source on a log grid, L(f) linear (1/Hz)

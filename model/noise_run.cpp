@@ -112,6 +112,16 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   in.power_mw = n.power_mw;
   NoiseRunResult out;
   out.budget = noise_budget(in);
+  // the cross-check: pe - E Tvco is the ring's timing error at the divider edges (the modulator's pattern
+  // taken out), sampled once a reference period
+  auto td = [&](const PeriodSeries& p) {
+    std::vector<double> x(p.pe_s.size());
+    for (std::size_t k = 0; k < x.size(); ++k) x[k] = p.pe_s[k] - p.e[k] * p.tvco_s;
+    const Welch w = welch(x, kFref, welch_segment_for(kFref, n.max_bin_hz), 0.5);
+    return 1e12 * std::sqrt(integrate_bins(w.f_hz, w.psd, w.bin_hz, in.f_lo_hz, in.f_hi_hz));
+  };
+  out.budget.td_modulator_on_ps = td(in.on);
+  out.budget.td_modulator_off_ps = td(in.off);
   out.on = on.fig;
   out.off = off.fig;
   out.cal_error_pct = on.fig.cal_error_pct;
