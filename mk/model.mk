@@ -36,7 +36,7 @@ model-test: $(MODEL_BUILD)/test_model build/kcsim
 # The noise part's tests (model/noise.h, model/spur.h; the noise helper's rule): known-answer tests of the
 # loop's transfer, the noise sources, the jitter integral, Welch spectra and spurs. They link no logic.
 #   make model-noise-test   builds and runs build/model/test_noise, last line "N passed, M failed"
-MODEL_NOISE_OBJ := $(addprefix $(MODEL_BUILD)/obj/,noise.o spur.o table.o linear.o fit.o)
+MODEL_NOISE_OBJ := $(addprefix $(MODEL_BUILD)/obj/,noise.o noise_series.o spur.o table.o linear.o fit.o)
 
 .PHONY: model-noise-test
 

@@ -3,7 +3,6 @@
 
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -12,44 +11,6 @@ namespace kc::noise {
 namespace {
 [[noreturn]] void fail(const std::string& m) { throw std::runtime_error("noise run: " + m); }
 }  // namespace
-
-std::size_t first_settled(const Series& s, bool need_cal) {
-  std::size_t k = s.size();
-  while (k > 0 && s.lock[k - 1] && (!need_cal || s.cal_done[k - 1])) --k;
-  return k;
-}
-
-PeriodSeries period_series(const Series& s, std::size_t first, std::size_t n, double tvco_s, bool ideal_cal) {
-  if (first + n > s.size()) fail("asked for periods beyond the run");
-  PeriodSeries p;
-  p.tvco_s = tvco_s;
-  for (std::size_t k = first; k < first + n; ++k) {
-    if (!std::isfinite(s.pe[k])) fail("period " + std::to_string(k) + " has no divider edge (pe NaN) after lock");
-    p.pe_s.push_back(s.pe[k]);
-    p.e.push_back(s.E[k]);
-    p.dac_code.push_back(s.code[k]);
-    double q = s.q_dac[k];  // into the filter, negative when it sinks
-    if (ideal_cal) {
-      if (!(s.g[k] > 0)) fail("period " + std::to_string(k) + ": DAC gain ratio g is not positive");
-      q /= s.g[k];  // g = Q_dac(63) / (Icp Tvco): the DAC as if calibrated exactly
-    }
-    p.q_dac_c.push_back(q);
-  }
-  return p;
-}
-
-bool fit_is_fixture(const std::string& path) {
-  std::ifstream in(path);
-  std::string line;
-  while (std::getline(in, line)) {
-    const auto b = line.find_first_not_of(" \t");
-    if (b == std::string::npos || line[b] != '#') continue;
-    std::string c = line.substr(b + 1);
-    c.erase(0, c.find_first_not_of(" \t"));
-    if (c.rfind("fixture", 0) == 0 || c.find("FOR TESTS ONLY") != std::string::npos) return true;
-  }
-  return false;
-}
 
 NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const NoiseRunConfig& n) {
   int nint = 0, frac = 0;

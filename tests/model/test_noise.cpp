@@ -18,6 +18,7 @@
 
 #include "linear.h"
 #include "noise.h"
+#include "noise_run.h"
 #include "spur.h"
 
 using namespace kc::noise;
@@ -482,6 +483,53 @@ void test_ref_spur() {
   check(m.c1_a < 0.2 * 2 * fref * 100e-6 * 50e-12, "ref spur: +-50 ps alternate: much less than one-sided");
 }
 
+void test_series() {
+  // the settled periods: lock (and cal_done) must hold from there to the end; a drop restarts the count
+  kc::Series s;
+  const int lock[] = {0, 1, 1, 0, 1, 1, 1, 1};
+  const int cal[] = {0, 0, 0, 0, 0, 1, 1, 1};
+  for (int k = 0; k < 8; ++k) {
+    s.t_ref.push_back(k * 4e-9);
+    s.pe.push_back(k == 0 ? std::nan("") : 10e-12 * k);
+    s.E.push_back(0.1 * k);
+    s.code.push_back(k % 2 ? 6 : -6);
+    s.q_pump.push_back(0);
+    s.q_dac.push_back(-1e-15 * k);
+    s.vc.push_back(0.35);
+    s.vd.push_back(0);
+    s.g.push_back(k < 4 ? 0.5 : 1.25);
+    s.lock.push_back(static_cast<char>(lock[k]));
+    s.cal_done.push_back(static_cast<char>(cal[k]));
+  }
+  check(first_settled(s, false) == 4, "settled on lock: from period 4 (lock drops at 3)");
+  check(first_settled(s, true) == 5, "settled on lock and cal_done: from period 5");
+  const PeriodSeries p = period_series(s, 5, 3, 2.5e-10);
+  near(p.pe_s[0], 50e-12, 1e-24, "period series: pe of period 5");
+  near(p.e[2], 0.7, 1e-12, "period series: E of period 7");
+  near(p.dac_code[0], 6, 0, "period series: code");
+  near(p.q_dac_c[1], -6e-15, 1e-27, "period series: the DAC's charge as it is");
+  near(period_series(s, 5, 3, 2.5e-10, true).q_dac_c[1], -6e-15 / 1.25, 1e-27, "ideal calibration: q_dac / g");
+  throws([&] { period_series(s, 0, 3, 2.5e-10); }, "period 0 has no divider edge", "NaN pe in the periods used");
+  throws([&] { period_series(s, 6, 3, 2.5e-10); }, "beyond the run", "periods beyond the run");
+  const std::string f = g_tmp + "/fx.txt";
+  {
+    std::ofstream o(f);
+    o << "# Hand-written model fit, FOR TESTS ONLY\nvdd_v = 0.7\n";
+  }
+  check(fit_is_fixture(f), "a fit FOR TESTS ONLY is a fixture");
+  {
+    std::ofstream o(f);
+    o << "# corner tt\nvdd_v = 0.7\n# fixture: made up\n";
+  }
+  check(fit_is_fixture(f), "a '# fixture' line marks a fixture");
+  {
+    std::ofstream o(f);
+    o << "# corner tt\n# from benches/model at tt\nvdd_v = 0.7\n";
+  }
+  check(!fit_is_fixture(f), "a bench's fit is not a fixture");
+  std::remove(f.c_str());
+}
+
 void test_fixture_budget(const std::string& csv) {
   // the whole budget on the fixture keys with a MASH 1-1 sequence at 16.4 (open-loop pattern, no loop run):
   // ideal calibration (DAC gain 1) and 5% mismatch left uncorrected, printed for the record
@@ -587,7 +635,7 @@ int main(int argc, char** argv) {
       {"loop", test_loop},
       {"Welch sine", test_welch_sine},       {"Welch white", test_welch_white},
       {"modulator path", test_modulator_path}, {"missing and NaN", test_missing_and_nan},
-      {"reference spur", test_ref_spur},     {"fixture budget", [&] { test_fixture_budget(csv); }},
+      {"reference spur", test_ref_spur},     {"model series", test_series},     {"fixture budget", [&] { test_fixture_budget(csv); }},
   };
   for (auto& t : tests) {
     try {
