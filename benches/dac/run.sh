@@ -4,15 +4,16 @@
 #   case aNN / bNN: output into lfa (csel=1) / lfb (csel=0) with both filter sources at 0.NN V.
 # Writes OUTDIR/<case>/{header.sp,top.sp,.spiceinit,log.txt} and OUTDIR/figures.txt (name = value lines,
 # the lfa/0.35 V case unsuffixed, the others suffixed _<case>). Fails on any ngspice error or abort.
+# header.sp: the corner's lines from scripts/header.sh (those the sign-off command writes), then
+# wirescale (WIRESCALE, default 1) and the case's vlf and cselv.
 set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../.." && pwd)
 corner=${1:?usage: run.sh tt|ss|ff [OUTDIR] [CASES]}
 out=${2:-$root/build/dac/$corner}
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 case $corner in
-  tt) m=TT; temp=25;  vdd=0.7;   sp=1.0; def="a35 b35 a20 a50";;
-  ss) m=SS; temp=125; vdd=0.665; sp=1.2; def="a35";;
-  ff) m=FF; temp=-40; vdd=0.735; sp=0.8; def="a35";;
+  tt) def="a35 b35 a20 a50";;
+  ss|ff) def="a35";;
   *) echo "run.sh: unknown corner $corner" >&2; exit 2;;
 esac
 cases="${*:3}"; [ -n "$cases" ] || cases=$def
@@ -22,12 +23,9 @@ for c in $cases; do
   [ "$half" = a ] && cs=1 || cs=0
   d="$out/$c"; mkdir -p "$d"
   "$root/scripts/spiceinit.sh" > "$d/.spiceinit"
-  cat > "$d/header.sp" <<H
-.include $PDK_ROOT/asap7/models/ngspice/7nm_$m.pm
-.temp $temp
-.param vdd=$vdd rspread=$sp cspread=$sp wirescale=${WIRESCALE:-1}
-.param vlf=0.$v cselv=$cs
-H
+  { bash "$root/scripts/header.sh" "$corner"
+    echo ".param wirescale=${WIRESCALE:-1}"
+    echo ".param vlf=0.$v cselv=$cs"; } > "$d/header.sp"
   cat > "$d/top.sp" <<T
 * kc_dac charge-per-pulse bench, corner $corner, case $c
 .include $d/header.sp

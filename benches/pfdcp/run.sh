@@ -1,7 +1,8 @@
 #!/bin/sh
 # benches/pfdcp/run.sh CORNER [dc|gain|sweep|all]
 # Runs the pump / PFD benches of kc_pfd, kc_cp and kc_bias at one corner (tt, ss, ff).
-# Writes build/pump/CORNER/header.sp (models, .temp, vdd, rspread, cspread, wirescale) and
+# Writes build/pump/CORNER/header.sp (scripts/header.sh's corner lines: models, .temp, vdd, rspread,
+# cspread, as the sign-off command writes them; then wirescale) and
 # .spiceinit (one thread, OSDI BSIM-CMG), runs each deck there one at a time, checks every log
 # for "Error", "aborted" and "Timestep too small" (ASAP7 may abort with exit code 0), and
 # collects the decks' "name = value" lines into build/pump/CORNER/results.txt.
@@ -12,7 +13,8 @@
 #   sweep : pfdcp_q.sp at dt in {-300,-100,-30,-10,0,10,30,100,300} ps, each also read by
 #           build/meas/kcmeas charge (cross-check of the ngspice integral)
 #   all   : dc csel freq gain sweep (default at tt); ss and ff default to dc csel gain
-# Environment: WIRESCALE (default 1), KCMEAS (default ROOT/build/meas/kcmeas).
+# Environment: WIRESCALE (default 1), KCMEAS (default ROOT/build/meas/kcmeas), PUMP_OUT (the run folder,
+# default ROOT/build/pump/CORNER).
 set -eu
 CORNER=${1:?usage: run.sh tt|ss|ff [dc|gain|sweep|all]}
 HERE=$(cd "$(dirname "$0")" && pwd)
@@ -20,16 +22,16 @@ ROOT=$(cd "$HERE/../.." && pwd)
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 WIRESCALE=${WIRESCALE:-1}
 KCMEAS=${KCMEAS:-$ROOT/build/meas/kcmeas}
+export PDK_ROOT
 case "$CORNER" in
-  tt) MODEL=TT; TEMP=25;  VDD=0.7;   RS=1;   CS=1;   DEFAULT="dc csel freq gain sweep" ;;
-  ss) MODEL=SS; TEMP=125; VDD=0.665; RS=1.2; CS=1.2; DEFAULT="dc csel gain" ;;
-  ff) MODEL=FF; TEMP=-40; VDD=0.735; RS=0.8; CS=0.8; DEFAULT="dc csel gain" ;;
+  tt) DEFAULT="dc csel freq gain sweep" ;;
+  ss|ff) DEFAULT="dc csel gain" ;;
   *) echo "run.sh: unknown corner $CORNER" >&2; exit 2 ;;
 esac
 WHAT=${2:-default}
 [ "$WHAT" = default ] && WHAT=$DEFAULT
 [ "$WHAT" = all ] && WHAT="dc csel freq gain sweep"
-OUT=$ROOT/build/pump/$CORNER
+OUT=${PUMP_OUT:-$ROOT/build/pump/$CORNER}
 mkdir -p "$OUT"
 cd "$OUT"
 cat > .spiceinit <<EOI
@@ -37,12 +39,8 @@ set num_threads=1
 set ng_nomodcheck
 osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 EOI
-cat > header.sp <<EOI
-* corner header written by benches/pfdcp/run.sh: $CORNER
-.include $PDK_ROOT/asap7/models/ngspice/7nm_$MODEL.pm
-.temp $TEMP
-.param vdd=$VDD rspread=$RS cspread=$CS wirescale=$WIRESCALE
-EOI
+{ bash "$ROOT/scripts/header.sh" "$CORNER"
+  echo ".param wirescale=$WIRESCALE"; } > header.sp
 : > results.txt
 echo "corner = $CORNER" >> results.txt
 
