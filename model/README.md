@@ -387,6 +387,12 @@ the analytic sources integrated on a 400-point-a-decade grid as piecewise power 
 1/f^n spectra), the modulator over its Welch bins (each bin [f_k - b/2, f_k + b/2] cut to the band).
 Uncorrelated sources add in variance.
 
+A cross-check of the modulator path is printed with the figures as a comment: in the model's run (its loop
+noiseless but for the comparator) pe - E Tvco is the ring's own timing error at the divider edges, the
+loop's response to the modulator's charge error; its Welch spectrum over the same periods and band gives a
+time-domain figure for jitter_modulator_on/off_ps. On the hand-written test fit (16.4, 5% mismatch,
+calibrated): 0.524 ps against 0.497 ps (cancellation on), 4.38 ps against 4.25 ps (off), within 5%.
+
 - `jitter_ps`: all sources, cancellation on, after calibration (the periods from which lock and cal_done
   hold to the end of the run, 2 us later).
 - `jitter_off_ps`: the same run with cancel_en = 0 (the DAC idle: no DAC noise), periods after lock.
@@ -434,8 +440,33 @@ ends at 125 MHz = fref/2). The filter resistors' noise is an addition of this mo
 
 ### Until the noise benches exist
 
-The noise keys in tests/cases/model/noise_example.txt are a **fixture** (plausible values, not measured;
-its `# fixture` line marks it, and every figure printed from it says "NOISE KEYS ARE A FIXTURE").
+The noise keys in tests/cases/model/noise_example.txt are a **fixture** (plausible values, not measured: the
+ring at -80 dBc/Hz at 1 MHz from 4.1 GHz, 1/f^3 below 300 kHz; the pump 2e-23 A^2/Hz a leg, the DAC 1e-23 at
+full scale, both with 2 MHz corners). A fit or key file with a `# fixture` comment line, or whose comments say
+FOR TESTS ONLY (tests/cases/model/fit_example.txt, whose own noise keys are more optimistic: -92 dBc/Hz, 1 MHz
+corner), is a fixture, and every figure printed from it says "NOISE KEYS ARE A FIXTURE".
+
+On the test fit with the fixture keys (`build/kcsim --fit tests/cases/model/fit_example.txt --fcw 16.4
+--dac-mismatch 0.05 --cal on --noise-keys tests/cases/model/noise_example.txt`, tt, band 11, bandwidth
+4.79 MHz, margin 59.3 degrees), NOT a bench's figures:
+
+| | calibrated (cal_error 0.45%) | ideal calibration | calibration off (5.5% left) |
+|---|---|---|---|
+| jitter_ps (on) | 3.924 | 3.923 | 3.934 |
+| jitter_off_ps | 5.759 | 5.759 | 5.759 |
+| cancel_gain_db | 3.33 | 3.33 | 3.31 |
+| jitter_modulator_on_ps (off: 4.247) | 0.497 | 0.496 | 0.575 |
+| cancel_gain_modulator_db | 18.6 | 18.6 | 17.4 |
+
+By source (calibrated): ring 3.844, filter resistors 0.548, pump 0.231, DAC 0.129 ps; ref_spur_dbc -68.6,
+frac_spur_dbc -81.4 (a line at 100 MHz), frac_spur_max_dbc -40.9. With the test fit's own noise keys (-92
+dBc/Hz): jitter_ps 1.285, jitter_off_ps 4.409, cancel_gain_db 10.7. Two things these show, to be checked
+on the bench fits: the ring's noise decides cancel_gain_db (at these other sources, 6 dB needs the ring's
+jitter at or below about 2.3 ps, that is about -84.5 dBc/Hz at 1 MHz with a 300 kHz corner); and the
+modulator's residue with cancellation on is set by the DAC's 6-bit requantization (white, unshaped: about
+0.46 ps in the noise tests' open-loop case, a perfect 6-bit DAC with a one-LSB uniform dither, against 0.50 ps
+in the model's run with the fit's DAC), not by the calibration's
+residual, so calibrating from 5.5% to 0.45% gains only 1.2 dB on the modulator's part.
 
 ### Command line
 
@@ -457,7 +488,7 @@ n.noise_keys = "tests/cases/model/noise_example.txt";   // merged over the fit's
 n.power_mw = 0.43;                    // for fom_db (0: not printed)
 kc::noise::NoiseRunResult r = kc::noise::noise_from_runs(fit, cfg, n);   // throws "noise run: ..."
 kc::noise::print_figures(std::cout, r.budget);            // the run's calibration as it is
-kc::noise::print_figures(std::cout, r.budget_ideal);      // the same runs, calibration ideal
+kc::noise::print_ideal_figures(std::cout, r.budget_ideal);  // the same runs, calibration ideal
 kc::noise::write_pn_csv("pn.csv", r.budget, r.label);     // for scripts/plot_noise.sh --pn
 ```
 
