@@ -1,7 +1,9 @@
 # kiloclock-fracn: top Makefile. Block benches and builds live in mk/*.mk, one fragment a part.
 #
-#   make build            the measurement tool and the Verilated logic (everything CI builds from source)
-#   make test             the project's own tests (measurement code, logic bench, loop-bench helpers)
+#   make build            the measurement tool, the Verilated logic and the model kcsim (everything CI builds
+#                         from source)
+#   make test             the project's own tests (scripts/run-tests.sh): measurement code, logic bench,
+#                         d_cosim smoke deck, logic synthesis, the capital-letter path build, the model's tests
 #   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
 #   make signoff          the sign-off command on every configuration in signoff/
@@ -19,7 +21,7 @@ all: build
 
 include $(sort $(wildcard mk/*.mk))
 
-build: meas logic
+build: meas logic model-build
 
 # ngspice start-up file for the project's own runs (signoff writes its own).
 spiceinit: $(BUILD)/spice/.spiceinit

@@ -79,10 +79,11 @@ and the two filter halves.
 
 ## Use
 
-Set-up on a machine of this project's kind (ngspice 45 with XSPICE d_cosim, Verilator 5, g++ 12, the
-ASAP7 kit under `$PDK_ROOT`, the sign-off command `signoff`):
+Set-up on a machine of this project's kind (ngspice 45 with XSPICE d_cosim, Verilator 5 with the perl and
+python3 it calls, Yosys with read_slang, g++ 12 and make, the ASAP7 kit under `$PDK_ROOT`, the sign-off
+command `signoff`; .ci/run installs g++, make, perl and python3 from Debian where they are missing):
 
-    make build                 # the measurement tool and the Verilated logic, from source
+    make build                 # the measurement tool, the Verilated logic and the model kcsim, from source
 
 The main job, the whole loop on transistors at the typical corner (ss and ff run too):
 
@@ -91,6 +92,14 @@ The main job, the whole loop on transistors at the typical corner (ss and ff run
 The tests:
 
     make test
+
+It runs each suite (scripts/run-tests.sh) and closes with one line `N passed, M failed` over all of them:
+the measurement tool's tests (`make meas-test`, tests/meas), the logic bench (`make logic-test`,
+tests/logic), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's synthesis check
+(`make logic-synth`, Yosys), a build of the d_cosim library from a folder whose path has capital letters
+(`make logic-path-test`), and the model's tests (`make model-test` and `make model-noise-test`,
+tests/model). The smoke deck, the synthesis check and the path build count as one case each, passed when
+they exit 0; a suite that fails to build or prints no closing line counts as a failure.
 
 `make loop` prints `name = number` lines: `locked`, `spe_mean_ps`, `phase_mean_ps`, `phase_final_ps`,
 the power of each budget line (`power_mw`, `ring_mw`, `divider_mw`, `buffer_mw`, `pump_dac_bias_mw`,
@@ -108,8 +117,9 @@ pairing each reference edge with the nearest divider edge, phase error pe = t(di
 `locked = 1` when all three hold. `spe_mean_ps` is |mean pe| over the same window, in fractional mode.
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp` (block benches at
-CORNER=tt|ss|ff), `make logic-test`, `make meas-test`, `make cosim-smoke`, `make loop-behavioural` (the
-loop with behavioural blocks: a development aid, marked so, never signed off), `make plots`.
+CORNER=tt|ss|ff), `make model CORNER=...` (the model's block benches and fit at that corner, then kcsim's default case on it), each suite
+of `make test` by its own name, `make loop-behavioural` (the loop with behavioural blocks: a development
+aid, marked so, never signed off), `make signoff`, `make plots`, `make clean`.
 
 ## Sign-off
 
@@ -123,10 +133,13 @@ means every failure stands in signoff/pending, the one list of what is not met o
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a file: kc_pfd, kc_cp, kc_dac, kc_lf, kc_ring, kc_div, kc_cmp, kc_bias, kc_buf, and kc_analog (hierarchy) |
 | circuits/behavioural/ | ideal stand-ins with the same ports, for `make loop-behavioural` only |
-| logic/ | synthesisable SystemVerilog: kc_mash11, kc_requant, kc_logic (logic/README.md) |
-| benches/ | plain ngspice decks and their run scripts, one folder a bench |
-| meas/ | the measurement tool kcmeas (C++), tests in tests/meas |
-| tests/ | tests of the measurement code and the logic; tests/cases/ inputs written here, tests/fixtures/ from elsewhere |
+| logic/ | synthesisable SystemVerilog, one module a file, kc_logic the top (logic/README.md) |
+| model/ | the C++ model kcsim around the Verilated logic, one file a block (model/README.md) |
+| benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh |
+| meas/ | the measurement tool kcmeas (C++): its first subcommands in kcmeas.cpp, each later one in a file of its own (meas/README.md) |
+| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches |
+| mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
-| docs/ | conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes |
-| scripts/ | corner header, ngspice start-up file, plots |
+| docs/ | conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
+| scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh), plots |
+| .ci/run | CI: build, `make test`, the sign-off command on each configuration, then the pending list, wall and CPU time |
