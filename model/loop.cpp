@@ -79,7 +79,7 @@ private:
     // records
     std::vector<double> div_t_, div_e_;
     std::vector<int> div_code_;
-    double q_pump_acc_ = 0, q_dac_acc_ = 0;
+    double q_pump_acc_ = 0, q_dac_acc_ = 0, ivr_acc_ = 0, t_acc_ = 0;
     Series s_;
     long events_ = 0;
     double next_progress_ = 0;
@@ -133,6 +133,8 @@ void Sim::advance_to(double t_limit, bool& vco_hit) {
         tau = ph.reach(target, dt);
         vco_hit = true;
     }
+    ivr_acc_ += filt_.ivr_at(tau);
+    t_acc_ += tau;
     filt_.commit(tau);
     phi_ = vco_hit ? target : ph.at(tau);
     q_pump_acc_ += ip * tau;
@@ -187,7 +189,8 @@ void Sim::on_event(int e) {
         if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
             s_.q_pump.push_back(q_pump_acc_);
             s_.q_dac.push_back(q_dac_acc_);
-            q_pump_acc_ = q_dac_acc_ = 0;
+            s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
+            q_pump_acc_ = q_dac_acc_ = ivr_acc_ = t_acc_ = 0;
         }
         logic_.set_ref(false);
         sync();
@@ -365,6 +368,7 @@ Result Sim::run() {
     if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
         s_.q_pump.push_back(q_pump_acc_);
         s_.q_dac.push_back(q_dac_acc_);
+        s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
     }
 
     // pair each reference edge with the nearest divider edge within Tref/2
@@ -448,7 +452,7 @@ Figures Sim::figures(double t_end) {
     if (!cfg_.step)
         for (auto& e : s_.E) if (!std::isnan(e)) e -= emean;
     for (size_t k = k0; k < n; ++k) {
-        sv += s_.vc[k];
+        sv += s_.vc_avg[k];
         double ge = std::fabs(s_.g[k] - 1);
         sg += ge;
         gmax = std::max(gmax, ge);

@@ -52,6 +52,7 @@ struct Series {
     std::vector<double> q_pump;  // pump charge in the period; q_pump + q_dac: the charge error into the loop
     std::vector<double> q_dac;   // DAC charge in the period (negative when it sinks)
     std::vector<double> vc;      // ring control (v(lfa) + v(lfb))/2 at edge k
+    std::vector<double> vc_avg;  // ring control averaged over the period (time mean)
     std::vector<double> vd;      // v(cala) - v(calb) at edge k
     std::vector<double> g;       // the DAC's gain ratio g at that trim and vc (model/README.md)
     std::vector<int> band, trim, os, state;  // os signed (oss ? + : -)
@@ -71,7 +72,7 @@ struct Figures {
     int band = 0, trim = 0, os = 0;
     bool lock = false, cal_done = false, cal_fail = false, cfg_err = false, lol = false;
     int state = 0;
-    double vc_lock_v = 0;        // mean ring control over the last quarter
+    double vc_lock_v = 0;        // time mean of the ring control over the last quarter
     double kvco_ghz_v = 0, icp_ua = 0, bandwidth_mhz = 0, phase_margin_deg = 0;
     double pe_mean_ps = 0, pe_rms_ps = 0;  // over the last quarter (pe - E*Tvco: the loop's own phase)
     double v0_v = 0, dva_v = 0;  // step mode start

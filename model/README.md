@@ -87,7 +87,7 @@ Every equation is also written where it is coded.
   starts.
 - **Linear loop** (bandwidth_mhz, phase_margin_deg). L(s) = Icp Kvco Z(s) / (N s) e^(-s Tref/2), where
   Icp = (I_up + I_dn)/2 from the pump table and Kvco is the ring table's slope, both at the chosen band
-  and the lock voltage (the mean vc over the run's last quarter), and N is the word. Z = Zh/2, with Zh
+  and the lock voltage (the time mean of vc over the run's last quarter), and N is the word. Z = Zh/2, with Zh
   one half including its tap (each period the current lands in one half, and the ring reads the mean).
   The PFD's sampling delay is Tref/2, half a reference period. The bandwidth is where |L| = 1; the
   phase margin is 180 + arg L there. At the docs' numbers (100 uA, 6.9 GHz/V, 16.4) this gives
@@ -205,7 +205,8 @@ The vectors:
 | E | modulator error | VCO periods; in a cold start its constant is removed so that its mean over the last quarter is 0 |
 | code | DAC code | + sinks, - sources |
 | q_pump, q_dac | charge into the filter in the period | C; q_pump + q_dac is the charge error into the loop |
-| vc | ring control | V |
+| vc | ring control at edge k | V |
+| vc_avg | ring control, time mean over the period | V |
 | vd | cala - calb | V |
 | g | gain ratio (above) | |
 | band, trim, os, state | logic outputs | os signed |
