@@ -101,10 +101,12 @@ private:
     std::array<long, 64> hist_snk_{}, hist_src_{}, hist_all_snk_{}, hist_all_src_{};
     double gain(int trim, double v, bool locked_codes) const;
     double t_en_ = 0;
+    double t_cal_fail_ = -1;
 };
 
 void Sim::sync() {
     const LogicOut& o = logic_.out();
+    if (o.cal_fail && t_cal_fail_ < 0) t_cal_fail_ = t_;
     if (o.eq != filt_.eq() || o.hold != filt_.hold()) filt_.set_mode(o.eq, o.hold);
 }
 
@@ -430,6 +432,7 @@ Figures Sim::figures(double t_end) {
     f.lock = o.lock;
     f.cal_done = o.cal_done;
     f.cal_fail = o.cal_fail;
+    if (t_cal_fail_ >= 0) f.cal_fail_us = (t_cal_fail_ - t_en_) * 1e6;
     f.cfg_err = o.cfg_err;
     f.lol = o.lol;
     f.state = o.state;
@@ -522,6 +525,7 @@ void print_figures(const Figures& f, bool step, FILE* out) {
         p("os", f.os);
         p("cal_done", f.cal_done);
         p("cal_fail", f.cal_fail);
+        p("cal_fail_us", f.cal_fail_us);
         p("lock", f.lock);
         p("lol", f.lol);
         p("cfg_err", f.cfg_err);

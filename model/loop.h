@@ -66,6 +66,7 @@ struct Figures {
     double cal_error_pct = -1;   // mean |g - 1| * 100 over the last quarter of the run
     double cal_error_max_pct = -1;
     double g_final = 0;
+    double cal_fail_us = 1e9;    // from pll_en to cal_fail's rise (1e9: never)
     double cal_done_us = 1e9;    // from pll_en to cal_done's last rise (1e9: never)
     int trim_best = 0;           // the trim whose g is nearest 1 at the lock voltage (the model's truth)
     double g_best = 0;

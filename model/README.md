@@ -121,7 +121,7 @@ fit; the calibration never sees it.
   That covers at least one tracking window of 2048 periods (8.2 us) when --time-us >= 40. The tracking
   toggles between the two trims next to the balance, and the mean covers both.
 - **cal_error_max_pct**: the largest |g - 1| * 100 over the same periods.
-- **cal_done_us**: when cal_done last rose. **trim_best** and **g_best**: the trim whose g is nearest 1
+- **cal_done_us**: when cal_done last rose. **cal_fail_us**: when cal_fail rose (1e9: never). **trim_best** and **g_best**: the trim whose g is nearest 1
   at the lock voltage (the model's truth, for comparison with the trim the calibration chose).
 - Other figures: band, trim, os (signed), cal_done, cal_fail, lock, lol, cfg_err and state, all at the
   run's end. vc_lock_v, kvco_ghz_per_v, icp_ua, bandwidth_mhz and phase_margin_deg belong to the lock
@@ -218,9 +218,10 @@ the phase margin for the noise part. `run_case` never throws for a bad scenario:
 with the reason.
 
 **make calfail**: `run_case` with `dac_mismatch = 0.40` (beyond the trim's reach of 85..114%) and
-`time_us = 80` ends with cal_fail = 1 at the fixture (the trim reaches 0). The failure needs fail_n = 4
-tracking windows of 2048 periods asking below 0 after the search, so it rises about 50 us after pll_en
-with the logic's reset values. With 40 us it has not risen yet.
+`time_us = 80` ends with cal_fail = 1 (the trim reaches 0; `cal_fail_us` gives when the flag rose). The
+failure needs fail_n = 4 tracking windows of 2048 periods asking below 0 after the search. So it rises
+60.7 us after pll_en with the logic's reset values, or 53.0 us with win0_lg = 7 (the tt fit below). A
+40 us run does not show it.
 
 ## Fit keys used
 
