@@ -298,8 +298,18 @@ void test_cli() {
     std::ofstream("build/model/garbled_fit.txt") << edited("lf_c2_pf", "lf_c2_pf = five");
     rc = run_kcsim("--fit build/model/garbled_fit.txt --fcw 16.4", out, err);
     check(rc == 2 && out.empty() && err.find("'five' is not a number") != std::string::npos, "cli: garbled fit (" + err + ")");
-    rc = run_kcsim(fit + " --step --fcw 16.39999 --band 11 --cycles 40 --quiet", out, err);
+    rc = run_kcsim(fit + " --step --fcw 16.39999 --band 11 --cycles 31 --quiet --series build/model/test_step.csv", out, err);
     check(rc == 0 && out.find("bandwidth_mhz = ") != std::string::npos, "cli: step mode runs and prints figures");
+    {
+        std::istringstream in(slurp("build/model/test_step.csv"));
+        std::string line, head;
+        std::getline(in, head);
+        int rows = 0;
+        std::string row3;
+        while (std::getline(in, line)) { if (rows == 3) row3 = line; ++rows; }
+        check(head == "k,t_ref_ns,pe_ps,E,vc_v" && rows == 31, "cli: step series header and --cycles rows (" + head + ", " + std::to_string(rows) + ")");
+        check(row3.rfind("3,", 0) == 0 && row3.find(",0.00000000,") != std::string::npos, "cli: step series row 3 is R3 with E = 0");
+    }
 }
 
 void test_loop() {
