@@ -2,7 +2,8 @@
 //
 // Equations (kc_cmp's ports: q = 1 when v(inp) > v(inn) plus the trim; inp = cala, inn = calb):
 //   sampled at the reference's falling edge t_s:  vd = v(cala) - v(calb)
-//   trim offset  v_os = (oss ? +1 : -1) * os * cmp_os_lsb_mv      (raising os with oss = 1: q = 1 more likely)
+//   trim offset  v_os = (oss ? +1 : -1) * os * cmp_os_lsb_mv      (raising os with oss = 1: q = 1 more likely;
+//                a negative cmp_os_lsb_mv, a trim measured acting the other way, is taken as it is)
 //   q = [ polarity * (vd + v_off + v_os + n) > 0 ]   polarity = cmp_polarity (+1 as built),
 //       v_off = cmp_offset_mv (the fit's offset at trim 0, or --cmp-offset-mv), n ~ N(0, cmp_noise_mv) from a
 //       seeded generator (one draw a decision)

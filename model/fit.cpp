@@ -137,7 +137,8 @@ Fit parse_fit(std::istream& in, const std::string& name) {
     f.cmp_polarity = sc("cmp_polarity");
     if (f.cmp_polarity != 1 && f.cmp_polarity != -1)
         throw FitError("fit " + name + ": key 'cmp_polarity' must be +1 or -1");
-    f.cmp_os_lsb_mv = positive("cmp_os_lsb_mv", sc("cmp_os_lsb_mv"));
+    f.cmp_os_lsb_mv = sc("cmp_os_lsb_mv");  // signed: a trim that acts the wrong way is a measured fact
+    if (f.cmp_os_lsb_mv == 0) throw FitError("fit " + name + ": key 'cmp_os_lsb_mv' must not be 0");
     f.cmp_delay_ps = sc("cmp_delay_ps");
     f.cmp_noise_mv = sc("cmp_noise_mv");
     if (f.cmp_delay_ps < 0 || f.cmp_noise_mv < 0)

@@ -83,6 +83,8 @@ void test_fit_reader() {
     check(err.find("key 'vmid_v' given twice") != std::string::npos, "fit: duplicate key (" + err + ")");
     err = fit_error(edited("lf_rz_ohm", "lf_rz_ohm ="));
     check(err.find("key 'lf_rz_ohm' has no value") != std::string::npos, "fit: empty value (" + err + ")");
+    err = fit_error(edited("cmp_os_lsb_mv", "cmp_os_lsb_mv = 0"));
+    check(err == "fit T: key 'cmp_os_lsb_mv' must not be 0", "fit: zero offset LSB refused (" + err + ")");
     err = fit_error(edited("cmp_polarity", "cmp_polarity = 0"));
     check(err == "fit T: key 'cmp_polarity' must be +1 or -1", "fit: polarity checked (" + err + ")");
     try { kc::read_fit(cases + "/no_such_fit.txt"); check(false, "fit: missing file throws"); }

@@ -234,7 +234,7 @@ vdd_v, rspread, cspread (read and checked, not used by the equations: the spread
 filter's values); ring_vc_v, ring_f_ghz_b0..b15; cp_vc_v, cp_iup_ua, cp_idn_ua; pfd_reset_ps,
 pfd_offset_ps; dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_code_src_fc (64), dac_code_snk_fc (64),
 dac_trim_ratio (32), dac_pulse_ps (optional: 487.8 ps, 2 VCO periods at 4.1 GHz, if absent);
-cmp_offset_mv, cmp_polarity (+1 or -1), cmp_os_lsb_mv, cmp_delay_ps, cmp_noise_mv; lf_rz_ohm, lf_c1_pf,
+cmp_offset_mv, cmp_polarity (+1 or -1), cmp_os_lsb_mv (signed, not 0), cmp_delay_ps, cmp_noise_mv; lf_rz_ohm, lf_c1_pf,
 lf_c2_pf, lf_rc_ohm, lf_cc_pf, lf_eq_ohm, lf_hold_ohm, vmid_v; div_delay_ps. Any other key is kept and
 can be read by name (the noise keys).
 
@@ -322,6 +322,11 @@ What the runs show:
   This is harmless in the runs above. For a clean dump Req C1h / 2 must stay below 16 periods / 5, that
   is Req <= 300 Ohm with C1h = 85 pF (the circuit's switch decides), or dump_lg = 5 (32 periods; the
   run gave 12.1 us worst lock time and the same residual).
+- **A trim that acts the wrong way** (cmp_os_lsb_mv measured negative, as a circuit fault in the
+  offset trim's sign would give) moves the model's rows: the offset trim runs to its end (os = +-31).
+  At 5% mismatch the run then ends with lock_time_us = 1e9 and cal_error_pct 2.7% at 0 mV offset, or
+  12.9% at 2 mV (mixed tt fit below). The fit reader takes the LSB's sign as measured, so such a fault
+  shows as a row, not a read error.
 - **cal_fail.** At 40% mismatch the trim reaches 0 within the search and cal_fail rises after four
   tracking windows, about 50 us after pll_en. The flag works, but slowly. The logic could count the
   search's last windows too, or fail_n could be 2; for `make calfail`, run 80 us.
