@@ -223,6 +223,35 @@ failure needs fail_n = 4 tracking windows of 2048 periods asking below 0 after t
 60.7 us after pll_en with the logic's reset values, or 53.0 us with win0_lg = 7 (the tt fit below). A
 40 us run does not show it.
 
+## Figures at the fits (cold start, 5% DAC mismatch, calibration on, 40 us, the logic's reset values)
+
+"mixed tt" is a development fit: the tt pieces that the fit benches had written (ring, pump, DAC codes,
+PFD, divider, filter and switches: `make model CORNER=tt`, partial run) plus the hand-written fixture for
+every key still missing (DAC voltage and trim tables, comparator, noise). It is not a bench fit and is
+not committed. "fixture" is tests/cases/model/fit_example.txt.
+
+| word | fit | lock_time_us | cal_error_pct | band | trim | cal_done | lock | vc_lock_v | Kvco GHz/V | bandwidth_mhz | phase_margin_deg |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 12.8 | mixed tt | 7.04 | 0.47 | 8 | 11 | 1 | 1 | 0.3472 | 5.75 | 5.08 | 59.2 |
+| 16.4 | mixed tt | 7.01 | 0.47 | 11 | 11 | 1 | 1 | 0.3514 | 6.97 | 4.83 | 59.4 |
+| 19.2 | mixed tt | 7.13 | 0.48 | 12 | 11 | 1 | 1 | 0.3792 | 8.20 | 4.85 | 59.3 |
+| 12.8 | fixture | 7.07 | 0.49 | 9 | 11 | 1 | 1 | 0.3049 | 5.83 | 5.14 | 59.2 |
+| 16.4 | fixture | 7.01 | 0.48 | 11 | 11 | 1 | 1 | 0.3500 | 6.90 | 4.79 | 59.4 |
+| 19.2 | fixture | 7.05 | 0.48 | 13 | 11 | 1 | 1 | 0.3281 | 8.39 | 4.95 | 59.3 |
+
+The same runs take 0.06 to 0.4 s of wall time each on one core (20 us: 0.07 s; 140 us with the series:
+0.95 s).
+
+- At 16.4 the mixed tt fit's ring gives 4.0999985 GHz in band 11 at 0.351406 V. The transistor loop
+  bench's preset found 0.35109 V for the same frequency, and the fit's ring is 536 ppm slow there. So
+  the ring of the fit bench and the ring of the loop bench differ by about 0.05% in frequency: their
+  loads or conditions are not the same.
+- `model/calruns.sh build/model/fit_tt_mixed.txt 40` gives the same picture as the fixture.
+  - Reset values: lock_time_us at most 19.4 (11.2 at -5 mV), cal_error_pct 0.50 to 1.19, largest
+    1.59%.
+  - win0_lg = 7: 11.7 us, 0.59 to 0.92%, largest 1.28%, except at +5 mV beyond the fixture's trim
+    range (1e9 in some runs).
+
 ## Fit keys used
 
 The fit file holds `name = value` lines, with arrays as space-separated numbers. `#` starts a comment,
