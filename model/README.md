@@ -360,9 +360,33 @@ What the runs show:
   tracking windows, about 50 us after pll_en. The flag works, but slowly. The logic could count the
   search's last windows too, or fail_n could be 2; for `make calfail`, run 80 us.
 
+**Rerun with the measured tt comparator.** A second mixed tt fit carries the comparator of the fit
+benches' tt run: offset LSB 0.119 mV (range 31 LSB = 3.7 mV), 0.378 mV rms noise, 54 ps delay, 0.05 mV
+offset without mismatch. `model/calruns.sh` on it, worst over mismatch and seed:
+
+| setting | 0, +-0.5, +-2 mV | +-5 mV (beyond the 3.7 mV range) |
+|---|---|---|
+| reset values | lock_time 19.4 us, cal_error 0.67%, largest 1.28% | 1e9: 4.2 to 5.1% off |
+| win0_lg 7 | 11.7 us, except one run at -0.5 mV: 28.3 us; 0.59 to 0.92%, largest 1.28% | 1e9: 8.4 to 9.2% off |
+| win0_lg 7, comparator noise 0.1 mV (a stand-in for a vote over many evaluations, below) | 11.7 us; 0.92%, largest 1.28% | 1e9 |
+
+The run at 28.3 us (10% mismatch, seed 3) went wrong in its second window. At trim 8 the error was
++2.3%: 0.56 mV of signal in 256 periods against 0.38 mV rms, and the majority of three evaluations
+moved the trim up. After that the search can end no nearer than two steps, and tracking needs one
+2048-period window a step. The rule: after a wrong decision at an error of e steps, the remaining
+steps (s/2 + ... + 1 = s - 1) leave at least e + 1 steps. So every search window must decide e = 1 step
+(0.92%: 0.87 uV x M of signal) reliably. With maj3 and 0.38 mV that needs M of about 700 periods. The
+short windows are safe only if the decision's noise is smaller.
+
 Recommended register values, for the logic's reset values (the logic's owner decides):
+- **The decision** (a logic change, the logic owner's call). At a window's end the differential
+  voltage has ramped for M periods, so the comparator's evaluations over the window's last quarter all
+  see at least three quarters of the final signal, each with its own noise. A vote over those M/4
+  evaluations (an up/down counter) instead of the majority of three cuts the decision's noise by about
+  sqrt(M/4): 8x at M = 256. The noise-0.1 mV row above stands in for that.
 - register 6: win0_lg = 7, with wint_lg = 11, fail_n = 4, os_refresh = 0 and maj3 = 1 as now (word
-  9399). This holds provided the comparator's offset-trim range covers its offset with margin; if it
+  9399). This setting is safe with such a vote. With maj3 and 0.38 mV of noise it is faster (11.7 us
+  worst) but one run in 15 at 0.5 mV took 28.3 us; the reset values (19.4 us worst) had none. This holds provided the comparator's offset-trim range covers its offset with margin; if it
   does not, keep win0_lg = 8 and give up the lock-time margin (19.4 us against 20);
 - every other register as reset.
 - The lock-time figure these give is 11.7 us worst on the fixture. It must be rerun on each corner's
