@@ -252,6 +252,25 @@ The same runs take 0.06 to 0.4 s of wall time each on one core (20 us: 0.07 s; 1
   - win0_lg = 7: 11.7 us, 0.59 to 0.92%, largest 1.28%, except at +5 mV beyond the fixture's trim
     range (1e9 in some runs).
 
+## Lock at ss (repair 3), the model's side: an estimate
+
+This is an estimate, not a bench fit. The ring comes from the oscillator bench at ss, quick set (0.20 and
+0.50 V only, so the curve is a straight line between them). The filter is the mixed tt fit's, scaled by
+the ss spread of 1.2. The pump, DAC and comparator keep their tt values. On this fit, step mode (the loop
+bench's clean start, 20 ps at R3, 43 reference edges) gives:
+
+| fit, band | V0 | Kvco GHz/V | bandwidth | phase margin | five-cycle means of pe - E Tvco from R3 (ps) | drift over the last 20 |
+|---|---|---|---|---|---|---|
+| ss estimate, 14 | 0.380 V | 4.29 | 3.55 MHz | 60.3 deg | 18.7, 12.8, 7.4, 3.5, 1.0, -0.2, -0.7, -0.6 | -1.0 ps |
+| ss estimate, 13 / 15 | 0.533 / 0.231 V | 3.80 / 4.79 | 3.14 / 3.90 MHz | 60.4 / 59.9 deg | | |
+| mixed tt, 11 | 0.3514 V | 6.97 | 4.83 MHz | 59.4 deg | 17.7, 9.4, 3.6, 0.3, -1.3, -1.5, -1.2, -0.5 | +0.5 ps |
+
+From a clean start, the loop at the ss band settles well inside the 5 ps drift criterion, even with a
+bandwidth 27% lower than at tt (Kvco 4.3 against 7.0 GHz/V, partly made up by the 1.2x resistance). The
+RC1 tail is 184 ns at ss against 127 ns at tt. So the ss transistor run's 5.6 ps drift comes from where
+it started (charge left on C2h by the unclean start, repair 4), not from the bandwidth. The ss static
+offset (-12.7 ps in the transistor run) needs the ss pump table, which this estimate does not have.
+
 ## Fit keys used
 
 The fit file holds `name = value` lines, with arrays as space-separated numbers. `#` starts a comment,
