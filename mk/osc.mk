@@ -4,6 +4,7 @@
 #   make osc-full CORNER=tt|ss|ff   five control voltages (tuning curves) and Kvco per band at the window's
 #                                   centre; build/osc/CORNER-full/
 #   make plot-tuning CORNER=tt      docs/plots/tuning_CORNER.png from build/osc/CORNER-full (gnuplot)
+#   make ring-noise CORNER=tt       the ring's phase-noise estimate (benches/model/ring_noise.sh)
 # Each run writes tuning.csv (band,vc,f_ghz), the decks, logs and waves of its transients, and prints the
 # figures as "name = value" lines.
 CORNER ?= tt
@@ -18,3 +19,9 @@ osc-full: meas spiceinit
 
 plot-tuning:
 	bash scripts/plot_tuning.sh build/osc/$(CORNER)-full
+
+# The ring's phase-noise estimate for the model (benches/model/ring_noise.sh), by hand at one corner, in
+# build/model/ring_noise/CORNER: the lock point's band at 0.35 V; prints the fit-file lines.
+.PHONY: ring-noise
+ring-noise: meas spiceinit
+	bash benches/model/ring_noise.sh $(CORNER)

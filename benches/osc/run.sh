@@ -60,9 +60,6 @@ else
   done
 fi
 
-# the maximum step: 50 points a cycle or more at each corner's fastest point (band 15 at 0.50 V: 7.6, 5.4 and
-# 10.4 GHz at tt, ss and ff); table.sh checks it on the written time axis and reruns a sweep that falls short
-case $corner in ss) export OSC_TMAX_PS=${OSC_TMAX_PS:-3} ;; ff) export OSC_TMAX_PS=${OSC_TMAX_PS:-1.8} ;; esac
 # shellcheck disable=SC2086
 bash "$root/benches/osc/table.sh" "$dir" "$header" "$netlist" "$dir/tuning.csv" $vcs || fail "the band sweep failed"
 "$kcmeas" bands --table "$dir/tuning.csv" --vlo "$OSC_VLO" --vhi "$OSC_VHI" > bands.fig || fail "kcmeas bands failed"

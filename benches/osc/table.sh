@@ -24,8 +24,8 @@
 # transient (ngspice `stop when`) once band 15 has had its slot again. kcmeas sweep then measures each band
 # on its last slot: OSC_SETTLE periods dropped after the change, OSC_CYCLES periods counted (window.sh).
 # The transient's time limit is only a cap (a ring slower than 0.5 GHz would reach it, and the run fails).
-# Maximum step OSC_TMAX_PS (window.sh; the oscillator bench sets it per corner); a sweep whose fastest band
-# got fewer than OSC_MIN_POINTS (50) points a cycle is run once more with the step scaled to give 55.
+# The maximum step is set per transient from a probe of band 15 (its start-up slot alone): 55 points a cycle
+# at the transient's fastest band, checked (50 at least) on the written time axis (run_one below).
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 . "$root/benches/osc/window.sh"
@@ -71,8 +71,9 @@ fi
 cap_ns=$(( 17 * OSC_SLOT * 2 ))
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
-deck() {  # deck VC TMAX_PS -> sweep_VC.sp
-  local vc=$1 tmax=$2
+deck() {  # deck VC TMAX_PS STOP -> the deck on stdout; STOP: done (the sweep) or wrap1 (the probe: band 15's
+          # start-up slot only)
+  local vc=$1 tmax=$2 stop=$3
   cat <<END
 * kiloclock-fracn oscillator band sweep at vca = vcb = $vc V (benches/osc/table.sh)
 .include $header
@@ -102,7 +103,8 @@ At2 d_hi d_n1    null null d_q2 d_n2 osc_tff
 At3 d_hi d_n2    null null d_q3 d_n3 osc_tff
 At4 d_hi d_n3    null null d_q4 d_n4 osc_tff0
 At5 d_hi d_n4    null null d_q5 d_n5 osc_tff0
-Adac [d_q0 d_q1 d_q2 d_q3 d_q5] [b0 b1 b2 b3 done] osc_dac
+Adac [d_q0 d_q1 d_q2 d_q3 d_q4 d_q5] [b0 b1 b2 b3 wrap1 done] osc_dac
+Rwrap1 wrap1 0 1meg
 Rdone done 0 1meg
 .model osc_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model osc_div d_fdiv(div_factor=$OSC_SLOT high_cycles=1 i_count=1 rise_delay=1p fall_delay=1p)
@@ -117,30 +119,45 @@ Rdone done 0 1meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-stop when v(done) > $half
+stop when v($stop) > $half
 tran 1p ${cap_ns}n 0 ${tmax}p
-wrdata $dir/sweep_$vc.txt v(out) v(b0) v(b1) v(b2) v(b3) v(done)
+wrdata $dir/$([ "$stop" = done ] && echo sweep || echo probe)_$vc.txt v(out) v(b0) v(b1) v(b2) v(b3) v(done)
 .endc
 .end
 END
 }
 
-run_one() {  # run_one VC: the transient and its table rows (sweep_VC.csv); a run with fewer than
-            # OSC_MIN_POINTS points a cycle at its fastest band is run once more with a step scaled to 55
-  local vc=$1 log=$dir/sweep_$1.log tmax=$OSC_TMAX_PS try pts
+ngrun() {  # ngrun NAME: ngspice on NAME.sp in DIR; fails on any error and on a run that missed its stop
+  local log=$dir/$1.log
+  if ! (cd "$dir" && ngspice -b "$1.sp" > "$log" 2>&1); then
+    echo "osc table: ngspice failed on $dir/$1.sp (see $log)" >&2; return 1
+  fi
+  if grep -Eiq 'aborted|timestep too small|^error|unknown model type|unable to find definition' "$log"; then
+    echo "osc table: ngspice failed on $dir/$1.sp (see $log)" >&2; return 1
+  fi
+  if ! grep -q 'condition met: stop' "$log"; then
+    echo "osc table: $dir/$1.sp reached its cap of $cap_ns ns before its last slot (see $log)" >&2; return 1
+  fi
+}
+
+run_one() {  # run_one VC: the transient and its table rows (sweep_VC.csv)
+  # The step: band 15 is the sweep's fastest band, so a probe (the same deck stopped after the start-up
+  # slot, at OSC_TMAX_PS) measures it first (8 periods after 4), and the sweep runs at the step that gives
+  # band 15 OSC_STEP_POINTS (55) points a cycle (never above 4 x OSC_TMAX_PS). A sweep whose counted windows
+  # still got fewer than OSC_MIN_POINTS (50) runs once more with the step scaled to give 55.
+  local vc=$1 tmax try pts f15
+  deck "$vc" "$OSC_TMAX_PS" wrap1 > "$dir/probe_$vc.sp"
+  ngrun "probe_$vc" || return 1
+  # (OSC_PROBE_SKIP / OSC_PROBE_CYCLES from the environment: the model's fit runs slots shorter than 13 periods)
+  "$kcmeas" freq --wave "$dir/probe_$vc.txt" --sig 'v(out)' --vth "$half" --skip "${OSC_PROBE_SKIP:-4}" \
+    --cycles "${OSC_PROBE_CYCLES:-8}" > "$dir/probe_$vc.fig" \
+    || { echo "osc table: kcmeas freq failed on the probe $dir/probe_$vc.txt" >&2; return 1; }
+  f15=$(sed -n 's/^freq_ghz = //p' "$dir/probe_$vc.fig")
+  tmax=$(awk -v f="$f15" -v n="$OSC_STEP_POINTS" -v c="$OSC_TMAX_PS" 'BEGIN { t = 1000 / (f * n); if (t > 4 * c) t = 4 * c; printf "%.3f", t }')
   for try in 1 2; do
-    deck "$vc" "$tmax" > "$dir/sweep_$vc.sp"
+    deck "$vc" "$tmax" done > "$dir/sweep_$vc.sp"
     rm -f "$dir/sweep_$vc.txt" "$dir/sweep_$vc.csv"
-    if ! (cd "$dir" && ngspice -b "sweep_$vc.sp" > "$log" 2>&1); then
-      echo "osc table: ngspice failed on $dir/sweep_$vc.sp (see $log)" >&2; return 1
-    fi
-    if grep -Eiq 'aborted|timestep too small|^error|unknown model type|unable to find definition' "$log"; then
-      echo "osc table: ngspice failed on $dir/sweep_$vc.sp (see $log)" >&2; return 1
-    fi
-    if ! grep -q 'condition met: stop' "$log"; then
-      echo "osc table: the sweep at $vc V reached its cap of $cap_ns ns before band 15's last slot (see $log)" >&2
-      return 1
-    fi
+    ngrun "sweep_$vc" || return 1
     "$kcmeas" sweep --wave "$dir/sweep_$vc.txt" --sig 'v(out)' --bits 'v(b0),v(b1),v(b2),v(b3)' \
       --vth "$half" --vc "$vc" --settle "$OSC_SETTLE" --cycles "$OSC_CYCLES" \
       --table "$dir/sweep_$vc.csv" > "$dir/sweep_$vc.fig" \

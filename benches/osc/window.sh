@@ -18,7 +18,8 @@ OSC_VMID=0.35
 OSC_SLOT=${OSC_SLOT:-13}
 OSC_SETTLE=${OSC_SETTLE:-3}
 OSC_CYCLES=${OSC_CYCLES:-8}
-# Maximum time step (ps): at least 50 points a cycle at the fastest point of a sweep (checked after each run
-# from the written time axis by kcmeas sweep --min-points).
-OSC_TMAX_PS=2
+# Time step: each sweep's maximum step gives its fastest band (band 15) OSC_STEP_POINTS points a cycle, from a
+# probe of band 15 run at OSC_TMAX_PS (ps); at least OSC_MIN_POINTS are checked on the written time axis.
+OSC_TMAX_PS=${OSC_TMAX_PS:-2}
+OSC_STEP_POINTS=${OSC_STEP_POINTS:-55}
 OSC_MIN_POINTS=50

@@ -1,21 +1,75 @@
-# benches/osc: ring VCO + output buffer tuning bench
+# benches/osc: the oscillator bench (ring, its real loads, every band)
 
-`sh benches/osc/run.sh CORNER [full|quick]` (or `make osc CORNER=tt|ss|ff`), outputs in build/osc/CORNER/.
+    make osc CORNER=tt|ss|ff        the sign-off figures: every band at the control window's two ends
+    make osc-full CORNER=tt|ss|ff   five control voltages: the tuning curves and Kvco per band
+    make plot-tuning CORNER=tt      docs/plots/tuning_tt.png from the full run (scripts/plot_tuning.sh)
 
-- osc_body.sp: kc_ring with kc_buf on op/on (out loaded 10 fF + 0.15 fF), a divider input stand-in
-  (one 2/2-fin l=20n inverter on each of op and on, 0.3 fF each), port wire loads on op/on, vca/vcb DC,
-  band bits DC. Ring, buffer and stand-in on separate supply sources (vdd_ring, vdd_buf, vdd_div).
-  Start-up kick `.ic v(op)=vdd v(on)=0` with uic (IC=inner puts it on p1/n1, IC=none removes it).
-  Trap, 1 ps maximum step. Frequency from 10 op rising crossings of vdd/2 after 5 cycles of settling;
-  ring and buffer power and buffer duty cycle over the same 10 cycles (all ngspice meas/let).
-- run.sh: writes header.sp (models, .temp, vdd, rspread, cspread, wirescale) and .spiceinit, one deck
-  and one ngspice run a point (a point whose measure fails is rerun once 2.5x longer; logs are checked
-  for error/aborted/timestep too small). full = 16 bands x {0.20 0.275 0.35 0.425 0.50} V; quick = bands
-  0 and 15 at 0.20/0.50 V. Both then find the bands nearest 4.1 and 4.8 GHz at 0.35 V (bisection) and
-  run the split-input points (vca, vcb) = (0.30, 0.40) and (0.40, 0.30) in the 4.1 GHz band.
-  `run.sh CORNER point BAND VCA VCB` runs one point.
-- tuning.csv (band,vc,f_ghz) is a reformatting of the printed per-point frequencies; fmin_ghz, fmax_ghz,
-  overlap_min_pct come from `build/meas/kcmeas bands --table tuning.csv` (full mode; in quick mode kcmeas
-  refuses the partial table). bands_summary.sh is an interim ngspice control deck that prints Kvco per
-  band at 0.35 V (central difference 0.275/0.425 V; kcmeas bands has no Kvco yet) and re-derives the band
-  figures as a cross-check (prefix "bands.").
+Run by the sign-off command as the command bench `osc` (`bash benches/osc/run.sh`, cell = kc_ring, kc_buf,
+kc_div), once per corner: the corner from SIGNOFF_CORNER, models, temperature, vdd, rspread and cspread from
+$SIGNOFF_HEADER, the leaf subcircuits from $SIGNOFF_NETLIST, run folder $SIGNOFF_DIR. By hand it writes the
+same header with scripts/header.sh and collects circuits/kc_ring.sp, kc_buf.sp and kc_div.sp into
+build/osc/CORNER/ (build/osc/CORNER-full/ in full mode), as benches/loop/run.sh does. Any ngspice failure
+(exit status, "aborted", "timestep too small", an error line, a missing model), a sweep that does not finish,
+or a failed measurement stops it with a non-zero exit status and a message.
+
+## Files
+
+- window.sh: the design constants, written once and sourced by every user (this bench, table.sh, the plot
+  script, the model's fit bench). The control window is **0.20 to 0.50 V**: the loop filter's range in
+  which the charge pump stays in compliance (the pump's header in circuits/kc_cp.sp; docs/loop.md). The full
+  mode's points 0.20, 0.275, 0.35, 0.425, 0.50 V; Kvco at the centre, 0.35 V. The sweep's counts.
+- table.sh: `table.sh DIR HEADER NETLIST OUT.csv VC...` writes the ring's table band,vc,f_ghz at the given
+  control voltages, in DIR. The model's fit bench calls it in its own run folder (benches share this code,
+  never its results).
+- div_front.sh: `div_front.sh NETLIST` prints kc_div_front, the input stage of the netlist's own kc_div.
+- run.sh: the bench: table.sh at the mode's control voltages, then `kcmeas bands` (and `kcmeas kvco`).
+
+## The loads (review item 5)
+
+The ring (kc_ring, split inputs tied, vca = vcb = vc) drives on op/on:
+- kc_buf, its output loaded with 10 fF plus one wire load (0.15 fF x wirescale x cspread);
+- kc_div's real input stage, extracted from the netlist's kc_div by div_front.sh: every element with a
+  terminal on ckp or ckn, then every element on the nets they drive, and the capacitors whose terminals are
+  all on kept nets or rails. From today's kc_div that is the 3+3-fin inverter on ckp (and its 8-fin second
+  inverter), the 3+3-fin dummy inverter on ckn, and the wire loads of ckpb, ck and cknb: the old stand-in
+  (2+2 fins, 0.3 fF) was lighter. The divider's counter behind ck (24 two-fin gates) is left out: with the
+  whole kc_div (m = 16, a supply of its own) the ring ran at 4.091867 GHz against 4.091891 GHz with the input
+  stage alone (tt, band 11, 0.35 V, 16 periods after 6, 2 ps step: 6 ppm), and the whole divider costs three
+  times the CPU (7.7 against 2.6 ms a time step). `OSC_DIV=full bash benches/osc/table.sh ...` instantiates
+  the whole kc_div for that check.
+- wire loads 0.15 fF x wirescale x cspread on op and on (the parent level's, as in kc_analog).
+Supplies: ring, buffer and divider stage each on their own source (vdd from the header).
+
+## The measurement
+
+One transient per control voltage; the band code steps inside it. The band pins are driven by a bench
+stimulus, a counter on the buffer's output: an adc_bridge, an XSPICE divide-by-13 and four toggle flip-flops
+(b0 the LSB, each clocked by the previous bit's complement), a dac_bridge with 20 ps edges. So each band
+holds for exactly 13 output periods, counted, whatever its frequency (PWL sources would need the
+frequencies in advance). The counter starts at band 15 (the ring's start-up slot, the cheapest one), then
+steps 0, 1, ..., 15; a sixth flip-flop marks the second wrap and stops the transient (`stop when`), so the
+run's length is set by the count too. The transient's time limit (17 slots at 0.5 GHz) is only a cap.
+
+kcmeas sweep reads the band code at each rising edge of the buffer's output and measures each band on its
+last slot: the first **3** periods after the change are dropped (settling), the next **8** are counted, by
+count, never by time: f = 8 / (t(edge 11) - t(edge 3)). It also reports `settle_ppm_max` (the largest
+difference between the mean periods of the counted window's two halves: how far from settled) and
+`points_per_cycle_min` (the smallest ratio of period to the largest time step in a counted window).
+
+Integration: trap, maximum step 2 ps at tt, 3 ps at ss, 1.8 ps at ff: at least 50 points a cycle at each
+corner's fastest point (band 15 at 0.50 V), checked on the written time axis; a sweep that falls short runs
+once more with the step scaled to give 55. A 2 ps step against 1 ps moved band 11's frequency by -254 ppm at
+tt (about 80 points a cycle); the band figures are percent-level.
+
+Figures (`kcmeas bands --table tuning.csv --vlo 0.20 --vhi 0.50`): `fmin_ghz` (band 0 at the window's low
+end), `fmax_ghz` (band 15 at its high end), `overlap_min_pct` = min over k of (fmax(k) - fmin(k+1)) /
+fmin(k+1) x 100 with fmin/fmax over the window (negative for a gap), `worst_pair`, `monotonic`, `bands`. In
+full mode also `kvco_ghz_per_v_bK` per band at 0.35 V (`kcmeas kvco`: the slope between the nearest control
+voltages below and above, 0.275 and 0.425 V; both inputs together, so one half input has half of it) and its
+min and max. Then `settle_ppm_max` and `points_per_cycle_min`, the worst over the transients, and the CPU
+time of the bench and its children (bash `times`, on stderr).
+
+## Results
+
+See the table in docs/loop.md's oscillator section, or run the bench; the runs that made the committed
+figures are named with them in the issue's report and in the tuning plots' titles.
