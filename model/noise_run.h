@@ -32,8 +32,8 @@ std::size_t first_settled(const Series& s, bool need_cal);
 // ideal_cal: q_dac[k] / g[k] in place of q_dac[k].
 PeriodSeries period_series(const Series& s, std::size_t first, std::size_t n, double tvco_s, bool ideal_cal = false);
 
-// A fit (or noise-key file) whose comment lines say "# fixture ..." or "FOR TESTS ONLY" holds made-up values:
-// every noise figure from it says so.
+// A fit (or noise-key file) with a comment line that names a fixture or says "for tests only" (any case) holds
+// made-up values, in part or whole: every noise figure from it says so.
 bool fit_is_fixture(const std::string& path);
 
 struct NoiseRunResult {

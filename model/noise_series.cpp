@@ -1,5 +1,6 @@
 // model/noise_series.cpp: the model's per-period sequences as the noise code's (noise_run.h): the settled
 // periods, their sequences, and the fixture mark. No run here, so the noise tests link it without the logic.
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <stdexcept>
@@ -44,8 +45,8 @@ bool fit_is_fixture(const std::string& path) {
     const auto b = line.find_first_not_of(" \t");
     if (b == std::string::npos || line[b] != '#') continue;
     std::string c = line.substr(b + 1);
-    c.erase(0, c.find_first_not_of(" \t"));
-    if (c.rfind("fixture", 0) == 0 || c.find("FOR TESTS ONLY") != std::string::npos) return true;
+    for (char& ch : c) ch = static_cast<char>(std::tolower(static_cast<unsigned char>(ch)));
+    if (c.find("fixture") != std::string::npos || c.find("for tests only") != std::string::npos) return true;
   }
   return false;
 }

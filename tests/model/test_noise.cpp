@@ -527,6 +527,11 @@ void test_series() {
     o << "# corner tt\n# from benches/model at tt\nvdd_v = 0.7\n";
   }
   check(!fit_is_fixture(f), "a bench's fit is not a fixture");
+  {
+    std::ofstream o(f);
+    o << "# MIXED fit: measured pieces plus the hand-written Fixture for the rest\n# corner tt\nvdd_v = 0.7\n";
+  }
+  check(fit_is_fixture(f), "a fit partly from a fixture is a fixture");
   std::remove(f.c_str());
 }
 
