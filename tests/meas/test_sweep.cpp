@@ -18,7 +18,8 @@ const int kSlot = 13;
 double period_of(int b) { return 1e-9 / (1.5 + 0.25 * b); }
 
 // A slot sequence: start slot `first`, then bands 0..15, each kSlot edges. The first `slow` periods after a
-// change are 3% longer (a settling ring). The code changes 25 ps after the slot's last edge.
+// change are 3% longer (a settling ring), and the start slot is 5% slow. The code changes 25 ps after the
+// slot's last edge.
 struct Sweep {
   std::vector<double> edges, change_t;
   std::vector<int> change_code;
@@ -39,7 +40,8 @@ Sweep make_sweep(int first, int slow, const std::vector<int>& skip_bands = {}, i
     const int n = b == short_band && i > 0 ? 9 : kSlot;
     for (int k = 0; k < n; ++k) {
       s.edges.push_back(t);
-      t += period_of(b) * (k < slow ? 1.03 : 1.0);
+      // the start slot runs 5% slow throughout (a ring starting up): only the band's last slot may count
+      t += period_of(b) * (k < slow ? 1.03 : 1.0) * (i == 0 ? 1.05 : 1.0);
     }
     if (i + 1 < order.size()) {
       s.change_t.push_back(s.edges.back() + 25e-12);
