@@ -31,11 +31,6 @@ void need_finite(double v, const std::string& what) {
   if (!std::isfinite(v)) fail(what + " is not finite");
 }
 
-double mean_abs(const std::vector<double>& v) {
-  double s = 0;
-  for (double x : v) s += std::fabs(x);
-  return v.empty() ? 0 : s / static_cast<double>(v.size());
-}
 }  // namespace
 
 // ---- fit file ----------------------------------------------------------------------------------------------
@@ -277,14 +272,19 @@ double s_current(const LoopGain& g, double si_a2_hz, double f_hz) {
   return k * k * si_a2_hz * std::norm(lowpass(g, f_hz));
 }
 
-double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_abs_pe_s, double fref_hz, double f_hz) {
-  // both legs on for the reset overlap, one leg for |pe|: duty (2 tr + mean|pe|) fref
-  return nf.cp_in_a2_hz * (1 + nf.cp_flicker_corner_hz / f_hz) * (2 * p.t_reset_s + mean_abs_pe_s) * fref_hz;
+double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_late_s, double mean_early_s, double fref_hz,
+               double f_hz) {
+  // duties of the two legs: both on over the reset overlap, one of them over |pe|
+  const double du = (p.t_reset_s + mean_late_s) * fref_hz, dd = (p.t_reset_s + mean_early_s) * fref_hz;
+  // white noise passes with d, noise slow against fref with d^2 (the gate's mean)
+  return nf.cp_in_a2_hz * ((du + dd) + (du * du + dd * dd) * nf.cp_flicker_corner_hz / f_hz);
 }
 
-double dac_si(const NoiseFit& nf, double mean_abs_code, double code_fs, double tvco_s, double fref_hz, double f_hz) {
-  // on 2 Tvco a period, the noise in proportion to the cells on: |code| / code_fs of full scale
-  return nf.dac_in_a2_hz * (1 + nf.dac_flicker_corner_hz / f_hz) * 2 * tvco_s * fref_hz * mean_abs_code / code_fs;
+double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double tvco_s,
+              double fref_hz, double f_hz) {
+  // on 2 Tvco a period, in proportion to the cells on; each side's flicker with its duty squared
+  const double on = 2 * tvco_s * fref_hz / code_fs, dk = on * mean_sink_code, ds = on * mean_source_code;
+  return nf.dac_in_a2_hz * ((dk + ds) + (dk * dk + ds * ds) * nf.dac_flicker_corner_hz / f_hz);
 }
 
 // ---- integrals ---------------------------------------------------------------------------------------------
@@ -433,12 +433,22 @@ Budget noise_budget(const NoiseInputs& in) {
 
   // analytic sources on a fine log grid (400 points a decade), integrated as piecewise power laws
   const auto fi = log_grid(in.f_lo_hz, in.f_hi_hz, 400);
-  const double pe_on = mean_abs(in.on.pe_s), pe_off = mean_abs(in.off.pe_s);
-  const double code_on = mean_abs(in.on.dac_code), fr = g.fref_hz;
+  // the mean of the positive part of x and of its negative part (magnitude)
+  auto halves = [](const std::vector<double>& x) {
+    double p = 0, m = 0;
+    for (double v : x) (v > 0 ? p : m) += std::fabs(v);
+    const double n = x.empty() ? 1.0 : static_cast<double>(x.size());
+    return std::make_pair(p / n, m / n);
+  };
+  const auto pe_on = halves(in.on.pe_s), pe_off = halves(in.off.pe_s);
+  const auto code_on = halves(in.on.dac_code);  // + sinks, - sources
+  const double fr = g.fref_hz;
   auto ring = [&](double f) { return s_ring(g, nf, f); };
-  auto pump_on = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_on, fr, f), f); };
-  auto pump_off = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_off, fr, f), f); };
-  auto dac = [&](double f) { return s_current(g, dac_si(nf, code_on, in.dac_code_fs, in.on.tvco_s, fr, f), f); };
+  auto pump_on = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_on.first, pe_on.second, fr, f), f); };
+  auto pump_off = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_off.first, pe_off.second, fr, f), f); };
+  auto dac = [&](double f) {
+    return s_current(g, dac_si(nf, code_on.first, code_on.second, in.dac_code_fs, in.on.tvco_s, fr, f), f);
+  };
   auto filt = [&](double f) { return s_filter(g, in.temp_k, f); };
   b.var_ring = integrate_powerlaw(fi, source_on(fi, "ring", ring));
   b.var_filter = integrate_powerlaw(fi, source_on(fi, "filter", filt));

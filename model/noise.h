@@ -109,10 +109,16 @@ std::vector<double> modulator_charge(const PeriodSeries& s, const PumpParams& p)
 // Sources at the output (one-sided S_phi, rad^2/Hz). Each takes its transfer from LoopGain.
 //  ring:  L_free(f) = 10^(pn/10) * (1 MHz / f)^2 * (f0 / f_noise)^2 * (1 + f_flicker / f)
 //         S = 2 L_free |1/(1+L)|^2
-//  pump:  on for the reset overlap with both legs and |pe| with one leg: the mean current noise
-//         S_i = in2 * (1 + fc/f) * (2 tr + mean|pe|) * fref;  S = (2 pi N / Icp)^2 S_i |G|^2
-//  DAC:   on 2 Tvco a period, its noise in proportion to the code's share of full scale:
-//         S_i = in2_fs * (1 + fc/f) * 2 Tvco * fref * mean(|code|) / code_fs;  S likewise
+//  pump:  each leg's noise reaches the filter only while the leg is on: up for tr + pe+ (pe+ = max(pe, 0)),
+//         down for tr + pe- (pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref.
+//         A gate of duty d passes d of a white noise (its products with every harmonic of the gate fold
+//         down: sum of |c_m|^2 = d) but only d^2 of a noise slow against fref (the gate's mean, c_0 = d):
+//         S_i = in2 * ( (d_up + d_dn) + (d_up^2 + d_dn^2) * fc / f );  S = (2 pi N / Icp)^2 S_i |G|^2
+//         (the legs independent; d_up + d_dn = (2 tr + mean|pe|) fref)
+//  DAC:   on 2 Tvco a period, its white noise in proportion to the cells on (|code| of code_fs), its flicker
+//         (taken as common to the cells of a side, a shared bias) with the square of each side's duty:
+//         d_snk = 2 Tvco fref mean(code+) / code_fs, d_src likewise (code+ = the code when it sinks, else 0)
+//         S_i = in2_fs * ( (d_snk + d_src) + (d_snk^2 + d_src^2) * fc / f );  S likewise
 //  modulator: t_eq[k] = q_err[k] / Icp (the equivalent time error at the PFD, s) as a sequence at fref;
 //         its Welch PSD S_t (s^2/Hz) is that of the equivalent impulse train below fref/2, and
 //         S = (2 pi f0)^2 S_t(f) |G(f)|^2   (f0 = N fref, so 2 pi f0 t = N * 2 pi fref t)
@@ -128,8 +134,12 @@ double s_filter(const LoopGain& g, double temp_k, double f_hz);
 double corner_temp_k(const std::string& corner);  // tt 25 C, ss 125 C, ff -40 C (docs/conventions.md); throws
 double s_ring(const LoopGain& g, const NoiseFit& nf, double f_hz);
 double s_current(const LoopGain& g, double si_a2_hz, double f_hz);    // (2 pi N/Icp)^2 S_i |G|^2
-double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_abs_pe_s, double fref_hz, double f_hz);
-double dac_si(const NoiseFit& nf, double mean_abs_code, double code_fs, double tvco_s, double fref_hz, double f_hz);
+// mean_late_s = mean max(pe, 0), mean_early_s = mean max(-pe, 0)
+double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_late_s, double mean_early_s, double fref_hz,
+               double f_hz);
+// mean_sink_code = mean of the code when it sinks (else 0), mean_source_code likewise (magnitudes)
+double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double tvco_s,
+              double fref_hz, double f_hz);
 
 // Integrals: over a grid assumed piecewise power law between points (exact for any f^b between two
 // points, so exact for flat and 1/f^n spectra); and over Welch bins (each bin k covers

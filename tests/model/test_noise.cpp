@@ -202,17 +202,54 @@ void test_current_sources() {
   PumpParams p;
   p.iup_a = p.idn_a = 100e-6;
   p.t_reset_s = 91e-12;
-  const double si = pump_si(nf, p, 50e-12, 250e6, 1e4);
+  const double si = pump_si(nf, p, 50e-12, 0, 250e6, 1e4);
   near_rel(si, 2e-23 * (2 * 91e-12 + 50e-12) * 250e6, 1e-12, "pump: both legs over the reset, one over |pe|");
   const double k = 2 * kPi * 16.4 / 100e-6;
   near_rel(s_current(g, si, 1e4), k * k * si, 1e-3, "pump in band: (2 pi N / Icp)^2 S_i");
   // by hand: S_i = 2e-23 * 232 ps * 250 MHz = 1.16e-24 A^2/Hz, (2 pi 16.4 / 100 uA)^2 = 1.062e12, L = S/2
   near(10 * std::log10(s_current(g, si, 1e4) / 2), -122.10, 0.02, "pump in band: -122.1 dBc/Hz by hand");
+  // the flicker part with each leg's duty squared: up on 141 ps, down 91 ps a 4 ns period
   nf.cp_flicker_corner_hz = 2e6;
-  near_rel(pump_si(nf, p, 50e-12, 250e6, 2e6), 2 * si, 1e-12, "pump at its flicker corner: twice");
-  // DAC: 2 Tvco a period, |code|/63 of full scale
-  near_rel(dac_si(nf, 21, 63, 243.9e-12, 250e6, 1e4), 1e-23 * 2 * 243.9e-12 * 250e6 / 3, 1e-12,
+  const double du = 141e-12 * 250e6, dd = 91e-12 * 250e6;
+  near_rel(pump_si(nf, p, 50e-12, 0, 250e6, 2e6), 2e-23 * (du + dd + du * du + dd * dd), 1e-12,
+           "pump at its flicker corner: white with d, flicker with d^2 a leg");
+  near_rel(pump_si(nf, p, 25e-12, 25e-12, 250e6, 1e4) - pump_si(nf, p, 25e-12, 25e-12, 250e6, 2e4),
+           2e-23 * 2 * std::pow(116e-12 * 250e6, 2) * (200 - 100), 1e-9, "pump flicker: 1/f with both legs' d^2");
+  // a white gate of duty d: the Welch PSD of a gated white sequence (one sample a gate period) is d * S,
+  // of a slow one d^2 * S (a numeric check of the two rules on an 8-sample gate, duty 1/8)
+  {
+    std::mt19937_64 rng(17);
+    std::normal_distribution<double> gn(0, 1);
+    const int m = 8;
+    std::vector<double> w(4 * 65536), sl(4 * 65536);
+    double slow = 0;
+    for (std::size_t i = 0; i < w.size(); ++i) {
+      const double gate = (i % m == 0) ? 1.0 : 0.0;
+      w[i] = gate * gn(rng);
+      if (i % 4096 == 0) slow = gn(rng);  // slow: held over 4096 samples
+      sl[i] = gate * slow;
+    }
+    const Welch ww = welch(w, 1.0, 32768), ws = welch(sl, 1.0, 32768);
+    double mw = 0;
+    for (std::size_t i = 1; i + 1 < ww.psd.size(); ++i) mw += ww.psd[i];
+    mw /= static_cast<double>(ww.psd.size() - 2);
+    near(10 * std::log10(mw / (2.0 / m)), 0, 0.2, "gated white noise: d * S (one-sided 2 d)");
+    // the slow noise's low-frequency power: with the gate, d^2 = 1/64 of the ungated sequence's
+    std::vector<double> un(sl.size());
+    for (std::size_t i = 0; i < un.size(); ++i) un[i] = sl[i - i % 4096];  // the held value, ungated
+    const Welch wu = welch(un, 1.0, 32768);
+    const double f_top = 1.0 / 4096 / 4;
+    const double low_g = integrate_bins(ws.f_hz, ws.psd, ws.bin_hz, 0, f_top);
+    const double low_u = integrate_bins(wu.f_hz, wu.psd, wu.bin_hz, 0, f_top);
+    near(10 * std::log10(low_g / low_u), 10 * std::log10(1.0 / (m * m)), 0.5, "gated slow noise: d^2 * S");
+  }
+  // DAC: 2 Tvco a period, |code|/63 of full scale (white); flicker with each side's duty squared
+  near_rel(dac_si(nf, 21, 0, 63, 243.9e-12, 250e6, 1e4), 1e-23 * 2 * 243.9e-12 * 250e6 / 3, 1e-12,
            "DAC: 2 Tvco fref times a third of full scale");
+  nf.dac_flicker_corner_hz = 1e6;
+  const double dk = 2 * 243.9e-12 * 250e6 * 10.5 / 63;
+  near_rel(dac_si(nf, 10.5, 10.5, 63, 243.9e-12, 250e6, 1e6), 1e-23 * (2 * dk + 2 * dk * dk), 1e-12,
+           "DAC at its flicker corner: both sides, d and d^2");
 }
 
 void test_loop() {
