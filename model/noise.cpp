@@ -219,6 +219,14 @@ std::vector<double> modulator_charge(const PeriodSeries& s, const PumpParams& p)
          std::to_string(s.q_dac_c.size()) + ")");
   if (!(s.tvco_s > 0)) fail("noise: the VCO period must be positive");
   std::vector<double> q(s.e.size());
+  if (!s.q_pump_c.empty()) {
+    if (s.q_pump_c.size() != s.e.size() || s.pe_s.size() != s.e.size())
+      fail("noise: E, pe and the pump charge differ in length");
+    const double icp = p.icp_a();
+    for (std::size_t k = 0; k < q.size(); ++k)  // the period's charge less the loop's linear answer
+      q[k] = s.q_pump_c[k] + (s.q_dac_c.empty() ? 0.0 : s.q_dac_c[k]) - icp * (s.pe_s[k] - s.e[k] * s.tvco_s);
+    return q;
+  }
   for (std::size_t k = 0; k < q.size(); ++k) {
     const double e = s.e[k];
     // q_err[k] = I(E) * E * Tvco + q_dac[k]: Iup sources a late divider's charge, Idn sinks an early one's

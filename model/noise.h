@@ -96,14 +96,20 @@ struct PeriodSeries {
   std::vector<double> e;         // the modulator's accumulated error E, VCO periods
   std::vector<double> q_dac_c;   // the DAC's charge into the filter, sourced positive, C (0 with cancel off)
   std::vector<double> dac_code;  // signed DAC code (its magnitude sets the noise share)
-  std::vector<double> q_err_c;   // optional: the modulator's charge error directly (else from e and q_dac)
+  std::vector<double> q_pump_c;  // optional: the pump's charge in the period, as the run had it
+  std::vector<double> q_err_c;   // optional: the modulator's charge error directly (else from the above)
   double tvco_s = 0;             // VCO period at lock
 };
 
-// The modulator's charge error of period k: the pump charge of the divider edge E[k] VCO periods late
-// (Iup for E > 0, Idn for E < 0) plus the DAC's charge (negative when it cancels):
+// The modulator's charge error of period k, the source the loop answers: with the run's pump charge, the
+// period's whole charge less the loop's own linear correction (the pump's answer to the ring's timing
+// error pe - E Tvco at the mean Icp):
+//     q_err[k] = q_pump[k] + q_dac[k] - Icp * (pe[k] - E[k] * Tvco)
+// which keeps what the pump's currents do beyond the linear loop (Iup against Idn, the halves' voltages);
+// without it, the pump charge of the divider edge E[k] VCO periods late (Iup for E > 0, Idn for E < 0):
 //     q_err[k] = I(E) * E[k] * Tvco + q_dac[k]
-// With cancellation off q_dac = 0 and q_err is the pump charge of E alone.
+// q_dac is negative when the DAC cancels, 0 with cancellation off. (A constant in q_err, the static offset,
+// goes with each Welch segment's mean.)
 std::vector<double> modulator_charge(const PeriodSeries& s, const PumpParams& p);
 
 // Sources at the output (one-sided S_phi, rad^2/Hz). Each takes its transfer from LoopGain.

@@ -28,6 +28,7 @@ PeriodSeries period_series(const Series& s, std::size_t first, std::size_t n, do
     p.pe_s.push_back(s.pe[k]);
     p.e.push_back(s.E[k]);
     p.dac_code.push_back(s.code[k]);
+    p.q_pump_c.push_back(s.q_pump[k]);
     double q = s.q_dac[k];  // into the filter, negative when it sinks
     if (ideal_cal) {
       if (!(s.g[k] > 0)) fail("period " + std::to_string(k) + ": DAC gain ratio g is not positive");

@@ -432,6 +432,14 @@ void test_modulator_path() {
   const auto q = modulator_charge(s, p);
   near(q[0], 110e-6 * 0.5 * 1e-10 - 1e-15, 1e-24, "q_err with Iup for a late edge");
   near(q[1], -90e-6 * 0.5 * 1e-10 + 2e-15, 1e-24, "q_err with Idn for an early edge");
+  // with the run's pump charge: q_pump + q_dac - Icp (pe - E Tvco), Icp = (110 + 90)/2 uA
+  s.pe_s = {0.5e-10 + 3e-12, -0.5e-10 - 2e-12};
+  s.q_pump_c = {6e-15, -4e-15};
+  const auto r = modulator_charge(s, p);
+  near(r[0], 6e-15 - 1e-15 - 100e-6 * 3e-12, 1e-24, "q_err from the run's pump charge, late edge");
+  near(r[1], -4e-15 + 2e-15 + 100e-6 * 2e-12, 1e-24, "q_err from the run's pump charge, early edge");
+  s.q_pump_c = {6e-15};
+  throws([&] { modulator_charge(s, p); }, "differ in length", "pump charge of the wrong length");
 }
 
 void test_missing_and_nan() {
@@ -545,6 +553,7 @@ void test_series() {
   near(p.e[2], 0.7, 1e-12, "period series: E of period 7");
   near(p.dac_code[0], 6, 0, "period series: code");
   near(p.q_dac_c[1], -6e-15, 1e-27, "period series: the DAC's charge as it is");
+  check(p.q_pump_c.size() == 3 && p.q_pump_c[0] == 0, "period series: the pump's charge");
   near(period_series(s, 5, 3, 2.5e-10, true).q_dac_c[1], -6e-15 / 1.25, 1e-27, "ideal calibration: q_dac / g");
   throws([&] { period_series(s, 0, 3, 2.5e-10); }, "period 0 has no divider edge", "NaN pe in the periods used");
   throws([&] { period_series(s, 6, 3, 2.5e-10); }, "beyond the run", "periods beyond the run");
