@@ -446,13 +446,24 @@ One-sided phase spectra at the output, S_phi (rad^2/Hz); L(f) = S_phi / 2 (dBc/H
 |---|---|---|
 | ring | L_free(f) = 10^(pn/10) (1 MHz / f)^2 (f0 / f_noise)^2 (1 + f_flicker / f); S = 2 L_free abs(1/(1+L))^2 | ring_pn_dbc_hz_1mhz, ring_f_noise_ghz, ring_flicker_corner_hz (ISF and .noise) |
 | filter resistors | S_vc = 4 k T R abs(T_R)^2 + 4 k T Rc abs(T_Rc)^2 (T = v(lf) / e for a source in series with each resistor, nodal analysis); S = (Kvco / f)^2 S_vc abs(1/(1+L))^2 | lf_rz_ohm, lf_rc_ohm and the capacitors; T of the corner (tt 25 C, ss 125 C, ff -40 C) |
-| pump | S_i = in2 (1 + fc/f) (2 tr + mean abs(pe)) fref (both legs over the reset overlap, one over abs(pe)); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
-| DAC | S_i = in2_fs (1 + fc/f) 2 Tvco fref mean(abs(code)) / 63 (on two VCO periods, noise in proportion to the cells on); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
-| modulator | q_err[k] = I(E) E[k] Tvco + q_dac[k] (Iup for E > 0, Idn for E < 0; q_dac = 0 with cancellation off); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's E and DAC charge per period after lock |
+| pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
+| DAC | on 2 Tvco a period; white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = 2 Tvco fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
+| modulator | q_err[k] = q_pump[k] + q_dac[k] - Icp (pe[k] - E[k] Tvco): the period's whole charge in the run less the loop's linear answer to the ring's timing error (without the run's pump charge: I(E) E[k] Tvco + q_dac[k], Iup for E > 0, Idn for E < 0); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's pe, E, pump and DAC charge per period after lock |
+
+Why d for white noise and d^2 for flicker: a noise current gated by a periodic switch of duty d is the
+noise times the gate's Fourier series; a white noise folds down from every harmonic, sum of abs(c_m)^2 = d,
+while a noise slow against fref passes only through the gate's mean, c_0 = d, so with d^2 (both checked in
+the tests on a gated sequence). The pump's measured flicker corners run to tens of MHz, so this matters.
 
 The modulator's sequence is the charge that its pattern leaves in the filter (the pump charge of a divider
 edge E VCO periods late, less what the DAC takes out), not the loop's own correction: so it is a source, and
-it goes through G once. The Welch PSD of a sequence at fref is the PSD of the equivalent impulse train below
+it goes through G once. Taken from the run's pump charge it also keeps what the linear loop leaves out: Iup
+against Idn, the pump's current at each half's own voltage, and the calibration's own moves (the windows'
+equalising, the trim's steps), so "modulator" here means the modulator and everything the model's
+otherwise noiseless loop does around it. From E alone it misses them: at 5% mismatch with calibration off
+and cancellation off, where the halves drift apart with no equalising, E alone gives 4.25 ps against 5.28 ps
+from the pump charge and 5.32 ps in the time-domain cross-check below; in the three other cases of the test
+fit (calibration on or off, cancellation on or off) the three agree within 4%. The Welch PSD of a sequence at fref is the PSD of the equivalent impulse train below
 fref/2, so S_t needs no further scaling. Welch: Hann windows (periodic), segments of the smallest power of two
 with fref/nseg <= 10 kHz (32768 periods, 7.63 kHz bins, ENBW 1.5 bins), 50% overlap, each segment's mean
 removed, one-sided (Parseval: the bins sum to the variance); the length, overlap and segment count are printed
@@ -511,8 +522,8 @@ total_off, comment lines naming the run and the figures); scripts/plot_noise.sh 
 The reference clock's own phase noise and the divider's, PFD's and buffer's jitter; the bias block's noise
 except as it is part of the pump's and DAC's measured output noise; the comparator's noise on the loop (it
 only moves the trim, which the run includes); the ring's noise from its supply; cyclostationary shaping of
-the pump's and DAC's noise beyond their duty (white noise gated by a duty d is taken as d times its PSD);
-the pump's and DAC's flicker as a corner on their white level; noise folding by the PFD's and pump's
+the pump's and DAC's noise beyond their duty (white: d times its PSD; slow: d^2), and the noise of a pulse's
+edges; the pump's and DAC's flicker as a corner on their white level; noise folding by the PFD's and pump's
 nonlinearity (the modulator's pattern through Iup/Idn is in q_err; the circuit noise is taken linear);
 spurs from charge sharing and clock feedthrough (not in the block tables); images above fref/2 (the band
 ends at 125 MHz = fref/2). The filter resistors' noise is an addition of this model (not a fit key).
@@ -526,26 +537,29 @@ FOR TESTS ONLY (tests/cases/model/fit_example.txt, whose own noise keys are more
 corner), is a fixture, and every figure printed from it says "NOISE KEYS ARE A FIXTURE".
 
 On the test fit with the fixture keys (`build/kcsim --fit tests/cases/model/fit_example.txt --fcw 16.4
---dac-mismatch 0.05 --cal on --noise-keys tests/cases/model/noise_example.txt`, tt, band 11, bandwidth
+--dac-mismatch 0.05 --cal on|off --noise-keys tests/cases/model/noise_example.txt`, tt, band 11, bandwidth
 4.79 MHz, margin 59.3 degrees), NOT a bench's figures:
 
-| | calibrated (cal_error 0.45%) | ideal calibration | calibration off (5.5% left) |
+| | calibrated (cal_error 0.45%) | same runs, ideal calibration | --cal off (5.5% left) |
 |---|---|---|---|
-| jitter_ps (on) | 3.924 | 3.923 | 3.934 |
-| jitter_off_ps | 5.759 | 5.759 | 5.759 |
-| cancel_gain_db | 3.33 | 3.33 | 3.31 |
-| jitter_modulator_on_ps (off: 4.247) | 0.497 | 0.496 | 0.575 |
-| cancel_gain_modulator_db | 18.6 | 18.6 | 17.4 |
+| jitter_ps (cancellation on) | 3.919 | 3.919 | 3.928 |
+| jitter_off_ps | 5.712 | 5.712 | 6.555 |
+| cancel_gain_db | 3.27 | 3.27 | 4.45 |
+| jitter_modulator_on_ps | 0.498 | 0.497 | 0.564 |
+| jitter_modulator_off_ps | 4.187 | 4.187 | 5.279 |
+| cancel_gain_modulator_db | 18.5 | 18.5 | 19.4 |
+| time-domain cross-check, on / off | 0.524 / 4.38 ps | | 0.577 / 5.32 ps |
 
-By source (calibrated): ring 3.844, filter resistors 0.548, pump 0.231, DAC 0.129 ps; ref_spur_dbc -68.6,
-frac_spur_dbc -81.4 (a line at 100 MHz), frac_spur_max_dbc -40.9. With the test fit's own noise keys (-92
-dBc/Hz): jitter_ps 1.285, jitter_off_ps 4.409, cancel_gain_db 10.7. Two things these show, to be checked
-on the bench fits: the ring's noise decides cancel_gain_db (at these other sources, 6 dB needs the ring's
-jitter at or below about 2.3 ps, that is about -84.5 dBc/Hz at 1 MHz with a 300 kHz corner); and the
+(--cal off also runs the cancellation-off run without calibration, so its halves drift apart unequalised:
+hence the larger jitter_off_ps and the apparent gain; the row is defined with calibration on.) By source
+(calibrated): ring 3.844, filter resistors 0.548, pump 0.153, DAC 0.084 ps; ref_spur_dbc -68.6,
+frac_spur_dbc -81.4 (a line at 100 MHz), frac_spur_max_dbc -40.8. With the test fit's own noise keys
+(-92 dBc/Hz): the ring 1.04 ps, jitter_ps about 1.29, cancel_gain_db about 10.6. Two things these show, to be
+checked on the bench fits: the ring's noise decides cancel_gain_db (at these other sources, 6 dB needs the
+ring's jitter at or below about 2.3 ps, about -84.5 dBc/Hz at 1 MHz with a 300 kHz corner); and the
 modulator's residue with cancellation on is set by the DAC's 6-bit requantization (white, unshaped: about
-0.46 ps in the noise tests' open-loop case, a perfect 6-bit DAC with a one-LSB uniform dither, against 0.50 ps
-in the model's run with the fit's DAC), not by the calibration's
-residual, so calibrating from 5.5% to 0.45% gains only 1.2 dB on the modulator's part.
+0.46 ps in the noise tests' open-loop case, a perfect 6-bit DAC with a one-LSB uniform dither, against
+0.50 ps in the model's run with the fit's DAC), not by the calibration's residual.
 
 ### Command line
 
