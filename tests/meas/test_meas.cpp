@@ -135,6 +135,15 @@ void test_loop() {
   fails({"loop", "--wave", late, "--window", "20", "--supply", "ring"}, "loop: bad --supply", 2,
         "--supply wants NAME=COLUMN, got 'ring'");
   fails({"loop", "--wave", late, "--window", "20", "--bogus", "1"}, "loop: unknown option", 2, "unknown option --bogus");
+  fails({"loop", "--wave", late, "--window", "1"}, "loop: window 1", 1, "loop: --window must be at least 2");
+  fails({"loop", "--wave", late, "--fref", "0"}, "loop: fref 0", 1, "loop: --fref must be positive");
+  fails({"loop", "--wave", late, "--window", "20", "--series", g_tmp + "/no/such/folder/s.csv"},
+        "loop: series file that cannot be written", 1, "cannot write series file");
+  fails({"loop", "--wave", late, "--window", "20", "--window", "10"}, "loop: option given twice", 2,
+        "--window given twice");
+  fails({"loop", "--wave", late, "--window"}, "loop: option without its value", 2, "--window needs a value");
+  fails({"loop", "--wave", late, "20"}, "loop: stray argument", 2, "unexpected argument '20'");
+  fails({"loop", "--window", "20"}, "loop: no --wave", 2, "missing --wave");
   fails({"loop", "--wave", late, "--window", "2x"}, "loop: garbled option value", 1,
         "--window: not a finite number: '2x'");
 }
@@ -478,6 +487,17 @@ void test_bands() {
     write_text(g_tmp + "/nohead.csv", "0,0.2,3.0\n0,0.5,3.3\n1,0.2,3.2\n1,0.5,3.5\n");
     fails({"bands", "--table", g_tmp + "/nohead.csv"}, "bands: no header", 1,
           "line 1: header must be 'band,vc,f_ghz'");
+    fails({"bands", "--table", band_table("b5.csv", rows, false), "--vlo", "0.5", "--vhi", "0.2"},
+          "bands: vlo above vhi", 1, "bands: --vlo must not exceed --vhi");
+    fails({"bands", "--table", band_table("b6.csv", rows, false), "--vlo", "0.7"}, "bands: no row in the window",
+          1, "bands: no row with vc inside [vlo, vhi]");
+    write_text(g_tmp + "/oneband.csv", "band,vc,f_ghz\n3,0.2,3.0\n3,0.5,3.3\n");
+    fails({"bands", "--table", g_tmp + "/oneband.csv"}, "bands: a single band", 1, "bands: only one band in the table");
+    write_text(g_tmp + "/negband.csv", "band,vc,f_ghz\n0,0.2,3.0\n-1,0.5,3.3\n");
+    fails({"bands", "--table", g_tmp + "/negband.csv"}, "bands: negative band", 1, "line 3: negative band");
+    write_text(g_tmp + "/zerof.csv", "band,vc,f_ghz\n0,0.2,3.0\n0,0.5,0\n");
+    fails({"bands", "--table", g_tmp + "/zerof.csv"}, "bands: zero frequency", 1, "line 3: frequency must be positive");
+    fails({"bands", "--table", g_tmp + "/no-such.csv"}, "bands: missing table", 1, "cannot open table");
     write_text(g_tmp + "/empty.csv", "");
     fails({"bands", "--table", g_tmp + "/empty.csv"}, "bands: empty table", 1, "empty.csv: empty table");
   }
@@ -522,6 +542,14 @@ void test_intervals() {
   fails({"intervals", "--wave", w, "--expect", "16,x,15"}, "intervals: garbled --expect", 1,
         "--expect: not a finite number: 'x'");
   fails({"intervals", "--wave", w}, "intervals: no --expect", 2, "missing --expect");
+  fails({"intervals", "--wave", w, "--expect", "16,0,15"}, "intervals: a zero count", 1,
+        "--expect: counts must be positive");
+  fails({"intervals", "--wave", w, "--expect", "16", "--skip", "-1"}, "intervals: negative --skip", 1,
+        "intervals: --skip must be >= 0");
+  fails({"intervals", "--wave", w, "--expect", "16", "--skip", "11"}, "intervals: skip leaves one div edge", 1,
+        "intervals: fewer than 2 div edges after skipping 11");
+  fails({"intervals", "--wave", w, "--expect", "16", "--clk", "v(ck)"}, "intervals: missing clock column", 1,
+        "no column 'v(ck)'");
 }
 
 // ---- charge --------------------------------------------------------------------
@@ -550,6 +578,14 @@ void test_charge() {
   fails({"charge", "--wave", w, "--current", "i(vx)", "--t0", "10e-9", "--period", "4e-9",
          "--periods", "5"},
         "charge: missing column", 1, "no column 'i(vx)'");
+  fails({"charge", "--wave", w, "--current", "i(vout)", "--t0", "10e-9", "--period", "0", "--periods", "5"},
+        "charge: period 0", 1, "charge: need --period > 0 and --periods >= 1");
+  fails({"charge", "--wave", w, "--current", "i(vout)", "--t0", "5e-9", "--period", "4e-9", "--periods", "0"},
+        "charge: no period", 1, "charge: need --period > 0 and --periods >= 1");
+  fails({"charge", "--wave", w, "--current", "i(vout)", "--period", "4e-9", "--periods", "5"}, "charge: no --t0",
+        2, "missing --t0");
+  fails({"charge", "--wave", w, "--current", "i(vout)", "--t0", "-1e-9", "--period", "4e-9", "--periods", "1"},
+        "charge: span before the record", 1, "charge: span [t0, t0 + periods*period] is outside the record");
 }
 
 // ---- malformed wave files and library primitives ---------------------------------
