@@ -334,7 +334,10 @@ std::pair<double, double> parse_range(const std::string& s, const std::string& w
 }
 
 Figures run_noisefit(int argc, char** argv) {
-  const Opts o = parse_opts(argc, argv, {"spectrum", "col", "scale", "white", "integrate", "gain-col"}, {});
+  const Opts o =
+      parse_opts(argc, argv, {"spectrum", "col", "scale", "white", "integrate", "gain-col", "corner"}, {});
+  const std::string want_corner = o.str("corner", "on");
+  if (want_corner != "on" && want_corner != "off") throw Usage("--corner must be on or off");
   const Wave w = read_spectrum(o.str("spectrum", "", true));
   const auto& fr = w.time();
   const auto& col = w.col(o.str("col", "", true));
@@ -360,9 +363,12 @@ Figures run_noisefit(int argc, char** argv) {
       break;
     }
   }
-  if (std::isnan(corner))
-    throw MeasError("noisefit: the spectrum never reaches twice its white level below the white range");
-  Figures f{{"psd", white}, {"flicker_corner_hz", corner}};
+  Figures f{{"psd", white}};
+  if (want_corner == "on") {
+    if (std::isnan(corner))
+      throw MeasError("noisefit: the spectrum never reaches twice its white level below the white range");
+    f.push_back({"flicker_corner_hz", corner});
+  }
   if (o.has("integrate")) {
     const auto [a, b] = parse_range(o.str("integrate", ""), "--integrate");
     if (a < fr.front() || b > fr.back()) throw MeasError("noisefit: --integrate leaves the spectrum");
@@ -380,7 +386,8 @@ Figures run_noisefit(int argc, char** argv) {
 }
 const Subcommand reg_noisefit(
     "noisefit",
-    "noisefit --spectrum F --col COLUMN --white F1:F2 [--scale K] [--integrate FA:FB [--gain-col COLUMN]]",
+    "noisefit --spectrum F --col COLUMN --white F1:F2 [--scale K] [--corner on|off]\n"
+    "              [--integrate FA:FB [--gain-col COLUMN]]",
     run_noisefit);
 
 }  // namespace

@@ -325,6 +325,9 @@ void test_noisefit() {
   // no flicker: the corner cannot be found
   fails_with({"noisefit", "--spectrum", w, "--col", "onoise_spectrum", "--white", "1e8:1e9"}, "never reaches twice",
              "noisefit of a white spectrum");
+  r = kcmeas({"noisefit", "--spectrum", w, "--col", "onoise_spectrum", "--white", "1e8:1e9", "--corner", "off"});
+  check(r.status == 0 && std::isnan(r.get("flicker_corner_hz")), "noisefit --corner off: no corner printed, no failure");
+  near(r.get("psd") / 4e-18, 1.0, 1e-6, "noisefit white level of a white spectrum");
   w = write_spectrum("n3.txt", 4e-18, 1e4, 5, "frequency");
   r = kcmeas({"noisefit", "--spectrum", w, "--col", "onoise_spectrum", "--white", "1e8:1e9", "--integrate", "1e7:1e9",
               "--gain-col", "inoise_spectrum"});

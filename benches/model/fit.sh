@@ -1,0 +1,695 @@
+#!/usr/bin/env bash
+# benches/model/fit.sh DIR [CORNER]: the block benches of the model kcsim at one corner, and its fit file.
+#
+# Measures every analog block that the model describes, at the corner of the header it is given, in DIR, and
+# writes DIR/fit.txt: "name = value" lines (arrays space separated), the keys of the model's fit (model/
+# README.md), a first comment line "# corner CORNER". Under the sign-off command the header and the leaf
+# netlist are $SIGNOFF_HEADER and $SIGNOFF_NETLIST and the corner is SIGNOFF_CORNER; by hand the header comes
+# from scripts/header.sh CORNER and the netlist is circuits/*.sp (the leaves), as benches/loop/run.sh does.
+#
+# Every value is a simulation's at that corner, read by a kcmeas subcommand (meas/sub_fit.cpp, and the
+# oscillator's `kcmeas sweep`), except the design constants named below (the 250 MHz reference, the word 16.4
+# that sets the lock frequency and the DAC pulse, the control window) and what is parsed from the netlist
+# (the filter's R and C with the corner's spread). Any ngspice failure, a missing figure or a failed kcmeas
+# stops the script with a non-zero exit and a message naming what failed.
+#
+# Benches (each one ngspice deck in DIR, at most KC_FIT_JOBS = 2 at once):
+#   ring      the ring's table, band by band at each control voltage: benches/osc/table.sh (the oscillator
+#             bench's own sweep, with the ring's real loads), run in DIR/ring
+#   cp_dc     kc_cp + kc_bias (10 uA into iref), one copy with the up leg on, one with the dn leg on, the
+#             filter half stepped over 0.20 .. 0.50 V in 5 levels of 3 ns (static currents): cp_iup_ua, cp_idn_ua
+#   pfd       kc_pfd + kc_cp + kc_bias, the filter halves at 0.35 V, ref 250 MHz, the divider edge moved by
+#             -30 .. +30 ps from period to period: charge against phase fitted by a line (the static phase
+#             offset where it crosses zero) and the up/dn overlap (reset): pfd_offset_ps, pfd_reset_ps
+#   dac_code  kc_dac + kc_bias at 0.35 V, trim 16: the charge of one en pulse (2 VCO periods at the lock
+#             frequency, an ideal pulse at the block's boundary) at every code 0..63, sourced then sunk
+#   dac_vt    the same at 0.20, 0.275, 0.425, 0.50 V (codes 0 and 63, both signs: the LSB), then trim
+#             0..31 at code 63 sourced (the trim ratio, against trim 16 of the same run)
+#   cmp       kc_cmp with 10 uA sunk from ib, inputs through 10 kOhm, clocked at 500 MHz: five decisions at +-1 mV (delay),
+#             then a rising staircase of inputs per trim code (0, and +-31 when kc_cmp has its trim): a
+#             coarse run (+-6 mV, 1 mV steps), then a fine run about each threshold (+-0.6 mV, 0.1 mV steps)
+#   div       kc_div at 4.1 GHz (16.4 x 250 MHz), m = 16, powered up from zero: ckp edge to divo edge
+#   noise     .noise (default solver: KLU breaks .noise) at the lock point: pump output current (0.35 V, one
+#             leg on, each leg in turn, the larger kept), DAC output current (code 63, en held on, each
+#             sign, the larger kept), the comparator's preamplifier (clock high, its reset phase) referred to
+#             its input: cp_in_a2_hz, cp_flicker_corner_hz, dac_in_a2_hz, dac_flicker_corner_hz, cmp_noise_mv
+#   lf        the filter's switches and vmid: benches/lf/run.sh (the circuits' helper's bench) in DIR/lf,
+#             when kc_lf has its switch ports: lf_eq_ohm, lf_hold_ohm, vmid_v
+#   ring noise  benches/model/ring_noise.sh DIR (the noise helper's), when it exists: its keys are appended
+# A key whose bench cannot run yet (a block without the port it needs) is left out and named on stderr
+# ("fit: not measured: ..."); kcsim then refuses the fit, which is the point.
+set -euo pipefail
+
+root=${KC_ROOT:-$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)}   # KC_ROOT: runs of a snapshot of this script
+here=$root/benches/model
+dir=${1:?usage: fit.sh DIR [CORNER]}
+corner=${SIGNOFF_CORNER:-${2:-tt}}
+kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
+jobs=${KC_FIT_JOBS:-2}
+# A failure anywhere (also in a bench running in the background, or in a command substitution) is written to
+# DIR/fit.errors as well, and the script checks that file before it writes the fit.
+fail() { echo "model fit ($corner): $*" >&2; [ -n "${errfile:-}" ] && echo "$*" >> "$errfile"; exit 1; }
+errfile=""
+missing=()
+
+[ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+mkdir -p "$dir"
+dir=$(cd "$dir" && pwd)
+cd "$dir"
+rm -f fit.txt fit.part.txt fit.errors ./*.ok ./*.missing
+errfile=$dir/fit.errors
+
+# ---- ngspice start-up file (by hand); under the sign-off command its own
+if [ -z "${SIGNOFF_DIR:-}" ]; then
+  : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
+  bash "$root/scripts/spiceinit.sh" > .spiceinit
+  export SPICE_USERINIT_DIR=$dir
+fi
+
+# ---- header and netlist
+if [ -n "${SIGNOFF_HEADER:-}" ]; then header=$SIGNOFF_HEADER
+else bash "$root/scripts/header.sh" "$corner" > header.sp; header=$dir/header.sp; fi
+[ -f "$header" ] || fail "no header $header"
+leaves="kc_pfd kc_cp kc_dac kc_lf kc_ring kc_div kc_cmp kc_bias kc_buf"
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then netlist=$SIGNOFF_NETLIST
+else
+  netlist=$dir/netlist.sp; : > "$netlist"
+  # KC_CIRCUITS (a development aid, by hand only): a folder whose leaves replace those of circuits/
+  for leaf in $leaves; do
+    src=$root/circuits/$leaf.sp
+    [ -n "${KC_CIRCUITS:-}" ] && [ -f "$KC_CIRCUITS/$leaf.sp" ] && src=$KC_CIRCUITS/$leaf.sp
+    [ -f "$src" ] || fail "no $src"
+    cat "$src" >> "$netlist"
+  done
+fi
+[ -f "$netlist" ] || fail "no netlist $netlist"
+for leaf in $leaves; do grep -Eiq "^\.subckt +$leaf( |$)" "$netlist" || fail "the netlist holds no $leaf"; done
+
+# corner parameters: every name=value on the header's .param lines (the last one wins)
+param() {
+  awk -v k="$1" 'BEGIN { IGNORECASE = 1 } /^\.param/ { for (i = 2; i <= NF; i++) { n = split($i, a, "=");
+    if (n == 2 && tolower(a[1]) == k) v = a[2] } } END { if (v != "") print v }' "$header"
+}
+vdd=$(param vdd); rspread=$(param rspread); cspread=$(param cspread)
+[ -n "$vdd" ] && [ -n "$rspread" ] && [ -n "$cspread" ] || fail "the header $header lacks vdd, rspread or cspread"
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+# ---- design constants (not fitted)
+fref=250e6                # the reference, the specification's
+word=16.4                 # the fractional word of the lock point: the lock frequency, 4.1 GHz
+# the control window and its five points, and the ring table's sweep (benches/osc/window.sh, the oscillator
+# bench's constants); the fit's sweep is shorter than the oscillator bench's: 5 periods a band, the first 2
+# dropped, 2 counted (a band change settles within a period: the sweep prints its settling in ring/*.fig)
+. "$root/benches/osc/window.sh"
+vlock=$OSC_VMID           # the lock point's filter voltage, the middle of the control window
+vcs=$OSC_VFULL
+tvco=$(awk -v w=$word -v f=$fref 'BEGIN { printf "%.6e", 1 / (w * f) }')   # 243.9 ps
+ten=$(awk -v t=$tvco 'BEGIN { printf "%.4e", 2 * t }')                      # the DAC pulse: 2 VCO periods
+
+# ---- a subcircuit's instance line from its port list in the netlist: xinst NAME SUBCKT "port=net ...".
+# A port the map does not name is an error (a changed port list must be looked at, not guessed); map entries
+# for ports that the subcircuit does not have are ignored, so a deck serves before and after a port change.
+ports_of() {
+  awk -v s="$1" 'BEGIN { IGNORECASE = 1 }
+    /^\.subckt/ { on = (tolower($2) == tolower(s)); if (on) { for (i = 3; i <= NF; i++) printf "%s ", $i; } next }
+    on && /^\+/ { for (i = 2; i <= NF; i++) printf "%s ", $i; next }
+    { on = 0 }' "$netlist"
+}
+has_port() { [[ " $(ports_of "$1") " == *" $2 "* ]]; }
+xinst() {
+  local name=$1 sub=$2 map=" $3 " line p net
+  line=$name
+  for p in $(ports_of "$sub"); do
+    net=$(sed -n "s/.* $p=\([^ ]*\) .*/\1/p" <<< "$map")
+    [ -n "$net" ] || fail "no net for port $p of $sub (instance $name): its ports changed, the fit's decks need a look"
+    line="$line $net"
+  done
+  echo "$line $sub"
+}
+
+deck_head() {  # the lines every deck starts with
+  echo "* kiloclock-fracn model fit, bench $1, corner $corner (benches/model/fit.sh)"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".param wirescale=${KC_WIRESCALE:-1}"
+  echo ".options method=trap"
+}
+control_head() {
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "option numdgt=12"
+}
+# sim NAME: ngspice on NAME.sp, log NAME.log; any failure is fatal and named
+sim() {
+  local timer=()   # each run's CPU seconds (user, system) in NAME.cpu, for the budget
+  [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o "$1.cpu")
+  "${timer[@]}" ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $dir/$1.sp (see $1.log)"
+  if grep -Eiq 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log"; then
+    fail "ngspice reported a failure on $dir/$1.sp: $(grep -Ei 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log" | head -n 1)"
+  fi
+}
+# meas OUT ARGS...: kcmeas into OUT, fatal on failure
+meas() {
+  local out=$1; shift
+  "$kcmeas" "$@" > "$out" 2> "$out.err" || fail "kcmeas $1 failed ($dir/$out.err: $(head -n 1 "$out.err"))"
+}
+fig() {  # fig FILE NAME: one figure of a kcmeas output, fatal if missing
+  local v
+  v=$(sed -n "s/^$2 = //p" "$1" | head -n 1)
+  [ -n "$v" ] || fail "no figure $2 in $dir/$1"
+  echo "$v"
+}
+figs() {  # figs FILE PREFIX N: PREFIX_0 .. PREFIX_{N-1} as one space-separated line
+  local k out=""
+  for ((k = 0; k < $3; k++)); do out="$out $(fig "$1" "$2_$k")"; done
+  echo "${out# }"
+}
+csv_times() {  # seconds, comma separated, from ns values
+  awk '{ for (i = 1; i <= NF; i++) printf "%s%.6e", (i > 1 ? "," : ""), $i * 1e-9 }' <<< "$*"
+}
+pwl_steps() {  # pwl_steps "T0 V0 T1 V1 ..." (ns; volts or {expr}): a PWL holding each value from its time on,
+               # 20 ps edges centred on the times; the first value from time 0
+  awk '{ printf "PWL(0 %s", $2; prev = $2
+         for (i = 3; i < NF; i += 2) if ($(i + 1) != prev) {
+           printf " %.4fn %s %.4fn %s", $i - 0.01, prev, $i + 0.01, $(i + 1); prev = $(i + 1) }
+         printf ")" }' <<< "$*"
+}
+
+# ======================================================================================= the benches
+# Each bench is a function that writes its deck(s), runs them and leaves NAME.fit ("key = value" lines).
+
+bench_ring() {
+  local table=$root/benches/osc/table.sh
+  [ -x "$table" ] || [ -f "$table" ] || fail "no benches/osc/table.sh (the oscillator bench's table)"
+  OSC_JOBS=$jobs OSC_SLOT=${KC_FIT_SLOT:-5} OSC_SETTLE=${KC_FIT_SETTLE:-2} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
+    OSC_PROBE_SKIP=2 OSC_PROBE_CYCLES=2 bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
+    || fail "the ring's table failed (benches/osc/table.sh, $dir/ring.err: $(tail -n 1 ring.err))"
+  {
+    echo "ring_vc_v = $vcs"
+    for b in $(seq 0 15); do
+      local row=""
+      for vc in $vcs; do
+        local f
+        f=$(awk -F, -v b=$b -v v=$vc 'NR > 1 && $1 == b && $2 + 0 == v + 0 { print $3 }' ring.csv)
+        [ -n "$f" ] || fail "the ring's table has no band $b at $vc V ($dir/ring.csv)"
+        row="$row $f"
+      done
+      echo "ring_f_ghz_b$b =$row"
+    done
+  } > ring.fit
+}
+
+bias_inst() {  # bias_inst NAME IREF IBCP IBDAC IBCMP: kc_bias on vdd_cp, hold off; the wire load of its pins
+              # (the parent level's, as kc_analog gives them; on iref it also keeps the solver off a bare node)
+  xinst "$1" kc_bias "iref=$2 ibcp=$3 ibdac=$4 ibcmp=$5 hold=0 holdb=vdd_cp vmid=$1_vmid vdd=vdd_cp vss=0"
+  local n
+  for n in "$2" "$3" "$4" "$5"; do echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"; done
+}
+
+bench_cp_dc() {
+  local lv="" t=0 v b="0"
+  for v in $vcs; do lv="$lv $t $v"; t=$((t + 3)); b="$b $t"; done
+  local pwl; pwl=$(pwl_steps "$lv")
+  {
+    deck_head cp_dc
+    echo "Vcp vdd_cp 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "Vcs csel 0 {vdd}"
+    echo "Vcsb cselb 0 0"
+    echo "* the up copy (up on, dn off) and the dn copy (dn on, up off); each output half stepped, the other at $vlock V"
+    for c in u d; do
+      echo "Iref$c vsoc iref$c 10u"
+      bias_inst "xb$c" "iref$c" "ib$c" "ibdac$c" "ibcmp$c"
+      echo "Vdac$c ibdac$c 0 $vlock"
+      echo "Vcmp$c ibcmp$c 0 $vlock"
+      echo "Va$c lfa$c 0 $pwl"
+      echo "Vb$c lfb$c 0 $vlock"
+    done
+    xinst xcu kc_cp "up=vdd_cp upb=0 dn=0 dnb=vdd_cp csel=csel cselb=cselb lfa=lfau lfb=lfbu ibias=ibu vdd=vdd_cp vss=0"
+    xinst xcd kc_cp "up=0 upb=vdd_cp dn=vdd_cp dnb=0 csel=csel cselb=cselb lfa=lfad lfb=lfbd ibias=ibd vdd=vdd_cp vss=0"
+    echo ".tran 10p ${t}n 0 50p"
+    control_head
+    echo "run"
+    echo "wrdata $dir/cp_dc.txt i(vau) i(vad)"
+    echo ".endc"
+    echo ".end"
+  } > cp_dc.sp
+  sim cp_dc
+  local bounds; bounds=$(csv_times "$b")
+  meas cp_up.m windows --wave cp_dc.txt --col 'i(vau)' --bounds "$bounds" --from 1.5e-9 --scale 1e6 --name up
+  meas cp_dn.m windows --wave cp_dc.txt --col 'i(vad)' --bounds "$bounds" --from 1.5e-9 --scale -1e6 --name dn
+  {
+    echo "cp_vc_v = $vcs"
+    echo "cp_iup_ua = $(figs cp_up.m up 5)"
+    echo "cp_idn_ua = $(figs cp_dn.m dn 5)"
+  } > cp_dc.fit
+}
+
+bench_pfd() {
+  # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; periods 0 and 1 settle (not measured)
+  local dts="0 0 -30 -10 0 10 30" k=0 dt div="PWL(0 0"
+  for dt in $dts; do
+    local r; r=$(awk -v k=$k -v d=$dt 'BEGIN { printf "%.4f", 2 + 4 * k + d / 1000 }')
+    div="$div $(awk -v r=$r 'BEGIN { printf "%.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", r - 0.01, r + 0.01, r + 0.99, r + 1.01 }')"
+    k=$((k + 1))
+  done
+  div="$div)"
+  local tstop=$((2 + 4 * k))
+  {
+    deck_head pfd
+    echo "Vpf vdd_pfd 0 {vdd}"
+    echo "Vcp vdd_cp 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "Iref vsoc iref 10u"
+    bias_inst xb iref ibcp ibdac ibcmp
+    echo "Vdac ibdac 0 $vlock"
+    echo "Vcmp ibcmp 0 $vlock"
+    echo "* the reference and the divider at the PFD's boundary: 20 ps edges"
+    echo "Vref ref 0 PULSE(0 {vdd} 1.99n 20p 20p 1.98n 4n)"
+    echo "Vdiv div 0 $div"
+    echo "Vcs csel 0 {vdd}"
+    echo "Vcsb cselb 0 0"
+    echo "Va lfa 0 $vlock"
+    echo "Vb lfb 0 $vlock"
+    xinst xp kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd_pfd vss=0"
+    xinst xc kc_cp "up=up upb=upb dn=dn dnb=dnb csel=csel cselb=cselb lfa=lfa lfb=lfb ibias=ibcp vdd=vdd_cp vss=0"
+    for n in up upb dn dnb; do echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"; done
+    # the PFD's flip-flops start in their reset state (kc_pfd's header; benches/pfdcp does the same)
+    if awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_pfd/{on=1} on&&/^\.ends/{on=0} on&&/ yu /{f=1} END{exit !f}' "$netlist"; then
+      echo ".ic v(xp.yu)={vdd} v(xp.yd)={vdd}"
+    fi
+    echo ".tran 1p ${tstop}n 0 ${KC_PFD_TMAX:-2p}"
+    control_head
+    echo "run"
+    echo "wrdata $dir/pfd.txt v(ref) v(div) v(up) v(dn) i(va)"
+    echo ".endc"
+    echo ".end"
+  } > pfd.sp
+  sim pfd
+  meas pfd.m pfdcp --wave pfd.txt --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
+    --fref $fref --skip 2 --vth "$half"
+  {
+    echo "pfd_reset_ps = $(fig pfd.m reset_ps)"
+    echo "pfd_offset_ps = $(fig pfd.m offset_ps)"
+    echo "pfd_gain_fc_per_ps = $(fig pfd.m gain_fc_per_ps)"
+  } > pfd.fit
+}
+
+# DAC decks from a row table: "code sgn trim vlf len_ns" per row; en rises 0.85 ns before each row's end, and
+# the row's charge is the integral over [end - 1.0 ns, end - 0.05 ns] (the output current is back at its
+# leakage within 0.1 ns of en's fall: checked on a run at tt); code, sign, trim and filter voltage
+# change at the row's start (en is low then: the bits reach the output only through en)
+dac_deck() {  # dac_deck NAME ROWFILE
+  local name=$1 rows=$2 n
+  n=$(wc -l < "$rows")
+  awk '{ t += $5; print t }' "$rows" > "$name.ends"
+  local tstop; tstop=$(tail -n 1 "$name.ends")
+  local en="PWL(0 0" e
+  for e in $(cat "$name.ends"); do
+    en="$en $(awk -v e=$e -v w=$ten 'BEGIN { r = e - 0.85; printf "%.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", r - 0.0075, r + 0.0075, r + w * 1e9 - 0.0075, r + w * 1e9 + 0.0075 }')"
+  done
+  en="$en)"
+  bitpwl() {  # bitpwl FIELD BIT: the PWL of one logic input
+    awk -v f=$1 -v b=$2 '{ v = (b < 0) ? $f : int($f / 2 ^ b) % 2; printf "%s %s ", t + 0, (v ? "{vdd}" : "0"); t += $5 }' "$rows"
+  }
+  {
+    deck_head "$name"
+    echo "Vvdd vdd_cp 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "Iref vsoc iref 10u"
+    bias_inst xb iref ibcp ibdac ibcmp
+    echo "Vcp ibcp 0 $vlock"
+    echo "Vcmp ibcmp 0 $vlock"
+    echo "* en: 2 VCO periods at the lock frequency ($ten s), 15 ps edges (the divider's pulse, a bench stimulus)"
+    echo "Ven en 0 $en"
+    echo "Vlfa lfa 0 $(pwl_steps "$(awk '{ printf "%s %s ", t + 0, $4; t += $5 }' "$rows")")"
+    echo "Vlfb lfb 0 $(pwl_steps "$(awk '{ printf "%s %s ", t + 0, $4; t += $5 }' "$rows")")"
+    echo "Vcsel csel 0 {vdd}"
+    echo "Vcselb cselb 0 0"
+    for i in 0 1 2 3 4 5; do echo "Vd$i d$i 0 $(pwl_steps "$(bitpwl 1 $i)")"; done
+    echo "Vsgn sgn 0 $(pwl_steps "$(bitpwl 2 -1)")"
+    for i in 0 1 2 3 4; do echo "Vt$i t$i 0 $(pwl_steps "$(bitpwl 3 $i)")"; done
+    xinst xdac kc_dac "d0=d0 d1=d1 d2=d2 d3=d3 d4=d4 d5=d5 sgn=sgn en=en t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
+    # 5 ps at most: with 10 ps the solver stops (timestep too small) at the bias's diode-connected node
+    echo ".tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-5p}"
+    control_head
+    echo "run"
+    echo "wrdata $dir/$name.txt i(vlfa) v(en)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  sim "$name"
+  local starts; starts=$(awk '{ printf "%s%.6e", (NR > 1 ? "," : ""), ($1 - 1.0) * 1e-9 }' "$name.ends")
+  meas "$name.m" windows --wave "$name.txt" --col 'i(vlfa)' --bounds "$starts,$(awk -v e=$tstop 'BEGIN { printf "%.6e", e * 1e-9 }')" \
+    --to 0.95e-9 --mode integral --scale 1e15 --name q
+  meas "$name.en" delay --wave "$name.txt" --trig 'v(en)' --targ 'v(en)' --trig-edge rise --targ-edge fall --vth "$half"
+}
+
+bench_dac_code() {
+  # the first row: code 63, so that the operating point converges (benches/dac, ff at -40 C)
+  {
+    echo "63 0 16 $vlock 2.5"
+    for c in $(seq 0 63); do echo "$c 0 16 $vlock 1.1"; done
+    for c in $(seq 0 63); do echo "$c 1 16 $vlock 1.1"; done
+  } > dac_code.rows
+  dac_deck dac_code dac_code.rows
+  local src="" snk="" c
+  for c in $(seq 0 63); do
+    src="$src $(fig dac_code.m q_$((c + 1)))"
+    snk="$snk $(awk -v q="$(fig dac_code.m q_$((c + 65)))" 'BEGIN { printf "%.10g", -q }')"
+  done
+  {
+    echo "dac_code_src_fc =$src"
+    echo "dac_code_snk_fc =$snk"
+    echo "dac_pulse_ps = $(fig dac_code.en delay_ps)"
+  } > dac_code.fit
+}
+
+bench_dac_vt() {
+  local v
+  {
+    echo "63 0 16 $vlock 2.5"
+    for v in $vcs; do
+      [ "$v" = "$vlock" ] && continue
+      echo "63 0 16 $v 2.5"; echo "0 0 16 $v 1.1"; echo "63 0 16 $v 1.1"; echo "0 1 16 $v 1.1"; echo "63 1 16 $v 1.1"
+    done
+    # the trim rows: back at the lock voltage and at trim 0 first (a settling row), then trim 0..31 rising
+    echo "63 0 0 $vlock 2.5"
+    for t in $(seq 0 31); do echo "63 0 $t $vlock 2.0"; done
+  } > dac_vt.rows
+  dac_deck dac_vt dac_vt.rows
+  echo done > dac_vt.ok
+}
+
+dac_fit() {  # the LSB at each control voltage (0.35 V from the code table), the trim ratio
+  local src="" snk="" row=2 v
+  for v in $vcs; do
+    if [ "$v" = "$vlock" ]; then
+      src="$src $(awk -v a="$(fig dac_code.m q_1)" -v b="$(fig dac_code.m q_64)" 'BEGIN { printf "%.6g", (b - a) / 63 }')"
+      snk="$snk $(awk -v a="$(fig dac_code.m q_65)" -v b="$(fig dac_code.m q_128)" 'BEGIN { printf "%.6g", (a - b) / 63 }')"
+    else
+      src="$src $(awk -v a="$(fig dac_vt.m q_$row)" -v b="$(fig dac_vt.m q_$((row + 1)))" 'BEGIN { printf "%.6g", (b - a) / 63 }')"
+      snk="$snk $(awk -v a="$(fig dac_vt.m q_$((row + 2)))" -v b="$(fig dac_vt.m q_$((row + 3)))" 'BEGIN { printf "%.6g", (a - b) / 63 }')"
+      row=$((row + 5))
+    fi
+  done
+  local q16 ratio="" t base=$((row - 1 + 1))   # the trim rows follow the last control voltage's five rows and a settling row
+  q16=$(fig dac_vt.m q_$((base + 16)))
+  for t in $(seq 0 31); do ratio="$ratio $(awk -v a="$(fig dac_vt.m q_$((base + t)))" -v b=$q16 'BEGIN { printf "%.6f", a / b }')"; done
+  {
+    echo "dac_vc_v = $vcs"
+    echo "dac_lsb_src_fc =$src"
+    echo "dac_lsb_snk_fc =$snk"
+    echo "dac_trim_ratio =$ratio"
+  } > dac.fit
+}
+
+bench_div() {
+  local tstop; tstop=$(awk -v t=$tvco 'BEGIN { printf "%.4f", (5 * 16 + 6) * t * 1e9 }')
+  {
+    deck_head div
+    echo "* the divider powered up from zero (its TSPC nodes have no DC operating point: benches/div)"
+    echo "Vdd vdd_div 0 PWL(0 0 100p {vdd})"
+    echo "* the VCO clock at the lock frequency ($word x $fref Hz), rail to rail, 30 ps edges, complementary"
+    echo ".param tp=$tvco"
+    echo "Vckp ckp 0 PULSE(0 {vdd} 0 30p 30p {tp/2-30p} {tp})"
+    echo "Vckn ckn 0 PULSE({vdd} 0 0 30p 30p {tp/2-30p} {tp})"
+    echo "Vm4 m4 0 {vdd}"
+    for i in 0 1 2 3; do echo "Vm$i m$i 0 0"; done
+    xinst xdiv kc_div "ckp=ckp ckn=ckn m0=m0 m1=m1 m2=m2 m3=m3 m4=m4 divo=divo en=en vdd=vdd_div vss=0"
+    echo "* loads: the PFD's input and wire on divo, the DAC's en gates and wire on en (as benches/div)"
+    echo "Cdivo divo 0 1f"
+    echo "Cen en 0 1f"
+    echo ".tran 1p ${tstop}n 0 ${KC_DIV_TMAX:-3p} uic"
+    control_head
+    echo "run"
+    echo "wrdata $dir/div.txt v(ckp) v(divo)"
+    echo ".endc"
+    echo ".end"
+  } > div.sp
+  sim div
+  # the first two divider edges come while the chain reaches its counting loop (kc_div's header)
+  meas div.m delay --wave div.txt --trig 'v(ckp)' --targ 'v(divo)' --skip 2 --max "$tvco" --vth "$half"
+  echo "div_delay_ps = $(fig div.m delay_ps)" > div.fit
+}
+
+# ---- comparator: staircases of the differential input, one window a trim code
+cmp_codes() {  # the trim codes measured: 0 (the offset), and the two ends of the trim when kc_cmp has it
+  if has_port kc_cmp oss; then echo "0 31 -31"; else echo "0"; fi
+}
+cmp_period=2   # ns, one decision
+cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircase window per trim code
+  local name=$1 centres=($2) hr=$3 st=$4 codes=($(cmp_codes))
+  local t=0 k vid rows="" b=""
+  # 1 warm-up decision and 5 at +-1 mV for the delay, then the staircases (rising, each level once)
+  local delay_trials="1 -1 1 -1 1"
+  for vid in 0 $delay_trials; do rows="$rows $t $vid 0"; t=$((t + cmp_period)); done
+  local tdel=$t
+  for k in "${!codes[@]}"; do
+    b="$b $t"
+    local lv
+    for lv in $(awk -v c=${centres[$k]} -v h=$hr -v s=$st 'BEGIN { n = int(2 * h / s + 0.5);
+        for (i = 0; i <= n; i++) printf "%.5f ", c - h + i * s }'); do
+      rows="$rows $t $lv ${codes[$k]}"; t=$((t + cmp_period))
+    done
+  done
+  b="$b $t"
+  echo "$b" > "$name.bounds"
+  echo "$tdel" > "$name.tdel"
+  local tstop=$((t + 1))
+  # inputs change 0.25 ns after the clock rises (reset phase), 0.75 ns before the deciding fall
+  local sp="" sn="" os=() oss=""
+  sp=$(awk '{ for (i = 1; i < NF; i += 3) printf "%s {vcm+0.5e-3*(%s)} ", $i + 0.25, $(i + 1) }' <<< "$rows")
+  sn=$(awk '{ for (i = 1; i < NF; i += 3) printf "%s {vcm-0.5e-3*(%s)} ", $i + 0.25, $(i + 1) }' <<< "$rows")
+  local bit
+  for bit in 0 1 2 3 4; do
+    os[$bit]=$(awk -v b=$bit '{ for (i = 1; i < NF; i += 3) { c = $(i + 2); m = c < 0 ? -c : c; printf "%s %s ", $i + 0.25, (int(m / 2 ^ b) % 2 ? "{vdd}" : "0") } }' <<< "$rows")
+  done
+  oss=$(awk '{ for (i = 1; i < NF; i += 3) printf "%s %s ", $i + 0.25, ($(i + 2) > 0 ? "{vdd}" : "0") }' <<< "$rows")
+  {
+    deck_head "$name"
+    echo ".param vcm=$vlock"
+    echo "Vvdd vdd_pfd 0 {vdd}"
+    echo "* the bias: 10 uA sunk from ib, as kc_bias does (an ideal sink at the block's boundary, as benches/cmp)"
+    echo "Iib ibcmp 0 10u"
+    echo "Cw_ibcmp ibcmp 0 {0.15f*wirescale*cspread}"
+    echo "* the clock, 500 MHz here (the loop's 250 MHz halved in time: the comparator resets in well under its 1 ns"
+    echo "* high phase and decides within tens of ps): decides on its falling edges, 1 ns + k * 2 ns"
+    echo "Vclk clk 0 PULSE(0 {vdd} 0 20p 20p 0.98n 2n)"
+    echo "Vsp sp 0 $(pwl_steps "$sp")"
+    echo "Vsn sn 0 $(pwl_steps "$sn")"
+    echo "Rsp sp inp 10k"
+    echo "Rsn sn inn 10k"
+    for bit in 0 1 2 3 4; do echo "Vos$bit os$bit 0 $(pwl_steps "${os[$bit]}")"; done
+    echo "Voss oss 0 $(pwl_steps "$oss")"
+    xinst xcmp kc_cmp "clk=clk inp=inp inn=inn q=q ib=ibcmp os0=os0 os1=os1 os2=os2 os3=os3 os4=os4 oss=oss vdd=vdd_pfd vss=0"
+    echo "Cq q 0 1f"
+    # 5 ps at most: with 10 ps the solver stops (timestep too small) at ib's diode-connected node
+    echo ".tran 1p ${tstop}n 0 ${KC_CMP_TMAX:-5p}"
+    control_head
+    echo "run"
+    echo "let vid = v(sp) - v(sn)"
+    echo "wrdata $dir/$name.txt v(clk) v(q) vid"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+  sim "$name"
+  meas "$name.m" threshold --wave "$name.txt" --clk 'v(clk)' --q 'v(q)' --vin vid --sample 0.8e-9 \
+    --bounds "$(csv_times "$b")" --vth "$half"
+}
+
+bench_cmp() {
+  local codes=($(cmp_codes)) c0="" k
+  for k in "${!codes[@]}"; do c0="$c0 0"; done
+  cmp_deck cmp_coarse "$c0" 6 1
+  local cf=""
+  for k in "${!codes[@]}"; do cf="$cf $(fig cmp_coarse.m thr_$k)"; done
+  cmp_deck cmp_fine "$cf" 0.6 0.1
+  # the delay: clock fall to q at +-1 mV, over the five decisions after the warm-up
+  local tdel; tdel=$(cat cmp_fine.tdel)
+  meas cmp_delay.m delay --wave cmp_fine.txt --trig 'v(clk)' --trig-edge fall --targ 'v(q)' --targ-edge both \
+    --to "$(awk -v t=$tdel 'BEGIN { printf "%.6e", t * 1e-9 }')" --max 1e-9 --vth "$half"
+  local nq; nq=$(fig cmp_delay.m count)
+  [ "$nq" -ge 4 ] || fail "the comparator's q toggled $nq times in the five +-1 mV decisions (want at least 4)"
+  local off; off=$(fig cmp_fine.m thr_0)
+  {
+    echo "cmp_offset_mv = $(awk -v t=$off 'BEGIN { printf "%.6g", -t }')"
+    echo "cmp_polarity = $(fig cmp_fine.m polarity)"
+    echo "cmp_delay_ps = $(fig cmp_delay.m delay_ps)"
+    if [ "${#codes[@]}" -eq 3 ]; then
+      # q = 1 when vid > thr: a trim acting as a positive offset lowers the threshold
+      echo "cmp_os_lsb_mv = $(awk -v p="$(fig cmp_fine.m thr_1)" -v m="$(fig cmp_fine.m thr_2)" 'BEGIN { printf "%.6g", (m - p) / 62 }')"
+    fi
+  } > cmp.fit
+  [ "${#codes[@]}" -eq 3 ] || echo "cmp_os_lsb_mv: kc_cmp has no offset trim (os0..os4, oss) in this netlist" > cmp.missing
+}
+
+bench_noise() {
+  # the white level is read at the loop's bandwidth, 1 to 5 MHz: the pump's spectrum is flat from about
+  # 300 kHz to 10 MHz (its bias noise, filtered above that by the bias decoupling), the DAC's to 30 MHz
+  local fw="${KC_NOISE_WHITE:-1e6:5e6}"
+  # .noise: output v(nout) = 1 Ohm x the current into the 0.35 V filter source (a CCVS, noiseless), so the
+  # output spectrum in V/sqrt(Hz) is the current's in A/sqrt(Hz)
+  {
+    deck_head noise
+    echo "Vcp vdd_cp 0 {vdd}"
+    echo "Vpf vdd_pfd 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "Vcs csel 0 {vdd}"
+    echo "Vcsb cselb 0 0"
+    echo "* pump, up leg on (u) and dn leg on (d); DAC code 63 and en on, sourcing (s) and sinking (k)"
+    local c
+    for c in u d s k; do
+      echo "Iref$c vsoc iref$c dc 10u ac 1"
+      bias_inst "xb$c" "iref$c" "ibcp$c" "ibdac$c" "ibcmp$c"
+      echo "Va$c lfa$c 0 $vlock"
+      echo "Vb$c lfb$c 0 $vlock"
+      echo "H$c nout$c 0 Va$c 1"
+      echo "Vcm$c ibcmp$c 0 $vlock"
+    done
+    for c in u d; do echo "Vdac$c ibdac$c 0 $vlock"; done
+    for c in s k; do echo "Vicp$c ibcp$c 0 $vlock"; done
+    xinst xcu kc_cp "up=vdd_cp upb=0 dn=0 dnb=vdd_cp csel=csel cselb=cselb lfa=lfau lfb=lfbu ibias=ibcpu vdd=vdd_cp vss=0"
+    xinst xcd kc_cp "up=0 upb=vdd_cp dn=vdd_cp dnb=0 csel=csel cselb=cselb lfa=lfad lfb=lfbd ibias=ibcpd vdd=vdd_cp vss=0"
+    echo "Vhi hi 0 {vdd}"
+    xinst xds kc_dac "d0=hi d1=hi d2=hi d3=hi d4=hi d5=hi sgn=0 en=hi t0=0 t1=0 t2=0 t3=0 t4=hi csel=csel cselb=cselb lfa=lfas lfb=lfbs iref=ibdacs vdd=vdd_cp vss=0"
+    xinst xdk kc_dac "d0=hi d1=hi d2=hi d3=hi d4=hi d5=hi sgn=hi en=hi t0=0 t1=0 t2=0 t3=0 t4=hi csel=csel cselb=cselb lfa=lfak lfb=lfbk iref=ibdack vdd=vdd_cp vss=0"
+    echo "* the comparator's preamplifier in its reset phase (clock high), inputs at $vlock V"
+    echo "Iref_c vsoc iref_c 10u"
+    bias_inst xbc iref_c ibcp_c ibdac_c ibcmp_c
+    echo "Vicp_c ibcp_c 0 $vlock"
+    echo "Vidac_c ibdac_c 0 $vlock"
+    echo "Vsn sn 0 $vlock"
+    echo "Vdm sp sn dc 0 ac 1"
+    xinst xcmp kc_cmp "clk=vdd_pfd inp=sp inn=sn q=q ib=ibcmp_c os0=0 os1=0 os2=0 os3=0 os4=0 oss=0 vdd=vdd_pfd vss=0"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=12"
+    local k=1
+    for c in u d s k; do
+      echo "noise v(nout$c) Iref$c dec 10 1k 1e10"
+      echo "setplot noise$k"
+      echo "wrdata $dir/noise_$c.txt onoise_spectrum"
+      k=$((k + 2))
+    done
+    echo "noise v(xcmp.$cmp_oa, xcmp.$cmp_ob) Vdm dec 10 1k 1e11"
+    echo "setplot noise$k"
+    echo "wrdata $dir/noise_cmp.txt onoise_spectrum inoise_spectrum"
+    echo ".endc"
+    echo ".end"
+  } > noise.sp
+  sim noise
+  for c in u d s k; do
+    meas "noise_$c.m" noisefit --spectrum "noise_$c.txt" --col onoise_spectrum --white "$fw"
+  done
+  meas noise_cmp.m noisefit --spectrum noise_cmp.txt --col onoise_spectrum --white 1e6:1e8 --corner off \
+    --integrate 1e3:1e11 --gain-col inoise_spectrum
+  # the larger leg (pump) and the larger sign (DAC), with its own corner
+  pick() {  # pick A B: the file whose psd is the larger
+    awk -v a="$(fig "$1" psd)" -v b="$(fig "$2" psd)" -v fa="$1" -v fb="$2" 'BEGIN { print (a >= b ? fa : fb) }'
+  }
+  local cp dac
+  cp=$(pick noise_u.m noise_d.m); dac=$(pick noise_s.m noise_k.m)
+  {
+    echo "cp_in_a2_hz = $(fig "$cp" psd)"
+    echo "cp_flicker_corner_hz = $(fig "$cp" flicker_corner_hz)"
+    echo "dac_in_a2_hz = $(fig "$dac" psd)"
+    echo "dac_flicker_corner_hz = $(fig "$dac" flicker_corner_hz)"
+    echo "cmp_noise_mv = $(awk -v r="$(fig noise_cmp.m rms_in)" 'BEGIN { printf "%.6g", r * 1e3 }')"
+  } > noise.fit
+}
+
+bench_lf() {  # the filter: values parsed from kc_lf (R, C with the corner's spread); switches from benches/lf
+  local sub
+  sub=$(awk 'BEGIN { IGNORECASE = 1 } /^\.subckt +kc_lf( |$)/ { on = 1; next } on && /^\.ends/ { on = 0 } on' "$netlist")
+  val() {  # val KIND NODE1 NODE2: the value of the R or C between two nodes, with its spread
+    awk -v kind="$1" -v a="$2" -v b="$3" -v rs="$rspread" -v cs="$cspread" '
+      function num(s,   m, x) { m = tolower(s); x = m + 0; sub(/^[-+0-9.e]+/, "", m)
+        if (m ~ /^meg/) return x * 1e6; if (m ~ /^k/) return x * 1e3; if (m ~ /^m/) return x * 1e-3
+        if (m ~ /^u/) return x * 1e-6; if (m ~ /^n/) return x * 1e-9; if (m ~ /^p/) return x * 1e-12
+        if (m ~ /^f/) return x * 1e-15; return x }
+      toupper(substr($1, 1, 1)) == kind && (($2 == a && $3 == b) || ($2 == b && $3 == a)) && $1 !~ /^[Cc]w_/ {
+        v = $4; gsub(/[{}]/, "", v); n = split(v, f, "*"); x = num(f[1])
+        for (i = 2; i <= n; i++) { if (f[i] == "rspread") x *= rs; else if (f[i] == "cspread") x *= cs; else bad = 1 }
+        if (bad || n < 2) { print "unparsed"; exit } print x; found++ }
+      END { if (!found) print "missing" }' <<< "$sub" | head -n 1
+  }
+  local rz c2 c1 rc cc
+  rz=$(val R lfa za); c2=$(val C lfa vss); c1=$(val C za vss); rc=$(val R za cala); cc=$(val C cala vss)
+  for x in rz=$rz c2=$c2 c1=$c1 rc=$rc cc=$cc; do
+    case ${x#*=} in missing|unparsed|"") fail "kc_lf's ${x%%=*} (half a) is ${x#*=} in the netlist (expected R or C value {X*rspread} / {X*cspread})" ;; esac
+  done
+  {
+    echo "lf_rz_ohm = $rz"
+    echo "lf_c1_pf = $(awk -v c=$c1 'BEGIN { printf "%.6g", c * 1e12 }')"
+    echo "lf_c2_pf = $(awk -v c=$c2 'BEGIN { printf "%.6g", c * 1e12 }')"
+    echo "lf_rc_ohm = $rc"
+    echo "lf_cc_pf = $(awk -v c=$cc 'BEGIN { printf "%.6g", c * 1e12 }')"
+  } > lf.fit
+  if has_port kc_lf eq && has_port kc_bias vmid && [ -f "$root/benches/lf/run.sh" ]; then
+    mkdir -p "$dir/lf"
+    SIGNOFF_DIR=$dir/lf SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist SIGNOFF_CORNER=$corner \
+      bash "$root/benches/lf/run.sh" > lf.out 2> lf.err || fail "the filter's switch bench failed (benches/lf/run.sh, $dir/lf.err)"
+    for k in lf_eq_ohm lf_hold_ohm vmid_v; do echo "$k = $(fig lf.out $k)" >> lf.fit; done
+  else
+    echo "lf_eq_ohm lf_hold_ohm vmid_v: kc_lf has no switch ports (eq, hold) or kc_bias no vmid in this netlist" > lf.missing
+  fi
+}
+
+# ======================================================================================= run them
+# the comparator's preamplifier outputs (for its .noise): kc_cmp's nets oa / ob
+cmp_oa=oa cmp_ob=ob
+awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_cmp/{on=1} on&&/^\.ends/{on=0} on&&/ oa /{a=1} on&&/ ob /{b=1} END{exit !(a&&b)}' "$netlist" \
+  || fail "kc_cmp has no nets oa and ob (its preamplifier's outputs, read by the noise bench)"
+
+t_start=$(date +%s)
+# KC_FIT_ONLY="cp_dc pfd ...": those benches only, one after the other, and no fit file (a development aid)
+if [ -n "${KC_FIT_ONLY:-}" ]; then
+  for b in $KC_FIT_ONLY; do "bench_$b"; cat "$b.fit" 2>/dev/null || true; done
+  exit 0
+fi
+# the ring first, with both cores (the oscillator's table runs its control voltages two at a time)
+bench_ring
+# then the rest, two at a time; each job leaves NAME.ok when it finished well
+run_job() {  # run_job NAME: bench_NAME in a subshell, its failure message kept
+  ( "bench_$1" && touch "$1.ok" ) 2> "$1.joberr" || true
+}
+for b in dac_code dac_vt pfd div cmp cp_dc noise lf; do
+  run_job "$b" &
+  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
+done
+wait
+for b in dac_code dac_vt pfd div cmp cp_dc noise lf; do
+  [ -f "$b.ok" ] || fail "bench $b failed: $(cat "$b.joberr" 2>/dev/null | tail -n 1)"
+done
+[ ! -s fit.errors ] || fail "a bench failed: $(head -n 1 fit.errors)"
+dac_fit
+[ ! -s fit.errors ] || fail "a figure is missing: $(head -n 1 fit.errors)"
+
+{
+  echo "# corner $corner"
+  echo "vdd_v = $vdd"
+  echo "rspread = $rspread"
+  echo "cspread = $cspread"
+  cat ring.fit cp_dc.fit pfd.fit dac.fit dac_code.fit cmp.fit lf.fit div.fit noise.fit
+} > fit.part.txt
+# the ring's noise keys, from the noise helper's bench when it exists
+if [ -f "$here/ring_noise.sh" ]; then
+  bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
+    || fail "the ring's noise bench failed (benches/model/ring_noise.sh, $dir/ring_noise.err)"
+  grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' ring_noise.out >> fit.part.txt || fail "the ring's noise bench printed no key"
+else
+  echo "ring_pn_dbc_hz_1mhz ring_flicker_corner_hz ring_f_noise_ghz ring_isf_rms ring_isf_dc: no benches/model/ring_noise.sh yet" > ring_noise.missing
+fi
+# every value line must be "key = number ..."
+if grep -vE '^#|^[a-z][a-z0-9_]* = [-+0-9.eE]+( [-+0-9.eE]+)*$' fit.part.txt | grep -q .; then
+  fail "a malformed line in the fit: $(grep -vE '^#|^[a-z][a-z0-9_]* = [-+0-9.eE]+( [-+0-9.eE]+)*$' fit.part.txt | head -n 1)"
+fi
+[ ! -s fit.errors ] || fail "a figure is missing: $(head -n 1 fit.errors)"
+mv fit.part.txt fit.txt
+t_end=$(date +%s)
+for m in ./*.missing; do [ -f "$m" ] && echo "fit: not measured: $(cat "$m")" >&2; done
+echo "fit: $dir/fit.txt, corner $corner, $((t_end - t_start)) s wall" >&2
