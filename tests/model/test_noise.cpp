@@ -185,6 +185,16 @@ void test_filter_source() {
   LoopFilter nt = d;
   nt.cc_f = 0;
   check(filter_vc_psd(d, 298.15, 5e6) < 1.1 * filter_vc_psd(nt, 298.15, 5e6), "filter: the tap adds little");
+  // the tap's resistor alone: R almost 0 (lf and z one node), C2 ~ 0, C1 = Cc = 10 pF, Rc = 10 kOhm, at
+  // w Rc Cc = 1: Ytap = (1 + j)/(2 Rc), jw C1 = j/Rc, v/e = Ytap/(Ytap + jw C1) = (1 + j)/(1 + 3j), |.|^2 = 0.2
+  LoopFilter tp;
+  tp.r_ohm = 1e-3;
+  tp.c1_f = 10e-12;
+  tp.c2_f = 1e-18;
+  tp.rc_ohm = 10e3;
+  tp.cc_f = 10e-12;
+  near_rel(filter_vc_psd(tp, 298.15, 1 / (2 * kPi * 10e3 * 10e-12)), 4 * 1.380649e-23 * 298.15 * 10e3 * 0.2, 1e-3,
+           "filter: the tap resistor's noise, 0.2 of 4kTRc at w Rc Cc = 1");
   // through the ring: S = (Kvco / f)^2 S_vc |1/(1+L)|^2; with no loop gain |1/(1+L)| = 1
   LoopGain g = second_order(0);
   g.icp_a = 1e-15;
