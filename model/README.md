@@ -225,13 +225,18 @@ failure needs fail_n = 4 tracking windows of 2048 periods asking below 0 after t
 
 ## Figures at the fits (cold start, 5% DAC mismatch, calibration on, 40 us, the logic's reset values)
 
-"mixed tt" is a development fit: the tt pieces that the fit benches had written (ring, pump, DAC codes,
+"tt bench" is the first whole fit of the fit benches at tt (`make model CORNER=tt` as it stood at
+06:30 UTC, build/model/tt/fit.txt; its run was not committed, so it is not a sign-off figure). "mixed tt" is
+a development fit: the tt pieces that the fit benches had written (ring, pump, DAC codes,
 PFD, divider, filter and switches: `make model CORNER=tt`, partial run) plus the hand-written fixture for
 every key still missing (DAC voltage and trim tables, comparator, noise). It is not a bench fit and is
 not committed. "fixture" is tests/cases/model/fit_example.txt.
 
 | word | fit | lock_time_us | cal_error_pct | band | trim | cal_done | lock | vc_lock_v | Kvco GHz/V | bandwidth_mhz | phase_margin_deg |
 |---|---|---|---|---|---|---|---|---|---|---|---|
+| 12.8 | tt bench | 7.01 | 0.85 | 8 | 11 | 1 | 1 | 0.3473 | 5.75 | 5.08 | 59.2 |
+| 16.4 | tt bench | 7.01 | 0.72 | 11 | 11 | 1 | 1 | 0.3517 | 6.98 | 4.84 | 59.3 |
+| 19.2 | tt bench | 7.11 | 0.76 | 12 | 11 | 1 | 1 | 0.3794 | 8.21 | 4.85 | 59.3 |
 | 12.8 | mixed tt | 7.04 | 0.47 | 8 | 11 | 1 | 1 | 0.3472 | 5.75 | 5.08 | 59.2 |
 | 16.4 | mixed tt | 7.01 | 0.47 | 11 | 11 | 1 | 1 | 0.3514 | 6.97 | 4.83 | 59.4 |
 | 19.2 | mixed tt | 7.13 | 0.48 | 12 | 11 | 1 | 1 | 0.3792 | 8.20 | 4.85 | 59.3 |
@@ -246,6 +251,16 @@ The same runs take 0.06 to 0.4 s of wall time each on one core (20 us: 0.07 s; 1
   bench's preset found 0.35109 V for the same frequency, and the fit's ring is 536 ppm slow there. So
   the ring of the fit bench and the ring of the loop bench differ by about 0.05% in frequency: their
   loads or conditions are not the same.
+- The tt bench fit's DAC trim is far from uniform. Its steps, from dac_trim_ratio, run from 0.15%
+  (16 -> 17) to 1.80% (15 -> 16), alternating, and trim 0 gives 0.902, more than trims 1 to 6 (0 -> 1:
+  -4.8%). The calibration's tracking toggles across the step at its balance, so that step sets the
+  residual.
+  - `model/calruns.sh` on this fit, reset values: lock_time_us 19.4 at 0..+-2 mV, cal_error_pct up to
+    1.32%, largest 1.98% (at +10%, where trims 6/7 straddle the balance). That is marginal against the
+    2% row. At +-5 mV, beyond the comparator trim's 3.7 mV, the runs end 4.5 to 4.7% off.
+  - win0_lg = 7: 11.7 us worst, except one run at -0.5 mV (28.3 us) and one at -2 mV (20.0 us);
+    cal_error up to 1.01%, largest 1.30%.
+  - The non-monotonic step at trim 0 also makes trim_best print 0 at +10%: g(0) is nearest 1.
 - `model/calruns.sh build/model/fit_tt_mixed.txt 40` gives the same picture as the fixture.
   - Reset values: lock_time_us at most 19.4 (11.2 at -5 mV), cal_error_pct 0.50 to 1.19, largest
     1.59%.
