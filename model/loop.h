@@ -17,7 +17,7 @@ struct RunConfig {
     double dac_mismatch = 0.0;   // preset DAC gain mismatch x: the DAC's charge times (1 + x)
     bool cal = true;             // CTRL cal_en
     bool cancel = true;          // CTRL cancel_en
-    double time_us = 20.0;       // run length after pll_en (cold start)
+    double time_us = 40.0;       // run length after pll_en (cold start): long enough for "stays" (lock_time)
     uint64_t seed = 1;           // comparator noise
     bool cmp_offset_given = false;
     double cmp_offset_mv = 0.0;  // overrides the fit's comparator offset

@@ -133,7 +133,8 @@ fit; the calibration never sees it.
 - **Cold start** (default). rst_n is pulsed at t = 0. The model writes FRAC and NINT from --fcw
   (NINT = floor, FRAC = round(65536 x rest)), then CTRL = cancel_en | cal_en << 1 (manual = 0, no
   overrides), then every `--reg A=V` in order. pll_en rises at 100 ns and the run lasts --time-us after
-  that. The filter starts at --v-start (0 V by default) on all six nodes. The ring runs from t = 0 in
+  that (40 us unless given: the search ends by 19.4 us with the logic's reset values, and lock_time
+  needs the run to go on after it). The filter starts at --v-start (0 V by default) on all six nodes. The ring runs from t = 0 in
   the register's band (while pll_en = 0 the logic gives band and m = nint), so the logic is clocked
   before pll_en too. From pll_en on, the logic sequences settle (hold), band search, close, lock, the
   comparator's offset trim (eq) and the gain windows.
