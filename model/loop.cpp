@@ -404,23 +404,10 @@ Result Sim::run() {
 //   g = sum_c [n_snk(c) Q_snk(c) + n_src(c) Q_src(c)] / sum_c [n_snk(c) I_up + n_src(c) I_dn] (c/63) T_vco
 // with Q = I(c, t, v) (1 + x) 2 T_vco from the DAC table, I_up, I_dn from the pump table at v.
 double Sim::gain(int trim, double v, bool locked_codes) const {
-    const auto* hs = &hist_snk_;
-    const auto* hr = &hist_src_;
     long used = 0;
     for (int c = 1; c < 64; ++c) used += hist_snk_[c] + hist_src_[c];
-    if (!locked_codes || used == 0) {
-        hs = &hist_all_snk_; hr = &hist_all_src_;
-        used = 0;
-        for (int c = 1; c < 64; ++c) used += hist_all_snk_[c] + hist_all_src_[c];
-    }
-    const double iu = pump_.i_up(v), id = pump_.i_dn(v);
-    double num = 0, den = 0;
-    for (int c = 1; c < 64; ++c) {
-        double ns = used ? (*hs)[c] : 1.0, nr = used ? (*hr)[c] : 1.0;
-        num += 2.0 * (ns * dac_.current(c, true, trim, v) + nr * dac_.current(c, false, trim, v));  // / T_vco
-        den += (ns * iu + nr * id) * c / 63.0;
-    }
-    return den > 0 ? num / den : 0.0;
+    if (!locked_codes || used == 0) return gain_ratio(dac_, pump_, hist_all_snk_, hist_all_src_, trim, v);
+    return gain_ratio(dac_, pump_, hist_snk_, hist_src_, trim, v);
 }
 
 Figures Sim::figures(double t_end) {
@@ -508,6 +495,20 @@ Figures Sim::figures(double t_end) {
 }
 
 }  // namespace
+
+double gain_ratio(const Dac& dac, const Pump& pump, const std::array<long, 64>& n_snk,
+                  const std::array<long, 64>& n_src, int trim, double v) {
+    long used = 0;
+    for (int c = 1; c < 64; ++c) used += n_snk[c] + n_src[c];
+    const double iu = pump.i_up(v), id = pump.i_dn(v);
+    double num = 0, den = 0;
+    for (int c = 1; c < 64; ++c) {
+        double ns = used ? n_snk[c] : 1.0, nr = used ? n_src[c] : 1.0;
+        num += 2.0 * (ns * dac.current(c, true, trim, v) + nr * dac.current(c, false, trim, v));  // / T_vco
+        den += (ns * iu + nr * id) * c / 63.0;
+    }
+    return den > 0 ? num / den : 0.0;
+}
 
 Result run_case(const Fit& fit, const RunConfig& cfg) {
     Sim sim(fit, cfg);

@@ -3,6 +3,7 @@
 // figures and, per reference period, its sequences. Used by build/kcsim (model/kcsim.cpp), the noise part
 // (model/noise*.cpp) and the logic bench around the model.
 #pragma once
+#include <array>
 #include <cstdint>
 #include <string>
 #include <utility>
@@ -88,6 +89,14 @@ struct Result {
     Figures fig;
     Series s;
 };
+
+class Dac;
+class Pump;
+// The DAC's gain ratio g at trim t and filter voltage v over a histogram of codes c = 1..63 (sinking,
+// sourcing; all ones if empty): g = sum_c [n_snk Q_snk + n_src Q_src] / sum_c [n_snk I_up + n_src I_dn] (c/63) Tvco,
+// Q = I(c, t, v) (1 + x) 2 Tvco (model/README.md, "The gain ratio g").
+double gain_ratio(const Dac& dac, const Pump& pump, const std::array<long, 64>& n_snk,
+                  const std::array<long, 64>& n_src, int trim, double v);
 
 // Runs one scenario. Never throws for a bad scenario: returns ok = false with the reason.
 Result run_case(const Fit& fit, const RunConfig& cfg);

@@ -7,6 +7,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <array>
 #include <functional>
 #include <sstream>
 #include <string>
@@ -229,6 +230,29 @@ void test_dac() {
     check(m.current_into(10, true, 16, 0.35) < 0 && m.current_into(10, false, 16, 0.35) > 0, "dac: sgn = 1 sinks");
 }
 
+void test_gain_ratio() {
+    // an ideal DAC: Q(c) = c Icp T_b / (2 x 63) exactly, pump 100 uA flat: g = 1 at trim 16 for any codes
+    kc::Fit f = example();
+    const double icp = 100e-6, tb = f.dac_pulse_ps * 1e-12;
+    for (int c = 0; c < 64; ++c) f.dac_code_src_fc[c] = f.dac_code_snk_fc[c] = c * icp * tb / (2 * 63) / 1e-15;
+    for (auto& x : f.cp_iup_ua) x = 100;
+    for (auto& x : f.cp_idn_ua) x = 100;
+    for (auto& x : f.dac_lsb_src_fc) x = 0.4;
+    for (auto& x : f.dac_lsb_snk_fc) x = 0.4;
+    kc::Pump p(f);
+    kc::Dac d(f, 0.0), m(f, 0.05);
+    std::array<long, 64> none{}, snk{}, src{};
+    snk[20] = 7; src[45] = 3;
+    check_near(kc::gain_ratio(d, p, none, none, 16, 0.35), 1.0, 1e-12, "g: ideal DAC, all codes: 1");
+    check_near(kc::gain_ratio(d, p, snk, src, 16, 0.35), 1.0, 1e-12, "g: ideal DAC, the run's codes: 1");
+    check_near(kc::gain_ratio(m, p, snk, src, 16, 0.35), 1.05, 1e-12, "g: 5% mismatch gives 1.05");
+    check_near(kc::gain_ratio(d, p, snk, src, 31, 0.35), f.dac_trim_ratio[31], 1e-12, "g: trim 31 scales by its ratio");
+    for (int c = 0; c < 64; ++c) f.dac_code_src_fc[c] *= 2;  // sourcing twice as strong: only src codes see it
+    kc::Dac d2(f, 0.0);
+    check_near(kc::gain_ratio(d2, p, none, src, 16, 0.35), 2.0, 1e-12, "g: sourcing codes alone see the source table");
+    check_near(kc::gain_ratio(d2, p, snk, none, 16, 0.35), 1.0, 1e-12, "g: sinking codes alone see the sink table");
+}
+
 void test_comparator() {
     kc::Fit f = example();
     kc::Comparator c(f, 1);
@@ -379,7 +403,7 @@ int main(int argc, char** argv) {
         else if (a == "--kcsim") kcsim = argv[i + 1];
     }
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
-                                      test_dac, test_comparator, test_linear, test_cli, test_loop};
+                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop};
     for (auto& s : suites) {
         try { s(); } catch (const std::exception& e) { ++failed; std::printf("FAIL: exception %s\n", e.what()); }
     }

@@ -213,7 +213,7 @@ The vectors:
 | band, trim, os, state | logic outputs | os signed |
 | lock, cal_done, eq, hold | logic flags | |
 
-`Figures` holds every printed figure. `fcw_words()` gives the register words. `print_figures()` and
+`Figures` holds every printed figure. `gain_ratio()` computes g for a code histogram. `fcw_words()` gives the register words. `print_figures()` and
 `write_series()` print and write, and `kc::LinearLoop` (linear.h) gives L(f), Z(f), the bandwidth and
 the phase margin for the noise part. `run_case` never throws for a bad scenario: it returns ok = false
 with the reason.
