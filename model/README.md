@@ -365,10 +365,11 @@ What the runs show:
     to leave the trim 5% off.
 - **Residual.** The tracking toggles between the two trims next to the balance (0.92% a step). The
   mean |g - 1| is 0.5 to 1.1% and the largest is 1.5%, inside the 2% row.
-  - The balance the comparator finds sits about 0.5% (half a step) from the model's best trim
-    (trim_best), in both directions. That is the residual of the charge that the pump's and DAC's
-    mismatch and the static phase error correlate with csel; with no comparator noise the trim still
-    ends one step from trim_best.
+  - The trim at a run's end is often one step from the model's best trim (trim_best): tracking moves
+    +-1 every window, so it ends on either side of the balance. Ideal blocks give the same (a linear
+    DAC, a flat 100 uA pump, no PFD offset, no comparator offset or noise; fit edited, 60 us): mean
+    |g - 1| of 0.42 to 0.51%, ending trims 29/21/11/7 against best 28/22/11/6 at -10/-5/+5/+10%.
+    The residual is the trim's own step, not a bias of the comparator's balance.
   - Keep wint_lg = 11 (2048 periods): 1024-period tracking windows let one run at +5 mV wander to 2.5%.
 - **Offset.** The offset trim removes offsets within its range (31 LSB = 4.65 mV at the fixture's
   0.15 mV LSB). Across +-2 mV the results match the zero-offset runs decision for decision.
