@@ -27,20 +27,28 @@
 //         moves one LSB DOWN on q = 1 and UP on q = 0, against the decision. A step every second
 //         period: a code changed at fall k races the comparator's evaluation at fall k, so that
 //         decision (read at k+1) is skipped and the next one, made 4 ns after the change, is used.
-//         The code settles within one LSB of the balance and is kept (range -31..+31).
+//         The first half of the steps brings the code to the balance; the code kept is the mean of
+//         the codes after each step of the second half (2^(oslen_lg-2) of them), rounded: with the
+//         comparator's noise the bang-bang code wanders a few LSB about the balance, and its mean
+//         is the balance to a fraction of an LSB (oslen_lg < 2: the last code). Range -31..+31.
 //  SEARCH binary search of the trim from trim_init: windows of eq = 0 for M = 2^(win0_lg + i)
 //         periods, i = 0, 1, ... (capped at 2^15), each after a dump of D periods with eq = 1; at
-//         the window's end the decision (majority of the last three evaluations when maj3 = 1, else
-//         the last) moves the trim by +-2^step0_lg, then half that, ..., down to +-1 (steps 8, 4,
-//         2, 1 from 16 reach 1..31); cal_done = 1 after the +-1 step.
+//         the window's end the decision moves the trim by +-2^step0_lg, then half that, ..., down to
+//         +-1 (steps 8, 4, 2, 1 from 16 reach 1..31); cal_done = 1 after the +-1 step.
+//         The decision: vote = 1: a vote of the comparator's evaluations read over the window's last
+//         quarter (M/4 of them: the differential voltage has ramped for at least three quarters of
+//         the window in each, and each carries its own noise, so the vote's noise is about
+//         sqrt(M/4) times smaller than one evaluation's); up when the ups outnumber the downs, a tie
+//         going to the last evaluation. vote = 0: the majority of the last three evaluations when
+//         maj3 = 1, else the last one.
 //  TRACK  the same windows with M = 2^wint_lg and +-1 steps, for ever.
 // os_refresh = 1: at the last period of each dump (eq = 1 for D - 1 periods) one offset step, so the
 // offset trim follows a drift.
 // cal_fail (sticky until reset): fail_n windows in a row whose decision asks to go beyond the trim's
 // end (up at 31, or down at 0).
 // cal_act: the trim output is the calibration's (from the start on); os_act: the offset code is.
-// The three evaluations of maj3 are the comparator's at the three falls before the one that ends the
-// window (read at the last three falls): all made with eq = 0 (needs M >= 4).
+// The evaluations of the vote and of maj3 are the comparator's at the falls before the one that ends
+// the window (read at the window's last falls): all made with eq = 0 (needs M >= 4).
 module kc_gaincal (
     input  logic       clk,
     input  logic       rst_n,
@@ -57,6 +65,7 @@ module kc_gaincal (
     input  logic [2:0] step0_lg,
     input  logic       os_refresh,
     input  logic       maj3,
+    input  logic       vote,
     output logic [4:0] trim,
     output logic [5:0] os_code,
     output logic       eq,
@@ -82,6 +91,7 @@ module kc_gaincal (
     logic [2:0]  widx;
     logic [1:0]  hist;      // the two evaluations before the last, in a window
     logic [3:0]  nfail;
+    logic signed [19:0] os_sum;  // sum of the offset codes over the second half of the steps
 
     function automatic logic [15:0] lim(input logic [3:0] lg);
         return (16'd1 << lg) - 16'd1;
@@ -93,9 +103,19 @@ module kc_gaincal (
     assign wsum = {1'b0, win0_lg} + {2'b00, widx};
     assign wlg  = (phase == P_TRACK) ? wint_lg : ((wsum > 5'd15) ? 4'd15 : wsum[3:0]);
 
+    // Vote over the window's last quarter: +1 for each q = 1 read there, -1 for each q = 0.
+    logic        [16:0] mlen, qstart;
+    logic signed [15:0] vcnt, vfin;
+    logic               in_q;
+    assign mlen   = 17'd1 << wlg;
+    assign qstart = mlen - (mlen >> 2);
+    assign in_q   = ({1'b0, n} >= qstart);
+    assign vfin   = vcnt + (cmp_r ? 16'sd1 : -16'sd1);
+
     // Decision at a window's end: q = 1 asks the trim up.
     logic up;
-    assign up = maj3 ? ((hist[1] & hist[0]) | (hist[1] & cmp_r) | (hist[0] & cmp_r)) : cmp_r;
+    assign up = vote ? ((vfin > 16'sd0) || ((vfin == 16'sd0) && cmp_r))
+              : maj3 ? ((hist[1] & hist[0]) | (hist[1] & cmp_r) | (hist[0] & cmp_r)) : cmp_r;
 
     // Trim move, saturated to 0..31.
     logic [4:0] step;
@@ -113,6 +133,22 @@ module kc_gaincal (
     assign os_mv = cmp_r ? ((os_code == -6'sd31) ? os_code : os_code - 6'sd1)
                          : ((os_code ==  6'sd31) ? os_code : os_code + 6'sd1);
 
+    // Mean of the offset codes over the second half of the steps (the steps at odd n with
+    // n >= 2^(oslen_lg-1)): 2^(oslen_lg-2) codes, so the mean is a shift; rounded half up.
+    logic               os_avg_on, n_hi;
+    logic signed [19:0] os_sum_nx;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic signed [19:0] os_rnd;  // the mean of codes in -31..+31: its top bits are sign copies
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic        [3:0]  avg_sh;
+    logic signed [5:0]  os_avg;
+    assign os_avg_on = (oslen_lg >= 4'd2);
+    assign avg_sh    = oslen_lg - 4'd2;
+    assign n_hi      = ({1'b0, n} >= (17'd1 << (oslen_lg - 4'd1)));
+    assign os_sum_nx = os_sum + {{14{os_mv[5]}}, os_mv};
+    assign os_rnd    = (os_sum_nx + ((20'sd1 <<< avg_sh) >>> 1)) >>> avg_sh;
+    assign os_avg    = os_rnd[5:0];
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase    <= P_OFF;
@@ -126,13 +162,17 @@ module kc_gaincal (
             step_lg  <= 3'd0;
             widx     <= 3'd0;
             hist     <= 2'b00;
+            vcnt     <= 16'sd0;
+            os_sum   <= 20'sd0;
             nfail    <= 4'd0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
         end else if (!run) begin
-            eq  <= 1'b0;
-            sub <= U_DUMP;
-            n   <= 16'd0;
+            eq   <= 1'b0;
+            sub  <= U_DUMP;
+            n    <= 16'd0;
+            vcnt <= 16'sd0;
+            os_sum <= 20'sd0;
         end else if (phase == P_OFF) begin
             phase   <= os_skip ? P_SRCH : P_OS;
             trim    <= trim_init;
@@ -162,16 +202,21 @@ module kc_gaincal (
                 U_STEP: begin  // offset trim, eq = 1
                     eq <= 1'b1;
                     if (n[0]) os_code <= os_mv;
+                    if (n[0] && os_avg_on && n_hi) os_sum <= os_sum_nx;
                     if (n == lim(oslen_lg)) begin
-                        n     <= 16'd0;
-                        phase <= P_SRCH;
-                        sub   <= U_DUMP;
+                        n      <= 16'd0;
+                        phase  <= P_SRCH;
+                        sub    <= U_DUMP;
+                        os_sum <= 20'sd0;
+                        if (os_avg_on) os_code <= os_avg;
                     end else n <= n + 16'd1;
                 end
                 default: begin  // U_INT: integrate, eq = 0
                     hist <= {hist[0], cmp_r};
+                    if (in_q) vcnt <= vfin;
                     if (n == lim(wlg)) begin
                         n    <= 16'd0;
+                        vcnt <= 16'sd0;
                         sub  <= U_DUMP;
                         eq   <= 1'b1;
                         trim <= trim_mv;

@@ -42,7 +42,7 @@ module kc_logic (
     logic [3:0]  settle_lg, bwin_lg, bwait_lg, lockk_lg, lolwin_lg, lol_bad, oslen_lg, dump_lg;
     logic [3:0]  win0_lg, wint_lg, fail_n, close_lg;
     logic [2:0]  step0_lg;
-    logic        os_refresh, maj3, cfg_err;
+    logic        os_refresh, maj3, vote, cfg_err;
 
     kc_regs u_regs (
         .cfg_clk    (cfg_clk),
@@ -75,6 +75,7 @@ module kc_logic (
         .fail_n     (fail_n),
         .os_refresh (os_refresh),
         .maj3       (maj3),
+        .vote       (vote),
         .close_lg   (close_lg),
         .step0_lg   (step0_lg),
         .cfg_err    (cfg_err)
@@ -241,6 +242,7 @@ module kc_logic (
         .step0_lg  (step0_lg),
         .os_refresh(os_refresh),
         .maj3      (maj3),
+        .vote      (vote),
         .trim      (trim_c),
         .os_code   (os_c),
         .eq        (eq_c),

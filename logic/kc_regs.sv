@@ -16,7 +16,7 @@
 //                                                      reset 8, 16, 0
 //   4 SEQ  [3:0] settle_lg [7:4] bwin_lg [11:8] bwait_lg [15:12] lockk_lg
 //   5 LD   [3:0] lolwin_lg [7:4] lol_bad [11:8] oslen_lg [15:12] dump_lg
-//   6 CAL  [3:0] win0_lg [7:4] wint_lg [11:8] fail_n [12] os_refresh [13] maj3
+//   6 CAL  [3:0] win0_lg [7:4] wint_lg [11:8] fail_n [12] os_refresh [13] maj3 [14] vote
 //   7 SEQ2 [3:0] close_lg [6:4] step0_lg
 // A field named *_lg is a base-2 logarithm: the count is 2^field reference periods. The reset
 // values of registers 4..7 are the design's numbers, all in the localparam block below; what each
@@ -63,6 +63,7 @@ module kc_regs (
     output logic [3:0]  fail_n,
     output logic        os_refresh,
     output logic        maj3,
+    output logic        vote,
     output logic [3:0]  close_lg,
     output logic [2:0]  step0_lg,
     output logic        cfg_err
@@ -80,13 +81,14 @@ module kc_regs (
     localparam logic [3:0]  LOCKK_LG   = 4'd8;       // lock after 256 good periods in a row
     localparam logic [3:0]  LOLWIN_LG  = 4'd6;       // loss-of-lock block: 64 periods
     localparam logic [3:0]  LOL_BAD    = 4'd4;       // loss when 4 bad periods fall in one block
-    localparam logic [3:0]  OSLEN_LG   = 4'd7;       // offset trim: 128 periods of steps (64 steps)
+    localparam logic [3:0]  OSLEN_LG   = 4'd8;       // offset trim: 256 periods of steps (128 steps, the last 64 averaged)
     localparam logic [3:0]  DUMP_LG    = 4'd4;       // dump (eq = 1) 16 periods
-    localparam logic [3:0]  WIN0_LG    = 4'd8;       // first gain window 256 periods, doubling: 256..2048
-    localparam logic [3:0]  WINT_LG    = 4'd11;      // tracking window 2048 periods
+    localparam logic [3:0]  WIN0_LG    = 4'd7;       // first gain window 128 periods, doubling: 128..1024
+    localparam logic [3:0]  WINT_LG    = 4'd11;      // tracking window 2048 periods (the model: 1024 wanders)
     localparam logic [3:0]  FAIL_N     = 4'd4;       // cal_fail after 4 windows asking beyond 0 or 31
     localparam logic        OSREF_RST  = 1'b0;       // offset refresh in the dumps: off
-    localparam logic        MAJ3_RST   = 1'b1;       // majority of 3 decisions at a window's end
+    localparam logic        MAJ3_RST   = 1'b1;       // majority of 3 decisions at a window's end (vote = 0)
+    localparam logic        VOTE_RST   = 1'b1;       // decision: vote over the window's last quarter
     localparam logic [3:0]  CLOSE_LG   = 4'd12;      // no lock within 4096 periods (16.4 us): search again
     localparam logic [2:0]  STEP0_LG   = 3'd3;       // binary search steps 8, 4, 2, 1
 
@@ -115,7 +117,7 @@ module kc_regs (
             ovr  <= {OS_RST, TRIM_RST, BAND_RST};
             r4   <= {LOCKK_LG, BWAIT_LG, BWIN_LG, SETTLE_LG};
             r5   <= {DUMP_LG, OSLEN_LG, LOL_BAD, LOLWIN_LG};
-            r6   <= {2'b00, MAJ3_RST, OSREF_RST, FAIL_N, WINT_LG, WIN0_LG};
+            r6   <= {1'b0, VOTE_RST, MAJ3_RST, OSREF_RST, FAIL_N, WINT_LG, WIN0_LG};
             r7   <= {STEP0_LG, CLOSE_LG};
         end else if (we && !en_s) begin
             case (addr)
@@ -153,13 +155,14 @@ module kc_regs (
     assign fail_n      = r6[11:8];
     assign os_refresh  = r6[12];
     assign maj3        = r6[13];
+    assign vote        = r6[14];
     assign close_lg    = r7[3:0];
     assign step0_lg    = r7[6:4];
 
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [1:0] r6_spare;  // r6[15:14]: reserved, stored, unused
+    logic r6_spare;  // r6[15]: reserved, stored, unused
     /* verilator lint_on UNUSEDSIGNAL */
-    assign r6_spare = r6[15:14];
+    assign r6_spare = r6[15];
 
     logic [20:0] word;
     assign word   = {nint, frac};

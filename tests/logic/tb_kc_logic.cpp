@@ -550,6 +550,54 @@ void test_cold_start_and_cal(VerilatedContext* ctx) {
     }
 }
 
+// The decision's noise: comparator noise 0.38 mV rms (as measured on the tt comparator), offsets
+// +0.5, -2 and +2 mV, mismatches -10..+10%, one seed each (15 runs). With the vote over the window's
+// last quarter the trim at cal_done (the end of the binary search, before tracking can repair
+// anything) must be within 1.5 steps of the ideal, and the offset code (the mean of the bang-bang
+// codes) within 1 LSB of the ideal, in every run; the same runs with the vote off (majority of
+// three) are printed for comparison, not judged.
+void test_cal_noise(VerilatedContext* ctx) {
+    const double mis[] = {0.90, 0.95, 1.00, 1.05, 1.10};
+    for (int use_vote = 1; use_vote >= 0; --use_vote) {
+        std::vector<std::string> err;
+        int worst_i = 0;
+        double worst = 0;
+        for (int i = 0; i < 15; ++i) {
+            Dut b(ctx);
+            Plant p(b);
+            p.rng.seed(1000 + i);
+            p.fband_ghz = table(2.9, 1.06);
+            p.g16 = mis[i % 5];
+            const double offs[] = {0.5e-3, -2e-3, 2e-3};
+            p.offset_v = offs[i / 5];
+            p.noise_v = 0.38e-3;
+            if (!use_vote) b.write(6, 0x24B7);  // vote = 0, maj3 = 1, the other fields as reset
+            int trim_done = -1;
+            p.on_ref_fall = [&](Plant& q) {
+                if (trim_done < 0 && q.u.out().cal_done()) trim_done = q.u.out().trim();
+            };
+            b.write(2, C_CANCEL | C_CAL);
+            p.pll_en(1);
+            p.run_until(14e6);
+            double t_ideal = 16 + (1.0 / p.g16 - 1.0) / p.tstep;
+            double d = trim_done < 0 ? 99 : std::fabs(trim_done - t_ideal);
+            if (d > worst) { worst = d; worst_i = i; }
+            if (use_vote && d > 1.5)
+                err.push_back("run " + std::to_string(i) + " (g16 " + std::to_string(p.g16) + "): trim at cal_done " +
+                              std::to_string(trim_done) + ", ideal " + std::to_string(t_ideal));
+            int os_ideal = (int)std::lround(-p.offset_v / p.os_lsb_v);
+            if (use_vote && std::abs(b.out().os_val() - os_ideal) > 1)
+                err.push_back("run " + std::to_string(i) + ": offset code " + std::to_string(b.out().os_val()) + ", ideal " +
+                              std::to_string(os_ideal));
+        }
+        char info[160];
+        snprintf(info, sizeof info, "%s: worst |trim - ideal| at cal_done %.2f steps (run %d) over 15 runs",
+                 use_vote ? "vote over the last quarter" : "majority of three (printed, not judged)", worst, worst_i);
+        if (use_vote) report("cal-noise-0.38mV-vote", err, info);
+        else printf("info cal-noise-0.38mV-maj3: %s\n", info);
+    }
+}
+
 void test_loss_of_lock(VerilatedContext* ctx) {
     std::vector<std::string> err;
     Dut b(ctx);
@@ -725,6 +773,7 @@ int main(int argc, char** argv) {
     test_manual_loss(ctx.get());
     test_overrides(ctx.get());
     test_loss_of_lock(ctx.get());
+    test_cal_noise(ctx.get());
     printf("%d passed, %d failed\n", g_passed, g_failed);
     return g_failed ? 1 : 0;
 }

@@ -104,13 +104,14 @@ localparam block of kc_regs.sv; the model confirms or changes them.
 | 4 | 15:12 | lockk_lg | 8 | lock after 256 good periods in a row |
 | 5 | 3:0 | lolwin_lg | 6 | loss-of-lock block: 64 periods |
 | 5 | 7:4 | lol_bad | 4 | loss when the 4th bad period falls in one block |
-| 5 | 11:8 | oslen_lg | 7 | offset trim: 128 periods (64 steps) |
+| 5 | 11:8 | oslen_lg | 8 | offset trim: 256 periods (128 steps; the code kept is the mean over the last 64) |
 | 5 | 15:12 | dump_lg | 4 | dump (eq = 1) 16 periods before each window |
-| 6 | 3:0 | win0_lg | 8 | first gain window 256 periods; the search's windows double: 256, 512, 1024, 2048 |
+| 6 | 3:0 | win0_lg | 7 | first gain window 128 periods; the search's windows double: 128, 256, 512, 1024 |
 | 6 | 7:4 | wint_lg | 11 | tracking window 2048 periods |
 | 6 | 11:8 | fail_n | 4 | cal_fail after 4 windows in a row asking beyond 0 or 31 |
 | 6 | 12 | os_refresh | 0 | 1: one offset step at the end of each dump |
-| 6 | 13 | maj3 | 1 | decision = majority of the window's last three evaluations |
+| 6 | 13 | maj3 | 1 | with vote = 0: decision = majority of the window's last three evaluations (0: the last one) |
+| 6 | 14 | vote | 1 | decision = vote of the evaluations over the window's last quarter |
 | 7 | 3:0 | close_lg | 12 | no lock within 4096 periods (16.4 us) of closing: search again |
 | 7 | 6:4 | step0_lg | 3 | binary search steps 8, 4, 2, 1 |
 
@@ -142,10 +143,10 @@ calibration frozen (eq = 0, trim and offset code held), back to SETTLE (hold = 1
 to vmid), a new search, CLOSE, and after relock the calibration resumes in its phase with a new
 window (cal_done stays). band_ovr_en = 1: SETTLE goes straight to CLOSE. The cold start with the
 defaults and an ideal loop (the bench's plant): SETTLE 1.02 us, SEARCH 1.16 us (4 x (8 + 64)
-periods + 2), lock 1.03 us after closing (256 periods plus the synchronisers), offset trim 0.58 us
-(16 + 128 periods), gain search 15.6 us (4 dumps of 16, windows 256 + 512 + 1024 + 2048):
-cal_done 19.4 us after pll_en; within two trim steps (1.9%) after the third window, 11.2 us after
-pll_en. These are the logic's own counts; the loop's settling comes on top (the model measures it).
+periods + 2), lock 1.03 us after closing (256 periods plus the synchronisers; lock at 3.24 us),
+offset trim 1.09 us (16 + 256 periods, ends at 4.33 us), gain search 7.9 us (4 dumps of 16,
+windows 128 + 256 + 512 + 1024): cal_done 12.3 us after pll_en. These are the logic's own counts;
+the loop's settling comes on top (the model measures it).
 
 ## Band search (kc_band)
 
@@ -186,23 +187,38 @@ comparator's offset:
    periods of steps, starting from os_ovr: with the inputs equalised, q = 1 means a positive offset,
    so the signed code moves one LSB down on q = 1 and up on q = 0, against the decision. One step
    every second period: a code changed at ref fall k races the comparator's evaluation at fall k,
-   so that decision is skipped and the next one (made 4 ns after the change) is used. 64 steps
-   cover the code's range twice; the code ends within one LSB of the balance and is kept
-   (os_refresh = 1 adds one step at the end of every dump).
+   so that decision is skipped and the next one (made 4 ns after the change) is used. The first 64
+   steps bring the code to the balance (twice the range of 31); with the comparator's noise
+   (about 0.38 mV rms against a 0.12 to 0.15 mV LSB) the bang-bang code then wanders a few LSB about
+   the balance, so the code kept is the mean of the codes after each of the last 64 steps, rounded
+   (within one LSB of the balance in every run of the bench's noise test). os_refresh = 1 adds one
+   step at the end of every dump.
 3. Gain windows: a dump of D = 16 periods (eq = 1), then eq = 0 for M periods; the decision at the
-   window's end is the majority of the comparator's last three evaluations with eq = 0 (maj3); the
+   window's end is a vote of the comparator's evaluations read over the window's last quarter (M/4
+   of them, each seeing at least three quarters of the final signal with its own noise, so the
+   vote's noise is about sqrt(M/4) times one evaluation's; a tie goes to the last evaluation); the
    trim moves, and the next dump begins at the same ref fall. Binary search from trim_ovr (16):
-   steps 8, 4, 2, 1 with M = 256, 512, 1024, 2048 (16 +- 8 +- 4 +- 2 +- 1 reaches 1..31); cal_done
+   steps 8, 4, 2, 1 with M = 128, 256, 512, 1024 (16 +- 8 +- 4 +- 2 +- 1 reaches 1..31); cal_done
    after the +-1 step; then tracking: +-1 steps with M = 2048, for ever (it reaches 0 and 31).
+   With vote = 0 the decision is the majority of the last three evaluations (maj3 = 1) or the last.
+   Why: every search window must decide an error of one step (0.92%, about 0.87 uV a period)
+   reliably, since a wrong decision leaves the search at least one step more off than the steps
+   left can repair; with 0.38 mV rms of comparator noise and the majority of three that needs
+   M of about 700 periods, with the vote 128 periods serve (the model's calibration runs, model
+   README; the bench's noise test below).
 4. cal_fail (sticky until pll_en falls) after fail_n = 4 windows in a row whose decision asks beyond
    the trim's end (up at 31 or down at 0); the calibration keeps tracking.
 
 Orientation from the bench's simple plant (tests/logic/dut.h: ideal dump, a charge gain of
-0.29 mV per VCO period of uncancelled error, 0.05 mV rms comparator noise, 0.15 mV offset LSB;
-not the model): DAC 5% low with 2 mV offset: trim 21 (ideal 21.6, -0.54%), offset code -12
-(ideal -13); 5% high with -3 mV: trim 11 (ideal 10.9, +0.07%); 10% low: trim 27 (-0.69%); 10%
-high: trim 7 (+0.69%); 30% low: trim 31, cal_fail = 1. The model (benches/logic) confirms or
-changes these numbers.
+0.29 mV per VCO period of uncancelled error, 0.15 mV offset LSB; not the model). At 0.05 mV rms
+comparator noise, 40 us runs: DAC 5% low with 2 mV offset: trim 22 (ideal 21.6, +0.36%), offset
+code -13 (ideal -13); 5% high with -3 mV: trim 10 (ideal 10.9, -0.92%; tracking toggles 10/11);
+10% low: trim 28 (+0.15%); 10% high: trim 6 (-0.34%); 30% low: trim 31, cal_fail = 1. At 0.38 mV
+rms, 15 runs (offsets +0.5, -2, +2 mV, mismatch -10..+10%): the trim at cal_done within 1.18 steps
+of the ideal and the offset code within one LSB in every run with the vote; with the majority of
+three instead, up to 6.6 steps off (printed by the bench for comparison). The model's calibration
+runs (model README, "Calibration runs") recommended the 128-period first window with such a vote;
+the model confirms or changes these numbers.
 
 ## Manual mode and the reset timing contract
 
