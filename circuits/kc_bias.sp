@@ -1,12 +1,16 @@
-* kc_bias -- bias distribution of kiloclock-fracn: one 10 uA reference in, three 10 uA sinks out
+* kc_bias -- bias distribution of kiloclock-fracn: one 10 uA reference in, three 10 uA sinks out, and the
+*           mid-window voltage vmid for the band search (on only while hold = 1)
 *
 * Ports
 *   iref   input: the SoC sources 10 uA into this pin (the IP's only reference current).
 *   ibcp   output: sinks 10 uA from kc_cp's ibias pin (a pmos diode there, about 0.38 V at tt).
 *   ibdac  output: sinks 10 uA from kc_dac's iref pin.
 *   ibcmp  output: sinks 10 uA from kc_cmp's ib pin.
-*   vdd    block supply (vdd_cp line). No device connects to it: the block draws its power from
-*          the SoC's iref and from the consumers' diodes. It stays a port for the contract.
+*   hold, holdb  from the logic (full swing, holdb = not hold): hold = 1 switches the vmid divider on.
+*   vmid   output: about vdd/2, to kc_lf's hold switches, which clamp both filter halves to it during
+*          the band search. While hold = 0 only a 2 x 2 MOhm keeper holds it near vdd/2.
+*   vdd    block supply (vdd_cp line). Only the vmid divider (while hold = 1) and its keeper draw from
+*          it; the mirrors draw their power from the SoC's iref and from the consumers' diodes.
 *   vss    ground.
 *
 * Topology
@@ -28,10 +32,29 @@
 *     that makes the self-biased cascode work (see Topology); a smaller cascode (8 or 16 fins) left
 *     the output current 0.3-0.7 % lower at a 0.2 V pin (sizing run, tt).
 *   Measured (benches/pfdcp/pump_dc.sp, tt): 9.95 / 9.99 / 10.03 uA into a 0.25 / 0.35 / 0.45 V pin.
-*   Local nets mr, mo1..3 carry the wire load cw. 8 transistors.
+*
+* vmid (band-search hold)
+*   vdd - Nvp (pmos_rvt, gate holdb) - vt - Rv1 - vmid - Rv2 - vb - Nvn (nmos_rvt, gate hold) - vss.
+*   A resistor divider, so vmid tracks vdd/2 at every corner (0.33-0.37 V, the middle of the filter's
+*   0.20-0.50 V window) with no bias of its own; switched at both rails, so that at lock (hold = 0) the
+*   divider draws only its switches' leakage.
+*   Rv1 = Rv2 = 1 kOhm: output resistance about 0.57 kOhm with the switches (0.71 at ss); with kc_lf's
+*   hold gates the two 91 pF halves settle to vmid in well under 1 us (kc_lf, measured).
+*   Nvp rvt 64 fins, Nvn rvt 40 fins, l = 20n, at full gate drive: about 0.1 kOhm each, a tenth of the
+*   resistors, so the n/p difference moves vmid by only a few mV from vdd/2; rvt, not lvt, because off
+*   they feed leakage into vmid (lvt 48-fin switches pulled it to 0.49 V at ss against the keeper).
+*   Keeper Rk1 = Rk2 = 2 MOhm (vdd to vmid, vmid to vss): while the divider is off it holds vmid inside
+*   the window, so every off hold gate of kc_lf has a negative gate drive on both devices; left floating,
+*   vmid went to 0.6 V at ss and the hold gates leaked 7.6 nA into each half (failure note "kc_lf /
+*   kc_bias: the off hold gates leaked 7.6-17 nA into each filter half at ss"). It draws vdd^2 / 4 MOhm =
+*   0.12 uW (0.09 at ss, 0.17 at ff): the only power vmid costs at lock.
+* Measured (benches/lf/run.sh CORNER, tt / ss / ff): vmid 0.353 / 0.334 / 0.372 V while on (vdd/2 = 0.350 /
+*   0.3325 / 0.3675 V), output resistance 573 / 715 / 450 Ohm, power while on 215 / 156 / 301 uW (the
+*   divider, during the band search only); off, vmid sits at 0.350 / 0.381 / 0.367 V on the keeper.
+*   Local nets mr, mo1..3, vt, vb carry the wire load cw. 10 transistors.
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
-.subckt kc_bias iref ibcp ibdac ibcmp vdd vss
+.subckt kc_bias iref ibcp ibdac ibcmp hold holdb vmid vdd vss
 * reference: self-biased cascode, gate of both devices at iref
 Nsr  mr   iref vss vss nmos_lvt l=80n nfin=4  asej={4*aj}  adej={4*aj}
 Ncr  iref iref mr  vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
@@ -48,4 +71,14 @@ Cw_mr  mr  vss {cw}
 Cw_mo1 mo1 vss {cw}
 Cw_mo2 mo2 vss {cw}
 Cw_mo3 mo3 vss {cw}
+* vmid divider, on only while hold = 1
+Nvp  vt   holdb vdd vdd pmos_rvt l=20n nfin=64 asej={64*aj} adej={64*aj}
+Rv1  vt   vmid {1k*rspread}
+Rv2  vmid vb   {1k*rspread}
+Nvn  vb   hold  vss vss nmos_rvt l=20n nfin=40 asej={40*aj} adej={40*aj}
+* keeper: holds vmid near vdd/2 while the divider is off
+Rk1  vdd  vmid {2meg*rspread}
+Rk2  vmid vss  {2meg*rspread}
+Cw_vt vt vss {cw}
+Cw_vb vb vss {cw}
 .ends kc_bias

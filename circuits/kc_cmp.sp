@@ -1,96 +1,213 @@
-* kc_cmp: clocked comparator on the differential-mode voltage of the split filter's taps
+* kc_cmp: clocked comparator on the differential-mode voltage of the split filter's taps, with a digital
+* offset trim
 *
 * Purpose. Once a reference period the gain calibration needs the sign of v(cala) - v(calb), the
-* differential-mode voltage that the mis-cancelled pump and DAC charge leaves on the two filter halves.
-* Both taps sit at a common mode between 0.20 and 0.50 V and differ by millivolts or less, and they are
-* filter nodes: the comparator must not disturb them.
+* differential-mode voltage that the mis-cancelled pump and DAC charge leaves on the two filter halves
+* over a window. Both taps sit at a common mode between 0.20 and 0.50 V and differ by a fraction of a
+* millivolt, and they are filter nodes: the comparator must not disturb them. The calibration needs the
+* comparator's offset at about 0.5 mV at 3 sigma: so the offset is made small by area (below), and the
+* rest is trimmed out by the logic (offset trim, in the background, with the halves equalised).
 *
 * Ports: clk  250 MHz reference (logic); evaluates on its falling edge, resets while it is high
 *        inp  filter tap a (cala); inn  filter tap b (calb)
-*        q    decision, 1 when v(inp) > v(inn); set shortly after clk falls, held until the next fall
+*        q    decision, 1 when v(inp) > v(inn) (plus the trim); set shortly after clk falls, held until
+*             the next fall
 *        ib   bias: kc_bias sinks 10 uA from this pin
+*        os0..os4  trim magnitude (os0 the LSB), oss trim sign, from the logic (full swing, static while
+*             deciding). Raising the code with oss = 1 acts as a positive input offset (q = 1 more likely),
+*             with oss = 0 as a negative one.
 *        vdd vss  supply (vdd_pfd line) and ground
 *
 * Topology.
-*  Preamplifier (isolation): ib meets the diode-connected pmos Mib; Mtl mirrors 10 uA into the tail tl of
-*  a pmos input pair Mpa (inp) / Mpb (inn), whose drains oa / ob are loaded by nmos diodes Mla / Mlb with a
-*  half-size cross-coupled nmos pair Mxa / Mxb across them (negative conductance of half the diodes':
-*  about twice the gain of plain diode loads, far from latching). A pmos pair keeps its gates at the
-*  filter's low common mode; the low-impedance loads (about 1/(gm/2)) take the latch's kickback, and only
-*  the pair's small gate-drain capacitance couples it back to the taps.
-*  Latch: a pmos-input StrongARM. Mt (gate clk) is the tail; Mi1 (gate oa) / Mi2 (gate ob) the inputs;
-*  Mc1/Mc2 (pmos) and Mn1/Mn2 (nmos) the cross-coupled inverters with outputs la / lb; Mr1..Mr4 (gate clk)
-*  pull la, lb, p1, p2 to vss while clk is high, so no decision is remembered into the next one. When
+*  Preamplifier (gain and isolation): ib meets the diode-connected pmos Nmib; Nmtl mirrors it 1:4 into the
+*  tail tl (40 uA) of a pmos input pair Nmpa (inp) / Nmpb (inn), whose drains oa / ob are loaded by
+*  resistors Rla / Rlb to vss. A pmos pair keeps its gates at the filter's low common mode. Resistor loads
+*  give the most gain the headroom allows and add no threshold mismatch: the gain is gm*R = I*R/(n*VT),
+*  and I*R, the outputs' common mode, must stay near 0.15 V so the pair stays in saturation with the
+*  inputs at 0.20 V at ss (failure note "kc_cmp: the resistor-loaded preamp lost its
+*  gain at ss with the inputs at 0.20 V"): a gain of about 4 at every corner (R
+*  spreads with rspread, the common mode with it: 0.12-0.18 V). The diode loads of the first cut had the
+*  pair's gm in weak inversion, so their threshold mismatch came in one to one (gain 2.85; 8.5 mV sigma in the design review).
+*  Offset trim: on each output five binary-weighted resistor legs to vss (Rta0..4 on oa, Rtb0..4 on ob),
+*  each through two series nmos switches, its magnitude bit os_k and then the side's sign (oss on the oa
+*  legs, its inverse ossb, from Nsi1/Nsi2, on the ob legs); Rma?/Rmb? (1 GOhm) hold each stack's middle
+*  node when both of its switches are off (failure note "kc_cmp: the offset trim's switch stacks
+*  left nodes floating"). Both outputs carry
+*  the same network whatever the code, so the trim itself adds no offset. A leg adds 2^k * G_lsb to its
+*  output's load, which lowers that output as an input difference of about 2^k * G_lsb*R * n*VT would:
+*  with oss = 1 the legs pull oa down, as a higher v(inp) does, so q = 1 becomes more likely (the
+*  contract's sign). The step is a ratio of ideal resistors (matched) times n*VT: it grows with
+*  temperature (largest at ss, 125 C) and keeps its binary weights at every corner; the range compresses
+*  by about a tenth at code 31 (the loaded side's gain falls), monotonic throughout.
+*  Latch: a pmos-input StrongARM. Nmt (gate clk) is the tail; Nmi1 (gate oa) / Nmi2 (gate ob) the inputs;
+*  Nmc1/Nmc2 (pmos) and Nmn1/Nmn2 (nmos) the cross-coupled inverters with outputs la / lb; Nmr1..Nmr4 (gate
+*  clk) pull la, lb, p1, p2 to vss while clk is high, so no decision is remembered into the next one. When
 *  clk falls, the side with the lower input (more current) rises first: la = 1 when oa < ob, that is when
-*  v(inp) > v(inn). The pmos input suits the preamp's output common mode of about 0.25 V.
-*  Output: an SR latch of two NOR2 gates, q = nor(lb, qb), qb = nor(la, q): set by la, reset by lb, held
-*  while both are low (reset phase), so q stays valid for the whole clock period.
+*  v(inp) > v(inn). The pmos input suits the preamp's output common mode of about 0.15 V.
+*  Output: la and lb each drive one equal inverter (Ni1..Ni4: the same light load on both latch outputs,
+*  whatever q holds), then an SR latch of two NAND2 gates, q = nand(lan, qb), qb = nand(lbn, q): set by la,
+*  reset by lb, held while both are low (reset phase), so q stays valid for the whole clock period.
 *
-* Sizes and reasons.
-*  Mib, Mtl: pmos_lvt l = 60n (3x minimum, current source: output resistance and matching), 8 fins:
-*   1.25 uA a fin keeps |Vds,sat| near 0.1 V, so the tail still conducts with inputs at 0.5 V.
-*  Mpa, Mpb: pmos_slvt l = 40n, 16 fins: weak inversion at 5 uA each for the lowest |Vgs| (the tail must
-*   fit between vdd and cm + |Vgs|) and the most gm per current; 2x minimum length for offset.
-*  Mla, Mlb: nmos_slvt l = 40n, 4 fins: a low diode voltage (about 0.22 V) keeps the input pair in
-*   saturation with inputs at 0.20 V. Mxa, Mxb: half of that (2 fins), same device: gain about 2.
-*  Mt: pmos_rvt 4 fins, Mi1/Mi2 pmos_lvt 4 fins, Mc pmos_lvt 2 fins, Mn nmos_lvt 2 fins, all l = 20n:
-*   speed decides here (a decision within a few tens of ps at millivolt inputs); lvt inputs because the
-*   gates sit at 0.25 V. Mr1..Mr4: nmos_rvt 1 fin, l = 20n: they only have to clear a few fF in the 2 ns
-*   reset half period.
-*  Coa, Cob 4 fF: they hold the preamp outputs still when the latch's clock edges kick them through the
-*   latch inputs' gate capacitance, so less of that kick reaches the taps; with the loads' 1/gm (about
-*   7 kOhm) the preamp still settles in about 30 ps, far inside the 2 ns before a decision.
-*  NOR2 gates: rvt l = 20n, 2 fins: they drive the logic's input.
+* Sizes and reasons (offsets by the mismatch convention: sigma(Vt) = 15 mV * sqrt(1 fin * 20 nm / (nfin*L))).
+*  Nmib, Nmtl: pmos_lvt l = 60n (3x minimum, current source: output resistance and matching), 16 and 64
+*   fins (1:4, 40 uA tail): about 0.6 uA a fin keeps |Vds,sat| low, so the tail still conducts with the
+*   inputs at 0.5 V. 40 uA with 7.5 kOhm loads rather than 20 uA with 15 kOhm: the same gain, half the
+*   outputs' time constant (about 0.2 ns with the latch's input gates), so each decision's kick on oa/ob
+*   has died out before the next one.
+*  Nmpa, Nmpb: pmos_slvt l = 96n, 192 fins: 15 mV * sqrt(20/(192*96)) = 0.49 mV each, 0.70 mV for the pair,
+*   the largest term of the offset. 0.1 uA a fin is deep weak inversion: the most gm per current and the
+*   lowest |Vgs| (the tail must fit between vdd and the common mode plus |Vgs| at 0.5 V inputs). Their gate
+*   capacitance is about a tenth of the taps' 1 pF.
+*  Rla, Rlb 7.5 kOhm: 20 uA each, so the outputs sit at 0.15 V (times rspread).
+*  Trim legs Rt?0..Rt?4 = 1.26, 0.63, 0.315, 0.1575, 0.07875 MOhm: the LSB leg adds 7.5k/1.26M = 0.6% to
+*   the load conductance, 0.6% of n*VT or about 0.17-0.19 mV at tt (0.14 at ff, 0.25 at ss, measured);
+*   31 LSB is the range. Leg switches nmos_rvt l = 20n, 1, 2, 4, 8, 16 fins (both of a stack): each stack's
+*   on-resistance is the same 2-3% of its leg's resistor, so the weights stay binary.
+*  Nmt: pmos_rvt 24 fins; Nmi1/Nmi2 pmos_lvt 64 fins l = 60n: 1.08 mV each, 1.53 mV for the pair, divided
+*   by the preamp's gain of about 4; lvt inputs because the gates sit at 0.15 V. Nmc pmos_lvt 16 fins,
+*   Nmn nmos_lvt 16 fins, l = 40n (1.9 mV each): their mismatch reaches the input through the latch's input
+*   pair and the preamp's gain; a decision still takes 46-88 ps. Nmr1..Nmr4: nmos_rvt 2 fins, l = 20n:
+*   they clear the larger latch's nodes well inside the 2 ns reset half period.
+*  Coa, Cob 6 fF: they hold the preamp outputs still when the latch's clock edges kick them through the
+*   latch inputs' gate capacitance (failure note "kc_cmp: 19 mV kickback on the taps
+*   through 10 kOhm").
+*  Output inverters rvt 1 fin, NAND2 gates rvt 2 fins, l = 20n: they drive the logic's input.
 *
-* Transistor count: 27.
+* Measured (benches/cmp/run.sh CORNER, inputs at 0.35 V, tt / ss / ff; figures in build/cmp/CORNER):
+*   offset at trim 0, no mismatch: -0.004 / 0.004 / -0.004 mV (the binary search's resolution, 4 uV);
+*   polarity +1; trim step (the switching point's move per code, code 31 of either sign) 0.186 / 0.251 /
+*   0.144 mV, range +-5.76 / 7.77 / 4.47 mV; monotonic over all 63 codes, largest step error 0.17 / 0.24 /
+*   0.17 LSB (operating points); preamp gain 4.08 / 3.60 / 4.24; clk-to-q 63 / 88 / 46 ps at 1 mV (56 /
+*   78 / 41 ps at 10 mV); input-referred noise 0.39 / 0.48 / 0.36 mV rms (an estimate: the preamp's .noise
+*   over its gain); power 35.7 / 34.0 / 38.1 uW; on the real taps (20 kOhm, 1 pF) at vd = 0 the
+*   comparator leaves at most 0.04 uV of difference at its decisions and kicks their common mode by
+*   1.2-1.5 mV; a decision primed by a +-10 mV one moves the switching point by less than 4 uV.
+*   Inputs at 0.20 / 0.50 V: gain 3.17 / 2.74 at ss, 4.37 / 3.19 at ff; trim step 0.258 / 0.234 mV at ss,
+*   0.145 / 0.137 mV at ff; every trial decided right.
+*   Mismatch (benches/cmp/mismatch.sh, the convention's delvtrand on all 49 devices, seeds 1..30, trim 0,
+*   0.35 V): tt mean 0.16 mV, sigma 1.11 mV, |mean| + 3 sigma 3.49 mV, inside the trim's 5.76 mV.
+*   Near the switching point (within about 0.03 mV) a mismatched comparator can alternate its decisions
+*   from one period to the next (seen at tt on draw 2 of an earlier cut): a limit cycle far below its noise.
+* Transistor count: 49. Every local net carries the wire load cw.
 .param cw={0.15f*wirescale*cspread}
-.subckt kc_cmp clk inp inn q ib vdd vss
+.subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss
 .param aj=1.19e-15
 
 * ---- preamplifier ----
-Nmib  ib ib vdd vdd pmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj}
-Nmtl  tl ib vdd vdd pmos_lvt l=60n nfin=8 asej={8*aj} adej={8*aj}
-Nmpa  oa inp tl vdd pmos_slvt l=40n nfin=16 asej={16*aj} adej={16*aj}
-Nmpb  ob inn tl vdd pmos_slvt l=40n nfin=16 asej={16*aj} adej={16*aj}
-Nmla  oa oa vss vss nmos_slvt l=40n nfin=4 asej={4*aj} adej={4*aj}
-Nmlb  ob ob vss vss nmos_slvt l=40n nfin=4 asej={4*aj} adej={4*aj}
-Nmxa  oa ob vss vss nmos_slvt l=40n nfin=2 asej={2*aj} adej={2*aj}
-Nmxb  ob oa vss vss nmos_slvt l=40n nfin=2 asej={2*aj} adej={2*aj}
-Coa   oa vss {4f*cspread}
-Cob   ob vss {4f*cspread}
+Nmib  ib ib vdd vdd pmos_lvt l=60n nfin=16 asej={16*aj} adej={16*aj}
+Nmtl  tl ib vdd vdd pmos_lvt l=60n nfin=64 asej={64*aj} adej={64*aj}
+Nmpa  oa inp tl vdd pmos_slvt l=96n nfin=192 asej={192*aj} adej={192*aj}
+Nmpb  ob inn tl vdd pmos_slvt l=96n nfin=192 asej={192*aj} adej={192*aj}
+Rla   oa vss {7.5k*rspread}
+Rlb   ob vss {7.5k*rspread}
+Coa   oa vss {6f*cspread}
+Cob   ob vss {6f*cspread}
+
+* ---- offset trim: binary resistor legs on each output, each through two series nmos switches (its
+* magnitude bit, then the side's sign: oss on the oa legs, ossb on the ob legs); Rm.. keep the mid-nodes defined
+Nsi1  ossb oss vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nsi2  ossb oss vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Rta0  oa ta0 {1.26meg*rspread}
+Nta0m ta0 os0 ma0 vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nta0s ma0 oss vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Rma0  ma0 vss {1g*rspread}
+Rta1  oa ta1 {630k*rspread}
+Nta1m ta1 os1 ma1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nta1s ma1 oss vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Rma1  ma1 vss {1g*rspread}
+Rta2  oa ta2 {315k*rspread}
+Nta2m ta2 os2 ma2 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nta2s ma2 oss vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Rma2  ma2 vss {1g*rspread}
+Rta3  oa ta3 {157.5k*rspread}
+Nta3m ta3 os3 ma3 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nta3s ma3 oss vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Rma3  ma3 vss {1g*rspread}
+Rta4  oa ta4 {78.75k*rspread}
+Nta4m ta4 os4 ma4 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nta4s ma4 oss vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Rma4  ma4 vss {1g*rspread}
+Rtb0  ob tb0 {1.26meg*rspread}
+Ntb0m tb0 os0 mb0 vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ntb0s mb0 ossb vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Rmb0  mb0 vss {1g*rspread}
+Rtb1  ob tb1 {630k*rspread}
+Ntb1m tb1 os1 mb1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ntb1s mb1 ossb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Rmb1  mb1 vss {1g*rspread}
+Rtb2  ob tb2 {315k*rspread}
+Ntb2m tb2 os2 mb2 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Ntb2s mb2 ossb vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Rmb2  mb2 vss {1g*rspread}
+Rtb3  ob tb3 {157.5k*rspread}
+Ntb3m tb3 os3 mb3 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Ntb3s mb3 ossb vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Rmb3  mb3 vss {1g*rspread}
+Rtb4  ob tb4 {78.75k*rspread}
+Ntb4m tb4 os4 mb4 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Ntb4s mb4 ossb vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Rmb4  mb4 vss {1g*rspread}
 
 * ---- StrongARM latch, pmos input ----
-Nmt   x  clk vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nmi1  p1 oa x   vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nmi2  p2 ob x   vdd pmos_lvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nmc1  la lb p1  vdd pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nmc2  lb la p2  vdd pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nmn1  la lb vss vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nmn2  lb la vss vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nmr1  la clk vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nmr2  lb clk vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nmr3  p1 clk vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nmr4  p2 clk vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nmt   x  clk vdd vdd pmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Nmi1  p1 oa x   vdd pmos_lvt l=60n nfin=64 asej={64*aj} adej={64*aj}
+Nmi2  p2 ob x   vdd pmos_lvt l=60n nfin=64 asej={64*aj} adej={64*aj}
+Nmc1  la lb p1  vdd pmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
+Nmc2  lb la p2  vdd pmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
+Nmn1  la lb vss vss nmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
+Nmn2  lb la vss vss nmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
+Nmr1  la clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nmr2  lb clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nmr3  p1 clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nmr4  p2 clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 
-* ---- SR latch: q = nor(lb, qb), qb = nor(la, q) ----
-Nq1   nq  lb  vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nq2   q   qb  nq  vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nq3   q   lb  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nq4   q   qb  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nb1   nqb la  vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nb2   qb  q   nqb vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nb3   qb  la  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nb4   qb  q   vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+* ---- output: la, lb buffered by equal inverters (the same light load on both latch outputs, whatever q
+* holds), then an SR latch of two NAND2 gates: q = nand(lan, qb), qb = nand(lbn, q)
+Ni1   lan la  vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ni2   lan la  vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ni3   lbn lb  vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ni4   lbn lb  vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nq1   q   lan vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nq2   q   qb  vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nq3   q   lan nq  vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nq4   nq  qb  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nb1   qb  lbn vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nb2   qb  q   vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nb3   qb  lbn nqb vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nb4   nqb q   vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 
 * ---- wire load on every local net ----
 Cw_tl  tl  vss {cw}
 Cw_oa  oa  vss {cw}
 Cw_ob  ob  vss {cw}
+Cw_ossb ossb vss {cw}
+Cw_ta0 ta0 vss {cw}
+Cw_ta1 ta1 vss {cw}
+Cw_ta2 ta2 vss {cw}
+Cw_ta3 ta3 vss {cw}
+Cw_ta4 ta4 vss {cw}
+Cw_ma0 ma0 vss {cw}
+Cw_ma1 ma1 vss {cw}
+Cw_ma2 ma2 vss {cw}
+Cw_ma3 ma3 vss {cw}
+Cw_ma4 ma4 vss {cw}
+Cw_tb0 tb0 vss {cw}
+Cw_tb1 tb1 vss {cw}
+Cw_tb2 tb2 vss {cw}
+Cw_tb3 tb3 vss {cw}
+Cw_tb4 tb4 vss {cw}
+Cw_mb0 mb0 vss {cw}
+Cw_mb1 mb1 vss {cw}
+Cw_mb2 mb2 vss {cw}
+Cw_mb3 mb3 vss {cw}
+Cw_mb4 mb4 vss {cw}
 Cw_x   x   vss {cw}
 Cw_p1  p1  vss {cw}
 Cw_p2  p2  vss {cw}
 Cw_la  la  vss {cw}
 Cw_lb  lb  vss {cw}
+Cw_lan lan vss {cw}
+Cw_lbn lbn vss {cw}
 Cw_nq  nq  vss {cw}
 Cw_qb  qb  vss {cw}
 Cw_nqb nqb vss {cw}

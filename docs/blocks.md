@@ -9,13 +9,13 @@ reason.
 | kc_pfd | ref div up upb dn dnb vdd vss | tri-state PFD, reset through a transistor delay |
 | kc_cp | up upb dn dnb csel cselb lfa lfb ibias vdd vss | cascoded pump, Icp = 100 uA; ibias: 10 uA sunk by kc_bias |
 | kc_dac | d0 d1 d2 d3 d4 d5 sgn en t0 t1 t2 t3 t4 csel cselb lfa lfb iref vdd vss | 6-bit magnitude and sign; full scale Icp/2 during en (2 VCO periods); iref: 10 uA sunk by kc_bias |
-| kc_lf | lfa lfb cala calb vss | two equal halves of the second-order filter; cala/calb filtered taps |
+| kc_lf | lfa lfb cala calb eq eqb hold holdb vmid vdd vss | two equal halves of the second-order filter; cala/calb filtered taps. Added: eq/eqb (integrate-and-dump: transmission gates short za-zb, lfa-lfb and cala-calb, the differential mode only, so the calibration reads one window's charge and not the whole history), hold/holdb and vmid (transmission gates tie lfa, za, lfb, zb to vmid while the band search runs with the loop open), vdd (the vdd_cp line, for the pmos gates' bulks) |
 | kc_ring | vca vcb b0 b1 b2 b3 op on vdd vss | four-stage differential ring; band code 0 lowest frequency, 15 highest |
 | kc_div | ckp ckn m0 m1 m2 m3 m4 divo en vdd vss | added: en, the DAC pulse (2 VCO periods from divo's retimed rising edge), which needs the VCO clock that only the divider has |
-| kc_cmp | clk inp inn q ib vdd vss | added: ib, a 10 uA bias from kc_bias for the preamplifier that keeps the latch's kickback off the filter taps |
-| kc_bias | iref ibcp ibdac ibcmp vdd vss | iref: 10 uA sourced by the SoC into the pin |
+| kc_cmp | clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss | added: ib, a 10 uA bias from kc_bias for the preamplifier that keeps the latch's kickback off the filter taps; os0..os4 and oss, a 5-bit magnitude and sign offset trim (binary resistor legs on the preamp's outputs; raising the code with oss = 1 acts as a positive input offset), because the calibration needs the comparator's offset at about 0.5 mV at 3 sigma and area alone does not get there |
+| kc_bias | iref ibcp ibdac ibcmp hold holdb vmid vdd vss | iref: 10 uA sourced by the SoC into the pin. Added: hold/holdb and vmid, a resistor divider at about vdd/2 switched on only while hold = 1 (the band search's mid-window voltage for kc_lf's hold gates), with a 2 x 2 MOhm keeper that holds vmid inside the window while it is off |
 | kc_buf | ip in out vdd vss | to full-swing CMOS; benches load out with 10 fF plus wire |
-| kc_analog | see circuits/kc_analog.sp | hierarchy only |
+| kc_analog | ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 eq eqb hold holdb os0 os1 os2 os3 os4 oss divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd vss | hierarchy only. Added: eq eqb hold holdb os0..os4 oss, the logic's controls of kc_lf, kc_bias and kc_cmp (above) |
 
 Supplies by budget line: vdd_ring (kc_ring), vdd_div (kc_div), vdd_buf (kc_buf), vdd_cp (kc_cp, kc_dac,
-kc_bias), vdd_pfd (kc_pfd, kc_cmp).
+kc_bias, kc_lf's switch bulks), vdd_pfd (kc_pfd, kc_cmp).
