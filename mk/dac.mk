@@ -1,16 +1,16 @@
 # mk/dac.mk: the cancellation DAC and calibration comparator block benches.
 #   make dac CORNER=tt|ss|ff   -> build/dac/$(CORNER)/figures.txt (charge per pulse, trim, power)
-#   make cmp CORNER=tt|ss|ff   -> build/cmp/$(CORNER)/figures.txt (resolution, kickback, delay, power)
-# At tt the DAC bench runs four cases (lfa and lfb at 0.35 V, lfa at 0.20 V and 0.50 V) and the
-# comparator three common modes; at ss and ff the DAC runs lfa at 0.35 V only. Override with
-# DAC_CASES="a35 b35 a20 a50" / CMP_CASES="cm35 cm20 cm50". Each ngspice run is single-threaded.
+#   make cmp CORNER=tt|ss|ff   -> build/cmp/$(CORNER)/figures.txt (offset, trim, polarity, delay, noise, power)
+# At tt the DAC bench runs four cases (lfa and lfb at 0.35 V, lfa at 0.20 V and 0.50 V); at ss and ff
+# lfa at 0.35 V only. Override with DAC_CASES="a35 b35 a20 a50". The comparator runs its inputs at 0.35 V
+# unless CMP_CM="0.35 0.20 0.50" (common modes in V) says otherwise. Each ngspice run is single-threaded.
 CORNER ?= tt
 DAC_CASES ?=
-CMP_CASES ?=
+CMP_CM ?= 0.35
 
 .PHONY: dac cmp
 dac:
 	benches/dac/run.sh $(CORNER) $(CURDIR)/build/dac/$(CORNER) $(DAC_CASES)
 
 cmp:
-	benches/cmp/run.sh $(CORNER) $(CURDIR)/build/cmp/$(CORNER) $(CMP_CASES)
+	KC_CMP_CM="$(CMP_CM)" benches/cmp/run.sh $(CORNER)
