@@ -3,9 +3,9 @@
 #
 # The ring's phase noise for the model, an ESTIMATE (ngspice has no periodic noise analysis and its devices
 # are silent in transient): the impulse sensitivity function (ISF) from small charge kicks in one transient,
-# the device noise from .noise at bias points across the cycle, combined as Hajimiri and Lee do (docs/noise.md
-# gives the method, its assumptions and the figures). Prints the model's fit-file lines (contract: the noise
-# keys) on stdout:
+# the device noise from .noise at bias points across the cycle, combined as Hajimiri and Lee do ("Noise
+# estimates of kiloclock-fracn", The ring's phase noise, gives the method, its assumptions and the figures).
+# Prints the noise keys of the model's fit file on stdout:
 #   ring_pn_dbc_hz_1mhz     the 1/f^2 part of the ring's free-running phase noise at 1 MHz offset (dBc/Hz)
 #   ring_flicker_corner_hz  the 1/f^3 corner
 #   ring_f_noise_ghz        the frequency at which they were made
@@ -94,7 +94,7 @@ vdd=$(sed -n 's/^\.param vdd *= *\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
 [ -n "$vdd" ] || fail "the header $header sets no vdd"
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
-# constants of the method (docs/noise.md)
+# constants of the method (Noise estimates of kiloclock-fracn, Method)
 pre_ns=${RN_PRE_NS:-7} tmax=${RN_TMAX_PS:-1} skip=${RN_SKIP:-16} points=${RN_POINTS:-16}
 nk=${RN_KICKS:-20} nv=${RN_KICKS_VSR:-10} apart=${RN_APART:-3} settle=${RN_SETTLE:-1} qfrac=${RN_QFRAC:-0.01}
 qvsr=${RN_QVSR:-1}

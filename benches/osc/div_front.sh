@@ -3,8 +3,8 @@
 # NETLIST's own kc_div, the ring's real load from the divider: every element with a terminal on ckp or ckn,
 # then every element on the nets those reach (two levels: the 3-fin inverters on ckp and ckn, the 8-fin
 # inverter behind the ckp one), and the capacitors whose terminals are all on nets kept or on the rails
-# (their wire loads). The divider's counter behind its internal clock ck is left out (benches/osc/README.md
-# gives the measured difference). Used by benches/osc/table.sh and benches/model/ring_noise.sh.
+# (their wire loads). The divider's counter behind its internal clock ck is left out (the oscillator bench's
+# README, The loads, gives the measured difference). Used by benches/osc/table.sh and benches/model/ring_noise.sh.
 set -euo pipefail
 netlist=${1:?usage: div_front.sh NETLIST}
 [ -f "$netlist" ] || { echo "div_front: no $netlist" >&2; exit 1; }

@@ -14,7 +14,7 @@
 #     ckp/ckn, every element on the nets those drive, and the wire capacitors of the nets reached): the
 #     3+3-fin inverter on each of op and on, the 8-fin inverter behind the ckp one, their wire loads. The divider's counter behind its
 #     internal clock ck is left out: the ring's frequency with the whole kc_div (m = 16) and with this input
-#     stage differed by 6 ppm at tt, band 11, 0.35 V (README.md), and the whole divider costs three times
+#     stage differed by 6 ppm at tt, band 11, 0.35 V (the oscillator bench's README, The loads), and the whole divider costs three times
 #     the CPU. OSC_DIV=full instantiates the whole kc_div (m = 16) instead, for that cross-check.
 #   - wire loads 0.15 fF * wirescale * cspread on op and on (the parent level's, as in kc_analog).
 # The band code (b0..b3) is a bench stimulus: a counter on the buffer's output (an adc_bridge, an XSPICE
@@ -61,7 +61,9 @@ Vm2 m2 0 0
 Vm3 m3 0 0
 Vm4 m4 0 {vdd}
 Cw_divo divo 0 {0.15f*wirescale*cspread}
-Cw_en en 0 {0.15f*wirescale*cspread}"
+Cw_en en 0 {0.15f*wirescale*cspread}
+* the divider's TSPC nodes have no DC path with the clock still: 1e10 Ohm on every node for the operating point
+.options rshunt=1e10"
 else
   divload=".include $front
 xdiv op on vdd_div 0 kc_div_front"

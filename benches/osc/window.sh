@@ -2,7 +2,7 @@
 # needs them (benches/osc/run.sh, benches/osc/table.sh, scripts/plot_tuning.sh, the model's fit bench).
 #
 # The control window: the loop filter's voltage range that the charge pump can drive while staying in
-# compliance (circuits/kc_cp.sp's header: output compliance 0.20 .. 0.50 V; docs/loop.md). The band rows
+# compliance (kc_cp's header: output compliance 0.20 .. 0.50 V; The loop's design numbers). The band rows
 # (fmin at band 0 and the window's low end, fmax at band 15 and its high end, the worst adjacent overlap)
 # are judged over this window only.
 OSC_VLO=0.20

@@ -16,7 +16,7 @@ or a failed measurement stops it with a non-zero exit status and a message.
 
 - window.sh: the design constants, written once and sourced by every user (this bench, table.sh, the plot
   script, the model's fit bench). The control window is **0.20 to 0.50 V**: the loop filter's range in
-  which the charge pump stays in compliance (the pump's header in circuits/kc_cp.sp; docs/loop.md). The full
+  which the charge pump stays in compliance (kc_cp's header; The loop's design numbers). The full
   mode's points 0.20, 0.275, 0.35, 0.425, 0.50 V; Kvco at the centre, 0.35 V. The sweep's counts.
 - table.sh: `table.sh DIR HEADER NETLIST OUT.csv VC...` writes the ring's table band,vc,f_ghz at the given
   control voltages, in DIR. The model's fit bench calls it in its own run folder (benches share this code,
@@ -69,7 +69,31 @@ voltages below and above, 0.275 and 0.425 V; both inputs together, so one half i
 min and max. Then `settle_ppm_max` and `points_per_cycle_min`, the worst over the transients, and the CPU
 time of the bench and its children (bash `times`, on stderr).
 
-## Results
+## Results (schematic, noiseless; runs of 2026-12-19 on the commit that adds this section's figures)
 
-See the table in docs/loop.md's oscillator section, or run the bench; the runs that made the committed
-figures are named with them in the issue's report and in the tuning plots' titles.
+Default mode (`make osc CORNER=...`, build/osc/CORNER), the sign-off rows (range_low: fmin at most 3.2 GHz,
+range_high: fmax at least 4.8 GHz, band_overlap: at least 5%):
+
+| corner | fmin_ghz (band 0, 0.20 V) | fmax_ghz (band 15, 0.50 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.656 | 7.621 | 21.8 (14/15) | 406 | 54.9 | 106 |
+| ss | 0.975 | 5.388 | 16.8 (14/15) | 630 | 54.9 | 126 |
+| ff | 2.909 | 10.43 | 25.1 (14/15) | 226 | 55.0 | 113 |
+
+CPU: bash `times` of the bench and its children (two ngspice runs side by side), on this 8-core machine
+shared with other runs (about 1 minute of wall time a corner). All three rows are met at every corner, with
+the largest margin at ss for fmax (12%) and at ff for fmin (9%).
+
+Full mode (`make osc-full CORNER=...`, build/osc/CORNER-full; 5 transients, 4 to 6 CPU minutes): the same
+fmin, fmax and overlap (the window's ends are the same runs' points), and Kvco per band at 0.35 V (both
+inputs together):
+
+| corner | Kvco band 0 .. band 15 (GHz/V) | lock band: f at 0.35 V, Kvco |
+|---|---|---|
+| tt | 3.67 .. 9.72 | band 11: 4.090 GHz, 6.90 GHz/V |
+| ss | 1.90 .. 6.19 | band 14: 4.047 GHz, 5.55 GHz/V |
+| ff | 6.60 .. 13.38 | band 4: 4.088 GHz, 7.70 GHz/V |
+
+The tuning curves: docs/plots/tuning_tt.png, tuning_ss.png, tuning_ff.png (scripts/plot_tuning.sh from
+these runs). With the real loads band 11 at tt runs at 4.090 GHz at 0.35 V, 0.25% below the 4.100 GHz that
+the lighter stand-in gave.

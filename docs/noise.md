@@ -1,0 +1,115 @@
+# Noise estimates of kiloclock-fracn
+
+Every figure here is an **estimate**: ngspice has no periodic noise analysis and its devices are silent in
+transient, so no noise figure of this project comes from a noisy simulation. The project's noise conventions
+(the specification's mismatch and noise notes, "Noise: what ngspice can and cannot give") say how each
+estimate is made; this page gives the method of each in full, its assumptions and its figures with the run
+that made them. Schematic, pre-layout, the corners of the design conventions (Corners).
+
+## The ring's phase noise (benches/model/ring_noise.sh)
+
+`make ring-noise CORNER=tt` (by hand, in build/model/ring_noise/CORNER), or `benches/model/ring_noise.sh DIR`
+from the model's fit bench (its run folder, the header and leaf netlist it uses). It prints the fit-file keys
+ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms and ring_isf_dc; the details go to
+figures.txt of its folder. The ring carries the oscillator bench's real loads (kc_buf with 10 fF, kc_div's
+input stage, the wire loads on op/on: the oscillator bench's README, The loads), runs free at a fixed band and control voltage
+(vca = vcb, ideal DC: the control path's noise is the pump's and the filter's, which the model adds), the lock
+point near 4.1 GHz: band 11 at tt, 14 at ss, 4 at ff, 0.35 V.
+
+### Method: Hajimiri and Lee's linear time-variant model
+
+A charge q injected into a node at phase phi of the cycle shifts the oscillator's phase for good by
+dphi = Gamma(phi) q / qmax, Gamma the impulse sensitivity function (ISF), qmax = C_node V_swing. A noise
+current of density i_n^2/df injected at that node gives, for the 1/f^2 part,
+
+    L(df) = 10 log10( Gamma_rms^2 (i_n^2/df) / (2 qmax^2 (2 pi df)^2) )
+
+and a flicker current (density K/f) gives a 1/f^3 part through the ISF's mean Gamma_dc; for a single
+stationary source the corner is f_1/f (Gamma_dc / Gamma_rms)^2. The denominator 2 qmax^2 is the form the issue
+states; Hajimiri and Lee's papers also appear with 4 qmax^2 (3 dB lower); we keep the larger figure.
+
+In a ring the device noise is cyclostationary (a device conducts only for part of the cycle) and each device
+sits between two nodes, so the bench works device by device:
+
+1. **Bias points.** A free-running transient (7 ns, trap, 1 ps maximum step: about 240 points a cycle);
+   after 16 periods, one cycle of every ring node (p1..p3, op, n1..n3, on and the stages' common nmos source
+   rail vsr) is sampled at 16 phases, phase 0 at p1's rising crossing of vdd/2 (`kcmeas cycle`). The same
+   run gives the period, p1's swing and the ring's supply power over 8 periods (`kcmeas charge`).
+2. **Device noise at each bias point.** The ring is frozen: every ring node is forced by a voltage source to
+   its value at that phase (so each device has exactly the terminal voltages of the transient, a
+   quasi-static bias); `.options rshunt=1e10` gives the band switches' open foot nodes a DC path. `.noise` (the
+   default sparse solver: KLU breaks .noise) at 1 kHz and 1 GHz, output the current into p1's forcing source
+   (a current-controlled voltage source of 1 Ohm), then into vsr's, with ngspice's per-device contributions.
+   Every node being held, each device's drain noise current flows into the sources of its own drain and
+   source nodes only. White density = the 1 GHz value; flicker coefficient K = (S(1 kHz) - S(1 GHz)) x 1 kHz
+   (the density is K/f: BSIM-CMG's flicker with the kit's default exponent 1, checked on one device: the
+   density fell exactly tenfold a decade). An `.ac` at 1 GHz of p1's source with the other nodes held gives
+   the node's capacitance C(phi); qmax = mean C x p1's swing.
+   Devices counted: those with a drain or source on p1 (the main inverter's nmos and pmos, the latch's nmos
+   and pmos), and the three footers between vsr and ground (Nfx, Nfa, Nfb), all taken from kc_ring's own
+   lines in the netlist.
+3. **ISF from charge kicks, in one transient.** 30 kicks: 20 triangular current pulses of 2 ps into p1, at
+   phases (j + 0.5)/20 of the cycle, 3 periods apart, then 10 into vsr; each of 1% of qmax (0.05 to 0.14 fC).
+   The same deck with the pulses at zero current is the unkicked run (the same breakpoints, so the same step
+   control around each pulse); both run side by side. `kcmeas isf` pairs the two runs' rising edges of p1 by
+   index; d_k = t_unkicked(k) - t_kicked(k) (positive: the kicked ring is ahead). A kick's lasting shift dt is
+   the change of d from the last edge before it to the last edge before the next kick (the shift has settled
+   within one period: over the following edges d moved by 0.004 to 0.008 ps at most, against shifts of up to
+   0.2 ps on p1 and 0.1 ps on vsr); its phase is taken from the kicked run's own last edge before it;
+   Gamma = 2 pi dt / T x qmax / q. Gamma_rms and Gamma_dc by the trapezoid rule over the sorted phases.
+4. **Combination** (`kcmeas ringpn`). Each device's noise current flows between its drain and source nodes,
+   so its effective ISF is Gamma_d(phi) - Gamma_s(phi) (a rail has none; the ISF is interpolated linearly in
+   phase). White: A = sum over devices of mult x mean over the cycle of Gamma_eff^2 x white(phi). Flicker moves
+   slowly against the cycle, so its effective ISF is the cycle average of Gamma_eff x sqrt(K(phi)):
+   B = sum of mult x (mean of Gamma_eff sqrt(K))^2. Then ring_pn_dbc_hz_1mhz = 10 log10(A / (2 qmax^2
+   (2 pi 1 MHz)^2)), and ring_flicker_corner_hz = B / A, where the 1/f^3 part B/f / (2 qmax^2 (2 pi f)^2) meets
+   the 1/f^2 part. qmax cancels from L (Gamma / qmax = 2 pi dt / (T q)); it sets only the tags ring_isf_rms,
+   ring_isf_dc (p1's, normalised to p1's qmax; vsr's ISF is normalised to the same qmax).
+
+### Assumptions (what is estimated, what is left out)
+
+- **Symmetry, mult = 8.** The eight stage nodes act alike: n_k is p_k half a period later (the pseudo-
+  differential ring is symmetric) and the four stages are equal, so each node's four devices give p1's
+  devices' contribution; vsr's ISF then repeats every eighth of a period and each stage's nmos sees it at its
+  own phase. Not exact: op and on carry the buffer's and divider's inputs (13 fins and wire more than an inner
+  node), so their ISF per charge is a little smaller; taking p1 for all eight is slightly pessimistic.
+- **Left out:** the band switches' channel noise (it reaches a ring node only through the band capacitor, and
+  at most one or two small switches are on at these bands), the gate noise of the buffer's and divider's
+  inputs, the supply (ideal) and the control inputs (ideal DC; the pump's and filter's noise go into the model
+  separately), and any correlation between different devices (none: each device's noise is its own).
+- **Linearity.** 1% of qmax per kick; one run, not checked against 2%.
+- **Numerical floor.** The two runs' edge times agree to about 0.003 ps where nothing changed, 1 to 3% of a
+  kick's shift on p1: the ISF's small values near its zero crossings carry about 0.01 of error.
+
+### Figures
+
+| corner (band, 0.35 V) | f (GHz) | ring power (uW) | qmax (fC) | Gamma_rms / Gamma_dc (p1) | Gamma (vsr) | L(1 MHz), 1/f^2 (dBc/Hz) | 1/f^3 corner (kHz) | FoM (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 25 C (11) | 4.092 | 223 | 8.65 | 0.298 / -0.129 | -0.259 | -86.5 | 176 | 165.2 |
+| ss, 125 C (14) | 4.051 | 141 | 5.37 | 0.268 / -0.094 | -0.197 | -83.6 | 80 | 164.3 |
+| ff, -40 C (4) | 4.089 | 362 | 14.0 | 0.319 / -0.152 | -0.301 | -89.3 | 332 | 166.0 |
+
+Runs: `make ring-noise CORNER=tt`, `ss`, `ff` (build/model/ring_noise/CORNER/figures.txt) on the commit that
+adds this table: 2.4, 2.2 and 2.2 CPU minutes (bash `time` of the script and its children; the kicked and
+unkicked runs side by side). Gamma (vsr): its mean, equal to its rms within 0.1%.
+
+The shares of the 1/f^2 noise: the stage nodes' devices 70 to 81% (tt 74%, ss 81%, ff 70%), the footers
+through vsr 19 to 30%. vsr's ISF is nearly flat (charge on the shared rail raises every stage's nmos source
+and slows whichever edge is under way), so its mean is its rms: the footers' flicker noise is not averaged
+away, and the footers give 65 to 88% of the 1/f^3 part (the always-on rvt footer Nfx alone 48 to 80%; the
+stage devices' flicker is mostly averaged out by their ISF's small mean). The ring's own flicker corner, 80 to
+330 kHz, lies well inside the loop's 5 MHz bandwidth, where the loop suppresses the ring's noise.
+
+### Sanity checks
+
+- **Figure of merit.** FoM = -L(df) + 20 log10(f0/df) - 10 log10(P / 1 mW), with L the 1/f^2 part at 1 MHz
+  and P the ring's supply power alone: the table's last column, 164.3 to 166.0 dB. The design review guessed
+  about 158 dB at 125 C (from a rough jitter estimate); the estimate here is about 6 dB better. Abidi's
+  bound for rings of inverters ("Phase noise and jitter in CMOS ring oscillators", IEEE JSSC 2006),
+  L >= 7.33 (kT / P) (f0 / df)^2, is a FoM of about 165 dB at 300 K: this ring sits at that bound, so the
+  estimate is, if anything, optimistic (the parts left out above would raise the noise), not pessimistic.
+- **Closed form.** Hajimiri, Limotyrakis and Lee's estimate for a ring whose edges are set by the devices'
+  thermal noise ("Jitter and phase noise in ring oscillators", IEEE JSSC 1999),
+  L = (8 / (3 eta)) (kT / P) (Vdd / Vchar) (f0 / df)^2 with eta = 0.75 and Vdd / Vchar about 1.5 (gamma
+  2/3, about 0.3 V of overdrive), gives -87.8 dBc/Hz at tt, -84.7 at ss and -91.0 at ff for this ring's
+  power and frequency: the ISF estimate is 1.1 to 1.7 dB noisier.
