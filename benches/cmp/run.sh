@@ -9,15 +9,18 @@
 # CORNER=tt) it writes the header with scripts/header.sh, takes kc_cmp from circuits/ (or $KC_CIRCUITS, a
 # development folder) and works in build/cmp/CORNER. KC_CMP_CM lists the input common modes (default 0.35;
 # the first one gives the unsuffixed figures, the others are suffixed _cmNN). KC_CMP_SEGMENTS=offset runs only
-# the trim-0 offset search (the mismatch bench's use). KC_CMP_NETLIST, when set, is included instead of the
-# netlist (the mismatch bench's copy with delvtrand on every device).
+# the trim-0 offset search (the mismatch bench's use), with the polarity from KC_CMP_POLARITY (default +1).
+# KC_CMP_NETLIST, when set, is included instead of the netlist (the mismatch bench's copy with delvtrand on
+# every device).
 #
-# Definitions (the model's, model/comparator.h: q = [pol*vd + v_off + v_os > 0] for pol = +1):
+# Definitions (those of the model's comparator, q = [pol * (vd + v_off + v_os) > 0], vd = v(inp) - v(inn)):
 #   vsw             the input difference v(inp) - v(inn) at which the decision changes, found by a binary
 #                   search inside one transient (below); q = 1 above it when cmp_polarity = +1.
-#   cmp_offset_mv   -pol * vsw at trim code 0 (oss = 1): the offset as added to the input.
-#   cmp_os_lsb_mv   (vsw(oss = 0, code 31) - vsw(oss = 1, code 31)) / 62: the switching point's move per code,
-#                   positive when raising the code with oss = 1 makes q = 1 more likely (the contract's sign).
+#   cmp_offset_mv   -vsw at trim code 0 (oss = 1): the offset as added to the input.
+#   cmp_os_lsb_mv   pol * (vsw(oss = 0, code 31) - vsw(oss = 1, code 31)) / 62: the switching point's move per
+#                   code, positive when raising the code with oss = 1 makes q = 1 more likely (the contract's
+#                   sign; the trim acts after the preamp, so it keeps that sign whatever the polarity);
+#                   trim_range_mv = 31 of them.
 #   cmp_polarity    +1 when q = 1 at vd = +10 mV and q = 0 at -10 mV (both 1 mV trials agreeing), -1 when the
 #                   other way round; anything else is an error.
 #   cmp_delay_ps    clk falling (vdd/2) to q (vdd/2), the worst of a rising and a falling q at |vd| = 1 mV;
@@ -27,7 +30,11 @@
 #                   and any noise folding of the sampling are not in it.
 #   trim codes      from the operating point (DC, latch in reset): the trim's move of v(oa) - v(ob) over the
 #                   preamp's gain, at every code -31..+31 (oss = 0 negative): trim_monotonic (1/0),
-#                   trim_dnl_max_lsb, trim_range_mv (code +31 minus code -31, over 2), trim_lsb_dc_mv.
+#                   trim_dnl_max_lsb (largest |step / mean step - 1|), trim_range_dc_mv (code +31 minus code
+#                   -31, over 2), trim_lsb_dc_mv, preamp_gain (|d(v(oa) - v(ob)) / d vd|).
+#   cmp_memory_mv   (KC_CMP_MEMORY=1 only) vsw when every searched decision follows a priming one at -10 mV,
+#                   minus vsw when it follows one at +10 mV: positive when the comparator tends to repeat its
+#                   last decision.
 #   power_uw        average supply power over the delay deck (preamp, latch at 250 MHz, output latch).
 #   tap_kick_diff_uv  with the inputs on the real taps (20 kOhm from one source at vcm, 1 pF each) and trim 0:
 #                   the largest |v(inp) - v(inn)| at the 10 decisions of periods 2..11, that is the difference the
@@ -37,9 +44,10 @@
 #                   source, driven through 10 kOhm with no capacitor (harsher than the taps' 1 pF), from 1.5 ns
 #                   to 4.4 ns after the input steps of trials 1 and 2 (so around both clock edges of each).
 #
-# The binary search (sar.sp): the inputs are vcm +- vs/2, vs a bench capacitor charged by a bench current
-# source once a period, 1.0-1.5 ns after the deciding edge (q then settled): down by the step if q = 1, up if
-# q = 0; the step halves each period from 8 mV, so after 12 decisions vs is the switching point within 4 uV
+# The binary search (sar.sp, run after the polarity is known): the inputs are vcm +- vs/2, vs a bench
+# capacitor charged by a bench current source once a period, 1.0-1.5 ns after the deciding edge (q then
+# settled): with polarity +1 down by the step if q = 1, up if q = 0 (the other way round with -1); the step
+# halves each period from 8 mV, so after 12 decisions vs is the switching point within 4 uV
 # (range +-16 mV). Each trim setting is one segment of 12 periods; the trim changes 1.5 ns before a segment's
 # first decision and the search restarts from where it stands with the 8 mV step.
 set -euo pipefail
@@ -122,50 +130,8 @@ first=1
 for cm in $cms; do
   sfx=""; [ $first = 1 ] || sfx="_cm${cm#0.}"
   tag=cm${cm#0.}
-  # ---------------- sar: binary search of the switching point, one segment a trim setting
-  tstop=$(awk -v n=$nsar -v s=$nseg 'BEGIN { printf "%.4f", n*s*4 + 0.2 }')
-  {
-    common
-    cat <<E
-.param vcm=$cm
-Vclk clk 0 PULSE(0 {vdd} 0 20p 20p 1.98n 4n)
-Vos0 os0 0 PWL($(bitpwl 0))
-Vos1 os1 0 PWL($(bitpwl 1))
-Vos2 os2 0 PWL($(bitpwl 2))
-Vos3 os3 0 PWL($(bitpwl 3))
-Vos4 os4 0 PWL($(bitpwl 4))
-Voss oss 0 PWL($(bitpwl 5))
-* the search: gate 1.0-1.5 ns after each deciding edge; k = the period's index in its segment
-Vg g 0 PULSE(0 1 3n 10p 10p 0.48n 4n)
-Bk kk 0 V = floor((time - 2n)/4n) - $nsar*floor(floor((time - 2n)/4n)/$nsar)
-Cs vs 0 1p
-Bs 0 vs I = v(g) * (v(q) > {vdd}/2 ? -1 : 1) * $s0 * pow(0.5, v(kk)) * 1p / 0.49n
-Bp inp 0 V = {vcm} + v(vs)/2
-Bn inn 0 V = {vcm} - v(vs)/2
-Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
-.ic v(vs)=0
-.control
-set noaskquit
-tran 1p ${tstop}n 0 2p uic
-E
-    j=0
-    while read -r s c; do
-      t=$(awk -v j=$j -v n=$nsar 'BEGIN { printf "%.4f", (j+1)*4*n - 0.1 }')
-      echo "meas tran vsw_${s}_$c find v(vs) at=${t}n"
-      j=$((j+1))
-    done <<< "$segs"
-    echo ".endc"
-    echo ".end"
-  } > sar_$tag.sp
-  run_deck sar_$tag
-  vsw0=$(sed -n 's/^vsw_1_0 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
-  [ -n "$vsw0" ] || fail "no switching point at trim 0 in sar_$tag.log"
-  echo "vsw0_mv$sfx = $(awk -v v=$vsw0 'BEGIN { printf "%.5f", v*1e3 }')" >> figures.txt
-
+  pol=${KC_CMP_POLARITY:-1}
   if [ "$segments" = all ]; then
-    vp=$(sed -n 's/^vsw_1_31 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
-    vn=$(sed -n 's/^vsw_0_31 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
-    [ -n "$vp" ] && [ -n "$vn" ] || fail "no switching point at code 31 in sar_$tag.log"
     # ---------------- dyn: polarity, delay, kickback, power (trim 0)
     {
       common
@@ -228,6 +194,51 @@ E
       p = (a < h) + (b > h) + (c > h) + (d < h) + (e > h) + (f < h) + (g < h)
       if (p == 7) print 1; else if (p == 0) print -1; else print 0 }')
     [ "$pol" != 0 ] || fail "the decisions follow neither polarity (q at the trials: $q1 $q2 $q3 $q4 $q5 $q6 $q7; see dyn_$tag.log)"
+  fi
+  # ---------------- sar: binary search of the switching point, one segment a trim setting
+  tstop=$(awk -v n=$nsar -v s=$nseg 'BEGIN { printf "%.4f", n*s*4 + 0.2 }')
+  {
+    common
+    cat <<E
+.param vcm=$cm
+Vclk clk 0 PULSE(0 {vdd} 0 20p 20p 1.98n 4n)
+Vos0 os0 0 PWL($(bitpwl 0))
+Vos1 os1 0 PWL($(bitpwl 1))
+Vos2 os2 0 PWL($(bitpwl 2))
+Vos3 os3 0 PWL($(bitpwl 3))
+Vos4 os4 0 PWL($(bitpwl 4))
+Voss oss 0 PWL($(bitpwl 5))
+* the search: gate 1.0-1.5 ns after each deciding edge; k = the period's index in its segment
+Vg g 0 PULSE(0 1 3n 10p 10p 0.48n 4n)
+Bk kk 0 V = floor((time - 2n)/4n) - $nsar*floor(floor((time - 2n)/4n)/$nsar)
+Cs vs 0 1p
+Bs 0 vs I = v(g) * (v(q) > {vdd}/2 ? -($pol) : ($pol)) * $s0 * pow(0.5, v(kk)) * 1p / 0.49n
+Bp inp 0 V = {vcm} + v(vs)/2
+Bn inn 0 V = {vcm} - v(vs)/2
+Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
+.ic v(vs)=0
+.control
+set noaskquit
+tran 1p ${tstop}n 0 2p uic
+E
+    j=0
+    while read -r s c; do
+      t=$(awk -v j=$j -v n=$nsar 'BEGIN { printf "%.4f", (j+1)*4*n - 0.1 }')
+      echo "meas tran vsw_${s}_$c find v(vs) at=${t}n"
+      j=$((j+1))
+    done <<< "$segs"
+    echo ".endc"
+    echo ".end"
+  } > sar_$tag.sp
+  run_deck sar_$tag
+  vsw0=$(sed -n 's/^vsw_1_0 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
+  [ -n "$vsw0" ] || fail "no switching point at trim 0 in sar_$tag.log"
+  echo "vsw0_mv$sfx = $(awk -v v=$vsw0 'BEGIN { printf "%.5f", v*1e3 }')" >> figures.txt
+
+  if [ "$segments" = all ]; then
+    vp=$(sed -n 's/^vsw_1_31 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
+    vn=$(sed -n 's/^vsw_0_31 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
+    [ -n "$vp" ] && [ -n "$vn" ] || fail "no switching point at code 31 in sar_$tag.log"
     for m in d10f d10r d1f d1r kpx1 kpn1 knx1 knn1 kdx1 kdn1 kpx2 kpn2 knx2 knn2 kdx2 kdn2 ivdd; do
       eval "$m=\$(get $m dyn_$tag.log)"; eval "[ -n \"\$$m\" ]" || fail "no $m in dyn_$tag.log"
     done
@@ -292,7 +303,7 @@ Bk kk 0 V = floor((time - 2n)/8n) - $nsar*floor(floor((time - 2n)/8n)/$nsar)
 Vpr pr 0 PULSE(0 1 4.51n 10p 10p 3.98n 8n)
 Bsg sg 0 V = time < $((8*nsar))n + 0.5n ? 10m : -10m
 Cs vs 0 1p
-Bs 0 vs I = v(g) * (v(q) > {vdd}/2 ? -1 : 1) * $s0 * pow(0.5, v(kk)) * 1p / 0.49n
+Bs 0 vs I = v(g) * (v(q) > {vdd}/2 ? -($pol) : ($pol)) * $s0 * pow(0.5, v(kk)) * 1p / 0.49n
 Bp inp 0 V = $cm + (v(vs) + v(pr)*v(sg))/2
 Bn inn 0 V = $cm - (v(vs) + v(pr)*v(sg))/2
 Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
