@@ -23,12 +23,14 @@
 #             offset where it crosses zero) and the up/dn overlap (reset): pfd_offset_ps, pfd_reset_ps
 #   dac_code  kc_dac + kc_bias at 0.35 V, trim 16: the charge of one en pulse (2 VCO periods at the lock
 #             frequency, an ideal pulse at the block's boundary) at every code 0..63, sourced then sunk
-#   dac_vt    the same at 0.20, 0.275, 0.425, 0.50 V (codes 0 and 63, both signs: the LSB), then trim
-#             0..31 at code 63 sourced (the trim ratio, against trim 16 of the same run)
+#   dac_vt    the same at 0.20, 0.275, 0.425, 0.50 V (codes 0 and 63, both signs: the LSB)
+#   dac_trim  code 63 sourced at 0.35 V, one pulse a trim code 0..31, each from its own operating point (the
+#             trim ratio, against trim 16)
 #   cmp       kc_cmp with 10 uA sunk from ib, inputs through 10 kOhm, clocked at 500 MHz: five decisions at +-1 mV (delay),
 #             then a rising staircase of inputs per trim code (0, and +-31 when kc_cmp has its trim): a
 #             coarse run (+-6 mV, 1 mV steps), then a fine run about each threshold (+-0.6 mV, 0.1 mV steps)
-#   div       kc_div at 4.1 GHz (16.4 x 250 MHz), m = 16, powered up from zero: ckp edge to divo edge
+#   div       kc_div at 4.1 GHz (16.4 x 250 MHz), m = 16, powered up from zero: ckp edge to divo edge (the
+#             edges of the last 36 of 70 VCO periods)
 #   noise     .noise (default solver: KLU breaks .noise) at the lock point: pump output current (0.35 V, one
 #             leg on, each leg in turn, the larger kept), DAC output current (code 63, en held on, each
 #             sign, the larger kept), the comparator's preamplifier (clock high, its reset phase) referred to
@@ -177,6 +179,15 @@ pwl_steps() {  # pwl_steps "T0 V0 T1 V1 ..." (ns; volts or {expr}): a PWL holdin
          printf ")" }' <<< "$*"
 }
 
+smooth() {  # smooth TAU_PS "T0 V0 T1 V1 ..." (ns; volts, numbers): a B source's expression holding each value
+            # from its time on, with tanh edges centred on the times (10..90% in 2.2 TAU): no corners, so no
+            # breakpoints (a PWL corner stopped decks here with "timestep too small", as it did the loop:
+            # docs/failures/loop-pulse-corner-timestep.md)
+  awk -v tau="$1" '{ printf "V = %.9g", $2; prev = $2
+    for (i = 3; i < NF; i += 2) if ($(i + 1) != prev) {
+      printf "\n+ + (%.9g)*0.5*(1+tanh((time-%.6fe-9)/%ge-12))", $(i + 1) - prev, $i, tau; prev = $(i + 1) } }' <<< "$2"
+}
+
 # ======================================================================================= the benches
 # Each bench is a function that writes its deck(s), runs them and leaves NAME.fit ("key = value" lines).
 
@@ -249,13 +260,12 @@ bench_cp_dc() {
 
 bench_pfd() {
   # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; periods 0 and 1 settle (not measured)
-  local dts="0 0 -30 -10 0 10 30" k=0 dt div="PWL(0 0"
+  local dts="0 0 -30 0 30 10" k=0 dt div="0 0" ref="0 0"
   for dt in $dts; do
-    local r; r=$(awk -v k=$k -v d=$dt 'BEGIN { printf "%.4f", 2 + 4 * k + d / 1000 }')
-    div="$div $(awk -v r=$r 'BEGIN { printf "%.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", r - 0.01, r + 0.01, r + 0.99, r + 1.01 }')"
+    div="$div $(awk -v k=$k -v d=$dt -v v=$vdd 'BEGIN { r = 2 + 4 * k + d / 1000; printf "%.4f %s %.4f 0", r, v, r + 1 }')"
+    ref="$ref $(awk -v k=$k -v v=$vdd 'BEGIN { r = 2 + 4 * k; printf "%.4f %s %.4f 0", r, v, r + 2 }')"
     k=$((k + 1))
   done
-  div="$div)"
   local tstop=$((2 + 4 * k))
   {
     deck_head pfd
@@ -266,9 +276,9 @@ bench_pfd() {
     bias_inst xb iref ibcp ibdac ibcmp
     echo "Vdac ibdac 0 $vlock"
     echo "Vcmp ibcmp 0 $vlock"
-    echo "* the reference and the divider at the PFD's boundary: 20 ps edges"
-    echo "Vref ref 0 PULSE(0 {vdd} 1.99n 20p 20p 1.98n 4n)"
-    echo "Vdiv div 0 $div"
+    echo "* the reference and the divider at the PFD's boundary: 20 ps edges (tanh, no corners)"
+    echo "Bref ref 0 $(smooth 9.1 "$ref")"
+    echo "Bdiv div 0 $(smooth 9.1 "$div")"
     echo "Vcs csel 0 {vdd}"
     echo "Vcsb cselb 0 0"
     echo "Va lfa 0 $vlock"
@@ -306,13 +316,12 @@ dac_deck() {  # dac_deck NAME ROWFILE
   n=$(wc -l < "$rows")
   awk '{ t += $5; print t }' "$rows" > "$name.ends"
   local tstop; tstop=$(tail -n 1 "$name.ends")
-  local en="PWL(0 0" e
+  local en="0 0" e
   for e in $(cat "$name.ends"); do
-    en="$en $(awk -v e=$e -v w=$ten 'BEGIN { r = e - 0.85; printf "%.4fn 0 %.4fn {vdd} %.4fn {vdd} %.4fn 0", r - 0.0075, r + 0.0075, r + w * 1e9 - 0.0075, r + w * 1e9 + 0.0075 }')"
+    en="$en $(awk -v e=$e -v w=$ten -v v=$vdd 'BEGIN { r = e - 0.85; printf "%.4f %s %.4f 0", r, v, r + w * 1e9 }')"
   done
-  en="$en)"
-  bitpwl() {  # bitpwl FIELD BIT: the PWL of one logic input
-    awk -v f=$1 -v b=$2 '{ v = (b < 0) ? $f : int($f / 2 ^ b) % 2; printf "%s %s ", t + 0, (v ? "{vdd}" : "0"); t += $5 }' "$rows"
+  bits() {  # bits FIELD BIT: the levels of one logic input, row by row
+    awk -v f=$1 -v b=$2 -v vd=$vdd '{ v = (b < 0) ? $f : int($f / 2 ^ b) % 2; printf "%s %s ", t + 0, (v ? vd : 0); t += $5 }' "$rows"
   }
   {
     deck_head "$name"
@@ -322,15 +331,19 @@ dac_deck() {  # dac_deck NAME ROWFILE
     bias_inst xb iref ibcp ibdac ibcmp
     echo "Vcp ibcp 0 $vlock"
     echo "Vcmp ibcmp 0 $vlock"
-    echo "* en: 2 VCO periods at the lock frequency ($ten s), 15 ps edges (the divider's pulse, a bench stimulus)"
-    echo "Ven en 0 $en"
-    echo "Vlfa lfa 0 $(pwl_steps "$(awk '{ printf "%s %s ", t + 0, $4; t += $5 }' "$rows")")"
-    echo "Vlfb lfb 0 $(pwl_steps "$(awk '{ printf "%s %s ", t + 0, $4; t += $5 }' "$rows")")"
+    echo "* en: 2 VCO periods at the lock frequency ($ten s), 15 ps edges (the divider's pulse, a bench stimulus);"
+    echo "* every stimulus is a B source with tanh edges (no corners); the filter halves' current through 0 V sources"
+    echo "Ben en 0 $(smooth 6.8 "$en")"
+    local lv; lv=$(awk '{ printf "%s %s ", t + 0, $4; t += $5 }' "$rows")
+    echo "Blfa lfas 0 $(smooth 20 "$lv")"
+    echo "Vlfa lfa lfas 0"
+    echo "Blfb lfbs 0 $(smooth 20 "$lv")"
+    echo "Vlfb lfb lfbs 0"
     echo "Vcsel csel 0 {vdd}"
     echo "Vcselb cselb 0 0"
-    for i in 0 1 2 3 4 5; do echo "Vd$i d$i 0 $(pwl_steps "$(bitpwl 1 $i)")"; done
-    echo "Vsgn sgn 0 $(pwl_steps "$(bitpwl 2 -1)")"
-    for i in 0 1 2 3 4; do echo "Vt$i t$i 0 $(pwl_steps "$(bitpwl 3 $i)")"; done
+    for i in 0 1 2 3 4 5; do echo "Bd$i d$i 0 $(smooth 9.1 "$(bits 1 $i)")"; done
+    echo "Bsgn sgn 0 $(smooth 9.1 "$(bits 2 -1)")"
+    for i in 0 1 2 3 4; do echo "Bt$i t$i 0 $(smooth 9.1 "$(bits 3 $i)")"; done
     xinst xdac kc_dac "d0=d0 d1=d1 d2=d2 d3=d3 d4=d4 d5=d5 sgn=sgn en=en t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
     # 5 ps at most: with 10 ps the solver stops (timestep too small) at the bias's diode-connected node
     echo ".tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-5p}"
@@ -375,12 +388,55 @@ bench_dac_vt() {
       [ "$v" = "$vlock" ] && continue
       echo "63 0 16 $v 2.5"; echo "0 0 16 $v 1.1"; echo "63 0 16 $v 1.1"; echo "0 1 16 $v 1.1"; echo "63 1 16 $v 1.1"
     done
-    # the trim rows: back at the lock voltage and at trim 0 first (a settling row), then trim 0..31 rising
-    echo "63 0 0 $vlock 2.5"
-    for t in $(seq 0 31); do echo "63 0 $t $vlock 2.0"; done
   } > dac_vt.rows
   dac_deck dac_vt dac_vt.rows
   echo done > dac_vt.ok
+}
+
+# The trim ratio: one short transient a trim code, each from its own operating point, in one ngspice run.
+# A trim step settles slowly inside one transient (the trim mirror's long, wide gates: about 1.5 ns; rows of
+# 2 and 3 ns after each step gave steps of 0.2 to 1.8%, rows of 5 ns 0.89 to 1.01%, tt), and a fresh
+# operating point a code is settled by construction and costs less than 5 ns of transient.
+bench_dac_trim() {
+  local t i
+  {
+    deck_head dac_trim
+    echo "Vvdd vdd_cp 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "Iref vsoc iref 10u"
+    bias_inst xb iref ibcp ibdac ibcmp
+    echo "Vcp ibcp 0 $vlock"
+    echo "Vcmp ibcmp 0 $vlock"
+    echo "* one en pulse (2 VCO periods at the lock frequency, 15 ps tanh edges) at 0.25 ns; code 63, sourcing"
+    echo "Ben en 0 $(smooth 6.8 "0 0 0.25 $vdd $(awk -v w=$ten 'BEGIN { printf "%.4f", 0.25 + w * 1e9 }') 0")"
+    echo "Vlfa lfa 0 $vlock"
+    echo "Vlfb lfb 0 $vlock"
+    echo "Vcsel csel 0 {vdd}"
+    echo "Vcselb cselb 0 0"
+    for i in 0 1 2 3 4 5; do echo "Vd$i d$i 0 {vdd}"; done
+    echo "Vsgn sgn 0 0"
+    for i in 0 1 2 3 4; do echo "Vt$i t$i 0 0"; done
+    xinst xdac kc_dac "d0=d0 d1=d1 d2=d2 d3=d3 d4=d4 d5=d5 sgn=sgn en=en t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
+    control_head
+    for t in $(seq 0 31); do
+      for i in 0 1 2 3 4; do
+        if (( (t >> i) & 1 )); then echo "alter vt$i dc = $vdd"; else echo "alter vt$i dc = 0"; fi
+      done
+      echo "tran 1p 1.1n 0 ${KC_DAC_TMAX:-5p}"
+      echo "wrdata $dir/dac_trim_$t.txt i(vlfa)"
+    done
+    echo ".endc"
+    echo ".end"
+  } > dac_trim.sp
+  sim dac_trim
+  for t in $(seq 0 31); do
+    meas "dac_trim_$t.m" windows --wave "dac_trim_$t.txt" --col 'i(vlfa)' --bounds 0.1e-9,1.05e-9 --mode integral \
+      --scale 1e15 --name q
+  done
+  local q16 ratio=""
+  q16=$(fig dac_trim_16.m q_0)
+  for t in $(seq 0 31); do ratio="$ratio $(awk -v a="$(fig dac_trim_$t.m q_0)" -v b=$q16 'BEGIN { printf "%.6f", a / b }')"; done
+  echo "dac_trim_ratio =$ratio" > dac_trim.fit
 }
 
 dac_fit() {  # the LSB at each control voltage (0.35 V from the code table), the trim ratio
@@ -395,19 +451,18 @@ dac_fit() {  # the LSB at each control voltage (0.35 V from the code table), the
       row=$((row + 5))
     fi
   done
-  local q16 ratio="" t base=$((row - 1 + 1))   # the trim rows follow the last control voltage's five rows and a settling row
-  q16=$(fig dac_vt.m q_$((base + 16)))
-  for t in $(seq 0 31); do ratio="$ratio $(awk -v a="$(fig dac_vt.m q_$((base + t)))" -v b=$q16 'BEGIN { printf "%.6f", a / b }')"; done
   {
     echo "dac_vc_v = $vcs"
     echo "dac_lsb_src_fc =$src"
     echo "dac_lsb_snk_fc =$snk"
-    echo "dac_trim_ratio =$ratio"
   } > dac.fit
 }
 
 bench_div() {
-  local tstop; tstop=$(awk -v t=$tvco 'BEGIN { printf "%.4f", (5 * 16 + 6) * t * 1e9 }')
+  # 70 VCO periods: the divider's first edges come while the chain reaches its counting loop (kc_div's header:
+  # within two output cycles), so only the edges of the last 36 periods (two, 16 apart) are measured
+  local tstop; tstop=$(awk -v t=$tvco 'BEGIN { printf "%.4f", (4 * 16 + 6) * t * 1e9 }')
+  local tfrom; tfrom=$(awk -v t=$tvco 'BEGIN { printf "%.6e", (4 * 16 + 6 - 36) * t }')
   {
     deck_head div
     echo "* the divider powered up from zero (its TSPC nodes have no DC operating point: benches/div)"
@@ -422,7 +477,7 @@ bench_div() {
     echo "* loads: the PFD's input and wire on divo, the DAC's en gates and wire on en (as benches/div)"
     echo "Cdivo divo 0 1f"
     echo "Cen en 0 1f"
-    echo ".tran 1p ${tstop}n 0 ${KC_DIV_TMAX:-3p} uic"
+    echo ".tran 1p ${tstop}n 0 ${KC_DIV_TMAX:-5p} uic"
     control_head
     echo "run"
     echo "wrdata $dir/div.txt v(ckp) v(divo)"
@@ -430,8 +485,8 @@ bench_div() {
     echo ".end"
   } > div.sp
   sim div
-  # the first two divider edges come while the chain reaches its counting loop (kc_div's header)
-  meas div.m delay --wave div.txt --trig 'v(ckp)' --targ 'v(divo)' --skip 2 --max "$tvco" --vth "$half"
+  meas div.m delay --wave div.txt --trig 'v(ckp)' --targ 'v(divo)' --from "$tfrom" --max "$tvco" --vth "$half"
+  [ "$(fig div.m count)" -ge 2 ] || fail "fewer than two divider edges in the last 36 VCO periods ($dir/div.txt)"
   echo "div_delay_ps = $(fig div.m delay_ps)" > div.fit
 }
 
@@ -461,13 +516,15 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircas
   local tstop=$((t + 1))
   # inputs change 0.25 ns after the clock rises (reset phase), 0.75 ns before the deciding fall
   local sp="" sn="" os=() oss=""
-  sp=$(awk '{ for (i = 1; i < NF; i += 3) printf "%s {vcm+0.5e-3*(%s)} ", $i + 0.25, $(i + 1) }' <<< "$rows")
-  sn=$(awk '{ for (i = 1; i < NF; i += 3) printf "%s {vcm-0.5e-3*(%s)} ", $i + 0.25, $(i + 1) }' <<< "$rows")
-  local bit
+  sp=$(awk -v cm=$vlock '{ for (i = 1; i < NF; i += 3) printf "%s %.9g ", $i + 0.25, cm + 0.5e-3 * $(i + 1) }' <<< "$rows")
+  sn=$(awk -v cm=$vlock '{ for (i = 1; i < NF; i += 3) printf "%s %.9g ", $i + 0.25, cm - 0.5e-3 * $(i + 1) }' <<< "$rows")
+  local bit clk
   for bit in 0 1 2 3 4; do
-    os[$bit]=$(awk -v b=$bit '{ for (i = 1; i < NF; i += 3) { c = $(i + 2); m = c < 0 ? -c : c; printf "%s %s ", $i + 0.25, (int(m / 2 ^ b) % 2 ? "{vdd}" : "0") } }' <<< "$rows")
+    os[$bit]=$(awk -v b=$bit -v vd=$vdd '{ for (i = 1; i < NF; i += 3) { c = $(i + 2); m = c < 0 ? -c : c; printf "%s %s ", $i + 0.25, (int(m / 2 ^ b) % 2 ? vd : 0) } }' <<< "$rows")
   done
-  oss=$(awk '{ for (i = 1; i < NF; i += 3) printf "%s %s ", $i + 0.25, ($(i + 2) > 0 ? "{vdd}" : "0") }' <<< "$rows")
+  oss=$(awk -v vd=$vdd '{ for (i = 1; i < NF; i += 3) printf "%s %s ", $i + 0.25, ($(i + 2) > 0 ? vd : 0) }' <<< "$rows")
+  # the clock: high (reset) from each row's start, falling (deciding) half a period later
+  clk=$(awk -v vd=$vdd -v p=$cmp_period '{ for (i = 1; i < NF; i += 3) printf "%s %s %s 0 ", $i, vd, $i + p / 2 }' <<< "$rows")
   {
     deck_head "$name"
     echo ".param vcm=$vlock"
@@ -477,13 +534,14 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircas
     echo "Cw_ibcmp ibcmp 0 {0.15f*wirescale*cspread}"
     echo "* the clock, 500 MHz here (the loop's 250 MHz halved in time: the comparator resets in well under its 1 ns"
     echo "* high phase and decides within tens of ps): decides on its falling edges, 1 ns + k * 2 ns"
-    echo "Vclk clk 0 PULSE(0 {vdd} 0 20p 20p 0.98n 2n)"
-    echo "Vsp sp 0 $(pwl_steps "$sp")"
-    echo "Vsn sn 0 $(pwl_steps "$sn")"
+    echo "* (every stimulus a B source with tanh edges of 20 ps: no corners)"
+    echo "Bclk clk 0 $(smooth 9.1 "$clk")"
+    echo "Bsp sp 0 $(smooth 9.1 "$sp")"
+    echo "Bsn sn 0 $(smooth 9.1 "$sn")"
     echo "Rsp sp inp 10k"
     echo "Rsn sn inn 10k"
-    for bit in 0 1 2 3 4; do echo "Vos$bit os$bit 0 $(pwl_steps "${os[$bit]}")"; done
-    echo "Voss oss 0 $(pwl_steps "$oss")"
+    for bit in 0 1 2 3 4; do echo "Bos$bit os$bit 0 $(smooth 9.1 "${os[$bit]}")"; done
+    echo "Boss oss 0 $(smooth 9.1 "$oss")"
     xinst xcmp kc_cmp "clk=clk inp=inp inn=inn q=q ib=ibcmp os0=os0 os1=os1 os2=os2 os3=os3 os4=os4 oss=oss vdd=vdd_pfd vss=0"
     echo "Cq q 0 1f"
     # 5 ps at most: with 10 ps the solver stops (timestep too small) at ib's diode-connected node
@@ -657,12 +715,12 @@ bench_ring
 run_job() {  # run_job NAME: bench_NAME in a subshell, its failure message kept
   ( "bench_$1" && touch "$1.ok" ) 2> "$1.joberr" || true
 }
-for b in dac_code dac_vt pfd div cmp cp_dc noise lf; do
+for b in dac_code dac_vt dac_trim pfd div cmp cp_dc noise lf; do
   run_job "$b" &
   while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
 done
 wait
-for b in dac_code dac_vt pfd div cmp cp_dc noise lf; do
+for b in dac_code dac_vt dac_trim pfd div cmp cp_dc noise lf; do
   [ -f "$b.ok" ] || fail "bench $b failed: $(cat "$b.joberr" 2>/dev/null | tail -n 1)"
 done
 [ ! -s fit.errors ] || fail "a bench failed: $(head -n 1 fit.errors)"
@@ -674,7 +732,7 @@ dac_fit
   echo "vdd_v = $vdd"
   echo "rspread = $rspread"
   echo "cspread = $cspread"
-  cat ring.fit cp_dc.fit pfd.fit dac.fit dac_code.fit cmp.fit lf.fit div.fit noise.fit
+  cat ring.fit cp_dc.fit pfd.fit dac.fit dac_code.fit dac_trim.fit cmp.fit lf.fit div.fit noise.fit
 } > fit.part.txt
 # the ring's noise keys, from the noise helper's bench when it exists
 if [ -f "$here/ring_noise.sh" ]; then

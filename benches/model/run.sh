@@ -62,7 +62,8 @@ done
 # the fit, key by key (comment lines left out)
 awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3;
   else for (i = 3; i <= NF; i++) printf "fit_%s_%d = %s\n", $1, i - 3, $i }' "$fit"
-# the CPU time of this bench and its children (fit and model)
-read -r _ _ cu cs < <(times | tr '\n' ' ' | sed 's/m/ /g; s/s//g' | awk '{ print $1, $2, $5 * 60 + $6, $7 * 60 + $8 }')
+# the CPU time of this bench and its children (fit and model): bash's times, in this shell
+times > "$dir/times.txt"
+read -r cu cs < <(tr '\n' ' ' < "$dir/times.txt" | sed 's/m/ /g; s/s//g' | awk '{ print $5 * 60 + $6, $7 * 60 + $8 }')
 echo "model bench ($corner): CPU ${cu} s user + ${cs} s system (children)" | tee "$dir/cpu.txt" >&2
 [ -z "$missing" ] || fail "kcsim printed no figure for the rows:$missing (see $dir/on.txt, off.txt)"

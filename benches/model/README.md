@@ -1,0 +1,58 @@
+# benches/model: the model's block benches (the fit) and the command bench `model`
+
+    benches/model/fit.sh DIR [CORNER]     every block at one corner -> DIR/fit.txt
+    benches/model/run.sh [CORNER]         the command bench `model`: fit.sh, then kcsim, the model's rows
+    make model CORNER=tt|ss|ff            fit.sh in build/model/CORNER, copied to build/model/fit.txt, then
+                                          build/kcsim --fcw 16.4 --dac-mismatch 0.05 --cal on
+    make model-cases                      the three corners' fits -> tests/cases/model/fit_{tt,ss,ff}.txt
+
+Under the sign-off command, run.sh is a command bench with every block in cell: it reads the corner's
+header and the leaf netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR. By hand
+it writes the header with scripts/header.sh and collects the leaves from circuits/.
+
+## What the fit measures
+
+Every key of the model's fit (model/README.md, "Fit keys used") comes from a simulation at the header's
+corner, read by a kcmeas subcommand (meas/sub_fit.cpp: segfreq, windows, pfdcp, delay, threshold,
+noisefit; and the oscillator's sweep), except the design constants that fit.sh names (the 250 MHz
+reference; the word 16.4, which sets the lock frequency 4.1 GHz, the DAC pulse of 2 VCO periods and the
+divider's clock; the control window and its five points from benches/osc/window.sh) and the filter's R and
+C, which are parsed from the netlist's kc_lf with the corner's rspread and cspread. fit.sh's header lists
+each bench: its deck, its stimulus and its window. The decks stay in DIR (NAME.sp, NAME.log, NAME.cpu).
+
+| keys | bench |
+|---|---|
+| vdd_v, rspread, cspread | the header's .param lines |
+| ring_vc_v, ring_f_ghz_b0..b15 | benches/osc/table.sh (the oscillator bench's band sweep, real loads), a shorter slot |
+| cp_vc_v, cp_iup_ua, cp_idn_ua | cp_dc: kc_cp + kc_bias, each leg on alone, 5 filter voltages |
+| pfd_reset_ps, pfd_offset_ps (and pfd_gain_fc_per_ps) | pfd: charge a period against the measured phase, a line fitted |
+| dac_code_src_fc, dac_code_snk_fc, dac_pulse_ps | dac_code: one en pulse a code, 0..63, both signs, 0.35 V, trim 16 |
+| dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_trim_ratio | dac_vt: codes 0 and 63 at the other voltages; trim 0..31 |
+| cmp_offset_mv, cmp_polarity, cmp_os_lsb_mv, cmp_delay_ps | cmp: input staircases per trim code, coarse then fine |
+| cmp_noise_mv | noise: the preamplifier's .noise in its reset phase, referred to its input |
+| cp_in_a2_hz, cp_flicker_corner_hz, dac_in_a2_hz, dac_flicker_corner_hz | noise: .noise of the output current at 0.35 V |
+| lf_rz_ohm, lf_c1_pf, lf_c2_pf, lf_rc_ohm, lf_cc_pf | parsed from kc_lf (half a) |
+| lf_eq_ohm, lf_hold_ohm, vmid_v | benches/lf/run.sh (the filter's switch bench), when kc_lf has its switches |
+| div_delay_ps | div: kc_div at 4.1 GHz, m = 16, ckp edge to divo edge |
+| ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms, ring_isf_dc | benches/model/ring_noise.sh (the noise helper's), when it exists |
+
+A key whose bench cannot run on the netlist given (kc_cmp without its offset trim, kc_lf without its
+switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then refuses the fit.
+
+## Choices and what they cost
+
+- Estimates: the noise keys are .noise at one operating point (the pump with one leg on, the DAC at code
+  63 with en held on, the comparator's preamplifier in reset); the latch's own noise is not in
+  cmp_noise_mv. The pump's output-current spectrum is flat from about 300 kHz to 10 MHz and falls above
+  that (the bias's decoupling filters the bias noise); the white level is read at 1 to 5 MHz, the loop's
+  bandwidth, so the model's white level overstates the pump above about 10 MHz.
+- The comparator is clocked at 500 MHz in its bench (one decision a 2 ns, reset 1 ns): half the run of
+  the loop's 250 MHz. The delay is read at +-1 mV.
+- Every stimulus of the PFD, DAC and comparator decks is a B source with tanh edges (no PWL corners):
+  PWL corners stopped the DAC deck with "timestep too small", as they stopped the loop
+  (docs/failures/loop-pulse-corner-timestep.md). The DAC and comparator decks need a maximum step of 5 ps:
+  at 8 to 20 ps ngspice stops at the bias's diode-connected node, with or without corners.
+- A trim step of the DAC settles in about 1.5 ns (the trim mirror's wide, 200 nm gates): rows of 2 and 3
+  ns gave trim steps of 0.2 to 1.8%, rows of 5 ns 0.89 to 1.01% (tt). Each trim row is 5 ns.
+- CPU: see the report of the last runs in the issue's notes; the DAC (about 180 s), the ring's table (about
+  150 s) and the ring's noise bench dominate.
