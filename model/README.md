@@ -414,20 +414,35 @@ steps (s/2 + ... + 1 = s - 1) leave at least e + 1 steps. So every search window
 (0.92%: 0.87 uV x M of signal) reliably. With maj3 and 0.38 mV that needs M of about 700 periods. The
 short windows are safe only if the decision's noise is smaller.
 
-Recommended register values, for the logic's reset values (the logic's owner decides):
-- **The decision** (a logic change, the logic owner's call). At a window's end the differential
-  voltage has ramped for M periods, so the comparator's evaluations over the window's last quarter all
-  see at least three quarters of the final signal, each with its own noise. A vote over those M/4
-  evaluations (an up/down counter) instead of the majority of three cuts the decision's noise by about
-  sqrt(M/4): 8x at M = 256. The noise-0.1 mV row above stands in for that.
-- register 6: win0_lg = 7, with wint_lg = 11, fail_n = 4, os_refresh = 0 and maj3 = 1 as now (word
-  9399). This setting is safe with such a vote. With maj3 and 0.38 mV of noise it is faster (11.7 us
-  worst) but one run in 15 at 0.5 mV took 28.3 us; the reset values (19.4 us worst) had none. This holds provided the comparator's offset-trim range covers its offset with margin; if it
-  does not, keep win0_lg = 8 and give up the lock-time margin (19.4 us against 20);
-- every other register as reset.
-- The lock-time figure these give is 11.7 us worst on the fixture. It must be rerun on each corner's
-  bench fit (`model/calruns.sh build/model/fit.txt 40`), with the comparator's measured offset LSB,
-  noise and eq resistance.
+**On the bench fits.**
+- **tt bench fit, second version** (uniform trim steps of 0.81 to 1.10%; lf_hold_ohm 1489): reset
+  values give lock_time 19.4 us worst and cal_error_pct up to 0.69% (largest 1.30%) at 0..+-2 mV.
+  win0_lg = 7 gives 11.7 us and 0.60% (largest 0.77%). At +-5 mV, beyond the trim's range, both end
+  4 to 9% off.
+- **ss partial fit** (the fit benches' ss pieces; the tt DAC trim table, offset LSB and switches).
+  The ss comparator's noise is 0.94 mV rms.
+  - With the majority of three, the reset values end 2.7% off in 1 of 15 runs at 0 mV, and win0_lg = 7
+    ends more than 2% off or late in 8 of 15.
+  - With the noise at 0.12 mV (the stand-in for a vote): reset values 19.5 us worst, up to 0.81%
+    (largest 1.21%); win0_lg = 7 took 28.3 us in 1 of 15 runs. Its first window of 128 periods, at a
+    +2% error (0.26 mV of signal), moved the trim the wrong way.
+
+Recommended (the logic's owner decides):
+- **The decision** (a logic change). At a window's end the differential voltage has ramped for M
+  periods, so the comparator's evaluations over the window's last quarter all see at least three
+  quarters of the final signal, each with its own noise. A vote over those M/4 evaluations (an
+  up/down counter) instead of the majority of three cuts the decision's noise by about sqrt(M/4): 8x at
+  M = 256. This is needed at ss, where the comparator's 0.94 mV rms makes the majority of three fail
+  the 2% row. The 0.1 and 0.12 mV rows above stand in for it.
+- **Windows**: keep win0_lg = 8 (the reset value). win0_lg = 7 (word 9399 in register 6) is faster
+  at tt (11.7 against 19.4 us worst) but not safe at ss even with a vote. With the reset windows the
+  worst lock_time is 19.4 to 19.5 us against the 20 us row: met, with no margin. Margin has to come
+  from before the search (settle 1.02 us, band search 1.2 us, lock after 256 good periods, 1.0 us) or
+  from fewer search steps.
+- **The offset trim's range** must cover the comparator's offset: the tt bench LSB of 0.119 mV gives
+  31 LSB = 3.7 mV, and +-5 mV fails.
+- Every other register as reset.
+- Rerun on each corner's bench fit: `model/calruns.sh build/model/fit.txt 40`.
 
 ## Noise and jitter (estimates)
 
