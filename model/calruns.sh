@@ -21,8 +21,8 @@ reg6() { echo $(( $1 | ($2 << 4) | ($3 << 8) | ($4 << 12) | ($5 << 13) )); }  # 
 reg7() { echo $(( $1 | ($2 << 4) )); }                                    # close step0
 declare -A setting
 setting[as_built]=""
-setting[recommended]="--reg 6=$(reg6 7 11 4 0 1)"
-for name in as_built recommended; do
+setting[win0_lg7]="--reg 6=$(reg6 7 11 4 0 1)"
+for name in as_built win0_lg7; do
   : > "$out/$name.txt"
   for off in 0 0.5 -0.5 2 -2 5 -5; do
     for mis in -0.10 -0.05 0 0.05 0.10; do

@@ -343,7 +343,7 @@ about 25 s). The table gives the worst over mismatch and seed.
 | win0_lg 6 (windows from 64) | 0, +-2 | 24.5, and 1e9 at +2 | | up to 5.4 | 6.3 | 0 |
 | offset trim off (os_ovr_en = 1), win0_lg 7, mismatch -5 and +5% | 0 / 0.5 / 1 and 2 / 4 | 4.9 / 27.7 / 1e9 / 1e9 | | 0.5 / 1.2 / 4.1 / 4.7 to 11.9 | | |
 
-(Rows "recommended" and "reset values": the full matrix of `model/calruns.sh`, 15 runs an offset. The
+(Rows "recommended" (win0_lg 7, the script's "win0_lg7") and "reset values": the full matrix of `model/calruns.sh`, 15 runs an offset. The
 other rows: the same mismatches and seeds at the offsets named, run by hand with `--reg`; the last row
 at two mismatches and seed 1.)
 
