@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # model/calruns.sh [FIT] [TIME_US]: the calibration design check of model/README.md "Calibration runs".
-# Runs build/kcsim cold starts at word 16.4 over comparator offsets 0, +-0.5, +-2, +-5 mV (0.3 mV rms noise,
-# the fit's or --cmp-noise-mv), DAC gain mismatch -10, -5, 0, +5, +10% and seeds 1..3, for the logic's reset
+# Runs build/kcsim cold starts at word 16.4 over comparator offsets 0, +-0.5, +-2, +-5 mV (the comparator noise
+# of the fit), DAC gain mismatch -10, -5, 0, +5, +10% and seeds 1..3, for the logic's reset
 # values ("as built") and the first window at 128 periods (win0_lg 7), and prints per setting and offset the worst
 # lock_time_us, cal_done_us, cal_error_pct (mean |g - 1| over the run's last quarter) and cal_error_max_pct
 # over mismatches and seeds, and the number of runs with cal_fail. Outputs in build/model/calruns/.

@@ -226,8 +226,11 @@ failure needs fail_n = 4 tracking windows of 2048 periods asking below 0 after t
 
 ## Figures at the fits (cold start, 5% DAC mismatch, calibration on, 40 us, the logic's reset values)
 
-"tt bench" is the first whole fit of the fit benches at tt (`make model CORNER=tt` as it stood at
-06:30 UTC, build/model/tt/fit.txt; its run was not committed, so it is not a sign-off figure). "mixed tt" is
+"tt bench v1" and "v2" are the first two whole fits of the fit benches at tt (`make model CORNER=tt`,
+build/model/tt/fit.txt, 06:30 and 06:45 UTC; v2 has the DAC's uniform trim steps and a 1489 Ohm hold).
+"ss partial" holds the fit benches' ss pieces (benches/model/fit.sh at ss, its assembly cut short) and
+the tt v2 values for the keys that run lacked: DAC voltage and trim tables, comparator offset LSB,
+switches and ring noise. None of these runs is committed, so none is a sign-off figure. "mixed tt" is
 a development fit: the tt pieces that the fit benches had written (ring, pump, DAC codes,
 PFD, divider, filter and switches: `make model CORNER=tt`, partial run) plus the hand-written fixture for
 every key still missing (DAC voltage and trim tables, comparator, noise). It is not a bench fit and is
@@ -235,9 +238,15 @@ not committed. "fixture" is tests/cases/model/fit_example.txt.
 
 | word | fit | lock_time_us | cal_error_pct | band | trim | cal_done | lock | vc_lock_v | Kvco GHz/V | bandwidth_mhz | phase_margin_deg |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 12.8 | tt bench | 7.01 | 0.85 | 8 | 11 | 1 | 1 | 0.3473 | 5.75 | 5.08 | 59.2 |
-| 16.4 | tt bench | 7.01 | 0.72 | 11 | 11 | 1 | 1 | 0.3517 | 6.98 | 4.84 | 59.3 |
-| 19.2 | tt bench | 7.11 | 0.76 | 12 | 11 | 1 | 1 | 0.3794 | 8.21 | 4.85 | 59.3 |
+| 12.8 | tt bench v2 | 7.18 | 0.47 | 8 | 11 | 1 | 1 | 0.3473 | 5.75 | 5.08 | 59.2 |
+| 16.4 | tt bench v2 | 7.01 | 0.46 | 11 | 11 | 1 | 1 | 0.3517 | 6.98 | 4.84 | 59.3 |
+| 19.2 | tt bench v2 | 7.07 | 0.53 | 13 | 11 | 1 | 1 | 0.3209 | 9.03 | 5.29 | 59.0 |
+| 12.8 | ss partial | 11.45 | 0.95 | 12 | 7 | 1 | 1 | 0.3817 | 4.12 | 4.28 | 59.4 |
+| 16.4 | ss partial | 11.21 | 0.81 | 14 | 9 | 1 | 1 | 0.3599 | 5.46 | 4.42 | 59.1 |
+| 19.2 | ss partial | 19.43 | 0.54 | 15 | 9 | 1 | 1 | 0.3567 | 6.11 | 4.25 | 59.4 |
+| 12.8 | tt bench v1 | 7.01 | 0.85 | 8 | 11 | 1 | 1 | 0.3473 | 5.75 | 5.08 | 59.2 |
+| 16.4 | tt bench v1 | 7.01 | 0.72 | 11 | 11 | 1 | 1 | 0.3517 | 6.98 | 4.84 | 59.3 |
+| 19.2 | tt bench v1 | 7.11 | 0.76 | 12 | 11 | 1 | 1 | 0.3794 | 8.21 | 4.85 | 59.3 |
 | 12.8 | mixed tt | 7.04 | 0.47 | 8 | 11 | 1 | 1 | 0.3472 | 5.75 | 5.08 | 59.2 |
 | 16.4 | mixed tt | 7.01 | 0.47 | 11 | 11 | 1 | 1 | 0.3514 | 6.97 | 4.83 | 59.4 |
 | 19.2 | mixed tt | 7.13 | 0.48 | 12 | 11 | 1 | 1 | 0.3792 | 8.20 | 4.85 | 59.3 |
@@ -280,6 +289,11 @@ bench's clean start, 20 ps at R3, 43 reference edges) gives:
 | ss estimate, 14 | 0.380 V | 4.29 | 3.55 MHz | 60.3 deg | 18.7, 12.8, 7.4, 3.5, 1.0, -0.2, -0.7, -0.6 | -1.0 ps |
 | ss estimate, 13 / 15 | 0.533 / 0.231 V | 3.80 / 4.79 | 3.14 / 3.90 MHz | 60.4 / 59.9 deg | | |
 | mixed tt, 11 | 0.3514 V | 6.97 | 4.83 MHz | 59.4 deg | 17.7, 9.4, 3.6, 0.3, -1.3, -1.5, -1.2, -0.5 | +0.5 ps |
+
+On the ss partial fit (its own ring, pump, PFD, divider and filter), step mode in band 14 gives V0
+0.3599 V, Kvco 5.46 GHz/V, 4.42 MHz and 59.1 degrees. The five-cycle means from R3 are 19.5, 13.7, 9.0,
+6.0, 4.5, 4.2, 4.4 and 4.8 ps, a drift of +0.2 ps over the last 20. The static offset is +4.5 ps at 43
+edges and +6.7 ps at 203.
 
 From a clean start, the loop at the ss band settles well inside the 5 ps drift criterion, even with a
 bandwidth 27% lower than at tt (Kvco 4.3 against 7.0 GHz/V, partly made up by the 1.2x resistance). The
