@@ -12,10 +12,10 @@
 #   - kc_buf on op/on, its output loaded with 10 fF + one wire load;
 #   - kc_div's input stage, taken from NETLIST's own kc_div by benches/osc/div_front.sh (every element on
 #     ckp/ckn, every element on the nets those drive, and the wire capacitors of the nets reached): the
-#     3+3-fin inverter on each of op and on, the 8-fin inverter behind the ckp one, their wire loads. The divider's counter behind its
-#     internal clock ck is left out: the ring's frequency with the whole kc_div (m = 16) and with this input
-#     stage differed by 6 ppm at tt, band 11, 0.35 V (the oscillator bench's README, The loads), and the whole divider costs three times
-#     the CPU. OSC_DIV=full instantiates the whole kc_div (m = 16) instead, for that cross-check.
+#     3+3-fin inverter on each of op and on, the 8-fin inverter behind the ckp one, their wire loads. The
+#     divider's counter behind its internal clock ck is left out: with the whole kc_div (m = 16) every band
+#     ran within 13 ppm of this (tt, 0.35 V: the oscillator bench's README, The loads), for 4.3 times the
+#     CPU. OSC_DIV=full instantiates the whole kc_div (m = 16) instead, for that cross-check.
 #   - wire loads 0.15 fF * wirescale * cspread on op and on (the parent level's, as in kc_analog).
 # The band code (b0..b3) is a bench stimulus: a counter on the buffer's output (an adc_bridge, an XSPICE
 # divide-by-OSC_SLOT and four toggle flip-flops, a dac_bridge with 20 ps edges onto the band pins), so that

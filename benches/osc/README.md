@@ -32,11 +32,11 @@ The ring (kc_ring, split inputs tied, vca = vcb = vc) drives on op/on:
   terminal on ckp or ckn, then every element on the nets they drive, and the capacitors whose terminals are
   all on kept nets or rails. From today's kc_div that is the 3+3-fin inverter on ckp (and its 8-fin second
   inverter), the 3+3-fin dummy inverter on ckn, and the wire loads of ckpb, ck and cknb: the old stand-in
-  (2+2 fins, 0.3 fF) was lighter. The divider's counter behind ck (24 two-fin gates) is left out: with the
-  whole kc_div (m = 16, a supply of its own) the ring ran at 4.091867 GHz against 4.091891 GHz with the input
-  stage alone (tt, band 11, 0.35 V, 16 periods after 6, 2 ps step: 6 ppm), and the whole divider costs three
-  times the CPU (7.7 against 2.6 ms a time step). `OSC_DIV=full bash benches/osc/table.sh ...` instantiates
-  the whole kc_div for that check.
+  (2+2 fins, 0.3 fF) was lighter. The divider's counter behind ck (24 two-fin gates) is left out. Checked with
+  the whole kc_div in its place (m = 16, counting, on its own supply; `OSC_DIV=full bash benches/osc/table.sh
+  DIR HEADER NETLIST OUT.csv 0.35`, tt, the same 2.792 ps step from the probe): every one of the 16 bands
+  within 13 ppm of the input stage's sweep (band 11: 4.089771 against 4.089784 GHz; band 15: 6.516946
+  against 6.517032 GHz), for 4.3 times the CPU (234 against 54 s for the transient).
 - wire loads 0.15 fF x wirescale x cspread on op and on (the parent level's, as in kc_analog).
 Supplies: ring, buffer and divider stage each on their own source (vdd from the header).
 
@@ -56,10 +56,14 @@ count, never by time: f = 8 / (t(edge 11) - t(edge 3)). It also reports `settle_
 difference between the mean periods of the counted window's two halves: how far from settled) and
 `points_per_cycle_min` (the smallest ratio of period to the largest time step in a counted window).
 
-Integration: trap, maximum step 2 ps at tt, 3 ps at ss, 1.8 ps at ff: at least 50 points a cycle at each
-corner's fastest point (band 15 at 0.50 V), checked on the written time axis; a sweep that falls short runs
-once more with the step scaled to give 55. A 2 ps step against 1 ps moved band 11's frequency by -254 ppm at
-tt (about 80 points a cycle); the band figures are percent-level.
+Integration: trap. The maximum step is set per transient: a probe (the same deck, stopped after the start-up
+slot, at 2 ps) measures band 15, the transient's fastest band (kcmeas freq, 8 periods after 4), and the sweep
+runs at the step that gives it 55 points a cycle (the notes' 50 for frequency, with a margin): 3.3 and 2.4 ps
+at tt (0.20 and 0.50 V), 4.6 and 3.4 ps at ss, 2.4 and 1.7 ps at ff. kcmeas sweep checks at least 50 on the
+written time axis; a sweep that falls short runs once more with the step scaled to give 55. For scale: at tt,
+band 11, a 2 ps step against 1 ps moved the frequency by -254 ppm, 3 ps by -680 ppm; the band figures are
+percent-level. The slow bands get more points a cycle than they need; one step for the whole transient is
+the price of one transient per control voltage.
 
 Figures (`kcmeas bands --table tuning.csv --vlo 0.20 --vhi 0.50`): `fmin_ghz` (band 0 at the window's low
 end), `fmax_ghz` (band 15 at its high end), `overlap_min_pct` = min over k of (fmax(k) - fmin(k+1)) /
