@@ -727,8 +727,16 @@ done
 dac_fit
 [ ! -s fit.errors ] || fail "a figure is missing: $(head -n 1 fit.errors)"
 
+# where the netlist came from (a comment, for the record: the sign-off command's, circuits/ at a commit, or a
+# development folder)
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then src="the sign-off command's netlist"
+elif [ -n "${KC_CIRCUITS:-}" ]; then src="circuits/ with the leaves of $KC_CIRCUITS (a development folder)"
+else src="circuits/"; fi
+commit=$(git -C "$root" rev-parse --short HEAD 2>/dev/null || echo unknown)
+git -C "$root" diff --quiet -- circuits benches meas 2>/dev/null || commit="$commit (with uncommitted changes to circuits, benches or meas)"
 {
   echo "# corner $corner"
+  echo "# made by benches/model/fit.sh on $(date -u '+%Y-%m-%d %H:%M UTC') at commit $commit from $src"
   echo "vdd_v = $vdd"
   echo "rspread = $rspread"
   echo "cspread = $cspread"

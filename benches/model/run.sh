@@ -5,8 +5,8 @@
 # $SIGNOFF_NETLIST (benches/model/fit.sh, in $SIGNOFF_DIR), then runs the model kcsim on that fit and prints
 # the model's rows as "name = number":
 #   jitter_ps cancel_gain_db lock_time_us cal_error_pct ref_spur_dbc frac_spur_dbc   (word 16.4, a 5% DAC
-#       gain mismatch, calibration on: `build/kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on`, and the
-#       same with the cancellation off, which kcsim compares for cancel_gain_db)
+#       gain mismatch, calibration on, 40 us: `build/kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on
+#       --time-us 40 --noise`; the noise estimate runs the cancellation on and off inside it)
 #   bw_mhz_12p8 pm_deg_12p8 bw_mhz_16p4 pm_deg_16p4 bw_mhz_19p2 pm_deg_19p2   (the loop's bandwidth and phase
 #       margin at words 12.8, 16.4 and 19.2: one kcsim run at each)
 #   fit_KEY = value for every key of the fit it used (arrays element by element, fit_KEY_I), not judged.
@@ -23,7 +23,12 @@ dir=${SIGNOFF_DIR:-$root/build/model/$corner}
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 
-bash "$root/benches/model/fit.sh" "$dir" "$corner" >&2 || fail "the block benches of the fit failed (benches/model/fit.sh)"
+# KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone
+if [ "${KC_FIT_DONE:-}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ]; then
+  echo "model bench ($corner): the fit already in $dir (KC_FIT_DONE=1)" >&2
+else
+  bash "$root/benches/model/fit.sh" "$dir" "$corner" >&2 || fail "the block benches of the fit failed (benches/model/fit.sh)"
+fi
 fit=$dir/fit.txt
 [ -s "$fit" ] || fail "the fit wrote no $fit"
 
@@ -35,8 +40,9 @@ run_kcsim() {
 }
 
 # 40 us after pll_en: lock_time_us needs the run to go on after lock and calibration (model/README.md)
-run_kcsim on.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40
-run_kcsim off.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --cancel off --time-us 40
+# --noise: kcsim's noise estimate (model/README.md), two more runs inside it, cancellation on and off: the
+# jitter, cancel_gain_db and the spurs
+run_kcsim on.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
 for w in 12.8 19.2; do run_kcsim "w${w/./p}.txt" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40; done
 # the rows; a row kcsim does not print is named, and the bench fails after printing the others
 missing=""
@@ -45,14 +51,6 @@ row() {  # row NAME FILE FIGURE
   v=$(sed -n "s/^$3 = //p" "$dir/$2" | head -n 1)
   if [ -n "$v" ]; then echo "$1 = $v"; else missing="$missing $1"; fi
 }
-# cancel_gain_db: kcsim's own when it prints it, else 20 log10 of the jitter with the cancellation off over
-# the jitter with it on (the two runs above)
-if ! grep -q '^cancel_gain_db = ' "$dir/on.txt"; then
-  jon=$(sed -n 's/^jitter_ps = //p' "$dir/on.txt" | head -n 1); joff=$(sed -n 's/^jitter_ps = //p' "$dir/off.txt" | head -n 1)
-  if [ -n "$jon" ] && [ -n "$joff" ]; then
-    awk -v a="$joff" -v b="$jon" 'BEGIN { if (a > 0 && b > 0) printf "cancel_gain_db = %.6g\n", 20 * log(a / b) / log(10) }' >> "$dir/on.txt"
-  fi
-fi
 for r in jitter_ps cancel_gain_db lock_time_us cal_error_pct ref_spur_dbc frac_spur_dbc; do row "$r" on.txt "$r"; done
 for w in 12.8 16.4 19.2; do
   tag=${w/./p}; f=w$tag.txt; [ "$w" = 16.4 ] && f=on.txt
@@ -66,4 +64,4 @@ awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3
 times > "$dir/times.txt"
 read -r cu cs < <(tr '\n' ' ' < "$dir/times.txt" | sed 's/m/ /g; s/s//g' | awk '{ print $5 * 60 + $6, $7 * 60 + $8 }')
 echo "model bench ($corner): CPU ${cu} s user + ${cs} s system (children)" | tee "$dir/cpu.txt" >&2
-[ -z "$missing" ] || fail "kcsim printed no figure for the rows:$missing (see $dir/on.txt, off.txt)"
+[ -z "$missing" ] || fail "kcsim printed no figure for the rows:$missing (see $dir/on.txt)"
