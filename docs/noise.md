@@ -77,9 +77,13 @@ sits between two nodes, so the bench works device by device:
   at most one or two small switches are on at these bands), the gate noise of the buffer's and divider's
   inputs, the supply (ideal) and the control inputs (ideal DC; the pump's and filter's noise go into the model
   separately), and any correlation between different devices (none: each device's noise is its own).
-- **Linearity.** 1% of qmax per kick; one run, not checked against 2%.
+- **Linearity.** 1% of qmax per kick. Checked at tt (band 11, 0.35 V) with 2%: L(1 MHz) -86.456 against
+  -86.462 dBc/Hz, Gamma_rms 0.2986 against 0.2982, Gamma_dc -0.1292 against -0.1288, corner 177 against
+  176 kHz (`RN_QFRAC=0.02 bash benches/model/ring_noise.sh DIR 11 0.35`, a run folder of its own).
 - **Numerical floor.** The two runs' edge times agree to about 0.003 ps where nothing changed, 1 to 3% of a
-  kick's shift on p1: the ISF's small values near its zero crossings carry about 0.01 of error.
+  kick's shift on p1: the ISF's small values near its zero crossings carry about 0.01 of error. With a 2 ps
+  maximum step instead of 1 ps (tt, `RN_TMAX_PS=2`) the floor grew to 0.016 ps and L moved by +0.15 dB
+  (Gamma_rms +1.6%); the 1 ps figures are converged to well under that.
 
 ### Figures
 
