@@ -220,6 +220,11 @@ void test_ringpn() {
                   "--df", "1e5"});
   near(d.get("ring_pn_dbc_hz"), r.get("ring_pn_dbc_hz_1mhz") + 20, 1e-6, "ringpn: 20 dB a decade closer in");
 
+  // interpolation across the cycle's end: phase 0.9375 lies half-way between p1's samples at 0.875 and 1 (= 0)
+  write_text(g_tmp + "/nw.csv", "device,dnode,snode,mult,phase,white_a2_hz,flicker_a2\nw,p1,-,1,0.9375,1e-22,0\n");
+  Run iw = kcmeas({"ringpn", "--isf", g_tmp + "/isf_in.csv", "--noise", g_tmp + "/nw.csv", "--qmax-fc", "10"});
+  const double gw = ((0.5 + 0.3 * std::cos(2 * kPi * 0.875)) + 0.8) / 2;
+  near(iw.get("white_a2_hz_eff"), gw * gw * 1e-22, 1e-28, "ringpn: ISF interpolated across the cycle's end");
   write_text(g_tmp + "/n2.csv", "device,dnode,snode,mult,phase,white_a2_hz,flicker_a2\na,p9,-,8,0,1e-23,0\n");
   fails_with({"ringpn", "--isf", g_tmp + "/isf_in.csv", "--noise", g_tmp + "/n2.csv", "--qmax-fc", "10"},
              "node 'p9' has no ISF", "ringpn: unknown node");
