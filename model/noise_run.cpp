@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 
@@ -97,6 +98,21 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
     << (fit.corner.empty() ? "?" : fit.corner) << "): band " << band << ", vc " << vc << " V, " << need
     << " periods after lock from " << f_on << " (on) and " << f_off << " (off)";
   if (!n.noise_keys.empty()) l << ", noise keys from " << n.noise_keys;
+  // the fit's own description (its first comment line other than the corner's), so a plot says what it is
+  if (!fit.path.empty()) {
+    std::ifstream fin(fit.path);
+    std::string line;
+    while (std::getline(fin, line)) {
+      const auto b = line.find_first_not_of(" \t");
+      if (b == std::string::npos || line[b] != '#') continue;
+      std::string c = line.substr(b + 1);
+      c.erase(0, c.find_first_not_of(" \t"));
+      if (c.rfind("corner", 0) == 0 || c.empty()) continue;
+      if (c.size() > 160) c = c.substr(0, 157) + "...";
+      l << "; the fit: " << c;
+      break;
+    }
+  }
   out.label = l.str();
   return out;
 }
