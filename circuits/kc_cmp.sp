@@ -85,7 +85,9 @@
 *   Inputs at 0.20 / 0.50 V: gain 3.17 / 2.74 at ss, 4.37 / 3.19 at ff; trim step 0.258 / 0.234 mV at ss,
 *   0.145 / 0.137 mV at ff; every trial decided right.
 *   Mismatch (benches/cmp/mismatch.sh, the convention's delvtrand on all 49 devices, seeds 1..30, trim 0,
-*   0.35 V): tt mean 0.16 mV, sigma 1.11 mV, |mean| + 3 sigma 3.49 mV, inside the trim's 5.76 mV.
+*   0.35 V; the 3-sigma figure is |mean| + 3 sigma of the 30 draws): tt mean 0.16 mV, sigma 1.11 mV, 3 sigma
+*   3.49 mV; ss 0.15 / 1.30 / 4.04 mV; ff 0.16 / 1.11 / 3.49 mV: inside the trim's range at each corner
+*   (5.76 / 7.77 / 4.47 mV). The first cut's 8.5 mV sigma (design review) is now 1.1-1.3 mV.
 *   Near the switching point (within about 0.03 mV) a mismatched comparator can alternate its decisions
 *   from one period to the next (seen at tt on draw 2 of an earlier cut): a limit cycle far below its noise.
 * Transistor count: 49. Every local net carries the wire load cw.
