@@ -11,13 +11,16 @@
 #        DAC trim and phase error at each reference edge of a cold start.
 #        The phase error is drawn as measured (dots, the modulator's pattern of +-1 VCO period in it) and
 #        as the loop's own phase pe - E * Tvco (a line; Tvco = 1 / (fcw * 250 MHz), --fcw, default 16.4).
+#   scripts/plot_noise.sh --fit FIT [--corner C] [--kcsim-args "..."]   -> both PNGs from one kcsim run
+#        runs build/kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on --noise (plus --kcsim-args) in
+#        build/noise/plot-C/, writing pn.csv, series.csv and figures.txt there, then draws both plots.
 #   --label TEXT names the run in the cold start's title (the command and its fit; the series CSV has no
 #        header for it). --out DIR puts the PNGs elsewhere (default docs/plots). Both inputs may be given at once.
 # The corner defaults to the one the CSV names ("corner X" in its run line), else "tt". Needs gnuplot
 # (Debian's gnuplot-nox). Small PNGs, 800 x 500.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-pn="" series="" corner="" out="$root/docs/plots" fcw=16.4 label=""
+pn="" series="" corner="" out="$root/docs/plots" fcw=16.4 label="" fit="" kargs=""
 while [ $# -gt 0 ]; do
   case $1 in
     --pn) pn=${2:?--pn needs a file}; shift 2 ;;
@@ -26,10 +29,26 @@ while [ $# -gt 0 ]; do
     --out) out=${2:?--out needs a folder}; shift 2 ;;
     --fcw) fcw=${2:?--fcw needs a word}; shift 2 ;;
     --label) label=${2:?--label needs a text}; shift 2 ;;
-    *) echo "plot_noise: unknown argument '$1' (use --pn F, --series F, --corner C, --fcw W, --label T, --out DIR)" >&2; exit 2 ;;
+    --fit) fit=${2:?--fit needs a fit file}; shift 2 ;;
+    --kcsim-args) kargs=${2?--kcsim-args needs a text}; shift 2 ;;
+    *) echo "plot_noise: unknown argument '$1' (use --fit F, --pn F, --series F, --corner C, --fcw W, --label T, --kcsim-args A, --out DIR)" >&2; exit 2 ;;
   esac
 done
-[ -n "$pn$series" ] || { echo "plot_noise: give --pn PN.csv and/or --series S.csv" >&2; exit 2; }
+if [ -n "$fit" ]; then
+  [ -s "$fit" ] || { echo "plot_noise: no fit $fit" >&2; exit 1; }
+  [ -x "$root/build/kcsim" ] || { echo "plot_noise: no build/kcsim (make model-build)" >&2; exit 1; }
+  c=${corner:-$(sed -n 's/^# corner \([a-z]*\).*/\1/p' "$fit" | head -n 1)}
+  corner=${c:-tt}
+  run=$root/build/noise/plot-$corner
+  mkdir -p "$run"
+  # shellcheck disable=SC2086
+  "$root/build/kcsim" --fit "$fit" --fcw "$fcw" --dac-mismatch 0.05 --cal on --noise --quiet $kargs \
+    --pn-csv "$run/pn.csv" --series "$run/series.csv" > "$run/figures.txt" 2> "$run/kcsim.err" ||
+    { echo "plot_noise: kcsim failed (see $run/kcsim.err)" >&2; cat "$run/kcsim.err" >&2; exit 1; }
+  pn=$run/pn.csv series=$run/series.csv
+  label=${label:-"build/kcsim --fit $fit --fcw $fcw --dac-mismatch 0.05 --cal on --noise $kargs"}
+fi
+[ -n "$pn$series" ] || { echo "plot_noise: give --fit FIT, or --pn PN.csv and/or --series S.csv" >&2; exit 2; }
 command -v gnuplot >/dev/null || { echo "plot_noise: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
 mkdir -p "$out"
 
