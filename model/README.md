@@ -561,7 +561,10 @@ calibrated): 0.524 ps against 0.497 ps (cancellation on), 4.38 ps against 4.25 p
 The phase noise by source (L(f) of each source, totals with cancellation on and off, 40 points a decade)
 goes to a CSV (`write_pn_csv`, columns f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,
 total_off, comment lines naming the run and the figures); scripts/plot_noise.sh draws it
-(docs/plots/phase_noise_CORNER.png) and the cold start from the series CSV (docs/plots/cold_start_CORNER.png).
+(docs/plots/phase_noise_CORNER.png) and the cold start from the series CSV (docs/plots/cold_start_CORNER.png);
+`scripts/plot_noise.sh --fit build/model/ss/fit.txt` runs kcsim once for both. The committed plots: tt on
+the test fixtures, ss on a partial development fit (each named in its title); both are to be redrawn from
+the bench fits.
 
 ### Not modelled
 
@@ -606,6 +609,20 @@ ring's jitter at or below about 2.3 ps, about -84.5 dBc/Hz at 1 MHz with a 300 k
 modulator's residue with cancellation on is set by the DAC's 6-bit requantization (white, unshaped: about
 0.46 ps in the noise tests' open-loop case, a perfect 6-bit DAC with a one-LSB uniform dither, against
 0.50 ps in the model's run with the fit's DAC), not by the calibration's residual.
+
+On development fits (not committed, not a sign-off run: benches/model/fit.sh pieces run by hand at each
+corner, with tt pieces where a corner's were missing; every noise key measured at tt, the ring's noise tt's
+at every corner: -86.5 dBc/Hz at 1 MHz from 4.09 GHz, corner 176 kHz; pump 9.0e-22 A^2/Hz a leg, corner
+95 kHz; DAC 3.8e-22 at full scale, corner 26 kHz), 16.4, 5% mismatch, calibration on:
+
+| corner (fit) | band | bandwidth MHz | margin deg | jitter_ps | off | cancel_gain_db | ring | filter | pump | DAC | modulator on / off | ref_spur_dbc | frac_spur_max_dbc |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt (dev-tt) | 11 | 4.84 | 59.3 | 2.26 | 4.78 | 6.5 | 1.80 | 0.55 | 1.01 | 0.52 | 0.52 / 4.27 | -68.2 | -40.5 |
+| ss (partial) | 14 | 4.42 | 59.1 | 2.41 | 4.14 | 4.7 | 1.91 | 0.56 | 1.08 | 0.48 | 0.67 / 3.47 | -70.2 | -38.3 |
+| ff (partial) | 4 | 4.65 | 56.2 | 2.23 | 5.10 | 7.2 | 1.82 | 0.52 | 0.92 | 0.53 | 0.53 / 4.65 | -66.0 | -40.4 |
+
+(jitter in ps; each noise run about 2 s of wall time.) The pump is the second source after the ring, and at
+ss the modulator's residue is larger (0.67 ps) with an ideal calibration as well, so not from the trim.
 
 ### Command line
 
