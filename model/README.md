@@ -621,8 +621,14 @@ at every corner: -86.5 dBc/Hz at 1 MHz from 4.09 GHz, corner 176 kHz; pump 9.0e-
 | ss (partial) | 14 | 4.42 | 59.1 | 2.41 | 4.14 | 4.7 | 1.91 | 0.56 | 1.08 | 0.48 | 0.67 / 3.47 | -70.2 | -38.3 |
 | ff (partial) | 4 | 4.65 | 56.2 | 2.23 | 5.10 | 7.2 | 1.82 | 0.52 | 0.92 | 0.53 | 0.53 / 4.65 | -66.0 | -40.4 |
 
-(jitter in ps; each noise run about 2 s of wall time.) The pump is the second source after the ring, and at
-ss the modulator's residue is larger (0.67 ps) with an ideal calibration as well, so not from the trim.
+(jitter in ps; each noise run about 2 s of wall time.) The pump is the second source after the ring. The
+modulator's residue with cancellation on is the same with an ideal calibration, so it is not the trim's: a
+least-squares fit of the cancellation-on charge error to E, separately for E > 0 and E < 0 (a by-hand check
+on these runs, not a printed figure), gives slopes of -2.3% and +2.0% of Icp Tvco at tt and -6.2% and
++6.7% at ss, that is a residue of about 2.2% (tt) and 6.4% (ss) of abs(E) Tvco Icp, even in E: the
+source/sink asymmetry of pump and DAC together (at ss the DAC's full scale is 24.4 fC sourced against 25.3 fC
+sunk, the pump 100.1 against 101.3 uA at the lock point), which one gain trim cannot take out and which is
+not shaped (abs(E) is white-like in band), plus the 6-bit requantization (about 0.007 of Icp Tvco rms).
 
 ### Command line
 
