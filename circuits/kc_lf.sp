@@ -88,15 +88,16 @@
 *     to an ideal vmid) 1.49 / 1.87 / 1.14 kOhm; from half a at 0.20 V and half b at 0.50 V both within 1 mV
 *     of vmid after 137 / 585 / 237 ns.
 *   off (eq = hold = 0): the largest current into or out of one half over 0.20-0.50 V is 0.23 / 0.52 /
-*     0.32 nA (leak_na, at 0.50 V), the same on both halves to within 0.1 pA (matched devices); off
-*     resistance between the halves 1064 / 15 / 838 MOhm. Not simulated with mismatch: an estimate, the
-*     subthreshold current moves by sigma(Vt)/(n*kT/q), about 5% for the 48-fin gates (2.2 mV at ss), so
-*     the halves' difference is some 7% of 0.52 nA, 0.04 nA at ss: about 0.2% of gain error on the
-*     calibration's scale (21 nA a period is 1%), well under the 1 nA the calibration allows.
-*   charge injection: differential 0.000 fC at hold's and eq's falling edges (matched devices: exact by
-*     symmetry); common mode 0.02 / 0.02 / -0.01 fC at hold's fall and 0.02 / 0.04 / -0.01 fC at eq's
-*     (leakage over the 0.3 us included). With mismatch (not simulated, an estimate): the gates' channel
-*     charge is about 1-2 fC, the mismatch of its threshold part a few percent, so some 0.05 fC a half.
+*     0.32 nA (leak_na, at 0.50 V), the same on both halves to within 0.1 pA with matched devices; off
+*     resistance between the halves 1064 / 15 / 838 MOhm.
+*   charge injection with matched devices: differential (half a minus half b) 2e-5 fC or less at hold's
+*     and eq's falling edges (exact by symmetry but for numerical noise); common mode 0.02 / 0.02 / -0.01
+*     fC at hold's fall and 0.02 / 0.04 / -0.01 fC at eq's (leakage over the 0.3 us included).
+*   Mismatch (benches/lf/mismatch.sh, the convention's delvtrand on all 14 devices, seeds 1..30; 3 sigma =
+*     |mean| + 3 sigma): the halves' leakage difference 0.0002 / 0.060 / 0.0002 nA at 3 sigma (largest
+*     0.049 nA at ss: about 0.2% of gain error on the calibration's scale, where 21 nA a reference period
+*     is 1%); differential charge at hold's fall 0.008 / 0.008 / 0.010 fC, at eq's fall 2e-5 / 5e-4 /
+*     2e-5 fC at 3 sigma (leakage over the 0.3 us included).
 * Resistors and capacitors are ideal (the kit has none) and carry the corner's spread {rspread}/{cspread}.
 * The internal nets za, zb carry the wire load {cw}; the ports get theirs in kc_analog. 14 transistors.
 .param aj=1.19e-15

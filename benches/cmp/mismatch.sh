@@ -1,6 +1,9 @@
 #!/usr/bin/env bash
 # benches/cmp/mismatch.sh CORNER [SEED...]: the comparator's untrimmed offset over mismatch draws.
 #   benches/cmp/mismatch.sh --selftest   checks the generator and the netlist rewriting (no simulation).
+#   benches/cmp/mismatch.sh --apply NETLIST SEED OUT   writes OUT, NETLIST with the draws of SEED (and
+#     OUT.draws, "device sigma_mv delvtrand_mv" a line); KC_MM_SUBCKT (default kc_cmp) and KC_MM_PREFIX (its
+#     instance name in the bench, default xcmp) choose the subcircuit, so other benches use the same draws.
 #
 # Mismatch convention of the project (the design note "Mismatch and noise: how the project applies the
 # specification", section Mismatch): every transistor of kc_cmp gets a delvtrand drawn from a normal
@@ -41,11 +44,13 @@ gauss() {   # gauss SEED NAME: one standard normal draw
   awk -v a=$a -v b=$b 'BEGIN { u1 = (a + 0.5) / 4294967296; u2 = (b + 0.5) / 4294967296
     printf "%.6f\n", sqrt(-2 * log(u1)) * cos(6.283185307179586 * u2) }'
 }
-# devices of kc_cmp in a netlist: "name nfin m l_in_m" a line; fails on a device without nfin or l
+# the subcircuit whose devices get the draws, and its instance name in the bench (the key's prefix)
+mm_subckt=${KC_MM_SUBCKT:-kc_cmp}; mm_prefix=${KC_MM_PREFIX:-xcmp}
+# devices of the subcircuit in a netlist: "name nfin m l_in_m" a line; fails on a device without nfin or l
 devices() {
   awk '
     function num(x,   v) { v = x + 0; if (x ~ /[nN]$/) v *= 1e-9; else if (x ~ /[uU]$/) v *= 1e-6; return v }
-    tolower($1) == ".subckt" && tolower($2) == "kc_cmp" { ins = 1; next }
+    tolower($1) == ".subckt" && tolower($2) == subn { ins = 1; next }
     ins && tolower($1) == ".ends" { ins = 0 }
     ins && $1 ~ /^[nN]/ {
       nf = ""; l = ""; m = 1
@@ -58,26 +63,31 @@ devices() {
       if (nf == "" || l == "") { print "cmp mismatch: device " $1 " has no nfin or no l" > "/dev/stderr"; bad = 1; next }
       printf "%s %s %s %.6e\n", tolower($1), nf, m, num(l)
     }
-    END { exit bad }' "$1"
+    END { exit bad }' subn="$mm_subckt" "$1"
 }
 # write $3 = netlist $1 with the draws of seed $2 on every kc_cmp device; prints "name sigma_mv delvtrand_mv"
 apply() {
   local net=$1 seed=$2 out=$3 map=$3.draws
   : > "$map"
   devices "$net" | while read -r name nf m l; do
-    z=$(gauss "$seed" "xcmp.$name")
+    z=$(gauss "$seed" "$mm_prefix.$name")
     awk -v n=$name -v nf=$nf -v m=$m -v l=$l -v z=$z 'BEGIN {
       s = 15e-3 * sqrt(20e-9 / (nf * m * l)); printf "%s %.6f %.6f\n", n, s * 1e3, s * z * 1e3 }'
   done > "$map"
-  [ -s "$map" ] || fail "no kc_cmp devices in $net"
+  [ -s "$map" ] || fail "no $mm_subckt devices in $net"
   awk -v map="$map" '
     BEGIN { while ((getline line < map) > 0) { split(line, f, " "); d[f[1]] = f[3] } }
-    tolower($1) == ".subckt" && tolower($2) == "kc_cmp" { ins = 1 }
+    tolower($1) == ".subckt" && tolower($2) == subn { ins = 1 }
     ins && tolower($1) == ".ends" { ins = 0 }
     ins && $1 ~ /^[nN]/ && (tolower($1) in d) { printf "%s delvtrand=%.6fm\n", $0, d[tolower($1)]; next }
-    { print }' "$net" > "$out"
+    { print }' subn="$mm_subckt" "$net" > "$out"
 }
 
+if [ "${1:-}" = --apply ]; then   # --apply NETLIST SEED OUT: the draws of one seed (another bench's use)
+  [ $# = 4 ] || fail "usage: mismatch.sh --apply NETLIST SEED OUT"
+  [ -f "$2" ] || fail "no netlist $2"
+  apply "$2" "$3" "$4"; exit 0
+fi
 if [ "${1:-}" = --selftest ]; then
   t=$(mktemp -d); trap 'rm -rf "$t"' EXIT
   # known answers: the pinned draw of one name, the Pelgrom sigma at two sizes

@@ -5,7 +5,8 @@
 # SIGNOFF_CORNER, the kit's models, temperature and corner parameters from $SIGNOFF_HEADER and the leaf blocks
 # from $SIGNOFF_NETLIST, and works in $SIGNOFF_DIR. By hand (benches/lf/run.sh tt) it writes the header with
 # scripts/header.sh, takes kc_lf and kc_bias from circuits/ (or from $KC_CIRCUITS, a development folder), and
-# works in build/lf/CORNER.
+# works in build/lf/CORNER (or $KC_LF_DIR). KC_LF_NETLIST, when set, is included instead of the netlist (the
+# mismatch bench's copy with delvtrand on kc_lf's devices).
 #
 # Two decks, each checked for ngspice errors and aborts:
 #  dc.sp (operating points, kc_bias biased by 10 uA into iref, its three outputs sinking from vdd):
@@ -30,7 +31,8 @@
 #     which both halves share: the slow part).
 #   - the dump: dump_before_mv (v(za) - v(zb) from the 0.4 pC), dump_tau_ns (to 1/e of it after eq rises),
 #     dump_left50_pct and dump_left100_pct (what is left 50 and 100 ns after eq rises).
-#   - charge injection, each half's charge change (its voltage change times C1h + C2h + Cc + wire), from just
+#   - charge injection, each half's charge change (its voltage change times C1h + C2h + Cc + wire; the
+#     difference from v(za) - v(zb) itself, for resolution), from just
 #     before an edge to 0.29-0.3 us after it (the half at rest again): at hold's fall qinj_hold_cm_fc (mean of
 #     the two halves) and qinj_hold_diff_fc (half a minus half b); at eq's fall (from 2.2095 us, eq still on,
 #     the dump complete) qinj_eq_cm_fc and qinj_eq_diff_fc. Leakage moves the halves too over those 0.3 us
@@ -46,7 +48,7 @@ command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR
 else
-  dir=$root/build/lf/$corner
+  dir=${KC_LF_DIR:-$root/build/lf/$corner}
   mkdir -p "$dir"
 fi
 cd "$dir"
@@ -63,7 +65,8 @@ vdd=$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
 cspread=$(sed -n 's/^\.param.*cspread=\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
 [ -n "$cspread" ] || fail "the header $header sets no cspread"
 
-if [ -n "${SIGNOFF_NETLIST:-}" ]; then netlist=$SIGNOFF_NETLIST
+if [ -n "${KC_LF_NETLIST:-}" ]; then netlist=$KC_LF_NETLIST
+elif [ -n "${SIGNOFF_NETLIST:-}" ]; then netlist=$SIGNOFF_NETLIST
 else
   cdir=${KC_CIRCUITS:-$root/circuits}
   netlist=$dir/netlist.sp; : > "$netlist"
@@ -211,10 +214,12 @@ meas tran hb0 find v(xlf.zb) at=1.505u
 meas tran ha1 find v(xlf.za) at=1.81u
 meas tran hb1 find v(xlf.zb) at=1.81u
 let qinj_hold_cm_fc = 1e15*ch*((ha1 - ha0) + (hb1 - hb0))/2
-let qinj_hold_diff_fc = 1e15*ch*((ha1 - ha0) - (hb1 - hb0))
+let dz = v(xlf.za) - v(xlf.zb)
+meas tran hd0 find dz at=1.505u
+meas tran hd1 find dz at=1.81u
+let qinj_hold_diff_fc = 1e15*ch*(hd1 - hd0)
 * eq pulse 2.01-2.21 us: the dump of the 0.4 pC difference (its time constant, what is left after 50 and
 * 100 ns), then the charge injected at eq's fall, from 2.2095 us (eq still on) to 2.5 us
-let dz = v(xlf.za) - v(xlf.zb)
 meas tran ed0 find dz at=2.005u
 let ede = ed0/exp(1)
 meas tran ted when dz=$&ede fall=1 td=2.0u
@@ -229,7 +234,9 @@ meas tran eb0 find v(xlf.zb) at=2.2095u
 meas tran ea1 find v(xlf.za) at=2.5u
 meas tran eb1 find v(xlf.zb) at=2.5u
 let qinj_eq_cm_fc = 1e15*ch*((ea1 - ea0) + (eb1 - eb0))/2
-let qinj_eq_diff_fc = 1e15*ch*((ea1 - ea0) - (eb1 - eb0))
+meas tran qd0 find dz at=2.2095u
+meas tran qd1 find dz at=2.5u
+let qinj_eq_diff_fc = 1e15*ch*(qd1 - qd0)
 print hold_settle_ns qinj_hold_cm_fc qinj_hold_diff_fc qinj_eq_cm_fc qinj_eq_diff_fc dump_before_mv dump_tau_ns dump_left50_pct dump_left100_pct
 .endc
 .end
@@ -241,7 +248,7 @@ for deck in dc tr; do
   ngspice -b $deck.sp > $deck.log 2> $deck.err || fail "ngspice failed on $deck.sp ($dir/$deck.log, $deck.err)"
   if cat $deck.log $deck.err | grep -Eiq "error|aborted|timestep too small|no convergence"; then
     cat $deck.log $deck.err | grep -Ei "error|aborted|timestep too small|no convergence" | head >&2; fail "$deck.sp: see $dir/$deck.log and $deck.err"; fi
-  grep -E "^[a-z_0-9]+ += " $deck.log | grep -v -E "^(zaf|zbf|tza|tzb|ted|ed0|ede|ed50|ed100|[he][abd][01]) " | sed -E 's/ += +/ = /' >> raw.txt
+  grep -E "^[a-z_0-9]+ += " $deck.log | grep -v -E "^(zaf|zbf|tza|tzb|ted|ed0|ede|ed50|ed100|[he][abd][01]|qd[01]) " | sed -E 's/ += +/ = /' >> raw.txt
 done
 # worst cases over the control voltages; the 0.35 V values unsuffixed
 awk '
