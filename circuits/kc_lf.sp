@@ -95,7 +95,7 @@
 *     fC at hold's fall and 0.02 / 0.04 / -0.01 fC at eq's (leakage over the 0.3 us included).
 *   Mismatch (benches/lf/mismatch.sh, the convention's delvtrand on all 14 devices, seeds 1..30; 3 sigma =
 *     |mean| + 3 sigma): the halves' leakage difference 0.0002 / 0.060 / 0.0002 nA at 3 sigma (largest
-*     0.049 nA at ss: about 0.2% of gain error on the calibration's scale, where 21 nA a reference period
+*     0.049 nA at ss: about 0.002% of gain error on the calibration's scale, where 21 nA a reference period
 *     is 1%); differential charge at hold's fall 0.008 / 0.008 / 0.010 fC, at eq's fall 2e-5 / 5e-4 /
 *     2e-5 fC at 3 sigma (leakage over the 0.3 us included).
 * Resistors and capacitors are ideal (the kit has none) and carry the corner's spread {rspread}/{cspread}.
