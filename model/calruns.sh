@@ -2,7 +2,9 @@
 # model/calruns.sh [FIT] [TIME_US]: the calibration design check of model/README.md "Calibration runs".
 # Runs build/kcsim cold starts at word 16.4 over comparator offsets 0, +-0.5, +-2, +-5 mV (the comparator noise
 # of the fit), DAC gain mismatch -10, -5, 0, +5, +10% and seeds 1..3, for the logic's reset
-# values ("as built") and the first window at 128 periods (win0_lg 7), and prints per setting and offset the worst
+# values ("as built") and the earlier design (first window 256 periods, majority of three, 128 periods of offset
+# steps: "maj3_win256") and the vote with the first window at 256 periods ("vote_win256"), or the reset values with 512 periods of offset steps ("oslen512");
+# KC_CALRUNS_SETTINGS picks some), and prints per setting and offset the worst
 # lock_time_us, cal_done_us, cal_error_pct (mean |g - 1| over the run's last quarter) and cal_error_max_pct
 # over mismatches and seeds, and the number of runs with cal_fail. Outputs in build/model/calruns/.
 set -euo pipefail
@@ -17,12 +19,14 @@ mkdir -p "$out"
 # register words (kc_regs field layout, logic/README.md "Registers")
 reg4() { echo $(( $1 | ($2 << 4) | ($3 << 8) | ($4 << 12) )); }           # settle bwin bwait lockk
 reg5() { echo $(( $1 | ($2 << 4) | ($3 << 8) | ($4 << 12) )); }           # lolwin lol_bad oslen dump
-reg6() { echo $(( $1 | ($2 << 4) | ($3 << 8) | ($4 << 12) | ($5 << 13) )); }  # win0 wint fail_n os_refresh maj3
+reg6() { echo $(( $1 | ($2 << 4) | ($3 << 8) | ($4 << 12) | ($5 << 13) | (${6:-0} << 14) )); }  # win0 wint fail_n os_refresh maj3 vote
 reg7() { echo $(( $1 | ($2 << 4) )); }                                    # close step0
 declare -A setting
 setting[as_built]=""
-setting[win0_lg7]="--reg 6=$(reg6 7 11 4 0 1)"
-for name in as_built win0_lg7; do
+setting[maj3_win256]="--reg 5=$(reg5 6 4 7 4) --reg 6=$(reg6 8 11 4 0 1 0)"
+setting[vote_win256]="--reg 6=$(reg6 8 11 4 0 1 1)"
+setting[oslen512]="--reg 5=$(reg5 6 4 9 4)"
+for name in ${KC_CALRUNS_SETTINGS:-as_built maj3_win256 vote_win256}; do
   : > "$out/$name.txt"
   for off in 0 0.5 -0.5 2 -2 5 -5; do
     for mis in -0.10 -0.05 0 0.05 0.10; do

@@ -338,7 +338,47 @@ the comparator, the switches, the divider delay and the noise.
 - **Noise.** Model noise (jitter, spurs, phase noise) is model/noise*.cpp's. The loop here is
   noiseless except for the comparator.
 
-## Calibration runs (review item 1, with the logic as built)
+## Calibration runs (review item 1)
+
+### With the logic as it now stands
+
+The current logic decides by a vote over each window's last quarter; its first window is 128 periods
+(win0_lg 7) and its offset trim runs 256 periods (oslen_lg 8), the logic owner's change after the runs
+further down. `model/calruns.sh FIT 40` runs word 16.4 over offsets 0, +-0.5, +-2 and +-5 mV, DAC
+mismatch -10, -5, 0, +5 and +10% and seeds 1..3, with each fit's own comparator noise. The table gives
+the worst over mismatch and seed (15 runs an offset). The fits are described in "Figures at the fits".
+
+| fit (comparator noise, offset LSB) | setting | 0, +-0.5, +-2 mV: lock_time_us / cal_error_pct / largest | +-5 mV |
+|---|---|---|---|
+| tt bench v2 (0.38 mV, 0.119 mV) | reset values (vote, 128) | 12.3 / 0.99 / 1.30 | 1e9 (8.5 to 9.2% off) |
+| | vote, first window 256 | 19.9 / 0.53 / 0.77 | 1e9 |
+| | majority of 3, 256, offset trim 128 (the earlier design) | 19.4 / 0.69 / 1.30 | 1e9 |
+| ss partial (0.94 mV, tt's 0.121 mV) | reset values | 12.3, but 37.1 in 1 of 15 runs (at +-0.5 and -2 mV) / 1.90 / 2.18 | 1e9 |
+| | vote, 256 | 20.0, but 36.5 in 1 of 15 (0 and 0.5 mV) / 1.74 / 2.08 | 1e9 |
+| | reset values, offset trim 512 | 13.3, but 38.1 in 1 of 15 (-2 mV) / 1.99 / 2.18 | 1e9 |
+| | majority of 3, 256 (earlier design) | 1e9: 1 of 15 ends 2.7% off | 1e9 |
+| ff partial (tt's comparator) | reset values | 12.3 / 0.84 / 1.14 | 1e9 |
+| | vote, 256 | 19.9 / 0.49 / 1.14 | 1e9 |
+
+- **tt and ff.** The reset values meet both rows with margin: lock with the calibration within 2% by
+  12.3 us, and a residual below 1% mean and 1.3% at most (the trim's own step).
+- **+-5 mV** is beyond the offset trim's reach (31 x 0.12 mV = 3.7 mV) at every corner, and fails.
+- **ss.** The ss comparator's 0.94 mV rms noise is the limit. The case that fails (0.5 mV offset, -5%
+  mismatch, seed 1) runs like this:
+  - The offset trim ends at os = -6 (-0.73 mV): two LSB from the balance, left there by the noise.
+  - The first gain window then sees +0.26 mV of signal for a 3% error, against -0.23 mV of leftover
+    offset, and moves the trim the wrong way (16 -> 8).
+  - The search ends at 15 (-4%), and tracking needs one 2048-period window (8.3 us) a step to reach
+    18 at 37 us.
+  - Longer offset trims or a longer first window move the failure to other runs; they do not remove
+    it.
+- **What would.** A comparator quieter at ss (about the tt figure, 0.4 mV rms), or an offset trim
+  step finer than the noise can dither (its residual, not the LSB, is what counts here).
+
+The runs below were made with the earlier logic (majority of three, first window 256 periods, offset
+trim 128 periods). They are what led to the vote and the 128-period first window.
+
+### Earlier runs (the logic before the vote)
 
 All runs are on the hand-written fixture (tests/cases/model/fit_example.txt: comparator 0.15 mV an
 offset LSB, 0.3 mV rms noise, eq switches of 1 kOhm). They are not yet on a bench fit, because none
@@ -441,7 +481,8 @@ short windows are safe only if the decision's noise is smaller.
     (largest 1.21%); win0_lg = 7 took 28.3 us in 1 of 15 runs. Its first window of 128 periods, at a
     +2% error (0.26 mV of signal), moved the trim the wrong way.
 
-Recommended (the logic's owner decides):
+What these runs recommended (the logic's owner has since made the vote the reset, with win0_lg 7 and
+oslen_lg 8):
 - **The decision** (a logic change). At a window's end the differential voltage has ramped for M
   periods, so the comparator's evaluations over the window's last quarter all see at least three
   quarters of the final signal, each with its own noise. A vote over those M/4 evaluations (an
