@@ -230,7 +230,9 @@ failure needs fail_n = 4 tracking windows of 2048 periods asking below 0 after t
 build/model/tt/fit.txt, 06:30 and 06:45 UTC; v2 has the DAC's uniform trim steps and a 1489 Ohm hold).
 "ss partial" holds the fit benches' ss pieces (benches/model/fit.sh at ss, its assembly cut short) and
 the tt v2 values for the keys that run lacked: DAC voltage and trim tables, comparator offset LSB,
-switches and ring noise. None of these runs is committed, so none is a sign-off figure. "mixed tt" is
+switches and ring noise. "ff partial" is the same at ff, where the DAC code bench failed in ngspice: it
+takes the tt v2 DAC tables (codes too), comparator, switches and ring noise. None of these runs is
+committed, so none is a sign-off figure. "mixed tt" is
 a development fit: the tt pieces that the fit benches had written (ring, pump, DAC codes,
 PFD, divider, filter and switches: `make model CORNER=tt`, partial run) plus the hand-written fixture for
 every key still missing (DAC voltage and trim tables, comparator, noise). It is not a bench fit and is
@@ -238,21 +240,21 @@ not committed. "fixture" is tests/cases/model/fit_example.txt.
 
 | word | fit | lock_time_us | cal_error_pct | band | trim | cal_done | lock | vc_lock_v | Kvco GHz/V | bandwidth_mhz | phase_margin_deg |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| 12.8 | tt bench v2 | 7.18 | 0.47 | 8 | 11 | 1 | 1 | 0.3473 | 5.75 | 5.08 | 59.2 |
-| 16.4 | tt bench v2 | 7.01 | 0.46 | 11 | 11 | 1 | 1 | 0.3517 | 6.98 | 4.84 | 59.3 |
-| 19.2 | tt bench v2 | 7.07 | 0.53 | 13 | 11 | 1 | 1 | 0.3209 | 9.03 | 5.29 | 59.0 |
-| 12.8 | ss partial | 11.45 | 0.95 | 12 | 7 | 1 | 1 | 0.3817 | 4.12 | 4.28 | 59.4 |
-| 16.4 | ss partial | 11.21 | 0.81 | 14 | 9 | 1 | 1 | 0.3599 | 5.46 | 4.42 | 59.1 |
-| 19.2 | ss partial | 19.43 | 0.54 | 15 | 9 | 1 | 1 | 0.3567 | 6.11 | 4.25 | 59.4 |
-| 12.8 | tt bench v1 | 7.01 | 0.85 | 8 | 11 | 1 | 1 | 0.3473 | 5.75 | 5.08 | 59.2 |
-| 16.4 | tt bench v1 | 7.01 | 0.72 | 11 | 11 | 1 | 1 | 0.3517 | 6.98 | 4.84 | 59.3 |
-| 19.2 | tt bench v1 | 7.11 | 0.76 | 12 | 11 | 1 | 1 | 0.3794 | 8.21 | 4.85 | 59.3 |
-| 12.8 | mixed tt | 7.04 | 0.47 | 8 | 11 | 1 | 1 | 0.3472 | 5.75 | 5.08 | 59.2 |
-| 16.4 | mixed tt | 7.01 | 0.47 | 11 | 11 | 1 | 1 | 0.3514 | 6.97 | 4.83 | 59.4 |
-| 19.2 | mixed tt | 7.13 | 0.48 | 12 | 11 | 1 | 1 | 0.3792 | 8.20 | 4.85 | 59.3 |
-| 12.8 | fixture | 7.07 | 0.49 | 9 | 11 | 1 | 1 | 0.3049 | 5.83 | 5.14 | 59.2 |
-| 16.4 | fixture | 7.01 | 0.48 | 11 | 11 | 1 | 1 | 0.3500 | 6.90 | 4.79 | 59.4 |
-| 19.2 | fixture | 7.05 | 0.48 | 13 | 11 | 1 | 1 | 0.3281 | 8.39 | 4.95 | 59.3 |
+| 12.8 | tt bench v2 | 6.16 | 0.52 | 8 | 10 | 1 | 1 | 0.3473 | 5.75 | 5.08 | 59.2 |
+| 16.4 | tt bench v2 | 5.99 | 0.54 | 11 | 10 | 1 | 1 | 0.3517 | 6.98 | 4.84 | 59.3 |
+| 19.2 | tt bench v2 | 6.04 | 0.39 | 13 | 10 | 1 | 1 | 0.3209 | 9.03 | 5.29 | 59.0 |
+| 12.8 | ss partial | 12.54 | 1.31 | 12 | 8 | 1 | 1 | 0.3817 | 4.12 | 4.28 | 59.4 |
+| 16.4 | ss partial | 12.30 | 0.37 | 14 | 8 | 1 | 1 | 0.3599 | 5.46 | 4.42 | 59.1 |
+| 19.2 | ss partial | 8.10 | 0.47 | 15 | 10 | 1 | 1 | 0.3567 | 6.11 | 4.25 | 59.4 |
+| 12.8 | ff partial | 6.10 | 0.29 | 0 | 12 | 1 | 1 | 0.3160 | 6.21 | 4.70 | 56.2 |
+| 16.4 | ff partial | 5.99 | 0.48 | 4 | 10 | 1 | 1 | 0.3516 | 7.87 | 4.65 | 56.2 |
+| 19.2 | ff partial | 6.04 | 0.66 | 5 | 12 | 1 | 1 | 0.4051 | 9.07 | 4.59 | 56.0 |
+| 12.8 | fixture | 6.04 | 0.50 | 9 | 10 | 1 | 1 | 0.3049 | 5.83 | 5.14 | 59.2 |
+| 16.4 | fixture | 5.99 | 0.52 | 11 | 10 | 1 | 1 | 0.3500 | 6.90 | 4.79 | 59.4 |
+| 19.2 | fixture | 6.03 | 0.51 | 13 | 10 | 1 | 1 | 0.3281 | 8.39 | 4.95 | 59.3 |
+
+(With the logic as it stands: the vote, first window 128 periods. The tt v1 and mixed fits gave 7.0 to
+7.2 us with the earlier logic.)
 
 The same runs take 0.06 to 0.4 s of wall time each on one core (20 us: 0.07 s; 140 us with the series:
 0.95 s).
