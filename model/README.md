@@ -232,8 +232,7 @@ build/model/tt/fit.txt, 06:30 and 06:45 UTC; v2 has the DAC's uniform trim steps
 the tt v2 values for the keys that run lacked: DAC voltage and trim tables, comparator offset LSB,
 switches and ring noise. "ff partial" is the same at ff, where the DAC code bench failed in ngspice: it
 takes the tt v2 DAC tables (codes too), comparator, switches and ring noise. None of these runs is
-committed, so none is a sign-off figure. "mixed tt" is
-a development fit: the tt pieces that the fit benches had written (ring, pump, DAC codes,
+committed, so none is a sign-off figure. "mixed tt" (earlier runs, below the table) is a development fit: the tt pieces that the fit benches had written (ring, pump, DAC codes,
 PFD, divider, filter and switches: `make model CORNER=tt`, partial run) plus the hand-written fixture for
 every key still missing (DAC voltage and trim tables, comparator, noise). It is not a bench fit and is
 not committed. "fixture" is tests/cases/model/fit_example.txt.
@@ -263,17 +262,17 @@ The same runs take 0.06 to 0.4 s of wall time each on one core (20 us: 0.07 s; 1
   bench's preset found 0.35109 V for the same frequency, and the fit's ring is 536 ppm slow there. So
   the ring of the fit bench and the ring of the loop bench differ by about 0.05% in frequency: their
   loads or conditions are not the same.
-- The tt bench fit's DAC trim is far from uniform. Its steps, from dac_trim_ratio, run from 0.15%
+- The tt bench fit v1's DAC trim was far from uniform (v2's is uniform: 0.81 to 1.10% a step). Its steps, from dac_trim_ratio, run from 0.15%
   (16 -> 17) to 1.80% (15 -> 16), alternating, and trim 0 gives 0.902, more than trims 1 to 6 (0 -> 1:
   -4.8%). The calibration's tracking toggles across the step at its balance, so that step sets the
   residual.
-  - `model/calruns.sh` on this fit, reset values: lock_time_us 19.4 at 0..+-2 mV, cal_error_pct up to
+  - `model/calruns.sh` on v1, the earlier logic's reset values: lock_time_us 19.4 at 0..+-2 mV, cal_error_pct up to
     1.32%, largest 1.98% (at +10%, where trims 6/7 straddle the balance). That is marginal against the
     2% row. At +-5 mV, beyond the comparator trim's 3.7 mV, the runs end 4.5 to 4.7% off.
   - win0_lg = 7: 11.7 us worst, except one run at -0.5 mV (28.3 us) and one at -2 mV (20.0 us);
     cal_error up to 1.01%, largest 1.30%.
   - The non-monotonic step at trim 0 also makes trim_best print 0 at +10%: g(0) is nearest 1.
-- `model/calruns.sh build/model/fit_tt_mixed.txt 40` gives the same picture as the fixture.
+- `model/calruns.sh build/model/fit_tt_mixed.txt 40` (earlier logic) gives the same picture as the fixture.
   - Reset values: lock_time_us at most 19.4 (11.2 at -5 mV), cal_error_pct 0.50 to 1.19, largest
     1.59%.
   - win0_lg = 7: 11.7 us, 0.59 to 0.92%, largest 1.28%, except at +5 mV beyond the fixture's trim
