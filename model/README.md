@@ -220,9 +220,9 @@ with the reason.
 
 **make calfail**: `run_case` with `dac_mismatch = 0.40` (beyond the trim's reach of 85..114%) and
 `time_us = 80` ends with cal_fail = 1 (the trim reaches 0; `cal_fail_us` gives when the flag rose). The
-failure needs fail_n = 4 tracking windows of 2048 periods asking below 0 after the search. So it rises
-60.7 us after pll_en with the logic's reset values, or 53.0 us with win0_lg = 7 (the tt fit below). A
-40 us run does not show it.
+failure needs fail_n = 4 tracking windows of 2048 periods asking beyond the end after the search. With
+the logic's reset values it rises 53.5 us after pll_en at +40% and 45.3 us at -40% (the tt bench fit v2
+and the fixture alike). A 40 us run does not show it.
 
 ## Figures at the fits (cold start, 5% DAC mismatch, calibration on, 40 us, the logic's reset values)
 
@@ -448,7 +448,7 @@ What the runs show:
   12.9% at 2 mV (mixed tt fit below). The fit reader takes the LSB's sign as measured, so such a fault
   shows as a row, not a read error.
 - **cal_fail.** At 40% mismatch the trim reaches 0 within the search and cal_fail rises after four
-  tracking windows, about 50 us after pll_en. The flag works, but slowly. The logic could count the
+  tracking windows, 50 to 61 us after pll_en (53.5 us with the current logic). The flag works, but slowly. The logic could count the
   search's last windows too, or fail_n could be 2; for `make calfail`, run 80 us.
 
 **Rerun with the measured tt comparator.** A second mixed tt fit carries the comparator of the fit
