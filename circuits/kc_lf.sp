@@ -62,8 +62,9 @@
 *     of za/zb (C1h/2 = 42.5 pF, 51 pF at ss) dumps with a time constant of 7 ns (12 ns at ss): seven time
 *     constants, 1e-3 of the window's difference left, in about 85 ns (21 reference periods) at ss. Off, it
 *     has only the halves' difference (millivolts) across it, so its channel current is that difference
-*     over about 15 MOhm at ss (a leak time constant of 0.8 ms, 5% of a 40 us window's difference; it scales
-*     the difference and adds none of its own); lvt rather than rvt halves the size for the resistance.
+*     over about 15 MOhm at ss: a leak time constant of 0.8 ms, 2% of the difference over a 16 us
+*     (4000-period) window; it scales the difference and adds none of its own. lvt rather than rvt halves
+*     the size for the resistance.
 *   Teql (Neqln/Neqlp) lvt 8+8 fins (1 kOhm at tt): lfa-lfb carries only C2h (5.3 pF): 2.6 ns.
 *   Teqc (Neqcn/Neqcp) lvt 4+4 fins (2 kOhm at tt): cala-calb carries only Cc (1 pF): 1 ns.
 *   Thza, Thzb (Nhz?n/Nhz?p) rvt 48+48 fins (0.34 kOhm at tt, 0.44 kOhm at ss): with the divider's output
