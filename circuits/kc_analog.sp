@@ -11,8 +11,8 @@
 *   t0..t4             DAC gain trim from the logic
 *   eq eqb             integrate-and-dump from the logic (eqb = not eq): eq = 1 equalises the filter halves'
 *                      differential mode (kc_lf), leaving the common mode and so the ring untouched
-*   hold holdb         band-search hold from the logic (holdb = not hold): hold = 1 switches kc_bias's mid-window
-*                      divider on and kc_lf's gates that tie both halves to it (vmid)
+*   hold holdb         band-search hold from the logic (holdb = not hold): hold = 1 switches kc_bias's
+*                      mid-window divider on and kc_lf's gates that tie both halves to it (vmid)
 *   os0..os4 oss       comparator offset trim from the logic: magnitude (os0 the LSB) and sign
 *   divo               divider output, to the logic (its clock) and to the PFD
 *   q                  calibration comparator output, to the logic

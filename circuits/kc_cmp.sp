@@ -24,15 +24,15 @@
 *  resistors Rla / Rlb to vss. A pmos pair keeps its gates at the filter's low common mode. Resistor loads
 *  give the most gain the headroom allows and add no threshold mismatch: the gain is gm*R = I*R/(n*VT),
 *  and I*R, the outputs' common mode, must stay near 0.15 V so the pair stays in saturation with the
-*  inputs at 0.20 V at ss (failure note "kc_cmp: the resistor-loaded preamp lost its
-*  gain at ss with the inputs at 0.20 V"): a gain of about 4 at every corner (R
-*  spreads with rspread, the common mode with it: 0.12-0.18 V). The diode loads of the first cut had the
-*  pair's gm in weak inversion, so their threshold mismatch came in one to one (gain 2.85; 8.5 mV sigma in the design review).
+*  inputs at 0.20 V at ss (failure note "kc_cmp: the resistor-loaded preamp lost its gain at ss with the
+*  inputs at 0.20 V"): a gain of about 4 at every corner (R spreads with rspread, the common mode with it:
+*  0.12-0.18 V). The diode loads of the first cut had the pair's gm in weak inversion, so their threshold
+*  mismatch came in one to one (gain 2.85; 8.5 mV sigma in the design review).
 *  Offset trim: on each output five binary-weighted resistor legs to vss (Rta0..4 on oa, Rtb0..4 on ob),
 *  each through two series nmos switches, its magnitude bit os_k and then the side's sign (oss on the oa
 *  legs, its inverse ossb, from Nsi1/Nsi2, on the ob legs); Rma?/Rmb? (1 GOhm) hold each stack's middle
-*  node when both of its switches are off (failure note "kc_cmp: the offset trim's switch stacks
-*  left nodes floating"). Both outputs carry
+*  node when both of its switches are off (failure note "kc_cmp: the offset trim's switch stacks left
+*  nodes floating"). Both outputs carry
 *  the same network whatever the code, so the trim itself adds no offset. A leg adds 2^k * G_lsb to its
 *  output's load, which lowers that output as an input difference of about 2^k * G_lsb*R * n*VT would:
 *  with oss = 1 the legs pull oa down, as a higher v(inp) does, so q = 1 becomes more likely (the

@@ -42,7 +42,8 @@
 * Rz*C2h and cala-calb through Rc*Cc). Hold: during the band search the loop is open; both halves are
 * held at vmid so the ring runs at a known control voltage while the logic counts edges.
 *
-* Sizes ("The loop's design numbers" derives the filter from the measured pump current, 100 uA, and ring gain, 6.9 GHz/V at
+* Sizes ("The loop's design numbers" derives the filter from the measured pump current, 100 uA, and ring
+* gain, 6.9 GHz/V at
 * the band for 4.1 GHz at tt):
 *   equivalent loop filter R = 750 Ohm, C1 = 170 pF, C2 = 10.6 pF: unity gain 5 MHz (a fiftieth of the
 *   250 MHz reference), zero at 1.25 MHz (a quarter of it), pole at 21 MHz (about four times it): 63 degrees
