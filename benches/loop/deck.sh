@@ -1,0 +1,465 @@
+# benches/loop/deck.sh: the whole-loop deck of kiloclock-fracn, sourced by the loop bench (benches/loop/run.sh)
+# and the comparison bench (benches/compare/run.sh), so that both run the same deck code (never the same
+# results: each bench runs its own preset and its own loop in its own folder).
+#
+# Use: set corner (tt|ss|ff) and dir (the run folder, made and entered by deck_setup), then
+#   deck_setup            header, leaf netlist, corner presets, the logic library copied into the folder
+#   deck_preset           the open-loop preset runs: V0 for the target frequency, the divider's edges, the snapshot
+#   deck_loop CYCLES      writes and runs loop.sp: the closed loop for CYCLES reference cycles from the
+#                         modulated edge R3 (20 ps phase step there), wave in loop.txt
+#   deck_figures WINDOW   kcmeas loop over the last WINDOW cycles (figures.txt, phase.csv)
+#
+# Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
+# kc_analog.sp; default circuits/), KC_LOGIC_SO (default build/logic/kc_logic.so), KC_BEHAVIOURAL, KC_BAND.
+# KC_TMAX sets the largest time step of the transients (default 2p; docs/failures/loop-step-2ps-op.md).
+#
+# Steps, all counted, none timed:
+#  1. Preset. The band code for the corner comes from the table below (from the oscillator bench). Open-loop
+#     runs of the same ring, buffer and divider at two control voltages give the control voltage V0 for
+#     4.1 GHz by the secant rule (repeated to 20 ppm); a longer run at V0 gives the divider's settled edges, and
+#     a last one stops mid-period after them for a snapshot of every node of ring, buffer and divider, from
+#     which the loop starts.
+#  2. The loop. Every filter node (both halves: lfa, za, cala and lfb, zb, calb) at V0; DAC trim 16 (nominal).
+#     The logic's reset cycles R0..R2 (m = nint, no cancellation yet) each meet a reference edge at the same
+#     instant (zero phase error, so no pump charge: docs/failures/loop-start-charge-on-c2.md); the reference
+#     edge that meets R3, the first modulated divider edge, comes pe0 = 20 ps before it, and from there the
+#     reference runs at 250 MHz. So the loop starts at R3 locked in frequency, the filter at rest, with a clean
+#     20 ps phase step (divider late).
+#  3. Figures: build/meas/kcmeas loop over the last cycles: locked (criterion in README.md), spe_mean_ps,
+#     phase_final_ps, the power of each budget line, and the phase-error series.
+
+fail() { echo "${bench_name:-loop bench}: $*" >&2; exit 1; }
+
+deck_setup() {
+  root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+  behavioural=${KC_BEHAVIOURAL:-}
+  kcmeas=$root/build/meas/kcmeas
+  circuits=${KC_CIRCUITS:-$root/circuits}
+  logic_so=${KC_LOGIC_SO:-$root/build/logic/kc_logic.so}
+  tmax=${KC_TMAX:-2p}
+  if [ -n "${SIGNOFF_DIR:-}" ]; then
+    [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
+    [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX) are never signed off"
+  fi
+  [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make build' first"
+  [ -f "$logic_so" ] || fail "no $logic_so: run 'make build' first"
+  [ -f "$circuits/kc_analog.sp" ] || fail "no $circuits/kc_analog.sp"
+  command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+  if [ -z "${SIGNOFF_DIR:-}" ]; then
+    export SPICE_USERINIT_DIR=$root/build/spice
+    [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+  fi
+  mkdir -p "$dir"
+  cd "$dir"
+  rm -f kc_logic.so; cp "$logic_so" kc_logic.so    # a copy: a rebuild during the run must not touch the library ngspice has loaded
+
+  # ---- header: models, temperature, vdd, rspread, cspread
+  if [ -n "${SIGNOFF_HEADER:-}" ]; then
+    header=$SIGNOFF_HEADER
+  else
+    bash "$root/scripts/header.sh" "$corner" > header.sp
+    header=$dir/header.sp
+  fi
+  vdd=$(sed -n 's/^\.param vdd=\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
+  [ -n "$vdd" ] || fail "the header $header sets no vdd"
+  vth=$(awk -v v=$vdd 'BEGIN { print v / 2 }')
+
+  # ---- netlist of the leaf blocks
+  local leaves="kc_pfd kc_cp kc_dac kc_lf kc_ring kc_div kc_cmp kc_bias kc_buf" leaf short src
+  if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+    netlist=$SIGNOFF_NETLIST
+  else
+    netlist=$dir/netlist.sp
+    : > "$netlist"
+    for leaf in $leaves; do
+      short=${leaf#kc_}
+      src=$circuits/$leaf.sp
+      if [ "$behavioural" = 1 ] || [[ " $behavioural " == *" $short "* ]]; then
+        # kc_lf is R and C only; the divider has no behavioural stand-in (docs/failures/two-cosim-libraries.md)
+        case $leaf in kc_lf|kc_div) ;; *) src=$circuits/behavioural/$leaf.sp ;; esac
+      fi
+      [ -f "$src" ] || fail "no $src"
+      cat "$src" >> "$netlist"
+    done
+  fi
+
+  # ---- corner presets: the band whose 0.35 V point is nearest 4.1 GHz (oscillator bench), two control voltages about it
+  case $corner in
+    tt) band=11 va=0.33 vb=0.37 ;;   # 4.100 GHz at 0.35 V (make osc CORNER=tt)
+    ss) band=14 va=0.33 vb=0.37 ;;   # 4.063 GHz at 0.35 V (make osc CORNER=ss, quick set)
+    ff) band=4  va=0.33 vb=0.37 ;;   # 4.095 GHz at 0.35 V (make osc CORNER=ff)
+    *) fail "unknown corner $corner" ;;
+  esac
+  [ -z "${KC_BAND:-}" ] || band=$KC_BAND
+  nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz
+  pe0=20e-12                           # the phase step the loop starts from (divider late), at R3
+  fref=250e6
+  nfrac=$(awk -v n=$nint -v f=$frac 'BEGIN { printf "%.9f", n + f / 65536 }')
+  ftarget=$(awk -v n=$nfrac -v r=$fref 'BEGIN { printf "%.9e", n * r }')
+}
+
+bit() { echo $(( ($1 >> $2) & 1 )); }
+
+# log_ok LOG TSTOP_S: the log shows no error or abort. One abort is let through: "Timestep too small" at the
+# run's last time point itself (seen once at ss, at 26 ns exactly: an event of the bridges at tstop), when the
+# data reach tstop; it is noted in aborts.txt.
+log_ok() {
+  local log=$1 t
+  grep -Eiq 'aborted|timestep too small|^error|source stepping failed|no convergence' "$log" || return 0
+  t=$(sed -n 's/.*Timestep too small; time = \([0-9.eE+-]*\),.*/\1/p' "$log" | head -n 1)
+  [ -n "$t" ] || return 1
+  awk -v t=$t -v s=$2 'BEGIN { exit !(t - s < 1e-12 && s - t < 1e-12) }' || return 1
+  grep -Eq 'No. of Data Rows : [1-9]' "$log" || return 1
+  [ "$(grep -Eic 'timestep too small' "$log")" -le 2 ] || return 1
+  echo "$log: timestep too small at tstop ($t s), data complete" >> aborts.txt
+}
+# seconds of an ngspice time such as 26n or 1.2e-08
+secs() { awk -v x="$1" 'BEGIN { m = 1; if (x ~ /n$/) { m = 1e-9; sub(/n$/, "", x) } else if (x ~ /p$/) { m = 1e-12; sub(/p$/, "", x) }; printf "%.6e", x * m }'; }
+
+# ngspice_run DECK TSTOP: runs one deck, fails on an error or an abort in its log (ASAP7 aborts with exit code 0)
+ngspice_run() {
+  local deck=$1 log=${1%.sp}.log
+  ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $dir/$log)"
+  log_ok "$log" "$(secs "$2")" || fail "ngspice aborted $deck (see $dir/$log)"
+}
+
+# Start: an operating point, then the transient. The divider's TSPC nodes have no DC path with the clock still
+# (docs/failures/div-no-dc-operating-point.md), so the decks carry rshunt = 1e10 Ohm on every node (70 pA at
+# 0.7 V: 0.07 fC in the longest hold of a dynamic node, 1 ns). Held at the operating point (.ic): the filter's
+# nodes at V0; ring, buffer and divider at a state of a running ring (below); in the loop also the PFD's two
+# flip-flops in their reset state. Bias, pump and DAC then start at their DC bias, not from 0 V
+# (docs/failures/loop-bias-from-zero.md).
+# The operating point of ring, buffer and divider with only the ring's outputs held apart is ill-conditioned
+# (with the clock held, the divider's dynamic nodes hang on rshunt and leakage alone): it failed, gmin and source
+# stepping, at some control voltages and not at their neighbours (tt: 0.32 and 0.35 to 0.36 V, at 1 ps and 2 ps
+# alike; docs/failures/loop-step-2ps-op.md). So only the first preset run (pre_a, at the corner's fixed va)
+# solves that operating point, with the ring's outputs held apart (tried in a fixed order of kicks until one
+# converges); every later preset run, and the loop, starts with every node of ring, buffer and divider held at
+# the last time point of the run before it, an operating point that converged at every corner and voltage.
+ring_kicks="0.6:0.4 1:0 0.55:0.45 0.7:0.3"    # v(op):v(on), times vdd
+
+# state_ic WAVE PREFIX: .ic assignments for every node of ring, buffer and divider and the nets between them
+# (op, on, en, divo, out) at the last time point of a wrdata file written with `all`; PREFIX ("" or "xa.")
+# names the hierarchy of the deck that takes them
+state_ic() {
+  awk -v p="$2" 'NR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; next } { for (i = 1; i <= NF; i++) last[i] = $i }
+    END { for (i = 2; i <= NF; i++) { n = name[i]; if (n ~ /#/ || n == "time") continue
+            if (n ~ /^x(ring|div|buf)\./ || n == "op" || n == "on" || n == "en") m = p n
+            else if (n == "divo" || n == "out") m = n; else continue
+            printf "v(%s)=%s ", m, last[i] } }' "$1"
+}
+
+# The logic, Verilated, through d_cosim: one input vector and one output vector, MSB first (logic/README.md).
+# Its inputs come through adc_bridges (d_pullup and d_pulldown gave the logic its inputs only 1 ns into the run:
+# docs/failures/loop-logic-inputs-late.md). The preset runs carry the same block with pll_en low, so that ring
+# and divider start exactly as in the loop.
+#
+# The logic's interface (logic/README.md): din[25:0] = cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk cmp_q
+# pll_en rst_n ref divo, dout[41:0] = state[3:0] lol cfg_err cal_fail cal_done lock oss os[4:0] holdb hold eqb
+# eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0]. rst_n rises at 3 ps (power-on reset: the registers'
+# reset values), then four register writes on cfg_clk (rising at 14, 34, 54, 74 ps, data, address and cfg_we
+# held from 6 ps before to 8 ps after each): FRAC = frac, NINT = nint, CTRL = cancel_en | manual | band, trim and
+# os overrides (61: no calibration), OVR = band | trim << 4 (os 0). So from about 0.1 ns on the logic holds
+# m = nint, d = 0, csel = 1, band and trim from the overrides, hold = 0, eq = 0 (manual mode); pll_en then
+# rises where the old reset rose (300 ps before R0), and R0..R2 carry m = nint, R3 is modulated edge 0.
+# The sources are B sources with steps in time (no PWL corners, which met XSPICE events before:
+# docs/failures/loop-pulse-corner-timestep.md); they drive only the bridges' inputs.
+# KC_LOGIC_IF=old (development, with a library of the earlier 34/23-bit top): din[33:0] = cancel_en frac[15:0]
+# nint[4:0] trim[4:0] band[3:0] cmp_q rst_n divo, dout[22:0] = trim band cselb csel sgn d m.
+logic_if=${KC_LOGIC_IF:-new}
+logic_outs_new="s3 s2 s1 s0 lol cerr cfail cdone lock oss os4 os3 os2 os1 os0 holdb hold eqb eq t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
+logic_analog_new="lock oss os4 os3 os2 os1 os0 holdb hold eqb eq t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
+logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
+  local ten=$1 refn=$2 cmpn=$3 k n outs louts ins
+  const() { [ "$(bit "$1" "$2")" = 1 ] && echo l_hi || echo l_lo; }
+  echo "* the logic (kc_logic through d_cosim) and its bridges"
+  echo "Vl_hi v_hi 0 {vdd}"
+  echo "Vl_lo v_lo 0 0"
+  if [ "$logic_if" = old ]; then
+    if [ "$ten" = never ]; then echo "Vrst rstv 0 0"; else echo "Brst rstv 0 V = (time > $ten ? {vdd} : 0)"; fi
+    echo "Ain [divo rstv $cmpn v_hi v_lo] [l_clk l_rst l_q l_hi l_lo] lg_in"
+    ins="l_hi"                                                       # din[33] cancel_en
+    for k in $(seq 15 -1 0); do ins="$ins $(const $frac $k)"; done   # din[32:17] frac
+    for k in 4 3 2 1 0; do ins="$ins $(const $nint $k)"; done        # din[16:12] nint
+    for k in 4 3 2 1 0; do ins="$ins $(const $trim $k)"; done        # din[11:7] trim preset
+    for k in 3 2 1 0; do ins="$ins $(const $band $k)"; done          # din[6:3] band preset
+    ins="$ins l_q l_rst l_clk"                                       # din[2:0]
+    outs="t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
+    louts=$(for n in $outs; do printf 'l_%s ' "$n"; done)
+    echo "Alogic [$ins] [$louts] lg_logic"
+    echo "Aout [$louts] [$outs] lg_out"
+  else
+    # the register writes: (address, data) in order, cfg_clk rising at 14 + 20 i ps
+    local addr=(0 1 2 3) data=("$frac" "$nint" 61 $((band | (trim << 4)))) i w bits expr
+    win() { echo "(time > $(( 8 + 20 * $1 ))p && time < $(( 22 + 20 * $1 ))p)"; }
+    bitsrc() {  # bitsrc NODE VALUES_BIT: a B source high in the windows of the writes whose value has that bit
+      expr=""
+      for i in 0 1 2 3; do [ "$(bit "$2" "$i")" = 1 ] && expr="$expr${expr:+ || }$(win $i)"; done
+      if [ -n "$expr" ]; then echo "B$1 $1 0 V = ($expr ? {vdd} : 0)"; else echo "V$1 $1 0 0"; fi
+    }
+    for k in $(seq 0 15); do   # the data bit k of write i is bit i of the 4-bit number below
+      w=0; for i in 0 1 2 3; do w=$(( w | ($(bit "${data[$i]}" $k) << i) )); done; bitsrc cw_d$k $w
+    done
+    for k in 0 1 2; do
+      w=0; for i in 0 1 2 3; do w=$(( w | ($(bit "${addr[$i]}" $k) << i) )); done; bitsrc cw_a$k $w
+    done
+    bitsrc cw_we 15
+    echo "Bcw_clk cw_clk 0 V = ($(for i in 0 1 2 3; do printf '%s(time > %dp && time < %dp)' "$([ $i = 0 ] || echo ' || ')" $((14 + 20 * i)) $((18 + 20 * i)); done) ? {vdd} : 0)"
+    echo "Brstn rstnv 0 V = (time > 3p ? {vdd} : 0)"
+    if [ "$ten" = never ]; then echo "Vpllen pllenv 0 0"; else echo "Bpllen pllenv 0 V = (time > $ten ? {vdd} : 0)"; fi
+    ins="" louts=""
+    for k in $(seq 15 -1 0); do ins="$ins cw_d$k"; done
+    ins="$ins cw_a2 cw_a1 cw_a0 cw_we cw_clk $cmpn pllenv rstnv $refn divo"
+    echo "Ain [$ins] [$(for n in $ins; do printf 'l_%s ' "$n"; done)] lg_in"
+    louts=$(for n in $logic_outs_new; do printf 'l_%s ' "$n"; done)
+    echo "Alogic [$(for n in $ins; do printf 'l_%s ' "$n"; done)] [$louts] lg_logic"
+    echo "Aout [$(for n in $logic_analog_new; do printf 'l_%s ' "$n"; done)] [$logic_analog_new] lg_out"
+  fi
+  echo ".model lg_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)"
+  echo ".model lg_logic d_cosim simulation=\"./kc_logic.so\" delay=10p"
+  echo ".model lg_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)"
+}
+
+# The transient line: first step 1 ps, largest step $tmax (docs/failures/loop-step-2ps-op.md)
+tran_line() { echo ".tran 1p $1 0 $tmax"; }
+
+# ---- step 1: open-loop preset runs
+prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb = VC, the logic held in reset
+            # (m = nint, the preset band), started from $pre_ic (or, if empty, from a kick: first run only);
+            # writes pre_NAME.txt (every vector), freq_ghz in pre_NAME.fig (but for snap), and sets pre_ic to
+            # the run's last state for the next run
+  local name=$1 vc=$2 kick kicks=$ring_kicks ok=0
+  [ -z "$pre_ic" ] || kicks=state
+  [ "$name" != twin ] || { kicks=state; pre_ic=$(state_ic pre_snap.txt ""); }
+  for kick in $kicks; do
+    {
+      echo "* loop bench preset run $name at vc = $vc, corner $corner"
+      echo ".include $header"
+      echo ".include $netlist"
+      echo ".param wirescale=${KC_WIRESCALE:-1}"
+      echo "Vring vdd_ring 0 {vdd}"
+      echo "Vdiv vdd_div 0 {vdd}"
+      echo "Vbuf vdd_buf 0 {vdd}"
+      echo "Vvca vca 0 $vc"
+      echo "Vvcb vcb 0 $vc"
+      logic_block never v_lo v_lo
+      echo "xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
+      echo "xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div"
+      echo "xbuf op on out vdd_buf 0 kc_buf"
+      echo "Cload out 0 10f"
+      echo "Cw_op op 0 {0.15f*wirescale*cspread}"
+      echo "Cw_on on 0 {0.15f*wirescale*cspread}"
+      if [ "$kick" = state ]; then
+        echo "* ring, buffer and divider at the last state of the run before"
+        echo ".ic $pre_ic"
+      else
+        echo "* the ring's outputs held apart at the operating point (kick $kick)"
+        echo ".ic v(op)={${kick%:*}*vdd} v(on)={${kick#*:}*vdd}"
+      fi
+      echo ".options method=trap rshunt=1e10"
+      tran_line "$3"
+      echo ".control"
+      echo "set wr_singlescale"
+      echo "set wr_vecnames"
+      echo "option numdgt=12"
+      echo "run"
+      echo "rusage totiter traniter tranpoints trancuriters time"
+      echo "wrdata $dir/pre_$name.txt all"
+      echo ".endc"
+      echo ".end"
+    } > "pre_$name.sp"
+    ngspice -b "pre_$name.sp" > "pre_$name.log" 2>&1 || true
+    if ! log_ok "pre_$name.log" "$(secs "$3")"; then
+      [ "$kick" != state ] || fail "ngspice aborted pre_$name.sp, started from the run before (see $dir/pre_$name.log)"
+      echo "pre_$name: the operating point failed with kick $kick, trying the next" >> preset_ops.txt
+      mv "pre_$name.log" "pre_$name.kick${kick/:/_}.log"
+      continue
+    fi
+    grep -q 'Transient timepoints' "pre_$name.log" || fail "ngspice gave no transient for pre_$name.sp (see $dir/pre_$name.log)"
+    ok=1; echo "pre_$name: started from ${kick}" >> preset_ops.txt; break
+  done
+  [ $ok = 1 ] || fail "no kick gave the first preset run an operating point (see $dir/pre_$name.kick*.log)"
+  [ "${4:-}" = snap ] || "$kcmeas" freq --wave "pre_$name.txt" --sig op --vth "$vth" --skip "${5:-16}" --cycles 16 > "pre_$name.fig" \
+    || fail "kcmeas freq failed on $dir/pre_$name.txt"
+  pre_ic=$(state_ic "pre_$name.txt" "")
+  [ -n "$pre_ic" ] || fail "the preset run $name gave no node voltages"
+}
+edge_after() {  # edge_after WAVE TIME N: the time of the Nth rising edge of divo after TIME
+  "$kcmeas" edge --wave "$1" --sig divo --vth "$vth" --after "$2" --nth "$3" | sed -n 's/^edge_s = //p'
+}
+figure() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
+
+deck_preset() {
+  local fa fb f0 log step best="" beste=1
+  pre_ic=""; : > preset_ops.txt; rm -f pre_*.fig pre_*.txt pre_*.kick*.log
+  # Secant search on 9 ns runs until the ring is within 30 ppm of 4.1 GHz (at most six runs after the first two;
+  # then the best of them if within 100 ppm). A frequency error left at the start is a frequency step for the
+  # loop (200 ppm is 0.8 ps of phase a reference period, and a type-II loop swings by about 10 ps working it
+  # off; 30 ppm, about 1.5 ps). Each run starts from the state the run before it left, and its frequency is taken
+  # over its last 16 periods: the band capacitors' switch nodes settle over some 10 ns of oscillation (from the
+  # operating point the ring sped up by 1500 ppm within 9 ns at ss, 540 ppm at tt; docs/failures/
+  # loop-ring-slow-settling.md), so the chain hands the loop a ring that has settled.
+  prerun a "$va" 9n; fa=$(figure freq_ghz pre_a.fig)
+  prerun b "$vb" 9n; fb=$(figure freq_ghz pre_b.fig)
+  log="f($va) = $fa GHz, f($vb) = $fb GHz"
+  for step in c d e f g h; do
+    v0=$(awk -v a=$va -v b=$vb -v fa=$fa -v fb=$fb -v ft=$ftarget 'BEGIN {
+      if (fb == fa) exit 1; v = b + (ft / 1e9 - fb) * (b - a) / (fb - fa); printf "%.6f", v }') \
+      || fail "the ring's frequency does not move with its control voltage ($fa, $fb GHz)"
+    awk -v v=$v0 'BEGIN { exit !(v > 0.1 && v < 0.6) }' || fail "the preset search left the control range: V0 = $v0 V ($log)"
+    prerun $step "$v0" 9n; f0=$(figure freq_ghz pre_$step.fig)
+    log="$log, f($v0) = $f0 GHz"
+    err=$(awk -v f=$f0 -v ft=$ftarget 'BEGIN { e = f * 1e9 / ft - 1; printf "%.8f", e < 0 ? -e : e }')
+    awk -v e=$err -v b=$beste 'BEGIN { exit !(e < b) }' && { best=$step beste=$err; }
+    awk -v e=$err 'BEGIN { exit !(e < 3e-5) }' && break
+    if [ $step = h ]; then
+      awk -v e=$beste 'BEGIN { exit !(e < 1e-4) }' || fail "the preset search did not reach 100 ppm in six steps ($log)"
+      v0=$(grep -o 'vc = [0-9.]*' pre_$best.sp | head -n 1 | cut -d' ' -f3); f0=$(figure freq_ghz pre_$best.fig)
+      log="$log; the best, f($v0) = $f0 GHz"
+      pre_ic=$(state_ic "pre_$best.txt" "")
+    fi
+    va=$vb fa=$fb vb=$v0 fb=$f0
+  done
+  # Kvco about V0 (both inputs together), for the record and the linear loop: the least-squares slope of the
+  # secant's runs from b on (all started from a ring that had run before; within about 10 mV of V0 but b)
+  kvco=$(for f in pre_[b-h].fig; do [ -f "$f" ] && echo "$(grep -o 'vc = [0-9.]*' "${f%.fig}.sp" | head -n 1 | cut -d' ' -f3) $(figure freq_ghz "$f")"; done \
+    | awk '{ n++; sx += $1; sy += $2; sxx += $1 * $1; sxy += $1 * $2 } END { if (n < 2) exit 1; printf "%.4f", (n * sxy - sx * sy) / (n * sxx - sx * sx) }') \
+    || fail "too few preset runs for Kvco"
+  # The loop starts from a snapshot of ring, buffer and divider taken mid-period: the r3 run (12 ns at V0, from
+  # the last search run's state) gives Rs, its first divider edge after 5 ns; the snap run repeats it from the
+  # same state and stops 1.5 ns after Rs (divo low), so that no divider edge comes before R0 in the loop (one
+  # would meet no reference edge). The twin run then starts from the snapshot exactly as the loop will (the same
+  # logic block, its register writes and the logic's outputs settling in the first 0.1 ns, the ring at V0, pll_en
+  # low), open loop: its first four divider edges are R0..R3 as the loop, at rest, meets them. The reference
+  # meets R0..R2 there and comes pe0 before R3.
+  local ic_r3=$pre_ic rs
+  prerun r3 "$v0" 12n; fc=$(figure freq_ghz pre_r3.fig)
+  rs=$(edge_after pre_r3.txt 5e-9 1)
+  [ -n "$rs" ] || fail "no divider edge after 5 ns in the r3 preset run"
+  tsnap=$(awk -v t=$rs 'BEGIN { printf "%.6e", t + 1.5e-9 }')
+  pre_ic=$ic_r3                                        # the snapshot run repeats the r3 run up to tsnap
+  prerun snap "$v0" "$tsnap" snap
+  # .ic for every node of ring, buffer and divider (the loop's xa.xring, xa.xbuf, xa.xdiv) and the nets between
+  # them, at the snapshot's last time point
+  snap_ic=$(state_ic pre_snap.txt xa.)
+  [ -n "$snap_ic" ] || fail "the snapshot run gave no node voltages"
+  prerun twin "$v0" 16n "" 0
+  t0=$(edge_after pre_twin.txt 0 1); t1=$(edge_after pre_twin.txt 0 2); t2=$(edge_after pre_twin.txt 0 3); t3=$(edge_after pre_twin.txt 0 4)
+  [ -n "$t0" ] && [ -n "$t1" ] && [ -n "$t2" ] && [ -n "$t3" ] || fail "fewer than four divider edges in the twin run"
+  awk -v a=$t0 -v b=$t1 -v d=$t3 -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01 && (d - b) / (2 * t) > 0.99 && (d - b) / (2 * t) < 1.01) }' \
+    || fail "the twin run's divider intervals are not nint VCO periods (R0..R3 at $t0 $t1 $t2 $t3 s)"
+  rm -f pre_[a-h].txt pre_r3.txt pre_twin.txt          # every vector of every point: large, and used up
+  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the r3 run; the twin's divider edges R0..R3 at $t0 $t1 $t2 $t3 s" > preset.txt
+}
+
+# ---- step 2: the loop
+# The logic's reset lifts 300 ps before R0 (divo is low from the snapshot until R0). The reference: three
+# edges at R0, R1 and R2 (the reset cycles, m = nint: zero phase error, so the pump puts no charge into the
+# filter before the loop starts), then one pe0 = 20 ps before R3 and from there on every 4 ns. Each edge is the
+# same smooth edge, about 45 ps from 10 to 90% (tanh; no corners: docs/failures/loop-pulse-corner-timestep.md):
+# the first three are pulses 2 ns high, the periodic part takes over at its low plateau 1 ns before R3's edge.
+deck_loop() {  # deck_loop CYCLES
+  local cycles=$1 n s
+  trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')
+  tref3=$(awk -v t=$t3 -v p=$pe0 'BEGIN { printf "%.6e", t - p }')
+  awk -v r=$trst -v a=$t0 'BEGIN { exit !(r > 0.3e-9 && a > 1e-9) }' \
+    || fail "no room for the reset and the first reference edge before R0 (R0 $t0 s)"
+  tstop=$(awk -v t=$tref3 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 - 0.5e-9 }')
+  s=$(awk 'BEGIN { printf "%.9e", 30 * 6.283185307179586 * 250e6 }')   # the edge's slope, as tanh(30 sin) at its crossing
+  {
+    echo "* kiloclock-fracn whole loop, corner $corner, fractional word 16.4, $cycles reference cycles from R3"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $circuits/kc_analog.sp"
+    echo ".param wirescale=${KC_WIRESCALE:-1}"
+    echo "* supplies, one a budget line"
+    for n in ring div buf cp pfd; do echo "Vs_$n vdd_$n 0 {vdd}"; done
+    echo "* the SoC's 10 uA bias current, drawn from the pump's line"
+    echo "Iiref vdd_cp iref 10u"
+    echo "* the reference clock from the SoC: rising through vdd/2 at R0, R1, R2 ($t0 $t1 $t2 s: zero phase error in the"
+    echo "* reset cycles), then at $tref3 s + k * 4 ns (250 MHz, 20 ps before R3); smooth edges, no corners"
+    echo "Bref ref 0 V = (time < $tref3 - 1n ? {vdd}*0.5*("\
+"tanh($s*(time - $t0)) - tanh($s*(time - $t0 - 2n)) + tanh($s*(time - $t1)) - tanh($s*(time - $t1 - 2n)) + "\
+"tanh($s*(time - $t2)) - tanh($s*(time - $t2 - 2n))) : {vdd}*0.5*(1 + tanh(30*sin(6.283185307179586*250e6*(time - $tref3)))))"
+    # kc_analog's ports (docs/blocks.md): with the filter's switches and the comparator's trim (eq, eqb, hold,
+    # holdb, os0..os4, oss) when its subcircuit has them, all from the logic (manual mode: eq = 0, hold = 0, os 0)
+    local ctl=""
+    if sed -n '/^\.subckt kc_analog/,/^[^+.]/p' "$circuits/kc_analog.sp" | grep -qw eqb; then
+      [ "$logic_if" = new ] || fail "kc_analog has the switch and trim ports: the logic must be the new one (KC_LOGIC_IF)"
+      ctl="eq eqb hold holdb os0 os1 os2 os3 os4 oss"
+    fi
+    echo "xa ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
+    echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 kc_analog"
+    echo "Cload out 0 10f"
+    for n in m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 $ctl divo q out; do
+      echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
+    done
+    logic_block "$trst" ref q
+    echo "* the filter at rest at V0: both halves, their integrating nodes and their taps"
+    echo ".ic v(xa.lfa)=$v0 v(xa.lfb)=$v0 v(xa.xlf.za)=$v0 v(xa.xlf.zb)=$v0 v(xa.cala)=$v0 v(xa.calb)=$v0"
+    echo "* the snapshot of ring, buffer and divider, and the PFD's flip-flops in reset"
+    echo ".ic $snap_ic"
+    # the transistor PFD's flip-flop nodes (kc_pfd's header); the behavioural PFD has none
+    if grep -Eq '[[:space:]]yu[[:space:]]' "$netlist"; then echo ".ic v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"; fi
+    echo ".options method=trap rshunt=1e10"
+    tran_line "$tstop"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=12"
+    echo "run"
+    echo "rusage totiter traniter tranpoints trancuriters time"
+    echo "wrdata $dir/loop.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd) v(m0) v(m1) v(m2) v(m3) v(m4)"
+    echo ".endc"
+    echo ".end"
+  } > loop.sp
+  ngspice_run loop.sp "$tstop"
+}
+
+# ---- step 3: figures over the last WINDOW paired cycles; phase.csv holds every cycle (k = 0 is R0's)
+deck_figures() {  # deck_figures WINDOW
+  "$kcmeas" loop --wave loop.txt --ref 'v(ref)' --div 'v(divo)' --vth "$vth" \
+    --fref $fref --nfrac "$nfrac" --window "$1" --vdd "$vdd" \
+    --supply ring='i(vs_ring)' --supply divider='i(vs_div)' --supply buffer='i(vs_buf)' \
+    --supply pump_dac_bias='i(vs_cp)' --supply pfd_comparator='i(vs_pfd)' --series phase.csv > figures.txt \
+    || fail "kcmeas loop failed on $dir/loop.txt"
+}
+
+# phase_e SERIES OUT: the transistor run's phase series with its own modulator pattern E (VCO periods), read from
+# the logic's outputs in the run: m at each divider edge (m is still around the rising edge; the logic changes it
+# after the fall), E = 0 at R3 (row 3, modulated edge 0, logic/README.md) and E(k+1) = E(k) + m(k) - nfrac, so
+# pe = E * Tvco + the loop's own response. Also the filter halves' mean at each reference edge, less V0 (mV).
+phase_e() {
+  awk -F, -v n=$nfrac -v vt=$vth -v v0=$v0 -v wave=loop.txt '
+    NR == FNR { if (FNR > 1) { k[FNR - 2] = $1; tr[FNR - 2] = $2; pe[FNR - 2] = $3; nr = FNR - 1 } next }
+    END {
+      # the times to sample: each divider edge (m) and each reference edge (filter), in order
+      getline hdr < wave; nc = split(hdr, h, " ")
+      for (i = 1; i <= nc; i++) col[h[i]] = i
+      for (b = 0; b < 5; b++) if (!(("v(m" b ")") in col)) { print "phase_e: no v(m" b ") in " wave > "/dev/stderr"; exit 1 }
+      j = 0; jr = 0
+      while ((getline line < wave) > 0) {
+        split(line, f, " "); t = f[1] * 1e9
+        while (j < nr && t >= tr[j] + pe[j] / 1000) {
+          m = 0; for (b = 0; b < 5; b++) if (f[col["v(m" b ")"]] > vt) m += 2 ^ b
+          mm[j++] = m
+        }
+        while (jr < nr && t >= tr[jr]) { vm[jr++] = ((f[col["v(xa.lfa)"]] + f[col["v(xa.lfb)"]]) / 2 - v0) * 1e3 }
+      }
+      if (j < nr || jr < nr) { print "phase_e: the wave ends before the last edge" > "/dev/stderr"; exit 1 }
+      e[3] = 0
+      for (i = 3; i < nr - 1; i++) e[i + 1] = e[i] + mm[i] - n
+      for (i = 2; i >= 0; i--) e[i] = e[i + 1] - (mm[i] - n)
+      print "k,t_ref_ns,pe_ps,E,m,vc_mv"
+      for (i = 0; i < nr; i++) printf "%d,%.6f,%.4f,%.8f,%d,%.4f\n", k[i], tr[i], pe[i], e[i], mm[i], vm[i]
+    }' "$1" > "$2" || fail "cannot read the modulator pattern from $dir/loop.txt"
+}
+
+# five-cycle means from R3 on (rows k >= 3 of phase_e's series): of the phase error pe, of the loop's own response
+# pe - E * Tvco, and of the filter halves' mean less V0 (mV)
+five_cycle_means() {  # five_cycle_means SERIES_WITH_E COLUMN(pe|phi|vc)
+  awk -F, -v what=$2 -v tv=$(awk -v n=$nfrac -v f=$fref 'BEGIN { print 1e12 / (n * f) }') '
+    NR > 1 && $1 >= 3 { k = $1 - 3; x = what == "pe" ? $3 : what == "phi" ? $3 - $4 * tv : $6
+      s[int(k / 5)] += x; n[int(k / 5)]++ }
+    END { for (i = 0; i in n; i++) printf "%s%.1f", (i ? ", " : ""), s[i] / n[i]; printf "\n" }' "$1"
+}
