@@ -36,13 +36,14 @@ while [ $# -gt 0 ]; do
 done
 if [ -n "$fit" ]; then
   [ -s "$fit" ] || { echo "plot_noise: no fit $fit" >&2; exit 1; }
-  [ -x "$root/build/kcsim" ] || { echo "plot_noise: no build/kcsim (make model-build)" >&2; exit 1; }
+  kcsim=${KCSIM:-$root/build/kcsim}  # KCSIM=PATH: another build of kcsim
+  [ -x "$kcsim" ] || { echo "plot_noise: no $kcsim (make model-build)" >&2; exit 1; }
   c=${corner:-$(sed -n 's/^# corner \([a-z]*\).*/\1/p' "$fit" | head -n 1)}
   corner=${c:-tt}
   run=$root/build/noise/plot-$corner
   mkdir -p "$run"
   # shellcheck disable=SC2086
-  "$root/build/kcsim" --fit "$fit" --fcw "$fcw" --dac-mismatch 0.05 --cal on --noise --quiet $kargs \
+  "$kcsim" --fit "$fit" --fcw "$fcw" --dac-mismatch 0.05 --cal on --noise --quiet $kargs \
     --pn-csv "$run/pn.csv" --series "$run/series.csv" > "$run/figures.txt" 2> "$run/kcsim.err" ||
     { echo "plot_noise: kcsim failed (see $run/kcsim.err)" >&2; cat "$run/kcsim.err" >&2; exit 1; }
   pn=$run/pn.csv series=$run/series.csv

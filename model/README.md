@@ -604,9 +604,10 @@ The phase noise by source (L(f) of each source, totals with cancellation on and 
 goes to a CSV (`write_pn_csv`, columns f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,
 total_off, comment lines naming the run and the figures); scripts/plot_noise.sh draws it
 (docs/plots/phase_noise_CORNER.png) and the cold start from the series CSV (docs/plots/cold_start_CORNER.png);
-`scripts/plot_noise.sh --fit build/model/ss/fit.txt` runs kcsim once for both. The committed plots: tt on
-the test fixtures, ss on a partial development fit (each named in its title); both are to be redrawn from
-the bench fits.
+`scripts/plot_noise.sh --fit build/model/ss/fit.txt` runs kcsim once for both. The committed plots: tt from
+build/model/tt/fit.txt (`make model CORNER=tt`, its run named in the title: 2.26 ps, 6.5 dB), ss from a
+partial development fit (named in its title); ss is to be redrawn from its bench fit
+(`KCSIM=build/kcsim scripts/plot_noise.sh --fit build/model/ss/fit.txt`).
 
 ### Not modelled
 
