@@ -111,11 +111,12 @@ if [ -n "$series" ]; then
   marks=$(awk -F, -v t="$ct" -v l="$cl" -v d="$ccd" 'NR > 1 { if (!lk && $l == 1) { lk = $t / 1e3 } if (!cd && $d == 1) { cd = $t / 1e3 } }
     END { printf "first lock %s, calibration done %s", lk ? sprintf("%.2f us", lk) : "never", cd ? sprintf("%.2f us", cd) : "never"; printf "|%.4f", $t / 1e3 }' "$series")
   tmax=${marks##*|}; marks=${marks%|*}
+  lab=$(printf '%s\n' "${label:-$(basename "$series")}" | fold -s -w 120 | sed 's/"/'"'"'/g' | awk 'NR > 1 { printf "\\n" } { printf "%s", $0 }')
   gnuplot <<END
 set terminal pngcairo size 800,500 font ",9" noenhanced
 set output "$png"
 set datafile separator ","
-set multiplot layout 4,1 title "kiloclock-fracn cold start in the model (kcsim), corner $c: $marks\n${label:-$(basename "$series")}" font ",8"
+set multiplot layout 4,1 title "kiloclock-fracn cold start in the model (kcsim), corner $c: $marks\n$lab" font ",8"
 set grid
 set lmargin 10
 set xrange [0:$tmax]
