@@ -28,7 +28,8 @@
 #             trim ratio, against trim 16)
 #   cmp       kc_cmp with 10 uA sunk from ib, inputs through 10 kOhm, clocked at 500 MHz: five decisions at +-1 mV (delay),
 #             then a rising staircase of inputs per trim code (0, and +-31 when kc_cmp has its trim): a
-#             coarse run (+-6 mV, 1 mV steps), then a fine run about each threshold (+-0.6 mV, 0.1 mV steps)
+#             coarse run (+-12 mV, 1.5 mV steps: the trim's 31 steps reach 6 to 7 mV at ss), then a fine run
+#             about each threshold (+-0.9 mV, 0.1 mV steps)
 #   div       kc_div at 4.1 GHz (16.4 x 250 MHz), m = 16, powered up from zero: ckp edge to divo edge (the
 #             edges of the last 36 of 70 VCO periods)
 #   noise     .noise (default solver: KLU breaks .noise) at the lock point: pump output current (0.35 V, one
@@ -130,13 +131,17 @@ xinst() {
   echo "$line $sub"
 }
 
-deck_head() {  # the lines every deck starts with
+deck_head() {  # deck_head NAME [OPTIONS]: the lines every deck starts with
   echo "* kiloclock-fracn model fit, bench $1, corner $corner (benches/model/fit.sh)"
   echo ".include $header"
   echo ".include $netlist"
   echo ".param wirescale=${KC_WIRESCALE:-1}"
-  echo ".options method=trap"
+  echo ".options method=trap${2:+ $2}"
 }
+# The DAC's and the comparator's decks: 1 GOhm from every node to ground (0.35 nA at 0.35 V, 3e-4 fC in a
+# charge window), without which the operating point of kc_dac + kc_bias failed at ff, -40 C for some trim
+# codes (gmin and source stepping failed, as benches/dac saw with code 0); the loop bench carries 10 GOhm
+shunt="rshunt=1e9"
 control_head() {
   echo ".control"
   echo "set wr_singlescale"
@@ -145,9 +150,22 @@ control_head() {
 }
 # sim NAME: ngspice on NAME.sp, log NAME.log; any failure is fatal and named
 sim() {
-  local timer=()   # each run's CPU seconds (user, system) in NAME.cpu, for the budget
+  local timer=() rc=0   # each run's CPU seconds (user, system) in NAME.cpu, for the budget
   [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o "$1.cpu")
-  "${timer[@]}" ngspice -b "$1.sp" > "$1.log" 2>&1 || fail "ngspice failed on $dir/$1.sp (see $1.log)"
+  "${timer[@]}" ngspice -b "$1.sp" > "$1.log" 2>&1 || rc=$?
+  # A deck at a 5 ps maximum step that stops with "timestep too small" (seen at ff, -40 C, at the bias's
+  # diode-connected nodes) runs once more at 2 ps; the first log is kept as NAME.log1
+  if grep -q 'Timestep too small' "$1.log" && grep -Eq '^\.?tran 1p [^ ]+ 0 5p' "$1.sp"; then
+    mv "$1.log" "$1.log1"
+    sed -i -E 's/^(\.?tran 1p [^ ]+ 0 )5p/\12p/' "$1.sp"
+    [ -f "$1.cpu" ] && mv "$1.cpu" "$1.cpu1"
+    rc=0
+    "${timer[@]}" ngspice -b "$1.sp" > "$1.log" 2>&1 || rc=$?
+    if [ -f "$1.cpu1" ] && [ -f "$1.cpu" ]; then
+      awk '{ u += $1; s += $2 } END { print u, s }' "$1.cpu1" "$1.cpu" > "$1.cpu.sum" && mv "$1.cpu.sum" "$1.cpu"
+    fi
+  fi
+  [ "$rc" = 0 ] || fail "ngspice failed on $dir/$1.sp (exit $rc, see $1.log)"
   if grep -Eiq 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log"; then
     fail "ngspice reported a failure on $dir/$1.sp: $(grep -Ei 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log" | head -n 1)"
   fi
@@ -324,7 +342,7 @@ dac_deck() {  # dac_deck NAME ROWFILE
     awk -v f=$1 -v b=$2 -v vd=$vdd '{ v = (b < 0) ? $f : int($f / 2 ^ b) % 2; printf "%s %s ", t + 0, (v ? vd : 0); t += $5 }' "$rows"
   }
   {
-    deck_head "$name"
+    deck_head "$name" "$shunt"
     echo "Vvdd vdd_cp 0 {vdd}"
     echo "Vsoc vsoc 0 {vdd}"
     echo "Iref vsoc iref 10u"
@@ -400,7 +418,7 @@ bench_dac_vt() {
 bench_dac_trim() {
   local t i
   {
-    deck_head dac_trim
+    deck_head dac_trim "$shunt"
     echo "Vvdd vdd_cp 0 {vdd}"
     echo "Vsoc vsoc 0 {vdd}"
     echo "Iref vsoc iref 10u"
@@ -526,7 +544,7 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircas
   # the clock: high (reset) from each row's start, falling (deciding) half a period later
   clk=$(awk -v vd=$vdd -v p=$cmp_period '{ for (i = 1; i < NF; i += 3) printf "%s %s %s 0 ", $i, vd, $i + p / 2 }' <<< "$rows")
   {
-    deck_head "$name"
+    deck_head "$name" "$shunt"
     echo ".param vcm=$vlock"
     echo "Vvdd vdd_pfd 0 {vdd}"
     echo "* the bias: 10 uA sunk from ib, as kc_bias does (an ideal sink at the block's boundary, as benches/cmp)"
@@ -561,10 +579,10 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircas
 bench_cmp() {
   local codes=($(cmp_codes)) c0="" k
   for k in "${!codes[@]}"; do c0="$c0 0"; done
-  cmp_deck cmp_coarse "$c0" 6 1
+  cmp_deck cmp_coarse "$c0" 12 1.5
   local cf=""
   for k in "${!codes[@]}"; do cf="$cf $(fig cmp_coarse.m thr_$k)"; done
-  cmp_deck cmp_fine "$cf" 0.6 0.1
+  cmp_deck cmp_fine "$cf" 0.9 0.1
   # the delay: clock fall to q at +-1 mV, over the five decisions after the warm-up
   local tdel; tdel=$(cat cmp_fine.tdel)
   meas cmp_delay.m delay --wave cmp_fine.txt --trig 'v(clk)' --trig-edge fall --targ 'v(q)' --targ-edge both \
