@@ -604,10 +604,9 @@ The phase noise by source (L(f) of each source, totals with cancellation on and 
 goes to a CSV (`write_pn_csv`, columns f_hz,ring,filter,pump,dac,modulator_on,modulator_off,total_on,
 total_off, comment lines naming the run and the figures); scripts/plot_noise.sh draws it
 (docs/plots/phase_noise_CORNER.png) and the cold start from the series CSV (docs/plots/cold_start_CORNER.png);
-`scripts/plot_noise.sh --fit build/model/ss/fit.txt` runs kcsim once for both. The committed plots: tt from
-build/model/tt/fit.txt (`make model CORNER=tt`, its run named in the title: 2.26 ps, 6.5 dB), ss from a
-partial development fit (named in its title); ss is to be redrawn from its bench fit
-(`KCSIM=build/kcsim scripts/plot_noise.sh --fit build/model/ss/fit.txt`).
+`scripts/plot_noise.sh --fit build/model/ss/fit.txt` runs kcsim once for both. The committed plots are from
+the bench fits of tt and ss (`make model CORNER=...`, each run named in its title), drawn by
+`KCSIM=build/kcsim scripts/plot_noise.sh --fit build/model/CORNER/fit.txt`.
 
 ### Not modelled
 
@@ -653,16 +652,18 @@ modulator's residue with cancellation on is set by the DAC's 6-bit requantizatio
 0.46 ps in the noise tests' open-loop case, a perfect 6-bit DAC with a one-LSB uniform dither, against
 0.50 ps in the model's run with the fit's DAC), not by the calibration's residual.
 
-On development fits (not committed, not a sign-off run: benches/model/fit.sh pieces run by hand at each
-corner, with tt pieces where a corner's were missing; every noise key measured at tt, the ring's noise tt's
-at every corner: -86.5 dBc/Hz at 1 MHz from 4.09 GHz, corner 176 kHz; pump 9.0e-22 A^2/Hz a leg, corner
-95 kHz; DAC 3.8e-22 at full scale, corner 26 kHz), 16.4, 5% mismatch, calibration on:
+On the bench fits of `make model CORNER=...` (build/model/CORNER/fit.txt, each made from the working tree
+with uncommitted changes to circuits, benches or meas, at commit a99b136 for tt and 8fc8ab4 for ss and ff;
+not a sign-off run), 16.4, 5% mismatch, calibration on. Noise keys as measured there: the ring -86.5 (tt),
+-83.6 (ss), -89.3 (ff) dBc/Hz at 1 MHz, 1/f^3 corners 176, 80 and 332 kHz; the pump 9.0e-22, 8.6e-22,
+9.4e-22 A^2/Hz a leg, corners 95, 119, 67 kHz; the DAC 3.8e-22, 3.7e-22, 3.9e-22 at full scale, corners 26,
+31, 19 kHz:
 
-| corner (fit) | band | bandwidth MHz | margin deg | jitter_ps | off | cancel_gain_db | ring | filter | pump | DAC | modulator on / off | ref_spur_dbc | frac_spur_max_dbc |
+| corner | band | bandwidth MHz | margin deg | jitter_ps | off | cancel_gain_db | ring | filter | pump | DAC | modulator on / off | ref_spur_dbc | frac_spur_max_dbc |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt (dev-tt) | 11 | 4.84 | 59.3 | 2.26 | 4.78 | 6.5 | 1.80 | 0.55 | 1.01 | 0.52 | 0.52 / 4.27 | -68.2 | -40.5 |
-| ss (partial) | 14 | 4.42 | 59.1 | 2.41 | 4.14 | 4.7 | 1.91 | 0.56 | 1.08 | 0.48 | 0.67 / 3.47 | -70.2 | -38.3 |
-| ff (partial) | 4 | 4.65 | 56.2 | 2.23 | 5.10 | 7.2 | 1.82 | 0.52 | 0.92 | 0.53 | 0.53 / 4.65 | -66.0 | -40.4 |
+| tt | 11 | 4.84 | 59.3 | 2.26 | 4.78 | 6.5 | 1.80 | 0.55 | 1.01 | 0.52 | 0.52 / 4.27 | -68.2 | -40.5 |
+| ss | 14 | 4.42 | 59.1 | 3.02 | 4.53 | 3.5 | 2.64 | 0.56 | 1.08 | 0.48 | 0.66 / 3.47 | -70.1 | -38.4 |
+| ff | 4 | 4.65 | 56.2 | 1.84 | 4.95 | 8.6 | 1.33 | 0.52 | 0.92 | 0.53 | 0.48 / 4.65 | -66.1 | -41.3 |
 
 (jitter in ps; each noise run about 2 s of wall time.) The pump is the second source after the ring. The
 modulator's residue with cancellation on is the same with an ideal calibration, so it is not the trim's: a
