@@ -142,6 +142,14 @@ deck_head() {  # deck_head NAME [OPTIONS]: the lines every deck starts with
 # charge window), without which the operating point of kc_dac + kc_bias failed at ff, -40 C for some trim
 # codes (gmin and source stepping failed, as benches/dac saw with code 0); the loop bench carries 10 GOhm
 shunt="rshunt=1e9"
+# (the shunts add a constant 7 nA into the filter source, 0.007 fC in a DAC charge window: 2% of an LSB, the
+# same at every code, so the LSB and the trim ratio do not see it)
+# Their maximum step: 5 ps, and 2 ps below 0 C from the start: at ff, -40 C every DAC and comparator deck
+# stopped at 5 ps with "timestep too small" at a diode-connected bias node and ran at 2 ps (sim() retries
+# any 5 ps deck at 2 ps anyway; this only saves the failed first run)
+temp=$(awk 'BEGIN { IGNORECASE = 1 } /^\.temp/ { v = $2 } END { print v }' "$header")
+tmax_bias=5p
+awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }' && tmax_bias=2p
 control_head() {
   echo ".control"
   echo "set wr_singlescale"
@@ -364,7 +372,7 @@ dac_deck() {  # dac_deck NAME ROWFILE
     for i in 0 1 2 3 4; do echo "Bt$i t$i 0 $(smooth 9.1 "$(bits 3 $i)")"; done
     xinst xdac kc_dac "d0=d0 d1=d1 d2=d2 d3=d3 d4=d4 d5=d5 sgn=sgn en=en t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
     # 5 ps at most: with 10 ps the solver stops (timestep too small) at the bias's diode-connected node
-    echo ".tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-5p}"
+    echo ".tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-$tmax_bias}"
     control_head
     echo "run"
     echo "wrdata $dir/$name.txt i(vlfa) v(en)"
@@ -440,7 +448,7 @@ bench_dac_trim() {
       for i in 0 1 2 3 4; do
         if (( (t >> i) & 1 )); then echo "alter vt$i dc = $vdd"; else echo "alter vt$i dc = 0"; fi
       done
-      echo "tran 1p 1.1n 0 ${KC_DAC_TMAX:-5p}"
+      echo "tran 1p 1.1n 0 ${KC_DAC_TMAX:-$tmax_bias}"
       echo "wrdata $dir/dac_trim_$t.txt i(vlfa)"
     done
     echo ".endc"
@@ -563,7 +571,7 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircas
     xinst xcmp kc_cmp "clk=clk inp=inp inn=inn q=q ib=ibcmp os0=os0 os1=os1 os2=os2 os3=os3 os4=os4 oss=oss vdd=vdd_pfd vss=0"
     echo "Cq q 0 1f"
     # 5 ps at most: with 10 ps the solver stops (timestep too small) at ib's diode-connected node
-    echo ".tran 1p ${tstop}n 0 ${KC_CMP_TMAX:-5p}"
+    echo ".tran 1p ${tstop}n 0 ${KC_CMP_TMAX:-$tmax_bias}"
     control_head
     echo "run"
     echo "let vid = v(sp) - v(sn)"
@@ -591,7 +599,7 @@ bench_cmp() {
   [ "$nq" -ge 4 ] || fail "the comparator's q toggled $nq times in the five +-1 mV decisions (want at least 4)"
   local off; off=$(fig cmp_fine.m thr_0)
   {
-    echo "cmp_offset_mv = $(awk -v t=$off 'BEGIN { printf "%.6g", -t }')"
+    echo "cmp_offset_mv = $(awk -v t=$off 'BEGIN { printf "%.6g", (t == 0 ? 0 : -t) }')"
     echo "cmp_polarity = $(fig cmp_fine.m polarity)"
     echo "cmp_delay_ps = $(fig cmp_delay.m delay_ps)"
     if [ "${#codes[@]}" -eq 3 ]; then
