@@ -6,6 +6,7 @@
 #                         d_cosim smoke deck, logic synthesis, the capital-letter path build, the model's tests
 #   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
+#   make logic-bench      the logic's self-checking bench around the model kcsim (benches/logic; committed fits)
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)
 
@@ -15,7 +16,7 @@ BUILD := $(ROOT)/build
 CORNER ?= tt
 export ROOT BUILD
 
-.PHONY: all build test loop loop-behavioural signoff plots clean spiceinit
+.PHONY: all build test loop loop-behavioural logic-bench signoff plots clean spiceinit
 
 all: build
 
@@ -37,6 +38,9 @@ loop-behavioural: build spiceinit
 
 test:
 	bash scripts/run-tests.sh
+
+logic-bench: build
+	bash benches/logic/run.sh
 
 signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

@@ -1,0 +1,78 @@
+#!/usr/bin/env bash
+# benches/logic/run.sh: the logic's self-checking bench, its loops closed around the model kcsim (the same
+# Verilated kc_logic as the transistor loop, logic/*.sv; model/README.md). A command bench with no_corners:
+# the logic has no process corner, but its band search and lock run against the fitted ring of each corner,
+# so the cases name the corner of the committed fit they run on (tests/cases/model/fit_CORNER.txt, or
+# $KC_LOGIC_FITS/fit_CORNER.txt).
+#
+# Cases: benches/logic/cases.txt, one a line: NAME CORNER kcsim-flags... | CHECK; CHECK; ...
+# with CHECK = "figure op number" (op: == != <= >= < >) on kcsim's "name = number" figures. A case fails
+# when kcsim exits non-zero, prints no figure, or any of its checks fails; every failed check counts.
+# Prints one line a case (NAME: PASS, or FAIL and each failed check), then the figures
+#   failures = N        failed checks over all cases (a case that did not run counts once)
+#   cases = N           cases run
+#   calfail_flag = 0|1  cal_fail of the case named calfail (the DAC's range cannot reach the pump's gain)
+# Exit status non-zero when a case could not run (a missing fit or kcsim, a kcsim error); a failed check
+# is a figure (failures > 0), not an exit status. KC_LOGIC_ONLY=NAME runs that case alone (make calfail).
+# Each case's figures and stderr stay in the run folder ($SIGNOFF_DIR, or build/logic-bench by hand).
+set -euo pipefail
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+kcsim=$root/build/kcsim
+fits=${KC_LOGIC_FITS:-$root/tests/cases/model}
+cases=${KC_LOGIC_CASES:-$root/benches/logic/cases.txt}
+dir=${SIGNOFF_DIR:-$root/build/logic-bench}
+fail() { echo "logic bench: $*" >&2; exit 1; }
+[ -x "$kcsim" ] || fail "no $kcsim: run 'make build' first"
+[ -f "$cases" ] || fail "no case list $cases"
+mkdir -p "$dir"
+
+failures=0 ncase=0 calfail_flag=0 broken=0
+lineno=0
+while IFS= read -r line || [ -n "$line" ]; do
+  lineno=$((lineno + 1))
+  case $line in ''|'#'*) continue ;; esac
+  [[ $line == *'|'* ]] || fail "$cases line $lineno: no '|' before the checks"
+  head=${line%%|*} checks=${line#*|}
+  read -r name corner flags <<< "$head"
+  [ -n "${corner:-}" ] || fail "$cases line $lineno: needs NAME CORNER flags | checks"
+  [ -z "${KC_LOGIC_ONLY:-}" ] || [ "$name" = "$KC_LOGIC_ONLY" ] || continue
+  fit=$fits/fit_$corner.txt
+  ncase=$((ncase + 1))
+  if [ ! -f "$fit" ]; then
+    echo "$name: FAIL (no fit $fit)"; failures=$((failures + 1)); broken=1; continue
+  fi
+  out=$dir/$name.txt
+  # shellcheck disable=SC2086
+  rc=0; "$kcsim" --fit "$fit" $flags > "$out" 2> "$dir/$name.err" || rc=$?
+  if [ $rc -ne 0 ]; then
+    echo "$name: FAIL (kcsim exit status $rc: $(tail -n 1 "$dir/$name.err"))"; failures=$((failures + 1)); broken=1; continue
+  fi
+  res=$(awk -v checks="$checks" '
+    $2 == "=" { fig[$1] = $3; n++ }
+    END {
+      if (n == 0) { print "F 1 no figures"; exit }
+      k = split(checks, c, ";"); bad = 0; msg = ""
+      for (i = 1; i <= k; i++) {
+        m = split(c[i], w, " "); if (m == 0) continue
+        if (m != 3) { bad++; msg = msg " [malformed check \"" c[i] "\"]"; continue }
+        if (!(w[1] in fig)) { bad++; msg = msg " [" w[1] " not printed]"; continue }
+        x = fig[w[1]] + 0; y = w[3] + 0; ok = 0
+        if (w[2] == "==") ok = (x == y); else if (w[2] == "!=") ok = (x != y)
+        else if (w[2] == "<=") ok = (x <= y); else if (w[2] == ">=") ok = (x >= y)
+        else if (w[2] == "<") ok = (x < y); else if (w[2] == ">") ok = (x > y)
+        else { bad++; msg = msg " [bad operator " w[2] "]"; continue }
+        if (!ok) { bad++; msg = msg " [" w[1] " = " fig[w[1]] ", want " w[2] " " w[3] "]" }
+      }
+      print (bad ? "F " bad msg : "P 0")
+    }' "$out")
+  set -- $res
+  if [ "$1" = P ]; then echo "$name: PASS"; else echo "$name: FAIL${res#F $2}"; failures=$((failures + $2)); fi
+  if [ "$name" = calfail ]; then
+    calfail_flag=$(sed -n 's/^cal_fail = //p' "$out"); calfail_flag=${calfail_flag:-0}
+  fi
+done < "$cases"
+[ "$ncase" -gt 0 ] || fail "no case ran (${KC_LOGIC_ONLY:+no case named $KC_LOGIC_ONLY in }$cases)"
+echo "failures = $failures"
+echo "cases = $ncase"
+echo "calfail_flag = $calfail_flag"
+[ "$broken" -eq 0 ]

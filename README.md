@@ -117,9 +117,10 @@ pairing each reference edge with the nearest divider edge, phase error pe = t(di
 `locked = 1` when all three hold. `spe_mean_ps` is |mean pe| over the same window, in fractional mode.
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp` (block benches at
-CORNER=tt|ss|ff), `make model CORNER=...` (the model's block benches and fit at that corner, then kcsim's default case on it), each suite
-of `make test` by its own name, `make loop-behavioural` (the loop with behavioural blocks: a development
-aid, marked so, never signed off), `make signoff`, `make plots`, `make clean`.
+CORNER=tt|ss|ff), `make model CORNER=...` (the model's block benches and fit at that corner, then kcsim's
+default case on it), each suite of `make test` by its own name, `make logic-bench` (the logic's
+self-checking bench around the model, benches/logic), `make loop-behavioural` (the loop with behavioural
+blocks: a development aid, marked so, never signed off), `make signoff`, `make plots`, `make clean`.
 
 ## Sign-off
 
