@@ -3,7 +3,8 @@
 #   make build            the measurement tool, the Verilated logic and the model kcsim (everything CI builds
 #                         from source)
 #   make test             the project's own tests (scripts/run-tests.sh): measurement code, logic bench,
-#                         d_cosim smoke deck, logic synthesis, the capital-letter path build, the model's tests
+#                         d_cosim smoke deck, logic lint and synthesis, the capital-letter path build, the
+#                         model's tests
 #   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
 #   make logic-bench      the logic's self-checking bench around the model kcsim (benches/logic; committed fits)

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # scripts/run-tests.sh: the project's tests (make test). Runs each suite, prints its output, and closes with one
 # line "N passed, M failed" over all of them: a suite's own closing line counts its cases; a suite of kind
-# "one" (the d_cosim smoke deck, the synthesis check, the capital-letter path build) counts as one case, passed
+# "one" (the d_cosim smoke deck, the lint and synthesis checks, the capital-letter path build) counts as one case, passed
 # when its target exits 0. A suite that fails to build or run, or prints no closing line, counts as failed;
 # so does a listed suite whose make target does not exist (never a skip).
 set -uo pipefail
@@ -29,6 +29,7 @@ suite() {  # suite NAME MAKE-TARGET KIND(count|one)
 suite "measurement code" meas-test count
 suite "logic bench" logic-test count
 suite "d_cosim smoke deck" cosim-smoke one
+suite "logic lint (verilator -Wall)" logic-lint one
 suite "logic synthesis (yosys read_slang)" logic-synth one
 suite "logic build from a path with capital letters" logic-path-test one
 suite "model kcsim" model-test count

@@ -95,11 +95,12 @@ The tests:
 
 It runs each suite (scripts/run-tests.sh) and closes with one line `N passed, M failed` over all of them:
 the measurement tool's tests (`make meas-test`, tests/meas), the logic bench (`make logic-test`,
-tests/logic), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's synthesis check
-(`make logic-synth`, Yosys), a build of the d_cosim library from a folder whose path has capital letters
-(`make logic-path-test`), and the model's tests (`make model-test` and `make model-noise-test`,
-tests/model). The smoke deck, the synthesis check and the path build count as one case each, passed when
-they exit 0; a suite that fails to build or prints no closing line counts as a failure.
+tests/logic), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's lint
+(`make logic-lint`, Verilator -Wall) and synthesis check (`make logic-synth`, Yosys), a build of the d_cosim
+library from a folder whose path has capital letters (`make logic-path-test`), and the model's tests (`make
+model-test` and `make model-noise-test`, tests/model). The smoke deck, the lint, the synthesis check and the
+path build count as one case each, passed when they exit 0; a suite that fails to build or prints no closing
+line counts as a failure.
 
 `make loop` prints `name = number` lines: `locked`, `spe_mean_ps`, `phase_mean_ps`, `phase_final_ps`,
 the power of each budget line (`power_mw`, `ring_mw`, `divider_mw`, `buffer_mw`, `pump_dac_bias_mw`,
