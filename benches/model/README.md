@@ -54,5 +54,43 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   at 8 to 20 ps ngspice stops at the bias's diode-connected node, with or without corners.
 - A trim step of the DAC settles in about 1.5 ns (the trim mirror's wide, 200 nm gates): rows of 2 and 3
   ns gave trim steps of 0.2 to 1.8%, rows of 5 ns 0.89 to 1.01% (tt). Each trim row is 5 ns.
-- CPU: see the report of the last runs in the issue's notes; the DAC (about 180 s), the ring's table (about
-  150 s) and the ring's noise bench dominate.
+- Shunts: the DAC and comparator decks carry rshunt = 1 GOhm (without it the DAC's operating point failed
+  at ff for some trim codes). It adds a constant 7 nA into the filter source: 0.007 fC in every DAC window
+  (2% of an LSB, the same at every code; the LSB and the trim ratio do not see it; it is in dac_code_*).
+- Below 0 C (ff, -40 C) the DAC and comparator decks run at a 2 ps maximum step: at 5 ps every one of them
+  stopped with "timestep too small" at a diode-connected bias node. Any 5 ps deck that stops so is run once
+  more at 2 ps (NAME.log1 keeps the first log).
+
+## Runs (make model CORNER=x, 2026-12-19; circuits of commit 9268fe2 with the circuits helper's uncommitted
+## kc_cmp trim resistors of that morning, 945k for Rta0: see each fit's "# made by" line)
+
+CPU seconds (user), fit and the kcsim default case, two ngspice runs at a time:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| whole `make model` | 497 | 460 | 701 |
+| of it: DAC (code table, voltages, trim) | 147 | 116 | 274 |
+| comparator, PFD, divider, noise, pump | 95 | 90 | 168 |
+| ring table (benches/osc/table.sh) and ring noise (ring_noise.sh) | about 255 | about 255 | about 260 |
+| the model's rows (benches/model/run.sh after the fit: kcsim --noise and the two other words) | 6 | 5 | 6 |
+
+Only ss stays under 8 minutes; tt needs 8.4 and ff 11.8 (the 2 ps step).
+
+The model's rows on these fits (benches/model/run.sh, KC_FIT_DONE=1 after make model):
+
+| row | tt | ss | ff |
+|---|---|---|---|
+| jitter_ps | 2.255 | 3.019 | 1.841 |
+| cancel_gain_db | 6.52 | 3.52 | 8.59 |
+| lock_time_us | 5.985 | 8.261 | 5.985 |
+| cal_error_pct | 0.525 | 0.547 | 0.542 |
+| ref_spur_dbc | -68.15 | -70.13 | -66.13 |
+| frac_spur_dbc | -81.58 | -78.78 | -78.39 |
+| bandwidth (MHz) / phase margin (deg) at 12.8 | 5.08 / 59.2 | 5.83 / 55.8 | 4.70 / 56.2 |
+| at 16.4 | 4.84 / 59.3 | 4.42 / 59.1 | 4.65 / 56.2 |
+| at 19.2 | 5.29 / 59.0 | 4.25 / 59.4 | 4.59 / 56.0 |
+
+What the fits show that the model then carries (measured, not repaired here): the DAC's LSB moves with the
+filter voltage (sourced 0.400 to 0.342 fC from 0.20 to 0.50 V at tt, sunk 0.341 to 0.412 fC); at ff the
+DAC sinks 0.094 fC even at code 0 (about 0.09 fC more than at tt at every sunk code); at ss the pump's up
+current falls to 89.7 uA at 0.50 V (its compliance, known); the PFD's reset overlap is 90 / 137 / 62 ps.
