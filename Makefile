@@ -8,6 +8,7 @@
 #   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
 #   make logic-bench      the logic's self-checking bench around the model kcsim (benches/logic; committed fits)
+#   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)
 
@@ -17,7 +18,7 @@ BUILD := $(ROOT)/build
 CORNER ?= tt
 export ROOT BUILD
 
-.PHONY: all build test loop loop-behavioural logic-bench signoff plots clean spiceinit
+.PHONY: all build test loop loop-behavioural logic-bench calfail signoff plots clean spiceinit
 
 all: build
 
@@ -42,6 +43,12 @@ test:
 
 logic-bench: build
 	bash benches/logic/run.sh
+
+# make calfail: the logic bench's failing case alone (a DAC whose range cannot reach the pump's gain: 40% DAC
+# gain mismatch against a trim of -15..+14%); prints the case's checks and calfail_flag, which must be 1.
+calfail: build
+	KC_LOGIC_ONLY=calfail bash benches/logic/run.sh
+	@grep -E '^(cal_fail|trim|cal_fail_us|cal_error_pct) = ' build/logic-bench/calfail.txt
 
 signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
