@@ -57,12 +57,15 @@
 *  Nmpa, Nmpb: pmos_slvt l = 96n, 192 fins: 15 mV * sqrt(20/(192*96)) = 0.49 mV each, 0.70 mV for the pair,
 *   the largest term of the offset. 0.1 uA a fin is deep weak inversion: the most gm per current and the
 *   lowest |Vgs| (the tail must fit between vdd and the common mode plus |Vgs| at 0.5 V inputs). Their gate
-*   capacitance is about a tenth of the taps' 1 pF.
+*   capacitance (11 fF at inp, ac at tt) is about 1% of the taps' 1 pF.
 *  Rla, Rlb 7.5 kOhm: 20 uA each, so the outputs sit at 0.15 V (times rspread).
-*  Trim legs Rt?0..Rt?4 = 1.26, 0.63, 0.315, 0.1575, 0.07875 MOhm: the LSB leg adds 7.5k/1.26M = 0.6% to
-*   the load conductance, 0.6% of n*VT or about 0.17-0.19 mV at tt (0.14 at ff, 0.25 at ss, measured);
-*   31 LSB is the range. Leg switches nmos_rvt l = 20n, 1, 2, 4, 8, 16 fins (both of a stack): each stack's
-*   on-resistance is the same 2-3% of its leg's resistor, so the weights stay binary.
+*  Trim legs Rt?0..Rt?4 = 945, 472.5, 236.25, 118.125, 59.0625 kOhm: the LSB leg adds 7.5k/945k = 0.8% to
+*   the load conductance, 0.8% of n*VT or about 0.24 mV at tt (0.19 at ff, 0.33 at ss, measured); 31 LSB
+*   is the range. The step is larger than the 0.1-0.2 mV first aimed at because it scales with
+*   temperature: at ff (-40 C) with the inputs at 0.50 V the range must still cover 3 sigma (5.04 mV);
+*   the step at ss (0.33 mV) leaves at most 0.16 mV after trimming. Leg switches nmos_rvt l = 20n, 1, 2,
+*   4, 8, 16 fins (both of a stack): each stack's on-resistance is the same few percent of its leg's
+*   resistor, so the weights stay binary.
 *  Nmt: pmos_rvt 24 fins; Nmi1/Nmi2 pmos_lvt 64 fins l = 60n: 1.08 mV each, 1.53 mV for the pair, divided
 *   by the preamp's gain of about 4; lvt inputs because the gates sit at 0.15 V. Nmc pmos_lvt 16 fins,
 *   Nmn nmos_lvt 16 fins, l = 40n (1.9 mV each): their mismatch reaches the input through the latch's input
@@ -75,19 +78,22 @@
 *
 * Measured (benches/cmp/run.sh CORNER, inputs at 0.35 V, tt / ss / ff; figures in build/cmp/CORNER):
 *   offset at trim 0, no mismatch: -0.004 / 0.004 / -0.004 mV (the binary search's resolution, 4 uV);
-*   polarity +1; trim step (the switching point's move per code, code 31 of either sign) 0.186 / 0.251 /
-*   0.144 mV, range +-5.76 / 7.77 / 4.47 mV; monotonic over all 63 codes, largest step error 0.17 / 0.24 /
-*   0.17 LSB (operating points); preamp gain 4.08 / 3.60 / 4.24; clk-to-q 63 / 88 / 46 ps at 1 mV (56 /
-*   78 / 41 ps at 10 mV); input-referred noise 0.39 / 0.48 / 0.36 mV rms (an estimate: the preamp's .noise
+*   polarity +1; trim step (the switching point's move per code, code 31 of either sign) 0.241 / 0.325 /
+*   0.187 mV, range +-7.47 / 10.06 / 5.79 mV; monotonic over all 63 codes, largest step error 0.23 / 0.28 /
+*   0.23 LSB (operating points); preamp gain 4.08 / 3.60 / 4.24; clk-to-q 63 / 88 / 46 ps at 1 mV (55 /
+*   78 / 41 ps at 10 mV); input-referred noise 0.39 / 0.47 / 0.35 mV rms (an estimate: the preamp's .noise
 *   over its gain); power 35.7 / 34.0 / 38.1 uW; on the real taps (20 kOhm, 1 pF) at vd = 0 the
 *   comparator leaves at most 0.04 uV of difference at its decisions and kicks their common mode by
 *   1.2-1.5 mV; a decision primed by a +-10 mV one moves the switching point by less than 4 uV.
-*   Inputs at 0.20 / 0.50 V: gain 3.17 / 2.74 at ss, 4.37 / 3.19 at ff; trim step 0.258 / 0.234 mV at ss,
-*   0.145 / 0.137 mV at ff; every trial decided right.
-*   Mismatch (benches/cmp/mismatch.sh, the convention's delvtrand on all 49 devices, seeds 1..30, trim 0,
-*   0.35 V; the 3-sigma figure is |mean| + 3 sigma of the 30 draws): tt mean 0.16 mV, sigma 1.11 mV, 3 sigma
-*   3.49 mV; ss 0.15 / 1.30 / 4.04 mV; ff 0.16 / 1.11 / 3.49 mV: inside the trim's range at each corner
-*   (5.76 / 7.77 / 4.47 mV). The first cut's 8.5 mV sigma (design review) is now 1.1-1.3 mV.
+*   Inputs at 0.20 / 0.50 V: gain 3.17 / 2.74 at ss, 4.37 / 3.19 at ff; trim step 0.339 / 0.303 mV at ss,
+*   0.188 / 0.177 mV at ff; every trial decided right.
+*   Mismatch (benches/cmp/mismatch.sh, the convention's delvtrand on all 49 devices, seeds 1..30, trim 0;
+*   the 3-sigma figure is |mean| + 3 sigma of the 30 draws), at 0.35 V: tt mean 0.16 mV, sigma 1.11 mV,
+*   3 sigma 3.49 mV; ss 0.15 / 1.30 / 4.04 mV; ff 0.16 / 1.11 / 3.49 mV; at the window's ends, where the
+*   gain is lowest: ss at 0.20 V 0.13 / 1.46 / 4.49 mV, ff at 0.50 V 0.13 / 1.64 / 5.04 mV. All inside the
+*   trim's range at that corner and common mode (5.50 mV at ff, 0.50 V, the tightest). The first cut's
+*   8.5 mV sigma (design review) is now 1.1-1.6 mV. The trim legs were sized for that last case: with
+*   legs a third larger (step 0.14 mV at ff) the range at ff, 0.50 V was 4.24 mV, short of its 5.04 mV.
 *   Near the switching point (within about 0.03 mV) a mismatched comparator can alternate its decisions
 *   from one period to the next (seen at tt on draw 2 of an earlier cut): a limit cycle far below its noise.
 * Transistor count: 49. Every local net carries the wire load cw.
@@ -109,43 +115,43 @@ Cob   ob vss {6f*cspread}
 * magnitude bit, then the side's sign: oss on the oa legs, ossb on the ob legs); Rm.. keep the mid-nodes defined
 Nsi1  ossb oss vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nsi2  ossb oss vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Rta0  oa ta0 {1.26meg*rspread}
+Rta0  oa ta0 {945k*rspread}
 Nta0m ta0 os0 ma0 vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nta0s ma0 oss vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Rma0  ma0 vss {1g*rspread}
-Rta1  oa ta1 {630k*rspread}
+Rta1  oa ta1 {472.5k*rspread}
 Nta1m ta1 os1 ma1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nta1s ma1 oss vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Rma1  ma1 vss {1g*rspread}
-Rta2  oa ta2 {315k*rspread}
+Rta2  oa ta2 {236.25k*rspread}
 Nta2m ta2 os2 ma2 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nta2s ma2 oss vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Rma2  ma2 vss {1g*rspread}
-Rta3  oa ta3 {157.5k*rspread}
+Rta3  oa ta3 {118.125k*rspread}
 Nta3m ta3 os3 ma3 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nta3s ma3 oss vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Rma3  ma3 vss {1g*rspread}
-Rta4  oa ta4 {78.75k*rspread}
+Rta4  oa ta4 {59.0625k*rspread}
 Nta4m ta4 os4 ma4 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nta4s ma4 oss vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Rma4  ma4 vss {1g*rspread}
-Rtb0  ob tb0 {1.26meg*rspread}
+Rtb0  ob tb0 {945k*rspread}
 Ntb0m tb0 os0 mb0 vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Ntb0s mb0 ossb vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Rmb0  mb0 vss {1g*rspread}
-Rtb1  ob tb1 {630k*rspread}
+Rtb1  ob tb1 {472.5k*rspread}
 Ntb1m tb1 os1 mb1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ntb1s mb1 ossb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Rmb1  mb1 vss {1g*rspread}
-Rtb2  ob tb2 {315k*rspread}
+Rtb2  ob tb2 {236.25k*rspread}
 Ntb2m tb2 os2 mb2 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ntb2s mb2 ossb vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Rmb2  mb2 vss {1g*rspread}
-Rtb3  ob tb3 {157.5k*rspread}
+Rtb3  ob tb3 {118.125k*rspread}
 Ntb3m tb3 os3 mb3 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Ntb3s mb3 ossb vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Rmb3  mb3 vss {1g*rspread}
-Rtb4  ob tb4 {78.75k*rspread}
+Rtb4  ob tb4 {59.0625k*rspread}
 Ntb4m tb4 os4 mb4 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ntb4s mb4 ossb vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Rmb4  mb4 vss {1g*rspread}

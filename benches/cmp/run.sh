@@ -47,9 +47,10 @@
 # The binary search (sar.sp, run after the polarity is known): the inputs are vcm +- vs/2, vs a bench
 # capacitor charged by a bench current source once a period, 1.0-1.5 ns after the deciding edge (q then
 # settled): with polarity +1 down by the step if q = 1, up if q = 0 (the other way round with -1); the step
-# halves each period from 8 mV, so after 12 decisions vs is the switching point within 4 uV
-# (range +-16 mV). Each trim setting is one segment of 12 periods; the trim changes 1.5 ns before a segment's
-# first decision and the search restarts from where it stands with the 8 mV step.
+# halves each period from 16 mV, so after 13 decisions vs is the switching point within 4 uV (reach +-32 mV
+# from the segment's start). Each trim setting is one segment of 13 periods; the trim changes 1.5 ns before a
+# segment's first decision and the search restarts from where it stands with the 16 mV step. A segment that
+# ends within 5% of its reach is an error (the switching point may lie beyond it).
 set -euo pipefail
 
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd); root=$(cd "$here/../.." && pwd)
@@ -85,7 +86,7 @@ grep -Eqi '^\.subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss *$'
 cms=${KC_CMP_CM:-0.35}
 segments=${KC_CMP_SEGMENTS:-all}
 case $segments in all|offset) ;; *) fail "KC_CMP_SEGMENTS must be all or offset, not '$segments'" ;; esac
-nsar=12; s0=8e-3
+nsar=13; s0=16e-3
 
 common() {   # $1 = vcm
   cat <<E
@@ -231,6 +232,14 @@ E
     echo ".end"
   } > sar_$tag.sp
   run_deck sar_$tag
+  start=0
+  while read -r s c; do
+    v=$(sed -n "s/^vsw_${s}_$c *= *\([-0-9.eE+]*\).*/\1/p" sar_$tag.log)
+    [ -n "$v" ] || fail "no switching point for oss $s code $c in sar_$tag.log"
+    awk -v v=$v -v a=$start -v s0=$s0 'BEGIN { d = v - a; if (d < 0) d = -d; exit !(d > 1.9 * s0) }' \
+      && fail "the search for oss $s code $c ended at $v V, at the edge of its reach from $start V (sar_$tag.log)"
+    start=$v
+  done <<< "$segs"
   vsw0=$(sed -n 's/^vsw_1_0 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
   [ -n "$vsw0" ] || fail "no switching point at trim 0 in sar_$tag.log"
   echo "vsw0_mv$sfx = $(awk -v v=$vsw0 'BEGIN { printf "%.5f", v*1e3 }')" >> figures.txt
