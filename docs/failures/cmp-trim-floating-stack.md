@@ -14,7 +14,7 @@ junctions, hung on that output only: unequal capacitance on the two preamp outpu
 kickback settled differently on each side.
 
 Fix: every leg on both outputs is the same two-switch stack (magnitude, then sign), and a 1 GOhm resistor
-to vss holds each stack's middle node (0.3% of the smallest leg's conductance, in series with it, when
+to vss holds each stack's middle node (0.1% of the smallest leg's conductance, in series with it, when
 that leg is on and its side is not; the kit has no device for it). Both outputs see identical networks
 whatever the code. Nominal offset afterwards 0.043 mV (then, with the buffered output latch, 0.004 mV,
 the search's resolution); the operating point converges at every corner.
