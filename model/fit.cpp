@@ -44,6 +44,7 @@ const std::vector<double>& Fit::array(const std::string& key) const {
 Fit parse_fit(std::istream& in, const std::string& name) {
     Fit f;
     f.path = name;
+    bool step_subset = false;
     std::string line;
     int lineno = 0;
     while (std::getline(in, line)) {
@@ -54,6 +55,9 @@ Fit parse_fit(std::istream& in, const std::string& name) {
             std::istringstream cs(s.substr(1));
             std::string w, c;
             if ((cs >> w >> c) && w == "corner") f.corner = c;
+            // "# subset step": the fit bench's step subset (benches/model/fit.sh DIR CORNER step), measured
+            // for step mode only: its comparator and trim-table keys may be absent (below)
+            if (w == "subset" && c == "step") step_subset = true;
             continue;
         }
         size_t hash = s.find('#');
@@ -125,7 +129,15 @@ Fit parse_fit(std::istream& in, const std::string& name) {
     f.dac_lsb_snk_fc = ar("dac_lsb_snk_fc", f.dac_vc_v.size());
     f.dac_code_src_fc = ar("dac_code_src_fc", 64);
     f.dac_code_snk_fc = ar("dac_code_snk_fc", 64);
-    f.dac_trim_ratio = ar("dac_trim_ratio", 32);
+    // A step subset without the trim table: trim 16 only (its ratio is 1 by definition), NaN elsewhere;
+    // kcsim refuses such a fit for anything but --step --trim 16 (the key fit_subset_step below)
+    const double nan = std::nan("");
+    if (step_subset && !f.has("dac_trim_ratio")) {
+        f.dac_trim_ratio.assign(32, nan);
+        f.dac_trim_ratio[16] = 1.0;
+    } else {
+        f.dac_trim_ratio = ar("dac_trim_ratio", 32);
+    }
     if (f.has("dac_pulse_ps")) {
         f.dac_pulse_ps = positive("dac_pulse_ps", sc("dac_pulse_ps"));
         f.dac_pulse_given = true;
@@ -133,16 +145,20 @@ Fit parse_fit(std::istream& in, const std::string& name) {
         f.dac_pulse_ps = 2.0 / 4.1e9 * 1e12;  // 2 VCO periods at 4.1 GHz, the DAC bench's pulse
     }
 
-    f.cmp_offset_mv = sc("cmp_offset_mv");
-    f.cmp_polarity = sc("cmp_polarity");
+    // A step subset may leave the comparator out (no calibration in step mode): an absent key is then NaN
+    // (the offset trim's step) or 0 / +1, so its q stays 0
+    auto opt = [&](const char* k, double absent) { return (step_subset && !f.has(k)) ? absent : sc(k); };
+    f.cmp_offset_mv = opt("cmp_offset_mv", 0);
+    f.cmp_polarity = opt("cmp_polarity", 1);
     if (f.cmp_polarity != 1 && f.cmp_polarity != -1)
         throw FitError("fit " + name + ": key 'cmp_polarity' must be +1 or -1");
-    f.cmp_os_lsb_mv = sc("cmp_os_lsb_mv");  // signed: a trim that acts the wrong way is a measured fact
+    f.cmp_os_lsb_mv = opt("cmp_os_lsb_mv", nan);  // signed: a trim that acts the wrong way is a measured fact
     if (f.cmp_os_lsb_mv == 0) throw FitError("fit " + name + ": key 'cmp_os_lsb_mv' must not be 0");
-    f.cmp_delay_ps = sc("cmp_delay_ps");
-    f.cmp_noise_mv = sc("cmp_noise_mv");
+    f.cmp_delay_ps = opt("cmp_delay_ps", 0);
+    f.cmp_noise_mv = opt("cmp_noise_mv", 0);
     if (f.cmp_delay_ps < 0 || f.cmp_noise_mv < 0)
         throw FitError("fit " + name + ": cmp_delay_ps and cmp_noise_mv must not be negative");
+    if (step_subset) f.values["fit_subset_step"] = {1.0};
 
     f.lf_rz_ohm = positive("lf_rz_ohm", sc("lf_rz_ohm"));
     f.lf_c1_pf = positive("lf_c1_pf", sc("lf_c1_pf"));

@@ -121,6 +121,9 @@ int main(int argc, char** argv) {
     } catch (const kc::FitError& e) {
         die(e.what());
     }
+    // a step-subset fit ("# subset step": no comparator, trim table or noise keys) serves --step --trim 16 only
+    if (fit.has("fit_subset_step") && (!cfg.step || cfg.trim != 16 || noise))
+        die("fit " + fit_path + " is the step subset (no comparator, trim table or noise keys): it serves --step --trim 16 only");
     kc::Result r = kc::run_case(fit, cfg);
     if (!r.ok) die(r.error);
     if (!series.empty() && !kc::write_series(r.s, cfg.step, series)) die("cannot write " + series);
