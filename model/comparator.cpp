@@ -9,7 +9,7 @@ Comparator::Comparator(const Fit& fit, uint64_t seed)
 
 bool Comparator::decide(double vd, int os, bool oss) {
     double n = noise_ > 0 ? noise_ * gauss_(rng_) : 0.0;
-    return pol_ * (vd + off_ + trim_v(os, oss) + n) > 0;  // q
+    return pol_ * vd + off_ + trim_v(os, oss) + n > 0;  // q
 }
 
 }  // namespace kc
