@@ -83,6 +83,10 @@ deck_setup() {
     done
   fi
 
+  # kc_analog (the level above the leaves, included by the loop deck itself) copied into the run folder at the
+  # start, as the leaves are, so that an edit during the run cannot reach the deck
+  cp "$circuits/kc_analog.sp" "$dir/kc_analog.sp"
+
   # ---- corner presets: the band whose 0.35 V point is nearest 4.1 GHz (oscillator bench), two control voltages about it
   case $corner in
     tt) band=11 va=0.33 vb=0.37 ;;   # 4.100 GHz at 0.35 V (make osc CORNER=tt)
@@ -230,7 +234,6 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
             # the run's last state for the next run
   local name=$1 vc=$2 kick kicks=$ring_kicks ok=0
   [ -z "$pre_ic" ] || kicks=state
-  [ "$name" != twin ] || { kicks=state; pre_ic=$(state_ic pre_snap.txt ""); }
   for kick in $kicks; do
     {
       echo "* loop bench preset run $name at vc = $vc, corner $corner"
@@ -284,8 +287,8 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
   pre_ic=$(state_ic "pre_$name.txt" "")
   [ -n "$pre_ic" ] || fail "the preset run $name gave no node voltages"
 }
-edge_after() {  # edge_after WAVE TIME N: the time of the Nth rising edge of divo after TIME
-  "$kcmeas" edge --wave "$1" --sig divo --vth "$vth" --after "$2" --nth "$3" | sed -n 's/^edge_s = //p'
+edge_after() {  # edge_after WAVE TIME N [COLUMN]: the time of the Nth rising edge of divo (or COLUMN) after TIME
+  "$kcmeas" edge --wave "$1" --sig "${4:-divo}" --vth "$vth" --after "$2" --nth "$3" | sed -n 's/^edge_s = //p'
 }
 figure() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
 
@@ -328,14 +331,16 @@ deck_preset() {
   # The loop starts from a snapshot of ring, buffer and divider taken mid-period: the r3 run (12 ns at V0, from
   # the last search run's state) gives Rs, its first divider edge after 5 ns; the snap run repeats it from the
   # same state and stops 1.5 ns after Rs (divo low), so that no divider edge comes before R0 in the loop (one
-  # would meet no reference edge). The twin run then starts from the snapshot exactly as the loop will (the same
-  # logic block, its register writes and the logic's outputs settling in the first 0.1 ns, the ring at V0, pll_en
-  # low), open loop: its first four divider edges are R0..R3 as the loop, at rest, meets them. The reference
-  # meets R0..R2 there and comes pe0 before R3.
-  local ic_r3=$pre_ic rs
+  # would meet no reference edge). Rs + k nint VCO periods (k = 1..4), less tsnap, are a first guess of R0..R3. The
+  # loop's open-loop twin (deck_loop twin, below) then gives R0..R3 themselves.
+  local ic_r3=$pre_ic rs r1 r2 r3e r4
   prerun r3 "$v0" 12n; fc=$(figure freq_ghz pre_r3.fig)
   rs=$(edge_after pre_r3.txt 5e-9 1)
   [ -n "$rs" ] || fail "no divider edge after 5 ns in the r3 preset run"
+  r1=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 1 * n / (f * 1e9) }')
+  r2=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 2 * n / (f * 1e9) }')
+  r3e=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 3 * n / (f * 1e9) }')
+  r4=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 4 * n / (f * 1e9) }')
   tsnap=$(awk -v t=$rs 'BEGIN { printf "%.6e", t + 1.5e-9 }')
   pre_ic=$ic_r3                                        # the snapshot run repeats the r3 run up to tsnap
   prerun snap "$v0" "$tsnap" snap
@@ -343,13 +348,16 @@ deck_preset() {
   # them, at the snapshot's last time point
   snap_ic=$(state_ic pre_snap.txt xa.)
   [ -n "$snap_ic" ] || fail "the snapshot run gave no node voltages"
-  prerun twin "$v0" 16n "" 0
-  t0=$(edge_after pre_twin.txt 0 1); t1=$(edge_after pre_twin.txt 0 2); t2=$(edge_after pre_twin.txt 0 3); t3=$(edge_after pre_twin.txt 0 4)
+  t0=$(awk -v a=$r1 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }'); t1=$(awk -v a=$r2 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')
+  t2=$(awk -v a=$r3e -v s=$tsnap 'BEGIN { printf "%.6e", a - s }'); t3=$(awk -v a=$r4 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')
+  local guess="$t0 $t1 $t2 $t3"
+  rm -f pre_[a-h].txt pre_r3.txt                       # every vector of every point: large, and used up
+  deck_loop 0 twin
+  t0=$(edge_after twin.txt 0 1 'v(divo)'); t1=$(edge_after twin.txt 0 2 'v(divo)'); t2=$(edge_after twin.txt 0 3 'v(divo)'); t3=$(edge_after twin.txt 0 4 'v(divo)')
   [ -n "$t0" ] && [ -n "$t1" ] && [ -n "$t2" ] && [ -n "$t3" ] || fail "fewer than four divider edges in the twin run"
   awk -v a=$t0 -v b=$t1 -v d=$t3 -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01 && (d - b) / (2 * t) > 0.99 && (d - b) / (2 * t) < 1.01) }' \
     || fail "the twin run's divider intervals are not nint VCO periods (R0..R3 at $t0 $t1 $t2 $t3 s)"
-  rm -f pre_[a-h].txt pre_r3.txt pre_twin.txt          # every vector of every point: large, and used up
-  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the r3 run; the twin's divider edges R0..R3 at $t0 $t1 $t2 $t3 s" > preset.txt
+  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the r3 run; divider edges R0..R3 at $t0 $t1 $t2 $t3 s (the loop's open-loop twin; the r3 run's guess $guess)" > preset.txt
 }
 
 # ---- step 2: the loop
@@ -358,19 +366,33 @@ deck_preset() {
 # filter before the loop starts), then one pe0 = 20 ps before R3 and from there on every 4 ns. Each edge is the
 # same smooth edge, about 45 ps from 10 to 90% (tanh; no corners: docs/failures/loop-pulse-corner-timestep.md):
 # the first three are pulses 2 ns high, the periodic part takes over at its low plateau 1 ns before R3's edge.
-deck_loop() {  # deck_loop CYCLES
-  local cycles=$1 n s
+# deck_loop CYCLES [twin]: twin is the loop's open-loop twin: the same deck (snapshot, logic, reference, every
+# block and load), but the ring's two control inputs held at V0 by sources instead of the filter halves (a copy of
+# kc_analog whose xring takes them from two extra ports, kc_analog_twin), up to 1.5 ns after the guessed R3: its
+# divider edges are where the loop at rest meets them (the divider's edges carry its loads: the PFD, the DAC's
+# en, the wires; an open-loop run of ring and divider alone put them 3.4 ps earlier at tt).
+deck_loop() {
+  local cycles=$1 twin=${2:-} n s deck=loop.sp inst=kc_analog pre=""
   trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')
   tref3=$(awk -v t=$t3 -v p=$pe0 'BEGIN { printf "%.6e", t - p }')
   awk -v r=$trst -v a=$t0 'BEGIN { exit !(r > 0.3e-9 && a > 1e-9) }' \
     || fail "no room for the reset and the first reference edge before R0 (R0 $t0 s)"
   tstop=$(awk -v t=$tref3 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 - 0.5e-9 }')
+  if [ "$twin" = twin ]; then
+    deck=twin.sp inst=kc_analog_twin pre="vtw vtw "
+    tstop=$(awk -v t=$t3 'BEGIN { printf "%.6e", t + 1.5e-9 }')
+    sed -e 's/^\.subckt kc_analog /.subckt kc_analog_twin vtwa vtwb /' -e 's/^\.ends kc_analog *$/.ends kc_analog_twin/' \
+        -e 's/^xring lfa lfb /xring vtwa vtwb /' "$dir/kc_analog.sp" > "$dir/kc_analog_twin.sp"
+    grep -q '^xring vtwa vtwb ' "$dir/kc_analog_twin.sp" && grep -q '^\.ends kc_analog_twin' "$dir/kc_analog_twin.sp" \
+      || fail "cannot make the open-loop twin of kc_analog (its xring line or .ends)"
+  fi
   s=$(awk 'BEGIN { printf "%.9e", 30 * 6.283185307179586 * 250e6 }')   # the edge's slope, as tanh(30 sin) at its crossing
   {
-    echo "* kiloclock-fracn whole loop, corner $corner, fractional word 16.4, $cycles reference cycles from R3"
+    echo "* kiloclock-fracn whole loop${twin:+ (its open-loop twin: the ring at V0 from a source)}, corner $corner, fractional word 16.4, $cycles reference cycles from R3"
     echo ".include $header"
     echo ".include $netlist"
-    echo ".include $circuits/kc_analog.sp"
+    echo ".include $dir/$inst.sp"
+    [ -z "$twin" ] || echo "Vtw vtw 0 $v0"
     echo ".param wirescale=${KC_WIRESCALE:-1}"
     echo "* supplies, one a budget line"
     for n in ring div buf cp pfd; do echo "Vs_$n vdd_$n 0 {vdd}"; done
@@ -384,12 +406,12 @@ deck_loop() {  # deck_loop CYCLES
     # kc_analog's ports (docs/blocks.md): with the filter's switches and the comparator's trim (eq, eqb, hold,
     # holdb, os0..os4, oss) when its subcircuit has them, all from the logic (manual mode: eq = 0, hold = 0, os 0)
     local ctl=""
-    if sed -n '/^\.subckt kc_analog/,/^[^+.]/p' "$circuits/kc_analog.sp" | grep -qw eqb; then
+    if sed -n '/^\.subckt kc_analog/,/^[^+.]/p' "$dir/kc_analog.sp" | grep -qw eqb; then
       [ "$logic_if" = new ] || fail "kc_analog has the switch and trim ports: the logic must be the new one (KC_LOGIC_IF)"
       ctl="eq eqb hold holdb os0 os1 os2 os3 os4 oss"
     fi
-    echo "xa ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
-    echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 kc_analog"
+    echo "xa ${pre}ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
+    echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
     echo "Cload out 0 10f"
     for n in m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 $ctl divo q out; do
       echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
@@ -409,11 +431,15 @@ deck_loop() {  # deck_loop CYCLES
     echo "option numdgt=12"
     echo "run"
     echo "rusage totiter traniter tranpoints trancuriters time"
-    echo "wrdata $dir/loop.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd) v(m0) v(m1) v(m2) v(m3) v(m4)"
+    if [ -z "$twin" ]; then
+      echo "wrdata $dir/loop.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd) v(m0) v(m1) v(m2) v(m3) v(m4)"
+    else
+      echo "wrdata $dir/twin.txt v(ref) v(divo)"
+    fi
     echo ".endc"
     echo ".end"
-  } > loop.sp
-  ngspice_run loop.sp "$tstop"
+  } > $deck
+  ngspice_run $deck "$tstop"
 }
 
 # ---- step 3: figures over the last WINDOW paired cycles; phase.csv holds every cycle (k = 0 is R0's)

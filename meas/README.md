@@ -116,3 +116,28 @@ Prints `charge_fc` (mean Q_p in fC) and `charge_spread_fc` (max - min). Sign is
 ngspice's: i(vx) is positive for current that flows into the source's positive
 terminal and through it to its negative terminal, so charge_fc > 0 is charge
 delivered into the + terminal. Fails if the span leaves the record.
+
+### step
+
+```
+kcmeas step --tr TR.csv --model MODEL.csv [--tr-first 3] [--model-first 0] [--cycles N]
+            [--step-ps 20] [--nfrac 16.4] [--fref 250e6] [--e-from own|model|tr]
+```
+
+(meas/sub_step.cpp.) Compares two responses to the same phase step point by point: the transistor loop's
+(`kcmeas loop --series`, with E added by the compare bench) and the model's (`build/kcsim --step --series`).
+Each CSV has a header naming k, t_ref_ns, pe_ps and optionally E (the modulator's phase pattern in VCO periods;
+pe = E * Tvco + the loop's own response, Tvco = 1 / (nfrac * fref)). The step's cycle i is row tr-first + i of
+one and row model-first + i of the other. phi(i) = pe(i) - E(i) * Tvco, each run with its own E (`own`; a series
+without E takes the other's: one Verilated logic, one word, one start; where both have E they must agree);
+d(i) = phi_tr(i) - phi_model(i).
+
+- `step_error_pct` = 100 * sqrt(mean d(i)^2) / step_ps: the rms point-by-point difference as a share of the
+  step; an offset, a wrong gain, a wrong sign or a pattern one cycle off all show (a mean could hide them).
+- `step_max_err_ps` max |d(i)| and `step_max_err_cycle` its i (the first on a tie); `step_mean_err_ps` mean d(i)
+  (for the record); `step_tr_first_ps`, `step_model_first_ps` phi(0) of each; `step_cycles`.
+
+Errors (status 1, a message naming the file and line): a missing file or column, a row with the wrong field
+count or a non-number (nan included), k not counting up by one, a reference period more than 1% off Tref (a slip
+or a missing pair), series of unequal length (without --cycles) or shorter than --cycles, two E columns that
+differ, no E at all, fewer than 2 cycles.

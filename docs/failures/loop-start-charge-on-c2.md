@@ -22,9 +22,11 @@ both halves at R0 (docs/failures/loop-reset-csel-both-low.md).
 **Fix (at the root, benches/loop/deck.sh):** no reset-cycle charge at all. The reference meets the three reset
 cycles R0..R2 at their own instants (one edge each, zero phase error: the pump gives its reset overlap only),
 then comes pe0 = 20 ps before R3 and runs at 250 MHz from there. Every filter node (lfa, za, cala, lfb, zb, calb)
-starts at V0. R0..R3 are the first four divider edges of an open-loop twin of the loop's start (the same snapshot,
-the same logic block, the ring at V0 from sources), so the reference is placed on the divider as the loop at rest
-meets it. The model's step mode starts the same way (model/README.md, "Step mode").
+starts at V0. R0..R3 are the first four divider edges of the loop's open-loop twin: the same deck (snapshot, logic,
+reference, every block and wire) with the ring's two control inputs held at V0 by a source instead of the filter,
+so the reference is placed on the divider as the loop at rest meets it. (A first twin of ring, buffer and divider
+alone put the edges 3.4 ps early at tt: the loop's divider carries the PFD, the DAC's en and the wires; the reset
+cycles then came 3.49, 3.35, 3.35 ps late and R3 23.47 ps, a constant offset, not a charge.) The model's step mode starts the same way (model/README.md, "Step mode").
 
 With it, 2 ps largest step, the earlier logic library (so still with the 9 fC at R0): tt locked, mean phase error
 2.8 ps, drift 1.1 ps, 15 ppm over the last 20 of 40 cycles from R3; ss (band 14) locked, 3.0 ps, drift 0.6 ps,
