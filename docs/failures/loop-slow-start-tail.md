@@ -13,3 +13,7 @@ then works it off at the rate of its zero (R C1 = 127 ns).
 / (C1h + C2h), 0.71 mV at tt), so that after the three pulses both halves stand at V0. The preset runs use the
 same lowered half, so the ring and divider start from the same state. The reset latency itself is the logic's
 (a two-flop synchroniser); the start-up sequencer of the next issue starts the modulator long before lock.
+
+**Later (issue 5):** that preset assumed the charge had settled into C1h by R3; it had not (about 21 fC still on
+C2h). The bench now removes the reset cycles' charge at its root instead: the reference meets R0..R2 at zero
+phase error and the filter starts at rest at V0 (docs/failures/loop-start-charge-on-c2.md).
