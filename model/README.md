@@ -315,7 +315,9 @@ pfd_offset_ps; dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_code_src_fc (64), d
 dac_trim_ratio (32), dac_pulse_ps (optional: 487.8 ps, 2 VCO periods at 4.1 GHz, if absent);
 cmp_offset_mv, cmp_polarity (+1 or -1), cmp_os_lsb_mv (signed, not 0), cmp_delay_ps, cmp_noise_mv; lf_rz_ohm, lf_c1_pf,
 lf_c2_pf, lf_rc_ohm, lf_cc_pf, lf_eq_ohm, lf_hold_ohm, vmid_v; div_delay_ps. Any other key is kept and
-can be read by name (the noise keys).
+can be read by name (the noise keys). A fit with the comment line `# subset step` (the fit bench's step
+subset) may leave out the cmp_* keys and dac_trim_ratio; kcsim serves such a fit for `--step --trim 16`
+only and refuses it for anything else.
 
 tests/cases/model/fit_example.txt is a hand-written fit for tests only. Its header states what comes
 from docs/loop.md and what was made up: the bands between 0, 11 and 15, the voltage slopes, the INL bow,
