@@ -47,7 +47,7 @@ if [ -n "${KC_FIT:-}" ]; then
   mkdir -p "$fitdir"; cp "$KC_FIT" "$fitdir/fit.txt"
 else
   [ -f "$root/benches/model/fit.sh" ] || fail "no benches/model/fit.sh"
-  ( cd "$root" && bash benches/model/fit.sh "$fitdir" "$corner" ) > "$dir/fit.log" 2>&1 \
+  ( cd "$root" && bash benches/model/fit.sh "$fitdir" "$corner" step ) > "$dir/fit.log" 2>&1 \
     || { tail -5 "$dir/fit.log" >&2; fail "the model's fit failed (see $dir/fit.log)"; }
 fi
 [ -s "$fitdir/fit.txt" ] || fail "the fit wrote no $fitdir/fit.txt"

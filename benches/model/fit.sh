@@ -1,5 +1,9 @@
 #!/usr/bin/env bash
-# benches/model/fit.sh DIR [CORNER]: the block benches of the model kcsim at one corner, and its fit file.
+# benches/model/fit.sh DIR [CORNER] [full|step]: the block benches of the model kcsim at one corner, and its
+# fit file. SUBSET (the third argument, or KC_FIT_SUBSET; full unless given): step measures only what kcsim's
+# step mode reads (the compare bench's start: ring, pump, PFD, the DAC's code tables at trim 16, filter,
+# divider) and marks the fit "# subset step" (no comparator, trim table, .noise or ring noise; kcsim then
+# serves the fit for --step --trim 16 only).
 #
 # Measures every analog block that the model describes, at the corner of the header it is given, in DIR, and
 # writes DIR/fit.txt: "name = value" lines (arrays space separated), the keys of the model's fit (model/
@@ -13,7 +17,8 @@
 # (the filter's R and C with the corner's spread). Any ngspice failure, a missing figure or a failed kcmeas
 # stops the script with a non-zero exit and a message naming what failed.
 #
-# Benches (each one ngspice deck in DIR, at most KC_FIT_JOBS = 2 at once):
+# Benches (each one ngspice deck in DIR, at most KC_FIT_JOBS = 3 ngspice runs at once; the ring's table and
+# the ring's noise bench each run two at a time and count for 2):
 #   ring      the ring's table, band by band at each control voltage: benches/osc/table.sh (the oscillator
 #             bench's own sweep, with the ring's real loads), run in DIR/ring
 #   cp_dc     kc_cp + kc_bias (10 uA into iref), one copy with the up leg on, one with the dn leg on, the
@@ -24,11 +29,12 @@
 #   dac_code  kc_dac + kc_bias at 0.35 V, trim 16: the charge of one en pulse (2 VCO periods at the lock
 #             frequency, an ideal pulse at the block's boundary) at every code 0..63, sourced then sunk
 #   dac_vt    the same at 0.20, 0.275, 0.425, 0.50 V (codes 0 and 63, both signs: the LSB)
-#   dac_trim  code 63 sourced at 0.35 V, one pulse a trim code 0..31, each from its own operating point (the
-#             trim ratio, against trim 16)
-#   cmp       kc_cmp with 10 uA sunk from ib, inputs through 10 kOhm, clocked at 500 MHz: five decisions at +-1 mV (delay),
+#   dac_trim  code 63 sourced at 0.35 V, one pulse a trim code, each from its own operating point (the trim
+#             ratio, against trim 16): the base and each segment alone (0, 1, 2, 4, 8, 16), 31 for the
+#             mirror's compression, 15 and 21 as checks of that model; every code when a check is off
+#   cmp       kc_cmp biased by kc_bias (10 uA into iref), inputs through 10 kOhm, clocked at 500 MHz: five decisions at +-1 mV (delay),
 #             then a rising staircase of inputs per trim code (0, and +-31 when kc_cmp has its trim): a
-#             coarse run (+-12 mV, 1.5 mV steps: the trim's 31 steps reach 6 to 7 mV at ss), then a fine run
+#             coarse run (+-13.5 mV, 1.5 mV steps: the trim's 31 steps reach about 10 mV), then a fine run
 #             about each threshold (+-0.9 mV, 0.1 mV steps)
 #   div       kc_div at 4.1 GHz (16.4 x 250 MHz), m = 16, powered up from zero: ckp edge to divo edge (the
 #             edges of the last 36 of 70 VCO periods)
@@ -45,22 +51,26 @@ set -euo pipefail
 
 root=${KC_ROOT:-$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)}   # KC_ROOT: runs of a snapshot of this script
 here=$root/benches/model
-dir=${1:?usage: fit.sh DIR [CORNER]}
+dir=${1:?usage: fit.sh DIR [CORNER] [full|step]}
 corner=${SIGNOFF_CORNER:-${2:-tt}}
+subset=${3:-${KC_FIT_SUBSET:-full}}
 kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
-jobs=${KC_FIT_JOBS:-2}
+jobs=${KC_FIT_JOBS:-3}
 # A failure anywhere (also in a bench running in the background, or in a command substitution) is written to
 # DIR/fit.errors as well, and the script checks that file before it writes the fit.
 fail() { echo "model fit ($corner): $*" >&2; [ -n "${errfile:-}" ] && echo "$*" >> "$errfile"; exit 1; }
 errfile=""
 missing=()
 
+case $subset in full|step) ;; *) fail "the subset must be full or step, got '$subset'" ;; esac
+[[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_FIT_JOBS must be a whole number of at least 1, got '$jobs'"
+ringw=2; [ "$jobs" -lt 2 ] && ringw=1   # the ring's table (two control voltages at a time) and its noise bench
 [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
 command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 cd "$dir"
-rm -f fit.txt fit.part.txt fit.errors ./*.ok ./*.missing
+rm -f fit.txt fit.part.txt fit.errors ./*.ok ./*.missing ./*.note
 errfile=$dir/fit.errors
 
 # ---- ngspice start-up file (by hand); under the sign-off command its own
@@ -107,6 +117,13 @@ word=16.4                 # the fractional word of the lock point: the lock freq
 . "$root/benches/osc/window.sh"
 vlock=$OSC_VMID           # the lock point's filter voltage, the middle of the control window
 vcs=$OSC_VFULL
+# the step subset: the ring's table and the DAC's voltages at the lock point and its two neighbours only
+# (the step moves the control by millivolts about V0, which lies between them)
+# (KC_FIT_STEP_VCS=full: all five, as the whole fit; at tt the three points gave kcsim --step a Kvco at V0
+# 1.1% lower than the five, the Hermite slope at 0.425 V being one-sided, and phase errors within 0.13 ps)
+[ "$subset" = step ] && [ "${KC_FIT_STEP_VCS:-}" != full ] && vcs=$(awk -v v="$OSC_VFULL" -v m="$OSC_VMID" 'BEGIN { n = split(v, a, " ");
+  for (i = 1; i <= n; i++) if (a[i] + 0 == m + 0) { printf "%s %s %s", a[i - 1], a[i], a[i + 1]; exit } }')
+[ "$(wc -w <<< "$vcs")" -ge 3 ] || fail "the control window's points ($OSC_VFULL) do not hold the lock point $OSC_VMID inside them"
 tvco=$(awk -v w=$word -v f=$fref 'BEGIN { printf "%.6e", 1 / (w * f) }')   # 243.9 ps
 ten=$(awk -v t=$tvco 'BEGIN { printf "%.4e", 2 * t }')                      # the DAC pulse: 2 VCO periods
 
@@ -149,7 +166,7 @@ shunt="rshunt=1e9"
 # any 5 ps deck at 2 ps anyway; this only saves the failed first run)
 temp=$(awk 'BEGIN { IGNORECASE = 1 } /^\.temp/ { v = $2 } END { print v }' "$header")
 tmax_bias=5p
-awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }' && tmax_bias=2p
+awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }' && tmax_bias=${KC_TMAX_COLD:-3p}
 control_head() {
   echo ".control"
   echo "set wr_singlescale"
@@ -161,11 +178,12 @@ sim() {
   local timer=() rc=0   # each run's CPU seconds (user, system) in NAME.cpu, for the budget
   [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o "$1.cpu")
   "${timer[@]}" ngspice -b "$1.sp" > "$1.log" 2>&1 || rc=$?
-  # A deck at a 5 ps maximum step that stops with "timestep too small" (seen at ff, -40 C, at the bias's
-  # diode-connected nodes) runs once more at 2 ps; the first log is kept as NAME.log1
-  if grep -q 'Timestep too small' "$1.log" && grep -Eq '^\.?tran 1p [^ ]+ 0 5p' "$1.sp"; then
+  # A deck at a 3 to 5 ps maximum step that stops with "timestep too small" (seen at ff, -40 C, at kc_bias's
+  # iref node: at 4 and 5 ps every DAC deck stopped, at 3 ps the code table ran) runs once more at 2 ps; the
+  # first log is kept as NAME.log1
+  if grep -q 'Timestep too small' "$1.log" && grep -Eq '^\.?tran 1p [^ ]+ 0 [345]p' "$1.sp"; then
     mv "$1.log" "$1.log1"
-    sed -i -E 's/^(\.?tran 1p [^ ]+ 0 )5p/\12p/' "$1.sp"
+    sed -i -E 's/^(\.?tran 1p [^ ]+ 0 )[345]p/\12p/' "$1.sp"
     [ -f "$1.cpu" ] && mv "$1.cpu" "$1.cpu1"
     rc=0
     "${timer[@]}" ngspice -b "$1.sp" > "$1.log" 2>&1 || rc=$?
@@ -220,8 +238,9 @@ smooth() {  # smooth TAU_PS "T0 V0 T1 V1 ..." (ns; volts, numbers): a B source's
 bench_ring() {
   local table=$root/benches/osc/table.sh
   [ -x "$table" ] || [ -f "$table" ] || fail "no benches/osc/table.sh (the oscillator bench's table)"
-  OSC_JOBS=$jobs OSC_SLOT=${KC_FIT_SLOT:-5} OSC_SETTLE=${KC_FIT_SETTLE:-2} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
-    OSC_PROBE_SKIP=2 OSC_PROBE_CYCLES=2 bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
+  local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring.cpu)
+  OSC_JOBS=$ringw OSC_SLOT=${KC_FIT_SLOT:-5} OSC_SETTLE=${KC_FIT_SETTLE:-2} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
+    OSC_PROBE_SKIP=2 OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
     || fail "the ring's table failed (benches/osc/table.sh, $dir/ring.err: $(tail -n 1 ring.err))"
   {
     echo "ring_vc_v = $vcs"
@@ -279,8 +298,8 @@ bench_cp_dc() {
   meas cp_dn.m windows --wave cp_dc.txt --col 'i(vad)' --bounds "$bounds" --from 1.5e-9 --scale -1e6 --name dn
   {
     echo "cp_vc_v = $vcs"
-    echo "cp_iup_ua = $(figs cp_up.m up 5)"
-    echo "cp_idn_ua = $(figs cp_dn.m dn 5)"
+    echo "cp_iup_ua = $(figs cp_up.m up "$(wc -w <<< "$vcs")")"
+    echo "cp_idn_ua = $(figs cp_dn.m dn "$(wc -w <<< "$vcs")")"
   } > cp_dc.fit
 }
 
@@ -333,10 +352,13 @@ bench_pfd() {
   } > pfd.fit
 }
 
-# DAC decks from a row table: "code sgn trim vlf len_ns" per row; en rises 0.85 ns before each row's end, and
-# the row's charge is the integral over [end - 1.0 ns, end - 0.05 ns] (the output current is back at its
-# leakage within 0.1 ns of en's fall: checked on a run at tt); code, sign, trim and filter voltage
-# change at the row's start (en is low then: the bits reach the output only through en)
+# DAC decks from a row table: "code sgn trim vlf len_ns" per row; en rises 0.65 ns before each row's end, and
+# the row's charge is the integral over [end - 0.70 ns, end - 0.01 ns]: from 50 ps before en's rise to 150 ps
+# after its fall (the output current is back at its leakage within 0.1 ns of en's fall: on the tt run of
+# 2026-12-19 with rows of 1.1 ns, the charge outside [rise - 50 ps, fall + 150 ps] was the shunt's leakage
+# alone, -0.0019 fC at every code); code, sign, trim and filter voltage change at the row's start, 0.15 ns
+# before en rises in a row of dac_row = 0.8 ns (en is low then: the bits reach the output only through en)
+dac_row=${KC_DAC_ROW:-0.8}
 dac_deck() {  # dac_deck NAME ROWFILE
   local name=$1 rows=$2 n
   n=$(wc -l < "$rows")
@@ -344,7 +366,7 @@ dac_deck() {  # dac_deck NAME ROWFILE
   local tstop; tstop=$(tail -n 1 "$name.ends")
   local en="0 0" e
   for e in $(cat "$name.ends"); do
-    en="$en $(awk -v e=$e -v w=$ten -v v=$vdd 'BEGIN { r = e - 0.85; printf "%.4f %s %.4f 0", r, v, r + w * 1e9 }')"
+    en="$en $(awk -v e=$e -v w=$ten -v v=$vdd 'BEGIN { r = e - 0.65; printf "%.4f %s %.4f 0", r, v, r + w * 1e9 }')"
   done
   bits() {  # bits FIELD BIT: the levels of one logic input, row by row
     awk -v f=$1 -v b=$2 -v vd=$vdd '{ v = (b < 0) ? $f : int($f / 2 ^ b) % 2; printf "%s %s ", t + 0, (v ? vd : 0); t += $5 }' "$rows"
@@ -380,30 +402,71 @@ dac_deck() {  # dac_deck NAME ROWFILE
     echo ".end"
   } > "$name.sp"
   sim "$name"
-  local starts; starts=$(awk '{ printf "%s%.6e", (NR > 1 ? "," : ""), ($1 - 1.0) * 1e-9 }' "$name.ends")
+  local starts; starts=$(awk '{ printf "%s%.6e", (NR > 1 ? "," : ""), ($1 - 0.70) * 1e-9 }' "$name.ends")
   meas "$name.m" windows --wave "$name.txt" --col 'i(vlfa)' --bounds "$starts,$(awk -v e=$tstop 'BEGIN { printf "%.6e", e * 1e-9 }')" \
-    --to 0.95e-9 --mode integral --scale 1e15 --name q
+    --to 0.69e-9 --mode integral --scale 1e15 --name q
   meas "$name.en" delay --wave "$name.txt" --trig 'v(en)' --targ 'v(en)' --trig-edge rise --targ-edge fall --vth "$half"
 }
 
-bench_dac_code() {
+# The code table: the even codes and the odd codes 1, 31, 33 and 63 are run, each sign; an odd code c not run
+# is code c - 1 plus the LSB's own step d0(c), taken linear in c between its two measurements (code 1 less
+# code 0, code 33 less code 32). Codes 31 and 63 are the checks: either one off by more than KC_CODE_TOL
+# (0.05) LSB runs every odd code too (dac_code.check says which was done). On the full tables of 2026-12-19
+# (all 64 codes run) this form was off by at most 0.011 fC (0.029 LSB, tt, code 63) at any code of any
+# corner; code c - 1 plus code 1's step alone by 0.023 fC (0.059 LSB, ss).
+dac_code_rows() {  # dac_code_rows "CODE ...": the row table, the settling row first, sourced then sunk
+  local c
   # the first row: code 63, so that the operating point converges (benches/dac, ff at -40 C)
-  {
-    echo "63 0 16 $vlock 2.5"
-    for c in $(seq 0 63); do echo "$c 0 16 $vlock 1.1"; done
-    for c in $(seq 0 63); do echo "$c 1 16 $vlock 1.1"; done
-  } > dac_code.rows
+  echo "63 0 16 $vlock 2.5"
+  for c in $1; do echo "$c 0 16 $vlock $dac_row"; done
+  for c in $1; do echo "$c 1 16 $vlock $dac_row"; done
+}
+bench_dac_code() {
+  local run tol=${KC_CODE_TOL:-0.05} how
+  run="$(seq 0 2 62 | tr '\n' ' ')1 31 33 63"
+  [ "${KC_CODE_ALL:-}" = 1 ] && run=$(seq 0 63)
+  run=$(tr ' ' '\n' <<< "$run" | grep . | sort -n | tr '\n' ' ')
+  dac_code_rows "$run" > dac_code.rows
   dac_deck dac_code dac_code.rows
-  local src="" snk="" c
-  for c in $(seq 0 63); do
-    src="$src $(fig dac_code.m q_$((c + 1)))"
-    snk="$snk $(awk -v q="$(fig dac_code.m q_$((c + 65)))" 'BEGIN { printf "%.10g", -q }')"
-  done
+  # code_table RUNLIST FIGFILE...: "sign code q" for each row run (q as measured: negative when sunk)
+  code_q() {
+    local list=$1 m=$2 n i=1 c
+    n=$(wc -w <<< "$list")
+    for c in $list; do echo "src $c $(fig "$m" q_$i)"; echo "snk $c $(fig "$m" q_$((i + n)))"; i=$((i + 1)); done
+  }
+  code_q "$run" dac_code.m > dac_code.q
+  code_model() {  # prints the src and snk rows (64 each, charge delivered: snk as -q), checks to stderr
+    awk -v tol=$tol '{ q[$1, $2 + 0] = $3; have[$1, $2 + 0] = 1 }
+      END { for (k = 0; k < 2; k++) { sg = k ? "snk" : "src"
+          d1 = q[sg, 1] - q[sg, 0]; d33 = q[sg, 33] - q[sg, 32]; lsb = (q[sg, 63] - q[sg, 0]) / 63
+          for (c = 0; c < 64; c++) {
+            if (c % 2 == 0) p[c] = q[sg, c]; else p[c] = p[c - 1] + d1 + (d33 - d1) * (c - 1) / 32
+            m = ((sg, c) in have) ? q[sg, c] : p[c]
+            if (c % 2 && c != 1 && c != 33 && ((sg, c) in have))
+              printf "check %s %d %.6g %.6g %.4f\n", sg, c, q[sg, c], p[c], (p[c] - q[sg, c]) / lsb > "/dev/stderr"
+            out = out sprintf(" %.10g", k ? -m : m) }
+          print "dac_code_" sg "_fc =" out; out = "" } }' dac_code.q
+  }
+  code_model > dac_code.fit.part 2> dac_code.model
+  if [ "${KC_CODE_ALL:-}" = 1 ]; then how="every code run"
+  elif awk -v tol=$tol '($3 == 31 || $3 == 63) { e = $6 < 0 ? -$6 : $6; if (e > tol) bad = 1 } END { exit !bad }' dac_code.model; then
+    local rest; rest=$(for c in $(seq 1 2 63); do [[ " $run " == *" $c "* ]] || echo $c; done | tr '\n' ' ')
+    dac_code_rows "$rest" > dac_code_rest.rows
+    dac_deck dac_code_rest dac_code_rest.rows
+    code_q "$rest" dac_code_rest.m >> dac_code.q
+    code_model > dac_code.fit.part 2> dac_code.model.all
+    how="every code run (a check of the odd-code model was off by more than $tol LSB: dac_code.model)"
+  else
+    how="even codes and 1 31 33 63 run, the other odd codes from the LSB step (checks at 31 and 63 within $tol LSB: dac_code.model)"
+  fi
+  echo "$how" > dac_code.check
+  awk '$1 == "src" && $2 == 0 { s0 = $3 } $1 == "src" && $2 == 63 { s63 = $3 } $1 == "snk" && $2 == 0 { k0 = $3 }
+    $1 == "snk" && $2 == 63 { k63 = $3 } END { printf "%.6g %.6g\n", (s63 - s0) / 63, (k0 - k63) / 63 }' dac_code.q > dac_code.lsb
   {
-    echo "dac_code_src_fc =$src"
-    echo "dac_code_snk_fc =$snk"
+    cat dac_code.fit.part
     echo "dac_pulse_ps = $(fig dac_code.en delay_ps)"
   } > dac_code.fit
+  echo "# dac_code: $how; checks (sign, code, measured, model, error in LSB): $(awk '{ printf "%s %s %s %s %s; ", $2, $3, $4, $5, $6 }' dac_code.model)" > dac_code.note
 }
 
 bench_dac_vt() {
@@ -412,7 +475,7 @@ bench_dac_vt() {
     echo "63 0 16 $vlock 2.5"
     for v in $vcs; do
       [ "$v" = "$vlock" ] && continue
-      echo "63 0 16 $v 2.5"; echo "0 0 16 $v 1.1"; echo "63 0 16 $v 1.1"; echo "0 1 16 $v 1.1"; echo "63 1 16 $v 1.1"
+      echo "63 0 16 $v 2.5"; echo "0 0 16 $v $dac_row"; echo "63 0 16 $v $dac_row"; echo "0 1 16 $v $dac_row"; echo "63 1 16 $v $dac_row"
     done
   } > dac_vt.rows
   dac_deck dac_vt dac_vt.rows
@@ -423,10 +486,17 @@ bench_dac_vt() {
 # A trim step settles slowly inside one transient (the trim mirror's long, wide gates: about 1.5 ns; rows of
 # 2 and 3 ns after each step gave steps of 0.2 to 1.8%, rows of 5 ns 0.89 to 1.01%, tt), and a fresh
 # operating point a code is settled by construction and costs less than 5 ns of transient.
-bench_dac_trim() {
-  local t i
+# Not every code is run: the trim is a base mirror plus five binary segments (kc_dac's header), so the
+# charge at code t is the base's (t = 0) plus each set segment's alone (t = 1, 2, 4, 8, 16 less t = 0), plus
+# a pair term k (S^2 - sum s_i^2) (S the sum of the set segments' steps, s_i each one's) for the mirror's
+# compression as the current grows, k fitted at t = 31. Codes 15 and 21 are run as checks: a check off by
+# more than KC_TRIM_TOL (0.1%) of the ratio runs every code instead (dac_trim.check says which was done).
+# On the full tables of 2026-12-19 (all 32 codes run) this form was off by at most 0.002% (tt, ff) and
+# 0.042% (ss, at code 30); the segments alone (k = 0) by 0.24%, 0.43% and 0.15% at code 31.
+trim_deck() {  # trim_deck NAME "T ...": one transient a trim code, the charge of one pulse each
+  local name=$1 codes=$2 t i
   {
-    deck_head dac_trim "$shunt"
+    deck_head "$name" "$shunt"
     echo "Vvdd vdd_cp 0 {vdd}"
     echo "Vsoc vsoc 0 {vdd}"
     echo "Iref vsoc iref 10u"
@@ -444,7 +514,7 @@ bench_dac_trim() {
     for i in 0 1 2 3 4; do echo "Vt$i t$i 0 0"; done
     xinst xdac kc_dac "d0=d0 d1=d1 d2=d2 d3=d3 d4=d4 d5=d5 sgn=sgn en=en t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
     control_head
-    for t in $(seq 0 31); do
+    for t in $codes; do
       for i in 0 1 2 3 4; do
         if (( (t >> i) & 1 )); then echo "alter vt$i dc = $vdd"; else echo "alter vt$i dc = 0"; fi
       done
@@ -453,24 +523,57 @@ bench_dac_trim() {
     done
     echo ".endc"
     echo ".end"
-  } > dac_trim.sp
-  sim dac_trim
-  for t in $(seq 0 31); do
+  } > "$name.sp"
+  sim "$name"
+  for t in $codes; do
     meas "dac_trim_$t.m" windows --wave "dac_trim_$t.txt" --col 'i(vlfa)' --bounds 0.1e-9,1.05e-9 --mode integral \
       --scale 1e15 --name q
   done
-  local q16 ratio=""
+}
+
+bench_dac_trim() {
+  local run="0 1 2 4 8 16 31 15 21" tol=${KC_TRIM_TOL:-0.1} t q16 ratio="" how
+  [ "${KC_TRIM_ALL:-}" = 1 ] && run=$(seq 0 31)
+  trim_deck dac_trim "$run"
   q16=$(fig dac_trim_16.m q_0)
-  for t in $(seq 0 31); do ratio="$ratio $(awk -v a="$(fig dac_trim_$t.m q_0)" -v b=$q16 'BEGIN { printf "%.6f", a / b }')"; done
-  echo "dac_trim_ratio =$ratio" > dac_trim.fit
+  # the model of the codes not run (each code's charge over trim 16's)
+  trim_model() {  # prints 32 ratios: measured where run, else base + segments + pair term
+    local q=() k
+    for t in $run; do q[$t]=$(fig dac_trim_$t.m q_0); done
+    awk -v q16=$q16 -v list="$(for t in $run; do printf '%s=%s ' $t "${q[$t]}"; done)" '
+      BEGIN { n = split(list, a, " "); for (j = 1; j <= n; j++) { split(a[j], b, "="); m[b[1] + 0] = b[2] / q16; have[b[1] + 0] = 1 }
+        for (i = 0; i < 5; i++) s[i] = m[2 ^ i] - m[0]
+        S = 0; Q = 0; for (i = 0; i < 5; i++) { S += s[i]; Q += s[i] ^ 2 }
+        k = (m[31] - m[0] - S) / (S * S - Q)
+        for (t = 0; t < 32; t++) { S = 0; Q = 0; for (i = 0; i < 5; i++) if (int(t / 2 ^ i) % 2) { S += s[i]; Q += s[i] ^ 2 }
+          p[t] = m[0] + S + k * (S * S - Q) }
+        for (t = 0; t < 32; t++) printf "%s%.6f", (t ? " " : ""), (t in have) ? m[t] : p[t]
+        printf "\n"
+        for (t = 0; t < 32; t++) if (t in have) printf "check %d %.6f %.6f %.4f\n", t, m[t], p[t], 100 * (p[t] - m[t]) / m[t] > "/dev/stderr" }'
+  }
+  ratio=$(trim_model 2> dac_trim.model)
+  if [ "${KC_TRIM_ALL:-}" = 1 ]; then how="every code run"
+  elif awk -v tol=$tol '$2 == 15 || $2 == 21 { e = $5 < 0 ? -$5 : $5; if (e > tol) bad = 1 } END { exit !bad }' dac_trim.model; then
+    # the checks failed: run the other codes too
+    local rest; rest=$(for t in $(seq 0 31); do [[ " $run " == *" $t "* ]] || echo $t; done)
+    trim_deck dac_trim_rest "$rest"
+    run="$run $rest"
+    ratio=$(trim_model 2> dac_trim.model)
+    how="every code run (a check of the segment model was off by more than $tol%: dac_trim.model)"
+  else
+    how="codes $run run, the others from the segment model (checks at 15 and 21 within $tol%: dac_trim.model)"
+  fi
+  echo "$how" > dac_trim.check
+  echo "# dac_trim: $how; check codes (code, measured, model, error %): $(awk '$2 == 15 || $2 == 21 { printf "%s %s %s %s; ", $2, $3, $4, $5 }' dac_trim.model)" > dac_trim.note
+  echo "dac_trim_ratio = $ratio" > dac_trim.fit
 }
 
 dac_fit() {  # the LSB at each control voltage (0.35 V from the code table), the trim ratio
   local src="" snk="" row=2 v
   for v in $vcs; do
     if [ "$v" = "$vlock" ]; then
-      src="$src $(awk -v a="$(fig dac_code.m q_1)" -v b="$(fig dac_code.m q_64)" 'BEGIN { printf "%.6g", (b - a) / 63 }')"
-      snk="$snk $(awk -v a="$(fig dac_code.m q_65)" -v b="$(fig dac_code.m q_128)" 'BEGIN { printf "%.6g", (a - b) / 63 }')"
+      src="$src $(awk '{ print $1 }' dac_code.lsb)"
+      snk="$snk $(awk '{ print $2 }' dac_code.lsb)"
     else
       src="$src $(awk -v a="$(fig dac_vt.m q_$row)" -v b="$(fig dac_vt.m q_$((row + 1)))" 'BEGIN { printf "%.6g", (b - a) / 63 }')"
       snk="$snk $(awk -v a="$(fig dac_vt.m q_$((row + 2)))" -v b="$(fig dac_vt.m q_$((row + 3)))" 'BEGIN { printf "%.6g", (a - b) / 63 }')"
@@ -520,26 +623,30 @@ bench_div() {
 cmp_codes() {  # the trim codes measured: 0 (the offset), and the two ends of the trim when kc_cmp has it
   if has_port kc_cmp oss; then echo "0 31 -31"; else echo "0"; fi
 }
-cmp_period=2   # ns, one decision
-cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircase window per trim code
+cmp_period_ps=${KC_CMP_PERIOD_PS:-2000}   # one decision (clock high, reset, for the first half; q read 0.4 of it after the fall)
+cmp_period=$(awk -v p=$cmp_period_ps 'BEGIN { print p / 1000 }')   # ns
+ps_ns() { printf '%d.%03d' $(($1 / 1000)) $(($1 % 1000)); }       # integer ps -> ns
+cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV [nodelay]: one staircase window per trim code
   local name=$1 centres=($2) hr=$3 st=$4 codes=($(cmp_codes))
   local t=0 k vid rows="" b=""
-  # 1 warm-up decision and 5 at +-1 mV for the delay, then the staircases (rising, each level once)
+  # 1 warm-up decision and 5 at +-1 mV for the delay (the fine run only), then the staircases (rising, each
+  # level once)
   local delay_trials="1 -1 1 -1 1"
-  for vid in 0 $delay_trials; do rows="$rows $t $vid 0"; t=$((t + cmp_period)); done
-  local tdel=$t
+  [ "${5:-}" = nodelay ] && delay_trials=""
+  for vid in 0 $delay_trials; do rows="$rows $(ps_ns $t) $vid 0"; t=$((t + cmp_period_ps)); done
+  local tdel; tdel=$(ps_ns $t)
   for k in "${!codes[@]}"; do
-    b="$b $t"
+    b="$b $(ps_ns $t)"
     local lv
     for lv in $(awk -v c=${centres[$k]} -v h=$hr -v s=$st 'BEGIN { n = int(2 * h / s + 0.5);
         for (i = 0; i <= n; i++) printf "%.5f ", c - h + i * s }'); do
-      rows="$rows $t $lv ${codes[$k]}"; t=$((t + cmp_period))
+      rows="$rows $(ps_ns $t) $lv ${codes[$k]}"; t=$((t + cmp_period_ps))
     done
   done
-  b="$b $t"
+  b="$b $(ps_ns $t)"
   echo "$b" > "$name.bounds"
   echo "$tdel" > "$name.tdel"
-  local tstop=$((t + 1))
+  local tstop; tstop=$(ps_ns $((t + 1000)))
   # inputs change 0.25 ns after the clock rises (reset phase), 0.75 ns before the deciding fall
   local sp="" sn="" os=() oss=""
   sp=$(awk -v cm=$vlock '{ for (i = 1; i < NF; i += 3) printf "%s %.9g ", $i + 0.25, cm + 0.5e-3 * $(i + 1) }' <<< "$rows")
@@ -555,11 +662,15 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircas
     deck_head "$name" "$shunt"
     echo ".param vcm=$vlock"
     echo "Vvdd vdd_pfd 0 {vdd}"
-    echo "* the bias: 10 uA sunk from ib, as kc_bias does (an ideal sink at the block's boundary, as benches/cmp)"
-    echo "Iib ibcmp 0 10u"
-    echo "Cw_ibcmp ibcmp 0 {0.15f*wirescale*cspread}"
-    echo "* the clock, 500 MHz here (the loop's 250 MHz halved in time: the comparator resets in well under its 1 ns"
-    echo "* high phase and decides within tens of ps): decides on its falling edges, 1 ns + k * 2 ns"
+    echo "Vcp vdd_cp 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "* the bias: kc_bias (on vdd_cp, as in kc_analog) sinks ib's current; the IP's boundary is the 10 uA into iref"
+    echo "Iref vsoc iref 10u"
+    bias_inst xb iref ibcp ibdac ibcmp
+    echo "Vicp ibcp 0 $vlock"
+    echo "Vidac ibdac 0 $vlock"
+    echo "* the clock, one decision every $cmp_period ns (faster than the loop's 4 ns: the comparator resets in well under"
+    echo "* its high half and decides within tens of ps): decides on its falling edges, half a period into each row"
     echo "* (every stimulus a B source with tanh edges of 20 ps: no corners)"
     echo "Bclk clk 0 $(smooth 9.1 "$clk")"
     echo "Bsp sp 0 $(smooth 9.1 "$sp")"
@@ -580,14 +691,14 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV: one staircas
     echo ".end"
   } > "$name.sp"
   sim "$name"
-  meas "$name.m" threshold --wave "$name.txt" --clk 'v(clk)' --q 'v(q)' --vin vid --sample 0.8e-9 \
+  meas "$name.m" threshold --wave "$name.txt" --clk 'v(clk)' --q 'v(q)' --vin vid --sample "$(awk -v p=$cmp_period 'BEGIN { printf "%.4g", 0.4 * p * 1e-9 }')" \
     --bounds "$(csv_times "$b")" --vth "$half"
 }
 
 bench_cmp() {
   local codes=($(cmp_codes)) c0="" k
   for k in "${!codes[@]}"; do c0="$c0 0"; done
-  cmp_deck cmp_coarse "$c0" 12 1.5
+  cmp_deck cmp_coarse "$c0" 13.5 1.5 nodelay
   local cf=""
   for k in "${!codes[@]}"; do cf="$cf $(fig cmp_coarse.m thr_$k)"; done
   cmp_deck cmp_fine "$cf" 0.9 0.1
@@ -726,7 +837,7 @@ bench_lf() {  # the filter: values parsed from kc_lf (R, C with the corner's spr
 # ======================================================================================= run them
 # the comparator's preamplifier outputs (for its .noise): kc_cmp's nets oa / ob
 cmp_oa=oa cmp_ob=ob
-awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_cmp/{on=1} on&&/^\.ends/{on=0} on&&/ oa /{a=1} on&&/ ob /{b=1} END{exit !(a&&b)}' "$netlist" \
+[ "$subset" = step ] || awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_cmp/{on=1} on&&/^\.ends/{on=0} on&&/ oa /{a=1} on&&/ ob /{b=1} END{exit !(a&&b)}' "$netlist" \
   || fail "kc_cmp has no nets oa and ob (its preamplifier's outputs, read by the noise bench)"
 
 t_start=$(date +%s)
@@ -735,19 +846,56 @@ if [ -n "${KC_FIT_ONLY:-}" ]; then
   for b in $KC_FIT_ONLY; do "bench_$b"; cat "$b.fit" 2>/dev/null || true; done
   exit 0
 fi
-# the ring first, with both cores (the oscillator's table runs its control voltages two at a time)
-bench_ring
-# then the rest, two at a time; each job leaves NAME.ok when it finished well
-run_job() {  # run_job NAME: bench_NAME in a subshell, its failure message kept
-  ( "bench_$1" && touch "$1.ok" ) 2> "$1.joberr" || true
+# The benches as jobs, at most KC_FIT_JOBS (3) ngspice runs at once: the ring's table counts for 2 (it runs two
+# control voltages at a time), the ring's noise bench for 2 (its kicked and unkicked runs go side by side) and
+# waits for the table (it picks its band from ring.csv); the others count 1 each, the longest first. Each job
+# leaves NAME.ok when it finished well, its messages in NAME.joberr.
+if [ "$subset" = step ]; then queue="dac_code dac_vt div pfd lf cp_dc"; rn=0
+else queue="dac_code cmp dac_vt div pfd dac_trim noise lf cp_dc"; rn=1; fi
+[ -f "$here/ring_noise.sh" ] || rn=0
+bench_ring_noise() {
+  # the noise helper's bench with two of its constants set shorter (its own defaults: 3 periods between
+  # kicks, 1 ps): kicks 2 periods apart and a 1.5 ps step (about 160 points a cycle) moved the tt estimate
+  # by 0.02 dB (-86.46 to -86.44 dBc/Hz at 1 MHz), the flicker corner by 1% and the ISF's rms by 0.4%, for
+  # 57 s of CPU (102 s with the kicks 2 apart at 1 ps); 8 bias points instead of 16 moved it by 0.5 dB, so
+  # they stay 16
+  local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring_noise.cpu)
+  RN_APART=${KC_RN_APART:-2} RN_TMAX_PS=${KC_RN_TMAX_PS:-1.5} "${timer[@]}" bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
+    || fail "the ring's noise bench failed (benches/model/ring_noise.sh, $dir/ring_noise.err)"
+  grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' ring_noise.out > ring_noise.fit || fail "the ring's noise bench printed no key"
 }
-for b in dac_code dac_vt dac_trim pfd div cmp cp_dc noise lf; do
-  run_job "$b" &
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs" ]; do wait -n || true; done
+declare -A pid_of=() weight_of=()
+start_job() {  # start_job NAME WEIGHT
+  rm -f "$1.ok"
+  ( "bench_$1" && touch "$1.ok" ) 2> "$1.joberr" &
+  pid_of[$1]=$!; weight_of[$1]=$2
+}
+used() {  # U = the weight of the jobs still running (finished ones are reaped and dropped)
+  local n
+  U=0
+  for n in "${!pid_of[@]}"; do
+    if kill -0 "${pid_of[$n]}" 2>/dev/null; then U=$((U + weight_of[$n])); else wait "${pid_of[$n]}" || true; unset "pid_of[$n]"; fi
+  done
+}
+all="ring $queue"; [ "$rn" = 1 ] && all="$all ring_noise"
+start_job ring $ringw
+rn_started=0
+while :; do
+  used; u=$U
+  if [ "$rn" = 1 ] && [ "$rn_started" = 0 ] && [ -z "${pid_of[ring]:-}" ]; then
+    [ -f ring.ok ] || break   # the table failed: stop starting jobs (reported below)
+    if [ $((jobs - u)) -ge "$ringw" ]; then start_job ring_noise "$ringw"; rn_started=1; continue; fi
+  fi
+  if [ -n "$queue" ] && [ $((jobs - u)) -ge 1 ]; then
+    set -- $queue; start_job "$1" 1; shift; queue="$*"; continue
+  fi
+  [ -z "$queue" ] && { [ "$rn" = 0 ] || [ "$rn_started" = 1 ]; } && break
+  sleep 1
 done
-wait
-for b in dac_code dac_vt dac_trim pfd div cmp cp_dc noise lf; do
-  [ -f "$b.ok" ] || fail "bench $b failed: $(cat "$b.joberr" 2>/dev/null | tail -n 1)"
+while used; [ "$U" -gt 0 ]; do sleep 1; done
+wait || true
+for b in $all; do
+  [ -f "$b.ok" ] || fail "bench $b failed: $(tail -n 1 "$b.joberr" 2>/dev/null)"
 done
 [ ! -s fit.errors ] || fail "a bench failed: $(head -n 1 fit.errors)"
 dac_fit
@@ -759,21 +907,28 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then src="the sign-off command's netlist"
 elif [ -n "${KC_CIRCUITS:-}" ]; then src="circuits/ with the leaves of $KC_CIRCUITS (a development folder)"
 else src="circuits/"; fi
 commit=$(git -C "$root" rev-parse --short HEAD 2>/dev/null || echo unknown)
-git -C "$root" diff --quiet -- circuits benches meas 2>/dev/null || commit="$commit (with uncommitted changes to circuits, benches or meas)"
+# the folders the fit's decks and figures come from, each named when it has uncommitted changes
+dirty=""
+for d in circuits benches/model benches/osc benches/lf meas; do
+  git -C "$root" diff --quiet HEAD -- "$d" 2>/dev/null || dirty="$dirty${dirty:+, }$d"
+done
+[ -z "$dirty" ] || commit="$commit (with uncommitted changes to $dirty)"
+parts="ring.fit cp_dc.fit pfd.fit dac.fit dac_code.fit lf.fit div.fit"
+[ "$subset" = step ] || parts="$parts dac_trim.fit cmp.fit noise.fit"
+[ "$rn" = 1 ] && parts="$parts ring_noise.fit"
 {
   echo "# corner $corner"
   echo "# made by benches/model/fit.sh on $(date -u '+%Y-%m-%d %H:%M UTC') at commit $commit from $src"
+  [ "$subset" = step ] && printf '%s\n' "# subset step" \
+    "# (the keys of kcsim's step mode only, ring and DAC voltages about the lock point; no comparator, trim table or noise keys)"
+  cat dac_code.note
+  [ -f dac_trim.note ] && [ "$subset" != step ] && cat dac_trim.note
   echo "vdd_v = $vdd"
   echo "rspread = $rspread"
   echo "cspread = $cspread"
-  cat ring.fit cp_dc.fit pfd.fit dac.fit dac_code.fit dac_trim.fit cmp.fit lf.fit div.fit noise.fit
+  cat $parts
 } > fit.part.txt
-# the ring's noise keys, from the noise helper's bench when it exists
-if [ -f "$here/ring_noise.sh" ]; then
-  bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
-    || fail "the ring's noise bench failed (benches/model/ring_noise.sh, $dir/ring_noise.err)"
-  grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' ring_noise.out >> fit.part.txt || fail "the ring's noise bench printed no key"
-else
+if [ "$subset" != step ] && [ "$rn" = 0 ]; then
   echo "ring_pn_dbc_hz_1mhz ring_flicker_corner_hz ring_f_noise_ghz ring_isf_rms ring_isf_dc: no benches/model/ring_noise.sh yet" > ring_noise.missing
 fi
 # every value line must be "key = number ..."

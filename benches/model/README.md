@@ -1,6 +1,8 @@
 # benches/model: the model's block benches (the fit) and the command bench `model`
 
     benches/model/fit.sh DIR [CORNER]     every block at one corner -> DIR/fit.txt
+    benches/model/fit.sh DIR CORNER step  the step subset (KC_FIT_SUBSET=step does the same): only what
+                                          kcsim's step mode reads, for the compare bench
     benches/model/run.sh [CORNER]         the command bench `model`: fit.sh, then kcsim, the model's rows
     make model CORNER=tt|ss|ff            fit.sh in build/model/CORNER, copied to build/model/fit.txt, then
                                           build/kcsim --fcw 16.4 --dac-mismatch 0.05 --cal on
@@ -27,14 +29,30 @@ each bench: its deck, its stimulus and its window. The decks stay in DIR (NAME.s
 | cp_vc_v, cp_iup_ua, cp_idn_ua | cp_dc: kc_cp + kc_bias, each leg on alone, 5 filter voltages |
 | pfd_reset_ps, pfd_offset_ps (and pfd_gain_fc_per_ps) | pfd: charge a period against the measured phase, a line fitted |
 | dac_code_src_fc, dac_code_snk_fc, dac_pulse_ps | dac_code: one en pulse a code, 0..63, both signs, 0.35 V, trim 16 |
-| dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_trim_ratio | dac_vt: codes 0 and 63 at the other voltages; trim 0..31 |
-| cmp_offset_mv, cmp_polarity, cmp_os_lsb_mv, cmp_delay_ps | cmp: input staircases per trim code, coarse then fine |
+| dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc | dac_vt: codes 0 and 63 at the other voltages |
+| dac_trim_ratio | dac_trim: trim codes 0, 1, 2, 4, 8, 16, 31 (and 15, 21 as checks), the others from the segments |
+| cmp_offset_mv, cmp_polarity, cmp_os_lsb_mv, cmp_delay_ps | cmp: kc_cmp biased by kc_bias, input staircases per trim code, coarse then fine |
 | cmp_noise_mv | noise: the preamplifier's .noise in its reset phase, referred to its input |
 | cp_in_a2_hz, cp_flicker_corner_hz, dac_in_a2_hz, dac_flicker_corner_hz | noise: .noise of the output current at 0.35 V |
 | lf_rz_ohm, lf_c1_pf, lf_c2_pf, lf_rc_ohm, lf_cc_pf | parsed from kc_lf (half a) |
 | lf_eq_ohm, lf_hold_ohm, vmid_v | benches/lf/run.sh (the filter's switch bench), when kc_lf has its switches |
 | div_delay_ps | div: kc_div at 4.1 GHz, m = 16, ckp edge to divo edge |
 | ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms, ring_isf_dc | benches/model/ring_noise.sh (the noise helper's), when it exists |
+
+The step subset (`fit.sh DIR CORNER step`, what benches/compare/run.sh runs before its transistor step) runs
+the ring's table, cp_dc, pfd, dac_code, dac_vt, div and lf, and marks the fit "# subset step": no
+comparator, no trim table, no .noise and no ring noise, and the ring's table, the pump's and the DAC's
+voltages at the lock point 0.35 V and its neighbours 0.275 and 0.425 V only (the step moves the control by
+millivolts about V0, which lies between them; KC_FIT_STEP_VCS=full takes all five). At tt the three points
+gave kcsim --step a Kvco at V0 of 6.912 GHz/V against 6.986 with the five (-1.1%: the table's Hermite slope
+at 0.425 V is one-sided with three points), a bandwidth of 4.79 against 4.84 MHz, and phase errors within
+0.13 ps of the five-point run's over the 31 cycles (the DAC's odd codes are the same model in both). The model reads such a fit only for `kcsim --step
+--trim 16` (model/README.md, "Fit keys used"; kcsim refuses it for anything else). Its series is the whole
+fit's: on fit_tt.txt less those keys, `kcsim --step` wrote the same series and figures, byte for byte.
+
+The benches run as jobs, at most KC_FIT_JOBS = 3 ngspice runs at once (the ring's table and the ring's
+noise bench run two decks at a time and count for 2; the ring's noise waits for the table, whose ring.csv
+gives it its band). Each ngspice run is single-threaded.
 
 A key whose bench cannot run on the netlist given (kc_cmp without its offset trim, kc_lf without its
 switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then refuses the fit.
@@ -53,13 +71,47 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   (docs/failures/loop-pulse-corner-timestep.md). The DAC and comparator decks need a maximum step of 5 ps:
   at 8 to 20 ps ngspice stops at the bias's diode-connected node, with or without corners.
 - A trim step of the DAC settles in about 1.5 ns (the trim mirror's wide, 200 nm gates): rows of 2 and 3
-  ns gave trim steps of 0.2 to 1.8%, rows of 5 ns 0.89 to 1.01% (tt). Each trim row is 5 ns.
+  ns gave trim steps of 0.2 to 1.8%, rows of 5 ns 0.89 to 1.01% (tt). So each trim code is its own short
+  transient from its own operating point. Nine codes are run, not 32: the base (0), each segment alone (1,
+  2, 4, 8, 16), 31, and 15 and 21 as checks. A code not run is the base plus its set segments' steps plus
+  a pair term k (S^2 - sum s_i^2), S the sum of its segments' steps, fitted at 31: the mirror compresses as
+  its current grows, so the segments alone were 0.24% (tt), 0.43% (ss) and 0.15% (ff) high at code 31 on
+  the full 32-code tables of the 07:32 runs, and with the pair term at most 0.002% off (tt, ff) and 0.042%
+  (ss, code 30) at any code. If check 15 or 21 is off by more than 0.1% (KC_TRIM_TOL) every code is run;
+  the fit's comment line "# dac_trim: ..." names what was done and the checks.
+- The code table: the even codes and the odd codes 1, 31, 33 and 63, each sign, in rows of 0.8 ns. An odd
+  code not run is the code below plus the LSB's own step, taken linear in the code between code 1 - code 0
+  and code 33 - code 32. Checks at 31 and 63: more than 0.05 LSB off (KC_CODE_TOL) runs every odd code. On
+  the full tables of the 07:32 runs this was at most 0.011 fC (0.029 LSB) off at any code of any corner;
+  "code below plus code 1's step" alone was 0.023 fC (0.059 LSB) off. The fit's comment line "# dac_code:
+  ..." gives the checks.
+- DAC rows of 0.8 ns (they were 1.1 ns): code and sign change at the row's start, en rises 0.15 ns later,
+  the charge is integrated from 50 ps before en's rise to 150 ps after its fall. On the 1.1 ns tt table the
+  charge outside that window was the shunt's leakage alone (-0.0019 fC at every code; 50 to 150 ps after
+  the fall the pulse's tail is under 0.0024 fC). The shorter rows moved the tt table by a smooth bow: up to
+  -0.008 fC sourced and -0.030 fC sunk (0.075 LSB, 0.12% of the code's charge, largest at codes 45 to 50),
+  with +-0.0019 fC of it the leakage over the shorter window. The bow follows the duty of the DAC's current
+  (61% of each row now, 44% before): the bias line sees the mean current. The loop pulses once in 4 ns
+  (12%), so neither table is the loop's own to that 0.03 fC.
 - Shunts: the DAC and comparator decks carry rshunt = 1 GOhm (without it the DAC's operating point failed
   at ff for some trim codes). It adds a constant 7 nA into the filter source: 0.007 fC in every DAC window
   (2% of an LSB, the same at every code; the LSB and the trim ratio do not see it; it is in dac_code_*).
-- Below 0 C (ff, -40 C) the DAC and comparator decks run at a 2 ps maximum step: at 5 ps every one of them
-  stopped with "timestep too small" at a diode-connected bias node. Any 5 ps deck that stops so is run once
-  more at 2 ps (NAME.log1 keeps the first log).
+- Below 0 C (ff, -40 C) the DAC and comparator decks run at a 3 ps maximum step (KC_TMAX_COLD): at 5 ps and
+  4 ps the code table stopped with "timestep too small" at kc_bias's iref node (23 ns and 52 ns into it), at
+  3 ps it ran (139 s against 179 s at 2 ps). Any 3 to 5 ps deck that stops so is run once more at 2 ps
+  (NAME.log1 keeps the first log).
+- The comparator decides every 2 ns: at 1.5 ns and 1 ns the staircases were not monotonic (kcmeas
+  threshold: "the decisions are not separated by one input level", tt), so the comparator needs more than
+  that to forget its last decision. The coarse run has no delay trials (the fine run measures the delay).
+- The ring's table keeps the oscillator bench's short slot (5 periods a band, 2 dropped, 2 counted): 4
+  periods with 1 dropped moved band 8 (the change 7 -> 8, every bit) by -0.061% and saved 21% of its CPU;
+  1 counted period is not allowed by kcmeas sweep (an even count).
+- The ring's noise bench runs with its kicks 2 periods apart (RN_APART, its default 3) and a 1.5 ps step
+  (RN_TMAX_PS, its default 1): at tt -86.44 against -86.46 dBc/Hz at 1 MHz (0.02 dB), flicker corner 175
+  against 176 kHz, ISF rms 0.2995 against 0.2982, for 57 s of CPU (102 s with the kicks 2 apart at 1 ps; the defaults alone
+  were not timed apart from a fit). Its 16 frozen bias
+  points stay: 8 moved the estimate by 0.5 dB. 5 kicks into vsr instead of 10 moved it by 0.01 dB and saved
+  nothing measurable, so they stay 10.
 
 ## Runs (make model CORNER=x, 2026-12-19; circuits of commit 9268fe2 with the circuits helper's uncommitted
 ## kc_cmp trim resistors of that morning, 945k for Rta0: see each fit's "# made by" line)
