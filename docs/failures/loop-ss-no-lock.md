@@ -23,5 +23,7 @@
 from a chain of runs that has settled, R0..R3 from the loop's open-loop twin). The run length stays 40 cycles
 from R3 by count; no extension was needed. Measured at ss, 2 ps, 40 cycles, last 20: with the earlier logic
 and circuits locked, mean 1.8 ps, drift 0.5 ps, -6 ppm (and 3.0 ps, 0.6 ps, 16 ppm over the last 20 of 60); with
-the contract's logic and the calibration-path circuits locked, mean -4.0 ps, drift 2.4 ps, 46 ppm, five-cycle
-means of the phase less the modulator's pattern 19.1, 7.0, -1.0, -4.7, -5.6, -4.9, -3.6, -2.2 ps (docs/loop.md).
+the contract's logic and the calibration-path circuits (commit 9268fe2, logic 3d33221) locked, mean -3.3 ps, drift 2.2 ps, 44 ppm,
+five-cycle means of the phase less the modulator's pattern 15.7, 5.8, -0.9, -4.1, -4.8, -4.1, -2.9, -1.6 ps, the
+filter halves' mean 0.1, 0.0, -0.1, -0.2, -0.3, -0.3, -0.3, -0.3 mV from V0 (the reset cycles -0.4, -0.9, -1.0 ps,
+R3 19.0 ps).
