@@ -113,36 +113,63 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   points stay: 8 moved the estimate by 0.5 dB. 5 kicks into vsr instead of 10 moved it by 0.01 dB and saved
   nothing measurable, so they stay 10.
 
-## Runs (make model CORNER=x, 2026-12-19; circuits of commit 9268fe2 with the circuits helper's uncommitted
-## kc_cmp trim resistors of that morning, 945k for Rta0: see each fit's "# made by" line)
+## Runs (make model CORNER=x, 2026-12-19 08:16-08:24 UTC, fit.sh of commit eb7360c, circuits of 07d04c7, nothing uncommitted: each fit's "# made by" line)
 
-CPU seconds (user), fit and the kcsim default case, two ngspice runs at a time:
+One corner after the other, each with KC_FIT_JOBS = 3; the machine was shared (load average about 7 on its
+8 processors, other helpers' loop decks running), which inflates user CPU: the same tt ring table took 103 s
+with the machine quieter and 126 s under a heavier load.
+
+CPU seconds (user) of the whole `make model` (the fit and kcsim's default case; /usr/bin/time), and of its
+benches (each bench's own /usr/bin/time):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| whole `make model` | 497 | 460 | 701 |
-| of it: DAC (code table, voltages, trim) | 147 | 116 | 274 |
-| comparator, PFD, divider, noise, pump | 95 | 90 | 168 |
-| ring table (benches/osc/table.sh) and ring noise (ring_noise.sh) | about 255 | about 255 | about 260 |
-| the model's rows (benches/model/run.sh after the fit: kcsim --noise and the two other words) | 6 | 5 | 6 |
+| whole `make model` (user + system) | 296.5 + 3.7 | 340.5 + 4.6 | 452.4 + 5.2 |
+| wall | 118 s | 135 s | 175 s |
+| ring table (benches/osc/table.sh) | 98.3 | 105.6 | 96.5 |
+| ring noise (ring_noise.sh) | 62.6 | 72.6 | 75.6 |
+| DAC code table (even codes + 1, 31, 33, 63) | 31.7 | 29.9 | 51.5 + 42.9 (the odd codes: a check failed) |
+| DAC voltages, trim (9 codes) | 12.6, 7.9 | 13.3, 8.8 | 26.1, 14.1 |
+| comparator (coarse, fine) | 18.3, 21.1 | 23.4, 25.0 | 42.5, 33.6 |
+| PFD, divider, .noise, pump | 15.6, 15.6, 8.0, 0.4 | 19.4, 19.0, 18.3, 0.7 | 20.0, 23.0, 21.0, 0.8 |
 
-Only ss stays under 8 minutes; tt needs 8.4 and ff 11.8 (the 2 ps step).
+Before (07:2x-07:45, two at a time, fit.sh of 94e9999): 497, 460 and 701 s. tt is now under 5 minutes,
+ss and ff are not: ff runs its DAC and comparator decks at 3 ps (below 0 C), and its odd-code check was off
+by 0.083, 0.075 and 0.103 LSB at codes 31 and 63 (the even/odd model holds to 0.03 LSB at tt and ss), so
+the odd codes were run too. The ring's table and noise are half of every corner's CPU and were not cut
+further (see Choices).
+
+The step subset (`fit.sh DIR CORNER step`, three control voltages, right after, the same load): tt 140.2 s,
+ss 195.8 s, ff 242.5 s user (61, 85 and 108 s wall; ff ran its odd codes too). Over the 2 minutes asked:
+the ring's table alone took 59 / 90 / 71 s of it (three control voltages), the code table 30 / 47 / 67 +
+38 s, the PFD and the divider 18 to 27 s each.
 
 The model's rows on these fits (benches/model/run.sh, KC_FIT_DONE=1 after make model):
 
 | row | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 2.255 | 3.019 | 1.841 |
-| cancel_gain_db | 6.52 | 3.52 | 8.59 |
+| jitter_ps | 2.257 | 2.996 | 1.848 |
+| cancel_gain_db | 6.517 | 3.562 | 8.563 |
 | lock_time_us | 5.985 | 8.261 | 5.985 |
-| cal_error_pct | 0.525 | 0.547 | 0.542 |
-| ref_spur_dbc | -68.15 | -70.13 | -66.13 |
-| frac_spur_dbc | -81.58 | -78.78 | -78.39 |
+| cal_error_pct | 0.483 | 0.455 | 0.380 |
+| ref_spur_dbc | -68.18 | -70.14 | -66.28 |
+| frac_spur_dbc | -81.79 | -78.87 | -89.57 |
 | bandwidth (MHz) / phase margin (deg) at 12.8 | 5.08 / 59.2 | 5.83 / 55.8 | 4.70 / 56.2 |
 | at 16.4 | 4.84 / 59.3 | 4.42 / 59.1 | 4.65 / 56.2 |
 | at 19.2 | 5.29 / 59.0 | 4.25 / 59.4 | 4.59 / 56.0 |
 
-What the fits show that the model then carries (measured, not repaired here): the DAC's LSB moves with the
-filter voltage (sourced 0.400 to 0.342 fC from 0.20 to 0.50 V at tt, sunk 0.341 to 0.412 fC); at ff the
-DAC sinks 0.094 fC even at code 0 (about 0.09 fC more than at tt at every sunk code); at ss the pump's up
-current falls to 89.7 uA at 0.50 V (its compliance, known); the PFD's reset overlap is 90 / 137 / 62 ps.
+Against the earlier fits (the table that stood here, kc_cmp before 07d04c7): jitter within 0.03 ps,
+cancel_gain_db within 0.04 dB, ref_spur_dbc within 0.15 dB, frac_spur_dbc at tt and ss within 0.21 dB, the
+bandwidths and phase margins unchanged to the digits shown; cal_error_pct 0.525 / 0.547 / 0.542 became
+0.483 / 0.455 / 0.380 (with kc_cmp's new trim: cmp_os_lsb_mv now 0.235 / 0.316 / 0.184 mV; not traced
+further); ff's frac_spur_dbc went from -78.39 to -89.57 dBc. At ff the earlier code
+table sank 0.094 fC at code 0 and about 0.09 fC more than tt at every sunk code; the new one sinks 0.005 fC
+at code 0. The DAC voltage rows (dac_vt) showed no such excess in either run (code 0 sunk -0.006 to +0.025
+fC at 0.20 to 0.50 V, 1.1 ns rows at 2 ps then, 0.8 ns rows at 3 ps now), so the earlier 0.09 fC belonged to
+that code-table run, not to the DAC; why, was not found.
+
+How the DAC's row length compares with the loop's 4 ns (ff, dac_vt, codes 63 at 0.20 to 0.50 V, rows of 0.8,
+1.1 and 4 ns): sourced 25.133 / 25.151 / 25.172 fC at 0.20 V and 21.781 / 21.719 / 21.668 fC at 0.50 V; sunk
+-20.772 / -20.772 / -20.645 fC at 0.20 V and -26.267 / -26.267 / -26.291 fC at 0.50 V. Both short rows are
+off the 4 ns row by up to 0.13 fC (0.6%) when sinking at 0.20 V; the 0.8 ns rows add up to 0.06 fC (0.3%,
+sourcing at 0.50 V) to what the 1.1 ns rows were off.
