@@ -119,11 +119,11 @@ word=16.4                 # the fractional word of the lock point: the lock freq
 . "$root/benches/osc/window.sh"
 vlock=$OSC_VMID           # the lock point's filter voltage, the middle of the control window
 vcs=$OSC_VFULL
-# the step subset: the ring's table and the DAC's voltages at the lock point and its two neighbours only
-# (the step moves the control by millivolts about V0, which lies between them)
-# (KC_FIT_STEP_VCS=full: all five, as the whole fit; at tt the three points gave kcsim --step a Kvco at V0
-# 1.1% lower than the five, the Hermite slope at 0.425 V being one-sided, and phase errors within 0.13 ps)
-[ "$subset" = step ] && [ "${KC_FIT_STEP_VCS:-}" != full ] && vcs=$(awk -v v="$OSC_VFULL" -v m="$OSC_VMID" 'BEGIN { n = split(v, a, " ");
+# the step subset keeps the five points: KC_FIT_STEP_VCS=near takes the lock point and its two neighbours only
+# (the step moves the control by millivolts about V0, which lay between them), but the model's ring then
+# moves: the table's Hermite slope at 0.425 V is one-sided with three points, and kcsim --step's Kvco at V0
+# came out 1.1% (tt), 4.3% (ss) and 1.1% (ff) lower, its phase errors up to 0.53 ps (ss) off the five's
+[ "$subset" = step ] && [ "${KC_FIT_STEP_VCS:-full}" = near ] && vcs=$(awk -v v="$OSC_VFULL" -v m="$OSC_VMID" 'BEGIN { n = split(v, a, " ");
   for (i = 1; i <= n; i++) if (a[i] + 0 == m + 0) { printf "%s %s %s", a[i - 1], a[i], a[i + 1]; exit } }')
 [ "$(wc -w <<< "$vcs")" -ge 3 ] || fail "the control window's points ($OSC_VFULL) do not hold the lock point $OSC_VMID inside them"
 tvco=$(awk -v w=$word -v f=$fref 'BEGIN { printf "%.6e", 1 / (w * f) }')   # 243.9 ps

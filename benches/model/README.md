@@ -41,14 +41,16 @@ each bench: its deck, its stimulus and its window. The decks stay in DIR (NAME.s
 
 The step subset (`fit.sh DIR CORNER step`, what benches/compare/run.sh runs before its transistor step) runs
 the ring's table, cp_dc, pfd, dac_code, dac_vt, div and lf, and marks the fit "# subset step": no
-comparator, no trim table, no .noise and no ring noise, and the ring's table, the pump's and the DAC's
-voltages at the lock point 0.35 V and its neighbours 0.275 and 0.425 V only (the step moves the control by
-millivolts about V0, which lies between them; KC_FIT_STEP_VCS=full takes all five). At tt the three points
-gave kcsim --step a Kvco at V0 of 6.912 GHz/V against 6.986 with the five (-1.1%: the table's Hermite slope
-at 0.425 V is one-sided with three points), a bandwidth of 4.79 against 4.84 MHz, and phase errors within
-0.13 ps of the five-point run's over the 31 cycles (the DAC's odd codes are the same model in both). The model reads such a fit only for `kcsim --step
---trim 16` (model/README.md, "Fit keys used"; kcsim refuses it for anything else). Its series is the whole
-fit's: on fit_tt.txt less those keys, `kcsim --step` wrote the same series and figures, byte for byte.
+comparator, no trim table, no .noise and no ring noise. Its ring table, pump and DAC voltages are the
+whole fit's five. KC_FIT_STEP_VCS=near takes only the lock point 0.35 V and its neighbours 0.275 and 0.425
+V (the step moves the control by millivolts about V0, which lay between them at every corner), for about
+40% less ring CPU, but the model then moves: the table's Hermite slope at 0.425 V is one-sided with three
+points, and kcsim --step's Kvco at V0 came out 1.1% (tt), 4.3% (ss) and 1.1% (ff) lower than with the
+five, the bandwidth 4.79 / 4.25 / 4.61 against 4.84 / 4.42 / 4.66 MHz, and the phase errors up to 0.11 /
+0.53 / 0.11 ps off the five-point run's over 31 cycles (ss: 2.6% of the 20 ps step). So the compare bench
+runs the five. The model reads such a fit only for `kcsim --step --trim 16` (model/README.md, "Fit keys
+used"; kcsim refuses it for anything else). Its series is the whole fit's: on fit_tt.txt less the keys the
+subset leaves out, `kcsim --step` wrote the same series and figures, byte for byte.
 
 The benches run as jobs, at most KC_FIT_JOBS = 3 ngspice runs at once (the ring's table and the ring's
 noise bench run two decks at a time and count for 2; the ring's noise waits for the table, whose ring.csv
