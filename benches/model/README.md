@@ -141,10 +141,15 @@ by 0.083, 0.075 and 0.103 LSB at codes 31 and 63 (the even/odd model holds to 0.
 the odd codes were run too. The ring's table and noise are half of every corner's CPU and were not cut
 further (see Choices).
 
-The step subset (`fit.sh DIR CORNER step`, three control voltages, right after, the same load): tt 140.2 s,
-ss 195.8 s, ff 242.5 s user (61, 85 and 108 s wall; ff ran its odd codes too). Over the 2 minutes asked:
-the ring's table alone took 59 / 90 / 71 s of it (three control voltages), the code table 30 / 47 / 67 +
-38 s, the PFD and the divider 18 to 27 s each.
+The same script again at tt at 08:31-08:34 (fit.sh into a scratch folder, load average about 3.5, other
+helpers' decks running): 480.2 s user, 192 s wall; its ring table alone 163 s. The CPU figures of this
+machine vary by that much with what else runs on it; the tt ring table took 98 to 163 s in four runs.
+
+The step subset (`fit.sh DIR CORNER step`), at tt with the five control voltages (08:35, load about 2.5):
+165.7 s user, 70 s wall (ring 91.7, code table 29.8, PFD 16.1, divider 13.7, DAC voltages 11.8 s); its
+kcsim --step series was the whole fit's, byte for byte. With KC_FIT_STEP_VCS=near (three control
+voltages, 08:24-08:30, the load of the runs above): tt 140.2, ss 195.8, ff 242.5 s user (ff ran its odd
+codes too). Over the 2 minutes asked: the ring's table is most of it.
 
 The model's rows on these fits (benches/model/run.sh, KC_FIT_DONE=1 after make model):
 
