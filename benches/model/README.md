@@ -28,7 +28,7 @@ each bench: its deck, its stimulus and its window. The decks stay in DIR (NAME.s
 | ring_vc_v, ring_f_ghz_b0..b15 | benches/osc/table.sh (the oscillator bench's band sweep, real loads), a shorter slot |
 | cp_vc_v, cp_iup_ua, cp_idn_ua | cp_dc: kc_cp + kc_bias, each leg on alone, 5 filter voltages |
 | pfd_reset_ps, pfd_offset_ps (and pfd_gain_fc_per_ps) | pfd: charge a period against the measured phase, a line fitted |
-| dac_code_src_fc, dac_code_snk_fc, dac_pulse_ps | dac_code: one en pulse a code, 0..63, both signs, 0.35 V, trim 16 |
+| dac_code_src_fc, dac_code_snk_fc, dac_pulse_ps | dac_code: one en pulse a row, the even codes and 1, 31, 33, 63 (the other odd codes from the LSB step, checked), both signs, 0.35 V, trim 16 |
 | dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc | dac_vt: codes 0 and 63 at the other voltages |
 | dac_trim_ratio | dac_trim: trim codes 0, 1, 2, 4, 8, 16, 31 (and 15, 21 as checks), the others from the segments |
 | cmp_offset_mv, cmp_polarity, cmp_os_lsb_mv, cmp_delay_ps | cmp: kc_cmp biased by kc_bias, input staircases per trim code, coarse then fine |
