@@ -36,7 +36,12 @@ deck_setup() {
   kcmeas=$root/build/meas/kcmeas
   circuits=${KC_CIRCUITS:-$root/circuits}
   logic_so=${KC_LOGIC_SO:-$root/build/logic/kc_logic.so}
-  tmax=${KC_TMAX:-2p}
+  # The largest time step: 4 ps at tt and ss, 2 ps at ff. At tt and ss 4 ps (61 steps a 4.1 GHz period) gave
+  # every loop figure within 0.25 ps of the 2 ps runs and about 35% less CPU (tt: spe 3.03 against 2.79 ps,
+  # drift 1.10 against 1.12 ps; ss: spe 3.32 against 3.32, drift 2.28 against 2.25); at ff (-40 C, the fastest
+  # edges) 4 ps stopped with "timestep too small" in the loop at 91 ns and 3 ps in the twin
+  # (docs/failures/loop-step-4ps-ff.md). A run that stops so at a step above 2 ps is rerun once at 2 ps.
+  case $corner in ff) tmax=${KC_TMAX:-2p} ;; *) tmax=${KC_TMAX:-4p} ;; esac
   if [ -n "${SIGNOFF_DIR:-}" ]; then
     [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
     [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX) are never signed off"
@@ -124,7 +129,16 @@ secs() { awk -v x="$1" 'BEGIN { m = 1; if (x ~ /n$/) { m = 1e-9; sub(/n$/, "", x
 ngspice_run() {
   local deck=$1 log=${1%.sp}.log
   ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $dir/$log)"
-  log_ok "$log" "$(secs "$2")" || fail "ngspice aborted $deck (see $dir/$log)"
+  if ! log_ok "$log" "$(secs "$2")"; then
+    # once: a "timestep too small" at a largest step above 2 ps reruns the deck at 2 ps (noted in aborts.txt)
+    grep -Eiq 'timestep too small' "$log" && [ "$tmax" != 2p ] && grep -q "^\.tran 1p .* 0 $tmax\$" "$deck" \
+      || fail "ngspice aborted $deck (see $dir/$log)"
+    echo "$deck: timestep too small at a largest step of $tmax; rerun at 2p" >> aborts.txt
+    mv "$log" "${log%.log}.tmax$tmax.log"
+    sed -i "s/^\(\.tran 1p .* 0 \)$tmax\$/\12p/" "$deck"
+    ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $dir/$log)"
+    log_ok "$log" "$(secs "$2")" || fail "ngspice aborted $deck at 2p too (see $dir/$log)"
+  fi
 }
 
 # Start: an operating point, then the transient. The divider's TSPC nodes have no DC path with the clock still

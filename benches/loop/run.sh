@@ -9,7 +9,7 @@
 # collects the leaves from circuits/ itself, in build/loop/CORNER/ (or KC_RUNDIR).
 #
 # The deck (preset, loop, figures) is benches/loop/deck.sh, shared with the comparison bench (benches/compare).
-# The loop runs KC_CYCLES reference cycles from R3, the first modulated divider edge (40 unless set); the
+# The loop runs KC_CYCLES reference cycles from R3, the first modulated divider edge (34 unless set); the
 # figures are taken over the last 20 (README.md's lock criterion).
 #
 # KC_BEHAVIOURAL=1 (or a list such as "ring pfd") swaps behavioural blocks from circuits/behavioural/ in for
@@ -20,7 +20,7 @@ bench_name="loop bench"
 source "$(dirname "${BASH_SOURCE[0]}")/deck.sh"
 
 corner=${SIGNOFF_CORNER:-${1:-tt}}
-cycles=${KC_CYCLES:-40}
+cycles=${KC_CYCLES:-34}
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR
