@@ -28,10 +28,10 @@ A type-II, third-order charge-pump loop. Open-loop gain, with the split filter s
 
     L(s) = Icp * Kvco * Z(s) / (N * s),   Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)),   Cs = C1 C2 / (C1 + C2)
 
-With C2 << C1 the unity-gain frequency is wc = Icp R Kvco / N (Kvco in Hz/V). Chosen: fc = 5 MHz (a fiftieth
-of the reference), the zero a quarter of it, the pole four times it:
+With C2 << C1 the unity-gain frequency is fc = Icp R Kvco / (2 pi N) (Kvco in Hz/V, fc in Hz). Chosen: fc = 5 MHz
+(a fiftieth of the reference), the zero a quarter of it, the pole four times it:
 
-    R  = 2 pi fc N / (Icp * 2 pi Kvco) = (2 pi 5e6)(16.4) / (100e-6 * 2 pi 6.9e9)  = 750 Ohm   (each half: 1.5 kOhm)
+    R  = 2 pi fc N / (Icp Kvco) = (2 pi 5e6)(16.4) / (100e-6 * 6.9e9)  = 750 Ohm   (each half: 1.5 kOhm)
     C1 = 1 / (2 pi (fc / 4) R)                                                  = 170 pF   (each half: 85 pF)
     C2 = C1 / 16                                                                = 10.6 pF  (each half: 5.3 pF)
 
@@ -63,33 +63,79 @@ pulsed for 2 Tvco, delivers code * I_lsb * 2 Tvco with code = 63 E: I_lsb = Icp 
 scale Icp / 2 = 50 uA. Both sides scale with Tvco, so the match holds at every output frequency. Measured
 LSB charge 0.382/0.391 fC against the ideal 0.387 fC: a gain error of -1.3%/+0.9% before any trim.
 
+## The control window
+
+The ring's control (the mean of the two halves) must stay inside 0.20 to 0.50 V, the cascoded pump's
+compliance at 0.665 to 0.735 V (circuits/kc_cp.sp); the window is a design constant written once, in
+benches/osc/window.sh, and the oscillator bench's range and overlap rows are taken over it. At ss the pump's
+up current falls to 89.7 uA at 0.50 V (model fit bench, ss): the top of the window is its edge there. The
+next issue narrows the window to where pump and DAC match.
+
+## The loop's gain over words and corners (model)
+
+The model's linearised loop at the lock point (kcsim, bench model, on each corner's fit: Kvco from the ring
+table at the band chosen and the lock voltage, Icp from the pump table, the filter with the corner's spread, the
+PFD's sampling delay):
+
+| word | tt: bandwidth / phase margin | ss | ff |
+|---|---|---|---|
+| 12.8 | 5.08 MHz / 59.2 deg | 5.83 / 55.8 | 4.70 / 56.2 |
+| 16.4 | 4.84 / 59.3 | 4.42 / 59.1 | 4.65 / 56.2 |
+| 19.2 | 5.29 / 59.0 | 4.25 / 59.4 | 4.59 / 56.0 |
+
+(model, bench model through `signoff sim` and `make model`, fits of commit eb7360c's circuits.) Within -15% to
++17% of 5 MHz here; the spread of Kvco over bands (1.9 to 13.4 GHz/V, oscillator bench full mode) is what the
+next issue flattens.
+
 ## The whole loop
 
-Runs: `make loop CORNER=tt|ss|ff` (benches/loop/run.sh, 40 reference cycles from the first reference edge,
-figures over the last 20), all blocks as transistors, the logic co-simulated. Schematic, noiseless.
+Runs: `make loop CORNER=tt|ss|ff` (benches/loop/run.sh with the shared deck code benches/loop/deck.sh), all
+blocks as transistors, the logic co-simulated in manual mode (band, trim and offset code from the register
+overrides, calibration off). Schematic, noiseless.
+
+The start is a clean 20 ps phase step (design review item 4): ring, buffer and divider start from the state
+of an open-loop run at V0 (a chain of runs, each from the last state of the one before: an operating point
+with the ring's outputs held apart converged only at some control voltages, docs/failures/loop-step-2ps-op.md);
+every filter node starts at V0 (at rest); the reference meets the three reset cycles R0..R2 exactly (their
+edges come from an open-loop twin of the same deck with the ring's control held at V0), so no pump charge
+flows before R3; its next edge comes 20 ps before R3, the first modulated divider edge, and it runs at
+250 MHz from there. The loop then runs 34 reference cycles from R3; the figures are over the last 20.
+
+Lock at ss (review item 3) was the start, not the bandwidth: the old start left about 21 fC on C2h and the
+ring was still speeding up after its operating point (+1500 ppm at ss); together they made the -20 ps dip and
+its slow recovery (docs/failures/loop-ss-no-lock.md, loop-start-charge-on-c2.md, loop-ring-slow-settling.md).
+Kvco at ss band 14 is 5.68 GHz/V, 16% below tt's loop gain; a linear loop with these gains settles with
+0.25 ps of drift. Pump mismatch moves the static offset: the loop settles near -3 ps at ss, +2 ps at tt and ff.
+
+Development runs of the committed deck, 2 ps largest step, 40 cycles from R3 (build/loop-dev, runs p-tt,
+p-ss2, p-ff; circuits of commit 9268fe2, logic 3d33221):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| band, preset V0 (half a lowered for the reset cycles) | 11, 0.35109 V (0.35038) | 14, 0.35836 V (0.35776) | 4, 0.35113 V (0.35024) |
-| locked | 1 | 0 | 1 |
-| mean phase error over the last 20 cycles | +8.2 ps | -12.7 ps | +17.4 ps |
-| drift between the halves of the window (limit 5 ps) | 0.5 ps | 5.6 ps | -4.2 ps |
-| mean divider frequency error over 20 periods (limit 200 ppm) | 18 ppm | 137 ppm | -93 ppm |
-| largest phase error (the modulator's pattern, +-1 VCO period) | 155 ps | 164 ps | 166 ps |
-| five-cycle means of the phase error, cycles 0-39 | 111, -5, 0, 5, 7, 8, 8, 8 | 121, -8, -19, -20, -18, -15, -12, -9 | 105, 3, 15, 20, 21, 19, 17, 15 |
-| power: ring / divider / buffer / pump, DAC, bias / PFD, comparator (mW) | 0.224 / 0.024 / 0.031 / 0.130 / 0.017 | 0.144 / 0.022 / 0.028 / 0.125 / 0.016 | 0.364 / 0.027 / 0.036 / 0.137 / 0.018 |
+| band, V0, Kvco at V0 | 11, 0.351031 V, 8.10 GHz/V | 14, 0.357988 V, 5.68 GHz/V | 4, 0.351242 V, 9.49 GHz/V |
+| locked | 1 | 1 | 1 |
+| spe_mean (signed mean) | 1.99 ps (+1.99) | 3.32 ps (-3.32) | 2.03 ps (+2.03) |
+| drift / divider frequency error | 1.71 ps / 33 ppm | 2.25 ps / 44 ppm | 2.07 ps / 41 ppm |
+| largest phase error (the modulator's pattern) | 149.8 ps | 150.9 ps | 150.0 ps |
+| phase at R0, R1, R2 / R3 | -0.6, -1.0, -1.0 / 19.3 ps | -0.4, -0.9, -1.0 / 19.0 ps | 1.8, 2.8, 3.4 / 23.6 ps (an earlier twin of ring, buffer and divider only) |
+| five-cycle means of the phase less the modulator's pattern E Tvco, from R3 (ps) | 16.7, 8.2, 3.3, 1.2, 0.8, 1.4, 2.3, 3.3 | 15.7, 5.8, -0.9, -4.1, -4.8, -4.1, -2.9, -1.6 | 20.0, 9.9, 4.3, 1.4, 0.6, 1.3, 2.3, 3.7 |
+| power: ring / divider / buffer / pump+DAC+bias / PFD+comparator = total (mW) | 0.224 / 0.024 / 0.031 / 0.130 / 0.039 = 0.448 | 0.144 / 0.022 / 0.028 / 0.125 / 0.037 = 0.356 | 0.364 / 0.027 / 0.036 / 0.137 / 0.042 = 0.606 |
+| steps / Newton iterations | 86,924 / 307,685 | 86,934 / 289,501 | 86,921 / 306,146 |
 
-The first five-cycle mean holds the three reset cycles (313, 215, 117 ps late by design, see the bench). At tt the
-loop has settled by cycle 25. At ss and ff a slow tail of the loop's zero (R C1 = 127 ns) is still running at
-the end of the 40 cycles, 20 ps at its largest; at ss it keeps the drift just over the lock criterion's 5 ps, so
-lock at every corner stays open. Wall time: 28 to 30 minutes a corner on one thread each, three corners at
-once on this machine.
+(The PFD and comparator line grew from 0.017 to about 0.04 mW with the new comparator.) The bench now runs
+with a largest step of 4 ps at tt and ss and 2 ps at ff (docs/failures/loop-step-4ps-ff.md: at tt and ss every
+loop figure within 0.25 ps of the 2 ps runs) and 34 cycles, for CI's CPU budget; the sign-off figures are the
+README's, from CI.
 
-The behavioural loop (`make loop-behavioural`: ideal ring, PFD, pump, DAC, bias, comparator and buffer from
-circuits/behavioural/, the transistor divider and the filter; a development aid, never signed off) locks at tt:
-mean phase error -2.3 ps, drift 2.4 ps, 58 ppm, over the same window (run at the end of this issue, 11 minutes).
+## The model against the transistors (model_agreement)
 
-Figures confirmed by the CI run of the final commit (`signoff run signoff/kiloclock.toml`, on a clean clone):
-SIGNOFF OPEN with lock_typical, spe_loop and power_analog met; worst spe_loop 17.4 ps (ff), power at ff
-0.582 mW, lock_corners 0 at ss; the same figures as the runs above, to the last digit. CI took 1914 s.
+The compare bench (benches/compare/run.sh) runs the fit's step subset, the corner's whole transistor deck on
+the same clean 20 ps step for 22 cycles, and kcsim's step mode on the same start (at the model's own V0, so each
+run starts locked on its own ring), and compares them point by point: step_error_pct = 100 x rms over the
+step's cycles of (phi_tr - phi_model) / 20 ps, each phi the run's phase error less its own modulator pattern
+E Tvco (meas/README.md, "step"). A linear loop with the blocks' gains is printed beside it for the record.
 
+The model's PFD applied its static skew with the wrong sign (the loop settled at 2 m - pfd_offset instead of
+pfd_offset, m the pump mismatch's share); fixed, the development runs above against the committed fits over
+28 cycles gave tt 13.6%, ss 15.5% (42.8% before the fix), ff 16.0% (ff's start was 23.6 ps, the earlier twin);
+the linear loop 15.2, 14.5 and 21.9%.

@@ -1,0 +1,102 @@
+# The DAC gain calibration
+
+The IP's one special technique cancels the pump charge of the modulator's accumulated quantization error E
+with a feed-forward DAC pulse every reference period. The cancellation holds only while the DAC's charge
+per unit of E equals the pump's, so the DAC gain is calibrated in the background through the split loop
+filter ("A Calibration Technique for Phase Noise Canceling Fractional-N PLLs", Chapter 1 of the reference
+dissertation; the split filter, Chapter 3, section II.B). This page gives the calibration as built: why it
+is an integrate-and-dump loop with an offset-trimmed comparator, its numbers, and what the model shows of it.
+The logic is logic/kc_gaincal.sv (logic/README.md "Gain calibration"); the circuits are kc_lf (switches),
+kc_cmp (comparator with offset trim) and kc_dac (5-bit gain trim); the model is model/ (model/README.md
+"Calibration runs", which holds every run behind this page).
+
+## The signal
+
+csel = sgn(E) steers the pump's charge for E and the DAC's cancelling charge into filter half a (E >= 0)
+or half b. What the DAC fails to cancel, (1 - g) |E| Icp Tvco a period with g the DAC's gain relative to
+the pump's, lands on half a for E >= 0 and is taken from half b for E < 0, so the halves' difference
+integrates
+
+    d(va - vb) per period = (1 - g) |E| Icp Tvco / C1h
+
+Over a locked run at word 16.4 the model's mean |E| is 0.331 VCO period, so 1% of gain error gives
+0.331 x 100 uA x 243.9 ps / 85 pF = 0.95 uV a period (model, tt; the design review's figure). q = 1 (cala
+above calb) means the DAC gain is too low and the trim goes up.
+
+## Why the first design could not converge (design review, item 1)
+
+As first built, the halves' difference was a pure integrator read once a period by a sign comparator that
+stepped the trim: a double integrator under bang-bang feedback, which limit-cycles. Its error also rested
+on the comparator's offset: 8.5 mV sigma under the mismatch convention, against a signal of about 10 mV
+after 20 us at 2% error. The model reproduces both: without the offset trim (os_ovr_en = 1) the
+calibration settles within 2% quickly at 0 mV of offset, late or never from 0.5 to 1 mV, and never at 2 to
+4 mV (4 to 12% error; model/README.md "Calibration runs", earlier runs).
+
+## The loop as built
+
+1. **Frozen until lock.** The calibration runs only once the lock detector has seen 256 good periods
+   (sequencer state LOCKED), and freezes with the halves released on loss of lock.
+2. **Comparator offset trim.** With the halves equalised (eq = 1: kc_lf's transistor switches join za-zb,
+   lfa-lfb and cala-calb; the common mode, and so the ring, is untouched), a decision q = 1 means a positive
+   offset: the signed 6-bit code os/oss moves one LSB against each decision, one step every second period,
+   for 128 steps; the code kept is the mean of the last 64. kc_cmp's trim acts on its preamplifier's
+   outputs: 0.241 / 0.325 / 0.187 mV a step referred to the input at tt / ss / ff, range +-7.5 / +-10.1 /
+   +-5.8 mV, against 3 sigma of the untrimmed offset of 3.5 / 4.0 / 3.5 mV at 0.35 V and 5.0 mV at ff,
+   0.50 V (30 seeds, delvtrand per the mismatch convention; circuits/kc_cmp.sp, benches/cmp/mismatch.sh).
+   The untrimmed offset sigma is 1.1 to 1.6 mV (it was 8.5 mV: a resistor-loaded preamplifier with larger,
+   longer input devices, gain 3.6 to 4.2).
+3. **Integrate and dump.** Each gain window dumps the difference (eq = 1 for 16 periods; the switch's
+   differential time constant is 6.9 / 11.8 / 3.7 ns at tt / ss / ff, so 64 ns leaves 0.01% / 0.4% / 0), then
+   integrates for M periods (eq = 0) and decides by a vote of the comparator's evaluations over the window's
+   last quarter (M/4 decisions, each with its own noise: the vote's noise is about sqrt(M/4) below one
+   decision's, so a 0.4 to 0.5 mV rms comparator still decides one trim step at M = 128).
+4. **Binary search, then tracking.** Steps 8, 4, 2, 1 with M = 128, 256, 512, 1024 periods (cal_done after
+   the last), then +-1 steps with M = 2048 for ever. cal_fail rises after 4 windows in a row that ask
+   beyond the trim's end.
+5. **Trim.** kc_dac's trim is binary-weighted mirror segments: 0.851 to 1.137 (tt) of the nominal gain
+   over codes 0 to 31, about 0.93% a step (model fit bench, benches/model/fit.sh).
+
+Why these numbers:
+- The residual is the trim step: tracking toggles between the two codes next to the balance, so the mean
+  |g - 1| is about half a step (0.5%) and the largest one step (0.93%), inside the specification's 2%. With
+  ideal blocks (linear DAC, flat pump, no offsets or comparator noise) the model gives the same residual,
+  so it is the step's, not a bias of the balance (model/README.md).
+- Every search window must decide an error of one step reliably: a wrong decision leaves the search at
+  least one step further off than its remaining steps can repair, and tracking then needs one 2048-period
+  window (8.2 us) a step. With the vote, 128 periods serve at tt and ff; at ss one run in 105 still goes
+  wrong (below).
+- Time: from pll_en the sequencer settles for 256 periods with the filter held at vmid (1.0 us), searches
+  the band (about 1.2 us), closes and locks (about 1.0 us), trims the offset (1.1 us), and the four search
+  windows end 12.3 us after pll_en. So the calibration is within 2% by 6 to 12.4 us in every run but one,
+  against the specification's 20 us.
+
+## What the model shows (model, on the committed fits tests/cases/model/fit_{tt,ss,ff}.txt)
+
+`KC_CALRUNS_SETTINGS=as_built bash model/calruns.sh tests/cases/model/fit_CORNER.txt 40`: word 16.4, 40 us,
+comparator offsets 0, +-0.5, +-2, +-5 mV (each fit's own comparator noise and trim step), DAC mismatch
+-10, -5, 0, +5, +10%, seeds 1..3: 105 runs a corner. Worst over mismatch and seed:
+
+| corner | lock_time_us, worst (offsets 0..+-5 mV) | cal_error_pct, worst mean | largest | cal_fail |
+|---|---|---|---|---|
+| tt | 12.26 | 0.96 | 1.27 | 0 of 105 |
+| ss | 12.42, but 20.68 in 1 of 105 (+0.5 mV, -10%, one seed) | 0.78 | 1.24 | 0 of 105 |
+| ff | 12.26 | 0.64 | 0.88 | 0 of 105 |
+
+The offsets move nothing up to +-5 mV (the trim removes them): the calibration's error does not depend on
+the comparator's offset within the trim's range, which covers 3 sigma at every corner. At ss the one late
+run is the comparator's noise (0.47 mV rms there, the fit) deciding the first window wrong; tracking
+repairs it by 20.7 us. That run misses the 20 us row by 0.7 us; the sign-off figure is one run at the
+default seed (benches/model/run.sh), so this is stated here as a known margin, not hidden by it.
+
+`make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's -15..+14%): the trim runs
+to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit).
+
+The sign-off figures (cal_error_pct, lock_time_us at each corner, from benches/model/run.sh in CI) are in
+the README's results table with the run that made them.
+
+## Not done here
+
+- The trim's cover of the pump-to-DAC ratio at 3 sigma of mismatch (about 25% by the review's estimate,
+  against -15..+14%) is the next issue's ("Analog margins").
+- No transistor run of the calibration: the loop bench runs 40 reference cycles with the calibration off;
+  cold start and calibration are judged on the model, as the specification says.
