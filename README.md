@@ -32,50 +32,54 @@ halves' difference, read by a clocked comparator, integrates the uncancelled cha
 ## Results
 
 Every figure says where it comes from (schematic: ngspice on the transistor netlists, pre-layout; model:
-the C++ model; layout: an extracted netlist) and the run that made it. No block is drawn yet, so nothing
-here is from a layout. ngspice's devices are silent in transient: nothing below is a random-jitter or
-phase-noise figure.
+the C++ model kcsim on fits made by block benches at the same corner; layout: an extracted netlist) and the
+run that made it. No block is drawn yet, so nothing here is from a layout. ngspice's devices are silent in
+transient: every jitter, phase-noise and spur figure is a model estimate from `.noise` and the impulse
+sensitivity function (docs/noise.md, model/README.md "Noise and jitter"), never a noiseless transient's.
 
-Figures of the whole-loop bench come from `signoff run signoff/kiloclock.toml` (CI), bench loop
-(benches/loop/run.sh), the same as `make loop CORNER=...`; block figures from the block benches run by hand
-(`make osc`, `make pump`, `make dac`, `make div`), named in the last column. "open" rows stand in
-signoff/pending with their reason.
+Figures come from CI's `signoff run signoff/kiloclock.toml` on a clean clone (bench named in the last column;
+each bench runs at tt, ss and ff unless the row names one corner). "open" rows stand in signoff/pending with
+their reason and best figure.
 
-| specification row | limit | figure | from | run |
+| specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift 0.5 ps, 18 ppm, worst pe 155 ps) | schematic | bench loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ff 1, **ss 0 (open)**: drift 5.6 ps against 5 ps, still settling | schematic | bench loop, tt ss ff |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 8.2, ss 12.7, ff 17.4 ps | schematic | bench loop, tt ss ff |
-| spe_pump: 3 sigma of pump mismatch as phase offset | <= 25 ps | open: no mismatch bench yet (offset without mismatch -0.33 ps at tt) | schematic | make pump |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | open: needs spe_pump | | |
-| power_analog: all analog blocks at lock, ff | <= 8 mW | 0.58 mW | schematic | bench loop, ff |
-| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 0.364 / 0.027 / 0.036 / 0.137 / 0.018 mW | schematic | bench loop, ff |
-| power_logic (stretch) | <= 0.2 mW | open: logic not through the flow yet | | |
-| goal power_total_mw | <= 8 mW | open: needs power_logic | | |
-| range_low / range_high: band 0 lowest, band 15 highest | <= 3.2 / >= 4.8 GHz | open (no sign-off bench): 1.66 / 7.66 tt, 2.91 / 10.47 ff, 0.98 / 5.41 ss | schematic | make osc, by hand |
-| band_overlap: worst adjacent pair | >= 5% | open (no sign-off bench): 21.7% tt, 25.0% ff, ss not measured | schematic | make osc, by hand |
-| duty_low / duty_high at 4.8 GHz, 3 sigma mismatch | 46 / 54% | open: no mismatch bench (49.3% at 4.76 GHz tt without mismatch) | schematic | make osc, by hand |
-| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | open: the model is not built | | |
-| cancellation gain after calibration | >= 6 dB | open: the model is not built | | |
-| lock_time with calibration settled / cal_error | <= 20 us / <= 2% | open: model, sequencer and calibration not built | | |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | not built | | |
-| model_agreement, 20 ps phase step | <= 20% | open: the model is not built | | |
-| logic_failures / logic_calfail | 0 / 1 | open: the logic bench around the model is not built | | |
-| flow_violations / slack_slow / slack_fast | 0 / >= 0 / >= 0 ns | open: the flow script is not built | | |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift 0.43 ps, -3 ppm, worst pe 149 ps) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt 0.43, ss 0.56, ff 0.35 ps) | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 2.09 ps, ss 3.97 ps, ff 1.92 ps (signed: tt 2.09, ss -3.97, ff 1.92) | schematic | loop |
+| spe_pump: 3 sigma of pump mismatch as phase offset | <= 25 ps | open: no mismatch bench yet (PFD and pump static offset without mismatch -0.69 ps tt, -1.88 ss, +0.40 ff) | schematic | model fit bench |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | open: needs spe_pump |  |  |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 0.606 mW (tt 0.448, ss 0.356) | schematic | loop, ff |
+| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 0.364 / 0.027 / 0.036 / 0.137 / 0.042 mW | schematic | loop, ff |
+| power_logic (stretch) | <= 0.2 mW | open: logic not through the flow yet |  |  |
+| goal power_total_mw | <= 8 mW | open: needs power_logic |  |  |
+| range_low: band 0 at the window's low end (0.20 V) | <= 3.2 GHz | tt 1.656 GHz, ss 0.975 GHz, ff 2.909 GHz | schematic | osc |
+| range_high: band 15 at the window's high end (0.50 V) | >= 4.8 GHz | tt 7.621 GHz, ss 5.388 GHz, ff 10.425 GHz | schematic | osc |
+| band_overlap: worst adjacent pair over the window | >= 5% | tt 21.8%, ss 16.8%, ff 25.1% | schematic | osc |
+| duty_low / duty_high at 4.8 GHz, 3 sigma mismatch | 46 / 54% | open: no mismatch bench yet (next issue) | schematic |  |
+| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **3.00 ps** (tt 2.26, ff 1.85); estimate from .noise and the ISF | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 6.5 dB, ss 3.6 dB, ff 8.6 dB: **open at ss** (the ring's noise; next issue) | model | model |
+| lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 5.99 us, ss 8.26 us, ff 5.99 us | model | model |
+| cal_error: calibration error once settled | <= 2% | tt 0.48%, ss 0.46%, ff 0.38% | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -69.4, ss -73.6, ff -66.0 / tt -81.8, ss -78.9, ff -89.6 dBc | model | model |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 12.7%, ss 16.6%, ff 13.0% (linear loop: tt 16.4%, ss 15.7%, ff 20.8%) | both | compare |
+| logic_failures / logic_calfail, tt | 0 / 1 | 0 of 16 cases / 1 | model | logic |
+| flow_violations / slack_slow / slack_fast | 0 / >= 0 / >= 0 ns | open: the flow script is not built (later issue) |  |  |
 
-Power at tt, for reference (bench loop, tt): 0.43 mW in all (ring 0.224, divider 0.024, buffer 0.031, pump, DAC
-and bias 0.130, PFD and comparator 0.017 mW).
+Bandwidth and phase margin at the lock point (model, bench model): tt: 12.8 5.08 MHz / 59.2 deg, 16.4 4.84 MHz / 59.3 deg, 19.2 5.29 MHz / 59.0 deg; ss: 12.8 5.83 MHz / 55.8 deg, 16.4 4.42 MHz / 59.1 deg, 19.2 4.25 MHz / 59.4 deg; ff: 12.8 4.70 MHz / 56.2 deg, 16.4 4.65 MHz / 56.2 deg, 19.2 4.59 MHz / 56.0 deg.
+
+The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
+bench's full mode), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
+voltage, trim, offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by
+scripts/plot_noise.sh from kcsim on the committed fits, and the lock transient at tt
+(docs/plots/lock_transient_tt.png, scripts/plots.sh from a loop run folder).
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
-CI's run of `signoff run signoff/kiloclock.toml` on a clean clone ends SIGNOFF OPEN: lock_typical, spe_loop
-and power_analog met; everything else is in signoff/pending. The behavioural loop (`make loop-behavioural`,
-not signed off) locks at tt with a mean phase error of -2.3 ps.
+![phase noise by source at ss](docs/plots/phase_noise_ss.png)
 
-The plot (scripts/plots.sh, from the run folder of `make loop CORNER=tt`) shows the phase error at each
-reference edge, which carries the modulator's pattern (+-1 VCO period, its charge cancelled by the DAC),
-and the two filter halves.
-
+The calibration (integrate-and-dump with an offset-trimmed comparator, its numbers and the model's runs over
+comparator offset, DAC mismatch and seeds) is docs/calibration.md; the loop's numbers, the clean start and the
+model's agreement with the transistors are docs/loop.md; the ring's noise estimate is docs/noise.md.
 
 ## Use
 
@@ -116,6 +120,24 @@ pairing each reference edge with the nearest divider edge, phase error pe = t(di
   the modulator's zero-mean pattern drops out), is within 200 ppm of the reference's;
 - no cycle's |pe| reaches 500 ps (no cycle slip).
 `locked = 1` when all three hold. `spe_mean_ps` is |mean pe| over the same window, in fractional mode.
+
+The model (model/README.md):
+
+    make model CORNER=ff                               # the block benches at ff fit the model: build/model/ff/fit.txt,
+                                                       # copied to build/model/fit.txt (kcsim's default fit)
+    build/kcsim --fcw 16.4 --dac-mismatch 0.05 --cal on  # cold start, band search, lock and calibration on that fit
+    make calfail                                       # the logic bench's case whose DAC range cannot reach the pump gain
+
+kcsim prints `name = number` lines (lock_time_us, cal_error_pct, band, trim, bandwidth_mhz, phase_margin_deg,
+... and with `--noise` the jitter and spur estimates) and a progress line on stderr; a missing or garbled fit,
+a word outside 12.8..19.2 or a bad flag is an error (stderr, non-zero exit, no figure).
+
+**Model agreement** (`make compare CORNER=...`, benches/compare/run.sh; kcmeas step, meas/README.md): the
+transistor loop and kcsim start from the same clean 20 ps phase step at R3; over the 22 reference cycles from
+R3, each run's phase error less its own modulator pattern E Tvco (the same Verilated logic gives the same E;
+kcmeas step checks that they agree) is compared point by point: step_error_pct = 100 x rms over the cycles of
+(phi_transistor - phi_model) / 20 ps. A static offset, a slower or faster response or a wrong sign all show;
+the modulator's pattern and a mean cannot hide a difference.
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp` (block benches at
 CORNER=tt|ss|ff), `make model CORNER=...` (the model's block benches and fit at that corner, then kcsim's
