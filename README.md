@@ -67,6 +67,13 @@ their reason and best figure.
 
 Bandwidth and phase margin at the lock point (model, bench model): tt: 12.8 5.08 MHz / 59.2 deg, 16.4 4.84 MHz / 59.3 deg, 19.2 5.29 MHz / 59.0 deg; ss: 12.8 5.83 MHz / 55.8 deg, 16.4 4.42 MHz / 59.1 deg, 19.2 4.25 MHz / 59.4 deg; ff: 12.8 4.70 MHz / 56.2 deg, 16.4 4.65 MHz / 56.2 deg, 19.2 4.59 MHz / 56.0 deg.
 
+CI's final run of this issue (`bash .ci/run` on a clean clone, HOME empty, shared/ beside it read-only):
+`make test` 720 passed, 0 failed; `signoff run signoff/kiloclock.toml` ended
+`SIGNOFF OPEN kiloclock (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt`
+(spec 13 of 20 rows met, every failure in signoff/pending; faults 2 of 2 caught). Wall time 2763 s (46.0 min)
+and 208.0 core-minutes of CPU: both over CI's budget of 45 minutes and 150 core-minutes, an open item in
+signoff/pending (ci-budget) with its cause.
+
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
 bench's full mode), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
 voltage, trim, offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by
