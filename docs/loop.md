@@ -127,6 +127,24 @@ with a largest step of 4 ps at tt and ss and 2 ps at ff (docs/failures/loop-step
 loop figure within 0.25 ps of the 2 ps runs) and 34 cycles, for CI's CPU budget; the sign-off figures are the
 README's, from CI.
 
+The sign-off runs (CI's `signoff run signoff/kiloclock.toml` of this issue, bench loop, on a clean clone;
+schematic, noiseless; 4 ps largest step at tt and ss, 2 ps at ff, 34 cycles from R3, figures over the last 20):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, V0, Kvco at V0 (preset) | 11, 0.351534 V, 8.07 GHz/V | 14, 0.358734 V, 5.64 GHz/V | 4, 0.351242 V, 9.49 GHz/V |
+| locked | 1 | 1 | 1 |
+| spe_mean (signed mean) | 2.09 ps (+2.09) | 3.97 ps (-3.97) | 1.92 ps (+1.92) |
+| drift / divider frequency error | 0.43 ps / -2.8 ppm | 0.56 ps / -7.7 ppm | 0.35 ps / -8.9 ppm |
+| largest phase error | 149.1 ps | 151.0 ps | 149.0 ps |
+| five-cycle means of the phase less E Tvco, from R3 (ps) | 17.0, 8.9, 4.1, 1.9, 1.5, 2.1, 2.7 | 15.9, 5.9, -1.0, -4.1, -4.9, -4.1, -3.0 | 18.7, 9.6, 4.5, 1.9, 1.2, 1.7, 2.6 |
+| power: ring / divider / buffer / pump+DAC+bias / PFD+comparator = total (mW) | 0.224 / 0.024 / 0.031 / 0.130 / 0.039 = 0.448 | 0.145 / 0.022 / 0.028 / 0.125 / 0.036 = 0.356 | 0.364 / 0.027 / 0.036 / 0.137 / 0.042 = 0.606 |
+| steps / Newton iterations | 37,508 / 159,303 | 37,511 / 149,147 | 74,908 / 263,318 |
+
+The compare bench in the same run (22 cycles from R3, kcsim on the fit's step subset made in the bench):
+step_error_pct tt 12.7%, ss 16.6%, ff 13.0% against the specification's 20% (the linear loop with the
+blocks' gains: 16.4, 15.7 and 20.8%).
+
 ## The model against the transistors (model_agreement)
 
 The compare bench (benches/compare/run.sh) runs the fit's step subset, the corner's whole transistor deck on
