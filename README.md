@@ -78,7 +78,7 @@ The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot
 bench's full mode), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
 voltage, trim, offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by
 scripts/plot_noise.sh from kcsim on the committed fits, and the lock transient at tt
-(docs/plots/lock_transient_tt.png, scripts/plots.sh from a loop run folder).
+(docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of bench loop at tt in CI's final run of this issue, the same bench as `make loop CORNER=tt`).
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
