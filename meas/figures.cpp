@@ -23,6 +23,21 @@ double mean(const std::vector<double>& x, size_t from, size_t to) {
   return s / static_cast<double>(to - from);
 }
 
+int parse_int(const std::string& s, const std::string& what) {
+  const double x = parse_number(s, what);
+  if (x != std::floor(x) || std::fabs(x) > 1e9)
+    throw MeasError(what + ": not an integer: '" + s + "'");
+  return static_cast<int>(x);
+}
+
+// First element of sorted `e` strictly after x, or +inf.
+double first_after(const std::vector<double>& e, double x) {
+  auto it = std::upper_bound(e.begin(), e.end(), x);
+  return it == e.end() ? INFINITY : *it;
+}
+
+}  // namespace
+
 std::string trim(const std::string& s) {
   const char* ws = " \t\r\n";
   const size_t a = s.find_first_not_of(ws);
@@ -40,20 +55,6 @@ std::vector<std::string> split_char(const std::string& s, char sep) {
   return out;
 }
 
-int parse_int(const std::string& s, const std::string& what) {
-  const double x = parse_number(s, what);
-  if (x != std::floor(x) || std::fabs(x) > 1e9)
-    throw MeasError(what + ": not an integer: '" + s + "'");
-  return static_cast<int>(x);
-}
-
-// First element of sorted `e` strictly after x, or +inf.
-double first_after(const std::vector<double>& e, double x) {
-  auto it = std::upper_bound(e.begin(), e.end(), x);
-  return it == e.end() ? INFINITY : *it;
-}
-
-}  // namespace
 
 // Nearest div edge to each ref edge; kept if |t_div - t_ref| < Tref/2.
 // A div edge nearest to two ref edges stays with the closer one.

@@ -11,6 +11,11 @@
 
 namespace kc {
 
+// Text helpers shared by the subcommands' readers: trim strips blanks at both ends; split_char splits at sep,
+// trims each field and keeps an empty last field after a trailing sep.
+std::string trim(const std::string& s);
+std::vector<std::string> split_char(const std::string& s, char sep);
+
 struct Figure {
   std::string name;
   double value;

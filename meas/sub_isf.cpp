@@ -53,22 +53,6 @@ namespace {
 
 const double kPi = 3.14159265358979323846;
 
-std::string trim(const std::string& s) {
-  const char* ws = " \t\r\n";
-  const size_t a = s.find_first_not_of(ws);
-  if (a == std::string::npos) return "";
-  return s.substr(a, s.find_last_not_of(ws) - a + 1);
-}
-
-std::vector<std::string> split(const std::string& s, char sep) {
-  std::vector<std::string> out;
-  std::string cur;
-  std::istringstream is(s);
-  while (std::getline(is, cur, sep)) out.push_back(trim(cur));
-  if (!s.empty() && s.back() == sep) out.push_back("");
-  return out;
-}
-
 // A CSV file with a fixed header: the rows as fields, each row checked for its field count.
 std::vector<std::vector<std::string>> read_csv(const std::string& path, const std::vector<std::string>& head) {
   std::ifstream f(path);
@@ -80,8 +64,8 @@ std::vector<std::vector<std::string>> read_csv(const std::string& path, const st
   size_t lineno = 0;
   while (std::getline(f, line)) {
     ++lineno;
-    if (trim(line).empty()) continue;
-    const auto fields = split(trim(line), ',');
+    if (kc::trim(line).empty()) continue;
+    const auto fields = kc::split_char(kc::trim(line), ',');
     const std::string where = path + " line " + std::to_string(lineno);
     if (!header) {
       if (fields != head) throw kc::MeasError(where + ": header must be '" + want + "'");
@@ -102,7 +86,7 @@ double num(const std::string& s, const std::string& where) { return kc::parse_nu
 
 std::vector<std::string> names(const std::string& s) {
   std::vector<std::string> out;
-  for (const auto& x : split(s, ','))
+  for (const auto& x : kc::split_char(s, ','))
     if (!x.empty()) out.push_back(x);
   return out;
 }
