@@ -11,14 +11,14 @@
 #
 # Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
 # kc_analog.sp; default circuits/), KC_LOGIC_SO (default build/logic/kc_logic.so), KC_BEHAVIOURAL, KC_BAND.
-# KC_TMAX sets the largest time step of the transients (default 2p; docs/failures/loop-step-2ps-op.md).
+# KC_TMAX sets the largest time step of the transients (by default 4.8p at tt and ss, 3p at ff: deck_setup).
 #
 # Steps, all counted, none timed:
 #  1. Preset. The band code for the corner comes from the table below (from the oscillator bench). Open-loop
 #     runs of the same ring, buffer and divider at two control voltages give the control voltage V0 for
-#     4.1 GHz by the secant rule (repeated to 20 ppm); a longer run at V0 gives the divider's settled edges, and
-#     a last one stops mid-period after them for a snapshot of every node of ring, buffer and divider, from
-#     which the loop starts.
+#     4.1 GHz by the secant rule (repeated to 30 ppm); the last of them, at V0, gives a divider edge and, 1.5 ns
+#     after it, a snapshot of every node of ring, buffer and divider, from which the loop starts; the loop's
+#     open-loop twin gives the divider's edges R0..R2 with every load of the loop (R3 extrapolated).
 #  2. The loop. Every filter node (both halves: lfa, za, cala and lfb, zb, calb) at V0; DAC trim 16 (nominal).
 #     The logic's reset cycles R0..R2 (m = nint, no cancellation yet) each meet a reference edge at the same
 #     instant (zero phase error, so no pump charge: docs/failures/loop-start-charge-on-c2.md); the reference
@@ -36,12 +36,15 @@ deck_setup() {
   kcmeas=$root/build/meas/kcmeas
   circuits=${KC_CIRCUITS:-$root/circuits}
   logic_so=${KC_LOGIC_SO:-$root/build/logic/kc_logic.so}
-  # The largest time step: 4 ps at tt and ss, 2 ps at ff. At tt and ss 4 ps (61 steps a 4.1 GHz period) gave
-  # every loop figure within 0.25 ps of the 2 ps runs and about 35% less CPU (tt: spe 3.03 against 2.79 ps,
-  # drift 1.10 against 1.12 ps; ss: spe 3.32 against 3.32, drift 2.28 against 2.25); at ff (-40 C, the fastest
-  # edges) 4 ps stopped with "timestep too small" in the loop at 91 ns and 3 ps in the twin
-  # (docs/failures/loop-step-4ps-ff.md). A run that stops so at a step above 2 ps is rerun once at 2 ps.
-  case $corner in ff) tmax=${KC_TMAX:-2p} ;; *) tmax=${KC_TMAX:-4p} ;; esac
+  # The largest time step: 4.8 ps at tt and ss (51 steps a 4.1 GHz period; the notes on this machine's traps ask for 50
+  # steps a cycle for frequency with trap), 3 ps at ff. History: 2 ps everywhere, then 4 ps at tt and ss (every loop
+  # figure within 0.25 ps of the 2 ps runs, about 35% less CPU; docs/failures/loop-step-4ps-ff.md), then, for
+  # CI's CPU budget, 4.8 ps: against 4 ps, the same deck and start at ss moved step_error_pct from 13.3 to 12.2%
+  # and at tt spe_mean_ps by about 1 ps (docs/loop.md, "The whole loop"), for 29% less CPU a cycle at tt. At ff
+  # (-40 C, the fastest edges) 4 and 4.5 ps stop with "timestep too small" inside the loop's transient (at 91 ns
+  # and 13 ns); 3 ps ran once its twin's operating point was given noopiter (ngspice_op below;
+  # docs/failures/loop-op-ff-noopiter.md). A run that stops so at a step above 2 ps is rerun once at 2 ps.
+  case $corner in ff) tmax=${KC_TMAX:-3p} ;; *) tmax=${KC_TMAX:-4.8p} ;; esac
   if [ -n "${SIGNOFF_DIR:-}" ]; then
     [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
     [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX) are never signed off"
@@ -125,10 +128,28 @@ log_ok() {
 # seconds of an ngspice time such as 26n or 1.2e-08
 secs() { awk -v x="$1" 'BEGIN { m = 1; if (x ~ /n$/) { m = 1e-9; sub(/n$/, "", x) } else if (x ~ /p$/) { m = 1e-12; sub(/p$/, "", x) }; printf "%.6e", x * m }'; }
 
+# op_failed LOG: the log shows that the transient's operating point failed (ngspice then exits non-zero)
+op_failed() { grep -Eq 'Transient op failed|initial timepoint' "$1"; }
+
+# ngspice_op DECK LOG: runs one deck; when its operating point fails, reruns it once with `.options noopiter`
+# (gmin stepping from the start instead of plain Newton iterations first). At ff (-40 C) the loop's operating
+# point, every node of ring, buffer and divider held at a snapshot and the filter at V0, failed so (plain
+# Newton, gmin and source stepping) for one snapshot and converged with noopiter
+# (docs/failures/loop-op-ff-noopiter.md). Returns ngspice's exit status of the last run.
+ngspice_op() {
+  local deck=$1 log=$2
+  ngspice -b "$deck" > "$log" 2>&1 && return 0
+  op_failed "$log" || return 1
+  echo "$deck: the operating point failed; rerun with noopiter" >> aborts.txt
+  mv "$log" "${log%.log}.op.log"
+  grep -q '^\.options .*noopiter' "$deck" || sed -i 's/^\(\.options .*\)$/\1 noopiter/' "$deck"
+  ngspice -b "$deck" > "$log" 2>&1
+}
+
 # ngspice_run DECK TSTOP: runs one deck, fails on an error or an abort in its log (ASAP7 aborts with exit code 0)
 ngspice_run() {
   local deck=$1 log=${1%.sp}.log
-  ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $dir/$log)"
+  ngspice_op "$deck" "$log" || fail "ngspice failed on $deck (see $dir/$log)"
   if ! log_ok "$log" "$(secs "$2")"; then
     # once: a "timestep too small" at a largest step above 2 ps reruns the deck at 2 ps (noted in aborts.txt)
     grep -Eiq 'timestep too small' "$log" && [ "$tmax" != 2p ] && grep -q "^\.tran 1p .* 0 $tmax\$" "$deck" \
@@ -136,7 +157,7 @@ ngspice_run() {
     echo "$deck: timestep too small at a largest step of $tmax; rerun at 2p" >> aborts.txt
     mv "$log" "${log%.log}.tmax$tmax.log"
     sed -i "s/^\(\.tran 1p .* 0 \)$tmax\$/\12p/" "$deck"
-    ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice failed on $deck (see $dir/$log)"
+    ngspice_op "$deck" "$log" || fail "ngspice failed on $deck (see $dir/$log)"
     log_ok "$log" "$(secs "$2")" || fail "ngspice aborted $deck at 2p too (see $dir/$log)"
   fi
 }
@@ -156,12 +177,15 @@ ngspice_run() {
 # the last time point of the run before it, an operating point that converged at every corner and voltage.
 ring_kicks="0.6:0.4 1:0 0.55:0.45 0.7:0.3"    # v(op):v(on), times vdd
 
-# state_ic WAVE PREFIX: .ic assignments for every node of ring, buffer and divider and the nets between them
-# (op, on, en, divo, out) at the last time point of a wrdata file written with `all`; PREFIX ("" or "xa.")
-# names the hierarchy of the deck that takes them
+# state_ic WAVE PREFIX [TIME]: .ic assignments for every node of ring, buffer and divider and the nets between
+# them (op, on, en, divo, out) at the last time point of a wrdata file written with `all`, or at its first time
+# point at or after TIME (seconds); PREFIX ("" or "xa.") names the hierarchy of the deck that takes them
 state_ic() {
-  awk -v p="$2" 'NR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; next } { for (i = 1; i <= NF; i++) last[i] = $i }
-    END { for (i = 2; i <= NF; i++) { n = name[i]; if (n ~ /#/ || n == "time") continue
+  awk -v p="$2" -v t="${3:-}" 'NR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; next }
+    t != "" && done { next }
+    { for (i = 1; i <= NF; i++) last[i] = $i; if (t != "" && $1 + 0 >= t + 0) done = 1 }
+    END { if (t != "" && !done) exit 1
+          for (i = 2; i <= NF; i++) { n = name[i]; if (n ~ /#/ || n == "time") continue
             if (n ~ /^x(ring|div|buf)\./ || n == "op" || n == "on" || n == "en") m = p n
             else if (n == "divo" || n == "out") m = n; else continue
             printf "v(%s)=%s ", m, last[i] } }' "$1"
@@ -175,10 +199,13 @@ state_ic() {
 # The logic's interface (logic/README.md): din[25:0] = cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk cmp_q
 # pll_en rst_n ref divo, dout[41:0] = state[3:0] lol cfg_err cal_fail cal_done lock oss os[4:0] holdb hold eqb
 # eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0]. rst_n rises at 3 ps (power-on reset: the registers'
-# reset values), then four register writes on cfg_clk (rising at 14, 34, 54, 74 ps, data, address and cfg_we
-# held from 6 ps before to 8 ps after each): FRAC = frac, NINT = nint, CTRL = cancel_en | manual | band, trim and
-# os overrides (61: no calibration), OVR = band | trim << 4 (os 0). So from about 0.1 ns on the logic holds
-# m = nint, d = 0, csel = 1, band and trim from the overrides, hold = 0, eq = 0 (manual mode); pll_en then
+# reset values), then four register writes on cfg_clk (high from 30 + 80 i to 50 + 80 i ps, i = 0..3; data,
+# address and cfg_we held from 20 ps before its rise to 20 ps after its fall; every level lasts at least 20 ps,
+# four or more of the largest time step, so that no time step can pass over a pulse: with 4 ps pulses, a 4.8 ps
+# largest step missed a write at ss and left the logic out of manual mode, its hold switches on):
+# FRAC = frac, NINT = nint, CTRL = cancel_en | manual | band, trim and
+# os overrides (61: no calibration), OVR = band | trim << 4 (os 0). So the logic holds
+# m = nint, d = 0, csel = 1, band and trim from the overrides, hold = 0, eq = 0 (manual mode) from about 0.35 ns on; pll_en then
 # rises where the old reset rose (300 ps before R0), and R0..R2 carry m = nint, R3 is modulated edge 0.
 # The sources are B sources with steps in time (no PWL corners, which met XSPICE events before:
 # docs/failures/loop-pulse-corner-timestep.md); they drive only the bridges' inputs.
@@ -207,9 +234,9 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     echo "Alogic [$ins] [$louts] lg_logic"
     echo "Aout [$louts] [$outs] lg_out"
   else
-    # the register writes: (address, data) in order, cfg_clk rising at 14 + 20 i ps
+    # the register writes: (address, data) in order, cfg_clk high from 30 + 80 i to 50 + 80 i ps
     local addr=(0 1 2 3) data=("$frac" "$nint" 61 $((band | (trim << 4)))) i w bits expr
-    win() { echo "(time > $(( 8 + 20 * $1 ))p && time < $(( 22 + 20 * $1 ))p)"; }
+    win() { echo "(time > $(( 10 + 80 * $1 ))p && time < $(( 70 + 80 * $1 ))p)"; }
     bitsrc() {  # bitsrc NODE VALUES_BIT: a B source high in the windows of the writes whose value has that bit
       expr=""
       for i in 0 1 2 3; do [ "$(bit "$2" "$i")" = 1 ] && expr="$expr${expr:+ || }$(win $i)"; done
@@ -222,7 +249,7 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
       w=0; for i in 0 1 2 3; do w=$(( w | ($(bit "${addr[$i]}" $k) << i) )); done; bitsrc cw_a$k $w
     done
     bitsrc cw_we 15
-    echo "Bcw_clk cw_clk 0 V = ($(for i in 0 1 2 3; do printf '%s(time > %dp && time < %dp)' "$([ $i = 0 ] || echo ' || ')" $((14 + 20 * i)) $((18 + 20 * i)); done) ? {vdd} : 0)"
+    echo "Bcw_clk cw_clk 0 V = ($(for i in 0 1 2 3; do printf '%s(time > %dp && time < %dp)' "$([ $i = 0 ] || echo ' || ')" $((30 + 80 * i)) $((50 + 80 * i)); done) ? {vdd} : 0)"
     echo "Brstn rstnv 0 V = (time > 3p ? {vdd} : 0)"
     if [ "$ten" = never ]; then echo "Vpllen pllenv 0 0"; else echo "Bpllen pllenv 0 V = (time > $ten ? {vdd} : 0)"; fi
     ins="" louts=""
@@ -285,7 +312,7 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
       echo ".endc"
       echo ".end"
     } > "pre_$name.sp"
-    ngspice -b "pre_$name.sp" > "pre_$name.log" 2>&1 || true
+    ngspice_op "pre_$name.sp" "pre_$name.log" || true
     if ! log_ok "pre_$name.log" "$(secs "$3")"; then
       [ "$kick" != state ] || fail "ngspice aborted pre_$name.sp, started from the run before (see $dir/pre_$name.log)"
       echo "pre_$name: the operating point failed with kick $kick, trying the next" >> preset_ops.txt
@@ -307,7 +334,7 @@ edge_after() {  # edge_after WAVE TIME N [COLUMN]: the time of the Nth rising ed
 figure() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
 
 deck_preset() {
-  local fa fb f0 log step best="" beste=1
+  local fa fb f0 log step best="" beste=1 last=""
   pre_ic=""; : > preset_ops.txt; rm -f pre_*.fig pre_*.txt pre_*.kick*.log
   # Secant search on 9 ns runs until the ring is within 30 ppm of 4.1 GHz (at most six runs after the first two;
   # then the best of them if within 100 ppm). A frequency error left at the start is a frequency step for the
@@ -328,12 +355,13 @@ deck_preset() {
     log="$log, f($v0) = $f0 GHz"
     err=$(awk -v f=$f0 -v ft=$ftarget 'BEGIN { e = f * 1e9 / ft - 1; printf "%.8f", e < 0 ? -e : e }')
     awk -v e=$err -v b=$beste 'BEGIN { exit !(e < b) }' && { best=$step beste=$err; }
+    last=$step
     awk -v e=$err 'BEGIN { exit !(e < 3e-5) }' && break
     if [ $step = h ]; then
       awk -v e=$beste 'BEGIN { exit !(e < 1e-4) }' || fail "the preset search did not reach 100 ppm in six steps ($log)"
       v0=$(grep -o 'vc = [0-9.]*' pre_$best.sp | head -n 1 | cut -d' ' -f3); f0=$(figure freq_ghz pre_$best.fig)
       log="$log; the best, f($v0) = $f0 GHz"
-      pre_ic=$(state_ic "pre_$best.txt" "")
+      pre_ic=$(state_ic "pre_$best.txt" ""); last=$best
     fi
     va=$vb fa=$fb vb=$v0 fb=$f0
   done
@@ -342,36 +370,43 @@ deck_preset() {
   kvco=$(for f in pre_[b-h].fig; do [ -f "$f" ] && echo "$(grep -o 'vc = [0-9.]*' "${f%.fig}.sp" | head -n 1 | cut -d' ' -f3) $(figure freq_ghz "$f")"; done \
     | awk '{ n++; sx += $1; sy += $2; sxx += $1 * $1; sxy += $1 * $2 } END { if (n < 2) exit 1; printf "%.4f", (n * sxy - sx * sy) / (n * sxx - sx * sx) }') \
     || fail "too few preset runs for Kvco"
-  # The loop starts from a snapshot of ring, buffer and divider taken mid-period: the r3 run (12 ns at V0, from
-  # the last search run's state) gives Rs, its first divider edge after 5 ns; the snap run repeats it from the
-  # same state and stops 1.5 ns after Rs (divo low), so that no divider edge comes before R0 in the loop (one
-  # would meet no reference edge). Rs + k nint VCO periods (k = 1..4), less tsnap, are a first guess of R0..R3. The
-  # loop's open-loop twin (deck_loop twin, below) then gives R0..R3 themselves.
-  local ic_r3=$pre_ic rs r1 r2 r3e r4
-  prerun r3 "$v0" 12n; fc=$(figure freq_ghz pre_r3.fig)
-  rs=$(edge_after pre_r3.txt 5e-9 1)
-  [ -n "$rs" ] || fail "no divider edge after 5 ns in the r3 preset run"
+  # The loop starts from a snapshot of ring, buffer and divider taken mid-period, from the last search run
+  # itself (at V0, 9 ns, every node written at every time point): Rs is its first divider edge after 3.4 ns
+  # (so that Rs + 1.5 ns, at most 3.4 ns + one divider period + 1.5 ns = 8.8 ns, lies inside the run), and the
+  # snapshot is its first time point at or after Rs + 1.5 ns (divo low), so that no divider edge comes before R0
+  # in the loop (one would meet no reference edge). f(V0) is that run's frequency over its last 16 periods.
+  # Rs + k nint VCO periods (k = 1..4), less the snapshot's time, are a first guess of R0..R3; the loop's
+  # open-loop twin (deck_loop twin, below) then gives R0, R1 and R2 themselves, and R3 = R2 + (R2 - R1).
+  # (Until this issue a 12 ns run at V0 and a second run repeating it up to the snapshot did this: 35 to 50 s of
+  # CPU a bench and corner; the twin also ran one divider period longer, to R3 itself, which it extrapolates to
+  # within 0.06 ps at tt: R2 - R1 and R3 - R2 of that run differed by 0.06 ps.)
+  local rs r1 r2 r3e r4 wave=pre_$last.txt
+  fc=$(figure freq_ghz "pre_$last.fig")
+  rs=$(edge_after "$wave" 3.4e-9 1)
+  [ -n "$rs" ] || fail "no divider edge after 3.4 ns in the last preset run ($wave)"
   r1=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 1 * n / (f * 1e9) }')
   r2=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 2 * n / (f * 1e9) }')
   r3e=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 3 * n / (f * 1e9) }')
   r4=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 4 * n / (f * 1e9) }')
   tsnap=$(awk -v t=$rs 'BEGIN { printf "%.6e", t + 1.5e-9 }')
-  pre_ic=$ic_r3                                        # the snapshot run repeats the r3 run up to tsnap
-  prerun snap "$v0" "$tsnap" snap
+  # the snapshot's own time: the first written time point at or after Rs + 1.5 ns
+  tsnap=$(awk -v t=$tsnap 'NR > 1 && $1 + 0 >= t + 0 { printf "%.12e", $1; found = 1; exit } END { exit !found }' "$wave") \
+    || fail "the last preset run ($wave) ends before its snapshot time"
   # .ic for every node of ring, buffer and divider (the loop's xa.xring, xa.xbuf, xa.xdiv) and the nets between
-  # them, at the snapshot's last time point
-  snap_ic=$(state_ic pre_snap.txt xa.)
-  [ -n "$snap_ic" ] || fail "the snapshot run gave no node voltages"
+  # them, at the snapshot's time point
+  snap_ic=$(state_ic "$wave" xa. "$tsnap") || fail "the last preset run ($wave) has no time point at $tsnap s"
+  [ -n "$snap_ic" ] || fail "the snapshot gave no node voltages"
   t0=$(awk -v a=$r1 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }'); t1=$(awk -v a=$r2 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')
   t2=$(awk -v a=$r3e -v s=$tsnap 'BEGIN { printf "%.6e", a - s }'); t3=$(awk -v a=$r4 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')
   local guess="$t0 $t1 $t2 $t3"
-  rm -f pre_[a-h].txt pre_r3.txt                       # every vector of every point: large, and used up
+  rm -f pre_[a-h].txt                                  # every vector of every point: large, and used up
   deck_loop 0 twin
-  t0=$(edge_after twin.txt 0 1 'v(divo)'); t1=$(edge_after twin.txt 0 2 'v(divo)'); t2=$(edge_after twin.txt 0 3 'v(divo)'); t3=$(edge_after twin.txt 0 4 'v(divo)')
-  [ -n "$t0" ] && [ -n "$t1" ] && [ -n "$t2" ] && [ -n "$t3" ] || fail "fewer than four divider edges in the twin run"
-  awk -v a=$t0 -v b=$t1 -v d=$t3 -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01 && (d - b) / (2 * t) > 0.99 && (d - b) / (2 * t) < 1.01) }' \
-    || fail "the twin run's divider intervals are not nint VCO periods (R0..R3 at $t0 $t1 $t2 $t3 s)"
-  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the r3 run; divider edges R0..R3 at $t0 $t1 $t2 $t3 s (the loop's open-loop twin; the r3 run's guess $guess)" > preset.txt
+  t0=$(edge_after twin.txt 0 1 'v(divo)'); t1=$(edge_after twin.txt 0 2 'v(divo)'); t2=$(edge_after twin.txt 0 3 'v(divo)')
+  [ -n "$t0" ] && [ -n "$t1" ] && [ -n "$t2" ] || fail "fewer than three divider edges in the twin run"
+  awk -v a=$t0 -v b=$t1 -v c=$t2 -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01 && (c - b) / t > 0.99 && (c - b) / t < 1.01) }' \
+    || fail "the twin run's divider intervals are not nint VCO periods (R0..R2 at $t0 $t1 $t2 s)"
+  t3=$(awk -v b=$t1 -v c=$t2 'BEGIN { printf "%.9e", c + (c - b) }')
+  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R2 at $t0 $t1 $t2 s (the loop's open-loop twin), R3 at $t3 s (R2 + (R2 - R1)); the first guess $guess" > preset.txt
 }
 
 # ---- step 2: the loop
@@ -382,7 +417,7 @@ deck_preset() {
 # the first three are pulses 2 ns high, the periodic part takes over at its low plateau 1 ns before R3's edge.
 # deck_loop CYCLES [twin]: twin is the loop's open-loop twin: the same deck (snapshot, logic, reference, every
 # block and load), but the ring's two control inputs held at V0 by sources instead of the filter halves (a copy of
-# kc_analog whose xring takes them from two extra ports, kc_analog_twin), up to 1.5 ns after the guessed R3: its
+# kc_analog whose xring takes them from two extra ports, kc_analog_twin), up to 1.5 ns after R2 (its guess): its
 # divider edges are where the loop at rest meets them (the divider's edges carry its loads: the PFD, the DAC's
 # en, the wires; an open-loop run of ring and divider alone put them 3.4 ps earlier at tt).
 deck_loop() {
@@ -394,7 +429,7 @@ deck_loop() {
   tstop=$(awk -v t=$tref3 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 - 0.5e-9 }')
   if [ "$twin" = twin ]; then
     deck=twin.sp inst=kc_analog_twin pre="vtw vtw "
-    tstop=$(awk -v t=$t3 'BEGIN { printf "%.6e", t + 1.5e-9 }')
+    tstop=$(awk -v t=$t2 'BEGIN { printf "%.6e", t + 1.5e-9 }')
     sed -e 's/^\.subckt kc_analog /.subckt kc_analog_twin vtwa vtwb /' -e 's/^\.ends kc_analog *$/.ends kc_analog_twin/' \
         -e 's/^xring lfa lfb /xring vtwa vtwb /' "$dir/kc_analog.sp" > "$dir/kc_analog_twin.sp"
     grep -q '^xring vtwa vtwb ' "$dir/kc_analog_twin.sp" && grep -q '^\.ends kc_analog_twin' "$dir/kc_analog_twin.sp" \

@@ -20,7 +20,7 @@ bench_name="loop bench"
 source "$(dirname "${BASH_SOURCE[0]}")/deck.sh"
 
 corner=${SIGNOFF_CORNER:-${1:-tt}}
-cycles=${KC_CYCLES:-34}
+cycles=${KC_CYCLES:-30}
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR

@@ -15,3 +15,9 @@ README), while the loop's twin did not run at 3 ps.
 **Fix.** The largest step is 4 ps at tt and ss and 2 ps at ff (benches/loop/deck.sh), and a deck that stops
 with "timestep too small" at a largest step above 2 ps is rerun once at 2 ps, noted in the run folder's
 aborts.txt, so a corner that later needs the smaller step still runs.
+
+**Later (the issue that cut CI's CPU).** The twin's stop at 3 ps was its operating point, not the transient
+(docs/failures/loop-op-ff-noopiter.md); with the noopiter rerun the whole ff loop ran at 3 ps (locked, spe_mean
+2.06 ps, drift -1.34 ps over 30 cycles, 17 CPU minutes for the bench against about 33 at 2 ps). 4 ps still
+stops inside the loop's transient at 90.7 ns, and 4.5 ps at 13 ns; so did 4 ps with rshunt = 1e9 (18.8 ns)
+and with 20 fF on the iref pin (30.7 ns). ff runs at 3 ps, tt and ss at 4.8 ps (benches/loop/deck.sh).
