@@ -94,12 +94,14 @@ blocks as transistors, the logic co-simulated in manual mode (band, trim and off
 overrides, calibration off). Schematic, noiseless.
 
 The start is a clean 20 ps phase step (design review item 4): ring, buffer and divider start from the state
-of an open-loop run at V0 (a chain of runs, each from the last state of the one before: an operating point
-with the ring's outputs held apart converged only at some control voltages, docs/failures/loop-step-2ps-op.md);
+of an open-loop run at V0 (a chain of secant runs, each from the last state of the one before: an operating
+point with the ring's outputs held apart converged only at some control voltages, docs/failures/
+loop-step-2ps-op.md; the snapshot is taken 1.5 ns after a divider edge of the last of them, the run at V0);
 every filter node starts at V0 (at rest); the reference meets the three reset cycles R0..R2 exactly (their
-edges come from an open-loop twin of the same deck with the ring's control held at V0), so no pump charge
-flows before R3; its next edge comes 20 ps before R3, the first modulated divider edge, and it runs at
-250 MHz from there. The loop then runs 34 reference cycles from R3; the figures are over the last 20.
+edges come from an open-loop twin of the same deck with the ring's control held at V0, run to just past R2;
+R3 = R2 + (R2 - R1), within 0.06 ps of the twin's own R3 when it ran that far), so no pump charge flows before
+R3; its next edge comes 20 ps before R3, the first modulated divider edge, and it runs at 250 MHz from there.
+The loop then runs 30 reference cycles from R3; the figures are over the last 20.
 
 Lock at ss (review item 3) was the start, not the bandwidth: the old start left about 21 fC on C2h and the
 ring was still speeding up after its operating point (+1500 ppm at ss); together they made the -20 ps dip and
@@ -127,8 +129,9 @@ with a largest step of 4 ps at tt and ss and 2 ps at ff (docs/failures/loop-step
 loop figure within 0.25 ps of the 2 ps runs) and 34 cycles, for CI's CPU budget; the sign-off figures are the
 README's, from CI.
 
-The sign-off runs (CI's `signoff run signoff/kiloclock.toml` of this issue, bench loop, on a clean clone;
-schematic, noiseless; 4 ps largest step at tt and ss, 2 ps at ff, 34 cycles from R3, figures over the last 20):
+The sign-off runs of the issue "Logic, model and corners" (CI's `signoff run signoff/kiloclock.toml`, bench loop,
+on a clean clone of 11be86d; schematic, noiseless; 4 ps largest step at tt and ss, 2 ps at ff, 34 cycles from
+R3, figures over the last 20; the deck has since been made cheaper, below):
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -144,6 +147,42 @@ schematic, noiseless; 4 ps largest step at tt and ss, 2 ps at ff, 34 cycles from
 The compare bench in the same run (22 cycles from R3, kcsim on the fit's step subset made in the bench):
 step_error_pct tt 12.7%, ss 16.6%, ff 13.0% against the specification's 20% (the linear loop with the
 blocks' gains: 16.4, 15.7 and 20.8%).
+
+### The cheaper deck (CI's CPU budget)
+
+CI took 208 core-minutes against 150, most of it in the loop and compare benches' transistor decks. The deck
+now (benches/loop/deck.sh): the snapshot comes from the last secant run itself (the run at V0; no 12 ns r3
+run and no second run repeating it up to the snapshot), the twin stops just past R2 (R3 extrapolated), the
+loop bench runs 30 cycles from R3 instead of 34 (the figures are still over the last 20), and the largest
+time step is 4.8 ps at tt and ss (51 steps a 4.1 GHz period) and 3 ps at ff, where 2 ps was needed only for
+one snapshot's operating point (docs/failures/loop-op-ff-noopiter.md). The register writes at the start of
+every deck were widened on the way (docs/failures/loop-register-write-missed.md: a 4.8 ps step passed over a
+4 ps write pulse). Development runs of the committed deck (schematic, noiseless; by hand, `bash
+benches/loop/run.sh CORNER` and `bash benches/compare/run.sh CORNER`, run folders /tmp/exp/NAME of this work,
+the deck of commit b8a55c0, but that ff's first loop run still had the earlier 4 ps register-write pulses and run ss4c ran with KC_TMAX=4p; circuits and fit script as committed; CPU is bash `time` user of the whole bench on this
+8-core machine with four to seven other runs beside it, which moves it by up to 30%: the same ff loop deck,
+45,510 steps, took 750 s of CPU once and 981 s the second time):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| loop: largest step, cycles from R3 | 4.8 ps, 30 | 4.8 ps, 30 | 3 ps, 30 |
+| loop: V0, Kvco (preset) | 0.351845 V, 8.06 GHz/V | 0.359150 V, 5.63 GHz/V | 0.351452 V, 9.49 GHz/V |
+| loop: locked, spe_mean (signed), drift | 1, 1.29 ps (+1.29), -1.38 ps | 1, 2.49 ps (-2.49), -2.27 ps | 1, 1.91 ps (+1.91), -1.45 ps |
+| loop: five-cycle means of the phase less E Tvco from R3 (ps) | 16.5, 7.9, 3.1, 0.8, 0.2, 0.9 | 16.0, 6.6, 0.2, -3.0, -3.9, -3.4 | 18.4, 9.0, 3.9, 1.3, 0.8, 1.5 |
+| loop: power total (ff: ring / divider / buffer / pump+DAC+bias / PFD+comparator) | 0.448 mW | 0.357 mW | 0.607 mW (0.364 / 0.027 / 0.036 / 0.137 / 0.042) |
+| loop: steps, CPU of the bench | 29,034, 12.2 min | 27,988, 10.9 min | 45,511, 20.3 min (17.1 in the first run) |
+| compare: step_error_pct (linear loop) | 8.6% (11.7%) | 12.2% (11.6%) | 10.7% (18.3%) |
+| compare: the step at R3, transistor / model | 19.19 / 19.85 ps | 18.93 / 19.75 ps | 21.74 / 20.10 ps |
+| compare: CPU of the bench (fit's step subset included) | 14.2 min | 12.3 min | 20.0 min |
+
+Against 4 ps at ss, with the same deck and start (run ss4c): step_error_pct 13.3% (linear 12.5%), the step at
+R3 19.02 ps; so 4.8 ps moved the comparison by 1.1 points there. The loop's static phase error moved by about
+1 ps at tt against CI's 4 ps run of the previous deck (2.09 ps; the five-cycle means from cycle 5 on lie about
+1 ps lower), within the row's 25 ps by far. At ff the reset cycles met the reference at -0.47, +0.59 and
++1.25 ps, so the step at R3 came out 1.7 ps long: the filter halves move by about 0.1 mV in the first
+nanoseconds (their start at V0 is not the pump's and DAC's own output state; about 9 fC), and at ff's
+9.5 GHz/V that is about 250 ppm, about 0.9 ps a divider period. The model starts from its own 20 ps step, so
+this start difference is inside the compared figure (it is at most 1.7 ps of a 20 ps step here).
 
 ## The model against the transistors (model_agreement)
 
