@@ -2,14 +2,17 @@
 // (benches/osc/table.sh: a counter on the buffer's output holds each band for a fixed number of periods).
 //
 //   kcmeas sweep --wave F --sig COLUMN --bits B0,B1,... --vc V --settle S --cycles N
-//                [--vth 0.35] [--hyst V] [--min-points P] [--table OUT.csv]
+//                [--vth 0.35] [--hyst V] [--min-points P] [--table OUT.csv] [--bands LO:HI]
 //
 // Rising edges of --sig (threshold --vth, hysteresis as in every kcmeas edge). At each edge the band code is
 // read from the bit columns (b0 first, the LSB; a bit is 1 above --vth). A slot is a run of consecutive edges
 // with the same code; each band is measured on its LAST slot (a code seen twice, such as a start-up slot,
 // counts once, at its end): the first S periods after the slot's first edge are dropped and the next N are
 // counted: f = N / (e[S+N] - e[S]), e[0] the slot's first edge (the first edge after the code changed). Every
-// code from 0 to 2^bits - 1 must have a slot of at least S + N + 1 edges.
+// code from 0 to 2^bits - 1 must have a slot of at least S + N + 1 edges; with --bands LO:HI only the codes LO
+// to HI must, and only they are measured and printed (a sweep split over two transients, each with its own
+// time step: benches/osc/table.sh); the other codes' slots (a start-up slot, the first edges of the next band
+// at the end) are ignored.
 // Prints: bands (count), f_ghz_bK for each band, settle_ppm_max (the largest |mean period of the window's
 // second half - its first half| / mean period, ppm, over the bands: how far the ring was from settled),
 // points_per_cycle_min (the smallest mean period / largest time step of the file inside a counted window).
@@ -17,6 +20,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <map>
 #include <sstream>
 #include <string>
@@ -44,7 +48,7 @@ struct Slot {
 kc::Figures run_sweep(int argc, char** argv) {
   const kc::Opts o = kc::parse_opts(
       argc, argv,
-      {"wave", "sig", "bits", "vc", "settle", "cycles", "vth", "hyst", "min-points", "table"}, {});
+      {"wave", "sig", "bits", "vc", "settle", "cycles", "vth", "hyst", "min-points", "table", "bands"}, {});
   const std::string sig = o.str("sig", "", true);
   const std::vector<std::string> bits = split_names(o.str("bits", "", true));
   if (bits.empty() || bits.size() > 8) throw kc::Usage("--bits wants 1 to 8 column names");
@@ -56,6 +60,25 @@ kc::Figures run_sweep(int argc, char** argv) {
   const double vth = o.num("vth", 0.35);
   const double hyst = o.has("hyst") ? o.num("hyst", 0) : kc::default_hyst(vth);
   const double min_points = o.num("min-points", 0);
+
+  const int nbands = 1 << bits.size();
+  int blo = 0, bhi = nbands - 1;
+  if (o.has("bands")) {
+    const std::string r = o.str("bands", "");
+    const size_t colon = r.find(':');
+    char* end = nullptr;
+    bool ok = colon != std::string::npos && colon > 0 && colon + 1 < r.size();
+    if (ok) {
+      blo = static_cast<int>(std::strtol(r.c_str(), &end, 10));
+      ok = end == r.c_str() + colon;
+    }
+    if (ok) {
+      bhi = static_cast<int>(std::strtol(r.c_str() + colon + 1, &end, 10));
+      ok = *end == '\0';
+    }
+    if (!ok || blo < 0 || bhi < blo || bhi >= nbands)
+      throw kc::Usage("--bands wants LO:HI, 0 <= LO <= HI < " + std::to_string(nbands) + ", got '" + r + "'");
+  }
 
   const kc::Wave w = kc::read_wave(o.str("wave", "", true));
   const auto& t = w.time();
@@ -75,12 +98,11 @@ kc::Figures run_sweep(int argc, char** argv) {
     ++last[code].count;
     prev = code;
   }
-  const int nbands = 1 << bits.size();
   const size_t need = static_cast<size_t>(settle + cycles + 1);
-  kc::Figures f{{"bands", static_cast<double>(nbands)}};
+  kc::Figures f{{"bands", static_cast<double>(bhi - blo + 1)}};
   std::vector<double> fghz(nbands);
   double settle_ppm = 0, points = INFINITY;
-  for (int b = 0; b < nbands; ++b) {
+  for (int b = blo; b <= bhi; ++b) {
     auto it = last.find(b);
     if (it == last.end()) throw kc::MeasError("sweep: band " + std::to_string(b) + " never seen");
     const Slot& s = it->second;
@@ -117,7 +139,7 @@ kc::Figures run_sweep(int argc, char** argv) {
     std::FILE* out = std::fopen(path.c_str(), "w");
     if (!out) throw kc::MeasError("cannot write table '" + path + "'");
     std::fprintf(out, "band,vc,f_ghz\n");
-    for (int b = 0; b < nbands; ++b) std::fprintf(out, "%d,%.6g,%.10g\n", b, vc, fghz[b]);
+    for (int b = blo; b <= bhi; ++b) std::fprintf(out, "%d,%.6g,%.10g\n", b, vc, fghz[b]);
     if (std::fclose(out) != 0) throw kc::MeasError("error writing table '" + path + "'");
   }
   return f;
@@ -125,7 +147,7 @@ kc::Figures run_sweep(int argc, char** argv) {
 
 const kc::Subcommand reg("sweep",
                          "sweep --wave F --sig COLUMN --bits B0,B1,.. --vc V --settle S --cycles N\n"
-                         "              [--vth 0.35] [--hyst V] [--min-points P] [--table OUT.csv]",
+                         "              [--vth 0.35] [--hyst V] [--min-points P] [--table OUT.csv] [--bands LO:HI]",
                          run_sweep);
 
 }  // namespace

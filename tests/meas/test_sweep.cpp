@@ -128,6 +128,47 @@ void test_known() {
   fails_with(a, "points a cycle", "sweep: 38 points a cycle against 50");
 }
 
+// --bands LO:HI: a sweep split over two transients. Here the start slot is band 7, then bands 8..15 (the
+// upper deck of benches/osc/table.sh's split sweep), nothing else: only 8..15 are measured.
+void test_bands() {
+  const std::string bits = "v(b0),v(b1),v(b2),v(b3)";
+  std::vector<int> low;
+  for (int b = 0; b < 8; ++b) low.push_back(b);
+  const std::string w = write_sweep("upper.txt", make_sweep(7, 2, low), 5e-12);
+  fails_with(args(w, bits), "band 0 never seen", "sweep: upper half without --bands");
+  std::vector<std::string> a = args(w, bits);
+  a.insert(a.end(), {"--bands", "8:15", "--table", g_tmp + "/u.csv"});
+  Run r = kcmeas(a);
+  check(r.status == 0, "sweep --bands 8:15: status 0 (" + r.err + ")");
+  near(r.get("bands"), 8, 0, "sweep --bands 8:15: 8 bands");
+  for (int b : {8, 11, 15})
+    near(r.get("f_ghz_b" + std::to_string(b)), 1.5 + 0.25 * b, 1e-6, "sweep --bands 8:15: f_ghz_b" + std::to_string(b));
+  check(r.out.find("f_ghz_b7 ") == std::string::npos && r.out.find("f_ghz_b0 ") == std::string::npos,
+        "sweep --bands 8:15: no figure for bands 7 (start slot) or 0");
+  const std::string t = slurp(g_tmp + "/u.csv");
+  check(t.rfind("band,vc,f_ghz\n8,0.35,3.5\n9,0.35,3.75\n", 0) == 0, "sweep --bands 8:15: table rows: '" + t.substr(0, 60) + "'");
+  check(t.find("\n7,") == std::string::npos && t.find("\n0,") == std::string::npos, "sweep --bands 8:15: table holds 8..15 only");
+  // the lower half: start slot 15, bands 0..7 (the upper bands left out of the record)
+  std::vector<int> high;
+  for (int b = 8; b < 16; ++b) high.push_back(b);
+  const std::string wl = write_sweep("lower.txt", make_sweep(15, 2, high), 5e-12);
+  a = args(wl, bits);
+  a.insert(a.end(), {"--bands", "0:7"});
+  r = kcmeas(a);
+  check(r.status == 0, "sweep --bands 0:7: status 0 (" + r.err + ")");
+  near(r.get("f_ghz_b0"), 1.5, 1e-6, "sweep --bands 0:7: f_ghz_b0");
+  near(r.get("f_ghz_b7"), 1.5 + 0.25 * 7, 1e-6, "sweep --bands 0:7: f_ghz_b7");
+  check(r.out.find("f_ghz_b15 ") == std::string::npos, "sweep --bands 0:7: no figure for the start slot's band 15");
+  a = args(wl, bits);
+  a.insert(a.end(), {"--bands", "0:8"});
+  fails_with(a, "band 8 never seen", "sweep --bands 0:8 on the lower half");
+  for (const char* bad : {"7:3", "0:16", "-1:3", "3", "a:b", "2:"}) {
+    a = args(wl, bits);
+    a.insert(a.end(), {"--bands", bad});
+    fails_with(a, "--bands wants LO:HI", std::string("sweep --bands ") + bad);
+  }
+}
+
 void test_bad() {
   const std::string bits = "v(b0),v(b1),v(b2),v(b3)";
   const std::string miss = write_sweep("miss.txt", make_sweep(15, 0, {7}), 5e-12);
@@ -149,6 +190,7 @@ void test_bad() {
 int main(int argc, char** argv) {
   return test_main(argc, argv, "test_sweep", [] {
     test_known();
+    test_bands();
     test_bad();
   });
 }
