@@ -20,7 +20,8 @@
 # Benches (each one ngspice deck in DIR, at most KC_FIT_JOBS = 3 ngspice runs at once; the ring's table and
 # the ring's noise bench each run two at a time and count for 2):
 #   ring      the ring's table, band by band at each control voltage: benches/osc/table.sh (the oscillator
-#             bench's own sweep, with the ring's real loads), run in DIR/ring
+#             bench's own sweep, with the ring's real loads; split in two transients a voltage, bands 8..15
+#             and 0..7, each at its own step), run in DIR/ring
 #   cp_dc     kc_cp + kc_bias (10 uA into iref), one copy with the up leg on, one with the dn leg on, the
 #             filter half stepped over 0.20 .. 0.50 V in 5 levels of 3 ns (static currents): cp_iup_ua, cp_idn_ua
 #   pfd       kc_pfd + kc_cp + kc_bias, the filter halves at 0.35 V, ref 250 MHz, the divider edge moved by
@@ -36,11 +37,11 @@
 #             mirror's compression, 15 and 21 as checks of that model; every code when a check is off
 #   cmp       kc_cmp biased by kc_bias (10 uA into iref), inputs through 10 kOhm, clocked at 500 MHz: five decisions at +-1 mV (delay),
 #             then a rising staircase of inputs per trim code (0, and +-31 when kc_cmp has its trim): a
-#             coarse run (+-13.5 mV, 1.5 mV steps: the trim's 31 steps reach about 10 mV), then a fine run
-#             about each threshold (+-0.9 mV, 0.1 mV steps)
+#             coarse run (1.5 mV steps on -13.5 .. +13.5 mV, each code on its part of it: the trim's 31 steps
+#             reach about 10 mV), then a fine run about each threshold (+-0.9 mV, 0.1 mV steps)
 #   div       kc_div at 4.1 GHz (16.4 x 250 MHz), m = 16, powered up from zero: ckp edge to divo edge (the
-#             edges of the last 36 of 70 VCO periods)
-#   noise     .noise (default solver: KLU breaks .noise) at the lock point: pump output current (0.35 V, one
+#             edges of VCO periods 18 to 46; of the last 36 of 70 when those two differ by more than 0.05 ps)
+#   noise     .noise (default solver: KLU breaks .noise), one deck a spectrum, at the lock point: pump output current (0.35 V, one
 #             leg on, each leg in turn, the larger kept), DAC output current (code 63, en held on, each
 #             sign, the larger kept), the comparator's preamplifier (clock high, its reset phase) referred to
 #             its input: cp_in_a2_hz, cp_flicker_corner_hz, dac_in_a2_hz, dac_flicker_corner_hz, cmp_noise_mv
@@ -114,7 +115,7 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 fref=250e6                # the reference, the specification's
 word=16.4                 # the fractional word of the lock point: the lock frequency, 4.1 GHz
 # the control window and its five points, and the ring table's sweep (benches/osc/window.sh, the oscillator
-# bench's constants); the fit's sweep is shorter than the oscillator bench's: 5 periods a band, the first 2
+# bench's constants); the fit's sweep is shorter than the oscillator bench's: 4 periods a band, the first
 # dropped, 2 counted (a band change settles within a period: the sweep prints its settling in ring/*.fig)
 . "$root/benches/osc/window.sh"
 vlock=$OSC_VMID           # the lock point's filter voltage, the middle of the control window
@@ -163,12 +164,21 @@ deck_head() {  # deck_head NAME [OPTIONS]: the lines every deck starts with
 shunt="rshunt=1e9"
 # (the shunts add a constant 7 nA into the filter source, 0.007 fC in a DAC charge window: 2% of an LSB, the
 # same at every code, so the LSB and the trim ratio do not see it)
-# Their maximum step: 5 ps, and 2 ps below 0 C from the start: at ff, -40 C every DAC and comparator deck
-# stopped at 5 ps with "timestep too small" at a diode-connected bias node and ran at 2 ps (sim() retries
-# any 5 ps deck at 2 ps anyway; this only saves the failed first run)
+# Their maximum step: 5 ps, and 3 ps below 0 C from the start (the code table 2 ps, below): at ff, -40 C
+# every DAC and comparator deck stopped at 4 and 5 ps with "timestep too small" at kc_bias's iref node (sim()
+# retries any 3 to 5 ps deck at 2 ps anyway; this only saves the failed first run). Tried on the ff code
+# table at 5 ps (2026-12-19, docs/failures/fit-dac-ff-cold-step.md): a capacitor of 2, 10 or 50 fF (x
+# cspread) on iref for the SoC source's output stopped at the same instant, 11.1589 ns, as without it;
+# .options xmu=0.45 ran it, but xmu=0.40 and gear stopped it, and so did xmu=0.45 in the comparator's deck
 temp=$(awk 'BEGIN { IGNORECASE = 1 } /^\.temp/ { v = $2 } END { print v }' "$header")
 tmax_bias=5p
-awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }' && tmax_bias=${KC_TMAX_COLD:-3p}
+tmax_code=5p
+# The code table below 0 C: 2 ps. At 3 ps (ff, -40 C) the sunk codes carried a numerical error of up to
+# 0.11 fC (0.28 LSB) against the same deck at 2 ps, jagged from code to code (the second difference of the
+# even codes' steps 0.058 fC rms at 3 ps, 0.007 at 2 ps; tt at 5 ps 0.013), which failed the odd-code
+# checks at 31 and 63 (0.10 LSB) and ran every odd code as well (86 s of CPU against 62 s at 2 ps, whose
+# checks were within 0.011 LSB); docs/failures/fit-dac-ff-cold-step.md
+if awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }'; then tmax_bias=${KC_TMAX_COLD:-3p}; tmax_code=${KC_TMAX_COLD_CODE:-2p}; fi
 control_head() {
   echo ".control"
   echo "set wr_singlescale"
@@ -241,8 +251,17 @@ bench_ring() {
   local table=$root/benches/osc/table.sh
   [ -x "$table" ] || [ -f "$table" ] || fail "no benches/osc/table.sh (the oscillator bench's table)"
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring.cpu)
-  OSC_JOBS=$ringw OSC_SLOT=${KC_FIT_SLOT:-5} OSC_SETTLE=${KC_FIT_SETTLE:-2} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
-    OSC_PROBE_SKIP=2 OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
+  # 4 periods a band, the first dropped, 2 counted (the oscillator bench's own sweep: 13 periods, 3 dropped,
+  # 8 counted), and the split sweep (OSC_SPLIT=1: bands 8..15 in one transient at 52 points a cycle of band
+  # 15, bands 0..7 in another at 52 points a cycle of band 8; one transient of all 16 bands at 55 points of
+  # band 15 before). At tt, 0.35 V (2026-12-19), against 5 periods (2 dropped) in one transient at 55
+  # points: 5739 time steps against 9663; 4 periods alone (one transient, 55 points) moved every band by
+  # 0.06% at most (band 8, whose change 7 -> 8 flips every bit, settles slowest), 52 points alone by 0.03%;
+  # the split moves bands 0..7 by -0.06 to -0.18% (trapezoidal integration's frequency error at 57 to 83
+  # points a cycle, where one transient gave them 120 to 180), bands 8..15 by 0.06% at most. At least 50
+  # points a cycle stays checked on the written time axis, deck by deck
+  OSC_JOBS=$ringw OSC_SPLIT=${KC_FIT_SPLIT:-1} OSC_SLOT=${KC_FIT_SLOT:-4} OSC_SETTLE=${KC_FIT_SETTLE:-1} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
+    OSC_STEP_POINTS=${KC_FIT_STEP_POINTS:-52} OSC_PROBE_SKIP=${KC_FIT_PROBE_SKIP:-1} OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
     || fail "the ring's table failed (benches/osc/table.sh, $dir/ring.err: $(tail -n 1 ring.err))"
   {
     echo "ring_vc_v = $vcs"
@@ -361,8 +380,8 @@ bench_pfd() {
 # alone, -0.0019 fC at every code); code, sign, trim and filter voltage change at the row's start, 0.15 ns
 # before en rises in a row of dac_row = 0.8 ns (en is low then: the bits reach the output only through en)
 dac_row=${KC_DAC_ROW:-0.8}
-dac_deck() {  # dac_deck NAME ROWFILE
-  local name=$1 rows=$2 n
+dac_deck() {  # dac_deck NAME ROWFILE [TMAX]
+  local name=$1 rows=$2 tmax=${3:-$tmax_bias} n
   n=$(wc -l < "$rows")
   awk '{ t += $5; print t }' "$rows" > "$name.ends"
   local tstop; tstop=$(tail -n 1 "$name.ends")
@@ -396,7 +415,7 @@ dac_deck() {  # dac_deck NAME ROWFILE
     for i in 0 1 2 3 4; do echo "Bt$i t$i 0 $(smooth 9.1 "$(bits 3 $i)")"; done
     xinst xdac kc_dac "d0=d0 d1=d1 d2=d2 d3=d3 d4=d4 d5=d5 sgn=sgn en=en t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
     # 5 ps at most: with 10 ps the solver stops (timestep too small) at the bias's diode-connected node
-    echo ".tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-$tmax_bias}"
+    echo ".tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-$tmax}"
     control_head
     echo "run"
     echo "wrdata $dir/$name.txt i(vlfa) v(en)"
@@ -410,12 +429,18 @@ dac_deck() {  # dac_deck NAME ROWFILE
   meas "$name.en" delay --wave "$name.txt" --trig 'v(en)' --targ 'v(en)' --trig-edge rise --targ-edge fall --vth "$half"
 }
 
-# The code table: the even codes and the odd codes 1, 31, 33 and 63 are run, each sign; an odd code c not run
-# is code c - 1 plus the LSB's own step d0(c), taken linear in c between its two measurements (code 1 less
-# code 0, code 33 less code 32). Codes 31 and 63 are the checks: either one off by more than KC_CODE_TOL
-# (0.05) LSB runs every odd code too (dac_code.check says which was done). On the full tables of 2026-12-19
-# (all 64 codes run) this form was off by at most 0.011 fC (0.029 LSB, tt, code 63) at any code of any
-# corner; code c - 1 plus code 1's step alone by 0.023 fC (0.059 LSB, ss).
+# The code table, each sign. Run: the codes that are multiples of 4; 1, 2, 33, 34, 62 and 63 (the steps of the
+# two low bits at three points); 30, 31, 46 and 47 (the checks). A code c = 2 mod 4 not run is code c - 2
+# plus bit 1's step d1(c), an odd code c not run is code c - 1 plus bit 0's step d0(c), each step piecewise
+# linear in c through its three measurements (d1: code 2 less 0, 34 less 32, 62 less 60; d0: code 1 less 0,
+# 33 less 32, 63 less 62). Checks: codes 30, 31, 46 and 47 against that chain; any one off by more than
+# KC_CODE_TOL (0.05) LSB runs the other even codes too, and the odd codes then come from the even ones as
+# before (d0 linear through codes 1 and 33, checks at 31 and 63); off again, every odd code is run
+# (dac_code.check says which was done). On the tables of 2026-12-19 (tt, ss at 5 ps, ff at 2 ps: every even
+# code run) the codes 2 mod 4 from bit 1's step were off by at most 0.010 LSB, the checks at 30, 31 and 46 by
+# at most 0.026 LSB. The odd codes from the even ones (the second stage): at most 0.011 fC (0.029 LSB, tt,
+# code 63) off at any code of any corner on the full tables; code c - 1 plus code 1's step alone by 0.023 fC
+# (0.059 LSB, ss).
 dac_code_rows() {  # dac_code_rows "CODE ...": the row table, the settling row first, sourced then sunk
   local c
   # the first row: code 63, so that the operating point converges (benches/dac, ff at -40 C)
@@ -424,42 +449,62 @@ dac_code_rows() {  # dac_code_rows "CODE ...": the row table, the settling row f
   for c in $1; do echo "$c 1 16 $vlock $dac_row"; done
 }
 bench_dac_code() {
-  local run tol=${KC_CODE_TOL:-0.05} how
-  run="$(seq 0 2 62 | tr '\n' ' ')1 31 33 63"
-  [ "${KC_CODE_ALL:-}" = 1 ] && run=$(seq 0 63)
+  local run tol=${KC_CODE_TOL:-0.05} how stage=1 rest
+  run="$(seq 0 4 60 | tr '\n' ' ')1 2 30 31 33 34 46 47 62 63"
+  [ "${KC_CODE_ALL:-}" = 1 ] && run=$(seq 0 63) && stage=3
   run=$(tr ' ' '\n' <<< "$run" | grep . | sort -n | tr '\n' ' ')
   dac_code_rows "$run" > dac_code.rows
-  dac_deck dac_code dac_code.rows
-  # code_table RUNLIST FIGFILE...: "sign code q" for each row run (q as measured: negative when sunk)
+  dac_deck dac_code dac_code.rows "$tmax_code"
+  # code_q RUNLIST FIGFILE: "sign code q" for each row run (q as measured: negative when sunk)
   code_q() {
     local list=$1 m=$2 n i=1 c
     n=$(wc -w <<< "$list")
     for c in $list; do echo "src $c $(fig "$m" q_$i)"; echo "snk $c $(fig "$m" q_$((i + n)))"; i=$((i + 1)); done
   }
   code_q "$run" dac_code.m > dac_code.q
-  code_model() {  # prints the src and snk rows (64 each, charge delivered: snk as -q), checks to stderr
-    awk -v tol=$tol '{ q[$1, $2 + 0] = $3; have[$1, $2 + 0] = 1 }
+  code_model() {  # code_model STAGE: prints the src and snk rows (64 each, charge delivered: snk as -q), the
+                  # checks to stderr; STAGE 1: the chain's anchors are the multiples of 4 (steps piecewise
+                  # linear), 2: every even code (d0 linear through 1 and 33), 3: every code run, no checks
+    awk -v tol=$tol -v st=$1 'function pl(c, a, b, x, ya, yb, yc) { return c <= b ? ya + (yb - ya) * (c - a) / (b - a) : yb + (yc - yb) * (c - b) / (x - b) }
+      { q[$1, $2 + 0] = $3; have[$1, $2 + 0] = 1 }
       END { for (k = 0; k < 2; k++) { sg = k ? "snk" : "src"
-          d1 = q[sg, 1] - q[sg, 0]; d33 = q[sg, 33] - q[sg, 32]; lsb = (q[sg, 63] - q[sg, 0]) / 63
+          d1 = q[sg, 1] - q[sg, 0]; d33 = q[sg, 33] - q[sg, 32]; d63 = q[sg, 63] - q[sg, 62]; lsb = (q[sg, 63] - q[sg, 0]) / 63
+          e2 = q[sg, 2] - q[sg, 0]; e34 = q[sg, 34] - q[sg, 32]; e62 = q[sg, 62] - q[sg, 60]
           for (c = 0; c < 64; c++) {
-            if (c % 2 == 0) p[c] = q[sg, c]; else p[c] = p[c - 1] + d1 + (d33 - d1) * (c - 1) / 32
+            if (c % 4 == 0 || (c % 2 == 0 && st > 1)) p[c] = q[sg, c]
+            else if (c % 2 == 0) p[c] = p[c - 2] + pl(c, 2, 34, 62, e2, e34, e62)
+            else if (st == 1) p[c] = p[c - 1] + pl(c, 1, 33, 63, d1, d33, d63)
+            else p[c] = p[c - 1] + d1 + (d33 - d1) * (c - 1) / 32
             m = ((sg, c) in have) ? q[sg, c] : p[c]
-            if (c % 2 && c != 1 && c != 33 && ((sg, c) in have))
+            if ((st == 1 && (c == 30 || c == 31 || c == 46 || c == 47)) || (st == 2 && (c == 31 || c == 63)))
               printf "check %s %d %.6g %.6g %.4f\n", sg, c, q[sg, c], p[c], (p[c] - q[sg, c]) / lsb > "/dev/stderr"
             out = out sprintf(" %.10g", k ? -m : m) }
           print "dac_code_" sg "_fc =" out; out = "" } }' dac_code.q
   }
-  code_model > dac_code.fit.part 2> dac_code.model
-  if [ "${KC_CODE_ALL:-}" = 1 ]; then how="every code run"
-  elif awk -v tol=$tol '($3 == 31 || $3 == 63) { e = $6 < 0 ? -$6 : $6; if (e > tol) bad = 1 } END { exit !bad }' dac_code.model; then
-    local rest; rest=$(for c in $(seq 1 2 63); do [[ " $run " == *" $c "* ]] || echo $c; done | tr '\n' ' ')
-    dac_code_rows "$rest" > dac_code_rest.rows
-    dac_deck dac_code_rest dac_code_rest.rows
-    code_q "$rest" dac_code_rest.m >> dac_code.q
-    code_model > dac_code.fit.part 2> dac_code.model.all
-    how="every code run (a check of the odd-code model was off by more than $tol LSB: dac_code.model)"
+  bad_check() { awk -v tol=$tol '{ e = $6 < 0 ? -$6 : $6; if (e > tol) bad = 1 } END { exit !bad }' "$1"; }
+  code_model $stage > dac_code.fit.part 2> dac_code.model
+  if [ "$stage" = 3 ]; then how="every code run"
+  elif ! bad_check dac_code.model; then
+    how="codes 0 mod 4 and 1 2 30 31 33 34 46 47 62 63 run, codes 2 mod 4 from bit 1's step and the odd codes from bit 0's (checks at 30 31 46 47 within $tol LSB: dac_code.model)"
   else
-    how="even codes and 1 31 33 63 run, the other odd codes from the LSB step (checks at 31 and 63 within $tol LSB: dac_code.model)"
+    # stage 2: the other even codes
+    rest=$(for c in $(seq 2 4 62); do [[ " $run " == *" $c "* ]] || echo $c; done | tr '\n' ' ')
+    dac_code_rows "$rest" > dac_code_even.rows
+    dac_deck dac_code_even dac_code_even.rows "$tmax_code"
+    code_q "$rest" dac_code_even.m >> dac_code.q
+    run="$run $rest"
+    mv dac_code.model dac_code.model.mod4
+    code_model 2 > dac_code.fit.part 2> dac_code.model
+    if ! bad_check dac_code.model; then
+      how="the even codes and 1 31 33 63 run (a check of the codes 2 mod 4 was off by more than $tol LSB: dac_code.model.mod4), the other odd codes from bit 0's step (checks at 31 and 63 within $tol LSB: dac_code.model)"
+    else
+      rest=$(for c in $(seq 1 2 63); do [[ " $run " == *" $c "* ]] || echo $c; done | tr '\n' ' ')
+      dac_code_rows "$rest" > dac_code_rest.rows
+      dac_deck dac_code_rest dac_code_rest.rows "$tmax_code"
+      code_q "$rest" dac_code_rest.m >> dac_code.q
+      code_model 3 > dac_code.fit.part 2> /dev/null
+      how="every code run (a check of the codes 2 mod 4 and one of the odd codes was off by more than $tol LSB: dac_code.model.mod4, dac_code.model)"
+    fi
   fi
   echo "$how" > dac_code.check
   awk '$1 == "src" && $2 == 0 { s0 = $3 } $1 == "src" && $2 == 63 { s63 = $3 } $1 == "snk" && $2 == 0 { k0 = $3 }
@@ -590,10 +635,15 @@ dac_fit() {  # the LSB at each control voltage (0.35 V from the code table), the
 }
 
 bench_div() {
-  # 70 VCO periods: the divider's first edges come while the chain reaches its counting loop (kc_div's header:
-  # within two output cycles), so only the edges of the last 36 periods (two, 16 apart) are measured
-  local tstop; tstop=$(awk -v t=$tvco 'BEGIN { printf "%.4f", (4 * 16 + 6) * t * 1e9 }')
-  local tfrom; tfrom=$(awk -v t=$tvco 'BEGIN { printf "%.6e", (4 * 16 + 6 - 36) * t }')
+  # 46 VCO periods, the edges from period 18 on measured (two, 16 apart): kc_div's header gives its chain
+  # two output cycles to reach its counting loop, but in the 70-period runs of 2026-12-19 every divo edge
+  # from the first one on came at the same phase of ckp (tt from period 28.215, ss 20.277, ff 20.174, each
+  # next edge 16 periods later to 1e-4 of a period); the deck ran 70 periods and measured the last 36. Two
+  # edges measured whose delays differ by more than 0.05 ps (a chain not yet in its loop) run the
+  # 70-period deck instead.
+  local np=${1:-46} nfrom=${2:-18}
+  local tstop; tstop=$(awk -v t=$tvco -v n=$np 'BEGIN { printf "%.4f", n * t * 1e9 }')
+  local tfrom; tfrom=$(awk -v t=$tvco -v n=$nfrom 'BEGIN { printf "%.6e", n * t }')
   {
     deck_head div
     echo "* the divider powered up from zero (its TSPC nodes have no DC operating point: benches/div)"
@@ -617,7 +667,16 @@ bench_div() {
   } > div.sp
   sim div
   meas div.m delay --wave div.txt --trig 'v(ckp)' --targ 'v(divo)' --from "$tfrom" --max "$tvco" --vth "$half"
-  [ "$(fig div.m count)" -ge 2 ] || fail "fewer than two divider edges in the last 36 VCO periods ($dir/div.txt)"
+  [ "$(fig div.m count)" -ge 2 ] || fail "fewer than two divider edges in VCO periods $nfrom to $np ($dir/div.txt)"
+  if [ "$np" = 46 ] && awk -v a="$(fig div.m delay_min_ps)" -v b="$(fig div.m delay_max_ps)" 'BEGIN { exit !(b - a > 0.05) }'; then
+    echo "the edges of periods 18 to 46 differ by more than 0.05 ps ($(fig div.m delay_min_ps) to $(fig div.m delay_max_ps) ps): the 70-period deck" > div.note
+    mv div.log div.log1; mv div.m div.m1; [ -f div.cpu ] && mv div.cpu div.cpu1
+    bench_div 70 34
+    if [ -f div.cpu1 ] && [ -f div.cpu ]; then
+      awk '{ u += $1; s += $2 } END { print u, s }' div.cpu1 div.cpu > div.cpu.sum && mv div.cpu.sum div.cpu
+    fi
+    return
+  fi
   echo "div_delay_ps = $(fig div.m delay_ps)" > div.fit
 }
 
@@ -628,20 +687,21 @@ cmp_codes() {  # the trim codes measured: 0 (the offset), and the two ends of th
 cmp_period_ps=${KC_CMP_PERIOD_PS:-2000}   # one decision (clock high, reset, for the first half; q read 0.4 of it after the fall)
 cmp_period=$(awk -v p=$cmp_period_ps 'BEGIN { print p / 1000 }')   # ns
 ps_ns() { printf '%d.%03d' $(($1 / 1000)) $(($1 % 1000)); }       # integer ps -> ns
-cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV [nodelay]: one staircase window per trim code
-  local name=$1 centres=($2) hr=$3 st=$4 codes=($(cmp_codes))
+cmp_deck() {  # cmp_deck NAME "LO:HI ..." STEP_MV [nodelay|delay] [soft]: one staircase window per trim code, its
+              # levels LO, LO + STEP, .. HI (mV); soft: a failed kcmeas threshold returns 1 instead of stopping
+  local name=$1 wins=($2) st=$3 codes=($(cmp_codes))
   local t=0 k vid rows="" b=""
   # 1 warm-up decision and 5 at +-1 mV for the delay (the fine run only), then the staircases (rising, each
   # level once)
   local delay_trials="1 -1 1 -1 1"
-  [ "${5:-}" = nodelay ] && delay_trials=""
+  [ "${4:-}" = nodelay ] && delay_trials=""
   for vid in 0 $delay_trials; do rows="$rows $(ps_ns $t) $vid 0"; t=$((t + cmp_period_ps)); done
   local tdel; tdel=$(ps_ns $t)
   for k in "${!codes[@]}"; do
     b="$b $(ps_ns $t)"
     local lv
-    for lv in $(awk -v c=${centres[$k]} -v h=$hr -v s=$st 'BEGIN { n = int(2 * h / s + 0.5);
-        for (i = 0; i <= n; i++) printf "%.5f ", c - h + i * s }'); do
+    for lv in $(awk -v w=${wins[$k]} -v s=$st 'BEGIN { split(w, a, ":"); n = int((a[2] - a[1]) / s + 0.5);
+        for (i = 0; i <= n; i++) printf "%.5f ", a[1] + i * s }'); do
       rows="$rows $(ps_ns $t) $lv ${codes[$k]}"; t=$((t + cmp_period_ps))
     done
   done
@@ -693,17 +753,39 @@ cmp_deck() {  # cmp_deck NAME "CENTRE_MV ..." HALFRANGE_MV STEP_MV [nodelay]: on
     echo ".end"
   } > "$name.sp"
   sim "$name"
-  meas "$name.m" threshold --wave "$name.txt" --clk 'v(clk)' --q 'v(q)' --vin vid --sample "$(awk -v p=$cmp_period 'BEGIN { printf "%.4g", 0.4 * p * 1e-9 }')" \
-    --bounds "$(csv_times "$b")" --vth "$half"
+  local targs=(threshold --wave "$name.txt" --clk 'v(clk)' --q 'v(q)' --vin vid
+    --sample "$(awk -v p=$cmp_period 'BEGIN { printf "%.4g", 0.4 * p * 1e-9 }')" --bounds "$(csv_times "$b")" --vth "$half")
+  if [ "${5:-}" = soft ]; then "$kcmeas" "${targs[@]}" > "$name.m" 2> "$name.m.err"; return; fi
+  meas "$name.m" "${targs[@]}"
 }
 
 bench_cmp() {
-  local codes=($(cmp_codes)) c0="" k
-  for k in "${!codes[@]}"; do c0="$c0 0"; done
-  cmp_deck cmp_coarse "$c0" 13.5 1.5 nodelay
+  local codes=($(cmp_codes)) c0="" cn="" k c
+  # The coarse run: 1.5 mV steps on the grid -13.5 .. +13.5 mV (the trim's 31 steps reach about 10 mV), but
+  # each trim code only on the part of the grid where its threshold lay at every corner (2026-12-19: code 0
+  # at 0 +- 0.75 mV, +31 at -5.7 .. -9.8 mV, -31 at +5.7 .. +9.8 mV): code 0 on -4.5 .. +4.5, a positive code
+  # on -13.5 .. +1.5, a negative one on -1.5 .. +13.5 mV, 29 decisions against 57 on the whole grid. The
+  # levels are the whole grid's, so a threshold found is the whole grid's; a window without a change of
+  # decision (a trim acting the other way, an offset beyond 4.5 mV) runs the whole grid for every code.
+  for c in "${codes[@]}"; do
+    c0="$c0 -13.5:13.5"
+    if [ "$c" = 0 ]; then cn="$cn -4.5:4.5"; elif [ "$c" -gt 0 ]; then cn="$cn -13.5:1.5"; else cn="$cn -1.5:13.5"; fi
+  done
+  if ! cmp_deck cmp_coarse "$cn" 1.5 nodelay soft; then
+    echo "the narrow coarse windows ($cn mV) missed a threshold ($(head -n 1 cmp_coarse.m.err)): the whole grid run" > cmp_coarse.note
+    mv cmp_coarse.log cmp_coarse.log1; [ -f cmp_coarse.cpu ] && mv cmp_coarse.cpu cmp_coarse.cpu1
+    cmp_deck cmp_coarse "$c0" 1.5 nodelay
+    if [ -f cmp_coarse.cpu1 ] && [ -f cmp_coarse.cpu ]; then
+      awk '{ u += $1; s += $2 } END { print u, s }' cmp_coarse.cpu1 cmp_coarse.cpu > cmp_coarse.cpu.sum && mv cmp_coarse.cpu.sum cmp_coarse.cpu
+    fi
+  fi
+  # the fine run: 0.1 mV steps on +-0.9 mV about each coarse threshold. Not +-0.8 mV, although the coarse
+  # levels put the threshold within +-0.75 mV: at tt the threshold of code 0 lay 0.05 mV above the coarse
+  # bracket's lower level, and a fine window starting 0.05 mV below it decided 1 at every level (the
+  # comparator still leaning to the +1 mV decision before it), so kcmeas threshold found no change
   local cf=""
-  for k in "${!codes[@]}"; do cf="$cf $(fig cmp_coarse.m thr_$k)"; done
-  cmp_deck cmp_fine "$cf" 0.9 0.1
+  for k in "${!codes[@]}"; do cf="$cf $(fig cmp_coarse.m thr_$k | awk '{ printf "%.5f:%.5f", $1 - 0.9, $1 + 0.9 }')"; done
+  cmp_deck cmp_fine "$cf" 0.1
   # the delay: clock fall to q at +-1 mV, over the five decisions after the warm-up
   local tdel; tdel=$(cat cmp_fine.tdel)
   meas cmp_delay.m delay --wave cmp_fine.txt --trig 'v(clk)' --trig-edge fall --targ 'v(q)' --targ-edge both \
@@ -728,31 +810,49 @@ bench_noise() {
   # 300 kHz to 10 MHz (its bias noise, filtered above that by the bias decoupling), the DAC's to 30 MHz
   local fw="${KC_NOISE_WHITE:-1e6:5e6}"
   # .noise: output v(nout) = 1 Ohm x the current into the 0.35 V filter source (a CCVS, noiseless), so the
-  # output spectrum in V/sqrt(Hz) is the current's in A/sqrt(Hz)
-  {
-    deck_head noise
-    echo "Vcp vdd_cp 0 {vdd}"
-    echo "Vpf vdd_pfd 0 {vdd}"
-    echo "Vsoc vsoc 0 {vdd}"
-    echo "Vcs csel 0 {vdd}"
-    echo "Vcsb cselb 0 0"
-    echo "* pump, up leg on (u) and dn leg on (d); DAC code 63 and en on, sourcing (s) and sinking (k)"
-    local c
-    for c in u d s k; do
+  # output spectrum in V/sqrt(Hz) is the current's in A/sqrt(Hz).
+  # One deck a spectrum (noise_u, noise_d, noise_s, noise_k, noise_cmp), each holding only its own copy of
+  # the bias and its block: the copies share nothing but ideal supplies, so each output sees the same
+  # circuit as in one deck of all five, while every .noise (its operating point and its sum over the
+  # devices at each frequency) runs on a fifth of the devices (the single deck of all five cost 10.9 s at tt
+  # and 23.5 s at ff on 2026-12-19)
+  local c
+  for c in u d s k; do
+    {
+      deck_head "noise_$c"
+      echo "Vcp vdd_cp 0 {vdd}"
+      echo "Vsoc vsoc 0 {vdd}"
+      echo "Vcs csel 0 {vdd}"
+      echo "Vcsb cselb 0 0"
+      case $c in u) echo "* pump, up leg on" ;; d) echo "* pump, dn leg on" ;; s) echo "* DAC code 63 and en on, sourcing" ;; k) echo "* DAC code 63 and en on, sinking" ;; esac
       echo "Iref$c vsoc iref$c dc 10u ac 1"
       bias_inst "xb$c" "iref$c" "ibcp$c" "ibdac$c" "ibcmp$c"
       echo "Va$c lfa$c 0 $vlock"
       echo "Vb$c lfb$c 0 $vlock"
       echo "H$c nout$c 0 Va$c 1"
       echo "Vcm$c ibcmp$c 0 $vlock"
-    done
-    for c in u d; do echo "Vdac$c ibdac$c 0 $vlock"; done
-    for c in s k; do echo "Vicp$c ibcp$c 0 $vlock"; done
-    xinst xcu kc_cp "up=vdd_cp upb=0 dn=0 dnb=vdd_cp csel=csel cselb=cselb lfa=lfau lfb=lfbu ibias=ibcpu vdd=vdd_cp vss=0"
-    xinst xcd kc_cp "up=0 upb=vdd_cp dn=vdd_cp dnb=0 csel=csel cselb=cselb lfa=lfad lfb=lfbd ibias=ibcpd vdd=vdd_cp vss=0"
-    echo "Vhi hi 0 {vdd}"
-    xinst xds kc_dac "d0=hi d1=hi d2=hi d3=hi d4=hi d5=hi sgn=0 en=hi t0=0 t1=0 t2=0 t3=0 t4=hi csel=csel cselb=cselb lfa=lfas lfb=lfbs iref=ibdacs vdd=vdd_cp vss=0"
-    xinst xdk kc_dac "d0=hi d1=hi d2=hi d3=hi d4=hi d5=hi sgn=hi en=hi t0=0 t1=0 t2=0 t3=0 t4=hi csel=csel cselb=cselb lfa=lfak lfb=lfbk iref=ibdack vdd=vdd_cp vss=0"
+      case $c in
+        u) echo "Vdac$c ibdac$c 0 $vlock"
+           xinst xcu kc_cp "up=vdd_cp upb=0 dn=0 dnb=vdd_cp csel=csel cselb=cselb lfa=lfau lfb=lfbu ibias=ibcpu vdd=vdd_cp vss=0" ;;
+        d) echo "Vdac$c ibdac$c 0 $vlock"
+           xinst xcd kc_cp "up=0 upb=vdd_cp dn=vdd_cp dnb=0 csel=csel cselb=cselb lfa=lfad lfb=lfbd ibias=ibcpd vdd=vdd_cp vss=0" ;;
+        s) echo "Vicp$c ibcp$c 0 $vlock"; echo "Vhi hi 0 {vdd}"
+           xinst xds kc_dac "d0=hi d1=hi d2=hi d3=hi d4=hi d5=hi sgn=0 en=hi t0=0 t1=0 t2=0 t3=0 t4=hi csel=csel cselb=cselb lfa=lfas lfb=lfbs iref=ibdacs vdd=vdd_cp vss=0" ;;
+        k) echo "Vicp$c ibcp$c 0 $vlock"; echo "Vhi hi 0 {vdd}"
+           xinst xdk kc_dac "d0=hi d1=hi d2=hi d3=hi d4=hi d5=hi sgn=hi en=hi t0=0 t1=0 t2=0 t3=0 t4=hi csel=csel cselb=cselb lfa=lfak lfb=lfbk iref=ibdack vdd=vdd_cp vss=0" ;;
+      esac
+      control_head
+      echo "noise v(nout$c) Iref$c dec 10 1k 1e10"
+      echo "setplot noise1"
+      echo "wrdata $dir/noise_$c.txt onoise_spectrum"
+      echo ".endc"
+      echo ".end"
+    } > "noise_$c.sp"
+  done
+  {
+    deck_head noise_cmp
+    echo "Vpf vdd_pfd 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
     echo "* the comparator's preamplifier in its reset phase (clock high), inputs at $vlock V"
     echo "Iref_c vsoc iref_c 10u"
     bias_inst xbc iref_c ibcp_c ibdac_c ibcmp_c
@@ -761,24 +861,15 @@ bench_noise() {
     echo "Vsn sn 0 $vlock"
     echo "Vdm sp sn dc 0 ac 1"
     xinst xcmp kc_cmp "clk=vdd_pfd inp=sp inn=sn q=q ib=ibcmp_c os0=0 os1=0 os2=0 os3=0 os4=0 oss=0 vdd=vdd_pfd vss=0"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    echo "option numdgt=12"
-    local k=1
-    for c in u d s k; do
-      echo "noise v(nout$c) Iref$c dec 10 1k 1e10"
-      echo "setplot noise$k"
-      echo "wrdata $dir/noise_$c.txt onoise_spectrum"
-      k=$((k + 2))
-    done
+    control_head
     echo "noise v(xcmp.$cmp_oa, xcmp.$cmp_ob) Vdm dec 10 1k 1e11"
-    echo "setplot noise$k"
+    echo "setplot noise1"
     echo "wrdata $dir/noise_cmp.txt onoise_spectrum inoise_spectrum"
     echo ".endc"
     echo ".end"
-  } > noise.sp
-  sim noise
+  } > noise_cmp.sp
+  for c in u d s k cmp; do sim "noise_$c"; done
+  awk '{ u += $1; s += $2 } END { print u, s }' noise_u.cpu noise_d.cpu noise_s.cpu noise_k.cpu noise_cmp.cpu > noise.cpu 2>/dev/null || true
   for c in u d s k; do
     meas "noise_$c.m" noisefit --spectrum "noise_$c.txt" --col onoise_spectrum --white "$fw"
   done
@@ -857,12 +948,14 @@ else queue="dac_code cmp dac_vt div pfd dac_trim noise lf cp_dc"; rn=1; fi
 [ -f "$here/ring_noise.sh" ] || rn=0
 bench_ring_noise() {
   # the noise helper's bench with two of its constants set shorter (its own defaults: 3 periods between
-  # kicks, 1 ps): kicks 2 periods apart and a 1.5 ps step (about 160 points a cycle) moved the tt estimate
-  # by 0.02 dB (-86.46 to -86.44 dBc/Hz at 1 MHz), the flicker corner by 1% and the ISF's rms by 0.4%, for
-  # 57 s of CPU (102 s with the kicks 2 apart at 1 ps); 8 bias points instead of 16 moved it by 0.5 dB, so
-  # they stay 16
+  # kicks, 1 ps): kicks 2 periods apart and a 2 ps step (about 120 points a cycle). A 1.5 ps step moved the
+  # tt estimate by 0.02 dB from the defaults (-86.46 to -86.44 dBc/Hz at 1 MHz); 2 ps against 1.5 ps (tt,
+  # 2026-12-19): -86.36 against -86.44 dBc/Hz, flicker corner 170.5 against 175.2 kHz (-2.6%), ISF rms
+  # 0.2963 against 0.2995 (-1.1%), 24% fewer steps in the kick runs (48 s against 70 s of CPU, loaded).
+  # Kicks 1 period apart fail kcmeas isf (one edge of p1 between kicks, 2 needed); 8 bias points instead
+  # of 16 moved the estimate by 0.5 dB, so they stay 16
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring_noise.cpu)
-  RN_APART=${KC_RN_APART:-2} RN_TMAX_PS=${KC_RN_TMAX_PS:-1.5} "${timer[@]}" bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
+  RN_APART=${KC_RN_APART:-2} RN_TMAX_PS=${KC_RN_TMAX_PS:-2} "${timer[@]}" bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
     || fail "the ring's noise bench failed (benches/model/ring_noise.sh, $dir/ring_noise.err)"
   grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' ring_noise.out > ring_noise.fit || fail "the ring's noise bench printed no key"
 }
