@@ -20,8 +20,8 @@
 # Benches (each one ngspice deck in DIR, at most KC_FIT_JOBS = 3 ngspice runs at once; the ring's table and
 # the ring's noise bench each run two at a time and count for 2):
 #   ring      the ring's table, band by band at each control voltage: benches/osc/table.sh (the oscillator
-#             bench's own sweep, with the ring's real loads; split in two transients a voltage, bands 8..15
-#             and 0..7, each at its own step), run in DIR/ring
+#             bench's own sweep, with the ring's real loads; split in three transients a voltage, bands
+#             12..15, 6..11 and 0..5, each at its own step), run in DIR/ring
 #   cp_dc     kc_cp + kc_bias (10 uA into iref), one copy with the up leg on, one with the dn leg on, the
 #             filter half stepped over 0.20 .. 0.50 V in 5 levels of 3 ns (static currents): cp_iup_ua, cp_idn_ua
 #   pfd       kc_pfd + kc_cp + kc_bias, the filter halves at 0.35 V, ref 250 MHz, the divider edge moved by
@@ -252,15 +252,15 @@ bench_ring() {
   [ -x "$table" ] || [ -f "$table" ] || fail "no benches/osc/table.sh (the oscillator bench's table)"
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring.cpu)
   # 4 periods a band, the first dropped, 2 counted (the oscillator bench's own sweep: 13 periods, 3 dropped,
-  # 8 counted), and the split sweep (OSC_SPLIT=1: bands 8..15 in one transient at 52 points a cycle of band
-  # 15, bands 0..7 in another at 52 points a cycle of band 8; one transient of all 16 bands at 55 points of
-  # band 15 before). At tt, 0.35 V (2026-12-19), against 5 periods (2 dropped) in one transient at 55
-  # points: 5739 time steps against 9663; 4 periods alone (one transient, 55 points) moved every band by
-  # 0.06% at most (band 8, whose change 7 -> 8 flips every bit, settles slowest), 52 points alone by 0.03%;
-  # the split moves bands 0..7 by -0.06 to -0.18% (trapezoidal integration's frequency error at 57 to 83
-  # points a cycle, where one transient gave them 120 to 180), bands 8..15 by 0.06% at most. At least 50
-  # points a cycle stays checked on the written time axis, deck by deck
-  OSC_JOBS=$ringw OSC_SPLIT=${KC_FIT_SPLIT:-1} OSC_SLOT=${KC_FIT_SLOT:-4} OSC_SETTLE=${KC_FIT_SETTLE:-1} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
+  # 8 counted), and the split sweep (OSC_SPLIT: bands 12..15, 6..11 and 0..5 each in its own transient, at
+  # 52 points a cycle of its fastest band, 15, 12 and 6; one transient of all 16 bands at 55 points of band
+  # 15 before). At tt, 0.35 V (2026-12-19), against 5 periods (2 dropped) in one transient at 55 points:
+  # 5483 time steps against 10046 (probes included); every band 0.05 to 0.17% lower (trapezoidal
+  # integration's frequency error at 52 to 83 points a cycle, where one transient gave the slow bands up to
+  # 180). Each part alone: 4 periods moved every band by 0.06% at most (band 8, whose change 7 -> 8 flips
+  # every bit, settles slowest), 52 points by 0.03%, a split in two (8..15, 0..7) bands 0..7 by -0.06 to
+  # -0.18%. At least 50 points a cycle stays checked on the written time axis, part by part
+  OSC_JOBS=$ringw OSC_SPLIT=${KC_FIT_SPLIT-12:15 6:11 0:5} OSC_SLOT=${KC_FIT_SLOT:-4} OSC_SETTLE=${KC_FIT_SETTLE:-1} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
     OSC_STEP_POINTS=${KC_FIT_STEP_POINTS:-52} OSC_PROBE_SKIP=${KC_FIT_PROBE_SKIP:-1} OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
     || fail "the ring's table failed (benches/osc/table.sh, $dir/ring.err: $(tail -n 1 ring.err))"
   {
@@ -947,15 +947,16 @@ if [ "$subset" = step ]; then queue="dac_code dac_vt div pfd lf cp_dc"; rn=0
 else queue="dac_code cmp dac_vt div pfd dac_trim noise lf cp_dc"; rn=1; fi
 [ -f "$here/ring_noise.sh" ] || rn=0
 bench_ring_noise() {
-  # the noise helper's bench with two of its constants set shorter (its own defaults: 3 periods between
-  # kicks, 1 ps): kicks 2 periods apart and a 2 ps step (about 120 points a cycle). A 1.5 ps step moved the
-  # tt estimate by 0.02 dB from the defaults (-86.46 to -86.44 dBc/Hz at 1 MHz); 2 ps against 1.5 ps (tt,
-  # 2026-12-19): -86.36 against -86.44 dBc/Hz, flicker corner 170.5 against 175.2 kHz (-2.6%), ISF rms
-  # 0.2963 against 0.2995 (-1.1%), 24% fewer steps in the kick runs (48 s against 70 s of CPU, loaded).
-  # Kicks 1 period apart fail kcmeas isf (one edge of p1 between kicks, 2 needed); 8 bias points instead
-  # of 16 moved the estimate by 0.5 dB, so they stay 16
+  # the noise helper's bench with three of its constants set shorter (its own defaults: 3 periods between
+  # kicks, 1 ps, 10 kicks into vsr): kicks 2 periods apart, a 2 ps step (about 120 points a cycle) and 5
+  # kicks into vsr. A 1.5 ps step moved the tt estimate by 0.02 dB from the defaults (-86.46 to -86.44
+  # dBc/Hz at 1 MHz). Against 1.5 ps and 10 vsr kicks (2026-12-19): 2 ps alone -86.36 against -86.44
+  # dBc/Hz at tt (ff -89.06 against -89.28), flicker corner -2.6%, ISF rms -1.1%, 24% fewer kick-run steps;
+  # with 5 vsr kicks as well -86.50 (tt) and -89.08 (ff) dBc/Hz, 12% fewer again. Kicks 1 period apart fail
+  # kcmeas isf (one edge of p1 between kicks, 2 needed); 8 bias points instead of 16 moved the estimate by
+  # 0.5 dB, so they stay 16
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring_noise.cpu)
-  RN_APART=${KC_RN_APART:-2} RN_TMAX_PS=${KC_RN_TMAX_PS:-2} "${timer[@]}" bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
+  RN_APART=${KC_RN_APART:-2} RN_TMAX_PS=${KC_RN_TMAX_PS:-2} RN_KICKS_VSR=${KC_RN_KICKS_VSR:-5} "${timer[@]}" bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
     || fail "the ring's noise bench failed (benches/model/ring_noise.sh, $dir/ring_noise.err)"
   grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' ring_noise.out > ring_noise.fit || fail "the ring's noise bench printed no key"
 }

@@ -26,12 +26,13 @@
 # The transient's time limit is only a cap (a ring slower than 0.5 GHz would reach it, and the run fails).
 # The maximum step is set per transient from a probe of band 15 (its start-up slot alone): 55 points a cycle
 # at the transient's fastest band, checked (50 at least) on the written time axis (run_one below).
-# OSC_SPLIT=1 (the model's fit bench; the oscillator bench does not set it) splits each control voltage's
-# sweep over two transients, each at the step of its own fastest band: the upper deck starts the counter at
-# band 7 (its start-up slot) and runs bands 8..15, stopped at the wrap like the probe, at band 15's step;
-# the lower deck starts at band 15 and runs bands 0..7, stopped as band 8 begins, at the step that gives band
-# 8 (its frequency from the upper deck) OSC_STEP_POINTS points a cycle. kcmeas sweep --bands measures each
-# half; the two halves make the same sweep_VC.csv. The slow bands then take about half the steps.
+# OSC_SPLIT="LO:HI ..." (the model's fit bench sets it; the oscillator bench does not) splits each control
+# voltage's sweep over one transient a part, from the top band down (e.g. "12:15 6:11 0:5"), each at the step
+# of its own fastest band: a part starts the counter at band LO - 1 (its start-up slot; 15 for LO = 0), runs
+# bands LO..HI and stops as band HI + 1 begins (at the wrap for HI = 15, like the probe); the top part runs at
+# band 15's step from the probe, each other part at the step that gives the band above it (its frequency
+# from the part before) OSC_STEP_POINTS points a cycle. kcmeas sweep --bands measures each part; the parts
+# make the same sweep_VC.csv (checked: bands 0..15 once each). The slow bands then take far fewer steps.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 . "$root/benches/osc/window.sh"
@@ -79,17 +80,24 @@ fi
 cap_ns=$(( 17 * OSC_SLOT * 2 ))
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
-deck() {  # deck VC TMAX_PS STOP [START] -> the deck on stdout; STOP: done (the sweep), wrap1 (the probe: band
-          # 15's start-up slot only; with START 7 the split sweep's upper deck: bands 8..15 after a start-up
-          # slot of band 7) or low (the split sweep's lower deck: bands 0..7 after band 15's start-up slot,
-          # stopped as band 8 begins); START: the counter's first code, 15 (default) or 7
-  local vc=$1 tmax=$2 stop=$3 start=${4:-15}
-  local tff3=osc_tff; [ "$start" = 7 ] && tff3=osc_tff0
-  local stopnode=$stop lowstop=""
-  if [ "$stop" = low ]; then
-    stopnode=lowdone
-    lowstop="* the lower deck's stop: band 8 begins after the wrap (wrap1 and b3 both high)
-Blow lowdone 0 V = v(wrap1) * v(b3) / {vdd}"
+deck() {  # deck VC TMAX_PS STOP [START [FILE]] -> the deck on stdout; STOP: done (the sweep), wrap1 (stopped at the
+          # wrap 15 -> 0: the probe, band 15's start-up slot only, or a split sweep's top part), or a code M (a
+          # split sweep's part: stopped as code M begins); START: the counter's first code (15 unless given);
+          # FILE: the wave file's name (sweep, probe)
+  local vc=$1 tmax=$2 stop=$3 start=${4:-15} file=${5:-}
+  local tff=() k stopnode=$stop partstop=""
+  for k in 0 1 2 3; do if (( (start >> k) & 1 )); then tff[$k]=osc_tff; else tff[$k]=osc_tff0; fi; done
+  [ -n "$file" ] || file=$([ "$stop" = done ] && echo sweep || echo probe)
+  if [[ "$stop" =~ ^[0-9]+$ ]]; then
+    # stop as code M begins: the product of the bit lines set in M (codes below M never hold all of them),
+    # and wrap1 when the start code already holds them
+    local expr="" n=0
+    for k in 0 1 2 3; do (( (stop >> k) & 1 )) && { expr="$expr${expr:+ * }v(b$k)"; n=$((n + 1)); }; done
+    (( (start & stop) == stop )) && { expr="$expr * v(wrap1)"; n=$((n + 1)); }
+    for ((k = 1; k < n; k++)); do expr="$expr / {vdd}"; done
+    stopnode=partdone
+    partstop="* the part's stop: code $stop begins
+Bpart partdone 0 V = $expr"
   fi
   cat <<END
 * kiloclock-fracn oscillator band sweep at vca = vcb = $vc V (benches/osc/table.sh)
@@ -114,16 +122,16 @@ Cload out 0 {10f+0.15f*wirescale*cspread}
 Aadc [out] [d_out] osc_adc
 Adiv d_out d_tick osc_div
 Ahi d_hi osc_hi
-At0 d_hi d_tick  null null d_q0 d_n0 osc_tff
-At1 d_hi d_n0    null null d_q1 d_n1 osc_tff
-At2 d_hi d_n1    null null d_q2 d_n2 osc_tff
-At3 d_hi d_n2    null null d_q3 d_n3 $tff3
+At0 d_hi d_tick  null null d_q0 d_n0 ${tff[0]}
+At1 d_hi d_n0    null null d_q1 d_n1 ${tff[1]}
+At2 d_hi d_n1    null null d_q2 d_n2 ${tff[2]}
+At3 d_hi d_n2    null null d_q3 d_n3 ${tff[3]}
 At4 d_hi d_n3    null null d_q4 d_n4 osc_tff0
 At5 d_hi d_n4    null null d_q5 d_n5 osc_tff0
 Adac [d_q0 d_q1 d_q2 d_q3 d_q4 d_q5] [b0 b1 b2 b3 wrap1 done] osc_dac
 Rwrap1 wrap1 0 1meg
-Rdone done 0 1meg
-$lowstop
+Rdone done 0 1meg${partstop:+
+$partstop}
 .model osc_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 .model osc_div d_fdiv(div_factor=$OSC_SLOT high_cycles=1 i_count=1 rise_delay=1p fall_delay=1p)
 .model osc_hi d_pullup
@@ -139,7 +147,7 @@ set wr_vecnames
 option numdgt=12
 stop when v($stopnode) > $half
 tran 1p ${cap_ns}n 0 ${tmax}p
-wrdata $dir/$(case $stop in done) echo sweep ;; low) echo sweeplo ;; *) [ "$start" = 7 ] && echo sweephi || echo probe ;; esac)_$vc.txt v(out) v(b0) v(b1) v(b2) v(b3) v(done)
+wrdata $dir/${file}_$vc.txt v(out) v(b0) v(b1) v(b2) v(b3) v(done)
 .endc
 .end
 END
@@ -172,15 +180,22 @@ run_one() {  # run_one VC: the transient and its table rows (sweep_VC.csv)
     || { echo "osc table: kcmeas freq failed on the probe $dir/probe_$vc.txt" >&2; return 1; }
   f15=$(sed -n 's/^freq_ghz = //p' "$dir/probe_$vc.fig")
   tmax=$(awk -v f="$f15" -v n="$OSC_STEP_POINTS" -v c="$OSC_TMAX_PS" 'BEGIN { t = 1000 / (f * n); if (t > 4 * c) t = 4 * c; printf "%.3f", t }')
-  if [ "${OSC_SPLIT:-0}" = 1 ]; then
-    # the split sweep: bands 8..15 at band 15's step, then bands 0..7 at band 8's (its frequency from the
-    # upper deck), each deck its own transient
-    half_deck "$vc" hi "$tmax" || return 1
-    local f8; f8=$(sed -n 's/^f_ghz_b8 = //p' "$dir/sweephi_$vc.fig")
-    [ -n "$f8" ] || { echo "osc table: no band 8 in $dir/sweephi_$vc.fig" >&2; return 1; }
-    local tlo; tlo=$(awk -v f="$f8" -v n="$OSC_STEP_POINTS" -v c="$OSC_TMAX_PS" 'BEGIN { t = 1000 / (f * n); if (t > 4 * c) t = 4 * c; printf "%.3f", t }')
-    half_deck "$vc" lo "$tlo" || return 1
-    { echo "band,vc,f_ghz"; sed 1d "$dir/sweeplo_$vc.csv"; sed 1d "$dir/sweephi_$vc.csv"; } > "$dir/sweep_$vc.csv"
+  if [ -n "${OSC_SPLIT:-}" ]; then
+    # the split sweep: one transient a part (LO:HI, from the top band down), the top part at band 15's step,
+    # each other part at the step of the band above it (its frequency from the part before)
+    local part lo hi fnext="$f15" rows=""
+    for part in $OSC_SPLIT; do
+      lo=${part%%:*} hi=${part##*:}
+      local tpart; tpart=$(awk -v f="$fnext" -v n="$OSC_STEP_POINTS" -v c="$OSC_TMAX_PS" 'BEGIN { t = 1000 / (f * n); if (t > 4 * c) t = 4 * c; printf "%.3f", t }')
+      part_deck "$vc" "$lo" "$hi" "$tpart" || return 1
+      fnext=$(sed -n "s/^f_ghz_b$lo = //p" "$dir/sweep${lo}-${hi}_$vc.fig")
+      [ -n "$fnext" ] || { echo "osc table: no band $lo in $dir/sweep${lo}-${hi}_$vc.fig" >&2; return 1; }
+      rows="$(sed 1d "$dir/sweep${lo}-${hi}_$vc.csv")${rows:+
+$rows}"
+    done
+    { echo "band,vc,f_ghz"; sort -t, -k1,1n <<< "$rows"; } > "$dir/sweep_$vc.csv"
+    [ "$(sed 1d "$dir/sweep_$vc.csv" | cut -d, -f1 | tr '\n' ' ')" = "$(seq 0 15 | tr '\n' ' ')" ] \
+      || { echo "osc table: the parts of OSC_SPLIT ($OSC_SPLIT) do not give bands 0..15 once each at $vc V" >&2; return 1; }
     return 0
   fi
   for try in 1 2; do
@@ -200,22 +215,25 @@ run_one() {  # run_one VC: the transient and its table rows (sweep_VC.csv)
   echo "tmax_ps = $tmax" >> "$dir/sweep_$vc.fig"
 }
 
-half_deck() {  # half_deck VC hi|lo TMAX_PS: one deck of the split sweep (OSC_SPLIT=1) and its rows, sweepHALF_VC.csv
-  local vc=$1 h=$2 tmax=$3 try pts name
-  name=sweep${h}_$vc
+part_deck() {  # part_deck VC LO HI TMAX_PS: one part of the split sweep (OSC_SPLIT), bands LO..HI after a start-up
+               # slot of band LO - 1 (15 for LO = 0), stopped as band HI + 1 begins (at the wrap for HI = 15);
+               # its rows in sweepLO-HI_VC.csv
+  local vc=$1 lo=$2 hi=$3 tmax=$4 try pts name start stop
+  name=sweep${lo}-${hi}_$vc
+  start=$(( (lo + 15) % 16 )); stop=$((hi + 1)); [ "$hi" = 15 ] && stop=wrap1
   for try in 1 2; do
-    if [ "$h" = hi ]; then deck "$vc" "$tmax" wrap1 7; else deck "$vc" "$tmax" low; fi > "$dir/$name.sp"
+    deck "$vc" "$tmax" "$stop" "$start" "sweep${lo}-${hi}" > "$dir/$name.sp"
     rm -f "$dir/$name.txt" "$dir/$name.csv"
     ngrun "$name" || return 1
     "$kcmeas" sweep --wave "$dir/$name.txt" --sig 'v(out)' --bits 'v(b0),v(b1),v(b2),v(b3)' \
-      --vth "$half" --vc "$vc" --settle "$OSC_SETTLE" --cycles "$OSC_CYCLES" --bands "$([ "$h" = hi ] && echo 8:15 || echo 0:7)" \
+      --vth "$half" --vc "$vc" --settle "$OSC_SETTLE" --cycles "$OSC_CYCLES" --bands "$lo:$hi" \
       --table "$dir/$name.csv" > "$dir/$name.fig" \
       || { echo "osc table: kcmeas sweep failed on $dir/$name.txt" >&2; return 1; }
     pts=$(sed -n 's/^points_per_cycle_min = //p' "$dir/$name.fig")
     awk -v p="$pts" -v m="$OSC_MIN_POINTS" 'BEGIN { exit !(p >= m) }' && break
-    [ $try = 1 ] || { echo "osc table: only $pts points a cycle at $vc V ($h) with a ${tmax} ps step" >&2; return 1; }
+    [ $try = 1 ] || { echo "osc table: only $pts points a cycle at $vc V (bands $lo..$hi) with a ${tmax} ps step" >&2; return 1; }
     tmax=$(awk -v t="$tmax" -v p="$pts" 'BEGIN { printf "%.3f", t * p / 55 }')
-    echo "osc table: $pts points a cycle at $vc V ($h), run again with a ${tmax} ps step" >&2
+    echo "osc table: $pts points a cycle at $vc V (bands $lo..$hi), run again with a ${tmax} ps step" >&2
   done
   echo "tmax_ps = $tmax" >> "$dir/$name.fig"
 }
