@@ -29,8 +29,8 @@
 #             offset where it crosses zero) and the up/dn overlap (reset): pfd_offset_ps, pfd_reset_ps
 #   dac_code  kc_dac + kc_bias at 0.35 V, trim 16: the charge of one en pulse (2 VCO periods at the lock
 #             frequency, an ideal pulse at the block's boundary) a row of 0.8 ns, sourced then sunk, at the
-#             even codes and 1, 31, 33, 63; the other odd codes from the LSB's step (every code when the
-#             checks at 31 and 63 are off)
+#             multiples of 4 and 1, 2, 30, 31, 33, 34, 46, 47, 62, 63; the others from the two low bits'
+#             steps (the other even codes, then every odd code, when the checks at 30, 31, 46, 47 are off)
 #   dac_vt    the same at 0.20, 0.275, 0.425, 0.50 V (codes 0 and 63, both signs: the LSB)
 #   dac_trim  code 63 sourced at 0.35 V, one pulse a trim code, each from its own operating point (the trim
 #             ratio, against trim 16): the base and each segment alone (0, 1, 2, 4, 8, 16), 31 for the

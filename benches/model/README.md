@@ -25,18 +25,18 @@ each bench: its deck, its stimulus and its window. The decks stay in DIR (NAME.s
 | keys | bench |
 |---|---|
 | vdd_v, rspread, cspread | the header's .param lines |
-| ring_vc_v, ring_f_ghz_b0..b15 | benches/osc/table.sh (the oscillator bench's band sweep, real loads), a shorter slot |
+| ring_vc_v, ring_f_ghz_b0..b15 | benches/osc/table.sh (the oscillator bench's band sweep, real loads), a shorter slot, split in two transients a voltage (OSC_SPLIT=1) |
 | cp_vc_v, cp_iup_ua, cp_idn_ua | cp_dc: kc_cp + kc_bias, each leg on alone, 5 filter voltages |
 | pfd_reset_ps, pfd_offset_ps (and pfd_gain_fc_per_ps) | pfd: charge a period against the measured phase, a line fitted |
-| dac_code_src_fc, dac_code_snk_fc, dac_pulse_ps | dac_code: one en pulse a row, the even codes and 1, 31, 33, 63 (the other odd codes from the LSB step, checked), both signs, 0.35 V, trim 16 |
+| dac_code_src_fc, dac_code_snk_fc, dac_pulse_ps | dac_code: one en pulse a row, the multiples of 4 and 1, 2, 30, 31, 33, 34, 46, 47, 62, 63 (the other codes from the two low bits' steps, checked), both signs, 0.35 V, trim 16 |
 | dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc | dac_vt: codes 0 and 63 at the other voltages |
 | dac_trim_ratio | dac_trim: trim codes 0, 1, 2, 4, 8, 16, 31 (and 15, 21 as checks), the others from the segments |
-| cmp_offset_mv, cmp_polarity, cmp_os_lsb_mv, cmp_delay_ps | cmp: kc_cmp biased by kc_bias, input staircases per trim code, coarse then fine |
+| cmp_offset_mv, cmp_polarity, cmp_os_lsb_mv, cmp_delay_ps | cmp: kc_cmp biased by kc_bias, input staircases per trim code, coarse (each code on its part of the grid) then fine |
 | cmp_noise_mv | noise: the preamplifier's .noise in its reset phase, referred to its input |
 | cp_in_a2_hz, cp_flicker_corner_hz, dac_in_a2_hz, dac_flicker_corner_hz | noise: .noise of the output current at 0.35 V |
 | lf_rz_ohm, lf_c1_pf, lf_c2_pf, lf_rc_ohm, lf_cc_pf | parsed from kc_lf (half a) |
 | lf_eq_ohm, lf_hold_ohm, vmid_v | benches/lf/run.sh (the filter's switch bench), when kc_lf has its switches |
-| div_delay_ps | div: kc_div at 4.1 GHz, m = 16, ckp edge to divo edge |
+| div_delay_ps | div: kc_div at 4.1 GHz, m = 16, ckp edge to divo edge (VCO periods 18 to 46) |
 | ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms, ring_isf_dc | benches/model/ring_noise.sh (the noise helper's), when it exists |
 
 The step subset (`fit.sh DIR CORNER step`, what benches/compare/run.sh runs before its transistor step) runs
@@ -81,12 +81,18 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   the full 32-code tables of the 07:32 runs, and with the pair term at most 0.002% off (tt, ff) and 0.042%
   (ss, code 30) at any code. If check 15 or 21 is off by more than 0.1% (KC_TRIM_TOL) every code is run;
   the fit's comment line "# dac_trim: ..." names what was done and the checks.
-- The code table: the even codes and the odd codes 1, 31, 33 and 63, each sign, in rows of 0.8 ns. An odd
-  code not run is the code below plus the LSB's own step, taken linear in the code between code 1 - code 0
-  and code 33 - code 32. Checks at 31 and 63: more than 0.05 LSB off (KC_CODE_TOL) runs every odd code. On
-  the full tables of the 07:32 runs this was at most 0.011 fC (0.029 LSB) off at any code of any corner;
-  "code below plus code 1's step" alone was 0.023 fC (0.059 LSB) off. The fit's comment line "# dac_code:
-  ..." gives the checks.
+- The code table: the multiples of 4 and the codes 1, 2, 30, 31, 33, 34, 46, 47, 62 and 63, each sign, in rows
+  of 0.8 ns (26 codes a sign; 36 before: the even codes and 1, 31, 33, 63). A code 2 mod 4 not run is the code
+  two below plus bit 1's step, an odd code the code below plus bit 0's step, each step piecewise linear in
+  the code through its three measurements (bit 1: codes 2 - 0, 34 - 32, 62 - 60; bit 0: 1 - 0, 33 - 32,
+  63 - 62). Checks at 30, 31, 46 and 47: more than 0.05 LSB off (KC_CODE_TOL) runs the other even codes and
+  takes the odd codes from them as before (bit 0's step linear through 1 and 33, checks 31 and 63), and if
+  that is off too every odd code. On the even codes of the 2026-12-19 tables (tt and ss at 5 ps, ff at 2
+  ps) the codes 2 mod 4 from bit 1's step were at most 0.010 LSB off; in the runs below the checks were
+  within 0.028 LSB (tt), and the tables within 0.011 fC of the earlier script's at tt and ss. The fit's
+  comment line "# dac_code: ..." gives the checks. The earlier form (odd codes from the LSB's step, linear
+  between code 1 - code 0 and code 33 - code 32) was at most 0.011 fC (0.029 LSB) off at any code of any
+  corner on the full tables of the 07:32 runs; "code below plus code 1's step" alone 0.023 fC (0.059 LSB).
 - DAC rows of 0.8 ns (they were 1.1 ns): code and sign change at the row's start, en rises 0.15 ns later,
   the charge is integrated from 50 ps before en's rise to 150 ps after its fall. On the 1.1 ns tt table the
   charge outside that window was the shunt's leakage alone (-0.0019 fC at every code; 50 to 150 ps after
@@ -98,24 +104,155 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
 - Shunts: the DAC and comparator decks carry rshunt = 1 GOhm (without it the DAC's operating point failed
   at ff for some trim codes). It adds a constant 7 nA into the filter source: 0.007 fC in every DAC window
   (2% of an LSB, the same at every code; the LSB and the trim ratio do not see it; it is in dac_code_*).
-- Below 0 C (ff, -40 C) the DAC and comparator decks run at a 3 ps maximum step (KC_TMAX_COLD): at 5 ps and
-  4 ps the code table stopped with "timestep too small" at kc_bias's iref node (23 ns and 52 ns into it), at
-  3 ps it ran (139 s against 179 s at 2 ps). Any 3 to 5 ps deck that stops so is run once more at 2 ps
-  (NAME.log1 keeps the first log).
+- Below 0 C (ff, -40 C) the DAC and comparator decks run at a 3 ps maximum step (KC_TMAX_COLD) and the code
+  table at 2 ps (KC_TMAX_COLD_CODE): at 5 ps and 4 ps the code table stopped with "timestep too small" at
+  kc_bias's iref node, and at 3 ps its sunk codes carried up to 0.11 fC (0.28 LSB) of numerical error against
+  the same deck at 2 ps, jagged from code to code, which failed the odd-code checks (0.083, 0.075, 0.103 LSB)
+  and ran every odd code too. At 2 ps the checks pass (62 s against 86 s of CPU, loaded machine). What was
+  tried for 5 ps (docs/failures/fit-dac-ff-cold-step.md): a capacitor for the SoC source's output on iref
+  (2, 10 and 50 fF x cspread) stopped at the same instant as without it (11.1589 ns; at 3 ps 2 fF moved no
+  row's charge by 5e-5 fC), so iref, which carries the gates of 4 x 32 + 4 x 4 fins, is not a bare node;
+  `.options xmu=0.45` ran the code table at 5 ps (0.060 fC off the 2 ps table; one check at 0.060 LSB) but
+  stopped the comparator's coarse deck, xmu=0.40 and gear stopped the code table, 10 ps stopped at tt and
+  ff even with xmu=0.45. Any 3 to 5 ps deck that stops is still run once more at 2 ps (NAME.log1 keeps the
+  first log).
 - The comparator decides every 2 ns: at 1.5 ns and 1 ns the staircases were not monotonic (kcmeas
   threshold: "the decisions are not separated by one input level", tt), so the comparator needs more than
   that to forget its last decision. The coarse run has no delay trials (the fine run measures the delay).
-- The ring's table keeps the oscillator bench's short slot (5 periods a band, 2 dropped, 2 counted): 4
-  periods with 1 dropped moved band 8 (the change 7 -> 8, every bit) by -0.061% and saved 21% of its CPU;
-  1 counted period is not allowed by kcmeas sweep (an even count).
-- The ring's noise bench runs with its kicks 2 periods apart (RN_APART, its default 3) and a 1.5 ps step
-  (RN_TMAX_PS, its default 1): at tt -86.44 against -86.46 dBc/Hz at 1 MHz (0.02 dB), flicker corner 175
-  against 176 kHz, ISF rms 0.2995 against 0.2982, for 57 s of CPU (102 s with the kicks 2 apart at 1 ps; the defaults alone
-  were not timed apart from a fit). Its 16 frozen bias
-  points stay: 8 moved the estimate by 0.5 dB. 5 kicks into vsr instead of 10 moved it by 0.01 dB and saved
-  nothing measurable, so they stay 10.
+- The ring's table: 4 periods a band, 1 dropped, 2 counted (the oscillator bench: 13, 3, 8), 52 points a cycle,
+  and each control voltage in three transients (OSC_SPLIT = "12:15 6:11 0:5", benches/osc/table.sh): bands
+  12..15 after a start-up slot of band 11 at 52 points a cycle of band 15 (from the probe), bands 6..11 after
+  one of band 5 at 52 points of band 12, bands 0..5 after one of band 15 at 52 points of band 6 (each from the
+  transient before); kcmeas sweep --bands reads each part. At tt, 0.35 V: 5483 time steps with the probe
+  against 10046 for the earlier 5 periods, 2 dropped, 55 points, one transient, and every band 0.05 to 0.17%
+  lower (trapezoidal integration's frequency error at 52 to 83 points a cycle, where one transient gave the
+  slow bands up to 180). Each part alone, against that: 4 periods moved every band by 0.06% at most (band 8,
+  whose change 7 -> 8 flips every bit, settles slowest; 20% fewer steps), 52 points by 0.03% (7%), a split
+  in two (8..15, 0..7; 5739 steps) bands 0..7 by -0.06 to -0.18%. Unset, OSC_SPLIT leaves the oscillator
+  bench's decks as they were, byte for byte. 1 counted period is not allowed by kcmeas sweep (an even count).
+- The ring's noise bench runs with its kicks 2 periods apart (RN_APART, its default 3), a 2 ps step (RN_TMAX_PS,
+  its default 1) and 5 kicks into vsr (RN_KICKS_VSR, its default 10). 1.5 ps against the defaults at tt:
+  -86.44 against -86.46 dBc/Hz at 1 MHz, flicker corner 175 against 176 kHz, ISF rms 0.2995 against 0.2982.
+  Against 1.5 ps and 10 vsr kicks (2026-12-19): 2 ps -86.36 against -86.44 dBc/Hz at tt and -89.06 against
+  -89.28 at ff, flicker corner -2.6% (tt), ISF rms -1.1%, kick runs of 10354 steps against 13670; 5 vsr kicks
+  as well -86.50 (tt) and -89.08 (ff) dBc/Hz, kick runs of 9074 steps. Kicks 1 period apart fail kcmeas isf
+  (one edge of p1 between two kicks, 2 needed). Its 16 frozen bias points stay: 8 moved the estimate by 0.5 dB.
+- .noise: one deck a spectrum (pump up leg, pump dn leg, DAC sourcing, DAC sinking, the comparator's
+  preamplifier), each with its own copy of kc_bias; the copies shared nothing but ideal supplies in the one
+  deck of all five, so every spectrum is the same (to 1e-8 relative at tt), while each .noise sums over a
+  fifth of the devices: 1.6 s against 10.9 s of CPU at tt.
+- The comparator's coarse run takes each trim code only on its part of the same 1.5 mV grid (code 0 on -4.5
+  .. +4.5 mV, a positive code on -13.5 .. +1.5, a negative one on -1.5 .. +13.5: the thresholds lay at 0 +-
+  0.75, -5.7 .. -9.8 and +5.7 .. +9.8 mV at the three corners), 29 decisions against 57; a window without a
+  change of decision runs the whole grid (cmp_coarse.note). The levels are the whole grid's, so the coarse
+  thresholds and every comparator key came out the same at tt. The fine run keeps +-0.9 mV: +-0.8 mV, which
+  the coarse bracket allows, failed at tt (code 0's threshold lay 0.05 mV above the bracket's lower level,
+  and the first fine level, 0.05 mV below it, decided 1 after the +1 mV delay trials: the comparator's
+  memory of its last decision, which at 2 ns a decision is about 0.1 mV).
+- The divider runs 46 VCO periods and measures the edges from period 18 on (70 and the last 36 before): in
+  the 70-period runs every divo edge from the first on came at the same phase of ckp (to 1e-4 of a period,
+  tt, ss and ff). Two edges whose delays differ by more than 0.05 ps run the 70-period deck (div.note).
+  div_delay_ps moved by +0.0056, +0.00004 and +0.0052 ps (tt, ss, ff).
+- Tried and not taken: the PFD deck at 3 ps (33% fewer steps): pfd_offset_ps -0.706 against -0.688,
+  pfd_reset_ps 90.18 against 90.04, the line's residual 0.0096 against 0.0013 fC; at 2.5 ps -0.673, 90.17,
+  0.0058 fC; at 4 ps -0.486, 90.46, 0.023 fC (tt). dac_vt's settling rows (2.5 ns after each voltage
+  change) at 1 ns moved a code-63 charge by 0.049 fC, at 1.75 ns by 0.016 fC, for 12% of that deck's steps.
 
-## Runs (make model CORNER=x, 2026-12-19 08:16-08:24 UTC, fit.sh of commit eb7360c, circuits of 07d04c7, nothing uncommitted: each fit's "# made by" line)
+## Runs of the faster fit (2026-12-19 11:14-12:30 UTC, by hand, scratch folders)
+
+Schematic (ngspice) runs made here: `benches/model/fit.sh DIR CORNER [step]` into one scratch folder a run,
+one run at a time, KC_FIT_JOBS = 3, /usr/bin/time of fit.sh with all its children (user + system). The new
+script: commit 353a398 (each of its fits' "# made by" line: "at commit 353a398 from circuits/", nothing
+uncommitted); the unchanged script: the tree of 547f846 (git archive of the commit this work started from,
+the same circuits), run with the same kcmeas binary apart from `sweep --bands`, which it does not call.
+Runs: unchanged 11:14-11:21 (full, each corner), 11:38-11:55 (full and step) and 12:07-12:28 (full and
+step, interleaved with the new script's second runs); new 11:58-12:06 and 12:09-12:28.
+
+The machine was shared (load average 2 to 7 from other work), and the CPU of one and the same deck moved by
+up to 65% between runs (the divider deck, unchanged between two runs of the new script: 10.4 and 17.2 s at
+tt), so each figure below is one run and the table gives every run; the time steps (the points ngspice wrote,
+which do not depend on the load) are the steadier measure of the work. ngspice's CPU a step also grows with
+the step (more Newton iterations a step): the ring table's CPU fell by less than its steps.
+
+CPU (user + system, fit.sh and its children) and time steps (the points of every transient's written record:
+ring, ring noise, DAC, comparator, PFD, divider, pump decks; the unchanged script's at ff include the odd codes
+it had to run):
+
+| corner, subset | unchanged script: CPU s, each run | new script (353a398): CPU s, each run | change of the means | time steps, unchanged / new |
+|---|---|---|---|---|
+| tt full | 363.6 / 304.2 / 356.8 | 226.5 / 234.6 | -33% (342 to 231 s) | 167768 / 118980 (-29%) |
+| tt step | 179.5 / 189.7 | 133.8 / 144.0 | -25% (185 to 139 s) | 84874 / 57539 (-32%) |
+| ss full | 323.9 / 289.9 / 330.7 | 232.4 / 241.7 | -25% (315 to 237 s) | 175861 / 123848 (-30%) |
+| ss step | 136.4 / 201.2 | 126.6 / 145.8 | -19% (169 to 136 s) | 92671 / 62173 (-33%) |
+| ff full | 410.2 / 391.7 / 495.2 | 298.0 / 386.0 | -21% (432 to 342 s) | 220799 / 160340 (-27%) |
+| ff step | 235.1 / 255.4 | 205.6 / 189.5 | -19% (245 to 198 s) | 104094 / 72539 (-30%) |
+
+The new script's first run at tt, ss and ff (11:37-11:50, commit 2315a1e: the ring in two transients, 10
+kicks into vsr) took 216.8, 255.5 and 248.8 s (full) and 116.3, 112.2 and 171.7 s (step); run side by side
+on one control voltage, the three-transient table took 8% less CPU than the two (14.6 against 15.9 s, tt,
+0.35 V). Per bench, against the unchanged script's run just after it (tt, 11:37 and 11:38): ring table 93.4
+-> 60.1 s, ring noise 70.6 -> 52.9, code table 28.5 -> 22.4, comparator coarse 21.8 -> 9.8, divider 15.9 ->
+9.8, .noise 8.6 -> 1.5; the decks left as they were (PFD, DAC voltages, trim, comparator fine) moved by -25
+to +35% from run to run.
+
+The keys (new against the unchanged script's fit of the same corner; every key not listed came out the same,
+or within 1e-8 relative: the .noise keys):
+
+| key | tt | ss | ff | tolerance |
+|---|---|---|---|---|
+| ring_f_ghz_b* | -0.237% | -0.193% | -0.147% | 0.2% (a frequency: its error moves V0 by 0.15% x 4.1 GHz / Kvco, under 1 mV) |
+| dac_code_src_fc, dac_code_snk_fc | -0.01117 | -0.01157 | -0.09454 | 0.1 LSB (0.039 fC) |
+| dac_lsb_src_fc, dac_lsb_snk_fc | -0.004% | -0.011% | -0.545% | 0.1% (a gain) |
+| div_delay_ps | +0.005573 | +4.121e-05 | +0.005154 | 0.05 ps (against a 0.2 ps series tolerance) |
+| ring_pn_dbc_hz_1mhz | -0.05538 | -0.262 | +0.2015 | 0.3 dB |
+| ring_flicker_corner_hz | -0.575% | +2.900% | +2.740% | 3% (10 log of it: 0.13 dB on the 1/f^3 part) |
+| ring_isf_rms | -1.052% | +0.239% | +0.443% | a tag, not read by kcsim |
+| ring_f_noise_ghz | -0.013% | -0.013% | -0.020% | 0.1% |
+
+At ff the unchanged script's code table (3 ps) was itself up to 0.045 fC (sourced) and 0.110 fC (sunk) off
+the same deck at 2 ps, with its sunk LSB 0.65% high; the new one (2 ps, codes on multiples of 4) is within
+0.010 and 0.021 fC of that 2 ps table, its sunk LSB 0.1% high. So the ff DAC keys' moves beyond 0.1 LSB are
+the unchanged script's numerical error (docs/failures/fit-dac-ff-cold-step.md), not the new script's. The
+ring's table moves by at most 0.24% (tt, band 5 at 0.50 V), the lock bands (tt 11, ss 14, ff 4) by 0.06 to
+0.09%: more than the 0.2% first aimed at in the slow bands, inside the model rows' and the step series'
+limits below.
+
+The model's rows (build/kcsim --fit FIT as benches/model/run.sh calls it) on each corner's two fits:
+
+| row | tt: unchanged / new | ss | ff | limit on the move |
+|---|---|---|---|---|
+| jitter_ps | 2.257 / 2.248 (-0.009) | 2.996 / 2.93 (-0.0658) | 1.848 / 1.87 (+0.0221) | 0.1 |
+| cancel_gain_db | 6.517 / 6.548 (+0.031) | 3.562 / 3.678 (+0.116) | 8.563 / 8.505 (-0.058) | 0.3 |
+| lock_time_us | 5.985 / 5.985 (+0) | 8.261 / 8.261 (+0) | 5.985 / 5.985 (+0) | 0.5 |
+| cal_error_pct | 0.4826 / 0.483 (+0.000379) | 0.4551 / 0.4627 (+0.00761) | 0.3801 / 0.3916 (+0.0115) | 0.2 |
+| ref_spur_dbc | -69.41 / -69.4 (+0.01) | -73.59 / -73.56 (+0.03) | -66.01 / -65.93 (+0.08) | not set |
+| frac_spur_dbc | -81.79 / -81.65 (+0.14) | -78.87 / -78.74 (+0.13) | -89.58 / -84.54 (+5.04) | not set |
+| bw_mhz_16p4 | 4.837 / 4.839 (+0.00215) | 4.419 / 4.423 (+0.00351) | 4.655 / 4.67 (+0.0147) | not set |
+| pm_deg_16p4 | 59.35 / 59.35 (-0.001) | 59.13 / 59.12 (-0.0066) | 56.16 / 56.19 (+0.0281) | not set |
+| bw_mhz_12p8 | 5.076 / 5.051 (-0.0248) | 5.831 / 5.846 (+0.0151) | 4.698 / 4.703 (+0.00537) | not set |
+| bw_mhz_19p2 | 5.288 / 5.291 (+0.00273) | 4.249 / 4.249 (+0.00031) | 4.593 / 4.695 (+0.102) | not set |
+
+| kcsim --step (compare bench's call) | tt | ss | ff |
+|---|---|---|---|
+| largest phase-error move over the 25 cycles (ps; limit 0.2) | 0.0106 | 0.0541 | 0.1130 |
+| V0 (V), unchanged / new | 0.351689 / 0.352012 | 0.359915 / 0.360462 | 0.351628 / 0.352027 |
+| Kvco at V0 (GHz/V), unchanged / new | 6.98971 / 6.99286 | 5.45619 / 5.46135 | 7.88714 / 7.91561 |
+
+Every row kept inside its limit (jitter 0.1 ps, cancel_gain_db 0.3 dB, lock_time_us 0.5 us, cal_error_pct 0.2
+points); the largest moves were ss's jitter (-0.066 ps) and cancellation gain (+0.116 dB). ff's frac_spur_dbc
+moved by +5.0 dB (-89.58 to -84.54 dBc), a row without a limit here: it follows the sunk code table, whose
+numerical error at 3 ps moved it before too (-78.39 to -89.57 dBc with the table of the 08:16 runs, above).
+The kcsim --step series and the fits of repeated runs of either script were the same, byte for byte.
+
+What is left: the full fit fell by 24 to 34% of CPU in these runs (27 to 30% of its time steps), the step
+subset by 7 to 25% (30 to 33% of its steps), short of the 35 to 40% asked. What would cut more, not done
+here: the PFD deck (15-20 s, 2 ps; 3 ps moved pfd_reset_ps by 0.14 ps), the ring noise bench's two kick runs
+(about 80% of its 50 s; its pre run and unkicked run could be one run if the kicks were placed from the
+table's frequency), a two-pass fine comparator staircase (the comparator's memory of its last decision, about
+0.1 mV at 2 ns, has to be kept out of it), and a smaller step only where needed in the PFD and DAC decks
+(ngspice's largest step is one for the whole transient).
+
+## Earlier runs (make model CORNER=x, 2026-12-19 08:16-08:24 UTC, fit.sh of commit eb7360c, circuits of 07d04c7, nothing uncommitted: each fit's "# made by" line)
 
 One corner after the other, each with KC_FIT_JOBS = 3; the machine was shared (load average about 7 on its
 8 processors, other helpers' loop decks running), which inflates user CPU: the same tt ring table took 103 s
