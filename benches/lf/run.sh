@@ -80,7 +80,7 @@ common() {   # the bench around the two blocks; $1 = eq, $2 = hold as PWL or DC 
 .include $header
 .include $netlist
 .param wirescale=${KC_WIRESCALE:-1}
-.options method=trap
+.options method=trap klu
 Vdd vdd 0 {vdd}
 Vdb vddb 0 {vdd}
 Iiref vdd iref 10u

@@ -300,7 +300,7 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
         echo "* the ring's outputs held apart at the operating point (kick $kick)"
         echo ".ic v(op)={${kick%:*}*vdd} v(on)={${kick#*:}*vdd}"
       fi
-      echo ".options method=trap rshunt=1e10"
+      echo ".options method=trap rshunt=1e10 klu"
       tran_line "$3"
       echo ".control"
       echo "set wr_singlescale"
@@ -472,7 +472,7 @@ deck_loop() {
     echo ".ic $snap_ic"
     # the transistor PFD's flip-flop nodes (kc_pfd's header); the behavioural PFD has none
     if grep -Eq '[[:space:]]yu[[:space:]]' "$netlist"; then echo ".ic v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"; fi
-    echo ".options method=trap rshunt=1e10"
+    echo ".options method=trap rshunt=1e10 klu"
     tran_line "$tstop"
     echo ".control"
     echo "set wr_singlescale"

@@ -156,7 +156,9 @@ deck_head() {  # deck_head NAME [OPTIONS]: the lines every deck starts with
   echo ".include $header"
   echo ".include $netlist"
   echo ".param wirescale=${KC_WIRESCALE:-1}"
-  echo ".options method=trap${2:+ $2}"
+  # KLU for the transients (15% less CPU than Sparse 1.3 on the loop deck, the same Newton iterations); the
+  # .noise decks (names noise_*) keep the default sparse solver: KLU breaks .noise (the shared notes' trap)
+  case $1 in noise*) echo ".options method=trap${2:+ $2}" ;; *) echo ".options method=trap klu${2:+ $2}" ;; esac
 }
 # The DAC's and the comparator's decks: 1 GOhm from every node to ground (0.35 nA at 0.35 V, 3e-4 fC in a
 # charge window), without which the operating point of kc_dac + kc_bias failed at ff, -40 C for some trim

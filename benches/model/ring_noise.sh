@@ -143,7 +143,7 @@ cat > pre.sp <<END
 * ring noise: free-running ring, band $band, vc $vc V
 .include $dir/common.inc
 .ic v(op)={vdd} v(on)=0
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -261,7 +261,7 @@ for run in kicked unkicked; do
 Ik_p1 0 xring.p1 PWL(0 0$(pwl p1 $s))
 Ik_vsr 0 xring.vsr PWL(0 0$(pwl vsr $s))
 .ic v(op)={vdd} v(on)=0
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -140,7 +140,7 @@ $partstop}
 .model osc_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p)
 * start-up kick of the ring
 .ic v(op)={vdd} v(on)=0
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 set wr_vecnames

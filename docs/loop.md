@@ -184,6 +184,29 @@ nanoseconds (their start at V0 is not the pump's and DAC's own output state; abo
 9.5 GHz/V that is about 250 ppm, about 0.9 ps a divider period. The model starts from its own 20 ps step, so
 this start difference is inside the compared figure (it is at most 1.7 ps of a 20 ps step here).
 
+### CI's CPU: the first run of the cheaper deck, and the solver
+
+CI's run of the cheaper deck (`bash .ci/run` on a clean clone of 4b56993, HOME empty) took 2095 s of wall
+time (34.9 min, within 45) but 165.2 core-minutes (over 150). ngspice's own counts show why: the loop decks
+ran at 6.3 to 7.0 ms of CPU a Newton iteration there, against 3.8 to 4.9 ms for the same decks (the same
+iteration counts to the unit: tt 142,803, ss 115,551, ff 199,741) in the development runs above, and 6.1 ms
+when one such deck ran alone on the otherwise idle machine afterwards; four copies side by side cost 15% more
+each than one. So the CPU a unit of work costs on this machine moved by up to 1.7 times over the day with
+nothing in the project changing, and CI's core-minutes move with it. Counted in iterations the deck's work fell:
+the loop bench's three decks from 571,700 Newton iterations (the previous deck, 34 cycles, 4 ps and 2 ps) to
+458,100.
+
+Two more cuts, measured on a 30 ns part of the tt loop deck (development, /tmp/cont2): ngspice's KLU solver
+(`.options klu`) in place of Sparse 1.3 took 180.6 s against 211.7 s side by side, with the same Newton
+iterations (31,907 against 31,906) and time points; a looser reltol (2e-3 against the default 1e-3) saved 2%
+of the iterations at 4 ps (tt) and at 4.8 ps over the whole ss loop (113,014 against 115,551), so it was not
+taken. KLU is now in every transient deck of the loop, compare, oscillator, model fit, filter and ring noise
+benches; the .noise decks keep the default sparse solver (KLU breaks .noise, as the notes on this machine
+say). KLU against Sparse on the same decks (development runs, /tmp/k): the ss compare bench 12.341% against
+CI's 12.338% (the same 87,964 against 87,960 iterations, 3.9 ms an iteration against 4.7 ms for the earlier
+development run of that deck); the model bench at ss jitter 2.9301 against 2.9302 ps, cancellation 3.678 dB
+both, cal_error 0.4642 against 0.4627%; the oscillator bench at tt fmax 7.621261565 against 7.621261567 GHz.
+
 ## The model against the transistors (model_agreement)
 
 The compare bench (benches/compare/run.sh) runs the fit's step subset, the corner's whole transistor deck on

@@ -158,6 +158,15 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   0.0058 fC; at 4 ps -0.486, 90.46, 0.023 fC (tt). dac_vt's settling rows (2.5 ns after each voltage
   change) at 1 ns moved a code-63 charge by 0.049 fC, at 1.75 ns by 0.016 fC, for 12% of that deck's steps.
 
+- Solver: every transient deck of the fit (and the oscillator table, the filter bench and the ring noise
+  bench's kicked runs) runs with `.options klu`; the .noise decks (noise_u, noise_d, noise_s, noise_k,
+  noise_cmp, and the ring noise bench's frozen-ring .noise) keep the default sparse solver, since KLU breaks
+  .noise. Against Sparse 1.3, the whole model bench at ss (benches/model/run.sh ss by hand, 2026-12-19
+  13:43 UTC, against CI's run of 4b56993 at ss) gave jitter 2.9301 against 2.9302 ps, cancel_gain_db 3.678
+  both, lock_time_us 8.261 both, cal_error_pct 0.4642 against 0.4627, the spurs the same to 0.01 dB, for
+  244 s of CPU against 291 s in CI (this machine's CPU a unit of work moved by up to 1.7 times over that day:
+  docs/loop.md, "CI's CPU").
+
 ## Runs of the faster fit (2026-12-19 11:14-12:30 UTC, by hand, scratch folders)
 
 Schematic (ngspice) runs made here: `benches/model/fit.sh DIR CORNER [step]` into one scratch folder a run,
