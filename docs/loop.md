@@ -205,7 +205,7 @@ benches; the .noise decks keep the default sparse solver (KLU breaks .noise, as 
 say). KLU against Sparse on the same decks (development runs, /tmp/k): the ss compare bench 12.341% against
 CI's 12.338% (the same 87,964 against 87,960 iterations, 3.9 ms an iteration against 4.7 ms for the earlier
 development run of that deck); the model bench at ss jitter 2.9301 against 2.9302 ps, cancellation 3.678 dB
-both, cal_error 0.4642 against 0.4627%; the oscillator bench at tt fmax 7.621261565 against 7.621261567 GHz.
+both, cal_error 0.4642 against 0.4627%; the oscillator bench at tt fmax 7.621261565 against 7.621261567 GHz; the loop bench at tt spe_mean 1.292 against 1.288 ps, drift -1.28 against -1.38 ps (143,628 against 142,803 iterations), and at ff spe_mean 2.50 against 1.91 ps, drift -1.68 against -1.45 ps, 17.3 CPU minutes: there the first preset run's operating point (the ring kicked apart) failed under KLU and converged with noopiter, so the chain of preset runs and the snapshot differ, a different but equally clean start.
 
 ## The model against the transistors (model_agreement)
 
