@@ -245,7 +245,15 @@ E
 
 rm -f raw.txt
 for deck in dc tr; do
-  ngspice -b $deck.sp > $deck.log 2> $deck.err || fail "ngspice failed on $deck.sp ($dir/$deck.log, $deck.err)"
+  # a KLU deck that fails runs once more with the sparse solver (the first log kept as NAME.log.klu)
+  if ! ngspice -b $deck.sp > $deck.log 2> $deck.err || cat $deck.log $deck.err | grep -Eiq "error|aborted|timestep too small|no convergence"; then
+    if grep -Eq '^\.options .* klu( |$)' $deck.sp; then
+      mv $deck.log $deck.log.klu; sed -i -E 's/^(\.options .*) klu( |$)/\1\2/' $deck.sp
+      ngspice -b $deck.sp > $deck.log 2> $deck.err || fail "ngspice failed on $deck.sp ($dir/$deck.log, $deck.err)"
+    else
+      fail "ngspice failed on $deck.sp ($dir/$deck.log, $deck.err)"
+    fi
+  fi
   if cat $deck.log $deck.err | grep -Eiq "error|aborted|timestep too small|no convergence"; then
     cat $deck.log $deck.err | grep -Ei "error|aborted|timestep too small|no convergence" | head >&2; fail "$deck.sp: see $dir/$deck.log and $deck.err"; fi
   grep -E "^[a-z_0-9]+ += " $deck.log | grep -v -E "^(zaf|zbf|tza|tzb|ted|ed0|ede|ed50|ed100|[he][abd][01]|qd[01]) " | sed -E 's/ += +/ = /' >> raw.txt

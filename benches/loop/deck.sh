@@ -136,6 +136,10 @@ op_failed() { grep -Eq 'Transient op failed|initial timepoint' "$1"; }
 # point, every node of ring, buffer and divider held at a snapshot and the filter at V0, failed so (plain
 # Newton, gmin and source stepping) for one snapshot and converged with noopiter
 # (docs/failures/loop-op-ff-noopiter.md). Returns ngspice's exit status of the last run.
+# If the operating point still fails and the deck runs KLU, it runs with the default sparse solver (klu and
+# noopiter taken off), and at last sparse with noopiter: the fit's PFD deck at ff failed its operating point
+# under KLU where Sparse had always converged (docs/failures/klu-operating-point-ff.md). Each rerun is noted in
+# aborts.txt, each failed log kept (NAME.op.log, NAME.op2.log, NAME.op3.log).
 ngspice_op() {
   local deck=$1 log=$2
   ngspice -b "$deck" > "$log" 2>&1 && return 0
@@ -143,11 +147,32 @@ ngspice_op() {
   echo "$deck: the operating point failed; rerun with noopiter" >> aborts.txt
   mv "$log" "${log%.log}.op.log"
   grep -q '^\.options .*noopiter' "$deck" || sed -i 's/^\(\.options .*\)$/\1 noopiter/' "$deck"
+  ngspice -b "$deck" > "$log" 2>&1 && return 0
+  op_failed "$log" && grep -Eq '^\.options .* klu( |$)' "$deck" || return 1
+  echo "$deck: the operating point failed with noopiter too; rerun with the sparse solver" >> aborts.txt
+  mv "$log" "${log%.log}.op2.log"
+  sed -i -E -e 's/^(\.options .*) noopiter( |$)/\1\2/' -e 's/^(\.options .*) klu( |$)/\1\2/' "$deck"
+  ngspice -b "$deck" > "$log" 2>&1 && return 0
+  op_failed "$log" || return 1
+  echo "$deck: the operating point failed with the sparse solver; rerun with sparse and noopiter" >> aborts.txt
+  mv "$log" "${log%.log}.op3.log"
+  sed -i 's/^\(\.options .*\)$/\1 noopiter/' "$deck"
   ngspice -b "$deck" > "$log" 2>&1
 }
 
-# ngspice_run DECK TSTOP: runs one deck, fails on an error or an abort in its log (ASAP7 aborts with exit code 0)
+# ngspice_run DECK TSTOP: runs one deck, fails on an error or an abort in its log (ASAP7 aborts with exit code 0).
+# A KLU deck that still fails after the reruns below runs once more, whole, with the sparse solver (noted in
+# aborts.txt; the failed log kept as NAME.klu.log).
 ngspice_run() {
+  if grep -Eq '^\.options .* klu( |$)' "$1"; then
+    ( ngspice_run_once "$@" ) 2> "${1%.sp}.klu.err" && { rm -f "${1%.sp}.klu.err"; return 0; }
+    echo "$1: failed under KLU ($(head -n 1 "${1%.sp}.klu.err")); rerun with the sparse solver" >> aborts.txt
+    mv "${1%.sp}.log" "${1%.sp}.klu.log" 2>/dev/null || true
+    sed -i -E -e 's/^(\.options .*) klu( |$)/\1\2/' "$1"
+  fi
+  ngspice_run_once "$@"
+}
+ngspice_run_once() {
   local deck=$1 log=${1%.sp}.log
   ngspice_op "$deck" "$log" || fail "ngspice failed on $deck (see $dir/$log)"
   if ! log_ok "$log" "$(secs "$2")"; then

@@ -188,7 +188,28 @@ control_head() {
   echo "option numdgt=12"
 }
 # sim NAME: ngspice on NAME.sp, log NAME.log; any failure is fatal and named
+# sim NAME: runs NAME.sp (the step retry below); a KLU deck that still fails (its operating point or its
+# transient) runs once more with the default sparse solver (klu taken off its .options line; the first log
+# kept as NAME.log.klu): at ff (-40 C) the PFD deck's operating point failed under KLU ("singular matrix",
+# gmin and source stepping failed, "trouble with node iref") where Sparse had converged in every earlier run
+# (docs/failures/klu-operating-point-ff.md)
 sim() {
+  if grep -Eq '^\.options .* klu( |$)' "$1.sp"; then
+    if ( errfile=""; sim_once "$1" ) 2> "$1.simerr"; then rm -f "$1.simerr"; return 0; fi
+    mv "$1.log" "$1.log.klu"
+    [ -f "$1.cpu" ] && mv "$1.cpu" "$1.cpu.klu"
+    sed -i -E 's/^(\.options .*) klu( |$)/\1\2/' "$1.sp"
+    echo "$1: failed under KLU ($(head -n 1 "$1.simerr")); rerun with the sparse solver" >> "$dir/solver_retries.txt"
+    rm -f "$1.simerr"
+    sim_once "$1"
+    if [ -f "$1.cpu.klu" ] && [ -f "$1.cpu" ]; then   # the budget counts both runs
+      awk '{ u += $1; s += $2 } END { print u, s }' "$1.cpu.klu" "$1.cpu" > "$1.cpu.sum" && mv "$1.cpu.sum" "$1.cpu"
+    fi
+    return 0
+  fi
+  sim_once "$1"
+}
+sim_once() {
   local timer=() rc=0   # each run's CPU seconds (user, system) in NAME.cpu, for the budget
   [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o "$1.cpu")
   "${timer[@]}" ngspice -b "$1.sp" > "$1.log" 2>&1 || rc=$?

@@ -99,7 +99,15 @@ pre_ns=${RN_PRE_NS:-7} tmax=${RN_TMAX_PS:-1} skip=${RN_SKIP:-16} points=${RN_POI
 nk=${RN_KICKS:-20} nv=${RN_KICKS_VSR:-10} apart=${RN_APART:-3} settle=${RN_SETTLE:-1} qfrac=${RN_QFRAC:-0.01}
 qvsr=${RN_QVSR:-1}
 
-sim() {  # sim NAME: ngspice on NAME.sp, fatal on any failure
+sim() {  # sim NAME: ngspice on NAME.sp, fatal on any failure; a KLU deck that fails runs once more with the
+         # sparse solver (klu off its .options line; the first log kept as NAME.log.klu), as the fit's decks do
+  sim_once "$1" 2> "$1.klu.err" && { rm -f "$1.klu.err"; return 0; }
+  grep -Eq '^\.options .* klu( |$)' "$1.sp" || { cat "$1.klu.err" >&2; return 1; }
+  mv "$1.log" "$1.log.klu"; rm -f "$1.klu.err"
+  sed -i -E 's/^(\.options .*) klu( |$)/\1\2/' "$1.sp"
+  sim_once "$1"
+}
+sim_once() {
   ngspice -b "$1.sp" > "$1.log" 2>&1 || { echo "ring noise: ngspice failed on $dir/$1.sp (see $1.log)" >&2; return 1; }
   if grep -Eiq 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log"; then
     echo "ring noise: ngspice failed on $dir/$1.sp: $(grep -Ei 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log" | head -n 1)" >&2

@@ -153,7 +153,15 @@ wrdata $dir/${file}_$vc.txt v(out) v(b0) v(b1) v(b2) v(b3) v(done)
 END
 }
 
-ngrun() {  # ngrun NAME: ngspice on NAME.sp in DIR; fails on any error and on a run that missed its stop
+ngrun() {  # ngrun NAME: ngspice on NAME.sp in DIR; a KLU deck that fails runs once more with the sparse
+           # solver (klu off its .options line; the first log kept as NAME.log.klu), as the fit's decks do
+  ngrun_once "$1" 2> "$dir/$1.klu.err" && { rm -f "$dir/$1.klu.err"; return 0; }
+  grep -Eq '^\.options .* klu( |$)' "$dir/$1.sp" || { cat "$dir/$1.klu.err" >&2; return 1; }
+  mv "$dir/$1.log" "$dir/$1.log.klu"; rm -f "$dir/$1.klu.err"
+  sed -i -E 's/^(\.options .*) klu( |$)/\1\2/' "$dir/$1.sp"
+  ngrun_once "$1"
+}
+ngrun_once() {  # ngrun_once NAME: ngspice on NAME.sp in DIR; fails on any error and on a run that missed its stop
   local log=$dir/$1.log
   if ! (cd "$dir" && ngspice -b "$1.sp" > "$log" 2>&1); then
     echo "osc table: ngspice failed on $dir/$1.sp (see $log)" >&2; return 1
