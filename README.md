@@ -43,12 +43,12 @@ their reason and best figure.
 
 | specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift 0.43 ps, -3 ppm, worst pe 149 ps) | schematic | loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt 0.43, ss 0.56, ff 0.35 ps) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 2.09 ps, ss 3.97 ps, ff 1.92 ps (signed: tt 2.09, ss -3.97, ff 1.92) | schematic | loop |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -1.28 ps, -49 ppm, worst pe 150 ps) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -1.28, ss -2.27, ff -1.15 ps) | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 1.29 ps, ss 2.49 ps, ff 1.89 ps (signed: tt 1.29, ss -2.49, ff 1.89) | schematic | loop |
 | spe_pump: 3 sigma of pump mismatch as phase offset | <= 25 ps | open: no mismatch bench yet (PFD and pump static offset without mismatch -0.69 ps tt, -1.88 ss, +0.40 ff) | schematic | model fit bench |
 | goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | open: needs spe_pump |  |  |
-| power_analog: all analog blocks at lock, ff | <= 8 mW | 0.606 mW (tt 0.448, ss 0.356) | schematic | loop, ff |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 0.607 mW (tt 0.448, ss 0.357) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 0.364 / 0.027 / 0.036 / 0.137 / 0.042 mW | schematic | loop, ff |
 | power_logic (stretch) | <= 0.2 mW | open: logic not through the flow yet |  |  |
 | goal power_total_mw | <= 8 mW | open: needs power_logic |  |  |
@@ -56,29 +56,34 @@ their reason and best figure.
 | range_high: band 15 at the window's high end (0.50 V) | >= 4.8 GHz | tt 7.621 GHz, ss 5.388 GHz, ff 10.425 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 21.8%, ss 16.8%, ff 25.1% | schematic | osc |
 | duty_low / duty_high at 4.8 GHz, 3 sigma mismatch | 46 / 54% | open: no mismatch bench yet (next issue) | schematic |  |
-| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **3.00 ps** (tt 2.26, ff 1.85); estimate from .noise and the ISF | model | model |
-| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 6.5 dB, ss 3.6 dB, ff 8.6 dB: **open at ss** (the ring's noise; next issue) | model | model |
+| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **2.93 ps** (tt 2.25, ff 1.87); estimate from .noise and the ISF | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 6.56 dB, ss 3.68 dB, ff 8.51 dB: **open at ss** (the ring's noise; next issue) | model | model |
 | lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 5.99 us, ss 8.26 us, ff 5.99 us | model | model |
-| cal_error: calibration error once settled | <= 2% | tt 0.48%, ss 0.46%, ff 0.38% | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -69.4, ss -73.6, ff -66.0 / tt -81.8, ss -78.9, ff -89.6 dBc | model | model |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 12.7%, ss 16.6%, ff 13.0% (linear loop: tt 16.4%, ss 15.7%, ff 20.8%) | both | compare |
+| cal_error: calibration error once settled | <= 2% | tt 0.50%, ss 0.46%, ff 0.39% | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -69.4, ss -73.6, ff -65.9 / tt -81.6, ss -78.7, ff -84.5 dBc | model | model |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 8.4%, ss 12.3%, ff 9.8% (linear loop: tt 11.5%, ss 11.6%, ff 17.4%) | both | compare |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 of 16 cases / 1 | model | logic |
 | flow_violations / slack_slow / slack_fast | 0 / >= 0 / >= 0 ns | open: the flow script is not built (later issue) |  |  |
 
 Bandwidth and phase margin at the lock point (model, bench model): tt: 12.8 5.08 MHz / 59.2 deg, 16.4 4.84 MHz / 59.3 deg, 19.2 5.29 MHz / 59.0 deg; ss: 12.8 5.83 MHz / 55.8 deg, 16.4 4.42 MHz / 59.1 deg, 19.2 4.25 MHz / 59.4 deg; ff: 12.8 4.70 MHz / 56.2 deg, 16.4 4.65 MHz / 56.2 deg, 19.2 4.59 MHz / 56.0 deg.
 
-CI's final run of this issue (`bash .ci/run` on a clean clone, HOME empty, shared/ beside it read-only):
-`make test` 720 passed, 0 failed; `signoff run signoff/kiloclock.toml` ended
+CI's final run (`bash .ci/run` on a clean clone of 92378da, HOME empty, shared/ beside it read-only, this
+8-core machine): `make test` 740 passed, 0 failed; `signoff run signoff/kiloclock.toml` ended
 `SIGNOFF OPEN kiloclock (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt`
-(spec 13 of 20 rows met, every failure in signoff/pending; faults 2 of 2 caught). Wall time 2763 s (46.0 min)
-and 208.0 core-minutes of CPU: both over CI's budget of 45 minutes and 150 core-minutes, an open item in
-signoff/pending (ci-budget) with its cause.
+(spec 13 of 20 rows met, every failure in signoff/pending; faults 2 of 2 caught). Wall time 1750 s (29.2 min)
+and 138.44 core-minutes of CPU, within CI's 45 minutes and 150 core-minutes. The CPU a unit of work costs on
+this machine moved over the day by up to 1.7 times with nothing in the project changing (the loop decks ran
+at 3.8 to 7.0 ms of CPU a Newton iteration, at identical iteration counts; this run at 4.6 to 5.2 ms): at the
+slowest speed seen the same run would take about 180 core-minutes (docs/loop.md, "CI's CPU"). The figures in
+the table above are this run's. The loop and compare benches' deck (cheaper since the issue "Logic, model and
+corners" first closed: no separate r3 and snapshot runs, a shorter twin, 30 loop cycles, 4.8 ps at tt and ss and
+3 ps at ff, KLU with a sparse rerun on failure) is docs/loop.md's.
 
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
 bench's full mode), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
 voltage, trim, offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by
 scripts/plot_noise.sh from kcsim on the committed fits, and the lock transient at tt
-(docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of bench loop at tt in CI's final run of this issue, the same bench as `make loop CORNER=tt`).
+(docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of bench loop at tt in CI's final run above, the same bench as `make loop CORNER=tt`).
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 

@@ -207,6 +207,23 @@ CI's 12.338% (the same 87,964 against 87,960 iterations, 3.9 ms an iteration aga
 development run of that deck); the model bench at ss jitter 2.9301 against 2.9302 ps, cancellation 3.678 dB
 both, cal_error 0.4642 against 0.4627%; the oscillator bench at tt fmax 7.621261565 against 7.621261567 GHz; the loop bench at tt spe_mean 1.292 against 1.288 ps, drift -1.28 against -1.38 ps (143,628 against 142,803 iterations), and at ff spe_mean 2.50 against 1.91 ps, drift -1.68 against -1.45 ps, 17.3 CPU minutes: there the first preset run's operating point (the ring kicked apart) failed under KLU and converged with noopiter, so the chain of preset runs and the snapshot differ, a different but equally clean start.
 
+### The sign-off runs of the cheaper deck
+
+CI's `signoff run signoff/kiloclock.toml` on a clean clone of 92378da (benches loop and compare; schematic,
+noiseless; 4.8 ps largest step at tt and ss, 3 ps at ff, KLU; loop 30 cycles from R3, figures over the last
+20; compare 22 cycles). Wall 1750 s and 138.44 core-minutes for the whole of CI; the loop decks ran at 4.6 to
+5.2 ms of CPU a Newton iteration.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, V0, Kvco at V0 (preset) | 11, 0.351845 V, 8.06 GHz/V | 14, 0.359150 V, 5.63 GHz/V | 4, 0.351452 V, 9.49 GHz/V |
+| loop: locked, spe_mean (signed), drift, divider frequency error | 1, 1.29 ps (+1.29), -1.28 ps, -49 ppm | 1, 2.49 ps (-2.49), -2.27 ps, -80 ppm | 1, 1.89 ps (+1.89), -1.15 ps, -49 ppm |
+| loop: largest phase error | 150.2 ps | 150.0 ps | 150.6 ps |
+| loop: power total | 0.448 mW | 0.357 mW | 0.607 mW |
+| loop deck: Newton iterations, CPU | 143,628, 731 s | 115,554, 595 s | 200,736, 978 s |
+| compare: step_error_pct (linear loop), largest point error | 8.4% (11.5%), 3.42 ps | 12.3% (11.6%), 3.09 ps | 9.8% (17.4%), 4.00 ps |
+| operating-point reruns (aborts.txt) | none | the first preset run: noopiter, sparse, then sparse with noopiter (loop and compare) | the first preset run: noopiter, then sparse (loop and compare); the fit's PFD deck: sparse (model and compare) |
+
 ## The model against the transistors (model_agreement)
 
 The compare bench (benches/compare/run.sh) runs the fit's step subset, the corner's whole transistor deck on
