@@ -222,7 +222,7 @@ noiseless; 4.8 ps largest step at tt and ss, 3 ps at ff, KLU; loop 30 cycles fro
 | loop: power total | 0.448 mW | 0.357 mW | 0.607 mW |
 | loop deck: Newton iterations, CPU | 143,628, 731 s | 115,554, 595 s | 200,736, 978 s |
 | compare: step_error_pct (linear loop), largest point error | 8.4% (11.5%), 3.42 ps | 12.3% (11.6%), 3.09 ps | 9.8% (17.4%), 4.00 ps |
-| operating-point reruns (aborts.txt) | none | the first preset run: noopiter, sparse, then sparse with noopiter (loop and compare) | the first preset run: noopiter, then sparse (loop and compare); the fit's PFD deck: sparse (model and compare) |
+| operating-point reruns (aborts.txt, preset_ops.txt) | none | the first preset run's first kick (0.6/0.4 vdd) failed plain, with noopiter, with sparse and with sparse and noopiter; the next kick (1/0) converged under KLU (loop and compare) | the first preset run: plain and noopiter failed, sparse converged (loop and compare); the fit's PFD deck: sparse (model and compare) |
 
 ## The model against the transistors (model_agreement)
 
