@@ -11,6 +11,8 @@
 #   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)
+#   make wire2x           every bench at every corner with the wire loads as estimated and doubled, the
+#                         specification's rows compared (scripts/wire2x.sh, docs/wire2x.md; a long sweep, not CI)
 
 SHELL := /bin/bash
 ROOT := $(abspath .)
@@ -18,7 +20,7 @@ BUILD := $(ROOT)/build
 CORNER ?= tt
 export ROOT BUILD
 
-.PHONY: all build test loop loop-behavioural logic-bench calfail signoff plots clean spiceinit
+.PHONY: all build test loop loop-behavioural logic-bench calfail signoff plots clean spiceinit wire2x
 
 all: build
 
@@ -56,6 +58,11 @@ signoff: build
 
 plots:
 	bash scripts/plots.sh
+
+# make wire2x [WIRE2X_BENCHES="osc loop"] [WIRE2X_CORNERS="ss"]: a long sweep (about 150 CPU-minutes for every
+# bench at three corners and two scales), recorded in docs/wire2x.md; it is not part of CI.
+wire2x: build spiceinit
+	bash scripts/wire2x.sh
 
 clean:
 	rm -rf $(BUILD)
