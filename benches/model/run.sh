@@ -9,6 +9,9 @@
 #       --time-us 40 --noise`; the noise estimate runs the cancellation on and off inside it)
 #   bw_mhz_12p8 pm_deg_12p8 bw_mhz_16p4 pm_deg_16p4 bw_mhz_19p2 pm_deg_19p2   (the loop's bandwidth and phase
 #       margin at words 12.8, 16.4 and 19.2: one kcsim run at each)
+#   band_TAG vc_lock_v_TAG kvco_ghz_per_v_TAG icp_ua_TAG   (the same runs: the band the logic's search chose,
+#       the filter's voltage at lock, the ring's gain there and the pump current, at each word; the lock
+#       voltage must sit inside the control window of benches/osc/window.sh)
 #   fit_KEY = value for every key of the fit it used (arrays element by element, fit_KEY_I), not judged.
 # By hand (benches/model/run.sh tt) it works in build/model/CORNER with scripts/header.sh and circuits/.
 # Any failure of the fit or of kcsim, or a row kcsim does not print: exit non-zero, naming it.
@@ -56,6 +59,10 @@ for w in 12.8 16.4 19.2; do
   tag=${w/./p}; f=w$tag.txt; [ "$w" = 16.4 ] && f=on.txt
   row "bw_mhz_$tag" "$f" bandwidth_mhz
   row "pm_deg_$tag" "$f" phase_margin_deg
+  row "band_$tag" "$f" band
+  row "vc_lock_v_$tag" "$f" vc_lock_v
+  row "kvco_ghz_per_v_$tag" "$f" kvco_ghz_per_v
+  row "icp_ua_$tag" "$f" icp_ua
 done
 # the fit, key by key (comment lines left out)
 awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3;
