@@ -1,0 +1,306 @@
+#!/usr/bin/env bash
+# benches/duty/run.sh [CORNER]: the duty-cycle mismatch bench of kiloclock-fracn. The ring (kc_ring) with its
+# real loads (kc_buf, whose output is measured, loaded with 10 fF + one wire load; kc_div's input stage from
+# benches/osc/div_front.sh; wire loads on op/on), at 4.8 GHz, over fixed-seed mismatch (delvtrand on every
+# transistor of kc_ring and kc_buf, the project's convention: the design note "Mismatch and noise: how the
+# project applies the specification", section Mismatch).
+#
+# Steps, all counted, none timed (benches/duty/README.md):
+#  1. The operating point for 4.8 GHz, found at every run (never a table): open-loop transients of ring, buffer
+#     and divider input stage, each started from the last state of the run before (the first from a kick), at
+#     the control window's centre: a bisection over the band code for the lowest band whose frequency reaches
+#     4.8 GHz, then of it and the band below, the one nearer 4.8 GHz; then the secant rule on vca = vcb inside the
+#     control window (0.28 to 0.42 V, the design constant of the issue "Analog margins") to 0.2% of 4.8 GHz.
+#     If the window's end is reached first, the bench runs at that end and says so (at_target = 0).
+#  2. The nominal run: the same deck without mismatch, from the last search state, DUTY_SKIP periods dropped,
+#     DUTY_CYCLES counted: duty_nominal_pct, freq_ghz, and the buffer's supply power buf_power_mw.
+#  3. One transient a seed (seeds 1..DUTY_SEEDS, 20 unless set by hand), the same deck and start with the draws
+#     of that seed on every transistor of kc_ring (keys xring.<device>) and kc_buf (xbuf.<device>), written
+#     into a copy of the netlist by benches/cmp/mismatch.sh --apply (the comparator bench's generator); the
+#     duty over the same counted periods (kcmeas freq).
+#  4. kcmeas spread over the seeds' duties: mean, sample sigma (n - 1), mean - 3 sigma, mean + 3 sigma.
+# Prints duty_mean_pct, duty_sigma_pct, duty_low_pct, duty_high_pct, seeds, freq_ghz, band, vctrl, and
+# duty_nominal_pct, at_target, buf_power_mw; the per-seed duties in seeds.csv; the ngspice CPU (user + sys,
+# every run) on stderr and in cpu.txt.
+#
+# Under the sign-off command it is a command bench: the corner from SIGNOFF_CORNER, models, temperature, vdd
+# and corner parameters from $SIGNOFF_HEADER, the leaf blocks (kc_ring, kc_buf, kc_div) from $SIGNOFF_NETLIST,
+# run folder $SIGNOFF_DIR. By hand (make duty CORNER=tt) it writes the header with scripts/header.sh and
+# collects circuits/*.sp itself, in build/duty/CORNER (or KC_RUNDIR). KC_WIRESCALE scales every wire load.
+# Any failed ngspice run or measurement stops it with a non-zero exit status (never a skip).
+set -euo pipefail
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+corner=${SIGNOFF_CORNER:-${1:-tt}}
+kcmeas=$root/build/meas/kcmeas
+fail() { echo "duty bench: $*" >&2; exit 1; }
+
+# ---- the bench's constants
+ftarget=4.8                  # GHz, the specification's duty rows
+vlo=0.28 vhi=0.42 vmid=0.35  # the control window (issue "Analog margins": a design constant from that issue on)
+nseeds=${DUTY_SEEDS:-20}     # seeds 1..nseeds
+skip=${DUTY_SKIP:-3}         # periods dropped at the start of the nominal and seed runs (settling)
+cycles=${DUTY_CYCLES:-6}     # periods counted for the duty
+ftol=0.002                   # the search's frequency tolerance (relative)
+search_ns=1.5                # length of each search run after the first (ns)
+first_ns=3                   # the first run, from a kick
+jobs=2                       # ngspice runs side by side (seeds)
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  [ -z "${DUTY_SEEDS:-}${DUTY_SKIP:-}${DUTY_CYCLES:-}${KC_TMAX:-}" ] || fail "DUTY_SEEDS, DUTY_SKIP, DUTY_CYCLES and KC_TMAX are development overrides, never signed off"
+fi
+awk -v n="$nseeds" 'BEGIN { exit !(n >= 20 && n == int(n)) }' || fail "DUTY_SEEDS must be a whole number of at least 20"
+# the largest time step: 3 ps (69 points a 4.8 GHz period); a run stopped by "timestep too small" reruns at 2 ps
+tmax=${KC_TMAX:-3p}
+
+[ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  dir=$SIGNOFF_DIR
+else
+  dir=${KC_RUNDIR:-$root/build/duty/$corner}
+  export SPICE_USERINIT_DIR=$root/build/spice
+  [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+fi
+mkdir -p "$dir"
+dir=$(cd "$dir" && pwd)
+cd "$dir"
+rm -f ./*.sp ./*.log ./*.txt ./*.fig ./*.csv ./*.draws ./*.ok ./*.err
+rm -rf seeds
+
+# ---- header: models, temperature, vdd, rspread, cspread
+if [ -n "${SIGNOFF_HEADER:-}" ]; then
+  header=$SIGNOFF_HEADER
+else
+  bash "$root/scripts/header.sh" "$corner" > header.sp || fail "no header for corner $corner"
+  header=$dir/header.sp
+fi
+vdd=$(sed -n 's/^\.param vdd *= *\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
+[ -n "$vdd" ] || fail "the header $header sets no vdd"
+vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+# ---- netlist of the leaf blocks: ring, buffer, divider (a copy in the run folder: the seeds rewrite copies)
+netlist=$dir/netlist.sp
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+  cp "$SIGNOFF_NETLIST" "$netlist"
+else
+  : > "$netlist"
+  for leaf in kc_ring kc_buf kc_div; do
+    [ -f "$root/circuits/$leaf.sp" ] || fail "no $root/circuits/$leaf.sp"
+    cat "$root/circuits/$leaf.sp" >> "$netlist"
+  done
+fi
+for leaf in kc_ring kc_buf kc_div; do
+  grep -Eiq "^\.subckt +$leaf( |$)" "$netlist" || fail "the netlist holds no $leaf"
+done
+bash "$root/benches/osc/div_front.sh" "$netlist" > div_front.sp || fail "no input stage of kc_div in the netlist"
+: > cpu.txt
+
+bit() { echo $(( ($1 >> $2) & 1 )); }
+
+deck() {  # deck NAME NETLIST BAND VC TSTOP_NS IC VECTORS: the open-loop deck on stdout
+  local name=$1 net=$2 band=$3 vc=$4 tstop=$5 ic=$6 vecs=$7 k
+  cat <<END
+* kiloclock-fracn duty bench: $name, corner $corner, band $band, vca = vcb = $vc V (benches/duty/run.sh)
+.include $header
+.include $net
+.include $dir/div_front.sp
+.param wirescale=${KC_WIRESCALE:-1}
+* supplies, one a budget line
+Vs_ring vdd_ring 0 {vdd}
+Vs_buf vdd_buf 0 {vdd}
+Vs_div vdd_div 0 {vdd}
+Vvca vca 0 $vc
+Vvcb vcb 0 $vc
+END
+  for k in 0 1 2 3; do echo "Vb$k b$k 0 $( [ "$(bit "$band" $k)" = 1 ] && echo '{vdd}' || echo 0 )"; done
+  cat <<END
+xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
+xbuf op on out vdd_buf 0 kc_buf
+xdiv op on vdd_div 0 kc_div_front
+Cw_op op 0 {0.15f*wirescale*cspread}
+Cw_on on 0 {0.15f*wirescale*cspread}
+Cload out 0 {10f+0.15f*wirescale*cspread}
+.ic $ic
+.options method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 1p ${tstop}n 0 $tmax
+wrdata $dir/$name.txt $vecs
+.endc
+.end
+END
+}
+
+# ngrun NAME: ngspice on NAME.sp (log NAME.log; CPU user + sys appended to cpu.txt). Fails on a non-zero exit,
+# an error or abort in the log (ASAP7 aborts with exit code 0), or no data. Reruns, each noted in reruns.txt:
+# an operating point that fails, with .options noopiter; a KLU deck that still fails, with the sparse solver;
+# a "timestep too small" at a largest step above 2 ps, at 2 ps.
+ngrun_once() {
+  local n=$1 t
+  t=$( { TIMEFORMAT='%U %S'; time ngspice -b "$n.sp" > "$n.log" 2>&1; } 2>&1 ) || { echo "$n $t" >> cpu.txt; return 1; }
+  echo "$n $t" >> cpu.txt
+  ! grep -Eiq 'aborted|timestep too small|^error|no convergence|source stepping failed|unknown model|unable to find|could not find' "$n.log" || return 1
+  grep -q 'No. of Data Rows' "$n.log" && [ -s "$n.txt" ]
+}
+ngrun() {
+  local n=$1 try
+  for try in plain noopiter sparse step2; do
+    case $try in
+      plain) ;;
+      noopiter) grep -Eq 'Transient op failed|initial timepoint|iteration limit' "$n.log" || continue
+                sed -i 's/^\(\.options .*\)$/\1 noopiter/' "$n.sp" ;;
+      sparse) grep -Eq '^\.options .* klu( |$)' "$n.sp" || continue
+              sed -i -E 's/^(\.options .*) klu( |$)/\1\2/' "$n.sp" ;;
+      step2) grep -Eiq 'timestep too small' "$n.log" && grep -q "^tran 1p .* 0 $tmax\$" "$n.sp" && [ "$tmax" != 2p ] || continue
+             sed -i "s/^\(tran 1p .* 0 \)$tmax\$/\12p/" "$n.sp" ;;
+    esac
+    [ $try = plain ] || { echo "$n: rerun ($try)" >> reruns.txt; mv "$n.log" "$n.$try-before.log"; }
+    rm -f "$n.txt"
+    ngrun_once "$n" && return 0
+  done
+  echo "duty bench: ngspice failed on $dir/$n.sp (see $dir/$n.log)" >&2
+  return 1
+}
+
+# state_ic WAVE: .ic assignments for every node of ring, buffer and divider stage and the nets between them at
+# the last time point of a wrdata file written with `all`
+state_ic() {
+  awk 'NR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; next } { for (i = 1; i <= NF; i++) last[i] = $i }
+    END { for (i = 2; i <= NF; i++) { n = name[i]; if (n ~ /#/) continue
+            if (n ~ /^x(ring|buf|div)\./ || n == "op" || n == "on" || n == "out") printf "v(%s)=%s ", n, last[i] } }' "$1"
+}
+# freq_last WAVE N: kcmeas freq on v(out) over the last N periods of the file (fewer if it holds fewer)
+freq_last() {
+  local e n=$2
+  e=$("$kcmeas" edge --wave "$1" --sig out --vth "$vth" --nth 1 | sed -n 's/^edges = //p') || return 1
+  [ -n "$e" ] && [ "$e" -ge 3 ] || { echo "duty bench: fewer than 3 rising edges at out in $1" >&2; return 1; }
+  [ $((e - 1)) -ge "$n" ] || n=$((e - 1))
+  "$kcmeas" freq --wave "$1" --sig out --vth "$vth" --skip $((e - 1 - n)) --cycles "$n"
+}
+fig() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
+
+# ---- step 1: the search
+ic="" nrun=0 log=""
+declare -A fband
+search_run() {  # search_run BAND VC -> sets f (GHz) and ic (the run's last state)
+  local band=$1 vc=$2 name kick t
+  nrun=$((nrun + 1)); name=$(printf 'search%02d' $nrun)
+  if [ -z "$ic" ]; then
+    # the first run: the ring's outputs held apart at the operating point, kicks tried in a fixed order
+    for kick in 1:0 0.6:0.4 0.7:0.3; do
+      deck "$name" "$netlist" "$band" "$vc" "$first_ns" "v(op)={${kick%:*}*vdd} v(on)={${kick#*:}*vdd}" all > "$name.sp"
+      ngrun "$name" 2> "$name.err" && { rm -f "$name.err"; echo "$name: started from kick $kick" >> reruns.txt; break; }
+      mv "$name.log" "$name.kick${kick/:/_}.log"
+    done
+    [ -f "$name.err" ] && fail "no kick started the ring (see $dir/$name.kick*.log)"
+  else
+    deck "$name" "$netlist" "$band" "$vc" "$search_ns" "$ic" all > "$name.sp"
+    ngrun "$name" || fail "the search run $name failed"
+  fi
+  freq_last "$name.txt" 5 > "$name.fig" || fail "kcmeas freq failed on $dir/$name.txt"
+  f=$(fig freq_ghz "$name.fig")
+  ic=$(state_ic "$name.txt")
+  [ -n "$ic" ] || fail "the search run $name gave no node voltages"
+  log="$log band $band, $vc V: $f GHz;"
+  echo "$name band=$band vc=$vc f_ghz=$f" >> search.txt
+  last=$name last_band=$band last_vc=$vc
+}
+: > search.txt; : > reruns.txt
+# the lowest band whose frequency at the window's centre reaches ftarget (15 if none does): a bisection
+blo=0 bhi=15
+search_run 15 "$vmid"; fband[15]=$f
+if awk -v f="$f" -v t=$ftarget 'BEGIN { exit !(f >= t) }'; then
+  while [ $((bhi - blo)) -gt 0 ]; do
+    b=$(( (blo + bhi) / 2 ))
+    search_run $b "$vmid"; fband[$b]=$f
+    if awk -v f="$f" -v t=$ftarget 'BEGIN { exit !(f >= t) }'; then bhi=$b; else blo=$((b + 1)); fi
+  done
+fi
+band=$bhi
+# of that band and the one below, the one whose centre frequency is nearer ftarget (in ratio)
+if [ "$band" -gt 0 ] && awk -v f="${fband[$band]}" -v t=$ftarget 'BEGIN { exit !(f >= t) }'; then
+  b=$((band - 1))
+  [ -n "${fband[$b]:-}" ] || { search_run $b "$vmid"; fband[$b]=$f; }
+  band=$(awk -v fa="${fband[$b]}" -v fb="${fband[$band]}" -v t=$ftarget -v a=$b -v b=$band \
+    'BEGIN { ea = log(t / fa); eb = log(fb / t); print (ea < eb) ? a : b }')
+fi
+# the band's run at the centre (again unless the last run was it: the state then holds this band)
+[ "$last_band" = "$band" ] && [ "$last_vc" = "$vmid" ] || search_run "$band" "$vmid"
+va=$vmid fa=$f
+# the secant rule on vc inside the window; the second point 30 mV toward the target
+vb=$(awk -v f="$fa" -v t=$ftarget 'BEGIN { printf "%.4f", (f < t) ? 0.38 : 0.32 }')
+search_run "$band" "$vb"; fb=$f
+v0=$vb f0=$fb at_target=0
+for step in 1 2 3 4 5; do
+  if awk -v f="$f0" -v t=$ftarget -v e=$ftol 'BEGIN { d = f / t - 1; exit !(d < e && d > -e) }'; then at_target=1; break; fi
+  v0=$(awk -v a="$va" -v b="$vb" -v fa="$fa" -v fb="$fb" -v t=$ftarget -v lo=$vlo -v hi=$vhi 'BEGIN {
+    if (fb == fa) exit 1; v = b + (t - fb) * (b - a) / (fb - fa)
+    if (v < lo) v = lo; if (v > hi) v = hi; printf "%.4f", v }') \
+    || fail "the ring's frequency does not move with its control voltage ($log)"
+  if [ "$v0" = "$vb" ]; then break; fi     # pinned at the window's end, already run there
+  search_run "$band" "$v0"; f0=$f
+  va=$vb fa=$fb vb=$v0 fb=$f0
+done
+if [ $at_target = 0 ]; then
+  awk -v f="$f0" -v t=$ftarget -v e=$ftol 'BEGIN { d = f / t - 1; exit !(d < e && d > -e) }' && at_target=1
+fi
+[ $at_target = 1 ] || echo "duty bench: 4.8 GHz not reached inside the control window at $corner: band $band at $v0 V runs at $f0 GHz ($log)" >&2
+# the run the nominal and the seeds start from is the last search run, at (band, v0)
+grep -q "vca = vcb = $v0 V" "$last.sp" && grep -q "band $band," "$last.sp" || fail "the last search run is not at band $band, $v0 V"
+start_ic=$ic
+fest=$f0
+
+# ---- steps 2 and 3: nominal and seeds, the same deck length: skip + cycles + 2 periods at the search's frequency
+tstop=$(awk -v f="$fest" -v n=$((skip + cycles + 2)) 'BEGIN { printf "%.4f", n / f }')
+runone() {  # runone NAME NETLIST: the deck from the start state, duty over the counted periods (NAME.fig)
+  local n=$1
+  deck "$n" "$2" "$band" "$v0" "$tstop" "$start_ic" "v(out) i(vs_buf)" > "$n.sp"
+  ngrun "$n" || return 1
+  "$kcmeas" freq --wave "$n.txt" --sig "v(out)" --vth "$vth" --skip "$skip" --cycles "$cycles" > "$n.fig" \
+    || { echo "duty bench: kcmeas freq failed on $dir/$n.txt" >&2; return 1; }
+}
+mkdir -p seeds
+run_seed() {
+  local s=$1
+  KC_MM_SUBCKT=kc_ring KC_MM_PREFIX=xring bash "$root/benches/cmp/mismatch.sh" --apply "$netlist" "$s" "seeds/ring_$s.sp" \
+    && KC_MM_SUBCKT=kc_buf KC_MM_PREFIX=xbuf bash "$root/benches/cmp/mismatch.sh" --apply "seeds/ring_$s.sp" "$s" "seeds/netlist_$s.sp" \
+    || { echo "duty bench: the draws of seed $s failed" >&2; return 1; }
+  runone "seeds/seed_$s" "$dir/seeds/netlist_$s.sp" && touch "seeds/seed_$s.ok"
+}
+( runone nominal "$netlist" && touch nominal.ok ) &
+for s in $(seq 1 "$nseeds"); do
+  while [ "$(jobs -rp | wc -l)" -ge $jobs ]; do wait -n || true; done
+  run_seed "$s" &
+done
+wait
+[ -f nominal.ok ] || fail "the nominal run failed (see $dir/nominal.log)"
+echo "seed,duty_pct,freq_ghz" > seeds.csv
+for s in $(seq 1 "$nseeds"); do
+  [ -f "seeds/seed_$s.ok" ] || fail "seed $s failed (see $dir/seeds/seed_$s.log)"
+  echo "$s,$(fig duty_pct "seeds/seed_$s.fig"),$(fig freq_ghz "seeds/seed_$s.fig")" >> seeds.csv
+done
+# the buffer's supply power over the nominal run's counted periods
+t0=$("$kcmeas" edge --wave nominal.txt --sig "v(out)" --vth "$vth" --nth $((skip + 1)) | sed -n 's/^edge_s = //p')
+per=$(awk -v p="$(fig period_ps nominal.fig)" 'BEGIN { printf "%.6e", p * 1e-12 }')
+"$kcmeas" charge --wave nominal.txt --current 'i(vs_buf)' --t0 "$t0" --period "$per" --periods "$cycles" > power.fig \
+  || fail "kcmeas charge failed on $dir/nominal.txt"
+pbuf=$(awk -v q="$(fig charge_fc power.fig)" -v p="$per" -v v="$vdd" 'BEGIN { printf "%.5f", -q * 1e-15 / p * v * 1e3 }')
+
+# ---- step 4: the statistics
+"$kcmeas" spread --table seeds.csv --column duty_pct --k 3 > spread.fig || fail "kcmeas spread failed on $dir/seeds.csv"
+{
+  echo "duty_mean_pct = $(fig mean spread.fig)"
+  echo "duty_sigma_pct = $(fig sigma spread.fig)"
+  echo "duty_low_pct = $(fig low spread.fig)"
+  echo "duty_high_pct = $(fig high spread.fig)"
+  echo "seeds = $(fig count spread.fig)"
+  echo "freq_ghz = $(fig freq_ghz nominal.fig)"
+  echo "band = $band"
+  echo "vctrl = $v0"
+  echo "at_target = $at_target"
+  echo "duty_nominal_pct = $(fig duty_pct nominal.fig)"
+  echo "buf_power_mw = $pbuf"
+} > figures.txt
+cat figures.txt
+awk '{ u += $2; s += $3; n++ } END { printf "duty bench: ngspice CPU %.1f s user + %.1f s sys over %d runs (cpu.txt)\n", u, s, n }' cpu.txt >&2
+times >&2
