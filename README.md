@@ -55,7 +55,7 @@ their reason and best figure.
 | range_low: band 0 at the window's low end (0.20 V) | <= 3.2 GHz | tt 1.656 GHz, ss 0.975 GHz, ff 2.909 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.50 V) | >= 4.8 GHz | tt 7.621 GHz, ss 5.388 GHz, ff 10.425 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 21.8%, ss 16.8%, ff 25.1% | schematic | osc |
-| duty_low / duty_high at 4.8 GHz, 3 sigma mismatch | 46 / 54% | open: no mismatch bench yet (next issue) | schematic |  |
+| duty_low / duty_high at 4.8 GHz, 3 sigma mismatch | 46 / 54% | by hand, 20 seeds (benches/duty/README.md): tt 49.41 / 50.60%, ss 49.29 / 50.57%, ff 49.51 / 50.60%; not yet in the sign-off configuration | schematic | duty (by hand) |
 | jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **2.93 ps** (tt 2.25, ff 1.87); estimate from .noise and the ISF | model | model |
 | cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 6.56 dB, ss 3.68 dB, ff 8.51 dB: **open at ss** (the ring's noise; next issue) | model | model |
 | lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 5.99 us, ss 8.26 us, ff 5.99 us | model | model |
@@ -151,7 +151,7 @@ kcmeas step checks that they agree) is compared point by point: step_error_pct =
 (phi_transistor - phi_model) / 20 ps. A static offset, a slower or faster response or a wrong sign all show;
 the modulator's pattern and a mean cannot hide a difference.
 
-Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp` (block benches at
+Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty` (block benches at
 CORNER=tt|ss|ff), `make model CORNER=...` (the model's block benches and fit at that corner, then kcsim's
 default case on it), each suite of `make test` by its own name, `make logic-bench` (the logic's
 self-checking bench around the model, benches/logic), `make loop-behavioural` (the loop with behavioural

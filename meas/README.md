@@ -141,3 +141,17 @@ Errors (status 1, a message naming the file and line): a missing file or column,
 count or a non-number (nan included), k not counting up by one, a reference period more than 1% off Tref (a slip
 or a missing pair), series of unequal length (without --cycles) or shorter than --cycles, two E columns that
 differ, no E at all, fewer than 2 cycles.
+
+### spread
+
+```
+kcmeas spread --table F.csv --column NAME [--k 3]
+```
+
+(meas/sub_spread.cpp.) The sample statistics of one figure over mismatch seeds (the duty bench, benches/duty).
+F.csv: a header whose first name is `seed`, then one row a seed (an integer, each at most once) with a number in
+every column. Over column NAME: `count`, `mean`, `sigma` (sample standard deviation, n - 1), `low` = mean - k
+sigma, `high` = mean + k sigma, `min`, `max`, `seed_min`, `seed_max` (the first such seed in file order on a
+tie). Errors (status 1): a missing file or column, an empty file, a header not starting with `seed`, a row with
+the wrong field count, a non-number (nan included), a seed that is not an integer or repeats, fewer than 2 rows;
+status 2 for `--k` not positive or a missing option.
