@@ -34,5 +34,6 @@ suite "logic synthesis (yosys read_slang)" logic-synth one
 suite "logic build from a path with capital letters" logic-path-test one
 suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
+suite "duty bench mismatch draws" duty-test count
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

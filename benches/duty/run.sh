@@ -16,8 +16,9 @@
 #     DUTY_CYCLES counted: duty_nominal_pct, freq_ghz, and the buffer's supply power buf_power_mw.
 #  3. One transient a seed (seeds 1..DUTY_SEEDS, 20 unless set by hand), the same deck and start with the draws
 #     of that seed on every transistor of kc_ring (keys xring.<device>) and kc_buf (xbuf.<device>), written
-#     into a copy of the netlist by benches/cmp/mismatch.sh --apply (the comparator bench's generator); the
-#     duty over the same counted periods (kcmeas freq).
+#     into a copy of the netlist by benches/duty/draws.sh (the comparator bench's generator, benches/cmp/
+#     mismatch.sh, in one gawk process: the same netlist byte for byte, tests/duty/test_draws.sh); the duty
+#     over the same counted periods (kcmeas freq).
 #  4. kcmeas spread over the seeds' duties: mean, sample sigma (n - 1), mean - 3 sigma, mean + 3 sigma.
 # Prints duty_mean_pct, duty_sigma_pct, duty_low_pct, duty_high_pct, seeds, freq_ghz, band, vctrl, and
 # duty_nominal_pct, at_target, buf_power_mw; the per-seed duties in seeds.csv; the ngspice CPU (user + sys,
@@ -38,8 +39,8 @@ fail() { echo "duty bench: $*" >&2; exit 1; }
 ftarget=4.8                  # GHz, the specification's duty rows
 vlo=0.28 vhi=0.42 vmid=0.35  # the control window (issue "Analog margins": a design constant from that issue on)
 nseeds=${DUTY_SEEDS:-20}     # seeds 1..nseeds
-skip=${DUTY_SKIP:-3}         # periods dropped at the start of the nominal and seed runs (settling)
-cycles=${DUTY_CYCLES:-6}     # periods counted for the duty
+skip=${DUTY_SKIP:-2}         # periods dropped at the start of the nominal and seed runs (settling)
+cycles=${DUTY_CYCLES:-4}     # periods counted for the duty
 ftol=0.002                   # the search's frequency tolerance (relative)
 search_ns=1.5                # length of each search run after the first (ns)
 first_ns=3                   # the first run, from a kick
@@ -262,8 +263,7 @@ runone() {  # runone NAME NETLIST: the deck from the start state, duty over the 
 mkdir -p seeds
 run_seed() {
   local s=$1
-  KC_MM_SUBCKT=kc_ring KC_MM_PREFIX=xring bash "$root/benches/cmp/mismatch.sh" --apply "$netlist" "$s" "seeds/ring_$s.sp" \
-    && KC_MM_SUBCKT=kc_buf KC_MM_PREFIX=xbuf bash "$root/benches/cmp/mismatch.sh" --apply "seeds/ring_$s.sp" "$s" "seeds/netlist_$s.sp" \
+  bash "$root/benches/duty/draws.sh" "$netlist" "$s" "seeds/netlist_$s.sp" kc_ring:xring kc_buf:xbuf \
     || { echo "duty bench: the draws of seed $s failed" >&2; return 1; }
   runone "seeds/seed_$s" "$dir/seeds/netlist_$s.sp" && touch "seeds/seed_$s.ok"
 }

@@ -44,17 +44,19 @@ solver, a "timestep too small" at 2 ps. The duty is `kcmeas freq`'s duty_pct on 
    0.28 to 0.42 V** (the design constant of the issue "Analog margins"; benches/osc/window.sh still holds the
    older 0.20 to 0.50 V at this commit), until the frequency is within 0.2% of 4.8 GHz (at most five steps). If
    the window's end is reached first, the bench runs at that end, prints at_target = 0 and says so on stderr.
-2. **The nominal run**: the same deck, no mismatch, from the last search run's final state, DUTY_SKIP = 3
-   periods dropped and DUTY_CYCLES = 6 counted (the transient lasts 11 periods of the search's frequency):
+2. **The nominal run**: the same deck, no mismatch, from the last search run's final state, DUTY_SKIP = 2
+   periods dropped and DUTY_CYCLES = 4 counted (the transient lasts 8 periods of the search's frequency):
    duty_nominal_pct, freq_ghz, and the buffer's supply power over the counted periods (buf_power_mw, from
    `kcmeas charge` on i(vs_buf), the 10 fF load included).
 3. **One transient a seed**, seeds 1 to 20, the same deck, start and counts, with the draws of that seed on
    every transistor of kc_ring (keys xring.DEVICE) and kc_buf (xbuf.DEVICE), written into a copy of the netlist
-   by the comparator bench's generator (`benches/cmp/mismatch.sh --apply` with KC_MM_SUBCKT and KC_MM_PREFIX;
-   the design note "Mismatch and noise: how the project applies the specification", section Mismatch:
+   by benches/duty/draws.sh: the comparator bench's generator (benches/cmp/mismatch.sh --apply) in one gawk
+   process, whose netlist is byte for byte the comparator script's applied once to each subcircuit
+   (tests/duty/test_draws.sh, `make duty-test`, part of `make test`: seeds 1, 2 and 17 on kc_ring and kc_buf,
+   seed 5 on kc_cmp, the comparator selftest's pinned draw, bad inputs); the design note "Mismatch and noise: how the project applies the specification", section Mismatch:
    sigma_i = 15 mV x sqrt(20 nm / (nfin x m x L)), keyed by seed and hierarchical name, so a netlist edit never
-   reshuffles the other devices' draws). Each seed's netlist and its draws (seeds/ring_S.sp.draws,
-   seeds/netlist_S.sp.draws) stay in the run folder. The duty settles within a period of the start: seed 3 at
+   reshuffles the other devices' draws). Each seed's netlist and its draws (seeds/netlist_S.sp.draws,
+   "key sigma_mv delvtrand_mv") stay in the run folder. The duty settles within a period of the start: seed 3 at
    tt (former buffer) read 49.764, 49.787, 49.807, 49.794, 49.765% in periods 1 to 5.
 4. `kcmeas spread` over the seeds (meas/sub_spread.cpp, tests in tests/meas/test_spread.cpp): mean, sample
    sigma (n - 1), mean - 3 sigma, mean + 3 sigma.
@@ -67,38 +69,42 @@ sign-off command.
 
 ## Results (schematic, ngspice; runs of 2026-12-19, seeds 1..20)
 
-Before: kc_buf of the previous issue (14 transistors, rvt, cross-coupled pair), commit 1e833a3, run folders
-/tmp/duty6/runs/CORNER-before. After: this branch's kc_buf (10 transistors), commit ea9adb0, run folders
-/tmp/duty6/runs/CORNER-after. The ring is the previous issue's kc_ring in both. (The run folders are outside
+The bench as committed here (2 periods dropped, 4 counted, draws by draws.sh). Before: kc_buf of the previous
+issue (14 transistors, rvt, cross-coupled pair; commit 1e833a3's circuits/kc_buf.sp, given as the netlist),
+run folders /tmp/duty6/runs/CORNER-final-oldbuf. After: this branch's kc_buf (10 transistors), run folders
+/tmp/duty6/runs/CORNER-final. The ring is the previous issue's kc_ring in both. (The run folders are outside
 the tree and are not kept.)
 
-| corner | kc_buf | band, vctrl (V), freq_ghz | duty nominal (%) | mean (%) | sigma (%) | low (%) | high (%) | buffer power (mW) | ngspice CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | before | 12, 0.3770, 4.8026 | 49.31 | 49.33 | 0.280 | 48.49 | 50.17 | 0.0364 | 49.3 |
-| ss | before | 15, 0.3566, 4.8093 | 49.34 | 49.36 | 0.354 | 48.30 | 50.42 | 0.0324 | 37.6 |
-| ff | before | 7, 0.3547, 4.8018 | 49.00 | 49.01 | 0.247 | 48.27 | 49.75 | 0.0419 | 56.7 |
-| tt | after | 13, 0.3235, 4.7988 | 50.01 | 50.01 | 0.199 | 49.41 | 50.60 | 0.0389 | 32.6 |
-| ss | after | 15, 0.3578, 4.8091 | 49.93 | 49.93 | 0.214 | 49.29 | 50.57 | 0.0344 | 28.2 |
-| ff | after | 7, 0.3553, 4.8026 | 50.05 | 50.05 | 0.182 | 49.51 | 50.60 | 0.0461 | 36.8 |
-| ss, wirescale 2 | after | 15, 0.4200 (window end), 4.7231 | 49.92 | 49.92 | 0.213 | 49.28 | 50.56 | 0.0350 | 33.3 |
+| corner | kc_buf | band, vctrl (V), freq_ghz | duty nominal (%) | mean (%) | sigma (%) | low (%) | high (%) | buffer power (mW) | ngspice CPU (s) | bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 12, 0.3770, 4.8025 | 49.31 | 49.33 | 0.280 | 48.49 | 50.17 | 0.0364 | 30.9 | 33.8 |
+| ss | before | 15, 0.3566, 4.8092 | 49.35 | 49.36 | 0.355 | 48.30 | 50.43 | 0.0324 | 28.5 | 30.4 |
+| ff | before | 7, 0.3547, 4.8032 | 49.00 | 49.01 | 0.244 | 48.28 | 49.74 | 0.0418 | 42.2 | 45.1 |
+| tt | after | 13, 0.3235, 4.7984 | 50.00 | 50.00 | 0.197 | 49.41 | 50.60 | 0.0389 | 26.4 | 29.3 |
+| ss | after | 15, 0.3578, 4.8088 | 49.92 | 49.93 | 0.213 | 49.29 | 50.57 | 0.0344 | 28.0 | 29.9 |
+| ff | after | 7, 0.3553, 4.8034 | 50.05 | 50.05 | 0.183 | 49.50 | 50.60 | 0.0459 | 34.2 | 37.2 |
+| ss, wirescale 2 | after | 15, 0.4200 (window end), 4.7228 | 49.92 | 49.92 | 0.214 | 49.28 | 50.56 | 0.0350 | 27.7 | 29.6 |
 
 Every row meets duty_low (46%) and duty_high (54%) with more than 3.4 points of margin, before and after. At ss
-with every wire load doubled (/tmp/duty6/runs/ss-after-wire2x) today's ring does not reach 4.8 GHz inside the
-control window: band 15 gives 4.723 GHz at 0.42 V (at_target = 0); the duty there is the row's figure. That is
-the ring's range (the ring is redesigned in this issue by another part), not the buffer's.
+with every wire load doubled (/tmp/duty6/runs/ss-final-wire2x) today's ring does not reach 4.8 GHz inside the
+control window: band 15 gives 4.722 GHz at 0.42 V (at_target = 0, said on stderr); the duty there is the row's
+figure. That is the ring's range (the ring is redesigned in this issue by another part), not the buffer's.
 
-CPU: the sum of user + sys of the bench's ngspice runs (24 to 29 runs: 3 to 8 search runs, the nominal, 20
-seeds), two at a time. The bench as a whole (bash `times`, children: ngspice, kcmeas and the draws' bash) took
-48.8 / 44.7 / 55.2 s after and 71.5 / 56.9 / 77.6 s before at tt / ss / ff; about 11 to 16 s of that is the
-draws' generator in bash (about 0.6 s a seed). The runs before at ss and ff ran side by side with each other
-(four ngspice runs at once on this shared machine) and some of the after runs' lower CPU is a less loaded
-machine, not only the smaller buffer. All are within the 1.5 CPU-minutes a corner that CI allows a command
-bench.
+CPU: "ngspice" is the sum of user + sys of the bench's ngspice runs (cpu.txt: 24 to 29 runs, 3 to 8 search
+runs, the nominal, 20 seeds), two at a time; "bench" is bash `times` for the bench's children (ngspice, kcmeas,
+gawk). On this shared 8-core machine the same deck's CPU moved by up to 30% between runs of the day. Within the
+1.5 CPU-minutes a corner that CI allows a command bench.
+
+An earlier form of the bench (3 periods dropped and 6 counted, 11-period transients; the draws by
+benches/cmp/mismatch.sh --apply, about 0.6 s of bash a seed) gave the same figures within 0.01 points (after: mean
+50.01 / 49.93 / 50.05%, sigma 0.199 / 0.214 / 0.182%; before: sigma 0.280 / 0.354 / 0.247%; folders
+/tmp/duty6/runs/CORNER-after and CORNER-before) for 49 to 78 s a corner. Counting 4 periods after 2 instead of 6
+after 3 moved no seed's duty by more than 0.019 points (tt, after, the 20 seeds' waves re-measured).
 
 ## The buffer (kc_buf, this issue)
 
 Sensitivities: +1 sigma (the convention's sigma of that device) of delvtrand on one device at a time, from the
-nominal run's deck and start (tt, the folders above), duty change in points of %; the square root of the sum
+nominal run's deck and start (tt; the earlier form's folders /tmp/duty6/runs/tt-before and tt-after, 3 periods dropped and 6 counted), duty change in points of %; the square root of the sum
 of squares over the buffer's devices estimates the buffer's share of sigma (scripts kept outside the tree,
 /tmp/duty6/sens):
 
