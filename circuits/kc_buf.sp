@@ -35,7 +35,7 @@
 *     peak current together into 10.15 fF (~10 ps edges at 0.7 V, against the 104 ps half period at
 *     4.8 GHz). B's nmos at 7 fins (6 gave 50.21% at tt): the one fin that centres the nominal duty (50.01%
 *     tt, 49.93% ss, 50.05% ff; pmos 7 instead gave 49.72 to 50.10%).
-*   Power at 4.8 GHz (the duty bench, 10 fF + wire load included): 0.0389 mW tt, 0.0344 ss, 0.0461 ff
+*   Power at 4.8 GHz (the duty bench, 10 fF + wire load included): 0.0389 mW tt, 0.0344 ss, 0.046 ff
 *     (former design 0.0364, 0.0324, 0.0419; its 0.031 mW at tt was at 4.1 GHz).
 *
 * Transistor count: 10.

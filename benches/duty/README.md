@@ -152,3 +152,8 @@ The input capacitance on each ring output (charge drawn from an ideal source ove
 input swinging the other way, 40 ps ramps, out loaded as in the bench; a bench stimulus at the block's
 boundary, by hand): 0.381 / 0.343 / 0.442 fF before and 0.435 / 0.386 / 0.512 fF after at tt / ss / ff
 (+14.0 / +12.6 / +15.6%, inside the 20% the ring's design allows); ip and in alike.
+
+The new buffer's load on the ring, seen by the oscillator bench (`bash benches/osc/run.sh CORNER` on this
+branch, build/osc/CORNER in the worktree; the previous figures from the oscillator bench's README): tt fmin
+1.655 GHz (1.656), fmax 7.607 GHz (7.621), overlap 21.84% (21.8); ss fmin 0.975 GHz (0.975), fmax 5.379 GHz
+(5.388), overlap 16.84% (16.8). ff was not rerun.
