@@ -64,7 +64,9 @@ fi
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 cd "$dir"
-rm -f ./*.sp ./*.log ./*.txt ./*.fig ./*.csv ./*.draws ./*.ok ./*.err
+# this bench's own files from an earlier run in the same folder (never the header or netlist the command gives)
+rm -f search[0-9]* nominal.* nominal.ok figures.txt spread.fig power.fig seeds.csv search.txt reruns.txt cpu.txt \
+  div_front.sp leaves.sp
 rm -rf seeds
 
 # ---- header: models, temperature, vdd, rspread, cspread
@@ -78,7 +80,7 @@ vdd=$(sed -n 's/^\.param vdd *= *\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
 [ -n "$vdd" ] || fail "the header $header sets no vdd"
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # ---- netlist of the leaf blocks: ring, buffer, divider (a copy in the run folder: the seeds rewrite copies)
-netlist=$dir/netlist.sp
+netlist=$dir/leaves.sp
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
   cp "$SIGNOFF_NETLIST" "$netlist"
 else
