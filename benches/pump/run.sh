@@ -1,0 +1,219 @@
+#!/usr/bin/env bash
+# benches/pump/run.sh [CORNER]: the pump mismatch bench of kiloclock-fracn (the sign-off row spe_pump, figure
+# pump.spe_3sigma_ps). kc_pfd + kc_cp + kc_bias (10 uA into iref, ibcp to the pump), the filter halves held at
+# the lock point (0.35 V, csel = 1: the pump drives lfa), ref at 250 MHz, the divider's edge moved from period
+# to period: the static phase offset (the divider-to-reference phase at which the net charge a period is
+# zero) is the zero crossing of a line fitted to the charge a period against the measured phase (kcmeas
+# pfdcp, the model fit's way: benches/model/fit.sh, bench pfd).
+#
+#   nominal  no mismatch: phases 0 (settling, not measured) then -20 -10 -5 0 5 10 20 ps; the offset, the
+#            gain, the up/dn overlap (reset) and the no-dead-zone check (kcmeas qlin on the charges a period:
+#            the slope between -5 and +5 ps against the line over +-20 ps)
+#   seed s   (s = 1 .. KC_PUMP_SEEDS, 20 unless set, at least 20 under the sign-off command): delvtrand on
+#            every transistor of kc_pfd, kc_cp and kc_bias (the design note "Mismatch and noise: how the
+#            project applies the specification", section Mismatch: sigma_i = 15 mV * sqrt(20 nm / (nfin * m
+#            * L)), keyed by seed and hierarchical name, xpfd.<dev>, xcp.<dev>, xbias.<dev>; benches/pump/
+#            draw.sh, the comparator bench's generator); phases 0 (settling) then -20 0 20 ps
+# Prints "name = value": spe_mean_ps, spe_sigma_ps (sample, n - 1), spe_3sigma_ps (|mean| + 3 sigma over the
+# seeds), spe_min_ps, spe_max_ps, seeds; spe_nominal_ps, reset_ps, gain_fc_per_ps, q_fit_resid_max_fc,
+# q_centre_ratio (no dead zone: near 1), cpu_s (user + system of the ngspice runs). One line a seed on
+# stdout as a comment.
+#
+# Under the sign-off command: SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the leaves), $SIGNOFF_DIR.
+# By hand (make pump-mc CORNER=tt): the header from scripts/header.sh, the leaves from circuits/, in
+# build/pump-mc/CORNER (or KC_RUNDIR). KC_WIRESCALE (default 1) scales every wire load. KC_JOBS ngspice runs
+# at once (2). Any failed run, a missing figure or a failed measurement ends the bench with a non-zero exit.
+set -euo pipefail
+here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd); root=$(cd "$here/../.." && pwd)
+fail() { echo "pump bench: $*" >&2; exit 1; }
+corner=${SIGNOFF_CORNER:-${1:-tt}}
+nseeds=${KC_PUMP_SEEDS:-20}
+jobs=${KC_JOBS:-2}
+# Time steps: a maximum step of 100 ps, and breakpoints every KC_PUMP_COMB ps (5) from 40 ps before each
+# reference edge to KC_PUMP_AFTER ps (250) after it and +-40/60 ps about each falling input edge (a dummy PWL
+# source on a resistor of its own: ngspice cuts its step at every breakpoint), so the pulses are resolved
+# at about 1-2 ps and the idle rest of each 4 ns period costs a few steps. At tt on the pump of 2026-12-19
+# (seed 1, before the redesign): offset 7.32 ps against 7.26 ps at a 2 ps maximum step everywhere (9009
+# points, 2.3 times the CPU); a 10 ps comb gave 8.38, a plain 10 ps maximum step 7.08 with the gain 3.4%
+# low; a 20 ps maximum step stopped with "timestep too small" at iref.
+tmax=${KC_PUMP_TMAX:-100p}
+comb=${KC_PUMP_COMB:-5}
+after=${KC_PUMP_AFTER:-250}
+kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
+[[ "$nseeds" =~ ^[0-9]+$ ]] && [ "$nseeds" -ge 2 ] || fail "KC_PUMP_SEEDS must be a whole number of at least 2"
+[ -z "${SIGNOFF_DIR:-}" ] || [ "$nseeds" -ge 20 ] || fail "under the sign-off command at least 20 seeds"
+[ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
+command -v ngspice >/dev/null || fail "ngspice is not on PATH"
+[ -x /usr/bin/time ] || fail "no /usr/bin/time (the bench reports its CPU)"
+
+if [ -n "${SIGNOFF_DIR:-}" ]; then dir=$SIGNOFF_DIR
+else
+  dir=${KC_RUNDIR:-$root/build/pump-mc/$corner}
+  export SPICE_USERINIT_DIR=$root/build/spice
+  [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+fi
+mkdir -p "$dir"; dir=$(cd "$dir" && pwd); cd "$dir"
+rm -rf seed_* nominal.* cpu.txt
+
+if [ -n "${SIGNOFF_HEADER:-}" ]; then header=$SIGNOFF_HEADER
+else bash "$root/scripts/header.sh" "$corner" > header.sp; header=$dir/header.sp; fi
+[ -f "$header" ] || fail "no header $header"
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then src=$SIGNOFF_NETLIST
+else
+  src=$dir/netlist.sp; : > "$src"
+  for leaf in kc_pfd kc_cp kc_bias; do
+    [ -f "$root/circuits/$leaf.sp" ] || fail "no $root/circuits/$leaf.sp"
+    cat "$root/circuits/$leaf.sp" >> "$src"
+  done
+fi
+for leaf in kc_pfd kc_cp kc_bias; do grep -Eiq "^\.subckt +$leaf( |$)" "$src" || fail "the netlist holds no $leaf"; done
+vdd=$(awk 'BEGIN { IGNORECASE = 1 } /^\.param/ { for (i = 2; i <= NF; i++) { n = split($i, a, "="); if (n == 2 && tolower(a[1]) == "vdd") v = a[2] } } END { print v }' "$header")
+[ -n "$vdd" ] || fail "the header $header has no vdd"
+temp=$(awk 'BEGIN { IGNORECASE = 1 } /^\.temp/ { v = $2 } END { print v }' "$header")
+# below 0 C (ff, -40 C) the shared notes' largest step of 2-3 ps
+if awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }'; then tmax=${KC_PUMP_TMAX_COLD:-$tmax}; fi
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+vlock=0.35   # the lock point, the middle of the control window 0.28 .. 0.42 V
+
+# an instance line from the subcircuit's port list (a port that the map does not name is an error)
+xinst() {
+  local name=$1 sub=$2 map=" $3 " line=$1 p net net_file=$4
+  for p in $(awk -v s="$sub" 'BEGIN { IGNORECASE = 1 } /^\.subckt/ { on = (tolower($2) == tolower(s)); if (on) for (i = 3; i <= NF; i++) printf "%s ", $i; next }
+      on && /^\+/ { for (i = 2; i <= NF; i++) printf "%s ", $i; next } { on = 0 }' "$net_file"); do
+    net=$(sed -n "s/.* $p=\([^ ]*\) .*/\1/p" <<< "$map")
+    [ -n "$net" ] || fail "no net for port $p of $sub: its ports changed, the bench needs a look"
+    line="$line $net"
+  done
+  echo "$line $sub"
+}
+smooth() {  # a B source's expression, tanh edges (no corners, no breakpoints), as the model fit's decks
+  awk -v tau="$1" '{ printf "V = %.9g", $2; prev = $2
+    for (i = 3; i < NF; i += 2) if ($(i + 1) != prev) {
+      printf "\n+ + (%.9g)*0.5*(1+tanh((time-%.6fe-9)/%ge-12))", $(i + 1) - prev, $i, tau; prev = $(i + 1) } }' <<< "$2"
+}
+deck() {  # deck NAME NETLIST "DTS": ref rises at 2 + 4k ns, the divider at ref + dt_k
+  local name=$1 net=$2 dts=$3 k=0 dt div="0 0" ref="0 0"
+  for dt in $dts; do
+    div="$div $(awk -v k=$k -v d=$dt -v v=$vdd 'BEGIN { r = 2 + 4 * k + d / 1000; printf "%.4f %s %.4f 0", r, v, r + 1 }')"
+    ref="$ref $(awk -v k=$k -v v=$vdd 'BEGIN { r = 2 + 4 * k; printf "%.4f %s %.4f 0", r, v, r + 2 }')"
+    k=$((k + 1))
+  done
+  {
+    echo "* kiloclock-fracn pump mismatch bench, $name, corner $corner (benches/pump/run.sh)"
+    echo ".include $header"
+    echo ".include $net"
+    echo ".param wirescale=${KC_WIRESCALE:-1}"
+    echo ".options method=trap klu"
+    echo "Vpf vdd_pfd 0 {vdd}"
+    echo "Vcp vdd_cp 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "Iref vsoc iref 10u"
+    xinst xbias kc_bias "iref=iref ibcp=ibcp ibdac=ibdac ibcmp=ibcmp hold=0 holdb=vdd_cp vmid=vmid vdd=vdd_cp vss=0" "$net"
+    for n in iref ibcp ibdac ibcmp up upb dn dnb; do echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"; done
+    echo "Vdac ibdac 0 $vlock"
+    echo "Vcmp ibcmp 0 $vlock"
+    echo "* the reference and the divider at the PFD's boundary: 20 ps edges (tanh, no corners)"
+    echo "Bref ref 0 $(smooth 9.1 "$ref")"
+    echo "Bdiv div 0 $(smooth 9.1 "$div")"
+    echo "Vcs csel 0 {vdd}"
+    echo "Vcsb cselb 0 0"
+    echo "Va lfa 0 $vlock"
+    echo "Vb lfb 0 $vlock"
+    xinst xpfd kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd_pfd vss=0" "$net"
+    xinst xcp kc_cp "up=up upb=upb dn=dn dnb=dnb csel=csel cselb=cselb lfa=lfa lfb=lfb ibias=ibcp vdd=vdd_cp vss=0" "$net"
+    # the PFD's flip-flops start in their reset state (kc_pfd's header)
+    if awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_pfd/{on=1} on&&/^\.ends/{on=0} on&&/ yu /{f=1} END{exit !f}' "$net"; then
+      echo ".ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}"
+    fi
+    awk -v sp="$comb" -v b="$after" -v n=$k 'BEGIN { printf "Vbrk brk 0 PWL(0 0"
+      for (k = 0; k < n; k++) { r = 2000 + 4000 * k; for (t = r - 40; t <= r + b + 1e-9; t += sp) printf " %.1fp 0", t
+        for (e = 1; e <= 2; e++) for (t = r + 1000 * e - 40; t <= r + 1000 * e + 60 + 1e-9; t += sp) printf " %.1fp 0", t }
+      printf ")\nRbrk brk 0 1k\n" }'
+    echo ".tran 1p $((2 + 4 * k))n 0 $tmax"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option numdgt=12"
+    echo "run"
+    echo "wrdata $dir/$name.txt v(ref) v(div) v(up) v(dn) i(va)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+}
+sim() {  # sim NAME: ngspice, CPU in NAME.cpu; a KLU failure reruns once with the sparse solver; else fatal
+  local rc=0
+  /usr/bin/time -f "%U %S" -o "$1.cpu" ngspice -b "$1.sp" > "$1.log" 2>&1 || rc=$?
+  if [ $rc != 0 ] || grep -Eiq 'aborted|timestep too small|^error|error:' "$1.log"; then
+    mv "$1.log" "$1.log.klu"; mv "$1.cpu" "$1.cpu.klu"
+    sed -i -E 's/^(\.options .*) klu( |$)/\1\2/' "$1.sp"
+    rc=0
+    /usr/bin/time -f "%U %S" -o "$1.cpu" ngspice -b "$1.sp" > "$1.log" 2>&1 || rc=$?
+    awk '{ u += $1; s += $2 } END { print u, s }' "$1.cpu.klu" "$1.cpu" > "$1.cpu.sum" && mv "$1.cpu.sum" "$1.cpu"
+    echo "$1: rerun with the sparse solver" >> solver_retries.txt
+  fi
+  [ $rc = 0 ] || { echo "ngspice failed on $dir/$1.sp (exit $rc)" > "$1.failed"; return 1; }
+  if grep -Eiq 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log"; then
+    echo "ngspice reported a failure on $dir/$1.sp: $(grep -Ei 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log" | head -n 1)" > "$1.failed"
+    return 1
+  fi
+}
+pfdcp() {  # pfdcp NAME: the line fit of charge against measured phase
+  "$kcmeas" pfdcp --wave "$1.txt" --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
+    --fref 250e6 --skip 1 --vth "$half" > "$1.m" 2> "$1.m.err" || { echo "kcmeas pfdcp failed on $1: $(head -n 1 "$1.m.err")" > "$1.failed"; return 1; }
+}
+fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no figure $2 in $dir/$1"; echo "$v"; }
+
+run_one() {  # run_one NAME NETLIST "DTS"
+  deck "$1" "$2" "$3" && sim "$1" && pfdcp "$1" || true
+}
+
+# ---- the seeds' netlists and decks, then every run, KC_JOBS at a time
+seeds=$(seq 1 "$nseeds")
+nominal_dts="0 -20 -10 -5 0 5 10 20"
+seed_dts="0 -20 0 20"
+run_one nominal "$src" "$nominal_dts" &
+n=1
+for s in $seeds; do
+  bash "$here/draw.sh" --apply "$src" "$s" "$dir/seed_$s.net.sp" kc_pfd=xpfd kc_cp=xcp kc_bias=xbias || fail "the draw of seed $s failed"
+  run_one "seed_$s" "$dir/seed_$s.net.sp" "$seed_dts" &
+  n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
+done
+wait
+for f in nominal $(printf 'seed_%s ' $seeds); do
+  [ ! -f "$f.failed" ] || fail "$(cat "$f.failed")"
+  [ -f "$f.m" ] || fail "no figures for $f"
+done
+cat ./*.cpu > cpu.txt
+cpu=$(awk '{ s += $1 + $2 } END { printf "%.1f", s }' cpu.txt)
+
+# ---- nominal: offset, gain, reset, linearity through zero (charges a period from kcmeas windows)
+bounds=$(awk -v n="$(wc -w <<< "$nominal_dts")" 'BEGIN { for (k = 1; k <= n; k++) printf "%s%.6e", (k > 1 ? "," : ""), (2 + 4 * k - 1) * 1e-9 }')
+"$kcmeas" windows --wave nominal.txt --col 'i(va)' --bounds "$bounds" --mode integral --scale 1e15 --name q > nominal.q 2> nominal.q.err \
+  || fail "kcmeas windows failed on the nominal run: $(head -n 1 nominal.q.err)"
+qs=$(awk '/^q_[0-9]+ = / { printf "%s%s", (n++ ? "," : ""), $3 }' nominal.q)
+dtm=$(awk -v d="$nominal_dts" 'BEGIN { n = split(d, a, " "); for (i = 2; i <= n; i++) printf "%s%s", (i > 2 ? "," : ""), a[i] }')
+"$kcmeas" qlin --dt "$dtm" --q "$qs" --name q > nominal.lin 2> nominal.lin.err || fail "kcmeas qlin failed on the nominal run: $(head -n 1 nominal.lin.err)"
+
+# ---- the seeds
+vals=""
+for s in $seeds; do
+  o=$(fig "seed_$s.m" offset_ps); vals="$vals${vals:+,}$o"
+  echo "# seed $s: spe_ps $o reset_ps $(fig "seed_$s.m" reset_ps) gain_fc_per_ps $(fig "seed_$s.m" gain_fc_per_ps)"
+done
+"$kcmeas" mcstat --values "$vals" --name spe --min-count 2 > stats.m 2> stats.err || fail "kcmeas mcstat failed: $(head -n 1 stats.err)"
+{
+  echo "# corner $corner, seeds 1..$nseeds, wirescale ${KC_WIRESCALE:-1}, max step $tmax; spe_3sigma_ps = |mean| + 3 sample sigma"
+  echo "spe_mean_ps = $(fig stats.m spe_mean)"
+  echo "spe_sigma_ps = $(fig stats.m spe_sigma)"
+  echo "spe_3sigma_ps = $(fig stats.m spe_3sigma)"
+  echo "spe_min_ps = $(fig stats.m spe_min)"
+  echo "spe_max_ps = $(fig stats.m spe_max)"
+  echo "seeds = $(fig stats.m spe_count)"
+  echo "spe_nominal_ps = $(fig nominal.m offset_ps)"
+  echo "reset_ps = $(fig nominal.m reset_ps)"
+  echo "gain_fc_per_ps = $(fig nominal.m gain_fc_per_ps)"
+  echo "q_fit_resid_max_fc = $(fig nominal.lin q_resid_max)"
+  echo "q_centre_ratio = $(fig nominal.lin q_centre_ratio)"
+  echo "cpu_s = $cpu"
+} > figures.txt
+cat figures.txt
