@@ -8,6 +8,7 @@
 #   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
 #   make logic-bench      the logic's self-checking bench around the model kcsim (benches/logic; committed fits)
+#   make pump-mc CORNER=tt the pump mismatch bench (static phase offset at 3 sigma, benches/pump)
 #   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)

@@ -32,6 +32,7 @@ suite "d_cosim smoke deck" cosim-smoke one
 suite "logic lint (verilator -Wall)" logic-lint one
 suite "logic synthesis (yosys read_slang)" logic-synth one
 suite "logic build from a path with capital letters" logic-path-test one
+suite "pump mismatch draw (benches/pump/draw.sh --selftest)" pump-draw-test one
 suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
 echo "$passed passed, $failed failed"

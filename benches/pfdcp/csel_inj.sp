@@ -9,7 +9,7 @@
 Vcp  vdd_cp 0 {vdd}
 Vsoc vsoc   0 {vdd}
 Iref vsoc iref 10u
-Xb iref ibcp ibdac ibcmp vdd_cp 0 kc_bias
+Xb iref ibcp ibdac ibcmp 0 vdd_cp xb_vmid vdd_cp 0 kc_bias
 Vdac ibdac 0 0.35
 Vcmp ibcmp 0 0.35
 Vlo lo 0 0

@@ -14,7 +14,7 @@ Vpf  vdd_pfd 0 {vdd}
 Vcp  vdd_cp  0 {vdd}
 Vsoc vsoc    0 {vdd}
 Iref vsoc iref 10u
-Xb iref ibcp ibdac ibcmp vdd_cp 0 kc_bias
+Xb iref ibcp ibdac ibcmp 0 vdd_cp xb_vmid vdd_cp 0 kc_bias
 Vdac ibdac 0 0.35
 Vcmp ibcmp 0 0.35
 Vref ref 0 pulse(0 {vdd} 2n 20p 20p 1.98n 4n)

@@ -1,11 +1,14 @@
 * pump_dc -- kc_cp + kc_bias DC bench (benches/pfdcp)
 * Two copies of the pump, each biased by its own kc_bias fed with an ideal 10 uA into iref:
 * Xcu has up on (dn off), Xcd has dn on (up off), so that both currents come from one operating
-* point. The steered half (lfa at csel = 1, lfb at csel = 0) is swept over 0.20 .. 0.50 V by an
-* ideal voltage source; the other half sits at 0.35 V and its current is the leakage into the
+* point. The steered half (lfa at csel = 1, lfb at csel = 0) is set to 0.28, 0.35 and 0.42 V (the
+* control window, the project's design constant from the issue "Analog margins" on) and, outside it
+* for the record, 0.20 and 0.50 V (the old window) by an ideal voltage source; the other half sits at 0.35 V and its current is the leakage into the
 * off half. A third copy, Xci, has both pulses off (idle leakage).
 * Corner (models, .temp, vdd, rspread, cspread, wirescale) comes from header.sp written by run.sh.
 * Currents are positive when they flow into the filter node (sourced by the pump).
+* mismatch_win_pct_max: the largest |up - dn| / mean over the window's three points, both halves;
+* mismatch_pct_max: the same over all five points.
 .include header.sp
 .include ../../circuits/kc_bias.sp
 .include ../../circuits/kc_cp.sp
@@ -17,7 +20,7 @@ Vcs  csel  0 {vdd}
 Vcsb cselb 0 0
 * up-only copy
 Iru vsoc irefu 10u
-Xbu irefu ibu ibdacu ibcmpu vdd_cp 0 kc_bias
+Xbu irefu ibu ibdacu ibcmpu 0 vdd_cp xbu_vmid vdd_cp 0 kc_bias
 Vdacu ibdacu 0 0.35
 Vcmpu ibcmpu 0 0.35
 Vau lfau 0 0.35
@@ -25,7 +28,7 @@ Vbu lfbu 0 0.35
 Xcu hi lo lo hi csel cselb lfau lfbu ibu vdd_cp 0 kc_cp
 * dn-only copy
 Ird vsoc irefd 10u
-Xbd irefd ibd ibdacd ibcmpd vdd_cp 0 kc_bias
+Xbd irefd ibd ibdacd ibcmpd 0 vdd_cp xbd_vmid vdd_cp 0 kc_bias
 Vdacd ibdacd 0 0.35
 Vcmpd ibcmpd 0 0.35
 Vad lfad 0 0.35
@@ -33,7 +36,7 @@ Vbd lfbd 0 0.35
 Xcd lo hi hi lo csel cselb lfad lfbd ibd vdd_cp 0 kc_cp
 * idle copy
 Iri vsoc irefi 10u
-Xbi irefi ibi ibdaci ibcmpi vdd_cp 0 kc_bias
+Xbi irefi ibi ibdaci ibcmpi 0 vdd_cp xbi_vmid vdd_cp 0 kc_bias
 Vdaci ibdaci 0 0.35
 Vcmpi ibcmpi 0 0.35
 Vai lfai 0 0.35
@@ -51,6 +54,7 @@ echo "leak_idle_b_na = $&il_b"
 let ibv = v(ibi)
 echo "ibias_pin_v = $&ibv"
 set mmaxv = 0
+set mwinv = 0
 set leakv = 0
 foreach cs 1 0
   if $cs = 1
@@ -62,7 +66,7 @@ foreach cs 1 0
     alter vcsb = $vddval
     set half = b
   end
-  foreach mv 200 275 350 425 500
+  foreach mv 200 280 350 420 500
     let vo = $mv/1000
     if $cs = 1
       alter vau = $&vo
@@ -98,6 +102,14 @@ foreach cs 1 0
     if am > mprev
       set mmaxv = "$&am"
     end
+    if $mv > 270
+      if $mv < 430
+        let wprev = $mwinv
+        if am > wprev
+          set mwinv = "$&am"
+        end
+      end
+    end
     let al = abs(lku)
     let lprev = $leakv
     if al > lprev
@@ -119,6 +131,7 @@ end
 echo "icp_up_ua = $iupv"
 echo "icp_dn_ua = $idnv"
 echo "mismatch_pct_max = $mmaxv"
+echo "mismatch_win_pct_max = $mwinv"
 echo "leak_off_max_na = $leakv"
 * kc_bias output (the DAC's pin) across the pin voltages a consumer's pmos diode presents
 alter vau = 0.35

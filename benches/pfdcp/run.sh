@@ -6,7 +6,8 @@
 # .spiceinit (one thread, OSDI BSIM-CMG), runs each deck there one at a time, checks every log
 # for "Error", "aborted" and "Timestep too small" (ASAP7 may abort with exit code 0), and
 # collects the decks' "name = value" lines into build/pump/CORNER/results.txt.
-#   dc    : pump_dc.sp    (Icp up/dn over 0.20-0.50 V at each csel, mismatch, off-half leakage)
+#   dc    : pump_dc.sp    (Icp up/dn at 0.28/0.35/0.42 V, the control window, and 0.20/0.50 V, at
+#           each csel; mismatch over the window and over all points; off-half leakage)
 #   csel  : csel_inj.sp   (charge into lfa/lfb when csel changes, pump idle)
 #   freq  : pfdcp_freq.sp (frequency detection: div at 200 and 300 MHz, sign of the net charge)
 #   gain  : pfdcp_gain.sp (gain, static phase offset, reset pulse, skew, power)

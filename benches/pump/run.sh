@@ -28,6 +28,9 @@ here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd); root=$(cd "$here/../.." && p
 fail() { echo "pump bench: $*" >&2; exit 1; }
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 nseeds=${KC_PUMP_SEEDS:-20}
+# KC_PUMP_MM: which subcircuits get the draws (a development aid to split the sigma by block, by hand only)
+mmap=${KC_PUMP_MM:-kc_pfd=xpfd kc_cp=xcp kc_bias=xbias}
+[ -z "${SIGNOFF_DIR:-}" ] || [ "$mmap" = "kc_pfd=xpfd kc_cp=xcp kc_bias=xbias" ] || fail "KC_PUMP_MM is a development aid, refused under the sign-off command"
 jobs=${KC_JOBS:-2}
 # Time steps: a maximum step of 100 ps, and breakpoints every KC_PUMP_COMB ps (5) from 40 ps before each
 # reference edge to KC_PUMP_AFTER ps (250) after it and +-40/60 ps about each falling input edge (a dummy PWL
@@ -53,7 +56,7 @@ else
   [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
 fi
 mkdir -p "$dir"; dir=$(cd "$dir" && pwd); cd "$dir"
-rm -rf seed_* nominal.* cpu.txt
+rm -rf seed_* nominal.* cpu.txt solver_retries.txt stats.* figures.txt
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then header=$SIGNOFF_HEADER
 else bash "$root/scripts/header.sh" "$corner" > header.sp; header=$dir/header.sp; fi
@@ -61,9 +64,12 @@ else bash "$root/scripts/header.sh" "$corner" > header.sp; header=$dir/header.sp
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then src=$SIGNOFF_NETLIST
 else
   src=$dir/netlist.sp; : > "$src"
+  # KC_CIRCUITS (a development aid, by hand only): a folder whose leaves replace those of circuits/
   for leaf in kc_pfd kc_cp kc_bias; do
-    [ -f "$root/circuits/$leaf.sp" ] || fail "no $root/circuits/$leaf.sp"
-    cat "$root/circuits/$leaf.sp" >> "$src"
+    f=$root/circuits/$leaf.sp
+    [ -n "${KC_CIRCUITS:-}" ] && [ -f "$KC_CIRCUITS/$leaf.sp" ] && f=$KC_CIRCUITS/$leaf.sp
+    [ -f "$f" ] || fail "no $f"
+    cat "$f" >> "$src"
   done
 fi
 for leaf in kc_pfd kc_cp kc_bias; do grep -Eiq "^\.subckt +$leaf( |$)" "$src" || fail "the netlist holds no $leaf"; done
@@ -103,11 +109,18 @@ deck() {  # deck NAME NETLIST "DTS": ref rises at 2 + 4k ns, the divider at ref 
     echo ".include $header"
     echo ".include $net"
     echo ".param wirescale=${KC_WIRESCALE:-1}"
-    echo ".options method=trap klu"
+    # 1 GOhm from every node to ground (0.35 nA at 0.35 V), as the model fit's DAC decks carry: without it the
+    # operating point of kc_bias at ff (-40 C) failed for most draws under KLU and for some under Sparse too
+    # (the pump of 2026-12-19, seeds 16 and 18); it adds 0.0014 fC a period into the held filter half
+    echo ".options method=trap klu rshunt=1e9"
     echo "Vpf vdd_pfd 0 {vdd}"
     echo "Vcp vdd_cp 0 {vdd}"
     echo "Vsoc vsoc 0 {vdd}"
     echo "Iref vsoc iref 10u"
+    # a start for the operating point at the bias's reference node: at ff (-40 C) the operating point failed
+    # without it under KLU and Sparse alike ("timestep too small; initial timepoint: trouble with node iref",
+    # the pump of 2026-12-19); a nodeset guides the first Newton steps only, the solution is the circuit's
+    echo ".nodeset v(iref)=0.4"
     xinst xbias kc_bias "iref=iref ibcp=ibcp ibdac=ibdac ibcmp=ibcmp hold=0 holdb=vdd_cp vmid=vmid vdd=vdd_cp vss=0" "$net"
     for n in iref ibcp ibdac ibcmp up upb dn dnb; do echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"; done
     echo "Vdac ibdac 0 $vlock"
@@ -174,7 +187,7 @@ seed_dts="0 -20 0 20"
 run_one nominal "$src" "$nominal_dts" &
 n=1
 for s in $seeds; do
-  bash "$here/draw.sh" --apply "$src" "$s" "$dir/seed_$s.net.sp" kc_pfd=xpfd kc_cp=xcp kc_bias=xbias || fail "the draw of seed $s failed"
+  bash "$here/draw.sh" --apply "$src" "$s" "$dir/seed_$s.net.sp" $mmap || fail "the draw of seed $s failed"
   run_one "seed_$s" "$dir/seed_$s.net.sp" "$seed_dts" &
   n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 done
@@ -183,7 +196,7 @@ for f in nominal $(printf 'seed_%s ' $seeds); do
   [ ! -f "$f.failed" ] || fail "$(cat "$f.failed")"
   [ -f "$f.m" ] || fail "no figures for $f"
 done
-cat ./*.cpu > cpu.txt
+cat nominal.cpu $(printf "seed_%s.cpu " $seeds) > cpu.txt
 cpu=$(awk '{ s += $1 + $2 } END { printf "%.1f", s }' cpu.txt)
 
 # ---- nominal: offset, gain, reset, linearity through zero (charges a period from kcmeas windows)
@@ -202,6 +215,7 @@ for s in $seeds; do
 done
 "$kcmeas" mcstat --values "$vals" --name spe --min-count 2 > stats.m 2> stats.err || fail "kcmeas mcstat failed: $(head -n 1 stats.err)"
 {
+  [ "$mmap" = "kc_pfd=xpfd kc_cp=xcp kc_bias=xbias" ] || echo "# draws on $mmap only (KC_PUMP_MM, a development aid)"
   echo "# corner $corner, seeds 1..$nseeds, wirescale ${KC_WIRESCALE:-1}, max step $tmax; spe_3sigma_ps = |mean| + 3 sample sigma"
   echo "spe_mean_ps = $(fig stats.m spe_mean)"
   echo "spe_sigma_ps = $(fig stats.m spe_sigma)"
