@@ -90,11 +90,23 @@
 *     Time constant about 1/gm(diode) x C, some 5-10 ns: settles in the start-up sequence.
 *   Every local net carries the wire load cw. 32 transistors.
 *
-* Measured (schematic, ngspice):
-*   DC over the control window (benches/pfdcp/pump_dc.sp, make pump CORNER=..., run folders
-*   /tmp/pump6/pfdcp_CORNER of 2026-12-19): see MEASURED_DC
-*   Mismatch (benches/pump/run.sh, make pump-mc CORNER=..., 20 seeds, with kc_pfd and kc_bias):
-*   see MEASURED_MC
+* Measured (schematic, ngspice, 2026-12-19):
+*   DC, up and dn currents at the steered half (benches/pfdcp/pump_dc.sp, make pump CORNER=...
+*   PUMP_BENCHES=dc; run folders /tmp/pump6/pfdcp_tt, _ss, _ff), up/dn mismatch at 0.28 / 0.35 / 0.42 V:
+*     tt +1.06 / +0.20 / -0.66 %   (Icp up 99.5, dn 99.3 uA at 0.35 V)
+*     ss +2.35 / +0.72 / -1.50 %   (up 98.3, dn 97.6 uA)
+*     ff +0.93 / +0.05 / -0.84 %   (up 100.1, dn 100.0 uA)
+*   (the pump before this redesign: tt +0.25 / -0.20 / -0.73, ss +0.73 / -0.63 / -3.30, ff +0.20 /
+*   -0.19 / -0.56 %). Outside the window, for the record: ss +7.3 % at 0.20 V and -11.7 % at 0.50 V.
+*   Idle leakage into the selected half: 0.14 nA at tt, 33 nA at ss (the rvt switches at 125 C).
+*   PFD + pump (benches/pfdcp/pfdcp_gain.sp, same folders): gain 0.0981 / 0.0973 / 0.0979 fC/ps,
+*   static phase offset -2.0 / -3.3 / -1.0 ps, pump power (with kc_bias's pump share) 45.4 / 41.8 /
+*   48.1 uW at tt / ss / ff (29.9 uW at tt before: B2 now draws 30 uA, not 10).
+*   Mismatch (benches/pump/run.sh, make pump-mc CORNER=..., seeds 1..20, delvtrand on every
+*   transistor of kc_pfd, kc_cp and kc_bias; run folders /tmp/pump6/mc_final_CORNER): static phase
+*   offset mean / sample sigma / |mean| + 3 sigma = -1.77 / 1.43 / 6.06 ps (tt), -3.48 / 1.77 / 8.79 ps
+*   (ss), -1.06 / 1.22 / 4.73 ps (ff); before this redesign -1.77 / 6.23 / 20.47, -2.93 / 7.40 /
+*   25.13, -0.61 / 5.43 / 16.91 ps (the same bench and seeds, /tmp/pump6/before_CORNER).
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cp up upb dn dnb csel cselb lfa lfb ibias vdd vss
