@@ -83,8 +83,7 @@
 *   Steering inverters nfin=2 at the rails (Npga, Npgb, Nnna, Nnnb) and nfin=8 on the side that
 *     ties a cascode gate to its bias (Nnga, Nngb to vcp; Npna, Npnb to vcn), l=20n lvt: with 2
 *     fins there the on-side cascode gate rose with ud at each pulse (its gate charge through a
-*     weak inverter), the up current rose slowly and the charge of a period depended on the phase
-*     of the period before (gain 0.093 fC/ps over alternating phases against 0.100 over slow ones).
+*     weak inverter) and the up current rose slowly (docs/failures/cp-cascode-gate-steering.md).
 *   Cbp = 1 pF, Cbn = 1 pF, Ccp = Ccn = 0.5 pF (times cspread): they hold the source and cascode
 *     gates against the switching edges on us / ns and the steering inverters' charge.
 *     Time constant about 1/gm(diode) x C, some 5-10 ns: settles in the start-up sequence.

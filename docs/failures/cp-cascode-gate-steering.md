@@ -11,9 +11,8 @@ Waveforms (diagnostic deck /tmp/pump6/diag, 0 V sources in the cascode drains): 
 
 Cause: the on-side cascode gate is held at vcp only through a 2-fin steering inverter (Nnga). The
 cascode's gate charge (eight times the old one) coupled ud's rise at each pulse onto its gate, which
-the inverter let move, so the cascode sat too far off and the source went into triode; the gate then
-recovered over the next nanoseconds, so each period's charge also depended on the phase of the one
-before (the seeds' fitted gain 0.093 fC/ps with alternating phases, 0.100 with slow ones).
+the inverter let move, so the cascode sat too far off and the source went into triode: less charge
+for the same pulse (gain 0.0925 fC/ps against 0.0999 for the old pump) and more of it in the tail.
 
 Fix: cascodes back at l=20n (180 / 120 fins, the saturation voltage is what the window needs) and
 8 fins on the four steering devices that tie a cascode gate to its bias. Same bench: nominal

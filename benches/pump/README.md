@@ -1,0 +1,69 @@
+# benches/pump: the pump mismatch bench (row spe_pump)
+
+`benches/pump/run.sh [CORNER]` (by hand: `make pump-mc CORNER=tt|ss|ff`, run folder build/pump-mc/CORNER)
+is the command bench `pump` of the sign-off row spe_pump (figure `pump.spe_3sigma_ps`, the
+specification's static phase error row together with the loop's closed-loop mean). Under the sign-off
+command it reads SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST and works in $SIGNOFF_DIR, as the
+oscillator and loop benches do; by hand it writes the header with scripts/header.sh and takes kc_pfd,
+kc_cp and kc_bias from circuits/.
+
+## What it measures
+
+kc_pfd + kc_cp + kc_bias (an ideal 10 uA into iref; ibdac and ibcmp held at 0.35 V; hold off), both
+filter halves held at the lock point, 0.35 V (the middle of the control window 0.28 .. 0.42 V), csel = 1,
+the reference at 250 MHz with 20 ps edges and the divider's edge moved from period to period. The static
+phase offset is the divider-to-reference phase at which the net charge into the filter a period is zero:
+the zero crossing of a line fitted to the charge a period (the integral of the held half's current over
+[ref - T/4, ref + 3T/4]) against the phase measured from the waveforms, `kcmeas pfdcp` (the model fit's
+way, benches/model/fit.sh bench pfd). Sign: offset > 0 means the divider must lag the reference.
+
+- nominal (no mismatch): phases 0 (settling, not measured), then -20, -10, -5, 0, +5, +10, +20 ps:
+  `spe_nominal_ps`, `reset_ps` (the up/dn overlap at vdd/2), `gain_fc_per_ps`, and the no-dead-zone
+  check: `kcmeas qlin` on the charges a period (`kcmeas windows`), `q_centre_ratio` = the slope between
+  -5 and +5 ps over the line's slope (a dead zone gives a ratio well below 1), `q_fit_resid_max_fc`.
+- seeds 1 .. N (N = KC_PUMP_SEEDS, 20 unless set; at least 20 under the sign-off command): delvtrand on
+  every transistor of kc_pfd, kc_cp and kc_bias by the design note "Mismatch and noise: how the project
+  applies the specification", section Mismatch (sigma_i = 15 mV * sqrt(20 nm / (nfin * m * L)), keyed
+  by the seed and the hierarchical name xpfd.DEV, xcp.DEV, xbias.DEV). The draw is benches/pump/draw.sh,
+  the comparator bench's generator (benches/cmp/mismatch.sh) in one gawk pass: its selftest
+  (`make pump-draw-test`, part of `make test`) checks the pinned draw and that the rewritten netlist is
+  byte for byte the comparator bench's. Phases 0 (settling), then -20, 0, +20 ps.
+- Printed: `spe_mean_ps`, `spe_sigma_ps` (sample, n - 1), `spe_3sigma_ps` = |mean| + 3 sigma over the
+  seeds (the convention's 3-sigma figure), `spe_min_ps`, `spe_max_ps`, `seeds`, the nominal figures above
+  and `cpu_s` (user + system of every ngspice run). `kcmeas mcstat` and `kcmeas qlin` (meas/sub_spe.cpp,
+  tests in tests/meas/test_spe.cpp) compute them.
+
+Any failed ngspice run (exit status, "aborted", "timestep too small", an error line), a missing figure
+or a failed kcmeas ends the bench with a non-zero exit. A deck that fails under KLU runs once more with
+the sparse solver (solver_retries.txt), as the project's other runners do.
+
+## How the decks are kept cheap
+
+Each period is 4 ns but the pulses last about 100 ps: a maximum step of 100 ps, and breakpoints every
+5 ps from 40 ps before each reference edge to 250 ps after it and about each falling input edge (a dummy
+PWL source on a resistor of its own). Tried on seed 1 at tt with the old pump (2026-12-19,
+/tmp/pump6/try_tt): a 2 ps maximum step everywhere gave 7.26 ps (9009 points); this comb 7.32 ps at 43% of
+the CPU; a 10 ps comb 8.38 ps; a plain 10 ps maximum step 7.08 ps with the gain 3.4% low; a plain 20 ps
+maximum step stopped with "timestep too small". `.options rshunt=1e9` and a nodeset on iref: without them
+the operating point at ff failed for most draws (docs/failures/pump-bench-ff-operating-point.md).
+
+The seeds' phases alternate (-20, 0, +20 ps) where the nominal deck sweeps slowly; the fitted gains
+agree (tt, this issue: 0.0991 fC/ps mean over the seeds, 0.0988 nominal; before: 0.1008 and 0.0999).
+
+## Figures (schematic, ngspice, 2026-12-19, seeds 1..20)
+
+| corner | design | spe_mean_ps | spe_sigma_ps | spe_3sigma_ps | spe_nominal_ps | reset_ps | q_centre_ratio | cpu_s | run folder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before | -1.77 | 6.23 | 20.47 | -0.58 | 90.6 | 1.010 | 73.5 | /tmp/pump6/before_tt |
+| ss | before | -2.93 | 7.40 | 25.13 | -1.88 | 138.0 | 0.992 | 70.7 | /tmp/pump6/before_ss |
+| ff | before | -0.61 | 5.43 | 16.91 | +0.51 | 61.8 | 0.996 | 90.0 | /tmp/pump6/before_ff |
+| tt | this issue | -1.77 | 1.43 | 6.06 | -1.41 | 47.2 | 1.006 | 65.1 | /tmp/pump6/mc_final_tt |
+| ss | this issue | -3.48 | 1.77 | 8.79 | -3.12 | 66.9 | 1.002 | 66.2 | /tmp/pump6/mc_final_ss |
+| ff | this issue | -1.06 | 1.22 | 4.73 | -0.71 | 34.8 | 0.988 | 68.4 | /tmp/pump6/mc_final_ff |
+| ss, wirescale 2 | this issue | -3.02 | 2.05 | 9.16 | -2.62 | 81.7 | 1.002 | 69.3 | /tmp/pump6/mc_final_ss_wire2 |
+
+"before" is the pump and PFD of main before the issue "Analog margins" (the same bench and seeds; the ff
+run after the rshunt fix). "this issue": the runs of the final circuits were made with the same netlists
+through KC_CIRCUITS (a development aid: a folder whose leaves replace those of circuits/) before they were
+copied into circuits/, bodies identical. CPU: 65 to 70 s a corner, about 1.1 CPU-minutes, two ngspice
+runs at a time (about 40 s wall on this machine). The lead's CI runs were not made here.
