@@ -184,10 +184,13 @@ run_one() {  # run_one NAME NETLIST "DTS"
 seeds=$(seq 1 "$nseeds")
 nominal_dts="0 -20 -10 -5 0 5 10 20"
 seed_dts="0 -20 0 20"
+# every draw before any run, so that a failed draw leaves no simulation behind
+for s in $seeds; do
+  bash "$here/draw.sh" --apply "$src" "$s" "$dir/seed_$s.net.sp" $mmap || fail "the draw of seed $s failed"
+done
 run_one nominal "$src" "$nominal_dts" &
 n=1
 for s in $seeds; do
-  bash "$here/draw.sh" --apply "$src" "$s" "$dir/seed_$s.net.sp" $mmap || fail "the draw of seed $s failed"
   run_one "seed_$s" "$dir/seed_$s.net.sp" "$seed_dts" &
   n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 done
