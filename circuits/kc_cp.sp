@@ -55,10 +55,15 @@
 *   The up/dn ratio sees the offsets of Npsrc, Npsr2, Nnsr2 and Nnsrc only (Npsr1 moves both legs
 *   alike). With l=40n and B2 at 10 uA the ratio's sigma was 8.5 % (tt; Nnsr2 alone 6.5 %, Npsr2
 *   4.8 %), from a one-device-at-a-time DC run at 0.35 V (+1 sigma each, added in quadrature).
-*   Npsrc pmos_lvt l=120n nfin=100; Nnsrc nmos_lvt l=120n nfin=60 (6x minimum length): with B2 at
-*     30 uA the ratio's sigma is 2.3 % at tt, 1.7 % at ss, 3.1 % at ff (the same DC run). l=80n gave
-*     3.1 / 2.2 / 4.1 %; fins were kept (100 / 60): more fins add to us/ns, whose charge reaches the
-*     filter as the tail after each pulse.
+*   Npsrc pmos_lvt l=120n nfin=150; Nnsrc nmos_lvt l=120n nfin=90 (6x minimum length, 1.5x the fins
+*     of before): with B2 at 30 uA the ratio's sigma is 2.2 % at tt, 1.7 % at ss, 2.9 % at ff (the
+*     same DC run; at ss one op of that run, kc_bias's Nco1, jumped and is left out). l=80n gave
+*     3.1 / 2.2 / 4.1 %. 100 / 60 fins at l=120n matched as well for mismatch but left the up source
+*     at ss at the edge of saturation (0.13 V, ud moved 9 mV over the window and the up current 2.8 %):
+*     +2.35 / -1.50 % at 0.28 / 0.42 V at ss, against +1.32 / -1.83 % with 150 / 90 (the lower
+*     density's lower saturation voltage). The larger us / ns (their charge reaches the filter as the
+*     tail after each pulse) did not move the static phase offset: 3 sigma 6.06 against 6.21 ps at
+*     tt, 8.79 against 8.73 ps at ss (benches/pump/run.sh, /tmp/pump6/mc_final_CORNER, mc_O_CORNER).
 *   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=120. Minimum length and low
 *     density for the lowest Vgs and saturation voltage at the window's ends. Tried and rejected:
 *     l=40n cascodes of 360 / 120 fins matched as well in DC (within 1.5 %), but their gate charge
@@ -70,14 +75,15 @@
 *     as a DAC gain error. rvt at 60 fins leaks 33 nA at ss (0.16 nA at tt).
 *   Npdm / Nndm rvt nfin=30: half the switch, the usual size for a dummy that absorbs the half of
 *     the channel charge that goes to the switched node.
-*   Replicas: B1 one tenth of the up leg (switch 6 rvt, source 10, cascode 18 fins), B2 three
-*     tenths of the dn leg (switch 18, source 18, cascode 36 fins) fed by a pmos copy three times
-*     B1's (switch 18, source 30, cascode 54 fins), same flavours and lengths, so every ratio is
-*     one of fins.
+*   Replicas: B1 one tenth of the up leg (switch 6 rvt, source 15, cascode 18 fins), B2 three
+*     tenths of the dn leg (switch 18, source 27, cascode 36 fins) fed by a pmos copy three times
+*     B1's (switch 18, source 45, cascode 54 fins), same flavours and lengths, so every ratio is
+*     one of fins. B3's source Npsr3 = Npsr1 (15 fins, 10 uA).
 *   Nncd3 nmos_lvt l=30n nfin=1 (and Nnsk4 = Nncd3) and Npcd4 pmos_lvt l=30n nfin=3: diodes at a
 *     higher current density than the legs, so vcn sits one Vgs plus about 0.1 V above vss and vcp
 *     about one Vgs below vdd; Npcd4 at 3 fins (1 before) raises vcp so that ud sits at 0.58 V at tt
 *     and 0.51 V at ss: the up cascode keeps about 0.09 V at 0.42 V and ss, the source 0.13 V.
+*     (1 fin: ud 0.41 V at ss and the up current -3.0 % at 0.42 V, the cascode in triode.)
 *     2 fins on Nncd3 (a lower vcn) put nd at 0.09 V at tt and pushed the dn source into triode
 *     (ss: -4.7 % dn at 0.28 V).
 *   Steering inverters nfin=2 at the rails (Npga, Npgb, Nnna, Nnnb) and nfin=8 on the side that
@@ -91,38 +97,40 @@
 *
 * Measured (schematic, ngspice, 2026-12-19):
 *   DC, up and dn currents at the steered half (benches/pfdcp/pump_dc.sp, make pump CORNER=...
-*   PUMP_BENCHES=dc; run folders /tmp/pump6/pfdcp_tt, _ss, _ff), up/dn mismatch at 0.28 / 0.35 / 0.42 V:
-*     tt +1.06 / +0.20 / -0.66 %   (Icp up 99.5, dn 99.3 uA at 0.35 V)
-*     ss +2.35 / +0.72 / -1.50 %   (up 98.3, dn 97.6 uA)
-*     ff +0.93 / +0.05 / -0.84 %   (up 100.1, dn 100.0 uA)
-*   (the pump before this redesign: tt +0.25 / -0.20 / -0.73, ss +0.73 / -0.63 / -3.30, ff +0.20 /
-*   -0.19 / -0.56 %). Outside the window, for the record: ss +7.3 % at 0.20 V and -11.7 % at 0.50 V.
+*   PUMP_BENCHES="dc gain"; run folders /tmp/pump6/pfdcp_O_tt, _ss, _ff), up/dn mismatch at 0.28 /
+*   0.35 / 0.42 V:
+*     tt +0.63 / -0.07 / -0.80 %   (Icp up 99.9, dn 100.0 uA at 0.35 V)
+*     ss +1.32 / -0.02 / -1.83 %   (up 99.3, dn 99.4 uA)
+*     ff +0.57 / -0.16 / -0.91 %   (up 100.4, dn 100.5 uA)
+*   (the pump before this redesign, /tmp/pump6/pfdcp_before_CORNER: tt +0.25 / -0.20 / -0.73, ss
+*   +0.73 / -0.63 / -3.30, ff +0.20 / -0.19 / -0.56 %). Outside the window, for the record: ss +5.2 %
+*   at 0.20 V and -10.4 % at 0.50 V; tt +2.3 / -2.2 %, ff +1.6 / -1.8 %.
 *   Idle leakage into the selected half: 0.14 nA at tt, 33 nA at ss (the rvt switches at 125 C).
-*   PFD + pump (benches/pfdcp/pfdcp_gain.sp, same folders): gain 0.0981 / 0.0973 / 0.0979 fC/ps,
-*   static phase offset -2.0 / -3.3 / -1.0 ps, pump power (with kc_bias's pump share) 45.4 / 41.8 /
-*   48.1 uW at tt / ss / ff (29.9 uW at tt before: B2 now draws 30 uA, not 10).
+*   PFD + pump (benches/pfdcp/pfdcp_gain.sp, same folders): gain 0.0981 / 0.0984 / 0.0975 fC/ps,
+*   static phase offset -2.1 / -3.2 / -1.1 ps, pump power (with kc_bias's pump share) 45.0 / 42.0 /
+*   47.6 uW at tt / ss / ff (29.9 uW at tt before: B2 now draws 30 uA, not 10).
 *   Mismatch (benches/pump/run.sh, make pump-mc CORNER=..., seeds 1..20, delvtrand on every
-*   transistor of kc_pfd, kc_cp and kc_bias; run folders /tmp/pump6/mc_final_CORNER): static phase
-*   offset mean / sample sigma / |mean| + 3 sigma = -1.77 / 1.43 / 6.06 ps (tt), -3.48 / 1.77 / 8.79 ps
-*   (ss), -1.06 / 1.22 / 4.73 ps (ff); before this redesign -1.77 / 6.23 / 20.47, -2.93 / 7.40 /
+*   transistor of kc_pfd, kc_cp and kc_bias; run folders /tmp/pump6/mc_O_CORNER): static phase
+*   offset mean / sample sigma / |mean| + 3 sigma = -1.87 / 1.45 / 6.21 ps (tt), -3.26 / 1.83 / 8.73 ps
+*   (ss), -1.22 / 1.23 / 4.92 ps (ff); before this redesign -1.77 / 6.23 / 20.47, -2.93 / 7.40 /
 *   25.13, -0.61 / 5.43 / 16.91 ps (the same bench and seeds, /tmp/pump6/before_CORNER).
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cp up upb dn dnb csel cselb lfa lfb ibias vdd vss
 * ---- B1: reference leg at the ibias pin (1/10 replica of the up leg)
 Npsw1 ps1  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Npsr1 pd1  ibias ps1 vdd pmos_lvt l=120n nfin=10 asej={10*aj} adej={10*aj}
+Npsr1 pd1  ibias ps1 vdd pmos_lvt l=120n nfin=15 asej={15*aj} adej={15*aj}
 Npcr1 ibias vcp pd1  vdd pmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj}
 * ---- B2: pmos copy into the nmos reference (1/10 replica of the dn leg)
 Npsw2 ps2  vss  vdd  vdd pmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
-Npsr2 pd2  ibias ps2 vdd pmos_lvt l=120n nfin=30 asej={30*aj} adej={30*aj}
+Npsr2 pd2  ibias ps2 vdd pmos_lvt l=120n nfin=45 asej={45*aj} adej={45*aj}
 Npcr2 vbn  vcp  pd2  vdd pmos_lvt l=20n nfin=54 asej={54*aj} adej={54*aj}
 Nncr2 vbn  vcn  nd2  vss nmos_lvt l=20n nfin=36 asej={36*aj} adej={36*aj}
-Nnsr2 nd2  vbn  ns2  vss nmos_lvt l=120n nfin=18 asej={18*aj} adej={18*aj}
+Nnsr2 nd2  vbn  ns2  vss nmos_lvt l=120n nfin=27 asej={27*aj} adej={27*aj}
 Nnsw2 ns2  vdd  vss  vss nmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
 * ---- B3: nmos cascode bias vcn (diode at higher current density)
 Npsw3 ps3  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Npsr3 vcn  ibias ps3 vdd pmos_lvt l=120n nfin=10 asej={10*aj} adej={10*aj}
+Npsr3 vcn  ibias ps3 vdd pmos_lvt l=120n nfin=15 asej={15*aj} adej={15*aj}
 Nncd3 vcn  vcn  vss  vss nmos_lvt l=30n nfin=1 asej={1*aj} adej={1*aj}
 * ---- B4: pmos cascode bias vcp (diode at higher current density)
 Npcd4 vcp  vcp  vdd  vdd pmos_lvt l=30n nfin=3 asej={3*aj} adej={3*aj}
@@ -144,13 +152,13 @@ Nnnb gnb  csel  vss vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- up leg: source switch, dummy, current source, steered cascodes
 Npsw  us   upb  vdd vdd pmos_rvt l=20n nfin=60 asej={60*aj} adej={60*aj}
 Npdm  us   up   us  vdd pmos_rvt l=20n nfin=30 asej={30*aj} adej={30*aj}
-Npsrc ud   ibias us vdd pmos_lvt l=120n nfin=100 asej={100*aj} adej={100*aj}
+Npsrc ud   ibias us vdd pmos_lvt l=120n nfin=150 asej={150*aj} adej={150*aj}
 Npca  lfa  gpa  ud  vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj}
 Npcb  lfb  gpb  ud  vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj}
 * ---- dn leg
 Nnsw  ns   dn   vss vss nmos_rvt l=20n nfin=60 asej={60*aj} adej={60*aj}
 Nndm  ns   dnb  ns  vss nmos_rvt l=20n nfin=30 asej={30*aj} adej={30*aj}
-Nnsrc nd   vbn  ns  vss nmos_lvt l=120n nfin=60 asej={60*aj} adej={60*aj}
+Nnsrc nd   vbn  ns  vss nmos_lvt l=120n nfin=90 asej={90*aj} adej={90*aj}
 Nnca  lfa  gna  nd  vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
 Nncb  lfb  gnb  nd  vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
 * ---- wire loads on local nets

@@ -25,7 +25,7 @@
 *   (reset_pulse_ps: 47 ps at tt, 35 ps at ff, 67 ps at ss; 91 / 62 / 139 ps before the issue
 *   "Analog margins") is still long enough for the pump's up and dn currents to reach full value
 *   on the shortest pulse, so there is no dead zone: over -20 .. +20 ps the charge a period is a
-*   line through zero (the slope between -5 and +5 ps within 1 % of the line's at tt, 1.2 % at ff;
+*   line through zero (the slope between -5 and +5 ps within 0.5 % of the line's at tt, 1.0 % at ff;
 *   benches/pump/run.sh, figures q_centre_ratio and q_fit_resid_max_fc). The overlap multiplies
 *   every up/dn current mismatch into a static phase offset, so it is kept short: 50 ps, not 91.
 *   Output drivers: up = two inverters from qu; upb = a pass gate (always on) and one inverter
@@ -63,11 +63,11 @@
 *   Cross-coupled keepers nfin=1: just enough to align the crossings without slowing the edges.
 *   Every local net carries the wire load cw. 62 transistors.
 *   Measured (schematic, ngspice, 2026-12-19; benches/pfdcp/pfdcp_gain.sp with kc_cp and kc_bias, run
-*   folders /tmp/pump6/pfdcp_tt, _ss, _ff): reset_pulse_ps 48.4 / 68.6 / 35.5 at tt / ss / ff; skew
-*   up rising to upb falling +1.1 ps, dn rising to dnb falling -1.2 ps (tt); power at 250 MHz and
+*   folders /tmp/pump6/pfdcp_O_tt, _ss, _ff): reset_pulse_ps 48.4 / 68.6 / 35.4 at tt / ss / ff; skew
+*   up rising to upb falling +0.9 ps, dn rising to dnb falling -1.1 ps (tt); power at 250 MHz and
 *   dt = 0: 4.4 / 3.8 / 5.5 uW (2.9 uW at tt before the fins were tripled; budget about 60 uW).
-*   Static phase offset of PFD + pump without mismatch (benches/pump/run.sh, /tmp/pump6/mc_final_CORNER):
-*   -1.41 / -3.12 / -0.71 ps; with draws on kc_pfd alone (20 seeds, tt, the pump of this issue)
+*   Static phase offset of PFD + pump without mismatch (benches/pump/run.sh, /tmp/pump6/mc_O_CORNER):
+*   -1.54 / -2.94 / -0.87 ps; with draws on kc_pfd alone (20 seeds, tt, the pump of this issue)
 *   sigma 1.28 ps (/tmp/pump6/mc_P4pfd_tt, before the reset chain and the dn driver were settled).
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}

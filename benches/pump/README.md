@@ -57,13 +57,23 @@ agree (tt, this issue: 0.0991 fC/ps mean over the seeds, 0.0988 nominal; before:
 | tt | before | -1.77 | 6.23 | 20.47 | -0.58 | 90.6 | 1.010 | 73.5 | /tmp/pump6/before_tt |
 | ss | before | -2.93 | 7.40 | 25.13 | -1.88 | 138.0 | 0.992 | 70.7 | /tmp/pump6/before_ss |
 | ff | before | -0.61 | 5.43 | 16.91 | +0.51 | 61.8 | 0.996 | 90.0 | /tmp/pump6/before_ff |
-| tt | this issue | -1.77 | 1.43 | 6.06 | -1.41 | 47.2 | 1.006 | 65.1 | /tmp/pump6/mc_final_tt |
-| ss | this issue | -3.48 | 1.77 | 8.79 | -3.12 | 66.9 | 1.002 | 66.2 | /tmp/pump6/mc_final_ss |
-| ff | this issue | -1.06 | 1.22 | 4.73 | -0.71 | 34.8 | 0.988 | 68.4 | /tmp/pump6/mc_final_ff |
-| ss, wirescale 2 | this issue | -3.02 | 2.05 | 9.16 | -2.62 | 81.7 | 1.002 | 69.3 | /tmp/pump6/mc_final_ss_wire2 |
+| tt | this issue | -1.87 | 1.45 | 6.21 | -1.54 | 47.2 | 1.005 | 83.6 | /tmp/pump6/mc_O_tt |
+| ss | this issue | -3.26 | 1.83 | 8.73 | -2.94 | 66.9 | 1.002 | 83.6 | /tmp/pump6/mc_O_ss |
+| ff | this issue | -1.22 | 1.23 | 4.92 | -0.87 | 34.7 | 0.990 | 74.9 | /tmp/pump6/mc_O_ff |
+| ss, wirescale 2 | this issue | WIRE2 |
 
 "before" is the pump and PFD of main before the issue "Analog margins" (the same bench and seeds; the ff
-run after the rshunt fix). "this issue": the runs of the final circuits were made with the same netlists
+run after the rshunt fix). "this issue": tt and ss were run with the final netlists
 through KC_CIRCUITS (a development aid: a folder whose leaves replace those of circuits/) before they were
-copied into circuits/, bodies identical. CPU: 65 to 70 s a corner, about 1.1 CPU-minutes, two ngspice
-runs at a time (about 40 s wall on this machine). The lead's CI runs were not made here.
+copied into circuits/ (bodies identical), ff from circuits/. CPU: 65 to 84 s a corner (1.1 to 1.4
+CPU-minutes; the tt and ss runs above ran as two benches of one ngspice each side by side, the host's load
+moves the CPU seconds of the same deck by up to 25%: `make pump-mc CORNER=tt` of the previous pump took
+65.1 s once and 79.9 s another time for identical figures), two ngspice runs at a time, about 40 s wall.
+
+Charge a period (fC) of the nominal decks at -20, -10, -5, 0, +5, +10, +20 ps (the no-dead-zone check,
+/tmp/pump6/mc_O_CORNER/nominal.q): tt -1.827 -0.847 -0.342 +0.176 +0.650 +1.142 +2.116; ss -1.692 -0.701
+-0.209 +0.285 +0.787 +1.295 +2.285; ff -1.839 -0.873 -0.416 +0.053 +0.545 +1.070 +2.048: equal steps through
+zero (the slope between -5 and +5 ps 0.0992, 0.0997, 0.0961 fC/ps against the line's 0.0988, 0.0995, 0.0971),
+no dead zone at the 35 ps overlap of ff either.
+
+Not run here: the sign-off command and CI (the lead runs them after the merge).
