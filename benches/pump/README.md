@@ -60,7 +60,7 @@ agree (tt, this issue: 0.0991 fC/ps mean over the seeds, 0.0988 nominal; before:
 | tt | this issue | -1.87 | 1.45 | 6.21 | -1.54 | 47.2 | 1.005 | 83.6 | /tmp/pump6/mc_O_tt |
 | ss | this issue | -3.26 | 1.83 | 8.73 | -2.94 | 66.9 | 1.002 | 83.6 | /tmp/pump6/mc_O_ss |
 | ff | this issue | -1.22 | 1.23 | 4.92 | -0.87 | 34.7 | 0.990 | 74.9 | /tmp/pump6/mc_O_ff |
-| ss, wirescale 2 | this issue | WIRE2 |
+| ss, wirescale 2 | this issue | -2.67 | 2.11 | 9.00 | -2.33 | 81.7 | 1.003 | 73.0 | /tmp/pump6/mc_O_ss_wire2 |
 
 "before" is the pump and PFD of main before the issue "Analog margins" (the same bench and seeds; the ff
 run after the rshunt fix). "this issue": tt and ss were run with the final netlists
