@@ -83,7 +83,7 @@
 *     higher current density than the legs, so vcn sits one Vgs plus about 0.1 V above vss and vcp
 *     about one Vgs below vdd; Npcd4 at 3 fins (1 before) raises vcp so that ud sits at 0.58 V at tt
 *     and 0.51 V at ss: the up cascode keeps about 0.09 V at 0.42 V and ss, the source 0.13 V.
-*     (1 fin: ud 0.41 V at ss and the up current -3.0 % at 0.42 V, the cascode in triode.)
+*     (1 fin: ud 0.41 V at ss and the up/dn mismatch -3.0 % at 0.42 V, the cascode in triode.)
 *     2 fins on Nncd3 (a lower vcn) put nd at 0.09 V at tt and pushed the dn source into triode
 *     (ss: -4.7 % dn at 0.28 V).
 *   Steering inverters nfin=2 at the rails (Npga, Npgb, Nnna, Nnnb) and nfin=8 on the side that
@@ -121,7 +121,7 @@
 Npsw1 ps1  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Npsr1 pd1  ibias ps1 vdd pmos_lvt l=120n nfin=15 asej={15*aj} adej={15*aj}
 Npcr1 ibias vcp pd1  vdd pmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj}
-* ---- B2: pmos copy into the nmos reference (1/10 replica of the dn leg)
+* ---- B2: pmos copy (3 x B1) into the nmos reference (3/10 replica of the dn leg)
 Npsw2 ps2  vss  vdd  vdd pmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
 Npsr2 pd2  ibias ps2 vdd pmos_lvt l=120n nfin=45 asej={45*aj} adej={45*aj}
 Npcr2 vbn  vcp  pd2  vdd pmos_lvt l=20n nfin=54 asej={54*aj} adej={54*aj}
