@@ -77,3 +77,20 @@ zero (the slope between -5 and +5 ps 0.0992, 0.0997, 0.0961 fC/ps against the li
 no dead zone at the 35 ps overlap of ff either.
 
 Not run here: the sign-off command and CI (the lead runs them after the merge).
+
+## The model on the redesigned pump and PFD (2026-12-19)
+
+`bash benches/model/fit.sh DIR CORNER` with the final circuits (every other block as on main at 3b2172c),
+then `build/kcsim --fit DIR/fit.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise` as
+benches/model/run.sh runs it (model figures, from schematic fits):
+
+| corner | lock | lock_time_us | cal_error_pct | jitter_ps | jitter_pump_ps | bandwidth_mhz / pm_deg | pfd_reset_ps | pfd_offset_ps | fit folder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 5.99 | 0.65 | 2.12 | 0.68 | 4.83 / 59.4 | 47.4 | -2.05 | /tmp/pump6/fit_tt_O |
+| ss | 1 | 8.33 | 0.45 | 2.81 | 0.68 | 4.36 / 59.2 | 66.9 | -3.23 | /tmp/pump6/fit_ss_O |
+
+On the committed fits of tests/cases/model (the pump and PFD before this issue): tt 5.99 us, 0.48 %, 2.26 ps,
+jitter_pump_ps 1.01; ss 8.26 us, 0.46 %, 3.00 ps, 1.07. At tt words 12.8 and 19.2 also lock (cal_error 0.47 and
+0.54 %, bandwidth 5.54 and 5.28 MHz). The fit's pump DC points are still the old window's (0.20 .. 0.50 V, from
+benches/osc/window.sh, the ring's constants); ff was fitted with the previous pump of this issue only
+(/tmp/pump6/fit_ff: lock 1, 5.99 us, 0.56 %, 1.75 ps).
