@@ -1,8 +1,6 @@
-// sub_spe.cpp: the pump mismatch bench's figures (benches/pump/run.sh): two kcmeas subcommands.
+// sub_spe.cpp: the pump mismatch bench's line fit (benches/pump/run.sh; its statistics over the seeds are
+// kcmeas spread's, meas/sub_spread.cpp).
 //
-//   mcstat  statistics of one figure over mismatch seeds: sample mean, sample standard deviation (n - 1),
-//           and the convention's 3-sigma figure |mean| + 3 sigma (the design note "Mismatch and noise",
-//           section Mismatch), with the smallest and largest value and the count
 //   qlin    charge against phase: a line fitted to (dt, Q) points, its zero crossing (the static phase
 //           offset), the largest residual, and the slope between the two points nearest dt = 0 on either
 //           side against the fitted slope (a dead zone shows as a central slope below the fitted one)
@@ -33,31 +31,6 @@ std::vector<double> numbers(const std::string& s, const std::string& what) {
   if (v.empty()) throw MeasError(what + ": empty list");
   return v;
 }
-
-Figures run_mcstat(int argc, char** argv) {
-  const Opts o = parse_opts(argc, argv, {"values", "name", "min-count"}, {});
-  const std::vector<double> v = numbers(o.str("values", "", true), "--values");
-  const std::string n = o.str("name", "x");
-  const int minc = o.integer("min-count", 2);
-  if (minc < 2) throw Usage("--min-count must be at least 2");
-  if (static_cast<int>(v.size()) < minc)
-    throw MeasError("mcstat: " + std::to_string(v.size()) + " values, at least " + std::to_string(minc) + " needed");
-  double m = 0;
-  for (double x : v) m += x / v.size();
-  double q = 0;
-  for (double x : v) q += (x - m) * (x - m);
-  const double sd = std::sqrt(q / (v.size() - 1));
-  return {{n + "_mean", m},
-          {n + "_sigma", sd},
-          {n + "_3sigma", std::fabs(m) + 3 * sd},
-          {n + "_min", *std::min_element(v.begin(), v.end())},
-          {n + "_max", *std::max_element(v.begin(), v.end())},
-          {n + "_count", static_cast<double>(v.size())}};
-}
-const Subcommand reg_mcstat("mcstat",
-                            "mcstat --values V1,V2,... [--name NAME] [--min-count 2]   (NAME_mean, _sigma (n - 1), "
-                            "_3sigma = |mean| + 3 sigma, _min, _max, _count)",
-                            run_mcstat);
 
 Figures run_qlin(int argc, char** argv) {
   const Opts o = parse_opts(argc, argv, {"dt", "q", "name"}, {});

@@ -9,8 +9,8 @@ CORNER ?= tt
 duty: meas spiceinit
 	bash benches/duty/run.sh $(CORNER)
 
-# make duty-test: the tests of the bench's mismatch draws (benches/duty/draws.sh against the comparator bench's
+# make draws-test: the tests of the project's mismatch draws for the duty and pump benches (scripts/mismatch-draws.sh against the comparator bench's
 # generator, known answers, bad inputs); part of make test
-.PHONY: duty-test
-duty-test:
-	bash tests/duty/test_draws.sh
+.PHONY: draws-test
+draws-test:
+	bash tests/mismatch/test_draws.sh

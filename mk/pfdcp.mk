@@ -15,13 +15,8 @@ pump: $(PUMP_DEPS) meas
 # make pump-mc CORNER=tt|ss|ff: the pump mismatch bench (benches/pump/run.sh, the sign-off row spe_pump):
 #   kc_pfd + kc_cp + kc_bias over 20 fixed seeds of delvtrand; figures in build/pump-mc/$(CORNER)/figures.txt
 #   (KC_PUMP_SEEDS, KC_WIRESCALE, KC_JOBS from the environment)
-PUMP_MC_DEPS := benches/pump/run.sh benches/pump/draw.sh circuits/kc_pfd.sp circuits/kc_cp.sp circuits/kc_bias.sp
+PUMP_MC_DEPS := benches/pump/run.sh scripts/mismatch-draws.sh circuits/kc_pfd.sp circuits/kc_cp.sp circuits/kc_bias.sp
 
 .PHONY: pump-mc
 pump-mc: $(PUMP_MC_DEPS) meas spiceinit
 	bash benches/pump/run.sh $(CORNER)
-
-# make pump-draw-test: the pump bench's mismatch draw against its known answers (no simulation)
-.PHONY: pump-draw-test
-pump-draw-test:
-	bash benches/pump/draw.sh --selftest

@@ -32,9 +32,8 @@ suite "d_cosim smoke deck" cosim-smoke one
 suite "logic lint (verilator -Wall)" logic-lint one
 suite "logic synthesis (yosys read_slang)" logic-synth one
 suite "logic build from a path with capital letters" logic-path-test one
-suite "pump mismatch draw (benches/pump/draw.sh --selftest)" pump-draw-test one
 suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
-suite "duty bench mismatch draws" duty-test count
+suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

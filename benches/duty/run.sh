@@ -16,8 +16,8 @@
 #     DUTY_CYCLES counted: duty_nominal_pct, freq_ghz, and the buffer's supply power buf_power_mw.
 #  3. One transient a seed (seeds 1..DUTY_SEEDS, 20 unless set by hand), the same deck and start with the draws
 #     of that seed on every transistor of kc_ring (keys xring.<device>) and kc_buf (xbuf.<device>), written
-#     into a copy of the netlist by benches/duty/draws.sh (the comparator bench's generator, benches/cmp/
-#     mismatch.sh, in one gawk process: the same netlist byte for byte, tests/duty/test_draws.sh); the duty
+#     into a copy of the netlist by scripts/mismatch-draws.sh (the comparator bench's generator, benches/cmp/
+#     mismatch.sh, in one gawk process: the same netlist byte for byte, tests/mismatch/test_draws.sh); the duty
 #     over the same counted periods (kcmeas freq).
 #  4. kcmeas spread over the seeds' duties: mean, sample sigma (n - 1), mean - 3 sigma, mean + 3 sigma.
 # Prints duty_mean_pct, duty_sigma_pct, duty_low_pct, duty_high_pct, seeds, freq_ghz, band, vctrl, and
@@ -265,7 +265,7 @@ runone() {  # runone NAME NETLIST: the deck from the start state, duty over the 
 mkdir -p seeds
 run_seed() {
   local s=$1
-  bash "$root/benches/duty/draws.sh" "$netlist" "$s" "seeds/netlist_$s.sp" kc_ring:xring kc_buf:xbuf \
+  bash "$root/scripts/mismatch-draws.sh" "$netlist" "$s" "seeds/netlist_$s.sp" kc_ring:xring kc_buf:xbuf \
     || { echo "duty bench: the draws of seed $s failed" >&2; return 1; }
   runone "seeds/seed_$s" "$dir/seeds/netlist_$s.sp" && touch "seeds/seed_$s.ok"
 }

@@ -13,7 +13,7 @@
 #            every transistor of kc_pfd, kc_cp and kc_bias (the design note "Mismatch and noise: how the
 #            project applies the specification", section Mismatch: sigma_i = 15 mV * sqrt(20 nm / (nfin * m
 #            * L)), keyed by seed and hierarchical name, xpfd.<dev>, xcp.<dev>, xbias.<dev>; benches/pump/
-#            draw.sh, the comparator bench's generator); phases 0 (settling) then -20 0 20 ps
+#            scripts/mismatch-draws.sh, the comparator bench's generator); phases 0 (settling) then -20 0 20 ps
 # Prints "name = value": spe_mean_ps, spe_sigma_ps (sample, n - 1), spe_3sigma_ps (|mean| + 3 sigma over the
 # seeds), spe_min_ps, spe_max_ps, seeds; spe_nominal_ps, reset_ps, gain_fc_per_ps, q_fit_resid_max_fc,
 # q_centre_ratio (no dead zone: near 1), cpu_s (user + system of the ngspice runs). One line a seed on
@@ -29,8 +29,8 @@ fail() { echo "pump bench: $*" >&2; exit 1; }
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 nseeds=${KC_PUMP_SEEDS:-20}
 # KC_PUMP_MM: which subcircuits get the draws (a development aid to split the sigma by block, by hand only)
-mmap=${KC_PUMP_MM:-kc_pfd=xpfd kc_cp=xcp kc_bias=xbias}
-[ -z "${SIGNOFF_DIR:-}" ] || [ "$mmap" = "kc_pfd=xpfd kc_cp=xcp kc_bias=xbias" ] || fail "KC_PUMP_MM is a development aid, refused under the sign-off command"
+mmap=${KC_PUMP_MM:-kc_pfd:xpfd kc_cp:xcp kc_bias:xbias}
+[ -z "${SIGNOFF_DIR:-}" ] || [ "$mmap" = "kc_pfd:xpfd kc_cp:xcp kc_bias:xbias" ] || fail "KC_PUMP_MM is a development aid, refused under the sign-off command"
 jobs=${KC_JOBS:-2}
 # Time steps: a maximum step of 100 ps, and breakpoints every KC_PUMP_COMB ps (5) from 40 ps before each
 # reference edge to KC_PUMP_AFTER ps (250) after it and +-40/60 ps about each falling input edge (a dummy PWL
@@ -186,7 +186,7 @@ nominal_dts="0 -20 -10 -5 0 5 10 20"
 seed_dts="0 -20 0 20"
 # every draw before any run, so that a failed draw leaves no simulation behind
 for s in $seeds; do
-  bash "$here/draw.sh" --apply "$src" "$s" "$dir/seed_$s.net.sp" $mmap || fail "the draw of seed $s failed"
+  bash "$root/scripts/mismatch-draws.sh" "$src" "$s" "$dir/seed_$s.net.sp" $mmap || fail "the draw of seed $s failed"
 done
 run_one nominal "$src" "$nominal_dts" &
 n=1
@@ -211,21 +211,24 @@ dtm=$(awk -v d="$nominal_dts" 'BEGIN { n = split(d, a, " "); for (i = 2; i <= n;
 "$kcmeas" qlin --dt "$dtm" --q "$qs" --name q > nominal.lin 2> nominal.lin.err || fail "kcmeas qlin failed on the nominal run: $(head -n 1 nominal.lin.err)"
 
 # ---- the seeds
-vals=""
+echo "seed,spe" > stats.csv
 for s in $seeds; do
-  o=$(fig "seed_$s.m" offset_ps); vals="$vals${vals:+,}$o"
+  o=$(fig "seed_$s.m" offset_ps); echo "$s,$o" >> stats.csv
   echo "# seed $s: spe_ps $o reset_ps $(fig "seed_$s.m" reset_ps) gain_fc_per_ps $(fig "seed_$s.m" gain_fc_per_ps)"
 done
-"$kcmeas" mcstat --values "$vals" --name spe --min-count 2 > stats.m 2> stats.err || fail "kcmeas mcstat failed: $(head -n 1 stats.err)"
+"$kcmeas" spread --table stats.csv --column spe --k 3 > stats.m 2> stats.err || fail "kcmeas spread failed: $(head -n 1 stats.err)"
+# |mean| + 3 sigma: the larger in size of mean - 3 sigma and mean + 3 sigma
+spe3=$(awk -v lo="$(fig stats.m low)" -v hi="$(fig stats.m high)" 'BEGIN { a = lo < 0 ? -lo : lo; b = hi < 0 ? -hi : hi; printf "%.6g", (a > b ? a : b) }')
+[ -n "$spe3" ] || fail "no |mean| + 3 sigma from the spread of the seeds (stats.m)"
 {
-  [ "$mmap" = "kc_pfd=xpfd kc_cp=xcp kc_bias=xbias" ] || echo "# draws on $mmap only (KC_PUMP_MM, a development aid)"
+  [ "$mmap" = "kc_pfd:xpfd kc_cp:xcp kc_bias:xbias" ] || echo "# draws on $mmap only (KC_PUMP_MM, a development aid)"
   echo "# corner $corner, seeds 1..$nseeds, wirescale ${KC_WIRESCALE:-1}, max step $tmax; spe_3sigma_ps = |mean| + 3 sample sigma"
-  echo "spe_mean_ps = $(fig stats.m spe_mean)"
-  echo "spe_sigma_ps = $(fig stats.m spe_sigma)"
-  echo "spe_3sigma_ps = $(fig stats.m spe_3sigma)"
-  echo "spe_min_ps = $(fig stats.m spe_min)"
-  echo "spe_max_ps = $(fig stats.m spe_max)"
-  echo "seeds = $(fig stats.m spe_count)"
+  echo "spe_mean_ps = $(fig stats.m mean)"
+  echo "spe_sigma_ps = $(fig stats.m sigma)"
+  echo "spe_3sigma_ps = $spe3"
+  echo "spe_min_ps = $(fig stats.m min)"
+  echo "spe_max_ps = $(fig stats.m max)"
+  echo "seeds = $(fig stats.m count)"
   echo "spe_nominal_ps = $(fig nominal.m offset_ps)"
   echo "reset_ps = $(fig nominal.m reset_ps)"
   echo "gain_fc_per_ps = $(fig nominal.m gain_fc_per_ps)"

@@ -1,5 +1,4 @@
-// test_spe: known-answer tests of `kcmeas mcstat` and `kcmeas qlin` (meas/sub_spe.cpp), the pump mismatch
-// bench's figures. Usage: test_spe --kcmeas PATH/kcmeas. Last line "N passed, M failed".
+// test_spe: known-answer tests of `kcmeas qlin` (meas/sub_spe.cpp), the pump mismatch bench's line fit. Usage: test_spe --kcmeas PATH/kcmeas. Last line "N passed, M failed".
 #include <string>
 #include <vector>
 
@@ -13,30 +12,6 @@ void fails_with(const std::vector<std::string>& a, const std::string& text, cons
   const Run r = kcmeas(a);
   check(r.status != 0 && r.out.empty() && r.err.find(text) != std::string::npos,
         what + ": must fail saying '" + text + "' (status " + std::to_string(r.status) + ", stderr '" + r.err + "')");
-}
-
-void test_mcstat() {
-  // 1, 3, 5, 7, -1: mean 3, sample variance ((4 + 0 + 4 + 16 + 16) / 4) = 10 -> sigma sqrt(10) = 3.16228
-  for (const std::string& v : {std::string("1,3,5,7,-1"), std::string("-1,7,5,3,1")}) {
-    Run r = kcmeas({"mcstat", "--values", v, "--name", "spe"});
-    check(r.status == 0, "mcstat: status 0 " + r.err);
-    near(r.get("spe_mean"), 3.0, 1e-9, "mcstat: mean (" + v + ")");
-    near(r.get("spe_sigma"), 3.16227766, 1e-6, "mcstat: sample sigma, n - 1 (" + v + ")");
-    near(r.get("spe_3sigma"), 3.0 + 3 * 3.16227766, 1e-5, "mcstat: |mean| + 3 sigma (" + v + ")");
-    near(r.get("spe_min"), -1.0, 1e-12, "mcstat: min (" + v + ")");
-    near(r.get("spe_max"), 7.0, 1e-12, "mcstat: max (" + v + ")");
-    near(r.get("spe_count"), 5, 0, "mcstat: count (" + v + ")");
-  }
-  // a negative mean: the 3-sigma figure takes |mean|; values scaled by 2 double sigma and mean
-  Run n = kcmeas({"mcstat", "--values", "-2,-6,-10,-14,2", "--name", "x"});
-  near(n.get("x_mean"), -6.0, 1e-9, "mcstat: negative mean");
-  near(n.get("x_sigma"), 6.32455532, 1e-6, "mcstat: sigma of doubled values is doubled");
-  near(n.get("x_3sigma"), 6.0 + 3 * 6.32455532, 1e-5, "mcstat: 3 sigma with a negative mean uses |mean|");
-  fails_with({"mcstat", "--values", "1,2,x"}, "--values", "mcstat: garbled value");
-  fails_with({"mcstat", "--values", "1"}, "at least 2 needed", "mcstat: one value");
-  fails_with({"mcstat", "--values", "1,2,3", "--min-count", "20"}, "at least 20 needed", "mcstat: fewer than the stated count");
-  fails_with({"mcstat"}, "missing --values", "mcstat: no values");
-  fails_with({"mcstat", "--values", "1,,3"}, "--values", "mcstat: empty item");
 }
 
 void test_qlin() {
@@ -65,7 +40,6 @@ void test_qlin() {
 
 int main(int argc, char** argv) {
   return test_main(argc, argv, "test_spe", [] {
-    test_mcstat();
     test_qlin();
   });
 }

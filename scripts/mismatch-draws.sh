@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# benches/duty/draws.sh NETLIST SEED OUT SUBCKT:PREFIX [SUBCKT:PREFIX ...]
+# scripts/mismatch-draws.sh NETLIST SEED OUT SUBCKT:PREFIX [SUBCKT:PREFIX ...]
 #
 # Writes OUT, NETLIST with the mismatch draws of SEED on every transistor of each SUBCKT named (delvtrand=<mV>m
 # appended to each device line inside it; nothing else changes), and OUT.draws, "key sigma_mv delvtrand_mv" a
@@ -11,12 +11,12 @@
 # u = (h + 0.5) / 2^32, h the 32-bit FNV-1a hash of "<seed>|<key>|1" (and "|2") finished by MurmurHash3's
 # fmix32, z = sqrt(-2 ln u1) cos(2 pi u2), rounded to 6 decimals as there; the value s * z in mV to 6
 # decimals. The output netlist is byte for byte the one that mismatch.sh --apply gives, applied once for each
-# SUBCKT:PREFIX in turn (KC_MM_SUBCKT, KC_MM_PREFIX): tests/duty/test_draws.sh checks it, with the pinned draw
+# SUBCKT:PREFIX in turn (KC_MM_SUBCKT, KC_MM_PREFIX): tests/mismatch/test_draws.sh checks it, with the pinned draw
 # of the comparator's selftest. Fails (non-zero, a message) on a device without nfin or l, a device that
 # already has a delvtrand, a SUBCKT with no device, a missing netlist or gawk.
 set -euo pipefail
-fail() { echo "duty draws: $*" >&2; exit 1; }
-[ $# -ge 4 ] || { echo "usage: draws.sh NETLIST SEED OUT SUBCKT:PREFIX [SUBCKT:PREFIX ...]" >&2; exit 2; }
+fail() { echo "mismatch draws: $*" >&2; exit 1; }
+[ $# -ge 4 ] || { echo "usage: mismatch-draws.sh NETLIST SEED OUT SUBCKT:PREFIX [SUBCKT:PREFIX ...]" >&2; exit 2; }
 net=$1 seed=$2 out=$3
 shift 3
 [ -f "$net" ] || fail "no netlist $net"

@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
-# tests/duty/test_draws.sh: tests of benches/duty/draws.sh, the duty bench's mismatch draws (make duty-test).
+# tests/mismatch/test_draws.sh: tests of scripts/mismatch-draws.sh, the mismatch draws of the duty and pump benches (make draws-test).
 # Known answers (the comparator selftest's pinned draw and Pelgrom sigmas), byte-for-byte agreement with the
 # comparator bench's generator (benches/cmp/mismatch.sh --apply, once a subcircuit) on the project's kc_ring,
 # kc_buf and kc_cmp at several seeds, a draw that does not move when another device goes, and inputs that must
 # fail with their message. Last line "N passed, M failed"; exit status non-zero on any failure.
 set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
-draws=$root/benches/duty/draws.sh mm=$root/benches/cmp/mismatch.sh
+draws=$root/scripts/mismatch-draws.sh mm=$root/benches/cmp/mismatch.sh
 t=$(mktemp -d); trap 'rm -rf "$t"' EXIT
 pass=0 failn=0
 ok() { if [ "$1" = 0 ]; then pass=$((pass + 1)); else failn=$((failn + 1)); echo "FAIL: $2"; fi; }

@@ -117,21 +117,18 @@ ngspice's: i(vx) is positive for current that flows into the source's positive
 terminal and through it to its negative terminal, so charge_fc > 0 is charge
 delivered into the + terminal. Fails if the span leaves the record.
 
-### mcstat, qlin
+### qlin
 
 ```
-kcmeas mcstat --values V1,V2,... [--name NAME] [--min-count 2]
 kcmeas qlin --dt D1,D2,... --q Q1,Q2,... [--name NAME]
 ```
 
-(meas/sub_spe.cpp; the pump mismatch bench, benches/pump.) `mcstat`: the sample statistics of one figure over
-mismatch seeds: `NAME_mean`, `NAME_sigma` (n - 1), `NAME_3sigma` = |mean| + 3 sigma (the mismatch convention's
-3-sigma figure of a signed offset), `NAME_min`, `NAME_max`, `NAME_count`. `qlin`: a least-squares line through
+(meas/sub_spe.cpp; the pump mismatch bench, benches/pump, whose statistics over the seeds are `kcmeas spread`'s.)
+`qlin`: a least-squares line through
 (dt, Q) points (phase in ps, charge a period in fC): `NAME_gain`, `NAME_offset` (its zero crossing, -Q0 / gain),
 `NAME_resid_max` (the largest |residual|), `NAME_gain_centre` (the slope between the nearest points below and
 above dt = 0) and `NAME_centre_ratio` (that slope over the line's: a dead zone gives well below 1), `NAME_points`.
-Errors (status 1): a non-number or an empty item in a list, fewer than --min-count values (mcstat), lists of
-unequal length, fewer than 3 points, no point on one side of dt = 0, phases that do not vary (qlin).
+Errors (status 1): a non-number or an empty item in a list, lists of unequal length, fewer than 3 points, no point on one side of dt = 0, phases that do not vary (qlin).
 
 ### step
 

@@ -50,9 +50,9 @@ solver, a "timestep too small" at 2 ps. The duty is `kcmeas freq`'s duty_pct on 
    `kcmeas charge` on i(vs_buf), the 10 fF load included).
 3. **One transient a seed**, seeds 1 to 20, the same deck, start and counts, with the draws of that seed on
    every transistor of kc_ring (keys xring.DEVICE) and kc_buf (xbuf.DEVICE), written into a copy of the netlist
-   by benches/duty/draws.sh: the comparator bench's generator (benches/cmp/mismatch.sh --apply) in one gawk
+   by scripts/mismatch-draws.sh: the comparator bench's generator (benches/cmp/mismatch.sh --apply) in one gawk
    process, whose netlist is byte for byte the comparator script's applied once to each subcircuit
-   (tests/duty/test_draws.sh, `make duty-test`, part of `make test`: seeds 1, 2 and 17 on kc_ring and kc_buf,
+   (tests/mismatch/test_draws.sh, `make draws-test`, part of `make test`: seeds 1, 2 and 17 on kc_ring and kc_buf,
    seed 5 on kc_cmp, the comparator selftest's pinned draw, bad inputs); the design note "Mismatch and noise: how the project applies the specification", section Mismatch:
    sigma_i = 15 mV x sqrt(20 nm / (nfin x m x L)), keyed by seed and hierarchical name, so a netlist edit never
    reshuffles the other devices' draws). Each seed's netlist and its draws (seeds/netlist_S.sp.draws,

@@ -24,14 +24,15 @@ way, benches/model/fit.sh bench pfd). Sign: offset > 0 means the divider must la
 - seeds 1 .. N (N = KC_PUMP_SEEDS, 20 unless set; at least 20 under the sign-off command): delvtrand on
   every transistor of kc_pfd, kc_cp and kc_bias by the design note "Mismatch and noise: how the project
   applies the specification", section Mismatch (sigma_i = 15 mV * sqrt(20 nm / (nfin * m * L)), keyed
-  by the seed and the hierarchical name xpfd.DEV, xcp.DEV, xbias.DEV). The draw is benches/pump/draw.sh,
-  the comparator bench's generator (benches/cmp/mismatch.sh) in one gawk pass: its selftest
-  (`make pump-draw-test`, part of `make test`) checks the pinned draw and that the rewritten netlist is
-  byte for byte the comparator bench's. Phases 0 (settling), then -20, 0, +20 ps.
+  by the seed and the hierarchical name xpfd.DEV, xcp.DEV, xbias.DEV). The draw is scripts/mismatch-draws.sh (shared
+  with the duty bench), the comparator bench's generator (benches/cmp/mismatch.sh) in one gawk pass: its
+  tests (tests/mismatch/test_draws.sh, `make draws-test`, part of `make test`) check the pinned draw and
+  that the rewritten netlist is byte for byte the comparator bench's. Phases 0 (settling), then -20, 0, +20 ps.
 - Printed: `spe_mean_ps`, `spe_sigma_ps` (sample, n - 1), `spe_3sigma_ps` = |mean| + 3 sigma over the
   seeds (the convention's 3-sigma figure), `spe_min_ps`, `spe_max_ps`, `seeds`, the nominal figures above
-  and `cpu_s` (user + system of every ngspice run). `kcmeas mcstat` and `kcmeas qlin` (meas/sub_spe.cpp,
-  tests in tests/meas/test_spe.cpp) compute them.
+  and `cpu_s` (user + system of every ngspice run). `kcmeas spread` (meas/sub_spread.cpp: mean, sample
+  sigma, mean -/+ 3 sigma, whose larger magnitude is |mean| + 3 sigma) and `kcmeas qlin` (meas/sub_spe.cpp)
+  compute them, with tests in tests/meas.
 
 Any failed ngspice run (exit status, "aborted", "timestep too small", an error line), a missing figure
 or a failed kcmeas ends the bench with a non-zero exit. A deck that fails under KLU runs once more with
