@@ -47,17 +47,18 @@ one() {
   rm -rf "$d"; mkdir -p "$d" "$out/figs/x$s/$c"
   export KC_WIRESCALE=$s WIRESCALE=$s SPICE_USERINIT_DIR=$root/build/spice
   local rc
+  # each bench in a subshell whose children's CPU (bash's times) goes to DIR/cpu
   case $b in
-    osc|duty|pump|loop|model|compare)
-      ( cd "$d" && SIGNOFF_CORNER=$c SIGNOFF_DIR=$d bash "$root/benches/$b/run.sh" ) > "$d/stdout.txt" 2> "$d/stderr.txt" ;;
-    cmp)   ( cd "$d" && SIGNOFF_CORNER=$c SIGNOFF_DIR=$d bash "$root/benches/cmp/run.sh" ) > "$d/stdout.txt" 2> "$d/stderr.txt" ;;
-    lf)    ( cd "$d" && SIGNOFF_CORNER=$c SIGNOFF_DIR=$d bash "$root/benches/lf/run.sh" ) > "$d/stdout.txt" 2> "$d/stderr.txt" ;;
-    dac)   ( bash "$root/benches/dac/run.sh" "$c" "$d" && cat "$d/figures.txt" ) > "$d/stdout.txt" 2> "$d/stderr.txt" ;;
-    div)   ( bash "$root/benches/div/run.sh" "$c" "$d" suite ) > "$d/stdout.txt" 2> "$d/stderr.txt" ;;
-    pfdcp) ( PUMP_OUT=$d sh "$root/benches/pfdcp/run.sh" "$c" && cat "$d/results.txt" ) > "$d/stdout.txt" 2> "$d/stderr.txt" ;;
-  esac
+    osc|duty|pump|loop|model|compare|cmp|lf)
+      ( cd "$d" && SIGNOFF_CORNER=$c SIGNOFF_DIR=$d bash "$root/benches/$b/run.sh"; r=$?; times > "$d/times"; exit $r ) ;;
+    dac)   ( bash "$root/benches/dac/run.sh" "$c" "$d" && cat "$d/figures.txt"; r=$?; times > "$d/times"; exit $r ) ;;
+    div)   ( bash "$root/benches/div/run.sh" "$c" "$d" suite; r=$?; times > "$d/times"; exit $r ) ;;
+    pfdcp) ( PUMP_OUT=$d sh "$root/benches/pfdcp/run.sh" "$c" && cat "$d/results.txt"; r=$?; times > "$d/times"; exit $r ) ;;
+  esac > "$d/stdout.txt" 2> "$d/stderr.txt"
   rc=$?
   echo "$rc" > "$d/status"
+  # CPU of the bench's children in minutes (user + system), from the second line of times
+  sed -n 2p "$d/times" 2>/dev/null | sed 's/m/ /g; s/s//g' | awk '{ printf "%.2f\n", ($1 * 60 + $2 + $3 * 60 + $4) / 60 }' > "$d/cpu_min"
   if [ "$rc" -eq 0 ]; then
     grep -E '^[A-Za-z_][A-Za-z0-9_.]* = [-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$' "$d/stdout.txt" \
       > "$out/figs/x$s/$c/$b.txt" || true
@@ -91,7 +92,7 @@ cat "$out/margins.txt"
   echo "Runs (exit status; a failed run files no figures):"
   echo
   for s in 1 2; do for c in $corners; do for b in $benches; do
-    echo "- x$s $c $b: exit $(cat "$out/run/x$s/$c/$b/status" 2>/dev/null || echo 'none (not started)')"
+    echo "- x$s $c $b: exit $(cat "$out/run/x$s/$c/$b/status" 2>/dev/null || echo 'none (not started)'), CPU $(cat "$out/run/x$s/$c/$b/cpu_min" 2>/dev/null || echo '?') min"
   done; done; done
 } > "$out/margins.md"
 # every figure of every run, 1x against 2x
