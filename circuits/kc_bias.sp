@@ -24,14 +24,23 @@
 *   voltage each consumer presents (a pmos diode: vdd - |vgs|, 0.25 to 0.45 V over corners).
 *
 * Sizes and why
-*   Nsr, Nso1..3: nmos_lvt l=80n nfin=4. Length 4x minimum for matching and output resistance (the
-*     conventions' rule for mirrors); 4 fins put 10 uA at 2.5 uA a fin, moderate inversion, so Vgs
-*     is about 0.37 V at tt and the iref pin stays well inside the SoC source's compliance. lvt,
-*     not rvt, to keep the output compliance low (about 0.2 V).
+*   Nsr, Nso1..3: nmos_lvt l=1280n nfin=32 (the issue "Analog margins"; 4 fins at l=80n before). The
+*     outputs' mismatch sets the pump-to-DAC current ratio that the DAC's trim has to cover: ibcp and ibdac
+*     are two copies of one reference, so their ratio carries Nso1's and Nso2's offsets. At 4 fins, l=80n
+*     (sigma_Vt 3.75 mV under the mismatch convention) that ratio had 7.9 % sigma (benches/dac/mismatch.sh
+*     tt, 30 seeds, mismatch on kc_bias alone, 2026-12-19), the largest share of the review's 25 % at 3
+*     sigma. Sized on that bench (tt, kc_bias alone): 8 fins l=640n 1.24 %, 16 fins l=640n 1.23 %, 24 fins
+*     l=960n 0.85 %, 32 fins l=1280n 0.66 % (kept). The fin count and the length grow together (the same
+*     W/L per fin as 16 x 640n): a longer device alone (4 fins l=1280n) put iref at 0.77 V, above the
+*     supply, and 6 fins l=960n at 0.65 V at ss. As built: iref 0.40 / 0.42 / 0.38 V (tt / ss / ff) for the
+*     SoC's source (0.37 V at tt before), and the cascodes keep the outputs in saturation down to 0.32 V.
+*     lvt, not rvt, to keep the output compliance low.
 *   Ncr, Nco1..3: nmos_lvt l=20n nfin=32. Minimum length and 32 fins give the low-density cascode
 *     that makes the self-biased cascode work (see Topology); a smaller cascode (8 or 16 fins) left
 *     the output current 0.3-0.7 % lower at a 0.2 V pin (sizing run, tt).
-*   Measured (benches/pfdcp/pump_dc.sp, tt): 9.95 / 9.99 / 10.03 uA into a 0.25 / 0.35 / 0.45 V pin.
+*   Measured (first design, benches/pfdcp/pump_dc.sp, tt): 9.95 / 9.99 / 10.03 uA into a 0.25 / 0.35 / 0.45 V
+*   pin. As built (operating point, kc_bias alone, outputs at 0.32 / 0.35 / 0.40 V, 2026-12-19): 9.983 /
+*   9.990 / 9.999 uA at tt, 9.963 / 9.980 / 9.995 at ss, 9.988 / 9.994 / 10.000 at ff.
 *
 * vmid (band-search hold)
 *   vdd - Nvp (pmos_rvt, gate holdb) - vt - Rv1 - vmid - Rv2 - vb - Nvn (nmos_rvt, gate hold) - vss.
@@ -51,21 +60,22 @@
 * Measured (benches/lf/run.sh CORNER, tt / ss / ff): vmid 0.353 / 0.334 / 0.372 V while on (vdd/2 = 0.350 /
 *   0.3325 / 0.3675 V), output resistance 573 / 715 / 450 Ohm, power while on 215 / 156 / 301 uW (the
 *   divider, during the band search only); off, vmid sits at 0.350 / 0.381 / 0.367 V on the keeper.
-*   Local nets mr, mo1..3, vt, vb carry the wire load cw. 10 transistors.
+*   Local nets mr, mo1..3, vt, vb carry the wire load cw. 10 transistors (unchanged). Port list and output
+*   currents (10 uA each on ibcp, ibdac, ibcmp) unchanged; vmid and its keeper unchanged.
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_bias iref ibcp ibdac ibcmp hold holdb vmid vdd vss
 * reference: self-biased cascode, gate of both devices at iref
-Nsr  mr   iref vss vss nmos_lvt l=80n nfin=4  asej={4*aj}  adej={4*aj}
+Nsr  mr   iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
 Ncr  iref iref mr  vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 * output to the charge pump
-Nso1 mo1  iref vss vss nmos_lvt l=80n nfin=4  asej={4*aj}  adej={4*aj}
+Nso1 mo1  iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
 Nco1 ibcp iref mo1 vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 * output to the DAC
-Nso2 mo2  iref vss vss nmos_lvt l=80n nfin=4  asej={4*aj}  adej={4*aj}
+Nso2 mo2  iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
 Nco2 ibdac iref mo2 vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 * output to the comparator
-Nso3 mo3  iref vss vss nmos_lvt l=80n nfin=4  asej={4*aj}  adej={4*aj}
+Nso3 mo3  iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
 Nco3 ibcmp iref mo3 vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Cw_mr  mr  vss {cw}
 Cw_mo1 mo1 vss {cw}

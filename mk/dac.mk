@@ -14,3 +14,14 @@ dac:
 
 cmp:
 	KC_CMP_CM="$(CMP_CM)" benches/cmp/run.sh $(CORNER)
+
+# make dac-window CORNER=tt|ss|ff -> build/dac-window/$(CORNER)/figures.txt: source and sink LSB at 0.28, 0.35
+#   and 0.42 V (the control window), their match, the dump node's deviation, power (benches/dac/window.sh)
+# make dac-mismatch CORNER=tt|ss|ff -> build/dac-mm/$(CORNER)/mismatch.txt: the pump-to-DAC ratio over 30
+#   seeds against the trim's range (benches/dac/mismatch.sh; a by-hand bench, not in CI)
+.PHONY: dac-window dac-mismatch
+dac-window:
+	bash benches/dac/window.sh $(CORNER)
+
+dac-mismatch:
+	bash benches/dac/mismatch.sh $(CORNER)

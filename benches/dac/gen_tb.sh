@@ -121,11 +121,10 @@ let other_half_sink_fc = o_q63n
 * power over the whole sequence after the first period
 meas tran ivdd avg i(vvdd) from=4n to=118n
 let power_uw = -1e6*ivdd*vd
-meas tran vdpn avg v(xdac.dpn) from=1n to=1.8n
-meas tran vdnn avg v(xdac.dnn) from=1n to=1.8n
+meas tran vdmp avg v(xdac.dmp) from=1n to=1.8n
 print lsb_fc lsb_sink_fc fs_fc fs_sink_fc gain_err_pct gain_err_sink_pct inl_lsb_max dnl_lsb_max
 print sign_mismatch_pct trim_min_pct trim_max_pct trim_step_pct trim_min_sink_pct trim_max_sink_pct
-print q0_src_fc q0_sink_fc other_half_fc other_half_sink_fc power_uw vdpn vdnn
+print q0_src_fc q0_sink_fc other_half_fc other_half_sink_fc power_uw vdmp
 print q1p q2p q4p q8p q16p q32p q63p q1n q2n q4n q8n q16n q32n q63n
 .endc
 E

@@ -634,6 +634,10 @@ bench_dac_trim() {
     how="codes $run run, the others from the segment model (checks at 15 and 21 within $tol%: dac_trim.model)"
   fi
   echo "$how" > dac_trim.check
+  # the trim must be monotonic (each code above the one below): the calibration's search and tracking assume
+  # it (kc_dac's header); a step that is not positive fails the fit, naming the codes
+  local nm; nm=$(awk '{ for (i = 2; i <= NF; i++) if (!($i > $(i - 1))) printf "%d->%d (%s, %s) ", i - 2, i - 1, $(i - 1), $i }' <<< "$ratio")
+  [ -z "$nm" ] || fail "the DAC's trim is not monotonic at steps $nm($dir/dac_trim.model)"
   echo "# dac_trim: $how; check codes (code, measured, model, error %): $(awk '$2 == 15 || $2 == 21 { printf "%s %s %s %s; ", $2, $3, $4, $5 }' dac_trim.model)" > dac_trim.note
   echo "dac_trim_ratio = $ratio" > dac_trim.fit
 }
