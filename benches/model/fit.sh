@@ -464,12 +464,16 @@ dac_deck() {  # dac_deck NAME ROWFILE [TMAX]
 # at most 0.026 LSB. The odd codes from the even ones (the second stage): at most 0.011 fC (0.029 LSB, tt,
 # code 63) off at any code of any corner on the full tables; code c - 1 plus code 1's step alone by 0.023 fC
 # (0.059 LSB, ss).
-dac_code_rows() {  # dac_code_rows "CODE ...": the row table, the settling row first, sourced then sunk
+dac_code_rows() {  # dac_code_rows "CODE ...": the row table, the settling row first, then each code sourced and
+                   # sunk in turn
   local c
   # the first row: code 63, so that the operating point converges (benches/dac, ff at -40 C)
   echo "63 0 16 $vlock 2.5"
-  for c in $1; do echo "$c 0 16 $vlock $dac_row"; done
-  for c in $1; do echo "$c 1 16 $vlock $dac_row"; done
+  # Sourced and sunk rows alternate (until 2026-12-19 every code was sourced, then every code sunk): kc_dac's
+  # dump node is held at the filter voltage by a follower (kc_dac's header), and a run of same-sign pulses 0.8
+  # ns apart (60% of the time on, against 12% in the loop's 4 ns period) drew up to 30 uA from it on average,
+  # which put it 15-30 mV off the filter voltage; alternating signs keep its mean load near zero
+  for c in $1; do echo "$c 0 16 $vlock $dac_row"; echo "$c 1 16 $vlock $dac_row"; done
 }
 bench_dac_code() {
   local run tol=${KC_CODE_TOL:-0.05} how stage=1 rest
@@ -482,7 +486,7 @@ bench_dac_code() {
   code_q() {
     local list=$1 m=$2 n i=1 c
     n=$(wc -w <<< "$list")
-    for c in $list; do echo "src $c $(fig "$m" q_$i)"; echo "snk $c $(fig "$m" q_$((i + n)))"; i=$((i + 1)); done
+    for c in $list; do echo "src $c $(fig "$m" q_$((2 * i - 1)))"; echo "snk $c $(fig "$m" q_$((2 * i)))"; i=$((i + 1)); done
   }
   code_q "$run" dac_code.m > dac_code.q
   code_model() {  # code_model STAGE: prints the src and snk rows (64 each, charge delivered: snk as -q), the
@@ -539,16 +543,67 @@ bench_dac_code() {
   echo "# dac_code: $how; checks (sign, code, measured, model, error in LSB): $(awk '{ printf "%s %s %s %s %s; ", $2, $3, $4, $5, $6 }' dac_code.model)" > dac_code.note
 }
 
+# The LSB at the other control voltages: codes 0 and 63, each sign, one transient a voltage, each from its own
+# operating point at that voltage (until 2026-12-19 one transient stepped the filter from voltage to voltage
+# with 2.5 ns to settle: kc_dac's dump-node follower slews its 4 pF at 60 uA, 150 mV in about 10 ns, and a
+# step of 150 mV left the dump node behind for every row of the next voltage: source / sink 23.4 / 25.4 fC at
+# 0.425 V, ss, against 24.2 / 24.7 fC from a settled start). The rows of each transient: code 63 sourced for
+# 2.5 ns (settling), then 0 and 63 sourced, 0 and 63 sunk, 0.8 ns each. dac_vt.m keeps the single deck's
+# numbering: q_0 (unused), then five q a voltage, as dac_fit reads them.
 bench_dac_vt() {
-  local v
+  local v k=0 i rows ends tstop en="0 0" e lv=""
+  rows="63 0 2.5
+0 0 $dac_row
+63 0 $dac_row
+0 1 $dac_row
+63 1 $dac_row"
+  ends=$(awk '{ t += $3; print t }' <<< "$rows")
+  tstop=$(tail -n 1 <<< "$ends")
+  for e in $ends; do
+    en="$en $(awk -v e=$e -v w=$ten -v v=$vdd 'BEGIN { r = e - 0.65; printf "%.4f %s %.4f 0", r, v, r + w * 1e9 }')"
+  done
+  vbits() { awk -v f=$1 -v b=$2 -v vd=$vdd '{ v = (b < 0) ? $f : int($f / 2 ^ b) % 2; printf "%s %s ", t + 0, (v ? vd : 0); t += $3 }' <<< "$rows"; }
+  local vlist=""; for v in $vcs; do [ "$v" = "$vlock" ] || vlist="$vlist $v"; done
   {
-    echo "63 0 16 $vlock 2.5"
-    for v in $vcs; do
-      [ "$v" = "$vlock" ] && continue
-      echo "63 0 16 $v 2.5"; echo "0 0 16 $v $dac_row"; echo "63 0 16 $v $dac_row"; echo "0 1 16 $v $dac_row"; echo "63 1 16 $v $dac_row"
+    deck_head dac_vt "$shunt"
+    echo "Vvdd vdd_cp 0 {vdd}"
+    echo "Vsoc vsoc 0 {vdd}"
+    echo "Iref vsoc iref 10u"
+    bias_inst xb iref ibcp ibdac ibcmp
+    echo "Vcp ibcp 0 $vlock"
+    echo "Vcmp ibcmp 0 $vlock"
+    echo "* en: 2 VCO periods at the lock frequency ($ten s), 15 ps tanh edges; the filter halves at each voltage (DC, altered)"
+    echo "Ben en 0 $(smooth 6.8 "$en")"
+    echo "Vlfa lfa 0 $vlock"
+    echo "Vlfb lfb 0 $vlock"
+    echo "Vcsel csel 0 {vdd}"
+    echo "Vcselb cselb 0 0"
+    for i in 0 1 2 3 4 5; do echo "Bd$i d$i 0 $(smooth 9.1 "$(vbits 1 $i)")"; done
+    echo "Bsgn sgn 0 $(smooth 9.1 "$(vbits 2 -1)")"
+    echo "Vt0 t0 0 0"; echo "Vt1 t1 0 0"; echo "Vt2 t2 0 0"; echo "Vt3 t3 0 0"; echo "Vt4 t4 0 {vdd}"
+    xinst xdac kc_dac "d0=d0 d1=d1 d2=d2 d3=d3 d4=d4 d5=d5 sgn=sgn en=en t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
+    control_head
+    k=0
+    for v in $vlist; do
+      echo "alter vlfa dc = $v"
+      echo "alter vlfb dc = $v"
+      echo "tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-$tmax_bias}"
+      echo "wrdata $dir/dac_vt_$k.txt i(vlfa)"
+      k=$((k + 1))
     done
-  } > dac_vt.rows
-  dac_deck dac_vt dac_vt.rows
+    echo ".endc"
+    echo ".end"
+  } > dac_vt.sp
+  sim dac_vt
+  local starts; starts=$(awk '{ printf "%s%.6e", (NR > 1 ? "," : ""), ($1 - 0.70) * 1e-9 }' <<< "$ends")
+  echo "q_0 = 0" > dac_vt.m
+  k=0
+  for v in $vlist; do
+    meas "dac_vt_$k.m" windows --wave "dac_vt_$k.txt" --col 'i(vlfa)' --bounds "$starts,$(awk -v e=$tstop 'BEGIN { printf "%.6e", e * 1e-9 }')" \
+      --to 0.69e-9 --mode integral --scale 1e15 --name q
+    for i in 0 1 2 3 4; do echo "q_$((1 + 5 * k + i)) = $(fig "dac_vt_$k.m" q_$i)"; done >> dac_vt.m
+    k=$((k + 1))
+  done
   echo done > dac_vt.ok
 }
 
