@@ -45,7 +45,8 @@ logic-bench: build
 	bash benches/logic/run.sh
 
 # make calfail: the logic bench's failing case alone (a DAC whose range cannot reach the pump's gain: 40% DAC
-# gain mismatch against a trim of -15..+14%); prints the case's checks and calfail_flag, which must be 1.
+# gain mismatch: it needs a trim ratio of 0.714, below the trim's lowest code, 0.77 to 0.78 of trim 16 at every
+# corner, kc_dac's header); prints the case's checks and calfail_flag, which must be 1.
 calfail: build
 	KC_LOGIC_ONLY=calfail bash benches/logic/run.sh
 	@grep -E '^(cal_fail|trim|cal_fail_us|cal_error_pct) = ' build/logic-bench/calfail.txt

@@ -56,8 +56,9 @@
 *  csel = 0; they carry no current, only the follower's gate). A five-transistor OTA in unity gain holds
 *  dmp at vs: nmos slvt input pair Nfa (gate vs) / Nfb (gate dmp, drain dmp), pmos mirror load Nqfa
 *  (diode) / Nqfb, tail Nft (gate nb: 60 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
-*  draws up to 50 uA from it; the OTA (gm about 1 mS) restores it within the reference period (the
-*  bench's dmp_dev_mv: 7-10 mV at full scale, back to under 1 mV before the next pulse). So a unit's drain
+*  draws up to 50 uA from it; the OTA (an estimate: gm about 0.75 mS, 30 uA a side) restores it within the
+*  reference period (benches/dac/window.sh: dmp_dev_mv 6-12 mV during a full-scale pulse; a full-scale sink
+*  right after a full-scale source is within 0.18 % of one after code 0). So a unit's drain
 *  sits at the filter voltage whether steered or dumped (within the switches' drops). With en held high at
 *  full scale in DC (the fit's noise deck) the OTA's 60 uA cannot carry the 50 uA and dmp leaves the
 *  filter voltage; the steered array's current is unaffected.
@@ -111,6 +112,22 @@
 *   six NAND2 inputs).
 *  Cnb, Cpb, Cncg, Cpcg 100 fF: hold the mirror and cascode gates against the switches' kickback and the
 *   trim steps.
+*
+* Measured (schematic, ngspice, 2026-12-19; benches/dac/window.sh CORNER, run folders /tmp/dac6/final/win_CORNER):
+*  source / sink LSB (fC, a pulse of 487.8 ps) and sign mismatch at 0.28 / 0.35 / 0.42 V:
+*   tt  0.3810 / 0.3788 +0.57 %   0.3800 / 0.3824 -0.62 %   0.3780 / 0.3844 -1.68 %
+*   ss  0.3857 / 0.3851 +0.15 %   0.3857 / 0.3885 -0.73 %   0.3826 / 0.3909 -2.12 %
+*   ff  0.3837 / 0.3757 +2.11 %   0.3841 / 0.3798 +1.13 %   0.3848 / 0.3842 +0.13 %
+*  (each sign's LSB within 1.2 % of its own at 0.35 V over the window at every corner; a full-scale sink
+*  right after a full-scale source within 0.18 % of one after code 0; dump node within 6.4-12.4 mV of the
+*  filter during a full-scale pulse); the first design at tt: -15 % at 0.20 V, +11 % at 0.425 V (model fit
+*  deck, docs/failures/dac-lsb-follows-filter-voltage.md). Power from vdd_cp over the bench's six periods at
+*  0.35 V: 120 / 115 / 126 uW (tt / ss / ff). The bench's CPU: 29 / 28 / 76 s a corner.
+*  Trim (static currents, benches/dac/mismatch.sh's nominal run): 0.775 .. 1.209 (tt), 0.781 .. 1.199 (ss),
+*  0.773 .. 1.212 (ff) of trim 16; the model fit's pulse charge at ss 0.783 .. 1.197, monotonic.
+*  Pump-to-DAC ratio over 30 seeds (benches/dac/mismatch.sh, mismatch on kc_bias and kc_dac): 2.0 / 1.5 /
+*  2.6 % sigma at tt / ss / ff (kc_dac alone 1.9 % at tt; the first design 2.5 %): docs/calibration.md,
+*  "The trim's cover of the pump-to-DAC ratio".
 *
 * Transistor count: 180 (155 in the first design: +12 unit cascodes, +5 reference cascodes and cascode-bias
 *  devices, +9 follower and its input gates, -2 dump diodes, +1 level shift kept).

@@ -53,12 +53,17 @@ calibration settles within 2% quickly at 0 mV of offset, late or never from 0.5 
 4. **Binary search, then tracking.** Steps 8, 4, 2, 1 with M = 128, 256, 512, 1024 periods (cal_done after
    the last), then +-1 steps with M = 2048 for ever. cal_fail rises after 4 windows in a row that ask
    beyond the trim's end.
-5. **Trim.** kc_dac's trim is binary-weighted mirror segments: 0.851 to 1.137 (tt) of the nominal gain
-   over codes 0 to 31, about 0.93% a step (model fit bench, benches/model/fit.sh).
+5. **Trim.** kc_dac's trim is binary-weighted mirror segments, 5 bits: by fin count 0.768 to 1.217 of the
+   nominal gain over codes 0 to 31, 1.449% a step (kc_dac's header; the issue "Analog margins" widened it
+   from 0.846..1.144, 0.96% a step). As simulated: 0.783 to 1.197 at ss, 1.334% a step, monotonic (the model
+   fit's trim bench, benches/model/fit.sh ss, run folder /tmp/dac6/fit_ss, 2026-12-19, charge of one pulse a
+   code); from static currents (benches/dac/mismatch.sh's nominal run, 2026-12-19) 0.775 to 1.209 at tt,
+   0.781 to 1.199 at ss, 0.773 to 1.212 at ff (1.40 / 1.35 / 1.42% a step).
 
 Why these numbers:
 - The residual is the trim step: tracking toggles between the two codes next to the balance, so the mean
-  |g - 1| is about half a step (0.5%) and the largest one step (0.93%), inside the specification's 2%. With
+  |g - 1| is about half a step (0.7% with the widened trim; 0.5% before) and the largest one step (1.4%;
+  0.93% before), inside the specification's 2%. With
   ideal blocks (linear DAC, flat pump, no offsets or comparator noise) the model gives the same residual,
   so it is the step's, not a bias of the balance (model/README.md).
 - Every search window must decide an error of one step reliably: a wrong decision leaves the search at
@@ -88,15 +93,58 @@ run is the comparator's noise (0.47 mV rms there, the fit) deciding the first wi
 repairs it by 20.7 us. That run misses the 20 us row by 0.7 us; the sign-off figure is one run at the
 default seed (benches/model/run.sh), so this is stated here as a known margin, not hidden by it.
 
-`make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's -15..+14%): the trim runs
-to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit).
+`make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's reach): the trim runs
+to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit of main, trim -15..+14%). With the widened trim
+the case stays outside by design: a 40% strong DAC needs a trim ratio of 1/1.40 = 0.714, and the trim's
+lowest code gives 0.773 to 0.783 at every corner (above), 6 to 7% short; the case's DAC is not weakened.
+The logic bench runs on the committed fits (tests/cases/model), which still hold main's trim table until
+the fits are redone after the merge; on the new ss fit, kcsim gives the result in "The trim's cover" below.
 
 The sign-off figures (cal_error_pct, lock_time_us at each corner, from benches/model/run.sh in CI) are in
 the README's results table with the run that made them.
 
+## The trim's cover of the pump-to-DAC ratio (issue "Analog margins")
+
+The trim has to bring the DAC's gain against the pump's, g = 2 I_dac / Icp (1 by design: full scale
+Icp/2), back to 1 on a part at 3 sigma of mismatch and with the model's 5% preset mismatch on top: it needs
+trim ratios from 1 / (g_hi x 1.05) to 1 / (g_lo x 0.95), with g_lo and g_hi the sample mean minus and plus 3
+sample sigma of g. benches/dac/mismatch.sh (`make dac-mismatch CORNER=...`, by hand, not in CI) draws
+delvtrand per the mismatch convention (the design note "Mismatch and noise: how the project applies the
+specification", section Mismatch; the same generator as benches/cmp/mismatch.sh, checked byte for byte by
+its --selftest) on every transistor of kc_bias, kc_cp (as on main) and kc_dac, seeds 1..30, and reads the
+static currents at 0.35 V (up leg on with the DAC sourcing code 63, then dn leg on with the DAC sinking;
+g = 2 (Isrc + Isnk) / (Iup + Idn)), against the trim range of the nominal DAC. Schematic, ngspice,
+2026-12-19, run folders /tmp/dac6/final/mm_CORNER (all three blocks) and /tmp/dac6/final/mmown_CORNER
+(kc_bias and kc_dac only, the pump without mismatch):
+
+| corner | mismatch on | g nominal | g mean | g sigma | g_lo .. g_hi | trim needed | trim range | margins low / high | covers |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | kc_bias, kc_dac | 0.998 | 0.994 | 2.02% | 0.934 .. 1.054 | 0.903 .. 1.127 | 0.775 .. 1.209 | 12.9 / 8.2% | yes |
+| ss | kc_bias, kc_dac | 1.010 | 1.007 | 1.49% | 0.962 .. 1.053 | 0.905 .. 1.094 | 0.781 .. 1.199 | 12.4 / 10.5% | yes |
+| ff | kc_bias, kc_dac | 0.998 | 0.993 | 2.61% | 0.915 .. 1.071 | 0.889 .. 1.150 | 0.773 .. 1.212 | 11.7 / 6.2% | yes |
+| tt | kc_bias, kc_cp, kc_dac | 0.998 | 1.002 | 5.84% | 0.826 .. 1.177 | 0.809 .. 1.274 | 0.775 .. 1.209 | 3.4 / -6.5% | no |
+| ss | kc_bias, kc_cp, kc_dac | 1.010 | 1.012 | 4.04% | 0.890 .. 1.135 | 0.839 .. 1.183 | 0.781 .. 1.199 | 5.8 / 1.6% | yes |
+| ff | kc_bias, kc_cp, kc_dac | 0.998 | 1.004 | 7.79% | 0.769 .. 1.238 | 0.769 .. 1.368 | 0.773 .. 1.212 | -0.4 / -15.7% | no |
+
+What this says:
+- kc_bias and kc_dac as redesigned contribute 1.5 to 2.6% sigma (3 sigma 4.5 to 7.8%); on main they gave
+  7.9% (kc_bias, its 4-fin l = 80n mirror sources) and 2.5% (kc_dac) at tt (same bench, mismatch on each
+  block alone, run folders /tmp/dac6/mm_base_kc_bias_tt and /tmp/dac6/mm_base_kc_dac_tt). kc_bias's share
+  is now 0.66% (mismatch on kc_bias alone, tt, /tmp/dac6/mm_b32_tt), kc_dac's 1.86% (kc_dac alone, tt,
+  /tmp/dac6/mm_dB_tt).
+- With the pump as it is on main the cover fails at tt and ff: main's kc_cp alone gives 5.8% sigma at tt
+  (/tmp/dac6/mm_base_kc_cp_tt), and about 7.3% at ff (the quadrature difference of the rows above). The trim
+  covers every corner with zero margin when the pump's own sigma is at most about 3.7% (ff; 3.9% tt, 4.2%
+  ss), and with 3% of margin at the high end when it is about 3% or less: that is the budget left for the
+  pump's redesign (another helper's block, run here as it is on main).
+- The trim cannot be widened further within the 2% row: 5 bits at 1.449% a step already give a mean
+  residual of about 0.7% and a largest of about 1.4% plus the comparator's noise.
+- g's nominal moves by 1.2% from ff to ss; the preset 5% and the 3-sigma spread are taken about each
+  corner's own mean.
+- These are static currents; the pulse charge (the model fit's code table) differs from them by the
+  transient terms, the same on every seed to first order (kc_dac's window bench shows them).
+
 ## Not done here
 
-- The trim's cover of the pump-to-DAC ratio at 3 sigma of mismatch (about 25% by the review's estimate,
-  against -15..+14%) is the next issue's ("Analog margins").
 - No transistor run of the calibration: the loop bench runs 40 reference cycles with the calibration off;
   cold start and calibration are judged on the model, as the specification says.
