@@ -43,7 +43,7 @@
 *  voltage, and with it the filter voltage (the design review: source/sink LSB -15.7 / +8.0 % at ss, 0.50 V);
 *  inside the new control window 0.28 .. 0.42 V a cascode fits above each unit (0.245 V of pmos headroom at
 *  ss, 0.42 V), and the units' current then depends on the filter voltage only through the cascode's
-*  output resistance (static source/sink match within 1.2 % over the window at every corner).
+*  output resistance (static source/sink match within 1.04 % over the window at every corner).
 *  Steering. Each bit has a pair of switches per array: to the output bus (bp for the sources, bn for
 *  the sinks) or to the dump node dmp. Both arrays dump into the same node dmp: outside a pulse the pmos
 *  arrays' 50 uA flows through dmp straight into the nmos array, so the dump costs no current of its own
@@ -123,6 +123,10 @@
 *  filter during a full-scale pulse); the first design at tt: -15 % at 0.20 V, +11 % at 0.425 V (model fit
 *  deck, docs/failures/dac-lsb-follows-filter-voltage.md). Power from vdd_cp over the bench's six periods at
 *  0.35 V: 120 / 115 / 126 uW (tt / ss / ff). The bench's CPU: 29 / 28 / 76 s a corner.
+*  With every wire load doubled (KC_WIRESCALE=2, ss, /tmp/dac6/final/win2x_ss): sign mismatch -0.72 /
+*  -2.00 / -3.69 % at 0.28 / 0.35 / 0.42 V (1x: +0.15 / -0.73 / -2.12 %).
+*  Static currents (operating points, code 63 with en held high, scratch deck /tmp/dac6/s/dc_fin_*.sp):
+*  source / sink within 1.04 % of each other over the window at every corner.
 *  Trim (static currents, benches/dac/mismatch.sh's nominal run): 0.775 .. 1.209 (tt), 0.781 .. 1.199 (ss),
 *  0.773 .. 1.212 (ff) of trim 16; the model fit's pulse charge at ss 0.783 .. 1.197, monotonic.
 *  Pump-to-DAC ratio over 30 seeds (benches/dac/mismatch.sh, mismatch on kc_bias and kc_dac): 2.0 / 1.5 /

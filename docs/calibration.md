@@ -144,6 +144,17 @@ What this says:
 - These are static currents; the pulse charge (the model fit's code table) differs from them by the
   transient terms, the same on every seed to first order (kc_dac's window bench shows them).
 
+### The model on the redesigned DAC and bias
+
+`benches/model/fit.sh /tmp/dac6/fit_ss ss` (KC_FIT_JOBS=2, 2026-12-19, commit c9925d1 with kc_dac's header
+comments edited during the run: the netlist's devices as committed in 5c09bac; 125 s wall, 215 s of
+ngspice CPU), then the model as benches/model/run.sh does (KC_FIT_DONE=1 on that fit): cal_error_pct 0.569,
+lock_time_us 6.149, cancel_gain_db 3.844, jitter_ps 2.866 (word 16.4, 5% preset, calibration on, 40 us).
+On main's committed ss fit (tests/cases/model/fit_ss.txt) the same run gives 0.455 / 8.261 / 3.562 / 2.996.
+On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to 0, cal_error
+9.05%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 1.14% (trim 4), +15% to
+0.61% (trim 6), -10% to 0.49% (trim 26), -15% to 0.88% (trim 30), cal_fail 0 (40 us each).
+
 ## Not done here
 
 - No transistor run of the calibration: the loop bench runs 40 reference cycles with the calibration off;
