@@ -151,6 +151,14 @@ comments edited during the run: the netlist's devices as committed in 5c09bac; 1
 ngspice CPU), then the model as benches/model/run.sh does (KC_FIT_DONE=1 on that fit): cal_error_pct 0.569,
 lock_time_us 6.149, cancel_gain_db 3.844, jitter_ps 2.866 (word 16.4, 5% preset, calibration on, 40 us).
 On main's committed ss fit (tests/cases/model/fit_ss.txt) the same run gives 0.455 / 8.261 / 3.562 / 2.996.
+At tt (`benches/model/fit.sh /tmp/dac6/fit_tt tt`, 148 s wall, 259 s of ngspice CPU, at 35c77b4): cal_error_pct
+0.749, lock_time_us 8.097, cancel_gain_db 6.727, jitter_ps 2.200 (main's committed tt fit: 0.483 / 5.985 /
+6.517 / 2.257); the trim there 0.777 .. 1.208, monotonic; +40% fails as at ss (cal_fail at 53.5 us). The
+larger residual is the larger step (half of 1.40% against half of 0.93%). At ff (`benches/model/fit.sh
+/tmp/dac6/fit_ff ff`, 151 s wall, 268 s of ngspice CPU): 0.807 / 8.097 / 8.645 / 1.836 (main's committed ff
+fit: 0.380 / 5.985 / 8.563 / 1.848); trim 0.775 .. 1.210, monotonic; +40% fails at 53.5 us.
+The lock time rises from 6.0 to 8.1 us at tt and ff (the calibration's search ends one window later with
+the larger step's balance), still inside the 20 us row.
 On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to 0, cal_error
 9.05%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 1.14% (trim 4), +15% to
 0.61% (trim 6), -10% to 0.49% (trim 26), -15% to 0.88% (trim 30), cal_fail 0 (40 us each).
