@@ -5,31 +5,32 @@
 * the DAC delivers code*I_lsb into the loop filter, code = d5..d0 (d0 the LSB), sourced when sgn = 0 and
 * sunk when sgn = 1, so that its charge I_dac*2*Tvco cancels the pump charge Icp*E*Tvco of the
 * modulator's accumulated quantization error (|E| < 1 VCO period). Full scale (code 63, trim 16) is
-* Icp/2 = 50 uA, I_lsb = 0.794 uA nominal (0.80 uA as built: 20 uA * 4/100 a unit). csel = 1 steers the
-* output into filter half a (lfa), csel = 0 into half b (lfb); cselb is the complement (the pump's rule).
+* Icp/2 = 50 uA, I_lsb = 0.794 uA nominal (0.817 uA static as built, 20.43 uA * 4/100 a unit, 2.9 %
+* above nominal, which the pulse's switching takes back: 0.380 / 0.386 / 0.384 fC a pulse at tt / ss / ff
+* against 0.387 fC ideal, see Measured). csel = 1 steers the output into filter half a (lfa), csel = 0 into half b (lfb); cselb is the complement (the pump's rule).
 *
 * Ports (unchanged, docs/blocks.md):
 *        d0 d1 d2 d3 d4 d5  code magnitude (logic, full swing, change only between pulses)
 *        sgn                0: source into the filter, 1: sink from it (logic)
 *        en                 DAC pulse from the divider (full swing)
-*        t0 t1 t2 t3 t4     gain trim, t0 LSB; 0 -> 0.768, 16 -> 1.000, 31 -> 1.217 of nominal by fin count
-*                           (1.449 % a step; as simulated 0.775 .. 1.209, see Measured) (logic)
+*        t0 t1 t2 t3 t4     gain trim, t0 LSB; 0 -> 0.773, 16 -> 1.000, 31 -> 1.213 of trim 16 by fin count
+*                           (1.418 % a step; as simulated about 0.78 .. 1.20, see Measured) (logic)
 *        csel cselb         filter-half select and its complement (logic)
 *        lfa lfb            the two filter halves (control window 0.28-0.42 V, the design constant)
 *        iref               bias input: kc_bias sinks 10 uA from this pin
 *        vdd vss            supply (vdd_cp line) and ground
 *
 * Topology.
-*  Bias and trim. iref meets a diode-connected pmos Mpi (138 fins). A gate-shared pmos mirror of 212 fins
+*  Bias and trim. iref meets a diode-connected pmos Mpi (138 fins). A gate-shared pmos mirror of 218 fins
 *  (base, always on) plus five binary segments of 4, 8, 16, 32, 64 fins (each through a pmos switch whose
-*  gate is t_i inverted) feeds the reference branch: I_t = 10 uA * (212 + 4t)/138, i.e. 15.4 uA at t = 0,
-*  20.0 uA at t = 16, 24.3 uA at t = 31: 1.449 % of nominal a step, monotonic by construction (every
+*  gate is t_i inverted) feeds the reference branch: I_t = 10 uA * (218 + 4t)/138, i.e. 15.8 uA at t = 0,
+*  20.43 uA at t = 16, 24.8 uA at t = 31: 1.418 % of trim 16 a step, monotonic by construction (every
 *  segment only adds current; the word stays 5 bits). I_t runs into Mnk (slvt diode, level shift: it keeps
 *  the trim mirror's drains near 0.49 V, the drain voltage Mpi's own mirror sees is about 0.36 V) and then
 *  the wide-swing cascoded nmos reference: Mnbc (cascode, gate ncg) over Mnb (gate nb = the cascode's
 *  drain), so that Mnb runs at the same drain voltage as each nmos unit (set by ncg, about 0.08 / 0.11 /
-*  0.07 V at tt / ss / ff). nb biases the nmos (sink) unit array. Mnc (a copy of Mnb, gate nb) under Mncc
-*  (a copy of Mnbc) pulls the same I_t out of the wide-swing cascoded pmos reference Mpbc (gate pcg) over
+*  0.07 V at tt / ss / ff). nb biases the nmos (sink) unit array. Mnc (gate nb; 98 fins against Mnb's 100,
+*  see Sizes) under Mncc (Mnbc's density) pulls 0.98 I_t out of the wide-swing cascoded pmos reference Mpbc (gate pcg) over
 *  Mpb (gate pb = Mpbc's drain), whose gate pb biases the pmos (source) unit array. Both arrays follow the
 *  one trimmed current, so the trim scales both signs alike.
 *  Cascode biases: ncg is the gate of an nmos diode Mncd (1 fin, l = 30n, 1.3 uA from Mib, a pmos copy of
@@ -58,7 +59,7 @@
 *  (diode) / Nqfb, tail Nft (gate nb: 60 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
 *  draws up to 50 uA from it; the OTA (an estimate: gm about 0.75 mS, 30 uA a side) restores it within the
 *  reference period (benches/dac/window.sh: dmp_dev_mv 6-12 mV during a full-scale pulse; a full-scale sink
-*  right after a full-scale source is within 0.18 % of one after code 0). So a unit's drain
+*  right after a full-scale source is within 0.6 % of one after code 0). So a unit's drain
 *  sits at the filter voltage whether steered or dumped (within the switches' drops). With en held high at
 *  full scale in DC (the fit's noise deck) the OTA's 60 uA cannot carry the 50 uA and dmp leaves the
 *  filter voltage; the steered array's current is unaffected.
@@ -66,9 +67,21 @@
 *  through an nmos gated by csel and lfb through one gated by cselb. The buses stay tied to one filter
 *  half at all times (csel changes only between pulses), so they sit at the filter voltage.
 *  Logic (own transistors, rvt, l = 20n): sgnb = not sgn; enp = en and sgnb, enn = en and sgn (NAND2 +
-*  inverter each). For bit i: pon_i = nand(enp, d_i) drives the pmos output switch (on low), pdm_i its
-*  inverse the pmos dump switch; ndm_i = nand(enn, d_i) drives the nmos dump switch (on high), non_i its
-*  inverse the nmos output switch. Outside en every unit is dumped and the filter gets nothing.
+*  inverter each; ennb is enn's NAND2 output). For bit i: pon_i = nand(enp, d_i) drives the pmos output
+*  switch (on low), pdm_i = not pon_i the pmos dump switch; non_i = nor(ennb, db_i) (= enn and d_i, db_i =
+*  not d_i) drives the nmos output switch (on high), ndm_i = not non_i the nmos dump switch. Outside en
+*  every unit is dumped and the filter gets nothing.
+*  Switching order (the issue "Analog margins"): in both arrays the output switch is driven first and the
+*  dump switch one inverter later, so each unit is connected to both at the start of a pulse (make before
+*  break) and to neither for one inverter delay at its end, after the output switch has opened (which the
+*  filter does not see). The first design drove the nmos pair the other way round (ndm_i = nand(enn, d_i)
+*  first, non_i after it): each sink unit was connected to neither node for an inverter delay at the start
+*  of a pulse, its drain fell, and the filter gave that charge back, more of it at a higher filter
+*  voltage. The window bench (ss, sign mismatch at 0.28 / 0.35 / 0.42 V) gave +0.15 / -0.73 / -2.12 %
+*  that way, +1.66 / +2.18 / +1.81 % with the nmos order changed (the slope over the window gone, an offset
+*  left, taken out by Mnc below), and +4.06 / +2.13 / -0.28 % with the pmos order changed instead (tried:
+*  worse); doubling every bit's logic (tried, first order) left tt as it was and moved ss to -1.23 / -2.75 /
+*  -4.51 %.
 *
 * Sizes and reasons.
 *  Units: pmos_lvt / nmos_lvt, l = 200n (10x minimum) for matching and output resistance; 4 fins a unit
@@ -81,14 +94,20 @@
 *   / -2.17 % (kept: the denser pmos cascode leaves the pmos unit more drain voltage); 16 fins -0.88 / -1.80
 *   / -3.44 %; l = 60n -0.48 / -1.68 / -3.80 % (its Vgs eats the headroom); l = 20n as 30n. A lower
 *   unit drain voltage (2-fin Mpcd) made it worse (-0.92 / -2.11 / -3.90 %).
-*  Mpi 138 fins, trim base 212 fins, trim segments 4..64 fins, all pmos_lvt l = 200n: the fin counts set
-*   the trim ratios exactly (4 fins = 1.449 % step). The reference current is 20 uA (two units' worth of
+*  Mpi 138 fins, trim base 218 fins, trim segments 4..64 fins, all pmos_lvt l = 200n: the fin counts set
+*   the trim ratios exactly (4 fins = 1.418 % step; the step stays below 1.5 % so that the calibration's
+*   residual, about half a step, stays inside the 2 % row with the 5-bit word). Base 218 rather than 212
+*   fins: 2.2 % more current, which the switching order's loss at the pulse start takes back (with 212
+*   fins the pulse charge was 3.5 % below ideal at tt). The reference current is 20.4 uA (two units' worth of
 *   density on 100-fin references) against 10 uA in the first design: every reference device doubled
 *   its area, which took the DAC's own share of the pump-to-DAC ratio's mismatch from 2.5 % to 1.9 % sigma
 *   (benches/dac/mismatch.sh, tt, 30 seeds, kc_dac alone), for 20 uA more static current. l = 400n
 *   everywhere gave 1.1 % but cost 1 % of sign match at ss, 0.42 V (headroom): not taken.
-*  Mnb, Mnc (nmos_lvt), Mpb (pmos_lvt): 100 fins at l = 200n, I_t = 20 uA (0.2 uA a fin, the units'
-*   density), so a 4-fin unit carries 20 uA * 4/100 = 0.80 uA (0.8 % above 50/63 uA; the trim covers it).
+*  Mnb (nmos_lvt), Mpb (pmos_lvt): 100 fins at l = 200n, I_t = 20.4 uA (0.2 uA a fin, the units'
+*   density), so a 4-fin unit carries 20.43 uA * 4/100 = 0.817 uA. Mnc: 98 fins (Mncc 196), so the pmos
+*   array carries 2 % less than the nmos array: with the switching order above the sourced pulse came out
+*   1.5 to 2.3 % above the sunk one at 0.35 V at every corner with Mnc = Mnb (window bench, 2026-12-19);
+*   with 98 fins the signs are within 0.2 % at 0.35 V at every corner (Measured).
 *   Mnk (nmos_slvt, 100 fins l = 200n): the level shift of the trim mirror's drains.
 *   Mnbc, Mncc: nmos_lvt l = 30n 200 fins and Mpbc pmos_lvt l = 30n 100 fins: the unit cascodes' density.
 *  Cascode-bias diodes Mncd / Mpcd: lvt, 1 fin, l = 30n; Mib (pmos_lvt 18 fins l = 200n, gate iref: 1.3 uA)
@@ -107,9 +126,9 @@
 *   keeps about 0.1 V at 0.28 V in), load pmos_lvt 20 fins l = 40n, tail nmos_lvt 300 fins l = 200n (gate
 *   nb). Input gates: lvt 1-fin transmission gates (no current; lvt for low leakage between the halves).
 *   Cdmp 4 pF: the full-scale step on dmp is 50 uA * 0.49 ns / 4 pF = 6 mV (1 pF gave 20-23 mV).
-*  Logic: NAND2 and inverters of bit i have max(2, 2^i/2) fins, so that each drives its switch gates with
-*   about the same fan-out (equal edge rates in every bit); enp / enn inverters 8 fins (they fan out to
-*   six NAND2 inputs).
+*  Logic: NAND2, NOR2 and inverters of bit i have max(2, 2^i/2) fins (the NOR2's series pmos twice that),
+*   so that each drives its switch gates with about the same fan-out (equal edge rates in every bit); enp /
+*   enn inverters 8 fins (they fan out to six gate inputs); db_i inverters 1 fin (static between pulses).
 *  Cnb, Cpb, Cncg, Cpcg 100 fF: hold the mirror and cascode gates against the switches' kickback and the
 *   trim steps.
 *
@@ -133,14 +152,14 @@
 *  2.6 % sigma at tt / ss / ff (kc_dac alone 1.9 % at tt; the first design 2.5 %): docs/calibration.md,
 *  "The trim's cover of the pump-to-DAC ratio".
 *
-* Transistor count: 180 (155 in the first design: +12 unit cascodes, +5 reference cascodes and cascode-bias
-*  devices, +9 follower and its input gates, -2 dump diodes, +1 level shift kept).
+* Transistor count: 192 (155 in the first design: +12 unit cascodes, +3 reference cascodes, +4 cascode-bias
+*  devices, +9 follower and its input gates, +12 db_i inverters, -2 dump diodes, -1: Mkc replaced by Mncc).
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_dac d0 d1 d2 d3 d4 d5 sgn en t0 t1 t2 t3 t4 csel cselb lfa lfb iref vdd vss
 .param aj=1.19e-15
 * ---- bias and trim ----
 Nmpi iref iref vdd vdd pmos_lvt l=200n nfin=138 asej={138*aj} adej={138*aj}
-Nmtb nk iref vdd vdd pmos_lvt l=200n nfin=212 asej={212*aj} adej={212*aj}
+Nmtb nk iref vdd vdd pmos_lvt l=200n nfin=218 asej={218*aj} adej={218*aj}
 Nmt0 tm0 iref vdd vdd pmos_lvt l=200n nfin=4 asej={4*aj} adej={4*aj}
 Nms0 nk tb0 tm0 vdd pmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nti0a tb0 t0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
@@ -164,8 +183,8 @@ Nti4b tb4 t4 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nmnk nk nk nb vss nmos_slvt l=200n nfin=100 asej={100*aj} adej={100*aj}
 Nmnbc nb ncg vn vss nmos_lvt l=30n nfin=200 asej={200*aj} adej={200*aj}
 Nmnb vn nb vss vss nmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
-Nmnc vc nb vss vss nmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
-Nmncc pb ncg vc vss nmos_lvt l=30n nfin=200 asej={200*aj} adej={200*aj}
+Nmnc vc nb vss vss nmos_lvt l=200n nfin=98 asej={98*aj} adej={98*aj}
+Nmncc pb ncg vc vss nmos_lvt l=30n nfin=196 asej={196*aj} adej={196*aj}
 Nmpbc pb pcg vp vdd pmos_lvt l=30n nfin=100 asej={100*aj} adej={100*aj}
 Nmpb vp pb vdd vdd pmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
 Nmib ncg iref vdd vdd pmos_lvt l=200n nfin=18 asej={18*aj} adej={18*aj}
@@ -223,13 +242,15 @@ Ng0c pon0 enp xp0 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng0d xp0 d0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng0e pdm0 pon0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng0f pdm0 pon0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-* ndm0 = nand(enn, d0); non0 = not ndm0
-Nh0a ndm0 enn vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh0b ndm0 d0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh0c ndm0 enn xn0 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh0d xn0 d0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh0e non0 ndm0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh0f non0 ndm0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+* non0 = nor(ennb, db0) (= enn and d0); ndm0 = not non0; db0 = not d0
+Nh0g db0 d0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh0h db0 d0 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh0a xn0 ennb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh0b non0 db0 xn0 vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh0c non0 ennb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh0d non0 db0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh0e ndm0 non0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh0f ndm0 non0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 1: 2 unit(s), source and sink 8 fins, cascodes 16 fins, switches 2 fin(s), logic 2 fins ----
 Nu1p cp1 pb vdd vdd pmos_lvt l=200n nfin=8 asej={8*aj} adej={8*aj}
 Nk1p sp1 pcg cp1 vdd pmos_lvt l=30n nfin=8 asej={8*aj} adej={8*aj}
@@ -246,13 +267,15 @@ Ng1c pon1 enp xp1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng1d xp1 d1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng1e pdm1 pon1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng1f pdm1 pon1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-* ndm1 = nand(enn, d1); non1 = not ndm1
-Nh1a ndm1 enn vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh1b ndm1 d1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh1c ndm1 enn xn1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh1d xn1 d1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh1e non1 ndm1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh1f non1 ndm1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+* non1 = nor(ennb, db1) (= enn and d1); ndm1 = not non1; db1 = not d1
+Nh1g db1 d1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh1h db1 d1 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh1a xn1 ennb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh1b non1 db1 xn1 vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh1c non1 ennb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh1d non1 db1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh1e ndm1 non1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh1f ndm1 non1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 2: 4 unit(s), source and sink 16 fins, cascodes 32 fins, switches 4 fin(s), logic 2 fins ----
 Nu2p cp2 pb vdd vdd pmos_lvt l=200n nfin=16 asej={16*aj} adej={16*aj}
 Nk2p sp2 pcg cp2 vdd pmos_lvt l=30n nfin=16 asej={16*aj} adej={16*aj}
@@ -269,13 +292,15 @@ Ng2c pon2 enp xp2 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng2d xp2 d2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng2e pdm2 pon2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng2f pdm2 pon2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-* ndm2 = nand(enn, d2); non2 = not ndm2
-Nh2a ndm2 enn vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh2b ndm2 d2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh2c ndm2 enn xn2 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh2d xn2 d2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh2e non2 ndm2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nh2f non2 ndm2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+* non2 = nor(ennb, db2) (= enn and d2); ndm2 = not non2; db2 = not d2
+Nh2g db2 d2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh2h db2 d2 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh2a xn2 ennb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh2b non2 db2 xn2 vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh2c non2 ennb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh2d non2 db2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh2e ndm2 non2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh2f ndm2 non2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 3: 8 unit(s), source and sink 32 fins, cascodes 64 fins, switches 8 fin(s), logic 4 fins ----
 Nu3p cp3 pb vdd vdd pmos_lvt l=200n nfin=32 asej={32*aj} adej={32*aj}
 Nk3p sp3 pcg cp3 vdd pmos_lvt l=30n nfin=32 asej={32*aj} adej={32*aj}
@@ -292,13 +317,15 @@ Ng3c pon3 enp xp3 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ng3d xp3 d3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ng3e pdm3 pon3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ng3f pdm3 pon3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-* ndm3 = nand(enn, d3); non3 = not ndm3
-Nh3a ndm3 enn vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nh3b ndm3 d3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nh3c ndm3 enn xn3 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nh3d xn3 d3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nh3e non3 ndm3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nh3f non3 ndm3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+* non3 = nor(ennb, db3) (= enn and d3); ndm3 = not non3; db3 = not d3
+Nh3g db3 d3 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh3h db3 d3 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh3a xn3 ennb vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nh3b non3 db3 xn3 vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nh3c non3 ennb vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh3d non3 db3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh3e ndm3 non3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh3f ndm3 non3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 * ---- bit 4: 16 unit(s), source and sink 64 fins, cascodes 128 fins, switches 16 fin(s), logic 8 fins ----
 Nu4p cp4 pb vdd vdd pmos_lvt l=200n nfin=64 asej={64*aj} adej={64*aj}
 Nk4p sp4 pcg cp4 vdd pmos_lvt l=30n nfin=64 asej={64*aj} adej={64*aj}
@@ -315,13 +342,15 @@ Ng4c pon4 enp xp4 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Ng4d xp4 d4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Ng4e pdm4 pon4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Ng4f pdm4 pon4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-* ndm4 = nand(enn, d4); non4 = not ndm4
-Nh4a ndm4 enn vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nh4b ndm4 d4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nh4c ndm4 enn xn4 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nh4d xn4 d4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nh4e non4 ndm4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nh4f non4 ndm4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+* non4 = nor(ennb, db4) (= enn and d4); ndm4 = not non4; db4 = not d4
+Nh4g db4 d4 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh4h db4 d4 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh4a xn4 ennb vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nh4b non4 db4 xn4 vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nh4c non4 ennb vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nh4d non4 db4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nh4e ndm4 non4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nh4f ndm4 non4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 * ---- bit 5: 32 unit(s), source and sink 128 fins, cascodes 256 fins, switches 32 fin(s), logic 16 fins ----
 Nu5p cp5 pb vdd vdd pmos_lvt l=200n nfin=128 asej={128*aj} adej={128*aj}
 Nk5p sp5 pcg cp5 vdd pmos_lvt l=30n nfin=128 asej={128*aj} adej={128*aj}
@@ -338,13 +367,15 @@ Ng5c pon5 enp xp5 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ng5d xp5 d5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ng5e pdm5 pon5 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ng5f pdm5 pon5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-* ndm5 = nand(enn, d5); non5 = not ndm5
-Nh5a ndm5 enn vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Nh5b ndm5 d5 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Nh5c ndm5 enn xn5 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Nh5d xn5 d5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Nh5e non5 ndm5 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Nh5f non5 ndm5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+* non5 = nor(ennb, db5) (= enn and d5); ndm5 = not non5; db5 = not d5
+Nh5g db5 d5 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh5h db5 d5 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh5a xn5 ennb vdd vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nh5b non5 db5 xn5 vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nh5c non5 ennb vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nh5d non5 db5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nh5e ndm5 non5 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nh5f ndm5 non5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 * ---- wire load on every local net ----
 Cw_bn bn vss {cw}
 Cw_bp bp vss {cw}
@@ -360,6 +391,12 @@ Cw_cp2 cp2 vss {cw}
 Cw_cp3 cp3 vss {cw}
 Cw_cp4 cp4 vss {cw}
 Cw_cp5 cp5 vss {cw}
+Cw_db0 db0 vss {cw}
+Cw_db1 db1 vss {cw}
+Cw_db2 db2 vss {cw}
+Cw_db3 db3 vss {cw}
+Cw_db4 db4 vss {cw}
+Cw_db5 db5 vss {cw}
 Cw_dmp dmp vss {cw}
 Cw_enn enn vss {cw}
 Cw_ennb ennb vss {cw}
