@@ -128,29 +128,31 @@
 *   Cdmp 4 pF: the full-scale step on dmp is 50 uA * 0.49 ns / 4 pF = 6 mV (1 pF gave 20-23 mV).
 *  Logic: NAND2, NOR2 and inverters of bit i have max(2, 2^i/2) fins (the NOR2's series pmos twice that),
 *   so that each drives its switch gates with about the same fan-out (equal edge rates in every bit); enp /
-*   enn inverters 8 fins (they fan out to six gate inputs); db_i inverters 1 fin (static between pulses).
+*   enn inverters 8 fins (they fan out to six gate inputs); db_i inverters as bit i's other gates: d_i may
+*   change 0.15 ns before en rises (the model fit's code table), and 1-fin inverters on bit 5's 48-fin NOR2
+*   were still moving then (the fit's odd-code checks of the sunk codes were off by 0.16 to 0.60 LSB,
+*   /tmp/dac6/fit2_ss).
 *  Cnb, Cpb, Cncg, Cpcg 100 fF: hold the mirror and cascode gates against the switches' kickback and the
 *   trim steps.
 *
-* Measured (schematic, ngspice, 2026-12-19; benches/dac/window.sh CORNER, run folders /tmp/dac6/final/win_CORNER):
-*  source / sink LSB (fC, a pulse of 487.8 ps) and sign mismatch at 0.28 / 0.35 / 0.42 V:
-*   tt  0.3810 / 0.3788 +0.57 %   0.3800 / 0.3824 -0.62 %   0.3780 / 0.3844 -1.68 %
-*   ss  0.3857 / 0.3851 +0.15 %   0.3857 / 0.3885 -0.73 %   0.3826 / 0.3909 -2.12 %
-*   ff  0.3837 / 0.3757 +2.11 %   0.3841 / 0.3798 +1.13 %   0.3848 / 0.3842 +0.13 %
-*  (each sign's LSB within 1.2 % of its own at 0.35 V over the window at every corner; a full-scale sink
-*  right after a full-scale source within 0.18 % of one after code 0; dump node within 6.4-12.4 mV of the
+* Measured (schematic, ngspice, 2026-12-19, kc_dac of dbc3098; benches/dac/window.sh CORNER, run folders
+* /tmp/dac6/final2/win_CORNER):
+*  source / sink LSB (fC, a pulse of 487.8 ps; 0.387 ideal) and sign mismatch at 0.28 / 0.35 / 0.42 V:
+*   tt  0.3812 / 0.3832 -0.52 %   0.3802 / 0.3803 -0.04 %   0.3783 / 0.3780 +0.08 %
+*   ss  0.3857 / 0.3873 -0.41 %   0.3857 / 0.3853 +0.10 %   0.3826 / 0.3837 -0.28 %
+*   ff  0.3840 / 0.3854 -0.37 %   0.3844 / 0.3836 +0.20 %   0.3850 / 0.3811 +1.04 %
+*  (each sign's LSB within 0.8 % of its own at 0.35 V over the window at every corner; a full-scale sink
+*  right after a full-scale source within 0.6 % of one after code 0; the dump node within 6.4-13.9 mV of the
 *  filter during a full-scale pulse); the first design at tt: -15 % at 0.20 V, +11 % at 0.425 V (model fit
 *  deck, docs/failures/dac-lsb-follows-filter-voltage.md). Power from vdd_cp over the bench's six periods at
-*  0.35 V: 120 / 115 / 126 uW (tt / ss / ff). The bench's CPU: 29 / 28 / 76 s a corner.
-*  With every wire load doubled (KC_WIRESCALE=2, ss, /tmp/dac6/final/win2x_ss): sign mismatch -0.72 /
-*  -2.00 / -3.69 % at 0.28 / 0.35 / 0.42 V (1x: +0.15 / -0.73 / -2.12 %).
-*  Static currents (operating points, code 63 with en held high, scratch deck /tmp/dac6/s/dc_fin_*.sp):
-*  source / sink within 1.04 % of each other over the window at every corner.
-*  Trim (static currents, benches/dac/mismatch.sh's nominal run): 0.775 .. 1.209 (tt), 0.781 .. 1.199 (ss),
-*  0.773 .. 1.212 (ff) of trim 16; the model fit's pulse charge at ss 0.783 .. 1.197, monotonic.
-*  Pump-to-DAC ratio over 30 seeds (benches/dac/mismatch.sh, mismatch on kc_bias and kc_dac): 2.0 / 1.5 /
-*  2.6 % sigma at tt / ss / ff (kc_dac alone 1.9 % at tt; the first design 2.5 %): docs/calibration.md,
-*  "The trim's cover of the pump-to-DAC ratio".
+*  0.35 V: 122 / 118 / 129 uW (tt / ss / ff; benches/dac/run.sh tt a35: 92.0 uW for the first design, 118.5
+*  uW for 35c77b4). The bench's CPU:
+*  45 / 46 / 88 s a corner.
+*  Trim (static currents, benches/dac/mismatch.sh's nominal run): 0.780 .. 1.204 (tt), 0.786 .. 1.195 (ss),
+*  0.778 .. 1.207 (ff) of trim 16.
+*  Pump-to-DAC ratio over 30 seeds (benches/dac/mismatch.sh, mismatch on kc_bias and kc_dac, run folders
+*  /tmp/dac6/final2/mmown_CORNER): 2.0 / 1.5 / 2.6 % sigma at tt / ss / ff (the first design's kc_dac alone
+*  2.5 % at tt, its kc_bias alone 7.9 %): docs/calibration.md, "The trim's cover of the pump-to-DAC ratio".
 *
 * Transistor count: 192 (155 in the first design: +12 unit cascodes, +3 reference cascodes, +4 cascode-bias
 *  devices, +9 follower and its input gates, +12 db_i inverters, -2 dump diodes, -1: Mkc replaced by Mncc).
@@ -243,8 +245,8 @@ Ng0d xp0 d0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng0e pdm0 pon0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng0f pdm0 pon0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * non0 = nor(ennb, db0) (= enn and d0); ndm0 = not non0; db0 = not d0
-Nh0g db0 d0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nh0h db0 d0 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh0g db0 d0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh0h db0 d0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh0a xn0 ennb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh0b non0 db0 xn0 vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh0c non0 ennb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
@@ -268,8 +270,8 @@ Ng1d xp1 d1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng1e pdm1 pon1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng1f pdm1 pon1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * non1 = nor(ennb, db1) (= enn and d1); ndm1 = not non1; db1 = not d1
-Nh1g db1 d1 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nh1h db1 d1 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh1g db1 d1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh1h db1 d1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh1a xn1 ennb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh1b non1 db1 xn1 vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh1c non1 ennb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
@@ -293,8 +295,8 @@ Ng2d xp2 d2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng2e pdm2 pon2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ng2f pdm2 pon2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * non2 = nor(ennb, db2) (= enn and d2); ndm2 = not non2; db2 = not d2
-Nh2g db2 d2 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nh2h db2 d2 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh2g db2 d2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nh2h db2 d2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh2a xn2 ennb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh2b non2 db2 xn2 vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh2c non2 ennb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
@@ -318,8 +320,8 @@ Ng3d xp3 d3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ng3e pdm3 pon3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ng3f pdm3 pon3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 * non3 = nor(ennb, db3) (= enn and d3); ndm3 = not non3; db3 = not d3
-Nh3g db3 d3 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nh3h db3 d3 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh3g db3 d3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nh3h db3 d3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh3a xn3 ennb vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nh3b non3 db3 xn3 vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nh3c non3 ennb vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
@@ -343,8 +345,8 @@ Ng4d xp4 d4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Ng4e pdm4 pon4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Ng4f pdm4 pon4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 * non4 = nor(ennb, db4) (= enn and d4); ndm4 = not non4; db4 = not d4
-Nh4g db4 d4 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nh4h db4 d4 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh4g db4 d4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nh4h db4 d4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nh4a xn4 ennb vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nh4b non4 db4 xn4 vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nh4c non4 ennb vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
@@ -368,8 +370,8 @@ Ng5d xp5 d5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ng5e pdm5 pon5 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ng5f pdm5 pon5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 * non5 = nor(ennb, db5) (= enn and d5); ndm5 = not non5; db5 = not d5
-Nh5g db5 d5 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nh5h db5 d5 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nh5g db5 d5 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nh5h db5 d5 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nh5a xn5 ennb vdd vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nh5b non5 db5 xn5 vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nh5c non5 ennb vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}

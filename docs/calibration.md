@@ -53,12 +53,11 @@ calibration settles within 2% quickly at 0 mV of offset, late or never from 0.5 
 4. **Binary search, then tracking.** Steps 8, 4, 2, 1 with M = 128, 256, 512, 1024 periods (cal_done after
    the last), then +-1 steps with M = 2048 for ever. cal_fail rises after 4 windows in a row that ask
    beyond the trim's end.
-5. **Trim.** kc_dac's trim is binary-weighted mirror segments, 5 bits: by fin count 0.768 to 1.217 of the
-   nominal gain over codes 0 to 31, 1.449% a step (kc_dac's header; the issue "Analog margins" widened it
-   from 0.846..1.144, 0.96% a step). As simulated: 0.783 to 1.197 at ss, 1.334% a step, monotonic (the model
-   fit's trim bench, benches/model/fit.sh ss, run folder /tmp/dac6/fit_ss, 2026-12-19, charge of one pulse a
-   code); from static currents (benches/dac/mismatch.sh's nominal run, 2026-12-19) 0.775 to 1.209 at tt,
-   0.781 to 1.199 at ss, 0.773 to 1.212 at ff (1.40 / 1.35 / 1.42% a step).
+5. **Trim.** kc_dac's trim is binary-weighted mirror segments, 5 bits: by fin count 0.773 to 1.213 of trim
+   16 over codes 0 to 31, 1.418% a step (kc_dac's header; the issue "Analog margins" widened it from
+   0.846..1.144, 0.96% a step). From static currents (benches/dac/mismatch.sh's nominal run, 2026-12-19,
+   kc_dac of dbc3098): 0.780 to 1.204 at tt, 0.786 to 1.195 at ss, 0.778 to 1.207 at ff (1.37 / 1.32 /
+   1.38% a step); the model fit's pulse charge: see "The model on the redesigned DAC and bias".
 
 Why these numbers:
 - The residual is the trim step: tracking toggles between the two codes next to the balance, so the mean
@@ -96,7 +95,7 @@ default seed (benches/model/run.sh), so this is stated here as a known margin, n
 `make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's reach): the trim runs
 to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit of main, trim -15..+14%). With the widened trim
 the case stays outside by design: a 40% strong DAC needs a trim ratio of 1/1.40 = 0.714, and the trim's
-lowest code gives 0.773 to 0.783 at every corner (above), 6 to 7% short; the case's DAC is not weakened.
+lowest code gives 0.778 to 0.786 at every corner (above), 6.4 to 7.2% short; the case's DAC is not weakened.
 The logic bench runs on the committed fits (tests/cases/model), which still hold main's trim table until
 the fits are redone after the merge; on the new ss fit, kcsim gives the result in "The trim's cover" below.
 
@@ -114,30 +113,33 @@ specification", section Mismatch; the same generator as benches/cmp/mismatch.sh,
 its --selftest) on every transistor of kc_bias, kc_cp (as on main) and kc_dac, seeds 1..30, and reads the
 static currents at 0.35 V (up leg on with the DAC sourcing code 63, then dn leg on with the DAC sinking;
 g = 2 (Isrc + Isnk) / (Iup + Idn)), against the trim range of the nominal DAC. Schematic, ngspice,
-2026-12-19, run folders /tmp/dac6/final/mm_CORNER (all three blocks) and /tmp/dac6/final/mmown_CORNER
+2026-12-19, run folders /tmp/dac6/final2/mm_CORNER (all three blocks) and /tmp/dac6/final2/mmown_CORNER
 (kc_bias and kc_dac only, the pump without mismatch):
 
 | corner | mismatch on | g nominal | g mean | g sigma | g_lo .. g_hi | trim needed | trim range | margins low / high | covers |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | kc_bias, kc_dac | 0.998 | 0.994 | 2.02% | 0.934 .. 1.054 | 0.903 .. 1.127 | 0.775 .. 1.209 | 12.9 / 8.2% | yes |
-| ss | kc_bias, kc_dac | 1.010 | 1.007 | 1.49% | 0.962 .. 1.053 | 0.905 .. 1.094 | 0.781 .. 1.199 | 12.4 / 10.5% | yes |
-| ff | kc_bias, kc_dac | 0.998 | 0.993 | 2.61% | 0.915 .. 1.071 | 0.889 .. 1.150 | 0.773 .. 1.212 | 11.7 / 6.2% | yes |
-| tt | kc_bias, kc_cp, kc_dac | 0.998 | 1.002 | 5.84% | 0.826 .. 1.177 | 0.809 .. 1.274 | 0.775 .. 1.209 | 3.4 / -6.5% | no |
-| ss | kc_bias, kc_cp, kc_dac | 1.010 | 1.012 | 4.04% | 0.890 .. 1.135 | 0.839 .. 1.183 | 0.781 .. 1.199 | 5.8 / 1.6% | yes |
-| ff | kc_bias, kc_cp, kc_dac | 0.998 | 1.004 | 7.79% | 0.769 .. 1.238 | 0.769 .. 1.368 | 0.773 .. 1.212 | -0.4 / -15.7% | no |
+| tt | kc_bias, kc_dac | 1.009 | 1.005 | 2.01% | 0.945 .. 1.066 | 0.894 .. 1.114 | 0.780 .. 1.204 | 11.4 / 9.0% | yes |
+| ss | kc_bias, kc_dac | 1.021 | 1.018 | 1.49% | 0.973 .. 1.063 | 0.896 .. 1.082 | 0.786 .. 1.195 | 11.0 / 11.2% | yes |
+| ff | kc_bias, kc_dac | 1.009 | 1.004 | 2.60% | 0.926 .. 1.082 | 0.880 .. 1.137 | 0.778 .. 1.207 | 10.2 / 7.0% | yes |
+| tt | kc_bias, kc_cp, kc_dac | 1.009 | 1.013 | 5.84% | 0.835 .. 1.190 | 0.800 .. 1.260 | 0.780 .. 1.204 | 2.1 / -5.6% | no |
+| ss | kc_bias, kc_cp, kc_dac | 1.021 | 1.023 | 4.04% | 0.899 .. 1.147 | 0.830 .. 1.171 | 0.786 .. 1.195 | 4.5 / 2.4% | yes |
+| ff | kc_bias, kc_cp, kc_dac | 1.009 | 1.015 | 7.79% | 0.778 .. 1.252 | 0.761 .. 1.353 | 0.778 .. 1.207 | -1.7 / -14.6% | no |
+
+(kc_dac as committed in dbc3098; seed 4 of the tt run with all three blocks failed its operating point
+under KLU and converged on the bench's rerun with the sparse solver and noopiter.)
 
 What this says:
 - kc_bias and kc_dac as redesigned contribute 1.5 to 2.6% sigma (3 sigma 4.5 to 7.8%); on main they gave
   7.9% (kc_bias, its 4-fin l = 80n mirror sources) and 2.5% (kc_dac) at tt (same bench, mismatch on each
   block alone, run folders /tmp/dac6/mm_base_kc_bias_tt and /tmp/dac6/mm_base_kc_dac_tt). kc_bias's share
-  is now 0.66% (mismatch on kc_bias alone, tt, /tmp/dac6/mm_b32_tt), kc_dac's 1.86% (kc_dac alone, tt,
-  /tmp/dac6/mm_dB_tt).
+  is now 0.66% (mismatch on kc_bias alone, tt, /tmp/dac6/mm_b32_tt), kc_dac's about 1.9% (kc_dac alone,
+  tt, with the 100-fin references before the last switching-order change, /tmp/dac6/mm_dB_tt).
 - With the pump as it is on main the cover fails at tt and ff: main's kc_cp alone gives 5.8% sigma at tt
   (/tmp/dac6/mm_base_kc_cp_tt), and about 7.3% at ff (the quadrature difference of the rows above). The trim
-  covers every corner with zero margin when the pump's own sigma is at most about 3.7% (ff; 3.9% tt, 4.2%
-  ss), and with 3% of margin at the high end when it is about 3% or less: that is the budget left for the
-  pump's redesign (another helper's block, run here as it is on main).
-- The trim cannot be widened further within the 2% row: 5 bits at 1.449% a step already give a mean
+  covers every corner with zero margin when the pump's own sigma is at most about 4.0% (ff; 4.1% tt, 4.5%
+  ss), and with 3% of margin at the high end when it is about 3.1% or less (ff): that is the budget left for
+  the pump's redesign (another helper's block, run here as it is on main).
+- The trim cannot be widened further within the 2% row: 5 bits at 1.418% a step (1.32 to 1.38% as simulated) already give a mean
   residual of about 0.7% and a largest of about 1.4% plus the comparator's noise.
 - g's nominal moves by 1.2% from ff to ss; the preset 5% and the 3-sigma spread are taken about each
   corner's own mean.
@@ -157,8 +159,8 @@ At tt (`benches/model/fit.sh /tmp/dac6/fit_tt tt`, 148 s wall, 259 s of ngspice 
 larger residual is the larger step (half of 1.40% against half of 0.93%). At ff (`benches/model/fit.sh
 /tmp/dac6/fit_ff ff`, 151 s wall, 268 s of ngspice CPU): 0.807 / 8.097 / 8.645 / 1.836 (main's committed ff
 fit: 0.380 / 5.985 / 8.563 / 1.848); trim 0.775 .. 1.210, monotonic; +40% fails at 53.5 us.
-The lock time rises from 6.0 to 8.1 us at tt and ff (the calibration's search ends one window later with
-the larger step's balance), still inside the 20 us row.
+The lock time rises from 6.0 to 8.1 us at tt and ff (the cause was not looked into here), still inside the
+20 us row.
 On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to 0, cal_error
 9.05%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 1.14% (trim 4), +15% to
 0.61% (trim 6), -10% to 0.49% (trim 26), -15% to 0.88% (trim 30), cal_fail 0 (40 us each).

@@ -1,0 +1,22 @@
+# kc_dac: the sink array's switches opened the dump before closing the output
+
+Seen: window bench (benches/dac/window.sh, 2026-12-19, run folders /tmp/dac6/final/win_CORNER), after the
+cascodes and the dump follower: sign mismatch at 0.28 / 0.35 / 0.42 V of +0.57 / -0.62 / -1.68 % (tt),
++0.15 / -0.73 / -2.12 % (ss), +2.11 / +1.13 / +0.13 % (ff). The static currents of the same netlist
+(operating points) were within 1.04 % of each other, so about half of the slope over the window, and the
+corner-to-corner offset, came from the pulses' edges.
+
+Cause: the two arrays' switch pairs were driven in opposite orders. pmos: pon = nand(enp, d) closes the
+output switch first and pdm (an inverter later) opens the dump: make before break. nmos: ndm = nand(enn, d)
+opened the dump first and non (an inverter later) closed the output: for one inverter delay each sink
+unit was connected to nothing, its drain fell, and the filter gave that charge back once the output
+closed; how far the drain could fall before the unit left saturation depended on the filter voltage.
+
+Fix: the nmos pair driven like the pmos pair: non = nor(ennb, db) (ennb, enn's NAND2 output, already
+there; db = not d, six 1-fin inverters) closes the output first, ndm = not non opens the dump after it.
+The window bench then gave +1.66 / +2.18 / +1.81 % at ss: no slope, an offset that Mnc at 98 fins (2 % less
+into the pmos array) takes out: -0.52 / -0.04 / +0.08 % (tt), -0.41 / +0.10 / -0.28 % (ss), -0.37 / +0.20 /
++1.04 % (ff), run folders /tmp/dac6/final2/win_CORNER. Tried as well: the pmos pair driven the nmos way
+(+4.06 / +2.13 / -0.28 % at ss: worse), and every bit's logic doubled (ss -1.23 / -2.75 / -4.51 %: worse).
+Both pulses now lose a little charge to the make-before-break overlap (the LSB was 3.5 % below ideal at
+tt); the trim base went from 212 to 218 fins to put it back (0.380 fC at tt against 0.387 ideal).
