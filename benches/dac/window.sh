@@ -4,22 +4,24 @@
 # kc_dac biased by kc_bias (10 uA into kc_bias's iref, as in kc_analog; kc_bias's other outputs held at 0.35 V),
 # both filter halves held at V by ideal sources (the bench's boundary), csel = 1 (output into lfa). For each
 # V of the control window's three points, 0.28, 0.35 and 0.42 V (the project's design constant; KC_DAC_WIN_V
-# overrides), one transient from its own DC operating point, six reference periods of 4 ns at the real pulse
+# overrides), one transient from its own DC operating point, five reference periods of 4 ns at the real pulse
 # spacing (en: 2 VCO periods at 4.1 GHz, 487.8 ps, 15 ps tanh edges, 1.0 ns into each period; code and sign
 # change at each period's start, while en is low):
-#   row 0: code 63 sourced (settling, not measured)   row 3: code 63 sunk, right after a full-scale source
-#   row 1: code 0 sourced                             row 4: code 0 sunk
-#   row 2: code 63 sourced                            row 5: code 63 sunk
+#   row 0: code 0 sourced                             row 3: code 0 sunk
+#   row 1: code 63 sourced                            row 4: code 63 sunk
+#   row 2: code 63 sunk, right after a full-scale source
+# (the operating point has every unit dumped and en low, the state between pulses, so the first row needs no
+# settling row before it: one was run until 2026-12-19, 17% of the CPU)
 # The charge of a row is the integral of the current into lfa over [en rise - 0.5 ns, en fall + 1.5 ns].
 # Figures (fC and %, "name = value"; the suffix _V is 028, 035, 042):
-#   lsb_src_fc_V = (q2 - q1)/63, lsb_snk_fc_V = (q4 - q5)/63 (sunk charge counted positive)
+#   lsb_src_fc_V = (q1 - q0)/63, lsb_snk_fc_V = (q3 - q4)/63 (sunk charge counted positive)
 #   sign_mis_pct_V = 100 (lsb_src - lsb_snk) / mean        (source against sink at V)
-#   snk_after_src_pct_V = 100 (q3 - q5)/q5                 (a full-scale sink right after a full-scale source,
+#   snk_after_src_pct_V = 100 (q2 - q4)/q4                 (a full-scale sink right after a full-scale source,
 #                                                           against one after code 0: the dump node's recovery)
 #   lsb_src_move_pct_V, lsb_snk_move_pct_V                 (each sign's LSB against its own at 0.35 V)
 #   sign_mis_max_pct = the largest |sign_mis_pct_V|; lsb_move_max_pct = the largest |move| of either sign
 #   dmp_dev_mv_V = the dump node's largest distance from V over the transient (mV)
-#   power_uw_V = the mean power from the vdd_cp source over the six periods (DAC, and kc_bias's vmid keeper;
+#   power_uw_V = the mean power from the vdd_cp source over the five periods (DAC, and kc_bias's vmid keeper;
 #                kc_bias's mirrors draw from the 10 uA reference, not from vdd_cp)
 #   cpu_s = user + system seconds of the ngspice run
 # The header: scripts/header.sh CORNER (the corner's models, .temp, vdd, rspread, cspread), then
@@ -54,8 +56,7 @@ temp=$(awk 'BEGIN{IGNORECASE=1} /^\.temp/ { v = $2 } END { print v + 0 }' "$head
 tmax=5p; awk -v t="$temp" 'BEGIN { exit !(t < 0) }' && tmax=2p
 T=4; ten=0.4878; rise=1.0
 # rows: code sgn
-rows="63 0
-0 0
+rows="0 0
 63 0
 63 1
 0 1
@@ -111,11 +112,11 @@ bits() {  # bits BIT (-1: the sign): the levels row by row, changing 0.2 ns into
     echo "let dd = abs(v(xdac.dmp) - $v)"
     echo "meas tran dmp_$tag max dd from=0.2n to=${tstop}n"
     # i(vlfa): positive while the DAC sources into lfa (the current through the source from + to -)
-    echo "let src = 1e15*(q2_$tag - q1_$tag)/63"
-    echo "let snk = 1e15*(q4_$tag - q5_$tag)/63"
+    echo "let src = 1e15*(q1_$tag - q0_$tag)/63"
+    echo "let snk = 1e15*(q3_$tag - q4_$tag)/63"
     echo "echo \"lsb_src_fc_$tag = \$&src\""
     echo "echo \"lsb_snk_fc_$tag = \$&snk\""
-    echo "let sar = 100*(q3_$tag - q5_$tag)/q5_$tag"
+    echo "let sar = 100*(q2_$tag - q4_$tag)/q4_$tag"
     echo "echo \"snk_after_src_pct_$tag = \$&sar\""
     echo "let dmv = 1000*dmp_$tag"
     echo "echo \"dmp_dev_mv_$tag = \$&dmv\""
