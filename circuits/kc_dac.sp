@@ -5,9 +5,8 @@
 * the DAC delivers code*I_lsb into the loop filter, code = d5..d0 (d0 the LSB), sourced when sgn = 0 and
 * sunk when sgn = 1, so that its charge I_dac*2*Tvco cancels the pump charge Icp*E*Tvco of the
 * modulator's accumulated quantization error (|E| < 1 VCO period). Full scale (code 63, trim 16) is
-* Icp/2 = 50 uA, I_lsb = 0.794 uA nominal (0.817 uA static as built, 20.43 uA * 4/100 a unit, 2.9 %
-* above nominal, which the pulse's switching takes back: 0.380 / 0.386 / 0.384 fC a pulse at tt / ss / ff
-* against 0.387 fC ideal, see Measured). csel = 1 steers the output into filter half a (lfa), csel = 0 into half b (lfb); cselb is the complement (the pump's rule).
+* Icp/2 = 50 uA, I_lsb = 0.794 uA nominal (0.817 uA static as built, 20.43 uA * 4/100 a unit; a pulse
+* delivers 0.388 / 0.394 / 0.392 fC at tt / ss / ff against 0.387 fC ideal, see Measured). csel = 1 steers the output into filter half a (lfa), csel = 0 into half b (lfb); cselb is the complement (the pump's rule).
 *
 * Ports (unchanged, docs/blocks.md):
 *        d0 d1 d2 d3 d4 d5  code magnitude (logic, full swing, change only between pulses)
@@ -29,8 +28,8 @@
 *  the trim mirror's drains near 0.49 V, the drain voltage Mpi's own mirror sees is about 0.36 V) and then
 *  the wide-swing cascoded nmos reference: Mnbc (cascode, gate ncg) over Mnb (gate nb = the cascode's
 *  drain), so that Mnb runs at the same drain voltage as each nmos unit (set by ncg, about 0.08 / 0.11 /
-*  0.07 V at tt / ss / ff). nb biases the nmos (sink) unit array. Mnc (gate nb; 98 fins against Mnb's 100,
-*  see Sizes) under Mncc (Mnbc's density) pulls 0.98 I_t out of the wide-swing cascoded pmos reference Mpbc (gate pcg) over
+*  0.07 V at tt / ss / ff). nb biases the nmos (sink) unit array. Mnc (a copy of Mnb, gate nb) under Mncc
+*  (a copy of Mnbc) pulls the same I_t out of the wide-swing cascoded pmos reference Mpbc (gate pcg) over
 *  Mpb (gate pb = Mpbc's drain), whose gate pb biases the pmos (source) unit array. Both arrays follow the
 *  one trimmed current, so the trim scales both signs alike.
 *  Cascode biases: ncg is the gate of an nmos diode Mncd (1 fin, l = 30n, 1.3 uA from Mib, a pmos copy of
@@ -69,10 +68,10 @@
 *  through an nmos gated by csel and lfb through one gated by cselb. The buses stay tied to one filter
 *  half at all times (csel changes only between pulses), so they sit at the filter voltage.
 *  Logic (own transistors, rvt, l = 20n): sgnb = not sgn; enp = en and sgnb, enn = en and sgn (NAND2 +
-*  inverter each; ennb is enn's NAND2 output). For bit i: pon_i = nand(enp, d_i) drives the pmos output
-*  switch (on low), pdm_i = not pon_i the pmos dump switch; non_i = nor(ennb, db_i) (= enn and d_i, db_i =
-*  not d_i) drives the nmos output switch (on high), ndm_i = not non_i the nmos dump switch. Outside en
-*  every unit is dumped and the filter gets nothing.
+*  inverter each; ennd = not enn, a 16-fin copy of enn's NAND2 output). For bit i: pon_i = nand(enp, d_i)
+*  drives the pmos output switch (on low), pdm_i = not pon_i the pmos dump switch; non_i = nor(ennd, db_i)
+*  (= enn and d_i, db_i = not d_i) drives the nmos output switch (on high), ndm_i = not non_i the nmos dump
+*  switch. Outside en every unit is dumped and the filter gets nothing.
 *  Switching order (the issue "Analog margins"): in both arrays the output switch is driven first and the
 *  dump switch one inverter later, so each unit is connected to both at the start of a pulse (make before
 *  break) and to neither for one inverter delay at its end, after the output switch has opened (which the
@@ -80,10 +79,12 @@
 *  first, non_i after it): each sink unit was connected to neither node for an inverter delay at the start
 *  of a pulse, its drain fell, and the filter gave that charge back, more of it at a higher filter
 *  voltage. The window bench (ss, sign mismatch at 0.28 / 0.35 / 0.42 V) gave +0.15 / -0.73 / -2.12 %
-*  that way, +1.66 / +2.18 / +1.81 % with the nmos order changed (the slope over the window gone, an offset
-*  left, taken out by Mnc below), and +4.06 / +2.13 / -0.28 % with the pmos order changed instead (tried:
-*  worse); doubling every bit's logic (tried, first order) left tt as it was and moved ss to -1.23 / -2.75 /
-*  -4.51 %.
+*  that way, +1.66 / +2.18 / +1.81 % with the nmos order changed and the NOR2s on the 2-fin NAND2 output
+*  ennb (the slope over the window gone; the offset, first taken out by a 98-fin Mnc, was that weak node's
+*  slow edge, which also made the sink's pulse depend on the code: the model fit's odd-code checks of the
+*  sunk codes were off by 0.29 LSB), and +0.07 / +0.01 / -0.74 % with the NOR2s on the 16-fin ennd and Mnc
+*  = Mnb (built). The pmos order changed instead gave +4.06 / +2.13 / -0.28 % (tried: worse); doubling every
+*  bit's logic (tried, first order) left tt as it was and moved ss to -1.23 / -2.75 / -4.51 %.
 *
 * Sizes and reasons.
 *  Units: pmos_lvt / nmos_lvt, l = 200n (10x minimum) for matching and output resistance; 4 fins a unit
@@ -99,17 +100,15 @@
 *  Mpi 138 fins, trim base 218 fins, trim segments 4..64 fins, all pmos_lvt l = 200n: the fin counts set
 *   the trim ratios exactly (4 fins = 1.418 % step; the step stays below 1.5 % so that the calibration's
 *   residual, about half a step, stays inside the 2 % row with the 5-bit word). Base 218 rather than 212
-*   fins: 2.2 % more current, which the switching order's loss at the pulse start takes back (with 212
-*   fins the pulse charge was 3.5 % below ideal at tt). The reference current is 20.4 uA (two units' worth of
+*   fins (2.2 % more current): chosen when the pulse charge was 3.5 % below ideal at tt (an intermediate
+*   netlist); as built the LSB is 0.3 to 1.7 % above ideal (Measured), which the trim takes out like any
+*   gain error. The reference current is 20.4 uA (two units' worth of
 *   density on 100-fin references) against 10 uA in the first design: every reference device doubled
 *   its area, which took the DAC's own share of the pump-to-DAC ratio's mismatch from 2.5 % to 1.9 % sigma
 *   (benches/dac/mismatch.sh, tt, 30 seeds, kc_dac alone), for 20 uA more static current. l = 400n
 *   everywhere gave 1.1 % but cost 1 % of sign match at ss, 0.42 V (headroom): not taken.
-*  Mnb (nmos_lvt), Mpb (pmos_lvt): 100 fins at l = 200n, I_t = 20.4 uA (0.2 uA a fin, the units'
-*   density), so a 4-fin unit carries 20.43 uA * 4/100 = 0.817 uA. Mnc: 98 fins (Mncc 196), so the pmos
-*   array carries 2 % less than the nmos array: with the switching order above the sourced pulse came out
-*   1.5 to 2.3 % above the sunk one at 0.35 V at every corner with Mnc = Mnb (window bench, 2026-12-19);
-*   with 98 fins the signs are within 0.2 % at 0.35 V at every corner (Measured).
+*  Mnb, Mnc (nmos_lvt), Mpb (pmos_lvt): 100 fins at l = 200n, I_t = 20.4 uA (0.2 uA a fin, the units'
+*   density), so a 4-fin unit carries 20.43 uA * 4/100 = 0.817 uA.
 *   Mnk (nmos_slvt, 100 fins l = 200n): the level shift of the trim mirror's drains.
 *   Mnbc, Mncc: nmos_lvt l = 30n 200 fins and Mpbc pmos_lvt l = 30n 100 fins: the unit cascodes' density.
 *  Cascode-bias diodes Mncd / Mpcd: lvt, 1 fin, l = 30n; Mib (pmos_lvt 18 fins l = 200n, gate iref: 1.3 uA)
@@ -130,27 +129,26 @@
 *   Cdmp 4 pF: the full-scale step on dmp is 50 uA * 0.49 ns / 4 pF = 6 mV (1 pF gave 20-23 mV).
 *  Logic: NAND2, NOR2 and inverters of bit i have max(2, 2^i/2) fins (the NOR2's series pmos twice that),
 *   so that each drives its switch gates with about the same fan-out (equal edge rates in every bit); enp /
-*   enn inverters 8 fins (they fan out to six gate inputs); db_i inverters as bit i's other gates: d_i may
-*   change 0.15 ns before en rises (the model fit's code table), and 1-fin inverters on bit 5's 48-fin NOR2
-*   were still moving then (the fit's odd-code checks of the sunk codes were off by 0.16 to 0.60 LSB,
-*   /tmp/dac6/fit2_ss).
+*   enn inverters 8 fins (they fan out to six gate inputs); ennd 16 fins (the six NOR2s: 102 fins of gates,
+*   which the 2-fin NAND2 output drove too slowly, see Switching order); db_i inverters as bit i's other
+*   gates (d_i may change 0.15 ns before en rises in the model fit's code table; a 1-fin first cut was
+*   sized up when the fit's sunk odd-code checks failed, which then turned out to be ennb's edge).
 *  Cnb, Cpb, Cncg, Cpcg 100 fF: hold the mirror and cascode gates against the switches' kickback and the
 *   trim steps.
 *
-* Measured (schematic, ngspice, 2026-12-19, kc_dac of a742f9f; benches/dac/window.sh CORNER of 2026-12-19
-* (five periods a voltage), run folders /tmp/dac6/final3/win5_CORNER):
+* Measured (schematic, ngspice, 2026-12-19, kc_dac of 30f62f9; benches/dac/window.sh CORNER (five periods a
+* voltage), run folders /tmp/dac6/final4/win6_CORNER):
 *  source / sink LSB (fC, a pulse of 487.8 ps; 0.387 ideal) and sign mismatch at 0.28 / 0.35 / 0.42 V:
-*   tt  0.3813 / 0.3839 -0.67 %   0.3804 / 0.3817 -0.34 %   0.3785 / 0.3793 -0.23 %
-*   ss  0.3858 / 0.3883 -0.64 %   0.3859 / 0.3865 -0.17 %   0.3828 / 0.3849 -0.54 %
-*   ff  0.3840 / 0.3868 -0.72 %   0.3844 / 0.3846 -0.05 %   0.3851 / 0.3822 +0.74 %
-*  Each sign's LSB stays within 0.8 % of its own at 0.35 V over the window at every corner; the dump node
-*  stays within 5.4-12.5 mV of the filter during a full-scale pulse. A full-scale sink right after a
-*  full-scale source comes out 1.1 to 1.3 % below one that follows a full-scale sink and a code 0 (tt, ff;
-*  0.05 % at ss): a
-*  memory of the previous period, not looked into further. The first design at tt: -15 % at 0.20 V, +11 %
-*  at 0.425 V (model fit deck, docs/failures/dac-lsb-follows-filter-voltage.md). Power from vdd_cp over
-*  the bench's five periods at 0.35 V: 121 / 117 / 128 uW (tt / ss / ff; benches/dac/run.sh tt a35: 92.0
-*  uW for the first design, 118.5 uW for 35c77b4). The bench's CPU: 28 / 34 / 75 s a corner.
+*   tt  0.3891 / 0.3903 -0.32 %   0.3881 / 0.3888 -0.17 %   0.3861 / 0.3865 -0.10 %
+*   ss  0.3937 / 0.3934 +0.07 %   0.3937 / 0.3936 +0.01 %   0.3905 / 0.3934 -0.74 %
+*   ff  0.3918 / 0.3921 -0.07 %   0.3923 / 0.3914 +0.23 %   0.3929 / 0.3905 +0.59 %
+*  Each sign's LSB stays within 0.81 % of its own at 0.35 V over the window at every corner; the dump node
+*  stays within 6.5-11.3 mV of the filter during a full-scale pulse; a full-scale sink right after a
+*  full-scale source is within 0.37 % of one that follows a full-scale sink and a code 0. The first design
+*  at tt: -15 % at 0.20 V, +11 % at 0.425 V (model fit deck, docs/failures/dac-lsb-follows-filter-voltage.md).
+*  Power from vdd_cp over the bench's five periods at 0.35 V: 122 / 117 / 129 uW (tt / ss / ff;
+*  benches/dac/run.sh tt a35: 92.0 uW for the first design, 118.5 uW for 35c77b4). The bench's CPU: 42 / 40
+*  / 95 s a corner (with the other helpers' runs on the machine; 28 / 34 / 75 s for a742f9f).
 *  With every wire load doubled (KC_WIRESCALE=2; 35c77b4, before the switching-order change, the only 2x
 *  runs): sign mismatch at 0.28 / 0.35 / 0.42 V moved from +0.15 / -0.73 / -2.12 to -0.72 / -2.00 / -3.69 %
 *  (ss), from +0.57 / -0.62 / -1.68 to +0.35 / -0.73 / -1.60 % (tt), from +2.11 / +1.13 / +0.13 to +1.31 /
@@ -161,8 +159,9 @@
 *  /tmp/dac6/final2/mmown_CORNER): 2.0 / 1.5 / 2.6 % sigma at tt / ss / ff (the first design's kc_dac alone
 *  2.5 % at tt, its kc_bias alone 7.9 %): docs/calibration.md, "The trim's cover of the pump-to-DAC ratio".
 *
-* Transistor count: 192 (155 in the first design: +12 unit cascodes, +3 reference cascodes, +4 cascode-bias
-*  devices, +9 follower and its input gates, +12 db_i inverters, -2 dump diodes, -1: Mkc replaced by Mncc).
+* Transistor count: 194 (155 in the first design: +12 unit cascodes, +3 reference cascodes, +4 cascode-bias
+*  devices, +9 follower and its input gates, +12 db_i inverters, +2 ennd, -2 dump diodes, -1: Mkc replaced
+*  by Mncc).
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_dac d0 d1 d2 d3 d4 d5 sgn en t0 t1 t2 t3 t4 csel cselb lfa lfb iref vdd vss
 .param aj=1.19e-15

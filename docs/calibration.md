@@ -148,22 +148,22 @@ What this says:
 
 ### The model on the redesigned DAC and bias
 
-`benches/model/fit.sh /tmp/dac6/fit_ss ss` (KC_FIT_JOBS=2, 2026-12-19, commit c9925d1 with kc_dac's header
-comments edited during the run: the netlist's devices as committed in 5c09bac; 125 s wall, 215 s of
-ngspice CPU), then the model as benches/model/run.sh does (KC_FIT_DONE=1 on that fit): cal_error_pct 0.569,
-lock_time_us 6.149, cancel_gain_db 3.844, jitter_ps 2.866 (word 16.4, 5% preset, calibration on, 40 us).
-On main's committed ss fit (tests/cases/model/fit_ss.txt) the same run gives 0.455 / 8.261 / 3.562 / 2.996.
-At tt (`benches/model/fit.sh /tmp/dac6/fit_tt tt`, 148 s wall, 259 s of ngspice CPU, at 35c77b4): cal_error_pct
-0.749, lock_time_us 8.097, cancel_gain_db 6.727, jitter_ps 2.200 (main's committed tt fit: 0.483 / 5.985 /
-6.517 / 2.257); the trim there 0.777 .. 1.208, monotonic; +40% fails as at ss (cal_fail at 53.5 us). The
-larger residual is the larger step (half of 1.40% against half of 0.93%). At ff (`benches/model/fit.sh
-/tmp/dac6/fit_ff ff`, 151 s wall, 268 s of ngspice CPU): 0.807 / 8.097 / 8.645 / 1.836 (main's committed ff
-fit: 0.380 / 5.985 / 8.563 / 1.848); trim 0.775 .. 1.210, monotonic; +40% fails at 53.5 us.
-The lock time rises from 6.0 to 8.1 us at tt and ff (the cause was not looked into here), still inside the
-20 us row.
-On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to 0, cal_error
-9.05%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 1.14% (trim 4), +15% to
-0.61% (trim 6), -10% to 0.49% (trim 26), -15% to 0.88% (trim 30), cal_fail 0 (40 us each).
+`benches/model/fit.sh /tmp/dac6/fit4_ss ss` (KC_FIT_JOBS=2, 2026-12-19, kc_dac and kc_bias of 30f62f9, only
+kc_dac's header comments edited during the run; 178 s wall, 304 s of ngspice CPU with the other helpers'
+runs on the machine; the DAC's decks 36 / 17 / 10 s for the code table, the other voltages and the trim),
+then the model as benches/model/run.sh does (KC_FIT_DONE=1 on that fit): cal_error_pct 0.820,
+lock_time_us 12.421, cancel_gain_db 3.852, jitter_ps 2.864 (word 16.4, 5% preset, calibration on, 40 us);
+bandwidth and phase margin as on main's fit. The fit's trim: 0.788 .. 1.192 of trim 16, monotonic (the
+fit's new check); its DAC LSB at 0.20 / 0.275 / 0.35 / 0.425 / 0.50 V: 0.3935 / 0.3930 / 0.3933 / 0.3886 /
+0.3637 fC sourced, 0.3918 / 0.3953 / 0.3941 / 0.3939 / 0.3934 fC sunk (the source falls outside the window at
+0.50 V, ss). On main's committed ss fit (tests/cases/model/fit_ss.txt) the same run gives 0.455 / 8.261 /
+3.562 / 2.996. On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to
+0, cal_error 11.4%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 0.58% (trim
+2), +15% to 0.78% (trim 6), -10% to 0.76% (trim 24), -15% to 0.38% (trim 28), cal_fail 0 (40 us each).
+The lock time moves between 6.1 and 12.4 us from preset to preset (the calibration's search windows);
+still inside the 20 us row. Runs of intermediate netlists on the way (5c09bac: 0.569 / 6.149 / 3.844 /
+2.866 at ss; 35c77b4 at tt 0.749 / 8.097 / 6.727 / 2.200 and ff 0.807 / 8.097 / 8.645 / 1.836) are in
+/tmp/dac6/fit_CORNER.
 
 ## Not done here
 

@@ -12,11 +12,15 @@ opened the dump first and non (an inverter later) closed the output: for one inv
 unit was connected to nothing, its drain fell, and the filter gave that charge back once the output
 closed; how far the drain could fall before the unit left saturation depended on the filter voltage.
 
-Fix: the nmos pair driven like the pmos pair: non = nor(ennb, db) (ennb, enn's NAND2 output, already
-there; db = not d, six 1-fin inverters) closes the output first, ndm = not non opens the dump after it.
-The window bench then gave +1.66 / +2.18 / +1.81 % at ss: no slope, an offset that Mnc at 98 fins (2 % less
-into the pmos array) takes out: -0.52 / -0.04 / +0.08 % (tt), -0.41 / +0.10 / -0.28 % (ss), -0.37 / +0.20 /
-+1.04 % (ff), run folders /tmp/dac6/final2/win_CORNER. Tried as well: the pmos pair driven the nmos way
+Fix: the nmos pair driven like the pmos pair: non = nor(ennd, db) closes the output first, ndm = not non
+opens the dump after it (db = not d, six inverters; ennd = not enn, a 16-fin inverter). First cut: the
+NOR2s on ennb, enn's 2-fin NAND2 output: +1.66 / +2.18 / +1.81 % at ss (no slope, an offset), which a
+98-fin Mnc (2 % less into the pmos array) took out (-0.52 / -0.04 / +0.08 % tt, -0.41 / +0.10 / -0.28 % ss,
+-0.37 / +0.20 / +1.04 % ff, /tmp/dac6/final2/win_CORNER); but the model fit's code table then failed its
+checks of the sunk odd codes by 0.29 LSB (fit runs /tmp/dac6/fit2_ss, /tmp/dac6/fit3_ss: every code run,
+more CPU) and a full-scale sink after a full-scale source came out 1.2 % low at tt and ff: ennb drove 102
+fins of NOR2 gates, its slow edge made the sink's pulse width depend on the code and on the previous
+period. With the 16-fin ennd the checks pass (within 0.015 LSB, stage 1), the offset is gone with Mnc =
+Mnb, and the window bench gives -0.32 / -0.17 / -0.10 % (tt), +0.07 / +0.01 / -0.74 % (ss), -0.07 / +0.23
+/ +0.59 % (ff), run folders /tmp/dac6/final4/win6_CORNER. Tried as well: the pmos pair driven the nmos way
 (+4.06 / +2.13 / -0.28 % at ss: worse), and every bit's logic doubled (ss -1.23 / -2.75 / -4.51 %: worse).
-Both pulses now lose a little charge to the make-before-break overlap (the LSB was 3.5 % below ideal at
-tt); the trim base went from 212 to 218 fins to put it back (0.380 fC at tt against 0.387 ideal).
