@@ -149,14 +149,14 @@
 *  Power from vdd_cp over the bench's five periods at 0.35 V: 122 / 117 / 129 uW (tt / ss / ff;
 *  benches/dac/run.sh tt a35: 92.0 uW for the first design, 118.5 uW for 35c77b4). The bench's CPU: 42 / 40
 *  / 95 s a corner (with the other helpers' runs on the machine; 28 / 34 / 75 s for a742f9f).
-*  With every wire load doubled (KC_WIRESCALE=2; 35c77b4, before the switching-order change, the only 2x
-*  runs): sign mismatch at 0.28 / 0.35 / 0.42 V moved from +0.15 / -0.73 / -2.12 to -0.72 / -2.00 / -3.69 %
-*  (ss), from +0.57 / -0.62 / -1.68 to +0.35 / -0.73 / -1.60 % (tt), from +2.11 / +1.13 / +0.13 to +1.31 /
-*  +0.37 / -0.47 % (ff) (/tmp/dac6/final/win2x_CORNER).
+*  With every wire load doubled (KC_WIRESCALE=2, run folders /tmp/dac6/final4/win6_2x_CORNER): sign
+*  mismatch at 0.28 / 0.35 / 0.42 V +0.13 / +0.05 / -0.06 % (tt), -0.13 / -0.41 / -1.29 % (ss), -0.01 /
+*  +0.07 / +0.32 % (ff): within 1.3 %, a move of at most 0.55 % from 1x (ss, 0.42 V).
 *  Trim (static currents, benches/dac/mismatch.sh's nominal run): 0.780 .. 1.204 (tt), 0.786 .. 1.195 (ss),
-*  0.778 .. 1.207 (ff) of trim 16.
+*  0.778 .. 1.207 (ff) of trim 16; pulse charge (the model fit's trim bench, /tmp/dac6/fit4_CORNER): 0.781
+*  .. 1.203 (tt), 0.788 .. 1.192 (ss), 0.780 .. 1.205 (ff), monotonic.
 *  Pump-to-DAC ratio over 30 seeds (benches/dac/mismatch.sh, mismatch on kc_bias and kc_dac, run folders
-*  /tmp/dac6/final2/mmown_CORNER): 2.0 / 1.5 / 2.6 % sigma at tt / ss / ff (the first design's kc_dac alone
+*  /tmp/dac6/final4/mmown_CORNER): 2.0 / 1.5 / 2.6 % sigma at tt / ss / ff (the first design's kc_dac alone
 *  2.5 % at tt, its kc_bias alone 7.9 %): docs/calibration.md, "The trim's cover of the pump-to-DAC ratio".
 *
 * Transistor count: 194 (155 in the first design: +12 unit cascodes, +3 reference cascodes, +4 cascode-bias

@@ -84,7 +84,7 @@ if [ "$first" = --selftest ]; then
   done
   printf '.subckt kc_dac a\nNa d g s b nmos_rvt l=20n\n.ends\n' > "$t/g.sp"
   if fast_apply kc_dac xdac "$t/g.sp" 1 "$t/g.out" 2> /dev/null; then fail "selftest: a device without nfin was accepted"; fi
-  echo "dac mismatch selftest: ok (the fast draws equal benches/cmp/mismatch.sh --apply on kc_bias and kc_cp, seed 7)"
+  echo "dac mismatch selftest: ok (the fast draws equal benches/cmp/mismatch.sh --apply on kc_bias, kc_cp and kc_dac, seed 7)"
   exit 0
 fi
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT

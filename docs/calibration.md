@@ -95,7 +95,8 @@ default seed (benches/model/run.sh), so this is stated here as a known margin, n
 `make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's reach): the trim runs
 to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit of main, trim -15..+14%). With the widened trim
 the case stays outside by design: a 40% strong DAC needs a trim ratio of 1/1.40 = 0.714, and the trim's
-lowest code gives 0.778 to 0.786 at every corner (above), 6.4 to 7.2% short; the case's DAC is not weakened.
+lowest code gives 0.778 to 0.786 at every corner (above; 0.788 in the ss fit's pulse charge), 6.4 to 7.2%
+short; the case's DAC is not weakened.
 The logic bench runs on the committed fits (tests/cases/model), which still hold main's trim table until
 the fits are redone after the merge; on the new ss fit, kcsim gives the result in "The trim's cover" below.
 
@@ -113,20 +114,22 @@ specification", section Mismatch; the same generator as benches/cmp/mismatch.sh,
 its --selftest) on every transistor of kc_bias, kc_cp (as on main) and kc_dac, seeds 1..30, and reads the
 static currents at 0.35 V (up leg on with the DAC sourcing code 63, then dn leg on with the DAC sinking;
 g = 2 (Isrc + Isnk) / (Iup + Idn)), against the trim range of the nominal DAC. Schematic, ngspice,
-2026-12-19, run folders /tmp/dac6/final2/mm_CORNER (all three blocks) and /tmp/dac6/final2/mmown_CORNER
+2026-12-19, run folders /tmp/dac6/final4/mm_CORNER (all three blocks) and /tmp/dac6/final4/mmown_CORNER
 (kc_bias and kc_dac only, the pump without mismatch):
 
 | corner | mismatch on | g nominal | g mean | g sigma | g_lo .. g_hi | trim needed | trim range | margins low / high | covers |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | kc_bias, kc_dac | 1.009 | 1.005 | 2.01% | 0.945 .. 1.066 | 0.894 .. 1.114 | 0.780 .. 1.204 | 11.4 / 9.0% | yes |
-| ss | kc_bias, kc_dac | 1.021 | 1.018 | 1.49% | 0.973 .. 1.063 | 0.896 .. 1.082 | 0.786 .. 1.195 | 11.0 / 11.2% | yes |
-| ff | kc_bias, kc_dac | 1.009 | 1.004 | 2.60% | 0.926 .. 1.082 | 0.880 .. 1.137 | 0.778 .. 1.207 | 10.2 / 7.0% | yes |
-| tt | kc_bias, kc_cp, kc_dac | 1.009 | 1.013 | 5.84% | 0.835 .. 1.190 | 0.800 .. 1.260 | 0.780 .. 1.204 | 2.1 / -5.6% | no |
-| ss | kc_bias, kc_cp, kc_dac | 1.021 | 1.023 | 4.04% | 0.899 .. 1.147 | 0.830 .. 1.171 | 0.786 .. 1.195 | 4.5 / 2.4% | yes |
-| ff | kc_bias, kc_cp, kc_dac | 1.009 | 1.015 | 7.79% | 0.778 .. 1.252 | 0.761 .. 1.353 | 0.778 .. 1.207 | -1.7 / -14.6% | no |
+| tt | kc_bias, kc_dac | 1.019 | 1.015 | 2.01% | 0.954 .. 1.076 | 0.885 .. 1.103 | 0.780 .. 1.204 | 10.5 / 10.1% | yes |
+| ss | kc_bias, kc_dac | 1.031 | 1.028 | 1.48% | 0.982 .. 1.074 | 0.887 .. 1.071 | 0.786 .. 1.195 | 10.1 / 12.3% | yes |
+| ff | kc_bias, kc_dac | 1.019 | 1.014 | 2.60% | 0.935 .. 1.093 | 0.871 .. 1.126 | 0.778 .. 1.207 | 9.3 / 8.1% | yes |
+| tt | kc_bias, kc_cp, kc_dac | 1.019 | 1.023 | 5.84% | 0.844 .. 1.202 | 0.792 .. 1.247 | 0.780 .. 1.204 | 1.3 / -4.3% | no |
+| ss | kc_bias, kc_cp, kc_dac | 1.031 | 1.033 | 4.03% | 0.908 .. 1.158 | 0.822 .. 1.159 | 0.786 .. 1.195 | 3.6 / 3.6% | yes |
+| ff | kc_bias, kc_cp, kc_dac | 1.019 | 1.025 | 7.79% | 0.786 .. 1.265 | 0.753 .. 1.340 | 0.778 .. 1.207 | -2.5 / -13.3% | no |
 
-(kc_dac as committed in dbc3098; seed 4 of the tt run with all three blocks failed its operating point
-under KLU and converged on the bench's rerun with the sparse solver and noopiter.)
+(kc_dac and kc_bias as committed in 30f62f9; seed 14 of the ss run with all three blocks failed its
+operating point under KLU and converged on the bench's rerun with the sparse solver and noopiter. The
+static g is 1.9 to 3.1% above 1 because the trim base carries 2.2% more current than the nominal ratio;
+the pulse charge is 0.3 to 1.7% above ideal, kc_dac's header.)
 
 What this says:
 - kc_bias and kc_dac as redesigned contribute 1.5 to 2.6% sigma (3 sigma 4.5 to 7.8%); on main they gave
@@ -136,11 +139,14 @@ What this says:
   tt, with the 100-fin references before the last switching-order change, /tmp/dac6/mm_dB_tt).
 - With the pump as it is on main the cover fails at tt and ff: main's kc_cp alone gives 5.8% sigma at tt
   (/tmp/dac6/mm_base_kc_cp_tt), and about 7.3% at ff (the quadrature difference of the rows above). The trim
-  covers every corner with zero margin when the pump's own sigma is at most about 4.0% (ff; 4.1% tt, 4.5%
-  ss), and with 3% of margin at the high end when it is about 3.1% or less (ff): that is the budget left for
-  the pump's redesign (another helper's block, run here as it is on main).
-- The trim cannot be widened further within the 2% row: 5 bits at 1.418% a step (1.32 to 1.38% as simulated) already give a mean
-  residual of about 0.7% and a largest of about 1.4% plus the comparator's noise.
+  covers every corner with zero margin when the pump's own sigma is at most about 4.2% (ff; 4.4% tt, 4.7%
+  ss), and with 3% of margin at the high end when it is about 3.4% or less (ff; 3.6% tt, 3.9% ss): that is
+  the budget left for the pump's redesign (another helper's block, run here as it is on main). (Budget: g_lo
+  must stay above
+  1 / (0.95 t_max), with the all-blocks mean of g and kc_bias + kc_dac's own sigma taken in quadrature.)
+- The trim cannot be widened much further within the 2% row: 5 bits at 1.418% a step (1.32 to 1.38% as
+  simulated) already give a mean residual of about 0.7% and a largest of about 1.4% plus the comparator's
+  noise.
 - g's nominal moves by 1.2% from ff to ss; the preset 5% and the 3-sigma spread are taken about each
   corner's own mean.
 - These are static currents; the pulse charge (the model fit's code table) differs from them by the
@@ -160,6 +166,14 @@ fit's new check); its DAC LSB at 0.20 / 0.275 / 0.35 / 0.425 / 0.50 V: 0.3935 / 
 3.562 / 2.996. On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to
 0, cal_error 11.4%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 0.58% (trim
 2), +15% to 0.78% (trim 6), -10% to 0.76% (trim 24), -15% to 0.38% (trim 28), cal_fail 0 (40 us each).
+At tt (`benches/model/fit.sh /tmp/dac6/fit4_tt tt`, at 970a918, clean; 139 s wall, 242 s of ngspice CPU):
+cal_error_pct 0.949, lock_time_us 12.257, cancel_gain_db 6.720, jitter_ps 2.202 (main's committed tt fit:
+0.483 / 5.985 / 6.517 / 2.257); trim 0.781 .. 1.203, monotonic; +40% fails at 53.5 us (trim 0).
+At ff (`benches/model/fit.sh /tmp/dac6/fit4_ff ff`, at 970a918, clean; 183 s wall, 326 s of ngspice CPU):
+0.898 / 12.257 / 8.667 / 1.831 (main's committed ff fit: 0.380 / 5.985 / 8.563 / 1.848); trim 0.780 .. 1.205,
+monotonic; +40% fails at 53.5 us (trim 0). frac_spur_dbc printed -52.26 at ff: the model found no line 10 dB
+over the floor and printed its detection bound (its comment line says so); frac_spur_max_dbc -41.36 against
+-41.15 on main's ff fit.
 The lock time moves between 6.1 and 12.4 us from preset to preset (the calibration's search windows);
 still inside the 20 us row. Runs of intermediate netlists on the way (5c09bac: 0.569 / 6.149 / 3.844 /
 2.866 at ss; 35c77b4 at tt 0.749 / 8.097 / 6.727 / 2.200 and ff 0.807 / 8.097 / 8.645 / 1.836) are in

@@ -17,7 +17,7 @@ Fix: (1) one dump node dmp for both arrays, held at the selected half by a five-
 (input through transmission gates from lfa or lfb by csel) with 4 pF on it; (2) a cascode above every
 unit and wide-swing cascoded references (the new window leaves 0.245 V of pmos headroom at ss, 0.42 V);
 (3) 96-fin csel switches (32 fins dropped 21 mV at full scale). benches/dac/window.sh then gives the
-sign mismatch at 0.28 / 0.35 / 0.42 V within 2.12 % at every corner (run folders /tmp/dac6/final/win_CORNER), and within 1.04 % after the switching-order fix (docs/failures/dac-sink-switch-gap.md; kc_dac's header, /tmp/dac6/final2/win_CORNER).
+sign mismatch at 0.28 / 0.35 / 0.42 V within 2.12 % at every corner (run folders /tmp/dac6/final/win_CORNER), and within 0.74 % after the switching-order fix (docs/failures/dac-sink-switch-gap.md; kc_dac's header, /tmp/dac6/final4/win6_CORNER).
 Tried on the way (window bench, ss, sign mismatch at 0.28 / 0.35 / 0.42 V): the follower with 1 pF gave
 20-23 mV of dump-node excursion and -0.1 / -1.5 / -2.4 % at tt; 4 pF 7-10 mV and -0.1 / -1.3 / -2.3 % at
 tt (kept: the mismatch is not the excursion's); with 32-fin csel switches ss -0.73 / -1.75 / -3.67 %.
