@@ -6,7 +6,8 @@
 * sunk when sgn = 1, so that its charge I_dac*2*Tvco cancels the pump charge Icp*E*Tvco of the
 * modulator's accumulated quantization error (|E| < 1 VCO period). Full scale (code 63, trim 16) is
 * Icp/2 = 50 uA, I_lsb = 0.794 uA nominal (0.817 uA static as built, 20.43 uA * 4/100 a unit; a pulse
-* delivers 0.388 / 0.394 / 0.392 fC at tt / ss / ff against 0.387 fC ideal, see Measured). csel = 1 steers the output into filter half a (lfa), csel = 0 into half b (lfb); cselb is the complement (the pump's rule).
+* delivers 0.388 / 0.394 / 0.392 fC at tt / ss / ff against 0.387 fC ideal, see Measured). csel = 1 steers
+* the output into filter half a (lfa), csel = 0 into half b (lfb); cselb is the complement (the pump's rule).
 *
 * Ports (unchanged, docs/blocks.md):
 *        d0 d1 d2 d3 d4 d5  code magnitude (logic, full swing, change only between pulses)
@@ -37,15 +38,15 @@
 *  diodes at about 20 times the cascodes' current density, so that each unit's current source keeps a
 *  drain-source voltage of a few kT/q above saturation and the cascode takes the rest of the headroom.
 *  Unit arrays. Bit i is one pmos source (gate pb) under a pmos cascode (gate pcg) and one nmos sink (gate
-*  nb) under an nmos cascode (gate ncg), of 2^i units, a unit being 4 fins at l = 200n: 0.80 uA. The
+*  nb) under an nmos cascode (gate ncg), of 2^i units, a unit being 4 fins at l = 200n: 0.817 uA. The
 *  sources run all the time (current steering): no bias line is switched.
 *  Why the cascodes (new in the issue "Analog margins"): the uncascoded units' current followed their drain
 *  voltage, and with it the filter voltage (the design review: source/sink LSB -15.7 / +8.0 % at ss, 0.50 V);
 *  inside the new control window 0.28 .. 0.42 V a cascode fits above each unit (0.245 V of pmos headroom at
 *  ss, 0.42 V), and the units' current then depends on the filter voltage only through the cascode's
-*  output resistance (static currents with Mnc = Mnb: source and sink within 1.04 % of each other over the
-*  window at every corner, operating points of 35c77b4, scratch decks /tmp/dac6/s/dc_fin_*; Mnc is now 2 %
-*  smaller on purpose, Sizes).
+*  output resistance (static currents: source and sink within 1.04 % of each other over the window at every
+*  corner; operating points of 35c77b4's bias and arrays, which this netlist keeps, scratch decks
+*  /tmp/dac6/s/dc_fin_*).
 *  Steering. Each bit has a pair of switches per array: to the output bus (bp for the sources, bn for
 *  the sinks) or to the dump node dmp. Both arrays dump into the same node dmp: outside a pulse the pmos
 *  arrays' 50 uA flows through dmp straight into the nmos array, so the dump costs no current of its own
@@ -57,10 +58,10 @@
 *  half, taken through two transmission gates (Nsa/Nqsa from lfa when csel = 1, Nsb/Nqsb from lfb when
 *  csel = 0; they carry no current, only the follower's gate). A five-transistor OTA in unity gain holds
 *  dmp at vs: nmos slvt input pair Nfa (gate vs) / Nfb (gate dmp, drain dmp), pmos mirror load Nqfa
-*  (diode) / Nqfb, tail Nft (gate nb: 60 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
+*  (diode) / Nqfb, tail Nft (gate nb: 61 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
 *  draws up to 50 uA from it; the OTA (an estimate: gm about 0.75 mS, 30 uA a side) restores it within the
-*  reference period (benches/dac/window.sh: dmp_dev_mv 6-12 mV during a full-scale pulse; a full-scale sink
-*  right after a full-scale source is within 0.6 % of one after code 0). So a unit's drain
+*  reference period (benches/dac/window.sh: dmp_dev_mv 6.5-11.3 mV during a full-scale pulse; a full-scale sink
+*  right after a full-scale source is within 0.37 % of one after a sink). So a unit's drain
 *  sits at the filter voltage whether steered or dumped (within the switches' drops). With en held high at
 *  full scale in DC (the fit's noise deck) the OTA's 60 uA cannot carry the 50 uA and dmp leaves the
 *  filter voltage; the steered array's current is unaffected.
@@ -92,7 +93,8 @@
 *  Unit cascodes: lvt, l = 30n; pmos 4 fins a unit, nmos 8 fins a unit. lvt like the bias diodes Mpcd /
 *   Mncd, so that the units' drain-source voltage (the diode's Vgs less the cascode's) tracks temperature
 *   (it is a difference of two lvt Vgs at a 20x density ratio: PTAT, as the saturation voltage is). Sized
-*   on the window bench (benches/dac/window.sh, 2026-12-19, ss, the worst corner; sign mismatch at 0.28 /
+*   on the window bench (benches/dac/window.sh, 2026-12-19, ss, the worst corner then, on netlists before the
+*   switching-order change below; sign mismatch at 0.28 /
 *   0.35 / 0.42 V): pmos and nmos 8 fins at l = 30n gave -0.27 / -1.13 / -2.50 %; pmos 4 fins +0.16 / -0.75
 *   / -2.17 % (kept: the denser pmos cascode leaves the pmos unit more drain voltage); 16 fins -0.88 / -1.80
 *   / -3.44 %; l = 60n -0.48 / -1.68 / -3.80 % (its Vgs eats the headroom); l = 20n as 30n. A lower

@@ -56,7 +56,7 @@ calibration settles within 2% quickly at 0 mV of offset, late or never from 0.5 
 5. **Trim.** kc_dac's trim is binary-weighted mirror segments, 5 bits: by fin count 0.773 to 1.213 of trim
    16 over codes 0 to 31, 1.418% a step (kc_dac's header; the issue "Analog margins" widened it from
    0.846..1.144, 0.96% a step). From static currents (benches/dac/mismatch.sh's nominal run, 2026-12-19,
-   kc_dac of dbc3098): 0.780 to 1.204 at tt, 0.786 to 1.195 at ss, 0.778 to 1.207 at ff (1.37 / 1.32 /
+   kc_dac of 30f62f9): 0.780 to 1.204 at tt, 0.786 to 1.195 at ss, 0.778 to 1.207 at ff (1.37 / 1.32 /
    1.38% a step); the model fit's pulse charge: see "The model on the redesigned DAC and bias".
 
 Why these numbers:
