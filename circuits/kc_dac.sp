@@ -26,7 +26,8 @@
 *  gate is t_i inverted) feeds the reference branch: I_t = 10 uA * (218 + 4t)/138, i.e. 15.8 uA at t = 0,
 *  20.43 uA at t = 16, 24.8 uA at t = 31: 1.418 % of trim 16 a step, monotonic by construction (every
 *  segment only adds current; the word stays 5 bits). I_t runs into Mnk (slvt diode, level shift: it keeps
-*  the trim mirror's drains near 0.49 V, the drain voltage Mpi's own mirror sees is about 0.36 V) and then
+*  the trim mirror's drains near 0.49 V, close to Mpi's own drain, the iref pin: 0.455 / 0.470 / 0.460 V at
+*  tt / ss / ff, operating points of benches/dac/mismatch.sh's nominal deck) and then
 *  the wide-swing cascoded nmos reference: Mnbc (cascode, gate ncg) over Mnb (gate nb = the cascode's
 *  drain), so that Mnb runs at the same drain voltage as each nmos unit (set by ncg, about 0.08 / 0.11 /
 *  0.07 V at tt / ss / ff). nb biases the nmos (sink) unit array. Mnc (a copy of Mnb, gate nb) under Mncc
