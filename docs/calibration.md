@@ -154,9 +154,9 @@ What this says:
 
 ### The model on the redesigned DAC and bias
 
-`benches/model/fit.sh /tmp/dac6/fit4_ss ss` (KC_FIT_JOBS=2, 2026-12-19, kc_dac and kc_bias of 30f62f9, only
-kc_dac's header comments edited during the run; 178 s wall, 304 s of ngspice CPU with the other helpers'
-runs on the machine; the DAC's decks 36 / 17 / 10 s for the code table, the other voltages and the trim),
+`benches/model/fit.sh /tmp/dac6/fit5_ss ss` (KC_FIT_JOBS=2, 2026-12-19, at 74cd261, clean; 147 s wall, 253 s
+of ngspice CPU with the other helpers' runs on the machine; the DAC's decks 26 / 13 / 9 s for the code
+table, the other voltages and the trim; every fit value equal to the run /tmp/dac6/fit4_ss at 30f62f9),
 then the model as benches/model/run.sh does (KC_FIT_DONE=1 on that fit): cal_error_pct 0.820,
 lock_time_us 12.421, cancel_gain_db 3.852, jitter_ps 2.864 (word 16.4, 5% preset, calibration on, 40 us);
 bandwidth and phase margin as on main's fit. The fit's trim: 0.788 .. 1.192 of trim 16, monotonic (the
