@@ -53,12 +53,16 @@ calibration settles within 2% quickly at 0 mV of offset, late or never from 0.5 
 4. **Binary search, then tracking.** Steps 8, 4, 2, 1 with M = 128, 256, 512, 1024 periods (cal_done after
    the last), then +-1 steps with M = 2048 for ever. cal_fail rises after 4 windows in a row that ask
    beyond the trim's end.
-5. **Trim.** kc_dac's trim is binary-weighted mirror segments: 0.851 to 1.137 (tt) of the nominal gain
-   over codes 0 to 31, about 0.93% a step (model fit bench, benches/model/fit.sh).
+5. **Trim.** kc_dac's trim is binary-weighted mirror segments, 5 bits: by fin count 0.773 to 1.213 of trim
+   16 over codes 0 to 31, 1.418% a step (kc_dac's header; the issue "Analog margins" widened it from
+   0.846..1.144, 0.96% a step). From static currents (benches/dac/mismatch.sh's nominal run, 2026-12-19,
+   kc_dac of 30f62f9): 0.780 to 1.204 at tt, 0.786 to 1.195 at ss, 0.778 to 1.207 at ff (1.37 / 1.32 /
+   1.38% a step); the model fit's pulse charge: see "The model on the redesigned DAC and bias".
 
 Why these numbers:
 - The residual is the trim step: tracking toggles between the two codes next to the balance, so the mean
-  |g - 1| is about half a step (0.5%) and the largest one step (0.93%), inside the specification's 2%. With
+  |g - 1| is about half a step (0.7% with the widened trim; 0.5% before) and the largest one step (1.4%;
+  0.93% before), inside the specification's 2%. With
   ideal blocks (linear DAC, flat pump, no offsets or comparator noise) the model gives the same residual,
   so it is the step's, not a bias of the balance (model/README.md).
 - Every search window must decide an error of one step reliably: a wrong decision leaves the search at
@@ -88,15 +92,94 @@ run is the comparator's noise (0.47 mV rms there, the fit) deciding the first wi
 repairs it by 20.7 us. That run misses the 20 us row by 0.7 us; the sign-off figure is one run at the
 default seed (benches/model/run.sh), so this is stated here as a known margin, not hidden by it.
 
-`make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's -15..+14%): the trim runs
-to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit).
+`make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's reach): the trim runs
+to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit of main, trim -15..+14%). With the widened trim
+the case stays outside by design: a 40% strong DAC needs a trim ratio of 1/1.40 = 0.714, and the trim's
+lowest code gives 0.778 to 0.786 at every corner (above; 0.788 in the ss fit's pulse charge), 6.4 to 7.2%
+short; the case's DAC is not weakened.
+The logic bench runs on the committed fits (tests/cases/model), which still hold main's trim table until
+the fits are redone after the merge; on the new ss fit, kcsim gives the result in "The trim's cover" below.
 
 The sign-off figures (cal_error_pct, lock_time_us at each corner, from benches/model/run.sh in CI) are in
 the README's results table with the run that made them.
 
+## The trim's cover of the pump-to-DAC ratio (issue "Analog margins")
+
+The trim has to bring the DAC's gain against the pump's, g = 2 I_dac / Icp (1 by design: full scale
+Icp/2), back to 1 on a part at 3 sigma of mismatch and with the model's 5% preset mismatch on top: it needs
+trim ratios from 1 / (g_hi x 1.05) to 1 / (g_lo x 0.95), with g_lo and g_hi the sample mean minus and plus 3
+sample sigma of g. benches/dac/mismatch.sh (`make dac-mismatch CORNER=...`, by hand, not in CI) draws
+delvtrand per the mismatch convention (the design note "Mismatch and noise: how the project applies the
+specification", section Mismatch; the same generator as benches/cmp/mismatch.sh, checked byte for byte by
+its --selftest) on every transistor of kc_bias, kc_cp (as on main) and kc_dac, seeds 1..30, and reads the
+static currents at 0.35 V (up leg on with the DAC sourcing code 63, then dn leg on with the DAC sinking;
+g = 2 (Isrc + Isnk) / (Iup + Idn)), against the trim range of the nominal DAC. Schematic, ngspice,
+2026-12-19, run folders /tmp/dac6/final4/mm_CORNER (all three blocks) and /tmp/dac6/final4/mmown_CORNER
+(kc_bias and kc_dac only, the pump without mismatch):
+
+| corner | mismatch on | g nominal | g mean | g sigma | g_lo .. g_hi | trim needed | trim range | margins low / high | covers |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | kc_bias, kc_dac | 1.019 | 1.015 | 2.01% | 0.954 .. 1.076 | 0.885 .. 1.103 | 0.780 .. 1.204 | 10.5 / 10.1% | yes |
+| ss | kc_bias, kc_dac | 1.031 | 1.028 | 1.48% | 0.982 .. 1.074 | 0.887 .. 1.071 | 0.786 .. 1.195 | 10.1 / 12.3% | yes |
+| ff | kc_bias, kc_dac | 1.019 | 1.014 | 2.60% | 0.935 .. 1.093 | 0.871 .. 1.126 | 0.778 .. 1.207 | 9.3 / 8.1% | yes |
+| tt | kc_bias, kc_cp, kc_dac | 1.019 | 1.023 | 5.84% | 0.844 .. 1.202 | 0.792 .. 1.247 | 0.780 .. 1.204 | 1.3 / -4.3% | no |
+| ss | kc_bias, kc_cp, kc_dac | 1.031 | 1.033 | 4.03% | 0.908 .. 1.158 | 0.822 .. 1.159 | 0.786 .. 1.195 | 3.6 / 3.6% | yes |
+| ff | kc_bias, kc_cp, kc_dac | 1.019 | 1.025 | 7.79% | 0.786 .. 1.265 | 0.753 .. 1.340 | 0.778 .. 1.207 | -2.5 / -13.3% | no |
+
+(kc_dac and kc_bias as committed in 30f62f9; seed 14 of the ss run with all three blocks failed its
+operating point under KLU and converged on the bench's rerun with the sparse solver and noopiter. The
+static g is 1.9 to 3.1% above 1 because the trim base carries 2.2% more current than the nominal ratio;
+the pulse charge is 0.3 to 1.7% above ideal, kc_dac's header.)
+
+What this says:
+- kc_bias and kc_dac as redesigned contribute 1.5 to 2.6% sigma (3 sigma 4.5 to 7.8%); on main they gave
+  7.9% (kc_bias, its 4-fin l = 80n mirror sources) and 2.5% (kc_dac) at tt (same bench, mismatch on each
+  block alone, run folders /tmp/dac6/mm_base_kc_bias_tt and /tmp/dac6/mm_base_kc_dac_tt). kc_bias's share
+  is now 0.66% (mismatch on kc_bias alone, tt, /tmp/dac6/mm_b32_tt), kc_dac's about 1.9% (kc_dac alone,
+  tt, with the 100-fin references before the last switching-order change, /tmp/dac6/mm_dB_tt).
+- With the pump as it is on main the cover fails at tt and ff: main's kc_cp alone gives 5.8% sigma at tt
+  (/tmp/dac6/mm_base_kc_cp_tt), and about 7.3% at ff (the quadrature difference of the rows above). The trim
+  covers every corner with zero margin when the pump's own sigma is at most about 4.2% (ff; 4.4% tt, 4.7%
+  ss), and with 3% of margin at the high end when it is about 3.4% or less (ff; 3.6% tt, 3.9% ss): that is
+  the budget left for the pump's redesign (another helper's block, run here as it is on main). (Budget: g_lo
+  must stay above
+  1 / (0.95 t_max), with the all-blocks mean of g and kc_bias + kc_dac's own sigma taken in quadrature.)
+- The trim cannot be widened much further within the 2% row: 5 bits at 1.418% a step (1.32 to 1.38% as
+  simulated) already give a mean residual of about 0.7% and a largest of about 1.4% plus the comparator's
+  noise.
+- g's nominal moves by 1.2% from ff to ss; the preset 5% and the 3-sigma spread are taken about each
+  corner's own mean.
+- These are static currents; the pulse charge (the model fit's code table) differs from them by the
+  transient terms, the same on every seed to first order (kc_dac's window bench shows them).
+
+### The model on the redesigned DAC and bias
+
+`benches/model/fit.sh /tmp/dac6/fit5_ss ss` (KC_FIT_JOBS=2, 2026-12-19, at 74cd261, clean; 147 s wall, 253 s
+of ngspice CPU with the other helpers' runs on the machine; the DAC's decks 26 / 13 / 9 s for the code
+table, the other voltages and the trim; every fit value equal to the run /tmp/dac6/fit4_ss at 30f62f9),
+then the model as benches/model/run.sh does (KC_FIT_DONE=1 on that fit): cal_error_pct 0.820,
+lock_time_us 12.421, cancel_gain_db 3.852, jitter_ps 2.864 (word 16.4, 5% preset, calibration on, 40 us);
+bandwidth and phase margin as on main's fit. The fit's trim: 0.788 .. 1.192 of trim 16, monotonic (the
+fit's new check); its DAC LSB at 0.20 / 0.275 / 0.35 / 0.425 / 0.50 V: 0.3935 / 0.3930 / 0.3933 / 0.3886 /
+0.3637 fC sourced, 0.3918 / 0.3953 / 0.3941 / 0.3939 / 0.3934 fC sunk (the source falls outside the window at
+0.50 V, ss). On main's committed ss fit (tests/cases/model/fit_ss.txt) the same run gives 0.455 / 8.261 /
+3.562 / 2.996. On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to
+0, cal_error 11.4%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 0.58% (trim
+2), +15% to 0.78% (trim 6), -10% to 0.76% (trim 24), -15% to 0.38% (trim 28), cal_fail 0 (40 us each).
+At tt (`benches/model/fit.sh /tmp/dac6/fit4_tt tt`, at 970a918, clean; 139 s wall, 242 s of ngspice CPU):
+cal_error_pct 0.949, lock_time_us 12.257, cancel_gain_db 6.720, jitter_ps 2.202 (main's committed tt fit:
+0.483 / 5.985 / 6.517 / 2.257); trim 0.781 .. 1.203, monotonic; +40% fails at 53.5 us (trim 0).
+At ff (`benches/model/fit.sh /tmp/dac6/fit4_ff ff`, at 970a918, clean; 183 s wall, 326 s of ngspice CPU):
+0.898 / 12.257 / 8.667 / 1.831 (main's committed ff fit: 0.380 / 5.985 / 8.563 / 1.848); trim 0.780 .. 1.205,
+monotonic; +40% fails at 53.5 us (trim 0). frac_spur_dbc printed -52.26 at ff: the model found no line 10 dB
+over the floor and printed its detection bound (its comment line says so); frac_spur_max_dbc -41.36 against
+-41.15 on main's ff fit.
+The lock time moves between 6.1 and 12.4 us from preset to preset (the calibration's search windows);
+still inside the 20 us row. Runs of intermediate netlists on the way (5c09bac: 0.569 / 6.149 / 3.844 /
+2.866 at ss; 35c77b4 at tt 0.749 / 8.097 / 6.727 / 2.200 and ff 0.807 / 8.097 / 8.645 / 1.836) are in
+/tmp/dac6/fit_CORNER.
+
 ## Not done here
 
-- The trim's cover of the pump-to-DAC ratio at 3 sigma of mismatch (about 25% by the review's estimate,
-  against -15..+14%) is the next issue's ("Analog margins").
 - No transistor run of the calibration: the loop bench runs 40 reference cycles with the calibration off;
   cold start and calibration are judged on the model, as the specification says.
