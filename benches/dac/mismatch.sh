@@ -30,63 +30,18 @@
 set -euo pipefail
 here=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd); root=$(cd "$here/../.." && pwd)
 fail() { echo "dac mismatch: $*" >&2; exit 1; }
-first=${1:?usage: mismatch.sh CORNER [SEED...] | --selftest}; corner=$first
+first=${1:?usage: mismatch.sh CORNER [SEED...]}; corner=$first
 shift
 seeds="$*"; [ -n "$seeds" ] || seeds=$(seq 1 30 | tr '\n' ' ')
 jobs=${KC_JOBS:-2}
 blocks=${KC_MM_BLOCKS:-kc_bias kc_cp kc_dac}
 v=${KC_MM_V:-0.35}
 dir=${KC_MM_DIR:-$root/build/dac-mm/$corner}
-apply=$root/benches/cmp/mismatch.sh
-[ -f "$apply" ] || fail "no $apply (the project's mismatch draws)"
-# fast_apply SUBCKT PREFIX NETLIST SEED OUT: the draws of benches/cmp/mismatch.sh --apply (the same generator:
-# FNV-1a 32 of "<seed>|<prefix>.<device>|1" and "|2", MurmurHash3's fmix32, Box-Muller, z rounded to 6 digits,
-# sigma_i = 15 mV sqrt(20 nm / (nfin m L))), computed in one awk process instead of a few processes a device
-# (the bash generator took about 20 s a seed for kc_dac's 180 devices); --selftest checks that both write the
-# same netlist, byte for byte
-fast_apply() {
-  awk -v subn="$1" -v pre="$2" -v seed="$4" '
-    function bxor(a, b,   r, p, i, x, y) { r = 0; p = 1
-      for (i = 0; i < 32; i++) { x = a % 2; y = b % 2; if (x != y) r += p; a = (a - x) / 2; b = (b - y) / 2; p *= 2 }
-      return r }
-    function mul32(a, b,   lo, hi) { lo = a * (b % 65536); hi = (a * int(b / 65536)) % 65536; return (lo + hi * 65536) % 4294967296 }
-    function hash32(s,   h, i) { h = 2166136261
-      for (i = 1; i <= length(s); i++) h = mul32(bxor(h, ORD[substr(s, i, 1)]), 16777619)
-      h = bxor(h, int(h / 65536)); h = mul32(h, 2246822507)
-      h = bxor(h, int(h / 8192)); h = mul32(h, 3266489909)
-      return bxor(h, int(h / 65536)) }
-    function gauss(name,   a, b) { a = hash32(seed "|" name "|1"); b = hash32(seed "|" name "|2")
-      return sprintf("%.6f", sqrt(-2 * log((a + 0.5) / 4294967296)) * cos(6.283185307179586 * (b + 0.5) / 4294967296)) + 0 }
-    function num(x,   v) { v = x + 0; if (x ~ /[nN]$/) v *= 1e-9; else if (x ~ /[uU]$/) v *= 1e-6; return v }
-    BEGIN { for (i = 32; i < 127; i++) ORD[sprintf("%c", i)] = i }
-    tolower($1) == ".subckt" && tolower($2) == subn { ins = 1 }
-    ins && tolower($1) == ".ends" { ins = 0 }
-    ins && $1 ~ /^[nN]/ {
-      nf = ""; l = ""; m = 1
-      for (i = 2; i <= NF; i++) {
-        if (tolower($i) ~ /^nfin=/) nf = substr($i, 6)
-        if (tolower($i) ~ /^l=/) l = substr($i, 3)
-        if (tolower($i) ~ /^m=/) m = substr($i, 3)
-        if (tolower($i) ~ /^delvtrand=/) { print "dac mismatch: " $1 " already has a delvtrand" > "/dev/stderr"; bad = 1 } }
-      if (nf == "" || l == "") { print "dac mismatch: device " $1 " has no nfin or no l" > "/dev/stderr"; bad = 1; print; next }
-      sg = 15e-3 * sqrt(20e-9 / (nf * m * num(l))); z = gauss(pre "." tolower($1))
-      d = sprintf("%.6f", sg * z * 1e3) + 0; nd++
-      printf "%s delvtrand=%.6fm\n", $0, d; next }
-    { print }
-    END { if (!nd) { print "dac mismatch: no " subn " devices" > "/dev/stderr"; bad = 1 } exit bad }' "$3" > "$5"
-}
-if [ "$first" = --selftest ]; then
-  t=$(mktemp -d); trap 'rm -rf "$t"' EXIT
-  for b in kc_bias kc_cp kc_dac; do
-    KC_MM_SUBCKT=$b KC_MM_PREFIX=xz bash "$apply" --apply "$root/circuits/$b.sp" 7 "$t/$b.ref" || fail "selftest: the project's --apply failed on $b"
-    fast_apply $b xz "$root/circuits/$b.sp" 7 "$t/$b.fast" || fail "selftest: fast_apply failed on $b"
-    cmp -s "$t/$b.ref" "$t/$b.fast" || fail "selftest: the fast draws of $b differ from benches/cmp/mismatch.sh --apply: $(diff "$t/$b.ref" "$t/$b.fast" | head -n 3)"
-  done
-  printf '.subckt kc_dac a\nNa d g s b nmos_rvt l=20n\n.ends\n' > "$t/g.sp"
-  if fast_apply kc_dac xdac "$t/g.sp" 1 "$t/g.out" 2> /dev/null; then fail "selftest: a device without nfin was accepted"; fi
-  echo "dac mismatch selftest: ok (the fast draws equal benches/cmp/mismatch.sh --apply on kc_bias, kc_cp and kc_dac, seed 7)"
-  exit 0
-fi
+draws=$root/scripts/mismatch-draws.sh
+[ -f "$draws" ] || fail "no $draws (the project's mismatch draws)"
+# fast_apply SUBCKT PREFIX NETLIST SEED OUT: the draws of the project's generator (scripts/mismatch-draws.sh,
+# the comparator bench's benches/cmp/mismatch.sh --apply in one gawk process; tests/mismatch/test_draws.sh)
+fast_apply() { bash "$draws" "$3" "$4" "$5" "$1:$2"; }
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 command -v ngspice > /dev/null || fail "ngspice is not on PATH"
 mkdir -p "$dir"; dir=$(cd "$dir" && pwd); cd "$dir"

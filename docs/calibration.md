@@ -110,8 +110,8 @@ Icp/2), back to 1 on a part at 3 sigma of mismatch and with the model's 5% prese
 trim ratios from 1 / (g_hi x 1.05) to 1 / (g_lo x 0.95), with g_lo and g_hi the sample mean minus and plus 3
 sample sigma of g. benches/dac/mismatch.sh (`make dac-mismatch CORNER=...`, by hand, not in CI) draws
 delvtrand per the mismatch convention (the design note "Mismatch and noise: how the project applies the
-specification", section Mismatch; the same generator as benches/cmp/mismatch.sh, checked byte for byte by
-its --selftest) on every transistor of kc_bias, kc_cp (as on main) and kc_dac, seeds 1..30, and reads the
+specification", section Mismatch; the same generator as benches/cmp/mismatch.sh, now the project's shared
+scripts/mismatch-draws.sh, checked byte for byte by tests/mismatch/test_draws.sh) on every transistor of kc_bias, kc_cp (as on main) and kc_dac, seeds 1..30, and reads the
 static currents at 0.35 V (up leg on with the DAC sourcing code 63, then dn leg on with the DAC sinking;
 g = 2 (Isrc + Isnk) / (Iup + Idn)), against the trim range of the nominal DAC. Schematic, ngspice,
 2026-12-19, run folders /tmp/dac6/final4/mm_CORNER (all three blocks) and /tmp/dac6/final4/mmown_CORNER
@@ -125,6 +125,15 @@ g = 2 (Isrc + Isnk) / (Iup + Idn)), against the trim range of the nominal DAC. S
 | tt | kc_bias, kc_cp, kc_dac | 1.019 | 1.023 | 5.84% | 0.844 .. 1.202 | 0.792 .. 1.247 | 0.780 .. 1.204 | 1.3 / -4.3% | no |
 | ss | kc_bias, kc_cp, kc_dac | 1.031 | 1.033 | 4.03% | 0.908 .. 1.158 | 0.822 .. 1.159 | 0.786 .. 1.195 | 3.6 / 3.6% | yes |
 | ff | kc_bias, kc_cp, kc_dac | 1.019 | 1.025 | 7.79% | 0.786 .. 1.265 | 0.753 .. 1.340 | 0.778 .. 1.207 | -2.5 / -13.3% | no |
+
+| tt | kc_bias, kc_cp (redesigned), kc_dac | 1.022 | 1.021 | 2.58% | 0.942 .. 1.100 | 0.866 .. 1.117 | 0.780 .. 1.204 | 8.6 / 8.7% | yes |
+| ss | kc_bias, kc_cp (redesigned), kc_dac | 1.047 | 1.046 | 1.88% | 0.987 .. 1.105 | 0.862 .. 1.066 | 0.786 .. 1.195 | 7.6 / 12.8% | yes |
+| ff | kc_bias, kc_cp (redesigned), kc_dac | 1.018 | 1.018 | 3.41% | 0.913 .. 1.122 | 0.849 .. 1.153 | 0.778 .. 1.207 | 7.1 / 5.5% | yes |
+
+The last three rows are the merged design (the redesigned pump of the same issue, its sources at l = 120n:
+benches/dac/mismatch.sh at each corner on main after the merge, build/dac-mm/CORNER, 30 seeds, 2026-12-19):
+the trim covers 3 sigma of the ratio plus the 5% preset at every corner, with at least 5.5% to spare (ff,
+the high end). The rows above them are the DAC branch's own runs against main's pump of before.
 
 (kc_dac and kc_bias as committed in 30f62f9; seed 14 of the ss run with all three blocks failed its
 operating point under KLU and converged on the bench's rerun with the sparse solver and noopiter. The
