@@ -13,7 +13,8 @@
 #     osc duty pump loop model      (compare too when named: the model against the transistors, 45 CPU-minutes
 #                                    a scale; not in the default list)
 #   block benches, by hand: cmp (benches/cmp/run.sh), dac (benches/dac/run.sh), div (benches/div/run.sh
-#     suite), lf (benches/lf/run.sh), pfdcp (benches/pfdcp/run.sh, its default decks at the corner)
+#     suite with KC_DIV_FMAX=0: the interval tests at 4.1 GHz (tt) or 4.8 GHz (ss, ff), without the stepped
+#     searches of the highest input frequency, which take about an hour a corner), lf (benches/lf/run.sh), pfdcp (benches/pfdcp/run.sh, its default decks at the corner)
 # Corners: WIRE2X_CORNERS (default "tt ss ff"). Jobs: WIRE2X_JOBS at once (default nproc - 1; the model's fit
 # runs up to three ngspice runs and the oscillator bench two inside one job), longest first.
 #
@@ -52,7 +53,7 @@ one() {
     osc|duty|pump|loop|model|compare|cmp|lf)
       ( cd "$d" && SIGNOFF_CORNER=$c SIGNOFF_DIR=$d bash "$root/benches/$b/run.sh"; r=$?; times > "$d/times"; exit $r ) ;;
     dac)   ( bash "$root/benches/dac/run.sh" "$c" "$d" && cat "$d/figures.txt"; r=$?; times > "$d/times"; exit $r ) ;;
-    div)   ( bash "$root/benches/div/run.sh" "$c" "$d" suite; r=$?; times > "$d/times"; exit $r ) ;;
+    div)   ( KC_DIV_FMAX=0 bash "$root/benches/div/run.sh" "$c" "$d" suite; r=$?; times > "$d/times"; exit $r ) ;;
     pfdcp) ( PUMP_OUT=$d sh "$root/benches/pfdcp/run.sh" "$c" && cat "$d/results.txt"; r=$?; times > "$d/times"; exit $r ) ;;
   esac > "$d/stdout.txt" 2> "$d/stderr.txt"
   rc=$?

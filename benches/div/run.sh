@@ -194,7 +194,8 @@ case $MODE in
     # the cover sequence holds every N of 11..21; the range is reported as tested
     if grep -q "^pass = 1" "$OUT/s_cover.txt"; then echo "nmin = 11"; echo "nmax = 21"; fi
     grep "^power_mw" "$OUT/s_mash.txt" | sed "s/^power_mw/power_mw_at_${F}ghz/"
-    if [ $CORNER != ff ]; then
+    # KC_DIV_FMAX=0 leaves the two stepped searches out (make wire2x: about an hour a corner otherwise)
+    if [ $CORNER != ff ] && [ "${KC_DIV_FMAX:-1}" != 0 ]; then
       do_fmax 11 | tee "$OUT/s_fmax11.txt"; do_fmax 21 | tee "$OUT/s_fmax21.txt"
       a=$(awk '{print $3}' "$OUT/s_fmax11.txt"); b=$(awk '{print $3}' "$OUT/s_fmax21.txt")
       # fmax = the lower of the two stepped searches (a step that fails at either N ends the range)
