@@ -1,11 +1,13 @@
-* kc_ring: four-stage pseudo-differential CMOS ring VCO with split tuning and 4-bit switched-capacitor bands
+* kc_ring: four-stage pseudo-differential CMOS ring VCO with split tuning and 4-bit bands that switch both
+* MOS capacitance and footer current (the ring's current follows the band, and so the corner)
 *
 * Ports (order is the contract of docs/blocks.md):
-*   vca, vcb  tuning inputs, two equal halves (gates of two equal nmos footers); the frequency follows
+*   vca, vcb  tuning inputs, two equal halves (gates of equal lvt nmos footers); the frequency follows
 *             (vca+vcb)/2 to first order. Positive gain: higher vca/vcb, higher frequency.
-*             Useful range 0.20 to 0.50 V (compliance of the cascoded pump at 0.665-0.735 V).
-*   b0..b3    band code, full-swing logic on gates only, b0 the LSB. Code 0 = lowest frequency (all
-*             capacitance on), code 15 = highest: a set bit REMOVES its capacitor (inverted inside).
+*             Control window 0.28 to 0.42 V (the project's design constant, benches/osc/window.sh).
+*   b0..b3    band code, full-swing logic on gates only (one inverter each, 1, 2, 4, 8 fins for b0..b3), b0
+*             the LSB. Code 0 = lowest frequency, code 15 = highest: a set bit REMOVES its capacitors and
+*             ADDS its footer segment.
 *   op, on    last stage's outputs (p4, n4); drive kc_buf and kc_div. Their wire loads are the parent's.
 *   vdd, vss  ring supply (vdd_ring line) and ground.
 *
@@ -14,162 +16,196 @@
 *   weak inverters between pk and nk that holds the two halves in antiphase. Stage 1 takes its inputs
 *   crossed from stage 4 (p1 = not on, n1 = not op): four inverting stages plus the swap make an odd
 *   differential inversion, so the ring oscillates differentially at f = 1/(8 td).
-*   All nmos sources of the stages (main and latch) go to a shared rail vsr. vsr reaches vss through
-*   Nfx (rvt, gate at vdd, always on) plus two equal footers Nfa (gate vca) and Nfb (gate vcb): light
-*   starving of the pull-down (its low level is vsr, ~0.1 V). The control trims about +/-17% around the
-*   band centre; the bands set the range.
-*   Bands: on each of the 8 ring nodes, per bit k, an ideal capacitor 2^k*Cu from the node to a foot
-*   node y, and an nmos switch from y to vss (switch at the ground side, so it sees the full vdd as Vgs
-*   when on). Its gate is bbk = not bk from a small inverter: bk = 0 connects the capacitor.
+*   All nmos sources of the stages (main and latch) go to a shared rail vsr; the pmos sources to vdd.
+*   vsr reaches vss through footers: a base set, always on (Nfx rvt, gate at vdd; Nfa, Nfb lvt, gates vca
+*   and vcb), and four band segments k = 0..3 of weight 2^k (Nfx<k> rvt at vdd and Nfa<k>, Nfb<k> lvt on
+*   vca, vcb, all from vsr to a node f<k>, and a switch Nfs<k> from f<k> to vss, gate bs<k> = b<k>). The
+*   pull-down is starved; the control acts through the footers' current; a set bit adds current.
+*   Bands: on each of the 8 ring nodes, per bit k, a gate capacitor (nmos_lvt, gate on the node, drain and
+*   source on the bit's plate y<k>, shared by the 8 nodes), the plate driven by an inverter on bb<k> = not
+*   b<k>. Bit clear: plate at vss, the capacitors on (a node swings from vsr to vdd, across the device's
+*   threshold); bit set: plate at vdd, the devices at Vgs <= 0, their overlap residue only. Every plate is
+*   driven in both states, so no node floats (docs/failures/ring-mos-cap-floating-plate-ff.md) and a
+*   plate's wire load never reaches a ring node. The 8 nodes' displacement currents into a shared plate
+*   are spread evenly over the cycle (p and n in antiphase, the stages an eighth of a period apart) and
+*   nearly cancel, so one driver a bit holds the plate: 8 drivers instead of one a node and bit (64), for
+*   the same tuning table within 2.3% (band 15 at 0.35 V, ss: 5.511 against 5.644 GHz with a driver a
+*   node; the model's bandwidth within 0.4 MHz at every word; trials m10 / m9, /tmp/ring6/x/bw).
+*   Why the band current: (1) a capacitor bank alone gives band steps that grow towards the top (the
+*     step is Cu over what is left), a current step shrinks towards the top (Iu over the current on):
+*     together they give steps of 6 to 11% a band over the whole code (oscillator bench's table, 0.35 V),
+*     where the capacitor bank alone left 4.6 to 14% (the previous ring, tt); (2) the lock band sets the
+*     current: the band search picks a high band at ss (more current) and a low one at ff, so the power
+*     (and the noise) follow the corner: 0.9 mW at ss against 1.7 mW at ff at 4.1 GHz, where a fixed
+*     footer's ring fell 2.5 times from ff to ss; (3) the segments are control-rich (20 lvt fins on each
+*     input for 4 rvt fins at vdd, per unit), the base fixed-rich (56 rvt fins, 30 lvt on each input), so
+*     the gain relative to the frequency rises with the code: at ss, where the lock bands are high, the
+*     tuning grows, at ff (low bands) it shrinks, against the lvt control's steeper slope at -40 C
+*     (docs/failures/ring-current-bands-dilute-kvco.md: copies of the base as segments left ss with 8%
+*     of tuning over the window).
+*   Why MOS capacitors: an ideal capacitor carries cspread (1.2 at ss, 0.8 at ff), which makes the slow
+*     corner's bands heavier and the fast corner's lighter and widens the corner spread the bands must
+*     cover by 1.5 times at the low bands (docs/failures/ring-band-range-ff.md); the kit's gate capacitance
+*     moves the other way (nmos_lvt l=56n, 10 fins, gate at 0.6 V, source and drain at 0: 1.06 fF at ss,
+*     1.38 at tt, 1.88 at ff; a sizing run, .ac at 1 GHz), so the bands need less range.
 *
 * Sizes and reasons:
-*   Main inverters nmos nfin=24 / pmos nfin=32, l=56n: lengths near 3x minimum for flicker noise (the
-*     ring's noise is flicker-dominated) and to set the unbanded node delay so that band 15 tops out
-*     near 7.7 GHz at tt (5.4 GHz at ss, the corner that needs it); pmos 4/3 of the nmos to match the
-*     kit's weaker pmos (21 vs 28 uA a fin at l=40n). The large fin count keeps the 0.15 fF wire loads
-*     and the buffer/divider inputs on op/on (11 fins of gate) small against a node's own load.
-*   Latch inverters nmos 10 / pmos 12, l=56n: about 0.4 of the main inverters: strong enough to keep the
-*     halves in antiphase (differential operation), weak enough not to stall the ring.
-*   Nfx rvt nfin=16 l=56n and Nfa/Nfb lvt nfin=24 l=56n: Nfx carries most of the current; the lvt footers
-*     (0.09 / 4 / 16.5 uA a fin at 0.2 / 0.35 / 0.5 V gate) turn on across the 0.2-0.5 V control range
-*     and give a near-linear trim (slvt put two thirds of the gain below 0.35 V, rvt gave none below
-*     0.3 V; docs/failures/ring-footer-*.md). Measured trim over 0.2-0.5 V at tt: 1.37x in band 15,
-*     1.47x in band 0 (about +/-16..19%, a little above the +/-15% aimed at; the worst band overlap is
-*     22%, so the footers can be made lighter later if the loop wants a lower Kvco). vsr sits at about
-*     0.13 V at vc = 0.35 V. Long l for flicker in the control path. Nfa and Nfb are in parallel on one
-*     rail, so the frequency depends on vca and vcb symmetrically (swapping them changes nothing).
-*   Band capacitors Cu = 1.5 fF (LSB), 3, 6, 12 fF (MSB) a node: 15 Cu = 22.5 fF against the node's
-*     fixed load gives 3.25x in frequency from band 0 to band 15 at tt and 0.35 V (1.66 to 7.65 GHz over the
-*     control range). That is sized for the corners, not for tt: at ss band 15 must still reach
-*     4.8 GHz (5.41 GHz measured) and at ff band 0 must still go below 3.2 GHz (2.91 GHz measured);
-*     Cu = 1.2 fF left ff band 0 at 3.36 GHz. Worst adjacent step is at the top (15 vs 14, 14% at 0.35 V),
-*     under the trim with 22% overlap.
-*   Band switches rvt l=20n, nfin = 4 per 1.5 fF (4, 8, 16, 32): about 2.5 kOhm per 4 fins (estimate from the 1-fin currents), so
-*     Ron*C ~ 4 ps, an order below the ~30 ps stage delay; minimum length because they carry no
-*     noise-critical current and their off-state drain capacitance is the band residue.
-*   Band-bit inverters nfin=1 l=20n: static logic, they only hold the switch gates.
+*   Main inverters nmos rvt nfin=160 / pmos lvt nfin=160, l=56n: 6.7 times the previous ring's nmos (24)
+*     to spend the ring's power budget on noise (the ring's phase noise falls as 1/P at a fixed frequency:
+*     about 0.9 mW at ss at 4.1 GHz, where the previous ring drew 0.14 mW); lengths near 3x minimum for
+*     flicker. The pmos is lvt: the pull-up is not starved, and with rvt at ss (hot, slow) it took a
+*     growing share of the period at the top of the window, so the tuning flattened there (trial m8 against
+*     m9: ss band 12's gain over 0.385-0.42 V 0.75 against 0.89 /V relative, the model's bandwidth at ss,
+*     word 19.2, 3.85 against 5.71 MHz). The fin counts keep the buffer's and divider's inputs (13 fins) and
+*     the 0.15 fF wire loads on op/on small against a node's own load.
+*   Latch inverters nmos rvt 50 / pmos lvt 60, l=56n: about a third of the main inverters, as before:
+*     strong enough to keep the halves in antiphase, weak enough not to stall the ring.
+*   Base footers Nfx rvt 56 fins (gate vdd), Nfa/Nfb lvt 30 fins each (gates vca/vcb), l=56n; segment k:
+*     Nfx<k> rvt 4 x 2^k, Nfa<k>/Nfb<k> lvt 20 x 2^k each, l=56n (code 15: 116 fixed fins, 330 on each
+*     input). lvt for the control: at 0.28-0.42 V an lvt gate is near threshold, where its current moves
+*     least with the corner (2.2 / 2.6 / 3.2 uA a fin at 0.35 V, Vds 0.12 V, ss / tt / ff); the base's
+*     share sets the bottom bands' gain and step: the worst overlap (bands 0/1, where the current step
+*     is largest) is 9.5 to 10.2%. Long l for flicker in the control path. Nfa(k) and Nfb(k) are in
+*     parallel, so the frequency depends on vca and vcb symmetrically.
+*   Segment switches Nfs<k> rvt l=20n, 24 x 2^k fins: at full gate drive a few hundred Ohm against the
+*     footers' kOhms, minimum length (no noise-critical current of their own: a degeneration in series).
+*   Band capacitors nmos_lvt l=56n, 40 x 2^k fins a node (40, 80, 160, 320): sized so that ff band 0
+*     reaches below 3.2 GHz at 0.28 V with margin and ss band 15 above 4.8 GHz at 0.42 V; lvt so that the
+*     capacitor is on over most of the node's swing; l=56n like the stage devices it loads.
+*   Plate drivers nmos rvt 24 x 2^k, pmos rvt 8 x 2^k, l=20n: they hold a plate against the residue of
+*     the 8 nodes' displacement currents (which nearly cancel) and switch it within a band slot.
+*   Band-bit inverters Nib<k> and Nis<k>: nfin = 2^k (1, 2, 4, 8), l=20n. They drive the plate drivers
+*     and the segment switches; 1-fin inverters left the 7->8 and 15->0 band changes unsettled within
+*     the model fit's 4-period slots, and the table non-monotonic (docs/failures/ring-band-bit-settling.md).
+*     Nis<k> keeps the footer switches' gates off the band pins.
 *   Every local net carries {cw}; op/on are ports and get theirs in the parent.
 *
-* Transistor count: 32 (stages) + 3 (footers) + 32 (switches) + 8 (bit inverters) = 75.
+* Measured: see "Measured" below (filled from the runs named there).
+*
+* Transistor count: 32 (stages and latches) + 15 (footers) + 4 (segment switches) + 16 (bit inverters)
+*   + 32 (band capacitors) + 8 (plate drivers) = 107 (the previous ring: 75).
 *
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_ring vca vcb b0 b1 b2 b3 op on vdd vss
 .param aj=1.19e-15
-* stage 1 (inputs crossed from stage 4)
-Nm1pn p1 on vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm1pp p1 on vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
-Nm1nn n1 op vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm1np n1 op vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
+* stage 1 (inputs crossed from stage 4): main inverters, nmos rvt on the rail vsr, pmos lvt at vdd
+Nm1pn p1 on vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm1pp p1 on vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm1nn n1 op vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm1np n1 op vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 * stage 2
-Nm2pn p2 p1 vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm2pp p2 p1 vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
-Nm2nn n2 n1 vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm2np n2 n1 vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
+Nm2pn p2 p1 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm2pp p2 p1 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm2nn n2 n1 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm2np n2 n1 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 * stage 3
-Nm3pn p3 p2 vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm3pp p3 p2 vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
-Nm3nn n3 n2 vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm3np n3 n2 vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
+Nm3pn p3 p2 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm3pp p3 p2 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm3nn n3 n2 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm3np n3 n2 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 * stage 4
-Nm4pn op p3 vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm4pp op p3 vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
-Nm4nn on n3 vsr vss nmos_rvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nm4np on n3 vdd vdd pmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
+Nm4pn op p3 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm4pp op p3 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm4nn on n3 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm4np on n3 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 * latches (weak cross-coupled inverters between the two outputs of each stage)
-Nl1an n1 p1 vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl1ap n1 p1 vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-Nl1bn p1 n1 vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl1bp p1 n1 vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-Nl2an n2 p2 vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl2ap n2 p2 vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-Nl2bn p2 n2 vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl2bp p2 n2 vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-Nl3an n3 p3 vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl3ap n3 p3 vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-Nl3bn p3 n3 vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl3bp p3 n3 vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-Nl4an on op vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl4ap on op vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-Nl4bn op on vsr vss nmos_rvt l=56n nfin=10 asej={10*aj} adej={10*aj}
-Nl4bp op on vdd vdd pmos_rvt l=56n nfin=12 asej={12*aj} adej={12*aj}
-* starving footers of the shared nmos source rail vsr
-Nfx vsr vdd vss vss nmos_rvt l=56n nfin=16 asej={16*aj} adej={16*aj}
-Nfa vsr vca vss vss nmos_lvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-Nfb vsr vcb vss vss nmos_lvt l=56n nfin=24 asej={24*aj} adej={24*aj}
-* band-bit inverters: bbk = not bk (a set bit opens its switches)
-Nib0n bb0 b0 vss vss nmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-Nib0p bb0 b0 vdd vdd pmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-Nib1n bb1 b1 vss vss nmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-Nib1p bb1 b1 vdd vdd pmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-Nib2n bb2 b2 vss vss nmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-Nib2p bb2 b2 vdd vdd pmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-Nib3n bb3 b3 vss vss nmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-Nib3p bb3 b3 vdd vdd pmos_rvt l=20n nfin=1 asej={aj} adej={aj}
-* band capacitors: node -- 2^k*Cu -- y<node>k -- nmos switch (gate bbk) -- vss
-Cbp10 p1 yp10 {1.5f*cspread}
-Nsp10 yp10 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbp11 p1 yp11 {3.0f*cspread}
-Nsp11 yp11 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbp12 p1 yp12 {6.0f*cspread}
-Nsp12 yp12 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbp13 p1 yp13 {12.0f*cspread}
-Nsp13 yp13 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Cbn10 n1 yn10 {1.5f*cspread}
-Nsn10 yn10 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbn11 n1 yn11 {3.0f*cspread}
-Nsn11 yn11 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbn12 n1 yn12 {6.0f*cspread}
-Nsn12 yn12 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbn13 n1 yn13 {12.0f*cspread}
-Nsn13 yn13 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Cbp20 p2 yp20 {1.5f*cspread}
-Nsp20 yp20 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbp21 p2 yp21 {3.0f*cspread}
-Nsp21 yp21 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbp22 p2 yp22 {6.0f*cspread}
-Nsp22 yp22 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbp23 p2 yp23 {12.0f*cspread}
-Nsp23 yp23 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Cbn20 n2 yn20 {1.5f*cspread}
-Nsn20 yn20 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbn21 n2 yn21 {3.0f*cspread}
-Nsn21 yn21 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbn22 n2 yn22 {6.0f*cspread}
-Nsn22 yn22 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbn23 n2 yn23 {12.0f*cspread}
-Nsn23 yn23 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Cbp30 p3 yp30 {1.5f*cspread}
-Nsp30 yp30 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbp31 p3 yp31 {3.0f*cspread}
-Nsp31 yp31 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbp32 p3 yp32 {6.0f*cspread}
-Nsp32 yp32 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbp33 p3 yp33 {12.0f*cspread}
-Nsp33 yp33 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Cbn30 n3 yn30 {1.5f*cspread}
-Nsn30 yn30 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbn31 n3 yn31 {3.0f*cspread}
-Nsn31 yn31 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbn32 n3 yn32 {6.0f*cspread}
-Nsn32 yn32 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbn33 n3 yn33 {12.0f*cspread}
-Nsn33 yn33 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Cbop0 op yop0 {1.5f*cspread}
-Nsop0 yop0 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbop1 op yop1 {3.0f*cspread}
-Nsop1 yop1 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbop2 op yop2 {6.0f*cspread}
-Nsop2 yop2 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbop3 op yop3 {12.0f*cspread}
-Nsop3 yop3 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Cbon0 on yon0 {1.5f*cspread}
-Nson0 yon0 bb0 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Cbon1 on yon1 {3.0f*cspread}
-Nson1 yon1 bb1 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Cbon2 on yon2 {6.0f*cspread}
-Nson2 yon2 bb2 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Cbon3 on yon3 {12.0f*cspread}
-Nson3 yon3 bb3 vss vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nl1an n1 p1 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl1ap n1 p1 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+Nl1bn p1 n1 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl1bp p1 n1 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+Nl2an n2 p2 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl2ap n2 p2 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+Nl2bn p2 n2 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl2bp p2 n2 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+Nl3an n3 p3 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl3ap n3 p3 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+Nl3bn p3 n3 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl3bp p3 n3 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+Nl4an on op vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl4ap on op vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+Nl4bn op on vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
+Nl4bp op on vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
+* base footers of the shared nmos source rail vsr (always on)
+Nfx vsr vdd vss vss nmos_rvt l=56n nfin=56 asej={56*aj} adej={56*aj}
+Nfa vsr vca vss vss nmos_lvt l=56n nfin=30 asej={30*aj} adej={30*aj}
+Nfb vsr vcb vss vss nmos_lvt l=56n nfin=30 asej={30*aj} adej={30*aj}
+* band footer segments k = 0..3 (weight 2^k): vsr -- fixed and control footers -- f<k> -- switch (gate bs<k> = b<k>) -- vss
+Nfx0 vsr vdd f0 vss nmos_rvt l=56n nfin=4 asej={4*aj} adej={4*aj}
+Nfa0 vsr vca f0 vss nmos_lvt l=56n nfin=20 asej={20*aj} adej={20*aj}
+Nfb0 vsr vcb f0 vss nmos_lvt l=56n nfin=20 asej={20*aj} adej={20*aj}
+Nfs0 f0 bs0 vss vss nmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Nfx1 vsr vdd f1 vss nmos_rvt l=56n nfin=8 asej={8*aj} adej={8*aj}
+Nfa1 vsr vca f1 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Nfb1 vsr vcb f1 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Nfs1 f1 bs1 vss vss nmos_rvt l=20n nfin=48 asej={48*aj} adej={48*aj}
+Nfx2 vsr vdd f2 vss nmos_rvt l=56n nfin=16 asej={16*aj} adej={16*aj}
+Nfa2 vsr vca f2 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Nfb2 vsr vcb f2 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Nfs2 f2 bs2 vss vss nmos_rvt l=20n nfin=96 asej={96*aj} adej={96*aj}
+Nfx3 vsr vdd f3 vss nmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
+Nfa3 vsr vca f3 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nfb3 vsr vcb f3 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nfs3 f3 bs3 vss vss nmos_rvt l=20n nfin=192 asej={192*aj} adej={192*aj}
+* band-bit inverters: bb<k> = not b<k> (the plate drivers), bs<k> = not bb<k> (the footer switches)
+Nib0n bb0 b0 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nib0p bb0 b0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nis0n bs0 bb0 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nis0p bs0 bb0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nib1n bb1 b1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nib1p bb1 b1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nis1n bs1 bb1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nis1p bs1 bb1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nib2n bb2 b2 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nib2p bb2 b2 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nis2n bs2 bb2 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nis2p bs2 bb2 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nib3n bb3 b3 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nib3p bb3 b3 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nis3n bs3 bb3 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nis3p bs3 bb3 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+* band capacitors: per ring node and bit k, an nmos_lvt gate capacitor, gate on the node, drain and source on
+* the bit's plate y<k>
+Ncp10 y0 p1 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncp11 y1 p1 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncp12 y2 p1 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncp13 y3 p1 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncn10 y0 n1 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncn11 y1 n1 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncn12 y2 n1 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncn13 y3 n1 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncp20 y0 p2 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncp21 y1 p2 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncp22 y2 p2 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncp23 y3 p2 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncn20 y0 n2 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncn21 y1 n2 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncn22 y2 n2 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncn23 y3 n2 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncp30 y0 p3 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncp31 y1 p3 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncp32 y2 p3 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncp33 y3 p3 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncn30 y0 n3 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncn31 y1 n3 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncn32 y2 n3 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncn33 y3 n3 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncop0 y0 op y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncop1 y1 op y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncop2 y2 op y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncop3 y3 op y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncon0 y0 on y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Ncon1 y1 on y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Ncon2 y2 on y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Ncon3 y3 on y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+* plate drivers (inverters on bb<k>): bit clear, plate at vss (capacitors on); bit set, plate at vdd (off)
+Nyn0 y0 bb0 vss vss nmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Nyp0 y0 bb0 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nyn1 y1 bb1 vss vss nmos_rvt l=20n nfin=48 asej={48*aj} adej={48*aj}
+Nyp1 y1 bb1 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nyn2 y2 bb2 vss vss nmos_rvt l=20n nfin=96 asej={96*aj} adej={96*aj}
+Nyp2 y2 bb2 vdd vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nyn3 y3 bb3 vss vss nmos_rvt l=20n nfin=192 asej={192*aj} adej={192*aj}
+Nyp3 y3 bb3 vdd vdd pmos_rvt l=20n nfin=64 asej={64*aj} adej={64*aj}
 * wire loads of every local net
 Cw_p1 p1 vss {cw}
 Cw_n1 n1 vss {cw}
@@ -182,36 +218,16 @@ Cw_bb0 bb0 vss {cw}
 Cw_bb1 bb1 vss {cw}
 Cw_bb2 bb2 vss {cw}
 Cw_bb3 bb3 vss {cw}
-Cw_yp10 yp10 vss {cw}
-Cw_yp11 yp11 vss {cw}
-Cw_yp12 yp12 vss {cw}
-Cw_yp13 yp13 vss {cw}
-Cw_yn10 yn10 vss {cw}
-Cw_yn11 yn11 vss {cw}
-Cw_yn12 yn12 vss {cw}
-Cw_yn13 yn13 vss {cw}
-Cw_yp20 yp20 vss {cw}
-Cw_yp21 yp21 vss {cw}
-Cw_yp22 yp22 vss {cw}
-Cw_yp23 yp23 vss {cw}
-Cw_yn20 yn20 vss {cw}
-Cw_yn21 yn21 vss {cw}
-Cw_yn22 yn22 vss {cw}
-Cw_yn23 yn23 vss {cw}
-Cw_yp30 yp30 vss {cw}
-Cw_yp31 yp31 vss {cw}
-Cw_yp32 yp32 vss {cw}
-Cw_yp33 yp33 vss {cw}
-Cw_yn30 yn30 vss {cw}
-Cw_yn31 yn31 vss {cw}
-Cw_yn32 yn32 vss {cw}
-Cw_yn33 yn33 vss {cw}
-Cw_yop0 yop0 vss {cw}
-Cw_yop1 yop1 vss {cw}
-Cw_yop2 yop2 vss {cw}
-Cw_yop3 yop3 vss {cw}
-Cw_yon0 yon0 vss {cw}
-Cw_yon1 yon1 vss {cw}
-Cw_yon2 yon2 vss {cw}
-Cw_yon3 yon3 vss {cw}
+Cw_f0 f0 vss {cw}
+Cw_f1 f1 vss {cw}
+Cw_f2 f2 vss {cw}
+Cw_f3 f3 vss {cw}
+Cw_bs0 bs0 vss {cw}
+Cw_bs1 bs1 vss {cw}
+Cw_bs2 bs2 vss {cw}
+Cw_bs3 bs3 vss {cw}
+Cw_y0 y0 vss {cw}
+Cw_y1 y1 vss {cw}
+Cw_y2 y2 vss {cw}
+Cw_y3 y3 vss {cw}
 .ends kc_ring

@@ -23,7 +23,8 @@
 #             bench's own sweep, with the ring's real loads; split in three transients a voltage, bands
 #             12..15, 6..11 and 0..5, each at its own step), run in DIR/ring
 #   cp_dc     kc_cp + kc_bias (10 uA into iref), one copy with the up leg on, one with the dn leg on, the
-#             filter half stepped over 0.20 .. 0.50 V in 5 levels of 3 ns (static currents): cp_iup_ua, cp_idn_ua
+#             filter half stepped over the control window's five points (benches/osc/window.sh, 0.28 .. 0.42 V)
+#             in levels of 3 ns (static currents): cp_iup_ua, cp_idn_ua
 #   pfd       kc_pfd + kc_cp + kc_bias, the filter halves at 0.35 V, ref 250 MHz, the divider edge moved by
 #             -30 .. +30 ps from period to period: charge against phase fitted by a line (the static phase
 #             offset where it crosses zero) and the up/dn overlap (reset): pfd_offset_ps, pfd_reset_ps
@@ -31,7 +32,8 @@
 #             frequency, an ideal pulse at the block's boundary) a row of 0.8 ns, sourced then sunk, at the
 #             multiples of 4 and 1, 2, 30, 31, 33, 34, 46, 47, 62, 63; the others from the two low bits'
 #             steps (the other even codes, then every odd code, when the checks at 30, 31, 46, 47 are off)
-#   dac_vt    the same at 0.20, 0.275, 0.425, 0.50 V (codes 0 and 63, both signs: the LSB)
+#   dac_vt    the same at the window's other four points (0.28, 0.315, 0.385, 0.42 V; codes 0 and 63, both
+#             signs: the LSB)
 #   dac_trim  code 63 sourced at 0.35 V, one pulse a trim code, each from its own operating point (the trim
 #             ratio, against trim 16): the base and each segment alone (0, 1, 2, 4, 8, 16), 31 for the
 #             mirror's compression, 15 and 21 as checks of that model; every code when a check is off

@@ -182,7 +182,9 @@ devs=$(awk 'BEGIN { IGNORECASE = 1 }
     if (d == "p1" || s == "p1") print n, d, s, 8
     else if ((d == "vsr" && s !~ ring) || (s == "vsr" && d !~ ring)) print n, d, s, 1 }' "$netlist")
 [ "$(wc -l <<< "$devs")" -ge 4 ] || fail "found too few of kc_ring's devices at p1 and vsr"
-node_of() { case $1 in vdd|vss|0) echo "-" ;; *) echo "$1" ;; esac; }
+# a rail has no ISF ('-'); so has a footer segment's own node f<k> (kc_ring: vsr -- footer -- f<k> -- switch
+# -- vss), which reaches vss through its switch (on: a few hundred Ohm; off: the device carries no current)
+node_of() { case $1 in vdd|vss|0|f[0-9]) echo "-" ;; *) echo "$1" ;; esac; }
 {
   echo "* ring noise: the ring frozen at $points bias points of its cycle (band $band, vc $vc V)"
   echo ".include $dir/common.inc"

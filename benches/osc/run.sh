@@ -2,7 +2,7 @@
 # benches/osc/run.sh [CORNER] [MODE]: the oscillator bench of kiloclock-fracn. kc_ring with its real loads
 # (kc_buf, kc_div's input stage, wire loads: benches/osc/table.sh), every band measured at the control
 # voltages of the mode, vca = vcb:
-#   default  the window's two ends (benches/osc/window.sh: 0.20 and 0.50 V): two transients, all that the
+#   default  the window's two ends (benches/osc/window.sh: 0.28 and 0.42 V): two transients, all that the
 #            rows need;
 #   full     five control voltages across the window (tuning curves, scripts/plot_tuning.sh) and the gain
 #            per band at the window's centre.

@@ -65,11 +65,12 @@ LSB charge 0.382/0.391 fC against the ideal 0.387 fC: a gain error of -1.3%/+0.9
 
 ## The control window
 
-The ring's control (the mean of the two halves) must stay inside 0.20 to 0.50 V, the cascoded pump's
-compliance at 0.665 to 0.735 V (circuits/kc_cp.sp); the window is a design constant written once, in
-benches/osc/window.sh, and the oscillator bench's range and overlap rows are taken over it. At ss the pump's
-up current falls to 89.7 uA at 0.50 V (model fit bench, ss): the top of the window is its edge there. The
-next issue narrows the window to where pump and DAC match.
+The ring's control (the mean of the two halves) must stay inside the control window, 0.28 to 0.42 V, a
+design constant from the issue "Analog margins" on, written once in benches/osc/window.sh: the loop locks
+inside it at every corner and word, and pump up/down and DAC source/sink must match inside it. The
+oscillator bench's range and overlap rows are taken over it. It replaced 0.20 to 0.50 V, the cascoded pump's
+whole compliance at 0.665 to 0.735 V (circuits/kc_cp.sp), where at ss the pump's up current fell to 89.7 uA at
+0.50 V (model fit bench, ss).
 
 ## The loop's gain over words and corners (model)
 

@@ -15,9 +15,11 @@ or a failed measurement stops it with a non-zero exit status and a message.
 ## Files
 
 - window.sh: the design constants, written once and sourced by every user (this bench, table.sh, the plot
-  script, the model's fit bench). The control window is **0.20 to 0.50 V**: the loop filter's range in
-  which the charge pump stays in compliance (kc_cp's header; The loop's design numbers). The full
-  mode's points 0.20, 0.275, 0.35, 0.425, 0.50 V; Kvco at the centre, 0.35 V. The sweep's counts.
+  script, the model's fit bench). The control window is **0.28 to 0.42 V** (the project's design constant
+  from the issue "Analog margins" on: the loop locks inside it at every corner and word, and pump and DAC
+  match inside it; it replaced 0.20 to 0.50 V, the pump's whole compliance). The full mode's points 0.28,
+  0.315, 0.35, 0.385, 0.42 V (also the model fit's ring, pump and DAC voltages); Kvco at the centre, 0.35 V.
+  The sweep's counts.
 - table.sh: `table.sh DIR HEADER NETLIST OUT.csv VC...` writes the ring's table band,vc,f_ghz at the given
   control voltages, in DIR. The model's fit bench calls it in its own run folder (benches share this code,
   never its results).
@@ -65,39 +67,60 @@ band 11, a 2 ps step against 1 ps moved the frequency by -254 ppm, 3 ps by -680 
 percent-level. The slow bands get more points a cycle than they need; one step for the whole transient is
 the price of one transient per control voltage.
 
-Figures (`kcmeas bands --table tuning.csv --vlo 0.20 --vhi 0.50`): `fmin_ghz` (band 0 at the window's low
+Figures (`kcmeas bands --table tuning.csv --vlo 0.28 --vhi 0.42`): `fmin_ghz` (band 0 at the window's low
 end), `fmax_ghz` (band 15 at its high end), `overlap_min_pct` = min over k of (fmax(k) - fmin(k+1)) /
 fmin(k+1) x 100 with fmin/fmax over the window (negative for a gap), `worst_pair`, `monotonic`, `bands`. In
 full mode also `kvco_ghz_per_v_bK` per band at 0.35 V (`kcmeas kvco`: the slope between the nearest control
-voltages below and above, 0.275 and 0.425 V; both inputs together, so one half input has half of it) and its
+voltages below and above, 0.315 and 0.385 V; both inputs together, so one half input has half of it) and its
 min and max. Then `settle_ppm_max` and `points_per_cycle_min`, the worst over the transients, and the CPU
 time of the bench and its children (bash `times`, on stderr).
 
-## Results (schematic, noiseless; runs of 2026-12-19 on the commit that adds this section's figures)
+## Results (schematic, noiseless; runs of 2026-12-19 on the ring of the issue "Analog margins")
 
-Default mode (`make osc CORNER=...`, build/osc/CORNER), the sign-off rows (range_low: fmin at most 3.2 GHz,
-range_high: fmax at least 4.8 GHz, band_overlap: at least 5%):
+The ring of circuits/kc_ring.sp (107 transistors: bands of MOS capacitance and footer current) over the
+control window 0.28 to 0.42 V. Full mode (`bash benches/osc/run.sh CORNER full`, build/osc/CORNER-full; 5
+transients) gives the sign-off rows too (the window's ends are the same runs' points). Rows: range_low (fmin
+at most 3.2 GHz), range_high (fmax at least 4.8 GHz), band_overlap (at least 5%):
 
-| corner | fmin_ghz (band 0, 0.20 V) | fmax_ghz (band 15, 0.50 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU (s) |
+| corner | fmin_ghz (band 0, 0.28 V) | fmax_ghz (band 15, 0.42 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU, full mode (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.656 | 7.621 | 21.8 (14/15) | 406 | 54.9 | 106 |
-| ss | 0.975 | 5.388 | 16.8 (14/15) | 630 | 54.9 | 126 |
-| ff | 2.909 | 10.43 | 25.1 (14/15) | 226 | 55.0 | 113 |
+| tt | 2.284 | 8.035 | 10.08 (0/1) | 147 | 55.0 | 262 |
+| ss | 1.849 | 5.842 | 9.84 (0/1) | 77 | 55.1 | 215 |
+| ff | 2.708 | 10.68 | 9.36 (0/1) | 129 | 55.0 | 274 |
+| ss, KC_WIRESCALE=2 (default mode) | 1.845 | 5.823 | 9.85 (0/1) | 85 | 55.1 | 87 |
 
-CPU: bash `times` of the bench and its children (two ngspice runs side by side), on this 8-core machine
-shared with other runs (about 1 minute of wall time a corner). All three rows are met at every corner, with
-the largest margin at ss for fmax (12%) and at ff for fmin (9%).
+CPU: bash `times` of the bench and its children (user + system; two ngspice runs side by side), on this
+8-core machine shared with other runs. The default mode (two transients) at ss with doubled wires took 87 s;
+the previous ring's default mode took 106 to 126 s (its README table; the cause of the difference was not
+looked into).
+Margins: fmax 21.7% above 4.8 GHz at ss (21.3% with doubled wires: -0.3%, the plates are driven, so their
+wire loads do not reach a ring node), fmin 15.4% below 3.2 GHz at ff, the worst overlap 9.36% (ff, bands 0 and
+1, where the current step is the largest). The band steps at the window's centre: 5.8 to 9.9% (ss), 6.7 to
+10.2% (tt), 7.6 to 10.6% (ff), the largest at the bottom, near-geometric (the previous ring: 4.6 to 14%, the
+largest at the top).
 
-Full mode (`make osc-full CORNER=...`, build/osc/CORNER-full; 5 transients, 4 to 6 CPU minutes): the same
-fmin, fmax and overlap (the window's ends are the same runs' points), and Kvco per band at 0.35 V (both
-inputs together):
+Kvco per band at 0.35 V (`kcmeas kvco`, the slope between 0.315 and 0.385 V, both inputs together; GHz/V) and
+the frequency at 0.35 V (GHz), band 0 .. 15:
 
-| corner | Kvco band 0 .. band 15 (GHz/V) | lock band: f at 0.35 V, Kvco |
-|---|---|---|
-| tt | 3.67 .. 9.72 | band 11: 4.090 GHz, 6.90 GHz/V |
-| ss | 1.90 .. 6.19 | band 14: 4.047 GHz, 5.55 GHz/V |
-| ff | 6.60 .. 13.38 | band 4: 4.088 GHz, 7.70 GHz/V |
+| corner | | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | f | 2.455 | 2.705 | 2.960 | 3.223 | 3.493 | 3.771 | 4.059 | 4.358 | 4.670 | 4.997 | 5.339 | 5.700 | 6.082 | 6.488 | 6.922 | 7.387 |
+| tt | Kvco | 3.28 | 4.29 | 5.25 | 6.16 | 7.01 | 7.81 | 8.54 | 9.22 | 9.83 | 10.37 | 10.85 | 11.26 | 11.60 | 11.86 | 12.05 | 12.16 |
+| ss | f | 2.001 | 2.208 | 2.416 | 2.625 | 2.836 | 3.050 | 3.266 | 3.486 | 3.711 | 3.941 | 4.178 | 4.423 | 4.677 | 4.942 | 5.220 | 5.512 |
+| ss | Kvco | 2.65 | 3.39 | 4.05 | 4.63 | 5.13 | 5.55 | 5.90 | 6.18 | 6.40 | 6.56 | 6.68 | 6.74 | 6.77 | 6.76 | 6.73 | 6.65 |
+| ff | f | 2.889 | 3.182 | 3.487 | 3.804 | 4.137 | 4.486 | 4.854 | 5.244 | 5.658 | 6.100 | 6.574 | 7.084 | 7.636 | 8.238 | 8.897 | 9.626 |
+| ff | Kvco | 3.78 | 4.94 | 6.09 | 7.21 | 8.30 | 9.37 | 10.40 | 11.40 | 12.37 | 13.28 | 14.15 | 14.94 | 15.65 | 16.28 | 16.77 | 17.11 |
 
-The tuning curves: docs/plots/tuning_tt.png, tuning_ss.png, tuning_ff.png (scripts/plot_tuning.sh from
-these runs). With the real loads band 11 at tt runs at 4.090 GHz at 0.35 V, 0.25% below the 4.100 GHz that
-the lighter stand-in gave.
+Kvco / f at 0.35 V over the bands that hold 3.2 to 4.8 GHz there: tt (bands 3..8) 1.91 to 2.11 /V, ss (6..13)
+1.37 to 1.81 /V, ff (1..5) 1.55 to 2.09 /V (the loop's bandwidth goes with Kvco / f: Kvco / N = (Kvco / f)
+fref). The band nearest each output frequency at vmid (about vdd / 2: 0.35, 0.3325, 0.3675 V) and the lock
+voltage in it, from these tables (linear between the table's points):
+
+| corner | 3.2 GHz: band, lock vc | 4.1 GHz | 4.8 GHz | half a band step / Kvco (worst) |
+|---|---|---|---|---|
+| tt | 3, 0.346 V | 6, 0.355 V | 8, 0.363 V | 22 mV |
+| ss | 6, 0.339 V | 10, 0.339 V | 13, 0.332 V | 18 mV |
+| ff | 1, 0.353 V | 3, 0.386 V | 5, 0.380 V | 29 mV |
+
+So with the search at vmid the lock voltage stays within vmid +- 29 mV (0.31 to 0.40 V), inside the window,
+at every corner and word. The tuning curves: scripts/plot_tuning.sh from these runs (not redrawn here).
