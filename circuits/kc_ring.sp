@@ -80,7 +80,22 @@
 *     Nis<k> keeps the footer switches' gates off the band pins.
 *   Every local net carries {cw}; op/on are ports and get theirs in the parent.
 *
-* Measured: see "Measured" below (filled from the runs named there).
+* Measured (schematic, ngspice, 2026-12-19):
+*   Oscillator bench, full mode (benches/osc/run.sh CORNER full, build/osc/CORNER-full), over 0.28-0.42 V:
+*     fmin (band 0, 0.28 V) 2.284 / 1.849 / 2.708 GHz, fmax (band 15, 0.42 V) 8.035 / 5.842 / 10.68 GHz,
+*     worst overlap 10.08 / 9.84 / 9.36% (bands 0/1) at tt / ss / ff; ss with KC_WIRESCALE=2: 1.845, 5.823
+*     GHz, 9.85%. Kvco at 0.35 V (both inputs): tt 3.28..12.16, ss 2.65..6.77, ff 3.78..17.11 GHz/V over the
+*     bands; Kvco/f 1.91..2.11 /V (tt, bands 3..8), 1.37..1.81 (ss, 6..13), 1.55..2.09 (ff, 1..5) over the
+*     bands that hold 3.2..4.8 GHz at 0.35 V (benches/osc/README.md gives every band).
+*   Ring supply power at about 4.1 GHz (ring with the oscillator bench's loads, band fixed, the mean over 6
+*     periods; /tmp/ring6/x/run1.sh): tt 1.20 mW (band 6, 0.355 V), ss 0.87 mW (band 10, 0.339 V), ff 1.69
+*     mW (band 4, 0.3455 V); at 4.8 GHz: 1.35 / 0.94 / 1.97 mW (bands 8 / 13 / 5).
+*   Phase noise at 1 MHz (1/f^2, the ring noise bench inside the model fit, build/model/CORNER/ring_noise):
+*     -94.0 / -92.1 / -96.0 dBc/Hz, flicker corners 302 / 88 / 700 kHz; the model's ring jitter 0.73 / 0.87 /
+*     0.62 ps (docs/noise.md, The ring's phase noise).
+*   Gate capacitance on vca (and on vcb alike) at 0.35 V, the ring's DC operating point, .ac at 1 MHz: 19.8
+*     (band 0) .. 30.8 fF (band 15) at tt, 14.9 .. 24.8 at ss, 24.1 .. 39.1 at ff (the previous ring: 2.4 /
+*     1.9 / 3.1 fF), at most 0.92% of a filter half's C2h (5.3 pF x cspread: 4.24 pF at ff).
 *
 * Transistor count: 32 (stages and latches) + 15 (footers) + 4 (segment switches) + 16 (bit inverters)
 *   + 32 (band capacitors) + 8 (plate drivers) = 107 (the previous ring: 75).

@@ -97,9 +97,9 @@ deck_setup() {
 
   # ---- corner presets: the band whose 0.35 V point is nearest 4.1 GHz (oscillator bench), two control voltages about it
   case $corner in
-    tt) band=11 va=0.33 vb=0.37 ;;   # 4.100 GHz at 0.35 V (make osc CORNER=tt)
-    ss) band=14 va=0.33 vb=0.37 ;;   # 4.063 GHz at 0.35 V (make osc CORNER=ss, quick set)
-    ff) band=4  va=0.33 vb=0.37 ;;   # 4.095 GHz at 0.35 V (make osc CORNER=ff)
+    tt) band=6  va=0.33 vb=0.37 ;;   # 4.059 GHz at 0.35 V (benches/osc/run.sh tt full, the ring of "Analog margins")
+    ss) band=10 va=0.33 vb=0.37 ;;   # 4.178 GHz at 0.35 V (benches/osc/run.sh ss full)
+    ff) band=4  va=0.33 vb=0.37 ;;   # 4.137 GHz at 0.35 V (benches/osc/run.sh ff full)
     *) fail "unknown corner $corner" ;;
   esac
   [ -z "${KC_BAND:-}" ] || band=$KC_BAND

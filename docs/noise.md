@@ -14,7 +14,8 @@ ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms and 
 figures.txt of its folder. The ring carries the oscillator bench's real loads (kc_buf with 10 fF, kc_div's
 input stage, the wire loads on op/on: the oscillator bench's README, The loads), runs free at a fixed band and control voltage
 (vca = vcb, ideal DC: the control path's noise is the pump's and the filter's, which the model adds), the lock
-point near 4.1 GHz: band 11 at tt, 14 at ss, 4 at ff, 0.35 V.
+point near 4.1 GHz: band 6 at tt, 10 at ss, 4 at ff, 0.35 V (the ring of the issue "Analog margins"; the
+previous ring's bands were 11, 14 and 4).
 
 ### Method: Hajimiri and Lee's linear time-variant model
 
@@ -46,8 +47,10 @@ sits between two nodes, so the bench works device by device:
    density fell exactly tenfold a decade). An `.ac` at 1 GHz of p1's source with the other nodes held gives
    the node's capacitance C(phi); qmax = mean C x p1's swing.
    Devices counted: those with a drain or source on p1 (the main inverter's nmos and pmos, the latch's nmos
-   and pmos), and the three footers between vsr and ground (Nfx, Nfa, Nfb), all taken from kc_ring's own
-   lines in the netlist.
+   and pmos), and the footers between vsr and ground or a band segment's node f<k> (Nfx, Nfa, Nfb and each
+   segment's Nfx<k>, Nfa<k>, Nfb<k>), all taken from kc_ring's own lines in the netlist. A segment's node
+   f<k> counts as a rail (no ISF): it reaches vss through the segment's switch (on: a few hundred Ohm), and
+   an off segment carries no current. The frozen deck holds it at its transient value too.
 3. **ISF from charge kicks, in one transient.** 30 kicks: 20 triangular current pulses of 2 ps into p1, at
    phases (j + 0.5)/20 of the cycle, 3 periods apart, then 10 into vsr; each of 1% of qmax (0.05 to 0.14 fC).
    The same deck with the pulses at zero current is the unkicked run (the same breakpoints, so the same step
@@ -73,8 +76,10 @@ sits between two nodes, so the bench works device by device:
   devices' contribution; vsr's ISF then repeats every eighth of a period and each stage's nmos sees it at its
   own phase. Not exact: op and on carry the buffer's and divider's inputs (13 fins and wire more than an inner
   node), so their ISF per charge is a little smaller; taking p1 for all eight is slightly pessimistic.
-- **Left out:** the band switches' channel noise (it reaches a ring node only through the band capacitor, and
-  at most one or two small switches are on at these bands), the gate noise of the buffer's and divider's
+- **Left out:** the band capacitors' devices (gate on a ring node, drain and source both on the bit's plate:
+  their channel noise flows from the plate to the plate), the plate drivers (their noise reaches the eight
+  ring nodes alike through the shared plate, and the eight nodes' ISFs, spread over the cycle, cancel it to
+  first order), the footer segments' switches (in triode, in series with their footers), the gate noise of the buffer's and divider's
   inputs, the supply (ideal) and the control inputs (ideal DC; the pump's and filter's noise go into the model
   separately), and any correlation between different devices (none: each device's noise is its own).
 - **Linearity.** 1% of qmax per kick. Checked at tt (band 11, 0.35 V) with 2%: L(1 MHz) -86.456 against
@@ -87,27 +92,48 @@ sits between two nodes, so the bench works device by device:
 
 ### Figures
 
+The ring of the issue "Analog margins" (circuits/kc_ring.sp: 107 transistors, bands of MOS capacitance and
+footer current), from the model fit's runs of the noise bench (`KC_FIT_JOBS=2 bash benches/model/run.sh
+CORNER`, build/model/CORNER/ring_noise/figures.txt, 2026-12-19; the fit's settings: kicks 2 periods apart,
+a 2 ps maximum step, 5 kicks into vsr, benches/model/README.md, Choices; against the defaults these moved L
+by 0.1 to 0.2 dB on the previous ring):
+
 | corner (band, 0.35 V) | f (GHz) | ring power (uW) | qmax (fC) | Gamma_rms / Gamma_dc (p1) | Gamma (vsr) | L(1 MHz), 1/f^2 (dBc/Hz) | 1/f^3 corner (kHz) | FoM (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 25 C (11) | 4.092 | 223 | 8.65 | 0.298 / -0.129 | -0.259 | -86.5 | 176 | 165.2 |
-| ss, 125 C (14) | 4.051 | 141 | 5.37 | 0.268 / -0.094 | -0.197 | -83.6 | 80 | 164.3 |
-| ff, -40 C (4) | 4.089 | 362 | 14.0 | 0.319 / -0.152 | -0.301 | -89.3 | 332 | 166.0 |
+| tt, 25 C (6) | 4.060 | 1182 | 44.4 | 0.316 / -0.177 | -0.331 | -94.0 | 302 | 165.5 |
+| ss, 125 C (10) | 4.181 | 899 | 32.4 | 0.269 / -0.112 | -0.223 | -92.1 | 88 | 165.0 |
+| ff, -40 C (4) | 4.137 | 1707 | 61.6 | 0.344 / -0.211 | -0.392 | -96.0 | 700 | 166.0 |
 
-Runs: `make ring-noise CORNER=tt`, `ss`, `ff` (build/model/ring_noise/CORNER/figures.txt) on the commit that
-adds this table: 2.4, 2.2 and 2.2 CPU minutes (bash `time` of the script and its children; the kicked and
-unkicked runs side by side). Gamma (vsr): its mean, equal to its rms within 0.1%.
+CPU of the noise bench inside the fit: 62.9, 58.5 and 74.8 s (tt, ss, ff; the fit's NAME.cpu, user +
+system). The previous ring (75 transistors, `make ring-noise`, default settings): -86.5 / -83.6 / -89.3
+dBc/Hz at 223 / 141 / 362 uW (tt / ss / ff), corners 176 / 80 / 332 kHz: the new ring is 7.5, 8.5 and 6.7 dB
+quieter at 1 MHz for 5.3, 6.4 and 4.7 times the power, at the same figure of merit within 0.8 dB.
 
-The shares of the 1/f^2 noise: the stage nodes' devices 70 to 81% (tt 74%, ss 81%, ff 70%), the footers
-through vsr 19 to 30%. vsr's ISF is nearly flat (charge on the shared rail raises every stage's nmos source
-and slows whichever edge is under way), so its mean is its rms: the footers' flicker noise is not averaged
-away, and the footers give 65 to 88% of the 1/f^3 part (the always-on rvt footer Nfx alone 48 to 80%; the
-stage devices' flicker is mostly averaged out by their ISF's small mean). The ring's own flicker corner, 80 to
-330 kHz, lies well inside the loop's 5 MHz bandwidth, where the loop suppresses the ring's noise.
+The shares of the 1/f^2 noise: the stage nodes' devices 61 to 79% (tt 67%, ss 79%, ff 61%), the footers
+through vsr 21 to 39%. The footers give 92% (tt), 66% (ss) and 97% (ff) of the 1/f^3 part, the fixed rvt
+footers (Nfx and the segments' Nfx<k>, gates at vdd) 86, 54 and 95% of it (from noise.csv and isf.csv of the
+runs: each footer's (Gamma_vsr x mean sqrt(K))^2 against the total). The corner, 88 to 700 kHz, lies inside
+the loop's 5 MHz bandwidth, where the loop suppresses the ring's noise; a longer fixed footer would lower it
+(not tried).
+
+Through the loop (the model, `kcsim --fit build/model/CORNER/fit.txt --fcw 16.4 --dac-mismatch 0.05 --cal on
+--time-us 40 --noise`, as benches/model/run.sh runs it; its on.txt), integrated 10 kHz to 125 MHz:
+
+| corner | jitter_ring_ps | jitter_modulator_off_ps | jitter_pump_ps | jitter_ps (cancellation on) | jitter_off_ps | cancel_gain_db |
+|---|---|---|---|---|---|---|
+| tt | 0.733 | 4.817 | 1.059 | 1.763 | 5.022 | 9.09 |
+| ss | 0.867 | 4.661 | 1.242 | 1.819 | 4.946 | 8.69 |
+| ff | 0.623 | 4.835 | 0.934 | 1.433 | 4.993 | 10.84 |
+
+The ring's jitter is at most 0.87 ps, under a fifth of the modulator's without cancellation (the aim was half),
+and the cancellation row (at least 6 dB) holds at every corner with 2.7 dB or more to spare; the previous ring
+gave 2.6 of 3.0 ps at ss and 3.6 dB. The pump is now the largest part with cancellation on.
 
 ### Sanity checks
 
 - **Figure of merit.** FoM = -L(df) + 20 log10(f0/df) - 10 log10(P / 1 mW), with L the 1/f^2 part at 1 MHz
-  and P the ring's supply power alone: the table's last column, 164.3 to 166.0 dB. The design review guessed
+  and P the ring's supply power alone: the table's last column, 165.0 to 166.0 dB (the previous ring's 164.3
+  to 166.0). The design review guessed
   about 158 dB at 125 C (from a rough jitter estimate); the estimate here is about 6 dB better. Abidi's
   bound for rings of inverters ("Phase noise and jitter in CMOS ring oscillators", IEEE JSSC 2006),
   L >= 7.33 (kT / P) (f0 / df)^2, is a FoM of about 165 dB at 300 K: this ring sits at that bound, so the
@@ -115,5 +141,5 @@ stage devices' flicker is mostly averaged out by their ISF's small mean). The ri
 - **Closed form.** Hajimiri, Limotyrakis and Lee's estimate for a ring whose edges are set by the devices'
   thermal noise ("Jitter and phase noise in ring oscillators", IEEE JSSC 1999),
   L = (8 / (3 eta)) (kT / P) (Vdd / Vchar) (f0 / df)^2 with eta = 0.75 and Vdd / Vchar about 1.5 (gamma
-  2/3, about 0.3 V of overdrive), gives -87.8 dBc/Hz at tt, -84.7 at ss and -91.0 at ff for this ring's
-  power and frequency: the ISF estimate is 1.1 to 1.7 dB noisier.
+  2/3, about 0.3 V of overdrive), gives -95.1 dBc/Hz at tt, -92.4 at ss and -97.6 at ff for this ring's
+  power and frequency: the ISF estimate is 1.1, 0.4 and 1.7 dB noisier (the previous ring: 1.1 to 1.7 dB).

@@ -11,7 +11,10 @@ Cause: with the switch off the plate node had no DC path but junction leakage an
 tunnelling, both tiny at -40 C, so the operating point's Jacobian is near singular there. `rshunt = 1e9`
 with noopiter converged (2.849 GHz), but the oscillator, loop and fit benches carry no shunt.
 
-Fix: every plate is driven in both states: an inverter on bb<k> (nmos 12 x 2^k fins to vss, pmos 2 x 2^k
-fins to vdd, l = 20n). Bit clear: plate at vss, the capacitor on; bit set: plate at vdd, the device at
-Vgs <= 0, its residue only. Every band then ran at ff under KLU (trial m3); the plate's wire load no longer
-matters either (ss band 15 at 0.42 V, KC_WIRESCALE = 2: 5.995 against 6.007 GHz at 1x, trial m9).
+Fix: every plate is driven in both states by an inverter on bb<k>. Bit clear: plate at vss, the capacitor
+on; bit set: plate at vdd, the device at Vgs <= 0, its residue only. With a driver a node and bit (nmos 12 x
+2^k fins to vss, pmos 2 x 2^k fins to vdd, l = 20n) every band ran at ff under KLU (trial m3), and the plate's
+wire load no longer mattered (ss band 15 at 0.42 V, KC_WIRESCALE = 2: 5.995 against 6.007 GHz at 1x, trial
+m9). The ring as built shares one plate a bit among the 8 nodes (nmos 24 x 2^k, pmos 8 x 2^k): the oscillator
+bench ran at every corner (build/osc/CORNER-full), and at ss with doubled wires fmax moved by -0.3%
+(5.823 against 5.842 GHz).
