@@ -27,16 +27,18 @@
 *   threshold); bit set: plate at vdd, the devices at Vgs <= 0, their overlap residue only. Every plate is
 *   driven in both states, so no node floats (docs/failures/ring-mos-cap-floating-plate-ff.md) and a
 *   plate's wire load never reaches a ring node. The 8 nodes' displacement currents into a shared plate
-*   are spread evenly over the cycle (p and n in antiphase, the stages an eighth of a period apart) and
-*   nearly cancel, so one driver a bit holds the plate: 8 drivers instead of one a node and bit (64), for
-*   the same tuning table within 2.3% (band 15 at 0.35 V, ss: 5.511 against 5.644 GHz with a driver a
-*   node; the model's bandwidth within 0.4 MHz at every word; trials m10 / m9, /tmp/ring6/x/bw).
+*   are spread over the cycle (p and n in antiphase, the stages an eighth of a period apart), so they
+*   largely cancel (not measured on its own) and one driver a bit holds the plate: 8 drivers instead of
+*   one a node and bit (64), for the same tuning table within 2.3% (band 15 at 0.35 V, ss: 5.511 against
+*   5.644 GHz with a driver a node; the model's bandwidth at ss and ff within 0.33 MHz at every word;
+*   trials m10 / m9 of the fit's table, /tmp/ring6/x/bw).
 *   Why the band current: (1) a capacitor bank alone gives band steps that grow towards the top (the
 *     step is Cu over what is left), a current step shrinks towards the top (Iu over the current on):
-*     together they give steps of 6 to 11% a band over the whole code (oscillator bench's table, 0.35 V),
-*     where the capacitor bank alone left 4.6 to 14% (the previous ring, tt); (2) the lock band sets the
+*     together they give steps of 5.7 to 10.8% a band over the whole code at every corner (oscillator
+*     bench's table, 0.35 V), where the capacitor bank alone left 4.9 to 17.6% at ss (the previous ring,
+*     the stored fit tests/cases/model/fit_ss.txt, 0.35 V); (2) the lock band sets the
 *     current: the band search picks a high band at ss (more current) and a low one at ff, so the power
-*     (and the noise) follow the corner: 0.9 mW at ss against 1.7 mW at ff at 4.1 GHz, where a fixed
+*     (and the noise) follow the corner: 0.90 mW at ss against 1.74 mW at ff at 4.1 GHz, where a fixed
 *     footer's ring fell 2.5 times from ff to ss; (3) the segments are control-rich (20 lvt fins on each
 *     input for 4 rvt fins at vdd, per unit), the base fixed-rich (56 rvt fins, 30 lvt on each input), so
 *     the gain relative to the frequency rises with the code: at ss, where the lock bands are high, the
@@ -52,11 +54,17 @@
 * Sizes and reasons:
 *   Main inverters nmos rvt nfin=160 / pmos lvt nfin=160, l=56n: 6.7 times the previous ring's nmos (24)
 *     to spend the ring's power budget on noise (the ring's phase noise falls as 1/P at a fixed frequency:
-*     about 0.9 mW at ss at 4.1 GHz, where the previous ring drew 0.14 mW); lengths near 3x minimum for
+*     0.90 mW at ss at 4.1 GHz, where the previous ring drew 0.14 mW); lengths near 3x minimum for
 *     flicker. The pmos is lvt: the pull-up is not starved, and with rvt at ss (hot, slow) it took a
 *     growing share of the period at the top of the window, so the tuning flattened there (trial m8 against
 *     m9: ss band 12's gain over 0.385-0.42 V 0.75 against 0.89 /V relative, the model's bandwidth at ss,
-*     word 19.2, 3.85 against 5.71 MHz). The fin counts keep the buffer's and divider's inputs (13 fins) and
+*     word 19.2, 3.85 against 5.71 MHz; /tmp/ring6/x/bw). Stage 4's pmos (on op and on) is rvt: with lvt
+*     there the outputs rose much faster than they fell (only the pull-down is starved) and kc_buf's duty
+*     at 4.8 GHz moved from the previous ring's 48.9 / 49.5 / 49.4% to 48.0 / 48.6 / 47.5% (tt / ss / ff);
+*     with rvt it is 49.6 / 50.0 / 49.2% (bands 9 / 14 / 6), for 3% less frequency in a band (ring with the
+*     oscillator bench's loads at the band and voltage of 4.8 GHz, nominal devices; /tmp/ring6/x/run1d.sh,
+*     docs/failures/ring-output-edges-duty.md). The fin counts keep the
+*     buffer's and divider's inputs (13 fins) and
 *     the 0.15 fF wire loads on op/on small against a node's own load.
 *   Latch inverters nmos rvt 50 / pmos lvt 60, l=56n: about a third of the main inverters, as before:
 *     strong enough to keep the halves in antiphase, weak enough not to stall the ring.
@@ -65,10 +73,10 @@
 *     input). lvt for the control: at 0.28-0.42 V an lvt gate is near threshold, where its current moves
 *     least with the corner (2.2 / 2.6 / 3.2 uA a fin at 0.35 V, Vds 0.12 V, ss / tt / ff); the base's
 *     share sets the bottom bands' gain and step: the worst overlap (bands 0/1, where the current step
-*     is largest) is 9.5 to 10.2%. Long l for flicker in the control path. Nfa(k) and Nfb(k) are in
+*     is largest) is 9.91 to 10.43%. Long l for flicker in the control path. Nfa(k) and Nfb(k) are in
 *     parallel, so the frequency depends on vca and vcb symmetrically.
 *   Segment switches Nfs<k> rvt l=20n, 24 x 2^k fins: at full gate drive a few hundred Ohm against the
-*     footers' kOhms, minimum length (no noise-critical current of their own: a degeneration in series).
+*     footers' kOhms (an estimate from the fin count, not measured), minimum length (no noise-critical current of their own: a degeneration in series).
 *   Band capacitors nmos_lvt l=56n, 40 x 2^k fins a node (40, 80, 160, 320): sized so that ff band 0
 *     reaches below 3.2 GHz at 0.28 V with margin and ss band 15 above 4.8 GHz at 0.42 V; lvt so that the
 *     capacitor is on over most of the node's swing; l=56n like the stage devices it loads.
@@ -82,20 +90,22 @@
 *
 * Measured (schematic, ngspice, 2026-12-19):
 *   Oscillator bench, full mode (benches/osc/run.sh CORNER full, build/osc/CORNER-full), over 0.28-0.42 V:
-*     fmin (band 0, 0.28 V) 2.284 / 1.849 / 2.708 GHz, fmax (band 15, 0.42 V) 8.035 / 5.842 / 10.68 GHz,
-*     worst overlap 10.08 / 9.84 / 9.36% (bands 0/1) at tt / ss / ff; ss with KC_WIRESCALE=2: 1.845, 5.823
-*     GHz, 9.85%. Kvco at 0.35 V (both inputs): tt 3.28..12.16, ss 2.65..6.77, ff 3.78..17.11 GHz/V over the
-*     bands; Kvco/f 1.91..2.11 /V (tt, bands 3..8), 1.37..1.81 (ss, 6..13), 1.55..2.09 (ff, 1..5) over the
+*     fmin (band 0, 0.28 V) 2.200 / 1.791 / 2.598 GHz, fmax (band 15, 0.42 V) 7.768 / 5.651 / 10.35 GHz,
+*     worst overlap 10.43 / 9.99 / 9.91% (bands 0/1) at tt / ss / ff; ss with KC_WIRESCALE=2: 1.788, 5.633
+*     GHz, 10.00%. Kvco at 0.35 V (both inputs): tt 3.24..11.90, ss 2.60..6.50, ff 3.77..17.16 GHz/V over the
+*     bands; Kvco/f 1.95..2.15 /V (tt, bands 3..9), 1.28..1.81 (ss, 6..14), 1.61..2.24 (ff, 1..7) over the
 *     bands that hold 3.2..4.8 GHz at 0.35 V (benches/osc/README.md gives every band).
 *   Ring supply power at about 4.1 GHz (ring with the oscillator bench's loads, band fixed, the mean over 6
-*     periods; /tmp/ring6/x/run1.sh): tt 1.20 mW (band 6, 0.355 V), ss 0.87 mW (band 10, 0.339 V), ff 1.69
-*     mW (band 4, 0.3455 V); at 4.8 GHz: 1.35 / 0.94 / 1.97 mW (bands 8 / 13 / 5).
+*     periods; /tmp/ring6/x/run1d.sh): tt 1.17 mW (band 7, 0.336 V), ss 0.90 mW (band 10, 0.358 V), ff 1.74
+*     mW (band 4, 0.361 V); at 4.8 GHz: 1.31 / 0.90 / 1.92 mW (bands 9 / 14 / 6). kc_buf's duty there:
+*     49.4 / 50.0 / 49.1% at 4.1 GHz, 49.6 / 50.0 / 49.2% at 4.8 GHz (nominal devices).
 *   Phase noise at 1 MHz (1/f^2, the ring noise bench inside the model fit, build/model/CORNER/ring_noise):
-*     -94.0 / -92.1 / -96.0 dBc/Hz, flicker corners 302 / 88 / 700 kHz; the model's ring jitter 0.73 / 0.87 /
+*     -93.9 / -92.3 / -95.9 dBc/Hz, flicker corners 261 / 85 / 664 kHz; the model's ring jitter 0.68 / 0.87 /
 *     0.62 ps (docs/noise.md, The ring's phase noise).
-*   Gate capacitance on vca (and on vcb alike) at 0.35 V, the ring's DC operating point, .ac at 1 MHz: 19.8
-*     (band 0) .. 30.8 fF (band 15) at tt, 14.9 .. 24.8 at ss, 24.1 .. 39.1 at ff (the previous ring: 2.4 /
-*     1.9 / 3.1 fF), at most 0.92% of a filter half's C2h (5.3 pF x cspread: 4.24 pF at ff).
+*   Gate capacitance on vca (and on vcb alike) at 0.35 V, the ring's DC operating point, .ac at 1 MHz
+*     (/tmp/ring6/cg): 20.7 (band 0) .. 31.1 fF (band 15) at tt, 15.5 .. 25.0 at ss, 25.4 .. 39.6 at ff
+*     (the previous ring: 2.4 / 1.9 / 3.1 fF), at most 0.93% of a filter half's C2h (5.3 pF x cspread:
+*     4.24 pF at ff).
 *
 * Transistor count: 32 (stages and latches) + 15 (footers) + 4 (segment switches) + 16 (bit inverters)
 *   + 32 (band capacitors) + 8 (plate drivers) = 107 (the previous ring: 75).
@@ -118,11 +128,11 @@ Nm3pn p3 p2 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 Nm3pp p3 p2 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 Nm3nn n3 n2 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 Nm3np n3 n2 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-* stage 4
+* stage 4 (pmos rvt: the outputs' edges, and with them the buffer's duty; see the header)
 Nm4pn op p3 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm4pp op p3 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm4pp op p3 vdd vdd pmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 Nm4nn on n3 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm4np on n3 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm4np on n3 vdd vdd pmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
 * latches (weak cross-coupled inverters between the two outputs of each stage)
 Nl1an n1 p1 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
 Nl1ap n1 p1 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}

@@ -97,9 +97,9 @@ deck_setup() {
 
   # ---- corner presets: the band whose 0.35 V point is nearest 4.1 GHz (oscillator bench), two control voltages about it
   case $corner in
-    tt) band=6  va=0.33 vb=0.37 ;;   # 4.059 GHz at 0.35 V (benches/osc/run.sh tt full, the ring of "Analog margins")
-    ss) band=10 va=0.33 vb=0.37 ;;   # 4.178 GHz at 0.35 V (benches/osc/run.sh ss full)
-    ff) band=4  va=0.33 vb=0.37 ;;   # 4.137 GHz at 0.35 V (benches/osc/run.sh ff full)
+    tt) band=7  va=0.33 vb=0.37 ;;   # 4.222 GHz at 0.35 V (benches/osc/run.sh tt full, the ring of "Analog margins")
+    ss) band=10 va=0.33 vb=0.37 ;;   # 4.053 GHz at 0.35 V (benches/osc/run.sh ss full)
+    ff) band=4  va=0.33 vb=0.37 ;;   # 3.998 GHz at 0.35 V (benches/osc/run.sh ff full)
     *) fail "unknown corner $corner" ;;
   esac
   [ -z "${KC_BAND:-}" ] || band=$KC_BAND

@@ -18,7 +18,7 @@
 # fit's ring table: the band whose frequency at VC is nearest 4.1 GHz) unless BAND is given; VC 0.35 V (the
 # control window's centre, benches/osc/window.sh) unless given.
 # Called with a corner (by hand: make ring-noise CORNER=tt): runs in build/model/ring_noise/CORNER, writes the
-# header with scripts/header.sh and collects circuits/*.sp; the band of the loop bench's table (tt 6, ss 10,
+# header with scripts/header.sh and collects circuits/*.sp; the band of the loop bench's table (tt 7, ss 10,
 # ff 4: the band nearest 4.1 GHz at 0.35 V in the oscillator bench's full runs) unless given.
 #
 # Steps (ring, buffer, divider input stage and wire loads as in the oscillator bench, benches/osc/table.sh):
@@ -63,7 +63,7 @@ case $1 in
       for leaf in kc_ring kc_buf kc_div; do cat "$root/circuits/$leaf.sp" >> "$netlist"; done
     fi
     if [ -z "$band" ]; then
-      case $corner in tt) band=6 ;; ss) band=10 ;; ff) band=4 ;; esac
+      case $corner in tt) band=7 ;; ss) band=10 ;; ff) band=4 ;; esac
     fi
     dir=$top
     ;;

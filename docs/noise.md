@@ -14,7 +14,7 @@ ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms and 
 figures.txt of its folder. The ring carries the oscillator bench's real loads (kc_buf with 10 fF, kc_div's
 input stage, the wire loads on op/on: the oscillator bench's README, The loads), runs free at a fixed band and control voltage
 (vca = vcb, ideal DC: the control path's noise is the pump's and the filter's, which the model adds), the lock
-point near 4.1 GHz: band 6 at tt, 10 at ss, 4 at ff, 0.35 V (the ring of the issue "Analog margins"; the
+point near 4.1 GHz: band 7 at tt, 10 at ss, 4 at ff, 0.35 V (the ring of the issue "Analog margins"; the
 previous ring's bands were 11, 14 and 4).
 
 ### Method: Hajimiri and Lee's linear time-variant model
@@ -75,7 +75,9 @@ sits between two nodes, so the bench works device by device:
   differential ring is symmetric) and the four stages are equal, so each node's four devices give p1's
   devices' contribution; vsr's ISF then repeats every eighth of a period and each stage's nmos sees it at its
   own phase. Not exact: op and on carry the buffer's and divider's inputs (13 fins and wire more than an inner
-  node), so their ISF per charge is a little smaller; taking p1 for all eight is slightly pessimistic.
+  node), so their ISF per charge is a little smaller; taking p1 for all eight is slightly pessimistic. In
+  the ring of the issue "Analog margins" stage 4's pmos (on op and on) is rvt, the other stages' lvt: p1's
+  devices stand for stage 4's too, which is not checked on its own.
 - **Left out:** the band capacitors' devices (gate on a ring node, drain and source both on the bit's plate:
   their channel noise flows from the plate to the plate), the plate drivers (their noise reaches the eight
   ring nodes alike through the shared plate, and the eight nodes' ISFs, spread over the cycle, cancel it to
@@ -100,19 +102,19 @@ by 0.1 to 0.2 dB on the previous ring):
 
 | corner (band, 0.35 V) | f (GHz) | ring power (uW) | qmax (fC) | Gamma_rms / Gamma_dc (p1) | Gamma (vsr) | L(1 MHz), 1/f^2 (dBc/Hz) | 1/f^3 corner (kHz) | FoM (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 25 C (6) | 4.060 | 1182 | 44.4 | 0.316 / -0.177 | -0.331 | -94.0 | 302 | 165.5 |
-| ss, 125 C (10) | 4.181 | 899 | 32.4 | 0.269 / -0.112 | -0.223 | -92.1 | 88 | 165.0 |
-| ff, -40 C (4) | 4.137 | 1707 | 61.6 | 0.344 / -0.211 | -0.392 | -96.0 | 700 | 166.0 |
+| tt, 25 C (7) | 4.223 | 1222 | 44.6 | 0.331 / -0.205 | -0.323 | -93.9 | 261 | 165.5 |
+| ss, 125 C (10) | 4.056 | 883 | 33.0 | 0.273 / -0.130 | -0.221 | -92.3 | 85 | 165.0 |
+| ff, -40 C (4) | 3.997 | 1687 | 63.4 | 0.382 / -0.264 | -0.404 | -95.9 | 664 | 165.6 |
 
-CPU of the noise bench inside the fit: 62.9, 58.5 and 74.8 s (tt, ss, ff; the fit's NAME.cpu, user +
+CPU of the noise bench inside the fit: 71.0, 61.4 and 74.6 s (tt, ss, ff; the fit's ring_noise.cpu, user +
 system). The previous ring (75 transistors, `make ring-noise`, default settings): -86.5 / -83.6 / -89.3
-dBc/Hz at 223 / 141 / 362 uW (tt / ss / ff), corners 176 / 80 / 332 kHz: the new ring is 7.5, 8.5 and 6.7 dB
-quieter at 1 MHz for 5.3, 6.4 and 4.7 times the power, at the same figure of merit within 0.8 dB.
+dBc/Hz at 223 / 141 / 362 uW (tt / ss / ff), corners 176 / 80 / 332 kHz: the new ring is 7.4, 8.7 and 6.6 dB
+quieter at 1 MHz for 5.5, 6.3 and 4.7 times the power, at the same figure of merit within 0.7 dB.
 
-The shares of the 1/f^2 noise: the stage nodes' devices 61 to 79% (tt 67%, ss 79%, ff 61%), the footers
-through vsr 21 to 39%. The footers give 92% (tt), 66% (ss) and 97% (ff) of the 1/f^3 part, the fixed rvt
-footers (Nfx and the segments' Nfx<k>, gates at vdd) 86, 54 and 95% of it (from noise.csv and isf.csv of the
-runs: each footer's (Gamma_vsr x mean sqrt(K))^2 against the total). The corner, 88 to 700 kHz, lies inside
+The shares of the 1/f^2 noise: the stage nodes' devices 62 to 79% (tt 68%, ss 79%, ff 62%), the footers
+through vsr 21 to 38%. The footers give 90% (tt), 65% (ss) and 97% (ff) of the 1/f^3 part, the fixed rvt
+footers (Nfx and the segments' Nfx<k>, gates at vdd) 84, 53 and 94% of it (from noise.csv and isf.csv of the
+runs: each footer's (Gamma_vsr x mean sqrt(K))^2 against the total). The corner, 85 to 664 kHz, lies inside
 the loop's 5 MHz bandwidth, where the loop suppresses the ring's noise; a longer fixed footer would lower it
 (not tried).
 
@@ -121,9 +123,9 @@ Through the loop (the model, `kcsim --fit build/model/CORNER/fit.txt --fcw 16.4 
 
 | corner | jitter_ring_ps | jitter_modulator_off_ps | jitter_pump_ps | jitter_ps (cancellation on) | jitter_off_ps | cancel_gain_db |
 |---|---|---|---|---|---|---|
-| tt | 0.733 | 4.817 | 1.059 | 1.763 | 5.022 | 9.09 |
-| ss | 0.867 | 4.661 | 1.242 | 1.819 | 4.946 | 8.69 |
-| ff | 0.623 | 4.835 | 0.934 | 1.433 | 4.993 | 10.84 |
+| tt | 0.678 | 5.610 | 1.132 | 1.659 | 5.799 | 10.87 |
+| ss | 0.865 | 4.804 | 1.260 | 1.867 | 5.086 | 8.71 |
+| ff | 0.618 | 5.460 | 0.978 | 1.513 | 5.610 | 11.38 |
 
 The ring's jitter is at most 0.87 ps, under a fifth of the modulator's without cancellation (the aim was half),
 and the cancellation row (at least 6 dB) holds at every corner with 2.7 dB or more to spare; the previous ring
@@ -132,7 +134,7 @@ gave 2.6 of 3.0 ps at ss and 3.6 dB. The pump is now the largest part with cance
 ### Sanity checks
 
 - **Figure of merit.** FoM = -L(df) + 20 log10(f0/df) - 10 log10(P / 1 mW), with L the 1/f^2 part at 1 MHz
-  and P the ring's supply power alone: the table's last column, 165.0 to 166.0 dB (the previous ring's 164.3
+  and P the ring's supply power alone: the table's last column, 165.0 to 165.6 dB (the previous ring's 164.3
   to 166.0). The design review guessed
   about 158 dB at 125 C (from a rough jitter estimate); the estimate here is about 6 dB better. Abidi's
   bound for rings of inverters ("Phase noise and jitter in CMOS ring oscillators", IEEE JSSC 2006),
@@ -141,5 +143,5 @@ gave 2.6 of 3.0 ps at ss and 3.6 dB. The pump is now the largest part with cance
 - **Closed form.** Hajimiri, Limotyrakis and Lee's estimate for a ring whose edges are set by the devices'
   thermal noise ("Jitter and phase noise in ring oscillators", IEEE JSSC 1999),
   L = (8 / (3 eta)) (kT / P) (Vdd / Vchar) (f0 / df)^2 with eta = 0.75 and Vdd / Vchar about 1.5 (gamma
-  2/3, about 0.3 V of overdrive), gives -95.1 dBc/Hz at tt, -92.4 at ss and -97.6 at ff for this ring's
-  power and frequency: the ISF estimate is 1.1, 0.4 and 1.7 dB noisier (the previous ring: 1.1 to 1.7 dB).
+  2/3, about 0.3 V of overdrive), gives -94.9 dBc/Hz at tt, -92.6 at ss and -97.9 at ff for this ring's
+  power and frequency: the ISF estimate is 1.1, 0.3 and 2.0 dB noisier (the previous ring: 1.1 to 1.7 dB).

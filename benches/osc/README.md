@@ -84,43 +84,42 @@ at most 3.2 GHz), range_high (fmax at least 4.8 GHz), band_overlap (at least 5%)
 
 | corner | fmin_ghz (band 0, 0.28 V) | fmax_ghz (band 15, 0.42 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU, full mode (s) |
 |---|---|---|---|---|---|---|
-| tt | 2.284 | 8.035 | 10.08 (0/1) | 147 | 55.0 | 262 |
-| ss | 1.849 | 5.842 | 9.84 (0/1) | 77 | 55.1 | 215 |
-| ff | 2.708 | 10.68 | 9.36 (0/1) | 129 | 55.0 | 274 |
-| ss, KC_WIRESCALE=2 (default mode) | 1.845 | 5.823 | 9.85 (0/1) | 85 | 55.1 | 87 |
+| tt | 2.200 | 7.768 | 10.43 (0/1) | 113 | 55.0 | 256 |
+| ss | 1.791 | 5.651 | 9.99 (0/1) | 118 | 55.1 | 263 |
+| ff | 2.598 | 10.35 | 9.91 (0/1) | 207 | 55.0 | 333 |
+| ss, KC_WIRESCALE=2 (default mode) | 1.788 | 5.633 | 10.00 (0/1) | | | 97 |
 
 CPU: bash `times` of the bench and its children (user + system; two ngspice runs side by side), on this
-8-core machine shared with other runs. The default mode (two transients) at ss with doubled wires took 87 s;
-the previous ring's default mode took 106 to 126 s (its README table; the cause of the difference was not
-looked into).
-Margins: fmax 21.7% above 4.8 GHz at ss (21.3% with doubled wires: -0.3%, the plates are driven, so their
-wire loads do not reach a ring node), fmin 15.4% below 3.2 GHz at ff, the worst overlap 9.36% (ff, bands 0 and
-1, where the current step is the largest). The band steps at the window's centre: 5.8 to 9.9% (ss), 6.7 to
-10.2% (tt), 7.6 to 10.6% (ff), the largest at the bottom, near-geometric (the previous ring: 4.6 to 14%, the
-largest at the top).
+8-core machine shared with other runs. The default mode (two transients) at ss with doubled wires took 97 s;
+the previous ring's default mode took 106 to 126 s (its table here before; the cause of the difference was
+not looked into). Margins: fmax 17.7% above 4.8 GHz at ss (17.4% with doubled wires: -0.3%; the band
+capacitors' plates are driven, so their wire loads do not reach a ring node), fmin 18.8% below 3.2 GHz at ff,
+the worst overlap 9.91% (ff, bands 0 and 1, where the current step is the largest). The band steps at the
+window's centre: 5.7 to 10.0% (ss), 6.6 to 10.3% (tt), 7.6 to 10.8% (ff), the largest at the bottom, near-
+geometric (the previous ring at ss: 4.9 to 17.6%, the largest at the top).
 
 Kvco per band at 0.35 V (`kcmeas kvco`, the slope between 0.315 and 0.385 V, both inputs together; GHz/V) and
 the frequency at 0.35 V (GHz), band 0 .. 15:
 
 | corner | | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | f | 2.455 | 2.705 | 2.960 | 3.223 | 3.493 | 3.771 | 4.059 | 4.358 | 4.670 | 4.997 | 5.339 | 5.700 | 6.082 | 6.488 | 6.922 | 7.387 |
-| tt | Kvco | 3.28 | 4.29 | 5.25 | 6.16 | 7.01 | 7.81 | 8.54 | 9.22 | 9.83 | 10.37 | 10.85 | 11.26 | 11.60 | 11.86 | 12.05 | 12.16 |
-| ss | f | 2.001 | 2.208 | 2.416 | 2.625 | 2.836 | 3.050 | 3.266 | 3.486 | 3.711 | 3.941 | 4.178 | 4.423 | 4.677 | 4.942 | 5.220 | 5.512 |
-| ss | Kvco | 2.65 | 3.39 | 4.05 | 4.63 | 5.13 | 5.55 | 5.90 | 6.18 | 6.40 | 6.56 | 6.68 | 6.74 | 6.77 | 6.76 | 6.73 | 6.65 |
-| ff | f | 2.889 | 3.182 | 3.487 | 3.804 | 4.137 | 4.486 | 4.854 | 5.244 | 5.658 | 6.100 | 6.574 | 7.084 | 7.636 | 8.238 | 8.897 | 9.626 |
-| ff | Kvco | 3.78 | 4.94 | 6.09 | 7.21 | 8.30 | 9.37 | 10.40 | 11.40 | 12.37 | 13.28 | 14.15 | 14.94 | 15.65 | 16.28 | 16.77 | 17.11 |
+| tt | f | 2.369 | 2.613 | 2.863 | 3.118 | 3.381 | 3.652 | 3.931 | 4.222 | 4.524 | 4.840 | 5.171 | 5.519 | 5.887 | 6.278 | 6.695 | 7.141 |
+| tt | Kvco | 3.24 | 4.24 | 5.19 | 6.08 | 6.91 | 7.69 | 8.41 | 9.06 | 9.65 | 10.18 | 10.64 | 11.03 | 11.35 | 11.61 | 11.79 | 11.90 |
+| ss | f | 1.941 | 2.143 | 2.346 | 2.550 | 2.755 | 2.962 | 3.172 | 3.385 | 3.602 | 3.824 | 4.053 | 4.289 | 4.533 | 4.788 | 5.055 | 5.336 |
+| ss | Kvco | 2.60 | 3.32 | 3.96 | 4.52 | 5.00 | 5.40 | 5.73 | 5.99 | 6.19 | 6.33 | 6.43 | 6.49 | 6.50 | 6.49 | 6.45 | 6.38 |
+| ff | f | 2.779 | 3.065 | 3.363 | 3.673 | 3.998 | 4.338 | 4.696 | 5.075 | 5.477 | 5.906 | 6.364 | 6.858 | 7.392 | 7.972 | 8.607 | 9.308 |
+| ff | Kvco | 3.77 | 4.93 | 6.08 | 7.20 | 8.29 | 9.35 | 10.39 | 11.38 | 12.35 | 13.26 | 14.12 | 14.92 | 15.65 | 16.29 | 16.80 | 17.16 |
 
-Kvco / f at 0.35 V over the bands that hold 3.2 to 4.8 GHz there: tt (bands 3..8) 1.91 to 2.11 /V, ss (6..13)
-1.37 to 1.81 /V, ff (1..5) 1.55 to 2.09 /V (the loop's bandwidth goes with Kvco / f: Kvco / N = (Kvco / f)
+Kvco / f at 0.35 V over the bands that hold 3.2 to 4.8 GHz there: tt (bands 3..9) 1.95 to 2.15 /V, ss (6..14)
+1.28 to 1.81 /V, ff (1..7) 1.61 to 2.24 /V (the loop's bandwidth goes with Kvco / f: Kvco / N = (Kvco / f)
 fref). The band nearest each output frequency at vmid (about vdd / 2: 0.35, 0.3325, 0.3675 V) and the lock
 voltage in it, from these tables (linear between the table's points):
 
 | corner | 3.2 GHz: band, lock vc | 4.1 GHz | 4.8 GHz | half a band step / Kvco (worst) |
 |---|---|---|---|---|
-| tt | 3, 0.346 V | 6, 0.355 V | 8, 0.363 V | 22 mV |
-| ss | 6, 0.339 V | 10, 0.339 V | 13, 0.332 V | 18 mV |
-| ff | 1, 0.353 V | 3, 0.386 V | 5, 0.380 V | 29 mV |
+| tt | 3, 0.363 V | 7, 0.336 V | 9, 0.346 V | 22 mV |
+| ss | 7, 0.321 V | 11, 0.324 V | 14, 0.316 V | 19 mV |
+| ff | 1, 0.374 V | 4, 0.361 V | 6, 0.359 V | 29 mV |
 
-So with the search at vmid the lock voltage stays within vmid +- 29 mV (0.31 to 0.40 V), inside the window,
+So with the search at vmid the lock voltage stays within vmid +- 29 mV (0.30 to 0.40 V), inside the window,
 at every corner and word. The tuning curves: scripts/plot_tuning.sh from these runs (not redrawn here).

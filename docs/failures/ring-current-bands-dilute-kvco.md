@@ -13,5 +13,5 @@ control footers' share of the current, and with it the gain, fell.
 Fix: control-rich segments (20 x 2^k lvt fins on each control input per 4 x 2^k fixed fins), a fixed-rich
 base (56 rvt fins, 30 lvt on each input), stage pmos lvt: at ss the tuning over the window is 16 to 24%
 (bands 9..15), at ff 19 to 28% (bands 0..6) (trial m9, the fit's table); in the ring as built (oscillator
-bench, full mode) Kvco / f at 0.35 V is 1.21 to 1.82 /V at ss and 1.31 to 2.19 /V at ff over all bands, with
-band steps of 5.8 to 10.6% and a worst overlap of 9.36%.
+bench, full mode) Kvco / f at 0.35 V is 1.20 to 1.82 /V at ss and 1.36 to 2.25 /V at ff over all bands, with
+band steps of 5.7 to 10.8% and a worst overlap of 9.91%.

@@ -17,4 +17,4 @@ on; bit set: plate at vdd, the device at Vgs <= 0, its residue only. With a driv
 wire load no longer mattered (ss band 15 at 0.42 V, KC_WIRESCALE = 2: 5.995 against 6.007 GHz at 1x, trial
 m9). The ring as built shares one plate a bit among the 8 nodes (nmos 24 x 2^k, pmos 8 x 2^k): the oscillator
 bench ran at every corner (build/osc/CORNER-full), and at ss with doubled wires fmax moved by -0.3%
-(5.823 against 5.842 GHz).
+(5.633 against 5.651 GHz).
