@@ -3,8 +3,9 @@
 *
 * Purpose. Once a reference period the gain calibration needs the sign of v(cala) - v(calb), the
 * differential-mode voltage that the mis-cancelled pump and DAC charge leaves on the two filter halves
-* over a window. Both taps sit at a common mode between 0.20 and 0.50 V and differ by a fraction of a
-* millivolt, and they are filter nodes: the comparator must not disturb them. The calibration needs the
+* over a window. Both taps sit at a common mode inside the control window (0.28 to 0.42 V,
+* benches/osc/window.sh; it was 0.20 to 0.50 V when the figures below were measured, so they cover it) and
+* differ by a fraction of a millivolt, and they are filter nodes: the comparator must not disturb them. The calibration needs the
 * comparator's offset at about 0.5 mV at 3 sigma: so the offset is made small by area (below), and the
 * rest is trimmed out by the logic (offset trim, in the background, with the halves equalised).
 *
