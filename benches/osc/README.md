@@ -122,4 +122,10 @@ voltage in it, from these tables (linear between the table's points):
 | ff | 1, 0.374 V | 4, 0.361 V | 6, 0.359 V | 29 mV |
 
 So with the search at vmid the lock voltage stays within vmid +- 29 mV (0.30 to 0.40 V), inside the window,
-at every corner and word. The tuning curves: scripts/plot_tuning.sh from these runs (not redrawn here).
+at every corner and word. The model (benches/model/run.sh CORNER on this ring, build/model/CORNER: w12p8.txt,
+on.txt, w19p2.txt) locked at words 12.8 / 16.4 / 19.2 in bands 4 / 7 / 9 at 0.323 / 0.337 / 0.346 V (tt),
+8 / 12 / 14 at 0.288 / 0.292 / 0.316 V (ss) and 1 / 4 / 6 at 0.375 / 0.362 / 0.360 V (ff): at ss one band above
+the table's choice at two words, 8 and 12 mV inside the window's low end. In kcsim's series (ss, word 16.4) the
+held filter voltage moved between 0.287 and 0.364 V during the search (hold = 1, vmid 0.334 V), so the search
+sees the ring up to about 7% away from its vmid frequency, a band step: that hold error, not the table, sets
+the worst lock voltage here. The tuning curves: scripts/plot_tuning.sh from these runs (not redrawn here).
