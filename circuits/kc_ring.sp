@@ -99,6 +99,10 @@
 *     periods; /tmp/ring6/x/run1d.sh): tt 1.17 mW (band 7, 0.336 V), ss 0.90 mW (band 10, 0.358 V), ff 1.74
 *     mW (band 4, 0.361 V); at 4.8 GHz: 1.31 / 0.90 / 1.92 mW (bands 9 / 14 / 6). kc_buf's duty there:
 *     49.4 / 50.0 / 49.1% at 4.1 GHz, 49.6 / 50.0 / 49.2% at 4.8 GHz (nominal devices).
+*   Loop bench (benches/loop/run.sh CORNER, build/loop/CORNER, word 16.4, 33 cycles): ss and ff on this ring
+*     locked in bands 10 / 4 (V0 0.358 / 0.362 V), ring_mw 0.901 / 1.745, power_mw 1.113 / 1.988, spe_mean
+*     4.15 / 3.63 ps, 12.0 / 20.6 CPU minutes; tt ran on the ring before stage 4's pmos became rvt (band 6,
+*     ring_mw 1.202, power_mw 1.427, spe_mean 3.73 ps, 14.0 CPU minutes), not on this one.
 *   Phase noise at 1 MHz (1/f^2, the ring noise bench inside the model fit, build/model/CORNER/ring_noise):
 *     -93.9 / -92.3 / -95.9 dBc/Hz, flicker corners 261 / 85 / 664 kHz; the model's ring jitter 0.68 / 0.87 /
 *     0.62 ps (docs/noise.md, The ring's phase noise).
