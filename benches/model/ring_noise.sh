@@ -18,7 +18,7 @@
 # fit's ring table: the band whose frequency at VC is nearest 4.1 GHz) unless BAND is given; VC 0.35 V (the
 # control window's centre, benches/osc/window.sh) unless given.
 # Called with a corner (by hand: make ring-noise CORNER=tt): runs in build/model/ring_noise/CORNER, writes the
-# header with scripts/header.sh and collects circuits/*.sp; the band of the loop bench's table (tt 11, ss 14,
+# header with scripts/header.sh and collects circuits/*.sp; the band of the loop bench's table (tt 7, ss 10,
 # ff 4: the band nearest 4.1 GHz at 0.35 V in the oscillator bench's full runs) unless given.
 #
 # Steps (ring, buffer, divider input stage and wire loads as in the oscillator bench, benches/osc/table.sh):
@@ -63,7 +63,7 @@ case $1 in
       for leaf in kc_ring kc_buf kc_div; do cat "$root/circuits/$leaf.sp" >> "$netlist"; done
     fi
     if [ -z "$band" ]; then
-      case $corner in tt) band=11 ;; ss) band=14 ;; ff) band=4 ;; esac
+      case $corner in tt) band=7 ;; ss) band=10 ;; ff) band=4 ;; esac
     fi
     dir=$top
     ;;
@@ -182,7 +182,9 @@ devs=$(awk 'BEGIN { IGNORECASE = 1 }
     if (d == "p1" || s == "p1") print n, d, s, 8
     else if ((d == "vsr" && s !~ ring) || (s == "vsr" && d !~ ring)) print n, d, s, 1 }' "$netlist")
 [ "$(wc -l <<< "$devs")" -ge 4 ] || fail "found too few of kc_ring's devices at p1 and vsr"
-node_of() { case $1 in vdd|vss|0) echo "-" ;; *) echo "$1" ;; esac; }
+# a rail has no ISF ('-'); so has a footer segment's own node f<k> (kc_ring: vsr -- footer -- f<k> -- switch
+# -- vss), which reaches vss through its switch (on: a few hundred Ohm; off: the device carries no current)
+node_of() { case $1 in vdd|vss|0|f[0-9]) echo "-" ;; *) echo "$1" ;; esac; }
 {
   echo "* ring noise: the ring frozen at $points bias points of its cycle (band $band, vc $vc V)"
   echo ".include $dir/common.inc"

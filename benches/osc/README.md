@@ -15,9 +15,11 @@ or a failed measurement stops it with a non-zero exit status and a message.
 ## Files
 
 - window.sh: the design constants, written once and sourced by every user (this bench, table.sh, the plot
-  script, the model's fit bench). The control window is **0.20 to 0.50 V**: the loop filter's range in
-  which the charge pump stays in compliance (kc_cp's header; The loop's design numbers). The full
-  mode's points 0.20, 0.275, 0.35, 0.425, 0.50 V; Kvco at the centre, 0.35 V. The sweep's counts.
+  script, the model's fit bench). The control window is **0.28 to 0.42 V** (the project's design constant
+  from the issue "Analog margins" on: the loop locks inside it at every corner and word, and pump and DAC
+  match inside it; it replaced 0.20 to 0.50 V, the pump's whole compliance). The full mode's points 0.28,
+  0.315, 0.35, 0.385, 0.42 V (also the model fit's ring, pump and DAC voltages); Kvco at the centre, 0.35 V.
+  The sweep's counts.
 - table.sh: `table.sh DIR HEADER NETLIST OUT.csv VC...` writes the ring's table band,vc,f_ghz at the given
   control voltages, in DIR. The model's fit bench calls it in its own run folder (benches share this code,
   never its results).
@@ -65,39 +67,65 @@ band 11, a 2 ps step against 1 ps moved the frequency by -254 ppm, 3 ps by -680 
 percent-level. The slow bands get more points a cycle than they need; one step for the whole transient is
 the price of one transient per control voltage.
 
-Figures (`kcmeas bands --table tuning.csv --vlo 0.20 --vhi 0.50`): `fmin_ghz` (band 0 at the window's low
+Figures (`kcmeas bands --table tuning.csv --vlo 0.28 --vhi 0.42`): `fmin_ghz` (band 0 at the window's low
 end), `fmax_ghz` (band 15 at its high end), `overlap_min_pct` = min over k of (fmax(k) - fmin(k+1)) /
 fmin(k+1) x 100 with fmin/fmax over the window (negative for a gap), `worst_pair`, `monotonic`, `bands`. In
 full mode also `kvco_ghz_per_v_bK` per band at 0.35 V (`kcmeas kvco`: the slope between the nearest control
-voltages below and above, 0.275 and 0.425 V; both inputs together, so one half input has half of it) and its
+voltages below and above, 0.315 and 0.385 V; both inputs together, so one half input has half of it) and its
 min and max. Then `settle_ppm_max` and `points_per_cycle_min`, the worst over the transients, and the CPU
 time of the bench and its children (bash `times`, on stderr).
 
-## Results (schematic, noiseless; runs of 2026-12-19 on the commit that adds this section's figures)
+## Results (schematic, noiseless; runs of 2026-12-19 on the ring of the issue "Analog margins")
 
-Default mode (`make osc CORNER=...`, build/osc/CORNER), the sign-off rows (range_low: fmin at most 3.2 GHz,
-range_high: fmax at least 4.8 GHz, band_overlap: at least 5%):
+The ring of circuits/kc_ring.sp (107 transistors: bands of MOS capacitance and footer current) over the
+control window 0.28 to 0.42 V. Full mode (`bash benches/osc/run.sh CORNER full`, build/osc/CORNER-full; 5
+transients) gives the sign-off rows too (the window's ends are the same runs' points). Rows: range_low (fmin
+at most 3.2 GHz), range_high (fmax at least 4.8 GHz), band_overlap (at least 5%):
 
-| corner | fmin_ghz (band 0, 0.20 V) | fmax_ghz (band 15, 0.50 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU (s) |
+| corner | fmin_ghz (band 0, 0.28 V) | fmax_ghz (band 15, 0.42 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU, full mode (s) |
 |---|---|---|---|---|---|---|
-| tt | 1.656 | 7.621 | 21.8 (14/15) | 406 | 54.9 | 106 |
-| ss | 0.975 | 5.388 | 16.8 (14/15) | 630 | 54.9 | 126 |
-| ff | 2.909 | 10.43 | 25.1 (14/15) | 226 | 55.0 | 113 |
+| tt | 2.200 | 7.768 | 10.43 (0/1) | 113 | 55.0 | 256 |
+| ss | 1.791 | 5.651 | 9.99 (0/1) | 118 | 55.1 | 263 |
+| ff | 2.598 | 10.35 | 9.91 (0/1) | 207 | 55.0 | 333 |
+| ss, KC_WIRESCALE=2 (default mode) | 1.788 | 5.633 | 10.00 (0/1) | | | 97 |
 
-CPU: bash `times` of the bench and its children (two ngspice runs side by side), on this 8-core machine
-shared with other runs (about 1 minute of wall time a corner). All three rows are met at every corner, with
-the largest margin at ss for fmax (12%) and at ff for fmin (9%).
+CPU: bash `times` of the bench and its children (user + system; two ngspice runs side by side), on this
+8-core machine shared with other runs. The default mode (two transients) at ss with doubled wires took 97 s;
+the previous ring's default mode took 106 to 126 s (its table here before; the cause of the difference was
+not looked into). Margins: fmax 17.7% above 4.8 GHz at ss (17.4% with doubled wires: -0.3%; the band
+capacitors' plates are driven, so their wire loads do not reach a ring node), fmin 18.8% below 3.2 GHz at ff,
+the worst overlap 9.91% (ff, bands 0 and 1, where the current step is the largest). The band steps at the
+window's centre: 5.7 to 10.0% (ss), 6.6 to 10.3% (tt), 7.6 to 10.8% (ff), the largest at the bottom, near-
+geometric (the previous ring at ss: 4.9 to 17.6%, the largest at the top).
 
-Full mode (`make osc-full CORNER=...`, build/osc/CORNER-full; 5 transients, 4 to 6 CPU minutes): the same
-fmin, fmax and overlap (the window's ends are the same runs' points), and Kvco per band at 0.35 V (both
-inputs together):
+Kvco per band at 0.35 V (`kcmeas kvco`, the slope between 0.315 and 0.385 V, both inputs together; GHz/V) and
+the frequency at 0.35 V (GHz), band 0 .. 15:
 
-| corner | Kvco band 0 .. band 15 (GHz/V) | lock band: f at 0.35 V, Kvco |
-|---|---|---|
-| tt | 3.67 .. 9.72 | band 11: 4.090 GHz, 6.90 GHz/V |
-| ss | 1.90 .. 6.19 | band 14: 4.047 GHz, 5.55 GHz/V |
-| ff | 6.60 .. 13.38 | band 4: 4.088 GHz, 7.70 GHz/V |
+| corner | | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | f | 2.369 | 2.613 | 2.863 | 3.118 | 3.381 | 3.652 | 3.931 | 4.222 | 4.524 | 4.840 | 5.171 | 5.519 | 5.887 | 6.278 | 6.695 | 7.141 |
+| tt | Kvco | 3.24 | 4.24 | 5.19 | 6.08 | 6.91 | 7.69 | 8.41 | 9.06 | 9.65 | 10.18 | 10.64 | 11.03 | 11.35 | 11.61 | 11.79 | 11.90 |
+| ss | f | 1.941 | 2.143 | 2.346 | 2.550 | 2.755 | 2.962 | 3.172 | 3.385 | 3.602 | 3.824 | 4.053 | 4.289 | 4.533 | 4.788 | 5.055 | 5.336 |
+| ss | Kvco | 2.60 | 3.32 | 3.96 | 4.52 | 5.00 | 5.40 | 5.73 | 5.99 | 6.19 | 6.33 | 6.43 | 6.49 | 6.50 | 6.49 | 6.45 | 6.38 |
+| ff | f | 2.779 | 3.065 | 3.363 | 3.673 | 3.998 | 4.338 | 4.696 | 5.075 | 5.477 | 5.906 | 6.364 | 6.858 | 7.392 | 7.972 | 8.607 | 9.308 |
+| ff | Kvco | 3.77 | 4.93 | 6.08 | 7.20 | 8.29 | 9.35 | 10.39 | 11.38 | 12.35 | 13.26 | 14.12 | 14.92 | 15.65 | 16.29 | 16.80 | 17.16 |
 
-The tuning curves: docs/plots/tuning_tt.png, tuning_ss.png, tuning_ff.png (scripts/plot_tuning.sh from
-these runs). With the real loads band 11 at tt runs at 4.090 GHz at 0.35 V, 0.25% below the 4.100 GHz that
-the lighter stand-in gave.
+Kvco / f at 0.35 V over the bands that hold 3.2 to 4.8 GHz there: tt (bands 3..9) 1.95 to 2.15 /V, ss (6..14)
+1.28 to 1.81 /V, ff (1..7) 1.61 to 2.24 /V (the loop's bandwidth goes with Kvco / f: Kvco / N = (Kvco / f)
+fref). The band nearest each output frequency at vmid (about vdd / 2: 0.35, 0.3325, 0.3675 V) and the lock
+voltage in it, from these tables (linear between the table's points):
+
+| corner | 3.2 GHz: band, lock vc | 4.1 GHz | 4.8 GHz | half a band step / Kvco (worst) |
+|---|---|---|---|---|
+| tt | 3, 0.363 V | 7, 0.336 V | 9, 0.346 V | 22 mV |
+| ss | 7, 0.321 V | 11, 0.324 V | 14, 0.316 V | 19 mV |
+| ff | 1, 0.374 V | 4, 0.361 V | 6, 0.359 V | 29 mV |
+
+So with the search at vmid the lock voltage stays within vmid +- 29 mV (0.30 to 0.40 V), inside the window,
+at every corner and word. The model (benches/model/run.sh CORNER on this ring, build/model/CORNER: w12p8.txt,
+on.txt, w19p2.txt) locked at words 12.8 / 16.4 / 19.2 in bands 4 / 7 / 9 at 0.323 / 0.337 / 0.346 V (tt),
+8 / 12 / 14 at 0.288 / 0.292 / 0.316 V (ss) and 1 / 4 / 6 at 0.375 / 0.362 / 0.360 V (ff): at ss one band above
+the table's choice at two words, 8 and 12 mV inside the window's low end. In kcsim's series (ss, word 16.4) the
+held filter voltage moved between 0.287 and 0.364 V during the search (hold = 1, vmid 0.334 V), so the search
+sees the ring up to about 7% away from its vmid frequency, a band step: that hold error, not the table, sets
+the worst lock voltage here. The tuning curves: scripts/plot_tuning.sh from these runs (not redrawn here).
