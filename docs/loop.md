@@ -9,16 +9,16 @@ is named. The loop was sized from these measured figures, not from hand estimate
 |---|---|---|
 | reference | 250 MHz | the specification |
 | divide value | N = 16 + 26214/65536 = 16.39999 (4.0999985 GHz) | the specification's fractional word 16.4, 16-bit fraction |
-| ring band for 4.1 GHz | band 11: 4.100 GHz at vca = vcb = 0.35 V | `make osc CORNER=tt` |
-| ring gain Kvco, both inputs together | 6.9 GHz/V at band 11, 0.35 V (3.45 GHz/V per half input) | `make osc CORNER=tt` (central difference 0.275/0.425 V) |
-| ring gain across the bands at 0.35 V | 3.7 (band 0) to 9.8 GHz/V (band 15) | `make osc CORNER=tt` |
-| pump current Icp | up 100.2 uA, down 100.4 uA at 0.35 V | `make pump CORNER=tt` |
-| pump charge gain | 0.0997 fC/ps (ideal Icp x 1 ps = 0.100) | `make pump CORNER=tt` |
-| pump + PFD static phase offset | -0.33 ps | `make pump CORNER=tt` |
-| PFD reset overlap | 91 ps | `make pump CORNER=tt` |
-| DAC LSB charge, a pulse of 2 VCO periods (488 ps) | 0.382 fC sourced, 0.391 fC sunk (ideal 0.387) | `make dac CORNER=tt` |
-| DAC full scale (code 63) | 24.1 fC sourced, 24.6 fC sunk | `make dac CORNER=tt` |
-| DAC trim | 85.1% (t = 0) to 113.8% (t = 31) of t = 16, 0.92% a step | `make dac CORNER=tt` |
+| ring band for 4.1 GHz | band 7, locking at 0.337 V (the logic's band search on the fit) | model bench, make wire2x at 1x (build/wire2x/run/x1/tt/model) |
+| ring gain Kvco, both inputs together | 9.10 GHz/V at band 7, 0.337 V (4.55 GHz/V per half input) | the same run (the fit's ring table) |
+| ring gain across the bands at 0.35 V | 3.24 (band 0) to 11.90 GHz/V (band 15) | `make osc-full CORNER=tt` (benches/osc/README.md) |
+| pump current Icp | 99.9 uA at the lock point; up/down match +0.63 / -0.07 / -0.80% at 0.28 / 0.35 / 0.42 V | model fit (cp table); `make pump CORNER=tt` (benches/pfdcp, dc deck) |
+| pump charge gain | 0.0987 fC/ps (ideal Icp x 1 ps = 0.100) | `make pump-mc CORNER=tt` (benches/pump, nominal run), make wire2x at 1x |
+| pump + PFD static phase offset | -1.55 ps without mismatch; 6.12 ps at 3 sigma (20 seeds, the mean's size + 3 sigma) | the same run |
+| PFD reset overlap | 47 ps (91 ps before the issue "Analog margins"), no dead zone | the same run (q_centre_ratio 1.005) |
+| DAC LSB charge, a pulse of 2 VCO periods (488 ps) | 0.388 fC (ideal 0.387); source and sink within 0.32% of each other over 0.28 to 0.42 V | `make dac-window CORNER=tt` (circuits/kc_dac.sp's header) |
+| DAC full scale (code 63) | 63 LSB, Icp / 2 by design (the pump-to-DAC ratio g = 1.022 statically) | `make dac-mismatch CORNER=tt` (docs/calibration.md) |
+| DAC trim | 0.780 (t = 0) to 1.204 (t = 31) of t = 16, 1.37% a step (5 bits, monotonic) | `make dac-mismatch CORNER=tt` |
 | divider | every N of 11..21 exact at 4.1 GHz; up to 10 GHz at N = 11 and 21 | `make div CORNER=tt` (benches/div, run by hand) |
 
 ## The loop filter
@@ -75,18 +75,39 @@ whole compliance at 0.665 to 0.735 V (circuits/kc_cp.sp), where at ss the pump's
 ## The loop's gain over words and corners (model)
 
 The model's linearised loop at the lock point (kcsim, bench model, on each corner's fit: Kvco from the ring
-table at the band chosen and the lock voltage, Icp from the pump table, the filter with the corner's spread, the
-PFD's sampling delay):
+table at the band the logic's search chose and the lock voltage, Icp from the pump table, the filter with the
+corner's spread, the PFD's sampling delay). The runs: make wire2x's model bench at wirescale 1 at commit
+442f42c (build/wire2x/run/x1/CORNER/model, 2026-12-19; the same bench and fit as CI's model bench), words
+12.8 (3.2 GHz), 16.4 (4.1 GHz) and 19.2 (4.8 GHz), 5% DAC gain mismatch, calibration on:
 
-| word | tt: bandwidth / phase margin | ss | ff |
-|---|---|---|---|
-| 12.8 | 5.08 MHz / 59.2 deg | 5.83 / 55.8 | 4.70 / 56.2 |
-| 16.4 | 4.84 / 59.3 | 4.42 / 59.1 | 4.65 / 56.2 |
-| 19.2 | 5.29 / 59.0 | 4.25 / 59.4 | 4.59 / 56.0 |
+| word | corner | band | lock voltage | Kvco (both inputs) | Icp | bandwidth | phase margin |
+|---|---|---|---|---|---|---|---|
+| 12.8 | tt | 4 | 0.324 V | 6.17 GHz/V | 99.97 uA | 5.39 MHz | 59.0 deg |
+| 16.4 | tt | 7 | 0.337 V | 9.10 GHz/V | 99.94 uA | 6.12 MHz | 58.1 deg |
+| 19.2 | tt | 9 | 0.347 V | 10.33 GHz/V | 99.91 uA | 5.95 MHz | 58.3 deg |
+| 12.8 | ss | 8 | 0.288 V | 6.07 GHz/V | 99.27 uA | 5.96 MHz | 55.5 deg |
+| 16.4 | ss | 12 | 0.292 V | 7.69 GHz/V | 99.28 uA | 5.90 MHz | 55.7 deg |
+| 19.2 | ss | 14 | 0.316 V | 7.80 GHz/V | 99.30 uA | 5.21 MHz | 57.4 deg |
+| 12.8 | ff | 1 | 0.375 V | 5.85 GHz/V | 100.25 uA | 4.46 MHz | 55.8 deg |
+| 16.4 | ff | 4 | 0.362 V | 9.15 GHz/V | 100.29 uA | 5.30 MHz | 57.1 deg |
+| 19.2 | ff | 6 | 0.360 V | 11.24 GHz/V | 100.30 uA | 5.53 MHz | 57.3 deg |
 
-(model, bench model through `signoff sim` and `make model`, fits of commit eb7360c's circuits.) Within -15% to
-+17% of 5 MHz here; the spread of Kvco over bands (1.9 to 13.4 GHz/V, oscillator bench full mode) is what the
-next issue flattens.
+Every bandwidth is inside +-25% of 5 MHz (3.75 to 6.25 MHz): 4.46 to 6.12 MHz, the phase margin 55.5 to 59.0
+degrees. It holds because the new ring's gain relative to its frequency at the lock point, Kvco / f0, is
+nearly the same over the bands that hold 3.2 to 4.8 GHz (1.9 to 2.2 /V at tt, 1.3 to 1.8 at ss, 1.6 to 2.2
+at ff, oscillator bench full mode, benches/osc/README.md), and Kvco / N = (Kvco / f0) * fref: the divide
+value's 1.5 times over the range is met by Kvco's own rise with the band (circuits/kc_ring.sp: band
+segments of footer current). The high side is the tight one: 6.12 MHz at tt, word 16.4, 2% inside the
+limit; about 4% less pump current would centre the spread, and would move the DAC's full scale (Icp / 2)
+and the trim's centre with it (docs/calibration.md, "The trim's cover"), so it is left as it is.
+The pump current is set once, not with the band.
+
+Every lock voltage is inside the control window (0.28 to 0.42 V); the lowest is ss at word 12.8, 0.288 V,
+8 mV inside. The band search holds the filter at vmid and picks the band nearest the target there; at ss the
+held voltage moved by about one band step during the search (kcsim's series), so the search landed one
+band high at words 12.8 and 16.4 and the loop locks low in the window (benches/osc/README.md).
+
+Before this issue (ring of 75 transistors, CI's run of 92378da): 4.25 to 5.85 MHz, 55.8 to 59.4 degrees.
 
 ## The whole loop
 
