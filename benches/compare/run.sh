@@ -10,7 +10,7 @@
 #     the same header and netlist), which writes DIR/fit/fit.txt.
 #  2. The corner's whole transistor deck, the same deck code as the loop bench (benches/loop/deck.sh: preset,
 #     snapshot, the clean 20 ps phase step at R3 with the filter at rest at V0), for KC_CYCLES reference cycles
-#     from R3 (22 unless set: the step has fallen to a tenth by then, docs/loop.md); its phase series with the
+#     from R3 (20 unless set, the least it accepts: the step has fallen to about a tenth by then, docs/loop.md); its phase series with the
 #     run's own modulator pattern E read from the logic's m outputs (tr.csv).
 #  3. The model on the same start: build/kcsim --fit fit.txt --step, the same band, trim and word, the filter at
 #     rest (--dva-mv 0) at the model's own V0 (each run starts locked in frequency on its own ring, as the step
@@ -27,7 +27,7 @@ bench_name="compare bench"
 source "$(dirname "${BASH_SOURCE[0]}")/../loop/deck.sh"
 
 corner=${SIGNOFF_CORNER:-${1:-tt}}
-cycles=${KC_CYCLES:-22}
+cycles=${KC_CYCLES:-20}
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR

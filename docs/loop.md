@@ -249,7 +249,7 @@ noiseless; 4.8 ps largest step at tt and ss, 3 ps at ff, KLU; loop 30 cycles fro
 ## The model against the transistors (model_agreement)
 
 The compare bench (benches/compare/run.sh) runs the fit's step subset, the corner's whole transistor deck on
-the same clean 20 ps step for 22 cycles, and kcsim's step mode on the same start (at the model's own V0, so each
+the same clean 20 ps step for 20 cycles (22 until the issue "Analog margins", which cut it for CI's CPU), and kcsim's step mode on the same start (at the model's own V0, so each
 run starts locked on its own ring), and compares them point by point: step_error_pct = 100 x rms over the
 step's cycles of (phi_tr - phi_model) / 20 ps, each phi the run's phase error less its own modulator pattern
 E Tvco (meas/README.md, "step"). A linear loop with the blocks' gains is printed beside it for the record.
