@@ -20,7 +20,9 @@ k=0; while read c s t n; do echo "*   $k: $c $s $t $n"; k=$((k+1)); done < $SEQ
 cat <<'E'
 * The header (written by run.sh) gives the models, .temp, vdd rspread cspread wirescale, vlf (the filter
 * voltage) and cselv (1: output into lfa, 0: into lfb).
-.options method=trap
+* noopiter and rshunt = 1e9 (0.7 nA at the supply, against the 0.8 uA LSB): the operating point at ff with the
+* cascoded kc_dac of the issue "Analog margins" did not converge without them (the failure note on the DAC bench).
+.options method=trap noopiter rshunt=1e9
 Vvdd vdd 0 {vdd}
 Iref iref 0 10u
 Vlfa lfa 0 {vlf}
