@@ -23,6 +23,8 @@
 #   figs/xS/CORNER/BENCH.txt  the run's "name = number" lines (only when it exited 0)
 #   margins.md              the specification's rows at 1x and 2x (kcmeas margins), then every run's status
 #   blocks.md               every figure of every run at 1x and 2x with its change (figures with no row)
+# WIRE2X_REUSE=1 keeps every run of WIRE2X_OUT that exited 0 before (its folder, figures and status) and runs
+# only the others (a failed or missing run, after a fix); the tables name each run's commit.
 # Exit status: 0 when every run exited 0 and no binding row misses at 2x; 1 otherwise (the tables are
 # written first, failures too).
 set -uo pipefail
@@ -45,7 +47,11 @@ done
 one() {
   local b=$1 c=$2 s=$3
   local d=$out/run/x$s/$c/$b
+  if [ "${WIRE2X_REUSE:-0}" = 1 ] && [ "$(cat "$d/status" 2>/dev/null)" = 0 ]; then
+    echo "wire2x: $b $c x$s kept (exit 0 at commit $(cat "$d/commit" 2>/dev/null || echo '?'))" >&2; return 0
+  fi
   rm -rf "$d"; mkdir -p "$d" "$out/figs/x$s/$c"
+  echo "$commit" > "$d/commit"
   export KC_WIRESCALE=$s WIRESCALE=$s SPICE_USERINIT_DIR=$root/build/spice
   local rc
   # each bench in a subshell whose children's CPU (bash's times) goes to DIR/cpu
@@ -69,7 +75,9 @@ one() {
   echo "wire2x: $b $c x$s exit $rc" >&2
 }
 export -f one
-export root out
+# the commit the runs are made at (with a note when the tree has uncommitted changes)
+commit="$(git -C "$root" rev-parse --short HEAD 2>/dev/null || echo 'no git')$(git -C "$root" diff --quiet HEAD 2>/dev/null || echo ' (with uncommitted changes)')"
+export root out commit
 
 mkdir -p "$out"
 # longest first: loop and compare, then the model, then the rest
@@ -86,14 +94,14 @@ cat "$out/margins.txt"
 {
   echo "# make wire2x: the specification's rows with wire loads as estimated (1x) and doubled (2x)"
   echo
-  echo "Run $(date -u '+%Y-%m-%d %H:%M UTC') on $(git -C "$root" rev-parse --short HEAD 2>/dev/null || echo 'no git')$(git -C "$root" diff --quiet 2>/dev/null || echo ' (with uncommitted changes)'), benches: $benches; corners: $corners. Margin: value - min, or max - value (positive when met); move: margin at 2x - margin at 1x."
+  echo "Tables written $(date -u '+%Y-%m-%d %H:%M UTC'); benches: $benches; corners: $corners (each run's commit in the list below). Margin: value - min, or max - value (positive when met); move: margin at 2x - margin at 1x."
   echo
   cat "$out/rows.md"
   echo
   echo "Runs (exit status; a failed run files no figures):"
   echo
   for s in 1 2; do for c in $corners; do for b in $benches; do
-    echo "- x$s $c $b: exit $(cat "$out/run/x$s/$c/$b/status" 2>/dev/null || echo 'none (not started)'), CPU $(cat "$out/run/x$s/$c/$b/cpu_min" 2>/dev/null || echo '?') min"
+    echo "- x$s $c $b: exit $(cat "$out/run/x$s/$c/$b/status" 2>/dev/null || echo 'none (not started)'), CPU $(cat "$out/run/x$s/$c/$b/cpu_min" 2>/dev/null || echo '?') min, commit $(cat "$out/run/x$s/$c/$b/commit" 2>/dev/null || echo '?')"
   done; done; done
 } > "$out/margins.md"
 # every figure of every run, 1x against 2x
