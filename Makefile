@@ -61,7 +61,7 @@ signoff: build
 plots:
 	bash scripts/plots.sh
 
-# make wire2x [WIRE2X_BENCHES="osc loop"] [WIRE2X_CORNERS="ss"]: a long sweep (about 150 CPU-minutes for every
+# make wire2x [WIRE2X_BENCHES="osc loop"] [WIRE2X_CORNERS="ss"]: a long sweep (about 400 CPU-minutes for every
 # bench at three corners and two scales), recorded in docs/wire2x.md; it is not part of CI.
 wire2x: build spiceinit
 	bash scripts/wire2x.sh

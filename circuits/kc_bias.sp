@@ -44,8 +44,8 @@
 *
 * vmid (band-search hold)
 *   vdd - Nvp (pmos_rvt, gate holdb) - vt - Rv1 - vmid - Rv2 - vb - Nvn (nmos_rvt, gate hold) - vss.
-*   A resistor divider, so vmid tracks vdd/2 at every corner (0.33-0.37 V, the middle of the filter's
-*   0.20-0.50 V window) with no bias of its own; switched at both rails, so that at lock (hold = 0) the
+*   A resistor divider, so vmid tracks vdd/2 at every corner (0.33-0.37 V, inside the control window
+*   0.28-0.42 V of benches/osc/window.sh) with no bias of its own; switched at both rails, so that at lock (hold = 0) the
 *   divider draws only its switches' leakage.
 *   Rv1 = Rv2 = 1 kOhm: output resistance about 0.57 kOhm with the switches (0.71 at ss); with kc_lf's
 *   hold gates the two 91 pF halves settle to vmid in well under 1 us (kc_lf, measured).

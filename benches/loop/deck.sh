@@ -200,7 +200,11 @@ ngspice_run_once() {
 # solves that operating point, with the ring's outputs held apart (tried in a fixed order of kicks until one
 # converges); every later preset run, and the loop, starts with every node of ring, buffer and divider held at
 # the last time point of the run before it, an operating point that converged at every corner and voltage.
-ring_kicks="0.6:0.4 1:0 0.55:0.45 0.7:0.3"    # v(op):v(on), times vdd
+# At ss the ring of the issue "Analog margins" never solved its operating point with 0.6:0.4 (its four solver
+# reruns cost about 85 s of CPU in each of the loop and compare benches, CI's run of a4e7b6f) and solved it with
+# 1:0 at once, so ss tries 1:0 first; tt and ff solve with 0.6:0.4.
+ring_kicks="0.6:0.4 1:0 0.55:0.45 0.7:0.3"       # v(op):v(on), times vdd
+ring_kicks_ss="1:0 0.6:0.4 0.55:0.45 0.7:0.3"
 
 # state_ic WAVE PREFIX [TIME]: .ic assignments for every node of ring, buffer and divider and the nets between
 # them (op, on, en, divo, out) at the last time point of a wrdata file written with `all`, or at its first time
@@ -299,6 +303,7 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
             # writes pre_NAME.txt (every vector), freq_ghz in pre_NAME.fig (but for snap), and sets pre_ic to
             # the run's last state for the next run
   local name=$1 vc=$2 kick kicks=$ring_kicks ok=0
+  [ "$corner" != ss ] || kicks=$ring_kicks_ss
   [ -z "$pre_ic" ] || kicks=state
   for kick in $kicks; do
     {

@@ -43,41 +43,40 @@ their reason and best figure.
 
 | specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -1.28 ps, -49 ppm, worst pe 150 ps) | schematic | loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -1.28, ss -2.27, ff -1.15 ps) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 1.29 ps, ss 2.49 ps, ff 1.89 ps (signed: tt 1.29, ss -2.49, ff 1.89) | schematic | loop |
-| spe_pump: 3 sigma of pump mismatch as phase offset | <= 25 ps | open: no mismatch bench yet (PFD and pump static offset without mismatch -0.69 ps tt, -1.88 ss, +0.40 ff) | schematic | model fit bench |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | open: needs spe_pump |  |  |
-| power_analog: all analog blocks at lock, ff | <= 8 mW | 0.607 mW (tt 0.448, ss 0.357) | schematic | loop, ff |
-| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 0.364 / 0.027 / 0.036 / 0.137 / 0.042 mW | schematic | loop, ff |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -0.35 ps, -27 ppm, worst pe 148 ps) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.35, ss -2.13, ff -2.31 ps) | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 0.10 ps, ss 2.09 ps, ff 0.67 ps | schematic | loop |
+| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 6.12 ps, ss 8.66 ps, ff 4.81 ps (sigma 1.41 / 1.80 / 1.20 ps; without mismatch -1.55 / -2.95 / -0.87 ps) | schematic | pump |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 10.75 ps | schematic | loop + pump |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.158) | schematic | loop, ff |
+| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.045 / 0.184 / 0.044 mW | schematic | loop, ff |
 | power_logic (stretch) | <= 0.2 mW | open: logic not through the flow yet |  |  |
 | goal power_total_mw | <= 8 mW | open: needs power_logic |  |  |
-| range_low: band 0 at the window's low end (0.20 V) | <= 3.2 GHz | tt 1.656 GHz, ss 0.975 GHz, ff 2.909 GHz | schematic | osc |
-| range_high: band 15 at the window's high end (0.50 V) | >= 4.8 GHz | tt 7.621 GHz, ss 5.388 GHz, ff 10.425 GHz | schematic | osc |
-| band_overlap: worst adjacent pair over the window | >= 5% | tt 21.8%, ss 16.8%, ff 25.1% | schematic | osc |
-| duty_low / duty_high at 4.8 GHz, 3 sigma mismatch | 46 / 54% | by hand, 20 seeds (benches/duty/README.md): tt 49.41 / 50.60%, ss 49.29 / 50.57%, ff 49.51 / 50.60%; not yet in the sign-off configuration | schematic | duty (by hand) |
-| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **2.93 ps** (tt 2.25, ff 1.87); estimate from .noise and the ISF | model | model |
-| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 6.56 dB, ss 3.68 dB, ff 8.51 dB: **open at ss** (the ring's noise; next issue) | model | model |
-| lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 5.99 us, ss 8.26 us, ff 5.99 us | model | model |
-| cal_error: calibration error once settled | <= 2% | tt 0.50%, ss 0.46%, ff 0.39% | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -69.4, ss -73.6, ff -65.9 / tt -81.6, ss -78.7, ff -84.5 dBc | model | model |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 8.4%, ss 12.3%, ff 9.8% (linear loop: tt 11.5%, ss 11.6%, ff 17.4%) | both | compare |
+| range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.200 GHz, ss 1.791 GHz, ff 2.597 GHz | schematic | osc |
+| range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.351 GHz | schematic | osc |
+| band_overlap: worst adjacent pair over the window | >= 5% | tt 10.43%, ss 9.99%, ff 9.91% | schematic | osc |
+| duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds | >= 46 / <= 54% | tt 49.49 / 50.52%, ss 49.41 / 50.58%, ff 49.49 / 50.49% (mean 50.01 / 50.00 / 49.99%) | schematic | duty |
+| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.51 ps** (tt 1.37, ff 1.26); estimate from .noise and the ISF | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.40 dB, ss 10.27 dB, ff 12.83 dB | model | model |
+| lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 12.29 us, ss 8.19 us, ff 12.30 us | model | model |
+| cal_error: calibration error once settled | <= 2% | tt 1.24%, ss 0.64%, ff 0.91% | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -68.2, ss -71.9, ff -65.7 / tt -53.0, ss -98.6, ff -52.3 dBc | model | model |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 15.96%, ss 11.63%, ff 17.76% (linear loop: tt 8.90%, ss 16.12%, ff 13.14%); 20 cycles from the step (22 before this issue) | both | compare |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 of 16 cases / 1 | model | logic |
 | flow_violations / slack_slow / slack_fast | 0 / >= 0 / >= 0 ns | open: the flow script is not built (later issue) |  |  |
 
-Bandwidth and phase margin at the lock point (model, bench model): tt: 12.8 5.08 MHz / 59.2 deg, 16.4 4.84 MHz / 59.3 deg, 19.2 5.29 MHz / 59.0 deg; ss: 12.8 5.83 MHz / 55.8 deg, 16.4 4.42 MHz / 59.1 deg, 19.2 4.25 MHz / 59.4 deg; ff: 12.8 4.70 MHz / 56.2 deg, 16.4 4.65 MHz / 56.2 deg, 19.2 4.59 MHz / 56.0 deg.
+Bandwidth and phase margin at the lock point (model, bench model; docs/loop.md, "The loop's gain over words
+and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.39 MHz / 59.0 deg, 16.4 6.12 MHz
+/ 58.1 deg, 19.2 5.95 MHz / 58.3 deg; ss: 12.8 5.96 MHz / 55.5 deg, 16.4 5.90 MHz / 55.7 deg, 19.2 5.21 MHz /
+57.4 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.53 MHz / 57.3 deg: every one within
++-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
 
-CI's final run (`bash .ci/run` on a clean clone of 92378da, HOME empty, shared/ beside it read-only, this
-8-core machine): `make test` 740 passed, 0 failed; `signoff run signoff/kiloclock.toml` ended
-`SIGNOFF OPEN kiloclock (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt`
-(spec 13 of 20 rows met, every failure in signoff/pending; faults 2 of 2 caught). Wall time 1750 s (29.2 min)
-and 138.44 core-minutes of CPU, within CI's 45 minutes and 150 core-minutes. The CPU a unit of work costs on
-this machine moved over the day by up to 1.7 times with nothing in the project changing (the loop decks ran
-at 3.8 to 7.0 ms of CPU a Newton iteration, at identical iteration counts; this run at 4.6 to 5.2 ms): at the
-slowest speed seen the same run would take about 180 core-minutes (docs/loop.md, "CI's CPU"). The figures in
-the table above are this run's. The loop and compare benches' deck (cheaper since the issue "Logic, model and
-corners" first closed: no separate r3 and snapshot runs, a shorter twin, 30 loop cycles, 4.8 ps at tt and ss and
-3 ps at ff, KLU with a sparse rerun on failure) is docs/loop.md's.
+CI's runs of this issue (`bash .ci/run` on a clean clone, HOME empty, shared/ beside it read-only, this
+8-core machine): the run of a4e7b6f gave `make test` 833 passed, 0 failed; `signoff run signoff/kiloclock.toml`
+ended `SIGNOFF OPEN kiloclock (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt`
+(spec 17 of 20 rows met, the three open ones the flow's, in signoff/pending; faults 4 of 4 caught, 339 s);
+wall time 1884 s (31.4 min), CPU 158.37 core-minutes: over CI's 150 (CI_SECOND). The figures in the table
+above are that run's; make wire2x's runs at 1x (docs/wire2x.md) gave the same figures for every row they share.
 
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
 bench's full mode), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
@@ -145,7 +144,7 @@ kcsim prints `name = number` lines (lock_time_us, cal_error_pct, band, trim, ban
 a word outside 12.8..19.2 or a bad flag is an error (stderr, non-zero exit, no figure).
 
 **Model agreement** (`make compare CORNER=...`, benches/compare/run.sh; kcmeas step, meas/README.md): the
-transistor loop and kcsim start from the same clean 20 ps phase step at R3; over the 22 reference cycles from
+transistor loop and kcsim start from the same clean 20 ps phase step at R3; over the 20 reference cycles from
 R3, each run's phase error less its own modulator pattern E Tvco (the same Verilated logic gives the same E;
 kcmeas step checks that they agree) is compared point by point: step_error_pct = 100 x rms over the cycles of
 (phi_transistor - phi_model) / 20 ps. A static offset, a slower or faster response or a wrong sign all show;
