@@ -71,17 +71,27 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.39 
 57.4 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.53 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
 
-CI's runs of this issue (`bash .ci/run` on a clean clone, HOME empty, shared/ beside it read-only, this
-8-core machine): the run of a4e7b6f gave `make test` 833 passed, 0 failed; `signoff run signoff/kiloclock.toml`
-ended `SIGNOFF OPEN kiloclock (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt`
-(spec 17 of 20 rows met, the three open ones the flow's, in signoff/pending; faults 4 of 4 caught, 339 s);
-wall time 1884 s (31.4 min), CPU 158.37 core-minutes: over CI's 150 (CI_SECOND). The figures in the table
-above are that run's; make wire2x's runs at 1x (docs/wire2x.md) gave the same figures for every row they share.
+CI's final run (`bash .ci/run` on a clean clone of a745aae, HOME empty, shared/ beside it read-only, this
+8-core machine): `make test` 833 passed, 0 failed; `signoff run signoff/kiloclock.toml` ended
+`SIGNOFF OPEN kiloclock (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt`
+(spec 17 of 20 rows met, the three open ones the flow's, in signoff/pending; goals: static_phase_error_ps
+10.75 ps met, power_total_mw open on power_logic; faults 4 of 4 caught, 384 s). Wall time 1744 s (29.1 min)
+and 140.01 core-minutes of CPU, within CI's 45 minutes and 150 core-minutes. The run before it, of a4e7b6f
+(the same figures), took 31.4 minutes and 158.37 core-minutes, over the CPU limit: the issue's new benches
+(duty, pump) and faults (the ring's layout slip reruns the oscillator bench, the pump's fault the pump bench)
+added about 20 core-minutes, and the compare bench already ran 20 cycles (was 22) in both runs; between them,
+of what costs CPU,
+only the loop preset's first kick at ss changed (1:0 first: its 0.6:0.4 kick failed there through four
+solver reruns, about 85 s a bench), so most of the 18 core-minutes between the runs is the host's speed,
+which moves CI's total by 10 to 20% from run to run (docs/loop.md, "CI's CPU with the issue 'Analog
+margins'"): the margin under 150 is thin. The table's figures are this run's; make wire2x's
+runs at 1x (docs/wire2x.md) gave the same figures for every row they share.
 
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
-bench's full mode), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
+bench's full mode, run on this issue's final ring with kc_buf as it was before its redesign here, whose load
+moves fmax by 0.2%), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
 voltage, trim, offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by
-scripts/plot_noise.sh from kcsim on the committed fits, and the lock transient at tt
+scripts/plot_noise.sh from kcsim on the committed fits (the final design's), and the lock transient at tt
 (docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of bench loop at tt in CI's final run above, the same bench as `make loop CORNER=tt`).
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
@@ -113,7 +123,8 @@ the measurement tool's tests (`make meas-test`, tests/meas), the logic bench (`m
 tests/logic), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's lint
 (`make logic-lint`, Verilator -Wall) and synthesis check (`make logic-synth`, Yosys), a build of the d_cosim
 library from a folder whose path has capital letters (`make logic-path-test`), and the model's tests (`make
-model-test` and `make model-noise-test`, tests/model). The smoke deck, the lint, the synthesis check and the
+model-test` and `make model-noise-test`, tests/model), and the mismatch draws of the duty and pump
+benches (`make draws-test`, tests/mismatch). The smoke deck, the lint, the synthesis check and the
 path build count as one case each, passed when they exit 0; a suite that fails to build or prints no closing
 line counts as a failure.
 
@@ -151,7 +162,11 @@ kcmeas step checks that they agree) is compared point by point: step_error_pct =
 the modulator's pattern and a mean cannot hide a difference.
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty` (block benches at
-CORNER=tt|ss|ff), `make model CORNER=...` (the model's block benches and fit at that corner, then kcsim's
+CORNER=tt|ss|ff), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
+pump), `make dac-window` (the DAC's source and sink LSB over the control window), `make dac-mismatch` (the
+pump-to-DAC ratio over 30 mismatch seeds against the trim's range, docs/calibration.md), `make wire2x` (every
+bench at every corner with the wire loads as estimated and doubled, the rows compared: docs/wire2x.md; a long
+sweep, not in CI), `make model CORNER=...` (the model's block benches and fit at that corner, then kcsim's
 default case on it), each suite of `make test` by its own name, `make logic-bench` (the logic's
 self-checking bench around the model, benches/logic), `make loop-behavioural` (the loop with behavioural
 blocks: a development aid, marked so, never signed off), `make signoff`, `make plots`, `make clean`.
@@ -172,9 +187,9 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | model/ | the C++ model kcsim around the Verilated logic, one file a block (model/README.md) |
 | benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh |
 | meas/ | the measurement tool kcmeas (C++): its first subcommands in kcmeas.cpp, each later one in a file of its own (meas/README.md) |
-| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches |
+| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | docs/ | conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
-| scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh), plots |
+| scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), plots |
 | .ci/run | CI: build, `make test`, the sign-off command on each configuration, then the pending list, wall and CPU time |

@@ -229,6 +229,22 @@ CI's 12.338% (the same 87,964 against 87,960 iterations, 3.9 ms an iteration aga
 development run of that deck); the model bench at ss jitter 2.9301 against 2.9302 ps, cancellation 3.678 dB
 both, cal_error 0.4642 against 0.4627%; the oscillator bench at tt fmax 7.621261565 against 7.621261567 GHz; the loop bench at tt spe_mean 1.292 against 1.288 ps, drift -1.28 against -1.38 ps (143,628 against 142,803 iterations), and at ff spe_mean 2.50 against 1.91 ps, drift -1.68 against -1.45 ps, 17.3 CPU minutes: there the first preset run's operating point (the ring kicked apart) failed under KLU and converged with noopiter, so the chain of preset runs and the snapshot differ, a different but equally clean start.
 
+### CI's CPU with the issue "Analog margins"
+
+The issue added two command benches (duty: 0.9 to 1.1 CPU-minutes a corner; pump: 1.7 to 1.9) and two
+planted faults (the ring's layout slip reruns the oscillator bench at three corners, about 7 core-minutes;
+the pump's fault the pump bench, about 5), and its DAC made the model fit's DAC-against-voltage deck at ff
+longer (about 90 s). CI's run of a4e7b6f took 1884 s and 158.37 core-minutes, over 150; its ss loop and
+compare benches each spent about 85 s on four failed operating points of the first preset run (the 0.6:0.4
+kick, which the new ring does not solve at ss: noopiter, sparse, sparse and noopiter, then the next kick 1:0
+solved at once). Cuts: the compare bench runs 20 cycles from the step (the least it accepts; was 22), already
+in both runs (model_agreement 15.96 / 11.63 / 17.76% at tt / ss / ff in both), and, after the first run, the
+preset tries 1:0 first at ss (benches/loop/deck.sh; tt and ff keep 0.6:0.4, which solves there), about 3
+core-minutes over the two benches. CI's run of a745aae: 1744 s (29.1 min) and 140.01 core-minutes, every figure the same as
+a4e7b6f's: most of the 18 core-minutes between the two runs is the host's speed, not the kick. make wire2x's runs at 1x measured the benches' CPU alone (build/wire2x/run/x1/CORNER/BENCH/cpu_min):
+loop 15.0 / 13.7 / 19.9, model 5.4 / 4.5 / 7.1, osc 2.5 / 2.3 / 2.3, duty 0.9 / 1.0 / 1.1, pump 1.8 / 1.9 / 1.7
+CPU-minutes at tt / ss / ff. The host's speed still moves CI's total by 10 to 20% from run to run.
+
 ### The sign-off runs of the cheaper deck
 
 CI's `signoff run signoff/kiloclock.toml` on a clean clone of 92378da (benches loop and compare; schematic,
