@@ -34,7 +34,7 @@ struct Row {
   std::optional<double> min, max;
   std::vector<std::string> corners;
   bool stretch = false;
-  int line = 0;
+  std::string where;  // PATH:LINE of its [[spec]]
 };
 
 std::string trim(const std::string& s) {
@@ -55,6 +55,20 @@ std::string quoted(const std::string& v, const std::string& where) {
 // A value with a trailing comment removed (only for numbers, booleans and arrays of plain names).
 std::string uncommented(const std::string& v) { return trim(v.substr(0, v.find('#'))); }
 
+// Calls f(t, where) for each line of the open stream that is neither blank nor a '#' comment: t the line
+// trimmed, where "PATH:LINE" for messages.
+template <class F>
+void each_line(std::istream& in, const std::string& path, F f) {
+  std::string line;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    const std::string t = trim(line);
+    if (t.empty() || t[0] == '#') continue;
+    f(t, path + ":" + std::to_string(n));
+  }
+}
+
 struct Limits {
   std::vector<std::string> corners;
   std::vector<Row> rows;
@@ -65,24 +79,18 @@ Limits read_limits(const std::string& path) {
   if (!in) throw kc::MeasError("margins: cannot read limits file '" + path + "'");
   Limits L;
   enum { kOther, kCorner, kSpec } sec = kOther;
-  std::string line;
-  int n = 0;
-  while (std::getline(in, line)) {
-    ++n;
-    const std::string t = trim(line);
-    if (t.empty() || t[0] == '#') continue;
-    const std::string where = path + ":" + std::to_string(n);
+  each_line(in, path, [&](const std::string& t, const std::string& where) {
     if (t[0] == '[') {
       if (t == "[[corner]]") sec = kCorner;
-      else if (t == "[[spec]]") { sec = kSpec; L.rows.push_back(Row{}); L.rows.back().line = n; }
+      else if (t == "[[spec]]") { sec = kSpec; L.rows.push_back(Row{}); L.rows.back().where = where; }
       else sec = kOther;
-      continue;
+      return;
     }
     const auto eq = t.find('=');
-    if (eq == std::string::npos) continue;  // continuation lines of other tables' values
+    if (eq == std::string::npos) return;  // continuation lines of other tables' values
     const std::string key = trim(t.substr(0, eq)), val = trim(t.substr(eq + 1));
     if (sec == kCorner && key == "name") L.corners.push_back(quoted(val, where));
-    if (sec != kSpec) continue;
+    if (sec != kSpec) return;
     Row& r = L.rows.back();
     if (key == "name") r.name = quoted(val, where);
     else if (key == "figure") r.figure = quoted(val, where);
@@ -99,11 +107,11 @@ Limits read_limits(const std::string& path) {
       while (std::getline(s, item, ','))
         if (!trim(item).empty()) r.corners.push_back(quoted(item, where));
     }
-  }
+  });
   if (L.corners.empty()) throw kc::MeasError("margins: no [[corner]] in '" + path + "'");
   if (L.rows.empty()) throw kc::MeasError("margins: no [[spec]] in '" + path + "'");
   for (auto& r : L.rows) {
-    const std::string where = path + ":" + std::to_string(r.line);
+    const std::string& where = r.where;
     if (r.name.empty()) throw kc::MeasError("margins: " + where + ": [[spec]] without a name");
     if (r.figure.find('.') == std::string::npos || r.figure.front() == '.' || r.figure.back() == '.')
       throw kc::MeasError("margins: " + where + ": row " + r.name + " has no figure BENCH.NAME");
@@ -127,21 +135,15 @@ struct FigureFiles {
     std::optional<std::map<std::string, double>> got;
     if (in) {
       got.emplace();
-      std::string line;
-      int n = 0;
-      while (std::getline(in, line)) {
-        ++n;
-        const std::string t = trim(line);
-        if (t.empty() || t[0] == '#') continue;
+      each_line(in, path, [&](const std::string& t, const std::string& where) {
         const auto eq = t.find(" = ");
-        const std::string where = path + ":" + std::to_string(n);
         if (eq == std::string::npos || eq == 0)
           throw kc::MeasError("margins: " + where + ": not a 'name = number' line: '" + t + "'");
         const std::string name = trim(t.substr(0, eq));
         const double v = kc::parse_number(trim(t.substr(eq + 3)), where);
         if (!got->emplace(name, v).second)
           throw kc::MeasError("margins: " + where + ": figure '" + name + "' given twice");
-      }
+      });
     }
     return cache.emplace(path, std::move(got)).first->second;
   }
