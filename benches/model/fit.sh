@@ -160,8 +160,11 @@ deck_head() {  # deck_head NAME [OPTIONS]: the lines every deck starts with
   echo ".param wirescale=${KC_WIRESCALE:-1}"
   # KLU for the transients (15% less CPU than Sparse 1.3 on the loop deck, the same Newton iterations); the
   # .noise decks (names noise_*) keep the default sparse solver: KLU breaks .noise (the shared notes' trap)
+  # and so does a deck named in no_klu (below 0 C: dac_vt, see tmax_dacvt)
+  case " $no_klu " in *" $1 "*) echo ".options method=trap${2:+ $2}"; return ;; esac
   case $1 in noise*) echo ".options method=trap${2:+ $2}" ;; *) echo ".options method=trap klu${2:+ $2}" ;; esac
 }
+no_klu=""
 # The DAC's and the comparator's decks: 1 GOhm from every node to ground (0.35 nA at 0.35 V, 3e-4 fC in a
 # charge window), without which the operating point of kc_dac + kc_bias failed at ff, -40 C for some trim
 # codes (gmin and source stepping failed, as benches/dac saw with code 0); the loop bench carries 10 GOhm
@@ -182,7 +185,15 @@ tmax_code=5p
 # even codes' steps 0.058 fC rms at 3 ps, 0.007 at 2 ps; tt at 5 ps 0.013), which failed the odd-code
 # checks at 31 and 63 (0.10 LSB) and ran every odd code as well (86 s of CPU against 62 s at 2 ps, whose
 # checks were within 0.011 LSB); docs/failures/fit-dac-ff-cold-step.md
-if awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }'; then tmax_bias=${KC_TMAX_COLD:-3p}; tmax_code=${KC_TMAX_COLD_CODE:-2p}; fi
+# The DAC-against-voltage deck below 0 C: the sparse solver at 2 ps from the start. At ff (-40 C) it stopped
+# under KLU at 3 ps ("timestep too small", node iref, in its first transient), and then under the sparse
+# solver at 3 ps again; sim()'s two retries ran it sparse at 2 ps, the run whose figures the fit kept (CI's
+# run of 6baf5f7: 113 s + 49 s of CPU lost before it in each of the three fits at ff of a CI run, the model
+# bench's, the compare bench's and the comparator fault's). This is that last run, written so from the start.
+tmax_dacvt=""
+if awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }'; then
+  tmax_bias=${KC_TMAX_COLD:-3p}; tmax_code=${KC_TMAX_COLD_CODE:-2p}; tmax_dacvt=2p; no_klu="dac_vt"
+fi
 control_head() {
   echo ".control"
   echo "set wr_singlescale"
@@ -589,7 +600,7 @@ bench_dac_vt() {
     for v in $vlist; do
       echo "alter vlfa dc = $v"
       echo "alter vlfb dc = $v"
-      echo "tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-$tmax_bias}"
+      echo "tran 1p ${tstop}n 0 ${KC_DAC_TMAX:-${tmax_dacvt:-$tmax_bias}}"
       echo "wrdata $dir/dac_vt_$k.txt i(vlfa)"
       k=$((k + 1))
     done

@@ -1,0 +1,112 @@
+#!/usr/bin/env bash
+# tests/datasheet/test_datasheet.sh: tests of scripts/datasheet.sh (make datasheet-test, part of make test).
+# A made-up run folder (bench outputs as the sign-off command keeps them) and a two-row limits file with known
+# answers: the figures copied per corner, the margin of the worst corner for a min and for a max row with the
+# worst at either end of the corner list, a corner a row does not name left out, the goals' sums; and inputs that
+# must fail: a missing run folder, a row's figure missing, a garbled figure line, a bench with no source tag.
+# Last line "N passed, M failed"; exit status non-zero on any failure.
+set -uo pipefail
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+ds=$root/scripts/datasheet.sh
+t=$(mktemp -d); trap 'rm -rf "$t"' EXIT
+pass=0 failn=0
+ok() { if [ "$1" = 0 ]; then pass=$((pass + 1)); else failn=$((failn + 1)); echo "FAIL: $2"; fi; }
+
+cat > "$t/limits.toml" <<'EOF'
+kind = "models"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.7
+temp = 25
+params = {rspread = 1.0, cspread = 1.0}
+
+[[spec]]
+name = "range_high"
+figure = "osc.fmax_ghz"
+min = 4.8
+unit = "GHz"
+about = "highest frequency"
+
+[[spec]]
+name = "spe_loop"
+figure = "loop.spe_mean_ps"
+max = 25
+unit = "ps"
+about = "static phase error"
+
+[[spec]]
+name = "jitter"
+figure = "model.jitter_ps"
+max = 16
+unit = "ps rms"
+corners = ["ss"]
+about = "jitter at ss"
+EOF
+
+# run FOLDER OSC_TT OSC_SS OSC_FF: a made-up run folder with every figure the goals need
+mkrun() {
+  local d=$1; shift
+  mkdir -p "$d/spec"/{osc,loop,pump,model}/{tt,ss,ff} "$d/spec/flow/tt"
+  local i=0
+  for c in tt ss ff; do
+    i=$((i + 1))
+    printf 'noise line\nfmax_ghz = %s\n0m1.0s 0m0.1s\n' "${!i}" > "$d/spec/osc/$c/command.log"
+    printf 'spe_mean_ps = %s\npower_mw = %s\n' "$(( i * 2 )).5" "1.$i" > "$d/spec/loop/$c/command.log"
+    printf 'spe_3sigma_ps = 3\n' > "$d/spec/pump/$c/command.log"
+    printf 'jitter_ps = 1.%s\n' "$i" > "$d/spec/model/$c/command.log"
+  done
+  printf 'power_mw = 0.05\nviolations = 0\n' > "$d/spec/flow/tt/command.log"
+}
+mkdir -p "$t/plots"
+for p in tuning_tt tuning_ss tuning_ff lock_transient_tt phase_noise_tt phase_noise_ss cold_start_tt cold_start_ss logic_routed; do : > "$t/plots/$p.png"; done
+export KC_PLOTS=$t/plots
+row() { grep "^| $1 |" "$2"; }
+
+# 1. known answers: range_high worst at ss (5.0: margin 0.2), spe_loop worst at ff (6.5: margin 18.5)
+mkrun "$t/a" 7.0 5.0 10.0
+KC_LIMITS=$t/limits.toml bash "$ds" "$t/a" "$t/a.md" >/dev/null 2>&1; ok $? "known run: runs"
+r=$(row range_high "$t/a.md")
+[[ "$r" == *"| 7 | 5 | 10 | 0.2 GHz |"* ]]; ok $? "range_high: figures 7 / 5 / 10 and margin 0.2 GHz (got '$r')"
+r=$(row spe_loop "$t/a.md")
+[[ "$r" == *"| 2.5 | 4.5 | 6.5 | 18.5 ps |"* ]]; ok $? "spe_loop: figures 2.5 / 4.5 / 6.5 and margin 18.5 ps (got '$r')"
+r=$(row jitter "$t/a.md")
+[[ "$r" == *"| - | 1.2 | - | 14.8 ps rms |"* ]]; ok $? "jitter: ss alone, margin 14.8 (got '$r')"
+[[ "$r" == *"model: model at ss"* ]]; ok $? "jitter: tagged model, run named (got '$r')"
+[[ "$(row range_high "$t/a.md")" == *"schematic: osc at tt, ss, ff"* ]]; ok $? "range_high: tagged schematic"
+r=$(row static_phase_error_ps "$t/a.md")
+[[ "$r" == *"| 5.5 | 7.5 | 9.5 |"* ]]; ok $? "goal static phase error: loop + pump per corner (got '$r')"
+r=$(row power_total_mw "$t/a.md")
+[[ "$r" == *"| 1.35 |"* ]]; ok $? "goal power total: 1.3 + 0.05 at ff (got '$r')"
+grep -q '^| fmax_ghz | 7 | 5 | 10 |$' "$t/a.md"; ok $? "every figure: osc fmax_ghz by corner"
+! grep -q '0m1.0s' "$t/a.md"; ok $? "a line that is not 'name = number' is not a figure"
+
+# 2. the worst at the other end of the corner list: range_high worst at tt (4.9: margin 0.1)
+mkrun "$t/b" 4.9 6.0 10.0
+KC_LIMITS=$t/limits.toml bash "$ds" "$t/b" "$t/b.md" >/dev/null 2>&1
+[[ "$(row range_high "$t/b.md")" == *"| 4.9 | 6 | 10 | 0.1 GHz |"* ]]; ok $? "range_high: margin from tt when tt is worst"
+# a figure outside its limit gives a negative margin, not a zero
+mkrun "$t/c" 4.0 6.0 10.0
+KC_LIMITS=$t/limits.toml bash "$ds" "$t/c" "$t/c.md" >/dev/null 2>&1
+[[ "$(row range_high "$t/c.md")" == *"| -0.8 GHz |"* ]]; ok $? "range_high: margin -0.8 when tt misses"
+
+# 3. inputs that must fail, leaving no page
+fails() {  # fails WHAT TEXT RUN
+  local err
+  if err=$(KC_LIMITS=$t/limits.toml bash "$ds" "$3" "$t/f.md" 2>&1 >/dev/null); then ok 1 "$1: accepted"; return; fi
+  [[ "$err" == *"$2"* ]] && [ ! -e "$t/f.md" ]; ok $? "$1: message '$2' and no page (got '$err')"
+}
+fails "no run folder" "no $t/none/spec" "$t/none"
+mkrun "$t/d" 7.0 5.0 10.0; rm "$t/d/spec/osc/ss/command.log"
+fails "a row's bench output missing at one corner" "row range_high: no 'fmax_ghz" "$t/d"
+mkrun "$t/e" 7.0 5.0 10.0; printf 'fmax_ghz = 5.0x\n' > "$t/e/spec/osc/ss/command.log"
+fails "a garbled figure line" "row range_high: no 'fmax_ghz" "$t/e"
+mkrun "$t/g" 7.0 5.0 10.0; mkdir -p "$t/g/spec/nobench/tt"; printf 'x = 1\n' > "$t/g/spec/nobench/tt/command.log"
+fails "a bench with no source tag" "bench 'nobench' has no source tag" "$t/g"
+mkrun "$t/h" 7.0 5.0 10.0; rm "$t/h/spec/flow/tt/command.log"
+fails "no logic power for the goal" "goal power_total_mw: no flow power_mw" "$t/h"
+mkrun "$t/i" 7.0 5.0 10.0; rm "$t/plots/logic_routed.png"
+fails "a plot missing" "no $t/plots/logic_routed.png" "$t/i"
+
+echo "$pass passed, $failn failed"
+[ "$failn" -eq 0 ]
