@@ -41,3 +41,12 @@ still rerun at 2 ps. The code table's checks pass at ff, so the odd codes are no
 86 s, and the sunk codes 0.11 fC closer to the converged table. The other ff decks at 3 ps (dac_vt,
 dac_trim) were not rerun at 2 ps: they may carry the same error in their sunk rows (dac_vt's LSB at the
 other voltages). The loop bench's ff stop at 3-4 ps (loop-step-4ps-ff.md) may share this cause; not tested.
+
+**Addendum (the issue "The logic's flow, the datasheet, and the rest").** CI's run of 6baf5f7 showed dac_vt at
+ff stopping twice in every fit at ff: under KLU at 3 ps ("timestep too small; initial timepoint: trouble with
+node iref", in its first transient, after 113 s of CPU), then under the sparse solver at 3 ps (49 s); sim()'s
+retries then ran it sparse at 2 ps (26 s), the run whose figures the fit kept. Three fits at ff run in a CI run
+(the model bench's, the compare bench's, and the comparator fault's model bench), so about 8 core-minutes of CI
+went on the two failed runs. **Fix:** below 0 C dac_vt is written sparse at 2 ps from the start (fit.sh,
+no_klu and tmax_dacvt). Checked: `KC_FIT_ONLY=dac_vt` at ff on CI's header and netlist gives the same deck as
+CI's final rerun (diff, paths aside) and the same dac_vt.m, line for line.
