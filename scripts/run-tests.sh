@@ -35,5 +35,6 @@ suite "logic build from a path with capital letters" logic-path-test one
 suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
+suite "flow report readers (tests/flow)" flow-test count
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -1,0 +1,95 @@
+# tests/flow/test_figures.tcl: tests of flow/figures.tcl (make flow-test; tclsh). Known answers from the
+# fixtures in tests/cases/flow/, and every missing or garbled input must raise an error. Last line:
+# "N passed, M failed"; exit status 1 when any failed.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $root flow figures.tcl]
+set cases [file join $root tests cases flow]
+
+set passed 0
+set failed 0
+proc ok { name cond } {
+  if { $cond } {
+    incr ::passed
+    puts "PASS $name"
+  } else {
+    incr ::failed
+    puts "FAIL $name"
+  }
+}
+# equal NAME SCRIPT WANT: the script's result must be WANT (numbers within 1e-9 relative).
+proc equal { name script want } {
+  if { [catch { uplevel 1 $script } got] } {
+    ok "$name (raised: $got)" 0
+    return
+  }
+  if { [string is double -strict $want] && [string is double -strict $got] } {
+    ok "$name (got $got, want $want)" [expr { abs($got - $want) <= 1e-9 * max(1.0, abs($want)) }]
+  } else {
+    ok "$name (got '$got', want '$want')" [expr { $got eq $want }]
+  }
+}
+# raises NAME SCRIPT PATTERN: the script must raise an error whose message matches PATTERN.
+proc raises { name script pattern } {
+  if { [catch { uplevel 1 $script } msg] } {
+    ok "$name (raised: $msg)" [string match $pattern $msg]
+  } else {
+    ok "$name (no error; returned '$msg')" 0
+  }
+}
+
+# ---- drc_violations
+equal "drc: three violations" { drc_violations [file join $cases drc_three.rpt] } 3
+equal "drc: a clean route's empty report is 0" { drc_violations [file join $cases drc_clean.rpt] } 0
+raises "drc: a missing report fails" { drc_violations [file join $cases no_such.rpt] } "*no report*"
+raises "drc: a report cut inside a violation fails" { drc_violations [file join $cases drc_cut.rpt] } "*ends inside*"
+raises "drc: a log in place of the report fails" { drc_violations [file join $cases drc_garbled.rpt] } "*expected 'violation type:'*"
+
+# ---- stage_times: the last closing line; 1:02:05.50 is 3725.5 s, CPU 7300.25 + 10.75
+equal "stage: elapsed of the last line" { lindex [stage_times [file join $cases stage_ok.log]] 0 } 3725.5
+equal "stage: cpu = user + sys" { lindex [stage_times [file join $cases stage_ok.log]] 1 } 7311.0
+raises "stage: a log with no closing line fails" { stage_times [file join $cases stage_none.log] } "*no 'Elapsed time*"
+raises "stage: a missing log fails" { stage_times [file join $cases no_such.log] } "*no log*"
+
+# ---- figure
+equal "figure: sign kept" { figure slack_slow_ns -0.0123 } "slack_slow_ns = -0.0123"
+equal "figure: integer" { figure violations 0 } "violations = 0"
+raises "figure: text fails" { figure power_mw n/a } "*not a number*"
+raises "figure: empty fails" { figure power_mw "" } "*not a number*"
+raises "figure: infinity fails" { figure power_mw Inf } "*not finite*"
+
+# ---- times_cpu_s: 0.12 + 0.03 + 250.5 + 20.35 = 271.0 s
+proc slurp { path } { set fh [open $path r]; set t [read $fh]; close $fh; return $t }
+equal "times: shell and children, user and sys" { times_cpu_s [slurp [file join $cases times_ok.txt]] } 271.0
+raises "times: one line fails" { times_cpu_s [slurp [file join $cases times_one_line.txt]] } "*two lines*"
+raises "times: a word that is not MmS.SSSs fails" { times_cpu_s "0m0.1s 0m0.0s\n4:10.5 0m1.0s" } "*not MmS*"
+
+# ---- read_figures and summary
+set slow [read_figures [file join $cases figs_slow.txt]]
+set fast [read_figures [file join $cases figs_fast.txt]]
+equal "read_figures: value" { dict get $slow hold_slow_ns } -0.0150
+equal "read_figures: blank line skipped" { dict size $fast } 11
+raises "read_figures: garbled line fails" { read_figures [file join $cases figs_garbled.txt] } "*not 'name = number'*"
+raises "read_figures: empty file fails" { read_figures [file join $cases drc_clean.rpt] } "*no figure*"
+raises "read_figures: missing file fails" { read_figures [file join $cases no_such.txt] } "*no figure file*"
+
+set lines [summary $slow $fast 3]
+proc line_value { lines name } {
+  foreach l $lines {
+    if { [regexp "^$name = (\\S+)\$" $l -> v] } { return $v }
+  }
+  error "no line $name"
+}
+# slow: min(0.1234, -0.0150) = -0.0150 (the hold miss, sign kept); fast: min(0.4, 0.02) = 0.02
+equal "summary: slack_slow_ns is the smaller, a hold miss" { line_value $lines slack_slow_ns } -0.0150
+equal "summary: slack_fast_ns" { line_value $lines slack_fast_ns } 0.0200
+equal "summary: violations = DRC 3 + unrouted 2" { line_value $lines violations } 5
+equal "summary: power_mw" { line_value $lines power_mw } 0.05321
+equal "summary: the four figures lead" { lrange [lmap l [lrange $lines 0 3] { lindex $l 0 }] 0 3 } \
+  {violations slack_slow_ns slack_fast_ns power_mw}
+raises "summary: a corner without hold fails" {
+  summary [read_figures [file join $cases figs_nohold.txt]] $fast 0 } "*no figure hold_slow_ns*"
+raises "summary: a DRC count that is not a count fails" { summary $slow $fast -1 } "*not a count*"
+
+puts "$passed passed, $failed failed"
+exit [expr { $failed > 0 }]
