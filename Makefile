@@ -4,7 +4,7 @@
 #                         from source)
 #   make test             the project's own tests (scripts/run-tests.sh): measurement code, logic bench,
 #                         d_cosim smoke deck, logic lint and synthesis, the capital-letter path build, the
-#                         model's tests
+#                         model's tests, the flow's report readers
 #   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
 #   make logic-bench      the logic's self-checking bench around the model kcsim (benches/logic; committed fits)
@@ -12,6 +12,9 @@
 #   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)
+#   make flow             the logic through the kit's stock OpenROAD flow (asap7), timed at the slow and the fast
+#                         corner, its figures (flow/run.sh, flow/README.md; the command bench `flow`)
+#   make plot-flow        docs/plots/logic_routed.png from make flow's final GDS (klayout; not CI)
 #   make wire2x           every bench at every corner with the wire loads as estimated and doubled, the
 #                         specification's rows compared (scripts/wire2x.sh, docs/wire2x.md; a long sweep, not CI)
 

@@ -1,0 +1,39 @@
+# flow/config.mk: the logic (logic/*.sv, top kc_logic) through the kit's stock OpenROAD flow-scripts
+# (ORFS) for asap7, in the style of the flow's asap7 gcd example. Run by flow/run.sh:
+#   make -C $FLOW_HOME DESIGN_CONFIG=<this file> WORK_HOME=<run folder> finish
+# Paths count from this file's folder, so the flow runs from any folder.
+export FLOW_SRC_DIR           := $(abspath $(dir $(DESIGN_CONFIG)))
+export PROJECT_ROOT           := $(abspath $(FLOW_SRC_DIR)/..)
+
+export PLATFORM               = asap7
+export DESIGN_NAME            = kc_logic
+export DESIGN_NICKNAME        = kc_logic
+
+# SystemVerilog through yosys's slang front end (read_slang, as make logic-synth does).
+export SYNTH_HDL_FRONTEND     = slang
+export VERILOG_FILES          = $(sort $(wildcard $(PROJECT_ROOT)/logic/*.sv))
+export SDC_FILE               = $(FLOW_SRC_DIR)/constraint.sdc
+
+# Synthesis maps to the slow (WC) libraries; repair and timing see both corners ('signoff help
+# closing', asap7 and "Every kit"): slow = the kit's WC NLDM libraries, fast = its BC ones.
+export CORNER                 = WC
+export CORNERS                = slow fast
+export SLOW_LIB_FILES         = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES         = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN      = 10
+export SETUP_SLACK_MARGIN     = 0
+
+# Floorplan: a modest utilisation and density, so that the design routes at the first try.
+export CORE_UTILIZATION       = 45
+export CORE_ASPECT_RATIO      = 1
+export CORE_MARGIN            = 1
+export PLACE_DENSITY          = 0.60
+
+# CPU levers (none touches a constraint): no metrics reports (report_checks per stage), no last-gasp
+# repair, no IR-drop analysis at the end (the figures come from flow/timing.tcl).
+export SKIP_REPORT_METRICS    = 1
+export SKIP_LAST_GASP         = 1
+export PWR_NETS_VOLTAGES      =
+export GND_NETS_VOLTAGES      =
+# Pin access once, in the detailed router, not also in the global route step (flow/pre_grt.tcl says why).
+export PRE_GLOBAL_ROUTE_TCL   = $(FLOW_SRC_DIR)/pre_grt.tcl

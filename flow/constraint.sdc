@@ -1,0 +1,151 @@
+# flow/constraint.sdc: timing constraints of the logic (top kc_logic), for the kit's stock OpenROAD
+# flow (asap7) and for flow/timing.tcl. Units are the asap7 libraries': ps and fF.
+# Clocks, crossings and the bit map: the logic's description ("logic/: the kiloclock-fracn logic
+# (synthesisable SystemVerilog)"), sections "Clocks", "Clock-domain crossings" and "Vector bit map".
+# Names of registers are the flat names yosys gives them (the layout is timed flat).
+
+current_design kc_logic
+
+# ---------------------------------------------------------------------------------------------------
+# Clocks
+# ---------------------------------------------------------------------------------------------------
+# clk_div = divo (din[0]), the divider's output; every divider-domain flop on its FALLING edge.
+# Period: the fastest divo the logic can see, band search included: the top band over the smallest
+# divide value the search uses, 11 (NINT 12 minus the MASH 1-1's -1; the divider covers 11..21), at the
+# top of the control window (0.42 V). The ring and the logic share the die's process corner, so the
+# period follows the corner being timed:
+#   fast corner: the oscillator bench's top band at ff is 10.351 GHz (range_high at ff, CI's run):
+#     10.351 GHz / 11 = 941 MHz, 1063 ps. We take 1000 ps (1 GHz), 6% above it, for a control voltage
+#     beyond the window's top during acquisition.
+#   slow corner: the top band at ss is 5.649 GHz (range_high at ss, CI's run): 5.649 GHz / 11 =
+#     513.5 MHz, 1947 ps; the same 6% above it is 1837 ps. We take 1800 ps (556 MHz, 8% above).
+# flow/timing.tcl loads one corner at a time and names it in FLOW_CORNER (slow or fast). The stock flow
+# loads both corners in one session with one clock: there it is the slow corner's 1800 ps, the period of
+# the corner whose setup paths the flow repairs (at 1000 ps the slow corner's longest divider-domain path,
+# the MASH accumulators into the requantizer, misses by about 0.67 ns after clock tree synthesis, and no
+# repair can close that); the fast corner's 1000 ps is then checked by flow/timing.tcl only.
+# In operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
+# Waveform: 50% here. The real divo is high for 4 VCO periods of a cycle of 11 or more (low for 7/11
+# of the period or more), and the divider captures m on divo's RISING edge; the outputs launched on
+# the falling edge (m, d, sgn, csel, cselb) therefore have the fall-to-rise (low) time, at least 7/11
+# of the period, of which a 50% waveform grants only half: conservative.
+if { [info exists ::env(FLOW_CORNER)] && $::env(FLOW_CORNER) eq "fast" } {
+  set clk_div_period 1000
+} else {
+  set clk_div_period 1800
+}
+create_clock -name clk_div -period $clk_div_period -waveform [list 0 [expr {$clk_div_period / 2}]] \
+  [get_ports {din[0]}]
+
+# clk_ref = ref (din[1]): the 250 MHz reference, 50% duty; its domain's flops on the falling edge,
+# one (cmp_r in kc_gaincal) on the rising edge.
+set clk_ref_period 4000
+create_clock -name clk_ref -period $clk_ref_period -waveform {0 2000} [get_ports {din[1]}]
+
+# cfg_clk (din[5]): the SoC's register clock, rising edge. The specification is silent on its rate:
+# 2000 ps (500 MHz) is the project's stated assumption. cfg_clk is stopped in operation (registers are
+# written only while pll_en = 0).
+set cfg_clk_period 2000
+create_clock -name cfg_clk -period $cfg_clk_period -waveform {0 1000} [get_ports {din[5]}]
+
+# Clock uncertainty (jitter and margin), setup and hold.
+set_clock_uncertainty 10 [all_clocks]
+
+# 5% derate on cell and net delays, clock and data paths: early 0.95, late 1.05 (the 5% on the clock
+# paths that the specification asks for; on data paths stricter than needed).
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ---------------------------------------------------------------------------------------------------
+# Ports: transition and load (ps, fF)
+# ---------------------------------------------------------------------------------------------------
+set_input_transition 20 [all_inputs]
+set_load 2 [all_outputs]
+
+# ---------------------------------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------------------------------
+# cmp_q (din[4]): the calibration comparator, clocked by ref, evaluates on ref's FALLING edge and holds
+# q until the next fall; the logic samples it on ref's rising edge (cmp_r). Its delay from ref's fall
+# (cmp bench, cmp_delay_ps): 41 ps at ff, 57 ps at tt, 83 ps at ss. Budget: at most 200 ps (2.4 times
+# the ss figure, for wires and small inputs), at least 20 ps (half the ff figure). Both count from ref
+# at the port, which is where the comparator's clock is.
+set_input_delay -clock clk_ref -clock_fall -max 200 [get_ports {din[4]}]
+set_input_delay -clock clk_ref -clock_fall -min 20 [get_ports {din[4]}]
+
+# cfg_we, cfg_addr, cfg_wdata (din[25:6]): from the SoC, launched on cfg_clk's rising edge (assumed:
+# valid at most 20% of the period after the edge, unchanged for at least 50 ps after it).
+set cfg_inputs [get_ports {din[6] din[7] din[8] din[9] din[10] din[11] din[12] din[13] din[14] din[15]
+  din[16] din[17] din[18] din[19] din[20] din[21] din[22] din[23] din[24] din[25]}]
+set_input_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] $cfg_inputs
+set_input_delay -clock cfg_clk -min 50 $cfg_inputs
+
+# ---------------------------------------------------------------------------------------------------
+# Outputs
+# ---------------------------------------------------------------------------------------------------
+# m, d, sgn, csel, cselb (dout[13:0]): launched on divo's falling edge, captured by the divider (m) on
+# divo's rising edge, which the pump and the DAC act around: output delay against divo's RISING edge
+# with a setup budget of the divider and the DAC of 50 ps, and no hold requirement beyond 0 ps.
+set div_outputs [get_ports {dout[0] dout[1] dout[2] dout[3] dout[4] dout[5] dout[6] dout[7] dout[8]
+  dout[9] dout[10] dout[11] dout[12] dout[13]}]
+set_output_delay -clock clk_div -max 50 $div_outputs
+set_output_delay -clock clk_div -min 0 $div_outputs
+
+# band, trim, eq, eqb, hold, holdb, os, oss, lock, cal_done, cal_fail, lol, state (dout[35:14] and
+# dout[41:37]): launched on ref's falling edge, for the ring, the DAC, the loop filter, the comparator
+# and the SoC; they must settle before ref's next rising edge (the PFD's edge) with 200 ps to spare.
+set ref_outputs [get_ports {dout[14] dout[15] dout[16] dout[17] dout[18] dout[19] dout[20] dout[21]
+  dout[22] dout[23] dout[24] dout[25] dout[26] dout[27] dout[28] dout[29] dout[30] dout[31] dout[32]
+  dout[33] dout[34] dout[35] dout[37] dout[38] dout[39] dout[40] dout[41]}]
+set_output_delay -clock clk_ref -max 200 $ref_outputs
+set_output_delay -clock clk_ref -min 0 $ref_outputs
+
+# cfg_err (dout[36]): combinational from the register flops (cfg_clk domain), for the SoC.
+set_output_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] [get_ports {dout[36]}]
+set_output_delay -clock cfg_clk -min 0 [get_ports {dout[36]}]
+
+# ---------------------------------------------------------------------------------------------------
+# Crossings (the logic's description, section "Clock-domain crossings"), each with its reason
+# ---------------------------------------------------------------------------------------------------
+# rst_n (din[2]) and pll_en (din[3]): asynchronous. Every path from them ends at an asynchronous clear
+# (the registers', and the reset synchronisers' u_div_rsync, u_ref_rsync, u_regs.u_en_sync) or at the
+# D input of the write-enable synchroniser u_regs.u_en_sync: assertion needs no clock and release is
+# synchronous to each domain through its own 2-flop synchroniser. They keep a bound rather than a full
+# false path: at most 1000 ps from the pin to every clear and to the synchroniser's D (clock latency
+# ignored; the input delay of 0 is only the paths' reference), and no hold or removal check (the
+# release is resampled by the synchronisers). A bound is stricter than the false path that the logic's
+# description's table of crossings allows.
+set async_inputs [get_ports {din[2] din[3]}]
+set_input_delay -clock cfg_clk 0 $async_inputs
+set_max_delay -ignore_clock_latency -from $async_inputs 1000
+set_false_path -hold -from $async_inputs
+
+# cfg_clk -> clk_div and clk_ref: every path between these clocks starts at a register field or at
+# cfg_err (kc_regs) and is quasi-static: the fields change only while pll_en = 0, when both domains are
+# held in reset, and the domains leave reset only through their own synchronisers of pll_en, two clocks
+# later (cfg_err also enters those synchronisers' D inputs). Nothing else crosses from cfg_clk, so the
+# clock-to-clock false path covers exactly these paths (the outputs that mix register fields with
+# reference-domain values, band, trim and os, are timed against clk_ref and their register part is
+# covered here too: static while the loop runs).
+set_false_path -from [get_clocks cfg_clk] -to [get_clocks {clk_div clk_ref}]
+
+# clk_div -> clk_ref, the divider cycle count: a 16-bit Gray code (kc_divmon) into the 16-bit 2-flop
+# synchroniser u_gray_sync on ref's falling edge. One bit changes per divider cycle, so the bus's bits
+# must arrive within one divo period of each other: a maximum delay of one divo period with clock
+# latency ignored (OpenSTA's -ignore_clock_latency is the datapath-only form), no hold check
+# (asynchronous sample). Yosys merges gray[15] with the binary count's bit 15 (the same value), so the
+# constraint names the synchroniser's D pins, not the sources.
+set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_gray_sync.s1*/D}] $clk_div_period
+set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_gray_sync.s1*/D}]
+
+# clk_div -> clk_ref, the phase sample: a level that changes at most once a divider cycle, into the
+# 2-flop synchroniser u_ph_sync on ref's falling edge; either value is right near a change. Bounded like
+# the Gray bus (one divo period, latency ignored), no hold check.
+set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_ph_sync.s1*/D}] $clk_div_period
+set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_ph_sync.s1*/D}]
+
+# ref pin -> clk_div: ref's level sampled by u_divmon.ph_s[0] on divo's falling edge and resolved by
+# ph_s[1]: an asynchronous sample, which may go metastable only when ref's edge is near divo's fall, at
+# the border of the phase window, where either answer is right. The divider domain takes nothing else
+# from the reference domain.
+set_false_path -from [get_clocks clk_ref] -to [get_pins {u_divmon.ph_s[0]*/D}]

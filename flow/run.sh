@@ -1,0 +1,57 @@
+#!/usr/bin/env bash
+# flow/run.sh: the logic (logic/*.sv, top kc_logic) through the kit's stock OpenROAD flow-scripts for
+# asap7, synthesis to the routed and finished layout (flow/config.mk, flow/constraint.sdc), then timed at
+# the slow and the fast corner, one corner's libraries loaded at a time (flow/timing.tcl), and the
+# figures printed on stdout, "name = number" (flow/summary.tcl):
+#   violations      the detailed router's DRC violations (5_route_drc.rpt) + nets left unrouted
+#   slack_slow_ns   min(worst setup, worst hold) slack at the slow corner (WC libraries), 5% derate
+#   slack_fast_ns   the same at the fast corner (BC libraries)
+#   power_mw        the routed logic in operation at the fast corner (timing.tcl states clocks, activity)
+# and more (setup/hold/recovery/removal by corner, cells, area, CPU and wall time).
+# The command bench `flow` (signoff/kiloclock.toml) starts it in the project's root with SIGNOFF_DIR set
+# and it works there; by hand (make flow) it works in build/flow/. The run folder is cleared first.
+# FLOW_NUM_CORES (default 2) sets the flow's threads. Exit status non-zero on any failure of the flow,
+# of a timing session, a missing report or an unparsed value.
+set -euo pipefail
+start=$SECONDS
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+dir=${SIGNOFF_DIR:-$root/build/flow}
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
+cores=${FLOW_NUM_CORES:-2}
+fail() { echo "flow bench: FAIL: $*" >&2; exit 1; }
+[ -f "$flow_home/Makefile" ] || fail "no stock flow at $flow_home (FLOW_HOME)"
+command -v openroad > /dev/null || fail "openroad is not on PATH"
+command -v tclsh > /dev/null || fail "tclsh is not on PATH"
+mkdir -p "$dir"
+work=$dir/orfs
+rm -rf "$work"
+orfs=(make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
+
+echo "flow bench: stock flow (synthesis to finish), log $dir/flow.log" >&2
+"${orfs[@]}" finish > "$dir/flow.log" 2>&1 || { tail -n 30 "$dir/flow.log" >&2; fail "the stock flow (log $dir/flow.log)"; }
+
+# Folders and the corners' library lists, as the flow's own Makefile resolves them.
+vars=$("${orfs[@]}" -s print-RESULTS_DIR print-REPORTS_DIR print-LOG_DIR print-PLATFORM_DIR \
+  print-SLOW_LIB_FILES print-FAST_LIB_FILES 2> /dev/null) || fail "the flow's variables (make print-...)"
+var() { local v; v=$(printf '%s\n' "$vars" | sed -n "s/^$1: //p"); [ -n "$v" ] || fail "the flow's $1 is empty"; printf '%s' "$v"; }
+results=$(var RESULTS_DIR) reports=$(var REPORTS_DIR) logs=$(var LOG_DIR) platform=$(var PLATFORM_DIR)
+for f in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "$reports/5_route_drc.rpt"; do
+  [ -f "$f" ] || fail "the flow wrote no $f"
+done
+
+for corner in slow fast; do
+  libs=$(var "$(tr a-z A-Z <<< "$corner")_LIB_FILES")
+  echo "flow bench: timing at the $corner corner, log $dir/timing_$corner.log" >&2
+  FLOW_CORNER=$corner FLOW_LIBS=$libs FLOW_RESULTS=$results FLOW_SDC=$root/flow/constraint.sdc \
+    FLOW_FIGS=$dir/figures_$corner.txt FLOW_PLATFORM_DIR=$platform \
+    openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > "$dir/timing_$corner.log" 2>&1 \
+    || { tail -n 20 "$dir/timing_$corner.log" >&2; fail "timing at the $corner corner (log $dir/timing_$corner.log)"; }
+  ! grep -n '^\[ERROR' "$dir/timing_$corner.log" >&2 || fail "errors in $dir/timing_$corner.log"
+done
+
+times > "$dir/times.txt"
+FLOW_WALL_S=$((SECONDS - start)) tclsh "$root/flow/summary.tcl" "$dir/figures_slow.txt" "$dir/figures_fast.txt" \
+  "$reports/5_route_drc.rpt" "$logs" "$dir/times.txt" > "$dir/figures.txt" 2> "$dir/steps.txt" \
+  || { cat "$dir/steps.txt" >&2; fail "the figures (flow/summary.tcl)"; }
+cat "$dir/steps.txt" >&2
+cat "$dir/figures.txt"

@@ -1,0 +1,152 @@
+# flow/timing.tcl: times the routed logic at ONE corner in one openroad session (run by flow/run.sh):
+#   FLOW_CORNER=slow|fast FLOW_LIBS="lib ..." FLOW_RESULTS=dir FLOW_SDC=file FLOW_FIGS=file \
+#   FLOW_PLATFORM_DIR=dir openroad -no_init -exit flow/timing.tcl
+# Loads the final database (6_final.odb) with that corner's libraries only (slow: the kit's WC NLDM
+# libraries, fast: its BC ones), reads the final SPEF that the flow extracted (OpenRCX, the platform's
+# rules), applies flow/constraint.sdc (its 5% derate included), propagates the clocks and writes the
+# corner's figures, one "name = number" a line, to FLOW_FIGS:
+#   setup_CORNER_ns, hold_CORNER_ns   worst setup (recovery included) and hold (removal included) slack
+#   recovery_CORNER_ns, removal_CORNER_ns   worst slack of the asynchronous checks alone
+# and, at the fast corner, the power in operation (power_mw, below). Any error exits non-zero.
+source [file join [file dirname [info script]] figures.tcl]
+
+proc need_env { name } {
+  if { ![info exists ::env($name)] || $::env($name) eq "" } {
+    error "timing.tcl: environment variable $name is not set"
+  }
+  return $::env($name)
+}
+
+set corner [need_env FLOW_CORNER]
+set results [need_env FLOW_RESULTS]
+set sdc [need_env FLOW_SDC]
+set figs_path [need_env FLOW_FIGS]
+set platform_dir [need_env FLOW_PLATFORM_DIR]
+if { $corner ne "slow" && $corner ne "fast" } {
+  error "timing.tcl: FLOW_CORNER must be slow or fast, not '$corner'"
+}
+set figs {}
+
+foreach lib [need_env FLOW_LIBS] {
+  if { ![file isfile $lib] } {
+    error "timing.tcl: no library $lib"
+  }
+  read_liberty $lib
+}
+set odb [file join $results 6_final.odb]
+if { ![file isfile $odb] } {
+  error "timing.tcl: no final database $odb"
+}
+read_db $odb
+read_sdc $sdc
+source [file join $platform_dir setRC.tcl]
+set spef [file join $results 6_final.spef]
+if { [file isfile $spef] } {
+  read_spef $spef
+  puts "timing.tcl: parasitics from the flow's extracted SPEF $spef"
+} else {
+  error "timing.tcl: no SPEF $spef (the flow extracts one with OpenRCX on asap7; none means the flow failed)"
+}
+set_propagated_clock [all_clocks]
+
+# Every endpoint must be constrained: report what check_setup finds (the log keeps it).
+check_setup -verbose
+
+# Slack in ns from the timer's ps (the asap7 libraries' unit), with a check that a path was timed.
+proc slack_ns { what value } {
+  if { ![string is double -strict $value] || abs($value) > 1e6 } {
+    error "timing.tcl: $what: no timed path (slack '$value' ps)"
+  }
+  return [expr { $value / 1000.0 }]
+}
+set setup [slack_ns "worst setup slack" [sta::worst_slack -max]]
+set hold [slack_ns "worst hold slack" [sta::worst_slack -min]]
+lappend figs [figure setup_${corner}_ns $setup]
+lappend figs [figure hold_${corner}_ns $hold]
+
+# The asynchronous checks alone (asynchronous clears of the domains' flops, timed from each domain's
+# reset synchroniser): OpenSTA files them in the path group "asynchronous".
+foreach { mm name } { max recovery min removal } {
+  set ends [find_timing_paths -path_delay $mm -path_group asynchronous -group_path_count 1]
+  if { [llength $ends] == 0 } {
+    error "timing.tcl: no $name check found (the domains' asynchronous clears are timed)"
+  }
+  # A path end's slack is in the timer's SI units (seconds): time_sta_ui gives the user unit (ps).
+  set s_ps [sta::time_sta_ui [[lindex $ends 0] slack]]
+  lappend figs [figure ${name}_${corner}_ns [slack_ns "worst $name slack" $s_ps]]
+}
+report_checks -path_delay max -group_path_count 3 -fields {slew cap input_pins} -digits 1
+report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pins} -digits 1
+
+if { $corner eq "fast" } {
+  # Power in operation, at the fast corner, at the real clocks: divo at 4.1 GHz / 16.4 = 250 MHz, ref
+  # 250 MHz, cfg_clk stopped (registers are written only while pll_en = 0). Activity: 0.2 transitions a
+  # clock period on cmp_q (the one data input that moves in operation); 0 on rst_n, pll_en and the
+  # register bus (din[25:6]), static in operation; the flops and gates get theirs from the timer's
+  # propagation of these through the logic.
+  create_clock -name clk_div -period 4000 -waveform {0 2000} [get_ports {din[0]}]
+  delete_clock [get_clocks cfg_clk]
+  set_propagated_clock [all_clocks]
+  set_power_activity -input -activity 0.2
+  set static_in [get_ports {din[2] din[3] din[5] din[6] din[7] din[8] din[9] din[10] din[11] din[12]
+    din[13] din[14] din[15] din[16] din[17] din[18] din[19] din[20] din[21] din[22] din[23] din[24]
+    din[25]}]
+  set_power_activity -input_ports $static_in -activity 0
+  report_power
+  set p [sta::design_power [sta::cmd_scene]]
+  # design_power: {internal switching leakage total} of the whole design first (watts).
+  set total_w [lindex $p 3]
+  set sum_w [expr { [lindex $p 0] + [lindex $p 1] + [lindex $p 2] }]
+  if { ![string is double -strict $total_w] || $total_w <= 0 || abs($sum_w - $total_w) > 1e-3 * $total_w } {
+    error "timing.tcl: power total '$total_w' W is not the sum of its parts ($p)"
+  }
+  lappend figs [figure power_mw [expr { $total_w * 1e3 }] 5]
+  lappend figs [figure power_leakage_mw [expr { [lindex $p 2] * 1e3 }] 6]
+
+  # Cells and area from the database: standard cells that carry logic (fillers, decaps and tap cells
+  # are not counted), their area in um2, and all instances.
+  set block [ord::get_db_block]
+  set dbu [$block getDbUnitsPerMicron]
+  set cells 0
+  set all 0
+  set area 0.0
+  foreach inst [$block getInsts] {
+    incr all
+    set m [$inst getMaster]
+    set mname [$m getName]
+    if { [$m isFiller] || [$m getType] eq "CORE_WELLTAP" || [string match {DECAP*} $mname]
+         || [string match {TAPCELL*} $mname] || [string match {FILLER*} $mname] } {
+      continue
+    }
+    incr cells
+    set area [expr { $area + double([$m getWidth]) * [$m getHeight] / $dbu / $dbu }]
+  }
+  if { $cells == 0 } {
+    error "timing.tcl: no standard cell in $odb"
+  }
+  lappend figs [figure cells $cells]
+  lappend figs [figure instances $all]
+  lappend figs [figure area_um2 $area 2]
+  set die [$block getDieArea]
+  lappend figs [figure die_um2 [expr { double([$die dx]) * [$die dy] / $dbu / $dbu }] 2]
+
+  # Nets with two or more pins and no routed wire (open or unrouted).
+  set open 0
+  foreach net [$block getNets] {
+    set st [$net getSigType]
+    if { $st eq "POWER" || $st eq "GROUND" } {
+      continue
+    }
+    set pins [expr { [llength [$net getITerms]] + [llength [$net getBTerms]] }]
+    if { $pins >= 2 && [$net getWire] eq "NULL" } {
+      incr open
+      puts "timing.tcl: unrouted net [$net getName]"
+    }
+  }
+  lappend figs [figure unrouted_nets $open]
+}
+
+set fh [open $figs_path w]
+puts $fh [join $figs "\n"]
+close $fh
+puts "timing.tcl: $corner corner done"
