@@ -21,4 +21,4 @@ flow-test:
 plot-flow:
 	@test -f $(FLOW_GDS) || { echo "plot-flow: no $(FLOW_GDS): run 'make flow' first"; exit 1; }
 	mkdir -p docs/plots
-	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp docs/plots/logic_routed.png 900
+	$(PYTHON_EXE) flow/plot_layout.py $(FLOW_GDS) $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp docs/plots/logic_routed.png 700
