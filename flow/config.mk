@@ -24,10 +24,12 @@ export HOLD_SLACK_MARGIN      = 10
 export SETUP_SLACK_MARGIN     = 0
 
 # Floorplan: a modest utilisation and density, so that the design routes at the first try.
-export CORE_UTILIZATION       = 45
+export CORE_UTILIZATION       = 40
 export CORE_ASPECT_RATIO      = 1
 export CORE_MARGIN            = 1
-export PLACE_DENSITY          = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export PLACE_DENSITY          = 0.50
 
 # CPU levers (none touches a constraint): no metrics reports (report_checks per stage), no last-gasp
 # repair, no IR-drop analysis at the end (the figures come from flow/timing.tcl).

@@ -169,7 +169,7 @@ proc summary { slow fast drc } {
   }
   lappend lines [figure area_um2 [need_figure $fast area_um2 "the fast corner"] 2]
   lappend lines [figure die_um2 [need_figure $fast die_um2 "the fast corner"] 2]
-  lappend lines [figure power_leakage_mw [need_figure $fast power_leakage_mw "the fast corner"] 6]
+  lappend lines [figure power_leakage_uw [need_figure $fast power_leakage_uw "the fast corner"] 4]
   return $lines
 }
 

@@ -49,8 +49,11 @@ if { [file isfile $spef] } {
 }
 set_propagated_clock [all_clocks]
 
-# Every endpoint must be constrained: report what check_setup finds (the log keeps it).
-check_setup -verbose
+# Every endpoint must be constrained and every input and output have a delay: check_setup must be clean
+# (it prints what it finds, and returns 1 when it finds nothing).
+if { ![check_setup -verbose] } {
+  error "timing.tcl: check_setup is not clean (unconstrained endpoints, ports without delays, loops ...)"
+}
 
 # Slack in ns from the timer's ps (the asap7 libraries' unit), with a check that a path was timed.
 proc slack_ns { what value } {
@@ -101,7 +104,7 @@ if { $corner eq "fast" } {
     error "timing.tcl: power total '$total_w' W is not the sum of its parts ($p)"
   }
   lappend figs [figure power_mw [expr { $total_w * 1e3 }] 5]
-  lappend figs [figure power_leakage_mw [expr { [lindex $p 2] * 1e3 }] 6]
+  lappend figs [figure power_leakage_uw [expr { [lindex $p 2] * 1e6 }] 4]
 
   # Cells and area from the database: standard cells that carry logic (fillers, decaps and tap cells
   # are not counted), their area in um2, and all instances.

@@ -1,0 +1,116 @@
+# flow/: the logic through the kit's stock OpenROAD flow (asap7)
+
+The logic (logic/*.sv, top kc_logic) through the stock OpenROAD flow-scripts (ORFS, at $FLOW_HOME) for the
+asap7 platform, synthesis to the routed and finished layout, then timed at the slow and the fast corner
+with one corner's libraries loaded at a time, and its power in operation. `make flow` runs it by hand
+(in build/flow/); the command bench `flow` of the sign-off configuration runs the same script in its own
+folder.
+
+| file | does |
+|---|---|
+| config.mk | the flow's design configuration, in the style of the platform's gcd example |
+| constraint.sdc | clocks, ports, crossings, derate (ps and fF) |
+| pre_grt.tcl | the global route step's hook: pin access once, in the detailed router |
+| run.sh | the bench: the flow, timing.tcl at each corner, summary.tcl; figures on stdout |
+| timing.tcl | one corner in one openroad session: slack, and at the fast corner power, cells, area, opens |
+| figures.tcl | readers of the flow's reports (DRC report, step logs, figure files, bash's `times`) |
+| summary.tcl | the bench's figure lines from the two corners and the DRC report, and the CPU |
+| plot_layout.py | docs/plots/logic_routed.png from the final GDS (`make plot-flow`, klayout; not CI) |
+
+## What the flow does
+
+`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder>/orfs finish`: yosys with the
+slang front end (SYNTH_HDL_FRONTEND = slang; read_slang, as `make logic-synth`), mapped to the slow (WC)
+libraries (CORNER = WC); floorplan at 45% utilisation; placement at a density of 0.60; clock tree;
+global route; detailed route; fill; the final database, GDS and an OpenRCX SPEF. The repairs see both
+corners (CORNERS = slow fast, SLOW_LIB_FILES = the kit's WC NLDM libraries, FAST_LIB_FILES = its BC
+ones) with a hold margin of 10 ps. The flow's figures are not taken from its own reports: flow/timing.tcl
+times the final database afresh.
+
+CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
+SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), and
+pin access once (flow/pre_grt.tcl: the global route step's pin_access is skipped and the detailed router
+computes it on the final placement). Threads: FLOW_NUM_CORES, default 2.
+
+Not used: the closing advice of SKIP_CTS_REPAIR_TIMING with the SDC sourced again in POST_CTS_TCL serves
+port budgets counted from the mean clock arrival at the registers; here the ports' delays count from the
+clock at the port, where the divider, the comparator and the SoC see it (below), so the stock CTS repair
+is kept.
+
+## Clocks (constraint.sdc)
+
+- **clk_div** on din[0], divo, every divider-domain flop on its falling edge. Its period is the fastest
+  divo the logic can see, band search included: the top band at the top of the control window (0.42 V)
+  over the smallest divide value, 11 (NINT 12 minus the MASH 1-1's -1; the divider covers 11..21). The
+  ring and the logic share the die's process corner, so the period follows the corner timed:
+  - fast corner: 10.351 GHz (the oscillator bench's range_high at ff, CI's run) / 11 = 941 MHz,
+    1063 ps; **1000 ps** (1 GHz), 6% above it for a control voltage beyond the window's top during
+    acquisition;
+  - slow corner: 5.649 GHz (range_high at ss) / 11 = 513.5 MHz, 1947 ps; 6% above it is 1837 ps;
+    **1800 ps**.
+
+  timing.tcl names the corner in FLOW_CORNER. The stock flow loads both corners under one clock and gets
+  the slow corner's 1800 ps, the period of the setup paths it repairs; the fast corner's 1000 ps is
+  checked by timing.tcl only. At 1000 ps the slow corner misses setup by 0.67 ns on the MASH accumulators
+  into the requantizer (failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with
+  divo at 1 GHz"). In operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
+  Waveform 50%: conservative, since the real divo is high for 4 VCO periods of 11 or more, so the
+  falling-to-rising time that the outputs m, d, sgn, csel and cselb get is at least 7/11 of the period.
+- **clk_ref** on din[1], 4000 ps (250 MHz), 50% duty; flops on its falling edge, cmp_r on its rising edge.
+- **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
+  rate and this is the project's assumption. Stopped in operation.
+- Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
+
+## Ports
+
+- Input transition 20 ps on every input, load 2 fF on every output.
+- cmp_q (din[4]): against ref's **falling** edge, -max 200 ps, -min 20 ps (the comparator bench's delay
+  from ref's fall is 41 ps at ff, 57 ps at tt, 83 ps at ss); captured on ref's rising edge.
+- cfg_we, cfg_addr, cfg_wdata (din[25:6]): against cfg_clk's rising edge, -max 400 ps (20% of the
+  period), -min 50 ps (assumed of the SoC).
+- m, d, sgn, csel, cselb (dout[13:0]): against divo's **rising** edge (the divider captures m there),
+  -max 50 ps (the divider's and the DAC's setup budget), -min 0.
+- band, trim, eq, eqb, hold, holdb, os, oss, lock, cal_done, cal_fail, lol, state: against ref's rising
+  edge (the PFD's), -max 200 ps, -min 0. cfg_err (dout[36]): against cfg_clk, -max 400 ps, -min 0.
+
+The delays count from the clock at the port: the divider, the comparator and the SoC are clocked by the
+same nets at the logic's pins, so the logic's own clock tree is a real skew against them.
+
+## Crossings (the logic's description, section "Clock-domain crossings")
+
+| from | to | what | constraint | why |
+|---|---|---|---|---|
+| rst_n, pll_en (din[2], din[3]) | every clear, u_regs.u_en_sync D | asynchronous reset and enable | set_max_delay -ignore_clock_latency 1000 from the ports; set_false_path -hold from them | assertion needs no clock; release is resampled by each domain's 2-flop synchroniser; a bound, stricter than a false path |
+| cfg_clk | clk_div, clk_ref | every register field and cfg_err | set_false_path -from cfg_clk -to both | quasi-static: they change only while pll_en = 0 with both domains in reset, which they leave through their own synchronisers two clocks later; every path between these clocks is one of these |
+| clk_div | clk_ref, u_gray_sync.s1 D | the 16-bit Gray count | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | one bit changes per divider cycle; the bits arrive within one divo period of each other (OpenSTA's -ignore_clock_latency is the datapath-only form) |
+| clk_div | clk_ref, u_ph_sync.s1 D | the phase sample | as the Gray bus | a level that changes at most once a divider cycle |
+| ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; the divider domain takes nothing else from ref |
+| comparator | clk_ref | cmp_q | input delay against ref's fall | a synchronous path (above) |
+
+The register fields that reach the outputs (band, trim, os while overridden, m = nint while idle) are
+covered by the cfg_clk false path too: static while the loop runs. check_setup is clean (no
+unconstrained endpoint, every input with a delay).
+
+## Derate and corners
+
+`set_timing_derate -early 0.95` and `-late 1.05`, on cell and net delays, clock and data paths (the 5%
+the specification asks on the clock paths; stricter than needed on data). Corners: slow = the kit's WC
+NLDM libraries (0.63 V, 100 C), fast = its BC NLDM libraries (0.77 V, 25 C), RVT; one loaded at a time in
+its own openroad session, with the final SPEF that the flow extracted (OpenRCX, the platform's rules;
+one set of rules, no RC corner). Setup includes recovery and hold includes removal (printed apart too).
+
+## Power
+
+At the fast corner, from the routed netlist and its SPEF (report_power), at the clocks in operation:
+divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Activity: 0.2 transitions a
+clock period on cmp_q, 0 on rst_n, pll_en, cfg_clk and the register bus (static in operation); the
+timer propagates these through the flops and gates. The clock network's share dominates (two clock
+trees at 250 MHz into about 500 flops).
+
+## Figures (run of REPLACE_COMMIT)
+
+REPLACE_FIGURES
+
+## Not done
+
+REPLACE_NOTDONE
