@@ -23,7 +23,9 @@ export FAST_LIB_FILES         = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN      = 10
 export SETUP_SLACK_MARGIN     = 0
 
-# Floorplan: a modest utilisation and density, so that the design routes at the first try.
+# Floorplan: a modest utilisation and density, so that the design routes at the first try, and one site
+# of padding each side of every cell: the detailed router's pin access took 32 s of CPU with it, 4 min 17 s
+# without (45% utilisation, density 0.60, no padding).
 export CORE_UTILIZATION       = 40
 export CORE_ASPECT_RATIO      = 1
 export CORE_MARGIN            = 1

@@ -21,16 +21,19 @@ folder.
 
 `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder>/orfs finish`: yosys with the
 slang front end (SYNTH_HDL_FRONTEND = slang; read_slang, as `make logic-synth`), mapped to the slow (WC)
-libraries (CORNER = WC); floorplan at 45% utilisation; placement at a density of 0.60; clock tree;
+libraries (CORNER = WC); floorplan at 40% utilisation; placement at a density of 0.50 with one site
+of padding each side of every cell (global and detailed placement); clock tree;
 global route; detailed route; fill; the final database, GDS and an OpenRCX SPEF. The repairs see both
 corners (CORNERS = slow fast, SLOW_LIB_FILES = the kit's WC NLDM libraries, FAST_LIB_FILES = its BC
 ones) with a hold margin of 10 ps. The flow's figures are not taken from its own reports: flow/timing.tcl
 times the final database afresh.
 
 CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
-SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), and
-pin access once (flow/pre_grt.tcl: the global route step's pin_access is skipped and the detailed router
-computes it on the final placement). Threads: FLOW_NUM_CORES, default 2.
+SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), pin
+access once (flow/pre_grt.tcl: the global route step's pin_access is skipped and the detailed router
+computes it on the final placement), and the cells' padding (the detailed router's pin access fell from
+4 min 17 s to 32 s of CPU with it, and its routing from about 19.5 to about 20.7 CPU-minutes: no gain
+there). Threads: FLOW_NUM_CORES, default 2.
 
 Not used: the closing advice of SKIP_CTS_REPAIR_TIMING with the SDC sourced again in POST_CTS_TCL serves
 port budgets counted from the mean clock arrival at the registers; here the ports' delays count from the
@@ -107,10 +110,62 @@ clock period on cmp_q, 0 on rst_n, pll_en, cfg_clk and the register bus (static 
 timer propagates these through the flops and gates. The clock network's share dominates (two clock
 trees at 250 MHz into about 500 flops).
 
-## Figures (run of REPLACE_COMMIT)
+## Figures
 
-REPLACE_FIGURES
+From the bench's run at commit 542b673 (`bash flow/run.sh`, 2 threads, on the shared 8-core machine):
+
+| figure | value |
+|---|---|
+| violations (DRC after detailed route + unrouted nets) | 0 (0 + 0) |
+| slack_slow_ns = min(setup, hold), slow corner | +0.0364 ns (hold) |
+| setup / hold / recovery / removal, slow (divo 1800 ps) | +0.0819 / +0.0364 / +1.3138 / +0.0803 ns |
+| slack_fast_ns = min(setup, hold), fast corner | +0.0137 ns (hold) |
+| setup / hold / recovery / removal, fast (divo 1000 ps) | +0.1780 / +0.0137 / +0.7564 / +0.0259 ns |
+| power_mw, fast corner, in operation | 0.357 mW (leakage 0.31 uW); the stretch row's 0.2 mW is not met |
+| cells (standard cells with logic: no filler, decap or tap) | 5,015 (yosys: 4,054 before repair and clock tree) |
+| cell area | 583.9 um2, in a die of 1,458 um2 (38.2 um square) |
+| instances (with fillers, decaps and taps) | 14,238 |
+| the bench's CPU (bash `times`, every child) | 27.1 core-minutes; wall 15.9 minutes |
+
+Per step (the stock flow's logs; elapsed and CPU seconds):
+
+| step | elapsed s | CPU s |
+|---|---|---|
+| 1 synthesis (canonicalize, yosys, odb) | 27.0 | 27.1 |
+| 2 floorplan (floorplan, macro, tapcell, pdn) | 32.7 | 35.9 |
+| 3 placement (gp skip io, io, gp, resize, dp) | 60.9 | 74.7 |
+| 4_1 clock tree and its repair | 22.5 | 27.0 |
+| 5_1 global route and its repair | 20.6 | 29.8 |
+| 5_2 detailed route (pin access 32 s of CPU) | 695.1 | 1335.6 |
+| 5_3, 6 fill, merge, final report (SPEF) | 43.2 | 45.1 |
+| the stock flow | 902.1 | 1575.2 |
+| timing.tcl at both corners and the summary | about 50 | about 51 |
+
+The figures of the first full run (45% utilisation, density 0.60, no padding): violations 0, slack_slow
++0.0315 ns, slack_fast +0.0162 ns, power 0.367 mW, 5,001 cells, 34.9 core-minutes.
 
 ## Not done
 
-REPLACE_NOTDONE
+- **CPU.** The bench costs about 27 core-minutes, against an aim of 5 and a cap of 8: the detailed
+  router's first two iterations each route all of about 5,400 nets (failure note "The logic's stock flow:
+  detailed routing alone is over the bench's CPU budget"). Not solved.
+- **Three corners.** The sign-off row power_logic (flow.power_mw) names no corners, so a sign-off run, and
+  `signoff sim` without --corner, runs this no_corners bench at tt, ss and ff: three full flows in
+  parallel. The bench was checked with `signoff sim signoff/kiloclock.toml flow --corner tt -j 2`.
+- **Power** 0.357 mW is above the stretch row's 0.2 mW; about two thirds of it is the two clock trees at
+  250 MHz and the flops' clock pins. No design change was tried (the logic is not this block's).
+- **divo's period** at the slow corner is 1800 ps, not the 1000 ps of the fast corner (above, and the
+  failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with divo at 1 GHz"); the
+  slow corner at 1000 ps misses setup by about 0.67 ns.
+- The asynchronous inputs have a 1000 ps bound instead of the full false path of the logic's table.
+- signoff/pending still lists flow_violations, slack_slow and slack_fast as not built: that list is not
+  this block's to edit.
+- In the stock flow's two-corner sessions OpenSTA warns (STA-1111) that some fast-corner arcs (HAxp5,
+  XOR2 and XNOR2 cells) have no match in the slow-corner cells; the flow's repairs may time those cells
+  at the fast corner without them. timing.tcl loads one corner at a time and is not affected.
+- Parasitics: one OpenRCX rule set (asap7 has one), no RC corners. The clock tree's own repair and the
+  global route's estimates disagree with the final SPEF by tens of ps (the global route step still saw
+  -23 ps at the slow corner; the extracted layout has +82 ps).
+- The divider and DAC setup budget (50 ps), the SoC's input timing (20% of cfg_clk, 50 ps hold) and
+  cfg_clk's 500 MHz are stated assumptions; the comparator's delay budget comes from its bench.
+- No antenna diode exists in the platform (GRT-0246); the router's antenna check found 0 violations.

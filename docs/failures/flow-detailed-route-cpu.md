@@ -1,0 +1,20 @@
+# The logic's stock flow: detailed routing alone is over the bench's CPU budget
+
+**Seen:** the flow bench was to cost 5 CPU-minutes, 8 at most (CI's budget is 150 core-minutes and
+stood at about 140). Its run with pin access once and the corner-matched divo (45% utilisation, density
+0.60, no padding, 2 threads) took 34.9 core-minutes and 20.6 minutes of wall time; the detailed route step
+took 28.7 of them (pin access 4 min 17 s, the first two iterations 9 min 27 s and 9 min 58 s, each routing
+every one of about 5,400 nets, 930 violations after the first, then 86, 29, 0). Every other step together
+took about 5 CPU-minutes, of which about 9 s a step is reading the two corners' libraries.
+
+**Cause:** ASAP7's detailed routing of a 5,000-cell block (about 500 flops, 16-bit counters and the
+modulator's adders: 5,015 cells after repair) with the stock router; its first two iterations route the
+whole design.
+
+**Tried:** one site of padding each side of every cell with 40% utilisation and density 0.50: pin
+access 32 s, the detailed route step 22.3 CPU-minutes, the bench 27.1 core-minutes, 15.9 minutes of wall
+time, still routed with 0 violations and timing met at both corners. Kept.
+
+**Open:** the bench stays above the budget by about 19 core-minutes. What is left: fewer nets (the
+logic's size, not the flow's), or running this bench outside CI's budget. Fewer router iterations would
+leave violations; the constraints are not loosened for CPU.
