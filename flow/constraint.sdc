@@ -15,15 +15,15 @@ current_design kc_logic
 # top of the control window (0.42 V). The ring and the logic share the die's process corner, so the
 # period follows the corner being timed:
 #   fast corner: the oscillator bench's top band at ff is 10.351 GHz (range_high at ff, CI's run):
-#     10.351 GHz / 11 = 941 MHz, 1063 ps. We take 1000 ps (1 GHz), 6% above it, for a control voltage
+#     10.351 GHz / 11 = 941 MHz, 1063 ps. The clock is 1000 ps (1 GHz), 6% above it, for a control voltage
 #     beyond the window's top during acquisition.
 #   slow corner: the top band at ss is 5.649 GHz (range_high at ss, CI's run): 5.649 GHz / 11 =
-#     513.5 MHz, 1947 ps; the same 6% above it is 1837 ps. We take 1800 ps (556 MHz, 8% above).
+#     513.5 MHz, 1947 ps; the same 6% above it is 1837 ps. The clock is 1800 ps (556 MHz, 8% above).
 # flow/timing.tcl loads one corner at a time and names it in FLOW_CORNER (slow or fast). The stock flow
 # loads both corners in one session with one clock: there it is the slow corner's 1800 ps, the period of
 # the corner whose setup paths the flow repairs (at 1000 ps the slow corner's longest divider-domain path,
-# the MASH accumulators into the requantizer, misses by about 0.67 ns after clock tree synthesis, and no
-# repair can close that); the fast corner's 1000 ps is then checked by flow/timing.tcl only.
+# the MASH accumulators into the requantizer, misses by about 0.67 ns after clock tree synthesis, and the
+# flow's repair left it there); the fast corner's 1000 ps is then checked by flow/timing.tcl only.
 # In operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
 # Waveform: 50% here. The real divo is high for 4 VCO periods of a cycle of 11 or more (low for 7/11
 # of the period or more), and the divider captures m on divo's RISING edge; the outputs launched on
@@ -125,8 +125,8 @@ set_false_path -hold -from $async_inputs
 # held in reset, and the domains leave reset only through their own synchronisers of pll_en, two clocks
 # later (cfg_err also enters those synchronisers' D inputs). Nothing else crosses from cfg_clk, so the
 # clock-to-clock false path covers exactly these paths (the outputs that mix register fields with
-# reference-domain values, band, trim and os, are timed against clk_ref and their register part is
-# covered here too: static while the loop runs).
+# domain values, band, trim and os timed against clk_ref and m = nint + y against clk_div, have their
+# register part covered here too: static while the loop runs).
 set_false_path -from [get_clocks cfg_clk] -to [get_clocks {clk_div clk_ref}]
 
 # clk_div -> clk_ref, the divider cycle count: a 16-bit Gray code (kc_divmon) into the 16-bit 2-flop
