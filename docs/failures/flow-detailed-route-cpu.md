@@ -15,6 +15,10 @@ whole design.
 access 32 s, the detailed route step 22.3 CPU-minutes, the bench 27.1 core-minutes, 15.9 minutes of wall
 time, still routed with 0 violations and timing met at both corners. Kept.
 
+One thread instead of two (a detailed_route of that run's global-route database, first iteration
+only): pin access 36 s, the first iteration 8 min 2 s of CPU against 8 min 45 s with two threads, 8% less,
+at twice the wall time (the bench would come near its 30 minutes). Not kept.
+
 **Open:** the bench stays above the budget by about 19 core-minutes. What is left: fewer nets (the
 logic's size, not the flow's), or running this bench outside CI's budget. Fewer router iterations would
 leave violations; the constraints are not loosened for CPU.
