@@ -112,7 +112,9 @@ trees at 250 MHz into about 500 flops).
 
 ## Figures
 
-From the bench's run at commit 542b673 (`bash flow/run.sh`, 2 threads, on the shared 8-core machine):
+From `signoff sim signoff/kiloclock.toml flow --corner tt -j 2` (the command bench, 2 threads, on the shared
+8-core machine), on the configuration of commit 542b673 (later commits changed comments only): rows
+flow_violations, slack_slow and slack_fast met; power_logic (a stretch row) missed.
 
 | figure | value |
 |---|---|
@@ -121,32 +123,36 @@ From the bench's run at commit 542b673 (`bash flow/run.sh`, 2 threads, on the sh
 | setup / hold / recovery / removal, slow (divo 1800 ps) | +0.0819 / +0.0364 / +1.3138 / +0.0803 ns |
 | slack_fast_ns = min(setup, hold), fast corner | +0.0137 ns (hold) |
 | setup / hold / recovery / removal, fast (divo 1000 ps) | +0.1780 / +0.0137 / +0.7564 / +0.0259 ns |
-| power_mw, fast corner, in operation | 0.357 mW (leakage 0.31 uW); the stretch row's 0.2 mW is not met |
-| cells (standard cells with logic: no filler, decap or tap) | 5,015 (yosys: 4,054 before repair and clock tree) |
+| power_mw, fast corner, in operation | 0.357 mW (clock network 67%, flops 25%, gates 8%; leakage 0.31 uW); the stretch row's 0.2 mW is not met |
+| cells (standard cells with logic: no filler, decap or tap) | 5,015 (yosys: 4,054 before repair and the clock tree) |
 | cell area | 583.9 um2, in a die of 1,458 um2 (38.2 um square) |
 | instances (with fillers, decaps and taps) | 14,238 |
-| the bench's CPU (bash `times`, every child) | 27.1 core-minutes; wall 15.9 minutes |
+| the bench's CPU (bash `times`, every child) | 24.3 core-minutes; wall 14.4 minutes (`/usr/bin/time` around the sign-off command: 24.4 core-minutes) |
 
 Per step (the stock flow's logs; elapsed and CPU seconds):
 
 | step | elapsed s | CPU s |
 |---|---|---|
-| 1 synthesis (canonicalize, yosys, odb) | 27.0 | 27.1 |
-| 2 floorplan (floorplan, macro, tapcell, pdn) | 32.7 | 35.9 |
-| 3 placement (gp skip io, io, gp, resize, dp) | 60.9 | 74.7 |
-| 4_1 clock tree and its repair | 22.5 | 27.0 |
-| 5_1 global route and its repair | 20.6 | 29.8 |
-| 5_2 detailed route (pin access 32 s of CPU) | 695.1 | 1335.6 |
-| 5_3, 6 fill, merge, final report (SPEF) | 43.2 | 45.1 |
-| the stock flow | 902.1 | 1575.2 |
-| timing.tcl at both corners and the summary | about 50 | about 51 |
+| 1 synthesis (canonicalize, yosys, odb) | 24.5 | 24.8 |
+| 2 floorplan (floorplan, macro, tapcell, pdn) | 30.3 | 33.4 |
+| 3 placement (gp skip io, io, gp, resize, dp) | 61.9 | 77.1 |
+| 4_1 clock tree and its repair | 23.8 | 28.6 |
+| 5_1 global route and its repair | 27.0 | 37.9 |
+| 5_2 detailed route | 605.0 | 1158.9 |
+| 5_3, 6 fill, merge, final report (SPEF) | 41.6 | 43.4 |
+| the stock flow | 814.0 | 1404.3 |
+| timing.tcl at both corners and the summary | about 52 | about 54 |
 
-The figures of the first full run (45% utilisation, density 0.60, no padding): violations 0, slack_slow
-+0.0315 ns, slack_fast +0.0162 ns, power 0.367 mW, 5,001 cells, 34.9 core-minutes.
+In the detailed route: pin access 42 s of CPU; iterations 7 min 55 s (816 violations after it), 8 min 15 s
+(24), 1 min 49 s (13), then 0 violations; 18 min 10 s of CPU in all, the rest of the step being the
+libraries and the database. A run by hand of the same configuration (`bash flow/run.sh`) gave the same
+figures at 27.1 core-minutes and 15.9 minutes. The first full run (45% utilisation, density 0.60, no
+padding) gave violations 0, slack_slow +0.0315 ns, slack_fast +0.0162 ns, power 0.367 mW, 5,001 cells,
+34.9 core-minutes.
 
 ## Not done
 
-- **CPU.** The bench costs about 27 core-minutes, against an aim of 5 and a cap of 8: the detailed
+- **CPU.** The bench costs 24 to 27 core-minutes, against an aim of 5 and a cap of 8: the detailed
   router's first two iterations each route all of about 5,400 nets (failure note "The logic's stock flow:
   detailed routing alone is over the bench's CPU budget"). Not solved.
 - **Three corners.** The sign-off row power_logic (flow.power_mw) names no corners, so a sign-off run, and
