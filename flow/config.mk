@@ -41,3 +41,5 @@ export PWR_NETS_VOLTAGES      =
 export GND_NETS_VOLTAGES      =
 # Pin access once, in the detailed router, not also in the global route step (flow/pre_grt.tcl says why).
 export PRE_GLOBAL_ROUTE_TCL   = $(FLOW_SRC_DIR)/pre_grt.tcl
+# Clock buffers renamed without raw brackets before the SPEF is written (flow/pre_final.tcl says why).
+export PRE_FINAL_REPORT_TCL   = $(FLOW_SRC_DIR)/pre_final.tcl

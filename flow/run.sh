@@ -47,6 +47,9 @@ for corner in slow fast; do
     openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > "$dir/timing_$corner.log" 2>&1 \
     || { tail -n 20 "$dir/timing_$corner.log" >&2; fail "timing at the $corner corner (log $dir/timing_$corner.log)"; }
   ! grep -n '^\[ERROR' "$dir/timing_$corner.log" >&2 || fail "errors in $dir/timing_$corner.log"
+  # Any warning while reading the SPEF (a name not found leaves its pins without parasitics) fails.
+  ! grep -n -m 5 -E '^\[WARNING STA-[0-9]+\] .*\.spef line' "$dir/timing_$corner.log" >&2 \
+    || fail "the SPEF was not read cleanly ($dir/timing_$corner.log)"
 done
 
 times > "$dir/times.txt"
