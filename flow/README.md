@@ -11,6 +11,7 @@ folder.
 | config.mk | the flow's design configuration, in the style of the platform's gcd example |
 | constraint.sdc | clocks, ports, crossings, derate (ps and fF) |
 | pre_grt.tcl | the global route step's hook: pin access once, in the detailed router |
+| pre_final.tcl | the final step's hook: clock buffers renamed without raw brackets, so the SPEF reads back whole |
 | run.sh | the bench: the flow, timing.tcl at each corner, summary.tcl; figures on stdout |
 | timing.tcl | one corner in one openroad session: slack, and at the fast corner power, cells, area, opens |
 | figures.tcl | readers of the flow's reports (DRC report, step logs, figure files, bash's `times`) |
@@ -26,7 +27,11 @@ of padding each side of every cell (global and detailed placement); clock tree;
 global route; detailed route; fill; the final database, GDS and an OpenRCX SPEF. The repairs see both
 corners (CORNERS = slow fast, SLOW_LIB_FILES = the kit's WC NLDM libraries, FAST_LIB_FILES = its BC
 ones) with a hold margin of 10 ps. The flow's figures are not taken from its own reports: flow/timing.tcl
-times the final database afresh.
+times the final database afresh. Before the final step writes its database and SPEF, flow/pre_final.tcl
+renames the clock tree's buffers, whose names carry raw brackets from the ports' names (din[0]): the SPEF
+reader could not find them and left every clock buffer's pins without parasitics (failure note "The
+logic's stock flow: the SPEF lost every clock buffer's pins"); run.sh fails on any warning while a timing
+session reads the SPEF.
 
 CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
 SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), pin
