@@ -118,52 +118,53 @@ trees at 250 MHz into about 500 flops).
 ## Figures
 
 From `signoff sim signoff/kiloclock.toml flow --corner tt -j 2` (the command bench, 2 threads, on the shared
-8-core machine), on the configuration of commit 542b673 (later commits changed comments only): rows
-flow_violations, slack_slow and slack_fast met; power_logic (a stretch row) missed.
+8-core machine), at commit 33ca6f1 (later commits changed documents only): rows flow_violations,
+slack_slow and slack_fast met; power_logic (a stretch row) missed.
 
 | figure | value |
 |---|---|
 | violations (DRC after detailed route + unrouted nets) | 0 (0 + 0) |
-| slack_slow_ns = min(setup, hold), slow corner | +0.0364 ns (hold) |
-| setup / hold / recovery / removal, slow (divo 1800 ps) | +0.0819 / +0.0364 / +1.3138 / +0.0803 ns |
-| slack_fast_ns = min(setup, hold), fast corner | +0.0137 ns (hold) |
-| setup / hold / recovery / removal, fast (divo 1000 ps) | +0.1780 / +0.0137 / +0.7564 / +0.0259 ns |
-| power_mw, fast corner, in operation | 0.357 mW (clock network 67%, flops 25%, gates 8%; leakage 0.31 uW); the stretch row's 0.2 mW is not met |
+| slack_slow_ns = min(setup, hold), slow corner | +0.0191 ns (hold) |
+| setup / hold / recovery / removal, slow (divo 1800 ps) | +0.0789 / +0.0191 / +1.3092 / +0.0750 ns |
+| slack_fast_ns = min(setup, hold), fast corner | +0.0086 ns (hold) |
+| setup / hold / recovery / removal, fast (divo 1000 ps) | +0.1756 / +0.0086 / +0.7532 / +0.0256 ns |
+| power_mw, fast corner, in operation | 0.370 mW (leakage 0.31 uW; the clock network about two thirds); the stretch row's 0.2 mW is not met |
 | cells (standard cells with logic: no filler, decap or tap) | 5,015 (yosys: 4,054 before repair and the clock tree) |
 | cell area | 583.9 um2, in a die of 1,458 um2 (38.2 um square) |
 | instances (with fillers, decaps and taps) | 14,238 |
-| the bench's CPU (bash `times`, every child) | 24.3 core-minutes; wall 14.4 minutes (`/usr/bin/time` around the sign-off command: 24.4 core-minutes) |
+| the bench's CPU (bash `times`, every child) | 28.7 core-minutes; wall 17.1 minutes (`/usr/bin/time` around the sign-off command: 28.8 core-minutes) |
 
 Per step (the stock flow's logs; elapsed and CPU seconds):
 
 | step | elapsed s | CPU s |
 |---|---|---|
-| 1 synthesis (canonicalize, yosys, odb) | 24.5 | 24.8 |
-| 2 floorplan (floorplan, macro, tapcell, pdn) | 30.3 | 33.4 |
-| 3 placement (gp skip io, io, gp, resize, dp) | 61.9 | 77.1 |
-| 4_1 clock tree and its repair | 23.8 | 28.6 |
-| 5_1 global route and its repair | 27.0 | 37.9 |
-| 5_2 detailed route | 605.0 | 1158.9 |
-| 5_3, 6 fill, merge, final report (SPEF) | 41.6 | 43.4 |
-| the stock flow | 814.0 | 1404.3 |
-| timing.tcl at both corners and the summary | about 52 | about 54 |
+| 1 synthesis (canonicalize, yosys, odb) | 30.4 | 30.4 |
+| 2 floorplan (floorplan, macro, tapcell, pdn) | 39.8 | 43.4 |
+| 3 placement (gp skip io, io, gp, resize, dp) | 74.6 | 90.5 |
+| 4_1 clock tree and its repair | 23.1 | 28.0 |
+| 5_1 global route and its repair | 26.3 | 36.9 |
+| 5_2 detailed route | 719.1 | 1379.1 |
+| 5_3, 6 fill, merge, final report (SPEF) | 53.9 | 55.4 |
+| the stock flow | 967.1 | 1663.7 |
+| timing.tcl at both corners and the summary | about 61 | about 59 |
 
-In the detailed route: pin access 42 s of CPU; iterations 7 min 55 s (816 violations after it), 8 min 15 s
-(24), 1 min 49 s (13), then 0 violations; 18 min 10 s of CPU in all, the rest of the step being the
-libraries and the database. A run by hand of the same configuration (`bash flow/run.sh`) gave the same
-figures at 27.1 core-minutes and 15.9 minutes. The first full run (45% utilisation, density 0.60, no
-padding) gave violations 0, slack_slow +0.0315 ns, slack_fast +0.0162 ns, power 0.367 mW, 5,001 cells,
-34.9 core-minutes.
+In the detailed route: pin access 41 s of CPU; iterations 8 min 28 s (816 violations after it),
+10 min 41 s (24), 2 min 23 s (13), 10 s (0); 21 min 44 s of CPU in all. The same configuration before the
+clock buffers' renaming (542b673: the same layout, the same routing and DRC counts) took 24.3 and 27.1
+core-minutes in two runs, and timed +0.0364 ns (slow) and +0.0137 ns (fast) with the clock buffers'
+pins unannotated: the CPU moves by about 20% from run to run on the shared machine, and the clock trees'
+parasitics take 17 ps and 5 ps of hold slack. The first full run (45% utilisation, density 0.60, no
+padding) took 34.9 core-minutes.
 
 ## Not done
 
-- **CPU.** The bench costs 24 to 27 core-minutes, against an aim of 5 and a cap of 8: the detailed
+- **CPU.** The bench costs 24 to 29 core-minutes, against an aim of 5 and a cap of 8: the detailed
   router's first two iterations each route all of about 5,400 nets (failure note "The logic's stock flow:
   detailed routing alone is over the bench's CPU budget"). Not solved.
 - **Three corners.** The sign-off row power_logic (flow.power_mw) names no corners, so a sign-off run, and
   `signoff sim` without --corner, runs this no_corners bench at tt, ss and ff: three full flows in
   parallel. The bench was checked with `signoff sim signoff/kiloclock.toml flow --corner tt -j 2`.
-- **Power** 0.357 mW is above the stretch row's 0.2 mW; about two thirds of it is the two clock trees at
+- **Power** 0.370 mW is above the stretch row's 0.2 mW; about two thirds of it is the two clock trees at
   250 MHz and the flops' clock pins. No design change was tried (the logic is not this block's).
 - **divo's period** at the slow corner is 1800 ps, not the 1000 ps of the fast corner (above, and the
   failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with divo at 1 GHz"); the
@@ -176,7 +177,9 @@ padding) gave violations 0, slack_slow +0.0315 ns, slack_fast +0.0162 ns, power 
   at the fast corner without them. timing.tcl loads one corner at a time and is not affected.
 - Parasitics: one OpenRCX rule set (asap7 has one), no RC corners. The clock tree's own repair and the
   global route's estimates disagree with the final SPEF by tens of ps (the global route step still saw
-  -23 ps at the slow corner; the extracted layout has +82 ps).
+  -23 ps at the slow corner; the extracted layout has +79 ps).
+- **Hold margins are thin**: +19 ps at the slow corner and +9 ps at the fast corner, with the flow's
+  HOLD_SLACK_MARGIN of 10 ps; a larger margin was not tried (more hold buffers, more CPU).
 - The divider and DAC setup budget (50 ps), the SoC's input timing (20% of cfg_clk, 50 ps hold) and
   cfg_clk's 500 MHz are stated assumptions; the comparator's delay budget comes from its bench.
 - No antenna diode exists in the platform (GRT-0246); the router's antenna check found 0 violations.

@@ -19,6 +19,6 @@ One thread instead of two (a detailed_route of that run's global-route database,
 only): pin access 36 s, the first iteration 8 min 2 s of CPU against 8 min 45 s with two threads, 8% less,
 at twice the wall time (the bench would come near its 30 minutes). Not kept.
 
-**Open:** the bench stays above the budget by 16 to 19 core-minutes (24.3 in the sign-off command's run). What is left: fewer nets (the
+**Open:** the bench stays above the budget by 16 to 21 core-minutes (24.3 and 28.7 in the sign-off command's two runs). What is left: fewer nets (the
 logic's size, not the flow's), or running this bench outside CI's budget. Fewer router iterations would
 leave violations; the constraints are not loosened for CPU.
