@@ -36,5 +36,6 @@ suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
 suite "datasheet generator (scripts/datasheet.sh)" datasheet-test count
+suite "flow report readers (tests/flow)" flow-test count
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

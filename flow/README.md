@@ -1,0 +1,185 @@
+# flow/: the logic through the kit's stock OpenROAD flow (asap7)
+
+The logic (logic/*.sv, top kc_logic) through the stock OpenROAD flow-scripts (ORFS, at $FLOW_HOME) for the
+asap7 platform, synthesis to the routed and finished layout, then timed at the slow and the fast corner
+with one corner's libraries loaded at a time, and its power in operation. `make flow` runs it by hand
+(in build/flow/); the command bench `flow` of the sign-off configuration runs the same script in its own
+folder.
+
+| file | does |
+|---|---|
+| config.mk | the flow's design configuration, in the style of the platform's gcd example |
+| constraint.sdc | clocks, ports, crossings, derate (ps and fF) |
+| pre_grt.tcl | the global route step's hook: pin access once, in the detailed router |
+| pre_final.tcl | the final step's hook: clock buffers renamed without raw brackets, so the SPEF reads back whole |
+| run.sh | the bench: the flow, timing.tcl at each corner, summary.tcl; figures on stdout |
+| timing.tcl | one corner in one openroad session: slack, and at the fast corner power, cells, area, opens |
+| figures.tcl | readers of the flow's reports (DRC report, step logs, figure files, bash's `times`) |
+| summary.tcl | the bench's figure lines from the two corners and the DRC report, and the CPU |
+| plot_layout.py | docs/plots/logic_routed.png from the final GDS (`make plot-flow`, klayout; not CI) |
+
+## What the flow does
+
+`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=<run folder>/orfs finish`: yosys with the
+slang front end (SYNTH_HDL_FRONTEND = slang; read_slang, as `make logic-synth`), mapped to the slow (WC)
+libraries (CORNER = WC); floorplan at 40% utilisation; placement at a density of 0.50 with one site
+of padding each side of every cell (global and detailed placement); clock tree;
+global route; detailed route; fill; the final database, GDS and an OpenRCX SPEF. The repairs see both
+corners (CORNERS = slow fast, SLOW_LIB_FILES = the kit's WC NLDM libraries, FAST_LIB_FILES = its BC
+ones) with a hold margin of 10 ps. The flow's figures are not taken from its own reports: flow/timing.tcl
+times the final database afresh. Before the final step writes its database and SPEF, flow/pre_final.tcl
+renames the clock tree's buffers, whose names carry raw brackets from the ports' names (din[0]): the SPEF
+reader could not find them and left every clock buffer's pins without parasitics (failure note "The
+logic's stock flow: the SPEF lost every clock buffer's pins"); run.sh fails on any warning while a timing
+session reads the SPEF.
+
+CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
+SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), pin
+access once (flow/pre_grt.tcl: the global route step's pin_access is skipped and the detailed router
+computes it on the final placement), and the cells' padding (the detailed router's pin access fell from
+4 min 17 s to 32 s of CPU with it, and its routing from about 19.5 to about 20.7 CPU-minutes: no gain
+there). Threads: FLOW_NUM_CORES, default 2.
+
+Not used: the closing advice of SKIP_CTS_REPAIR_TIMING with the SDC sourced again in POST_CTS_TCL serves
+port budgets counted from the mean clock arrival at the registers; here the ports' delays count from the
+clock at the port, where the divider, the comparator and the SoC see it (below), so the stock CTS repair
+is kept.
+
+## Clocks (constraint.sdc)
+
+- **clk_div** on din[0], divo, every divider-domain flop on its falling edge. Its period is the fastest
+  divo the logic can see, band search included: the top band at the top of the control window (0.42 V)
+  over the smallest divide value, 11 (NINT 12 minus the MASH 1-1's -1; the divider covers 11..21). The
+  ring and the logic share the die's process corner, so the period follows the corner timed:
+  - fast corner: 10.351 GHz (the oscillator bench's range_high at ff, CI's run) / 11 = 941 MHz,
+    1063 ps; **1000 ps** (1 GHz), 6% above it for a control voltage beyond the window's top during
+    acquisition;
+  - slow corner: 5.649 GHz (range_high at ss) / 11 = 513.5 MHz, 1947 ps; 6% above it is 1837 ps;
+    **1800 ps**.
+
+  timing.tcl names the corner in FLOW_CORNER. The stock flow loads both corners under one clock and gets
+  the slow corner's 1800 ps, the period of the setup paths it repairs; the fast corner's 1000 ps is
+  checked by timing.tcl only. At 1000 ps the slow corner misses setup by 0.67 ns on the MASH accumulators
+  into the requantizer (failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with
+  divo at 1 GHz"). In operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
+  Waveform 50%: conservative, since the real divo is high for 4 VCO periods of 11 or more, so the
+  falling-to-rising time that the outputs m, d, sgn, csel and cselb get is at least 7/11 of the period.
+- **clk_ref** on din[1], 4000 ps (250 MHz), 50% duty; flops on its falling edge, cmp_r on its rising edge.
+- **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
+  rate and this is the project's assumption. Stopped in operation.
+- Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
+
+## Ports
+
+- Input transition 20 ps on every input, load 2 fF on every output.
+- cmp_q (din[4]): against ref's **falling** edge, -max 200 ps, -min 20 ps (the comparator bench's delay
+  from ref's fall is 41 ps at ff, 57 ps at tt, 83 ps at ss); captured on ref's rising edge.
+- cfg_we, cfg_addr, cfg_wdata (din[25:6]): against cfg_clk's rising edge, -max 400 ps (20% of the
+  period), -min 50 ps (assumed of the SoC).
+- m, d, sgn, csel, cselb (dout[13:0]): against divo's **rising** edge (the divider captures m there),
+  -max 50 ps (the divider's and the DAC's setup budget), -min 0.
+- band, trim, eq, eqb, hold, holdb, os, oss, lock, cal_done, cal_fail, lol, state: against ref's rising
+  edge (the PFD's), -max 200 ps, -min 0. cfg_err (dout[36]): against cfg_clk, -max 400 ps, -min 0.
+
+The delays count from the clock at the port: the divider, the comparator and the SoC are clocked by the
+same nets at the logic's pins, so the logic's own clock tree is a real skew against them.
+
+## Crossings (the logic's description, section "Clock-domain crossings")
+
+| from | to | what | constraint | why |
+|---|---|---|---|---|
+| rst_n, pll_en (din[2], din[3]) | every clear, u_regs.u_en_sync D | asynchronous reset and enable | set_max_delay -ignore_clock_latency 1000 from the ports; set_false_path -hold from them | assertion needs no clock; release is resampled by each domain's 2-flop synchroniser; a bound, stricter than a false path |
+| cfg_clk | clk_div, clk_ref | every register field and cfg_err | set_false_path -from cfg_clk -to both | quasi-static: they change only while pll_en = 0 with both domains in reset, which they leave through their own synchronisers two clocks later; every path between these clocks is one of these |
+| clk_div | clk_ref, u_gray_sync.s1 D | the 16-bit Gray count | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | one bit changes per divider cycle; the bits arrive within one divo period of each other (OpenSTA's -ignore_clock_latency is the datapath-only form) |
+| clk_div | clk_ref, u_ph_sync.s1 D | the phase sample | as the Gray bus | a level that changes at most once a divider cycle |
+| ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; the divider domain takes nothing else from ref |
+| comparator | clk_ref | cmp_q | input delay against ref's fall | a synchronous path (above) |
+
+The register fields that reach the outputs (band, trim, os while overridden, m = nint while idle) are
+covered by the cfg_clk false path too: static while the loop runs. check_setup is clean (no
+unconstrained endpoint, every input with a delay).
+
+## Derate and corners
+
+`set_timing_derate -early 0.95` and `-late 1.05`, on cell and net delays, clock and data paths (the 5%
+the specification asks on the clock paths; stricter than needed on data). Corners: slow = the kit's WC
+NLDM libraries (0.63 V, 100 C), fast = its BC NLDM libraries (0.77 V, 25 C), RVT; one loaded at a time in
+its own openroad session, with the final SPEF that the flow extracted (OpenRCX, the platform's rules;
+one set of rules, no RC corner). Setup includes recovery and hold includes removal (printed apart too).
+
+## Power
+
+At the fast corner, from the routed netlist and its SPEF (report_power), at the clocks in operation:
+divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Activity: 0.2 transitions a
+clock period on cmp_q, 0 on rst_n, pll_en, cfg_clk and the register bus (static in operation); the
+timer propagates these through the flops and gates. The clock network's share dominates (two clock
+trees at 250 MHz into about 500 flops).
+
+## Figures
+
+From `signoff sim signoff/kiloclock.toml flow --corner tt -j 2` (the command bench, 2 threads, on the shared
+8-core machine), at commit 33ca6f1 (later commits changed documents only): rows flow_violations,
+slack_slow and slack_fast met; power_logic (a stretch row) missed.
+
+| figure | value |
+|---|---|
+| violations (DRC after detailed route + unrouted nets) | 0 (0 + 0) |
+| slack_slow_ns = min(setup, hold), slow corner | +0.0191 ns (hold) |
+| setup / hold / recovery / removal, slow (divo 1800 ps) | +0.0789 / +0.0191 / +1.3092 / +0.0750 ns |
+| slack_fast_ns = min(setup, hold), fast corner | +0.0086 ns (hold) |
+| setup / hold / recovery / removal, fast (divo 1000 ps) | +0.1756 / +0.0086 / +0.7532 / +0.0256 ns |
+| power_mw, fast corner, in operation | 0.370 mW (leakage 0.31 uW; the clock network about two thirds); the stretch row's 0.2 mW is not met |
+| cells (standard cells with logic: no filler, decap or tap) | 5,015 (yosys: 4,054 before repair and the clock tree) |
+| cell area | 583.9 um2, in a die of 1,458 um2 (38.2 um square) |
+| instances (with fillers, decaps and taps) | 14,238 |
+| the bench's CPU (bash `times`, every child) | 28.7 core-minutes; wall 17.1 minutes (`/usr/bin/time` around the sign-off command: 28.8 core-minutes) |
+
+Per step (the stock flow's logs; elapsed and CPU seconds):
+
+| step | elapsed s | CPU s |
+|---|---|---|
+| 1 synthesis (canonicalize, yosys, odb) | 30.4 | 30.4 |
+| 2 floorplan (floorplan, macro, tapcell, pdn) | 39.8 | 43.4 |
+| 3 placement (gp skip io, io, gp, resize, dp) | 74.6 | 90.5 |
+| 4_1 clock tree and its repair | 23.1 | 28.0 |
+| 5_1 global route and its repair | 26.3 | 36.9 |
+| 5_2 detailed route | 719.1 | 1379.1 |
+| 5_3, 6 fill, merge, final report (SPEF) | 53.9 | 55.4 |
+| the stock flow | 967.1 | 1663.7 |
+| timing.tcl at both corners and the summary | about 61 | about 59 |
+
+In the detailed route: pin access 41 s of CPU; iterations 8 min 28 s (816 violations after it),
+10 min 41 s (24), 2 min 23 s (13), 10 s (0); 21 min 44 s of CPU in all. The same configuration before the
+clock buffers' renaming (542b673: the same layout, the same routing and DRC counts) took 24.3 and 27.1
+core-minutes in two runs, and timed +0.0364 ns (slow) and +0.0137 ns (fast) with the clock buffers'
+pins unannotated: the CPU moves by about 20% from run to run on the shared machine, and the clock trees'
+parasitics take 17 ps and 5 ps of hold slack. The first full run (45% utilisation, density 0.60, no
+padding) took 34.9 core-minutes.
+
+## Not done
+
+- **CPU.** The bench costs 24 to 29 core-minutes, against an aim of 5 and a cap of 8: the detailed
+  router's first two iterations each route all of about 5,400 nets (failure note "The logic's stock flow:
+  detailed routing alone is over the bench's CPU budget"). Not solved.
+- **Three corners.** The sign-off row power_logic (flow.power_mw) names no corners, so a sign-off run, and
+  `signoff sim` without --corner, runs this no_corners bench at tt, ss and ff: three full flows in
+  parallel. The bench was checked with `signoff sim signoff/kiloclock.toml flow --corner tt -j 2`.
+- **Power** 0.370 mW is above the stretch row's 0.2 mW; about two thirds of it is the two clock trees at
+  250 MHz and the flops' clock pins. No design change was tried (the logic is not this block's).
+- **divo's period** at the slow corner is 1800 ps, not the 1000 ps of the fast corner (above, and the
+  failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with divo at 1 GHz"); the
+  slow corner at 1000 ps misses setup by about 0.67 ns.
+- The asynchronous inputs have a 1000 ps bound instead of the full false path of the logic's table.
+- signoff/pending still lists flow_violations, slack_slow and slack_fast as not built: that list is not
+  this block's to edit.
+- In the stock flow's two-corner sessions OpenSTA warns (STA-1111) that some fast-corner arcs (HAxp5,
+  XOR2 and XNOR2 cells) have no match in the slow-corner cells; the flow's repairs may time those cells
+  at the fast corner without them. timing.tcl loads one corner at a time and is not affected.
+- Parasitics: one OpenRCX rule set (asap7 has one), no RC corners. The clock tree's own repair and the
+  global route's estimates disagree with the final SPEF by tens of ps (the global route step still saw
+  -23 ps at the slow corner; the extracted layout has +79 ps).
+- **Hold margins are thin**: +19 ps at the slow corner and +9 ps at the fast corner, with the flow's
+  HOLD_SLACK_MARGIN of 10 ps; a larger margin was not tried (more hold buffers, more CPU).
+- The divider and DAC setup budget (50 ps), the SoC's input timing (20% of cfg_clk, 50 ps hold) and
+  cfg_clk's 500 MHz are stated assumptions; the comparator's delay budget comes from its bench.
+- No antenna diode exists in the platform (GRT-0246); the router's antenna check found 0 violations.
