@@ -31,7 +31,7 @@ tag_of() {
     model)              echo "model" ;;
     compare)            echo "model and schematic" ;;
     logic)              echo "model (Verilated logic around kcsim)" ;;
-    flow)               echo "routed logic (OpenROAD, pre-extraction SPEF of the flow)" ;;
+    flow)               echo "extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF)" ;;
     *)                  die "bench '$1' has no source tag in scripts/datasheet.sh" ;;
   esac
 }
@@ -93,8 +93,8 @@ fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digit
   echo "the corner named; its source is the bench's kind: **schematic** (ngspice on the transistor netlists,"
   echo "pre-layout, with estimated wire loads), **model** (kcsim, the C++ event-driven model on block fits made at"
   echo "the same corner; jitter, phase noise and spurs are estimates from .noise and the impulse sensitivity"
-  echo "function, never from a noiseless transient) or **routed logic** (the logic through the kit's stock"
-  echo "OpenROAD flow). Limits are the specification's (its locked limits). The margin is the worst corner's distance"
+  echo "function, never from a noiseless transient) or **extracted layout** (the logic only: routed by the kit's stock"
+  echo "OpenROAD flow, timed on its extracted SPEF). Limits are the specification's (its locked limits). The margin is the worst corner's distance"
   echo "from the limit in the row's unit, positive inside; it is a reading aid, and the sign-off command's own"
   echo "verdict (its last line, quoted in the README) is what is signed off."
   echo
@@ -156,7 +156,7 @@ fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digit
   echo "| static_phase_error_ps | spe_loop + spe_pump (schematic) $cells | <= 25 ps |"
   a=$(value loop ff power_mw) || die "goal power_total_mw: no loop power_mw at ff"
   b=$(value flow - power_mw) || die "goal power_total_mw: no flow power_mw"
-  echo "| power_total_mw | power_analog at ff (schematic) + power_logic (routed logic) | - | - | $(fmt "$(awk -v a="$a" -v b="$b" 'BEGIN { print a + b }')") | <= 8 mW |"
+  echo "| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | $(fmt "$(awk -v a="$a" -v b="$b" 'BEGIN { print a + b }')") | <= 8 mW |"
   echo
   echo "## Every figure of the run, by bench and corner"
   echo
