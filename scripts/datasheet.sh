@@ -50,8 +50,12 @@ for bdir in "$run"/spec/*/; do
   fi
   for pair in "$@"; do
     c=${pair%%:*} f=${pair#*:}
+    # The benches' own CPU and wall times (cpu_s, flow_cpu_min, cpu_core_min, wall_min) are the host's, not
+    # the IP's: left out, so that two runs of the same tree give the same page.
     awk -v b="$bench" -v c="$c" '
-      /^[a-z][a-z0-9_.]* = [-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ { print b "\t" c "\t" $1 "\t" $3 }
+      /^[a-z][a-z0-9_.]* = [-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$/ {
+        if ($1 ~ /^(cpu_s|flow_cpu_min|cpu_core_min|wall_min)$/) next
+        print b "\t" c "\t" $1 "\t" $3 }
     ' "$f" >> "$figs"
     found=1
   done
@@ -59,9 +63,10 @@ done
 [ "$found" = 1 ] || die "no bench output (command.log) under $run/spec"
 for bench in $(cut -f1 "$figs" | sort -u); do tag_of "$bench" >/dev/null || exit 1; done
 
-# ---- the limits' rows: name, figure, min, max, unit, corners, stretch, about (TOML's [[spec]] tables)
+# ---- the limits' rows: name, figure, min, max, unit, corners, stretch, about (TOML's [[spec]] tables), one a
+# line, split by the ASCII unit separator (\037)
 awk '
-  function flush() { if (inrow) printf "%s\t%s\t%s\t%s\t%s\t%s\t%s\t%s\n", n, f, mn, mx, u, cs, st, ab; inrow = 0 }
+  function flush() { if (inrow) printf "%s\037%s\037%s\037%s\037%s\037%s\037%s\037%s\n", n, f, mn, mx, u, cs, st, ab; inrow = 0 }
   function val(s) { sub(/^[^=]*=[ \t]*/, "", s); gsub(/^"|"$/, "", s); return s }
   /^\[\[spec\]\]/ { flush(); inrow = 1; n = f = u = ab = ""; mn = mx = "-"; cs = "tt ss ff"; st = "no"; next }
   /^\[/ { flush(); next }
@@ -120,12 +125,14 @@ fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digit
   echo
   echo "| row | what | limit | tt | ss | ff | margin | source (run: bench at corner) |"
   echo "|---|---|---|---|---|---|---|---|"
-  while IFS=$'\t' read -r name figure mn mx unit rcorners stretch about; do
+  # fields split on the unit separator (a tab is white space to read, which would merge an empty unit away)
+  while IFS=$'\037' read -r name figure mn mx unit rcorners stretch about; do
     bench=${figure%%.*} fname=${figure#*.}
     tag=$(tag_of "$bench")
     limit=""
     [ "$mn" != "-" ] && limit=">= $mn"
     [ "$mx" != "-" ] && limit="${limit:+$limit, }<= $mx"
+    limit="$limit${unit:+ $unit}"
     [ "$stretch" = yes ] && limit="$limit (stretch)"
     cells="" worst=""
     for c in $corners; do
@@ -139,7 +146,7 @@ fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digit
         cells="$cells | -"
       fi
     done
-    echo "| $name | $about | $limit $unit$cells | $(fmt "$worst") $unit | $tag: $bench at ${rcorners// /, } |"
+    echo "| $name | $about | $limit$cells | $(fmt "$worst")${unit:+ $unit} | $tag: $bench at ${rcorners// /, } |"
   done < "$figs.rows"
   echo
   echo "## Goals"
@@ -188,7 +195,7 @@ fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digit
   echo "## Plots"
   echo
   echo "Committed PNGs, each drawn by its script from a run named in its title (\`make plots\`, \`make plot-tuning\`,"
-  echo "\`make plot-noise\`, \`make plot-flow\`): they are not redrawn by this script."
+  echo "scripts/plot_noise.sh, \`make plot-flow\`): they are not redrawn by this script."
   echo
   for p in tuning_tt tuning_ss tuning_ff lock_transient_tt phase_noise_tt phase_noise_ss cold_start_tt cold_start_ss logic_routed; do
     [ -f "$plots/$p.png" ] || die "no $plots/$p.png"

@@ -36,6 +36,14 @@ unit = "ps"
 about = "static phase error"
 
 [[spec]]
+name = "lock_typical"
+figure = "loop.locked"
+min = 1
+corners = ["tt"]
+reason = "one corner"
+about = "lock at tt"
+
+[[spec]]
 name = "jitter"
 figure = "model.jitter_ps"
 max = 16
@@ -52,11 +60,11 @@ mkrun() {
   for c in tt ss ff; do
     i=$((i + 1))
     printf 'noise line\nfmax_ghz = %s\n0m1.0s 0m0.1s\n' "${!i}" > "$d/spec/osc/$c/command.log"
-    printf 'spe_mean_ps = %s\npower_mw = %s\n' "$(( i * 2 )).5" "1.$i" > "$d/spec/loop/$c/command.log"
+    printf 'spe_mean_ps = %s\npower_mw = %s\nlocked = 1\n' "$(( i * 2 )).5" "1.$i" > "$d/spec/loop/$c/command.log"
     printf 'spe_3sigma_ps = 3\n' > "$d/spec/pump/$c/command.log"
     printf 'jitter_ps = 1.%s\n' "$i" > "$d/spec/model/$c/command.log"
   done
-  printf 'power_mw = 0.05\nviolations = 0\n' > "$d/spec/flow/tt/command.log"
+  printf 'power_mw = 0.05\nviolations = 0\ncpu_core_min = 27.1\n' > "$d/spec/flow/tt/command.log"
 }
 mkdir -p "$t/plots"
 for p in tuning_tt tuning_ss tuning_ff lock_transient_tt phase_noise_tt phase_noise_ss cold_start_tt cold_start_ss logic_routed; do : > "$t/plots/$p.png"; done
@@ -70,6 +78,8 @@ r=$(row range_high "$t/a.md")
 [[ "$r" == *"| 7 | 5 | 10 | 0.2 GHz |"* ]]; ok $? "range_high: figures 7 / 5 / 10 and margin 0.2 GHz (got '$r')"
 r=$(row spe_loop "$t/a.md")
 [[ "$r" == *"| 2.5 | 4.5 | 6.5 | 18.5 ps |"* ]]; ok $? "spe_loop: figures 2.5 / 4.5 / 6.5 and margin 18.5 ps (got '$r')"
+r=$(row lock_typical "$t/a.md")
+[[ "$r" == *"| lock at tt | >= 1 | 1 | - | - | 0 | schematic: loop at tt |"* ]]; ok $? "lock_typical: a row with no unit and one corner keeps its fields (got '$r')"
 r=$(row jitter "$t/a.md")
 [[ "$r" == *"| - | 1.2 | - | 14.8 ps rms |"* ]]; ok $? "jitter: ss alone, margin 14.8 (got '$r')"
 [[ "$r" == *"model: model at ss"* ]]; ok $? "jitter: tagged model, run named (got '$r')"
@@ -80,6 +90,7 @@ r=$(row power_total_mw "$t/a.md")
 [[ "$r" == *"| 1.35 |"* ]]; ok $? "goal power total: 1.3 + 0.05 at ff (got '$r')"
 grep -q '^| fmax_ghz | 7 | 5 | 10 |$' "$t/a.md"; ok $? "every figure: osc fmax_ghz by corner"
 ! grep -q '0m1.0s' "$t/a.md"; ok $? "a line that is not 'name = number' is not a figure"
+! grep -q 'cpu_core_min' "$t/a.md"; ok $? "a bench's own CPU time is not a figure of the IP"
 
 # 2. the worst at the other end of the corner list: range_high worst at tt (4.9: margin 0.1)
 mkrun "$t/b" 4.9 6.0 10.0

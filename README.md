@@ -32,10 +32,18 @@ halves' difference, read by a clocked comparator, integrates the uncancelled cha
 ## Results
 
 Every figure says where it comes from (schematic: ngspice on the transistor netlists, pre-layout; model:
-the C++ model kcsim on fits made by block benches at the same corner; layout: an extracted netlist) and the
-run that made it. No block is drawn yet, so nothing here is from a layout. ngspice's devices are silent in
-transient: every jitter, phase-noise and spur figure is a model estimate from `.noise` and the impulse
-sensitivity function (docs/noise.md, model/README.md "Noise and jitter"), never a noiseless transient's.
+the C++ model kcsim on fits made by block benches at the same corner; extracted layout: the logic alone,
+routed by the kit's stock OpenROAD flow and timed on its extracted parasitics) and the run that made it. The
+analog blocks are pre-layout, as the specification sets: none is drawn, so no analog figure is from a
+layout. ngspice's devices are silent in transient: every jitter, phase-noise and spur figure is a model
+estimate from `.noise` and the impulse sensitivity function (docs/noise.md, model/README.md "Noise and
+jitter"), never a noiseless transient's.
+
+**The datasheet** is docs/datasheet.md: every figure of every sign-off bench at every corner, tagged by
+source and run, with the specification's limit and the margin, and the plots. It is generated
+(`make datasheet`, scripts/datasheet.sh, from the bench outputs of a `signoff run`; on a clean clone the
+target runs the sign-off command's benches first); CI regenerates it from its own run and prints whether the
+committed page holds that run's figures.
 
 Figures come from CI's `signoff run signoff/kiloclock.toml` on a clean clone (bench named in the last column;
 each bench runs at tt, ss and ff unless the row names one corner). "open" rows stand in signoff/pending with
@@ -50,8 +58,8 @@ their reason and best figure.
 | goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 10.75 ps | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.158) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.045 / 0.184 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch) | <= 0.2 mW | open: logic not through the flow yet |  |  |
-| goal power_total_mw | <= 8 mW | open: needs power_logic |  |  |
+| power_logic (stretch): the routed logic in operation, fast corner | <= 0.2 mW | **0.370 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; two thirds the clock trees) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.416 mW (2.046 + 0.370) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.200 GHz, ss 1.791 GHz, ff 2.597 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.351 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 10.43%, ss 9.99%, ff 9.91% | schematic | osc |
@@ -61,9 +69,10 @@ their reason and best figure.
 | lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 12.29 us, ss 8.19 us, ff 12.30 us | model | model |
 | cal_error: calibration error once settled | <= 2% | tt 1.24%, ss 0.64%, ff 0.91% | model | model |
 | ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -68.2, ss -71.9, ff -65.7 / tt -53.0, ss -98.6, ff -52.3 dBc | model | model |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 15.96%, ss 11.63%, ff 17.76% (linear loop: tt 8.90%, ss 16.12%, ff 13.14%); 20 cycles from the step (22 before this issue) | both | compare |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 15.96%, ss 11.63%, ff 17.76% (linear loop: tt 8.90%, ss 16.12%, ff 13.14%); 20 cycles from the step (22 before the issue "Analog margins") | both | compare |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 of 16 cases / 1 | model | logic |
-| flow_violations / slack_slow / slack_fast | 0 / >= 0 / >= 0 ns | open: the flow script is not built (later issue) |  |  |
+| flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.0191 ns (hold; setup +0.0789), fast +0.0086 ns (hold; setup +0.1756); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
 
 Bandwidth and phase margin at the lock point (model, bench model; docs/loop.md, "The loop's gain over words
 and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.39 MHz / 59.0 deg, 16.4 6.12 MHz
