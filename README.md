@@ -80,21 +80,9 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.39 
 57.4 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.53 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
 
-CI's final run (`bash .ci/run` on a clean clone of a745aae, HOME empty, shared/ beside it read-only, this
-8-core machine): `make test` 833 passed, 0 failed; `signoff run signoff/kiloclock.toml` ended
-`SIGNOFF OPEN kiloclock (not signed off): 2 passed; open: spec, goals; not applicable: logic, liberty, arcs, reference, rebuilt`
-(spec 17 of 20 rows met, the three open ones the flow's, in signoff/pending; goals: static_phase_error_ps
-10.75 ps met, power_total_mw open on power_logic; faults 4 of 4 caught, 384 s). Wall time 1744 s (29.1 min)
-and 140.01 core-minutes of CPU, within CI's 45 minutes and 150 core-minutes. The run before it, of a4e7b6f
-(the same figures), took 31.4 minutes and 158.37 core-minutes, over the CPU limit: the issue's new benches
-(duty, pump) and faults (the ring's layout slip reruns the oscillator bench, the pump's fault the pump bench)
-added about 20 core-minutes, and the compare bench already ran 20 cycles (was 22) in both runs; between them,
-of what costs CPU,
-only the loop preset's first kick at ss changed (1:0 first: its 0.6:0.4 kick failed there through four
-solver reruns, about 85 s a bench), so most of the 18 core-minutes between the runs is the host's speed,
-which moves CI's total by 10 to 20% from run to run (docs/loop.md, "CI's CPU with the issue 'Analog
-margins'"): the margin under 150 is thin. The table's figures are this run's; make wire2x's
-runs at 1x (docs/wire2x.md) gave the same figures for every row they share.
+The table's figures are those of CI's run of 7a788d0 (the release check below); every figure that the run
+before this issue's work (a745aae) also had is the same to the digits printed. make wire2x's runs at 1x
+(docs/wire2x.md) gave the same figures for every row they share.
 
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
 bench's full mode, run on this issue's final ring with kc_buf as it was before its redesign here, whose load
@@ -110,6 +98,33 @@ scripts/plot_noise.sh from kcsim on the committed fits (the final design's), and
 The calibration (integrate-and-dump with an offset-trimmed comparator, its numbers and the model's runs over
 comparator offset, DAC mismatch and seeds) is docs/calibration.md; the loop's numbers, the clean start and the
 model's agreement with the transistors are docs/loop.md; the ring's noise estimate is docs/noise.md.
+
+## Release check
+
+On a fresh machine of this project's kind (ngspice 45 with d_cosim, Verilator 5, Yosys with read_slang,
+OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROOT`, the sign-off command):
+
+    make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
+    make test                             # the tests, closing with "N passed, M failed"
+
+CI's last run before this was written: `bash .ci/run` on a clean clone of 7a788d0 (env -i with PATH only,
+HOME empty, shared/ beside it read-only, this 8-core machine, nothing else running). `make test`: 880
+passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
+
+    SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
+
+(spec 20 of 20 rows met, 3858 s; goals 2 of 2: static_phase_error_ps 10.754 ps, power_total_mw 2.4168 mW;
+faults 4 of 4 caught, 714 s). **Wall time 4883 s (81.4 min) and 328.63 core-minutes of CPU: over the
+brief's 45 minutes and 150 core-minutes**, on both counts. Two causes, both measured in that run: the
+flow bench (the logic through the stock flow, new in the issue "The logic's flow, the datasheet, and the
+rest") took 33.6 core-minutes and 29.8 minutes, 26.9 of them in detailed routing (flow/README.md, failure note
+"The logic's stock flow: detailed routing alone is over the bench's CPU budget"); and the host ran slow:
+the model bench at tt took 594 s of CPU against 324 s for the same bench and design in make wire2x's run of
+the issue "Analog margins", the oscillator bench 4.2 against 2.5 minutes, so every bench took about 1.8
+times the CPU of a745aae's CI run (29.1 min, 140.01 core-minutes). At that run's speed this CI would take
+about 165 core-minutes: still over 150 by the flow. signoff/pending lists it (ci-cpu-budget); docs/loop.md,
+"CI's CPU with the flow", has the breakdown. SIGNOFF PASS is the sign-off command's verdict on the design;
+the CPU and wall budgets are the project's brief, not the command's, and are not met.
 
 ## Use
 

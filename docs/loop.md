@@ -274,3 +274,22 @@ The model's PFD applied its static skew with the wrong sign (the loop settled at
 pfd_offset, m the pump mismatch's share); fixed, the development runs above against the committed fits over
 28 cycles gave tt 13.6%, ss 15.5% (42.8% before the fix), ff 16.0% (ff's start was 23.6 ps, the earlier twin);
 the linear loop 15.2, 14.5 and 21.9%.
+
+### CI's CPU with the flow
+
+The issue "The logic's flow, the datasheet, and the rest" added the command bench flow (the logic through the
+kit's stock OpenROAD flow, flow/README.md). CI's run of 7a788d0 (`bash .ci/run` on a clean clone, nothing
+else running on the 8-core machine) took 4883 s (81.4 min) and 328.63 core-minutes, ended SIGNOFF PASS. In
+it: the flow bench 33.6 core-minutes and 29.8 minutes of wall time (detailed routing 26.9 CPU-minutes; one
+flow serves the bench's three runs, flow/run.sh, where the sign-off command would have run it once a
+corner); the spec group 3858 s; the faults 714 s. The host was slow that day: each bench took about 1.8
+times the CPU it took before on the same design (CPU-minutes at tt / ss / ff, from the benches' own
+figures: model 9.9 / 9.9 / 13.6 against make wire2x's 5.4 / 4.5 / 7.1; oscillator 4.2 / 4.0 / 4.7 against
+2.5 / 2.3 / 2.3; duty 1.9 / 1.8 / 1.9 against 0.9 / 1.0 / 1.1; pump 3.1 / 3.1 / 3.1 against 1.8 / 1.9 / 1.7),
+and an earlier CI run of 6baf5f7 the same day, without the flow, took 62.0 min and 278.16 core-minutes
+against 29.1 min and 140.01 for the same work at a745aae. At a745aae's speed the flow's 24 to 29
+core-minutes (the helper's runs on a quieter machine) put CI at about 165 core-minutes: over the brief's
+150 by the flow alone. Cut in this issue without moving a figure: the fit's DAC-against-voltage deck at ff
+runs its final solver and step from the start (about 160 s of CPU a fit at ff, three such fits a run;
+failure note "fit-dac-ff-cold-step", addendum), and the flow's duplicate pin access and three runs a
+sign-off run. Not met: CI's 150 core-minutes and 45 minutes (signoff/pending, ci-cpu-budget).
