@@ -3,6 +3,17 @@
 # Every reader raises a Tcl error on a missing, empty-where-it-must-not-be or garbled input: a figure is
 # never made up from what could not be read.
 
+# read_text WHO PATH WHAT: the whole text of a file, or the error "WHO: no WHAT PATH" when it is missing.
+proc read_text { who path what } {
+  if { ![file isfile $path] } {
+    error "$who: no $what $path"
+  }
+  set fh [open $path r]
+  set text [read $fh]
+  close $fh
+  return $text
+}
+
 # drc_violations PATH: the number of violations in a detailed router's DRC report (5_route_drc.rpt).
 # The report repeats three lines a violation:
 #   violation type: Short
@@ -10,12 +21,7 @@
 #     bbox = ( 1.2, 3.4 ) - ( 1.3, 3.5 ) on Layer M2
 # A clean route writes an empty report. Any other line, or a group cut short, is an error.
 proc drc_violations { path } {
-  if { ![file isfile $path] } {
-    error "drc_violations: no report $path"
-  }
-  set fh [open $path r]
-  set text [read $fh]
-  close $fh
+  set text [read_text drc_violations $path "report"]
   set n 0
   set field 0
   set lineno 0
@@ -56,12 +62,7 @@ proc drc_violations { path } {
 #   Elapsed time: 0:09.92[h:]min:sec. CPU time: user 9.34 sys 0.48 (99%). Peak memory: 296828KB.
 # (elapsed as [h:]m:s; cpu = user + sys). The last such line counts; none is an error.
 proc stage_times { path } {
-  if { ![file isfile $path] } {
-    error "stage_times: no log $path"
-  }
-  set fh [open $path r]
-  set text [read $fh]
-  close $fh
+  set text [read_text stage_times $path "log"]
   set found 0
   set re {Elapsed time: ([0-9:.]+)\[h:\]min:sec\. CPU time: user ([0-9.]+) sys ([0-9.]+)}
   foreach line [split $text "\n"] {
@@ -105,12 +106,7 @@ proc figure { name value { digits 4 } } {
 # read_figures PATH: a dict of the "name = number" lines of a figure file (timing.tcl's). A blank line
 # is skipped; any other line, a repeated name or an empty file is an error.
 proc read_figures { path } {
-  if { ![file isfile $path] } {
-    error "read_figures: no figure file $path"
-  }
-  set fh [open $path r]
-  set text [read $fh]
-  close $fh
+  set text [read_text read_figures $path "figure file"]
   set d [dict create]
   set lineno 0
   foreach line [split $text "\n"] {
