@@ -148,8 +148,8 @@ tests/logic), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the lo
 (`make logic-lint`, Verilator -Wall) and synthesis check (`make logic-synth`, Yosys), a build of the d_cosim
 library from a folder whose path has capital letters (`make logic-path-test`), and the model's tests (`make
 model-test` and `make model-noise-test`, tests/model), and the mismatch draws of the duty and pump
-benches (`make draws-test`, tests/mismatch), and the readers of the stock flow's reports (`make flow-test`,
-tests/flow). The smoke deck, the lint, the synthesis check and the
+benches (`make draws-test`, tests/mismatch), the readers of the stock flow's reports (`make flow-test`,
+tests/flow), and the datasheet's generator (`make datasheet-test`, tests/datasheet). The smoke deck, the lint, the synthesis check and the
 path build count as one case each, passed when they exit 0; a suite that fails to build or prints no closing
 line counts as a failure.
 
@@ -196,7 +196,8 @@ default case on it), each suite of `make test` by its own name, `make logic-benc
 self-checking bench around the model, benches/logic), `make loop-behavioural` (the loop with behavioural
 blocks: a development aid, marked so, never signed off), `make flow` (the logic through the kit's stock
 OpenROAD flow for asap7, timed at the slow and the fast corner: flow/README.md; the sign-off bench flow),
-`make plot-flow` (docs/plots/logic_routed.png from its GDS), `make signoff`, `make plots`, `make clean`.
+`make plot-flow` (docs/plots/logic_routed.png from its GDS), `make datasheet` (docs/datasheet.md from the last
+sign-off run's bench outputs, running the sign-off command's benches first on a clean clone), `make signoff`, `make plots`, `make clean`.
 
 ## Sign-off
 
@@ -215,9 +216,9 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | model/ | the C++ model kcsim around the Verilated logic, one file a block (model/README.md) |
 | benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh |
 | meas/ | the measurement tool kcmeas (C++): its first subcommands in kcmeas.cpp, each later one in a file of its own (meas/README.md) |
-| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
+| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
-| docs/ | conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
-| scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), plots |
+| docs/ | the datasheet (docs/datasheet.md, generated), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
+| scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), the datasheet's generator (datasheet.sh), plots |
 | .ci/run | CI: build, `make test`, the sign-off command on each configuration, then the pending list, wall and CPU time |
