@@ -114,7 +114,9 @@ passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
     SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
 
 (spec 20 of 20 rows met, 3858 s; goals 2 of 2: static_phase_error_ps 10.754 ps, power_total_mw 2.4168 mW;
-faults 4 of 4 caught, 714 s). **Wall time 4883 s (81.4 min) and 328.63 core-minutes of CPU: over the
+faults 4 of 4 caught, 714 s). A second run, on a clean clone of 2ed1543 (the final code), ended the same: make test 882
+passed, SIGNOFF PASS (spec 20 of 20, 3484 s; goals 2 of 2, the same figures; faults 4 of 4, 760 s), CI's datasheet
+check `the committed docs/datasheet.md holds this run's figures`, wall 4551 s (75.8 min), 321.50 core-minutes. **Wall time 4883 s (81.4 min) and 328.63 core-minutes of CPU: over the
 brief's 45 minutes and 150 core-minutes**, on both counts. Two causes, both measured in that run: the
 flow bench (the logic through the stock flow, new in the issue "The logic's flow, the datasheet, and the
 rest") took 33.6 core-minutes and 29.8 minutes, 26.9 of them in detailed routing (flow/README.md, failure note
