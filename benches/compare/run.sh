@@ -7,11 +7,16 @@
 # leaves from circuits/, in build/compare/CORNER/ (or KC_RUNDIR).
 #
 #  1. The model's fit at this corner: benches/model/fit.sh in DIR/fit (every block bench the model reads, through
-#     the same header and netlist), which writes DIR/fit/fit.txt.
+#     the same header and netlist), which writes DIR/fit/fit.txt. By hand the step subset; under the sign-off
+#     command the full fit, made once a corner with the model bench (benches/share.sh: whichever comes first
+#     makes it, the other takes its fit.txt; the step subset's keys come from the same decks, so the model's
+#     step mode gives the same series on either, checked by cmp on CI's fits of 2ed1543 at tt).
 #  2. The corner's whole transistor deck, the same deck code as the loop bench (benches/loop/deck.sh: preset,
-#     snapshot, the clean 20 ps phase step at R3 with the filter at rest at V0), for KC_CYCLES reference cycles
-#     from R3 (20 unless set, the least it accepts: the step has fallen to about a tenth by then, docs/loop.md); its phase series with the
-#     run's own modulator pattern E read from the logic's m outputs (tr.csv).
+#     snapshot, the clean 20 ps phase step at R3 with the filter at rest at V0); compared over KC_CYCLES
+#     reference cycles from R3 (20 unless set, the least it accepts: the step has fallen to about a tenth by
+#     then, docs/loop.md). The run itself is the loop bench's length (deck_loop_cycles, 30), so that under the
+#     sign-off command both benches take the same run (deck_shared_loop); its phase series with the run's own
+#     modulator pattern E read from the logic's m outputs (tr.csv), of which the first KC_CYCLES from R3 count.
 #  3. The model on the same start: build/kcsim --fit fit.txt --step, the same band, trim and word, the filter at
 #     rest (--dva-mv 0) at the model's own V0 (each run starts locked in frequency on its own ring, as the step
 #     asks; the model's V0 is printed beside the transistor's: their gap is the fitted ring table's error there)
@@ -45,17 +50,32 @@ fitdir=$dir/fit
 if [ -n "${KC_FIT:-}" ]; then
   [ -z "${SIGNOFF_DIR:-}" ] || fail "KC_FIT (a fit from elsewhere) is never signed off"
   mkdir -p "$fitdir"; cp "$KC_FIT" "$fitdir/fit.txt"
+  fitmade="KC_FIT ($KC_FIT), by hand"
 else
   [ -f "$root/benches/model/fit.sh" ] || fail "no benches/model/fit.sh"
-  ( cd "$root" && bash benches/model/fit.sh "$fitdir" "$corner" step ) > "$dir/fit.log" 2>&1 \
-    || { tail -5 "$dir/fit.log" >&2; fail "the model's fit failed (see $dir/fit.log)"; }
+  fitkey=""; fitsubset=step
+  if [ -n "${SIGNOFF_DIR:-}" ]; then
+    fitkey=$(share_key "$header" "$netlist"; echo "full fit corner $corner"); fitkey=$(echo "$fitkey" | sha256sum | cut -d' ' -f1)
+  fi
+  if [ -n "$fitkey" ] && share_take "fit-$corner" "$fitkey"; then
+    mkdir -p "$fitdir"; cp "$share_src/fit.txt" "$fitdir/fit.txt"
+    echo "the model bench's fit of this sign-off run at $corner, in $share_src" > "$dir/fit.log"
+    fitmade="the model's full fit, made once with the model bench at this corner, in $share_src"
+  else
+    [ -z "$fitkey" ] || fitsubset=full
+    ( cd "$root" && bash benches/model/fit.sh "$fitdir" "$corner" "$fitsubset" ) > "$dir/fit.log" 2>&1 \
+      || { tail -5 "$dir/fit.log" >&2; fail "the model's fit failed (see $dir/fit.log)"; }
+    [ -z "$fitkey" ] || share_record "fit-$corner" "$fitdir"
+    fitmade="here ($fitsubset)"
+  fi
 fi
 [ -s "$fitdir/fit.txt" ] || fail "the fit wrote no $fitdir/fit.txt"
 cd "$dir"
 
-# ---- 2. the transistor loop
-deck_preset
-deck_loop "$cycles"
+# ---- 2. the transistor loop (the loop bench's length; the first $cycles cycles from R3 compared)
+run_cycles=$deck_loop_cycles
+[ "$cycles" -le "$run_cycles" ] || run_cycles=$cycles
+deck_shared_loop "$run_cycles"
 deck_figures 20
 phase_e phase.csv tr.csv
 
@@ -94,3 +114,5 @@ echo "model_v0_v = $(sed -n 's/^v0_v = //p' model.txt)"
 echo "model_kvco_ghz_per_v = $(sed -n 's/^kvco_ghz_per_v = //p' model.txt)"
 echo "kvco_ghz_per_v = $kvco"
 echo "icp_ua = $(awk -v i=$icp 'BEGIN { printf "%.3f", i * 1e6 }')"
+echo "# the transistor run (preset, twin, loop of $run_cycles cycles from R3): made $share_made"
+echo "# the model's fit: $fitmade"

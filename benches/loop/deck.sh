@@ -1,12 +1,17 @@
 # benches/loop/deck.sh: the whole-loop deck of kiloclock-fracn, sourced by the loop bench (benches/loop/run.sh)
-# and the comparison bench (benches/compare/run.sh), so that both run the same deck code (never the same
-# results: each bench runs its own preset and its own loop in its own folder).
+# and the comparison bench (benches/compare/run.sh), so that both run the same deck code. Under the sign-off
+# command the two share one transistor run a corner (deck_shared_loop, benches/share.sh): the same deck, start,
+# step and length, made by whichever of them comes first, the other waiting for it. By hand each bench runs
+# its own preset and loop in its own folder.
 #
 # Use: set corner (tt|ss|ff) and dir (the run folder, made and entered by deck_setup), then
 #   deck_setup            header, leaf netlist, corner presets, the logic library copied into the folder
 #   deck_preset           the open-loop preset runs: V0 for the target frequency, the divider's edges, the snapshot
 #   deck_loop CYCLES      writes and runs loop.sp: the closed loop for CYCLES reference cycles from the
 #                         modulated edge R3 (20 ps phase step there), wave in loop.txt
+#   deck_shared_loop CYCLES  deck_preset and deck_loop CYCLES, or, under the sign-off command, the same run made
+#                         by the other bench at this corner of this sign-off run (its loop.txt, loop.log and
+#                         preset.txt linked into this folder, V0, f(V0) and Kvco read from its loop.env)
 #   deck_figures WINDOW   kcmeas loop over the last WINDOW cycles (figures.txt, phase.csv)
 #
 # Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
@@ -29,6 +34,8 @@
 #     phase_final_ps, the power of each budget line, and the phase-error series.
 
 fail() { echo "${bench_name:-loop bench}: $*" >&2; exit 1; }
+# shellcheck source=../share.sh
+source "$(dirname "${BASH_SOURCE[0]}")/../share.sh"
 
 deck_setup() {
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -519,6 +526,42 @@ deck_loop() {
     echo ".end"
   } > $deck
   ngspice_run $deck "$tstop"
+}
+
+# ---- steps 1 and 2, made once a corner in a sign-off run
+# The loop bench (30 cycles from R3, its figures over the last 20) and the comparison bench (the step's first
+# 20 cycles from R3) ran the same deck from the same start, each its own: the comparison's transient was the
+# first two thirds of the loop's, and its preset the same chain of runs, about 23 CPU-minutes a corner under
+# CI's load (CI's run of 2ed1543). So under the sign-off command the first of the two benches at a corner makes
+# the run, for the loop bench's length, and the other takes it (benches/share.sh): the key is the header, the
+# leaf netlist and kc_analog.sp (SPICE comments dropped: the sign-off command's first line names the bench),
+# the logic library, the length and every KC_* setting. Not under the sign-off command, each bench makes its own.
+deck_loop_cycles=30   # the loop bench's length from R3 (its figures over the last 20), the shared run's
+deck_shared_loop() {  # deck_shared_loop CYCLES
+  local key="" f
+  if [ -n "${SIGNOFF_DIR:-}" ]; then
+    key=$(share_key "$header" "$netlist" "$dir/kc_analog.sp" "!$dir/kc_logic.so"; echo "cycles $1 corner $corner")
+    key=$(echo "$key" | sha256sum | cut -d' ' -f1)
+    if share_take "loop-$corner" "$key"; then
+      for f in loop.txt loop.log loop.sp preset.txt preset_ops.txt; do
+        [ -f "$share_src/$f" ] || fail "the shared transistor run in $share_src has no $f"
+        rm -f "$f"; ln -s "$share_src/$f" "$f"
+      done
+      [ ! -f "$share_src/aborts.txt" ] || { rm -f aborts.txt; ln -s "$share_src/aborts.txt" aborts.txt; }
+      [ -f "$share_src/loop.env" ] || fail "the shared transistor run in $share_src has no loop.env"
+      # shellcheck disable=SC1091
+      source "$share_src/loop.env"
+      echo "${bench_name:-loop bench}: the transistor run of this sign-off run at $corner, made once for the loop and comparison benches, in $share_src" >&2
+      share_made="in $share_src (made once for the loop and comparison benches at this corner)"
+      return 0
+    fi
+  fi
+  deck_preset
+  deck_loop "$1"
+  printf 'band=%s\nv0=%s\nfc=%s\nkvco=%s\nt0=%s\nt1=%s\nt2=%s\nt3=%s\ntsnap=%s\n' \
+    "$band" "$v0" "$fc" "$kvco" "$t0" "$t1" "$t2" "$t3" "$tsnap" > loop.env
+  share_made="here"
+  [ -z "$key" ] || share_record "loop-$corner"
 }
 
 # ---- step 3: figures over the last WINDOW paired cycles; phase.csv holds every cycle (k = 0 is R0's)

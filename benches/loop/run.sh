@@ -8,8 +8,9 @@
 # $SIGNOFF_DIR. Run by hand (make loop CORNER=tt) it writes the same header with scripts/header.sh and
 # collects the leaves from circuits/ itself, in build/loop/CORNER/ (or KC_RUNDIR).
 #
-# The deck (preset, loop, figures) is benches/loop/deck.sh, shared with the comparison bench (benches/compare).
-# The loop runs KC_CYCLES reference cycles from R3, the first modulated divider edge (34 unless set); the
+# The deck (preset, loop, figures) is benches/loop/deck.sh, shared with the comparison bench (benches/compare);
+# under the sign-off command the two benches share one transistor run a corner (deck_shared_loop).
+# The loop runs KC_CYCLES reference cycles from R3, the first modulated divider edge (deck_loop_cycles, 30, unless set); the
 # figures are taken over the last 20 (README.md's lock criterion).
 #
 # KC_BEHAVIOURAL=1 (or a list such as "ring pfd") swaps behavioural blocks from circuits/behavioural/ in for
@@ -20,7 +21,7 @@ bench_name="loop bench"
 source "$(dirname "${BASH_SOURCE[0]}")/deck.sh"
 
 corner=${SIGNOFF_CORNER:-${1:-tt}}
-cycles=${KC_CYCLES:-30}
+cycles=${KC_CYCLES:-$deck_loop_cycles}
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR
@@ -30,8 +31,7 @@ fi
 awk -v n=$cycles 'BEGIN { exit !(n >= 24 && n == int(n)) }' || fail "KC_CYCLES must be a whole number of at least 24"
 
 deck_setup
-deck_preset
-deck_loop "$cycles"
+deck_shared_loop "$cycles"
 deck_figures 20
 phase_e phase.csv phase_e.csv
 
@@ -44,3 +44,4 @@ sed -n 's/^ *Transient timepoints *= *\([0-9]*\).*/loop_steps = \1/p; s/^ *Trans
 echo "# five-cycle means from R3: phase error (ps) $(five_cycle_means phase_e.csv pe)"
 echo "# five-cycle means from R3: phase error less the modulator's pattern E * Tvco (ps) $(five_cycle_means phase_e.csv phi)"
 echo "# five-cycle means from R3: the filter halves' mean less V0 (mV) $(five_cycle_means phase_e.csv vc)"
+echo "# the transistor run (preset, twin, loop): made $share_made"

@@ -26,11 +26,30 @@ dir=${SIGNOFF_DIR:-$root/build/model/$corner}
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 
-# KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone
+# KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone.
+# Under the sign-off command the fit is made once a corner for this bench and the comparison bench
+# (benches/share.sh, benches/compare/run.sh): whichever comes first makes the full fit, the other takes it.
+fitmade=here
 if [ "${KC_FIT_DONE:-}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ]; then
   echo "model bench ($corner): the fit already in $dir (KC_FIT_DONE=1)" >&2
+  fitmade="already in $dir (KC_FIT_DONE=1, by hand)"
 else
-  bash "$root/benches/model/fit.sh" "$dir" "$corner" >&2 || fail "the block benches of the fit failed (benches/model/fit.sh)"
+  fitkey=""
+  if [ -n "${SIGNOFF_DIR:-}" ]; then
+    # shellcheck source=../share.sh
+    source "$root/benches/share.sh"
+    [ -n "${SIGNOFF_HEADER:-}" ] && [ -n "${SIGNOFF_NETLIST:-}" ] || fail "the sign-off command gave no header or netlist"
+    fitkey=$(share_key "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; echo "full fit corner $corner"); fitkey=$(echo "$fitkey" | sha256sum | cut -d' ' -f1)
+  fi
+  if [ -n "$fitkey" ] && share_take "fit-$corner" "$fitkey"; then
+    cp "$share_src/fit.txt" "$dir/fit.txt"
+    echo "model bench ($corner): the fit of this sign-off run at $corner, made once with the comparison bench, in $share_src" >&2
+    fitmade="in $share_src (made once with the comparison bench at this corner)"
+  else
+    bash "$root/benches/model/fit.sh" "$dir" "$corner" >&2 || fail "the block benches of the fit failed (benches/model/fit.sh)"
+    [ -s "$dir/fit.txt" ] || fail "the fit wrote no $dir/fit.txt"
+    [ -z "$fitkey" ] || share_record "fit-$corner"
+  fi
 fi
 fit=$dir/fit.txt
 [ -s "$fit" ] || fail "the fit wrote no $fit"
@@ -64,6 +83,7 @@ for w in 12.8 16.4 19.2; do
   row "kvco_ghz_per_v_$tag" "$f" kvco_ghz_per_v
   row "icp_ua_$tag" "$f" icp_ua
 done
+echo "# the fit: made $fitmade"
 # the fit, key by key (comment lines left out)
 awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3;
   else for (i = 3; i <= NF; i++) printf "fit_%s_%d = %s\n", $1, i - 3, $i }' "$fit"

@@ -21,3 +21,8 @@ aborts.txt, so a corner that later needs the smaller step still runs.
 2.06 ps, drift -1.34 ps over 30 cycles, 17 CPU minutes for the bench against about 33 at 2 ps). 4 ps still
 stops inside the loop's transient at 90.7 ns, and 4.5 ps at 13 ns; so did 4 ps with rshunt = 1e9 (18.8 ns)
 and with 20 fF on the iref pin (30.7 ns). ff runs at 3 ps, tt and ss at 4.8 ps (benches/loop/deck.sh).
+
+**Again (the issue "The logic's flow, the datasheet, and the rest", for CI's CPU).** With the ring of the issue
+"Analog margins", 4.8 ps at ff (`KC_TMAX=4.8p bash benches/loop/run.sh ff`, a development run on the committed
+deck) stopped before the loop: the first preset run's transient ended "Timestep too small" at 2.96 ns with
+each of the four kicks of the ring's outputs, so no operating point chain even started. ff stays at 3 ps.
