@@ -287,10 +287,10 @@ bench_ring() {
   local table=$root/benches/osc/table.sh
   [ -x "$table" ] || [ -f "$table" ] || fail "no benches/osc/table.sh (the oscillator bench's table)"
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring.cpu)
-  # 4 periods a band, the first dropped, 2 counted (the oscillator bench's own sweep: 13 periods, 3 dropped,
-  # 8 counted), and the split sweep (OSC_SPLIT: bands 12..15, 6..11 and 0..5 each in its own transient, at
-  # 52 points a cycle of its fastest band, 15, 12 and 6; one transient of all 16 bands at 55 points of band
-  # 15 before). At tt, 0.35 V (2026-12-19), against 5 periods (2 dropped) in one transient at 55 points:
+  # 4 periods a band, the first dropped, 2 counted (the oscillator bench's own sweep: 6 periods, 1 dropped,
+  # 4 counted, benches/osc/window.sh; 13, 3 and 8 before 2026-12-20), and the split sweep (OSC_SPLIT: bands
+  # 12..15, 6..11 and 0..5 each in its own transient, at 52 points a cycle of its fastest band, 15, 12 and
+  # 6; one transient of all 16 bands at 55 points of band 15 before). At tt, 0.35 V (2026-12-19), against 5 periods (2 dropped) in one transient at 55 points:
   # 5483 time steps against 10046 (probes included); every band 0.05 to 0.17% lower (trapezoidal
   # integration's frequency error at 52 to 83 points a cycle, where one transient gave the slow bands up to
   # 180). Each part alone: 4 periods moved every band by 0.06% at most (band 8, whose change 7 -> 8 flips

@@ -26,13 +26,14 @@
 # The transient's time limit is only a cap (a ring slower than 0.5 GHz would reach it, and the run fails).
 # The maximum step is set per transient from a probe of band 15 (its start-up slot alone): 55 points a cycle
 # at the transient's fastest band, checked (50 at least) on the written time axis (run_one below).
-# OSC_SPLIT="LO:HI ..." (the model's fit bench sets it; the oscillator bench does not) splits each control
-# voltage's sweep over one transient a part, from the top band down (e.g. "12:15 6:11 0:5"), each at the step
+# OSC_SPLIT="LO:HI ..." (window.sh: "12:15 6:11 0:5", as the model's fit sets it; empty: one transient) splits
+# each control voltage's sweep over one transient a part, from the top band down, each at the step
 # of its own fastest band: a part starts the counter at band LO - 1 (its start-up slot; 15 for LO = 0), runs
 # bands LO..HI and stops as band HI + 1 begins (at the wrap for HI = 15, like the probe); the top part runs at
 # band 15's step from the probe, each other part at the step that gives the band above it (its frequency
 # from the part before) OSC_STEP_POINTS points a cycle. kcmeas sweep --bands measures each part; the parts
-# make the same sweep_VC.csv (checked: bands 0..15 once each). The slow bands then take far fewer steps.
+# make the same sweep_VC.csv (checked: bands 0..15 once each) and sweep_VC.fig (the bands, the worst
+# settle_ppm_max and points_per_cycle_min over the parts, each part's step). The slow bands take fewer steps.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 . "$root/benches/osc/window.sh"
@@ -176,15 +177,16 @@ ngrun_once() {  # ngrun_once NAME: ngspice on NAME.sp in DIR; fails on any error
 
 run_one() {  # run_one VC: the transient and its table rows (sweep_VC.csv)
   # The step: band 15 is the sweep's fastest band, so a probe (the same deck stopped after the start-up
-  # slot, at OSC_TMAX_PS) measures it first (8 periods after 4), and the sweep runs at the step that gives
-  # band 15 OSC_STEP_POINTS (55) points a cycle (never above 4 x OSC_TMAX_PS). A sweep whose counted windows
+  # slot, at OSC_TMAX_PS) measures it first (OSC_PROBE_CYCLES periods after OSC_PROBE_SKIP, window.sh: 4
+  # after 1), and the sweep runs at the step that gives band 15 OSC_STEP_POINTS (55) points a cycle (never
+  # above 4 x OSC_TMAX_PS; a split sweep: table.sh's head). A sweep whose counted windows
   # still got fewer than OSC_MIN_POINTS (50) runs once more with the step scaled to give 55.
   local vc=$1 tmax try pts f15
+  rm -f "$dir/sweep_$vc.fig" "$dir/sweep_$vc.csv"
   deck "$vc" "$OSC_TMAX_PS" wrap1 > "$dir/probe_$vc.sp"
   ngrun "probe_$vc" || return 1
-  # (OSC_PROBE_SKIP / OSC_PROBE_CYCLES from the environment: the model's fit runs slots shorter than 13 periods)
-  "$kcmeas" freq --wave "$dir/probe_$vc.txt" --sig 'v(out)' --vth "$half" --skip "${OSC_PROBE_SKIP:-4}" \
-    --cycles "${OSC_PROBE_CYCLES:-8}" > "$dir/probe_$vc.fig" \
+  "$kcmeas" freq --wave "$dir/probe_$vc.txt" --sig 'v(out)' --vth "$half" --skip "$OSC_PROBE_SKIP" \
+    --cycles "$OSC_PROBE_CYCLES" > "$dir/probe_$vc.fig" \
     || { echo "osc table: kcmeas freq failed on the probe $dir/probe_$vc.txt" >&2; return 1; }
   f15=$(sed -n 's/^freq_ghz = //p' "$dir/probe_$vc.fig")
   tmax=$(awk -v f="$f15" -v n="$OSC_STEP_POINTS" -v c="$OSC_TMAX_PS" 'BEGIN { t = 1000 / (f * n); if (t > 4 * c) t = 4 * c; printf "%.3f", t }')
@@ -204,6 +206,21 @@ $rows}"
     { echo "band,vc,f_ghz"; sort -t, -k1,1n <<< "$rows"; } > "$dir/sweep_$vc.csv"
     [ "$(sed 1d "$dir/sweep_$vc.csv" | cut -d, -f1 | tr '\n' ' ')" = "$(seq 0 15 | tr '\n' ' ')" ] \
       || { echo "osc table: the parts of OSC_SPLIT ($OSC_SPLIT) do not give bands 0..15 once each at $vc V" >&2; return 1; }
+    # the control voltage's figures from its parts, as one transient's sweep_VC.fig gives them (the oscillator
+    # bench reads its checks there): every band's frequency, the worst settle_ppm_max and points_per_cycle_min
+    # over the parts, each part's step
+    local pf=() p2
+    for part in $OSC_SPLIT; do pf+=("$dir/sweep${part%%:*}-${part##*:}_$vc.fig"); done
+    awk -F' = ' '$1 ~ /^f_ghz_b/ { f[substr($1, 8) + 0] = $2 }
+      $1 == "settle_ppm_max" { if (!ns++ || $2 + 0 > s) s = $2 + 0 }
+      $1 == "points_per_cycle_min" { if (!np++ || $2 + 0 < p) p = $2 + 0 }
+      END { if (!ns || !np) exit 1; print "bands = 16"; for (b = 0; b < 16; b++) print "f_ghz_b" b " = " f[b]
+            printf "settle_ppm_max = %.10g\npoints_per_cycle_min = %.10g\n", s, p }' "${pf[@]}" > "$dir/sweep_$vc.fig" \
+      || { echo "osc table: no settle_ppm_max or points_per_cycle_min in the parts' figures at $vc V" >&2; return 1; }
+    for part in $OSC_SPLIT; do
+      p2=$(sed -n 's/^tmax_ps = //p' "$dir/sweep${part%%:*}-${part##*:}_$vc.fig")
+      echo "tmax_ps_b${part%%:*}_${part##*:} = $p2" >> "$dir/sweep_$vc.fig"
+    done
     return 0
   fi
   for try in 1 2; do

@@ -44,28 +44,32 @@ Supplies: ring, buffer and divider stage each on their own source (vdd from the 
 
 ## The measurement
 
-One transient per control voltage; the band code steps inside it. The band pins are driven by a bench
-stimulus, a counter on the buffer's output: an adc_bridge, an XSPICE divide-by-13 and four toggle flip-flops
-(b0 the LSB, each clocked by the previous bit's complement), a dac_bridge with 20 ps edges. So each band
-holds for exactly 13 output periods, counted, whatever its frequency (PWL sources would need the
-frequencies in advance). The counter starts at band 15 (the ring's start-up slot, the cheapest one), then
-steps 0, 1, ..., 15; a sixth flip-flop marks the second wrap and stops the transient (`stop when`), so the
-run's length is set by the count too. The transient's time limit (17 slots at 0.5 GHz) is only a cap.
+Three transients per control voltage (OSC_SPLIT "12:15 6:11 0:5", benches/osc/window.sh: bands 12..15,
+6..11 and 0..5, each at the step of its own fastest band; one transient of all 16 bands before 2026-12-20);
+the band code steps inside each. The band pins are driven by a bench stimulus, a counter on the buffer's
+output: an adc_bridge, an XSPICE divide-by-6 (OSC_SLOT; 13 before) and four toggle flip-flops (b0 the LSB,
+each clocked by the previous bit's complement), a dac_bridge with 20 ps edges. So each band holds for exactly
+6 output periods, counted, whatever its frequency (PWL sources would need the frequencies in advance). A part
+starts the counter at the band below its lowest (band 15 for bands 0..5: the ring's start-up slot), and stops
+as the band above its highest begins (`stop when`; the top part at the wrap), so the run's length is set by
+the count too. The transient's time limit (17 slots at 0.5 GHz) is only a cap.
 
 kcmeas sweep reads the band code at each rising edge of the buffer's output and measures each band on its
-last slot: the first **3** periods after the change are dropped (settling), the next **8** are counted, by
-count, never by time: f = 8 / (t(edge 11) - t(edge 3)). It also reports `settle_ppm_max` (the largest
+last slot: the first **1** period after the change is dropped (settling), the next **4** are counted, by
+count, never by time: f = 4 / (t(edge 5) - t(edge 1)) (3 and 8 before 2026-12-20: window.sh's comment gives
+the change's effect). It also reports `settle_ppm_max` (the largest
 difference between the mean periods of the counted window's two halves: how far from settled) and
 `points_per_cycle_min` (the smallest ratio of period to the largest time step in a counted window).
 
 Integration: trap. The maximum step is set per transient: a probe (the same deck, stopped after the start-up
-slot, at 2 ps) measures band 15, the transient's fastest band (kcmeas freq, 8 periods after 4), and the sweep
-runs at the step that gives it 55 points a cycle (the notes' 50 for frequency, with a margin): 3.3 and 2.4 ps
+slot, at 2 ps) measures band 15, the fastest band (kcmeas freq, 4 periods after 1), and the top part
+runs at the step that gives it 55 points a cycle, each other part at the step that gives the band above it
+55 (its frequency from the part before) (the notes' 50 for frequency, with a margin): 3.3 and 2.4 ps
 at tt (0.20 and 0.50 V), 4.6 and 3.4 ps at ss, 2.4 and 1.7 ps at ff. kcmeas sweep checks at least 50 on the
 written time axis; a sweep that falls short runs once more with the step scaled to give 55. For scale: at tt,
 band 11, a 2 ps step against 1 ps moved the frequency by -254 ppm, 3 ps by -680 ppm; the band figures are
-percent-level. The slow bands get more points a cycle than they need; one step for the whole transient is
-the price of one transient per control voltage.
+percent-level. The split gives the slow bands fewer points a cycle than one transient at band 15's step did
+(up to 180 there), so they read 0.04 to 0.05% lower (window.sh).
 
 Figures (`kcmeas bands --table tuning.csv --vlo 0.28 --vhi 0.42`): `fmin_ghz` (band 0 at the window's low
 end), `fmax_ghz` (band 15 at its high end), `overlap_min_pct` = min over k of (fmax(k) - fmin(k+1)) /
