@@ -33,15 +33,31 @@ mmap=${KC_PUMP_MM:-kc_pfd:xpfd kc_cp:xcp kc_bias:xbias}
 [ -z "${SIGNOFF_DIR:-}" ] || [ "$mmap" = "kc_pfd:xpfd kc_cp:xcp kc_bias:xbias" ] || fail "KC_PUMP_MM is a development aid, refused under the sign-off command"
 jobs=${KC_JOBS:-2}
 # Time steps: a maximum step of 100 ps, and breakpoints every KC_PUMP_COMB ps (5) from 40 ps before each
-# reference edge to KC_PUMP_AFTER ps (250) after it and +-40/60 ps about each falling input edge (a dummy PWL
-# source on a resistor of its own: ngspice cuts its step at every breakpoint), so the pulses are resolved
-# at about 1-2 ps and the idle rest of each 4 ns period costs a few steps. At tt on the pump of 2026-12-19
-# (seed 1, before the redesign): offset 7.32 ps against 7.26 ps at a 2 ps maximum step everywhere (9009
-# points, 2.3 times the CPU); a 10 ps comb gave 8.38, a plain 10 ps maximum step 7.08 with the gain 3.4%
-# low; a 20 ps maximum step stopped with "timestep too small" at iref.
+# reference edge to KC_PUMP_AFTER ps (150) after it and every 10 ps from 30 ps before to 40 ps after each
+# falling input edge (a dummy PWL source on a resistor of its own: ngspice cuts its step at every
+# breakpoint), so the pulses are resolved at about 1-2 ps and the idle rest of each 4 ns period costs a few
+# steps. At tt on the pump of 2026-12-19 (seed 1, before the redesign): offset 7.32 ps against 7.26 ps at a
+# 2 ps maximum step everywhere (9009 points, 2.3 times the CPU); a 10 ps comb gave 8.38, a plain 10 ps
+# maximum step 7.08 with the gain 3.4% low; a 20 ps maximum step stopped with "timestep too small" at iref.
+# The comb after each reference edge ends at 150 ps (was 250: the pulses end by about 95 ps at tt, 110 at
+# ss, then a smooth tail), the falling-edge combs run from 30 ps before to 40 ps after each falling edge at
+# 10 ps (KC_PUMP_FALL_LO, _HI, _COMB; were 40 before to 60 after at 5 ps): 2015 -> 1189 time points a seed
+# deck (1187 at ff), 4003 -> 2362 the nominal; CPU side by side at ss 158.3 -> 104.1 s (the bench, user +
+# sys), seed 1 at tt 4.60 -> 2.83 s. spe_3sigma_ps 6.11896 -> 6.11975 (tt), 8.66044 -> 8.65633 (ss), 4.81216
+# -> 4.81293 (ff); spe_nominal_ps -1.5455 -> -1.5351, -2.9473 -> -2.9487, -0.8665 -> -0.8629; q_centre_ratio
+# within 0.0001. The planted fault circuit_cp_dn_source_half still gives 55.69 ps at ss (spe_pump, 25).
+# Tried (2 seeds): the comb to 120 ps moved ss seed 1 by -0.11 ps (150: +0.004); to 100 ps (the falling
+# combs to 30 ps after), tt seed 1 by -0.24; a 10 ps comb from 90 to 150 ps moved 0.03 to 0.19 ps,
+# q_centre_ratio 0.92 at ss; the comb from 20 ps before the edge (40 kept: the divider's edge at -20 ps
+# starts its rise there) moved tt by +0.22 ps; no falling-edge combs, "timestep too small" at kc_bias
+# (xbias.mo1) on the divider's falling edge; a 200 ps maximum step, 6% fewer points for -0.003 ps (not
+# taken); a seed with two phases (0 -20 20) fails kcmeas pfdcp, which wants 3 periods after the skipped one
 tmax=${KC_PUMP_TMAX:-100p}
 comb=${KC_PUMP_COMB:-5}
-after=${KC_PUMP_AFTER:-250}
+after=${KC_PUMP_AFTER:-150}
+fall_lo=${KC_PUMP_FALL_LO:-30}
+fall_hi=${KC_PUMP_FALL_HI:-40}
+fall_sp=${KC_PUMP_FALL_COMB:-10}
 kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
 [[ "$nseeds" =~ ^[0-9]+$ ]] && [ "$nseeds" -ge 2 ] || fail "KC_PUMP_SEEDS must be a whole number of at least 2"
 [ -z "${SIGNOFF_DIR:-}" ] || [ "$nseeds" -ge 20 ] || fail "under the sign-off command at least 20 seeds"
@@ -138,9 +154,9 @@ deck() {  # deck NAME NETLIST "DTS": ref rises at 2 + 4k ns, the divider at ref 
     if awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_pfd/{on=1} on&&/^\.ends/{on=0} on&&/ yu /{f=1} END{exit !f}' "$net"; then
       echo ".ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}"
     fi
-    awk -v sp="$comb" -v b="$after" -v n=$k 'BEGIN { printf "Vbrk brk 0 PWL(0 0"
+    awk -v sp="$comb" -v b="$after" -v flo="$fall_lo" -v fhi="$fall_hi" -v fsp="$fall_sp" -v n=$k 'BEGIN { printf "Vbrk brk 0 PWL(0 0"
       for (k = 0; k < n; k++) { r = 2000 + 4000 * k; for (t = r - 40; t <= r + b + 1e-9; t += sp) printf " %.1fp 0", t
-        for (e = 1; e <= 2; e++) for (t = r + 1000 * e - 40; t <= r + 1000 * e + 60 + 1e-9; t += sp) printf " %.1fp 0", t }
+        for (e = 1; e <= 2; e++) for (t = r + 1000 * e - flo; t <= r + 1000 * e + fhi + 1e-9; t += fsp) printf " %.1fp 0", t }
       printf ")\nRbrk brk 0 1k\n" }'
     echo ".tran 1p $((2 + 4 * k))n 0 $tmax"
     echo ".control"

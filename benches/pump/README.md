@@ -41,8 +41,10 @@ the sparse solver (solver_retries.txt), as the project's other runners do.
 ## How the decks are kept cheap
 
 Each period is 4 ns but the pulses last about 100 ps: a maximum step of 100 ps, and breakpoints every
-5 ps from 40 ps before each reference edge to 250 ps after it and about each falling input edge (a dummy
-PWL source on a resistor of its own). Tried on seed 1 at tt with the old pump (2026-12-19,
+5 ps from 40 ps before each reference edge to 150 ps after it, and every 10 ps from 30 ps before to 40 ps
+after each falling input edge (a dummy PWL source on a resistor of its own; 250 ps, and 5 ps from 40 before
+to 60 after, before 2026-12-20: run.sh's comment beside the settings gives the change's effect, 41% fewer
+time points for spe_3sigma_ps within 0.005 ps). Tried on seed 1 at tt with the old pump (2026-12-19,
 /tmp/pump6/try_tt): a 2 ps maximum step everywhere gave 7.26 ps (9009 points); this comb 7.32 ps at 43% of
 the CPU; a 10 ps comb 8.38 ps; a plain 10 ps maximum step 7.08 ps with the gain 3.4% low; a plain 20 ps
 maximum step stopped with "timestep too small". `.options rshunt=1e9` and a nodeset on iref: without them
