@@ -39,8 +39,18 @@ fail() { echo "duty bench: $*" >&2; exit 1; }
 ftarget=4.8                  # GHz, the specification's duty rows
 vlo=0.28 vhi=0.42 vmid=0.35  # the control window (issue "Analog margins": a design constant from that issue on)
 nseeds=${DUTY_SEEDS:-20}     # seeds 1..nseeds
-skip=${DUTY_SKIP:-2}         # periods dropped at the start of the nominal and seed runs (settling)
-cycles=${DUTY_CYCLES:-4}     # periods counted for the duty
+skip=${DUTY_SKIP:-1}         # periods dropped at the start of the nominal and seed runs (settling)
+cycles=${DUTY_CYCLES:-2}     # periods counted for the duty
+# 1 dropped and 2 counted, runs of 5 periods (were 2 and 4, 8 periods; 2026-12-20): re-measured on the 8-period
+# waves at tt, duty_low_pct 49.49107 -> 49.49533, duty_high_pct 50.52024 -> 50.51248 (0 and 4: 49.48983 /
+# 50.52125; 1 and 3: 49.49040 / 50.51737). The bench, before -> after: duty_low_pct 49.49107 -> 49.49533 (tt),
+# 49.40595 -> 49.40512 (ss), 49.48606 -> 49.47713 (ff); duty_high_pct 50.52024 -> 50.51248, 50.58428 ->
+# 50.58033, 50.48629 -> 50.48207; buf_power_mw (over the counted periods) 0.03859 -> 0.03860, 0.03412 ->
+# 0.03411, 0.04804 -> 0.04800; the same band and vctrl at each corner; 566 -> 357 time points a seed run,
+# 16503 -> 12114 the bench at tt (the search's 4588 unchanged); seeds 1..3 side by side 8.94 -> 5.46 s.
+# Tried: a 4 ps largest step (tt) moved duty_sigma_pct 0.1695 -> 0.1871 and duty_low_pct by -0.05 points (not
+# taken); search runs of 1.0 ns (9.6% fewer time points) read bands 8 and 11 0.5% off their 1.5 ns figures,
+# a risk to the bisection's choice near 4.8 GHz at other corners (not taken)
 ftol=0.002                   # the search's frequency tolerance (relative)
 search_ns=1.5                # length of each search run after the first (ns)
 first_ns=3                   # the first run, from a kick

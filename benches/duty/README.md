@@ -44,8 +44,9 @@ solver, a "timestep too small" at 2 ps. The duty is `kcmeas freq`'s duty_pct on 
    0.28 to 0.42 V** (the design constant of the issue "Analog margins"; benches/osc/window.sh still holds the
    older 0.20 to 0.50 V at this commit), until the frequency is within 0.2% of 4.8 GHz (at most five steps). If
    the window's end is reached first, the bench runs at that end, prints at_target = 0 and says so on stderr.
-2. **The nominal run**: the same deck, no mismatch, from the last search run's final state, DUTY_SKIP = 2
-   periods dropped and DUTY_CYCLES = 4 counted (the transient lasts 8 periods of the search's frequency):
+2. **The nominal run**: the same deck, no mismatch, from the last search run's final state, DUTY_SKIP = 1
+   period dropped and DUTY_CYCLES = 2 counted (the transient lasts 5 periods of the search's frequency; 2, 4
+   and 8 before 2026-12-20: run.sh's comment beside the settings gives the change's effect):
    duty_nominal_pct, freq_ghz, and the buffer's supply power over the counted periods (buf_power_mw, from
    `kcmeas charge` on i(vs_buf), the 10 fF load included).
 3. **One transient a seed**, seeds 1 to 20, the same deck, start and counts, with the draws of that seed on
