@@ -295,9 +295,18 @@ bench_ring() {
   # integration's frequency error at 52 to 83 points a cycle, where one transient gave the slow bands up to
   # 180). Each part alone: 4 periods moved every band by 0.06% at most (band 8, whose change 7 -> 8 flips
   # every bit, settles slowest), 52 points by 0.03%, a split in two (8..15, 0..7) bands 0..7 by -0.06 to
-  # -0.18%. At least 50 points a cycle stays checked on the written time axis, part by part
-  OSC_JOBS=$ringw OSC_SPLIT=${KC_FIT_SPLIT-12:15 6:11 0:5} OSC_SLOT=${KC_FIT_SLOT:-4} OSC_SETTLE=${KC_FIT_SETTLE:-1} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
-    OSC_STEP_POINTS=${KC_FIT_STEP_POINTS:-52} OSC_PROBE_SKIP=${KC_FIT_PROBE_SKIP:-1} OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
+  # -0.18%. At least 50 points a cycle stays checked on the written time axis, part by part.
+  # Since 2026-12-20: 3 periods a band, none dropped, 2 counted (OSC_SLOT 3, OSC_SETTLE 0; 4 and 1 before),
+  # and the probe (band 15's start-up slot, 3 periods now) counts its first 2 periods (OSC_PROBE_SKIP 0; it
+  # counted periods 2 and 3 of 4, and its first two gave band 15 within 0.14% of those at tt and ff, so the
+  # top part's step moves by as much). The settle_ppm_max of the 4-period slots (the two counted periods'
+  # difference) was 170 to 2300 ppm at tt: the period after a band change is not settled to better than that
+  # with one period dropped either. Counting the first 2 periods instead, on the tt transients of the 4-period
+  # slots, moved the bands by -0.07 .. +0.07%. The whole change at tt (run by hand): 26100 -> RING_TT time
+  # steps, one part deck side by side (bands 6..11 at 0.35 V) 1929 -> 1450 steps, 10.8 -> 7.5 s of CPU;
+  # see benches/model/README.md for every corner's bands and rows
+  OSC_JOBS=$ringw OSC_SPLIT=${KC_FIT_SPLIT-12:15 6:11 0:5} OSC_SLOT=${KC_FIT_SLOT:-3} OSC_SETTLE=${KC_FIT_SETTLE:-0} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
+    OSC_STEP_POINTS=${KC_FIT_STEP_POINTS:-52} OSC_PROBE_SKIP=${KC_FIT_PROBE_SKIP:-0} OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
     || fail "the ring's table failed (benches/osc/table.sh, $dir/ring.err: $(tail -n 1 ring.err))"
   {
     echo "ring_vc_v = $vcs"
@@ -361,14 +370,20 @@ bench_cp_dc() {
 }
 
 bench_pfd() {
-  # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; periods 0 and 1 settle (not measured)
-  local dts="0 0 -30 0 30 10" k=0 dt div="0 0" ref="0 0"
+  # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; period 0 settles (not measured: pfdcp
+  # --skip KC_PFD_SKIP, 1), and the deck stops 0.1 ns after the last period's window (ref + 3 ns: pfdcp
+  # reads [ref - 1 ns, ref + 3 ns]). Until 2026-12-20 periods 0 and 1 settled ("0 0 -30 0 30 10", skip 2) and
+  # the deck ran 1 ns past that window: 26 ns, 13009 time steps at tt against 21.1 ns now. On that tt run's
+  # wave, period 1 (the second dt = 0) taken in as well (skip 1) moved the offset by 0.0036 ps (-2.0512 ->
+  # -2.0476 ps) and lowered the line's residual (0.0068 -> 0.0061 fC): one period settles it; period 0 does
+  # not (-1.67 ps with it in)
+  local dts="${KC_PFD_DTS:-0 -30 0 30 10}" k=0 dt div="0 0" ref="0 0"
   for dt in $dts; do
     div="$div $(awk -v k=$k -v d=$dt -v v=$vdd 'BEGIN { r = 2 + 4 * k + d / 1000; printf "%.4f %s %.4f 0", r, v, r + 1 }')"
     ref="$ref $(awk -v k=$k -v v=$vdd 'BEGIN { r = 2 + 4 * k; printf "%.4f %s %.4f 0", r, v, r + 2 }')"
     k=$((k + 1))
   done
-  local tstop=$((2 + 4 * k))
+  local tstop; tstop=$(awk -v k=$k 'BEGIN { printf "%.1f", 2 + 4 * (k - 1) + 3.1 }')
   {
     deck_head pfd
     echo "Vpf vdd_pfd 0 {vdd}"
@@ -401,7 +416,7 @@ bench_pfd() {
   } > pfd.sp
   sim pfd
   meas pfd.m pfdcp --wave pfd.txt --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
-    --fref $fref --skip 2 --vth "$half"
+    --fref $fref --skip "${KC_PFD_SKIP:-1}" --vth "$half"
   {
     echo "pfd_reset_ps = $(fig pfd.m reset_ps)"
     echo "pfd_offset_ps = $(fig pfd.m offset_ps)"
@@ -480,8 +495,10 @@ dac_deck() {  # dac_deck NAME ROWFILE [TMAX]
 dac_code_rows() {  # dac_code_rows "CODE ...": the row table, the settling row first, then each code sourced and
                    # sunk in turn
   local c
-  # the first row: code 63, so that the operating point converges (benches/dac, ff at -40 C)
-  echo "63 0 16 $vlock 2.5"
+  # the first row: code 63, so that the operating point converges (benches/dac, ff at -40 C), KC_CODE_SETTLE
+  # (0.8 ns, one row) long: the deck starts from its operating point at the rows' voltage, so nothing is left
+  # to settle (2.5 ns until 2026-12-20; the same cut in dac_vt moved no row's charge by more than 2e-6 fC)
+  echo "63 0 16 $vlock ${KC_CODE_SETTLE:-0.8}"
   # Sourced and sunk rows alternate (until 2026-12-19 every code was sourced, then every code sunk): kc_dac's
   # dump node is held at the filter voltage by a follower (kc_dac's header), and a run of same-sign pulses 0.8
   # ns apart (60% of the time on, against 12% in the loop's 4 ns period) drew up to 30 uA from it on average,
@@ -561,11 +578,14 @@ bench_dac_code() {
 # with 2.5 ns to settle: kc_dac's dump-node follower slews its 4 pF at 60 uA, 150 mV in about 10 ns, and a
 # step of 150 mV left the dump node behind for every row of the next voltage: source / sink 23.4 / 25.4 fC at
 # 0.425 V, ss, against 24.2 / 24.7 fC from a settled start). The rows of each transient: code 63 sourced for
-# 2.5 ns (settling), then 0 and 63 sourced, 0 and 63 sunk, 0.8 ns each. dac_vt.m keeps the single deck's
-# numbering: q_0 (unused), then five q a voltage, as dac_fit reads them.
+# KC_DACVT_SETTLE (0.8 ns, settling), then 0 and 63 sourced, 0 and 63 sunk, 0.8 ns each. dac_vt.m keeps the
+# single deck's numbering: q_0 (unused), then five q a voltage, as dac_fit reads them. The settling row was
+# 2.5 ns until 2026-12-20: from an operating point at the row's own voltage the deck has nothing to settle,
+# and 1.75, 1.0 and 0.8 ns moved no measured row's charge by more than 1.5e-6 fC against 2.5 ns (tt and ff,
+# KC_FIT_ONLY=dac_vt); at 0.8 ns tt 4600 -> 3240 time steps, ff 11436 -> 8036 (its CPU 76 -> 40 s, loaded)
 bench_dac_vt() {
   local v k=0 i rows ends tstop en="0 0" e lv=""
-  rows="63 0 2.5
+  rows="63 0 ${KC_DACVT_SETTLE:-0.8}
 0 0 $dac_row
 63 0 $dac_row
 0 1 $dac_row
@@ -862,9 +882,14 @@ bench_cmp() {
   # on -13.5 .. +1.5, a negative one on -1.5 .. +13.5 mV, 29 decisions against 57 on the whole grid. The
   # levels are the whole grid's, so a threshold found is the whole grid's; a window without a change of
   # decision (a trim acting the other way, an offset beyond 4.5 mV) runs the whole grid for every code.
+  # Since 2026-12-20 a trim code's part is -12 .. -3 mV (positive) and +3 .. +12 mV (negative), 7 levels each
+  # (11 before: -13.5 .. +1.5, -1.5 .. +13.5): the thresholds of +-31 lay at 5.25 to 9.8 mV from zero at the
+  # three corners (coarse 6.75 tt, 5.25 ff; fine 7.3 tt, 5.7 ff, up to 9.8 ss), so each keeps at least 1.5 mV
+  # (a level) inside either end. 21 decisions against 29: the tt deck's time steps 12210 -> RN_CMPC; the
+  # levels are the same grid's, so every coarse threshold, and the fine deck, came out the same
   for c in "${codes[@]}"; do
     c0="$c0 -13.5:13.5"
-    if [ "$c" = 0 ]; then cn="$cn -4.5:4.5"; elif [ "$c" -gt 0 ]; then cn="$cn -13.5:1.5"; else cn="$cn -1.5:13.5"; fi
+    if [ "$c" = 0 ]; then cn="$cn -4.5:4.5"; elif [ "$c" -gt 0 ]; then cn="$cn -12:-3"; else cn="$cn 3:12"; fi
   done
   if ! cmp_deck cmp_coarse "$cn" 1.5 nodelay soft; then
     echo "the narrow coarse windows ($cn mV) missed a threshold ($(head -n 1 cmp_coarse.m.err)): the whole grid run" > cmp_coarse.note
@@ -1049,9 +1074,17 @@ bench_ring_noise() {
   # dBc/Hz at tt (ff -89.06 against -89.28), flicker corner -2.6%, ISF rms -1.1%, 24% fewer kick-run steps;
   # with 5 vsr kicks as well -86.50 (tt) and -89.08 (ff) dBc/Hz, 12% fewer again. Kicks 1 period apart fail
   # kcmeas isf (one edge of p1 between kicks, 2 needed); 8 bias points instead of 16 moved the estimate by
-  # 0.5 dB, so they stay 16
+  # 0.5 dB, so they stay 16. Since 2026-12-20 the bias points are sampled after 6 periods (RN_SKIP; its
+  # default 16) and the free-running run is 4.5 ns long (RN_PRE_NS; 7): the kick runs start their kicks 4
+  # periods after that edge, so each is 10 periods shorter (62 periods against 72 at tt). On the tt pre run
+  # of 7 ns the period after 4, 6, 8 and 16 dropped periods was the same to 5 ppm and every node's sampled
+  # voltage to 0.5 mV. At tt: 21063 -> 17445 time steps (pre, kicked, unkicked), -93.816 -> -93.866 dBc/Hz
+  # at 1 MHz, flicker corner +0.57%, ISF rms -0.01%. Tried and dropped: 16 kicks into p1 (RN_KICKS, 20):
+  # 11% fewer steps, -93.669 dBc/Hz (+0.20 dB), flicker corner -2.6%; a 2.5 ps step: 19% fewer steps but
+  # more CPU (90.6 against 86.9 s, run one after the other: more Newton iterations a step), -93.788 dBc/Hz
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring_noise.cpu)
-  RN_APART=${KC_RN_APART:-2} RN_TMAX_PS=${KC_RN_TMAX_PS:-2} RN_KICKS_VSR=${KC_RN_KICKS_VSR:-5} "${timer[@]}" bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
+  RN_APART=${KC_RN_APART:-2} RN_TMAX_PS=${KC_RN_TMAX_PS:-2} RN_KICKS_VSR=${KC_RN_KICKS_VSR:-5} \
+    RN_SKIP=${KC_RN_SKIP:-6} RN_PRE_NS=${KC_RN_PRE_NS:-4.5} "${timer[@]}" bash "$here/ring_noise.sh" "$dir" > ring_noise.out 2> ring_noise.err \
     || fail "the ring's noise bench failed (benches/model/ring_noise.sh, $dir/ring_noise.err)"
   grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' ring_noise.out > ring_noise.fit || fail "the ring's noise bench printed no key"
 }
