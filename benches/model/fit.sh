@@ -117,8 +117,8 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 fref=250e6                # the reference, the specification's
 word=16.4                 # the fractional word of the lock point: the lock frequency, 4.1 GHz
 # the control window and its five points, and the ring table's sweep (benches/osc/window.sh, the oscillator
-# bench's constants); the fit's sweep is shorter than the oscillator bench's: 4 periods a band, the first
-# dropped, 2 counted (a band change settles within a period: the sweep prints its settling in ring/*.fig)
+# bench's constants); the fit's sweep is shorter than the oscillator bench's: 3 periods a band, none
+# dropped, 2 counted (bench_ring; the sweep prints its settling in ring/*.fig)
 . "$root/benches/osc/window.sh"
 vlock=$OSC_VMID           # the lock point's filter voltage, the middle of the control window
 vcs=$OSC_VFULL
@@ -287,24 +287,30 @@ bench_ring() {
   local table=$root/benches/osc/table.sh
   [ -x "$table" ] || [ -f "$table" ] || fail "no benches/osc/table.sh (the oscillator bench's table)"
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring.cpu)
-  # 4 periods a band, the first dropped, 2 counted (the oscillator bench's own sweep: 13 periods, 3 dropped,
-  # 8 counted), and the split sweep (OSC_SPLIT: bands 12..15, 6..11 and 0..5 each in its own transient, at
-  # 52 points a cycle of its fastest band, 15, 12 and 6; one transient of all 16 bands at 55 points of band
-  # 15 before). At tt, 0.35 V (2026-12-19), against 5 periods (2 dropped) in one transient at 55 points:
-  # 5483 time steps against 10046 (probes included); every band 0.05 to 0.17% lower (trapezoidal
-  # integration's frequency error at 52 to 83 points a cycle, where one transient gave the slow bands up to
-  # 180). Each part alone: 4 periods moved every band by 0.06% at most (band 8, whose change 7 -> 8 flips
-  # every bit, settles slowest), 52 points by 0.03%, a split in two (8..15, 0..7) bands 0..7 by -0.06 to
-  # -0.18%. At least 50 points a cycle stays checked on the written time axis, part by part.
+  # Until 2026-12-20 (the change is below): 4 periods a band, the first dropped, 2 counted (the oscillator
+  # bench's own sweep: 13 periods, 3 dropped, 8 counted), and the split sweep (OSC_SPLIT: bands 12..15,
+  # 6..11 and 0..5 each in its own transient, at 52 points a cycle of its fastest band, 15, 12 and 6; one
+  # transient of all 16 bands at 55 points of band 15 before). At tt, 0.35 V (2026-12-19), against 5 periods
+  # (2 dropped) in one transient at 55 points: 5483 time steps against 10046 (probes included); every band
+  # 0.05 to 0.17% lower (trapezoidal integration's frequency error at 52 to 83 points a cycle, where one
+  # transient gave the slow bands up to 180). Each part alone: 4 periods moved every band by 0.06% at most
+  # (band 8, whose change 7 -> 8 flips every bit, settles slowest), 52 points by 0.03%, a split in two
+  # (8..15, 0..7) bands 0..7 by -0.06 to -0.18%. At least 50 points a cycle stays checked on the written
+  # time axis, part by part.
   # Since 2026-12-20: 3 periods a band, none dropped, 2 counted (OSC_SLOT 3, OSC_SETTLE 0; 4 and 1 before),
   # and the probe (band 15's start-up slot, 3 periods now) counts its first 2 periods (OSC_PROBE_SKIP 0; it
   # counted periods 2 and 3 of 4, and its first two gave band 15 within 0.14% of those at tt and ff, so the
   # top part's step moves by as much). The settle_ppm_max of the 4-period slots (the two counted periods'
   # difference) was 170 to 2300 ppm at tt: the period after a band change is not settled to better than that
-  # with one period dropped either. Counting the first 2 periods instead, on the tt transients of the 4-period
-  # slots, moved the bands by -0.07 .. +0.07%. The whole change at tt (run by hand): 26100 -> RING_TT time
-  # steps, one part deck side by side (bands 6..11 at 0.35 V) 1929 -> 1450 steps, 10.8 -> 7.5 s of CPU;
-  # see benches/model/README.md for every corner's bands and rows
+  # with one period dropped either. Counting the first 2 periods instead, on the tt transients of the
+  # 4-period slots, moved the bands by -0.07 .. +0.07%. The whole change (runs by hand, 2026-12-20): time
+  # steps 26100 -> 19589 (tt), 25780 -> 19323 (ss), 26891 -> 20189 (ff); one part deck run side by side with
+  # its old self (bands 6..11 at 0.35 V, tt) 1929 -> 1450 steps, 10.8 -> 7.5 s of CPU. The bands moved by at
+  # most 0.08% (tt, band 11) and 0.11% (ff, bands 0 and 11); the model's Kvco at lock (word 16.4) 9.104 ->
+  # 9.190 GHz/V (tt), 9.151 -> 9.147 (ff), 7.688 -> 7.640 (ss; bands within 0.072%), and with it the rows:
+  # jitter 1.3745 -> 1.3762 ps, cancel_gain_db 12.395 -> 12.466 (tt), ss jitter 1.5130 -> 1.5109 with only
+  # the table new, ff lock_time_us 12.301 -> 12.257, cal_error_pct 0.9133 -> 0.9095
+  # (benches/model/README.md, the runs of 2026-12-20, for ss and every row)
   OSC_JOBS=$ringw OSC_SPLIT=${KC_FIT_SPLIT-12:15 6:11 0:5} OSC_SLOT=${KC_FIT_SLOT:-3} OSC_SETTLE=${KC_FIT_SETTLE:-0} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
     OSC_STEP_POINTS=${KC_FIT_STEP_POINTS:-52} OSC_PROBE_SKIP=${KC_FIT_PROBE_SKIP:-0} OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
     || fail "the ring's table failed (benches/osc/table.sh, $dir/ring.err: $(tail -n 1 ring.err))"
@@ -372,11 +378,16 @@ bench_cp_dc() {
 bench_pfd() {
   # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; period 0 settles (not measured: pfdcp
   # --skip KC_PFD_SKIP, 1), and the deck stops 0.1 ns after the last period's window (ref + 3 ns: pfdcp
-  # reads [ref - 1 ns, ref + 3 ns]). Until 2026-12-20 periods 0 and 1 settled ("0 0 -30 0 30 10", skip 2) and
-  # the deck ran 1 ns past that window: 26 ns, 13009 time steps at tt against 21.1 ns now. On that tt run's
-  # wave, period 1 (the second dt = 0) taken in as well (skip 1) moved the offset by 0.0036 ps (-2.0512 ->
-  # -2.0476 ps) and lowered the line's residual (0.0068 -> 0.0061 fC): one period settles it; period 0 does
-  # not (-1.67 ps with it in)
+  # reads [ref - 1 ns, ref + 3 ns]). Until 2026-12-20 periods 0 and 1 settled ("0 0 -30 0 30 10", skip 2)
+  # and the deck ran 1 ns past that window: 26 ns, 13009 time steps at tt against 21.1 ns now. On that tt
+  # run's wave, period 1 (the second dt = 0) taken in as well (skip 1) moved the offset by 0.0036 ps
+  # (-2.0512 -> -2.0476 ps) and lowered the line's residual (0.0068 -> 0.0061 fC); period 0 does not settle
+  # it (-1.67 ps with it in). The runs of the shorter deck (10559 steps at every corner): pfd_offset_ps
+  # -2.0512 -> -2.0582 (tt), +0.0022 ps (ss), -1.0217 -> -1.0770 (ff: its pump settles more slowly from the
+  # operating point; the residual 0.0099 -> 0.0077 fC), pfd_reset_ps within 0.0004 ps; ref_spur_dbc -68.22
+  # -> -68.23 (tt), -71.92 -> -71.91 (ss), -65.72 -> -65.76 (ff) with only the PFD's keys new. Dropping the
+  # dt = 10 ps period instead (two settling periods, 21.1 ns) moved pfd_reset_ps by +0.19 ps at tt (its mean
+  # is over the dt values), so that period stays
   local dts="${KC_PFD_DTS:-0 -30 0 30 10}" k=0 dt div="0 0" ref="0 0"
   for dt in $dts; do
     div="$div $(awk -v k=$k -v d=$dt -v v=$vdd 'BEGIN { r = 2 + 4 * k + d / 1000; printf "%.4f %s %.4f 0", r, v, r + 1 }')"
@@ -885,8 +896,10 @@ bench_cmp() {
   # Since 2026-12-20 a trim code's part is -12 .. -3 mV (positive) and +3 .. +12 mV (negative), 7 levels each
   # (11 before: -13.5 .. +1.5, -1.5 .. +13.5): the thresholds of +-31 lay at 5.25 to 9.8 mV from zero at the
   # three corners (coarse 6.75 tt, 5.25 ff; fine 7.3 tt, 5.7 ff, up to 9.8 ss), so each keeps at least 1.5 mV
-  # (a level) inside either end. 21 decisions against 29: the tt deck's time steps 12210 -> RN_CMPC; the
-  # levels are the same grid's, so every coarse threshold, and the fine deck, came out the same
+  # (a level) inside either end. 21 decisions against 29: the deck's time steps 12210 -> 9010 (tt), 20343
+  # -> 15010 (ff); the levels are the same grid's, so every coarse threshold, and so the fine deck and every
+  # comparator key, came out the same (tt, ff, ss). The planted fault of swapped inputs moves the trim codes'
+  # thresholds to the other side of zero, outside these parts, and runs the whole grid, as it did before
   for c in "${codes[@]}"; do
     c0="$c0 -13.5:13.5"
     if [ "$c" = 0 ]; then cn="$cn -4.5:4.5"; elif [ "$c" -gt 0 ]; then cn="$cn -12:-3"; else cn="$cn 3:12"; fi
@@ -1078,8 +1091,9 @@ bench_ring_noise() {
   # default 16) and the free-running run is 4.5 ns long (RN_PRE_NS; 7): the kick runs start their kicks 4
   # periods after that edge, so each is 10 periods shorter (62 periods against 72 at tt). On the tt pre run
   # of 7 ns the period after 4, 6, 8 and 16 dropped periods was the same to 5 ppm and every node's sampled
-  # voltage to 0.5 mV. At tt: 21063 -> 17445 time steps (pre, kicked, unkicked), -93.816 -> -93.866 dBc/Hz
-  # at 1 MHz, flicker corner +0.57%, ISF rms -0.01%. Tried and dropped: 16 kicks into p1 (RN_KICKS, 20):
+  # voltage to 0.5 mV. Time steps (pre, kicked, unkicked) and dBc/Hz at 1 MHz: tt 21063 -> 17445, -93.816 ->
+  # -93.866 (flicker corner +0.57%, ISF rms -0.01%); ss 21765 -> 18049, -92.111 -> -92.193 (+0.24%); ff
+  # 22031 -> 18279, -95.865 -> -95.864 (-0.01%). Tried and dropped: 16 kicks into p1 (RN_KICKS, 20):
   # 11% fewer steps, -93.669 dBc/Hz (+0.20 dB), flicker corner -2.6%; a 2.5 ps step: 19% fewer steps but
   # more CPU (90.6 against 86.9 s, run one after the other: more Newton iterations a step), -93.788 dBc/Hz
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring_noise.cpu)

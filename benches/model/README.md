@@ -119,7 +119,8 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
 - The comparator decides every 2 ns: at 1.5 ns and 1 ns the staircases were not monotonic (kcmeas
   threshold: "the decisions are not separated by one input level", tt), so the comparator needs more than
   that to forget its last decision. The coarse run has no delay trials (the fine run measures the delay).
-- The ring's table: 4 periods a band, 1 dropped, 2 counted (the oscillator bench: 13, 3, 8), 52 points a cycle,
+- The ring's table (since 2026-12-20 3 periods a band, none dropped: "The fit's CPU cut of 2026-12-20" below;
+  what follows is the step before it): 4 periods a band, 1 dropped, 2 counted (the oscillator bench: 13, 3, 8), 52 points a cycle,
   and each control voltage in three transients (OSC_SPLIT = "12:15 6:11 0:5", benches/osc/table.sh): bands
   12..15 after a start-up slot of band 11 at 52 points a cycle of band 15 (from the probe), bands 6..11 after
   one of band 5 at 52 points of band 12, bands 0..5 after one of band 15 at 52 points of band 6 (each from the
@@ -131,7 +132,9 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   in two (8..15, 0..7; 5739 steps) bands 0..7 by -0.06 to -0.18%. Unset, OSC_SPLIT leaves the oscillator
   bench's decks as they were, byte for byte. 1 counted period is not allowed by kcmeas sweep (an even count).
 - The ring's noise bench runs with its kicks 2 periods apart (RN_APART, its default 3), a 2 ps step (RN_TMAX_PS,
-  its default 1) and 5 kicks into vsr (RN_KICKS_VSR, its default 10). 1.5 ps against the defaults at tt:
+  its default 1) and 5 kicks into vsr (RN_KICKS_VSR, its default 10), and since 2026-12-20 samples its bias
+  points after 6 periods of a 4.5 ns free-running run (RN_SKIP, RN_PRE_NS; 16 and 7 ns before, and still the
+  bench's own defaults). 1.5 ps against the defaults at tt:
   -86.44 against -86.46 dBc/Hz at 1 MHz, flicker corner 175 against 176 kHz, ISF rms 0.2995 against 0.2982.
   Against 1.5 ps and 10 vsr kicks (2026-12-19): 2 ps -86.36 against -86.44 dBc/Hz at tt and -89.06 against
   -89.28 at ff, flicker corner -2.6% (tt), ISF rms -1.1%, kick runs of 10354 steps against 13670; 5 vsr kicks
@@ -156,7 +159,9 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
 - Tried and not taken: the PFD deck at 3 ps (33% fewer steps): pfd_offset_ps -0.706 against -0.688,
   pfd_reset_ps 90.18 against 90.04, the line's residual 0.0096 against 0.0013 fC; at 2.5 ps -0.673, 90.17,
   0.0058 fC; at 4 ps -0.486, 90.46, 0.023 fC (tt). dac_vt's settling rows (2.5 ns after each voltage
-  change) at 1 ns moved a code-63 charge by 0.049 fC, at 1.75 ns by 0.016 fC, for 12% of that deck's steps.
+  change) at 1 ns moved a code-63 charge by 0.049 fC, at 1.75 ns by 0.016 fC, for 12% of that deck's steps
+  (that deck stepped the filter from voltage to voltage; from an operating point a voltage, 0.8 ns moved no
+  charge by 2e-6 fC, and it was taken on 2026-12-20).
 
 - Solver: every transient deck of the fit (and the oscillator table, the filter bench and the ring noise
   bench's kicked runs) runs with `.options klu`; the .noise decks (noise_u, noise_d, noise_s, noise_k,
@@ -166,6 +171,92 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   both, lock_time_us 8.261 both, cal_error_pct 0.4642 against 0.4627, the spurs the same to 0.01 dB, for
   244 s of CPU against 291 s in CI (this machine's CPU a unit of work moved by up to 1.7 times over that day:
   docs/loop.md, "CI's CPU").
+
+## The fit's CPU cut of 2026-12-20 (branch fitcpu)
+
+CI runs this bench six times (tt, ss, ff, and the planted comparator fault at all three), so every second of
+the fit counts six times. What changed (fit.sh's comments beside each setting give its figures):
+
+- The ring's table: 3 periods a band, none dropped, 2 counted (OSC_SLOT 3, OSC_SETTLE 0: 4 and 1 before);
+  the probe's start-up slot is 3 periods too and counts its first two (OSC_PROBE_SKIP 0). 25% fewer steps.
+- The ring's noise bench: the bias points after 6 periods (RN_SKIP, 16 before) and a 4.5 ns free-running
+  run (RN_PRE_NS, 7): the kick runs start their kicks 10 periods earlier. 17% fewer steps.
+- The PFD deck: one settling period (dts "0 -30 0 30 10", pfdcp --skip 1) and no tail after the last
+  period's window: 21.1 ns against 26 ns, 19% fewer steps.
+- The DAC decks' settling row: 0.8 ns (KC_CODE_SETTLE, KC_DACVT_SETTLE; 2.5 ns before). Each transient starts
+  from its operating point at its own voltage, so there is nothing to settle: no measured charge moved by
+  more than 1.5e-6 fC (dac_vt at tt and ff with 1.75, 1.0 and 0.8 ns; the code table at every corner within
+  1e-8 fC). dac_vt 30% fewer steps, the code table 4%. (The "1 ns moved a code-63 charge by 0.049 fC" under
+  "Tried and not taken" was the older deck that stepped the filter from voltage to voltage.)
+- The comparator's coarse run: a trim code's part of the grid is -12 .. -3 mV or +3 .. +12 mV (7 levels; 11
+  before), 21 decisions against 29: 26% fewer steps, every threshold the same.
+
+Runs (benches/model/run.sh CORNER by hand, KC_FIT_JOBS = 2, the tree of 7264089 against commit 63db849 of
+this branch, each in its own git worktree with the same build/ binaries; 2026-12-20 03:05-04:00 UTC). The
+machine was shared (load average 5 to 8 on 8 processors), and a deck left unchanged took -15% to +25% of its
+CPU from one run to the other, so the time steps (each transient's written points, "No. of Data Rows") are the
+measure; the CPU is each deck's /usr/bin/time.
+
+| deck | tt steps, before / after | ff steps | tt CPU s | ff CPU s |
+|---|---|---|---|---|
+| ring (table.sh) | 26100 / 19589 | 26891 / 20189 | 92.2 / 118.1 (loaded; side by side, one part: 10.8 / 7.5) | 126.3 / 90.0 |
+| ring noise | 21063 / 17445 | 22031 / 18279 | 96.0 / 76.3 | 126.1 / 84.1 |
+| pfd | 13009 / 10559 | 13009 / 10559 | 37.1 / 23.4 | 38.3 / 26.3 |
+| dac_vt | 4600 / 3240 | 11436 / 8036 | 30.1 / 15.8 | 76.2 / 41.7 |
+| dac_code | 8833 / 8493 | 22059 / 21209 | 60.1 / 43.5 | 131.9 / 95.7 |
+| cmp_coarse | 12210 / 9010 | 20343 / 15010 | 19.8 / 14.1 | 32.4 / 17.5 |
+| unchanged (cmp_fine, dac_trim, div, cp_dc, .noise) | 30596 | 48843 | 95.6 / 82.0 | 140.7 / 127.8 |
+| all decks | 116411 / 98932 (-15%) | 164612 / 142125 (-14%) | 430.9 / 373.2 | 671.9 / 483.1 |
+| model bench (run.sh's times, user + system) | | | 450.0 / 388.6 | 691.9 / 502.2 |
+
+At ss (the same two trees, one after the other): all decks 116790 -> 99267 time steps (-15%), 569.0 -> 456.4 s
+of CPU; the model bench 589.1 -> 474.5 s (user + system); ring 25780 -> 19323 steps, ring noise 21765 ->
+18049, pfd 13009 -> 10559, dac_vt 4600 -> 3240, dac_code 8830 -> 8490, cmp_coarse 12210 -> 9010.
+
+The model's rows (before / after; ss before: CI's run of 7a788d0, docs/datasheet.md, which tt and ff
+reproduced to every digit printed):
+
+| row | tt | ss | ff | limit |
+|---|---|---|---|---|
+| jitter_ps | 1.3745 / 1.3762 | 1.5130 / 1.5060 | 1.2614 / 1.2614 | <= 16 (ss) |
+| cancel_gain_db | 12.395 / 12.466 | 10.269 / 10.254 | 12.831 / 12.828 | >= 6 |
+| lock_time_us | 12.285 / 12.285 | 8.189 / 8.177 | 12.301 / 12.257 | <= 20 |
+| cal_error_pct | 1.23744 / 1.23713 | 0.63910 / 0.63934 | 0.91333 / 0.90954 | <= 2 |
+| ref_spur_dbc | -68.22 / -68.15 | -71.92 / -71.97 | -65.72 / -65.76 | |
+| frac_spur_dbc | -52.99 / -53.00 | -98.56 / -98.68 | -52.31 / -52.29 | |
+| bw_mhz_16p4 | 6.1206 / 6.1719 | 5.8954 / 5.8638 | 5.2972 / 5.2955 | |
+| kvco_ghz_per_v_16p4 | 9.1043 / 9.1896 | 7.6876 / 7.6399 | 9.1507 / 9.1472 | |
+
+(ss before is this run of the tree of 7264089, which gave CI's figures of 7a788d0 to every digit printed.)
+The fit keys: ring_f_ghz_b* moved by at most 0.080% (tt, band 11), 0.072% (ss, band 4) and 0.111% (ff, band
+0); ring_pn_dbc_hz_1mhz by -0.050 (tt), -0.082 (ss) and +0.001 dB (ff), ring_flicker_corner_hz by +0.57%,
++0.24% and -0.01%; pfd_offset_ps by -0.0070, +0.0022 and -0.0553 ps, pfd_reset_ps by under 0.0004 ps;
+dac_code_* by under 1e-8 fC, dac_lsb_* not at all (1e-6 fC in the charges); every comparator key, the
+divider, pump, trim, filter and .noise keys the same.
+
+What moved them: the ring's table (its bands moved by up to 0.08% at tt and 0.11% at ff, scattered in sign:
+the period after a band change is not settled to better than that with one period dropped either, whose two
+counted periods differed by 170 to 2300 ppm), which moved the model's Kvco at lock by +0.9% (tt) and -0.04%
+(ff) and with it the bandwidth; the PFD deck (pfd_offset_ps -0.007 ps at tt, -0.055 ps at ff, whose pump
+settles more slowly from its operating point) moved ref_spur_dbc by -0.01 and -0.04 dB alone; the ring noise
+(-0.05 dB at 1 MHz at tt, +0.001 dB at ff) moved no row by more than 0.002 ps of jitter. kcsim --step (the
+compare bench's call, word 16.4, trim 16, the loop preset's band) moved its phase-error series by up to
+0.121 ps (tt, band 7: Kvco at V0 9.107 -> 9.192 GHz/V) and 0.065 ps (ff, band 4).
+
+The planted fault (tests/faults/circuit_cmp_inputs_swapped.patch applied with patch -p1 to a worktree of 63db849,
+benches/model/run.sh tt): cal_error_pct 17.21% (limit 2%), lock_time_us 1e+09 (no lock), jitter 1.668 ps, cmp_polarity -1; the
+narrow coarse windows missed the trim codes' thresholds and the whole grid ran (cmp_coarse.note), 32420
+steps for both coarse runs against 35620 with the old windows (12210 + the same whole grid's 23410). Caught.
+
+Tried and dropped: 16 kicks into p1 in the ring's noise bench (20): 11% fewer steps, but -93.67 against
+-93.87 dBc/Hz (+0.20 dB) and the flicker corner -2.6% (tt); its 2.5 ps step: 19% fewer steps and more CPU
+(90.6 against 86.9 s: more Newton iterations a step), -93.79 dBc/Hz; the divider at 8 and 10 ps (it stops:
+"timestep too small" at xdiv.ckpb); the code table from the multiples of 8 (codes 4 mod 8 from bit 2's step):
+those codes came out within 0.015 LSB (tt) and 0.008 LSB (ff), but the chain would put tt's check at 31
+near -0.039 LSB against its 0.05 LSB tolerance, whose failure runs 16 more codes; the PFD deck without its
+dt = 10 ps period (pfd_reset_ps +0.19 ps at tt). Why the DAC decks cost twice as much at ff: they run at 2 ps
+(code table, dac_vt) and 3 ps (trim, comparator) below 0 C against 5 ps at tt and ss (the failure note
+docs/failures/fit-dac-ff-cold-step.md): 2.5 times the steps of the same rows; nothing here changed that.
 
 ## Runs of the faster fit (2026-12-19 11:14-12:30 UTC, by hand, scratch folders)
 
