@@ -293,3 +293,49 @@ core-minutes (the helper's runs on a quieter machine) put CI at about 165 core-m
 runs its final solver and step from the start (about 160 s of CPU a fit at ff, three such fits a run;
 failure note "fit-dac-ff-cold-step", addendum), and the flow's duplicate pin access and three runs a
 sign-off run. Not met: CI's 150 core-minutes and 45 minutes (signoff/pending, ci-cpu-budget).
+
+### CI's CPU: work made once a corner, and cheaper block benches
+
+CI's run of 2ed1543 (75.8 min, 321.50 core-minutes) spent its CPU so (from the benches' own logs; bench wall
+time where a bench is one ngspice run after another): loop 100 core-minutes over the three corners (presets
+8.5, twin 2.5 and the loop 24 to 31 minutes a corner), compare 78 (its fit's step subset 3 to 4, then the same
+presets, twin and loop as the loop bench, 20 cycles), flow 33, model 31, oscillator 12.6, pump 8.8, duty 5.3,
+the faults about 53 (the model bench at three corners 31, the oscillator and pump benches at three corners 21);
+build and `make test` about 4 (1.8 and 2.1 CPU-minutes on a clean clone the next day). The host's speed that
+day: the same preset deck (loop bench, tt, pre_b) took 98 s of CPU in that run and 32 s alone on the machine
+the next morning, 42 to 45 s each with eight copies side by side; so one CI run's CPU moves by up to three
+times with the host's load, and the work itself had to shrink.
+
+- **One transistor run a corner for the loop and compare benches.** They ran the same deck code from the same
+  start (preset chain, snapshot, twin, the 20 ps step at R3): the compare bench's transient was the first
+  two thirds of the loop bench's. Under the sign-off command the first of the two at a corner now makes the
+  run, at the loop bench's length (30 cycles from R3), and the other takes it (benches/share.sh, a lock in
+  the sign-off run's folder, keyed on the header, the leaf netlist less its comments, kc_analog, the logic
+  library, the length and every KC_* setting); the compare bench compares the step's first 20 cycles as
+  before. **The model's fit once a corner for the model and compare benches**: the compare bench's step
+  subset is a subset of the full fit's keys, from the same decks (kcsim's step mode gave the same series,
+  cmp, on CI's tt fits of 2ed1543). Checked by hand at tt in a sign-off-like folder (CI's header and cells
+  files, the three benches started side by side): the loop bench's figures and the compare bench's
+  step_error_pct 15.95998176, step_max_err_ps and the linear loop's figures equal CI's of 2ed1543 to every
+  digit, the model bench's rows too; compare 7.5 CPU-minutes (it made the full fit), model 10 s, loop 22.
+  The compare bench's tr_locked, tr_spe_mean_ps and tr_drift_ps (for the record) are now the loop bench's,
+  over the last 20 of 30 cycles (before, over its own 20: not locked by the criterion, the step still
+  settling). About 65 to 75 core-minutes a CI run at that run's speed.
+- **The oscillator, pump and duty benches** run fewer time points for the same figures (benches/osc/
+  window.sh, benches/pump/run.sh, benches/duty/run.sh, each with its figures before and after beside the
+  setting): the oscillator's sweep 6 periods a band (1 dropped, 4 counted) and split as the model's fit runs
+  it (42,918 -> 16,406 time points at tt; every row within 0.05%); the pump's 5 ps breakpoint comb ends
+  150 ps after each reference edge and its falling-edge combs are narrower (2,015 -> 1,189 points a seed;
+  spe_3sigma within 0.005 ps); the duty bench's runs 5 periods (566 -> 357 points a seed; duty within 0.01
+  points). Both planted faults on these benches still fail their rows (range_high 4.6375 GHz at ss,
+  spe_pump 55.69 ps at ss). About 23 core-minutes a CI run at that run's speed (estimated from the ratios).
+- **The model's fit** writes 14 to 15% fewer time steps at every corner (benches/model/fit.sh and its
+  README, each setting with its figures): the ring table's slots 3 periods, none dropped, 2 counted; the
+  ring noise bench's bias points after 6 periods and a 4.5 ns free-running run; the PFD deck one settling
+  period and no tail; the DAC decks' settling rows 0.8 ns; the comparator's coarse trim windows 7 levels.
+  Time steps 116,411 -> 98,932 (tt), 116,790 -> 99,267 (ss), 164,612 -> 142,125 (ff); the model's rows moved
+  by little (jitter at ss 1.5130 -> 1.5060 ps, cancellation at ss 10.269 -> 10.254 dB, cal_error at ff
+  0.9133 -> 0.9095%; the fitted Kvco at lock +0.9% at tt, the main mover); the planted comparator fault
+  still gives cal_error 17.2% at tt. About 9 core-minutes a CI run (the model bench and its fault run).
+- Tried and dropped: 4.8 ps at ff for the loop (failure note "Loop bench: a 4 ps largest step stops the loop
+  at ff", addendum).
