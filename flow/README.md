@@ -160,7 +160,23 @@ padding) took 34.9 core-minutes.
 
 - **CPU.** The bench costs 24 to 29 core-minutes, against an aim of 5 and a cap of 8: the detailed
   router's first two iterations each route all of about 5,400 nets (failure note "The logic's stock flow:
-  detailed routing alone is over the bench's CPU budget"). Not solved.
+  detailed routing alone is over the bench's CPU budget"). Not solved. Why the first iteration leaves 816
+  violations: not global congestion (the global route has no overflow, 27% of M2 and 20% of M3 used, M4
+  and M5 3%, M6 and M7 none); they are local, 339 end-of-line keep-outs on M2 beside the pins, 229
+  "Recheck" markers at the iteration's tile borders, 51 M2 shorts, 49 M1 and 33 M3 spacings, so nearly
+  every 7 x 7-gcell tile holds one and the second iteration opens them all again. Measured since, each a
+  full flow at 1 thread beside a baseline (the baseline: 5_2_route 1,364 s, the bench 27.58 core-minutes,
+  the same figures as below), none kept:
+  - a router schedule without the stock second and third iterations (DRC-mode repair instead): slower
+    (failure note "a detailed-route schedule without the full reroutes cost more, not less");
+  - one tie cell for the 506 flops' SETN (SKIP_REPAIR_TIE_FANOUT): slower (failure note "one tie cell
+    for all 506 flops' SETN made detailed routing slower");
+  - 45% and 50% utilisation: slower (failure note "a denser die did not route in less CPU either");
+  - MAX_ROUTING_LAYER = M5 (the routes use nothing above M5): 720 violations after the first iteration,
+    65 after the second, 5_2_route 1,480 s against 1,364 s, the bench 29.21 core-minutes; all figures met
+    (slack +0.0221 / +0.0117 ns, 0.366 mW);
+  - ABC_AREA = 1: synthesis gave 4,152 cells (525.5 um2) against 4,054 (523.7 um2), a larger netlist;
+    stopped during its detailed route.
 - **Three corners.** The sign-off row power_logic (flow.power_mw) names no corners, so a sign-off run, and
   `signoff sim` without --corner, runs this no_corners bench at tt, ss and ff: three full flows in
   parallel. The bench was checked with `signoff sim signoff/kiloclock.toml flow --corner tt -j 2`.

@@ -19,6 +19,12 @@ One thread instead of two (a detailed_route of that run's global-route database,
 only): pin access 36 s, the first iteration 8 min 2 s of CPU against 8 min 45 s with two threads, 8% less,
 at twice the wall time (the bench would come near its 30 minutes). Not kept.
 
+Later (each a full flow at 1 thread beside a baseline of 5_2_route 1,364 s): a router schedule with
+DRC-mode repair in place of the stock second and third iterations, one tie cell for every flop's SETN,
+45% and 50% utilisation, MAX_ROUTING_LAYER = M5, ABC_AREA = 1: none took less CPU (flow/README.md, "Not
+done"; the notes "a detailed-route schedule without the full reroutes cost more, not less", "one tie cell
+for all 506 flops' SETN made detailed routing slower", "a denser die did not route in less CPU either").
+
 **Open:** the bench stays above the budget by 16 to 21 core-minutes (24.3 and 28.7 in the sign-off command's two runs). What is left: fewer nets (the
 logic's size, not the flow's), or running this bench outside CI's budget. Fewer router iterations would
 leave violations; the constraints are not loosened for CPU.
