@@ -9,8 +9,8 @@ the placer raises the density 0.50 to 0.57) the detailed router's iterations too
 - 45% utilisation, density 0.68 (a core of 1,159 um2, 62% with padding): global route 18,167 um against
   18,876; iterations 9 min 06 s (780 violations), 10 min 38 s (61), 5 min 03 s (37), 54 s (1), then a 5th
   and a 6th iteration still at 1 violation when it was stopped: already 26 CPU-minutes in the router. The
-  baseline's first iteration took 8 min 48 s in the same half hour (the host was slower than in the
-  7 min 27 s run).
+  baseline's router, rerun on its own global route in the same hour (the host was slower than in the
+  7 min 27 s run): 8 min 48 s, 11 min 25 s, 2 min 14 s, 10 s (816, 24, 13, 0), 22 min 39 s in all.
 - 50% utilisation, density 0.75 (a core of 1,038 um2, 70% with padding; global route 17,941 um): 10 min
   18 s for the first iteration, 831 violations; stopped.
 
