@@ -169,6 +169,8 @@ padding) took 34.9 core-minutes.
   the same figures as below), none kept:
   - a router schedule without the stock second and third iterations (DRC-mode repair instead): slower
     (failure note "a detailed-route schedule without the full reroutes cost more, not less");
+  - the stock second iteration without its marker cost (7 -2 3, marker cost 0, the same hook): 361
+    violations at 80% of it after 8 min 28 s of CPU, where the stock one has 169 there; stopped;
   - one tie cell for the 506 flops' SETN (SKIP_REPAIR_TIE_FANOUT): slower (failure note "one tie cell
     for all 506 flops' SETN made detailed routing slower");
   - 45% and 50% utilisation: slower (failure note "a denser die did not route in less CPU either");
