@@ -54,35 +54,41 @@ their reason and best figure.
 | lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -0.35 ps, -27 ppm, worst pe 148 ps) | schematic | loop, tt |
 | lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.35, ss -2.13, ff -2.31 ps) | schematic | loop |
 | spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 0.10 ps, ss 2.09 ps, ff 0.67 ps | schematic | loop |
-| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 6.12 ps, ss 8.66 ps, ff 4.81 ps (sigma 1.41 / 1.80 / 1.20 ps; without mismatch -1.55 / -2.95 / -0.87 ps) | schematic | pump |
+| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 6.12 ps, ss 8.66 ps, ff 4.81 ps (sigma 1.41 / 1.80 / 1.20 ps; without mismatch -1.54 / -2.95 / -0.86 ps) | schematic | pump |
 | goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 10.75 ps | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.158) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.045 / 0.184 / 0.044 mW | schematic | loop, ff |
 | power_logic (stretch): the routed logic in operation, fast corner | <= 0.2 mW | **0.370 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; two thirds the clock trees) | extracted layout | flow |
 | goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.416 mW (2.046 + 0.370) | schematic + extracted layout | loop + flow |
-| range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.200 GHz, ss 1.791 GHz, ff 2.597 GHz | schematic | osc |
-| range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.351 GHz | schematic | osc |
-| band_overlap: worst adjacent pair over the window | >= 5% | tt 10.43%, ss 9.99%, ff 9.91% | schematic | osc |
-| duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds | >= 46 / <= 54% | tt 49.49 / 50.52%, ss 49.41 / 50.58%, ff 49.49 / 50.49% (mean 50.01 / 50.00 / 49.99%) | schematic | duty |
-| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.51 ps** (tt 1.37, ff 1.26); estimate from .noise and the ISF | model | model |
-| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.40 dB, ss 10.27 dB, ff 12.83 dB | model | model |
-| lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 12.29 us, ss 8.19 us, ff 12.30 us | model | model |
+| range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
+| range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.349 GHz | schematic | osc |
+| band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.93% | schematic | osc |
+| duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds | >= 46 / <= 54% | tt 49.50 / 50.51%, ss 49.41 / 50.58%, ff 49.48 / 50.48% (mean 50.00 / 49.99 / 49.98%) | schematic | duty |
+| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.51 ps** (tt 1.38, ff 1.26); estimate from .noise and the ISF | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.47 dB, ss 10.25 dB, ff 12.83 dB | model | model |
+| lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 12.29 us, ss 8.18 us, ff 12.26 us | model | model |
 | cal_error: calibration error once settled | <= 2% | tt 1.24%, ss 0.64%, ff 0.91% | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -68.2, ss -71.9, ff -65.7 / tt -53.0, ss -98.6, ff -52.3 dBc | model | model |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 15.96%, ss 11.63%, ff 17.76% (linear loop: tt 8.90%, ss 16.12%, ff 13.14%); 20 cycles from the step (22 before the issue "Analog margins") | both | compare |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -68.2, ss -72.0, ff -65.8 / tt -53.0, ss -98.7, ff -52.3 dBc | model | model |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 16.20%, ss 11.71%, ff 18.01% (linear loop: tt 8.90%, ss 16.12%, ff 13.14%); 20 cycles from the step (22 before the issue "Analog margins"), the first 20 of the loop bench's transistor run | both | compare |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 of 16 cases / 1 | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
 | slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.0191 ns (hold; setup +0.0789), fast +0.0086 ns (hold; setup +0.1756); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
 
 Bandwidth and phase margin at the lock point (model, bench model; docs/loop.md, "The loop's gain over words
-and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.39 MHz / 59.0 deg, 16.4 6.12 MHz
-/ 58.1 deg, 19.2 5.95 MHz / 58.3 deg; ss: 12.8 5.96 MHz / 55.5 deg, 16.4 5.90 MHz / 55.7 deg, 19.2 5.21 MHz /
-57.4 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.53 MHz / 57.3 deg: every one within
+and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.38 MHz / 59.0 deg, 16.4 6.17 MHz
+/ 58.0 deg, 19.2 5.96 MHz / 58.3 deg; ss: 12.8 5.98 MHz / 55.4 deg, 16.4 5.86 MHz / 55.7 deg, 19.2 4.33 MHz /
+59.3 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
 
-The table's figures are those of CI's run of 7a788d0 (the release check below); every figure that the run
-before this issue's work (a745aae) also had is the same to the digits printed. make wire2x's runs at 1x
-(docs/wire2x.md) gave the same figures for every row they share.
+The table's figures are those of CI's run of 55e4f9e (the release check below). Against the runs of 7a788d0
+and a745aae the loop, flow and logic figures are the same to every digit; the oscillator, duty, pump and model
+figures moved by the cheaper block benches of that commit (docs/loop.md, "CI's CPU: work made once a corner,
+and cheaper block benches": the oscillator rows by at most 0.05%, duty by 0.01 points, spe_pump by 0.005 ps,
+the model rows by the fit's ring table, whose Kvco at tt rose by 0.9%), and model_agreement with them (tt
+15.96 -> 16.20%, ss 11.63 -> 11.71%, ff 17.76 -> 18.01%). At ss and word 19.2 the model's band search now
+picks band 13 (band 14 before; the fitted ring table moved by at most 0.07% at ss), hence the lower bandwidth
+there. make wire2x's runs at 1x (docs/wire2x.md, of a745aae's benches) gave the same figures for every row they
+share with 7a788d0's run.
 
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
 bench's full mode, run on this issue's final ring with kc_buf as it was before its redesign here, whose load
@@ -107,26 +113,33 @@ OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROO
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's last run before this was written: `bash .ci/run` on a clean clone of 7a788d0 (env -i with PATH only,
-HOME empty, shared/ beside it read-only, this 8-core machine, nothing else running). `make test`: 880
-passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
+CI's run of the final code: `bash .ci/run` on a clean clone of 55e4f9e (env -i with PATH only, HOME empty,
+shared/ beside it read-only, this 8-core machine; for up to its first 28 minutes two single-thread
+detailed-routing runs of a helper's flow experiments ran beside it). `make test`: 893 passed, 0 failed. `signoff run signoff/kiloclock.toml`
+ended, as printed:
 
     SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
 
-(spec 20 of 20 rows met, 3858 s; goals 2 of 2: static_phase_error_ps 10.754 ps, power_total_mw 2.4168 mW;
-faults 4 of 4 caught, 714 s). A second run, on a clean clone of 2ed1543 (the final code), ended the same: make test 882
-passed, SIGNOFF PASS (spec 20 of 20, 3484 s; goals 2 of 2, the same figures; faults 4 of 4, 760 s), CI's datasheet
-check `the committed docs/datasheet.md holds this run's figures`, wall 4551 s (75.8 min), 321.50 core-minutes. **Wall time 4883 s (81.4 min) and 328.63 core-minutes of CPU: over the
-brief's 45 minutes and 150 core-minutes**, on both counts. Two causes, both measured in that run: the
-flow bench (the logic through the stock flow, new in the issue "The logic's flow, the datasheet, and the
-rest") took 33.6 core-minutes and 29.8 minutes, 26.9 of them in detailed routing (flow/README.md, failure note
-"The logic's stock flow: detailed routing alone is over the bench's CPU budget"); and the host ran slow:
-the model bench at tt took 594 s of CPU against 324 s for the same bench and design in make wire2x's run of
-the issue "Analog margins", the oscillator bench 4.2 against 2.5 minutes, so every bench took about 1.8
-times the CPU of a745aae's CI run (29.1 min, 140.01 core-minutes). At that run's speed this CI would take
-about 165 core-minutes: still over 150 by the flow. signoff/pending lists it (ci-cpu-budget); docs/loop.md,
-"CI's CPU with the flow", has the breakdown. SIGNOFF PASS is the sign-off command's verdict on the design;
-the CPU and wall budgets are the project's brief, not the command's, and are not met.
+(spec 20 of 20 rows met, 1930 s; goals 2 of 2: static_phase_error_ps 10.75 ps, power_total_mw 2.4168 mW;
+faults 4 of 4 caught, 342 s). `.ci/run` printed **wall 2541 s (42.4 min), within the brief's 45 minutes, and
+168.67 core-minutes of CPU: over the brief's 150**. Commits after it change documentation only (this README,
+docs/loop.md, docs/datasheet.md regenerated from that run's bench outputs by scripts/datasheet.sh, which CI's
+own copy of the page equals (cmp), the flow's failure notes and flow/README.md, signoff/pending).
+
+The runs before: 7a788d0 and 2ed1543 (the same design) took 81.4 and 75.8 min, 328.63 and 321.50
+core-minutes, SIGNOFF PASS. What moved CI from 321.50 to 168.67 core-minutes (docs/loop.md, "CI's CPU: work
+made once a corner, and cheaper block benches"): the loop and compare benches share one transistor run a
+corner and the model and compare benches one fit (benches/share.sh), about 70 core-minutes at that run's
+speed; the oscillator, pump and duty benches and the model's fit run fewer time points (about 30, counting
+their fault runs); the rest is the host's speed. What is left (CPU-minutes in the run of 55e4f9e, from the
+benches' logs): the loop bench's transistor runs about 72 (the loop transients 56: 30 cycles at tt, ss and ff,
+3 ps at ff), the flow 29 (detailed routing; the flow's levers measured in flow/README.md, none cheaper), the
+model's fit 23 and the same in the planted comparator fault's run 18, the oscillator, pump and duty benches
+and their fault runs about 22, build and tests about 5. The host's speed moves these figures: one preset deck
+of the loop bench took 98 s of CPU in the run of 2ed1543, 66 s in this one and 30 s alone on the machine;
+eight copies side by side took 38 to 44 s each and four 29 to 34 s, so the eight busy cores themselves cost
+about a third more CPU than four. signoff/pending lists the budget (ci-cpu-budget). SIGNOFF PASS is the sign-off
+command's verdict on the design; the CPU budget is the project's brief, not the command's, and is not met.
 
 ## Use
 
@@ -186,7 +199,10 @@ transistor loop and kcsim start from the same clean 20 ps phase step at R3; over
 R3, each run's phase error less its own modulator pattern E Tvco (the same Verilated logic gives the same E;
 kcmeas step checks that they agree) is compared point by point: step_error_pct = 100 x rms over the cycles of
 (phi_transistor - phi_model) / 20 ps. A static offset, a slower or faster response or a wrong sign all show;
-the modulator's pattern and a mean cannot hide a difference.
+the modulator's pattern and a mean cannot hide a difference. Under the sign-off command the transistor run
+is the loop bench's own at that corner (the same deck, start and step; the comparison takes its first 20
+cycles from R3) and the fit is the model bench's, each made once a corner by whichever bench comes first
+(benches/share.sh); `make compare` by hand runs both itself (the step subset of the fit, and 30 cycles).
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty` (block benches at
 CORNER=tt|ss|ff), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
@@ -216,9 +232,9 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | logic/ | synthesisable SystemVerilog, one module a file, kc_logic the top (logic/README.md) |
 | flow/ | the logic through the kit's stock OpenROAD flow-scripts (asap7): config.mk, constraint.sdc, run.sh, the one-corner timing script (flow/README.md) |
 | model/ | the C++ model kcsim around the Verilated logic, one file a block (model/README.md) |
-| benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh |
+| benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh; benches/share.sh: the work two benches of one sign-off run share at a corner (the loop's transistor run, the model's fit) |
 | meas/ | the measurement tool kcmeas (C++): its first subcommands in kcmeas.cpp, each later one in a file of its own (meas/README.md) |
-| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
+| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator), tests/share (benches/share.sh); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | docs/ | the datasheet (docs/datasheet.md, generated), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |

@@ -27,13 +27,13 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 
 | row | what | limit | tt | ss | ff | margin | source (run: bench at corner) |
 |---|---|---|---|---|---|---|---|
-| range_low | Output range: lowest frequency of the lowest band reaches 3.2 GHz | <= 3.2 GHz | 2.2 | 1.791 | 2.597 | 0.6025 GHz | schematic: osc at tt, ss, ff |
-| range_high | Output range: highest frequency of the highest band reaches 4.8 GHz | >= 4.8 GHz | 7.765 | 5.649 | 10.35 | 0.8492 GHz | schematic: osc at tt, ss, ff |
-| band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 10.43 | 9.993 | 9.907 | 4.907 % | schematic: osc at tt, ss, ff |
-| duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.49 | 49.41 | 49.49 | 3.406 % | schematic: duty at tt, ss, ff |
-| duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.52 | 50.58 | 50.49 | 3.416 % | schematic: duty at tt, ss, ff |
+| range_low | Output range: lowest frequency of the lowest band reaches 3.2 GHz | <= 3.2 GHz | 2.199 | 1.79 | 2.596 | 0.6039 GHz | schematic: osc at tt, ss, ff |
+| range_high | Output range: highest frequency of the highest band reaches 4.8 GHz | >= 4.8 GHz | 7.765 | 5.649 | 10.35 | 0.8491 GHz | schematic: osc at tt, ss, ff |
+| band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 10.44 | 10.01 | 9.935 | 4.935 % | schematic: osc at tt, ss, ff |
+| duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.5 | 49.41 | 49.48 | 3.405 % | schematic: duty at tt, ss, ff |
+| duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.51 | 50.58 | 50.48 | 3.42 % | schematic: duty at tt, ss, ff |
 | spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 0.1016 | 2.094 | 0.6731 | 22.91 ps | schematic: loop at tt, ss, ff |
-| spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 6.119 | 8.66 | 4.812 | 16.34 ps | schematic: pump at tt, ss, ff |
+| spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 6.12 | 8.656 | 4.813 | 16.34 ps | schematic: pump at tt, ss, ff |
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
 | power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.046 | 5.954 mW | schematic: loop at ff |
@@ -43,13 +43,13 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.04505 | 0.7549 mW | schematic: loop at ff |
 | power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.1842 | 0.1158 mW | schematic: loop at ff |
 | power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04369 | 0.05631 mW | schematic: loop at ff |
-| jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.513 | - | 14.49 ps rms | model: model at ss |
-| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.39 | 10.27 | 12.83 | 4.269 dB | model: model at tt, ss, ff |
-| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 12.29 | 8.189 | 12.3 | 7.699 us | model: model at tt, ss, ff |
-| cal_error | DAC gain calibration error once settled | <= 2 % | 1.237 | 0.6391 | 0.9133 | 0.7626 % | model: model at tt, ss, ff |
-| ref_spur | Reference spur | <= -35 dBc (stretch) | -68.22 | -71.92 | -65.72 | 30.72 dBc | model: model at tt, ss, ff |
-| frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -52.99 | -98.56 | -52.31 | 12.31 dBc | model: model at tt, ss, ff |
-| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 15.96 | 11.63 | 17.76 | 2.236 % | model and schematic: compare at tt, ss, ff |
+| jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.506 | - | 14.49 ps rms | model: model at ss |
+| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.47 | 10.25 | 12.83 | 4.254 dB | model: model at tt, ss, ff |
+| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 12.29 | 8.177 | 12.26 | 7.715 us | model: model at tt, ss, ff |
+| cal_error | DAC gain calibration error once settled | <= 2 % | 1.237 | 0.6393 | 0.9095 | 0.7629 % | model: model at tt, ss, ff |
+| ref_spur | Reference spur | <= -35 dBc (stretch) | -68.15 | -71.97 | -65.76 | 30.76 dBc | model: model at tt, ss, ff |
+| frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -53 | -98.68 | -52.29 | 12.29 dBc | model: model at tt, ss, ff |
+| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 16.2 | 11.71 | 18.01 | 1.986 % | model and schematic: compare at tt, ss, ff |
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
@@ -60,7 +60,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
-| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 6.221 | 10.75 | 5.485 | <= 25 ps |
+| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 6.221 | 10.75 | 5.486 | <= 25 ps |
 | power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.417 | <= 8 mW |
 
 ## Every figure of the run, by bench and corner
@@ -73,21 +73,21 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | step_cycles | 20 | 20 | 20 |
-| step_error_pct | 15.96 | 11.63 | 17.76 |
-| step_max_err_ps | 5.154 | 3.586 | 4.875 |
+| step_error_pct | 16.2 | 11.71 | 18.01 |
+| step_max_err_ps | 5.167 | 3.574 | 4.94 |
 | step_max_err_cycle | 19 | 1 | 19 |
-| step_mean_err_ps | 2.165 | -0.01349 | 3.346 |
+| step_mean_err_ps | 2.232 | 0.04984 | 3.394 |
 | step_tr_first_ps | 16.81 | 15.85 | 20.49 |
-| step_model_first_ps | 19.4 | 19.42 | 19.72 |
+| step_model_first_ps | 19.4 | 19.42 | 19.71 |
 | linear_step_error_pct | 8.903 | 16.12 | 13.14 |
 | linear_step_max_err_ps | 3.189 | 4.56 | 3.623 |
-| tr_spe_mean_ps | 7.326 | 8.056 | 4.766 |
-| tr_drift_ps | 14.79 | 14.05 | 13.19 |
-| tr_locked | 0 | 0 | 0 |
+| tr_spe_mean_ps | 0.1016 | 2.094 | 0.6731 |
+| tr_drift_ps | -0.3454 | -2.13 | -2.312 |
+| tr_locked | 1 | 1 | 1 |
 | band | 7 | 10 | 4 |
 | v0_v | 0.3376 | 0.3582 | 0.362 |
-| model_v0_v | 0.337 | 0.3581 | 0.3622 |
-| model_kvco_ghz_per_v | 9.107 | 6.132 | 9.158 |
+| model_v0_v | 0.337 | 0.358 | 0.3622 |
+| model_kvco_ghz_per_v | 9.192 | 6.18 | 9.154 |
 | kvco_ghz_per_v | 9.307 | 5.902 | 9.211 |
 | icp_ua | 99.93 | 99.12 | 100.3 |
 
@@ -95,17 +95,17 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_mean_pct | 50.01 | 50 | 49.99 |
-| duty_sigma_pct | 0.1715 | 0.1964 | 0.1667 |
-| duty_low_pct | 49.49 | 49.41 | 49.49 |
-| duty_high_pct | 50.52 | 50.58 | 50.49 |
+| duty_mean_pct | 50 | 49.99 | 49.98 |
+| duty_sigma_pct | 0.1695 | 0.1959 | 0.1675 |
+| duty_low_pct | 49.5 | 49.41 | 49.48 |
+| duty_high_pct | 50.51 | 50.58 | 50.48 |
 | seeds | 20 | 20 | 20 |
-| freq_ghz | 4.798 | 4.801 | 4.796 |
+| freq_ghz | 4.799 | 4.802 | 4.796 |
 | band | 9 | 13 | 6 |
 | vctrl | 0.3464 | 0.352 | 0.3595 |
 | at_target | 1 | 1 | 1 |
 | duty_nominal_pct | 50 | 50 | 49.99 |
-| buf_power_mw | 0.03859 | 0.03412 | 0.04804 |
+| buf_power_mw | 0.0386 | 0.03411 | 0.048 |
 
 ### flow (extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF))
 
@@ -170,30 +170,30 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 1.375 | 1.513 | 1.261 |
-| cancel_gain_db | 12.39 | 10.27 | 12.83 |
-| lock_time_us | 12.29 | 8.189 | 12.3 |
-| cal_error_pct | 1.237 | 0.6391 | 0.9133 |
-| ref_spur_dbc | -68.22 | -71.92 | -65.72 |
-| frac_spur_dbc | -52.99 | -98.56 | -52.31 |
-| bw_mhz_12p8 | 5.391 | 5.958 | 4.458 |
-| pm_deg_12p8 | 58.95 | 55.49 | 55.75 |
+| jitter_ps | 1.376 | 1.506 | 1.261 |
+| cancel_gain_db | 12.47 | 10.25 | 12.83 |
+| lock_time_us | 12.29 | 8.177 | 12.26 |
+| cal_error_pct | 1.237 | 0.6393 | 0.9095 |
+| ref_spur_dbc | -68.15 | -71.97 | -65.76 |
+| frac_spur_dbc | -53 | -98.68 | -52.29 |
+| bw_mhz_12p8 | 5.378 | 5.983 | 4.461 |
+| pm_deg_12p8 | 58.96 | 55.42 | 55.76 |
 | band_12p8 | 4 | 8 | 1 |
-| vc_lock_v_12p8 | 0.3236 | 0.2877 | 0.3751 |
-| kvco_ghz_per_v_12p8 | 6.167 | 6.074 | 5.852 |
+| vc_lock_v_12p8 | 0.3236 | 0.2878 | 0.3751 |
+| kvco_ghz_per_v_12p8 | 6.151 | 6.104 | 5.856 |
 | icp_ua_12p8 | 99.97 | 99.27 | 100.2 |
-| bw_mhz_16p4 | 6.121 | 5.895 | 5.297 |
-| pm_deg_16p4 | 58.08 | 55.66 | 57.11 |
+| bw_mhz_16p4 | 6.172 | 5.864 | 5.295 |
+| pm_deg_16p4 | 58.01 | 55.74 | 57.11 |
 | band_16p4 | 7 | 12 | 4 |
-| vc_lock_v_16p4 | 0.337 | 0.292 | 0.3622 |
-| kvco_ghz_per_v_16p4 | 9.104 | 7.688 | 9.151 |
+| vc_lock_v_16p4 | 0.337 | 0.2921 | 0.3622 |
+| kvco_ghz_per_v_16p4 | 9.19 | 7.64 | 9.147 |
 | icp_ua_16p4 | 99.94 | 99.28 | 100.3 |
-| bw_mhz_19p2 | 5.951 | 5.207 | 5.526 |
-| pm_deg_19p2 | 58.31 | 57.42 | 57.32 |
-| band_19p2 | 9 | 14 | 6 |
-| vc_lock_v_19p2 | 0.3466 | 0.316 | 0.3599 |
-| kvco_ghz_per_v_19p2 | 10.33 | 7.802 | 11.24 |
-| icp_ua_19p2 | 99.91 | 99.3 | 100.3 |
+| bw_mhz_19p2 | 5.956 | 4.326 | 5.541 |
+| pm_deg_19p2 | 58.31 | 59.3 | 57.33 |
+| band_19p2 | 9 | 13 | 6 |
+| vc_lock_v_19p2 | 0.3466 | 0.3522 | 0.3596 |
+| kvco_ghz_per_v_19p2 | 10.34 | 6.339 | 11.28 |
+| icp_ua_19p2 | 99.91 | 99.17 | 100.3 |
 | fit_vdd_v | 0.7 | 0.665 | 0.735 |
 | fit_rspread | 1 | 1.2 | 0.8 |
 | fit_cspread | 1 | 1.2 | 0.8 |
@@ -203,84 +203,84 @@ what each one is.
 | fit_ring_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_ring_vc_v_4 | 0.42 | 0.42 | 0.42 |
 | fit_ring_f_ghz_b0_0 | 2.199 | 1.79 | 2.596 |
-| fit_ring_f_ghz_b0_1 | 2.267 | 1.855 | 2.664 |
-| fit_ring_f_ghz_b0_2 | 2.368 | 1.939 | 2.777 |
-| fit_ring_f_ghz_b0_3 | 2.494 | 2.037 | 2.928 |
-| fit_ring_f_ghz_b0_4 | 2.635 | 2.139 | 3.103 |
-| fit_ring_f_ghz_b1_0 | 2.386 | 1.945 | 2.823 |
+| fit_ring_f_ghz_b0_1 | 2.268 | 1.855 | 2.664 |
+| fit_ring_f_ghz_b0_2 | 2.368 | 1.94 | 2.778 |
+| fit_ring_f_ghz_b0_3 | 2.495 | 2.037 | 2.93 |
+| fit_ring_f_ghz_b0_4 | 2.636 | 2.139 | 3.107 |
+| fit_ring_f_ghz_b1_0 | 2.385 | 1.944 | 2.823 |
 | fit_ring_f_ghz_b1_1 | 2.478 | 2.032 | 2.914 |
-| fit_ring_f_ghz_b1_2 | 2.611 | 2.142 | 3.063 |
-| fit_ring_f_ghz_b1_3 | 2.775 | 2.264 | 3.259 |
+| fit_ring_f_ghz_b1_2 | 2.612 | 2.142 | 3.063 |
+| fit_ring_f_ghz_b1_3 | 2.774 | 2.264 | 3.259 |
 | fit_ring_f_ghz_b1_4 | 2.95 | 2.386 | 3.481 |
-| fit_ring_f_ghz_b2_0 | 2.579 | 2.102 | 3.061 |
-| fit_ring_f_ghz_b2_1 | 2.695 | 2.21 | 3.174 |
-| fit_ring_f_ghz_b2_2 | 2.86 | 2.344 | 3.36 |
-| fit_ring_f_ghz_b2_3 | 3.057 | 2.488 | 3.6 |
-| fit_ring_f_ghz_b2_4 | 3.263 | 2.623 | 3.865 |
-| fit_ring_f_ghz_b3_0 | 2.778 | 2.264 | 3.312 |
-| fit_ring_f_ghz_b3_1 | 2.919 | 2.392 | 3.447 |
-| fit_ring_f_ghz_b3_2 | 3.115 | 2.547 | 3.669 |
-| fit_ring_f_ghz_b3_3 | 3.344 | 2.708 | 3.952 |
-| fit_ring_f_ghz_b3_4 | 3.572 | 2.854 | 4.257 |
-| fit_ring_f_ghz_b4_0 | 2.989 | 2.431 | 3.576 |
-| fit_ring_f_ghz_b4_1 | 3.149 | 2.577 | 3.736 |
-| fit_ring_f_ghz_b4_2 | 3.376 | 2.751 | 3.993 |
+| fit_ring_f_ghz_b2_0 | 2.578 | 2.102 | 3.061 |
+| fit_ring_f_ghz_b2_1 | 2.695 | 2.211 | 3.174 |
+| fit_ring_f_ghz_b2_2 | 2.86 | 2.343 | 3.359 |
+| fit_ring_f_ghz_b2_3 | 3.058 | 2.487 | 3.599 |
+| fit_ring_f_ghz_b2_4 | 3.263 | 2.625 | 3.864 |
+| fit_ring_f_ghz_b3_0 | 2.779 | 2.264 | 3.311 |
+| fit_ring_f_ghz_b3_1 | 2.919 | 2.393 | 3.447 |
+| fit_ring_f_ghz_b3_2 | 3.115 | 2.546 | 3.67 |
+| fit_ring_f_ghz_b3_3 | 3.345 | 2.709 | 3.95 |
+| fit_ring_f_ghz_b3_4 | 3.572 | 2.854 | 4.255 |
+| fit_ring_f_ghz_b4_0 | 2.989 | 2.429 | 3.578 |
+| fit_ring_f_ghz_b4_1 | 3.15 | 2.578 | 3.736 |
+| fit_ring_f_ghz_b4_2 | 3.377 | 2.752 | 3.993 |
 | fit_ring_f_ghz_b4_3 | 3.634 | 2.926 | 4.315 |
-| fit_ring_f_ghz_b4_4 | 3.88 | 3.078 | 4.655 |
-| fit_ring_f_ghz_b5_0 | 3.206 | 2.599 | 3.858 |
-| fit_ring_f_ghz_b5_1 | 3.393 | 2.766 | 4.041 |
-| fit_ring_f_ghz_b5_2 | 3.644 | 2.957 | 4.332 |
-| fit_ring_f_ghz_b5_3 | 3.929 | 3.143 | 4.692 |
-| fit_ring_f_ghz_b5_4 | 4.192 | 3.298 | 5.063 |
+| fit_ring_f_ghz_b4_4 | 3.882 | 3.078 | 4.656 |
+| fit_ring_f_ghz_b5_0 | 3.207 | 2.6 | 3.858 |
+| fit_ring_f_ghz_b5_1 | 3.392 | 2.766 | 4.041 |
+| fit_ring_f_ghz_b5_2 | 3.646 | 2.957 | 4.332 |
+| fit_ring_f_ghz_b5_3 | 3.93 | 3.144 | 4.691 |
+| fit_ring_f_ghz_b5_4 | 4.191 | 3.298 | 5.064 |
 | fit_ring_f_ghz_b6_0 | 3.439 | 2.779 | 4.162 |
 | fit_ring_f_ghz_b6_1 | 3.648 | 2.963 | 4.367 |
-| fit_ring_f_ghz_b6_2 | 3.93 | 3.169 | 4.693 |
-| fit_ring_f_ghz_b6_3 | 4.237 | 3.363 | 5.091 |
-| fit_ring_f_ghz_b6_4 | 4.508 | 3.518 | 5.493 |
-| fit_ring_f_ghz_b7_0 | 3.681 | 2.962 | 4.48 |
-| fit_ring_f_ghz_b7_1 | 3.912 | 3.162 | 4.71 |
-| fit_ring_f_ghz_b7_2 | 4.219 | 3.382 | 5.07 |
-| fit_ring_f_ghz_b7_3 | 4.546 | 3.581 | 5.509 |
-| fit_ring_f_ghz_b7_4 | 4.823 | 3.736 | 5.928 |
-| fit_ring_f_ghz_b8_0 | 3.939 | 3.153 | 4.826 |
-| fit_ring_f_ghz_b8_1 | 4.188 | 3.368 | 5.078 |
-| fit_ring_f_ghz_b8_2 | 4.521 | 3.599 | 5.471 |
-| fit_ring_f_ghz_b8_3 | 4.864 | 3.801 | 5.942 |
-| fit_ring_f_ghz_b8_4 | 5.143 | 3.952 | 6.378 |
-| fit_ring_f_ghz_b9_0 | 4.208 | 3.351 | 5.197 |
-| fit_ring_f_ghz_b9_1 | 4.481 | 3.581 | 5.472 |
-| fit_ring_f_ghz_b9_2 | 4.835 | 3.821 | 5.9 |
-| fit_ring_f_ghz_b9_3 | 5.192 | 4.023 | 6.402 |
-| fit_ring_f_ghz_b9_4 | 5.472 | 4.173 | 6.85 |
-| fit_ring_f_ghz_b10_0 | 4.496 | 3.558 | 5.598 |
-| fit_ring_f_ghz_b10_1 | 4.788 | 3.802 | 5.896 |
-| fit_ring_f_ghz_b10_2 | 5.166 | 4.049 | 6.36 |
-| fit_ring_f_ghz_b10_3 | 5.532 | 4.251 | 6.884 |
-| fit_ring_f_ghz_b10_4 | 5.81 | 4.398 | 7.344 |
-| fit_ring_f_ghz_b11_0 | 4.8 | 3.775 | 6.035 |
-| fit_ring_f_ghz_b11_1 | 5.117 | 4.032 | 6.357 |
-| fit_ring_f_ghz_b11_2 | 5.513 | 4.285 | 6.852 |
-| fit_ring_f_ghz_b11_3 | 5.89 | 4.485 | 7.405 |
-| fit_ring_f_ghz_b11_4 | 6.163 | 4.628 | 7.865 |
-| fit_ring_f_ghz_b12_0 | 5.136 | 4.008 | 6.521 |
-| fit_ring_f_ghz_b12_1 | 5.469 | 4.275 | 6.866 |
-| fit_ring_f_ghz_b12_2 | 5.883 | 4.531 | 7.388 |
-| fit_ring_f_ghz_b12_3 | 6.264 | 4.729 | 7.961 |
-| fit_ring_f_ghz_b12_4 | 6.532 | 4.869 | 8.424 |
-| fit_ring_f_ghz_b13_0 | 5.491 | 4.25 | 7.05 |
-| fit_ring_f_ghz_b13_1 | 5.844 | 4.526 | 7.419 |
-| fit_ring_f_ghz_b13_2 | 6.273 | 4.786 | 7.969 |
-| fit_ring_f_ghz_b13_3 | 6.656 | 4.98 | 8.56 |
-| fit_ring_f_ghz_b13_4 | 6.919 | 5.116 | 9.015 |
+| fit_ring_f_ghz_b6_2 | 3.928 | 3.169 | 4.695 |
+| fit_ring_f_ghz_b6_3 | 4.236 | 3.363 | 5.095 |
+| fit_ring_f_ghz_b6_4 | 4.507 | 3.518 | 5.494 |
+| fit_ring_f_ghz_b7_0 | 3.682 | 2.963 | 4.481 |
+| fit_ring_f_ghz_b7_1 | 3.91 | 3.162 | 4.711 |
+| fit_ring_f_ghz_b7_2 | 4.219 | 3.383 | 5.074 |
+| fit_ring_f_ghz_b7_3 | 4.546 | 3.581 | 5.505 |
+| fit_ring_f_ghz_b7_4 | 4.823 | 3.734 | 5.929 |
+| fit_ring_f_ghz_b8_0 | 3.937 | 3.152 | 4.825 |
+| fit_ring_f_ghz_b8_1 | 4.189 | 3.368 | 5.078 |
+| fit_ring_f_ghz_b8_2 | 4.52 | 3.599 | 5.471 |
+| fit_ring_f_ghz_b8_3 | 4.864 | 3.801 | 5.94 |
+| fit_ring_f_ghz_b8_4 | 5.144 | 3.953 | 6.379 |
+| fit_ring_f_ghz_b9_0 | 4.208 | 3.35 | 5.197 |
+| fit_ring_f_ghz_b9_1 | 4.481 | 3.581 | 5.471 |
+| fit_ring_f_ghz_b9_2 | 4.835 | 3.821 | 5.898 |
+| fit_ring_f_ghz_b9_3 | 5.192 | 4.024 | 6.401 |
+| fit_ring_f_ghz_b9_4 | 5.472 | 4.174 | 6.85 |
+| fit_ring_f_ghz_b10_0 | 4.495 | 3.558 | 5.598 |
+| fit_ring_f_ghz_b10_1 | 4.79 | 3.802 | 5.896 |
+| fit_ring_f_ghz_b10_2 | 5.165 | 4.049 | 6.36 |
+| fit_ring_f_ghz_b10_3 | 5.533 | 4.252 | 6.885 |
+| fit_ring_f_ghz_b10_4 | 5.81 | 4.397 | 7.344 |
+| fit_ring_f_ghz_b11_0 | 4.804 | 3.777 | 6.035 |
+| fit_ring_f_ghz_b11_1 | 5.117 | 4.031 | 6.364 |
+| fit_ring_f_ghz_b11_2 | 5.513 | 4.285 | 6.851 |
+| fit_ring_f_ghz_b11_3 | 5.888 | 4.484 | 7.403 |
+| fit_ring_f_ghz_b11_4 | 6.159 | 4.627 | 7.866 |
+| fit_ring_f_ghz_b12_0 | 5.136 | 4.008 | 6.519 |
+| fit_ring_f_ghz_b12_1 | 5.47 | 4.274 | 6.867 |
+| fit_ring_f_ghz_b12_2 | 5.886 | 4.53 | 7.387 |
+| fit_ring_f_ghz_b12_3 | 6.263 | 4.728 | 7.959 |
+| fit_ring_f_ghz_b12_4 | 6.533 | 4.869 | 8.424 |
+| fit_ring_f_ghz_b13_0 | 5.493 | 4.251 | 7.053 |
+| fit_ring_f_ghz_b13_1 | 5.845 | 4.528 | 7.421 |
+| fit_ring_f_ghz_b13_2 | 6.277 | 4.786 | 7.971 |
+| fit_ring_f_ghz_b13_3 | 6.658 | 4.98 | 8.559 |
+| fit_ring_f_ghz_b13_4 | 6.919 | 5.116 | 9.013 |
 | fit_ring_f_ghz_b14_0 | 5.877 | 4.507 | 7.642 |
-| fit_ring_f_ghz_b14_1 | 6.247 | 4.792 | 8.03 |
-| fit_ring_f_ghz_b14_2 | 6.691 | 5.053 | 8.602 |
-| fit_ring_f_ghz_b14_3 | 7.071 | 5.244 | 9.206 |
-| fit_ring_f_ghz_b14_4 | 7.328 | 5.376 | 9.656 |
+| fit_ring_f_ghz_b14_1 | 6.248 | 4.792 | 8.028 |
+| fit_ring_f_ghz_b14_2 | 6.691 | 5.053 | 8.6 |
+| fit_ring_f_ghz_b14_3 | 7.071 | 5.243 | 9.204 |
+| fit_ring_f_ghz_b14_4 | 7.327 | 5.375 | 9.654 |
 | fit_ring_f_ghz_b15_0 | 6.298 | 4.783 | 8.303 |
-| fit_ring_f_ghz_b15_1 | 6.683 | 5.074 | 8.71 |
-| fit_ring_f_ghz_b15_2 | 7.138 | 5.334 | 9.304 |
-| fit_ring_f_ghz_b15_3 | 7.516 | 5.52 | 9.912 |
+| fit_ring_f_ghz_b15_1 | 6.681 | 5.074 | 8.709 |
+| fit_ring_f_ghz_b15_2 | 7.138 | 5.333 | 9.305 |
+| fit_ring_f_ghz_b15_3 | 7.515 | 5.521 | 9.909 |
 | fit_ring_f_ghz_b15_4 | 7.763 | 5.648 | 10.35 |
 | fit_cp_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_cp_vc_v_1 | 0.315 | 0.315 | 0.315 |
@@ -298,8 +298,8 @@ what each one is.
 | fit_cp_idn_ua_3 | 100.1 | 99.27 | 100.5 |
 | fit_cp_idn_ua_4 | 99.99 | 99.24 | 100.5 |
 | fit_pfd_reset_ps | 47.41 | 66.93 | 34.87 |
-| fit_pfd_offset_ps | -2.051 | -3.238 | -1.022 |
-| fit_pfd_gain_fc_per_ps | 0.09851 | 0.09889 | 0.09758 |
+| fit_pfd_offset_ps | -2.058 | -3.235 | -1.077 |
+| fit_pfd_gain_fc_per_ps | 0.09848 | 0.09889 | 0.09731 |
 | fit_dac_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_dac_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_dac_vc_v_2 | 0.35 | 0.35 | 0.35 |
@@ -494,39 +494,39 @@ what each one is.
 | fit_dac_in_a2_hz | 2.634e-22 | 2.579e-22 | 2.726e-22 |
 | fit_dac_flicker_corner_hz | 1884 | 2398 | 1290 |
 | fit_cmp_noise_mv | 0.3948 | 0.4772 | 0.3562 |
-| fit_ring_pn_dbc_hz_1mhz | -93.82 | -92.11 | -95.87 |
-| fit_ring_flicker_corner_hz | 2.608e+05 | 8.486e+04 | 6.642e+05 |
+| fit_ring_pn_dbc_hz_1mhz | -93.87 | -92.19 | -95.86 |
+| fit_ring_flicker_corner_hz | 2.623e+05 | 8.507e+04 | 6.641e+05 |
 | fit_ring_f_noise_ghz | 4.222 | 4.055 | 3.997 |
-| fit_ring_isf_rms | 0.3314 | 0.2743 | 0.3816 |
-| fit_ring_isf_dc | -0.2049 | -0.1292 | -0.2637 |
+| fit_ring_isf_rms | 0.3314 | 0.2738 | 0.3817 |
+| fit_ring_isf_dc | -0.2049 | -0.1295 | -0.2637 |
 
 ### osc (schematic)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bands | 16 | 16 | 16 |
-| fmin_ghz | 2.2 | 1.791 | 2.597 |
+| fmin_ghz | 2.199 | 1.79 | 2.596 |
 | fmax_ghz | 7.765 | 5.649 | 10.35 |
-| overlap_min_pct | 10.43 | 9.993 | 9.907 |
+| overlap_min_pct | 10.44 | 10.01 | 9.935 |
 | worst_pair | 0 | 0 | 0 |
 | monotonic | 1 | 1 | 1 |
-| settle_ppm_max | 268.6 | 153.2 | 265.8 |
-| points_per_cycle_min | 55.04 | 55.06 | 54.99 |
+| settle_ppm_max | 584.8 | 492.9 | 906.8 |
+| points_per_cycle_min | 55.03 | 55.06 | 54.99 |
 
 ### pump (schematic)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| spe_mean_ps | -1.876 | -3.264 | -1.226 |
+| spe_mean_ps | -1.877 | -3.261 | -1.227 |
 | spe_sigma_ps | 1.414 | 1.799 | 1.195 |
-| spe_3sigma_ps | 6.119 | 8.66 | 4.812 |
-| spe_min_ps | -3.848 | -5.543 | -3.12 |
-| spe_max_ps | 2.22 | 2.002 | 1.842 |
+| spe_3sigma_ps | 6.12 | 8.656 | 4.813 |
+| spe_min_ps | -3.849 | -5.539 | -3.121 |
+| spe_max_ps | 2.22 | 2.005 | 1.841 |
 | seeds | 20 | 20 | 20 |
-| spe_nominal_ps | -1.546 | -2.947 | -0.8665 |
-| reset_ps | 47.2 | 66.92 | 34.71 |
-| gain_fc_per_ps | 0.09874 | 0.09938 | 0.09702 |
-| q_fit_resid_max_fc | 0.02337 | 0.007532 | 0.03128 |
+| spe_nominal_ps | -1.535 | -2.949 | -0.8629 |
+| reset_ps | 47.22 | 66.93 | 34.67 |
+| gain_fc_per_ps | 0.09874 | 0.09937 | 0.09702 |
+| q_fit_resid_max_fc | 0.01689 | 0.006273 | 0.03376 |
 | q_centre_ratio | 1.005 | 1.002 | 0.9898 |
 
 ## Plots

@@ -339,3 +339,16 @@ times with the host's load, and the work itself had to shrink.
   still gives cal_error 17.2% at tt. About 9 core-minutes a CI run (the model bench and its fault run).
 - Tried and dropped: 4.8 ps at ff for the loop (failure note "Loop bench: a 4 ps largest step stops the loop
   at ff", addendum).
+
+CI's run of 55e4f9e with all of these (`bash .ci/run` on a clean clone; two single-thread flow runs of a
+helper's experiments beside it for up to its first 28 minutes): SIGNOFF PASS, spec 20 of 20 in 1930 s, faults 4
+of 4 in 342 s, wall 2541 s (42.4 min), 168.67 core-minutes, against 75.8 min and 321.50 for 2ed1543. Its
+CPU by bench (CPU-minutes, from the benches' logs and ngspice's own times): the loop bench's transistor runs
+about 72 (presets 12.7, twins 6.0, loop transients 56.0: tt 1025 s, ss 921 s, ff 1413 s at 3 ps), compare
+under 1 (it took both shared pieces at every corner), flow 29.0, model 23.6 (its fits), oscillator 4.6, pump
+5.0, duty 3.3; the faults' runs about 26 (the model at three corners 18.1); build and tests about 5. The same
+preset deck (tt, pre_b) took 66 s there against 98 s in the run of 2ed1543: about a third less CPU for the same deck.
+The loop figures equal those of 2ed1543's run to every digit; model_agreement moved with the fit (tt 15.96 ->
+16.20%, ss 11.63 -> 11.71%, ff 17.76 -> 18.01%). Still over the brief's 150 core-minutes (signoff/pending,
+ci-cpu-budget; failure note "CI over its CPU and wall budget once the logic's flow runs in it").
+

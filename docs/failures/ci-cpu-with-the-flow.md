@@ -22,3 +22,24 @@ core-minutes a CI run, the same figures).
 **Open:** at a745aae's host speed CI would still be about 165 core-minutes. What is left needs a figure to
 move (the loop and compare benches' cycles, the model fit's ring table) or a smaller logic (506 flops, 4,054
 cells from synthesis); neither was done here. Listed in signoff/pending (ci-cpu-budget).
+
+**Attempts, as recorded.** (1) The issue's first session: the flow's levers that leave its constraints alone,
+one flow a sign-off run, the fit's DAC deck at ff (above): 328.63 -> 321.50 core-minutes (the same host).
+(2) The next day, on the work itself: the loop and compare benches share one transistor run a corner and the
+model and compare benches one fit (benches/share.sh), and the oscillator, pump, duty benches and the model's
+fit run fewer time points for the same figures (docs/loop.md, "CI's CPU: work made once a corner, and cheaper
+block benches"). CI's run of 55e4f9e: **168.67 core-minutes and 42.4 min** (wall within 45), SIGNOFF PASS.
+(3) The flow's detailed routing (flow/README.md; failure notes flow-drt-drc-ripup-schedule,
+flow-tie-single-net, flow-density-both-ways): a router schedule without the second full reroute, one tie
+cell, 45% and 50% utilisation, M5 as the top layer, ABC's area script: none cheaper (24 to 29 core-minutes
+stays). Also measured: 4.8 ps at ff for the loop stops in the first preset run (failure note "Loop bench: a 4
+ps largest step stops the loop at ff").
+
+**Still open.** 168.67 against 150. The host's load sets much of it: the same preset deck took 98 s of CPU in
+the run of 2ed1543, 66 s in the run of 55e4f9e, 30 s alone on the machine, and eight copies side by side
+38 to 44 s each against 29 to 34 s for four (eight busy cores cost about a third more CPU a run than four).
+What is left is the work itself: the loop bench's three whole-loop transistor runs (about 72 core-minutes in
+that run; 30 cycles from the step, 3 ps at ff), the flow (29), and the model's fit at three corners twice, for
+its rows and for the planted comparator fault (41). The next levers each move a design or a sign-off figure: a
+smaller logic (506 flops) for the flow; a shorter lock window for the loop (the README's lock criterion holds
+over 20 cycles); fewer concurrent jobs in CI (less CPU, more wall time: not measured whole).
