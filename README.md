@@ -126,6 +126,11 @@ faults 4 of 4 caught, 342 s). `.ci/run` printed **wall 2541 s (42.4 min), within
 docs/loop.md, docs/datasheet.md regenerated from that run's bench outputs by scripts/datasheet.sh, which CI's
 own copy of the page equals (cmp), the flow's failure notes and flow/README.md, signoff/pending).
 
+`make datasheet` on a clean clone of 032d7af (env -i with PATH, HOME empty, PDK_ROOT and FLOW_HOME; nothing
+else running): it built the tree and ran the sign-off command's specification group (`PASS spec 20 of 20
+items passed, 1719 s`), 30.7 minutes and 131.9 core-minutes in all, and wrote a docs/datasheet.md equal to the
+committed one (cmp): the benches' figures repeat to every digit printed.
+
 The runs before: 7a788d0 and 2ed1543 (the same design) took 81.4 and 75.8 min, 328.63 and 321.50
 core-minutes, SIGNOFF PASS. What moved CI from 321.50 to 168.67 core-minutes (docs/loop.md, "CI's CPU: work
 made once a corner, and cheaper block benches"): the loop and compare benches share one transistor run a
