@@ -19,6 +19,7 @@
 #   inputs (a different KEY: then this bench makes its own, unrecorded, and says so on stderr).
 # share_record NAME [FOLDER]: records FOLDER (the bench's own, $dir, unless given) as where NAME was made, and
 #   releases the lock.
+# share_fit_key HEADER NETLIST CORNER: the key of the model's full fit (below).
 # share_key FILE... : a key over the files' contents (lines starting with * dropped: SPICE comments, such as
 #   the sign-off command's "* The cells of bench NAME" line, which differs from bench to bench), the files named
 #   with ! in front read whole (binaries), and every KC_* variable of the environment (development settings).
@@ -38,6 +39,14 @@ share_key() {
     done
     env | grep '^KC_' | LC_ALL=C sort || true
   } | sha256sum | cut -d' ' -f1
+}
+
+# share_fit_key HEADER NETLIST CORNER: the key of the model's full fit at CORNER, the one the model and
+# compare benches both take it by
+share_fit_key() {
+  local k
+  k=$(share_key "$1" "$2") || return 1
+  printf '%s full fit corner %s\n' "$k" "$3" | sha256sum | cut -d' ' -f1
 }
 
 share_exit() {

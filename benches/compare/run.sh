@@ -55,7 +55,7 @@ else
   [ -f "$root/benches/model/fit.sh" ] || fail "no benches/model/fit.sh"
   fitkey=""; fitsubset=step
   if [ -n "${SIGNOFF_DIR:-}" ]; then
-    fitkey=$(share_key "$header" "$netlist"; echo "full fit corner $corner"); fitkey=$(echo "$fitkey" | sha256sum | cut -d' ' -f1)
+    fitkey=$(share_fit_key "$header" "$netlist" "$corner")
   fi
   if [ -n "$fitkey" ] && share_take "fit-$corner" "$fitkey"; then
     mkdir -p "$fitdir"; cp "$share_src/fit.txt" "$fitdir/fit.txt"

@@ -39,7 +39,7 @@ else
     # shellcheck source=../share.sh
     source "$root/benches/share.sh"
     [ -n "${SIGNOFF_HEADER:-}" ] && [ -n "${SIGNOFF_NETLIST:-}" ] || fail "the sign-off command gave no header or netlist"
-    fitkey=$(share_key "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; echo "full fit corner $corner"); fitkey=$(echo "$fitkey" | sha256sum | cut -d' ' -f1)
+    fitkey=$(share_fit_key "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$corner")
   fi
   if [ -n "$fitkey" ] && share_take "fit-$corner" "$fitkey"; then
     cp "$share_src/fit.txt" "$dir/fit.txt"

@@ -84,6 +84,15 @@ if [ "$k1" != "$k5" ]; then ok "a changed binary changes the key"; else bad "a c
 if env -u KC_X bash -c "$(declare -f keyof); root=$root; keyof $tmp/none.sp" > /dev/null 2>&1; then
   bad "a missing file gave a key"; else ok "a missing file fails"; fi
 
+# the fit's key: the same for the model and compare benches' copies (their first comment lines differ), not
+# for another corner
+fk() { bash -c 'fail() { echo "$*" >&2; exit 1; }; source "'"$root"'/benches/share.sh"; share_fit_key "$@"' x "$@"; }
+printf '* tt\n.param vdd=0.7\n' > "$tmp/h.sp"
+f1=$(fk "$tmp/h.sp" "$tmp/n1.sp" tt); f2=$(fk "$tmp/h.sp" "$tmp/n2.sp" tt); f3=$(fk "$tmp/h.sp" "$tmp/n1.sp" ff)
+if [ -n "$f1" ] && [ "$f1" = "$f2" ] && [ "$f1" != "$f3" ]; then ok "the fit's key: the benches' copies agree, another corner differs"
+else bad "the fit's key ($f1, $f2, $f3)"; fi
+if fk "$tmp/h.sp" "$tmp/none.sp" tt > /dev/null 2>&1; then bad "the fit's key of a missing netlist"; else ok "the fit's key of a missing netlist fails"; fi
+
 # 6: by hand
 if bash -c 'fail() { exit 9; }; unset SIGNOFF_DIR; source "'"$root"'/benches/share.sh"; share_take x k; echo "rc $? pending ${#share_pending[@]}"' \
    | grep -q '^rc 1 pending 0$'; then ok "by hand nothing is shared or held"; else bad "by hand"; fi
