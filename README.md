@@ -122,9 +122,18 @@ ended, as printed:
 
 (spec 20 of 20 rows met, 1930 s; goals 2 of 2: static_phase_error_ps 10.75 ps, power_total_mw 2.4168 mW;
 faults 4 of 4 caught, 342 s). `.ci/run` printed **wall 2541 s (42.4 min), within the brief's 45 minutes, and
-168.67 core-minutes of CPU: over the brief's 150**. Commits after it change documentation only (this README,
-docs/loop.md, docs/datasheet.md regenerated from that run's bench outputs by scripts/datasheet.sh, which CI's
-own copy of the page equals (cmp), the flow's failure notes and flow/README.md, signoff/pending).
+168.67 core-minutes of CPU: over the brief's 150**. docs/datasheet.md was regenerated from that run's bench
+outputs by scripts/datasheet.sh (CI's own copy of the page equals it, cmp).
+
+The final code, 3d06ddf (the fit's key in one function of benches/share.sh, and documentation, after 55e4f9e),
+had its own `bash .ci/run` on a clean clone, nothing else running: `make test` 895 passed, 0 failed;
+`PASS spec 20 of 20 items passed, 2139 s`, `PASS goals 2 of 2`, `PASS faults 4 of 4 items passed, 532 s`, the
+same last line `SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt`,
+and `datasheet: the committed docs/datasheet.md holds this run's figures`; **wall 2950 s (49.2 min) and
+199.19 core-minutes: over both budgets that time**, on a slower host (the loop bench's transient at ff 1618 s
+of CPU against 1413 s in the run of 55e4f9e, the model bench at ff 668 s against 581 s, the flow 31.95
+core-minutes against 29.04; the same preset deck alone on the machine 35.7 s at 06:58 UTC against 30.1 s at
+05:25). Later commits change documentation only.
 
 `make datasheet` on a clean clone of 032d7af (env -i with PATH, HOME empty, PDK_ROOT and FLOW_HOME; nothing
 else running): it built the tree and ran the sign-off command's specification group (`PASS spec 20 of 20
@@ -144,7 +153,8 @@ and their fault runs about 22, build and tests about 5. The host's speed moves t
 of the loop bench took 98 s of CPU in the run of 2ed1543, 66 s in this one and 30 s alone on the machine;
 eight copies side by side took 38 to 44 s each and four 29 to 34 s, so the eight busy cores themselves cost
 about a third more CPU than four. signoff/pending lists the budget (ci-cpu-budget). SIGNOFF PASS is the sign-off
-command's verdict on the design; the CPU budget is the project's brief, not the command's, and is not met.
+command's verdict on the design; the CPU budget (and, in the second run, the wall budget) is the project's
+brief, not the command's, and is not met.
 
 ## Use
 

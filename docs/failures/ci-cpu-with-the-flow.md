@@ -35,7 +35,10 @@ cell, 45% and 50% utilisation, M5 as the top layer, ABC's area script: none chea
 stays). Also measured: 4.8 ps at ff for the loop stops in the first preset run (failure note "Loop bench: a 4
 ps largest step stops the loop at ff").
 
-**Still open.** 168.67 against 150. The host's load sets much of it: the same preset deck took 98 s of CPU in
+A second run, of the final code 3d06ddf (one function more in benches/share.sh, the same figures), on a
+slower host an hour later with nothing else running: 199.19 core-minutes and 49.2 min (over 45 as well).
+
+**Still open.** 168.67 and 199.19 against 150. The host's load sets much of it: the same preset deck took 98 s of CPU in
 the run of 2ed1543, 66 s in the run of 55e4f9e, 30 s alone on the machine, and eight copies side by side
 38 to 44 s each against 29 to 34 s for four (eight busy cores cost about a third more CPU a run than four).
 What is left is the work itself: the loop bench's three whole-loop transistor runs (about 72 core-minutes in
