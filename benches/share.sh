@@ -33,8 +33,8 @@ share_key() {
   {
     for f in "$@"; do
       case $f in
-        !*) [ -f "${f#!}" ] || fail "share: no ${f#!}"; sha256sum < "${f#!}" ;;
-        *) [ -f "$f" ] || fail "share: no $f"; sed '/^\*/d' "$f" ;;
+        !*) sha256sum < "${f#!}" ;;
+        *) sed '/^\*/d' "$f" ;;
       esac
     done
     env | grep '^KC_' | LC_ALL=C sort || true
