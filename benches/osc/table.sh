@@ -6,7 +6,9 @@
 # .temp, vdd, rspread, cspread: $SIGNOFF_HEADER or scripts/header.sh's output) and the leaf netlist NETLIST
 # (kc_ring, kc_buf and kc_div at least: $SIGNOFF_NETLIST or circuits/*.sp). Shared by the oscillator bench
 # (benches/osc/run.sh) and the model's fit bench, each in its own run folder: benches share this code,
-# never its results. Exit status non-zero, with a message on stderr, on any ngspice failure.
+# never its results (but under the sign-off command the fit memoises its own decks for a planted fault's rerun
+# of the same decks, benches/share.sh, the memo). Exit status non-zero, with a message on stderr, on any
+# ngspice failure.
 #
 # One transient per control voltage, the band code stepped inside it. The ring carries its real loads:
 #   - kc_buf on op/on, its output loaded with 10 fF + one wire load;
@@ -38,6 +40,8 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 . "$root/benches/osc/window.sh"
 fail() { echo "osc table: $*" >&2; exit 1; }
+# shellcheck source=../share.sh
+source "$(dirname "${BASH_SOURCE[0]}")/../share.sh"   # the memo (for the model's fit only)
 [ $# -ge 5 ] || { echo "usage: table.sh DIR HEADER NETLIST OUT.csv VC [VC ...]" >&2; exit 2; }
 dir=$1 header=$2 netlist=$3 out=$4
 shift 4
@@ -154,8 +158,16 @@ wrdata $dir/${file}_$vc.txt v(out) v(b0) v(b1) v(b2) v(b3) v(done)
 END
 }
 
-ngrun() {  # ngrun NAME: ngspice on NAME.sp in DIR; a KLU deck that fails runs once more with the sparse
-           # solver (klu off its .options line; the first log kept as NAME.log.klu), as the fit's decks do
+# ngrun NAME: ngspice on NAME.sp in DIR; a KLU deck that fails runs once more with the sparse solver (klu
+# off its .options line; the first log kept as NAME.log.klu), as the fit's decks do. Called from the model's
+# fit (MEMO_FIT=on) under the sign-off command, a deck whose key the memo holds takes that run's deck, log
+# and outputs instead (benches/share.sh, the memo; NAME.memo says so); the oscillator bench never memoises
+ngrun() {
+  memo_take "$dir/$1.sp" && return 0
+  ngrun_solvers "$1" || return 1
+  memo_put "$dir/$1.sp"
+}
+ngrun_solvers() {
   ngrun_once "$1" 2> "$dir/$1.klu.err" && { rm -f "$dir/$1.klu.err"; return 0; }
   grep -Eq '^\.options .* klu( |$)' "$dir/$1.sp" || { cat "$dir/$1.klu.err" >&2; return 1; }
   mv "$dir/$1.log" "$dir/$1.log.klu"; rm -f "$dir/$1.klu.err"
