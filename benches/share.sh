@@ -106,16 +106,18 @@ share_record() {
 # then the very decks the spec group ran at the same corner (the same text, the same header, the same
 # subcircuits). The memo lets such a deck take the spec group's run. The deck's key is its text with every
 # .include expanded (recursively), comments and the deck's own folder left out, the netlist cut to the
-# subcircuits the deck instantiates (transitively) plus every line outside a subcircuit, and the .spiceinit
-# files ngspice reads (the project's folder in them written @ROOT@). The record is the deck as run (the
-# solver retries' changes in it), its log and every file its wrdata and write lines name. A deck that reads
-# any other file (.lib, file=, simulation=, a relative .include), has an instance of a subcircuit it does
-# not define, writes by redirection or runs a control command that loads something is never memoised: it runs.
+# subcircuits the deck instantiates (transitively) plus every line outside a subcircuit, the .spiceinit files
+# ngspice reads (the project's folder in them written @ROOT@), the compiled models they load (by content)
+# and ngspice's version line. The record is the deck as run (the solver retries' changes in it), its log and
+# every file its wrdata and write lines name. A deck that reads any other file (.lib, file=, simulation=, a
+# relative .include), has an instance of a subcircuit it does not define, writes by redirection or runs a
+# control command that loads something is never memoised: it runs.
 # Only under the sign-off command and only for the fit (MEMO_FIT=on, set by benches/model/fit.sh for itself
 # and the two scripts it calls): the record lives in RUN/spec/shared/memo of the sign-off run (for a planted
 # fault's run, RUN/faults/NAME/run/spec/BENCH/CORNER, that of the main run when its spec folder is there),
 # which the command empties at the start of every run. A missing or unreadable record means the deck runs;
-# the memo never fails a bench. By hand nothing is memoised.
+# the memo never fails a bench. By hand nothing is memoised; make wire2x runs the benches as the sign-off
+# command does (SIGNOFF_DIR set), so its fits memoise too, in its own run folders (RUN/xSCALE/shared/memo).
 #   memo_take DECK   0 when DECK's key has a record: its files restored beside DECK, DECK's .memo says whence;
 #                    else 1 (the key kept for memo_put)
 #   memo_put DECK    records DECK's run under the key memo_take found (after a successful run only)
@@ -233,7 +235,14 @@ memo_init_text() {
         while ((i = index(s, from)) > 0) { o = o substr(s, 1, i - 1) to; s = substr(s, i + length(from)) }
         return o s }
       { print repl(repl($0, a, "@ROOT@"), b, "@ROOT@") }' "$f"
+    # the compiled models it loads, by content
+    awk 'tolower($1) == "osdi" || tolower($1) == "pre_osdi" { print $2 }' "$f" | tr -d "\"'" | while read -r m; do
+      [ -f "$m" ] && echo "#OSDI $(sha256sum < "$m")" || echo "#OSDI missing $m"
+    done
   done
+  # the simulator itself (its first version line; once a process)
+  [ -n "${memo_ngspice:-}" ] || memo_ngspice=$(ngspice -v 2>&1 | grep -m 1 -i 'ngspice-' || echo "no ngspice")
+  echo "#NGSPICE $memo_ngspice"
   return 0
 }
 

@@ -11,7 +11,7 @@
 #   6. by hand (no SIGNOFF_DIR) share_take returns 1 and holds nothing;
 #   7. the memo's key (memo_scan): one key for the same deck in a spec group's and a fault's folder, moved by a
 #      reached subcircuit, a line outside subcircuits, the header, a nested include, not by an unreached
-#      subcircuit, nor by the project's folder in a .spiceinit; a missing or relative include, an undefined
+#      subcircuit, nor by the project's folder in a .spiceinit (an osdi file's content moves it); a missing or relative include, an undefined
 #      subcircuit, a file= source, a redirected print, an output elsewhere: never memoised;
 #   8. memo_take and memo_put: the fault's same deck takes the spec group's files; a changed deck, no MEMO_FIT,
 #      by hand, another .spiceinit: not taken.
@@ -179,6 +179,8 @@ ikey() { SPICE_USERINIT_DIR=$tmp/$1/spi bash -c 'fail() { exit 9; }; source "$1/
 i1=$(ikey p1); i2=$(ikey p2); echo "set numdgt=10" >> "$tmp/p2/spi/.spiceinit"; i3=$(ikey p2)
 if [ "$i1" = "$i2" ] && [ "$i1" != "$i3" ]; then ok "memo: the project's folder in a .spiceinit leaves the key, another line moves it"
 else bad "memo: the .spiceinit's key ($i1, $i2, $i3)"; fi
+printf 'one' > "$tmp/m1.osdi"; echo "osdi $tmp/m1.osdi" >> "$tmp/p2/spi/.spiceinit"; i4=$(ikey p2); printf 'two' > "$tmp/m1.osdi"; i5=$(ikey p2)
+if [ "$i4" != "$i5" ]; then ok "memo: a changed compiled model (osdi) moves the key"; else bad "memo: the osdi file kept the key"; fi
 mkdir -p "$fd/spi"; echo "set num_threads=1" > "$fd/spi/.spiceinit"
 if [ "$(SPICE_USERINIT_DIR=$fd/spi memo "$fd" take "$fd/d.sp")" = "not taken" ]; then ok "memo: another .spiceinit is another key"; else bad "memo: the .spiceinit kept the key"; fi
 
