@@ -35,10 +35,11 @@ if [ "${KC_FIT_DONE:-}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ]; then
   fitmade="already in $dir (KC_FIT_DONE=1, by hand)"
 else
   fitkey=""
-  if [ -n "${SIGNOFF_DIR:-}" ]; then
+  # shared only when the sign-off command gave the header and the netlist (make wire2x sets SIGNOFF_DIR alone:
+  # then the fit writes its own header and netlist, as by hand, and this bench makes its own fit)
+  if [ -n "${SIGNOFF_DIR:-}" ] && [ -n "${SIGNOFF_HEADER:-}" ] && [ -n "${SIGNOFF_NETLIST:-}" ]; then
     # shellcheck source=../share.sh
     source "$root/benches/share.sh"
-    [ -n "${SIGNOFF_HEADER:-}" ] && [ -n "${SIGNOFF_NETLIST:-}" ] || fail "the sign-off command gave no header or netlist"
     fitkey=$(share_fit_key "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$corner")
   fi
   if [ -n "$fitkey" ] && share_take "fit-$corner" "$fitkey"; then

@@ -192,8 +192,20 @@ pfdcp() {  # pfdcp NAME: the line fit of charge against measured phase
 }
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no figure $2 in $dir/$1"; echo "$v"; }
 
-run_one() {  # run_one NAME NETLIST "DTS"
-  deck "$1" "$2" "$3" && sim "$1" && pfdcp "$1" || true
+# run_one NAME NETLIST "DTS". A deck that stops with "timestep too small" under both solvers runs once more
+# with the falling-edge combs of before this bench's CPU cut (5 ps from 40 ps before to 60 ps after each
+# falling edge; the first logs kept as NAME.log.comb10 and NAME.log.klu.comb10, the CPU of all runs counted):
+# make wire2x at ff with the wire loads doubled (2026-12-20) stopped the nominal deck so at 23.01 ns, at a
+# falling edge of the divider, "trouble with node iref" (kc_bias), with the 10 ps combs; no seed deck did
+run_one() {
+  deck "$1" "$2" "$3" && sim "$1" && pfdcp "$1" && return 0
+  [ -f "$1.failed" ] && grep -qi 'timestep too small' "$1.log" || return 0
+  mv "$1.log" "$1.log.comb10"; [ ! -f "$1.log.klu" ] || mv "$1.log.klu" "$1.log.klu.comb10"
+  mv "$1.cpu" "$1.cpu.comb10"; rm -f "$1.failed"
+  echo "$1: timestep too small with the falling-edge combs of 10 ps; rerun with 5 ps combs from 40 ps before to 60 ps after" >> solver_retries.txt
+  fall_lo=40 fall_hi=60 fall_sp=5 deck "$1" "$2" "$3" && sim "$1"
+  awk '{ u += $1; s += $2 } END { print u, s }' "$1.cpu.comb10" "$1.cpu" > "$1.cpu.sum" && mv "$1.cpu.sum" "$1.cpu"
+  [ -f "$1.failed" ] || pfdcp "$1" || true
 }
 
 # ---- the seeds' netlists and decks, then every run, KC_JOBS at a time

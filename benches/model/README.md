@@ -175,7 +175,7 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
 ## The fit's CPU cut of 2026-12-20 (branch fitcpu)
 
 CI runs this bench six times (tt, ss, ff, and the planted comparator fault at all three), so every second of
-the fit counts six times. What changed (fit.sh's comments beside each setting give its figures):
+the fit counted six times until the memo (below) took the fault's reruns of the decks it leaves alone. What changed (fit.sh's comments beside each setting give its figures):
 
 - The ring's table: 3 periods a band, none dropped, 2 counted (OSC_SLOT 3, OSC_SETTLE 0: 4 and 1 before);
   the probe's start-up slot is 3 periods too and counts its first two (OSC_PROBE_SKIP 0). 25% fewer steps.
@@ -417,3 +417,18 @@ How the DAC's row length compares with the loop's 4 ns (ff, dac_vt, codes 63 at 
 -20.772 / -20.772 / -20.645 fC at 0.20 V and -26.267 / -26.267 / -26.291 fC at 0.50 V. Both short rows are
 off the 4 ns row by up to 0.13 fC (0.6%) when sinking at 0.20 V; the 0.8 ns rows add up to 0.06 fC (0.3%,
 sourcing at 0.50 V) to what the 1.1 ns rows were off.
+
+## The memo: the planted comparator fault's fit (2026-12-20)
+
+Under the sign-off command every ngspice deck of the fit (fit.sh's own, the ring's table through
+benches/osc/table.sh, the ring's noise bench) goes through the memo of benches/share.sh: a deck whose key
+(its text with every .include expanded, the netlist cut to the subcircuits it reaches, the .spiceinit and the
+compiled models, ngspice's version) was run earlier in the same sign-off run takes that run's deck, log and
+outputs (NAME.memo says whence; no NAME.cpu). Within the spec group no two decks share a key (one fit a
+corner, made once for this bench and the comparison bench); the planted comparator fault's run of this bench
+at each corner finds 34 of the 37 decks (all but cmp_coarse, cmp_fine and noise_cmp, which read kc_cmp) and
+runs only those three, then kcsim. Measured (a sign-off run of a scratch configuration with this bench and
+that fault alone, 2026-12-20): the fault's runs 131, 132 and 192 s of CPU (tt, ss, ff) against 446, 443 and
+603 s for the spec group's, and the fault still caught (cal_error 15.1 to 17.3% at the three corners). By
+hand, in sign-off-like folders at tt, a clean rerun took all 37 decks and printed the first run's rows to
+every digit.
