@@ -88,11 +88,19 @@ at most 3.2 GHz), range_high (fmax at least 4.8 GHz), band_overlap (at least 5%)
 
 | corner | fmin_ghz (band 0, 0.28 V) | fmax_ghz (band 15, 0.42 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU, full mode (s) |
 |---|---|---|---|---|---|---|
-| tt | 2.200 | 7.768 | 10.43 (0/1) | 113 | 55.0 | 256 |
-| ss | 1.791 | 5.651 | 9.99 (0/1) | 118 | 55.1 | 263 |
-| ff | 2.598 | 10.35 | 9.91 (0/1) | 207 | 55.0 | 333 |
+| tt | 2.199 | 7.765 | 10.44 (0/1) | 848 | 55.0 | 207 |
+| ss | 1.790 | 5.649 | 10.01 (0/1) | 617 | 55.1 | 207 |
+| ff | 2.596 | 10.35 | 9.93 (0/1) | 1040 | 55.0 | 223 |
+| tt, before the CPU cut (13 periods a band, 3 dropped, 8 counted; one transient) | 2.200 | 7.768 | 10.43 (0/1) | 113 | 55.0 | 256 |
+| ss, before the CPU cut | 1.791 | 5.651 | 9.99 (0/1) | 118 | 55.1 | 263 |
+| ff, before the CPU cut | 2.598 | 10.35 | 9.91 (0/1) | 207 | 55.0 | 333 |
 | ss, KC_WIRESCALE=2 (default mode) | 1.788 | 5.633 | 10.00 (0/1) | | | 97 |
 
+The first three lines: `make osc-full CORNER=tt` (and ss, ff) at c44cd7c, 2026-12-20, the three side by side
+with a helper's two ngspice runs (6 periods a band, 1 dropped, 4 counted, split in three transients a voltage:
+benches/osc/window.sh); each row equals the default mode's of CI's run of 55e4f9e to the digits printed. The
+settling figure grows with one period dropped instead of three; it is the spread of the counted periods, not
+a row. docs/plots/tuning_CORNER.png were redrawn from these runs (scripts/plot_tuning.sh).
 CPU: bash `times` of the bench and its children (user + system; two ngspice runs side by side), on this
 8-core machine shared with other runs. The default mode (two transients) at ss with doubled wires took 97 s;
 the previous ring's default mode took 106 to 126 s (its table here before; the cause of the difference was
