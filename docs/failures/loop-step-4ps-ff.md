@@ -37,17 +37,17 @@ by other sessions' runs, so CPU figures compare only within this list).
 after the ring starts) and at 6.353 ns (kick 0.7:0.3: a rise of the divider's clock ck). Every stop ends
 with the step cut to 6e-24 s (the minimum step 4.8e-23 s, over 8): about 14 tries in a row at steps from
 0.6 ps down to 6e-24 s, none converging, with 1414 Newton iterations on the last time point in two of the four
-(tries of 100 iterations each) and 22 and 29 in the other two (tries that end at once on a singular matrix). No node is named because no node's convergence test failed last: with `set ngdebug` the
+(tries of 100 iterations each) and 22 and 29 in the other two (tries that end at once on a singular matrix).
+No node is named because no node's convergence test failed last: with `set ngdebug` the
 deck of kick 0.6:0.4 printed "non-convergence, node divo is nan" (ngspice prints at most 10 such lines;
 the operating point's own Newton used them up, so the transient's own lines were not seen), and the deck of
 kick 0.7:0.3 (with divo and en loaded, below) printed, at its stop, "singular matrix" at the internal nodes
 of the ring's band-capacitor devices (n.xring.ncp22#di, ncp20#di, ncn12#di) and then at xring.p1. Later
 stops, each at a divider event: preset runs started from state at 1.87 ns (a fall of o2, cell 3 switching),
 2.38 ns (a rise of o3, cell 4), and at 4 ps 0.745 ns (a fall of ck) and, with xmu=0.45, 5.87 ns (a fall of
-divo); the loop
-deck of r3base (below) rerun at 4.8 ps from its start at 2.11 ns (at 4 ps it ran the 40 ns it was given:
-45,062 iterations, against about 53,400 at 3 ps over the same 40 ns pro rata); the loop deck at 4 ps at 52.01 ns under KLU (12 ps after a fall of ref, where the comparator
-clocks; "singular matrix" at xa.ibcp and at internal nodes of the DAC's devices n.xa.xdac.nms3#t and nmnk#t)
+divo); the loop deck of r3base (below) rerun at 4.8 ps from its start at 2.11 ns (at 4 ps it ran the 40 ns it
+was given: 45,062 iterations, against about 53,400 at 3 ps over the same 40 ns pro rata); the loop deck of r4
+at 4 ps at 52.01 ns under KLU (12 ps after a fall of ref, where the comparator clocks; "singular matrix" at xa.ibcp and at internal nodes of the DAC's devices n.xa.xdac.nms3#t and nmnk#t)
 and, rerun sparse, at 18.91 ns (about 1 ns after a rise of ref, where divo falls and the logic changes m, d,
 sgn and csel; "singular matrix" at internal nodes of the PFD's devices). In the 4 ps loop deck, Newton failures
 that recovered (a run of accepted steps under 0.6 ps, the step cut by 8 and grown back) came once every
@@ -60,7 +60,8 @@ dynamic and stacked nodes are kicked 0.1 to 0.28 V beyond the rails by clock fee
 4.8 ps runs; the bare divo of the preset deck; the logic's updates of the DAC and pump switches; the
 comparator's clock) sometimes does not converge, with probability rising steeply with the step (3 ps: the
 whole ff loop bench ran in this work, as in CI's runs; 3.5 ps: one clean bench run; 4 ps: stops after 0.75 to
-52 ns of a deck; 4.8 ps without options: after 1.9 to 6.4 ns). Once it has failed, no smaller step recovers it, which no circuit can cause at a
+52 ns of a deck; 4.8 ps without options: after 1.9 to 6.4 ns).
+Once it has failed, no smaller step recovers it, which the circuit itself cannot explain at a
 step of 1e-23 s. A reading of ngspice's source suggests why, not checked by instrumenting ngspice: OSDI
 devices are evaluated at the last Newton iterate (`prev_solve = CKTrhsOld` in src/osdi/osdiload.c, whatever the
 mode), and after a failed time point dctran.c cuts the step and retries without restoring the last accepted
@@ -93,7 +94,7 @@ iterations" (operating point and transient; its "Transient iterations" counts tw
 | largest step 3.5 ps | runs, 4448 it. | runs, 7935 it. | runs, 3319 it. | r35: runs (below) |
 
 None of the options that let 4.8 ps through does so for less work than 3 ps: where 4.8 ps itself ran (b with
-the divo load, w73 and wc with cshunt), it took -4 to +4% of the 3 ps iterations, since at ff the step is held
+the divo load, w73 and wc with cshunt), it took 8% fewer to 4% more iterations than 3 ps, since at ff the step is held
 by the truncation error near 4.5 ps anyway (median step 4.52 ps; ngspice sets trtol to 1 because of the XSPICE
 devices) and about one try in six is rejected; trtol, chgtol and gear run by taking smaller steps and cost more
 than 3 ps. So 4.8 ps at ff would not have saved CPU even where it ran; 4 ps would save 10 to 16% of the
@@ -110,12 +111,22 @@ r35: the same with `KC_TMAX=3.5p`):
 | V0, f(V0), Kvco | 0.361965 V, 4.099876 GHz, 9.2107 GHz/V | 0.362106 V, 4.099936 GHz, 9.1950 GHz/V |
 | loop_steps, loop_iterations | 45,161, 177,720 | 39,178, 158,139 (-11%) |
 | loop deck's analysis time, the bench's user CPU | 1707 s, 1988 s | 1434 s, 1749 s (-12%) |
+| compare at ff: step_error_pct, step_max_err_ps (limit 20%) | 18.014%, 4.94 ps | 16.730%, 4.42 ps |
 
+The comparison at 3 ps is the compare bench by hand (`KC_RUNDIR=... bash benches/compare/run.sh ff`, c3base: its
+step-subset fit, and a transistor run identical to r3base's, loop.txt byte for byte): 18.01%, as in CI. At 3.5 ps
+the compare bench itself was not run: its steps 3 and 4 (kcsim's series and `kcmeas step`, the same commands)
+were run by hand on r35's folder against c3base's model series (the fit does not depend on the loop's step);
+the same commands on r3base's folder give c3base's 18.01383741% exactly.
 3.5 ps ran once, cleanly (no rerun in aborts.txt), and moved spe_mean by -0.32 ps and phase_final by -0.21 ps.
+The loop deck of r3base (start made at 3 ps) rerun whole at 3.5 ps also ran to its end without a stop (159,075
+iterations against 178,228), but its figures are no check of the step: the ring at 3.5 ps runs about 290 ppm
+slower than at 3 ps (pre_a: 3.836693 against 3.837797 GHz), so a start made at 3 ps is a frequency step for the
+loop at 3.5 ps (spe_mean 5.92 ps, drift -4.69 ps): preset, twin and loop must share their step.
 One clean run is not evidence that it keeps running: 4 ps, which also ran b and w73 and every preset run of r4,
 stopped in the loop; and a preset run started from state that stops fails the bench (it has no smaller-step
 rerun). So 3.5 ps was not adopted.
 
-*Fix.* None: ff stays at 3 ps (benches/loop/deck.sh unchanged). Not run here: the comparison bench at ff at any
-step other than 3 ps, tt and ss, and any ngspice built with a rejected step restoring the OSDI devices' last
-accepted solution (which, if the reading above is right, is where a real fix lies).
+*Fix.* None: ff stays at 3 ps (benches/loop/deck.sh unchanged). Not run here: the comparison bench as a whole at
+ff at any step other than 3 ps, the model bench, tt and ss, and any ngspice built with a rejected step
+restoring the OSDI devices' last accepted solution (which, if the reading above is right, is where a real fix lies).
