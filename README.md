@@ -113,27 +113,24 @@ OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROO
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's run of the final code: `bash .ci/run` on a clean clone of 55e4f9e (env -i with PATH only, HOME empty,
-shared/ beside it read-only, this 8-core machine; for up to its first 28 minutes two single-thread
-detailed-routing runs of a helper's flow experiments ran beside it). `make test`: 893 passed, 0 failed. `signoff run signoff/kiloclock.toml`
-ended, as printed:
+CI's run of the final code: `bash .ci/run` on a clean clone of 6fab7d5 (env -i with PATH only, HOME empty,
+shared/ beside it read-only, this 8-core machine, nothing else running). `make test`: 915 passed, 0 failed.
+`signoff run signoff/kiloclock.toml` ended, as printed:
 
     SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
 
-(spec 20 of 20 rows met, 1930 s; goals 2 of 2: static_phase_error_ps 10.75 ps, power_total_mw 2.4168 mW;
-faults 4 of 4 caught, 342 s). `.ci/run` printed **wall 2541 s (42.4 min), within the brief's 45 minutes, and
-168.67 core-minutes of CPU: over the brief's 150**. docs/datasheet.md was regenerated from that run's bench
-outputs by scripts/datasheet.sh (CI's own copy of the page equals it, cmp).
+(`PASS spec 20 of 20 items passed, 1903 s`; `PASS goals 2 of 2` (static_phase_error_ps 10.75 ps,
+power_total_mw 2.4168 mW); `PASS faults 4 of 4 items passed, 264 s`), and `datasheet: the committed
+docs/datasheet.md holds this run's figures`. `.ci/run` printed **wall 2415 s (40.2 min), within the brief's 45
+minutes, and 158.14 core-minutes of CPU: over the brief's 150**.
 
-The final code, 3d06ddf (the fit's key in one function of benches/share.sh, and documentation, after 55e4f9e),
-had its own `bash .ci/run` on a clean clone, nothing else running: `make test` 895 passed, 0 failed;
-`PASS spec 20 of 20 items passed, 2139 s`, `PASS goals 2 of 2`, `PASS faults 4 of 4 items passed, 532 s`, the
-same last line `SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt`,
-and `datasheet: the committed docs/datasheet.md holds this run's figures`; **wall 2950 s (49.2 min) and
-199.19 core-minutes: over both budgets that time**, on a slower host (the loop bench's transient at ff 1618 s
-of CPU against 1413 s in the run of 55e4f9e, the model bench at ff 668 s against 581 s, the flow 31.95
-core-minutes against 29.04; the same preset deck alone on the machine 35.7 s at 06:58 UTC against 30.1 s at
-05:25). Later commits change documentation only.
+The runs before it, each SIGNOFF PASS with the same figures: 55e4f9e (42.4 min, 168.67 core-minutes, two
+single-thread flow experiments of a helper beside it for its first 28 minutes) and 3d06ddf (49.2 min, 199.19
+core-minutes, on a slower host: the loop bench's transient at ff 1618 s of CPU against 1413 s, the flow 31.95
+core-minutes against 29.04). What moved 168.67 to 158.14: the planted comparator fault's run of the model bench
+takes from the memo (benches/share.sh) every deck of the fit but the comparator's three, 6.4 core-minutes
+at three corners against 18.1 (docs/loop.md, "CI's CPU: the planted comparator fault's fit from the memo"). Later
+commits change documentation only.
 
 `make datasheet` on a clean clone of 032d7af (env -i with PATH, HOME empty, PDK_ROOT and FLOW_HOME; nothing
 else running): it built the tree and ran the sign-off command's specification group (`PASS spec 20 of 20
@@ -145,16 +142,15 @@ core-minutes, SIGNOFF PASS. What moved CI from 321.50 to 168.67 core-minutes (do
 made once a corner, and cheaper block benches"): the loop and compare benches share one transistor run a
 corner and the model and compare benches one fit (benches/share.sh), about 70 core-minutes at that run's
 speed; the oscillator, pump and duty benches and the model's fit run fewer time points (about 30, counting
-their fault runs); the rest is the host's speed. What is left (CPU-minutes in the run of 55e4f9e, from the
-benches' logs): the loop bench's transistor runs about 72 (the loop transients 56: 30 cycles at tt, ss and ff,
-3 ps at ff), the flow 29 (detailed routing; the flow's levers measured in flow/README.md, none cheaper), the
-model's fit 23 and the same in the planted comparator fault's run 18, the oscillator, pump and duty benches
-and their fault runs about 22, build and tests about 5. The host's speed moves these figures: one preset deck
-of the loop bench took 98 s of CPU in the run of 2ed1543, 66 s in this one and 30 s alone on the machine;
-eight copies side by side took 38 to 44 s each and four 29 to 34 s, so the eight busy cores themselves cost
-about a third more CPU than four. signoff/pending lists the budget (ci-cpu-budget). SIGNOFF PASS is the sign-off
-command's verdict on the design; the CPU budget (and, in the second run, the wall budget) is the project's
-brief, not the command's, and is not met.
+their fault runs); the rest is the host's speed. What is left (CPU-minutes in the run of 6fab7d5, from the
+benches' logs): the loop bench's transistor runs about 73 (the loop transients 58: 30 cycles at tt, ss and ff,
+3 ps at ff, where 4 ps and more stop: docs/failures/loop-step-4ps-ff.md), the flow 28.5 (detailed routing;
+the flow's levers measured in flow/README.md, none cheaper), the model's fit 23, the faults' runs about 17,
+the oscillator, pump and duty benches about 12, build and tests about 5. The host's speed moves these
+figures: one preset deck of the loop bench took 98 s of CPU in the run of 2ed1543, 66 s in that of 55e4f9e
+and 30 s alone on the machine. signoff/pending lists the budget (ci-cpu-budget; four attempts recorded in
+docs/failures/ci-cpu-with-the-flow.md). SIGNOFF PASS is the sign-off command's verdict on the design; the CPU
+budget is the project's brief, not the command's, and is not met.
 
 ## Use
 

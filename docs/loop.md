@@ -352,3 +352,32 @@ The loop figures equal those of 2ed1543's run to every digit; model_agreement mo
 16.20%, ss 11.63 -> 11.71%, ff 17.76 -> 18.01%). Still over the brief's 150 core-minutes (signoff/pending,
 ci-cpu-budget; failure note "CI over its CPU and wall budget once the logic's flow runs in it").
 
+### CI's CPU: the planted comparator fault's fit from the memo
+
+The planted comparator fault (inputs swapped) reruns the model bench at three corners in a copy of the
+project: in CI's run of 55e4f9e 18.1 core-minutes, the fit's 37 decks a corner all run again, although only
+the comparator's three (cmp_coarse, cmp_fine, noise_cmp) read kc_cmp. The memo (benches/share.sh; the model
+bench's README, "The memo") gives each ngspice deck of the fit a key (its text with every .include expanded,
+the netlist cut to the subcircuits it reaches plus the lines outside subcircuits, the .spiceinit files with
+the project's folder written @ROOT@, the compiled models by content, ngspice's version); a deck whose key was
+run earlier in the same sign-off run takes that run's deck, log and outputs. Only under the sign-off command,
+only for the fit; a deck that reads another file, has a relative include or an undefined subcircuit, or
+redirects output always runs. tests/share covers the key (moved by a reached subcircuit, a global line, the
+header, a nested include, an osdi file's content; not by an unreached subcircuit or the project's folder) and
+the take and put (33 tests).
+
+Checked: a sign-off run of a scratch configuration with the model bench and that fault alone (the fault's
+three model benches took 34 of 37 decks each, 131 / 132 / 192 s of CPU against 446 / 443 / 603 s for the spec
+group's; caught, cal_error 15.1 to 17.3%); by hand in sign-off-like folders at tt, a clean rerun in a fault's
+folder took all 37 decks and printed the first run's rows to every digit.
+
+CI's run of 6fab7d5 (`bash .ci/run` on a clean clone, nothing else running): SIGNOFF PASS, spec 20 of 20 in
+1903 s, faults 4 of 4 in 264 s (342 and 532 s before), 915 tests passed, the datasheet holding its figures;
+**wall 2415 s (40.2 min), 158.14 core-minutes** (168.67 for 55e4f9e). Its CPU by bench (CPU-minutes, from the
+benches' logs and ngspice's own times): the loop bench's transistor runs about 73 (the loop transients tt
+1069 s, ss 946 s, ff 1475 s; presets 9.6; twins 5.2), the flow 28.5, the model's fits 23.1 (tt 368 s, ss 383 s,
+ff 637 s), the faults' runs about 17 (the comparator fault's three model benches 6.4: 121, 115 and 146 s; the
+oscillator and pump benches at three corners about 9 together; the logic fault's rebuild about 1.8), the
+oscillator, pump and duty benches about 12 (pump 4.3), build and tests about 5. Still over the brief's 150:
+signoff/pending, ci-cpu-budget.
+

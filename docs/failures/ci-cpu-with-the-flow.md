@@ -46,3 +46,16 @@ that run; 30 cycles from the step, 3 ps at ff), the flow (29), and the model's f
 its rows and for the planted comparator fault (41). The next levers each move a design or a sign-off figure: a
 smaller logic (506 flops) for the flow; a shorter lock window for the loop (the README's lock criterion holds
 over 20 cycles); fewer concurrent jobs in CI (less CPU, more wall time: not measured whole).
+
+**A fourth attempt (the issue's third session).** The planted comparator fault's rerun of the model bench at
+three corners (18.1 core-minutes in the run of 55e4f9e) now takes from the memo of benches/share.sh every deck
+of the fit whose key equals the spec group's (all but the comparator's three): 6.4 core-minutes in CI's run of
+6fab7d5, the fault still caught. Tried beside it and dropped: a larger largest step for the loop at ff
+(4.8 and 4 ps stop in the preset runs or the loop; 3.5 ps ran once, 12% less CPU for that bench, not
+adopted on one run: failure note "Loop bench: a 4 ps largest step stops the loop at ff", the addendum of
+branch ff48). CI's run of 6fab7d5: SIGNOFF PASS, **40.2 min and 158.14 core-minutes**: the wall within 45,
+the CPU still over 150. What is left is as above, less the fault's fit: the loop bench's transistor runs
+(73), the flow (28.5), the model's fits (23), the faults' other runs (about 11), the block benches (12),
+build and tests (5). Each further lever moves a design or a sign-off figure (a smaller logic; a shorter lock
+window; a larger step at ff on more evidence than one run).
+
