@@ -118,6 +118,7 @@ share_record() {
 # which the command empties at the start of every run. A missing or unreadable record means the deck runs;
 # the memo never fails a bench. By hand nothing is memoised; make wire2x runs the benches as the sign-off
 # command does (SIGNOFF_DIR set), so its fits memoise too, in its own run folders (RUN/xSCALE/shared/memo).
+#   memo_run DECK COMMAND...  memo_take DECK, else COMMAND (which runs DECK) and, when it succeeds, memo_put
 #   memo_take DECK   0 when DECK's key has a record: its files restored beside DECK, DECK's .memo says whence;
 #                    else 1 (the key kept for memo_put)
 #   memo_put DECK    records DECK's run under the key memo_take found (after a successful run only)
@@ -226,15 +227,12 @@ memo_scan() {
 # ngspice's sourcepath, which serves only relative paths, and a deck with one is never memoised (memo_scan)
 memo_proj=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 memo_init_text() {
-  local f real
+  local f real t
   real=$(cd "$memo_proj" && pwd -P)
   for f in "$1/.spiceinit" "${SPICE_USERINIT_DIR:-/nonexistent}/.spiceinit" "${HOME:-/nonexistent}/.spiceinit"; do
     [ -f "$f" ] || continue
     echo "#SPICEINIT"
-    awk -v a="$memo_proj" -v b="$real" 'function repl(s, from, to,   i, o) { o = ""
-        while ((i = index(s, from)) > 0) { o = o substr(s, 1, i - 1) to; s = substr(s, i + length(from)) }
-        return o s }
-      { print repl(repl($0, a, "@ROOT@"), b, "@ROOT@") }' "$f"
+    t=$(cat "$f"); t=${t//"$memo_proj"/@ROOT@}; printf '%s\n' "${t//"$real"/@ROOT@}"
     # the compiled models it loads, by content
     awk 'tolower($1) == "osdi" || tolower($1) == "pre_osdi" { print $2 }' "$f" | tr -d "\"'" | while read -r m; do
       [ -f "$m" ] && echo "#OSDI $(sha256sum < "$m")" || echo "#OSDI missing $m"
@@ -244,6 +242,13 @@ memo_init_text() {
   [ -n "${memo_ngspice:-}" ] || memo_ngspice=$(ngspice -v 2>&1 | grep -m 1 -i 'ngspice-' || echo "no ngspice")
   echo "#NGSPICE $memo_ngspice"
   return 0
+}
+
+memo_run() {
+  local deck=$1; shift
+  memo_take "$deck" && return 0
+  "$@" || return 1
+  memo_put "$deck"
 }
 
 memo_take() {

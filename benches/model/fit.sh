@@ -214,11 +214,7 @@ control_head() {
 # Under the sign-off command a deck whose key the memo holds (benches/share.sh: the same deck, header and
 # subcircuits run earlier in this sign-off run, as the planted comparator fault's run finds every deck but the
 # comparator's) takes that run's deck, log and outputs instead of running (NAME.memo says so, no NAME.cpu)
-sim() {
-  memo_take "$dir/$1.sp" && return 0
-  sim_solvers "$1" || return 1
-  memo_put "$dir/$1.sp"
-}
+sim() { memo_run "$dir/$1.sp" sim_solvers "$1"; }
 sim_solvers() {
   if grep -Eq '^\.options .* klu( |$)' "$1.sp"; then
     if ( errfile=""; sim_once "$1" ) 2> "$1.simerr"; then rm -f "$1.simerr"; return 0; fi

@@ -105,11 +105,7 @@ qvsr=${RN_QVSR:-1}
 # solver (klu off its .options line; the first log kept as NAME.log.klu), as the fit's decks do. Called from
 # the model's fit (MEMO_FIT=on) under the sign-off command, a deck whose key the memo holds takes that run's
 # deck, log and outputs instead (benches/share.sh, the memo; NAME.memo says so)
-sim() {
-  memo_take "$dir/$1.sp" && return 0
-  sim_solvers "$1" || return 1
-  memo_put "$dir/$1.sp"
-}
+sim() { memo_run "$dir/$1.sp" sim_solvers "$1"; }
 sim_solvers() {
   sim_once "$1" 2> "$1.klu.err" && { rm -f "$1.klu.err"; return 0; }
   grep -Eq '^\.options .* klu( |$)' "$1.sp" || { cat "$1.klu.err" >&2; return 1; }

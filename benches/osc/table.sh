@@ -162,11 +162,7 @@ END
 # off its .options line; the first log kept as NAME.log.klu), as the fit's decks do. Called from the model's
 # fit (MEMO_FIT=on) under the sign-off command, a deck whose key the memo holds takes that run's deck, log
 # and outputs instead (benches/share.sh, the memo; NAME.memo says so); the oscillator bench never memoises
-ngrun() {
-  memo_take "$dir/$1.sp" && return 0
-  ngrun_solvers "$1" || return 1
-  memo_put "$dir/$1.sp"
-}
+ngrun() { memo_run "$dir/$1.sp" ngrun_solvers "$1"; }
 ngrun_solvers() {
   ngrun_once "$1" 2> "$dir/$1.klu.err" && { rm -f "$dir/$1.klu.err"; return 0; }
   grep -Eq '^\.options .* klu( |$)' "$dir/$1.sp" || { cat "$dir/$1.klu.err" >&2; return 1; }
