@@ -113,24 +113,27 @@ OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROO
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's run of the final code: `bash .ci/run` on a clean clone of 6fab7d5 (env -i with PATH only, HOME empty,
+CI's run of the final code: `bash .ci/run` on a clean clone of 1810f06 (env -i with PATH only, HOME empty,
 shared/ beside it read-only, this 8-core machine, nothing else running). `make test`: 915 passed, 0 failed.
 `signoff run signoff/kiloclock.toml` ended, as printed:
 
     SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
 
-(`PASS spec 20 of 20 items passed, 1903 s`; `PASS goals 2 of 2` (static_phase_error_ps 10.75 ps,
-power_total_mw 2.4168 mW); `PASS faults 4 of 4 items passed, 264 s`), and `datasheet: the committed
-docs/datasheet.md holds this run's figures`. `.ci/run` printed **wall 2415 s (40.2 min), within the brief's 45
-minutes, and 158.14 core-minutes of CPU: over the brief's 150**.
+(`PASS spec 20 of 20 items passed, 1742 s`; `PASS goals 2 of 2` (static_phase_error_ps 10.75 ps,
+power_total_mw 2.4168 mW); `PASS faults 4 of 4 items passed, 242 s`), and `datasheet: the committed
+docs/datasheet.md holds this run's figures`. `.ci/run` printed **wall 2227 s (37.1 min) and 145.71
+core-minutes of CPU: within the brief's 45 minutes and 150 core-minutes**, by 4.3 core-minutes.
 
-The runs before it, each SIGNOFF PASS with the same figures: 55e4f9e (42.4 min, 168.67 core-minutes, two
-single-thread flow experiments of a helper beside it for its first 28 minutes) and 3d06ddf (49.2 min, 199.19
-core-minutes, on a slower host: the loop bench's transient at ff 1618 s of CPU against 1413 s, the flow 31.95
-core-minutes against 29.04). What moved 168.67 to 158.14: the planted comparator fault's run of the model bench
-takes from the memo (benches/share.sh) every deck of the fit but the comparator's three, 6.4 core-minutes
-at three corners against 18.1 (docs/loop.md, "CI's CPU: the planted comparator fault's fit from the memo"). Later
-commits change documentation only.
+The margin is thin and the host's speed is larger than it. CI's run of 6fab7d5 an hour earlier (the same
+benches: 1810f06 only gathers the memo's take-run-put into one function) ended the same way (915 passed, SIGNOFF
+PASS, spec 1903 s, faults 264 s, the datasheet holding its figures) in **2415 s (40.2 min) and 158.14
+core-minutes, over 150**: the loop bench's transients took 1069 / 946 / 1475 s of CPU (tt / ss / ff) there
+against 895 / 831 / 1325 s in the run of 1810f06. The runs before, each SIGNOFF PASS with the same figures:
+55e4f9e (42.4 min, 168.67 core-minutes) and 3d06ddf (49.2 min, 199.19, on a slower host). What moved 168.67 to
+158.14 on comparable hosts: the planted comparator fault's run of the model bench takes from the memo
+(benches/share.sh) every deck of the fit but the comparator's three, 6.4 core-minutes at three corners
+against 18.1 (docs/loop.md, "CI's CPU: the planted comparator fault's fit from the memo"). Later commits
+change documentation only.
 
 `make datasheet` on a clean clone of 032d7af (env -i with PATH, HOME empty, PDK_ROOT and FLOW_HOME; nothing
 else running): it built the tree and ran the sign-off command's specification group (`PASS spec 20 of 20
@@ -148,9 +151,9 @@ benches' logs): the loop bench's transistor runs about 73 (the loop transients 5
 the flow's levers measured in flow/README.md, none cheaper), the model's fit 23, the faults' runs about 17,
 the oscillator, pump and duty benches about 12, build and tests about 5. The host's speed moves these
 figures: one preset deck of the loop bench took 98 s of CPU in the run of 2ed1543, 66 s in that of 55e4f9e
-and 30 s alone on the machine. signoff/pending lists the budget (ci-cpu-budget; four attempts recorded in
-docs/failures/ci-cpu-with-the-flow.md). SIGNOFF PASS is the sign-off command's verdict on the design; the CPU
-budget is the project's brief, not the command's, and is not met.
+and 30 s alone on the machine. signoff/pending keeps the budget (ci-cpu-budget: met in the final run, missed
+in the one before; four attempts recorded in docs/failures/ci-cpu-with-the-flow.md). SIGNOFF PASS is the
+sign-off command's verdict on the design; the CPU budget is the project's brief, not the command's.
 
 ## Use
 

@@ -381,3 +381,10 @@ oscillator and pump benches at three corners about 9 together; the logic fault's
 oscillator, pump and duty benches about 12 (pump 4.3), build and tests about 5. Still over the brief's 150:
 signoff/pending, ci-cpu-budget.
 
+CI's run of the final code 1810f06 (the memo's take-run-put gathered into memo_run, behaviour the same; `bash
+.ci/run` on a clean clone, nothing else running, an hour later): SIGNOFF PASS, spec 20 of 20 in 1742 s, faults 4
+of 4 in 242 s, 915 tests passed, the datasheet holding its figures; **wall 2227 s (37.1 min), 145.71
+core-minutes**: within both budgets this time, by 4.3 core-minutes. The same work ran faster: the loop
+transients 895 / 831 / 1325 s (tt / ss / ff) against 1069 / 946 / 1475 s, the model's fits 375 / 377 / 533 s,
+the comparator fault's three model benches 106 / 111 / 140 s, the flow 27.3 core-minutes.
+

@@ -59,3 +59,8 @@ the CPU still over 150. What is left is as above, less the fault's fit: the loop
 build and tests (5). Each further lever moves a design or a sign-off figure (a smaller logic; a shorter lock
 window; a larger step at ff on more evidence than one run).
 
+CI's run of the final code 1810f06 an hour later (the same benches): SIGNOFF PASS in **37.1 min and 145.71
+core-minutes, within both budgets** by 4.3 core-minutes, on a faster host (the loop transients 895 / 831 /
+1325 s against 1069 / 946 / 1475 s). The budget is met in that run and missed in the one before it with the
+same work: the margin is smaller than the host's swing, so the row stays in signoff/pending.
+
