@@ -130,7 +130,7 @@ PASS, spec 1903 s, faults 264 s, the datasheet holding its figures) in **2415 s 
 core-minutes, over 150**: the loop bench's transients took 1069 / 946 / 1475 s of CPU (tt / ss / ff) there
 against 895 / 831 / 1325 s in the run of 1810f06. The runs before, each SIGNOFF PASS with the same figures:
 55e4f9e (42.4 min, 168.67 core-minutes) and 3d06ddf (49.2 min, 199.19, on a slower host). What moved 168.67 to
-158.14 on comparable hosts: the planted comparator fault's run of the model bench takes from the memo
+158.14: the planted comparator fault's run of the model bench takes from the memo
 (benches/share.sh) every deck of the fit but the comparator's three, 6.4 core-minutes at three corners
 against 18.1 (docs/loop.md, "CI's CPU: the planted comparator fault's fit from the memo"). Later commits
 change documentation only.
