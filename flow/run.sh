@@ -24,30 +24,8 @@ command -v openroad > /dev/null || fail "openroad is not on PATH"
 command -v tclsh > /dev/null || fail "tclsh is not on PATH"
 mkdir -p "$dir"
 
-# One flow a sign-off run. The bench has no corner (no_corners), but the sign-off command runs it once for
-# each corner that its rows name, and power_logic names none: tt, ss and ff, side by side. The flow and its
-# figures do not depend on the corner, so the three share one flow: the first to take the lock (flock on the
-# bench's folder of this sign-off run, which the command empties at every run) runs it in its own folder and
-# records that folder; each of the others waits for the lock, then prints the same figures from there and
-# says so on stderr. A flow that failed is recorded too, and the others fail at once with it.
-if [ -n "${SIGNOFF_DIR:-}" ]; then
-  command -v flock > /dev/null || fail "flock is not on PATH"
-  share=$(dirname "$dir")
-  exec 9> "$share/flow.lock"
-  flock 9
-  if [ -f "$share/flow.failed" ]; then
-    fail "the flow of this sign-off run failed in $(cat "$share/flow.failed") (its log there)"
-  fi
-  if [ -f "$share/flow.done" ]; then
-    src=$(cat "$share/flow.done")
-    [ -s "$src/figures.txt" ] || fail "the flow of this sign-off run left no figures in $src"
-    echo "flow bench: the flow ran once in this sign-off run, in $src (no corner bears on it); its figures" >&2
-    cat "$src/figures.txt"
-    exit 0
-  fi
-  trap 'rc=$?; if [ $rc -eq 0 ]; then echo "$dir" > "$share/flow.done"; else echo "$dir" > "$share/flow.failed"; fi' EXIT
-fi
-
+# One flow a sign-off run: every row of the bench names the corner tt alone (the flow times its own slow and
+# fast corners, one corner's libraries loaded at a time), so the sign-off command runs it once.
 work=$dir/orfs
 rm -rf "$work"
 orfs=(make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")

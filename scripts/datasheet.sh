@@ -24,14 +24,17 @@ die() { echo "datasheet: $*" >&2; exit 1; }
 [ -f "$limits" ] || die "no limits file $limits"
 [ -d "$run/spec" ] || die "no $run/spec: run the sign-off command first (make signoff, or CI)"
 
-# ---- where a bench's figures come from (the project's benches, signoff/kiloclock.toml)
+# ---- where a bench's figures come from (the project's benches, signoff/kiloclock.toml): tag_of BENCH [FIGURE];
+# the loop bench's comparison of the model with its transistor run (step_error_pct and the figures beside it)
+# is both
 tag_of() {
-  case $1 in
-    loop|osc|duty|pump) echo "schematic" ;;
-    model)              echo "model" ;;
-    compare)            echo "model and schematic" ;;
-    logic)              echo "model (Verilated logic around kcsim)" ;;
-    flow)               echo "extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF)" ;;
+  case $1:${2:-} in
+    loop:step_error_pct|loop:step_max_err_ps|loop:linear_step_*|loop:model_*) echo "model and schematic" ;;
+    loop:*)             echo "schematic (the lock and power figures; step_error_pct and the model's figures beside it: model and schematic)" ;;
+    osc:*|duty:*|pump:*) echo "schematic" ;;
+    model:*)            echo "model" ;;
+    logic:*)            echo "model (Verilated logic around kcsim)" ;;
+    flow:*)             echo "extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF)" ;;
     *)                  die "bench '$1' has no source tag in scripts/datasheet.sh" ;;
   esac
 }
@@ -128,7 +131,7 @@ fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digit
   # fields split on the unit separator (a tab is white space to read, which would merge an empty unit away)
   while IFS=$'\037' read -r name figure mn mx unit rcorners stretch about; do
     bench=${figure%%.*} fname=${figure#*.}
-    tag=$(tag_of "$bench")
+    tag=$(tag_of "$bench" "$fname")
     limit=""
     [ "$mn" != "-" ] && limit=">= $mn"
     [ "$mx" != "-" ] && limit="${limit:+$limit, }<= $mx"

@@ -37,6 +37,5 @@ suite "model noise and spurs" model-noise-test count
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
 suite "datasheet generator (scripts/datasheet.sh)" datasheet-test count
 suite "flow report readers (tests/flow)" flow-test count
-suite "work shared by two benches of a sign-off run (benches/share.sh)" share-test count
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

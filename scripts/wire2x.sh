@@ -10,8 +10,8 @@
 # Benches (default all; a list on the command line or WIRE2X_BENCHES picks some):
 #   command benches, run as the sign-off command runs them (SIGNOFF_CORNER and SIGNOFF_DIR set, the header and
 #   the netlist made by the bench itself from scripts/header.sh and circuits/, as by hand):
-#     osc duty pump loop model      (compare too when named: the model against the transistors, 45 CPU-minutes
-#                                    a scale; not in the default list)
+#     osc duty pump loop model      (the loop bench measures the blocks, runs the transistor loop and compares
+#                                    the model with it: step_error_pct)
 #   block benches, by hand: cmp (benches/cmp/run.sh), dac (benches/dac/run.sh), div (benches/div/run.sh
 #     suite with KC_DIV_FMAX=0: the interval tests at 4.1 GHz (tt) or 4.8 GHz (ss, ff), without the stepped
 #     searches of the highest input frequency, which take about an hour a corner), lf (benches/lf/run.sh), pfdcp (benches/pfdcp/run.sh, its default decks at the corner)
@@ -40,7 +40,7 @@ fail() { echo "wire2x: $*" >&2; exit 1; }
 [ -f "$root/build/spice/.spiceinit" ] || fail "no build/spice/.spiceinit: run 'make spiceinit' first"
 [ -f "$limits" ] || fail "no $limits"
 for b in $benches; do
-  case $b in osc|duty|pump|loop|model|compare|cmp|dac|div|lf|pfdcp) ;; *) fail "unknown bench '$b'" ;; esac
+  case $b in osc|duty|pump|loop|model|cmp|dac|div|lf|pfdcp) ;; *) fail "unknown bench '$b'" ;; esac
 done
 
 # one BENCH CORNER SCALE: one run in its own folder; its figures filed when it exits 0
@@ -56,7 +56,7 @@ one() {
   local rc
   # each bench in a subshell whose children's CPU (bash's times) goes to DIR/cpu
   case $b in
-    osc|duty|pump|loop|model|compare|cmp|lf)
+    osc|duty|pump|loop|model|cmp|lf)
       ( cd "$d" && SIGNOFF_CORNER=$c SIGNOFF_DIR=$d bash "$root/benches/$b/run.sh"; r=$?; times > "$d/times"; exit $r ) ;;
     dac)   ( bash "$root/benches/dac/run.sh" "$c" "$d" && cat "$d/figures.txt"; r=$?; times > "$d/times"; exit $r ) ;;
     div)   ( KC_DIV_FMAX=0 bash "$root/benches/div/run.sh" "$c" "$d" suite; r=$?; times > "$d/times"; exit $r ) ;;
@@ -80,10 +80,10 @@ commit="$(git -C "$root" rev-parse --short HEAD 2>/dev/null || echo 'no git')$(g
 export root out commit
 
 mkdir -p "$out"
-# longest first: loop and compare, then the model, then the rest
+# longest first: the loop, then the model, then the rest
 for b in $benches; do
   for c in $corners; do for s in 1 2; do echo "$b $c $s"; done; done
-done | awk '{ k = ($1 == "loop" || $1 == "compare") ? 0 : ($1 == "model" ? 1 : 2); print k, $0 }' \
+done | awk '{ k = ($1 == "loop") ? 0 : ($1 == "model" ? 1 : 2); print k, $0 }' \
      | sort -s -n -k1,1 | cut -d' ' -f2- \
      | xargs -P "$jobs" -L 1 bash -c 'one "$@"' _
 

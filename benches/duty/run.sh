@@ -315,4 +315,5 @@ pbuf=$(awk -v q="$(fig charge_fc power.fig)" -v p="$per" -v v="$vdd" 'BEGIN { pr
 } > figures.txt
 cat figures.txt
 awk '{ u += $2; s += $3; n++ } END { printf "duty bench: ngspice CPU %.1f s user + %.1f s sys over %d runs (cpu.txt)\n", u, s, n }' cpu.txt >&2
-times >&2
+source "$root/scripts/bench-cpu.sh"
+bench_cpu "duty bench ($corner)" "$dir"

@@ -1,17 +1,13 @@
-# benches/loop/deck.sh: the whole-loop deck of kiloclock-fracn, sourced by the loop bench (benches/loop/run.sh)
-# and the comparison bench (benches/compare/run.sh), so that both run the same deck code. Under the sign-off
-# command the two share one transistor run a corner (deck_shared_loop, benches/share.sh): the same deck, start,
-# step and length, made by whichever of them comes first, the other waiting for it. By hand each bench runs
-# its own preset and loop in its own folder.
+# benches/loop/deck.sh: the whole-loop deck of kiloclock-fracn, sourced by the loop bench (benches/loop/run.sh),
+# the one bench that runs it. Every run makes its own preset and loop in its own folder: benches share no
+# results and write no cache.
 #
 # Use: set corner (tt|ss|ff) and dir (the run folder, made and entered by deck_setup), then
-#   deck_setup            header, leaf netlist, corner presets, the logic library copied into the folder
+#   deck_setup            header, leaf netlist, the logic library copied into the folder
+#   deck_band FIT         the band: kcsim's band search on the bench's own fit at word 16.4 (KC_BAND by hand)
 #   deck_preset           the open-loop preset runs: V0 for the target frequency, the divider's edges, the snapshot
 #   deck_loop CYCLES      writes and runs loop.sp: the closed loop for CYCLES reference cycles from the
 #                         modulated edge R3 (20 ps phase step there), wave in loop.txt
-#   deck_shared_loop CYCLES  deck_preset and deck_loop CYCLES, or, under the sign-off command, the same run made
-#                         by the other bench at this corner of this sign-off run (its loop.txt, loop.log and
-#                         preset.txt linked into this folder, V0, f(V0) and Kvco read from its loop.env)
 #   deck_figures WINDOW   kcmeas loop over the last WINDOW cycles (figures.txt, phase.csv)
 #
 # Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
@@ -19,7 +15,8 @@
 # KC_TMAX sets the largest time step of the transients (by default 4.8p at tt and ss, 3p at ff: deck_setup).
 #
 # Steps, all counted, none timed:
-#  1. Preset. The band code for the corner comes from the table below (from the oscillator bench). Open-loop
+#  1. Preset. The band code is the one the logic's own band search picks in the model on this bench's fit
+#     (deck_band: kcsim's cold start at word 16.4, calibration off, trim 16, the band it locks in). Open-loop
 #     runs of the same ring, buffer and divider at two control voltages give the control voltage V0 for
 #     4.1 GHz by the secant rule (repeated to 30 ppm); the last of them, at V0, gives a divider edge and, 1.5 ns
 #     after it, a snapshot of every node of ring, buffer and divider, from which the loop starts; the loop's
@@ -34,8 +31,6 @@
 #     phase_final_ps, the power of each budget line, and the phase-error series.
 
 fail() { echo "${bench_name:-loop bench}: $*" >&2; exit 1; }
-# shellcheck source=../share.sh
-source "$(dirname "${BASH_SOURCE[0]}")/../share.sh"
 
 deck_setup() {
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -102,19 +97,36 @@ deck_setup() {
   # start, as the leaves are, so that an edit during the run cannot reach the deck
   cp "$circuits/kc_analog.sp" "$dir/kc_analog.sp"
 
-  # ---- corner presets: the band whose 0.35 V point is nearest 4.1 GHz (oscillator bench), two control voltages about it
-  case $corner in
-    tt) band=7  va=0.33 vb=0.37 ;;   # 4.222 GHz at 0.35 V (benches/osc/run.sh tt full, the ring of "Analog margins")
-    ss) band=10 va=0.33 vb=0.37 ;;   # 4.053 GHz at 0.35 V (benches/osc/run.sh ss full)
-    ff) band=4  va=0.33 vb=0.37 ;;   # 3.998 GHz at 0.35 V (benches/osc/run.sh ff full)
-    *) fail "unknown corner $corner" ;;
-  esac
-  [ -z "${KC_BAND:-}" ] || band=$KC_BAND
+  # ---- the secant's two first control voltages (the band comes from deck_band)
+  case $corner in tt|ss|ff) ;; *) fail "unknown corner $corner" ;; esac
+  va=0.33 vb=0.37 band=""
   nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz
   pe0=20e-12                           # the phase step the loop starts from (divider late), at R3
   fref=250e6
   nfrac=$(awk -v n=$nint -v f=$frac 'BEGIN { printf "%.9f", n + f / 65536 }')
   ftarget=$(awk -v n=$nfrac -v r=$fref 'BEGIN { printf "%.9e", n * r }')
+}
+
+# deck_band FIT: the band the transistor loop starts in, from the logic's own band search in the model on this
+# bench's fit: kcsim's cold start at word 16.4 with the calibration off, trim 16 and no DAC mismatch (the
+# deck's DAC state), 20 us; the band it locks in (band = ..., lock = 1) and its lock voltage vc_lock_v, printed
+# for the record beside the transistor run's V0. By hand KC_BAND sets the band instead (never signed off).
+deck_band() {
+  local fit=$1 kcsim=$root/build/kcsim out
+  if [ -n "${KC_BAND:-}" ]; then
+    [[ $KC_BAND =~ ^([0-9]|1[0-5])$ ]] || fail "KC_BAND must be 0..15, got '$KC_BAND'"
+    band=$KC_BAND band_from="KC_BAND (by hand)" band_vlock=""
+    return 0
+  fi
+  [ -x "$kcsim" ] || fail "no $kcsim: run 'make build' first"
+  out=$dir/band_search.txt
+  "$kcsim" --fit "$fit" --fcw "$nfrac" --cal off --time-us 20 --quiet > "$out" 2> "$dir/band_search.err" \
+    || fail "kcsim's band search failed on $fit: $(tail -n 1 "$dir/band_search.err")"
+  band=$(sed -n 's/^band = //p' "$out" | head -n 1)
+  band_vlock=$(sed -n 's/^vc_lock_v = //p' "$out" | head -n 1)
+  [ "$(sed -n 's/^lock = //p' "$out" | head -n 1)" = 1 ] || fail "kcsim's band search did not lock (see $out)"
+  [[ $band =~ ^([0-9]|1[0-5])$ ]] || fail "kcsim's band search gave no band 0..15 (see $out)"
+  band_from="kcsim's band search on this bench's fit (band_search.txt)"
 }
 
 bit() { echo $(( ($1 >> $2) & 1 )); }
@@ -208,7 +220,7 @@ ngspice_run_once() {
 # converges); every later preset run, and the loop, starts with every node of ring, buffer and divider held at
 # the last time point of the run before it, an operating point that converged at every corner and voltage.
 # At ss the ring of the issue "Analog margins" never solved its operating point with 0.6:0.4 (its four solver
-# reruns cost about 85 s of CPU in each of the loop and compare benches, CI's run of a4e7b6f) and solved it with
+# reruns cost about 85 s of CPU in each of the loop and compare benches of that time, CI's run of a4e7b6f) and solved it with
 # 1:0 at once, so ss tries 1:0 first; tt and ff solve with 0.6:0.4.
 ring_kicks="0.6:0.4 1:0 0.55:0.45 0.7:0.3"       # v(op):v(on), times vdd
 ring_kicks_ss="1:0 0.6:0.4 0.55:0.45 0.7:0.3"
@@ -528,40 +540,13 @@ deck_loop() {
   ngspice_run $deck "$tstop"
 }
 
-# ---- steps 1 and 2, made once a corner in a sign-off run
-# The loop bench (30 cycles from R3, its figures over the last 20) and the comparison bench (the step's first
-# 20 cycles from R3) ran the same deck from the same start, each its own: the comparison's transient was the
-# first two thirds of the loop's, and its preset the same chain of runs, about 23 CPU-minutes a corner under
-# CI's load (CI's run of 2ed1543). So under the sign-off command the first of the two benches at a corner makes
-# the run, for the loop bench's length, and the other takes it (benches/share.sh): the key is the header, the
-# leaf netlist and kc_analog.sp (SPICE comments dropped: the sign-off command's first line names the bench),
-# the logic library, the length and every KC_* setting. Not under the sign-off command, each bench makes its own.
-deck_loop_cycles=30   # the loop bench's length from R3 (its figures over the last 20), the shared run's
-deck_shared_loop() {  # deck_shared_loop CYCLES
-  local key="" f
-  if [ -n "${SIGNOFF_DIR:-}" ]; then
-    key=$(share_key "$header" "$netlist" "$dir/kc_analog.sp" "!$dir/kc_logic.so"; echo "cycles $1 corner $corner")
-    key=$(echo "$key" | sha256sum | cut -d' ' -f1)
-    if share_take "loop-$corner" "$key"; then
-      for f in loop.txt loop.log loop.sp preset.txt preset_ops.txt; do
-        [ -f "$share_src/$f" ] || fail "the shared transistor run in $share_src has no $f"
-        rm -f "$f"; ln -s "$share_src/$f" "$f"
-      done
-      [ ! -f "$share_src/aborts.txt" ] || { rm -f aborts.txt; ln -s "$share_src/aborts.txt" aborts.txt; }
-      [ -f "$share_src/loop.env" ] || fail "the shared transistor run in $share_src has no loop.env"
-      # shellcheck disable=SC1091
-      source "$share_src/loop.env"
-      echo "${bench_name:-loop bench}: the transistor run of this sign-off run at $corner, made once for the loop and comparison benches, in $share_src" >&2
-      share_made="in $share_src (made once for the loop and comparison benches at this corner)"
-      return 0
-    fi
-  fi
+# ---- steps 1 and 2
+# The loop's length from R3: 40 reference cycles (the specification's make loop "runs 40 reference cycles"),
+# the lock figures over the last 20 (README.md's lock criterion), the step comparison over the first 20
+deck_loop_cycles=40
+deck_run() {  # deck_run CYCLES: the preset, then the loop
   deck_preset
   deck_loop "$1"
-  printf 'band=%s\nv0=%s\nfc=%s\nkvco=%s\nt0=%s\nt1=%s\nt2=%s\nt3=%s\ntsnap=%s\n' \
-    "$band" "$v0" "$fc" "$kvco" "$t0" "$t1" "$t2" "$t3" "$tsnap" > loop.env
-  share_made="here"
-  [ -z "$key" ] || share_record "loop-$corner"
 }
 
 # ---- step 3: figures over the last WINDOW paired cycles; phase.csv holds every cycle (k = 0 is R0's)

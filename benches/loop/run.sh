@@ -1,47 +1,128 @@
 #!/usr/bin/env bash
-# benches/loop/run.sh [CORNER]: the whole loop of kiloclock-fracn in ngspice, every analog block as
-# transistors (kc_analog over the leaves in circuits/), the logic (logic/kc_logic.sv, Verilated) co-simulated
-# through XSPICE d_cosim, fractional word 16.4 (4.1 GHz from 250 MHz), from a clean 20 ps phase step.
+# benches/loop/run.sh [CORNER]: the command bench `loop` of kiloclock-fracn: the whole loop in ngspice, every
+# analog block as transistors (kc_analog over the leaves in circuits/), the logic (logic/kc_logic.sv, Verilated)
+# co-simulated through XSPICE d_cosim, fractional word 16.4 (4.1 GHz from 250 MHz), from a clean 20 ps phase
+# step, and the model kcsim on the same step: the second bench of the script that measures the blocks
+# (benches/model/fit.sh, the model bench's own block benches), so that the comparison of model and transistors
+# is this bench's own. It reads no other bench's results and writes no cache: every run simulates all it
+# prints.
 #
-# Under the sign-off command it is a command bench: it reads the corner from SIGNOFF_CORNER, the kit's models,
-# temperature and corner parameters from $SIGNOFF_HEADER and the leaf blocks from $SIGNOFF_NETLIST, and works in
-# $SIGNOFF_DIR. Run by hand (make loop CORNER=tt) it writes the same header with scripts/header.sh and
-# collects the leaves from circuits/ itself, in build/loop/CORNER/ (or KC_RUNDIR).
+# Under the sign-off command it reads the corner from SIGNOFF_CORNER, the kit's models, temperature and corner
+# parameters from $SIGNOFF_HEADER and the leaf blocks from $SIGNOFF_NETLIST, and works in $SIGNOFF_DIR. Run by
+# hand (make loop CORNER=ss) it writes the same header with scripts/header.sh and collects the leaves from
+# circuits/ itself, in build/loop/CORNER/ (or KC_RUNDIR): the same deck as the sign-off bench.
 #
-# The deck (preset, loop, figures) is benches/loop/deck.sh, shared with the comparison bench (benches/compare);
-# under the sign-off command the two benches share one transistor run a corner (deck_shared_loop).
-# The loop runs KC_CYCLES reference cycles from R3, the first modulated divider edge (deck_loop_cycles, 30, unless set); the
-# figures are taken over the last 20 (README.md's lock criterion).
+#  1. The blocks measured at the corner: benches/model/fit.sh, full, in DIR/fit (the same block benches, header
+#     and netlist as the model bench), DIR/fit/fit.txt.
+#  2. The band: kcsim's band search on that fit at word 16.4 (deck_band, benches/loop/deck.sh).
+#  3. The corner's whole transistor deck (benches/loop/deck.sh): the preset runs in that band (V0 for 4.1 GHz by
+#     the secant rule), the open-loop twin, then the closed loop for KC_CYCLES reference cycles from R3, the
+#     first modulated divider edge (40 unless set: the specification's make loop "runs 40 reference cycles"),
+#     from a clean 20 ps phase step there. The lock figures and the power lines over the last 20 cycles
+#     (README.md's lock criterion, kcmeas loop).
+#  4. The model on the same start: build/kcsim --fit fit.txt --step, the same band, trim and word, the filter
+#     at rest (--dva-mv 0) at the model's own V0 (each run starts locked in frequency on its own ring, as the
+#     step asks; the model's V0 is printed beside the transistor's) and the reference meeting the reset cycles
+#     (model/README.md "Step mode").
+#  5. kcmeas step over the step's first 20 cycles from R3: step_error_pct = 100 * rms of (phi_tr - phi_model) /
+#     20 ps, each phi the run's phase error less its own modulator pattern E * Tvco (the same Verilated logic,
+#     word and start give the same E; kcmeas step checks that they agree): a point-by-point figure that neither
+#     the pattern nor a mean can hide (meas/README.md, "step"). Also step_max_err_ps.
+#  6. For the record, the same comparison against the linear loop with the blocks' gains (linear.awk: the fit's
+#     pump current at V0, the preset's Kvco, the filter of the netlist): linear_step_error_pct.
 #
 # KC_BEHAVIOURAL=1 (or a list such as "ring pfd") swaps behavioural blocks from circuits/behavioural/ in for
-# the transistor ones: a development aid, refused under the sign-off command. The divider and the filter are
-# always the real ones. KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX: development overrides (deck.sh).
+# the transistor ones: a development aid, refused under the sign-off command (no comparison is then made). The
+# divider and the filter are always the real ones. KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX: development
+# overrides (deck.sh). KC_FIT=FILE (by hand only): that fit instead of fitting here.
 set -euo pipefail
 bench_name="loop bench"
 source "$(dirname "${BASH_SOURCE[0]}")/deck.sh"
 
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 cycles=${KC_CYCLES:-$deck_loop_cycles}
+step_cycles=20
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR
 else
   dir=${KC_RUNDIR:-$root/build/loop/$corner${KC_BEHAVIOURAL:+-behavioural}}
 fi
-awk -v n=$cycles 'BEGIN { exit !(n >= 24 && n == int(n)) }' || fail "KC_CYCLES must be a whole number of at least 24"
+awk -v n=$cycles -v s=$step_cycles 'BEGIN { exit !(n >= s + 4 && n == int(n)) }' \
+  || fail "KC_CYCLES must be a whole number of at least $((step_cycles + 4))"
+kcsim=$root/build/kcsim
+[ -x "$kcsim" ] || fail "no $kcsim: run 'make build' (the model) first"
 
 deck_setup
-deck_shared_loop "$cycles"
+
+# ---- 1. the blocks measured at this corner (the transistor deck's header and netlist)
+fitdir=$dir/fit
+if [ -n "${KC_FIT:-}" ]; then
+  [ -z "${SIGNOFF_DIR:-}" ] || fail "KC_FIT (a fit from elsewhere) is never signed off"
+  mkdir -p "$fitdir"; cp "$KC_FIT" "$fitdir/fit.txt"
+  fitmade="KC_FIT ($KC_FIT), by hand"
+else
+  [ -f "$root/benches/model/fit.sh" ] || fail "no benches/model/fit.sh"
+  ( cd "$root" && bash benches/model/fit.sh "$fitdir" "$corner" full ) > "$dir/fit.log" 2>&1 \
+    || { tail -5 "$dir/fit.log" >&2; fail "the model's fit failed (see $dir/fit.log)"; }
+  fitmade="here, in $fitdir"
+fi
+[ -s "$fitdir/fit.txt" ] || fail "the fit wrote no $fitdir/fit.txt"
+cd "$dir"
+
+# ---- 2. the band, from the logic's band search in the model on this fit
+deck_band "$fitdir/fit.txt"
+
+# ---- 3. the transistor loop
+deck_run "$cycles"
 deck_figures 20
 phase_e phase.csv phase_e.csv
 
+# ---- 4 to 6. the model on the same step, compared over the step's first cycles (none with behavioural blocks)
+if [ -z "${KC_BEHAVIOURAL:-}" ]; then
+  "$kcsim" --fit "$fitdir/fit.txt" --step --fcw "$nfrac" --band "$band" --trim "$trim" --cycles $((step_cycles + 3)) \
+    --step-ps 20 --dva-mv 0 --series model.csv > model.txt 2> model.err \
+    || { cat model.err >&2; fail "kcsim --step failed"; }
+  # R3 is row 3 of both series
+  "$kcmeas" step --tr phase_e.csv --model model.csv --tr-first 3 --model-first 3 --cycles "$step_cycles" --step-ps 20 \
+    --nfrac "$nfrac" --fref $fref > step.txt || fail "kcmeas step failed"
+  fitv() { sed -n "s/^$1 = //p" "$fitdir/fit.txt" | head -n 1; }
+  icp=$(awk -v vs="$(fitv cp_vc_v)" -v up="$(fitv cp_iup_ua)" -v dn="$(fitv cp_idn_ua)" -v v=$v0 'BEGIN {
+    n = split(vs, x, " "); split(up, u, " "); split(dn, d, " "); if (n < 2) exit 1
+    for (i = 1; i < n && x[i + 1] < v; i++); if (v < x[1]) i = 1; if (i >= n) i = n - 1
+    a = (v - x[i]) / (x[i + 1] - x[i]); iu = u[i] + a * (u[i + 1] - u[i]); id = d[i] + a * (d[i + 1] - d[i])
+    printf "%.6e", (iu + id) / 2 * 1e-6 }') || fail "the fit has no pump table (cp_vc_v, cp_iup_ua, cp_idn_ua)"
+  awk -F, 'NR == 1 || $1 >= 3 { if (NR == 1) print "k,E"; else print $1 - 3 "," $4 }' phase_e.csv > e_tr.csv
+  awk -f "$root/benches/loop/linear.awk" -v icp=$icp -v kvco=$(awk -v k=$kvco 'BEGIN { print k * 1e9 }') \
+    -v f0=$(awk -v f=$fc 'BEGIN { print f * 1e9 }') \
+    -v rz=$(fitv lf_rz_ohm) -v c1=$(awk -v c="$(fitv lf_c1_pf)" 'BEGIN { print c * 1e-12 }') \
+    -v c2=$(awk -v c="$(fitv lf_c2_pf)" 'BEGIN { print c * 1e-12 }') -v rc=$(fitv lf_rc_ohm) \
+    -v cc=$(awk -v c="$(fitv lf_cc_pf)" 'BEGIN { print c * 1e-12 }') -v fref=$fref -v nfrac=$nfrac -v pe0=$pe0 \
+    -v n=$step_cycles e_tr.csv | { echo "k,t_ref_ns,pe_ps,E"; cat; } > linear.csv
+  "$kcmeas" step --tr phase_e.csv --model linear.csv --tr-first 3 --model-first 0 --cycles "$step_cycles" --step-ps 20 \
+    --nfrac "$nfrac" --fref $fref > linear_step.txt || fail "kcmeas step failed on the linear loop"
+fi
+
 cat figures.txt
+if [ -z "${KC_BEHAVIOURAL:-}" ]; then
+  cat step.txt
+  sed -n 's/^step_error_pct = /linear_step_error_pct = /p; s/^step_max_err_ps = /linear_step_max_err_ps = /p' linear_step.txt
+  echo "model_v0_v = $(sed -n 's/^v0_v = //p' model.txt)"
+  echo "model_kvco_ghz_per_v = $(sed -n 's/^kvco_ghz_per_v = //p' model.txt)"
+  echo "icp_ua = $(awk -v i=$icp 'BEGIN { printf "%.3f", i * 1e6 }')"
+fi
 echo "band = $band"
+[ -z "$band_vlock" ] || echo "band_search_vc_lock_v = $band_vlock"
 echo "v0_v = $v0"
 echo "f_preset_ghz = $fc"
 echo "kvco_ghz_per_v = $kvco"
+echo "cycles = $cycles"
+echo "pe_r3_ps = $(awk -F, '$1 == 3 { print $3 }' phase_e.csv)"
 sed -n 's/^ *Transient timepoints *= *\([0-9]*\).*/loop_steps = \1/p; s/^ *Transient iterations *= *\([0-9]*\).*/loop_iterations = \1/p' loop.log | head -n 2
 echo "# five-cycle means from R3: phase error (ps) $(five_cycle_means phase_e.csv pe)"
 echo "# five-cycle means from R3: phase error less the modulator's pattern E * Tvco (ps) $(five_cycle_means phase_e.csv phi)"
 echo "# five-cycle means from R3: the filter halves' mean less V0 (mV) $(five_cycle_means phase_e.csv vc)"
-echo "# the transistor run (preset, twin, loop): made $share_made"
+echo "# the band: $band_from; the fit: $fitmade"
+# the CPU time of this bench and its children (fit, preset, loop, model)
+source "$root/scripts/bench-cpu.sh"
+bench_cpu "loop bench ($corner)" "$dir"

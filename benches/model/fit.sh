@@ -77,12 +77,6 @@ dir=$(cd "$dir" && pwd)
 cd "$dir"
 rm -f fit.txt fit.part.txt fit.errors ./*.ok ./*.missing ./*.note
 errfile=$dir/fit.errors
-# the memo of the fit's decks (benches/share.sh; only under the sign-off command), for this script and the
-# ring's table and noise bench it calls
-# shellcheck source=../share.sh
-source "$root/benches/share.sh"
-export MEMO_FIT=on
-
 # ---- ngspice start-up file (by hand); under the sign-off command its own
 if [ -z "${SIGNOFF_DIR:-}" ]; then
   : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
@@ -211,11 +205,7 @@ control_head() {
 # kept as NAME.log.klu): at ff (-40 C) the PFD deck's operating point failed under KLU ("singular matrix",
 # gmin and source stepping failed, "trouble with node iref") where Sparse had converged in every earlier run
 # (docs/failures/klu-operating-point-ff.md)
-# Under the sign-off command a deck whose key the memo holds (benches/share.sh: the same deck, header and
-# subcircuits run earlier in this sign-off run, as the planted comparator fault's run finds every deck but the
-# comparator's) takes that run's deck, log and outputs instead of running (NAME.memo says so, no NAME.cpu)
-sim() { memo_run "$dir/$1.sp" sim_solvers "$1"; }
-sim_solvers() {
+sim() {
   if grep -Eq '^\.options .* klu( |$)' "$1.sp"; then
     if ( errfile=""; sim_once "$1" ) 2> "$1.simerr"; then rm -f "$1.simerr"; return 0; fi
     mv "$1.log" "$1.log.klu"

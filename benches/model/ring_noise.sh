@@ -44,8 +44,6 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 . "$root/benches/osc/window.sh"
 kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
 fail() { echo "ring noise: $*" >&2; exit 1; }
-# shellcheck source=../share.sh
-source "$root/benches/share.sh"   # the memo (for the model's fit only: MEMO_FIT)
 [ $# -ge 1 ] || { echo "usage: ring_noise.sh DIR [BAND VC] | ring_noise.sh CORNER [BAND VC]" >&2; exit 2; }
 [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
 command -v ngspice >/dev/null || fail "ngspice is not on PATH"
@@ -102,11 +100,8 @@ nk=${RN_KICKS:-20} nv=${RN_KICKS_VSR:-10} apart=${RN_APART:-3} settle=${RN_SETTL
 qvsr=${RN_QVSR:-1}
 
 # sim NAME: ngspice on NAME.sp, fatal on any failure; a KLU deck that fails runs once more with the sparse
-# solver (klu off its .options line; the first log kept as NAME.log.klu), as the fit's decks do. Called from
-# the model's fit (MEMO_FIT=on) under the sign-off command, a deck whose key the memo holds takes that run's
-# deck, log and outputs instead (benches/share.sh, the memo; NAME.memo says so)
-sim() { memo_run "$dir/$1.sp" sim_solvers "$1"; }
-sim_solvers() {
+# solver (klu off its .options line; the first log kept as NAME.log.klu), as the fit's decks do
+sim() {
   sim_once "$1" 2> "$1.klu.err" && { rm -f "$1.klu.err"; return 0; }
   grep -Eq '^\.options .* klu( |$)' "$1.sp" || { cat "$1.klu.err" >&2; return 1; }
   mv "$1.log" "$1.log.klu"; rm -f "$1.klu.err"

@@ -15,7 +15,7 @@
 #   fit_KEY = value for every key of the fit it used (arrays element by element, fit_KEY_I), not judged.
 # By hand (benches/model/run.sh tt) it works in build/model/CORNER with scripts/header.sh and circuits/.
 # Any failure of the fit or of kcsim, or a row kcsim does not print: exit non-zero, naming it.
-# The CPU time of the whole bench (fit and model, children included) goes to stderr and DIR/cpu.txt.
+# The CPU time of the whole bench (fit and model, children included) goes to stderr and DIR/bench_cpu.txt (scripts/bench-cpu.sh).
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 corner=${SIGNOFF_CORNER:-${1:-tt}}
@@ -27,30 +27,14 @@ mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 
 # KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone.
-# Under the sign-off command the fit is made once a corner for this bench and the comparison bench
-# (benches/share.sh, benches/compare/run.sh): whichever comes first makes the full fit, the other takes it.
+# Otherwise the bench makes its own fit, every time: benches share no results and write no cache.
 fitmade=here
 if [ "${KC_FIT_DONE:-}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ]; then
   echo "model bench ($corner): the fit already in $dir (KC_FIT_DONE=1)" >&2
   fitmade="already in $dir (KC_FIT_DONE=1, by hand)"
 else
-  fitkey=""
-  # shared only when the sign-off command gave the header and the netlist (make wire2x sets SIGNOFF_DIR alone:
-  # then the fit writes its own header and netlist, as by hand, and this bench makes its own fit)
-  if [ -n "${SIGNOFF_DIR:-}" ] && [ -n "${SIGNOFF_HEADER:-}" ] && [ -n "${SIGNOFF_NETLIST:-}" ]; then
-    # shellcheck source=../share.sh
-    source "$root/benches/share.sh"
-    fitkey=$(share_fit_key "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$corner")
-  fi
-  if [ -n "$fitkey" ] && share_take "fit-$corner" "$fitkey"; then
-    cp "$share_src/fit.txt" "$dir/fit.txt"
-    echo "model bench ($corner): the fit of this sign-off run at $corner, made once with the comparison bench, in $share_src" >&2
-    fitmade="in $share_src (made once with the comparison bench at this corner)"
-  else
-    bash "$root/benches/model/fit.sh" "$dir" "$corner" >&2 || fail "the block benches of the fit failed (benches/model/fit.sh)"
-    [ -s "$dir/fit.txt" ] || fail "the fit wrote no $dir/fit.txt"
-    [ -z "$fitkey" ] || share_record "fit-$corner"
-  fi
+  bash "$root/benches/model/fit.sh" "$dir" "$corner" >&2 || fail "the block benches of the fit failed (benches/model/fit.sh)"
+  [ -s "$dir/fit.txt" ] || fail "the fit wrote no $dir/fit.txt"
 fi
 fit=$dir/fit.txt
 [ -s "$fit" ] || fail "the fit wrote no $fit"
@@ -88,8 +72,7 @@ echo "# the fit: made $fitmade"
 # the fit, key by key (comment lines left out)
 awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3;
   else for (i = 3; i <= NF; i++) printf "fit_%s_%d = %s\n", $1, i - 3, $i }' "$fit"
-# the CPU time of this bench and its children (fit and model): bash's times, in this shell
-times > "$dir/times.txt"
-read -r cu cs < <(tr '\n' ' ' < "$dir/times.txt" | sed 's/m/ /g; s/s//g' | awk '{ print $5 * 60 + $6, $7 * 60 + $8 }')
-echo "model bench ($corner): CPU ${cu} s user + ${cs} s system (children)" | tee "$dir/cpu.txt" >&2
+# the CPU time of this bench and its children (fit and model)
+source "$root/scripts/bench-cpu.sh"
+bench_cpu "model bench ($corner)" "$dir"
 [ -z "$missing" ] || fail "kcsim printed no figure for the rows:$missing (see $dir/on.txt)"

@@ -78,5 +78,6 @@ if [ "$mode" = full ]; then
   "$kcmeas" kvco --table "$dir/tuning.csv" --vc "$OSC_VMID" > kvco.fig || fail "kcmeas kvco failed"
   cat kvco.fig
 fi
-# CPU time of this bench and its children (ngspice), for the record (stderr)
-times >&2
+# CPU time of this bench and its children (ngspice), for the record (stderr, DIR/bench_cpu.txt)
+source "$root/scripts/bench-cpu.sh"
+bench_cpu "osc bench ($corner)" "$dir"

@@ -6,8 +6,7 @@
 # .temp, vdd, rspread, cspread: $SIGNOFF_HEADER or scripts/header.sh's output) and the leaf netlist NETLIST
 # (kc_ring, kc_buf and kc_div at least: $SIGNOFF_NETLIST or circuits/*.sp). Shared by the oscillator bench
 # (benches/osc/run.sh) and the model's fit bench, each in its own run folder: benches share this code,
-# never its results (but under the sign-off command the fit memoises its own decks for a planted fault's rerun
-# of the same decks, benches/share.sh, the memo). Exit status non-zero, with a message on stderr, on any
+# never its results. Exit status non-zero, with a message on stderr, on any
 # ngspice failure.
 #
 # One transient per control voltage, the band code stepped inside it. The ring carries its real loads:
@@ -40,8 +39,6 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 . "$root/benches/osc/window.sh"
 fail() { echo "osc table: $*" >&2; exit 1; }
-# shellcheck source=../share.sh
-source "$(dirname "${BASH_SOURCE[0]}")/../share.sh"   # the memo (for the model's fit only)
 [ $# -ge 5 ] || { echo "usage: table.sh DIR HEADER NETLIST OUT.csv VC [VC ...]" >&2; exit 2; }
 dir=$1 header=$2 netlist=$3 out=$4
 shift 4
@@ -159,11 +156,8 @@ END
 }
 
 # ngrun NAME: ngspice on NAME.sp in DIR; a KLU deck that fails runs once more with the sparse solver (klu
-# off its .options line; the first log kept as NAME.log.klu), as the fit's decks do. Called from the model's
-# fit (MEMO_FIT=on) under the sign-off command, a deck whose key the memo holds takes that run's deck, log
-# and outputs instead (benches/share.sh, the memo; NAME.memo says so); the oscillator bench never memoises
-ngrun() { memo_run "$dir/$1.sp" ngrun_solvers "$1"; }
-ngrun_solvers() {
+# off its .options line; the first log kept as NAME.log.klu), as the fit's decks do
+ngrun() {
   ngrun_once "$1" 2> "$dir/$1.klu.err" && { rm -f "$dir/$1.klu.err"; return 0; }
   grep -Eq '^\.options .* klu( |$)' "$dir/$1.sp" || { cat "$dir/$1.klu.err" >&2; return 1; }
   mv "$dir/$1.log" "$dir/$1.log.klu"; rm -f "$dir/$1.klu.err"

@@ -265,3 +265,6 @@ spe3=$(awk -v lo="$(fig stats.m low)" -v hi="$(fig stats.m high)" 'BEGIN { a = l
   echo "cpu_s = $cpu"
 } > figures.txt
 cat figures.txt
+# CPU time of this bench and its children (ngspice), for the record (stderr, DIR/bench_cpu.txt)
+source "$root/scripts/bench-cpu.sh"
+bench_cpu "pump bench ($corner)" "$dir"

@@ -1,4 +1,4 @@
-# benches/compare/linear.awk: the loop as a linear system with the blocks' gains, for the phase-step
+# benches/loop/linear.awk: the loop as a linear system with the blocks' gains, for the phase-step
 # comparison (a cross-check beside the model, and the start's check in docs/failures/loop-start-charge-on-c2.md).
 #
 #   awk -f linear.awk -v icp=A -v kvco=HZ_PER_V -v f0=HZ -v rz=OHM -v c1=F -v c2=F -v rc=OHM -v cc=F \

@@ -182,10 +182,13 @@ tests/flow), and the datasheet's generator (`make datasheet-test`, tests/datashe
 path build count as one case each, passed when they exit 0; a suite that fails to build or prints no closing
 line counts as a failure.
 
-`make loop` prints `name = number` lines: `locked`, `spe_mean_ps`, `phase_mean_ps`, `phase_final_ps`,
+`make loop` runs the sign-off bench loop's own script and deck (benches/loop/run.sh): the blocks' fit, the
+band from kcsim's band search on it, the preset, 40 reference cycles of the transistor loop, and kcsim on the
+same step. It prints `name = number` lines: `locked`, `spe_mean_ps`, `phase_mean_ps`, `phase_final_ps`,
 the power of each budget line (`power_mw`, `ring_mw`, `divider_mw`, `buffer_mw`, `pump_dac_bias_mw`,
-`pfd_comparator_mw`) and the preset it started from. Its run folder is build/loop/CORNER/ (deck, log,
-waveform text, phase series).
+`pfd_comparator_mw`), `step_error_pct` (the model against the transistors), the band and the preset it
+started from (`band`, `v0_v`, `pe_r3_ps`). Its run folder is build/loop/CORNER/ (deck, log, waveform text,
+phase series, the fit in fit/).
 
 **Lock criterion** (build/meas/kcmeas loop, meas/README.md): over the last 20 reference cycles of the run,
 pairing each reference edge with the nearest divider edge, phase error pe = t(div) - t(ref):
@@ -208,15 +211,15 @@ kcsim prints `name = number` lines (lock_time_us, cal_error_pct, band, trim, ban
 ... and with `--noise` the jitter and spur estimates) and a progress line on stderr; a missing or garbled fit,
 a word outside 12.8..19.2 or a bad flag is an error (stderr, non-zero exit, no figure).
 
-**Model agreement** (`make compare CORNER=...`, benches/compare/run.sh; kcmeas step, meas/README.md): the
-transistor loop and kcsim start from the same clean 20 ps phase step at R3; over the 20 reference cycles from
-R3, each run's phase error less its own modulator pattern E Tvco (the same Verilated logic gives the same E;
-kcmeas step checks that they agree) is compared point by point: step_error_pct = 100 x rms over the cycles of
+**Model agreement** (bench loop, benches/loop/run.sh; kcmeas step, meas/README.md): the loop bench measures
+the blocks itself (benches/model/fit.sh, the model bench's own block benches, in its own folder), takes the
+band from kcsim's band search on that fit, runs the transistor loop from a clean 20 ps phase step at R3 for
+40 reference cycles, and runs kcsim on the same step. Over the 20 reference cycles from R3, each run's phase
+error less its own modulator pattern E Tvco (the same Verilated logic gives the same E; kcmeas step checks
+that they agree) is compared point by point: step_error_pct = 100 x rms over the cycles of
 (phi_transistor - phi_model) / 20 ps. A static offset, a slower or faster response or a wrong sign all show;
-the modulator's pattern and a mean cannot hide a difference. Under the sign-off command the transistor run
-is the loop bench's own at that corner (the same deck, start and step; the comparison takes its first 20
-cycles from R3) and the fit is the model bench's, each made once a corner by whichever bench comes first
-(benches/share.sh); `make compare` by hand runs both itself (the step subset of the fit, and 30 cycles).
+the modulator's pattern and a mean cannot hide a difference. No bench reads another bench's results, and
+nothing is cached: each bench, and each planted fault's run, simulates what it reports.
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty` (block benches at
 CORNER=tt|ss|ff), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
@@ -246,9 +249,9 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | logic/ | synthesisable SystemVerilog, one module a file, kc_logic the top (logic/README.md) |
 | flow/ | the logic through the kit's stock OpenROAD flow-scripts (asap7): config.mk, constraint.sdc, run.sh, the one-corner timing script (flow/README.md) |
 | model/ | the C++ model kcsim around the Verilated logic, one file a block (model/README.md) |
-| benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh; benches/share.sh: the work two benches of one sign-off run share at a corner (the loop's transistor run, the model's fit) |
+| benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh (by hand) or takes the sign-off command's; no bench reads another's results |
 | meas/ | the measurement tool kcmeas (C++): its first subcommands in kcmeas.cpp, each later one in a file of its own (meas/README.md) |
-| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator), tests/share (benches/share.sh); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
+| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | docs/ | the datasheet (docs/datasheet.md, generated), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |

@@ -2,8 +2,10 @@
 
     benches/model/fit.sh DIR [CORNER]     every block at one corner -> DIR/fit.txt
     benches/model/fit.sh DIR CORNER step  the step subset (KC_FIT_SUBSET=step does the same): only what
-                                          kcsim's step mode reads, for the compare bench
+                                          kcsim's step mode reads (by hand; no sign-off bench runs it)
     benches/model/run.sh [CORNER]         the command bench `model`: fit.sh, then kcsim, the model's rows
+    benches/loop/run.sh [CORNER]          the command bench `loop`, the second bench of the same script: fit.sh
+                                          in its own folder, then the transistor loop and the comparison
     make model CORNER=tt|ss|ff            fit.sh in build/model/CORNER, copied to build/model/fit.txt, then
                                           build/kcsim --fcw 16.4 --dac-mismatch 0.05 --cal on
     make model-cases                      the three corners' fits -> tests/cases/model/fit_{tt,ss,ff}.txt
@@ -39,7 +41,9 @@ each bench: its deck, its stimulus and its window. The decks stay in DIR (NAME.s
 | div_delay_ps | div: kc_div at 4.1 GHz, m = 16, ckp edge to divo edge (VCO periods 18 to 46) |
 | ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms, ring_isf_dc | benches/model/ring_noise.sh (the noise helper's), when it exists |
 
-The step subset (`fit.sh DIR CORNER step`, what benches/compare/run.sh runs before its transistor step) runs
+The step subset (`fit.sh DIR CORNER step`, what the comparison bench of the time ran before its transistor
+step; by hand only since the issue "Sign-off as the specification writes it", whose loop bench runs the full
+fit for kcsim's band search) runs
 the ring's table, cp_dc, pfd, dac_code, dac_vt, div and lf, and marks the fit "# subset step": no
 comparator, no trim table, no .noise and no ring noise. Its ring table, pump and DAC voltages are the
 whole fit's five. KC_FIT_STEP_VCS=near takes only the lock point 0.35 V and its neighbours 0.275 and 0.425
@@ -47,8 +51,8 @@ V (the step moves the control by millivolts about V0, which lay between them at 
 40% less ring CPU, but the model then moves: the table's Hermite slope at 0.425 V is one-sided with three
 points, and kcsim --step's Kvco at V0 came out 1.1% (tt), 4.3% (ss) and 1.1% (ff) lower than with the
 five, the bandwidth 4.79 / 4.25 / 4.61 against 4.84 / 4.42 / 4.66 MHz, and the phase errors up to 0.11 /
-0.53 / 0.11 ps off the five-point run's over 31 cycles (ss: 2.6% of the 20 ps step). So the compare bench
-runs the five. The model reads such a fit only for `kcsim --step --trim 16` (model/README.md, "Fit keys
+0.53 / 0.11 ps off the five-point run's over 31 cycles (ss: 2.6% of the 20 ps step). So the comparison ran
+the five. The model reads such a fit only for `kcsim --step --trim 16` (model/README.md, "Fit keys
 used"; kcsim refuses it for anything else). Its series is the whole fit's: on fit_tt.txt less the keys the
 subset leaves out, `kcsim --step` wrote the same series and figures, byte for byte.
 
@@ -418,17 +422,11 @@ How the DAC's row length compares with the loop's 4 ns (ff, dac_vt, codes 63 at 
 off the 4 ns row by up to 0.13 fC (0.6%) when sinking at 0.20 V; the 0.8 ns rows add up to 0.06 fC (0.3%,
 sourcing at 0.50 V) to what the 1.1 ns rows were off.
 
-## The memo: the planted comparator fault's fit (2026-12-20)
+## The memo, removed (2026-12-20)
 
-Under the sign-off command every ngspice deck of the fit (fit.sh's own, the ring's table through
-benches/osc/table.sh, the ring's noise bench) goes through the memo of benches/share.sh: a deck whose key
-(its text with every .include expanded, the netlist cut to the subcircuits it reaches, the .spiceinit and the
-compiled models, ngspice's version) was run earlier in the same sign-off run takes that run's deck, log and
-outputs (NAME.memo says whence; no NAME.cpu). Within the spec group no two decks share a key (one fit a
-corner, made once for this bench and the comparison bench); the planted comparator fault's run of this bench
-at each corner finds 34 of the 37 decks (all but cmp_coarse, cmp_fine and noise_cmp, which read kc_cmp) and
-runs only those three, then kcsim. Measured (a sign-off run of a scratch configuration with this bench and
-that fault alone, 2026-12-20): the fault's runs 131, 132 and 192 s of CPU (tt, ss, ff) against 446, 443 and
-603 s for the spec group's, and the fault still caught (cal_error 15.1 to 17.3% at the three corners). By
-hand, in sign-off-like folders at tt, a clean rerun took all 37 decks and printed the first run's rows to
-every digit.
+For a few runs a memo of benches/share.sh let a planted fault's run of this bench take the main run's ngspice
+decks of the fit that the patch left alone (34 of 37 at each corner for the comparator fault), and the model
+and comparison benches took one fit a corner between them. The specification's notes rule both out (benches
+share no results and write no cache), so the issue "Sign-off as the specification writes it" removed them:
+every run of this bench, of the loop bench and of a planted fault makes its own fit. What it costs is CI's
+CPU: about 7 to 10 core-minutes a fit (the figures of the faults' runs before the memo, docs/loop.md).
