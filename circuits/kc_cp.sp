@@ -63,7 +63,7 @@
 *     +2.35 / -1.50 % at 0.28 / 0.42 V at ss, against +1.32 / -1.83 % with 150 / 90 (the lower
 *     density's lower saturation voltage). The larger us / ns (their charge reaches the filter as the
 *     tail after each pulse) did not move the static phase offset: 3 sigma 6.06 against 6.21 ps at
-*     tt, 8.79 against 8.73 ps at ss (benches/pump/run.sh, /tmp/pump6/mc_final_CORNER, mc_O_CORNER).
+*     tt, 8.79 against 8.73 ps at ss (benches/pump/run.sh; development runs on the pump of 4a28941 and of 5f9a4fe, not kept).
 *   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=120. Minimum length and low
 *     density for the lowest Vgs and saturation voltage at the window's ends. Tried and rejected:
 *     l=40n cascodes of 360 / 120 fins matched as well in DC (within 1.5 %), but their gate charge
@@ -97,12 +97,12 @@
 *
 * Measured (schematic, ngspice, 2026-12-19):
 *   DC, up and dn currents at the steered half (benches/pfdcp/pump_dc.sp, make pump CORNER=...
-*   PUMP_BENCHES="dc gain"; run folders /tmp/pump6/pfdcp_O_tt, _ss, _ff), up/dn mismatch at 0.28 /
+*   PUMP_BENCHES="dc gain"; development runs on the netlists of 5f9a4fe, not kept), up/dn mismatch at 0.28 /
 *   0.35 / 0.42 V:
 *     tt +0.63 / -0.07 / -0.80 %   (Icp up 99.9, dn 100.0 uA at 0.35 V)
 *     ss +1.32 / -0.02 / -1.83 %   (up 99.3, dn 99.4 uA)
 *     ff +0.57 / -0.16 / -0.91 %   (up 100.4, dn 100.5 uA)
-*   (the pump before this redesign, /tmp/pump6/pfdcp_before_CORNER: tt +0.25 / -0.20 / -0.73, ss
+*   (the pump before this redesign, circuits of 3b2172c, development runs not kept: tt +0.25 / -0.20 / -0.73, ss
 *   +0.73 / -0.63 / -3.30, ff +0.20 / -0.19 / -0.56 %). Outside the window, for the record: ss +5.2 %
 *   at 0.20 V and -10.4 % at 0.50 V; tt +2.3 / -2.2 %, ff +1.6 / -1.8 %.
 *   Idle leakage into the selected half: 0.14 nA at tt, 33 nA at ss (the rvt switches at 125 C).
@@ -110,10 +110,10 @@
 *   static phase offset -2.1 / -3.2 / -1.1 ps, pump power (with kc_bias's pump share) 45.0 / 42.0 /
 *   47.6 uW at tt / ss / ff (29.9 uW at tt before: B2 now draws 30 uA, not 10).
 *   Mismatch (benches/pump/run.sh, make pump-mc CORNER=..., seeds 1..20, delvtrand on every
-*   transistor of kc_pfd, kc_cp and kc_bias; run folders /tmp/pump6/mc_O_CORNER): static phase
+*   transistor of kc_pfd, kc_cp and kc_bias; development runs on the netlists of 5f9a4fe, not kept): static phase
 *   offset mean / sample sigma / |mean| + 3 sigma = -1.87 / 1.45 / 6.21 ps (tt), -3.26 / 1.83 / 8.73 ps
 *   (ss), -1.22 / 1.23 / 4.92 ps (ff); before this redesign -1.77 / 6.23 / 20.47, -2.93 / 7.40 /
-*   25.13, -0.61 / 5.43 / 16.91 ps (the same bench and seeds, /tmp/pump6/before_CORNER).
+*   25.13, -0.61 / 5.43 / 16.91 ps (the same bench and seeds on the circuits of 3b2172c, development runs not kept).
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cp up upb dn dnb csel cselb lfa lfb ibias vdd vss

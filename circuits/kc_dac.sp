@@ -47,7 +47,7 @@
 *  ss, 0.42 V), and the units' current then depends on the filter voltage only through the cascode's
 *  output resistance (static currents: source and sink within 1.04 % of each other over the window at every
 *  corner; operating points of 35c77b4's bias and arrays, which this netlist keeps, scratch decks
-*  /tmp/dac6/s/dc_fin_*).
+*  outside the tree, not kept; recorded in commit 35c77b4).
 *  Steering. Each bit has a pair of switches per array: to the output bus (bp for the sources, bn for
 *  the sinks) or to the dump node dmp. Both arrays dump into the same node dmp: outside a pulse the pmos
 *  arrays' 50 uA flows through dmp straight into the nmos array, so the dump costs no current of its own
@@ -140,7 +140,7 @@
 *   trim steps.
 *
 * Measured (schematic, ngspice, 2026-12-19, kc_dac of 30f62f9; benches/dac/window.sh CORNER (five periods a
-* voltage), run folders /tmp/dac6/final4/win6_CORNER):
+* voltage), development runs recorded in commit 970a918, not kept):
 *  source / sink LSB (fC, a pulse of 487.8 ps; 0.387 ideal) and sign mismatch at 0.28 / 0.35 / 0.42 V:
 *   tt  0.3891 / 0.3903 -0.32 %   0.3881 / 0.3888 -0.17 %   0.3861 / 0.3865 -0.10 %
 *   ss  0.3937 / 0.3934 +0.07 %   0.3937 / 0.3936 +0.01 %   0.3905 / 0.3934 -0.74 %
@@ -152,14 +152,14 @@
 *  Power from vdd_cp over the bench's five periods at 0.35 V: 122 / 117 / 129 uW (tt / ss / ff;
 *  benches/dac/run.sh tt a35: 92.0 uW for the first design, 118.5 uW for 35c77b4). The bench's CPU: 42 / 40
 *  / 95 s a corner (with the other helpers' runs on the machine; 28 / 34 / 75 s for a742f9f).
-*  With every wire load doubled (KC_WIRESCALE=2, run folders /tmp/dac6/final4/win6_2x_CORNER): sign
+*  With every wire load doubled (KC_WIRESCALE=2, development runs recorded in commit 3441b51): sign
 *  mismatch at 0.28 / 0.35 / 0.42 V +0.13 / +0.05 / -0.06 % (tt), -0.13 / -0.41 / -1.29 % (ss), -0.01 /
 *  +0.07 / +0.32 % (ff): within 1.3 %, a move of at most 0.55 % from 1x (ss, 0.42 V).
 *  Trim (static currents, benches/dac/mismatch.sh's nominal run): 0.780 .. 1.204 (tt), 0.786 .. 1.195 (ss),
-*  0.778 .. 1.207 (ff) of trim 16; pulse charge (the model fit's trim bench, /tmp/dac6/fit4_CORNER): 0.781
+*  0.778 .. 1.207 (ff) of trim 16; pulse charge (the model fit's trim bench, development fits on kc_dac of 30f62f9): 0.781
 *  .. 1.203 (tt), 0.788 .. 1.192 (ss), 0.780 .. 1.205 (ff), monotonic.
-*  Pump-to-DAC ratio over 30 seeds (benches/dac/mismatch.sh, mismatch on kc_bias and kc_dac, run folders
-*  /tmp/dac6/final4/mmown_CORNER): 2.0 / 1.5 / 2.6 % sigma at tt / ss / ff (the first design's kc_dac alone
+*  Pump-to-DAC ratio over 30 seeds (benches/dac/mismatch.sh, mismatch on kc_bias and kc_dac, development runs
+*  recorded in commit 3441b51): 2.0 / 1.5 / 2.6 % sigma at tt / ss / ff (the first design's kc_dac alone
 *  2.5 % at tt, its kc_bias alone 7.9 %): docs/calibration.md, "The trim's cover of the pump-to-DAC ratio".
 *
 * Transistor count: 194 (155 in the first design: +12 unit cascodes, +3 reference cascodes, +4 cascode-bias

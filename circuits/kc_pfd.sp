@@ -62,13 +62,13 @@
 *   12 / 5 +0.8, 11 / 6 -1.1 ps (nominal, benches/pump/run.sh at tt with the redesigned pump).
 *   Cross-coupled keepers nfin=1: just enough to align the crossings without slowing the edges.
 *   Every local net carries the wire load cw. 62 transistors.
-*   Measured (schematic, ngspice, 2026-12-19; benches/pfdcp/pfdcp_gain.sp with kc_cp and kc_bias, run
-*   folders /tmp/pump6/pfdcp_O_tt, _ss, _ff): reset_pulse_ps 48.4 / 68.6 / 35.4 at tt / ss / ff; skew
+*   Measured (schematic, ngspice, 2026-12-19; benches/pfdcp/pfdcp_gain.sp with kc_cp and kc_bias,
+*   development runs on the netlists of 5f9a4fe, not kept): reset_pulse_ps 48.4 / 68.6 / 35.4 at tt / ss / ff; skew
 *   up rising to upb falling +0.9 ps, dn rising to dnb falling -1.1 ps (tt); power at 250 MHz and
 *   dt = 0: 4.4 / 3.8 / 5.5 uW (2.9 uW at tt before the fins were tripled; budget about 60 uW).
-*   Static phase offset of PFD + pump without mismatch (benches/pump/run.sh, /tmp/pump6/mc_O_CORNER):
+*   Static phase offset of PFD + pump without mismatch (benches/pump/run.sh, development runs on the netlists of 5f9a4fe):
 *   -1.54 / -2.94 / -0.87 ps; with draws on kc_pfd alone (20 seeds, tt, the pump of this issue)
-*   sigma 1.28 ps (/tmp/pump6/mc_P4pfd_tt, before the reset chain and the dn driver were settled).
+*   sigma 1.28 ps (a development run recorded in commit 4a28941, before the reset chain and the dn driver were settled).
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_pfd ref div up upb dn dnb vdd vss

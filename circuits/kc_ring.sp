@@ -31,7 +31,7 @@
 *   largely cancel (not measured on its own) and one driver a bit holds the plate: 8 drivers instead of
 *   one a node and bit (64), for the same tuning table within 2.3% (band 15 at 0.35 V, ss: 5.511 against
 *   5.644 GHz with a driver a node; the model's bandwidth at ss and ff within 0.33 MHz at every word;
-*   trials m10 / m9 of the fit's table, /tmp/ring6/x/bw).
+*   trials m10 / m9 of the fit's table in an exploration bench outside the tree, not kept; recorded in commit 137e86f).
 *   Why the band current: (1) a capacitor bank alone gives band steps that grow towards the top (the
 *     step is Cu over what is left), a current step shrinks towards the top (Iu over the current on):
 *     together they give steps of 5.7 to 10.8% a band over the whole code at every corner (oscillator
@@ -58,11 +58,11 @@
 *     flicker. The pmos is lvt: the pull-up is not starved, and with rvt at ss (hot, slow) it took a
 *     growing share of the period at the top of the window, so the tuning flattened there (trial m8 against
 *     m9: ss band 12's gain over 0.385-0.42 V 0.75 against 0.89 /V relative, the model's bandwidth at ss,
-*     word 19.2, 3.85 against 5.71 MHz; /tmp/ring6/x/bw). Stage 4's pmos (on op and on) is rvt: with lvt
+*     word 19.2, 3.85 against 5.71 MHz; the same exploration bench). Stage 4's pmos (on op and on) is rvt: with lvt
 *     there the outputs rose much faster than they fell (only the pull-down is starved) and kc_buf's duty
 *     at 4.8 GHz moved from the previous ring's 48.9 / 49.5 / 49.4% to 48.0 / 48.6 / 47.5% (tt / ss / ff);
 *     with rvt it is 49.6 / 50.0 / 49.2% (bands 9 / 14 / 6), for 3% less frequency in a band (ring with the
-*     oscillator bench's loads at the band and voltage of 4.8 GHz, nominal devices; /tmp/ring6/x/run1d.sh,
+*     oscillator bench's loads at the band and voltage of 4.8 GHz, nominal devices; a development script outside the tree, not kept, recorded in commit 936c5e7;
 *     docs/failures/ring-output-edges-duty.md). The fin counts keep the
 *     buffer's and divider's inputs (13 fins) and
 *     the 0.15 fF wire loads on op/on small against a node's own load.
@@ -96,7 +96,7 @@
 *     bands; Kvco/f 1.95..2.15 /V (tt, bands 3..9), 1.28..1.81 (ss, 6..14), 1.61..2.24 (ff, 1..7) over the
 *     bands that hold 3.2..4.8 GHz at 0.35 V (benches/osc/README.md gives every band).
 *   Ring supply power at about 4.1 GHz (ring with the oscillator bench's loads, band fixed, the mean over 6
-*     periods; /tmp/ring6/x/run1d.sh): tt 1.17 mW (band 7, 0.336 V), ss 0.90 mW (band 10, 0.358 V), ff 1.74
+*     periods; the same development script): tt 1.17 mW (band 7, 0.336 V), ss 0.90 mW (band 10, 0.358 V), ff 1.74
 *     mW (band 4, 0.361 V); at 4.8 GHz: 1.31 / 0.90 / 1.92 mW (bands 9 / 14 / 6). kc_buf's duty there:
 *     49.4 / 50.0 / 49.1% at 4.1 GHz, 49.6 / 50.0 / 49.2% at 4.8 GHz (nominal devices).
 *   Loop bench (benches/loop/run.sh CORNER, build/loop/CORNER, word 16.4, 33 cycles): ss and ff on this ring
@@ -107,7 +107,7 @@
 *     -93.9 / -92.3 / -95.9 dBc/Hz, flicker corners 261 / 85 / 664 kHz; the model's ring jitter 0.68 / 0.87 /
 *     0.62 ps (docs/noise.md, The ring's phase noise).
 *   Gate capacitance on vca (and on vcb alike) at 0.35 V, the ring's DC operating point, .ac at 1 MHz
-*     (/tmp/ring6/cg): 20.7 (band 0) .. 31.1 fF (band 15) at tt, 15.5 .. 25.0 at ss, 25.4 .. 39.6 at ff
+*     (a scratch deck outside the tree, not kept; recorded in commit 936c5e7): 20.7 (band 0) .. 31.1 fF (band 15) at tt, 15.5 .. 25.0 at ss, 25.4 .. 39.6 at ff
 *     (the previous ring: 2.4 / 1.9 / 3.1 fF), at most 0.93% of a filter half's C2h (5.3 pF x cspread:
 *     4.24 pF at ff).
 *

@@ -114,8 +114,8 @@ specification", section Mismatch; the same generator as benches/cmp/mismatch.sh,
 scripts/mismatch-draws.sh, checked byte for byte by tests/mismatch/test_draws.sh) on every transistor of kc_bias, kc_cp (as on main) and kc_dac, seeds 1..30, and reads the
 static currents at 0.35 V (up leg on with the DAC sourcing code 63, then dn leg on with the DAC sinking;
 g = 2 (Isrc + Isnk) / (Iup + Idn)), against the trim range of the nominal DAC. Schematic, ngspice,
-2026-12-19, run folders /tmp/dac6/final4/mm_CORNER (all three blocks) and /tmp/dac6/final4/mmown_CORNER
-(kc_bias and kc_dac only, the pump without mismatch):
+2026-12-19, development runs on the DAC branch at 30f62f9, recorded in commit 3441b51 and not kept (all three
+blocks, the default KC_MM_BLOCKS; kc_bias and kc_dac only, the pump without mismatch, KC_MM_BLOCKS="kc_bias kc_dac"):
 
 | corner | mismatch on | g nominal | g mean | g sigma | g_lo .. g_hi | trim needed | trim range | margins low / high | covers |
 |---|---|---|---|---|---|---|---|---|---|
@@ -143,11 +143,11 @@ the pulse charge is 0.3 to 1.7% above ideal, kc_dac's header.)
 What this says:
 - kc_bias and kc_dac as redesigned contribute 1.5 to 2.6% sigma (3 sigma 4.5 to 7.8%); on main they gave
   7.9% (kc_bias, its 4-fin l = 80n mirror sources) and 2.5% (kc_dac) at tt (same bench, mismatch on each
-  block alone, run folders /tmp/dac6/mm_base_kc_bias_tt and /tmp/dac6/mm_base_kc_dac_tt). kc_bias's share
-  is now 0.66% (mismatch on kc_bias alone, tt, /tmp/dac6/mm_b32_tt), kc_dac's about 1.9% (kc_dac alone,
-  tt, with the 100-fin references before the last switching-order change, /tmp/dac6/mm_dB_tt).
+  block alone, development runs on main's circuits of 3b2172c, recorded in commit 5c09bac). kc_bias's share
+  is now 0.66% (mismatch on kc_bias alone, tt, a development run recorded in commit 5c09bac), kc_dac's about 1.9% (kc_dac alone,
+  tt, with the 100-fin references before the last switching-order change, a development run recorded in commit 5c09bac).
 - With the pump as it is on main the cover fails at tt and ff: main's kc_cp alone gives 5.8% sigma at tt
-  (/tmp/dac6/mm_base_kc_cp_tt), and about 7.3% at ff (the quadrature difference of the rows above). The trim
+  (a development run on 3b2172c's circuits, recorded in commit 5c09bac), and about 7.3% at ff (the quadrature difference of the rows above). The trim
   covers every corner with zero margin when the pump's own sigma is at most about 4.2% (ff; 4.4% tt, 4.7%
   ss), and with 3% of margin at the high end when it is about 3.4% or less (ff; 3.6% tt, 3.9% ss): that is
   the budget left for the pump's redesign (another helper's block, run here as it is on main). (Budget: g_lo
@@ -163,9 +163,9 @@ What this says:
 
 ### The model on the redesigned DAC and bias
 
-`benches/model/fit.sh /tmp/dac6/fit5_ss ss` (KC_FIT_JOBS=2, 2026-12-19, at 74cd261, clean; 147 s wall, 253 s
+`benches/model/fit.sh DIR ss` (KC_FIT_JOBS=2, 2026-12-19, at 74cd261, clean; 147 s wall, 253 s
 of ngspice CPU with the other helpers' runs on the machine; the DAC's decks 26 / 13 / 9 s for the code
-table, the other voltages and the trim; every fit value equal to the run /tmp/dac6/fit4_ss at 30f62f9),
+table, the other voltages and the trim; every fit value equal to the development run at 30f62f9 recorded in commit 970a918),
 then the model as benches/model/run.sh does (KC_FIT_DONE=1 on that fit): cal_error_pct 0.820,
 lock_time_us 12.421, cancel_gain_db 3.852, jitter_ps 2.864 (word 16.4, 5% preset, calibration on, 40 us);
 bandwidth and phase margin as on main's fit. The fit's trim: 0.788 .. 1.192 of trim 16, monotonic (the
@@ -175,18 +175,18 @@ fit's new check); its DAC LSB at 0.20 / 0.275 / 0.35 / 0.425 / 0.50 V: 0.3935 / 
 3.562 / 2.996. On the new ss fit, kcsim with a preset of +40% (make calfail's case; 80 us): the trim runs to
 0, cal_error 11.4%, cal_fail rises at 53.7 us. Presets inside the widened trim calibrate: +20% to 0.58% (trim
 2), +15% to 0.78% (trim 6), -10% to 0.76% (trim 24), -15% to 0.38% (trim 28), cal_fail 0 (40 us each).
-At tt (`benches/model/fit.sh /tmp/dac6/fit4_tt tt`, at 970a918, clean; 139 s wall, 242 s of ngspice CPU):
+At tt (`benches/model/fit.sh DIR tt`, at 970a918, clean; 139 s wall, 242 s of ngspice CPU):
 cal_error_pct 0.949, lock_time_us 12.257, cancel_gain_db 6.720, jitter_ps 2.202 (main's committed tt fit:
 0.483 / 5.985 / 6.517 / 2.257); trim 0.781 .. 1.203, monotonic; +40% fails at 53.5 us (trim 0).
-At ff (`benches/model/fit.sh /tmp/dac6/fit4_ff ff`, at 970a918, clean; 183 s wall, 326 s of ngspice CPU):
+At ff (`benches/model/fit.sh DIR ff`, at 970a918, clean; 183 s wall, 326 s of ngspice CPU):
 0.898 / 12.257 / 8.667 / 1.831 (main's committed ff fit: 0.380 / 5.985 / 8.563 / 1.848); trim 0.780 .. 1.205,
 monotonic; +40% fails at 53.5 us (trim 0). frac_spur_dbc printed -52.26 at ff: the model found no line 10 dB
 over the floor and printed its detection bound (its comment line says so); frac_spur_max_dbc -41.36 against
 -41.15 on main's ff fit.
 The lock time moves between 6.1 and 12.4 us from preset to preset (the calibration's search windows);
 still inside the 20 us row. Runs of intermediate netlists on the way (5c09bac: 0.569 / 6.149 / 3.844 /
-2.866 at ss; 35c77b4 at tt 0.749 / 8.097 / 6.727 / 2.200 and ff 0.807 / 8.097 / 8.645 / 1.836) are in
-/tmp/dac6/fit_CORNER.
+2.866 at ss; 35c77b4 at tt 0.749 / 8.097 / 6.727 / 2.200 and ff 0.807 / 8.097 / 8.645 / 1.836) were
+development fits whose folders are not kept.
 
 ## Not done here
 

@@ -180,7 +180,7 @@ time step is 4.8 ps at tt and ss (51 steps a 4.1 GHz period) and 3 ps at ff, whe
 one snapshot's operating point (docs/failures/loop-op-ff-noopiter.md). The register writes at the start of
 every deck were widened on the way (docs/failures/loop-register-write-missed.md: a 4.8 ps step passed over a
 4 ps write pulse). Development runs of the committed deck (schematic, noiseless; by hand, `bash
-benches/loop/run.sh CORNER` and `bash benches/compare/run.sh CORNER`, run folders /tmp/exp/NAME of this work,
+benches/loop/run.sh CORNER` and `bash benches/compare/run.sh CORNER`, run folders outside the tree, not kept,
 the deck of commit b8a55c0, but that ff's first loop run still had the earlier 4 ps register-write pulses and run ss4c ran with KC_TMAX=4p; circuits and fit script as committed; CPU is bash `time` user of the whole bench on this
 8-core machine with four to seven other runs beside it, which moves it by up to 30%: the same ff loop deck,
 45,510 steps, took 750 s of CPU once and 981 s the second time):
@@ -218,13 +218,13 @@ nothing in the project changing, and CI's core-minutes move with it. Counted in 
 the loop bench's three decks from 571,700 Newton iterations (the previous deck, 34 cycles, 4 ps and 2 ps) to
 458,100.
 
-Two more cuts, measured on a 30 ns part of the tt loop deck (development, /tmp/cont2): ngspice's KLU solver
+Two more cuts, measured on a 30 ns part of the tt loop deck (development runs recorded in commit 9b69f15, not kept): ngspice's KLU solver
 (`.options klu`) in place of Sparse 1.3 took 180.6 s against 211.7 s side by side, with the same Newton
 iterations (31,907 against 31,906) and time points; a looser reltol (2e-3 against the default 1e-3) saved 2%
 of the iterations at 4 ps (tt) and at 4.8 ps over the whole ss loop (113,014 against 115,551), so it was not
 taken. KLU is now in every transient deck of the loop, compare, oscillator, model fit, filter and ring noise
 benches; the .noise decks keep the default sparse solver (KLU breaks .noise, as the notes on this machine
-say). KLU against Sparse on the same decks (development runs, /tmp/k): the ss compare bench 12.341% against
+say). KLU against Sparse on the same decks (development runs recorded in commit 9b69f15, not kept): the ss compare bench 12.341% against
 CI's 12.338% (the same 87,964 against 87,960 iterations, 3.9 ms an iteration against 4.7 ms for the earlier
 development run of that deck); the model bench at ss jitter 2.9301 against 2.9302 ps, cancellation 3.678 dB
 both, cal_error 0.4642 against 0.4627%; the oscillator bench at tt fmax 7.621261565 against 7.621261567 GHz; the loop bench at tt spe_mean 1.292 against 1.288 ps, drift -1.28 against -1.38 ps (143,628 against 142,803 iterations), and at ff spe_mean 2.50 against 1.91 ps, drift -1.68 against -1.45 ps, 17.3 CPU minutes: there the first preset run's operating point (the ring kicked apart) failed under KLU and converged with noopiter, so the chain of preset runs and the snapshot differ, a different but equally clean start.

@@ -71,9 +71,9 @@ sign-off command.
 ## Results (schematic, ngspice; runs of 2026-12-19, seeds 1..20)
 
 The bench as committed here (2 periods dropped, 4 counted, draws by draws.sh). Before: kc_buf of the previous
-issue (14 transistors, rvt, cross-coupled pair; commit 1e833a3's circuits/kc_buf.sp, given as the netlist),
-run folders /tmp/duty6/runs/CORNER-final-oldbuf. After: this branch's kc_buf (10 transistors), run folders
-/tmp/duty6/runs/CORNER-final. The ring is the previous issue's kc_ring in both. (The run folders are outside
+issue (14 transistors, rvt, cross-coupled pair; commit 1e833a3's circuits/kc_buf.sp, given as the netlist).
+After: this branch's kc_buf (10 transistors, commit ea9adb0). Each row is a development run of
+`bash benches/duty/run.sh CORNER` with the bench of commit ae5f794, recorded in that commit. The ring is the previous issue's kc_ring in both. (The run folders are outside
 the tree and are not kept.)
 
 | corner | kc_buf | band, vctrl (V), freq_ghz | duty nominal (%) | mean (%) | sigma (%) | low (%) | high (%) | buffer power (mW) | ngspice CPU (s) | bench CPU (s) |
@@ -87,7 +87,7 @@ the tree and are not kept.)
 | ss, wirescale 2 | after | 15, 0.4200 (window end), 4.7228 | 49.92 | 49.92 | 0.214 | 49.28 | 50.56 | 0.0350 | 27.7 | 29.6 |
 
 Every row meets duty_low (46%) and duty_high (54%) with more than 3.4 points of margin, before and after. At ss
-with every wire load doubled (/tmp/duty6/runs/ss-final-wire2x) today's ring does not reach 4.8 GHz inside the
+with every wire load doubled (`KC_WIRESCALE=2 bash benches/duty/run.sh ss`, one of the same development runs) today's ring does not reach 4.8 GHz inside the
 control window: band 15 gives 4.722 GHz at 0.42 V (at_target = 0, said on stderr); the duty there is the row's
 figure. That is the ring's range (the ring is redesigned in this issue by another part), not the buffer's.
 
@@ -98,16 +98,16 @@ gawk). On this shared 8-core machine the same deck's CPU moved by up to 30% betw
 
 An earlier form of the bench (3 periods dropped and 6 counted, 11-period transients; the draws by
 benches/cmp/mismatch.sh --apply, about 0.6 s of bash a seed) gave the same figures within 0.01 points (after: mean
-50.01 / 49.93 / 50.05%, sigma 0.199 / 0.214 / 0.182%; before: sigma 0.280 / 0.354 / 0.247%; folders
-/tmp/duty6/runs/CORNER-after and CORNER-before) for 49 to 78 s a corner. Counting 4 periods after 2 instead of 6
+50.01 / 49.93 / 50.05%, sigma 0.199 / 0.214 / 0.182%; before: sigma 0.280 / 0.354 / 0.247%; development
+runs of the bench of commit 8ddb8b8, recorded in that commit) for 49 to 78 s a corner. Counting 4 periods after 2 instead of 6
 after 3 moved no seed's duty by more than 0.019 points (tt, after, the 20 seeds' waves re-measured).
 
 ## The buffer (kc_buf, this issue)
 
 Sensitivities: +1 sigma (the convention's sigma of that device) of delvtrand on one device at a time, from the
-nominal run's deck and start (tt; the earlier form's folders /tmp/duty6/runs/tt-before and tt-after, 3 periods dropped and 6 counted), duty change in points of %; the square root of the sum
-of squares over the buffer's devices estimates the buffer's share of sigma (scripts kept outside the tree,
-/tmp/duty6/sens):
+nominal run's deck and start (tt; the earlier form's nominal runs before and after, recorded in commit 8ddb8b8, 3 periods dropped and 6 counted), duty change in points of %; the square root of the sum
+of squares over the buffer's devices estimates the buffer's share of sigma (development scripts outside the tree,
+not kept; recorded in commit 8ddb8b8):
 
 | device (before) | sigma (mV) | d duty | device (after) | sigma (mV) | d duty |
 |---|---|---|---|---|---|

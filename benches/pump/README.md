@@ -45,7 +45,7 @@ Each period is 4 ns but the pulses last about 100 ps: a maximum step of 100 ps, 
 after each falling input edge (a dummy PWL source on a resistor of its own; 250 ps, and 5 ps from 40 before
 to 60 after, before 2026-12-20: run.sh's comment beside the settings gives the change's effect, 41% fewer
 time points for spe_3sigma_ps within 0.005 ps). Tried on seed 1 at tt with the old pump (2026-12-19,
-/tmp/pump6/try_tt): a 2 ps maximum step everywhere gave 7.26 ps (9009 points); this comb 7.32 ps at 43% of
+development runs recorded in commit df69118, not kept): a 2 ps maximum step everywhere gave 7.26 ps (9009 points); this comb 7.32 ps at 43% of
 the CPU; a 10 ps comb 8.38 ps; a plain 10 ps maximum step 7.08 ps with the gain 3.4% low; a plain 20 ps
 maximum step stopped with "timestep too small". `.options rshunt=1e9` and a nodeset on iref: without them
 the operating point at ff failed for most draws (docs/failures/pump-bench-ff-operating-point.md).
@@ -55,15 +55,15 @@ agree (tt, this issue: 0.0991 fC/ps mean over the seeds, 0.0988 nominal; before:
 
 ## Figures (schematic, ngspice, 2026-12-19, seeds 1..20)
 
-| corner | design | spe_mean_ps | spe_sigma_ps | spe_3sigma_ps | spe_nominal_ps | reset_ps | q_centre_ratio | cpu_s | run folder |
+| corner | design | spe_mean_ps | spe_sigma_ps | spe_3sigma_ps | spe_nominal_ps | reset_ps | q_centre_ratio | cpu_s | run (development, not kept) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | before | -1.77 | 6.23 | 20.47 | -0.58 | 90.6 | 1.010 | 73.5 | /tmp/pump6/before_tt |
-| ss | before | -2.93 | 7.40 | 25.13 | -1.88 | 138.0 | 0.992 | 70.7 | /tmp/pump6/before_ss |
-| ff | before | -0.61 | 5.43 | 16.91 | +0.51 | 61.8 | 0.996 | 90.0 | /tmp/pump6/before_ff |
-| tt | this issue | -1.87 | 1.45 | 6.21 | -1.54 | 47.2 | 1.005 | 83.6 | /tmp/pump6/mc_O_tt |
-| ss | this issue | -3.26 | 1.83 | 8.73 | -2.94 | 66.9 | 1.002 | 83.6 | /tmp/pump6/mc_O_ss |
-| ff | this issue | -1.22 | 1.23 | 4.92 | -0.87 | 34.7 | 0.990 | 74.9 | /tmp/pump6/mc_O_ff |
-| ss, wirescale 2 | this issue | -2.67 | 2.11 | 9.00 | -2.33 | 81.7 | 1.003 | 73.0 | /tmp/pump6/mc_O_ss_wire2 |
+| tt | before | -1.77 | 6.23 | 20.47 | -0.58 | 90.6 | 1.010 | 73.5 | circuits of 3b2172c |
+| ss | before | -2.93 | 7.40 | 25.13 | -1.88 | 138.0 | 0.992 | 70.7 | circuits of 3b2172c |
+| ff | before | -0.61 | 5.43 | 16.91 | +0.51 | 61.8 | 0.996 | 90.0 | circuits of 3b2172c |
+| tt | this issue | -1.87 | 1.45 | 6.21 | -1.54 | 47.2 | 1.005 | 83.6 | netlists of 5f9a4fe |
+| ss | this issue | -3.26 | 1.83 | 8.73 | -2.94 | 66.9 | 1.002 | 83.6 | netlists of 5f9a4fe |
+| ff | this issue | -1.22 | 1.23 | 4.92 | -0.87 | 34.7 | 0.990 | 74.9 | netlists of 5f9a4fe |
+| ss, wirescale 2 | this issue | -2.67 | 2.11 | 9.00 | -2.33 | 81.7 | 1.003 | 73.0 | netlists of 5f9a4fe, KC_WIRESCALE=2 |
 
 "before" is the pump and PFD of main before the issue "Analog margins" (the same bench and seeds; the ff
 run after the rshunt fix). "this issue": tt and ss were run with the final netlists
@@ -74,7 +74,7 @@ moves the CPU seconds of the same deck by up to 25%: `make pump-mc CORNER=tt` of
 65.1 s once and 79.9 s another time for identical figures), two ngspice runs at a time, about 40 s wall.
 
 Charge a period (fC) of the nominal decks at -20, -10, -5, 0, +5, +10, +20 ps (the no-dead-zone check,
-/tmp/pump6/mc_O_CORNER/nominal.q): tt -1.827 -0.847 -0.342 +0.176 +0.650 +1.142 +2.116; ss -1.692 -0.701
+nominal.q of the runs "this issue" above): tt -1.827 -0.847 -0.342 +0.176 +0.650 +1.142 +2.116; ss -1.692 -0.701
 -0.209 +0.285 +0.787 +1.295 +2.285; ff -1.839 -0.873 -0.416 +0.053 +0.545 +1.070 +2.048: equal steps through
 zero (the slope between -5 and +5 ps 0.0992, 0.0997, 0.0961 fC/ps against the line's 0.0988, 0.0995, 0.0971),
 no dead zone at the 35 ps overlap of ff either.
@@ -87,13 +87,13 @@ Not run here: the sign-off command and CI (the lead runs them after the merge).
 then `build/kcsim --fit DIR/fit.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise` as
 benches/model/run.sh runs it (model figures, from schematic fits):
 
-| corner | lock | lock_time_us | cal_error_pct | jitter_ps | jitter_pump_ps | bandwidth_mhz / pm_deg | pfd_reset_ps | pfd_offset_ps | fit folder |
+| corner | lock | lock_time_us | cal_error_pct | jitter_ps | jitter_pump_ps | bandwidth_mhz / pm_deg | pfd_reset_ps | pfd_offset_ps | fit (development, not kept) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 5.99 | 0.65 | 2.12 | 0.68 | 4.83 / 59.4 | 47.4 | -2.05 | /tmp/pump6/fit_tt_O |
-| ss | 1 | 8.33 | 0.45 | 2.81 | 0.68 | 4.36 / 59.2 | 66.9 | -3.23 | /tmp/pump6/fit_ss_O |
+| tt | 1 | 5.99 | 0.65 | 2.12 | 0.68 | 4.83 / 59.4 | 47.4 | -2.05 | recorded in commit 289f71a |
+| ss | 1 | 8.33 | 0.45 | 2.81 | 0.68 | 4.36 / 59.2 | 66.9 | -3.23 | recorded in commit 289f71a |
 
 On the committed fits of tests/cases/model (the pump and PFD before this issue): tt 5.99 us, 0.48 %, 2.26 ps,
 jitter_pump_ps 1.01; ss 8.26 us, 0.46 %, 3.00 ps, 1.07. At tt words 12.8 and 19.2 also lock (cal_error 0.47 and
 0.54 %, bandwidth 5.54 and 5.28 MHz). The fit's pump DC points are still the old window's (0.20 .. 0.50 V, from
 benches/osc/window.sh, the ring's constants); ff was fitted with the previous pump of this issue only
-(/tmp/pump6/fit_ff: lock 1, 5.99 us, 0.56 %, 1.75 ps).
+(a development fit recorded in commit 289f71a, not kept: lock 1, 5.99 us, 0.56 %, 1.75 ps).

@@ -1,7 +1,7 @@
 # kc_bias: a long mirror source put iref above the supply
 
 Seen: sizing kc_bias's mirror sources for matching (operating point, kc_bias alone, tt, 2026-12-19, scratch
-deck /tmp/dac6/s/bop.sp): Nsr/Nso at 4 fins, l = 1280n put iref at 0.77 V (vdd 0.70 V) and gave only 8.7
+deck outside the tree, not kept; recorded in commit c9925d1): Nsr/Nso at 4 fins, l = 1280n put iref at 0.77 V (vdd 0.70 V) and gave only 8.7
 to 9.5 uA at the outputs; 6 fins at l = 960n gave 0.65 V at ss (vdd 0.665 V). The mismatch bench showed a
 ratio sigma of 0.2 % for the 4-fin device, which was the outputs leaving saturation, not matching.
 

@@ -6,7 +6,7 @@ gate capacitance is mostly fringe, so a longer device costs little more), the rv
 instead of 8.7 / 7.5) and at l=56n (0.450 fF; 6.3 / 5.2 mV). The duty's sensitivity grew: the ip inverter's
 nmos moved the duty by 0.194 and 0.190 points a sigma (0.177 before), the 1-fin cross-coupled pair's pmos by
 up to 0.262, and the root sum of squares over the buffer rose from 0.326 to 0.427 and 0.482 (duty bench,
-nominal decks at tt, band 12 near 0.377 V; runs of 2026-12-19 in /tmp/duty6/var). slvt at l=32n: 0.230, but
+nominal decks at tt, band 12 near 0.377 V; development runs of 2026-12-19, not kept; recorded in commit 8ddb8b8). slvt at l=32n: 0.230, but
 0.548 fF (+44%).
 
 Cause: the duty error per mV of threshold is dominated by the stage's delay (delay x relative current change),

@@ -1,6 +1,6 @@
 # kc_dac: the dump-node follower's tail went into triode at 0.28 V
 
-Seen: first cut of the dump follower (scratch netlist /tmp/dac6/s/dac1.sp, operating points at tt,
+Seen: first cut of the dump follower (a scratch netlist outside the tree, not kept, operating points at tt,
 2026-12-19): with a 20-fin slvt input pair the tail node sat at 0.065 V for a 0.28 V input (0.127 V at
 0.35 V), and the dump node fell to 0.05-0.09 V with the DAC held at full scale.
 

@@ -1,7 +1,7 @@
 # benches/dac/mismatch.sh: one seed's operating point failed under KLU
 
-Seen: benches/dac/mismatch.sh tt (mismatch on kc_dac alone, scratch netlist /tmp/dac6/s/dA.sp, run folder
-/tmp/dac6/mm_dA_tt, 2026-12-19): seed 30 stopped with "Transient op failed, timestep too small" after gmin
+Seen: benches/dac/mismatch.sh tt (mismatch on kc_dac alone, a scratch netlist outside the tree and
+a development run, neither kept, 2026-12-19): seed 30 stopped with "Transient op failed, timestep too small" after gmin
 and source stepping; the other 29 converged.
 
 Cause: not isolated; the deck holds the DAC at full scale with en high, where the dump follower saturates

@@ -1,6 +1,6 @@
 # benches/dac/window.sh: a constant-looking current into the filter after each pulse
 
-Seen: window bench, tt, scratch netlist /tmp/dac6/s/dac4.sp (2026-12-19): between pulses i(vlfa) read
+Seen: window bench, tt, a scratch netlist outside the tree, not kept (2026-12-19): between pulses i(vlfa) read
 +1.2 to +2.4 uA for nanoseconds, sampled at every 20th or 40th time point, through the pmos bus switch;
 the per-bit output switches carried up to +-4 uA although they were off. With a 1 ps maximum step
 instead of 5 ps the same currents came out with other values and signs (bit 5: -3.4 uA against +3.8 uA).

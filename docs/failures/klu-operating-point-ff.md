@@ -20,6 +20,6 @@ deeper than that.
 solver_retries.txt), benches/loop/deck.sh (ngspice_op: plain, then noopiter, then sparse, then sparse with
 noopiter; ngspice_run: a whole rerun with sparse, both in aborts.txt), benches/osc/table.sh, benches/model/
 ring_noise.sh and benches/lf/run.sh. The PFD deck at ff (development run of the fit's pfd bench alone,
-/tmp/t/pfd): failed under KLU, converged with Sparse, pfd_offset_ps 0.395 as before; 26 s of CPU with the
+not kept; recorded in commit 92378da): failed under KLU, converged with Sparse, pfd_offset_ps 0.395 as before; 26 s of CPU with the
 failed attempt. KLU stays for every deck that converges with it (15% less CPU at the same Newton
 iterations; docs/loop.md, "CI's CPU").

@@ -8,7 +8,7 @@ every node at nan. The same deck at 2 ps and at 4 ps (other snapshots of ring, b
 preset runs before it ran at that step too) converged.
 
 **Cause.** The operating point, not the step: the twin's transient never started. Reruns of that deck with
-its transient cut to 20 ps (schematic, ngspice, run folder /tmp/optest of this issue's work): it failed as
+its transient cut to 20 ps (schematic, ngspice, development runs of this issue's work, not kept; recorded in commit b8a55c0): it failed as
 it was, with `itl1=500`, with `gmin=1e-11` or `1e-10`, with `gminsteps=100 srcsteps=100`, with every logic
 output undefined at 0 or at vdd instead of vdd/2, and with `rshunt=1e11`; it converged without the filter's
 .ic (V0 on every filter node), without the divider's part of the snapshot, with `rshunt=1e9` (which adds

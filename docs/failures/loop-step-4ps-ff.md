@@ -28,8 +28,8 @@ deck) stopped before the loop: the first preset run's transient ended "Timestep 
 each of the four kicks of the ring's outputs, so no operating point chain even started. ff stays at 3 ps.
 
 **Once more (branch ff48: the cause, and 4.8, 4 and 3.5 ps at ff tried).** Development runs of the committed
-deck (HEAD 4dca708, schematic, ngspice 45, KLU unless stated; run folders /work/ffruns/ on the machine of
-this work, not kept in the repository; CPU is `/usr/bin/time` user of the whole bench, on a machine loaded
+deck (HEAD 4dca708, schematic, ngspice 45, KLU unless stated; run folders outside the tree,
+not kept; recorded in commit 7ee5c78; CPU is `/usr/bin/time` user of the whole bench, on a machine loaded
 by other sessions' runs, so CPU figures compare only within this list).
 
 *Seen.* `KC_TMAX=4.8p bash benches/loop/run.sh ff` (r48a): the first preset run stopped "Timestep too small

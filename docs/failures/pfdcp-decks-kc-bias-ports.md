@@ -11,4 +11,4 @@ the port list) but not these hand-written decks.
 
 Fix: hold = 0, holdb = vdd_cp and a vmid node of its own on every kc_bias instance of benches/pfdcp
 (the fit's bias_inst does the same). make pump CORNER=tt|ss|ff PUMP_BENCHES="dc gain" ran afterwards
-(/tmp/pump6/pfdcp_CORNER).
+(development runs recorded in commit 179c658, not kept).

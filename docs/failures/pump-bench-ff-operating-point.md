@@ -3,8 +3,8 @@
 Bench: benches/pump/run.sh ff (kc_pfd + kc_cp + kc_bias, 2026-12-19).
 
 Seen: "Timestep too small; initial timepoint: trouble with node iref" (the transient's operating point)
-for the nominal deck under KLU and Sparse alike, and for 4 of 20 seeds under KLU (run folder
-/tmp/pump6/before_ff, first try). A nodeset of 0.4 V on iref ran the nominal deck but not seed 18;
+for the nominal deck under KLU and Sparse alike, and for 4 of 20 seeds under KLU (a development
+run on the circuits of 3b2172c, first try). A nodeset of 0.4 V on iref ran the nominal deck but not seed 18;
 .options cshunt=1e-18 ran seed 16 but not 18; gminsteps / srcsteps / noopiter did not help.
 
 Cause: kc_bias's self-biased cascode reference at -40 C, a node fed by an ideal 10 uA with nothing

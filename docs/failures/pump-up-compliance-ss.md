@@ -20,5 +20,5 @@ dummy (saves the switch drop, about 22 mV, at the cost of continuous pump curren
 Resolution (issue "Analog margins", 2026-12-19): the control window is now 0.28 to 0.42 V at every
 corner (the project's design constant), so the up stack has 0.245 V at ss. With the redesigned pump
 (circuits/kc_cp.sp's header) the up/dn mismatch at ss is +1.32 / -0.02 / -1.83 % at 0.28 / 0.35 /
-0.42 V (benches/pfdcp/pump_dc.sp, run folder /tmp/pump6/pfdcp_O_ss); at 0.50 V it is -10.4 %, outside
+0.42 V (benches/pfdcp/pump_dc.sp, a development run on the netlists of 5f9a4fe); at 0.50 V it is -10.4 %, outside
 the window and no longer used.

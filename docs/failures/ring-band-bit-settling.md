@@ -1,8 +1,8 @@
 # kc_ring: band changes that flip every bit did not settle within the fit's short slots
 
 Seen: the model fit's ring table (benches/osc/table.sh with the fit's settings: 4 periods a band, 1
-dropped, 2 counted, bands split 12..15, 6..11, 0..5) of a trial of the new ring (trial m3, /tmp/ring6/x/bw,
-2026-12-19) was not monotonic: at ff band 8 ran below band 7 at 0.42 V (6.311 against 6.429 GHz) and at ss
+dropped, 2 counted, bands split 12..15, 6..11, 0..5) of a trial of the new ring (trial m3 in an exploration bench outside the tree,
+not kept, 2026-12-19; recorded in commit 137e86f) was not monotonic: at ff band 8 ran below band 7 at 0.42 V (6.311 against 6.429 GHz) and at ss
 and tt band 1 below band 0 at 0.42 V (2.649 against 2.684 GHz at ss). Both follow a change of every bit
 (7 -> 8, and 15 -> 0 after the start-up slot). The logic's band search is a binary search and needs a
 monotonic table.

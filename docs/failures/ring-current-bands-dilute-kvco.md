@@ -1,6 +1,6 @@
 # kc_ring: band current segments with a fixed share left the slow corner without tuning
 
-Seen (exploration bench /tmp/ring6/x, 2026-12-19, ring scaled 5x, window 0.28-0.42 V): footer segments
+Seen (an exploration bench outside the tree, not kept, recorded in commit 137e86f, 2026-12-19, ring scaled 5x, window 0.28-0.42 V): footer segments
 switched with the band, each a copy of the base footers (fixed rvt 2 x 2^k fins per 3 lvt fins of
 control, base 8 units, trial k5a): the band steps came out even (ss 6.7 to 9.7%, ff 5.0 to 6.3% at 0.35 V)
 but the tuning over the window at ss fell to 9.7% (band 12) .. 7.5% (band 15), below the band steps

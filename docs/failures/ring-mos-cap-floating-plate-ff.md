@@ -3,7 +3,7 @@
 Seen: a trial of the new ring (gate capacitors, nmos_lvt l = 56n, 28 fins a unit, their drain and source on
 a plate node y with only the nmos switch to vss, as the ideal capacitors had) in the exploration bench
 (ring, kc_buf, kc_div's input stage and the wire loads as in the oscillator bench, one band a transient,
-/tmp/ring6/x/run1.sh, 2026-12-19): at ff (-40 C) every band with bit 0 set (bands 1 and 3) stopped at the
+a development script outside the tree, not kept, 2026-12-19; recorded in commit 137e86f): at ff (-40 C) every band with bit 0 set (bands 1 and 3) stopped at the
 transient's operating point, "Timestep too small; initial timepoint: trouble with node xring.p1", under
 KLU, under the sparse solver and with `.options noopiter`; ss and the bands with bit 0 clear ran.
 

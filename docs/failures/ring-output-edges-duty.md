@@ -2,7 +2,7 @@
 
 Seen: the new ring (pmos lvt in every stage) through kc_buf, at the band and control voltage of 4.8 GHz,
 nominal devices (ring, kc_buf with 10 fF, kc_div's input stage and the wire loads as in the oscillator
-bench; /tmp/ring6/x/run1d.sh, 2026-12-19): duty 48.0 / 48.6 / 47.5% at tt / ss / ff, against the previous
+bench; a development script outside the tree, not kept, 2026-12-19; recorded in commit 936c5e7): duty 48.0 / 48.6 / 47.5% at tt / ss / ff, against the previous
 ring's 48.9 / 49.5 / 49.4% through the same buffer. The duty rows (46 to 54% at 4.8 GHz at 3 sigma) and the
 buffer's centring were made with the previous ring.
 
