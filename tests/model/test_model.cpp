@@ -295,7 +295,10 @@ void test_linear() {
 }
 
 int run_kcsim(const std::string& args, std::string& out, std::string& err) {
-    std::string cmd = kcsim + " " + args + " > /tmp/kc_test_out.$$ 2> /tmp/kc_test_err.$$; rc=$?; cat /tmp/kc_test_out.$$; echo '@@'; cat /tmp/kc_test_err.$$; rm -f /tmp/kc_test_out.$$ /tmp/kc_test_err.$$; exit $rc";
+    // kcsim's stdout and stderr go to two scratch files made by mktemp (in $TMPDIR, /tmp when unset); a failed
+    // mktemp exits 125 before kcsim runs, so the calling check fails
+    std::string cmd = "o=$(mktemp) && e=$(mktemp) || exit 125; " + kcsim + " " + args +
+                      " > \"$o\" 2> \"$e\"; rc=$?; cat \"$o\"; echo '@@'; cat \"$e\"; rm -f \"$o\" \"$e\"; exit $rc";
     FILE* p = popen(cmd.c_str(), "r");
     if (!p) return -1;
     std::string all;

@@ -684,12 +684,16 @@ int main(int argc, char** argv) {
       return 2;
     }
   }
-  char tmpl[] = "/tmp/test_noise.XXXXXX";
-  if (!mkdtemp(tmpl)) {
+  // the scratch folder: a fresh one in $TMPDIR (/tmp when unset), as mktemp -d makes it
+  const char* tmpdir = std::getenv("TMPDIR");
+  std::string tmpl_s = std::string(tmpdir && *tmpdir ? tmpdir : "/tmp") + "/test_noise.XXXXXX";
+  std::vector<char> tmpl(tmpl_s.begin(), tmpl_s.end());
+  tmpl.push_back('\0');
+  if (!mkdtemp(tmpl.data())) {
     std::fprintf(stderr, "test_noise: cannot make a temporary folder\n");
     return 2;
   }
-  g_tmp = tmpl;
+  g_tmp = tmpl.data();
   std::vector<std::pair<const char*, std::function<void()>>> tests = {
       {"integrator", test_integrator},       {"ring source", test_ring_source},
       {"current sources", test_current_sources}, {"filter source", test_filter_source},
