@@ -2,6 +2,7 @@
 #include "fit.h"
 
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -112,6 +113,17 @@ Fit parse_fit(std::istream& in, const std::string& name) {
         auto v = ar(k.c_str(), f.ring_vc_v.size());
         for (double x : v)
             if (!(x > 0)) throw FitError("fit " + name + ": key '" + k + "' must be positive");
+        // a band must tune: its frequency rises with the control voltage at every step of ring_vc_v (a flat
+        // or falling step has no Kvco of the loop's sign there; the band search and the lock assume it)
+        for (size_t i = 1; i < v.size(); ++i)
+            if (!(v[i] > v[i - 1])) {
+                char msg[256];
+                std::snprintf(msg, sizeof msg,
+                              ": band %d cannot tune: key '%s' does not rise from %.6g GHz at %.6g V to %.6g GHz "
+                              "at %.6g V (the frequency must increase with the control voltage)",
+                              b, k.c_str(), v[i - 1], f.ring_vc_v[i - 1], v[i], f.ring_vc_v[i]);
+                throw FitError("fit " + name + msg);
+            }
         f.ring_f_ghz.push_back(v);
     }
 

@@ -7,7 +7,9 @@
 //   noise (model/noise_run.h, model/README.md "Noise and jitter (estimates)"): add --noise to a cold start
 //               [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]: two more runs (cancellation
 //               on and off), the jitter, cancellation and spur figures, the phase noise by source in F.csv
-// Figures on stdout as "name = number"; errors on stderr, exit 2, no figures.
+//   build/kcsim --help (or -h): the flags, one line each, on stdout; exit 0
+// Figures on stdout as "name = number"; errors on stderr, exit 2, no figures; a run whose logic raised
+// cfg_err: a message naming it on stderr, exit 3, no figures.
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -23,9 +25,50 @@
 
 namespace {
 
-[[noreturn]] void die(const std::string& msg) {
+[[noreturn]] void die(const std::string& msg, int status = 2) {
     std::fprintf(stderr, "kcsim: %s\n", msg.c_str());
-    std::exit(2);
+    std::exit(status);
+}
+
+// --help: every flag the parser below takes, with its meaning (keep the two in step; model/README.md lists
+// the same).
+const char* const kHelp[][2] = {
+    {"--fit F", "the fit file of one corner (default build/model/fit.txt)"},
+    {"--fcw X", "the word N, 12.8..19.2 (required); the model writes FRAC and NINT from it"},
+    {"--dac-mismatch X", "the DAC's preset gain mismatch, a fraction in (-1, 1) (default 0)"},
+    {"--cal on|off", "the gain calibration after lock (register 2 bit 1; default on)"},
+    {"--cancel on|off", "the DAC's cancellation of the modulator's error (register 2 bit 0; default on)"},
+    {"--time-us T", "the run's length after pll_en, in (0, 10000] us (default 40)"},
+    {"--seed N", "the seed of the comparator's noise (default 1)"},
+    {"--cmp-offset-mv X", "the comparator's offset in mV in place of the fit's cmp_offset_mv"},
+    {"--cmp-noise-mv X", "the comparator's rms noise in mV in place of the fit's cmp_noise_mv (>= 0)"},
+    {"--v-start V", "every filter node's voltage at the cold start (default 0 V)"},
+    {"--reg A=V", "a register write (address 0..7, value 0..65535) after the model's own, in order; repeatable; "
+                  "FRAC (0) and NINT (1) must agree with --fcw"},
+    {"--series F.csv", "the run's per-period series to F.csv"},
+    {"--kick-us T", "the time after pll_en at which every filter node steps by --kick-mv"},
+    {"--kick-mv X", "the step of every filter node in mV at --kick-us (loss of lock)"},
+    {"--step", "step mode, the transistor loop bench's start (needs --band)"},
+    {"--band B", "step mode: the band, 0..15"},
+    {"--trim T", "step mode: the trim, 0..31 (default 16)"},
+    {"--cycles N", "step mode: reference cycles to run, 4..100000 (default 40)"},
+    {"--step-ps X", "step mode: the phase step at R3 in ps (default 20)"},
+    {"--dva-mv X", "step mode: half a starts X mV below V0 (default: the loop bench's formula)"},
+    {"--v0 V", "step mode: V0 in place of the fit's vc for the word in the band"},
+    {"--quiet", "no progress lines on stderr"},
+    {"--noise", "the noise estimate: two more cold starts (cancellation on and off) and the noise figures"},
+    {"--pn-csv F.csv", "the phase noise by source to F.csv (implies --noise)"},
+    {"--noise-keys F", "a file of noise keys merged over the fit's (implies --noise)"},
+    {"--power-mw X", "the power for the noise figure of merit (0: no FoM)"},
+    {"--noise-periods N", "periods after lock used by the noise estimate, 32768..4194304"},
+    {"-h, --help", "this list; exit 0"},
+};
+
+void help() {
+    std::printf("build/kcsim: the model of kiloclock-fracn's loop around the Verilated logic (model/README.md)\n"
+                "usage: build/kcsim [--fit F] --fcw X [flags]; figures on stdout as 'name = number'\n"
+                "exit status: 0 figures printed; 2 an error (no figures); 3 the logic raised cfg_err (no figures)\n");
+    for (const auto& h : kHelp) std::printf("  %-20s %s\n", h[0], h[1]);
 }
 
 double number(const std::string& flag, const char* s) {
@@ -55,6 +98,7 @@ int main(int argc, char** argv) {
     kc::RunConfig cfg;
     cfg.progress = true;
     bool fcw_given = false;
+    std::string fcw_text, cmp_noise_text;  // as given, for messages
     bool noise = false;  // the noise estimate (noise_run.h)
     std::string pn_csv;
     kc::noise::NoiseRunConfig ncfg;
@@ -64,15 +108,20 @@ int main(int argc, char** argv) {
             if (i + 1 >= argc) die("flag " + a + " needs a value");
             return argv[++i];
         };
-        if (a == "--fit") fit_path = val();
-        else if (a == "--fcw") { cfg.fcw = number(a, val()); fcw_given = true; }
+        if (a == "--help" || a == "-h") { help(); return 0; }
+        else if (a == "--fit") fit_path = val();
+        else if (a == "--fcw") { fcw_text = val(); cfg.fcw = number(a, fcw_text.c_str()); fcw_given = true; }
         else if (a == "--dac-mismatch") cfg.dac_mismatch = number(a, val());
         else if (a == "--cal") cfg.cal = onoff(a, val());
         else if (a == "--cancel") cfg.cancel = onoff(a, val());
         else if (a == "--time-us") cfg.time_us = number(a, val());
         else if (a == "--seed") cfg.seed = static_cast<uint64_t>(integer(a, val()));
         else if (a == "--cmp-offset-mv") { cfg.cmp_offset_mv = number(a, val()); cfg.cmp_offset_given = true; }
-        else if (a == "--cmp-noise-mv") { cfg.cmp_noise_mv = number(a, val()); cfg.cmp_noise_given = true; }
+        else if (a == "--cmp-noise-mv") {
+            cmp_noise_text = val();
+            cfg.cmp_noise_mv = number(a, cmp_noise_text.c_str());
+            cfg.cmp_noise_given = true;
+        }
         else if (a == "--v-start") cfg.v_start = number(a, val());
         else if (a == "--reg") {
             std::string w = val();
@@ -115,6 +164,20 @@ int main(int argc, char** argv) {
         if (cfg.cycles < 4 || cfg.cycles > 100000) die("--cycles must be 4..100000");
     }
     if (cfg.dac_mismatch <= -1 || cfg.dac_mismatch >= 1) die("--dac-mismatch must be in (-1, 1)");
+    if (cfg.cmp_noise_given && cfg.cmp_noise_mv < 0)
+        die("--cmp-noise-mv must not be negative (an rms noise): got " + cmp_noise_text);
+    // the word is --fcw's: a register write of FRAC (address 0) or NINT (address 1, bits 4:0) that gives
+    // another word is refused (the model writes both from --fcw before the --reg writes)
+    for (const auto& w : cfg.regs) {
+        const std::string what = "--reg " + std::to_string(w.first) + "=" + std::to_string(w.second);
+        if (w.first == 0 && w.second != frac)
+            die(what + " writes FRAC = " + std::to_string(w.second) + ", but --fcw " + fcw_text +
+                " gives FRAC = " + std::to_string(frac) + ": give the word by --fcw alone");
+        if (w.first == 1 && (w.second & 31) != nint)
+            die(what + " writes NINT = " + std::to_string(w.second & 31) + ", but --fcw " + fcw_text +
+                " gives NINT = " + std::to_string(nint) + ": give the word by --fcw alone");
+    }
+    if (noise && cfg.step) die("--noise needs a cold start, not --step");
     kc::Fit fit;
     try {
         fit = kc::read_fit(fit_path);
@@ -124,19 +187,31 @@ int main(int argc, char** argv) {
     // a step-subset fit ("# subset step": no comparator, trim table or noise keys) serves --step --trim 16 only
     if (fit.has("fit_subset_step") && (!cfg.step || cfg.trim != 16 || noise))
         die("fit " + fit_path + " is the step subset (no comparator, trim table or noise keys): it serves --step --trim 16 only");
+    // the noise estimate's keys are checked before any run, so that a missing one fails with no figure
+    if (noise) {
+        try {
+            kc::noise::check_noise_inputs(fit, ncfg);
+        } catch (const std::exception& e) {
+            die(std::string(e.what()) + (ncfg.noise_keys.empty() ? " (in the fit " + fit_path + "; --noise-keys F adds them)"
+                                                                 : " (in the fit " + fit_path + " with --noise-keys " + ncfg.noise_keys + ")"));
+        }
+    }
     kc::Result r = kc::run_case(fit, cfg);
     if (!r.ok) die(r.error);
+    if (r.fig.cfg_err)
+        die("the logic raised cfg_err (it refuses its registers: the word outside 12.8..19.2, lol_bad = 0, fail_n = 0, "
+            "bwin_lg > 14 or step0_lg > 4, logic/README.md) and stayed idle (state " + std::to_string(r.fig.state) +
+            ", lock " + std::to_string(r.fig.lock ? 1 : 0) + "): no figures", 3);
     if (!series.empty() && !kc::write_series(r.s, cfg.step, series)) die("cannot write " + series);
-    kc::print_figures(r.fig, cfg.step, stdout);
+    // with --noise every figure waits for the noise runs: a failure there prints none
+    std::string noise_figs;
     if (noise) {
-        if (cfg.step) die("--noise needs a cold start, not --step");
-        std::fflush(stdout);
         try {
             kc::noise::NoiseRunResult nr = kc::noise::noise_from_runs(fit, cfg, ncfg);
             std::ostringstream os;
             kc::noise::print_figures(os, nr.budget);
             kc::noise::print_ideal_figures(os, nr.budget_ideal);
-            std::fputs(os.str().c_str(), stdout);
+            noise_figs = os.str();
             if (!pn_csv.empty()) kc::noise::write_pn_csv(pn_csv, nr.budget, nr.label);
             std::fprintf(stderr, "kcsim: noise runs %.3f s + %.3f s wall: %s\n", nr.on.wall_s, nr.off.wall_s,
                          nr.label.c_str());
@@ -144,6 +219,8 @@ int main(int argc, char** argv) {
             die(e.what());
         }
     }
+    kc::print_figures(r.fig, cfg.step, stdout);
+    std::fputs(noise_figs.c_str(), stdout);
     std::fprintf(stderr, "kcsim: %.3f s wall, %ld events, fit %s (corner %s)\n", r.fig.wall_s, r.fig.events,
                  fit_path.c_str(), fit.corner.empty() ? "?" : fit.corner.c_str());
     return 0;

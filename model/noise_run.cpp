@@ -13,6 +13,21 @@ namespace {
 [[noreturn]] void fail(const std::string& m) { throw std::runtime_error("noise run: " + m); }
 }  // namespace
 
+FitMap noise_values(const Fit& fit, const NoiseRunConfig& n) {
+  FitMap values = fit.values;
+  if (!n.noise_keys.empty()) {
+    const FitMap extra = read_fit_file(n.noise_keys);
+    for (const auto& kv : extra) values[kv.first] = kv.second;
+  }
+  return values;
+}
+
+void check_noise_inputs(const Fit& fit, const NoiseRunConfig& n) {
+  const FitMap values = noise_values(fit, n);
+  (void)noise_fit_from(values);  // throws "noise fit: missing key '...'" or a bad value
+  (void)corner_temp_k(fit.corner.empty() ? "tt" : fit.corner);
+}
+
 NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const NoiseRunConfig& n) {
   int nint = 0, frac = 0;
   if (!fcw_words(cfg_in.fcw, nint, frac)) fail("the word is outside 12.8..19.2");
@@ -50,13 +65,9 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   const Result on = run(true, "cancellation-on", f_on);
   const Result off = run(false, "cancellation-off", f_off);
 
-  FitMap values = fit.values;
-  bool fixture = !fit.path.empty() && fit_is_fixture(fit.path);
-  if (!n.noise_keys.empty()) {
-    const FitMap extra = read_fit_file(n.noise_keys);
-    for (const auto& kv : extra) values[kv.first] = kv.second;
-    fixture = fixture || extra.count("#fixture") > 0;
-  }
+  const FitMap values = noise_values(fit, n);
+  // "#fixture" in values: the noise-key file's (read_fit_file's mark); the fit's own comments by fit_is_fixture
+  const bool fixture = (!fit.path.empty() && fit_is_fixture(fit.path)) || values.count("#fixture") > 0;
   NoiseInputs in;
   in.fit = noise_fit_from(values);
   in.fit.fixture = in.fit.fixture || fixture;

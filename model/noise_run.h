@@ -44,6 +44,16 @@ struct NoiseRunResult {
   std::string label;      // what was run, for the CSV
 };
 
+// The keys the noise estimate reads: the fit's, with ncfg.noise_keys' merged over them (the file read as
+// read_fit_file reads it).
+FitMap noise_values(const Fit& fit, const NoiseRunConfig& ncfg);
+
+// Checks, without a run, every input of the estimate that does not depend on the runs: the noise-key file
+// (readable, well formed), the noise keys (present, in range: noise_fit_from) and the corner's temperature.
+// kcsim calls it before any run so that a missing key fails before a figure is printed. Throws
+// std::runtime_error naming the key or the file.
+void check_noise_inputs(const Fit& fit, const NoiseRunConfig& ncfg);
+
 // Throws std::runtime_error "noise run: ..." (a run that fails, never settles, or is too short).
 NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg, const NoiseRunConfig& ncfg);
 

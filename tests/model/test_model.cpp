@@ -3,6 +3,7 @@
 //   build/model/test_model --cases tests/cases/model --kcsim build/kcsim
 #include <sys/wait.h>
 
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -88,6 +89,17 @@ void test_fit_reader() {
     check(err == "fit T: key 'cmp_os_lsb_mv' must not be 0", "fit: zero offset LSB refused (" + err + ")");
     err = fit_error(edited("cmp_polarity", "cmp_polarity = 0"));
     check(err == "fit T: key 'cmp_polarity' must be +1 or -1", "fit: polarity checked (" + err + ")");
+    // a band that cannot tune: a flat step (equal points) and a falling one are both refused, naming the band
+    {
+        std::string t = fit_error(edited("ring_f_ghz_b3", "ring_f_ghz_b3 = 2.5 2.6 2.6 2.8 2.9"));
+        check(t.find("band 3 cannot tune") != std::string::npos && t.find("'ring_f_ghz_b3'") != std::string::npos,
+              "fit: a flat step in a band is refused, naming the band (" + t + ")");
+        t = fit_error(edited("ring_f_ghz_b12", "ring_f_ghz_b12 = 5.0 5.2 5.1 5.4 5.5"));
+        check(t.find("band 12 cannot tune") != std::string::npos && t.find("5.2 GHz at 0.275 V to 5.1 GHz at 0.35 V") != std::string::npos,
+              "fit: a falling step in a band is refused, naming the band and the step (" + t + ")");
+        t = fit_error(edited("ring_f_ghz_b3", "ring_f_ghz_b3 = 2.5 2.6 2.7 2.8 2.9"));
+        check(t.empty(), "fit: a rising band is kept (" + t + ")");
+    }
     try { kc::read_fit(cases + "/no_such_fit.txt"); check(false, "fit: missing file throws"); }
     catch (const kc::FitError& e) {
         check(std::string(e.what()) == "fit " + cases + "/no_such_fit.txt: cannot open", "fit: missing file text");
@@ -309,6 +321,93 @@ int run_kcsim(const std::string& args, std::string& out, std::string& err) {
     return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
 }
 
+// the command line's help and refusals (model/README.md "Flags"): each refusal exits non-zero with nothing on
+// stdout and names what it refused; the controls beside them (the same flags with a good value) run
+void test_cli_refusals() {
+    std::string out, err, tt = "--fit " + cases + "/fit_tt.txt";
+    // --help and -h: every flag with a meaning, exit 0, the same text
+    int rc = run_kcsim("--help", out, err);
+    check(rc == 0 && err.empty(), "cli: --help exits 0, nothing on stderr (exit " + std::to_string(rc) + ", " + err + ")");
+    {
+        const char* flags[] = {"--fit", "--fcw", "--dac-mismatch", "--cal", "--cancel", "--time-us", "--seed",
+                               "--cmp-offset-mv", "--cmp-noise-mv", "--v-start", "--reg", "--series", "--kick-us",
+                               "--kick-mv", "--step", "--band", "--trim", "--cycles", "--step-ps", "--dva-mv", "--v0",
+                               "--quiet", "--noise", "--pn-csv", "--noise-keys", "--power-mw", "--noise-periods", "--help"};
+        std::string missing;
+        for (const char* f : flags) {
+            // a flag's line: two spaces, the flag (then its value or a comma), then its meaning on the same line
+            std::istringstream in(out);
+            std::string line;
+            bool found = false;
+            while (std::getline(in, line)) {
+                size_t at = line.find(std::string(f) + " ");
+                if (line.rfind("  -", 0) == 0 && at != std::string::npos && at < 8 &&
+                    line.find_first_not_of(' ', 22) != std::string::npos)
+                    found = true;
+            }
+            if (!found) missing += std::string(" ") + f;
+        }
+        check(missing.empty(), "cli: --help lists every flag with a meaning (missing:" + missing + ")");
+    }
+    std::string help = out;
+    rc = run_kcsim("-h", out, err);
+    check(rc == 0 && out == help && !help.empty(), "cli: -h prints the same list as --help");
+    rc = run_kcsim("--fcw 16.4 --hlep", out, err);
+    check(rc == 2 && out.empty() && err.find("unknown flag '--hlep'") != std::string::npos, "cli: a misspelt --help is still an unknown flag");
+
+    // --cmp-noise-mv below 0 refused; 0 runs
+    rc = run_kcsim(tt + " --fcw 16.4 --cmp-noise-mv -0.5 --time-us 2 --quiet", out, err);
+    check(rc == 2 && out.empty() && err.find("--cmp-noise-mv must not be negative") != std::string::npos,
+          "cli: --cmp-noise-mv -0.5 refused (" + err + ")");
+    rc = run_kcsim(tt + " --fcw 16.4 --cmp-noise-mv 0 --time-us 2 --quiet", out, err);
+    check(rc == 0 && out.find("cfg_err = 0") != std::string::npos, "cli: --cmp-noise-mv 0 runs");
+
+    // --reg against --fcw: 16.4 is NINT 16, FRAC 26214
+    rc = run_kcsim(tt + " --fcw 16.4 --reg 1=25 --time-us 2 --quiet", out, err);
+    check(rc == 2 && out.empty() && err.find("writes NINT = 25, but --fcw 16.4 gives NINT = 16") != std::string::npos,
+          "cli: --reg 1=25 against --fcw 16.4 refused (" + err + ")");
+    rc = run_kcsim(tt + " --fcw 16.4 --reg 0=26215 --time-us 2 --quiet", out, err);
+    check(rc == 2 && out.empty() && err.find("writes FRAC = 26215, but --fcw 16.4 gives FRAC = 26214") != std::string::npos,
+          "cli: --reg 0=26215 (one LSB off) against --fcw 16.4 refused (" + err + ")");
+    rc = run_kcsim(tt + " --fcw 16.4 --reg 0=26214 --reg 1=16 --time-us 2 --quiet", out, err);
+    check(rc == 0 && out.find("cfg_err = 0") != std::string::npos, "cli: --reg writes that agree with --fcw run (" + err + ")");
+
+    // cfg_err from the logic (lol_bad = 0 in register 5: lolwin_lg 6, lol_bad 0, oslen_lg 8, dump_lg 4):
+    // exit 3, no figures, the message names cfg_err; the control with lol_bad 4 (the reset value) runs
+    rc = run_kcsim(tt + " --fcw 16.4 --reg 5=" + std::to_string(6 | 0 << 4 | 8 << 8 | 4 << 12) + " --time-us 5 --quiet", out, err);
+    check(rc == 3 && out.empty() && err.find("the logic raised cfg_err") != std::string::npos,
+          "cli: a run whose logic raises cfg_err exits 3 with no figures (exit " + std::to_string(rc) + ", " + err + ")");
+    rc = run_kcsim(tt + " --fcw 16.4 --reg 5=" + std::to_string(6 | 4 << 4 | 8 << 8 | 4 << 12) + " --time-us 5 --quiet", out, err);
+    check(rc == 0 && out.find("cfg_err = 0") != std::string::npos, "cli: the same register with lol_bad 4 runs (exit " + std::to_string(rc) + ")");
+
+    // a fit whose band cannot tune (band 7, where 16.4 locks at tt) is refused before any run, naming the band
+    rc = run_kcsim("--fit " + cases + "/fit_tt_flat_b7.txt --fcw 16.4 --time-us 2 --quiet", out, err);
+    check(rc == 2 && out.empty() && err.find("band 7 cannot tune") != std::string::npos,
+          "cli: a fit with a flat band is refused, naming it (" + err + ")");
+
+    // --noise: the noise keys are checked before any run and any figure. A fit without cp_in_a2_hz, a
+    // noise-key file with a sign swapped, a missing and a garbled noise-key file: each exits 2 with nothing on
+    // stdout, and within 2 s (the runs take several)
+    auto quick_refusal = [&](const std::string& args, const std::string& want, const std::string& what) {
+        auto t0 = std::chrono::steady_clock::now();
+        int r = run_kcsim(args, out, err);
+        double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        check(r == 2 && out.empty() && err.find(want) != std::string::npos && s < 2.0,
+              "cli: " + what + " (exit " + std::to_string(r) + ", " + std::to_string(out.size()) + " bytes out, " +
+                  std::to_string(s) + " s, " + err + ")");
+    };
+    quick_refusal("--fit " + cases + "/fit_tt_no_cp_noise.txt --fcw 16.4 --noise --quiet", "missing key 'cp_in_a2_hz'",
+                  "--noise on a fit without a noise key fails first, printing nothing");
+    quick_refusal(tt + " --fcw 16.4 --noise-keys " + cases + "/noise_bad_sign.txt --quiet", "'ring_pn_dbc_hz_1mhz' must be negative",
+                  "--noise-keys with a swapped sign fails first, printing nothing");
+    quick_refusal(tt + " --fcw 16.4 --noise-keys " + cases + "/no_such_noise.txt --quiet", "cannot read",
+                  "--noise-keys naming a missing file fails first, printing nothing");
+    quick_refusal(tt + " --fcw 16.4 --noise-keys " + cases + "/noise_garbled.txt --quiet", "no '='",
+                  "--noise-keys naming a garbled file fails first, printing nothing");
+    quick_refusal(tt + " --step --fcw 16.39999 --band 7 --cycles 31 --noise --quiet", "--noise needs a cold start",
+                  "--noise with --step fails first, printing nothing");
+}
+
 void test_cli() {
     std::string out, err, fit = "--fit " + cases + "/fit_example.txt";
     int rc = run_kcsim("--fit " + cases + "/no_such_fit.txt --fcw 16.4", out, err);
@@ -324,6 +423,7 @@ void test_cli() {
     std::ofstream("build/model/garbled_fit.txt") << edited("lf_c2_pf", "lf_c2_pf = five");
     rc = run_kcsim("--fit build/model/garbled_fit.txt --fcw 16.4", out, err);
     check(rc == 2 && out.empty() && err.find("'five' is not a number") != std::string::npos, "cli: garbled fit (" + err + ")");
+    test_cli_refusals();
     rc = run_kcsim(fit + " --step --fcw 16.39999 --band 11 --cycles 31 --quiet --series build/model/test_step.csv", out, err);
     check(rc == 0 && out.find("bandwidth_mhz = ") != std::string::npos, "cli: step mode runs and prints figures");
     {

@@ -11,15 +11,59 @@ README section, by their author); this page is the loop.
     build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
                 [--kick-us T --kick-mv X]
+                [--noise] [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
+    build/kcsim --help              # (or -h) the flags below, one line each; exit 0
 
 The default fit is build/model/fit.txt. Figures go to stdout as `name = number`. Runs longer than 30 us
 print a progress line to stderr every 10 us of simulated time, and every run ends with one stderr line
 giving the wall time and the fit. Errors go to stderr with exit code 2 and no figures: a fit that is
 missing, garbled, has a missing key or an array of the wrong length (the message names the key and the
-line); a word outside 12.8..19.2 (the logic's cfg_err would also flag it); an unknown flag; a malformed
-number; on/off given anything else.
+line), or a ring band that cannot tune (a step of `ring_f_ghz_b<b>` along `ring_vc_v` that does not rise:
+the message names the band and the step); a word outside 12.8..19.2 (the logic's cfg_err would also flag
+it); a `--reg` write of FRAC (address 0) or NINT (address 1, bits 4:0) that gives another word than
+--fcw's; `--cmp-noise-mv` below 0; an unknown flag; a malformed number; on/off given anything else. With
+--noise the noise keys (the fit's, with --noise-keys' merged over them: present, well formed, in range)
+are checked before any run, and every figure waits for the noise runs, so a missing key or a failed noise
+run prints no figure. A run whose logic raised cfg_err (the registers it refuses: the word outside
+12.8..19.2, lol_bad = 0, fail_n = 0, bwin_lg > 14 or step0_lg > 4; logic/README.md) exits 3 with a stderr
+line naming cfg_err and no figures. The tests: tests/model/test_model.cpp, "cli:" (their fits in
+tests/cases/model: fit_tt_flat_b7.txt, fit_tt_no_cp_noise.txt, noise_bad_sign.txt, noise_garbled.txt,
+each a copy of a committed case with one line changed, its first line saying which).
+
+### Flags
+
+| flag | meaning |
+|---|---|
+| --fit F | the fit file of one corner (default build/model/fit.txt) |
+| --fcw X | the word N, 12.8..19.2 (required); the model writes FRAC and NINT from it |
+| --dac-mismatch X | the DAC's preset gain mismatch, a fraction in (-1, 1) (default 0) |
+| --cal on\|off | the gain calibration after lock (register 2 bit 1; default on) |
+| --cancel on\|off | the DAC's cancellation of the modulator's error (register 2 bit 0; default on) |
+| --time-us T | the run's length after pll_en, in (0, 10000] us (default 40) |
+| --seed N | the seed of the comparator's noise (default 1) |
+| --cmp-offset-mv X | the comparator's offset in mV in place of the fit's cmp_offset_mv |
+| --cmp-noise-mv X | the comparator's rms noise in mV in place of the fit's cmp_noise_mv (>= 0) |
+| --v-start V | every filter node's voltage at the cold start (default 0 V) |
+| --reg A=V | a register write (address 0..7, value 0..65535) after the model's own, in order; repeatable; FRAC (0) and NINT (1) must agree with --fcw |
+| --series F.csv | the run's per-period series to F.csv |
+| --kick-us T | the time after pll_en at which every filter node steps by --kick-mv |
+| --kick-mv X | the step of every filter node in mV at --kick-us (loss of lock) |
+| --step | step mode, the transistor loop bench's start (needs --band) |
+| --band B | step mode: the band, 0..15 |
+| --trim T | step mode: the trim, 0..31 (default 16) |
+| --cycles N | step mode: reference cycles to run, 4..100000 (default 40) |
+| --step-ps X | step mode: the phase step at R3 in ps (default 20) |
+| --dva-mv X | step mode: half a starts X mV below V0 (default: the loop bench's formula) |
+| --v0 V | step mode: V0 in place of the fit's vc for the word in the band |
+| --quiet | no progress lines on stderr |
+| --noise | the noise estimate: two more cold starts (cancellation on and off) and the noise figures |
+| --pn-csv F.csv | the phase noise by source to F.csv (implies --noise) |
+| --noise-keys F | a file of noise keys merged over the fit's (implies --noise) |
+| --power-mw X | the power for the noise figure of merit (0: no FoM) |
+| --noise-periods N | periods after lock used by the noise estimate, 32768..4194304 |
+| -h, --help | this list; exit 0 |
 
 ## Files (one a block)
 
