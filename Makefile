@@ -8,6 +8,8 @@
 #   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
 #   make logic-bench      the logic's self-checking bench around the model kcsim (benches/logic; committed fits)
+#   make logic-bench-test the bench's case runner itself (tests/logic/test_bench.sh: a case that checks nothing
+#                         fails; a wrong check fails; last line "N passed, M failed")
 #   make pump-mc CORNER=tt the pump mismatch bench (static phase offset at 3 sigma, benches/pump)
 #   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
@@ -24,7 +26,7 @@ BUILD := $(ROOT)/build
 CORNER ?= tt
 export ROOT BUILD
 
-.PHONY: all build test loop loop-behavioural logic-bench calfail signoff plots clean spiceinit wire2x
+.PHONY: all build test loop loop-behavioural logic-bench logic-bench-test calfail signoff plots clean spiceinit wire2x
 
 all: build
 
@@ -49,6 +51,9 @@ test:
 
 logic-bench: build
 	bash benches/logic/run.sh
+
+logic-bench-test: build/kcsim
+	bash tests/logic/test_bench.sh
 
 # make calfail: the logic bench's failing case alone (a DAC whose range cannot reach the pump's gain: 40% DAC
 # gain mismatch: it needs a trim ratio of 0.714, below the trim's lowest code, 0.77 to 0.78 of trim 16 at every

@@ -7,7 +7,9 @@
 #
 # Cases: benches/logic/cases.txt, one a line: NAME CORNER kcsim-flags... | CHECK; CHECK; ...
 # with CHECK = "figure op number" (op: == != <= >= < >) on kcsim's "name = number" figures. A case fails
-# when kcsim exits non-zero, prints no figure, or any of its checks fails; every failed check counts.
+# when kcsim exits non-zero, prints no figure, or any of its checks fails; every failed check counts. A case
+# with no checks (nothing after '|', or only empty checks between the ';') fails without running, naming its
+# line, and makes the exit status non-zero: a check list that checks nothing is a broken case list.
 # Prints one line a case (NAME: PASS, or FAIL and each failed check), then the figures
 #   failures = N        failed checks over all cases (a case that did not run counts once)
 #   cases = N           cases run
@@ -38,6 +40,11 @@ while IFS= read -r line || [ -n "$line" ]; do
   [ -z "${KC_LOGIC_ONLY:-}" ] || [ "$name" = "$KC_LOGIC_ONLY" ] || continue
   fit=$fits/fit_$corner.txt
   ncase=$((ncase + 1))
+  # a case must check something: one with no checks, or only empty ones between the ';', fails unrun
+  if [ -z "$(printf '%s' "$checks" | tr -d '; \t')" ]; then
+    echo "$name: FAIL (no checks after '|' on $cases line $lineno: a case must check at least one figure)"
+    failures=$((failures + 1)); broken=1; continue
+  fi
   if [ ! -f "$fit" ]; then
     echo "$name: FAIL (no fit $fit)"; failures=$((failures + 1)); broken=1; continue
   fi
@@ -51,9 +58,10 @@ while IFS= read -r line || [ -n "$line" ]; do
     $2 == "=" { fig[$1] = $3; n++ }
     END {
       if (n == 0) { print "F 1 no figures"; exit }
-      k = split(checks, c, ";"); bad = 0; msg = ""
+      k = split(checks, c, ";"); bad = 0; msg = ""; nchk = 0
       for (i = 1; i <= k; i++) {
         m = split(c[i], w, " "); if (m == 0) continue
+        nchk++
         if (m != 3) { bad++; msg = msg " [malformed check \"" c[i] "\"]"; continue }
         if (!(w[1] in fig)) { bad++; msg = msg " [" w[1] " not printed]"; continue }
         x = fig[w[1]] + 0; y = w[3] + 0; ok = 0
@@ -63,6 +71,7 @@ while IFS= read -r line || [ -n "$line" ]; do
         else { bad++; msg = msg " [bad operator " w[2] "]"; continue }
         if (!ok) { bad++; msg = msg " [" w[1] " = " fig[w[1]] ", want " w[2] " " w[3] "]" }
       }
+      if (nchk == 0) { print "F 1 [no checks]"; exit }
       print (bad ? "F " bad msg : "P 0")
     }' "$out")
   set -- $res

@@ -173,7 +173,8 @@ The tests:
 
 It runs each suite (scripts/run-tests.sh) and closes with one line `N passed, M failed` over all of them:
 the measurement tool's tests (`make meas-test`, tests/meas), the logic bench (`make logic-test`,
-tests/logic), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's lint
+tests/logic), the logic bench's case runner benches/logic/run.sh (`make logic-bench-test`,
+tests/logic/test_bench.sh: a case that checks nothing fails), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's lint
 (`make logic-lint`, Verilator -Wall) and synthesis check (`make logic-synth`, Yosys), a build of the d_cosim
 library from a folder whose path has capital letters (`make logic-path-test`), and the model's tests (`make
 model-test` and `make model-noise-test`, tests/model), and the mismatch draws of the duty and pump
