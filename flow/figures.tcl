@@ -89,7 +89,10 @@ proc stage_times { path } {
   return [list $elapsed $cpu]
 }
 
-# figure NAME VALUE [DIGITS]: the line "NAME = VALUE" for a finite number, else an error.
+# figure NAME VALUE [DIGITS]: the line "NAME = VALUE" for a finite number, else an error; DIGITS decimals.
+# A negative value never prints as zero or more: one that would round to zero prints as minus one in the
+# last digit (-0.00004 at 4 decimals is "-0.0001", not "-0.0000"), so that a limit ">= 0" on the printed
+# figure fails as it fails on the value.
 proc figure { name value { digits 4 } } {
   if { ![string is double -strict $value] } {
     error "figure $name: '$value' is not a number"
@@ -100,7 +103,20 @@ proc figure { name value { digits 4 } } {
   if { [string is integer -strict $value] } {
     return "$name = $value"
   }
-  return [format "%s = %.*f" $name $digits $value]
+  set text [format "%.*f" $digits $value]
+  if { $value < 0 && $text >= 0 } {
+    set text [format "%.*f" $digits [expr { -pow(10.0, -$digits) }]]
+  }
+  return "$name = $text"
+}
+
+# The decimals of a slack in ns: 0.01 ps (the timer's slack is in ps; 4 decimals printed -0.04 ps as
+# -0.0000).
+set ::slack_digits 5
+
+# slack_figure NAME VALUE_NS: a slack's figure line, to 0.01 ps.
+proc slack_figure { name value } {
+  return [figure $name $value $::slack_digits]
 }
 
 # read_figures PATH: a dict of the "name = number" lines of a figure file (timing.tcl's). A blank line
@@ -150,12 +166,12 @@ proc summary { slow fast drc } {
   foreach { c d } [list slow $slow fast $fast] {
     set s [need_figure $d setup_${c}_ns "the $c corner"]
     set h [need_figure $d hold_${c}_ns "the $c corner"]
-    lappend lines [figure slack_${c}_ns [expr { min($s, $h) }]]
+    lappend lines [slack_figure slack_${c}_ns [expr { min($s, $h) }]]
   }
   lappend lines [figure power_mw [need_figure $fast power_mw "the fast corner"] 5]
   foreach { c d } [list slow $slow fast $fast] {
     foreach k { setup hold recovery removal } {
-      lappend lines [figure ${k}_${c}_ns [need_figure $d ${k}_${c}_ns "the $c corner"]]
+      lappend lines [slack_figure ${k}_${c}_ns [need_figure $d ${k}_${c}_ns "the $c corner"]]
     }
   }
   lappend lines [figure drc_violations $drc]

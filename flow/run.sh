@@ -7,7 +7,8 @@
 #   slack_slow_ns   min(worst setup, worst hold) slack at the slow corner (WC libraries), 5% derate
 #   slack_fast_ns   the same at the fast corner (BC libraries)
 #   power_mw        the routed logic in operation at the fast corner (timing.tcl states clocks, activity)
-# and more (setup/hold/recovery/removal by corner, cells, area, CPU and wall time).
+# and more (setup/hold/recovery/removal by corner, cells, area, CPU and wall time). Every slack is printed
+# in ns to 5 decimals (0.01 ps), and a negative one never as zero (flow/figures.tcl, slack_figure).
 # The command bench `flow` (signoff/kiloclock.toml) starts it in the project's root with SIGNOFF_DIR set
 # and it works there; by hand (make flow) it works in build/flow/. The run folder is cleared first.
 # FLOW_NUM_CORES (default 2) sets the flow's threads. Exit status non-zero on any failure of the flow,

@@ -64,8 +64,8 @@ proc slack_ns { what value } {
 }
 set setup [slack_ns "worst setup slack" [sta::worst_slack -max]]
 set hold [slack_ns "worst hold slack" [sta::worst_slack -min]]
-lappend figs [figure setup_${corner}_ns $setup]
-lappend figs [figure hold_${corner}_ns $hold]
+lappend figs [slack_figure setup_${corner}_ns $setup]
+lappend figs [slack_figure hold_${corner}_ns $hold]
 
 # The asynchronous checks alone (asynchronous clears of the domains' flops, timed from each domain's
 # reset synchroniser): OpenSTA files them in the path group "asynchronous".
@@ -76,7 +76,7 @@ foreach { mm name } { max recovery min removal } {
   }
   # A path end's slack is in the timer's SI units (seconds): time_sta_ui gives the user unit (ps).
   set s_ps [sta::time_sta_ui [[lindex $ends 0] slack]]
-  lappend figs [figure ${name}_${corner}_ns [slack_ns "worst $name slack" $s_ps]]
+  lappend figs [slack_figure ${name}_${corner}_ns [slack_ns "worst $name slack" $s_ps]]
 }
 report_checks -path_delay max -group_path_count 3 -fields {slew cap input_pins} -digits 1
 report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pins} -digits 1

@@ -57,6 +57,15 @@ equal "figure: integer" { figure violations 0 } "violations = 0"
 raises "figure: text fails" { figure power_mw n/a } "*not a number*"
 raises "figure: empty fails" { figure power_mw "" } "*not a number*"
 raises "figure: infinity fails" { figure power_mw Inf } "*not finite*"
+# slack to 0.01 ps: -0.04 ps (-0.00004 ns) printed at 4 decimals was "-0.0000", which passes ">= 0"
+equal "slack: -0.04 ps prints as -0.00004 ns" { slack_figure slack_slow_ns [expr { -0.04 / 1000.0 }] } \
+  "slack_slow_ns = -0.00004"
+equal "slack: -0.04 ps as printed fails the >= 0 limit" {
+  expr { [lindex [slack_figure slack_slow_ns [expr { -0.04 / 1000.0 }]] 2] >= 0 } } 0
+equal "slack: 0.01 ps resolution (19.13 ps)" { slack_figure slack_fast_ns 0.01913 } "slack_fast_ns = 0.01913"
+equal "slack: -0.004 ps never prints as zero" { slack_figure hold_slow_ns -0.000004 } "hold_slow_ns = -0.00001"
+equal "slack: +0.004 ps prints as zero, not negative" { slack_figure hold_slow_ns 0.000004 } "hold_slow_ns = 0.00000"
+equal "figure: a negative that rounds to zero at 4 decimals prints -0.0001" { figure x_ns -0.00004 } "x_ns = -0.0001"
 
 # ---- times_cpu_s: 0.12 + 0.03 + 250.5 + 20.35 = 271.0 s
 proc slurp { path } { set fh [open $path r]; set t [read $fh]; close $fh; return $t }
@@ -90,6 +99,19 @@ equal "summary: the four figures lead" { lrange [lmap l [lrange $lines 0 3] { li
 raises "summary: a corner without hold fails" {
   summary [read_figures [file join $cases figs_nohold.txt]] $fast 0 } "*no figure hold_slow_ns*"
 raises "summary: a DRC count that is not a count fails" { summary $slow $fast -1 } "*not a count*"
+# figs_slow_tiny.txt is figs_slow.txt with hold_slow_ns -0.00004 (a -0.04 ps hold miss) and setup_slow_ns
+# 0.12345: the summary keeps both to 0.01 ps, the miss negative as printed
+set tiny [summary [read_figures [file join $cases figs_slow_tiny.txt]] $fast 0]
+equal "summary: a -0.04 ps hold miss prints slack_slow_ns -0.00004" { line_value $tiny slack_slow_ns } -0.00004
+equal "summary: ... and as printed fails the >= 0 limit" { expr { [line_value $tiny slack_slow_ns] >= 0 } } 0
+equal "summary: hold_slow_ns to 0.01 ps" { lindex [lsearch -inline $tiny "hold_slow_ns = *"] 2 } -0.00004
+equal "summary: setup_slow_ns keeps its fifth decimal" { lsearch -inline $tiny "setup_slow_ns = *" } \
+  "setup_slow_ns = 0.12345"
+# the summary's lines read back by read_figures (what flow/summary.tcl prints, what sign-off reads)
+set back [file join $root build flow-test summary_tiny.txt]
+file mkdir [file dirname $back]
+set fh [open $back w]; puts $fh [join $tiny "\n"]; close $fh
+equal "summary: its lines read back, slack_slow_ns negative" { dict get [read_figures $back] slack_slow_ns } -0.00004
 
 puts "$passed passed, $failed failed"
 exit [expr { $failed > 0 }]

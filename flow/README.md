@@ -14,7 +14,7 @@ folder.
 | pre_final.tcl | the final step's hook: clock buffers renamed without raw brackets, so the SPEF reads back whole |
 | run.sh | the bench: the flow, timing.tcl at each corner, summary.tcl; figures on stdout |
 | timing.tcl | one corner in one openroad session: slack, and at the fast corner power, cells, area, opens |
-| figures.tcl | readers of the flow's reports (DRC report, step logs, figure files, bash's `times`) |
+| figures.tcl | readers of the flow's reports (DRC report, step logs, figure files, bash's `times`); the figure lines: every slack in ns to 5 decimals (0.01 ps), a negative value never printed as zero (-0.04 ps is -0.00004, where 4 decimals printed -0.0000 and passed ">= 0") |
 | summary.tcl | the bench's figure lines from the two corners and the DRC report, and the CPU |
 | plot_layout.py | docs/plots/logic_routed.png from the final GDS (`make plot-flow`, klayout; not CI) |
 
