@@ -6,8 +6,9 @@
 # $KC_LOGIC_FITS/fit_CORNER.txt).
 #
 # Cases: benches/logic/cases.txt, one a line: NAME CORNER kcsim-flags... | CHECK; CHECK; ...
-# with CHECK = "figure op number" (op: == != <= >= < >) on kcsim's "name = number" figures. A case fails
-# when kcsim exits non-zero, prints no figure, or any of its checks fails; every failed check counts. A case
+# with CHECK = "figure op number" (op: == != <= >= < >) on kcsim's "name = number" figures, and on
+# exit_status, kcsim's exit status, for a case that names it. A case fails when kcsim exits non-zero (unless
+# its checks name exit_status), prints no figure, or any of its checks fails; every failed check counts. A case
 # with no checks (nothing after '|', or only empty checks between the ';') fails without running, naming its
 # line, and makes the exit status non-zero: a check list that checks nothing is a broken case list.
 # Prints one line a case (NAME: PASS, or FAIL and each failed check), then the figures
@@ -51,9 +52,15 @@ while IFS= read -r line || [ -n "$line" ]; do
   out=$dir/$name.txt
   # shellcheck disable=SC2086
   rc=0; "$kcsim" --fit "$fit" $flags > "$out" 2> "$dir/$name.err" || rc=$?
-  if [ $rc -ne 0 ]; then
+  # a case whose checks name exit_status expects kcsim's exit status itself (a run the logic must refuse:
+  # kcsim exits 3 when the logic raises cfg_err, with no figures): it is then a figure, and a non-zero status
+  # is no break; any other case breaks on a non-zero status
+  wants_exit=0
+  [[ ";$checks" =~ \;[[:space:]]*exit_status[[:space:]] ]] && wants_exit=1
+  if [ $rc -ne 0 ] && [ $wants_exit = 0 ]; then
     echo "$name: FAIL (kcsim exit status $rc: $(tail -n 1 "$dir/$name.err"))"; failures=$((failures + 1)); broken=1; continue
   fi
+  [ $wants_exit = 0 ] || echo "exit_status = $rc" >> "$out"
   res=$(awk -v checks="$checks" '
     $2 == "=" { fig[$1] = $3; n++ }
     END {

@@ -8,7 +8,9 @@
 #      exit status non-zero;
 #   4. the control: a case whose checks hold passes; a wrong check (cfg_err == 1 on a run without cfg_err)
 #      fails with the figure and the check named; failures = 1, exit status 0 (a failed check is a figure);
-#   5. a case list that is not there fails (exit status non-zero, naming it).
+#   5. kcsim's exit status as a figure (exit_status): a refused run expected to exit 3 passes, a wrong expected
+#      status fails with the figure named, a non-zero status breaks a case whose checks do not name it;
+#   6. a case list that is not there fails (exit status non-zero, naming it).
 # Closes with "N passed, M failed"; exit status 1 when any failed.
 set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -57,6 +59,15 @@ expect "control: checks that hold pass" has "good: PASS"
 expect "control: a wrong check fails, the figure and the check named" has "wrong: FAIL [cfg_err = 0, want == 1]"
 expect "control: failures = 1, cases = 2" eval 'has "failures = 1" && has "cases = 2"'
 expect "control: a failed check is a figure, the exit status 0" test "$rc" -eq 0
+
+bench bench_exit.txt
+expect "exit status: a refused run whose check names exit_status == 3 passes" has "refused: PASS"
+expect "exit status: a run that exits 0 passes exit_status == 0 beside a figure" has "runs: PASS"
+expect "exit status: a wrong expected status fails, the figure named" has "wrong: FAIL [exit_status = 3, want == 0]"
+expect "exit status: without exit_status in its checks a non-zero status breaks the case" \
+  eval 'printf "%s\n" "$out" | grep -q "^broken: FAIL (kcsim exit status 3: "'
+expect "exit status: failures = 2, cases = 4, the exit status non-zero (a broken case)" \
+  eval 'has "failures = 2" && has "cases = 4" && [ "$rc" -ne 0 ]'
 
 bench no_such_cases.txt
 expect "a missing case list fails, naming it" eval '[ "$rc" -ne 0 ] && has "logic bench: no case list $cases/no_such_cases.txt"'
