@@ -3,12 +3,13 @@
 # a subshell), written as one line "NAME: CPU U s user + S s system (children)" to DIR/bench_cpu.txt and to
 # stderr. .ci/run lists these lines by bench and corner after the sign-off run; no figure is judged from it.
 bench_cpu() {
-  local tf cu cs
+  local tf line cu cs
   tf=$(mktemp)
   times > "$tf"
   # times prints two lines, "UmS.SSSs SmS.SSSs": the shell's own, then its children's
-  read -r cu cs < <(sed -n 2p "$tf" | sed 's/m/ /g; s/s//g' | awk 'NF == 4 { printf "%.1f %.1f", $1 * 60 + $2, $3 * 60 + $4 }')
+  line=$(sed -n 2p "$tf" | sed 's/m/ /g; s/s//g' | awk 'NF == 4 { printf "%.1f %.1f\n", $1 * 60 + $2, $3 * 60 + $4 }')
   rm -f "$tf"
+  read -r cu cs <<< "$line" || true
   [ -n "${cu:-}" ] || { echo "$1: bench_cpu could not read bash's times" >&2; return 1; }
   echo "$1: CPU ${cu} s user + ${cs} s system (children)" | tee "$2/bench_cpu.txt" >&2
 }

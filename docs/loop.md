@@ -296,6 +296,9 @@ sign-off run. Not met: CI's 150 core-minutes and 45 minutes (signoff/pending, ci
 
 ### CI's CPU: work made once a corner, and cheaper block benches
 
+(A record of the time: the sharing and the memo this section describes were removed in the issue "Sign-off as
+the specification writes it", since the specification's notes rule them out; docs/failures/benches-shared-results.md.)
+
 CI's run of 2ed1543 (75.8 min, 321.50 core-minutes) spent its CPU so (from the benches' own logs; bench wall
 time where a bench is one ngspice run after another): loop 100 core-minutes over the three corners (presets
 8.5, twin 2.5 and the loop 24 to 31 minutes a corner), compare 78 (its fit's step subset 3 to 4, then the same
@@ -353,6 +356,9 @@ The loop figures equal those of 2ed1543's run to every digit; model_agreement mo
 ci-cpu-budget; failure note "CI over its CPU and wall budget once the logic's flow runs in it").
 
 ### CI's CPU: the planted comparator fault's fit from the memo
+
+(A record of the time: the sharing and the memo this section describes were removed in the issue "Sign-off as
+the specification writes it", since the specification's notes rule them out; docs/failures/benches-shared-results.md.)
 
 The planted comparator fault (inputs swapped) reruns the model bench at three corners in a copy of the
 project: in CI's run of 55e4f9e 18.1 core-minutes, the fit's 37 decks a corner all run again, although only

@@ -64,3 +64,7 @@ core-minutes, within both budgets** by 4.3 core-minutes, on a faster host (the l
 1325 s against 1069 / 946 / 1475 s). The budget is met in that run and missed in the one before it with the
 same work: the margin is smaller than the host's swing, so the row stays in signoff/pending.
 
+
+**Later (the issue "Sign-off as the specification writes it"):** benches/share.sh and the memo were removed (the
+specification's notes: benches share no results and write no cache), and the 150 core-minute budget with them;
+CI is held to 60 minutes of wall time on 8 cores (docs/failures/benches-shared-results.md).

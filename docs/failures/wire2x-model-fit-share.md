@@ -11,3 +11,7 @@ netlist and refused to run without them. make wire2x had not been run since that
 **Fix.** benches/model/run.sh shares the fit only when both SIGNOFF_HEADER and SIGNOFF_NETLIST are set;
 otherwise the bench makes its own fit, with its own header and netlist, as by hand. The rerun (WIRE2X_REUSE=1)
 ran all six model runs (docs/wire2x.md, "The rerun of 2026-12-20").
+
+**Later (the issue "Sign-off as the specification writes it"):** benches/share.sh and the memo were removed (the
+specification's notes: benches share no results and write no cache), and the 150 core-minute budget with them;
+CI is held to 60 minutes of wall time on 8 cores (docs/failures/benches-shared-results.md).
