@@ -30,7 +30,8 @@ die() { echo "datasheet: $*" >&2; exit 1; }
 tag_of() {
   case $1:${2:-} in
     loop:step_error_pct|loop:step_max_err_ps|loop:linear_step_*|loop:model_*) echo "model and schematic" ;;
-    loop:*)             echo "schematic (the lock and power figures; step_error_pct and the model's figures beside it: model and schematic)" ;;
+    loop:)              echo "schematic; step_error_pct and the model's figures beside it: model and schematic" ;;
+    loop:*)             echo "schematic" ;;
     osc:*|duty:*|pump:*) echo "schematic" ;;
     model:*)            echo "model" ;;
     logic:*)            echo "model (Verilated logic around kcsim)" ;;

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # tests/datasheet/test_datasheet.sh: tests of scripts/datasheet.sh (make datasheet-test, part of make test).
-# A made-up run folder (bench outputs as the sign-off command keeps them) and a two-row limits file with known
+# A made-up run folder (bench outputs as the sign-off command keeps them) and a small limits file with known
 # answers: the figures copied per corner, the margin of the worst corner for a min and for a max row with the
 # worst at either end of the corner list, a corner a row does not name left out, the goals' sums; and inputs that
 # must fail: a missing run folder, a row's figure missing, a garbled figure line, a bench with no source tag.
@@ -44,6 +44,13 @@ reason = "one corner"
 about = "lock at tt"
 
 [[spec]]
+name = "model_agreement"
+figure = "loop.step_error_pct"
+max = 20
+unit = "%"
+about = "model against transistors"
+
+[[spec]]
 name = "jitter"
 figure = "model.jitter_ps"
 max = 16
@@ -60,7 +67,7 @@ mkrun() {
   for c in tt ss ff; do
     i=$((i + 1))
     printf 'noise line\nfmax_ghz = %s\n0m1.0s 0m0.1s\n' "${!i}" > "$d/spec/osc/$c/command.log"
-    printf 'spe_mean_ps = %s\npower_mw = %s\nlocked = 1\n' "$(( i * 2 )).5" "1.$i" > "$d/spec/loop/$c/command.log"
+    printf 'spe_mean_ps = %s\npower_mw = %s\nlocked = 1\nstep_error_pct = 1%s\n' "$(( i * 2 )).5" "1.$i" "$i" > "$d/spec/loop/$c/command.log"
     printf 'spe_3sigma_ps = 3\n' > "$d/spec/pump/$c/command.log"
     printf 'jitter_ps = 1.%s\n' "$i" > "$d/spec/model/$c/command.log"
   done
@@ -80,6 +87,9 @@ r=$(row spe_loop "$t/a.md")
 [[ "$r" == *"| 2.5 | 4.5 | 6.5 | 18.5 ps |"* ]]; ok $? "spe_loop: figures 2.5 / 4.5 / 6.5 and margin 18.5 ps (got '$r')"
 r=$(row lock_typical "$t/a.md")
 [[ "$r" == *"| lock at tt | >= 1 | 1 | - | - | 0 | schematic: loop at tt |"* ]]; ok $? "lock_typical: a row with no unit and one corner keeps its fields (got '$r')"
+r=$(row model_agreement "$t/a.md")
+[[ "$r" == *"| 11 | 12 | 13 | 7 % | model and schematic: loop at tt, ss, ff |"* ]]; ok $? "model_agreement: the loop bench's step_error_pct tagged model and schematic, margin from ff (got '$r')"
+grep -q '^### loop (schematic; step_error_pct and the model' "$t/a.md"; ok $? "the loop bench's heading names both sources"
 r=$(row jitter "$t/a.md")
 [[ "$r" == *"| - | 1.2 | - | 14.8 ps rms |"* ]]; ok $? "jitter: ss alone, margin 14.8 (got '$r')"
 [[ "$r" == *"model: model at ss"* ]]; ok $? "jitter: tagged model, run named (got '$r')"
