@@ -111,9 +111,17 @@ Before this issue (ring of 75 transistors, CI's run of 92378da): 4.25 to 5.85 MH
 
 ## The whole loop
 
-Runs: `make loop CORNER=tt|ss|ff` (benches/loop/run.sh with the shared deck code benches/loop/deck.sh), all
-blocks as transistors, the logic co-simulated in manual mode (band, trim and offset code from the register
-overrides, calibration off). Schematic, noiseless.
+Runs: `make loop CORNER=tt|ss|ff` (benches/loop/run.sh with its deck code benches/loop/deck.sh; the sign-off
+bench loop runs the same script), all blocks as transistors, the logic co-simulated in manual mode (band, trim
+and offset code from the register overrides, calibration off). Schematic, noiseless.
+
+Since the issue "Sign-off as the specification writes it" the bench first measures the blocks itself
+(benches/model/fit.sh in its own folder, as the model bench does) and starts the transistor loop in the band
+that the logic's own band search picks in kcsim on that fit (cold start at word 16.4, calibration off, trim 16:
+tt band 7, ss band 12, ff band 4, locking at about 0.337, 0.292 and 0.362 V), not in a band from a table (it
+was tt 7, ss 10, ff 4: docs/failures/loop-band-from-a-table.md). It runs 40 reference cycles from R3 (30
+before), judges lock over the last 20 and compares kcsim's run of the same step over the first 20
+(step_error_pct, "The model against the transistors" below).
 
 The start is a clean 20 ps phase step (design review item 4): ring, buffer and divider start from the state
 of an open-loop run at V0 (a chain of secant runs, each from the last state of the one before: an operating
@@ -123,7 +131,7 @@ every filter node starts at V0 (at rest); the reference meets the three reset cy
 edges come from an open-loop twin of the same deck with the ring's control held at V0, run to just past R2;
 R3 = R2 + (R2 - R1), within 0.06 ps of the twin's own R3 when it ran that far), so no pump charge flows before
 R3; its next edge comes 20 ps before R3, the first modulated divider edge, and it runs at 250 MHz from there.
-The loop then runs 30 reference cycles from R3; the figures are over the last 20.
+The loop then runs 40 reference cycles from R3; the figures are over the last 20.
 
 Lock at ss (review item 3) was the start, not the bandwidth: the old start left about 21 fC on C2h and the
 ring was still speeding up after its operating point (+1500 ppm at ss); together they made the -20 ps dip and
