@@ -1,5 +1,6 @@
 // model/fit.cpp: reading and checking the model's fit file (see fit.h).
 #include "fit.h"
+#include "table.h"
 
 #include <cmath>
 #include <cstdlib>
@@ -121,7 +122,14 @@ Fit parse_fit(std::istream& in, const std::string& name) {
     f.cp_idn_ua = ar("cp_idn_ua", f.cp_vc_v.size());
     f.pfd_reset_ps = sc("pfd_reset_ps");
     if (f.pfd_reset_ps < 0) throw FitError("fit " + name + ": key 'pfd_reset_ps' must not be negative");
-    f.pfd_offset_ps = sc("pfd_offset_ps");
+    if (f.has("pfd_vc_v")) {  // the offset by filter voltage (benches/model/fit.sh, bench pfd)
+        f.pfd_vc_v = ar("pfd_vc_v", 0);
+        increasing("pfd_vc_v", f.pfd_vc_v);
+        f.pfd_offset_ps_v = ar("pfd_offset_ps", f.pfd_vc_v.size());
+        f.pfd_offset_ps = Table(f.pfd_vc_v, f.pfd_offset_ps_v).at(0.35);
+    } else {
+        f.pfd_offset_ps = sc("pfd_offset_ps");
+    }
 
     f.dac_vc_v = ar("dac_vc_v", 0);
     increasing("dac_vc_v", f.dac_vc_v);

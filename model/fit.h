@@ -29,6 +29,9 @@ struct Fit {
     // pump: up/down current at each filter voltage
     std::vector<double> cp_vc_v, cp_iup_ua, cp_idn_ua;
     double pfd_reset_ps = 0, pfd_offset_ps = 0;
+    // optional: the PFD's static offset at each filter voltage pfd_vc_v (pfd_offset_ps then holds one value a
+    // point, kept here in pfd_offset_ps_v, and pfd_offset_ps is its value at 0.35 V); absent: one value
+    std::vector<double> pfd_vc_v, pfd_offset_ps_v;
     // DAC: LSB charge per pulse (trim 16) by filter voltage; charge per pulse by code (0.35 V, trim 16);
     // trim ratio (charge at trim t over trim 16); the bench's pulse length
     std::vector<double> dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc;

@@ -149,7 +149,10 @@ void Sim::on_vco() {
     const double d = div_.delay();
     if (e == Divider::EDGE) {
         tev_[DIVO_RISE] = t_ + d;
-        tev_[PFD_DIV] = t_ + std::max(0.0, d - pfd_.skew());  // the divider edge as the PFD sees it: t_div - t_s (pfd.h)
+        // the divider edge as the PFD sees it: t_div - t_s, t_s at the voltage of the half the pump is steered
+        // into (csel, which the logic changes only at divo's fall) at this VCO edge (pfd.h)
+        const double v_sel = filt_.v(logic_.out().csel ? SplitFilter::LFA : SplitFilter::LFB);
+        tev_[PFD_DIV] = t_ + std::max(0.0, d - pfd_.skew(v_sel));
         // the modulator's error of this edge, then of the next: E[k+1] = E[k] + (N_k - nint - x)
         div_e_.push_back(e_next_);
         e_next_ += div_.last_m() - nint_ - x_frac_;

@@ -25,9 +25,11 @@
 #   cp_dc     kc_cp + kc_bias (10 uA into iref), one copy with the up leg on, one with the dn leg on, the
 #             filter half stepped over the control window's five points (benches/osc/window.sh, 0.28 .. 0.42 V)
 #             in levels of 3 ns (static currents): cp_iup_ua, cp_idn_ua
-#   pfd       kc_pfd + kc_cp + kc_bias, the filter halves at 0.35 V, ref 250 MHz, the divider edge moved by
-#             -30 .. +30 ps from period to period: charge against phase fitted by a line (the static phase
-#             offset where it crosses zero) and the up/dn overlap (reset): pfd_offset_ps, pfd_reset_ps
+#   pfd       kc_pfd + kc_cp + kc_bias, ref 250 MHz, the divider edge moved by -30 .. +30 ps from period to
+#             period, each edge shaped as the loop's (the loop bench's reference; kc_div's output edge from the
+#             div bench, which this job runs first), one deck with both filter halves at each of the control
+#             window's points: charge against phase fitted by a line (the static phase offset where it
+#             crosses zero) and the up/dn overlap (reset): pfd_vc_v, pfd_offset_ps (one a point), pfd_reset_ps
 #   dac_code  kc_dac + kc_bias at 0.35 V, trim 16: the charge of one en pulse (2 VCO periods at the lock
 #             frequency, an ideal pulse at the block's boundary) a row of 0.8 ns, sourced then sunk, at the
 #             multiples of 4 and 1, 2, 30, 31, 33, 34, 46, 47, 62, 63; the others from the two low bits'
@@ -385,6 +387,17 @@ bench_cp_dc() {
   } > cp_dc.fit
 }
 
+# the rise (10 to 90% of vdd) of kc_div's output edge, ps: the median over divo's rising edges in the div
+# bench's wave (div.txt, kc_div clocked at the lock frequency with the PFD's input and wire as its load)
+div_rise_ps() {
+  awk -v v=$vdd 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(divo)") c = i; next }
+    { t = $1; x = $c
+      if (n && px < 0.1 * v && x >= 0.1 * v) { lo = pt + (0.1 * v - px) / (x - px) * (t - pt); arm = 1 }
+      if (n && arm && px < 0.9 * v && x >= 0.9 * v) { r[m++] = (pt + (0.9 * v - px) / (x - px) * (t - pt) - lo) * 1e12; arm = 0 }
+      pt = t; px = x; n = 1 }
+    END { if (m < 2) exit 1; for (i = 0; i < m; i++) for (j = i + 1; j < m; j++) if (r[j] < r[i]) { s = r[i]; r[i] = r[j]; r[j] = s }
+          printf "%.4f", (m % 2) ? r[int(m / 2)] : (r[m / 2 - 1] + r[m / 2]) / 2 }' div.txt
+}
 bench_pfd() {
   # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; period 0 settles (not measured: pfdcp
   # --skip KC_PFD_SKIP, 1), and the deck stops 0.1 ns after the last period's window (ref + 3 ns: pfdcp
@@ -398,6 +411,30 @@ bench_pfd() {
   # -> -68.23 (tt), -71.92 -> -71.91 (ss), -65.72 -> -65.76 (ff) with only the PFD's keys new. Dropping the
   # dt = 10 ps period instead (two settling periods, 21.1 ns) moved pfd_reset_ps by +0.19 ps at tt (its mean
   # is over the dt values), so that period stays
+  #
+  # The edges and the voltages are the loop's (docs/failures/fit-pfd-offset-edges.md). The static offset of
+  # kc_pfd + kc_cp is a timing skew between the PFD's two inputs, so it depends on the shape of each edge, and
+  # its voltage dependence is more than the pump's static up/dn mismatch makes:
+  #  - ref: the loop's reference, as the loop bench drives it (benches/loop/deck.sh: tanh(30 sin(2 pi fref t)),
+  #    about 47 ps from 10 to 90%): here a tanh edge of the same slope at its crossing, tau = 1/(30 2 pi fref)
+  #    = 21.2 ps. The 20 ps edges of before (tau 9.1 ps) put the offset 3.6 ps lower at tt (-2.07 against
+  #    +1.53 ps, both edges changed alone).
+  #  - div: kc_div's own output edge. The div bench (run first, in this job) clocks kc_div at the lock
+  #    frequency with the PFD's input as its load; the PFD's div input here gets a tanh edge with that
+  #    edge's 10-90% rise (tau = rise / 2.197; 14.4 ps at tt, 10 to 20 ps at the corners). At tt, 0.35 V, with
+  #    the loop's ref: +2.71 ps with that tanh, +2.88 ps with kc_div itself driving the PFD (its clock at
+  #    16 x 250 MHz, 140 s of CPU a deck against 14 s: not kept), +1.53 ps with the 20 ps edge.
+  #  - the filter halves at each of the control window's points (the pump table's, cp_vc_v), one deck each:
+  #    pfd_offset_ps is one value a point of pfd_vc_v, and the model takes it at the selected half's voltage
+  #    (model/pfd.h). At ss the offset fell by 2.7 ps from 0.35 to 0.293 V (the lock voltage of band 12) with
+  #    either edges, where the pump's static mismatch over the overlap makes 0.65 ps of it.
+  rm -f pfd.m
+  bench_div
+  local rise; rise=$(div_rise_ps) || fail "fewer than two rising edges of divo in the div bench's wave ($dir/div.txt)"
+  local ref_tau div_tau
+  ref_tau=$(awk -v f=$fref 'BEGIN { printf "%.4f", 1e12 / (30 * 6.283185307179586 * f) }')
+  div_tau=$(awk -v r=$rise 'BEGIN { printf "%.4f", r / 2.1972 }')
+  echo "div rise $rise ps (tau $div_tau ps), ref tau $ref_tau ps" > pfd.edges
   local dts="${KC_PFD_DTS:-0 -30 0 30 10}" k=0 dt div="0 0" ref="0 0"
   for dt in $dts; do
     div="$div $(awk -v k=$k -v d=$dt -v v=$vdd 'BEGIN { r = 2 + 4 * k + d / 1000; printf "%.4f %s %.4f 0", r, v, r + 1 }')"
@@ -405,42 +442,58 @@ bench_pfd() {
     k=$((k + 1))
   done
   local tstop; tstop=$(awk -v k=$k 'BEGIN { printf "%.1f", 2 + 4 * (k - 1) + 3.1 }')
-  {
-    deck_head pfd
-    echo "Vpf vdd_pfd 0 {vdd}"
-    echo "Vcp vdd_cp 0 {vdd}"
-    echo "Vsoc vsoc 0 {vdd}"
-    echo "Iref vsoc iref 10u"
-    bias_inst xb iref ibcp ibdac ibcmp
-    echo "Vdac ibdac 0 $vlock"
-    echo "Vcmp ibcmp 0 $vlock"
-    echo "* the reference and the divider at the PFD's boundary: 20 ps edges (tanh, no corners)"
-    echo "Bref ref 0 $(smooth 9.1 "$ref")"
-    echo "Bdiv div 0 $(smooth 9.1 "$div")"
-    echo "Vcs csel 0 {vdd}"
-    echo "Vcsb cselb 0 0"
-    echo "Va lfa 0 $vlock"
-    echo "Vb lfb 0 $vlock"
-    xinst xp kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd_pfd vss=0"
-    xinst xc kc_cp "up=up upb=upb dn=dn dnb=dnb csel=csel cselb=cselb lfa=lfa lfb=lfb ibias=ibcp vdd=vdd_cp vss=0"
-    for n in up upb dn dnb; do echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"; done
-    # the PFD's flip-flops start in their reset state (kc_pfd's header; benches/pfdcp does the same)
-    if awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_pfd/{on=1} on&&/^\.ends/{on=0} on&&/ yu /{f=1} END{exit !f}' "$netlist"; then
-      echo ".ic v(xp.yu)={vdd} v(xp.yd)={vdd}"
-    fi
-    echo ".tran 1p ${tstop}n 0 ${KC_PFD_TMAX:-2p}"
-    control_head
-    echo "run"
-    echo "wrdata $dir/pfd.txt v(ref) v(div) v(up) v(dn) i(va)"
-    echo ".endc"
-    echo ".end"
-  } > pfd.sp
-  sim pfd
-  meas pfd.m pfdcp --wave pfd.txt --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
-    --fref $fref --skip "${KC_PFD_SKIP:-1}" --vth "$half"
+  # KC_PFD_VCS: the decks' voltages (the window's five unless set; it must hold the lock point). The five
+  # decks and the div bench cost about 130 s of CPU a corner against 14 s for the one deck of before (the
+  # runs of docs/failures/fit-pfd-offset-edges.md, three fits side by side); three points (0.28 0.35 0.42)
+  # would save about 45 s: not tried
+  local i=0 vlf offs="" name pvcs=${KC_PFD_VCS:-$vcs}
+  for vlf in $pvcs; do
+    name=pfd_$i
+    {
+      deck_head pfd
+      echo "Vpf vdd_pfd 0 {vdd}"
+      echo "Vcp vdd_cp 0 {vdd}"
+      echo "Vsoc vsoc 0 {vdd}"
+      echo "Iref vsoc iref 10u"
+      bias_inst xb iref ibcp ibdac ibcmp
+      echo "Vdac ibdac 0 $vlf"
+      echo "Vcmp ibcmp 0 $vlf"
+      echo "* the reference and the divider at the PFD's boundary, each with the loop's edge (tanh, no corners):"
+      echo "* the loop bench's reference (tau $ref_tau ps) and kc_div's output edge ($rise ps from 10 to 90%)"
+      echo "Bref ref 0 $(smooth "$ref_tau" "$ref")"
+      echo "Bdiv div 0 $(smooth "$div_tau" "$div")"
+      echo "Vcs csel 0 {vdd}"
+      echo "Vcsb cselb 0 0"
+      echo "* both filter halves at $vlf V"
+      echo "Va lfa 0 $vlf"
+      echo "Vb lfb 0 $vlf"
+      xinst xp kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd_pfd vss=0"
+      xinst xc kc_cp "up=up upb=upb dn=dn dnb=dnb csel=csel cselb=cselb lfa=lfa lfb=lfb ibias=ibcp vdd=vdd_cp vss=0"
+      for n in up upb dn dnb; do echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"; done
+      # the PFD's flip-flops start in their reset state (kc_pfd's header; benches/pfdcp does the same)
+      if awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_pfd/{on=1} on&&/^\.ends/{on=0} on&&/ yu /{f=1} END{exit !f}' "$netlist"; then
+        echo ".ic v(xp.yu)={vdd} v(xp.yd)={vdd}"
+      fi
+      echo ".tran 1p ${tstop}n 0 ${KC_PFD_TMAX:-2p}"
+      control_head
+      echo "run"
+      echo "wrdata $dir/$name.txt v(ref) v(div) v(up) v(dn) i(va)"
+      echo ".endc"
+      echo ".end"
+    } > $name.sp
+    sim $name
+    meas $name.m pfdcp --wave $name.txt --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
+      --fref $fref --skip "${KC_PFD_SKIP:-1}" --vth "$half"
+    offs="$offs $(fig $name.m offset_ps)"
+    # the overlap and the gain: the deck at the lock point's voltage (the middle of the window)
+    awk -v a=$vlf -v b=$vlock 'BEGIN { exit !(a + 0 == b + 0) }' && cp $name.m pfd.m
+    i=$((i + 1))
+  done
+  [ -f pfd.m ] || fail "the PFD decks' voltages ($pvcs) do not hold the lock point $vlock"
   {
     echo "pfd_reset_ps = $(fig pfd.m reset_ps)"
-    echo "pfd_offset_ps = $(fig pfd.m offset_ps)"
+    echo "pfd_vc_v = $pvcs"
+    echo "pfd_offset_ps =$offs"
     echo "pfd_gain_fc_per_ps = $(fig pfd.m gain_fc_per_ps)"
   } > pfd.fit
 }
@@ -1086,8 +1139,9 @@ fi
 # control voltages at a time), the ring's noise bench for 2 (its kicked and unkicked runs go side by side) and
 # waits for the table (it picks its band from ring.csv); the others count 1 each, the longest first. Each job
 # leaves NAME.ok when it finished well, its messages in NAME.joberr.
-if [ "$subset" = step ]; then queue="dac_code dac_vt div pfd lf cp_dc"; rn=0
-else queue="dac_code cmp dac_vt div pfd dac_trim noise lf cp_dc"; rn=1; fi
+# (the div bench runs inside the pfd job, first: the PFD deck takes its output edge)
+if [ "$subset" = step ]; then queue="dac_code dac_vt pfd lf cp_dc"; rn=0
+else queue="dac_code cmp dac_vt pfd dac_trim noise lf cp_dc"; rn=1; fi
 [ -f "$here/ring_noise.sh" ] || rn=0
 bench_ring_noise() {
   # the noise helper's bench with three of its constants set shorter (its own defaults: 3 periods between

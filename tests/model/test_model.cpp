@@ -208,6 +208,22 @@ void test_pfd() {
     kc::Pump pump(f);
     kc::Pfd q(f, pump);
     check_near(q.skew(), (-0.33 - 91 * (100.4 - 100.2) / 100.2) * 1e-12, 1e-16, "pfd: skew = offset - t_rst (Idn - Iup)/Iup");
+    check_near(q.skew(0.2), q.skew(), 1e-18, "pfd: one offset (no pfd_vc_v): one skew at every voltage");
+    // the offset by filter voltage (pfd_vc_v): t_s(v) = offset(v) - t_rst (Idn(v) - Iup(v))/Iup(v), held at the ends
+    {
+        std::istringstream in(edited("pfd_offset_ps", "pfd_vc_v = 0.20 0.35 0.50\npfd_offset_ps = -3 -0.33 2"));
+        kc::Fit g = kc::parse_fit(in, "T");
+        check(g.pfd_vc_v.size() == 3 && near(g.pfd_offset_ps, -0.33, 1e-12), "fit: pfd_offset_ps by pfd_vc_v, 0.35 V's value kept");
+        kc::Pump pg(g);
+        kc::Pfd r(g, pg);
+        check_near(r.skew(0.35), q.skew(), 1e-18, "pfd: skew at 0.35 V as with one offset");
+        check_near(r.skew(0.20), (-3 - 91 * (98.9 - 101.5) / 101.5) * 1e-12, 1e-16, "pfd: skew at a table point (0.20 V)");
+        check_near(r.skew(0.10), (-3 - 91 * (98.9 - 101.5) / 101.5) * 1e-12, 1e-16, "pfd: skew held below the points");
+        check_near(r.skew(0.60), (2 - 91 * (101.3 - 97.8) / 97.8) * 1e-12, 1e-16, "pfd: skew held above the points");
+        check(r.skew(0.30) < r.skew(0.35) && r.skew(0.30) > r.skew(0.20), "pfd: skew between the points");
+        auto err = fit_error(edited("pfd_offset_ps", "pfd_vc_v = 0.20 0.35 0.50\npfd_offset_ps = -3 2"));
+        check(err == "fit T: key 'pfd_offset_ps' has 2 values, expected 3", "fit: pfd_offset_ps against pfd_vc_v (" + err + ")");
+    }
     check_near(pump.i_up(0.35), 100.2e-6, 1e-12, "pump: I_up at 0.35 V");
     check_near(pump.current(true, true, 0.35), (100.2 - 100.4) * 1e-6, 1e-12, "pump: both on: I_up - I_dn");
     check(pump.current(false, true, 0.35) < 0, "pump: dn sinks");

@@ -275,6 +275,16 @@ pfd_offset, m the pump mismatch's share); fixed, the development runs above agai
 28 cycles gave tt 13.6%, ss 15.5% (42.8% before the fix), ff 16.0% (ff's start was 23.6 ps, the earlier twin);
 the linear loop 15.2, 14.5 and 21.9%.
 
+The PFD bench's edges and voltage (docs/failures/fit-pfd-offset-edges.md): the fit's PFD deck now drives
+the PFD with the loop's reference edge and kc_div's output edge, one deck at each of the control window's
+points, and kcsim takes the static offset at the steered half's voltage. At the bands kcsim picks at word 16.4
+on each corner's own fit (tt 7, ss 12, ff 4; KC_BAND, 40 cycles from R3, schematic loops run once), the
+development runs gave step_error_pct 21.7 / 10.7 / 22.1% (tt / ss / ff) with the fit's earlier PFD keys and
+8.4 / 13.2 / 2.5% with the new ones against the same transistor series (the linear loop: 11.9 / 24.0 / 16.4%).
+At tt and ss what is left is the transistor start: the step at R3 was 16.81 and 14.07 ps, from charge that the
+logic's outputs leave on the filter when they leave 0 V just after the operating point
+(docs/failures/loop-start-logic-outputs-op.md; not fixed: the deck's change needs the loops rerun).
+
 ### CI's CPU with the flow
 
 The issue "The logic's flow, the datasheet, and the rest" added the command bench flow (the logic through the

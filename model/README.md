@@ -59,7 +59,15 @@ Every equation is also written where it is coded.
   pfd_reset_ps later, so up lasts pe + t_rst and dn lasts t_rst when pe > 0. An edge that arrives
   during the reset is lost. The fit's pfd_offset_ps holds both the pump's own up/down mismatch over the
   overlap (which the pump table already produces) and a timing part. So the PFD sees the divider's edge
-  shifted by t_s = pfd_offset_ps - t_rst (I_dn - I_up)/I_up, with both currents at 0.35 V.
+  shifted by t_s(v) = pfd_offset_ps(v) - t_rst (I_dn(v) - I_up(v))/I_up(v). With pfd_vc_v in the fit,
+  pfd_offset_ps holds one value a point of it (the PFD bench's decks at the control window's points,
+  each with the loop's reference edge and kc_div's output edge), read by the table's cubic between the
+  points and held at the end points outside them, and v is the voltage of the half the pump is steered
+  into at the divider's edge. Without pfd_vc_v (the earlier fits) there is one pfd_offset_ps and t_s is
+  taken at 0.35 V. Why (docs/failures/fit-pfd-offset-edges.md): the offset is a timing skew between the
+  PFD's two inputs and moves with each edge's shape, and the bench found it moving with the filter
+  voltage by more than the pump's static mismatch makes (at ss 2.7 ps from 0.35 to 0.293 V, against
+  0.65 ps from the mismatch).
 - **Pump.** The current into the half that csel selects is +I_up(v) while up is on and -I_dn(v) while
   dn is on, with v that half's voltage. Both flow during the reset overlap. The current is taken at the
   start of each interval, so pulses are rectangular.
@@ -311,7 +319,7 @@ ring rows must be as long as ring_vc_v and pump and DAC rows as long as their vo
 
 vdd_v, rspread, cspread (read and checked, not used by the equations: the spread is already inside the
 filter's values); ring_vc_v, ring_f_ghz_b0..b15; cp_vc_v, cp_iup_ua, cp_idn_ua; pfd_reset_ps,
-pfd_offset_ps; dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_code_src_fc (64), dac_code_snk_fc (64),
+pfd_offset_ps, pfd_vc_v (optional: with it, pfd_offset_ps holds one value a point of it); dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc, dac_code_src_fc (64), dac_code_snk_fc (64),
 dac_trim_ratio (32), dac_pulse_ps (optional: 487.8 ps, 2 VCO periods at 4.1 GHz, if absent);
 cmp_offset_mv, cmp_polarity (+1 or -1), cmp_os_lsb_mv (signed, not 0), cmp_delay_ps, cmp_noise_mv; lf_rz_ohm, lf_c1_pf,
 lf_c2_pf, lf_rc_ohm, lf_cc_pf, lf_eq_ohm, lf_hold_ohm, vmid_v; div_delay_ps. Any other key is kept and
@@ -331,8 +339,9 @@ the comparator, the switches, the divider delay and the noise.
 - **Pulses.** Currents are rectangular: taken at the half's voltage at each interval's start (the
   pump) or at en's rise (the DAC). No edge shapes, no charge injection or clock feedthrough except
   what the benches' charges contain.
-- **PFD.** The static offset is a timing skew derived from the fit, as above. The dead zone is whatever
-  the reset overlap makes.
+- **PFD.** The static offset is a timing skew derived from the fit, as above, measured with tanh edges
+  of the loop's slopes (the reference's; kc_div's output edge's 10-90% rise), not with the edges
+  themselves. The dead zone is whatever the reset overlap makes.
 - **Filter switches.** hold and eq are ideal resistors (lf_hold_ohm, lf_eq_ohm), with vmid a stiff
   source behind lf_hold_ohm.
 - **Comparator.** Gaussian noise, one draw a decision; no metastability, no kickback.

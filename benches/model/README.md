@@ -27,7 +27,7 @@ each bench: its deck, its stimulus and its window. The decks stay in DIR (NAME.s
 | vdd_v, rspread, cspread | the header's .param lines |
 | ring_vc_v, ring_f_ghz_b0..b15 | benches/osc/table.sh (the oscillator bench's band sweep, real loads), a shorter slot, split in two transients a voltage (OSC_SPLIT=1) |
 | cp_vc_v, cp_iup_ua, cp_idn_ua | cp_dc: kc_cp + kc_bias, each leg on alone, 5 filter voltages |
-| pfd_reset_ps, pfd_offset_ps (and pfd_gain_fc_per_ps) | pfd: charge a period against the measured phase, a line fitted |
+| pfd_reset_ps, pfd_vc_v, pfd_offset_ps (and pfd_gain_fc_per_ps) | pfd: charge a period against the measured phase, a line fitted, one deck at each of the 5 filter voltages (pfd_offset_ps one a voltage; reset and gain from 0.35 V), the reference with the loop bench's edge, the divider with kc_div's (its 10-90% rise from the div bench, which the pfd job runs first): docs/failures/fit-pfd-offset-edges.md |
 | dac_code_src_fc, dac_code_snk_fc, dac_pulse_ps | dac_code: one en pulse a row, the multiples of 4 and 1, 2, 30, 31, 33, 34, 46, 47, 62, 63 (the other codes from the two low bits' steps, checked), both signs, 0.35 V, trim 16 |
 | dac_vc_v, dac_lsb_src_fc, dac_lsb_snk_fc | dac_vt: codes 0 and 63 at the other voltages |
 | dac_trim_ratio | dac_trim: trim codes 0, 1, 2, 4, 8, 16, 31 (and 15, 21 as checks), the others from the segments |
