@@ -38,7 +38,8 @@ itself (clocked at 4 GHz) driving the PFD's div input; at 0.338 V +2.62 ps. At s
 
 New offsets (`KC_FIT_ONLY=pfd bash benches/model/fit.sh DIR CORNER step`, schematic), at 0.28 / 0.315 /
 0.35 / 0.385 / 0.42 V: tt 1.97 / 2.31 / 2.57 / 2.90 / 3.51 ps, ss -2.74 / -1.05 / 0.64 / 2.38 / 4.48 ps, ff
-3.01 / 3.18 / 3.32 / 3.45 / 3.59 ps. kcsim on the first fits with these keys settles at +2.44 / -2.52 / +3.23
+3.01 / 3.18 / 3.32 / 3.45 / 3.59 ps. Whole step-subset fits with the fix (`KC_FIT_JOBS=1 bash benches/model/fit.sh DIR CORNER step`, the three
+corners side by side) gave the same PFD keys and every other key as before; kcsim on them settles at +2.44 / -2.52 / +3.23
 ps, and step_error_pct against the same transistor series (model against schematic, the compare bench's
 steps 3 and 4 by hand, no transistor rerun) is 8.4% at tt, 13.2% at ss and 2.5% at ff (from 21.7, 10.7 and
 22.1%). From cycle 15 on the model is within 0.35 ps rms of the schematic at tt and ff and 0.82 ps at ss
