@@ -455,7 +455,23 @@ deck_preset() {
   awk -v a=$t0 -v b=$t1 -v c=$t2 -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01 && (c - b) / t > 0.99 && (c - b) / t < 1.01) }' \
     || fail "the twin run's divider intervals are not nint VCO periods (R0..R2 at $t0 $t1 $t2 s)"
   t3=$(awk -v b=$t1 -v c=$t2 'BEGIN { printf "%.9e", c + (c - b) }')
-  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R2 at $t0 $t1 $t2 s (the loop's open-loop twin), R3 at $t3 s (R2 + (R2 - R1)); the first guess $guess" > preset.txt
+  # The start's charge: at the operating point every logic output is at 0 V (XSPICE gives d_cosim's outputs only
+  # from its first evaluation in the transient on), and csel and holdb rise to vdd 10 to 35 ps into the run, the
+  # register overrides by about 0.35 ns; the steering gates of kc_cp and kc_dac and kc_lf's hold switches leave
+  # their charge on the filter (lfa about +0.5 mV, lfb +0.25 mV at tt; docs/failures/loop-start-logic-outputs-op.md).
+  # The twin carries the same logic, pump, DAC and filter (only the ring is held at V0), so its filter nodes at
+  # tcharge = 0.4 ns, after the last of those switchings and 20 times shorter than the filter's C2-C1 time
+  # constant, give each node's jump; the loop starts each node that much below V0, so that it stands at V0 from
+  # then on, at rest, as the step asks (a bench's start condition, the same run's measurement; no figure of the
+  # fit or of the loop is used).
+  tcharge=4e-10
+  awk -v r=$trst -v t=$tcharge 'BEGIN { exit !(r > t + 1e-10) }' || fail "the logic's reset lifts at $trst s, before the start charge is read at $tcharge s"
+  filt_dev=$(awk -v t=$tcharge -v v0=$v0 'NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; next }
+    $1 + 0 >= t + 0 { n = split("v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) v(xa.cala) v(xa.calb)", nm, " ")
+      for (i = 1; i <= n; i++) { if (!(nm[i] in col)) exit 1; printf "%s%.6e", (i > 1 ? " " : ""), $col[nm[i]] - v0 }
+      found = 1; exit }
+    END { exit !found }' twin.txt) || fail "the twin run (twin.txt) has no filter nodes at $tcharge s"
+  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R2 at $t0 $t1 $t2 s (the loop's open-loop twin), R3 at $t3 s (R2 + (R2 - R1)); the first guess $guess; the start's charge on the filter nodes lfa lfb za zb cala calb at $tcharge s of the twin (V): $filt_dev" > preset.txt
 }
 
 # ---- step 2: the loop
@@ -515,8 +531,16 @@ deck_loop() {
       echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
     done
     logic_block "$trst" ref q
-    echo "* the filter at rest at V0: both halves, their integrating nodes and their taps"
-    echo ".ic v(xa.lfa)=$v0 v(xa.lfb)=$v0 v(xa.xlf.za)=$v0 v(xa.xlf.zb)=$v0 v(xa.cala)=$v0 v(xa.calb)=$v0"
+    if [ -z "$twin" ]; then
+      echo "* the filter at rest at V0 from the start's charge on: both halves, their integrating nodes and their taps,"
+      echo "* each below V0 by the jump the logic's first outputs give it (the twin's filter at $tcharge s, deck_preset)"
+      awk -v v0=$v0 -v d="$filt_dev" 'BEGIN { n = split(d, x, " "); split("xa.lfa xa.lfb xa.xlf.za xa.xlf.zb xa.cala xa.calb", nm, " ")
+        if (n != 6) exit 1; printf ".ic"; for (i = 1; i <= 6; i++) printf " v(%s)=%.9f", nm[i], v0 - x[i]; printf "\n" }' \
+        || fail "no start charge of the six filter nodes (deck_preset)"
+    else
+      echo "* the filter at V0: both halves, their integrating nodes and their taps"
+      echo ".ic v(xa.lfa)=$v0 v(xa.lfb)=$v0 v(xa.xlf.za)=$v0 v(xa.xlf.zb)=$v0 v(xa.cala)=$v0 v(xa.calb)=$v0"
+    fi
     echo "* the snapshot of ring, buffer and divider, and the PFD's flip-flops in reset"
     echo ".ic $snap_ic"
     # the transistor PFD's flip-flop nodes (kc_pfd's header); the behavioural PFD has none
@@ -532,7 +556,7 @@ deck_loop() {
     if [ -z "$twin" ]; then
       echo "wrdata $dir/loop.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd) v(m0) v(m1) v(m2) v(m3) v(m4)"
     else
-      echo "wrdata $dir/twin.txt v(ref) v(divo)"
+      echo "wrdata $dir/twin.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) v(xa.cala) v(xa.calb)"
     fi
     echo ".endc"
     echo ".end"
