@@ -272,26 +272,51 @@ noiseless; 4.8 ps largest step at tt and ss, 3 ps at ff, KLU; loop 30 cycles fro
 
 ## The model against the transistors (model_agreement)
 
-The compare bench (benches/compare/run.sh) runs the fit's step subset, the corner's whole transistor deck on
-the same clean 20 ps step for 20 cycles (22 until the issue "Analog margins", which cut it for CI's CPU), and kcsim's step mode on the same start (at the model's own V0, so each
-run starts locked on its own ring), and compares them point by point: step_error_pct = 100 x rms over the
-step's cycles of (phi_tr - phi_model) / 20 ps, each phi the run's phase error less its own modulator pattern
-E Tvco (meas/README.md, "step"). A linear loop with the blocks' gains is printed beside it for the record.
+The loop bench (benches/loop/run.sh) measures the blocks itself (the model bench's own block benches,
+benches/model/fit.sh, in its own folder), runs the corner's whole transistor deck on the clean 20 ps step for 40
+cycles, and kcsim's step mode on the same start (at the model's own V0, so each run starts locked on its own
+ring), and compares them point by point over the step's first 20 cycles: step_error_pct = 100 x rms of
+(phi_tr - phi_model) / 20 ps, each phi the run's phase error less its own modulator pattern E Tvco
+(meas/README.md, "step"). A linear loop with the blocks' gains is printed beside it for the record. Until the
+issue "Sign-off as the specification writes it" a separate comparison bench did this on the loop bench's
+transistor run and the model bench's fit (benches/share.sh); both are gone.
 
 The model's PFD applied its static skew with the wrong sign (the loop settled at 2 m - pfd_offset instead of
 pfd_offset, m the pump mismatch's share); fixed, the development runs above against the committed fits over
 28 cycles gave tt 13.6%, ss 15.5% (42.8% before the fix), ff 16.0% (ff's start was 23.6 ps, the earlier twin);
 the linear loop 15.2, 14.5 and 21.9%.
 
-The PFD bench's edges and voltage (docs/failures/fit-pfd-offset-edges.md): the fit's PFD deck now drives
-the PFD with the loop's reference edge and kc_div's output edge, one deck at each of the control window's
-points, and kcsim takes the static offset at the steered half's voltage. At the bands kcsim picks at word 16.4
-on each corner's own fit (tt 7, ss 12, ff 4; KC_BAND, 40 cycles from R3, schematic loops run once), the
-development runs gave step_error_pct 21.7 / 10.7 / 22.1% (tt / ss / ff) with the fit's earlier PFD keys and
-8.4 / 13.2 / 2.5% with the new ones against the same transistor series (the linear loop: 11.9 / 24.0 / 16.4%).
-At tt and ss what is left is the transistor start: the step at R3 was 16.81 and 14.07 ps, from charge that the
-logic's outputs leave on the filter when they leave 0 V just after the operating point
-(docs/failures/loop-start-logic-outputs-op.md; not fixed: the deck's change needs the loops rerun).
+The issue "Sign-off as the specification writes it" found two more causes, each a condition of a bench, not of
+the model's dynamics (a review had seen the model settle at the fitted PFD offset, -2.05 / -3.24 / -1.02 ps,
+while the transistors settled at +1.29 / -2.49 / +1.91 ps):
+- **The PFD bench's edges and voltage** (docs/failures/fit-pfd-offset-edges.md): the fit drove the PFD with
+  20 ps edges at 0.35 V; the loop's reference edge is about 47 ps, kc_div's output edge 11 to 22 ps, and the
+  bands lock at 0.29 to 0.36 V. The PFD deck now has the loop's edges, one deck at each of the control window's
+  points, and kcsim takes the offset at the steered half's voltage: pfd_offset_ps at 0.28 .. 0.42 V is now
+  +1.97 .. +3.51 ps at tt, -2.74 .. +4.48 ps at ss, +3.01 .. +3.59 ps at ff.
+- **The transistor start** (docs/failures/loop-start-logic-outputs-op.md): the logic's outputs leave 0 V just
+  after the operating point and leave charge on the filter (lfa +0.3 to +0.6 mV), so the step at R3 was 16.81
+  ps at tt and 14.07 ps at ss. The loop's filter now starts below V0 by the jump the twin measures at 0.4 ns;
+  the step at R3 is then 20.62 ps at tt and 19.15 ps at ss.
+
+Runs of the loop bench by hand on the final deck (`KC_RUNDIR=DIR bash benches/loop/run.sh CORNER`, the same
+script and deck as the sign-off bench; schematic against model; the bands from kcsim's search on each run's
+own fit):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, V0 (transistor), V0 (model) | 7, 0.337575 V, 0.337027 V | 12, 0.292939 V, 0.292054 V | 4, 0.361965 V, 0.362230 V |
+| start charge taken off the filter (largest node) | 0.314 mV | 0.586 mV | 0.445 mV |
+| phase at R0, R1, R2 / step at R3 (transistor; model's R3) | -0.09, +0.03, +0.24 / 20.62 ps (20.70) | -0.11, -0.37, -0.62 / 19.15 ps (19.51) | +0.06, +2.85, +4.36 / 25.19 ps (20.96) |
+| step_error_pct (linear loop) | 4.01% (16.38%) | 0.81% (14.57%) | 16.46% (31.73%) |
+| locked, spe_mean, drift (last 20 of 40 cycles) | 1, 1.12 ps, 0.78 ps | 1, 5.13 ps, 1.48 ps | 1, 1.45 ps, 0.46 ps |
+
+Before the two fixes, the same corners and bands at 40 cycles gave 21.7 / 10.7 / 22.1% (compared over 40
+cycles); with the PFD fix alone 8.4 / 13.2 / 2.5% (the transistor series of before). At ff what is left is the
+pump's first dn pulse after the operating point (0.95 mV off lfa at R0, 0.05 mV at R1 and R2: kc_cp's floating
+dn nodes start at their DC levels and at -40 C nothing restores them between pulses), which the start charge
+of the logic's outputs used to offset; the issue's aim of 10% is missed there (signoff/pending,
+model-agreement-aim). The sign-off's own figures are CI's (README.md).
 
 ### CI's CPU with the flow
 

@@ -20,8 +20,32 @@ gates of kc_cp and kc_dac and kc_lf's hold switches (holdb low: on at the operat
 next to lfa and lfb and leave their charge there (docs/failures/loop-logic-inputs-late.md noted that the
 operating point still sees the outputs at 0).
 
-**Fix:** not made here (it changes the transistor runs, and the three loops were run once). In
-benches/loop/deck.sh the operating point of the loop and of its twin should see the logic's outputs at their
-reset levels (csel = 1, holdb = 1, the band, trim and m of the registers), not at 0 V; the step at R3 should
-then be 20 ps but for the reset cycles' own zero-phase charge. Until then, model_agreement at tt and ss carries
-this start error: 3.9 and 5.4 ps at cycle 0 (model against schematic), decaying over about 15 cycles.
+**Fix (benches/loop/deck.sh, deck_preset and deck_loop):** the operating point cannot see the logic's outputs at
+their levels (XSPICE gives d_cosim's outputs only from its first evaluation in the transient on, and an .ic on
+the bridged nets is undone by the bridge at t = 0+), so the loop's filter starts below V0 by the charge those
+first outputs give it. The loop's open-loop twin carries the same logic, pump, DAC and filter (only the ring is
+held at V0), so its six filter nodes at 0.4 ns (after the register overrides, about 0.35 ns; 20 times shorter
+than the filter's C2-C1 time constant) give each node's jump (tt: lfa +0.314, lfb +0.184, za and zb +0.032,
+cala and calb +0.041 mV; ss: +0.586, +0.126, +0.024, +0.033 mV; ff: +0.445, +0.281, +0.050, +0.056 mV), and the
+loop's .ic puts each node that much below V0. A bench's start condition from the same run, no figure of the fit
+or of the loop used; the bench prints start_charge_max_mv.
+
+Then (the loop bench by hand, `KC_RUNDIR=DIR bash benches/loop/run.sh CORNER`, schematic, the fit with the PFD
+fix of docs/failures/fit-pfd-offset-edges.md): the phase at R0, R1, R2 is -0.09, +0.03, +0.24 ps at tt and
+-0.11, -0.37, -0.62 ps at ss, and the step at R3 20.62 ps at tt and 19.15 ps at ss (the model's 20.70 and
+19.51 ps); step_error_pct 4.0% at tt and 0.81% at ss. What is left of the 20 ps: the reset cycles' own
+zero-phase charge (the pump's overlap with its up/down mismatch, three times) and the filter's relaxation
+from the start's charge over the first 0.4 ns.
+
+**Left at ff: the pump's first event after the operating point.** At ff (band 4) the same fix left the phase at
+R0, R1, R2 at +0.06, +2.85, +4.36 ps and the step at R3 at 25.19 ps (the model's 20.96), step_error_pct 16.5%
+(the same run). The first reset cycle R0 takes 0.95 mV off lfa, R1 and R2 0.05 and 0.04 mV (at tt 0.17, 0.19,
+0.19 mV: the reset cycles' own zero-phase charge, which the model makes too). Cause: the pump's dn leg's
+floating nodes start at the operating point's DC levels (kc_cp's nd at 0.361 V, the filter's level, and ns at
+0.304 V) and stand at 0.158 and 0.007 V between pulses once the pump has run (the twin's state before R2, all
+nodes written); at -40 C no leakage restores them between pulses, so only the first dn pulse after the
+operating point pulls nd down, through the cascode, from lfa. Tried and not kept: the twin's pump nodes (nd, ns,
+ud, us) before R2 as .ic of the loop's operating point; a 0.5 ns run of the twin so started put a steady
+current into both halves (lfa and lfb +2.1 mV at 0.4 ns, rising 5.5 mV/ns), since those levels are not a state
+of the pump with every logic output at 0 V, as the operating point has them. Open: a start in which the pump has
+run before R0 (signoff/pending, model-agreement-aim).
