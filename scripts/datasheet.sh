@@ -11,12 +11,17 @@
 #
 # Each figure is tagged with where it comes from (the bench's kind, written once below in tag_of) and names its
 # run (bench and corner). A row of the limits whose bench output is missing or holds no line of its figure stops
-# the script with a message and exit status 1: the datasheet is never written with a hole in it.
+# the script with a message and exit status 1: the datasheet is never written with a hole in it, but for a row
+# that signoff/pending lists as not built or not met (KC_PENDING: another pending file), under the sign-off
+# command's key NAME:spec:ROW, or, for a stretch row (which the command does not let stand under its key), under
+# the key ROW with its underscores written as hyphens: such a row with no figure is printed as pending, with the
+# pending file's reason.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 run=${1:-$root/build/signoff/kiloclock}
 out=${2:-$root/docs/datasheet.md}
 limits=${KC_LIMITS:-$root/signoff/kiloclock.limits.toml}
+pending=${KC_PENDING:-$root/signoff/pending}
 plots=${KC_PLOTS:-$root/docs/plots}   # where the committed PNGs are checked for (the page links docs/plots)
 corners="tt ss ff"
 
@@ -31,7 +36,7 @@ tag_of() {
   case $1:${2:-} in
     loop:step_error_pct|loop:step_max_err_ps|loop:linear_step_*|loop:model_*) echo "model and schematic" ;;
     loop:)              echo "schematic; step_error_pct and the model's figures beside it: model and schematic" ;;
-    loop:*)             echo "schematic" ;;
+    loop:*|loop_sq:*)   echo "schematic" ;;
     osc:*|duty:*|pump:*) echo "schematic" ;;
     model:*)            echo "model" ;;
     logic:*)            echo "model (Verilated logic around kcsim)" ;;
@@ -93,6 +98,17 @@ value() {
     END { if (hit) print v; else exit 1 }' "$figs"
 }
 fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digits
+# pending_reason ROW STRETCH: the pending file's reason for ROW (its key NAME:spec:ROW, or for a stretch row
+# ROW with hyphens), exit status 1 when it lists none
+pending_reason() {
+  [ -f "$pending" ] || return 1
+  awk -v r="$1" -v st="$2" 'BEGIN { h = r; gsub(/_/, "-", h) }
+    /^[ \t]*(#|$)/ { next }
+    { k = $1; n = split(k, p, ":")
+      if ((n == 3 && p[2] == "spec" && p[3] == r) || (st == "yes" && n == 1 && k == h)) {
+        sub(/^[^ \t]+[ \t]+/, ""); print; found = 1; exit } }
+    END { exit !found }' "$pending"
+}
 
 {
   echo "# kiloclock-fracn datasheet"
@@ -132,12 +148,17 @@ fmt() { awk -v x="$1" 'BEGIN { printf "%.4g", x }'; }   # four significant digit
   # fields split on the unit separator (a tab is white space to read, which would merge an empty unit away)
   while IFS=$'\037' read -r name figure mn mx unit rcorners stretch about; do
     bench=${figure%%.*} fname=${figure#*.}
-    tag=$(tag_of "$bench" "$fname")
     limit=""
     [ "$mn" != "-" ] && limit=">= $mn"
     [ "$mx" != "-" ] && limit="${limit:+$limit, }<= $mx"
     limit="$limit${unit:+ $unit}"
     [ "$stretch" = yes ] && limit="$limit (stretch)"
+    if ! awk -F'\t' -v b="$bench" -v n="$fname" '$1 == b && $3 == n { hit = 1 } END { exit !hit }' "$figs" \
+      && why=$(pending_reason "$name" "$stretch"); then
+      echo "| $name | $about | $limit | - | - | - | - | pending, not measured (signoff/pending: ${why//|//}) |"
+      continue
+    fi
+    tag=$(tag_of "$bench" "$fname")
     cells="" worst=""
     for c in $corners; do
       if [[ " $rcorners " == *" $c "* ]]; then

@@ -24,7 +24,7 @@ set output "$out/lock_transient_$corner.png"
 set multiplot layout 2,1 title "kiloclock-fracn whole loop on transistors (schematic, noiseless ngspice), corner $corner, word 16.4\nlocked = $locked, |mean phase error| over the last 20 cycles = $spe ps (make loop CORNER=$corner)"
 set grid
 set datafile separator ","
-set xrange [-1:41]
+set xrange [-1:*]
 set ylabel "phase error t(div) - t(ref) (ps)"
 set xlabel "reference cycle"
 plot "$run/phase.csv" using 1:3 every ::1 with linespoints pt 7 ps 0.6 title "at each reference edge (includes the modulator's pattern, cancelled in charge by the DAC)"

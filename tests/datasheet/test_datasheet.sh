@@ -4,6 +4,7 @@
 # answers: the figures copied per corner, the margin of the worst corner for a min and for a max row with the
 # worst at either end of the corner list, a corner a row does not name left out, the goals' sums; and inputs that
 # must fail: a missing run folder, a row's figure missing, a garbled figure line, a bench with no source tag.
+# A row with no figure that signoff/pending lists (KC_PENDING) is printed as pending; one it does not list fails.
 # Last line "N passed, M failed"; exit status non-zero on any failure.
 set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -51,6 +52,22 @@ unit = "%"
 about = "model against transistors"
 
 [[spec]]
+name = "sq_lock"
+figure = "loop_sq.locked"
+min = 1
+corners = ["tt"]
+reason = "one corner"
+about = "second mode's lock"
+
+[[spec]]
+name = "sq_spur_stretch"
+figure = "model.sq_spur_dbc"
+max = -60
+unit = "dBc"
+stretch = true
+about = "second mode's spur"
+
+[[spec]]
 name = "jitter"
 figure = "model.jitter_ps"
 max = 16
@@ -58,6 +75,14 @@ unit = "ps rms"
 corners = ["ss"]
 about = "jitter at ss"
 EOF
+
+# the pending list: the two rows of the second mode not built (the stretch one under its name with hyphens)
+cat > "$t/pending" <<'EOF'
+# a comment line
+kiloclock:spec:sq_lock    not built yet: bench loop_sq comes later
+sq-spur-stretch           not built yet (stretch): no sq_spur_dbc
+EOF
+export KC_PENDING=$t/pending
 
 # run FOLDER OSC_TT OSC_SS OSC_FF: a made-up run folder with every figure the goals need
 mkrun() {
@@ -90,6 +115,10 @@ r=$(row lock_typical "$t/a.md")
 r=$(row model_agreement "$t/a.md")
 [[ "$r" == *"| 11 | 12 | 13 | 7 % | model and schematic: loop at tt, ss, ff |"* ]]; ok $? "model_agreement: the loop bench's step_error_pct tagged model and schematic, margin from ff (got '$r')"
 grep -q '^### loop (schematic; step_error_pct and the model' "$t/a.md"; ok $? "the loop bench's heading names both sources"
+r=$(row sq_lock "$t/a.md")
+[[ "$r" == *"| >= 1 | - | - | - | - | pending, not measured (signoff/pending: not built yet: bench loop_sq comes later) |"* ]]; ok $? "sq_lock: no figure, listed in pending under NAME:spec:ROW: printed pending with its reason (got '$r')"
+r=$(row sq_spur_stretch "$t/a.md")
+[[ "$r" == *"| <= -60 dBc (stretch) | - | - | - | - | pending, not measured (signoff/pending: not built yet (stretch): no sq_spur_dbc) |"* ]]; ok $? "sq_spur_stretch: a stretch row pending under its name with hyphens (got '$r')"
 r=$(row jitter "$t/a.md")
 [[ "$r" == *"| - | 1.2 | - | 14.8 ps rms |"* ]]; ok $? "jitter: ss alone, margin 14.8 (got '$r')"
 [[ "$r" == *"model: model at ss"* ]]; ok $? "jitter: tagged model, run named (got '$r')"
@@ -128,6 +157,16 @@ mkrun "$t/h" 7.0 5.0 10.0; rm "$t/h/spec/flow/tt/command.log"
 fails "no logic power for the goal" "goal power_total_mw: no flow power_mw" "$t/h"
 mkrun "$t/i" 7.0 5.0 10.0; rm "$t/plots/logic_routed.png"
 fails "a plot missing" "no $t/plots/logic_routed.png" "$t/i"
+: > "$t/plots/logic_routed.png"
+# a row with no figure that the pending list does not hold still fails: a list without it, and a list that
+# names the binding row sq_lock in the hyphen form only stretch rows may take
+mkrun "$t/j" 7.0 5.0 10.0
+printf 'sq-spur-stretch  not built yet\n' > "$t/pending"
+fails "a row with no figure, not in pending" "row sq_lock: no 'locked = ...' in bench loop_sq's output at tt" "$t/j"
+printf 'sq-lock  not built yet\nsq-spur-stretch  not built yet\n' > "$t/pending"
+fails "a binding row pending only under the stretch rows' hyphen key" "row sq_lock: no 'locked = ...' in bench loop_sq's output at tt" "$t/j"
+rm "$t/pending"
+fails "no pending file at all" "row sq_lock: no 'locked = ...' in bench loop_sq's output at tt" "$t/j"
 
 echo "$pass passed, $failn failed"
 [ "$failn" -eq 0 ]

@@ -51,28 +51,29 @@ their reason and best figure.
 
 | specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -0.35 ps, -27 ppm, worst pe 148 ps) | schematic | loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.35, ss -2.13, ff -2.31 ps) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 0.10 ps, ss 2.09 ps, ff 0.67 ps | schematic | loop |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift 0.78 ps, 16.7 ppm, worst pe 148 ps; 40 cycles from R3, band 7 from kcsim's search) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt 0.78, ss 1.48, ff 0.46 ps; bands 7 / 12 / 4, V0 0.3376 / 0.2929 / 0.3620 V) | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 1.12 ps, ss 5.13 ps, ff 1.45 ps | schematic | loop |
 | spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 6.12 ps, ss 8.66 ps, ff 4.81 ps (sigma 1.41 / 1.80 / 1.20 ps; without mismatch -1.54 / -2.95 / -0.86 ps) | schematic | pump |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 10.75 ps | schematic | loop + pump |
-| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.158) | schematic | loop, ff |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 13.78 ps | schematic | loop + pump |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.054) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.045 / 0.184 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner | <= 0.2 mW | **0.370 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; two thirds the clock trees) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.416 mW (2.046 + 0.370) | schematic + extracted layout | loop + flow |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.370 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; two thirds the clock trees) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.417 mW (2.046 + 0.370) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.349 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.93% | schematic | osc |
 | duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds | >= 46 / <= 54% | tt 49.50 / 50.51%, ss 49.41 / 50.58%, ff 49.48 / 50.48% (mean 50.00 / 49.99 / 49.98%) | schematic | duty |
 | jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.51 ps** (tt 1.38, ff 1.26); estimate from .noise and the ISF | model | model |
-| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.47 dB, ss 10.25 dB, ff 12.83 dB | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.46 dB, ss 10.22 dB, ff 12.83 dB | model | model |
 | lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 12.29 us, ss 8.18 us, ff 12.26 us | model | model |
 | cal_error: calibration error once settled | <= 2% | tt 1.24%, ss 0.64%, ff 0.91% | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -68.2, ss -72.0, ff -65.8 / tt -53.0, ss -98.7, ff -52.3 dBc | model | model |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 16.20%, ss 11.71%, ff 18.01% (linear loop: tt 8.90%, ss 16.12%, ff 13.14%); 20 cycles from the step (22 before the issue "Analog margins"), the first 20 of the loop bench's transistor run | both | compare |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -65.0, ss -71.0, ff -62.7 / tt -53.0, ss -98.7, ff -52.3 dBc (tt and ff: detection bounds, the issue "The segmented tone-free quantizer as a second modulator mode") | model | model |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 4.01%, ss 0.81%, ff 16.46% (linear loop: tt 16.38%, ss 14.57%, ff 31.73%); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; the issue's aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 of 16 cases / 1 | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.0191 ns (hold; setup +0.0789), fast +0.0086 ns (hold; setup +0.1756); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01912 ns (hold; setup +0.07889), fast +0.00855 ns (hold; setup +0.17560); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
+| the segmented quantizer's rows (sq_lock_typical, lock_time_sq, jitter_sq, frac_spur_sq, frac_spur_sq_stretch) | the specification's | **open: not built yet** (signoff/pending; the issue "The segmented tone-free quantizer as a second modulator mode") | - | loop_sq, model |
 
 Bandwidth and phase margin at the lock point (model, bench model; docs/loop.md, "The loop's gain over words
 and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.38 MHz / 59.0 deg, 16.4 6.17 MHz
@@ -80,15 +81,12 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.38 
 59.3 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
 
-The table's figures are those of CI's run of 55e4f9e (the release check below). Against the runs of 7a788d0
-and a745aae the loop, flow and logic figures are the same to every digit; the oscillator, duty, pump and model
-figures moved by the cheaper block benches of that commit (docs/loop.md, "CI's CPU: work made once a corner,
-and cheaper block benches": the oscillator rows by at most 0.05%, duty by 0.01 points, spe_pump by 0.005 ps,
-the model rows by the fit's ring table, whose Kvco at tt rose by 0.9%), and model_agreement with them (tt
-15.96 -> 16.20%, ss 11.63 -> 11.71%, ff 17.76 -> 18.01%). At ss and word 19.2 the model's band search now
-picks band 13 (band 14 before; the fitted ring table moved by at most 0.07% at ss), hence the lower bandwidth
-there. make wire2x's runs at 1x (docs/wire2x.md, of a745aae's benches) gave the same figures for every row they
-share with 7a788d0's run.
+The table's figures are those of CI's run of 3da37d6 (the release check below). Against CI's run of 1810f06
+(the issue before): the oscillator, duty, pump and flow figures are the same to every digit printed (the flow
+now prints slack to 0.01 ps); the loop's figures come from 40 cycles at the band kcsim's search picks (ss band
+12 at 0.293 V, where the table of before put band 10 at 0.35 V: spe_loop at ss 2.09 -> 5.13 ps); the model's
+ref_spur and cancellation moved with the fit's PFD bench (its edges and voltages are now the loop's:
+docs/failures/fit-pfd-offset-edges.md), jitter, lock_time and cal_error by at most 0.03 in their last digits.
 
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
 bench's full mode, run on this issue's final ring with kc_buf as it was before its redesign here, whose load
@@ -113,47 +111,35 @@ OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROO
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's run of the final code: `bash .ci/run` on a clean clone of 1810f06 (env -i with PATH only, HOME empty,
-shared/ beside it read-only, this 8-core machine, nothing else running). `make test`: 915 passed, 0 failed.
-`signoff run signoff/kiloclock.toml` ended, as printed:
+CI's run for the issue "Sign-off as the specification writes it": `bash .ci/run` on a clean clone of 3da37d6
+(env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, nothing else running).
+`make test`: 943 passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
 
-    SIGNOFF PASS kiloclock: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt
+    SIGNOFF OPEN kiloclock (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 
-(`PASS spec 20 of 20 items passed, 1742 s`; `PASS goals 2 of 2` (static_phase_error_ps 10.75 ps,
-power_total_mw 2.4168 mW); `PASS faults 4 of 4 items passed, 242 s`), and `datasheet: the committed
-docs/datasheet.md holds this run's figures`. `.ci/run` printed **wall 2227 s (37.1 min) and 145.71
-core-minutes of CPU: within the brief's 45 minutes and 150 core-minutes**, by 4.3 core-minutes.
+(`OPEN spec 20 of 24 items passed, 2254 s`: the four items that failed are the segmented quantizer's rows
+sq_lock_typical, lock_time_sq, jitter_sq and frac_spur_sq, not built yet and listed in signoff/pending, with the
+stretch row frac_spur_sq_stretch printed as not measured; `PASS goals 2 of 2` (static_phase_error_ps 13.784 ps,
+power_total_mw 2.4166 mW); `PASS faults 4 of 4 items passed, 444 s`). SIGNOFF OPEN is not a sign-off: it says
+that every failure stands in signoff/pending. **wall 2907 s (48.5 min), 178.98 core-minutes** (the issue's budget:
+60 minutes on 8 cores, aim 30). In that run the datasheet step printed "could not be generated" (the generator
+refused rows with no figure, the segmented quantizer's); scripts/datasheet.sh now prints such a row as pending when
+signoff/pending lists it, and docs/datasheet.md was generated by it from that run's bench outputs.
 
-The margin is thin and the host's speed is larger than it. CI's run of 6fab7d5 an hour earlier (the same
-benches: 1810f06 only gathers the memo's take-run-put into one function) ended the same way (915 passed, SIGNOFF
-PASS, spec 1903 s, faults 264 s, the datasheet holding its figures) in **2415 s (40.2 min) and 158.14
-core-minutes, over 150**: the loop bench's transients took 1069 / 946 / 1475 s of CPU (tt / ss / ff) there
-against 895 / 831 / 1325 s in the run of 1810f06. The runs before, each SIGNOFF PASS with the same figures:
-55e4f9e (42.4 min, 168.67 core-minutes) and 3d06ddf (49.2 min, 199.19, on a slower host). What moved 168.67 to
-158.14: the planted comparator fault's run of the model bench takes from the memo
-(benches/share.sh) every deck of the fit but the comparator's three, 6.4 core-minutes at three corners
-against 18.1 (docs/loop.md, "CI's CPU: the planted comparator fault's fit from the memo"). Later commits
-change documentation only.
-
-`make datasheet` on a clean clone of 032d7af (env -i with PATH, HOME empty, PDK_ROOT and FLOW_HOME; nothing
-else running): it built the tree and ran the sign-off command's specification group (`PASS spec 20 of 20
-items passed, 1719 s`), 30.7 minutes and 131.9 core-minutes in all, and wrote a docs/datasheet.md equal to the
-committed one (cmp): the benches' figures repeat to every digit printed.
-
-The runs before: 7a788d0 and 2ed1543 (the same design) took 81.4 and 75.8 min, 328.63 and 321.50
-core-minutes, SIGNOFF PASS. What moved CI from 321.50 to 168.67 core-minutes (docs/loop.md, "CI's CPU: work
-made once a corner, and cheaper block benches"): the loop and compare benches share one transistor run a
-corner and the model and compare benches one fit (benches/share.sh), about 70 core-minutes at that run's
-speed; the oscillator, pump and duty benches and the model's fit run fewer time points (about 30, counting
-their fault runs); the rest is the host's speed. What is left (CPU-minutes in the run of 6fab7d5, from the
-benches' logs): the loop bench's transistor runs about 73 (the loop transients 58: 30 cycles at tt, ss and ff,
-3 ps at ff, where 4 ps and more stop: docs/failures/loop-step-4ps-ff.md), the flow 28.5 (detailed routing;
-the flow's levers measured in flow/README.md, none cheaper), the model's fit 23, the faults' runs about 17,
-the oscillator, pump and duty benches about 12, build and tests about 5. The host's speed moves these
-figures: one preset deck of the loop bench took 98 s of CPU in the run of 2ed1543, 66 s in that of 55e4f9e
-and 30 s alone on the machine. signoff/pending keeps the budget (ci-cpu-budget: met in the final run, missed
-in the one before; four attempts recorded in docs/failures/ci-cpu-with-the-flow.md). SIGNOFF PASS is the
-sign-off command's verdict on the design; the CPU budget is the project's brief, not the command's.
+Every bench simulates what it reports: no bench reads another's results, nothing is cached, and every planted
+fault's run simulates afresh (the issue removed benches/share.sh: docs/failures/benches-shared-results.md). CPU
+by bench in that run (user + system of the bench and its children, from each bench's bench_cpu.txt, which .ci/run
+lists; tt / ss / ff, s): loop 1690 / 1523 / 2330 (its own fit, about 7 minutes of wall time at CI's load, the
+preset, 40 cycles, the model's step), model 430 / 467 / 558, oscillator 63 / 61 / 72, pump 93 / 93 / 94, duty 49 /
+46 / 49, the flow 17.8 CPU-minutes; the faults' runs: the comparator fault's model benches 385 / 387 / 514, the pump
+fault's pump benches 82 / 79 / 69, the layout fault's oscillator benches 69 / 67 / 61, the logic fault's rebuild and
+bench (not listed by bench). The wall time is the loop bench at ff: started at once, its fit took 440 s (196 s on
+an idle machine), its preset and twin 4.5 minutes, its 40 cycles at a 3 ps largest step (docs/failures/
+loop-step-4ps-ff.md) 25 minutes (1478 s of ngspice's analysis time); then the faults, 444 s. What made the CPU grow from CI's run of 1810f06
+(145.71 core-minutes): the loop bench's own fits (about 24 core-minutes at three corners), the comparator fault's
+three fits run afresh (21 against 6.4), 40 cycles against 30 (a third more of the loop transients' 51
+CPU-minutes), the fit's PFD bench at five voltages (about 2 CPU-minutes more a fit, nine fits); the flow took
+17.8 CPU-minutes (27.3 in the run of 1810f06, where it also ran once, for three benches).
 
 ## Use
 

@@ -32,64 +32,46 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 10.44 | 10.01 | 9.935 | 4.935 % | schematic: osc at tt, ss, ff |
 | duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.5 | 49.41 | 49.48 | 3.405 % | schematic: duty at tt, ss, ff |
 | duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.51 | 50.58 | 50.48 | 3.42 % | schematic: duty at tt, ss, ff |
-| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 0.1016 | 2.094 | 0.6731 | 22.91 ps | schematic: loop at tt, ss, ff |
+| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 1.118 | 5.127 | 1.447 | 19.87 ps | schematic: loop at tt, ss, ff |
 | spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 6.12 | 8.656 | 4.813 | 16.34 ps | schematic: pump at tt, ss, ff |
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
 | power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.046 | 5.954 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.3704 | 0.3704 | 0.3704 | -0.1704 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt, ss, ff |
-| power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.746 | 0.2541 mW | schematic: loop at ff |
-| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02758 | 0.5724 mW | schematic: loop at ff |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.3704 | - | - | -0.1704 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.746 | 0.2542 mW | schematic: loop at ff |
+| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02757 | 0.5724 mW | schematic: loop at ff |
 | power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.04505 | 0.7549 mW | schematic: loop at ff |
 | power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.1842 | 0.1158 mW | schematic: loop at ff |
-| power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04369 | 0.05631 mW | schematic: loop at ff |
-| jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.506 | - | 14.49 ps rms | model: model at ss |
-| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.47 | 10.25 | 12.83 | 4.254 dB | model: model at tt, ss, ff |
+| power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04368 | 0.05632 mW | schematic: loop at ff |
+| jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.505 | - | 14.49 ps rms | model: model at ss |
+| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.46 | 10.22 | 12.83 | 4.219 dB | model: model at tt, ss, ff |
 | lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 12.29 | 8.177 | 12.26 | 7.715 us | model: model at tt, ss, ff |
 | cal_error | DAC gain calibration error once settled | <= 2 % | 1.237 | 0.6393 | 0.9095 | 0.7629 % | model: model at tt, ss, ff |
-| ref_spur | Reference spur | <= -35 dBc (stretch) | -68.15 | -71.97 | -65.76 | 30.76 dBc | model: model at tt, ss, ff |
+| ref_spur | Reference spur | <= -35 dBc (stretch) | -65.04 | -70.98 | -62.71 | 27.71 dBc | model: model at tt, ss, ff |
 | frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -53 | -98.68 | -52.29 | 12.29 dBc | model: model at tt, ss, ff |
-| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 16.2 | 11.71 | 18.01 | 1.986 % | model and schematic: compare at tt, ss, ff |
+| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 4.012 | 0.806 | 16.46 | 3.539 % | model and schematic: loop at tt, ss, ff |
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.0191 | - | - | 0.0191 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.0086 | - | - | 0.0086 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01912 | - | - | 0.01912 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.00855 | - | - | 0.00855 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| sq_lock_typical | Transistor loop with the segmented quantizer reaches and holds lock at the typical corner (1 = locked) | >= 1 | - | - | - | - | pending, not measured (signoff/pending: not built yet: the segmented tone-free quantizer as a second modulator mode and its transistor bench loop_sq come with the issue "The segmented tone-free quantizer as a second modulator mode") |
+| lock_time_sq | Segmented quantizer: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no lock_time_sq_us (the issue "The segmented tone-free quantizer as a second modulator mode")) |
+| jitter_sq | Segmented quantizer: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no jitter_sq_ps (the issue "The segmented tone-free quantizer as a second modulator mode")) |
+| frac_spur_sq | Segmented quantizer: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no frac_spur_sq_dbc (the issue "The segmented tone-free quantizer as a second modulator mode")) |
+| frac_spur_sq_stretch | Segmented quantizer: largest fractional spur, stretch | <= -60 dBc (stretch) | - | - | - | - | pending, not measured (signoff/pending: not built yet (the stretch row frac_spur_sq_stretch, which gates nothing, so it is listed here and not under the sign-off key): the model has no segmented-quantizer mode, so bench model prints no frac_spur_sq_dbc (the issue "The segmented tone-free quantizer as a second modulator mode")) |
 
 ## Goals
 
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
-| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 6.221 | 10.75 | 5.486 | <= 25 ps |
+| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.238 | 13.78 | 6.26 | <= 25 ps |
 | power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.417 | <= 8 mW |
 
 ## Every figure of the run, by bench and corner
 
 Copied as printed (rounded to four significant digits at most); the benches' READMEs and docs/loop.md say
 what each one is.
-
-### compare (model and schematic)
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| step_cycles | 20 | 20 | 20 |
-| step_error_pct | 16.2 | 11.71 | 18.01 |
-| step_max_err_ps | 5.167 | 3.574 | 4.94 |
-| step_max_err_cycle | 19 | 1 | 19 |
-| step_mean_err_ps | 2.232 | 0.04984 | 3.394 |
-| step_tr_first_ps | 16.81 | 15.85 | 20.49 |
-| step_model_first_ps | 19.4 | 19.42 | 19.71 |
-| linear_step_error_pct | 8.903 | 16.12 | 13.14 |
-| linear_step_max_err_ps | 3.189 | 4.56 | 3.623 |
-| tr_spe_mean_ps | 0.1016 | 2.094 | 0.6731 |
-| tr_drift_ps | -0.3454 | -2.13 | -2.312 |
-| tr_locked | 1 | 1 | 1 |
-| band | 7 | 10 | 4 |
-| v0_v | 0.3376 | 0.3582 | 0.362 |
-| model_v0_v | 0.337 | 0.358 | 0.3622 |
-| model_kvco_ghz_per_v | 9.192 | 6.18 | 9.154 |
-| kvco_ghz_per_v | 9.307 | 5.902 | 9.211 |
-| icp_ua | 99.93 | 99.12 | 100.3 |
 
 ### duty (schematic)
 
@@ -111,25 +93,25 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| violations | 0 | 0 | 0 |
-| slack_slow_ns | 0.0191 | 0.0191 | 0.0191 |
-| slack_fast_ns | 0.0086 | 0.0086 | 0.0086 |
-| power_mw | 0.3704 | 0.3704 | 0.3704 |
-| setup_slow_ns | 0.0789 | 0.0789 | 0.0789 |
-| hold_slow_ns | 0.0191 | 0.0191 | 0.0191 |
-| recovery_slow_ns | 1.309 | 1.309 | 1.309 |
-| removal_slow_ns | 0.075 | 0.075 | 0.075 |
-| setup_fast_ns | 0.1756 | 0.1756 | 0.1756 |
-| hold_fast_ns | 0.0086 | 0.0086 | 0.0086 |
-| recovery_fast_ns | 0.7532 | 0.7532 | 0.7532 |
-| removal_fast_ns | 0.0256 | 0.0256 | 0.0256 |
-| drc_violations | 0 | 0 | 0 |
-| unrouted_nets | 0 | 0 | 0 |
-| cells | 5015 | 5015 | 5015 |
-| instances | 1.424e+04 | 1.424e+04 | 1.424e+04 |
-| area_um2 | 583.9 | 583.9 | 583.9 |
-| die_um2 | 1458 | 1458 | 1458 |
-| power_leakage_uw | 0.311 | 0.311 | 0.311 |
+| violations | 0 | - | - |
+| slack_slow_ns | 0.01912 | - | - |
+| slack_fast_ns | 0.00855 | - | - |
+| power_mw | 0.3704 | - | - |
+| setup_slow_ns | 0.07889 | - | - |
+| hold_slow_ns | 0.01912 | - | - |
+| recovery_slow_ns | 1.309 | - | - |
+| removal_slow_ns | 0.07496 | - | - |
+| setup_fast_ns | 0.1756 | - | - |
+| hold_fast_ns | 0.00855 | - | - |
+| recovery_fast_ns | 0.7532 | - | - |
+| removal_fast_ns | 0.02556 | - | - |
+| drc_violations | 0 | - | - |
+| unrouted_nets | 0 | - | - |
+| cells | 5015 | - | - |
+| instances | 1.424e+04 | - | - |
+| area_um2 | 583.9 | - | - |
+| die_um2 | 1458 | - | - |
+| power_leakage_uw | 0.311 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
@@ -139,42 +121,57 @@ what each one is.
 | cases | 16 | - | - |
 | calfail_flag | 1 | - | - |
 
-### loop (schematic)
+### loop (schematic; step_error_pct and the model's figures beside it: model and schematic)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase_mean_ps | -0.1016 | -2.094 | 0.6731 |
-| spe_mean_ps | 0.1016 | 2.094 | 0.6731 |
-| phase_final_ps | 0.1046 | -3.042 | -0.3334 |
-| pe_rms_ps | 97.52 | 97.76 | 97.64 |
-| pe_max_ps | 147.6 | 149.5 | 150.3 |
-| drift_ps | -0.3454 | -2.13 | -2.312 |
-| fdiv_err_ppm | -26.62 | -68.98 | -74.26 |
+| phase_mean_ps | 1.118 | -5.127 | 1.447 |
+| spe_mean_ps | 1.118 | 5.127 | 1.447 |
+| phase_final_ps | 1.796 | -4.015 | 2.054 |
+| pe_rms_ps | 97.44 | 97.53 | 97.41 |
+| pe_max_ps | 148.2 | 152.2 | 148.3 |
+| drift_ps | 0.7825 | 1.477 | 0.4612 |
+| fdiv_err_ppm | 16.71 | 27.47 | -2.901 |
 | fout_ghz | 4.1 | 4.1 | 4.1 |
 | locked | 1 | 1 | 1 |
-| cycles | 33 | 33 | 33 |
-| ring_mw | 1.175 | 0.9011 | 1.746 |
-| divider_mw | 0.02424 | 0.02234 | 0.02758 |
-| buffer_mw | 0.0351 | 0.03037 | 0.04505 |
-| pump_dac_bias_mw | 0.1737 | 0.1659 | 0.1842 |
-| pfd_comparator_mw | 0.04044 | 0.03786 | 0.04369 |
-| power_mw | 1.448 | 1.158 | 2.046 |
-| band | 7 | 10 | 4 |
-| v0_v | 0.3376 | 0.3582 | 0.362 |
+| cycles | 40 | 40 | 40 |
+| ring_mw | 1.175 | 0.7975 | 1.746 |
+| divider_mw | 0.02423 | 0.02234 | 0.02757 |
+| buffer_mw | 0.03511 | 0.03092 | 0.04505 |
+| pump_dac_bias_mw | 0.1737 | 0.1641 | 0.1842 |
+| pfd_comparator_mw | 0.04041 | 0.03871 | 0.04368 |
+| power_mw | 1.448 | 1.054 | 2.046 |
+| step_cycles | 20 | 20 | 20 |
+| step_error_pct | 4.012 | 0.806 | 16.46 |
+| step_max_err_ps | 1.272 | 0.3733 | 4.301 |
+| step_max_err_cycle | 14 | 1 | 1 |
+| step_mean_err_ps | 0.7225 | -0.1004 | 3.221 |
+| step_tr_first_ps | 20.62 | 19.15 | 25.19 |
+| step_model_first_ps | 20.7 | 19.51 | 20.96 |
+| linear_step_error_pct | 16.38 | 14.57 | 31.73 |
+| linear_step_max_err_ps | 4.407 | 3.621 | 7.187 |
+| model_v0_v | 0.337 | 0.2921 | 0.3622 |
+| model_kvco_ghz_per_v | 9.192 | 7.64 | 9.153 |
+| icp_ua | 99.93 | 99.27 | 100.3 |
+| band | 7 | 12 | 4 |
+| band_search_vc_lock_v | 0.337 | 0.2921 | 0.3622 |
+| v0_v | 0.3376 | 0.2929 | 0.362 |
 | f_preset_ghz | 4.1 | 4.1 | 4.1 |
-| kvco_ghz_per_v | 9.307 | 5.902 | 9.211 |
-| loop_iterations | 1.277e+05 | 1.133e+05 | 1.777e+05 |
-| loop_steps | 3.052e+04 | 2.796e+04 | 4.516e+04 |
+| kvco_ghz_per_v | 9.307 | 7.105 | 9.211 |
+| pe_r3_ps | 20.62 | 19.15 | 25.19 |
+| start_charge_max_mv | 0.3142 | 0.5863 | 0.4451 |
+| loop_iterations | 1.656e+05 | 1.471e+05 | 2.324e+05 |
+| loop_steps | 3.954e+04 | 3.633e+04 | 5.869e+04 |
 
 ### model (model)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 1.376 | 1.506 | 1.261 |
-| cancel_gain_db | 12.47 | 10.25 | 12.83 |
+| jitter_ps | 1.375 | 1.505 | 1.261 |
+| cancel_gain_db | 12.46 | 10.22 | 12.83 |
 | lock_time_us | 12.29 | 8.177 | 12.26 |
 | cal_error_pct | 1.237 | 0.6393 | 0.9095 |
-| ref_spur_dbc | -68.15 | -71.97 | -65.76 |
+| ref_spur_dbc | -65.04 | -70.98 | -62.71 |
 | frac_spur_dbc | -53 | -98.68 | -52.29 |
 | bw_mhz_12p8 | 5.378 | 5.983 | 4.461 |
 | pm_deg_12p8 | 58.96 | 55.42 | 55.76 |
@@ -297,9 +294,18 @@ what each one is.
 | fit_cp_idn_ua_2 | 99.99 | 99.22 | 100.5 |
 | fit_cp_idn_ua_3 | 100.1 | 99.27 | 100.5 |
 | fit_cp_idn_ua_4 | 99.99 | 99.24 | 100.5 |
-| fit_pfd_reset_ps | 47.41 | 66.93 | 34.87 |
-| fit_pfd_offset_ps | -2.058 | -3.235 | -1.077 |
-| fit_pfd_gain_fc_per_ps | 0.09848 | 0.09889 | 0.09731 |
+| fit_pfd_reset_ps | 47.11 | 66.69 | 34.57 |
+| fit_pfd_vc_v_0 | 0.28 | 0.28 | 0.28 |
+| fit_pfd_vc_v_1 | 0.315 | 0.315 | 0.315 |
+| fit_pfd_vc_v_2 | 0.35 | 0.35 | 0.35 |
+| fit_pfd_vc_v_3 | 0.385 | 0.385 | 0.385 |
+| fit_pfd_vc_v_4 | 0.42 | 0.42 | 0.42 |
+| fit_pfd_offset_ps_0 | 1.975 | -2.743 | 3.01 |
+| fit_pfd_offset_ps_1 | 2.31 | -1.051 | 3.179 |
+| fit_pfd_offset_ps_2 | 2.568 | 0.6426 | 3.317 |
+| fit_pfd_offset_ps_3 | 2.898 | 2.382 | 3.449 |
+| fit_pfd_offset_ps_4 | 3.513 | 4.475 | 3.586 |
+| fit_pfd_gain_fc_per_ps | 0.0986 | 0.09888 | 0.09735 |
 | fit_dac_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_dac_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_dac_vc_v_2 | 0.35 | 0.35 | 0.35 |

@@ -437,3 +437,16 @@ core-minutes**: within both budgets this time, by 4.3 core-minutes. The same wor
 transients 895 / 831 / 1325 s (tt / ss / ff) against 1069 / 946 / 1475 s, the model's fits 375 / 377 / 533 s,
 the comparator fault's three model benches 106 / 111 / 140 s, the flow 27.3 core-minutes.
 
+
+### CI's CPU when no bench shares (the issue "Sign-off as the specification writes it")
+
+The sharing and the memo are gone (docs/failures/benches-shared-results.md): the loop bench makes its own fit,
+each planted fault's run simulates afresh, the flow runs once because all its rows name tt. CI's run of 3da37d6
+(`bash .ci/run` on a clean clone, nothing else running on the 8-core machine): wall 2907 s (48.5 min), 178.98
+core-minutes; CPU by bench (user + system, s, tt / ss / ff, from each bench's bench_cpu.txt that .ci/run now
+lists): loop 1690 / 1523 / 2330, model 430 / 467 / 558, oscillator 63 / 61 / 72, pump 93 / 93 / 94, duty 49 / 46
+/ 49; the flow 17.8 CPU-minutes; the faults' runs: the comparator fault's model benches 385 / 387 / 514, the pump
+fault's pump benches 82 / 79 / 69, the layout fault's oscillator benches 69 / 67 / 61. The critical path is the
+loop bench at ff: its fit 440 s under CI's load (196 s alone), the preset and twin 4.5 minutes, the 40 cycles 25
+minutes (3 ps largest step), then the faults' 444 s. Not tried: ordering the benches so that the loop benches'
+fits get the cores first (they share the machine's eight with nine fits at the start).
