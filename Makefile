@@ -36,9 +36,11 @@ build: meas logic model-build
 
 # ngspice start-up file for the project's own runs (signoff writes its own).
 spiceinit: $(BUILD)/spice/.spiceinit
+# (written to a part file first: a failed run, such as one without PDK_ROOT, must leave no empty start-up file
+# that make would then take as up to date and every deck would run without the kit's models)
 $(BUILD)/spice/.spiceinit: scripts/spiceinit.sh
 	@mkdir -p $(dir $@)
-	bash scripts/spiceinit.sh > $@
+	bash scripts/spiceinit.sh > $@.part && mv $@.part $@ || { rm -f $@.part; exit 1; }
 
 loop: build spiceinit
 	bash benches/loop/run.sh $(CORNER)

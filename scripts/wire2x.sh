@@ -37,7 +37,7 @@ kcmeas=$root/build/meas/kcmeas
 limits=$root/signoff/kiloclock.limits.toml
 fail() { echo "wire2x: $*" >&2; exit 1; }
 [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make build' first"
-[ -f "$root/build/spice/.spiceinit" ] || fail "no build/spice/.spiceinit: run 'make spiceinit' first"
+[ -s "$root/build/spice/.spiceinit" ] || fail "no (or an empty) build/spice/.spiceinit: run 'make spiceinit' first"
 [ -f "$limits" ] || fail "no $limits"
 for b in $benches; do
   case $b in osc|duty|pump|loop|model|cmp|dac|div|lf|pfdcp) ;; *) fail "unknown bench '$b'" ;; esac

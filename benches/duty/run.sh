@@ -69,7 +69,7 @@ if [ -n "${SIGNOFF_DIR:-}" ]; then
 else
   dir=${KC_RUNDIR:-$root/build/duty/$corner}
   export SPICE_USERINIT_DIR=$root/build/spice
-  [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+  [ -s "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no (or an empty) $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
 fi
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)

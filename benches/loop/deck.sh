@@ -57,7 +57,7 @@ deck_setup() {
   command -v ngspice >/dev/null || fail "ngspice is not on PATH"
   if [ -z "${SIGNOFF_DIR:-}" ]; then
     export SPICE_USERINIT_DIR=$root/build/spice
-    [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+    [ -s "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no (or an empty) $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
   fi
   mkdir -p "$dir"
   cd "$dir"

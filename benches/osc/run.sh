@@ -37,7 +37,7 @@ else
   [ "$mode" = default ] || dir=$root/build/osc/$corner-$mode
   mkdir -p "$dir"
   export SPICE_USERINIT_DIR=$root/build/spice
-  [ -f "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
+  [ -s "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no (or an empty) $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
 fi
 cd "$dir"
 
