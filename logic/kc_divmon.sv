@@ -14,28 +14,39 @@
 //          ph_ok = 1 means ref was high at t_div + 4 Tvco, i.e. the divider's rising edge lies in
 //          [t_ref - 4 Tvco, t_ref + Tref/2 - 4 Tvco): the lock detector's phase window
 //          (about -1.0 .. +1.0 ns at 4.1 GHz with a 250 MHz, 50% duty reference).
+//   sgray: count (mod 256) of divider cycles whose edge had |E| >= 1/8 (sig, kc_requant's big),
+//          8-bit Gray code, a flop output, for the calibration's signal count: it moves by at most
+//          one a divider cycle, so the reference domain samples it as it samples gray.
 module kc_divmon (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        ref_in,
+    input  logic        sig,
     output logic [15:0] gray,
+    output logic [7:0]  sgray,
     output logic        ph_ok
 );
     logic [15:0] bin;
     logic [15:0] bin_nx;
     logic [1:0]  ph_s;
+    logic [7:0]  sbin, sbin_nx;
 
-    assign bin_nx = bin + 16'd1;
+    assign bin_nx  = bin + 16'd1;
+    assign sbin_nx = sbin + {7'd0, sig};
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bin  <= 16'd0;
             gray <= 16'd0;
             ph_s <= 2'b00;
+            sbin  <= 8'd0;
+            sgray <= 8'd0;
         end else begin
             bin  <= bin_nx;
             gray <= bin_nx ^ (bin_nx >> 1);
             ph_s <= {ph_s[0], ref_in};
+            sbin  <= sbin_nx;
+            sgray <= sbin_nx ^ (sbin_nx >> 1);
         end
     end
 

@@ -17,10 +17,14 @@
 // and the DAC act. A decision read at fall k is the comparator's evaluation at fall k-1.
 // rst_n: the reference domain's reset (clears the calibration: it restarts after pll_en rises).
 //
-// run = 1 (from kc_seq: LOCKED and calibration on): the calibration runs; run = 0 freezes it (eq = 0,
-// trim and offset code held) and the window in progress is restarted when run returns: so the
-// calibration is frozen until lock and during a loss of lock.
-// phase: 0 not started, 1 OS, 2 SEARCH, 3 TRACK (kc_seq shows 6, 7, 8).
+// Two enables from kc_seq (both 0 with the calibration off):
+//   run_os = 1 in CLOSE and LOCKED: the offset trim (phase OS) runs while the loop acquires, since it
+//            needs only the halves equalised (eq = 1 joins za-zb, lfa-lfb, cala-calb; the ring sees
+//            their mean, which the join leaves as it is), so it is done by about the time lock is;
+//   run    = 1 in LOCKED: the gain windows (SEARCH, TRACK) run.
+// A phase whose enable is 0 is frozen (eq = 0, trim and offset code held) and its window in progress
+// restarts when the enable returns: frozen until lock and during a loss of lock or a word change.
+// phase: 0 not started, 1 OS, 2 SEARCH, 3 TRACK (kc_seq shows 6, 7, 8 in LOCKED; 9 while nosig).
 //  OS     (skipped when os_skip = 1, the offset code then being the register's): eq = 1 for a dump
 //         of D = 2^dump_lg periods (the halves equalise), then eq = 1 for 2^oslen_lg periods of
 //         offset steps: with the inputs equal, q = 1 means a positive offset, so the signed code
@@ -31,29 +35,65 @@
 //         the codes after each step of the second half (2^(oslen_lg-2) of them), rounded: with the
 //         comparator's noise the bang-bang code wanders a few LSB about the balance, and its mean
 //         is the balance to a fraction of an LSB (oslen_lg < 2: the last code). Range -31..+31.
-//  SEARCH binary search of the trim from trim_init: windows of eq = 0 for M = 2^(win0_lg + i)
-//         periods, i = 0, 1, ... (capped at 2^15), each after a dump of D periods with eq = 1; at
-//         the window's end the decision moves the trim by +-2^step0_lg, then half that, ..., down to
-//         +-1 (steps 8, 4, 2, 1 from 16 reach 1..31); cal_done = 1 after the +-1 step.
-//         The decision: vote = 1: a vote of the comparator's evaluations read over the window's last
-//         quarter (M/4 of them: the differential voltage has ramped for at least three quarters of
-//         the window in each, and each carries its own noise, so the vote's noise is about
-//         sqrt(M/4) times smaller than one evaluation's); up when the ups outnumber the downs, a tie
-//         going to the last evaluation. vote = 0: the majority of the last three evaluations when
+//         Then, still with eq = 1 and the kept code, a vote of the comparator over 2^(oslen_lg-1)
+//         periods (the first evaluation after the code change skipped): bias = ups - downs. The
+//         kept code leaves up to half an LSB (0.09 to 0.16 mV) plus the mean's own error, against a
+//         gain signal of about 0.1 mV per 1% at the end of a 128-period window; with the comparator's
+//         noise (0.36 to 0.48 mV rms) far above that residual the vote is linear in it, so every gain
+//         decision subtracts the residual's share of its own vote, bias x (its evaluations /
+//         the bias vote's), and the residual offset drops to the bias vote's noise (about 0.05 mV).
+//  Gain windows: a dump of D periods with eq = 1, then M periods with eq = 0 (integrate); the
+//         decision at the window's end: vote = 1: a vote of the comparator's evaluations read over
+//         the window's last quarter (M/4 of them, each with its own noise, so the vote's noise is
+//         about sqrt(M/4) below one evaluation's); up when the ups outnumber the downs, a tie going
+//         to the last evaluation; the vote is compared with the offset's share (bias, above), not
+//         with 0. vote = 0: the majority of the last three evaluations when
 //         maj3 = 1, else the last one.
-//  TRACK  the same windows with M = 2^wint_lg and +-1 steps, for ever.
+//  SEARCH binary search from trim_init, every window M = 2^win0_lg periods: the decision moves the
+//         trim by +-2^step0_lg, then half that, ..., down to +-1 (8, 4, 2, 1 from 16 reach 1..31).
+//         A search window decides an error of a few trim steps at 128 periods; when the balance
+//         lies within about a step of the trim the decision is a coin flip, and a wrong one leaves
+//         the search up to two steps off. That is repaired by TRACK's first windows, which are
+//         short (below): the search is fast and its last steps are made again by tracking.
+//  TRACK  +-1 steps in windows of 2^(win0_lg+1) periods (256) at first, after the search and after
+//         every new lock;
+//         a window twice as long after each window whose vote was not decisive, up to 2^wint_lg
+//         (2048): a decisive vote (three quarters of its evaluations agree) means the balance is
+//         still a step or more away, where a short window decides well. So a search k steps off is
+//         repaired in about k short windows (1.1 us each) after it ends, and next to the balance the
+//         windows grow long enough that the trim rests there.
+//  Signal: sig_cnt counts (mod 256) the divider edges whose |E| >= 1/8 VCO period (kc_requant,
+//         kc_divmon, synchronised Gray code). A window in which fewer than M/4 such edges fall, or
+//         any window with cancellation off (nosig_in = 1: the DAC gives no charge to weigh), has
+//         nothing to correlate: it moves nothing, advances neither the search nor tracking, and sets
+//         nosig (state 9), which a window with signal clears. An integer word (E = 0) holds the trim
+//         for ever, and the calibration resumes where it was when a fractional word returns.
+//  cal_done: 1 once the balance is bracketed, i.e. two successive +-1 decisions in opposite
+//         directions (the trim then lies next to the balance, within one step, 1.4%), or at an end
+//         code whose reach test passed (below). Cleared at each new lock after a freeze (the operating
+//         point may have moved: a word change), and when cal_fail rises.
+//  Ends and cal_fail: a tracking decision at trim 0 asking down, or at 31 asking up, starts reach
+//         tests: windows of 2^(win0_lg+2) periods at that code with no move. At trim 0 (the DAC too
+//         strong) the test gates the DAC (gate = 1: kc_requant drops the DAC's pulse on one edge in
+//         53, 1.89%), so it asks whether g(0) (1 - 0.0189) is still above 1, i.e. whether the
+//         residual g(0) - 1 exceeds 1.9%, just inside the specification's 2%: down means it does (a failed
+//         test), up means the residual is within 2% (passed: cal_done, tracking resumes). At 31 there
+//         is no DAC stronger than the end code to measure with, so a test asking up fails (the
+//         residual there is not measured: logic/README.md). fail_n failed tests in a row raise
+//         cal_fail (sticky until reset); any passed test or move clears the count.
 // os_refresh = 1: at the last period of each dump (eq = 1 for D - 1 periods) one offset step, so the
 // offset trim follows a drift.
-// cal_fail (sticky until reset): fail_n windows in a row whose decision asks to go beyond the trim's
-// end (up at 31, or down at 0).
 // cal_act: the trim output is the calibration's (from the start on); os_act: the offset code is.
 // The evaluations of the vote and of maj3 are the comparator's at the falls before the one that ends
 // the window (read at the window's last falls): all made with eq = 0 (needs M >= 4).
 module kc_gaincal (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       run_os,
     input  logic       run,
     input  logic       cmp_q,
+    input  logic [7:0] sig_cnt,
+    input  logic       nosig_in,
     input  logic       os_skip,
     input  logic [4:0] trim_init,
     input  logic [5:0] os_init,
@@ -73,10 +113,12 @@ module kc_gaincal (
     output logic       os_act,
     output logic [1:0] phase,
     output logic       cal_done,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       nosig,
+    output logic       gate
 );
     localparam logic [1:0] P_OFF = 2'd0, P_OS = 2'd1, P_SRCH = 2'd2, P_TRACK = 2'd3;
-    localparam logic [1:0] U_DUMP = 2'd0, U_STEP = 2'd1, U_INT = 2'd2;
+    localparam logic [1:0] U_DUMP = 2'd0, U_STEP = 2'd1, U_INT = 2'd2, U_BIAS = 2'd3;
 
     // Comparator decision: sampled on ref's rising edge (see the header).
     logic cmp_r;
@@ -88,20 +130,34 @@ module kc_gaincal (
     logic [1:0]  sub;
     logic [15:0] n;
     logic [2:0]  step_lg;
-    logic [2:0]  widx;
+    logic [2:0]  tidx;      // tracking windows since the search or the last new lock (caps the doubling)
     logic [1:0]  hist;      // the two evaluations before the last, in a window
-    logic [3:0]  nfail;
+    logic [3:0]  nfail;     // failed reach tests in a row
+    logic        test;      // the window in progress is a reach test
+    logic        last_up, last_ok;  // the last +-1 decision's direction, and whether there was one
+    logic        run_d;     // run one period ago (a new lock: run rising)
+    logic [7:0]  sig_prev;
+    logic [15:0] sacc;      // edges with |E| >= 1/8 in the window's integration, saturated
     logic signed [19:0] os_sum;  // sum of the offset codes over the second half of the steps
+    logic signed [15:0] bias;    // the comparator's vote at the kept code with eq = 1 (ups - downs)
 
     function automatic logic [15:0] lim(input logic [3:0] lg);
         return (16'd1 << lg) - 16'd1;
     endfunction
 
-    // Window length of the gain phases (log2), capped at 15.
-    logic [4:0] wsum;
+    // The enable of the phase in progress.
+    logic en;
+    assign en = (phase == P_OFF || phase == P_OS) ? run_os : run;
+
+    // Window length (log2), capped at 15: SEARCH win0_lg; TRACK win0_lg + 1 + tidx up to wint_lg;
+    // a reach test win0_lg + 2.
+    logic [4:0] wtrk, wsum;
     logic [3:0] wlg;
-    assign wsum = {1'b0, win0_lg} + {2'b00, widx};
-    assign wlg  = (phase == P_TRACK) ? wint_lg : ((wsum > 5'd15) ? 4'd15 : wsum[3:0]);
+    assign wtrk = {1'b0, win0_lg} + 5'd1 + {2'b00, tidx};
+    assign wsum = (phase != P_TRACK) ? {1'b0, win0_lg}
+                : test ? ({1'b0, win0_lg} + 5'd2)
+                : ((wtrk > {1'b0, wint_lg}) ? {1'b0, wint_lg} : wtrk);
+    assign wlg  = (wsum > 5'd15) ? 4'd15 : wsum[3:0];
 
     // Vote over the window's last quarter: +1 for each q = 1 read there, -1 for each q = 0.
     logic        [16:0] mlen, qstart;
@@ -112,10 +168,60 @@ module kc_gaincal (
     assign in_q   = ({1'b0, n} >= qstart);
     assign vfin   = vcnt + (cmp_r ? 16'sd1 : -16'sd1);
 
+    // The offset's share of a window's vote: bias x (M/4) / 2^(oslen_lg-1) = bias x 2^(wlg-1-oslen_lg).
+    logic signed [5:0]  bsh;
+    logic signed [31:0] bthr, vfin_w;
+    assign bsh    = $signed({2'b00, wlg}) - 6'sd1 - $signed({2'b00, oslen_lg});
+    logic signed [31:0] bias_w;
+    logic        [4:0]  bsh_n;
+    assign bias_w = $signed({{16{bias[15]}}, bias});
+    assign bsh_n  = 5'd0 - bsh[4:0];  // -bsh when bsh < 0 (bsh >= -16: wlg >= 0, oslen_lg <= 15)
+    assign bthr   = (bsh >= 6'sd0) ? (bias_w <<< bsh[4:0]) : (bias_w >>> bsh_n);
+    assign vfin_w = $signed({{16{vfin[15]}}, vfin});
+
+    // The dead band: a gain decision moves the trim only when the vote's margin over the offset's
+    // share is at least twice the noise of a vote with no signal, 2 sqrt(M/4) (dthr, rounded); a
+    // vote inside it says the balance is within about a step (less in a longer window) and moves
+    // nothing. Noise alone crosses it one way with a probability of about 2%, and against a signal
+    // far less, so a coin-flip window no longer throws the search a step off.
+    function automatic logic [8:0] dthr(input logic [3:0] lg);
+        case (lg)
+            4'd0, 4'd1, 4'd2: return 9'd2;
+            4'd3:  return 9'd3;
+            4'd4:  return 9'd4;
+            4'd5:  return 9'd6;
+            4'd6:  return 9'd8;
+            4'd7:  return 9'd11;
+            4'd8:  return 9'd16;
+            4'd9:  return 9'd23;
+            4'd10: return 9'd32;
+            4'd11: return 9'd45;
+            4'd12: return 9'd64;
+            4'd13: return 9'd91;
+            4'd14: return 9'd128;
+            default: return 9'd181;
+        endcase
+    endfunction
+    logic signed [31:0] vmarg;
+    logic               decisive;
+    assign vmarg    = vfin_w - bthr;
+    assign decisive = (vote ? ((vmarg < 0) ? -vmarg : vmarg) >= $signed({23'd0, dthr(wlg)}) : 1'b1);
+
     // Decision at a window's end: q = 1 asks the trim up.
     logic up;
-    assign up = vote ? ((vfin > 16'sd0) || ((vfin == 16'sd0) && cmp_r))
+    assign up = vote ? ((vfin_w > bthr) || ((vfin_w == bthr) && cmp_r))
               : maj3 ? ((hist[1] & hist[0]) | (hist[1] & cmp_r) | (hist[0] & cmp_r)) : cmp_r;
+
+    // The signal of the window: edges with |E| >= 1/8 counted over its integration (this period's
+    // included), against M/4.
+    logic [7:0]  sig_d;
+    logic [16:0] sacc_sum;
+    logic [15:0] sacc_nx;
+    logic        has_sig;
+    assign sig_d    = sig_cnt - sig_prev;
+    assign sacc_sum = {1'b0, sacc} + {9'd0, sig_d};
+    assign sacc_nx  = sacc_sum[16] ? 16'hFFFF : sacc_sum[15:0];
+    assign has_sig  = !nosig_in && ({1'b0, sacc_nx} >= (mlen >> 2));
 
     // Trim move, saturated to 0..31.
     logic [4:0] step;
@@ -125,8 +231,12 @@ module kc_gaincal (
     assign t_up    = {1'b0, trim} + {1'b0, step};
     assign t_dn    = {1'b0, trim} - {1'b0, step};
     assign trim_mv = up ? (t_up[5] ? 5'd31 : t_up[4:0]) : (t_dn[5] ? 5'd0 : t_dn[4:0]);
-    logic beyond;
+    logic beyond, at_lo;
     assign beyond = up ? (trim == 5'd31) : (trim == 5'd0);
+    assign at_lo  = (trim == 5'd0);
+    // A reach test fails when it still asks beyond its end code.
+    logic test_fail;
+    assign test_fail = at_lo ? !up : up;
 
     // Offset step against the decision, saturated to -31..+31.
     logic signed [5:0] os_mv;
@@ -160,85 +270,152 @@ module kc_gaincal (
             cal_act  <= 1'b0;
             os_act   <= 1'b0;
             step_lg  <= 3'd0;
-            widx     <= 3'd0;
+            tidx     <= 3'd0;
             hist     <= 2'b00;
             vcnt     <= 16'sd0;
             os_sum   <= 20'sd0;
+            bias     <= 16'sd0;
             nfail    <= 4'd0;
+            test     <= 1'b0;
+            last_up  <= 1'b0;
+            last_ok  <= 1'b0;
+            run_d    <= 1'b0;
+            sig_prev <= 8'd0;
+            sacc     <= 16'd0;
+            nosig    <= 1'b0;
+            gate     <= 1'b0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
-        end else if (!run) begin
-            eq   <= 1'b0;
-            sub  <= U_DUMP;
-            n    <= 16'd0;
-            vcnt <= 16'sd0;
-            os_sum <= 20'sd0;
-        end else if (phase == P_OFF) begin
-            phase   <= os_skip ? P_SRCH : P_OS;
-            trim    <= trim_init;
-            os_code <= (os_init == 6'b100000) ? -6'sd31 : os_init;
-            cal_act <= 1'b1;
-            os_act  <= !os_skip;
-            step_lg <= step0_lg;
-            widx    <= 3'd0;
-            sub     <= U_DUMP;
-            n       <= 16'd0;
-            eq      <= 1'b1;
         end else begin
-            case (sub)
-                U_DUMP: begin
-                    eq <= 1'b1;
-                    if (n == lim(dump_lg)) begin
-                        n <= 16'd0;
-                        if (phase == P_OS) begin
-                            sub <= U_STEP;
-                        end else begin
-                            if (os_refresh && !os_skip) os_code <= os_mv;
-                            sub <= U_INT;
-                            eq  <= 1'b0;
-                        end
-                    end else n <= n + 16'd1;
+            sig_prev <= sig_cnt;
+            run_d    <= run;
+            if (!en) begin
+                eq     <= 1'b0;
+                sub    <= U_DUMP;
+                n      <= 16'd0;
+                vcnt   <= 16'sd0;
+                sacc   <= 16'd0;
+                os_sum <= 20'sd0;
+                gate   <= 1'b0;
+            end else if (phase == P_OFF) begin
+                phase   <= os_skip ? P_SRCH : P_OS;
+                trim    <= trim_init;
+                os_code <= (os_init == 6'b100000) ? -6'sd31 : os_init;
+                cal_act <= 1'b1;
+                os_act  <= !os_skip;
+                step_lg <= step0_lg;
+                tidx    <= 3'd0;
+                sub     <= U_DUMP;
+                n       <= 16'd0;
+                eq      <= 1'b1;
+            end else begin
+                // a new lock after a freeze: the operating point may have moved (a word change, a
+                // loss of lock), so tracking starts again from its short windows and cal_done waits
+                // for a new bracket
+                if (phase == P_TRACK && run && !run_d) begin
+                    tidx     <= 3'd0;
+                    last_ok  <= 1'b0;
+                    cal_done <= 1'b0;
                 end
-                U_STEP: begin  // offset trim, eq = 1
-                    eq <= 1'b1;
-                    if (n[0]) os_code <= os_mv;
-                    if (n[0] && os_avg_on && n_hi) os_sum <= os_sum_nx;
-                    if (n == lim(oslen_lg)) begin
-                        n      <= 16'd0;
-                        phase  <= P_SRCH;
-                        sub    <= U_DUMP;
-                        os_sum <= 20'sd0;
-                        if (os_avg_on) os_code <= os_avg;
-                    end else n <= n + 16'd1;
-                end
-                default: begin  // U_INT: integrate, eq = 0
-                    hist <= {hist[0], cmp_r};
-                    if (in_q) vcnt <= vfin;
-                    if (n == lim(wlg)) begin
-                        n    <= 16'd0;
-                        vcnt <= 16'sd0;
-                        sub  <= U_DUMP;
+                case (sub)
+                    U_DUMP: begin
                         eq   <= 1'b1;
-                        trim <= trim_mv;
-                        if (beyond) begin
-                            if (nfail + 4'd1 >= fail_n) cal_fail <= 1'b1;
-                            if (nfail != 4'hF) nfail <= nfail + 4'd1;
-                        end else nfail <= 4'd0;
-                        if (phase == P_SRCH) begin
-                            if (step_lg == 3'd0) begin
-                                phase    <= P_TRACK;
-                                cal_done <= 1'b1;
+                        sacc <= 16'd0;
+                        gate <= test && at_lo && (phase == P_TRACK);
+                        if (n == lim(dump_lg)) begin
+                            n <= 16'd0;
+                            if (phase == P_OS) begin
+                                sub <= U_STEP;
                             end else begin
-                                step_lg <= step_lg - 3'd1;
-                                widx    <= widx + 3'd1;
+                                if (os_refresh && !os_skip) os_code <= os_mv;
+                                sub <= U_INT;
+                                eq  <= 1'b0;
                             end
-                        end
-                    end else begin
-                        eq <= 1'b0;
-                        n  <= n + 16'd1;
+                        end else n <= n + 16'd1;
                     end
-                end
-            endcase
+                    U_STEP: begin  // offset trim, eq = 1
+                        eq <= 1'b1;
+                        if (n[0]) os_code <= os_mv;
+                        if (n[0] && os_avg_on && n_hi) os_sum <= os_sum_nx;
+                        if (n == lim(oslen_lg)) begin
+                            n      <= 16'd0;
+                            sub    <= U_BIAS;
+                            os_sum <= 20'sd0;
+                            vcnt   <= 16'sd0;
+                            if (os_avg_on) os_code <= os_avg;
+                        end else n <= n + 16'd1;
+                    end
+                    U_BIAS: begin  // the offset's vote at the kept code, eq = 1
+                        eq <= 1'b1;
+                        if (n != 16'd0) vcnt <= vfin;  // the read at n = 0 raced the code's change
+                        if (n >= lim(oslen_lg - 4'd1)) begin
+                            n     <= 16'd0;
+                            phase <= P_SRCH;
+                            sub   <= U_DUMP;
+                            vcnt  <= 16'sd0;
+                            bias  <= (n != 16'd0) ? vfin : vcnt;
+                        end else n <= n + 16'd1;
+                    end
+                    default: begin  // U_INT: integrate, eq = 0
+                        hist <= {hist[0], cmp_r};
+                        sacc <= sacc_nx;
+                        if (in_q) vcnt <= vfin;
+                        if (n == lim(wlg)) begin
+                            n    <= 16'd0;
+                            vcnt <= 16'sd0;
+                            sub  <= U_DUMP;
+                            eq   <= 1'b1;
+                            nosig <= !has_sig;
+                            if (!has_sig) begin
+                                // nothing to correlate: no move, nothing advances
+                            end else if (phase == P_SRCH) begin
+                                if (decisive) trim <= trim_mv;
+                                if (step_lg == 3'd0) begin
+                                    phase   <= P_TRACK;
+                                    tidx    <= 3'd0;
+                                    last_up <= up;
+                                    last_ok <= decisive;
+                                end else begin
+                                    step_lg <= step_lg - 3'd1;
+                                end
+                            end else if (test) begin
+                                if (test_fail) begin
+                                    if (nfail + 4'd1 >= fail_n) begin
+                                        cal_fail <= 1'b1;
+                                        cal_done <= 1'b0;
+                                    end
+                                    if (nfail != 4'hF) nfail <= nfail + 4'd1;
+                                end else begin
+                                    nfail <= 4'd0;
+                                    test  <= 1'b0;
+                                    if (at_lo && !cal_fail) cal_done <= 1'b1;
+                                end
+                            end else begin
+                                // a vote inside the dead band holds the trim and doubles the
+                                // next window; a decisive one moves it and keeps the length
+                                if (!decisive) begin
+                                    if (tidx != 3'd7) tidx <= tidx + 3'd1;
+                                    // held in a window that would have seen a step: done
+                                    if (wlg >= win0_lg + 4'd2 && !cal_fail) cal_done <= 1'b1;
+                                end else begin
+                                    if (beyond) begin
+                                        test <= 1'b1;
+                                    end else begin
+                                        trim  <= trim_mv;
+                                        nfail <= 4'd0;
+                                        if (last_ok && (up != last_up) && !cal_fail) cal_done <= 1'b1;
+                                    end
+                                    last_up <= up;
+                                    last_ok <= 1'b1;
+                                end
+                            end
+                        end else begin
+                            eq <= 1'b0;
+                            n  <= n + 16'd1;
+                        end
+                    end
+                endcase
+            end
         end
     end
 endmodule

@@ -118,16 +118,27 @@ module kc_logic (
     end
 
     logic [5:0] d;
-    logic       sgn, csel, cselb;
+    logic       sgn, csel, cselb, rq_big;
+    // the calibration's reach test gate (reference domain), a level that changes once a window, at
+    // the start of its dump (16 periods before the window integrates): 2-flop synchroniser
+    logic       cal_gate, gate_s;
+    kc_sync #(.W(1), .FALL(1'b1)) u_gate_sync (
+        .clk  (clk_div),
+        .rst_n(div_rst_n),
+        .d    (cal_gate),
+        .q    (gate_s)
+    );
     kc_requant u_rq (
         .clk      (clk_div),
         .rst_n    (div_rst_n),
         .e        (e_nx),
         .cancel_en(cancel_en),
+        .gate     (gate_s),
         .d        (d),
         .sgn      (sgn),
         .csel     (csel),
-        .cselb    (cselb)
+        .cselb    (cselb),
+        .big      (rq_big)
     );
 
     // m: the registered MASH output added to the static nint (m = nint at once while in reset).
@@ -135,12 +146,15 @@ module kc_logic (
 
     // ---------------- divider domain: monitor for the reference domain ----------------
     logic [15:0] div_gray;
+    logic [7:0]  sig_gray;
     logic        div_ph;
     kc_divmon u_divmon (
         .clk   (clk_div),
         .rst_n (div_rst_n),
         .ref_in(clk_ref),
+        .sig   (rq_big),
         .gray  (div_gray),
+        .sgray (sig_gray),
         .ph_ok (div_ph)
     );
 
@@ -167,18 +181,33 @@ module kc_logic (
         return b;
     endfunction
     wire [15:0] div_cnt = gray2bin(gray_s);
+    // the calibration's signal count: 8-bit Gray, synchronised the same way
+    logic [7:0] sgray_s;
+    kc_sync #(.W(8), .FALL(1'b1)) u_sgray_sync (
+        .clk  (clk_ref),
+        .rst_n(ref_rst_n),
+        .d    (sig_gray),
+        .q    (sgray_s)
+    );
+    function automatic logic [7:0] gray2bin8(input logic [7:0] g);
+        logic [7:0] b;
+        b[7] = g[7];
+        for (int i = 6; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+        return b;
+    endfunction
+    wire [7:0] sig_cnt = gray2bin8(sgray_s);
 
     // ---------------- reference domain ----------------
     wire cal_on = cal_en & ~trim_ovr_en & ~manual;
 
     logic [3:0] state;
-    logic       hold, band_run, ld_clr, cal_run, lock, lol;
+    logic       hold, band_run, ld_clr, cal_run, cal_os_run, lock, lol;
     logic       band_done, band_act, ld_lock, ld_loss;
     logic [3:0] band_s;
     logic [1:0] cal_phase;
     logic [4:0] trim_c;
     logic [5:0] os_c;
-    logic       eq_c, cal_act, os_act, cal_done, cal_fail;
+    logic       eq_c, cal_act, os_act, cal_done, cal_fail, cal_nosig;
 
     kc_seq u_seq (
         .clk        (clk_ref),
@@ -192,11 +221,13 @@ module kc_logic (
         .ld_lock    (ld_lock),
         .ld_loss    (ld_loss),
         .cal_phase  (cal_phase),
+        .cal_nosig  (cal_nosig),
         .state      (state),
         .hold       (hold),
         .band_run   (band_run),
         .ld_clr     (ld_clr),
         .cal_run    (cal_run),
+        .cal_os_run (cal_os_run),
         .lock       (lock),
         .lol        (lol)
     );
@@ -229,8 +260,11 @@ module kc_logic (
     kc_gaincal u_cal (
         .clk       (clk_ref),
         .rst_n     (ref_rst_n),
+        .run_os    (cal_os_run),
         .run       (cal_run),
         .cmp_q     (cmp_q),
+        .sig_cnt   (sig_cnt),
+        .nosig_in  (~cancel_en),
         .os_skip   (os_ovr_en),
         .trim_init (trim_ovr),
         .os_init   (os_ovr),
@@ -250,7 +284,9 @@ module kc_logic (
         .os_act    (os_act),
         .phase     (cal_phase),
         .cal_done  (cal_done),
-        .cal_fail  (cal_fail)
+        .cal_fail  (cal_fail),
+        .nosig     (cal_nosig),
+        .gate      (cal_gate)
     );
 
     // ---------------- output selection ----------------

@@ -83,9 +83,9 @@ module kc_regs (
     localparam logic [3:0]  LOL_BAD    = 4'd4;       // loss when 4 bad periods fall in one block
     localparam logic [3:0]  OSLEN_LG   = 4'd8;       // offset trim: 256 periods of steps (128 steps, the last 64 averaged)
     localparam logic [3:0]  DUMP_LG    = 4'd4;       // dump (eq = 1) 16 periods
-    localparam logic [3:0]  WIN0_LG    = 4'd7;       // first gain window 128 periods, doubling: 128..1024
-    localparam logic [3:0]  WINT_LG    = 4'd11;      // tracking window 2048 periods (the model: 1024 wanders)
-    localparam logic [3:0]  FAIL_N     = 4'd4;       // cal_fail after 4 windows asking beyond 0 or 31
+    localparam logic [3:0]  WIN0_LG    = 4'd7;       // search windows 128 periods; tracking from 256, reach tests 512
+    localparam logic [3:0]  WINT_LG    = 4'd11;      // tracking windows double from 256 up to 2048 periods
+    localparam logic [3:0]  FAIL_N     = 4'd2;       // cal_fail after 2 failed reach tests in a row (kc_gaincal)
     localparam logic        OSREF_RST  = 1'b0;       // offset refresh in the dumps: off
     localparam logic        MAJ3_RST   = 1'b1;       // majority of 3 decisions at a window's end (vote = 0)
     localparam logic        VOTE_RST   = 1'b1;       // decision: vote over the window's last quarter

@@ -17,16 +17,27 @@
 // Dither: 31-bit Fibonacci LFSR, x^31 + x^28 + 1, advanced 8 steps per clock so each clock gets
 // 8 fresh bits; the zero-detect term makes it a de Bruijn sequence (2^31 states, including
 // all-zero), so it cannot lock up even without reset and every 8-bit word is equally likely.
+// gate (from the calibration's reach test, kc_gaincal, through a 2-flop synchroniser in this
+// domain): while 1, the DAC's pulse is dropped (d = 0; sgn, csel as ever) on one edge in 53
+// (1.887%): a counter modulo 53 (gcnt) picks them. 53 is prime, so the gated edges step through
+// every phase of any modulator pattern whose period is not a multiple of 53 (16.4's is 5), and the
+// charge they leave out is 1.887% of the window's to within a fraction of that (a random pick
+// would add a binomial spread of about 30% over a 512-period test). gsel is a flop, so the gating
+// reaches d's D input through the same AND as cancel_en, with no logic added on the E -> d path.
+// big: a flop, 1 when the edge's |E| >= 1/8 VCO period (8192 in e's units: for e >= 0 any of
+// e[15:13] set, for e < 0 not all of them set), for the calibration's signal count (kc_divmon).
 // Reset (asynchronous, active low): LFSR to a fixed seed, d = 0, sgn = 0, csel = 1 (E = 0).
 module kc_requant (
     input  logic               clk,
     input  logic               rst_n,
     input  logic signed [16:0] e,
     input  logic               cancel_en,
+    input  logic               gate,
     output logic        [5:0]  d,
     output logic               sgn,
     output logic               csel,
-    output logic               cselb
+    output logic               cselb,
+    output logic               big
 );
     localparam logic [30:0] SEED = 31'h2B5C_93A1;
 
@@ -51,6 +62,8 @@ module kc_requant (
     logic signed [7:0]  qn;
     /* verilator lint_on UNUSEDSIGNAL */
     logic        [5:0]  mag;
+    logic               gsel;
+    logic        [5:0]  gcnt;
 
     assign u   = lfsr[7:0];
     assign v   = ({{7{e[16]}}, e} <<< 6) - {{7{e[16]}}, e};  // 63*E, 16 fraction bits
@@ -67,9 +80,15 @@ module kc_requant (
             sgn   <= 1'b0;
             csel  <= 1'b1;
             cselb <= 1'b0;
+            gsel  <= 1'b0;
+            gcnt  <= 6'd0;
+            big   <= 1'b0;
         end else begin
             lfsr  <= lfsr_step8(lfsr);
-            d     <= cancel_en ? mag : 6'd0;
+            gcnt  <= (gcnt == 6'd52) ? 6'd0 : gcnt + 6'd1;
+            gsel  <= gate && (gcnt == 6'd0);
+            big   <= e[16] ? (e[15:13] != 3'b111) : (e[15:13] != 3'b000);
+            d     <= (cancel_en && !gsel) ? mag : 6'd0;
             sgn   <= (qs > 8'sd0);
             csel  <= ~e[16];
             cselb <= e[16];

@@ -15,11 +15,15 @@
 //              within 2^close_lg periods: back to SETTLE (a new search).
 //   5 LOCKED   lock = 1; calibration (cal_run = 1) when cal_on. With the calibration running the
 //              code shows its phase instead: 6 CAL_OS (offset trim), 7 CAL_SEARCH (binary search),
-//              8 CAL_TRACK (tracking). The lock detector's flag falling (loss of lock): lol = 1
+//              8 CAL_TRACK (tracking), and 9 CAL_HOLD while the calibration holds its trim for want
+//              of a signal (cal_nosig: an integer word, or cancellation off; kc_gaincal). The
+//              offset trim starts in CLOSE already (cal_os_run = 1 in CLOSE and LOCKED: it needs only
+//              the halves equalised), so LOCKED often shows 7 at once. The lock detector's flag
+//              falling (loss of lock): lol = 1
 //              (sticky until pll_en falls), calibration frozen, back to SETTLE (hold = 1, the held
 //              halves return to vmid) and a new search.
 // band_ovr_en = 1: SETTLE goes straight to CLOSE (no search; the band is the override).
-// Outputs hold, band_run, ld_clr, cal_run, lock are flops loaded with the decode of the next state,
+// Outputs hold, band_run, ld_clr, cal_run, cal_os_run, lock are flops loaded with the decode of the next state,
 // so they change together with the state, glitch-free.
 module kc_seq (
     input  logic       clk,
@@ -33,11 +37,13 @@ module kc_seq (
     input  logic       ld_lock,
     input  logic       ld_loss,
     input  logic [1:0] cal_phase,
+    input  logic       cal_nosig,
     output logic [3:0] state,
     output logic       hold,
     output logic       band_run,
     output logic       ld_clr,
     output logic       cal_run,
+    output logic       cal_os_run,
     output logic       lock,
     output logic       lol
 );
@@ -94,6 +100,7 @@ module kc_seq (
             band_run <= 1'b0;
             ld_clr   <= 1'b1;
             cal_run  <= 1'b0;
+            cal_os_run <= 1'b0;
             lock     <= 1'b0;
         end else begin
             st       <= st_nx;
@@ -103,13 +110,16 @@ module kc_seq (
             band_run <= (st_nx == S_SEARCH);
             ld_clr   <= !((st_nx == S_MANUAL) || (st_nx == S_CLOSE) || (st_nx == S_LOCKED));
             cal_run  <= (st_nx == S_LOCKED) && cal_on;
+            cal_os_run <= ((st_nx == S_CLOSE) || (st_nx == S_LOCKED)) && cal_on;
             lock     <= (st_nx == S_MANUAL) ? ld_lock : (st_nx == S_LOCKED);
         end
     end
 
-    // Status code: the state, or in LOCKED with the calibration started, its phase (6, 7, 8).
+    // Status code: the state, or in LOCKED with the calibration started, its phase (6, 7, 8), or 9
+    // while it holds for want of a signal.
     always_comb begin
-        if (st == S_LOCKED && cal_on && cal_phase != 2'd0) state = 4'd5 + {2'd0, cal_phase};
+        if (st == S_LOCKED && cal_on && cal_nosig)                state = 4'd9;
+        else if (st == S_LOCKED && cal_on && cal_phase != 2'd0) state = 4'd5 + {2'd0, cal_phase};
         else                                              state = {1'b0, st};
     end
 endmodule
