@@ -7,6 +7,9 @@
 //   noise (model/noise_run.h, model/README.md "Noise and jitter (estimates)"): add --noise to a cold start
 //               [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]: two more runs (cancellation
 //               on and off), the jitter, cancellation and spur figures, the phase noise by source in F.csv
+//   build/kcsim --fit F --fcw 16.4 --grid-seeds 1-20 --grid-mismatch -0.1,-0.05,0,0.05,0.1 [--time-us 40]
+//               [--grid-csv F.csv]: the start-up grid (model/grid.h): one cold start a seed and mismatch
+//               (mismatch outer, seed inner), the worst lock time and calibration error over it
 //   build/kcsim --help (or -h): the flags, one line each, on stdout; exit 0
 // Figures on stdout as "name = number"; errors on stderr, exit 2, no figures; a run whose logic raised
 // cfg_err: a message naming it on stderr, exit 3, no figures.
@@ -20,6 +23,7 @@
 #include <sstream>
 
 #include "fit.h"
+#include "grid.h"
 #include "loop.h"
 #include "noise_run.h"
 
@@ -61,6 +65,9 @@ const char* const kHelp[][2] = {
     {"--noise-keys F", "a file of noise keys merged over the fit's (implies --noise)"},
     {"--power-mw X", "the power for the noise figure of merit (0: no FoM)"},
     {"--noise-periods N", "periods after lock used by the noise estimate, 32768..4194304"},
+    {"--grid-seeds A-B", "the start-up grid: cold starts at seeds A..B (with --grid-mismatch)"},
+    {"--grid-mismatch L", "the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1)"},
+    {"--grid-csv F.csv", "the start-up grid: one line a run to F.csv"},
     {"-h, --help", "this list; exit 0"},
 };
 
@@ -102,6 +109,8 @@ int main(int argc, char** argv) {
     bool noise = false;  // the noise estimate (noise_run.h)
     std::string pn_csv;
     kc::noise::NoiseRunConfig ncfg;
+    std::string grid_seeds, grid_mm, grid_csv;  // the start-up grid (grid.h)
+    bool mm_given = false, seed_given = false;
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
         auto val = [&]() -> const char* {
@@ -111,11 +120,14 @@ int main(int argc, char** argv) {
         if (a == "--help" || a == "-h") { help(); return 0; }
         else if (a == "--fit") fit_path = val();
         else if (a == "--fcw") { fcw_text = val(); cfg.fcw = number(a, fcw_text.c_str()); fcw_given = true; }
-        else if (a == "--dac-mismatch") cfg.dac_mismatch = number(a, val());
+        else if (a == "--dac-mismatch") { cfg.dac_mismatch = number(a, val()); mm_given = true; }
         else if (a == "--cal") cfg.cal = onoff(a, val());
         else if (a == "--cancel") cfg.cancel = onoff(a, val());
         else if (a == "--time-us") cfg.time_us = number(a, val());
-        else if (a == "--seed") cfg.seed = static_cast<uint64_t>(integer(a, val()));
+        else if (a == "--seed") { cfg.seed = static_cast<uint64_t>(integer(a, val())); seed_given = true; }
+        else if (a == "--grid-seeds") grid_seeds = val();
+        else if (a == "--grid-mismatch") grid_mm = val();
+        else if (a == "--grid-csv") grid_csv = val();
         else if (a == "--cmp-offset-mv") { cfg.cmp_offset_mv = number(a, val()); cfg.cmp_offset_given = true; }
         else if (a == "--cmp-noise-mv") {
             cmp_noise_text = val();
@@ -195,6 +207,72 @@ int main(int argc, char** argv) {
             die(std::string(e.what()) + (ncfg.noise_keys.empty() ? " (in the fit " + fit_path + "; --noise-keys F adds them)"
                                                                  : " (in the fit " + fit_path + " with --noise-keys " + ncfg.noise_keys + ")"));
         }
+    }
+    if (!grid_seeds.empty() || !grid_mm.empty() || !grid_csv.empty()) {
+        if (grid_seeds.empty() || grid_mm.empty()) die("the start-up grid needs both --grid-seeds and --grid-mismatch");
+        if (cfg.step || noise || mm_given || seed_given || !series.empty() || cfg.kick_us >= 0)
+            die("the start-up grid takes its seeds and mismatches from --grid-seeds and --grid-mismatch: no --step, "
+                "--noise, --dac-mismatch, --seed, --series or --kick-us with it");
+        std::vector<uint64_t> seeds;
+        std::vector<double> mms;
+        try {
+            seeds = kc::parse_seed_range(grid_seeds);
+            mms = kc::parse_mismatch_list(grid_mm);
+        } catch (const kc::GridError& e) {
+            die(e.what());
+        }
+        FILE* csv = nullptr;
+        if (!grid_csv.empty()) {
+            csv = std::fopen(grid_csv.c_str(), "w");
+            if (!csv) die("cannot write " + grid_csv);
+            std::fprintf(csv, "mismatch,seed,lock_time_us,cal_error_pct,cal_done,cal_fail,trim,state\n");
+        }
+        std::vector<kc::GridRun> runs;
+        double wall = 0;
+        for (double m : mms)
+            for (uint64_t sd : seeds) {
+                kc::RunConfig c = cfg;
+                c.dac_mismatch = m;
+                c.seed = sd;
+                c.progress = false;
+                kc::Result rr = kc::run_case(fit, c);
+                if (!rr.ok) die("grid run (mismatch " + std::to_string(m) + ", seed " + std::to_string(sd) + "): " + rr.error);
+                if (rr.fig.cfg_err) die("grid run: the logic raised cfg_err", 3);
+                kc::GridRun g;
+                g.seed = sd;
+                g.mismatch = m;
+                g.lock_time_us = rr.fig.lock_time_us;
+                g.cal_error_pct = rr.fig.cal_error_pct;
+                g.cal_done = rr.fig.cal_done;
+                g.cal_fail = rr.fig.cal_fail;
+                runs.push_back(g);
+                wall += rr.fig.wall_s;
+                if (csv)
+                    std::fprintf(csv, "%.6g,%llu,%.6g,%.6g,%d,%d,%d,%d\n", m, static_cast<unsigned long long>(sd),
+                                 g.lock_time_us, g.cal_error_pct, g.cal_done ? 1 : 0, g.cal_fail ? 1 : 0, rr.fig.trim,
+                                 rr.fig.state);
+            }
+        if (csv) std::fclose(csv);
+        kc::GridStats st;
+        try {
+            st = kc::grid_stats(runs, 20.0);
+        } catch (const kc::GridError& e) {
+            die(e.what());
+        }
+        std::printf("grid_runs = %zu\n", st.runs);
+        std::printf("lock_time_us = %.6g\n", st.lock_worst_us);
+        std::printf("lock_time_median_us = %.6g\n", st.lock_median_us);
+        std::printf("lock_time_over_20us = %zu\n", st.lock_over);
+        std::printf("lock_time_worst_seed = %llu\n", static_cast<unsigned long long>(st.lock_worst_seed));
+        std::printf("lock_time_worst_mismatch = %.6g\n", st.lock_worst_mismatch);
+        std::printf("cal_error_pct = %.6g\n", st.cal_worst_pct);
+        std::printf("cal_error_worst_seed = %llu\n", static_cast<unsigned long long>(st.cal_worst_seed));
+        std::printf("cal_error_worst_mismatch = %.6g\n", st.cal_worst_mismatch);
+        std::printf("cal_done_missing = %zu\n", st.cal_done_missing);
+        std::printf("cal_fail_count = %zu\n", st.cal_fail_count);
+        std::fprintf(stderr, "kcsim: grid of %zu runs, %.3f s wall, fit %s (corner %s)\n", st.runs, wall,
+                     fit_path.c_str(), fit.corner.empty() ? "?" : fit.corner.c_str());
+        return 0;
     }
     kc::Result r = kc::run_case(fit, cfg);
     if (!r.ok) die(r.error);

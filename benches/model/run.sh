@@ -4,9 +4,15 @@
 # Under the sign-off command it runs once a corner: it measures the blocks through $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST (benches/model/fit.sh, in $SIGNOFF_DIR), then runs the model kcsim on that fit and prints
 # the model's rows as "name = number":
-#   jitter_ps cancel_gain_db lock_time_us cal_error_pct ref_spur_dbc frac_spur_dbc   (word 16.4, a 5% DAC
-#       gain mismatch, calibration on, 40 us: `build/kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on
-#       --time-us 40 --noise`; the noise estimate runs the cancellation on and off inside it)
+#   jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc   (word 16.4, a 5% DAC gain mismatch, calibration on,
+#       40 us: `build/kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise`; the noise
+#       estimate runs the cancellation on and off inside it)
+#   lock_time_us cal_error_pct   the worst over the start-up grid (the issue "The calibration at every
+#       start-up"): word 16.4, 40 us, seeds 1..20 of the comparator's noise x DAC gain mismatch -10, -5, 0, +5,
+#       +10%, 100 cold starts (`--grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10`, model/grid.h);
+#       with lock_time_median_us, lock_time_over_20us, lock_time_worst_seed, lock_time_worst_mismatch,
+#       cal_error_worst_seed, cal_error_worst_mismatch, cal_done_missing, cal_fail_count, grid_runs (not judged;
+#       every run in DIR/grid.csv)
 #   bw_mhz_12p8 pm_deg_12p8 bw_mhz_16p4 pm_deg_16p4 bw_mhz_19p2 pm_deg_19p2   (the loop's bandwidth and phase
 #       margin at words 12.8, 16.4 and 19.2: one kcsim run at each)
 #   band_TAG vc_lock_v_TAG kvco_ghz_per_v_TAG icp_ua_TAG   (the same runs: the band the logic's search chose,
@@ -51,6 +57,9 @@ run_kcsim() {
 # jitter, cancel_gain_db and the spurs
 run_kcsim on.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
 for w in 12.8 19.2; do run_kcsim "w${w/./p}.txt" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40; done
+# the start-up grid: lock time and calibration error at every start-up, judged at their worst
+run_kcsim grid.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 \
+  --grid-csv "$dir/grid.csv"
 # the rows; a row kcsim does not print is named, and the bench fails after printing the others
 missing=""
 row() {  # row NAME FILE FIGURE
@@ -58,7 +67,12 @@ row() {  # row NAME FILE FIGURE
   v=$(sed -n "s/^$3 = //p" "$dir/$2" | head -n 1)
   if [ -n "$v" ]; then echo "$1 = $v"; else missing="$missing $1"; fi
 }
-for r in jitter_ps cancel_gain_db lock_time_us cal_error_pct ref_spur_dbc frac_spur_dbc; do row "$r" on.txt "$r"; done
+for r in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc; do row "$r" on.txt "$r"; done
+for r in lock_time_us cal_error_pct lock_time_median_us lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch \
+  cal_error_worst_seed cal_error_worst_mismatch cal_done_missing cal_fail_count grid_runs; do row "$r" grid.txt "$r"; done
+# the default run's own (seed 1, +5%), for the record
+row lock_time_us_seed1_5pct on.txt lock_time_us
+row cal_error_pct_seed1_5pct on.txt cal_error_pct
 for w in 12.8 16.4 19.2; do
   tag=${w/./p}; f=w$tag.txt; [ "$w" = 16.4 ] && f=on.txt
   row "bw_mhz_$tag" "$f" bandwidth_mhz

@@ -18,6 +18,7 @@
 #include "divider.h"
 #include "filter.h"
 #include "fit.h"
+#include "grid.h"
 #include "linear.h"
 #include "loop.h"
 #include "pfd.h"
@@ -351,7 +352,8 @@ void test_cli_refusals() {
         const char* flags[] = {"--fit", "--fcw", "--dac-mismatch", "--cal", "--cancel", "--time-us", "--seed",
                                "--cmp-offset-mv", "--cmp-noise-mv", "--v-start", "--reg", "--series", "--kick-us",
                                "--kick-mv", "--step", "--band", "--trim", "--cycles", "--step-ps", "--dva-mv", "--v0",
-                               "--quiet", "--noise", "--pn-csv", "--noise-keys", "--power-mw", "--noise-periods", "--help"};
+                               "--quiet", "--noise", "--pn-csv", "--noise-keys", "--power-mw", "--noise-periods",
+                               "--grid-seeds", "--grid-mismatch", "--grid-csv", "--help"};
         std::string missing;
         for (const char* f : flags) {
             // a flag's line: two spaces, the flag (then its value or a comma), then its meaning on the same line
@@ -515,6 +517,83 @@ void test_loop() {
 
 }  // namespace
 
+// The start-up grid's statistics (model/grid.h): known answers, ties in both orders, a garbled input fails.
+void test_grid() {
+    auto run = [](uint64_t seed, double mm, double lt, double ce) {
+        kc::GridRun g;
+        g.seed = seed; g.mismatch = mm; g.lock_time_us = lt; g.cal_error_pct = ce; g.cal_done = true;
+        return g;
+    };
+    // five runs: lock 5, 9, 7, 25, 6 (median 7, worst 25 at seed 4, one over 20); cal 0.5, 1.2, 0.9, 0.4, 0.6
+    std::vector<kc::GridRun> v = {run(1, -0.1, 5, 0.5), run(2, -0.05, 9, 1.2), run(3, 0, 7, 0.9),
+                                  run(4, 0.05, 25, 0.4), run(5, 0.1, 6, 0.6)};
+    kc::GridStats s = kc::grid_stats(v, 20.0);
+    check(s.runs == 5 && s.lock_worst_us == 25 && s.lock_worst_seed == 4 && s.lock_worst_mismatch == 0.05,
+          "grid: worst lock time and its seed and mismatch");
+    check(s.lock_median_us == 7, "grid: median of an odd count (7 of 5 6 7 9 25)");
+    check(s.lock_over == 1, "grid: one run over 20 us");
+    check(s.cal_worst_pct == 1.2 && s.cal_worst_seed == 2 && s.cal_worst_mismatch == -0.05,
+          "grid: worst calibration error and its seed (not the worst lock time's)");
+    // even count: the mean of the two middle values; never settled (1e9) is a lock time like any other
+    v.push_back(run(6, 0.1, 1e9, 0.3));
+    s = kc::grid_stats(v, 20.0);
+    check(s.lock_median_us == 8 && s.lock_worst_us == 1e9 && s.lock_worst_seed == 6 && s.lock_over == 2,
+          "grid: even count median (7 + 9) / 2, a run never settled is the worst and over 20");
+    // ties: the first run in the given order, in both orders of two tied runs with unequal neighbours
+    std::vector<kc::GridRun> t1 = {run(11, 0, 3, 0.1), run(12, 0, 8, 0.7), run(13, 0, 8, 0.7), run(14, 0, 2, 0.2)};
+    std::vector<kc::GridRun> t2 = {run(14, 0, 2, 0.2), run(13, 0, 8, 0.7), run(12, 0, 8, 0.7), run(11, 0, 3, 0.1)};
+    check(kc::grid_stats(t1, 20).lock_worst_seed == 12 && kc::grid_stats(t1, 20).cal_worst_seed == 12,
+          "grid: a tie goes to the first run (12 before 13)");
+    check(kc::grid_stats(t2, 20).lock_worst_seed == 13 && kc::grid_stats(t2, 20).cal_worst_seed == 13,
+          "grid: a tie goes to the first run (13 before 12)");
+    // unequal values in both orders: the larger wins wherever it stands
+    std::vector<kc::GridRun> u1 = {run(1, 0, 4, 0.1), run(2, 0, 4.5, 0.1)}, u2 = {run(2, 0, 4.5, 0.1), run(1, 0, 4, 0.1)};
+    check(kc::grid_stats(u1, 20).lock_worst_seed == 2 && kc::grid_stats(u2, 20).lock_worst_seed == 2,
+          "grid: the larger lock time wins in either order");
+    // cal_done and cal_fail counted
+    v[1].cal_done = false; v[2].cal_fail = true;
+    s = kc::grid_stats(v, 20.0);
+    check(s.cal_done_missing == 1 && s.cal_fail_count == 1, "grid: runs without cal_done and with cal_fail counted");
+    // garbled: no runs, a NaN, an infinity
+    auto throws = [](const std::vector<kc::GridRun>& g) {
+        try { kc::grid_stats(g, 20); } catch (const kc::GridError&) { return true; }
+        return false;
+    };
+    check(throws({}), "grid: no runs fails");
+    check(throws({run(1, 0, std::nan(""), 0.5)}), "grid: a NaN lock time fails");
+    check(throws({run(1, 0, 5, INFINITY)}), "grid: an infinite calibration error fails");
+    // the flags' parsers
+    check(kc::parse_seed_range("1-20").size() == 20 && kc::parse_seed_range("3-3").front() == 3, "grid: seed ranges");
+    auto bad_seeds = [](const char* t) {
+        try { kc::parse_seed_range(t); } catch (const kc::GridError&) { return true; }
+        return false;
+    };
+    check(bad_seeds("20-1") && bad_seeds("0-5") && bad_seeds("1-") && bad_seeds("1-2x") && bad_seeds("5") && bad_seeds(""),
+          "grid: bad seed ranges fail");
+    std::vector<double> mm = kc::parse_mismatch_list("-0.1,-0.05,0,0.05,0.1");
+    check(mm.size() == 5 && mm[0] == -0.1 && mm[4] == 0.1, "grid: mismatch list in order");
+    auto bad_mm = [](const char* t) {
+        try { kc::parse_mismatch_list(t); } catch (const kc::GridError&) { return true; }
+        return false;
+    };
+    check(bad_mm("0.1,,0.2") && bad_mm("1.0") && bad_mm("0.1,x") && bad_mm("") && bad_mm("-1"), "grid: bad mismatch lists fail");
+    // the command line: both flags needed, no --seed or --dac-mismatch with them; a small grid runs
+    std::string out, err, tt = "--fit " + cases + "/fit_tt.txt --fcw 16.4 --time-us 20";
+    int rc = run_kcsim(tt + " --grid-seeds 1-2", out, err);
+    check(rc == 2 && out.empty() && err.find("needs both") != std::string::npos, "grid cli: --grid-seeds alone refused");
+    rc = run_kcsim(tt + " --grid-seeds 1-2 --grid-mismatch 0 --seed 3", out, err);
+    check(rc == 2 && out.empty(), "grid cli: --seed with the grid refused");
+    rc = run_kcsim(tt + " --grid-seeds 2-1 --grid-mismatch 0", out, err);
+    check(rc == 2 && out.empty() && err.find("seeds '2-1'") != std::string::npos, "grid cli: a bad range named");
+    rc = run_kcsim(tt + " --grid-seeds 1-2 --grid-mismatch 0.05,-0.05 --grid-csv build/model/grid_test.csv", out, err);
+    std::string csv = slurp("build/model/grid_test.csv");
+    size_t lines = 0;
+    for (char c : csv) lines += c == '\n';
+    check(rc == 0 && out.find("grid_runs = 4\n") != std::string::npos && lines == 5 &&
+              csv.find("\n0.05,1,") != std::string::npos && csv.find("\n-0.05,2,") != std::string::npos,
+          "grid cli: 2 x 2 runs, mismatch outer and seed inner in the CSV (" + err + ")");
+}
+
 int main(int argc, char** argv) {
     for (int i = 1; i + 1 < argc; i += 2) {
         std::string a = argv[i];
@@ -522,7 +601,7 @@ int main(int argc, char** argv) {
         else if (a == "--kcsim") kcsim = argv[i + 1];
     }
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
-                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop};
+                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop, test_grid};
     for (auto& s : suites) {
         try { s(); } catch (const std::exception& e) { ++failed; std::printf("FAIL: exception %s\n", e.what()); }
     }
