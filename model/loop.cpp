@@ -24,6 +24,7 @@
 #include "pfd.h"
 #include "pump.h"
 #include "ring.h"
+#include "benchfig.h"
 
 namespace kc {
 
@@ -102,6 +103,9 @@ private:
     double gain(int trim, double v, bool locked_codes) const;
     double t_en_ = 0;
     double t_cal_fail_ = -1;
+    // the logic bench's figures (benchfig.h): the ring's phase at each reference rise, divo's falling edges
+    std::vector<double> phi_ref_, div_fall_t_;
+    void bench_figures(Figures& f) const;
 };
 
 void Sim::sync() {
@@ -174,6 +178,7 @@ void Sim::on_event(int e) {
         if (cfg_.record) {
             const LogicOut& o = logic_.out();
             s_.t_ref.push_back(t_);
+            phi_ref_.push_back(phi_);
             s_.vc.push_back(filt_.vr());
             s_.vd.push_back(filt_.vd_cal());
             s_.band.push_back(o.band);
@@ -237,6 +242,7 @@ void Sim::on_event(int e) {
         break;
     case DIVO_FALL:
         tev_[DIVO_FALL] = kInf;
+        div_fall_t_.push_back(t_);
         logic_.set_divo(false);
         sync();
         break;
@@ -493,8 +499,120 @@ Figures Sim::figures(double t_end) {
     LinearLoop ll(fit_, pump_.i_cp(v), ring_.kvco_hz_per_v(band, v), fcw, kFref);
     f.bandwidth_mhz = ll.bandwidth_hz() / 1e6;
     f.phase_margin_deg = ll.phase_margin_deg();
+    if (!cfg_.step) bench_figures(f);
     (void)t_end;
     return f;
+}
+
+// The logic bench's figures (model/README.md "Figures the logic bench checks"; benchfig.h), cold start only.
+void Sim::bench_figures(Figures& f) const {
+    const size_t n = s_.t_ref.size();
+    if (n < 2 || phi_ref_.size() != n) return;
+    const double fcw = nint_ + x_frac_, tref = 1.0 / kFref;
+    // output frequency: the ring's phase advanced over the last quarter's reference rises
+    const size_t k0 = n - std::max<size_t>(1, n / 4);
+    f.fout_ghz = benchfig::mean_freq_hz(s_.t_ref[k0], phi_ref_[k0], s_.t_ref[n - 1], phi_ref_[n - 1]) / 1e9;
+    f.fout_err_ppm = (f.fout_ghz * 1e9 / (fcw * kFref) - 1) * 1e6;
+    // lock's first rise after pll_en (lock changes at the reference's falling edge, half a period before
+    // the rise where the series records it), and the model's run of good periods before it
+    long kl = -1, kc = -1;
+    for (size_t k = 0; k < n; ++k) {
+        if (s_.t_ref[k] < t_en_) continue;
+        if (kc < 0 && s_.state[k] == 4) kc = static_cast<long>(k);  // CLOSE: the lock detector's clear released
+        if (s_.lock[k]) { kl = static_cast<long>(k); break; }
+    }
+    if (kl >= 0) {
+        f.lock_us = (s_.t_ref[static_cast<size_t>(kl)] - 0.5 * tref - t_en_) * 1e6;
+        // The lock detector's pipeline (kc_logic, kc_lockdet, kc_seq): the count it judges at falling edge j is
+        // the 2-flop synchronised Gray count, i.e. the divider cycles of the period that ended at falling edge
+        // j - 2; its lock flop rises at edge j, the sequencer's lock at edge j + 1, seen at rise j + 2 = kl.
+        // Its phase flag is kc_divmon's second flop: the previous divider edge's (ph_lag 1).
+        // So the last period it judged is kl - 4; after CLOSE is entered (state 4 first seen at rise kc, the
+        // clear released at falling edge kc - 1), the first it judges is kc - 2.
+        const std::vector<char> good = benchfig::good_periods(s_.t_ref, div_fall_t_, tref, 1);
+        f.lock_run = benchfig::run_ending(good, kl - 4, kc < 0 ? 0 : kc - 2);
+    }
+    // requantizer: E of each divider edge from R3 on (E = 0 there: the logic's contract), code - 63 E over the
+    // edges in periods with lock = 1. The divider domain leaves reset at divo's second falling edge after
+    // pll_en (kc_logic's 2-flop reset synchroniser); that edge's own divider edge is R1 when divo was low at
+    // pll_en (R0 the first rise after it), so R3 is the divider edge of that fall plus 2.
+    size_t jf = 0;
+    int nf = 0;
+    for (; jf < div_fall_t_.size(); ++jf) if (div_fall_t_[jf] > t_en_ && ++nf == 2) break;
+    size_t j1 = 0;  // the divider edge whose fall that is: the last rise before it
+    if (jf < div_fall_t_.size())
+        while (j1 + 1 < div_t_.size() && div_t_[j1 + 1] < div_fall_t_[jf]) ++j1;
+    const size_t jr3 = jf < div_fall_t_.size() ? j1 + 2 : div_t_.size();
+    if (jr3 < div_t_.size() && jr3 < div_e_.size()) {
+        std::vector<int> code;
+        std::vector<double> e;
+        std::vector<char> use;
+        for (size_t j = jr3; j < div_t_.size() && j < div_e_.size(); ++j) {
+            const long k = std::lround((div_t_[j] - s_.t_ref[0]) * kFref);
+            const bool in = k >= 0 && k < static_cast<long>(n) && std::fabs(div_t_[j] - s_.t_ref[static_cast<size_t>(k)]) < 0.5 * tref;
+            code.push_back(div_code_[j]);
+            e.push_back(div_e_[j] - div_e_[jr3]);
+            use.push_back(in && s_.lock[static_cast<size_t>(k)]);
+        }
+        const benchfig::RqStat rq = benchfig::requant_stat(code, e, use);
+        f.rq_bias_lsb = rq.bias_lsb;
+        f.rq_err_max_lsb = rq.err_max_lsb;
+        f.rq_edges = rq.n;
+    }
+    // band: kc_band's rule (benchfig::band_rule) applied to the model's own count of divider cycles in each
+    // trial of the (last) search. The hold ties the halves to vmid through lf_hold_ohm while the pump still
+    // acts, so the held control wanders by tens of mV and pulls each trial's count toward the target: the
+    // table at vmid (or the ring's exact frequency) puts decisions within a fraction of a count of their tie,
+    // where the integer count decides. So the model counts, from its own divo falling edges, the window the
+    // logic counts: a trial's band shows at rise ks (set at the falling edge before it; the first trial's one
+    // period after SEARCH shows); kc_band waits 2^bwait_lg periods, then counts 2^bwin_lg, both samples of the
+    // count 2 periods late (the synchroniser): the divo falls in (F(ks + wait - 3), F(ks + wait + W - 3)],
+    // F(j) the reference's falling edge after rise j. A band the logic did not try gets the ring table's
+    // frequency at the search's mean control. Register 4's bwin_lg (7:4) and bwait_lg (11:8): reset 6 and 3,
+    // or a --reg 4 write's.
+    int bwin_lg = 6, bwait_lg = 3;
+    for (auto& w : cfg_.regs) if (w.first == 4) { bwin_lg = (w.second >> 4) & 15; bwait_lg = (w.second >> 8) & 15; }
+    const long W = 1L << bwin_lg, wait = 1L << bwait_lg;
+    long s1 = -1, s0 = -1;  // the last search: rises [s0, s1] in state 3
+    for (long k = static_cast<long>(n) - 1; k >= 0; --k) {
+        if (s_.state[static_cast<size_t>(k)] == 3) { if (s1 < 0) s1 = k; s0 = k; }
+        else if (s1 >= 0) break;
+    }
+    std::vector<double> fh;
+    std::vector<char> tried(static_cast<size_t>(ring_.bands()), 0);
+    if (s1 >= 0) {
+        double vs = 0;
+        for (long k = s0; k <= s1; ++k) vs += s_.vc_avg[static_cast<size_t>(k)];
+        vs /= static_cast<double>(s1 - s0 + 1);
+        for (int b = 0; b < ring_.bands(); ++b) fh.push_back(ring_.freq_hz(b, vs));
+        for (long ks = s0 + 1; ks <= s1; ++ks) {
+            if (ks != s0 + 1 && s_.band[static_cast<size_t>(ks)] == s_.band[static_cast<size_t>(ks - 1)]) continue;
+            const long a0 = ks + wait - 2, a1 = ks + wait + W - 2;
+            const int b = s_.band[static_cast<size_t>(ks)];
+            if (a0 < 1 || a1 >= static_cast<long>(n) || b < 0 || b >= ring_.bands()) continue;
+            const double lo = s_.t_ref[static_cast<size_t>(a0 - 1)] + 0.5 * tref, hi = s_.t_ref[static_cast<size_t>(a1 - 1)] + 0.5 * tref;
+            long cnt = 0;
+            for (double tf : div_fall_t_) cnt += tf > lo && tf <= hi;
+            fh[static_cast<size_t>(b)] = static_cast<double>(cnt) * fcw * kFref / static_cast<double>(W);
+            tried[static_cast<size_t>(b)] = 1;
+        }
+    } else {
+        for (int b = 0; b < ring_.bands(); ++b) fh.push_back(ring_.freq_hz(b, fit_.vmid_v));  // no search: vmid
+    }
+    const benchfig::BandFit bf = benchfig::band_rule(fh, fcw * kFref, static_cast<int>(W));
+    f.band_fit = bf.band;
+    f.band_fit_margin = bf.margin;
+    f.band_err = f.band - f.band_fit;
+    // Kvco: the fit's ring by a central difference of its frequency (+-1 mV) at the lock point
+    const double dv = 1e-3;
+    f.kvco_fit_ghz_v = (ring_.freq_hz(f.band, f.vc_lock_v + dv) - ring_.freq_hz(f.band, f.vc_lock_v - dv)) / (2 * dv) / 1e9;
+    f.kvco_err_pct = f.kvco_fit_ghz_v != 0 ? (f.kvco_ghz_v / f.kvco_fit_ghz_v - 1) * 100 : 1e9;
+    // the DAC's preset mismatch as the run applied it: its current at code 63 (sinking, trim 16, the code
+    // table's 0.35 V) over the fit's own charge for it, Q_b(63) trim_ratio[16] / T_b, minus 1
+    const double tb = fit_.dac_pulse_ps * 1e-12;
+    const double i_fit = fit_.dac_code_snk_fc[63] * 1e-15 * fit_.dac_trim_ratio[16] / tb;
+    f.dac_mis_applied = i_fit > 0 ? dac_.current(63, true, 16, Dac::kCodeVc) / i_fit - 1 : 1e9;
+    f.trim_err = f.trim - f.trim_best;
 }
 
 }  // namespace
@@ -538,6 +656,21 @@ void print_figures(const Figures& f, bool step, FILE* out) {
         p("cal_done_us", f.cal_done_us);
         p("trim_best", f.trim_best);
         p("g_best", f.g_best);
+        // the logic bench's independent figures (model/README.md "Figures the logic bench checks")
+        p("fout_ghz", f.fout_ghz);
+        p("fout_err_ppm", f.fout_err_ppm);
+        p("lock_us", f.lock_us);
+        p("lock_run", f.lock_run);
+        p("rq_bias_lsb", f.rq_bias_lsb);
+        p("rq_err_max_lsb", f.rq_err_max_lsb);
+        p("rq_edges", static_cast<double>(f.rq_edges));
+        p("band_fit", f.band_fit);
+        p("band_err", f.band_err);
+        p("band_fit_margin", f.band_fit_margin);
+        p("kvco_fit_ghz_per_v", f.kvco_fit_ghz_v);
+        p("kvco_err_pct", f.kvco_err_pct);
+        p("dac_mis_applied", f.dac_mis_applied);
+        p("trim_err", f.trim_err);
     } else {
         p("v0_v", f.v0_v);
         p("dva_v", f.dva_v);

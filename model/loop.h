@@ -81,6 +81,18 @@ struct Figures {
     double v0_freq_err_ppm = 0;  // step mode: the fit's ring at V0 against fcw * fref (0 unless --v0 is given)
     double wall_s = 0;
     long events = 0;
+    // the logic bench's independent figures (cold start; model/README.md "Figures the logic bench checks",
+    // model/benchfig.h): computed from the model's own ring phase, edges and fit, not the logic's flags
+    double fout_ghz = 0, fout_err_ppm = 0;   // the ring's mean frequency over the last quarter; against N fref
+    double lock_us = 1e9;                    // pll_en to lock's first rise (1e9: never)
+    int lock_run = 0;                        // good periods in a row (the model's judgement) before lock rose
+    double rq_bias_lsb = 0, rq_err_max_lsb = 0;  // requantizer: mean and max |code - 63 E| while locked
+    long rq_edges = 0;
+    int band_fit = 0, band_err = 0;          // kc_band's rule on the fit's ring at vmid; band - band_fit
+    double band_fit_margin = 0;              // counts between the two neighbours' distances (ties below ~2)
+    double kvco_fit_ghz_v = 0, kvco_err_pct = 0;  // the fit's ring by central difference at the lock point
+    double dac_mis_applied = 0;              // the run's DAC at code 63 against the fit's table, minus 1
+    int trim_err = 0;                        // trim - trim_best
 };
 
 struct Result {

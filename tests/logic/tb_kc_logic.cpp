@@ -18,6 +18,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <functional>
 #include <memory>
 #include <sstream>
 #include <stdexcept>
@@ -676,6 +677,48 @@ void test_lockdet(VerilatedContext* ctx) {
     }
 }
 
+// The lock detector's "exactly one divider cycle" rule (logic/kc_lockdet.sv): a period is good only when the
+// count moved by 1 AND the phase flag is met. Driven by hand in manual mode (no plant): each reference period
+// is ref rising, the pattern's divo pulses all inside ref's high half (so ph_ok = 1 at every divo fall), ref
+// falling. Patterns: one pulse a period (the control: must lock, after 256 periods); two pulses every period
+// (count +2); two, none, two, none (count +2, +0); one a period for 100 periods (ph_ok set, no lock yet),
+// then none (count +0, ph_ok held at 1). Each runs 1200 periods: with the phase window met throughout, the
+// last three must never lock.
+void test_lockdet_count(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        int want_lock;
+        std::function<int(int)> pulses;  // divo pulses in period k
+    } ts[] = {
+        {"one-a-period", 1, [](int) { return 1; }},
+        {"two-a-period", 0, [](int) { return 2; }},
+        {"two-none", 0, [](int k) { return (k % 2) ? 0 : 2; }},
+        {"none-after-100", 0, [](int k) { return k < 100 ? 1 : 0; }},
+    };
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        setup_manual(b, 16, 26214, 1, 8, 16);
+        b.set(I_PLLEN, 1);
+        int k_lock = -1;
+        for (int k = 0; k < 1200; ++k) {
+            b.set(I_REF, 1);
+            for (int i = 0; i < t.pulses(k); ++i) {  // inside the high half: ph_ok = 1 at each fall
+                b.set(I_DIVO, 1);
+                b.set(I_DIVO, 0);
+            }
+            b.set(I_REF, 0);
+            if (b.out().lock() && k_lock < 0) k_lock = k;
+        }
+        Out o = b.out();
+        if (o.state() != 1) err.push_back("state " + std::to_string(o.state()) + ", not 1 (manual)");
+        if ((k_lock >= 0) != (t.want_lock != 0))
+            err.push_back(std::string("lock ") + (k_lock >= 0 ? "seen at period " + std::to_string(k_lock) : "never seen"));
+        if (t.want_lock && k_lock >= 0 && k_lock < 256) err.push_back("lock before 256 good periods");
+        report(std::string("lockdet-count-") + t.name, err, "lock at period " + std::to_string(k_lock));
+    }
+}
+
 // Manual mode: lock, then a 1% frequency error: lock falls, lol rises and stays, the state stays 1.
 void test_manual_loss(VerilatedContext* ctx) {
     std::vector<std::string> err;
@@ -767,6 +810,7 @@ int main(int argc, char** argv) {
     test_regs(ctx.get());
     test_cfg_err(ctx.get());
     test_lockdet(ctx.get());
+    test_lockdet_count(ctx.get());
     test_band_search(ctx.get());
     test_cold_start_and_cal(ctx.get());
     test_cal_off(ctx.get());

@@ -41,6 +41,22 @@ void test_known() {
   near(c.get("low"), 48.5, 1e-12, "spread: equal values, low = mean");
 }
 
+void test_tie() {
+  // a tie for the min (1.5 at seeds 9 and 4) and for the max (6.25 at seeds 2 and 8), with unequal neighbours
+  // between and around them: the first seed in file order is reported, in both orders of the tied rows
+  write_text(g_tmp + "/tie1.csv", "seed,x\n5,3\n9,1.5\n2,6.25\n7,2\n4,1.5\n8,6.25\n1,4\n");
+  Run a = kcmeas({"spread", "--table", g_tmp + "/tie1.csv", "--column", "x"});
+  check(a.status == 0, "spread tie: status 0 " + a.err);
+  near(a.get("min"), 1.5, 0, "spread tie: min");
+  near(a.get("max"), 6.25, 0, "spread tie: max");
+  near(a.get("seed_min"), 9, 0, "spread tie: seed_min the first of 9, 4");
+  near(a.get("seed_max"), 2, 0, "spread tie: seed_max the first of 2, 8");
+  write_text(g_tmp + "/tie2.csv", "seed,x\n5,3\n4,1.5\n8,6.25\n7,2\n9,1.5\n2,6.25\n1,4\n");
+  Run b = kcmeas({"spread", "--table", g_tmp + "/tie2.csv", "--column", "x"});
+  near(b.get("seed_min"), 4, 0, "spread tie: seed_min the first of 4, 9 (rows swapped)");
+  near(b.get("seed_max"), 8, 0, "spread tie: seed_max the first of 8, 2 (rows swapped)");
+}
+
 void test_bad() {
   write_text(g_tmp + "/ok.csv", "seed,duty_pct\n1,48\n2,49\n");
   fails({"spread", "--table", g_tmp + "/none.csv", "--column", "duty_pct"}, "spread: no file", 1, "cannot open");
@@ -76,6 +92,7 @@ void test_bad() {
 int main(int argc, char** argv) {
   return test_main(argc, argv, "test_spread", [] {
     test_known();
+    test_tie();
     test_bad();
   });
 }

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <string>
 
+#include "benchfig.h"
 #include "comparator.h"
 #include "dac.h"
 #include "divider.h"
@@ -513,6 +514,95 @@ void test_loop() {
     check(kr.ok && kr.fig.lol && kr.fig.lock && kr.fig.band == 11, "loop: a 100 mV kick loses lock (lol) and relocks");
 }
 
+// The logic bench's independent figures (model/benchfig.h), on hand-made inputs with known answers
+void test_benchfig() {
+    namespace bf = kc::benchfig;
+    // frequency from phase: 41000 cycles in 10 us is 4.1 GHz; no time, no figure
+    check_near(bf::mean_freq_hz(1e-6, 100, 11e-6, 41100), 4.1e9, 1e-3, "benchfig: 41000 cycles in 10 us = 4.1 GHz");
+    check(std::isnan(bf::mean_freq_hz(2e-6, 0, 2e-6, 5)), "benchfig: mean_freq_hz of no time is NaN");
+    // the lock detector's rule: rises every 4 ns, falls 2 ns later; period k is (4k - 2, 4k + 2] ns
+    const double T = 4e-9;
+    std::vector<double> rise;
+    for (int k = 0; k < 8; ++k) rise.push_back(k * T);
+    // period 0: one fall at 1.0 ns (high half); 1: one at 3.0 ns (low half: before rise 1 at 4 ns); 2: two,
+    // at 8.5 and 9.5; 3: none; 4: one at 16.0 (on the rise: high); 5: one at 21.0 (high); 6: one at 24.5
+    // (high); 7: one at 27.0 (period 7 is 26..30, its high half 28..30: low)
+    std::vector<double> fall = {1.0e-9, 3.0e-9, 8.5e-9, 9.5e-9, 16.0e-9, 21.0e-9, 24.5e-9, 27.0e-9};
+    std::vector<char> g0 = bf::good_periods(rise, fall, T, 0);
+    std::vector<char> want0 = {1, 0, 0, 0, 1, 1, 1, 0};
+    check(g0 == want0, "benchfig: good periods (one fall, in the high half; ph_lag 0)");
+    // ph_lag 1: the flag of the fall before the period's last: period 4's is 9.5 (high) -> good; 5's is 16.0
+    // (high) -> good; 1 and 7 have their own fall low but the one before high: the lagged flag decides -> good
+    std::vector<char> g1 = bf::good_periods(rise, fall, T, 1);
+    std::vector<char> want1 = {0, 1, 0, 0, 1, 1, 1, 1};
+    check(g1 == want1, "benchfig: good periods with kc_divmon's one-edge lag of the phase flag");
+    check(bf::run_ending(g0, 6, 0) == 3 && bf::run_ending(g0, 6, 5) == 2 && bf::run_ending(g0, 7, 0) == 0 &&
+          bf::run_ending(g0, 9, 0) == 0 && bf::run_ending(g0, -1, 0) == 0, "benchfig: run_ending (from k_first, bad end, out of range)");
+    // requantizer: errors +0.25, -0.75, +0.5 -> bias 0, max 0.75; a +0.3 offset -> +0.3 (its sign), an edge
+    // not used (err 5) left out; -0.4 each -> -0.4 (a floor without dither)
+    std::vector<double> e = {10 / 63.0, 20 / 63.0, -5 / 63.0};
+    std::vector<int> code = {10, 20, -5};
+    std::vector<double> off = {0.25, -0.75, 0.5};
+    for (int i = 0; i < 3; ++i) e[i] -= off[i] / 63.0;
+    kc::benchfig::RqStat r = bf::requant_stat(code, e, {1, 1, 1});
+    check_near(r.bias_lsb, 0.0, 1e-12, "benchfig: requant bias of +0.25, -0.75, +0.5 is 0");
+    check_near(r.err_max_lsb, 0.75, 1e-12, "benchfig: requant max |err| 0.75");
+    std::vector<double> e2 = {(12 - 0.3) / 63.0, (-7 - 0.3) / 63.0, 0.0};
+    r = bf::requant_stat({12, -7, 5}, e2, {1, 1, 0});
+    check(r.n == 2 && near(r.bias_lsb, 0.3, 1e-12) && near(r.err_max_lsb, 0.3, 1e-12), "benchfig: requant bias +0.3, the unused edge left out");
+    r = bf::requant_stat({3, -2}, {3.4 / 63, -1.6 / 63}, {1, 1});
+    check_near(r.bias_lsb, -0.4, 1e-12, "benchfig: requant bias -0.4 (floor without dither)");
+    // band rule: f_b = F0 + b (units), target 64, window 64, so that band b's count is F0 + b exactly
+    auto bands = [](double f0) { std::vector<double> f; for (int b = 0; b < 16; ++b) f.push_back(f0 + b); return f; };
+    kc::benchfig::BandFit b1 = bf::band_rule(bands(56.4), 64, 64);  // 7: 63.4 (0.6 below), 8: 64.4 (0.4 above)
+    check(b1.band == 8 && near(b1.margin, 0.2, 1e-9), "benchfig: band rule takes the closer neighbour above (8), margin 0.2");
+    kc::benchfig::BandFit b2 = bf::band_rule(bands(56.6), 64, 64);  // 7: 63.6 (0.4 below), 8: 64.6 (0.6 above)
+    check(b2.band == 7 && near(b2.margin, 0.2, 1e-9), "benchfig: band rule takes the closer neighbour below (7)");
+    check(bf::band_rule(bands(56.5), 64, 64).band == 7, "benchfig: band rule, a tie goes to the lower band");
+    check(bf::band_rule(bands(61.2), 64, 64).band == 3 && bf::band_rule(bands(61.6), 64, 64).band == 2,
+          "benchfig: band rule's binary search below 8 (2 and 3)");
+    check(bf::band_rule(bands(64), 64, 64).band == 0 && bf::band_rule(bands(64.5), 64, 64).band == 0,
+          "benchfig: band 0 at the count (passes, the closer), and when no trial passes");
+    check(bf::band_rule(bands(30), 64, 64).band == 15, "benchfig: band 15 when every trial passes");
+    // the same rule with a non-uniform table and a 128-period window: the counts scale with the window
+    std::vector<double> f3 = {3.0, 3.1, 3.2, 3.3, 3.4, 3.5, 3.6, 3.7, 3.8, 3.9, 4.0, 4.1, 4.2, 4.3, 4.4, 4.5};
+    check(bf::band_rule(f3, 4.11, 128).band == 11 && bf::band_rule(f3, 4.19, 128).band == 12,
+          "benchfig: band rule at 4.11 and 4.19 GHz on a 0.1 GHz a band table (11, 12)");
+}
+
+// The bench figures of a whole cold start (the fixture at 16.4, band 11): the known answers are the design's
+void test_loop_bench_figures() {
+    kc::Fit f = example();
+    kc::RunConfig c;
+    c.fcw = 16.4; c.time_us = 40; c.dac_mismatch = 0.05;
+    kc::Result r = kc::run_case(f, c);
+    check(r.ok, "loop bench figures: the run");
+    if (!r.ok) return;
+    check(std::fabs(r.fig.fout_err_ppm) < 1 && near(r.fig.fout_ghz, 4.1, 1e-5), "loop bench figures: fout 4.1 GHz within 1 ppm");
+    check(r.fig.lock_run == 256, "loop bench figures: lock after 256 good periods (" + std::to_string(r.fig.lock_run) + ")");
+    check(r.fig.lock_us >= 3.2 && r.fig.lock_us <= 3.5, "loop bench figures: lock_us in 3.2..3.5 (" + std::to_string(r.fig.lock_us) + ")");
+    check(r.fig.band_fit == 11 && r.fig.band_err == 0, "loop bench figures: band_fit 11, the band");
+    check(std::fabs(r.fig.rq_bias_lsb) < 0.1 && r.fig.rq_err_max_lsb < 1 && r.fig.rq_edges > 5000,
+          "loop bench figures: requantizer unbiased, |code - 63 E| < 1 over the locked edges");
+    check(std::fabs(r.fig.kvco_err_pct) < 0.1 && r.fig.kvco_fit_ghz_v > 0, "loop bench figures: Kvco against the fit's own slope");
+    check_near(r.fig.dac_mis_applied, 0.05, 1e-9, "loop bench figures: the DAC's mismatch applied, +5%");
+    check(std::abs(r.fig.trim_err) <= 1, "loop bench figures: trim_err within one");
+    c.dac_mismatch = -0.05;
+    kc::Result m = kc::run_case(f, c);
+    check(m.ok && near(m.fig.dac_mis_applied, -0.05, 1e-9), "loop bench figures: the DAC's mismatch applied, -5% (its sign)");
+    // lockk_lg 7 through register 4 (settle 8, bwin 6, bwait 3 as reset): 128 periods, 0.51 us earlier
+    c.dac_mismatch = 0.05;
+    c.regs = {{4, 8 | 6 << 4 | 3 << 8 | 7 << 12}};
+    kc::Result k = kc::run_case(f, c);
+    check(k.ok && k.fig.lock_run == 128 && near(k.fig.lock_us, r.fig.lock_us - 0.512, 0.03),
+          "loop bench figures: lockk_lg 7 locks after 128 good periods, 0.51 us earlier");
+    // a word changes the frequency: 12.8 locks at 3.2 GHz
+    kc::RunConfig d;
+    d.fcw = 12.8; d.time_us = 20;
+    kc::Result w = kc::run_case(f, d);
+    check(w.ok && std::fabs(w.fig.fout_err_ppm) < 1 && near(w.fig.fout_ghz, 3.2, 1e-5), "loop bench figures: 12.8 at 3.2 GHz");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -522,7 +612,8 @@ int main(int argc, char** argv) {
         else if (a == "--kcsim") kcsim = argv[i + 1];
     }
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
-                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop};
+                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop,
+                                      test_benchfig, test_loop_bench_figures};
     for (auto& s : suites) {
         try { s(); } catch (const std::exception& e) { ++failed; std::printf("FAIL: exception %s\n", e.what()); }
     }

@@ -1,0 +1,88 @@
+// model/benchfig.cpp: the logic bench's independent figures (benchfig.h).
+#include "benchfig.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+namespace kc {
+namespace benchfig {
+
+double mean_freq_hz(double t0, double phi0, double t1, double phi1) {
+    if (!(t1 > t0)) return std::nan("");
+    return (phi1 - phi0) / (t1 - t0);
+}
+
+std::vector<char> good_periods(const std::vector<double>& t_rise, const std::vector<double>& div_fall, double tref,
+                               int ph_lag) {
+    std::vector<char> good(t_rise.size(), 0);
+    // a divo fall in the high half of the reference: ref is high there (the last rise at or before it is less
+    // than tref/2 earlier)
+    auto high = [&](double tf) {
+        auto it = std::upper_bound(t_rise.begin(), t_rise.end(), tf);
+        if (it == t_rise.begin()) return false;
+        return tf < *(it - 1) + 0.5 * tref;
+    };
+    size_t j = 0;
+    for (size_t k = 0; k < t_rise.size(); ++k) {
+        const double lo = t_rise[k] - 0.5 * tref, hi = t_rise[k] + 0.5 * tref;  // (lo, hi]
+        while (j < div_fall.size() && div_fall[j] <= lo) ++j;
+        size_t i = j;
+        while (i < div_fall.size() && div_fall[i] <= hi) ++i;
+        const long count = static_cast<long>(i) - static_cast<long>(j);  // falls in (lo, hi]; i - 1 the last
+        const long iph = static_cast<long>(i) - 1 - ph_lag;              // the fall whose phase flag is used
+        good[k] = count == 1 && iph >= 0 && high(div_fall[static_cast<size_t>(iph)]);
+    }
+    return good;
+}
+
+int run_ending(const std::vector<char>& good, long k_end, long k_first) {
+    if (k_end < 0 || k_end >= static_cast<long>(good.size())) return 0;
+    int run = 0;
+    for (long k = k_end; k >= std::max(0L, k_first) && good[static_cast<size_t>(k)]; --k) ++run;
+    return run;
+}
+
+RqStat requant_stat(const std::vector<int>& code, const std::vector<double>& e, const std::vector<char>& use) {
+    RqStat r;
+    double s = 0;
+    const size_t n = std::min({code.size(), e.size(), use.size()});
+    for (size_t i = 0; i < n; ++i) {
+        if (!use[i] || std::isnan(e[i])) continue;
+        const double err = code[i] - 63.0 * e[i];
+        s += err;
+        r.err_max_lsb = std::max(r.err_max_lsb, std::fabs(err));
+        ++r.n;
+    }
+    r.bias_lsb = r.n ? s / static_cast<double>(r.n) : std::nan("");
+    if (!r.n) r.err_max_lsb = std::nan("");
+    return r;
+}
+
+BandFit band_rule(const std::vector<double>& f_held_hz, double f_target_hz, int w) {
+    BandFit r;
+    const double inf = std::numeric_limits<double>::infinity();
+    auto count = [&](int b) {
+        b = std::clamp(b, 0, static_cast<int>(f_held_hz.size()) - 1);
+        return w * f_held_hz[static_cast<size_t>(b)] / f_target_hz;
+    };
+    int result = 0, band = 8;
+    bool have_lo = false, have_hi = false;
+    double c_lo = 0, c_hi = 0, m = inf;
+    for (int bit = 3; bit >= 0; --bit) {
+        const double c = count(band);
+        m = std::min(m, std::fabs(c - w));
+        if (c <= w) { c_lo = c; have_lo = true; result = band; } else { c_hi = c; have_hi = true; }
+        if (bit > 0) band = result | (1 << (bit - 1));
+    }
+    r.margin = m;
+    if (!have_hi) { r.band = 15; return r; }
+    if (!have_lo) { r.band = 0; return r; }
+    const double d_lo = w - c_lo, d_hi = c_hi - w;
+    r.band = d_lo <= d_hi ? result : result + 1;
+    r.margin = std::min(m, std::fabs(d_lo - d_hi));
+    return r;
+}
+
+}  // namespace benchfig
+}  // namespace kc

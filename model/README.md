@@ -80,6 +80,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | comparator.h/.cpp | kc_cmp | cala - calb at ref's fall, offset + trim, polarity, seeded noise, delay |
 | logic.h/.cpp | kc_logic | the Verilated logic; the vector bit map in this one place |
 | loop.h/.cpp | the loop | events, the reference (250 MHz), the runs, the figures; the API `run_case` |
+| benchfig.h/.cpp | bench figures | the logic bench's independent figures (below, "Figures the logic bench checks") |
 | linear.h/.cpp | linear loop | bandwidth and phase margin at the lock point |
 | kcsim.cpp | command line | flags, errors |
 | calruns.sh | calibration design runs | below, "Calibration runs" |
@@ -179,6 +180,57 @@ fit; the calibration never sees it.
   run's end. vc_lock_v, kvco_ghz_per_v, icp_ua, bandwidth_mhz and phase_margin_deg belong to the lock
   point. pe_mean_ps and pe_rms_ps come from the last quarter: the phase error with the modulator's
   pattern E Tvco taken out, for the loop's own static phase error. g_final is the last period's g.
+
+## Figures the logic bench checks
+
+Printed in a cold start after `g_best`, computed in model/benchfig.cpp (pure functions, tests
+"benchfig:" and "loop bench figures:" in tests/model/test_model.cpp) from the model's own ring phase, divider
+edges, filter and fit, never from the logic's flags, so that benches/logic/cases.txt can check the logic
+against them:
+
+- `fout_ghz`: the ring's mean frequency over the run's last quarter, (phi(t1) - phi(t0)) / (t1 - t0), phi
+  the ring's phase (cycles) at the first and last reference rise of the quarter. `fout_err_ppm`: against
+  the programmed word, (NINT + FRAC/65536) x 250 MHz (16.4 is 16.39999 in the registers). On the committed
+  fits 0.2 ppm at most: the ring's phase at a reference edge is off its ideal by under 2 VCO periods.
+- `lock_us`: pll_en to lock's first rise (lock changes at the reference's falling edge, half a period before
+  the rise where the series records it; 1e9: never).
+- `lock_run`: the good periods in a row, judged by the model, that the lock detector's count covered when
+  lock first rose. A reference period (falling edge to falling edge) is good when exactly one divo falling
+  edge lies in it and the reference was high at the divo fall before it (the phase window
+  [t_ref - 4 Tvco, t_ref + Tref/2 - 4 Tvco) of kc_lockdet.sv; the flag of the edge before because kc_divmon
+  passes it through two flops). The detector judges at falling edge j the period that ended at j - 2 (the
+  Gray count's synchroniser); its lock rises at j, the sequencer's at j + 1, seen at rise j + 2; the run
+  counts back from there and not below the period CLOSE's clear released (the first rise with state 4, less
+  2). It equals the count K = 2^lockk_lg (256 at reset) on every committed case.
+- `rq_bias_lsb`, `rq_err_max_lsb`, `rq_edges`: code - 63 E over the divider edges in periods with lock = 1,
+  its mean, its largest magnitude and the number of edges; code the DAC's signed code (+ sinks), E the
+  logic's accumulated error of that edge from the model's running sum of m - N, anchored at R3 = 0 (the
+  divider domain leaves reset at divo's second falling edge after pll_en: R3 is that fall's divider edge
+  plus 2). With the dither floor(63 E + u) is unbiased and the error lies in (-1, 1); the committed cases
+  give -0.017..-0.005 LSB and 0.987..0.997. Meaningful with cancellation on (off, the code is 0).
+- `band_fit`, `band_err` (= band - band_fit), `band_fit_margin`: the band kc_band.sv's rule chooses (binary
+  search over 4 bits, a trial passing at count <= W; then the closer of the largest passing band and the one
+  above, a tie to the lower; 15 if all pass, 0 if none), applied by an independent C++ computation to the
+  model's own count of its divo falling edges in each trial's count window of the last search (the window
+  the logic counts: a trial's band first seen at rise ks, counted from falling edge ks + wait - 3 to
+  ks + wait + W - 3, wait = 2^bwait_lg, W = 2^bwin_lg, both from register 4). A band the logic did not try
+  gets W f(b, v)/(N fref), f the ring table at the search's mean control v; with no search (band_ovr_en)
+  every band gets the table at vmid_v, so band_fit then says nothing (check band against the override).
+  Why counts and not the ring table at vmid: the hold ties the halves to vmid through lf_hold_ohm while
+  the pump keeps acting, so the held control wanders by tens of mV (0.31..0.39 V at tt 14.6) and pulls each
+  trial's count toward the window; on the table at vmid the rule disagrees with the logic by one band in 5
+  of the 9 words and corners of the bench, and even on the ring's exact frequency in each window the
+  decisions lie within 0.5 of a count of their tie, where the integer count decides. `band_fit_margin` is the
+  smallest distance of any decision from its tie in counts (0 on every committed case: a trial's count equal
+  to W, passing by the rule's <=). The other reading, the band whose control for the target lies nearest
+  the window's middle, is not the logic's rule and disagrees with it in 4 of the 9.
+- `kvco_fit_ghz_per_v`, `kvco_err_pct`: the fit's ring by a central difference of f(band, v) at the lock
+  voltage +-1 mV, and kvco_ghz_per_v's error against it in percent (a different code path from the table's
+  slope: 0.04% at most on the committed fits).
+- `dac_mis_applied`: the run's DAC current at code 63 (sinking, trim 16, 0.35 V) over the fit's own
+  Q_b(63) dac_trim_ratio[16] / T_b, minus 1: the preset mismatch as the run applied it, which must equal
+  --dac-mismatch (its sign included).
+- `trim_err`: trim - trim_best.
 
 ## Runs
 
