@@ -5,7 +5,10 @@
 # so the cases name the corner of the committed fit they run on (tests/cases/model/fit_CORNER.txt, or
 # $KC_LOGIC_FITS/fit_CORNER.txt).
 #
-# Cases: benches/logic/cases.txt, one a line: NAME CORNER kcsim-flags... | CHECK; CHECK; ...
+# Cases: benches/logic/cases.txt, one a line: [miss] NAME CORNER kcsim-flags... | CHECK; CHECK; ...
+# A line that starts with the word miss is a listed miss: a case the design is known to fail (its reason in
+# the comment above it and in signoff/pending). It runs and is judged like any other, but its failed checks go
+# to listed_misses, not to failures, and its line says MISS (listed) or PASS (listed miss, now passing).
 # with CHECK = "figure op number" (op: == != <= >= < >) on kcsim's "name = number" figures, and on
 # exit_status, kcsim's exit status, for a case that names it. A case fails when kcsim exits non-zero (unless
 # its checks name exit_status), prints no figure, or any of its checks fails; every failed check counts. A case
@@ -15,6 +18,7 @@
 #   failures = N        failed checks over all cases (a case that did not run counts once)
 #   cases = N           cases run
 #   calfail_flag = 0|1  cal_fail of the case named calfail (the DAC's range cannot reach the pump's gain)
+#   listed_misses = N   failed checks of the listed misses (not failures)
 # Exit status non-zero when a case could not run (a missing fit or kcsim, a kcsim error); a failed check
 # is a figure (failures > 0), not an exit status. KC_LOGIC_ONLY=NAME runs that case alone (make calfail).
 # Each case's figures and stderr stay in the run folder ($SIGNOFF_DIR, or build/logic-bench by hand).
@@ -29,13 +33,15 @@ fail() { echo "logic bench: $*" >&2; exit 1; }
 [ -f "$cases" ] || fail "no case list $cases"
 mkdir -p "$dir"
 
-failures=0 ncase=0 calfail_flag=0 broken=0
+failures=0 ncase=0 calfail_flag=0 broken=0 misses=0
 lineno=0
 while IFS= read -r line || [ -n "$line" ]; do
   lineno=$((lineno + 1))
   case $line in ''|'#'*) continue ;; esac
   [[ $line == *'|'* ]] || fail "$cases line $lineno: no '|' before the checks"
   head=${line%%|*} checks=${line#*|}
+  miss=0
+  if [[ $head =~ ^miss[[:space:]] ]]; then miss=1; head=${head#miss}; fi
   read -r name corner flags <<< "$head"
   [ -n "${corner:-}" ] || fail "$cases line $lineno: needs NAME CORNER flags | checks"
   [ -z "${KC_LOGIC_ONLY:-}" ] || [ "$name" = "$KC_LOGIC_ONLY" ] || continue
@@ -82,7 +88,9 @@ while IFS= read -r line || [ -n "$line" ]; do
       print (bad ? "F " bad msg : "P 0")
     }' "$out")
   set -- $res
-  if [ "$1" = P ]; then echo "$name: PASS"; else echo "$name: FAIL${res#F $2}"; failures=$((failures + $2)); fi
+  if [ "$miss" = 1 ]; then
+    if [ "$1" = P ]; then echo "$name: PASS (listed miss, now passing)"; else echo "$name: MISS (listed)${res#F $2}"; misses=$((misses + $2)); fi
+  elif [ "$1" = P ]; then echo "$name: PASS"; else echo "$name: FAIL${res#F $2}"; failures=$((failures + $2)); fi
   if [ "$name" = calfail ]; then
     calfail_flag=$(sed -n 's/^cal_fail = //p' "$out"); calfail_flag=${calfail_flag:-0}
   fi
@@ -91,4 +99,5 @@ done < "$cases"
 echo "failures = $failures"
 echo "cases = $ncase"
 echo "calfail_flag = $calfail_flag"
+echo "listed_misses = $misses"
 [ "$broken" -eq 0 ]

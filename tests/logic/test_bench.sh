@@ -10,7 +10,9 @@
 #      fails with the figure and the check named; failures = 1, exit status 0 (a failed check is a figure);
 #   5. kcsim's exit status as a figure (exit_status): a refused run expected to exit 3 passes, a wrong expected
 #      status fails with the figure named, a non-zero status breaks a case whose checks do not name it;
-#   6. a case list that is not there fails (exit status non-zero, naming it).
+#   6. a listed miss (a line starting "miss"): its failed checks count in listed_misses, not in failures; a
+#      passing one says so; an ordinary failing case beside them still counts in failures;
+#   7. a case list that is not there fails (exit status non-zero, naming it).
 # Closes with "N passed, M failed"; exit status 1 when any failed.
 set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -68,6 +70,14 @@ expect "exit status: without exit_status in its checks a non-zero status breaks 
   eval 'printf "%s\n" "$out" | grep -q "^broken: FAIL (kcsim exit status 3: "'
 expect "exit status: failures = 2, cases = 4, the exit status non-zero (a broken case)" \
   eval 'has "failures = 2" && has "cases = 4" && [ "$rc" -ne 0 ]'
+
+bench bench_miss.txt
+expect "listed miss: a failing listed miss says MISS with its failed checks" \
+  has "knownbad: MISS (listed) [cfg_err = 0, want == 1] [lock = 0, want == 1]"
+expect "listed miss: a passing listed miss says so" has "nowgood: PASS (listed miss, now passing)"
+expect "listed miss: an ordinary failing case still fails" has "plainbad: FAIL [cfg_err = 0, want == 1]"
+expect "listed miss: failures = 1 (the ordinary case), listed_misses = 2, cases = 3, exit status 0" \
+  eval 'has "failures = 1" && has "listed_misses = 2" && has "cases = 3" && [ "$rc" -eq 0 ]'
 
 bench no_such_cases.txt
 expect "a missing case list fails, naming it" eval '[ "$rc" -ne 0 ] && has "logic bench: no case list $cases/no_such_cases.txt"'
