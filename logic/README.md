@@ -43,7 +43,8 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | pin ref | divo | ref's level at divo's fall (phase sample) | sampled by a flop on divo falling and resolved by a second (kc_divmon) | the first flop may go metastable only when ref's edge is near divo's fall, at the border of the phase window, where either answer is right |
 | divo | ref | the phase sample | 2-flop synchroniser on ref falling (u_ph_sync) | a level that changes at most once a divider cycle; either value is right near a change |
 | comparator | ref | cmp_q | one flop on ref's **rising** edge (cmp_r) | the comparator is clocked by ref and evaluates on its falling edge, q held until the next fall: sampled 2 ns after the launch and 2 ns before the next change, a synchronous path (comparator delay must stay below 2 ns minus setup) |
-| ref | divo | none | | the divider domain takes nothing from the reference domain |
+| divo | ref | the calibration's signal count (8 bits: divider cycles whose edge had \|E\| >= 1/8) | Gray code, a flop output in divo's domain (kc_divmon sgray, from kc_requant's flop big), 8-bit 2-flop synchroniser on ref falling (u_sgray_sync), Gray to binary in ref's domain | as the cycle count: one bit changes per divider cycle at most; the calibration takes differences modulo 256 once a reference period, at most a few counts apart |
+| ref | divo | the calibration's reach-test gate (kc_gaincal gate) | 2-flop synchroniser on divo falling (u_gate_sync) into kc_requant | a level that changes once a window, at the start of its 16-period dump, so it has settled long before the window integrates; either value is harmless during the dump |
 
 For static timing: the quasi-static register paths and the reset release are false paths between
 domains; the Gray bus needs a maximum delay of one divo period between its bits; cmp_q is an
@@ -104,11 +105,11 @@ localparam block of kc_regs.sv; the model confirms or changes them.
 | 4 | 15:12 | lockk_lg | 8 | lock after 256 good periods in a row |
 | 5 | 3:0 | lolwin_lg | 6 | loss-of-lock block: 64 periods |
 | 5 | 7:4 | lol_bad | 4 | loss when the 4th bad period falls in one block |
-| 5 | 11:8 | oslen_lg | 8 | offset trim: 256 periods (128 steps; the code kept is the mean over the last 64) |
+| 5 | 11:8 | oslen_lg | 8 | offset trim: 256 periods (128 steps; the code kept is the mean over the last 64), then the bias vote over 2^(oslen_lg-1) = 128 periods |
 | 5 | 15:12 | dump_lg | 4 | dump (eq = 1) 16 periods before each window |
-| 6 | 3:0 | win0_lg | 7 | first gain window 128 periods; the search's windows double: 128, 256, 512, 1024 |
-| 6 | 7:4 | wint_lg | 11 | tracking window 2048 periods |
-| 6 | 11:8 | fail_n | 4 | cal_fail after 4 windows in a row asking beyond 0 or 31 |
+| 6 | 3:0 | win0_lg | 7 | the search's windows 128 periods; tracking's first 2^(win0_lg+1) = 256; reach tests 2^(win0_lg+2) = 512 |
+| 6 | 7:4 | wint_lg | 11 | tracking's longest window 2048 periods |
+| 6 | 11:8 | fail_n | 2 | cal_fail after 2 failed reach tests in a row |
 | 6 | 12 | os_refresh | 0 | 1: one offset step at the end of each dump |
 | 6 | 13 | maj3 | 1 | with vote = 0: decision = majority of the window's last three evaluations (0: the last one) |
 | 6 | 14 | vote | 1 | decision = vote of the evaluations over the window's last quarter |
@@ -132,21 +133,24 @@ registers'. Never a silent wrap.
 | 1 | MANUAL | 0 | 0 | manual = 1 (below) |
 | 2 | SETTLE | 1 | 0 | 2^settle_lg periods: bias and vmid settle, the held halves reach vmid |
 | 3 | SEARCH | 1 | 0 | kc_band: band search with the modulator running |
-| 4 | CLOSE | 0 | 0 | the loop closes; the lock detector (cleared on entry) must lock within 2^close_lg periods, else SETTLE again |
-| 5 | LOCKED | 0 | 0 | lock = 1; calibration off (cal_en = 0, trim_ovr_en = 1) or not yet started (one period) |
-| 6 | CAL_OS | 0 | 1 | locked, comparator offset trim |
+| 4 | CLOSE | 0 | 0/1 | the loop closes; the lock detector (cleared on entry) must lock within 2^close_lg periods, else SETTLE again; with the calibration on, the comparator's offset trim runs meanwhile (eq = 1) |
+| 5 | LOCKED | 0 | 0 | lock = 1; calibration off (cal_en = 0, trim_ovr_en = 1, manual) |
+| 6 | CAL_OS | 0 | 1 | locked, the offset trim (begun in CLOSE) still running |
 | 7 | CAL_SEARCH | 0 | 0/1 | locked, gain binary search (eq = 1 in the dumps) |
-| 8 | CAL_TRACK | 0 | 0/1 | locked, gain tracking; cal_done = 1 |
+| 8 | CAL_TRACK | 0 | 0/1 | locked, gain tracking and the reach tests; cal_done = 1 once bracketed |
+| 9 | CAL_HOLD | 0 | 0/1 | locked, the calibration holding its trim for want of a signal: the last window saw too few edges with \|E\| >= 1/8 (an integer word), or cancellation is off |
 
-From 5..8, the lock detector's flag falling (loss of lock): lol = 1 (sticky until pll_en falls),
+From 5..9, the lock detector's flag falling (loss of lock): lol = 1 (sticky until pll_en falls),
 calibration frozen (eq = 0, trim and offset code held), back to SETTLE (hold = 1, the halves back
 to vmid), a new search, CLOSE, and after relock the calibration resumes in its phase with a new
-window (cal_done stays). band_ovr_en = 1: SETTLE goes straight to CLOSE. The cold start with the
-defaults and an ideal loop (the bench's plant): SETTLE 1.02 us, SEARCH 1.16 us (4 x (8 + 64)
-periods + 2), lock 1.03 us after closing (256 periods plus the synchronisers; lock at 3.24 us),
-offset trim 1.09 us (16 + 256 periods, ends at 4.33 us), gain search 7.9 us (4 dumps of 16,
-windows 128 + 256 + 512 + 1024): cal_done 12.3 us after pll_en. These are the logic's own counts;
-the loop's settling comes on top (the model measures it).
+window; in tracking, cal_done falls at the new lock and rises again at the next bracket (the
+operating point may have moved). band_ovr_en = 1: SETTLE goes straight to CLOSE. The cold start
+with the defaults and an ideal loop (the bench's plant): SETTLE 1.02 us, SEARCH 1.16 us (4 x (8 +
+64) periods + 2), CLOSE: lock 1.03 us after closing (256 periods plus the synchronisers; lock at
+3.24 us) while the offset trim runs from CLOSE's start (16 + 256 + 128 periods, 1.6 us, ends at
+about 3.8 us), gain search 2.3 us (4 windows of 16 + 128): the search ends about 6.1 us after
+pll_en, and tracking repairs what it left. These are the logic's own counts; the loop's settling
+comes on top (the model measures it).
 
 ## Band search (kc_band)
 
@@ -178,47 +182,51 @@ lock).
 csel = sgn(E) steers the pump's charge for the modulator's error and the DAC's cancelling charge
 into half a (E >= 0) or b; the halves' differential voltage integrates (1 - g) sum|E| Icp Tvco /
 C1h, so q = 1 (cala > calb) means the DAC gain g is too low and the trim goes **up** (trim 0..31,
-16 nominal, about 0.94% a step). An integrate-and-dump loop whose error does not depend on the
-comparator's offset:
+16 nominal, about 1.4% a step). An integrate-and-dump loop whose error does not depend on the
+comparator's offset. kc_gaincal.sv's
+header is the full description; in short (the reasons and the model's figures: docs/calibration.md):
 
-1. Frozen until lock (runs only in LOCKED, with cal_en = 1 and trim_ovr_en = 0; frozen with eq = 0
-   on loss of lock, the window in progress restarted on relock).
-2. Offset trim (skipped with os_ovr_en): eq = 1 for a dump of 16 periods, then eq = 1 for 128
-   periods of steps, starting from os_ovr: with the inputs equalised, q = 1 means a positive offset,
-   so the signed code moves one LSB down on q = 1 and up on q = 0, against the decision. One step
-   every second period: a code changed at ref fall k races the comparator's evaluation at fall k,
-   so that decision is skipped and the next one (made 4 ns after the change) is used. The first 64
-   steps bring the code to the balance (twice the range of 31); with the comparator's noise
-   (about 0.38 mV rms against a 0.12 to 0.15 mV LSB) the bang-bang code then wanders a few LSB about
-   the balance, so the code kept is the mean of the codes after each of the last 64 steps, rounded
-   (within one LSB of the balance in every run of the bench's noise test). os_refresh = 1 adds one
-   step at the end of every dump.
-3. Gain windows: a dump of D = 16 periods (eq = 1), then eq = 0 for M periods; the decision at the
-   window's end is a vote of the comparator's evaluations read over the window's last quarter (M/4
-   of them, each seeing at least three quarters of the final signal with its own noise, so the
-   vote's noise is about sqrt(M/4) times one evaluation's; a tie goes to the last evaluation); the
-   trim moves, and the next dump begins at the same ref fall. Binary search from trim_ovr (16):
-   steps 8, 4, 2, 1 with M = 128, 256, 512, 1024 (16 +- 8 +- 4 +- 2 +- 1 reaches 1..31); cal_done
-   after the +-1 step; then tracking: +-1 steps with M = 2048, for ever (it reaches 0 and 31).
-   With vote = 0 the decision is the majority of the last three evaluations (maj3 = 1) or the last.
-   Why: every search window must decide an error of one step (0.92%, about 0.87 uV a period)
-   reliably, since a wrong decision leaves the search at least one step more off than the steps
-   left can repair; with 0.38 mV rms of comparator noise and the majority of three that needs
-   M of about 700 periods, with the vote 128 periods serve (the model's calibration runs, model
-   README; the bench's noise test below).
-4. cal_fail (sticky until pll_en falls) after fail_n = 4 windows in a row whose decision asks beyond
-   the trim's end (up at 31 or down at 0); the calibration keeps tracking.
+1. Enables: the offset trim runs in CLOSE and LOCKED (cal_os_run), the gain windows only in LOCKED
+   (cal_run), both with cal_en = 1, trim_ovr_en = 0 and manual = 0; a phase whose enable falls is
+   frozen with eq = 0 and its window restarts when it returns.
+2. Offset trim (skipped with os_ovr_en): eq = 1 for a dump of 16 periods, then 128 bang-bang steps
+   (one every second period: a code changed at ref fall k races the evaluation at fall k, so that
+   decision is skipped), the code kept the mean of the codes after the last 64, rounded; then a bias
+   vote at the kept code (eq = 1) over 128 periods: bias = ups - downs. The kept code leaves up to
+   half an LSB (0.09 to 0.16 mV) plus the mean's error, against about 0.1 mV a 1% of gain error at the
+   end of a 128-period window; with the comparator's noise (0.36 to 0.48 mV rms) the vote is linear
+   in that residual, so every gain decision is taken against the offset's share of its own vote,
+   bias x (M/4) / 128, instead of 0.
+3. Gain windows: a dump of 16 periods (eq = 1), then M periods with eq = 0; the decision is a vote
+   over the window's last quarter against the offset's share; a **dead band**: the trim moves only
+   when the vote's margin is at least 2 sqrt(M/4), twice the noise of a vote with no signal
+   (noise alone crosses it one way about 2% of the time, against a signal far less). Binary search
+   from trim_ovr (16): steps 8, 4, 2, 1, every window 128 periods; a vote in the dead band moves
+   nothing but the step still halves, so a trim within about a step of the balance stays (the
+   first design's coin flip at 128 periods threw the search a step off for good). Tracking: +-1
+   steps, windows from 256 periods, doubling after each vote in the dead band, up to 2048; a
+   decisive vote keeps the length (the balance is a step or more away, where short windows decide
+   well), so a search left k steps off is repaired in about k windows of 1.1 us.
+4. Signal: a window with fewer than M/4 divider edges of |E| >= 1/8 VCO period (counted in the
+   divider domain, kc_requant's big and kc_divmon's sgray), or any window with cancellation off,
+   moves nothing and advances nothing: nosig = 1, state 9. An integer word holds the trim for as
+   long as it lasts; the calibration resumes where it was when a fractional word returns.
+5. cal_done: two successive decisive +-1 decisions in opposite directions (the balance bracketed:
+   the trim lies within a step of it), or a tracking vote in the dead band in a window of 512
+   periods or more (a step's error would have been decisive there), or a passed reach test at trim
+   0. Cleared when cal_fail rises and at each new lock after a freeze.
+6. Ends and cal_fail: a decisive tracking decision asking beyond trim 0 or 31 starts reach tests,
+   windows of 512 periods at the end code with no move. At trim 0 (the DAC too strong) the DAC's
+   pulse is dropped on one divider edge in 53 (kc_requant, gate through a synchroniser), so the test
+   asks whether g(0) (1 - 1/53) is still above 1: whether the residual exceeds 1.89%, just inside
+   the specification's 2%. At trim 31 there is no stronger code to measure with, so a test asking up
+   fails whatever the residual (a listed miss of the logic bench, signoff/pending). fail_n = 2
+   failed tests in a row raise cal_fail (sticky until pll_en falls); a passed test or a move clears
+   the count.
 
-Orientation from the bench's simple plant (tests/logic/dut.h: ideal dump, a charge gain of
-0.29 mV per VCO period of uncancelled error, 0.15 mV offset LSB; not the model). At 0.05 mV rms
-comparator noise, 40 us runs: DAC 5% low with 2 mV offset: trim 22 (ideal 21.6, +0.36%), offset
-code -13 (ideal -13); 5% high with -3 mV: trim 10 (ideal 10.9, -0.92%; tracking toggles 10/11);
-10% low: trim 28 (+0.15%); 10% high: trim 6 (-0.34%); 30% low: trim 31, cal_fail = 1. At 0.38 mV
-rms, 15 runs (offsets +0.5, -2, +2 mV, mismatch -10..+10%): the trim at cal_done within 1.18 steps
-of the ideal and the offset code within one LSB in every run with the vote; with the majority of
-three instead, up to 6.6 steps off (printed by the bench for comparison). The model's calibration
-runs (model README, "Calibration runs") recommended the 128-period first window with such a vote;
-the model confirms or changes these numbers.
+The logic's self-checking bench (tests/logic/tb_kc_logic.cpp, part 3) runs these against the
+simple plant of tests/logic/dut.h (not the model); the model's figures over seeds and mismatch are
+in docs/calibration.md.
 
 ## Manual mode and the reset timing contract
 
