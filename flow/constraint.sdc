@@ -43,8 +43,8 @@ set clk_ref_period 4000
 create_clock -name clk_ref -period $clk_ref_period -waveform {0 2000} [get_ports {din[1]}]
 
 # cfg_clk (din[5]): the SoC's register clock, rising edge. The specification is silent on its rate:
-# 2000 ps (500 MHz) is the project's stated assumption. cfg_clk is stopped in operation (registers are
-# written only while pll_en = 0).
+# 2000 ps (500 MHz) is the project's stated assumption. cfg_clk may stop in operation; it must run while the
+# word is changed with pll_en = 1 (kc_regs' en_s and the word change's acknowledge move on its edges).
 set cfg_clk_period 2000
 create_clock -name cfg_clk -period $cfg_clk_period -waveform {0 1000} [get_ports {din[5]}]
 
@@ -123,7 +123,11 @@ set_false_path -hold -from $async_inputs
 # cfg_clk -> clk_div and clk_ref: every path between these clocks starts at a register field or at
 # cfg_err (kc_regs) and is quasi-static: the fields change only while pll_en = 0, when both domains are
 # held in reset, and the domains leave reset only through their own synchronisers of pll_en, two clocks
-# later (cfg_err also enters those synchronisers' D inputs). Nothing else crosses from cfg_clk, so the
+# later (cfg_err also enters those synchronisers' D inputs). The word change while running adds two
+# paths, both covered here: the request toggle kc_regs wreq into the 2-flop synchroniser u_wreq_sync
+# (an asynchronous sample of a level), and FRAC/NINT into the divider domain's word register wword,
+# loaded two divo falls after the toggle flips and held stable by kc_regs until the acknowledge (the
+# logic's description, "The word change while running"). Nothing else crosses from cfg_clk, so the
 # clock-to-clock false path covers exactly these paths (the outputs that mix register fields with
 # domain values, band, trim and os timed against clk_ref and m = nint + y against clk_div, have their
 # register part covered here too: static while the loop runs).
@@ -143,6 +147,19 @@ set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_gray_sync.s1*/D
 # the Gray bus (one divo period, latency ignored), no hold check.
 set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_ph_sync.s1*/D}] $clk_div_period
 set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_ph_sync.s1*/D}]
+
+# clk_div -> clk_ref, the word change's load toggle (kc_logic wld_t): a level that flips once per change,
+# into the 2-flop synchroniser u_wchg_sync on ref's falling edge. Bounded like the phase sample (one divo
+# period, latency ignored), no hold check.
+set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_wchg_sync.s1*/D}] $clk_div_period
+set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_wchg_sync.s1*/D}]
+
+# clk_ref -> cfg_clk, the word change's acknowledge toggle (kc_logic wseen_t) into the 2-flop synchroniser
+# kc_regs u_ack_sync on cfg_clk's rising edge: the only path between these clocks (cfg_err, the one output
+# timed against cfg_clk, comes from the register flops). A level that flips once per change: bounded by
+# one cfg_clk period, latency ignored, no hold check.
+set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks cfg_clk] $cfg_clk_period
+set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks cfg_clk]
 
 # ref pin -> clk_div: ref's level sampled by u_divmon.ph_s[0] on divo's falling edge and resolved by
 # ph_s[1]: an asynchronous sample, which may go metastable only when ref's edge is near divo's fall, at

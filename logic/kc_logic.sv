@@ -18,6 +18,10 @@
 // the old rst_n): counting R0 as the first rising divo edge after pll_en rises, R0..R2 carry
 // m = nint and d = 0; R3 is modulated edge 0 (E[0] = 0). While pll_en = 0 (or cfg_err): m = nint
 // (clamped to 12..19), d = 0, sgn = 0, csel = 1.
+// Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
+// cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
+// sequencer back to SETTLE, no lol) -> cfg_clk (the acknowledge); the block "word change" below and
+// logic/README.md ("The word change while running"). dout keeps its width and bit map.
 module kc_logic (
     input  wire [25:0] din,
     output wire [41:0] dout
@@ -33,6 +37,7 @@ module kc_logic (
     wire [15:0] cfg_wdata = din[25:10];
 
     // ---------------- registers (cfg_clk domain) ----------------
+    logic        wreq_t, wack_t;  // word change request / acknowledge toggles (block below)
     logic [15:0] frac;
     logic [4:0]  nint_c;
     logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en;
@@ -51,6 +56,8 @@ module kc_logic (
         .we         (cfg_we),
         .addr       (cfg_addr),
         .wdata      (cfg_wdata),
+        .wack       (wack_t),
+        .wreq       (wreq_t),
         .frac       (frac),
         .nint_c     (nint_c),
         .cancel_en  (cancel_en),
@@ -100,13 +107,59 @@ module kc_logic (
         .q    (ref_rst_n)
     );
 
+    // ---------------- word change while running: cfg_clk -> divo -> ref -> cfg_clk ----------------
+    // kc_regs commits a new word {NINT, FRAC} and flips wreq_t (logic/README.md, crossings). The
+    // divider domain synchronises the toggle (u_wreq_sync, 2 flops on divo falling) and, at the next
+    // fall, loads the word into its own register wword (FRAC and NINT are stable from the commit until
+    // the acknowledge) and flips wld_t. The reference domain synchronises wld_t (u_wchg_sync, 2 flops on
+    // ref falling); wchg = 1 for one reference period tells the sequencer (back to SETTLE); wseen_t
+    // follows and goes back to kc_regs as the acknowledge wack_t (2 flops on cfg_clk rising there).
+    // wword has no reset: its load mux takes kc_regs' word at every divo fall while the domain is in
+    // reset (div_rst_n = 0) and on the handshake's load, so the two falls of the reset synchroniser
+    // load it before the MASH's first step (R0..R2 unchanged). The MASH reads wword[15:0] straight
+    // from the flops (no logic added on the adder input or the accumulator -> requantizer path).
+    // wnint_y is wword's NINT delayed to the fall that registers y: m = wnint_y + y pairs every y with
+    // the word the MASH used for it, so the error E the DAC cancels is exact across a change. In reset
+    // m is nint_c at once (the mux below), as before.
+    logic        wreq_d, wld_t, wload;
+    logic [20:0] wword /*verilator public_flat_rd*/;  // {NINT, FRAC} in effect (the model reads it)
+    logic [4:0]  wnint_y;
+    kc_sync #(.W(1), .FALL(1'b1)) u_wreq_sync (
+        .clk  (clk_div),
+        .rst_n(div_rst_n),
+        .d    (wreq_t),
+        .q    (wreq_d)
+    );
+    assign wload = ~div_rst_n | (wreq_d ^ wld_t);
+    always_ff @(negedge clk_div) begin
+        if (wload) wword <= {nint_c, frac};
+        wnint_y <= wword[20:16];
+    end
+    always_ff @(negedge clk_div or negedge div_rst_n) begin
+        if (!div_rst_n) wld_t <= 1'b0;
+        else            wld_t <= wreq_d;
+    end
+    logic wchg_s, wseen_t, wchg;
+    kc_sync #(.W(1), .FALL(1'b1)) u_wchg_sync (
+        .clk  (clk_ref),
+        .rst_n(ref_rst_n),
+        .d    (wld_t),
+        .q    (wchg_s)
+    );
+    always_ff @(negedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) wseen_t <= 1'b0;
+        else            wseen_t <= wchg_s;
+    end
+    assign wchg   = wchg_s ^ wseen_t;
+    assign wack_t = wseen_t;
+
     // ---------------- divider domain: modulator path ----------------
     logic signed [2:0]  y_nx;
     logic signed [16:0] e_nx;
     kc_mash11 u_mash (
         .clk  (clk_div),
         .rst_n(div_rst_n),
-        .x    (frac),
+        .x    (wword[15:0]),
         .y_nx (y_nx),
         .e_nx (e_nx)
     );
@@ -130,8 +183,9 @@ module kc_logic (
         .cselb    (cselb)
     );
 
-    // m: the registered MASH output added to the static nint (m = nint at once while in reset).
-    wire [4:0] m = nint_c + {{2{y_q[2]}}, y_q};
+    // m: the registered MASH output added to the nint it belongs to (m = nint_c at once while in reset).
+    wire [4:0] m_nint = div_rst_n ? wnint_y : nint_c;
+    wire [4:0] m      = m_nint + {{2{y_q[2]}}, y_q};
 
     // ---------------- divider domain: monitor for the reference domain ----------------
     logic [15:0] div_gray;
@@ -191,6 +245,7 @@ module kc_logic (
         .band_done  (band_done),
         .ld_lock    (ld_lock),
         .ld_loss    (ld_loss),
+        .wchg       (wchg),
         .cal_phase  (cal_phase),
         .state      (state),
         .hold       (hold),

@@ -1,12 +1,27 @@
 // kc_regs: the register block of kiloclock-fracn (cfg_clk domain).
 //
-// Eight 16-bit registers, written on cfg_clk's rising edge when we = 1, and only while pll_en = 0:
-// pll_en is synchronised into the cfg_clk domain by a 2-flop synchroniser (en_s); a write while
-// en_s = 1 is ignored (so writes are blocked from the second cfg_clk edge after pll_en rises until
-// the second edge after it falls). rst_n (asynchronous, active low) loads every reset value.
-// The other clock domains read the registers as quasi-static configuration: they change only while
-// pll_en = 0, when the divider and reference domains are held in reset, and those domains leave
-// reset only through their own 2-flop synchronisers of pll_en (logic/README.md, crossings).
+// Eight 16-bit registers, written on cfg_clk's rising edge when we = 1. pll_en is synchronised into
+// the cfg_clk domain by a 2-flop synchroniser (en_s). While en_s = 0 every write is taken. While
+// en_s = 1 (from the second cfg_clk edge after pll_en rises until the second edge after it falls):
+//   - a write to FRAC (addr 0) goes into the staging register frac_stg only (every FRAC write also
+//     loads frac_stg, so after an idle write it equals FRAC);
+//   - a write to NINT (addr 1) COMMITS the word {wdata[4:0], frac_stg}: NINT and FRAC take it at
+//     once and the request toggle wreq flips (a two-register change never shows an intermediate
+//     word). The commit is refused (nothing changes, the staged FRAC stays staged) when the new word
+//     is outside 12.8..19.2 (N_MIN..N_MAX, the same bounds as cfg_err) or while the previous change
+//     is still in flight (wreq != the synchronised acknowledge toggle wack). A refused commit does
+//     NOT raise cfg_err (that would reset the loop) and there is no status pin for it: dout keeps
+//     its width and bit map; software reads the effect from the loop (state back to SETTLE, m);
+//   - a write to any other address is ignored.
+// The word change handshake (kc_logic, logic/README.md "Clock-domain crossings"): wreq (a flop
+// here) is synchronised into the divider domain, which loads the word into its own registers and
+// passes the toggle to the reference domain (the sequencer), whose toggle comes back as wack through
+// u_ack_sync (2 flops on cfg_clk rising). wreq is cleared while en_s = 0 (both other domains are then
+// in reset and their toggles are 0). FRAC and NINT are stable from a commit until its acknowledge
+// (a second commit is refused meanwhile), so the other domains may sample them then; otherwise they
+// change only while pll_en = 0, when the divider and reference domains are held in reset (quasi-
+// static), and those domains leave reset only through their own 2-flop synchronisers of pll_en.
+// rst_n (asynchronous, active low) loads every reset value.
 //
 //   0 FRAC[15:0]                                       reset 26214 (x = 0.4)
 //   1 NINT[4:0]                                        reset 16 (N = 16.4 with FRAC's reset)
@@ -39,6 +54,8 @@ module kc_regs (
     input  logic        we,
     input  logic [2:0]  addr,
     input  logic [15:0] wdata,
+    input  logic        wack,     // word change acknowledge toggle (reference domain), asynchronous
+    output logic        wreq,     // word change request toggle (flop, cfg_clk domain)
     output logic [15:0] frac,
     output logic [4:0]  nint_c,
     output logic        cancel_en,
@@ -103,6 +120,33 @@ module kc_regs (
         .q    (en_s)
     );
 
+    // ---- the word change while running: staging, commit, request/acknowledge toggles ----
+    logic [15:0] frac_stg;
+    logic        ack_s;
+    kc_sync #(.W(1), .FALL(1'b0)) u_ack_sync (
+        .clk  (cfg_clk),
+        .rst_n(rst_n),
+        .d    (wack),
+        .q    (ack_s)
+    );
+    logic [20:0] word_new;
+    logic        busy, new_ok, commit;
+    assign word_new = {wdata[4:0], frac_stg};
+    assign busy     = wreq ^ ack_s;  // a change in flight
+    assign new_ok   = (word_new >= N_MIN) && (word_new <= N_MAX);
+    assign commit   = we && en_s && (addr == 3'd1) && !busy && new_ok;
+
+    always_ff @(posedge cfg_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            frac_stg <= FRAC_RST;
+            wreq     <= 1'b0;
+        end else begin
+            if (we && addr == 3'd0) frac_stg <= wdata;
+            if (!en_s)       wreq <= 1'b0;
+            else if (commit) wreq <= ~wreq;
+        end
+    end
+
     logic [4:0]  nint;
     logic [5:0]  ctrl;
     logic [14:0] ovr;
@@ -130,6 +174,9 @@ module kc_regs (
                 3'd6: r6   <= wdata;
                 default: r7 <= wdata[6:0];
             endcase
+        end else if (commit) begin
+            frac <= frac_stg;
+            nint <= wdata[4:0];
         end
     end
 

@@ -19,6 +19,10 @@
 //              (sticky until pll_en falls), calibration frozen, back to SETTLE (hold = 1, the held
 //              halves return to vmid) and a new search.
 // band_ovr_en = 1: SETTLE goes straight to CLOSE (no search; the band is the override).
+// wchg (a word change, one reference period): from SEARCH, CLOSE or LOCKED (codes 3..8) back to
+// SETTLE, lol unchanged (not a loss of lock), the calibration frozen by cal_run = 0 and keeping its
+// trim, then a new search, CLOSE and lock; ignored in IDLE, MANUAL and SETTLE (a search still follows
+// with the new word: the divider took it before wchg rises).
 // Outputs hold, band_run, ld_clr, cal_run, lock are flops loaded with the decode of the next state,
 // so they change together with the state, glitch-free.
 module kc_seq (
@@ -32,6 +36,7 @@ module kc_seq (
     input  logic       band_done,
     input  logic       ld_lock,
     input  logic       ld_loss,
+    input  logic       wchg,
     input  logic [1:0] cal_phase,
     output logic [3:0] state,
     output logic       hold,
@@ -83,6 +88,14 @@ module kc_seq (
             end
             default: st_nx = S_IDLE;
         endcase
+        // A word change (wchg, one period, from kc_logic's handshake: the divider already runs the new
+        // word): from SEARCH, CLOSE or LOCKED back to SETTLE and a new search, WITHOUT lol (a requested
+        // change is not a loss of lock); the calibration is frozen by cal_run = 0 as on a loss.
+        if (wchg && (st == S_SEARCH || st == S_CLOSE || st == S_LOCKED)) begin
+            st_nx  = S_SETTLE;
+            n_nx   = 16'd0;
+            lol_nx = lol;
+        end
     end
 
     always_ff @(negedge clk or negedge rst_n) begin

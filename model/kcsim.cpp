@@ -2,6 +2,10 @@
 //   build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on|off [--cancel on|off] [--time-us T]
 //               [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
 //               [--kick-us T --kick-mv X] (every filter node steps by X mV at T us after pll_en: loss of lock)
+//               [--word-at-us T --word X] (at T us after pll_en, 0 < T < --time-us, the model writes FRAC then NINT
+//               of the word X, 12.8..19.2, while pll_en = 1: a word change while running; both or neither; not with
+//               --step or --noise; adds word_change_us, word_new, relock_us, relock_lock_us, band_before_change,
+//               band_after_change, word_in_effect_nint, word_in_effect_frac to the figures)
 //   build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
 //               [--v0 V] --series out.csv
 //   noise (model/noise_run.h, model/README.md "Noise and jitter (estimates)"): add --noise to a cold start
@@ -48,6 +52,9 @@ const char* const kHelp[][2] = {
     {"--series F.csv", "the run's per-period series to F.csv"},
     {"--kick-us T", "the time after pll_en at which every filter node steps by --kick-mv"},
     {"--kick-mv X", "the step of every filter node in mV at --kick-us (loss of lock)"},
+    {"--word-at-us T", "a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word)"},
+    {"--word X", "the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step "
+                 "or --noise); adds relock_us and relock_lock_us to the figures"},
     {"--step", "step mode, the transistor loop bench's start (needs --band)"},
     {"--band B", "step mode: the band, 0..15"},
     {"--trim T", "step mode: the trim, 0..31 (default 16)"},
@@ -99,6 +106,8 @@ int main(int argc, char** argv) {
     cfg.progress = true;
     bool fcw_given = false;
     std::string fcw_text, cmp_noise_text;  // as given, for messages
+    bool word_at_given = false, word_given = false;
+    std::string word_text;
     bool noise = false;  // the noise estimate (noise_run.h)
     std::string pn_csv;
     kc::noise::NoiseRunConfig ncfg;
@@ -134,6 +143,8 @@ int main(int argc, char** argv) {
         else if (a == "--series") series = val();
         else if (a == "--kick-us") cfg.kick_us = number(a, val());
         else if (a == "--kick-mv") cfg.kick_v = number(a, val()) * 1e-3;
+        else if (a == "--word-at-us") { cfg.word_at_us = number(a, val()); word_at_given = true; }
+        else if (a == "--word") { word_text = val(); cfg.word_fcw = number(a, word_text.c_str()); word_given = true; }
         else if (a == "--step") cfg.step = true;
         else if (a == "--band") cfg.band = static_cast<int>(integer(a, val()));
         else if (a == "--trim") cfg.trim = static_cast<int>(integer(a, val()));
@@ -178,6 +189,20 @@ int main(int argc, char** argv) {
                 " gives NINT = " + std::to_string(nint) + ": give the word by --fcw alone");
     }
     if (noise && cfg.step) die("--noise needs a cold start, not --step");
+    // the word change while running: both flags or neither, the time inside the run, the word in range
+    if (word_at_given != word_given)
+        die(word_given ? "--word needs --word-at-us (the time of the change)" : "--word-at-us needs --word (the new word)");
+    if (word_given) {
+        if (cfg.step) die("--word needs a cold start, not --step");
+        if (noise) die("--word is not taken with --noise (the noise estimate assumes one word)");
+        int wn, wf;
+        if (!kc::fcw_words(cfg.word_fcw, wn, wf))
+            die("--word " + word_text + " is outside 12.8..19.2 (the logic would refuse the commit)");
+        if (!(cfg.word_at_us > 0 && cfg.word_at_us < cfg.time_us))
+            die("--word-at-us must lie in (0, --time-us) = (0, " + std::to_string(cfg.time_us) + ")");
+    } else {
+        cfg.word_at_us = -1;
+    }
     kc::Fit fit;
     try {
         fit = kc::read_fit(fit_path);

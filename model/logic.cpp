@@ -4,6 +4,7 @@
 #include <type_traits>
 
 #include "Vkc_logic.h"
+#include "Vkc_logic___024root.h"
 #include "verilated.h"
 
 namespace kc {
@@ -14,6 +15,17 @@ using DoutT = std::remove_reference_t<decltype(std::declval<Vkc_logic>().dout)>;
 constexpr bool kNewTop = sizeof(DoutT) == 8;
 
 inline int bits(uint64_t v, int lo, int n) { return static_cast<int>((v >> lo) & ((1ull << n) - 1)); }
+
+// the divider domain's word register, when the top has it (a public signal of kc_logic)
+template <typename R, typename = void>
+struct HasWword : std::false_type {};
+template <typename R>
+struct HasWword<R, std::void_t<decltype(std::declval<R&>().kc_logic__DOT__wword)>> : std::true_type {};
+template <typename R>
+long read_wword(const R& r) {
+    if constexpr (HasWword<R>::value) return static_cast<long>(r.kc_logic__DOT__wword);
+    else return -1;
+}
 }  // namespace
 
 struct Logic::Impl {
@@ -90,6 +102,14 @@ void Logic::set_ref(bool v) { if (v != ref_) { ref_ = v; eval(); } }
 void Logic::set_rst_n(bool v) { rst_n_ = v; eval(); }
 void Logic::set_pll_en(bool v) { pll_en_ = v; eval(); }
 void Logic::set_cmp_q(bool v) { if (v != cmp_q_) { cmp_q_ = v; eval(); } }
+
+long Logic::word_reg() const { return read_wword(*impl_->top.rootp); }
+
+void Logic::cfg_idle() {
+    cfg_we_ = false;
+    cfg_clk_ = true; eval();
+    cfg_clk_ = false; eval();
+}
 
 void Logic::cfg_write(int addr, int data) {
     regs_[addr & 7] = data & 0xFFFF;

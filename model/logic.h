@@ -41,6 +41,13 @@ public:
     void set_cmp_q(bool v);
     // one register write: cfg_clk low -> set addr/data/we -> cfg_clk rising -> falling, we low
     void cfg_write(int addr, int data);
+    // one idle cycle of cfg_clk (we = 0): the register block's synchronisers (en_s, the word change's
+    // acknowledge) move only on cfg_clk edges
+    void cfg_idle();
+    // The divider domain's word register {NINT, FRAC} (kc_logic's wword, 21 bits, /*verilator public_flat_rd*/),
+    // read now: just before a falling edge of divo it is the word of the m presented after that edge.
+    // -1 when the Verilated top has no such register (the earlier top).
+    long word_reg() const;
     const LogicOut& out() const { return out_; }
     // the register values the wrapper has written (for the earlier top's preset pins)
     int reg(int addr) const { return regs_[addr & 7]; }

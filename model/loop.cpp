@@ -52,7 +52,7 @@ public:
     Result run();
 
 private:
-    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, NEV };
+    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, NEV };
     const Fit& fit_;
     const RunConfig& cfg_;
     Ring ring_;
@@ -66,8 +66,13 @@ private:
 
     double t_ = 0, phi_ = 0;
     std::array<double, NEV> tev_;
+    // the word of the m the logic presents now (model/README.md "A word change while running"): the configured
+    // word, then the divider domain's word register as read just before each divo fall
     int nint_ = 16, frac_ = 0;
     double x_frac_ = 0;
+    int wnint_ = 16, wfrac_ = 0;   // the change's word (RunConfig::word_fcw)
+    double t_word_ = -1;           // the change's write (s; < 0: none yet)
+    int band_at_word_ = -1;
     // DAC pulse in flight: current into the half latched at en's rise
     bool en_ = false;
     double i_dac_ = 0;
@@ -235,11 +240,20 @@ void Sim::on_event(int e) {
         en_ = false;
         i_dac_ = 0;
         break;
-    case DIVO_FALL:
+    case DIVO_FALL: {
         tev_[DIVO_FALL] = kInf;
+        // the word this fall's MASH step uses, paired with the m presented after it (kc_logic's wword; a value
+        // outside 12.8..19.2 is the register before its first load: the configured word stays)
+        const long w = logic_.word_reg();
+        if (w >= 838860 && w <= 1258292) {
+            nint_ = static_cast<int>(w >> 16);
+            frac_ = static_cast<int>(w & 0xFFFF);
+            x_frac_ = frac_ / 65536.0;
+        }
         logic_.set_divo(false);
         sync();
         break;
+    }
     case PFD_RESET:
         tev_[PFD_RESET] = kInf;
         pfd_.reset();
@@ -247,6 +261,19 @@ void Sim::on_event(int e) {
     case KICK:  // the disturbance: every filter node steps by kick_v
         tev_[KICK] = kInf;
         for (int i = 0; i < SplitFilter::N; ++i) filt_.set(i, filt_.v(i) + cfg_.kick_v);
+        break;
+    case WORD:  // the word change: FRAC (staged), then NINT (commits {NINT, FRAC}) while pll_en = 1
+        tev_[WORD] = kInf;
+        t_word_ = t_;
+        band_at_word_ = logic_.out().band;
+        logic_.cfg_write(0, wfrac_);
+        logic_.cfg_write(1, wnint_);
+        sync();
+        break;
+    case CFG_TICK:  // the register clock, 50 MHz, with a word change only (en_s and the acknowledge need it)
+        tev_[CFG_TICK] += 20e-9;
+        logic_.cfg_idle();
+        sync();
         break;
     case PLL_EN:
         tev_[PLL_EN] = kInf;
@@ -345,6 +372,19 @@ Result Sim::run() {
     }
 
     if (cfg_.kick_us >= 0) tev_[KICK] = r.fig.t_en + cfg_.kick_us * 1e-6;
+    if (cfg_.word_at_us >= 0) {
+        if (cfg_.step) { r.error = "a word change while running needs a cold start, not step mode"; return r; }
+        if (!fcw_words(cfg_.word_fcw, wnint_, wfrac_)) {
+            r.error = "the new word " + std::to_string(cfg_.word_fcw) + " is outside 12.8..19.2";
+            return r;
+        }
+        if (!(cfg_.word_at_us > 0 && cfg_.word_at_us < cfg_.time_us)) {
+            r.error = "the word change's time must lie inside the run";
+            return r;
+        }
+        tev_[WORD] = r.fig.t_en + cfg_.word_at_us * 1e-6;
+        tev_[CFG_TICK] = r.fig.t_en + 10e-9;
+    }
     next_progress_ = r.fig.t_en + 10e-6;
     const bool progress = cfg_.progress && (t_end - r.fig.t_en) > 30e-6;
     while (t_ < t_end) {
@@ -475,6 +515,24 @@ Figures Sim::figures(double t_end) {
             f.lock_time_us = std::max(0.0, s_.t_ref[kg] - t_en_) * 1e6;
         }
     }
+    // a word change: relock_us by lock_time_us's rule counted from the write, relock_lock_us to lock's first rise
+    if (t_word_ >= 0) {
+        f.word_change_us = cfg_.word_at_us;
+        f.word_new = wnint_ + wfrac_ / 65536.0;
+        f.band_before_change = band_at_word_;
+        f.band_after_change = o.band;
+        const long w = logic_.word_reg();
+        if (w >= 0) { f.word_in_effect_nint = static_cast<int>(w >> 16); f.word_in_effect_frac = static_cast<int>(w & 0xFFFF); }
+        size_t kw = 0;
+        while (kw < n && s_.t_ref[kw] < t_word_) ++kw;
+        long last_bad = static_cast<long>(kw) - 1;
+        for (size_t k = kw; k < n; ++k)
+            if (!(s_.lock[k] && std::fabs(s_.g[k] - 1) <= 0.02)) last_bad = static_cast<long>(k);
+        if (last_bad + 1 < static_cast<long>(n))
+            f.relock_us = std::max(0.0, s_.t_ref[static_cast<size_t>(last_bad + 1)] - t_word_) * 1e6;
+        for (size_t k = std::max<size_t>(kw, 1); k < n; ++k)
+            if (s_.lock[k] && !s_.lock[k - 1]) { f.relock_lock_us = (s_.t_ref[k] - t_word_) * 1e6; break; }
+    }
     // cal_done's last rise, and the trim the model says is best
     for (size_t k = n; k-- > 0;) {
         if (!s_.cal_done[k]) { if (k + 1 < n) f.cal_done_us = (s_.t_ref[k + 1] - t_en_) * 1e6; break; }
@@ -538,6 +596,16 @@ void print_figures(const Figures& f, bool step, FILE* out) {
         p("cal_done_us", f.cal_done_us);
         p("trim_best", f.trim_best);
         p("g_best", f.g_best);
+        if (f.word_change_us >= 0) {
+            p("word_change_us", f.word_change_us);
+            p("word_new", f.word_new);
+            p("relock_us", f.relock_us);
+            p("relock_lock_us", f.relock_lock_us);
+            p("band_before_change", f.band_before_change);
+            p("band_after_change", f.band_after_change);
+            p("word_in_effect_nint", f.word_in_effect_nint);
+            p("word_in_effect_frac", f.word_in_effect_frac);
+        }
     } else {
         p("v0_v", f.v0_v);
         p("dva_v", f.dva_v);

@@ -28,6 +28,8 @@ struct RunConfig {
     std::vector<std::pair<int, int>> regs;  // register writes (addr, value) after the model's own, before pll_en
     double kick_us = -1;         // a disturbance: at this time after pll_en (< 0: none) every filter node
     double kick_v = 0;           // moves by kick_v (a common-mode step: the ring's frequency jumps)
+    double word_at_us = -1;      // a word change while running: at this time after pll_en (< 0: none) the model
+    double word_fcw = 0;         // writes FRAC then NINT of this word (12.8..19.2) through the registers
     bool record = true;          // keep the per-period series
     bool progress = false;       // a progress line on stderr every 10 us of simulated time
     // step mode (the model-agreement start; model/README.md "Step mode")
@@ -81,6 +83,14 @@ struct Figures {
     double v0_freq_err_ppm = 0;  // step mode: the fit's ring at V0 against fcw * fref (0 unless --v0 is given)
     double wall_s = 0;
     long events = 0;
+    // a word change while running (RunConfig::word_at_us >= 0; model/README.md "A word change while running")
+    double word_change_us = -1;  // the write's time after pll_en (-1: no change)
+    double word_new = 0;         // the new word
+    double relock_us = 1e9;      // from the write to the start of the last unbroken stretch with lock = 1 and
+                                 // |g - 1| <= 2% (lock_time_us's rule, from the write; 1e9: never)
+    double relock_lock_us = 1e9; // from the write to lock's first rise after it (1e9: never)
+    int band_before_change = -1, band_after_change = -1;  // the band at the write, at the run's end
+    int word_in_effect_nint = -1, word_in_effect_frac = -1;  // the divider domain's word register at the end
 };
 
 struct Result {
@@ -104,7 +114,7 @@ Result run_case(const Fit& fit, const RunConfig& cfg);
 // The register words for a fractional word (NINT, FRAC); false if outside 12.8..19.2.
 bool fcw_words(double fcw, int& nint, int& frac);
 
-// Print figures as "name = number" lines.
+// Print figures as "name = number" lines (the word change's only when a change was run).
 void print_figures(const Figures& f, bool step, FILE* out);
 // Write the series as CSV (step mode: k,t_ref_ns,pe_ps,E,vc_v; otherwise every column).
 bool write_series(const Series& s, bool step, const std::string& path);

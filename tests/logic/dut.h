@@ -2,7 +2,7 @@
 // around it for the sequencer, band search, lock detector and calibration checks.
 //
 // Dut: the bit map of logic/README.md (din[25:0], dout[41:0]), register writes through cfg_clk,
-// the power-on reset (the first evaluation with rst_n = 0, then rst_n = 1).
+// the power-on reset (the first evaluation with rst_n = 0, then rst_n = 1), idle cfg_clk cycles.
 //
 // Plant: time in ps. The reference is 250 MHz (4000 ps, high 2000 ps). The divider: at each rising
 // edge of divo it captures m (the value present just before the edge); the next rising edge comes
@@ -14,7 +14,9 @@
 //     loop closes, the divider is re-timed so that from then on each rising edge k sits at
 //     t_ref(k) + E_k Tvco + phoff, E_k being the modulator's accumulated error (tracked here from
 //     the m values: E_0 = 0 at the fourth rising edge after pll_en rises, as the contract states);
-//     the loop closes no earlier than that edge (before it, the plant runs open).
+//     the loop closes no earlier than that edge (before it, the plant runs open). With track_word the
+//     plant's word (nint, frac) is the logic's word register read before each divo fall (a word
+//     changed while running, from the edge the divider domain adopts it).
 // The calibration's analog path, as simple equations (not the circuits; the model does that):
 //   at each divider edge with the loop closed and eq = 0, the pump puts charge E (signed, VCO
 //   periods) and the DAC -g d/63 for sgn = 1, +g d/63 for sgn = 0, both into half a when csel = 1
@@ -34,6 +36,7 @@
 #include <vector>
 
 #include "Vkc_logic.h"
+#include "Vkc_logic___024root.h"
 #include "verilated.h"
 
 namespace kcl {
@@ -84,6 +87,9 @@ public:
     }
     int in(int bit) const { return (int)((din_ >> bit) & 1); }
     Out out() const { return Out{(uint64_t)top_->dout}; }
+    // The divider domain's word register {NINT, FRAC} (kc_logic's wword, /*verilator public_flat_rd*/):
+    // read just before a falling edge of divo it is the word of the m presented after that edge.
+    uint32_t word_in_effect() const { return (uint32_t)top_->rootp->kc_logic__DOT__wword; }
     void write(int addr, uint32_t data) {
         field(I_ADDR, 3, (uint32_t)addr);
         field(I_WDATA, 16, data);
@@ -91,6 +97,14 @@ public:
         set(I_CFGCLK, 1);
         set(I_CFGCLK, 0);
         set(I_CFGWE, 0);
+    }
+    // n idle cycles of cfg_clk (cfg_we = 0): the register block's synchronisers (en_s, the word
+    // change's acknowledge) move only on cfg_clk edges.
+    void cfg_idle(int n = 1) {
+        for (int i = 0; i < n; ++i) {
+            set(I_CFGCLK, 1);
+            set(I_CFGCLK, 0);
+        }
     }
     void power_on_reset() {
         set(I_RSTN, 0);
@@ -129,6 +143,7 @@ struct Plant {
     std::mt19937 rng{12345};
     std::normal_distribution<double> gauss{0.0, 1.0};
     std::function<void(Plant&)> on_ref_fall;  // test hook, after each falling edge of ref
+    bool track_word = false;        // nint/frac from the logic's word in effect (a word change while running)
 
     explicit Plant(Dut& d) : u(d) {}
 
@@ -214,6 +229,11 @@ struct Plant {
         tdiv_f = t + 4 * tv;
     }
     void div_fall() {
+        if (track_word) {  // the word the MASH step at this fall uses: that of the next m
+            uint32_t w = u.word_in_effect();
+            nint = (int)(w >> 16);
+            frac = w & 0xFFFFu;
+        }
         u.set(I_DIVO, 0);
         tdiv_f = 1e300;
     }

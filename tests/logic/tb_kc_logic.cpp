@@ -334,27 +334,166 @@ void test_regs(VerilatedContext* ctx) {
     if (b.out().m() != 18) err.push_back("NINT = 18 not on m at once");
     report("regs-readback", err, "OVR through band/trim/os/oss, NINT through m");
 
-    // Writes while pll_en = 1 are ignored (from the second cfg_clk edge after pll_en rises).
+    // While pll_en = 1 (from the second cfg_clk edge after it rises) a write to OVR is ignored, and a
+    // write to NINT commits {NINT, staged FRAC} (here 14 + 40000/65536, in range): after pll_en falls
+    // m shows the committed NINT.
     err.clear();
     b.write(3, ovr_word(4, 20, 3));
     b.set(I_PLLEN, 1);
-    b.set(I_CFGCLK, 1);
-    b.set(I_CFGCLK, 0);
-    b.set(I_CFGCLK, 1);
-    b.set(I_CFGCLK, 0);
+    b.cfg_idle(2);
     b.write(3, ovr_word(9, 9, 9));
     b.write(1, 14);
     b.set(I_PLLEN, 0);
     o = b.out();
-    if (o.band() != 4 || o.trim() != 20 || o.os() != 3 || o.m() != 18)
-        err.push_back("a write while pll_en = 1 changed a register");
-    b.set(I_CFGCLK, 1);
-    b.set(I_CFGCLK, 0);
-    b.set(I_CFGCLK, 1);
-    b.set(I_CFGCLK, 0);
+    if (o.band() != 4 || o.trim() != 20 || o.os() != 3) err.push_back("a write to OVR while pll_en = 1 changed it");
+    if (o.m() != 14) err.push_back("the NINT write while pll_en = 1 did not commit (m = " + std::to_string(o.m()) + ")");
+    b.cfg_idle(2);
     b.write(3, ovr_word(9, 9, 9));
     if (b.out().band() != 9) err.push_back("a write after pll_en fell was not taken");
-    report("regs-write-blocked-while-enabled", err);
+    report("regs-write-blocked-while-enabled", err, "OVR ignored while running, NINT committed");
+}
+
+// ---------------- the word change while running (kc_regs staging and commit, the handshake) ----------------
+
+// Two logics in lock step, both in manual mode at 16.4, pll_en = 1: a (the control) gets no write while
+// running, b gets the writes under test. step() runs one divo/ref cycle on both (cycle() above: ref and
+// divo at the same rate) with an idle cfg_clk cycle each, and records their m.
+struct Pair {
+    Dut a, b;
+    std::vector<int> ma, mb;
+    std::vector<std::string> err;
+    explicit Pair(VerilatedContext* ctx) : a(ctx), b(ctx) {
+        for (Dut* d : {&a, &b}) {
+            setup_manual(*d, 16, 26214, 1, 8, 16);
+            d->set(I_PLLEN, 1);
+            d->cfg_idle(2);
+        }
+    }
+    void step(int n) {
+        for (int i = 0; i < n; ++i) {
+            ma.push_back(cycle(a, err, "control").m);
+            mb.push_back(cycle(b, err, "under test").m);
+            a.cfg_idle();
+            b.cfg_idle();
+        }
+    }
+    // the first cycle index >= from where the two m sequences differ (-1: none)
+    long first_diff(size_t from) const {
+        for (size_t k = from; k < ma.size(); ++k)
+            if (ma[k] != mb[k]) return (long)k;
+        return -1;
+    }
+};
+
+// max over from <= n < to of |sum_{k=from..n} (m_k - N)|: below 2 when the divider domain runs the MASH at N
+// from edge `from` on (the MASH's running error E is within (-1, 1)); it grows by |N - N'| a cycle at a
+// wrong word N'.
+double drift(const std::vector<int>& m, size_t from, double n_word, size_t to = SIZE_MAX) {
+    double s = 0, worst = 0;
+    for (size_t k = from; k < m.size() && k < to; ++k) {
+        s += m[k] - n_word;
+        worst = std::max(worst, std::fabs(s));
+    }
+    return worst;
+}
+
+void test_word_change(VerilatedContext* ctx) {
+    const double n164 = 16 + 26214 / 65536.0, n182 = 18 + 13107 / 65536.0, n172 = 17 + 13107 / 65536.0;
+    // 1. a FRAC write while running is staged: nothing changes (m equal to the control's for 300 cycles)
+    {
+        Pair p(ctx);
+        p.step(50);
+        p.b.write(0, 13107);
+        p.step(300);
+        std::vector<std::string> err = p.err;
+        long d = p.first_diff(0);
+        if (d >= 0) err.push_back("m differs from the control's at cycle " + std::to_string(d) + " after a staged FRAC write");
+        if (p.b.out().state() != 1 || p.b.out().cfg_err()) err.push_back("state or cfg_err changed");
+        // nor across a restart: pll_en low for 3 cycles and high again, m as the control's (16.4 from zero state)
+        const size_t k0 = p.ma.size();
+        for (Dut* d : {&p.a, &p.b}) d->set(I_PLLEN, 0);
+        if (p.b.out().m() != 16) err.push_back("NINT changed");
+        p.step(3);
+        for (Dut* d : {&p.a, &p.b}) d->set(I_PLLEN, 1);
+        p.step(300);
+        long d2 = p.first_diff(k0);
+        if (d2 >= 0) err.push_back("after a restart m differs from the control's at cycle " + std::to_string(d2 - (long)k0));
+        err.insert(err.end(), p.err.begin(), p.err.end());
+        report("word-frac-staged-only", err, "FRAC 13107 written while running: m as the control's for 300 cycles, and after a restart");
+    }
+    // 2. the NINT write commits {NINT, staged FRAC}: m follows 18.2 from at most 4 cycles after the write
+    {
+        Pair p(ctx);
+        p.step(50);
+        p.b.write(0, 13107);
+        p.step(20);
+        const size_t kw = p.mb.size();
+        p.b.write(1, 18);
+        p.step(2000);
+        std::vector<std::string> err = p.err;
+        long d = p.first_diff(0);
+        double before = drift(p.mb, 3, n164, kw), after = drift(p.mb, kw + 4, n182);
+        if (d < (long)kw) err.push_back("m changed before the NINT write (cycle " + std::to_string(d) + ")");
+        if (before >= 2) err.push_back("before the commit m does not follow 16.4");
+        if (after >= 2) err.push_back("m does not follow 18.2 from 4 cycles after the commit (drift " + std::to_string(after) + ")");
+        for (size_t k = kw + 4; k < p.mb.size(); ++k)
+            if (p.mb[k] < 17 || p.mb[k] > 20) { err.push_back("m = " + std::to_string(p.mb[k]) + " outside 17..20"); break; }
+        Out o = p.b.out();
+        if (o.cfg_err() || o.state() != 1) err.push_back("cfg_err or state changed by the commit");
+        p.b.set(I_PLLEN, 0);
+        if (p.b.out().m() != 18) err.push_back("NINT not 18 after the commit");
+        char info[200];
+        snprintf(info, sizeof info, "first new m %ld cycles after the write; drift at 16.4 before %.3f, at 18.2 after %.3f",
+                 d - (long)kw, before, after);
+        report("word-commit-on-nint", err, info);
+    }
+    // 3. a commit outside 12.8..19.2 is refused: the running word stays, cfg_err stays 0
+    {
+        struct W { const char* what; uint32_t frac, nint; } ws[] = {{"20.0", 0, 20}, {"12.0", 0, 12}, {"19.21", 13763, 19}};
+        for (const W& w : ws) {
+            Pair p(ctx);
+            p.step(30);
+            p.b.write(0, w.frac);
+            p.b.write(1, w.nint);
+            std::vector<std::string> e1;
+            if (p.b.out().cfg_err()) e1.push_back("cfg_err raised at once");
+            p.step(400);
+            std::vector<std::string> err = p.err;
+            err.insert(err.end(), e1.begin(), e1.end());
+            long d = p.first_diff(0);
+            if (d >= 0) err.push_back("m differs from the control's at cycle " + std::to_string(d));
+            Out o = p.b.out();
+            if (o.cfg_err() || o.state() != 1) err.push_back("cfg_err or state changed");
+            p.b.set(I_PLLEN, 0);
+            if (p.b.out().m() != 16 || p.b.out().cfg_err()) err.push_back("NINT changed by a refused commit");
+            report(std::string("word-refused-out-of-range-") + w.what, err, "the running word 16.4 stays, cfg_err 0");
+        }
+    }
+    // 4. a commit while the previous one is in flight (no acknowledge yet) is refused; once the
+    //    acknowledge is back a commit is taken again
+    {
+        Pair p(ctx);
+        p.step(30);
+        p.b.write(0, 13107);
+        p.b.write(1, 18);  // commits 18.2
+        p.b.write(1, 17);  // at the next cfg_clk edge: in flight, refused
+        const size_t k1 = p.mb.size();
+        p.step(1000);
+        std::vector<std::string> err = p.err;
+        double d182 = drift(p.mb, k1 + 4, n182);
+        if (d182 >= 2) err.push_back("the first commit (18.2) is not the word in effect (drift " + std::to_string(d182) + ")");
+        const size_t k2 = p.mb.size();
+        p.b.write(1, 17);  // acknowledged long ago: commits 17.2 (the staged FRAC stays staged)
+        p.step(1000);
+        double d172 = drift(p.mb, k2 + 4, n172);
+        if (d172 >= 2) err.push_back("a commit after the acknowledge not taken (drift at 17.2 " + std::to_string(d172) + ")");
+        p.b.set(I_PLLEN, 0);
+        if (p.b.out().m() != 17) err.push_back("NINT " + std::to_string(p.b.out().m()) + " after the third write, not 17");
+        char info[160];
+        snprintf(info, sizeof info, "drift at 18.2 after the refused second commit %.3f; at 17.2 after the acknowledged one %.3f",
+                 d182, d172);
+        report("word-refused-in-flight", err, info);
+    }
 }
 
 void test_cfg_err(VerilatedContext* ctx) {
@@ -635,6 +774,59 @@ void test_loss_of_lock(VerilatedContext* ctx) {
     (void)cs;
 }
 
+// The sequencer after a word change while locked and calibrating (the plant): back to SETTLE within a few
+// periods with lol = 0, the calibration frozen (eq = 0, trim held) until relock, a new search that finds
+// the new word's band, lock again, lol still 0, cal_done kept.
+void test_seq_word_change(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    p.g16 = 0.95;
+    p.noise_v = 0.05e-3;
+    cold_start(p, 16.0);
+    Out o0 = b.out();
+    if (!o0.lock() || !o0.cal_done() || o0.lol() || o0.state() != 8) err.push_back("not locked and tracking before the change");
+    const int trim0 = o0.trim(), band0 = o0.band();
+    b.cfg_idle(2);  // the plant gives cfg_clk no edges: en_s must see pll_en first
+    p.track_word = true;
+    b.write(0, 13107);
+    b.write(1, 18);
+    const double t_w = p.t;
+    double t_settle = -1, t_relock = -1;
+    int lol_seen = 0, frozen_bad = 0, band_search = -1, s_max_after = 0;
+    p.on_ref_fall = [&](Plant& q) {
+        Out o = q.u.out();
+        q.u.cfg_idle();  // the register block's clock runs on (the acknowledge)
+        lol_seen |= o.lol();
+        if (o.state() == 2 && t_settle < 0) t_settle = q.t;
+        if (t_settle >= 0 && t_relock < 0) {
+            if ((o.state() == 2 || o.state() == 3 || o.state() == 4) && (o.eq() || o.trim() != trim0)) frozen_bad = 1;
+            if (o.state() == 4 && band_search < 0) band_search = o.band();
+            if (o.lock()) t_relock = q.t;
+        }
+        if (t_relock >= 0) s_max_after = std::max(s_max_after, o.state());
+    };
+    p.run_until(p.t + 20e6);
+    Out o = b.out();
+    const double periods = (t_settle - t_w) / 4000.0;
+    const int want_band = closest_band(p.fband_ghz, 18.2 * 0.25);
+    if (t_settle < 0) err.push_back("no SETTLE after the change");
+    else if (periods > 8) err.push_back("SETTLE " + std::to_string(periods) + " periods after the write (more than 8)");
+    if (lol_seen || o.lol()) err.push_back("lol raised by a requested change");
+    if (frozen_bad) err.push_back("eq raised or trim moved between the change and relock");
+    if (band_search != want_band) err.push_back("band " + std::to_string(band_search) + " after the search, closest " + std::to_string(want_band));
+    if (t_relock < 0 || !o.lock()) err.push_back("no relock");
+    if (p.nint != 18 || p.frac != 13107) err.push_back("the word register is not 18.2 after the change");
+    if (!o.cal_done() || o.cal_fail()) err.push_back("cal_done lost or cal_fail set");
+    if (s_max_after < 7) err.push_back("the calibration did not resume after relock (state at most " + std::to_string(s_max_after) + ")");
+    char info[260];
+    snprintf(info, sizeof info, "band %d -> %d (closest %d), SETTLE %.1f periods after the write, relock %.2f us after it, "
+             "trim %d -> %d, lol %d, state %d", band0, band_search, want_band, periods, (t_relock - t_w) * 1e-6, trim0,
+             o.trim(), o.lol(), o.state());
+    report("seq-word-change-settle-no-lol", err, info);
+}
+
 // Lock detector in manual mode: ideal loop with a static phase offset; the window is
 // [-4 Tvco, 2 ns - 4 Tvco): at 16.4 (Tvco 244 ps) about -0.98..+1.02 ns, the modulator adding +-0.24 ns.
 void test_lockdet(VerilatedContext* ctx) {
@@ -766,6 +958,7 @@ int main(int argc, char** argv) {
     test_read_cases_garbled(dir);
     test_regs(ctx.get());
     test_cfg_err(ctx.get());
+    test_word_change(ctx.get());
     test_lockdet(ctx.get());
     test_band_search(ctx.get());
     test_cold_start_and_cal(ctx.get());
@@ -773,6 +966,7 @@ int main(int argc, char** argv) {
     test_manual_loss(ctx.get());
     test_overrides(ctx.get());
     test_loss_of_lock(ctx.get());
+    test_seq_word_change(ctx.get());
     test_cal_noise(ctx.get());
     printf("%d passed, %d failed\n", g_passed, g_failed);
     return g_failed ? 1 : 0;

@@ -1,5 +1,5 @@
 // tests/model/test_model.cpp: known-answer tests of the model's block equations, its fit reader, its
-// command line and two whole-loop runs. Last line "N passed, M failed".
+// command line, whole-loop runs and a word change while running. Last line "N passed, M failed".
 //   build/model/test_model --cases tests/cases/model --kcsim build/kcsim
 #include <sys/wait.h>
 
@@ -12,6 +12,7 @@
 #include <functional>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "comparator.h"
 #include "dac.h"
@@ -350,7 +351,7 @@ void test_cli_refusals() {
     {
         const char* flags[] = {"--fit", "--fcw", "--dac-mismatch", "--cal", "--cancel", "--time-us", "--seed",
                                "--cmp-offset-mv", "--cmp-noise-mv", "--v-start", "--reg", "--series", "--kick-us",
-                               "--kick-mv", "--step", "--band", "--trim", "--cycles", "--step-ps", "--dva-mv", "--v0",
+                               "--kick-mv", "--word-at-us", "--word", "--step", "--band", "--trim", "--cycles", "--step-ps", "--dva-mv", "--v0",
                                "--quiet", "--noise", "--pn-csv", "--noise-keys", "--power-mw", "--noise-periods", "--help"};
         std::string missing;
         for (const char* f : flags) {
@@ -425,6 +426,80 @@ void test_cli_refusals() {
                   "--noise-keys naming a garbled file fails first, printing nothing");
     quick_refusal(tt + " --step --fcw 16.39999 --band 7 --cycles 31 --noise --quiet", "--noise needs a cold start",
                   "--noise with --step fails first, printing nothing");
+
+    // a word change while running (--word-at-us T --word X): both or neither, T inside the run, X in 12.8..19.2,
+    // a cold start without --noise; each refusal exits 2 before any run, printing nothing
+    quick_refusal(tt + " --fcw 16.4 --word-at-us 20 --time-us 60 --quiet", "--word-at-us needs --word",
+                  "--word-at-us without --word refused");
+    quick_refusal(tt + " --fcw 16.4 --word 18.2 --time-us 60 --quiet", "--word needs --word-at-us",
+                  "--word without --word-at-us refused");
+    quick_refusal(tt + " --fcw 16.4 --word-at-us 0 --word 18.2 --time-us 60 --quiet", "--word-at-us must lie in (0, --time-us)",
+                  "--word-at-us 0 refused");
+    quick_refusal(tt + " --fcw 16.4 --word-at-us 60 --word 18.2 --time-us 60 --quiet", "--word-at-us must lie in (0, --time-us)",
+                  "--word-at-us at the run's end refused");
+    quick_refusal(tt + " --fcw 16.4 --word-at-us 45 --word 18.2 --time-us 40 --quiet", "--word-at-us must lie in (0, --time-us)",
+                  "--word-at-us beyond the run refused");
+    quick_refusal(tt + " --fcw 16.4 --word-at-us -3 --word 18.2 --time-us 60 --quiet", "--word-at-us must lie in (0, --time-us)",
+                  "--word-at-us below 0 refused");
+    quick_refusal(tt + " --fcw 16.4 --word-at-us 20 --word 19.5 --time-us 60 --quiet", "--word 19.5 is outside 12.8..19.2",
+                  "--word 19.5 (out of range) refused");
+    quick_refusal(tt + " --fcw 16.4 --word-at-us 20 --word 12.7 --time-us 60 --quiet", "--word 12.7 is outside 12.8..19.2",
+                  "--word 12.7 (out of range) refused");
+    quick_refusal(tt + " --step --fcw 16.39999 --band 7 --cycles 31 --word-at-us 0.05 --word 18.2 --quiet",
+                  "--word needs a cold start, not --step", "--word with --step refused");
+    quick_refusal(tt + " --fcw 16.4 --word-at-us 20 --word 18.2 --time-us 60 --noise --quiet", "--word is not taken with --noise",
+                  "--word with --noise refused");
+}
+
+// one figure "name = value" from kcsim's stdout (NaN when missing)
+double figure(const std::string& out, const std::string& name) {
+    std::istringstream in(out);
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind(name + " = ", 0) == 0) return std::strtod(line.c_str() + name.size() + 3, nullptr);
+    return std::nan("");
+}
+
+// A word change while running: 16.4 -> 18.2 at 20 us on the tt fit relocks (lock = 1 at the end, lol = 0, the
+// band printed and moved up, relock_us finite and below 40 us, the divider domain's word 18.2); the model's E
+// follows the word the divider uses: the DAC code stays within 1.5 LSB of 63 E while locked in the last quarter
+// (with E tracked at the old word it would drift by 1.8 VCO periods a period)
+void test_word_change_run() {
+    std::string out, err, csv = "build/model/test_word.csv";
+    int rc = run_kcsim("--fit " + cases + "/fit_tt.txt --fcw 16.4 --word-at-us 20 --word 18.2 --time-us 60 --quiet --series " + csv,
+                       out, err);
+    check(rc == 0, "word: --fcw 16.4 --word-at-us 20 --word 18.2 --time-us 60 runs (exit " + std::to_string(rc) + ", " + err + ")");
+    const double relock = figure(out, "relock_us"), relock_lock = figure(out, "relock_lock_us");
+    const double bb = figure(out, "band_before_change"), ba = figure(out, "band_after_change");
+    check(figure(out, "lock") == 1 && figure(out, "lol") == 0 && figure(out, "cfg_err") == 0,
+          "word: locked at the end, lol 0, cfg_err 0 after 16.4 -> 18.2");
+    check(figure(out, "word_change_us") == 20 && near(figure(out, "word_new"), 18.2, 1e-4), "word: word_change_us 20, word_new 18.2");
+    check(std::isfinite(relock) && relock > 0 && relock < 40, "word: relock_us finite and below 40 (" + std::to_string(relock) + ")");
+    check(std::isfinite(relock_lock) && relock_lock > 0 && relock_lock <= relock + 1e-9,
+          "word: relock_lock_us finite, not after relock_us (" + std::to_string(relock_lock) + ")");
+    check(std::isfinite(ba) && std::isfinite(bb) && ba > bb && figure(out, "band") == ba,
+          "word: the band printed after the change, above the one before (" + std::to_string(bb) + " -> " + std::to_string(ba) + ")");
+    check(figure(out, "word_in_effect_nint") == 18 && figure(out, "word_in_effect_frac") == 13107,
+          "word: the divider domain's word register holds 18.2 at the end");
+    check(figure(out, "lock_time_us") > 20, "word: lock_time_us still from pll_en (after the change)");
+    std::istringstream in(slurp(csv));
+    std::string line;
+    std::getline(in, line);
+    std::vector<std::array<double, 3>> rows;  // E, code, lock
+    while (std::getline(in, line)) {
+        std::vector<std::string> c;
+        std::stringstream ls(line);
+        std::string cell;
+        while (std::getline(ls, cell, ',')) c.push_back(cell);
+        if (c.size() < 15) continue;
+        rows.push_back({std::strtod(c[3].c_str(), nullptr), std::strtod(c[4].c_str(), nullptr), std::strtod(c[14].c_str(), nullptr)});
+    }
+    double worst = 0;
+    size_t used = 0;
+    for (size_t k = rows.size() * 3 / 4; k < rows.size(); ++k)
+        if (rows[k][2] == 1 && std::isfinite(rows[k][0])) { worst = std::max(worst, std::fabs(rows[k][1] - 63 * rows[k][0])); ++used; }
+    check(used > 1000 && worst <= 1.5, "word: the DAC code within 1.5 LSB of 63 E after the change (worst " + std::to_string(worst) +
+                                           " over " + std::to_string(used) + " periods)");
 }
 
 void test_cli() {
@@ -522,7 +597,8 @@ int main(int argc, char** argv) {
         else if (a == "--kcsim") kcsim = argv[i + 1];
     }
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
-                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop};
+                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop,
+                                      test_word_change_run};
     for (auto& s : suites) {
         try { s(); } catch (const std::exception& e) { ++failed; std::printf("FAIL: exception %s\n", e.what()); }
     }

@@ -89,9 +89,11 @@ same nets at the logic's pins, so the logic's own clock tree is a real skew agai
 | from | to | what | constraint | why |
 |---|---|---|---|---|
 | rst_n, pll_en (din[2], din[3]) | every clear, u_regs.u_en_sync D | asynchronous reset and enable | set_max_delay -ignore_clock_latency 1000 from the ports; set_false_path -hold from them | assertion needs no clock; release is resampled by each domain's 2-flop synchroniser; a bound, stricter than a false path |
-| cfg_clk | clk_div, clk_ref | every register field and cfg_err | set_false_path -from cfg_clk -to both | quasi-static: they change only while pll_en = 0 with both domains in reset, which they leave through their own synchronisers two clocks later; every path between these clocks is one of these |
+| cfg_clk | clk_div, clk_ref | every register field and cfg_err; the word change's request toggle and FRAC/NINT into the word register wword | set_false_path -from cfg_clk -to both | quasi-static: they change only while pll_en = 0 with both domains in reset, which they leave through their own synchronisers two clocks later; the word change is a toggle handshake (the toggle into a 2-flop synchroniser, the word stable from the commit to the acknowledge); every path between these clocks is one of these |
 | clk_div | clk_ref, u_gray_sync.s1 D | the 16-bit Gray count | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | one bit changes per divider cycle; the bits arrive within one divo period of each other (OpenSTA's -ignore_clock_latency is the datapath-only form) |
 | clk_div | clk_ref, u_ph_sync.s1 D | the phase sample | as the Gray bus | a level that changes at most once a divider cycle |
+| clk_div | clk_ref, u_wchg_sync.s1 D | the word change's load toggle | as the phase sample | a level that flips once per change (added with the word change while running; not yet through the flow) |
+| clk_ref | cfg_clk | the word change's acknowledge toggle into u_regs.u_ack_sync | set_max_delay -ignore_clock_latency of one cfg_clk period; set_false_path -hold | the only path between these clocks; a level that flips once per change (not yet through the flow) |
 | ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; the divider domain takes nothing else from ref |
 | comparator | clk_ref | cmp_q | input delay against ref's fall | a synchronous path (above) |
 

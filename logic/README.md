@@ -9,8 +9,8 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 
 | file | module | clock | does |
 |---|---|---|---|
-| kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings, the output selection |
-| kc_regs.sv | kc_regs | cfg_clk rising | the eight registers, writes only while pll_en = 0, cfg_err |
+| kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
+| kc_regs.sv | kc_regs | cfg_clk rising | the eight registers, writes while pll_en = 0; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y |
 | kc_requant.sv | kc_requant | divo falling | v = 63 E + an 8-bit LFSR dither below the integer cut, floor, clamp; d, sgn, csel, cselb |
@@ -29,7 +29,8 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 - **clk_ref = ref** (din[1], 250 MHz, assumed 50% duty): the sequencer, band search, lock detector
   and calibration on its **falling** edge, so hold, band, trim, eq and os change half a reference
   period (2 ns) away from the PFD's rising edge. One flop (cmp_r in kc_gaincal) on its rising edge.
-- **cfg_clk** (din[5]): the SoC's register clock, rising edge.
+- **cfg_clk** (din[5]): the SoC's register clock, rising edge. It must run while a word is
+  changed with pll_en = 1: en_s and the change's acknowledge move only on its edges.
 
 ## Clock-domain crossings
 
@@ -37,17 +38,60 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|---|
 | pin | every domain | rst_n, pll_en | asynchronous clear of each domain; release through a 2-flop synchroniser (kc_sync) in that domain: divo falling (u_div_rsync), ref falling (u_ref_rsync) | assertion needs no clock; release is synchronous to each domain |
 | pin | cfg_clk | pll_en | 2-flop synchroniser on cfg_clk rising (kc_regs u_en_sync), gates writes | writes are blocked from the second cfg_clk edge after pll_en rises |
-| cfg_clk | divo, ref | all register fields, cfg_err | quasi-static: no synchroniser | they change only while pll_en = 0, when both domains are held in reset; the domains leave reset only through their own synchronisers of pll_en, two clocks later (cfg_err also enters those synchronisers' D inputs) |
+| cfg_clk | divo, ref | all register fields but FRAC and NINT, cfg_err | quasi-static: no synchroniser | they change only while pll_en = 0, when both domains are held in reset; the domains leave reset only through their own synchronisers of pll_en, two clocks later (cfg_err also enters those synchronisers' D inputs; a commit while running keeps cfg_err at 0, since an out-of-range word is refused) |
+| cfg_clk | divo | word change request toggle wreq (kc_regs, a flop) | 2-flop synchroniser on divo falling (u_wreq_sync, reset with the divider domain) | a toggle: one change of level per commit, and no second commit until the acknowledge is back, so the level is stable for the synchroniser's whole latency; the divider domain acts on wreq_d != wld_t |
+| cfg_clk | divo | FRAC and NINT into the word register wword (kc_logic) | loaded by wword's load mux at the divo fall after u_wreq_sync's output toggled (and at every fall while the domain is in reset) | data with a toggle handshake: FRAC and NINT change at the commit, the same cfg_clk edge that flips wreq, and are then stable until the acknowledge (a second commit is refused meanwhile), while the load comes at least two divo falls after the flip; while running no other write reaches them; in reset the MASH is cleared and m is taken from nint_c, so a sample that races an idle write is overwritten at the next fall, and the two falls of the reset release load the word before the MASH's first step |
+| divo | ref | the load toggle wld_t (kc_logic, a flop on divo falling) | 2-flop synchroniser on ref falling (u_wchg_sync); wchg = its output != wseen_t, one reference period | a toggle that flips once per change, after the divider domain took the word; either sample of an edge that races ref's fall is right (the change is seen one period later at worst) |
+| ref | cfg_clk | the acknowledge toggle wseen_t (kc_logic, a flop on ref falling) | 2-flop synchroniser on cfg_clk rising (kc_regs u_ack_sync); busy = wreq != ack_s | a toggle that flips once per change; until it is back, kc_regs refuses a commit, so the word is stable through both other domains' sampling |
 | cfg_clk | outputs | band, trim, os while overridden or idle, m = nint while idle | combinational from register flops | static while the loop runs |
 | divo | ref | divider cycle count (16 bits) | Gray code, a flop output in divo's domain (kc_divmon), 16-bit 2-flop synchroniser on ref falling (u_gray_sync), Gray to binary in ref's domain | one bit changes per divider cycle, cycles are at least 2 ns apart, so every sample is the count just before or just after the edge it races |
 | pin ref | divo | ref's level at divo's fall (phase sample) | sampled by a flop on divo falling and resolved by a second (kc_divmon) | the first flop may go metastable only when ref's edge is near divo's fall, at the border of the phase window, where either answer is right |
 | divo | ref | the phase sample | 2-flop synchroniser on ref falling (u_ph_sync) | a level that changes at most once a divider cycle; either value is right near a change |
 | comparator | ref | cmp_q | one flop on ref's **rising** edge (cmp_r) | the comparator is clocked by ref and evaluates on its falling edge, q held until the next fall: sampled 2 ns after the launch and 2 ns before the next change, a synchronous path (comparator delay must stay below 2 ns minus setup) |
-| ref | divo | none | | the divider domain takes nothing from the reference domain |
+| ref | divo | none | | the divider domain takes nothing from the reference domain (the word change goes cfg_clk -> divo -> ref -> cfg_clk, never back from ref to divo) |
 
 For static timing: the quasi-static register paths and the reset release are false paths between
-domains; the Gray bus needs a maximum delay of one divo period between its bits; cmp_q is an
-input constrained to ref's falling edge plus the comparator's delay.
+domains, and so are the word change's request toggle and FRAC/NINT into wword (a toggle handshake:
+stable from the commit to the acknowledge); the Gray bus needs a maximum delay of one divo period
+between its bits; the load toggle into u_wchg_sync and the acknowledge into u_ack_sync are
+single-bit levels bounded like the phase sample (flow/constraint.sdc); cmp_q is an input
+constrained to ref's falling edge plus the comparator's delay.
+
+### The word change while running (the handshake)
+
+1. cfg_clk: a write to FRAC while running (en_s = 1) goes into the staging register frac_stg only.
+   A write to NINT commits the word {NINT written, frac_stg} when it lies in 12.8..19.2 and no
+   change is in flight (wreq = ack_s): NINT and FRAC take it and wreq flips, on the same edge.
+2. divo: u_wreq_sync (2 flops on divo falling) passes wreq; at the next fall, where its output
+   differs from wld_t, wword loads {NINT, FRAC} (the mux in front of the flops' D inputs) and wld_t
+   follows. The MASH's x is wword[15:0], straight from the flops, so the adder input is a flop
+   output as before and nothing was added on the accumulator -> requantizer path. wnint_y is
+   wword's NINT delayed to the fall that registers y: m = wnint_y + y, so every m pairs the y
+   with the NINT of the same word; the MASH's error E (the DAC's) is exact across the change
+   (sum over the edges of (y - x) telescopes with a time-varying x too). Latency: the first m of
+   the new word is presented after the third divo fall after the commit's cfg_clk edge (four
+   cycles of the bench's lock-step driver).
+3. ref: u_wchg_sync (2 flops on ref falling) passes wld_t; wchg = its output != wseen_t, for one
+   reference period; kc_seq goes from SEARCH, CLOSE or LOCKED (codes 3..8) back to SETTLE with
+   lol unchanged (a requested change is not a loss of lock): hold = 1, the calibration frozen by
+   cal_run = 0 as on a loss of lock (eq = 0, trim and offset code kept), a new band search with
+   the new word already in the divider, close, lock, and the calibration resumes in its phase.
+   IDLE, MANUAL and SETTLE ignore wchg. The sequencer learns of the change 3 reference falls after
+   the divider's load; the lock detector needs lol_bad = 4 bad periods seen through the count's and
+   phase's 2-flop synchronisers first, so with the defaults the change, not a loss, moves the
+   sequencer (the model's runs: lol = 0 after every change).
+4. cfg_clk: wseen_t comes back through u_ack_sync; "in flight" ends when ack_s = wreq. The whole
+   round trip is about 3 divo + 3 ref + 2 cfg_clk periods.
+
+Refusals: a commit outside 12.8..19.2 or while in flight changes nothing (the running word, FRAC,
+NINT and the state stay; the staged FRAC stays staged); cfg_err is not raised (it would reset the
+loop). **There is no status pin for a refusal**: dout keeps its 42 bits and its bit map (the
+transistor loop deck maps it bit by bit); software sees a taken change from state going back to 2
+(SETTLE). Resets: every toggle clears with its domain's reset (wreq while en_s = 0), so a cold
+start sees none; a pll_en pulse too short for en_s to see leaves wreq possibly set against cleared
+toggles in the other domains, which then reload the same word and restart the search once (the
+handshake recovers by itself). A FRAC or NINT write in the window between pll_en rising and en_s
+rising (the first cfg_clk edge) is taken directly, as before, outside the quasi-static contract.
 
 ## Vector bit map
 
@@ -78,9 +122,10 @@ c <= 0 (raising the code with oss = 1 acts as a positive input offset of the com
 
 ## Registers
 
-Sixteen bits, written on cfg_clk's rising edge when cfg_we = 1, only while pll_en = 0 (a write
-from the second cfg_clk edge after pll_en rises until the second after it falls is ignored);
-reset by rst_n. There is no read bus: the status outputs show the registers (band, trim, os and
+Sixteen bits, written on cfg_clk's rising edge when cfg_we = 1 while pll_en = 0. From the second
+cfg_clk edge after pll_en rises until the second after it falls (en_s = 1) only the word can change:
+a write to FRAC goes into a staging register, a write to NINT commits {NINT, staged FRAC} (below,
+"The word change while running"); a write to any other address is ignored. Reset by rst_n. There is no read bus: the status outputs show the registers (band, trim, os and
 m while idle or overridden). A field named *_lg is a base-2 logarithm: 2^field reference
 periods (4 ns each). The reset values of registers 4..7 are the design's numbers, all in one
 localparam block of kc_regs.sv; the model confirms or changes them.
@@ -141,7 +186,8 @@ registers'. Never a silent wrap.
 From 5..8, the lock detector's flag falling (loss of lock): lol = 1 (sticky until pll_en falls),
 calibration frozen (eq = 0, trim and offset code held), back to SETTLE (hold = 1, the halves back
 to vmid), a new search, CLOSE, and after relock the calibration resumes in its phase with a new
-window (cal_done stays). band_ovr_en = 1: SETTLE goes straight to CLOSE. The cold start with the
+window (cal_done stays). A word change while running (wchg, above) takes the same path from 3..8
+back to SETTLE but with lol unchanged. band_ovr_en = 1: SETTLE goes straight to CLOSE. The cold start with the
 defaults and an ideal loop (the bench's plant): SETTLE 1.02 us, SEARCH 1.16 us (4 x (8 + 64)
 periods + 2), lock 1.03 us after closing (256 periods plus the synchronisers; lock at 3.24 us),
 offset trim 1.09 us (16 + 256 periods, ends at 4.33 us), gain search 7.9 us (4 dumps of 16,
@@ -228,7 +274,9 @@ band_ovr, trim = trim_ovr, offset code = os_ovr, from the register write on (als
 
 rst_n low: every register to its reset value and every domain into reset at once. pll_en low
 (or rst_n low, or cfg_err): the divider domain's synchroniser clears at once and with it the
-MASH accumulators (E = 0), the y register (m = NINT at once, before any clock edge), the DAC
+MASH accumulators (E = 0), the y register (m = NINT at once, before any clock edge: in reset m's
+nint is nint_c from kc_regs, not the divider domain's word register, which loads kc_regs' word at
+every divo fall while the domain is in reset, so it holds it by the first MASH step), the DAC
 outputs (d = 0, sgn = 0, csel = 1, cselb = 0) and the dither LFSR (seed 0x2B5C93A1); the
 reference domain likewise (state 0, hold = 0, eq = 0, lock = 0, lol = 0, cal_done = cal_fail = 0).
 pll_en rising: the divider domain's synchroniser lifts its reset at the second falling edge of
@@ -319,15 +367,22 @@ Power-on: the first `eval()` with din = 0 (rst_n = 0, pll_en = 0) applies every 
 pll_en = 0 until the registers are written. A register write: set cfg_addr, cfg_wdata, cfg_we = 1
 with cfg_clk = 0, eval; cfg_clk = 1, eval; cfg_clk = 0, cfg_we = 0, eval (while pll_en = 0). The
 comparator's q must change only just after ref's falling edge (its evaluation); the logic samples
-it on ref's rising edge. tests/logic/dut.h is a worked example (a driver and an event-driven
+it on ref's rising edge. The divider domain's word register `wword` ({NINT, FRAC}, 21 bits) is
+`/*verilator public_flat_rd*/`: `top.rootp->kc_logic__DOT__wword` (include
+`Vkc_logic___024root.h`); read just before a falling edge of divo it is the word of the m presented
+after that edge (the model's E bookkeeping, model/README.md). The comment does not change synthesis:
+`make logic-synth`'s log has the same hash with and without it. tests/logic/dut.h is a worked example (a driver and an event-driven
 plant).
 
 ## Checks
 
 - `make logic-test`: tests/logic (Verilator; a C++ checker of the modulator contract with its cases in
   tests/cases/logic/cases.txt, and tests of the registers, cfg_err, state codes, case reader, band
-  search, lock detector and calibration against the event-driven plant of tests/logic/dut.h); last
-  line "N passed, M failed".
+  search, lock detector and calibration against the event-driven plant of tests/logic/dut.h; the word
+  change: a staged FRAC alone changes nothing, even across a restart; NINT commits and m follows the new
+  word within 4 cycles; commits out of range and in flight are refused; after a change while
+  tracking the sequencer goes to SETTLE with lol = 0, finds the new band and relocks); last line
+  "N passed, M failed".
 - `make cosim-smoke`: benches/cosim, 20 cycles at 250 MHz in ngspice, manual mode with registers
   written through cfg_clk; m/d/sgn/csel at R0..R19 must equal the Verilator bench's for frac
   26214, and band/trim/os/state the registers' and MANUAL.

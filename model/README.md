@@ -10,7 +10,7 @@ README section, by their author); this page is the loop.
     make model-test           # unit tests, last line "N passed, M failed"
     build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
-                [--kick-us T --kick-mv X]
+                [--kick-us T --kick-mv X] [--word-at-us T --word X]
                 [--noise] [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
@@ -23,7 +23,8 @@ missing, garbled, has a missing key or an array of the wrong length (the message
 line), or a ring band that cannot tune (a step of `ring_f_ghz_b<b>` along `ring_vc_v` that does not rise:
 the message names the band and the step); a word outside 12.8..19.2 (the logic's cfg_err would also flag
 it); a `--reg` write of FRAC (address 0) or NINT (address 1, bits 4:0) that gives another word than
---fcw's; `--cmp-noise-mv` below 0; an unknown flag; a malformed number; on/off given anything else. With
+--fcw's; `--cmp-noise-mv` below 0; `--word-at-us` without `--word` or the other way round, `--word-at-us`
+outside (0, --time-us), `--word` outside 12.8..19.2, `--word` with `--step` or with `--noise`; an unknown flag; a malformed number; on/off given anything else. With
 --noise the noise keys (the fit's, with --noise-keys' merged over them: present, well formed, in range)
 are checked before any run, and every figure waits for the noise runs, so a missing key or a failed noise
 run prints no figure. A run whose logic raised cfg_err (the registers it refuses: the word outside
@@ -50,6 +51,8 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --series F.csv | the run's per-period series to F.csv |
 | --kick-us T | the time after pll_en at which every filter node steps by --kick-mv |
 | --kick-mv X | the step of every filter node in mV at --kick-us (loss of lock) |
+| --word-at-us T | a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word) |
+| --word X | the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step or --noise); adds relock_us and relock_lock_us to the figures |
 | --step | step mode, the transistor loop bench's start (needs --band) |
 | --band B | step mode: the band, 0..15 |
 | --trim T | step mode: the trim, 0..31 (default 16) |
@@ -194,7 +197,61 @@ fit; the calibration never sees it.
   filter node steps by X mV. At the fixture, 100 mV at 25 us loses lock (lol = 1). The logic holds,
   searches the band again and relocks at 28.3 us, and the calibration resumes (the case "loss of lock
   and recovery").
+- **A word change while running** (`--word-at-us T --word X`, RunConfig word_at_us/word_fcw; below).
 - **Step mode** (below) is the transistor loop bench's start.
+
+## A word change while running (`--word-at-us T --word X`)
+
+At T us after pll_en the model writes FRAC, then NINT, of the word X (NINT = floor, FRAC = round(65536 x
+rest), as --fcw) through the register interface (`Logic::cfg_write`, one cfg_clk cycle each, the same
+call as the writes before pll_en) while pll_en = 1: the logic stages FRAC and commits {NINT, FRAC} on the
+NINT write (logic/README.md, "The word change while running"). The model otherwise clocks cfg_clk only in
+its writes; with a change it also gives cfg_clk one idle cycle every 20 ns (50 MHz) from 10 ns after
+pll_en on (`Logic::cfg_idle`, event CFG_TICK), so that kc_regs' en_s sees pll_en before the write and the
+acknowledge comes back. Runs without --word keep their events and figures (checked: the tt fit at 16.4
+prints the same figures as before the change).
+
+**The modulator error E follows the word the divider actually uses.** The model's running sum
+E[k+1] = E[k] + (m_k - nint - x) needs, for each divider edge, the word that the m captured there belongs
+to. The logic pairs them exactly: m = wnint_y + y, with y and wnint_y registered at the same divo fall
+from the divider domain's word register wword (kc_logic). The model reads that register through the
+Verilated model (`Logic::word_reg()`: kc_logic's `wword` is `/*verilator public_flat_rd*/`, which does
+not change synthesis: yosys's log hash is the same with and without it) just before every divo fall,
+and uses it for the next edge's increment (Sim::nint_, frac_, x_frac_). So the model adopts the new word
+at the very edge the divider does, with no guess of the handshake's latency. A value outside 12.8..19.2
+(the register before its first load at the first fall after power-on) keeps the configured word; the
+earlier top has no such register and keeps the configured word throughout. Check: after a change the DAC
+code stays within 1.5 LSB of 63 E while locked (the model test "word: the DAC code within ..."); with the
+word left at the old one the same check is off by 2e5 LSB (run with the update disabled).
+
+Figures added, only with --word: `word_change_us` (T), `word_new`, `relock_us` (from the write to the
+start of the last unbroken stretch with lock = 1 and |g - 1| <= 2%: lock_time_us's rule counted from the
+write; 1e9: never within the run), `relock_lock_us` (from the write to lock's first rise after it; 1e9:
+never), `band_before_change` (at the write), `band_after_change` (at the run's end, the same as `band`),
+and `word_in_effect_nint`, `word_in_effect_frac` (the divider domain's word register at the end).
+lock_time_us keeps its meaning, from pll_en (so after a change it lies after the change).
+
+Figures (the committed fits tests/cases/model/fit_{tt,ss,ff}.txt, seed 1, --dac-mismatch 0.05, cal on,
+--time-us 60, the change at 20 us; `build/kcsim --fit F --fcw A --dac-mismatch 0.05 --cal on --seed 1
+--time-us 60 --word-at-us 20 --word B --quiet`):
+
+| corner | change | relock_us | relock_lock_us | band before -> after | trim at the end (trim_best) | cal_error_pct | lock | lol | lock_time_us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 16.4 -> 18.2 | 3.293 | 3.293 | 7 -> 9 | 11 (12) | 0.686284 | 1 | 0 | 23.293 |
+| tt | 16.0 -> 16.4 | 1e+09 | 3.269 | 5 -> 7 | 27 (12) | 23.0933 | 1 | 0 | 1e+09 |
+| ss | 16.4 -> 18.2 | 3.253 | 3.253 | 12 -> 13 | 11 (11) | 0.710014 | 1 | 0 | 23.253 |
+| ss | 16.0 -> 16.4 | 3.237 | 3.237 | 11 -> 11 | 11 (11) | 0.710124 | 1 | 0 | 23.237 |
+| ff | 16.4 -> 18.2 | 3.237 | 3.237 | 4 -> 5 | 11 (12) | 0.692882 | 1 | 0 | 23.237 |
+| ff | 16.0 -> 16.4 | 19.797 | 3.285 | 4 -> 4 | 11 (12) | 0.814928 | 1 | 0 | 39.797 |
+
+The relock is the logic's own sequence with the new word: SETTLE 256 periods (1.02 us), the band search
+(1.16 us) and 256 good periods to lock, about 3.24 us, plus the 5 periods the change takes to reach the
+sequencer. After 16.4 -> 18.2 the trim the calibration kept is within 2% at the new lock point, so
+relock_us = relock_lock_us. **16.0 -> 16.4 is on main's calibration**: at the integer word 16.0 the
+modulator gives the calibration no signal and its trim random-walks (the trim at the write: 31 at tt,
+11 at ss, 15 at ff), so after the change the tracking (one step a 2048-period window) must walk it back:
+at tt it does not get within 2% by 60 us (relock_us = 1e9, the trim 27 at the end), at ff it does at
+19.8 us. These two rows will change when the calibration holds its trim without a signal.
 
 ## Step mode (the model-agreement start)
 
@@ -265,7 +322,8 @@ The vectors:
 | band, trim, os, state | logic outputs | os signed |
 | lock, cal_done, eq, hold | logic flags | |
 
-`Figures` holds every printed figure. `gain_ratio()` computes g for a code histogram. `fcw_words()` gives the register words. `print_figures()` and
+`Figures` holds every printed figure (with a word change, RunConfig word_at_us >= 0 and word_fcw, also
+word_change_us, relock_us, relock_lock_us and the bands; above). `gain_ratio()` computes g for a code histogram. `fcw_words()` gives the register words. `print_figures()` and
 `write_series()` print and write, and `kc::LinearLoop` (linear.h) gives L(f), Z(f), the bandwidth and
 the phase margin for the noise part. `run_case` never throws for a bad scenario: it returns ok = false
 with the reason.
