@@ -68,9 +68,9 @@ constrained to ref's falling edge plus the comparator's delay.
    output as before and nothing was added on the accumulator -> requantizer path. wnint_y is
    wword's NINT delayed to the fall that registers y: m = wnint_y + y, so every m pairs the y
    with the NINT of the same word; the MASH's error E (the DAC's) is exact across the change
-   (sum over the edges of (y - x) telescopes with a time-varying x too). Latency: the first m of
-   the new word is presented after the third divo fall after the commit's cfg_clk edge (four
-   cycles of the bench's lock-step driver).
+   (sum over the edges of (y - x) telescopes with a time-varying x too). Latency: wword loads at
+   the third divo fall after the commit's cfg_clk edge, and the first m of the new word is presented
+   after the fourth (the bench's lock-step driver sees it 4 cycles after the write).
 3. ref: u_wchg_sync (2 flops on ref falling) passes wld_t; wchg = its output != wseen_t, for one
    reference period; kc_seq goes from SEARCH, CLOSE or LOCKED (codes 3..8) back to SETTLE with
    lol unchanged (a requested change is not a loss of lock): hold = 1, the calibration frozen by
