@@ -208,8 +208,9 @@ call as the writes before pll_en) while pll_en = 1: the logic stages FRAC and co
 NINT write (logic/README.md, "The word change while running"). The model otherwise clocks cfg_clk only in
 its writes; with a change it also gives cfg_clk one idle cycle every 20 ns (50 MHz) from 10 ns after
 pll_en on (`Logic::cfg_idle`, event CFG_TICK), so that kc_regs' en_s sees pll_en before the write and the
-acknowledge comes back. Runs without --word keep their events and figures (checked: the tt fit at 16.4
-prints the same figures as before the change).
+acknowledge comes back. Runs without --word keep their events and figures (checked against the build before
+the change: the same stdout at tt 16.4 for 60 us, at ss and ff 16.0 for 40 us, and in step mode at tt,
+band 7, 200 cycles).
 
 **The modulator error E follows the word the divider actually uses.** The model's running sum
 E[k+1] = E[k] + (m_k - nint - x) needs, for each divider edge, the word that the m captured there belongs
