@@ -19,7 +19,9 @@
 //   at each divider edge with the loop closed and eq = 0, the pump puts charge E (signed, VCO
 //   periods) and the DAC -g d/63 for sgn = 1, +g d/63 for sgn = 0, both into half a when csel = 1
 //   and half b when csel = 0; v = v(a) - v(b) moves by kv times that charge (sign by the half);
-//   g = g16 (1 + tstep (trim - 16)). eq = 1 or hold = 1: v = 0 (an ideal dump).
+//   g = g16 (1 + tstep (trim - 16)). eq = 1 or hold = 1: v = 0 (an ideal dump). g16 and the other
+//   analog figures are read at every edge, so a test's on_ref_fall hook may change them during a
+//   run (the reach tests switch g16 between windows).
 //   Comparator: at each falling edge of ref, q = (v + offset + os_val * os_lsb + noise) > 0, with
 //   os_val = +os for oss = 1, -os for oss = 0 (the contract's polarity); the code it sees is the
 //   one from just before the edge or just after it, drawn at random (the race the design avoids).

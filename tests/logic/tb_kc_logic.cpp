@@ -11,7 +11,10 @@
 // Part 2, tests of the registers, cfg_err, state codes, the case reader and the checker itself.
 // Part 3, unit checks of the sequencer, band search, lock detector and calibration against the
 // simple event-driven plant of dut.h (not the closed loop of the model: that is the logic bench
-// around the model).
+// around the model): the state codes of a cold start (0 2 3 4, 6 only while the offset trim still
+// runs at lock, 7 8; 0 2 4 7 8 with the band and offset overrides), the calibration's result, its
+// noise and dead band, cal_fail's timing after fail_n reach tests in a row at trim 0 (and its count
+// cleared by a passed test), the reach test's margin, and the no-signal hold (state 9).
 // Usage: tb_kc_logic CASES_FILE [MSEQ_OUT]   (MSEQ_OUT: first 20 edges of case frac26214)
 // Prints one line per test and, last, exactly "N passed, M failed"; exits non-zero on failure.
 #include <cmath>
@@ -423,10 +426,14 @@ struct ColdStart {
     int band = -1;
     bool hold_bad = false, eq_bad = false;
     double t_lock = -1, t_done = -1;
+    int64_t eq4_falls = 0;      // ref falls with eq = 1 in CLOSE (4): the offset trim runs there
+    int64_t f_eq4 = -1;         // the first such fall (the offset trim's start)
+    int64_t f_lock = -1;        // the first fall with lock = 1
 };
 
 // Cold start (manual = 0) with the plant; records the state codes and checks that hold = 1 only in
-// SETTLE/SEARCH and eq = 1 only in the calibration's states.
+// SETTLE/SEARCH and eq = 1 only in CLOSE (4, the offset trim) and in the calibration's states
+// (6..9).
 ColdStart cold_start(Plant& p, double t_end_us, uint32_t ctrl = C_CANCEL | C_CAL) {
     ColdStart cs;
     p.u.write(1, (uint32_t)p.nint);
@@ -444,9 +451,16 @@ ColdStart cold_start(Plant& p, double t_end_us, uint32_t ctrl = C_CANCEL | C_CAL
             last = s;
         }
         if (o.hold() != (s == 2 || s == 3)) cs.hold_bad = true;
-        if (o.eq() && !(s == 6 || s == 7 || s == 8)) cs.eq_bad = true;
+        if (o.eq() && !(s == 4 || (s >= 6 && s <= 9))) cs.eq_bad = true;
+        if (o.eq() && s == 4) {
+            if (cs.f_eq4 < 0) cs.f_eq4 = q.n_ref_fall;
+            cs.eq4_falls++;
+        }
         if (o.hold() == o.holdb() || o.eq() == o.eqb()) cs.hold_bad = true;
-        if (o.lock() && cs.t_lock < 0) cs.t_lock = q.t * 1e-6;
+        if (o.lock() && cs.t_lock < 0) {
+            cs.t_lock = q.t * 1e-6;
+            cs.f_lock = q.n_ref_fall;
+        }
         if (o.cal_done() && cs.t_done < 0) cs.t_done = q.t * 1e-6;
     };
     p.run_until(t_end_us * 1e6);
@@ -462,6 +476,44 @@ std::string codes(const ColdStart& cs) {
         s += b;
     }
     return s;
+}
+
+// The state codes of a cold start with the calibration on (kc_seq's header): 0 2 3 4, then 6 (CAL_OS)
+// only when the offset trim still runs at lock, then 7 (CAL_SEARCH) and 8 (CAL_TRACK), and nothing
+// else: no 5 (LOCKED shows the calibration's phase), 6 only between 4 and 7. The offset trim
+// starts at the first fall of CLOSE with eq = 1 and lasts 2^dump_lg + 2^oslen_lg + 2^(oslen_lg-1)
+// periods (16 + 256 + 128 at reset, kc_gaincal): 6 is wanted when lock comes before its end, and
+// either sequence is taken within 4 periods of it. With the offset trim skipped (os_ovr_en,
+// band_ovr_en: overrides) the codes are exactly 0 2 4 7 8. Returns "" or what is wrong.
+std::string check_codes(const ColdStart& cs, bool os_trim, bool band_search) {
+    std::vector<int> want = {0, 2};
+    if (band_search) want.push_back(3);
+    want.push_back(4);
+    std::vector<int> with6 = want;
+    with6.push_back(6);
+    for (int c : {7, 8}) {
+        want.push_back(c);
+        with6.push_back(c);
+    }
+    auto str = [](const std::vector<int>& v) {
+        std::string r;
+        for (int c : v) r += std::to_string(c) + " ";
+        return r;
+    };
+    if (!os_trim) {
+        if (cs.states != want) return "state codes " + codes(cs) + "(want exactly " + str(want) + ")";
+        return "";
+    }
+    if (cs.f_eq4 < 0) return "no eq = 1 in CLOSE (4): the offset trim did not start there; codes " + codes(cs);
+    if (cs.f_lock < 0) return "no lock; codes " + codes(cs);
+    const int64_t os_len = 16 + 256 + 128;
+    int64_t os_end = cs.f_eq4 + os_len;
+    bool ok6 = cs.states == with6, ok = cs.states == want;
+    bool want6 = cs.f_lock < os_end, either = std::llabs(cs.f_lock - os_end) <= 4;
+    if ((either && (ok6 || ok)) || (!either && want6 && ok6) || (!either && !want6 && ok)) return "";
+    return "state codes " + codes(cs) + "(want exactly " + str(either ? want : (want6 ? with6 : want)) +
+           (either ? "with or without 6" : "") + "; lock " + std::to_string(cs.f_lock - cs.f_eq4) +
+           " periods after the offset trim's start, which lasts " + std::to_string(os_len) + ")";
 }
 
 void test_band_search(VerilatedContext* ctx) {
@@ -526,12 +578,10 @@ void test_cold_start_and_cal(VerilatedContext* ctx) {
         double t_ideal = 16 + (1.0 / t.g16 - 1.0) / p.tstep;
         double gerr = (p.g(o.trim()) - 1.0) * 100;
         int os_ideal = (int)std::lround(-p.offset_v / p.os_lsb_v);
-        std::vector<int> want = {0, 2, 3, 4, 5, 6, 7, 8};
-        std::vector<int> got(cs.states.begin(), cs.states.end());
-        if (got.size() < want.size() || !std::equal(want.begin(), want.end(), got.begin()))
-            err.push_back("state codes " + codes(cs) + "(want 0 2 3 4 5 6 7 8)");
+        std::string ce = check_codes(cs, true, true);
+        if (!ce.empty()) err.push_back(ce);
         if (cs.hold_bad) err.push_back("hold/holdb wrong for a state");
-        if (cs.eq_bad) err.push_back("eq = 1 outside the calibration");
+        if (cs.eq_bad) err.push_back("eq = 1 outside CLOSE (4) and the calibration (6..9)");
         if (!t.want_fail) {
             if (std::fabs(o.trim() - t_ideal) > 1.0) err.push_back("trim " + std::to_string(o.trim()) + " not within 1 of the ideal");
             if (!o.cal_done()) err.push_back("cal_done not set");
@@ -544,8 +594,8 @@ void test_cold_start_and_cal(VerilatedContext* ctx) {
         if (!o.lock() || o.lol()) err.push_back("lock " + std::to_string(o.lock()) + " lol " + std::to_string(o.lol()));
         char info[300];
         snprintf(info, sizeof info, "trim %d (ideal %.2f, gain error %+.2f%%), os %d (ideal %d), lock at %.2f us, cal_done at %.2f us, "
-                 "cal_fail %d, codes %s", o.trim(), t_ideal, gerr, o.os_val(), os_ideal, cs.t_lock, cs.t_done, o.cal_fail(),
-                 codes(cs).c_str());
+                 "cal_fail %d, eq = 1 in CLOSE %lld periods, codes %s", o.trim(), t_ideal, gerr, o.os_val(), os_ideal, cs.t_lock,
+                 cs.t_done, o.cal_fail(), (long long)cs.eq4_falls, codes(cs).c_str());
         report(std::string("cal-") + t.name, err, info);
     }
 }
@@ -596,6 +646,344 @@ void test_cal_noise(VerilatedContext* ctx) {
         if (use_vote) report("cal-noise-0.38mV-vote", err, info);
         else printf("info cal-noise-0.38mV-maj3: %s\n", info);
     }
+}
+
+// ---- The reach tests, cal_fail and the no-signal hold (kc_gaincal's header) ----
+//
+// The trim's range: g(t) = g16 (1 + tstep (t - 16)), so g(0) = g16 (1 - 16 tstep) = 0.8496 g16 with
+// the plant's tstep. A reach test at trim 0 gates the DAC on one edge in 53 and asks whether
+// g(0) (1 - 1/53) is still above 1: it fails for a residual g(0) - 1 above 1.92%.
+double g16_for_g0(const Plant& p, double g0) { return g0 / (1.0 + p.tstep * (0 - 16)); }
+
+// Register 6 (CAL, bit map in kc_regs' header): [3:0] win0_lg [7:4] wint_lg [11:8] fail_n
+// [12] os_refresh [13] maj3 [14] vote. The reset word is 0x62B7 (win0_lg 7, wint_lg 11, fail_n 2,
+// os_refresh 0, maj3 1, vote 1). The reach tests below write wint_lg = 8 so that a tracking window
+// is at most 256 periods while a reach test is 2^(win0_lg+2) = 512, and the two are told apart by
+// the length of their eq = 0 run: 0x6287 (fail_n 2, as reset) and 0x6387 (fail_n 3).
+uint32_t cal_word(int fail_n, int wint_lg = 8) {
+    return 7u | ((uint32_t)wint_lg << 4) | ((uint32_t)fail_n << 8) | (1u << 13) | (1u << 14);
+}
+
+// The gain windows as the plant sees them: each eq = 0 run (the integration, M periods: eq falls
+// at the dump's last fall and rises at the decision's fall) with its length, the trim during it and
+// the flags just after its decision.
+struct Win {
+    int64_t f_end;   // the ref fall of the decision (eq rises)
+    double t_end;    // us
+    int len, trim, cal_fail, cal_done;
+};
+struct WinLog {
+    std::vector<Win> w;
+    int run = 0, last_eq = 0, trim_in = -1;
+    int64_t f_fail = -1;  // the fall at which cal_fail rose
+    double t_fail = -1;
+    int fail_drops = 0, prev_fail = 0;
+    void step(const Plant& q, const Out& o) {
+        if (!o.eq() && o.lock()) {
+            if (run == 0) trim_in = o.trim();
+            run++;
+        } else if (o.eq() && !last_eq && run > 0) {
+            w.push_back(Win{q.n_ref_fall, q.t * 1e-6, run, trim_in, o.cal_fail(), o.cal_done()});
+            run = 0;
+        } else {
+            run = 0;
+        }
+        last_eq = o.eq();
+        if (o.cal_fail() && !prev_fail && f_fail < 0) {
+            f_fail = q.n_ref_fall;
+            t_fail = q.t * 1e-6;
+        }
+        if (!o.cal_fail() && prev_fail) fail_drops++;
+        prev_fail = o.cal_fail();
+    }
+    std::string lens(size_t from = 0, size_t n = 16) const {
+        std::string r;
+        for (size_t i = from; i < w.size() && i < from + n; ++i)
+            r += std::to_string(w[i].len) + "@" + std::to_string(w[i].trim) + (w[i].cal_fail ? "F" : "") + " ";
+        return r;
+    }
+};
+
+// Starts the plant with the calibration on and the given register 6 (0: reset), runs to t_us with
+// the hook (called after the log's step at each fall).
+void cal_run(Plant& p, WinLog& wl, double t_us, uint32_t r6, std::function<void(Plant&, const Out&)> hook = nullptr,
+             uint32_t ctrl = C_CANCEL | C_CAL) {
+    p.u.write(1, (uint32_t)p.nint);
+    p.u.write(0, p.frac);
+    p.u.write(2, ctrl);
+    if (r6) p.u.write(6, r6);
+    p.pll_en(1);
+    p.on_ref_fall = [&](Plant& q) {
+        Out o = q.u.out();
+        wl.step(q, o);
+        if (hook) hook(q, o);
+    };
+    p.run_until(t_us * 1e6);
+    p.on_ref_fall = nullptr;
+}
+
+// (i) cal_fail timing. A DAC far too strong (g(0) = 1.10, a residual of 10% at trim 0): the search
+// and tracking take the trim to 0, tracking at 0 asks down, and reach tests of 512 periods follow
+// one after another, each failing. cal_fail must rise exactly at the decision of the fail_n-th
+// reach test (the fall at which its eq = 0 run of 512 ends), not at the one before nor the one
+// after; for fail_n = 2 with register 6 at reset (all tracking votes are decisive here, so the
+// tracking windows stay at 256 even with wint_lg = 11), fail_n = 2 with wint_lg = 8 (0x6287) and
+// fail_n = 3 (0x6387).
+void test_calfail_timing(VerilatedContext* ctx) {
+    struct R {
+        int fn;
+        uint32_t r6;  // 0: not written (reset, 0x62B7)
+        const char* name;
+    } rs[] = {{2, 0, "fail_n-2-reset"}, {2, cal_word(2), "fail_n-2"}, {3, cal_word(3), "fail_n-3"}};
+    for (const R& r : rs) {
+        const int fn = r.fn;
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.g16 = g16_for_g0(p, 1.10);
+        p.offset_v = 1e-3;
+        p.noise_v = 0.05e-3;
+        WinLog wl;
+        cal_run(p, wl, 24.0, r.r6);
+        std::vector<size_t> tests;  // indices of the reach tests (512-period windows)
+        for (size_t i = 0; i < wl.w.size(); ++i) {
+            const Win& x = wl.w[i];
+            if (x.len == 512) {
+                tests.push_back(i);
+                if (x.trim != 0) err.push_back("a 512-period window at trim " + std::to_string(x.trim) + ", not 0");
+            } else if (x.len != 128 && x.len != 256) {
+                err.push_back("a window of " + std::to_string(x.len) + " periods (want 128, 256 or 512)");
+            }
+        }
+        // the reach tests follow one another from the first (each fails: no tracking between)
+        for (size_t k = 1; k < tests.size(); ++k)
+            if (tests[k] != tests[k - 1] + 1) err.push_back("a window between reach tests " + std::to_string(k) + " and " + std::to_string(k + 1));
+        int k_fail = -1;  // the reach test whose decision raised cal_fail (1-based)
+        for (size_t k = 0; k < tests.size(); ++k)
+            if (wl.w[tests[k]].f_end == wl.f_fail) k_fail = (int)k + 1;
+        if ((int)tests.size() < fn + 1) err.push_back("only " + std::to_string(tests.size()) + " reach tests");
+        if (wl.f_fail < 0) err.push_back("cal_fail never rose");
+        else if (k_fail < 0) {
+            // the nearest test end, in periods, to say which way it is off
+            int64_t best = 0;
+            int kb = -1;
+            for (size_t k = 0; k < tests.size(); ++k) {
+                int64_t dd = wl.f_fail - wl.w[tests[k]].f_end;
+                if (kb < 0 || std::llabs(dd) < std::llabs(best)) { best = dd; kb = (int)k + 1; }
+            }
+            err.push_back("cal_fail rose " + std::to_string(best) + " periods after the end of reach test " + std::to_string(kb) +
+                          ", not at a reach test's decision");
+        } else if (k_fail != fn) {
+            err.push_back("cal_fail rose at the end of reach test " + std::to_string(k_fail) + ", want " + std::to_string(fn));
+        }
+        for (size_t k = 0; k < tests.size() && (int)k < fn - 1; ++k)
+            if (wl.w[tests[k]].cal_fail) err.push_back("cal_fail already 1 after reach test " + std::to_string(k + 1));
+        if (wl.fail_drops) err.push_back("cal_fail fell (not sticky)");
+        if (b.out().cal_done()) err.push_back("cal_done = 1 with cal_fail");
+        if (b.out().trim() != 0) err.push_back("trim " + std::to_string(b.out().trim()) + ", not 0");
+        char info[400];
+        snprintf(info, sizeof info, "g(0) 1.10, register 6 = 0x%04X (fail_n %d, wint_lg %d): %zu reach tests, the first ending at %.2f us; "
+                 "cal_fail at %.2f us = the end of reach test %d; windows %s", r.r6 ? r.r6 : 0x62B7u, fn, r.r6 ? 8 : 11, tests.size(),
+                 tests.empty() ? -1.0 : wl.w[tests[0]].t_end, wl.t_fail, k_fail, wl.lens(tests.empty() ? 0 : (tests[0] > 3 ? tests[0] - 3 : 0), 8).c_str());
+        report(std::string("calfail-timing-") + r.name, err, info);
+    }
+}
+
+// (h) "In a row": fail_n = 3, the plant's gain switched at the end of each reach test for the next
+// one, so that the tests go fail, fail, pass, fail, fail, pass, ... (strong: g(0) = 1.10; pass:
+// g(0) = 1.005, which the gated test sees as 0.986). After a passed test, tracking at trim 0 with the
+// strong gain asks down and starts the next tests without moving the trim, so only the passed test
+// can clear the count: cal_fail must never rise. The companion run, fail, fail, pass, fail, fail,
+// fail, must raise cal_fail exactly at the end of the sixth test (the third in a row), not before.
+// The outcome of each test is read from the window after it (512: another test, it failed; 256:
+// tracking resumed, it passed) and must be the pattern asked for.
+void test_calfail_in_a_row(VerilatedContext* ctx) {
+    for (int companion = 0; companion <= 1; ++companion) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        const double g_strong = g16_for_g0(p, 1.10), g_pass = g16_for_g0(p, 1.005);
+        p.g16 = g_strong;
+        p.offset_v = 1e-3;
+        p.noise_v = 0.05e-3;
+        auto wants_pass = [&](int j) { return companion ? j == 2 : j % 3 == 2; };  // test j, 0-based
+        WinLog wl;
+        int ntest = 0;
+        cal_run(p, wl, companion ? 32.0 : 46.0, cal_word(3), [&](Plant& q, const Out&) {
+            if (!wl.w.empty() && wl.w.back().f_end == q.n_ref_fall && wl.w.back().len == 512) {
+                ntest++;
+                q.g16 = wants_pass(ntest) ? g_pass : g_strong;  // the gain of the next test
+            }
+        });
+        std::string pat;
+        std::vector<size_t> tests;
+        for (size_t i = 0; i < wl.w.size(); ++i)
+            if (wl.w[i].len == 512) tests.push_back(i);
+        for (size_t k = 0; k + 1 < tests.size(); ++k) {
+            size_t i = tests[k];
+            bool passed = i + 1 < wl.w.size() && wl.w[i + 1].len != 512;
+            pat += passed ? "P" : "F";
+            if (wl.w[i].trim != 0) err.push_back("reach test " + std::to_string(k + 1) + " at trim " + std::to_string(wl.w[i].trim));
+            if (passed != wants_pass((int)k))
+                err.push_back("reach test " + std::to_string(k + 1) + (passed ? " passed" : " failed") + ", the plan wants the opposite");
+        }
+        int k_fail = -1;
+        for (size_t k = 0; k < tests.size(); ++k)
+            if (wl.w[tests[k]].f_end == wl.f_fail) k_fail = (int)k + 1;
+        if (!companion) {
+            if (tests.size() < 13) err.push_back("only " + std::to_string(tests.size()) + " reach tests (want 13 or more)");
+            if (wl.f_fail >= 0)
+                err.push_back("cal_fail rose at " + std::to_string(wl.t_fail) + " us (reach test " + std::to_string(k_fail) +
+                              ") with no three failed tests in a row");
+        } else {
+            if (tests.size() < 7) err.push_back("only " + std::to_string(tests.size()) + " reach tests (want 7 or more)");
+            if (k_fail != 6)
+                err.push_back(wl.f_fail < 0 ? std::string("cal_fail never rose")
+                                            : "cal_fail rose at " + std::to_string(wl.t_fail) + " us, reach test " + std::to_string(k_fail) +
+                                                  " (want the end of test 6)");
+        }
+        char info[300];
+        snprintf(info, sizeof info, "fail_n 3, outcomes %s, cal_fail %s%.2f us", pat.c_str(), wl.f_fail < 0 ? "never (" : "at ",
+                 wl.f_fail < 0 ? p.t * 1e-6 : wl.t_fail);
+        std::string inf = info;
+        if (wl.f_fail < 0) inf += " run)";
+        report(companion ? "calfail-in-a-row-FFPFFF-rises" : "calfail-in-a-row-FFP-repeated-never", err, inf);
+    }
+}
+
+// The reach test's margin, with the comparator noise of the tt comparator (0.38 mV): a DAC one trim
+// step inside the strong end's reach (g(0) = 1.0075: the balance lies between trim -1 and 0, the
+// residual at 0 is 0.75%, within the specification's 2%): cal_fail stays 0 throughout and
+// cal_done = 1 by 20 us after pll_en; a DAC whose residual at trim 0 is 3.5%: cal_fail = 1 by 20 us.
+void test_reach_margin(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        double g0;
+        int want_fail;
+    } ts[] = {{"inside-0.75pct", 1.0075, 0}, {"beyond-3.5pct", 1.035, 1}};
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.g16 = g16_for_g0(p, t.g0);
+        p.offset_v = 1e-3;
+        p.noise_v = 0.38e-3;
+        WinLog wl;
+        double t_done = -1;
+        cal_run(p, wl, 20.0, 0, [&](Plant& q, const Out& o) {
+            if (o.cal_done() && t_done < 0) t_done = q.t * 1e-6;
+        });
+        Out o = b.out();
+        int ntests = 0;
+        for (const Win& x : wl.w) ntests += x.len == 512 && x.trim == 0;
+        if (t.want_fail) {
+            if (!o.cal_fail()) err.push_back("cal_fail = 0 at 20 us");
+        } else {
+            if (wl.f_fail >= 0) err.push_back("cal_fail rose at " + std::to_string(wl.t_fail) + " us");
+            if (!o.cal_done()) err.push_back("cal_done = 0 at 20 us");
+        }
+        if (o.trim() != 0) err.push_back("trim " + std::to_string(o.trim()) + ", not 0");
+        char info[200];
+        snprintf(info, sizeof info, "g(0) %.4f, trim %d, reach tests %d, cal_done at %.2f us, cal_fail %d (at %.2f us)", t.g0, o.trim(),
+                 ntests, t_done, o.cal_fail(), wl.t_fail);
+        report(std::string("cal-reach-") + t.name, err, info);
+    }
+}
+
+// No signal (kc_gaincal: a window with fewer than M/4 edges of |E| >= 1/8, or cancellation off,
+// moves nothing and shows state 9): an integer word (N = 16.0, FRAC = 0: E = 0 on every edge) and
+// cancellation off (CTRL cancel_en = 0, cal_en = 1) at 16.4, a DAC 5% low in both (a signal would
+// move the trim). The trim stays at its start (16) throughout, cal_done and cal_fail stay 0, and
+// the codes are 0 2 3 4, 6 only as in a cold start, 7, then 9 to the end (20 us).
+void test_nosig(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        uint32_t frac, ctrl;
+    } ts[] = {{"integer-word", 0, C_CANCEL | C_CAL}, {"cancel-off", 26214, C_CAL}};
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.frac = t.frac;
+        p.g16 = 0.95;
+        p.offset_v = 1e-3;
+        p.noise_v = 0.05e-3;
+        WinLog wl;
+        ColdStart cs;
+        int last = -1, moved = 0, done = 0, fail = 0;
+        cal_run(p, wl, 20.0, 0, [&](Plant& q, const Out& o) {
+            int s = o.state();
+            if (s != last) {
+                cs.states.push_back(s);
+                cs.t_state.push_back(q.t * 1e-6);
+                last = s;
+            }
+            if (o.eq() && s == 4 && cs.f_eq4 < 0) cs.f_eq4 = q.n_ref_fall;
+            if (o.lock() && cs.f_lock < 0) cs.f_lock = q.n_ref_fall;
+            moved |= o.trim() != 16;
+            done |= o.cal_done();
+            fail |= o.cal_fail();
+        }, t.ctrl);
+        // the codes of a cold start with 9 in place of 8
+        ColdStart c8 = cs;
+        if (!c8.states.empty() && c8.states.back() == 9) c8.states.back() = 8;
+        std::string ce = check_codes(c8, true, true);
+        if (!ce.empty() || cs.states.back() != 9) err.push_back("state codes " + codes(cs) + "(want those of a cold start ending 7 9)");
+        if (moved) err.push_back("the trim moved");
+        if (done) err.push_back("cal_done rose");
+        if (fail) err.push_back("cal_fail rose");
+        if (wl.w.size() < 10) err.push_back("only " + std::to_string(wl.w.size()) + " windows");
+        char info[300];
+        snprintf(info, sizeof info, "trim %d, cal_done %d, cal_fail %d, %zu gain windows, codes %s", b.out().trim(), done, fail,
+                 wl.w.size(), codes(cs).c_str());
+        report(std::string("cal-nosig-") + t.name, err, info);
+    }
+}
+
+// The dead band: the comparator noise of the cal-noise test (0.38 mV), the offsets of that test
+// (+0.5, -2, +2 mV) and the balance within 0.3 steps of trim 16 (-0.3, -0.15, 0, +0.15, +0.3
+// steps), the coin-flip case of the search's first window; 15 seeds. The trim at cal_done must be
+// within 1 step of the ideal in every run, and cal_done reached by 20 us (a wrong first step, a
+// vote inside the dead band taken as a decision, leaves the search a step or more off).
+void test_cal_deadband(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    const double dbal[] = {-0.3, -0.15, 0.0, 0.15, 0.3};
+    const double offs[] = {0.5e-3, -2e-3, 2e-3};
+    double worst = 0;
+    int worst_i = 0, moved_runs = 0;
+    for (int i = 0; i < 15; ++i) {
+        Dut b(ctx);
+        Plant p(b);
+        p.rng.seed(2000 + i);
+        p.fband_ghz = table(2.9, 1.06);
+        double t_ideal = 16 + dbal[i % 5];
+        p.g16 = 1.0 / (1.0 + p.tstep * (t_ideal - 16));
+        p.offset_v = offs[i / 5];
+        p.noise_v = 0.38e-3;
+        WinLog wl;
+        int trim_done = -1, moved = 0;
+        cal_run(p, wl, 20.0, 0, [&](Plant&, const Out& o) {
+            if (trim_done < 0 && o.cal_done()) trim_done = o.trim();
+            if (trim_done < 0 && o.trim() != 16) moved = 1;
+        });
+        moved_runs += moved;
+        double d = trim_done < 0 ? 99 : std::fabs(trim_done - t_ideal);
+        if (d > worst) { worst = d; worst_i = i; }
+        if (d > 1.0) {
+            char m[160];
+            snprintf(m, sizeof m, "run %d (balance %.2f, offset %+.1f mV): trim at cal_done %d%s", i, t_ideal, p.offset_v * 1e3,
+                     trim_done, trim_done < 0 ? " (no cal_done by 20 us)" : "");
+            err.push_back(m);
+        }
+    }
+    char info[200];
+    snprintf(info, sizeof info, "worst |trim - ideal| at cal_done %.2f steps (run %d) over 15 runs; %d runs moved the trim before cal_done",
+             worst, worst_i, moved_runs);
+    report("cal-deadband-coinflip-0.38mV", err, info);
 }
 
 void test_loss_of_lock(VerilatedContext* ctx) {
@@ -698,8 +1086,8 @@ void test_manual_loss(VerilatedContext* ctx) {
     report("manual-loss-of-lock", err, "lock " + std::to_string(o.lock()) + " lol " + std::to_string(o.lol()));
 }
 
-// Overrides in cold start: band_ovr_en skips the search (codes 0 2 4 5 ...), os_ovr_en skips the
-// offset trim (... 5 7 8, the offset code the register's).
+// Overrides in cold start: band_ovr_en skips the search (no 3), os_ovr_en skips the offset trim
+// (no 6, the offset code the register's): the codes are exactly 0 2 4 7 8.
 void test_overrides(VerilatedContext* ctx) {
     std::vector<std::string> err;
     Dut b(ctx);
@@ -708,12 +1096,13 @@ void test_overrides(VerilatedContext* ctx) {
     b.write(3, ovr_word(6, 16, 5));
     ColdStart cs = cold_start(p, 25.0, C_CANCEL | C_CAL | C_BANDOVR | C_OSOVR);
     Out o = b.out();
-    std::vector<int> want = {0, 2, 4, 5, 7, 8};
-    if (cs.states != want) err.push_back("state codes " + codes(cs) + "(want 0 2 4 5 7 8)");
+    std::string ce = check_codes(cs, false, false);
+    if (!ce.empty()) err.push_back(ce);
+    if (cs.eq_bad) err.push_back("eq = 1 outside CLOSE (4) and the calibration (6..9)");
     if (o.band() != 6) err.push_back("band " + std::to_string(o.band()) + ", not the override 6");
     if (o.os_val() != 5) err.push_back("offset code " + std::to_string(o.os_val()) + ", not the override 5");
     if (!o.cal_done()) err.push_back("cal_done not set");
-    report("overrides-band-os", err, "codes " + codes(cs));
+    report("overrides-band-os", err, "eq = 1 in CLOSE " + std::to_string(cs.eq4_falls) + " periods, codes " + codes(cs));
 }
 
 void test_cal_off(VerilatedContext* ctx) {
@@ -774,6 +1163,11 @@ int main(int argc, char** argv) {
     test_overrides(ctx.get());
     test_loss_of_lock(ctx.get());
     test_cal_noise(ctx.get());
+    test_calfail_timing(ctx.get());
+    test_calfail_in_a_row(ctx.get());
+    test_reach_margin(ctx.get());
+    test_nosig(ctx.get());
+    test_cal_deadband(ctx.get());
     printf("%d passed, %d failed\n", g_passed, g_failed);
     return g_failed ? 1 : 0;
 }
