@@ -62,7 +62,7 @@ logic-bench-test: build/kcsim
 # corner, kc_dac's header); prints the case's checks and calfail_flag, which must be 1.
 calfail: build
 	KC_LOGIC_ONLY=calfail bash benches/logic/run.sh
-	@grep -E '^(cal_fail|trim|cal_fail_us|cal_error_pct) = ' build/logic-bench/calfail.txt
+	@grep -E '^(cal_fail|cal_fail_us|cal_done|state|trim|trim_best|cal_error_pct) = ' build/logic-bench/calfail.txt
 
 signoff: build
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \

@@ -69,8 +69,10 @@
 //         nosig (state 9), which a window with signal clears. An integer word (E = 0) holds the trim
 //         for ever, and the calibration resumes where it was when a fractional word returns.
 //  cal_done: 1 once the balance is bracketed, i.e. two successive +-1 decisions in opposite
-//         directions (the trim then lies next to the balance, within one step, 1.4%), or at an end
-//         code whose reach test passed (below). Cleared at each new lock after a freeze (the operating
+//         directions (the trim then lies next to the balance, within one step, 1.4%), or a tracking
+//         vote in the dead band in a window of 2^(win0_lg+2) periods or more (a step's error would have
+//         been decisive there), or a passed reach test at trim 0 (below; at 31 a passed test only
+//         resumes tracking). Cleared at each new lock after a freeze (the operating
 //         point may have moved: a word change), and when cal_fail rises.
 //  Ends and cal_fail: a tracking decision at trim 0 asking down, or at 31 asking up, starts reach
 //         tests: windows of 2^(win0_lg+2) periods at that code with no move. At trim 0 (the DAC too
@@ -307,7 +309,7 @@ module kc_gaincal (
                 tidx    <= 3'd0;
                 sub     <= U_DUMP;
                 n       <= 16'd0;
-                eq      <= 1'b1;
+                eq      <= !os_skip;  // the offset trim's dump begins; with it skipped, SEARCH waits for run
             end else begin
                 // a new lock after a freeze: the operating point may have moved (a word change, a
                 // loss of lock), so tracking starts again from its short windows and cal_done waits

@@ -1334,6 +1334,8 @@ void test_overrides(VerilatedContext* ctx) {
     std::string ce = check_codes(cs, false, false);
     if (!ce.empty()) err.push_back(ce);
     if (cs.eq_bad) err.push_back("eq = 1 outside CLOSE (4) and the calibration (6..9)");
+    // with the offset trim skipped nothing equalises the halves in CLOSE
+    if (cs.eq4_falls != 0) err.push_back("eq = 1 in CLOSE for " + std::to_string(cs.eq4_falls) + " periods with os_ovr_en");
     if (o.band() != 6) err.push_back("band " + std::to_string(o.band()) + ", not the override 6");
     if (o.os_val() != 5) err.push_back("offset code " + std::to_string(o.os_val()) + ", not the override 5");
     if (!o.cal_done()) err.push_back("cal_done not set");
