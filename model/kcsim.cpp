@@ -295,6 +295,18 @@ int main(int argc, char** argv) {
         std::printf("cal_error_worst_mismatch = %.6g\n", st.cal_worst_mismatch);
         std::printf("cal_done_missing = %zu\n", st.cal_done_missing);
         std::printf("cal_fail_count = %zu\n", st.cal_fail_count);
+        // the same statistics for each mismatch of the list, in its order (K from 0): the grid's table by cell
+        for (size_t k = 0; k < mms.size(); ++k) {
+            std::vector<kc::GridRun> sub;
+            for (const kc::GridRun& g : runs)
+                if (g.mismatch == mms[k]) sub.push_back(g);
+            const kc::GridStats sk = kc::grid_stats(sub, 20.0);
+            std::printf("grid_mm%zu = %.6g\n", k, mms[k]);
+            std::printf("grid_mm%zu_lock_worst_us = %.6g\n", k, sk.lock_worst_us);
+            std::printf("grid_mm%zu_lock_median_us = %.6g\n", k, sk.lock_median_us);
+            std::printf("grid_mm%zu_lock_over_20us = %zu\n", k, sk.lock_over);
+            std::printf("grid_mm%zu_cal_worst_pct = %.6g\n", k, sk.cal_worst_pct);
+        }
         std::fprintf(stderr, "kcsim: grid of %zu runs, %.3f s wall, fit %s (corner %s)\n", st.runs, wall,
                      fit_path.c_str(), fit.corner.empty() ? "?" : fit.corner.c_str());
         return 0;

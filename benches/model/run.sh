@@ -11,7 +11,8 @@
 #       start-up"): word 16.4, 40 us, seeds 1..20 of the comparator's noise x DAC gain mismatch -10, -5, 0, +5,
 #       +10%, 100 cold starts (`--grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10`, model/grid.h);
 #       with lock_time_median_us, lock_time_over_20us, lock_time_worst_seed, lock_time_worst_mismatch,
-#       cal_error_worst_seed, cal_error_worst_mismatch, cal_done_missing, cal_fail_count, grid_runs (not judged;
+#       cal_error_worst_seed, cal_error_worst_mismatch, cal_done_missing, cal_fail_count, grid_runs, and by
+#       mismatch grid_mmK, grid_mmK_lock_worst_us, _lock_median_us, _lock_over_20us, _cal_worst_pct (not judged;
 #       every run in DIR/grid.csv)
 #   bw_mhz_12p8 pm_deg_12p8 bw_mhz_16p4 pm_deg_16p4 bw_mhz_19p2 pm_deg_19p2   (the loop's bandwidth and phase
 #       margin at words 12.8, 16.4 and 19.2: one kcsim run at each)
@@ -70,6 +71,9 @@ row() {  # row NAME FILE FIGURE
 for r in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc; do row "$r" on.txt "$r"; done
 for r in lock_time_us cal_error_pct lock_time_median_us lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch \
   cal_error_worst_seed cal_error_worst_mismatch cal_done_missing cal_fail_count grid_runs; do row "$r" grid.txt "$r"; done
+# the grid by mismatch (grid_mmK = the mismatch, then its worst and median lock time, count over 20 us, worst
+# calibration error), for docs/calibration.md's table
+grep -E '^grid_mm[0-9]+(_[a-z0-9_]+)? = ' "$dir/grid.txt" || missing="$missing grid_mm*"
 # the default run's own (seed 1, +5%), for the record
 row lock_time_us_seed1_5pct on.txt lock_time_us
 row cal_error_pct_seed1_5pct on.txt cal_error_pct

@@ -757,6 +757,9 @@ void test_grid() {
     check(rc == 0 && out.find("grid_runs = 4\n") != std::string::npos && lines == 5 &&
               csv.find("\n0.05,1,") != std::string::npos && csv.find("\n-0.05,2,") != std::string::npos,
           "grid cli: 2 x 2 runs, mismatch outer and seed inner in the CSV (" + err + ")");
+    check(out.find("grid_mm0 = 0.05\n") != std::string::npos && out.find("grid_mm1 = -0.05\n") != std::string::npos &&
+              out.find("grid_mm1_lock_over_20us = ") != std::string::npos,
+          "grid cli: the statistics by mismatch, in the list's order");
 }
 
 int main(int argc, char** argv) {
