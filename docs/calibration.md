@@ -32,76 +32,115 @@ after 20 us at 2% error. The model reproduces both: without the offset trim (os_
 calibration settles within 2% quickly at 0 mV of offset, late or never from 0.5 to 1 mV, and never at 2 to
 4 mV (4 to 12% error; model/README.md "Calibration runs", earlier runs).
 
-## The loop as built
+## The loop as built (the issue "The calibration at every start-up")
 
-1. **Frozen until lock.** The calibration runs only once the lock detector has seen 256 good periods
-   (sequencer state LOCKED), and freezes with the halves released on loss of lock.
-2. **Comparator offset trim.** With the halves equalised (eq = 1: kc_lf's transistor switches join za-zb,
-   lfa-lfb and cala-calb; the common mode, and so the ring, is untouched), a decision q = 1 means a positive
-   offset: the signed 6-bit code os/oss moves one LSB against each decision, one step every second period,
-   for 128 steps; the code kept is the mean of the last 64. kc_cmp's trim acts on its preamplifier's
-   outputs: 0.241 / 0.325 / 0.187 mV a step referred to the input at tt / ss / ff, range +-7.5 / +-10.1 /
-   +-5.8 mV, against 3 sigma of the untrimmed offset of 3.5 / 4.0 / 3.5 mV at 0.35 V and 5.0 mV at ff,
-   0.50 V (30 seeds, delvtrand per the mismatch convention; circuits/kc_cmp.sp, benches/cmp/mismatch.sh).
-   The untrimmed offset sigma is 1.1 to 1.6 mV (it was 8.5 mV: a resistor-loaded preamplifier with larger,
-   longer input devices, gain 3.6 to 4.2).
-3. **Integrate and dump.** Each gain window dumps the difference (eq = 1 for 16 periods; the switch's
-   differential time constant is 6.9 / 11.8 / 3.7 ns at tt / ss / ff, so 64 ns leaves 0.01% / 0.4% / 0), then
-   integrates for M periods (eq = 0) and decides by a vote of the comparator's evaluations over the window's
-   last quarter (M/4 decisions, each with its own noise: the vote's noise is about sqrt(M/4) below one
-   decision's, so a 0.4 to 0.5 mV rms comparator still decides one trim step at M = 128).
-4. **Binary search, then tracking.** Steps 8, 4, 2, 1 with M = 128, 256, 512, 1024 periods (cal_done after
-   the last), then +-1 steps with M = 2048 for ever. cal_fail rises after 4 windows in a row that ask
-   beyond the trim's end.
-5. **Trim.** kc_dac's trim is binary-weighted mirror segments, 5 bits: by fin count 0.773 to 1.213 of trim
-   16 over codes 0 to 31, 1.418% a step (kc_dac's header; the issue "Analog margins" widened it from
-   0.846..1.144, 0.96% a step). From static currents (benches/dac/mismatch.sh's nominal run, 2026-12-19,
-   kc_dac of 30f62f9): 0.780 to 1.204 at tt, 0.786 to 1.195 at ss, 0.778 to 1.207 at ff (1.37 / 1.32 /
-   1.38% a step); the model fit's pulse charge: see "The model on the redesigned DAC and bias".
+logic/kc_gaincal.sv's header is the full description; logic/README.md "Gain calibration" the short one.
+
+1. **Enables.** The comparator's offset trim runs from CLOSE on (it needs only the halves equalised: eq = 1
+   joins za-zb, lfa-lfb and cala-calb, and the ring sees their mean, which the join leaves as it is), so it is
+   done by about the time the lock detector has seen its 256 good periods; the gain windows run in LOCKED.
+   Either freezes with the halves released (eq = 0) when its enable falls (loss of lock, a word change).
+2. **Comparator offset trim, then a bias vote.** With eq = 1 the signed 6-bit code os/oss moves one LSB
+   against each decision, one step every second period, for 128 steps; the code kept is the mean of the last
+   64, rounded. kc_cmp's trim acts on its preamplifier's outputs: 0.241 / 0.325 / 0.187 mV a step referred to
+   the input at tt / ss / ff, range +-7.5 / +-10.1 / +-5.8 mV, against 3 sigma of the untrimmed offset of
+   3.5 / 4.0 / 3.5 mV at 0.35 V and 5.0 mV at ff, 0.50 V (30 seeds, delvtrand per the mismatch convention;
+   circuits/kc_cmp.sp, benches/cmp/mismatch.sh). The rounding and the mean's own error leave up to about one
+   LSB, which at ss is 0.33 mV against a gain signal of about 0.08 mV a 1% at the end of a 128-period window:
+   the model's grid showed runs decided the wrong way by it (docs/failures/cal-offset-residual-bias.md). So a
+   vote of the comparator at the kept code follows, 128 periods with eq = 1: bias = ups - downs. The
+   comparator's noise (0.36 to 0.48 mV rms in the fits) is far above the residual, so the vote is linear in it,
+   and each gain decision is taken against bias x (its evaluations / 128) instead of 0.
+3. **Integrate and dump, with a dead band.** Each gain window dumps the difference (eq = 1 for 16 periods; the
+   switch's differential time constant is 6.9 / 11.8 / 3.7 ns at tt / ss / ff), then integrates for M periods
+   and votes over its last quarter (M/4 evaluations). The trim moves only when the vote's margin over the
+   offset's share is at least 2 sqrt(M/4), twice the noise of a vote with no signal: noise alone crosses that
+   one way about 2% of the time, and against a signal far less. A vote inside the band says the balance is
+   within about a step (less in a longer window) and moves nothing.
+4. **Binary search, then tracking.** Steps 8, 4, 2, 1 from trim 16, every window 128 periods; a vote in the
+   dead band moves nothing and the step still halves, so a start within a step of the balance stays there (the
+   first design's coin flip, docs/failures/cal-search-coin-flip.md). Tracking: +-1 steps in windows from 256
+   periods, doubling after each vote in the dead band, up to 2048; a decisive vote keeps the length, since the
+   balance is then a step or more away where short windows decide well. A search left k steps off is repaired
+   in about k windows of 1.1 us; next to the balance the windows grow until the trim rests there.
+5. **Signal.** The divider domain counts the edges whose |E| >= 1/8 VCO period (kc_requant's flop big, an
+   8-bit Gray count in kc_divmon, synchronised into the reference domain). A window with fewer than M/4 such
+   edges has too little to correlate; a window with cancellation off has no DAC charge to weigh. Either moves
+   nothing and advances nothing (state 9). At word 16.4, 0.77 of the edges have |E| >= 1/8; at 16.002 the
+   slow pattern leaves some 128-period windows with half the usual signal, which still passes.
+6. **Ends and cal_fail: reach tests.** A decisive tracking decision beyond trim 0 or 31 starts reach tests:
+   512-period windows at the end code with no move. At trim 0 (the DAC too strong) kc_requant drops the DAC's
+   pulse on one divider edge in 53 (a counter modulo a prime, so that the dropped edges step through every
+   phase of the modulator's pattern; a random pick spread the threshold by about 30% over 512 periods), so the
+   test asks whether g(0) x (1 - 1/53) is still above 1, i.e. whether the residual exceeds 1.89%. Two failed
+   tests in a row raise cal_fail; a passed test gives cal_done and tracking resumes. At trim 31 (the DAC too
+   weak) nothing is stronger than the end code, so a test that still asks up fails whatever the residual
+   (below, "Not done here").
+7. **Trim.** kc_dac's trim is binary-weighted mirror segments, 5 bits: by fin count 0.773 to 1.213 of trim
+   16 over codes 0 to 31, 1.418% a step (kc_dac's header). From static currents (benches/dac/mismatch.sh's
+   nominal run, 2026-12-19, kc_dac of 30f62f9): 0.780 to 1.204 at tt, 0.786 to 1.195 at ss, 0.778 to 1.207 at
+   ff (1.37 / 1.32 / 1.38% a step).
 
 Why these numbers:
-- The residual is the trim step: tracking toggles between the two codes next to the balance, so the mean
-  |g - 1| is about half a step (0.7% with the widened trim; 0.5% before) and the largest one step (1.4%;
-  0.93% before), inside the specification's 2%. With
-  ideal blocks (linear DAC, flat pump, no offsets or comparator noise) the model gives the same residual,
-  so it is the step's, not a bias of the balance (model/README.md).
-- Every search window must decide an error of one step reliably: a wrong decision leaves the search at
-  least one step further off than its remaining steps can repair, and tracking then needs one 2048-period
-  window (8.2 us) a step. With the vote, 128 periods serve at tt and ff; at ss one run in 105 still goes
-  wrong (below).
-- Time: from pll_en the sequencer settles for 256 periods with the filter held at vmid (1.0 us), searches
-  the band (about 1.2 us), closes and locks (about 1.0 us), trims the offset (1.1 us), and the four search
-  windows end 12.3 us after pll_en. So the calibration is within 2% by 6 to 12.4 us in every run but one,
-  against the specification's 20 us.
+- The residual is the trim step: tracking rests on or toggles between the two codes next to the balance, so
+  the mean |g - 1| is about half a step (0.7%) and the largest one step (1.4%), inside the specification's 2%.
+- The search's windows decide errors of a few steps at 128 periods; the dead band makes a smaller error a hold,
+  not a wrong step, and tracking's short first windows finish what the search leaves.
+- Time from pll_en (the logic's counts): SETTLE 1.02 us, band search about 1.2 us, CLOSE to lock about
+  1.0 us (the offset trim and bias vote, 16 + 256 + 128 periods, run from CLOSE's start and end at about
+  3.9 us), the search's four windows 4 x (16 + 128) periods = 2.3 us: the search ends at about 6.2 us, and
+  each repair after it costs a tracking window (1.1 us at 256 periods).
 
-## What the model shows (model, on the committed fits tests/cases/model/fit_{tt,ss,ff}.txt)
+## The status bits (dout, logic/README.md)
 
-`KC_CALRUNS_SETTINGS=as_built bash model/calruns.sh tests/cases/model/fit_CORNER.txt 40`: word 16.4, 40 us,
-comparator offsets 0, +-0.5, +-2, +-5 mV (each fit's own comparator noise and trim step), DAC mismatch
--10, -5, 0, +5, +10%, seeds 1..3: 105 runs a corner. Worst over mismatch and seed:
+| output | means |
+|---|---|
+| state 6 CAL_OS | locked, the offset trim (begun in CLOSE) still running |
+| state 7 CAL_SEARCH | locked, the binary search |
+| state 8 CAL_TRACK | locked, tracking (and the reach tests at an end code) |
+| state 9 CAL_HOLD | locked, the calibration holding its trim: the last window saw too few edges with \|E\| >= 1/8 (an integer word) or cancellation is off; it resumes where it was when a window has signal |
+| cal_done = 1 | the trim is next to the balance: two opposite decisive +-1 decisions (bracketed), or a vote in the dead band in a window of 512 periods or more, or a passed reach test at trim 0; 0 at start, after cal_fail, and at each new lock after a freeze (the operating point may have moved) |
+| cal_fail = 1 | two reach tests in a row found the gain out of reach (sticky until pll_en falls): at trim 0 the residual above 1.89%; at trim 31 any residual (no ruler there) |
 
-| corner | lock_time_us, worst (offsets 0..+-5 mV) | cal_error_pct, worst mean | largest | cal_fail |
-|---|---|---|---|---|
-| tt | 12.26 | 0.96 | 1.27 | 0 of 105 |
-| ss | 12.42, but 20.68 in 1 of 105 (+0.5 mV, -10%, one seed) | 0.78 | 1.24 | 0 of 105 |
-| ff | 12.26 | 0.64 | 0.88 | 0 of 105 |
+kcsim on the committed tt fit (model, 40 us, seed 1, 5% mismatch unless named; development runs of
+2026-12-20 at the issue's final logic):
+- integer words 16.0, 15.0, 13.0, 19.0: state 9, trim 16 held, cal_done 0, cal_fail 0 (the logic bench's
+  cases int-16.0 .. int-19.0); cancellation off: the same (case cancel-off, 60 us);
+- near-integer 16.002 and 16.998: state 8, cal_done 1, within 2% by 4.96 us (cases near-16.002, near-16.998);
+- the trim's reach (the end code's residual 2%: x = +29.4% and -19.2% at tt): one step inside at the strong end
+  (+27.6%, residual 0.6%): cal_done 1, cal_fail 0; one step outside (+31.1%, 3.4%): cal_fail at 12.5 us; at the
+  weak end one step outside (-20.4%): cal_fail at 11.4 us, and one step inside (-18.1%): cal_fail although the
+  residual is 0.6% (the listed miss reach-lo-in). `make calfail` (+40%): trim 0, cal_fail at 12.5 us, cal_done 0.
+- Where the strong end's test flips (seeds 1..6): residuals 1.6 to 1.9% are failed by some seeds (the test's
+  1.89% less the calibration's own offset of the balance from g = 1, 0.3 to 0.5%), 2.4% and above by every seed
+  by 17.8 us (12.5 us in most).
 
-The offsets move nothing up to +-5 mV (the trim removes them): the calibration's error does not depend on
-the comparator's offset within the trim's range, which covers 3 sigma at every corner. At ss the one late
-run is the comparator's noise (0.47 mV rms there, the fit) deciding the first window wrong; tracking
-repairs it by 20.7 us. That run misses the 20 us row by 0.7 us; the sign-off figure is one run at the
-default seed (benches/model/run.sh), so this is stated here as a known margin, not hidden by it.
+## At every start-up: the grid (model)
 
-`make calfail` (the logic bench's case: 40% DAC gain mismatch, beyond the trim's reach): the trim runs
-to 0 and cal_fail rises 53.5 us after pll_en (model, tt fit of main, trim -15..+14%). With the widened trim
-the case stays outside by design: a 40% strong DAC needs a trim ratio of 1/1.40 = 0.714, and the trim's
-lowest code gives 0.778 to 0.786 at every corner (above; 0.788 in the ss fit's pulse charge), 6.4 to 7.2%
-short; the case's DAC is not weakened.
-The logic bench runs on the committed fits (tests/cases/model), which still hold main's trim table until
-the fits are redone after the merge; on the new ss fit, kcsim gives the result in "The trim's cover" below.
+The model bench's lock_time_us and cal_error_pct are the worst over a grid: word 16.4, 40 us, seeds 1..20 of
+the comparator's noise x DAC gain mismatch -10, -5, 0, +5, +10%: 100 cold starts a corner on the bench's own
+fit (`kcsim --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10`, model/grid.h; every run in the bench
+folder's grid.csv). Each cell: the worst lock time [runs over 20 us] / the worst mean calibration error.
 
-The sign-off figures (cal_error_pct, lock_time_us at each corner, from benches/model/run.sh in CI) are in
-the README's results table with the run that made them.
+GRID_TABLE_FROM_CI
+
+## A word change while running (model)
+
+kcsim --word-at-us 20 --word X (model/README.md "A word change while running"): FRAC then NINT written 20 us
+after pll_en, the logic commits on the NINT write, the sequencer searches, closes and locks again (lol stays
+0), the calibration resumes. Time from the write to lock with the calibration within 2% (relock_us), committed
+fits, seed 1, 5% mismatch, 60 us (development runs of 2026-12-20 at the final logic):
+
+| corner | 16.4 -> 18.2 (band) | 16.0 -> 16.4 (band) |
+|---|---|---|
+| tt | 3.29 us (7 -> 9) | 4.42 us (5 -> 7) |
+| ss | 3.25 us (12 -> 13) | 4.39 us (11 -> 11) |
+| ff | 3.24 us (4 -> 5) | 4.44 us (4 -> 4) |
+
+From 16.4 the trim is already at the balance (the DAC's ratio barely moves with the word), so the relock is
+the sequencer's (settle, search, lock). From the integer word the calibration held trim 16 (state 9) and
+resumes its search with the new word's signal: about a microsecond more. The logic bench checks both
+(word-16.4-18.2, word-16.0-16.4).
 
 ## The trim's cover of the pump-to-DAC ratio (issue "Analog margins")
 
@@ -163,6 +202,10 @@ What this says:
 
 ### The model on the redesigned DAC and bias
 
+(Runs on the calibration as it was before the issue "The calibration at every start-up": binary search in
+windows of 128 to 1024 periods, tracking at 2048, cal_fail after four windows beyond an end; kept as the record of
+the DAC's and bias's redesign.)
+
 `benches/model/fit.sh DIR ss` (KC_FIT_JOBS=2, 2026-12-19, at 74cd261, clean; 147 s wall, 253 s
 of ngspice CPU with the other helpers' runs on the machine; the DAC's decks 26 / 13 / 9 s for the code
 table, the other voltages and the trim; every fit value equal to the development run at 30f62f9 recorded in commit 970a918),
@@ -192,3 +235,14 @@ development fits whose folders are not kept.
 
 - No transistor run of the calibration: the loop bench runs 40 reference cycles with the calibration off;
   cold start and calibration are judged on the model, as the specification says.
+- The weak end's reach test has no ruler: at trim 31 no DAC code is stronger, so cal_fail rises for a balance
+  past 31 whatever the residual, also inside the row (the logic bench's listed miss reach-lo-in, signoff/pending
+  cal-fail-weak-end). A stronger code beyond the trim's range (a sixth, small segment in kc_dac) or a scale of
+  the DAC code in the requantizer (which today's timing at the fast corner cannot take on the E -> d path)
+  would give it one.
+- The strong end's threshold is 1.89% of the DAC's own gain plus the calibration's own offset of the balance
+  from g = 1 (0.3 to 0.5% in the model), so residuals from about 1.6% to 2% may be failed: a conservative flag,
+  not the row's exact edge.
+- The grid is the model's, on each corner's fit; the comparator's offset is the fit's (0 mV, the trim's
+  residual is what the grid sees) and runs with offsets of +3 and -4.5 mV were made by hand only (development
+  runs of 2026-12-20: worst 9.3 and 10.4 us, ss).
