@@ -161,8 +161,22 @@ set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_wchg_sync.s1*/D
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks cfg_clk] $cfg_clk_period
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks cfg_clk]
 
+# clk_div -> clk_ref, the calibration's signal count (kc_divmon sgray: divider cycles whose edge had
+# |E| >= 1/8, an 8-bit Gray code, a flop output) into the 8-bit 2-flop synchroniser u_sgray_sync on ref's
+# falling edge: one bit changes per divider cycle at most, so it is bounded like the cycle count's Gray bus
+# (one divo period, latency ignored), no hold check.
+set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_sgray_sync.s1*/D}] $clk_div_period
+set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_sgray_sync.s1*/D}]
+
+# clk_ref -> clk_div, the calibration's reach-test gate (kc_gaincal gate, a flop on ref's falling edge)
+# into the 2-flop synchroniser u_gate_sync on divo's falling edge: a level that changes once a window, at
+# the start of its 16-period dump, so that it has settled long before the window integrates. Bounded by one
+# divo period (latency ignored), no hold check.
+set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_pins {u_gate_sync.s1*/D}] $clk_div_period
+set_false_path -hold -from [get_clocks clk_ref] -to [get_pins {u_gate_sync.s1*/D}]
+
 # ref pin -> clk_div: ref's level sampled by u_divmon.ph_s[0] on divo's falling edge and resolved by
 # ph_s[1]: an asynchronous sample, which may go metastable only when ref's edge is near divo's fall, at
-# the border of the phase window, where either answer is right. The divider domain takes nothing else
-# from the reference domain.
+# the border of the phase window, where either answer is right. Besides it the divider domain takes only
+# the reach-test gate (above) from the reference domain.
 set_false_path -from [get_clocks clk_ref] -to [get_pins {u_divmon.ph_s[0]*/D}]

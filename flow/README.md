@@ -94,7 +94,9 @@ same nets at the logic's pins, so the logic's own clock tree is a real skew agai
 | clk_div | clk_ref, u_ph_sync.s1 D | the phase sample | as the Gray bus | a level that changes at most once a divider cycle |
 | clk_div | clk_ref, u_wchg_sync.s1 D | the word change's load toggle | as the phase sample | a level that flips once per change (added with the word change while running; not yet through the flow) |
 | clk_ref | cfg_clk | the word change's acknowledge toggle into u_regs.u_ack_sync | set_max_delay -ignore_clock_latency of one cfg_clk period; set_false_path -hold | the only path between these clocks; a level that flips once per change (not yet through the flow) |
-| ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; the divider domain takes nothing else from ref |
+| clk_div | clk_ref, u_sgray_sync.s1 D | the calibration's 8-bit Gray signal count (kc_divmon sgray) | as the Gray bus | one bit changes per divider cycle at most |
+| clk_ref | clk_div, u_gate_sync.s1 D | the calibration's reach-test gate (kc_gaincal gate) | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | a level that changes once a window, at the start of its 16-period dump |
+| ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; besides it the divider domain takes only the reach-test gate from ref |
 | comparator | clk_ref | cmp_q | input delay against ref's fall | a synchronous path (above) |
 
 The register fields that reach the outputs (band, trim, os while overridden, m = nint while idle) are
