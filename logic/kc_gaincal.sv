@@ -182,32 +182,37 @@ module kc_gaincal (
     assign vfin_w = $signed({{16{vfin[15]}}, vfin});
 
     // The dead band: a gain decision moves the trim only when the vote's margin over the offset's
-    // share is at least twice the noise of a vote with no signal, 2 sqrt(M/4) (dthr, rounded); a
-    // vote inside it says the balance is within about a step (less in a longer window) and moves
-    // nothing. Noise alone crosses it one way with a probability of about 2%, and against a signal
-    // far less, so a coin-flip window no longer throws the search a step off.
-    function automatic logic [8:0] dthr(input logic [3:0] lg);
+    // share is at least twice its noise with no signal (dthr, rounded). Up to M = 512 that is the vote's
+    // own noise, 2 sqrt(N) for its N = M/4 evaluations: there the search and the first tracking windows
+    // need every bit of their weak signal (at ss a 5% error gives a mean margin of about 17 of 32 at
+    // M = 128). From M = 1024 on, the offset share's noise is counted too: its bias vote of Nb = 128
+    // evaluations (oslen_lg = 8, the reset) is scaled by N / Nb, so 2 sqrt(N (1 + N / Nb)); without it a
+    // trim at the balance moved a step in about a quarter of its long windows. A vote inside the band says
+    // the balance is within about a step (less in a longer window) and moves nothing. Noise alone crosses
+    // it one way with a probability of about 2%, and against a signal far less, so a coin-flip window no
+    // longer throws the search a step off.
+    function automatic logic [11:0] dthr(input logic [3:0] lg);
         case (lg)
-            4'd0, 4'd1, 4'd2: return 9'd2;
-            4'd3:  return 9'd3;
-            4'd4:  return 9'd4;
-            4'd5:  return 9'd6;
-            4'd6:  return 9'd8;
-            4'd7:  return 9'd11;
-            4'd8:  return 9'd16;
-            4'd9:  return 9'd23;
-            4'd10: return 9'd32;
-            4'd11: return 9'd45;
-            4'd12: return 9'd64;
-            4'd13: return 9'd91;
-            4'd14: return 9'd128;
-            default: return 9'd181;
+            4'd0, 4'd1, 4'd2: return 12'd2;
+            4'd3:  return 12'd3;
+            4'd4:  return 12'd4;
+            4'd5:  return 12'd6;
+            4'd6:  return 12'd8;
+            4'd7:  return 12'd11;
+            4'd8:  return 12'd16;
+            4'd9:  return 12'd23;
+            4'd10: return 12'd55;
+            4'd11: return 12'd101;
+            4'd12: return 12'd192;
+            4'd13: return 12'd373;
+            4'd14: return 12'd735;
+            default: return 12'd1460;
         endcase
     endfunction
     logic signed [31:0] vmarg;
     logic               decisive;
     assign vmarg    = vfin_w - bthr;
-    assign decisive = (vote ? ((vmarg < 0) ? -vmarg : vmarg) >= $signed({23'd0, dthr(wlg)}) : 1'b1);
+    assign decisive = (vote ? ((vmarg < 0) ? -vmarg : vmarg) >= $signed({20'd0, dthr(wlg)}) : 1'b1);
 
     // Decision at a window's end: q = 1 asks the trim up.
     logic up;
