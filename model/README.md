@@ -14,6 +14,8 @@ README section, by their author); this page is the loop.
                 [--noise] [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
+    build/kcsim --fit F --fcw 16.4 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 [--time-us 40]
+                [--grid-csv F.csv]   # the start-up grid (below, "The start-up grid")
     build/kcsim --help              # (or -h) the flags below, one line each; exit 0
 
 The default fit is build/model/fit.txt. Figures go to stdout as `name = number`. Runs longer than 30 us
@@ -66,6 +68,9 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --noise-keys F | a file of noise keys merged over the fit's (implies --noise) |
 | --power-mw X | the power for the noise figure of merit (0: no FoM) |
 | --noise-periods N | periods after lock used by the noise estimate, 32768..4194304 |
+| --grid-seeds A-B | the start-up grid: cold starts at seeds A..B (with --grid-mismatch) |
+| --grid-mismatch L | the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1) |
+| --grid-csv F.csv | the start-up grid: one line a run to F.csv |
 | -h, --help | this list; exit 0 |
 
 ## Files (one a block)
@@ -85,6 +90,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | loop.h/.cpp | the loop | events, the reference (250 MHz), the runs, the figures; the API `run_case` |
 | benchfig.h/.cpp | bench figures | the logic bench's independent figures (below, "Figures the logic bench checks") |
 | linear.h/.cpp | linear loop | bandwidth and phase margin at the lock point |
+| grid.h/.cpp | the start-up grid | the worst, median and count over 20 us of the grid's runs (below, "The start-up grid") |
 | kcsim.cpp | command line | flags, errors |
 | calruns.sh | calibration design runs | below, "Calibration runs" |
 
@@ -305,6 +311,23 @@ modulator gives the calibration no signal and its trim random-walks (the trim at
 11 at ss, 15 at ff), so after the change the tracking (one step a 2048-period window) must walk it back:
 at tt it does not get within 2% by 60 us (relock_us = 1e9, the trim 27 at the end), at ff it does at
 19.8 us. These two rows will change when the calibration holds its trim without a signal.
+
+## The start-up grid (`--grid-seeds A-B --grid-mismatch L`)
+
+The issue "The calibration at every start-up": a product's calibration must meet its row at every start-up, so
+the model bench's lock_time_us and cal_error_pct are the worst over a grid of cold starts, not one run. kcsim
+runs one cold start for each mismatch of the list (outer) and each seed of the comparator's noise (inner), with
+the other flags as given (--fcw, --time-us, --cal, --reg ...; not --seed, --dac-mismatch, --noise, --step,
+--series or --kick-us, which are refused with it), and prints (model/grid.h, grid_stats):
+`grid_runs`; `lock_time_us` (the worst), `lock_time_median_us`, `lock_time_over_20us` (the count),
+`lock_time_worst_seed`, `lock_time_worst_mismatch`; `cal_error_pct` (the worst mean |g - 1|),
+`cal_error_worst_seed`, `cal_error_worst_mismatch`; `cal_done_missing` and `cal_fail_count` (runs that end
+without cal_done, and with cal_fail); then for each mismatch K of the list (from 0) `grid_mmK` (its value),
+`grid_mmK_lock_worst_us`, `grid_mmK_lock_median_us`, `grid_mmK_lock_over_20us`, `grid_mmK_cal_worst_pct`.
+A tie for a worst goes to the first run in the grid's order; the median of an even count is the mean of the
+two middle values; a run that never settles counts with lock_time_us = 1e9. --grid-csv writes every run
+(mismatch, seed, lock_time_us, cal_error_pct, cal_done, cal_fail, trim, state). Tests: tests/model/test_model.cpp,
+"grid:" (known answers, ties in both orders, garbled inputs, the flags). 100 runs take about 16 s of one core.
 
 ## Step mode (the model-agreement start)
 
