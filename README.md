@@ -58,21 +58,21 @@ their reason and best figure.
 | goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 13.78 ps | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.054) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.045 / 0.184 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.370 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; two thirds the clock trees) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.417 mW (2.046 + 0.370) | schematic + extracted layout | loop + flow |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.496 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; was 0.370 mW before the calibration's and the word change's logic of the issue "The calibration at every start-up", about 150 flops more) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.542 mW (2.046 + 0.496) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.349 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.93% | schematic | osc |
 | duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds | >= 46 / <= 54% | tt 49.50 / 50.51%, ss 49.41 / 50.58%, ff 49.48 / 50.48% (mean 50.00 / 49.99 / 49.98%) | schematic | duty |
 | jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.51 ps** (tt 1.38, ff 1.26); estimate from .noise and the ISF | model | model |
-| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.46 dB, ss 10.22 dB, ff 12.83 dB | model | model |
-| lock_time: enable to lock with the calibration within 2% | <= 20 us | tt 12.29 us, ss 8.18 us, ff 12.26 us | model | model |
-| cal_error: calibration error once settled | <= 2% | tt 1.24%, ss 0.64%, ff 0.91% | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -65.0, ss -71.0, ff -62.7 / tt -53.0, ss -98.7, ff -52.3 dBc (tt and ff: detection bounds, the issue "The segmented tone-free quantizer as a second modulator mode") | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.50 dB, ss 10.31 dB, ff 12.87 dB | model | model |
+| lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 8.29 us, ss 9.31 us, ff 7.20 us (medians 4.96 / 6.11 / 4.96 us; none of 300 over 20 us or over the issue's aim of 10 us; docs/calibration.md) | model | model |
+| cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 1.41%, ss 0.89%, ff 1.01% | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -65.0, ss -71.0, ff -62.7 / tt -53.0, ss -97.9, ff -52.2 dBc (tt and ff: detection bounds, the issue "The segmented tone-free quantizer as a second modulator mode") | model | model |
 | model_agreement: 20 ps phase step, point by point | <= 20% | tt 4.01%, ss 0.81%, ff 16.46% (linear loop: tt 16.38%, ss 14.57%, ff 31.73%); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; the issue's aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
-| logic_failures / logic_calfail, tt | 0 / 1 | 0 of 16 cases / 1 | model | logic |
+| logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 32 cases / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01912 ns (hold; setup +0.07889), fast +0.00855 ns (hold; setup +0.17560); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01739 ns (hold; setup +0.05169), fast +0.01187 ns (hold; setup +0.07426); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
 | the segmented quantizer's rows (sq_lock_typical, lock_time_sq, jitter_sq, frac_spur_sq, frac_spur_sq_stretch) | the specification's | **open: not built yet** (signoff/pending; the issue "The segmented tone-free quantizer as a second modulator mode") | - | loop_sq, model |
 
 Bandwidth and phase margin at the lock point (model, bench model; docs/loop.md, "The loop's gain over words
@@ -81,12 +81,13 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.38 
 59.3 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
 
-The table's figures are those of CI's run of 3da37d6 (the release check below). Against CI's run of 1810f06
-(the issue before): the oscillator, duty, pump and flow figures are the same to every digit printed (the flow
-now prints slack to 0.01 ps); the loop's figures come from 40 cycles at the band kcsim's search picks (ss band
-12 at 0.293 V, where the table of before put band 10 at 0.35 V: spe_loop at ss 2.09 -> 5.13 ps); the model's
-ref_spur and cancellation moved with the fit's PFD bench (its edges and voltages are now the loop's:
-docs/failures/fit-pfd-offset-edges.md), jitter, lock_time and cal_error by at most 0.03 in their last digits.
+The table's figures are those of CI's run of 765fee8 (the release check below), the issue "The calibration at
+every start-up". Against CI's run of 7438ab0 (the issue before): the oscillator, duty, pump and loop figures are
+the same to every digit printed (the logic changed only outside manual mode, which the loop bench runs); the
+model's lock_time and cal_error are now the worst over 100 start-ups a corner, not one run (seed 1 at +5%, the
+old figure's run, now gives 4.96 / 7.20 / 4.96 us and 0.22 / 0.68 / 1.01%); cancellation moved by 0.04 to
+0.09 dB and the ss fractional spur's bound from -98.7 to -97.9 dBc with the calibration's settled trim; the
+flow's slacks and power are the new logic's (calibration and the word change while running).
 
 The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
 bench's full mode, run on this issue's final ring with kc_buf as it was before its redesign here, whose load
@@ -99,8 +100,10 @@ scripts/plot_noise.sh from kcsim on the committed fits (the final design's), and
 
 ![phase noise by source at ss](docs/plots/phase_noise_ss.png)
 
-The calibration (integrate-and-dump with an offset-trimmed comparator, its numbers and the model's runs over
-comparator offset, DAC mismatch and seeds) is docs/calibration.md; the loop's numbers, the clean start and the
+The calibration (integrate-and-dump with an offset-trimmed comparator and a bias vote, a search with a dead
+band, tracking in growing windows, the status bits: state 9 when it has no signal, cal_done when bracketed,
+cal_fail from reach tests; the grid over seeds and mismatch from CI's run; the word changed while running) is
+docs/calibration.md; the loop's numbers, the clean start and the
 model's agreement with the transistors are docs/loop.md; the ring's noise estimate is docs/noise.md.
 
 ## Release check
@@ -111,40 +114,32 @@ OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROO
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's run of the final code of the issue "Sign-off as the specification writes it": `bash .ci/run` on a clean
-clone of 7438ab0 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine; for its
-first 10 minutes a clean-clone `make loop CORNER=ss` ran beside it). `make test`: 948 passed, 0 failed.
-`signoff run signoff/kiloclock.toml` ended, as printed:
+CI's run of the final code of the issue "The calibration at every start-up": `bash .ci/run` on a clean clone of
+765fee8 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, nothing else
+running). `make test`: 1048 passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
 
     SIGNOFF OPEN kiloclock (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 
-(`OPEN spec 20 of 24 items passed, 2362 s`: the four items that failed are the segmented quantizer's rows
+(`OPEN spec 20 of 24 items passed, 1654 s`: the four items that failed are the segmented quantizer's rows
 sq_lock_typical, lock_time_sq, jitter_sq and frac_spur_sq, not built yet and listed in signoff/pending, with the
 stretch row frac_spur_sq_stretch printed as not measured; `PASS goals 2 of 2` (static_phase_error_ps 13.784 ps,
-power_total_mw 2.4166 mW); `PASS faults 4 of 4 items passed, 419 s`), and `datasheet: the committed
-docs/datasheet.md holds this run's figures`. SIGNOFF OPEN is not a sign-off: it says that every failure stands in
-signoff/pending. **wall 2962 s (49.4 min), 180.90 core-minutes** (the issue's budget: 60 minutes on 8 cores, aim
-30). Every figure equals, to every digit printed, those of CI's runs of 3da37d6 (48.5 min, 178.98 core-minutes;
-its datasheet step could not yet print the pending rows) and 65b1bf1 (45.0 min, 163.30 core-minutes); 7438ab0
-changes only the Makefile's start-up file rule and the benches' check of it (docs/failures/
-spiceinit-empty-after-failed-make.md). `make build && make loop CORNER=ss` on a clean clone of 7438ab0 (PDK_ROOT
-set, as the set-up asks) printed the sign-off bench's figures at ss to every digit (spe_mean_ps 5.127388627,
-step_error_pct 0.8059884823, band 12, V0 0.292939 V, the step at R3 19.1464 ps).
+power_total_mw 2.5421 mW); `PASS faults 6 of 6 items passed, 674 s`, the two new ones the calibration's:
+logic_cal_nosig_ignored and logic_reach_gate_never). SIGNOFF OPEN is not a sign-off: it says that every failure
+stands in signoff/pending. **wall 2534 s (42.2 min), 151.14 core-minutes** (the issue's budget: 60 minutes on 8
+cores, aim 30). The datasheet step printed that the committed page differed from the run (68 lines: the
+calibration's figures); docs/datasheet.md is that run's page, committed after it. Only documentation changed after
+765fee8 (this README, docs/calibration.md's grid table from that run, model/README.md, the datasheet, and the
+reasons in signoff/pending).
 
 Every bench simulates what it reports: no bench reads another's results, nothing is cached, and every planted
-fault's run simulates afresh (the issue removed benches/share.sh: docs/failures/benches-shared-results.md). CPU
-by bench in the run of 7438ab0 (user + system of the bench and its children, from each bench's bench_cpu.txt,
-which .ci/run lists; tt / ss / ff, s): loop 1784 / 1661 / 2464 (its own fit, the preset, 40 cycles, the model's
-step), model 432 / 430 / 573, oscillator 66 / 60 / 71, pump 78 / 77 / 78, duty 55 / 51 / 55, the flow 17.6
-CPU-minutes; the faults' runs: the comparator fault's model benches 334 / 354 / 509, the pump fault's pump benches
-63 / 63 / 60, the layout fault's oscillator benches 53 / 53 / 55, the logic fault's rebuild and bench (not listed
-by bench). In the run of 3da37d6 (nothing else running) the wall time was the loop bench at ff: started at once, its fit took 440 s (196 s on
-an idle machine), its preset and twin 4.5 minutes, its 40 cycles at a 3 ps largest step (docs/failures/
-loop-step-4ps-ff.md) 25 minutes (1478 s of ngspice's analysis time); then the faults, 444 s. What made the CPU grow from CI's run of 1810f06
-(145.71 core-minutes): the loop bench's own fits (about 24 core-minutes at three corners), the comparator fault's
-three fits run afresh (21 against 6.4), 40 cycles against 30 (a third more of the loop transients' 51
-CPU-minutes), the fit's PFD bench at five voltages (about 2 CPU-minutes more a fit, nine fits); the flow took
-17.8 CPU-minutes (27.3 in the run of 1810f06, where it also ran once, for three benches).
+fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of 765fee8 (user +
+system of the bench and its children, from each bench's bench_cpu.txt, which .ci/run lists; tt / ss / ff, s):
+loop 1292 / 1192 / 1715 (its own fit, the preset, 40 cycles, the model's step), model 331 / 341 / 431 (its own
+fit, the noise runs, and now the start-up grid of 100 cold starts, about 16 s of it), oscillator 47 / 48 / 50,
+pump 62 / 64 / 64, duty 41 / 42 / 41, the flow 19.3 CPU-minutes; the faults' runs: the comparator fault's model
+benches 465 / 345 / 526, the pump fault's pump benches 70 / 54 / 59, the layout fault's oscillator benches
+60 / 46 / 45, the three logic faults' rebuilds and logic benches (not listed by bench). The wall time is the loop
+bench at ff, then the faults.
 
 ## Use
 
@@ -198,6 +193,9 @@ The model (model/README.md):
                                                        # copied to build/model/fit.txt (kcsim's default fit)
     build/kcsim --fcw 16.4 --dac-mismatch 0.05 --cal on  # cold start, band search, lock and calibration on that fit
     make calfail                                       # the logic bench's case whose DAC range cannot reach the pump gain
+    build/kcsim --fcw 16.0 --dac-mismatch 0.05 --cal on  # an integer word: the calibration holds its trim, state 9
+    build/kcsim --fcw 16.4 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10   # the start-up grid
+    build/kcsim --fcw 16.4 --time-us 60 --word-at-us 20 --word 18.2   # the word changed while running
 
 kcsim prints `name = number` lines (lock_time_us, cal_error_pct, band, trim, bandwidth_mhz, phase_margin_deg,
 ... and with `--noise` the jitter and spur estimates) and a progress line on stderr; a missing or garbled fit,

@@ -122,7 +122,24 @@ the comparator's noise x DAC gain mismatch -10, -5, 0, +5, +10%: 100 cold starts
 fit (`kcsim --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10`, model/grid.h; every run in the bench
 folder's grid.csv). Each cell: the worst lock time [runs over 20 us] / the worst mean calibration error.
 
-GRID_TABLE_FROM_CI
+CI's run of 765fee8 (`bash .ci/run` on a clean clone, 2026-12-20; bench model at each corner, its own fit;
+build/signoff/kiloclock/spec/model/CORNER/grid.csv holds every run). Each cell: the worst lock time [runs over 20
+us] / the worst mean calibration error, over the 20 seeds at that mismatch (the bench's grid_mmK figures):
+
+| corner | -10% | -5% | 0% | +5% | +10% | grid worst (seed, mismatch) | median |
+|---|---|---|---|---|---|---|---|
+| tt | 7.20 [0] 0.62 | 7.20 [0] 0.72 | 8.29 [0] 0.71 | 7.20 [0] 1.41 | 5.53 [0] 0.96 | 8.29 us (seed 5, 0%) / 1.41% (seed 8, +5%) | 4.96 us |
+| ss | 8.29 [0] 0.58 | 9.31 [0] 0.89 | 7.20 [0] 0.75 | 7.20 [0] 0.72 | 8.29 [0] 0.82 | 9.31 us (seed 12, -5%) / 0.89% (seed 3, -5%) | 6.11 us |
+| ff | 7.20 [0] 0.68 | 4.96 [0] 0.76 | 7.20 [0] 0.75 | 6.11 [0] 1.01 | 7.20 [0] 0.81 | 7.20 us (seed 17, -10%) / 1.01% (seed 13, +5%) | 4.96 us |
+
+No run of the 300 misses 20 us, and none 10 us (the issue's aim); no run ends without cal_done or with cal_fail.
+Against the design review's grid of the first calibration on the committed fits (12 of 300 over 20 us, worst
+28.86 us at ss; docs/failures/cal-search-coin-flip.md). The worst calibration error, 1.41% (tt, +5%, seed 8), is a run
+whose trim rests on trim 12 (g = 1.0022, the model's best code) until a 2048-period window moves it to 13 (g =
+1.0166) at 30.1 us and the next one back at 38.3 us, so the run's last quarter sits mostly on 13 (kcsim by hand
+on the committed tt fit gives the same run). A decisive window asked up at a code already 0.2% high: either the
+calibration's null lies above g = 1 there or that vote's offset share was off by the bias vote's own error; the
+two were not separated. Inside the row either way.
 
 ## A word change while running (model)
 

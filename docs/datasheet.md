@@ -37,24 +37,24 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
 | power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.046 | 5.954 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.3704 | - | - | -0.1704 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.4959 | - | - | -0.2959 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.746 | 0.2542 mW | schematic: loop at ff |
 | power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02757 | 0.5724 mW | schematic: loop at ff |
 | power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.04505 | 0.7549 mW | schematic: loop at ff |
 | power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.1842 | 0.1158 mW | schematic: loop at ff |
 | power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04368 | 0.05632 mW | schematic: loop at ff |
 | jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.505 | - | 14.49 ps rms | model: model at ss |
-| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.46 | 10.22 | 12.83 | 4.219 dB | model: model at tt, ss, ff |
-| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 12.29 | 8.177 | 12.26 | 7.715 us | model: model at tt, ss, ff |
-| cal_error | DAC gain calibration error once settled | <= 2 % | 1.237 | 0.6393 | 0.9095 | 0.7629 % | model: model at tt, ss, ff |
-| ref_spur | Reference spur | <= -35 dBc (stretch) | -65.04 | -70.98 | -62.71 | 27.71 dBc | model: model at tt, ss, ff |
-| frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -53 | -98.68 | -52.29 | 12.29 dBc | model: model at tt, ss, ff |
+| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.5 | 10.31 | 12.87 | 4.311 dB | model: model at tt, ss, ff |
+| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 8.285 | 9.309 | 7.197 | 10.69 us | model: model at tt, ss, ff |
+| cal_error | DAC gain calibration error once settled | <= 2 % | 1.407 | 0.8861 | 1.013 | 0.5934 % | model: model at tt, ss, ff |
+| ref_spur | Reference spur | <= -35 dBc (stretch) | -65.02 | -70.98 | -62.71 | 27.71 dBc | model: model at tt, ss, ff |
+| frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -52.98 | -97.87 | -52.24 | 12.24 dBc | model: model at tt, ss, ff |
 | model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 4.012 | 0.806 | 16.46 | 3.539 % | model and schematic: loop at tt, ss, ff |
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01912 | - | - | 0.01912 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.00855 | - | - | 0.00855 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01739 | - | - | 0.01739 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.01187 | - | - | 0.01187 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | sq_lock_typical | Transistor loop with the segmented quantizer reaches and holds lock at the typical corner (1 = locked) | >= 1 | - | - | - | - | pending, not measured (signoff/pending: not built yet: the segmented tone-free quantizer as a second modulator mode and its transistor bench loop_sq come with the issue "The segmented tone-free quantizer as a second modulator mode") |
 | lock_time_sq | Segmented quantizer: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no lock_time_sq_us (the issue "The segmented tone-free quantizer as a second modulator mode")) |
 | jitter_sq | Segmented quantizer: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no jitter_sq_ps (the issue "The segmented tone-free quantizer as a second modulator mode")) |
@@ -66,7 +66,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
 | static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.238 | 13.78 | 6.26 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.417 | <= 8 mW |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.542 | <= 8 mW |
 
 ## Every figure of the run, by bench and corner
 
@@ -94,32 +94,33 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.01912 | - | - |
-| slack_fast_ns | 0.00855 | - | - |
-| power_mw | 0.3704 | - | - |
-| setup_slow_ns | 0.07889 | - | - |
-| hold_slow_ns | 0.01912 | - | - |
-| recovery_slow_ns | 1.309 | - | - |
-| removal_slow_ns | 0.07496 | - | - |
-| setup_fast_ns | 0.1756 | - | - |
-| hold_fast_ns | 0.00855 | - | - |
-| recovery_fast_ns | 0.7532 | - | - |
-| removal_fast_ns | 0.02556 | - | - |
+| slack_slow_ns | 0.01739 | - | - |
+| slack_fast_ns | 0.01187 | - | - |
+| power_mw | 0.4959 | - | - |
+| setup_slow_ns | 0.05169 | - | - |
+| hold_slow_ns | 0.01739 | - | - |
+| recovery_slow_ns | 1.392 | - | - |
+| removal_slow_ns | 0.0741 | - | - |
+| setup_fast_ns | 0.07426 | - | - |
+| hold_fast_ns | 0.01187 | - | - |
+| recovery_fast_ns | 0.7984 | - | - |
+| removal_fast_ns | 0.02306 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 5015 | - | - |
-| instances | 1.424e+04 | - | - |
-| area_um2 | 583.9 | - | - |
-| die_um2 | 1458 | - | - |
-| power_leakage_uw | 0.311 | - | - |
+| cells | 6782 | - | - |
+| instances | 1.914e+04 | - | - |
+| area_um2 | 786.6 | - | - |
+| die_um2 | 1932 | - | - |
+| power_leakage_uw | 0.4357 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | failures | 0 | - | - |
-| cases | 16 | - | - |
+| cases | 32 | - | - |
 | calfail_flag | 1 | - | - |
+| listed_misses | 2 | - | - |
 
 ### loop (schematic; step_error_pct and the model's figures beside it: model and schematic)
 
@@ -168,11 +169,47 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | jitter_ps | 1.375 | 1.505 | 1.261 |
-| cancel_gain_db | 12.46 | 10.22 | 12.83 |
-| lock_time_us | 12.29 | 8.177 | 12.26 |
-| cal_error_pct | 1.237 | 0.6393 | 0.9095 |
-| ref_spur_dbc | -65.04 | -70.98 | -62.71 |
-| frac_spur_dbc | -53 | -98.68 | -52.29 |
+| cancel_gain_db | 12.5 | 10.31 | 12.87 |
+| ref_spur_dbc | -65.02 | -70.98 | -62.71 |
+| frac_spur_dbc | -52.98 | -97.87 | -52.24 |
+| lock_time_us | 8.285 | 9.309 | 7.197 |
+| cal_error_pct | 1.407 | 0.8861 | 1.013 |
+| lock_time_median_us | 4.957 | 6.109 | 4.957 |
+| lock_time_over_20us | 0 | 0 | 0 |
+| lock_time_worst_seed | 5 | 12 | 17 |
+| lock_time_worst_mismatch | 0 | -0.05 | -0.1 |
+| cal_error_worst_seed | 8 | 3 | 13 |
+| cal_error_worst_mismatch | 0.05 | -0.05 | 0.05 |
+| cal_done_missing | 0 | 0 | 0 |
+| cal_fail_count | 0 | 0 | 0 |
+| grid_runs | 100 | 100 | 100 |
+| grid_mm0 | -0.1 | -0.1 | -0.1 |
+| grid_mm0_lock_worst_us | 7.197 | 8.285 | 7.197 |
+| grid_mm0_lock_median_us | 4.381 | 4.381 | 4.381 |
+| grid_mm0_lock_over_20us | 0 | 0 | 0 |
+| grid_mm0_cal_worst_pct | 0.6247 | 0.5841 | 0.6761 |
+| grid_mm1 | -0.05 | -0.05 | -0.05 |
+| grid_mm1_lock_worst_us | 7.197 | 9.309 | 4.957 |
+| grid_mm1_lock_median_us | 4.957 | 7.197 | 4.957 |
+| grid_mm1_lock_over_20us | 0 | 0 | 0 |
+| grid_mm1_cal_worst_pct | 0.7161 | 0.8861 | 0.7608 |
+| grid_mm2 | 0 | 0 | 0 |
+| grid_mm2_lock_worst_us | 8.285 | 7.197 | 7.197 |
+| grid_mm2_lock_median_us | 3.257 | 6.109 | 4.381 |
+| grid_mm2_lock_over_20us | 0 | 0 | 0 |
+| grid_mm2_cal_worst_pct | 0.7052 | 0.749 | 0.7476 |
+| grid_mm3 | 0.05 | 0.05 | 0.05 |
+| grid_mm3_lock_worst_us | 7.197 | 7.197 | 6.109 |
+| grid_mm3_lock_median_us | 4.957 | 7.197 | 4.957 |
+| grid_mm3_lock_over_20us | 0 | 0 | 0 |
+| grid_mm3_cal_worst_pct | 1.407 | 0.7158 | 1.013 |
+| grid_mm4 | 0.1 | 0.1 | 0.1 |
+| grid_mm4_lock_worst_us | 5.533 | 8.285 | 7.197 |
+| grid_mm4_lock_median_us | 4.381 | 4.381 | 6.109 |
+| grid_mm4_lock_over_20us | 0 | 0 | 0 |
+| grid_mm4_cal_worst_pct | 0.9619 | 0.8188 | 0.8083 |
+| lock_time_us_seed1_5pct | 4.957 | 7.197 | 4.957 |
+| cal_error_pct_seed1_5pct | 0.2208 | 0.6844 | 1.013 |
 | bw_mhz_12p8 | 5.378 | 5.983 | 4.461 |
 | pm_deg_12p8 | 58.96 | 55.42 | 55.76 |
 | band_12p8 | 4 | 8 | 1 |
