@@ -127,9 +127,12 @@ power_total_mw 2.5421 mW); `PASS faults 6 of 6 items passed, 674 s`, the two new
 logic_cal_nosig_ignored and logic_reach_gate_never). SIGNOFF OPEN is not a sign-off: it says that every failure
 stands in signoff/pending. **wall 2534 s (42.2 min), 151.14 core-minutes** (the issue's budget: 60 minutes on 8
 cores, aim 30). The datasheet step printed that the committed page differed from the run (68 lines: the
-calibration's figures); docs/datasheet.md is that run's page, committed after it. Only documentation changed after
-765fee8 (this README, docs/calibration.md's grid table from that run, model/README.md, the datasheet, and the
-reasons in signoff/pending).
+calibration's figures); docs/datasheet.md is that run's page, committed after it in 8f585b5 (with this README,
+docs/calibration.md's grid table from the run, model/README.md and the reasons in signoff/pending: documentation
+only). CI's run of 8f585b5 (the same way, a clean clone): `make test` 1048 passed, 0 failed; the same verdict
+line, spec 20 of 24 (the same four rows), goals 2 of 2, faults 6 of 6 (708 s), and `datasheet: the committed
+docs/datasheet.md holds this run's figures` (every figure to every digit printed); **wall 2641 s (44.0 min),
+154.76 core-minutes**. After it only docs/calibration.md gained CI's tt figures of the logic bench's cases.
 
 Every bench simulates what it reports: no bench reads another's results, nothing is cached, and every planted
 fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of 765fee8 (user +

@@ -111,6 +111,10 @@ kcsim on the committed tt fit (model, 40 us, seed 1, 5% mismatch unless named; d
   (+27.6%, residual 0.6%): cal_done 1, cal_fail 0; one step outside (+31.1%, 3.4%): cal_fail at 12.5 us; at the
   weak end one step outside (-20.4%): cal_fail at 11.4 us, and one step inside (-18.1%): cal_fail although the
   residual is 0.6% (the listed miss reach-lo-in). `make calfail` (+40%): trim 0, cal_fail at 12.5 us, cal_done 0.
+- The same cases in CI's run of 765fee8 (the logic bench, tt) printed the same figures: int-16.0 and cancel-off
+  state 9, trim 16, cal_done 0; calfail cal_fail at 12.507 us; reach-hi-in cal_done at 10.40 us, residual 0.60%;
+  reach-hi-out cal_fail at 12.507 us (3.41%); reach-lo-out at 11.419 us (3.40%); reach-lo-in cal_fail at 13.531 us
+  with a residual of 0.60% (the listed miss).
 - Where the strong end's test flips (seeds 1..6): residuals 1.6 to 1.9% are failed by some seeds (the test's
   1.89% less the calibration's own offset of the balance from g = 1, 0.3 to 0.5%), 2.4% and above by every seed
   by 17.8 us (12.5 us in most).
@@ -153,6 +157,10 @@ fits, seed 1, 5% mismatch, 60 us (development runs of 2026-12-20 at the final lo
 | tt | 3.29 us (7 -> 9) | 4.42 us (5 -> 7) |
 | ss | 3.25 us (12 -> 13) | 4.39 us (11 -> 11) |
 | ff | 3.24 us (4 -> 5) | 4.44 us (4 -> 4) |
+
+The tt column is also CI's: the logic bench's cases word-16.4-18.2 and word-16.0-16.4 in the run of 765fee8
+printed relock_us 3.293 and 4.421 us (lock again after 3.293 and 3.269 us, band 9 and 7 after the change, lol 0,
+cal_done again at 26.49 and 28.77 us after pll_en: cleared at the new lock, raised at the next bracket).
 
 From 16.4 the trim is already at the balance (the DAC's ratio barely moves with the word), so the relock is
 the sequencer's (settle, search, lock). From the integer word the calibration held trim 16 (state 9) and
