@@ -216,7 +216,7 @@ module kc_gaincal (
 
     // Decision at a window's end: q = 1 asks the trim up.
     logic up;
-    assign up = vote ? ((vfin_w > bthr) || ((vfin_w == bthr) && cmp_r))
+    assign up = vote ? ((vmarg > 0) || ((vmarg == 0) && cmp_r))
               : maj3 ? ((hist[1] & hist[0]) | (hist[1] & cmp_r) | (hist[0] & cmp_r)) : cmp_r;
 
     // The signal of the window: edges with |E| >= 1/8 counted over its integration (this period's
@@ -238,12 +238,10 @@ module kc_gaincal (
     assign t_up    = {1'b0, trim} + {1'b0, step};
     assign t_dn    = {1'b0, trim} - {1'b0, step};
     assign trim_mv = up ? (t_up[5] ? 5'd31 : t_up[4:0]) : (t_dn[5] ? 5'd0 : t_dn[4:0]);
+    // beyond: the decision asks past the trim's end; a reach test (run at 0 or 31) fails on it.
     logic beyond, at_lo;
     assign beyond = up ? (trim == 5'd31) : (trim == 5'd0);
     assign at_lo  = (trim == 5'd0);
-    // A reach test fails when it still asks beyond its end code.
-    logic test_fail;
-    assign test_fail = at_lo ? !up : up;
 
     // Offset step against the decision, saturated to -31..+31.
     logic signed [5:0] os_mv;
@@ -386,7 +384,7 @@ module kc_gaincal (
                                     step_lg <= step_lg - 3'd1;
                                 end
                             end else if (test) begin
-                                if (test_fail) begin
+                                if (beyond) begin  // the reach test failed
                                     if (nfail + 4'd1 >= fail_n) begin
                                         cal_fail <= 1'b1;
                                         cal_done <= 1'b0;

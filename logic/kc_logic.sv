@@ -243,13 +243,12 @@ module kc_logic (
         .d    (sig_gray),
         .q    (sgray_s)
     );
-    function automatic logic [7:0] gray2bin8(input logic [7:0] g);
-        logic [7:0] b;
-        b[7] = g[7];
-        for (int i = 6; i >= 0; i--) b[i] = b[i+1] ^ g[i];
-        return b;
-    endfunction
-    wire [7:0] sig_cnt = gray2bin8(sgray_s);
+    // the same Gray-to-binary as the cycle count's, on the 8 bits zero-extended (a Gray code's leading
+    // zeros convert to zeros)
+    /* verilator lint_off UNUSEDSIGNAL */
+    wire [15:0] sig_bin = gray2bin({8'd0, sgray_s});  // bits 15:8 are zero
+    /* verilator lint_on UNUSEDSIGNAL */
+    wire [7:0]  sig_cnt = sig_bin[7:0];
 
     // ---------------- reference domain ----------------
     wire cal_on = cal_en & ~trim_ovr_en & ~manual;

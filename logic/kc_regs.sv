@@ -111,6 +111,9 @@ module kc_regs (
 
     localparam logic [20:0] N_MIN = 21'd838860;   // floor(12.8 * 65536)
     localparam logic [20:0] N_MAX = 21'd1258292;  // ceil(19.2 * 65536)
+    function automatic logic word_ok(input logic [20:0] w);  // 12.8 <= N <= 19.2
+        return (w >= N_MIN) && (w <= N_MAX);
+    endfunction
 
     logic en_s;
     kc_sync #(.W(1), .FALL(1'b0)) u_en_sync (
@@ -133,7 +136,7 @@ module kc_regs (
     logic        busy, new_ok, commit;
     assign word_new = {wdata[4:0], frac_stg};
     assign busy     = wreq ^ ack_s;  // a change in flight
-    assign new_ok   = (word_new >= N_MIN) && (word_new <= N_MAX);
+    assign new_ok   = word_ok(word_new);
     assign commit   = we && en_s && (addr == 3'd1) && !busy && new_ok;
 
     always_ff @(posedge cfg_clk or negedge rst_n) begin
@@ -214,6 +217,6 @@ module kc_regs (
     logic [20:0] word;
     assign word   = {nint, frac};
     assign nint_c = (nint < 5'd12) ? 5'd12 : ((nint > 5'd19) ? 5'd19 : nint);
-    assign cfg_err = (word < N_MIN) || (word > N_MAX) || (lol_bad == 4'd0) || (fail_n == 4'd0) ||
+    assign cfg_err = !word_ok(word) || (lol_bad == 4'd0) || (fail_n == 4'd0) ||
                      (bwin_lg > 4'd14) || (step0_lg > 3'd4);
 endmodule
