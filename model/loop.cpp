@@ -111,6 +111,14 @@ private:
     // the logic bench's figures (benchfig.h): the ring's phase at each reference rise, divo's falling edges
     std::vector<double> phi_ref_, div_fall_t_;
     void bench_figures(Figures& f) const;
+    // the first period, from period k0 on, of the last unbroken stretch with lock = 1 and |g - 1| <= 2% to the
+    // run's end (s_.size() when the last period misses it): lock_time_us's rule, and relock_us's from a change
+    size_t settled_from(size_t k0) const {
+        size_t kg = k0;
+        for (size_t k = k0; k < s_.size(); ++k)
+            if (!(s_.lock[k] && std::fabs(s_.g[k] - 1) <= 0.02)) kg = k + 1;
+        return kg;
+    }
 };
 
 void Sim::sync() {
@@ -513,13 +521,8 @@ Figures Sim::figures(double t_end) {
     }
     // lock time: from pll_en to the start of the last unbroken stretch with lock = 1 and |g - 1| <= 2%
     if (!cfg_.step) {
-        long last_bad = -1;
-        for (size_t k = 0; k < n; ++k)
-            if (s_.t_ref[k] >= f.t_en && !(s_.lock[k] && std::fabs(s_.g[k] - 1) <= 0.02)) last_bad = static_cast<long>(k);
-        if (last_bad + 1 < static_cast<long>(n)) {
-            size_t kg = static_cast<size_t>(last_bad + 1);
-            f.lock_time_us = std::max(0.0, s_.t_ref[kg] - t_en_) * 1e6;
-        }
+        const size_t kg = settled_from(0);
+        if (kg < n) f.lock_time_us = std::max(0.0, s_.t_ref[kg] - t_en_) * 1e6;
     }
     // a word change: relock_us by lock_time_us's rule counted from the write, relock_lock_us to lock's first rise
     if (t_word_ >= 0) {
@@ -531,11 +534,8 @@ Figures Sim::figures(double t_end) {
         if (w >= 0) { f.word_in_effect_nint = static_cast<int>(w >> 16); f.word_in_effect_frac = static_cast<int>(w & 0xFFFF); }
         size_t kw = 0;
         while (kw < n && s_.t_ref[kw] < t_word_) ++kw;
-        long last_bad = static_cast<long>(kw) - 1;
-        for (size_t k = kw; k < n; ++k)
-            if (!(s_.lock[k] && std::fabs(s_.g[k] - 1) <= 0.02)) last_bad = static_cast<long>(k);
-        if (last_bad + 1 < static_cast<long>(n))
-            f.relock_us = std::max(0.0, s_.t_ref[static_cast<size_t>(last_bad + 1)] - t_word_) * 1e6;
+        const size_t kg = settled_from(kw);
+        if (kg < n) f.relock_us = std::max(0.0, s_.t_ref[kg] - t_word_) * 1e6;
         for (size_t k = std::max<size_t>(kw, 1); k < n; ++k)
             if (s_.lock[k] && !s_.lock[k - 1]) { f.relock_lock_us = (s_.t_ref[k] - t_word_) * 1e6; break; }
     }
