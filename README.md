@@ -58,8 +58,8 @@ their reason and best figure.
 | goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 13.78 ps | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.054) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.045 / 0.184 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.496 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; was 0.370 mW before the calibration's and the word change's logic of the issue "The calibration at every start-up", about 150 flops more) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.542 mW (2.046 + 0.496) | schematic + extracted layout | loop + flow |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.471 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; was 0.370 mW before the calibration's and the word change's logic of the issue "The calibration at every start-up", about 150 flops more) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.517 mW (2.046 + 0.471) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.349 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.93% | schematic | osc |
@@ -72,7 +72,7 @@ their reason and best figure.
 | model_agreement: 20 ps phase step, point by point | <= 20% | tt 4.01%, ss 0.81%, ff 16.46% (linear loop: tt 16.38%, ss 14.57%, ff 31.73%); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; the issue's aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 32 cases / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01739 ns (hold; setup +0.05169), fast +0.01187 ns (hold; setup +0.07426); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.02000 ns (hold; setup +0.06381), fast +0.01058 ns (hold; setup +0.07217); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
 | the segmented quantizer's rows (sq_lock_typical, lock_time_sq, jitter_sq, frac_spur_sq, frac_spur_sq_stretch) | the specification's | **open: not built yet** (signoff/pending; the issue "The segmented tone-free quantizer as a second modulator mode") | - | loop_sq, model |
 
 Bandwidth and phase margin at the lock point (model, bench model; docs/loop.md, "The loop's gain over words
@@ -81,7 +81,7 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.38 
 59.3 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
 
-The table's figures are those of CI's run of 765fee8 (the release check below), the issue "The calibration at
+The table's figures are those of CI's run of 60ad653 (the release check below), the issue "The calibration at
 every start-up". Against CI's run of 7438ab0 (the issue before): the oscillator, duty, pump and loop figures are
 the same to every digit printed (the logic changed only outside manual mode, which the loop bench runs); the
 model's lock_time and cal_error are now the worst over 100 start-ups a corner, not one run (seed 1 at +5%, the
@@ -115,33 +115,32 @@ OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROO
     make test                             # the tests, closing with "N passed, M failed"
 
 CI's run of the final code of the issue "The calibration at every start-up": `bash .ci/run` on a clean clone of
-765fee8 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, nothing else
-running). `make test`: 1048 passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
+60ad653 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine). `make test`: 1048
+passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
 
     SIGNOFF OPEN kiloclock (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 
-(`OPEN spec 20 of 24 items passed, 1654 s`: the four items that failed are the segmented quantizer's rows
+(`OPEN spec 20 of 24 items passed, 2112 s`: the four items that failed are the segmented quantizer's rows
 sq_lock_typical, lock_time_sq, jitter_sq and frac_spur_sq, not built yet and listed in signoff/pending, with the
 stretch row frac_spur_sq_stretch printed as not measured; `PASS goals 2 of 2` (static_phase_error_ps 13.784 ps,
-power_total_mw 2.5421 mW); `PASS faults 6 of 6 items passed, 674 s`, the two new ones the calibration's:
+power_total_mw 2.5168 mW); `PASS faults 6 of 6 items passed, 741 s`, the two new ones the calibration's:
 logic_cal_nosig_ignored and logic_reach_gate_never). SIGNOFF OPEN is not a sign-off: it says that every failure
-stands in signoff/pending. **wall 2534 s (42.2 min), 151.14 core-minutes** (the issue's budget: 60 minutes on 8
-cores, aim 30). The datasheet step printed that the committed page differed from the run (68 lines: the
-calibration's figures); docs/datasheet.md is that run's page, committed after it in 8f585b5 (with this README,
-docs/calibration.md's grid table from the run, model/README.md and the reasons in signoff/pending: documentation
-only). CI's run of 8f585b5 (the same way, a clean clone): `make test` 1048 passed, 0 failed; the same verdict
-line, spec 20 of 24 (the same four rows), goals 2 of 2, faults 6 of 6 (708 s), and `datasheet: the committed
-docs/datasheet.md holds this run's figures` (every figure to every digit printed); **wall 2641 s (44.0 min),
-154.76 core-minutes**. After it only docs/calibration.md gained CI's tt figures of the logic bench's cases.
+stands in signoff/pending. **wall 3040 s (50.7 min), 185.21 core-minutes** (the issue's budget: 60 minutes on 8
+cores, aim 30; every bench's CPU was 15 to 30% above the run of 765fee8 with
+those benches' code unchanged; the cause was not looked into). The datasheet step printed that the committed page differed in 20 lines, all the flow's (60ad653
+simplified the logic without changing its behaviour: 94 cells fewer); docs/datasheet.md is that run's page,
+committed after it with this README and pending's power figure, documentation only. Every other figure equals, to
+every digit printed, CI's runs of 765fee8 (42.2 min, 151.14 core-minutes) and 8f585b5 (44.0 min, 154.76
+core-minutes; there the committed datasheet held the run's figures).
 
 Every bench simulates what it reports: no bench reads another's results, nothing is cached, and every planted
-fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of 765fee8 (user +
-system of the bench and its children, from each bench's bench_cpu.txt, which .ci/run lists; tt / ss / ff, s):
-loop 1292 / 1192 / 1715 (its own fit, the preset, 40 cycles, the model's step), model 331 / 341 / 431 (its own
-fit, the noise runs, and now the start-up grid of 100 cold starts, about 16 s of it), oscillator 47 / 48 / 50,
-pump 62 / 64 / 64, duty 41 / 42 / 41, the flow 19.3 CPU-minutes; the faults' runs: the comparator fault's model
-benches 465 / 345 / 526, the pump fault's pump benches 70 / 54 / 59, the layout fault's oscillator benches
-60 / 46 / 45, the three logic faults' rebuilds and logic benches (not listed by bench). The wall time is the loop
+fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of 60ad653 (user + system of the bench and
+its children, from each bench's bench_cpu.txt, which .ci/run lists; tt / ss / ff, s): loop 1688 / 1566 / 2149
+(its own fit, the preset, 40 cycles, the model's step), model 369 / 382 / 522 (its own fit, the noise runs, and
+now the start-up grid of 100 cold starts), oscillator 76 / 71 / 82, pump 71 / 72 / 71, duty 59 / 57 / 58, the
+flow 24.2 CPU-minutes; the faults' runs: the comparator fault's model benches 444 / 423 / 537, the pump fault's
+pump benches 69 / 64 / 74, the layout fault's oscillator benches 62 / 60 / 69, the three logic faults' rebuilds
+and logic benches (not listed by bench). The wall time is the loop
 bench at ff, then the faults.
 
 ## Use

@@ -126,7 +126,8 @@ the comparator's noise x DAC gain mismatch -10, -5, 0, +5, +10%: 100 cold starts
 fit (`kcsim --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10`, model/grid.h; every run in the bench
 folder's grid.csv). Each cell: the worst lock time [runs over 20 us] / the worst mean calibration error.
 
-CI's run of 765fee8 (`bash .ci/run` on a clean clone, 2026-12-20; bench model at each corner, its own fit;
+CI's run of 765fee8 (`bash .ci/run` on a clean clone, 2026-12-20; the same figures to every digit in CI's runs of
+8f585b5 and of the final 60ad653; bench model at each corner, its own fit;
 build/signoff/kiloclock/spec/model/CORNER/grid.csv holds every run). Each cell: the worst lock time [runs over 20
 us] / the worst mean calibration error, over the 20 seeds at that mismatch (the bench's grid_mmK figures):
 

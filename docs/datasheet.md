@@ -37,7 +37,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
 | power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.046 | 5.954 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.4959 | - | - | -0.2959 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.4706 | - | - | -0.2706 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.746 | 0.2542 mW | schematic: loop at ff |
 | power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02757 | 0.5724 mW | schematic: loop at ff |
 | power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.04505 | 0.7549 mW | schematic: loop at ff |
@@ -53,8 +53,8 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01739 | - | - | 0.01739 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.01187 | - | - | 0.01187 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.02 | - | - | 0.02 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.01058 | - | - | 0.01058 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | sq_lock_typical | Transistor loop with the segmented quantizer reaches and holds lock at the typical corner (1 = locked) | >= 1 | - | - | - | - | pending, not measured (signoff/pending: not built yet: the segmented tone-free quantizer as a second modulator mode and its transistor bench loop_sq come with the issue "The segmented tone-free quantizer as a second modulator mode") |
 | lock_time_sq | Segmented quantizer: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no lock_time_sq_us (the issue "The segmented tone-free quantizer as a second modulator mode")) |
 | jitter_sq | Segmented quantizer: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no jitter_sq_ps (the issue "The segmented tone-free quantizer as a second modulator mode")) |
@@ -66,7 +66,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
 | static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.238 | 13.78 | 6.26 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.542 | <= 8 mW |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.517 | <= 8 mW |
 
 ## Every figure of the run, by bench and corner
 
@@ -94,24 +94,24 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.01739 | - | - |
-| slack_fast_ns | 0.01187 | - | - |
-| power_mw | 0.4959 | - | - |
-| setup_slow_ns | 0.05169 | - | - |
-| hold_slow_ns | 0.01739 | - | - |
-| recovery_slow_ns | 1.392 | - | - |
-| removal_slow_ns | 0.0741 | - | - |
-| setup_fast_ns | 0.07426 | - | - |
-| hold_fast_ns | 0.01187 | - | - |
-| recovery_fast_ns | 0.7984 | - | - |
-| removal_fast_ns | 0.02306 | - | - |
+| slack_slow_ns | 0.02 | - | - |
+| slack_fast_ns | 0.01058 | - | - |
+| power_mw | 0.4706 | - | - |
+| setup_slow_ns | 0.06381 | - | - |
+| hold_slow_ns | 0.02 | - | - |
+| recovery_slow_ns | 1.328 | - | - |
+| removal_slow_ns | 0.07995 | - | - |
+| setup_fast_ns | 0.07217 | - | - |
+| hold_fast_ns | 0.01058 | - | - |
+| recovery_fast_ns | 0.7594 | - | - |
+| removal_fast_ns | 0.02954 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 6782 | - | - |
-| instances | 1.914e+04 | - | - |
-| area_um2 | 786.6 | - | - |
-| die_um2 | 1932 | - | - |
-| power_leakage_uw | 0.4357 | - | - |
+| cells | 6688 | - | - |
+| instances | 1.88e+04 | - | - |
+| area_um2 | 776.2 | - | - |
+| die_um2 | 1916 | - | - |
+| power_leakage_uw | 0.4238 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
