@@ -7,10 +7,13 @@
 //   din[0] divo (clk_div)   din[1] ref (clk_ref)   din[2] rst_n (power-on reset, asynchronous, low)
 //   din[3] pll_en (asynchronous, synchronised in each domain)   din[4] cmp_q (comparator, clocked
 //   by ref, evaluates on ref's falling edge)   din[5] cfg_clk   din[6] cfg_we   din[9:7] cfg_addr
-//   din[25:10] cfg_wdata
+//   din[25:10] cfg_wdata   din[26] cfg_addr[3] (the address is {din[26], din[9:7]})
 //   dout[4:0] m  [10:5] d  [11] sgn  [12] csel  [13] cselb  [17:14] band  [22:18] trim  [23] eq
 //   [24] eqb  [25] hold  [26] holdb  [31:27] os  [32] oss  [33] lock  [34] cal_done  [35] cal_fail
-//   [36] cfg_err  [37] lol  [41:38] state
+//   [36] cfg_err  [37] lol  [41:38] state  [57:42] cfg_rdata (read data, cfg_clk domain)
+// The bits added for the register block (din[26], dout[57:42]) sit above the old ones, so every old bit
+// keeps its place. The register map, the enable (register EN, ordered with the writes) and the status
+// read-back through a handshake: docs/registers.md and kc_regs.sv.
 // Clock domains: divider (divo, falling edges: modulator, requantizer, m, divider monitor),
 // reference (ref, falling edges: sequencer, band search, lock detector, calibration; cmp_q sampled
 // on ref's rising edge), configuration (cfg_clk, rising edges: registers).
@@ -21,10 +24,10 @@
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
 // sequencer back to SETTLE, no lol) -> cfg_clk (the acknowledge); the block "word change" below and
-// logic/README.md ("The word change while running"). dout keeps its width and bit map.
+// logic/README.md ("The word change while running").
 module kc_logic (
-    input  wire [25:0] din,
-    output wire [41:0] dout
+    input  wire [26:0] din,
+    output wire [57:0] dout
 );
     wire        clk_div   = din[0];
     wire        clk_ref   = din[1];
@@ -33,11 +36,15 @@ module kc_logic (
     wire        cmp_q     = din[4];
     wire        cfg_clk   = din[5];
     wire        cfg_we    = din[6];
-    wire [2:0]  cfg_addr  = din[9:7];
+    wire [3:0]  cfg_addr  = {din[26], din[9:7]};
     wire [15:0] cfg_wdata = din[25:10];
 
     // ---------------- registers (cfg_clk domain) ----------------
     logic        wreq_t, wack_t;  // word change request / acknowledge toggles (block below)
+    logic        sreq_t, sack_t;  // status snapshot request / acknowledge toggles (block below)
+    logic [28:0] snap;            // status snapshot (reference domain, block below)
+    logic [15:0] cfg_rdata;
+    logic        en_reg;          // kc_regs' EN
     logic [15:0] frac;
     logic [4:0]  nint_c;
     logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en;
@@ -47,6 +54,7 @@ module kc_logic (
     logic [3:0]  settle_lg, bwin_lg, bwait_lg, lockk_lg, lolwin_lg, lol_bad, oslen_lg, dump_lg;
     logic [3:0]  win0_lg, wint_lg, fail_n, close_lg;
     logic [2:0]  step0_lg;
+    logic [3:0]  tries;
     logic        os_refresh, maj3, vote, cfg_err;
 
     kc_regs u_regs (
@@ -56,8 +64,13 @@ module kc_logic (
         .we         (cfg_we),
         .addr       (cfg_addr),
         .wdata      (cfg_wdata),
+        .rdata      (cfg_rdata),
+        .en         (en_reg),
         .wack       (wack_t),
         .wreq       (wreq_t),
+        .sack       (sack_t),
+        .snap       (snap),
+        .sreq       (sreq_t),
         .frac       (frac),
         .nint_c     (nint_c),
         .cancel_en  (cancel_en),
@@ -85,14 +98,17 @@ module kc_logic (
         .vote       (vote),
         .close_lg   (close_lg),
         .step0_lg   (step0_lg),
+        .tries      (tries),
         .cfg_err    (cfg_err)
     );
 
     // ---------------- reset synchronisers ----------------
-    // Each domain is cleared at once (asynchronously) by rst_n = 0 or pll_en = 0, and leaves reset
-    // at the second active edge of its own clock after both are 1, provided the configuration is
-    // good (cfg_err = 0: quasi-static, ordered by the same synchroniser).
-    wire en_n = rst_n & pll_en;
+    // Each domain is cleared at once (asynchronously) by rst_n = 0, pll_en = 0 or EN = 0 (kc_regs' enable
+    // bit, a cfg_clk flop), and leaves reset at the second active edge of its own clock after all three
+    // are 1, provided the configuration is good (cfg_err = 0: quasi-static, ordered by the same
+    // synchroniser). Writes to the configuration land only at cfg_clk edges where EN was 0 (kc_regs), so
+    // every field is settled before either domain can leave reset.
+    wire en_n = rst_n & pll_en & en_reg;
     logic div_rst_n, ref_rst_n;
     kc_sync #(.W(1), .FALL(1'b1)) u_div_rsync (
         .clk  (clk_div),
@@ -254,7 +270,7 @@ module kc_logic (
     wire cal_on = cal_en & ~trim_ovr_en & ~manual;
 
     logic [3:0] state;
-    logic       hold, band_run, ld_clr, cal_run, cal_os_run, lock, lol;
+    logic       hold, band_run, ld_clr, cal_run, cal_os_run, lock, lol, lol_ev, lock_fail;
     logic       band_done, band_act, ld_lock, ld_loss;
     logic [3:0] band_s;
     logic [1:0] cal_phase;
@@ -270,6 +286,7 @@ module kc_logic (
         .cal_on     (cal_on),
         .settle_lg  (settle_lg),
         .close_lg   (close_lg),
+        .tries      (tries),
         .band_done  (band_done),
         .ld_lock    (ld_lock),
         .ld_loss    (ld_loss),
@@ -283,7 +300,9 @@ module kc_logic (
         .cal_run    (cal_run),
         .cal_os_run (cal_os_run),
         .lock       (lock),
-        .lol        (lol)
+        .lol        (lol),
+        .lol_ev     (lol_ev),
+        .lock_fail  (lock_fail)
     );
 
     kc_band u_band (
@@ -356,6 +375,46 @@ module kc_logic (
     wire       oss = ~os_t[5] & (os_t != 6'd0);
     wire       eq  = eq_c & ~manual;
 
-    assign dout = {state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
+    // ---------------- status for the register block: snapshot on request (reference side) ----------------
+    // kc_regs flips sreq_t (cfg_clk); u_sreq_sync (2 flops on ref falling) passes it; at the fall where its
+    // output differs from sack_t, snap takes the status flops and sack_t follows, back to kc_regs through its
+    // u_sack_sync. snap is then stable until the next request has crossed, so kc_regs copies a consistent
+    // word (no multi-bit value is sampled raw across the domains). Only reference-domain flops (and state,
+    // whose decode reads cal_on, a register field quasi-static while the state can depend on it) enter
+    // snap; the register fields that select band, trim and os are applied in kc_regs. This side is reset
+    // by rst_n alone (through its own synchroniser u_refp_rsync), not by the domain's reset, so that the
+    // status follows while the loop is disabled (the reset values of the domain then) as long as ref runs.
+    // lol_n counts kc_seq's losses of lock (lol_ev) modulo 4: kc_regs raises its sticky lol_f when the
+    // count moves.
+    logic       refp_rst_n, sreq_s;
+    logic [1:0] lol_n;
+    kc_sync #(.W(1), .FALL(1'b1)) u_refp_rsync (
+        .clk  (clk_ref),
+        .rst_n(rst_n),
+        .d    (1'b1),
+        .q    (refp_rst_n)
+    );
+    kc_sync #(.W(1), .FALL(1'b1)) u_sreq_sync (
+        .clk  (clk_ref),
+        .rst_n(refp_rst_n),
+        .d    (sreq_t),
+        .q    (sreq_s)
+    );
+    always_ff @(negedge clk_ref or negedge refp_rst_n) begin
+        if (!refp_rst_n) begin
+            lol_n  <= 2'd0;
+            sack_t <= 1'b0;
+            snap   <= '0;
+        end else begin
+            if (lol_ev) lol_n <= lol_n + 2'd1;
+            if (sreq_s != sack_t) begin
+                snap   <= {lol_n, os_act, os_c, cal_act, trim_c, band_act, band_s, lock_fail, cal_fail, cal_done,
+                           lol, lock, state};
+                sack_t <= sreq_s;
+            end
+        end
+    end
+
+    assign dout = {cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
                    trim, band, cselb, csel, sgn, d, m};
 endmodule

@@ -1,27 +1,46 @@
-// kc_regs: the register block of kiloclock-fracn (cfg_clk domain).
+// kc_regs: the register block of kiloclock-fracn (cfg_clk domain). The map, reset values and the order of
+// operations are in docs/registers.md ("kiloclock-fracn: the register block"); logic/README.md has the
+// crossings.
 //
-// Eight 16-bit registers, written on cfg_clk's rising edge when we = 1. pll_en is synchronised into
-// the cfg_clk domain by a 2-flop synchroniser (en_s). While en_s = 0 every write is taken. While
-// en_s = 1 (from the second cfg_clk edge after pll_en rises until the second edge after it falls):
-//   - a write to FRAC (addr 0) goes into the staging register frac_stg only (every FRAC write also
-//     loads frac_stg, so after an idle write it equals FRAC);
-//   - a write to NINT (addr 1) COMMITS the word {wdata[4:0], frac_stg}: NINT and FRAC take it at
-//     once and the request toggle wreq flips (a two-register change never shows an intermediate
-//     word). The commit is refused (nothing changes, the staged FRAC stays staged) when the new word
-//     is outside 12.8..19.2 (N_MIN..N_MAX, the same bounds as cfg_err) or while the previous change
-//     is still in flight (wreq != the synchronised acknowledge toggle wack). A refused commit does
-//     NOT raise cfg_err (that would reset the loop) and there is no status pin for it: dout keeps
-//     its width and bit map; software reads the effect from the loop (state back to SETTLE, m);
-//   - a write to any other address is ignored.
-// The word change handshake (kc_logic, logic/README.md "Clock-domain crossings"): wreq (a flop
-// here) is synchronised into the divider domain, which loads the word into its own registers and
-// passes the toggle to the reference domain (the sequencer), whose toggle comes back as wack through
-// u_ack_sync (2 flops on cfg_clk rising). wreq is cleared while en_s = 0 (both other domains are then
-// in reset and their toggles are 0). FRAC and NINT are stable from a commit until its acknowledge
-// (a second commit is refused meanwhile), so the other domains may sample them then; otherwise they
-// change only while pll_en = 0, when the divider and reference domains are held in reset (quasi-
-// static), and those domains leave reset only through their own 2-flop synchronisers of pll_en.
-// rst_n (asynchronous, active low) loads every reset value.
+// Sixteen addresses (cfg_addr 4 bits), 16-bit data, written on cfg_clk's rising edge when we = 1, read
+// through rdata, a flop loaded at every rising edge of cfg_clk with the register at addr (data valid
+// after the edge that samples the address; reads have no side effect).
+//
+// The enable is a register bit, EN (address 8), a flop of this domain. It orders the enable with the
+// writes: a write lands at an edge at which EN was 0 before the edge, and the divider and reference
+// domains leave reset only through their own 2-flop synchronisers of en_n = rst_n & pll_en & EN
+// (kc_logic), at least two of their clock edges after EN rises. So every configuration field changes
+// only while both other domains are held in reset (the premise of the cfg_clk false path), whatever
+// the rate of cfg_clk and whatever the asynchronous pin pll_en does: pll_en stays a hardware enable
+// (both are needed to run) but no longer gates the writes, so its metastability in this domain touches
+// nothing but the word change's en_s (below). Disable: EN = 0 clears both domains at once through the
+// same en_n (asynchronously); the next write lands one cfg_clk period later.
+//
+// Writes while EN = 1:
+//   - EN (8) is always written (the disable);
+//   - STAT (9) is always written: write one to clear its sticky flags lol_f [0], werr [1], cerr [2];
+//   - FRAC (0) goes into the staging register frac_stg only (every FRAC write also loads frac_stg);
+//   - NINT (1) COMMITS the word {wdata[4:0], frac_stg}: NINT and FRAC take it at once and the request
+//     toggle wreq flips. The commit is refused (nothing changes, the staged FRAC stays staged, the
+//     sticky flag cerr rises) when the new word is outside 12.8..19.2, while the previous change is
+//     still in flight (wreq != the synchronised acknowledge), or while the loop is not running
+//     (run_s = 0: pll_en low or not yet seen here);
+//   - a write to any other address is refused: nothing changes and the sticky flag werr rises.
+// A write to a read-only or reserved address (10..15) is refused and raises werr whatever EN is.
+//
+// The word change handshake (kc_logic, logic/README.md "Clock-domain crossings"): wreq is synchronised
+// into the divider domain, which loads the word into its own registers and passes the toggle to the
+// reference domain, whose toggle comes back as wack through u_ack_sync. wreq is cleared while run_s = 0
+// (both other domains are then in reset or about to be). en_s is pll_en through a 2-flop synchroniser
+// on cfg_clk; run_s = EN & en_s. FRAC and NINT are stable from a commit until its acknowledge.
+//
+// The status (reference domain) comes in through a request/acknowledge handshake with a hold: this block
+// flips sreq; the reference domain (kc_logic) takes a snapshot of its status flops into the holding
+// register snap and flips sack; sack comes back through u_sack_sync; at the edge where the synchronised
+// sack equals sreq the snapshot is copied into st_q (it has been stable for at least two cfg_clk edges
+// and stays stable until the reference domain has seen the next request) and sreq flips again. No raw
+// multi-bit reference-domain signal is sampled here. The copy's loss count lol_n (2 bits, counted in the
+// reference domain at each loss of lock) sets the sticky lol_f when it moves.
 //
 //   0 FRAC[15:0]                                       reset 26214 (x = 0.4)
 //   1 NINT[4:0]                                        reset 16 (N = 16.4 with FRAC's reset)
@@ -31,14 +50,19 @@
 //                                                      reset 8, 16, 0
 //   4 SEQ  [3:0] settle_lg [7:4] bwin_lg [11:8] bwait_lg [15:12] lockk_lg
 //   5 LD   [3:0] lolwin_lg [7:4] lol_bad [11:8] oslen_lg [15:12] dump_lg
-//   6 CAL  [3:0] win0_lg [7:4] wint_lg [11:8] fail_n [12] os_refresh [13] maj3 [14] vote
-//   7 SEQ2 [3:0] close_lg [6:4] step0_lg
-// A field named *_lg is a base-2 logarithm: the count is 2^field reference periods. The reset
-// values of registers 4..7 are the design's numbers, all in the localparam block below; what each
-// one does is in logic/README.md (registers) and in the module that uses it.
+//   6 CAL  [3:0] win0_lg [7:4] wint_lg [11:8] fail_n [12] os_refresh [13] maj3 [14] vote [15] spare
+//   7 SEQ2 [3:0] close_lg [6:4] step0_lg [11:8] tries (lock attempts before lock_fail; 0: for ever)
+//   8 EN   [0] en                                      reset 0
+//   9 STAT (read; W1C [2:0]) [0] lol_f [1] werr [2] cerr [3] lock_fail [4] cal_fail [5] cal_done
+//          [6] lock [7] lol [8] cfg_err [9] busy [10] run_s [15:12] state
+//  10 LOOP (read) [3:0] band [8:4] trim [14:9] os code (signed, as OVR's)
+//  11 FSTG (read) [15:0] the staged FRAC
+//  12..15 reserved (read 0)
+// A field named *_lg is a base-2 logarithm: the count is 2^field reference periods. The reset values of
+// registers 4..7 are the design's numbers, all in the localparam block below.
 //
-// cfg_err = 1 (and the sequencer stays idle: both domains held in reset, m = clamp(NINT) with
-// d = 0, hold = 0, eq = 0) when
+// cfg_err = 1 (and the sequencer stays idle: both domains held in reset, m = clamp(NINT) with d = 0,
+// hold = 0, eq = 0) when
 //   - the word N = NINT + FRAC/65536 is outside 12.8..19.2: in units of 2^-16, below 838860
 //     (floor(12.8 * 65536)) or above 1258292 (ceil(19.2 * 65536)), so 12.8 and 19.2 rounded
 //     either way are accepted; this also bounds NINT to 12..19, so m = NINT-1..NINT+2 stays in the
@@ -52,10 +76,15 @@ module kc_regs (
     input  logic        rst_n,
     input  logic        pll_en,
     input  logic        we,
-    input  logic [2:0]  addr,
+    input  logic [3:0]  addr,
     input  logic [15:0] wdata,
+    output logic [15:0] rdata,    // read data (flop), the register at addr at the last rising edge
+    output logic        en,       // EN (flop): with rst_n and pll_en, lets the other domains leave reset
     input  logic        wack,     // word change acknowledge toggle (reference domain), asynchronous
     output logic        wreq,     // word change request toggle (flop, cfg_clk domain)
+    input  logic        sack,     // status snapshot acknowledge toggle (reference domain), asynchronous
+    input  logic [28:0] snap,     // status snapshot (reference-domain flops; stable from sack's flip until the next request)
+    output logic        sreq,     // status snapshot request toggle (flop, cfg_clk domain)
     output logic [15:0] frac,
     output logic [4:0]  nint_c,
     output logic        cancel_en,
@@ -83,6 +112,7 @@ module kc_regs (
     output logic        vote,
     output logic [3:0]  close_lg,
     output logic [2:0]  step0_lg,
+    output logic [3:0]  tries,
     output logic        cfg_err
 );
     // ---- Reset values: the design's numbers (one place) ----
@@ -108,6 +138,10 @@ module kc_regs (
     localparam logic        VOTE_RST   = 1'b1;       // decision: vote over the window's last quarter
     localparam logic [3:0]  CLOSE_LG   = 4'd12;      // no lock within 4096 periods (16.4 us): search again
     localparam logic [2:0]  STEP0_LG   = 3'd3;       // binary search steps 8, 4, 2, 1
+    localparam logic [3:0]  TRIES_RST  = 4'd4;       // lock_fail after 4 attempts without lock (4 x 18.6 us = 74 us)
+
+    localparam logic [3:0] A_FRAC = 4'd0, A_NINT = 4'd1, A_CTRL = 4'd2, A_OVR = 4'd3, A_SEQ = 4'd4, A_LD = 4'd5,
+                           A_CAL = 4'd6, A_SEQ2 = 4'd7, A_EN = 4'd8, A_STAT = 4'd9, A_LOOP = 4'd10, A_FSTG = 4'd11;
 
     localparam logic [20:0] N_MIN = 21'd838860;   // floor(12.8 * 65536)
     localparam logic [20:0] N_MAX = 21'd1258292;  // ceil(19.2 * 65536)
@@ -115,13 +149,15 @@ module kc_regs (
         return (w >= N_MIN) && (w <= N_MAX);
     endfunction
 
-    logic en_s;
+    // pll_en seen here: only the word change uses it (a commit needs the loop running)
+    logic en_s, run_s;
     kc_sync #(.W(1), .FALL(1'b0)) u_en_sync (
         .clk  (cfg_clk),
         .rst_n(rst_n),
         .d    (pll_en),
         .q    (en_s)
     );
+    assign run_s = en & en_s;
 
     // ---- the word change while running: staging, commit, request/acknowledge toggles ----
     logic [15:0] frac_stg;
@@ -133,20 +169,28 @@ module kc_regs (
         .q    (ack_s)
     );
     logic [20:0] word_new;
-    logic        busy, new_ok, commit;
+    logic        busy, new_ok, cfg_we, nint_we, commit, refuse_commit, refuse_write;
     assign word_new = {wdata[4:0], frac_stg};
     assign busy     = wreq ^ ack_s;  // a change in flight
     assign new_ok   = word_ok(word_new);
-    assign commit   = we && en_s && (addr == 3'd1) && !busy && new_ok;
+    assign cfg_we   = we && !en && !addr[3];  // a configuration write (registers 0..7), taken while EN = 0
+    assign nint_we  = we && en && (addr == A_NINT);
+    assign commit   = nint_we && run_s && !busy && new_ok;
+    assign refuse_commit = nint_we && !commit;
+    // refused: registers 2..7 while EN = 1, and the read-only or reserved addresses 10..15 at any time
+    assign refuse_write  = we && ((en && !addr[3] && (addr != A_FRAC) && (addr != A_NINT)) ||
+                                  (addr[3] && (addr != A_EN) && (addr != A_STAT)));
 
     always_ff @(posedge cfg_clk or negedge rst_n) begin
         if (!rst_n) begin
             frac_stg <= FRAC_RST;
             wreq     <= 1'b0;
+            en       <= 1'b0;
         end else begin
-            if (we && addr == 3'd0) frac_stg <= wdata;
-            if (!en_s)       wreq <= 1'b0;
+            if (we && addr == A_FRAC) frac_stg <= wdata;
+            if (!run_s)      wreq <= 1'b0;
             else if (commit) wreq <= ~wreq;
+            if (we && addr == A_EN) en <= wdata[0];
         end
     end
 
@@ -154,7 +198,7 @@ module kc_regs (
     logic [5:0]  ctrl;
     logic [14:0] ovr;
     logic [15:0] r4, r5, r6;
-    logic [6:0]  r7;
+    logic [10:0] r7;
 
     always_ff @(posedge cfg_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -165,9 +209,9 @@ module kc_regs (
             r4   <= {LOCKK_LG, BWAIT_LG, BWIN_LG, SETTLE_LG};
             r5   <= {DUMP_LG, OSLEN_LG, LOL_BAD, LOLWIN_LG};
             r6   <= {1'b0, VOTE_RST, MAJ3_RST, OSREF_RST, FAIL_N, WINT_LG, WIN0_LG};
-            r7   <= {STEP0_LG, CLOSE_LG};
-        end else if (we && !en_s) begin
-            case (addr)
+            r7   <= {TRIES_RST, STEP0_LG, CLOSE_LG};
+        end else if (cfg_we) begin
+            case (addr[2:0])
                 3'd0: frac <= wdata;
                 3'd1: nint <= wdata[4:0];
                 3'd2: ctrl <= wdata[5:0];
@@ -175,7 +219,7 @@ module kc_regs (
                 3'd4: r4   <= wdata;
                 3'd5: r5   <= wdata;
                 3'd6: r6   <= wdata;
-                default: r7 <= wdata[6:0];
+                default: r7 <= {wdata[11:8], wdata[6:0]};
             endcase
         end else if (commit) begin
             frac <= frac_stg;
@@ -208,15 +252,104 @@ module kc_regs (
     assign vote        = r6[14];
     assign close_lg    = r7[3:0];
     assign step0_lg    = r7[6:4];
-
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic r6_spare;  // r6[15]: reserved, stored, unused
-    /* verilator lint_on UNUSEDSIGNAL */
-    assign r6_spare = r6[15];
+    assign tries       = r7[10:7];
+    // r6[15]: reserved, stored and read back, drives nothing
 
     logic [20:0] word;
     assign word   = {nint, frac};
     assign nint_c = (nint < 5'd12) ? 5'd12 : ((nint > 5'd19) ? 5'd19 : nint);
     assign cfg_err = !word_ok(word) || (lol_bad == 4'd0) || (fail_n == 4'd0) ||
                      (bwin_lg > 4'd14) || (step0_lg > 3'd4);
+
+    // ---- status: the snapshot handshake and the sticky flags ----
+    // snap (packed in kc_logic): [3:0] state [4] lock [5] lol [6] cal_done [7] cal_fail [8] lock_fail
+    //   [12:9] band_s [13] band_act [18:14] trim_c [19] cal_act [25:20] os_c [26] os_act [28:27] lol_n (the
+    //   reference domain's count of losses of lock, modulo 4)
+    logic        sack_s;
+    logic [28:0] st_q;
+    logic        lol_f, werr, cerr;
+    kc_sync #(.W(1), .FALL(1'b0)) u_sack_sync (
+        .clk  (cfg_clk),
+        .rst_n(rst_n),
+        .d    (sack),
+        .q    (sack_s)
+    );
+    logic take, lol_moved, w1c;
+    assign take      = (sack_s == sreq);               // the snapshot asked for is there: copy it
+    assign lol_moved = take && (snap[28:27] != st_q[28:27]);  // the loss count moved: a loss of lock
+    assign w1c       = we && (addr == A_STAT);
+    always_ff @(posedge cfg_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sreq  <= 1'b0;
+            st_q  <= '0;
+            lol_f <= 1'b0;
+            werr  <= 1'b0;
+            cerr  <= 1'b0;
+        end else begin
+            if (take) begin
+                st_q <= snap;
+                sreq <= ~sreq;
+            end
+            // sticky flags: a new event wins over a clear at the same edge
+            if (lol_moved)                 lol_f <= 1'b1;
+            else if (w1c && wdata[0])      lol_f <= 1'b0;
+            if (refuse_write)              werr  <= 1'b1;
+            else if (w1c && wdata[1])      werr  <= 1'b0;
+            if (refuse_commit)             cerr  <= 1'b1;
+            else if (w1c && wdata[2])      cerr  <= 1'b0;
+        end
+    end
+
+    // the snapshot's fields (kc_logic's packing)
+    logic [3:0] s_state, s_band;
+    logic [4:0] s_trim;
+    logic [5:0] s_os;
+    logic       s_lock, s_lol, s_cal_done, s_cal_fail, s_lock_fail, s_band_act, s_cal_act, s_os_act;
+    assign s_state     = st_q[3:0];
+    assign s_lock      = st_q[4];
+    assign s_lol       = st_q[5];
+    assign s_cal_done  = st_q[6];
+    assign s_cal_fail  = st_q[7];
+    assign s_lock_fail = st_q[8];
+    assign s_band      = st_q[12:9];
+    assign s_band_act  = st_q[13];
+    assign s_trim      = st_q[18:14];
+    assign s_cal_act   = st_q[19];
+    assign s_os        = st_q[25:20];
+    assign s_os_act    = st_q[26];
+    // band, trim and offset code as the outputs select them (kc_logic's output selection), from the
+    // snapshot's search and calibration results and this domain's own register fields
+    logic       cal_on;
+    logic [3:0] band_rd;
+    logic [4:0] trim_rd;
+    logic [5:0] os_rd;
+    assign cal_on  = cal_en & ~trim_ovr_en & ~manual;
+    assign band_rd = (manual | band_ovr_en | ~s_band_act) ? band_ovr : s_band;
+    assign trim_rd = (~cal_on | ~s_cal_act) ? trim_ovr : s_trim;
+    assign os_rd   = (manual | os_ovr_en | ~s_os_act) ? os_ovr : s_os;
+
+    // ---- read: rdata loaded at every rising edge with the register at addr ----
+    logic [15:0] rd_mux;
+    always_comb begin
+        case (addr)
+            A_FRAC: rd_mux = frac;
+            A_NINT: rd_mux = {11'd0, nint};
+            A_CTRL: rd_mux = {10'd0, ctrl};
+            A_OVR:  rd_mux = {1'b0, ovr};
+            A_SEQ:  rd_mux = r4;
+            A_LD:   rd_mux = r5;
+            A_CAL:  rd_mux = r6;
+            A_SEQ2: rd_mux = {4'd0, r7[10:7], 1'b0, r7[6:0]};
+            A_EN:   rd_mux = {15'd0, en};
+            A_STAT: rd_mux = {s_state, 1'b0, run_s, busy, cfg_err, s_lol, s_lock, s_cal_done, s_cal_fail,
+                              s_lock_fail, cerr, werr, lol_f};
+            A_LOOP: rd_mux = {1'b0, os_rd, trim_rd, band_rd};
+            A_FSTG: rd_mux = frac_stg;
+            default: rd_mux = 16'd0;
+        endcase
+    end
+    always_ff @(posedge cfg_clk or negedge rst_n) begin
+        if (!rst_n) rdata <= 16'd0;
+        else        rdata <= rd_mux;
+    end
 endmodule

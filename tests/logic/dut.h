@@ -1,8 +1,9 @@
 // Drive and read kc_logic's two vectors (kiloclock-fracn logic bench), and an event-driven plant
 // around it for the sequencer, band search, lock detector and calibration checks.
 //
-// Dut: the bit map of logic/README.md (din[25:0], dout[41:0]), register writes through cfg_clk,
-// the power-on reset (the first evaluation with rst_n = 0, then rst_n = 1), idle cfg_clk cycles.
+// Dut: the bit map of logic/README.md (din[26:0], dout[57:0]), register writes and reads through
+// cfg_clk, the enable (register EN), the power-on reset (the first evaluation with rst_n = 0, then
+// rst_n = 1), idle cfg_clk cycles.
 //
 // Plant: time in ps. The reference is 250 MHz (4000 ps, high 2000 ps). The divider: at each rising
 // edge of divo it captures m (the value present just before the edge); the next rising edge comes
@@ -44,7 +45,13 @@
 namespace kcl {
 
 enum InBit { I_DIVO = 0, I_REF = 1, I_RSTN = 2, I_PLLEN = 3, I_CMPQ = 4, I_CFGCLK = 5, I_CFGWE = 6 };
-constexpr int I_ADDR = 7, I_WDATA = 10;
+constexpr int I_ADDR = 7, I_WDATA = 10, I_ADDR3 = 26;
+// register addresses (docs/registers.md)
+constexpr int R_FRAC = 0, R_NINT = 1, R_CTRL = 2, R_OVR = 3, R_SEQ = 4, R_LD = 5, R_CAL = 6, R_SEQ2 = 7, R_EN = 8,
+              R_STAT = 9, R_LOOP = 10, R_FSTG = 11;
+// STAT bits
+constexpr uint32_t S_LOLF = 1, S_WERR = 2, S_CERR = 4, S_LOCKFAIL = 8, S_CALFAIL = 16, S_CALDONE = 32, S_LOCK = 64,
+                   S_LOL = 128, S_CFGERR = 256, S_BUSY = 512, S_RUN = 1024;
 
 struct Out {
     uint64_t raw;
@@ -69,6 +76,7 @@ struct Out {
     int cfg_err() const { return f(36, 1); }
     int lol() const { return f(37, 1); }
     int state() const { return f(38, 4); }
+    int rdata() const { return f(42, 16); }
 };
 
 class Dut {
@@ -94,12 +102,27 @@ public:
     uint32_t word_in_effect() const { return (uint32_t)top_->rootp->kc_logic__DOT__wword; }
     void write(int addr, uint32_t data) {
         field(I_ADDR, 3, (uint32_t)addr);
+        set(I_ADDR3, (addr >> 3) & 1);
         field(I_WDATA, 16, data);
         set(I_CFGWE, 1);
         set(I_CFGCLK, 1);
         set(I_CFGCLK, 0);
         set(I_CFGWE, 0);
+        if (addr == 8) en_ = data & 1;
     }
+    // one read: the address, a rising edge of cfg_clk (rdata takes the register at the address), the data
+    int read(int addr) {
+        field(I_ADDR, 3, (uint32_t)addr);
+        set(I_ADDR3, (addr >> 3) & 1);
+        set(I_CFGWE, 0);
+        set(I_CFGCLK, 1);
+        set(I_CFGCLK, 0);
+        return out().rdata();
+    }
+    // the enable: EN = 1 (register 8), written after the configuration; pll_en must be 1 too to run
+    void enable() { write(8, 1); }
+    void disable() { write(8, 0); }
+    bool en() const { return en_; }
     // n idle cycles of cfg_clk (cfg_we = 0): the register block's synchronisers (en_s, the word
     // change's acknowledge) move only on cfg_clk edges.
     void cfg_idle(int n = 1) {
@@ -111,11 +134,13 @@ public:
     void power_on_reset() {
         set(I_RSTN, 0);
         set(I_RSTN, 1);
+        en_ = false;
     }
 
 private:
     std::unique_ptr<Vkc_logic> top_;
     uint32_t din_ = 0;
+    bool en_ = false;
 };
 
 // CTRL register bits.
@@ -152,6 +177,7 @@ struct Plant {
     double word() const { return nint + frac / 65536.0; }
     double g(int trim) const { return g16 * (1.0 + tstep * (trim - 16)); }
     void pll_en(int v_) {
+        if (v_ && !u.en()) u.enable();  // the register EN first (a cfg_clk write), then the pin
         u.set(I_PLLEN, v_);
         rises_since_en = v_ ? 0 : -1;
         e_num = 0;

@@ -17,6 +17,7 @@
 // cleared by a passed test), the reach test's margin, and the no-signal hold (state 9).
 // Usage: tb_kc_logic CASES_FILE [MSEQ_OUT]   (MSEQ_OUT: first 20 edges of case frac26214)
 // Prints one line per test and, last, exactly "N passed, M failed"; exits non-zero on failure.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -128,6 +129,7 @@ void setup_manual(Dut& b, int nint, uint32_t frac, int cancel_en, int band, int 
     b.write(0, frac);
     b.write(2, C_MANUAL | (cancel_en ? C_CANCEL : 0) | C_CAL);
     b.write(3, ovr_word(band, trim, 0));
+    b.enable();  // EN = 1 last: the configuration is closed, pll_en then starts the loop
 }
 
 Run run_case(VerilatedContext* ctx, const Case& c) {
@@ -338,23 +340,27 @@ void test_regs(VerilatedContext* ctx) {
     if (b.out().m() != 18) err.push_back("NINT = 18 not on m at once");
     report("regs-readback", err, "OVR through band/trim/os/oss, NINT through m");
 
-    // While pll_en = 1 (from the second cfg_clk edge after it rises) a write to OVR is ignored, and a
-    // write to NINT commits {NINT, staged FRAC} (here 14 + 40000/65536, in range): after pll_en falls
-    // m shows the committed NINT.
+    // With EN = 1 a write to OVR is refused (werr), and a write to NINT commits {NINT, staged FRAC} (here
+    // 14 + 40000/65536, in range) once pll_en is seen (en_s, two cfg_clk edges): after pll_en falls m shows
+    // the committed NINT. pll_en low alone does not reopen the configuration: EN = 0 does.
     err.clear();
     b.write(3, ovr_word(4, 20, 3));
+    b.enable();
     b.set(I_PLLEN, 1);
     b.cfg_idle(2);
     b.write(3, ovr_word(9, 9, 9));
     b.write(1, 14);
     b.set(I_PLLEN, 0);
     o = b.out();
-    if (o.band() != 4 || o.trim() != 20 || o.os() != 3) err.push_back("a write to OVR while pll_en = 1 changed it");
-    if (o.m() != 14) err.push_back("the NINT write while pll_en = 1 did not commit (m = " + std::to_string(o.m()) + ")");
+    if (o.band() != 4 || o.trim() != 20 || o.os() != 3) err.push_back("a write to OVR while EN = 1 changed it");
+    if (o.m() != 14) err.push_back("the NINT write while running did not commit (m = " + std::to_string(o.m()) + ")");
     b.cfg_idle(2);
     b.write(3, ovr_word(9, 9, 9));
-    if (b.out().band() != 9) err.push_back("a write after pll_en fell was not taken");
-    report("regs-write-blocked-while-enabled", err, "OVR ignored while running, NINT committed");
+    if (b.out().band() != 4) err.push_back("a write with EN = 1 and pll_en = 0 was taken");
+    b.disable();
+    b.write(3, ovr_word(9, 9, 9));
+    if (b.out().band() != 9) err.push_back("a write after EN = 0 was not taken");
+    report("regs-write-blocked-while-enabled", err, "OVR refused while EN = 1, NINT committed, taken again after EN = 0");
 }
 
 // ---------------- the word change while running (kc_regs staging and commit, the handshake) ----------------
@@ -522,6 +528,7 @@ void test_cfg_err(VerilatedContext* ctx) {
         if (o.m() != clamp) err.push_back("m = " + std::to_string(o.m()) + ", not clamp(NINT) = " + std::to_string(clamp));
         if (w.want) {
             // The sequencer refuses to start: IDLE, m constant, d = 0, hold = 0, eq = 0, for 300 cycles.
+            b.enable();
             b.set(I_PLLEN, 1);
             std::vector<std::string> e2;
             for (int k = 0; k < 300; ++k) {
@@ -1364,6 +1371,339 @@ void test_cal_off(VerilatedContext* ctx) {
     report("cal-off-locked-state-5", err, "state " + std::to_string(o.state()));
 }
 
+// ---------------- the register block (issue 17 repair 4; docs/registers.md) ----------------
+
+// Every configuration field's stored bits (a read gives the written value masked by these) and a value of
+// each with every field off its reset value.
+struct RegW { int addr; uint32_t mask, val, rst; };
+const RegW kRegs[] = {
+    {R_FRAC, 0xFFFF, 40000, 26214}, {R_NINT, 0x1F, 13, 16}, {R_CTRL, 0x3F, 0x2D, 3},
+    {R_OVR, 0x7FFF, (uint32_t)(5 | (19 << 4) | (61 << 9)), (uint32_t)(8 | (16 << 4))},
+    {R_SEQ, 0xFFFF, 0x7539, 0x8368}, {R_LD, 0xFFFF, 0x3A57, 0x4846}, {R_CAL, 0xFFFF, 0xB3A6, 0x62B7},
+    {R_SEQ2, 0x0F7F, 0x0A2B, 0x043C},
+};
+
+std::string hex(uint32_t v) { char b[16]; snprintf(b, sizeof b, "0x%04X", v); return b; }
+
+// Power-on reset values read back; then every register written with its value (all fields off reset) and
+// read back; the reserved bits read 0 whatever was written; EN reads back; the read-only and reserved
+// addresses (10..15) refuse a write and raise werr, cleared by writing one to STAT bit 1.
+void test_reg_readback(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    for (const RegW& r : kRegs) {
+        int v = b.read(r.addr);
+        if ((uint32_t)v != r.rst) err.push_back("register " + std::to_string(r.addr) + " reset reads " + hex(v) + ", not " + hex(r.rst));
+    }
+    if (b.read(R_EN) != 0) err.push_back("EN reset reads 1");
+    if (b.read(R_STAT) & 0x0FFF & ~(uint32_t)S_RUN) err.push_back("STAT after reset " + hex(b.read(R_STAT)) + ", flags not 0");
+    if (b.read(R_FSTG) != 26214) err.push_back("staged FRAC after reset " + std::to_string(b.read(R_FSTG)));
+    report("regs-readback-reset", err, "registers 0..8, STAT, FSTG at their reset values");
+
+    err.clear();
+    for (const RegW& r : kRegs) b.write(r.addr, 0xFFFF);  // every bit, reserved ones too
+    for (const RegW& r : kRegs) {
+        int v = b.read(r.addr);
+        if ((uint32_t)v != r.mask) err.push_back("register " + std::to_string(r.addr) + " all ones reads " + hex(v) + ", not " + hex(r.mask));
+    }
+    for (const RegW& r : kRegs) b.write(r.addr, r.val);
+    for (const RegW& r : kRegs) {
+        int v = b.read(r.addr);
+        if ((uint32_t)v != (r.val & r.mask)) err.push_back("register " + std::to_string(r.addr) + " reads " + hex(v) + ", written " + hex(r.val));
+    }
+    // in the reverse order too (a read that returns another register's value fails one of the two)
+    for (int i = 7; i >= 0; --i) {
+        int v = b.read(kRegs[i].addr);
+        if ((uint32_t)v != (kRegs[i].val & kRegs[i].mask)) err.push_back("reverse order: register " + std::to_string(i) + " reads " + hex(v));
+    }
+    if (b.read(R_FSTG) != 40000) err.push_back("staged FRAC " + std::to_string(b.read(R_FSTG)) + ", not the last FRAC write 40000");
+    // LOOP while idle: the register values (band, trim, os code) as on the pins
+    int lp = b.read(R_LOOP);
+    Out o = b.out();
+    int os_code = (lp >> 9) & 63;
+    int os_pin = o.oss() ? o.os() : -o.os();
+    int os_sm = (os_code & 32) ? ((os_code == 32) ? -31 : os_code - 64) : os_code;
+    if ((lp & 15) != o.band() || ((lp >> 4) & 31) != o.trim() || os_sm != os_pin)
+        err.push_back("LOOP " + hex(lp) + " against the pins band " + std::to_string(o.band()) + " trim " + std::to_string(o.trim()) +
+                      " os " + std::to_string(os_pin));
+    if (!(b.read(R_STAT) & S_CFGERR) != !o.cfg_err()) err.push_back("STAT cfg_err differs from the pin");
+    b.enable();
+    if (b.read(R_EN) != 1) err.push_back("EN = 1 does not read back");
+    b.disable();
+    if (b.read(R_EN) != 0) err.push_back("EN = 0 does not read back");
+    report("regs-readback-every-field", err, "every field off its reset value, read back in both orders; LOOP and cfg_err as the pins");
+
+    err.clear();
+    for (int a = 10; a <= 15; ++a) {
+        b.write(R_STAT, S_WERR);
+        if (b.read(R_STAT) & S_WERR) err.push_back("werr not cleared by writing one to STAT bit 1");
+        b.write(a, 0x1234);
+        if (!(b.read(R_STAT) & S_WERR)) err.push_back("a write to read-only/reserved address " + std::to_string(a) + " not flagged");
+        if (a >= 12 && b.read(a) != 0) err.push_back("reserved address " + std::to_string(a) + " reads non-zero");
+    }
+    for (const RegW& r : kRegs)
+        if ((uint32_t)b.read(r.addr) != (r.val & r.mask)) err.push_back("a refused write changed register " + std::to_string(r.addr));
+    b.write(R_STAT, 0);  // zero bits clear nothing
+    if (!(b.read(R_STAT) & S_WERR)) err.push_back("writing zero to STAT cleared werr");
+    b.write(R_STAT, S_WERR);
+    if (b.read(R_STAT) & S_WERR) err.push_back("werr not cleared");
+    report("regs-refused-readonly-flagged", err, "writes to 10..15 refused with werr, W1C clears it, zero bits do not");
+}
+
+// The enable ordered with the writes: EN is written on cfg_clk, so the writes on the first cfg_clk edges after
+// it (edges 1 and 2, where the old block's synchroniser of pll_en still took them) are refused and flagged,
+// whether pll_en rose before EN, after it, or not at all; the domains stay in reset (state 0, m = NINT, d = 0)
+// while EN = 0 even with pll_en = 1, and writes are then still taken; the state leaves 0 only after EN.
+void test_enable_ordered(VerilatedContext* ctx) {
+    for (int order = 0; order < 3; ++order) {  // 0: pll_en before EN, 1: EN before pll_en, 2: EN alone (pll_en low)
+        const char* what[] = {"pll_en-then-EN", "EN-then-pll_en", "EN-pll_en-low"};
+        std::vector<std::string> err;
+        Dut b(ctx);
+        b.write(R_CTRL, C_MANUAL | C_CANCEL);
+        b.write(R_OVR, ovr_word(6, 12, 0));
+        if (order == 0) {
+            b.set(I_PLLEN, 1);
+            for (int k = 0; k < 20; ++k) {
+                Rec z = cycle(b, err, "EN = 0");
+                if (b.out().state() != 0 || z.m != 16 || z.d != 0) { err.push_back("a domain left reset with EN = 0"); break; }
+            }
+            b.cfg_idle(3);
+            b.write(R_OVR, ovr_word(7, 12, 0));  // pll_en = 1 but EN = 0: taken
+            if (b.out().band() != 7) err.push_back("a write with pll_en = 1 and EN = 0 was refused");
+            if (b.read(R_STAT) & S_WERR) err.push_back("werr raised by a write with EN = 0");
+        }
+        b.enable();
+        b.write(R_SEQ, 0x7368);                // edge 1 after EN: lockk_lg 7
+        b.write(R_OVR, ovr_word(9, 20, 5));    // edge 2
+        if (order == 1) b.set(I_PLLEN, 1);
+        b.write(R_LD, 0x4856);                 // after pll_en (or not), still refused
+        const uint32_t st = b.read(R_STAT);
+        if (!(st & S_WERR)) err.push_back("the refused writes did not raise werr");
+        if (b.read(R_SEQ) != 0x8368 || b.read(R_LD) != 0x4846) err.push_back("a write after EN changed SEQ or LD");
+        int want_band = order == 0 ? 7 : 6;
+        if (b.out().band() != want_band || b.out().trim() != 12) err.push_back("a write after EN changed OVR (band " + std::to_string(b.out().band()) + ")");
+        if (order < 2) {
+            int k1 = -1;
+            for (int k = 0; k < 10; ++k) {
+                cycle(b, err, "running");
+                if (b.out().state() == 1 && k1 < 0) k1 = k;
+            }
+            if (k1 < 0) err.push_back("the sequencer did not start (state " + std::to_string(b.out().state()) + ")");
+        } else {
+            for (int k = 0; k < 10; ++k) cycle(b, err, "pll_en low");
+            if (b.out().state() != 0) err.push_back("started with pll_en = 0");
+        }
+        report(std::string("enable-ordered-") + what[order], err, "writes on the first cfg_clk edges after EN refused, werr " +
+               std::to_string((st & S_WERR) ? 1 : 0));
+    }
+}
+
+// Refused commits say so: while running, a NINT write outside 12.8..19.2, one while the previous change is in
+// flight and one with EN = 1 but pll_en low raise cerr (W1C); a taken commit and a staged FRAC raise neither
+// cerr nor werr; a write to CTRL while running raises werr, not cerr.
+void test_refused_commit_flag(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Pair p(ctx);
+    Dut& b = p.b;
+    p.step(20);
+    auto stat = [&]() { return (uint32_t)b.read(R_STAT); };
+    b.write(R_FRAC, 13107);
+    if (stat() & (S_CERR | S_WERR)) err.push_back("a staged FRAC raised a flag");
+    b.write(R_NINT, 20);  // 20.2: out of range
+    if (!(stat() & S_CERR)) err.push_back("an out-of-range commit did not raise cerr");
+    if (stat() & S_WERR) err.push_back("an out-of-range commit raised werr");
+    b.write(R_STAT, S_CERR);
+    if (stat() & S_CERR) err.push_back("cerr not cleared by W1C");
+    b.write(R_NINT, 18);  // taken
+    uint32_t s1 = stat();
+    if (s1 & S_CERR) err.push_back("a taken commit raised cerr");
+    if (!(s1 & S_BUSY)) err.push_back("busy not shown while the change is in flight");
+    b.write(R_NINT, 17);  // in flight: refused
+    if (!(stat() & S_CERR)) err.push_back("a commit in flight did not raise cerr");
+    p.step(50);
+    if (stat() & S_BUSY) err.push_back("busy stays after the acknowledge");
+    if (b.read(R_NINT) != 18 || b.read(R_FRAC) != 13107) err.push_back("NINT/FRAC do not read the committed 18.2");
+    b.write(R_STAT, S_CERR);
+    b.write(R_CTRL, C_CANCEL);
+    uint32_t s2 = stat();
+    if (!(s2 & S_WERR) || (s2 & S_CERR)) err.push_back("a CTRL write while running: werr " + std::to_string(!!(s2 & S_WERR)) + " cerr " + std::to_string(!!(s2 & S_CERR)));
+    if (b.read(R_CTRL) != (int)(C_MANUAL | C_CANCEL | C_CAL)) err.push_back("the refused CTRL write changed CTRL");
+    b.set(I_PLLEN, 0);
+    b.cfg_idle(3);
+    b.write(R_STAT, S_CERR | S_WERR);
+    b.write(R_NINT, 16);  // EN = 1, pll_en low: not running, refused
+    if (!(stat() & S_CERR)) err.push_back("a commit with pll_en low did not raise cerr");
+    if (b.read(R_NINT) != 18) err.push_back("a commit with pll_en low changed NINT");
+    report("regs-refused-commit-flagged", err, "out of range, in flight and not running raise cerr; CTRL while running raises werr");
+}
+
+// The status read back through the handshake equals the pins (state, lock, lol, cal_done, cal_fail, lock_fail,
+// cfg_err, band, trim, os) wherever the pins have been steady for 8 reference periods: a cold start with the
+// calibration (codes 2 3 7 8 read back at least; CLOSE is too short with its offset code moving to be steady
+// for 8 periods), trim and offset moving, and cfg_clk at the reference's rate, read every 37th
+// period. Then with pll_en low the status shows the domain's reset (state 0, lock 0) as the pins do.
+void test_status_readback(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    p.g16 = 0.95;
+    p.noise_v = 0.05e-3;
+    uint64_t last_raw = 0;
+    int steady = 0, compared = 0, bad = 0, k = 0;
+    std::vector<int> states_read;
+    auto compare = [&](const Out& o, const char* where) {
+        uint32_t st = b.read(R_STAT), lp = b.read(R_LOOP);
+        ++compared;
+        int os_code = (lp >> 9) & 63;
+        int os_sm = (os_code & 32) ? ((os_code == 32) ? -31 : os_code - 64) : os_code;
+        bool ok = (int)(st >> 12) == o.state() && !!(st & S_LOCK) == !!o.lock() && !!(st & S_LOL) == !!o.lol() &&
+                  !!(st & S_CALDONE) == !!o.cal_done() && !!(st & S_CALFAIL) == !!o.cal_fail() &&
+                  !!(st & S_CFGERR) == !!o.cfg_err() && !!(st & S_LOCKFAIL) == (o.state() == 10) &&
+                  (int)(lp & 15) == o.band() && (int)((lp >> 4) & 31) == o.trim() && os_sm == o.os_val();
+        if (states_read.empty() || states_read.back() != (int)(st >> 12)) states_read.push_back((int)(st >> 12));
+        if (!ok && ++bad <= 3)
+            err.push_back(std::string(where) + ": STAT " + hex(st) + " LOOP " + hex(lp) + " against state " + std::to_string(o.state()) +
+                          " lock " + std::to_string(o.lock()) + " band " + std::to_string(o.band()) + " trim " + std::to_string(o.trim()) +
+                          " os " + std::to_string(o.os_val()));
+    };
+    p.u.write(1, 16);
+    p.u.write(0, 26214);
+    p.u.write(2, C_CANCEL | C_CAL);
+    p.pll_en(1);
+    p.on_ref_fall = [&](Plant& q) {
+        Out o = q.u.out();
+        const uint64_t mask = ((1ull << 42) - 1) & ~((1ull << 14) - 1) & ~(0xFull << 23);  // band..state but eq/hold
+        if ((o.raw & mask) == (last_raw & mask)) ++steady; else steady = 0;
+        last_raw = o.raw;
+        q.u.cfg_idle();
+        if (++k % 37 == 0 && steady >= 8) compare(o, "running");
+    };
+    p.run_until(30e6);
+    p.on_ref_fall = nullptr;
+    Out o = b.out();
+    if (!o.lock() || o.state() != 8) err.push_back("the cold start did not reach tracking (state " + std::to_string(o.state()) + ")");
+    std::string seq;
+    for (int s : states_read) seq += std::to_string(s) + " ";
+    for (int want : {2, 3, 7, 8})
+        if (std::find(states_read.begin(), states_read.end(), want) == states_read.end())
+            err.push_back("state " + std::to_string(want) + " never read back (read: " + seq + ")");
+    // disabled by pll_en: the pins go to reset at once, the status after the handshake (ref still runs)
+    p.pll_en(0);
+    p.on_ref_fall = [&](Plant& q) { q.u.cfg_idle(); };
+    p.run_periods(20);
+    p.on_ref_fall = nullptr;
+    compare(b.out(), "pll_en low");
+    if ((b.read(R_STAT) >> 12) != 0 || (b.read(R_STAT) & S_LOCK)) err.push_back("the status does not show the reset after pll_en fell");
+    if (compared < 100) err.push_back("only " + std::to_string(compared) + " comparisons");
+    char info[200];
+    snprintf(info, sizeof info, "%d reads compared with the pins, %d differ; states read %s", compared, bad, seq.c_str());
+    report("status-readback-matches-pins", err, info);
+}
+
+// Sticky lol with a clear: after a loss of lock (a 1% frequency error, then the loop relocks) STAT's lol_f is
+// 1 and stays 1 after the relock; writing zero leaves it, writing one to bit 0 clears it (the pin lol, a loss
+// since the enable, stays 1); a second loss sets it again; a clear written while no loss is pending leaves it 0.
+void test_lol_sticky_clear(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    auto tick = [&](Plant& q) { q.u.cfg_idle(); };
+    p.u.write(2, C_CANCEL);
+    p.pll_en(1);
+    p.on_ref_fall = tick;
+    p.run_until(8e6);
+    if (!b.out().lock()) err.push_back("no lock before the first disturbance");
+    if (b.read(R_STAT) & S_LOLF) err.push_back("lol_f set before any loss");
+    int losses = 0;
+    for (int round = 0; round < 2; ++round) {
+        p.ferr = 0.01;
+        p.on_ref_fall = [&](Plant& q) {
+            q.u.cfg_idle();
+            if (q.u.out().state() == 2) q.ferr = 0;
+        };
+        p.run_periods(400);
+        p.on_ref_fall = tick;
+        p.run_periods(1500);  // relock (settle, search, lock: about 800 periods)
+        ++losses;
+        Out o = b.out();
+        uint32_t st = b.read(R_STAT);
+        if (!o.lock()) err.push_back("round " + std::to_string(round) + ": no relock");
+        if (!(st & S_LOLF)) err.push_back("round " + std::to_string(round) + ": lol_f not set after the loss");
+        if (!o.lol() || !(st & S_LOL)) err.push_back("round " + std::to_string(round) + ": the pin lol or STAT lol not 1");
+        b.write(R_STAT, 0);
+        if (!(b.read(R_STAT) & S_LOLF)) err.push_back("writing zero cleared lol_f");
+        b.write(R_STAT, S_LOLF);
+        p.run_periods(100);
+        st = b.read(R_STAT);
+        if (st & S_LOLF) err.push_back("round " + std::to_string(round) + ": lol_f not cleared by writing one");
+        if (!(st & S_LOL) || !b.out().lol()) err.push_back("the clear touched the pin lol (a loss since the enable)");
+    }
+    b.write(R_STAT, S_LOLF);  // nothing pending
+    p.run_periods(200);
+    if (b.read(R_STAT) & S_LOLF) err.push_back("lol_f set with no loss");
+    report("lol-sticky-and-cleared", err, std::to_string(losses) + " losses, each set lol_f, each cleared by W1C");
+}
+
+// Lock failure: an open loop (the plant never closes, the VCO off by 3% in its band) cannot lock. With
+// close_lg 8 (256 periods) and tries 3 the sequencer gives up at the third CLOSE window: state 10 (FAIL),
+// lock_fail in STAT, hold = 1, eq = 0, lock = 0, and it stays there; the time is the counts' own: each
+// attempt is SETTLE 256 + SEARCH 4 x (8 + 64) + 2 + CLOSE 256 periods. tries 0 keeps the old behaviour (no
+// FAIL, searching for ever over the same time). Disable and enable: a new cold start (state 2), lock_fail 0.
+void test_lock_fail(VerilatedContext* ctx) {
+    for (int tries : {3, 0}) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.allow_close = false;
+        p.u.write(2, C_CANCEL | C_CAL);
+        p.u.write(R_SEQ2, (uint32_t)(8 | (3 << 4) | (tries << 8)));
+        p.pll_en(1);
+        int64_t f_fail = -1, f0 = p.n_ref_fall;
+        int bad = 0, last = -1, nsettle = 0;
+        p.on_ref_fall = [&](Plant& q) {
+            q.u.cfg_idle();
+            Out o = q.u.out();
+            if (o.state() == 2 && last != 2) ++nsettle;
+            last = o.state();
+            if (o.state() == 10 && f_fail < 0) f_fail = q.n_ref_fall - f0;
+            // eq may stay 1 for the first period (kc_gaincal freezes it at the fall after its enable falls;
+            // hold = 1 then dominates, as in the SETTLE after a CLOSE window)
+            const bool eq_bad = o.eq() && (q.n_ref_fall - f0) > f_fail;
+            if (f_fail >= 0 && (o.state() != 10 || !o.hold() || eq_bad || o.lock()) && !bad)
+                bad = 1 + (o.state() != 10) * 2 + (!o.hold()) * 4 + eq_bad * 8 + o.lock() * 16 + (int)((q.n_ref_fall - f0 - f_fail) << 5);
+        };
+        p.run_until(40e6);
+        p.on_ref_fall = nullptr;
+        uint32_t st = b.read(R_STAT);
+        const int64_t att = 256 + 4 * (8 + 64) + 2 + 256;
+        char info[200];
+        if (tries) {
+            if (f_fail < 0) err.push_back("no FAIL (state 10) after 3 attempts");
+            else if (std::llabs(f_fail - 3 * att) > 12) err.push_back("FAIL at period " + std::to_string(f_fail) + ", the counts give about " + std::to_string(3 * att));
+            if (bad) err.push_back("left FAIL, or hold = 0, eq = 1 or lock = 1 in it (code " + std::to_string(bad) + ")");
+            if (!(st & S_LOCKFAIL) || (st >> 12) != 10) err.push_back("STAT " + hex(st) + ": lock_fail or state 10 not read back");
+            if (nsettle != 3) err.push_back(std::to_string(nsettle) + " attempts (SETTLE entries), not 3");
+            b.disable();
+            if (b.out().state() != 0) err.push_back("disable did not reset the sequencer");
+            b.enable();
+            p.on_ref_fall = [&](Plant& q) { q.u.cfg_idle(); };
+            p.run_periods(20);
+            p.on_ref_fall = nullptr;
+            st = b.read(R_STAT);
+            if (b.out().state() != 2 || (st & S_LOCKFAIL)) err.push_back("after disable and enable: state " + std::to_string(b.out().state()) + ", STAT " + hex(st));
+            snprintf(info, sizeof info, "FAIL at period %lld (3 attempts of %lld), lock_fail read back", (long long)f_fail, (long long)att);
+        } else {
+            if (f_fail >= 0 || (st & S_LOCKFAIL)) err.push_back("tries 0 gave up");
+            if (nsettle < 10) err.push_back("only " + std::to_string(nsettle) + " attempts in 40 us with tries 0");
+            snprintf(info, sizeof info, "tries 0: %d attempts in 40 us, no FAIL", nsettle);
+        }
+        report(std::string("lock-fail-tries-") + std::to_string(tries), err, info);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1408,6 +1748,12 @@ int main(int argc, char** argv) {
     test_reach_margin(ctx.get());
     test_nosig(ctx.get());
     test_cal_deadband(ctx.get());
+    test_reg_readback(ctx.get());
+    test_enable_ordered(ctx.get());
+    test_refused_commit_flag(ctx.get());
+    test_status_readback(ctx.get());
+    test_lol_sticky_clear(ctx.get());
+    test_lock_fail(ctx.get());
     printf("%d passed, %d failed\n", g_passed, g_failed);
     return g_failed ? 1 : 0;
 }
