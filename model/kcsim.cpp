@@ -6,6 +6,9 @@
 //               of the word X, 12.8..19.2, while pll_en = 1: a word change while running; both or neither; not with
 //               --step or --noise; adds word_change_us, word_new, relock_us, relock_lock_us, band_before_change,
 //               band_after_change, word_in_effect_nint, word_in_effect_frac to the figures)
+//               [--readback] [--late-write A=V]... [--write-at-us T:A=V]... (the register block: docs/registers.md;
+//               model/README.md "The register block's checks"; adds rb_bad, st_bad, lol_flag, werr, cerr, lock_fail,
+//               lock_fail_us, rd_* to the figures)
 //   build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
 //               [--v0 V] --series out.csv
 //   noise (model/noise_run.h, model/README.md "Noise and jitter (estimates)"): add --noise to a cold start
@@ -59,6 +62,12 @@ const char* const kHelp[][2] = {
     {"--word-at-us T", "a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word)"},
     {"--word X", "the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step "
                  "or --noise); adds relock_us and relock_lock_us to the figures"},
+    {"--readback", "the register block's checks: cfg_clk at 50 MHz from pll_en, every register and the status read "
+                   "back 100 ns before the end (figures rb_bad, st_bad, lol_flag, werr, cerr, lock_fail, rd_*)"},
+    {"--late-write A=V", "a write (address 0..15) on the cfg_clk edge after the enable, one an edge, in order; "
+                         "repeatable; the block must refuse it; implies --readback"},
+    {"--write-at-us T:A=V", "a write (address 0..15) at T us after pll_en, 0 < T < --time-us - 0.2, while running; "
+                            "repeatable; implies --readback"},
     {"--step", "step mode, the transistor loop bench's start (needs --band)"},
     {"--band B", "step mode: the band, 0..15"},
     {"--trim T", "step mode: the trim, 0..31 (default 16)"},
@@ -152,6 +161,24 @@ int main(int argc, char** argv) {
             if (ad < 0 || ad > 7 || v < 0 || v > 65535) die("flag --reg: address 0..7, value 0..65535: '" + w + "'");
             cfg.regs.emplace_back(static_cast<int>(ad), static_cast<int>(v));
         }
+        else if (a == "--readback") cfg.readback = true;
+        else if (a == "--late-write" || a == "--write-at-us") {
+            std::string w = val();
+            double t = 0;
+            if (a == "--write-at-us") {
+                size_t c = w.find(':');
+                if (c == std::string::npos) die("flag --write-at-us: expected T:ADDR=VALUE, got '" + w + "'");
+                t = number(a, w.substr(0, c).c_str());
+                w = w.substr(c + 1);
+            }
+            size_t eq = w.find('=');
+            if (eq == std::string::npos) die("flag " + a + ": expected ADDR=VALUE, got '" + w + "'");
+            long ad = integer(a, w.substr(0, eq).c_str()), v = integer(a, w.substr(eq + 1).c_str());
+            if (ad < 0 || ad > 15 || v < 0 || v > 65535) die("flag " + a + ": address 0..15, value 0..65535: '" + w + "'");
+            if (a == "--late-write") cfg.late_writes.emplace_back(static_cast<int>(ad), static_cast<int>(v));
+            else cfg.writes_at.push_back({t, static_cast<int>(ad), static_cast<int>(v)});
+            cfg.readback = true;
+        }
         else if (a == "--series") series = val();
         else if (a == "--kick-us") cfg.kick_us = number(a, val());
         else if (a == "--kick-mv") cfg.kick_v = number(a, val()) * 1e-3;
@@ -201,6 +228,10 @@ int main(int argc, char** argv) {
                 " gives NINT = " + std::to_string(nint) + ": give the word by --fcw alone");
     }
     if (noise && cfg.step) die("--noise needs a cold start, not --step");
+    if (cfg.readback && (cfg.step || noise)) die("--readback, --late-write and --write-at-us need a cold start (not --step or --noise)");
+    for (const auto& w : cfg.writes_at)
+        if (!(w.t_us > 0 && w.t_us < cfg.time_us - 0.2))
+            die("--write-at-us " + std::to_string(w.t_us) + ": the time must lie in (0, --time-us - 0.2)");
     // the word change while running: both flags or neither, the time inside the run, the word in range
     if (word_at_given != word_given)
         die(word_given ? "--word needs --word-at-us (the time of the change)" : "--word-at-us needs --word (the new word)");

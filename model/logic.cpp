@@ -10,7 +10,7 @@
 namespace kc {
 
 namespace {
-// dout is 64-bit wide in the full top (42 bits) and 32-bit in the earlier top (23 bits)
+// dout is 64-bit wide in the full top (58 bits) and 32-bit in the earlier top (23 bits)
 using DoutT = std::remove_reference_t<decltype(std::declval<Vkc_logic>().dout)>;
 constexpr bool kNewTop = sizeof(DoutT) == 8;
 
@@ -53,6 +53,7 @@ void Logic::eval() {
         din |= uint64_t(cfg_we_) << 6;
         din |= uint64_t(cfg_addr_ & 7) << 7;
         din |= uint64_t(cfg_data_ & 0xFFFF) << 10;
+        din |= uint64_t((cfg_addr_ >> 3) & 1) << 26;
     } else {
         // earlier top: [0] clk [1] rst_n [2] cmp_q [6:3] band [11:7] trim [16:12] nint [32:17] frac [33] cancel_en
         int ctrl = regs_[2], ovr = regs_[3];
@@ -88,6 +89,7 @@ void Logic::eval() {
         out_.cfg_err = bits(o, 36, 1);
         out_.lol = bits(o, 37, 1);
         out_.state = bits(o, 38, 4);
+        out_.rdata = bits(o, 42, 16);
     } else {
         int os = (regs_[3] >> 9) & 0x3F;  // os_ovr, signed 6-bit
         if (os & 0x20) os -= 64;
@@ -111,10 +113,19 @@ void Logic::cfg_idle() {
     cfg_clk_ = false; eval();
 }
 
-void Logic::cfg_write(int addr, int data) {
-    regs_[addr & 7] = data & 0xFFFF;
+int Logic::cfg_read(int addr) {
+    if (!kNewTop) return -1;
     cfg_clk_ = false; eval();
-    cfg_addr_ = addr & 7; cfg_data_ = data & 0xFFFF; cfg_we_ = true; eval();
+    cfg_addr_ = addr & 15; cfg_we_ = false; eval();
+    cfg_clk_ = true; eval();
+    cfg_clk_ = false; eval();
+    return out_.rdata;
+}
+
+void Logic::cfg_write(int addr, int data) {
+    if (addr >= 0 && addr < 8) regs_[addr] = data & 0xFFFF;
+    cfg_clk_ = false; eval();
+    cfg_addr_ = addr & 15; cfg_data_ = data & 0xFFFF; cfg_we_ = true; eval();
     cfg_clk_ = true; eval();
     cfg_clk_ = false; eval();
     cfg_we_ = false; eval();

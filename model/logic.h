@@ -2,15 +2,16 @@
 //
 // The model drives the SAME logic as the transistor loop (logic/*.sv through Verilator). Two tops are
 // handled, told apart by the width of dout at compile time:
-//   the full top:    din[25:0], dout[41:0] (registers, sequencer, band search, lock, calibration)
+//   the full top:    din[26:0], dout[57:0] (registers, sequencer, band search, lock, calibration)
 //   the earlier top:    din[33:0], dout[22:0] (modulator only; presets on pins, rst_n): only manual runs
 //                       (step mode) work with it; the wrapper maps pll_en to rst_n and the registers'
 //                       band/trim/nint/frac/cancel_en to the preset pins.
 // Bit maps (logic/README.md, "Vector bit map"):
-//   din  [0] divo [1] ref [2] rst_n [3] pll_en [4] cmp_q [5] cfg_clk [6] cfg_we [9:7] cfg_addr [25:10] wdata
+//   din  [0] divo [1] ref [2] rst_n [3] pll_en [4] cmp_q [5] cfg_clk [6] cfg_we [9:7] cfg_addr[2:0]
+//        [25:10] wdata [26] cfg_addr[3]
 //   dout [4:0] m [10:5] d [11] sgn [12] csel [13] cselb [17:14] band [22:18] trim [23] eq [24] eqb
 //        [25] hold [26] holdb [31:27] os [32] oss [33] lock [34] cal_done [35] cal_fail [36] cfg_err
-//        [37] lol [41:38] state
+//        [37] lol [41:38] state [57:42] cfg_rdata (the register map: docs/registers.md)
 #pragma once
 #include <cstdint>
 #include <memory>
@@ -26,6 +27,7 @@ struct LogicOut {
     bool oss = false;
     bool lock = false, cal_done = false, cal_fail = false, cfg_err = false, lol = false;
     int state = 0;
+    int rdata = 0;  // the register block's read data (full top)
 };
 
 class Logic {
@@ -39,8 +41,11 @@ public:
     void set_rst_n(bool v);
     void set_pll_en(bool v);
     void set_cmp_q(bool v);
-    // one register write: cfg_clk low -> set addr/data/we -> cfg_clk rising -> falling, we low
+    // one register write (address 0..15): cfg_clk low -> set addr/data/we -> cfg_clk rising -> falling, we low
     void cfg_write(int addr, int data);
+    // one register read (full top): cfg_clk low -> set addr, we low -> cfg_clk rising (rdata takes the
+    // register) -> falling; returns rdata (-1 with the earlier top, which has no read bus)
+    int cfg_read(int addr);
     // one idle cycle of cfg_clk (we = 0): the register block's synchronisers (en_s, the word change's
     // acknowledge) move only on cfg_clk edges
     void cfg_idle();
@@ -49,7 +54,7 @@ public:
     // -1 when the Verilated top has no such register (the earlier top).
     long word_reg() const;
     const LogicOut& out() const { return out_; }
-    // the register values the wrapper has written (for the earlier top's preset pins)
+    // the register values the wrapper has written (for the earlier top's preset pins), 0..7
     int reg(int addr) const { return regs_[addr & 7]; }
 
 private:

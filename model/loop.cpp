@@ -53,7 +53,7 @@ public:
     Result run();
 
 private:
-    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, NEV };
+    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, WRITE_AT, READ, NEV };
     const Fit& fit_;
     const RunConfig& cfg_;
     Ring ring_;
@@ -108,6 +108,25 @@ private:
     double gain(int trim, double v, bool locked_codes) const;
     double t_en_ = 0;
     double t_cal_fail_ = -1;
+    double t_fail_ = -1;            // the first state 10 (FAIL) on the pins
+    // the register block's checks (RunConfig::readback)
+    int exp_[8] = {0, 0, 0, 0, 0, 0, 0, 0};  // read back after the power-on reset (readback only), then as written
+    void write_setup(int addr, int value) {  // a write before the enable, which the read-back must return
+        logic_.cfg_write(addr, value);
+        if (addr >= 0 && addr < 8) exp_[addr] = value & 0xFFFF;
+    }
+    size_t iw_ = 0;                 // the next of cfg_.writes_at
+    std::vector<RunConfig::TimedWrite> writes_at_;
+    std::array<uint32_t, 32> st_hist_{};  // the pins' status word at the last 32 reference rises
+    size_t n_hist_ = 0;
+    Figures rb_;                    // the read-back's figures (copied into the run's figures)
+    static uint32_t pin_status(const LogicOut& o) {  // state, lock, lol, cal_done, cal_fail, cfg_err, band, trim, os
+        const int osv = o.oss ? o.os : -o.os;
+        return uint32_t(o.state) | uint32_t(o.lock) << 4 | uint32_t(o.lol) << 5 | uint32_t(o.cal_done) << 6 |
+               uint32_t(o.cal_fail) << 7 | uint32_t(o.cfg_err) << 8 | uint32_t(o.band) << 9 | uint32_t(o.trim) << 13 |
+               uint32_t(osv & 63) << 18;
+    }
+    void read_back();
     // the logic bench's figures (benchfig.h): the ring's phase at each reference rise, divo's falling edges
     std::vector<double> phi_ref_, div_fall_t_;
     void bench_figures(Figures& f) const;
@@ -124,6 +143,7 @@ private:
 void Sim::sync() {
     const LogicOut& o = logic_.out();
     if (o.cal_fail && t_cal_fail_ < 0) t_cal_fail_ = t_;
+    if (o.state == 10 && t_fail_ < 0) t_fail_ = t_;
     if (o.eq != filt_.eq() || o.hold != filt_.hold()) filt_.set_mode(o.eq, o.hold);
 }
 
@@ -188,6 +208,7 @@ void Sim::on_event(int e) {
         logic_.set_ref(true);
         sync();
         if (pfd_.ref_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
+        if (cfg_.readback) st_hist_[n_hist_++ % st_hist_.size()] = pin_status(logic_.out());
         if (cfg_.record) {
             const LogicOut& o = logic_.out();
             s_.t_ref.push_back(t_);
@@ -289,6 +310,17 @@ void Sim::on_event(int e) {
         logic_.cfg_idle();
         sync();
         break;
+    case WRITE_AT:  // a register write while running (RunConfig::writes_at)
+        logic_.cfg_write(writes_at_[iw_].addr, writes_at_[iw_].value);
+        ++iw_;
+        tev_[WRITE_AT] = iw_ < writes_at_.size() ? t_en_ + writes_at_[iw_].t_us * 1e-6 : kInf;
+        sync();
+        break;
+    case READ:
+        tev_[READ] = kInf;
+        read_back();
+        sync();
+        break;
     case PLL_EN:
         tev_[PLL_EN] = kInf;
         logic_.set_pll_en(true);
@@ -318,17 +350,21 @@ Result Sim::run() {
     // registers (written while pll_en = 0)
     logic_.set_rst_n(false);
     logic_.set_rst_n(true);
-    logic_.cfg_write(0, frac_);
-    logic_.cfg_write(1, nint_);
+    if (cfg_.readback && Logic::has_sequencer())
+        for (int a = 0; a < 8; ++a) exp_[a] = logic_.cfg_read(a);  // the reset values (docs/registers.md)
+    write_setup(0, frac_);
+    write_setup(1, nint_);
     double t_end;
     if (!cfg_.step) {
         if (!Logic::has_sequencer()) {
             r.error = "the Verilated kc_logic has no sequencer (the earlier 34/23-bit top): a cold start needs "
-                      "the full 26/42-bit top; only --step runs with it";
+                      "the full 27/58-bit top; only --step runs with it";
             return r;
         }
-        logic_.cfg_write(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0));  // manual = 0, no overrides
-        for (auto& w : cfg_.regs) logic_.cfg_write(w.first, w.second);
+        write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0));  // manual = 0, no overrides
+        for (auto& w : cfg_.regs) write_setup(w.first, w.second);
+        logic_.cfg_write(8, 1);  // EN = 1: the configuration closed (docs/registers.md); pll_en starts the loop
+        for (auto& w : cfg_.late_writes) logic_.cfg_write(w.first, w.second);  // refused (EN = 1)
         sync();
         filt_.set_all(cfg_.v_start);
         div_.start(static_cast<double>(nint_));
@@ -344,9 +380,10 @@ Result Sim::run() {
         const int band = cfg_.band;
         if (band < 0 || band > 15) { r.error = "step mode needs --band 0..15"; return r; }
         const int trim = std::clamp(cfg_.trim, 0, 31);
-        logic_.cfg_write(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32);  // manual, overrides on, cal off
-        logic_.cfg_write(3, band | (trim << 4));                        // os_ovr = 0
-        for (auto& w : cfg_.regs) logic_.cfg_write(w.first, w.second);
+        write_setup(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32);  // manual, overrides on, cal off
+        write_setup(3, band | (trim << 4));                        // os_ovr = 0
+        for (auto& w : cfg_.regs) write_setup(w.first, w.second);
+        logic_.cfg_write(8, 1);  // EN = 1 (the earlier top has no EN: ignored there)
         sync();
         const double ftarget = fcw * kFref;
         double v0 = cfg_.v0_v;
@@ -399,6 +436,21 @@ Result Sim::run() {
         tev_[WORD] = r.fig.t_en + cfg_.word_at_us * 1e-6;
         tev_[CFG_TICK] = r.fig.t_en + 10e-9;
     }
+    if (cfg_.readback) {
+        if (cfg_.step) { r.error = "the register read-back needs a cold start, not step mode"; return r; }
+        if (!Logic::has_sequencer()) { r.error = "the register read-back needs the full top"; return r; }
+        writes_at_ = cfg_.writes_at;
+        std::stable_sort(writes_at_.begin(), writes_at_.end(),
+                         [](const RunConfig::TimedWrite& a, const RunConfig::TimedWrite& b) { return a.t_us < b.t_us; });
+        for (const auto& w : writes_at_)
+            if (!(w.t_us > 0 && w.t_us < cfg_.time_us - 0.2)) {
+                r.error = "a timed register write must lie inside the run, before its last 0.2 us";
+                return r;
+            }
+        if (!writes_at_.empty()) tev_[WRITE_AT] = r.fig.t_en + writes_at_[0].t_us * 1e-6;
+        tev_[CFG_TICK] = r.fig.t_en + 10e-9;
+        tev_[READ] = t_end - 100e-9;
+    }
     next_progress_ = r.fig.t_en + 10e-6;
     const bool progress = cfg_.progress && (t_end - r.fig.t_en) > 30e-6;
     while (t_ < t_end) {
@@ -447,12 +499,66 @@ Result Sim::run() {
     }
     s_.g.resize(n);
     for (size_t k = 0; k < n; ++k) s_.g[k] = gain(s_.trim[k], s_.vc[k], true);
-    r.fig = [&] { Figures f = figures(t_end); f.t_en = r.fig.t_en; f.v0_v = r.fig.v0_v; f.dva_v = r.fig.dva_v; f.v0_freq_err_ppm = r.fig.v0_freq_err_ppm; return f; }();
+    r.fig = [&] { Figures f = figures(t_end);
+        if (cfg_.readback) {
+            f.readback = true;
+            f.rb_bad = rb_.rb_bad; f.en_rb = rb_.en_rb; f.st_bad = rb_.st_bad; f.st_age = rb_.st_age;
+            f.lol_flag = rb_.lol_flag; f.werr = rb_.werr; f.cerr = rb_.cerr; f.lock_fail = rb_.lock_fail; f.busy = rb_.busy;
+            f.rd_state = rb_.rd_state; f.rd_lock = rb_.rd_lock; f.rd_lol = rb_.rd_lol; f.rd_cal_done = rb_.rd_cal_done;
+            f.rd_cal_fail = rb_.rd_cal_fail; f.rd_band = rb_.rd_band; f.rd_trim = rb_.rd_trim; f.rd_os = rb_.rd_os;
+            if (t_fail_ >= 0) f.lock_fail_us = (t_fail_ - t_en_) * 1e6;
+        }
+        f.t_en = r.fig.t_en; f.v0_v = r.fig.v0_v; f.dva_v = r.fig.dva_v; f.v0_freq_err_ppm = r.fig.v0_freq_err_ppm; return f; }();
     r.fig.events = events_;
     r.fig.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
     r.s = std::move(s_);
     r.ok = true;
     return r;
+}
+
+// The register block's read-back (RunConfig::readback), 100 ns before the run's end with cfg_clk running: every
+// register read through the read bus, one cfg_clk cycle each, with no other event in between. Registers 0..7
+// against what the model wrote before the enable (their stored bits; FRAC and NINT against the divider domain's
+// word register, which a taken commit moves); STAT and LOOP against the pins now or at one of the last 30
+// reference rises (the snapshot handshake's latency is about 3 reference and 3 cfg_clk periods), as one word.
+void Sim::read_back() {
+    static const int kMask[8] = {0xFFFF, 0x1F, 0x3F, 0x7FFF, 0xFFFF, 0xFFFF, 0xFFFF, 0x0F7F};
+    Figures& f = rb_;
+    int rd[12];
+    for (int a = 0; a < 12; ++a) rd[a] = logic_.cfg_read(a);
+    int want[8];
+    for (int a = 0; a < 8; ++a) want[a] = exp_[a] & kMask[a];
+    const long w = logic_.word_reg();
+    if (w >= 0) { want[0] = static_cast<int>(w & 0xFFFF); want[1] = static_cast<int>(w >> 16); }
+    f.rb_bad = 0;
+    for (int a = 0; a < 8; ++a)
+        if (rd[a] != want[a]) ++f.rb_bad;
+    f.en_rb = rd[8];
+    const int st = rd[9], lp = rd[10];
+    f.lol_flag = st & 1; f.werr = (st >> 1) & 1; f.cerr = (st >> 2) & 1; f.lock_fail = (st >> 3) & 1;
+    f.rd_cal_fail = (st >> 4) & 1; f.rd_cal_done = (st >> 5) & 1; f.rd_lock = (st >> 6) & 1; f.rd_lol = (st >> 7) & 1;
+    f.busy = (st >> 9) & 1; f.rd_state = (st >> 12) & 15;
+    f.rd_band = lp & 15; f.rd_trim = (lp >> 4) & 31;
+    int osc = (lp >> 9) & 63;
+    f.rd_os = (osc & 32) ? ((osc == 32) ? -31 : osc - 64) : osc;
+    const int cfg_err = (st >> 8) & 1;
+    const uint32_t got = uint32_t(f.rd_state) | uint32_t(f.rd_lock) << 4 | uint32_t(f.rd_lol) << 5 |
+                         uint32_t(f.rd_cal_done) << 6 | uint32_t(f.rd_cal_fail) << 7 | uint32_t(cfg_err) << 8 |
+                         uint32_t(f.rd_band) << 9 | uint32_t(f.rd_trim) << 13 | uint32_t(f.rd_os & 63) << 18;
+    const uint32_t now = pin_status(logic_.out());
+    f.st_age = -1;
+    if (got == now) f.st_age = 0;
+    for (size_t k = 1; f.st_age < 0 && k <= 30 && k <= n_hist_; ++k)
+        if (st_hist_[(n_hist_ - k) % st_hist_.size()] == got) f.st_age = static_cast<int>(k);
+    // the lock-failure flag against the pins' state 10 (FAIL)
+    const bool fail_ok = f.lock_fail == (f.rd_state == 10 ? 1 : 0);
+    if (f.st_age >= 0 && fail_ok) { f.st_bad = 0; return; }
+    // fields unlike the pins now: state, lock, lol, cal_done, cal_fail, cfg_err, band, trim, os
+    static const int lo[9] = {0, 4, 5, 6, 7, 8, 9, 13, 18}, wd[9] = {4, 1, 1, 1, 1, 1, 4, 5, 6};
+    f.st_bad = fail_ok ? 0 : 1;
+    for (int i = 0; i < 9; ++i)
+        if (((got >> lo[i]) & ((1u << wd[i]) - 1)) != ((now >> lo[i]) & ((1u << wd[i]) - 1))) ++f.st_bad;
+    if (f.st_bad == 0) f.st_bad = 1;  // no field alone differs from now, yet the word matched no recent edge
 }
 
 // The DAC's true gain ratio g at trim t and filter voltage v (model/README.md "The gain ratio g"): the DAC's
@@ -738,6 +844,26 @@ void print_figures(const Figures& f, bool step, FILE* out) {
             p("band_after_change", f.band_after_change);
             p("word_in_effect_nint", f.word_in_effect_nint);
             p("word_in_effect_frac", f.word_in_effect_frac);
+        }
+        if (f.readback) {
+            p("rb_bad", f.rb_bad);
+            p("en_rb", f.en_rb);
+            p("st_bad", f.st_bad);
+            p("st_age", f.st_age);
+            p("lol_flag", f.lol_flag);
+            p("werr", f.werr);
+            p("cerr", f.cerr);
+            p("lock_fail", f.lock_fail);
+            p("lock_fail_us", f.lock_fail_us);
+            p("busy", f.busy);
+            p("rd_state", f.rd_state);
+            p("rd_lock", f.rd_lock);
+            p("rd_lol", f.rd_lol);
+            p("rd_cal_done", f.rd_cal_done);
+            p("rd_cal_fail", f.rd_cal_fail);
+            p("rd_band", f.rd_band);
+            p("rd_trim", f.rd_trim);
+            p("rd_os", f.rd_os);
         }
     } else {
         p("v0_v", f.v0_v);

@@ -30,6 +30,15 @@ struct RunConfig {
     double kick_v = 0;           // moves by kick_v (a common-mode step: the ring's frequency jumps)
     double word_at_us = -1;      // a word change while running: at this time after pll_en (< 0: none) the model
     double word_fcw = 0;         // writes FRAC then NINT of this word (12.8..19.2) through the registers
+    // the register block (docs/registers.md; model/README.md "The register block's checks"): readback = 1 runs
+    // cfg_clk at 50 MHz from pll_en on and, 100 ns before the run's end, reads every register and the status
+    // through the read bus (figures rb_bad, st_bad, lol_flag, werr, cerr, lock_fail, rd_*); late_writes are
+    // written on the cfg_clk edges right after the enable (EN = 1), one an edge, before pll_en rises; writes_at
+    // are written at their time (us after pll_en) while running. Either implies readback.
+    bool readback = false;
+    std::vector<std::pair<int, int>> late_writes;
+    struct TimedWrite { double t_us; int addr, value; };
+    std::vector<TimedWrite> writes_at;
     bool record = true;          // keep the per-period series
     bool progress = false;       // a progress line on stderr every 10 us of simulated time
     // step mode (the model-agreement start; model/README.md "Step mode")
@@ -103,6 +112,18 @@ struct Figures {
     double relock_lock_us = 1e9; // from the write to lock's first rise after it (1e9: never)
     int band_before_change = -1, band_after_change = -1;  // the band at the write, at the run's end
     int word_in_effect_nint = -1, word_in_effect_frac = -1;  // the divider domain's word register at the end
+    // the register block's read-back (RunConfig::readback; model/README.md "The register block's checks")
+    bool readback = false;
+    int rb_bad = -1;             // configuration fields (registers 0..7, stored bits) not read back as the model
+                                 // wrote them before the enable (FRAC and NINT: as the divider domain's word)
+    int en_rb = -1;              // EN read back
+    int st_bad = -1;             // status fields read back (STAT, LOOP) unlike the pins (0: equal to the pins now
+                                 // or at one of the last 30 reference edges, the handshake's latency)
+    int st_age = -1;             // the reference edges back at which the read matched (0: the pins now)
+    int lol_flag = -1, werr = -1, cerr = -1, lock_fail = -1, busy = -1;
+    int rd_state = -1, rd_lock = -1, rd_lol = -1, rd_cal_done = -1, rd_cal_fail = -1, rd_band = -1, rd_trim = -1,
+        rd_os = -1;
+    double lock_fail_us = 1e9;   // pll_en to the first state 10 (FAIL) on the pins (1e9: never)
 };
 
 struct Result {
