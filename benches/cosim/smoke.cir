@@ -2,18 +2,22 @@
 * manual mode (the transistor loop bench's contract).
 * A 250 MHz divider clock (high 1 ns, as divo is high 4 VCO periods; first rise at 2 ns) enters
 * din[0] and a 250 MHz reference (rises 0.5 ns before divo, high 2 ns) din[1], through adc_bridges.
-* rst_n (din[2]) is low until 0.5 ns (power-on reset: register reset values); two register writes
-* follow on cfg_clk (din[5]) with cfg_we (din[6]), cfg_addr (din[9:7]) and cfg_wdata (din[25:10])
-* from PWL sources through the adc_bridge:
+* rst_n (din[2]) is low until 0.5 ns (power-on reset: register reset values); three register writes
+* follow on cfg_clk (din[5]) with cfg_we (din[6]), cfg_addr ({din[26], din[9:7]}) and cfg_wdata
+* (din[25:10]) from PWL sources through the adc_bridge:
 *   write 1 at 1.5 ns: CTRL (addr 2) = 7: cancel_en = 1, cal_en = 1, manual = 1
 *   write 2 at 3.0 ns: OVR (addr 3) = 31541: band_ovr = 5, trim_ovr = 19, os_ovr = -3 (111101)
+*   write 3 at 4.0 ns: EN (addr 8) = 1: the enable, which closes the configuration (docs/registers.md)
 * FRAC and NINT keep their reset values (26214, 16: x = 0.4). pll_en (din[3]) rises at 4.5 ns, in
 * the low phase of divo; cmp_q (din[4]) = 0.
-* The bits that are 1 in a write come from three window sources: wA (1.0..2.0 ns, write 1 only),
-* wB (2.5..3.5 ns, write 2 only), wAB (1.0..3.5 ns, both); bits 0 in both are pulled down.
-*   write 1 data 0000000000000111, addr 010;  write 2 data 0111101100110101, addr 011
-* Bit order: d_cosim element 0 of the input vector is din[25] (the MSB), the last is din[0];
-* element 0 of the output vector is dout[41], the last is dout[0] (see logic/README.md).
+* The bits that are 1 in a write come from window sources: wA (1.0..2.0 ns, write 1 only),
+* wB (2.5..3.5 ns, write 2 only), wAB (1.0..3.5 ns, writes 1 and 2), wC (3.7..4.3 ns, write 3 only),
+* wABC (1.0..4.3 ns, all three); bits 0 in all are pulled down.
+*   write 1 data 0000000000000111, addr 0010;  write 2 data 0111101100110101, addr 0011;
+*   write 3 data 0000000000000001, addr 1000
+* Bit order: d_cosim element 0 of the input vector is din[26] (the MSB), the last is din[0];
+* element 0 of the output vector is dout[57], the last is dout[0] (see logic/README.md). dout[57:42]
+* (the register block's read data) goes to digital nodes r15..r0 that nothing reads.
 * m, d, sgn, csel at each rising edge R0..R19 after pll_en rises are printed as "mK = value" ...,
 * to be compared with the Verilator bench (run.sh); unstable_edges counts edges where m or d
 * differ between 0.5 ns before and 0.9 ns after the edge (must be 0); band, trim, os, oss, state,
@@ -27,21 +31,26 @@ Ven pllen 0 PWL(0 0 4.5n 0 4.52n {vdd})
 VwA wa 0 PWL(0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0)
 VwB wb 0 PWL(0 0 2.5n 0 2.52n {vdd} 3.5n {vdd} 3.52n 0)
 VwAB wab 0 PWL(0 0 1n 0 1.02n {vdd} 3.5n {vdd} 3.52n 0)
-Vwe we 0 PWL(0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0 2.5n 0 2.52n {vdd} 3.5n {vdd} 3.52n 0)
-Vcck cck 0 PWL(0 0 1.5n 0 1.52n {vdd} 1.8n {vdd} 1.82n 0 3n 0 3.02n {vdd} 3.3n {vdd} 3.32n 0)
-Aadc [clk refc rstn pllen wa wb wab we cck] [dclk dref drstn dpllen dwa dwb dwab dwe dcck] adcb
+VwC wc 0 PWL(0 0 3.7n 0 3.72n {vdd} 4.3n {vdd} 4.32n 0)
+VwABC wabc 0 PWL(0 0 1n 0 1.02n {vdd} 4.3n {vdd} 4.32n 0)
+Vwe we 0 PWL(0 0 1n 0 1.02n {vdd} 2n {vdd} 2.02n 0 2.5n 0 2.52n {vdd} 3.5n {vdd} 3.52n 0 3.7n 0 3.72n {vdd}
++ 4.3n {vdd} 4.32n 0)
+Vcck cck 0 PWL(0 0 1.5n 0 1.52n {vdd} 1.8n {vdd} 1.82n 0 3n 0 3.02n {vdd} 3.3n {vdd} 3.32n 0 4n 0 4.02n {vdd}
++ 4.3n {vdd} 4.32n 0)
+Aadc [clk refc rstn pllen wa wb wab wc wabc we cck] [dclk dref drstn dpllen dwa dwb dwab dwc dwabc dwe dcck] adcb
 .model adcb adc_bridge(in_low=0.35 in_high=0.35 rise_delay=10p fall_delay=10p)
 
 Alo lo pulldown
 .model pulldown d_pulldown(load=1f)
 
-* din[25:10] data 15..0 | din[9:7] addr 2..0 | din[6] we | din[5] cfg_clk | din[4] cmp_q |
-* din[3] pll_en | din[2] rst_n | din[1] ref | din[0] divo
-*      d15 d14 d13 d12 d11 d10 d9  d8  d7 d6 d5  d4  d3 d2   d1  d0
-Alogic [ lo dwb dwb dwb dwb lo dwb dwb lo lo dwb dwb lo dwab dwa dwab
+* din[26] addr 3 | din[25:10] data 15..0 | din[9:7] addr 2..0 | din[6] we | din[5] cfg_clk |
+* din[4] cmp_q | din[3] pll_en | din[2] rst_n | din[1] ref | din[0] divo
+*      a3  d15 d14 d13 d12 d11 d10 d9  d8  d7 d6 d5  d4  d3 d2   d1  d0
+Alogic [ dwc lo dwb dwb dwb dwb lo dwb dwb lo lo dwb dwb lo dwab dwa dwabc
 *      a2 a1   a0   we   cfg_clk cmp_q pll_en rst_n ref divo
 + lo dwab dwb dwe dcck lo dpllen drstn dref dclk ]
-+ [ s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
++ [ r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++   s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
 +   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
 .model kclogic d_cosim simulation="./kc_logic.so" delay=10p
 

@@ -244,15 +244,17 @@ state_ic() {
 # docs/failures/loop-logic-inputs-late.md). The preset runs carry the same block with pll_en low, so that ring
 # and divider start exactly as in the loop.
 #
-# The logic's interface (logic/README.md): din[25:0] = cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk cmp_q
-# pll_en rst_n ref divo, dout[41:0] = state[3:0] lol cfg_err cal_fail cal_done lock oss os[4:0] holdb hold eqb
-# eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0]. rst_n rises at 3 ps (power-on reset: the registers'
-# reset values), then four register writes on cfg_clk (high from 30 + 80 i to 50 + 80 i ps, i = 0..3; data,
+# The logic's interface (logic/README.md): din[26:0] = cfg_addr[3] cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk
+# cmp_q pll_en rst_n ref divo, dout[57:0] = cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
+# os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (cfg_rdata, the register block's
+# read data, goes to digital nodes rd15..rd0 that nothing reads). rst_n rises at 3 ps (power-on reset: the
+# registers' reset values), then five register writes on cfg_clk (high from 30 + 80 i to 50 + 80 i ps, i = 0..4; data,
 # address and cfg_we held from 20 ps before its rise to 20 ps after its fall; every level lasts at least 20 ps,
 # four or more of the largest time step, so that no time step can pass over a pulse: with 4 ps pulses, a 4.8 ps
 # largest step missed a write at ss and left the logic out of manual mode, its hold switches on):
 # FRAC = frac, NINT = nint, CTRL = cancel_en | manual | band, trim and
-# os overrides (61: no calibration), OVR = band | trim << 4 (os 0). So the logic holds
+# os overrides (61: no calibration), OVR = band | trim << 4 (os 0), and last EN (address 8) = 1, the enable that
+# closes the configuration (docs/registers.md; ends at 370 ps, before pll_en's rise). So the logic holds
 # m = nint, d = 0, csel = 1, band and trim from the overrides, hold = 0, eq = 0 (manual mode) from about 0.35 ns on; pll_en then
 # rises where the old reset rose (300 ps before R0), and R0..R2 carry m = nint, R3 is modulated edge 0.
 # The sources are B sources with steps in time (no PWL corners, which met XSPICE events before:
@@ -260,7 +262,7 @@ state_ic() {
 # KC_LOGIC_IF=old (development, with a library of the earlier 34/23-bit top): din[33:0] = cancel_en frac[15:0]
 # nint[4:0] trim[4:0] band[3:0] cmp_q rst_n divo, dout[22:0] = trim band cselb csel sgn d m.
 logic_if=${KC_LOGIC_IF:-new}
-logic_outs_new="s3 s2 s1 s0 lol cerr cfail cdone lock oss os4 os3 os2 os1 os0 holdb hold eqb eq t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
+logic_outs_new="rd15 rd14 rd13 rd12 rd11 rd10 rd9 rd8 rd7 rd6 rd5 rd4 rd3 rd2 rd1 rd0 s3 s2 s1 s0 lol cerr cfail cdone lock oss os4 os3 os2 os1 os0 holdb hold eqb eq t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
 logic_analog_new="lock oss os4 os3 os2 os1 os0 holdb hold eqb eq t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0"
 logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
   local ten=$1 refn=$2 cmpn=$3 k n outs louts ins
@@ -282,25 +284,26 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     echo "Alogic [$ins] [$louts] lg_logic"
     echo "Aout [$louts] [$outs] lg_out"
   else
-    # the register writes: (address, data) in order, cfg_clk high from 30 + 80 i to 50 + 80 i ps
-    local addr=(0 1 2 3) data=("$frac" "$nint" 61 $((band | (trim << 4)))) i w bits expr
+    # the register writes: (address, data) in order, cfg_clk high from 30 + 80 i to 50 + 80 i ps; the last is
+    # EN = 1 (address 8)
+    local addr=(0 1 2 3 8) data=("$frac" "$nint" 61 $((band | (trim << 4))) 1) i w bits expr
     win() { echo "(time > $(( 10 + 80 * $1 ))p && time < $(( 70 + 80 * $1 ))p)"; }
     bitsrc() {  # bitsrc NODE VALUES_BIT: a B source high in the windows of the writes whose value has that bit
       expr=""
-      for i in 0 1 2 3; do [ "$(bit "$2" "$i")" = 1 ] && expr="$expr${expr:+ || }$(win $i)"; done
+      for i in 0 1 2 3 4; do [ "$(bit "$2" "$i")" = 1 ] && expr="$expr${expr:+ || }$(win $i)"; done
       if [ -n "$expr" ]; then echo "B$1 $1 0 V = ($expr ? {vdd} : 0)"; else echo "V$1 $1 0 0"; fi
     }
-    for k in $(seq 0 15); do   # the data bit k of write i is bit i of the 4-bit number below
-      w=0; for i in 0 1 2 3; do w=$(( w | ($(bit "${data[$i]}" $k) << i) )); done; bitsrc cw_d$k $w
+    for k in $(seq 0 15); do   # the data bit k of write i is bit i of the 5-bit number below
+      w=0; for i in 0 1 2 3 4; do w=$(( w | ($(bit "${data[$i]}" $k) << i) )); done; bitsrc cw_d$k $w
     done
-    for k in 0 1 2; do
-      w=0; for i in 0 1 2 3; do w=$(( w | ($(bit "${addr[$i]}" $k) << i) )); done; bitsrc cw_a$k $w
+    for k in 0 1 2 3; do
+      w=0; for i in 0 1 2 3 4; do w=$(( w | ($(bit "${addr[$i]}" $k) << i) )); done; bitsrc cw_a$k $w
     done
-    bitsrc cw_we 15
-    echo "Bcw_clk cw_clk 0 V = ($(for i in 0 1 2 3; do printf '%s(time > %dp && time < %dp)' "$([ $i = 0 ] || echo ' || ')" $((30 + 80 * i)) $((50 + 80 * i)); done) ? {vdd} : 0)"
+    bitsrc cw_we 31
+    echo "Bcw_clk cw_clk 0 V = ($(for i in 0 1 2 3 4; do printf '%s(time > %dp && time < %dp)' "$([ $i = 0 ] || echo ' || ')" $((30 + 80 * i)) $((50 + 80 * i)); done) ? {vdd} : 0)"
     echo "Brstn rstnv 0 V = (time > 3p ? {vdd} : 0)"
     if [ "$ten" = never ]; then echo "Vpllen pllenv 0 0"; else echo "Bpllen pllenv 0 V = (time > $ten ? {vdd} : 0)"; fi
-    ins="" louts=""
+    ins="cw_a3" louts=""
     for k in $(seq 15 -1 0); do ins="$ins cw_d$k"; done
     ins="$ins cw_a2 cw_a1 cw_a0 cw_we cw_clk $cmpn pllenv rstnv $refn divo"
     echo "Ain [$ins] [$(for n in $ins; do printf 'l_%s ' "$n"; done)] lg_in"
