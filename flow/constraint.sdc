@@ -44,7 +44,8 @@ create_clock -name clk_ref -period $clk_ref_period -waveform {0 2000} [get_ports
 
 # cfg_clk (din[5]): the SoC's register clock, rising edge. The specification is silent on its rate:
 # 2000 ps (500 MHz) is the project's stated assumption. cfg_clk may stop in operation; it must run while the
-# word is changed with pll_en = 1 (kc_regs' en_s and the word change's acknowledge move on its edges).
+# word is changed with pll_en = 1 (kc_regs' en_s and the word change's acknowledge move on its edges) and for
+# the status read back through the register block (its snapshot handshake moves on its edges).
 set cfg_clk_period 2000
 create_clock -name cfg_clk -period $cfg_clk_period -waveform {0 1000} [get_ports {din[5]}]
 
@@ -73,10 +74,11 @@ set_load 2 [all_outputs]
 set_input_delay -clock clk_ref -clock_fall -max 200 [get_ports {din[4]}]
 set_input_delay -clock clk_ref -clock_fall -min 20 [get_ports {din[4]}]
 
-# cfg_we, cfg_addr, cfg_wdata (din[25:6]): from the SoC, launched on cfg_clk's rising edge (assumed:
-# valid at most 20% of the period after the edge, unchanged for at least 50 ps after it).
+# cfg_we, cfg_addr, cfg_wdata (din[25:6], and din[26], the address's bit 3): from the SoC, launched on
+# cfg_clk's rising edge (assumed: valid at most 20% of the period after the edge, unchanged for at least 50 ps
+# after it).
 set cfg_inputs [get_ports {din[6] din[7] din[8] din[9] din[10] din[11] din[12] din[13] din[14] din[15]
-  din[16] din[17] din[18] din[19] din[20] din[21] din[22] din[23] din[24] din[25]}]
+  din[16] din[17] din[18] din[19] din[20] din[21] din[22] din[23] din[24] din[25] din[26]}]
 set_input_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] $cfg_inputs
 set_input_delay -clock cfg_clk -min 50 $cfg_inputs
 
@@ -100,16 +102,21 @@ set ref_outputs [get_ports {dout[14] dout[15] dout[16] dout[17] dout[18] dout[19
 set_output_delay -clock clk_ref -max 200 $ref_outputs
 set_output_delay -clock clk_ref -min 0 $ref_outputs
 
-# cfg_err (dout[36]): combinational from the register flops (cfg_clk domain), for the SoC.
-set_output_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] [get_ports {dout[36]}]
-set_output_delay -clock cfg_clk -min 0 [get_ports {dout[36]}]
+# cfg_err (dout[36]): combinational from the register flops (cfg_clk domain), for the SoC; cfg_rdata
+# (dout[57:42]): the register block's read data, a flop on cfg_clk's rising edge, for the SoC's bus, which
+# takes it at the next rising edge: the same 20% of the period.
+set cfg_outputs [get_ports {dout[36] dout[42] dout[43] dout[44] dout[45] dout[46] dout[47] dout[48] dout[49]
+  dout[50] dout[51] dout[52] dout[53] dout[54] dout[55] dout[56] dout[57]}]
+set_output_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] $cfg_outputs
+set_output_delay -clock cfg_clk -min 0 $cfg_outputs
 
 # ---------------------------------------------------------------------------------------------------
 # Crossings (the logic's description, section "Clock-domain crossings"), each with its reason
 # ---------------------------------------------------------------------------------------------------
 # rst_n (din[2]) and pll_en (din[3]): asynchronous. Every path from them ends at an asynchronous clear
-# (the registers', and the reset synchronisers' u_div_rsync, u_ref_rsync, u_regs.u_en_sync) or at the
-# D input of the write-enable synchroniser u_regs.u_en_sync: assertion needs no clock and release is
+# (the registers', and the reset synchronisers' u_div_rsync, u_ref_rsync, u_refp_rsync, u_regs.u_en_sync) or
+# at the D input of the word change's run synchroniser u_regs.u_en_sync (pll_en no longer gates the writes:
+# the register EN does, in the cfg_clk domain): assertion needs no clock and release is
 # synchronous to each domain through its own 2-flop synchroniser. They keep a bound rather than a full
 # false path: at most 1000 ps from the pin to every clear and to the synchroniser's D (clock latency
 # ignored; the input delay of 0 is only the paths' reference), and no hold or removal check (the
@@ -121,13 +128,19 @@ set_max_delay -ignore_clock_latency -from $async_inputs 1000
 set_false_path -hold -from $async_inputs
 
 # cfg_clk -> clk_div and clk_ref: every path between these clocks starts at a register field or at
-# cfg_err (kc_regs) and is quasi-static: the fields change only while pll_en = 0, when both domains are
-# held in reset, and the domains leave reset only through their own synchronisers of pll_en, two clocks
-# later (cfg_err also enters those synchronisers' D inputs). The word change while running adds two
-# paths, both covered here: the request toggle kc_regs wreq into the 2-flop synchroniser u_wreq_sync
-# (an asynchronous sample of a level), and FRAC/NINT into the divider domain's word register wword,
+# cfg_err (kc_regs) and is quasi-static: the fields change only at cfg_clk edges where the register EN was 0,
+# while both domains are held in reset (en_n = rst_n & pll_en & EN clears them), and the domains leave reset
+# only through their own synchronisers of en_n, two of their clocks after EN rises (cfg_err also enters those
+# synchronisers' D inputs). EN itself (u_regs.en) reaches the domains only through en_n, at asynchronous clears
+# of the reset synchronisers u_div_rsync and u_ref_rsync: assertion needs no clock, release is resampled there.
+# The word change while running adds two paths: the request toggle kc_regs wreq into the 2-flop synchroniser
+# u_wreq_sync (an asynchronous sample of a level), and FRAC/NINT into the divider domain's word register wword,
 # loaded two divo falls after the toggle flips and held stable by kc_regs until the acknowledge (the
-# logic's description, "The word change while running"). Nothing else crosses from cfg_clk, so the
+# logic's description, "The word change while running"). The status read-back adds one: the snapshot request
+# toggle kc_regs sreq into the 2-flop synchroniser u_sreq_sync on ref's falling edge, a level that flips once
+# per snapshot and is not flipped again until the acknowledge is back (like wreq). The snapshot register
+# (kc_logic snap) also takes the sequencer's state code, whose decode reads cal_on (register fields) only in
+# LOCKED, where those fields are static. Nothing else crosses from cfg_clk, so the
 # clock-to-clock false path covers exactly these paths (the outputs that mix register fields with
 # domain values, band, trim and os timed against clk_ref and m = nint + y against clk_div, have their
 # register part covered here too: static while the loop runs).
@@ -154,10 +167,14 @@ set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_ph_sync.s1*/D}]
 set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_wchg_sync.s1*/D}] $clk_div_period
 set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_wchg_sync.s1*/D}]
 
-# clk_ref -> cfg_clk, the word change's acknowledge toggle (kc_logic wseen_t) into the 2-flop synchroniser
-# kc_regs u_ack_sync on cfg_clk's rising edge: the only path between these clocks (cfg_err, the one output
-# timed against cfg_clk, comes from the register flops). A level that flips once per change: bounded by
-# one cfg_clk period, latency ignored, no hold check.
+# clk_ref -> cfg_clk: the word change's acknowledge toggle (kc_logic wseen_t) into the 2-flop synchroniser
+# kc_regs u_ack_sync, the status snapshot's acknowledge toggle (kc_logic sack_t) into kc_regs u_sack_sync, both
+# on cfg_clk's rising edge, and the snapshot itself (kc_logic snap, reference-domain flops) into kc_regs' copy
+# st_q: the only paths between these clocks (cfg_err and the read data, the outputs timed against cfg_clk,
+# come from cfg_clk flops). The toggles are levels that flip once per change or snapshot; the snapshot is
+# data with a toggle handshake: loaded at the ref fall that flips sack_t and copied two or more cfg_clk edges
+# after the toggle reached u_sack_sync, and not loaded again before the next request has crossed. All are
+# bounded by one cfg_clk period, latency ignored, no hold check.
 set_max_delay -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks cfg_clk] $cfg_clk_period
 set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks cfg_clk]
 

@@ -85,7 +85,7 @@ if { $corner eq "fast" } {
   # Power in operation, at the fast corner, at the real clocks: divo at 4.1 GHz / 16.4 = 250 MHz, ref
   # 250 MHz, cfg_clk stopped (registers are written only while pll_en = 0). Activity: 0.2 transitions a
   # clock period on cmp_q (the one data input that moves in operation); 0 on rst_n, pll_en and the
-  # register bus (din[25:6]), static in operation; the flops and gates get theirs from the timer's
+  # register bus (din[26:6]), static in operation; the flops and gates get theirs from the timer's
   # propagation of these through the logic.
   create_clock -name clk_div -period 4000 -waveform {0 2000} [get_ports {din[0]}]
   delete_clock [get_clocks cfg_clk]
@@ -93,7 +93,7 @@ if { $corner eq "fast" } {
   set_power_activity -input -activity 0.2
   set static_in [get_ports {din[2] din[3] din[5] din[6] din[7] din[8] din[9] din[10] din[11] din[12]
     din[13] din[14] din[15] din[16] din[17] din[18] din[19] din[20] din[21] din[22] din[23] din[24]
-    din[25]}]
+    din[25] din[26]}]
   set_power_activity -input_ports $static_in -activity 0
   report_power
   set p [sta::design_power [sta::cmd_scene]]

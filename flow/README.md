@@ -74,12 +74,13 @@ is kept.
 - Input transition 20 ps on every input, load 2 fF on every output.
 - cmp_q (din[4]): against ref's **falling** edge, -max 200 ps, -min 20 ps (the comparator bench's delay
   from ref's fall is 41 ps at ff, 57 ps at tt, 83 ps at ss); captured on ref's rising edge.
-- cfg_we, cfg_addr, cfg_wdata (din[25:6]): against cfg_clk's rising edge, -max 400 ps (20% of the
+- cfg_we, cfg_addr, cfg_wdata (din[26:6]): against cfg_clk's rising edge, -max 400 ps (20% of the
   period), -min 50 ps (assumed of the SoC).
 - m, d, sgn, csel, cselb (dout[13:0]): against divo's **rising** edge (the divider captures m there),
   -max 50 ps (the divider's and the DAC's setup budget), -min 0.
 - band, trim, eq, eqb, hold, holdb, os, oss, lock, cal_done, cal_fail, lol, state: against ref's rising
-  edge (the PFD's), -max 200 ps, -min 0. cfg_err (dout[36]): against cfg_clk, -max 400 ps, -min 0.
+  edge (the PFD's), -max 200 ps, -min 0. cfg_err (dout[36]) and the register block's read data cfg_rdata
+  (dout[57:42], a cfg_clk flop): against cfg_clk, -max 400 ps, -min 0.
 
 The delays count from the clock at the port: the divider, the comparator and the SoC are clocked by the
 same nets at the logic's pins, so the logic's own clock tree is a real skew against them.
@@ -89,11 +90,11 @@ same nets at the logic's pins, so the logic's own clock tree is a real skew agai
 | from | to | what | constraint | why |
 |---|---|---|---|---|
 | rst_n, pll_en (din[2], din[3]) | every clear, u_regs.u_en_sync D | asynchronous reset and enable | set_max_delay -ignore_clock_latency 1000 from the ports; set_false_path -hold from them | assertion needs no clock; release is resampled by each domain's 2-flop synchroniser; a bound, stricter than a false path |
-| cfg_clk | clk_div, clk_ref | every register field and cfg_err; the word change's request toggle and FRAC/NINT into the word register wword | set_false_path -from cfg_clk -to both | quasi-static: they change only while pll_en = 0 with both domains in reset, which they leave through their own synchronisers two clocks later; the word change is a toggle handshake (the toggle into a 2-flop synchroniser, the word stable from the commit to the acknowledge); every path between these clocks is one of these |
+| cfg_clk | clk_div, clk_ref | every register field and cfg_err; the enable EN into the reset synchronisers' clears; the word change's request toggle and FRAC/NINT into the word register wword; the status snapshot's request toggle into u_sreq_sync | set_false_path -from cfg_clk -to both | quasi-static: they change only at cfg_clk edges where the register EN was 0, with both domains in reset, which they leave through their own synchronisers two clocks after EN rises; the request toggles are levels into 2-flop synchronisers, flipped once per handshake; the word change is a toggle handshake (the toggle into a 2-flop synchroniser, the word stable from the commit to the acknowledge); every path between these clocks is one of these |
 | clk_div | clk_ref, u_gray_sync.s1 D | the 16-bit Gray count | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | one bit changes per divider cycle; the bits arrive within one divo period of each other (OpenSTA's -ignore_clock_latency is the datapath-only form) |
 | clk_div | clk_ref, u_ph_sync.s1 D | the phase sample | as the Gray bus | a level that changes at most once a divider cycle |
 | clk_div | clk_ref, u_wchg_sync.s1 D | the word change's load toggle | as the phase sample | a level that flips once per change (added with the word change while running; not yet through the flow) |
-| clk_ref | cfg_clk | the word change's acknowledge toggle into u_regs.u_ack_sync | set_max_delay -ignore_clock_latency of one cfg_clk period; set_false_path -hold | the only path between these clocks; a level that flips once per change (not yet through the flow) |
+| clk_ref | cfg_clk | the word change's acknowledge toggle into u_regs.u_ack_sync; the status snapshot's acknowledge toggle into u_regs.u_sack_sync and the snapshot (snap) into the copy u_regs.st_q | set_max_delay -ignore_clock_latency of one cfg_clk period; set_false_path -hold | the only paths between these clocks; the toggles are levels that flip once per change or snapshot, the snapshot is data held stable by its handshake (the register block's status: not yet through the flow) |
 | clk_div | clk_ref, u_sgray_sync.s1 D | the calibration's 8-bit Gray signal count (kc_divmon sgray) | as the Gray bus | one bit changes per divider cycle at most |
 | clk_ref | clk_div, u_gate_sync.s1 D | the calibration's reach-test gate (kc_gaincal gate) | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | a level that changes once a window, at the start of its 16-period dump |
 | ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; besides it the divider domain takes only the reach-test gate from ref |

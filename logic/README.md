@@ -10,12 +10,12 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | file | module | clock | does |
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
-| kc_regs.sv | kc_regs | cfg_clk rising | the eight registers, writes while pll_en = 0; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
+| kc_regs.sv | kc_regs | cfg_clk rising | the register block (docs/registers.md): eight configuration registers written while EN = 0, the enable EN, read data of every register and of the status (a snapshot handshake), the sticky flags lol_f, werr, cerr; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y |
 | kc_requant.sv | kc_requant | divo falling | v = 63 E + an 8-bit LFSR dither below the integer cut, floor, clamp; d, sgn, csel, cselb |
 | kc_divmon.sv | kc_divmon | divo falling | Gray-coded count of divider cycles; ref's level at divo's fall (phase sample) |
-| kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol |
+| kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol, the lock-failure state (FAIL, lock_fail) after SEQ2.tries attempts |
 | kc_band.sv | kc_band | ref falling | band search (binary, then the closer of two neighbours) |
 | kc_lockdet.sv | kc_lockdet | ref falling | lock after K good periods in a row, loss after L bad in a block |
 | kc_gaincal.sv | kc_gaincal | ref falling (cmp_q sampled on ref rising) | comparator offset trim, then gain windows: binary search and tracking; cal_done, cal_fail |
@@ -30,15 +30,20 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
   and calibration on its **falling** edge, so hold, band, trim, eq and os change half a reference
   period (2 ns) away from the PFD's rising edge. One flop (cmp_r in kc_gaincal) on its rising edge.
 - **cfg_clk** (din[5]): the SoC's register clock, rising edge. It must run while a word is
-  changed with pll_en = 1: en_s and the change's acknowledge move only on its edges.
+  changed with pll_en = 1 (en_s and the change's acknowledge move only on its edges), for every write and read,
+  and for the status read-back (the snapshot handshake moves on its edges).
 
 ## Clock-domain crossings
 
 | from | to | signal | how | why it is safe |
 |---|---|---|---|---|
 | pin | every domain | rst_n, pll_en | asynchronous clear of each domain; release through a 2-flop synchroniser (kc_sync) in that domain: divo falling (u_div_rsync), ref falling (u_ref_rsync) | assertion needs no clock; release is synchronous to each domain |
-| pin | cfg_clk | pll_en | 2-flop synchroniser on cfg_clk rising (kc_regs u_en_sync), gates writes | writes are blocked from the second cfg_clk edge after pll_en rises |
-| cfg_clk | divo, ref | all register fields but FRAC and NINT, cfg_err | quasi-static: no synchroniser | they change only while pll_en = 0, when both domains are held in reset; the domains leave reset only through their own synchronisers of pll_en, two clocks later (cfg_err also enters those synchronisers' D inputs; a commit while running keeps cfg_err at 0, since an out-of-range word is refused) |
+| pin | cfg_clk | pll_en | 2-flop synchroniser on cfg_clk rising (kc_regs u_en_sync, en_s): the word change's run_s = EN & en_s only | pll_en gates no write: the register EN does, in this domain |
+| cfg_clk | divo, ref | the enable EN (kc_regs en) | in en_n = rst_n & pll_en & EN, the asynchronous clear of the reset synchronisers u_div_rsync and u_ref_rsync | assertion needs no clock; the release is resampled by each domain's synchroniser |
+| cfg_clk | divo, ref | all register fields but FRAC and NINT, cfg_err | quasi-static: no synchroniser | they change only at cfg_clk edges where EN was 0, when both domains are held in reset by en_n; the domains leave reset only through their own synchronisers of en_n, two of their clocks after EN rises (cfg_err also enters those synchronisers' D inputs; a commit while running keeps cfg_err at 0, since an out-of-range word is refused) |
+| cfg_clk | ref | the status snapshot's request toggle sreq (kc_regs, a flop) | 2-flop synchroniser on ref falling (u_sreq_sync, reset by rst_n alone through u_refp_rsync) | a toggle: flipped once per snapshot and not again until the acknowledge is back |
+| ref | cfg_clk | the snapshot's acknowledge toggle sack_t (kc_logic, a flop on ref falling) | 2-flop synchroniser on cfg_clk rising (kc_regs u_sack_sync) | a toggle that flips once per snapshot |
+| ref | cfg_clk | the status snapshot snap (29 bits: state, lock, lol, cal_done, cal_fail, lock_fail, band/trim/offset results and their active flags, a 2-bit loss count; kc_logic flops on ref falling) | copied into kc_regs st_q at the cfg_clk edge where the synchronised sack equals sreq | data with a toggle handshake (a hold): loaded at the fall that flips sack_t, then stable until the next request has crossed, which comes only after the copy; copied two or more cfg_clk edges after the toggle reached u_sack_sync; no raw multi-bit reference-domain value is sampled |
 | cfg_clk | divo | word change request toggle wreq (kc_regs, a flop) | 2-flop synchroniser on divo falling (u_wreq_sync, reset with the divider domain) | a toggle: one change of level per commit, and no second commit until the acknowledge is back, so the level is stable for the synchroniser's whole latency; the divider domain acts on wreq_d != wld_t |
 | cfg_clk | divo | FRAC and NINT into the word register wword (kc_logic) | loaded by wword's load mux at the divo fall after u_wreq_sync's output toggled (and at every fall while the domain is in reset) | data with a toggle handshake: FRAC and NINT change at the commit, the same cfg_clk edge that flips wreq, and are then stable until the acknowledge (a second commit is refused meanwhile), while the load comes at least two divo falls after the flip; while running no other write reaches them; in reset the MASH is cleared and m is taken from nint_c, so a sample that races an idle write is overwritten at the next fall, and the two falls of the reset release load the word before the MASH's first step |
 | divo | ref | the load toggle wld_t (kc_logic, a flop on divo falling) | 2-flop synchroniser on ref falling (u_wchg_sync); wchg = its output != wseen_t, one reference period | a toggle that flips once per change, after the divider domain took the word; either sample of an edge that races ref's fall is right (the change is seen one period later at worst) |
@@ -86,13 +91,11 @@ constrained to ref's falling edge plus the comparator's delay.
 
 Refusals: a commit outside 12.8..19.2 or while in flight changes nothing (the running word, FRAC,
 NINT and the state stay; the staged FRAC stays staged); cfg_err is not raised (it would reset the
-loop). **There is no status pin for a refusal**: dout keeps its 42 bits and its bit map (the
-transistor loop deck maps it bit by bit); software sees a taken change from state going back to 2
-(SETTLE). Resets: every toggle clears with its domain's reset (wreq while en_s = 0), so a cold
+loop). A refused commit raises the sticky flag cerr (STAT bit 2, write one to clear) and a taken one
+shows busy (STAT bit 9) until the acknowledge is back (docs/registers.md). Resets: every toggle clears with its domain's reset (wreq while en_s = 0), so a cold
 start sees none; a pll_en pulse too short for en_s to see leaves wreq possibly set against cleared
 toggles in the other domains, which then reload the same word and restart the search once (the
-handshake recovers by itself). A FRAC or NINT write in the window between pll_en rising and en_s
-rising (the first cfg_clk edge) is taken directly, as before, outside the quasi-static contract.
+handshake recovers by itself). A commit needs run_s = EN & en_s; with EN = 1 and pll_en low it is refused (cerr).
 
 ## Vector bit map
 
@@ -105,7 +108,7 @@ rising (the first cfg_clk edge) is taken directly, as before, outside the quasi-
 | 4 | cmp_q (comparator, clocked by ref, evaluates on ref's fall) | | 13 | cselb |
 | 5 | cfg_clk | | 17:14 | band |
 | 6 | cfg_we | | 22:18 | trim |
-| 9:7 | cfg_addr | | 23 | eq (equalise the halves) |
+| 9:7 | cfg_addr[2:0] | | 23 | eq (equalise the halves) |
 | 25:10 | cfg_wdata | | 24 | eqb |
 | | | | 25 | hold (halves held at vmid) |
 | | | | 26 | holdb |
@@ -115,21 +118,27 @@ rising (the first cfg_clk edge) is taken directly, as before, outside the quasi-
 | | | | 34 | cal_done |
 | | | | 35 | cal_fail |
 | | | | 36 | cfg_err |
-| | | | 37 | lol (loss of lock seen; sticky until pll_en falls) |
+| 26 | cfg_addr[3] | | 37 | lol (loss of lock seen; sticky until the disable) |
 | | | | 41:38 | state (sequencer state code) |
+| | | | 57:42 | cfg_rdata (the register block's read data, cfg_clk domain) |
+
+din[26] and dout[57:42] were added above the older bits for the register block, so every older bit
+kept its place.
 
 The offset code is signed, -31..+31: oss = 1 and os = c for c > 0, oss = 0 and os = -c for
 c <= 0 (raising the code with oss = 1 acts as a positive input offset of the comparator).
 
 ## Registers
 
-Sixteen bits, written on cfg_clk's rising edge when cfg_we = 1 while pll_en = 0. From the second
-cfg_clk edge after pll_en rises until the second after it falls (en_s = 1) only the word can change:
-a write to FRAC goes into a staging register, a write to NINT commits {NINT, staged FRAC} (below,
-"The word change while running"); a write to any other address is ignored. Reset by rst_n. There is no read bus: the status outputs show the registers (band, trim, os and
-m while idle or overridden). A field named *_lg is a base-2 logarithm: 2^field reference
-periods (4 ns each). The reset values of registers 4..7 are the design's numbers, all in one
-localparam block of kc_regs.sv; the model confirms or changes them.
+The register block, its map with every address (0..15), reset values, the enable EN, the read-back,
+the status and its flags, and the order of operations: docs/registers.md ("kiloclock-fracn: the
+register block"). In short: sixteen bits, written on cfg_clk's rising edge when cfg_we = 1; the
+configuration registers 0..7 only while EN (address 8) is 0; with EN = 1 only the word can change (a
+write to FRAC goes into a staging register, a write to NINT commits {NINT, staged FRAC}: "The word
+change while running"), any other configuration write is refused and raises werr. Every register and
+the status read back through cfg_rdata. Reset by rst_n. A field named *_lg is a base-2 logarithm:
+2^field reference periods (4 ns each). The reset values of registers 4..7 are the design's numbers,
+all in one localparam block of kc_regs.sv; the model confirms or changes them.
 
 | addr | bits | field | reset | meaning |
 |---|---|---|---|---|
@@ -160,6 +169,8 @@ localparam block of kc_regs.sv; the model confirms or changes them.
 | 6 | 14 | vote | 1 | decision = vote of the evaluations over the window's last quarter |
 | 7 | 3:0 | close_lg | 12 | no lock within 4096 periods (16.4 us) of closing: search again |
 | 7 | 6:4 | step0_lg | 3 | binary search steps 8, 4, 2, 1 |
+| 7 | 11:8 | tries | 4 | lock_fail (state 10) after 4 attempts in a row without lock (0: no limit) |
+| 8 | 0 | en | 0 | the enable (docs/registers.md) |
 
 **cfg_err** (dout[36]) = 1 when the word N = NINT + FRAC/65536 is outside 12.8..19.2, that is
 below 838860 or above 1258292 in units of 2^-16 (floor(12.8 x 65536) and ceil(19.2 x 65536), so
@@ -174,7 +185,7 @@ registers'. Never a silent wrap.
 
 | code | state | hold | eq | what happens |
 |---|---|---|---|---|
-| 0 | IDLE | 0 | 0 | reset: pll_en = 0, rst_n = 0 or cfg_err; band/trim/os the registers' |
+| 0 | IDLE | 0 | 0 | reset: pll_en = 0, EN = 0, rst_n = 0 or cfg_err; band/trim/os the registers' |
 | 1 | MANUAL | 0 | 0 | manual = 1 (below) |
 | 2 | SETTLE | 1 | 0 | 2^settle_lg periods: bias and vmid settle, the held halves reach vmid |
 | 3 | SEARCH | 1 | 0 | kc_band: band search with the modulator running |
@@ -184,8 +195,10 @@ registers'. Never a silent wrap.
 | 7 | CAL_SEARCH | 0 | 0/1 | locked, gain binary search (eq = 1 in the dumps) |
 | 8 | CAL_TRACK | 0 | 0/1 | locked, gain tracking and the reach tests; cal_done = 1 once bracketed |
 | 9 | CAL_HOLD | 0 | 0/1 | locked, the calibration holding its trim for want of a signal: the last window saw too few edges with \|E\| >= 1/8 (an integer word), or cancellation is off |
+| 10 | FAIL | 1 | 0 | lock_fail: tries attempts in a row (CLOSE's window ending without lock, counted since the last lock, the enable or a word change) failed; no search, no calibration, lock = 0; stays until the disable (a word change does not restart it) |
 
-From 5..9, the lock detector's flag falling (loss of lock): lol = 1 (sticky until pll_en falls),
+From 5..9, the lock detector's flag falling (loss of lock): lol = 1 (sticky until the disable; the register
+block's lol_f is the clearable copy),
 calibration frozen (eq = 0, trim and offset code held), back to SETTLE (hold = 1, the halves back
 to vmid), a new search, CLOSE, and after relock the calibration resumes in its phase with a new
 window; in tracking, cal_done falls at the new lock and rises again at the next bracket (the
@@ -267,7 +280,7 @@ header is the full description; in short (the reasons and the model's figures: d
    asks whether g(0) (1 - 1/53) is still above 1: whether the residual exceeds 1.89%, just inside
    the specification's 2%. At trim 31 there is no stronger code to measure with, so a test asking up
    fails whatever the residual (a listed miss of the logic bench, signoff/pending). fail_n = 2
-   failed tests in a row raise cal_fail (sticky until pll_en falls); a passed test or a move clears
+   failed tests in a row raise cal_fail (sticky until the disable); a passed test or a move clears
    the count.
 
 The logic's self-checking bench (tests/logic/tb_kc_logic.cpp, part 3) runs these against the
@@ -281,13 +294,14 @@ band_ovr, trim = trim_ovr, offset code = os_ovr, from the register write on (als
 0, so the ring holds its band from the first write). The lock detector runs (lock, lol).
 
 rst_n low: every register to its reset value and every domain into reset at once. pll_en low
-(or rst_n low, or cfg_err): the divider domain's synchroniser clears at once and with it the
+(or EN = 0, rst_n low, or cfg_err): the divider domain's synchroniser clears at once and with it the
 MASH accumulators (E = 0), the y register (m = NINT at once, before any clock edge: in reset m's
 nint is nint_c from kc_regs, not the divider domain's word register, which loads kc_regs' word at
 every divo fall while the domain is in reset, so it holds it by the first MASH step), the DAC
 outputs (d = 0, sgn = 0, csel = 1, cselb = 0) and the dither LFSR (seed 0x2B5C93A1); the
 reference domain likewise (state 0, hold = 0, eq = 0, lock = 0, lol = 0, cal_done = cal_fail = 0).
-pll_en rising: the divider domain's synchroniser lifts its reset at the second falling edge of
+pll_en rising (with EN = 1 written before; otherwise the later of the two counts, and the same
+holds below): the divider domain's synchroniser lifts its reset at the second falling edge of
 divo after pll_en rises; the third takes the first MASH step. **Counting R0 as the first rising
 divo edge after pll_en rises, R0, R1, R2 carry m = NINT and d = 0, and R3 is modulated edge 0,
 with E[0] = 0** (the same contract as the modulator-only logic had after its rst_n rose). The
@@ -310,7 +324,7 @@ of the edges, mean zero (the bench holds both).
 `make logic` builds `build/logic/kc_logic.so` with `ngspice vlnggen` (in build/logic/vl/; the
 name is vlnggen's own, from the `kc_logic.v` link to kc_logic.sv). It uses a copy of vlnggen's
 shim with 64-bit bit masks, because the stock shim's `1 << bit` cannot reach bits above 30 of a
-port (dout is 42 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
+port (dout is 58 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
 a bare `ngspice vlnggen`**. vlnggen finds the copy through `set sourcepath = ( ./shim ... )` in
 the build folder's .spiceinit: a path relative to the folder vlnggen runs in, because ngspice
 lowercases every word of that command and an absolute path with a capital letter would miss the
@@ -319,13 +333,14 @@ lowercasing). Every Verilated build of kc_logic uses `--x-initial-edge`: the fir
 with rst_n = 0 applies every asynchronous reset (without it a domain whose reset starts low never
 sees an edge and its flops start at 0, not at their reset values).
 
-The vector elements in SPICE go **MSB first**: element 0 of the input list is din[25], the last
-is din[0]; element 0 of the output list is dout[41], the last is dout[0]. From
+The vector elements in SPICE go **MSB first**: element 0 of the input list is din[26], the last
+is din[0]; element 0 of the output list is dout[57], the last is dout[0]. From
 benches/cosim/smoke.cir:
 
 ```
-Alogic [ d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  a2 a1 a0  we cfgclk cmpq pllen rstn ref divo ]
-+ [ s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
+Alogic [ a3 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  a2 a1 a0  we cfgclk cmpq pllen rstn ref divo ]
++ [ r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++   s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
 +   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
 .model kclogic d_cosim simulation="./kc_logic.so" delay=10p
 ```
@@ -335,21 +350,23 @@ rise_delay=10p fall_delay=10p)` and leave through `dac_bridge(out_low=0 out_high
 t_rise=20p t_fall=20p)`; XSPICE's default 1 ns delays must not be left in). `simulation=` is a
 path relative to ngspice's working directory. A register write in a deck: PWL sources on
 cfg_wdata, cfg_addr and cfg_we (through the adc_bridge) valid around a cfg_clk rising edge, all
-while pll_en = 0; the smoke deck writes CTRL (manual) and OVR that way. A deck that keeps FRAC and
-NINT at 16.4 needs only those two writes.
+while EN = 0; the smoke deck writes CTRL (manual), OVR and then EN = 1 that way. A deck that keeps
+FRAC and NINT at 16.4 needs only those three writes.
 
 ## For the transistor loop bench (manual mode)
 
 - The presets are registers now: write OVR (addr 3: band_ovr [3:0], trim_ovr [8:4], os_ovr [14:9])
   first, then CTRL (addr 2: manual = 1 with cancel_en = 1: 5), and NINT/FRAC only for a word
-  other than 16.4 (their reset values). band and trim follow the OVR write at once (one cfg_clk
+  other than 16.4 (their reset values), and last EN (addr 8) = 1, the enable (without it the
+  sequencer stays in IDLE whatever pll_en does). band and trim follow the OVR write at once (one cfg_clk
   edge plus d_cosim's delay), so writes early in the run (for example cfg_clk edges 50 ps apart
   from 50 ps on) give the ring its preset band within a few hundred ps; before the first write the
   outputs carry the reset values (band 8, trim 16), and at the operating point every d_cosim output
   is 0 (docs/failures/loop-logic-inputs-late.md).
 - Hold the logic with **pll_en = 0**, not rst_n: rst_n = 0 clears the registers (band back to 8).
   rst_n = 0 only at the very start (the power-on evaluation), pll_en = 0 until the loop starts;
-  the R0..R3 contract counts from pll_en's rise. A preset run that must start like the loop needs
+  the R0..R3 contract counts from the later of pll_en's rise and the EN write (the decks write EN
+  first). A preset run that must start like the loop needs
   the same writes at the same times.
 - ref must run (din[1]) for the state code to reach 1 and for lock/lol; it does not touch m, d, sgn,
   csel, band or trim in manual mode.
@@ -368,12 +385,14 @@ in mk/logic.mk (included by the top Makefile, so usable from mk/model.mk):
 | `LOGIC_VL_DIR` | `build/logic/vlcc` |
 
 Use: `#include "Vkc_logic.h"` and `"verilated.h"`; `VerilatedContext ctx; Vkc_logic top{&ctx};`
-`top.din` is a `uint32_t` (26 bits), `top.dout` a `uint64_t` (42 bits); set `din`, call
+`top.din` is a `uint32_t` (27 bits), `top.dout` a `uint64_t` (58 bits); set `din`, call
 `top.eval()` after every change of an input (one edge at a time: change one clock bit, eval).
 Power-on: the first `eval()` with din = 0 (rst_n = 0, pll_en = 0) applies every asynchronous reset
 (registers to their reset values, modulator, dither seed, csel = 1); then set rst_n = 1 and keep
-pll_en = 0 until the registers are written. A register write: set cfg_addr, cfg_wdata, cfg_we = 1
-with cfg_clk = 0, eval; cfg_clk = 1, eval; cfg_clk = 0, cfg_we = 0, eval (while pll_en = 0). The
+pll_en = 0 until the registers are written. A register write: set cfg_addr (bits 2:0 at din[9:7],
+bit 3 at din[26]), cfg_wdata, cfg_we = 1 with cfg_clk = 0, eval; cfg_clk = 1, eval; cfg_clk = 0,
+cfg_we = 0, eval (the configuration while EN = 0; then EN = 1, address 8). A read: cfg_addr, cfg_we
+= 0, cfg_clk = 1, eval: dout[57:42] is the register. The
 comparator's q must change only just after ref's falling edge (its evaluation); the logic samples
 it on ref's rising edge. The divider domain's word register `wword` ({NINT, FRAC}, 21 bits) is
 `/*verilator public_flat_rd*/`: `top.rootp->kc_logic__DOT__wword` (include
@@ -391,6 +410,9 @@ plant).
   word within 4 cycles; commits out of range and in flight are refused; after a change while
   tracking the sequencer goes to SETTLE with lol = 0, finds the new band and relocks); last line
   "N passed, M failed".
+- The register block (docs/registers.md, "What checks it"): tests/logic's regs-*, enable-ordered-*,
+  status-readback-matches-pins, lol-sticky-and-cleared and lock-fail-tries-* tests, and the logic bench's
+  register cases.
 - `make cosim-smoke`: benches/cosim, 20 cycles at 250 MHz in ngspice, manual mode with registers
   written through cfg_clk; m/d/sgn/csel at R0..R19 must equal the Verilator bench's for frac
   26214, and band/trim/os/state the registers' and MANUAL.

@@ -11,6 +11,7 @@ README section, by their author); this page is the loop.
     build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
                 [--kick-us T --kick-mv X] [--word-at-us T --word X]
+                [--readback] [--late-write A=V]... [--write-at-us T:A=V]...
                 [--noise] [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
@@ -55,6 +56,9 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --kick-mv X | the step of every filter node in mV at --kick-us (loss of lock) |
 | --word-at-us T | a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word) |
 | --word X | the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step or --noise); adds relock_us and relock_lock_us to the figures |
+| --readback | the register block's checks (below, "The register block's checks"): cfg_clk at 50 MHz from pll_en, every register and the status read back 100 ns before the end; not with --step or --noise |
+| --late-write A=V | a write (address 0..15) on the cfg_clk edge after the enable, one an edge, in order; repeatable; the block must refuse it; implies --readback |
+| --write-at-us T:A=V | a write (address 0..15) at T us after pll_en, 0 < T < --time-us - 0.2, while running; repeatable; implies --readback |
 | --step | step mode, the transistor loop bench's start (needs --band) |
 | --band B | step mode: the band, 0..15 |
 | --trim T | step mode: the trim, 0..31 (default 16) |
@@ -245,7 +249,8 @@ against them:
 
 - **Cold start** (default). rst_n is pulsed at t = 0. The model writes FRAC and NINT from --fcw
   (NINT = floor, FRAC = round(65536 x rest)), then CTRL = cancel_en | cal_en << 1 (manual = 0, no
-  overrides), then every `--reg A=V` in order. pll_en rises at 100 ns and the run lasts --time-us after
+  overrides), then every `--reg A=V` in order, then EN = 1 (address 8, the enable that closes the
+  configuration: docs/registers.md), then every `--late-write` (refused). pll_en rises at 100 ns and the run lasts --time-us after
   that (40 us unless given: the search ends by 19.4 us with the logic's reset values, and lock_time
   needs the run to go on after it). The filter starts at --v-start (0 V by default) on all six nodes. The ring runs from t = 0 in
   the register's band (while pll_en = 0 the logic gives band and m = nint), so the logic is clocked
@@ -257,6 +262,34 @@ against them:
   and recovery").
 - **A word change while running** (`--word-at-us T --word X`, RunConfig word_at_us/word_fcw; below).
 - **Step mode** (below) is the transistor loop bench's start.
+- **The register block's checks** (`--readback`, `--late-write A=V`, `--write-at-us T:A=V`; below).
+
+## The register block's checks (`--readback`)
+
+With --readback (or either write flag) the model reads the eight configuration registers after the power-on
+reset (their reset values), runs cfg_clk at 50 MHz from 10 ns after pll_en (as with a word change), makes the
+timed writes, and 100 ns before the run's end reads every register (0..11) through the read bus, one cfg_clk
+cycle each with no other event between. Added figures:
+
+- rb_bad: registers 0..7 whose stored bits read back unlike what the model wrote before the enable (or the
+  reset value); FRAC and NINT against the divider domain's word register (a taken commit moves both);
+- en_rb: EN read back (1);
+- st_bad: 0 when the status word read back (state, lock, lol, cal_done, cal_fail, cfg_err from STAT, band,
+  trim and offset code from LOOP) equals the pins now or at one of the last 30 reference rises (the snapshot
+  handshake lags by about 3 reference and 3 cfg_clk periods) and STAT's lock_fail equals (state == 10);
+  otherwise the number of fields unlike the pins now (at least 1); st_age: the reference rises back at which
+  it matched (0: now);
+- lol_flag, werr, cerr, lock_fail, busy: STAT's flags; rd_state, rd_lock, rd_lol, rd_cal_done, rd_cal_fail,
+  rd_band, rd_trim, rd_os: the fields read;
+- lock_fail_us: pll_en to the first state 10 (FAIL) on the pins (1e9: never).
+
+The cfg_clk ticks split the model's intervals, so a run with --readback is not the same run to the last digit
+as one without (the loop's figures of the logic bench's register cases are checked as any other's). Without
+these flags nothing changes: the enable write is at t = 0 with the others, and cold-16.4's figures and the
+start-up grid at tt on the committed fit are the same to every digit as before the register block (the run of
+the issue "A clock for a real clock tree", repair 4). The model's ring has no rails: a band that cannot reach
+the word still locks at a control voltage beyond the supply, so the logic bench's lock-failure case is made by
+the lock detector (lockk_lg 15, beyond CLOSE's window), not by a band.
 
 ## A word change while running (`--word-at-us T --word X`)
 

@@ -1,0 +1,166 @@
+# kiloclock-fracn: the register block
+
+The SoC's view of the IP's configuration and status: the map, the reset values, the order of operations and
+what every flag means. The design is logic/kc_regs.sv (the cfg_clk domain) with the reference side of the
+status handshake and the sequencer's lock-failure state in kc_logic.sv and kc_seq.sv; the crossings are in the
+logic's description ("logic/: the kiloclock-fracn logic", section "Clock-domain crossings").
+
+## The bus
+
+| signal | pin | |
+|---|---|---|
+| cfg_clk | din[5] | the SoC's register clock, rising edge (timed at 500 MHz, the project's assumption) |
+| cfg_we | din[6] | write enable, sampled at cfg_clk's rising edge |
+| cfg_addr[3:0] | {din[26], din[9:7]} | address (bit 3 is din[26], above the older bits, so no old bit moved) |
+| cfg_wdata[15:0] | din[25:10] | write data |
+| cfg_rdata[15:0] | dout[57:42] | read data: a flop loaded at every rising edge of cfg_clk with the register at cfg_addr (so the data of the address presented before edge k is there after edge k); reads have no side effect |
+| pll_en | din[3] | hardware enable, asynchronous: with rst_n and the register EN, lets the loop run |
+| rst_n | din[2] | power-on reset, asynchronous, low: every register to its reset value, every domain into reset |
+
+cfg_clk must run for a write, a read, a word change while running and for the status to follow; it may stop
+otherwise (the configuration then holds).
+
+## The map
+
+| addr | name | bits | field | reset | access |
+|---|---|---|---|---|---|
+| 0 | FRAC | 15:0 | fraction, x = FRAC / 65536 | 26214 | rw while EN = 0; with EN = 1 a write is staged (the word change) |
+| 1 | NINT | 4:0 | integer part (N = 16.4 with FRAC's reset) | 16 | rw while EN = 0; with EN = 1 a write commits the word |
+| 2 | CTRL | 0 | cancel_en | 1 | rw while EN = 0 |
+| | | 1 | cal_en | 1 | |
+| | | 2 | manual | 0 | |
+| | | 3 | band_ovr_en | 0 | |
+| | | 4 | trim_ovr_en | 0 | |
+| | | 5 | os_ovr_en | 0 | |
+| 3 | OVR | 3:0 | band_ovr | 8 | rw while EN = 0 |
+| | | 8:4 | trim_ovr | 16 | |
+| | | 14:9 | os_ovr (two's complement; -32 acts as -31) | 0 | |
+| 4 | SEQ | 3:0 / 7:4 / 11:8 / 15:12 | settle_lg / bwin_lg / bwait_lg / lockk_lg | 8 / 6 / 3 / 8 | rw while EN = 0 |
+| 5 | LD | 3:0 / 7:4 / 11:8 / 15:12 | lolwin_lg / lol_bad / oslen_lg / dump_lg | 6 / 4 / 8 / 4 | rw while EN = 0 |
+| 6 | CAL | 3:0 / 7:4 / 11:8 | win0_lg / wint_lg / fail_n | 7 / 11 / 2 | rw while EN = 0 |
+| | | 12 / 13 / 14 | os_refresh / maj3 / vote | kc_regs' OSREF_RST / 1 / 1 | |
+| | | 15 | spare: stored and read back, drives nothing | 0 | |
+| 7 | SEQ2 | 3:0 | close_lg: no lock within 2^close_lg periods of closing: a new attempt | 12 | rw while EN = 0 |
+| | | 6:4 | step0_lg | 3 | |
+| | | 11:8 | tries: attempts without lock before lock_fail (0: no limit) | 4 | |
+| 8 | EN | 0 | the enable | 0 | rw at any time |
+| 9 | STAT | 0 | lol_f: a loss of lock since the last clear | 0 | read; write one to clear |
+| | | 1 | werr: a write refused | 0 | read; write one to clear |
+| | | 2 | cerr: a word commit refused | 0 | read; write one to clear |
+| | | 3 | lock_fail: the sequencer gave up (state 10) | 0 | read |
+| | | 4 / 5 / 6 | cal_fail / cal_done / lock | 0 | read |
+| | | 7 | lol: a loss of lock since the enable (the pin dout[37]) | 0 | read |
+| | | 8 | cfg_err (live, this domain) | 0 | read |
+| | | 9 | busy: a word change in flight (live) | 0 | read |
+| | | 10 | run: EN = 1 and pll_en seen high (live) | 0 | read |
+| | | 15:12 | state (the sequencer's code, below) | 0 | read |
+| 10 | LOOP | 3:0 / 8:4 / 14:9 | band / trim / offset code (signed, as OVR's) in use | 8 / 16 / 0 | read |
+| 11 | FSTG | 15:0 | the staged FRAC (the last FRAC write) | 26214 | read |
+| 12..15 | | | reserved | 0 | read 0 |
+
+Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
+(4 ns each). What each tuning field does is in the logic's description ("Registers", and the modules).
+
+Status bits 3..7, 15:12 and LOOP come from the reference domain through a snapshot handshake (below): they lag
+the pins by about 3 reference and 3 cfg_clk periods (tens of ns) and are always one consistent snapshot;
+bits 0..2, 8..10 are this domain's own.
+
+## Rules
+
+- **Configuration writes** (addresses 0..7) are taken only at a cfg_clk edge at which EN was 0 before the
+  edge. With EN = 1 they are refused (nothing changes) and raise werr, except FRAC and NINT, which then make
+  the word change (below). pll_en does not gate the writes; only EN does (a write is never raced by an
+  asynchronous pin).
+- **EN** (8) and **STAT** (9) are written at any time. The write that sets EN can be the last configuration
+  write's neighbour: the next edge's write is already refused.
+- **Read-only and reserved addresses** (10..15): a write is refused and raises werr whatever EN is.
+- **The loop runs** when rst_n = 1, pll_en = 1, EN = 1 and cfg_err = 0: the divider and the reference domains
+  leave reset at the second of their own clock edges after the last of these. Each of rst_n = 0, pll_en = 0,
+  EN = 0 puts both domains in reset at once (asynchronously), and cfg_err keeps them there.
+- **Why this order matters.** Between cfg_clk and the other clocks the flow's constraints declare the register
+  fields false paths, quasi-static: they may change only while the other domains are held in reset. EN is a
+  flop of the cfg_clk domain, so a write and the enable can never land in the wrong order, at any cfg_clk rate;
+  the earlier block took pll_en through a 2-flop synchroniser into cfg_clk and accepted writes on the first two
+  cfg_clk edges after pll_en rose, while the reference domain could already be running.
+
+## The word change while running (EN = 1)
+
+1. Write FRAC: staged only (FSTG reads it); nothing changes in the loop.
+2. Write NINT: commits {NINT, staged FRAC} when the loop runs (STAT.run = 1), no change is in flight
+   (STAT.busy = 0) and the word lies in 12.8..19.2. FRAC and NINT take it at that edge, busy rises, the divider
+   takes the word within about 3 divider cycles, the sequencer goes back to SETTLE (no lol) and searches, closes
+   and locks again. Otherwise the commit is refused: nothing changes (the staged FRAC stays staged) and cerr
+   rises. cfg_err is never raised by a commit (the word is checked first).
+3. busy falls when the acknowledge is back (about 3 divider, 3 reference and 2 cfg_clk periods); only then is a
+   next commit taken.
+
+## Order of operations
+
+1. **Power-up.** rst_n low, then high: every register at its reset value, EN = 0, both domains in reset
+   (state 0). band, trim and os carry the register values (OVR), m = NINT.
+2. **Configure.** With EN = 0 write the fields (FRAC and NINT or their reset 16.4, CTRL, OVR, the tuning
+   registers). Read them back if wanted; cfg_err (STAT bit 8, and the pin) must be 0.
+3. **Enable.** Write EN = 1, and have pll_en = 1 (before or after; both are needed). The sequencer starts
+   (state 2 SETTLE, 3 SEARCH, 4 CLOSE, then 5..9 locked). Any configuration write from the next edge on is
+   refused and raises werr. Clear werr/cerr/lol_f if the software wants a clean start (write 7 to STAT).
+4. **Run.** Poll STAT: lock (6), cal_done (5); state 8 is calibration tracking, the normal locked state.
+5. **Word change.** FRAC, then NINT, as above; wait for busy = 0 (and lock again) before the next.
+6. **Loss of lock.** The sequencer searches and locks again by itself; lol_f (STAT bit 0) rises and stays
+   until cleared: write 1 to STAT bit 0. A loss that comes after the clear raises it again. STAT.lol (bit 7, and
+   the pin dout[37]) stays 1 until the next disable: it says a loss happened since the enable.
+7. **Lock failure.** After SEQ2.tries attempts in a row without lock (each: SETTLE, SEARCH, CLOSE's window of
+   2^close_lg periods; 4 x 18.6 us = 74 us with the reset values) the sequencer stops in state 10 (FAIL):
+   lock_fail = 1, lock = 0, the filter halves held at vmid (hold = 1: the ring at the middle of its control
+   window in the last band searched, a bounded frequency), no search, no calibration. It stays there; a word
+   change does not restart it. Recover: disable, check or change the configuration, enable again (a new cold
+   start; lock_fail falls with the disable). tries = 0 retries for ever (the old behaviour, no flag).
+8. **Disable.** Write EN = 0 (or pull pll_en low; only EN = 0 reopens the configuration). Both domains go
+   to reset at once: state 0, lock, lol, cal_done, cal_fail, lock_fail fall (the status shows it after the
+   handshake, while ref runs). From the next cfg_clk edge the configuration is writable again.
+
+## The flags
+
+| flag | where | set by | cleared by |
+|---|---|---|---|
+| lol_f | STAT 0 | each loss of lock (the lock detector's flag falling while locked, or in manual mode) | writing 1 to STAT bit 0 (a loss at the same edge wins) |
+| werr | STAT 1 | a write refused: 2..7 with EN = 1, or any write to 10..15 | writing 1 to STAT bit 1 |
+| cerr | STAT 2 | a NINT write with EN = 1 not committed: out of 12.8..19.2, a change in flight, or the loop not running | writing 1 to STAT bit 2 |
+| lock_fail | STAT 3 | the sequencer giving up (state 10) | the disable (domain reset) |
+| cal_fail | STAT 4, pin dout[35] | fail_n failed reach tests in a row (the calibration's end of range) | the disable |
+| cal_done | STAT 5, pin dout[34] | the calibration's trim bracketed | a new lock after a freeze, cal_fail |
+| lock | STAT 6, pin dout[33] | the lock detector, in LOCKED (or manual) | loss of lock, disable |
+| lol | STAT 7, pin dout[37] | a loss of lock | the disable |
+| cfg_err | STAT 8, pin dout[36] | a word outside 12.8..19.2, lol_bad = 0, fail_n = 0, bwin_lg > 14 or step0_lg > 4 | a good configuration (written while EN = 0) |
+
+## The sequencer's state code (STAT 15:12, pins dout[41:38])
+
+0 IDLE (in reset), 1 MANUAL, 2 SETTLE, 3 SEARCH, 4 CLOSE, 5 LOCKED (calibration off), 6 CAL_OS, 7 CAL_SEARCH,
+8 CAL_TRACK, 9 CAL_HOLD (no signal to calibrate on), 10 FAIL (lock failure). The logic's description,
+"Sequencer states", has what each does.
+
+## How the status crosses (a handshake with a hold)
+
+The register block flips a request toggle sreq; the reference domain passes it through a 2-flop synchroniser
+and, at the ref fall where it differs from its acknowledge toggle sack, loads a 29-bit snapshot of its status
+flops (state, lock, lol, cal_done, cal_fail, lock_fail, the band search's and the calibration's results and
+their active flags, a 2-bit count of losses of lock) into a holding register and flips sack. sack comes back
+through a 2-flop synchroniser on cfg_clk; at the edge where it equals sreq the register block copies the
+snapshot (stable since at least two cfg_clk edges, and not reloaded before the next request has crossed) and
+flips sreq again. No multi-bit value of the reference domain is ever sampled raw. The band, trim and offset
+code shown in LOOP are selected in the cfg_clk domain from the snapshot and the override fields, exactly as the
+output pins select them. The reference side is reset by rst_n alone (through its own synchroniser), so the
+status follows through a disable as long as ref runs; with ref stopped it holds its last snapshot.
+
+## What checks it
+
+- tests/logic (make logic-test): every field's reset value, every field written off its reset value and read
+  back in both orders, reserved bits 0; writes on the first cfg_clk edges after EN refused with werr, with
+  pll_en before EN, after it and low; the domains held with pll_en = 1 and EN = 0 (writes then taken); refused
+  commits (out of range, in flight, not running) with cerr and a CTRL write while running with werr; the status
+  read back through the handshake against the pins over a cold start with the calibration (187 reads, none
+  different); lol_f sticky, cleared by W1C and set again by a second loss; lock_fail after 3 attempts at the
+  counts' own period, its state held, cleared by disable and enable, and no FAIL with tries = 0.
+- The logic bench around the model (benches/logic, make logic-bench): the cases regs-late-write,
+  regs-readback, regs-status-calfail, lol-sticky, lol-cleared, lockfail, regs-refused-running (the comments in
+  benches/logic/cases.txt give each one's reason and numbers).
+- make cosim-smoke: the d_cosim library with the enable written through cfg_clk (state MANUAL only through it).
