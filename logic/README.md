@@ -104,13 +104,13 @@ handshake recovers by itself). A commit needs run_s = EN & en_s; with EN = 1 and
 | 0 | divo (clk_div) | | 4:0 | m (divide value) |
 | 1 | ref (clk_ref) | | 10:5 | d (DAC magnitude) |
 | 2 | rst_n (power-on reset, async, active low: registers and all state) | | 11 | sgn (1: DAC sinks) |
-| 3 | pll_en (async, synchronised in each domain) | | 12 | csel (1: pump and DAC into half a) |
+| 3 | pll_en (async, synchronised in each domain; with the register EN, the enable) | | 12 | csel (1: pump and DAC into half a) |
 | 4 | cmp_q (comparator, clocked by ref, evaluates on ref's fall) | | 13 | cselb |
 | 5 | cfg_clk | | 17:14 | band |
 | 6 | cfg_we | | 22:18 | trim |
 | 9:7 | cfg_addr[2:0] | | 23 | eq (equalise the halves) |
 | 25:10 | cfg_wdata | | 24 | eqb |
-| | | | 25 | hold (halves held at vmid) |
+| 26 | cfg_addr[3] | | 25 | hold (halves held at vmid) |
 | | | | 26 | holdb |
 | | | | 31:27 | os (comparator offset trim, magnitude) |
 | | | | 32 | oss (offset trim sign, 1: positive code) |
@@ -118,7 +118,7 @@ handshake recovers by itself). A commit needs run_s = EN & en_s; with EN = 1 and
 | | | | 34 | cal_done |
 | | | | 35 | cal_fail |
 | | | | 36 | cfg_err |
-| 26 | cfg_addr[3] | | 37 | lol (loss of lock seen; sticky until the disable) |
+| | | | 37 | lol (loss of lock seen; sticky until the disable) |
 | | | | 41:38 | state (sequencer state code) |
 | | | | 57:42 | cfg_rdata (the register block's read data, cfg_clk domain) |
 
