@@ -164,3 +164,20 @@ status follows through a disable as long as ref runs; with ref stopped it holds 
   regs-readback, regs-status-calfail, lol-sticky, lol-cleared, lockfail, regs-refused-running (the comments in
   benches/logic/cases.txt give each one's reason and numbers).
 - make cosim-smoke: the d_cosim library with the enable written through cfg_clk (state MANUAL only through it).
+
+## Runs of this change (the issue "A clock for a real clock tree", repair 4)
+
+- make logic-test: 91 passed, 0 failed (80 before, 11 new). make logic-bench (the model, committed fits): failures
+  0, 39 cases, listed_misses 2 (the two listed misses as before). make test: 1059 passed, 0 failed.
+- make logic-lint clean; make logic-synth: 5499 generic cells (4927 before: the read mux, the status copy and
+  its snapshot, the flags, about 70 flops).
+- The model: kcsim's start-up grid at tt on the committed fit (100 cold starts) gives the same figures to every
+  digit as before (lock_time_us 8.285, cal_error_pct 1.40693; grid.csv identical); cold-16.4's figures identical.
+  The model bench itself (benches/model/run.sh, which makes its own fit in ngspice) was not run.
+- make cosim-smoke: PASS. make loop CORNER=tt (schematic, the transistor loop with the logic through d_cosim,
+  1504 CPU-s): locked = 1, pe_max_ps 148.6, pe_rms_ps 97.43, phase_mean_ps 1.488, phase_final_ps 2.301,
+  step_error_pct 6.78 (CI's run of 60ad653: 4.01; the limit 20), step_tr_first_ps 20.53 (20.62), band 7. The deck
+  now carries a fifth register write (EN) in its first 370 ps, which changes the transient's early steps; the
+  change of step_error_pct was not separated from that by a control run.
+- The flow was not run (flow/constraint.sdc was only parsed, by tclsh with stub commands that check every port
+  named against the 27/58-bit vectors).
