@@ -1,44 +1,57 @@
-* kc_buf: output buffer, differential ring output to one full-swing CMOS clock
+* kc_buf: output buffer, differential ring output to one full-swing CMOS clock for a clock-tree root
 *
 * Ports (order is the contract of docs/blocks.md; unchanged):
 *   ip, in   the ring's differential outputs (kc_ring op/on), on gates only
-*   out      full-swing CMOS clock, in phase with in (out = not ip); benches load it with 10 fF + wire
+*   out      full-swing CMOS clock, in phase with in (out = not ip). Designed for 50 fF (the input of a large
+*            clock-tree root buffer and about 100 um of wire, issue 17 repair 1); every bench loads it with
+*            50 fF plus one wire load; the duty bench also runs it at 100 fF as a margin
 *   vdd, vss buffer supply (vdd_buf line) and ground
 *
-* Topology (symmetric merge; issue "Analog margins", review item on duty):
-*   Two equal input inverters, ip -> xa and in -> xb. Two paths then drive out together, one from each half:
-*     path A: xa -> inverter -> xc -> output inverter A (No1) -> out   (three inversions from ip)
-*     path B: xb -> output inverter B (Nf1) -> out                     (two inversions from in)
-*   Both give out = not ip = in, so the two output inverters (half the drive each) share out, and each edge of
-*   out is the average of an edge of ip's half and the matching edge of in's half. A threshold offset of one
-*   half's input inverter moves only half of the drive, and the ring's unequal rising and falling slopes act
-*   on both halves in opposite senses, so the duty sits at 50% at every corner without trimming. Path A's
-*   extra stage makes its output inverter switch about one stage delay after path B's: a short overlap in
-*   which the two inverters fight; a delay common to both edges does not move the duty.
-*   The former design (two input inverters, a weak cross-coupled pair between xa and xb, then xa -> chain ->
-*   out with a dummy on xb) took out from xa alone: the input inverter on ip set the duty with twice the weight
-*   of the one on in, its threshold acting on the ring's slow slopes (49.3% nominal at tt, sample sigma 0.28%
-*   over 20 seeds). With the merge the pair is not needed: kept, it added its own 1-fin mismatch (sum of
-*   squares 0.229 with it against 0.218 %/sigma without, at B's nmos 6 fins; benches/duty/README.md, The buffer).
+* Topology (symmetric merge, kept from the issue "Analog margins"; two tapered paths, one from each half):
+*   Two equal input inverters, ip -> xa and in -> xb. Each half then tapers to its own output inverter, and
+*   the two output inverters (half the drive each) share out:
+*     path A: xa -> xa2 -> out                 (Ni1, Na2, Na3: three inversions from ip)
+*     path B: xb -> xb2 -> xb3 -> out          (Ni2, Nb2, Nb3, Nb4: four inversions from in)
+*   Both give out = not ip = in. Each edge of out is the average of an edge of ip's half and the matching edge of
+*   in's half: a threshold offset of one input inverter moves only half of the drive, and the ring's unequal
+*   rising and falling slopes act on the two halves in opposite senses, so the duty sits near 50% at every
+*   corner and load without trimming. Path A needs an odd and path B an even number of stages; path B has one
+*   stage more at a smaller fan-out, so that both output inverters switch together (their inputs xa2 and xb3
+*   cross vdd/2 within 4.4 ps at tt and 2.5 ps at ss, 50 fF) and fight little. With path B one stage shorter
+*   instead (in -> xb -> out, a fan-out of 15 into its output inverter) the two halves switched apart: 13 to 14%
+*   more power (0.227 / 0.200 / 0.288 against 0.200 / 0.175 / 0.256 mW, tt / ss / ff), a fall time of 13.4
+*   against 7.5 ps at tt, and duty 50.3 to 50.8% at 50 fF and 50.9 to 51.3% at 100 fF (against 50.2 to 50.4
+*   and 50.3 to 50.5%; the duty bench's nominal deck with this buffer swapped in, at the bench's operating
+*   point, 3 periods dropped and 3 counted; development runs by a script outside the tree, not kept).
+*   The former sizing (output inverters 6/8 and 7/8 fins, path A 4/5, path B none between input and output)
+*   was sized for a 10 fF bench load: at 50 fF its ss duty was 48.5% (mean - 3 sigma 47.2%) and at 100 fF its
+*   ss output swung only part of the supply (duty mean 41.2%, mean - 3 sigma 38.0%; the duty bench of this
+*   issue on that buffer; docs/failures/buf-sized-for-bench-load.md).
 *
-* Sizes and reasons (all l=20n: this block is outside the loop, its flicker only adds to the output; its edges
-* set the duty's sensitivity to each device's threshold, so every device is the kit's fastest flavour, slvt:
-* at the same fins its stage delay and so its delay-times-threshold term are the smallest; against rvt at the
-* same sizes the sum of squares of the duty sensitivities fell from 0.327 to 0.257 %/sigma):
-*   Input inverters nmos 3 / pmos 4: 0.435 fF on each ring output at tt (0.386 ss, 0.512 ff; charge over a
-*     full swing / vdd, benches/duty/README.md), 14% above the former rvt 3/4 (0.381 fF), inside the 20% that
-*     the ring's design allows. Longer input devices (rvt 2/3 fins at l=40n or 56n, the same or up to 18% more
-*     capacitance, 13 to 27% less threshold sigma) made the duty more sensitive (sum of squares 0.43 and 0.48
-*     %/sigma): their slower edges cost more than their smaller offsets saved.
-*   Path A inverter nmos 4 / pmos 5: a fan-out of about 1.3 from the input stage, as before.
-*   Output inverters A nmos 6 / pmos 8 and B nmos 7 / pmos 8: half of the former 12/16 each, about 0.4 mA of
-*     peak current together into 10.15 fF (~10 ps edges at 0.7 V, against the 104 ps half period at
-*     4.8 GHz). B's nmos at 7 fins (6 gave 50.21% at tt): the one fin that centres the nominal duty (50.01%
-*     tt, 49.93% ss, 50.05% ff; pmos 7 instead gave 49.72 to 50.10%).
-*   Power at 4.8 GHz (the duty bench, 10 fF + wire load included): 0.0389 mW tt, 0.0344 ss, 0.046 ff
-*     (former design 0.0364, 0.0324, 0.0419; its 0.031 mW at tt was at 4.1 GHz).
+* Sizes and reasons (all l=20n slvt, the kit's fastest flavour: its edges set the duty's sensitivity to each
+* device's threshold; against rvt at the same sizes the sum of squares of the duty sensitivities fell from 0.327
+* to 0.257 %/sigma, issue "Analog margins"). Fins nmos / pmos; a fan-out is the next stage's fins over this one's:
+*   Input inverters Ni1, Ni2 3 / 4: unchanged, because the ring's design allows 20% over the former rvt 3/4
+*     (0.381 fF): 0.435 fF on each ring output at tt (0.386 ss, 0.512 ff; charge over a full swing / vdd, the
+*     other input swinging the other way, 40 ps ramps, out at 50 fF; the same figures as with the 10 fF sizing,
+*     the larger second stages add no measurable Miller charge), +14%. One fin more (4/4 or 3/5) would be +31%.
+*   Path A: Na2 12 / 15 (27 fins, fan-out 3.9 from 7), Na3 46 / 56 (102 fins, fan-out 3.8), which drives half
+*     of out's 50 fF (about 400 fins' worth of gate at the 0.062 fF a fin of the input stage's figure: 3.9).
+*     Three stages for a path effort of 25 fF / 0.435 fF = 57 is the fan-out-of-4 taper.
+*   Path B: Nb2 8 / 10 (18 fins, 2.6), Nb3 20 / 26 (46, 2.6), Nb4 46 / 56 (102, 2.2), the same output inverter
+*     as A's: four stages over the same effort, at about 2.5 a stage, so that B's delay matches A's (above).
+*   Output inverters' pmos 56 (first tried 60: duty 50.29 / 50.19 / 50.43% at tt / ss / ff, 50 fF): four fins
+*     fewer centre the nominal over the corners and both loads, 50.12 / 49.93 / 50.26% at 50 fF and
+*     50.15 / 49.87 / 50.29% at 100 fF (same development runs). Tried: nmos 48 / pmos 60 (50.18 tt, 50.31 ff),
+*     48 / 56 (50.00 / 49.78 / 50.13%, 49.95 / 49.61 / 50.14% at 100 fF), 46 / 52 (49.92 / 49.66 / 50.08%),
+*     50 / 56 (49.88 / 49.64 / 50.02%): each spreads the corners further from 50% than 46 / 56.
+*   Edges at out (20 to 80%, 50 fF, the same development runs): 7.7 / 7.4 ps at tt (rise / fall), 10.7 / 9.8 ps
+*     at ss, 6.6 / 6.5 ps at ff, against the 104 ps half period at 4.8 GHz; rail to rail (overshooting each rail by at
+*     most 7 mV over the counted periods) at 50 and 100 fF at every corner.
+*   Power and duty: the duty bench's figures at 50 and 100 fF per corner are in benches/duty/README.md (the
+*     buffer's supply with the load's charge, at 4.8 GHz).
 *
-* Transistor count: 10.
+* Transistor count: 14.
 *
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_buf ip in out vdd vss
@@ -48,16 +61,22 @@ Ni1n xa ip vss vss nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ni1p xa ip vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ni2n xb in vss vss nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ni2p xb in vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-* path A: xa -> xc -> out
-Nc1n xc xa vss vss nmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nc1p xc xa vdd vdd pmos_slvt l=20n nfin=5 asej={5*aj} adej={5*aj}
-No1n out xc vss vss nmos_slvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-No1p out xc vdd vdd pmos_slvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-* path B: xb -> out
-Nf1n out xb vss vss nmos_slvt l=20n nfin=7 asej={7*aj} adej={7*aj}
-Nf1p out xb vdd vdd pmos_slvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+* path A: xa -> xa2 -> out
+Na2n xa2 xa vss vss nmos_slvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+Na2p xa2 xa vdd vdd pmos_slvt l=20n nfin=15 asej={15*aj} adej={15*aj}
+Na3n out xa2 vss vss nmos_slvt l=20n nfin=46 asej={46*aj} adej={46*aj}
+Na3p out xa2 vdd vdd pmos_slvt l=20n nfin=56 asej={56*aj} adej={56*aj}
+* path B: xb -> xb2 -> xb3 -> out
+Nb2n xb2 xb vss vss nmos_slvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nb2p xb2 xb vdd vdd pmos_slvt l=20n nfin=10 asej={10*aj} adej={10*aj}
+Nb3n xb3 xb2 vss vss nmos_slvt l=20n nfin=20 asej={20*aj} adej={20*aj}
+Nb3p xb3 xb2 vdd vdd pmos_slvt l=20n nfin=26 asej={26*aj} adej={26*aj}
+Nb4n out xb3 vss vss nmos_slvt l=20n nfin=46 asej={46*aj} adej={46*aj}
+Nb4p out xb3 vdd vdd pmos_slvt l=20n nfin=56 asej={56*aj} adej={56*aj}
 * wire loads of every local net
 Cw_xa xa vss {cw}
 Cw_xb xb vss {cw}
-Cw_xc xc vss {cw}
+Cw_xa2 xa2 vss {cw}
+Cw_xb2 xb2 vss {cw}
+Cw_xb3 xb3 vss {cw}
 .ends kc_buf

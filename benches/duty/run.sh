@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # benches/duty/run.sh [CORNER]: the duty-cycle mismatch bench of kiloclock-fracn. The ring (kc_ring) with its
-# real loads (kc_buf, whose output is measured, loaded with 10 fF + one wire load; kc_div's input stage from
-# benches/osc/div_front.sh; wire loads on op/on), at 4.8 GHz, over fixed-seed mismatch (delvtrand on every
-# transistor of kc_ring and kc_buf, the project's convention: the design note "Mismatch and noise: how the
-# project applies the specification", section Mismatch).
+# real loads (kc_buf, whose output is measured, loaded with 50 fF + one wire load, and again with 100 fF as a
+# margin; kc_div's input stage from benches/osc/div_front.sh; wire loads on op/on), at 4.8 GHz, over fixed-seed
+# mismatch (delvtrand on every transistor of kc_ring and kc_buf, the project's convention: the design note
+# "Mismatch and noise: how the project applies the specification", section Mismatch).
 #
 # Steps, all counted, none timed (benches/duty/README.md):
 #  1. The operating point for 4.8 GHz, found at every run (never a table): open-loop transients of ring, buffer
@@ -13,16 +13,20 @@
 #     control window (0.28 to 0.42 V, the design constant of the issue "Analog margins") to 0.2% of 4.8 GHz.
 #     If the window's end is reached first, the bench runs at that end and says so (at_target = 0).
 #  2. The nominal run: the same deck without mismatch, from the last search state, DUTY_SKIP periods dropped,
-#     DUTY_CYCLES counted: duty_nominal_pct, freq_ghz, and the buffer's supply power buf_power_mw.
+#     DUTY_CYCLES counted: duty_nominal_pct, freq_ghz, and the buffer's supply power buf_power_mw; then the
+#     same at the margin load of 100 fF (duty_nominal_100f_pct, freq_100f_ghz, buf_power_100f_mw).
 #  3. One transient a seed (seeds 1..DUTY_SEEDS, 20 unless set by hand), the same deck and start with the draws
 #     of that seed on every transistor of kc_ring (keys xring.<device>) and kc_buf (xbuf.<device>), written
 #     into a copy of the netlist by scripts/mismatch-draws.sh (the comparator bench's generator, benches/cmp/
 #     mismatch.sh, in one gawk process: the same netlist byte for byte, tests/mismatch/test_draws.sh); the duty
-#     over the same counted periods (kcmeas freq).
-#  4. kcmeas spread over the seeds' duties: mean, sample sigma (n - 1), mean - 3 sigma, mean + 3 sigma.
+#     over the same counted periods (kcmeas freq); then each seed's netlist again at 100 fF.
+#  4. kcmeas spread over the seeds' duties: mean, sample sigma (n - 1), mean - 3 sigma, mean + 3 sigma, at
+#     50 fF and at 100 fF.
 # Prints duty_mean_pct, duty_sigma_pct, duty_low_pct, duty_high_pct, seeds, freq_ghz, band, vctrl, and
-# duty_nominal_pct, at_target, buf_power_mw; the per-seed duties in seeds.csv; the ngspice CPU (user + sys,
-# every run) on stderr and in cpu.txt.
+# duty_nominal_pct, at_target, buf_power_mw (the rows' load, 50 fF); duty_mean_100f_pct, duty_sigma_100f_pct,
+# duty_low_100f_pct, duty_high_100f_pct, freq_100f_ghz, duty_nominal_100f_pct, buf_power_100f_mw (the margin
+# load, 100 fF, the same seeds and operating point); the per-seed duties in seeds.csv; the ngspice CPU (user +
+# sys, every run) on stderr and in cpu.txt.
 #
 # Under the sign-off command it is a command bench: the corner from SIGNOFF_CORNER, models, temperature, vdd
 # and corner parameters from $SIGNOFF_HEADER, the leaf blocks (kc_ring, kc_buf, kc_div) from $SIGNOFF_NETLIST,
@@ -37,6 +41,9 @@ fail() { echo "duty bench: $*" >&2; exit 1; }
 
 # ---- the bench's constants
 ftarget=4.8                  # GHz, the specification's duty rows
+# the buffer's output load (plus one wire load, 0.15 fF x wirescale x cspread): 50 fF, a clock-tree root
+# buffer's input and about 100 um of wire (issue 17, repair 1; 10 fF before); the margin runs at 100 fF
+cload=50f cload_margin=100f
 vlo=0.28 vhi=0.42 vmid=0.35  # the control window (issue "Analog margins": a design constant from that issue on)
 nseeds=${DUTY_SEEDS:-20}     # seeds 1..nseeds
 skip=${DUTY_SKIP:-1}         # periods dropped at the start of the nominal and seed runs (settling)
@@ -75,7 +82,7 @@ mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 cd "$dir"
 # this bench's own files from an earlier run in the same folder (never the header or netlist the command gives)
-rm -f search[0-9]* nominal.* nominal.ok figures.txt spread.fig power.fig seeds.csv search.txt reruns.txt cpu.txt \
+rm -f search[0-9]* nominal.* nominal.ok nominal_100f.* figures.txt spread.fig spread_100f.fig power.fig power_nominal*.fig seeds.csv search.txt reruns.txt cpu.txt \
   div_front.sp leaves.sp
 rm -rf seeds
 
@@ -108,10 +115,10 @@ bash "$root/benches/osc/div_front.sh" "$netlist" > div_front.sp || fail "no inpu
 
 bit() { echo $(( ($1 >> $2) & 1 )); }
 
-deck() {  # deck NAME NETLIST BAND VC TSTOP_NS IC VECTORS: the open-loop deck on stdout
-  local name=$1 net=$2 band=$3 vc=$4 tstop=$5 ic=$6 vecs=$7 k
+deck() {  # deck NAME NETLIST BAND VC TSTOP_NS IC VECTORS [LOAD]: the open-loop deck on stdout (LOAD: $cload)
+  local name=$1 net=$2 band=$3 vc=$4 tstop=$5 ic=$6 vecs=$7 load=${8:-$cload} k
   cat <<END
-* kiloclock-fracn duty bench: $name, corner $corner, band $band, vca = vcb = $vc V (benches/duty/run.sh)
+* kiloclock-fracn duty bench: $name, corner $corner, band $band, vca = vcb = $vc V, load $load (benches/duty/run.sh)
 .include $header
 .include $net
 .include $dir/div_front.sp
@@ -130,7 +137,7 @@ xbuf op on out vdd_buf 0 kc_buf
 xdiv op on vdd_div 0 kc_div_front
 Cw_op op 0 {0.15f*wirescale*cspread}
 Cw_on on 0 {0.15f*wirescale*cspread}
-Cload out 0 {10f+0.15f*wirescale*cspread}
+Cload out 0 {$load+0.15f*wirescale*cspread}
 .ic $ic
 .options method=trap klu
 .control
@@ -265,41 +272,62 @@ fest=$f0
 
 # ---- steps 2 and 3: nominal and seeds, the same deck length: skip + cycles + 2 periods at the search's frequency
 tstop=$(awk -v f="$fest" -v n=$((skip + cycles + 2)) 'BEGIN { printf "%.4f", n / f }')
-runone() {  # runone NAME NETLIST: the deck from the start state, duty over the counted periods (NAME.fig)
+runone() {  # runone NAME NETLIST LOAD: the deck from the start state, duty over the counted periods (NAME.fig)
   local n=$1
-  deck "$n" "$2" "$band" "$v0" "$tstop" "$start_ic" "v(out) i(vs_buf)" > "$n.sp"
+  deck "$n" "$2" "$band" "$v0" "$tstop" "$start_ic" "v(out) i(vs_buf)" "$3" > "$n.sp"
   ngrun "$n" || return 1
   "$kcmeas" freq --wave "$n.txt" --sig "v(out)" --vth "$vth" --skip "$skip" --cycles "$cycles" > "$n.fig" \
     || { echo "duty bench: kcmeas freq failed on $dir/$n.txt" >&2; return 1; }
 }
 mkdir -p seeds
+# one seed: its draws, then the same netlist at the load and at the margin load
 run_seed() {
   local s=$1
   bash "$root/scripts/mismatch-draws.sh" "$netlist" "$s" "seeds/netlist_$s.sp" kc_ring:xring kc_buf:xbuf \
     || { echo "duty bench: the draws of seed $s failed" >&2; return 1; }
-  runone "seeds/seed_$s" "$dir/seeds/netlist_$s.sp" && touch "seeds/seed_$s.ok"
+  runone "seeds/seed_$s" "$dir/seeds/netlist_$s.sp" "$cload" && touch "seeds/seed_$s.ok"
 }
-( runone nominal "$netlist" && touch nominal.ok ) &
+run_seed_margin() {
+  local s=$1
+  runone "seeds/seed_${s}_100f" "$dir/seeds/netlist_$s.sp" "$cload_margin" && touch "seeds/seed_${s}_100f.ok"
+}
+( runone nominal "$netlist" "$cload" && touch nominal.ok ) &
+( runone nominal_100f "$netlist" "$cload_margin" && touch nominal_100f.ok ) &
 for s in $(seq 1 "$nseeds"); do
   while [ "$(jobs -rp | wc -l)" -ge $jobs ]; do wait -n || true; done
   run_seed "$s" &
 done
 wait
-[ -f nominal.ok ] || fail "the nominal run failed (see $dir/nominal.log)"
-echo "seed,duty_pct,freq_ghz" > seeds.csv
+for s in $(seq 1 "$nseeds"); do
+  while [ "$(jobs -rp | wc -l)" -ge $jobs ]; do wait -n || true; done
+  [ -f "seeds/seed_$s.ok" ] || continue      # its draws or its first run failed: reported below
+  run_seed_margin "$s" &
+done
+wait
+for n in nominal nominal_100f; do [ -f $n.ok ] || fail "the nominal run $n failed (see $dir/$n.log)"; done
+echo "seed,duty_pct,freq_ghz,duty_100f_pct,freq_100f_ghz" > seeds.csv
 for s in $(seq 1 "$nseeds"); do
   [ -f "seeds/seed_$s.ok" ] || fail "seed $s failed (see $dir/seeds/seed_$s.log)"
-  echo "$s,$(fig duty_pct "seeds/seed_$s.fig"),$(fig freq_ghz "seeds/seed_$s.fig")" >> seeds.csv
+  [ -f "seeds/seed_${s}_100f.ok" ] || fail "seed $s at $cload_margin failed (see $dir/seeds/seed_${s}_100f.log)"
+  echo "$s,$(fig duty_pct "seeds/seed_$s.fig"),$(fig freq_ghz "seeds/seed_$s.fig"),$(fig duty_pct "seeds/seed_${s}_100f.fig"),$(fig freq_ghz "seeds/seed_${s}_100f.fig")" >> seeds.csv
 done
-# the buffer's supply power over the nominal run's counted periods
-t0=$("$kcmeas" edge --wave nominal.txt --sig "v(out)" --vth "$vth" --nth $((skip + 1)) | sed -n 's/^edge_s = //p')
-per=$(awk -v p="$(fig period_ps nominal.fig)" 'BEGIN { printf "%.6e", p * 1e-12 }')
-"$kcmeas" charge --wave nominal.txt --current 'i(vs_buf)' --t0 "$t0" --period "$per" --periods "$cycles" > power.fig \
-  || fail "kcmeas charge failed on $dir/nominal.txt"
-pbuf=$(awk -v q="$(fig charge_fc power.fig)" -v p="$per" -v v="$vdd" 'BEGIN { printf "%.5f", -q * 1e-15 / p * v * 1e3 }')
+# the buffer's supply power over a nominal run's counted periods (the load's charge included): power NAME
+power() {
+  local n=$1 t0 per
+  t0=$("$kcmeas" edge --wave $n.txt --sig "v(out)" --vth "$vth" --nth $((skip + 1)) | sed -n 's/^edge_s = //p')
+  [ -n "$t0" ] || fail "no rising edge $((skip + 1)) at out in $dir/$n.txt"
+  per=$(awk -v p="$(fig period_ps $n.fig)" 'BEGIN { printf "%.6e", p * 1e-12 }')
+  "$kcmeas" charge --wave $n.txt --current 'i(vs_buf)' --t0 "$t0" --period "$per" --periods "$cycles" > power_$n.fig \
+    || fail "kcmeas charge failed on $dir/$n.txt"
+  awk -v q="$(fig charge_fc power_$n.fig)" -v p="$per" -v v="$vdd" 'BEGIN { if (q == "") exit 1; printf "%.5f", -q * 1e-15 / p * v * 1e3 }' \
+    || fail "no charge in $dir/power_$n.fig"
+}
+pbuf=$(power nominal)
+pbuf100=$(power nominal_100f)
 
 # ---- step 4: the statistics
 "$kcmeas" spread --table seeds.csv --column duty_pct --k 3 > spread.fig || fail "kcmeas spread failed on $dir/seeds.csv"
+"$kcmeas" spread --table seeds.csv --column duty_100f_pct --k 3 > spread_100f.fig || fail "kcmeas spread failed on $dir/seeds.csv (100 fF)"
 {
   echo "duty_mean_pct = $(fig mean spread.fig)"
   echo "duty_sigma_pct = $(fig sigma spread.fig)"
@@ -312,6 +340,13 @@ pbuf=$(awk -v q="$(fig charge_fc power.fig)" -v p="$per" -v v="$vdd" 'BEGIN { pr
   echo "at_target = $at_target"
   echo "duty_nominal_pct = $(fig duty_pct nominal.fig)"
   echo "buf_power_mw = $pbuf"
+  echo "duty_mean_100f_pct = $(fig mean spread_100f.fig)"
+  echo "duty_sigma_100f_pct = $(fig sigma spread_100f.fig)"
+  echo "duty_low_100f_pct = $(fig low spread_100f.fig)"
+  echo "duty_high_100f_pct = $(fig high spread_100f.fig)"
+  echo "freq_100f_ghz = $(fig freq_ghz nominal_100f.fig)"
+  echo "duty_nominal_100f_pct = $(fig duty_pct nominal_100f.fig)"
+  echo "buf_power_100f_mw = $pbuf100"
 } > figures.txt
 cat figures.txt
 awk '{ u += $2; s += $3; n++ } END { printf "duty bench: ngspice CPU %.1f s user + %.1f s sys over %d runs (cpu.txt)\n", u, s, n }' cpu.txt >&2

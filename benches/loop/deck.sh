@@ -339,7 +339,7 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
       echo "xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
       echo "xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div"
       echo "xbuf op on out vdd_buf 0 kc_buf"
-      echo "Cload out 0 10f"
+      echo "Cload out 0 50f"
       echo "Cw_op op 0 {0.15f*wirescale*cspread}"
       echo "Cw_on on 0 {0.15f*wirescale*cspread}"
       if [ "$kick" = state ]; then
@@ -526,7 +526,7 @@ deck_loop() {
     fi
     echo "xa ${pre}ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
     echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
-    echo "Cload out 0 10f"
+    echo "Cload out 0 50f"
     for n in m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 $ctl divo q out; do
       echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
     done

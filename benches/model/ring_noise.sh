@@ -139,7 +139,7 @@ xbuf op on out vdd_buf 0 kc_buf
 xdiv op on vdd_div 0 kc_div_front
 Cw_op op 0 {0.15f*wirescale*cspread}
 Cw_on on 0 {0.15f*wirescale*cspread}
-Cload out 0 {10f+0.15f*wirescale*cspread}
+Cload out 0 {50f+0.15f*wirescale*cspread}
 END
 # the ring's nodes (kc_ring's header: stages p1..p4 = op, n1..n4 = on, the nmos source rail vsr)
 rnodes="p1 p2 p3 op n1 n2 n3 on vsr"

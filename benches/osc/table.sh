@@ -10,7 +10,7 @@
 # ngspice failure.
 #
 # One transient per control voltage, the band code stepped inside it. The ring carries its real loads:
-#   - kc_buf on op/on, its output loaded with 10 fF + one wire load;
+#   - kc_buf on op/on, its output loaded with 50 fF (a clock-tree root buffer and its wire) + one wire load;
 #   - kc_div's input stage, taken from NETLIST's own kc_div by benches/osc/div_front.sh (every element on
 #     ckp/ckn, every element on the nets those drive, and the wire capacitors of the nets reached): the
 #     3+3-fin inverter on each of op and on, the 8-fin inverter behind the ckp one, their wire loads. The
@@ -117,7 +117,7 @@ xbuf op on out vdd_buf 0 kc_buf
 $divload
 Cw_op op 0 {0.15f*wirescale*cspread}
 Cw_on on 0 {0.15f*wirescale*cspread}
-Cload out 0 {10f+0.15f*wirescale*cspread}
+Cload out 0 {50f+0.15f*wirescale*cspread}
 * the band counter (bench stimulus): out -> /OSC_SLOT (first tick on the OSC_SLOT-th edge) -> four toggle
 * flip-flops (b0 the LSB, each clocked by the previous one's complement: an up counter), started at 15;
 * a fifth one marks the first wrap (15 -> 0), a sixth raises 'done' at the second
