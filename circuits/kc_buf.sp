@@ -48,8 +48,11 @@
 *   Edges at out (20 to 80%, 50 fF, the same development runs): 7.7 / 7.4 ps at tt (rise / fall), 10.7 / 9.8 ps
 *     at ss, 6.6 / 6.5 ps at ff, against the 104 ps half period at 4.8 GHz; rail to rail (overshooting each rail by at
 *     most 7 mV over the counted periods) at 50 and 100 fF at every corner.
-*   Power and duty: the duty bench's figures at 50 and 100 fF per corner are in benches/duty/README.md (the
-*     buffer's supply with the load's charge, at 4.8 GHz).
+*   The duty bench with these sizes (schematic, 20 seeds, 4.8 GHz; benches/duty/README.md, Results at 50 and
+*     100 fF): mean -/+ 3 sigma 49.59 / 50.61% (tt), 49.37 / 50.50% (ss), 49.76 / 50.75% (ff) at 50 fF, sigma
+*     0.17 to 0.19%; 49.63 / 50.66, 49.29 / 50.44, 49.76 / 50.79% at 100 fF. The buffer's supply power (the
+*     load's charge included) 0.197 / 0.173 / 0.252 mW at 50 fF, 0.313 / 0.279 / 0.372 mW at 100 fF (tt / ss /
+*     ff), against the 0.8 mW budget line at ff; about 0.13 mW of ff's is the load's own C vdd^2 f.
 *
 * Transistor count: 14.
 *

@@ -57,6 +57,26 @@ void test_tie() {
   near(b.get("seed_max"), 8, 0, "spread tie: seed_max the first of 8, 2 (rows swapped)");
 }
 
+void test_bench_table() {
+  // the duty bench's seeds.csv (benches/duty/run.sh): the rows' load and the 100 fF margin side by side; each
+  // column gives its own figures (50 fF: 49, 50, 51 -> mean 50, sigma 1; 100 fF: 47, 50, 56 -> mean 51, sigma
+  // sqrt(21)), and a name that is only the start of a column's is refused
+  write_text(g_tmp + "/bench.csv", "seed,duty_pct,freq_ghz,duty_100f_pct,freq_100f_ghz\n"
+                                   "1,49,4.8,56,4.81\n2,50,4.8,47,4.81\n3,51,4.8,50,4.81\n");
+  Run a = kcmeas({"spread", "--table", g_tmp + "/bench.csv", "--column", "duty_pct"});
+  check(a.status == 0, "spread bench table: status 0 " + a.err);
+  near(a.get("mean"), 50, 1e-12, "spread bench table: duty_pct mean");
+  near(a.get("low"), 47, 1e-9, "spread bench table: duty_pct low");
+  Run b = kcmeas({"spread", "--table", g_tmp + "/bench.csv", "--column", "duty_100f_pct"});
+  check(b.status == 0, "spread bench table: 100 fF status 0 " + b.err);
+  near(b.get("mean"), 51, 1e-12, "spread bench table: duty_100f_pct mean, not the 50 fF column's");
+  near(b.get("sigma"), 4.58257569495584, 1e-9, "spread bench table: duty_100f_pct sigma");
+  near(b.get("high"), 51 + 3 * 4.58257569495584, 1e-8, "spread bench table: duty_100f_pct high");
+  near(b.get("seed_min"), 2, 0, "spread bench table: duty_100f_pct seed of the min");
+  fails({"spread", "--table", g_tmp + "/bench.csv", "--column", "duty_100f"}, "spread bench table: a partial name", 1,
+        "no column 'duty_100f'");
+}
+
 void test_bad() {
   write_text(g_tmp + "/ok.csv", "seed,duty_pct\n1,48\n2,49\n");
   fails({"spread", "--table", g_tmp + "/none.csv", "--column", "duty_pct"}, "spread: no file", 1, "cannot open");
@@ -93,6 +113,7 @@ int main(int argc, char** argv) {
   return test_main(argc, argv, "test_spread", [] {
     test_known();
     test_tie();
+    test_bench_table();
     test_bad();
   });
 }

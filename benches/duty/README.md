@@ -25,8 +25,10 @@ unknown model flavour stops it with exit status 1 ("no kick started the ring").
 ## The deck
 
 Open loop, as the oscillator bench's table (benches/osc/table.sh): kc_ring with vca = vcb = vc, its band pins
-held by DC sources (bench stimuli at the block's boundary); kc_buf on op/on, its output loaded with 10 fF plus
-one wire load; kc_div's input stage on op/on, extracted from the netlist's own kc_div by
+held by DC sources (bench stimuli at the block's boundary); kc_buf on op/on, its output loaded with **50 fF**
+plus one wire load (0.15 fF x wirescale x cspread; a clock-tree root buffer's input and about 100 um of wire,
+the load kc_buf is designed for; 10 fF before issue 17), and in a second set of runs with 100 fF plus the wire
+load, the margin; kc_div's input stage on op/on, extracted from the netlist's own kc_div by
 benches/osc/div_front.sh; 0.15 fF x wirescale x cspread on op and on; each block on its own supply. Trap, KLU,
 a largest step of 3 ps (69 points a 4.8 GHz period; at tt, 5.05 GHz, the duty at out over 4 periods was
 49.153 / 49.144 / 49.109 / 49.094% at 1 / 2 / 3 / 4 ps: 3 ps is 0.04% from 1 ps). Reruns, each noted in
@@ -48,7 +50,10 @@ solver, a "timestep too small" at 2 ps. The duty is `kcmeas freq`'s duty_pct on 
    period dropped and DUTY_CYCLES = 2 counted (the transient lasts 5 periods of the search's frequency; 2, 4
    and 8 before 2026-12-20: run.sh's comment beside the settings gives the change's effect):
    duty_nominal_pct, freq_ghz, and the buffer's supply power over the counted periods (buf_power_mw, from
-   `kcmeas charge` on i(vs_buf), the 10 fF load included).
+   `kcmeas charge` on i(vs_buf), the 50 fF load's charge included); then the same deck and start with 100 fF:
+   duty_nominal_100f_pct, freq_100f_ghz, buf_power_100f_mw. The 100 fF runs start from the search's state at
+   50 fF; one dropped period settles them: the nominal at tt read 50.154% over periods 2 and 3 and 50.154% over
+   periods 4 to 6 (a development run of the same deck, not kept).
 3. **One transient a seed**, seeds 1 to 20, the same deck, start and counts, with the draws of that seed on
    every transistor of kc_ring (keys xring.DEVICE) and kc_buf (xbuf.DEVICE), written into a copy of the netlist
    by scripts/mismatch-draws.sh: the comparator bench's generator (benches/cmp/mismatch.sh --apply) in one gawk
@@ -59,16 +64,60 @@ solver, a "timestep too small" at 2 ps. The duty is `kcmeas freq`'s duty_pct on 
    reshuffles the other devices' draws). Each seed's netlist and its draws (seeds/netlist_S.sp.draws,
    "key sigma_mv delvtrand_mv") stay in the run folder. The duty settles within a period of the start: seed 3 at
    tt (former buffer) read 49.764, 49.787, 49.807, 49.794, 49.765% in periods 1 to 5.
-4. `kcmeas spread` over the seeds (meas/sub_spread.cpp, tests in tests/meas/test_spread.cpp): mean, sample
-   sigma (n - 1), mean - 3 sigma, mean + 3 sigma.
+   Then each seed's netlist again at 100 fF (the same draws).
+4. `kcmeas spread` over the seeds (meas/sub_spread.cpp, tests in tests/meas/test_spread.cpp, among them the
+   bench's table with both loads' columns): mean, sample sigma (n - 1), mean - 3 sigma, mean + 3 sigma, for
+   each load.
 
-Printed ("name = value"): duty_mean_pct, duty_sigma_pct, duty_low_pct, duty_high_pct, seeds, freq_ghz (the
-nominal run's measured frequency), band, vctrl, at_target, duty_nominal_pct, buf_power_mw. In the run folder:
-seeds.csv (seed, duty, frequency), search.txt, figures.txt, cpu.txt (user and sys of every ngspice run).
+Printed ("name = value"): duty_mean_pct, duty_sigma_pct, duty_low_pct, duty_high_pct (the rows duty_low and
+duty_high, at 50 fF), seeds, freq_ghz (the nominal run's measured frequency), band, vctrl, at_target,
+duty_nominal_pct, buf_power_mw; then the margin figures at 100 fF, which no row reads: duty_mean_100f_pct,
+duty_sigma_100f_pct, duty_low_100f_pct, duty_high_100f_pct, freq_100f_ghz, duty_nominal_100f_pct,
+buf_power_100f_mw. In the run folder: seeds.csv (seed, duty and frequency at 50 fF, then at 100 fF),
+search.txt, figures.txt, cpu.txt (user and sys of every ngspice run).
 DUTY_SEEDS (20 at least), DUTY_SKIP, DUTY_CYCLES and KC_TMAX are development overrides, refused under the
 sign-off command.
 
-## Results (schematic, ngspice; runs of 2026-12-19, seeds 1..20)
+## Results at 50 and 100 fF (schematic, ngspice; runs of 2026-12-20, seeds 1..20, issue 17)
+
+The bench of this branch (1 period dropped, 2 counted, both loads). Former: the kc_buf of commit d2ad2c9 (10
+transistors, sized for 10 fF), given to this bench in place of the new one; development runs in a folder outside
+the tree, not kept. New: this branch's kc_buf (14 transistors, tapered for 50 fF), `make duty CORNER=..` in the
+worktree (build/duty/CORNER, not kept), on commit 2d9785c's circuits. The ring is kc_ring as on main at d2ad2c9.
+"low" and "high" are mean - 3 sigma and mean + 3 sigma (the rows duty_low >= 46% and duty_high <= 54% read the
+50 fF ones); power is the buffer's supply with the load's charge, at about 4.8 GHz.
+
+| corner | kc_buf | band, vctrl (V), freq_ghz | load | nominal (%) | mean (%) | sigma (%) | low (%) | high (%) | buffer power (mW) | bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | former | 9, 0.3464, 4.7985 | 50 fF | 50.69 | 50.70 | 0.254 | 49.94 | 51.46 | 0.1275 | 73.8 |
+| | | | 100 fF | 51.01 | 51.07 | 0.623 | 49.20 | 52.94 | 0.1761 | |
+| ss | former | 13, 0.3520, 4.8014 | 50 fF | 48.48 | 48.51 | 0.442 | 47.18 | 49.83 | 0.1021 | 65.1 |
+| | | | 100 fF | 41.07 | 41.17 | 1.046 | 38.03 | 44.30 | 0.1203 | |
+| ff | former | 6, 0.3595, 4.7960 | 50 fF | 51.19 | 51.19 | 0.196 | 50.60 | 51.78 | 0.1487 | 74.4 |
+| | | | 100 fF | 52.64 | 52.66 | 0.337 | 51.65 | 53.67 | 0.2390 | |
+| tt | **new** | 9, 0.3465, 4.7993 | 50 fF | 50.11 | 50.10 | 0.171 | **49.59** | **50.61** | **0.1974** | 73.2 |
+| | | | 100 fF | 50.15 | 50.14 | 0.171 | 49.63 | 50.66 | 0.3130 | |
+| ss | **new** | 13, 0.3520, 4.8014 | 50 fF | 49.93 | 49.93 | 0.189 | **49.37** | **50.50** | **0.1734** | 86.7 |
+| | | | 100 fF | 49.87 | 49.86 | 0.191 | 49.29 | 50.44 | 0.2785 | |
+| ff | **new** | 6, 0.3595, 4.7964 | 50 fF | 50.30 | 50.26 | 0.165 | **49.76** | **50.75** | **0.2523** | 99.4 |
+| | | | 100 fF | 50.29 | 50.28 | 0.172 | 49.76 | 50.79 | 0.3724 | |
+
+The new buffer meets duty_low and duty_high at every corner with at least 3.37 points of margin at 50 fF
+(ss's 49.37% against 46%) and 3.29 points at 100 fF (ss's 49.29%); the sigma stays at 0.17 to 0.19% at both
+loads, where the former buffer's doubled to 1.05% at ss at 100 fF (its edges, not its devices: the output did not
+reach the rails, docs/failures/buf-sized-for-bench-load.md). Power at 4.8 GHz is 0.17 to 0.25 mW at 50 fF and
+0.28 to 0.37 mW at 100 fF (0.25 mW at ff against the 0.8 mW budget line, which the loop bench reads at 4.1 GHz;
+of it about 0.13 mW is the 50 fF load's own C vdd^2 f). The band and control voltage are the same with both
+buffers: the input inverters did not change.
+
+CPU: bash `times` of the bench's children (ngspice, kcmeas, gawk), user + sys; 50 ngspice runs (49 at ff: the
+search needed one run fewer), twice the seed runs of the 10 fF bench. The new rows ran on two cores shared with
+the loop bench (pinned with taskset to the same two), which inflates the CPU by cache contention; the former
+rows ran alone: 65 to 74 s. Within the sign-off entry's 10 minutes.
+
+## Results at the former 10 fF load (schematic, ngspice; runs of 2026-12-19, seeds 1..20)
+
+These rows are of the bench and buffer of the issue "Analog margins", at the 10 fF load of that time.
 
 The bench as committed here (2 periods dropped, 4 counted, draws by draws.sh). Before: kc_buf of the previous
 issue (14 transistors, rvt, cross-coupled pair; commit 1e833a3's circuits/kc_buf.sp, given as the netlist).
@@ -94,7 +143,7 @@ figure. That is the ring's range (the ring is redesigned in this issue by anothe
 CPU: "ngspice" is the sum of user + sys of the bench's ngspice runs (cpu.txt: 24 to 29 runs, 3 to 8 search
 runs, the nominal, 20 seeds), two at a time; "bench" is bash `times` for the bench's children (ngspice, kcmeas,
 gawk). On this shared 8-core machine the same deck's CPU moved by up to 30% between runs of the day. Within the
-1.5 CPU-minutes a corner that CI allows a command bench.
+1.5 CPU-minutes a corner that CI then allowed a command bench.
 
 An earlier form of the bench (3 periods dropped and 6 counted, 11-period transients; the draws by
 benches/cmp/mismatch.sh --apply, about 0.6 s of bash a seed) gave the same figures within 0.01 points (after: mean
@@ -102,7 +151,47 @@ benches/cmp/mismatch.sh --apply, about 0.6 s of bash a seed) gave the same figur
 runs of the bench of commit 8ddb8b8, recorded in that commit) for 49 to 78 s a corner. Counting 4 periods after 2 instead of 6
 after 3 moved no seed's duty by more than 0.019 points (tt, after, the 20 seeds' waves re-measured).
 
-## The buffer (kc_buf, this issue)
+## The buffer for 50 fF (kc_buf, issue 17)
+
+kc_buf keeps the symmetric merge of the issue "Analog margins" (below): each half of the ring's output drives
+out through its own path, and the two output inverters share the load. What changed is the taper: from the
+unchanged 3 / 4-fin input inverters, path A (from ip) 12 / 15 and 46 / 56 fins (fan-out about 3.9 a stage),
+path B (from in) 8 / 10, 20 / 26 and 46 / 56 (about 2.5 a stage: one stage more, since B needs an even count,
+so that both output inverters switch together). kc_buf's header gives each size's reason. The attempts, each
+on the duty bench's nominal deck at its operating point (the former buffer's runs above give the decks and
+start states) with the buffer swapped in, 3 periods dropped and 3 counted (a development script outside the
+tree, not kept); nominal duty in %, power in mW at 4.8 GHz, 50 fF unless marked:
+
+| attempt (output inverters nmos / pmos) | tt | ss | ff | tt 100 fF | ss 100 fF | ff 100 fF | power tt / ss / ff | kept? |
+|---|---|---|---|---|---|---|---|---|
+| former buffer (10 fF sizing; the bench's nominal runs above) | 50.69 | 48.47 | 51.19 | 51.01 | 41.07 | 52.64 | 0.128 / 0.102 / 0.149 | no |
+| path B two stages (in -> 3/4 -> 46/60), A as below, 46 / 60 | 50.53 | 50.82 | 50.32 | 51.08 | 51.27 | 50.93 | 0.227 / 0.200 / 0.288 | no: the halves switch apart |
+| path B four stages, 46 / 60 | 50.29 | 50.19 | 50.43 | 50.45 | 50.30 | 50.52 | 0.200 / 0.175 / 0.256 | in part |
+| 48 / 60 | 50.18 | | 50.31 | | | | | no |
+| 46 / 60, A's second stage 12 / 14, B's third 20 / 24 | 50.50 | | 50.60 | | | | | no |
+| 46 / 60, A's second stage 13 / 15, B's second 9 / 10 | 50.26 | | 50.38 | | | | | no |
+| 48 / 56 | 50.00 | 49.78 | 50.13 | 49.95 | 49.61 | 50.14 | 0.199 / 0.174 / 0.254 | no: ss further off |
+| 46 / 52 | 49.92 | 49.66 | 50.08 | | | | 0.196 / 0.172 / 0.249 | no |
+| 50 / 56 | 49.88 | 49.64 | 50.02 | | | | 0.200 / 0.175 / 0.257 | no |
+| **46 / 56** | 50.12 | 49.93 | 50.26 | 50.15 | 49.87 | 50.29 | 0.198 / 0.173 / 0.253 | **kept** |
+
+With path B at two stages its output inverter hangs on a fan-out of 15 from the input inverter: the fall time at
+tt grew from 7.5 to 13.4 ps, the two output inverters overlapped longer (13 to 14% more power) and the 100 fF
+duty rose to 50.9 to 51.3%. With four stages the output inverters' inputs (xa2, xb3) cross vdd/2 within 4.4 ps
+(tt) and 2.5 ps (ss) of each other. Edges at out with the kept sizes (20 to 80%, 50 fF): 7.7 / 7.4 ps (tt,
+rise / fall), 10.7 / 9.8 ps (ss), 6.6 / 6.5 ps (ff); 13.1 / 12.7, 19.1 / 17.4 and 9.9 / 9.9 ps at 100 fF;
+the output swings rail to rail at both loads (overshooting each rail by at most 7 mV). The one-device-at-a-time
+sensitivities were not rerun for the new sizes; the bench's sigma (0.17 to 0.19%) is at or below the former
+design's 0.18 to 0.21% at 10 fF.
+
+The input capacitance on each ring output (the method below, out at 50 fF): 0.435 / 0.386 / 0.512 fF at tt /
+ss / ff, the same as the 10 fF design to the digits printed (+14.0 / +12.6 / +15.6% over the rvt 3 / 4 of the
+issue before, inside the 20% that the ring's design allows). The oscillator bench at ss (the corner of the
+ring's tightest range margin, fmax 17.7% above 4.8 GHz) and at ff (its smallest overlap, 9.9%) with the new
+buffer and the 50 fF load: fmax 5.651 GHz at ss, fmin 2.596 GHz and overlap 9.95% at ff, as before to 0.04 points
+(benches/osc/README.md, Results).
+
+## The buffer at 10 fF (kc_buf of the issue "Analog margins")
 
 Sensitivities: +1 sigma (the convention's sigma of that device) of delvtrand on one device at a time, from the
 nominal run's deck and start (tt; the earlier form's nominal runs before and after, recorded in commit 8ddb8b8, 3 periods dropped and 6 counted), duty change in points of %; the square root of the sum
