@@ -82,8 +82,8 @@ mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 cd "$dir"
 # this bench's own files from an earlier run in the same folder (never the header or netlist the command gives)
-rm -f search[0-9]* nominal.* nominal.ok nominal_100f.* figures.txt spread.fig spread_100f.fig power.fig power_nominal*.fig seeds.csv search.txt reruns.txt cpu.txt \
-  div_front.sp leaves.sp
+rm -f search[0-9]* nominal.* nominal.ok nominal_100f.* figures.txt spread.fig spread_100f.fig power.fig \
+  power_nominal*.fig seeds.csv search.txt reruns.txt cpu.txt div_front.sp leaves.sp
 rm -rf seeds
 
 # ---- header: models, temperature, vdd, rspread, cspread

@@ -191,6 +191,12 @@ ring's tightest range margin, fmax 17.7% above 4.8 GHz) and at ff (its smallest 
 buffer and the 50 fF load: fmax 5.651 GHz at ss, fmin 2.596 GHz and overlap 9.95% at ff, as before to 0.04 points
 (benches/osc/README.md, Results).
 
+The loop bench at ff with this buffer and its 50 fF load (`make loop CORNER=ff` on commit 2d9785c's circuits
+and benches, build/loop/ff in the worktree, not kept; schematic, 4.1 GHz, word 16.4, 40 cycles from R3; 2340.5 s
+user + 13.4 s system, the block fit at two jobs): locked = 1, spe_mean_ps 1.27 (CI's run of 60ad653: 1.45),
+buffer_mw 0.236 (0.045 at 10 fF) against the 0.8 mW budget line, power_mw 2.237 (2.046) against 8 mW,
+ring_mw 1.746, step_error_pct 13.59 (16.46), band 4 at v0 0.362 V. tt and ss were not run with the new buffer.
+
 ## The buffer at 10 fF (kc_buf of the issue "Analog margins")
 
 Sensitivities: +1 sigma (the convention's sigma of that device) of delvtrand on one device at a time, from the
