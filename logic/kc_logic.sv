@@ -156,12 +156,16 @@ module kc_logic (
     // ---------------- divider domain: modulator path ----------------
     logic signed [2:0]  y_nx;
     logic signed [16:0] e_nx;
+    logic               e_int;
+    logic        [15:0] e_res;
     kc_mash11 u_mash (
         .clk  (clk_div),
         .rst_n(div_rst_n),
         .x    (wword[15:0]),
         .y_nx (y_nx),
-        .e_nx (e_nx)
+        .e_nx (e_nx),
+        .e_int(e_int),
+        .e_res(e_res)
     );
 
     logic signed [2:0] y_q;
@@ -185,6 +189,8 @@ module kc_logic (
         .clk      (clk_div),
         .rst_n    (div_rst_n),
         .e        (e_nx),
+        .e_int    (e_int),
+        .e_res    (e_res),
         .cancel_en(cancel_en),
         .gate     (gate_s),
         .d        (d),

@@ -9,45 +9,67 @@
 // divide value on divo's rising edge, so the values this module feeds to the output registers must
 // change only after the falling edge.
 //
-// Outputs are the combinational values for the step that the NEXT falling edge takes; the parent
-// (kc_logic / kc_requant) registers them on that edge, so every output pin is a flop output:
-//   y_nx : MASH output of the step, signed, -1..+2 (3-bit two's complement)
-//   e_nx : accumulated quantization error of all previous steps, E = -(r2[n-1] - r2[n-2]),
-//          in units of 2^-16 VCO period, signed 17-bit (|e_nx| < 65536). This is the error the
-//          divider edge that uses y_nx carries, i.e. the DAC pulse at that edge must cancel it.
-// Reset (asynchronous, active low): both accumulators and the delayed terms to zero.
+// Outputs are the values for the step that the NEXT falling edge takes; the parent (kc_logic /
+// kc_requant) registers them on that edge, so every output pin is a flop output:
+//   y_nx  : MASH output of the step, signed, -1..+2 (3-bit two's complement)
+//   e_nx  : accumulated quantization error of all previous steps, E = -(r2[n-1] - r2[n-2]),
+//           in units of 2^-16 VCO period, signed 17-bit (|e_nx| < 65536). This is the error the
+//           divider edge that uses y_nx carries, i.e. the DAC pulse at that edge must cancel it.
+//   e_int : E's whole part, a flop (c2 of the last step), and
+//   e_res : acc1, a flop: E = e_int - e_res / 65536 (below), two flop outputs with no logic between
+//           them and the requantizer's arithmetic
+// Why E is e_int - acc1/65536: the last step set acc2 = acc2_old + acc1 - 65536 c2, so
+// acc2_old - acc2 = 65536 c2 - acc1 (c2 = 1 only when acc1 > 0, so E < 1). The old form
+// acc2_d - acc2 (a delayed copy of acc2 less acc2) is the same number to the bit, without 16 flops.
+// Timing (the issue "A clock for a real clock tree", repair 5): E formed as a difference and then
+// 63 E took the accumulator -> requantizer path 1.62 ns at the slow corner's libraries against a
+// 1000 ps divo. From these two flops the requantizer forms 63 (E - e_int) plus its dither in one
+// three-operand sum (kc_requant), and the divide value and the DAC code stay on the same edge (no
+// latency added: R0..R2 carry m = nint, R3 is modulated edge 0, as before).
+// Reset (asynchronous, active low): both accumulators and the carry to zero (E = 0).
 // Parameter-free.
 module kc_mash11 (
     input  logic               clk,
     input  logic               rst_n,
     input  logic        [15:0] x,
     output logic signed [2:0]  y_nx,
-    output logic signed [16:0] e_nx
+    output logic signed [16:0] e_nx,
+    output logic               e_int,
+    output logic        [15:0] e_res
 );
-    logic [15:0] acc1, acc2, acc2_d;
+    logic [15:0] acc1, acc2;
     logic        c2_d;
-    logic [16:0] s1, s2;
+    logic [16:0] s1;
+    logic [17:0] s12;
+    logic [1:0]  c12;
+    logic        c2;
 
-    assign s1 = {1'b0, acc1} + {1'b0, x};
-    assign s2 = {1'b0, acc2} + {1'b0, s1[15:0]};
+    // Stage 1's sum, and both stages' in one three-operand sum (a carry-save row and one add, not two
+    // adds in a row): s12 = acc1 + x + acc2 = 65536 (c1 + c2) + acc2's new value, since stage 2 adds
+    // s1[15:0] = acc1 + x - 65536 c1 to acc2.
+    assign s1  = {1'b0, acc1} + {1'b0, x};
+    assign s12 = {2'b00, acc1} + {2'b00, x} + {2'b00, acc2};
+    assign c12 = s12[17:16];              // c1 + c2, 0..2
+    assign c2  = c12[0] ^ s1[16];         // c2 alone: (c1 + c2) - c1, in 0..1, is its low bit
 
     // y = c1 + c2 - c2[n-1]; 3-bit modular arithmetic gives the right two's complement (-1..+2).
-    assign y_nx = {2'b00, s1[16]} + {2'b00, s2[16]} - {2'b00, c2_d};
+    assign y_nx = {1'b0, c12} - {2'b00, c2_d};
 
-    // E for the edge that uses y_nx: -(r2[n-1] - r2[n-2]) = acc2_d - acc2 (17-bit modular).
-    assign e_nx = {1'b0, acc2_d} - {1'b0, acc2};
+    // E for the edge that uses y_nx: 65536 c2[n-1] - acc1 (17-bit modular; equal to the old
+    // acc2_d - acc2, header).
+    assign e_nx  = {c2_d, 16'd0} - {1'b0, acc1};
+    assign e_int = c2_d;
+    assign e_res = acc1;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc1   <= 16'd0;
-            acc2   <= 16'd0;
-            acc2_d <= 16'd0;
-            c2_d   <= 1'b0;
+            acc1  <= 16'd0;
+            acc2  <= 16'd0;
+            c2_d  <= 1'b0;
         end else begin
-            acc1   <= s1[15:0];
-            acc2   <= s2[15:0];
-            acc2_d <= acc2;
-            c2_d   <= s2[16];
+            acc1  <= s1[15:0];
+            acc2  <= s12[15:0];
+            c2_d  <= c2;
         end
     end
 endmodule

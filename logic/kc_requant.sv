@@ -1,14 +1,24 @@
 // kc_requant: dithered requantizer of the accumulated quantization error E to the 6-bit DAC.
 //
 // In:  e (signed, 2^-16 VCO period a unit, |E| < 1) for the divider edge that the next falling
-//      edge of clk sets up; cancel_en.
+//      edge of clk sets up, with its parts from kc_mash11's flops: E = e_int - e_res / 65536;
+//      cancel_en.
 // Out (registered on the FALLING edge of clk, so stable around divo's rising edge):
 //   d[5:0] DAC magnitude, sgn, csel, cselb.
 // Arithmetic: v = 63*E (full scale 63 LSB = one VCO period of pump charge), plus an 8-bit dither
 // u in [0, 1) LSB placed just below the integer cut (bits 15:8 of the 16 fraction bits), then
 // floor. floor(v + u) with u uniform is unbiased (mean error within 1/256 LSB), and the error
-// is white instead of a deterministic pattern correlated with E. Saturated to -63..+63 (with
-// |E| < 1 it cannot exceed 63; the clamp is a guard).
+// is white instead of a deterministic pattern correlated with E. The code lies in -63..+63.
+// How it is computed (the issue "A clock for a real clock tree", repair 5: the path in one step
+// took 1.62 ns at the slow corner's libraries): with E = e_int - e_res/65536 (both flops of
+// kc_mash11) and P = 63 e_res, q = floor(63 E + u/256) = 63 e_int - nk, where
+//   nk = -floor((256 u - P) / 65536) = floor((P + 65535 - 256 u) / 65536) = (P + {~u, 8'hFF}) >> 16,
+// in 0..63 (P + 65535 < 2^22): one sum of three operands from flops (64 e_res, -e_res, the dither
+// term), a carry-save row and one 22-bit add. So for e_int = 0: q = -nk, |q| = nk, q > 0 never;
+// for e_int = 1: q = 63 - nk >= 0, |q| = ~nk (6 bits), q > 0 when nk != 63. The same q to the bit
+// as floor(63 E + u/256) formed from E and clamped, as this block did before (an exhaustive check
+// in C at the change: every e_res and u at both values of e_int, 33,554,176 cases, no difference);
+// the clamp to +-63 that guarded the old form is gone (|q| <= 63 by the ranges above).
 // Sign convention (docs/conventions.md): E > 0 is a late divider edge, which makes an up pulse
 // that sources pump charge; the DAC must then SINK, and sgn = 1 means the DAC sinks. So
 // sgn = 1 when the code is > 0 (only possible when E > 0), d = |code|.
@@ -30,7 +40,11 @@
 module kc_requant (
     input  logic               clk,
     input  logic               rst_n,
+    /* verilator lint_off UNUSEDSIGNAL */  // e[12:0]: the code comes from e_int and e_res
     input  logic signed [16:0] e,
+    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic               e_int,
+    input  logic        [15:0] e_res,
     input  logic               cancel_en,
     input  logic               gate,
     output logic        [5:0]  d,
@@ -55,23 +69,20 @@ module kc_requant (
     endfunction
 
     logic        [7:0]  u;
-    /* verilator lint_off UNUSEDSIGNAL */  // w[15:0]: below the cut; qn[7:6]: |q| <= 63
-    logic signed [23:0] v, w;
-    logic signed [7:0]  q;
-    logic signed [7:0]  qs;
-    logic signed [7:0]  qn;
+    /* verilator lint_off UNUSEDSIGNAL */  // t[15:0]: below the cut
+    logic        [21:0] t;
     /* verilator lint_on UNUSEDSIGNAL */
+    logic        [5:0]  nk;
     logic        [5:0]  mag;
+    logic               pos;
     logic               gsel;
     logic        [5:0]  gcnt;
 
     assign u   = lfsr[7:0];
-    assign v   = ({{7{e[16]}}, e} <<< 6) - {{7{e[16]}}, e};  // 63*E, 16 fraction bits
-    assign w   = v + $signed({8'd0, u, 8'd0});      // dither just below the integer cut
-    assign q   = w[23:16];                          // floor (arithmetic shift by 16)
-    assign qs  = (q > 8'sd63) ? 8'sd63 : ((q < -8'sd63) ? -8'sd63 : q);
-    assign qn  = -qs;
-    assign mag = qs[7] ? qn[5:0] : qs[5:0];
+    assign t   = ({6'd0, e_res} << 6) - {6'd0, e_res} + {6'd0, ~u, 8'hFF};  // P + 65535 - 256 u
+    assign nk  = t[21:16];                          // -floor(63 (E - e_int) + u/256)
+    assign mag = e_int ? ~nk : nk;                  // |q|, q = 63 e_int - nk
+    assign pos = e_int && (nk != 6'd63);            // q > 0
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -89,7 +100,7 @@ module kc_requant (
             gsel  <= gate && (gcnt == 6'd0);
             big   <= e[16] ? (e[15:13] != 3'b111) : (e[15:13] != 3'b000);
             d     <= (cancel_en && !gsel) ? mag : 6'd0;
-            sgn   <= (qs > 8'sd0);
+            sgn   <= pos;
             csel  <= ~e[16];
             cselb <= e[16];
         end
