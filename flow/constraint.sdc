@@ -18,22 +18,20 @@ current_design kc_logic
 #     10.351 GHz / 11 = 941 MHz, 1063 ps. The clock is 1000 ps (1 GHz), 6% above it, for a control voltage
 #     beyond the window's top during acquisition.
 #   slow corner: the top band at ss is 5.649 GHz (range_high at ss, CI's run): 5.649 GHz / 11 =
-#     513.5 MHz, 1947 ps; the same 6% above it is 1837 ps. The clock is 1800 ps (556 MHz, 8% above).
-# flow/timing.tcl loads one corner at a time and names it in FLOW_CORNER (slow or fast). The stock flow
-# loads both corners in one session with one clock: there it is the slow corner's 1800 ps, the period of
-# the corner whose setup paths the flow repairs (at 1000 ps the slow corner's longest divider-domain path,
-# the MASH accumulators into the requantizer, misses by about 0.67 ns after clock tree synthesis, and the
-# flow's repair left it there); the fast corner's 1000 ps is then checked by flow/timing.tcl only.
+#     513.5 MHz, 1947 ps. The clock is the fast corner's 1000 ps all the same: the slow corner is timed
+#     with the fastest divo of any corner, so the logic meets every ring it may be paired with (it was
+#     1800 ps, 1947 ps less 8%, until the modulator path was cut: kc_mash11 registers 63 times the
+#     residue, the failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with
+#     divo at 1 GHz").
+# One period for both corners, so the stock flow (both corners loaded in one session, one clock)
+# repairs the slow corner's setup paths at the period timed; flow/timing.tcl names the corner in
+# FLOW_CORNER (the power's clocks there).
 # In operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
 # Waveform: 50% here. The real divo is high for 4 VCO periods of a cycle of 11 or more (low for 7/11
 # of the period or more), and the divider captures m on divo's RISING edge; the outputs launched on
 # the falling edge (m, d, sgn, csel, cselb) therefore have the fall-to-rise (low) time, at least 7/11
 # of the period, of which a 50% waveform grants only half: conservative.
-if { [info exists ::env(FLOW_CORNER)] && $::env(FLOW_CORNER) eq "fast" } {
-  set clk_div_period 1000
-} else {
-  set clk_div_period 1800
-}
+set clk_div_period 1000
 create_clock -name clk_div -period $clk_div_period -waveform [list 0 [expr {$clk_div_period / 2}]] \
   [get_ports {din[0]}]
 

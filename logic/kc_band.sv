@@ -18,6 +18,12 @@
 // 15 when all did. Four windows in all: 4 * (2^bwait_lg + 2^bwin_lg) periods, plus 2.
 // band_act rises with the first trial (from then on band drives the ring) and stays until reset;
 // done = 1 from the result until run falls. A new rise of run starts a new search.
+// Clock gating (the issue "A clock for a real clock tree", repair 3: power): the search's flops take
+// their clock through kc_icg with en = run | run_d (run_d: run one period ago, an ungated flop).
+// While run = 0 every flop's next value is its own but for st, n and done, which the first fall with
+// run = 0 sets to IDLE, 0 and 0; from the second such fall on (run and run_d both 0) nothing would
+// change, so gating those falls leaves every value as it was, to the bit. Locked (run = 0) the 80
+// flops take no clock.
 module kc_band (
     input  logic        clk,
     input  logic        rst_n,
@@ -55,7 +61,18 @@ module kc_band (
     assign res_nx = pass ? band : result;
     assign bit_nx = 4'd1 << (bitpos - 2'd1);
 
+    logic run_d, gclk;
     always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) run_d <= 1'b0;
+        else        run_d <= run;
+    end
+    kc_icg u_cg (
+        .clk (clk),
+        .en  (run | run_d),
+        .gclk(gclk)
+    );
+
+    always_ff @(negedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             st       <= B_IDLE;
             n        <= 16'd0;

@@ -39,30 +39,46 @@ module kc_lockdet (
 
     assign good = ((cnt - cnt_prev) == 16'd1) && ph_ok;
 
+    // Clock gating of the lock counter run (the issue "A clock for a real clock tree", repair 3:
+    // power): locked, run is set to 0 at every fall, so from the second fall of an unbroken lock on
+    // (lock and lock_d, lock one period ago, both 1) it is 0 already and its 16 flops take their clock
+    // through kc_icg with en = !(lock && lock_d); the next values are the same as ungated, to the bit.
+    logic lock_d, gclk;
+    kc_icg u_cg (
+        .clk (clk),
+        .en  (!(lock && lock_d)),
+        .gclk(gclk)
+    );
+    always_ff @(negedge gclk or negedge rst_n) begin
+        if (!rst_n)                    run <= 16'd0;
+        else if (clr)                  run <= 16'd0;
+        else if (!lock) begin
+            if (!good)                 run <= 16'd0;
+            else if (run != lim(lockk_lg)) run <= run + 16'd1;  // at the K-th: lock rises, run stays
+        end else                       run <= 16'd0;
+    end
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cnt_prev <= 16'd0;
-            run      <= 16'd0;
             blk      <= 16'd0;
             nbad     <= 4'd0;
             lock     <= 1'b0;
+            lock_d   <= 1'b0;
             loss     <= 1'b0;
         end else begin
             cnt_prev <= cnt;
+            lock_d   <= lock;
             loss     <= 1'b0;
             if (clr) begin
-                run  <= 16'd0;
                 blk  <= 16'd0;
                 nbad <= 4'd0;
                 lock <= 1'b0;
             end else if (!lock) begin
                 blk  <= 16'd0;
                 nbad <= 4'd0;
-                if (!good) run <= 16'd0;
-                else if (run == lim(lockk_lg)) lock <= 1'b1;  // the K-th good period in a row
-                else run <= run + 16'd1;
+                if (good && (run == lim(lockk_lg))) lock <= 1'b1;  // the K-th good period in a row
             end else begin
-                run <= 16'd0;
                 if (!good && (nbad + 4'd1 >= lol_bad)) begin
                     lock <= 1'b0;
                     loss <= 1'b1;

@@ -24,9 +24,17 @@
 // sgn = 1 when the code is > 0 (only possible when E > 0), d = |code|.
 // csel = 1 when E >= 0 (correlation sign of this edge's error), cselb = !csel; they go with the
 // same edge's DAC code. cancel_en = 0 forces d = 0 (csel, sgn still follow E).
-// Dither: 31-bit Fibonacci LFSR, x^31 + x^28 + 1, advanced 8 steps per clock so each clock gets
-// 8 fresh bits; the zero-detect term makes it a de Bruijn sequence (2^31 states, including
-// all-zero), so it cannot lock up even without reset and every 8-bit word is equally likely.
+// Dither: 17-bit Fibonacci LFSR, x^17 + x^14 + 1 (maximal length), advanced 8 steps per clock so
+// each clock gets 8 fresh bits, each the XOR of two of the state's bits (the lower tap is above the
+// 8 new bits, so no XOR feeds another). What the dither needs, and this gives: 8 fresh bits a
+// clock, uniform (over the period each 8-bit word comes 512 times, 0 511 times: mean 127.501, not
+// 127.5), two successive words jointly uniform (the 17-bit state covers a 16-bit window: every
+// pair comes once or twice), and a period (2^17 - 1 clocks, 524 us at 250 MHz, 2^17 - 1 prime so
+// the 8-step has the full period) far beyond the loop's time constants and the modulator's
+// pattern. It was a 31-bit de Bruijn LFSR (a 30-bit zero-detect on each of the 8 steps): 14 flops
+// and the zero-detects fewer (the issue "A clock for a real clock tree", repair 3: power). It has
+// no lock-up state reachable: the asynchronous reset loads a nonzero seed, and a nonzero state
+// never steps to zero.
 // gate (from the calibration's reach test, kc_gaincal, through a 2-flop synchroniser in this
 // domain): while 1, the DAC's pulse is dropped (d = 0; sgn, csel as ever) on one edge in 53
 // (1.887%): a counter modulo 53 (gcnt) picks them. 53 is prime, so the gated edges step through
@@ -53,17 +61,17 @@ module kc_requant (
     output logic               cselb,
     output logic               big
 );
-    localparam logic [30:0] SEED = 31'h2B5C_93A1;
+    localparam logic [16:0] SEED = 17'h1_93A1;  // the old seed's low 17 bits
 
-    logic [30:0] lfsr;
+    logic [16:0] lfsr;
 
-    function automatic [30:0] lfsr_step8(input [30:0] s);
-        reg [30:0] t;
+    function automatic [16:0] lfsr_step8(input [16:0] s);
+        reg [16:0] t;
         integer    i;
         begin
             t = s;
             for (i = 0; i < 8; i = i + 1)
-                t = {t[29:0], t[30] ^ t[27] ^ (t[29:0] == 30'd0)};
+                t = {t[15:0], t[16] ^ t[13]};
             lfsr_step8 = t;
         end
     endfunction

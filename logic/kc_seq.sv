@@ -104,7 +104,21 @@ module kc_seq (
         end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // Clock gating (the issue "A clock for a real clock tree", repair 3: power): LOCKED is entered only
+    // from CLOSE, at a fall that sets n = 0, hold = band_run = ld_clr = 0, lock = 1 and cal_run =
+    // cal_os_run = cal_on; while LOCKED holds (ld_lock = 1, no wchg) every next value equals the
+    // present one as long as cal_on has not moved. So the flops take their clock through kc_icg but
+    // for exactly those periods: en = 0 only when st = LOCKED, ld_lock = 1, wchg = 0 and cal_run and
+    // cal_os_run equal cal_on (values after the last fall, as the next fall would use them).
+    logic gclk, seq_en;
+    assign seq_en = !((st == S_LOCKED) && ld_lock && !wchg && (cal_run == cal_on) && (cal_os_run == cal_on));
+    kc_icg u_cg (
+        .clk (clk),
+        .en  (seq_en),
+        .gclk(gclk)
+    );
+
+    always_ff @(negedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             st       <= S_IDLE;
             n        <= 16'd0;

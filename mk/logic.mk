@@ -13,7 +13,7 @@ LOGIC_MK    := $(abspath $(lastword $(MAKEFILE_LIST)))
 LOGIC_ROOT  := $(abspath $(dir $(LOGIC_MK))/..)
 LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 # Every module but the top, then the top (kc_logic.sv) last.
-LOGIC_MODS  := kc_sync kc_regs kc_mash11 kc_requant kc_divmon kc_seq kc_band kc_lockdet kc_gaincal
+LOGIC_MODS  := kc_icg kc_sync kc_regs kc_mash11 kc_requant kc_divmon kc_seq kc_band kc_lockdet kc_gaincal
 LOGIC_SV    := $(foreach m,$(LOGIC_MODS),$(LOGIC_ROOT)/logic/$(m).sv) $(LOGIC_ROOT)/logic/kc_logic.sv
 VERILATOR   ?= verilator
 NGSPICE     ?= ngspice
@@ -114,10 +114,12 @@ cosim-smoke: $(LOGIC_BUILD)/kc_logic.so $(LOGIC_BUILD)/test/mseq_frac26214.txt
 	$(LOGIC_ROOT)/benches/cosim/run.sh $(LOGIC_BUILD)/kc_logic.so $(LOGIC_BUILD)/test/mseq_frac26214.txt
 
 # Synthesis check: yosys with the slang front end (read_slang), generic synth; fails on any
-# error, on a latch, or when no cell count is printed. Log: build/logic/yosys.log.
-logic-synth: $(LOGIC_SV)
+# error, on a latch, or when no cell count is printed. Log: build/logic/yosys.log. The clock gates
+# (logic/kc_icg.sv) are the stock flow's OPENROAD_CLKGATE under SYNTHESIS, a black box here
+# (flow/clkgate_blackbox.v), so no latch is written by the design itself.
+logic-synth: $(LOGIC_SV) $(LOGIC_ROOT)/flow/clkgate_blackbox.v
 	mkdir -p $(LOGIC_BUILD)
-	cd $(LOGIC_BUILD) && $(YOSYS) -m slang -p "read_slang --top kc_logic $(LOGIC_SV); synth -top kc_logic; check -assert; stat" \
+	cd $(LOGIC_BUILD) && $(YOSYS) -m slang -p "read_slang --top kc_logic $(LOGIC_SV) $(LOGIC_ROOT)/flow/clkgate_blackbox.v; synth -top kc_logic; check -assert; stat" \
 	    > yosys.log 2>&1 || { grep -n -i -B2 -A4 'error' $(LOGIC_BUILD)/yosys.log | head -40; echo "logic-synth: FAIL (yosys)"; exit 1; }
 	! grep -n -i 'error\b' $(LOGIC_BUILD)/yosys.log | grep -v '0 errors'
 	! grep -n -E '\$$_DLATCH|\$$dlatch|Latch inferred' $(LOGIC_BUILD)/yosys.log

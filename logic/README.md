@@ -11,9 +11,10 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the eight registers, writes while pll_en = 0; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
+| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
-| kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y |
-| kc_requant.sv | kc_requant | divo falling | v = 63 E + an 8-bit LFSR dither below the integer cut, floor, clamp; d, sgn, csel, cselb |
+| kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
+| kc_requant.sv | kc_requant | divo falling | floor(63 E + an 8-bit dither below the integer cut) from the MASH's flops in one three-operand sum; a 17-bit LFSR stepped 8 a clock; d, sgn, csel, cselb |
 | kc_divmon.sv | kc_divmon | divo falling | Gray-coded count of divider cycles; ref's level at divo's fall (phase sample) |
 | kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol |
 | kc_band.sv | kc_band | ref falling | band search (binary, then the closer of two neighbours) |
@@ -285,7 +286,7 @@ rst_n low: every register to its reset value and every domain into reset at once
 MASH accumulators (E = 0), the y register (m = NINT at once, before any clock edge: in reset m's
 nint is nint_c from kc_regs, not the divider domain's word register, which loads kc_regs' word at
 every divo fall while the domain is in reset, so it holds it by the first MASH step), the DAC
-outputs (d = 0, sgn = 0, csel = 1, cselb = 0) and the dither LFSR (seed 0x2B5C93A1); the
+outputs (d = 0, sgn = 0, csel = 1, cselb = 0) and the dither LFSR (17 bits, seed 0x193A1); the
 reference domain likewise (state 0, hold = 0, eq = 0, lock = 0, lol = 0, cal_done = cal_fail = 0).
 pll_en rising: the divider domain's synchroniser lifts its reset at the second falling edge of
 divo after pll_en rises; the third takes the first MASH step. **Counting R0 as the first rising
