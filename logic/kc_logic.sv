@@ -118,12 +118,11 @@ module kc_logic (
     // reset (div_rst_n = 0) and on the handshake's load, so the two falls of the reset synchroniser
     // load it before the MASH's first step (R0..R2 unchanged). The MASH reads wword[15:0] straight
     // from the flops (no logic added on the adder input or the accumulator -> requantizer path).
-    // wnint_y is wword's NINT delayed to the fall that registers y: m = wnint_y + y pairs every y with
-    // the word the MASH used for it, so the error E the DAC cancels is exact across a change. In reset
-    // m is nint_c at once (the mux below), as before.
+    // m_q (below) is wword's NINT plus the y of the MASH step, registered at the fall that takes the
+    // step: every y is paired with the word the MASH used for it, so the error E the DAC cancels is
+    // exact across a change. In reset m is nint_c at once (the mux below), as before.
     logic        wreq_d, wld_t, wload;
     logic [20:0] wword /*verilator public_flat_rd*/;  // {NINT, FRAC} in effect (the model reads it)
-    logic [4:0]  wnint_y;
     kc_sync #(.W(1), .FALL(1'b1)) u_wreq_sync (
         .clk  (clk_div),
         .rst_n(div_rst_n),
@@ -133,7 +132,6 @@ module kc_logic (
     assign wload = ~div_rst_n | (wreq_d ^ wld_t);
     always_ff @(negedge clk_div) begin
         if (wload) wword <= {nint_c, frac};
-        wnint_y <= wword[20:16];
     end
     always_ff @(negedge clk_div or negedge div_rst_n) begin
         if (!div_rst_n) wld_t <= 1'b0;
@@ -168,11 +166,25 @@ module kc_logic (
         .e_res(e_res)
     );
 
-    logic signed [2:0] y_q;
-    always_ff @(negedge clk_div or negedge div_rst_n) begin
-        if (!div_rst_n) y_q <= 3'sd0;
-        else            y_q <= y_nx;
+    // m_q: the divide value of the step, wword's NINT plus the MASH's y, one flop a bit, so that m
+    // leaves the logic from flops through the reset mux alone (the issue "A clock for a real clock
+    // tree", repair 5: m = nint + y added after the flops missed the divider's setup at the slow corner
+    // with divo at 1000 ps). It is the sum that the registers y_q (cleared in reset) and wnint_y
+    // (wword's NINT a fall later) used to give after the flops, to the bit: in reset the MASH is cleared,
+    // so y_nx = 0 there (acc1 = acc2 = c2 = 0 and x < 65536) and m_q = wword's NINT, as wnint_y + 0 was.
+    // y_nx is -1..+2, so the sum is a choice of four precomputed values (m's timing: y_nx is late).
+    logic [4:0] m_q, m_nx;
+    wire  [4:0] wb = wword[20:16];
+    always_comb begin
+        case (y_nx)
+            3'b111:  m_nx = wb - 5'd1;
+            3'b000:  m_nx = wb;
+            3'b001:  m_nx = wb + 5'd1;
+            3'b010:  m_nx = wb + 5'd2;
+            default: m_nx = wb + {{2{y_nx[2]}}, y_nx};  // not reached (y in -1..+2)
+        endcase
     end
+    always_ff @(negedge clk_div) m_q <= m_nx;
 
     logic [5:0] d;
     logic       sgn, csel, cselb, rq_big;
@@ -200,9 +212,8 @@ module kc_logic (
         .big      (rq_big)
     );
 
-    // m: the registered MASH output added to the nint it belongs to (m = nint_c at once while in reset).
-    wire [4:0] m_nint = div_rst_n ? wnint_y : nint_c;
-    wire [4:0] m      = m_nint + {{2{y_q[2]}}, y_q};
+    // m: the registered divide value (m = nint_c at once while in reset).
+    wire [4:0] m = div_rst_n ? m_q : nint_c;
 
     // ---------------- divider domain: monitor for the reference domain ----------------
     logic [15:0] div_gray;

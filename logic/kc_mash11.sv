@@ -39,18 +39,34 @@ module kc_mash11 (
 );
     logic [15:0] acc1, acc2;
     logic        c2_d;
-    logic [16:0] s1;
-    logic [17:0] s12;
+    logic [15:0] s1, s12, cs_s, cs_c;
+    logic        c1, s12_hi, s12_c;
     logic [1:0]  c12;
     logic        c2;
 
     // Stage 1's sum, and both stages' in one three-operand sum (a carry-save row and one add, not two
-    // adds in a row): s12 = acc1 + x + acc2 = 65536 (c1 + c2) + acc2's new value, since stage 2 adds
-    // s1[15:0] = acc1 + x - 65536 c1 to acc2.
-    assign s1  = {1'b0, acc1} + {1'b0, x};
-    assign s12 = {2'b00, acc1} + {2'b00, x} + {2'b00, acc2};
-    assign c12 = s12[17:16];              // c1 + c2, 0..2
-    assign c2  = c12[0] ^ s1[16];         // c2 alone: (c1 + c2) - c1, in 0..1, is its low bit
+    // adds in a row): acc1 + x + acc2 = 65536 (c1 + c2) + acc2's new value, since stage 2 adds
+    // s1 = acc1 + x - 65536 c1 to acc2. Both adds are kc_add's parallel-prefix adders (a '+' became a
+    // ripple chain in the stock flow: its header).
+    kc_add #(.W(16)) u_add1 (
+        .a   (acc1),
+        .b   (x),
+        .cin (1'b0),
+        .s   (s1),
+        .cout(c1)
+    );
+    assign cs_s = acc1 ^ x ^ acc2;                               // the carry-save row: sums ...
+    assign cs_c = (acc1 & x) | (acc1 & acc2) | (x & acc2);       // ... and carries (weight 2)
+    kc_add #(.W(16)) u_add12 (
+        .a   ({1'b0, cs_s[15:1]}),
+        .b   (cs_c),
+        .cin (1'b0),
+        .s   ({s12_hi, s12[15:1]}),
+        .cout(s12_c)
+    );
+    assign s12[0] = cs_s[0];
+    assign c12 = {s12_c, s12_hi};         // c1 + c2, 0..2 (bits 17:16 of the three-operand sum)
+    assign c2  = c12[0] ^ c1;             // c2 alone: (c1 + c2) - c1, in 0..1, is its low bit
 
     // y = c1 + c2 - c2[n-1]; 3-bit modular arithmetic gives the right two's complement (-1..+2).
     assign y_nx = {1'b0, c12} - {2'b00, c2_d};
@@ -67,8 +83,8 @@ module kc_mash11 (
             acc2  <= 16'd0;
             c2_d  <= 1'b0;
         end else begin
-            acc1  <= s1[15:0];
-            acc2  <= s12[15:0];
+            acc1  <= s1;
+            acc2  <= s12;
             c2_d  <= c2;
         end
     end

@@ -14,7 +14,7 @@
 // kc_mash11) and P = 63 e_res, q = floor(63 E + u/256) = 63 e_int - nk, where
 //   nk = -floor((256 u - P) / 65536) = floor((P + 65535 - 256 u) / 65536) = (P + {~u, 8'hFF}) >> 16,
 // in 0..63 (P + 65535 < 2^22): one sum of three operands from flops (64 e_res, -e_res, the dither
-// term), a carry-save row and one 22-bit add. So for e_int = 0: q = -nk, |q| = nk, q > 0 never;
+// term), a carry-save row and one 22-bit parallel-prefix add (kc_add). So for e_int = 0: q = -nk, |q| = nk, q > 0 never;
 // for e_int = 1: q = 63 - nk >= 0, |q| = ~nk (6 bits), q > 0 when nk != 63. The same q to the bit
 // as floor(63 E + u/256) formed from E and clamped, as this block did before (an exhaustive check
 // in C at the change: every e_res and u at both values of e_int, 33,554,176 cases, no difference);
@@ -77,9 +77,8 @@ module kc_requant (
     endfunction
 
     logic        [7:0]  u;
-    /* verilator lint_off UNUSEDSIGNAL */  // t[15:0]: below the cut
+    /* verilator lint_off UNUSEDSIGNAL */  // t[15:0]: below the cut; t_co, cs_c[21]: beyond 2^22
     logic        [21:0] t;
-    /* verilator lint_on UNUSEDSIGNAL */
     logic        [5:0]  nk;
     logic        [5:0]  mag;
     logic               pos;
@@ -87,7 +86,24 @@ module kc_requant (
     logic        [5:0]  gcnt;
 
     assign u   = lfsr[7:0];
-    assign t   = ({6'd0, e_res} << 6) - {6'd0, e_res} + {6'd0, ~u, 8'hFF};  // P + 65535 - 256 u
+    // t = P + 65535 - 256 u (header) = 64 e_res + ~e_res + {~u, 8'hFF} + 1 modulo 2^22 (-e_res =
+    // ~e_res + 1): a carry-save row of the three operands, then one parallel-prefix add (kc_add) with
+    // the carry in 1; t < 2^22, so the modulo is exact.
+    logic [21:0] op_a, op_b, op_c, cs_s, cs_c;
+    logic        t_co;
+    assign op_a = {e_res, 6'd0};
+    assign op_b = {6'h3F, ~e_res};
+    assign op_c = {6'd0, ~u, 8'hFF};
+    assign cs_s = op_a ^ op_b ^ op_c;
+    assign cs_c = (op_a & op_b) | (op_a & op_c) | (op_b & op_c);
+    kc_add #(.W(22)) u_add (
+        .a   (cs_s),
+        .b   ({cs_c[20:0], 1'b0}),
+        .cin (1'b1),
+        .s   (t),
+        .cout(t_co)
+    );
+    /* verilator lint_on UNUSEDSIGNAL */
     assign nk  = t[21:16];                          // -floor(63 (E - e_int) + u/256)
     assign mag = e_int ? ~nk : nk;                  // |q|, q = 63 e_int - nk
     assign pos = e_int && (nk != 6'd63);            // q > 0

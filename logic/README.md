@@ -12,6 +12,7 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the eight registers, writes while pll_en = 0; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
 | kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
+| kc_add.sv | kc_add | - | W-bit adder, a Kogge-Stone parallel-prefix carry network (the divider domain's sums, so that they settle in one divo period at the slow corner) |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
 | kc_requant.sv | kc_requant | divo falling | floor(63 E + an 8-bit dither below the integer cut) from the MASH's flops in one three-operand sum; a 17-bit LFSR stepped 8 a clock; d, sgn, csel, cselb |
@@ -67,7 +68,9 @@ constrained to ref's falling edge plus the comparator's delay.
 2. divo: u_wreq_sync (2 flops on divo falling) passes wreq; at the next fall, where its output
    differs from wld_t, wword loads {NINT, FRAC} (the mux in front of the flops' D inputs) and wld_t
    follows. The MASH's x is wword[15:0], straight from the flops, so the adder input is a flop
-   output as before and nothing was added on the accumulator -> requantizer path. wnint_y is
+   output as before and nothing was added on the accumulator -> requantizer path. (Since the issue
+   "A clock for a real clock tree", m is one register, m_q = wword's NINT + y, the same sum to the bit:
+   the text below says it as it was built, with wnint_y and y registered apart.) wnint_y is
    wword's NINT delayed to the fall that registers y: m = wnint_y + y, so every m pairs the y
    with the NINT of the same word; the MASH's error E (the DAC's) is exact across the change
    (sum over the edges of (y - x) telescopes with a time-varying x too). Latency: wword loads at

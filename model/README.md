@@ -272,7 +272,7 @@ band 7, 200 cycles).
 
 **The modulator error E follows the word the divider actually uses.** The model's running sum
 E[k+1] = E[k] + (m_k - nint - x) needs, for each divider edge, the word that the m captured there belongs
-to. The logic pairs them exactly: m = wnint_y + y, with y and wnint_y registered at the same divo fall
+to. The logic pairs them exactly: m = NINT + y in one register m_q (before the issue "A clock for a real clock tree": wnint_y + y, registered apart), at the same divo fall
 from the divider domain's word register wword (kc_logic). The model reads that register through the
 Verilated model (`Logic::word_reg()`: kc_logic's `wword` is `/*verilator public_flat_rd*/`, which does
 not change synthesis: yosys's log hash is the same with and without it) just before every divo fall,
