@@ -155,7 +155,8 @@ proc need_figure { d name where } {
 # summary SLOW FAST DRC: the bench's figure lines from the two corners' figure dicts and the DRC count:
 #   violations = DRC violations + unrouted nets
 #   slack_slow_ns, slack_fast_ns = min(setup, hold) worst slack at that corner
-#   power_mw (fast corner), then the corners' setup/hold/recovery/removal, cells, instances, area.
+#   power_mw (fast corner, a locked run's activity), power_vectorless_mw, the activity's coverage, then
+#   the corners' setup/hold/recovery/removal, cells, instances, area.
 proc summary { slow fast drc } {
   if { ![string is integer -strict $drc] || $drc < 0 } {
     error "summary: DRC count '$drc' is not a count"
@@ -169,6 +170,11 @@ proc summary { slow fast drc } {
     lappend lines [slack_figure slack_${c}_ns [expr { min($s, $h) }]]
   }
   lappend lines [figure power_mw [need_figure $fast power_mw "the fast corner"] 5]
+  lappend lines [figure power_vectorless_mw [need_figure $fast power_vectorless_mw "the fast corner"] 5]
+  lappend lines [figure activity_coverage_pct [need_figure $fast activity_coverage_pct "the fast corner"] 2]
+  foreach k { activity_pins_annotated activity_pins } {
+    lappend lines [figure $k [need_figure $fast $k "the fast corner"]]
+  }
   foreach { c d } [list slow $slow fast $fast] {
     foreach k { setup hold recovery removal } {
       lappend lines [slack_figure ${k}_${c}_ns [need_figure $d ${k}_${c}_ns "the $c corner"]]
@@ -212,4 +218,34 @@ proc times_cpu_s { text } {
     }
   }
   return $total
+}
+
+# activity_annotation TEXT: the counts of OpenSTA's report_activity_annotation (after read_vcd), as the
+# dict {annotated N unannotated M}: N from the source's line ("vcd N" or "saif N"), M from "unannotated M".
+# Lines before them ("Annotated N pin activities.") are skipped; a missing or repeated count, a
+# count that is not a whole number, or no pin at all is an error.
+proc activity_annotation { text } {
+  set d [dict create]
+  foreach line [split $text "\n"] {
+    set line [string trim $line]
+    if { [regexp {^(vcd|saif|unannotated)\s+(\S+)$} $line -> key n] } {
+      if { ![string is integer -strict $n] || $n < 0 } {
+        error "activity_annotation: '$line': the count is not a whole number"
+      }
+      set k [expr { $key eq "unannotated" ? "unannotated" : "annotated" }]
+      if { [dict exists $d $k] } {
+        error "activity_annotation: two '$k' counts"
+      }
+      dict set d $k $n
+    }
+  }
+  foreach k { annotated unannotated } {
+    if { ![dict exists $d $k] } {
+      error "activity_annotation: no $k count in '[string range $text 0 200]'"
+    }
+  }
+  if { [dict get $d annotated] + [dict get $d unannotated] == 0 } {
+    error "activity_annotation: no pin counted"
+  }
+  return $d
 }

@@ -7,7 +7,10 @@
 # corner's figures, one "name = number" a line, to FLOW_FIGS:
 #   setup_CORNER_ns, hold_CORNER_ns   worst setup (recovery included) and hold (removal included) slack
 #   recovery_CORNER_ns, removal_CORNER_ns   worst slack of the asynchronous checks alone
-# and, at the fast corner, the power in operation (power_mw, below). Any error exits non-zero.
+# and, at the fast corner, the power in operation (power_mw from a locked run's activity, and
+# power_vectorless_mw, below). FLOW_PATHS names a text file for the corner's worst paths (the
+# committed summary flow/worst_paths.txt is run.sh's join of both corners'); FLOW_VCD (the fast corner
+# only) the activity of the routed netlist in a locked run (flow/activity.sh). Any error exits non-zero.
 source [file join [file dirname [info script]] figures.tcl]
 
 proc need_env { name } {
@@ -22,6 +25,7 @@ set results [need_env FLOW_RESULTS]
 set sdc [need_env FLOW_SDC]
 set figs_path [need_env FLOW_FIGS]
 set platform_dir [need_env FLOW_PLATFORM_DIR]
+set paths_path [need_env FLOW_PATHS]
 if { $corner ne "slow" && $corner ne "fast" } {
   error "timing.tcl: FLOW_CORNER must be slow or fast, not '$corner'"
 }
@@ -81,29 +85,87 @@ foreach { mm name } { max recovery min removal } {
 report_checks -path_delay max -group_path_count 3 -fields {slew cap input_pins} -digits 1
 report_checks -path_delay min -group_path_count 3 -fields {slew cap input_pins} -digits 1
 
+# The corner's worst paths, for the committed summary: the worst setup (recovery included) and hold
+# (removal included) path in full, then the five worst endpoints of every path group, each way.
+# the one worst path each way, in full, found first (report_checks alone gives one a path group)
+proc worst_end_pin { mm } {
+  set ends [find_timing_paths -path_delay $mm -sort_by_slack -group_path_count 1]
+  if { [llength $ends] == 0 } {
+    error "timing.tcl: no $mm path"
+  }
+  return [[lindex $ends 0] pin]
+}
+set worst_setup_pin [worst_end_pin max]
+set worst_hold_pin [worst_end_pin min]
+sta::redirect_string_begin
+puts "== $corner corner: worst setup path (slack [format %.5f $setup] ns)"
+report_checks -path_delay max -to $worst_setup_pin -fields {slew cap} -digits 1
+puts "== $corner corner: worst hold path (slack [format %.5f $hold] ns)"
+report_checks -path_delay min -to $worst_hold_pin -fields {slew cap} -digits 1
+puts "== $corner corner: the five worst setup endpoints of each path group"
+report_checks -path_delay max -group_path_count 5 -format end -digits 1
+puts "== $corner corner: the five worst hold endpoints of each path group"
+report_checks -path_delay min -group_path_count 5 -format end -digits 1
+set paths_text [sta::redirect_string_end]
+set fh [open $paths_path w]
+puts -nonewline $fh $paths_text
+close $fh
+
 if { $corner eq "fast" } {
   # Power in operation, at the fast corner, at the real clocks: divo at 4.1 GHz / 16.4 = 250 MHz, ref
-  # 250 MHz, cfg_clk stopped (registers are written only while pll_en = 0). Activity: 0.2 transitions a
-  # clock period on cmp_q (the one data input that moves in operation); 0 on rst_n, pll_en and the
-  # register bus (din[25:6]), static in operation; the flops and gates get theirs from the timer's
-  # propagation of these through the logic.
+  # 250 MHz, cfg_clk stopped (registers are written only while pll_en = 0).
   create_clock -name clk_div -period 4000 -waveform {0 2000} [get_ports {din[0]}]
   delete_clock [get_clocks cfg_clk]
   set_propagated_clock [all_clocks]
+  # design_power: {internal switching leakage total} of the whole design first (watts).
+  proc design_power_w { what } {
+    set p [sta::design_power [sta::cmd_scene]]
+    set total_w [lindex $p 3]
+    set sum_w [expr { [lindex $p 0] + [lindex $p 1] + [lindex $p 2] }]
+    if { ![string is double -strict $total_w] || $total_w <= 0 || abs($sum_w - $total_w) > 1e-3 * $total_w } {
+      error "timing.tcl: $what power total '$total_w' W is not the sum of its parts ($p)"
+    }
+    return $p
+  }
+  # 1. Vectorless (the figure before the issue "A clock for a real clock tree"; kept as a second figure):
+  # 0.2 transitions a clock period on cmp_q, 0 on rst_n, pll_en and the register bus (din[25:6]), the
+  # flops and gates from the timer's propagation of these. Flops that run from static inputs (the MASH,
+  # the dither's LFSR) get no activity this way.
   set_power_activity -input -activity 0.2
   set static_in [get_ports {din[2] din[3] din[5] din[6] din[7] din[8] din[9] din[10] din[11] din[12]
     din[13] din[14] din[15] din[16] din[17] din[18] din[19] din[20] din[21] din[22] din[23] din[24]
     din[25]}]
   set_power_activity -input_ports $static_in -activity 0
+  puts "timing.tcl: power, vectorless"
   report_power
-  set p [sta::design_power [sta::cmd_scene]]
-  # design_power: {internal switching leakage total} of the whole design first (watts).
-  set total_w [lindex $p 3]
-  set sum_w [expr { [lindex $p 0] + [lindex $p 1] + [lindex $p 2] }]
-  if { ![string is double -strict $total_w] || $total_w <= 0 || abs($sum_w - $total_w) > 1e-3 * $total_w } {
-    error "timing.tcl: power total '$total_w' W is not the sum of its parts ($p)"
+  set pv [design_power_w vectorless]
+  lappend figs [figure power_vectorless_mw [expr { [lindex $pv 3] * 1e3 }] 5]
+
+  # 2. From a locked run's activity (power_mw): the VCD of the routed netlist's every net and cell pin,
+  # replayed from the model kcsim at word 16.4 over 2048 reference periods after lock and calibration
+  # (flow/activity.sh). Its activities replace the vectorless ones on every pin they name; the coverage
+  # is the share of the netlist's pins that got one (report_activity_annotation).
+  set vcd [need_env FLOW_VCD]
+  if { ![file isfile $vcd] } {
+    error "timing.tcl: no activity file $vcd"
   }
-  lappend figs [figure power_mw [expr { $total_w * 1e3 }] 5]
+  read_vcd -scope kc_replay_tb/dut $vcd
+  sta::redirect_string_begin
+  report_activity_annotation
+  set ann [activity_annotation [sta::redirect_string_end]]
+  set n_ann [dict get $ann annotated]
+  set n_all [expr { $n_ann + [dict get $ann unannotated] }]
+  puts "timing.tcl: activity from $vcd on $n_ann of $n_all pins"
+  if { $n_ann == 0 } {
+    error "timing.tcl: the VCD $vcd named no pin of the netlist"
+  }
+  lappend figs [figure activity_pins_annotated $n_ann]
+  lappend figs [figure activity_pins $n_all]
+  lappend figs [figure activity_coverage_pct [expr { 100.0 * $n_ann / $n_all }] 2]
+  puts "timing.tcl: power, from the locked run's activity"
+  report_power
+  set p [design_power_w "the activity's"]
+  lappend figs [figure power_mw [expr { [lindex $p 3] * 1e3 }] 5]
   lappend figs [figure power_leakage_uw [expr { [lindex $p 2] * 1e6 }] 4]
 
   # Cells and area from the database: standard cells that carry logic (fillers, decaps and tap cells

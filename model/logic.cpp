@@ -1,6 +1,11 @@
 // model/logic.cpp: the Verilated kc_logic and its bit map (logic.h).
 #include "logic.h"
 
+#include <atomic>
+#include <cstdio>
+#include <cstdlib>
+#include <stdexcept>
+#include <string>
 #include <type_traits>
 
 #include "Vkc_logic.h"
@@ -28,14 +33,31 @@ long read_wword(const R& r) {
 }
 }  // namespace
 
+namespace {
+// the input trace's claim: only the first Logic of a process writes KC_DIN_TRACE (logic.h)
+std::atomic<bool> g_trace_claimed{false};
+}  // namespace
+
 struct Logic::Impl {
     VerilatedContext ctx;
     Vkc_logic top{&ctx, "kc_logic"};
+    std::FILE* trace = nullptr;
+    uint64_t last_din = ~0ull;
+    ~Impl() {
+        if (trace) std::fclose(trace);
+    }
 };
 
 // Verilator acts on an asynchronous reset's edge: rst_n starts at 1 (evaluated), then the run pulls it low
 // and high again (set_rst_n), which loads the registers' reset values.
-Logic::Logic() : impl_(std::make_unique<Impl>()) { eval(); }
+Logic::Logic() : impl_(std::make_unique<Impl>()) {
+    const char* path = std::getenv("KC_DIN_TRACE");
+    if (path && *path && !g_trace_claimed.exchange(true)) {
+        impl_->trace = std::fopen(path, "w");
+        if (!impl_->trace) throw std::runtime_error(std::string("KC_DIN_TRACE: cannot write ") + path);
+    }
+    eval();
+}
 Logic::~Logic() { impl_->top.final(); }
 
 bool Logic::has_sequencer() { return kNewTop; }
@@ -68,6 +90,12 @@ void Logic::eval() {
     top.din = static_cast<std::remove_reference_t<decltype(top.din)>>(din);
     top.eval();
     uint64_t o = top.dout;
+    if (impl_->trace && din != impl_->last_din) {
+        impl_->last_din = din;
+        if (std::fprintf(impl_->trace, "%.3f %llx %llx\n", t_now_ * 1e12, static_cast<unsigned long long>(din),
+                         static_cast<unsigned long long>(o)) < 0)
+            throw std::runtime_error("KC_DIN_TRACE: write failed");
+    }
     out_.m = bits(o, 0, 5);
     out_.d = bits(o, 5, 6);
     out_.sgn = bits(o, 11, 1);

@@ -49,6 +49,13 @@ public:
     // -1 when the Verilated top has no such register (the earlier top).
     long word_reg() const;
     const LogicOut& out() const { return out_; }
+    // The run's time in seconds, for the input trace (below); the loop sets it before each event.
+    void set_time(double t) { t_now_ = t; }
+    // Input trace (the flow bench's activity, flow/README.md "Power"): when the environment variable
+    // KC_DIN_TRACE names a file, the first Logic of the process writes there one line an evaluation
+    // whose din differs from the last: "t_ps din dout", the time in ps (3 decimals), din and the dout
+    // that followed in hexadecimal. A gate-level simulation of the routed netlist replays din and
+    // checks dout (flow/replay_tb.v). Throws std::runtime_error when the file cannot be written.
     // the register values the wrapper has written (for the earlier top's preset pins)
     int reg(int addr) const { return regs_[addr & 7]; }
 
@@ -60,6 +67,7 @@ private:
     bool divo_ = false, ref_ = false, rst_n_ = true, pll_en_ = false, cmp_q_ = false;
     bool cfg_clk_ = false, cfg_we_ = false;
     int cfg_addr_ = 0, cfg_data_ = 0;
+    double t_now_ = 0;
     void eval();
 };
 

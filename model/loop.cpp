@@ -182,6 +182,7 @@ void Sim::on_vco() {
 
 void Sim::on_event(int e) {
     ++events_;
+    logic_.set_time(t_);  // the input trace's clock (logic.h)
     switch (e) {
     case REF_RISE: {
         tev_[REF_RISE] = next_rise();

@@ -73,11 +73,22 @@ equal "times: shell and children, user and sys" { times_cpu_s [slurp [file join 
 raises "times: one line fails" { times_cpu_s [slurp [file join $cases times_one_line.txt]] } "*two lines*"
 raises "times: a word that is not MmS.SSSs fails" { times_cpu_s "0m0.1s 0m0.0s\n4:10.5 0m1.0s" } "*not MmS*"
 
+# ---- activity_annotation: report_activity_annotation's counts (21000 of 21510 pins)
+equal "annotation: annotated" { dict get [activity_annotation [slurp [file join $cases annotation_ok.txt]]] annotated } 21000
+equal "annotation: unannotated" { dict get [activity_annotation [slurp [file join $cases annotation_ok.txt]]] unannotated } 510
+equal "annotation: a SAIF's line counts too" { dict get [activity_annotation "saif 7\nunannotated 3\n"] annotated } 7
+raises "annotation: a count that is not a number fails" {
+  activity_annotation [slurp [file join $cases annotation_garbled.txt]] } "*not a whole number*"
+raises "annotation: a report with no counts fails" {
+  activity_annotation [slurp [file join $cases annotation_cut.txt]] } "*no annotated count*"
+raises "annotation: two source lines fail" { activity_annotation "vcd 5\nsaif 5\nunannotated 0\n" } "*two 'annotated'*"
+raises "annotation: no pin at all fails" { activity_annotation "vcd 0\nunannotated 0\n" } "*no pin counted*"
+
 # ---- read_figures and summary
 set slow [read_figures [file join $cases figs_slow.txt]]
 set fast [read_figures [file join $cases figs_fast.txt]]
 equal "read_figures: value" { dict get $slow hold_slow_ns } -0.0150
-equal "read_figures: blank line skipped" { dict size $fast } 11
+equal "read_figures: blank line skipped" { dict size $fast } 15
 raises "read_figures: garbled line fails" { read_figures [file join $cases figs_garbled.txt] } "*not 'name = number'*"
 raises "read_figures: empty file fails" { read_figures [file join $cases drc_clean.rpt] } "*no figure*"
 raises "read_figures: missing file fails" { read_figures [file join $cases no_such.txt] } "*no figure file*"
@@ -96,6 +107,11 @@ equal "summary: violations = DRC 3 + unrouted 2" { line_value $lines violations 
 equal "summary: power_mw" { line_value $lines power_mw } 0.05321
 equal "summary: the four figures lead" { lrange [lmap l [lrange $lines 0 3] { lindex $l 0 }] 0 3 } \
   {violations slack_slow_ns slack_fast_ns power_mw}
+equal "summary: power_vectorless_mw after power_mw" { line_value $lines power_vectorless_mw } 0.04100
+equal "summary: the activity's coverage" { line_value $lines activity_coverage_pct } 95.24
+equal "summary: pins annotated" { line_value $lines activity_pins_annotated } 20000
+raises "summary: a fast corner without the vectorless power fails" {
+  summary $slow [read_figures [file join $cases figs_fast_novectorless.txt]] 0 } "*no figure power_vectorless_mw*"
 raises "summary: a corner without hold fails" {
   summary [read_figures [file join $cases figs_nohold.txt]] $fast 0 } "*no figure hold_slow_ns*"
 raises "summary: a DRC count that is not a count fails" { summary $slow $fast -1 } "*not a count*"
