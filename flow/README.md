@@ -12,8 +12,13 @@ folder.
 | constraint.sdc | clocks, ports, crossings, derate (ps and fF) |
 | pre_grt.tcl | the global route step's hook: pin access once, in the detailed router |
 | pre_final.tcl | the final step's hook: clock buffers renamed without raw brackets, so the SPEF reads back whole |
-| run.sh | the bench: the flow, timing.tcl at each corner, summary.tcl; figures on stdout |
-| timing.tcl | one corner in one openroad session: slack, and at the fast corner power, cells, area, opens |
+| run.sh | the bench: the flow, activity.sh, timing.tcl at each corner, summary.tcl; figures on stdout, the worst paths in the run folder's worst_paths.txt |
+| timing.tcl | one corner in one openroad session: slack, the corner's worst paths, and at the fast corner power (from the activity and vectorless), cells, area, opens |
+| activity.sh | the activity of the routed netlist in a locked run: kcsim's input trace at 16.4 replayed by Icarus into 6_final.v, a VCD (below, "Power") |
+| replay_tb.v | the replay's testbench: din at the trace's times, dout checked against the Verilated logic's at every change, the VCD's window |
+| sim_cells.v | behavioural models of the kit's sequential cells for the replay (non-blocking: no race on a zero-delay clock tree) |
+| clkgate_blackbox.v | the flow's OPENROAD_CLKGATE as a black box, for make logic-synth alone |
+| worst_paths.txt | generated (by run.sh, from timing.tcl's report_checks), committed: the figures and each corner's worst setup and hold path and worst endpoints |
 | figures.tcl | readers of the flow's reports (DRC report, step logs, figure files, bash's `times`); the figure lines: every slack in ns to 5 decimals (0.01 ps), a negative value never printed as zero (-0.04 ps is -0.00004, where 4 decimals printed -0.0000 and passed ">= 0") |
 | summary.tcl | the bench's figure lines from the two corners and the DRC report, and the CPU |
 | plot_layout.py | docs/plots/logic_routed.png from the final GDS (`make plot-flow`, klayout; not CI) |
@@ -26,12 +31,20 @@ libraries (CORNER = WC); floorplan at 40% utilisation; placement at a density of
 of padding each side of every cell (global and detailed placement); clock tree;
 global route; detailed route; fill; the final database, GDS and an OpenRCX SPEF. The repairs see both
 corners (CORNERS = slow fast, SLOW_LIB_FILES = the kit's WC NLDM libraries, FAST_LIB_FILES = its BC
-ones) with a hold margin of 10 ps. The flow's figures are not taken from its own reports: flow/timing.tcl
+ones) with a hold margin of 30 ps (HOLD_SLACK_MARGIN; it was 10 ps, and the routed layout kept about
+10 ps of it). The flow's figures are not taken from its own reports: flow/timing.tcl
 times the final database afresh. Before the final step writes its database and SPEF, flow/pre_final.tcl
 renames the clock tree's buffers, whose names carry raw brackets from the ports' names (din[0]): the SPEF
 reader could not find them and left every clock buffer's pins without parasitics (failure note "The
 logic's stock flow: the SPEF lost every clock buffer's pins"); run.sh fails on any warning while a timing
 session reads the SPEF.
+
+Synthesis settings for divo at 1000 ps at both corners: ABC_CLOCK_PERIOD_IN_PS = 1000 (the flow reads
+the period from the SDC's first -period, here a Tcl variable it cannot read), ADDER_MAP_FILE empty (no
+full-adder chains), and the divider domain's sums are written as parallel-prefix adders (logic/kc_add.sv;
+failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple adders").
+VERILOG_DEFINES = -D OPENROAD_CLKGATE makes the logic's clock gates (logic/kc_icg.sv, the flow's
+OPENROAD_CLKGATE) the kit's ICGx1.
 
 CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
 SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), pin
@@ -49,22 +62,21 @@ is kept.
 
 - **clk_div** on din[0], divo, every divider-domain flop on its falling edge. Its period is the fastest
   divo the logic can see, band search included: the top band at the top of the control window (0.42 V)
-  over the smallest divide value, 11 (NINT 12 minus the MASH 1-1's -1; the divider covers 11..21). The
-  ring and the logic share the die's process corner, so the period follows the corner timed:
-  - fast corner: 10.351 GHz (the oscillator bench's range_high at ff, CI's run) / 11 = 941 MHz,
-    1063 ps; **1000 ps** (1 GHz), 6% above it for a control voltage beyond the window's top during
-    acquisition;
-  - slow corner: 5.649 GHz (range_high at ss) / 11 = 513.5 MHz, 1947 ps; 6% above it is 1837 ps;
-    **1800 ps**.
-
-  timing.tcl names the corner in FLOW_CORNER. The stock flow loads both corners under one clock and gets
-  the slow corner's 1800 ps, the period of the setup paths it repairs; the fast corner's 1000 ps is
-  checked by timing.tcl only. At 1000 ps the slow corner misses setup by 0.67 ns on the MASH accumulators
-  into the requantizer (failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with
-  divo at 1 GHz"). In operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
+  over the smallest divide value, 11 (NINT 12 minus the MASH 1-1's -1; the divider covers 11..21), at the
+  fast corner: 10.351 GHz (the oscillator bench's range_high at ff, CI's run) / 11 = 941 MHz, 1063 ps;
+  **1000 ps** (1 GHz), 6% above it for a control voltage beyond the window's top during acquisition.
+  Both corners are timed at 1000 ps, the slow one too (whose own ring tops out at 5.649 GHz / 11,
+  1947 ps), so the logic meets the fastest ring it may be paired with; the stock flow's repairs see the
+  same period. Until the issue "A clock for a real clock tree" the slow corner was timed at 1800 ps,
+  because the MASH-to-requantizer path missed 1000 ps there by 0.67 ns (failure note "The logic's stock
+  flow: the slow corner missed setup by 0.67 ns with divo at 1 GHz", which says how it was cut). In
+  operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
   Waveform 50%: conservative, since the real divo is high for 4 VCO periods of 11 or more, so the
   falling-to-rising time that the outputs m, d, sgn, csel and cselb get is at least 7/11 of the period.
 - **clk_ref** on din[1], 4000 ps (250 MHz), 50% duty; flops on its falling edge, cmp_r on its rising edge.
+  kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
+  ICGx1 on the inverted clock, so those flops are rising-edge flops on the gate's output); each gate's
+  enable is timed by the cell's clock-gating setup and hold arcs (OpenSTA: "clock gating-check end-point").
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
@@ -114,10 +126,27 @@ one set of rules, no RC corner). Setup includes recovery and hold includes remov
 ## Power
 
 At the fast corner, from the routed netlist and its SPEF (report_power), at the clocks in operation:
-divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Activity: 0.2 transitions a
-clock period on cmp_q, 0 on rst_n, pll_en, cfg_clk and the register bus (static in operation); the
-timer propagates these through the flops and gates. The clock network's share dominates (two clock
-trees at 250 MHz into about 500 flops).
+divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Two figures:
+
+- **power_mw** (the sign-off row power_logic): under the activity of a locked run. flow/activity.sh runs
+  the model kcsim (build/kcsim, the Verilated logic) on the committed tt fit at word 16.4, calibration on,
+  5% DAC mismatch, 30 us, with KC_DIN_TRACE set (model/logic.h): every input change of the logic and the
+  dout that followed. Icarus replays those inputs into the routed netlist 6_final.v (flow/replay_tb.v;
+  the kit's combinational cell models from the platform's verilog/stdcell, flow/sim_cells.v for the
+  sequential ones), checks the netlist's dout against the Verilated dout at every change (a mismatch
+  fails the bench), and dumps every net and cell pin from the 64th rising edge of ref after the
+  netlist's own lock and cal_done are both 1, for 2048 reference periods (8.192 us; one tracking window
+  of the calibration). timing.tcl reads that VCD (read_vcd -scope kc_replay_tb/dut) and prints the
+  annotation's coverage (report_activity_annotation: activity_pins_annotated of activity_pins,
+  activity_coverage_pct); the clock pins keep the clocks' own activity. The VCD and the trace are build
+  products of the run (never committed). Why a gate-level replay and not the Verilated logic's own VCD:
+  read_vcd annotates pins, and neither an RTL VCD nor the netlist's nets alone name them (failure note
+  "a VCD of the netlist's nets annotated 68 pins of 21,510"); the replay annotates every pin. The replay is
+  zero-delay, so glitches are not counted; the activity comes from a tt fit, the power from the fast
+  corner's libraries (the logic's toggling does not depend on the ring's corner once locked).
+- **power_vectorless_mw**: the figure before that issue: 0.2 transitions a clock period on cmp_q, 0 on
+  rst_n, pll_en, cfg_clk and the register bus, the timer's propagation for the rest; flops that run from
+  static inputs (the MASH, the dither's LFSR) get no activity this way, so it under-reads.
 
 ## Figures
 

@@ -33,6 +33,16 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
   period (2 ns) away from the PFD's rising edge. One flop (cmp_r in kc_gaincal) on its rising edge.
 - **cfg_clk** (din[5]): the SoC's register clock, rising edge. It must run while a word is
   changed with pll_en = 1: en_s and the change's acknowledge move only on its edges.
+- **Clock gating** (kc_icg; the issue "A clock for a real clock tree", repair 3, power): three
+  gates on ref, gclk = ref OR NOT en latched while ref is high, so a gated flop takes a falling edge
+  exactly when en was 1 after the previous fall, as a flop with a synchronous enable would. Gated:
+  kc_band's 80 flops (en = run | run one period ago), kc_seq's 27 (en = 0 only while LOCKED holds and
+  cal_run, cal_os_run equal cal_on), kc_lockdet's lock counter run, 16 (en = 0 from the second period
+  of an unbroken lock). In each, a gated period is one whose next values all equal the present ones
+  (argued in each module's header; kcsim's figures and series unchanged to the byte with and without
+  the gates, at 16.4, 12.8, 19.2, a loss of lock and word changes). In the stock flow each gate is the
+  kit's ICGx1 on the inverted ref (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
+  vote) is not gated here.
 
 ## Clock-domain crossings
 

@@ -372,6 +372,15 @@ reset pulses (58 fC in all) land on C2h of half a first. Before they relax into 
 speed the ring: a phase advance of about (Kvco/2) Q Rz, 0.16 VCO periods (38 ps) for the first pulse
 alone. The preset made up only for the part that stays on C1h.
 
+## The logic's input trace (KC_DIN_TRACE), for the flow's power
+
+With the environment variable KC_DIN_TRACE naming a file, the first Logic of the process (model/logic.h)
+writes there one line for every evaluation whose din differs from the last: `t_ps din dout`, the run's
+time in ps (the loop sets it before each event; the register writes before the run are at time 0), din
+and the dout that followed, in hexadecimal. The flow bench replays it into the routed netlist and checks
+dout there (flow/activity.sh; flow/README.md, "Power"). Nothing else changes with it set: kcsim's figures
+are the same.
+
 ## API (loop.h)
 
 ```c++
