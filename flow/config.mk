@@ -16,7 +16,10 @@ export SDC_FILE               = $(FLOW_SRC_DIR)/constraint.sdc
 # The clock gates (logic/kc_icg.sv) instantiate the flow's OPENROAD_CLKGATE; with OPENROAD_CLKGATE
 # defined, the platform's map file (CLKGATE_MAP_FILE) makes it the kit's integrated clock gate ICGx1
 # (without it the gate would be a wire and the clock ungated).
-export VERILOG_DEFINES        = -D OPENROAD_CLKGATE
+# KC_ASAP7_CELLS: the divider domain's adders (logic/kc_add.sv) as instances of the kit's AND2x2, AO21x1
+# and XOR2x1, a parallel-prefix network that the flow's ABC would otherwise map back into a ripple chain
+# (failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple adders").
+export VERILOG_DEFINES        = -D OPENROAD_CLKGATE -D KC_ASAP7_CELLS
 
 # Synthesis maps to the slow (WC) libraries; repair and timing see both corners ('signoff help
 # closing', asap7 and "Every kit"): slow = the kit's WC NLDM libraries, fast = its BC ones.
@@ -26,14 +29,6 @@ export SLOW_LIB_FILES         = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES         = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN      = 30
 export SETUP_SLACK_MARGIN     = 0
-# divo at 1000 ps at both corners (constraint.sdc): ABC maps for that period (the flow reads the
-# period from the SDC's first -period, here a Tcl variable it cannot read, so it is given here), and
-# the adders go to yosys's own carry-lookahead mapping, not to the platform's chains of full adders
-# (ADDER_MAP_FILE empty): the MASH's two 16-bit adders in a row took about 1.3 ns at the slow corner's
-# libraries as full-adder chains before repair, 1.05 ns mapped by ABC (synthesis alone, ideal clocks,
-# no wires: timing of 1_synth.odb at the change).
-export ABC_CLOCK_PERIOD_IN_PS = 1000
-export ADDER_MAP_FILE         :=
 
 # Floorplan: a modest utilisation and density, so that the design routes at the first try, and one site
 # of padding each side of every cell: the detailed router's pin access took 32 s of CPU with it, 4 min 17 s

@@ -159,7 +159,7 @@ module kc_logic (
     kc_mash11 u_mash (
         .clk  (clk_div),
         .rst_n(div_rst_n),
-        .x    (wword[15:0]),
+        .x_nx (wload ? frac : wword[15:0]),  // wword[15:0]'s next value
         .y_nx (y_nx),
         .e_nx (e_nx),
         .e_int(e_int),

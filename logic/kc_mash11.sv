@@ -9,6 +9,8 @@
 // divide value on divo's rising edge, so the values this module feeds to the output registers must
 // change only after the falling edge.
 //
+// x_nx: the fraction word of the NEXT step (kc_logic's word register's D input: the word the step
+// after the coming fall uses).
 // Outputs are the values for the step that the NEXT falling edge takes; the parent (kc_logic /
 // kc_requant) registers them on that edge, so every output pin is a flop output:
 //   y_nx  : MASH output of the step, signed, -1..+2 (3-bit two's complement)
@@ -26,12 +28,20 @@
 // 1000 ps divo. From these two flops the requantizer forms 63 (E - e_int) plus its dither in one
 // three-operand sum (kc_requant), and the divide value and the DAC code stay on the same edge (no
 // latency added: R0..R2 carry m = nint, R3 is modulated edge 0, as before).
-// Reset (asynchronous, active low): both accumulators and the carry to zero (E = 0).
+// Stage 1 a step ahead: a1n = acc1 + x (modulo 65536) and its carry c1n are flops, formed at the
+// step before from a1n and the next step's fraction x_nx (the word register's D input, so a word
+// change is taken at the same step as before). So a step is two independent 16-bit adds of flops,
+// a1n + x_nx (the next a1n) and acc2 + a1n (stage 2, carry c2), each a kc_add, where stage 2 used to
+// wait for stage 1's sum (two adds in a row: about 1.3 ns at the slow corner as full-adder chains).
+// a1n and c1n have no reset: while rst_n = 0 they load x_nx and 0 at every fall (acc1 = 0 there), so
+// they hold acc1 + x and its carry at every step (the reset lasts two falls or more: the reset
+// synchroniser's).
+// Reset (asynchronous, active low): both accumulators and the carry c2 to zero (E = 0).
 // Parameter-free.
 module kc_mash11 (
     input  logic               clk,
     input  logic               rst_n,
-    input  logic        [15:0] x,
+    input  logic        [15:0] x_nx,
     output logic signed [2:0]  y_nx,
     output logic signed [16:0] e_nx,
     output logic               e_int,
@@ -39,37 +49,30 @@ module kc_mash11 (
 );
     logic [15:0] acc1, acc2;
     logic        c2_d;
-    logic [15:0] s1, s12, cs_s, cs_c;
-    logic        c1, s12_hi, s12_c;
-    logic [1:0]  c12;
-    logic        c2;
+    logic [15:0] a1n;   // acc1 + x modulo 65536 (the next acc1), a step ahead (header)
+    logic        c1n;   // its carry: c1 of the coming step
+    logic [15:0] a1n_nx, s2;
+    logic        c1n_nx, c2;
+    logic [15:0] a1n_d;
+    logic        c1n_d;
 
-    // Stage 1's sum, and both stages' in one three-operand sum (a carry-save row and one add, not two
-    // adds in a row): acc1 + x + acc2 = 65536 (c1 + c2) + acc2's new value, since stage 2 adds
-    // s1 = acc1 + x - 65536 c1 to acc2. Both adds are kc_add's parallel-prefix adders (a '+' became a
-    // ripple chain in the stock flow: its header).
-    kc_add #(.W(16)) u_add1 (
-        .a   (acc1),
-        .b   (x),
+    kc_add #(.W(16)) u_add1 (  // stage 1, a step ahead: the next a1n = a1n + x_nx
+        .a   (a1n),
+        .b   (x_nx),
         .cin (1'b0),
-        .s   (s1),
-        .cout(c1)
+        .s   (a1n_nx),
+        .cout(c1n_nx)
     );
-    assign cs_s = acc1 ^ x ^ acc2;                               // the carry-save row: sums ...
-    assign cs_c = (acc1 & x) | (acc1 & acc2) | (x & acc2);       // ... and carries (weight 2)
-    kc_add #(.W(16)) u_add12 (
-        .a   ({1'b0, cs_s[15:1]}),
-        .b   (cs_c),
+    kc_add #(.W(16)) u_add2 (  // stage 2: acc2 + the new acc1
+        .a   (acc2),
+        .b   (a1n),
         .cin (1'b0),
-        .s   ({s12_hi, s12[15:1]}),
-        .cout(s12_c)
+        .s   (s2),
+        .cout(c2)
     );
-    assign s12[0] = cs_s[0];
-    assign c12 = {s12_c, s12_hi};         // c1 + c2, 0..2 (bits 17:16 of the three-operand sum)
-    assign c2  = c12[0] ^ c1;             // c2 alone: (c1 + c2) - c1, in 0..1, is its low bit
 
     // y = c1 + c2 - c2[n-1]; 3-bit modular arithmetic gives the right two's complement (-1..+2).
-    assign y_nx = {1'b0, c12} - {2'b00, c2_d};
+    assign y_nx = {2'b00, c1n} + {2'b00, c2} - {2'b00, c2_d};
 
     // E for the edge that uses y_nx: 65536 c2[n-1] - acc1 (17-bit modular; equal to the old
     // acc2_d - acc2, header).
@@ -83,9 +86,17 @@ module kc_mash11 (
             acc2  <= 16'd0;
             c2_d  <= 1'b0;
         end else begin
-            acc1  <= s1;
-            acc2  <= s12;
+            acc1  <= a1n;
+            acc2  <= s2;
             c2_d  <= c2;
         end
+    end
+    // no reset (header): in reset acc1 = 0, so a1n = x_nx and c1n = 0 (the same mux as the word
+    // register's load in kc_logic, a data input, not a clear)
+    assign a1n_d = rst_n ? a1n_nx : x_nx;
+    assign c1n_d = rst_n & c1n_nx;
+    always_ff @(negedge clk) begin
+        a1n <= a1n_d;
+        c1n <= c1n_d;
     end
 endmodule

@@ -39,11 +39,11 @@ reader could not find them and left every clock buffer's pins without parasitics
 logic's stock flow: the SPEF lost every clock buffer's pins"); run.sh fails on any warning while a timing
 session reads the SPEF.
 
-Synthesis settings for divo at 1000 ps at both corners: ABC_CLOCK_PERIOD_IN_PS = 1000 (the flow reads
-the period from the SDC's first -period, here a Tcl variable it cannot read), ADDER_MAP_FILE empty (no
-full-adder chains), and the divider domain's sums are written as parallel-prefix adders (logic/kc_add.sv;
-failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple adders").
-VERILOG_DEFINES = -D OPENROAD_CLKGATE makes the logic's clock gates (logic/kc_icg.sv, the flow's
+Synthesis settings for divo at 1000 ps at both corners: VERILOG_DEFINES = -D KC_ASAP7_CELLS makes the
+divider domain's adders (logic/kc_add.sv, Kogge-Stone) instances of the kit's AND2x2, AO21x1 and XOR2x1,
+since the flow's ABC maps every adder, even one written as a prefix network, into a ripple chain (its
+script has no delay target; failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple
+adders"), and -D OPENROAD_CLKGATE makes the logic's clock gates (logic/kc_icg.sv, the flow's
 OPENROAD_CLKGATE) the kit's ICGx1.
 
 CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
@@ -75,8 +75,8 @@ is kept.
   falling-to-rising time that the outputs m, d, sgn, csel and cselb get is at least 7/11 of the period.
 - **clk_ref** on din[1], 4000 ps (250 MHz), 50% duty; flops on its falling edge, cmp_r on its rising edge.
   kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
-  ICGx1 on the inverted clock, so those flops are rising-edge flops on the gate's output); each gate's
-  enable is timed by the cell's clock-gating setup and hold arcs (OpenSTA: "clock gating-check end-point").
+  ICGx1 on ref itself, the gated flops on the falling edge of its output); each gate's enable is timed by
+  the cell's clock-gating setup and hold arcs against ref's rise (OpenSTA: "clock gating-check end-point").
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
