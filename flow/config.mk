@@ -13,6 +13,13 @@ export DESIGN_NICKNAME        = kc_logic
 export SYNTH_HDL_FRONTEND     = slang
 export VERILOG_FILES          = $(sort $(wildcard $(PROJECT_ROOT)/logic/*.sv))
 export SDC_FILE               = $(FLOW_SRC_DIR)/constraint.sdc
+# The clock gates (logic/kc_icg.sv) instantiate the flow's OPENROAD_CLKGATE; with OPENROAD_CLKGATE
+# defined, the platform's map file (CLKGATE_MAP_FILE) makes it the kit's integrated clock gate ICGx1
+# (without it the gate would be a wire and the clock ungated).
+# KC_ASAP7_CELLS: the divider domain's adders (logic/kc_add.sv) as instances of the kit's AND2x2, AO21x1
+# and XOR2x1, a parallel-prefix network that the flow's ABC would otherwise map back into a ripple chain
+# (failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple adders").
+export VERILOG_DEFINES        = -D OPENROAD_CLKGATE -D KC_ASAP7_CELLS
 
 # Synthesis maps to the slow (WC) libraries; repair and timing see both corners ('signoff help
 # closing', asap7 and "Every kit"): slow = the kit's WC NLDM libraries, fast = its BC ones.
@@ -20,7 +27,7 @@ export CORNER                 = WC
 export CORNERS                = slow fast
 export SLOW_LIB_FILES         = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES         = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN      = 10
+export HOLD_SLACK_MARGIN      = 30
 export SETUP_SLACK_MARGIN     = 0
 
 # Floorplan: a modest utilisation and density, so that the design routes at the first try, and one site

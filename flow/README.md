@@ -12,8 +12,13 @@ folder.
 | constraint.sdc | clocks, ports, crossings, derate (ps and fF) |
 | pre_grt.tcl | the global route step's hook: pin access once, in the detailed router |
 | pre_final.tcl | the final step's hook: clock buffers renamed without raw brackets, so the SPEF reads back whole |
-| run.sh | the bench: the flow, timing.tcl at each corner, summary.tcl; figures on stdout |
-| timing.tcl | one corner in one openroad session: slack, and at the fast corner power, cells, area, opens |
+| run.sh | the bench: the flow, activity.sh, timing.tcl at each corner, summary.tcl; figures on stdout, the worst paths in the run folder's worst_paths.txt |
+| timing.tcl | one corner in one openroad session: slack, the corner's worst paths, and at the fast corner power (from the activity and vectorless), cells, area, opens |
+| activity.sh | the activity of the routed netlist in a locked run: kcsim's input trace at 16.4 replayed by Icarus into 6_final.v, a VCD (below, "Power") |
+| replay_tb.v | the replay's testbench: din at the trace's times, dout checked against the Verilated logic's at every change, the VCD's window |
+| sim_cells.v | behavioural models of the kit's sequential cells for the replay (non-blocking: no race on a zero-delay clock tree) |
+| clkgate_blackbox.v | the flow's OPENROAD_CLKGATE as a black box, for make logic-synth alone |
+| worst_paths.txt | generated (by run.sh, from timing.tcl's report_checks), committed: the figures and each corner's worst setup and hold path and worst endpoints |
 | figures.tcl | readers of the flow's reports (DRC report, step logs, figure files, bash's `times`); the figure lines: every slack in ns to 5 decimals (0.01 ps), a negative value never printed as zero (-0.04 ps is -0.00004, where 4 decimals printed -0.0000 and passed ">= 0") |
 | summary.tcl | the bench's figure lines from the two corners and the DRC report, and the CPU |
 | plot_layout.py | docs/plots/logic_routed.png from the final GDS (`make plot-flow`, klayout; not CI) |
@@ -26,12 +31,20 @@ libraries (CORNER = WC); floorplan at 40% utilisation; placement at a density of
 of padding each side of every cell (global and detailed placement); clock tree;
 global route; detailed route; fill; the final database, GDS and an OpenRCX SPEF. The repairs see both
 corners (CORNERS = slow fast, SLOW_LIB_FILES = the kit's WC NLDM libraries, FAST_LIB_FILES = its BC
-ones) with a hold margin of 10 ps. The flow's figures are not taken from its own reports: flow/timing.tcl
+ones) with a hold margin of 30 ps (HOLD_SLACK_MARGIN; it was 10 ps, and the routed layout kept about
+10 ps of it). The flow's figures are not taken from its own reports: flow/timing.tcl
 times the final database afresh. Before the final step writes its database and SPEF, flow/pre_final.tcl
 renames the clock tree's buffers, whose names carry raw brackets from the ports' names (din[0]): the SPEF
 reader could not find them and left every clock buffer's pins without parasitics (failure note "The
 logic's stock flow: the SPEF lost every clock buffer's pins"); run.sh fails on any warning while a timing
 session reads the SPEF.
+
+Synthesis settings for divo at 1000 ps at both corners: VERILOG_DEFINES = -D KC_ASAP7_CELLS makes the
+divider domain's adders (logic/kc_add.sv, Kogge-Stone) instances of the kit's AND2x2, AO21x1 and XOR2x1,
+since the flow's ABC maps every adder, even one written as a prefix network, into a ripple chain (its
+script has no delay target; failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple
+adders"), and -D OPENROAD_CLKGATE makes the logic's clock gates (logic/kc_icg.sv, the flow's
+OPENROAD_CLKGATE) the kit's ICGx1.
 
 CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
 SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), pin
@@ -49,22 +62,21 @@ is kept.
 
 - **clk_div** on din[0], divo, every divider-domain flop on its falling edge. Its period is the fastest
   divo the logic can see, band search included: the top band at the top of the control window (0.42 V)
-  over the smallest divide value, 11 (NINT 12 minus the MASH 1-1's -1; the divider covers 11..21). The
-  ring and the logic share the die's process corner, so the period follows the corner timed:
-  - fast corner: 10.351 GHz (the oscillator bench's range_high at ff, CI's run) / 11 = 941 MHz,
-    1063 ps; **1000 ps** (1 GHz), 6% above it for a control voltage beyond the window's top during
-    acquisition;
-  - slow corner: 5.649 GHz (range_high at ss) / 11 = 513.5 MHz, 1947 ps; 6% above it is 1837 ps;
-    **1800 ps**.
-
-  timing.tcl names the corner in FLOW_CORNER. The stock flow loads both corners under one clock and gets
-  the slow corner's 1800 ps, the period of the setup paths it repairs; the fast corner's 1000 ps is
-  checked by timing.tcl only. At 1000 ps the slow corner misses setup by 0.67 ns on the MASH accumulators
-  into the requantizer (failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with
-  divo at 1 GHz"). In operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
+  over the smallest divide value, 11 (NINT 12 minus the MASH 1-1's -1; the divider covers 11..21), at the
+  fast corner: 10.351 GHz (the oscillator bench's range_high at ff, CI's run) / 11 = 941 MHz, 1063 ps;
+  **1000 ps** (1 GHz), 6% above it for a control voltage beyond the window's top during acquisition.
+  Both corners are timed at 1000 ps, the slow one too (whose own ring tops out at 5.649 GHz / 11,
+  1947 ps), so the logic meets the fastest ring it may be paired with; the stock flow's repairs see the
+  same period. Until the issue "A clock for a real clock tree" the slow corner was timed at 1800 ps,
+  because the MASH-to-requantizer path missed 1000 ps there by 0.67 ns (failure note "The logic's stock
+  flow: the slow corner missed setup by 0.67 ns with divo at 1 GHz", which says how it was cut). In
+  operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
   Waveform 50%: conservative, since the real divo is high for 4 VCO periods of 11 or more, so the
   falling-to-rising time that the outputs m, d, sgn, csel and cselb get is at least 7/11 of the period.
 - **clk_ref** on din[1], 4000 ps (250 MHz), 50% duty; flops on its falling edge, cmp_r on its rising edge.
+  kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
+  ICGx1 on ref itself, the gated flops on the falling edge of its output); each gate's enable is timed by
+  the cell's clock-gating setup and hold arcs against ref's rise (OpenSTA: "clock gating-check end-point").
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
@@ -115,12 +127,74 @@ one set of rules, no RC corner). Setup includes recovery and hold includes remov
 ## Power
 
 At the fast corner, from the routed netlist and its SPEF (report_power), at the clocks in operation:
-divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Activity: 0.2 transitions a
-clock period on cmp_q, 0 on rst_n, pll_en, cfg_clk and the register bus (static in operation); the
-timer propagates these through the flops and gates. The clock network's share dominates (two clock
-trees at 250 MHz into about 500 flops).
+divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Two figures:
+
+- **power_mw** (the sign-off row power_logic): under the activity of a locked run. flow/activity.sh runs
+  the model kcsim (build/kcsim, the Verilated logic) on the committed tt fit at word 16.4, calibration on,
+  5% DAC mismatch, 30 us, with KC_DIN_TRACE set (model/logic.h): every input change of the logic and the
+  dout that followed. Icarus replays those inputs into the routed netlist 6_final.v (flow/replay_tb.v;
+  the kit's combinational cell models from the platform's verilog/stdcell, flow/sim_cells.v for the
+  sequential ones), checks the netlist's dout against the Verilated dout at every change (a mismatch
+  fails the bench), and dumps every net and cell pin from the 64th rising edge of ref after the
+  netlist's own lock and cal_done are both 1, for 2048 reference periods (8.192 us; one tracking window
+  of the calibration). timing.tcl reads that VCD (read_vcd -scope kc_replay_tb/dut) and prints the
+  annotation's coverage (report_activity_annotation: activity_pins_annotated of activity_pins,
+  activity_coverage_pct); the clock pins keep the clocks' own activity. The VCD and the trace are build
+  products of the run (never committed). Why a gate-level replay and not the Verilated logic's own VCD:
+  read_vcd annotates pins, and neither an RTL VCD nor the netlist's nets alone name them (failure note
+  "a VCD of the netlist's nets annotated 68 pins of 21,510"); the replay annotates every pin. The replay is
+  zero-delay, so glitches are not counted; the activity comes from a tt fit, the power from the fast
+  corner's libraries (the logic's toggling does not depend on the ring's corner once locked).
+- **power_vectorless_mw**: the figure before that issue: 0.2 transitions a clock period on cmp_q, 0 on
+  rst_n, pll_en, cfg_clk and the register bus, the timer's propagation for the rest; flops that run from
+  static inputs (the MASH, the dither's LFSR) get no activity this way, so it under-reads.
 
 ## Figures
+
+From flow/run.sh (the bench as `make flow` runs it, 2 threads, on the shared 8-core machine) at commit
+eee9caa, the issue "A clock for a real clock tree" (its figure lines, the corners' worst paths and every
+routed path's detail: flow/worst_paths.txt, generated by that run). Before it: the flow of d2ad2c9 (the
+logic of the issue "The calibration at every start-up", the flow of that commit: divo 1800 ps at the slow
+corner, hold margin 10 ps), run here, its layout timed again by this commit's flow/timing.tcl at 1000 ps
+and with the activity (its power_mw 0.47059 is the vectorless figure of that flow).
+
+| figure | before (d2ad2c9) | after (eee9caa) |
+|---|---|---|
+| violations (DRC after detailed route + unrouted nets) | 0 | 0 |
+| slack_slow_ns = min(setup, hold), slow corner, divo 1000 ps | -0.73619 (setup; +0.02000 with divo at 1800 ps, its hold) | **+0.02498** (setup) |
+| setup / hold / recovery / removal, slow | -0.73619 / +0.02000 / +0.52765 / +0.07995 (at 1000 ps) | +0.02498 / +0.05837 / +0.45043 / +0.09747 |
+| worst setup path, slow | u_mash.acc2[0] -> u_rq.d[5] | u_div_rsync.q -> dout[0] (m, through the reset mux's select, half a period) |
+| slack_fast_ns, fast corner, divo 1000 ps | +0.01058 (hold) | **+0.02973** (hold) |
+| setup / hold / recovery / removal, fast | +0.07217 / +0.01058 / +0.75941 / +0.02954 | +0.22680 / +0.02973 / +0.70823 / +0.03640 |
+| HOLD_SLACK_MARGIN (flow/config.mk) | 10 ps | 30 ps |
+| power_mw, from a locked run's activity (the row power_logic) | 0.65565 mW | **0.62902 mW** (stretch row 0.2 mW: missed) |
+| power_vectorless_mw | 0.47059 mW | 0.68630 mW |
+| activity's coverage (pins annotated / pins) | 21,510 / 21,510 (100%) | 23,005 / 23,005 (100%) |
+| the replay: values of dout checked, mismatches | 19,412, 0 | 19,380, 0 |
+| power by group, from the activity: sequential / combinational / clock | 0.250 / 0.110 / 0.296 mW | 0.201 / 0.142 / 0.286 mW |
+| leakage | 0.52 uW | 0.59 uW |
+| cells (no filler, decap or tap) / hold buffers | 6,688 / 51 | 7,191 / 225 |
+| cell area / die | 776.2 / 1,916.4 um2 | 831.1 / 1,999.5 um2 |
+| the bench's CPU (bash `times`, every child) | 24.16 core-minutes, wall 15.72 min | 29.67 core-minutes, wall 17.85 min (the stock flow 28.61, detailed routing 23.4 of it; the activity 12 s) |
+
+What moved the power (from the activity; the vectorless figure does not see the MASH's or the dither's
+toggling, so it moved the other way): the 123 gated flops and the 17-bit dither (sequential -0.049 mW)
+and the clock network (-0.010 mW) against more combinational power (+0.032 mW): 174 more hold buffers
+(the gated flops' clock arrives later than the domain's others; a first form of the gate, on the
+inverted clock, needed 669 more) and the prefix adders. Most of what is left is the two clock trees at
+250 MHz into about 390 flops that take every edge (of the routed layout's 631: kc_gaincal 133, the
+MASH 50, the divider monitor 48, the requantizer 34, the cycle count's synchroniser 32, the word register
+20, kc_lockdet 39 of its 55; the registers' 117 are on cfg_clk, stopped) and those flops' clock pins;
+the 0.2 mW row would need most of them gated or clocked slower (the calibration's tracking, the lock
+detector's window and the divider monitor's count run every period), not tried.
+
+Runs on the way (each the bench in full): 6caf997 (the path cut, adders left to the flow) was stopped
+after global routing at -157 ps (u_rq.d[5]) and -194 ps (m) at the slow corner; 6fb6c33 (three-operand
+MASH, gate on the inverted clock) ended at slack_slow -0.33062 ns (m_q), fast hold +0.02728, power
+0.61109 mW from the activity (0.44127 vectorless), 720 hold buffers, 27.91 core-minutes.
+
+## Figures before the issue "A clock for a real clock tree"
+
 
 From `signoff sim signoff/kiloclock.toml flow --corner tt -j 2` (the command bench, 2 threads, on the shared
 8-core machine), at commit 33ca6f1 (later commits changed documents only): rows flow_violations,
@@ -187,11 +261,10 @@ padding) took 34.9 core-minutes.
 - **Three corners.** The sign-off row power_logic (flow.power_mw) names no corners, so a sign-off run, and
   `signoff sim` without --corner, runs this no_corners bench at tt, ss and ff: three full flows in
   parallel. The bench was checked with `signoff sim signoff/kiloclock.toml flow --corner tt -j 2`.
-- **Power** 0.370 mW is above the stretch row's 0.2 mW; about two thirds of it is the two clock trees at
-  250 MHz and the flops' clock pins. No design change was tried (the logic is not this block's).
-- **divo's period** at the slow corner is 1800 ps, not the 1000 ps of the fast corner (above, and the
-  failure note "The logic's stock flow: the slow corner missed setup by 0.67 ns with divo at 1 GHz"); the
-  slow corner at 1000 ps misses setup by about 0.67 ns.
+- **Power** 0.629 mW from the activity is above the stretch row's 0.2 mW (above, "Figures"); kc_gaincal's
+  flops (the offset trim, the bias vote) are not gated, nor the word register (static between changes).
+- **divo's period**: both corners at 1000 ps since the issue "A clock for a real clock tree"; the slow
+  corner's worst setup path is m through the reset mux's select, +25 ps (flow/worst_paths.txt).
 - The asynchronous inputs have a 1000 ps bound instead of the full false path of the logic's table.
 - signoff/pending still lists flow_violations, slack_slow and slack_fast as not built: that list is not
   this block's to edit.
@@ -201,8 +274,9 @@ padding) took 34.9 core-minutes.
 - Parasitics: one OpenRCX rule set (asap7 has one), no RC corners. The clock tree's own repair and the
   global route's estimates disagree with the final SPEF by tens of ps (the global route step still saw
   -23 ps at the slow corner; the extracted layout has +79 ps).
-- **Hold margins are thin**: +19 ps at the slow corner and +9 ps at the fast corner, with the flow's
-  HOLD_SLACK_MARGIN of 10 ps; a larger margin was not tried (more hold buffers, more CPU).
+- **Hold margins**: HOLD_SLACK_MARGIN 30 ps since the issue "A clock for a real clock tree"; the routed
+  layout keeps +58 ps at the slow corner and +29.7 ps at the fast one (the margin less the drift after
+  routing, as before).
 - The divider and DAC setup budget (50 ps), the SoC's input timing (20% of cfg_clk, 50 ps hold) and
   cfg_clk's 500 MHz are stated assumptions; the comparator's delay budget comes from its bench.
 - No antenna diode exists in the platform (GRT-0246); the router's antenna check found 0 violations.

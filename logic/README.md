@@ -11,9 +11,11 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the register block (docs/registers.md): eight configuration registers written while EN = 0, the enable EN, read data of every register and of the status (a snapshot handshake), the sticky flags lol_f, werr, cerr; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
+| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
+| kc_add.sv | kc_add | - | W-bit adder, a Kogge-Stone parallel-prefix carry network (the divider domain's sums, so that they settle in one divo period at the slow corner) |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
-| kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y |
-| kc_requant.sv | kc_requant | divo falling | v = 63 E + an 8-bit LFSR dither below the integer cut, floor, clamp; d, sgn, csel, cselb |
+| kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
+| kc_requant.sv | kc_requant | divo falling | floor(63 E + an 8-bit dither below the integer cut) from the MASH's flops in one three-operand sum; a 17-bit LFSR stepped 8 a clock; d, sgn, csel, cselb |
 | kc_divmon.sv | kc_divmon | divo falling | Gray-coded count of divider cycles; ref's level at divo's fall (phase sample) |
 | kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol, the lock-failure state (FAIL, lock_fail) after SEQ2.tries attempts |
 | kc_band.sv | kc_band | ref falling | band search (binary, then the closer of two neighbours) |
@@ -32,6 +34,16 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 - **cfg_clk** (din[5]): the SoC's register clock, rising edge. It must run while a word is
   changed with pll_en = 1 (en_s and the change's acknowledge move only on its edges), for every write and read,
   and for the status read-back (the snapshot handshake moves on its edges).
+- **Clock gating** (kc_icg; the issue "A clock for a real clock tree", repair 3, power): three
+  gates on ref, gclk = ref OR NOT en latched while ref is high, so a gated flop takes a falling edge
+  exactly when en was 1 after the previous fall, as a flop with a synchronous enable would. Gated:
+  kc_band's 80 flops (en = run | run one period ago), kc_seq's 27 (en = 0 only while LOCKED holds and
+  cal_run, cal_os_run equal cal_on), kc_lockdet's lock counter run, 16 (en = 0 from the second period
+  of an unbroken lock). In each, a gated period is one whose next values all equal the present ones
+  (argued in each module's header; kcsim's figures and series unchanged to the byte with and without
+  the gates, at 16.4, 12.8, 19.2, a loss of lock and word changes). In the stock flow each gate is the
+  kit's ICGx1 on the inverted ref (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
+  vote) is not gated here.
 
 ## Clock-domain crossings
 
@@ -71,7 +83,9 @@ constrained to ref's falling edge plus the comparator's delay.
 2. divo: u_wreq_sync (2 flops on divo falling) passes wreq; at the next fall, where its output
    differs from wld_t, wword loads {NINT, FRAC} (the mux in front of the flops' D inputs) and wld_t
    follows. The MASH's x is wword[15:0], straight from the flops, so the adder input is a flop
-   output as before and nothing was added on the accumulator -> requantizer path. wnint_y is
+   output as before and nothing was added on the accumulator -> requantizer path. (Since the issue
+   "A clock for a real clock tree", m is one register, m_q = wword's NINT + y, the same sum to the bit:
+   the text below says it as it was built, with wnint_y and y registered apart.) wnint_y is
    wword's NINT delayed to the fall that registers y: m = wnint_y + y, so every m pairs the y
    with the NINT of the same word; the MASH's error E (the DAC's) is exact across the change
    (sum over the edges of (y - x) telescopes with a time-varying x too). Latency: wword loads at
@@ -298,7 +312,7 @@ rst_n low: every register to its reset value and every domain into reset at once
 MASH accumulators (E = 0), the y register (m = NINT at once, before any clock edge: in reset m's
 nint is nint_c from kc_regs, not the divider domain's word register, which loads kc_regs' word at
 every divo fall while the domain is in reset, so it holds it by the first MASH step), the DAC
-outputs (d = 0, sgn = 0, csel = 1, cselb = 0) and the dither LFSR (seed 0x2B5C93A1); the
+outputs (d = 0, sgn = 0, csel = 1, cselb = 0) and the dither LFSR (17 bits, seed 0x193A1); the
 reference domain likewise (state 0, hold = 0, eq = 0, lock = 0, lol = 0, cal_done = cal_fail = 0).
 pll_en rising (with EN = 1 written before; otherwise the later of the two counts, and the same
 holds below): the divider domain's synchroniser lifts its reset at the second falling edge of

@@ -305,7 +305,7 @@ band 7, 200 cycles).
 
 **The modulator error E follows the word the divider actually uses.** The model's running sum
 E[k+1] = E[k] + (m_k - nint - x) needs, for each divider edge, the word that the m captured there belongs
-to. The logic pairs them exactly: m = wnint_y + y, with y and wnint_y registered at the same divo fall
+to. The logic pairs them exactly: m = NINT + y in one register m_q (before the issue "A clock for a real clock tree": wnint_y + y, registered apart), at the same divo fall
 from the divider domain's word register wword (kc_logic). The model reads that register through the
 Verilated model (`Logic::word_reg()`: kc_logic's `wword` is `/*verilator public_flat_rd*/`, which does
 not change synthesis: yosys's log hash is the same with and without it) just before every divo fall,
@@ -404,6 +404,15 @@ in it R3 came 30 ps early instead of 20 ps late. The three
 reset pulses (58 fC in all) land on C2h of half a first. Before they relax into C1h (Rz C2h = 8 ns) they
 speed the ring: a phase advance of about (Kvco/2) Q Rz, 0.16 VCO periods (38 ps) for the first pulse
 alone. The preset made up only for the part that stays on C1h.
+
+## The logic's input trace (KC_DIN_TRACE), for the flow's power
+
+With the environment variable KC_DIN_TRACE naming a file, the first Logic of the process (model/logic.h)
+writes there one line for every evaluation whose din differs from the last: `t_ps din dout`, the run's
+time in ps (the loop sets it before each event; the register writes before the run are at time 0), din
+and the dout that followed, in hexadecimal. The flow bench replays it into the routed netlist and checks
+dout there (flow/activity.sh; flow/README.md, "Power"). Nothing else changes with it set: kcsim's figures
+are the same.
 
 ## API (loop.h)
 
