@@ -66,17 +66,17 @@
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_bias iref ibcp ibdac ibcmp hold holdb vmid vdd vss
 * reference: self-biased cascode, gate of both devices at iref
-Nsr  mr   iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
-Ncr  iref iref mr  vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nsr  mr   iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
+Ncr  iref iref mr  vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 * output to the charge pump
-Nso1 mo1  iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
-Nco1 ibcp iref mo1 vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nso1 mo1  iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
+Nco1 ibcp iref mo1 vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 * output to the DAC
-Nso2 mo2  iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
-Nco2 ibdac iref mo2 vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nso2 mo2  iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
+Nco2 ibdac iref mo2 vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 * output to the comparator
-Nso3 mo3  iref vss vss nmos_lvt l=1280n nfin=32 asej={32*aj} adej={32*aj}
-Nco3 ibcmp iref mo3 vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nso3 mo3  iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
+Nco3 ibcmp iref mo3 vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Cw_mr  mr  vss {cw}
 Cw_mo1 mo1 vss {cw}
 Cw_mo2 mo2 vss {cw}

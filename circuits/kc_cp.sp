@@ -55,16 +55,35 @@
 *   The up/dn ratio sees the offsets of Npsrc, Npsr2, Nnsr2 and Nnsrc only (Npsr1 moves both legs
 *   alike). With l=40n and B2 at 10 uA the ratio's sigma was 8.5 % (tt; Nnsr2 alone 6.5 %, Npsr2
 *   4.8 %), from a one-device-at-a-time DC run at 0.35 V (+1 sigma each, added in quadrature).
-*   Npsrc pmos_lvt l=120n nfin=150; Nnsrc nmos_lvt l=120n nfin=90 (6x minimum length, 1.5x the fins
-*     of before): with B2 at 30 uA the ratio's sigma is 2.2 % at tt, 1.7 % at ss, 2.9 % at ff (the
-*     same DC run; at ss one op of that run, kc_bias's Nco1, jumped and is left out). l=80n gave
-*     3.1 / 2.2 / 4.1 %. 100 / 60 fins at l=120n matched as well for mismatch but left the up source
-*     at ss at the edge of saturation (0.13 V, ud moved 9 mV over the window and the up current 2.8 %):
-*     +2.35 / -1.50 % at 0.28 / 0.42 V at ss, against +1.32 / -1.83 % with 150 / 90 (the lower
-*     density's lower saturation voltage). The larger us / ns (their charge reaches the filter as the
-*     tail after each pulse) did not move the static phase offset: 3 sigma 6.06 against 6.21 ps at
-*     tt, 8.79 against 8.73 ps at ss (benches/pump/run.sh; development runs on the pump of 4a28941 and of 5f9a4fe, not kept).
-*   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=120. Minimum length and low
+*   Saturation margins (the issue "A clock for a real clock tree", repair 2; Vds - Vdsat, BSIM-CMG's vdssat,
+*   from the pump bench's DC deck, benches/pump/sat_deck.sh). The sizes before it (sources pmos_lvt l=120n
+*   150 fins and nmos_lvt l=120n 90 fins, dn cascodes 120 fins, Npcd4 3 fins, Nncd3 = Nnsk4 1 fin) left at
+*   ss the up source at -106 mV at every control voltage (Vds 0.13 against Vdsat 0.23 V, gm/gds 2.7), its
+*   replicas Npsr1/Npsr2 at -98 / -100 mV, the up cascode at -35 mV at 0.42 V and the dn cascode at -36 mV at
+*   0.28 V (the ss lock voltage is 0.29 V); at tt the up source and replicas -55 to -58 mV. The sources' Vdsat
+*   came down with their current density (more fins, shorter): at ss a pmos_lvt of 0.25 uA a fin at l=60n has
+*   Vdsat 0.137 V against 0.22 V at 0.7 uA a fin and l=120n (sizing runs, kc_cp alone). rvt, not lvt: the B1
+*   replica (the wide-swing mirror) needs Vsg(Npsr1) >= Vds(Npsr1) + Vds(Npcr1) + the switch's drop, and at
+*   the same density rvt gives 60 mV more Vsg for the same Vdsat (ss, l=60n: Vsg - Vdsat 0.12 against 0.06 V).
+*   The stack's floor: BSIM-CMG's vdssat does not fall below about 0.11-0.12 V for a pmos at ss (125 C) at any
+*   density (0.112 V at l=20n, 0.12 V at l=200n; tt about 0.075 V), so a switch, a source and a cascode need
+*   about 0.25 V at least, and the up stack has 0.245 V at ss at 0.42 V: the up cascode cannot be in saturation
+*   at the window's top at ss with any sizes (docs/failures/pump-headroom-ss.md). ud is placed for the source:
+*   the source keeps its margin at every voltage and corner, and the up cascode leaves saturation at ss above
+*   about 0.34 V (the ss lock voltages are 0.288 to 0.316 V over words 12.8 to 19.2, docs/loop.md).
+*   Npsrc pmos_rvt l=60n nfin=400; Nnsrc nmos_rvt l=60n nfin=240: area (nfin x L) 24000 and 14400 fin-nm
+*     against 18000 and 10800 before, so the up/dn ratio's sigma does not grow (the pump bench's seeds). Their
+*     replicas in the same ratios as before: Npsr1 = Npsr3 40 fins, Npsr2 120 fins, Nnsr2 72 fins, all l=60n.
+*     Margins (DC deck, scratch runs of these sizes, tt / ss / ff): up source +31 / +18 / +30 mV at its worst
+*     (0.42 V), dn source +15 / +19 / +16 mV; the pump's currents at 0.28 / 0.42 V 100.16 / 99.85 uA up and
+*     99.89 / 100.18 dn (tt), 100.36 / 99.30 and 100.02 / 100.40 (ss), up/dn mismatch +0.27 / -0.33 % (tt),
+*     +0.34 / -1.11 % (ss), +0.31 / -0.32 % (ff) against +0.64 / -0.79, +1.29 / -1.85 and +0.58 / -0.90 %
+*     before (the same deck on the old sizes). The pump bench's figures are in benches/pump/README.md.
+*   (Before: Npsrc pmos_lvt l=120n nfin=150; Nnsrc nmos_lvt l=120n nfin=90, chosen for matching: with B2 at
+*     30 uA the ratio's sigma was 2.2 % at tt, 1.7 % at ss, 2.9 % at ff in a one-device-at-a-time DC run.)
+*   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=240 (120 before: the dn cascode's Vdsat
+*     0.102 V at ss, 0.093 V at 240 fins, and with nd raised (Nncd3) it keeps +23 mV at 0.28 V at ss, +78 at
+*     tt, +117 at ff; B2's nmos cascode Nncr2 72 fins, 3/10 of it). Minimum length and low
 *     density for the lowest Vgs and saturation voltage at the window's ends. Tried and rejected:
 *     l=40n cascodes of 360 / 120 fins matched as well in DC (within 1.5 %), but their gate charge
 *     was too much for the 2-fin steering inverters: the cascode gate followed ud up at each pulse,
@@ -79,13 +98,16 @@
 *     tenths of the dn leg (switch 18, source 27, cascode 36 fins) fed by a pmos copy three times
 *     B1's (switch 18, source 45, cascode 54 fins), same flavours and lengths, so every ratio is
 *     one of fins. B3's source Npsr3 = Npsr1 (15 fins, 10 uA).
-*   Nncd3 nmos_lvt l=30n nfin=1 (and Nnsk4 = Nncd3) and Npcd4 pmos_lvt l=30n nfin=3: diodes at a
-*     higher current density than the legs, so vcn sits one Vgs plus about 0.1 V above vss and vcp
-*     about one Vgs below vdd; Npcd4 at 3 fins (1 before) raises vcp so that ud sits at 0.58 V at tt
-*     and 0.51 V at ss: the up cascode keeps about 0.09 V at 0.42 V and ss, the source 0.13 V.
-*     (1 fin: ud 0.41 V at ss and the up/dn mismatch -3.0 % at 0.42 V, the cascode in triode.)
-*     2 fins on Nncd3 (a lower vcn) put nd at 0.09 V at tt and pushed the dn source into triode
-*     (ss: -4.7 % dn at 0.28 V).
+*   Nncd3 nmos_lvt l=30n nfin=2 (and Nnsk4 = Nncd3) and Npcd4 pmos_lvt l=30n nfin=2: diodes at a higher
+*     current density than the legs, so vcn sits one Vgs plus about 0.1 V above vss and vcp about one Vgs
+*     below vdd. With the new sources: Npcd4 at 2 fins (3 before) puts ud where the up source keeps about
+*     +35 mV at 0.28 V at every corner (+18 mV at 0.42 V at ss, where the cascode is in triode); 3 fins left
+*     the source at +19 mV at 0.28 V at ss. Nncd3 at 2 fins puts nd so that source and cascode share the dn
+*     stack (ss, 0.28 V: +19 and +23 mV); 3 fins left the dn source at -15 mV (ss), 1 fin the cascode in triode.
+*     (Before this issue's repair, 1 fin on Npcd4: ud 0.41 V at ss and the up/dn mismatch -3.0 % at 0.42 V.)
+*   B1's replica cascode Npcr1 stays below its Vdsat at ss (-37 mV, Vds 0.093 V; +85 mV at tt, +163 at ff):
+*     Vsg(Npsr1) 0.27 V at ss is less than the source's and the cascode's Vdsat together (docs/failures/
+*     pump-headroom-ss.md); its drain is the ibias pin, so it sets only how well pd1 copies ud at ss.
 *   Steering inverters nfin=2 at the rails (Npga, Npgb, Nnna, Nnnb) and nfin=8 on the side that
 *     ties a cascode gate to its bias (Nnga, Nngb to vcp; Npna, Npnb to vcn), l=20n lvt: with 2
 *     fins there the on-side cascode gate rose with ud at each pulse (its gate charge through a
@@ -95,7 +117,8 @@
 *     Time constant about 1/gm(diode) x C, some 5-10 ns: settles in the start-up sequence.
 *   Every local net carries the wire load cw. 32 transistors.
 *
-* Measured (schematic, ngspice, 2026-12-19):
+* Measured on the sizes before the saturation-margin repair (schematic, ngspice, 2026-12-19; the new sizes'
+*   figures: benches/pump/README.md, "Saturation margins"):
 *   DC, up and dn currents at the steered half (benches/pfdcp/pump_dc.sp, make pump CORNER=...
 *   PUMP_BENCHES="dc gain"; development runs on the netlists of 5f9a4fe, not kept), up/dn mismatch at 0.28 /
 *   0.35 / 0.42 V:

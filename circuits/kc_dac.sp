@@ -193,15 +193,15 @@ Nti4a tb4 t4 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nti4b tb4 t4 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nmnk nk nk nb vss nmos_slvt l=200n nfin=100 asej={100*aj} adej={100*aj}
 Nmnbc nb ncg vn vss nmos_lvt l=30n nfin=200 asej={200*aj} adej={200*aj}
-Nmnb vn nb vss vss nmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
-Nmnc vc nb vss vss nmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
+Nmnb vn nb vss vss nmos_rvt l=100n nfin=200 asej={200*aj} adej={200*aj}
+Nmnc vc nb vss vss nmos_rvt l=100n nfin=200 asej={200*aj} adej={200*aj}
 Nmncc pb ncg vc vss nmos_lvt l=30n nfin=200 asej={200*aj} adej={200*aj}
 Nmpbc pb pcg vp vdd pmos_lvt l=30n nfin=100 asej={100*aj} adej={100*aj}
-Nmpb vp pb vdd vdd pmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
+Nmpb vp pb vdd vdd pmos_rvt l=100n nfin=200 asej={200*aj} adej={200*aj}
 Nmib ncg iref vdd vdd pmos_lvt l=200n nfin=18 asej={18*aj} adej={18*aj}
-Nmncd ncg ncg vss vss nmos_lvt l=30n nfin=1 asej={1*aj} adej={1*aj}
-Nmnib pcg nb vss vss nmos_lvt l=200n nfin=6 asej={6*aj} adej={6*aj}
-Nmpcd pcg pcg vdd vdd pmos_lvt l=30n nfin=1 asej={1*aj} adej={1*aj}
+Nmncd ncg ncg vss vss nmos_lvt l=90n nfin=1 asej={1*aj} adej={1*aj}
+Nmnib pcg nb vss vss nmos_rvt l=100n nfin=12 asej={12*aj} adej={12*aj}
+Nmpcd pcg pcg vdd vdd pmos_lvt l=60n nfin=1 asej={1*aj} adej={1*aj}
 Cnb   nb vss {100f*cspread}
 Cpb   pb vdd {100f*cspread}
 Cncg  ncg vss {100f*cspread}
@@ -211,11 +211,11 @@ Nsa vs csel lfa vss nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nqsa vs cselb lfa vdd pmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nsb vs cselb lfb vss nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nqsb vs csel lfb vdd pmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nfa fd vs ft vss nmos_slvt l=20n nfin=60 asej={60*aj} adej={60*aj}
-Nfb dmp dmp ft vss nmos_slvt l=20n nfin=60 asej={60*aj} adej={60*aj}
+Nfa fd vs ft vss nmos_slvt l=20n nfin=120 asej={120*aj} adej={120*aj}
+Nfb dmp dmp ft vss nmos_slvt l=20n nfin=120 asej={120*aj} adej={120*aj}
 Nqfa fd fd vdd vdd pmos_lvt l=40n nfin=20 asej={20*aj} adej={20*aj}
 Nqfb dmp fd vdd vdd pmos_lvt l=40n nfin=20 asej={20*aj} adej={20*aj}
-Nft ft nb vss vss nmos_lvt l=200n nfin=300 asej={300*aj} adej={300*aj}
+Nft ft nb vss vss nmos_rvt l=100n nfin=600 asej={600*aj} adej={600*aj}
 Cdmp  dmp vss {4p*cspread}
 * ---- csel steering of the two buses ----
 Ncpa bp cselb lfa vdd pmos_slvt l=20n nfin=96 asej={96*aj} adej={96*aj}
@@ -241,9 +241,9 @@ Nenf enn ennb vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nenh ennd enn vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nenk ennd enn vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 * ---- bit 0: 1 unit(s), source and sink 4 fins, cascodes 8 fins, switches 1 fin(s), logic 2 fins ----
-Nu0p cp0 pb vdd vdd pmos_lvt l=200n nfin=4 asej={4*aj} adej={4*aj}
+Nu0p cp0 pb vdd vdd pmos_rvt l=100n nfin=8 asej={8*aj} adej={8*aj}
 Nk0p sp0 pcg cp0 vdd pmos_lvt l=30n nfin=4 asej={4*aj} adej={4*aj}
-Nu0n cn0 nb vss vss nmos_lvt l=200n nfin=4 asej={4*aj} adej={4*aj}
+Nu0n cn0 nb vss vss nmos_rvt l=100n nfin=8 asej={8*aj} adej={8*aj}
 Nk0n sn0 ncg cn0 vss nmos_lvt l=30n nfin=8 asej={8*aj} adej={8*aj}
 Nw0po sp0 pon0 bp vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nw0pd sp0 pdm0 dmp vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
@@ -266,9 +266,9 @@ Nh0d non0 db0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh0e ndm0 non0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh0f ndm0 non0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 1: 2 unit(s), source and sink 8 fins, cascodes 16 fins, switches 2 fin(s), logic 2 fins ----
-Nu1p cp1 pb vdd vdd pmos_lvt l=200n nfin=8 asej={8*aj} adej={8*aj}
+Nu1p cp1 pb vdd vdd pmos_rvt l=100n nfin=16 asej={16*aj} adej={16*aj}
 Nk1p sp1 pcg cp1 vdd pmos_lvt l=30n nfin=8 asej={8*aj} adej={8*aj}
-Nu1n cn1 nb vss vss nmos_lvt l=200n nfin=8 asej={8*aj} adej={8*aj}
+Nu1n cn1 nb vss vss nmos_rvt l=100n nfin=16 asej={16*aj} adej={16*aj}
 Nk1n sn1 ncg cn1 vss nmos_lvt l=30n nfin=16 asej={16*aj} adej={16*aj}
 Nw1po sp1 pon1 bp vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nw1pd sp1 pdm1 dmp vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
@@ -291,9 +291,9 @@ Nh1d non1 db1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh1e ndm1 non1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh1f ndm1 non1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 2: 4 unit(s), source and sink 16 fins, cascodes 32 fins, switches 4 fin(s), logic 2 fins ----
-Nu2p cp2 pb vdd vdd pmos_lvt l=200n nfin=16 asej={16*aj} adej={16*aj}
+Nu2p cp2 pb vdd vdd pmos_rvt l=100n nfin=32 asej={32*aj} adej={32*aj}
 Nk2p sp2 pcg cp2 vdd pmos_lvt l=30n nfin=16 asej={16*aj} adej={16*aj}
-Nu2n cn2 nb vss vss nmos_lvt l=200n nfin=16 asej={16*aj} adej={16*aj}
+Nu2n cn2 nb vss vss nmos_rvt l=100n nfin=32 asej={32*aj} adej={32*aj}
 Nk2n sn2 ncg cn2 vss nmos_lvt l=30n nfin=32 asej={32*aj} adej={32*aj}
 Nw2po sp2 pon2 bp vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nw2pd sp2 pdm2 dmp vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
@@ -316,9 +316,9 @@ Nh2d non2 db2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh2e ndm2 non2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh2f ndm2 non2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 3: 8 unit(s), source and sink 32 fins, cascodes 64 fins, switches 8 fin(s), logic 4 fins ----
-Nu3p cp3 pb vdd vdd pmos_lvt l=200n nfin=32 asej={32*aj} adej={32*aj}
+Nu3p cp3 pb vdd vdd pmos_rvt l=100n nfin=64 asej={64*aj} adej={64*aj}
 Nk3p sp3 pcg cp3 vdd pmos_lvt l=30n nfin=32 asej={32*aj} adej={32*aj}
-Nu3n cn3 nb vss vss nmos_lvt l=200n nfin=32 asej={32*aj} adej={32*aj}
+Nu3n cn3 nb vss vss nmos_rvt l=100n nfin=64 asej={64*aj} adej={64*aj}
 Nk3n sn3 ncg cn3 vss nmos_lvt l=30n nfin=64 asej={64*aj} adej={64*aj}
 Nw3po sp3 pon3 bp vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nw3pd sp3 pdm3 dmp vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
@@ -341,9 +341,9 @@ Nh3d non3 db3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh3e ndm3 non3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh3f ndm3 non3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 * ---- bit 4: 16 unit(s), source and sink 64 fins, cascodes 128 fins, switches 16 fin(s), logic 8 fins ----
-Nu4p cp4 pb vdd vdd pmos_lvt l=200n nfin=64 asej={64*aj} adej={64*aj}
+Nu4p cp4 pb vdd vdd pmos_rvt l=100n nfin=128 asej={128*aj} adej={128*aj}
 Nk4p sp4 pcg cp4 vdd pmos_lvt l=30n nfin=64 asej={64*aj} adej={64*aj}
-Nu4n cn4 nb vss vss nmos_lvt l=200n nfin=64 asej={64*aj} adej={64*aj}
+Nu4n cn4 nb vss vss nmos_rvt l=100n nfin=128 asej={128*aj} adej={128*aj}
 Nk4n sn4 ncg cn4 vss nmos_lvt l=30n nfin=128 asej={128*aj} adej={128*aj}
 Nw4po sp4 pon4 bp vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nw4pd sp4 pdm4 dmp vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
@@ -366,9 +366,9 @@ Nh4d non4 db4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nh4e ndm4 non4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nh4f ndm4 non4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 * ---- bit 5: 32 unit(s), source and sink 128 fins, cascodes 256 fins, switches 32 fin(s), logic 16 fins ----
-Nu5p cp5 pb vdd vdd pmos_lvt l=200n nfin=128 asej={128*aj} adej={128*aj}
+Nu5p cp5 pb vdd vdd pmos_rvt l=100n nfin=256 asej={256*aj} adej={256*aj}
 Nk5p sp5 pcg cp5 vdd pmos_lvt l=30n nfin=128 asej={128*aj} adej={128*aj}
-Nu5n cn5 nb vss vss nmos_lvt l=200n nfin=128 asej={128*aj} adej={128*aj}
+Nu5n cn5 nb vss vss nmos_rvt l=100n nfin=256 asej={256*aj} adej={256*aj}
 Nk5n sn5 ncg cn5 vss nmos_lvt l=30n nfin=256 asej={256*aj} adej={256*aj}
 Nw5po sp5 pon5 bp vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nw5pd sp5 pdm5 dmp vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}

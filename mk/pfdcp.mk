@@ -15,8 +15,15 @@ pump: $(PUMP_DEPS) meas
 # make pump-mc CORNER=tt|ss|ff: the pump mismatch bench (benches/pump/run.sh, the sign-off row spe_pump):
 #   kc_pfd + kc_cp + kc_bias over 20 fixed seeds of delvtrand; figures in build/pump-mc/$(CORNER)/figures.txt
 #   (KC_PUMP_SEEDS, KC_WIRESCALE, KC_JOBS from the environment)
-PUMP_MC_DEPS := benches/pump/run.sh scripts/mismatch-draws.sh circuits/kc_pfd.sp circuits/kc_cp.sp circuits/kc_bias.sp
+PUMP_MC_DEPS := benches/pump/run.sh benches/pump/sat_deck.sh scripts/mismatch-draws.sh circuits/kc_pfd.sp circuits/kc_cp.sp \
+                circuits/kc_bias.sp circuits/kc_dac.sp circuits/kc_cmp.sp
 
 .PHONY: pump-mc
 pump-mc: $(PUMP_MC_DEPS) meas spiceinit
 	bash benches/pump/run.sh $(CORNER)
+
+# make sat-deck-test: the tests of the pump bench's DC deck of saturation margins (tests/pump/test_sat_deck.sh:
+#   the deck's points, cases and signs on the project's circuits, inputs that must fail); part of make test
+.PHONY: sat-deck-test
+sat-deck-test:
+	bash tests/pump/test_sat_deck.sh

@@ -36,6 +36,7 @@ suite "logic build from a path with capital letters" logic-path-test one
 suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
+suite "pump bench's saturation deck (benches/pump/sat_deck.sh)" sat-deck-test count
 suite "datasheet generator (scripts/datasheet.sh)" datasheet-test count
 suite "flow report readers (tests/flow)" flow-test count
 echo "$passed passed, $failed failed"

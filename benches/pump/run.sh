@@ -72,7 +72,7 @@ else
   [ -s "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no (or an empty) $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
 fi
 mkdir -p "$dir"; dir=$(cd "$dir" && pwd); cd "$dir"
-rm -rf seed_* nominal.* cpu.txt solver_retries.txt stats.* figures.txt
+rm -rf seed_* nominal.* sat.* sat_devices.md cpu.txt solver_retries.txt stats.* figures.txt
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then header=$SIGNOFF_HEADER
 else bash "$root/scripts/header.sh" "$corner" > header.sp; header=$dir/header.sp; fi
@@ -81,21 +81,29 @@ if [ -n "${SIGNOFF_NETLIST:-}" ]; then src=$SIGNOFF_NETLIST
 else
   src=$dir/netlist.sp; : > "$src"
   # KC_CIRCUITS (a development aid, by hand only): a folder whose leaves replace those of circuits/
-  for leaf in kc_pfd kc_cp kc_bias; do
+  for leaf in kc_pfd kc_cp kc_bias kc_dac kc_cmp; do
     f=$root/circuits/$leaf.sp
     [ -n "${KC_CIRCUITS:-}" ] && [ -f "$KC_CIRCUITS/$leaf.sp" ] && f=$KC_CIRCUITS/$leaf.sp
     [ -f "$f" ] || fail "no $f"
     cat "$f" >> "$src"
   done
 fi
-for leaf in kc_pfd kc_cp kc_bias; do grep -Eiq "^\.subckt +$leaf( |$)" "$src" || fail "the netlist holds no $leaf"; done
+for leaf in kc_pfd kc_cp kc_bias kc_dac kc_cmp; do grep -Eiq "^\.subckt +$leaf( |$)" "$src" || fail "the netlist holds no $leaf"; done
 vdd=$(awk 'BEGIN { IGNORECASE = 1 } /^\.param/ { for (i = 2; i <= NF; i++) { n = split($i, a, "="); if (n == 2 && tolower(a[1]) == "vdd") v = a[2] } } END { print v }' "$header")
 [ -n "$vdd" ] || fail "the header $header has no vdd"
 temp=$(awk 'BEGIN { IGNORECASE = 1 } /^\.temp/ { v = $2 } END { print v }' "$header")
 # below 0 C (ff, -40 C) the shared notes' largest step of 2-3 ps
 if awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }'; then tmax=${KC_PUMP_TMAX_COLD:-$tmax}; fi
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-vlock=0.35   # the lock point, the middle of the control window 0.28 .. 0.42 V
+vlock=0.35   # the static phase offset's filter voltage: the middle of the control window 0.28 .. 0.42 V
+# The saturation margins' deck (benches/pump/sat_deck.sh): the control window's ends (the design constant of
+# benches/osc/window.sh) and the corner's lock voltage, a stated source: the loop bench's V0 at word 16.4 (kcsim's
+# band search on the bench's own fit of the corner, trim 16), CI's run of 60ad653 (README, row lock_corners),
+# and for ss the run of this pump (benches/pump/README.md, "Saturation margins"); KC_PUMP_VLOCK overrides it.
+win_lo=0.28 win_hi=0.42
+case $corner in tt) vlock_sat=0.3376 ;; ss) vlock_sat=0.2929 ;; ff) vlock_sat=0.3620 ;; *) vlock_sat= ;; esac
+vlock_sat=${KC_PUMP_VLOCK:-$vlock_sat}
+[ -n "$vlock_sat" ] || fail "no lock voltage for corner $corner: set KC_PUMP_VLOCK"
 
 # an instance line from the subcircuit's port list (a port that the map does not name is an error)
 xinst() {
@@ -216,18 +224,29 @@ seed_dts="0 -20 0 20"
 for s in $seeds; do
   bash "$root/scripts/mismatch-draws.sh" "$src" "$s" "$dir/seed_$s.net.sp" $mmap || fail "the draw of seed $s failed"
 done
+# the saturation margins: one DC deck, run beside the others
+sat_one() {
+  rm -f sat.txt
+  bash "$here/sat_deck.sh" "$src" "$header" sat.sp "$dir/sat.txt" "$win_lo" "$win_hi" "$vlock_sat" 2> sat.deck.err \
+    || { echo "the saturation deck could not be written: $(head -n 1 sat.deck.err)" > sat.failed; return 1; }
+  sim sat || return 1
+  "$kcmeas" sat --table sat.txt --vlo "$win_lo" --vhi "$win_hi" --vlock "$vlock_sat" --up kc_cp.npca --dn kc_cp.nnca \
+    --report sat_devices.md > sat.m 2> sat.m.err || { echo "kcmeas sat failed: $(head -n 1 sat.m.err)" > sat.failed; return 1; }
+}
+sat_one &
 run_one nominal "$src" "$nominal_dts" &
-n=1
+n=2
+if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 for s in $seeds; do
   run_one "seed_$s" "$dir/seed_$s.net.sp" "$seed_dts" &
   n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 done
 wait
-for f in nominal $(printf 'seed_%s ' $seeds); do
+for f in sat nominal $(printf 'seed_%s ' $seeds); do
   [ ! -f "$f.failed" ] || fail "$(cat "$f.failed")"
   [ -f "$f.m" ] || fail "no figures for $f"
 done
-cat nominal.cpu $(printf "seed_%s.cpu " $seeds) > cpu.txt
+cat sat.cpu nominal.cpu $(printf "seed_%s.cpu " $seeds) > cpu.txt
 cpu=$(awk '{ s += $1 + $2 } END { printf "%.1f", s }' cpu.txt)
 
 # ---- nominal: offset, gain, reset, linearity through zero (charges a period from kcmeas windows)
@@ -262,6 +281,16 @@ spe3=$(awk -v lo="$(fig stats.m low)" -v hi="$(fig stats.m high)" 'BEGIN { a = l
   echo "gain_fc_per_ps = $(fig nominal.m gain_fc_per_ps)"
   echo "q_fit_resid_max_fc = $(fig nominal.lin q_resid_max)"
   echo "q_centre_ratio = $(fig nominal.lin q_centre_ratio)"
+  echo "# DC, kc_bias + kc_cp (up and dn on) + kc_dac (en low) + kc_cmp: the pump's current and mismatch at the window's"
+  echo "# ends $win_lo / $win_hi V and at the lock voltage $vlock_sat V; Vds - Vdsat (BSIM-CMG's vdssat) of every current"
+  echo "# source and cascode over the window in four cases (csel 1 / 0, trim 16 / 0 / 31), per device in sat_devices.md"
+  echo "vlock_v = $vlock_sat"
+  for k in icp_up_ua_vlo icp_dn_ua_vlo icp_mis_pct_vlo icp_up_ua_vhi icp_dn_ua_vhi icp_mis_pct_vhi \
+           icp_up_ua_vlock icp_dn_ua_vlock icp_mis_pct_vlock \
+           sat_min_mv_cp sat_lock_mv_cp sat_neg_cp sat_min_mv_dac sat_lock_mv_dac sat_neg_dac \
+           sat_min_mv_bias sat_lock_mv_bias sat_neg_bias sat_min_mv sat_lock_mv sat_neg; do
+    echo "$k = $(fig sat.m $k)"
+  done
   echo "cpu_s = $cpu"
 } > figures.txt
 cat figures.txt

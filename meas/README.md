@@ -155,6 +155,25 @@ count or a non-number (nan included), k not counting up by one, a reference peri
 or a missing pair), series of unequal length (without --cycles) or shorter than --cycles, two E columns that
 differ, no E at all, fewer than 2 cycles.
 
+### sat
+
+```
+kcmeas sat --table F --vlo V --vhi V --vlock V --up BLOCK.DEV --dn BLOCK.DEV [--case NAME] [--report OUT]
+```
+
+(meas/sub_sat.cpp; tests/meas/test_sat.cpp.) The saturation margins of the pump bench's DC deck
+(benches/pump/sat_deck.sh). F: lines `sat CASE VCTRL_MV BLOCK DEV ROLE VDS VDSAT IDS GM GDS` (VDS signed so that
+a saturated device has VDS > 0, ROLE source or cascode). Margin = VDS - VDSAT. Over the rows in [vlo, vhi] (all
+cases), per block B (the subcircuit without "kc_"): `sat_min_mv_B`, `sat_neg_B` (devices whose smallest margin is
+below zero), `sat_lock_mv_B` (the smallest at vlock); `sat_min_mv`, `sat_lock_mv`, `sat_neg` over all blocks;
+`devices`, `points`. The pump's currents in case NAME (c1t16) from the IDS of --up and --dn: `icp_up_ua_X`,
+`icp_dn_ua_X`, `icp_mis_pct_X` = 200 (up - dn) / (up + dn) for X = vlo, vhi, vlock. --report writes a markdown
+table, one line a device (its smallest margin with case and voltage, gm/gds there, its margin at vlock).
+Errors (status 1): a missing file, no rows, a row with the wrong field count or not starting with `sat`, a
+non-number or non-finite number, a role other than source and cascode, a repeated (case, voltage, device), a
+device with no row in the window or at vlock, no row of --up or --dn at vlo, vhi or vlock in the case, a pump
+current that is not positive; status 2 for a missing option or vlo not below vhi.
+
 ### spread
 
 ```
