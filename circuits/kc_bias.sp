@@ -24,21 +24,30 @@
 *   voltage each consumer presents (a pmos diode: vdd - |vgs|, 0.25 to 0.45 V over corners).
 *
 * Sizes and why
-*   Nsr, Nso1..3: nmos_lvt l=1280n nfin=32 (the issue "Analog margins"; 4 fins at l=80n before). The
-*     outputs' mismatch sets the pump-to-DAC current ratio that the DAC's trim has to cover: ibcp and ibdac
-*     are two copies of one reference, so their ratio carries Nso1's and Nso2's offsets. At 4 fins, l=80n
-*     (sigma_Vt 3.75 mV under the mismatch convention) that ratio had 7.9 % sigma (benches/dac/mismatch.sh
-*     tt, 30 seeds, mismatch on kc_bias alone, 2026-12-19), the largest share of the review's 25 % at 3
-*     sigma. Sized on that bench (tt, kc_bias alone): 8 fins l=640n 1.24 %, 16 fins l=640n 1.23 %, 24 fins
-*     l=960n 0.85 %, 32 fins l=1280n 0.66 % (kept). The fin count and the length grow together (the same
-*     W/L per fin as 16 x 640n): a longer device alone (4 fins l=1280n) put iref at 0.77 V, above the
-*     supply, and 6 fins l=960n at 0.65 V at ss. As built: iref 0.40 / 0.42 / 0.38 V (tt / ss / ff) for the
-*     SoC's source (0.37 V at tt before), and the cascodes keep the outputs in saturation down to 0.32 V.
-*     lvt, not rvt, to keep the output compliance low.
-*   Ncr, Nco1..3: nmos_lvt l=20n nfin=32. Minimum length and 32 fins give the low-density cascode
-*     that makes the self-biased cascode work (see Topology); a smaller cascode (8 or 16 fins) left
-*     the output current 0.3-0.7 % lower at a 0.2 V pin (sizing run, tt).
-*   Measured (first design, benches/pfdcp/pump_dc.sp, tt): 9.95 / 9.99 / 10.03 uA into a 0.25 / 0.35 / 0.45 V
+*   Nsr, Nso1..3: nmos_rvt l=960n nfin=128; Ncr, Nco1..3: nmos_slvt l=20n nfin=32 (the issue "A clock for a
+*     real clock tree", repair 2: saturation margins). Before: nmos_lvt l=1280n 32 fins under nmos_lvt l=20n
+*     32 fins. That source ran at a high current density (Vdsat 0.35 V at ss, BSIM-CMG's vdssat) and sat
+*     below its saturation voltage at every corner (Vds - Vdsat -82 / -114 / -56 mV at tt / ss / ff, the pump
+*     bench's DC deck, benches/pump/sat_deck.sh, on the circuits of d2ad2c9), and the pump output's cascode
+*     Nco1 at its compliance edge at ss (-2 mV). In the self-biased pair Nsr's Vds is Vgs(Nsr) - Vgs(Ncr):
+*     a lower density lowers Nsr's Vdsat, rvt raises Vgs(Nsr) (the same Vdsat at 60 mV more Vgs) and an slvt
+*     cascode lowers Vgs(Ncr), so the difference covers Nsr's Vdsat with margin. Margins as built (scratch DC
+*     runs with the new kc_cp, control voltage 0.30 V; every output within 0.08 % of 10 uA at 0.30 V): sources
+*     +54 / +26 / +74 mV, cascodes +88 / +40 / +118 mV (Ncr), Nco1 (the pump's pin) +93 / +56 / +134 mV. Tried:
+*     64 fins l=640n lvt with the slvt cascodes -7 / -33 / +12 mV; 128 fins l=320n lvt -0.2 / -21 / +16 mV with
+*     the outputs 0.2 to 0.6 % off 10 uA (shorter, less output resistance); 64 fins l=640n rvt +58 / +31 /
+*     +77 mV. The area (nfin x L) is three times that of before (122880 against 40960 fin-nm) because the
+*     lower density raises gm / I (21.6 against 11.6 /V at tt, 16.6 against 8.7 at ss): the outputs' current
+*     mismatch, sigma_Vt x gm / I, stays about the same (an estimate: 0.66 % x 1.86 / sqrt(3) = 0.71 % at
+*     tt for the pump-to-DAC ratio's kc_bias part; the DAC mismatch bench's figures: docs/calibration.md).
+*     iref (the SoC's pin) sits at about 0.37 / 0.36 / 0.37 V (Vds of Nsr + Vgs of Ncr), 0.40 / 0.42 / 0.38 V
+*     before. rvt sources and slvt cascodes leak into nothing: every device here carries the reference.
+*   (Before this repair, from the issue "Analog margins": the outputs' mismatch sets the pump-to-DAC current
+*     ratio that the DAC's trim has to cover; at 4 fins, l=80n that ratio had 7.9 % sigma, 0.66 % at 32 fins
+*     l=1280n (benches/dac/mismatch.sh tt, 30 seeds, mismatch on kc_bias alone, 2026-12-19); a longer device
+*     alone (4 fins l=1280n) put iref at 0.77 V, above the supply; a smaller cascode (8 or 16 fins) left the
+*     output current 0.3-0.7 % lower at a 0.2 V pin.)
+*   Measured before this repair (first design, benches/pfdcp/pump_dc.sp, tt): 9.95 / 9.99 / 10.03 uA into a 0.25 / 0.35 / 0.45 V
 *   pin. As built (operating point, kc_bias alone, outputs at 0.32 / 0.35 / 0.40 V, 2026-12-19): 9.983 /
 *   9.990 / 9.999 uA at tt, 9.963 / 9.980 / 9.995 at ss, 9.988 / 9.994 / 10.000 at ff.
 *

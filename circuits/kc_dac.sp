@@ -34,12 +34,12 @@
 *  (a copy of Mnbc) pulls the same I_t out of the wide-swing cascoded pmos reference Mpbc (gate pcg) over
 *  Mpb (gate pb = Mpbc's drain), whose gate pb biases the pmos (source) unit array. Both arrays follow the
 *  one trimmed current, so the trim scales both signs alike.
-*  Cascode biases: ncg is the gate of an nmos diode Mncd (1 fin, l = 30n, 1.3 uA from Mib, a pmos copy of
-*  Mpi) and pcg that of a pmos diode Mpcd (1 fin, l = 30n, 1.2 uA into Mnib, an nmos copy of Mnb):
+*  Cascode biases: ncg is the gate of an nmos diode Mncd (1 fin, l = 90n, 1.3 uA from Mib, a pmos copy of
+*  Mpi) and pcg that of a pmos diode Mpcd (1 fin, l = 60n, 1.2 uA into Mnib, an nmos copy of Mnb):
 *  diodes at about 20 times the cascodes' current density, so that each unit's current source keeps a
 *  drain-source voltage of a few kT/q above saturation and the cascode takes the rest of the headroom.
 *  Unit arrays. Bit i is one pmos source (gate pb) under a pmos cascode (gate pcg) and one nmos sink (gate
-*  nb) under an nmos cascode (gate ncg), of 2^i units, a unit being 4 fins at l = 200n: 0.817 uA. The
+*  nb) under an nmos cascode (gate ncg), of 2^i units, a unit being 8 fins at l = 100n (rvt): about 0.80 uA. The
 *  sources run all the time (current steering): no bias line is switched.
 *  Why the cascodes (new in the issue "Analog margins"): the uncascoded units' current followed their drain
 *  voltage, and with it the filter voltage (the design review: source/sink LSB -15.7 / +8.0 % at ss, 0.50 V);
@@ -59,7 +59,7 @@
 *  half, taken through two transmission gates (Nsa/Nqsa from lfa when csel = 1, Nsb/Nqsb from lfb when
 *  csel = 0; they carry no current, only the follower's gate). A five-transistor OTA in unity gain holds
 *  dmp at vs: nmos slvt input pair Nfa (gate vs) / Nfb (gate dmp, drain dmp), pmos mirror load Nqfa
-*  (diode) / Nqfb, tail Nft (gate nb: 61 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
+*  (diode) / Nqfb, tail Nft (gate nb: about 61 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
 *  draws up to 50 uA from it; the OTA (an estimate: gm about 0.75 mS, 30 uA a side) restores it within the
 *  reference period (benches/dac/window.sh: dmp_dev_mv 6.5-11.3 mV during a full-scale pulse; a full-scale sink
 *  right after a full-scale source is within 0.37 % of one after a sink). So a unit's drain
@@ -89,8 +89,29 @@
 *  bit's logic (tried, first order) left tt as it was and moved ss to -1.23 / -2.75 / -4.51 %.
 *
 * Sizes and reasons.
-*  Units: pmos_lvt / nmos_lvt, l = 200n (10x minimum) for matching and output resistance; 4 fins a unit
-*   gives 0.2 uA a fin (weak inversion): the lowest saturation voltage, which the cascoded stack needs.
+*  Saturation margins (the issue "A clock for a real clock tree", repair 2; Vds - Vdsat with BSIM-CMG's
+*   vdssat, the pump bench's DC deck benches/pump/sat_deck.sh, over the control window 0.28 .. 0.42 V at trim
+*   16 and 31). With the units of before (lvt 4 fins at l = 200n, 0.2 uA a fin) and the bias diodes at
+*   l = 30n the unit sources sat below their Vdsat at every corner: pmos -57 / -88 / -37 mV (tt / ss / ff,
+*   trim 31, 0.42 V), nmos -51 / -66 / -39 mV (0.28 V), the follower's tail -28 / -44 / -12 mV (circuits of
+*   d2ad2c9). Now: units, Mnb, Mnc, Mpb, the tail Nft and Mnib rvt at l = 100n with twice the fins (the same
+*   area, four times the W / L: Vdsat 0.097 / 0.134 / 0.073 V for the pmos units against 0.143 / 0.203 /
+*   0.104 V), rvt so that the wide-swing references keep Vgs(Mnb) above Vds(Mnb) + Vds(Mnbc) (the same
+*   Vdsat at 60 mV more Vgs than lvt); Mncd l = 90n (30n) raises ncg and so the nmos units' drains, Mpcd
+*   l = 60n (30n) lowers pcg and so raises the pmos units' drain-source voltage; the follower's input pair
+*   120 fins (60) lowers its Vgs, which is the tail's drain voltage. Margins (scratch DC runs of these
+*   sizes, trim 16 and 31, the worst over the window): tt and ff every source and cascode +13.8 mV or more
+*   (pmos units +13.8 / +13.8 mV, nmos units +20.6 / +17.0 mV, tail +24.9 / +28.9 mV); ss: nmos units
+*   +10.9 mV (their cascodes, 0.28 V), pmos units +10.7 mV, but the pmos unit cascodes leave saturation above
+*   about 0.37 V (-44 mV at 0.42 V: a source, a cascode and a switch need more than the 0.245 V there, failure
+*   note "Pump, DAC and bias: current sources below their saturation voltage at the slow corner") and the pmos
+*   reference cascode Mpbc sits at -24 mV (the wide-swing condition, as kc_cp's B1). Static unit currents
+*   (trim 16, 0.28 / 0.42 V): source 0.804 / 0.802 uA and sink 0.801 / 0.802 uA at tt (0.814 / 0.809 and 0.808 /
+*   0.810 before), their match +0.33 / -0.02 % (+0.83 / -0.14 %), ss +0.78 / -0.03 % (+1.04 / -0.43 %), ff
+*   +0.31 / -0.02 % (+0.99 / +0.00 %). The LSB is about 1.2 % lower than before (the references' and units'
+*   drain voltages moved); the trim takes it out like any gain error.
+*  Units: pmos_rvt / nmos_rvt, l = 100n (5x minimum); 8 fins a unit, 0.1 uA a fin (weak inversion). (Before
+*   the repair above: lvt, l = 200n, 4 fins, for matching and output resistance.)
 *  Unit cascodes: lvt, l = 30n; pmos 4 fins a unit, nmos 8 fins a unit. lvt like the bias diodes Mpcd /
 *   Mncd, so that the units' drain-source voltage (the diode's Vgs less the cascode's) tracks temperature
 *   (it is a difference of two lvt Vgs at a 20x density ratio: PTAT, as the saturation voltage is). Sized
@@ -110,12 +131,13 @@
 *   its area, which took the DAC's own share of the pump-to-DAC ratio's mismatch from 2.5 % to 1.9 % sigma
 *   (benches/dac/mismatch.sh, tt, 30 seeds, kc_dac alone), for 20 uA more static current. l = 400n
 *   everywhere gave 1.1 % but cost 1 % of sign match at ss, 0.42 V (headroom): not taken.
-*  Mnb, Mnc (nmos_lvt), Mpb (pmos_lvt): 100 fins at l = 200n, I_t = 20.4 uA (0.2 uA a fin, the units'
-*   density), so a 4-fin unit carries 20.43 uA * 4/100 = 0.817 uA.
+*  Mnb, Mnc (nmos_rvt), Mpb (pmos_rvt): 200 fins at l = 100n, I_t = 20.4 uA (0.1 uA a fin, the units'
+*   density), so an 8-fin unit carries about 20.43 uA * 8/200 = 0.817 uA (0.80 uA as simulated).
 *   Mnk (nmos_slvt, 100 fins l = 200n): the level shift of the trim mirror's drains.
 *   Mnbc, Mncc: nmos_lvt l = 30n 200 fins and Mpbc pmos_lvt l = 30n 100 fins: the unit cascodes' density.
-*  Cascode-bias diodes Mncd / Mpcd: lvt, 1 fin, l = 30n; Mib (pmos_lvt 18 fins l = 200n, gate iref: 1.3 uA)
-*   feeds Mncd, Mnib (nmos_lvt 6 fins l = 200n, gate nb: 1.2 uA) drains Mpcd. Their mismatch moves only the
+*  Cascode-bias diodes Mncd / Mpcd: lvt, 1 fin, l = 90n / 60n (30n before the saturation-margin repair);
+*   Mib (pmos_lvt 18 fins l = 200n, gate iref: 1.3 uA) feeds Mncd, Mnib (nmos_rvt 12 fins l = 100n, gate nb:
+*   1.2 uA) drains Mpcd. Their mismatch moves only the
 *   cascodes' gates (a 15 mV offset moves the units' drain voltage by about 15 mV, which the cascodes hold
 *   off the current).
 *  Trim switches: pmos_lvt 2 / 2 / 4 / 4 / 4 fins l = 20n (gate tb_i, 0 when on: about 0.49 V of drive),
@@ -126,9 +148,9 @@
 *  csel switches: slvt l = 20n, 96 fins: 50 uA through them drops about 7 mV. The first design's 32 fins
 *   dropped about 21 mV, which the window bench showed as 0.4 to 1.2 % of sign mismatch at the window's ends
 *   (ss: 32 fins -0.73 / -1.75 / -3.67 %, 96 fins -0.27 / -1.13 / -2.50 %, 160 fins -0.17 / -1.01 / -2.27 %).
-*  Follower: input pair nmos_slvt 60 fins l = 20n (30 uA each, 0.5 uA a fin: a low Vgs, so that the tail
-*   keeps about 0.1 V at 0.28 V in), load pmos_lvt 20 fins l = 40n, tail nmos_lvt 300 fins l = 200n (gate
-*   nb). Input gates: lvt 1-fin transmission gates (no current; lvt for low leakage between the halves).
+*  Follower: input pair nmos_slvt 120 fins l = 20n (30 uA each, 0.25 uA a fin: a low Vgs, so that the tail
+*   keeps its saturation margin at 0.28 V in; 60 fins before the saturation-margin repair), load pmos_lvt 20
+*   fins l = 40n, tail nmos_rvt 600 fins l = 100n (gate nb). Input gates: lvt 1-fin transmission gates (no current; lvt for low leakage between the halves).
 *   Cdmp 4 pF: the full-scale step on dmp is 50 uA * 0.49 ns / 4 pF = 6 mV (1 pF gave 20-23 mV).
 *  Logic: NAND2, NOR2 and inverters of bit i have max(2, 2^i/2) fins (the NOR2's series pmos twice that),
 *   so that each drives its switch gates with about the same fan-out (equal edge rates in every bit); enp /
@@ -139,7 +161,7 @@
 *  Cnb, Cpb, Cncg, Cpcg 100 fF: hold the mirror and cascode gates against the switches' kickback and the
 *   trim steps.
 *
-* Measured (schematic, ngspice, 2026-12-19, kc_dac of 30f62f9; benches/dac/window.sh CORNER (five periods a
+* Measured before the saturation-margin repair (schematic, ngspice, 2026-12-19, kc_dac of 30f62f9; benches/dac/window.sh CORNER (five periods a
 * voltage), development runs recorded in commit 970a918, not kept):
 *  source / sink LSB (fC, a pulse of 487.8 ps; 0.387 ideal) and sign mismatch at 0.28 / 0.35 / 0.42 V:
 *   tt  0.3891 / 0.3903 -0.32 %   0.3881 / 0.3888 -0.17 %   0.3861 / 0.3865 -0.10 %

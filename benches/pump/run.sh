@@ -234,9 +234,9 @@ sat_one() {
     --report sat_devices.md > sat.m 2> sat.m.err || { echo "kcmeas sat failed: $(head -n 1 sat.m.err)" > sat.failed; return 1; }
 }
 sat_one &
+n=1; if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 run_one nominal "$src" "$nominal_dts" &
-n=2
-if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
+n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 for s in $seeds; do
   run_one "seed_$s" "$dir/seed_$s.net.sp" "$seed_dts" &
   n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi

@@ -4,7 +4,7 @@
 # so that each leg's operating point is that of a pulse), kc_dac (en low: every unit dumped into the node that
 # follows the selected half, as between pulses) and kc_cmp (clock low, inputs at 0.35 V; its bias pin is the
 # load of kc_bias's third output), connected as in kc_analog, both filter halves held by ideal sources at the
-# control voltage. Operating points at every 20 mV from VLO to VHI and at VLOCK (V), in four cases:
+# control voltage. Operating points at five voltages evenly from VLO to VHI and at VLOCK (V), in four cases:
 # c1t16 (csel = 1, trim 16), c0t16 (csel = 0), c1t0 (trim 0: the DAC's smallest currents), c1t31 (trim 31: its
 # largest). For each case, voltage and listed device the deck appends to DATA one line
 #   sat CASE VCTRL_MV BLOCK DEV ROLE VDS VDSAT IDS GM GDS
@@ -105,9 +105,11 @@ declare -A term
 while read -r x d nd ns ty; do term[$x.$d]="$nd $ns $ty"; done < <(terminals)
 lines=$(devices)
 while read -r x d role cs; do [ -n "${term[$x.$d]:-}" ] || fail "no device $d in ${sub[$x]}"; done <<< "$lines"
-# the control voltages: every 20 mV from VLO to VHI, both ends, and VLOCK (once, if it is one of them)
+# the control voltages: five from VLO to VHI, a quarter of the window apart (the margins are monotonic in the
+# control voltage, so each device's smallest is at an end: every device and case of the runs at tt and ss on a
+# 20 mV grid, 2026-12-21, within 0.1 mV; benches/pump/README.md), and VLOCK (once, if it is one of them)
 volts=$(awk -v a="$vlo" -v b="$vhi" -v l="$vlock" 'BEGIN { n = 0
-  for (v = a; v < b - 1e-6; v += 0.02) p[n++] = sprintf("%.4f", v); p[n++] = sprintf("%.4f", b)
+  for (k = 0; k < 4; k++) p[n++] = sprintf("%.4f", a + k * (b - a) / 4); p[n++] = sprintf("%.4f", b)
   lk = sprintf("%.4f", l); for (i = 0; i < n; i++) if (p[i] == lk) lk = ""
   for (i = 0; i < n; i++) printf "%s ", p[i]; print lk }')
 nv() { [ "$1" = 0 ] && echo 0 || echo "v($1)"; }

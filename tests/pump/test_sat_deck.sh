@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # tests/pump/test_sat_deck.sh: tests of benches/pump/sat_deck.sh, the pump bench's DC deck of saturation margins
-# (make sat-deck-test). On the project's circuits (no simulation): the deck's operating points (every 20 mV of
-# the window, both ends, the lock voltage once), a row a device and case with the off-side cascodes and the
+# (make sat-deck-test). On the project's circuits (no simulation): the deck's operating points (five, a quarter
+# of the window apart, and the lock voltage once), a row a device and case with the off-side cascodes and the
 # switched-off trim segments left out, a pmos's Vds taken source minus drain and an nmos's drain minus source on
 # known nets, and inputs that must fail with their message. Last line "N passed, M failed".
 set -uo pipefail
@@ -18,12 +18,14 @@ fails_with() {  # fails_with TEXT WHAT ARGS...
 for b in kc_pfd kc_cp kc_bias kc_dac kc_cmp; do cat "$root/circuits/$b.sp"; done > "$t/net.sp"
 printf '* corner test\n.param vdd=0.665\n' > "$t/h.sp"
 bash "$gen" "$t/net.sp" "$t/h.sp" "$t/d.sp" "$t/s.txt" 0.28 0.42 0.2929; ok $? "runs on the project's circuits"
-# 8 voltages of the window (0.28 .. 0.42 by 20 mV) and the lock voltage, four cases: 36 operating points
-[ "$(grep -c '^op$' "$t/d.sp")" = 36 ]; ok $? "36 operating points ($(grep -c '^op$' "$t/d.sp"))"
-# the lock voltage on one of the window's points is not repeated: 8 points a case
-bash "$gen" "$t/net.sp" "$t/h.sp" "$t/d2.sp" "$t/s.txt" 0.28 0.42 0.30; ok $? "lock voltage on a window point: runs"
-[ "$(grep -c '^op$' "$t/d2.sp")" = 32 ]; ok $? "lock voltage on a window point: 32 operating points"
-grep -q '^alter va = 0.4200$' "$t/d.sp" && grep -q '^alter va = 0.2929$' "$t/d.sp"; ok $? "the window's top and the lock voltage are points"
+
+# 5 voltages of the window (0.28, 0.315, 0.35, 0.385, 0.42) and the lock voltage, four cases: 24 operating points
+[ "$(grep -c '^op$' "$t/d.sp")" = 24 ]; ok $? "24 operating points ($(grep -c '^op$' "$t/d.sp"))"
+pts=$(grep '^alter va = ' "$t/d.sp" | head -6 | sed 's/alter va = //' | tr '\n' ' ')
+[ "$pts" = "0.2800 0.3150 0.3500 0.3850 0.4200 0.2929 " ]; ok $? "the points: the window by quarters, then the lock voltage ($pts)"
+# the lock voltage on one of the window's points is not repeated: 5 points a case
+bash "$gen" "$t/net.sp" "$t/h.sp" "$t/d2.sp" "$t/s.txt" 0.28 0.42 0.35; ok $? "lock voltage on a window point: runs"
+[ "$(grep -c '^op$' "$t/d2.sp")" = 20 ]; ok $? "lock voltage on a window point: 20 operating points"
 # rows a case and voltage: c1t16 has npca and nnca, not npcb; c0t16 the other way; nmt0 only in c1t31
 n1=$(grep -c 'sat c1t16 280.0 kc_cp npca ' "$t/d.sp"); n2=$(grep -c 'sat c1t16 280.0 kc_cp npcb ' "$t/d.sp")
 n3=$(grep -c 'sat c0t16 280.0 kc_cp npcb ' "$t/d.sp"); n4=$(grep -c 'sat c1t16 280.0 kc_dac nmt0 ' "$t/d.sp")
