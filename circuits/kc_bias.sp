@@ -78,8 +78,8 @@
 Nsr  mr   iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
 Ncr  iref iref mr  vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 * output to the charge pump
-Nso1 mo1  iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
-Nco1 ibcp iref mo1 vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nso1 mo1  iref vss vss nmos_rvt l=960n nfin=512 asej={512*aj} adej={512*aj}
+Nco1 ibcp iref mo1 vss nmos_slvt l=20n nfin=128 asej={128*aj} adej={128*aj}
 * output to the DAC
 Nso2 mo2  iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
 Nco2 ibdac iref mo2 vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}

@@ -141,23 +141,23 @@
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cp up upb dn dnb csel cselb lfa lfb ibias vdd vss
 * ---- B1: reference leg at the ibias pin (1/10 replica of the up leg)
-Npsw1 ps1  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Npsr1 pd1  ibias ps1 vdd pmos_rvt l=120n nfin=80 asej={80*aj} adej={80*aj}
-Npcr1 ibias vcp pd1  vdd pmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj}
+Npsw1 ps1  vss  vdd  vdd pmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Npsr1 pd1  ibias ps1 vdd pmos_rvt l=60n nfin=160 asej={160*aj} adej={160*aj}
+Npcr1 ibias vcp pd1  vdd pmos_lvt l=20n nfin=72 asej={72*aj} adej={72*aj}
 * ---- B2: pmos copy (3 x B1) into the nmos reference (3/10 replica of the dn leg)
 Npsw2 ps2  vss  vdd  vdd pmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
-Npsr2 pd2  ibias ps2 vdd pmos_rvt l=120n nfin=240 asej={240*aj} adej={240*aj}
+Npsr2 pd2  ibias ps2 vdd pmos_rvt l=60n nfin=120 asej={120*aj} adej={120*aj}
 Npcr2 vbn  vcp  pd2  vdd pmos_lvt l=20n nfin=54 asej={54*aj} adej={54*aj}
 Nncr2 vbn  vcn  nd2  vss nmos_lvt l=20n nfin=72 asej={72*aj} adej={72*aj}
-Nnsr2 nd2  vbn  ns2  vss nmos_rvt l=120n nfin=144 asej={144*aj} adej={144*aj}
+Nnsr2 nd2  vbn  ns2  vss nmos_rvt l=60n nfin=72 asej={72*aj} adej={72*aj}
 Nnsw2 ns2  vdd  vss  vss nmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
 * ---- B3: nmos cascode bias vcn (diode at higher current density)
 Npsw3 ps3  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Npsr3 vcn  ibias ps3 vdd pmos_rvt l=120n nfin=80 asej={80*aj} adej={80*aj}
-Nncd3 vcn  vcn  vss  vss nmos_lvt l=35n nfin=2 asej={2*aj} adej={2*aj}
+Npsr3 vcn  ibias ps3 vdd pmos_rvt l=60n nfin=40 asej={40*aj} adej={40*aj}
+Nncd3 vcn  vcn  vss  vss nmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
 * ---- B4: pmos cascode bias vcp (diode at higher current density)
 Npcd4 vcp  vcp  vdd  vdd pmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
-Nnsk4 vcp  vcn  vss  vss nmos_lvt l=35n nfin=2 asej={2*aj} adej={2*aj}
+Nnsk4 vcp  vcn  vss  vss nmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bias decoupling
 Cbp ibias vdd {1p*cspread}
 Ccp vcp   vdd {500f*cspread}
@@ -175,13 +175,13 @@ Nnnb gnb  csel  vss vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- up leg: source switch, dummy, current source, steered cascodes
 Npsw  us   upb  vdd vdd pmos_rvt l=20n nfin=60 asej={60*aj} adej={60*aj}
 Npdm  us   up   us  vdd pmos_rvt l=20n nfin=30 asej={30*aj} adej={30*aj}
-Npsrc ud   ibias us vdd pmos_rvt l=120n nfin=800 asej={800*aj} adej={800*aj}
+Npsrc ud   ibias us vdd pmos_rvt l=60n nfin=400 asej={400*aj} adej={400*aj}
 Npca  lfa  gpa  ud  vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj}
 Npcb  lfb  gpb  ud  vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj}
 * ---- dn leg
 Nnsw  ns   dn   vss vss nmos_rvt l=20n nfin=60 asej={60*aj} adej={60*aj}
 Nndm  ns   dnb  ns  vss nmos_rvt l=20n nfin=30 asej={30*aj} adej={30*aj}
-Nnsrc nd   vbn  ns  vss nmos_rvt l=120n nfin=480 asej={480*aj} adej={480*aj}
+Nnsrc nd   vbn  ns  vss nmos_rvt l=60n nfin=240 asej={240*aj} adej={240*aj}
 Nnca  lfa  gna  nd  vss nmos_lvt l=20n nfin=240 asej={240*aj} adej={240*aj}
 Nncb  lfb  gnb  nd  vss nmos_lvt l=20n nfin=240 asej={240*aj} adej={240*aj}
 * ---- wire loads on local nets
