@@ -1,9 +1,10 @@
-* kc_bias -- bias distribution of kiloclock-fracn: one 10 uA reference in, three 10 uA sinks out, and the
+* kc_bias -- bias distribution of kiloclock-fracn: one 10 uA reference in, sinks of 40 / 10 / 10 uA out, and the
 *           mid-window voltage vmid for the band search (on only while hold = 1)
 *
 * Ports
 *   iref   input: the SoC sources 10 uA into this pin (the IP's only reference current).
-*   ibcp   output: sinks 10 uA from kc_cp's ibias pin (a pmos diode there, about 0.38 V at tt).
+*   ibcp   output: sinks 40 uA from kc_cp's ibias pin (a pmos diode there); 10 uA before the issue "A clock
+*          for a real clock tree" (kc_cp's header: the pump's B1 reference runs at 40 uA for matching).
 *   ibdac  output: sinks 10 uA from kc_dac's iref pin.
 *   ibcmp  output: sinks 10 uA from kc_cmp's ib pin.
 *   hold, holdb  from the logic (full swing, holdb = not hold): hold = 1 switches the vmid divider on.
@@ -24,7 +25,8 @@
 *   voltage each consumer presents (a pmos diode: vdd - |vgs|, 0.25 to 0.45 V over corners).
 *
 * Sizes and why
-*   Nsr, Nso1..3: nmos_rvt l=960n nfin=128; Ncr, Nco1..3: nmos_slvt l=20n nfin=32 (the issue "A clock for a
+*   Nsr, Nso2, Nso3: nmos_rvt l=960n nfin=128, Nso1 four of them (512 fins: 40 uA for the pump); Ncr, Nco2,
+*     Nco3: nmos_slvt l=20n nfin=32, Nco1 128 fins (the issue "A clock for a
 *     real clock tree", repair 2: saturation margins). Before: nmos_lvt l=1280n 32 fins under nmos_lvt l=20n
 *     32 fins. That source ran at a high current density (Vdsat 0.35 V at ss, BSIM-CMG's vdssat) and sat
 *     below its saturation voltage at every corner (Vds - Vdsat -82 / -114 / -56 mV at tt / ss / ff, the pump
@@ -32,7 +34,7 @@
 *     Nco1 at its compliance edge at ss (-2 mV). In the self-biased pair Nsr's Vds is Vgs(Nsr) - Vgs(Ncr):
 *     a lower density lowers Nsr's Vdsat, rvt raises Vgs(Nsr) (the same Vdsat at 60 mV more Vgs) and an slvt
 *     cascode lowers Vgs(Ncr), so the difference covers Nsr's Vdsat with margin. Margins as built (scratch DC
-*     runs with the new kc_cp, control voltage 0.30 V; every output within 0.08 % of 10 uA at 0.30 V): sources
+*     runs with the new kc_cp, control voltage 0.30 V; every output within 0.08 % of its 40 / 10 / 10 uA): sources
 *     +54 / +26 / +74 mV, cascodes +88 / +40 / +118 mV (Ncr), Nco1 (the pump's pin) +93 / +56 / +134 mV. Tried:
 *     64 fins l=640n lvt with the slvt cascodes -7 / -33 / +12 mV; 128 fins l=320n lvt -0.2 / -21 / +16 mV with
 *     the outputs 0.2 to 0.6 % off 10 uA (shorter, less output resistance); 64 fins l=640n rvt +58 / +31 /
@@ -69,8 +71,8 @@
 * Measured (benches/lf/run.sh CORNER, tt / ss / ff): vmid 0.353 / 0.334 / 0.372 V while on (vdd/2 = 0.350 /
 *   0.3325 / 0.3675 V), output resistance 573 / 715 / 450 Ohm, power while on 215 / 156 / 301 uW (the
 *   divider, during the band search only); off, vmid sits at 0.350 / 0.381 / 0.367 V on the keeper.
-*   Local nets mr, mo1..3, vt, vb carry the wire load cw. 10 transistors (unchanged). Port list and output
-*   currents (10 uA each on ibcp, ibdac, ibcmp) unchanged; vmid and its keeper unchanged.
+*   Local nets mr, mo1..3, vt, vb carry the wire load cw. 10 transistors (unchanged). Port list unchanged;
+*   output currents 40 uA on ibcp (10 uA before), 10 uA on ibdac and ibcmp; vmid and its keeper unchanged.
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_bias iref ibcp ibdac ibcmp hold holdb vmid vdd vss

@@ -8,7 +8,8 @@
 *             csel changes only between reference periods (no pulse on).
 *   lfa, lfb  the two filter halves (kc_lf). Output compliance: the control window 0.28 .. 0.42 V
 *             (the project's design constant from the issue "Analog margins" on), at every corner.
-*   ibias     bias input: kc_bias sinks 10 uA from this pin; a diode-connected pmos sits here.
+*   ibias     bias input: kc_bias sinks 40 uA from this pin (10 uA before the issue "A clock for a real clock
+*             tree"); a diode-connected pmos sits here.
 *   vdd       vdd_cp supply line; vss ground.
 *
 * Topology
@@ -27,12 +28,12 @@
 *   vss). Four small inverters running between a rail and the cascode bias (Npga/Nnga ... Npnb/
 *   Nnnb) make these gate voltages from csel and cselb. Since csel changes only between pulses,
 *   the steering never cuts a current in flight.
-*   Bias (all copied from the 10 uA at ibias, 60 uA static in all):
+*   Bias (all copied from the 40 uA at ibias, 90 uA static in all):
 *   B1  ibias leg: Npsw1 (always on, replica of the switch) - Npsr1 - Npcr1 (gate vcp) - ibias,
-*       with the gate of Npsr1 at ibias: a 1:10 replica of the up leg (the wide-swing, Sooch type
+*       with the gate of Npsr1 at ibias: a 4:10 replica of the up leg (the wide-swing, Sooch type
 *       of cascode mirror), so Npsrc sees the same gate voltage and drain voltage as Npsr1 and
-*       copies 10 x 10 uA = 100 uA while its cascode stays in saturation.
-*   B2  Npsw2-Npsr2-Npcr2 copy 3 x 10 uA = 30 uA into the nmos reference Nncr2 (gate vcn) - Nnsr2
+*       copies 2.5 x 40 uA = 100 uA while its cascode stays in saturation.
+*   B2  Npsw2-Npsr2-Npcr2 copy 0.75 x 40 uA = 30 uA into the nmos reference Nncr2 (gate vcn) - Nnsr2
 *       (gate vbn, tied to Nncr2's drain) - Nnsw2 (always-on replica of the dn switch): a 3:10
 *       replica of the dn leg, so Nnsrc sinks 100 uA. The dn current thus goes through one more
 *       mirror than the up current; both use cascoded replicas so the up/dn ratio is set by fin
@@ -72,13 +73,18 @@
 *   the source keeps its margin at every voltage and corner, and the up cascode leaves saturation at ss above
 *   about 0.34 V (the ss lock voltages are 0.288 to 0.316 V over words 12.8 to 19.2, docs/loop.md).
 *   Npsrc pmos_rvt l=60n nfin=400; Nnsrc nmos_rvt l=60n nfin=240: area (nfin x L) 24000 and 14400 fin-nm
-*     against 18000 and 10800 before, so the up/dn ratio's sigma does not grow (the pump bench's seeds). Their
-*     replicas in the same ratios as before: Npsr1 = Npsr3 40 fins, Npsr2 120 fins, Nnsr2 72 fins, all l=60n.
-*     Margins (DC deck, scratch runs of these sizes, tt / ss / ff): up source +31 / +18 / +30 mV at its worst
-*     (0.42 V), dn source +15 / +19 / +16 mV; the pump's currents at 0.28 / 0.42 V 100.16 / 99.85 uA up and
-*     99.89 / 100.18 dn (tt), 100.36 / 99.30 and 100.02 / 100.40 (ss), up/dn mismatch +0.27 / -0.33 % (tt),
-*     +0.34 / -1.11 % (ss), +0.31 / -0.32 % (ff) against +0.64 / -0.79, +1.29 / -1.85 and +0.58 / -0.90 %
-*     before (the same deck on the old sizes). The pump bench's figures are in benches/pump/README.md.
+*     against 18000 and 10800 before. Replicas at l=60n and the legs' density: Npsr1 160 fins (B1, 40 uA),
+*     Npsr2 120 (B2, 30 uA), Npsr3 40 (B3, 10 uA), Nnsr2 72 (30 uA). B1 at 40 uA, not 10: Npsr1's offset moves
+*     both legs alike, so it enters the pump-to-DAC current ratio in full, and at the lower density gm / I
+*     is higher; with B1 at 10 uA (Npsr1 40 fins) that ratio's sigma at ff was 4.4 % and the DAC's trim no
+*     longer covered 3 sigma plus the 5 % preset at ff (margin -0.15 %, benches/dac/mismatch.sh ff, 30 seeds;
+*     Npsr1 alone 3.3 % a sigma in a one-device DC run, Nnsr2 1.3 %, Npsr2 1.0 %, Nnsrc 0.7 %, Npsrc 0.5 %). At
+*     40 uA: 3.67 % with the cover's margins 7.8 / 2.9 % (the same bench, development run on these netlists).
+*     Tried instead: every source at l=120n with twice the fins (four times the area, the same density):
+*     the ratio's part of Npsr1 halved, but the static phase offset went to -7.8 ps nominal and spe_3sigma to
+*     13.7 ps at ss (10.3 at tt; the pump bench, development runs): the larger us / ud slow the pulse's
+*     current. Margins (the pump bench's DC deck, the bench's figures in benches/pump/README.md): up source
+*     about +30 mV at 0.42 V at tt and ff, +17 mV at ss; dn source +16 to +19 mV at 0.28 V.
 *   (Before: Npsrc pmos_lvt l=120n nfin=150; Nnsrc nmos_lvt l=120n nfin=90, chosen for matching: with B2 at
 *     30 uA the ratio's sigma was 2.2 % at tt, 1.7 % at ss, 2.9 % at ff in a one-device-at-a-time DC run.)
 *   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=240 (120 before: the dn cascode's Vdsat
@@ -94,18 +100,23 @@
 *     as a DAC gain error. rvt at 60 fins leaks 33 nA at ss (0.16 nA at tt).
 *   Npdm / Nndm rvt nfin=30: half the switch, the usual size for a dummy that absorbs the half of
 *     the channel charge that goes to the switched node.
-*   Replicas: B1 one tenth of the up leg (switch 6 rvt, source 15, cascode 18 fins), B2 three
-*     tenths of the dn leg (switch 18, source 27, cascode 36 fins) fed by a pmos copy three times
-*     B1's (switch 18, source 45, cascode 54 fins), same flavours and lengths, so every ratio is
-*     one of fins. B3's source Npsr3 = Npsr1 (15 fins, 10 uA).
-*   Nncd3 nmos_lvt l=30n nfin=2 (and Nnsk4 = Nncd3) and Npcd4 pmos_lvt l=30n nfin=2: diodes at a higher
+*   Replicas: B1 four tenths of the up leg (switch 24 rvt, source 160, cascode 72 fins), B2 three
+*     tenths of the dn leg (switch 18, source 72, cascode 72 fins) fed by a pmos copy of three tenths
+*     of the up leg (switch 18, source 120, cascode 54 fins), same flavours and lengths, so every ratio is
+*     one of fins. B3's source Npsr3 a tenth of the up leg (40 fins, 10 uA). (Before the issue "A clock for
+*     a real clock tree": B1 6 / 15 / 18 fins at 10 uA, Nnsr2 27, Nncr2 36, Npsr2 45, Npsr3 15, at l=120n.)
+*   Nncd3 nmos_lvt l=30n nfin=2 (and Nnsk4 = Nncd3) and Npcd4 pmos_lvt l=25n nfin=2: diodes at a higher
 *     current density than the legs, so vcn sits one Vgs plus about 0.1 V above vss and vcp about one Vgs
-*     below vdd. With the new sources: Npcd4 at 2 fins (3 before) puts ud where the up source keeps about
-*     +35 mV at 0.28 V at every corner (+18 mV at 0.42 V at ss, where the cascode is in triode); 3 fins left
-*     the source at +19 mV at 0.28 V at ss. Nncd3 at 2 fins puts nd so that source and cascode share the dn
-*     stack (ss, 0.28 V: +19 and +23 mV); 3 fins left the dn source at -15 mV (ss), 1 fin the cascode in triode.
-*     (Before this issue's repair, 1 fin on Npcd4: ud 0.41 V at ss and the up/dn mismatch -3.0 % at 0.42 V.)
-*   B1's replica cascode Npcr1 stays below its Vdsat at ss (-37 mV, Vds 0.093 V; +85 mV at tt, +163 at ff):
+*     below vdd. Npcd4 places ud, and with it the split of the up stack between source and cascode: at ss the
+*     two cannot both be saturated at 0.42 V, and l=25n leaves the up source +7 mV at 0.42 V and the cascode
+*     saturated up to 0.352 V, the highest ss lock voltage over words 12.8 to 19.2 (0.288 / 0.324 / 0.352 V,
+*     kcsim's band search on this design's ss fit). l=30n: source +17 mV at 0.42 V, cascode saturated up to
+*     0.34 V only (-12 mV at 0.352 V); 3 fins at l=30n: cascode up to 0.38 V but the source -15 mV at 0.42 V
+*     and -5 mV at 0.28 V (DC deck, kc_cp with kc_bias, ss). Nncd3 at 2 fins puts nd so that source and
+*     cascode share the dn stack (ss, 0.28 V: +19 and +23 mV); 3 fins left the dn source at -15 mV (ss), 1 fin
+*     (before) the cascode in triode (-36 mV). (Before this issue's repair: Npcd4 3 fins l=30n, Nncd3 1 fin;
+*     1 fin on Npcd4 had put ud at 0.41 V at ss and the up/dn mismatch at -3.0 % at 0.42 V.)
+*   B1's replica cascode Npcr1 stays below its Vdsat at ss (-23 mV; +96 mV at tt, +172 at ff):
 *     Vsg(Npsr1) 0.27 V at ss is less than the source's and the cascode's Vdsat together (docs/failures/
 *     pump-headroom-ss.md); its drain is the ibias pin, so it sets only how well pd1 copies ud at ss.
 *   Steering inverters nfin=2 at the rails (Npga, Npgb, Nnna, Nnnb) and nfin=8 on the side that
@@ -140,11 +151,11 @@
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cp up upb dn dnb csel cselb lfa lfb ibias vdd vss
-* ---- B1: reference leg at the ibias pin (1/10 replica of the up leg)
+* ---- B1: reference leg at the ibias pin (4/10 replica of the up leg, 40 uA)
 Npsw1 ps1  vss  vdd  vdd pmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
 Npsr1 pd1  ibias ps1 vdd pmos_rvt l=60n nfin=160 asej={160*aj} adej={160*aj}
 Npcr1 ibias vcp pd1  vdd pmos_lvt l=20n nfin=72 asej={72*aj} adej={72*aj}
-* ---- B2: pmos copy (3 x B1) into the nmos reference (3/10 replica of the dn leg)
+* ---- B2: pmos copy (3/10 of the up leg) into the nmos reference (3/10 replica of the dn leg)
 Npsw2 ps2  vss  vdd  vdd pmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
 Npsr2 pd2  ibias ps2 vdd pmos_rvt l=60n nfin=120 asej={120*aj} adej={120*aj}
 Npcr2 vbn  vcp  pd2  vdd pmos_lvt l=20n nfin=54 asej={54*aj} adej={54*aj}
@@ -156,7 +167,7 @@ Npsw3 ps3  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Npsr3 vcn  ibias ps3 vdd pmos_rvt l=60n nfin=40 asej={40*aj} adej={40*aj}
 Nncd3 vcn  vcn  vss  vss nmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
 * ---- B4: pmos cascode bias vcp (diode at higher current density)
-Npcd4 vcp  vcp  vdd  vdd pmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
+Npcd4 vcp  vcp  vdd  vdd pmos_lvt l=25n nfin=2 asej={2*aj} adej={2*aj}
 Nnsk4 vcp  vcn  vss  vss nmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bias decoupling
 Cbp ibias vdd {1p*cspread}

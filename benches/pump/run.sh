@@ -97,11 +97,12 @@ if awk -v t="${temp:-25}" 'BEGIN { exit !(t < 0) }'; then tmax=${KC_PUMP_TMAX_CO
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 vlock=0.35   # the static phase offset's filter voltage: the middle of the control window 0.28 .. 0.42 V
 # The saturation margins' deck (benches/pump/sat_deck.sh): the control window's ends (the design constant of
-# benches/osc/window.sh) and the corner's lock voltage, a stated source: the loop bench's V0 at word 16.4 (kcsim's
-# band search on the bench's own fit of the corner, trim 16), CI's run of 60ad653 (README, row lock_corners),
-# and for ss the run of this pump (benches/pump/README.md, "Saturation margins"); KC_PUMP_VLOCK overrides it.
+# benches/osc/window.sh) and the corner's lock voltage at word 16.4, a stated source: kcsim's band search (trim 16)
+# on the corner's fit of this design, `make model CORNER=...` (tt 0.3370, ss 0.3243 V; the loop bench at ss, its
+# own fit, the same: V0 0.3242 V), and for ff CI's run of 60ad653 (README, row lock_corners: 0.3620 V), whose
+# margins hold over the whole window; benches/pump/README.md, "Saturation margins". KC_PUMP_VLOCK overrides it.
 win_lo=0.28 win_hi=0.42
-case $corner in tt) vlock_sat=0.3376 ;; ss) vlock_sat=0.2929 ;; ff) vlock_sat=0.3620 ;; *) vlock_sat= ;; esac
+case $corner in tt) vlock_sat=0.3370 ;; ss) vlock_sat=0.3243 ;; ff) vlock_sat=0.3620 ;; *) vlock_sat= ;; esac
 vlock_sat=${KC_PUMP_VLOCK:-$vlock_sat}
 [ -n "$vlock_sat" ] || fail "no lock voltage for corner $corner: set KC_PUMP_VLOCK"
 

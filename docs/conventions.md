@@ -58,7 +58,8 @@ osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 
 - Logic levels are full swing, 0 to the block's vdd. Logic inputs to analog blocks arrive on transistor
   gates only.
-- Bias: the SoC sources 10 uA into kc_bias's iref. kc_bias sinks 10 uA from each of ibcp, ibdac, ibcmp
+- Bias: the SoC sources 10 uA into kc_bias's iref. kc_bias sinks 40 uA from ibcp (the pump's B1 reference, since the
+  issue "A clock for a real clock tree"; 10 uA before) and 10 uA from each of ibdac, ibcmp
   (nmos mirror outputs); each consumer presents a diode-connected pmos (to its vdd) at its bias pin and
   mirrors from it.
 - Timing around a divider edge: the divider's output divo rises (retimed to the VCO) at each output-cycle

@@ -20,13 +20,18 @@ worse than the cascoded leg. B1's wide-swing replica needs Vsg(Npsr1) >= its Vds
 drop: at ss that is more than any pmos flavour of the kit gives at a density with a low Vdsat (Vsg - Vdsat 0.04 to
 0.09 V for lvt, 0.10 to 0.15 V for rvt, against about 0.17 V needed).
 
-Fix (kc_cp, this issue): sources of lower density (rvt, l=60n, 400 / 240 fins, replicas in the same ratios), dn
+Fix (this issue). kc_cp: sources of lower density (rvt, l=60n, 400 / 240 fins, replicas in the same ratios), dn
 cascodes 240 fins, the cascode-bias diodes re-set (Npcd4 2 fins, Nncd3 = Nnsk4 2 fins) so that ud leaves the up
-source its margin and nd shares the dn stack: every pump source and cascode in saturation over the whole window
-at tt and ff, and at ss every one but the up cascode (saturated up to about 0.34 V, which holds every ss lock
-voltage, 0.288 to 0.316 V over words 12.8 to 19.2) and B1's replica cascode Npcr1 (-37 mV); kc_bias's Nco1 at
-+55 mV at ss with the new pump's ibias pin. The up/dn mismatch over the window halved at every corner
-(ss +0.34 / -1.11 % at 0.28 / 0.42 V against +1.29 / -1.85 %). Not fixed here: kc_bias's sources (a try at the
-same area, 64 fins l=640n with slvt cascodes, -7 / -33 / +12 mV; 128 fins l=320n -0.2 / -21 / +16 mV, with the
-outputs 0.2 to 0.6 % off 10 uA) and the DAC's unit sources: both still below BSIM-CMG's Vdsat, printed by the pump
-bench (sat_neg_bias, sat_neg_dac; benches/pump/README.md, "Saturation margins").
+source its margin and nd shares the dn stack; B1 at 40 uA (Npsr1 160 fins; kc_bias's ibcp output four times),
+because at the lower density Npsr1's offset moved the pump-to-DAC ratio by 3.3 % a sigma and the DAC's trim no
+longer covered it at ff (a second failure met on the way: the ratio's sigma 4.4 % at ff, the cover's margin -0.15
+%; sources at l=120n instead halved it but doubled the static phase offset, 13.7 ps at 3 sigma at ss). kc_bias:
+sources nmos_rvt 128 fins l=960n under slvt cascodes. kc_dac: units, references and the follower's tail rvt at
+l=100n with twice the fins, the cascode-bias diodes longer, the follower's pair 120 fins. Every current source and
+cascode of the three blocks is then in saturation over the whole window at tt and ff, and at ss every one but the
+up cascodes of the pump (saturated up to about 0.34 V) and of the DAC's pmos units (up to about 0.355 V), which
+hold the ss lock voltage (0.324 V at word 16.4 on this design's fit), and two wide-swing references' cascodes,
+the pump's Npcr1 and the DAC's Mpbc (about -37 and -24 mV at every control voltage): the wide-swing condition
+Vsg(source) >= Vds(source) + Vds(cascode) asks more than any pmos flavour of the kit gives at a low Vdsat at ss
+(Vsg - Vdsat 0.10 to 0.15 V for rvt against about 0.17 V needed). The pump bench prints the margins per block
+and corner (benches/pump/README.md, "Saturation margins").
