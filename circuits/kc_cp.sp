@@ -71,7 +71,8 @@
 *   about 0.25 V at least, and the up stack has 0.245 V at ss at 0.42 V: the up cascode cannot be in saturation
 *   at the window's top at ss with any sizes (docs/failures/pump-headroom-ss.md). ud is placed for the source:
 *   the source keeps its margin at every voltage and corner, and the up cascode leaves saturation at ss above
-*   about 0.34 V (the ss lock voltages are 0.288 to 0.316 V over words 12.8 to 19.2, docs/loop.md).
+*   about 0.353 V (the ss lock voltages are 0.288 / 0.324 / 0.352 V at words 12.8 / 16.4 / 19.2 on this
+*   design's ss fit, docs/loop.md).
 *   Npsrc pmos_rvt l=60n nfin=400; Nnsrc nmos_rvt l=60n nfin=240: area (nfin x L) 24000 and 14400 fin-nm
 *     against 18000 and 10800 before. Replicas at l=60n and the legs' density: Npsr1 160 fins (B1, 40 uA),
 *     Npsr2 120 (B2, 30 uA), Npsr3 40 (B3, 10 uA), Nnsr2 72 (30 uA). B1 at 40 uA, not 10: Npsr1's offset moves
@@ -84,7 +85,7 @@
 *     the ratio's part of Npsr1 halved, but the static phase offset went to -7.8 ps nominal and spe_3sigma to
 *     13.7 ps at ss (10.3 at tt; the pump bench, development runs): the larger us / ud slow the pulse's
 *     current. Margins (the pump bench's DC deck, the bench's figures in benches/pump/README.md): up source
-*     about +30 mV at 0.42 V at tt and ff, +17 mV at ss; dn source +16 to +19 mV at 0.28 V.
+*     +19.6 / +7.1 / +21.2 mV at 0.42 V at tt / ss / ff; dn source +18.0 / +19.8 / +16.1 mV at 0.28 V.
 *   (Before: Npsrc pmos_lvt l=120n nfin=150; Nnsrc nmos_lvt l=120n nfin=90, chosen for matching: with B2 at
 *     30 uA the ratio's sigma was 2.2 % at tt, 1.7 % at ss, 2.9 % at ff in a one-device-at-a-time DC run.)
 *   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=240 (120 before: the dn cascode's Vdsat

@@ -161,6 +161,19 @@
 *  Cnb, Cpb, Cncg, Cpcg 100 fF: hold the mirror and cascode gates against the switches' kickback and the
 *   trim steps.
 *
+* Measured as built (the saturation-margin repair; schematic, ngspice, 2026-12-21, by hand, run folders not kept):
+*  benches/dac/window.sh ss (kc_dac of cd156ef with kc_bias of c8cabf1): source / sink LSB 0.3914 / 0.3920 fC
+*   -0.16 % at 0.28 V, 0.3922 / 0.3921 +0.03 % at 0.35 V, 0.3897 / 0.3918 -0.53 % at 0.42 V (before: +0.07 /
+*   +0.01 / -0.74 %); LSB moves at most 0.64 % from 0.35 V (0.81 % before); 43 s CPU.
+*  benches/dac/run.sh ss a35 (kc_dac of cd156ef, as committed; an ideal 10 uA into iref): LSB 0.3907 / 0.3916
+*   fC source / sink (0.394 before), sign mismatch -0.39 %, INL 0.133 / DNL 0.120 LSB, trim 78.7 .. 119.8 % of
+*   trim 16 (sink 78.6 .. 119.9 %), 1.32 % a step, power 114 uW (117 before); 397 s CPU (the header's earlier
+*   40 s was not reproduced; not looked into: the bench is by hand, not in CI).
+*  Pump-to-DAC ratio (benches/dac/mismatch.sh, 30 seeds, mismatch on kc_bias, kc_cp and kc_dac, the circuits
+*   of c8cabf1): sigma 2.84 / 2.10 / 3.68 % at tt / ss / ff (2.58 / 1.88 / 3.41 % on main before), the trim's
+*   cover of 3 sigma plus the 5 % preset with margins 9.2 / 6.3 %, 8.5 / 10.6 %, 7.8 / 2.8 % (low / high; 8.6 /
+*   8.7, 7.6 / 12.8, 7.1 / 5.5 % before): covers at every corner; trim range 0.779 .. 1.205, 0.785 .. 1.197,
+*   0.777 .. 1.208; the make-calfail ratio 0.714 stays outside it.
 * Measured before the saturation-margin repair (schematic, ngspice, 2026-12-19, kc_dac of 30f62f9; benches/dac/window.sh CORNER (five periods a
 * voltage), development runs recorded in commit 970a918, not kept):
 *  source / sink LSB (fC, a pulse of 487.8 ps; 0.387 ideal) and sign mismatch at 0.28 / 0.35 / 0.42 V:

@@ -18,6 +18,11 @@
 # seeds), spe_min_ps, spe_max_ps, seeds; spe_nominal_ps, reset_ps, gain_fc_per_ps, q_fit_resid_max_fc,
 # q_centre_ratio (no dead zone: near 1), cpu_s (user + system of the ngspice runs). One line a seed on
 # stdout as a comment.
+#   sat      one DC deck (benches/pump/sat_deck.sh; kc_bias, kc_cp, kc_dac, kc_cmp as in kc_analog): the pump's
+#            current and up/dn mismatch at the control window's ends and the lock voltage (icp_up_ua_vlo ...
+#            icp_mis_pct_vlock, vlock_v) and every current source's and cascode's Vds - Vdsat over the window
+#            (sat_min_mv_B, sat_lock_mv_B, sat_neg_B for B = cp, dac, bias, and over all: kcmeas sat; per device
+#            in sat_devices.md)
 #
 # Under the sign-off command: SIGNOFF_CORNER, $SIGNOFF_HEADER, $SIGNOFF_NETLIST (the leaves), $SIGNOFF_DIR.
 # By hand (make pump-mc CORNER=tt): the header from scripts/header.sh, the leaves from circuits/, in

@@ -194,11 +194,19 @@ blocks, the default KC_MM_BLOCKS; kc_bias and kc_dac only, the pump without mism
 | tt | kc_bias, kc_cp (redesigned), kc_dac | 1.022 | 1.021 | 2.58% | 0.942 .. 1.100 | 0.866 .. 1.117 | 0.780 .. 1.204 | 8.6 / 8.7% | yes |
 | ss | kc_bias, kc_cp (redesigned), kc_dac | 1.047 | 1.046 | 1.88% | 0.987 .. 1.105 | 0.862 .. 1.066 | 0.786 .. 1.195 | 7.6 / 12.8% | yes |
 | ff | kc_bias, kc_cp (redesigned), kc_dac | 1.018 | 1.018 | 3.41% | 0.913 .. 1.122 | 0.849 .. 1.153 | 0.778 .. 1.207 | 7.1 / 5.5% | yes |
+| tt | kc_bias, kc_cp, kc_dac (saturation margins, c8cabf1) | 1.010 | 1.007 | 2.84% | 0.922 .. 1.093 | 0.871 .. 1.142 | 0.779 .. 1.205 | 9.2 / 6.3% | yes |
+| ss | kc_bias, kc_cp, kc_dac (saturation margins, c8cabf1) | 1.033 | 1.030 | 2.10% | 0.965 .. 1.095 | 0.870 .. 1.091 | 0.785 .. 1.197 | 8.5 / 10.6% | yes |
+| ff | kc_bias, kc_cp, kc_dac (saturation margins, c8cabf1) | 1.007 | 1.003 | 3.68% | 0.893 .. 1.114 | 0.855 .. 1.179 | 0.777 .. 1.208 | 7.8 / 2.8% | yes |
 
 The last three rows are the merged design (the redesigned pump of the same issue, its sources at l = 120n:
 benches/dac/mismatch.sh at each corner on main after the merge, build/dac-mm/CORNER, 30 seeds, 2026-12-19):
 the trim covers 3 sigma of the ratio plus the 5% preset at every corner, with at least 5.5% to spare (ff,
 the high end). The rows above them are the DAC branch's own runs against main's pump of before.
+The three rows after them are the circuits of the issue "A clock for a real clock tree", repair 2 (the pump's,
+the DAC's and the bias's sources sized for their saturation margins, commit c8cabf1; the same bench, 30 seeds,
+2026-12-21, by hand, run folders not kept): the lower current densities raise gm / I, so the ratio's sigma grew
+by 0.2 to 0.3 points; the trim still covers every corner, the high end at ff now with 2.8% to spare (kc_cp's
+B1 reference runs at 40 uA for it: at 10 uA the ff cover was short by 0.15%, kc_cp's header).
 
 (kc_dac and kc_bias as committed in 30f62f9; seed 14 of the ss run with all three blocks failed its
 operating point under KLU and converged on the bench's rerun with the sparse solver and noopiter. The

@@ -72,6 +72,20 @@ oscillator bench's range and overlap rows are taken over it. It replaced 0.20 to
 whole compliance at 0.665 to 0.735 V (circuits/kc_cp.sp), where at ss the pump's up current fell to 89.7 uA at
 0.50 V (model fit bench, ss).
 
+### The pump's, the DAC's and the bias's headroom over the window
+
+Every current source and cascode of kc_cp, kc_dac and kc_bias has Vds above its Vdsat (BSIM-CMG's vdssat) over
+the whole window at tt and ff, by 10.2 mV or more (the pump bench's DC deck, `make pump-mc`, schematic, runs on
+the circuits of c8cabf1; the table by block and corner, with the figures before, is in benches/pump/README.md,
+"Saturation margins"). At ss the pmos stacks cannot be saturated at the window's top: the pump's up cascodes are
+saturated up to 0.353 V and the DAC's pmos unit cascodes up to 0.354 V (trim 31), which holds every ss lock
+voltage (0.288 / 0.324 / 0.352 V at words 12.8 / 16.4 / 19.2, the model on this design's ss fit), and two
+wide-swing references' cascodes (kc_cp's Npcr1, kc_dac's Mpbc) sit 23-24 mV below their Vdsat at every voltage
+(docs/failures/pump-headroom-ss.md). The pump's up/dn mismatch over the window: +0.29 / -0.36 % (tt), +0.35 /
+-1.04 % (ss), +0.35 / -0.36 % (ff) at 0.28 / 0.42 V, against +0.64 / -0.79, +1.29 / -1.85 and +0.58 / -0.90 %
+before. The redesign moved ss's band search from band 12 (lock at 0.292 V) to band 11 (0.324 V) at word 16.4
+(kcsim on the ss fit of c8cabf1; the loop bench at ss on its own fit: the same band, V0 0.3242 V).
+
 ## The loop's gain over words and corners (model)
 
 The model's linearised loop at the lock point (kcsim, bench model, on each corner's fit: Kvco from the ring

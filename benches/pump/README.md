@@ -9,7 +9,8 @@ kc_cp and kc_bias from circuits/.
 
 ## What it measures
 
-kc_pfd + kc_cp + kc_bias (an ideal 10 uA into iref; ibdac and ibcmp held at 0.35 V; hold off), both
+kc_pfd + kc_cp + kc_bias (an ideal 10 uA into iref; ibdac and ibcmp held at 0.35 V; hold off; kc_dac and
+kc_cmp are in the netlist for the saturation deck below, the sign-off command's cell list names them), both
 filter halves held at the lock point, 0.35 V (the middle of the control window 0.28 .. 0.42 V), csel = 1,
 the reference at 250 MHz with 20 ps edges and the divider's edge moved from period to period. The static
 phase offset is the divider-to-reference phase at which the net charge into the filter a period is zero:
@@ -33,6 +34,25 @@ way, benches/model/fit.sh bench pfd). Sign: offset > 0 means the divider must la
   and `cpu_s` (user + system of every ngspice run). `kcmeas spread` (meas/sub_spread.cpp: mean, sample
   sigma, mean -/+ 3 sigma, whose larger magnitude is |mean| + 3 sigma) and `kcmeas qlin` (meas/sub_spe.cpp)
   compute them, with tests in tests/meas.
+- saturation margins and the pump's current over the window (one DC deck, benches/pump/sat_deck.sh, run
+  beside the others; the issue "A clock for a real clock tree", repair 2): kc_bias (10 uA into iref), kc_cp
+  with up and dn both on (each leg at its pulse's operating point), kc_dac with en low (every unit dumped into
+  the node that follows the selected half, as between pulses) and kc_cmp (clock low; its bias pin loads
+  kc_bias's third output), wired as in kc_analog, both filter halves held at the control voltage: 0.28,
+  0.315, 0.35, 0.385, 0.42 V and the corner's lock voltage (tt 0.3370, ss 0.3243 V: kcsim's band search at word
+  16.4 on this design's fits, `make model`; ff 0.3620 V: CI's run of 60ad653; KC_PUMP_VLOCK overrides it), in
+  four cases: csel 1 and 0 at trim 16, trim 0 and trim 31 at csel 1. For every current source and cascode of
+  the three blocks that carries current in the case: Vds - Vdsat (Vdsat is BSIM-CMG's vdssat; Vds source minus
+  drain for a pmos). `kcmeas sat` (meas/sub_sat.cpp, tests/meas/test_sat.cpp; the deck's generator has
+  tests/pump/test_sat_deck.sh, `make sat-deck-test`) prints `icp_up_ua_X`, `icp_dn_ua_X`, `icp_mis_pct_X` =
+  200 (up - dn) / (up + dn) for X = vlo, vhi, vlock (the on-side cascodes' currents at csel 1, trim 16),
+  `vlock_v`, and per block B (cp, dac, bias) `sat_min_mv_B` (the smallest margin over the window and the
+  cases), `sat_lock_mv_B` (the smallest at the lock voltage), `sat_neg_B` (devices below zero somewhere in
+  the window), and the same over all three (`sat_min_mv`, `sat_lock_mv`, `sat_neg`); sat_devices.md in the
+  run folder lists every device with its worst case and voltage. Five voltages suffice: every device's
+  margin is monotonic in the control voltage (checked on a 20 mV grid at tt and ss, every device and case,
+  within 0.1 mV), so its smallest is at an end of the window. These figures are not rows of the locked
+  limits; the table below records them.
 
 Any failed ngspice run (exit status, "aborted", "timestep too small", an error line), a missing figure
 or a failed kcmeas ends the bench with a non-zero exit. A deck that fails under KLU runs once more with
@@ -80,6 +100,74 @@ zero (the slope between -5 and +5 ps 0.0992, 0.0997, 0.0961 fC/ps against the li
 no dead zone at the 35 ps overlap of ff either.
 
 Not run here: the sign-off command and CI (the lead runs them after the merge).
+
+## Saturation margins (the issue "A clock for a real clock tree", repair 2)
+
+Runs: `make pump-mc CORNER=tt|ss|ff` on the circuits of c8cabf1 (schematic, ngspice, 2026-12-21, run folders
+build/pump-mc/CORNER, not kept; KC_JOBS=1), the bench as committed. "Before": the same DC deck (a development
+copy of benches/pump/sat_deck.sh on a 20 mV grid, all four cases) on the circuits of d2ad2c9, scratch runs, not
+kept. Vds - Vdsat in mV, the smallest over the control window 0.28 .. 0.42 V and the four cases, the device and
+where; "lock" is the smallest at the corner's lock voltage (tt 0.3370, ss 0.3243, ff 0.3620 V). Vdsat is
+BSIM-CMG's vdssat. sat_devices.md in each run folder has every device.
+
+| block, devices | tt | ss | ff | before: tt / ss / ff |
+|---|---|---|---|---|
+| pump up source Npsrc | +19.6 (0.42 V); lock +22.6 | +7.1 (0.42 V); lock +20.0 | +21.2; lock +23.1 | -57.7 / -106.2 / -32.1 |
+| pump up cascodes Npca, Npcb | +51.7; lock +132.2 | **-60.8** at 0.42 V, saturated up to 0.353 V; lock +27.7 | +139.1 | +68.3 / -35.4 / +151.5 |
+| pump dn source Nnsrc | +18.0 (0.28 V) | +19.8 | +16.1 | +15.2 / +4.8 / +14.8 |
+| pump dn cascodes Nnca, Nncb | +77.4 (0.28 V) | +22.6 | +116.7 | +23.8 / -36.4 / +75.1 |
+| pump replicas and cascode biases (B1 .. B4) | +19.4 (Nnsr2) | **-23.2** (Npcr1, every voltage) | +17.4 (Nnsr2) | -55.4 / -99.8 / -30.9 (Npsr1, Npsr2) |
+| DAC pmos units | +10.2 (trim 0, 0.42 V) | +7.7 | +10.8 | -57.2 / -88.4 / -36.7 |
+| DAC pmos unit cascodes | +60.6 | **-44.3** at 0.42 V (trim 31), saturated up to 0.354 V; lock +20.7 | +145.3 | +91.1 / -6.5 / +168.8 |
+| DAC nmos units | +20.6 (trim 31, 0.28 V) | +25.3 | +17.0 | -50.8 / -65.5 / -38.5 |
+| DAC nmos unit cascodes | +69.5 | +7.4 (trim 0, 0.28 V) | +114.0 | +111.1 / +58.6 / +147.4 |
+| DAC references, trim mirror, cascode biases | +10.6 (Mpb) | **-23.8** (Mpbc, every voltage) | +11.1 (Mpb) | -56.4 / -85.9 / -38.3 |
+| DAC follower tail and load | +24.9 (Nft) | +25.3 | +28.9 | -28.4 / -44.1 / -12.1 |
+| bias sources Nsr, Nso1..3 | +53.8 | +26.1 | +73.6 | -83.0 / -120.1 / -55.7 |
+| bias cascodes Ncr, Nco1..3 | +88.2 | +40.3 | +118.0 | +94.4 / -1.7 (Nco1) / +177.8 |
+| devices below zero (sat_neg) | 0 | 3 pump (Npca, Npcb, Npcr1), 8 DAC (six pmos unit cascodes, Mpbc, ...) | 0 | 23 / 35 / 23 |
+
+At tt and ff every current source and cascode of kc_cp, kc_dac and kc_bias has its margin over the whole window
+(smallest +10.2 mV at tt, +10.8 mV at ff, both a DAC pmos unit at trim 0). At ss it cannot (failure note "Pump,
+DAC and bias: current sources below their saturation voltage at the slow corner": a switch, a source and a
+cascode of pmos need more than the 0.245 V that 0.42 V leaves below 0.665 V at 125 C), and the sizes give the
+margin to the lock point instead: the ss lock voltages over words 12.8 / 16.4 / 19.2 are 0.288 / 0.324 / 0.352 V
+(kcsim's band search on this design's ss fit, below), where every source is saturated and the up cascodes are
+up to 0.353 V (pump) and 0.354 V (DAC, trim 31; 0.374 V at trim 16). Below zero at ss at every control voltage:
+the two wide-swing references' cascodes Npcr1 (kc_cp's B1, -23 mV) and Mpbc (kc_dac, -24 mV), where the
+wide-swing condition Vsg(source) >= Vds(source) + Vds(cascode) cannot be met with a low-Vdsat source.
+
+The pump's current and mismatch (the same runs; up / dn in uA, mismatch 200 (up - dn) / (up + dn)):
+
+| corner | 0.28 V | lock voltage | 0.42 V | before (0.28 / lock / 0.42 V, mismatch) |
+|---|---|---|---|---|
+| tt | 100.22 / 99.92, +0.29 % | 100.09 / 100.06, +0.03 % (0.3370 V) | 99.85 / 100.21, -0.36 % | +0.64 / -0.06 / -0.79 % |
+| ss | 100.44 / 100.09, +0.35 % | 100.30 / 100.27, +0.03 % (0.3243 V) | 99.43 / 100.48, -1.04 % | +1.29 / +0.99 / -1.85 % |
+| ff | 100.30 / 99.96, +0.35 % | 100.07 / 100.14, -0.07 % (0.3620 V) | 99.90 / 100.25, -0.36 % | +0.58 / -0.15 / -0.90 % |
+
+(The "before" column's lock figure: ss at 0.2929 V, the lock voltage of CI's run of 60ad653; tt and ff at 0.35 V.) The static phase
+offset in the same runs: spe_3sigma_ps 5.05 / 6.31 / 4.32 ps at tt / ss / ff (CI's run of 60ad653: 6.12 / 8.66 /
+4.81), spe_nominal_ps +0.89 / -0.05 / +0.97 ps (-1.54 / -2.95 / -0.87), sigma 1.53 / 1.97 / 1.26 ps, gain 0.0973
+/ 0.0995 / 0.0960 fC/ps (0.0987 / 0.0995 / 0.0971), reset 47.0 / 66.8 / 34.5 ps, q_centre_ratio 1.009 / 1.003 /
+0.986. CPU (user + system of the bench and its children, /usr/bin/time): 109.9 / 89.4 / 129.2 s at tt / ss / ff,
+the saturation deck about 35 s of it (71 / 72 / 71 s a corner in CI's run of 60ad653 without it).
+
+Tried on the way (development runs of the bench with KC_CIRCUITS, not kept): every pump source at l=120n with
+twice the fins gave spe_3sigma_ps 10.3 / 13.7 ps at tt / ss (spe_nominal -5.7 / -7.8 ps); B1 at 10 uA (Npsr1 40
+fins) gave the same spe figures as built (6.27 ps at ss) but the pump-to-DAC ratio's sigma at ff 4.4 %, beyond
+the DAC trim's cover (kc_cp's header).
+
+The model and the whole loop at ss on these circuits (c8cabf1; schematic fits and transistors, by hand,
+2026-12-21, run folders not kept): `make model CORNER=ss` (benches/model/fit.sh, 322 s CPU) and on its fit
+kcsim as benches/model/run.sh runs it: jitter 1.515 ps (an estimate from .noise and the ISF; jitter_pump_ps
+0.741, jitter_dac_ps 0.515), cancellation 10.18 dB, lock_time 10.40 us and cal_error 0.83 % as the worst of
+the 100 start-ups (median 4.96 us, none over 20 us, no cal_fail; the worst seed 18 at -5 %), ref / frac spur
+-67.9 / -92.8 dBc, band 11 at 0.324 V, bandwidth 5.81 MHz, phase margin 55.9 deg; words 12.8 and 19.2 lock at
+0.288 V (band 8, 6.03 MHz) and 0.352 V (band 13, 4.37 MHz). CI's run of 60ad653 at ss: 1.51 ps, 10.31 dB, 9.31
+us, 0.89 %, band 12 at 0.292 V. `make loop CORNER=ss` (1293 s CPU): locked 1, spe_mean 1.12 ps (CI 5.13 ps),
+drift 1.25 ps, 23 ppm, band 11, V0 0.3242 V, step_error_pct 1.90 %, power 1.123 mW of which pump + DAC + bias
+0.182 mW. Not run: the model and the loop at tt and ff (`make model CORNER=tt` was run on 486eab1, one
+device before c8cabf1: band 7 at 0.337 V), the sign-off command, CI.
 
 ## The model on the redesigned pump and PFD (2026-12-19)
 
