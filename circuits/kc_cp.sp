@@ -8,7 +8,8 @@
 *             csel changes only between reference periods (no pulse on).
 *   lfa, lfb  the two filter halves (kc_lf). Output compliance: the control window 0.28 .. 0.42 V
 *             (the project's design constant from the issue "Analog margins" on), at every corner.
-*   ibias     bias input: kc_bias sinks 10 uA from this pin; a diode-connected pmos sits here.
+*   ibias     bias input: kc_bias sinks 40 uA from this pin (10 uA before the issue "A clock for a real clock
+*             tree"); a diode-connected pmos sits here.
 *   vdd       vdd_cp supply line; vss ground.
 *
 * Topology
@@ -27,12 +28,12 @@
 *   vss). Four small inverters running between a rail and the cascode bias (Npga/Nnga ... Npnb/
 *   Nnnb) make these gate voltages from csel and cselb. Since csel changes only between pulses,
 *   the steering never cuts a current in flight.
-*   Bias (all copied from the 10 uA at ibias, 60 uA static in all):
+*   Bias (all copied from the 40 uA at ibias, 90 uA static in all):
 *   B1  ibias leg: Npsw1 (always on, replica of the switch) - Npsr1 - Npcr1 (gate vcp) - ibias,
-*       with the gate of Npsr1 at ibias: a 1:10 replica of the up leg (the wide-swing, Sooch type
+*       with the gate of Npsr1 at ibias: a 4:10 replica of the up leg (the wide-swing, Sooch type
 *       of cascode mirror), so Npsrc sees the same gate voltage and drain voltage as Npsr1 and
-*       copies 10 x 10 uA = 100 uA while its cascode stays in saturation.
-*   B2  Npsw2-Npsr2-Npcr2 copy 3 x 10 uA = 30 uA into the nmos reference Nncr2 (gate vcn) - Nnsr2
+*       copies 2.5 x 40 uA = 100 uA while its cascode stays in saturation.
+*   B2  Npsw2-Npsr2-Npcr2 copy 0.75 x 40 uA = 30 uA into the nmos reference Nncr2 (gate vcn) - Nnsr2
 *       (gate vbn, tied to Nncr2's drain) - Nnsw2 (always-on replica of the dn switch): a 3:10
 *       replica of the dn leg, so Nnsrc sinks 100 uA. The dn current thus goes through one more
 *       mirror than the up current; both use cascoded replicas so the up/dn ratio is set by fin
@@ -55,16 +56,41 @@
 *   The up/dn ratio sees the offsets of Npsrc, Npsr2, Nnsr2 and Nnsrc only (Npsr1 moves both legs
 *   alike). With l=40n and B2 at 10 uA the ratio's sigma was 8.5 % (tt; Nnsr2 alone 6.5 %, Npsr2
 *   4.8 %), from a one-device-at-a-time DC run at 0.35 V (+1 sigma each, added in quadrature).
-*   Npsrc pmos_lvt l=120n nfin=150; Nnsrc nmos_lvt l=120n nfin=90 (6x minimum length, 1.5x the fins
-*     of before): with B2 at 30 uA the ratio's sigma is 2.2 % at tt, 1.7 % at ss, 2.9 % at ff (the
-*     same DC run; at ss one op of that run, kc_bias's Nco1, jumped and is left out). l=80n gave
-*     3.1 / 2.2 / 4.1 %. 100 / 60 fins at l=120n matched as well for mismatch but left the up source
-*     at ss at the edge of saturation (0.13 V, ud moved 9 mV over the window and the up current 2.8 %):
-*     +2.35 / -1.50 % at 0.28 / 0.42 V at ss, against +1.32 / -1.83 % with 150 / 90 (the lower
-*     density's lower saturation voltage). The larger us / ns (their charge reaches the filter as the
-*     tail after each pulse) did not move the static phase offset: 3 sigma 6.06 against 6.21 ps at
-*     tt, 8.79 against 8.73 ps at ss (benches/pump/run.sh; development runs on the pump of 4a28941 and of 5f9a4fe, not kept).
-*   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=120. Minimum length and low
+*   Saturation margins (the issue "A clock for a real clock tree", repair 2; Vds - Vdsat, BSIM-CMG's vdssat,
+*   from the pump bench's DC deck, benches/pump/sat_deck.sh). The sizes before it (sources pmos_lvt l=120n
+*   150 fins and nmos_lvt l=120n 90 fins, dn cascodes 120 fins, Npcd4 3 fins, Nncd3 = Nnsk4 1 fin) left at
+*   ss the up source at -106 mV at every control voltage (Vds 0.13 against Vdsat 0.23 V, gm/gds 2.7), its
+*   replicas Npsr1/Npsr2 at -98 / -100 mV, the up cascode at -35 mV at 0.42 V and the dn cascode at -36 mV at
+*   0.28 V (the ss lock voltage is 0.29 V); at tt the up source and replicas -55 to -58 mV. The sources' Vdsat
+*   came down with their current density (more fins, shorter): at ss a pmos_lvt of 0.25 uA a fin at l=60n has
+*   Vdsat 0.137 V against 0.22 V at 0.7 uA a fin and l=120n (sizing runs, kc_cp alone). rvt, not lvt: the B1
+*   replica (the wide-swing mirror) needs Vsg(Npsr1) >= Vds(Npsr1) + Vds(Npcr1) + the switch's drop, and at
+*   the same density rvt gives 60 mV more Vsg for the same Vdsat (ss, l=60n: Vsg - Vdsat 0.12 against 0.06 V).
+*   The stack's floor: BSIM-CMG's vdssat does not fall below about 0.11-0.12 V for a pmos at ss (125 C) at any
+*   density (0.112 V at l=20n, 0.12 V at l=200n; tt about 0.075 V), so a switch, a source and a cascode need
+*   about 0.25 V at least, and the up stack has 0.245 V at ss at 0.42 V: the up cascode cannot be in saturation
+*   at the window's top at ss with any sizes (docs/failures/pump-headroom-ss.md). ud is placed for the source:
+*   the source keeps its margin at every voltage and corner, and the up cascode leaves saturation at ss above
+*   about 0.353 V (the ss lock voltages are 0.288 / 0.324 / 0.352 V at words 12.8 / 16.4 / 19.2 on this
+*   design's ss fit, docs/loop.md).
+*   Npsrc pmos_rvt l=60n nfin=400; Nnsrc nmos_rvt l=60n nfin=240: area (nfin x L) 24000 and 14400 fin-nm
+*     against 18000 and 10800 before. Replicas at l=60n and the legs' density: Npsr1 160 fins (B1, 40 uA),
+*     Npsr2 120 (B2, 30 uA), Npsr3 40 (B3, 10 uA), Nnsr2 72 (30 uA). B1 at 40 uA, not 10: Npsr1's offset moves
+*     both legs alike, so it enters the pump-to-DAC current ratio in full, and at the lower density gm / I
+*     is higher; with B1 at 10 uA (Npsr1 40 fins) that ratio's sigma at ff was 4.4 % and the DAC's trim no
+*     longer covered 3 sigma plus the 5 % preset at ff (margin -0.15 %, benches/dac/mismatch.sh ff, 30 seeds;
+*     Npsr1 alone 3.3 % a sigma in a one-device DC run, Nnsr2 1.3 %, Npsr2 1.0 %, Nnsrc 0.7 %, Npsrc 0.5 %). At
+*     40 uA: 3.67 % with the cover's margins 7.8 / 2.9 % (the same bench, development run on these netlists).
+*     Tried instead: every source at l=120n with twice the fins (four times the area, the same density):
+*     the ratio's part of Npsr1 halved, but the static phase offset went to -7.8 ps nominal and spe_3sigma to
+*     13.7 ps at ss (10.3 at tt; the pump bench, development runs): the larger us / ud slow the pulse's
+*     current. Margins (the pump bench's DC deck, the bench's figures in benches/pump/README.md): up source
+*     +19.6 / +7.1 / +21.2 mV at 0.42 V at tt / ss / ff; dn source +18.0 / +19.8 / +16.1 mV at 0.28 V.
+*   (Before: Npsrc pmos_lvt l=120n nfin=150; Nnsrc nmos_lvt l=120n nfin=90, chosen for matching: with B2 at
+*     30 uA the ratio's sigma was 2.2 % at tt, 1.7 % at ss, 2.9 % at ff in a one-device-at-a-time DC run.)
+*   Npca/Npcb pmos_lvt l=20n nfin=180; Nnca/Nncb nmos_lvt l=20n nfin=240 (120 before: the dn cascode's Vdsat
+*     0.102 V at ss, 0.093 V at 240 fins, and with nd raised (Nncd3) it keeps +23 mV at 0.28 V at ss, +78 at
+*     tt, +117 at ff; B2's nmos cascode Nncr2 72 fins, 3/10 of it). Minimum length and low
 *     density for the lowest Vgs and saturation voltage at the window's ends. Tried and rejected:
 *     l=40n cascodes of 360 / 120 fins matched as well in DC (within 1.5 %), but their gate charge
 *     was too much for the 2-fin steering inverters: the cascode gate followed ud up at each pulse,
@@ -75,17 +101,25 @@
 *     as a DAC gain error. rvt at 60 fins leaks 33 nA at ss (0.16 nA at tt).
 *   Npdm / Nndm rvt nfin=30: half the switch, the usual size for a dummy that absorbs the half of
 *     the channel charge that goes to the switched node.
-*   Replicas: B1 one tenth of the up leg (switch 6 rvt, source 15, cascode 18 fins), B2 three
-*     tenths of the dn leg (switch 18, source 27, cascode 36 fins) fed by a pmos copy three times
-*     B1's (switch 18, source 45, cascode 54 fins), same flavours and lengths, so every ratio is
-*     one of fins. B3's source Npsr3 = Npsr1 (15 fins, 10 uA).
-*   Nncd3 nmos_lvt l=30n nfin=1 (and Nnsk4 = Nncd3) and Npcd4 pmos_lvt l=30n nfin=3: diodes at a
-*     higher current density than the legs, so vcn sits one Vgs plus about 0.1 V above vss and vcp
-*     about one Vgs below vdd; Npcd4 at 3 fins (1 before) raises vcp so that ud sits at 0.58 V at tt
-*     and 0.51 V at ss: the up cascode keeps about 0.09 V at 0.42 V and ss, the source 0.13 V.
-*     (1 fin: ud 0.41 V at ss and the up/dn mismatch -3.0 % at 0.42 V, the cascode in triode.)
-*     2 fins on Nncd3 (a lower vcn) put nd at 0.09 V at tt and pushed the dn source into triode
-*     (ss: -4.7 % dn at 0.28 V).
+*   Replicas: B1 four tenths of the up leg (switch 24 rvt, source 160, cascode 72 fins), B2 three
+*     tenths of the dn leg (switch 18, source 72, cascode 72 fins) fed by a pmos copy of three tenths
+*     of the up leg (switch 18, source 120, cascode 54 fins), same flavours and lengths, so every ratio is
+*     one of fins. B3's source Npsr3 a tenth of the up leg (40 fins, 10 uA). (Before the issue "A clock for
+*     a real clock tree": B1 6 / 15 / 18 fins at 10 uA, Nnsr2 27, Nncr2 36, Npsr2 45, Npsr3 15, at l=120n.)
+*   Nncd3 nmos_lvt l=30n nfin=2 (and Nnsk4 = Nncd3) and Npcd4 pmos_lvt l=25n nfin=2: diodes at a higher
+*     current density than the legs, so vcn sits one Vgs plus about 0.1 V above vss and vcp about one Vgs
+*     below vdd. Npcd4 places ud, and with it the split of the up stack between source and cascode: at ss the
+*     two cannot both be saturated at 0.42 V, and l=25n leaves the up source +7 mV at 0.42 V and the cascode
+*     saturated up to 0.352 V, the highest ss lock voltage over words 12.8 to 19.2 (0.288 / 0.324 / 0.352 V,
+*     kcsim's band search on this design's ss fit). l=30n: source +17 mV at 0.42 V, cascode saturated up to
+*     0.34 V only (-12 mV at 0.352 V); 3 fins at l=30n: cascode up to 0.38 V but the source -15 mV at 0.42 V
+*     and -5 mV at 0.28 V (DC deck, kc_cp with kc_bias, ss). Nncd3 at 2 fins puts nd so that source and
+*     cascode share the dn stack (ss, 0.28 V: +19 and +23 mV); 3 fins left the dn source at -15 mV (ss), 1 fin
+*     (before) the cascode in triode (-36 mV). (Before this issue's repair: Npcd4 3 fins l=30n, Nncd3 1 fin;
+*     1 fin on Npcd4 had put ud at 0.41 V at ss and the up/dn mismatch at -3.0 % at 0.42 V.)
+*   B1's replica cascode Npcr1 stays below its Vdsat at ss (-23 mV; +96 mV at tt, +172 at ff):
+*     Vsg(Npsr1) 0.27 V at ss is less than the source's and the cascode's Vdsat together (docs/failures/
+*     pump-headroom-ss.md); its drain is the ibias pin, so it sets only how well pd1 copies ud at ss.
 *   Steering inverters nfin=2 at the rails (Npga, Npgb, Nnna, Nnnb) and nfin=8 on the side that
 *     ties a cascode gate to its bias (Nnga, Nngb to vcp; Npna, Npnb to vcn), l=20n lvt: with 2
 *     fins there the on-side cascode gate rose with ud at each pulse (its gate charge through a
@@ -95,7 +129,8 @@
 *     Time constant about 1/gm(diode) x C, some 5-10 ns: settles in the start-up sequence.
 *   Every local net carries the wire load cw. 32 transistors.
 *
-* Measured (schematic, ngspice, 2026-12-19):
+* Measured on the sizes before the saturation-margin repair (schematic, ngspice, 2026-12-19; the new sizes'
+*   figures: benches/pump/README.md, "Saturation margins"):
 *   DC, up and dn currents at the steered half (benches/pfdcp/pump_dc.sp, make pump CORNER=...
 *   PUMP_BENCHES="dc gain"; development runs on the netlists of 5f9a4fe, not kept), up/dn mismatch at 0.28 /
 *   0.35 / 0.42 V:
@@ -117,24 +152,24 @@
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cp up upb dn dnb csel cselb lfa lfb ibias vdd vss
-* ---- B1: reference leg at the ibias pin (1/10 replica of the up leg)
-Npsw1 ps1  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Npsr1 pd1  ibias ps1 vdd pmos_lvt l=120n nfin=15 asej={15*aj} adej={15*aj}
-Npcr1 ibias vcp pd1  vdd pmos_lvt l=20n nfin=18 asej={18*aj} adej={18*aj}
-* ---- B2: pmos copy (3 x B1) into the nmos reference (3/10 replica of the dn leg)
+* ---- B1: reference leg at the ibias pin (4/10 replica of the up leg, 40 uA)
+Npsw1 ps1  vss  vdd  vdd pmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Npsr1 pd1  ibias ps1 vdd pmos_rvt l=60n nfin=160 asej={160*aj} adej={160*aj}
+Npcr1 ibias vcp pd1  vdd pmos_lvt l=20n nfin=72 asej={72*aj} adej={72*aj}
+* ---- B2: pmos copy (3/10 of the up leg) into the nmos reference (3/10 replica of the dn leg)
 Npsw2 ps2  vss  vdd  vdd pmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
-Npsr2 pd2  ibias ps2 vdd pmos_lvt l=120n nfin=45 asej={45*aj} adej={45*aj}
+Npsr2 pd2  ibias ps2 vdd pmos_rvt l=60n nfin=120 asej={120*aj} adej={120*aj}
 Npcr2 vbn  vcp  pd2  vdd pmos_lvt l=20n nfin=54 asej={54*aj} adej={54*aj}
-Nncr2 vbn  vcn  nd2  vss nmos_lvt l=20n nfin=36 asej={36*aj} adej={36*aj}
-Nnsr2 nd2  vbn  ns2  vss nmos_lvt l=120n nfin=27 asej={27*aj} adej={27*aj}
+Nncr2 vbn  vcn  nd2  vss nmos_lvt l=20n nfin=72 asej={72*aj} adej={72*aj}
+Nnsr2 nd2  vbn  ns2  vss nmos_rvt l=60n nfin=72 asej={72*aj} adej={72*aj}
 Nnsw2 ns2  vdd  vss  vss nmos_rvt l=20n nfin=18 asej={18*aj} adej={18*aj}
 * ---- B3: nmos cascode bias vcn (diode at higher current density)
 Npsw3 ps3  vss  vdd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Npsr3 vcn  ibias ps3 vdd pmos_lvt l=120n nfin=15 asej={15*aj} adej={15*aj}
-Nncd3 vcn  vcn  vss  vss nmos_lvt l=30n nfin=1 asej={1*aj} adej={1*aj}
+Npsr3 vcn  ibias ps3 vdd pmos_rvt l=60n nfin=40 asej={40*aj} adej={40*aj}
+Nncd3 vcn  vcn  vss  vss nmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
 * ---- B4: pmos cascode bias vcp (diode at higher current density)
-Npcd4 vcp  vcp  vdd  vdd pmos_lvt l=30n nfin=3 asej={3*aj} adej={3*aj}
-Nnsk4 vcp  vcn  vss  vss nmos_lvt l=30n nfin=1 asej={1*aj} adej={1*aj}
+Npcd4 vcp  vcp  vdd  vdd pmos_lvt l=25n nfin=2 asej={2*aj} adej={2*aj}
+Nnsk4 vcp  vcn  vss  vss nmos_lvt l=30n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bias decoupling
 Cbp ibias vdd {1p*cspread}
 Ccp vcp   vdd {500f*cspread}
@@ -152,15 +187,15 @@ Nnnb gnb  csel  vss vss nmos_lvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- up leg: source switch, dummy, current source, steered cascodes
 Npsw  us   upb  vdd vdd pmos_rvt l=20n nfin=60 asej={60*aj} adej={60*aj}
 Npdm  us   up   us  vdd pmos_rvt l=20n nfin=30 asej={30*aj} adej={30*aj}
-Npsrc ud   ibias us vdd pmos_lvt l=120n nfin=150 asej={150*aj} adej={150*aj}
+Npsrc ud   ibias us vdd pmos_rvt l=60n nfin=400 asej={400*aj} adej={400*aj}
 Npca  lfa  gpa  ud  vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj}
 Npcb  lfb  gpb  ud  vdd pmos_lvt l=20n nfin=180 asej={180*aj} adej={180*aj}
 * ---- dn leg
 Nnsw  ns   dn   vss vss nmos_rvt l=20n nfin=60 asej={60*aj} adej={60*aj}
 Nndm  ns   dnb  ns  vss nmos_rvt l=20n nfin=30 asej={30*aj} adej={30*aj}
-Nnsrc nd   vbn  ns  vss nmos_lvt l=120n nfin=90 asej={90*aj} adej={90*aj}
-Nnca  lfa  gna  nd  vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
-Nncb  lfb  gnb  nd  vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
+Nnsrc nd   vbn  ns  vss nmos_rvt l=60n nfin=240 asej={240*aj} adej={240*aj}
+Nnca  lfa  gna  nd  vss nmos_lvt l=20n nfin=240 asej={240*aj} adej={240*aj}
+Nncb  lfb  gnb  nd  vss nmos_lvt l=20n nfin=240 asej={240*aj} adej={240*aj}
 * ---- wire loads on local nets
 Cw_ps1 ps1 vss {cw}
 Cw_pd1 pd1 vss {cw}

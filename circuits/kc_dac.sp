@@ -34,12 +34,12 @@
 *  (a copy of Mnbc) pulls the same I_t out of the wide-swing cascoded pmos reference Mpbc (gate pcg) over
 *  Mpb (gate pb = Mpbc's drain), whose gate pb biases the pmos (source) unit array. Both arrays follow the
 *  one trimmed current, so the trim scales both signs alike.
-*  Cascode biases: ncg is the gate of an nmos diode Mncd (1 fin, l = 30n, 1.3 uA from Mib, a pmos copy of
-*  Mpi) and pcg that of a pmos diode Mpcd (1 fin, l = 30n, 1.2 uA into Mnib, an nmos copy of Mnb):
+*  Cascode biases: ncg is the gate of an nmos diode Mncd (1 fin, l = 90n, 1.3 uA from Mib, a pmos copy of
+*  Mpi) and pcg that of a pmos diode Mpcd (1 fin, l = 60n, 1.2 uA into Mnib, an nmos copy of Mnb):
 *  diodes at about 20 times the cascodes' current density, so that each unit's current source keeps a
 *  drain-source voltage of a few kT/q above saturation and the cascode takes the rest of the headroom.
 *  Unit arrays. Bit i is one pmos source (gate pb) under a pmos cascode (gate pcg) and one nmos sink (gate
-*  nb) under an nmos cascode (gate ncg), of 2^i units, a unit being 4 fins at l = 200n: 0.817 uA. The
+*  nb) under an nmos cascode (gate ncg), of 2^i units, a unit being 8 fins at l = 100n (rvt): about 0.80 uA. The
 *  sources run all the time (current steering): no bias line is switched.
 *  Why the cascodes (new in the issue "Analog margins"): the uncascoded units' current followed their drain
 *  voltage, and with it the filter voltage (the design review: source/sink LSB -15.7 / +8.0 % at ss, 0.50 V);
@@ -59,7 +59,7 @@
 *  half, taken through two transmission gates (Nsa/Nqsa from lfa when csel = 1, Nsb/Nqsb from lfb when
 *  csel = 0; they carry no current, only the follower's gate). A five-transistor OTA in unity gain holds
 *  dmp at vs: nmos slvt input pair Nfa (gate vs) / Nfb (gate dmp, drain dmp), pmos mirror load Nqfa
-*  (diode) / Nqfb, tail Nft (gate nb: 61 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
+*  (diode) / Nqfb, tail Nft (gate nb: about 61 uA at the units' density). Cdmp (4 pF) holds dmp while a pulse
 *  draws up to 50 uA from it; the OTA (an estimate: gm about 0.75 mS, 30 uA a side) restores it within the
 *  reference period (benches/dac/window.sh: dmp_dev_mv 6.5-11.3 mV during a full-scale pulse; a full-scale sink
 *  right after a full-scale source is within 0.37 % of one after a sink). So a unit's drain
@@ -89,8 +89,29 @@
 *  bit's logic (tried, first order) left tt as it was and moved ss to -1.23 / -2.75 / -4.51 %.
 *
 * Sizes and reasons.
-*  Units: pmos_lvt / nmos_lvt, l = 200n (10x minimum) for matching and output resistance; 4 fins a unit
-*   gives 0.2 uA a fin (weak inversion): the lowest saturation voltage, which the cascoded stack needs.
+*  Saturation margins (the issue "A clock for a real clock tree", repair 2; Vds - Vdsat with BSIM-CMG's
+*   vdssat, the pump bench's DC deck benches/pump/sat_deck.sh, over the control window 0.28 .. 0.42 V at trim
+*   16 and 31). With the units of before (lvt 4 fins at l = 200n, 0.2 uA a fin) and the bias diodes at
+*   l = 30n the unit sources sat below their Vdsat at every corner: pmos -57 / -88 / -37 mV (tt / ss / ff,
+*   trim 31, 0.42 V), nmos -51 / -66 / -39 mV (0.28 V), the follower's tail -28 / -44 / -12 mV (circuits of
+*   d2ad2c9). Now: units, Mnb, Mnc, Mpb, the tail Nft and Mnib rvt at l = 100n with twice the fins (the same
+*   area, four times the W / L: Vdsat 0.097 / 0.134 / 0.073 V for the pmos units against 0.143 / 0.203 /
+*   0.104 V), rvt so that the wide-swing references keep Vgs(Mnb) above Vds(Mnb) + Vds(Mnbc) (the same
+*   Vdsat at 60 mV more Vgs than lvt); Mncd l = 90n (30n) raises ncg and so the nmos units' drains, Mpcd
+*   l = 60n (30n) lowers pcg and so raises the pmos units' drain-source voltage; the follower's input pair
+*   120 fins (60) lowers its Vgs, which is the tail's drain voltage. Margins (scratch DC runs of these
+*   sizes, trim 16 and 31, the worst over the window): tt and ff every source and cascode +13.8 mV or more
+*   (pmos units +13.8 / +13.8 mV, nmos units +20.6 / +17.0 mV, tail +24.9 / +28.9 mV); ss: nmos units
+*   +10.9 mV (their cascodes, 0.28 V), pmos units +10.7 mV, but the pmos unit cascodes leave saturation above
+*   about 0.37 V (-44 mV at 0.42 V: a source, a cascode and a switch need more than the 0.245 V there, failure
+*   note "Pump, DAC and bias: current sources below their saturation voltage at the slow corner") and the pmos
+*   reference cascode Mpbc sits at -24 mV (the wide-swing condition, as kc_cp's B1). Static unit currents
+*   (trim 16, 0.28 / 0.42 V): source 0.804 / 0.802 uA and sink 0.801 / 0.802 uA at tt (0.814 / 0.809 and 0.808 /
+*   0.810 before), their match +0.33 / -0.02 % (+0.83 / -0.14 %), ss +0.78 / -0.03 % (+1.04 / -0.43 %), ff
+*   +0.31 / -0.02 % (+0.99 / +0.00 %). The LSB is about 1.2 % lower than before (the references' and units'
+*   drain voltages moved); the trim takes it out like any gain error.
+*  Units: pmos_rvt / nmos_rvt, l = 100n (5x minimum); 8 fins a unit, 0.1 uA a fin (weak inversion). (Before
+*   the repair above: lvt, l = 200n, 4 fins, for matching and output resistance.)
 *  Unit cascodes: lvt, l = 30n; pmos 4 fins a unit, nmos 8 fins a unit. lvt like the bias diodes Mpcd /
 *   Mncd, so that the units' drain-source voltage (the diode's Vgs less the cascode's) tracks temperature
 *   (it is a difference of two lvt Vgs at a 20x density ratio: PTAT, as the saturation voltage is). Sized
@@ -110,12 +131,13 @@
 *   its area, which took the DAC's own share of the pump-to-DAC ratio's mismatch from 2.5 % to 1.9 % sigma
 *   (benches/dac/mismatch.sh, tt, 30 seeds, kc_dac alone), for 20 uA more static current. l = 400n
 *   everywhere gave 1.1 % but cost 1 % of sign match at ss, 0.42 V (headroom): not taken.
-*  Mnb, Mnc (nmos_lvt), Mpb (pmos_lvt): 100 fins at l = 200n, I_t = 20.4 uA (0.2 uA a fin, the units'
-*   density), so a 4-fin unit carries 20.43 uA * 4/100 = 0.817 uA.
+*  Mnb, Mnc (nmos_rvt), Mpb (pmos_rvt): 200 fins at l = 100n, I_t = 20.4 uA (0.1 uA a fin, the units'
+*   density), so an 8-fin unit carries about 20.43 uA * 8/200 = 0.817 uA (0.80 uA as simulated).
 *   Mnk (nmos_slvt, 100 fins l = 200n): the level shift of the trim mirror's drains.
 *   Mnbc, Mncc: nmos_lvt l = 30n 200 fins and Mpbc pmos_lvt l = 30n 100 fins: the unit cascodes' density.
-*  Cascode-bias diodes Mncd / Mpcd: lvt, 1 fin, l = 30n; Mib (pmos_lvt 18 fins l = 200n, gate iref: 1.3 uA)
-*   feeds Mncd, Mnib (nmos_lvt 6 fins l = 200n, gate nb: 1.2 uA) drains Mpcd. Their mismatch moves only the
+*  Cascode-bias diodes Mncd / Mpcd: lvt, 1 fin, l = 90n / 60n (30n before the saturation-margin repair);
+*   Mib (pmos_lvt 18 fins l = 200n, gate iref: 1.3 uA) feeds Mncd, Mnib (nmos_rvt 12 fins l = 100n, gate nb:
+*   1.2 uA) drains Mpcd. Their mismatch moves only the
 *   cascodes' gates (a 15 mV offset moves the units' drain voltage by about 15 mV, which the cascodes hold
 *   off the current).
 *  Trim switches: pmos_lvt 2 / 2 / 4 / 4 / 4 fins l = 20n (gate tb_i, 0 when on: about 0.49 V of drive),
@@ -126,9 +148,9 @@
 *  csel switches: slvt l = 20n, 96 fins: 50 uA through them drops about 7 mV. The first design's 32 fins
 *   dropped about 21 mV, which the window bench showed as 0.4 to 1.2 % of sign mismatch at the window's ends
 *   (ss: 32 fins -0.73 / -1.75 / -3.67 %, 96 fins -0.27 / -1.13 / -2.50 %, 160 fins -0.17 / -1.01 / -2.27 %).
-*  Follower: input pair nmos_slvt 60 fins l = 20n (30 uA each, 0.5 uA a fin: a low Vgs, so that the tail
-*   keeps about 0.1 V at 0.28 V in), load pmos_lvt 20 fins l = 40n, tail nmos_lvt 300 fins l = 200n (gate
-*   nb). Input gates: lvt 1-fin transmission gates (no current; lvt for low leakage between the halves).
+*  Follower: input pair nmos_slvt 120 fins l = 20n (30 uA each, 0.25 uA a fin: a low Vgs, so that the tail
+*   keeps its saturation margin at 0.28 V in; 60 fins before the saturation-margin repair), load pmos_lvt 20
+*   fins l = 40n, tail nmos_rvt 600 fins l = 100n (gate nb). Input gates: lvt 1-fin transmission gates (no current; lvt for low leakage between the halves).
 *   Cdmp 4 pF: the full-scale step on dmp is 50 uA * 0.49 ns / 4 pF = 6 mV (1 pF gave 20-23 mV).
 *  Logic: NAND2, NOR2 and inverters of bit i have max(2, 2^i/2) fins (the NOR2's series pmos twice that),
 *   so that each drives its switch gates with about the same fan-out (equal edge rates in every bit); enp /
@@ -139,7 +161,20 @@
 *  Cnb, Cpb, Cncg, Cpcg 100 fF: hold the mirror and cascode gates against the switches' kickback and the
 *   trim steps.
 *
-* Measured (schematic, ngspice, 2026-12-19, kc_dac of 30f62f9; benches/dac/window.sh CORNER (five periods a
+* Measured as built (the saturation-margin repair; schematic, ngspice, 2026-12-21, by hand, run folders not kept):
+*  benches/dac/window.sh ss (kc_dac of cd156ef with kc_bias of c8cabf1): source / sink LSB 0.3914 / 0.3920 fC
+*   -0.16 % at 0.28 V, 0.3922 / 0.3921 +0.03 % at 0.35 V, 0.3897 / 0.3918 -0.53 % at 0.42 V (before: +0.07 /
+*   +0.01 / -0.74 %); LSB moves at most 0.64 % from 0.35 V (0.81 % before); 43 s CPU.
+*  benches/dac/run.sh ss a35 (kc_dac of cd156ef, as committed; an ideal 10 uA into iref): LSB 0.3907 / 0.3916
+*   fC source / sink (0.394 before), sign mismatch -0.39 %, INL 0.133 / DNL 0.120 LSB, trim 78.7 .. 119.8 % of
+*   trim 16 (sink 78.6 .. 119.9 %), 1.32 % a step, power 114 uW (117 before); 397 s CPU (the header's earlier
+*   40 s was not reproduced; not looked into: the bench is by hand, not in CI).
+*  Pump-to-DAC ratio (benches/dac/mismatch.sh, 30 seeds, mismatch on kc_bias, kc_cp and kc_dac, the circuits
+*   of c8cabf1): sigma 2.84 / 2.10 / 3.68 % at tt / ss / ff (2.58 / 1.88 / 3.41 % on main before), the trim's
+*   cover of 3 sigma plus the 5 % preset with margins 9.2 / 6.3 %, 8.5 / 10.6 %, 7.8 / 2.8 % (low / high; 8.6 /
+*   8.7, 7.6 / 12.8, 7.1 / 5.5 % before): covers at every corner; trim range 0.779 .. 1.205, 0.785 .. 1.197,
+*   0.777 .. 1.208; the make-calfail ratio 0.714 stays outside it.
+* Measured before the saturation-margin repair (schematic, ngspice, 2026-12-19, kc_dac of 30f62f9; benches/dac/window.sh CORNER (five periods a
 * voltage), development runs recorded in commit 970a918, not kept):
 *  source / sink LSB (fC, a pulse of 487.8 ps; 0.387 ideal) and sign mismatch at 0.28 / 0.35 / 0.42 V:
 *   tt  0.3891 / 0.3903 -0.32 %   0.3881 / 0.3888 -0.17 %   0.3861 / 0.3865 -0.10 %
@@ -193,15 +228,15 @@ Nti4a tb4 t4 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nti4b tb4 t4 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nmnk nk nk nb vss nmos_slvt l=200n nfin=100 asej={100*aj} adej={100*aj}
 Nmnbc nb ncg vn vss nmos_lvt l=30n nfin=200 asej={200*aj} adej={200*aj}
-Nmnb vn nb vss vss nmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
-Nmnc vc nb vss vss nmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
+Nmnb vn nb vss vss nmos_rvt l=100n nfin=200 asej={200*aj} adej={200*aj}
+Nmnc vc nb vss vss nmos_rvt l=100n nfin=200 asej={200*aj} adej={200*aj}
 Nmncc pb ncg vc vss nmos_lvt l=30n nfin=200 asej={200*aj} adej={200*aj}
 Nmpbc pb pcg vp vdd pmos_lvt l=30n nfin=100 asej={100*aj} adej={100*aj}
-Nmpb vp pb vdd vdd pmos_lvt l=200n nfin=100 asej={100*aj} adej={100*aj}
+Nmpb vp pb vdd vdd pmos_rvt l=100n nfin=200 asej={200*aj} adej={200*aj}
 Nmib ncg iref vdd vdd pmos_lvt l=200n nfin=18 asej={18*aj} adej={18*aj}
-Nmncd ncg ncg vss vss nmos_lvt l=30n nfin=1 asej={1*aj} adej={1*aj}
-Nmnib pcg nb vss vss nmos_lvt l=200n nfin=6 asej={6*aj} adej={6*aj}
-Nmpcd pcg pcg vdd vdd pmos_lvt l=30n nfin=1 asej={1*aj} adej={1*aj}
+Nmncd ncg ncg vss vss nmos_lvt l=90n nfin=1 asej={1*aj} adej={1*aj}
+Nmnib pcg nb vss vss nmos_rvt l=100n nfin=12 asej={12*aj} adej={12*aj}
+Nmpcd pcg pcg vdd vdd pmos_lvt l=60n nfin=1 asej={1*aj} adej={1*aj}
 Cnb   nb vss {100f*cspread}
 Cpb   pb vdd {100f*cspread}
 Cncg  ncg vss {100f*cspread}
@@ -211,11 +246,11 @@ Nsa vs csel lfa vss nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nqsa vs cselb lfa vdd pmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nsb vs cselb lfb vss nmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nqsb vs csel lfb vdd pmos_lvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nfa fd vs ft vss nmos_slvt l=20n nfin=60 asej={60*aj} adej={60*aj}
-Nfb dmp dmp ft vss nmos_slvt l=20n nfin=60 asej={60*aj} adej={60*aj}
+Nfa fd vs ft vss nmos_slvt l=20n nfin=120 asej={120*aj} adej={120*aj}
+Nfb dmp dmp ft vss nmos_slvt l=20n nfin=120 asej={120*aj} adej={120*aj}
 Nqfa fd fd vdd vdd pmos_lvt l=40n nfin=20 asej={20*aj} adej={20*aj}
 Nqfb dmp fd vdd vdd pmos_lvt l=40n nfin=20 asej={20*aj} adej={20*aj}
-Nft ft nb vss vss nmos_lvt l=200n nfin=300 asej={300*aj} adej={300*aj}
+Nft ft nb vss vss nmos_rvt l=100n nfin=600 asej={600*aj} adej={600*aj}
 Cdmp  dmp vss {4p*cspread}
 * ---- csel steering of the two buses ----
 Ncpa bp cselb lfa vdd pmos_slvt l=20n nfin=96 asej={96*aj} adej={96*aj}
@@ -241,9 +276,9 @@ Nenf enn ennb vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nenh ennd enn vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nenk ennd enn vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 * ---- bit 0: 1 unit(s), source and sink 4 fins, cascodes 8 fins, switches 1 fin(s), logic 2 fins ----
-Nu0p cp0 pb vdd vdd pmos_lvt l=200n nfin=4 asej={4*aj} adej={4*aj}
+Nu0p cp0 pb vdd vdd pmos_rvt l=100n nfin=8 asej={8*aj} adej={8*aj}
 Nk0p sp0 pcg cp0 vdd pmos_lvt l=30n nfin=4 asej={4*aj} adej={4*aj}
-Nu0n cn0 nb vss vss nmos_lvt l=200n nfin=4 asej={4*aj} adej={4*aj}
+Nu0n cn0 nb vss vss nmos_rvt l=100n nfin=8 asej={8*aj} adej={8*aj}
 Nk0n sn0 ncg cn0 vss nmos_lvt l=30n nfin=8 asej={8*aj} adej={8*aj}
 Nw0po sp0 pon0 bp vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nw0pd sp0 pdm0 dmp vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
@@ -266,9 +301,9 @@ Nh0d non0 db0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh0e ndm0 non0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh0f ndm0 non0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 1: 2 unit(s), source and sink 8 fins, cascodes 16 fins, switches 2 fin(s), logic 2 fins ----
-Nu1p cp1 pb vdd vdd pmos_lvt l=200n nfin=8 asej={8*aj} adej={8*aj}
+Nu1p cp1 pb vdd vdd pmos_rvt l=100n nfin=16 asej={16*aj} adej={16*aj}
 Nk1p sp1 pcg cp1 vdd pmos_lvt l=30n nfin=8 asej={8*aj} adej={8*aj}
-Nu1n cn1 nb vss vss nmos_lvt l=200n nfin=8 asej={8*aj} adej={8*aj}
+Nu1n cn1 nb vss vss nmos_rvt l=100n nfin=16 asej={16*aj} adej={16*aj}
 Nk1n sn1 ncg cn1 vss nmos_lvt l=30n nfin=16 asej={16*aj} adej={16*aj}
 Nw1po sp1 pon1 bp vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nw1pd sp1 pdm1 dmp vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
@@ -291,9 +326,9 @@ Nh1d non1 db1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh1e ndm1 non1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh1f ndm1 non1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 2: 4 unit(s), source and sink 16 fins, cascodes 32 fins, switches 4 fin(s), logic 2 fins ----
-Nu2p cp2 pb vdd vdd pmos_lvt l=200n nfin=16 asej={16*aj} adej={16*aj}
+Nu2p cp2 pb vdd vdd pmos_rvt l=100n nfin=32 asej={32*aj} adej={32*aj}
 Nk2p sp2 pcg cp2 vdd pmos_lvt l=30n nfin=16 asej={16*aj} adej={16*aj}
-Nu2n cn2 nb vss vss nmos_lvt l=200n nfin=16 asej={16*aj} adej={16*aj}
+Nu2n cn2 nb vss vss nmos_rvt l=100n nfin=32 asej={32*aj} adej={32*aj}
 Nk2n sn2 ncg cn2 vss nmos_lvt l=30n nfin=32 asej={32*aj} adej={32*aj}
 Nw2po sp2 pon2 bp vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nw2pd sp2 pdm2 dmp vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
@@ -316,9 +351,9 @@ Nh2d non2 db2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh2e ndm2 non2 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nh2f ndm2 non2 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- bit 3: 8 unit(s), source and sink 32 fins, cascodes 64 fins, switches 8 fin(s), logic 4 fins ----
-Nu3p cp3 pb vdd vdd pmos_lvt l=200n nfin=32 asej={32*aj} adej={32*aj}
+Nu3p cp3 pb vdd vdd pmos_rvt l=100n nfin=64 asej={64*aj} adej={64*aj}
 Nk3p sp3 pcg cp3 vdd pmos_lvt l=30n nfin=32 asej={32*aj} adej={32*aj}
-Nu3n cn3 nb vss vss nmos_lvt l=200n nfin=32 asej={32*aj} adej={32*aj}
+Nu3n cn3 nb vss vss nmos_rvt l=100n nfin=64 asej={64*aj} adej={64*aj}
 Nk3n sn3 ncg cn3 vss nmos_lvt l=30n nfin=64 asej={64*aj} adej={64*aj}
 Nw3po sp3 pon3 bp vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nw3pd sp3 pdm3 dmp vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
@@ -341,9 +376,9 @@ Nh3d non3 db3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh3e ndm3 non3 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nh3f ndm3 non3 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 * ---- bit 4: 16 unit(s), source and sink 64 fins, cascodes 128 fins, switches 16 fin(s), logic 8 fins ----
-Nu4p cp4 pb vdd vdd pmos_lvt l=200n nfin=64 asej={64*aj} adej={64*aj}
+Nu4p cp4 pb vdd vdd pmos_rvt l=100n nfin=128 asej={128*aj} adej={128*aj}
 Nk4p sp4 pcg cp4 vdd pmos_lvt l=30n nfin=64 asej={64*aj} adej={64*aj}
-Nu4n cn4 nb vss vss nmos_lvt l=200n nfin=64 asej={64*aj} adej={64*aj}
+Nu4n cn4 nb vss vss nmos_rvt l=100n nfin=128 asej={128*aj} adej={128*aj}
 Nk4n sn4 ncg cn4 vss nmos_lvt l=30n nfin=128 asej={128*aj} adej={128*aj}
 Nw4po sp4 pon4 bp vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nw4pd sp4 pdm4 dmp vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
@@ -366,9 +401,9 @@ Nh4d non4 db4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nh4e ndm4 non4 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nh4f ndm4 non4 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 * ---- bit 5: 32 unit(s), source and sink 128 fins, cascodes 256 fins, switches 32 fin(s), logic 16 fins ----
-Nu5p cp5 pb vdd vdd pmos_lvt l=200n nfin=128 asej={128*aj} adej={128*aj}
+Nu5p cp5 pb vdd vdd pmos_rvt l=100n nfin=256 asej={256*aj} adej={256*aj}
 Nk5p sp5 pcg cp5 vdd pmos_lvt l=30n nfin=128 asej={128*aj} adej={128*aj}
-Nu5n cn5 nb vss vss nmos_lvt l=200n nfin=128 asej={128*aj} adej={128*aj}
+Nu5n cn5 nb vss vss nmos_rvt l=100n nfin=256 asej={256*aj} adej={256*aj}
 Nk5n sn5 ncg cn5 vss nmos_lvt l=30n nfin=256 asej={256*aj} adej={256*aj}
 Nw5po sp5 pon5 bp vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nw5pd sp5 pdm5 dmp vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
