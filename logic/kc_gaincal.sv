@@ -83,8 +83,13 @@
 //         is no DAC stronger than the end code to measure with, so a test asking up fails (the
 //         residual there is not measured: logic/README.md). fail_n failed tests in a row raise
 //         cal_fail (sticky until reset); any passed test or move clears the count.
-// os_refresh = 1: at the last period of each dump (eq = 1 for D - 1 periods) one offset step, so the
-// offset trim follows a drift.
+// os_refresh = 1 (the reset): the offset trim again in the background, after every 16 tracking windows
+// (RT_N1 + 1): phase OS's dump, steps, mean and bias vote, from the code it holds, with the gain trim held, then
+// tracking resumes where it was (same window length, same history). The trim's step scales with temperature
+// and the comparator's offset does not (docs/calibration.md, "The offset trim over temperature"), so a code
+// set at one temperature is off at another; and the bias vote, the offset's share that every gain decision
+// subtracts, is measured at the code then held: a re-trim renews both together. A re-trim takes
+// D + 2^oslen_lg + 2^(oslen_lg-1) periods (400 at the reset: 1.6 us), at most 9% of 16 windows of 256.
 // cal_act: the trim output is the calibration's (from the start on); os_act: the offset code is.
 // The evaluations of the vote and of maj3 are the comparator's at the falls before the one that ends
 // the window (read at the window's last falls): all made with eq = 0 (needs M >= 4).
@@ -142,6 +147,9 @@ module kc_gaincal (
     logic [15:0] sacc;      // edges with |E| >= 1/8 in the window's integration, saturated
     logic signed [19:0] os_sum;  // sum of the offset codes over the second half of the steps
     logic signed [15:0] bias;    // the comparator's vote at the kept code with eq = 1 (ups - downs)
+    logic [3:0]  rcnt;      // tracking windows since the last offset trim (os_refresh)
+    logic        retrim;    // the offset trim in progress is a re-trim: tracking resumes after it
+    localparam logic [3:0] RT_N1 = 4'd15;  // a re-trim after RT_N1 + 1 = 16 tracking windows
 
     function automatic logic [15:0] lim(input logic [3:0] lg);
         return (16'd1 << lg) - 16'd1;
@@ -280,6 +288,8 @@ module kc_gaincal (
             vcnt     <= 16'sd0;
             os_sum   <= 20'sd0;
             bias     <= 16'sd0;
+            rcnt     <= 4'd0;
+            retrim   <= 1'b0;
             nfail    <= 4'd0;
             test     <= 1'b0;
             last_up  <= 1'b0;
@@ -317,7 +327,7 @@ module kc_gaincal (
                 // a new lock after a freeze: the operating point may have moved (a word change, a
                 // loss of lock), so tracking starts again from its short windows and cal_done waits
                 // for a new bracket
-                if (phase == P_TRACK && run && !run_d) begin
+                if ((phase == P_TRACK || retrim) && run && !run_d) begin
                     tidx     <= 3'd0;
                     last_ok  <= 1'b0;
                     cal_done <= 1'b0;
@@ -332,7 +342,6 @@ module kc_gaincal (
                             if (phase == P_OS) begin
                                 sub <= U_STEP;
                             end else begin
-                                if (os_refresh && !os_skip) os_code <= os_mv;
                                 sub <= U_INT;
                                 eq  <= 1'b0;
                             end
@@ -354,9 +363,10 @@ module kc_gaincal (
                         eq <= 1'b1;
                         if (n != 16'd0) vcnt <= vfin;  // the read at n = 0 raced the code's change
                         if (n >= lim(oslen_lg - 4'd1)) begin
-                            n     <= 16'd0;
-                            phase <= P_SRCH;
-                            sub   <= U_DUMP;
+                            n      <= 16'd0;
+                            phase  <= retrim ? P_TRACK : P_SRCH;
+                            retrim <= 1'b0;
+                            sub    <= U_DUMP;
                             vcnt  <= 16'sd0;
                             bias  <= (n != 16'd0) ? vfin : vcnt;
                         end else n <= n + 16'd1;
@@ -371,6 +381,15 @@ module kc_gaincal (
                             sub  <= U_DUMP;
                             eq   <= 1'b1;
                             nosig <= !has_sig;
+                            // the background re-trim (os_refresh): after every 16 tracking windows
+                            if (phase == P_TRACK) begin
+                                rcnt <= rcnt + 4'd1;
+                                if (os_refresh && !os_skip && rcnt == RT_N1) begin
+                                    phase  <= P_OS;
+                                    retrim <= 1'b1;
+                                    rcnt   <= 4'd0;
+                                end
+                            end
                             if (!has_sig) begin
                                 // nothing to correlate: no move, nothing advances
                             end else if (phase == P_SRCH) begin

@@ -103,7 +103,7 @@ module kc_regs (
     localparam logic [3:0]  WIN0_LG    = 4'd7;       // search windows 128 periods; tracking from 256, reach tests 512
     localparam logic [3:0]  WINT_LG    = 4'd11;      // tracking windows double from 256 up to 2048 periods
     localparam logic [3:0]  FAIL_N     = 4'd2;       // cal_fail after 2 failed reach tests in a row (kc_gaincal)
-    localparam logic        OSREF_RST  = 1'b0;       // offset refresh in the dumps: off
+    localparam logic        OSREF_RST  = 1'b1;       // the offset trim again after every 16 tracking windows: on
     localparam logic        MAJ3_RST   = 1'b1;       // majority of 3 decisions at a window's end (vote = 0)
     localparam logic        VOTE_RST   = 1'b1;       // decision: vote over the window's last quarter
     localparam logic [3:0]  CLOSE_LG   = 4'd12;      // no lock within 4096 periods (16.4 us): search again

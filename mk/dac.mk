@@ -15,6 +15,11 @@ dac:
 cmp:
 	KC_CMP_CM="$(CMP_CM)" benches/cmp/run.sh $(CORNER)
 
+# make cmp-drift -> build/cmp/drift: a code trimmed at 25 C held at 125 and -40 C (benches/cmp/drift.sh; by hand)
+.PHONY: cmp-drift
+cmp-drift:
+	bash benches/cmp/drift.sh
+
 # make dac-window CORNER=tt|ss|ff -> build/dac-window/$(CORNER)/figures.txt: source and sink LSB at 0.28, 0.35
 #   and 0.42 V (the control window), their match, the dump node's deviation, power (benches/dac/window.sh)
 # make dac-mismatch CORNER=tt|ss|ff -> build/dac-mm/$(CORNER)/mismatch.txt: the pump-to-DAC ratio over 30

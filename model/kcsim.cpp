@@ -56,6 +56,8 @@ const char* const kHelp[][2] = {
     {"--series F.csv", "the run's per-period series to F.csv"},
     {"--kick-us T", "the time after pll_en at which every filter node steps by --kick-mv"},
     {"--kick-mv X", "the step of every filter node in mV at --kick-us (loss of lock)"},
+    {"--cmp-drift-us T", "the comparator's offset moves by --cmp-drift-mv at T us after pll_en, in (0, --time-us) (both or neither)"},
+    {"--cmp-drift-mv X", "the move of the comparator's offset in mV at --cmp-drift-us (a drift of the trimmed offset)"},
     {"--word-at-us T", "a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word)"},
     {"--word X", "the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step "
                  "or --noise); adds relock_us and relock_lock_us to the figures"},
@@ -70,6 +72,7 @@ const char* const kHelp[][2] = {
     {"--noise", "the noise estimate: two more cold starts (cancellation on and off) and the noise figures"},
     {"--pn-csv F.csv", "the phase noise by source to F.csv (implies --noise)"},
     {"--noise-keys F", "a file of noise keys merged over the fit's (implies --noise)"},
+    {"--ring-noise-db X", "the ring's phase noise (1/f^2 and 1/f^3 parts) raised by X dB in the noise estimate (default 0)"},
     {"--power-mw X", "the power for the noise figure of merit (0: no FoM)"},
     {"--noise-periods N", "periods after lock used by the noise estimate, 32768..4194304"},
     {"--grid-seeds A-B", "the start-up grid: cold starts at seeds A..B (with --grid-mismatch)"},
@@ -120,6 +123,7 @@ int main(int argc, char** argv) {
     kc::noise::NoiseRunConfig ncfg;
     std::string grid_seeds, grid_mm, grid_csv;  // the start-up grid (grid.h)
     bool mm_given = false, seed_given = false;
+    bool drift_us_given = false, drift_mv_given = false;  // the comparator's offset drift (both or neither)
     for (int i = 1; i < argc; ++i) {
         std::string a = argv[i];
         auto val = [&]() -> const char* {
@@ -155,6 +159,9 @@ int main(int argc, char** argv) {
         else if (a == "--series") series = val();
         else if (a == "--kick-us") cfg.kick_us = number(a, val());
         else if (a == "--kick-mv") cfg.kick_v = number(a, val()) * 1e-3;
+        else if (a == "--cmp-drift-us") { cfg.cmp_drift_us = number(a, val()); drift_us_given = true; }
+        else if (a == "--cmp-drift-mv") { cfg.cmp_drift_mv = number(a, val()); drift_mv_given = true; }
+        else if (a == "--ring-noise-db") ncfg.ring_noise_db = number(a, val());
         else if (a == "--word-at-us") { cfg.word_at_us = number(a, val()); word_at_given = true; }
         else if (a == "--word") { word_text = val(); cfg.word_fcw = number(a, word_text.c_str()); word_given = true; }
         else if (a == "--step") cfg.step = true;
@@ -201,6 +208,13 @@ int main(int argc, char** argv) {
                 " gives NINT = " + std::to_string(nint) + ": give the word by --fcw alone");
     }
     if (noise && cfg.step) die("--noise needs a cold start, not --step");
+    if (drift_us_given != drift_mv_given)
+        die(drift_us_given ? "--cmp-drift-us needs --cmp-drift-mv" : "--cmp-drift-mv needs --cmp-drift-us");
+    if (drift_us_given) {
+        if (cfg.step) die("--cmp-drift-us needs a cold start, not --step");
+        if (!(cfg.cmp_drift_us > 0 && cfg.cmp_drift_us < cfg.time_us))
+            die("--cmp-drift-us must lie in (0, --time-us) = (0, " + std::to_string(cfg.time_us) + ")");
+    }
     // the word change while running: both flags or neither, the time inside the run, the word in range
     if (word_at_given != word_given)
         die(word_given ? "--word needs --word-at-us (the time of the change)" : "--word-at-us needs --word (the new word)");
@@ -326,6 +340,7 @@ int main(int argc, char** argv) {
             std::ostringstream os;
             kc::noise::print_figures(os, nr.budget);
             kc::noise::print_ideal_figures(os, nr.budget_ideal);
+            kc::noise::print_ring_margin(os, nr.budget);
             noise_figs = os.str();
             if (!pn_csv.empty()) kc::noise::write_pn_csv(pn_csv, nr.budget, nr.label);
             std::fprintf(stderr, "kcsim: noise runs %.3f s + %.3f s wall: %s\n", nr.on.wall_s, nr.off.wall_s,

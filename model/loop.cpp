@@ -53,7 +53,7 @@ public:
     Result run();
 
 private:
-    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, NEV };
+    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, CMP_DRIFT, NEV };
     const Fit& fit_;
     const RunConfig& cfg_;
     Ring ring_;
@@ -276,6 +276,10 @@ void Sim::on_event(int e) {
         tev_[KICK] = kInf;
         for (int i = 0; i < SplitFilter::N; ++i) filt_.set(i, filt_.v(i) + cfg_.kick_v);
         break;
+    case CMP_DRIFT:  // the comparator's offset moves by cmp_drift_mv (docs/calibration.md, the trim over temperature)
+        tev_[CMP_DRIFT] = kInf;
+        cmp_.set_offset_mv(cmp_.offset_v() * 1e3 + cfg_.cmp_drift_mv);
+        break;
     case WORD:  // the word change: FRAC (staged), then NINT (commits {NINT, FRAC}) while pll_en = 1
         tev_[WORD] = kInf;
         t_word_ = t_;
@@ -386,6 +390,7 @@ Result Sim::run() {
     }
 
     if (cfg_.kick_us >= 0) tev_[KICK] = r.fig.t_en + cfg_.kick_us * 1e-6;
+    if (cfg_.cmp_drift_us >= 0) tev_[CMP_DRIFT] = r.fig.t_en + cfg_.cmp_drift_us * 1e-6;
     if (cfg_.word_at_us >= 0) {
         if (cfg_.step) { r.error = "a word change while running needs a cold start, not step mode"; return r; }
         if (!fcw_words(cfg_.word_fcw, wnint_, wfrac_)) {

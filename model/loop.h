@@ -28,6 +28,8 @@ struct RunConfig {
     std::vector<std::pair<int, int>> regs;  // register writes (addr, value) after the model's own, before pll_en
     double kick_us = -1;         // a disturbance: at this time after pll_en (< 0: none) every filter node
     double kick_v = 0;           // moves by kick_v (a common-mode step: the ring's frequency jumps)
+    double cmp_drift_us = -1;    // the comparator's offset moves: at this time after pll_en (< 0: never) it
+    double cmp_drift_mv = 0;     // changes by cmp_drift_mv (a drift of the trimmed offset while running)
     double word_at_us = -1;      // a word change while running: at this time after pll_en (< 0: none) the model
     double word_fcw = 0;         // writes FRAC then NINT of this word (12.8..19.2) through the registers
     bool record = true;          // keep the per-period series

@@ -574,6 +574,48 @@ void print_figures(std::ostream& os, const Budget& b) {
   if (b.fom_db != 0) line("fom_db", b.fom_db, 2);
 }
 
+RingScaled ring_scaled(const Budget& b, double db) {
+  const double ps = 1e12, m = std::pow(10.0, db / 10);
+  const double von = b.var_ring * m + b.var_filter + b.var_pump_on + b.var_dac + b.var_mod_on;
+  const double voff = b.var_ring * m + b.var_filter + b.var_pump_off + b.var_mod_off;
+  RingScaled r;
+  r.jitter_ps = ps * jitter_s(von, b.f0_hz);
+  r.jitter_off_ps = ps * jitter_s(voff, b.f0_hz);
+  r.cancel_gain_db = 10 * std::log10(voff / von);
+  return r;
+}
+
+double ring_margin_db(const Budget& b, double target_db) {
+  const double r = b.var_ring;
+  if (!(r > 0)) return std::nan("");
+  const double von = r + b.var_filter + b.var_pump_on + b.var_dac + b.var_mod_on;
+  const double voff = r + b.var_filter + b.var_pump_off + b.var_mod_off;
+  const double k = std::pow(10.0, target_db / 10);
+  if (!(k > 1)) return std::nan("");
+  const double x = 1 + (voff - k * von) / (r * (k - 1));
+  if (!(x > 0)) return std::nan("");
+  return 10 * std::log10(x);
+}
+
+void print_ring_margin(std::ostream& os, const Budget& b) {
+  auto line = [&](const char* name, double v, int prec) {
+    os << name << " = " << std::fixed << std::setprecision(prec) << v << std::defaultfloat << "\n";
+  };
+  const RingScaled r3 = ring_scaled(b, 3.0);
+  os << "# the margin for excess channel noise: the same runs with the ring's phase noise raised by 3 dB (every other "
+        "source as it is)\n";
+  line("jitter_ring3db_ps", r3.jitter_ps, 4);
+  line("jitter_off_ring3db_ps", r3.jitter_off_ps, 4);
+  line("cancel_ring3db_db", r3.cancel_gain_db, 3);
+  const double m = ring_margin_db(b, 6.0);
+  if (std::isfinite(m)) {
+    os << "# ring_noise_margin_6db_db: the rise of the ring's noise at which cancel_gain_db falls to 6 dB\n";
+    line("ring_noise_margin_6db_db", m, 2);
+  } else {
+    os << "# ring_noise_margin_6db_db: none (no ring level gives a cancellation of 6 dB)\n";
+  }
+}
+
 void print_ideal_figures(std::ostream& os, const Budget& b) {
   auto line = [&](const char* name, double v, int prec) {
     os << name << " = " << std::fixed << std::setprecision(prec) << v << std::defaultfloat << "\n";

@@ -199,6 +199,24 @@ struct Budget {
 // not finite, naming the source.
 Budget noise_budget(const NoiseInputs& in);
 
+// The margin for excess channel noise in the ring (the issue "The ring's noise estimate, cross-checked and with
+// its margin"): the budget's figures with the ring's phase variance times 10^(db/10), every other source as it
+// is (the ring's part enters jitter_ps and jitter_off_ps alike, as var_ring):
+//   jitter(db) = sqrt(V_others + var_ring 10^(db/10)) / (2 pi f0), cancel(db) = 20 log10(jitter_off / jitter_on)
+// ring_margin_db: the rise of the ring's noise at which the cancellation falls to target_db, in closed form:
+//   (V_off + r a) = k (V_on + r a), k = 10^(target/10), r = var_ring, a = 10^(X/10) - 1:
+//   X = 10 log10(1 + (V_off - k V_on) / (r (k - 1)))  (V_on, V_off with the ring's part)
+// NaN when no ring level gives the target (with no ring noise at all the cancellation is already below it) or the
+// budget has no ring part.
+struct RingScaled {
+  double jitter_ps = 0, jitter_off_ps = 0, cancel_gain_db = 0;
+};
+RingScaled ring_scaled(const Budget& b, double db);
+double ring_margin_db(const Budget& b, double target_db);
+// prints jitter_ring3db_ps, jitter_off_ring3db_ps, cancel_ring3db_db and ring_noise_margin_6db_db (the rise of the
+// ring's noise at which cancel_gain_db falls to 6 dB, the row's limit; "none" as a comment when there is none)
+void print_ring_margin(std::ostream& os, const Budget& b);
+
 // "name = number" lines (kcsim prints them), each noise figure preceded by a comment saying it is an
 // estimate; and the phase-noise-by-source CSV for scripts/plot_noise.sh (kcsim --pn-csv FILE).
 void print_figures(std::ostream& os, const Budget& b);

@@ -70,6 +70,7 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   const bool fixture = (!fit.path.empty() && fit_is_fixture(fit.path)) || values.count("#fixture") > 0;
   NoiseInputs in;
   in.fit = noise_fit_from(values);
+  in.fit.ring_pn_dbc_hz_1mhz += n.ring_noise_db;
   in.fit.fixture = in.fit.fixture || fixture;
   // the loop at the on-run's band and mean control voltage over the periods used
   double vc = 0;
@@ -109,6 +110,7 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
     << (fit.corner.empty() ? "?" : fit.corner) << "): band " << band << ", vc " << vc << " V, " << need
     << " periods after lock from " << f_on << " (on) and " << f_off << " (off)";
   if (!n.noise_keys.empty()) l << ", noise keys from " << n.noise_keys;
+  if (n.ring_noise_db != 0) l << ", the ring's noise raised by " << n.ring_noise_db << " dB";
   // the fit's own description (its first comment line other than the corner's), so a plot says what it is
   if (!fit.path.empty()) {
     std::ifstream fin(fit.path);

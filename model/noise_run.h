@@ -18,6 +18,8 @@ struct NoiseRunConfig {
   double margin_us = 2;          // periods skipped after the settle point
   double max_bin_hz = 1e4;       // Welch bin at most this
   double power_mw = 0;           // for the FoM (0: not printed)
+  double ring_noise_db = 0;      // the ring's phase noise raised by this (kcsim --ring-noise-db): its 1/f^2 level
+                                 // at 1 MHz, and with it the 1/f^3 part (the corner held)
   bool ideal_cal = true;         // also the budget with the DAC's charge divided by its gain ratio g[k]
                                  // (calibration ideal: mean DAC gain exactly the pump's; INL, source/sink
                                  // asymmetry and requantization left as they are)

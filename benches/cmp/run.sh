@@ -101,7 +101,18 @@ E
 }
 
 # trim settings of the search's segments: "oss code"
-if [ "$segments" = offset ]; then segs="1 0"; else segs="1 0
+# KC_CMP_TRIM (offset mode only): more settings after trim 0, "oss code" pairs separated by commas (the drift
+# bench's, benches/cmp/drift.sh); each one's switching point is printed as vsw_mv_trim_OSS_CODE
+extra=${KC_CMP_TRIM:-}
+if [ -n "$extra" ] && [ "$segments" != offset ]; then fail "KC_CMP_TRIM needs KC_CMP_SEGMENTS=offset"; fi
+if [ "$segments" = offset ]; then segs="1 0"
+  IFS=',' read -r -a _tr <<< "$extra"
+  for _t in "${_tr[@]}"; do
+    [[ "$_t" =~ ^\ *[01]\ +([0-9]|[12][0-9]|3[01])\ *$ ]] || fail "KC_CMP_TRIM: '$_t' is not 'oss code' (oss 0 or 1, code 0..31)"
+    segs="$segs
+$(echo $_t)"
+  done
+else segs="1 0
 1 31
 0 31"; fi
 nseg=$(echo "$segs" | wc -l)
@@ -243,6 +254,13 @@ E
   vsw0=$(sed -n 's/^vsw_1_0 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)
   [ -n "$vsw0" ] || fail "no switching point at trim 0 in sar_$tag.log"
   echo "vsw0_mv$sfx = $(awk -v v=$vsw0 'BEGIN { printf "%.5f", v*1e3 }')" >> figures.txt
+  if [ "$segments" = offset ] && [ -n "$extra" ]; then
+    sed 1d <<< "$segs" | while read -r s c; do
+      v=$(sed -n "s/^vsw_${s}_$c *= *\([-0-9.eE+]*\).*/\1/p" sar_$tag.log)
+      [ -n "$v" ] || fail "no switching point for oss $s code $c in sar_$tag.log"
+      echo "vsw_mv_trim_${s}_$c$sfx = $(awk -v v=$v 'BEGIN { printf "%.5f", v*1e3 }')" >> figures.txt
+    done
+  fi
 
   if [ "$segments" = all ]; then
     vp=$(sed -n 's/^vsw_1_31 *= *\([-0-9.eE+]*\).*/\1/p' sar_$tag.log)

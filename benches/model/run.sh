@@ -14,6 +14,14 @@
 #       cal_error_worst_seed, cal_error_worst_mismatch, cal_done_missing, cal_fail_count, grid_runs, and by
 #       mismatch grid_mmK, grid_mmK_lock_worst_us, _lock_median_us, _lock_over_20us, _cal_worst_pct (not judged;
 #       every run in DIR/grid.csv)
+#   jitter_ring3db_ps cancel_ring3db_db   (the same noise runs with the ring's phase noise raised by 3 dB, every other
+#       source as it is: the margin for excess channel noise in the ring; model/noise.h ring_scaled), and
+#       ring_noise_margin_6db_db, the rise of the ring's noise at which cancel_gain_db falls to 6 dB (a comment
+#       line instead when there is none); not judged
+#   cal_error_osdrift_pct lock_osdrift   (the comparator's offset moved while running: a 3-sigma part, --cmp-offset-mv 4,
+#       its trimmed offset moved by +1.2 and by -1.2 mV at 20 us (the drift of a code trimmed at 25 C at 125 C,
+#       benches/cmp/drift.sh; docs/calibration.md "The offset trim over temperature"), 400 us, the calibration
+#       error over the last quarter: the worse of the two; lock_osdrift 1 when both end locked; not judged)
 #   bw_mhz_12p8 pm_deg_12p8 bw_mhz_16p4 pm_deg_16p4 bw_mhz_19p2 pm_deg_19p2   (the loop's bandwidth and phase
 #       margin at words 12.8, 16.4 and 19.2: one kcsim run at each)
 #   band_TAG vc_lock_v_TAG kvco_ghz_per_v_TAG icp_ua_TAG   (the same runs: the band the logic's search chose,
@@ -58,6 +66,11 @@ run_kcsim() {
 # jitter, cancel_gain_db and the spurs
 run_kcsim on.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
 for w in 12.8 19.2; do run_kcsim "w${w/./p}.txt" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40; done
+# the comparator's offset moved while running (the trim over temperature): +-1.2 mV at 20 us on a 3-sigma part
+for d in up:1.2 dn:-1.2; do
+  run_kcsim "osdrift_${d%%:*}.txt" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 \
+    --cmp-drift-us 20 --cmp-drift-mv "${d#*:}"
+done
 # the start-up grid: lock time and calibration error at every start-up, judged at their worst
 run_kcsim grid.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 \
   --grid-csv "$dir/grid.csv"
@@ -74,6 +87,21 @@ for r in lock_time_us cal_error_pct lock_time_median_us lock_time_over_20us lock
 # the grid by mismatch (grid_mmK = the mismatch, then its worst and median lock time, count over 20 us, worst
 # calibration error), for docs/calibration.md's table
 grep -E '^grid_mm[0-9]+(_[a-z0-9_]+)? = ' "$dir/grid.txt" || missing="$missing grid_mm*"
+# the margin for excess ring noise (the same noise runs, the ring raised by 3 dB)
+for r in jitter_ring3db_ps cancel_ring3db_db; do row "$r" on.txt "$r"; done
+if grep -q '^ring_noise_margin_6db_db = ' "$dir/on.txt"; then row ring_noise_margin_6db_db on.txt ring_noise_margin_6db_db
+else echo "# ring_noise_margin_6db_db: none (kcsim: no ring level gives a cancellation of 6 dB)"; fi
+# the offset drift: the worse calibration error of the two moves, lock at the end of both
+od=""
+for f in osdrift_up.txt osdrift_dn.txt; do
+  v=$(sed -n 's/^cal_error_pct = //p' "$dir/$f" | head -n 1); l=$(sed -n 's/^lock = //p' "$dir/$f" | head -n 1)
+  [ -n "$v" ] && [ -n "$l" ] || { missing="$missing cal_error_osdrift_pct($f)"; continue; }
+  od="$od $v:$l"
+done
+if [ -n "$od" ]; then
+  echo "cal_error_osdrift_pct = $(printf '%s\n' $od | awk -F: '{ if ($1 > m || NR == 1) m = $1 } END { print m }')"
+  echo "lock_osdrift = $(printf '%s\n' $od | awk -F: '{ if ($2 != 1) b = 1 } END { print b ? 0 : 1 }')"
+fi
 # the default run's own (seed 1, +5%), for the record
 row lock_time_us_seed1_5pct on.txt lock_time_us
 row cal_error_pct_seed1_5pct on.txt cal_error_pct

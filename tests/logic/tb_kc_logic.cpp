@@ -17,6 +17,7 @@
 // cleared by a passed test), the reach test's margin, and the no-signal hold (state 9).
 // Usage: tb_kc_logic CASES_FILE [MSEQ_OUT]   (MSEQ_OUT: first 20 edges of case frac26214)
 // Prints one line per test and, last, exactly "N passed, M failed"; exits non-zero on failure.
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -624,8 +625,22 @@ std::string codes(const ColdStart& cs) {
 // starts at the first fall of CLOSE with eq = 1 and lasts 2^dump_lg + 2^oslen_lg + 2^(oslen_lg-1)
 // periods (16 + 256 + 128 at reset, kc_gaincal): 6 is wanted when lock comes before its end, and
 // either sequence is taken within 4 periods of it. With the offset trim skipped (os_ovr_en,
-// band_ovr_en: overrides) the codes are exactly 0 2 4 7 8. Returns "" or what is wrong.
-std::string check_codes(const ColdStart& cs, bool os_trim, bool band_search) {
+// band_ovr_en: overrides) the codes are exactly 0 2 4 7 8. After the first 8 the background re-trim
+// (os_refresh, on from reset: the offset trim again every 16 tracking windows, kc_gaincal) shows as 6 and
+// then 8 again, any number of times (a run may end inside one: a last 6): those pairs are taken off the end
+// before the sequence is compared, and nothing else may follow the first 8. Returns "" or what is wrong.
+ColdStart without_retrims(ColdStart cs) {
+    auto& v = cs.states;
+    auto first8 = std::find(v.begin(), v.end(), 8);
+    if (first8 == v.end()) return cs;
+    size_t k = static_cast<size_t>(first8 - v.begin()) + 1;
+    size_t keep = k;
+    while (k < v.size() && v[k] == 6 && (k + 1 == v.size() || v[k + 1] == 8)) k += 2;
+    if (k >= v.size()) v.resize(keep);
+    return cs;
+}
+std::string check_codes(const ColdStart& cs_in, bool os_trim, bool band_search) {
+    const ColdStart cs = without_retrims(cs_in);
     std::vector<int> want = {0, 2};
     if (band_search) want.push_back(3);
     want.push_back(4);
@@ -641,17 +656,17 @@ std::string check_codes(const ColdStart& cs, bool os_trim, bool band_search) {
         return r;
     };
     if (!os_trim) {
-        if (cs.states != want) return "state codes " + codes(cs) + "(want exactly " + str(want) + ")";
+        if (cs.states != want) return "state codes " + codes(cs_in) + "(want exactly " + str(want) + ")";
         return "";
     }
-    if (cs.f_eq4 < 0) return "no eq = 1 in CLOSE (4): the offset trim did not start there; codes " + codes(cs);
-    if (cs.f_lock < 0) return "no lock; codes " + codes(cs);
+    if (cs.f_eq4 < 0) return "no eq = 1 in CLOSE (4): the offset trim did not start there; codes " + codes(cs_in);
+    if (cs.f_lock < 0) return "no lock; codes " + codes(cs_in);
     const int64_t os_len = 16 + 256 + 128;
     int64_t os_end = cs.f_eq4 + os_len;
     bool ok6 = cs.states == with6, ok = cs.states == want;
     bool want6 = cs.f_lock < os_end, either = std::llabs(cs.f_lock - os_end) <= 4;
     if ((either && (ok6 || ok)) || (!either && want6 && ok6) || (!either && !want6 && ok)) return "";
-    return "state codes " + codes(cs) + "(want exactly " + str(either ? want : (want6 ? with6 : want)) +
+    return "state codes " + codes(cs_in) + "(want exactly " + str(either ? want : (want6 ? with6 : want)) +
            (either ? "with or without 6" : "") + "; lock " + std::to_string(cs.f_lock - cs.f_eq4) +
            " periods after the offset trim's start, which lasts " + std::to_string(os_len) + ")";
 }
@@ -796,8 +811,8 @@ void test_cal_noise(VerilatedContext* ctx) {
 double g16_for_g0(const Plant& p, double g0) { return g0 / (1.0 + p.tstep * (0 - 16)); }
 
 // Register 6 (CAL, bit map in kc_regs' header): [3:0] win0_lg [7:4] wint_lg [11:8] fail_n
-// [12] os_refresh [13] maj3 [14] vote. The reset word is 0x62B7 (win0_lg 7, wint_lg 11, fail_n 2,
-// os_refresh 0, maj3 1, vote 1). The reach tests below write wint_lg = 8 so that a tracking window
+// [12] os_refresh [13] maj3 [14] vote. The reset word is 0x72B7 (win0_lg 7, wint_lg 11, fail_n 2,
+// os_refresh 1, maj3 1, vote 1). The reach tests below write wint_lg = 8 so that a tracking window
 // is at most 256 periods while a reach test is 2^(win0_lg+2) = 512, and the two are told apart by
 // the length of their eq = 0 run: 0x6287 (fail_n 2, as reset) and 0x6387 (fail_n 3).
 uint32_t cal_word(int fail_n, int wint_lg = 8) {
@@ -872,7 +887,7 @@ void cal_run(Plant& p, WinLog& wl, double t_us, uint32_t r6, std::function<void(
 void test_calfail_timing(VerilatedContext* ctx) {
     struct R {
         int fn;
-        uint32_t r6;  // 0: not written (reset, 0x62B7)
+        uint32_t r6;  // 0: not written (reset, 0x72B7)
         const char* name;
     } rs[] = {{2, 0, "fail_n-2-reset"}, {2, cal_word(2), "fail_n-2"}, {3, cal_word(3), "fail_n-3"}};
     for (const R& r : rs) {
@@ -924,7 +939,7 @@ void test_calfail_timing(VerilatedContext* ctx) {
         if (b.out().trim() != 0) err.push_back("trim " + std::to_string(b.out().trim()) + ", not 0");
         char info[400];
         snprintf(info, sizeof info, "g(0) 1.10, register 6 = 0x%04X (fail_n %d, wint_lg %d): %zu reach tests, the first ending at %.2f us; "
-                 "cal_fail at %.2f us = the end of reach test %d; windows %s", r.r6 ? r.r6 : 0x62B7u, fn, r.r6 ? 8 : 11, tests.size(),
+                 "cal_fail at %.2f us = the end of reach test %d; windows %s", r.r6 ? r.r6 : 0x72B7u, fn, r.r6 ? 8 : 11, tests.size(),
                  tests.empty() ? -1.0 : wl.w[tests[0]].t_end, wl.t_fail, k_fail, wl.lens(tests.empty() ? 0 : (tests[0] > 3 ? tests[0] - 3 : 0), 8).c_str());
         report(std::string("calfail-timing-") + r.name, err, info);
     }

@@ -353,7 +353,7 @@ void test_cli_refusals() {
     {
         const char* flags[] = {"--fit", "--fcw", "--dac-mismatch", "--cal", "--cancel", "--time-us", "--seed",
                                "--cmp-offset-mv", "--cmp-noise-mv", "--v-start", "--reg", "--series", "--kick-us",
-                               "--kick-mv", "--word-at-us", "--word", "--step", "--band", "--trim", "--cycles", "--step-ps", "--dva-mv", "--v0",
+                               "--kick-mv", "--cmp-drift-us", "--cmp-drift-mv", "--ring-noise-db", "--word-at-us", "--word", "--step", "--band", "--trim", "--cycles", "--step-ps", "--dva-mv", "--v0",
                                "--quiet", "--noise", "--pn-csv", "--noise-keys", "--power-mw", "--noise-periods",
                                "--grid-seeds", "--grid-mismatch", "--grid-csv", "--help"};
         std::string missing;
@@ -503,6 +503,58 @@ void test_word_change_run() {
         if (rows[k][2] == 1 && std::isfinite(rows[k][0])) { worst = std::max(worst, std::fabs(rows[k][1] - 63 * rows[k][0])); ++used; }
     check(used > 1000 && worst <= 1.5, "word: the DAC code within 1.5 LSB of 63 E after the change (worst " + std::to_string(worst) +
                                            " over " + std::to_string(used) + " periods)");
+}
+
+// the comparator's offset moved while running (--cmp-drift-us/--cmp-drift-mv, docs/calibration.md "The offset trim
+// over temperature"): with the background re-trim (os_refresh, on from reset) the offset code follows the move by
+// about move / step codes against it; with os_refresh off (register 6 without bit 12) it stays where it was
+void test_osdrift_run() {
+    std::string out, err, ss = "--fit " + cases + "/fit_ss.txt --fcw 16.4 --dac-mismatch 0.05 --quiet --cmp-offset-mv 4";
+    int rc = run_kcsim(ss + " --time-us 40 --cmp-drift-us 20", out, err);
+    check(rc == 2 && out.empty() && err.find("--cmp-drift-us needs --cmp-drift-mv") != std::string::npos,
+          "osdrift: --cmp-drift-us alone is refused (" + err + ")");
+    rc = run_kcsim(ss + " --time-us 40 --cmp-drift-mv 1", out, err);
+    check(rc == 2 && out.empty() && err.find("--cmp-drift-mv needs --cmp-drift-us") != std::string::npos,
+          "osdrift: --cmp-drift-mv alone is refused (" + err + ")");
+    rc = run_kcsim(ss + " --time-us 40 --cmp-drift-us 50 --cmp-drift-mv 1", out, err);
+    check(rc == 2 && out.empty() && err.find("must lie in (0, --time-us)") != std::string::npos,
+          "osdrift: a drift after the run's end is refused (" + err + ")");
+    // the step at ss (the fit's cmp_os_lsb_mv 0.316 mV): 2 mV is 6.3 codes; a factor of 2 or a sign would show
+    const double lsb = 0.316129;
+    rc = run_kcsim(ss + " --time-us 300", out, err);
+    check(rc == 0, "osdrift: control run (" + err + ")");
+    const double os0 = figure(out, "os");
+    rc = run_kcsim(ss + " --time-us 300 --cmp-drift-us 20 --cmp-drift-mv 2", out, err);
+    check(rc == 0, "osdrift: +2 mV at 20 us runs (" + err + ")");
+    const double os1 = figure(out, "os");
+    check(std::fabs((os1 - os0) - (-2 / lsb)) <= 1.5, "osdrift: the re-trim moves the code by -2 mV / step = " +
+                                                         std::to_string(-2 / lsb) + " (got " + std::to_string(os1 - os0) + ")");
+    check(figure(out, "lock") == 1 && figure(out, "cal_done") == 1 && figure(out, "cal_error_pct") < 2,
+          "osdrift: locked, calibrated and within 2% at the end after the move");
+    // os_refresh off: register 6 at its reset word less bit 12 (0x62B7)
+    rc = run_kcsim(ss + " --time-us 300 --reg 6=25271", out, err);
+    const double off0 = figure(out, "os");
+    rc = run_kcsim(ss + " --time-us 300 --cmp-drift-us 20 --cmp-drift-mv 2 --reg 6=25271", out, err);
+    check(rc == 0 && figure(out, "os") == off0, "osdrift: with os_refresh off the code stays (" + std::to_string(figure(out, "os")) +
+                                                   " against " + std::to_string(off0) + " with no move)");
+}
+
+// the ring's noise raised (--ring-noise-db) in the whole estimate gives what the plain run's margin figures say from
+// its budget (jitter_ring3db_ps, cancel_ring3db_db: noise.h ring_scaled): the two routes agree to the digits printed
+void test_ring_noise_db() {
+    std::string out0, out3, err;
+    const std::string a = "--fit " + cases + "/fit_ss.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise --quiet";
+    int rc = run_kcsim(a, out0, err);
+    check(rc == 0, "ring noise db: the plain noise run (" + err + ")");
+    rc = run_kcsim(a + " --ring-noise-db 3", out3, err);
+    check(rc == 0, "ring noise db: the run with the ring raised by 3 dB (" + err + ")");
+    check(std::fabs(figure(out3, "jitter_ps") - figure(out0, "jitter_ring3db_ps")) <= 1e-4 &&
+              std::fabs(figure(out3, "cancel_gain_db") - figure(out0, "cancel_ring3db_db")) <= 1e-3,
+          "ring noise db: --ring-noise-db 3 gives jitter_ring3db_ps and cancel_ring3db_db");
+    check(std::fabs(figure(out3, "jitter_ring_ps") / figure(out0, "jitter_ring_ps") - std::sqrt(std::pow(10.0, 0.3))) <= 2e-3,
+          "ring noise db: the ring's own jitter rises by sqrt(10^0.3)");
+    const double m = figure(out0, "ring_noise_margin_6db_db");
+    check(std::isfinite(m) && m > 3, "ring noise db: a 6 dB margin beyond +3 dB at ss on the committed fit (" + std::to_string(m) + ")");
 }
 
 void test_cli() {
@@ -771,7 +823,7 @@ int main(int argc, char** argv) {
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
                                       test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop,
                                       test_benchfig, test_loop_bench_figures, test_grid,
-                                      test_word_change_run};
+                                      test_word_change_run, test_osdrift_run, test_ring_noise_db};
     for (auto& s : suites) {
         try { s(); } catch (const std::exception& e) { ++failed; std::printf("FAIL: exception %s\n", e.what()); }
     }

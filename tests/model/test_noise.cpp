@@ -671,6 +671,40 @@ void test_fixture_budget(const std::string& csv) {
 }
 }  // namespace
 
+// The margin for excess ring noise (noise.h, ring_scaled and ring_margin_db), by hand: var_ring 1, the modulator's
+// part 1 with cancellation on and 19 off, nothing else: cancellation 10 log10(20 / 2) = 10 dB; the ring doubled
+// (+3.0103 dB): 10 log10(21 / 3) = 8.451 dB, jitter sqrt(3) / (2 pi f0); 6 dB at a ring 1 + (20 - 2k) / (k - 1)
+// times larger, k = 10^0.6: 5.03812, +7.0228 dB
+void test_ring_margin() {
+  Budget b;
+  b.f0_hz = 4e9;
+  b.var_ring = 1;
+  b.var_mod_on = 1;
+  b.var_mod_off = 19;
+  const RingScaled r = ring_scaled(b, 10 * std::log10(2.0));
+  near(r.cancel_gain_db, 10 * std::log10(7.0), 1e-9, "ring margin: cancellation with the ring doubled");
+  near_rel(r.jitter_ps, std::sqrt(3.0) / (2 * kPi * 4e9) * 1e12, 1e-9, "ring margin: jitter with the ring doubled");
+  near_rel(r.jitter_off_ps, std::sqrt(21.0) / (2 * kPi * 4e9) * 1e12, 1e-9, "ring margin: jitter off with the ring doubled");
+  near(ring_scaled(b, 0).cancel_gain_db, 10.0, 1e-9, "ring margin: 0 dB leaves the cancellation as it is");
+  const double k = std::pow(10.0, 0.6);
+  near(ring_margin_db(b, 6.0), 10 * std::log10(1 + (20 - 2 * k) / (k - 1)), 1e-9, "ring margin: the 6 dB crossing");
+  near(ring_margin_db(b, 6.0), 7.0228, 1e-3, "ring margin: the 6 dB crossing, by hand");
+  near(ring_scaled(b, ring_margin_db(b, 6.0)).cancel_gain_db, 6.0, 1e-9, "ring margin: cancellation 6 dB there");
+  // a cancellation already under 6 dB with no ring noise at all: none
+  Budget c = b;
+  c.var_mod_off = 2;
+  check(std::isnan(ring_margin_db(c, 6.0)), "ring margin: none when the others alone are under 6 dB");
+  Budget z = b;
+  z.var_ring = 0;
+  check(std::isnan(ring_margin_db(z, 6.0)), "ring margin: none without a ring part");
+  std::ostringstream os;
+  print_ring_margin(os, b);
+  const std::string t = os.str();
+  check(t.find("jitter_ring3db_ps = ") != std::string::npos && t.find("cancel_ring3db_db = ") != std::string::npos &&
+            t.find("ring_noise_margin_6db_db = 7.02") != std::string::npos,
+        "ring margin: printed figures (" + t + ")");
+}
+
 int main(int argc, char** argv) {
   std::string csv;
   for (int i = 1; i < argc; ++i) {
@@ -700,7 +734,7 @@ int main(int argc, char** argv) {
       {"loop", test_loop},
       {"Welch sine", test_welch_sine},       {"Welch white", test_welch_white},
       {"modulator path", test_modulator_path}, {"missing and NaN", test_missing_and_nan},
-      {"reference spur", test_ref_spur},     {"model series", test_series},     {"fixture budget", [&] { test_fixture_budget(csv); }},
+      {"reference spur", test_ref_spur},     {"ring margin", test_ring_margin},     {"model series", test_series},     {"fixture budget", [&] { test_fixture_budget(csv); }},
   };
   for (auto& t : tests) {
     try {

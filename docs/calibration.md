@@ -257,6 +257,76 @@ still inside the 20 us row. Runs of intermediate netlists on the way (5c09bac: 0
 2.866 at ss; 35c77b4 at tt 0.749 / 8.097 / 6.727 / 2.200 and ff 0.807 / 8.097 / 8.645 / 1.836) were
 development fits whose folders are not kept.
 
+## The offset trim over temperature (the issue "A clock for a real clock tree", repair 6)
+
+**The drift, measured** (schematic: `make cmp-drift`, benches/cmp/drift.sh, 2026-12-21, on kc_cmp as committed; the
+cmp bench's binary search inside one transient, 4 uV resolution; tt models at 0.7 V, inputs at 0.35 V; a part with
+3.5 mV of threshold offset on the input device Nmpa, about the mismatch bench's 3 sigma at tt, 3.49 mV; 5.5
+CPU-minutes):
+
+| | 25 C | 125 C | -40 C |
+|---|---|---|---|
+| untrimmed offset (mV) | -3.504 | -3.488 | -3.504 |
+| trim step (mV a code, from code 31 of each sign) | 0.2410 | 0.3126 | 0.1944 |
+| residual with code +14 held (mV), the code trimmed at 25 C | +0.070 | +1.148 | -0.617 |
+| drift of the trimmed offset from 25 C (mV; % of the 3.5 mV trimmed) | 0 | +1.078 (+30.8%) | -0.688 (-19.6%) |
+
+The step follows absolute temperature (0.3126 / 0.2410 = 1.297, 398 / 298 = 1.336; -40 C: 0.807 against 0.782) and
+the offset does not, so the code's correction grows by about 30% from 25 to 125 C: a code set at 25 C leaves 1.15
+mV, 33% of the offset, at 125 C, the issue's figure. (Code 14 is the one of 13, 14 and 15 with the smallest
+residual at 25 C, 0.07 mV; round(3.504 / 0.2410) = 15 leaves 0.31 mV: the trim's range compresses towards code 31,
+kc_cmp's header, so the mid-scale codes are a little larger than the code-31 step.) At ss the step is larger and
+the 3-sigma offset too (4.0 mV at 0.35 V), so the same 30% is about 1.2 mV there.
+
+**The choice: re-trim in the background, by default.** Two ways were open: make kc_cmp's step independent of
+temperature, or trim again while running. The step scales as n kT/q because the trim is a ratio of resistors on the
+preamplifier's outputs referred through its gm; a step that does not would need the legs switched into a current
+set by a temperature-stable reference, which kc_cmp does not have (kc_bias's 10 uA is what the preamp runs on), a
+new mismatch term and area, and it would still hold the code right only for an offset that does not move itself.
+The re-trim needs no analog change, costs 1.2% of the tracking time once the windows are long (at most 9%), and follows any drift of the
+offset whatever its cause. The old os_refresh (one bang-bang offset step at the end of each dump) could not simply
+be switched on: its step moved the code, and the residual, by an LSB from window to window (0.19 to 0.33 mV against
+a gain signal of about 0.1 mV a 1% at 128 periods) while the bias vote stayed the one measured at the start-up code.
+
+**What os_refresh does now** (logic/kc_gaincal.sv; reset 1, logic/kc_regs.sv's OSREF_RST): after every 16 tracking
+windows the whole offset trim again, as at start-up: the dump (16 periods), 128 steps from the code held, the mean
+of the last 64, and the bias vote at the kept code (128 periods), 400 periods (1.6 us) in all, with the gain trim
+held and the halves equalised; tracking then resumes with its window length and history as they were (a re-trim is
+phase OS, state 6, while LOCKED). Code and bias are renewed together. A loss of lock or a word change freezes it as
+before. With os_refresh = 0 the start-up trim is held for ever, as the old default did.
+
+**In the model** (kcsim on the committed fits tests/cases/model/fit_{tt,ss,ff}.txt, by hand, 2026-12-21: `--fcw 16.4
+--dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 --cmp-drift-us 20 --cmp-drift-mv +-1.2 --seed 1..5`,
+10 runs a cell; the calibration error over the last quarter of the run, 300 to 400 us; os_refresh off by `--reg
+6=25271`, the reset word less bit 12; 2.0 CPU-minutes in all):
+
+| corner | os_refresh on: worst cal_error / worst max |g - 1| (%) | off (%) | on, no drift (%) | locked, cal_done at the end |
+|---|---|---|---|---|
+| tt | 0.64 / 1.66 | 0.93 / 1.66 | 0.64 | 10 of 10 in each cell |
+| ss | 0.70 / 0.83 | 1.59 / 2.26 | 0.70 | 10 of 10 |
+| ff | 0.74 / 1.19 | 1.01 / 1.74 | 0.74 | 10 of 10 |
+
+With the re-trim the drift leaves the calibration error where it is without a drift (in the ss run of seed 1 with
++1.2 mV the re-trims fall at 101 and 235 us after pll_en, 16 tracking windows apart, most of them 2048 periods
+long, and move the code from -13 to -16 and then -17: 1.2 mV is 3.8 of ss's 0.316 mV steps); without it the error grows by up to 0.9 points at ss, where the step and the noise are largest. The model
+bench (benches/model/run.sh) prints the same run, seed 1, +-1.2 mV, as cal_error_osdrift_pct (the worse sign) and
+lock_osdrift at each corner:
+
+| corner | cal_error_osdrift_pct | lock_osdrift | the run |
+|---|---|---|---|
+| ss | 0.695 (-1.2 mV; +1.2 mV: 0.691) | 1 | `KC_FIT_JOBS=1 bash benches/model/run.sh ss` on its own fit, 2026-12-21 00:10, CPU 358.1 + 7.1 s (the whole bench) |
+| tt | 0.415 (both moves the same to 6 digits) | 1 | `KC_FIT_JOBS=1 bash benches/model/run.sh tt`, own fit, 2026-12-21 00:16, CPU 410.8 + 8.0 s |
+| ff | MB_FF | | |
+
+The same bench run's start-up grid: lock_time_us 9.309 and cal_error_pct 0.886 at ss (the specification's 20 us
+and 2%; CI's run of 60ad653: 9.31 us and 0.89%), cal_done_missing 0, cal_fail_count 0 over 100 cold starts.
+
+The start-up grid on the committed fits (100 cold starts a corner, 40 us) gives the same lock_time_us and
+cal_error_pct with os_refresh on as with it off, to every digit printed (tt 8.285 us / 1.407%, ss 9.309 us /
+0.886%, ff 7.197 us / 1.013%): the first re-trim comes about 100 us after pll_en, past the grid's 40 us.
+In steady tracking a re-trim costs 400 of every 16 x 2064 periods (1.2%; 9% while the windows are 256 periods). The logic bench (`make logic-bench`): failures = 0, cases = 32, listed_misses = 2 (reach-lo-in, as
+before).
+
 ## Not done here
 
 - No transistor run of the calibration: the loop bench runs 40 reference cycles with the calibration off;

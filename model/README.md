@@ -10,8 +10,8 @@ README section, by their author); this page is the loop.
     make model-test           # unit tests, last line "N passed, M failed"
     build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
-                [--kick-us T --kick-mv X] [--word-at-us T --word X]
-                [--noise] [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]
+                [--kick-us T --kick-mv X] [--cmp-drift-us T --cmp-drift-mv X] [--word-at-us T --word X]
+                [--noise] [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N] [--ring-noise-db X]
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
     build/kcsim --fit F --fcw 16.4 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 [--time-us 40]
@@ -53,6 +53,8 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --series F.csv | the run's per-period series to F.csv |
 | --kick-us T | the time after pll_en at which every filter node steps by --kick-mv |
 | --kick-mv X | the step of every filter node in mV at --kick-us (loss of lock) |
+| --cmp-drift-us T | the comparator's offset moves by --cmp-drift-mv at T us after pll_en, in (0, --time-us) (both or neither; not with --step) |
+| --cmp-drift-mv X | the move of the comparator's offset in mV (a drift of the trimmed offset while running: docs/calibration.md, "The offset trim over temperature") |
 | --word-at-us T | a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word) |
 | --word X | the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step or --noise); adds relock_us and relock_lock_us to the figures |
 | --step | step mode, the transistor loop bench's start (needs --band) |
@@ -67,6 +69,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --pn-csv F.csv | the phase noise by source to F.csv (implies --noise) |
 | --noise-keys F | a file of noise keys merged over the fit's (implies --noise) |
 | --power-mw X | the power for the noise figure of merit (0: no FoM) |
+| --ring-noise-db X | the ring's phase noise raised by X dB in the noise estimate (its 1/f^2 level, the 1/f^3 corner held); with --noise every run also prints jitter_ring3db_ps, jitter_off_ring3db_ps, cancel_ring3db_db (the ring raised by 3 dB in the same budget, model/noise.h ring_scaled) and ring_noise_margin_6db_db (the rise at which cancel_gain_db falls to 6 dB) |
 | --noise-periods N | periods after lock used by the noise estimate, 32768..4194304 |
 | --grid-seeds A-B | the start-up grid: cold starts at seeds A..B (with --grid-mismatch) |
 | --grid-mismatch L | the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1) |
@@ -251,6 +254,11 @@ against them:
   the register's band (while pll_en = 0 the logic gives band and m = nint), so the logic is clocked
   before pll_en too. From pll_en on, the logic sequences settle (hold), band search, close, lock, the
   comparator's offset trim (eq) and the gain windows.
+- **The comparator's offset moved** (`--cmp-drift-us T --cmp-drift-mv X`, RunConfig cmp_drift_us/cmp_drift_mv): at T
+  us after pll_en the comparator's offset (the fit's cmp_offset_mv, or --cmp-offset-mv) changes by X mV and stays
+  there: a drift of the trimmed offset, such as the trim's step over temperature (docs/calibration.md, "The offset
+  trim over temperature"). The logic's background re-trim (os_refresh, on from reset) follows it; the model bench
+  prints cal_error_osdrift_pct from it.
 - **A disturbance** (`--kick-us T --kick-mv X`, RunConfig kick_us/kick_v): at T us after pll_en every
   filter node steps by X mV. At the fixture, 100 mV at 25 us loses lock (lol = 1). The logic holds,
   searches the band again and relocks at 28.3 us, and the calibration resumes (the case "loss of lock
