@@ -5,6 +5,7 @@
 #                                   centre; build/osc/CORNER-full/
 #   make plot-tuning CORNER=tt      docs/plots/tuning_CORNER.png from build/osc/CORNER-full (gnuplot)
 #   make ring-noise CORNER=tt       the ring's phase-noise estimate (benches/model/ring_noise.sh)
+#   make ring-noise-check           the estimate against injected noise of known density (by hand, not CI)
 # Each run writes tuning.csv (band,vc,f_ghz), the decks, logs and waves of its transients, and prints the
 # figures as "name = value" lines.
 CORNER ?= tt
@@ -25,3 +26,10 @@ plot-tuning:
 .PHONY: ring-noise
 ring-noise: meas spiceinit
 	bash benches/model/ring_noise.sh $(CORNER)
+
+# The ring's noise estimate against a known answer (benches/model/ring_noise_check.sh; by hand, not CI: about
+# 60 CPU-minutes at tt): white noise of known density injected into the ring, the accumulated jitter against the
+# ISF's prediction, case by case; build/model/ring_noise_check/CORNER. RNC_JOBS=2 runs two decks at a time.
+.PHONY: ring-noise-check
+ring-noise-check: meas spiceinit
+	bash benches/model/ring_noise_check.sh $(CORNER)

@@ -315,11 +315,12 @@ lock_osdrift at each corner:
 | corner | cal_error_osdrift_pct | lock_osdrift | the run |
 |---|---|---|---|
 | ss | 0.695 (-1.2 mV; +1.2 mV: 0.691) | 1 | `KC_FIT_JOBS=1 bash benches/model/run.sh ss` on its own fit, 2026-12-21 00:10, CPU 358.1 + 7.1 s (the whole bench) |
-| tt | 0.415 (both moves the same to 6 digits) | 1 | `KC_FIT_JOBS=1 bash benches/model/run.sh tt`, own fit, 2026-12-21 00:16, CPU 410.8 + 8.0 s |
-| ff | MB_FF | | |
+| tt | 0.415 (both moves the same to 6 digits) | 1 | `KC_FIT_JOBS=1 bash benches/model/run.sh tt`, own fit, 2026-12-21 00:22, CPU 410.8 + 8.0 s |
+| ff | 0.745 (-1.2 mV; +1.2 mV: 0.731) | 1 | `KC_FIT_JOBS=1 bash benches/model/run.sh ff`, own fit, 2026-12-21 00:29, CPU 560.5 + 8.4 s |
 
-The same bench run's start-up grid: lock_time_us 9.309 and cal_error_pct 0.886 at ss (the specification's 20 us
-and 2%; CI's run of 60ad653: 9.31 us and 0.89%), cal_done_missing 0, cal_fail_count 0 over 100 cold starts.
+The same bench runs' start-up grids (100 cold starts a corner, os_refresh on): lock_time_us 8.285 / 9.309 / 7.197
+and cal_error_pct 1.407 / 0.886 / 1.013 at tt / ss / ff (the specification's 20 us and 2%; CI's run of 60ad653:
+8.29 / 9.31 / 7.20 us and 1.41 / 0.89 / 1.01%), cal_done_missing 0 and cal_fail_count 0 at each.
 
 The start-up grid on the committed fits (100 cold starts a corner, 40 us) gives the same lock_time_us and
 cal_error_pct with os_refresh on as with it off, to every digit printed (tt 8.285 us / 1.407%, ss 9.309 us /
