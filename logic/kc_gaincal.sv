@@ -86,9 +86,9 @@
 // os_refresh = 1 (the reset): the offset trim again in the background, after every 16 tracking windows
 // (RT_N1 + 1): phase OS's dump, steps, mean and bias vote, from the code it holds, with the gain trim held, then
 // tracking resumes where it was (same window length, same history). The trim's step scales with temperature
-// and the comparator's offset does not (docs/calibration.md, "The offset trim over temperature"), so a code
-// set at one temperature is off at another; and the bias vote, the offset's share that every gain decision
-// subtracts, is measured at the code then held: a re-trim renews both together. A re-trim takes
+// and the comparator's offset does not ("The DAC gain calibration", section "The offset trim over
+// temperature"), so a code set at one temperature is off at another; and the bias vote, the offset's share
+// that every gain decision subtracts, is measured at the code then held: a re-trim renews both. A re-trim takes
 // D + 2^oslen_lg + 2^(oslen_lg-1) periods (400 at the reset: 1.6 us), at most 9% of 16 windows of 256.
 // cal_act: the trim output is the calibration's (from the start on); os_act: the offset code is.
 // The evaluations of the vote and of maj3 are the comparator's at the falls before the one that ends

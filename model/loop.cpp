@@ -276,7 +276,7 @@ void Sim::on_event(int e) {
         tev_[KICK] = kInf;
         for (int i = 0; i < SplitFilter::N; ++i) filt_.set(i, filt_.v(i) + cfg_.kick_v);
         break;
-    case CMP_DRIFT:  // the comparator's offset moves by cmp_drift_mv (docs/calibration.md, the trim over temperature)
+    case CMP_DRIFT:  // the comparator's offset moves by cmp_drift_mv ("The DAC gain calibration", the offset trim over temperature)
         tev_[CMP_DRIFT] = kInf;
         cmp_.set_offset_mv(cmp_.offset_v() * 1e3 + cfg_.cmp_drift_mv);
         break;

@@ -20,7 +20,7 @@
 #       line instead when there is none); not judged
 #   cal_error_osdrift_pct lock_osdrift   (the comparator's offset moved while running: a 3-sigma part, --cmp-offset-mv 4,
 #       its trimmed offset moved by +1.2 and by -1.2 mV at 20 us (the drift of a code trimmed at 25 C at 125 C,
-#       benches/cmp/drift.sh; docs/calibration.md "The offset trim over temperature"), 400 us, the calibration
+#       benches/cmp/drift.sh; "The DAC gain calibration", section "The offset trim over temperature"), 400 us, the calibration
 #       error over the last quarter: the worse of the two; lock_osdrift 1 when both end locked; not judged)
 #   bw_mhz_12p8 pm_deg_12p8 bw_mhz_16p4 pm_deg_16p4 bw_mhz_19p2 pm_deg_19p2   (the loop's bandwidth and phase
 #       margin at words 12.8, 16.4 and 19.2: one kcsim run at each)

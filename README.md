@@ -226,9 +226,10 @@ OpenROAD flow for asap7, timed at the slow and the fast corner: flow/README.md; 
 `make plot-flow` (docs/plots/logic_routed.png from its GDS), `make datasheet` (docs/datasheet.md from the last
 sign-off run's bench outputs, running the sign-off command's benches first on a clean clone), `make signoff`, `make plots`, `make clean`,
 and by hand only (not CI): `make ring-noise-check` (the ring's noise estimate against injected noise of known
-density, docs/noise.md "The ISF route against injected noise"; about an hour of CPU; its noise is a seeded PWL
-current because ngspice's trnoise, which the issue names, cannot be seeded here), `make cmp-drift` (the comparator's
-offset trim over temperature, docs/calibration.md "The offset trim over temperature").
+density, "Noise estimates of kiloclock-fracn", section "The ISF route against injected noise"; about an hour of
+CPU; its noise is a seeded PWL current because ngspice's trnoise, which the issue names, cannot be seeded here),
+`make cmp-drift` (the comparator's offset trim over temperature, "The DAC gain calibration", section "The offset
+trim over temperature").
 
 ## Sign-off
 

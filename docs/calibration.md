@@ -283,8 +283,8 @@ temperature, or trim again while running. The step scales as n kT/q because the 
 preamplifier's outputs referred through its gm; a step that does not would need the legs switched into a current
 set by a temperature-stable reference, which kc_cmp does not have (kc_bias's 10 uA is what the preamp runs on), a
 new mismatch term and area, and it would still hold the code right only for an offset that does not move itself.
-The re-trim needs no analog change, costs 1.2% of the tracking time once the windows are long (at most 9%), and follows any drift of the
-offset whatever its cause. The old os_refresh (one bang-bang offset step at the end of each dump) could not simply
+The re-trim needs no analog change, costs 1.2% of the tracking time once the windows are long (at most 9%), and
+follows any drift of the offset whatever its cause. The old os_refresh (one bang-bang offset step at the end of each dump) could not simply
 be switched on: its step moved the code, and the residual, by an LSB from window to window (0.19 to 0.33 mV against
 a gain signal of about 0.1 mV a 1% at 128 periods) while the bias vote stayed the one measured at the start-up code.
 
@@ -300,7 +300,7 @@ before. With os_refresh = 0 the start-up trim is held for ever, as the old defau
 10 runs a cell; the calibration error over the last quarter of the run, 300 to 400 us; os_refresh off by `--reg
 6=25271`, the reset word less bit 12; 2.0 CPU-minutes in all):
 
-| corner | os_refresh on: worst cal_error / worst max |g - 1| (%) | off (%) | on, no drift (%) | locked, cal_done at the end |
+| corner | os_refresh on: worst cal_error / worst max abs(g - 1) (%) | off: the same (%) | on, no drift: worst cal_error (%) | locked, cal_done at the end |
 |---|---|---|---|---|
 | tt | 0.64 / 1.66 | 0.93 / 1.66 | 0.64 | 10 of 10 in each cell |
 | ss | 0.70 / 0.83 | 1.59 / 2.26 | 0.70 | 10 of 10 |
@@ -308,7 +308,9 @@ before. With os_refresh = 0 the start-up trim is held for ever, as the old defau
 
 With the re-trim the drift leaves the calibration error where it is without a drift (in the ss run of seed 1 with
 +1.2 mV the re-trims fall at 101 and 235 us after pll_en, 16 tracking windows apart, most of them 2048 periods
-long, and move the code from -13 to -16 and then -17: 1.2 mV is 3.8 of ss's 0.316 mV steps); without it the error grows by up to 0.9 points at ss, where the step and the noise are largest. The model
+long, and move the code from -13 to -16 and then -17: 1.2 mV is 3.8 of ss's 0.316 mV steps); without it the
+error grows by up to 0.9 points at ss, where the step and the noise are largest. The move of 1.2 mV is a little
+more than the +1.08 and -0.69 mV measured at tt above, about what ss's larger step and offset give. The model
 bench (benches/model/run.sh) prints the same run, seed 1, +-1.2 mV, as cal_error_osdrift_pct (the worse sign) and
 lock_osdrift at each corner:
 
@@ -325,8 +327,10 @@ and cal_error_pct 1.407 / 0.886 / 1.013 at tt / ss / ff (the specification's 20 
 The start-up grid on the committed fits (100 cold starts a corner, 40 us) gives the same lock_time_us and
 cal_error_pct with os_refresh on as with it off, to every digit printed (tt 8.285 us / 1.407%, ss 9.309 us /
 0.886%, ff 7.197 us / 1.013%): the first re-trim comes about 100 us after pll_en, past the grid's 40 us.
-In steady tracking a re-trim costs 400 of every 16 x 2064 periods (1.2%; 9% while the windows are 256 periods). The logic bench (`make logic-bench`): failures = 0, cases = 32, listed_misses = 2 (reach-lo-in, as
-before).
+In steady tracking a re-trim costs 400 of every 16 x 2064 periods (1.2%; 9% while the windows are 256 periods).
+The logic bench (`make logic-bench`, 2026-12-21): failures = 0, cases = 32, listed_misses = 2 (the two checks of
+reach-lo-in, as before); the logic's own tests 80 passed, 0 failed, their state-code check now taking the
+re-trim's 6 and 8 after the first 8.
 
 ## Not done here
 

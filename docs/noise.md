@@ -145,3 +145,138 @@ gave 2.6 of 3.0 ps at ss and 3.6 dB. The pump is now the largest part with cance
   L = (8 / (3 eta)) (kT / P) (Vdd / Vchar) (f0 / df)^2 with eta = 0.75 and Vdd / Vchar about 1.5 (gamma
   2/3, about 0.3 V of overdrive), gives -94.9 dBc/Hz at tt, -92.6 at ss and -97.9 at ff for this ring's
   power and frequency: the ISF estimate is 1.1, 0.3 and 2.0 dB noisier (the previous ring: 1.1 to 1.7 dB).
+
+## The ISF route against injected noise (benches/model/ring_noise_check.sh)
+
+`make ring-noise-check` (by hand, not CI; `CORNER=tt`, the default; about 59 CPU-minutes, one ngspice deck at a time
+unless RNC_JOBS says more) checks the method above with a known answer: white current noise of a known density
+is injected into the ring in transient, and the accumulated jitter of p1's edges is set against what the ISF
+predicts for that density. Schematic, pre-layout, tt (0.7 V, 25 C), band 7 at 0.35 V, the deck of the noise bench
+itself (ring, kc_buf with its load, kc_div's input stage, the wire loads: the bench's common.inc, used as it is).
+
+### Method
+
+1. **The bench's own ISF.** benches/model/ring_noise.sh runs first, in the check's folder, with its default settings
+   (20 kicks into p1, 10 into vsr, 1 ps maximum step): its isf.csv, qmax and period are what the prediction uses.
+2. **The noise.** A current of one-sided density S = 8e-20 and 7.2e-19 A^2/Hz, injected three ways: into p1 (a
+   stage node), into vsr (the stages' nmos source rail), and from vsr into p1 (a source between the two nodes,
+   whose effective ISF is Gamma_p1 - Gamma_vsr, as ringpn takes each device's). These densities are about 1200
+   and 11000 times the ring's own effective white noise (white_a2_hz_eff, 6.8e-23 A^2/Hz summed over its
+   devices), so that the injected walk stands far above the numerical floor of two transients (about 0.003 ps,
+   this page's "Numerical floor" above). ngspice's trnoise cannot be seeded on this machine (its record changes from
+   run to run whatever `.option seed`, `set rndseed` or `setseed` say: the failure note "The ring noise check:
+   trnoise cannot be seeded, trrandom cuts the time step"), so the noise is a seeded PWL current (kcmeas noisepwl,
+   std::mt19937_64): independent normal samples every 4 ps joined linearly, trnoise's own shape, with sigma^2 =
+   S / (2 x 4 ps); its density is S sinc^4(f x 4 ps), and the prediction weighs each harmonic n of the ISF by
+   sinc^4(n x 4 ps / T) (0.2% on the predicted variance here). The current is read back through a 0 V source in
+   series and its density measured (kcmeas noisedens, windows of one period). Seeds 1
+   and 2 in every case (the same two records of noise in each, so the cases' sampling errors go together); the
+   clean run carries the same PWL at zero current (the same breakpoints, so the same step control).
+3. **Runs.** 16 + 200 + 3 periods of the free-running ring a run, trap, 1 ps maximum step (1.7 steps a picosecond
+   with the PWL's breakpoints), 13 runs.
+4. **Measured.** x_k = t_noisy(k) - t_clean(k) for p1's rising edges from edge 16 on (kcmeas accjit); the structure
+   function D(n) = mean of (x_(k+n) - x_k)^2 over both runs and every start; c = the slope of its least-squares line
+   D(n) = c n + b over n = 1..16 (b: what does not accumulate: the noise at an edge's own crossing moves it and is
+   then forgotten); the accumulated jitter over 100 cycles is sqrt(100 c). The line is fitted over short lags
+   because two records of 200 cycles hold only a few independent stretches of 100: in a simulation of a pure random
+   walk with such records the slope of lags 1..100 spread by 72% (one sigma), that of lags 1..16 by 25%.
+5. **Predicted (the formula).** A phase dphi/dt = Gamma_eff(w0 t) i(t) / qmax with i white of two-sided density S/2
+   walks by (S/2) g2 T / qmax^2 a cycle, g2 the mean square of Gamma_eff over the cycle: a timing variance of
+   c_pred = S g2 T^3 / (8 pi^2 qmax^2) a cycle (kcmeas isfjit), the same model that gives the bench's
+   L(f) = g2 S / (2 qmax^2 (2 pi f)^2); jitter sqrt(100 c_pred).
+6. **Predicted for the runs' own noise.** The sampling spread of step 4 is that of the noise records themselves,
+   not of the ring, so the ISF is also applied to each run's recorded current: yp_k = -(T / (2 pi qmax)) x the
+   integral of Gamma_eff(phi(t)) i(t) dt up to edge k (phi from the run's own edges, the ISF resolved to 1/1024 of
+   a cycle), through the same estimator (jitter_isfrun), and the measured increments over 16 cycles against the
+   predicted ones (their correlation). Measured over jitter_isfrun (ratio_run_db) is the check of the ring against
+   its ISF free of that spread; jitter_isfrun over the formula is the spread alone.
+
+### Figures
+
+`RNC_JOBS=2 make ring-noise-check CORNER=tt` (benches/model/ring_noise_check.sh as committed), 2026-12-21
+01:04-01:36, 31.9 minutes wall, CPU 58.9 + 0.3 minutes (user + system, the whole check with its ISF run); an
+earlier run of the same settings (23:53-00:53, one deck at a time, 58.2 + 0.3 CPU-minutes, the script before its
+ratio_run_db line) printed the same figures to every digit. Figures in ps: the accumulated jitter
+over 100 cycles; nominal density S, and S as read back from the injected current (windows of one period, both
+seeds); "formula" is sqrt(100 c_pred) (kcmeas isfjit), "ISF on the runs' noise" the same estimator on the ISF's
+prediction for the very currents injected (kcmeas accjit --current); corr: measured against predicted increments
+over 16 cycles.
+
+| injected | S (A^2/Hz) | S read back | measured | formula | ratio (dB) | ISF on the runs' noise | ratio_run (dB) | corr |
+|---|---|---|---|---|---|---|---|---|
+| into p1 | 8e-20 | 8.55e-20 | 9.18 | 8.51 | +0.66 | 9.25 | -0.07 | 0.975 |
+| into vsr | 8e-20 | 8.55e-20 | 11.13 | 8.43 | +2.41 | 11.30 | -0.14 | 0.997 |
+| vsr to p1 | 8e-20 | 8.55e-20 | 6.04 | 7.33 | -1.68 | 5.86 | +0.27 | 0.975 |
+| into p1 | 7.2e-19 | 7.70e-19 | 26.20 | 25.52 | +0.23 | 26.21 | -0.00 | 0.954 |
+| into vsr | 7.2e-19 | 7.70e-19 | 32.72 | 25.30 | +2.23 | 33.67 | -0.25 | 0.991 |
+| vsr to p1 | 7.2e-19 | 7.70e-19 | 20.56 | 21.99 | -0.58 | 17.44 | +1.43 | 0.958 |
+
+The effective ISFs (the bench's, 4096 phases, the PWL's sinc^4 weighing): rms 0.328 (p1), 0.325 (vsr) and 0.282
+(p1 - vsr), qmax 44.69 fC, period 236.81 ps.
+
+What it shows:
+- **The ring answers its ISF.** Against the ISF applied to the very noise injected, the measured walk agrees within
+  0.3 dB in five of the six cases, at both densities (nine times apart: the response is linear in the density), and
+  the increments follow the prediction with a correlation of 0.95 to 0.997. The one case off by more is the source
+  between vsr and p1 at the higher density, +1.4 dB: there the current, 0.3 mA rms in each 4 ps sample, is drawn
+  from the rail that all eight stages' nmos share, a fifth of the ring's 1.7 mA; at the lower density the same
+  case agrees within 0.3 dB (why the rail at that current departs was not traced further). The correlation is
+  0.95 to 0.98 where Gamma varies over the cycle (p1, p1 - vsr) and 0.99 or more into vsr, whose ISF is nearly
+  flat: the ISF from 20 kicks into p1 (10 into vsr), joined linearly, leaves part of one record's walk
+  unexplained (not traced further), while the walk's size, which the estimate uses, comes out within 0.3 dB.
+- **The formula against the measured jitter: +2.4 to -1.7 dB, and that spread is the noise records', not the
+  ring's.** The ISF applied to the runs' own noise differs from the formula by +0.7 / +2.6 / -2.0 dB (p1 / vsr /
+  vsr to p1) at 8e-20 and +0.2 / +2.5 / -2.0 dB at 7.2e-19: nearly the same at both densities, because both use
+  the same two records, scaled (p1's, whose ISF varies over the cycle, moves more: the records meet its ISF at
+  phases that follow each run's own walk). Those two
+  records of 200 periods carry, at the scale of several periods, more charge than their density says (read back
+  over windows of 8 periods they show 1.1e-19 and 1.2e-19 A^2/Hz for the nominal 8e-20, where a window of one
+  period reads 8.3e-20 and 8.7e-20), and vsr's flat ISF takes exactly that slow part. With two runs of 200
+  periods the estimator's own spread (simulated on a pure random walk with such records: 25% one sigma on c,
+  about 1 dB) allows it. The review's claim of agreement within 1 dB in every case against the formula was not
+  reproduced with this many cycles; four times the records (about 4 CPU-hours) would halve the spread. Against the
+  ISF on the runs' own noise, which removes it, five cases of six are within 0.3 dB.
+- So the ISF route of the noise bench (ring_pn_dbc_hz_1mhz, and the model's ring noise from it) is confirmed at tt
+  to a few tenths of a dB for white noise into a stage node and into the rail; ss and ff were not run.
+
+### The ring's figure of merit and the kit's channel noise
+
+The check's own run of the noise bench (tt, band 7, 0.35 V, the bench's default settings): L(1 MHz) = -93.67 dBc/Hz
+(the 1/f^2 part) at 4.2229 GHz for 1222 uW of ring power: FoM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW) =
+165.3 dB (the fit's settings gave 165.5 dB, above). Abidi's
+bound for rings of inverters ("Phase noise and jitter in CMOS ring oscillators", IEEE JSSC 2006, the section on the
+figure of merit), L >= 7.33 (kT / P) (f0 / df)^2, is -10 log10(7.33 kT / 1 mW) = 165.2 dB at 25 C: the ring sits at
+it. That bound takes the long-channel channel noise, gamma = 2/3. The kit's own, measured here (`bash
+benches/model/gamma.sh tt`, schematic, tt 0.7 V 25 C, |Vds| = 0.7 V, S_id at 1 GHz from .noise over 4 k T gm, gm
+from 1 mV of |Vgs|; a few CPU-seconds):
+
+| device | |Vgs| 0.35 V | 0.45 V | 0.55 V | 0.60 V | 0.65 V | 0.70 V |
+|---|---|---|---|---|---|---|
+| nmos_rvt l = 56n, 160 fins (the ring's nmos) | 0.47 | 0.59 | 0.75 | 0.86 | 1.01 | 1.22 |
+| pmos_lvt l = 56n, 160 fins (the ring's pmos) | 0.57 | 0.61 | 0.73 | 0.83 | 0.97 | 1.18 |
+| nmos_lvt l = 56n, 160 fins | 0.56 | 0.72 | 0.95 | 1.12 | 1.35 | 1.68 |
+| nmos_rvt l = 20n, 8 fins | 0.53 | 0.77 | 1.04 | 1.19 | 1.36 | 1.56 |
+
+So the BSIM-CMG cards of this kit give the ring's devices a gamma of about 0.5 to 1.2 in saturation, near the
+long-channel 2/3 at the biases where a ring's edges draw most of their current's noise; the review's remark that
+published FinFET figures run from 1 to 2 is not checked here (no measured silicon is on this machine). If the
+real devices are noisier than the cards, the ring's phase noise rises by that ratio: hence the margin below.
+
+### The margin for excess channel noise (the model)
+
+benches/model/run.sh prints with its rows the jitter and the cancellation with the ring's phase noise raised by 3
+dB (gamma twice the cards') in the same noise runs, every other source as it is (model/noise.h ring_scaled; kcsim
+--ring-noise-db 3 gives the same figures from a whole run, tests/model), and the rise of the ring's noise at which
+the cancellation falls to the row's 6 dB (ring_noise_margin_6db_db, in closed form from the budget's variances):
+
+| corner | jitter_ps / cancel_gain_db (as estimated) | jitter_ring3db_ps / cancel_ring3db_db (the ring +3 dB) | ring_noise_margin_6db_db | the run (model, on its own fit) |
+|---|---|---|---|---|
+| tt | 1.375 ps / 12.50 dB | 1.531 ps / 11.63 dB | +13.06 dB | `KC_FIT_JOBS=1 bash benches/model/run.sh tt`, 2026-12-21 00:22-00:29, CPU 410.8 + 8.0 s (the whole bench) |
+| ss | 1.505 ps / 10.31 dB | 1.743 ps / 9.17 dB | +8.82 dB | the same at ss, 00:10-00:16, CPU 358.1 + 7.1 s |
+| ff | 1.261 ps / 12.87 dB | 1.404 ps / 11.98 dB | +13.49 dB | the same at ff, 00:29-00:38, CPU 560.5 + 8.4 s |
+
+At ss, the specification's corner for the jitter row, a ring 3 dB noisier than the cards say still gives 1.74 ps
+against the 16 ps row and 9.2 dB of cancellation against the 6 dB row; the cancellation falls under 6 dB only
+past a ring 8.8 dB noisier (gamma about 7.6 times the cards'). The review's run quoted 1.75 ps, 9.13 dB and about
++8.5 dB at ss. These are model figures on the fits named, every noise figure an estimate from .noise and the ISF
+(this page's first part).

@@ -155,7 +155,7 @@ localparam block of kc_regs.sv; the model confirms or changes them.
 | 6 | 3:0 | win0_lg | 7 | the search's windows 128 periods; tracking's first 2^(win0_lg+1) = 256; reach tests 2^(win0_lg+2) = 512 |
 | 6 | 7:4 | wint_lg | 11 | tracking's longest window 2048 periods |
 | 6 | 11:8 | fail_n | 2 | cal_fail after 2 failed reach tests in a row |
-| 6 | 12 | os_refresh | 1 | 1: the offset trim again (dump, steps, mean, bias vote; 400 periods) after every 16 tracking windows, the gain trim held meanwhile (docs/calibration.md, "The offset trim over temperature"); 0: the offset code and bias of the start-up trim held for ever |
+| 6 | 12 | os_refresh | 1 | 1: the offset trim again (dump, steps, mean, bias vote; 400 periods) after every 16 tracking windows, the gain trim held meanwhile ("The DAC gain calibration", section "The offset trim over temperature"); 0: the offset code and bias of the start-up trim held for ever |
 | 6 | 13 | maj3 | 1 | with vote = 0: decision = majority of the window's last three evaluations (0: the last one) |
 | 6 | 14 | vote | 1 | decision = vote of the evaluations over the window's last quarter |
 | 7 | 3:0 | close_lg | 12 | no lock within 4096 periods (16.4 us) of closing: search again |

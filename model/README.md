@@ -54,7 +54,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --kick-us T | the time after pll_en at which every filter node steps by --kick-mv |
 | --kick-mv X | the step of every filter node in mV at --kick-us (loss of lock) |
 | --cmp-drift-us T | the comparator's offset moves by --cmp-drift-mv at T us after pll_en, in (0, --time-us) (both or neither; not with --step) |
-| --cmp-drift-mv X | the move of the comparator's offset in mV (a drift of the trimmed offset while running: docs/calibration.md, "The offset trim over temperature") |
+| --cmp-drift-mv X | the move of the comparator's offset in mV (a drift of the trimmed offset while running: "The DAC gain calibration", section "The offset trim over temperature") |
 | --word-at-us T | a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word) |
 | --word X | the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step or --noise); adds relock_us and relock_lock_us to the figures |
 | --step | step mode, the transistor loop bench's start (needs --band) |
@@ -256,8 +256,8 @@ against them:
   comparator's offset trim (eq) and the gain windows.
 - **The comparator's offset moved** (`--cmp-drift-us T --cmp-drift-mv X`, RunConfig cmp_drift_us/cmp_drift_mv): at T
   us after pll_en the comparator's offset (the fit's cmp_offset_mv, or --cmp-offset-mv) changes by X mV and stays
-  there: a drift of the trimmed offset, such as the trim's step over temperature (docs/calibration.md, "The offset
-  trim over temperature"). The logic's background re-trim (os_refresh, on from reset) follows it; the model bench
+  there: a drift of the trimmed offset, such as the trim's step over temperature ("The DAC gain calibration",
+  section "The offset trim over temperature"). The logic's background re-trim (os_refresh, on from reset) follows it; the model bench
   prints cal_error_osdrift_pct from it.
 - **A disturbance** (`--kick-us T --kick-mv X`, RunConfig kick_us/kick_v): at T us after pll_en every
   filter node steps by X mV. At the fixture, 100 mV at 25 us loses lock (lol = 1). The logic holds,

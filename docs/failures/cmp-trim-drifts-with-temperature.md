@@ -28,4 +28,4 @@ current from a temperature-stable reference) was not chosen: it would keep the c
 offset that itself does not move, needs a reference the chip does not have at the comparator, and costs analog
 area and a new mismatch term, while the re-trim costs 1.2% of the tracking time once its windows are long (9% at
 256 periods) and follows any drift of the offset, whatever its cause. With it the same runs give 0.64 / 0.70 /
-0.74%, the no-drift figures (docs/calibration.md, "The offset trim over temperature").
+0.74%, the no-drift figures ("The DAC gain calibration", section "The offset trim over temperature").

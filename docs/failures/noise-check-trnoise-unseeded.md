@@ -12,5 +12,5 @@ Also, a later `.option seed` in a deck does not override the header's `.option s
 **Fix (benches/model/ring_noise_check.sh, kcmeas noisepwl):** the noise is a PWL current written by kcmeas from
 std::mt19937_64 with a fixed seed, independent normal samples every 4 ps joined linearly (trnoise's own shape), of
 density S below about 50 GHz: S sinc^4(f 4 ps), which the prediction (kcmeas isfjit --pwl-step) weighs harmonic
-by harmonic of the ISF (0.3% on the rms at tt). The clean run carries the same PWL at zero current, so both runs
-have the same breakpoints. 1.7 time steps a picosecond; about 5 s of CPU a nanosecond of the ring's deck.
+by harmonic of the ISF (0.2% on the predicted variance at tt). The clean run carries the same PWL at zero
+current, so both runs have the same breakpoints. 1.7 time steps a picosecond; about 5 s of CPU a nanosecond of the ring's deck.
