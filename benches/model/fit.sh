@@ -1028,7 +1028,10 @@ bench_noise() {
            xinst xdk kc_dac "d0=hi d1=hi d2=hi d3=hi d4=hi d5=hi sgn=hi en=hi t0=0 t1=0 t2=0 t3=0 t4=hi csel=csel cselb=cselb lfa=lfak lfb=lfbk iref=ibdack vdd=vdd_cp vss=0" ;;
       esac
       control_head
-      echo "noise v(nout$c) Iref$c dec 10 1k 1e10"
+      # from 10 Hz: the DAC's sources at l=100n (the issue "A clock for a real clock tree", the pump's headroom)
+      # put its flicker corner below 1 kHz at ff (sinking, code 63: 1.43 times the white level at 1 kHz), where a
+      # sweep from 1 kHz found no corner and the fit failed (docs/failures/model-noise-corner-below-sweep.md)
+      echo "noise v(nout$c) Iref$c dec 10 10 1e10"
       echo "setplot noise1"
       echo "wrdata $dir/noise_$c.txt onoise_spectrum"
       echo ".endc"
