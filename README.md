@@ -109,7 +109,9 @@ model's agreement with the transistors are docs/loop.md; the ring's noise estima
 ## Release check
 
 On a fresh machine of this project's kind (ngspice 45 with d_cosim, Verilator 5, Yosys with read_slang,
-OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROOT`, the sign-off command):
+OpenROAD with the stock flow-scripts at `$FLOW_HOME`, the ASAP7 kit at `$PDK_ROOT`, the sign-off command; and
+Icarus Verilog, which the flow bench uses to replay a locked run into the routed netlist for its power, and
+which .ci/run installs from Debian's package iverilog when it is missing):
 
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
