@@ -3,7 +3,7 @@
 * Ports (order is the contract of docs/blocks.md; unchanged):
 *   ip, in   the ring's differential outputs (kc_ring op/on), on gates only
 *   out      full-swing CMOS clock, in phase with in (out = not ip). Designed for 50 fF (the input of a large
-*            clock-tree root buffer and about 100 um of wire, issue 17 repair 1); every bench loads it with
+*            clock-tree root buffer and about 100 um of wire, the issue "A clock for a real clock tree", repair 1); every bench loads it with
 *            50 fF plus one wire load; the duty bench also runs it at 100 fF as a margin
 *   vdd, vss buffer supply (vdd_buf line) and ground
 *

@@ -42,7 +42,7 @@ fail() { echo "duty bench: $*" >&2; exit 1; }
 # ---- the bench's constants
 ftarget=4.8                  # GHz, the specification's duty rows
 # the buffer's output load (plus one wire load, 0.15 fF x wirescale x cspread): 50 fF, a clock-tree root
-# buffer's input and about 100 um of wire (issue 17, repair 1; 10 fF before); the margin runs at 100 fF
+# buffer's input and about 100 um of wire (the issue "A clock for a real clock tree", repair 1; 10 fF before); the margin runs at 100 fF
 cload=50f cload_margin=100f
 vlo=0.28 vhi=0.42 vmid=0.35  # the control window (issue "Analog margins": a design constant from that issue on)
 nseeds=${DUTY_SEEDS:-20}     # seeds 1..nseeds

@@ -1385,7 +1385,7 @@ void test_cal_off(VerilatedContext* ctx) {
     report("cal-off-locked-state-5", err, "state " + std::to_string(o.state()));
 }
 
-// ---------------- the register block (issue 17 repair 4; docs/registers.md) ----------------
+// ---------------- the register block (the issue "A clock for a real clock tree", repair 4; docs/registers.md) ----------------
 
 // Every configuration field's stored bits (a read gives the written value masked by these) and a value of
 // each with every field off its reset value.

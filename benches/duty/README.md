@@ -27,7 +27,7 @@ unknown model flavour stops it with exit status 1 ("no kick started the ring").
 Open loop, as the oscillator bench's table (benches/osc/table.sh): kc_ring with vca = vcb = vc, its band pins
 held by DC sources (bench stimuli at the block's boundary); kc_buf on op/on, its output loaded with **50 fF**
 plus one wire load (0.15 fF x wirescale x cspread; a clock-tree root buffer's input and about 100 um of wire,
-the load kc_buf is designed for; 10 fF before issue 17), and in a second set of runs with 100 fF plus the wire
+the load kc_buf is designed for; 10 fF before the issue "A clock for a real clock tree"), and in a second set of runs with 100 fF plus the wire
 load, the margin; kc_div's input stage on op/on, extracted from the netlist's own kc_div by
 benches/osc/div_front.sh; 0.15 fF x wirescale x cspread on op and on; each block on its own supply. Trap, KLU,
 a largest step of 3 ps (69 points a 4.8 GHz period; at tt, 5.05 GHz, the duty at out over 4 periods was
@@ -78,7 +78,7 @@ search.txt, figures.txt, cpu.txt (user and sys of every ngspice run).
 DUTY_SEEDS (20 at least), DUTY_SKIP, DUTY_CYCLES and KC_TMAX are development overrides, refused under the
 sign-off command.
 
-## Results at 50 and 100 fF (schematic, ngspice; runs of 2026-12-20, seeds 1..20, issue 17)
+## Results at 50 and 100 fF (schematic, ngspice; runs of 2026-12-20, seeds 1..20, the issue "A clock for a real clock tree")
 
 The bench of this branch (1 period dropped, 2 counted, both loads). Former: the kc_buf of commit d2ad2c9 (10
 transistors, sized for 10 fF), given to this bench in place of the new one; development runs in a folder outside
@@ -151,7 +151,7 @@ benches/cmp/mismatch.sh --apply, about 0.6 s of bash a seed) gave the same figur
 runs of the bench of commit 8ddb8b8, recorded in that commit) for 49 to 78 s a corner. Counting 4 periods after 2 instead of 6
 after 3 moved no seed's duty by more than 0.019 points (tt, after, the 20 seeds' waves re-measured).
 
-## The buffer for 50 fF (kc_buf, issue 17)
+## The buffer for 50 fF (kc_buf, the issue "A clock for a real clock tree")
 
 kc_buf keeps the symmetric merge of the issue "Analog margins" (below): each half of the ring's output drives
 out through its own path, and the two output inverters share the load. What changed is the taper: from the

@@ -30,7 +30,7 @@ or a failed measurement stops it with a non-zero exit status and a message.
 
 The ring (kc_ring, split inputs tied, vca = vcb = vc) drives on op/on:
 - kc_buf, its output loaded with 50 fF plus one wire load (0.15 fF x wirescale x cspread): a clock-tree root
-  buffer's input and about 100 um of wire (10 fF before issue 17; the results below are of the 10 fF load
+  buffer's input and about 100 um of wire (10 fF before the issue "A clock for a real clock tree"; the results below are of the 10 fF load
   unless a row says otherwise);
 - kc_div's real input stage, extracted from the netlist's kc_div by div_front.sh: every element with a
   terminal on ckp or ckn, then every element on the nets they drive, and the capacitors whose terminals are
@@ -97,10 +97,10 @@ at most 3.2 GHz), range_high (fmax at least 4.8 GHz), band_overlap (at least 5%)
 | ss, before the CPU cut | 1.791 | 5.651 | 9.99 (0/1) | 118 | 55.1 | 263 |
 | ff, before the CPU cut | 2.598 | 10.35 | 9.91 (0/1) | 207 | 55.0 | 333 |
 | ss, KC_WIRESCALE=2 (default mode) | 1.788 | 5.633 | 10.00 (0/1) | | | 97 |
-| ss, kc_buf for 50 fF, 50 fF load (default mode, issue 17) | 1.790 | 5.651 | 10.01 (0/1) | 263 | 55.0 | 87 |
-| ff, kc_buf for 50 fF, 50 fF load (default mode, issue 17) | 2.596 | 10.35 | 9.95 (0/1) | 360 | 55.0 | 94 |
+| ss, kc_buf for 50 fF, 50 fF load (default mode, the issue "A clock for a real clock tree") | 1.790 | 5.651 | 10.01 (0/1) | 263 | 55.0 | 87 |
+| ff, kc_buf for 50 fF, 50 fF load (default mode, the issue "A clock for a real clock tree") | 2.596 | 10.35 | 9.95 (0/1) | 360 | 55.0 | 94 |
 
-The two issue 17 lines: `make osc CORNER=ss` and `make osc CORNER=ff` in the worktree of that issue's buffer repair
+The two lines of the issue "A clock for a real clock tree": `make osc CORNER=ss` and `make osc CORNER=ff` in the worktree of that issue's buffer repair
 (build/osc/CORNER, not kept; commit 2d9785c's circuits and benches, two cores shared with the loop bench): the
 new kc_buf has the same input inverters, so the ring's rows move by at most 0.04 points of overlap and 0.002 GHz
 (ss's fmax 17.7% above 4.8 GHz as before, ff's fmin 18.9% below 3.2 GHz, the worst overlap 9.95% at ff against
