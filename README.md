@@ -51,50 +51,54 @@ their reason and best figure.
 
 | specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift 0.78 ps, 16.7 ppm, worst pe 148 ps; 40 cycles from R3, band 7 from kcsim's search) | schematic | loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt 0.78, ss 1.48, ff 0.46 ps; bands 7 / 12 / 4, V0 0.3376 / 0.2929 / 0.3620 V) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 1.12 ps, ss 5.13 ps, ff 1.45 ps | schematic | loop |
-| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 6.12 ps, ss 8.66 ps, ff 4.81 ps (sigma 1.41 / 1.80 / 1.20 ps; without mismatch -1.54 / -2.95 / -0.86 ps) | schematic | pump |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | worst corner ss: 13.78 ps | schematic | loop + pump |
-| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.046 mW (tt 1.448, ss 1.054) | schematic | loop, ff |
-| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.045 / 0.184 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.471 mW, missed** (divo and ref at 250 MHz, cfg_clk stopped, activity 0.2 on the comparator input; was 0.370 mW before the calibration's and the word change's logic of the issue "The calibration at every start-up", about 150 flops more) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.517 mW (2.046 + 0.471) | schematic + extracted layout | loop + flow |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -0.30 ps, -2.8 ppm, worst pe 152 ps; 40 cycles from R3, band 7 from kcsim's search) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.30, ss 0.14, ff -0.54 ps; bands 7 / 11 / 4, V0 0.3374 / 0.3241 / 0.3620 V) | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 4.99 ps, ss 1.87 ps, ff 3.69 ps | schematic | loop |
+| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 5.05 ps, ss 6.31 ps, ff 4.32 ps (sigma 1.53 / 1.97 / 1.26 ps; without mismatch 0.89 / -0.05 / 0.97 ps) | schematic | pump |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 11.30 ps (the worst of each: spe_loop tt 4.99 + spe_pump ss 6.31) | schematic | loop + pump |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.254 mW (tt 1.608, ss 1.244; the buffer into 50 fF) | schematic | loop, ff |
+| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.236 / 0.201 / 0.044 mW | schematic | loop, ff |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.669 mW, missed** (from the activity of a locked run at 16.4: kcsim's inputs replayed into the routed netlist, 25,280 of 25,280 pins annotated; vectorless 0.686 mW; flow/README.md, signoff/pending stretch-power-logic) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.922 mW (2.254 + 0.669) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
-| range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.765 GHz, ss 5.649 GHz, ff 10.349 GHz | schematic | osc |
-| band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.93% | schematic | osc |
-| duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds | >= 46 / <= 54% | tt 49.50 / 50.51%, ss 49.41 / 50.58%, ff 49.48 / 50.48% (mean 50.00 / 49.99 / 49.98%) | schematic | duty |
-| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.51 ps** (tt 1.38, ff 1.26); estimate from .noise and the ISF | model | model |
-| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.50 dB, ss 10.31 dB, ff 12.87 dB | model | model |
-| lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 8.29 us, ss 9.31 us, ff 7.20 us (medians 4.96 / 6.11 / 4.96 us; none of 300 over 20 us or over the issue's aim of 10 us; docs/calibration.md) | model | model |
-| cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 1.41%, ss 0.89%, ff 1.01% | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -65.0, ss -71.0, ff -62.7 / tt -53.0, ss -97.9, ff -52.2 dBc (tt and ff: detection bounds, the issue "The segmented tone-free quantizer as a second modulator mode") | model | model |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 4.01%, ss 0.81%, ff 16.46% (linear loop: tt 16.38%, ss 14.57%, ff 31.73%); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; the issue's aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
-| logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 32 cases / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
+| range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.767 GHz, ss 5.651 GHz, ff 10.351 GHz | schematic | osc |
+| band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.95% | schematic | osc |
+| duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds, kc_buf into 50 fF | >= 46 / <= 54% | tt 49.59 / 50.61%, ss 49.37 / 50.50%, ff 49.76 / 50.75% (mean 50.10 / 49.93 / 50.26%); margin figures at 100 fF: 49.63 / 50.66, 49.29 / 50.44, 49.76 / 50.79%; buffer 0.197 / 0.173 / 0.252 mW at 50 fF | schematic | duty |
+| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.52 ps** (tt 1.38, ff 1.27); with the ring's noise 3 dB higher (margin for excess channel noise) 1.75 ps at ss (tt 1.54, ff 1.41); estimate from .noise and the ISF | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.39 dB, ss 10.17 dB, ff 12.84 dB; with the ring's noise 3 dB higher 11.52 / 9.04 / 11.97 dB | model | model |
+| lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 8.29 us, ss 9.37 us, ff 7.20 us (medians 4.96 us at each corner; none of 300 over 20 us; docs/calibration.md) | model | model |
+| cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 0.79%, ss 0.83%, ff 0.77%; after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.71 / 0.72 / 0.72%, locked | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -63.5, ss -67.9, ff -61.5 / tt -91.6, ss -93.1, ff -52.3 dBc (ff: a detection bound, the issue "The segmented tone-free quantizer as a second modulator mode") | model | model |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 5.42%, ss 1.50%, ff 18.89% (linear loop: tt 33.02%, ss 12.04%, ff 43.19%); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 1.1 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
+| logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.02000 ns (hold; setup +0.06381), fast +0.01058 ns (hold; setup +0.07217); divo 1800 ps at the slow corner, 1000 ps at the fast (flow/README.md) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.03389 ns (setup; hold +0.04475), fast +0.02953 ns (hold; setup +0.22550); divo 1000 ps at both corners, hold margin 30 ps (flow/README.md, flow/worst_paths.txt) | extracted layout | flow |
 | the segmented quantizer's rows (sq_lock_typical, lock_time_sq, jitter_sq, frac_spur_sq, frac_spur_sq_stretch) | the specification's | **open: not built yet** (signoff/pending; the issue "The segmented tone-free quantizer as a second modulator mode") | - | loop_sq, model |
 
-Bandwidth and phase margin at the lock point (model, bench model; docs/loop.md, "The loop's gain over words
-and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.38 MHz / 59.0 deg, 16.4 6.17 MHz
-/ 58.0 deg, 19.2 5.96 MHz / 58.3 deg; ss: 12.8 5.98 MHz / 55.4 deg, 16.4 5.86 MHz / 55.7 deg, 19.2 4.33 MHz /
-59.3 deg; ff: 12.8 4.46 MHz / 55.8 deg, 16.4 5.30 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
-+-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) move no row out of its limit.
+Bandwidth and phase margin at the lock point (model, bench model in CI's run of f338cd8; docs/loop.md, "The loop's gain over words
+and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 MHz / 59.0 deg, 16.4 6.13 MHz
+/ 58.1 deg, 19.2 5.98 MHz / 58.3 deg; ss: 12.8 6.03 MHz / 55.3 deg, 16.4 5.81 MHz / 55.9 deg, 19.2 4.40 MHz /
+59.2 deg; ff: 12.8 4.47 MHz / 55.8 deg, 16.4 5.31 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
++-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) moved no row out of its limit on the design of
+an earlier issue; the sweep was not rerun on this issue's design.
 
-The table's figures are those of CI's run of 60ad653 (the release check below), the issue "The calibration at
-every start-up". Against CI's run of 7438ab0 (the issue before): the oscillator, duty, pump and loop figures are
-the same to every digit printed (the logic changed only outside manual mode, which the loop bench runs); the
-model's lock_time and cal_error are now the worst over 100 start-ups a corner, not one run (seed 1 at +5%, the
-old figure's run, now gives 4.96 / 7.20 / 4.96 us and 0.22 / 0.68 / 1.01%); cancellation moved by 0.04 to
-0.09 dB and the ss fractional spur's bound from -98.7 to -97.9 dBc with the calibration's settled trim; the
-flow's slacks and power are the new logic's (calibration and the word change while running).
+The table's figures are those of CI's run of f338cd8 (the release check below), the issue "A clock for a real
+clock tree". Against CI's run of 60ad653 (the issue before): the buffer now drives 50 fF (power_buffer 0.045 ->
+0.236 mW at ff, the duty's spread unchanged); the pump's, DAC's and bias's new sources moved spe_pump (6.12 /
+8.66 / 4.81 -> 5.05 / 6.31 / 4.32 ps) and spe_loop (1.12 / 5.13 / 1.45 -> 4.99 / 1.87 / 3.69 ps) and the
+model's fits; the logic's new register block, clock gates, 17-bit dither and background offset re-trim moved
+cal_error (1.41 / 0.89 / 1.01 -> 0.79 / 0.83 / 0.77%) and the fractional spur at tt (-53.0 -> -91.6 dBc) and
+left lock_time within 0.06 us; model_agreement at ff rose from 16.46 to 18.89% (signoff/pending
+model-agreement-aim). The oscillator's figures moved by at most 0.002 GHz and 0.02 points.
 
-The plots: tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator
-bench's full mode, run on this issue's final ring with kc_buf as it was before its redesign here, whose load
-moves fmax by 0.2%), phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control
-voltage, trim, offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by
-scripts/plot_noise.sh from kcsim on the committed fits (the final design's), and the lock transient at tt
-(docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of bench loop at tt in CI's final run above, the same bench as `make loop CORNER=tt`).
+The plots: the lock transient at tt (docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of
+bench loop at tt in CI's run of f338cd8, the same bench as `make loop CORNER=tt`); tuning curves by band
+(docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator bench's full mode, on the ring of
+an earlier issue with the buffer of that time, 10 fF; the oscillator's figures moved by at most 0.002 GHz since),
+phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control voltage, trim,
+offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by scripts/plot_noise.sh from
+kcsim on the committed fits, which are those of the issue "The calibration at every start-up"'s design (the
+pump, DAC and buffer before this issue); these three were not redrawn for this issue.
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
@@ -116,40 +120,41 @@ which .ci/run installs from Debian's package iverilog when it is missing):
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's run of the final code of the issue "The calibration at every start-up": `bash .ci/run` on a clean clone of
-60ad653 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine). `make test`: 1048
+CI's run of the final code of the issue "A clock for a real clock tree": `bash .ci/run` on a clean clone of
+f338cd8 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine). `make test`: 1213
 passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
 
     SIGNOFF OPEN kiloclock (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
 
-(`OPEN spec 20 of 24 items passed, 2112 s`: the four items that failed are the segmented quantizer's rows
+(`OPEN spec 20 of 24 items passed, 2409 s`: the four items that failed are the segmented quantizer's rows
 sq_lock_typical, lock_time_sq, jitter_sq and frac_spur_sq, not built yet and listed in signoff/pending, with the
-stretch row frac_spur_sq_stretch printed as not measured; `PASS goals 2 of 2` (static_phase_error_ps 13.784 ps,
-power_total_mw 2.5168 mW); `PASS faults 6 of 6 items passed, 741 s`, the two new ones the calibration's:
-logic_cal_nosig_ignored and logic_reach_gate_never). SIGNOFF OPEN is not a sign-off: it says that every failure
-stands in signoff/pending. **wall 3040 s (50.7 min), 185.21 core-minutes** (the issue's budget: 60 minutes on 8
-cores, aim 30; every bench's CPU was 15 to 30% above the run of 765fee8 with
-those benches' code unchanged; the cause was not looked into). The datasheet step printed that the committed page differed in 20 lines, all the flow's (60ad653
-simplified the logic without changing its behaviour: 94 cells fewer); docs/datasheet.md is that run's page,
-committed after it with this README and pending's power figure, documentation only. Every other figure equals, to
-every digit printed, CI's runs of 765fee8 (42.2 min, 151.14 core-minutes) and 8f585b5 (44.0 min, 154.76
-core-minutes; there the committed datasheet held the run's figures).
+stretch row frac_spur_sq_stretch printed as not measured; `PASS goals 2 of 2` (static_phase_error_ps 11.297 ps,
+power_total_mw 2.9223 mW); `PASS faults 6 of 6 items passed, 718 s`, with circuit_cp_dn_source_half and
+logic_reach_gate_never regenerated on this issue's pump and requantizer). SIGNOFF OPEN is not a sign-off: it says
+that every failure stands in signoff/pending. **wall 3422 s (57.0 min), 220.52 core-minutes** (the budget: 60
+minutes on 8 cores, aim 30: this run is 3 minutes inside the budget and far over the aim; against 60ad653's 50.7
+min and 185.21 core-minutes, the loop bench at ff grew from 2149 to 2434 s of CPU with the 50 fF buffer, the
+flow from 24.2 to 31.5 core-minutes with the activity replay and the larger logic, the duty bench doubled with
+its 100 fF runs, the pump bench gained its saturation deck). The datasheet step printed that the committed page
+differed (448 lines: the figures of this issue); docs/datasheet.md is that run's page, committed after it with
+this README, flow/worst_paths.txt and pending's figures, documentation only.
 
 Every bench simulates what it reports: no bench reads another's results, nothing is cached, and every planted
-fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of 60ad653 (user + system of the bench and
-its children, from each bench's bench_cpu.txt, which .ci/run lists; tt / ss / ff, s): loop 1688 / 1566 / 2149
-(its own fit, the preset, 40 cycles, the model's step), model 369 / 382 / 522 (its own fit, the noise runs, and
-now the start-up grid of 100 cold starts), oscillator 76 / 71 / 82, pump 71 / 72 / 71, duty 59 / 57 / 58, the
-flow 24.2 CPU-minutes; the faults' runs: the comparator fault's model benches 444 / 423 / 537, the pump fault's
-pump benches 69 / 64 / 74, the layout fault's oscillator benches 62 / 60 / 69, the three logic faults' rebuilds
-and logic benches (not listed by bench). The wall time is the loop
-bench at ff, then the faults.
+fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of f338cd8 (user +
+system of the bench and its children, from each bench's bench_cpu.txt, which .ci/run lists; tt / ss / ff, s):
+loop 1943 / 1916 / 2434 (its own fit, the preset, 40 cycles, the model's step), model 455 / 486 / 595 (its own
+fit, the noise runs, the start-up grid of 100 cold starts, the offset drift and ring-noise margin runs),
+oscillator 97 / 92 / 105, pump 149 / 140 / 166, duty 103 / 102 / 102, the flow 31.5 core-minutes; the faults'
+runs: the comparator fault's model benches 443 / 391 / 532, the pump fault's pump benches 108 / 83 / 148, the
+layout fault's oscillator benches 64 / 60 / 86, the three logic faults' rebuilds and logic benches (not listed by
+bench). The wall time is the loop bench at ff, then the faults.
 
 ## Use
 
 Set-up on a machine of this project's kind (ngspice 45 with XSPICE d_cosim, Verilator 5 with the perl and
 python3 it calls, Yosys with read_slang, g++ 12 and make, the ASAP7 kit under `$PDK_ROOT`, the sign-off
-command `signoff`; .ci/run installs g++, make, perl and python3 from Debian where they are missing):
+command `signoff`, Icarus Verilog; .ci/run installs g++, make, perl, python3 and iverilog from Debian where they
+are missing):
 
     make build                 # the measurement tool, the Verilated logic and the model kcsim, from source
 

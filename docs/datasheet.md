@@ -27,34 +27,34 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 
 | row | what | limit | tt | ss | ff | margin | source (run: bench at corner) |
 |---|---|---|---|---|---|---|---|
-| range_low | Output range: lowest frequency of the lowest band reaches 3.2 GHz | <= 3.2 GHz | 2.199 | 1.79 | 2.596 | 0.6039 GHz | schematic: osc at tt, ss, ff |
-| range_high | Output range: highest frequency of the highest band reaches 4.8 GHz | >= 4.8 GHz | 7.765 | 5.649 | 10.35 | 0.8491 GHz | schematic: osc at tt, ss, ff |
-| band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 10.44 | 10.01 | 9.935 | 4.935 % | schematic: osc at tt, ss, ff |
-| duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.5 | 49.41 | 49.48 | 3.405 % | schematic: duty at tt, ss, ff |
-| duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.51 | 50.58 | 50.48 | 3.42 % | schematic: duty at tt, ss, ff |
-| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 1.118 | 5.127 | 1.447 | 19.87 ps | schematic: loop at tt, ss, ff |
-| spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 6.12 | 8.656 | 4.813 | 16.34 ps | schematic: pump at tt, ss, ff |
+| range_low | Output range: lowest frequency of the lowest band reaches 3.2 GHz | <= 3.2 GHz | 2.199 | 1.79 | 2.596 | 0.6042 GHz | schematic: osc at tt, ss, ff |
+| range_high | Output range: highest frequency of the highest band reaches 4.8 GHz | >= 4.8 GHz | 7.767 | 5.651 | 10.35 | 0.8512 GHz | schematic: osc at tt, ss, ff |
+| band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 10.44 | 10.01 | 9.949 | 4.949 % | schematic: osc at tt, ss, ff |
+| duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.59 | 49.37 | 49.76 | 3.365 % | schematic: duty at tt, ss, ff |
+| duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.61 | 50.5 | 50.75 | 3.249 % | schematic: duty at tt, ss, ff |
+| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 4.988 | 1.871 | 3.69 | 20.01 ps | schematic: loop at tt, ss, ff |
+| spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 5.048 | 6.308 | 4.324 | 18.69 ps | schematic: pump at tt, ss, ff |
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
-| power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.046 | 5.954 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.4706 | - | - | -0.2706 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.254 | 5.746 mW | schematic: loop at ff |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.6686 | - | - | -0.4686 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.746 | 0.2542 mW | schematic: loop at ff |
-| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02757 | 0.5724 mW | schematic: loop at ff |
-| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.04505 | 0.7549 mW | schematic: loop at ff |
-| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.1842 | 0.1158 mW | schematic: loop at ff |
-| power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04368 | 0.05632 mW | schematic: loop at ff |
-| jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.505 | - | 14.49 ps rms | model: model at ss |
-| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.5 | 10.31 | 12.87 | 4.311 dB | model: model at tt, ss, ff |
-| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 8.285 | 9.309 | 7.197 | 10.69 us | model: model at tt, ss, ff |
-| cal_error | DAC gain calibration error once settled | <= 2 % | 1.407 | 0.8861 | 1.013 | 0.5934 % | model: model at tt, ss, ff |
-| ref_spur | Reference spur | <= -35 dBc (stretch) | -65.02 | -70.98 | -62.71 | 27.71 dBc | model: model at tt, ss, ff |
-| frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -52.98 | -97.87 | -52.24 | 12.24 dBc | model: model at tt, ss, ff |
-| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 4.012 | 0.806 | 16.46 | 3.539 % | model and schematic: loop at tt, ss, ff |
+| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02759 | 0.5724 mW | schematic: loop at ff |
+| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2358 | 0.5642 mW | schematic: loop at ff |
+| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.2008 | 0.09916 mW | schematic: loop at ff |
+| power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04371 | 0.05629 mW | schematic: loop at ff |
+| jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.517 | - | 14.48 ps rms | model: model at ss |
+| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.39 | 10.17 | 12.84 | 4.167 dB | model: model at tt, ss, ff |
+| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 8.285 | 9.373 | 7.197 | 10.63 us | model: model at tt, ss, ff |
+| cal_error | DAC gain calibration error once settled | <= 2 % | 0.7904 | 0.8327 | 0.7704 | 1.167 % | model: model at tt, ss, ff |
+| ref_spur | Reference spur | <= -35 dBc (stretch) | -63.46 | -67.9 | -61.5 | 26.5 dBc | model: model at tt, ss, ff |
+| frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -91.61 | -93.07 | -52.34 | 12.34 dBc | model: model at tt, ss, ff |
+| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 5.422 | 1.502 | 18.89 | 1.106 % | model and schematic: loop at tt, ss, ff |
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.02 | - | - | 0.02 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.01058 | - | - | 0.01058 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.03389 | - | - | 0.03389 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02953 | - | - | 0.02953 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | sq_lock_typical | Transistor loop with the segmented quantizer reaches and holds lock at the typical corner (1 = locked) | >= 1 | - | - | - | - | pending, not measured (signoff/pending: not built yet: the segmented tone-free quantizer as a second modulator mode and its transistor bench loop_sq come with the issue "The segmented tone-free quantizer as a second modulator mode") |
 | lock_time_sq | Segmented quantizer: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no lock_time_sq_us (the issue "The segmented tone-free quantizer as a second modulator mode")) |
 | jitter_sq | Segmented quantizer: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no jitter_sq_ps (the issue "The segmented tone-free quantizer as a second modulator mode")) |
@@ -65,8 +65,8 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
-| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.238 | 13.78 | 6.26 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.517 | <= 8 mW |
+| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 10.04 | 8.179 | 8.014 | <= 25 ps |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.922 | <= 8 mW |
 
 ## Every figure of the run, by bench and corner
 
@@ -77,48 +77,66 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_mean_pct | 50 | 49.99 | 49.98 |
-| duty_sigma_pct | 0.1695 | 0.1959 | 0.1675 |
-| duty_low_pct | 49.5 | 49.41 | 49.48 |
-| duty_high_pct | 50.51 | 50.58 | 50.48 |
+| duty_mean_pct | 50.1 | 49.93 | 50.26 |
+| duty_sigma_pct | 0.1705 | 0.1886 | 0.1646 |
+| duty_low_pct | 49.59 | 49.37 | 49.76 |
+| duty_high_pct | 50.61 | 50.5 | 50.75 |
 | seeds | 20 | 20 | 20 |
-| freq_ghz | 4.799 | 4.802 | 4.796 |
+| freq_ghz | 4.799 | 4.801 | 4.796 |
 | band | 9 | 13 | 6 |
-| vctrl | 0.3464 | 0.352 | 0.3595 |
+| vctrl | 0.3465 | 0.352 | 0.3595 |
 | at_target | 1 | 1 | 1 |
-| duty_nominal_pct | 50 | 50 | 49.99 |
-| buf_power_mw | 0.0386 | 0.03411 | 0.048 |
+| duty_nominal_pct | 50.11 | 49.93 | 50.3 |
+| buf_power_mw | 0.1974 | 0.1734 | 0.2523 |
+| duty_mean_100f_pct | 50.14 | 49.86 | 50.28 |
+| duty_sigma_100f_pct | 0.1713 | 0.191 | 0.172 |
+| duty_low_100f_pct | 49.63 | 49.29 | 49.76 |
+| duty_high_100f_pct | 50.66 | 50.44 | 50.79 |
+| freq_100f_ghz | 4.8 | 4.802 | 4.796 |
+| duty_nominal_100f_pct | 50.15 | 49.87 | 50.29 |
+| buf_power_100f_mw | 0.313 | 0.2785 | 0.3724 |
 
 ### flow (extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF))
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.02 | - | - |
-| slack_fast_ns | 0.01058 | - | - |
-| power_mw | 0.4706 | - | - |
-| setup_slow_ns | 0.06381 | - | - |
-| hold_slow_ns | 0.02 | - | - |
-| recovery_slow_ns | 1.328 | - | - |
-| removal_slow_ns | 0.07995 | - | - |
-| setup_fast_ns | 0.07217 | - | - |
-| hold_fast_ns | 0.01058 | - | - |
-| recovery_fast_ns | 0.7594 | - | - |
-| removal_fast_ns | 0.02954 | - | - |
+| slack_slow_ns | 0.03389 | - | - |
+| slack_fast_ns | 0.02953 | - | - |
+| power_mw | 0.6686 | - | - |
+| power_vectorless_mw | 0.6859 | - | - |
+| activity_coverage_pct | 100 | - | - |
+| activity_pins_annotated | 2.528e+04 | - | - |
+| activity_pins | 2.528e+04 | - | - |
+| setup_slow_ns | 0.03389 | - | - |
+| hold_slow_ns | 0.04475 | - | - |
+| recovery_slow_ns | 0.5153 | - | - |
+| removal_slow_ns | 0.07981 | - | - |
+| setup_fast_ns | 0.2255 | - | - |
+| hold_fast_ns | 0.02953 | - | - |
+| recovery_fast_ns | 0.7562 | - | - |
+| removal_fast_ns | 0.03038 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 6688 | - | - |
-| instances | 1.88e+04 | - | - |
-| area_um2 | 776.2 | - | - |
-| die_um2 | 1916 | - | - |
-| power_leakage_uw | 0.4238 | - | - |
+| cells | 7919 | - | - |
+| instances | 2.211e+04 | - | - |
+| area_um2 | 921.5 | - | - |
+| die_um2 | 2215 | - | - |
+| power_leakage_uw | 0.646 | - | - |
+| activity_vectors | 1.939e+04 | - | - |
+| activity_dout_checked | 1.938e+04 | - | - |
+| activity_dout_mismatches | 0 | - | - |
+| activity_window_us | 8.192 | - | - |
+| activity_window_start_us | 9.665 | - | - |
+| activity_ref_periods | 2048 | - | - |
+| activity_wall_s | 12 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | failures | 0 | - | - |
-| cases | 32 | - | - |
+| cases | 39 | - | - |
 | calfail_flag | 1 | - | - |
 | listed_misses | 2 | - | - |
 
@@ -126,108 +144,113 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase_mean_ps | 1.118 | -5.127 | 1.447 |
-| spe_mean_ps | 1.118 | 5.127 | 1.447 |
-| phase_final_ps | 1.796 | -4.015 | 2.054 |
-| pe_rms_ps | 97.44 | 97.53 | 97.41 |
-| pe_max_ps | 148.2 | 152.2 | 148.3 |
-| drift_ps | 0.7825 | 1.477 | 0.4612 |
-| fdiv_err_ppm | 16.71 | 27.47 | -2.901 |
+| phase_mean_ps | 4.988 | 1.871 | 3.69 |
+| spe_mean_ps | 4.988 | 1.871 | 3.69 |
+| phase_final_ps | 4.692 | 1.763 | 3.411 |
+| pe_rms_ps | 97.62 | 97.54 | 97.5 |
+| pe_max_ps | 151.9 | 148.6 | 150.3 |
+| drift_ps | -0.2984 | 0.1399 | -0.5447 |
+| fdiv_err_ppm | -2.787 | 5.646 | -15.03 |
 | fout_ghz | 4.1 | 4.1 | 4.1 |
 | locked | 1 | 1 | 1 |
 | cycles | 40 | 40 | 40 |
-| ring_mw | 1.175 | 0.7975 | 1.746 |
-| divider_mw | 0.02423 | 0.02234 | 0.02757 |
-| buffer_mw | 0.03511 | 0.03092 | 0.04505 |
-| pump_dac_bias_mw | 0.1737 | 0.1641 | 0.1842 |
-| pfd_comparator_mw | 0.04041 | 0.03871 | 0.04368 |
-| power_mw | 1.448 | 1.054 | 2.046 |
+| ring_mw | 1.174 | 0.849 | 1.746 |
+| divider_mw | 0.02416 | 0.02231 | 0.02759 |
+| buffer_mw | 0.1792 | 0.1524 | 0.2358 |
+| pump_dac_bias_mw | 0.1902 | 0.1824 | 0.2008 |
+| pfd_comparator_mw | 0.04048 | 0.03838 | 0.04371 |
+| power_mw | 1.608 | 1.244 | 2.254 |
 | step_cycles | 20 | 20 | 20 |
-| step_error_pct | 4.012 | 0.806 | 16.46 |
-| step_max_err_ps | 1.272 | 0.3733 | 4.301 |
-| step_max_err_cycle | 14 | 1 | 1 |
-| step_mean_err_ps | 0.7225 | -0.1004 | 3.221 |
-| step_tr_first_ps | 20.62 | 19.15 | 25.19 |
-| step_model_first_ps | 20.7 | 19.51 | 20.96 |
-| linear_step_error_pct | 16.38 | 14.57 | 31.73 |
-| linear_step_max_err_ps | 4.407 | 3.621 | 7.187 |
-| model_v0_v | 0.337 | 0.2921 | 0.3622 |
-| model_kvco_ghz_per_v | 9.192 | 7.64 | 9.153 |
-| icp_ua | 99.93 | 99.27 | 100.3 |
-| band | 7 | 12 | 4 |
-| band_search_vc_lock_v | 0.337 | 0.2921 | 0.3622 |
-| v0_v | 0.3376 | 0.2929 | 0.362 |
+| step_error_pct | 5.422 | 1.502 | 18.89 |
+| step_max_err_ps | 1.756 | 0.483 | 5.952 |
+| step_max_err_cycle | 14 | 2 | 1 |
+| step_mean_err_ps | 0.8188 | -0.2621 | 3.509 |
+| step_tr_first_ps | 21.1 | 20.27 | 27.25 |
+| step_model_first_ps | 21.42 | 20.69 | 21.45 |
+| linear_step_error_pct | 33.02 | 12.04 | 43.19 |
+| linear_step_max_err_ps | 8.542 | 4.117 | 9.31 |
+| model_v0_v | 0.337 | 0.3241 | 0.3623 |
+| model_kvco_ghz_per_v | 9.109 | 7.489 | 9.198 |
+| icp_ua | 100.1 | 100.2 | 100.1 |
+| band | 7 | 11 | 4 |
+| band_search_vc_lock_v | 0.337 | 0.3241 | 0.3623 |
+| v0_v | 0.3374 | 0.3241 | 0.362 |
 | f_preset_ghz | 4.1 | 4.1 | 4.1 |
-| kvco_ghz_per_v | 9.307 | 7.105 | 9.211 |
-| pe_r3_ps | 20.62 | 19.15 | 25.19 |
-| start_charge_max_mv | 0.3142 | 0.5863 | 0.4451 |
-| loop_iterations | 1.656e+05 | 1.471e+05 | 2.324e+05 |
-| loop_steps | 3.954e+04 | 3.633e+04 | 5.869e+04 |
+| kvco_ghz_per_v | 9.337 | 6.663 | 9.22 |
+| pe_r3_ps | 21.1 | 20.27 | 27.25 |
+| start_charge_max_mv | 0.3634 | 0.455 | 0.4755 |
+| loop_iterations | 2.055e+05 | 1.854e+05 | 2.706e+05 |
+| loop_steps | 5.02e+04 | 4.724e+04 | 7.122e+04 |
 
 ### model (model)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 1.375 | 1.505 | 1.261 |
-| cancel_gain_db | 12.5 | 10.31 | 12.87 |
-| ref_spur_dbc | -65.02 | -70.98 | -62.71 |
-| frac_spur_dbc | -52.98 | -97.87 | -52.24 |
-| lock_time_us | 8.285 | 9.309 | 7.197 |
-| cal_error_pct | 1.407 | 0.8861 | 1.013 |
-| lock_time_median_us | 4.957 | 6.109 | 4.957 |
+| jitter_ps | 1.381 | 1.517 | 1.267 |
+| cancel_gain_db | 12.39 | 10.17 | 12.84 |
+| ref_spur_dbc | -63.46 | -67.9 | -61.5 |
+| frac_spur_dbc | -91.61 | -93.07 | -52.34 |
+| lock_time_us | 8.285 | 9.373 | 7.197 |
+| cal_error_pct | 0.7904 | 0.8327 | 0.7704 |
+| lock_time_median_us | 4.957 | 4.957 | 4.957 |
 | lock_time_over_20us | 0 | 0 | 0 |
-| lock_time_worst_seed | 5 | 12 | 17 |
-| lock_time_worst_mismatch | 0 | -0.05 | -0.1 |
-| cal_error_worst_seed | 8 | 3 | 13 |
-| cal_error_worst_mismatch | 0.05 | -0.05 | 0.05 |
+| lock_time_worst_seed | 17 | 16 | 5 |
+| lock_time_worst_mismatch | 0.1 | -0.05 | -0.1 |
+| cal_error_worst_seed | 1 | 5 | 5 |
+| cal_error_worst_mismatch | 0.05 | 0.05 | 0 |
 | cal_done_missing | 0 | 0 | 0 |
 | cal_fail_count | 0 | 0 | 0 |
 | grid_runs | 100 | 100 | 100 |
 | grid_mm0 | -0.1 | -0.1 | -0.1 |
-| grid_mm0_lock_worst_us | 7.197 | 8.285 | 7.197 |
+| grid_mm0_lock_worst_us | 7.197 | 7.197 | 7.197 |
 | grid_mm0_lock_median_us | 4.381 | 4.381 | 4.381 |
 | grid_mm0_lock_over_20us | 0 | 0 | 0 |
-| grid_mm0_cal_worst_pct | 0.6247 | 0.5841 | 0.6761 |
+| grid_mm0_cal_worst_pct | 0.6288 | 0.7073 | 0.6727 |
 | grid_mm1 | -0.05 | -0.05 | -0.05 |
-| grid_mm1_lock_worst_us | 7.197 | 9.309 | 4.957 |
-| grid_mm1_lock_median_us | 4.957 | 7.197 | 4.957 |
+| grid_mm1_lock_worst_us | 7.197 | 9.373 | 7.197 |
+| grid_mm1_lock_median_us | 4.957 | 4.957 | 4.957 |
 | grid_mm1_lock_over_20us | 0 | 0 | 0 |
-| grid_mm1_cal_worst_pct | 0.7161 | 0.8861 | 0.7608 |
+| grid_mm1_cal_worst_pct | 0.7375 | 0.7018 | 0.6367 |
 | grid_mm2 | 0 | 0 | 0 |
-| grid_mm2_lock_worst_us | 8.285 | 7.197 | 7.197 |
-| grid_mm2_lock_median_us | 3.257 | 6.109 | 4.381 |
+| grid_mm2_lock_worst_us | 7.197 | 8.285 | 7.197 |
+| grid_mm2_lock_median_us | 3.257 | 3.229 | 6.109 |
 | grid_mm2_lock_over_20us | 0 | 0 | 0 |
-| grid_mm2_cal_worst_pct | 0.7052 | 0.749 | 0.7476 |
+| grid_mm2_cal_worst_pct | 0.7441 | 0.7515 | 0.7704 |
 | grid_mm3 | 0.05 | 0.05 | 0.05 |
-| grid_mm3_lock_worst_us | 7.197 | 7.197 | 6.109 |
-| grid_mm3_lock_median_us | 4.957 | 7.197 | 4.957 |
+| grid_mm3_lock_worst_us | 4.957 | 8.285 | 4.957 |
+| grid_mm3_lock_median_us | 4.957 | 4.957 | 4.957 |
 | grid_mm3_lock_over_20us | 0 | 0 | 0 |
-| grid_mm3_cal_worst_pct | 1.407 | 0.7158 | 1.013 |
+| grid_mm3_cal_worst_pct | 0.7904 | 0.8327 | 0.7551 |
 | grid_mm4 | 0.1 | 0.1 | 0.1 |
-| grid_mm4_lock_worst_us | 5.533 | 8.285 | 7.197 |
-| grid_mm4_lock_median_us | 4.381 | 4.381 | 6.109 |
+| grid_mm4_lock_worst_us | 8.285 | 9.309 | 7.197 |
+| grid_mm4_lock_median_us | 5.533 | 4.381 | 5.533 |
 | grid_mm4_lock_over_20us | 0 | 0 | 0 |
-| grid_mm4_cal_worst_pct | 0.9619 | 0.8188 | 0.8083 |
-| lock_time_us_seed1_5pct | 4.957 | 7.197 | 4.957 |
-| cal_error_pct_seed1_5pct | 0.2208 | 0.6844 | 1.013 |
-| bw_mhz_12p8 | 5.378 | 5.983 | 4.461 |
-| pm_deg_12p8 | 58.96 | 55.42 | 55.76 |
+| grid_mm4_cal_worst_pct | 0.7571 | 0.7651 | 0.7597 |
+| jitter_ring3db_ps | 1.538 | 1.755 | 1.41 |
+| cancel_ring3db_db | 11.52 | 9.043 | 11.97 |
+| ring_noise_margin_6db_db | 12.94 | 8.66 | 13.52 |
+| cal_error_osdrift_pct | 0.7112 | 0.7169 | 0.7225 |
+| lock_osdrift | 1 | 1 | 1 |
+| lock_time_us_seed1_5pct | 4.957 | 4.957 | 4.957 |
+| cal_error_pct_seed1_5pct | 0.7904 | 0.7393 | 0.7445 |
+| bw_mhz_12p8 | 5.33 | 6.026 | 4.468 |
+| pm_deg_12p8 | 59.01 | 55.31 | 55.78 |
 | band_12p8 | 4 | 8 | 1 |
-| vc_lock_v_12p8 | 0.3236 | 0.2878 | 0.3751 |
-| kvco_ghz_per_v_12p8 | 6.151 | 6.104 | 5.856 |
-| icp_ua_12p8 | 99.97 | 99.27 | 100.2 |
-| bw_mhz_16p4 | 6.172 | 5.864 | 5.295 |
-| pm_deg_16p4 | 58.01 | 55.74 | 57.11 |
-| band_16p4 | 7 | 12 | 4 |
-| vc_lock_v_16p4 | 0.337 | 0.2921 | 0.3622 |
-| kvco_ghz_per_v_16p4 | 9.19 | 7.64 | 9.147 |
-| icp_ua_16p4 | 99.94 | 99.28 | 100.3 |
-| bw_mhz_19p2 | 5.956 | 4.326 | 5.541 |
-| pm_deg_19p2 | 58.31 | 59.3 | 57.33 |
+| vc_lock_v_12p8 | 0.3232 | 0.2877 | 0.3751 |
+| kvco_ghz_per_v_12p8 | 6.083 | 6.095 | 5.876 |
+| icp_ua_12p8 | 100.1 | 100.2 | 100.1 |
+| bw_mhz_16p4 | 6.129 | 5.811 | 5.31 |
+| pm_deg_16p4 | 58.07 | 55.88 | 57.12 |
+| band_16p4 | 7 | 11 | 4 |
+| vc_lock_v_16p4 | 0.337 | 0.3241 | 0.3623 |
+| kvco_ghz_per_v_16p4 | 9.107 | 7.489 | 9.193 |
+| icp_ua_16p4 | 100.1 | 100.2 | 100.1 |
+| bw_mhz_19p2 | 5.98 | 4.398 | 5.539 |
+| pm_deg_19p2 | 58.27 | 59.17 | 57.33 |
 | band_19p2 | 9 | 13 | 6 |
-| vc_lock_v_19p2 | 0.3466 | 0.3522 | 0.3596 |
-| kvco_ghz_per_v_19p2 | 10.34 | 6.339 | 11.28 |
-| icp_ua_19p2 | 99.91 | 99.17 | 100.3 |
+| vc_lock_v_19p2 | 0.3464 | 0.3519 | 0.3597 |
+| kvco_ghz_per_v_19p2 | 10.37 | 6.392 | 11.29 |
+| icp_ua_19p2 | 100.1 | 100.2 | 100.1 |
 | fit_vdd_v | 0.7 | 0.665 | 0.735 |
 | fit_rspread | 1 | 1.2 | 0.8 |
 | fit_cspread | 1 | 1.2 | 0.8 |
@@ -236,256 +259,256 @@ what each one is.
 | fit_ring_vc_v_2 | 0.35 | 0.35 | 0.35 |
 | fit_ring_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_ring_vc_v_4 | 0.42 | 0.42 | 0.42 |
-| fit_ring_f_ghz_b0_0 | 2.199 | 1.79 | 2.596 |
-| fit_ring_f_ghz_b0_1 | 2.268 | 1.855 | 2.664 |
-| fit_ring_f_ghz_b0_2 | 2.368 | 1.94 | 2.778 |
-| fit_ring_f_ghz_b0_3 | 2.495 | 2.037 | 2.93 |
-| fit_ring_f_ghz_b0_4 | 2.636 | 2.139 | 3.107 |
+| fit_ring_f_ghz_b0_0 | 2.199 | 1.79 | 2.597 |
+| fit_ring_f_ghz_b0_1 | 2.268 | 1.855 | 2.665 |
+| fit_ring_f_ghz_b0_2 | 2.368 | 1.94 | 2.779 |
+| fit_ring_f_ghz_b0_3 | 2.495 | 2.037 | 2.933 |
+| fit_ring_f_ghz_b0_4 | 2.636 | 2.139 | 3.11 |
 | fit_ring_f_ghz_b1_0 | 2.385 | 1.944 | 2.823 |
 | fit_ring_f_ghz_b1_1 | 2.478 | 2.032 | 2.914 |
-| fit_ring_f_ghz_b1_2 | 2.612 | 2.142 | 3.063 |
+| fit_ring_f_ghz_b1_2 | 2.611 | 2.142 | 3.062 |
 | fit_ring_f_ghz_b1_3 | 2.774 | 2.264 | 3.259 |
 | fit_ring_f_ghz_b1_4 | 2.95 | 2.386 | 3.481 |
-| fit_ring_f_ghz_b2_0 | 2.578 | 2.102 | 3.061 |
-| fit_ring_f_ghz_b2_1 | 2.695 | 2.211 | 3.174 |
-| fit_ring_f_ghz_b2_2 | 2.86 | 2.343 | 3.359 |
-| fit_ring_f_ghz_b2_3 | 3.058 | 2.487 | 3.599 |
-| fit_ring_f_ghz_b2_4 | 3.263 | 2.625 | 3.864 |
-| fit_ring_f_ghz_b3_0 | 2.779 | 2.264 | 3.311 |
-| fit_ring_f_ghz_b3_1 | 2.919 | 2.393 | 3.447 |
-| fit_ring_f_ghz_b3_2 | 3.115 | 2.546 | 3.67 |
-| fit_ring_f_ghz_b3_3 | 3.345 | 2.709 | 3.95 |
-| fit_ring_f_ghz_b3_4 | 3.572 | 2.854 | 4.255 |
-| fit_ring_f_ghz_b4_0 | 2.989 | 2.429 | 3.578 |
-| fit_ring_f_ghz_b4_1 | 3.15 | 2.578 | 3.736 |
-| fit_ring_f_ghz_b4_2 | 3.377 | 2.752 | 3.993 |
-| fit_ring_f_ghz_b4_3 | 3.634 | 2.926 | 4.315 |
-| fit_ring_f_ghz_b4_4 | 3.882 | 3.078 | 4.656 |
+| fit_ring_f_ghz_b2_0 | 2.579 | 2.102 | 3.061 |
+| fit_ring_f_ghz_b2_1 | 2.695 | 2.211 | 3.175 |
+| fit_ring_f_ghz_b2_2 | 2.86 | 2.344 | 3.361 |
+| fit_ring_f_ghz_b2_3 | 3.058 | 2.488 | 3.6 |
+| fit_ring_f_ghz_b2_4 | 3.263 | 2.624 | 3.866 |
+| fit_ring_f_ghz_b3_0 | 2.78 | 2.264 | 3.312 |
+| fit_ring_f_ghz_b3_1 | 2.919 | 2.392 | 3.448 |
+| fit_ring_f_ghz_b3_2 | 3.115 | 2.547 | 3.669 |
+| fit_ring_f_ghz_b3_3 | 3.345 | 2.708 | 3.951 |
+| fit_ring_f_ghz_b3_4 | 3.573 | 2.854 | 4.257 |
+| fit_ring_f_ghz_b4_0 | 2.989 | 2.43 | 3.577 |
+| fit_ring_f_ghz_b4_1 | 3.152 | 2.578 | 3.737 |
+| fit_ring_f_ghz_b4_2 | 3.377 | 2.753 | 3.992 |
+| fit_ring_f_ghz_b4_3 | 3.635 | 2.927 | 4.315 |
+| fit_ring_f_ghz_b4_4 | 3.883 | 3.079 | 4.656 |
 | fit_ring_f_ghz_b5_0 | 3.207 | 2.6 | 3.858 |
-| fit_ring_f_ghz_b5_1 | 3.392 | 2.766 | 4.041 |
-| fit_ring_f_ghz_b5_2 | 3.646 | 2.957 | 4.332 |
-| fit_ring_f_ghz_b5_3 | 3.93 | 3.144 | 4.691 |
-| fit_ring_f_ghz_b5_4 | 4.191 | 3.298 | 5.064 |
-| fit_ring_f_ghz_b6_0 | 3.439 | 2.779 | 4.162 |
-| fit_ring_f_ghz_b6_1 | 3.648 | 2.963 | 4.367 |
-| fit_ring_f_ghz_b6_2 | 3.928 | 3.169 | 4.695 |
-| fit_ring_f_ghz_b6_3 | 4.236 | 3.363 | 5.095 |
-| fit_ring_f_ghz_b6_4 | 4.507 | 3.518 | 5.494 |
-| fit_ring_f_ghz_b7_0 | 3.682 | 2.963 | 4.481 |
-| fit_ring_f_ghz_b7_1 | 3.91 | 3.162 | 4.711 |
-| fit_ring_f_ghz_b7_2 | 4.219 | 3.383 | 5.074 |
-| fit_ring_f_ghz_b7_3 | 4.546 | 3.581 | 5.505 |
-| fit_ring_f_ghz_b7_4 | 4.823 | 3.734 | 5.929 |
-| fit_ring_f_ghz_b8_0 | 3.937 | 3.152 | 4.825 |
-| fit_ring_f_ghz_b8_1 | 4.189 | 3.368 | 5.078 |
-| fit_ring_f_ghz_b8_2 | 4.52 | 3.599 | 5.471 |
-| fit_ring_f_ghz_b8_3 | 4.864 | 3.801 | 5.94 |
-| fit_ring_f_ghz_b8_4 | 5.144 | 3.953 | 6.379 |
-| fit_ring_f_ghz_b9_0 | 4.208 | 3.35 | 5.197 |
-| fit_ring_f_ghz_b9_1 | 4.481 | 3.581 | 5.471 |
-| fit_ring_f_ghz_b9_2 | 4.835 | 3.821 | 5.898 |
-| fit_ring_f_ghz_b9_3 | 5.192 | 4.024 | 6.401 |
-| fit_ring_f_ghz_b9_4 | 5.472 | 4.174 | 6.85 |
-| fit_ring_f_ghz_b10_0 | 4.495 | 3.558 | 5.598 |
-| fit_ring_f_ghz_b10_1 | 4.79 | 3.802 | 5.896 |
-| fit_ring_f_ghz_b10_2 | 5.165 | 4.049 | 6.36 |
-| fit_ring_f_ghz_b10_3 | 5.533 | 4.252 | 6.885 |
-| fit_ring_f_ghz_b10_4 | 5.81 | 4.397 | 7.344 |
-| fit_ring_f_ghz_b11_0 | 4.804 | 3.777 | 6.035 |
-| fit_ring_f_ghz_b11_1 | 5.117 | 4.031 | 6.364 |
-| fit_ring_f_ghz_b11_2 | 5.513 | 4.285 | 6.851 |
-| fit_ring_f_ghz_b11_3 | 5.888 | 4.484 | 7.403 |
-| fit_ring_f_ghz_b11_4 | 6.159 | 4.627 | 7.866 |
-| fit_ring_f_ghz_b12_0 | 5.136 | 4.008 | 6.519 |
-| fit_ring_f_ghz_b12_1 | 5.47 | 4.274 | 6.867 |
-| fit_ring_f_ghz_b12_2 | 5.886 | 4.53 | 7.387 |
-| fit_ring_f_ghz_b12_3 | 6.263 | 4.728 | 7.959 |
-| fit_ring_f_ghz_b12_4 | 6.533 | 4.869 | 8.424 |
-| fit_ring_f_ghz_b13_0 | 5.493 | 4.251 | 7.053 |
-| fit_ring_f_ghz_b13_1 | 5.845 | 4.528 | 7.421 |
-| fit_ring_f_ghz_b13_2 | 6.277 | 4.786 | 7.971 |
-| fit_ring_f_ghz_b13_3 | 6.658 | 4.98 | 8.559 |
-| fit_ring_f_ghz_b13_4 | 6.919 | 5.116 | 9.013 |
-| fit_ring_f_ghz_b14_0 | 5.877 | 4.507 | 7.642 |
-| fit_ring_f_ghz_b14_1 | 6.248 | 4.792 | 8.028 |
-| fit_ring_f_ghz_b14_2 | 6.691 | 5.053 | 8.6 |
-| fit_ring_f_ghz_b14_3 | 7.071 | 5.243 | 9.204 |
-| fit_ring_f_ghz_b14_4 | 7.327 | 5.375 | 9.654 |
-| fit_ring_f_ghz_b15_0 | 6.298 | 4.783 | 8.303 |
-| fit_ring_f_ghz_b15_1 | 6.681 | 5.074 | 8.709 |
-| fit_ring_f_ghz_b15_2 | 7.138 | 5.333 | 9.305 |
-| fit_ring_f_ghz_b15_3 | 7.515 | 5.521 | 9.909 |
-| fit_ring_f_ghz_b15_4 | 7.763 | 5.648 | 10.35 |
+| fit_ring_f_ghz_b5_1 | 3.393 | 2.767 | 4.042 |
+| fit_ring_f_ghz_b5_2 | 3.648 | 2.958 | 4.332 |
+| fit_ring_f_ghz_b5_3 | 3.931 | 3.144 | 4.695 |
+| fit_ring_f_ghz_b5_4 | 4.193 | 3.298 | 5.065 |
+| fit_ring_f_ghz_b6_0 | 3.44 | 2.779 | 4.161 |
+| fit_ring_f_ghz_b6_1 | 3.649 | 2.963 | 4.367 |
+| fit_ring_f_ghz_b6_2 | 3.929 | 3.17 | 4.694 |
+| fit_ring_f_ghz_b6_3 | 4.237 | 3.364 | 5.093 |
+| fit_ring_f_ghz_b6_4 | 4.508 | 3.519 | 5.492 |
+| fit_ring_f_ghz_b7_0 | 3.682 | 2.962 | 4.481 |
+| fit_ring_f_ghz_b7_1 | 3.912 | 3.162 | 4.711 |
+| fit_ring_f_ghz_b7_2 | 4.219 | 3.383 | 5.072 |
+| fit_ring_f_ghz_b7_3 | 4.546 | 3.582 | 5.507 |
+| fit_ring_f_ghz_b7_4 | 4.823 | 3.735 | 5.928 |
+| fit_ring_f_ghz_b8_0 | 3.938 | 3.153 | 4.826 |
+| fit_ring_f_ghz_b8_1 | 4.19 | 3.369 | 5.079 |
+| fit_ring_f_ghz_b8_2 | 4.521 | 3.6 | 5.474 |
+| fit_ring_f_ghz_b8_3 | 4.865 | 3.801 | 5.942 |
+| fit_ring_f_ghz_b8_4 | 5.144 | 3.953 | 6.38 |
+| fit_ring_f_ghz_b9_0 | 4.208 | 3.351 | 5.196 |
+| fit_ring_f_ghz_b9_1 | 4.481 | 3.581 | 5.474 |
+| fit_ring_f_ghz_b9_2 | 4.837 | 3.822 | 5.902 |
+| fit_ring_f_ghz_b9_3 | 5.194 | 4.024 | 6.402 |
+| fit_ring_f_ghz_b9_4 | 5.472 | 4.173 | 6.852 |
+| fit_ring_f_ghz_b10_0 | 4.496 | 3.559 | 5.6 |
+| fit_ring_f_ghz_b10_1 | 4.791 | 3.802 | 5.899 |
+| fit_ring_f_ghz_b10_2 | 5.167 | 4.051 | 6.359 |
+| fit_ring_f_ghz_b10_3 | 5.534 | 4.252 | 6.887 |
+| fit_ring_f_ghz_b10_4 | 5.812 | 4.399 | 7.345 |
+| fit_ring_f_ghz_b11_0 | 4.805 | 3.777 | 6.038 |
+| fit_ring_f_ghz_b11_1 | 5.118 | 4.032 | 6.361 |
+| fit_ring_f_ghz_b11_2 | 5.515 | 4.286 | 6.853 |
+| fit_ring_f_ghz_b11_3 | 5.889 | 4.486 | 7.405 |
+| fit_ring_f_ghz_b11_4 | 6.163 | 4.629 | 7.867 |
+| fit_ring_f_ghz_b12_0 | 5.137 | 4.009 | 6.521 |
+| fit_ring_f_ghz_b12_1 | 5.47 | 4.275 | 6.868 |
+| fit_ring_f_ghz_b12_2 | 5.885 | 4.532 | 7.389 |
+| fit_ring_f_ghz_b12_3 | 6.264 | 4.73 | 7.962 |
+| fit_ring_f_ghz_b12_4 | 6.533 | 4.869 | 8.423 |
+| fit_ring_f_ghz_b13_0 | 5.493 | 4.251 | 7.054 |
+| fit_ring_f_ghz_b13_1 | 5.845 | 4.527 | 7.421 |
+| fit_ring_f_ghz_b13_2 | 6.276 | 4.788 | 7.969 |
+| fit_ring_f_ghz_b13_3 | 6.658 | 4.982 | 8.562 |
+| fit_ring_f_ghz_b13_4 | 6.92 | 5.116 | 9.017 |
+| fit_ring_f_ghz_b14_0 | 5.88 | 4.509 | 7.644 |
+| fit_ring_f_ghz_b14_1 | 6.249 | 4.794 | 8.032 |
+| fit_ring_f_ghz_b14_2 | 6.693 | 5.053 | 8.603 |
+| fit_ring_f_ghz_b14_3 | 7.074 | 5.245 | 9.207 |
+| fit_ring_f_ghz_b14_4 | 7.329 | 5.377 | 9.654 |
+| fit_ring_f_ghz_b15_0 | 6.3 | 4.784 | 8.307 |
+| fit_ring_f_ghz_b15_1 | 6.686 | 5.076 | 8.712 |
+| fit_ring_f_ghz_b15_2 | 7.14 | 5.336 | 9.305 |
+| fit_ring_f_ghz_b15_3 | 7.518 | 5.522 | 9.914 |
+| fit_ring_f_ghz_b15_4 | 7.765 | 5.65 | 10.35 |
 | fit_cp_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_cp_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_cp_vc_v_2 | 0.35 | 0.35 | 0.35 |
 | fit_cp_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_cp_vc_v_4 | 0.42 | 0.42 | 0.42 |
-| fit_cp_iup_ua_0 | 100.3 | 99.85 | 100.8 |
-| fit_cp_iup_ua_1 | 100.1 | 99.54 | 100.5 |
-| fit_cp_iup_ua_2 | 99.82 | 99.14 | 100.2 |
-| fit_cp_iup_ua_3 | 99.52 | 98.56 | 99.9 |
-| fit_cp_iup_ua_4 | 99.24 | 97.59 | 99.62 |
-| fit_cp_idn_ua_0 | 99.79 | 98.65 | 100.3 |
-| fit_cp_idn_ua_1 | 99.91 | 99.07 | 100.4 |
-| fit_cp_idn_ua_2 | 99.99 | 99.22 | 100.5 |
-| fit_cp_idn_ua_3 | 100.1 | 99.27 | 100.5 |
-| fit_cp_idn_ua_4 | 99.99 | 99.24 | 100.5 |
-| fit_pfd_reset_ps | 47.11 | 66.69 | 34.57 |
+| fit_cp_iup_ua_0 | 100.2 | 100.4 | 100.3 |
+| fit_cp_iup_ua_1 | 100.1 | 100.3 | 100.1 |
+| fit_cp_iup_ua_2 | 99.97 | 100.1 | 100 |
+| fit_cp_iup_ua_3 | 99.88 | 99.83 | 99.95 |
+| fit_cp_iup_ua_4 | 99.83 | 99.36 | 99.9 |
+| fit_cp_idn_ua_0 | 100 | 100.1 | 100 |
+| fit_cp_idn_ua_1 | 100.1 | 100.2 | 100.1 |
+| fit_cp_idn_ua_2 | 100.2 | 100.3 | 100.2 |
+| fit_cp_idn_ua_3 | 100.3 | 100.3 | 100.3 |
+| fit_cp_idn_ua_4 | 99.99 | 100.3 | 100.3 |
+| fit_pfd_reset_ps | 46.93 | 66.57 | 34.42 |
 | fit_pfd_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_pfd_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_pfd_vc_v_2 | 0.35 | 0.35 | 0.35 |
 | fit_pfd_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_pfd_vc_v_4 | 0.42 | 0.42 | 0.42 |
-| fit_pfd_offset_ps_0 | 1.975 | -2.743 | 3.01 |
-| fit_pfd_offset_ps_1 | 2.31 | -1.051 | 3.179 |
-| fit_pfd_offset_ps_2 | 2.568 | 0.6426 | 3.317 |
-| fit_pfd_offset_ps_3 | 2.898 | 2.382 | 3.449 |
-| fit_pfd_offset_ps_4 | 3.513 | 4.475 | 3.586 |
-| fit_pfd_gain_fc_per_ps | 0.0986 | 0.09888 | 0.09735 |
+| fit_pfd_offset_ps_0 | 4.877 | 2.21 | 4.886 |
+| fit_pfd_offset_ps_1 | 4.971 | 2.925 | 4.961 |
+| fit_pfd_offset_ps_2 | 5.075 | 3.544 | 5.039 |
+| fit_pfd_offset_ps_3 | 5.216 | 4.554 | 5.118 |
+| fit_pfd_offset_ps_4 | 5.426 | 6.266 | 5.201 |
+| fit_pfd_gain_fc_per_ps | 0.09744 | 0.09907 | 0.09579 |
 | fit_dac_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_dac_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_dac_vc_v_2 | 0.35 | 0.35 | 0.35 |
 | fit_dac_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_dac_vc_v_4 | 0.42 | 0.42 | 0.42 |
-| fit_dac_lsb_src_fc_0 | 0.3891 | 0.393 | 0.3919 |
-| fit_dac_lsb_src_fc_1 | 0.3889 | 0.3929 | 0.3916 |
-| fit_dac_lsb_src_fc_2 | 0.3892 | 0.3933 | 0.3929 |
-| fit_dac_lsb_src_fc_3 | 0.3877 | 0.3916 | 0.3917 |
-| fit_dac_lsb_src_fc_4 | 0.3867 | 0.3891 | 0.3916 |
-| fit_dac_lsb_snk_fc_0 | 0.3931 | 0.3953 | 0.3952 |
-| fit_dac_lsb_snk_fc_1 | 0.3928 | 0.3954 | 0.3943 |
-| fit_dac_lsb_snk_fc_2 | 0.3904 | 0.3941 | 0.3927 |
-| fit_dac_lsb_snk_fc_3 | 0.3906 | 0.3944 | 0.3931 |
-| fit_dac_lsb_snk_fc_4 | 0.3889 | 0.3939 | 0.3923 |
-| fit_dac_code_src_fc_0 | -0.005932 | -0.006381 | -0.008746 |
-| fit_dac_code_src_fc_1 | 0.3792 | 0.3825 | 0.3803 |
-| fit_dac_code_src_fc_2 | 0.7669 | 0.7747 | 0.7724 |
-| fit_dac_code_src_fc_3 | 1.152 | 1.164 | 1.162 |
-| fit_dac_code_src_fc_4 | 1.543 | 1.559 | 1.558 |
-| fit_dac_code_src_fc_5 | 1.928 | 1.947 | 1.947 |
-| fit_dac_code_src_fc_6 | 2.316 | 2.34 | 2.339 |
-| fit_dac_code_src_fc_7 | 2.7 | 2.728 | 2.728 |
-| fit_dac_code_src_fc_8 | 3.102 | 3.135 | 3.128 |
-| fit_dac_code_src_fc_9 | 3.486 | 3.524 | 3.518 |
-| fit_dac_code_src_fc_10 | 3.874 | 3.916 | 3.91 |
-| fit_dac_code_src_fc_11 | 4.259 | 4.305 | 4.299 |
-| fit_dac_code_src_fc_12 | 4.657 | 4.7 | 4.696 |
-| fit_dac_code_src_fc_13 | 5.041 | 5.089 | 5.086 |
-| fit_dac_code_src_fc_14 | 5.429 | 5.481 | 5.478 |
-| fit_dac_code_src_fc_15 | 5.813 | 5.87 | 5.867 |
-| fit_dac_code_src_fc_16 | 6.228 | 6.284 | 6.274 |
-| fit_dac_code_src_fc_17 | 6.611 | 6.673 | 6.663 |
-| fit_dac_code_src_fc_18 | 6.999 | 7.065 | 7.056 |
-| fit_dac_code_src_fc_19 | 7.382 | 7.453 | 7.445 |
-| fit_dac_code_src_fc_20 | 7.781 | 7.848 | 7.843 |
-| fit_dac_code_src_fc_21 | 8.164 | 8.237 | 8.232 |
-| fit_dac_code_src_fc_22 | 8.553 | 8.629 | 8.625 |
-| fit_dac_code_src_fc_23 | 8.935 | 9.017 | 9.014 |
-| fit_dac_code_src_fc_24 | 9.34 | 9.427 | 9.416 |
-| fit_dac_code_src_fc_25 | 9.722 | 9.816 | 9.806 |
-| fit_dac_code_src_fc_26 | 10.11 | 10.21 | 10.2 |
-| fit_dac_code_src_fc_27 | 10.49 | 10.6 | 10.59 |
-| fit_dac_code_src_fc_28 | 10.89 | 10.99 | 10.99 |
-| fit_dac_code_src_fc_29 | 11.28 | 11.38 | 11.38 |
-| fit_dac_code_src_fc_30 | 11.67 | 11.77 | 11.77 |
-| fit_dac_code_src_fc_31 | 12.06 | 12.17 | 12.16 |
-| fit_dac_code_src_fc_32 | 12.48 | 12.59 | 12.57 |
-| fit_dac_code_src_fc_33 | 12.86 | 12.98 | 12.96 |
-| fit_dac_code_src_fc_34 | 13.25 | 13.37 | 13.35 |
-| fit_dac_code_src_fc_35 | 13.63 | 13.76 | 13.74 |
-| fit_dac_code_src_fc_36 | 14.03 | 14.15 | 14.14 |
-| fit_dac_code_src_fc_37 | 14.41 | 14.54 | 14.53 |
-| fit_dac_code_src_fc_38 | 14.8 | 14.93 | 14.92 |
-| fit_dac_code_src_fc_39 | 15.18 | 15.32 | 15.31 |
-| fit_dac_code_src_fc_40 | 15.58 | 15.73 | 15.71 |
-| fit_dac_code_src_fc_41 | 15.97 | 16.12 | 16.1 |
-| fit_dac_code_src_fc_42 | 16.36 | 16.51 | 16.49 |
-| fit_dac_code_src_fc_43 | 16.74 | 16.9 | 16.89 |
-| fit_dac_code_src_fc_44 | 17.14 | 17.3 | 17.28 |
-| fit_dac_code_src_fc_45 | 17.52 | 17.69 | 17.67 |
-| fit_dac_code_src_fc_46 | 17.91 | 18.08 | 18.06 |
-| fit_dac_code_src_fc_47 | 18.29 | 18.47 | 18.45 |
-| fit_dac_code_src_fc_48 | 18.7 | 18.89 | 18.85 |
-| fit_dac_code_src_fc_49 | 19.08 | 19.28 | 19.25 |
-| fit_dac_code_src_fc_50 | 19.47 | 19.67 | 19.64 |
-| fit_dac_code_src_fc_51 | 19.86 | 20.06 | 20.03 |
-| fit_dac_code_src_fc_52 | 20.25 | 20.45 | 20.42 |
-| fit_dac_code_src_fc_53 | 20.63 | 20.84 | 20.81 |
-| fit_dac_code_src_fc_54 | 21.02 | 21.24 | 21.2 |
-| fit_dac_code_src_fc_55 | 21.4 | 21.63 | 21.6 |
-| fit_dac_code_src_fc_56 | 21.8 | 22.04 | 21.99 |
-| fit_dac_code_src_fc_57 | 22.19 | 22.43 | 22.39 |
-| fit_dac_code_src_fc_58 | 22.58 | 22.82 | 22.78 |
-| fit_dac_code_src_fc_59 | 22.96 | 23.21 | 23.17 |
-| fit_dac_code_src_fc_60 | 23.35 | 23.6 | 23.56 |
-| fit_dac_code_src_fc_61 | 23.74 | 23.99 | 23.96 |
-| fit_dac_code_src_fc_62 | 24.13 | 24.38 | 24.35 |
-| fit_dac_code_src_fc_63 | 24.51 | 24.77 | 24.74 |
-| fit_dac_code_snk_fc_0 | 0.006054 | 0.006375 | 0.00869 |
-| fit_dac_code_snk_fc_1 | 0.3961 | 0.3994 | 0.4009 |
-| fit_dac_code_snk_fc_2 | 0.7861 | 0.7919 | 0.7932 |
-| fit_dac_code_snk_fc_3 | 1.176 | 1.185 | 1.185 |
-| fit_dac_code_snk_fc_4 | 1.566 | 1.577 | 1.579 |
-| fit_dac_code_snk_fc_5 | 1.956 | 1.971 | 1.971 |
-| fit_dac_code_snk_fc_6 | 2.346 | 2.363 | 2.363 |
-| fit_dac_code_snk_fc_7 | 2.736 | 2.756 | 2.756 |
-| fit_dac_code_snk_fc_8 | 3.131 | 3.158 | 3.148 |
-| fit_dac_code_snk_fc_9 | 3.522 | 3.552 | 3.54 |
-| fit_dac_code_snk_fc_10 | 3.911 | 3.944 | 3.933 |
-| fit_dac_code_snk_fc_11 | 4.302 | 4.337 | 4.325 |
-| fit_dac_code_snk_fc_12 | 4.687 | 4.728 | 4.718 |
-| fit_dac_code_snk_fc_13 | 5.078 | 5.121 | 5.111 |
-| fit_dac_code_snk_fc_14 | 5.467 | 5.514 | 5.503 |
-| fit_dac_code_snk_fc_15 | 5.858 | 5.907 | 5.895 |
-| fit_dac_code_snk_fc_16 | 6.26 | 6.326 | 6.284 |
-| fit_dac_code_snk_fc_17 | 6.651 | 6.719 | 6.676 |
-| fit_dac_code_snk_fc_18 | 7.041 | 7.111 | 7.069 |
-| fit_dac_code_snk_fc_19 | 7.432 | 7.504 | 7.461 |
-| fit_dac_code_snk_fc_20 | 7.818 | 7.895 | 7.854 |
-| fit_dac_code_snk_fc_21 | 8.209 | 8.289 | 8.247 |
-| fit_dac_code_snk_fc_22 | 8.598 | 8.68 | 8.639 |
-| fit_dac_code_snk_fc_23 | 8.99 | 9.074 | 9.032 |
-| fit_dac_code_snk_fc_24 | 9.381 | 9.474 | 9.424 |
-| fit_dac_code_snk_fc_25 | 9.773 | 9.867 | 9.817 |
-| fit_dac_code_snk_fc_26 | 10.16 | 10.26 | 10.21 |
-| fit_dac_code_snk_fc_27 | 10.55 | 10.65 | 10.6 |
-| fit_dac_code_snk_fc_28 | 10.94 | 11.04 | 11 |
-| fit_dac_code_snk_fc_29 | 11.33 | 11.44 | 11.39 |
-| fit_dac_code_snk_fc_30 | 11.72 | 11.82 | 11.78 |
-| fit_dac_code_snk_fc_31 | 12.1 | 12.22 | 12.17 |
-| fit_dac_code_snk_fc_32 | 12.52 | 12.65 | 12.56 |
-| fit_dac_code_snk_fc_33 | 12.91 | 13.04 | 12.95 |
-| fit_dac_code_snk_fc_34 | 13.3 | 13.43 | 13.34 |
-| fit_dac_code_snk_fc_35 | 13.69 | 13.83 | 13.73 |
-| fit_dac_code_snk_fc_36 | 14.07 | 14.22 | 14.13 |
-| fit_dac_code_snk_fc_37 | 14.47 | 14.61 | 14.52 |
-| fit_dac_code_snk_fc_38 | 14.86 | 15 | 14.91 |
-| fit_dac_code_snk_fc_39 | 15.25 | 15.39 | 15.31 |
-| fit_dac_code_snk_fc_40 | 15.64 | 15.79 | 15.7 |
-| fit_dac_code_snk_fc_41 | 16.03 | 16.19 | 16.09 |
-| fit_dac_code_snk_fc_42 | 16.42 | 16.58 | 16.49 |
-| fit_dac_code_snk_fc_43 | 16.81 | 16.97 | 16.88 |
-| fit_dac_code_snk_fc_44 | 17.19 | 17.36 | 17.27 |
-| fit_dac_code_snk_fc_45 | 17.58 | 17.75 | 17.67 |
-| fit_dac_code_snk_fc_46 | 17.97 | 18.14 | 18.06 |
-| fit_dac_code_snk_fc_47 | 18.36 | 18.53 | 18.45 |
-| fit_dac_code_snk_fc_48 | 18.76 | 18.96 | 18.84 |
-| fit_dac_code_snk_fc_49 | 19.15 | 19.35 | 19.24 |
-| fit_dac_code_snk_fc_50 | 19.54 | 19.74 | 19.63 |
-| fit_dac_code_snk_fc_51 | 19.93 | 20.13 | 20.02 |
-| fit_dac_code_snk_fc_52 | 20.32 | 20.52 | 20.42 |
-| fit_dac_code_snk_fc_53 | 20.71 | 20.91 | 20.81 |
-| fit_dac_code_snk_fc_54 | 21.1 | 21.31 | 21.21 |
-| fit_dac_code_snk_fc_55 | 21.49 | 21.7 | 21.6 |
-| fit_dac_code_snk_fc_56 | 21.88 | 22.1 | 22 |
-| fit_dac_code_snk_fc_57 | 22.27 | 22.49 | 22.39 |
-| fit_dac_code_snk_fc_58 | 22.66 | 22.88 | 22.78 |
-| fit_dac_code_snk_fc_59 | 23.05 | 23.27 | 23.17 |
-| fit_dac_code_snk_fc_60 | 23.44 | 23.66 | 23.57 |
-| fit_dac_code_snk_fc_61 | 23.82 | 24.05 | 23.96 |
-| fit_dac_code_snk_fc_62 | 24.21 | 24.45 | 24.36 |
-| fit_dac_code_snk_fc_63 | 24.6 | 24.83 | 24.75 |
+| fit_dac_lsb_src_fc_0 | 0.3841 | 0.3907 | 0.3849 |
+| fit_dac_lsb_src_fc_1 | 0.3842 | 0.391 | 0.3848 |
+| fit_dac_lsb_src_fc_2 | 0.3849 | 0.392 | 0.3863 |
+| fit_dac_lsb_src_fc_3 | 0.3841 | 0.3905 | 0.3861 |
+| fit_dac_lsb_src_fc_4 | 0.3837 | 0.3883 | 0.3867 |
+| fit_dac_lsb_snk_fc_0 | 0.3901 | 0.3939 | 0.3912 |
+| fit_dac_lsb_snk_fc_1 | 0.3896 | 0.394 | 0.3901 |
+| fit_dac_lsb_snk_fc_2 | 0.3871 | 0.3925 | 0.3884 |
+| fit_dac_lsb_snk_fc_3 | 0.387 | 0.3928 | 0.3884 |
+| fit_dac_lsb_snk_fc_4 | 0.3852 | 0.3923 | 0.3875 |
+| fit_dac_code_src_fc_0 | -0.005049 | -0.005905 | -0.007128 |
+| fit_dac_code_src_fc_1 | 0.3755 | 0.3814 | 0.3748 |
+| fit_dac_code_src_fc_2 | 0.7585 | 0.772 | 0.76 |
+| fit_dac_code_src_fc_3 | 1.139 | 1.159 | 1.142 |
+| fit_dac_code_src_fc_4 | 1.526 | 1.553 | 1.532 |
+| fit_dac_code_src_fc_5 | 1.906 | 1.94 | 1.914 |
+| fit_dac_code_src_fc_6 | 2.289 | 2.331 | 2.3 |
+| fit_dac_code_src_fc_7 | 2.669 | 2.718 | 2.682 |
+| fit_dac_code_src_fc_8 | 3.067 | 3.123 | 3.077 |
+| fit_dac_code_src_fc_9 | 3.447 | 3.51 | 3.459 |
+| fit_dac_code_src_fc_10 | 3.83 | 3.9 | 3.845 |
+| fit_dac_code_src_fc_11 | 4.21 | 4.288 | 4.227 |
+| fit_dac_code_src_fc_12 | 4.604 | 4.682 | 4.619 |
+| fit_dac_code_src_fc_13 | 4.983 | 5.069 | 5.002 |
+| fit_dac_code_src_fc_14 | 5.367 | 5.459 | 5.387 |
+| fit_dac_code_src_fc_15 | 5.746 | 5.847 | 5.769 |
+| fit_dac_code_src_fc_16 | 6.157 | 6.259 | 6.17 |
+| fit_dac_code_src_fc_17 | 6.536 | 6.646 | 6.553 |
+| fit_dac_code_src_fc_18 | 6.92 | 7.037 | 6.939 |
+| fit_dac_code_src_fc_19 | 7.298 | 7.424 | 7.321 |
+| fit_dac_code_src_fc_20 | 7.693 | 7.817 | 7.713 |
+| fit_dac_code_src_fc_21 | 8.071 | 8.205 | 8.096 |
+| fit_dac_code_src_fc_22 | 8.455 | 8.595 | 8.481 |
+| fit_dac_code_src_fc_23 | 8.834 | 8.982 | 8.864 |
+| fit_dac_code_src_fc_24 | 9.234 | 9.39 | 9.261 |
+| fit_dac_code_src_fc_25 | 9.612 | 9.778 | 9.643 |
+| fit_dac_code_src_fc_26 | 9.996 | 10.17 | 10.03 |
+| fit_dac_code_src_fc_27 | 10.37 | 10.56 | 10.41 |
+| fit_dac_code_src_fc_28 | 10.77 | 10.95 | 10.8 |
+| fit_dac_code_src_fc_29 | 11.15 | 11.34 | 11.19 |
+| fit_dac_code_src_fc_30 | 11.54 | 11.73 | 11.57 |
+| fit_dac_code_src_fc_31 | 11.92 | 12.12 | 11.96 |
+| fit_dac_code_src_fc_32 | 12.34 | 12.54 | 12.36 |
+| fit_dac_code_src_fc_33 | 12.72 | 12.93 | 12.75 |
+| fit_dac_code_src_fc_34 | 13.1 | 13.32 | 13.13 |
+| fit_dac_code_src_fc_35 | 13.48 | 13.7 | 13.52 |
+| fit_dac_code_src_fc_36 | 13.87 | 14.1 | 13.9 |
+| fit_dac_code_src_fc_37 | 14.25 | 14.48 | 14.29 |
+| fit_dac_code_src_fc_38 | 14.63 | 14.87 | 14.67 |
+| fit_dac_code_src_fc_39 | 15.01 | 15.26 | 15.06 |
+| fit_dac_code_src_fc_40 | 15.41 | 15.67 | 15.45 |
+| fit_dac_code_src_fc_41 | 15.79 | 16.06 | 15.83 |
+| fit_dac_code_src_fc_42 | 16.17 | 16.45 | 16.22 |
+| fit_dac_code_src_fc_43 | 16.55 | 16.84 | 16.6 |
+| fit_dac_code_src_fc_44 | 16.94 | 17.23 | 16.99 |
+| fit_dac_code_src_fc_45 | 17.32 | 17.62 | 17.37 |
+| fit_dac_code_src_fc_46 | 17.71 | 18.01 | 17.76 |
+| fit_dac_code_src_fc_47 | 18.09 | 18.4 | 18.14 |
+| fit_dac_code_src_fc_48 | 18.49 | 18.82 | 18.54 |
+| fit_dac_code_src_fc_49 | 18.87 | 19.21 | 18.92 |
+| fit_dac_code_src_fc_50 | 19.25 | 19.6 | 19.31 |
+| fit_dac_code_src_fc_51 | 19.63 | 19.99 | 19.7 |
+| fit_dac_code_src_fc_52 | 20.02 | 20.38 | 20.08 |
+| fit_dac_code_src_fc_53 | 20.4 | 20.77 | 20.46 |
+| fit_dac_code_src_fc_54 | 20.79 | 21.16 | 20.85 |
+| fit_dac_code_src_fc_55 | 21.17 | 21.55 | 21.24 |
+| fit_dac_code_src_fc_56 | 21.56 | 21.96 | 21.63 |
+| fit_dac_code_src_fc_57 | 21.94 | 22.35 | 22.01 |
+| fit_dac_code_src_fc_58 | 22.33 | 22.74 | 22.4 |
+| fit_dac_code_src_fc_59 | 22.71 | 23.13 | 22.79 |
+| fit_dac_code_src_fc_60 | 23.1 | 23.52 | 23.17 |
+| fit_dac_code_src_fc_61 | 23.48 | 23.91 | 23.56 |
+| fit_dac_code_src_fc_62 | 23.86 | 24.3 | 23.94 |
+| fit_dac_code_src_fc_63 | 24.25 | 24.69 | 24.33 |
+| fit_dac_code_snk_fc_0 | 0.005268 | 0.005881 | 0.007469 |
+| fit_dac_code_snk_fc_1 | 0.392 | 0.3973 | 0.3956 |
+| fit_dac_code_snk_fc_2 | 0.7785 | 0.7882 | 0.7834 |
+| fit_dac_code_snk_fc_3 | 1.166 | 1.18 | 1.171 |
+| fit_dac_code_snk_fc_4 | 1.551 | 1.57 | 1.56 |
+| fit_dac_code_snk_fc_5 | 1.938 | 1.962 | 1.948 |
+| fit_dac_code_snk_fc_6 | 2.325 | 2.353 | 2.336 |
+| fit_dac_code_snk_fc_7 | 2.712 | 2.744 | 2.724 |
+| fit_dac_code_snk_fc_8 | 3.102 | 3.145 | 3.11 |
+| fit_dac_code_snk_fc_9 | 3.49 | 3.536 | 3.498 |
+| fit_dac_code_snk_fc_10 | 3.876 | 3.927 | 3.886 |
+| fit_dac_code_snk_fc_11 | 4.264 | 4.318 | 4.274 |
+| fit_dac_code_snk_fc_12 | 4.644 | 4.708 | 4.662 |
+| fit_dac_code_snk_fc_13 | 5.032 | 5.099 | 5.05 |
+| fit_dac_code_snk_fc_14 | 5.418 | 5.49 | 5.438 |
+| fit_dac_code_snk_fc_15 | 5.806 | 5.882 | 5.826 |
+| fit_dac_code_snk_fc_16 | 6.203 | 6.298 | 6.209 |
+| fit_dac_code_snk_fc_17 | 6.592 | 6.69 | 6.597 |
+| fit_dac_code_snk_fc_18 | 6.977 | 7.08 | 6.985 |
+| fit_dac_code_snk_fc_19 | 7.366 | 7.472 | 7.374 |
+| fit_dac_code_snk_fc_20 | 7.747 | 7.861 | 7.762 |
+| fit_dac_code_snk_fc_21 | 8.136 | 8.253 | 8.15 |
+| fit_dac_code_snk_fc_22 | 8.521 | 8.643 | 8.538 |
+| fit_dac_code_snk_fc_23 | 8.911 | 9.035 | 8.926 |
+| fit_dac_code_snk_fc_24 | 9.296 | 9.433 | 9.314 |
+| fit_dac_code_snk_fc_25 | 9.686 | 9.825 | 9.702 |
+| fit_dac_code_snk_fc_26 | 10.07 | 10.22 | 10.09 |
+| fit_dac_code_snk_fc_27 | 10.46 | 10.61 | 10.48 |
+| fit_dac_code_snk_fc_28 | 10.84 | 11 | 10.87 |
+| fit_dac_code_snk_fc_29 | 11.23 | 11.39 | 11.26 |
+| fit_dac_code_snk_fc_30 | 11.61 | 11.77 | 11.64 |
+| fit_dac_code_snk_fc_31 | 12 | 12.16 | 12.03 |
+| fit_dac_code_snk_fc_32 | 12.4 | 12.59 | 12.41 |
+| fit_dac_code_snk_fc_33 | 12.8 | 12.99 | 12.8 |
+| fit_dac_code_snk_fc_34 | 13.18 | 13.38 | 13.19 |
+| fit_dac_code_snk_fc_35 | 13.57 | 13.77 | 13.58 |
+| fit_dac_code_snk_fc_36 | 13.95 | 14.16 | 13.97 |
+| fit_dac_code_snk_fc_37 | 14.34 | 14.55 | 14.35 |
+| fit_dac_code_snk_fc_38 | 14.72 | 14.94 | 14.74 |
+| fit_dac_code_snk_fc_39 | 15.11 | 15.33 | 15.13 |
+| fit_dac_code_snk_fc_40 | 15.5 | 15.73 | 15.52 |
+| fit_dac_code_snk_fc_41 | 15.89 | 16.12 | 15.91 |
+| fit_dac_code_snk_fc_42 | 16.27 | 16.51 | 16.3 |
+| fit_dac_code_snk_fc_43 | 16.66 | 16.9 | 16.69 |
+| fit_dac_code_snk_fc_44 | 17.04 | 17.29 | 17.08 |
+| fit_dac_code_snk_fc_45 | 17.43 | 17.68 | 17.47 |
+| fit_dac_code_snk_fc_46 | 17.82 | 18.07 | 17.86 |
+| fit_dac_code_snk_fc_47 | 18.2 | 18.46 | 18.24 |
+| fit_dac_code_snk_fc_48 | 18.6 | 18.88 | 18.63 |
+| fit_dac_code_snk_fc_49 | 18.99 | 19.27 | 19.02 |
+| fit_dac_code_snk_fc_50 | 19.37 | 19.66 | 19.41 |
+| fit_dac_code_snk_fc_51 | 19.76 | 20.05 | 19.8 |
+| fit_dac_code_snk_fc_52 | 20.14 | 20.44 | 20.19 |
+| fit_dac_code_snk_fc_53 | 20.53 | 20.83 | 20.58 |
+| fit_dac_code_snk_fc_54 | 20.92 | 21.22 | 20.97 |
+| fit_dac_code_snk_fc_55 | 21.3 | 21.61 | 21.36 |
+| fit_dac_code_snk_fc_56 | 21.69 | 22.01 | 21.75 |
+| fit_dac_code_snk_fc_57 | 22.08 | 22.4 | 22.14 |
+| fit_dac_code_snk_fc_58 | 22.47 | 22.79 | 22.53 |
+| fit_dac_code_snk_fc_59 | 22.85 | 23.18 | 22.92 |
+| fit_dac_code_snk_fc_60 | 23.24 | 23.57 | 23.31 |
+| fit_dac_code_snk_fc_61 | 23.62 | 23.96 | 23.7 |
+| fit_dac_code_snk_fc_62 | 24.01 | 24.35 | 24.09 |
+| fit_dac_code_snk_fc_63 | 24.39 | 24.74 | 24.48 |
 | fit_dac_pulse_ps | 487.7 | 487.8 | 487.8 |
 | fit_lf_rz_ohm | 1500 | 1800 | 1200 |
 | fit_lf_c1_pf | 85 | 102 | 68 |
@@ -496,48 +519,48 @@ what each one is.
 | fit_lf_hold_ohm | 1489 | 1868 | 1138 |
 | fit_vmid_v | 0.3533 | 0.3339 | 0.3722 |
 | fit_div_delay_ps | 40.01 | 52.52 | 31.09 |
-| fit_dac_trim_ratio_0 | 0.7814 | 0.7881 | 0.7795 |
-| fit_dac_trim_ratio_1 | 0.7951 | 0.8012 | 0.7933 |
-| fit_dac_trim_ratio_2 | 0.8089 | 0.8148 | 0.8072 |
-| fit_dac_trim_ratio_3 | 0.8226 | 0.8278 | 0.821 |
-| fit_dac_trim_ratio_4 | 0.8364 | 0.8414 | 0.8349 |
-| fit_dac_trim_ratio_5 | 0.8501 | 0.8544 | 0.8486 |
-| fit_dac_trim_ratio_6 | 0.8638 | 0.8678 | 0.8625 |
-| fit_dac_trim_ratio_7 | 0.8775 | 0.8808 | 0.8762 |
-| fit_dac_trim_ratio_8 | 0.8912 | 0.8949 | 0.8901 |
-| fit_dac_trim_ratio_9 | 0.9049 | 0.9078 | 0.9038 |
-| fit_dac_trim_ratio_10 | 0.9186 | 0.9211 | 0.9176 |
-| fit_dac_trim_ratio_11 | 0.9322 | 0.934 | 0.9313 |
-| fit_dac_trim_ratio_12 | 0.9459 | 0.9473 | 0.9452 |
-| fit_dac_trim_ratio_13 | 0.9595 | 0.9602 | 0.9589 |
-| fit_dac_trim_ratio_14 | 0.9731 | 0.9734 | 0.9727 |
-| fit_dac_trim_ratio_15 | 0.9867 | 0.9864 | 0.9864 |
+| fit_dac_trim_ratio_0 | 0.781 | 0.7871 | 0.7791 |
+| fit_dac_trim_ratio_1 | 0.7947 | 0.8003 | 0.7929 |
+| fit_dac_trim_ratio_2 | 0.8085 | 0.8138 | 0.8068 |
+| fit_dac_trim_ratio_3 | 0.8222 | 0.8269 | 0.8206 |
+| fit_dac_trim_ratio_4 | 0.8361 | 0.8405 | 0.8345 |
+| fit_dac_trim_ratio_5 | 0.8498 | 0.8536 | 0.8483 |
+| fit_dac_trim_ratio_6 | 0.8635 | 0.8671 | 0.8621 |
+| fit_dac_trim_ratio_7 | 0.8772 | 0.8801 | 0.8759 |
+| fit_dac_trim_ratio_8 | 0.891 | 0.8943 | 0.8898 |
+| fit_dac_trim_ratio_9 | 0.9047 | 0.9073 | 0.9036 |
+| fit_dac_trim_ratio_10 | 0.9184 | 0.9207 | 0.9174 |
+| fit_dac_trim_ratio_11 | 0.932 | 0.9337 | 0.9312 |
+| fit_dac_trim_ratio_12 | 0.9458 | 0.9471 | 0.9451 |
+| fit_dac_trim_ratio_13 | 0.9594 | 0.96 | 0.9588 |
+| fit_dac_trim_ratio_14 | 0.9731 | 0.9733 | 0.9726 |
+| fit_dac_trim_ratio_15 | 0.9867 | 0.9864 | 0.9863 |
 | fit_dac_trim_ratio_16 | 1 | 1 | 1 |
 | fit_dac_trim_ratio_17 | 1.014 | 1.013 | 1.014 |
-| fit_dac_trim_ratio_18 | 1.027 | 1.026 | 1.027 |
+| fit_dac_trim_ratio_18 | 1.027 | 1.026 | 1.028 |
 | fit_dac_trim_ratio_19 | 1.041 | 1.039 | 1.041 |
 | fit_dac_trim_ratio_20 | 1.054 | 1.052 | 1.055 |
-| fit_dac_trim_ratio_21 | 1.068 | 1.064 | 1.069 |
-| fit_dac_trim_ratio_22 | 1.081 | 1.077 | 1.082 |
-| fit_dac_trim_ratio_23 | 1.095 | 1.09 | 1.096 |
-| fit_dac_trim_ratio_24 | 1.108 | 1.104 | 1.11 |
-| fit_dac_trim_ratio_25 | 1.122 | 1.116 | 1.123 |
-| fit_dac_trim_ratio_26 | 1.135 | 1.129 | 1.137 |
-| fit_dac_trim_ratio_27 | 1.149 | 1.142 | 1.151 |
-| fit_dac_trim_ratio_28 | 1.162 | 1.155 | 1.164 |
-| fit_dac_trim_ratio_29 | 1.176 | 1.167 | 1.178 |
-| fit_dac_trim_ratio_30 | 1.189 | 1.18 | 1.192 |
-| fit_dac_trim_ratio_31 | 1.203 | 1.192 | 1.205 |
+| fit_dac_trim_ratio_21 | 1.068 | 1.065 | 1.069 |
+| fit_dac_trim_ratio_22 | 1.082 | 1.078 | 1.083 |
+| fit_dac_trim_ratio_23 | 1.095 | 1.091 | 1.096 |
+| fit_dac_trim_ratio_24 | 1.109 | 1.105 | 1.11 |
+| fit_dac_trim_ratio_25 | 1.122 | 1.117 | 1.124 |
+| fit_dac_trim_ratio_26 | 1.136 | 1.13 | 1.137 |
+| fit_dac_trim_ratio_27 | 1.149 | 1.143 | 1.151 |
+| fit_dac_trim_ratio_28 | 1.163 | 1.156 | 1.165 |
+| fit_dac_trim_ratio_29 | 1.176 | 1.169 | 1.179 |
+| fit_dac_trim_ratio_30 | 1.19 | 1.182 | 1.192 |
+| fit_dac_trim_ratio_31 | 1.203 | 1.194 | 1.206 |
 | fit_cmp_offset_mv | 0 | 0 | 0 |
 | fit_cmp_polarity | 1 | 1 | 1 |
-| fit_cmp_delay_ps | 56.65 | 82.92 | 41.04 |
+| fit_cmp_delay_ps | 55.42 | 82.92 | 41.04 |
 | fit_cmp_os_lsb_mv | 0.2355 | 0.3161 | 0.1839 |
-| fit_cp_in_a2_hz | 5.342e-22 | 4.905e-22 | 5.639e-22 |
-| fit_cp_flicker_corner_hz | 1.38e+04 | 1.836e+04 | 9583 |
-| fit_dac_in_a2_hz | 2.634e-22 | 2.579e-22 | 2.726e-22 |
-| fit_dac_flicker_corner_hz | 1884 | 2398 | 1290 |
-| fit_cmp_noise_mv | 0.3948 | 0.4772 | 0.3562 |
-| fit_ring_pn_dbc_hz_1mhz | -93.87 | -92.19 | -95.86 |
+| fit_cp_in_a2_hz | 5.028e-22 | 5.016e-22 | 5.108e-22 |
+| fit_cp_flicker_corner_hz | 9960 | 1.299e+04 | 7073 |
+| fit_dac_in_a2_hz | 3.191e-22 | 3.196e-22 | 3.254e-22 |
+| fit_dac_flicker_corner_hz | 1529 | 1939 | 1047 |
+| fit_cmp_noise_mv | 0.3948 | 0.477 | 0.3562 |
+| fit_ring_pn_dbc_hz_1mhz | -93.87 | -92.2 | -95.87 |
 | fit_ring_flicker_corner_hz | 2.623e+05 | 8.507e+04 | 6.641e+05 |
 | fit_ring_f_noise_ghz | 4.222 | 4.055 | 3.997 |
 | fit_ring_isf_rms | 0.3314 | 0.2738 | 0.3817 |
@@ -549,28 +572,50 @@ what each one is.
 |---|---|---|---|
 | bands | 16 | 16 | 16 |
 | fmin_ghz | 2.199 | 1.79 | 2.596 |
-| fmax_ghz | 7.765 | 5.649 | 10.35 |
-| overlap_min_pct | 10.44 | 10.01 | 9.935 |
+| fmax_ghz | 7.767 | 5.651 | 10.35 |
+| overlap_min_pct | 10.44 | 10.01 | 9.949 |
 | worst_pair | 0 | 0 | 0 |
 | monotonic | 1 | 1 | 1 |
-| settle_ppm_max | 584.8 | 492.9 | 906.8 |
-| points_per_cycle_min | 55.03 | 55.06 | 54.99 |
+| settle_ppm_max | 368.9 | 262.8 | 359.6 |
+| points_per_cycle_min | 55.02 | 55.04 | 55 |
 
 ### pump (schematic)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| spe_mean_ps | -1.877 | -3.261 | -1.227 |
-| spe_sigma_ps | 1.414 | 1.799 | 1.195 |
-| spe_3sigma_ps | 6.12 | 8.656 | 4.813 |
-| spe_min_ps | -3.849 | -5.539 | -3.121 |
-| spe_max_ps | 2.22 | 2.005 | 1.841 |
+| spe_mean_ps | 0.4679 | -0.3899 | 0.5516 |
+| spe_sigma_ps | 1.527 | 1.973 | 1.258 |
+| spe_3sigma_ps | 5.048 | 6.308 | 4.324 |
+| spe_min_ps | -2.099 | -3.45 | -2.005 |
+| spe_max_ps | 4.28 | 5.069 | 2.62 |
 | seeds | 20 | 20 | 20 |
-| spe_nominal_ps | -1.535 | -2.949 | -0.8629 |
-| reset_ps | 47.22 | 66.93 | 34.67 |
-| gain_fc_per_ps | 0.09874 | 0.09937 | 0.09702 |
-| q_fit_resid_max_fc | 0.01689 | 0.006273 | 0.03376 |
-| q_centre_ratio | 1.005 | 1.002 | 0.9898 |
+| spe_nominal_ps | 0.8916 | -0.05402 | 0.966 |
+| reset_ps | 47.01 | 66.78 | 34.54 |
+| gain_fc_per_ps | 0.09731 | 0.09953 | 0.09597 |
+| q_fit_resid_max_fc | 0.01618 | 0.009155 | 0.03025 |
+| q_centre_ratio | 1.009 | 1.003 | 0.9862 |
+| vlock_v | 0.337 | 0.3243 | 0.362 |
+| icp_up_ua_vlo | 100.2 | 100.4 | 100.3 |
+| icp_dn_ua_vlo | 99.92 | 100.1 | 99.96 |
+| icp_mis_pct_vlo | 0.292 | 0.3471 | 0.3451 |
+| icp_up_ua_vhi | 99.85 | 99.43 | 99.9 |
+| icp_dn_ua_vhi | 100.2 | 100.5 | 100.3 |
+| icp_mis_pct_vhi | -0.3587 | -1.044 | -0.3553 |
+| icp_up_ua_vlock | 100.1 | 100.3 | 100.1 |
+| icp_dn_ua_vlock | 100.1 | 100.3 | 100.1 |
+| icp_mis_pct_vlock | 0.02898 | 0.0349 | -0.06693 |
+| sat_min_mv_cp | 17.96 | -60.8 | 16.14 |
+| sat_lock_mv_cp | 19.34 | -23.21 | 17.41 |
+| sat_neg_cp | 0 | 3 | 0 |
+| sat_min_mv_dac | 10.2 | -44.34 | 10.83 |
+| sat_lock_mv_dac | 10.57 | -23.82 | 11.08 |
+| sat_neg_dac | 0 | 8 | 0 |
+| sat_min_mv_bias | 53.82 | 26.06 | 73.61 |
+| sat_lock_mv_bias | 53.9 | 26.06 | 73.61 |
+| sat_neg_bias | 0 | 0 | 0 |
+| sat_min_mv | 10.2 | -60.8 | 10.83 |
+| sat_lock_mv | 10.57 | -23.82 | 11.08 |
+| sat_neg | 0 | 11 | 0 |
 
 ## Plots
 

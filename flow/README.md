@@ -177,6 +177,16 @@ and with the activity (its power_mw 0.47059 is the vectorless figure of that flo
 | cell area / die | 776.2 / 1,916.4 um2 | 831.1 / 1,999.5 um2 |
 | the bench's CPU (bash `times`, every child) | 24.16 core-minutes, wall 15.72 min | 29.67 core-minutes, wall 17.85 min (the stock flow 28.61, detailed routing 23.4 of it; the activity 12 s) |
 
+The merged design (the register block of the same issue, about 70 flops more, 36 of them on ref; the offset
+trim re-run in the background by default) in CI's run of f338cd8 (bench flow under the sign-off command, on
+a clean clone; flow/worst_paths.txt is that run's): violations 0; slow corner setup **+0.03389** ns (the same
+path, u_div_rsync.q -> dout[0]), hold +0.04475, recovery +0.51526, removal +0.07981; fast corner hold
+**+0.02953** ns, setup +0.22550, recovery +0.75618, removal +0.03038; power_mw **0.66859 mW** from the
+activity (25,280 of 25,280 pins annotated; the replay 19,384 values of dout checked, 0 mismatches),
+power_vectorless_mw 0.68588 mW; 7,919 cells, 921.5 / 2,215.2 um2; the bench's CPU 31.49 core-minutes, wall
+21.3 min (with the other benches on the machine). The register block's ref-side snapshot flops are not
+clock-gated (a next step for the stretch row, with kc_gaincal's).
+
 What moved the power (from the activity; the vectorless figure does not see the MASH's or the dither's
 toggling, so it moved the other way): the 123 gated flops and the 17-bit dither (sequential -0.049 mW)
 and the clock network (-0.010 mW) against more combinational power (+0.032 mW): 174 more hold buffers
