@@ -55,6 +55,13 @@ std::vector<std::string> split_char(const std::string& s, char sep) {
   return out;
 }
 
+std::vector<std::string> split_list(const std::string& s, char sep) {
+  std::vector<std::string> out;
+  for (const auto& x : split_char(s, sep))
+    if (!x.empty()) out.push_back(x);
+  return out;
+}
+
 
 // Nearest div edge to each ref edge; kept if |t_div - t_ref| < Tref/2.
 // A div edge nearest to two ref edges stays with the closer one.

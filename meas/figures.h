@@ -12,9 +12,11 @@
 namespace kc {
 
 // Text helpers shared by the subcommands' readers: trim strips blanks at both ends; split_char splits at sep,
-// trims each field and keeps an empty last field after a trailing sep.
+// trims each field and keeps an empty last field after a trailing sep; split_list is split_char without the
+// empty fields (an option's comma-separated list).
 std::string trim(const std::string& s);
 std::vector<std::string> split_char(const std::string& s, char sep);
+std::vector<std::string> split_list(const std::string& s, char sep);
 
 struct Figure {
   std::string name;

@@ -84,13 +84,6 @@ std::vector<std::vector<std::string>> read_csv(const std::string& path, const st
 
 double num(const std::string& s, const std::string& where) { return kc::parse_number(s, where); }
 
-std::vector<std::string> names(const std::string& s) {
-  std::vector<std::string> out;
-  for (const auto& x : kc::split_char(s, ','))
-    if (!x.empty()) out.push_back(x);
-  return out;
-}
-
 // ---- cycle ----------------------------------------------------------------------------------------------
 kc::Figures run_cycle(int argc, char** argv) {
   const kc::Opts o =
@@ -102,7 +95,7 @@ kc::Figures run_cycle(int argc, char** argv) {
   if (points < 2) throw kc::Usage("--points must be 2 or more");
   const double vth = o.num("vth", 0.35);
   const double hyst = o.has("hyst") ? o.num("hyst", 0) : kc::default_hyst(vth);
-  const auto cols = names(o.str("cols", "", true));
+  const auto cols = kc::split_list(o.str("cols", "", true), ',');
   if (cols.empty()) throw kc::Usage("--cols wants column names");
   const auto& t = w.time();
   const auto& vr = w.col(ref);

@@ -69,13 +69,6 @@ namespace {
 
 const double kPi = 3.14159265358979323846;
 
-std::vector<std::string> list(const std::string& s) {
-  std::vector<std::string> out;
-  for (const auto& x : kc::split_char(s, ','))
-    if (!x.empty()) out.push_back(x);
-  return out;
-}
-
 // ---- noisepwl ----------------------------------------------------------------------------------------------
 kc::Figures run_noisepwl(int argc, char** argv) {
   const kc::Opts o = kc::parse_opts(argc, argv, {"element", "seed", "density", "step", "tstop", "out"}, {});
@@ -203,7 +196,7 @@ kc::Figures run_accjit(int argc, char** argv) {
   }
   const double vth = o.num("vth", 0.35);
   const double hyst = o.has("hyst") ? o.num("hyst", 0) : kc::default_hyst(vth);
-  const auto files = list(o.str("noisy", "", true));
+  const auto files = kc::split_list(o.str("noisy", "", true), ',');
   if (files.empty()) throw kc::Usage("--noisy wants one file or more");
   const std::string cpath = o.str("clean", "", true);
   const kc::Wave wc = kc::read_wave(cpath);
