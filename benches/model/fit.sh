@@ -136,23 +136,11 @@ ten=$(awk -v t=$tvco 'BEGIN { printf "%.4e", 2 * t }')                      # th
 # ---- a subcircuit's instance line from its port list in the netlist: xinst NAME SUBCKT "port=net ...".
 # A port the map does not name is an error (a changed port list must be looked at, not guessed); map entries
 # for ports that the subcircuit does not have are ignored, so a deck serves before and after a port change.
-ports_of() {
-  awk -v s="$1" 'BEGIN { IGNORECASE = 1 }
-    /^\.subckt/ { on = (tolower($2) == tolower(s)); if (on) { for (i = 3; i <= NF; i++) printf "%s ", $i; } next }
-    on && /^\+/ { for (i = 2; i <= NF; i++) printf "%s ", $i; next }
-    { on = 0 }' "$netlist"
-}
+# (scripts/netlist.sh, shared with the pump bench)
+. "$root/scripts/netlist.sh"
+ports_of() { netlist_ports "$1" "$netlist"; }
 has_port() { [[ " $(ports_of "$1") " == *" $2 "* ]]; }
-xinst() {
-  local name=$1 sub=$2 map=" $3 " line p net
-  line=$name
-  for p in $(ports_of "$sub"); do
-    net=$(sed -n "s/.* $p=\([^ ]*\) .*/\1/p" <<< "$map")
-    [ -n "$net" ] || fail "no net for port $p of $sub (instance $name): its ports changed, the fit's decks need a look"
-    line="$line $net"
-  done
-  echo "$line $sub"
-}
+xinst() { netlist_inst "$1" "$2" "$3" "$netlist" "the fit's decks need a look"; }
 
 deck_head() {  # deck_head NAME [OPTIONS]: the lines every deck starts with
   echo "* kiloclock-fracn model fit, bench $1, corner $corner (benches/model/fit.sh)"

@@ -111,17 +111,10 @@ case $corner in tt) vlock_sat=0.3370 ;; ss) vlock_sat=0.3243 ;; ff) vlock_sat=0.
 vlock_sat=${KC_PUMP_VLOCK:-$vlock_sat}
 [ -n "$vlock_sat" ] || fail "no lock voltage for corner $corner: set KC_PUMP_VLOCK"
 
-# an instance line from the subcircuit's port list (a port that the map does not name is an error)
-xinst() {
-  local name=$1 sub=$2 map=" $3 " line=$1 p net net_file=$4
-  for p in $(awk -v s="$sub" 'BEGIN { IGNORECASE = 1 } /^\.subckt/ { on = (tolower($2) == tolower(s)); if (on) for (i = 3; i <= NF; i++) printf "%s ", $i; next }
-      on && /^\+/ { for (i = 2; i <= NF; i++) printf "%s ", $i; next } { on = 0 }' "$net_file"); do
-    net=$(sed -n "s/.* $p=\([^ ]*\) .*/\1/p" <<< "$map")
-    [ -n "$net" ] || fail "no net for port $p of $sub: its ports changed, the bench needs a look"
-    line="$line $net"
-  done
-  echo "$line $sub"
-}
+# an instance line from the subcircuit's port list (a port that the map does not name is an error;
+# scripts/netlist.sh, shared with the model's fit)
+. "$root/scripts/netlist.sh"
+xinst() { netlist_inst "$1" "$2" "$3" "$4" "the bench needs a look"; }
 smooth() {  # a B source's expression, tanh edges (no corners, no breakpoints), as the model fit's decks
   awk -v tau="$1" '{ printf "V = %.9g", $2; prev = $2
     for (i = 3; i < NF; i += 2) if ($(i + 1) != prev) {

@@ -16,6 +16,7 @@ set -euo pipefail
 [ $# = 7 ] || { echo "usage: sat_deck.sh NETLIST HEADER DECK DATA VLO VHI VLOCK" >&2; exit 2; }
 net=$1 header=$2 deck=$3 data=$4 vlo=$5 vhi=$6 vlock=$7
 fail() { echo "sat_deck: $*" >&2; exit 1; }
+. "$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)/scripts/netlist.sh"
 [ -f "$net" ] || fail "no netlist $net"
 [ -f "$header" ] || fail "no header $header"
 for v in "$vlo" "$vhi" "$vlock"; do [[ "$v" =~ ^0?\.[0-9]+$ ]] || fail "a control voltage '$v' is not a number of volts below 1"; done
@@ -91,16 +92,7 @@ terminals() {
       on && /^[nN]/ { printf "%s %s %s %s %s\n", x, tolower($1), top($2), top($4), ($6 ~ /^pmos/ ? "p" : "n") }' "$net"
   done
 }
-inst() {  # an instance line from the subcircuit's port list
-  local x=$1 line=$1 p n
-  for p in $(awk -v s="${sub[$x]}" 'BEGIN { IGNORECASE = 1 } /^\.subckt/ { on = (tolower($2) == tolower(s)); if (on) for (i = 3; i <= NF; i++) printf "%s ", $i; next }
-      on && /^\+/ { for (i = 2; i <= NF; i++) printf "%s ", $i; next } { on = 0 }' "$net"); do
-    n=$(sed -n "s/.* $p=\([^ ]*\) .*/\1/p" <<< " ${map[$x]} ")
-    [ -n "$n" ] || fail "no net for port $p of ${sub[$x]}: its ports changed, the deck needs a look"
-    line="$line $n"
-  done
-  echo "$line ${sub[$x]}"
-}
+inst() { netlist_inst "$1" "${sub[$1]}" "${map[$1]}" "$net" "the deck needs a look"; }  # scripts/netlist.sh
 declare -A term
 while read -r x d nd ns ty; do term[$x.$d]="$nd $ns $ty"; done < <(terminals)
 lines=$(devices)
