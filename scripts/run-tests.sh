@@ -38,6 +38,7 @@ suite "model noise and spurs" model-noise-test count
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
 suite "pump bench's saturation deck (benches/pump/sat_deck.sh)" sat-deck-test count
 suite "datasheet generator (scripts/datasheet.sh)" datasheet-test count
+suite "job pool (scripts/jobpool.sh)" pool-test count
 suite "flow report readers (tests/flow)" flow-test count
 suite "flow activity replay (tests/flow/test_replay.sh)" flow-replay-test count
 echo "$passed passed, $failed failed"

@@ -63,7 +63,9 @@ if [ -n "${KC_FIT:-}" ]; then
   fitmade="KC_FIT ($KC_FIT), by hand"
 else
   [ -f "$root/benches/model/fit.sh" ] || fail "no benches/model/fit.sh"
-  ( cd "$root" && bash benches/model/fit.sh "$fitdir" "$corner" full ) > "$dir/fit.log" 2>&1 \
+  # under the sign-off command up to 8 of the fit's ngspice runs at once (KC_FIT_JOBS; by hand the fit's default, 4):
+  # the transient waits for the fit, and the other benches' fits share the machine with it
+  ( cd "$root" && KC_FIT_JOBS=${KC_FIT_JOBS:-${SIGNOFF_DIR:+8}} bash benches/model/fit.sh "$fitdir" "$corner" full ) > "$dir/fit.log" 2>&1 \
     || { tail -5 "$dir/fit.log" >&2; fail "the model's fit failed (see $dir/fit.log)"; }
   fitmade="here, in $fitdir"
 fi

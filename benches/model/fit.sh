@@ -17,8 +17,9 @@
 # (the filter's R and C with the corner's spread). Any ngspice failure, a missing figure or a failed kcmeas
 # stops the script with a non-zero exit and a message naming what failed.
 #
-# Benches (each one ngspice deck in DIR, at most KC_FIT_JOBS = 3 ngspice runs at once; the ring's table and
-# the ring's noise bench each run two at a time and count for 2):
+# Benches (each one or more ngspice decks in DIR). Every bench starts at once, and every ngspice run of the fit
+# (its helpers' below included) takes one of KC_FIT_JOBS tokens (4 unless set) first: at most that many run at
+# once, and which deck waits for which changes no deck and no file (scripts/jobpool.sh; "the pool" below):
 #   ring      the ring's table, band by band at each control voltage: benches/osc/table.sh (the oscillator
 #             bench's own sweep, with the ring's real loads; split in three transients a voltage, bands
 #             12..15, 6..11 and 0..5, each at its own step), run in DIR/ring
@@ -62,7 +63,7 @@ dir=${1:?usage: fit.sh DIR [CORNER] [full|step]}
 corner=${SIGNOFF_CORNER:-${2:-tt}}
 subset=${3:-${KC_FIT_SUBSET:-full}}
 kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
-jobs=${KC_FIT_JOBS:-3}
+jobs=${KC_FIT_JOBS:-4}
 # A failure anywhere (also in a bench running in the background, or in a command substitution) is written to
 # DIR/fit.errors as well, and the script checks that file before it writes the fit.
 fail() { echo "model fit ($corner): $*" >&2; [ -n "${errfile:-}" ] && echo "$*" >> "$errfile"; exit 1; }
@@ -71,7 +72,6 @@ missing=()
 
 case $subset in full|step) ;; *) fail "the subset must be full or step, got '$subset'" ;; esac
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_FIT_JOBS must be a whole number of at least 1, got '$jobs'"
-ringw=2; [ "$jobs" -lt 2 ] && ringw=1   # the ring's table (two control voltages at a time) and its noise bench
 [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
 command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 mkdir -p "$dir"
@@ -85,6 +85,13 @@ if [ -z "${SIGNOFF_DIR:-}" ]; then
   bash "$root/scripts/spiceinit.sh" > .spiceinit
   export SPICE_USERINIT_DIR=$dir
 fi
+# ---- the pool: KC_FIT_JOBS tokens (scripts/jobpool.sh), and an ngspice of the same path first on PATH that
+# takes one for each run, so that the helpers this fit calls (benches/osc/table.sh, benches/model/ring_noise.sh,
+# benches/lf/run.sh) run theirs through it too. KC_FIT_JOBS = 1 runs every deck one after the other.
+. "$root/scripts/jobpool.sh"
+pool_init "$dir/.pool" "$jobs" || fail "cannot make the pool of $jobs tokens in $dir/.pool"
+pool_shim "$dir/.pool/bin" ngspice || fail "cannot write the pool's ngspice in $dir/.pool/bin"
+export PATH=$dir/.pool/bin:$PATH KC_POOL_PRIO=low
 
 # ---- header and netlist
 if [ -n "${SIGNOFF_HEADER:-}" ]; then header=$SIGNOFF_HEADER
@@ -233,6 +240,18 @@ sim_once() {
     fail "ngspice reported a failure on $dir/$1.sp: $(grep -Ei 'aborted|timestep too small|^error|error:|unable to find|unknown (model|subckt)|no such vector|could not find' "$1.log" | head -n 1)"
   fi
 }
+# sim_all NAME...: sim on each deck side by side (each ngspice run through the fit's pool, so at most KC_FIT_JOBS
+# of the whole fit's at once); every deck that failed is named, and the fit fails. Each deck is the same as
+# when it runs alone: a deck reads no other deck's output (the callers write them all first)
+sim_all() {
+  local n k=0 pids=() bad=""
+  for n in "$@"; do ( errfile=""; sim "$n" ) 2> "$n.simfail" & pids+=($!); done
+  for n in "$@"; do
+    if wait "${pids[$k]}"; then rm -f "$n.simfail"; else bad="$bad $n"; fi
+    k=$((k + 1))
+  done
+  [ -z "$bad" ] || fail "ngspice failed on deck(s)$bad ($(for n in $bad; do echo "$n: $(tail -n 1 "$n.simfail" 2>/dev/null)"; done | tr '\n' ';'))"
+}
 # meas OUT ARGS...: kcmeas into OUT, fatal on failure
 meas() {
   local out=$1; shift
@@ -276,6 +295,8 @@ bench_ring() {
   local table=$root/benches/osc/table.sh
   [ -x "$table" ] || [ -f "$table" ] || fail "no benches/osc/table.sh (the oscillator bench's table)"
   local timer=(); [ -x /usr/bin/time ] && timer=(/usr/bin/time -f "%U %S" -o ring.cpu)
+  # every control voltage's chain of transients (probe, then the parts from the top band down) starts at once
+  # (OSC_JOBS), each of its ngspice runs through the fit's pool
   # Until 2026-12-20 (the change is below): 4 periods a band, the first dropped, 2 counted (the oscillator
   # bench's own sweep: 13 periods, 3 dropped, 8 counted; since 2026-12-20 6, 1 and 4, and split as here,
   # benches/osc/window.sh), and the split sweep (OSC_SPLIT: bands 12..15,
@@ -301,7 +322,7 @@ bench_ring() {
   # jitter 1.3745 -> 1.3762 ps, cancel_gain_db 12.395 -> 12.466 (tt), ss jitter 1.5130 -> 1.5109 with only
   # the table new, ff lock_time_us 12.301 -> 12.257, cal_error_pct 0.9133 -> 0.9095
   # (benches/model/README.md, the runs of 2026-12-20, for ss and every row)
-  OSC_JOBS=$ringw OSC_SPLIT=${KC_FIT_SPLIT-12:15 6:11 0:5} OSC_SLOT=${KC_FIT_SLOT:-3} OSC_SETTLE=${KC_FIT_SETTLE:-0} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
+  OSC_JOBS=$(wc -w <<< "$vcs") OSC_SPLIT=${KC_FIT_SPLIT-12:15 6:11 0:5} OSC_SLOT=${KC_FIT_SLOT:-3} OSC_SETTLE=${KC_FIT_SETTLE:-0} OSC_CYCLES=${KC_FIT_CYCLES:-2} \
     OSC_STEP_POINTS=${KC_FIT_STEP_POINTS:-52} OSC_PROBE_SKIP=${KC_FIT_PROBE_SKIP:-0} OSC_PROBE_CYCLES=2 "${timer[@]}" bash "$table" "$dir/ring" "$header" "$netlist" "$dir/ring.csv" $vcs > ring.out 2> ring.err \
     || fail "the ring's table failed (benches/osc/table.sh, $dir/ring.err: $(tail -n 1 ring.err))"
   {
@@ -424,7 +445,7 @@ bench_pfd() {
   # decks and the div bench cost about 130 s of CPU a corner against 14 s for the one deck of before (the
   # runs of docs/failures/fit-pfd-offset-edges.md, three fits side by side); three points (0.28 0.35 0.42)
   # would save about 45 s: not tried
-  local i=0 vlf offs="" name pvcs=${KC_PFD_VCS:-$vcs}
+  local i=0 vlf offs="" name decks="" pvcs=${KC_PFD_VCS:-$vcs}
   for vlf in $pvcs; do
     name=pfd_$i
     {
@@ -459,7 +480,15 @@ bench_pfd() {
       echo ".endc"
       echo ".end"
     } > $name.sp
-    sim $name
+    decks="$decks $name"
+    i=$((i + 1))
+  done
+  # the decks side by side, then kcmeas on each in the order of the voltages (until this issue each deck ran
+  # after the one before it and its kcmeas)
+  sim_all $decks
+  i=0
+  for vlf in $pvcs; do
+    name=pfd_$i
     meas $name.m pfdcp --wave $name.txt --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
       --fref $fref --skip "${KC_PFD_SKIP:-1}" --vth "$half"
     offs="$offs $(fig $name.m offset_ps)"
@@ -1045,7 +1074,7 @@ bench_noise() {
     echo ".endc"
     echo ".end"
   } > noise_cmp.sp
-  for c in u d s k cmp; do sim "noise_$c"; done
+  sim_all noise_u noise_d noise_s noise_k noise_cmp
   awk '{ u += $1; s += $2 } END { print u, s }' noise_u.cpu noise_d.cpu noise_s.cpu noise_k.cpu noise_cmp.cpu > noise.cpu 2>/dev/null || true
   for c in u d s k; do
     meas "noise_$c.m" noisefit --spectrum "noise_$c.txt" --col onoise_spectrum --white "$fw"
@@ -1116,11 +1145,16 @@ if [ -n "${KC_FIT_ONLY:-}" ]; then
   for b in $KC_FIT_ONLY; do "bench_$b"; cat "$b.fit" 2>/dev/null || true; done
   exit 0
 fi
-# The benches as jobs, at most KC_FIT_JOBS (3) ngspice runs at once: the ring's table counts for 2 (it runs two
-# control voltages at a time), the ring's noise bench for 2 (its kicked and unkicked runs go side by side) and
-# waits for the table (it picks its band from ring.csv); the others count 1 each, the longest first. Each job
-# leaves NAME.ok when it finished well, its messages in NAME.joberr.
+# The benches as jobs, all started at once; every ngspice run waits for a token of the pool (KC_FIT_JOBS), so
+# at most that many run at once whatever the benches are. The ring's noise bench runs after the ring's table in
+# the same job (it picks its band from ring.csv). Each bench leaves NAME.ok when it finished well, its messages
+# in NAME.joberr; a job that fails is named (job_wait), and the fit fails naming the first bench that did not
+# finish.
 # (the div bench runs inside the pfd job, first: the PFD deck takes its output edge)
+# Until this issue: at most KC_FIT_JOBS (3) benches at once, the ring's table and noise bench counting for 2
+# (each ran two decks at a time), each bench one deck after the other: the PFD's five decks and the five .noise
+# decks waited for each other, and the ring's table ran two control voltages at a time, although none of these
+# reads another's output.
 if [ "$subset" = step ]; then queue="dac_code dac_vt pfd lf cp_dc"; rn=0
 else queue="dac_code cmp dac_vt pfd dac_trim noise lf cp_dc"; rn=1; fi
 [ -f "$here/ring_noise.sh" ] || rn=0
@@ -1147,36 +1181,24 @@ bench_ring_noise() {
     || fail "the ring's noise bench failed (benches/model/ring_noise.sh, $dir/ring_noise.err)"
   grep -E '^[a-z][a-z0-9_]* = [-+0-9.eE]+$' ring_noise.out > ring_noise.fit || fail "the ring's noise bench printed no key"
 }
-declare -A pid_of=() weight_of=()
-start_job() {  # start_job NAME WEIGHT
-  rm -f "$1.ok"
-  ( "bench_$1" && touch "$1.ok" ) 2> "$1.joberr" &
-  pid_of[$1]=$!; weight_of[$1]=$2
+# The fit's two longest chains take a freed token before any other bench's (KC_POOL_PRIO high): the ring's
+# table (five chains of four transients) and then its noise bench (three steps), and the DAC's code table (one
+# deck, two or three when a check fails). On the serial runs of this issue (fit.sh with KC_FIT_JOBS = 1, deck by
+# deck): ring chain 23 + 65 s (tt) and 30 + 73 s (ff), code table 55 s (tt) and 128 s (ff), against 484 s (tt)
+# and 713 s (ff) for every deck; a list schedule of those decks on 4 tokens came to 135 s (tt) and 205 s (ff)
+# with these two first, 161 and 222 s in any order (benches/model/README.md, "Side by side")
+run_bench() {
+  case $1 in ring|ring_noise|dac_code) export KC_POOL_PRIO=high ;; esac
+  rm -f "$1.ok"; "bench_$1" && touch "$1.ok"
 }
-used() {  # U = the weight of the jobs still running (finished ones are reaped and dropped)
-  local n
-  U=0
-  for n in "${!pid_of[@]}"; do
-    if kill -0 "${pid_of[$n]}" 2>/dev/null; then U=$((U + weight_of[$n])); else wait "${pid_of[$n]}" || true; unset "pid_of[$n]"; fi
-  done
+ring_chain() {  # the ring's table, then its noise bench (its messages in ring_noise.joberr)
+  run_bench ring || return 1
+  [ "$rn" = 0 ] || run_bench ring_noise 2> ring_noise.joberr
 }
 all="ring $queue"; [ "$rn" = 1 ] && all="$all ring_noise"
-start_job ring $ringw
-rn_started=0
-while :; do
-  used; u=$U
-  if [ "$rn" = 1 ] && [ "$rn_started" = 0 ] && [ -z "${pid_of[ring]:-}" ]; then
-    [ -f ring.ok ] || break   # the table failed: stop starting jobs (reported below)
-    if [ $((jobs - u)) -ge "$ringw" ]; then start_job ring_noise "$ringw"; rn_started=1; continue; fi
-  fi
-  if [ -n "$queue" ] && [ $((jobs - u)) -ge 1 ]; then
-    set -- $queue; start_job "$1" 1; shift; queue="$*"; continue
-  fi
-  [ -z "$queue" ] && { [ "$rn" = 0 ] || [ "$rn_started" = 1 ]; } && break
-  sleep 1
-done
-while used; [ "$U" -gt 0 ]; do sleep 1; done
-wait || true
+job_start ring ring_chain
+for b in $queue; do job_start "$b" run_bench "$b"; done
+job_wait || true   # each failed job is named on stderr; the fit's own message below
 for b in $all; do
   [ -f "$b.ok" ] || fail "bench $b failed: $(tail -n 1 "$b.joberr" 2>/dev/null)"
 done

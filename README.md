@@ -174,7 +174,8 @@ tests/logic/test_bench.sh: a case that checks nothing fails), the d_cosim smoke 
 library from a folder whose path has capital letters (`make logic-path-test`), and the model's tests (`make
 model-test` and `make model-noise-test`, tests/model), and the mismatch draws of the duty and pump
 benches (`make draws-test`, tests/mismatch), the readers of the stock flow's reports (`make flow-test`,
-tests/flow), and the datasheet's generator (`make datasheet-test`, tests/datasheet). The smoke deck, the lint, the synthesis check and the
+tests/flow), the datasheet's generator (`make datasheet-test`, tests/datasheet), and the model fit's token pool
+(`make pool-test`, tests/pool: scripts/jobpool.sh). The smoke deck, the lint, the synthesis check and the
 path build count as one case each, passed when they exit 0; a suite that fails to build or prints no closing
 line counts as a failure.
 
@@ -259,5 +260,5 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | docs/ | the datasheet (docs/datasheet.md, generated), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
-| scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), the datasheet's generator (datasheet.sh), plots |
+| scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), the datasheet's generator (datasheet.sh), the token pool and job runner that bound the model fit's ngspice runs (jobpool.sh, KC_FIT_JOBS; make pool-test), plots |
 | .ci/run | CI: build, `make test`, the sign-off command on each configuration, then the pending list, wall and CPU time |

@@ -464,3 +464,11 @@ fault's pump benches 82 / 79 / 69, the layout fault's oscillator benches 69 / 67
 loop bench at ff: its fit 440 s under CI's load (196 s alone), the preset and twin 4.5 minutes, the 40 cycles 25
 minutes (3 ps largest step), then the faults' 444 s. Not tried: ordering the benches so that the loop benches'
 fits get the cores first (they share the machine's eight with nine fits at the start).
+
+With the issue "The segmented tone-free quantizer as a second modulator mode" the fit runs every ngspice deck
+through one pool of KC_FIT_JOBS tokens (4 unless set; 3 benches' worth before), its independent decks side by
+side (the ring table's five voltages, the PFD's five decks, the five .noise decks) and its two longest chains
+first; the loop bench's own fit takes 8 tokens under the sign-off command, so that among the fits that start
+together the one its transient waits for gets the larger share of the machine (the same decks and files:
+benches/model/README.md, "Side by side"). With two tokens on a loaded machine make model's wall fell from 356
+to 310 s (tt) and from 477 to 377 s (ff); not yet measured in CI.

@@ -56,9 +56,18 @@ the five. The model reads such a fit only for `kcsim --step --trim 16` (model/RE
 used"; kcsim refuses it for anything else). Its series is the whole fit's: on fit_tt.txt less the keys the
 subset leaves out, `kcsim --step` wrote the same series and figures, byte for byte.
 
-The benches run as jobs, at most KC_FIT_JOBS = 3 ngspice runs at once (the ring's table and the ring's
-noise bench run two decks at a time and count for 2; the ring's noise waits for the table, whose ring.csv
-gives it its band). Each ngspice run is single-threaded.
+The benches run as jobs, all started at once, and every ngspice run of the fit takes one of KC_FIT_JOBS
+tokens first (4 unless set; scripts/jobpool.sh): fit.sh writes an ngspice of the same path first on PATH
+(DIR/.pool/bin/ngspice) that waits for a token, so the helpers it calls (benches/osc/table.sh,
+ring_noise.sh, benches/lf/run.sh) run theirs through the same pool, and at most KC_FIT_JOBS decks run at
+once. Decks that read no other deck's output run side by side: the ring table's five control voltages (each
+a chain of probe and three parts), the PFD's five decks (after the divider's, whose edge they take), the
+five .noise decks; every kcmeas step still reads the same files in the same order within its bench. The
+ring's noise waits for the table (ring.csv gives it its band). The two longest chains, the ring's (table,
+then noise) and the DAC's code table, take a freed token before any other bench. Each ngspice run is
+single-threaded; KC_FIT_JOBS = 1 runs every deck one after the other. Which deck waits for which changes no
+deck and no output: a serial run (KC_FIT_JOBS = 1) and a run with 2 tokens wrote the same files, byte for
+byte but for the run folder's name in the decks and the fit's "# made by" line ("Side by side", below).
 
 A key whose bench cannot run on the netlist given (kc_cmp without its offset trim, kc_lf without its
 switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then refuses the fit.
@@ -175,6 +184,61 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   both, lock_time_us 8.261 both, cal_error_pct 0.4642 against 0.4627, the spurs the same to 0.01 dB, for
   244 s of CPU against 291 s in CI (this machine's CPU a unit of work moved by up to 1.7 times over that day:
   docs/loop.md, "CI's CPU").
+
+## Side by side: the fit's pool (the issue "The segmented tone-free quantizer as a second modulator mode")
+
+CI's wall time waits for this fit twice on its longest path: the loop bench at ff makes it before its
+transient, and the planted comparator fault reruns the model bench at three corners after the spec group. The
+fit is the same decks as before; what changed is which deck waits for which (fit.sh, "The benches as jobs"):
+
+- every ngspice run takes a token of one pool of KC_FIT_JOBS (scripts/jobpool.sh), the helpers' runs too
+  (an ngspice first on PATH that waits for a token), instead of a count of benches with weights;
+- every bench starts at once; the decks that read no other deck's output run side by side: the ring
+  table's five control voltages (two at a time before), the PFD's five decks after the divider's (one
+  after the other before: 132 s of a serial run at tt, the fit's longest bench), the five .noise decks;
+- the ring's chain (table, then its noise bench) and the DAC's code table take a freed token first;
+- KC_FIT_JOBS 4 unless set (3 before); the loop bench's own fit, under the sign-off command only, 8.
+
+Deck by deck (the serial runs: KC_FIT_JOBS = 1, each deck's time from its log's, s, on a machine loaded by
+other work, load average 3 to 9 on its 8 processors; 2026-12-21):
+
+| corner | every deck | ring table (a voltage: probe + 3 parts) | ring noise (pre, frozen, the two kick runs) | code table | comparator (coarse, fine) | divider, PFD (5 decks) | DAC voltages, trim |
+|---|---|---|---|---|---|---|---|
+| tt | 484 | 93.1 (15.3 to 23.0) | 10.1, 22.5, 26.8 and 32.0 (side by side, the script before) | 55.3 | 15.8, 45.6 | 20.4, 111.9 | 24.5, 17.0 |
+| ff | 713 | 142.7 (25.1 to 29.9) | 12.9, 21.0, 37.4 + 39.2 | 127.7 | 18.3, 65.9 | 25.8, 129.6 | 55.5, 27.9 |
+
+A list schedule of those deck times (dependencies as in fit.sh, a freed token to the first waiting deck, the
+high ones first; 300 random orders of the rest; a calculation, not a run), wall s, mean (worst):
+
+| tokens | tt, before (bench weights) | tt, now | ff, before | ff, now |
+|---|---|---|---|---|
+| 2 | 316 | 251 (272) | 440 | 370 (398) |
+| 3 (before: the default) | 254 | 175 (200) | 312 | 256 (284) |
+| 4 (now: the default) | 194 | 135 (165) | 283 | 205 (238) |
+| 8 (the loop bench's fit under the sign-off command) | 132 | 88 (88) | 157 | 128 (139) |
+
+With 8 tokens or more the fit takes as long as its longest chain: the ring's (tt: a voltage's table 23 s,
+then the noise bench's 65 s; ff 30 + 73 s) or the code table's one deck at ff (128 s). Before, the PFD job's
+six decks in a row (132 s at tt, 155 s at ff) set that bound.
+
+Measured (this machine's rule for a helper: two heavy processes at most, so two tokens; make model's three
+commands, fit.sh then kcsim's default case, on a snapshot of the tree before and after; /usr/bin/time of
+the whole; load average 8 to 9 from other work throughout):
+
+| corner, 2 tokens | wall, before / now | CPU of the whole (user + system), before / now | wall / (CPU / 2), before / now |
+|---|---|---|---|
+| tt | 356 / 310 s (-13%) | 512.4 / 543.9 s | 1.39 / 1.14 |
+| ff | 477 / 377 s (-21%) | 733.7 / 659.4 s | 1.30 / 1.14 |
+
+(The CPU of the same decks moved by up to 10% between runs with the load; the last column is how far each run
+stays from keeping both tokens busy all the way, which the load moves less.) Serial runs (1 token) took 472 s
+(the script before) and 538 s (now) at tt, 714 s at ff, under the same load.
+
+Every file the fit writes (decks, waves, kcmeas outputs, the fit's parts) was the same, byte for byte, in
+the serial runs, the runs with 2 tokens and the script before (at tt 267 files, at ff 269), once the run
+folder's name is taken out of the decks' paths; fit.txt differs only in its "# made by" line (the time),
+and kcsim's default case printed the same. At ff the PFD deck at 0.35 V (pfd_2) failed under KLU and ran with the
+sparse solver in every run, as before (solver_retries.txt).
 
 ## The fit's CPU cut of 2026-12-20 (branch fitcpu)
 
