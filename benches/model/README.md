@@ -239,6 +239,8 @@ the serial runs, the runs with 2 tokens and the script before (at tt 267 files, 
 folder's name is taken out of the decks' paths; fit.txt differs only in its "# made by" line (the time),
 and kcsim's default case printed the same. At ff the PFD deck at 0.35 V (pfd_2) failed under KLU and ran with the
 sparse solver in every run, as before (solver_retries.txt).
+The step subset (`fit.sh DIR tt step`, 2 tokens: 200 s wall) wrote its 159 files as the whole serial run at tt
+wrote those of the same names, and every key it holds with the same value.
 
 ## The fit's CPU cut of 2026-12-20 (branch fitcpu)
 
