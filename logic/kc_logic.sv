@@ -1,5 +1,6 @@
 // kc_logic: top of the kiloclock-fracn logic: registers, start-up sequencer, band search, lock
-// detector, gain calibration and the modulator path (MASH 1-1 and dithered requantizer).
+// detector, gain calibration and the modulator path (MASH 1-1 or, with CTRL's sq, the segmented
+// quantizer; the dithered requantizer).
 //
 // One input vector and one output vector, because ngspice's d_cosim (through vlnggen) flattens
 // ports in an order of its own; logic/README.md has the bit map, the d_cosim bit order (MSB first),
@@ -11,8 +12,10 @@
 //   dout[4:0] m  [10:5] d  [11] sgn  [12] csel  [13] cselb  [17:14] band  [22:18] trim  [23] eq
 //   [24] eqb  [25] hold  [26] holdb  [31:27] os  [32] oss  [33] lock  [34] cal_done  [35] cal_fail
 //   [36] cfg_err  [37] lol  [41:38] state  [57:42] cfg_rdata (read data, cfg_clk domain)
-// The bits added for the register block (din[26], dout[57:42]) sit above the old ones, so every old bit
-// keeps its place. The register map, the enable (register EN, ordered with the writes) and the status
+//   [58] w4 (= CTRL's sq: kc_div holds the DAC's en for 4 VCO periods instead of 2, the DAC's full scale
+//   doubled for the segmented quantizer's running sum in (-2, +2))
+// The bits added for the register block (din[26], dout[57:42]) and w4 (dout[58]) sit above the old ones, so
+// every old bit keeps its place. The register map, the enable (register EN, ordered with the writes) and the status
 // read-back through a handshake: docs/registers.md and kc_regs.sv.
 // Clock domains: divider (divo, falling edges: modulator, requantizer, m, divider monitor),
 // reference (ref, falling edges: sequencer, band search, lock detector, calibration; cmp_q sampled
@@ -21,13 +24,19 @@
 // the old rst_n): counting R0 as the first rising divo edge after pll_en rises, R0..R2 carry
 // m = nint and d = 0; R3 is modulated edge 0 (E[0] = 0). While pll_en = 0 (or cfg_err): m = nint
 // (clamped to 12..19), d = 0, sgn = 0, csel = 1.
+// Modulator select (CTRL bit 6, sq; quasi-static like every CTRL bit): sq = 0 (reset), the MASH 1-1
+// (kc_mash11), bit-identical to the logic before the segmented quantizer; sq = 1, the segmented quantizer
+// (kc_segq), whose y, NINT and E/2 take the MASH's places into m_q and the requantizer (the block
+// "divider domain: modulator path" below). The mode not in use is held in reset, and the segmented
+// quantizer's clock is gated off (kc_icg) while sq = 0, so none of its flops takes an edge in the MASH mode.
+// With sq = 1, R7 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R6 carry m = NINT, d = 0.
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
 // sequencer back to SETTLE, no lol) -> cfg_clk (the acknowledge); the block "word change" below and
 // logic/README.md ("The word change while running").
 module kc_logic (
     input  wire [26:0] din,
-    output wire [57:0] dout
+    output wire [58:0] dout
 );
     wire        clk_div   = din[0];
     wire        clk_ref   = din[1];
@@ -47,7 +56,7 @@ module kc_logic (
     logic        en_reg;          // kc_regs' EN
     logic [15:0] frac;
     logic [4:0]  nint_c;
-    logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en;
+    logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en, sq;
     logic [3:0]  band_ovr;
     logic [4:0]  trim_ovr;
     logic [5:0]  os_ovr;
@@ -79,6 +88,7 @@ module kc_logic (
         .band_ovr_en(band_ovr_en),
         .trim_ovr_en(trim_ovr_en),
         .os_ovr_en  (os_ovr_en),
+        .sq         (sq),
         .band_ovr   (band_ovr),
         .trim_ovr   (trim_ovr),
         .os_ovr     (os_ovr),
@@ -168,18 +178,48 @@ module kc_logic (
     assign wack_t = wseen_t;
 
     // ---------------- divider domain: modulator path ----------------
+    // The MASH 1-1 (sq = 0) or the segmented quantizer (sq = 1). The one not in use is held in reset
+    // (its outputs all 0); the segmented quantizer also takes its clock through a gate (kc_icg, en = sq,
+    // quasi-static: it changes only while EN = 0, and the quantizer is then in reset as well, so a gate's
+    // edge that races a change clocks flops held in reset), so in the MASH mode none of its flops takes an
+    // edge. The MASH keeps divo itself (no gate on its clock: its tree and timing as before); held in reset
+    // in the SQ mode, its flops keep their values (a1n loads x_nx, constant but at a word change).
     logic signed [2:0]  y_nx;
     logic signed [16:0] e_nx;
     logic               e_int;
     logic        [15:0] e_res;
     kc_mash11 u_mash (
         .clk  (clk_div),
-        .rst_n(div_rst_n),
+        .rst_n(div_rst_n & ~sq),
         .x_nx (wload ? frac : wword[15:0]),  // wword[15:0]'s next value
         .y_nx (y_nx),
         .e_nx (e_nx),
         .e_int(e_int),
         .e_res(e_res)
+    );
+    // the segmented quantizer: it takes wword (flops) for stage 0 and carries the word along its pipeline;
+    // y_sq (-2..+3), nint_sq (the NINT of y_sq's sample) and E/2 in the MASH's form (e_sq; e_int_sq,
+    // e_res_sq), all flops, for the step the next fall takes (kc_segq.sv)
+    logic               clk_sq;
+    logic signed [2:0]  y_sq;
+    logic        [4:0]  nint_sq;
+    logic signed [16:0] e_sq;
+    logic               e_int_sq;
+    logic        [15:0] e_res_sq;
+    kc_icg u_sq_cg (
+        .clk (clk_div),
+        .en  (sq),
+        .gclk(clk_sq)
+    );
+    kc_segq u_sq (
+        .clk  (clk_sq),
+        .rst_n(div_rst_n & sq),
+        .word (wword),
+        .y    (y_sq),
+        .nint (nint_sq),
+        .e    (e_sq),
+        .e_int(e_int_sq),
+        .e_res(e_res_sq)
     );
 
     // m_q: the divide value of the step, wword's NINT plus the MASH's y, one flop a bit, so that m
@@ -189,18 +229,32 @@ module kc_logic (
     // (wword's NINT a fall later) used to give after the flops, to the bit: in reset the MASH is cleared,
     // so y_nx = 0 there (acc1 = acc2 = c2 = 0 and x < 65536) and m_q = wword's NINT, as wnint_y + 0 was.
     // y_nx is -1..+2, so the sum is a choice of four precomputed values (m's timing: y_nx is late).
-    logic [4:0] m_q, m_nx;
+    // With sq = 1: m = nint_sq + y_sq (both flops of kc_segq: the NINT of y's own sample), 10..22; until
+    // the quantizer's first valid output y_sq = 0 and nint_sq is the word in effect, so m = NINT.
+    logic [4:0] m_q, m_nx, m_mash, m_sq;
     wire  [4:0] wb = wword[20:16];
     always_comb begin
         case (y_nx)
-            3'b111:  m_nx = wb - 5'd1;
-            3'b000:  m_nx = wb;
-            3'b001:  m_nx = wb + 5'd1;
-            3'b010:  m_nx = wb + 5'd2;
-            default: m_nx = wb + {{2{y_nx[2]}}, y_nx};  // not reached (y in -1..+2)
+            3'b111:  m_mash = wb - 5'd1;
+            3'b000:  m_mash = wb;
+            3'b001:  m_mash = wb + 5'd1;
+            3'b010:  m_mash = wb + 5'd2;
+            default: m_mash = wb + {{2{y_nx[2]}}, y_nx};  // not reached (y in -1..+2)
         endcase
     end
+    assign m_sq = nint_sq + {{2{y_sq[2]}}, y_sq};
+    assign m_nx = sq ? m_sq : m_mash;
     always_ff @(negedge clk_div) m_q <= m_nx;
+
+    // the requantizer's input: the MASH's E (|E| < 1) or the segmented quantizer's E/2 (|E| < 2), both in
+    // the MASH's form, so that kc_requant's arithmetic is the same: code = floor(63 E/2 + u) in the SQ mode
+    // (the DAC's pulse of 4 VCO periods doubles its charge a code), csel = (E >= 0), big = |E/2| >= 1/8
+    logic signed [16:0] e_rq;
+    logic               e_int_rq;
+    logic        [15:0] e_res_rq;
+    assign e_rq     = sq ? e_sq : e_nx;
+    assign e_int_rq = sq ? e_int_sq : e_int;
+    assign e_res_rq = sq ? e_res_sq : e_res;
 
     logic [5:0] d;
     logic       sgn, csel, cselb, rq_big;
@@ -216,9 +270,9 @@ module kc_logic (
     kc_requant u_rq (
         .clk      (clk_div),
         .rst_n    (div_rst_n),
-        .e        (e_nx),
-        .e_int    (e_int),
-        .e_res    (e_res),
+        .e        (e_rq),
+        .e_int    (e_int_rq),
+        .e_res    (e_res_rq),
         .cancel_en(cancel_en),
         .gate     (gate_s),
         .d        (d),
@@ -432,6 +486,6 @@ module kc_logic (
         end
     end
 
-    assign dout = {cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
+    assign dout = {sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
                    trim, band, cselb, csel, sgn, d, m};
 endmodule

@@ -44,8 +44,9 @@
 //
 //   0 FRAC[15:0]                                       reset 26214 (x = 0.4)
 //   1 NINT[4:0]                                        reset 16 (N = 16.4 with FRAC's reset)
-//   2 CTRL [0] cancel_en [1] cal_en [2] manual [3] band_ovr_en [4] trim_ovr_en [5] os_ovr_en
-//                                                      reset 1, 1, 0, 0, 0, 0
+//   2 CTRL [0] cancel_en [1] cal_en [2] manual [3] band_ovr_en [4] trim_ovr_en [5] os_ovr_en [6] sq
+//                                                      reset 1, 1, 0, 0, 0, 0, 0 (sq = 0: the MASH 1-1;
+//                                                      1: the segmented quantizer kc_segq, dout[58] w4 = 1)
 //   3 OVR  [3:0] band_ovr [8:4] trim_ovr [14:9] os_ovr (two's complement, -32..31; -32 acts as -31)
 //                                                      reset 8, 16, 0
 //   4 SEQ  [3:0] settle_lg [7:4] bwin_lg [11:8] bwait_lg [15:12] lockk_lg
@@ -93,6 +94,7 @@ module kc_regs (
     output logic        band_ovr_en,
     output logic        trim_ovr_en,
     output logic        os_ovr_en,
+    output logic        sq,       // CTRL[6]: the segmented quantizer in place of the MASH 1-1 (kc_logic)
     output logic [3:0]  band_ovr,
     output logic [4:0]  trim_ovr,
     output logic [5:0]  os_ovr,
@@ -118,7 +120,7 @@ module kc_regs (
     // ---- Reset values: the design's numbers (one place) ----
     localparam logic [15:0] FRAC_RST   = 16'd26214;  // x = 0.4
     localparam logic [4:0]  NINT_RST   = 5'd16;      // N = 16.4, 4.1 GHz
-    localparam logic [5:0]  CTRL_RST   = 6'b00_0011; // cancel_en = 1, cal_en = 1, the rest 0
+    localparam logic [6:0]  CTRL_RST   = 7'b000_0011; // cancel_en = 1, cal_en = 1, the rest 0 (sq = 0: MASH 1-1)
     localparam logic [3:0]  BAND_RST   = 4'd8;       // band override / start band
     localparam logic [4:0]  TRIM_RST   = 5'd16;      // nominal DAC gain
     localparam logic [5:0]  OS_RST     = 6'd0;       // comparator offset trim
@@ -195,7 +197,7 @@ module kc_regs (
     end
 
     logic [4:0]  nint;
-    logic [5:0]  ctrl;
+    logic [6:0]  ctrl;
     logic [14:0] ovr;
     logic [15:0] r4, r5, r6;
     logic [10:0] r7;
@@ -214,7 +216,7 @@ module kc_regs (
             case (addr[2:0])
                 3'd0: frac <= wdata;
                 3'd1: nint <= wdata[4:0];
-                3'd2: ctrl <= wdata[5:0];
+                3'd2: ctrl <= wdata[6:0];
                 3'd3: ovr  <= wdata[14:0];
                 3'd4: r4   <= wdata;
                 3'd5: r5   <= wdata;
@@ -233,6 +235,7 @@ module kc_regs (
     assign band_ovr_en = ctrl[3];
     assign trim_ovr_en = ctrl[4];
     assign os_ovr_en   = ctrl[5];
+    assign sq          = ctrl[6];
     assign band_ovr    = ovr[3:0];
     assign trim_ovr    = ovr[8:4];
     assign os_ovr      = ovr[14:9];
@@ -334,7 +337,7 @@ module kc_regs (
         case (addr)
             A_FRAC: rd_mux = frac;
             A_NINT: rd_mux = {11'd0, nint};
-            A_CTRL: rd_mux = {10'd0, ctrl};
+            A_CTRL: rd_mux = {9'd0, ctrl};
             A_OVR:  rd_mux = {1'b0, ovr};
             A_SEQ:  rd_mux = r4;
             A_LD:   rd_mux = r5;

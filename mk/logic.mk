@@ -13,7 +13,7 @@ LOGIC_MK    := $(abspath $(lastword $(MAKEFILE_LIST)))
 LOGIC_ROOT  := $(abspath $(dir $(LOGIC_MK))/..)
 LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 # Every module but the top, then the top (kc_logic.sv) last.
-LOGIC_MODS  := kc_icg kc_add kc_sync kc_regs kc_mash11 kc_requant kc_divmon kc_seq kc_band kc_lockdet kc_gaincal
+LOGIC_MODS  := kc_icg kc_add kc_sync kc_regs kc_mash11 kc_segq kc_requant kc_divmon kc_seq kc_band kc_lockdet kc_gaincal
 LOGIC_SV    := $(foreach m,$(LOGIC_MODS),$(LOGIC_ROOT)/logic/$(m).sv) $(LOGIC_ROOT)/logic/kc_logic.sv
 VERILATOR   ?= verilator
 NGSPICE     ?= ngspice
@@ -130,3 +130,20 @@ logic-synth: $(LOGIC_SV) $(LOGIC_ROOT)/flow/clkgate_blackbox.v
 logic-lint: $(LOGIC_SV)
 	$(VERILATOR) --lint-only -Wall --top-module kc_logic $(LOGIC_SV)
 	@echo "logic-lint: PASS (verilator -Wall, no warning)"
+
+# The segmented quantizer alone (logic/kc_segq.sv): a self-checking Verilator bench, tests/logic/tb_kc_segq.cpp
+# (the matrices' statistics, the exact arithmetic, the mean against the word, the ranges, the draws); built with
+# --public-flat-rw so that the bench reads the block states, carries and the LFSR (the design is unchanged:
+# the flag touches only this build); prints "N passed, M failed". -Wno-UNOPTFLAT in this build only: a public
+# signal cannot be split, so the carry vector and kc_add's generate/propagate vectors show as circular here
+# (each bit's path is not); the design's own builds (make logic-lint, logic-vl, logic-test) are -Wall clean.
+SEGQ_TB := $(LOGIC_BUILD)/segq/tb_kc_segq
+$(SEGQ_TB): $(LOGIC_ROOT)/logic/kc_add.sv $(LOGIC_ROOT)/logic/kc_segq.sv $(LOGIC_ROOT)/tests/logic/tb_kc_segq.cpp
+	mkdir -p $(LOGIC_BUILD)/segq
+	$(VERILATOR) --cc --exe --build -j 1 -Wall -Wno-UNOPTFLAT --x-initial-edge --public-flat-rw --top-module kc_segq \
+	    --Mdir $(LOGIC_BUILD)/segq/obj -CFLAGS "-O2" -o $@ $(LOGIC_ROOT)/logic/kc_add.sv $(LOGIC_ROOT)/logic/kc_segq.sv \
+	    $(LOGIC_ROOT)/tests/logic/tb_kc_segq.cpp > $(LOGIC_BUILD)/segq/build.log 2>&1 || { tail -30 $(LOGIC_BUILD)/segq/build.log; exit 1; }
+
+.PHONY: segq-test
+segq-test: $(SEGQ_TB)
+	$(SEGQ_TB)

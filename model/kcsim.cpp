@@ -1,5 +1,6 @@
 // model/kcsim.cpp: build/kcsim, the command line of the model (model/README.md).
-//   build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on|off [--cancel on|off] [--time-us T]
+//   build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on|off [--cancel on|off] [--modulator mash|sq]
+//               [--time-us T]
 //               [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
 //               [--kick-us T --kick-mv X] (every filter node steps by X mV at T us after pll_en: loss of lock)
 //               [--word-at-us T --word X] (at T us after pll_en, 0 < T < --time-us, the model writes FRAC then NINT
@@ -49,6 +50,7 @@ const char* const kHelp[][2] = {
     {"--dac-mismatch X", "the DAC's preset gain mismatch, a fraction in (-1, 1) (default 0)"},
     {"--cal on|off", "the gain calibration after lock (register 2 bit 1; default on)"},
     {"--cancel on|off", "the DAC's cancellation of the modulator's error (register 2 bit 0; default on)"},
+    {"--modulator mash|sq", "the modulator: the MASH 1-1 or the segmented quantizer (register 2 bit 6; default mash)"},
     {"--time-us T", "the run's length after pll_en, in (0, 10000] us (default 40)"},
     {"--seed N", "the seed of the comparator's noise (default 1)"},
     {"--cmp-offset-mv X", "the comparator's offset in mV in place of the fit's cmp_offset_mv"},
@@ -145,6 +147,12 @@ int main(int argc, char** argv) {
         else if (a == "--dac-mismatch") { cfg.dac_mismatch = number(a, val()); mm_given = true; }
         else if (a == "--cal") cfg.cal = onoff(a, val());
         else if (a == "--cancel") cfg.cancel = onoff(a, val());
+        else if (a == "--modulator") {
+            const std::string m = val();
+            if (m == "mash") cfg.sq = false;
+            else if (m == "sq") cfg.sq = true;
+            else die("--modulator takes mash or sq, not '" + m + "'");
+        }
         else if (a == "--time-us") cfg.time_us = number(a, val());
         else if (a == "--seed") { cfg.seed = static_cast<uint64_t>(integer(a, val())); seed_given = true; }
         else if (a == "--grid-seeds") grid_seeds = val();

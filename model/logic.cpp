@@ -15,7 +15,7 @@
 namespace kc {
 
 namespace {
-// dout is 64-bit wide in the full top (58 bits) and 32-bit in the earlier top (23 bits)
+// dout is 64-bit wide in the full top (59 bits) and 32-bit in the earlier top (23 bits)
 using DoutT = std::remove_reference_t<decltype(std::declval<Vkc_logic>().dout)>;
 constexpr bool kNewTop = sizeof(DoutT) == 8;
 
@@ -29,6 +29,16 @@ struct HasWword<R, std::void_t<decltype(std::declval<R&>().kc_logic__DOT__wword)
 template <typename R>
 long read_wword(const R& r) {
     if constexpr (HasWword<R>::value) return static_cast<long>(r.kc_logic__DOT__wword);
+    else return -1;
+}
+// the segmented quantizer's output word (kc_segq's word_o), when the top has it
+template <typename R, typename = void>
+struct HasSqWord : std::false_type {};
+template <typename R>
+struct HasSqWord<R, std::void_t<decltype(std::declval<R&>().kc_logic__DOT__u_sq__DOT__word_o)>> : std::true_type {};
+template <typename R>
+long read_sqword(const R& r) {
+    if constexpr (HasSqWord<R>::value) return static_cast<long>(r.kc_logic__DOT__u_sq__DOT__word_o);
     else return -1;
 }
 }  // namespace
@@ -118,6 +128,7 @@ void Logic::eval() {
         out_.lol = bits(o, 37, 1);
         out_.state = bits(o, 38, 4);
         out_.rdata = bits(o, 42, 16);
+        out_.w4 = bits(o, 58, 1);
     } else {
         int os = (regs_[3] >> 9) & 0x3F;  // os_ovr, signed 6-bit
         if (os & 0x20) os -= 64;
@@ -133,7 +144,9 @@ void Logic::set_rst_n(bool v) { rst_n_ = v; eval(); }
 void Logic::set_pll_en(bool v) { pll_en_ = v; eval(); }
 void Logic::set_cmp_q(bool v) { if (v != cmp_q_) { cmp_q_ = v; eval(); } }
 
-long Logic::word_reg() const { return read_wword(*impl_->top.rootp); }
+long Logic::word_reg() const {
+    return out_.w4 ? read_sqword(*impl_->top.rootp) : read_wword(*impl_->top.rootp);
+}
 
 void Logic::cfg_idle() {
     cfg_we_ = false;

@@ -2,7 +2,7 @@
 //
 // The model drives the SAME logic as the transistor loop (logic/*.sv through Verilator). Two tops are
 // handled, told apart by the width of dout at compile time:
-//   the full top:    din[26:0], dout[57:0] (registers, sequencer, band search, lock, calibration)
+//   the full top:    din[26:0], dout[58:0] (registers, sequencer, band search, lock, calibration)
 //   the earlier top:    din[33:0], dout[22:0] (modulator only; presets on pins, rst_n): only manual runs
 //                       (step mode) work with it; the wrapper maps pll_en to rst_n and the registers'
 //                       band/trim/nint/frac/cancel_en to the preset pins.
@@ -12,6 +12,7 @@
 //   dout [4:0] m [10:5] d [11] sgn [12] csel [13] cselb [17:14] band [22:18] trim [23] eq [24] eqb
 //        [25] hold [26] holdb [31:27] os [32] oss [33] lock [34] cal_done [35] cal_fail [36] cfg_err
 //        [37] lol [41:38] state [57:42] cfg_rdata (the register map: docs/registers.md)
+//        [58] w4 (CTRL's sq: the segmented quantizer; the DAC's en 4 VCO periods instead of 2)
 #pragma once
 #include <cstdint>
 #include <memory>
@@ -28,6 +29,7 @@ struct LogicOut {
     bool lock = false, cal_done = false, cal_fail = false, cfg_err = false, lol = false;
     int state = 0;
     int rdata = 0;  // the register block's read data (full top)
+    bool w4 = false;  // dout[58]: the DAC's pulse of 4 VCO periods (the segmented quantizer's mode, CTRL bit 6)
 };
 
 class Logic {
@@ -51,7 +53,9 @@ public:
     void cfg_idle();
     // The divider domain's word register {NINT, FRAC} (kc_logic's wword, 21 bits, /*verilator public_flat_rd*/),
     // read now: just before a falling edge of divo it is the word of the m presented after that edge.
-    // -1 when the Verilated top has no such register (the earlier top).
+    // With w4 = 1 (the segmented quantizer) it is the word that rode along the quantizer's pipeline with the
+    // y that m takes at that edge (kc_segq's word_o, public_flat_rd), so that E = sum (m - word) stays exact
+    // across a word change. -1 when the Verilated top has no such register (the earlier top).
     long word_reg() const;
     const LogicOut& out() const { return out_; }
     // The run's time in seconds, for the input trace (below); the loop sets it before each event.

@@ -182,7 +182,7 @@ void Sim::advance_to(double t_limit, bool& vco_hit) {
 }
 
 void Sim::on_vco() {
-    Divider::Event e = div_.at_phase(logic_.out().m);
+    Divider::Event e = div_.at_phase(logic_.out().m, logic_.out().w4);  // w4: the DAC's en 4 VCO periods
     const double d = div_.delay();
     if (e == Divider::EDGE) {
         tev_[DIVO_RISE] = t_ + d;
@@ -366,7 +366,7 @@ Result Sim::run() {
                       "the full 27/58-bit top; only --step runs with it";
             return r;
         }
-        write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0));  // manual = 0, no overrides
+        write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0) | (cfg_.sq ? 64 : 0));  // manual = 0, no overrides
         for (auto& w : cfg_.regs) write_setup(w.first, w.second);
         logic_.cfg_write(8, 1);  // EN = 1: the configuration closed (docs/registers.md); pll_en starts the loop
         for (auto& w : cfg_.late_writes) logic_.cfg_write(w.first, w.second);  // refused (EN = 1)
@@ -385,7 +385,7 @@ Result Sim::run() {
         const int band = cfg_.band;
         if (band < 0 || band > 15) { r.error = "step mode needs --band 0..15"; return r; }
         const int trim = std::clamp(cfg_.trim, 0, 31);
-        write_setup(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32);  // manual, overrides on, cal off
+        write_setup(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32 | (cfg_.sq ? 64 : 0));  // manual, overrides on, cal off
         write_setup(3, band | (trim << 4));                        // os_ovr = 0
         for (auto& w : cfg_.regs) write_setup(w.first, w.second);
         logic_.cfg_write(8, 1);  // EN = 1 (the earlier top has no EN: ignored there)
@@ -712,7 +712,10 @@ void Sim::bench_figures(Figures& f) const {
     size_t j1 = 0;  // the divider edge whose fall that is: the last rise before it
     if (jf < div_fall_t_.size())
         while (j1 + 1 < div_t_.size() && div_t_[j1 + 1] < div_fall_t_[jf]) ++j1;
-    const size_t jr3 = jf < div_fall_t_.size() ? j1 + 2 : div_t_.size();
+    // With the segmented quantizer (cfg_.sq) its pipeline puts modulated edge 0 at R7 (kc_segq.sv: R0..R6 carry
+    // m = NINT), and the code is 63 E/2 (the DAC's pulse of 4 VCO periods): e below is E/2 from R7 on.
+    const size_t jr3 = jf < div_fall_t_.size() ? j1 + 2 + (cfg_.sq ? 4 : 0) : div_t_.size();
+    const double e_scale = cfg_.sq ? 0.5 : 1.0;
     if (jr3 < div_t_.size() && jr3 < div_e_.size()) {
         std::vector<int> code;
         std::vector<double> e;
@@ -721,7 +724,7 @@ void Sim::bench_figures(Figures& f) const {
             const long k = std::lround((div_t_[j] - s_.t_ref[0]) * kFref);
             const bool in = k >= 0 && k < static_cast<long>(n) && std::fabs(div_t_[j] - s_.t_ref[static_cast<size_t>(k)]) < 0.5 * tref;
             code.push_back(div_code_[j]);
-            e.push_back(div_e_[j] - div_e_[jr3]);
+            e.push_back((div_e_[j] - div_e_[jr3]) * e_scale);
             use.push_back(in && s_.lock[static_cast<size_t>(k)]);
         }
         const benchfig::RqStat rq = benchfig::requant_stat(code, e, use);

@@ -18,6 +18,7 @@ struct RunConfig {
     double dac_mismatch = 0.0;   // preset DAC gain mismatch x: the DAC's charge times (1 + x)
     bool cal = true;             // CTRL cal_en
     bool cancel = true;          // CTRL cancel_en
+    bool sq = false;             // CTRL sq (bit 6): the segmented quantizer in place of the MASH 1-1 (--modulator sq)
     double time_us = 40.0;       // run length after pll_en (cold start): long enough for "stays" (lock_time)
     uint64_t seed = 1;           // comparator noise
     bool cmp_offset_given = false;

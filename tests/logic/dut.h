@@ -1,7 +1,7 @@
 // Drive and read kc_logic's two vectors (kiloclock-fracn logic bench), and an event-driven plant
 // around it for the sequencer, band search, lock detector and calibration checks.
 //
-// Dut: the bit map of logic/README.md (din[26:0], dout[57:0]), register writes and reads through
+// Dut: the bit map of logic/README.md (din[26:0], dout[58:0]), register writes and reads through
 // cfg_clk, the enable (register EN), the power-on reset (the first evaluation with rst_n = 0, then
 // rst_n = 1), idle cfg_clk cycles.
 //
@@ -77,6 +77,7 @@ struct Out {
     int lol() const { return f(37, 1); }
     int state() const { return f(38, 4); }
     int rdata() const { return f(42, 16); }
+    int w4() const { return f(58, 1); }  // CTRL's sq: the DAC's pulse of 4 VCO periods
 };
 
 class Dut {

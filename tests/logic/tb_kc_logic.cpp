@@ -1391,7 +1391,7 @@ void test_cal_off(VerilatedContext* ctx) {
 // each with every field off its reset value.
 struct RegW { int addr; uint32_t mask, val, rst; };
 const RegW kRegs[] = {
-    {R_FRAC, 0xFFFF, 40000, 26214}, {R_NINT, 0x1F, 13, 16}, {R_CTRL, 0x3F, 0x2D, 3},
+    {R_FRAC, 0xFFFF, 40000, 26214}, {R_NINT, 0x1F, 13, 16}, {R_CTRL, 0x7F, 0x6D, 3},
     {R_OVR, 0x7FFF, (uint32_t)(5 | (19 << 4) | (61 << 9)), (uint32_t)(8 | (16 << 4))},
     {R_SEQ, 0xFFFF, 0x7539, 0x8368}, {R_LD, 0xFFFF, 0x3A57, 0x4846}, {R_CAL, 0xFFFF, 0xB3A6, 0x62B7},
     {R_SEQ2, 0x0F7F, 0x0A2B, 0x043C},
@@ -1415,6 +1415,7 @@ void test_reg_readback(VerilatedContext* ctx) {
     if (b.read(R_EN) != 0) err.push_back("EN reset reads 1");
     if (b.read(R_STAT) & 0x0FFF & ~(uint32_t)S_RUN) err.push_back("STAT after reset " + hex(b.read(R_STAT)) + ", flags not 0");
     if (b.read(R_FSTG) != 26214) err.push_back("staged FRAC after reset " + std::to_string(b.read(R_FSTG)));
+    if (b.out().w4() != 0) err.push_back("w4 (dout[58]) is 1 after reset (CTRL's sq resets to 0, the MASH 1-1)");
     report("regs-readback-reset", err, "registers 0..8, STAT, FSTG at their reset values");
 
     err.clear();
@@ -1434,6 +1435,7 @@ void test_reg_readback(VerilatedContext* ctx) {
         if ((uint32_t)v != (kRegs[i].val & kRegs[i].mask)) err.push_back("reverse order: register " + std::to_string(i) + " reads " + hex(v));
     }
     if (b.read(R_FSTG) != 40000) err.push_back("staged FRAC " + std::to_string(b.read(R_FSTG)) + ", not the last FRAC write 40000");
+    if (b.out().w4() != 1) err.push_back("w4 (dout[58]) is not 1 with CTRL's sq (bit 6) written 1");
     // LOOP while idle: the register values (band, trim, os code) as on the pins
     int lp = b.read(R_LOOP);
     Out o = b.out();
