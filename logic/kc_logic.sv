@@ -29,7 +29,7 @@
 // (kc_segq), whose y, NINT and E/2 take the MASH's places into m_q and the requantizer (the block
 // "divider domain: modulator path" below). The mode not in use is held in reset, and the segmented
 // quantizer's clock is gated off (kc_icg) while sq = 0, so none of its flops takes an edge in the MASH mode.
-// With sq = 1, R7 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R6 carry m = NINT, d = 0.
+// With sq = 1, R11 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R10 carry m = NINT, d = 0.
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
 // sequencer back to SETTLE, no lol) -> cfg_clk (the acknowledge); the block "word change" below and

@@ -2,7 +2,9 @@
 //
 // In:  e (signed, 2^-16 VCO period a unit, |E| < 1) for the divider edge that the next falling
 //      edge of clk sets up, with its parts from kc_mash11's flops: E = e_int - e_res / 65536;
-//      cancel_en.
+//      cancel_en. With CTRL's sq (kc_logic's mux) the same three from kc_segq's flops carry E/2 of the
+//      segmented quantizer's E in (-2, +2): the arithmetic below is the same, the code is 63 E/2, and the
+//      DAC's pulse of 4 VCO periods (kc_logic's w4) doubles its charge a code; big is then |E/2| >= 1/8.
 // Out (registered on the FALLING edge of clk, so stable around divo's rising edge):
 //   d[5:0] DAC magnitude, sgn, csel, cselb.
 // Arithmetic: v = 63*E (full scale 63 LSB = one VCO period of pump charge), plus an 8-bit dither

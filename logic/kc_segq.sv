@@ -42,25 +42,32 @@
 //   o_d = x_0[d] XOR c_d[0],   c_{d+1} = (x_0[d] + c_d + s_d) / 2,   y = c_16 (x_0 < 2^16),
 // and c_d stays in -2..+3 (3-bit two's complement; from c in -2..3, x bit 0..1, s -3..3 the even sum is
 // -4..6). Only this 3-bit carry runs along the chain: each block forms, from its own flops (its state,
-// its 4 random bits) and its word bit, the next carry for each of the six possible carries in (tbl), and
-// the chain is one 3-bit select a block; the next state is the o = 0 or o = 1 candidate by the carry's
-// bit 0.
+// its 4 random bits) and its word bit, the next carry for each of the six possible carries in (with
+// c = 2h + l: h + q_l, q_l = (x_0[d] + l + s_o) / 2 for o = x_0[d] XOR l), and the chain is one 3-bit
+// select a block; the next state is the o = 0 or o = 1 candidate by the carry's bit 0.
 //
 // Pipeline (the flow's divo constraint, 1000 ps at the slow corner; the chain is serial): the 16 blocks
-// in NS = 16 / B = 4 stages of B = 4 blocks, skewed by one step a stage. Stage g holds blocks
-// 4g..4g+3 and, in flops, the carry into it (cst), the word of the sample it works on (wst) and a valid
+// in NS = 16 / B = 8 stages of B = 2 blocks, skewed by one step a stage. Stage g holds blocks
+// 2g, 2g+1 and, in flops, the carry into it (cst), the word of the sample it works on (wst) and a valid
 // bit (vst); stage 0 takes the carry 0 and the word register of kc_logic (wword) itself. The word
 // {NINT, FRAC} rides along with its sample, so that m = NINT + y and E = sum (y - FRAC / 2^16) use the
-// word of the same sample: a word change while running is exact, taken NS + 1 steps after the MASH
+// word of the same sample: a word change while running is exact, taken NS = 8 steps after the MASH
 // would take it. After the last stage: y (y_q), the sample's word (word_o) and a valid bit (v_o), all
-// flops; then E's two accumulators (below). B = 4: the chain of 4 selects from the stage's flops.
+// flops; then E's two accumulators (below). Why B = 2: a stage's path is its first block's tables
+// (from its state and draw flops) and then B selects; ORFS's synthesis of this block alone, timed by
+// OpenSTA with the slow corner's libraries at 1000 ps (no wires, the flow's 5% derate and 10 ps
+// uncertainty): B = 4, -565 ps (and -1040 ps in a first form whose chain was written as small adds, which
+// the synthesis made full adders); B = 2, +145 ps (tables 0.45 ns, two selects 0.2 ns).
 // Latency: with the MASH, the third divo fall after pll_en takes the first step and R3 is modulated edge
-// 0; here that fall starts the first sample in stage 0, y is valid in y_q after the sixth fall, and the
-// seventh fall presents it: **R7 is modulated edge 0 (E[0] = 0), R0..R6 carry m = NINT and d = 0**.
+// 0; here that fall starts the first sample in stage 0, y is valid in y_q after the tenth fall, and the
+// eleventh fall presents it: **R11 is modulated edge 0 (E[0] = 0), R0..R10 carry m = NINT and d = 0**.
 //
 // Valid bits (Property 3: t_d = 0 before the first sample, t_d[n] a function of t_d[n-1], r_d[n],
 // o_d[n]): a block's state stays 0 (its reset) until its stage's first valid sample, and y_q is 0 until
-// the first valid output, so m = NINT there (as the MASH's R0..R2) and E starts at 0 with it.
+// the first valid output, with nint the NINT of the word in effect (the input word) until then, so m = NINT
+// there (as the MASH's R0..R2) and E starts at 0 with it. (nint from word_o alone gave m = 0 at R2 when
+// divo had not run before the enable: the word flops load only at divo's falls, and the first two fell
+// in reset; the logic bench's sq cases start that way.)
 //
 // E for the requantizer, in the MASH's conventions (kc_mash11): the outputs describe the step that the
 // next divo fall takes; e_int, e_res and e are the running sum of all steps before it. Two 18-bit
@@ -105,7 +112,7 @@ module kc_segq #(
     output logic        [15:0] e_res
 );
     localparam int K  = 16;      // blocks (fraction bits)
-    localparam int B  = 4;       // blocks a pipeline stage
+    localparam int B  = 2;       // blocks a pipeline stage (header: the chain's timing)
     localparam int NS = K / B;   // stages
 
     // A_o (o = 1): the next state from state t and the uniform 4-bit r (cumulative thresholds in 1/16)
@@ -129,6 +136,37 @@ module kc_segq #(
         endcase
     endfunction
 
+    // The carry tables (header, "How a step is computed"), as tables of constants so that synthesis
+    // forms no adder on the chain: A = s_e / 2 (o = 0, s even: -1..1) and B = (1 + s_o) / 2 (o = 1, s odd:
+    // -1..2) from the state t and the draw r, by the same thresholds as nxt_e and nxt_o
+    function automatic logic [2:0] a_of(input logic [2:0] t, input logic [3:0] r);
+        case (t)
+            3'b110:  a_of = (r < 4'd4) ? 3'b000 : 3'b001;                           // -2 -> -2 / 0
+            3'b111:  a_of = (r < 4'd10) ? 3'b000 : 3'b001;                          // -1 -> -1 / +1
+            3'b001:  a_of = (r < 4'd6) ? 3'b111 : 3'b000;                           // +1 -> -1 / +1
+            3'b010:  a_of = (r < 4'd12) ? 3'b111 : 3'b000;                          // +2 ->  0 / +2
+            default: a_of = (r < 4'd2) ? 3'b111 : ((r < 4'd14) ? 3'b000 : 3'b001);  //  0 -> -2 / 0 / +2
+        endcase
+    endfunction
+    function automatic logic [2:0] b_of(input logic [2:0] t, input logic [3:0] r);
+        case (t)
+            3'b110:  b_of = (r < 4'd12) ? 3'b001 : 3'b010;                          // -2 -> -1 / +1
+            3'b111:  b_of = (r < 4'd3) ? 3'b000 : ((r < 4'd15) ? 3'b001 : 3'b010);  // -1 -> -2 / 0 / +2
+            3'b001:  b_of = (r < 4'd1) ? 3'b111 : ((r < 4'd13) ? 3'b000 : 3'b001);  // +1 -> -2 / 0 / +2
+            3'b010:  b_of = (r < 4'd4) ? 3'b111 : 3'b000;                           // +2 -> -1 / +1
+            default: b_of = (r < 4'd8) ? 3'b000 : 3'b001;                           //  0 -> -1 / +1
+        endcase
+    endfunction
+    // {v + 1, v, v - 1} for v in -1..2 (3-bit two's complement each), by a table
+    function automatic logic [8:0] fam(input logic [2:0] v);
+        case (v)
+            3'b111:  fam = {3'b000, 3'b111, 3'b110};  // -1: 0, -1, -2
+            3'b000:  fam = {3'b001, 3'b000, 3'b111};  //  0: 1, 0, -1
+            3'b001:  fam = {3'b010, 3'b001, 3'b000};  //  1: 2, 1, 0
+            default: fam = {3'b011, 3'b010, 3'b001};  //  2: 3, 2, 1
+        endcase
+    endfunction
+
     // ---------------- random bits ----------------
     logic [126:0] lfsr;
     always_ff @(negedge clk or negedge rst_n) begin
@@ -144,7 +182,7 @@ module kc_segq #(
     logic [K:1][2:0]    cc;             // the carry out of block d - 1 (into block d; a stage's first takes cst)
     logic [K-1:0][2:0]  t_nx;           // each block's next state
     logic [20:0]        word_o /*verilator public_flat_rd*/;  // the word of y_q's sample (the model reads it)
-    logic               v_o;
+    logic               v_o /*verilator public_flat_rd*/;  // y_q's sample is valid (the model reads it)
     logic signed [2:0]  y_q;
 
     genvar d;
@@ -155,8 +193,6 @@ module kc_segq #(
             logic [2:0]  cin;
             logic [3:0]  r;
             logic [2:0]  tn0, tn1;
-            logic [3:0]  s0, s1;
-            logic [7:0][2:0] tbl;
             assign r = {lfsr[d + 48], lfsr[d + 32], lfsr[d + 16], lfsr[d]};
             if (G == 0) begin : st0
                 assign xb  = word[d];
@@ -174,22 +210,26 @@ module kc_segq #(
             end
             assign tn0 = nxt_e(t_q[d], r);
             assign tn1 = nxt_o(t_q[d], r);
-            assign s0  = {tn0[2], tn0} - {t_q[d][2], t_q[d]};  // s for o = 0 and o = 1, -3..3 (4-bit)
-            assign s1  = {tn1[2], tn1} - {t_q[d][2], t_q[d]};
-            // the next carry for each carry in c (two's complement code k = c's 3 bits): o = xb ^ c[0],
-            // (xb + c + s_o) / 2, the sum even; codes 4, 5 (c = -4, -3) are never reached
-            genvar k;
-            for (k = 0; k < 8; k++) begin : tb
-                localparam logic [2:0] CK = 3'(k);
-                logic [3:0] so;
-                /* verilator lint_off UNUSEDSIGNAL */  // sm[0] = 0 (the sum is even), sm[4]: its sign, as sm[3]
-                logic [4:0] sm;
-                /* verilator lint_on UNUSEDSIGNAL */
-                assign so = (xb ^ CK[0]) ? s1 : s0;
-                assign sm = {4'd0, xb} + {{2{CK[2]}}, CK} + {so[3], so};
-                assign tbl[k] = sm[3:1];
-            end
-            assign cc[d+1] = tbl[cin];
+            // the next carry for each carry in c: with c = 2h + l (l = c[0], h = c >>> 1 in -1..1),
+            // c_next = h + q_l, q_l = (xb + l + s_o) / 2 for o = xb ^ l: q_0 = A, q_1 = B for xb = 0 and
+            // q_0 = B, q_1 = A + 1 for xb = 1 (A, B above); the families {q_l + 1, q_l, q_l - 1} come from
+            // this block's flops and word bit, and the carry in selects (l by c[0], then h by c[2:1]: 11 is
+            // -1, 00 is 0, 01 is +1; the code 10, c = -4 or -3, is never reached and takes h = -1's value)
+            logic [2:0] av, bv, a1v;
+            logic [8:0] fa, fb, fa1, f0, f1;
+            logic [2:0] wm, w0, wp;
+            assign av  = a_of(t_q[d], r);
+            assign bv  = b_of(t_q[d], r);
+            assign a1v = (av == 3'b111) ? 3'b000 : ((av == 3'b000) ? 3'b001 : 3'b010);  // A + 1, by a table
+            assign fa  = fam(av);
+            assign fb  = fam(bv);
+            assign fa1 = fam(a1v);
+            assign f0  = xb ? fb : fa;   // l = 0
+            assign f1  = xb ? fa1 : fb;  // l = 1
+            assign wm  = cin[0] ? f1[2:0] : f0[2:0];
+            assign w0  = cin[0] ? f1[5:3] : f0[5:3];
+            assign wp  = cin[0] ? f1[8:6] : f0[8:6];
+            assign cc[d+1] = cin[2] ? wm : (cin[1] ? wp : w0);
             assign t_nx[d] = (xb ^ cin[0]) ? tn1 : tn0;
             always_ff @(negedge clk or negedge rst_n) begin
                 if (!rst_n)   t_q[d] <= 3'd0;
@@ -262,7 +302,9 @@ module kc_segq #(
     end
 
     assign y     = y_q;
-    assign nint  = word_o[20:16];
+    // until the first valid output, the NINT of the word in effect (y_q = 0 there: m = NINT, whether or not the
+    // divider ran before the enable to fill the word flops)
+    assign nint  = v_o ? word_o[20:16] : word[20:16];
     assign e     = tacc[17:1];
     assign e_int = gacc[17];
     assign e_res = gacc[16:1];

@@ -37,8 +37,9 @@ struct HasSqWord : std::false_type {};
 template <typename R>
 struct HasSqWord<R, std::void_t<decltype(std::declval<R&>().kc_logic__DOT__u_sq__DOT__word_o)>> : std::true_type {};
 template <typename R>
-long read_sqword(const R& r) {
-    if constexpr (HasSqWord<R>::value) return static_cast<long>(r.kc_logic__DOT__u_sq__DOT__word_o);
+long read_sqword(const R& r) {  // -1 before the quantizer's first valid output (m then takes wword's NINT)
+    if constexpr (HasSqWord<R>::value)
+        return r.kc_logic__DOT__u_sq__DOT__v_o ? static_cast<long>(r.kc_logic__DOT__u_sq__DOT__word_o) : -1;
     else return -1;
 }
 }  // namespace
@@ -145,7 +146,8 @@ void Logic::set_pll_en(bool v) { pll_en_ = v; eval(); }
 void Logic::set_cmp_q(bool v) { if (v != cmp_q_) { cmp_q_ = v; eval(); } }
 
 long Logic::word_reg() const {
-    return out_.w4 ? read_sqword(*impl_->top.rootp) : read_wword(*impl_->top.rootp);
+    const long w = out_.w4 ? read_sqword(*impl_->top.rootp) : -1;
+    return w >= 0 ? w : read_wword(*impl_->top.rootp);
 }
 
 void Logic::cfg_idle() {

@@ -712,9 +712,10 @@ void Sim::bench_figures(Figures& f) const {
     size_t j1 = 0;  // the divider edge whose fall that is: the last rise before it
     if (jf < div_fall_t_.size())
         while (j1 + 1 < div_t_.size() && div_t_[j1 + 1] < div_fall_t_[jf]) ++j1;
-    // With the segmented quantizer (cfg_.sq) its pipeline puts modulated edge 0 at R7 (kc_segq.sv: R0..R6 carry
-    // m = NINT), and the code is 63 E/2 (the DAC's pulse of 4 VCO periods): e below is E/2 from R7 on.
-    const size_t jr3 = jf < div_fall_t_.size() ? j1 + 2 + (cfg_.sq ? 4 : 0) : div_t_.size();
+    // With the segmented quantizer (cfg_.sq) its pipeline of 8 stages puts modulated edge 0 at R11 (kc_segq.sv:
+    // R0..R10 carry m = NINT), and the code is 63 E/2 (the DAC's pulse of 4 VCO periods): e below is E/2 from
+    // R11 on.
+    const size_t jr3 = jf < div_fall_t_.size() ? j1 + 2 + (cfg_.sq ? 8 : 0) : div_t_.size();
     const double e_scale = cfg_.sq ? 0.5 : 1.0;
     if (jr3 < div_t_.size() && jr3 < div_e_.size()) {
         std::vector<int> code;

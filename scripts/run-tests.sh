@@ -28,6 +28,7 @@ suite() {  # suite NAME MAKE-TARGET KIND(count|one)
 }
 suite "measurement code" meas-test count
 suite "logic bench" logic-test count
+suite "segmented quantizer (tests/logic/tb_kc_segq.cpp)" segq-test count
 suite "logic bench's case runner (benches/logic/run.sh)" logic-bench-test count
 suite "d_cosim smoke deck" cosim-smoke one
 suite "logic lint (verilator -Wall)" logic-lint one

@@ -145,7 +145,7 @@ private:
 };
 
 // CTRL register bits.
-constexpr uint32_t C_CANCEL = 1, C_CAL = 2, C_MANUAL = 4, C_BANDOVR = 8, C_TRIMOVR = 16, C_OSOVR = 32;
+constexpr uint32_t C_CANCEL = 1, C_CAL = 2, C_MANUAL = 4, C_BANDOVR = 8, C_TRIMOVR = 16, C_OSOVR = 32, C_SQ = 64;
 inline uint32_t ovr_word(int band, int trim, int os) {
     return (uint32_t)(band & 15) | ((uint32_t)(trim & 31) << 4) | ((uint32_t)(os & 63) << 9);
 }

@@ -243,6 +243,106 @@ void modulator_cases(VerilatedContext* ctx, const std::vector<Case>& cases, cons
     }
 }
 
+// The segmented quantizer's mode through kc_logic (CTRL bit 6, sq; manual mode as the loop bench's): w4 = 1;
+// R0..R10 carry m = nint and d = 0 (the quantizer's pipeline, kc_segq.sv), R11 is modulated edge 0 with E = 0; from
+// there y = m - nint in -2..+3, the running sum E = sum (y - x) (exact, 2^-16 VCO periods) below 2 VCO periods in
+// magnitude, csel = (E >= 0), cselb = !csel, and the DAC code c the requantizer's of E/2: |63 E/2 - c| < 1 LSB
+// (the bound of the dither's floor; E/2 rounded up by at most 2^-17 VCO period on its way, kc_segq.sv), sgn =
+// (E > 0) where d != 0, the mean of c - 63 E/2 within 0.02 LSB and 0.15..0.35 of the edges beyond half an LSB on
+// the long runs; |mean(y) - x| below 2 over the edges (|E| < 2); cancel_en = 0: d = 0. A garbled record (one m
+// raised by one) must fail the same check. And the MASH mode's m at the same word differs (the mode is taken).
+std::vector<std::string> check_sq_records(const std::vector<Rec>& r, int nint, uint32_t frac, int cancel_en,
+                                          double& mean_rq, double& over_half, double& max_e, int ycount[6]) {
+    std::vector<std::string> err;
+    auto fail = [&](size_t k, const std::string& what) {
+        if (err.size() < 12) err.push_back("edge " + std::to_string(k) + ": " + what);
+    };
+    int64_t e = 0;
+    double sum_rq = 0;
+    int64_t over = 0, n = 0;
+    max_e = 0;
+    for (int i = 0; i < 6; ++i) ycount[i] = 0;
+    for (size_t k = 0; k < r.size(); ++k) {
+        const Rec& q = r[k];
+        const int y = q.m - nint;
+        if (y < -2 || y > 3) fail(k, "y = m - nint outside -2..+3");
+        else ycount[y + 2]++;
+        if (std::llabs(e) >= 2 * 65536) fail(k, "|E| >= 2 VCO periods");
+        max_e = std::fmax(max_e, std::fabs(e / 65536.0));
+        if (q.csel != (e >= 0 ? 1 : 0)) fail(k, "csel != (E >= 0)");
+        if (q.cselb != 1 - q.csel) fail(k, "cselb != !csel");
+        if (cancel_en) {
+            const int c = q.sgn ? q.d : -q.d;
+            const double rq = c - 63.0 * (e / 2.0) / 65536.0;
+            if (std::fabs(rq) >= 1.0 + 1e-3) fail(k, "|63 E/2 - code| >= 1 LSB");
+            if (q.d != 0 && q.sgn != (e > 0 ? 1 : 0)) fail(k, "sgn != (E > 0) with d != 0");
+            sum_rq += rq;
+            if (std::fabs(rq) > 0.5) ++over;
+        } else if (q.d != 0) {
+            fail(k, "d != 0 with cancel_en = 0");
+        }
+        ++n;
+        e += (int64_t)y * 65536 - (int64_t)frac;
+    }
+    mean_rq = n ? sum_rq / n : 0;
+    over_half = n ? (double)over / n : 0;
+    return err;
+}
+
+void test_sq_modulator(VerilatedContext* ctx) {
+    struct SqCase { const char* name; int nint; uint32_t frac; int cancel_en, cycles, rqcheck; };
+    const SqCase cases[] = {{"sq-frac26214", 16, 26214, 1, 20000, 1}, {"sq-nint12", 12, 52429, 1, 4000, 0},
+                            {"sq-nint19", 19, 13107, 1, 4000, 0},     {"sq-16.002", 16, 131, 1, 4000, 0},
+                            {"sq-frac0", 16, 0, 1, 4000, 0},          {"sq-nocancel", 16, 26214, 0, 4000, 0}};
+    std::vector<Rec> keep;
+    for (const SqCase& c : cases) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        b.write(1, (uint32_t)c.nint);
+        b.write(0, c.frac);
+        b.write(2, C_MANUAL | (c.cancel_en ? C_CANCEL : 0) | C_CAL | C_SQ);
+        b.write(3, ovr_word(5, 19, 0));
+        b.enable();
+        if (b.out().w4() != 1) err.push_back("w4 (dout[58]) is not 1 with sq = 1");
+        b.set(I_PLLEN, 1);
+        std::vector<Rec> recs;
+        for (int k = 0; k < 11 + c.cycles; ++k) {
+            Rec z = cycle(b, err, "sq running");
+            if (k < 11) {
+                if (z.m != c.nint || z.d != 0) err.push_back("R" + std::to_string(k) + ": m != nint or d != 0 before modulated edge 0 (R11)");
+                continue;
+            }
+            recs.push_back(z);
+        }
+        double mean_rq = 0, over = 0, max_e = 0;
+        int yc[6];
+        auto e = check_sq_records(recs, c.nint, c.frac, c.cancel_en, mean_rq, over, max_e, yc);
+        err.insert(err.end(), e.begin(), e.end());
+        if (c.rqcheck) {
+            if (over < 0.15 || over > 0.35) err.push_back("beyond 1/2 LSB on " + std::to_string(over) + " of the edges, outside 0.15..0.35");
+            if (std::fabs(mean_rq) > 0.02) err.push_back("mean requantization error " + std::to_string(mean_rq) + " LSB outside +-0.02");
+        }
+        if (c.frac != 0 && yc[0] + yc[5] == 0) err.push_back("y never reached -2 or +3 (the SQ's range beyond the MASH's not exercised)");
+        char info[200];
+        snprintf(info, sizeof info, "%zu edges, max|E| %.4f, y[-2..3] %d %d %d %d %d %d, mean rq err %.4f LSB, beyond 1/2 LSB %.3f",
+                 recs.size(), max_e, yc[0], yc[1], yc[2], yc[3], yc[4], yc[5], mean_rq, over);
+        report(c.name, err, info);
+        if (std::string(c.name) == "sq-frac26214") keep = recs;
+    }
+    // the check must fail a garbled record: one m raised by one (E then leaves the code's reach or the sum)
+    {
+        std::vector<std::string> err;
+        std::vector<Rec> g = keep;
+        if (g.size() > 100) g[100].m += 1;
+        double a, o, m;
+        int yc[6];
+        // the raised m moves E by one VCO period from edge 101 on: the codes stop following 63 E/2
+        if (g.size() <= 100 || check_sq_records(g, 16, 26214, 1, a, o, m, yc).empty())
+            err.push_back("a record with one m raised by one passed the SQ check");
+        report("sq-checker-garbled-must-fail", err, "one m raised by one");
+    }
+}
+
 // ---------------- Part 2 ----------------
 
 void test_checker_garbled(const std::vector<Rec>& src, const Case& c) {
@@ -1768,6 +1868,7 @@ int main(int argc, char** argv) {
     test_nosig(ctx.get());
     test_cal_deadband(ctx.get());
     test_reg_readback(ctx.get());
+    test_sq_modulator(ctx.get());
     test_enable_ordered(ctx.get());
     test_refused_commit_flag(ctx.get());
     test_status_readback(ctx.get());

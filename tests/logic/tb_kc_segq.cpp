@@ -1,9 +1,9 @@
 // Self-checking Verilator bench of kc_segq alone (the segmented quantizer, kiloclock-fracn logic).
 //
 // The quantizer is clocked on divo's falling edge; every signal is read before each fall (its state and
-// outputs, the LFSR, the carries) and the block states after it. Block d sits in pipeline stage g = d / 4,
+// outputs, the LFSR, the carries) and the block states after it. Block d sits in pipeline stage g = d / 2,
 // which works on sample n at fall n + g (falls counted from 1 after the reset's release); y_q shows sample n
-// before fall n + 4. For each case (a word, a seed written into the LFSR after the reset, N samples) the
+// before fall n + 8. For each case (a word, a seed written into the LFSR after the reset, N samples) the
 // bench rebuilds every sample from the block states alone, independently of the RTL's arithmetic:
 //   s_d = t_d[n] - t_d[n-1] (equation 62), x_0 = FRAC, o_d = x_d mod 2, x_d + s_d even (Property 1),
 //   x_{d+1} = (x_d + s_d) / 2, y = x_16;
@@ -51,7 +51,7 @@ std::string fmt(const char* f, A... a) {
     return buf;
 }
 
-constexpr int K = 16, B = 4, NS = K / B;
+constexpr int K = 16, B = 2, NS = K / B;  // kc_segq's blocks, blocks a stage, stages
 
 // the matrices of equation 115, in sixteenths; row = t[n-1] + 2, column = t[n] + 2
 using Mat = int[5][5];

@@ -32,6 +32,7 @@ otherwise (the configuration then holds).
 | | | 3 | band_ovr_en | 0 | |
 | | | 4 | trim_ovr_en | 0 | |
 | | | 5 | os_ovr_en | 0 | |
+| | | 6 | sq: the modulator, 0 = MASH 1-1, 1 = the segmented quantizer (the logic's kc_segq: m = NINT - 2..NINT + 3, the DAC's pulse of 4 VCO periods, w4 = dout[58] = this bit) | 0 | |
 | 3 | OVR | 3:0 | band_ovr | 8 | rw while EN = 0 |
 | | | 8:4 | trim_ovr | 16 | |
 | | | 14:9 | os_ovr (two's complement; -32 acts as -31) | 0 | |
@@ -57,6 +58,15 @@ otherwise (the configuration then holds).
 | 10 | LOOP | 3:0 / 8:4 / 14:9 | band / trim / offset code (signed, as OVR's) in use | 8 / 16 / 0 | read |
 | 11 | FSTG | 15:0 | the staged FRAC (the last FRAC write) | 26214 | read |
 | 12..15 | | | reserved | 0 | read 0 |
+
+**CTRL.sq (bit 6), the modulator.** 0 (reset): the MASH 1-1, the logic as it was before the segmented quantizer
+(kcsim's per-period series identical to the byte). 1: the segmented quantizer of the issue "The segmented
+tone-free quantizer as a second modulator mode" (logic/kc_segq.sv): divide values NINT - 2..NINT + 3 (10..22
+over the words 12.8..19.2; the divider covers 8..31), a running sum E in (-2, +2) VCO periods, cancelled by the
+DAC's 6 bits with its pulse twice as long (the pin w4 = dout[58] = sq: the divider holds the DAC's enable for 4
+VCO periods instead of 2), so the same trim calibrates. The first modulated divider edge comes 4 edges later
+than with the MASH (R11 instead of R3; the quantizer's pipeline of 8 stages). Like every CTRL bit it is written only while
+EN = 0; the mode not selected is held in reset (and the quantizer's clock gated off in the MASH mode).
 
 Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
 (4 ns each). What each tuning field does is in the logic's description ("Registers", and the modules).

@@ -1,7 +1,8 @@
 # logic/: the kiloclock-fracn logic (synthesisable SystemVerilog)
 
 Registers, start-up sequencer, band search, lock and loss-of-lock detection, the gain
-calibration, and the modulator path (MASH 1-1 and the dithered requantizer to the DAC's 6 bits),
+calibration, and the modulator path (MASH 1-1 or, with CTRL's sq, the segmented quantizer; the dithered
+requantizer to the DAC's 6 bits),
 behind one input vector and one output vector (d_cosim flattens ports in an order of its own).
 One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys finds no latch.
 
@@ -11,10 +12,11 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the register block (docs/registers.md): eight configuration registers written while EN = 0, the enable EN, read data of every register and of the status (a snapshot handshake), the sticky flags lol_f, werr, cerr; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
-| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
+| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops; and on divo for kc_segq's 311 flops, en = sq (off in the MASH mode) |
 | kc_add.sv | kc_add | - | W-bit adder, a Kogge-Stone parallel-prefix carry network (the divider domain's sums, so that they settle in one divo period at the slow corner) |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
+| kc_segq.sv | kc_segq | divo falling, through its clock gate (en = sq) | the segmented quantizer (CTRL bit 6, sq): 16 one-bit blocks on FRAC with the state matrices of the dissertation's Chapter 2, Section IV, a 127-bit LFSR stepped 64 a clock (4 bits a block, none shared), 8 pipeline stages of 2 blocks with the word riding along; y in -2..+3 with its NINT, and E/2 in the MASH's form (E in (-2, +2)) for the requantizer; R11 is modulated edge 0 |
 | kc_requant.sv | kc_requant | divo falling | floor(63 E + an 8-bit dither below the integer cut) from the MASH's flops in one three-operand sum; a 17-bit LFSR stepped 8 a clock; d, sgn, csel, cselb |
 | kc_divmon.sv | kc_divmon | divo falling | Gray-coded count of divider cycles; ref's level at divo's fall (phase sample) |
 | kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol, the lock-failure state (FAIL, lock_fail) after SEQ2.tries attempts |
@@ -43,7 +45,8 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
   (argued in each module's header; kcsim's figures and series unchanged to the byte with and without
   the gates, at 16.4, 12.8, 19.2, a loss of lock and word changes). In the stock flow each gate is the
   kit's ICGx1 on the inverted ref (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
-  vote) is not gated here.
+  vote) is not gated here. A fourth gate (u_sq_cg) on divo clocks the segmented quantizer with en = sq,
+  a register field: in the MASH mode its 311 flops take no edge (they are held in reset too).
 
 ## Clock-domain crossings
 
@@ -135,8 +138,10 @@ handshake recovers by itself). A commit needs run_s = EN & en_s; with EN = 1 and
 | | | | 37 | lol (loss of lock seen; sticky until the disable) |
 | | | | 41:38 | state (sequencer state code) |
 | | | | 57:42 | cfg_rdata (the register block's read data, cfg_clk domain) |
+| | | | 58 | w4 (CTRL's sq: kc_div holds the DAC's en for 4 VCO periods instead of 2) |
 
-din[26] and dout[57:42] were added above the older bits for the register block, so every older bit
+din[26] and dout[57:42] were added above the older bits for the register block, and dout[58] (w4) with the
+segmented quantizer, so every older bit
 kept its place.
 
 The offset code is signed, -31..+31: oss = 1 and os = c for c > 0, oss = 0 and os = -c for
@@ -164,6 +169,7 @@ all in one localparam block of kc_regs.sv; the model confirms or changes them.
 | 2 | 3 | band_ovr_en | 0 | band = band_ovr, no search |
 | 2 | 4 | trim_ovr_en | 0 | trim = trim_ovr, no calibration |
 | 2 | 5 | os_ovr_en | 0 | offset code = os_ovr, no offset trim |
+| 2 | 6 | sq | 0 | 1: the segmented quantizer (kc_segq) in place of the MASH 1-1; w4 = dout[58] = 1 (below, "The segmented quantizer's mode") |
 | 3 | 3:0 | band_ovr | 8 | band while idle or overridden |
 | 3 | 8:4 | trim_ovr | 16 | trim while idle or overridden; the calibration's start |
 | 3 | 14:9 | os_ovr | 0 | signed offset code (-32 acts as -31); the offset trim's start |
@@ -189,7 +195,8 @@ all in one localparam block of kc_regs.sv; the model confirms or changes them.
 **cfg_err** (dout[36]) = 1 when the word N = NINT + FRAC/65536 is outside 12.8..19.2, that is
 below 838860 or above 1258292 in units of 2^-16 (floor(12.8 x 65536) and ceil(19.2 x 65536), so
 12.8 and 19.2 rounded either way are accepted; this also bounds NINT to 12..19, so m = NINT-1..
-NINT+2 stays within the divider's 11..21), or lol_bad = 0, fail_n = 0, bwin_lg > 14 (the 16-bit
+NINT+2 stays within the divider's 11..21, and the segmented quantizer's NINT-2..NINT+3 within 10..22 of
+the divider's 8..31), or lol_bad = 0, fail_n = 0, bwin_lg > 14 (the 16-bit
 band count would wrap) or step0_lg > 4. Defined behaviour: the sequencer refuses to start: both
 the divider and the reference domains stay in reset whatever pll_en does, state = 0 (IDLE),
 m = NINT clamped to 12..19, d = 0, sgn = 0, csel = 1, hold = 0, eq = 0, band/trim/os the
@@ -243,7 +250,9 @@ frequencies differ or a cycle slipped) and the phase sample says the divider's r
 in the window [t_ref - 4 Tvco, t_ref + Tref/2 - 4 Tvco) (ref high at divo's fall; divo is high for
 4 VCO periods). At 250 MHz: -0.83..+1.17 ns at 4.8 GHz, -0.98..+1.02 ns at 4.1 GHz,
 -1.25..+0.75 ns at 3.2 GHz; the modulator moves the edge by up to +-1 VCO period (+-0.31 ns at
-3.2 GHz) and the static phase error is tens of ps, so at least 0.4 ns is left each side.
+3.2 GHz) and the static phase error is tens of ps, so at least 0.4 ns is left each side. The segmented
+quantizer moves it by up to +-2 VCO periods (+-0.63 ns at 3.2 GHz): 0.13 ns left on the late side at 3.2 GHz
+(0.4 ns at 4.1 GHz), less the static phase error; the model's runs at 12.8 lock and stay locked (lol = 0).
 Lock: 2^lockk_lg = 256 good periods in a row (a frequency error f walks the phase 4 ns x f a
 period through the 2 ns window, so this bounds f below 0.2%). Loss: while locked, periods go in
 blocks of 2^lolwin_lg = 64; the lol_bad = 4th bad period in one block drops lock. Cleared by the
@@ -318,7 +327,9 @@ pll_en rising (with EN = 1 written before; otherwise the later of the two counts
 holds below): the divider domain's synchroniser lifts its reset at the second falling edge of
 divo after pll_en rises; the third takes the first MASH step. **Counting R0 as the first rising
 divo edge after pll_en rises, R0, R1, R2 carry m = NINT and d = 0, and R3 is modulated edge 0,
-with E[0] = 0** (the same contract as the modulator-only logic had after its rst_n rose). The
+with E[0] = 0** (the same contract as the modulator-only logic had after its rst_n rose). With sq = 1
+the segmented quantizer's pipeline adds eight: **R0..R10 carry m = NINT and d = 0, R11 is modulated edge 0
+(E[0] = 0)**. The
 reference domain leaves reset at the second falling edge of ref after pll_en rises, and the
 state goes 0 -> 1 (manual) or 0 -> 2 (cold start) at the next fall.
 
@@ -333,12 +344,28 @@ still follow E). The requantizer: v = 63 E plus a uniform 8-bit dither u in [0, 
 integer cut, floor: the error c - 63 E lies in (-1, 1) LSB, beyond half an LSB on about a quarter
 of the edges, mean zero (the bench holds both).
 
+## The segmented quantizer's mode (CTRL bit 6, sq)
+
+kc_segq.sv's header has the quantizer (topology, the matrices, the ranges, the pipeline, the random bits and
+their reasons). In kc_logic: m_q takes nint_sq + y_sq (the quantizer's flops: the NINT of y's own sample) and
+the requantizer its E/2 (e, e_int, e_res in the MASH's form) through a mux selected by sq; the requantizer's
+arithmetic is unchanged, so the code is floor(63 E/2 + u): one LSB is 2/63 VCO period of pump charge, and the
+DAC's pulse of 4 VCO periods (w4 = dout[58]; kc_div counts it) doubles its charge a code, so the trim that
+balances the MASH's cancellation balances this one (the model's calibration lands on the same trim, +-1, at
+every corner and word it ran). csel = (E >= 0) exactly; big (the calibration's signal count) is |E/2| >= 1/8,
+|E| >= 1/4. The mode not selected is held in reset: the MASH's clear is div_rst_n & ~sq, the quantizer's
+div_rst_n & sq; the quantizer's clock comes through a fourth clock gate (kc_icg u_sq_cg, en = sq: a register
+field, quasi-static, covered by the cfg_clk false path), so none of its 311 flops takes an edge in the MASH
+mode; the MASH keeps divo ungated (its clock tree as before) and, held in reset, does not toggle. The MASH
+mode is the logic as before to the bit (kcsim's series identical at 16.4, 12.8, 19.2). Ranges: m in 10..22
+(NINT - 2..NINT + 3; N = 10 only below 13), E in (-2, +2) VCO periods.
+
 ## d_cosim (ngspice 45): library, syntax and bit order
 
 `make logic` builds `build/logic/kc_logic.so` with `ngspice vlnggen` (in build/logic/vl/; the
 name is vlnggen's own, from the `kc_logic.v` link to kc_logic.sv). It uses a copy of vlnggen's
 shim with 64-bit bit masks, because the stock shim's `1 << bit` cannot reach bits above 30 of a
-port (dout is 58 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
+port (dout is 59 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
 a bare `ngspice vlnggen`**. vlnggen finds the copy through `set sourcepath = ( ./shim ... )` in
 the build folder's .spiceinit: a path relative to the folder vlnggen runs in, because ngspice
 lowercases every word of that command and an absolute path with a capital letter would miss the
@@ -348,12 +375,13 @@ with rst_n = 0 applies every asynchronous reset (without it a domain whose reset
 sees an edge and its flops start at 0, not at their reset values).
 
 The vector elements in SPICE go **MSB first**: element 0 of the input list is din[26], the last
-is din[0]; element 0 of the output list is dout[57], the last is dout[0]. From
+is din[0]; element 0 of the output list is dout[58], the last is dout[0] (d_cosim does not check the
+list's length: a list one element short shifts every output by a bit). From
 benches/cosim/smoke.cir:
 
 ```
 Alogic [ a3 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  a2 a1 a0  we cfgclk cmpq pllen rstn ref divo ]
-+ [ r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++ [ w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 +   s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
 +   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
 .model kclogic d_cosim simulation="./kc_logic.so" delay=10p
@@ -370,7 +398,8 @@ FRAC and NINT at 16.4 needs only those three writes.
 ## For the transistor loop bench (manual mode)
 
 - The presets are registers now: write OVR (addr 3: band_ovr [3:0], trim_ovr [8:4], os_ovr [14:9])
-  first, then CTRL (addr 2: manual = 1 with cancel_en = 1: 5), and NINT/FRAC only for a word
+  first, then CTRL (addr 2: manual = 1 with cancel_en = 1: 5; with the segmented quantizer, sq = 1: 69,
+  and the deck's output list carries w4 = dout[58] to kc_div), and NINT/FRAC only for a word
   other than 16.4 (their reset values), and last EN (addr 8) = 1, the enable (without it the
   sequencer stays in IDLE whatever pll_en does). band and trim follow the OVR write at once (one cfg_clk
   edge plus d_cosim's delay), so writes early in the run (for example cfg_clk edges 50 ps apart
@@ -399,7 +428,7 @@ in mk/logic.mk (included by the top Makefile, so usable from mk/model.mk):
 | `LOGIC_VL_DIR` | `build/logic/vlcc` |
 
 Use: `#include "Vkc_logic.h"` and `"verilated.h"`; `VerilatedContext ctx; Vkc_logic top{&ctx};`
-`top.din` is a `uint32_t` (27 bits), `top.dout` a `uint64_t` (58 bits); set `din`, call
+`top.din` is a `uint32_t` (27 bits), `top.dout` a `uint64_t` (59 bits); set `din`, call
 `top.eval()` after every change of an input (one edge at a time: change one clock bit, eval).
 Power-on: the first `eval()` with din = 0 (rst_n = 0, pll_en = 0) applies every asynchronous reset
 (registers to their reset values, modulator, dither seed, csel = 1); then set rst_n = 1 and keep
@@ -411,7 +440,10 @@ comparator's q must change only just after ref's falling edge (its evaluation); 
 it on ref's rising edge. The divider domain's word register `wword` ({NINT, FRAC}, 21 bits) is
 `/*verilator public_flat_rd*/`: `top.rootp->kc_logic__DOT__wword` (include
 `Vkc_logic___024root.h`); read just before a falling edge of divo it is the word of the m presented
-after that edge (the model's E bookkeeping, model/README.md). The comment does not change synthesis:
+after that edge (the model's E bookkeeping, model/README.md). With sq = 1 the word of that m is the one
+that rode along the segmented quantizer's pipeline: `kc_logic__DOT__u_sq__DOT__word_o`, valid once
+`kc_logic__DOT__u_sq__DOT__v_o` is 1 (before it m takes wword's NINT), both public_flat_rd too (model/logic.cpp
+reads them). The comment does not change synthesis:
 `make logic-synth`'s log has the same hash with and without it. tests/logic/dut.h is a worked example (a driver and an event-driven
 plant).
 
@@ -427,6 +459,16 @@ plant).
 - The register block (docs/registers.md, "What checks it"): tests/logic's regs-*, enable-ordered-*,
   status-readback-matches-pins, lol-sticky-and-cleared and lock-fail-tries-* tests, and the logic bench's
   register cases.
+- `make segq-test`: tests/logic/tb_kc_segq.cpp, kc_segq alone (Verilator, its internals read through
+  --public-flat-rw in that build only): at 11 words (16.002, 16.998, 13.001, 19.199, 16.5, 16.25, 16 + 1/3,
+  12.8, 19.2, 16.4, 16) and 3 seeds, every sample rebuilt from the block states (Property 1, y, the datapath's
+  s_d), E exact and below 2, e and e_int/e_res, |mean(y) - x| < 2/N, t_d = 0 at the first sample, y = E = 0
+  before the first output, the blocks' draws distinct (lags 0..16) and uniform, a word change exact; pooled over
+  23 independent streams, the transition and sequence frequencies against A_o/A_e and S_o/S_e per block and
+  parity (5 sigma, rows of at least 1600 samples), the draw-to-state map exactly (16 p draws each), and the
+  checker against a swapped row, a halved probability and a zero cell must fail; "N passed, M failed", about
+  3 s. The sq-* cases of `make logic-test` check the mode through kc_logic (R0..R10, y in -2..+3, |E| < 2, csel,
+  the code against 63 E/2, the requantizer's statistics, w4).
 - `make cosim-smoke`: benches/cosim, 20 cycles at 250 MHz in ngspice, manual mode with registers
   written through cfg_clk; m/d/sgn/csel at R0..R19 must equal the Verilator bench's for frac
   26214, and band/trim/os/state the registers' and MANUAL.

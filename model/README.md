@@ -8,7 +8,8 @@ README section, by their author); this page is the loop.
 
     make model-build          # build/kcsim and build/model/test_model
     make model-test           # unit tests, last line "N passed, M failed"
-    build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
+    build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--modulator mash|sq]
+                [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
                 [--kick-us T --kick-mv X] [--cmp-drift-us T --cmp-drift-mv X] [--word-at-us T --word X]
                 [--readback] [--late-write A=V]... [--write-at-us T:A=V]...
@@ -136,7 +137,11 @@ Every equation is also written where it is coded.
   `dac_code_src_fc`, taken at 0.35 V and trim 16, with the INL inside them. r(v) = T_lsb(v)/T_lsb(0.35 V)
   comes from `dac_lsb_*_fc` at `dac_vc_v`. T_b = dac_pulse_ps is the DAC bench's pulse, and x is
   `--dac-mismatch`. The DAC sinks when sgn = 1, into the half that csel selected at divo's rise. It
-  flows for en = 2 VCO periods, so Q = I * 2 Tvco, which scales with Tvco like the pump's charge.
+  flows for en = 2 VCO periods, so Q = I * 2 Tvco, which scales with Tvco like the pump's charge. With the
+  logic's w4 = 1 (dout[58], the segmented quantizer's mode, `--modulator sq`) en lasts 4 VCO periods, to
+  divo's fall (model/divider.h), and Q = I * 4 Tvco: the code is 63 E/2 there, so the DAC's charge for a
+  given E and the gain ratio g are the ones of the MASH mode (gain_ratio's 2 Tvco a pulse over c/63 VCO
+  periods a code is the same number as 4 Tvco over 2c/63).
 - **Split filter.** The filter has six nodes (lf, z and cal in each half) and C dx/dt = -G x + s. Rz
   joins lf and z, Rc joins z and cal, C2h sits on lf, C1h on z and Cc on cal. eq adds lf_eq_ohm between
   lfa-lfb, za-zb and cala-calb. hold ties lfa, lfb, za and zb each to vmid_v through lf_hold_ohm; vmid's
@@ -223,7 +228,9 @@ against them:
   logic's accumulated error of that edge from the model's running sum of m - N, anchored at R3 = 0 (the
   divider domain leaves reset at divo's second falling edge after pll_en: R3 is that fall's divider edge
   plus 2). With the dither floor(63 E + u) is unbiased and the error lies in (-1, 1); the committed cases
-  give -0.017..-0.005 LSB and 0.987..0.997. Meaningful with cancellation on (off, the code is 0).
+  give -0.017..-0.005 LSB and 0.987..0.997. Meaningful with cancellation on (off, the code is 0). With
+  `--modulator sq`: code - 63 E/2, anchored at R11 (the segmented quantizer's pipeline: R0..R10 carry m =
+  NINT); at 12.8, 16.4, 19.2 on the tt, ss and ff fits -0.0048..+0.0006 LSB and 0.988..0.995.
 - `band_fit`, `band_err` (= band - band_fit), `band_fit_margin`: the band kc_band.sv's rule chooses (binary
   search over 4 bits, a trial passing at count <= W; then the closer of the largest passing band and the one
   above, a tie to the lower; 15 if all pass, 0 if none), applied by an independent C++ computation to the
@@ -271,6 +278,38 @@ against them:
 - **A word change while running** (`--word-at-us T --word X`, RunConfig word_at_us/word_fcw; below).
 - **Step mode** (below) is the transistor loop bench's start.
 - **The register block's checks** (`--readback`, `--late-write A=V`, `--write-at-us T:A=V`; below).
+
+## The segmented quantizer (`--modulator sq`)
+
+`--modulator sq` sets CTRL bit 6 (sq) in the model's own CTRL write (cold start and step mode; RunConfig::sq):
+the logic runs the segmented quantizer (logic/kc_segq.sv) in place of the MASH 1-1, m = NINT - 2..NINT + 3,
+E in (-2, +2) VCO periods, w4 = dout[58] = 1 (LogicOut::w4): the DAC's en lasts 4 VCO periods (above, DAC).
+The E bookkeeping (E[k+1] = E[k] + m_k - NINT - x) pairs each m with the word that rode along the
+quantizer's pipeline with its sample (Logic::word_reg() reads kc_segq's word_o once its v_o is 1). Default
+`mash`: the MASH mode's runs are those before the option to the byte (the per-period series of
+`--fit tests/cases/model/fit_tt.txt --dac-mismatch 0.05 --cal on` at 16.4, 12.8 and 19.2 compared with cmp).
+Cold starts, 5% DAC mismatch, calibration on, 40 us (the committed fits; `build/kcsim --fit F --fcw W
+--modulator sq --dac-mismatch 0.05 --cal on`):
+
+| fit | word | lock | lock_time_us | cal_error_pct | trim (MASH's) | pe_rms_ps (MASH's) |
+|---|---|---|---|---|---|---|
+| tt | 12.8 | 1 | 4.957 | 0.761 | 11 (11) | 2.59 (0.71) |
+| tt | 16.4 | 1 | 4.957 | 0.764 | 11 (12) | 1.96 (0.57) |
+| tt | 19.2 | 1 | 4.957 | 0.798 | 11 (12) | 1.39 (0.47) |
+| ss | 12.8 | 1 | 4.957 | 0.729 | 10 (10) | 2.63 (0.74) |
+| ss | 16.4 | 1 | 4.957 | 0.657 | 11 (10) | 1.75 (0.53) |
+| ss | 19.2 | 1 | 4.957 | 0.676 | 10 (11) | 1.17 (0.42) |
+| ff | 12.8 | 1 | 4.957 | 0.649 | 11 (11) | 2.19 (0.68) |
+| ff | 16.4 | 1 | 4.957 | 0.790 | 11 (11) | 1.76 (0.56) |
+| ff | 19.2 | 1 | 4.957 | 0.766 | 11 (12) | 1.34 (0.48) |
+
+The calibration needed no change: the same windows, thresholds and trim (the DAC's charge a code doubles
+with E's scale, so its balance sits at the same trim), cal_done = 1, lol = 0 in every run. pe_rms_ps (the
+residual phase error's rms, locked) is about three times the MASH mode's: the quantizer's noise is
+first-order shaped, so its running sum E, the divider's phase error the pump sees, is not shaped (bounded,
+up to +-2 VCO periods), where the MASH 1-1's noise is second-order shaped and its E first-order (+-1); the
+DAC cancels E to the requantizer's LSB, 2/63 VCO period here against 1/63 (the noise figures: model/noise*.cpp's
+section).
 
 ## The register block's checks (`--readback`)
 
