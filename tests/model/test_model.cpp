@@ -189,6 +189,13 @@ void test_divider() {
     check(d.next_phase() == 20, "divider: divo falls 4 VCO periods after the edge");
     check(d.at_phase(0) == kc::Divider::FALL, "divider: FALL");
     check(d.next_phase() == 33, "divider: next edge m = 17 periods after the last (captured at the edge)");
+    // w4 (the segmented quantizer's mode): en lasts 4 VCO periods, to divo's fall (EN_OFF first at the tie)
+    check(d.at_phase(22, true) == kc::Divider::EDGE, "divider w4: EDGE at the count (m = 22, the SQ's largest)");
+    check(d.next_phase() == 37, "divider w4: en ends 4 VCO periods after the edge, not 2");
+    check(d.at_phase(0) == kc::Divider::EN_OFF, "divider w4: EN_OFF before FALL at the same count");
+    check(d.next_phase() == 37 && d.at_phase(0) == kc::Divider::FALL, "divider w4: FALL at the same count");
+    check(d.next_phase() == 55 && d.at_phase(10) == kc::Divider::EDGE && d.last_m() == 10,
+          "divider: m = 22 then m = 10 (the SQ's range) taken unclamped");
     // a constant-frequency ring: edge times are k m / f
     const double f = 4.1e9;
     kc::Divider e(0);
@@ -351,7 +358,7 @@ void test_cli_refusals() {
     int rc = run_kcsim("--help", out, err);
     check(rc == 0 && err.empty(), "cli: --help exits 0, nothing on stderr (exit " + std::to_string(rc) + ", " + err + ")");
     {
-        const char* flags[] = {"--fit", "--fcw", "--dac-mismatch", "--cal", "--cancel", "--time-us", "--seed",
+        const char* flags[] = {"--fit", "--fcw", "--dac-mismatch", "--cal", "--cancel", "--modulator", "--time-us", "--seed",
                                "--cmp-offset-mv", "--cmp-noise-mv", "--v-start", "--reg", "--series", "--kick-us",
                                "--kick-mv", "--cmp-drift-us", "--cmp-drift-mv", "--ring-noise-db", "--word-at-us", "--word", "--step", "--band", "--trim", "--cycles", "--step-ps", "--dva-mv", "--v0",
                                "--quiet", "--noise", "--pn-csv", "--noise-keys", "--power-mw", "--noise-periods",
@@ -377,6 +384,13 @@ void test_cli_refusals() {
     check(rc == 0 && out == help && !help.empty(), "cli: -h prints the same list as --help");
     rc = run_kcsim("--fcw 16.4 --hlep", out, err);
     check(rc == 2 && out.empty() && err.find("unknown flag '--hlep'") != std::string::npos, "cli: a misspelt --help is still an unknown flag");
+
+    // --modulator: mash or sq, anything else refused; sq runs
+    rc = run_kcsim(tt + " --fcw 16.4 --modulator sigma --time-us 2 --quiet", out, err);
+    check(rc == 2 && out.empty() && err.find("--modulator takes mash or sq, not 'sigma'") != std::string::npos,
+          "cli: --modulator sigma refused (" + err + ")");
+    rc = run_kcsim(tt + " --fcw 16.4 --modulator sq --time-us 2 --quiet", out, err);
+    check(rc == 0 && out.find("cfg_err = 0") != std::string::npos, "cli: --modulator sq runs");
 
     // --cmp-noise-mv below 0 refused; 0 runs
     rc = run_kcsim(tt + " --fcw 16.4 --cmp-noise-mv -0.5 --time-us 2 --quiet", out, err);

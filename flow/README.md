@@ -73,10 +73,22 @@ is kept.
   operation divo runs at 4.1 GHz / 16.4 = 250 MHz.
   Waveform 50%: conservative, since the real divo is high for 4 VCO periods of 11 or more, so the
   falling-to-rising time that the outputs m, d, sgn, csel and cselb get is at least 7/11 of the period.
+  The segmented quantizer (CTRL's sq, the issue "The segmented tone-free quantizer as a second modulator
+  mode") divides by 10 at words below 13 (NINT 12 - 2): the top band over 10 would be 1035 MHz, 966 ps, but a
+  word below 13 (3.25 GHz or less) never has the search try a band above its first trial, band 8 (at ff
+  6.378 GHz at the window's top, the fit's ring_f_ghz_b8: 638 MHz over 10), and the words whose searches try
+  the top bands divide by 14 or more; so 1000 ps still bounds divo, by the same argument counted per word (not
+  re-timed at 966 ps).
 - **clk_ref** on din[1], 4000 ps (250 MHz), 50% duty; flops on its falling edge, cmp_r on its rising edge.
   kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
   ICGx1 on ref itself, the gated flops on the falling edge of its output); each gate's enable is timed by
   the cell's clock-gating setup and hold arcs against ref's rise (OpenSTA: "clock gating-check end-point").
+- The segmented quantizer's flops (kc_segq, 403 after synthesis) take divo through a fourth gate (kc_logic
+  u_sq_cg, en = CTRL's sq, a register field: off in the MASH mode, so they take no edge there).
+- CTS (flow/config.mk CTS_ARGS): the stock arguments and -delay_buffer_derate 0, no delay buffers balancing
+  the gated trees' latency against the ungated ones': with them divo's ungated tree took 92 ps more and the
+  outputs launched on its fall missed by 0.10 ns (failure note "The segmented quantizer's clock gate delayed
+  divo's tree by 92 ps"); the gated flops' paths to and from the ungated ones are timed with the trees as built.
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
