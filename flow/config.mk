@@ -21,17 +21,6 @@ export SDC_FILE               = $(FLOW_SRC_DIR)/constraint.sdc
 # (failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple adders").
 export VERILOG_DEFINES        = -D OPENROAD_CLKGATE -D KC_ASAP7_CELLS
 
-# Clock tree: the stock arguments (flow/scripts/cts.tcl's -sink_clustering_enable -repair_clock_nets) and
-# -delay_buffer_derate 0: no delay buffers to balance the latency of the gated trees against the ungated ones.
-# The segmented quantizer's 403 flops sit behind their own clock gate on divo (kc_logic u_sq_cg, en = sq, off
-# in the MASH mode); with the balancing, CTS put 3 delay buffers (92 ps) in front of divo's ungated tree to
-# match that gated tree's depth, and the outputs launched on divo's fall (m, d, sgn, csel: half a period to the
-# divider's rise) missed by 0.10 ns (failure note "The segmented quantizer's clock gate delayed divo's tree by
-# 92 ps"). Without it the gated flops' clock comes later than the rest: their paths into the ungated flops
-# (the quantizer's y, NINT and E into m and the requantizer) lose that much of a full divo period, the paths
-# into them (the word register) gain it (hold repaired by the flow), and the ref domain's three gates likewise.
-export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -delay_buffer_derate 0
-
 # Synthesis maps to the slow (WC) libraries; repair and timing see both corners ('signoff help
 # closing', asap7 and "Every kit"): slow = the kit's WC NLDM libraries, fast = its BC ones.
 export CORNER                 = WC

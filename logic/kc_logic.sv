@@ -200,19 +200,14 @@ module kc_logic (
     // the segmented quantizer: it takes wword (flops) for stage 0 and carries the word along its pipeline;
     // y_sq (-2..+3), nint_sq (the NINT of y_sq's sample) and E/2 in the MASH's form (e_sq; e_int_sq,
     // e_res_sq), all flops, for the step the next fall takes (kc_segq.sv)
-    logic               clk_sq;
     logic signed [2:0]  y_sq;
     logic        [4:0]  nint_sq;
     logic signed [16:0] e_sq;
     logic               e_int_sq;
     logic        [15:0] e_res_sq;
-    kc_icg u_sq_cg (
-        .clk (clk_div),
-        .en  (sq),
-        .gclk(clk_sq)
-    );
     kc_segq u_sq (
-        .clk  (clk_sq),
+        .clk  (clk_div),
+        .en   (sq),
         .rst_n(div_rst_n & sq),
         .word (wword),
         .y    (y_sq),
@@ -282,8 +277,21 @@ module kc_logic (
         .big      (rq_big)
     );
 
-    // m: the registered divide value (m = nint_c at once while in reset).
-    wire [4:0] m = div_rst_n ? m_q : nint_c;
+    // m: the registered divide value (m = nint_c at once while in reset). The select comes from a copy of the
+    // divider domain's reset synchroniser (u_div_rsync_m, the same inputs) that drives nothing else: m is
+    // launched on divo's fall and has half a period to the divider's rise, and in CI's flow its worst path
+    // was u_div_rsync.q's high-fanout net (a rebuffer of 47 ps) into this mux. The two copies can differ by a
+    // fall only when the release races a fall; m_q holds nint_c then anyway (in reset wword and the MASH's
+    // or the quantizer's y = 0 give m_q = nint_c from the second fall on, and the release needs two), so m is
+    // the same either way.
+    logic      div_rst_m;
+    kc_sync #(.W(1), .FALL(1'b1)) u_div_rsync_m (
+        .clk  (clk_div),
+        .rst_n(en_n),
+        .d    (~cfg_err),
+        .q    (div_rst_m)
+    );
+    wire [4:0] m = div_rst_m ? m_q : nint_c;
 
     // ---------------- divider domain: monitor for the reference domain ----------------
     logic [15:0] div_gray;

@@ -138,6 +138,7 @@ Run simulate(const Case& cs, int falls) {
         return ((second ? cs.nint2 : cs.nint) << 16) | (second ? cs.frac2 : cs.frac);
     };
     top.clk = 1;
+    top.en = 1;
     top.rst_n = 0;
     int word_now = word_of(1);
     top.word = word_of(1);
@@ -150,15 +151,16 @@ Run simulate(const Case& cs, int falls) {
     top.eval();
     auto* rp = top.rootp;
     if (cs.seed_lo) {  // a seed of the bench's own: 127 bits from a 64-bit number by a fixed mix
-        uint64_t z = cs.seed_lo;
-        for (int w = 0; w < 4; ++w) {
+        uint64_t z = cs.seed_lo, v[2];
+        for (int w = 0; w < 2; ++w) {
             z += 0x9E3779B97F4A7C15ull;
-            uint64_t v = z;
-            v = (v ^ (v >> 30)) * 0xBF58476D1CE4E5B9ull;
-            v = (v ^ (v >> 27)) * 0x94D049BB133111EBull;
-            v ^= v >> 31;
-            rp->kc_segq__DOT__lfsr[w] = static_cast<uint32_t>(w == 3 ? (v & 0x7FFFFFFF) | 1 : v);
+            uint64_t u = z;
+            u = (u ^ (u >> 30)) * 0xBF58476D1CE4E5B9ull;
+            u = (u ^ (u >> 27)) * 0x94D049BB133111EBull;
+            v[w] = u ^ (u >> 31);
         }
+        rp->kc_segq__DOT__lfsr_lo = v[0];                               // LFSR bits 63:0
+        rp->kc_segq__DOT__lfsr_hi = (v[1] & 0x7FFFFFFFFFFFFFFFull) | 1;  // bits 126:64 (nonzero)
         top.eval();
     }
     for (int f = 1; f <= falls; ++f) {

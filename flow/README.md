@@ -83,12 +83,13 @@ is kept.
   kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
   ICGx1 on ref itself, the gated flops on the falling edge of its output); each gate's enable is timed by
   the cell's clock-gating setup and hold arcs against ref's rise (OpenSTA: "clock gating-check end-point").
-- The segmented quantizer's flops (kc_segq, 403 after synthesis) take divo through a fourth gate (kc_logic
-  u_sq_cg, en = CTRL's sq, a register field: off in the MASH mode, so they take no edge there).
-- CTS (flow/config.mk CTS_ARGS): the stock arguments and -delay_buffer_derate 0, no delay buffers balancing
-  the gated trees' latency against the ungated ones': with them divo's ungated tree took 92 ps more and the
-  outputs launched on its fall missed by 0.10 ns (failure note "The segmented quantizer's clock gate delayed
-  divo's tree by 92 ps"); the gated flops' paths to and from the ungated ones are timed with the trees as built.
+- The segmented quantizer's flops (kc_segq, 403 after synthesis) take divo through eleven gates of their own
+  (kc_segq cg[*].u_cg, en = CTRL's sq, a register field: off in the MASH mode, so they take no edge there),
+  each with 64 sinks or fewer: the stock CTS balances a gated tree's latency against the ungated tree of the
+  same clock by delay buffers in front of the ungated one, and a single gate for all of them (a tree of three
+  levels behind it) had it put 92 ps there, which the outputs launched on divo's fall could not spare (failure
+  note "The segmented quantizer's clock gate delayed divo's tree by 92 ps"; CTS's -delay_buffer_derate 0 did
+  not stop it: the same 3 delay buffers).
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.

@@ -12,7 +12,7 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the register block (docs/registers.md): eight configuration registers written while EN = 0, the enable EN, read data of every register and of the status (a snapshot handshake), the sticky flags lol_f, werr, cerr; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
-| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops; and on divo for kc_segq's 311 flops, en = sq (off in the MASH mode) |
+| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops; and on divo for kc_segq's 411 flops (403 after synthesis), en = sq (off in the MASH mode) |
 | kc_add.sv | kc_add | - | W-bit adder, a Kogge-Stone parallel-prefix carry network (the divider domain's sums, so that they settle in one divo period at the slow corner) |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
@@ -46,7 +46,7 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
   the gates, at 16.4, 12.8, 19.2, a loss of lock and word changes). In the stock flow each gate is the
   kit's ICGx1 on the inverted ref (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
   vote) is not gated here. A fourth gate (u_sq_cg) on divo clocks the segmented quantizer with en = sq,
-  a register field: in the MASH mode its 311 flops take no edge (they are held in reset too).
+  a register field: in the MASH mode its 411 flops take no edge (they are held in reset too).
 
 ## Clock-domain crossings
 
@@ -355,7 +355,7 @@ balances the MASH's cancellation balances this one (the model's calibration land
 every corner and word it ran). csel = (E >= 0) exactly; big (the calibration's signal count) is |E/2| >= 1/8,
 |E| >= 1/4. The mode not selected is held in reset: the MASH's clear is div_rst_n & ~sq, the quantizer's
 div_rst_n & sq; the quantizer's clock comes through a fourth clock gate (kc_icg u_sq_cg, en = sq: a register
-field, quasi-static, covered by the cfg_clk false path), so none of its 311 flops takes an edge in the MASH
+field, quasi-static, covered by the cfg_clk false path), so none of its 411 flops takes an edge in the MASH
 mode; the MASH keeps divo ungated (its clock tree as before) and, held in reset, does not toggle. The MASH
 mode is the logic as before to the bit (kcsim's series identical at 16.4, 12.8, 19.2). Ranges: m in 10..22
 (NINT - 2..NINT + 3; N = 10 only below 13), E in (-2, +2) VCO periods.

@@ -14,8 +14,10 @@ levels), so CTS delayed the ungated tree to match. The outputs m, d, sgn, csel a
 divo's fall and must reach the pins within the low phase, 50 ps before the divider's rise (the constraint
 counts from divo at the pin), and had 34 ps to spare: every ps of latency on their flops comes off it.
 
-**Fix:** (this note's commit) flow/config.mk's CTS_ARGS: the stock arguments and -delay_buffer_derate 0, so no
-delay buffers are inserted: the ungated tree keeps its latency, the gated flops get their clock later, which
-costs the quantizer's paths into the ungated flops (its y, NINT and E into m_q and the requantizer: 215 ps of
-slack with the balanced tree) that much, and gives its input paths (the word register) as much, with hold
-repaired by the flow. The figures of that run: flow/README.md.
+**Fix:** two, in the logic (this note's commit). (1) The quantizer's flops behind eleven clock gates of their
+own (kc_segq cg[*]: one a pipeline stage, one for the output stage and the accumulators, two for the LFSR's
+halves, 64 sinks or fewer each), so that each gated tree is one level behind its gate and no deeper than divo's
+ungated tree. (2) m's reset mux takes its select from a copy of the reset synchroniser that drives nothing else
+(kc_logic u_div_rsync_m), off u_div_rsync.q's high-fanout net (a 47 ps rebuffer on the worst path). Tried first
+and not a fix: CTS's -delay_buffer_derate 0 (flow/config.mk CTS_ARGS): the same 3 delay buffers. The figures
+of the run with both: flow/README.md.
