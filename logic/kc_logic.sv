@@ -28,7 +28,8 @@
 // (kc_mash11), bit-identical to the logic before the segmented quantizer; sq = 1, the segmented quantizer
 // (kc_segq), whose y, NINT and E/2 take the MASH's places into m_q and the requantizer (the block
 // "divider domain: modulator path" below). The mode not in use is held in reset, and the segmented
-// quantizer's clock is gated off (kc_icg) while sq = 0, so none of its flops takes an edge in the MASH mode.
+// quantizer's flops take divo through its own clock gates (kc_icg in kc_segq, en = sq), off while sq = 0, so
+// none of them takes an edge in the MASH mode.
 // With sq = 1, R11 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R10 carry m = NINT, d = 0.
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
@@ -179,7 +180,7 @@ module kc_logic (
 
     // ---------------- divider domain: modulator path ----------------
     // The MASH 1-1 (sq = 0) or the segmented quantizer (sq = 1). The one not in use is held in reset
-    // (its outputs all 0); the segmented quantizer also takes its clock through a gate (kc_icg, en = sq,
+    // (its outputs all 0); the segmented quantizer also gates its own clock (eleven kc_icg inside, en = sq,
     // quasi-static: it changes only while EN = 0, and the quantizer is then in reset as well, so a gate's
     // edge that races a change clocks flops held in reset), so in the MASH mode none of its flops takes an
     // edge. The MASH keeps divo itself (no gate on its clock: its tree and timing as before); held in reset
