@@ -6,9 +6,7 @@
 // through the high phase; so gclk falls with clk exactly when en was 1 at clk's rise, that is, after
 // the previous fall: a gated flop takes a falling edge exactly when en was 1 after the previous fall,
 // as a flop with a synchronous enable would. en comes from flops of the same domain (launched on clk's
-// fall, so it moves while clk is low, where gclk is low whatever en_l is: no glitch). Also on divo, in
-// kc_segq (eleven, en = CTRL's sq: a register field that changes only while EN = 0, with the quantizer
-// held in reset, so an edge of a gate that races the change clocks flops in reset).
+// fall, so it moves while clk is low, where gclk is low whatever en_l is: no glitch).
 // Synthesis (the stock flow, SYNTHESIS defined): the kit's integrated clock gate through the flow's
 // own OPENROAD_CLKGATE (the platform's map file; flow/config.mk defines OPENROAD_CLKGATE so that it is
 // the kit's ICGx1, a latch open while CK is low and an AND), on clk itself: no inverter in the clock

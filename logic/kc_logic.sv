@@ -28,8 +28,7 @@
 // (kc_mash11), bit-identical to the logic before the segmented quantizer; sq = 1, the segmented quantizer
 // (kc_segq), whose y, NINT and E/2 take the MASH's places into m_q and the requantizer (the block
 // "divider domain: modulator path" below). The mode not in use is held in reset, and the segmented
-// quantizer's flops take divo through its own clock gates (kc_icg in kc_segq, en = sq), off while sq = 0, so
-// none of them takes an edge in the MASH mode.
+// quantizer's flops keep their values in the MASH mode (held in reset; not clock-gated: kc_segq.sv, "Power").
 // With sq = 1, R11 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R10 carry m = NINT, d = 0.
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
@@ -180,11 +179,9 @@ module kc_logic (
 
     // ---------------- divider domain: modulator path ----------------
     // The MASH 1-1 (sq = 0) or the segmented quantizer (sq = 1). The one not in use is held in reset
-    // (its outputs all 0); the segmented quantizer also gates its own clock (eleven kc_icg inside, en = sq,
-    // quasi-static: it changes only while EN = 0, and the quantizer is then in reset as well, so a gate's
-    // edge that races a change clocks flops held in reset), so in the MASH mode none of its flops takes an
-    // edge. The MASH keeps divo itself (no gate on its clock: its tree and timing as before); held in reset
-    // in the SQ mode, its flops keep their values (a1n loads x_nx, constant but at a word change).
+    // (its outputs all 0; its flops keep their values, but at a word change: the MASH's a1n and the
+    // quantizer's word flops load the word in reset), so neither toggles in the other's mode. Neither is
+    // clock-gated (kc_segq.sv, "Power": a gate on the quantizer made CTS delay divo's ungated tree).
     logic signed [2:0]  y_nx;
     logic signed [16:0] e_nx;
     logic               e_int;
@@ -208,7 +205,6 @@ module kc_logic (
     logic        [15:0] e_res_sq;
     kc_segq u_sq (
         .clk  (clk_div),
-        .en   (sq),
         .rst_n(div_rst_n & sq),
         .word (wword),
         .y    (y_sq),

@@ -96,14 +96,13 @@
 // of at least 8 bits each (128 flops, and a short period each). Reset: the seed SEED (nonzero; a nonzero
 // state never steps to zero).
 //
-// Power: this block's flops take divo through clock gates (kc_icg) with en = sq, and kc_logic holds it in
-// reset while sq = 0, so in the MASH mode none of its flops takes an edge. Eleven gates, one a pipeline
-// stage, one for the output stage and the accumulators, two for the LFSR's halves, each with 64 sinks or
-// fewer: the stock flow's CTS balances a gated tree's latency against divo's ungated one by delaying the
-// ungated one, and one gate for all 403 flops (a tree of three levels behind the gate, against two) had
-// it put 92 ps of delay buffers in front of divo's ungated tree, which m, d, sgn, csel (launched on divo's
-// fall, half a period to the divider's rise) could not spare (failure note "The segmented quantizer's
-// clock gate delayed divo's tree by 92 ps").
+// Power: kc_logic holds this block in reset while sq = 0, so in the MASH mode its flops keep their values
+// (their clock pins still take divo's edges). Not clock-gated: a gate (kc_icg, en = sq) made the stock
+// flow's CTS balance the gated tree's latency against divo's ungated tree by delay buffers in front of the
+// ungated one (92 ps for one gate of 403 sinks, 5 buffers for eleven gates of 64 or fewer, whose root net
+// to the gates took three levels of its own), which the outputs launched on divo's fall (m, d, sgn, csel:
+// half a period to the divider's rise) could not spare (failure note "The segmented quantizer's clock gate
+// delayed divo's tree by 92 ps").
 // Reset (asynchronous, active low): states, carries, valid bits, y, the accumulators to 0, the LFSR to
 // SEED. The word flops have no reset: while rst_n = 0 they load the word at every fall (as kc_mash11's
 // a1n), so the first valid sample's word is there when the valid bits rise.
@@ -113,8 +112,7 @@
 module kc_segq #(
     parameter logic [126:0] SEED = 127'h5741_133A_121E_4F14_AD8A_8A93_0C00_41F4
 ) (
-    input  logic               clk,     // divo, falling edge (ungated: the gates are here, below)
-    input  logic               en,      // the clock gates' enable: CTRL's sq (quasi-static)
+    input  logic               clk,     // divo, falling edge
     input  logic               rst_n,
     input  logic        [20:0] word,    // {NINT, FRAC} in effect (kc_logic's word register, flops)
     output logic signed [2:0]  y,       // the output of the step the next fall takes, -2..+3 (0 until valid)
@@ -179,31 +177,11 @@ module kc_segq #(
         endcase
     endfunction
 
-    // ---------------- clock gates (header, "Power") ----------------
-    // gck[g], g = 0..NS-1: stage g's flops; gck[NS]: the output stage and the accumulators; gck[NS+1],
-    // gck[NS+2]: the LFSR's low and high halves. Each gate's tree has 64 sinks or fewer.
-    logic [NS+2:0] gck;
-    for (genvar i = 0; i <= NS + 2; i++) begin : cg
-        kc_icg u_cg (
-            .clk (clk),
-            .en  (en),
-            .gclk(gck[i])
-        );
-    end
-
     // ---------------- random bits ----------------
-    logic [126:0] lfsr, lfsr_nx;
-    logic [63:0]  lfsr_lo;
-    logic [62:0]  lfsr_hi;
-    assign lfsr    = {lfsr_hi, lfsr_lo};
-    assign lfsr_nx = {lfsr[62:0], lfsr[126:63] ^ lfsr[96:33]};  // 64 steps of x^127 + x^30 + 1 (header)
-    always_ff @(negedge gck[NS+1] or negedge rst_n) begin
-        if (!rst_n) lfsr_lo <= SEED[63:0];
-        else        lfsr_lo <= lfsr_nx[63:0];
-    end
-    always_ff @(negedge gck[NS+2] or negedge rst_n) begin
-        if (!rst_n) lfsr_hi <= SEED[126:64];
-        else        lfsr_hi <= lfsr_nx[126:64];
+    logic [126:0] lfsr;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) lfsr <= SEED;
+        else        lfsr <= {lfsr[62:0], lfsr[126:63] ^ lfsr[96:33]};  // 64 steps of x^127 + x^30 + 1 (header)
     end
 
     // ---------------- the blocks and the pipeline ----------------
@@ -263,55 +241,40 @@ module kc_segq #(
             assign wp  = cin[0] ? f1[8:6] : f0[8:6];
             assign cc[d+1] = cin[2] ? wm : (cin[1] ? wp : w0);
             assign t_nx[d] = (xb ^ cin[0]) ? tn1 : tn0;
-            logic [2:0] tq;  // the block's state flops (one variable a gate)
-            always_ff @(negedge gck[G] or negedge rst_n) begin
-                if (!rst_n)   tq <= 3'd0;
-                else if (vld) tq <= t_nx[d];
+            always_ff @(negedge clk or negedge rst_n) begin
+                if (!rst_n)   t_q[d] <= 3'd0;
+                else if (vld) t_q[d] <= t_nx[d];
             end
-            assign t_q[d] = tq;
         end
     endgenerate
 
-    // stage registers: carry, word, valid (stage g's on its gate gck[g]); the word rides along (no reset:
-    // in reset every stage loads the word in effect, header)
-    logic [NS-1:1][20:0] wst_d;
-    logic [NS-1:1]       vst_d;
-    logic [20:0]         wo_d;
-    assign wst_d[1] = word;
-    assign vst_d[1] = 1'b1;
-    for (genvar g = 2; g < NS; g++) begin : wmux
-        assign wst_d[g] = rst_n ? wst[g - 1] : word;
-        assign vst_d[g] = vst[g - 1];
-    end
-    assign wo_d = rst_n ? wst[NS - 1] : word;
-    for (genvar g = 1; g < NS; g++) begin : sreg
-        logic [2:0] cq;  // stage g's carry and valid flops (one variable a gate)
-        logic       vq;
-        always_ff @(negedge gck[g] or negedge rst_n) begin
-            if (!rst_n) begin
-                cq <= 3'd0;
-                vq <= 1'b0;
-            end else begin
-                cq <= cc[g * B];
-                vq <= vst_d[g];
-            end
-        end
-        assign cst[g] = cq;
-        assign vst[g] = vq;
-        logic [20:0] wq;  // the word flops of stage g (one variable a gate)
-        always_ff @(negedge gck[g]) wq <= wst_d[g];
-        assign wst[g] = wq;
-    end
-    always_ff @(negedge gck[NS] or negedge rst_n) begin
+    // stage registers: carry, word, valid
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            cst <= '0;
+            vst <= '0;
             y_q <= 3'sd0;
             v_o <= 1'b0;
         end else begin
+            vst[1] <= 1'b1;
+            for (int g = 2; g < NS; g++) vst[g] <= vst[g - 1];
+            for (int g = 1; g < NS; g++) cst[g] <= cc[g * B];
             y_q <= vst[NS - 1] ? signed'(cc[K]) : 3'sd0;
             v_o <= vst[NS - 1];
         end
     end
-    always_ff @(negedge gck[NS]) word_o <= wo_d;
+    // the word rides along (no reset: in reset every stage loads the word in effect, header)
+    logic [NS-1:2][20:0] wst_d;
+    logic [20:0]         wo_d;
+    for (genvar g = 2; g < NS; g++) begin : wmux
+        assign wst_d[g] = rst_n ? wst[g - 1] : word;
+    end
+    assign wo_d = rst_n ? wst[NS - 1] : word;
+    always_ff @(negedge clk) begin
+        wst[1] <= word;
+        for (int g = 2; g < NS; g++) wst[g] <= wst_d[g];
+        word_o <= wo_d;
+    end
 
     // ---------------- E: the accumulators T = t and G = -t (18-bit, header) ----------------
     logic [17:0] tacc, gacc, tsum, gsum;
@@ -338,7 +301,7 @@ module kc_segq #(
         .s   (gsum),
         .cout(gco)
     );
-    always_ff @(negedge gck[NS] or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             tacc <= 18'd0;
             gacc <= 18'd0;

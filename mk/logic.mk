@@ -138,10 +138,10 @@ logic-lint: $(LOGIC_SV)
 # signal cannot be split, so the carry vector and kc_add's generate/propagate vectors show as circular here
 # (each bit's path is not); the design's own builds (make logic-lint, logic-vl, logic-test) are -Wall clean.
 SEGQ_TB := $(LOGIC_BUILD)/segq/tb_kc_segq
-$(SEGQ_TB): $(LOGIC_ROOT)/logic/kc_icg.sv $(LOGIC_ROOT)/logic/kc_add.sv $(LOGIC_ROOT)/logic/kc_segq.sv $(LOGIC_ROOT)/tests/logic/tb_kc_segq.cpp
+$(SEGQ_TB): $(LOGIC_ROOT)/logic/kc_add.sv $(LOGIC_ROOT)/logic/kc_segq.sv $(LOGIC_ROOT)/tests/logic/tb_kc_segq.cpp
 	mkdir -p $(LOGIC_BUILD)/segq
 	$(VERILATOR) --cc --exe --build -j 1 -Wall -Wno-UNOPTFLAT --x-initial-edge --public-flat-rw --top-module kc_segq \
-	    --Mdir $(LOGIC_BUILD)/segq/obj -CFLAGS "-O2" -o $@ $(LOGIC_ROOT)/logic/kc_icg.sv $(LOGIC_ROOT)/logic/kc_add.sv $(LOGIC_ROOT)/logic/kc_segq.sv \
+	    --Mdir $(LOGIC_BUILD)/segq/obj -CFLAGS "-O2" -o $@ $(LOGIC_ROOT)/logic/kc_add.sv $(LOGIC_ROOT)/logic/kc_segq.sv \
 	    $(LOGIC_ROOT)/tests/logic/tb_kc_segq.cpp > $(LOGIC_BUILD)/segq/build.log 2>&1 || { tail -30 $(LOGIC_BUILD)/segq/build.log; exit 1; }
 
 .PHONY: segq-test

@@ -138,7 +138,6 @@ Run simulate(const Case& cs, int falls) {
         return ((second ? cs.nint2 : cs.nint) << 16) | (second ? cs.frac2 : cs.frac);
     };
     top.clk = 1;
-    top.en = 1;
     top.rst_n = 0;
     int word_now = word_of(1);
     top.word = word_of(1);
@@ -159,8 +158,10 @@ Run simulate(const Case& cs, int falls) {
             u = (u ^ (u >> 27)) * 0x94D049BB133111EBull;
             v[w] = u ^ (u >> 31);
         }
-        rp->kc_segq__DOT__lfsr_lo = v[0];                               // LFSR bits 63:0
-        rp->kc_segq__DOT__lfsr_hi = (v[1] & 0x7FFFFFFFFFFFFFFFull) | 1;  // bits 126:64 (nonzero)
+        rp->kc_segq__DOT__lfsr[0] = static_cast<uint32_t>(v[0]);  // LFSR bits 126:0 (bit 126 set: nonzero)
+        rp->kc_segq__DOT__lfsr[1] = static_cast<uint32_t>(v[0] >> 32);
+        rp->kc_segq__DOT__lfsr[2] = static_cast<uint32_t>(v[1]);
+        rp->kc_segq__DOT__lfsr[3] = static_cast<uint32_t>((v[1] >> 32) & 0x7FFFFFFF) | 0x40000000u;
         top.eval();
     }
     for (int f = 1; f <= falls; ++f) {
