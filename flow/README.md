@@ -83,13 +83,13 @@ is kept.
   kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
   ICGx1 on ref itself, the gated flops on the falling edge of its output); each gate's enable is timed by
   the cell's clock-gating setup and hold arcs against ref's rise (OpenSTA: "clock gating-check end-point").
-- The segmented quantizer's flops (kc_segq, 403 after synthesis) take divo through eleven gates of their own
-  (kc_segq cg[*].u_cg, en = CTRL's sq, a register field: off in the MASH mode, so they take no edge there),
-  each with 64 sinks or fewer: the stock CTS balances a gated tree's latency against the ungated tree of the
-  same clock by delay buffers in front of the ungated one, and a single gate for all of them (a tree of three
-  levels behind it) had it put 92 ps there, which the outputs launched on divo's fall could not spare (failure
-  note "The segmented quantizer's clock gate delayed divo's tree by 92 ps"; CTS's -delay_buffer_derate 0 did
-  not stop it: the same 3 delay buffers).
+- The segmented quantizer's flops (kc_segq, 403 after synthesis) take divo ungated (held in reset in the MASH
+  mode, their values constant there). A gate (en = CTRL's sq) was tried: the stock CTS balances a gated
+  tree's latency against the ungated tree of the same clock by delay buffers in front of the ungated one,
+  3 (92 ps) for one gate of 403 sinks, 5 for eleven gates of 64 or fewer (whose root net to the gates took
+  three levels of its own), and with CTS's -delay_buffer_derate 0 still 3; the outputs launched on divo's
+  fall, with half a period to the divider's rise, could not spare them (failure note "The segmented
+  quantizer's clock gate delayed divo's tree by 92 ps").
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.

@@ -12,11 +12,11 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the register block (docs/registers.md): eight configuration registers written while EN = 0, the enable EN, read data of every register and of the status (a snapshot handshake), the sticky flags lol_f, werr, cerr; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
-| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops; and on divo for kc_segq's 411 flops (403 after synthesis), en = sq (off in the MASH mode) |
+| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
 | kc_add.sv | kc_add | - | W-bit adder, a Kogge-Stone parallel-prefix carry network (the divider domain's sums, so that they settle in one divo period at the slow corner) |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
-| kc_segq.sv | kc_segq | divo falling, through its own eleven clock gates (en = sq) | the segmented quantizer (CTRL bit 6, sq): 16 one-bit blocks on FRAC with the state matrices of the dissertation's Chapter 2, Section IV, a 127-bit LFSR stepped 64 a clock (4 bits a block, none shared), 8 pipeline stages of 2 blocks with the word riding along; y in -2..+3 with its NINT, and E/2 in the MASH's form (E in (-2, +2)) for the requantizer; R11 is modulated edge 0 |
+| kc_segq.sv | kc_segq | divo falling (held in reset while sq = 0) | the segmented quantizer (CTRL bit 6, sq): 16 one-bit blocks on FRAC with the state matrices of the dissertation's Chapter 2, Section IV, a 127-bit LFSR stepped 64 a clock (4 bits a block, none shared), 8 pipeline stages of 2 blocks with the word riding along; y in -2..+3 with its NINT, and E/2 in the MASH's form (E in (-2, +2)) for the requantizer; R11 is modulated edge 0 |
 | kc_requant.sv | kc_requant | divo falling | floor(63 E + an 8-bit dither below the integer cut) from the MASH's flops in one three-operand sum; a 17-bit LFSR stepped 8 a clock; d, sgn, csel, cselb |
 | kc_divmon.sv | kc_divmon | divo falling | Gray-coded count of divider cycles; ref's level at divo's fall (phase sample) |
 | kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol, the lock-failure state (FAIL, lock_fail) after SEQ2.tries attempts |
@@ -45,10 +45,9 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
   (argued in each module's header; kcsim's figures and series unchanged to the byte with and without
   the gates, at 16.4, 12.8, 19.2, a loss of lock and word changes). In the stock flow each gate is the
   kit's ICGx1 on the inverted ref (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
-  vote) is not gated here. Eleven more gates on divo, inside kc_segq (cg[*].u_cg, 64 flops or fewer each:
-  one a pipeline stage, the output stage, the LFSR's halves), clock the segmented quantizer with en = sq, a
-  register field: in the MASH mode its 411 flops take no edge (they are held in reset too). Small gated trees
-  because the stock CTS delays an ungated tree to the latency of the gated ones (flow/README.md, "Clocks").
+  vote) is not gated here, and neither is the segmented quantizer (kc_segq, 411 flops, held in reset in
+  the MASH mode): a gate on divo made the stock flow's CTS delay divo's ungated tree to the gated one's
+  latency, which the outputs launched on divo's fall could not spare (flow/README.md, "Clocks").
 
 ## Clock-domain crossings
 
@@ -356,9 +355,10 @@ DAC's pulse of 4 VCO periods (w4 = dout[58]; kc_div counts it) doubles its charg
 balances the MASH's cancellation balances this one (the model's calibration lands on the same trim, +-1, at
 every corner and word it ran). csel = (E >= 0) exactly; big (the calibration's signal count) is |E/2| >= 1/8,
 |E| >= 1/4. The mode not selected is held in reset: the MASH's clear is div_rst_n & ~sq, the quantizer's
-div_rst_n & sq; the quantizer's flops take divo through eleven clock gates of its own (kc_segq cg[*], en =
-sq: a register field, quasi-static, covered by the cfg_clk false path), so none of its 411 flops takes an edge in the MASH
-mode; the MASH keeps divo ungated (its clock tree as before) and, held in reset, does not toggle. The MASH
+div_rst_n & sq, so in the MASH mode the quantizer's 411 flops keep their values (their clock pins still take
+divo: not clock-gated, flow/README.md "Clocks"), and in the SQ mode the MASH's do; the MASH's clock tree is
+as before. m's reset mux takes its select from its own copy of the reset synchroniser (u_div_rsync_m), off
+the domain reset's high-fanout net (m has half a divo period to the pin). The MASH
 mode is the logic as before to the bit (kcsim's series identical at 16.4, 12.8, 19.2). Ranges: m in 10..22
 (NINT - 2..NINT + 3; N = 10 only below 13), E in (-2, +2) VCO periods.
 

@@ -14,10 +14,9 @@ levels), so CTS delayed the ungated tree to match. The outputs m, d, sgn, csel a
 divo's fall and must reach the pins within the low phase, 50 ps before the divider's rise (the constraint
 counts from divo at the pin), and had 34 ps to spare: every ps of latency on their flops comes off it.
 
-**Fix:** two, in the logic (this note's commit). (1) The quantizer's flops behind eleven clock gates of their
-own (kc_segq cg[*]: one a pipeline stage, one for the output stage and the accumulators, two for the LFSR's
-halves, 64 sinks or fewer each), so that each gated tree is one level behind its gate and no deeper than divo's
-ungated tree. (2) m's reset mux takes its select from a copy of the reset synchroniser that drives nothing else
-(kc_logic u_div_rsync_m), off u_div_rsync.q's high-fanout net (a 47 ps rebuffer on the worst path). Tried first
-and not a fix: CTS's -delay_buffer_derate 0 (flow/config.mk CTS_ARGS): the same 3 delay buffers. The figures
-of the run with both: flow/README.md.
+**Fix:** (909575c) the quantizer not clock-gated: its flops take divo directly and are held in reset in the MASH
+mode (their values constant there, their clock pins clocked), and m's reset mux takes its select from a copy of
+the reset synchroniser that drives nothing else (kc_logic u_div_rsync_m), off u_div_rsync.q's high-fanout net
+(a 47 ps rebuffer on the worst path). Tried first, not fixes: CTS's -delay_buffer_derate 0 (flow/config.mk
+CTS_ARGS; the same 3 delay buffers), and eleven gates of 64 sinks or fewer (5 delay buffers: the root net to
+the gates took three levels of its own). The figures of the ungated run: flow/README.md.
