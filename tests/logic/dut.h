@@ -1,7 +1,7 @@
 // Drive and read kc_logic's two vectors (kiloclock-fracn logic bench), and an event-driven plant
 // around it for the sequencer, band search, lock detector and calibration checks.
 //
-// Dut: the bit map of logic/README.md (din[26:0], dout[57:0]), register writes and reads through
+// Dut: the bit map of logic/README.md (din[26:0], dout[58:0]), register writes and reads through
 // cfg_clk, the enable (register EN), the power-on reset (the first evaluation with rst_n = 0, then
 // rst_n = 1), idle cfg_clk cycles.
 //
@@ -77,6 +77,7 @@ struct Out {
     int lol() const { return f(37, 1); }
     int state() const { return f(38, 4); }
     int rdata() const { return f(42, 16); }
+    int w4() const { return f(58, 1); }  // CTRL's sq: the DAC's pulse of 4 VCO periods
 };
 
 class Dut {
@@ -144,7 +145,7 @@ private:
 };
 
 // CTRL register bits.
-constexpr uint32_t C_CANCEL = 1, C_CAL = 2, C_MANUAL = 4, C_BANDOVR = 8, C_TRIMOVR = 16, C_OSOVR = 32;
+constexpr uint32_t C_CANCEL = 1, C_CAL = 2, C_MANUAL = 4, C_BANDOVR = 8, C_TRIMOVR = 16, C_OSOVR = 32, C_SQ = 64;
 inline uint32_t ovr_word(int band, int trim, int os) {
     return (uint32_t)(band & 15) | ((uint32_t)(trim & 31) << 4) | ((uint32_t)(os & 63) << 9);
 }
