@@ -33,6 +33,12 @@ $(MODEL_BUILD)/test_model: tests/model/test_model.cpp $(MODEL_LIB_OBJ) $(LOGIC_V
 model-test: $(MODEL_BUILD)/test_model build/kcsim
 	$(MODEL_BUILD)/test_model --cases tests/cases/model --kcsim build/kcsim
 
+# The model bench's job pool (benches/model/run.sh, KC_MODEL_JOBS) around a made-up kcsim: tests/model/test_pool.sh
+#   make model-pool-test    last line "N passed, M failed"
+.PHONY: model-pool-test
+model-pool-test:
+	bash tests/model/test_pool.sh
+
 # The noise part's tests (model/noise.h, model/spur.h; the noise helper's rule): known-answer tests of the
 # loop's transfer, the noise sources, the jitter integral, Welch spectra and spurs. They link no logic.
 #   make model-noise-test   builds and runs build/model/test_noise, last line "N passed, M failed"

@@ -15,8 +15,9 @@
 //               [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N]: two more runs (cancellation
 //               on and off), the jitter, cancellation and spur figures, the phase noise by source in F.csv
 //   build/kcsim --fit F --fcw 16.4 --grid-seeds 1-20 --grid-mismatch -0.1,-0.05,0,0.05,0.1 [--time-us 40]
-//               [--grid-csv F.csv]: the start-up grid (model/grid.h): one cold start a seed and mismatch
-//               (mismatch outer, seed inner), the worst lock time and calibration error over it
+//               [--grid-csv F.csv] [--jobs N]: the start-up grid (model/grid.h): one cold start a seed and mismatch
+//               (mismatch outer, seed inner), the worst lock time and calibration error over it; --jobs N runs
+//               them in N child processes (model/forkpool.h), the figures and csv the serial run's
 //   build/kcsim --help (or -h): the flags, one line each, on stdout; exit 0
 // Figures on stdout as "name = number"; errors on stderr, exit 2, no figures; a run whose logic raised
 // cfg_err: a message naming it on stderr, exit 3, no figures.
@@ -30,6 +31,7 @@
 #include <sstream>
 
 #include "fit.h"
+#include "forkpool.h"
 #include "grid.h"
 #include "loop.h"
 #include "noise_run.h"
@@ -87,6 +89,7 @@ const char* const kHelp[][2] = {
     {"--grid-seeds A-B", "the start-up grid: cold starts at seeds A..B (with --grid-mismatch)"},
     {"--grid-mismatch L", "the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1)"},
     {"--grid-csv F.csv", "the start-up grid: one line a run to F.csv"},
+    {"--jobs N", "the start-up grid: its runs in N child processes, 1..64 (default 1); the same figures and csv"},
     {"-h, --help", "this list; exit 0"},
 };
 
@@ -131,6 +134,8 @@ int main(int argc, char** argv) {
     std::string pn_csv;
     kc::noise::NoiseRunConfig ncfg;
     std::string grid_seeds, grid_mm, grid_csv;  // the start-up grid (grid.h)
+    int grid_jobs = 1;                          // its child processes (--jobs, forkpool.h)
+    bool jobs_given = false;
     bool mm_given = false, seed_given = false;
     bool drift_us_given = false, drift_mv_given = false;  // the comparator's offset drift (both or neither)
     for (int i = 1; i < argc; ++i) {
@@ -150,6 +155,12 @@ int main(int argc, char** argv) {
         else if (a == "--grid-seeds") grid_seeds = val();
         else if (a == "--grid-mismatch") grid_mm = val();
         else if (a == "--grid-csv") grid_csv = val();
+        else if (a == "--jobs") {
+            const long j = integer(a, val());
+            if (j < 1 || j > 64) die("--jobs must be 1..64");
+            grid_jobs = static_cast<int>(j);
+            jobs_given = true;
+        }
         else if (a == "--cmp-offset-mv") { cfg.cmp_offset_mv = number(a, val()); cfg.cmp_offset_given = true; }
         else if (a == "--cmp-noise-mv") {
             cmp_noise_text = val();
@@ -278,6 +289,8 @@ int main(int argc, char** argv) {
                                                                  : " (in the fit " + fit_path + " with --noise-keys " + ncfg.noise_keys + ")"));
         }
     }
+    if (jobs_given && grid_seeds.empty() && grid_mm.empty())
+        die("--jobs serves the start-up grid only (--grid-seeds and --grid-mismatch)");
     if (!grid_seeds.empty() || !grid_mm.empty() || !grid_csv.empty()) {
         if (grid_seeds.empty() || grid_mm.empty()) die("the start-up grid needs both --grid-seeds and --grid-mismatch");
         if (cfg.step || noise || mm_given || seed_given || !series.empty() || cfg.kick_us >= 0)
@@ -297,31 +310,54 @@ int main(int argc, char** argv) {
             if (!csv) die("cannot write " + grid_csv);
             std::fprintf(csv, "mismatch,seed,lock_time_us,cal_error_pct,cal_done,cal_fail,trim,state\n");
         }
+        // one cold start a mismatch and seed (mismatch outer, seed inner), in --jobs child processes
+        // (model/forkpool.h): the results come back in this order, so every figure below is the serial run's
+        std::vector<std::pair<double, uint64_t>> cases;
+        for (double m : mms)
+            for (uint64_t sd : seeds) cases.emplace_back(m, sd);
+        auto one = [&](size_t i) -> std::string {
+            kc::RunConfig c = cfg;
+            c.dac_mismatch = cases[i].first;
+            c.seed = cases[i].second;
+            c.progress = false;
+            kc::Result rr = kc::run_case(fit, c);
+            if (!rr.ok)
+                throw kc::PoolError(2, "grid run (mismatch " + std::to_string(c.dac_mismatch) + ", seed " +
+                                           std::to_string(c.seed) + "): " + rr.error);
+            if (rr.fig.cfg_err) throw kc::PoolError(3, "grid run: the logic raised cfg_err");
+            // exact: doubles in C99 hexadecimal (%a), read back by strtod
+            char b[512];
+            std::snprintf(b, sizeof b, "%a %a %d %d %d %d %a", rr.fig.lock_time_us, rr.fig.cal_error_pct,
+                          rr.fig.cal_done ? 1 : 0, rr.fig.cal_fail ? 1 : 0, rr.fig.trim, rr.fig.state, rr.fig.wall_s);
+            return b;
+        };
+        std::vector<std::string> res;
+        try {
+            res = kc::fork_map(cases.size(), grid_jobs, one);
+        } catch (const kc::PoolError& e) {
+            if (csv) std::fclose(csv);
+            die(e.what(), e.status == 3 ? 3 : 2);
+        }
         std::vector<kc::GridRun> runs;
         double wall = 0;
-        for (double m : mms)
-            for (uint64_t sd : seeds) {
-                kc::RunConfig c = cfg;
-                c.dac_mismatch = m;
-                c.seed = sd;
-                c.progress = false;
-                kc::Result rr = kc::run_case(fit, c);
-                if (!rr.ok) die("grid run (mismatch " + std::to_string(m) + ", seed " + std::to_string(sd) + "): " + rr.error);
-                if (rr.fig.cfg_err) die("grid run: the logic raised cfg_err", 3);
-                kc::GridRun g;
-                g.seed = sd;
-                g.mismatch = m;
-                g.lock_time_us = rr.fig.lock_time_us;
-                g.cal_error_pct = rr.fig.cal_error_pct;
-                g.cal_done = rr.fig.cal_done;
-                g.cal_fail = rr.fig.cal_fail;
-                runs.push_back(g);
-                wall += rr.fig.wall_s;
-                if (csv)
-                    std::fprintf(csv, "%.6g,%llu,%.6g,%.6g,%d,%d,%d,%d\n", m, static_cast<unsigned long long>(sd),
-                                 g.lock_time_us, g.cal_error_pct, g.cal_done ? 1 : 0, g.cal_fail ? 1 : 0, rr.fig.trim,
-                                 rr.fig.state);
-            }
+        for (size_t i = 0; i < cases.size(); ++i) {
+            kc::GridRun g;
+            g.mismatch = cases[i].first;
+            g.seed = cases[i].second;
+            int done = 0, cfail = 0, trim = 0, state = 0, used = 0;
+            double w = 0;
+            if (std::sscanf(res[i].c_str(), "%la %la %d %d %d %d %la%n", &g.lock_time_us, &g.cal_error_pct, &done,
+                            &cfail, &trim, &state, &w, &used) != 7 ||
+                used != static_cast<int>(res[i].size()))
+                die("grid run " + std::to_string(i) + ": a garbled result '" + res[i] + "'");
+            g.cal_done = done != 0;
+            g.cal_fail = cfail != 0;
+            runs.push_back(g);
+            wall += w;
+            if (csv)
+                std::fprintf(csv, "%.6g,%llu,%.6g,%.6g,%d,%d,%d,%d\n", g.mismatch, static_cast<unsigned long long>(g.seed),
+                             g.lock_time_us, g.cal_error_pct, g.cal_done ? 1 : 0, g.cal_fail ? 1 : 0, trim, state);
+        }
         if (csv) std::fclose(csv);
         kc::GridStats st;
         try {
@@ -352,8 +388,8 @@ int main(int argc, char** argv) {
             std::printf("grid_mm%zu_lock_over_20us = %zu\n", k, sk.lock_over);
             std::printf("grid_mm%zu_cal_worst_pct = %.6g\n", k, sk.cal_worst_pct);
         }
-        std::fprintf(stderr, "kcsim: grid of %zu runs, %.3f s wall, fit %s (corner %s)\n", st.runs, wall,
-                     fit_path.c_str(), fit.corner.empty() ? "?" : fit.corner.c_str());
+        std::fprintf(stderr, "kcsim: grid of %zu runs, %.3f s wall (the runs' sum; %d jobs), fit %s (corner %s)\n",
+                     st.runs, wall, grid_jobs, fit_path.c_str(), fit.corner.empty() ? "?" : fit.corner.c_str());
         return 0;
     }
     kc::Result r = kc::run_case(fit, cfg);

@@ -30,7 +30,11 @@
 #   fit_KEY = value for every key of the fit it used (arrays element by element, fit_KEY_I), not judged.
 # By hand (benches/model/run.sh tt) it works in build/model/CORNER with scripts/header.sh and circuits/.
 # Any failure of the fit or of kcsim, or a row kcsim does not print: exit non-zero, naming it.
-# The CPU time of the whole bench (fit and model, children included) goes to stderr and DIR/bench_cpu.txt (scripts/bench-cpu.sh).
+# The CPU time of the whole bench (fit and model, children included) goes to stderr and DIR/bench_cpu.txt (scripts/bench-cpu.sh),
+# and its split, the fit's and kcsim's, to stderr and DIR/bench_cpu_parts.txt.
+# The kcsim runs go side by side, at most KC_MODEL_JOBS (default 4) processes at once (the start-up grid counts
+# for its own children: kcsim --jobs KC_MODEL_JOBS/2, model/forkpool.h); every run has its own fixed seeds and
+# the grid's results come back in its order, so the rows are those of the runs one after the other.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 corner=${SIGNOFF_CORNER:-${1:-tt}}
@@ -43,6 +47,17 @@ dir=$(cd "$dir" && pwd)
 
 # KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone.
 # Otherwise the bench makes its own fit, every time: benches share no results and write no cache.
+# children_cpu: CC = the CPU seconds (user + system) of every child waited for so far (bash's times, in this
+# shell): the fit's part and kcsim's part of the bench's CPU, to stderr and DIR/bench_cpu_parts.txt at the end
+children_cpu() {
+  local tf
+  tf=$(mktemp)
+  times > "$tf"
+  CC=$(sed -n 2p "$tf" | sed 's/m/ /g; s/s//g' | awk 'NF == 4 { printf "%.1f", $1 * 60 + $2 + $3 * 60 + $4 }')
+  rm -f "$tf"
+  [ -n "$CC" ] || fail "could not read bash's times"
+}
+children_cpu; cpu_at_start=$CC
 fitmade=here
 if [ "${KC_FIT_DONE:-}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ]; then
   echo "model bench ($corner): the fit already in $dir (KC_FIT_DONE=1)" >&2
@@ -53,6 +68,7 @@ else
 fi
 fit=$dir/fit.txt
 [ -s "$fit" ] || fail "the fit wrote no $fit"
+children_cpu; cpu_at_fit=$CC
 
 # run_kcsim OUT ARGS...: kcsim on the fit, its figures in OUT; fatal on failure
 run_kcsim() {
@@ -61,19 +77,52 @@ run_kcsim() {
     || fail "kcsim $* failed: $(tail -n 1 "$dir/$out.err")"
 }
 
+# The job pool: the kcsim runs are independent (each its own cold start, fixed seeds), so they run side by side,
+# at most KC_MODEL_JOBS (default 4) processes at once: pool_start WEIGHT OUT ARGS... starts run_kcsim OUT ARGS
+# in the background once WEIGHT slots are free (a grid with --jobs G counts G); pool_wait waits for every one
+# and fails naming each that failed (its message above and in DIR/OUT.err). The rows are read after pool_wait
+# from the same files as one after the other, so the bench prints what the serial runs print.
+pool_jobs=${KC_MODEL_JOBS:-4}
+[[ "$pool_jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_MODEL_JOBS must be a whole number of at least 1, got '$pool_jobs'"
+# the start-up grids' own children (kcsim --jobs: model/forkpool.h, the runs' results back in the grid's order)
+grid_jobs=$(( pool_jobs > 1 ? pool_jobs / 2 : 1 ))
+pool_pid=(); pool_out=(); pool_w=()
+pool_used() {  # U = the slots of the jobs still running
+  local i
+  U=0
+  for i in "${!pool_pid[@]}"; do kill -0 "${pool_pid[$i]}" 2>/dev/null && U=$((U + pool_w[$i])); done
+  return 0
+}
+pool_start() {
+  local w=$1; shift
+  [ "$w" -le "$pool_jobs" ] || w=$pool_jobs
+  while pool_used; [ $((U + w)) -gt "$pool_jobs" ]; do wait -n 2>/dev/null || true; done
+  run_kcsim "$@" &
+  pool_pid+=("$!"); pool_out+=("$1"); pool_w+=("$w")
+}
+pool_wait() {
+  local i bad=""
+  for i in "${!pool_pid[@]}"; do wait "${pool_pid[$i]}" || bad="$bad ${pool_out[$i]}"; done
+  pool_pid=(); pool_out=(); pool_w=()
+  [ -z "$bad" ] || fail "kcsim failed for:$bad (each one's message above; DIR/OUT.err in $dir)"
+}
+
+# the longest first: the start-up grid (100 cold starts), then the noise runs, the drift runs, the words
+# the start-up grid: lock time and calibration error at every start-up, judged at their worst
+pool_start "$grid_jobs" grid.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 \
+  --grid-csv "$dir/grid.csv" --jobs "$grid_jobs"
 # 40 us after pll_en: lock_time_us needs the run to go on after lock and calibration (model/README.md)
 # --noise: kcsim's noise estimate (model/README.md), two more runs inside it, cancellation on and off: the
 # jitter, cancel_gain_db and the spurs
-run_kcsim on.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
-for w in 12.8 19.2; do run_kcsim "w${w/./p}.txt" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40; done
+pool_start 1 on.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
 # the comparator's offset moved while running (the trim over temperature): +-1.2 mV at 20 us on a 3-sigma part
 for d in up:1.2 dn:-1.2; do
-  run_kcsim "osdrift_${d%%:*}.txt" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 \
+  pool_start 1 "osdrift_${d%%:*}.txt" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 \
     --cmp-drift-us 20 --cmp-drift-mv "${d#*:}"
 done
-# the start-up grid: lock time and calibration error at every start-up, judged at their worst
-run_kcsim grid.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 \
-  --grid-csv "$dir/grid.csv"
+for w in 12.8 19.2; do pool_start 1 "w${w/./p}.txt" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40; done
+pool_wait
+children_cpu; cpu_at_kcsim=$CC
 # the rows; a row kcsim does not print is named, and the bench fails after printing the others
 missing=""
 row() {  # row NAME FILE FIGURE
@@ -118,6 +167,10 @@ echo "# the fit: made $fitmade"
 # the fit, key by key (comment lines left out)
 awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3;
   else for (i = 3; i <= NF; i++) printf "fit_%s_%d = %s\n", $1, i - 3, $i }' "$fit"
+# where the CPU went: the fit (its ngspice decks and kcmeas) and kcsim
+awk -v c="model bench ($corner)" -v a="$cpu_at_start" -v f="$cpu_at_fit" -v k="$cpu_at_kcsim" -v j="$pool_jobs" \
+  'BEGIN { printf "%s: CPU of the fit %.1f s, of kcsim %.1f s (KC_MODEL_JOBS %d)\n", c, f - a, k - f, j }' \
+  | tee "$dir/bench_cpu_parts.txt" >&2
 # the CPU time of this bench and its children (fit and model)
 source "$root/scripts/bench-cpu.sh"
 bench_cpu "model bench ($corner)" "$dir"

@@ -1,8 +1,11 @@
 // tests/model/test_model.cpp: known-answer tests of the model's block equations, its fit reader, its
 // command line, whole-loop runs and a word change while running. Last line "N passed, M failed".
 //   build/model/test_model --cases tests/cases/model --kcsim build/kcsim
+#include <signal.h>
 #include <sys/wait.h>
+#include <unistd.h>
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -20,6 +23,7 @@
 #include "divider.h"
 #include "filter.h"
 #include "fit.h"
+#include "forkpool.h"
 #include "grid.h"
 #include "linear.h"
 #include "loop.h"
@@ -814,6 +818,85 @@ void test_grid() {
           "grid cli: the statistics by mismatch, in the list's order");
 }
 
+// The pool of child processes (model/forkpool.h): the results in index order whatever the order the children
+// finish in; the lowest failing index's failure, in either order of the indices; a child that dies or exits
+// early, and a result with a newline, fail; kcsim's grid with --jobs prints the serial grid's figures and csv.
+void test_fork_map() {
+    const size_t n = 7;
+    // later indices finish first (the first ones sleep longest), each child's own pid in no result
+    auto sq = [&](size_t i) {
+        ::usleep(static_cast<useconds_t>((n - i) * 3000));
+        return std::to_string(i * i) + " x" + std::to_string(i);
+    };
+    std::vector<std::string> want;
+    for (size_t i = 0; i < n; ++i) want.push_back(std::to_string(i * i) + " x" + std::to_string(i));
+    check(kc::fork_map(n, 1, sq) == want, "pool: one job, in this process, in order");
+    check(kc::fork_map(n, 3, sq) == want, "pool: 3 children, results in index order");
+    check(kc::fork_map(n, 16, sq) == want, "pool: more jobs than runs");
+    check(kc::fork_map(0, 4, sq).empty(), "pool: no runs, no results");
+    auto failure = [](size_t n_, int jobs, const std::function<std::string(size_t)>& f, int& st) {
+        try {
+            kc::fork_map(n_, jobs, f);
+        } catch (const kc::PoolError& e) {
+            st = e.status;
+            return std::string(e.what());
+        }
+        st = -1;
+        return std::string();
+    };
+    int st = 0;
+    // two failing indices in two children: the lower one's status and message, in both orders
+    auto two = [](size_t lo, int slo, size_t hi, int shi) {
+        return [=](size_t i) -> std::string {
+            if (i == lo) { ::usleep(20000); throw kc::PoolError(slo, "run " + std::to_string(i) + " failed"); }
+            if (i == hi) throw kc::PoolError(shi, "run " + std::to_string(i) + " failed");
+            return "ok";
+        };
+    };
+    std::string m = failure(8, 3, two(2, 3, 4, 5), st);
+    check(st == 3 && m == "run 2 failed", "pool: the lowest failing index (2 before 4), its status 3 (" + m + ")");
+    m = failure(8, 3, two(1, 4, 5, 7), st);
+    check(st == 4 && m == "run 1 failed", "pool: the lowest failing index (1 before 5), its status 4 (" + m + ")");
+    m = failure(8, 1, two(1, 4, 5, 7), st);
+    check(st == 4 && m == "run 1 failed", "pool: one job: the first failure stops it, status 4 (" + m + ")");
+    m = failure(8, 3, [](size_t i) -> std::string {
+        if (i == 6) throw std::runtime_error("a plain exception");
+        return "ok";
+    }, st);
+    check(st == 2 && m == "a plain exception", "pool: another exception, status 2 (" + m + ")");
+    // a child killed, or exiting without its results: its first missing index fails, status 2
+    m = failure(8, 3, [](size_t i) -> std::string {
+        if (i == 5) ::raise(SIGKILL);
+        return "ok";
+    }, st);
+    check(st == 2 && m.find("signal 9") != std::string::npos && m.find("run 5") != std::string::npos,
+          "pool: a child killed by a signal fails at its run (" + m + ")");
+    m = failure(8, 3, [](size_t i) -> std::string {
+        if (i == 4) ::_exit(0);
+        return "ok";
+    }, st);
+    check(st == 2 && m.find("exited with status 0 before the result of run 4") != std::string::npos,
+          "pool: a child that exits early fails (" + m + ")");
+    m = failure(4, 2, [](size_t i) -> std::string { return i == 3 ? "a\nb" : "ok"; }, st);
+    check(st == 2 && m.find("newline") != std::string::npos, "pool: a result with a newline fails (" + m + ")");
+
+    // kcsim's grid: --jobs 3 against the serial run, the figures and the csv to the byte
+    std::string o1, o3, err, tt = "--fit " + cases + "/fit_tt.txt --fcw 16.4 --time-us 20 --quiet --grid-seeds 1-3 "
+                                  "--grid-mismatch 0.05,-0.05";
+    int rc1 = run_kcsim(tt + " --grid-csv build/model/grid_j1.csv", o1, err);
+    int rc3 = run_kcsim(tt + " --grid-csv build/model/grid_j3.csv --jobs 3", o3, err);
+    const std::string c1 = slurp("build/model/grid_j1.csv"), c3 = slurp("build/model/grid_j3.csv");
+    check(rc1 == 0 && rc3 == 0 && o1.find("grid_runs = 6\n") != std::string::npos && o1 == o3 && c1 == c3 &&
+              std::count(c1.begin(), c1.end(), '\n') == 7,
+          "pool: kcsim --jobs 3, the serial grid's figures and csv (" + err + ")");
+    int rc = run_kcsim(tt + " --jobs 0", o3, err);
+    check(rc == 2 && o3.empty() && err.find("--jobs must be 1..64") != std::string::npos, "pool: --jobs 0 refused");
+    rc = run_kcsim("--fit " + cases + "/fit_tt.txt --fcw 16.4 --time-us 2 --jobs 2", o3, err);
+    check(rc == 2 && o3.empty() && err.find("start-up grid only") != std::string::npos, "pool: --jobs without the grid refused");
+    rc = run_kcsim("--help", o3, err);
+    check(rc == 0 && o3.find("\n  --jobs N ") != std::string::npos, "pool: --help lists --jobs");
+}
+
 int main(int argc, char** argv) {
     for (int i = 1; i + 1 < argc; i += 2) {
         std::string a = argv[i];
@@ -823,7 +906,7 @@ int main(int argc, char** argv) {
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
                                       test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop,
                                       test_benchfig, test_loop_bench_figures, test_grid,
-                                      test_word_change_run, test_osdrift_run, test_ring_noise_db};
+                                      test_word_change_run, test_osdrift_run, test_ring_noise_db, test_fork_map};
     for (auto& s : suites) {
         try { s(); } catch (const std::exception& e) { ++failed; std::printf("FAIL: exception %s\n", e.what()); }
     }

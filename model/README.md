@@ -16,7 +16,7 @@ README section, by their author); this page is the loop.
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
     build/kcsim --fit F --fcw 16.4 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 [--time-us 40]
-                [--grid-csv F.csv]   # the start-up grid (below, "The start-up grid")
+                [--grid-csv F.csv] [--jobs N]   # the start-up grid (below, "The start-up grid")
     build/kcsim --help              # (or -h) the flags below, one line each; exit 0
 
 The default fit is build/model/fit.txt. Figures go to stdout as `name = number`. Runs longer than 30 us
@@ -78,6 +78,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --grid-seeds A-B | the start-up grid: cold starts at seeds A..B (with --grid-mismatch) |
 | --grid-mismatch L | the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1) |
 | --grid-csv F.csv | the start-up grid: one line a run to F.csv |
+| --jobs N | the start-up grid: its runs in N child processes, 1..64 (default 1); the same figures and csv (below) |
 | -h, --help | this list; exit 0 |
 
 ## Files (one a block)
@@ -98,6 +99,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | benchfig.h/.cpp | bench figures | the logic bench's independent figures (below, "Figures the logic bench checks") |
 | linear.h/.cpp | linear loop | bandwidth and phase margin at the lock point |
 | grid.h/.cpp | the start-up grid | the worst, median and count over 20 us of the grid's runs (below, "The start-up grid") |
+| forkpool.h/.cpp | runs in child processes | fork_map: independent runs in N children, the results back in the serial order (the grid's --jobs) |
 | kcsim.cpp | command line | flags, errors |
 | calruns.sh | calibration design runs | below, "Calibration runs" |
 
@@ -368,7 +370,25 @@ without cal_done, and with cal_fail); then for each mismatch K of the list (from
 A tie for a worst goes to the first run in the grid's order; the median of an even count is the mean of the
 two middle values; a run that never settles counts with lock_time_us = 1e9. --grid-csv writes every run
 (mismatch, seed, lock_time_us, cal_error_pct, cal_done, cal_fail, trim, state). Tests: tests/model/test_model.cpp,
-"grid:" (known answers, ties in both orders, garbled inputs, the flags). 100 runs take about 16 s of one core.
+"grid:" (known answers, ties in both orders, garbled inputs, the flags). 100 runs take about 27 s of one core
+(tt, the committed fit, 2026-12-21).
+
+`--jobs N` runs the grid's cold starts in N child processes (model/forkpool.h, fork_map): child c runs the runs
+c, c + N, c + 2N, ... of the grid's order and sends each one's figures back through a pipe as text, its doubles
+in C99 hexadecimal (%a, exact); the parent puts them back in the grid's order, so the statistics, their ties and
+the csv are those of the serial run to the byte (every run has its own fixed seed). A run that fails fails the
+grid with the message the serial run would have printed first (the lowest failing run's; cfg_err's exit status 3
+kept); a child that dies or sends a garbled line fails it too, naming the child. The children are reaped by
+kcsim, so their CPU counts as the bench's. At tt on the committed fit the 100 runs with --jobs 4 took 8.0 s of
+wall (26.8 s of CPU) against 27.8 s one after the other, the grid's figures and csv the same to the byte. Tests:
+tests/model/test_model.cpp, "pool:" (the order whatever order the children end in, the lowest failure in both
+orders, a child killed or ending early, a result with a newline, kcsim --jobs 3 against --jobs 1 to the byte).
+
+The model bench (benches/model/run.sh) runs its kcsim runs side by side, at most KC_MODEL_JOBS (default 4)
+processes at once, the longest first (the start-up grid with --jobs KC_MODEL_JOBS/2, counting for as many), and
+reads its rows after all have ended from the same files as before; a failing run fails the bench naming each
+failing run's output file. tests/model/test_pool.sh (`make model-pool-test`) runs the bench around a made-up
+kcsim: the rows with 4 jobs those with 1, at most 4 processes at once, a failing run named.
 
 ## Step mode (the model-agreement start)
 
