@@ -288,10 +288,10 @@ double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_late_s, doub
   return nf.cp_in_a2_hz * ((du + dd) + (du * du + dd * dd) * nf.cp_flicker_corner_hz / f_hz);
 }
 
-double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double tvco_s,
+double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double pulse_s,
               double fref_hz, double f_hz) {
-  // on 2 Tvco a period, in proportion to the cells on; each side's flicker with its duty squared
-  const double on = 2 * tvco_s * fref_hz / code_fs, dk = on * mean_sink_code, ds = on * mean_source_code;
+  // on for its pulse (2 or 4 Tvco) a period, in proportion to the cells on; each side's flicker with its duty squared
+  const double on = pulse_s * fref_hz / code_fs, dk = on * mean_sink_code, ds = on * mean_source_code;
   return nf.dac_in_a2_hz * ((dk + ds) + (dk * dk + ds * ds) * nf.dac_flicker_corner_hz / f_hz);
 }
 
@@ -356,6 +356,8 @@ void check_series(const PeriodSeries& s, const std::string& name) {
     fail("noise: source '" + name + "' is missing: no modulator error sequence in its run");
   for (std::size_t k = 0; k < s.pe_s.size(); ++k) need_finite(s.pe_s[k], "noise: " + name + " phase error " + std::to_string(k));
   if (!(s.tvco_s > 0)) fail("noise: source '" + name + "': VCO period must be positive");
+  if (s.dac_pulse_vco != 2 && s.dac_pulse_vco != 4)
+    fail("noise: source '" + name + "': the DAC's pulse must be 2 or 4 VCO periods, not " + num(s.dac_pulse_vco));
 }
 
 // S_phi of a source on a grid; throws naming the source at the first non-finite value
@@ -454,8 +456,9 @@ Budget noise_budget(const NoiseInputs& in) {
   auto ring = [&](double f) { return s_ring(g, nf, f); };
   auto pump_on = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_on.first, pe_on.second, fr, f), f); };
   auto pump_off = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_off.first, pe_off.second, fr, f), f); };
+  const double dac_pulse_s = in.on.dac_pulse_vco * in.on.tvco_s;  // 2 Tvco, or 4 Tvco with w4 = 1
   auto dac = [&](double f) {
-    return s_current(g, dac_si(nf, code_on.first, code_on.second, in.dac_code_fs, in.on.tvco_s, fr, f), f);
+    return s_current(g, dac_si(nf, code_on.first, code_on.second, in.dac_code_fs, dac_pulse_s, fr, f), f);
   };
   auto filt = [&](double f) { return s_filter(g, in.temp_k, f); };
   b.var_ring = integrate_powerlaw(fi, source_on(fi, "ring", ring));
@@ -486,9 +489,10 @@ Budget noise_budget(const NoiseInputs& in) {
                                    ? 20 * std::log10(b.jitter_modulator_off_ps / b.jitter_modulator_on_ps)
                                    : 1e300;
 
-  // the reference spur from the run's per-period pulses (cancellation on)
+  // the reference spur from the run's per-period pulses (cancellation on); ref_spur spreads each DAC charge over
+  // twice its VCO period argument (model/spur.h), so it takes half the DAC's pulse: the pulse's own length
   const RefSpur rs = ref_spur(in.on.pe_s, in.on.q_dac_c, in.pump.iup_a, in.pump.idn_a, in.pump.t_reset_s,
-                              in.on.tvco_s, fr, std::abs(filter_z(g.lf, fr)), g.kvco_hz_v);
+                              dac_pulse_s / 2, fr, std::abs(filter_z(g.lf, fr)), g.kvco_hz_v);
   b.ref_spur_dbc = rs.dbc;
   b.ref_spur_v1_v = rs.v1_v;
 

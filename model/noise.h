@@ -99,6 +99,9 @@ struct PeriodSeries {
   std::vector<double> q_pump_c;  // optional: the pump's charge in the period, as the run had it
   std::vector<double> q_err_c;   // optional: the modulator's charge error directly (else from the above)
   double tvco_s = 0;             // VCO period at lock
+  double dac_pulse_vco = 2;      // the DAC's pulse (kc_div's en), VCO periods: 2, or 4 with w4 = 1 (the segmented
+                                 // quantizer's mode: its running sum spans -2..+2 periods, the DAC's full scale
+                                 // doubled by a pulse twice as long); only 2 or 4
 };
 
 // The modulator's charge error of period k, the source the loop answers: with the run's pump charge, the
@@ -121,10 +124,12 @@ std::vector<double> modulator_charge(const PeriodSeries& s, const PumpParams& p)
 //         down: sum of |c_m|^2 = d) but only d^2 of a noise slow against fref (the gate's mean, c_0 = d):
 //         S_i = in2 * ( (d_up + d_dn) + (d_up^2 + d_dn^2) * fc / f );  S = (2 pi N / Icp)^2 S_i |G|^2
 //         (the legs independent; d_up + d_dn = (2 tr + mean|pe|) fref)
-//  DAC:   on 2 Tvco a period, its white noise in proportion to the cells on (|code| of code_fs), its flicker
-//         (taken as common to the cells of a side, a shared bias) with the square of each side's duty:
-//         d_snk = 2 Tvco fref mean(code+) / code_fs, d_src likewise (code+ = the code when it sinks, else 0)
+//  DAC:   on Tp a period (its pulse: Tp = 2 Tvco, or 4 Tvco with w4 = 1, PeriodSeries::dac_pulse_vco), its
+//         white noise in proportion to the cells on (|code| of code_fs), its flicker (taken as common to the
+//         cells of a side, a shared bias) with the square of each side's duty:
+//         d_snk = Tp fref mean(code+) / code_fs, d_src likewise (code+ = the code when it sinks, else 0)
 //         S_i = in2_fs * ( (d_snk + d_src) + (d_snk^2 + d_src^2) * fc / f );  S likewise
+//         (the same code on a pulse twice as long: twice the white part, four times the flicker part)
 //  modulator: t_eq[k] = q_err[k] / Icp (the equivalent time error at the PFD, s) as a sequence at fref;
 //         its Welch PSD S_t (s^2/Hz) is that of the equivalent impulse train below fref/2, and
 //         S = (2 pi f0)^2 S_t(f) |G(f)|^2   (f0 = N fref, so 2 pi f0 t = N * 2 pi fref t)
@@ -143,8 +148,9 @@ double s_current(const LoopGain& g, double si_a2_hz, double f_hz);    // (2 pi N
 // mean_late_s = mean max(pe, 0), mean_early_s = mean max(-pe, 0)
 double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_late_s, double mean_early_s, double fref_hz,
                double f_hz);
-// mean_sink_code = mean of the code when it sinks (else 0), mean_source_code likewise (magnitudes)
-double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double tvco_s,
+// mean_sink_code = mean of the code when it sinks (else 0), mean_source_code likewise (magnitudes);
+// pulse_s = the DAC's pulse length Tp (2 Tvco, or 4 Tvco with w4 = 1)
+double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double pulse_s,
               double fref_hz, double f_hz);
 
 // Integrals: over a grid assumed piecewise power law between points (exact for any f^b between two

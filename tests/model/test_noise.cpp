@@ -253,12 +253,13 @@ void test_current_sources() {
     const double low_u = integrate_bins(wu.f_hz, wu.psd, wu.bin_hz, 0, f_top);
     near(10 * std::log10(low_g / low_u), 10 * std::log10(1.0 / (m * m)), 0.5, "gated slow noise: d^2 * S");
   }
-  // DAC: 2 Tvco a period, |code|/63 of full scale (white); flicker with each side's duty squared
-  near_rel(dac_si(nf, 21, 0, 63, 243.9e-12, 250e6, 1e4), 1e-23 * 2 * 243.9e-12 * 250e6 / 3, 1e-12,
+  // DAC: 2 Tvco a period (its pulse, given as a length), |code|/63 of full scale (white); flicker with each side's
+  // duty squared
+  near_rel(dac_si(nf, 21, 0, 63, 2 * 243.9e-12, 250e6, 1e4), 1e-23 * 2 * 243.9e-12 * 250e6 / 3, 1e-12,
            "DAC: 2 Tvco fref times a third of full scale");
   nf.dac_flicker_corner_hz = 1e6;
   const double dk = 2 * 243.9e-12 * 250e6 * 10.5 / 63;
-  near_rel(dac_si(nf, 10.5, 10.5, 63, 243.9e-12, 250e6, 1e6), 1e-23 * (2 * dk + 2 * dk * dk), 1e-12,
+  near_rel(dac_si(nf, 10.5, 10.5, 63, 2 * 243.9e-12, 250e6, 1e6), 1e-23 * (2 * dk + 2 * dk * dk), 1e-12,
            "DAC at its flicker corner: both sides, d and d^2");
 }
 
@@ -591,6 +592,56 @@ void test_series() {
   std::remove(f.c_str());
 }
 
+// The DAC's pulse (PeriodSeries::dac_pulse_vco): 4 VCO periods with w4 = 1 (the segmented quantizer's mode).
+// Its noise by hand: the same codes on a pulse twice as long give twice the white part and four times the
+// flicker part; in the budget the DAC's variance exactly doubles without flicker, and the reference spur
+// spreads each DAC charge over the pulse's own length; a pulse other than 2 or 4 periods fails.
+void test_dac_pulse() {
+  NoiseFit nf;
+  nf.dac_in_a2_hz = 1e-23;
+  const double tv = 243.9e-12, fr = 250e6;
+  near_rel(dac_si(nf, 21, 0, 63, 4 * tv, fr, 1e4), 2 * dac_si(nf, 21, 0, 63, 2 * tv, fr, 1e4), 1e-12,
+           "DAC pulse: 4 Tvco, twice the white noise of 2 Tvco");
+  near_rel(dac_si(nf, 21, 0, 63, 4 * tv, fr, 1e4), 1e-23 * 4 * tv * fr / 3, 1e-12, "DAC pulse: 4 Tvco fref / 3 by hand");
+  nf.dac_flicker_corner_hz = 1e6;
+  const double d4 = 4 * tv * fr * 10.5 / 63;
+  near_rel(dac_si(nf, 10.5, 10.5, 63, 4 * tv, fr, 1e6), 1e-23 * (2 * d4 + 2 * d4 * d4), 1e-12,
+           "DAC pulse: 4 Tvco at the flicker corner, d and d^2 of the longer pulse");
+
+  const LoopGain g = design_loop();
+  const double tvco = 1 / g.f0_hz();
+  const auto e = mash11(26214, 9 * 16384);
+  NoiseInputs in;
+  in.loop = g;
+  in.fit = noise_fit_from(read_fit_file(g_cases + "/noise_example.txt"));
+  in.pump.iup_a = 100.2e-6;
+  in.pump.idn_a = 100.4e-6;
+  in.pump.t_reset_s = 91e-12;
+  in.off = series_from(e, tvco, 1.0, 0, false);
+  in.on = series_from(e, tvco, 1.0, 0, true);
+  NoiseInputs in4 = in;
+  in4.on.dac_pulse_vco = 4;
+  const Budget b2 = noise_budget(in), b4 = noise_budget(in4);
+  check(b4.var_dac > 2.0 * b2.var_dac && b4.var_dac < 4.0 * b2.var_dac,
+        "DAC pulse: the budget's DAC variance between 2 and 4 times with flicker (" + std::to_string(b4.var_dac / b2.var_dac) + ")");
+  near_rel(b4.var_mod_on, b2.var_mod_on, 1e-12, "DAC pulse: the modulator's part as the charges give it");
+  NoiseInputs w2 = in, w4 = in4;
+  w2.fit.dac_flicker_corner_hz = 0;
+  w4.fit.dac_flicker_corner_hz = 0;
+  near_rel(noise_budget(w4).var_dac, 2 * noise_budget(w2).var_dac, 1e-9, "DAC pulse: white only, the DAC's variance doubles");
+  const double z = std::abs(filter_z(g.lf, g.fref_hz));
+  auto rs = [&](double half_pulse) {
+    return ref_spur(in.on.pe_s, in.on.q_dac_c, in.pump.iup_a, in.pump.idn_a, in.pump.t_reset_s, half_pulse, g.fref_hz, z,
+                    g.kvco_hz_v).dbc;
+  };
+  near(b2.ref_spur_dbc, rs(tvco), 1e-9, "DAC pulse: the reference spur over 2 Tvco");
+  near(b4.ref_spur_dbc, rs(2 * tvco), 1e-9, "DAC pulse: the reference spur over 4 Tvco");
+  check(std::fabs(b4.ref_spur_dbc - b2.ref_spur_dbc) > 0.01, "DAC pulse: the reference spur moves with the pulse");
+  NoiseInputs bad = in;
+  bad.on.dac_pulse_vco = 3;
+  throws([&] { noise_budget(bad); }, "2 or 4 VCO periods", "DAC pulse: 3 VCO periods refused");
+}
+
 void test_fixture_budget(const std::string& csv) {
   // the whole budget on the fixture keys with a MASH 1-1 sequence at 16.4 (open-loop pattern, no loop run):
   // ideal calibration (DAC gain 1) and 5% mismatch left uncorrected, printed for the record
@@ -734,7 +785,8 @@ int main(int argc, char** argv) {
       {"loop", test_loop},
       {"Welch sine", test_welch_sine},       {"Welch white", test_welch_white},
       {"modulator path", test_modulator_path}, {"missing and NaN", test_missing_and_nan},
-      {"reference spur", test_ref_spur},     {"ring margin", test_ring_margin},     {"model series", test_series},     {"fixture budget", [&] { test_fixture_budget(csv); }},
+      {"reference spur", test_ref_spur},     {"ring margin", test_ring_margin},     {"model series", test_series},
+      {"DAC pulse", test_dac_pulse},     {"fixture budget", [&] { test_fixture_budget(csv); }},
   };
   for (auto& t : tests) {
     try {
