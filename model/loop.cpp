@@ -592,6 +592,7 @@ Figures Sim::figures(double t_end) {
     f.cfg_err = o.cfg_err;
     f.lol = o.lol;
     f.state = o.state;
+    f.w4 = o.w4;
     const size_t n = s_.t_ref.size();
     const double fcw = nint_ + x_frac_;
     if (n == 0) return f;

@@ -88,6 +88,7 @@ struct Figures {
     int band = 0, trim = 0, os = 0;
     bool lock = false, cal_done = false, cal_fail = false, cfg_err = false, lol = false;
     int state = 0;
+    bool w4 = false;             // the logic's dout[58] at the run's end: the DAC's pulse of 4 VCO periods (not printed)
     double vc_lock_v = 0;        // time mean of the ring control over the last quarter
     double kvco_ghz_v = 0, icp_ua = 0, bandwidth_mhz = 0, phase_margin_deg = 0;
     double pe_mean_ps = 0, pe_rms_ps = 0;  // over the last quarter (pe - E*Tvco: the loop's own phase)

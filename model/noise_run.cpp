@@ -79,8 +79,15 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   const int band = on.s.band[f_on + need - 1];
   in.loop = loop_gain_from_fit(values, band, vc, N, kFref);
   in.pump = pump_from_fit(values, vc);
+  // the DAC's pulse as the logic set it (dout[58], w4 = CTRL's sq): 4 VCO periods in the segmented quantizer's
+  // mode, 2 in the MASH's; the noise of the DAC and its pulses in the reference spur take that length
+  if (on.fig.w4 != cfg_in.sq || off.fig.w4 != cfg_in.sq)
+    fail(std::string("the logic's w4 (dout[58]) is ") + (on.fig.w4 ? "1" : "0") + " in the cancellation-on run and " +
+         (off.fig.w4 ? "1" : "0") + " in the off run, with the modulator " + (cfg_in.sq ? "sq" : "mash"));
+  const double pulse_vco = on.fig.w4 ? 4 : 2;
   in.on = period_series(on.s, f_on, need, tvco);
   in.off = period_series(off.s, f_off, need, tvco);
+  in.on.dac_pulse_vco = in.off.dac_pulse_vco = pulse_vco;
   in.max_bin_hz = n.max_bin_hz;
   in.temp_k = corner_temp_k(fit.corner.empty() ? "tt" : fit.corner);
   in.power_mw = n.power_mw;
@@ -102,10 +109,11 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
   if (n.ideal_cal) {
     NoiseInputs id = in;
     id.on = period_series(on.s, f_on, need, tvco, true);
+    id.on.dac_pulse_vco = pulse_vco;
     out.budget_ideal = noise_budget(id);
   }
   std::ostringstream l;
-  l << "kcsim --fcw " << cfg_in.fcw << " --dac-mismatch " << cfg_in.dac_mismatch << " --cal "
+  l << "kcsim --fcw " << cfg_in.fcw << (cfg_in.sq ? " --modulator sq" : "") << " --dac-mismatch " << cfg_in.dac_mismatch << " --cal "
     << (cfg_in.cal ? "on" : "off") << " --seed " << cfg_in.seed << " (fit " << fit.path << ", corner "
     << (fit.corner.empty() ? "?" : fit.corner) << "): band " << band << ", vc " << vc << " V, " << need
     << " periods after lock from " << f_on << " (on) and " << f_off << " (off)";

@@ -36,7 +36,8 @@ v=$(printf '%s' "$args" | sed -E 's/ --jobs [0-9]+//' | cksum | cut -d' ' -f1)
 for n in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc lock_time_us cal_error_pct lock_time_median_us \
   lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch cal_error_worst_seed cal_error_worst_mismatch \
   cal_done_missing cal_fail_count grid_runs grid_mm0 grid_mm0_lock_worst_us jitter_ring3db_ps cancel_ring3db_db \
-  ring_noise_margin_6db_db lock bandwidth_mhz phase_margin_deg band vc_lock_v kvco_ghz_per_v icp_ua; do
+  ring_noise_margin_6db_db lock bandwidth_mhz phase_margin_deg band vc_lock_v kvco_ghz_per_v icp_ua jitter_off_ps \
+  jitter_dac_ps jitter_pump_ps jitter_modulator_on_ps jitter_modulator_off_ps cancel_gain_modulator_db jitter_ideal_cal_ps; do
   echo "$n = $v"
 done
 EOF
@@ -53,8 +54,12 @@ bench 1 "$tmp/o1" "$tmp/e1"; rc1=$?; m1=$(maxc)
 bench 4 "$tmp/o4" "$tmp/e4"; rc4=$?; m4=$(maxc)
 check "$([ $rc1 = 0 ] && [ $rc4 = 0 ] && echo 1)" "pool: the bench runs with 1 and 4 jobs (exit $rc1, $rc4: $(tail -n 1 "$tmp/e4"))"
 check "$([ -s "$tmp/o1" ] && cmp -s "$tmp/o1" "$tmp/o4" && echo 1)" "pool: the rows with 4 jobs are those with 1, in the same order"
-check "$(grep -q '^jitter_ps = ' "$tmp/o4" && grep -q '^lock_time_us = ' "$tmp/o4" && echo 1)" \
-  "pool: the rows are there (jitter_ps, lock_time_us)"
+check "$(grep -q '^jitter_ps = ' "$tmp/o4" && grep -q '^lock_time_us = ' "$tmp/o4" && grep -q '^jitter_sq_ps = ' "$tmp/o4" &&
+  grep -q '^lock_time_sq_us = ' "$tmp/o4" && grep -q '^grid_sq_mm0_lock_worst_us = ' "$tmp/o4" && echo 1)" \
+  "pool: the rows are there (jitter_ps, lock_time_us, jitter_sq_ps, lock_time_sq_us, grid_sq_mm0_lock_worst_us)"
+# the segmented quantizer's runs are the MASH's with --modulator sq: their rows differ (another checksum)
+check "$([ "$(sed -n 's/^jitter_ps = //p' "$tmp/o4")" != "$(sed -n 's/^jitter_sq_ps = //p' "$tmp/o4")" ] && echo 1)" \
+  "pool: jitter_sq_ps from the sq run, not the MASH's"
 check "$([ "$m1" = 1 ] && echo 1)" "pool: 1 job, one process at a time (at most $m1)"
 check "$([ -n "$m4" ] && [ "$m4" -le 4 ] && [ "$m4" -ge 2 ] && echo 1)" "pool: 4 jobs, 2 to 4 processes at once (at most $m4)"
 check "$(grep -q 'CPU of the fit 0.0 s, of kcsim' "$tmp/e4" && echo 1)" "pool: the CPU split printed"
@@ -63,9 +68,9 @@ bench 4 "$tmp/of" "$tmp/ef" '--cmp-drift-mv -1[.]2'; rc=$?
 check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: osdrift_dn.txt (' "$tmp/ef" && grep -q 'a made-up failure' "$tmp/ef" && echo 1)" \
   "pool: a failing run fails the bench, naming it, no rows (exit $rc: $(tail -n 1 "$tmp/ef"))"
 bench 4 "$tmp/of" "$tmp/ef" '--grid-seeds|--cmp-drift-mv 1[.]2'; rc=$?
-check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: grid.txt osdrift_up.txt (' "$tmp/ef" && echo 1)" \
+check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: grid.txt grid_sq.txt osdrift_up.txt (' "$tmp/ef" && echo 1)" \
   "pool: two failing runs, both named (exit $rc: $(tail -n 1 "$tmp/ef"))"
-bench 1 "$tmp/of" "$tmp/ef" '--fcw 19[.]2'; rc=$?
+bench 1 "$tmp/of" "$tmp/ef" '--modulator mash --fcw 19[.]2'; rc=$?
 check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: w19p2.txt (' "$tmp/ef" && echo 1)" \
   "pool: 1 job, a failing run named (exit $rc: $(tail -n 1 "$tmp/ef"))"
 for j in 0 x 2.5; do
