@@ -56,8 +56,6 @@ dir=${SIGNOFF_DIR:-$root/build/model/$corner}
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 
-# KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone.
-# Otherwise the bench makes its own fit, every time: benches share no results and write no cache.
 # children_cpu: CC = the CPU seconds (user + system) of every child waited for so far (bash's times, in this
 # shell): the fit's part and kcsim's part of the bench's CPU, to stderr and DIR/bench_cpu_parts.txt at the end
 children_cpu() {
@@ -69,6 +67,9 @@ children_cpu() {
   [ -n "$CC" ] || fail "could not read bash's times"
 }
 children_cpu; cpu_at_start=$CC
+
+# KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone.
+# Otherwise the bench makes its own fit, every time: benches share no results and write no cache.
 fitmade=here
 if [ "${KC_FIT_DONE:-}" = 1 ] && [ -z "${SIGNOFF_DIR:-}" ]; then
   echo "model bench ($corner): the fit already in $dir (KC_FIT_DONE=1)" >&2

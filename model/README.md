@@ -390,6 +390,31 @@ reads its rows after all have ended from the same files as before; a failing run
 failing run's output file. tests/model/test_pool.sh (`make model-pool-test`) runs the bench around a made-up
 kcsim: the rows with 4 jobs those with 1, at most 4 processes at once, a failing run named.
 
+The segmented quantizer's rows of the model bench (`--modulator sq`, the issue "The segmented tone-free
+quantizer as a second modulator mode"): the same start-up grid in that mode gives `lock_time_sq_us` and
+`cal_error_sq_pct` (the worst), with the MASH's companions under _sq names (`lock_time_median_sq_us`,
+`lock_time_over_20us_sq`, `lock_time_worst_seed_sq`, `lock_time_worst_mismatch_sq`, `cal_error_worst_seed_sq`,
+`cal_error_worst_mismatch_sq`, `cal_done_missing_sq`, `cal_fail_count_sq`, `grid_runs_sq`, `grid_sq_mmK...`);
+its noise run as on.txt's gives `jitter_sq_ps` and `cancel_gain_sq_db` with companions (below, "The segmented
+quantizer's mode"); one run at 12.8, 16.4 and 19.2 gives `bw_mhz_sq_TAG`, `pm_deg_sq_TAG`, `lock_sq_TAG`,
+`lock_time_sq_us_TAG`, `cal_error_sq_pct_TAG`, `band_sq_TAG` for the record. On the committed fits
+(KC_FIT_DONE=1, 2026-12-21), tt / ss / ff: lock_time_sq_us 7.197 / 9.373 / 7.197 (median 4.957 / 5.533 /
+4.957, none over 20 us; the MASH's 8.285 / 10.397 / 7.197 on the same fits), cal_error_sq_pct 0.838 / 1.160 /
+1.157 (the MASH's 1.407 / 0.817 / 1.013), no cal_fail and cal_done in all 300 runs; every word run locked.
+At tt and ff each word's band and bandwidth are the MASH's; at ss the band search takes the next band down at
+12.8 and 16.4 (7 and 11 against 8 and 12; lock at 0.321 and 0.324 V against 0.288 and 0.292 V, both inside the
+control window 0.28 to 0.42 V), bandwidth 6.11 and 5.76 against 5.96 and 5.90 MHz. The whole kcsim part of the bench (both
+modes) takes about 80 s of CPU at each corner (tt 79.4 s, ss 84.8 s, ff 93.1 s), 42 s of wall with
+KC_MODEL_JOBS=2. The whole bench at tt with its own fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash
+benches/model/run.sh tt`, 2026-12-21, the machine shared): 431 s of wall, CPU 503.2 s in the fit and 94.7 s in
+kcsim (47.8 s before the segmented quantizer's runs); its rows: lock_time_sq_us 7.197, cal_error_sq_pct 1.192,
+jitter_sq_ps 1.764 (the MASH's jitter_ps 1.382), cancel_gain_sq_db 30.42 (12.39), ref_spur_sq_dbc -57.5
+(-63.5); the MASH rows the same to the byte as before the segmented quantizer. The SQ's worst calibration
+error there (1.19%, seed 5 at -5%) is the background trim's one-code dither after cal_done, which both modes
+have (over seeds 1..20 at -5%: 191 trim moves after cal_done with the MASH, 57 with the SQ): in 7 of the 20
+SQ runs it rests on the code below the best (trim 19, g 0.986) where the MASH's rests on the code above (21,
+g 1.012).
+
 ## Step mode (the model-agreement start)
 
 `build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N --series out.csv` starts the
@@ -794,7 +819,7 @@ One-sided phase spectra at the output, S_phi (rad^2/Hz); L(f) = S_phi / 2 (dBc/H
 | ring | L_free(f) = 10^(pn/10) (1 MHz / f)^2 (f0 / f_noise)^2 (1 + f_flicker / f); S = 2 L_free abs(1/(1+L))^2 | ring_pn_dbc_hz_1mhz, ring_f_noise_ghz, ring_flicker_corner_hz (ISF and .noise) |
 | filter resistors | S_vc = 4 k T R abs(T_R)^2 + 4 k T Rc abs(T_Rc)^2 (T = v(lf) / e for a source in series with each resistor, nodal analysis); S = (Kvco / f)^2 S_vc abs(1/(1+L))^2 | lf_rz_ohm, lf_rc_ohm and the capacitors; T of the corner (tt 25 C, ss 125 C, ff -40 C) |
 | pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
-| DAC | on 2 Tvco a period; white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = 2 Tvco fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
+| DAC | on its pulse Tp a period (Tp = 2 Tvco; 4 Tvco with w4 = 1, the segmented quantizer's mode, taken from the runs' w4); white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = Tp fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
 | modulator | q_err[k] = q_pump[k] + q_dac[k] - Icp (pe[k] - E[k] Tvco): the period's whole charge in the run less the loop's linear answer to the ring's timing error (without the run's pump charge: I(E) E[k] Tvco + q_dac[k], Iup for E > 0, Idn for E < 0); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's pe, E, pump and DAC charge per period after lock |
 
 Why d for white noise and d^2 for flicker: a noise current gated by a periodic switch of duty d is the
@@ -842,7 +867,7 @@ calibrated): 0.524 ps against 0.497 ps (cancellation on), 4.38 ps against 4.25 p
   stay (noise_run.h, `ideal_cal`).
 - `ref_spur_dbc`: the reference spur in narrowband FM. Each period's pump and DAC current i_k(t) from its
   reference edge (PFD: pe >= 0 up on [0, pe + tr], down on [pe, pe + tr]; pe < 0 down on [pe, tr], up on
-  [0, tr]; the DAC's charge spread over [pe, pe + 2 Tvco]) gives the fundamental
+  [0, tr]; the DAC's charge spread over its pulse [pe, pe + Tp], Tp = 2 Tvco or 4 Tvco with w4 = 1) gives the fundamental
   c1 = (2/Tref) mean_k integral i_k(t) exp(-j 2 pi fref t) dt, the ripple V1 = abs(Z(fref)) abs(c1), and
   ref_spur_dbc = 20 log10( Kvco V1 / (2 fref) ). A steady leakage has no fundamental.
 - `frac_spur_dbc`: the largest line of the modulator path's output phase spectrum (cancellation on), from the
@@ -932,6 +957,44 @@ on these runs, not a printed figure), gives slopes of -2.3% and +2.0% of Icp Tvc
 source/sink asymmetry of pump and DAC together (at ss the DAC's full scale is 24.4 fC sourced against 25.3 fC
 sunk, the pump 100.1 against 101.3 uA at the lock point), which one gain trim cannot take out and which is
 not shaped (abs(E) is white-like in band), plus the 6-bit requantization (about 0.007 of Icp Tvco rms).
+
+### The segmented quantizer's mode (`--modulator sq`)
+
+The same estimate, with the runs in the segmented quantizer's mode (CTRL bit 6; the issue "The segmented
+tone-free quantizer as a second modulator mode"): the DAC's pulse Tp is the runs' own (the logic's w4,
+dout[58], at the end of each run: 4 VCO periods; a w4 that does not follow --modulator fails the estimate), in
+the DAC's noise (twice the duty for the same code: twice the white part, four times the flicker part) and in
+the reference spur's DAC pulses. The modulator's source needs no change: E is the divider's running error in
+VCO periods in both modes (-2..+2 with the segmented quantizer), and the charges are the run's.
+The model bench prints it as jitter_sq_ps, cancel_gain_sq_db and companions (benches/model/run.sh). On the
+committed fits (tests/cases/model/fit_CORNER.txt; `build/kcsim --fit F --fcw 16.4 --dac-mismatch 0.05 --cal on
+--noise` with and without `--modulator sq`, 2026-12-21), jitter in ps:
+
+| corner | jitter MASH / SQ | off MASH / SQ | cancel_gain_db MASH / SQ | modulator on MASH / SQ | same, calibration ideal | DAC MASH / SQ | pump MASH / SQ | ref_spur_dbc MASH / SQ |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.377 / 1.775 | 5.75 / 58.5 | 12.41 / 30.36 | 0.527 / 1.159 | 0.527 / 1.038 | 0.484 / 0.573 | 0.717 / 0.780 | -68.2 / -60.4 |
+| ss | 1.516 / 1.834 | 4.97 / 56.5 | 10.31 / 29.77 | 0.519 / 1.088 | 0.519 / 1.001 | 0.471 / 0.550 | 0.748 / 0.791 | -71.9 / -64.2 |
+| ff | 1.265 / 1.655 | 5.55 / 56.0 | 12.84 / 30.59 | 0.506 / 1.102 | 0.506 / 0.995 | 0.470 / 0.556 | 0.652 / 0.718 | -65.7 / -58.0 |
+
+The segmented quantizer's jitter with cancellation on is 0.32 to 0.40 ps worse than the MASH's at every
+corner (the issue's aim, no worse, is not met by this DAC). Where it goes:
+- Its running sum is not shaped: the quantizer shapes its noise s to first order, so E = t/2^16 (the blocks'
+  states) is a bounded, white-like sequence, where the MASH 1-1's E is first-order shaped. Uncancelled, it
+  passes the loop's low-pass: 56 to 58 ps against 5 to 5.7 ps. The DAC takes 30 dB of it, but every part of a
+  percent of gain error leaves ten times the MASH's residue.
+- The requantizer's LSB is 2/63 VCO period in this mode (63 codes over E/2), twice the MASH's. With the
+  calibration ideal (each DAC charge divided by its gain ratio g) the modulator's residue is 1.038 ps against
+  0.527 ps at tt (ss 1.001 / 0.519, ff 0.995 / 0.506): the ratio 1.93 to 1.97, the dithered requantization error (white, 1/6 LSB^2) of an LSB twice as long.
+  That alone costs about 0.5 ps of the modulator's part; the calibration's own 0.67% residue (tt) adds the rest
+  (1.159 against 1.038 ps).
+- The DAC's pulse of 4 VCO periods doubles its noise duty: 0.573 against 0.484 ps at tt.
+To be no worse the mode needs the MASH's LSB over the doubled range (a 7-bit DAC, 127 codes of Tvco/63 on
+2 Tvco) or a requantizer whose error is shaped out of the loop's band; neither is built. The rows' limits
+(jitter_sq 16 ps at ss) hold with a wide margin.
+In the same runs the DAC's code follows 31.5 E within the dither (rms of code - 31.5 E 0.411 LSB, the
+MASH's 0.406 against 63 E; |code| at most 57, none at 63); the series' E has its mean over the last quarter
+taken out (model/loop.cpp), which in this mode shows as a mean of code - 31.5 E of +0.087 LSB (the unshaped E's
+mean over 1.7 us), not the requantizer's (rq_bias_lsb -0.007, anchored at R7).
 
 ### Command line
 
