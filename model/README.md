@@ -990,7 +990,15 @@ corner (the issue's aim, no worse, is not met by this DAC). Where it goes:
 - The DAC's pulse of 4 VCO periods doubles its noise duty: 0.573 against 0.484 ps at tt.
 To be no worse the mode needs the MASH's LSB over the doubled range (a 7-bit DAC, 127 codes of Tvco/63 on
 2 Tvco) or a requantizer whose error is shaped out of the loop's band; neither is built. The rows' limits
-(jitter_sq 16 ps at ss) hold with a wide margin.
+(jitter_sq 16 ps at ss) hold with a wide margin. A by-hand estimate (not a printed figure: a scratch program on
+the noise code, the series of a 600 us run at tt on the committed fit, the last 131072 calibrated periods, the
+modulator from E alone with each alternative DAC charge at the pump's exact gain, the other sources as run):
+the modulator's residue is 1.056 ps with this requantizer (the run's own 1.158 ps with its calibration), 0.517 ps
+with a 7-bit DAC (the MASH's 0.517 ps), 0.253 ps with a first-order error-feedback requantizer (code =
+floor(31.5 E - a + u), a its last error) and 0.184 ps with a second-order one; the whole jitter 1.709, 1.440,
+1.368 and 1.357 ps against the MASH's 1.377 ps as run. The calibration's own residue (about 0.47 ps of the
+run's modulator part, sqrt(1.158^2 - 1.056^2): 0.67% of gain on an error ten times the MASH's) stays in
+each.
 In the same runs the DAC's code follows 31.5 E within the dither (rms of code - 31.5 E 0.411 LSB, the
 MASH's 0.406 against 63 E; |code| at most 57, none at 63); the series' E has its mean over the last quarter
 taken out (model/loop.cpp), which in this mode shows as a mean of code - 31.5 E of +0.087 LSB (the unshaped E's
