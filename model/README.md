@@ -437,22 +437,24 @@ quantizer as a second modulator mode"): the same start-up grid in that mode give
 its noise run as on.txt's gives `jitter_sq_ps` and `cancel_gain_sq_db` with companions (below, "The segmented
 quantizer's mode"); one run at 12.8, 16.4 and 19.2 gives `bw_mhz_sq_TAG`, `pm_deg_sq_TAG`, `lock_sq_TAG`,
 `lock_time_sq_us_TAG`, `cal_error_sq_pct_TAG`, `band_sq_TAG` for the record. On the committed fits
-(KC_FIT_DONE=1, 2026-12-21), tt / ss / ff: lock_time_sq_us 7.197 / 9.373 / 7.197 (median 4.957 / 5.533 /
-4.957, none over 20 us; the MASH's 8.285 / 10.397 / 7.197 on the same fits), cal_error_sq_pct 0.838 / 1.160 /
-1.157 (the MASH's 1.407 / 0.817 / 1.013), no cal_fail and cal_done in all 300 runs; every word run locked.
+(KC_FIT_DONE=1, 2026-12-21, the logic with its 8-stage pipeline), tt / ss / ff: lock_time_sq_us 7.197 /
+8.285 / 6.109 (median 4.957 / 5.533 / 4.957, none over 20 us; the MASH's 8.285 / 10.397 / 7.197 on the same
+fits), cal_error_sq_pct 0.891 / 0.913 / 0.907 (the MASH's 1.407 / 0.817 / 1.013), no cal_fail and cal_done in
+all 300 runs; every word run locked.
 At tt and ff each word's band and bandwidth are the MASH's; at ss the band search takes the next band down at
-12.8 and 16.4 (7 and 11 against 8 and 12; lock at 0.321 and 0.324 V against 0.288 and 0.292 V, both inside the
-control window 0.28 to 0.42 V), bandwidth 6.11 and 5.76 against 5.96 and 5.90 MHz. The whole kcsim part of the bench (both
-modes) takes about 80 s of CPU at each corner (tt 79.4 s, ss 84.8 s, ff 93.1 s), 42 s of wall with
-KC_MODEL_JOBS=2. The whole bench at tt with its own fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash
+16.4 (11 against 12; lock at 0.324 V against 0.292 V, both inside the control window 0.28 to 0.42 V),
+bandwidth 5.76 against 5.90 MHz. The whole kcsim part of the bench (both
+modes) takes about 90 s of CPU at each corner (tt 89.3 s, ss 90.1 s, ff 90.6 s), 48 to 76 s of wall with
+KC_MODEL_JOBS=2 on the shared machine. The whole bench at tt with its own fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash
 benches/model/run.sh tt`, 2026-12-21, the machine shared): 431 s of wall, CPU 503.2 s in the fit and 94.7 s in
-kcsim (47.8 s before the segmented quantizer's runs); its rows: lock_time_sq_us 7.197, cal_error_sq_pct 1.192,
-jitter_sq_ps 1.764 (the MASH's jitter_ps 1.382), cancel_gain_sq_db 30.42 (12.39), ref_spur_sq_dbc -57.5
-(-63.5); the MASH rows the same to the byte as before the segmented quantizer. The SQ's worst calibration
-error there (1.19%, seed 5 at -5%) is the background trim's one-code dither after cal_done, which both modes
-have (over seeds 1..20 at -5%: 191 trim moves after cal_done with the MASH, 57 with the SQ): in 7 of the 20
-SQ runs it rests on the code below the best (trim 19, g 0.986) where the MASH's rests on the code above (21,
-g 1.012).
+kcsim (47.8 s before the segmented quantizer's runs); the MASH rows the same to the byte as before the
+segmented quantizer. Its SQ rows with the logic's first 4-stage pipeline: lock_time_sq_us 7.197,
+cal_error_sq_pct 1.192, jitter_sq_ps 1.764; on the same fit with the 8-stage pipeline (KC_FIT_DONE=1):
+lock_time_sq_us 7.197, cal_error_sq_pct 0.970, jitter_sq_ps 1.773 (the MASH's jitter_ps 1.382),
+cancel_gain_sq_db 30.49 (12.39), ref_spur_sq_dbc -57.5 (-63.5). The SQ's worst calibration error is the
+background trim's one-code dither after cal_done, which both modes have (4-stage pipeline, seeds 1..20 at
+-5%: 191 trim moves after cal_done with the MASH, 57 with the SQ); at -5% the SQ's trim ends on 19 in 9 of
+20 runs (g about 0.986), where the MASH's ends on 20 or 21.
 
 ## Step mode (the model-agreement start)
 
@@ -1011,37 +1013,38 @@ committed fits (tests/cases/model/fit_CORNER.txt; `build/kcsim --fit F --fcw 16.
 
 | corner | jitter MASH / SQ | off MASH / SQ | cancel_gain_db MASH / SQ | modulator on MASH / SQ | same, calibration ideal | DAC MASH / SQ | pump MASH / SQ | ref_spur_dbc MASH / SQ |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.377 / 1.775 | 5.75 / 58.5 | 12.41 / 30.36 | 0.527 / 1.159 | 0.527 / 1.038 | 0.484 / 0.573 | 0.717 / 0.780 | -68.2 / -60.4 |
-| ss | 1.516 / 1.834 | 4.97 / 56.5 | 10.31 / 29.77 | 0.519 / 1.088 | 0.519 / 1.001 | 0.471 / 0.550 | 0.748 / 0.791 | -71.9 / -64.2 |
-| ff | 1.265 / 1.655 | 5.55 / 56.0 | 12.84 / 30.59 | 0.506 / 1.102 | 0.506 / 0.995 | 0.470 / 0.556 | 0.652 / 0.718 | -65.7 / -58.0 |
+| tt | 1.377 / 1.784 | 5.75 / 59.2 | 12.41 / 30.43 | 0.527 / 1.173 | 0.527 / 1.050 | 0.484 / 0.572 | 0.717 / 0.780 | -68.2 / -60.5 |
+| ss | 1.516 / 1.835 | 4.97 / 57.3 | 10.31 / 29.89 | 0.519 / 1.091 | 0.519 / 1.014 | 0.471 / 0.550 | 0.748 / 0.791 | -71.9 / -64.3 |
+| ff | 1.265 / 1.659 | 5.55 / 56.8 | 12.84 / 30.70 | 0.506 / 1.110 | 0.506 / 1.008 | 0.470 / 0.556 | 0.652 / 0.717 | -65.7 / -58.1 |
 
-The segmented quantizer's jitter with cancellation on is 0.32 to 0.40 ps worse than the MASH's at every
+The segmented quantizer's jitter with cancellation on is 0.32 to 0.41 ps worse than the MASH's at every
 corner (the issue's aim, no worse, is not met by this DAC). Where it goes:
 - Its running sum is not shaped: the quantizer shapes its noise s to first order, so E = t/2^16 (the blocks'
   states) is a bounded, white-like sequence, where the MASH 1-1's E is first-order shaped. Uncancelled, it
-  passes the loop's low-pass: 56 to 58 ps against 5 to 5.7 ps. The DAC takes 30 dB of it, but every part of a
+  passes the loop's low-pass: 57 to 59 ps against 5 to 5.7 ps. The DAC takes 30 dB of it, but every part of a
   percent of gain error leaves ten times the MASH's residue.
 - The requantizer's LSB is 2/63 VCO period in this mode (63 codes over E/2), twice the MASH's. With the
-  calibration ideal (each DAC charge divided by its gain ratio g) the modulator's residue is 1.038 ps against
-  0.527 ps at tt (ss 1.001 / 0.519, ff 0.995 / 0.506): the ratio 1.93 to 1.97, the dithered requantization error (white, 1/6 LSB^2) of an LSB twice as long.
-  That alone costs about 0.5 ps of the modulator's part; the calibration's own 0.67% residue (tt) adds the rest
-  (1.159 against 1.038 ps).
-- The DAC's pulse of 4 VCO periods doubles its noise duty: 0.573 against 0.484 ps at tt.
+  calibration ideal (each DAC charge divided by its gain ratio g) the modulator's residue is 1.050 ps against
+  0.527 ps at tt (ss 1.014 / 0.519, ff 1.008 / 0.506): the ratio 1.95 to 1.99, the dithered requantization error (white, 1/6 LSB^2) of an LSB twice as long.
+  That alone costs about 0.5 ps of the modulator's part; the calibration's own 0.76% residue (tt) adds the rest
+  (1.173 against 1.050 ps).
+- The DAC's pulse of 4 VCO periods doubles its noise duty: 0.572 against 0.484 ps at tt.
 To be no worse the mode needs the MASH's LSB over the doubled range (a 7-bit DAC, 127 codes of Tvco/63 on
 2 Tvco) or a requantizer whose error is shaped out of the loop's band; neither is built. The rows' limits
 (jitter_sq 16 ps at ss) hold with a wide margin. A by-hand estimate (not a printed figure: a scratch program on
 the noise code, the series of a 600 us run at tt on the committed fit, the last 131072 calibrated periods, the
 modulator from E alone with each alternative DAC charge at the pump's exact gain, the other sources as run):
-the modulator's residue is 1.056 ps with this requantizer (the run's own 1.158 ps with its calibration), 0.517 ps
-with a 7-bit DAC (the MASH's 0.517 ps), 0.253 ps with a first-order error-feedback requantizer (code =
-floor(31.5 E - a + u), a its last error) and 0.184 ps with a second-order one; the whole jitter 1.709, 1.440,
-1.368 and 1.357 ps against the MASH's 1.377 ps as run. The calibration's own residue (about 0.47 ps of the
-run's modulator part, sqrt(1.158^2 - 1.056^2): 0.67% of gain on an error ten times the MASH's) stays in
+the modulator's residue is 1.050 ps with this requantizer (the run's own 1.175 ps with its calibration), 0.527 ps
+with a 7-bit DAC (the MASH's 0.517 ps the same way), 0.254 ps with a first-order error-feedback requantizer
+(code = floor(31.5 E - a + u), a its last error) and 0.185 ps with a second-order one; the whole jitter 1.705,
+1.443, 1.368 and 1.356 ps against the MASH's 1.377 ps as run. The calibration's own residue (about 0.53 ps of
+the run's modulator part, sqrt(1.175^2 - 1.050^2): 0.76% of gain on an error ten times the MASH's) stays in
 each.
-In the same runs the DAC's code follows 31.5 E within the dither (rms of code - 31.5 E 0.411 LSB, the
-MASH's 0.406 against 63 E; |code| at most 57, none at 63); the series' E has its mean over the last quarter
-taken out (model/loop.cpp), which in this mode shows as a mean of code - 31.5 E of +0.087 LSB (the unshaped E's
-mean over 1.7 us), not the requantizer's (rq_bias_lsb -0.007, anchored at R7).
+In the same runs the DAC's code follows 31.5 E within the dither (the spread of code - 31.5 E 0.408 LSB rms
+about its mean, the MASH's 0.406 against 63 E; |code| at most 57, none at 63); the series' E has its mean over
+the last quarter taken out (model/loop.cpp), which in this mode shows as a mean of code - 31.5 E of -0.25 LSB
+at tt (the unshaped E's own mean over those 1.7 us), not the requantizer's (rq_bias_lsb +0.0001, anchored at
+R11).
 
 ### Command line
 
