@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # tests/model/test_pool.sh: the model bench's job pool (benches/model/run.sh, KC_MODEL_JOBS) around a made-up
-# kcsim (a script that prints every figure the bench reads, each a checksum of its arguments less the grid's own
-# --jobs, after a sleep that makes the runs started first end last): the rows the same with 1 job and with 4,
-# never more processes at once than KC_MODEL_JOBS and more than one with 4; a failing run fails the bench,
-# naming it (two failing: both), with no rows; KC_MODEL_JOBS garbled fails. The fit step: KC_FIT_DONE=1 on a
-# copy of a committed fit in build/model/pooltest (a made-up corner name, the bench's folder for it).
-# Last line "N passed, M failed".
+# kcsim (a script that prints every figure the bench reads, each a checksum of its arguments less the pool's own
+# split of the work, after a sleep that makes the runs started first end last): the rows the same with 1 job and
+# with 4, never more processes at once than KC_MODEL_JOBS and more than one with 4; a failing run fails the
+# bench, naming it (two failing: both), with no rows; KC_MODEL_JOBS garbled fails. The bench runs from a copy of
+# benches/ and scripts/ in a scratch folder (its root there, its folder ROOT/build/model/tt: nothing of the
+# tree's build/ is touched), on a copy of a committed fit with KC_FIT_DONE=1. Last line "N passed, M failed".
 #   bash tests/model/test_pool.sh
 set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -14,11 +14,12 @@ passed=0 failed=0
 check() {  # check OK WHAT
   if [ "$1" = 1 ]; then passed=$((passed + 1)); else failed=$((failed + 1)); echo "FAIL: $2"; fi
 }
-dir=$root/build/model/pooltest
 tmp=$(mktemp -d) || { echo "test_pool: mktemp failed"; echo "0 passed, 1 failed"; exit 1; }
 trap 'rm -rf "$tmp"' EXIT
-rm -rf "$dir"; mkdir -p "$dir" "$tmp/run"
-cp tests/cases/model/fit_tt.txt "$dir/fit.txt"
+broot=$tmp/root dir=$tmp/root/build/model/tt
+mkdir -p "$broot" "$dir" "$tmp/run"
+cp -r benches scripts "$broot/" && cp tests/cases/model/fit_tt.txt "$dir/fit.txt" \
+  || { echo "test_pool: cannot copy the bench"; echo "0 passed, 1 failed"; exit 1; }
 cat > "$tmp/kcsim" <<'EOF'
 #!/usr/bin/env bash
 # the made-up kcsim: FAKE_FAIL, an extended regular expression: the runs whose arguments match it fail
@@ -31,8 +32,9 @@ esac
 sleep "$t"
 rm -f "$FAKE_DIR/run/$$"
 if [ -n "${FAKE_FAIL:-}" ] && [[ $args =~ $FAKE_FAIL ]]; then echo "kcsim: a made-up failure" >&2; exit 2; fi
-# the figures do not depend on the grid's own --jobs (tests/model/test_model.cpp, the pool's tests)
-v=$(printf '%s' "$args" | sed -E 's/ --jobs [0-9]+//' | cksum | cut -d' ' -f1)
+# the figures do not depend on how the pool splits the work: the grid's own --jobs (tests/model/test_model.cpp,
+# the pool's tests), a part of a set (--spur-part I/P) and the merge of the parts (--spur-merge FILES)
+v=$(printf '%s' "$args" | sed -E 's/ --jobs [0-9]+//; s/ --spur-part [0-9]+\/[0-9]+//; s/^--spur-merge .*/merge/' | cksum | cut -d' ' -f1)
 for n in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc lock_time_us cal_error_pct lock_time_median_us \
   lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch cal_error_worst_seed cal_error_worst_mismatch \
   cal_done_missing cal_fail_count grid_runs grid_mm0 grid_mm0_lock_worst_us jitter_ring3db_ps cancel_ring3db_db \
@@ -40,13 +42,16 @@ for n in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc lock_time_us cal_er
   jitter_dac_ps jitter_pump_ps jitter_modulator_on_ps jitter_modulator_off_ps cancel_gain_modulator_db jitter_ideal_cal_ps; do
   echo "$n = $v"
 done
+for p in frac_spur frac_spur_sq; do
+  for n in dbc worst_word worst_frac worst_hz worst_pump is_line words; do echo "${p}_$n = $v"; done
+done
 EOF
 chmod +x "$tmp/kcsim"
 export FAKE_DIR=$tmp
 bench() {  # bench JOBS OUT ERR [FAKE_FAIL]
   rm -f "$tmp/concurrency"
   FAKE_FAIL=${4:-} KC_MODEL_JOBS=$1 KC_FIT_DONE=1 KCSIM=$tmp/kcsim SIGNOFF_DIR= SIGNOFF_CORNER= \
-    bash benches/model/run.sh pooltest > "$2" 2> "$3"
+    bash "$broot/benches/model/run.sh" tt > "$2" 2> "$3"
 }
 maxc() { sort -n "$tmp/concurrency" | tail -n 1; }
 
@@ -77,6 +82,5 @@ for j in 0 x 2.5; do
   bench "$j" "$tmp/of" "$tmp/ef"; rc=$?
   check "$([ $rc != 0 ] && grep -q 'KC_MODEL_JOBS must be a whole number' "$tmp/ef" && echo 1)" "pool: KC_MODEL_JOBS=$j refused"
 done
-rm -rf "$dir"
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
