@@ -1025,8 +1025,8 @@ corner (the issue's aim, no worse, is not met by this DAC). Where it goes:
   percent of gain error leaves ten times the MASH's residue.
 - The requantizer's LSB is 2/63 VCO period in this mode (63 codes over E/2), twice the MASH's. With the
   calibration ideal (each DAC charge divided by its gain ratio g) the modulator's residue is 1.050 ps against
-  0.527 ps at tt (ss 1.014 / 0.519, ff 1.008 / 0.506): the ratio 1.95 to 1.99, the dithered requantization error (white, 1/6 LSB^2) of an LSB twice as long.
-  That alone costs about 0.5 ps of the modulator's part; the calibration's own 0.76% residue (tt) adds the rest
+  0.527 ps at tt (ss 1.014 / 0.519, ff 1.008 / 0.506): the ratio 1.95 to 1.99, the dithered requantization
+  error (white, 1/6 LSB^2) of an LSB twice as long. That alone costs about 0.5 ps of the modulator's part; the calibration's own 0.76% residue (tt) adds the rest
   (1.173 against 1.050 ps).
 - The DAC's pulse of 4 VCO periods doubles its noise duty: 0.572 against 0.484 ps at tt.
 To be no worse the mode needs the MASH's LSB over the doubled range (a 7-bit DAC, 127 codes of Tvco/63 on
