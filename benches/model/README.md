@@ -177,21 +177,6 @@ switches) is left out and named on stderr ("fit: not measured: ..."); kcsim then
   244 s of CPU against 291 s in CI (this machine's CPU a unit of work moved by up to 1.7 times over that day:
   docs/loop.md, "CI's CPU").
 
-## The kcsim runs and where the bench's CPU goes (2026-12-21)
-
-run.sh's kcsim runs (the start-up grid, the noise run, the two drift runs, the words 12.8 and 19.2, and each of
-them but the drift runs again with `--modulator sq`, the segmented quantizer) are independent cold starts with
-fixed seeds, so they run side by side in a pool of at most KC_MODEL_JOBS (default 4) processes, the longest
-first, the grids with `kcsim --jobs KC_MODEL_JOBS/2` (their 100 cold starts in child processes, the results
-back in the grid's order: model/forkpool.h). The rows are read afterwards from the same files, so they are the
-serial runs' to the byte (tt on the committed fit, KC_FIT_DONE=1: identical with KC_MODEL_JOBS 4 and 1; the
-kcsim part 44.2 s of wall one after the other, 16.0 s with 4 jobs, before the segmented quantizer's runs).
-A failing run fails the bench, naming each failing run's output file (tests/model/test_pool.sh, `make
-model-pool-test`). The bench prints its CPU split to stderr and DIR/bench_cpu_parts.txt. At tt with its own
-fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash benches/model/run.sh tt`, the machine shared with other work): the
-fit 503.2 s of CPU (365 s of wall), kcsim 94.7 s (both modes; 47.8 s with the MASH's runs alone): the fit is
-84% of the bench's CPU. The segmented quantizer's rows: model/README.md, "The start-up grid".
-
 ## The fit's CPU cut of 2026-12-20 (branch fitcpu)
 
 CI runs this bench six times (tt, ss, ff, and the planted comparator fault at all three), so every second of
@@ -446,3 +431,18 @@ and comparison benches took one fit a corner between them. The specification's n
 share no results and write no cache), so the issue "Sign-off as the specification writes it" removed them:
 every run of this bench, of the loop bench and of a planted fault makes its own fit. What it costs is CI's
 CPU: about 7 to 10 core-minutes a fit (the figures of the faults' runs before the memo, docs/loop.md).
+
+## The kcsim runs and where the bench's CPU goes (2026-12-21)
+
+run.sh's kcsim runs (the start-up grid, the noise run, the two drift runs, the words 12.8 and 19.2, and each of
+them but the drift runs again with `--modulator sq`, the segmented quantizer) are independent cold starts with
+fixed seeds, so they run side by side in a pool of at most KC_MODEL_JOBS (default 4) processes, the longest
+first, the grids with `kcsim --jobs KC_MODEL_JOBS/2` (their 100 cold starts in child processes, the results
+back in the grid's order: model/forkpool.h). The rows are read afterwards from the same files, so they are the
+serial runs' to the byte (tt on the committed fit, KC_FIT_DONE=1: identical with KC_MODEL_JOBS 4 and 1; the
+kcsim part 44.2 s of wall one after the other, 16.0 s with 4 jobs, before the segmented quantizer's runs).
+A failing run fails the bench, naming each failing run's output file (tests/model/test_pool.sh, `make
+model-pool-test`). The bench prints its CPU split to stderr and DIR/bench_cpu_parts.txt. At tt with its own
+fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash benches/model/run.sh tt`, the machine shared with other work): the
+fit 503.2 s of CPU (365 s of wall), kcsim 94.7 s (both modes; 47.8 s with the MASH's runs alone): the fit is
+84% of the bench's CPU. The segmented quantizer's rows: model/README.md, "The start-up grid".
