@@ -27,10 +27,25 @@
 #   band_TAG vc_lock_v_TAG kvco_ghz_per_v_TAG icp_ua_TAG   (the same runs: the band the logic's search chose,
 #       the filter's voltage at lock, the ring's gain there and the pump current, at each word; the lock
 #       voltage must sit inside the control window of benches/osc/window.sh)
+#   the segmented quantizer (--modulator sq: CTRL bit 6, the DAC's pulse of 4 VCO periods; the issue "The
+#   segmented tone-free quantizer as a second modulator mode"), the same runs with it:
+#     lock_time_sq_us cal_error_sq_pct   the worst over the same start-up grid (grid_sq.txt, grid_sq.csv), with
+#       lock_time_median_sq_us and lock_time_over_20us_sq, lock_time_worst_seed_sq ... grid_runs_sq (the MASH's
+#       companions, _sq before the unit or at the end) and grid_sq_mmK ... by mismatch (not judged)
+#     jitter_sq_ps cancel_gain_sq_db   its noise estimate (word 16.4, 5% mismatch, calibration on, as on.txt:
+#       on_sq.txt), with jitter_off_sq_ps ref_spur_sq_dbc jitter_dac_sq_ps jitter_pump_sq_ps
+#       jitter_modulator_on_sq_ps jitter_modulator_off_sq_ps cancel_gain_modulator_sq_db jitter_ideal_cal_sq_ps
+#       jitter_ring3db_sq_ps cancel_ring3db_sq_db (not judged)
+#     bw_mhz_sq_TAG pm_deg_sq_TAG lock_sq_TAG lock_time_sq_us_TAG cal_error_sq_pct_TAG band_sq_TAG at 12.8, 16.4
+#       and 19.2 (one run each, seed 1, +5%; for the record)
 #   fit_KEY = value for every key of the fit it used (arrays element by element, fit_KEY_I), not judged.
 # By hand (benches/model/run.sh tt) it works in build/model/CORNER with scripts/header.sh and circuits/.
 # Any failure of the fit or of kcsim, or a row kcsim does not print: exit non-zero, naming it.
-# The CPU time of the whole bench (fit and model, children included) goes to stderr and DIR/bench_cpu.txt (scripts/bench-cpu.sh).
+# The CPU time of the whole bench (fit and model, children included) goes to stderr and DIR/bench_cpu.txt (scripts/bench-cpu.sh),
+# and its split, the fit's and kcsim's, to stderr and DIR/bench_cpu_parts.txt.
+# The kcsim runs go side by side, at most KC_MODEL_JOBS (default 4) processes at once (the start-up grid counts
+# for its own children: kcsim --jobs KC_MODEL_JOBS/2, model/forkpool.h); every run has its own fixed seeds and
+# the grid's results come back in its order, so the rows are those of the runs one after the other.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 corner=${SIGNOFF_CORNER:-${1:-tt}}
@@ -40,6 +55,18 @@ fail() { echo "model bench ($corner): $*" >&2; exit 1; }
 dir=${SIGNOFF_DIR:-$root/build/model/$corner}
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
+
+# children_cpu: CC = the CPU seconds (user + system) of every child waited for so far (bash's times, in this
+# shell): the fit's part and kcsim's part of the bench's CPU, to stderr and DIR/bench_cpu_parts.txt at the end
+children_cpu() {
+  local tf
+  tf=$(mktemp)
+  times > "$tf"
+  CC=$(sed -n 2p "$tf" | sed 's/m/ /g; s/s//g' | awk 'NF == 4 { printf "%.1f", $1 * 60 + $2 + $3 * 60 + $4 }')
+  rm -f "$tf"
+  [ -n "$CC" ] || fail "could not read bash's times"
+}
+children_cpu; cpu_at_start=$CC
 
 # KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone.
 # Otherwise the bench makes its own fit, every time: benches share no results and write no cache.
@@ -53,6 +80,7 @@ else
 fi
 fit=$dir/fit.txt
 [ -s "$fit" ] || fail "the fit wrote no $fit"
+children_cpu; cpu_at_fit=$CC
 
 # run_kcsim OUT ARGS...: kcsim on the fit, its figures in OUT; fatal on failure
 run_kcsim() {
@@ -61,19 +89,65 @@ run_kcsim() {
     || fail "kcsim $* failed: $(tail -n 1 "$dir/$out.err")"
 }
 
+# The job pool: the kcsim runs are independent (each its own cold start, fixed seeds), so they run side by side,
+# at most KC_MODEL_JOBS (default 4) processes at once: pool_start WEIGHT OUT ARGS... starts run_kcsim OUT ARGS
+# in the background once WEIGHT slots are free (a grid with --jobs G counts G); pool_wait waits for every one
+# and fails naming each that failed (its message above and in DIR/OUT.err). The rows are read after pool_wait
+# from the same files as one after the other, so the bench prints what the serial runs print.
+pool_jobs=${KC_MODEL_JOBS:-4}
+[[ "$pool_jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_MODEL_JOBS must be a whole number of at least 1, got '$pool_jobs'"
+# the start-up grids' own children (kcsim --jobs: model/forkpool.h, the runs' results back in the grid's order)
+grid_jobs=$(( pool_jobs > 1 ? pool_jobs / 2 : 1 ))
+pool_pid=(); pool_out=(); pool_w=()
+pool_used() {  # U = the slots of the jobs still running
+  local i
+  U=0
+  for i in "${!pool_pid[@]}"; do kill -0 "${pool_pid[$i]}" 2>/dev/null && U=$((U + pool_w[$i])); done
+  return 0
+}
+pool_start() {
+  local w=$1; shift
+  [ "$w" -le "$pool_jobs" ] || w=$pool_jobs
+  while pool_used; [ $((U + w)) -gt "$pool_jobs" ]; do wait -n 2>/dev/null || true; done
+  run_kcsim "$@" &
+  pool_pid+=("$!"); pool_out+=("$1"); pool_w+=("$w")
+}
+pool_wait() {
+  local i bad=""
+  for i in "${!pool_pid[@]}"; do wait "${pool_pid[$i]}" || bad="$bad ${pool_out[$i]}"; done
+  pool_pid=(); pool_out=(); pool_w=()
+  [ -z "$bad" ] || fail "kcsim failed for:$bad (each one's message above; DIR/OUT.err in $dir)"
+}
+
+# the longest first: the start-up grids (100 cold starts each), then the noise runs, the drift runs, the words.
+# Each run of the MASH 1-1 (the reset default) has its twin with the segmented quantizer (--modulator sq: CTRL
+# bit 6, the DAC's pulse of 4 VCO periods), but the drift runs.
+# the start-up grid: lock time and calibration error at every start-up, judged at their worst
+for m in mash sq; do
+  sfx=""; [ "$m" = sq ] && sfx=_sq
+  pool_start "$grid_jobs" "grid$sfx.txt" --modulator "$m" --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 \
+    --grid-mismatch -0.10,-0.05,0,0.05,0.10 --grid-csv "$dir/grid$sfx.csv" --jobs "$grid_jobs"
+done
 # 40 us after pll_en: lock_time_us needs the run to go on after lock and calibration (model/README.md)
 # --noise: kcsim's noise estimate (model/README.md), two more runs inside it, cancellation on and off: the
 # jitter, cancel_gain_db and the spurs
-run_kcsim on.txt --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
-for w in 12.8 19.2; do run_kcsim "w${w/./p}.txt" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40; done
+for m in mash sq; do
+  sfx=""; [ "$m" = sq ] && sfx=_sq
+  pool_start 1 "on$sfx.txt" --modulator "$m" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
+done
 # the comparator's offset moved while running (the trim over temperature): +-1.2 mV at 20 us on a 3-sigma part
 for d in up:1.2 dn:-1.2; do
-  run_kcsim "osdrift_${d%%:*}.txt" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 \
+  pool_start 1 "osdrift_${d%%:*}.txt" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 \
     --cmp-drift-us 20 --cmp-drift-mv "${d#*:}"
 done
-# the start-up grid: lock time and calibration error at every start-up, judged at their worst
-run_kcsim grid.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 \
-  --grid-csv "$dir/grid.csv"
+for m in mash sq; do
+  sfx=""; [ "$m" = sq ] && sfx=_sq
+  for w in 12.8 19.2; do
+    pool_start 1 "w${w/./p}$sfx.txt" --modulator "$m" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40
+  done
+done
+pool_wait
+children_cpu; cpu_at_kcsim=$CC
 # the rows; a row kcsim does not print is named, and the bench fails after printing the others
 missing=""
 row() {  # row NAME FILE FIGURE
@@ -114,10 +188,38 @@ for w in 12.8 16.4 19.2; do
   row "kvco_ghz_per_v_$tag" "$f" kvco_ghz_per_v
   row "icp_ua_$tag" "$f" icp_ua
 done
+# the segmented quantizer's rows: its start-up grid (lock_time_sq_us and cal_error_sq_pct, the worst over it, with
+# the same companions, _sq before the unit or at the end), its noise estimate at 16.4 (jitter_sq_ps,
+# cancel_gain_sq_db ...) and, for the record, its bandwidth and lock at 12.8, 16.4 and 19.2
+for r in lock_time:lock_time_sq_us cal_error:cal_error_sq_pct lock_time_median:lock_time_median_sq_us; do
+  row "${r#*:}" grid_sq.txt "${r%%:*}_${r#*_sq_}"
+done
+for r in lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch cal_error_worst_seed cal_error_worst_mismatch \
+  cal_done_missing cal_fail_count grid_runs; do row "${r}_sq" grid_sq.txt "$r"; done
+sed -n 's/^grid_mm\([0-9][0-9]*\)\(_[a-z0-9_]*\)\{0,1\} = /grid_sq_mm\1\2 = /p' "$dir/grid_sq.txt" | grep . || missing="$missing grid_sq_mm*"
+for r in jitter:jitter_sq_ps jitter_off:jitter_off_sq_ps cancel_gain:cancel_gain_sq_db ref_spur:ref_spur_sq_dbc \
+  jitter_dac:jitter_dac_sq_ps jitter_pump:jitter_pump_sq_ps jitter_modulator_on:jitter_modulator_on_sq_ps \
+  jitter_modulator_off:jitter_modulator_off_sq_ps cancel_gain_modulator:cancel_gain_modulator_sq_db \
+  jitter_ideal_cal:jitter_ideal_cal_sq_ps jitter_ring3db:jitter_ring3db_sq_ps cancel_ring3db:cancel_ring3db_sq_db; do
+  row "${r#*:}" on_sq.txt "${r%%:*}_${r##*_}"
+done
+for w in 12.8 16.4 19.2; do
+  tag=${w/./p}; f=w${tag}_sq.txt; [ "$w" = 16.4 ] && f=on_sq.txt
+  row "bw_mhz_sq_$tag" "$f" bandwidth_mhz
+  row "pm_deg_sq_$tag" "$f" phase_margin_deg
+  row "lock_sq_$tag" "$f" lock
+  row "lock_time_sq_us_$tag" "$f" lock_time_us
+  row "cal_error_sq_pct_$tag" "$f" cal_error_pct
+  row "band_sq_$tag" "$f" band
+done
 echo "# the fit: made $fitmade"
 # the fit, key by key (comment lines left out)
 awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3;
   else for (i = 3; i <= NF; i++) printf "fit_%s_%d = %s\n", $1, i - 3, $i }' "$fit"
+# where the CPU went: the fit (its ngspice decks and kcmeas) and kcsim
+awk -v c="model bench ($corner)" -v a="$cpu_at_start" -v f="$cpu_at_fit" -v k="$cpu_at_kcsim" -v j="$pool_jobs" \
+  'BEGIN { printf "%s: CPU of the fit %.1f s, of kcsim %.1f s (KC_MODEL_JOBS %d)\n", c, f - a, k - f, j }' \
+  | tee "$dir/bench_cpu_parts.txt" >&2
 # the CPU time of this bench and its children (fit and model)
 source "$root/scripts/bench-cpu.sh"
 bench_cpu "model bench ($corner)" "$dir"

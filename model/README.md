@@ -17,7 +17,7 @@ README section, by their author); this page is the loop.
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
     build/kcsim --fit F --fcw 16.4 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 [--time-us 40]
-                [--grid-csv F.csv]   # the start-up grid (below, "The start-up grid")
+                [--grid-csv F.csv] [--jobs N]   # the start-up grid (below, "The start-up grid")
     build/kcsim --help              # (or -h) the flags below, one line each; exit 0
 
 The default fit is build/model/fit.txt. Figures go to stdout as `name = number`. Runs longer than 30 us
@@ -79,6 +79,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --grid-seeds A-B | the start-up grid: cold starts at seeds A..B (with --grid-mismatch) |
 | --grid-mismatch L | the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1) |
 | --grid-csv F.csv | the start-up grid: one line a run to F.csv |
+| --jobs N | the start-up grid: its runs in N child processes, 1..64 (default 1); the same figures and csv (below) |
 | -h, --help | this list; exit 0 |
 
 ## Files (one a block)
@@ -99,6 +100,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | benchfig.h/.cpp | bench figures | the logic bench's independent figures (below, "Figures the logic bench checks") |
 | linear.h/.cpp | linear loop | bandwidth and phase margin at the lock point |
 | grid.h/.cpp | the start-up grid | the worst, median and count over 20 us of the grid's runs (below, "The start-up grid") |
+| forkpool.h/.cpp | runs in child processes | fork_map: independent runs in N children, the results back in the serial order (the grid's --jobs) |
 | kcsim.cpp | command line | flags, errors |
 | calruns.sh | calibration design runs | below, "Calibration runs" |
 
@@ -407,7 +409,52 @@ without cal_done, and with cal_fail); then for each mismatch K of the list (from
 A tie for a worst goes to the first run in the grid's order; the median of an even count is the mean of the
 two middle values; a run that never settles counts with lock_time_us = 1e9. --grid-csv writes every run
 (mismatch, seed, lock_time_us, cal_error_pct, cal_done, cal_fail, trim, state). Tests: tests/model/test_model.cpp,
-"grid:" (known answers, ties in both orders, garbled inputs, the flags). 100 runs take about 16 s of one core.
+"grid:" (known answers, ties in both orders, garbled inputs, the flags). 100 runs take about 27 s of one core
+(tt, the committed fit, 2026-12-21).
+
+`--jobs N` runs the grid's cold starts in N child processes (model/forkpool.h, fork_map): child c runs the runs
+c, c + N, c + 2N, ... of the grid's order and sends each one's figures back through a pipe as text, its doubles
+in C99 hexadecimal (%a, exact); the parent puts them back in the grid's order, so the statistics, their ties and
+the csv are those of the serial run to the byte (every run has its own fixed seed). A run that fails fails the
+grid with the message the serial run would have printed first (the lowest failing run's; cfg_err's exit status 3
+kept); a child that dies or sends a garbled line fails it too, naming the child. The children are reaped by
+kcsim, so their CPU counts as the bench's. At tt on the committed fit the 100 runs with --jobs 4 took 8.0 s of
+wall (26.8 s of CPU) against 27.8 s one after the other, the grid's figures and csv the same to the byte. Tests:
+tests/model/test_model.cpp, "pool:" (the order whatever order the children end in, the lowest failure in both
+orders, a child killed or ending early, a result with a newline, kcsim --jobs 3 against --jobs 1 to the byte).
+
+The model bench (benches/model/run.sh) runs its kcsim runs side by side, at most KC_MODEL_JOBS (default 4)
+processes at once, the longest first (the start-up grid with --jobs KC_MODEL_JOBS/2, counting for as many), and
+reads its rows after all have ended from the same files as before; a failing run fails the bench naming each
+failing run's output file. tests/model/test_pool.sh (`make model-pool-test`) runs the bench around a made-up
+kcsim: the rows with 4 jobs those with 1, at most 4 processes at once, a failing run named.
+
+The segmented quantizer's rows of the model bench (`--modulator sq`, the issue "The segmented tone-free
+quantizer as a second modulator mode"): the same start-up grid in that mode gives `lock_time_sq_us` and
+`cal_error_sq_pct` (the worst), with the MASH's companions under _sq names (`lock_time_median_sq_us`,
+`lock_time_over_20us_sq`, `lock_time_worst_seed_sq`, `lock_time_worst_mismatch_sq`, `cal_error_worst_seed_sq`,
+`cal_error_worst_mismatch_sq`, `cal_done_missing_sq`, `cal_fail_count_sq`, `grid_runs_sq`, `grid_sq_mmK...`);
+its noise run as on.txt's gives `jitter_sq_ps` and `cancel_gain_sq_db` with companions (below, "The segmented
+quantizer's mode"); one run at 12.8, 16.4 and 19.2 gives `bw_mhz_sq_TAG`, `pm_deg_sq_TAG`, `lock_sq_TAG`,
+`lock_time_sq_us_TAG`, `cal_error_sq_pct_TAG`, `band_sq_TAG` for the record. On the committed fits
+(KC_FIT_DONE=1, 2026-12-21, the logic with its 8-stage pipeline), tt / ss / ff: lock_time_sq_us 7.197 /
+8.285 / 6.109 (median 4.957 / 5.533 / 4.957, none over 20 us; the MASH's 8.285 / 10.397 / 7.197 on the same
+fits), cal_error_sq_pct 0.891 / 0.913 / 0.907 (the MASH's 1.407 / 0.817 / 1.013), no cal_fail and cal_done in
+all 300 runs; every word run locked.
+At tt and ff each word's band and bandwidth are the MASH's; at ss the band search takes the next band down at
+16.4 (11 against 12; lock at 0.324 V against 0.292 V, both inside the control window 0.28 to 0.42 V),
+bandwidth 5.76 against 5.90 MHz. The whole kcsim part of the bench (both
+modes) takes about 90 s of CPU at each corner (tt 89.3 s, ss 90.1 s, ff 90.6 s), 48 to 76 s of wall with
+KC_MODEL_JOBS=2 on the shared machine. The whole bench at tt with its own fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash
+benches/model/run.sh tt`, 2026-12-21, the machine shared): 431 s of wall, CPU 503.2 s in the fit and 94.7 s in
+kcsim (47.8 s before the segmented quantizer's runs); the MASH rows the same to the byte as before the
+segmented quantizer. Its SQ rows with the logic's first 4-stage pipeline: lock_time_sq_us 7.197,
+cal_error_sq_pct 1.192, jitter_sq_ps 1.764; on the same fit with the 8-stage pipeline (KC_FIT_DONE=1):
+lock_time_sq_us 7.197, cal_error_sq_pct 0.970, jitter_sq_ps 1.773 (the MASH's jitter_ps 1.382),
+cancel_gain_sq_db 30.49 (12.39), ref_spur_sq_dbc -57.5 (-63.5). The SQ's worst calibration error is the
+background trim's one-code dither after cal_done, which both modes have (4-stage pipeline, seeds 1..20 at
+-5%: 191 trim moves after cal_done with the MASH, 57 with the SQ); at -5% the SQ's trim ends on 19 in 9 of
+20 runs (g about 0.986), where the MASH's ends on 20 or 21.
 
 ## Step mode (the model-agreement start)
 
@@ -813,7 +860,7 @@ One-sided phase spectra at the output, S_phi (rad^2/Hz); L(f) = S_phi / 2 (dBc/H
 | ring | L_free(f) = 10^(pn/10) (1 MHz / f)^2 (f0 / f_noise)^2 (1 + f_flicker / f); S = 2 L_free abs(1/(1+L))^2 | ring_pn_dbc_hz_1mhz, ring_f_noise_ghz, ring_flicker_corner_hz (ISF and .noise) |
 | filter resistors | S_vc = 4 k T R abs(T_R)^2 + 4 k T Rc abs(T_Rc)^2 (T = v(lf) / e for a source in series with each resistor, nodal analysis); S = (Kvco / f)^2 S_vc abs(1/(1+L))^2 | lf_rz_ohm, lf_rc_ohm and the capacitors; T of the corner (tt 25 C, ss 125 C, ff -40 C) |
 | pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
-| DAC | on 2 Tvco a period; white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = 2 Tvco fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
+| DAC | on its pulse Tp a period (Tp = 2 Tvco; 4 Tvco with w4 = 1, the segmented quantizer's mode, taken from the runs' w4); white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = Tp fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
 | modulator | q_err[k] = q_pump[k] + q_dac[k] - Icp (pe[k] - E[k] Tvco): the period's whole charge in the run less the loop's linear answer to the ring's timing error (without the run's pump charge: I(E) E[k] Tvco + q_dac[k], Iup for E > 0, Idn for E < 0); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's pe, E, pump and DAC charge per period after lock |
 
 Why d for white noise and d^2 for flicker: a noise current gated by a periodic switch of duty d is the
@@ -861,7 +908,7 @@ calibrated): 0.524 ps against 0.497 ps (cancellation on), 4.38 ps against 4.25 p
   stay (noise_run.h, `ideal_cal`).
 - `ref_spur_dbc`: the reference spur in narrowband FM. Each period's pump and DAC current i_k(t) from its
   reference edge (PFD: pe >= 0 up on [0, pe + tr], down on [pe, pe + tr]; pe < 0 down on [pe, tr], up on
-  [0, tr]; the DAC's charge spread over [pe, pe + 2 Tvco]) gives the fundamental
+  [0, tr]; the DAC's charge spread over its pulse [pe, pe + Tp], Tp = 2 Tvco or 4 Tvco with w4 = 1) gives the fundamental
   c1 = (2/Tref) mean_k integral i_k(t) exp(-j 2 pi fref t) dt, the ripple V1 = abs(Z(fref)) abs(c1), and
   ref_spur_dbc = 20 log10( Kvco V1 / (2 fref) ). A steady leakage has no fundamental.
 - `frac_spur_dbc`: the largest line of the modulator path's output phase spectrum (cancellation on), from the
@@ -951,6 +998,53 @@ on these runs, not a printed figure), gives slopes of -2.3% and +2.0% of Icp Tvc
 source/sink asymmetry of pump and DAC together (at ss the DAC's full scale is 24.4 fC sourced against 25.3 fC
 sunk, the pump 100.1 against 101.3 uA at the lock point), which one gain trim cannot take out and which is
 not shaped (abs(E) is white-like in band), plus the 6-bit requantization (about 0.007 of Icp Tvco rms).
+
+### The segmented quantizer's mode (`--modulator sq`)
+
+The same estimate, with the runs in the segmented quantizer's mode (CTRL bit 6; the issue "The segmented
+tone-free quantizer as a second modulator mode"): the DAC's pulse Tp is the runs' own (the logic's w4,
+dout[58], at the end of each run: 4 VCO periods; a w4 that does not follow --modulator fails the estimate), in
+the DAC's noise (twice the duty for the same code: twice the white part, four times the flicker part) and in
+the reference spur's DAC pulses. The modulator's source needs no change: E is the divider's running error in
+VCO periods in both modes (-2..+2 with the segmented quantizer), and the charges are the run's.
+The model bench prints it as jitter_sq_ps, cancel_gain_sq_db and companions (benches/model/run.sh). On the
+committed fits (tests/cases/model/fit_CORNER.txt; `build/kcsim --fit F --fcw 16.4 --dac-mismatch 0.05 --cal on
+--noise` with and without `--modulator sq`, 2026-12-21), jitter in ps:
+
+| corner | jitter MASH / SQ | off MASH / SQ | cancel_gain_db MASH / SQ | modulator on MASH / SQ | same, calibration ideal | DAC MASH / SQ | pump MASH / SQ | ref_spur_dbc MASH / SQ |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.377 / 1.784 | 5.75 / 59.2 | 12.41 / 30.43 | 0.527 / 1.173 | 0.527 / 1.050 | 0.484 / 0.572 | 0.717 / 0.780 | -68.2 / -60.5 |
+| ss | 1.516 / 1.835 | 4.97 / 57.3 | 10.31 / 29.89 | 0.519 / 1.091 | 0.519 / 1.014 | 0.471 / 0.550 | 0.748 / 0.791 | -71.9 / -64.3 |
+| ff | 1.265 / 1.659 | 5.55 / 56.8 | 12.84 / 30.70 | 0.506 / 1.110 | 0.506 / 1.008 | 0.470 / 0.556 | 0.652 / 0.717 | -65.7 / -58.1 |
+
+The segmented quantizer's jitter with cancellation on is 0.32 to 0.41 ps worse than the MASH's at every
+corner (the issue's aim, no worse, is not met by this DAC). Where it goes:
+- Its running sum is not shaped: the quantizer shapes its noise s to first order, so E = t/2^16 (the blocks'
+  states) is a bounded, white-like sequence, where the MASH 1-1's E is first-order shaped. Uncancelled, it
+  passes the loop's low-pass: 57 to 59 ps against 5 to 5.7 ps. The DAC takes 30 dB of it, but every part of a
+  percent of gain error leaves ten times the MASH's residue.
+- The requantizer's LSB is 2/63 VCO period in this mode (63 codes over E/2), twice the MASH's. With the
+  calibration ideal (each DAC charge divided by its gain ratio g) the modulator's residue is 1.050 ps against
+  0.527 ps at tt (ss 1.014 / 0.519, ff 1.008 / 0.506): the ratio 1.95 to 1.99, the dithered requantization
+  error (white, 1/6 LSB^2) of an LSB twice as long. That alone costs about 0.5 ps of the modulator's part; the calibration's own 0.76% residue (tt) adds the rest
+  (1.173 against 1.050 ps).
+- The DAC's pulse of 4 VCO periods doubles its noise duty: 0.572 against 0.484 ps at tt.
+To be no worse the mode needs the MASH's LSB over the doubled range (a 7-bit DAC, 127 codes of Tvco/63 on
+2 Tvco) or a requantizer whose error is shaped out of the loop's band; neither is built. The rows' limits
+(jitter_sq 16 ps at ss) hold with a wide margin. A by-hand estimate (not a printed figure: a scratch program on
+the noise code, the series of a 600 us run at tt on the committed fit, the last 131072 calibrated periods, the
+modulator from E alone with each alternative DAC charge at the pump's exact gain, the other sources as run):
+the modulator's residue is 1.050 ps with this requantizer (the run's own 1.175 ps with its calibration), 0.527 ps
+with a 7-bit DAC (the MASH's 0.517 ps the same way), 0.254 ps with a first-order error-feedback requantizer
+(code = floor(31.5 E - a + u), a its last error) and 0.185 ps with a second-order one; the whole jitter 1.705,
+1.443, 1.368 and 1.356 ps against the MASH's 1.377 ps as run. The calibration's own residue (about 0.53 ps of
+the run's modulator part, sqrt(1.175^2 - 1.050^2): 0.76% of gain on an error ten times the MASH's) stays in
+each.
+In the same runs the DAC's code follows 31.5 E within the dither (the spread of code - 31.5 E 0.408 LSB rms
+about its mean, the MASH's 0.406 against 63 E; |code| at most 57, none at 63); the series' E has its mean over
+the last quarter taken out (model/loop.cpp), which in this mode shows as a mean of code - 31.5 E of -0.25 LSB
+at tt (the unshaped E's own mean over those 1.7 us), not the requantizer's (rq_bias_lsb +0.0001, anchored at
+R11).
 
 ### Command line
 
