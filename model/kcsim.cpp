@@ -33,6 +33,7 @@
 #include "grid.h"
 #include "loop.h"
 #include "noise_run.h"
+#include "openloop.h"
 
 namespace {
 
@@ -84,6 +85,17 @@ const char* const kHelp[][2] = {
     {"--ring-noise-db X", "the ring's phase noise (1/f^2 and 1/f^3 parts) raised by X dB in the noise estimate (default 0)"},
     {"--power-mw X", "the power for the noise figure of merit (0: no FoM)"},
     {"--noise-periods N", "periods after lock used by the noise estimate, 32768..4194304"},
+    {"--spur-set F", "fractional spurs as lines over the word list F (model/openloop.h): a cold start a word, mode and "
+                     "cancellation, then the logic on open loop; a spur_case line a case and the worst (frac_spur_dbc ...)"},
+    {"--spur-periods N", "open-loop periods a record, 65536..16777216 (default 1572864)"},
+    {"--spur-segment N", "Welch segment of the spur spectra, a power of two 4096..4194304 (default 524288)"},
+    {"--spur-pump L", "pump cases, a comma list of nominal, 3sigma (default nominal)"},
+    {"--spur-3sigma-ps X", "the 3sigma case: the static phase offset's shift in ps that its up/down mismatch makes"},
+    {"--spur-modes L", "modulator modes of the set, a comma list of mash, sq (default mash)"},
+    {"--spur-cancel L", "cancellation of the set, a comma list of on, off (default on)"},
+    {"--spur-part I/N", "only the words with index % N = I (0 <= I < N); prints the cases, not the worst"},
+    {"--spur-csv F.csv", "each case's spectrum (L in dBc/Hz on log cells), lines and bound to F.csv"},
+    {"--spur-merge L", "the worst over the spur_case lines of the files in the comma list L (no run)"},
     {"--grid-seeds A-B", "the start-up grid: cold starts at seeds A..B (with --grid-mismatch)"},
     {"--grid-mismatch L", "the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1)"},
     {"--grid-csv F.csv", "the start-up grid: one line a run to F.csv"},
@@ -131,6 +143,9 @@ int main(int argc, char** argv) {
     std::string pn_csv;
     kc::noise::NoiseRunConfig ncfg;
     std::string grid_seeds, grid_mm, grid_csv;  // the start-up grid (grid.h)
+    kc::spur::SetConfig spur;                   // fractional spurs as lines (openloop.h)
+    std::string spur_set, spur_merge;
+    bool spur_flag = false;
     bool mm_given = false, seed_given = false;
     bool drift_us_given = false, drift_mv_given = false;  // the comparator's offset drift (both or neither)
     for (int i = 1; i < argc; ++i) {
@@ -208,7 +223,89 @@ int main(int argc, char** argv) {
             if (np < 32768 || np > 4194304) die("--noise-periods must be 32768..4194304");
             ncfg.periods = static_cast<size_t>(np);
         }
+        else if (a == "--spur-set") { spur_set = val(); spur_flag = true; }
+        else if (a == "--spur-periods") {
+            long np = integer(a, val());
+            if (np < 65536 || np > 16777216) die("--spur-periods must be 65536..16777216");
+            spur.periods = static_cast<size_t>(np); spur_flag = true;
+        }
+        else if (a == "--spur-segment") {
+            long ns = integer(a, val());
+            if (ns < 4096 || ns > 4194304 || (ns & (ns - 1))) die("--spur-segment must be a power of two 4096..4194304");
+            spur.spectrum.nseg = static_cast<size_t>(ns); spur_flag = true;
+        }
+        else if (a == "--spur-pump" || a == "--spur-modes" || a == "--spur-cancel") {
+            std::vector<std::string> l;
+            std::stringstream ss(val());
+            std::string it;
+            while (std::getline(ss, it, ',')) {
+                if (it.empty()) die("flag " + a + ": an empty item in the list");
+                l.push_back(it);
+            }
+            if (l.empty()) die("flag " + a + " needs a list");
+            for (const auto& x : l) {
+                const bool ok = a == "--spur-pump" ? (x == "nominal" || x == "3sigma")
+                              : a == "--spur-modes" ? (x == "mash" || x == "sq") : (x == "on" || x == "off");
+                if (!ok) die("flag " + a + ": unknown item '" + x + "'");
+            }
+            (a == "--spur-pump" ? spur.pumps : a == "--spur-modes" ? spur.modes : spur.cancels) = l;
+            spur_flag = true;
+        }
+        else if (a == "--spur-3sigma-ps") { spur.shift_3sigma_s = number(a, val()) * 1e-12; spur.shift_given = true; spur_flag = true; }
+        else if (a == "--spur-part") {
+            std::string w = val();
+            size_t sl = w.find('/');
+            if (sl == std::string::npos) die("flag --spur-part: expected I/N, got '" + w + "'");
+            spur.part = static_cast<int>(integer(a, w.substr(0, sl).c_str()));
+            spur.parts = static_cast<int>(integer(a, w.substr(sl + 1).c_str()));
+            if (spur.parts < 1 || spur.part < 0 || spur.part >= spur.parts) die("flag --spur-part: need 0 <= I < N");
+            spur_flag = true;
+        }
+        else if (a == "--spur-csv") { spur.spectrum_csv = val(); spur_flag = true; }
+        else if (a == "--spur-merge") spur_merge = val();
         else die("unknown flag '" + a + "'");
+    }
+    if (!spur_merge.empty()) {  // the worst over earlier parts' case lines: no run
+        if (spur_flag) die("--spur-merge takes no other --spur flag");
+        std::vector<kc::spur::CaseLine> all;
+        std::stringstream ss(spur_merge);
+        std::string f;
+        try {
+            while (std::getline(ss, f, ',')) {
+                if (f.empty()) die("--spur-merge: an empty file name in the list");
+                const auto c = kc::spur::read_cases(f);
+                all.insert(all.end(), c.begin(), c.end());
+            }
+            kc::spur::print_worst(stdout, all);
+        } catch (const std::exception& e) {
+            die(e.what());
+        }
+        return 0;
+    }
+    if (spur_flag && spur_set.empty()) die("the --spur-* flags need --spur-set F");
+    if (!spur_set.empty()) {  // the word comes from the list: --fcw not needed
+        if (fcw_given || cfg.step || noise || !grid_seeds.empty() || cfg.readback || cfg.kick_us >= 0 || word_at_given ||
+            drift_us_given || !series.empty())
+            die("--spur-set runs its own cold starts: no --fcw, --step, --noise, --grid-*, --readback, --kick-us, --word, "
+                "--cmp-drift-us or --series with it");
+        if (cfg.time_us <= 0 || cfg.time_us > 10000) die("--time-us must be in (0, 10000]");
+        if (cfg.dac_mismatch <= -1 || cfg.dac_mismatch >= 1) die("--dac-mismatch must be in (-1, 1)");
+        if (spur.periods < spur.spectrum.nseg) die("--spur-periods is shorter than one --spur-segment");
+        kc::Fit sfit;
+        try {
+            sfit = kc::read_fit(fit_path);
+            spur.words = kc::spur::read_word_set(spur_set);
+        } catch (const std::exception& e) {
+            die(e.what());
+        }
+        if (sfit.has("fit_subset_step")) die("fit " + fit_path + " is the step subset: no spur set on it");
+        try {
+            const auto cases = kc::spur::run_set(sfit, cfg, spur, stdout);
+            if (spur.parts == 1) kc::spur::print_worst(stdout, cases);
+        } catch (const std::exception& e) {
+            die(e.what());
+        }
+        return 0;
     }
     if (!fcw_given) die("--fcw is required");
     int nint, frac;

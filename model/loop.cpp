@@ -515,6 +515,8 @@ Result Sim::run() {
             if (t_fail_ >= 0) f.lock_fail_us = (t_fail_ - t_en_) * 1e6;
         }
         f.t_en = r.fig.t_en; f.v0_v = r.fig.v0_v; f.dva_v = r.fig.dva_v; f.v0_freq_err_ppm = r.fig.v0_freq_err_ppm; return f; }();
+    if (cfg_.at_end && !cfg_.step)  // the live logic handed over, its figures taken (model/openloop.h)
+        cfg_.at_end(logic_, {e_next_, tev_[DIVO_RISE] < kInf, div_t_.size() > div_fall_t_.size(), nint_, frac_});
     r.fig.events = events_;
     r.fig.wall_s = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
     r.s = std::move(s_);

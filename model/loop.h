@@ -5,6 +5,7 @@
 #pragma once
 #include <array>
 #include <cstdint>
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -12,6 +13,17 @@
 #include "fit.h"
 
 namespace kc {
+
+class Logic;
+// The divider's state at a cold start's end, handed over with the live logic (RunConfig::at_end; model/openloop.h):
+// e_next is the modulator's error E of the divider edge after the last one the logic has seen fall, once the
+// pending edges are delivered: rise_pending (the VCO count reached, divo's rise not yet given to the logic) or
+// divo_high (risen, not yet fallen); nint, frac the word in effect.
+struct OpenLoopStart {
+    double e_next = 0;
+    bool rise_pending = false, divo_high = false;
+    int nint = 0, frac = 0;
+};
 
 struct RunConfig {
     double fcw = 16.4;           // fractional word: NINT = floor, FRAC = round(65536 * rest)
@@ -42,6 +54,8 @@ struct RunConfig {
     struct TimedWrite { double t_us; int addr, value; };
     std::vector<TimedWrite> writes_at;
     bool record = true;          // keep the per-period series
+    // called once at a cold start's end with the live logic (the long open-loop record, model/openloop.h)
+    std::function<void(Logic&, const OpenLoopStart&)> at_end;
     bool progress = false;       // a progress line on stderr every 10 us of simulated time
     // step mode (the model-agreement start; model/README.md "Step mode")
     bool step = false;

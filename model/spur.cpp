@@ -86,17 +86,33 @@ Welch welch(const std::vector<double>& x, double fs_hz, std::size_t nseg, double
   const std::size_t nb = nseg / 2 + 1;
   w.psd.assign(nb, 0.0);
   std::vector<std::complex<double>> buf(nseg);
-  for (std::size_t start = 0; start + nseg <= x.size(); start += w.hop) {
-    double mean = 0;
-    for (std::size_t n = 0; n < nseg; ++n) mean += x[start + n];
-    mean /= static_cast<double>(nseg);
-    for (std::size_t n = 0; n < nseg; ++n) buf[n] = {(x[start + n] - mean) * win[n], 0.0};
+  // two real segments a complex transform: z = a + j b, A[k] = (Z[k] + conj Z[n-k]) / 2,
+  // B[k] = (Z[k] - conj Z[n-k]) / (2 j) (the same periodograms as one transform each)
+  std::vector<std::size_t> starts;
+  for (std::size_t start = 0; start + nseg <= x.size(); start += w.hop) starts.push_back(start);
+  for (std::size_t i = 0; i < starts.size(); i += 2) {
+    const bool pair = i + 1 < starts.size();
+    double ma = 0, mb = 0;
+    for (std::size_t n = 0; n < nseg; ++n) ma += x[starts[i] + n];
+    ma /= static_cast<double>(nseg);
+    if (pair) {
+      for (std::size_t n = 0; n < nseg; ++n) mb += x[starts[i + 1] + n];
+      mb /= static_cast<double>(nseg);
+    }
+    for (std::size_t n = 0; n < nseg; ++n)
+      buf[n] = {(x[starts[i] + n] - ma) * win[n], pair ? (x[starts[i + 1] + n] - mb) * win[n] : 0.0};
     fft(buf);
     for (std::size_t k = 0; k < nb; ++k) {
       const double c = (k == 0 || k == nseg / 2) ? 1.0 : 2.0;  // one-sided
-      w.psd[k] += c * std::norm(buf[k]) / (fs_hz * s2);
+      const std::complex<double> z = buf[k], zc = std::conj(buf[(nseg - k) % nseg]);
+      if (pair) {
+        const std::complex<double> a = 0.5 * (z + zc), b = std::complex<double>(0, -0.5) * (z - zc);
+        w.psd[k] += c * (std::norm(a) + std::norm(b)) / (fs_hz * s2);
+      } else {
+        w.psd[k] += c * std::norm(z) / (fs_hz * s2);
+      }
     }
-    ++w.segments;
+    w.segments += pair ? 2 : 1;
   }
   for (double& p : w.psd) p /= static_cast<double>(w.segments);
   w.f_hz.resize(nb);
@@ -104,30 +120,58 @@ Welch welch(const std::vector<double>& x, double fs_hz, std::size_t nseg, double
   return w;
 }
 
-std::vector<Spur> find_spurs(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
-                             const SpurSearch& how) {
-  if (f_hz.size() != s_phi.size()) throw std::runtime_error("find_spurs: frequency and spectrum differ in length");
-  if (!(bin_hz > 0)) throw std::runtime_error("find_spurs: bin width must be positive");
-  const std::size_t n = s_phi.size();
-  for (std::size_t k = 0; k < n; ++k)
+namespace {
+// The floor find_spurs takes at every bin k >= 1: the median (element size/2 of the sorted ring) of the bins
+// max(1, k-F) .. min(n-1, k+F) less k-L-1 .. k+L+1; NaN where that ring is empty. A sorted window slid one bin a
+// step (two bins leave, two come: binary search and insertion), the same value as sorting each ring anew.
+std::vector<double> ring_floors(const std::vector<double>& s, std::size_t lobe, std::size_t half) {
+  const long N = static_cast<long>(s.size()), L = static_cast<long>(lobe), F = static_cast<long>(half);
+  std::vector<double> fl(s.size(), std::nan(""));
+  if (N < 2) return fl;
+  std::vector<double> w;
+  auto add = [&](long j) { w.insert(std::upper_bound(w.begin(), w.end(), s[j]), s[j]); };
+  auto del = [&](long j) { w.erase(std::lower_bound(w.begin(), w.end(), s[j])); };
+  // ring(k) = [max(1, k-F), k-L-2] u [k+L+2, min(N-1, k+F)]
+  auto left_lo = [&](long k) { return std::max(1L, k - F); };
+  auto right_hi = [&](long k) { return std::min(N - 1, k + F); };
+  for (long j = left_lo(1); j <= 1 - L - 2; ++j) add(j);
+  for (long j = 1 + L + 2; j <= right_hi(1); ++j) add(j);
+  for (long k = 1; k < N; ++k) {
+    if (!w.empty()) fl[k] = w[w.size() / 2];
+    if (k + 1 >= N) break;
+    // to ring(k+1): the left part [lo, k-L-2] -> [lo', k-L-1], the right part [k+L+2, hi] -> [k+L+3, hi']
+    const long l0 = left_lo(k), l1 = left_lo(k + 1);
+    if (l1 > l0 && l0 <= k - L - 2) del(l0);
+    if (k - L - 1 >= l1) add(k - L - 1);
+    const long r0 = right_hi(k), r1 = right_hi(k + 1);
+    if (k + L + 2 <= r0) del(k + L + 2);
+    if (r1 > r0 && r1 >= k + L + 3) add(r1);
+  }
+  return fl;
+}
+
+void check_spectrum(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
+                    const char* who) {
+  if (f_hz.size() != s_phi.size()) throw std::runtime_error(std::string(who) + ": frequency and spectrum differ in length");
+  if (!(bin_hz > 0)) throw std::runtime_error(std::string(who) + ": bin width must be positive");
+  for (std::size_t k = 0; k < s_phi.size(); ++k)
     if (!std::isfinite(s_phi[k]) || s_phi[k] < 0)
-      throw std::runtime_error("find_spurs: spectrum is not finite and non-negative at " + num(f_hz[k]) + " Hz");
-  const long L = static_cast<long>(how.lobe), F = static_cast<long>(how.floor_half), N = static_cast<long>(n);
+      throw std::runtime_error(std::string(who) + ": spectrum is not finite and non-negative at " + num(f_hz[k]) + " Hz");
+}
+
+std::vector<Spur> lines_with(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
+                             const SpurSearch& how, const std::vector<double>& fl) {
+  const long L = static_cast<long>(how.lobe), N = static_cast<long>(s_phi.size());
   const double thr = std::pow(10.0, how.threshold_db / 10.0);
   std::vector<Spur> out;
-  std::vector<double> ring;
   for (long k = 1; k < N; ++k) {  // DC is never a line
     if (f_hz[k] < how.f_lo_hz || f_hz[k] > how.f_hi_hz) continue;
     bool top = true;
     for (long j = std::max(0L, k - L); j <= std::min(N - 1, k + L) && top; ++j)
       if (j != k && (s_phi[j] > s_phi[k] || (j < k && s_phi[j] == s_phi[k]))) top = false;
     if (!top) continue;
-    ring.clear();
-    for (long j = std::max(1L, k - F); j <= std::min(N - 1, k + F); ++j)
-      if (j < k - L - 1 || j > k + L + 1) ring.push_back(s_phi[j]);
-    if (ring.empty()) continue;
-    std::nth_element(ring.begin(), ring.begin() + static_cast<long>(ring.size() / 2), ring.end());
-    const double floor = ring[ring.size() / 2];
+    const double floor = fl[k];
+    if (std::isnan(floor)) continue;
     if (!(s_phi[k] > floor * thr)) continue;
     double p = 0;
     for (long j = std::max(1L, k - L); j <= std::min(N - 1, k + L); ++j) p += std::max(0.0, s_phi[j] - floor);
@@ -141,6 +185,13 @@ std::vector<Spur> find_spurs(const std::vector<double>& f_hz, const std::vector<
   }
   std::sort(out.begin(), out.end(), [](const Spur& a, const Spur& b) { return a.power_rad2 > b.power_rad2; });
   return out;
+}
+}  // namespace
+
+std::vector<Spur> find_spurs(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
+                             const SpurSearch& how) {
+  check_spectrum(f_hz, s_phi, bin_hz, "find_spurs");
+  return lines_with(f_hz, s_phi, bin_hz, how, ring_floors(s_phi, how.lobe, how.floor_half));
 }
 
 RefSpur ref_spur(const std::vector<double>& pe_s, const std::vector<double>& q_dac_c, double iup_a, double idn_a,
@@ -173,25 +224,82 @@ RefSpur ref_spur(const std::vector<double>& pe_s, const std::vector<double>& q_d
   return r;
 }
 
-double spur_detection_bound_dbc(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
-                                const SpurSearch& how) {
-  if (f_hz.size() != s_phi.size() || !(bin_hz > 0)) throw std::runtime_error("spur bound: bad spectrum");
-  const long L = static_cast<long>(how.lobe), F = static_cast<long>(how.floor_half);
+double hann_response(double delta) {
+  auto d = [](double x) { return std::fabs(x) < 1e-12 ? 1.0 : std::sin(kPi * x) / (kPi * x); };
+  const double h = 0.5 * d(delta) + 0.25 * d(delta - 1) + 0.25 * d(delta + 1);
+  return (h / 0.5) * (h / 0.5);
+}
+
+namespace {
+// the bound at each candidate bin (P_min,k, rad^2) and where it is largest
+struct BoundAt {
+  double p_rad2 = 0, f_hz = 0;
+};
+BoundAt bound_at(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
+                 const SpurSearch& how, const std::vector<double>& fl) {
   const long N = static_cast<long>(s_phi.size());
   const double thr = std::pow(10.0, how.threshold_db / 10.0);
-  double worst = 0;
-  std::vector<double> ring;
+  const double per_floor = (thr - 1) * kHannEnbwBins * bin_hz / hann_response(0.5);
+  BoundAt b;
+  bool any = false;
   for (long k = 1; k < N; ++k) {
-    if (f_hz[k] < how.f_lo_hz || f_hz[k] > how.f_hi_hz) continue;
-    ring.clear();
-    for (long j = std::max(1L, k - F); j <= std::min(N - 1, k + F); ++j)
-      if (j < k - L - 1 || j > k + L + 1) ring.push_back(s_phi[j]);
-    if (ring.empty()) continue;
-    std::nth_element(ring.begin(), ring.begin() + static_cast<long>(ring.size() / 2), ring.end());
-    // a line just at the threshold: its peak bin thr * floor, at most that much in each of its lobe bins
-    worst = std::max(worst, ring[ring.size() / 2] * (thr - 1) * static_cast<double>(2 * L + 1) * bin_hz);
+    if (f_hz[k] < how.f_lo_hz || f_hz[k] > how.f_hi_hz || std::isnan(fl[k])) continue;
+    const double p = fl[k] * per_floor;
+    if (!any || p > b.p_rad2) {
+      b.p_rad2 = p;
+      b.f_hz = f_hz[k];
+    }
+    any = true;
   }
-  return worst > 0 ? 10 * std::log10(worst / 2) : -1e300;
+  if (!any) throw std::runtime_error("spur bound: no candidate bin between " + num(how.f_lo_hz) + " and " +
+                                     num(how.f_hi_hz) + " Hz");
+  return b;
+}
+
+std::string freq_text(double f) {
+  char b[64];
+  if (f >= 1e6) std::snprintf(b, sizeof b, "%.4g MHz", f / 1e6);
+  else std::snprintf(b, sizeof b, "%.4g kHz", f / 1e3);
+  return b;
+}
+}  // namespace
+
+double spur_detection_bound_dbc(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
+                                const SpurSearch& how) {
+  check_spectrum(f_hz, s_phi, bin_hz, "spur bound");
+  const BoundAt b = bound_at(f_hz, s_phi, bin_hz, how, ring_floors(s_phi, how.lobe, how.floor_half));
+  return b.p_rad2 > 0 ? 10 * std::log10(b.p_rad2 / 2) : -1e300;
+}
+
+SpurFigure spur_figure(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
+                       const SpurSearch& how, std::vector<Spur>* lines_out) {
+  check_spectrum(f_hz, s_phi, bin_hz, "spur search");
+  const std::vector<double> fl = ring_floors(s_phi, how.lobe, how.floor_half);
+  const BoundAt b = bound_at(f_hz, s_phi, bin_hz, how, fl);
+  const auto lines = lines_with(f_hz, s_phi, bin_hz, how, fl);
+  SpurFigure r;
+  r.bound_dbc = b.p_rad2 > 0 ? 10 * std::log10(b.p_rad2 / 2) : -1e300;
+  r.lines = lines.size();
+  if (!lines.empty()) {
+    r.is_line = true;
+    r.f_hz = lines.front().f_hz;
+    r.dbc = lines.front().dbc;
+  } else {
+    r.f_hz = b.f_hz;
+    r.dbc = r.bound_dbc;
+  }
+  if (lines_out) *lines_out = lines;
+  return r;
+}
+
+std::string SpurFigure::describe() const {
+  char b[160];
+  if (is_line)
+    std::snprintf(b, sizeof b, "line at %s, %.2f dBc (%zu lines; bound %.2f dBc)", freq_text(f_hz).c_str(), dbc,
+                  lines, bound_dbc);
+  else
+    std::snprintf(b, sizeof b, "no line: bound %.2f dBc (set at %s)", bound_dbc, freq_text(f_hz).c_str());
+  return b;
 }
 
 }  // namespace kc::noise

@@ -76,8 +76,36 @@ RefSpur ref_spur(const std::vector<double>& pe_s, const std::vector<double>& q_d
 }  // namespace kc::noise
 
 namespace kc::noise {
-// The smallest line find_spurs would have reported (threshold over the floor across +-lobe bins), as dBc,
-// the largest over the candidate bins: the bound printed when no line is found.
+// The periodic Hann window's response to a line between bins (N large: the window's transform as a sum of
+// three sinc terms): a line of mean square P at delta bins from bin k's centre, |delta| <= 1/2, gives bin k
+//     P[k] = P * W(delta) / (ENBW * bin),   W(delta) = |H(delta) / H(0)|^2,
+//     H(delta) = 0.5 D(delta) + 0.25 D(delta - 1) + 0.25 D(delta + 1),  D(x) = sin(pi x) / (pi x),
+// ENBW = 1.5 bins. At a bin centre W = 1; halfway between bins W(1/2) = (0.8488)^2 = 0.7205 (the scalloping
+// loss, 1.42 dB), the smallest over |delta| <= 1/2. hann_response(delta) is W(delta).
+double hann_response(double delta_bins);
+constexpr double kHannEnbwBins = 1.5;
+
+// The smallest line find_spurs would report, as dBc, the largest over the candidate bins (so that no line above
+// it stands anywhere in f_lo .. f_hi): at bin k, with F_k the floor find_spurs takes there (the median of the
+// ring), a line is reported when its peak bin F_k + P W / (ENBW bin) exceeds thr F_k, thr = 10^(threshold_db/10);
+// the worst place for it is halfway between two bins, W(1/2), so
+//     P_min,k = (thr - 1) * F_k * ENBW * bin / W(1/2),   bound = 10 log10(max_k P_min,k / 2) dBc.
+// (On a flat spectrum of level F: (thr - 1) F 1.5 bin / 0.7205; thr = 10 dB: 18.74 F bin.) A line of P_min
+// at a bin centre stands (W = 1) and is found; a line below the bound is never found. Throws on a bad spectrum
+// (lengths differ, bin not positive, a value not finite or negative) or when no bin is a candidate.
 double spur_detection_bound_dbc(const std::vector<double>& f_hz, const std::vector<double>& s_phi,
                                 double bin_hz, const SpurSearch& how = {});
+
+// What the search found, said as what it is: the largest line (is_line, f_hz, dbc) or, when none stands, the
+// bound (is_line = false, dbc = bound_dbc, f_hz = the bin where the bound is set: the worst place). bound_dbc
+// is given in both cases; lines is the number of lines found.
+struct SpurFigure {
+  bool is_line = false;
+  double f_hz = 0, dbc = 0, bound_dbc = 0;
+  std::size_t lines = 0;
+  std::string describe() const;  // "line at 499.7 kHz, -72.31 dBc" or "no line: bound -75.20 dBc (at 1.2 MHz)"
+};
+// lines_out (if given): every line find_spurs found, largest first.
+SpurFigure spur_figure(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,
+                       const SpurSearch& how = {}, std::vector<Spur>* lines_out = nullptr);
 }  // namespace kc::noise

@@ -1,0 +1,163 @@
+// model/openloop.h: fractional spurs as lines, from long open-loop records of the Verilated logic (the issue
+// "The segmented tone-free quantizer as a second modulator mode", "Spurs as lines"; model/README.md "Spurs as
+// lines"). Every figure made here is an ESTIMATE of the model.
+//
+// Why open loop: a bound of -70 dBc needs bins of a few hundred hertz (segments of 2^19 periods and more, several
+// of them), and the closed loop costs about 30 us of CPU a reference period against about 1.5 us for the logic
+// alone. So after a cold start (closed loop, 40 us: band search, lock and the gain calibration; the trim and the
+// offset as calibrated) the SAME Verilated logic runs on with only its divider clock stepped (divo rise, divo
+// fall; the reference domain frozen), and each period's m, d, sgn, csel (and w4) are recorded:
+//     E[k+1] = E[k] + m_k - (NINT + FRAC / 65536)
+// (E[0]: the model's running sum at the hand-over plus the constant that makes csel = (E >= 0) at every edge, the
+// logic's E; the codes then checked against it: floor(63 E + u) with u in [0, 1), E/2 in place of E with w4)
+// The pump's charge of period k from the phase error the modulator alone makes,
+//     pe[k] = pe0 + Tvco (E[k] - mean E),
+//     q_pump(pe) = I_up (pe + tr) - I_dn tr  (pe >= 0),   I_up tr - I_dn (tr - pe)  (pe < 0)
+// (the PFD's tri-state pulses with the reset overlap tr, model/pfd.h; the pump's currents at the lock voltage,
+// model/noise.h pump_from_fit), pe0 solved (bisection; q is monotonic in pe0) so that the mean charge with the
+// DAC's is zero, where the closed loop settles; the DAC's charge of period k
+//     q_dac[k] = I_dac(|code_k|, sgn_k, trim, vc) * (w4 ? 4 : 2) * Tvco      (model/dac.h; signed, sourced +)
+// then the modulator path's output spectrum as model/noise.h takes it: q_err = q_pump + q_dac - Icp (pe - E Tvco)
+// (modulator_charge), t_eq = q_err / Icp, Welch (Hann, 50% overlap), S_phi = (2 pi f0)^2 S_t |G|^2, and the
+// line search of model/spur.h (spur_figure: the largest line, else the bound).
+// Left out by the open loop: the loop's response to its own residual (the ring's phase error that the residual
+// charge makes moves pe, and through the pump's nonlinearity folds again: a second-order term), the filter's
+// voltage ripple on the pump's and DAC's currents (taken at vc), and the split filter's halves (one filter).
+#pragma once
+#include <cstddef>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "fit.h"
+#include "loop.h"
+#include "noise.h"
+
+namespace kc {
+class Logic;
+class Dac;
+}
+
+namespace kc::spur {
+
+// One record of the logic on open loop, a period an entry.
+struct OpenLoopRecord {
+  int nint = 0, frac = 0;
+  std::vector<int> m;        // the divide value of edge k
+  std::vector<int> code;     // the DAC code of edge k, signed: + sinks (sgn = 1)
+  std::vector<char> w4;      // the DAC pulse of 4 VCO periods (the segmented quantizer's)
+  std::vector<double> e;     // E of edge k, VCO periods (the logic's: the model's running sum plus e_offset)
+  double e_offset = 0;       // the constant taken from csel (record_open_loop)
+  long csel_bad = 0;         // edges with csel != (E >= 0)
+  long code_bad = 0;         // edges whose code is not floor(63 E / s + u) for a u in [0, 1), s = 2 with w4, else 1
+                             // (with cancel_en = 0: edges with a code other than 0)
+  double word() const { return nint + frac / 65536.0; }
+};
+
+// Steps the live logic (handed over by RunConfig::at_end) for n periods: the pending divider edge delivered first
+// (start.rise_pending: rise and fall; start.divo_high: fall), then n times: record the outputs, divo up, divo down.
+// cancel: the run's cancel_en (for the code check). Throws std::runtime_error "open loop: ..." on n = 0.
+OpenLoopRecord record_open_loop(Logic& logic, const OpenLoopStart& start, std::size_t n, bool cancel);
+
+// A pump case: the currents and the overlap the charges are made with.
+struct PumpCase {
+  std::string name;        // "nominal" or "3sigma"
+  double iup_a = 0, idn_a = 0, t_reset_s = 0;
+  double offset_s = 0;     // its static phase offset from the currents, tr (I_dn - I_up) / I_up (pe >= 0 form)
+};
+// The static phase offset the currents make (zero net charge with no modulation):
+//   pe_s = tr (I_dn - I_up) / I_up if I_dn >= I_up, else -tr (I_up - I_dn) / I_dn.
+double static_offset_s(double iup_a, double idn_a, double t_reset_s);
+// The nominal case: the fit's currents at vc and its overlap (model/noise.h pump_from_fit).
+PumpCase pump_nominal(const noise::FitMap& values, double vc_v);
+// The mismatch case: the nominal mean current Icp kept, I_dn / I_up set so that the static offset is the nominal's
+// plus shift_s (the pump bench's worst seed against its nominal deck):
+//   target p = pe_nom + shift; r = I_dn / I_up = 1 + p / tr (p >= 0), 1 / (1 - p / tr) (p < 0);
+//   I_up = 2 Icp / (1 + r), I_dn = r I_up.
+// (r > 0 for every p.) Throws std::runtime_error on a shift that is not finite or an overlap that is not positive.
+PumpCase pump_shifted(const PumpCase& nominal, double shift_s, const std::string& name = "3sigma");
+
+// The spectrum's settings.
+struct SpectrumConfig {
+  std::size_t nseg = 1u << 19;  // Welch segment (power of two)
+  double overlap = 0.5;
+  double f_lo_hz = 1e4, f_hi_hz = 125e6;  // the line search's band
+  double dac_mismatch = 0;      // the DAC's preset gain mismatch of the run (--dac-mismatch)
+};
+
+struct CaseResult {
+  std::string pump;
+  noise::SpurFigure fig;
+  double pe0_s = 0;            // the solved mean phase error
+  double mean_e = 0;           // mean E over the record, VCO periods
+  double var_mod_rad2 = 0;     // the modulator path's phase variance, f_lo .. f_hi
+  std::string welch;           // Welch::describe()
+  std::vector<double> f_hz, s_phi;  // the spectrum (kept only if asked)
+  std::vector<noise::Spur> lines;   // every line found (largest first)
+};
+
+// The spectrum and line search of one record and pump case (equations above). loop: the loop at the run's band and
+// lock voltage (model/noise.h loop_gain_from_fit); dac: the run's DAC (its mismatch); trim and vc_v: as calibrated.
+// Throws std::runtime_error "spur: ..." (a record shorter than a segment, a charge that is not finite, pe0 not
+// bracketed within +-Tref/2).
+CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, const Dac& dac, int trim, double vc_v,
+                     const PumpCase& pump, const SpectrumConfig& sc, bool keep_spectrum = false);
+
+// ---- the word set ------------------------------------------------------------------------------------------------
+// A list file: one word a line (a decimal, 12.8..19.2, not an integer: FRAC = round(65536 (word - NINT)) != 0),
+// '#' starts a comment, blank lines skipped. Throws std::runtime_error "spur set FILE line L: ..." on a garbled
+// line, a word outside the range, an integer word, or the same (NINT, FRAC) twice; "no words" on an empty list.
+std::vector<double> read_word_set(const std::string& path);
+
+// One case of the set, as kcsim prints it (a "spur_case = " line):
+//   spur_case = WORD NINT FRAC MODE CANCEL PUMP KIND F_HZ DBC BOUND_DBC LINES PE0_PS
+// KIND is "line" or "bound"; DBC is the line's level (line) or the bound (bound).
+struct CaseLine {
+  double word = 0;
+  int nint = 0, frac = 0;
+  std::string mode, cancel, pump, kind;
+  double f_hz = 0, dbc = 0, bound_dbc = 0;
+  long lines = 0;
+  double pe0_ps = 0;
+  bool is_line() const { return kind == "line"; }
+};
+std::string format_case(const CaseLine& c);
+// Parses the text after "spur_case = "; throws std::runtime_error "spur case: ..." on a garbled line.
+CaseLine parse_case(const std::string& text);
+// Every "spur_case = " line of a file (other lines ignored). Throws if the file cannot be read or has none.
+std::vector<CaseLine> read_cases(const std::string& path);
+
+// The worst of the cases of one mode and cancellation: the largest DBC (a line's level or a bound) over the words
+// and pump cases; on equal levels the first in order. Throws when there is none.
+CaseLine worst_case(const std::vector<CaseLine>& cases, const std::string& mode, const std::string& cancel);
+// Prints, for each (mode, cancel) present, PREFIX_dbc, PREFIX_worst_word, PREFIX_worst_frac, PREFIX_worst_hz,
+// PREFIX_worst_pump (0 nominal, 1 the 3-sigma mismatch), PREFIX_is_line (1 line, 0 bound) and PREFIX_words (the words of that mode), each as
+// "name = value", with a comment line saying what the figure is. PREFIX: frac_spur (mash, on), frac_spur_sq (sq,
+// on), frac_spur_off (mash, off), frac_spur_sq_off (sq, off).
+void print_worst(std::FILE* out, const std::vector<CaseLine>& cases);
+std::string figure_prefix(const std::string& mode, const std::string& cancel);
+
+// ---- the set as kcsim runs it (--spur-set) ---------------------------------------------------------------------
+struct SetConfig {
+  std::vector<double> words;
+  std::vector<std::string> modes{"mash"};   // mash, sq
+  std::vector<std::string> cancels{"on"};   // on, off
+  std::vector<std::string> pumps{"nominal"};  // nominal, 3sigma
+  double shift_3sigma_s = 0;                // the 3-sigma case's offset shift (pump_shifted)
+  bool shift_given = false;
+  std::size_t periods = (1u << 20) + (1u << 19);  // open-loop periods a record
+  SpectrumConfig spectrum;
+  int part = 0, parts = 1;                  // words with index % parts == part
+  std::string spectrum_csv;                 // each case's spectrum (log cells) and lines, for the plots
+};
+// Modulator mode into the run's configuration: "mash" as the reset default; "sq" CTRL bit 6 (the model's CTRL
+// write with the sq field set). Throws on another name.
+void apply_mode(RunConfig& cfg, const std::string& mode);
+// Runs each word of the part: a cold start (base's settings: --time-us, --dac-mismatch, --cal, --seed) in each mode
+// and cancellation, the open-loop record, each pump case; returns the case lines (and prints each with a comment
+// to out as it goes). Throws std::runtime_error "spur set: ..." on a run that fails, does not end locked (and
+// calibrated, with cal and cancellation on), a record whose codes or csel disagree with E, or the mode sq on a
+// logic that never sets w4.
+std::vector<CaseLine> run_set(const Fit& fit, const RunConfig& base, const SetConfig& sc, std::FILE* out);
+
+}  // namespace kc::spur
