@@ -18,7 +18,7 @@ MODEL_INC      := -Imodel $(subst -I,-isystem ,$(LOGIC_VL_CXXFLAGS))
 
 .PHONY: model-build model-test
 
-model-build: build/kcsim $(MODEL_BUILD)/test_model
+model-build: build/kcsim $(MODEL_BUILD)/test_model $(MODEL_BUILD)/test_spur
 
 $(MODEL_BUILD)/obj/%.o: model/%.cpp $(MODEL_HDR) $(LOGIC_VL_LIB)
 	@mkdir -p $(dir $@)
@@ -86,3 +86,15 @@ model-cases:
 	  { echo "$$first"; cat $$f; } > $(MODEL_FIT_CASES)/fit_$$c.txt; \
 	  echo "model-cases: $(MODEL_FIT_CASES)/fit_$$c.txt"; \
 	done
+
+# Fractional spurs as lines (model/openloop.h, model/spur.h): known-answer tests of the detection bound, the line
+# search, the pump cases, the record-to-spectrum path, the word set and the case lines, and the live logic on open
+# loop against the closed loop at one word (about 20 s).
+#   make model-spur-test   builds and runs build/model/test_spur, last line "N passed, M failed"
+.PHONY: model-spur-test
+
+$(MODEL_BUILD)/test_spur: tests/model/test_spur.cpp $(MODEL_LIB_OBJ) $(LOGIC_VL_LIB) $(MODEL_HDR)
+	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INC) tests/model/test_spur.cpp $(MODEL_LIB_OBJ) $(LOGIC_VL_LIBS) -o $@
+
+model-spur-test: $(MODEL_BUILD)/test_spur
+	$(MODEL_BUILD)/test_spur --cases tests/cases/model

@@ -4,7 +4,8 @@
 # Under the sign-off command it runs once a corner: it measures the blocks through $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST (benches/model/fit.sh, in $SIGNOFF_DIR), then runs the model kcsim on that fit and prints
 # the model's rows as "name = number":
-#   jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc   (word 16.4, a 5% DAC gain mismatch, calibration on,
+#   frac_spur_dbc frac_spur_sq_dbc   the largest fractional spur over the word set (below, "Fractional spurs as lines")
+#   jitter_ps cancel_gain_db ref_spur_dbc   (word 16.4, a 5% DAC gain mismatch, calibration on,
 #       40 us: `build/kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise`; the noise
 #       estimate runs the cancellation on and off inside it)
 #   lock_time_us cal_error_pct   the worst over the start-up grid (the issue "The calibration at every
@@ -107,6 +108,29 @@ pool_wait() {
   [ -z "$bad" ] || fail "kcsim failed for:$bad (each one's message above; DIR/OUT.err in $dir)"
 }
 
+# Fractional spurs as lines (model/openloop.h; the issue "The segmented tone-free quantizer as a second modulator
+# mode", "Spurs as lines"): the word set tests/cases/model/spur_words.txt (64 words), each a cold start (5% DAC
+# mismatch, calibration on, cancellation on) and then the logic on open loop for 2^21 periods (3 Welch segments of
+# 2^20 periods, 238 Hz bins: every bound at or below -72.3 dBc on the committed tt fit), both pump cases: nominal
+# (the fit's currents) and 3sigma, the up/down mismatch whose static phase offset moves by the pump bench's worst
+# seed against its nominal deck (benches/pump, make pump-mc, circuits of fac6d1b, 2026-12-21 05:35-05:55 UTC,
+# seeds 1..20: tt seed 10 +4.280 ps against +0.892 ps: +3.389 ps; ss seed 10 +5.069 against -0.054 ps: +5.123 ps; ff SPUR_FF). The set in parts (kcsim --spur-part
+# I/P, a pool job each), then the worst over them (kcsim --spur-merge): frac_spur_dbc (MASH 1-1) and
+# frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz, _worst_pump, _is_line.
+case $corner in
+  tt) spur_shift_ps=3.389 ;;
+  ss) spur_shift_ps=5.123 ;;
+  ff) spur_shift_ps=SPUR_FF_PS ;;
+  *) fail "no 3-sigma pump shift for corner $corner" ;;
+esac
+spur_modes=${KC_SPUR_MODES:-mash}
+spur_parts=()
+for ((i = 0; i < pool_jobs; i++)); do
+  pool_start 1 "spur_part$i.txt" --spur-set "$root/tests/cases/model/spur_words.txt" --dac-mismatch 0.05 --cal on \
+    --time-us 40 --spur-modes "$spur_modes" --spur-cancel on --spur-pump nominal,3sigma --spur-3sigma-ps "$spur_shift_ps" \
+    --spur-periods 2097152 --spur-segment 1048576 --spur-part "$i/$pool_jobs"
+  spur_parts+=("$dir/spur_part$i.txt")
+done
 # the longest first: the start-up grid (100 cold starts), then the noise runs, the drift runs, the words
 # the start-up grid: lock time and calibration error at every start-up, judged at their worst
 pool_start "$grid_jobs" grid.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 \
@@ -122,6 +146,8 @@ for d in up:1.2 dn:-1.2; do
 done
 for w in 12.8 19.2; do pool_start 1 "w${w/./p}.txt" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40; done
 pool_wait
+"$kcsim" --spur-merge "$(IFS=,; echo "${spur_parts[*]}")" > "$dir/spur.txt" 2> "$dir/spur.txt.err" \
+  || fail "kcsim --spur-merge failed: $(tail -n 1 "$dir/spur.txt.err")"
 children_cpu; cpu_at_kcsim=$CC
 # the rows; a row kcsim does not print is named, and the bench fails after printing the others
 missing=""
@@ -130,7 +156,13 @@ row() {  # row NAME FILE FIGURE
   v=$(sed -n "s/^$3 = //p" "$dir/$2" | head -n 1)
   if [ -n "$v" ]; then echo "$1 = $v"; else missing="$missing $1"; fi
 }
-for r in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc; do row "$r" on.txt "$r"; done
+for r in jitter_ps cancel_gain_db ref_spur_dbc; do row "$r" on.txt "$r"; done
+# the spurs over the word set: each figure's comment (what it is: a line or a bound) and the figures
+grep '^# frac_spur' "$dir/spur.txt" || true
+for m in $(echo "$spur_modes" | tr , ' '); do
+  p=frac_spur; [ "$m" = sq ] && p=frac_spur_sq
+  for r in dbc worst_word worst_frac worst_hz worst_pump is_line words; do row "${p}_$r" spur.txt "${p}_$r"; done
+done
 for r in lock_time_us cal_error_pct lock_time_median_us lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch \
   cal_error_worst_seed cal_error_worst_mismatch cal_done_missing cal_fail_count grid_runs; do row "$r" grid.txt "$r"; done
 # the grid by mismatch (grid_mmK = the mismatch, then its worst and median lock time, count over 20 us, worst
