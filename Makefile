@@ -14,6 +14,7 @@
 #   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)
+#   make spurs CORNER=tt  fractional spurs as lines over the word set, both modes (scripts/spurs.sh, docs/spurs.md)
 #   make flow             the logic through the kit's stock OpenROAD flow (asap7), timed at the slow and the fast
 #                         corner, its figures (flow/run.sh, flow/README.md; the command bench `flow`)
 #   make plot-flow        docs/plots/logic_routed.png from make flow's final GDS (klayout; not CI)
@@ -78,3 +79,10 @@ wire2x: build spiceinit
 
 clean:
 	rm -rf $(BUILD)
+
+# make spurs [CORNER=tt]: fractional spurs as lines over the word set in both modulator modes, cancellation on and
+# off, both pump cases (scripts/spurs.sh: build/spurs/CORNER/table.md and worst.txt, docs/plots/spurs.png and
+# docs/plots/spurs_pn.png; the committed fit unless SPUR_FIT is given; needs gnuplot). About 20 CPU-minutes at tt.
+.PHONY: spurs
+spurs: build/kcsim
+	bash scripts/spurs.sh $(CORNER)

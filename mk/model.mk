@@ -96,5 +96,5 @@ model-cases:
 $(MODEL_BUILD)/test_spur: tests/model/test_spur.cpp $(MODEL_LIB_OBJ) $(LOGIC_VL_LIB) $(MODEL_HDR)
 	$(MODEL_CXX) $(MODEL_CXXFLAGS) $(MODEL_INC) tests/model/test_spur.cpp $(MODEL_LIB_OBJ) $(LOGIC_VL_LIBS) -o $@
 
-model-spur-test: $(MODEL_BUILD)/test_spur
-	$(MODEL_BUILD)/test_spur --cases tests/cases/model
+model-spur-test: $(MODEL_BUILD)/test_spur build/kcsim
+	$(MODEL_BUILD)/test_spur --cases tests/cases/model --kcsim build/kcsim

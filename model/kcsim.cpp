@@ -255,7 +255,10 @@ int main(int argc, char** argv) {
         }
         else if (a == "--spur-pump" || a == "--spur-modes" || a == "--spur-cancel") {
             std::vector<std::string> l;
-            std::stringstream ss(val());
+            const std::string lv = val();
+            if (lv.empty() || lv.front() == ',' || lv.back() == ',' || lv.find(",,") != std::string::npos)
+                die("flag " + a + ": an empty item in the list '" + lv + "'");
+            std::stringstream ss(lv);
             std::string it;
             while (std::getline(ss, it, ',')) {
                 if (it.empty()) die("flag " + a + ": an empty item in the list");

@@ -20,12 +20,6 @@ namespace {
 constexpr double kPi = 3.14159265358979323846;
 [[noreturn]] void fail(const std::string& m) { throw std::runtime_error(m); }
 
-// LogicOut::w4 (dout[58], the segmented quantizer's 4-VCO-period DAC pulse) where the logic has it; else 0
-template <typename T>
-auto w4_of(const T& o, int) -> decltype(static_cast<bool>(o.w4)) { return static_cast<bool>(o.w4); }
-template <typename T>
-bool w4_of(const T&, long) { return false; }
-
 std::string num(double v, const char* fmt = "%.6g") {
   char b[64];
   std::snprintf(b, sizeof b, fmt, v);
@@ -55,7 +49,7 @@ OpenLoopRecord record_open_loop(Logic& logic, const OpenLoopStart& st, std::size
     const LogicOut& o = logic.out();
     r.m[k] = o.m;
     r.code[k] = o.sgn ? o.d : -o.d;
-    r.w4[k] = w4_of(o, 0);
+    r.w4[k] = o.w4;  // dout[58]: the DAC pulse of 4 VCO periods
     r.e[k] = e;
     csel[k] = o.csel;
     e += o.m - x;
@@ -343,7 +337,7 @@ namespace kc::spur {
 void apply_mode(RunConfig& cfg, const std::string& mode) {
   if (mode == "mash") return;
   if (mode != "sq") fail("spur set: unknown modulator '" + mode + "' (mash or sq)");
-  cfg.regs.emplace_back(2, (cfg.cancel ? 1 : 0) | (cfg.cal ? 2 : 0) | 64);  // CTRL: cancel_en, cal_en, sq
+  cfg.sq = true;  // CTRL bit 6, written with the model's CTRL (model/loop.cpp)
 }
 
 namespace {

@@ -150,8 +150,8 @@ struct SetConfig {
   int part = 0, parts = 1;                  // words with index % parts == part
   std::string spectrum_csv;                 // each case's spectrum (log cells) and lines, for the plots
 };
-// Modulator mode into the run's configuration: "mash" as the reset default; "sq" CTRL bit 6 (the model's CTRL
-// write with the sq field set). Throws on another name.
+// Modulator mode into the run's configuration: "mash" as the reset default; "sq" RunConfig::sq (CTRL bit 6, written
+// with the model's CTRL). Throws on another name.
 void apply_mode(RunConfig& cfg, const std::string& mode);
 // Runs each word of the part: a cold start (base's settings: --time-us, --dac-mismatch, --cal, --seed) in each mode
 // and cancellation, the open-loop record, each pump case; returns the case lines (and prints each with a comment

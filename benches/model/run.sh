@@ -110,26 +110,28 @@ pool_wait() {
 
 # Fractional spurs as lines (model/openloop.h; the issue "The segmented tone-free quantizer as a second modulator
 # mode", "Spurs as lines"): the word set tests/cases/model/spur_words.txt (64 words), each a cold start (5% DAC
-# mismatch, calibration on, cancellation on) and then the logic on open loop for 2^21 periods (3 Welch segments of
-# 2^20 periods, 238 Hz bins: every bound at or below -72.3 dBc on the committed tt fit), both pump cases: nominal
-# (the fit's currents) and 3sigma, the up/down mismatch whose static phase offset moves by the pump bench's worst
-# seed against its nominal deck (benches/pump, make pump-mc, circuits of fac6d1b, 2026-12-21 05:35-05:55 UTC,
-# seeds 1..20: tt seed 10 +4.280 ps against +0.892 ps: +3.389 ps; ss seed 10 +5.069 against -0.054 ps: +5.123 ps; ff SPUR_FF). The set in parts (kcsim --spur-part
-# I/P, a pool job each), then the worst over them (kcsim --spur-merge): frac_spur_dbc (MASH 1-1) and
-# frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz, _worst_pump, _is_line.
-case $corner in
-  tt) spur_shift_ps=3.389 ;;
-  ss) spur_shift_ps=5.123 ;;
-  ff) spur_shift_ps=SPUR_FF_PS ;;
-  *) fail "no 3-sigma pump shift for corner $corner" ;;
-esac
-spur_modes=${KC_SPUR_MODES:-mash}
+# mismatch, calibration on, cancellation on, 40 us) and then the logic on open loop: MASH 1-1 2^21 periods (3 Welch
+# segments of 2^20, 238 Hz bins), the segmented quantizer 2^22 (3 of 2^21, 119 Hz: its in-band floor is about 9 dB
+# above the MASH's, its running sum being white where the MASH's is shaped), both pump cases: nominal (the fit's
+# currents) and 3sigma (benches/model/spur_shift.sh: the shift of the static offset by the pump bench's worst seed).
+# The set in parts (kcsim --spur-part I/P, a pool job each), then the worst over them (kcsim --spur-merge):
+# frac_spur_dbc (MASH 1-1) and frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz,
+# _worst_pump, _is_line, _words.
+source "$root/benches/model/spur_shift.sh"
+spur_shift=$(spur_shift_ps "$corner") || fail "no 3-sigma pump shift for corner $corner"
+spur_modes=${KC_SPUR_MODES:-mash,sq}  # KC_SPUR_MODES: a development aid (by hand only)
+[ -z "${SIGNOFF_DIR:-}" ] || [ "$spur_modes" = mash,sq ] || fail "KC_SPUR_MODES is a development aid, refused under the sign-off command"
 spur_parts=()
-for ((i = 0; i < pool_jobs; i++)); do
-  pool_start 1 "spur_part$i.txt" --spur-set "$root/tests/cases/model/spur_words.txt" --dac-mismatch 0.05 --cal on \
-    --time-us 40 --spur-modes "$spur_modes" --spur-cancel on --spur-pump nominal,3sigma --spur-3sigma-ps "$spur_shift_ps" \
-    --spur-periods 2097152 --spur-segment 1048576 --spur-part "$i/$pool_jobs"
-  spur_parts+=("$dir/spur_part$i.txt")
+for m in $(echo "$spur_modes" | tr , ' '); do
+  case $m in mash) sp="--spur-periods 2097152 --spur-segment 1048576" ;; sq) sp="--spur-periods 4194304 --spur-segment 2097152" ;;
+    *) fail "KC_SPUR_MODES: unknown mode '$m'" ;; esac
+  for ((i = 0; i < pool_jobs; i++)); do
+    # shellcheck disable=SC2086
+    pool_start 1 "spur_${m}_$i.txt" --spur-set "$root/tests/cases/model/spur_words.txt" --dac-mismatch 0.05 --cal on \
+      --time-us 40 --spur-modes "$m" --spur-cancel on --spur-pump nominal,3sigma --spur-3sigma-ps "$spur_shift" $sp \
+      --spur-part "$i/$pool_jobs"
+    spur_parts+=("$dir/spur_${m}_$i.txt")
+  done
 done
 # the longest first: the start-up grid (100 cold starts), then the noise runs, the drift runs, the words
 # the start-up grid: lock time and calibration error at every start-up, judged at their worst

@@ -2,12 +2,15 @@
 // response, the detection bound, spur_figure; model/openloop.h: the pump cases, the charge-to-spectrum path of an
 // open-loop record, the word set, the case lines and the worst over a set; the open-loop record of the live
 // logic after a cold start, and its spectrum against the closed loop's at one word).
-// Usage: test_spur [--cases DIR] (DIR holds fit_tt.txt and spur_words.txt; default tests/cases/model).
+// Usage: test_spur [--cases DIR] [--kcsim PATH] (DIR holds fit_tt.txt and spur_words.txt; default tests/cases/model;
+// PATH build/kcsim, for its flags' refusals).
 // Last line: "N passed, M failed".
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <functional>
 #include <random>
@@ -29,7 +32,7 @@ using namespace kc::noise;
 
 namespace {
 int g_pass = 0, g_fail = 0;
-std::string g_cases = "tests/cases/model";
+std::string g_cases = "tests/cases/model", g_kcsim = "build/kcsim";
 constexpr double kPi = 3.14159265358979323846;
 
 void check(bool ok, const std::string& what) {
@@ -398,15 +401,18 @@ void test_cases_and_worst() {
   check(t.find("frac_spur_off_dbc") == std::string::npos, "printed: no cancellation-off figure without its cases");
 }
 
-// The live logic on open loop after a cold start (fit_tt, word 16.4 and 16.002, MASH): the record's codes and
-// csel agree with E, m's mean is the word, E stays within the MASH's (-1, 1); the spectrum at 16.4 against the
-// closed loop's noise run over the same periods and segments.
+// The live logic on open loop after a cold start (fit_tt, word 16.4 and 16.002, both modes): the record's codes and
+// csel agree with E (E/2 in the SQ mode), m's mean is the word, E stays within the mode's range ((-1, 1), (-2, 2)),
+// w4 as the mode; a record one edge off is caught.
 void test_live() {
   using namespace kc::spur;
   const kc::Fit fit = kc::read_fit(g_cases + "/fit_tt.txt");
-  for (double word : {16.4, 16.002}) {
+  for (int run = 0; run < 4; ++run) {
+    const double word = run % 2 == 0 ? 16.4 : 16.002;
+    const bool sq = run >= 2;
     kc::RunConfig c;
     c.fcw = word;
+    c.sq = sq;
     c.dac_mismatch = 0.05;
     c.progress = false;
     OpenLoopRecord rec;
@@ -419,7 +425,7 @@ void test_live() {
       }
     };
     const kc::Result r = kc::run_case(fit, c);
-    const std::string tag = " (word " + std::to_string(word) + ")";
+    const std::string tag = " (word " + std::to_string(word) + (sq ? ", segmented quantizer)" : ", MASH 1-1)");
     check(r.ok && err.empty() && r.fig.lock && r.fig.cal_done, "cold start locked and calibrated, record made" + tag);
     check(rec.e.size() == 65536, "65536 periods recorded" + tag);
     check(rec.code_bad == 0 && rec.csel_bad == 0, "codes and csel agree with E: " + std::to_string(rec.code_bad) +
@@ -428,7 +434,11 @@ void test_live() {
     for (int m : rec.m) sm += m;
     for (double e : rec.e) emax = std::max(emax, std::fabs(e));
     near(sm / rec.m.size(), rec.word(), 2.0 / rec.m.size(), "mean m is the word" + tag);
-    check(emax < 1, "|E| < 1 (the MASH's range)" + tag);
+    check(emax < (sq ? 2 : 1), sq ? "|E| < 2 (the segmented quantizer's range)" + tag : "|E| < 1 (the MASH's range)" + tag);
+    check(emax > (sq ? 1 : 0.5), "E reaches over half its range" + tag);
+    long w4 = 0;
+    for (char x : rec.w4) w4 += x;
+    check(w4 == (sq ? static_cast<long>(rec.w4.size()) : 0), "w4 set on every edge in the SQ mode, on none in the MASH's" + tag);
     check(std::fabs(rec.e_offset * 65536 - std::round(rec.e_offset * 65536)) < 1e-9, "E's anchor a multiple of 2^-16" + tag);
   }
   // a record one edge off fails the check: the logic stepped one edge more than E was (codes of E[k+1] against E[k])
@@ -497,14 +507,59 @@ void test_open_vs_closed() {
     near(d, 0, lo < 1e7 ? 1.0 : 5.0, "open loop: the decade from " + std::to_string(lo) + " Hz against the closed loop's");
   }
 }
+// kcsim's spur flags: refusals exit 2 with the reason on stderr and nothing on stdout
+int run_cmd(const std::string& args, std::string& out, std::string& err) {
+  const std::string eo = "/tmp/test_spur_" + std::to_string(::getpid()) + "_cli.out", ee = eo + ".err";
+  const int st = std::system((g_kcsim + " " + args + " > " + eo + " 2> " + ee).c_str());
+  auto slurp = [](const std::string& p) { std::ifstream in(p); std::stringstream ss; ss << in.rdbuf(); return ss.str(); };
+  out = slurp(eo);
+  err = slurp(ee);
+  std::remove(eo.c_str());
+  std::remove(ee.c_str());
+  return WIFEXITED(st) ? WEXITSTATUS(st) : -1;
+}
+void test_cli() {
+  const std::string fit = " --fit " + g_cases + "/fit_tt.txt";
+  const std::string set = write_tmp("cli_set.txt", "16.4\n");
+  struct Case { std::string args, text; };
+  const Case cases[] = {
+      {fit + " --spur-set " + set + " --fcw 16.4", "runs its own cold starts"},
+      {fit + " --spur-set " + set + " --spur-pump nominal,bogus", "unknown item 'bogus'"},
+      {fit + " --spur-set " + set + " --spur-modes mash,", "an empty item"},
+      {fit + " --spur-set " + set + " --spur-pump 3sigma", "needs its offset shift"},
+      {fit + " --spur-set " + set + " --spur-segment 3000", "power of two"},
+      {fit + " --spur-set " + set + " --spur-periods 70000 --spur-segment 131072", "shorter than one"},
+      {fit + " --spur-set " + set + " --spur-part 2/2", "0 <= I < N"},
+      {fit + " --spur-set " + write_tmp("cli_bad.txt", "16.4\n20.5\n"), "outside 12.8..19.2"},
+      {fit + " --spur-periods 100000", "need --spur-set"},
+      {" --spur-merge " + write_tmp("cli_m.txt", "spur_case = 16.4 16 26214 mash on nominal line 1e5\n"), "garbled"},
+      {" --spur-merge " + set + " --spur-pump nominal", "takes no other --spur flag"},
+  };
+  for (const auto& c : cases) {
+    std::string out, err;
+    const int rc = run_cmd(c.args, out, err);
+    check(rc == 2 && out.empty() && err.find(c.text) != std::string::npos,
+          "kcsim" + c.args + ": exit 2, '" + c.text + "' (exit " + std::to_string(rc) + ", " + err + ")");
+  }
+  // a merge of case lines prints the worst
+  std::string out, err;
+  const std::string cl = write_tmp("cli_ok.txt",
+                                   "spur_case = 16.4 16 26214 mash on nominal bound 2e6 -73.000 -73.000 0 0.3\n"
+                                   "spur_case = 16.002 16 131 mash on 3sigma line 499725.3 -31.460 -74.400 9 7.0\n");
+  const int rc = run_cmd(" --spur-merge " + cl, out, err);
+  check(rc == 0 && out.find("frac_spur_dbc = -31.46\n") != std::string::npos &&
+            out.find("frac_spur_worst_word = 16.002\n") != std::string::npos,
+        "kcsim --spur-merge: the worst of the files (" + out + err + ")");
+}
 }  // namespace
 
 int main(int argc, char** argv) {
   for (int i = 1; i < argc; ++i) {
     const std::string a = argv[i];
     if (a == "--cases" && i + 1 < argc) g_cases = argv[++i];
+    else if (a == "--kcsim" && i + 1 < argc) g_kcsim = argv[++i];
     else {
-      std::fprintf(stderr, "usage: test_spur [--cases DIR]\n");
+      std::fprintf(stderr, "usage: test_spur [--cases DIR] [--kcsim PATH]\n");
       return 2;
     }
   }
@@ -514,6 +569,7 @@ int main(int argc, char** argv) {
       {"pump cases", test_pump_cases},     {"record to spectrum", test_record_path},
       {"word set", test_word_set},         {"case lines and the worst", test_cases_and_worst},
       {"live logic on open loop", test_live}, {"open against closed loop", test_open_vs_closed},
+      {"kcsim's spur flags", test_cli},
   };
   for (const auto& t : tests) {
     try {

@@ -79,6 +79,16 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --grid-mismatch L | the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1) |
 | --grid-csv F.csv | the start-up grid: one line a run to F.csv |
 | --jobs N | the start-up grid: its runs in N child processes, 1..64 (default 1); the same figures and csv (below) |
+| --spur-set F | fractional spurs as lines over the word list F ("Spurs as lines"): a cold start a word, mode and cancellation, then the logic on open loop; a spur_case line a case and the worst (frac_spur_dbc ...); not with --fcw, --step, --noise, --grid-*, --readback, --kick-us, --word, --cmp-drift-us or --series |
+| --spur-periods N | open-loop periods a record, 65536..16777216 (default 1572864) |
+| --spur-segment N | Welch segment of the spur spectra, a power of two 4096..4194304 (default 524288) |
+| --spur-pump L | pump cases, a comma list of nominal, 3sigma (default nominal) |
+| --spur-3sigma-ps X | the 3sigma case: the static phase offset's shift in ps that its up/down mismatch makes |
+| --spur-modes L | modulator modes of the set, a comma list of mash, sq (default mash) |
+| --spur-cancel L | cancellation of the set, a comma list of on, off (default on) |
+| --spur-part I/N | only the words with index % N = I (0 <= I < N); prints the cases, not the worst |
+| --spur-csv F.csv | each case's spectrum (L in dBc/Hz on log cells), lines and bound to F.csv |
+| --spur-merge L | the worst over the spur_case lines of the files in the comma list L (no run) |
 | -h, --help | this list; exit 0 |
 
 ## Files (one a block)
@@ -850,8 +860,10 @@ calibrated): 0.524 ps against 0.497 ps (cancellation on), 4.38 ps against 4.25 p
   if it is the largest within +-3 bins and 10 dB over the floor; its mean square phase P is the sum of
   (S - floor) over k-3..k+3 times the bin width (the Hann main lobe holds more than 99.9% of a line there),
   and dBc = 10 log10(P / 2) (a phase tone A sin: P = A^2/2, each sideband 20 log10(A/2)). With no line the
-  printed figure is the detection bound (the smallest line the search would have reported), said so in a
-  comment line.
+  printed figure is the detection bound (the smallest line the search would have reported: model/spur.h
+  spur_detection_bound_dbc, the threshold over the floor, the Hann window's ENBW and its scalloping loss; "Spurs
+  as lines" below), said so in a comment line. This is the noise run's own figure (131072 periods, 7.63 kHz
+  bins); the model bench's frac_spur_dbc row comes from the word set ("Spurs as lines").
 - `frac_spur_max_dbc` = 10 log10(var_mod_on / 2): all of the modulator path's phase variance (cancellation
   on, 10 kHz..125 MHz) taken as one line, an upper bound on any fractional spur there. The line search can
   miss a comb whose lines are as dense as the bins (at 16.4, 26214/65536, the pattern repeats every 32768
@@ -960,3 +972,69 @@ kc::noise::write_pn_csv("pn.csv", r.budget, r.label);     // for scripts/plot_no
 `noise_budget(NoiseInputs)` is the same without the runs (the loop, the fit's noise keys, the pump and two
 `PeriodSeries`); a missing source (no periods, no noise keys, no pump current), a NaN or negative PSD, a
 run shorter than one Welch segment all throw with the source named.
+
+## Spurs as lines (`--spur-set F`, model/openloop.h)
+
+The fractional-spur figures of the issue "The segmented tone-free quantizer as a second modulator mode" say what
+they found: a line (frequency, level in dBc) or, where none stands, the bound below which none stands. Every
+figure is an ESTIMATE of the model.
+
+The search (model/spur.h): one-sided S_phi in Welch bins (Hann, 50% overlap); the floor F_k at bin k is the median
+of the bins k-32..k+32 without k-4..k+4; bin k is a line when it is the largest within +-3 bins and over 10 dB
+above F_k; its mean square phase is the sum of (S - F_k) over k-3..k+3 times the bin, dBc = 10 log10(P / 2).
+The bound is the smallest line the search reports, at its worst place: a line of mean square P between bins
+(delta bins off a centre) puts P W(delta) / (1.5 bin) into its peak bin, W the Hann window's power response
+(W(0) = 1, W(1/2) = 0.7205: 1.42 dB), so it is found when P > (10 - 1) F_k 1.5 bin / W(1/2) = 18.74 F_k bin;
+the bound is the largest of these over the band (10 kHz .. 125 MHz), so that no line above it stands anywhere
+there. A line below the bound can still be found where the floor is lower. (The earlier bound took the
+threshold's whole level over 7 bins, (10 - 1) F 7 bin: 5.7 dB above this one and no longer the smallest line.)
+
+The records: a bound of -70 dBc needs bins of a few hundred hertz, segments of 2^20 periods, and the closed loop
+costs about 30 us a reference period. So `--spur-set F` runs for each word of the list F a cold start (the
+run's flags: --time-us, --dac-mismatch, --cal, --seed) in each mode (--spur-modes mash,sq) and cancellation
+(--spur-cancel on,off), and at its end (RunConfig::at_end) the same Verilated logic runs on with only its divider
+clock stepped (the reference domain frozen: trim, offset and band as calibrated), --spur-periods periods
+(default 2^20 + 2^19); each period's m, d, sgn, csel and w4 recorded. E[k+1] = E[k] + m_k - (NINT + FRAC/65536),
+anchored so that csel = (E >= 0) at every edge (the least multiple of 2^-16 that does it), and every code checked
+against it (floor(63 E / s + u) for a u in [0, 1), s = 2 with w4; 0 with cancellation off): a record that
+disagrees fails the run. Then, per pump case:
+
+    pe[k] = pe0 + Tvco (E[k] - mean E)
+    q_pump(pe) = I_up (pe + tr) - I_dn tr (pe >= 0),  I_up tr - I_dn (tr - pe) (pe < 0)
+    q_dac[k] = I_dac(|code|, sgn, trim, vc) (w4 ? 4 : 2) Tvco          (model/dac.h)
+    pe0: mean(q_pump + q_dac) = 0 (Newton in a bracket; q is increasing in pe0)
+    q_err = q_pump + q_dac - Icp (pe - E Tvco),  t_eq = q_err / Icp,  S_phi = (2 pi f0)^2 S_t |G|^2
+
+(model/noise.h modulator_charge and the modulator path of the noise estimate), Welch over --spur-segment
+(default 2^19) and the search. Pump cases (--spur-pump nominal,3sigma): the fit's currents at the lock voltage;
+3sigma, the same mean current with I_dn / I_up set so that the static offset tr (I_dn - I_up) / I_up moves by
+--spur-3sigma-ps (the model bench's constants: benches/model/spur_shift.sh).
+
+Output: a comment and a line a case,
+
+    spur_case = WORD NINT FRAC MODE CANCEL PUMP KIND F_HZ DBC BOUND_DBC LINES PE0_PS
+
+(KIND line or bound; DBC the line's level or the bound), and the worst over the set per mode and cancellation:
+frac_spur_dbc (mash, on), frac_spur_sq_dbc (sq, on), frac_spur_off_dbc, frac_spur_sq_off_dbc, each with
+_worst_word, _worst_frac, _worst_hz, _worst_pump (0 nominal, 1 3sigma), _is_line (1 a line, 0 a bound) and
+_words: the largest of (the line's level where one stands, else the bound) over the words and pump cases; equal
+levels, the first. `--spur-part I/N` runs the words with index % N = I and prints only the cases;
+`--spur-merge F1,F2,...` prints the worst over the cases of those files; `--spur-csv F` writes each case's
+spectrum (L in dBc/Hz on 100 cells a decade), lines and bound.
+
+Checked (tests/model/test_spur.cpp, `make model-spur-test`): the window's response against its DFT; on a flat
+spectrum the bound is 18.74 F bin, a line 0.2 dB above it halfway between bins found (its level within 0.5 dB)
+and 0.2 dB below not; lines of known level at a bin centre and between bins through Welch within 0.5 dB; white
+noise of known level gives no line and the bound near its level's; garbled spectra, lists and case lines fail;
+the record-to-spectrum path on a synthetic tone (20 log10(pi A |G|) dBc within 0.5 dB; pe0 = the static offset
+for a constant E; the DAC's charge with its sign and pulse length); the live logic on open loop at 16.4 and
+16.002 (codes and csel agree with E, mean m = the word, |E| < 1), a record one edge off caught; and the open loop
+against the closed loop at 16.4 (fit_tt, 5% mismatch, calibration on, nominal pump, 131072 periods, 32768-period
+segments): the modulator path's phase variance +0.05 dB, by decade -0.55 / +0.11 / -0.41 dB from 10 kHz, 100
+kHz, 1 MHz, and -4.0 dB from 10 MHz (where the path lies 15 dB under its in-band level).
+
+What the open loop leaves out: the loop's response to its own residual (the ring's timing error that the residual
+charge makes moves pe, and through the pump's nonlinearity folds again), the filter's ripple on the pump's and the
+DAC's currents (taken at vc), the split filter's halves (each half's voltage for the pump and the DAC: the
+likely cause of the 4 dB above 10 MHz), and a frozen reference domain (no trim or offset update during the
+record). The figures for the word set, both modes and pump cases: docs/spurs.md (`make spurs`).
