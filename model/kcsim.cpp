@@ -91,8 +91,8 @@ const char* const kHelp[][2] = {
     {"--noise-periods N", "periods after lock used by the noise estimate, 32768..4194304"},
     {"--spur-set F", "fractional spurs as lines over the word list F (model/openloop.h): a cold start a word, mode and "
                      "cancellation, then the logic on open loop; a spur_case line a case and the worst (frac_spur_dbc ...)"},
-    {"--spur-periods N", "open-loop periods a record, 65536..16777216 (default 1572864)"},
-    {"--spur-segment N", "Welch segment of the spur spectra, a power of two 4096..4194304 (default 524288)"},
+    {"--spur-periods N", "open-loop periods a record, 65536..16777216 (default 2097152)"},
+    {"--spur-segment N", "Welch segment of the spur spectra, a power of two 4096..4194304 (default 1048576)"},
     {"--spur-pump L", "pump cases, a comma list of nominal, 3sigma (default nominal)"},
     {"--spur-3sigma-ps X", "the 3sigma case: the static phase offset's shift in ps that its up/down mismatch makes"},
     {"--spur-modes L", "modulator modes of the set, a comma list of mash, sq (default mash)"},

@@ -79,7 +79,7 @@ PumpCase pump_shifted(const PumpCase& nominal, double shift_s, const std::string
 
 // The spectrum's settings.
 struct SpectrumConfig {
-  std::size_t nseg = 1u << 19;  // Welch segment (power of two)
+  std::size_t nseg = 1u << 20;  // Welch segment (power of two)
   double overlap = 0.5;
   double f_lo_hz = 1e4, f_hi_hz = 125e6;  // the line search's band
   double dac_mismatch = 0;      // the DAC's preset gain mismatch of the run (--dac-mismatch)
@@ -145,7 +145,7 @@ struct SetConfig {
   std::vector<std::string> pumps{"nominal"};  // nominal, 3sigma
   double shift_3sigma_s = 0;                // the 3-sigma case's offset shift (pump_shifted)
   bool shift_given = false;
-  std::size_t periods = (1u << 20) + (1u << 19);  // open-loop periods a record
+  std::size_t periods = 1u << 21;           // open-loop periods a record
   SpectrumConfig spectrum;
   int part = 0, parts = 1;                  // words with index % parts == part
   std::string spectrum_csv;                 // each case's spectrum (log cells) and lines, for the plots

@@ -13,8 +13,9 @@
 # and draws docs/plots/spurs.png (the worst spur against the word, both modes, cancellation on, each pump case; a
 # filled point a line, an open one a bound) and docs/plots/spurs_pn.png (the phase noise of the modulator path at
 # that word with its lines marked). The fit: SPUR_FIT (default tests/cases/model/fit_CORNER.txt, the committed fit,
-# so that it runs from a clean clone). KC_SPUR_JOBS processes at once (default 2). Records: MASH 2^21 periods in
-# 2^20-period segments, the segmented quantizer 2^22 in 2^21 (as the model bench). Any failed run: exit non-zero.
+# so that it runs from a clean clone). KC_SPUR_JOBS processes at once (default 2). Records: 2^21 periods in 2^20-period
+# segments, both modes (as the model bench; KC_SPUR_PERIODS and KC_SPUR_SEGMENT another length). Any failed run: exit
+# non-zero.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 corner=${1:-tt}
@@ -31,7 +32,7 @@ shift_ps=$(spur_shift_ps "$corner") || fail "no 3-sigma pump shift for corner $c
 dir=$root/build/spurs/$corner
 mkdir -p "$dir"
 rm -f "$dir"/*.txt "$dir"/*.err "$dir"/cases.csv "$dir"/table.md "$dir"/pn_*.csv
-periods() { case $1 in mash) echo "--spur-periods 2097152 --spur-segment 1048576" ;; sq) echo "--spur-periods 4194304 --spur-segment 2097152" ;; esac; }
+periods() { echo "--spur-periods ${KC_SPUR_PERIODS:-2097152} --spur-segment ${KC_SPUR_SEGMENT:-1048576}"; }
 common=(--fit "$fit" --dac-mismatch 0.05 --cal on --time-us 40 --spur-pump nominal,3sigma --spur-3sigma-ps "$shift_ps")
 
 # children_cpu: CC = the CPU seconds (user + system) of every child waited for so far (bash's times, this shell)

@@ -110,10 +110,13 @@ pool_wait() {
 
 # Fractional spurs as lines (model/openloop.h; the issue "The segmented tone-free quantizer as a second modulator
 # mode", "Spurs as lines"): the word set tests/cases/model/spur_words.txt (64 words), each a cold start (5% DAC
-# mismatch, calibration on, cancellation on, 40 us) and then the logic on open loop: MASH 1-1 2^21 periods (3 Welch
-# segments of 2^20, 238 Hz bins), the segmented quantizer 2^22 (3 of 2^21, 119 Hz: its in-band floor is about 9 dB
-# above the MASH's, its running sum being white where the MASH's is shaped), both pump cases: nominal (the fit's
-# currents) and 3sigma (benches/model/spur_shift.sh: the shift of the static offset by the pump bench's worst seed).
+# mismatch, calibration on, cancellation on, 40 us) and then the logic on open loop for 2^21 periods (3 Welch
+# segments of 2^20 periods, 238 Hz bins) in both modes, both pump cases: nominal (the fit's currents) and 3sigma
+# (benches/model/spur_shift.sh: the static offset moved by the pump bench's worst seed). On the committed tt fit
+# every MASH bound lies at or below -72.3 dBc; the segmented quantizer's at -62.6 to -68 dBc (its running sum is
+# white where the MASH's is shaped: its in-band floor about 9 dB higher), and a bound of -70 dBc there needs 2^23
+# periods, four times the CPU (the SQ's logic costs about 2.5 us a period on open loop against the MASH's 1.1 us);
+# at tt every SQ case has a line well above its bound, so the figure is a line either way (docs/spurs.md).
 # The set in parts (kcsim --spur-part I/P, a pool job each), then the worst over them (kcsim --spur-merge):
 # frac_spur_dbc (MASH 1-1) and frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz,
 # _worst_pump, _is_line, _words.
@@ -123,8 +126,7 @@ spur_modes=${KC_SPUR_MODES:-mash,sq}  # KC_SPUR_MODES: a development aid (by han
 [ -z "${SIGNOFF_DIR:-}" ] || [ "$spur_modes" = mash,sq ] || fail "KC_SPUR_MODES is a development aid, refused under the sign-off command"
 spur_parts=()
 for m in $(echo "$spur_modes" | tr , ' '); do
-  case $m in mash) sp="--spur-periods 2097152 --spur-segment 1048576" ;; sq) sp="--spur-periods 4194304 --spur-segment 2097152" ;;
-    *) fail "KC_SPUR_MODES: unknown mode '$m'" ;; esac
+  case $m in mash|sq) sp="--spur-periods 2097152 --spur-segment 1048576" ;; *) fail "KC_SPUR_MODES: unknown mode '$m'" ;; esac
   for ((i = 0; i < pool_jobs; i++)); do
     # shellcheck disable=SC2086
     pool_start 1 "spur_${m}_$i.txt" --spur-set "$root/tests/cases/model/spur_words.txt" --dac-mismatch 0.05 --cal on \

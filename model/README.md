@@ -80,8 +80,8 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --grid-csv F.csv | the start-up grid: one line a run to F.csv |
 | --jobs N | the start-up grid: its runs in N child processes, 1..64 (default 1); the same figures and csv (below) |
 | --spur-set F | fractional spurs as lines over the word list F ("Spurs as lines"): a cold start a word, mode and cancellation, then the logic on open loop; a spur_case line a case and the worst (frac_spur_dbc ...); not with --fcw, --step, --noise, --grid-*, --readback, --kick-us, --word, --cmp-drift-us or --series |
-| --spur-periods N | open-loop periods a record, 65536..16777216 (default 1572864) |
-| --spur-segment N | Welch segment of the spur spectra, a power of two 4096..4194304 (default 524288) |
+| --spur-periods N | open-loop periods a record, 65536..16777216 (default 2097152) |
+| --spur-segment N | Welch segment of the spur spectra, a power of two 4096..4194304 (default 1048576) |
 | --spur-pump L | pump cases, a comma list of nominal, 3sigma (default nominal) |
 | --spur-3sigma-ps X | the 3sigma case: the static phase offset's shift in ps that its up/down mismatch makes |
 | --spur-modes L | modulator modes of the set, a comma list of mash, sq (default mash) |
@@ -994,7 +994,7 @@ costs about 30 us a reference period. So `--spur-set F` runs for each word of th
 run's flags: --time-us, --dac-mismatch, --cal, --seed) in each mode (--spur-modes mash,sq) and cancellation
 (--spur-cancel on,off), and at its end (RunConfig::at_end) the same Verilated logic runs on with only its divider
 clock stepped (the reference domain frozen: trim, offset and band as calibrated), --spur-periods periods
-(default 2^20 + 2^19); each period's m, d, sgn, csel and w4 recorded. E[k+1] = E[k] + m_k - (NINT + FRAC/65536),
+(default 2^21); each period's m, d, sgn, csel and w4 recorded. E[k+1] = E[k] + m_k - (NINT + FRAC/65536),
 anchored so that csel = (E >= 0) at every edge (the least multiple of 2^-16 that does it), and every code checked
 against it (floor(63 E / s + u) for a u in [0, 1), s = 2 with w4; 0 with cancellation off): a record that
 disagrees fails the run. Then, per pump case:
@@ -1006,7 +1006,7 @@ disagrees fails the run. Then, per pump case:
     q_err = q_pump + q_dac - Icp (pe - E Tvco),  t_eq = q_err / Icp,  S_phi = (2 pi f0)^2 S_t |G|^2
 
 (model/noise.h modulator_charge and the modulator path of the noise estimate), Welch over --spur-segment
-(default 2^19) and the search. Pump cases (--spur-pump nominal,3sigma): the fit's currents at the lock voltage;
+(default 2^20: 238 Hz bins, 3 segments of the default record) and the search. Pump cases (--spur-pump nominal,3sigma): the fit's currents at the lock voltage;
 3sigma, the same mean current with I_dn / I_up set so that the static offset tr (I_dn - I_up) / I_up moves by
 --spur-3sigma-ps (the model bench's constants: benches/model/spur_shift.sh).
 
