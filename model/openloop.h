@@ -3,8 +3,8 @@
 // lines"). Every figure made here is an ESTIMATE of the model.
 //
 // Why open loop: a bound of -70 dBc needs bins of a few hundred hertz (segments of 2^19 periods and more, several
-// of them), and the closed loop costs about 30 us of CPU a reference period against about 1.5 us for the logic
-// alone. So after a cold start (closed loop, 40 us: band search, lock and the gain calibration; the trim and the
+// of them), and the closed loop costs about 30 us of CPU a reference period against 1.1 us (MASH) to 2.5 us (SQ)
+// for the logic alone on open loop (the set at tt). So after a cold start (closed loop, 40 us: band search, lock and the gain calibration; the trim and the
 // offset as calibrated) the SAME Verilated logic runs on with only its divider clock stepped (divo rise, divo
 // fall; the reference domain frozen), and each period's m, d, sgn, csel (and w4) are recorded:
 //     E[k+1] = E[k] + m_k - (NINT + FRAC / 65536)
@@ -14,7 +14,7 @@
 //     pe[k] = pe0 + Tvco (E[k] - mean E),
 //     q_pump(pe) = I_up (pe + tr) - I_dn tr  (pe >= 0),   I_up tr - I_dn (tr - pe)  (pe < 0)
 // (the PFD's tri-state pulses with the reset overlap tr, model/pfd.h; the pump's currents at the lock voltage,
-// model/noise.h pump_from_fit), pe0 solved (bisection; q is monotonic in pe0) so that the mean charge with the
+// model/noise.h pump_from_fit), pe0 solved (Newton in a bracket; q is increasing in pe0) so that the mean charge with the
 // DAC's is zero, where the closed loop settles; the DAC's charge of period k
 //     q_dac[k] = I_dac(|code_k|, sgn_k, trim, vc) * (w4 ? 4 : 2) * Tvco      (model/dac.h; signed, sourced +)
 // then the modulator path's output spectrum as model/noise.h takes it: q_err = q_pump + q_dac - Icp (pe - E Tvco)

@@ -281,9 +281,13 @@ SpurFigure spur_figure(const std::vector<double>& f_hz, const std::vector<double
   r.bound_dbc = b.p_rad2 > 0 ? 10 * std::log10(b.p_rad2 / 2) : -1e300;
   r.lines = lines.size();
   if (!lines.empty()) {
+    r.line_dbc = lines.front().dbc;
+    r.line_hz = lines.front().f_hz;
+  }
+  if (!lines.empty() && r.line_dbc >= r.bound_dbc) {
     r.is_line = true;
-    r.f_hz = lines.front().f_hz;
-    r.dbc = lines.front().dbc;
+    r.f_hz = r.line_hz;
+    r.dbc = r.line_dbc;
   } else {
     r.f_hz = b.f_hz;
     r.dbc = r.bound_dbc;
@@ -293,10 +297,13 @@ SpurFigure spur_figure(const std::vector<double>& f_hz, const std::vector<double
 }
 
 std::string SpurFigure::describe() const {
-  char b[160];
+  char b[320];
   if (is_line)
     std::snprintf(b, sizeof b, "line at %s, %.2f dBc (%zu lines; bound %.2f dBc)", freq_text(f_hz).c_str(), dbc,
                   lines, bound_dbc);
+  else if (lines > 0)
+    std::snprintf(b, sizeof b, "no line above the bound: bound %.2f dBc (set at %s; %zu lines below it, the largest "
+                  "%.2f dBc at %s)", bound_dbc, freq_text(f_hz).c_str(), lines, line_dbc, freq_text(line_hz).c_str());
   else
     std::snprintf(b, sizeof b, "no line: bound %.2f dBc (set at %s)", bound_dbc, freq_text(f_hz).c_str());
   return b;

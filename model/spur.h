@@ -96,14 +96,16 @@ constexpr double kHannEnbwBins = 1.5;
 double spur_detection_bound_dbc(const std::vector<double>& f_hz, const std::vector<double>& s_phi,
                                 double bin_hz, const SpurSearch& how = {});
 
-// What the search found, said as what it is: the largest line (is_line, f_hz, dbc) or, when none stands, the
-// bound (is_line = false, dbc = bound_dbc, f_hz = the bin where the bound is set: the worst place). bound_dbc
-// is given in both cases; lines is the number of lines found.
+// What the search found, said as what it is: the largest line (is_line, f_hz, dbc) when it stands at or above the
+// bound, else the bound (is_line = false, dbc = bound_dbc, f_hz = the bin where the bound is set: the worst place).
+// A line found below the bound is not the figure: a larger one could stand unseen where the floor is higher (it is
+// kept in line_dbc, line_hz). bound_dbc is given in both cases; lines is the number of lines found.
 struct SpurFigure {
   bool is_line = false;
   double f_hz = 0, dbc = 0, bound_dbc = 0;
+  double line_dbc = 0, line_hz = 0;  // the largest line found (lines > 0)
   std::size_t lines = 0;
-  std::string describe() const;  // "line at 499.7 kHz, -72.31 dBc" or "no line: bound -75.20 dBc (at 1.2 MHz)"
+  std::string describe() const;  // "line at 499.7 kHz, -72.31 dBc ..." or "no line above the bound: bound ..."
 };
 // lines_out (if given): every line find_spurs found, largest first.
 SpurFigure spur_figure(const std::vector<double>& f_hz, const std::vector<double>& s_phi, double bin_hz,

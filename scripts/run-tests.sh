@@ -35,6 +35,7 @@ suite "logic synthesis (yosys read_slang)" logic-synth one
 suite "logic build from a path with capital letters" logic-path-test one
 suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
+suite "model fractional spurs as lines (tests/model/test_spur.cpp)" model-spur-test count
 suite "model bench's job pool (tests/model/test_pool.sh)" model-pool-test count
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
 suite "pump bench's saturation deck (benches/pump/sat_deck.sh)" sat-deck-test count

@@ -10,6 +10,7 @@
 #   table.md             the figures by word: one table a mode, a column a cancellation and pump case
 #   pn_WORD.csv          the modulator path's spectrum at the word of the segmented quantizer's worst (both modes,
 #                        cancellation on, both pump cases; kcsim --spur-csv), for the phase-noise plot
+#   cpu.txt              the CPU of the set (user + system of the runs) and its wall time
 # and draws docs/plots/spurs.png (the worst spur against the word, both modes, cancellation on, each pump case; a
 # filled point a line, an open one a bound) and docs/plots/spurs_pn.png (the phase noise of the modulator path at
 # that word with its lines marked). The fit: SPUR_FIT (default tests/cases/model/fit_CORNER.txt, the committed fit,
@@ -29,8 +30,11 @@ jobs=${KC_SPUR_JOBS:-2}
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_SPUR_JOBS must be a whole number of at least 1"
 source "$root/benches/model/spur_shift.sh"
 shift_ps=$(spur_shift_ps "$corner") || fail "no 3-sigma pump shift for corner $corner"
+command -v gnuplot >/dev/null || fail "gnuplot is not installed (apt-get install gnuplot-nox)"
 dir=$root/build/spurs/$corner
 mkdir -p "$dir"
+# KC_SPUR_PLOT_ONLY=1 (by hand): the plots again from the files of an earlier run in build/spurs/CORNER
+if [ "${KC_SPUR_PLOT_ONLY:-}" != 1 ]; then
 rm -f "$dir"/*.txt "$dir"/*.err "$dir"/cases.csv "$dir"/table.md "$dir"/pn_*.csv
 periods() { echo "--spur-periods ${KC_SPUR_PERIODS:-2097152} --spur-segment ${KC_SPUR_SEGMENT:-1048576}"; }
 common=(--fit "$fit" --dac-mismatch 0.05 --cal on --time-us 40 --spur-pump nominal,3sigma --spur-3sigma-ps "$shift_ps")
@@ -111,9 +115,11 @@ for m in mash sq; do
 done
 children_cpu; cpu_all=$(awk -v a="$cpu0" -v b="$CC" 'BEGIN { printf "%.1f", b - a }')
 echo "spurs ($corner): the set's CPU $cpu s (user + system, $jobs processes, $wall s wall); with the plot's runs $cpu_all s" | tee "$dir/cpu.txt" >&2
+fi
+for f in cases.csv worst.txt table.md pn_word.txt pn_mash.csv pn_sq.csv; do [ -s "$dir/$f" ] || fail "no $dir/$f"; done
+pw=$(cat "$dir/pn_word.txt")
 
 # the plots (gnuplot, small PNGs)
-command -v gnuplot >/dev/null || fail "gnuplot is not installed (apt-get install gnuplot-nox)"
 out=$root/docs/plots
 mkdir -p "$out"
 for m in mash sq; do

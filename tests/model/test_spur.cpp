@@ -130,10 +130,15 @@ void test_bound_flat() {
       near(g.bound_dbc, want, 0.05, "no line: the bound (the line moves the ring's median a little)");
     }
   }
-  // the same line at a bin centre is found (the bound is the worst case over where a line falls)
+  // the same line at a bin centre is found (the bound is the worst case over where a line falls), yet the figure is
+  // the bound: a line below the bound is no statement that nothing larger stands
   {
     const auto s = flat_with_line(nb, bin, level, pmin * std::pow(10.0, -0.2 / 10), 2000 * bin);
-    check(spur_figure(f, s, bin, how).is_line, "a line 0.2 dB below the bound at a bin centre is found");
+    const SpurFigure g = spur_figure(f, s, bin, how);
+    check(g.lines == 1 && !g.is_line && g.dbc == g.bound_dbc && g.line_dbc < g.bound_dbc,
+          "a line 0.2 dB below the bound at a bin centre is found, the figure the bound: " + g.describe());
+    near(g.line_hz, 2000 * bin, 0, "its frequency kept");
+    check(g.describe().find("no line above the bound") == 0, "said as a bound with a line below it: " + g.describe());
   }
   // where the bound is set: a raised floor in one place
   {
