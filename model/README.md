@@ -8,7 +8,8 @@ README section, by their author); this page is the loop.
 
     make model-build          # build/kcsim and build/model/test_model
     make model-test           # unit tests, last line "N passed, M failed"
-    build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--time-us T]
+    build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--modulator mash|sq]
+                [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
                 [--kick-us T --kick-mv X] [--cmp-drift-us T --cmp-drift-mv X] [--word-at-us T --word X]
                 [--readback] [--late-write A=V]... [--write-at-us T:A=V]...
@@ -148,7 +149,11 @@ Every equation is also written where it is coded.
   `dac_code_src_fc`, taken at 0.35 V and trim 16, with the INL inside them. r(v) = T_lsb(v)/T_lsb(0.35 V)
   comes from `dac_lsb_*_fc` at `dac_vc_v`. T_b = dac_pulse_ps is the DAC bench's pulse, and x is
   `--dac-mismatch`. The DAC sinks when sgn = 1, into the half that csel selected at divo's rise. It
-  flows for en = 2 VCO periods, so Q = I * 2 Tvco, which scales with Tvco like the pump's charge.
+  flows for en = 2 VCO periods, so Q = I * 2 Tvco, which scales with Tvco like the pump's charge. With the
+  logic's w4 = 1 (dout[58], the segmented quantizer's mode, `--modulator sq`) en lasts 4 VCO periods, to
+  divo's fall (model/divider.h), and Q = I * 4 Tvco: the code is 63 E/2 there, so the DAC's charge for a
+  given E and the gain ratio g are the ones of the MASH mode (gain_ratio's 2 Tvco a pulse over c/63 VCO
+  periods a code is the same number as 4 Tvco over 2c/63).
 - **Split filter.** The filter has six nodes (lf, z and cal in each half) and C dx/dt = -G x + s. Rz
   joins lf and z, Rc joins z and cal, C2h sits on lf, C1h on z and Cc on cal. eq adds lf_eq_ohm between
   lfa-lfb, za-zb and cala-calb. hold ties lfa, lfb, za and zb each to vmid_v through lf_hold_ohm; vmid's
@@ -235,7 +240,9 @@ against them:
   logic's accumulated error of that edge from the model's running sum of m - N, anchored at R3 = 0 (the
   divider domain leaves reset at divo's second falling edge after pll_en: R3 is that fall's divider edge
   plus 2). With the dither floor(63 E + u) is unbiased and the error lies in (-1, 1); the committed cases
-  give -0.017..-0.005 LSB and 0.987..0.997. Meaningful with cancellation on (off, the code is 0).
+  give -0.017..-0.005 LSB and 0.987..0.997. Meaningful with cancellation on (off, the code is 0). With
+  `--modulator sq`: code - 63 E/2, anchored at R11 (the segmented quantizer's pipeline: R0..R10 carry m =
+  NINT); at 12.8, 16.4, 19.2 on the tt, ss and ff fits -0.0048..+0.0006 LSB and 0.988..0.995.
 - `band_fit`, `band_err` (= band - band_fit), `band_fit_margin`: the band kc_band.sv's rule chooses (binary
   search over 4 bits, a trial passing at count <= W; then the closer of the largest passing band and the one
   above, a tie to the lower; 15 if all pass, 0 if none), applied by an independent C++ computation to the
@@ -283,6 +290,38 @@ against them:
 - **A word change while running** (`--word-at-us T --word X`, RunConfig word_at_us/word_fcw; below).
 - **Step mode** (below) is the transistor loop bench's start.
 - **The register block's checks** (`--readback`, `--late-write A=V`, `--write-at-us T:A=V`; below).
+
+## The segmented quantizer (`--modulator sq`)
+
+`--modulator sq` sets CTRL bit 6 (sq) in the model's own CTRL write (cold start and step mode; RunConfig::sq):
+the logic runs the segmented quantizer (logic/kc_segq.sv) in place of the MASH 1-1, m = NINT - 2..NINT + 3,
+E in (-2, +2) VCO periods, w4 = dout[58] = 1 (LogicOut::w4): the DAC's en lasts 4 VCO periods (above, DAC).
+The E bookkeeping (E[k+1] = E[k] + m_k - NINT - x) pairs each m with the word that rode along the
+quantizer's pipeline with its sample (Logic::word_reg() reads kc_segq's word_o once its v_o is 1). Default
+`mash`: the MASH mode's runs are those before the option to the byte (the per-period series of
+`--fit tests/cases/model/fit_tt.txt --dac-mismatch 0.05 --cal on` at 16.4, 12.8 and 19.2 compared with cmp).
+Cold starts, 5% DAC mismatch, calibration on, 40 us (the committed fits; `build/kcsim --fit F --fcw W
+--modulator sq --dac-mismatch 0.05 --cal on`):
+
+| fit | word | lock | lock_time_us | cal_error_pct | trim (MASH's) | pe_rms_ps (MASH's) |
+|---|---|---|---|---|---|---|
+| tt | 12.8 | 1 | 4.957 | 0.761 | 11 (11) | 2.59 (0.71) |
+| tt | 16.4 | 1 | 4.957 | 0.764 | 11 (12) | 1.96 (0.57) |
+| tt | 19.2 | 1 | 4.957 | 0.798 | 11 (12) | 1.39 (0.47) |
+| ss | 12.8 | 1 | 4.957 | 0.729 | 10 (10) | 2.63 (0.74) |
+| ss | 16.4 | 1 | 4.957 | 0.657 | 11 (10) | 1.75 (0.53) |
+| ss | 19.2 | 1 | 4.957 | 0.676 | 10 (11) | 1.17 (0.42) |
+| ff | 12.8 | 1 | 4.957 | 0.649 | 11 (11) | 2.19 (0.68) |
+| ff | 16.4 | 1 | 4.957 | 0.790 | 11 (11) | 1.76 (0.56) |
+| ff | 19.2 | 1 | 4.957 | 0.766 | 11 (12) | 1.34 (0.48) |
+
+The calibration needed no change: the same windows, thresholds and trim (the DAC's charge a code doubles
+with E's scale, so its balance sits at the same trim), cal_done = 1, lol = 0 in every run. pe_rms_ps (the
+residual phase error's rms, locked) is about three times the MASH mode's: the quantizer's noise is
+first-order shaped, so its running sum E, the divider's phase error the pump sees, is not shaped (bounded,
+up to +-2 VCO periods), where the MASH 1-1's noise is second-order shaped and its E first-order (+-1); the
+DAC cancels E to the requantizer's LSB, 2/63 VCO period here against 1/63 (the noise figures: model/noise*.cpp's
+section).
 
 ## The register block's checks (`--readback`)
 
@@ -399,6 +438,31 @@ processes at once, the longest first (the start-up grid with --jobs KC_MODEL_JOB
 reads its rows after all have ended from the same files as before; a failing run fails the bench naming each
 failing run's output file. tests/model/test_pool.sh (`make model-pool-test`) runs the bench around a made-up
 kcsim: the rows with 4 jobs those with 1, at most 4 processes at once, a failing run named.
+
+The segmented quantizer's rows of the model bench (`--modulator sq`, the issue "The segmented tone-free
+quantizer as a second modulator mode"): the same start-up grid in that mode gives `lock_time_sq_us` and
+`cal_error_sq_pct` (the worst), with the MASH's companions under _sq names (`lock_time_median_sq_us`,
+`lock_time_over_20us_sq`, `lock_time_worst_seed_sq`, `lock_time_worst_mismatch_sq`, `cal_error_worst_seed_sq`,
+`cal_error_worst_mismatch_sq`, `cal_done_missing_sq`, `cal_fail_count_sq`, `grid_runs_sq`, `grid_sq_mmK...`);
+its noise run as on.txt's gives `jitter_sq_ps` and `cancel_gain_sq_db` with companions (below, "The segmented
+quantizer's mode"); one run at 12.8, 16.4 and 19.2 gives `bw_mhz_sq_TAG`, `pm_deg_sq_TAG`, `lock_sq_TAG`,
+`lock_time_sq_us_TAG`, `cal_error_sq_pct_TAG`, `band_sq_TAG` for the record. On the committed fits
+(KC_FIT_DONE=1, 2026-12-21), tt / ss / ff: lock_time_sq_us 7.197 / 9.373 / 7.197 (median 4.957 / 5.533 /
+4.957, none over 20 us; the MASH's 8.285 / 10.397 / 7.197 on the same fits), cal_error_sq_pct 0.838 / 1.160 /
+1.157 (the MASH's 1.407 / 0.817 / 1.013), no cal_fail and cal_done in all 300 runs; every word run locked.
+At tt and ff each word's band and bandwidth are the MASH's; at ss the band search takes the next band down at
+12.8 and 16.4 (7 and 11 against 8 and 12; lock at 0.321 and 0.324 V against 0.288 and 0.292 V, both inside the
+control window 0.28 to 0.42 V), bandwidth 6.11 and 5.76 against 5.96 and 5.90 MHz. The whole kcsim part of the bench (both
+modes) takes about 80 s of CPU at each corner (tt 79.4 s, ss 84.8 s, ff 93.1 s), 42 s of wall with
+KC_MODEL_JOBS=2. The whole bench at tt with its own fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash
+benches/model/run.sh tt`, 2026-12-21, the machine shared): 431 s of wall, CPU 503.2 s in the fit and 94.7 s in
+kcsim (47.8 s before the segmented quantizer's runs); its rows: lock_time_sq_us 7.197, cal_error_sq_pct 1.192,
+jitter_sq_ps 1.764 (the MASH's jitter_ps 1.382), cancel_gain_sq_db 30.42 (12.39), ref_spur_sq_dbc -57.5
+(-63.5); the MASH rows the same to the byte as before the segmented quantizer. The SQ's worst calibration
+error there (1.19%, seed 5 at -5%) is the background trim's one-code dither after cal_done, which both modes
+have (over seeds 1..20 at -5%: 191 trim moves after cal_done with the MASH, 57 with the SQ): in 7 of the 20
+SQ runs it rests on the code below the best (trim 19, g 0.986) where the MASH's rests on the code above (21,
+g 1.012).
 
 ## Step mode (the model-agreement start)
 
@@ -804,7 +868,7 @@ One-sided phase spectra at the output, S_phi (rad^2/Hz); L(f) = S_phi / 2 (dBc/H
 | ring | L_free(f) = 10^(pn/10) (1 MHz / f)^2 (f0 / f_noise)^2 (1 + f_flicker / f); S = 2 L_free abs(1/(1+L))^2 | ring_pn_dbc_hz_1mhz, ring_f_noise_ghz, ring_flicker_corner_hz (ISF and .noise) |
 | filter resistors | S_vc = 4 k T R abs(T_R)^2 + 4 k T Rc abs(T_Rc)^2 (T = v(lf) / e for a source in series with each resistor, nodal analysis); S = (Kvco / f)^2 S_vc abs(1/(1+L))^2 | lf_rz_ohm, lf_rc_ohm and the capacitors; T of the corner (tt 25 C, ss 125 C, ff -40 C) |
 | pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
-| DAC | on 2 Tvco a period; white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = 2 Tvco fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
+| DAC | on its pulse Tp a period (Tp = 2 Tvco; 4 Tvco with w4 = 1, the segmented quantizer's mode, taken from the runs' w4); white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = Tp fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
 | modulator | q_err[k] = q_pump[k] + q_dac[k] - Icp (pe[k] - E[k] Tvco): the period's whole charge in the run less the loop's linear answer to the ring's timing error (without the run's pump charge: I(E) E[k] Tvco + q_dac[k], Iup for E > 0, Idn for E < 0); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's pe, E, pump and DAC charge per period after lock |
 
 Why d for white noise and d^2 for flicker: a noise current gated by a periodic switch of duty d is the
@@ -852,7 +916,7 @@ calibrated): 0.524 ps against 0.497 ps (cancellation on), 4.38 ps against 4.25 p
   stay (noise_run.h, `ideal_cal`).
 - `ref_spur_dbc`: the reference spur in narrowband FM. Each period's pump and DAC current i_k(t) from its
   reference edge (PFD: pe >= 0 up on [0, pe + tr], down on [pe, pe + tr]; pe < 0 down on [pe, tr], up on
-  [0, tr]; the DAC's charge spread over [pe, pe + 2 Tvco]) gives the fundamental
+  [0, tr]; the DAC's charge spread over its pulse [pe, pe + Tp], Tp = 2 Tvco or 4 Tvco with w4 = 1) gives the fundamental
   c1 = (2/Tref) mean_k integral i_k(t) exp(-j 2 pi fref t) dt, the ripple V1 = abs(Z(fref)) abs(c1), and
   ref_spur_dbc = 20 log10( Kvco V1 / (2 fref) ). A steady leakage has no fundamental.
 - `frac_spur_dbc`: the largest line of the modulator path's output phase spectrum (cancellation on), from the
@@ -944,6 +1008,52 @@ on these runs, not a printed figure), gives slopes of -2.3% and +2.0% of Icp Tvc
 source/sink asymmetry of pump and DAC together (at ss the DAC's full scale is 24.4 fC sourced against 25.3 fC
 sunk, the pump 100.1 against 101.3 uA at the lock point), which one gain trim cannot take out and which is
 not shaped (abs(E) is white-like in band), plus the 6-bit requantization (about 0.007 of Icp Tvco rms).
+
+### The segmented quantizer's mode (`--modulator sq`)
+
+The same estimate, with the runs in the segmented quantizer's mode (CTRL bit 6; the issue "The segmented
+tone-free quantizer as a second modulator mode"): the DAC's pulse Tp is the runs' own (the logic's w4,
+dout[58], at the end of each run: 4 VCO periods; a w4 that does not follow --modulator fails the estimate), in
+the DAC's noise (twice the duty for the same code: twice the white part, four times the flicker part) and in
+the reference spur's DAC pulses. The modulator's source needs no change: E is the divider's running error in
+VCO periods in both modes (-2..+2 with the segmented quantizer), and the charges are the run's.
+The model bench prints it as jitter_sq_ps, cancel_gain_sq_db and companions (benches/model/run.sh). On the
+committed fits (tests/cases/model/fit_CORNER.txt; `build/kcsim --fit F --fcw 16.4 --dac-mismatch 0.05 --cal on
+--noise` with and without `--modulator sq`, 2026-12-21), jitter in ps:
+
+| corner | jitter MASH / SQ | off MASH / SQ | cancel_gain_db MASH / SQ | modulator on MASH / SQ | same, calibration ideal | DAC MASH / SQ | pump MASH / SQ | ref_spur_dbc MASH / SQ |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.377 / 1.775 | 5.75 / 58.5 | 12.41 / 30.36 | 0.527 / 1.159 | 0.527 / 1.038 | 0.484 / 0.573 | 0.717 / 0.780 | -68.2 / -60.4 |
+| ss | 1.516 / 1.834 | 4.97 / 56.5 | 10.31 / 29.77 | 0.519 / 1.088 | 0.519 / 1.001 | 0.471 / 0.550 | 0.748 / 0.791 | -71.9 / -64.2 |
+| ff | 1.265 / 1.655 | 5.55 / 56.0 | 12.84 / 30.59 | 0.506 / 1.102 | 0.506 / 0.995 | 0.470 / 0.556 | 0.652 / 0.718 | -65.7 / -58.0 |
+
+The segmented quantizer's jitter with cancellation on is 0.32 to 0.40 ps worse than the MASH's at every
+corner (the issue's aim, no worse, is not met by this DAC). Where it goes:
+- Its running sum is not shaped: the quantizer shapes its noise s to first order, so E = t/2^16 (the blocks'
+  states) is a bounded, white-like sequence, where the MASH 1-1's E is first-order shaped. Uncancelled, it
+  passes the loop's low-pass: 56 to 58 ps against 5 to 5.7 ps. The DAC takes 30 dB of it, but every part of a
+  percent of gain error leaves ten times the MASH's residue.
+- The requantizer's LSB is 2/63 VCO period in this mode (63 codes over E/2), twice the MASH's. With the
+  calibration ideal (each DAC charge divided by its gain ratio g) the modulator's residue is 1.038 ps against
+  0.527 ps at tt (ss 1.001 / 0.519, ff 0.995 / 0.506): the ratio 1.93 to 1.97, the dithered requantization error (white, 1/6 LSB^2) of an LSB twice as long.
+  That alone costs about 0.5 ps of the modulator's part; the calibration's own 0.67% residue (tt) adds the rest
+  (1.159 against 1.038 ps).
+- The DAC's pulse of 4 VCO periods doubles its noise duty: 0.573 against 0.484 ps at tt.
+To be no worse the mode needs the MASH's LSB over the doubled range (a 7-bit DAC, 127 codes of Tvco/63 on
+2 Tvco) or a requantizer whose error is shaped out of the loop's band; neither is built. The rows' limits
+(jitter_sq 16 ps at ss) hold with a wide margin. A by-hand estimate (not a printed figure: a scratch program on
+the noise code, the series of a 600 us run at tt on the committed fit, the last 131072 calibrated periods, the
+modulator from E alone with each alternative DAC charge at the pump's exact gain, the other sources as run):
+the modulator's residue is 1.056 ps with this requantizer (the run's own 1.158 ps with its calibration), 0.517 ps
+with a 7-bit DAC (the MASH's 0.517 ps), 0.253 ps with a first-order error-feedback requantizer (code =
+floor(31.5 E - a + u), a its last error) and 0.184 ps with a second-order one; the whole jitter 1.709, 1.440,
+1.368 and 1.357 ps against the MASH's 1.377 ps as run. The calibration's own residue (about 0.47 ps of the
+run's modulator part, sqrt(1.158^2 - 1.056^2): 0.67% of gain on an error ten times the MASH's) stays in
+each.
+In the same runs the DAC's code follows 31.5 E within the dither (rms of code - 31.5 E 0.411 LSB, the
+MASH's 0.406 against 63 E; |code| at most 57, none at 63); the series' E has its mean over the last quarter
+taken out (model/loop.cpp), which in this mode shows as a mean of code - 31.5 E of +0.087 LSB (the unshaped E's
+mean over 1.7 us), not the requantizer's (rq_bias_lsb -0.007, anchored at R7).
 
 ### Command line
 
