@@ -125,10 +125,10 @@ pool_wait() {
 # mismatch, calibration on, cancellation on, 40 us) and then the logic on open loop for 2^21 periods (3 Welch
 # segments of 2^20 periods, 238 Hz bins) in both modes, both pump cases: nominal (the fit's currents) and 3sigma
 # (benches/model/spur_shift.sh: the static offset moved by the pump bench's worst seed). On the committed tt fit
-# every MASH bound lies at or below -72.3 dBc; the segmented quantizer's at -62.6 to -68 dBc (its running sum is
+# every MASH bound lies at or below -72.3 dBc; the segmented quantizer's at -62.6 to -68.4 dBc (its running sum is
 # white where the MASH's is shaped: its in-band floor about 9 dB higher), and a bound of -70 dBc there needs 2^23
 # periods, four times the CPU (the SQ's logic costs about 2.5 us a period on open loop against the MASH's 1.1 us);
-# at tt every SQ case has a line well above its bound, so the figure is a line either way (docs/spurs.md).
+# at tt the SQ's worst cases are lines 25 dB above their bounds, so the figure is a line either way (docs/spurs.md).
 # The set in parts (kcsim --spur-part I/P, a pool job each), then the worst over them (kcsim --spur-merge):
 # frac_spur_dbc (MASH 1-1) and frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz,
 # _worst_pump, _is_line, _words.

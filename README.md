@@ -172,7 +172,7 @@ tests/logic), the logic bench's case runner benches/logic/run.sh (`make logic-be
 tests/logic/test_bench.sh: a case that checks nothing fails), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's lint
 (`make logic-lint`, Verilator -Wall) and synthesis check (`make logic-synth`, Yosys), a build of the d_cosim
 library from a folder whose path has capital letters (`make logic-path-test`), and the model's tests (`make
-model-test` and `make model-noise-test`, tests/model), and the mismatch draws of the duty and pump
+model-test`, `make model-noise-test` and `make model-spur-test`, tests/model), and the mismatch draws of the duty and pump
 benches (`make draws-test`, tests/mismatch), the readers of the stock flow's reports (`make flow-test`,
 tests/flow), and the datasheet's generator (`make datasheet-test`, tests/datasheet). The smoke deck, the lint, the synthesis check and the
 path build count as one case each, passed when they exit 0; a suite that fails to build or prints no closing
@@ -230,7 +230,9 @@ default case on it), each suite of `make test` by its own name, `make logic-benc
 self-checking bench around the model, benches/logic), `make loop-behavioural` (the loop with behavioural
 blocks: a development aid, marked so, never signed off), `make flow` (the logic through the kit's stock
 OpenROAD flow for asap7, timed at the slow and the fast corner: flow/README.md; the sign-off bench flow),
-`make plot-flow` (docs/plots/logic_routed.png from its GDS), `make datasheet` (docs/datasheet.md from the last
+`make plot-flow` (docs/plots/logic_routed.png from its GDS), `make spurs` (fractional spurs as lines over the
+word set in both modulator modes, cancellation on and off, both pump cases, on the committed fit of CORNER: a table,
+docs/plots/spurs.png and docs/plots/spurs_pn.png; docs/spurs.md; about 24 CPU-minutes at tt, needs gnuplot), `make datasheet` (docs/datasheet.md from the last
 sign-off run's bench outputs, running the sign-off command's benches first on a clean clone), `make signoff`, `make plots`, `make clean`,
 and by hand only (not CI): `make ring-noise-check` (the ring's noise estimate against injected noise of known
 density, "Noise estimates of kiloclock-fracn", section "The ISF route against injected noise"; about an hour of

@@ -45,7 +45,8 @@ DAC's INL table is a distortion of E/2 of arbitrary order as well. Both are in t
 segmented quantizer too, at the words near an integer where the MASH's are largest. Development runs that take each
 out in turn (a copy of model/openloop.cpp: the DAC's table replaced by its mean line, and a constant charge of
 -Icp x 700 ps a period that holds pe0 at about +700 ps so that pe never crosses zero; tt fit, 2^20 periods, 2^19-period
-segments; not kept) at 16.002 and 16.01, the largest line in dBc:
+segments, the logic of the first segmented-quantizer commit c9324c3 with its 4-stage pipeline; not kept) at 16.002
+and 16.01, the largest line in dBc (a / b):
 
 | case | SQ nominal | SQ 3sigma | MASH nominal | MASH 3sigma |
 |---|---|---|---|---|
@@ -98,7 +99,207 @@ mismatch of mean -1.41% and sample sigma 1.98% over the 20 seeds, |mean| + 3 sig
 
 ## Figures
 
-FIGURES_HERE
+Run: `make spurs CORNER=tt` at commit cc3a349 (2026-12-21 06:19-06:32 UTC, the committed fit
+tests/cases/model/fit_tt.txt, 5% DAC gain mismatch, calibration on, 2^21-period records in 2^20-period segments,
+KC_SPUR_JOBS=2): the set's CPU 1494.6 s (user + system, 2 processes, 785 s wall); with the plot's runs 1507.2 s. The model bench runs the cancellation-on half (its rows frac_spur_dbc and frac_spur_sq_dbc).
+
+| mode | cancellation | pump | the worst over the 64 words | the largest bound | cases whose figure is a line |
+|---|---|---|---|---|---|
+| MASH 1-1 | on | nominal | -45.89 dBc, a line at 2.499 MHz, word 16.01 (FRAC 655) | -73.06 dBc | 58 of 64 |
+| MASH 1-1 | on | 3sigma | -30.19 dBc, a line at 2.499 MHz, word 16.01 (FRAC 655) | -72.28 dBc | 64 of 64 |
+| MASH 1-1 | off | nominal | -17.25 dBc, a line at 15.62 MHz, word 17.125 (FRAC 8192) | -340.53 dBc | 64 of 64 |
+| MASH 1-1 | off | 3sigma | -17.26 dBc, a line at 15.62 MHz, word 17.125 (FRAC 8192) | -340.82 dBc | 64 of 64 |
+| segmented quantizer | on | nominal | -51.57 dBc, a line at 499.7 kHz, word 16.002 (FRAC 131) | -65.11 dBc | 26 of 64 |
+| segmented quantizer | on | 3sigma | -37.78 dBc, a line at 2.499 MHz, word 16.01 (FRAC 655) | -62.65 dBc | 36 of 64 |
+| segmented quantizer | off | nominal | -31.08 dBc, a bound, set at 2.017 MHz, word 16.66667 (FRAC 43691) | -31.08 dBc | 0 of 64 |
+| segmented quantizer | off | 3sigma | -31.09 dBc, a bound, set at 1.92 MHz, word 13.001 (FRAC 66) | -31.09 dBc | 0 of 64 |
+
+At tt the worst of each mode is a line at a near-integer word, inside the loop's bandwidth, set by the 3-sigma pump:
+the MASH 1-1 -30.19 dBc at 2.499 MHz (16.01; nominal pump -45.89 dBc, the same word), the segmented quantizer -37.78 dBc
+at 2.499 MHz (16.01; nominal -51.57 dBc at 499.7 kHz, 16.002). The rows' limits (frac_spur at most -40 dBc, a stretch
+row; frac_spur_sq at most -50 dBc, frac_spur_sq_stretch -60 dBc) are not met on this figure: the mechanism above
+says why (the pump's kink and the DAC's INL, which the segmented quantizer's guarantee does not cover). With
+cancellation off the MASH's lines reach -17.3 dBc (17.125: its pattern's line at 15.6 MHz, outside the band but
+large), and its spectrum is a pure comb (no dither on m: the floor between the lines is numerical, the bound
+about -340 dBc); the segmented quantizer with cancellation off shows no line above its floor (its bound -31 dBc: the
+whole white running sum, uncancelled, in band).
+
+![Largest spur by word](plots/spurs.png)
+
+![Phase noise of the modulator path with its lines](plots/spurs_pn.png)
+
+docs/plots/spurs.png: the figure of each word and pump case, cancellation on, both modes (a filled point a line, an
+open one a bound); docs/plots/spurs_pn.png: the modulator path's L(f) at 16.01 (the segmented quantizer's worst word)
+in both modes and pump cases, with the 8 largest lines of each case marked at their level in dBc. Both drawn by
+scripts/spurs.sh from the run above.
+
+The figures by word (build/spurs/tt/table.md of the run above):
+
+| mash: word | FRAC | on, nominal | on, 3sigma | off, nominal | off, 3sigma |
+|---|---|---|---|---|---|
+| 12.999 | 65470 | -54.0 L 251.8 kHz | -32.5 L 251.8 kHz | -49.5 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 13.999 | 65470 | -53.9 L 251.8 kHz | -32.4 L 251.8 kHz | -49.3 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 14.99 | 64881 | -51.5 L 2.499 MHz | -31.0 L 2.499 MHz | -51.5 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 15.99 | 64881 | -51.0 L 2.499 MHz | -30.9 L 2.499 MHz | -51.5 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 16.002 | 131 | -47.1 L 499.7 kHz | -31.5 L 499.7 kHz | -53.0 L 9.214 MHz | -32.2 L 499.7 kHz |
+| 16.01 | 655 | -45.9 L 2.499 MHz | -30.2 L 2.499 MHz | -52.3 L 2.499 MHz | -30.9 L 2.499 MHz |
+| 16.998 | 65405 | -52.0 L 499.7 kHz | -32.1 L 499.7 kHz | -51.9 L 9.214 MHz | -33.1 L 499.7 kHz |
+| 17.001 | 66 | -52.3 L 251.8 kHz | -32.3 L 251.8 kHz | -48.8 L 10.34 MHz | -33.2 L 251.8 kHz |
+| 18.001 | 66 | -56.1 L 251.8 kHz | -32.7 L 251.8 kHz | -48.7 L 10.34 MHz | -32.9 L 251.8 kHz |
+| 19.199 | 13042 | -70.7 L 1.244 MHz | -58.8 L 49.75 MHz | -49.4 L 10.32 MHz | -49.4 L 10.32 MHz |
+| 13.33333 | 21845 | -70.2 L 5.035 MHz | -64.3 L 4.333 MHz | -51.9 L 11.59 MHz | -51.9 L 11.59 MHz |
+| 13.75 | 49152 | -72.6 L 31.25 MHz | -52.6 L 31.25 MHz | -28.9 L 31.25 MHz | -28.9 L 31.25 MHz |
+| 14.125 | 8192 | -56.0 L 15.62 MHz | -49.1 L 31.25 MHz | -17.8 L 15.62 MHz | -17.8 L 15.62 MHz |
+| 14.5 | 32768 | -75.0 B 3.697 MHz | -70.1 L 125 MHz | -26.2 L 62.5 MHz | -26.2 L 62.5 MHz |
+| 14.875 | 57344 | -63.5 L 15.62 MHz | -43.1 L 15.62 MHz | -29.2 L 46.88 MHz | -29.2 L 46.88 MHz |
+| 15.25 | 16384 | -58.7 L 31.25 MHz | -59.9 L 31.25 MHz | -20.2 L 31.25 MHz | -20.2 L 31.25 MHz |
+| 15.75 | 49152 | -71.9 L 31.25 MHz | -52.2 L 31.25 MHz | -28.6 L 31.25 MHz | -28.6 L 31.25 MHz |
+| 16.125 | 8192 | -65.0 L 31.25 MHz | -49.5 L 31.25 MHz | -19.1 L 15.62 MHz | -19.1 L 15.62 MHz |
+| 16.33333 | 21845 | -70.0 L 5.035 MHz | -64.1 L 4.333 MHz | -51.2 L 11.59 MHz | -51.2 L 11.59 MHz |
+| 16.501 | 32834 | -60.7 L 503.5 kHz | -43.3 L 503.5 kHz | -50.6 L 9.495 MHz | -44.8 L 503.5 kHz |
+| 16.75 | 49152 | -66.2 L 31.25 MHz | -52.4 L 31.25 MHz | -28.8 L 31.25 MHz | -28.8 L 31.25 MHz |
+| 17.125 | 8192 | -55.9 L 15.62 MHz | -48.5 L 31.25 MHz | -17.2 L 15.62 MHz | -17.3 L 15.62 MHz |
+| 18.25 | 16384 | -59.4 L 31.25 MHz | -60.4 L 62.5 MHz | -20.3 L 31.25 MHz | -20.3 L 31.25 MHz |
+| 19.125 | 8192 | -55.2 L 15.62 MHz | -48.9 L 31.25 MHz | -17.3 L 15.62 MHz | -17.4 L 15.62 MHz |
+| 12.9 | 58982 | -68.5 L 25 MHz | -47.9 L 25 MHz | -49.8 L 12.36 MHz | -48.7 L 25 MHz |
+| 13.2 | 13107 | -73.6 L 4.196 MHz | -59.1 L 50 MHz | -51.9 L 10.69 MHz | -51.9 L 10.69 MHz |
+| 14.2 | 13107 | -73.5 L 4.196 MHz | -58.9 L 50 MHz | -51.7 L 10.69 MHz | -51.7 L 10.69 MHz |
+| 15.2 | 13107 | -73.6 L 4.196 MHz | -58.5 L 50 MHz | -51.3 L 10.69 MHz | -51.3 L 10.69 MHz |
+| 16.1 | 6554 | -67.7 L 25 MHz | -47.0 L 25 MHz | -48.7 L 12.36 MHz | -47.7 L 25 MHz |
+| 16.4 | 26214 | -73.0 L 2.197 MHz | -61.3 L 4.36 MHz | -49.0 L 10.95 MHz | -49.0 L 10.95 MHz |
+| 17.2 | 13107 | -73.4 L 4.196 MHz | -58.3 L 50 MHz | -51.2 L 10.69 MHz | -51.2 L 10.69 MHz |
+| 18.9 | 58982 | -68.3 L 25 MHz | -48.5 L 25 MHz | -50.5 L 12.36 MHz | -49.6 L 25 MHz |
+| 13.001 | 66 | -53.9 L 251.8 kHz | -32.4 L 251.8 kHz | -49.4 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 14.001 | 66 | -53.7 L 251.8 kHz | -32.4 L 251.8 kHz | -49.2 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 15.01 | 655 | -51.7 L 2.499 MHz | -31.0 L 2.499 MHz | -51.4 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 16.001 | 66 | -52.8 L 251.8 kHz | -32.3 L 251.8 kHz | -48.8 L 10.34 MHz | -33.2 L 251.8 kHz |
+| 16.004 | 262 | -46.7 L 999.5 kHz | -30.9 L 999.5 kHz | -49.7 L 9.441 MHz | -31.6 L 999.5 kHz |
+| 16.99 | 64881 | -50.7 L 2.499 MHz | -30.9 L 2.499 MHz | -51.5 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 16.999 | 65470 | -52.4 L 251.8 kHz | -32.3 L 251.8 kHz | -48.9 L 10.34 MHz | -33.2 L 251.8 kHz |
+| 17.999 | 65470 | -56.2 L 251.8 kHz | -32.7 L 251.8 kHz | -48.8 L 10.34 MHz | -33.0 L 251.8 kHz |
+| 19.001 | 66 | -55.8 L 251.8 kHz | -32.6 L 251.8 kHz | -48.6 L 10.34 MHz | -33.0 L 251.8 kHz |
+| 13.25 | 16384 | -59.1 L 31.25 MHz | -60.2 L 31.25 MHz | -20.7 L 31.25 MHz | -20.8 L 31.25 MHz |
+| 13.5 | 32768 | -75.0 B 3.697 MHz | -70.3 L 125 MHz | -26.4 L 62.5 MHz | -26.4 L 62.5 MHz |
+| 14.0625 | 4096 | -61.0 L 15.62 MHz | -39.3 L 15.62 MHz | -21.0 L 7.812 MHz | -21.0 L 7.812 MHz |
+| 14.25 | 16384 | -59.0 L 31.25 MHz | -60.1 L 31.25 MHz | -20.6 L 31.25 MHz | -20.6 L 31.25 MHz |
+| 14.66667 | 43691 | -69.9 L 3.22 MHz | -64.1 L 4.333 MHz | -52.4 L 11.59 MHz | -52.4 L 11.59 MHz |
+| 15.0039062 | 256 | -52.2 L 976.6 kHz | -31.5 L 976.6 kHz | -33.6 L 14.16 MHz | -32.4 L 976.6 kHz |
+| 15.5 | 32768 | -75.0 B 3.697 MHz | -69.8 L 125 MHz | -25.8 L 62.5 MHz | -25.8 L 62.5 MHz |
+| 16.0625 | 4096 | -55.2 L 15.62 MHz | -39.6 L 15.62 MHz | -21.9 L 7.812 MHz | -21.9 L 7.812 MHz |
+| 16.25 | 16384 | -58.8 L 31.25 MHz | -60.1 L 31.25 MHz | -20.1 L 31.25 MHz | -20.1 L 31.25 MHz |
+| 16.5 | 32768 | -75.0 B 3.179 MHz | -71.1 L 125 MHz | -27.6 L 62.5 MHz | -27.6 L 62.5 MHz |
+| 16.66667 | 43691 | -69.9 L 3.22 MHz | -64.2 L 4.333 MHz | -52.7 L 11.59 MHz | -52.8 L 11.59 MHz |
+| 16.875 | 57344 | -63.1 L 15.62 MHz | -43.2 L 15.62 MHz | -29.3 L 46.88 MHz | -29.3 L 46.88 MHz |
+| 17.5 | 32768 | -74.9 B 4.552 MHz | -69.4 L 125 MHz | -25.6 L 62.5 MHz | -25.6 L 62.5 MHz |
+| 18.5 | 32768 | -74.9 B 4.552 MHz | -69.4 L 125 MHz | -25.7 L 62.5 MHz | -25.7 L 62.5 MHz |
+| 12.8 | 52429 | -72.4 L 11.44 kHz | -59.5 L 50 MHz | -52.5 L 10.69 MHz | -52.5 L 10.69 MHz |
+| 13.1 | 6554 | -69.6 L 25 MHz | -47.7 L 25 MHz | -49.4 L 12.36 MHz | -48.2 L 25 MHz |
+| 13.9 | 58982 | -68.3 L 25 MHz | -47.7 L 25 MHz | -49.5 L 12.36 MHz | -48.4 L 25 MHz |
+| 15.1 | 6554 | -68.3 L 25 MHz | -47.1 L 25 MHz | -48.8 L 12.36 MHz | -47.7 L 25 MHz |
+| 15.4 | 26214 | -72.1 L 2.014 MHz | -60.9 L 4.36 MHz | -49.3 L 10.95 MHz | -49.3 L 10.95 MHz |
+| 16.2 | 13107 | -73.5 L 4.196 MHz | -58.4 L 50 MHz | -51.2 L 10.69 MHz | -51.2 L 10.69 MHz |
+| 16.9 | 58982 | -67.0 L 25 MHz | -47.3 L 25 MHz | -49.2 L 12.36 MHz | -48.2 L 25 MHz |
+| 18.2 | 13107 | -73.3 L 4.196 MHz | -58.5 L 50 MHz | -51.5 L 10.69 MHz | -51.5 L 10.69 MHz |
+| 19.1 | 6554 | -67.5 L 25 MHz | -47.9 L 25 MHz | -49.8 L 12.36 MHz | -48.9 L 25 MHz |
+
+| sq: word | FRAC | on, nominal | on, 3sigma | off, nominal | off, 3sigma |
+|---|---|---|---|---|---|
+| 12.999 | 65470 | -56.5 L 251.8 kHz | -39.4 L 251.8 kHz | -31.3 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 13.999 | 65470 | -56.4 L 251.8 kHz | -39.3 L 251.8 kHz | -31.3 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 14.99 | 64881 | -54.4 L 2.499 MHz | -37.9 L 2.499 MHz | -31.5 B 1.929 MHz | -31.6 B 1.929 MHz |
+| 15.99 | 64881 | -54.1 L 2.499 MHz | -37.9 L 2.499 MHz | -31.3 B 1.929 MHz | -31.4 B 1.929 MHz |
+| 16.002 | 131 | -51.6 L 499.7 kHz | -38.3 L 499.7 kHz | -31.3 B 2.607 MHz | -31.2 B 2.607 MHz |
+| 16.01 | 655 | -53.6 L 2.499 MHz | -37.8 L 2.499 MHz | -31.4 B 2.312 MHz | -31.4 B 3.348 MHz |
+| 16.998 | 65405 | -55.2 L 499.7 kHz | -39.0 L 499.7 kHz | -31.4 B 1.592 MHz | -31.4 B 1.592 MHz |
+| 17.001 | 66 | -55.5 L 251.8 kHz | -39.3 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 18.001 | 66 | -55.3 L 251.8 kHz | -39.2 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 19.199 | 13042 | -65.4 B 2.388 MHz | -63.2 B 2.975 MHz | -31.4 B 2.418 MHz | -31.4 B 2.418 MHz |
+| 13.33333 | 21845 | -65.6 B 2.975 MHz | -63.1 B 2.801 MHz | -31.3 B 2.537 MHz | -31.3 B 2.537 MHz |
+| 13.75 | 49152 | -65.9 B 2.054 MHz | -63.2 B 1.889 MHz | -31.5 B 1.387 MHz | -31.5 B 1.387 MHz |
+| 14.125 | 8192 | -65.9 B 3.342 MHz | -57.9 L 31.25 MHz | -31.6 B 1.92 MHz | -31.5 B 1.92 MHz |
+| 14.5 | 32768 | -65.8 B 4.066 MHz | -63.1 B 3.757 MHz | -31.3 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 14.875 | 57344 | -65.8 B 2.153 MHz | -57.6 L 31.25 MHz | -31.4 B 1.93 MHz | -31.4 B 1.93 MHz |
+| 15.25 | 16384 | -65.6 B 2.643 MHz | -63.2 B 1.867 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 15.75 | 49152 | -66.0 B 2.054 MHz | -63.2 B 1.889 MHz | -31.5 B 1.387 MHz | -31.5 B 1.387 MHz |
+| 16.125 | 8192 | -65.6 B 3.342 MHz | -57.3 L 31.25 MHz | -31.6 B 3.224 MHz | -31.5 B 1.92 MHz |
+| 16.33333 | 21845 | -65.6 B 2.975 MHz | -63.2 B 2.801 MHz | -31.4 B 2.537 MHz | -31.4 B 2.537 MHz |
+| 16.501 | 32834 | -59.1 L 503.5 kHz | -50.2 L 503.5 kHz | -31.2 B 1.904 MHz | -31.3 B 1.904 MHz |
+| 16.75 | 49152 | -66.0 B 2.054 MHz | -63.2 B 1.889 MHz | -31.5 B 1.387 MHz | -31.5 B 1.387 MHz |
+| 17.125 | 8192 | -65.9 B 3.342 MHz | -57.3 L 31.25 MHz | -31.6 B 3.224 MHz | -31.5 B 1.92 MHz |
+| 18.25 | 16384 | -65.9 B 3.379 MHz | -63.2 B 1.867 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 19.125 | 8192 | -66.2 B 3.294 MHz | -58.2 L 31.25 MHz | -31.5 B 1.92 MHz | -31.4 B 1.92 MHz |
+| 12.9 | 58982 | -65.2 B 3.088 MHz | -54.9 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 13.2 | 13107 | -65.4 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 14.2 | 13107 | -65.4 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 15.2 | 13107 | -65.5 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 16.1 | 6554 | -67.2 L 2.228 MHz | -53.9 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+| 16.4 | 26214 | -65.6 B 1.947 MHz | -63.3 B 4.034 MHz | -31.3 B 3.261 MHz | -31.3 B 3.261 MHz |
+| 17.2 | 13107 | -65.6 B 3.832 MHz | -62.6 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 18.9 | 58982 | -65.2 B 3.088 MHz | -54.0 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 13.001 | 66 | -56.3 L 251.8 kHz | -39.4 L 251.8 kHz | -31.1 B 1.92 MHz | -31.1 B 1.92 MHz |
+| 14.001 | 66 | -56.3 L 251.8 kHz | -39.4 L 251.8 kHz | -31.1 B 1.92 MHz | -31.1 B 1.92 MHz |
+| 15.01 | 655 | -53.9 L 2.499 MHz | -37.8 L 2.499 MHz | -31.3 B 2.312 MHz | -31.4 B 3.348 MHz |
+| 16.001 | 66 | -55.8 L 251.8 kHz | -39.3 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 16.004 | 262 | -55.2 L 999.5 kHz | -38.7 L 999.5 kHz | -31.4 B 2.095 MHz | -31.5 B 2.504 MHz |
+| 16.99 | 64881 | -53.9 L 2.499 MHz | -37.8 L 2.499 MHz | -31.5 B 1.929 MHz | -31.6 B 1.929 MHz |
+| 16.999 | 65470 | -55.6 L 251.8 kHz | -39.2 L 251.8 kHz | -31.3 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 17.999 | 65470 | -57.6 L 251.8 kHz | -39.6 L 251.8 kHz | -31.2 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 19.001 | 66 | -57.2 L 251.8 kHz | -39.6 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 13.25 | 16384 | -65.4 B 2.643 MHz | -63.2 B 1.867 MHz | -31.2 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 13.5 | 32768 | -65.8 B 1.669 MHz | -63.1 B 2.155 MHz | -31.3 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 14.0625 | 4096 | -64.6 L 15.62 MHz | -47.6 L 15.62 MHz | -31.5 B 1.928 MHz | -31.5 B 1.928 MHz |
+| 14.25 | 16384 | -67.7 B 2.573 MHz | -64.0 B 2.837 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 14.66667 | 43691 | -65.5 B 2.666 MHz | -63.4 B 3.5 MHz | -31.2 B 2.017 MHz | -31.3 B 2.017 MHz |
+| 15.0039062 | 256 | -54.1 L 976.6 kHz | -38.4 L 976.6 kHz | -31.2 B 3.501 MHz | -31.2 B 3.501 MHz |
+| 15.5 | 32768 | -65.3 B 2.924 MHz | -62.8 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 16.0625 | 4096 | -61.7 L 15.62 MHz | -48.1 L 15.62 MHz | -31.3 B 1.928 MHz | -31.4 B 1.928 MHz |
+| 16.25 | 16384 | -67.6 B 2.573 MHz | -64.0 B 4.369 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 16.5 | 32768 | -65.8 B 4.066 MHz | -63.1 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 16.66667 | 43691 | -65.5 L 1.541 MHz | -63.5 B 2.667 MHz | -31.1 B 2.017 MHz | -31.2 B 2.017 MHz |
+| 16.875 | 57344 | -65.8 B 2.666 MHz | -57.7 L 31.25 MHz | -31.4 B 1.93 MHz | -31.4 B 1.93 MHz |
+| 17.5 | 32768 | -65.9 B 4.066 MHz | -63.2 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 18.5 | 32768 | -65.9 B 4.066 MHz | -63.2 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 12.8 | 52429 | -65.8 B 1.974 MHz | -63.0 B 1.351 MHz | -31.1 B 2.199 MHz | -31.1 B 2.199 MHz |
+| 13.1 | 6554 | -65.4 B 1.275 MHz | -54.7 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+| 13.9 | 58982 | -65.3 B 3.088 MHz | -54.6 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 15.1 | 6554 | -67.2 L 2.228 MHz | -54.0 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+| 15.4 | 26214 | -65.3 B 4.033 MHz | -62.8 B 4.034 MHz | -31.2 B 3.261 MHz | -31.3 B 3.261 MHz |
+| 16.2 | 13107 | -65.5 B 3.832 MHz | -62.6 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 16.9 | 58982 | -65.3 B 3.088 MHz | -54.2 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 18.2 | 13107 | -65.8 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 19.1 | 6554 | -67.1 L 2.228 MHz | -54.8 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+
+The worst per mode and cancellation (kcsim --spur-merge):
+
+    frac_spur_dbc = -30.19
+    frac_spur_worst_word = 16.01
+    frac_spur_worst_frac = 655
+    frac_spur_worst_hz = 2498627
+    frac_spur_worst_pump = 1
+    frac_spur_is_line = 1
+    frac_spur_words = 64
+    frac_spur_off_dbc = -17.25
+    frac_spur_off_worst_word = 17.125
+    frac_spur_off_worst_frac = 8192
+    frac_spur_off_worst_hz = 1.5625e+07
+    frac_spur_off_worst_pump = 0
+    frac_spur_off_is_line = 1
+    frac_spur_off_words = 64
+    frac_spur_sq_dbc = -37.78
+    frac_spur_sq_worst_word = 16.01
+    frac_spur_sq_worst_frac = 655
+    frac_spur_sq_worst_hz = 2498627
+    frac_spur_sq_worst_pump = 1
+    frac_spur_sq_is_line = 1
+    frac_spur_sq_words = 64
+    frac_spur_sq_off_dbc = -31.08
+    frac_spur_sq_off_worst_word = 16.66667
+    frac_spur_sq_off_worst_frac = 43691
+    frac_spur_sq_off_worst_hz = 2017021
+    frac_spur_sq_off_worst_pump = 0
+    frac_spur_sq_off_is_line = 0
+    frac_spur_sq_off_words = 64
+
 
 ## What the model leaves out
 
@@ -112,13 +313,14 @@ FIGURES_HERE
   no trim or offset update, no re-trim of the comparator.
 - The circuit noise is not in the records: the floor is the modulator's and the requantizer's own; the reference's
   and the ring's phase noise would raise it (and the bound with it) in a measurement.
-- A finite record: a line below the bound may stand unseen. With 2^21 periods the MASH's bounds lie at or below -72.3
-  dBc at tt; the segmented quantizer's at -59 to -66 dBc (its running sum is white where the MASH's is first-order
+- A finite record: a line below the bound may stand unseen. With 2^21 periods the MASH's bounds (cancellation on) lie
+  at -89.5 to -72.3 dBc at tt; the segmented quantizer's at -68.4 to -62.6 dBc (its running sum is white where the MASH's is first-order
   shaped, so its in-band floor, what the cancellation leaves, sits about 9 dB higher). A bound of -70 dBc for the
   segmented quantizer needs 2^23 periods a word, four times the CPU (its logic costs about 2.5 us a period on open loop
-  against the MASH's 1.1 us); with 2^22 periods (13.4 CPU-minutes for its half of the set at tt) its bounds were
-  -65.1 to -71.8 dBc and its worst the same line. At tt every one of its cases has a line well above the bound, so the
-  figure is a line either way.
+  against the MASH's 1.1 us); with 2^22 periods (13.4 CPU-minutes for its half of the set at tt, the logic of
+  c9324c3) its bounds were -65.1 to -71.8 dBc and its worst the same line (-37.03 dBc, 16.01, 3sigma, 2.499 MHz).
+  At tt its worst cases are lines 25 dB above their bounds, so the figure is a line either way.
 - The dither's own period: the requantizer's 17-bit LFSR repeats every 131071 periods, so the requantization error's
-  mean part (the dither itself, (u - 127.5)/256 LSB) is a comb of lines 1.907 kHz apart, each about -82 dBc (MASH) or
-  -76 dBc (SQ) in band; the search finds many of them (the "lines" counts of the cases), none the worst.
+  mean part (the dither itself, (u - 127.5)/256 LSB) is a comb of lines 1.907 kHz apart, by hand each about -82 dBc
+  (MASH: 1/12 LSB^2 of Tvco/63 over 65535 lines, in band) or -76 dBc (SQ, an LSB twice as long); the search finds
+  many of them (the "lines" counts of the cases), none the worst.
