@@ -133,7 +133,13 @@ pool_wait() {
 # frac_spur_dbc (MASH 1-1) and frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz,
 # _worst_pump, _is_line, _words.
 source "$root/benches/model/spur_shift.sh"
-spur_shift=$(spur_shift_ps "$corner") || fail "no 3-sigma pump shift for corner $corner"
+# KC_SPUR_SHIFT_PS: another shift in ps (a development aid and the job pool's test, by hand only)
+if [ -n "${KC_SPUR_SHIFT_PS:-}" ]; then
+  [ -z "${SIGNOFF_DIR:-}" ] || fail "KC_SPUR_SHIFT_PS is a development aid, refused under the sign-off command"
+  spur_shift=$KC_SPUR_SHIFT_PS
+else
+  spur_shift=$(spur_shift_ps "$corner") || fail "no 3-sigma pump shift for corner $corner"
+fi
 spur_modes=${KC_SPUR_MODES:-mash,sq}  # KC_SPUR_MODES: a development aid (by hand only)
 [ -z "${SIGNOFF_DIR:-}" ] || [ "$spur_modes" = mash,sq ] || fail "KC_SPUR_MODES is a development aid, refused under the sign-off command"
 spur_parts=()

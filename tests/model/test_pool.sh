@@ -31,6 +31,23 @@ esac
 sleep "$t"
 rm -f "$FAKE_DIR/run/$$"
 if [ -n "${FAKE_FAIL:-}" ] && [[ $args =~ $FAKE_FAIL ]]; then echo "kcsim: a made-up failure" >&2; exit 2; fi
+# the spur set (model/openloop.h): a part prints a case line a word of its part (the same whatever the split), the
+# merge a checksum of every part's case lines (so the rows do not depend on the number of parts, and lack none)
+case "$args" in
+  *--spur-merge*)
+    files=$(printf '%s' "$args" | sed -E 's/.*--spur-merge ([^ ]*).*/\1/' | tr , ' ')
+    # shellcheck disable=SC2086
+    v=$(cat $files | grep '^spur_case' | sort | cksum | cut -d' ' -f1)
+    for n in frac_spur_dbc frac_spur_worst_word frac_spur_sq_dbc frac_spur_sq_worst_word; do echo "$n = $v"; done
+    for p in frac_spur frac_spur_sq; do for n in worst_frac worst_hz worst_pump is_line words; do echo "${p}_$n = $v"; done; done
+    exit 0 ;;
+  *--spur-set*)
+    set -- $args
+    while [ $# -gt 0 ]; do case $1 in --spur-set) f=$2 ;; --spur-modes) m=$2 ;; --spur-part) pt=$2 ;; esac; shift; done
+    grep -v '^ *#' "$f" | grep . | awk -v p="${pt%/*}" -v n="${pt#*/}" -v m="$m" \
+      '(NR - 1) % n == p { printf "spur_case = %s 16 1 %s on nominal line 1e6 -%d -80 1 0\n", $1, m, NR }'
+    exit 0 ;;
+esac
 # the figures do not depend on the grid's own --jobs (tests/model/test_model.cpp, the pool's tests)
 v=$(printf '%s' "$args" | sed -E 's/ --jobs [0-9]+//' | cksum | cut -d' ' -f1)
 for n in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc lock_time_us cal_error_pct lock_time_median_us \
@@ -45,7 +62,7 @@ chmod +x "$tmp/kcsim"
 export FAKE_DIR=$tmp
 bench() {  # bench JOBS OUT ERR [FAKE_FAIL]
   rm -f "$tmp/concurrency"
-  FAKE_FAIL=${4:-} KC_MODEL_JOBS=$1 KC_FIT_DONE=1 KCSIM=$tmp/kcsim SIGNOFF_DIR= SIGNOFF_CORNER= \
+  FAKE_FAIL=${4:-} KC_MODEL_JOBS=$1 KC_FIT_DONE=1 KCSIM=$tmp/kcsim SIGNOFF_DIR= SIGNOFF_CORNER= KC_SPUR_SHIFT_PS=1 \
     bash benches/model/run.sh pooltest > "$2" 2> "$3"
 }
 maxc() { sort -n "$tmp/concurrency" | tail -n 1; }
@@ -57,6 +74,8 @@ check "$([ -s "$tmp/o1" ] && cmp -s "$tmp/o1" "$tmp/o4" && echo 1)" "pool: the r
 check "$(grep -q '^jitter_ps = ' "$tmp/o4" && grep -q '^lock_time_us = ' "$tmp/o4" && grep -q '^jitter_sq_ps = ' "$tmp/o4" &&
   grep -q '^lock_time_sq_us = ' "$tmp/o4" && grep -q '^grid_sq_mm0_lock_worst_us = ' "$tmp/o4" && echo 1)" \
   "pool: the rows are there (jitter_ps, lock_time_us, jitter_sq_ps, lock_time_sq_us, grid_sq_mm0_lock_worst_us)"
+check "$(grep -q '^frac_spur_dbc = ' "$tmp/o4" && grep -q '^frac_spur_sq_dbc = ' "$tmp/o4" && grep -q '^frac_spur_sq_is_line = ' "$tmp/o4" && echo 1)" \
+  "pool: the spur set's rows are there, merged over the parts (frac_spur_dbc, frac_spur_sq_dbc, frac_spur_sq_is_line)"
 # the segmented quantizer's runs are the MASH's with --modulator sq: their rows differ (another checksum)
 check "$([ "$(sed -n 's/^jitter_ps = //p' "$tmp/o4")" != "$(sed -n 's/^jitter_sq_ps = //p' "$tmp/o4")" ] && echo 1)" \
   "pool: jitter_sq_ps from the sq run, not the MASH's"
