@@ -129,6 +129,7 @@ pool_wait() {
 # white where the MASH's is shaped: its in-band floor about 9 dB higher), and a bound of -70 dBc there needs 2^23
 # periods, four times the CPU (the SQ's logic costs about 2.5 us a period on open loop against the MASH's 1.1 us);
 # at tt the SQ's worst cases are lines 25 dB above their bounds, so the figure is a line either way (docs/spurs.md).
+# CPU of the set at tt (one process, 2026-12-21): 674.7 s (11.2 CPU-minutes), split over the pool's processes here.
 # The set in parts (kcsim --spur-part I/P, a pool job each), then the worst over them (kcsim --spur-merge):
 # frac_spur_dbc (MASH 1-1) and frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz,
 # _worst_pump, _is_line, _words.

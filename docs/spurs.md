@@ -101,7 +101,10 @@ mismatch of mean -1.41% and sample sigma 1.98% over the 20 seeds, |mean| + 3 sig
 
 Run: `make spurs CORNER=tt` at commit cc3a349 (2026-12-21 06:19-06:32 UTC, the committed fit
 tests/cases/model/fit_tt.txt, 5% DAC gain mismatch, calibration on, 2^21-period records in 2^20-period segments,
-KC_SPUR_JOBS=2): the set's CPU 1494.6 s (user + system, 2 processes, 785 s wall); with the plot's runs 1507.2 s. The model bench runs the cancellation-on half (its rows frac_spur_dbc and frac_spur_sq_dbc).
+KC_SPUR_JOBS=2): the set's CPU 1494.6 s (user + system, 2 processes, 785 s wall); with the plot's runs 1507.2 s. The model bench runs the cancellation-on half (its rows frac_spur_dbc and frac_spur_sq_dbc): alone in one process
+(kcsim --spur-set with both modes, cancellation on, both pump cases; 2026-12-21 06:49-07:01 UTC) it took 638.4 s user +
+36.3 s system = 11.2 CPU-minutes at tt, 676 s wall, the same two figures; in the bench it is split over KC_MODEL_JOBS
+processes (the whole model bench at tt on the committed fit, KC_MODEL_JOBS=2: kcsim 834.0 CPU-s).
 
 | mode | cancellation | pump | the worst over the 64 words | the largest bound | cases whose figure is a line |
 |---|---|---|---|---|---|
