@@ -1,0 +1,329 @@
+# Fractional spurs as lines
+
+The fractional-spur figures of the model (the issue "The segmented tone-free quantizer as a second modulator mode",
+"Spurs as lines"): how a modulator's error becomes lines at the output, why the segmented quantizer's should not and
+where in this loop it still does, how the model finds a line or bounds it, and the figures by mode, word and pump case.
+Every figure here is an ESTIMATE of the model kcsim (model/README.md "Spurs as lines"), made from open-loop records of
+the Verilated logic after a closed-loop cold start.
+
+## The mechanism
+
+**The MASH 1-1.** The divider's accumulated phase error is the running sum of the modulator's quantization noise,
+E[n] = sum (m - N) = -(r2[n] - r2[n-1]) (logic/kc_mash11.sv): a first-order high-pass sequence within (-1, 1) VCO
+period, deterministic, and periodic for every word (two 16-bit accumulators with a constant input; the requantizer's
+dither changes the DAC's code, not m). The PFD and pump turn the edge's timing error pe = pe0 + Tvco E into charge:
+
+    q(pe) = I_up (pe + tr) - I_dn tr   (pe >= 0),      I_up tr - I_dn (tr - pe)   (pe < 0)
+          = Icp pe + (I_up - I_dn)/2 |pe| + (I_up - I_dn) tr/2 + ...
+
+The reset overlap tr adds a constant; equal currents leave q linear in pe. An up/down mismatch adds a kink,
+(I_up - I_dn)/2 |pe|, at pe = 0, and E's span of one VCO period (244 ps) against pe0 of a few ps puts the kink in the
+middle of the pattern. |pe| is even in E and has every even power in it: it rectifies the pattern's slow envelope into
+the band. At a word near an integer (16.002: FRAC 131, the pattern's beat at 131/65536 x 250 MHz = 499.7 kHz) E is a
+slow ramp-like pattern at that beat, and the kink leaves a line at the beat and its harmonics, inside the loop's
+bandwidth (about 5 MHz), where the loop passes it to the output unattenuated. The DAC cancels the linear part of the
+charge (its code floor(63 E + u) a requantized copy of E, its charge -Icp Tvco E once calibrated), not the kink: so the
+line stands with cancellation on and off. The DAC's own code-to-charge errors (its measured INL and the difference of
+its sinking and sourcing tables, model/dac.h) are a second distortion of E, of every order.
+
+**The segmented quantizer.** The reference dissertation's Chapter 2 (Section II, "Segmented Quantization"): K = 16
+one-bit quantization blocks, block d adding s_d[n] to make its input even, so the quantization noise is
+s[n] = sum 2^d s_d[n] and its running sum t[n] = sum 2^d t_d[n] is bounded (in this PLL, E = t / 2^16, within (-2, 2)
+VCO periods, logic/kc_segq.sv). Section II shows that the simple block of its equation (59) gives an s and t free of
+tones, but t^2 not (its Figure 14): a square-law distortion of the running sum is enough to make lines. Section III
+gives sufficient conditions (Theorems 1 and 2) on the blocks' state and sequence transition matrices for s^p, p = 1 ..
+h_s, and t^p, p = 1 .. h_t, to be free of tones: powers of the matrices acting on the vectors of state (and sequence)
+powers converge exponentially to constant vectors, so the periodograms of s^p and t^p stay bounded as the record grows.
+Section IV gives matrices (its equations 115 and 117, the ones in the logic) that meet them for h_t = 3 and h_s = 5.
+Since the running sum E is the very signal that the pump's and the DAC's nonlinearity distort, a distortion that is a
+power series of E of order 3 or less leaves no line (and of s up to order 5).
+
+**Where the guarantee stops.** The theory covers memoryless distortion by a truncated power series (Section II.A:
+"can be represented by a memory-less, truncated power series"). The pump's kink is not one: (I_up - I_dn)/2 |pe| has
+every even order, and E's span of (-2, 2) VCO periods puts pe on both sides of zero at nearly every other edge. The
+DAC's INL table is a distortion of E/2 of arbitrary order as well. Both are in the model, and both make lines with the
+segmented quantizer too, at the words near an integer where the MASH's are largest. Development runs that take each
+out in turn (a copy of model/openloop.cpp: the DAC's table replaced by its mean line, and a constant charge of
+-Icp x 700 ps a period that holds pe0 at about +700 ps so that pe never crosses zero; tt fit, 2^20 periods, 2^19-period
+segments, the logic of the first segmented-quantizer commit c9324c3 with its 4-stage pipeline; not kept) at 16.002
+and 16.01, the largest line in dBc (a / b):
+
+| case | SQ nominal | SQ 3sigma | MASH nominal | MASH 3sigma |
+|---|---|---|---|---|
+| as modelled | -54.5 / -50.6 | -38.9 / -37.2 | -47.1 / -45.9 | -31.5 / -30.2 |
+| pe one-sided (no kink) | -54.1 / -53.6 | -54.3 / -54.0 | -52.1 / -51.1 | -52.1 / -51.1 |
+| DAC linear (kink kept) | -65.2 (1.69 MHz) / -59.8 | -40.1 / -38.2 | -53.6 / -52.3 | -32.2 / -30.9 |
+| both | -65.2 (1.69 MHz) / -69.3 (7.7 MHz) | -68.3 (13.3 MHz) / -96.9 | -73.3 / bound -70.2 | -73.0 / -77.2 |
+
+With the kink and the DAC's INL both gone the segmented quantizer has no line at the word's beat (its largest lines
+lie at -65 dBc and below, elsewhere, near its bound); with either left in, it has. The 3-sigma case is set by the kink
+(-38.9 as modelled, -54.3 without it), the nominal case by the DAC's INL. So in this loop the segmented quantizer
+takes about 7 dB off the MASH's worst spur, not the 30 dB the tone-free property promises: that needs pe kept on one
+side of the PFD's zero over the whole of E's span (an offset of more than 2 VCO periods, about 500 ps, by a constant
+pump or DAC current, at the cost of pump noise duty and the reference spur), and a DAC whose code-to-charge errors are
+small enough or of low order. These are design questions for the loop, not settled here.
+
+## How a figure is made
+
+model/openloop.h, model/README.md "Spurs as lines". After a cold start (40 us closed loop: band search, lock and the
+gain calibration at a 5% DAC gain mismatch) the same Verilated kc_logic runs on with only its divider clock stepped
+for 2^21 periods (the reference domain frozen, the trim and offset as calibrated); each period's m, d, sgn, csel and
+w4 give E[n] = sum (m - word), anchored so that csel = (E >= 0) and every code checked against it. The pump's charge
+comes from pe[n] = pe0 + Tvco (E[n] - mean E) through the PFD and pump above (the fit's currents and reset overlap),
+pe0 solved so that the mean charge with the DAC's is zero; the DAC's from the codes (2 VCO periods, 4 with w4). The
+modulator path's phase spectrum as the noise estimate takes it: S_phi = (2 pi f0)^2 S_t |G|^2, t = q_err / Icp, Welch
+(Hann, 2^20-period segments: 238 Hz bins, 3 segments, 50% overlap).
+
+The line search: the floor F_k at bin k is the median of bins k-32 .. k+32 without k-4 .. k+4; bin k is a line when it
+is the largest within +-3 bins and more than 10 dB over F_k; its level 10 log10(P / 2) dBc, P the sum of (S - F_k) over
+k-3 .. k+3 times the bin. The bound is the smallest line the search reports at its worst place: halfway between two
+bins the Hann window puts 0.7205 of a line (1.42 dB of scalloping loss) into the peak bin over its 1.5-bin noise
+bandwidth, so a line is found once P > 9 x 1.5 / 0.7205 x F_k x bin = 18.74 F_k bin, and the bound is the largest of
+these over 10 kHz .. 125 MHz: no line above it stands there. A case's figure is the largest line where one is found,
+else the bound; the set's figure (frac_spur_dbc, frac_spur_sq_dbc) is the largest over the words and both pump cases,
+printed with its word, frequency, pump case and whether it is a line.
+
+Checked against the closed loop at one word (tests/model/test_spur.cpp): at 16.4 (tt fit, 5% mismatch, calibration
+on, nominal pump) over the noise run's 131072 periods and 32768-period segments, the open loop's modulator-path phase
+variance lies within +0.05 dB of the closed loop's, and its level by decade -0.55, +0.11 and -0.41 dB from 10 kHz,
+100 kHz and 1 MHz, -4.0 dB from 10 MHz (where the path lies 15 dB under its in-band level).
+
+**The pump cases.** Nominal: the fit's up and down currents at the lock voltage. 3sigma: the same mean current with
+I_dn / I_up set so that the static phase offset tr (I_dn - I_up) / I_up moves by the pump bench's worst seed against
+its nominal deck (benches/model/spur_shift.sh; `make pump-mc`, seeds 1..20 of delvtrand, 2026-12-21): +3.389 ps at tt
+(seed 10: 7.2% up/down mismatch over tr = 47.4 ps), +5.123 ps at ss, -2.971 ps at ff. The seed's whole offset is taken
+as current mismatch, though part of it is the PFD's own skew (a shift that folds nothing); a cross-check from the same
+seed decks' charges at -20, 0 and +20 ps (the slopes on each side of zero, kcmeas windows; tt) gives an up/down slope
+mismatch of mean -1.41% and sample sigma 1.98% over the 20 seeds, |mean| + 3 sigma = 7.4%: the case is of the size a
+3-sigma part has.
+
+## Figures
+
+Run: `make spurs CORNER=tt` at commit cc3a349 (2026-12-21 06:19-06:32 UTC, the committed fit
+tests/cases/model/fit_tt.txt, 5% DAC gain mismatch, calibration on, 2^21-period records in 2^20-period segments,
+KC_SPUR_JOBS=2): the set's CPU 1494.6 s (user + system, 2 processes, 785 s wall); with the plot's runs 1507.2 s. The model bench runs the cancellation-on half (its rows frac_spur_dbc and frac_spur_sq_dbc): alone in one process
+(kcsim --spur-set with both modes, cancellation on, both pump cases; 2026-12-21 06:49-07:01 UTC) it took 638.4 s user +
+36.3 s system = 11.2 CPU-minutes at tt, 676 s wall, the same two figures; in the bench it is split over KC_MODEL_JOBS
+processes (the whole model bench at tt on the committed fit, KC_MODEL_JOBS=2: kcsim 834.0 CPU-s).
+
+| mode | cancellation | pump | the worst over the 64 words | the largest bound | cases whose figure is a line |
+|---|---|---|---|---|---|
+| MASH 1-1 | on | nominal | -45.89 dBc, a line at 2.499 MHz, word 16.01 (FRAC 655) | -73.06 dBc | 58 of 64 |
+| MASH 1-1 | on | 3sigma | -30.19 dBc, a line at 2.499 MHz, word 16.01 (FRAC 655) | -72.28 dBc | 64 of 64 |
+| MASH 1-1 | off | nominal | -17.25 dBc, a line at 15.62 MHz, word 17.125 (FRAC 8192) | -340.53 dBc | 64 of 64 |
+| MASH 1-1 | off | 3sigma | -17.26 dBc, a line at 15.62 MHz, word 17.125 (FRAC 8192) | -340.82 dBc | 64 of 64 |
+| segmented quantizer | on | nominal | -51.57 dBc, a line at 499.7 kHz, word 16.002 (FRAC 131) | -65.11 dBc | 26 of 64 |
+| segmented quantizer | on | 3sigma | -37.78 dBc, a line at 2.499 MHz, word 16.01 (FRAC 655) | -62.65 dBc | 36 of 64 |
+| segmented quantizer | off | nominal | -31.08 dBc, a bound, set at 2.017 MHz, word 16.66667 (FRAC 43691) | -31.08 dBc | 0 of 64 |
+| segmented quantizer | off | 3sigma | -31.09 dBc, a bound, set at 1.92 MHz, word 13.001 (FRAC 66) | -31.09 dBc | 0 of 64 |
+
+At tt the worst of each mode is a line at a near-integer word, inside the loop's bandwidth, set by the 3-sigma pump:
+the MASH 1-1 -30.19 dBc at 2.499 MHz (16.01; nominal pump -45.89 dBc, the same word), the segmented quantizer -37.78 dBc
+at 2.499 MHz (16.01; nominal -51.57 dBc at 499.7 kHz, 16.002). The rows' limits (frac_spur at most -40 dBc, a stretch
+row; frac_spur_sq at most -50 dBc, frac_spur_sq_stretch -60 dBc) are not met on this figure: the mechanism above
+says why (the pump's kink and the DAC's INL, which the segmented quantizer's guarantee does not cover). With
+cancellation off the MASH's lines reach -17.3 dBc (17.125: its pattern's line at 15.6 MHz, outside the band but
+large), and its spectrum is a pure comb (no dither on m: the floor between the lines is numerical, the bound
+about -340 dBc); the segmented quantizer with cancellation off shows no line above its floor (its bound -31 dBc: the
+whole white running sum, uncancelled, in band).
+
+![Largest spur by word](plots/spurs.png)
+
+![Phase noise of the modulator path with its lines](plots/spurs_pn.png)
+
+docs/plots/spurs.png: the figure of each word and pump case, cancellation on, both modes (a filled point a line, an
+open one a bound); docs/plots/spurs_pn.png: the modulator path's L(f) at 16.01 (the segmented quantizer's worst word)
+in both modes and pump cases, with the 8 largest lines of each case marked at their level in dBc. Both drawn by
+scripts/spurs.sh from the run above.
+
+The figures by word (build/spurs/tt/table.md of the run above):
+
+| mash: word | FRAC | on, nominal | on, 3sigma | off, nominal | off, 3sigma |
+|---|---|---|---|---|---|
+| 12.999 | 65470 | -54.0 L 251.8 kHz | -32.5 L 251.8 kHz | -49.5 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 13.999 | 65470 | -53.9 L 251.8 kHz | -32.4 L 251.8 kHz | -49.3 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 14.99 | 64881 | -51.5 L 2.499 MHz | -31.0 L 2.499 MHz | -51.5 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 15.99 | 64881 | -51.0 L 2.499 MHz | -30.9 L 2.499 MHz | -51.5 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 16.002 | 131 | -47.1 L 499.7 kHz | -31.5 L 499.7 kHz | -53.0 L 9.214 MHz | -32.2 L 499.7 kHz |
+| 16.01 | 655 | -45.9 L 2.499 MHz | -30.2 L 2.499 MHz | -52.3 L 2.499 MHz | -30.9 L 2.499 MHz |
+| 16.998 | 65405 | -52.0 L 499.7 kHz | -32.1 L 499.7 kHz | -51.9 L 9.214 MHz | -33.1 L 499.7 kHz |
+| 17.001 | 66 | -52.3 L 251.8 kHz | -32.3 L 251.8 kHz | -48.8 L 10.34 MHz | -33.2 L 251.8 kHz |
+| 18.001 | 66 | -56.1 L 251.8 kHz | -32.7 L 251.8 kHz | -48.7 L 10.34 MHz | -32.9 L 251.8 kHz |
+| 19.199 | 13042 | -70.7 L 1.244 MHz | -58.8 L 49.75 MHz | -49.4 L 10.32 MHz | -49.4 L 10.32 MHz |
+| 13.33333 | 21845 | -70.2 L 5.035 MHz | -64.3 L 4.333 MHz | -51.9 L 11.59 MHz | -51.9 L 11.59 MHz |
+| 13.75 | 49152 | -72.6 L 31.25 MHz | -52.6 L 31.25 MHz | -28.9 L 31.25 MHz | -28.9 L 31.25 MHz |
+| 14.125 | 8192 | -56.0 L 15.62 MHz | -49.1 L 31.25 MHz | -17.8 L 15.62 MHz | -17.8 L 15.62 MHz |
+| 14.5 | 32768 | -75.0 B 3.697 MHz | -70.1 L 125 MHz | -26.2 L 62.5 MHz | -26.2 L 62.5 MHz |
+| 14.875 | 57344 | -63.5 L 15.62 MHz | -43.1 L 15.62 MHz | -29.2 L 46.88 MHz | -29.2 L 46.88 MHz |
+| 15.25 | 16384 | -58.7 L 31.25 MHz | -59.9 L 31.25 MHz | -20.2 L 31.25 MHz | -20.2 L 31.25 MHz |
+| 15.75 | 49152 | -71.9 L 31.25 MHz | -52.2 L 31.25 MHz | -28.6 L 31.25 MHz | -28.6 L 31.25 MHz |
+| 16.125 | 8192 | -65.0 L 31.25 MHz | -49.5 L 31.25 MHz | -19.1 L 15.62 MHz | -19.1 L 15.62 MHz |
+| 16.33333 | 21845 | -70.0 L 5.035 MHz | -64.1 L 4.333 MHz | -51.2 L 11.59 MHz | -51.2 L 11.59 MHz |
+| 16.501 | 32834 | -60.7 L 503.5 kHz | -43.3 L 503.5 kHz | -50.6 L 9.495 MHz | -44.8 L 503.5 kHz |
+| 16.75 | 49152 | -66.2 L 31.25 MHz | -52.4 L 31.25 MHz | -28.8 L 31.25 MHz | -28.8 L 31.25 MHz |
+| 17.125 | 8192 | -55.9 L 15.62 MHz | -48.5 L 31.25 MHz | -17.2 L 15.62 MHz | -17.3 L 15.62 MHz |
+| 18.25 | 16384 | -59.4 L 31.25 MHz | -60.4 L 62.5 MHz | -20.3 L 31.25 MHz | -20.3 L 31.25 MHz |
+| 19.125 | 8192 | -55.2 L 15.62 MHz | -48.9 L 31.25 MHz | -17.3 L 15.62 MHz | -17.4 L 15.62 MHz |
+| 12.9 | 58982 | -68.5 L 25 MHz | -47.9 L 25 MHz | -49.8 L 12.36 MHz | -48.7 L 25 MHz |
+| 13.2 | 13107 | -73.6 L 4.196 MHz | -59.1 L 50 MHz | -51.9 L 10.69 MHz | -51.9 L 10.69 MHz |
+| 14.2 | 13107 | -73.5 L 4.196 MHz | -58.9 L 50 MHz | -51.7 L 10.69 MHz | -51.7 L 10.69 MHz |
+| 15.2 | 13107 | -73.6 L 4.196 MHz | -58.5 L 50 MHz | -51.3 L 10.69 MHz | -51.3 L 10.69 MHz |
+| 16.1 | 6554 | -67.7 L 25 MHz | -47.0 L 25 MHz | -48.7 L 12.36 MHz | -47.7 L 25 MHz |
+| 16.4 | 26214 | -73.0 L 2.197 MHz | -61.3 L 4.36 MHz | -49.0 L 10.95 MHz | -49.0 L 10.95 MHz |
+| 17.2 | 13107 | -73.4 L 4.196 MHz | -58.3 L 50 MHz | -51.2 L 10.69 MHz | -51.2 L 10.69 MHz |
+| 18.9 | 58982 | -68.3 L 25 MHz | -48.5 L 25 MHz | -50.5 L 12.36 MHz | -49.6 L 25 MHz |
+| 13.001 | 66 | -53.9 L 251.8 kHz | -32.4 L 251.8 kHz | -49.4 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 14.001 | 66 | -53.7 L 251.8 kHz | -32.4 L 251.8 kHz | -49.2 L 10.34 MHz | -33.1 L 251.8 kHz |
+| 15.01 | 655 | -51.7 L 2.499 MHz | -31.0 L 2.499 MHz | -51.4 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 16.001 | 66 | -52.8 L 251.8 kHz | -32.3 L 251.8 kHz | -48.8 L 10.34 MHz | -33.2 L 251.8 kHz |
+| 16.004 | 262 | -46.7 L 999.5 kHz | -30.9 L 999.5 kHz | -49.7 L 9.441 MHz | -31.6 L 999.5 kHz |
+| 16.99 | 64881 | -50.7 L 2.499 MHz | -30.9 L 2.499 MHz | -51.5 L 9.108 MHz | -31.8 L 2.499 MHz |
+| 16.999 | 65470 | -52.4 L 251.8 kHz | -32.3 L 251.8 kHz | -48.9 L 10.34 MHz | -33.2 L 251.8 kHz |
+| 17.999 | 65470 | -56.2 L 251.8 kHz | -32.7 L 251.8 kHz | -48.8 L 10.34 MHz | -33.0 L 251.8 kHz |
+| 19.001 | 66 | -55.8 L 251.8 kHz | -32.6 L 251.8 kHz | -48.6 L 10.34 MHz | -33.0 L 251.8 kHz |
+| 13.25 | 16384 | -59.1 L 31.25 MHz | -60.2 L 31.25 MHz | -20.7 L 31.25 MHz | -20.8 L 31.25 MHz |
+| 13.5 | 32768 | -75.0 B 3.697 MHz | -70.3 L 125 MHz | -26.4 L 62.5 MHz | -26.4 L 62.5 MHz |
+| 14.0625 | 4096 | -61.0 L 15.62 MHz | -39.3 L 15.62 MHz | -21.0 L 7.812 MHz | -21.0 L 7.812 MHz |
+| 14.25 | 16384 | -59.0 L 31.25 MHz | -60.1 L 31.25 MHz | -20.6 L 31.25 MHz | -20.6 L 31.25 MHz |
+| 14.66667 | 43691 | -69.9 L 3.22 MHz | -64.1 L 4.333 MHz | -52.4 L 11.59 MHz | -52.4 L 11.59 MHz |
+| 15.0039062 | 256 | -52.2 L 976.6 kHz | -31.5 L 976.6 kHz | -33.6 L 14.16 MHz | -32.4 L 976.6 kHz |
+| 15.5 | 32768 | -75.0 B 3.697 MHz | -69.8 L 125 MHz | -25.8 L 62.5 MHz | -25.8 L 62.5 MHz |
+| 16.0625 | 4096 | -55.2 L 15.62 MHz | -39.6 L 15.62 MHz | -21.9 L 7.812 MHz | -21.9 L 7.812 MHz |
+| 16.25 | 16384 | -58.8 L 31.25 MHz | -60.1 L 31.25 MHz | -20.1 L 31.25 MHz | -20.1 L 31.25 MHz |
+| 16.5 | 32768 | -75.0 B 3.179 MHz | -71.1 L 125 MHz | -27.6 L 62.5 MHz | -27.6 L 62.5 MHz |
+| 16.66667 | 43691 | -69.9 L 3.22 MHz | -64.2 L 4.333 MHz | -52.7 L 11.59 MHz | -52.8 L 11.59 MHz |
+| 16.875 | 57344 | -63.1 L 15.62 MHz | -43.2 L 15.62 MHz | -29.3 L 46.88 MHz | -29.3 L 46.88 MHz |
+| 17.5 | 32768 | -74.9 B 4.552 MHz | -69.4 L 125 MHz | -25.6 L 62.5 MHz | -25.6 L 62.5 MHz |
+| 18.5 | 32768 | -74.9 B 4.552 MHz | -69.4 L 125 MHz | -25.7 L 62.5 MHz | -25.7 L 62.5 MHz |
+| 12.8 | 52429 | -72.4 L 11.44 kHz | -59.5 L 50 MHz | -52.5 L 10.69 MHz | -52.5 L 10.69 MHz |
+| 13.1 | 6554 | -69.6 L 25 MHz | -47.7 L 25 MHz | -49.4 L 12.36 MHz | -48.2 L 25 MHz |
+| 13.9 | 58982 | -68.3 L 25 MHz | -47.7 L 25 MHz | -49.5 L 12.36 MHz | -48.4 L 25 MHz |
+| 15.1 | 6554 | -68.3 L 25 MHz | -47.1 L 25 MHz | -48.8 L 12.36 MHz | -47.7 L 25 MHz |
+| 15.4 | 26214 | -72.1 L 2.014 MHz | -60.9 L 4.36 MHz | -49.3 L 10.95 MHz | -49.3 L 10.95 MHz |
+| 16.2 | 13107 | -73.5 L 4.196 MHz | -58.4 L 50 MHz | -51.2 L 10.69 MHz | -51.2 L 10.69 MHz |
+| 16.9 | 58982 | -67.0 L 25 MHz | -47.3 L 25 MHz | -49.2 L 12.36 MHz | -48.2 L 25 MHz |
+| 18.2 | 13107 | -73.3 L 4.196 MHz | -58.5 L 50 MHz | -51.5 L 10.69 MHz | -51.5 L 10.69 MHz |
+| 19.1 | 6554 | -67.5 L 25 MHz | -47.9 L 25 MHz | -49.8 L 12.36 MHz | -48.9 L 25 MHz |
+
+| sq: word | FRAC | on, nominal | on, 3sigma | off, nominal | off, 3sigma |
+|---|---|---|---|---|---|
+| 12.999 | 65470 | -56.5 L 251.8 kHz | -39.4 L 251.8 kHz | -31.3 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 13.999 | 65470 | -56.4 L 251.8 kHz | -39.3 L 251.8 kHz | -31.3 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 14.99 | 64881 | -54.4 L 2.499 MHz | -37.9 L 2.499 MHz | -31.5 B 1.929 MHz | -31.6 B 1.929 MHz |
+| 15.99 | 64881 | -54.1 L 2.499 MHz | -37.9 L 2.499 MHz | -31.3 B 1.929 MHz | -31.4 B 1.929 MHz |
+| 16.002 | 131 | -51.6 L 499.7 kHz | -38.3 L 499.7 kHz | -31.3 B 2.607 MHz | -31.2 B 2.607 MHz |
+| 16.01 | 655 | -53.6 L 2.499 MHz | -37.8 L 2.499 MHz | -31.4 B 2.312 MHz | -31.4 B 3.348 MHz |
+| 16.998 | 65405 | -55.2 L 499.7 kHz | -39.0 L 499.7 kHz | -31.4 B 1.592 MHz | -31.4 B 1.592 MHz |
+| 17.001 | 66 | -55.5 L 251.8 kHz | -39.3 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 18.001 | 66 | -55.3 L 251.8 kHz | -39.2 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 19.199 | 13042 | -65.4 B 2.388 MHz | -63.2 B 2.975 MHz | -31.4 B 2.418 MHz | -31.4 B 2.418 MHz |
+| 13.33333 | 21845 | -65.6 B 2.975 MHz | -63.1 B 2.801 MHz | -31.3 B 2.537 MHz | -31.3 B 2.537 MHz |
+| 13.75 | 49152 | -65.9 B 2.054 MHz | -63.2 B 1.889 MHz | -31.5 B 1.387 MHz | -31.5 B 1.387 MHz |
+| 14.125 | 8192 | -65.9 B 3.342 MHz | -57.9 L 31.25 MHz | -31.6 B 1.92 MHz | -31.5 B 1.92 MHz |
+| 14.5 | 32768 | -65.8 B 4.066 MHz | -63.1 B 3.757 MHz | -31.3 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 14.875 | 57344 | -65.8 B 2.153 MHz | -57.6 L 31.25 MHz | -31.4 B 1.93 MHz | -31.4 B 1.93 MHz |
+| 15.25 | 16384 | -65.6 B 2.643 MHz | -63.2 B 1.867 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 15.75 | 49152 | -66.0 B 2.054 MHz | -63.2 B 1.889 MHz | -31.5 B 1.387 MHz | -31.5 B 1.387 MHz |
+| 16.125 | 8192 | -65.6 B 3.342 MHz | -57.3 L 31.25 MHz | -31.6 B 3.224 MHz | -31.5 B 1.92 MHz |
+| 16.33333 | 21845 | -65.6 B 2.975 MHz | -63.2 B 2.801 MHz | -31.4 B 2.537 MHz | -31.4 B 2.537 MHz |
+| 16.501 | 32834 | -59.1 L 503.5 kHz | -50.2 L 503.5 kHz | -31.2 B 1.904 MHz | -31.3 B 1.904 MHz |
+| 16.75 | 49152 | -66.0 B 2.054 MHz | -63.2 B 1.889 MHz | -31.5 B 1.387 MHz | -31.5 B 1.387 MHz |
+| 17.125 | 8192 | -65.9 B 3.342 MHz | -57.3 L 31.25 MHz | -31.6 B 3.224 MHz | -31.5 B 1.92 MHz |
+| 18.25 | 16384 | -65.9 B 3.379 MHz | -63.2 B 1.867 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 19.125 | 8192 | -66.2 B 3.294 MHz | -58.2 L 31.25 MHz | -31.5 B 1.92 MHz | -31.4 B 1.92 MHz |
+| 12.9 | 58982 | -65.2 B 3.088 MHz | -54.9 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 13.2 | 13107 | -65.4 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 14.2 | 13107 | -65.4 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 15.2 | 13107 | -65.5 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 16.1 | 6554 | -67.2 L 2.228 MHz | -53.9 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+| 16.4 | 26214 | -65.6 B 1.947 MHz | -63.3 B 4.034 MHz | -31.3 B 3.261 MHz | -31.3 B 3.261 MHz |
+| 17.2 | 13107 | -65.6 B 3.832 MHz | -62.6 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 18.9 | 58982 | -65.2 B 3.088 MHz | -54.0 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 13.001 | 66 | -56.3 L 251.8 kHz | -39.4 L 251.8 kHz | -31.1 B 1.92 MHz | -31.1 B 1.92 MHz |
+| 14.001 | 66 | -56.3 L 251.8 kHz | -39.4 L 251.8 kHz | -31.1 B 1.92 MHz | -31.1 B 1.92 MHz |
+| 15.01 | 655 | -53.9 L 2.499 MHz | -37.8 L 2.499 MHz | -31.3 B 2.312 MHz | -31.4 B 3.348 MHz |
+| 16.001 | 66 | -55.8 L 251.8 kHz | -39.3 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 16.004 | 262 | -55.2 L 999.5 kHz | -38.7 L 999.5 kHz | -31.4 B 2.095 MHz | -31.5 B 2.504 MHz |
+| 16.99 | 64881 | -53.9 L 2.499 MHz | -37.8 L 2.499 MHz | -31.5 B 1.929 MHz | -31.6 B 1.929 MHz |
+| 16.999 | 65470 | -55.6 L 251.8 kHz | -39.2 L 251.8 kHz | -31.3 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 17.999 | 65470 | -57.6 L 251.8 kHz | -39.6 L 251.8 kHz | -31.2 B 3.696 MHz | -31.3 B 3.696 MHz |
+| 19.001 | 66 | -57.2 L 251.8 kHz | -39.6 L 251.8 kHz | -31.2 B 1.92 MHz | -31.2 B 1.92 MHz |
+| 13.25 | 16384 | -65.4 B 2.643 MHz | -63.2 B 1.867 MHz | -31.2 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 13.5 | 32768 | -65.8 B 1.669 MHz | -63.1 B 2.155 MHz | -31.3 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 14.0625 | 4096 | -64.6 L 15.62 MHz | -47.6 L 15.62 MHz | -31.5 B 1.928 MHz | -31.5 B 1.928 MHz |
+| 14.25 | 16384 | -67.7 B 2.573 MHz | -64.0 B 2.837 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 14.66667 | 43691 | -65.5 B 2.666 MHz | -63.4 B 3.5 MHz | -31.2 B 2.017 MHz | -31.3 B 2.017 MHz |
+| 15.0039062 | 256 | -54.1 L 976.6 kHz | -38.4 L 976.6 kHz | -31.2 B 3.501 MHz | -31.2 B 3.501 MHz |
+| 15.5 | 32768 | -65.3 B 2.924 MHz | -62.8 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 16.0625 | 4096 | -61.7 L 15.62 MHz | -48.1 L 15.62 MHz | -31.3 B 1.928 MHz | -31.4 B 1.928 MHz |
+| 16.25 | 16384 | -67.6 B 2.573 MHz | -64.0 B 4.369 MHz | -31.3 B 2.42 MHz | -31.3 B 2.42 MHz |
+| 16.5 | 32768 | -65.8 B 4.066 MHz | -63.1 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 16.66667 | 43691 | -65.5 L 1.541 MHz | -63.5 B 2.667 MHz | -31.1 B 2.017 MHz | -31.2 B 2.017 MHz |
+| 16.875 | 57344 | -65.8 B 2.666 MHz | -57.7 L 31.25 MHz | -31.4 B 1.93 MHz | -31.4 B 1.93 MHz |
+| 17.5 | 32768 | -65.9 B 4.066 MHz | -63.2 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 18.5 | 32768 | -65.9 B 4.066 MHz | -63.2 B 3.757 MHz | -31.4 B 2.608 MHz | -31.4 B 2.608 MHz |
+| 12.8 | 52429 | -65.8 B 1.974 MHz | -63.0 B 1.351 MHz | -31.1 B 2.199 MHz | -31.1 B 2.199 MHz |
+| 13.1 | 6554 | -65.4 B 1.275 MHz | -54.7 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+| 13.9 | 58982 | -65.3 B 3.088 MHz | -54.6 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 15.1 | 6554 | -67.2 L 2.228 MHz | -54.0 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+| 15.4 | 26214 | -65.3 B 4.033 MHz | -62.8 B 4.034 MHz | -31.2 B 3.261 MHz | -31.3 B 3.261 MHz |
+| 16.2 | 13107 | -65.5 B 3.832 MHz | -62.6 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 16.9 | 58982 | -65.3 B 3.088 MHz | -54.2 L 25 MHz | -31.4 B 3.262 MHz | -31.4 B 3.262 MHz |
+| 18.2 | 13107 | -65.8 B 3.832 MHz | -62.7 B 4.036 MHz | -31.2 B 3.56 MHz | -31.2 B 3.56 MHz |
+| 19.1 | 6554 | -67.1 L 2.228 MHz | -54.8 L 25 MHz | -31.4 B 3.103 MHz | -31.4 B 3.103 MHz |
+
+The worst per mode and cancellation (kcsim --spur-merge):
+
+    frac_spur_dbc = -30.19
+    frac_spur_worst_word = 16.01
+    frac_spur_worst_frac = 655
+    frac_spur_worst_hz = 2498627
+    frac_spur_worst_pump = 1
+    frac_spur_is_line = 1
+    frac_spur_words = 64
+    frac_spur_off_dbc = -17.25
+    frac_spur_off_worst_word = 17.125
+    frac_spur_off_worst_frac = 8192
+    frac_spur_off_worst_hz = 1.5625e+07
+    frac_spur_off_worst_pump = 0
+    frac_spur_off_is_line = 1
+    frac_spur_off_words = 64
+    frac_spur_sq_dbc = -37.78
+    frac_spur_sq_worst_word = 16.01
+    frac_spur_sq_worst_frac = 655
+    frac_spur_sq_worst_hz = 2498627
+    frac_spur_sq_worst_pump = 1
+    frac_spur_sq_is_line = 1
+    frac_spur_sq_words = 64
+    frac_spur_sq_off_dbc = -31.08
+    frac_spur_sq_off_worst_word = 16.66667
+    frac_spur_sq_off_worst_frac = 43691
+    frac_spur_sq_off_worst_hz = 2017021
+    frac_spur_sq_off_worst_pump = 0
+    frac_spur_sq_off_is_line = 0
+    frac_spur_sq_off_words = 64
+
+
+## What the model leaves out
+
+- Charge injection and clock feedthrough of the pump's and the DAC's switches, and the comparator's kickback on the
+  calibration node: not in the block tables the model reads (their charge a pulse is in the measured tables only as
+  far as the benches' decks made it), so spurs they would make are not here.
+- The open loop's own residual: the loop's response to the residual charge (the ring's timing error it makes moves pe,
+  and through the kink folds again) is left out; the ripple of the filter on the pump's and the DAC's currents (taken
+  at the lock voltage), and the split filter's two halves (each half's voltage for the pump and the DAC: the likely
+  part of the 4 dB above 10 MHz against the closed loop) likewise. The reference domain is frozen during the record:
+  no trim or offset update, no re-trim of the comparator.
+- The circuit noise is not in the records: the floor is the modulator's and the requantizer's own; the reference's
+  and the ring's phase noise would raise it (and the bound with it) in a measurement.
+- A finite record: a line below the bound may stand unseen. With 2^21 periods the MASH's bounds (cancellation on) lie
+  at -89.5 to -72.3 dBc at tt; the segmented quantizer's at -68.4 to -62.6 dBc (its running sum is white where the MASH's is first-order
+  shaped, so its in-band floor, what the cancellation leaves, sits about 9 dB higher). A bound of -70 dBc for the
+  segmented quantizer needs 2^23 periods a word, four times the CPU (its logic costs about 2.5 us a period on open loop
+  against the MASH's 1.1 us); with 2^22 periods (13.4 CPU-minutes for its half of the set at tt, the logic of
+  c9324c3) its bounds were -65.1 to -71.8 dBc and its worst the same line (-37.03 dBc, 16.01, 3sigma, 2.499 MHz).
+  At tt its worst cases are lines 25 dB above their bounds, so the figure is a line either way.
+- The dither's own period: the requantizer's 17-bit LFSR repeats every 131071 periods, so the requantization error's
+  mean part (the dither itself, (u - 127.5)/256 LSB) is a comb of lines 1.907 kHz apart, by hand each about -82 dBc
+  (MASH: 1/12 LSB^2 of Tvco/63 over 65535 lines, in band) or -76 dBc (SQ, an LSB twice as long); the search finds
+  many of them (the "lines" counts of the cases), none the worst.
