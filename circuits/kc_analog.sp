@@ -5,6 +5,9 @@
 *   ref                250 MHz reference clock input (full swing, from the SoC)
 *   iref               10 uA bias current input (sourced by the SoC into the pin)
 *   m0..m4             divide value from the logic (captured by the divider at divo's rising edge)
+*   w4                 the DAC pulse's length from the logic (its modulator mode, quasi-static): 0, en high
+*                      for 2 VCO periods (MASH 1-1); 1, en = divo, 4 VCO periods (the segmented quantizer,
+*                      whose running sum spans twice the MASH's: kc_div's header)
 *   d0..d5 sgn         DAC magnitude and sign from the logic's requantizer
 *   csel cselb         correlation sign from the logic: steers pump and DAC into filter half a or b
 *   b0..b3             ring capacitor band from the logic
@@ -22,21 +25,21 @@
 *
 * Signal path: ref and divo -> kc_pfd -> up/dn -> kc_cp -> filter half lfa or lfb (csel) -> kc_lf ->
 * ring tuning inputs vca = lfa, vcb = lfb -> kc_ring -> op/on -> kc_div (divo, en) and kc_buf (out).
-* The DAC (kc_dac) adds its pulse (en, two VCO periods) into the same filter half. The comparator
-* (kc_cmp) reads the filter's taps cala/calb on the falling edge of ref, mid reference period, when the
-* pump and DAC pulses of that period are over. kc_bias's vmid (about vdd/2, on only while hold = 1) feeds
+* The DAC (kc_dac) adds its pulse (en, two VCO periods, or four with w4 = 1) into the same filter half.
+* The comparator (kc_cmp) reads the filter's taps cala/calb on the falling edge of ref, mid reference
+* period, when the pump and DAC pulses of that period are over. kc_bias's vmid (about vdd/2, on only while hold = 1) feeds
 * kc_lf's hold gates. kc_lf's switch bulks and kc_bias's divider are on vdd_cp; kc_cmp on vdd_pfd.
 *
 * Every net owned here carries the wire load {cw} (0.15 fF a net, times wirescale and cspread).
 .param cw={0.15f*wirescale*cspread}
-.subckt kc_analog ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4
+.subckt kc_analog ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4
 + eq eqb hold holdb os0 os1 os2 os3 os4 oss divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd vss
 xpfd ref divo up upb dn dnb vdd_pfd vss kc_pfd
 xcp up upb dn dnb csel cselb lfa lfb ibcp vdd_cp vss kc_cp
 xdac d0 d1 d2 d3 d4 d5 sgn en t0 t1 t2 t3 t4 csel cselb lfa lfb ibdac vdd_cp vss kc_dac
 xlf lfa lfb cala calb eq eqb hold holdb vmid vdd_cp vss kc_lf
 xring lfa lfb b0 b1 b2 b3 op on vdd_ring vss kc_ring
-xdiv op on m0 m1 m2 m3 m4 divo en vdd_div vss kc_div
+xdiv op on m0 m1 m2 m3 m4 w4 divo en vdd_div vss kc_div
 xcmp ref cala calb q ibcmp os0 os1 os2 os3 os4 oss vdd_pfd vss kc_cmp
 xbias iref ibcp ibdac ibcmp hold holdb vmid vdd_cp vss kc_bias
 xbuf op on out vdd_buf vss kc_buf

@@ -81,7 +81,7 @@
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 
-.subckt kc_div ckp ckn m0 m1 m2 m3 m4 divo en vdd vss
+.subckt kc_div ckp ckn m0 m1 m2 m3 m4 w4 divo en vdd vss
 
 *---------------- input buffers ----------------
 Nib1p ckpb ckp vdd vdd pmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
@@ -399,11 +399,23 @@ Na4n a4b r4_qb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * divo = a1 = NOT r1_qb (3-fin inverter)
 Ndop divo r1_qb vdd vdd pmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ndon divo r1_qb vss vss nmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
-* en = NOR(r1_qb, a3) = a1 . NOT a3 (a3 has always been low >= 1 period when a1 rises)
+* w4b = NOT w4 (a quasi-static configuration input: no timing path)
+Nw4ip w4b w4 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nw4in w4b w4 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+* en = AOI21: NOT(r1_qb + a3 . w4b) = a1 . (NOT a3 + w4)
+*   w4 = 0: a1 . NOT a3, 2 VCO periods (a3 has always been low >= 1 period when a1 rises)
+*   w4 = 1: a1 = divo, 4 VCO periods
+* pull-up: r1_qb's pmos at the rail, then a3's and w4b's pmos in parallel to en (with w4 = 0, today's NOR
+* stack with one more off device on en_m and en). Pull-down: r1_qb's nmos alone (en's fall with w4 = 1,
+* from a1's flip-flop as divo's), and a3's nmos on en above w4b's (the static one at the rail, so that en_n
+* sits at vss and a3 switches a grounded stack), 4 fins each so that the series pair drives about as
+* today's 2-fin a3 nmos (en's fall with w4 = 0)
 Nenp1 en_m r1_qb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nenp2 en a3 en_m vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nenp3 en w4b en_m vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nenn1 en r1_qb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nenn2 en a3 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nenn2 en a3 en_n vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nenn3 en_n w4b vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Cw_r1_pu r1_pu vss {cw}
 Cw_r1_pd r1_pd vss {cw}
 Cw_r1_x r1_x vss {cw}
@@ -432,5 +444,7 @@ Cw_r4_s3 r4_s3 vss {cw}
 Cw_a3 a3 vss {cw}
 Cw_a4b a4b vss {cw}
 Cw_en_m en_m vss {cw}
+Cw_w4b w4b vss {cw}
+Cw_en_n en_n vss {cw}
 
 .ends kc_div

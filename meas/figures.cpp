@@ -90,6 +90,42 @@ std::vector<PairedCycle> pair_edges(const std::vector<double>& ref_edges,
   return pairs;
 }
 
+std::vector<std::pair<double, double>> read_pattern(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw MeasError("cannot open the pattern file '" + path + "'");
+  std::string line;
+  std::vector<std::string> head;
+  size_t lineno = 0;
+  while (head.empty() && std::getline(in, line)) {
+    ++lineno;
+    if (trim(line).empty()) continue;
+    head = split_char(line, ',');
+  }
+  int ik = -1, it = -1, ie = -1;
+  for (size_t i = 0; i < head.size(); ++i) {
+    if (head[i] == "k") ik = static_cast<int>(i);
+    else if (head[i] == "t_ref_ns") it = static_cast<int>(i);
+    else if (head[i] == "E") ie = static_cast<int>(i);
+  }
+  if (ik < 0 || it < 0 || ie < 0)
+    throw MeasError("the pattern file '" + path + "': the header must name k, t_ref_ns and E");
+  std::vector<std::pair<double, double>> rows;
+  while (std::getline(in, line)) {
+    ++lineno;
+    if (trim(line).empty()) continue;
+    const auto f = split_char(line, ',');
+    const std::string where = "the pattern file '" + path + "' line " + std::to_string(lineno);
+    if (f.size() != head.size())
+      throw MeasError(where + ": " + std::to_string(f.size()) + " fields, the header has " +
+                      std::to_string(head.size()));
+    if (parse_number(f[ik], where) != static_cast<double>(rows.size()))
+      throw MeasError(where + ": k is " + f[ik] + ", not " + std::to_string(rows.size()));
+    rows.emplace_back(parse_number(f[it], where), parse_number(f[ie], where));
+  }
+  if (rows.empty()) throw MeasError("the pattern file '" + path + "' has no rows");
+  return rows;
+}
+
 // Phase error statistics, divider frequency, lock flag and supply power over
 // the last `window` paired reference cycles.
 Figures loop_figures(const Wave& w, const LoopArgs& a, std::vector<PairedCycle>* series) {
@@ -106,8 +142,23 @@ Figures loop_figures(const Wave& w, const LoopArgs& a, std::vector<PairedCycle>*
     throw MeasError("loop: only " + std::to_string(pairs.size()) +
                     " paired reference cycles, window needs " + std::to_string(n));
   const std::vector<PairedCycle> win(pairs.end() - static_cast<long>(n), pairs.end());
+  const size_t p0 = pairs.size() - n;  // the window's first paired cycle
+  const double tvco = 1.0 / (a.nfrac * a.fref);
+  const bool pat = !a.pattern.empty();
+  if (pat) {
+    if (a.nfrac <= 0) throw MeasError("loop: --nfrac must be positive with --pattern");
+    if (a.pattern.size() != pairs.size())
+      throw MeasError("loop: the pattern has " + std::to_string(a.pattern.size()) + " rows, the file " +
+                      std::to_string(pairs.size()) + " paired cycles");
+    for (size_t k = 0; k < pairs.size(); ++k)
+      if (std::fabs(a.pattern[k].first - pairs[k].t_ref * 1e9) > 1e-3)
+        throw MeasError("loop: the pattern's row " + std::to_string(k) + " is at " +
+                        std::to_string(a.pattern[k].first) + " ns, the paired cycle's reference edge at " +
+                        std::to_string(pairs[k].t_ref * 1e9) + " ns");
+  }
   std::vector<double> pe(n);
-  for (size_t k = 0; k < n; ++k) pe[k] = win[k].pe * 1e12;  // ps
+  for (size_t k = 0; k < n; ++k)
+    pe[k] = (win[k].pe - (pat ? a.pattern[p0 + k].second * tvco : 0.0)) * 1e12;  // ps
 
   const double phase_mean = mean(pe, 0, n);
   const double phase_final = mean(pe, n - std::min<size_t>(5, n), n);
@@ -125,7 +176,17 @@ Figures loop_figures(const Wave& w, const LoopArgs& a, std::vector<PairedCycle>*
   // where the span of the window's own edges (one period fewer) would carry E(last) - E(first).
   const size_t j1 = win.back().idiv;
   if (j1 < n) throw MeasError("loop: needs a divider edge before the window, to span window whole periods");
-  const double tdiv = (div[j1] - div[j1 - n]) / static_cast<double>(n);
+  double tdiv = (div[j1] - div[j1 - n]) / static_cast<double>(n);
+  if (pat) {
+    // the pattern at both ends: the divider edge n periods before the window's last must be a paired cycle's
+    size_t q = pairs.size();
+    for (size_t k = 0; k < pairs.size(); ++k)
+      if (pairs[k].idiv == j1 - n) q = k;
+    if (q == pairs.size())
+      throw MeasError("loop: with --pattern, the divider edge " + std::to_string(n) +
+                      " periods before the window's last must be paired with a reference edge");
+    tdiv -= (a.pattern.back().second - a.pattern[q].second) * tvco / static_cast<double>(n);
+  }
   const double fdiv_err_ppm = (tdiv / tref - 1.0) * 1e6;
   const double fout_ghz = a.nfrac / tdiv / 1e9;
   const bool locked = std::fabs(drift) < a.settle_ps && std::fabs(fdiv_err_ppm) < a.ppm &&

@@ -33,7 +33,16 @@ struct LoopArgs {
   std::vector<std::pair<std::string, std::string>> supplies;  // NAME, column
   double vdd = 0.7;
   double settle_ps = 5, ppm = 200, slip_ps = 500;
+  // --pattern: the modulator's pattern E (VCO periods) of every paired cycle of the file, in the order of
+  // --series (row k is paired cycle k, its t_ref_ns within 1 ps of that cycle's reference edge). Given, every
+  // pe is taken less E * Tvco (Tvco = 1 / (nfrac * fref)) before the figures, and the divider period over the
+  // window's whole periods less (E(last) - E(first)) * Tvco: the loop's own phase, for a modulator whose
+  // pattern does not drop out of the window's means (a random one). Empty: none (pe as measured).
+  std::vector<std::pair<double, double>> pattern;  // (t_ref_ns, E)
 };
+// Reads a pattern file for LoopArgs::pattern: a CSV whose header names k, t_ref_ns and E (other columns
+// ignored), k = 0, 1, 2, ... in order; throws MeasError on a missing file, header or field, or a garbled number.
+std::vector<std::pair<double, double>> read_pattern(const std::string& path);
 // One reference cycle whose ref edge found a div edge within Tref/2.
 struct PairedCycle {
   size_t iref, idiv;   // indices into the ref and div edge lists

@@ -7,7 +7,7 @@
 //   kcmeas loop --wave F [--ref v(ref)] [--div v(divo)] [--vth 0.35] [--hyst V]
 //               [--fref 250e6] [--nfrac 16.4] [--window 20]
 //               [--supply NAME=COLUMN ...] [--vdd 0.7] [--series out.csv]
-//               [--settle-ps 5] [--ppm 200] [--slip-ps 500]
+//               [--settle-ps 5] [--ppm 200] [--slip-ps 500] [--pattern E.csv]
 //   kcmeas freq --wave F --sig v(op) [--vth 0.35] [--hyst V] [--skip 5] [--cycles 10]
 //   kcmeas edge --wave F --sig v(divo) --nth 4 [--after S] [--vth 0.35] [--hyst V]
 //   kcmeas bands --table F.csv [--vlo 0.2] [--vhi 0.5]   (only rows with vlo <= vc <= vhi)
@@ -36,6 +36,7 @@ const char* kUsage =
     "  kcmeas loop --wave F [--ref v(ref)] [--div v(divo)] [--vth 0.35] [--hyst V]\n"
     "              [--fref 250e6] [--nfrac 16.4] [--window 20] [--supply NAME=COLUMN ...]\n"
     "              [--vdd 0.7] [--series out.csv] [--settle-ps 5] [--ppm 200] [--slip-ps 500]\n"
+    "              [--pattern E.csv]\n"
     "  kcmeas freq --wave F --sig COLUMN [--vth 0.35] [--hyst V] [--skip 5] [--cycles 10]\n"
     "  kcmeas edge --wave F --sig COLUMN --nth N [--after S] [--vth 0.35] [--hyst V]\n"
     "  kcmeas bands --table F.csv [--vlo V] [--vhi V]\n"
@@ -50,7 +51,7 @@ void print(const kc::Figures& f) {
 kc::Figures run_loop(int argc, char** argv) {
   const Opts o = parse_opts(argc, argv,
                             {"wave", "ref", "div", "vth", "hyst", "fref", "nfrac", "window", "vdd",
-                             "series", "settle-ps", "ppm", "slip-ps"},
+                             "series", "settle-ps", "ppm", "slip-ps", "pattern"},
                             {"supply"});
   kc::LoopArgs a;
   a.ref = o.str("ref", a.ref);
@@ -71,6 +72,7 @@ kc::Figures run_loop(int argc, char** argv) {
         throw Usage("--supply wants NAME=COLUMN, got '" + s + "'");
       a.supplies.emplace_back(s.substr(0, eq), s.substr(eq + 1));
     }
+  if (o.has("pattern")) a.pattern = kc::read_pattern(o.str("pattern", ""));
   const kc::Wave w = kc::read_wave(o.str("wave", "", true));
   std::vector<kc::PairedCycle> series;
   kc::Figures f = kc::loop_figures(w, a, &series);

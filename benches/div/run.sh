@@ -6,6 +6,8 @@
 #   run.sh CORNER OUTDIR suite                           the standard set for that corner
 # CORNER: tt | ss | ff. WAVE: sq (rail to rail, 20 ps edges) | sin (0.7 V pp). DLY: delay of the m
 # change after each divo rising edge, an ngspice expression (1n, 4*tp+20p, 4*tp+300p).
+# W4 (environment, 0 unless set): the divider's input w4, the DAC pulse's length: 0, en high 2 VCO periods
+# (the MASH mode); 1, en = divo, 4 VCO periods (the segmented quantizer's mode). The checks follow it.
 # Prints "name = value" lines; logs and decks stay under OUTDIR.
 # The corner header is scripts/header.sh's (the lines the sign-off command writes), then wirescale and
 # the run's own parameters. The divider's intervals are counted by kcmeas intervals (build/meas/kcmeas,
@@ -25,6 +27,10 @@ HEADER=$(bash "$ROOT/scripts/header.sh" "$CORNER") || exit 2
 VDD=$(printf '%s\n' "$HEADER" | sed -n 's/^\.param vdd=\([0-9.]*\)$/\1/p')
 [ -n "$VDD" ] || { echo "run.sh: the corner header sets no vdd" >&2; exit 2; }
 N0=16   # startup modulus: every run starts with m = 16 for the first three edges
+W4=${W4:-0}
+# en's length in VCO periods for the run's W4 (read where the checks are written: a run sets W4 for itself)
+enp() { case $W4 in 0) echo 2 ;; 1) echo 4 ;; *) echo "run.sh: W4 must be 0 or 1, got '$W4'" >&2; return 1 ;; esac; }
+enp > /dev/null || exit 2
 
 spiceinit() { cat > "$1/.spiceinit" <<EOT
 set num_threads=1
@@ -70,7 +76,7 @@ runng() { # dir -> runs ngspice, checks log, returns 0 if clean
   return 0; }
 # checks over rises [first..first+L]: high times of divo and en (the intervals are kcmeas's)
 meas_lines() { # first expected... ; if E0 is set (seq mode), en is measured at each expected edge
-  local first=$1; shift; local j=0 his="0" ens="0" S=0
+  local first=$1; shift; local j=0 his="0" ens="0" S=0 np; np=$(enp) || return 1
   for ((j=0;j<=$#;j++)); do echo ".meas tran r$((first+j)) when v(divo)={vdd/2} rise=$((first+j))"; done; j=0
   for n in "$@"; do
     local a=$((first+j)) b=$((first+j+1))
@@ -84,7 +90,7 @@ meas_lines() { # first expected... ; if E0 is set (seq mode), en is measured at 
     else
       echo ".meas tran eh$a trig v(en) val={vdd/2} rise=$a targ v(en) val={vdd/2} fall=$a"
     fi
-    his="$his+(abs(hi$a/tp-4)>0.25?1:0)"; ens="$ens+(abs(eh$a/tp-2)>0.25?1:0)"
+    his="$his+(abs(hi$a/tp-4)>0.25?1:0)"; ens="$ens+(abs(eh$a/tp-$np)>0.25?1:0)"
     j=$((j+1)); S=$((S+n))
   done
   echo ".meas tran hi_errors param='$his'"
@@ -106,25 +112,26 @@ intervals() {
   [ "$n" -ge "$3" ] || { echo "too_few_intervals = 1 ($n counted, $3 needed)"; return 1; }
 }
 tp_ps() { echo "1000/$1" | bc -l; }
+w4src() { echo "Vw4 w4 0 $( [ "$W4" = 1 ] && echo '{vdd}' || echo 0 )"; }
 
 do_fix() { # fin wave N
-  local fin=$1 wave=$2 n=$3; local d="$OUT/fix_${wave}_${fin}_N$3"; mkdir -p "$d"; spiceinit "$d"
+  local fin=$1 wave=$2 n=$3; local d="$OUT/fix_${wave}_${fin}_N$3_w$W4"; mkdir -p "$d"; spiceinit "$d"
   local tstop; tstop=$(echo "(3*$N0 + 5*$n + 2) / $fin" | bc -l); tstop="${tstop}n"
   header "$d" "$fin" "$tstop" 2p "{(3*$N0+$n)*tp}" ""
   read b0 b1 b2 b3 b4 <<< "$(bits $n)"
   { for i in 0 1 2 3 4; do eval v=\$b$i; echo "Vm$i m$i 0 $( [ $v = 1 ] && echo '{vdd}' || echo 0 )"; done
-    meas_lines 3 $n $n $n; } > "$d/stim.sp"
+    w4src; meas_lines 3 $n $n $n; } > "$d/stim.sp"
   deck "$d" "$wave" iv; local t0=$SECONDS
   runng "$d" || { echo "pass = 0"; return 1; }
   if grep -q "failed" "$d/log.txt"; then echo "meas_failed = 1"; echo "pass = 0"; return 1; fi
-  figs "$d"; echo "wall_s = $((SECONDS-t0))"
+  figs "$d"; echo "w4 = $W4"; echo "wall_s = $((SECONDS-t0))"
   intervals "$d" "$n" 3 || { echo "pass = 0"; return 1; }
   local e; e=$( { grep -E "^(hi_errors|en_errors) " "$d/log.txt"; grep -E "^errors " "$d/intervals.txt"; } | awk '{s+=$3} END{print s+0}')
   [ "$e" = 0 ] && echo "pass = 1" || echo "pass = 0"
 }
 
 do_seq() { # fin wave seqfile dly
-  local fin=$1 wave=$2 sf=$3 dly=$4; local tag; tag=$(basename "$sf" .txt)_${wave}_${fin}_$(echo "$dly" | tr -c 'a-z0-9\n' '_')
+  local fin=$1 wave=$2 sf=$3 dly=$4; local tag; tag=$(basename "$sf" .txt)_${wave}_${fin}_$(echo "$dly" | tr -c 'a-z0-9\n' '_')_w$W4
   local seq; seq=($(cat "$sf")); local L=${#seq[@]}
   [ "${seq[0]}" = $N0 ] || { echo "sequence must start with $N0"; return 2; }
   # pass 1: find the third divo rising edge with m = N0 (same start-up as pass 2)
@@ -133,7 +140,7 @@ do_seq() { # fin wave seqfile dly
   header "$d1" "$fin" "${t1}n" 1p 1n ""
   read b0 b1 b2 b3 b4 <<< "$(bits $N0)"
   { for i in 0 1 2 3 4; do eval v=\$b$i; echo "Vm$i m$i 0 $( [ $v = 1 ] && echo '{vdd}' || echo 0 )"; done
-    echo ".meas tran e0 when v(divo)={vdd/2} rise=3"; } > "$d1/stim.sp"
+    w4src; echo ".meas tran e0 when v(divo)={vdd/2} rise=3"; } > "$d1/stim.sp"
   deck "$d1" "$wave"; local ts=$SECONDS
   runng "$d1" || { echo "pass = 0"; return 1; }
   local e0; e0=$(grep -E "^e0 " "$d1/log.txt" | awk '{print $3}')
@@ -152,11 +159,11 @@ do_seq() { # fin wave seqfile dly
       done
       echo "$line)"
     done
-    E0=$e0 meas_lines 3 "${seq[@]}"; } > "$d/stim.sp"
+    w4src; E0=$e0 meas_lines 3 "${seq[@]}"; } > "$d/stim.sp"
   deck "$d" "$wave" iv
   runng "$d" || { echo "pass = 0"; return 1; }
   if grep -q "failed" "$d/log.txt"; then echo "meas_failed = 1"; grep failed "$d/log.txt" | head -3; echo "pass = 0"; return 1; fi
-  figs "$d"; echo "intervals_checked = $L"; echo "wall_s = $((SECONDS-ts))"
+  figs "$d"; echo "w4 = $W4"; echo "intervals_checked = $L"; echo "wall_s = $((SECONDS-ts))"
   local list; list=$(IFS=,; echo "${seq[*]}")
   intervals "$d" "$list" "$L" || { echo "pass = 0"; return 1; }
   local e; e=$( { grep -E "^(hi_errors|en_errors) " "$d/log.txt"; grep -E "^errors " "$d/intervals.txt"; } | awk '{s+=$3} END{print s+0}')
@@ -185,14 +192,28 @@ case $MODE in
     # contract ends: m changes right after divo falls, and 300 ps later
     do_seq $F sq "$BENCH/seq_mash.txt" '{4*tp+20p}' | tee "$OUT/s_early.txt"
     do_seq $F sq "$BENCH/seq_mash.txt" '{4*tp+300p}' | tee "$OUT/s_late.txt"
+    # The segmented quantizer's range (m = NINT + y, y in -2..3) at the frequencies where its ends occur, in
+    # its mode (w4 = 1: en = divo, 4 VCO periods), at both contract ends: 10..15 at 3.2 GHz (NINT = 12, word
+    # 12.8; N = 10 occurs only at words below 13, at most 3.25 GHz) and 17..22 at 4.8 GHz (NINT = 19, word 19.2)
+    W4=1 do_seq 3.2 sq "$BENCH/seq_sq_low.txt" '{4*tp+20p}' | tee "$OUT/s_sq_low_early.txt"
+    W4=1 do_seq 3.2 sq "$BENCH/seq_sq_low.txt" '{4*tp+300p}' | tee "$OUT/s_sq_low_late.txt"
+    W4=1 do_seq 4.8 sq "$BENCH/seq_sq_high.txt" '{4*tp+20p}' | tee "$OUT/s_sq_high_early.txt"
+    W4=1 do_seq 4.8 sq "$BENCH/seq_sq_high.txt" '{4*tp+300p}' | tee "$OUT/s_sq_high_late.txt"
     ok=1; err=0
-    for f in cover mash mash_sin early late; do
+    for f in cover mash mash_sin early late sq_low_early sq_low_late sq_high_early sq_high_late; do
       grep -q "^pass = 1" "$OUT/s_$f.txt" || ok=0
       e=$(grep "^errors = " "$OUT/s_$f.txt" | awk '{print int($3)}'); err=$((err + ${e:-99}))
     done
     echo "errors = $err"
-    # the cover sequence holds every N of 11..21; the range is reported as tested
-    if grep -q "^pass = 1" "$OUT/s_cover.txt"; then echo "nmin = 11"; echo "nmax = 21"; fi
+    # the cover sequence holds every N of 11..21, the segmented quantizer's sequences 10..15 and 17..22; the
+    # range is reported as tested
+    if grep -q "^pass = 1" "$OUT/s_cover.txt"; then
+      grep -q "^pass = 1" "$OUT/s_sq_low_early.txt" && grep -q "^pass = 1" "$OUT/s_sq_low_late.txt" && echo "nmin = 10" || echo "nmin = 11"
+      grep -q "^pass = 1" "$OUT/s_sq_high_early.txt" && grep -q "^pass = 1" "$OUT/s_sq_high_late.txt" && echo "nmax = 22" || echo "nmax = 21"
+    fi
+    # en with w4 = 1 against w4 = 0: its high time and its rise against divo's, at the contract's late end
+    sed -n 's/^en_high_periods = /en_high_periods_w4_0 = /p; s/^en_minus_divo_ps = /en_minus_divo_ps_w4_0 = /p' "$OUT/s_late.txt"
+    sed -n 's/^en_high_periods = /en_high_periods_w4_1 = /p; s/^en_minus_divo_ps = /en_minus_divo_ps_w4_1 = /p' "$OUT/s_sq_high_late.txt"
     grep "^power_mw" "$OUT/s_mash.txt" | sed "s/^power_mw/power_mw_at_${F}ghz/"
     # KC_DIV_FMAX=0 leaves the two stepped searches out (make wire2x: about an hour a corner otherwise)
     if [ $CORNER != ff ] && [ "${KC_DIV_FMAX:-1}" != 0 ]; then

@@ -102,6 +102,20 @@ deck_setup() {
   va=0.33 vb=0.37 band=""
   nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz
   pe0=20e-12                           # the phase step the loop starts from (divider late), at R3
+  # The modulator mode (run.sh --modulator; docs/registers.md, CTRL bit 6 sq): mash (the reset default) or sq,
+  # the segmented quantizer. CTRL = cancel_en | manual | band, trim and os overrides (61), | 64 with sq. The
+  # reset cycles (m = nint, d = 0): R0..R2 with the MASH (R3 is modulated edge 0), R0..R6 with the segmented
+  # quantizer, whose pipeline of four stages takes four more divider steps to its first output (logic/README.md,
+  # kc_segq's header: R7 is modulated edge 0). In both the reference meets every reset cycle's edge and the
+  # step starts at the first modulated edge, R$nreset.
+  case ${modulator:-mash} in
+    mash) ctrl=61 nreset=3 sq_note="" ;;
+    sq)   ctrl=125 nreset=7 sq_note=", the segmented quantizer (CTRL bit 6)" ;;
+    *) fail "the modulator must be mash or sq, got '$modulator'" ;;
+  esac
+  # w4 (the DAC pulse's length, dout[58] = the sq field) from the logic when its output vector has it
+  grep -Eq 'output +(wire|logic) +\[58:0\] +dout' "$root/logic/kc_logic.sv" && logic_w4=1 || logic_w4=0
+  [ "${modulator:-mash}" = mash ] || [ $logic_w4 = 1 ] || fail "the logic has no w4 (dout[58]): no segmented quantizer mode"
   fref=250e6
   nfrac=$(awk -v n=$nint -v f=$frac 'BEGIN { printf "%.9f", n + f / 65536 }')
   ftarget=$(awk -v n=$nfrac -v r=$fref 'BEGIN { printf "%.9e", n * r }')
@@ -286,7 +300,7 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
   else
     # the register writes: (address, data) in order, cfg_clk high from 30 + 80 i to 50 + 80 i ps; the last is
     # EN = 1 (address 8)
-    local addr=(0 1 2 3 8) data=("$frac" "$nint" 61 $((band | (trim << 4))) 1) i w bits expr
+    local addr=(0 1 2 3 8) data=("$frac" "$nint" $ctrl $((band | (trim << 4))) 1) i w bits expr
     win() { echo "(time > $(( 10 + 80 * $1 ))p && time < $(( 70 + 80 * $1 ))p)"; }
     bitsrc() {  # bitsrc NODE VALUES_BIT: a B source high in the windows of the writes whose value has that bit
       expr=""
@@ -307,9 +321,11 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     for k in $(seq 15 -1 0); do ins="$ins cw_d$k"; done
     ins="$ins cw_a2 cw_a1 cw_a0 cw_we cw_clk $cmpn pllenv rstnv $refn divo"
     echo "Ain [$ins] [$(for n in $ins; do printf 'l_%s ' "$n"; done)] lg_in"
-    louts=$(for n in $logic_outs_new; do printf 'l_%s ' "$n"; done)
+    local lo=$logic_outs_new la=$logic_analog_new
+    if [ $logic_w4 = 1 ]; then lo="w4 $lo" la="w4 $la"; else echo "Vw4 w4 0 0"; fi
+    louts=$(for n in $lo; do printf 'l_%s ' "$n"; done)
     echo "Alogic [$(for n in $ins; do printf 'l_%s ' "$n"; done)] [$louts] lg_logic"
-    echo "Aout [$(for n in $logic_analog_new; do printf 'l_%s ' "$n"; done)] [$logic_analog_new] lg_out"
+    echo "Aout [$(for n in $la; do printf 'l_%s ' "$n"; done)] [$la] lg_out"
   fi
   echo ".model lg_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)"
   echo ".model lg_logic d_cosim simulation=\"./kc_logic.so\" delay=10p"
@@ -340,7 +356,7 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
       echo "Vvcb vcb 0 $vc"
       logic_block never v_lo v_lo
       echo "xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
-      echo "xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div"
+      echo "xdiv op on m0 m1 m2 m3 m4 w4 divo en vdd_div 0 kc_div"
       echo "xbuf op on out vdd_buf 0 kc_buf"
       echo "Cload out 0 50f"
       echo "Cw_op op 0 {0.15f*wirescale*cspread}"
@@ -432,14 +448,10 @@ deck_preset() {
   # (Until this issue a 12 ns run at V0 and a second run repeating it up to the snapshot did this: 35 to 50 s of
   # CPU a bench and corner; the twin also ran one divider period longer, to R3 itself, which it extrapolates to
   # within 0.06 ps at tt: R2 - R1 and R3 - R2 of that run differed by 0.06 ps.)
-  local rs r1 r2 r3e r4 wave=pre_$last.txt
+  local rs k wave=pre_$last.txt
   fc=$(figure freq_ghz "pre_$last.fig")
   rs=$(edge_after "$wave" 3.4e-9 1)
   [ -n "$rs" ] || fail "no divider edge after 3.4 ns in the last preset run ($wave)"
-  r1=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 1 * n / (f * 1e9) }')
-  r2=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 2 * n / (f * 1e9) }')
-  r3e=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 3 * n / (f * 1e9) }')
-  r4=$(awk -v t=$rs -v n=$nint -v f=$fc 'BEGIN { printf "%.6e", t + 4 * n / (f * 1e9) }')
   tsnap=$(awk -v t=$rs 'BEGIN { printf "%.6e", t + 1.5e-9 }')
   # the snapshot's own time: the first written time point at or after Rs + 1.5 ns
   tsnap=$(awk -v t=$tsnap 'NR > 1 && $1 + 0 >= t + 0 { printf "%.12e", $1; found = 1; exit } END { exit !found }' "$wave") \
@@ -448,16 +460,24 @@ deck_preset() {
   # them, at the snapshot's time point
   snap_ic=$(state_ic "$wave" xa. "$tsnap") || fail "the last preset run ($wave) has no time point at $tsnap s"
   [ -n "$snap_ic" ] || fail "the snapshot gave no node voltages"
-  t0=$(awk -v a=$r1 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }'); t1=$(awk -v a=$r2 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')
-  t2=$(awk -v a=$r3e -v s=$tsnap 'BEGIN { printf "%.6e", a - s }'); t3=$(awk -v a=$r4 -v s=$tsnap 'BEGIN { printf "%.6e", a - s }')
-  local guess="$t0 $t1 $t2 $t3"
+  # redge[k]: R0..R(nreset), the first guess (Rs + (k + 1) nint VCO periods, less the snapshot's time)
+  redge=()
+  for ((k = 0; k <= nreset; k++)); do
+    redge[k]=$(awk -v t=$rs -v k=$((k + 1)) -v n=$nint -v f=$fc -v s=$tsnap 'BEGIN { r = sprintf("%.6e", t + k * n / (f * 1e9)); printf "%.6e", r - s }')
+  done
+  local guess="${redge[*]}"
   rm -f pre_[a-h].txt                                  # every vector of every point: large, and used up
   deck_loop 0 twin
-  t0=$(edge_after twin.txt 0 1 'v(divo)'); t1=$(edge_after twin.txt 0 2 'v(divo)'); t2=$(edge_after twin.txt 0 3 'v(divo)')
-  [ -n "$t0" ] && [ -n "$t1" ] && [ -n "$t2" ] || fail "fewer than three divider edges in the twin run"
-  awk -v a=$t0 -v b=$t1 -v c=$t2 -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01 && (c - b) / t > 0.99 && (c - b) / t < 1.01) }' \
-    || fail "the twin run's divider intervals are not nint VCO periods (R0..R2 at $t0 $t1 $t2 s)"
-  t3=$(awk -v b=$t1 -v c=$t2 'BEGIN { printf "%.9e", c + (c - b) }')
+  # R0..R(nreset - 1) from the twin, every interval nint VCO periods; R(nreset) = R(nreset - 1) + (R(nreset - 1) - R(nreset - 2))
+  for ((k = 0; k < nreset; k++)); do
+    redge[k]=$(edge_after twin.txt 0 $((k + 1)) 'v(divo)')
+    [ -n "${redge[k]}" ] || fail "fewer than $nreset divider edges in the twin run"
+  done
+  for ((k = 1; k < nreset; k++)); do
+    awk -v a=${redge[k - 1]} -v b=${redge[k]} -v n=$nint -v f=$fc 'BEGIN { t = n / (f * 1e9); exit !((b - a) / t > 0.99 && (b - a) / t < 1.01) }' \
+      || fail "the twin run's divider intervals are not nint VCO periods (R0..R$((nreset - 1)) at ${redge[*]:0:nreset} s)"
+  done
+  redge[nreset]=$(awk -v b=${redge[nreset - 2]} -v c=${redge[nreset - 1]} 'BEGIN { printf "%.9e", c + (c - b) }')
   # The start's charge: at the operating point every logic output is at 0 V (XSPICE gives d_cosim's outputs only
   # from its first evaluation in the transient on), and csel and holdb rise to vdd 10 to 35 ps into the run, the
   # register overrides by about 0.35 ns; the steering gates of kc_cp and kc_dac and kc_lf's hold switches leave
@@ -474,7 +494,7 @@ deck_preset() {
       for (i = 1; i <= n; i++) { if (!(nm[i] in col)) exit 1; printf "%s%.6e", (i > 1 ? " " : ""), $col[nm[i]] - v0 }
       found = 1; exit }
     END { exit !found }' twin.txt) || fail "the twin run (twin.txt) has no filter nodes at $tcharge s"
-  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R2 at $t0 $t1 $t2 s (the loop's open-loop twin), R3 at $t3 s (R2 + (R2 - R1)); the first guess $guess; the start's charge on the filter nodes lfa lfb za zb cala calb at $tcharge s of the twin (V): $filt_dev" > preset.txt
+  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R$((nreset - 1)) at ${redge[*]:0:nreset} s (the loop's open-loop twin), R$nreset at ${redge[nreset]} s (R$((nreset - 1)) + (R$((nreset - 1)) - R$((nreset - 2)))); the first guess $guess; the start's charge on the filter nodes lfa lfb za zb cala calb at $tcharge s of the twin (V): $filt_dev" > preset.txt
 }
 
 # ---- step 2: the loop
@@ -490,14 +510,15 @@ deck_preset() {
 # en, the wires; an open-loop run of ring and divider alone put them 3.4 ps earlier at tt).
 deck_loop() {
   local cycles=$1 twin=${2:-} n s deck=loop.sp inst=kc_analog pre=""
-  trst=$(awk -v t=$t0 'BEGIN { printf "%.6e", t - 300e-12 }')
-  tref3=$(awk -v t=$t3 -v p=$pe0 'BEGIN { printf "%.6e", t - p }')
-  awk -v r=$trst -v a=$t0 'BEGIN { exit !(r > 0.3e-9 && a > 1e-9) }' \
-    || fail "no room for the reset and the first reference edge before R0 (R0 $t0 s)"
+  local k pulses=""
+  trst=$(awk -v t=${redge[0]} 'BEGIN { printf "%.6e", t - 300e-12 }')
+  tref3=$(awk -v t=${redge[nreset]} -v p=$pe0 'BEGIN { printf "%.6e", t - p }')
+  awk -v r=$trst -v a=${redge[0]} 'BEGIN { exit !(r > 0.3e-9 && a > 1e-9) }' \
+    || fail "no room for the reset and the first reference edge before R0 (R0 ${redge[0]} s)"
   tstop=$(awk -v t=$tref3 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 - 0.5e-9 }')
   if [ "$twin" = twin ]; then
     deck=twin.sp inst=kc_analog_twin pre="vtw vtw "
-    tstop=$(awk -v t=$t2 'BEGIN { printf "%.6e", t + 1.5e-9 }')
+    tstop=$(awk -v t=${redge[nreset - 1]} 'BEGIN { printf "%.6e", t + 1.5e-9 }')
     sed -e 's/^\.subckt kc_analog /.subckt kc_analog_twin vtwa vtwb /' -e 's/^\.ends kc_analog *$/.ends kc_analog_twin/' \
         -e 's/^xring lfa lfb /xring vtwa vtwb /' "$dir/kc_analog.sp" > "$dir/kc_analog_twin.sp"
     grep -q '^xring vtwa vtwb ' "$dir/kc_analog_twin.sp" && grep -q '^\.ends kc_analog_twin' "$dir/kc_analog_twin.sp" \
@@ -505,7 +526,7 @@ deck_loop() {
   fi
   s=$(awk 'BEGIN { printf "%.9e", 30 * 6.283185307179586 * 250e6 }')   # the edge's slope, as tanh(30 sin) at its crossing
   {
-    echo "* kiloclock-fracn whole loop${twin:+ (its open-loop twin: the ring at V0 from a source)}, corner $corner, fractional word 16.4, $cycles reference cycles from R3"
+    echo "* kiloclock-fracn whole loop${twin:+ (its open-loop twin: the ring at V0 from a source)}, corner $corner, fractional word 16.4, $cycles reference cycles from R$nreset${sq_note}"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $dir/$inst.sp"
@@ -515,11 +536,12 @@ deck_loop() {
     for n in ring div buf cp pfd; do echo "Vs_$n vdd_$n 0 {vdd}"; done
     echo "* the SoC's 10 uA bias current, drawn from the pump's line"
     echo "Iiref vdd_cp iref 10u"
-    echo "* the reference clock from the SoC: rising through vdd/2 at R0, R1, R2 ($t0 $t1 $t2 s: zero phase error in the"
-    echo "* reset cycles), then at $tref3 s + k * 4 ns (250 MHz, 20 ps before R3); smooth edges, no corners"
-    echo "Bref ref 0 V = (time < $tref3 - 1n ? {vdd}*0.5*("\
-"tanh($s*(time - $t0)) - tanh($s*(time - $t0 - 2n)) + tanh($s*(time - $t1)) - tanh($s*(time - $t1 - 2n)) + "\
-"tanh($s*(time - $t2)) - tanh($s*(time - $t2 - 2n))) : {vdd}*0.5*(1 + tanh(30*sin(6.283185307179586*250e6*(time - $tref3)))))"
+    for ((k = 0; k < nreset; k++)); do
+      pulses="$pulses${pulses:+ + }tanh($s*(time - ${redge[k]})) - tanh($s*(time - ${redge[k]} - 2n))"
+    done
+    echo "* the reference clock from the SoC: rising through vdd/2 at $(for ((k = 0; k < nreset; k++)); do printf '%sR%d' "$([ $k = 0 ] || echo ', ')" $k; done) (${redge[*]:0:nreset} s: zero phase error in the"
+    echo "* reset cycles), then at $tref3 s + k * 4 ns (250 MHz, 20 ps before R$nreset); smooth edges, no corners"
+    echo "Bref ref 0 V = (time < $tref3 - 1n ? {vdd}*0.5*($pulses) : {vdd}*0.5*(1 + tanh(30*sin(6.283185307179586*250e6*(time - $tref3)))))"
     # kc_analog's ports (docs/blocks.md): with the filter's switches and the comparator's trim (eq, eqb, hold,
     # holdb, os0..os4, oss) when its subcircuit has them, all from the logic (manual mode: eq = 0, hold = 0, os 0)
     local ctl=""
@@ -527,10 +549,10 @@ deck_loop() {
       [ "$logic_if" = new ] || fail "kc_analog has the switch and trim ports: the logic must be the new one (KC_LOGIC_IF)"
       ctl="eq eqb hold holdb os0 os1 os2 os3 os4 oss"
     fi
-    echo "xa ${pre}ref iref m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
+    echo "xa ${pre}ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
     echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
     echo "Cload out 0 50f"
-    for n in m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 $ctl divo q out; do
+    for n in m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 $ctl divo q out; do
       echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"
     done
     logic_block "$trst" ref q
@@ -577,11 +599,16 @@ deck_run() {  # deck_run CYCLES: the preset, then the loop
 }
 
 # ---- step 3: figures over the last WINDOW paired cycles; phase.csv holds every cycle (k = 0 is R0's)
-deck_figures() {  # deck_figures WINDOW
+# deck_figures WINDOW PATTERN: the same figures with the modulator's pattern E * Tvco taken out of every cycle's
+# phase error (kcmeas loop --pattern, E from phase_e's series of the same run: the logic's own m), in
+# figures.txt; the series stays phase.csv's, the figures as measured go to figures_raw.txt
+deck_figures() {  # deck_figures WINDOW [PATTERN]
+  local out=figures.txt opt=(--series phase.csv)
+  if [ -n "${2:-}" ]; then mv figures.txt figures_raw.txt; opt=(--pattern "$2"); fi
   "$kcmeas" loop --wave loop.txt --ref 'v(ref)' --div 'v(divo)' --vth "$vth" \
     --fref $fref --nfrac "$nfrac" --window "$1" --vdd "$vdd" \
     --supply ring='i(vs_ring)' --supply divider='i(vs_div)' --supply buffer='i(vs_buf)' \
-    --supply pump_dac_bias='i(vs_cp)' --supply pfd_comparator='i(vs_pfd)' --series phase.csv > figures.txt \
+    --supply pump_dac_bias='i(vs_cp)' --supply pfd_comparator='i(vs_pfd)' "${opt[@]}" > $out \
     || fail "kcmeas loop failed on $dir/loop.txt"
 }
 
@@ -590,7 +617,7 @@ deck_figures() {  # deck_figures WINDOW
 # after the fall), E = 0 at R3 (row 3, modulated edge 0, logic/README.md) and E(k+1) = E(k) + m(k) - nfrac, so
 # pe = E * Tvco + the loop's own response. Also the filter halves' mean at each reference edge, less V0 (mV).
 phase_e() {
-  awk -F, -v n=$nfrac -v vt=$vth -v v0=$v0 -v wave=loop.txt '
+  awk -F, -v n=$nfrac -v vt=$vth -v v0=$v0 -v r=$nreset -v wave=loop.txt '
     NR == FNR { if (FNR > 1) { k[FNR - 2] = $1; tr[FNR - 2] = $2; pe[FNR - 2] = $3; nr = FNR - 1 } next }
     END {
       # the times to sample: each divider edge (m) and each reference edge (filter), in order
@@ -607,9 +634,9 @@ phase_e() {
         while (jr < nr && t >= tr[jr]) { vm[jr++] = ((f[col["v(xa.lfa)"]] + f[col["v(xa.lfb)"]]) / 2 - v0) * 1e3 }
       }
       if (j < nr || jr < nr) { print "phase_e: the wave ends before the last edge" > "/dev/stderr"; exit 1 }
-      e[3] = 0
-      for (i = 3; i < nr - 1; i++) e[i + 1] = e[i] + mm[i] - n
-      for (i = 2; i >= 0; i--) e[i] = e[i + 1] - (mm[i] - n)
+      e[r] = 0
+      for (i = r; i < nr - 1; i++) e[i + 1] = e[i] + mm[i] - n
+      for (i = r - 1; i >= 0; i--) e[i] = e[i + 1] - (mm[i] - n)
       print "k,t_ref_ns,pe_ps,E,m,vc_mv"
       for (i = 0; i < nr; i++) printf "%d,%.6f,%.4f,%.8f,%d,%.4f\n", k[i], tr[i], pe[i], e[i], mm[i], vm[i]
     }' "$1" > "$2" || fail "cannot read the modulator pattern from $dir/loop.txt"
@@ -618,8 +645,8 @@ phase_e() {
 # five-cycle means from R3 on (rows k >= 3 of phase_e's series): of the phase error pe, of the loop's own response
 # pe - E * Tvco, and of the filter halves' mean less V0 (mV)
 five_cycle_means() {  # five_cycle_means SERIES_WITH_E COLUMN(pe|phi|vc)
-  awk -F, -v what=$2 -v tv=$(awk -v n=$nfrac -v f=$fref 'BEGIN { print 1e12 / (n * f) }') '
-    NR > 1 && $1 >= 3 { k = $1 - 3; x = what == "pe" ? $3 : what == "phi" ? $3 - $4 * tv : $6
+  awk -F, -v what=$2 -v r=$nreset -v tv=$(awk -v n=$nfrac -v f=$fref 'BEGIN { print 1e12 / (n * f) }') '
+    NR > 1 && $1 >= r { k = $1 - r; x = what == "pe" ? $3 : what == "phi" ? $3 - $4 * tv : $6
       s[int(k / 5)] += x; n[int(k / 5)]++ }
     END { for (i = 0; i in n; i++) printf "%s%.1f", (i ? ", " : ""), s[i] / n[i]; printf "\n" }' "$1"
 }

@@ -39,6 +39,9 @@ set -euo pipefail
 bench_name="loop bench"
 source "$(dirname "${BASH_SOURCE[0]}")/deck.sh"
 
+modulator=mash
+if [ "${1:-}" = --modulator ]; then modulator=${2:-}; shift 2 || fail "--modulator needs mash or sq"; fi
+case $modulator in mash) ;; sq) bench_name="loop_sq bench" ;; *) fail "--modulator must be mash or sq, got '$modulator'" ;; esac
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 cycles=${KC_CYCLES:-$deck_loop_cycles}
 step_cycles=20
@@ -46,7 +49,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR
 else
-  dir=${KC_RUNDIR:-$root/build/loop/$corner${KC_BEHAVIOURAL:+-behavioural}}
+  dir=${KC_RUNDIR:-$root/build/loop$([ $modulator = mash ] || echo _sq)/$corner${KC_BEHAVIOURAL:+-behavioural}}
 fi
 awk -v n=$cycles -v s=$step_cycles 'BEGIN { exit !(n >= s + 4 && n == int(n)) }' \
   || fail "KC_CYCLES must be a whole number of at least $((step_cycles + 4))"
@@ -77,38 +80,47 @@ deck_band "$fitdir/fit.txt"
 deck_run "$cycles"
 deck_figures 20
 phase_e phase.csv phase_e.csv
+# the segmented quantizer's pattern is random: the lock criterion and figures on the phase less E * Tvco
+[ $modulator = mash ] || deck_figures 20 phase_e.csv
 
 # ---- 4 to 6. the model on the same step, compared over the step's first cycles (none with behavioural blocks)
 if [ -z "${KC_BEHAVIOURAL:-}" ]; then
+  if [ $modulator = mash ]; then
   "$kcsim" --fit "$fitdir/fit.txt" --step --fcw "$nfrac" --band "$band" --trim "$trim" --cycles $((step_cycles + 3)) \
     --step-ps 20 --dva-mv 0 --series model.csv > model.txt 2> model.err \
     || { cat model.err >&2; fail "kcsim --step failed"; }
   # R3 is row 3 of both series
   "$kcmeas" step --tr phase_e.csv --model model.csv --tr-first 3 --model-first 3 --cycles "$step_cycles" --step-ps 20 \
     --nfrac "$nfrac" --fref $fref > step.txt || fail "kcmeas step failed"
+  fi
   fitv() { sed -n "s/^$1 = //p" "$fitdir/fit.txt" | head -n 1; }
   icp=$(awk -v vs="$(fitv cp_vc_v)" -v up="$(fitv cp_iup_ua)" -v dn="$(fitv cp_idn_ua)" -v v=$v0 'BEGIN {
     n = split(vs, x, " "); split(up, u, " "); split(dn, d, " "); if (n < 2) exit 1
     for (i = 1; i < n && x[i + 1] < v; i++); if (v < x[1]) i = 1; if (i >= n) i = n - 1
     a = (v - x[i]) / (x[i + 1] - x[i]); iu = u[i] + a * (u[i + 1] - u[i]); id = d[i] + a * (d[i + 1] - d[i])
     printf "%.6e", (iu + id) / 2 * 1e-6 }') || fail "the fit has no pump table (cp_vc_v, cp_iup_ua, cp_idn_ua)"
-  awk -F, 'NR == 1 || $1 >= 3 { if (NR == 1) print "k,E"; else print $1 - 3 "," $4 }' phase_e.csv > e_tr.csv
+  awk -F, -v r=$nreset 'NR == 1 || $1 >= r { if (NR == 1) print "k,E"; else print $1 - r "," $4 }' phase_e.csv > e_tr.csv
   awk -f "$root/benches/loop/linear.awk" -v icp=$icp -v kvco=$(awk -v k=$kvco 'BEGIN { print k * 1e9 }') \
     -v f0=$(awk -v f=$fc 'BEGIN { print f * 1e9 }') \
     -v rz=$(fitv lf_rz_ohm) -v c1=$(awk -v c="$(fitv lf_c1_pf)" 'BEGIN { print c * 1e-12 }') \
     -v c2=$(awk -v c="$(fitv lf_c2_pf)" 'BEGIN { print c * 1e-12 }') -v rc=$(fitv lf_rc_ohm) \
     -v cc=$(awk -v c="$(fitv lf_cc_pf)" 'BEGIN { print c * 1e-12 }') -v fref=$fref -v nfrac=$nfrac -v pe0=$pe0 \
     -v n=$step_cycles e_tr.csv | { echo "k,t_ref_ns,pe_ps,E"; cat; } > linear.csv
-  "$kcmeas" step --tr phase_e.csv --model linear.csv --tr-first 3 --model-first 0 --cycles "$step_cycles" --step-ps 20 \
+  "$kcmeas" step --tr phase_e.csv --model linear.csv --tr-first $nreset --model-first 0 --cycles "$step_cycles" --step-ps 20 \
     --nfrac "$nfrac" --fref $fref > linear_step.txt || fail "kcmeas step failed on the linear loop"
 fi
 
 cat figures.txt
+[ $modulator = mash ] || sed -n -E 's/^(locked|drift_ps|fdiv_err_ppm|pe_max_ps|phase_mean_ps) = /raw_\1 = /p' figures_raw.txt
 if [ -z "${KC_BEHAVIOURAL:-}" ]; then
-  cat step.txt
+  [ $modulator = sq ] || cat step.txt
   sed -n 's/^step_error_pct = /linear_step_error_pct = /p; s/^step_max_err_ps = /linear_step_max_err_ps = /p' linear_step.txt
-  echo "model_v0_v = $(sed -n 's/^v0_v = //p' model.txt)"
-  echo "model_kvco_ghz_per_v = $(sed -n 's/^kvco_ghz_per_v = //p' model.txt)"
+  if [ $modulator = mash ]; then
+    echo "model_v0_v = $(sed -n 's/^v0_v = //p' model.txt)"
+    echo "model_kvco_ghz_per_v = $(sed -n 's/^kvco_ghz_per_v = //p' model.txt)"
+  else
+    echo "# the model's step comparison: not run in the segmented quantizer's mode (the header)"
+  fi
   echo "icp_ua = $(awk -v i=$icp 'BEGIN { printf "%.3f", i * 1e6 }')"
 fi
 echo "band = $band"
@@ -117,14 +129,14 @@ echo "v0_v = $v0"
 echo "f_preset_ghz = $fc"
 echo "kvco_ghz_per_v = $kvco"
 echo "cycles = $cycles"
-echo "pe_r3_ps = $(awk -F, '$1 == 3 { print $3 }' phase_e.csv)"
+echo "pe_r${nreset}_ps = $(awk -F, -v r=$nreset '$1 == r { print $3 }' phase_e.csv)"
 # the start's charge the loop's filter was started below V0 by (deck_preset: the twin's filter at 0.4 ns), largest node
 echo "start_charge_max_mv = $(awk -v d="$filt_dev" 'BEGIN { n = split(d, x, " "); m = 0; for (i = 1; i <= n; i++) { a = x[i] < 0 ? -x[i] : x[i]; if (a > m) m = a }; printf "%.4f", m * 1e3 }')"
 sed -n 's/^ *Transient timepoints *= *\([0-9]*\).*/loop_steps = \1/p; s/^ *Transient iterations *= *\([0-9]*\).*/loop_iterations = \1/p' loop.log | head -n 2
-echo "# five-cycle means from R3: phase error (ps) $(five_cycle_means phase_e.csv pe)"
-echo "# five-cycle means from R3: phase error less the modulator's pattern E * Tvco (ps) $(five_cycle_means phase_e.csv phi)"
-echo "# five-cycle means from R3: the filter halves' mean less V0 (mV) $(five_cycle_means phase_e.csv vc)"
+echo "# five-cycle means from R$nreset: phase error (ps) $(five_cycle_means phase_e.csv pe)"
+echo "# five-cycle means from R$nreset: phase error less the modulator's pattern E * Tvco (ps) $(five_cycle_means phase_e.csv phi)"
+echo "# five-cycle means from R$nreset: the filter halves' mean less V0 (mV) $(five_cycle_means phase_e.csv vc)"
 echo "# the band: $band_from; the fit: $fitmade"
 # the CPU time of this bench and its children (fit, preset, loop, model)
 source "$root/scripts/bench-cpu.sh"
-bench_cpu "loop bench ($corner)" "$dir"
+bench_cpu "$bench_name ($corner)" "$dir"

@@ -821,7 +821,7 @@ bench_div() {
     echo "Vckn ckn 0 PULSE({vdd} 0 0 30p 30p {tp/2-30p} {tp})"
     echo "Vm4 m4 0 {vdd}"
     for i in 0 1 2 3; do echo "Vm$i m$i 0 0"; done
-    xinst xdiv kc_div "ckp=ckp ckn=ckn m0=m0 m1=m1 m2=m2 m3=m3 m4=m4 divo=divo en=en vdd=vdd_div vss=0"
+    xinst xdiv kc_div "ckp=ckp ckn=ckn m0=m0 m1=m1 m2=m2 m3=m3 m4=m4 w4=0 divo=divo en=en vdd=vdd_div vss=0"
     echo "* loads: the PFD's input and wire on divo, the DAC's en gates and wire on en (as benches/div)"
     echo "Cdivo divo 0 1f"
     echo "Cen en 0 1f"

@@ -63,7 +63,8 @@ front=$dir/div_front.sp
 bash "$root/benches/osc/div_front.sh" "$netlist" > "$front" || fail "no input stage of kc_div in $netlist"
 
 if [ "${OSC_DIV:-front}" = full ]; then
-  divload="xdiv op on m0 m1 m2 m3 m4 divo en vdd_div 0 kc_div
+  divload="xdiv op on m0 m1 m2 m3 m4 w4 divo en vdd_div 0 kc_div
+Vw4 w4 0 0
 Vm0 m0 0 0
 Vm1 m1 0 0
 Vm2 m2 0 0

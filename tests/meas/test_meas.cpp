@@ -126,6 +126,62 @@ void test_loop() {
     near(r.get("pe_max_ps"), 20.0 + 0.4 * tvco * 1e12, 0.1, "loop fractional: pe_max_ps = 20 ps + 0.4 Tvco");
     near(r.get("locked"), 1, 0, "loop fractional: locked");
   }
+  // A random pattern (the segmented quantizer's: E in (-2, 2) VCO periods, no period that divides the window) on
+  // a 20 ps delay at the reference's mean frequency: as measured it does not drop out (locked = 0); with
+  // --pattern the loop's own phase is the 20 ps, locked. The pattern's sign turned over, it doubles instead.
+  {
+    const double tvco = kTref / 16.4;
+    std::vector<double> re, de, e;
+    for (int k = 0; k < 40; ++k) {
+      e.push_back(1.9 * std::sin(0.7 * k + 0.3 * k * k));
+      re.push_back(1e-9 + k * kTref);
+      de.push_back(1e-9 + k * kTref + 20e-12 + e.back() * tvco);
+    }
+    const Pwl ref = clock_pwl(re, 2e-9, 20e-12, 0.7), div = clock_pwl(de, 0.98e-9, 20e-12, 0.7);
+    auto c = corners_of(ref);
+    auto d = corners_of(div);
+    c.insert(c.end(), d.begin(), d.end());
+    const std::string rnd = write_wave("rnd.txt", 1e-9 + 40 * kTref, 13e-12, c,
+                                       {{"v(ref)", [ref](double t) { return pwl_at(ref, t); }},
+                                        {"v(divo)", [div](double t) { return pwl_at(div, t); }}});
+    auto pattern = [&](const std::string& name, double sign, int rows, double shift_ns, const std::string& head) {
+      std::ostringstream t;
+      t << head << "\n";
+      for (int k = 0; k < rows; ++k) t << k << "," << 1 + 4 * k + shift_ns << "," << sign * e[k] << ",7\n";
+      write_text(g_tmp + "/" + name, t.str());
+      return g_tmp + "/" + name;
+    };
+    const std::string pat = pattern("pat.csv", 1, 40, 0, "k,t_ref_ns,E,m");
+    r = kcmeas({"loop", "--wave", rnd, "--window", "20"});
+    check(r.status == 0, "loop random pattern: status 0 (" + r.err + ")");
+    near(r.get("locked"), 0, 0, "loop random pattern as measured: not locked (the pattern stays in the means)");
+    r = kcmeas({"loop", "--wave", rnd, "--window", "20", "--pattern", pat});
+    check(r.status == 0, "loop --pattern: status 0 (" + r.err + ")");
+    near(r.get("phase_mean_ps"), 20.0, 0.1, "loop --pattern: phase_mean_ps = 20 (the pattern removed)");
+    near(r.get("pe_max_ps"), 20.0, 0.1, "loop --pattern: pe_max_ps = 20");
+    near(r.get("drift_ps"), 0.0, 0.05, "loop --pattern: drift_ps = 0");
+    near(r.get("fdiv_err_ppm"), 0.0, 1.0, "loop --pattern: fdiv_err_ppm = 0 (E at both ends removed)");
+    near(r.get("locked"), 1, 0, "loop --pattern: locked");
+    r = kcmeas({"loop", "--wave", rnd, "--window", "20", "--pattern", pattern("neg.csv", -1, 40, 0, "k,t_ref_ns,E,m")});
+    double want = 0;
+    for (int k = 20; k < 40; ++k) want = std::max(want, std::fabs(20.0 + 2e12 * e[k] * tvco));
+    near(r.get("pe_max_ps"), want, 0.1, "loop --pattern, sign turned: pe_max_ps = max |20 ps + 2 E Tvco|");
+    near(r.get("locked"), 0, 0, "loop --pattern, sign turned: not locked");
+    fails({"loop", "--wave", rnd, "--pattern", pattern("short.csv", 1, 39, 0, "k,t_ref_ns,E,m")},
+          "loop --pattern: a row short", 1, "the pattern has 39 rows, the file 40 paired cycles");
+    fails({"loop", "--wave", rnd, "--pattern", pattern("shift.csv", 1, 40, 0.01, "k,t_ref_ns,E,m")},
+          "loop --pattern: rows 10 ps off the reference edges", 1, "the pattern's row 0 is at");
+    fails({"loop", "--wave", rnd, "--pattern", pattern("noe.csv", 1, 40, 0, "k,t_ref_ns,X,m")},
+          "loop --pattern: no E column", 1, "must name k, t_ref_ns and E");
+    fails({"loop", "--wave", rnd, "--pattern", g_tmp + "/none.csv"}, "loop --pattern: a missing file", 1,
+          "cannot open the pattern file");
+    write_text(g_tmp + "/garbled.csv", "k,t_ref_ns,E\n0,1,0.5x\n");
+    fails({"loop", "--wave", rnd, "--pattern", g_tmp + "/garbled.csv"}, "loop --pattern: a garbled number", 1,
+          "garbled.csv' line 2");
+    write_text(g_tmp + "/skipk.csv", "k,t_ref_ns,E\n0,1,0.5\n2,5,0.5\n");
+    fails({"loop", "--wave", rnd, "--pattern", g_tmp + "/skipk.csv"}, "loop --pattern: k skips a row", 1,
+          "k is 2, not 1");
+  }
   fails({"loop", "--wave", late, "--window", "40"}, "loop: no divider edge before a window of every cycle", 1,
         "loop: needs a divider edge before the window");
   fails({"loop", "--wave", late, "--window", "41"}, "loop: window longer than the run", 1,

@@ -35,7 +35,7 @@ has gone low). Falling edges are the mirror image (re-armed above `vth + hyst`).
 kcmeas loop --wave F [--ref v(ref)] [--div v(divo)] [--vth 0.35] [--hyst V]
             [--fref 250e6] [--nfrac 16.4] [--window 20]
             [--supply NAME=COLUMN ...] [--vdd 0.7] [--series out.csv]
-            [--settle-ps 5] [--ppm 200] [--slip-ps 500]
+            [--settle-ps 5] [--ppm 200] [--slip-ps 500] [--pattern E.csv]
 kcmeas freq --wave F --sig COLUMN [--vth 0.35] [--hyst V] [--skip 5] [--cycles 10]
 kcmeas edge --wave F --sig COLUMN --nth N [--after S] [--vth 0.35] [--hyst V]
 kcmeas bands --table F.csv [--vlo V] [--vhi V]
@@ -76,6 +76,15 @@ that of the first half by less than `--settle-ps` (5 ps), the mean divider
 frequency is within `--ppm` (200 ppm) of the reference, and no cycle has a phase
 error of `--slip-ps` (500 ps) or more in magnitude. A cycle slip of more than
 half a reference period shows as a missing pair and a divider frequency error.
+
+`--pattern E.csv` (the loop bench in the segmented quantizer's mode): a CSV whose header names k, t_ref_ns
+and E (other columns ignored), one row a paired cycle of the file in the order of `--series` (k = 0, 1, ...;
+each row's t_ref_ns within 1 ps of that cycle's reference edge, else an error, as a row count that differs
+from the paired cycles). Every pe is then taken less E * Tvco (Tvco = 1 / (nfrac * fref)) before any figure,
+and Tdiv less (E(last) - E(first)) * Tvco / window, E(first) the pattern at the paired cycle whose divider
+edge is the one `window` periods before the last (it must be paired). The figures then describe the loop's
+own phase: for a modulator whose pattern has no period dividing the window, the pattern would stay in the
+half-window means and in the whole periods. The series (`--series`) stays as measured.
 
 ### freq
 
