@@ -1,13 +1,21 @@
-* kc_div: multi-modulus divider 11..21 (8..31 by construction, 11..21 tested), TSPC front end,
-* retimed output and DAC pulse
+* kc_div: multi-modulus divider 10..22 (8..31 by construction, 10..22 tested), TSPC front end,
+* retimed output and DAC pulse of 2 or 4 VCO periods
 *
 * PORTS (order exact, docs/blocks.md)
 *   ckp ckn   VCO clock from kc_ring (op/on), near rail to rail or a ~0.7 V pp sine; ckp is the
 *             counting and retiming clock, ckn only sees an equal dummy input so the ring is loaded
 *             symmetrically.
-*   m0..m4    divide value N for the next output cycle, binary, m0 LSB (m4 = 16, m3 = 8).
+*   m0..m4    divide value N for the next output cycle, binary, m0 LSB (m4 = 16, m3 = 8). Used:
+*             10..22, the segmented quantizer's m = NINT + y (y in -2..3, NINT 12..19); the MASH 1-1
+*             uses 11..21.
+*   w4        the DAC pulse's length, a quasi-static configuration level from the logic (dout[58], the
+*             CTRL field sq): 0, en high for 2 VCO periods; 1, en = divo, 4 VCO periods. Added for the
+*             segmented quantizer, whose running sum E spans (-2, +2) VCO periods against the MASH's
+*             (-1, +1): the DAC keeps its 6 bits and its currents, and a pulse twice as long doubles its
+*             full scale (the issue "The segmented tone-free quantizer as a second modulator mode").
 *   divo      divider output: rises on a ckp edge (retimed), high for exactly 4 VCO periods.
-*   en        DAC pulse: rises with divo (same ckp edge), high for exactly 2 VCO periods.
+*   en        DAC pulse: rises with divo (same ckp edge), high for exactly 2 VCO periods (w4 = 0) or
+*             4 (w4 = 1, the same pulse as divo).
 *   vdd vss   supply (vdd_div budget line), ground.
 *
 * TOPOLOGY
@@ -34,11 +42,17 @@
 *   four-stage TSPC shift register on ck: r1 stores a1 = M3 . NOT a4, r2..r4 give a2..a4 = a1
 *   delayed 1..3 ck edges. The NOT a4 term cuts a1 to exactly 4 periods whatever the length of M3.
 *     divo = a1                         4 VCO periods, rises one ck edge after M3
-*     en   = a1 . NOT a3 = NOR(NOT a1, a3)   2 VCO periods, same rising ck edge
+*     en   = a1 . (NOT a3 + w4) = AOI21: NOT(NOT a1 + a3 . NOT w4)
+*            w4 = 0: 2 VCO periods, w4 = 1: 4 VCO periods (= divo), same rising ck edge
 *   Both rising edges come from the r1 flip-flop through one gate, so divo and en rise together,
 *   at a fixed delay after a ckp edge for every modulus, and no other flip-flop switches in that
 *   path on that edge (docs/failures/div-divo-skew-after-n11.md: an earlier NOR(NOT a1, a5)
-*   made divo 8 ps late after each N = 11). The shift register alternates polarity (each TSPC
+*   made divo 8 ps late after each N = 11). en's fall comes from a3's flip-flop (w4 = 0) or, with
+*   w4 = 1, from r1's, the flip-flop of divo's fall, again through one gate: with w4 = 1 en is
+*   divo's pulse, 4 periods exact by counting, with no other gate or flip-flop in either edge's
+*   path. The AOI21 keeps today's NOR stack for w4 = 0 (r1's output at the rail, a3 at en) and
+*   only adds devices in parallel or below: w4 = 0 leaves the 2-period pulse and its edges as
+*   they were but for the added devices' drain capacitance. The shift register alternates polarity (each TSPC
 *   stage stores the complement of its input node), which saves inverters.
 *
 * TIMING CONTRACT (docs/conventions.md) AND WHEN m IS READ
@@ -50,9 +64,13 @@
 *   which lies inside the window where the logic holds m stable: from E_(k-1) + 4 T + 300 ps
 *   (the latest change after divo's fall) to E_k + 4 T (divo's next fall). So the value present
 *   at divo's rising edge k sets the interval k -> k+1, as the contract asks. Tightest side: m3/m4
-*   read at E_k - 5 T, i.e. 2 T (+ three clock-to-output delays) after the latest m change
-*   following a shortest (N = 11) interval; at 4.8 GHz that is ~420 ps + ~60 ps against 300 ps.
-*   The bench proves both ends (earliest change right after divo falls, latest 300 ps later).
+*   read at E_k - 5 T, i.e. N - 9 periods (+ three clock-to-output delays) after the latest m
+*   change following an interval of N: for N = 11, 2 T, at 4.8 GHz ~420 ps + ~60 ps against
+*   300 ps; for N = 10, 1 T. The segmented quantizer gives N = 10 only at words below 13 (NINT =
+*   12, y = -2), i.e. at most 3.25 GHz, T >= 307 ps: ~310 ps + ~60 ps against 300 ps, and there
+*   the values 10..15 all hold m4 = 0, m3 = 1, so m3/m4 change after an N = 10 only at a word
+*   change to NINT = 13 (10 -> 16). The bench proves both ends (earliest change right after divo
+*   falls, latest 300 ps later), for N = 10 with 10 -> 16 at 3.2 GHz.
 *
 * INITIAL STATE
 *   None needed: every state of a 2/3 cell (Q1,Q2) reaches the counting loop within three of its
@@ -72,11 +90,16 @@
 *   ck buffer 3 then 8 fins: ck carries 24 gates of 2 fins (cell 1 and the shift register).
 *   Cell-output inverters o1, o2 4 fins (each clocks 3 flip-flops, 12 gates, plus the next
 *   cell's logic inputs), o3 3 fins (cell 4 runs at 1/8 rate), others 2 fins.
-*   divo inverter 3 fins; en NOR series pmos 4 fins, nmos 2 fins: edges of ~10 ps into a few fF.
+*   divo inverter 3 fins; en AOI21: series pmos 4 fins (r1's output, a3) as the NOR before it,
+*   w4b's pmos 2 fins (in parallel with a3's, only holds en high with w4 = 1: the smallest),
+*   r1's nmos 2 fins, a3's and w4b's series nmos 4 fins each (the pair pulls down about as one
+*   2-fin device, as the NOR's a3 nmos did, so en's fall with w4 = 0 keeps its speed; w4b's at the
+*   rail, a static gate, so that a3 switches a grounded stack): edges of ~10 ps into a few fF.
+*   w4's inverter 2 fins (static). Figures: below.
 *   No capacitors other than the wire loads {cw} on every local net.
 *
-* TRANSISTOR COUNT: 197 (input buffers 6, cell 1: 24, cell 2: 41, cell 3: 39, cell 4: 39,
-* shift register 38, a3/a4b inverters 4, divo inverter 2, en NOR 4).
+* TRANSISTOR COUNT: 201 (input buffers 6, cell 1: 24, cell 2: 41, cell 3: 39, cell 4: 39,
+* shift register 38, a3/a4b inverters 4, divo inverter 2, w4 inverter 2, en AOI21 6).
 
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}

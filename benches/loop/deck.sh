@@ -21,6 +21,8 @@
 #     4.1 GHz by the secant rule (repeated to 30 ppm); the last of them, at V0, gives a divider edge and, 1.5 ns
 #     after it, a snapshot of every node of ring, buffer and divider, from which the loop starts; the loop's
 #     open-loop twin gives the divider's edges R0..R2 with every load of the loop (R3 extrapolated).
+#  The modulator (modulator=mash|sq, from run.sh --modulator): with sq, CTRL bit 6 and seven reset cycles R0..R6
+#  in place of three (R7 is the first modulated edge: the segmented quantizer's pipeline); "R3" below is then R7.
 #  2. The loop. Every filter node (both halves: lfa, za, cala and lfb, zb, calb) at V0; DAC trim 16 (nominal).
 #     The logic's reset cycles R0..R2 (m = nint, no cancellation yet) each meet a reference edge at the same
 #     instant (zero phase error, so no pump charge: docs/failures/loop-start-charge-on-c2.md); the reference
@@ -259,15 +261,16 @@ state_ic() {
 # and divider start exactly as in the loop.
 #
 # The logic's interface (logic/README.md): din[26:0] = cfg_addr[3] cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk
-# cmp_q pll_en rst_n ref divo, dout[57:0] = cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
-# os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (cfg_rdata, the register block's
+# cmp_q pll_en rst_n ref divo, dout[58:0] = w4 cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
+# os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (w4, the CTRL field sq, to kc_div;
+# a logic of 58 outputs, before the segmented quantizer, leaves w4 at 0 V from a source; cfg_rdata, the register block's
 # read data, goes to digital nodes rd15..rd0 that nothing reads). rst_n rises at 3 ps (power-on reset: the
 # registers' reset values), then five register writes on cfg_clk (high from 30 + 80 i to 50 + 80 i ps, i = 0..4; data,
 # address and cfg_we held from 20 ps before its rise to 20 ps after its fall; every level lasts at least 20 ps,
 # four or more of the largest time step, so that no time step can pass over a pulse: with 4 ps pulses, a 4.8 ps
 # largest step missed a write at ss and left the logic out of manual mode, its hold switches on):
 # FRAC = frac, NINT = nint, CTRL = cancel_en | manual | band, trim and
-# os overrides (61: no calibration), OVR = band | trim << 4 (os 0), and last EN (address 8) = 1, the enable that
+# os overrides (61: no calibration; 125 with sq, the segmented quantizer), OVR = band | trim << 4 (os 0), and last EN (address 8) = 1, the enable that
 # closes the configuration (docs/registers.md; ends at 370 ps, before pll_en's rise). So the logic holds
 # m = nint, d = 0, csel = 1, band and trim from the overrides, hold = 0, eq = 0 (manual mode) from about 0.35 ns on; pll_en then
 # rises where the old reset rose (300 ps before R0), and R0..R2 carry m = nint, R3 is modulated edge 0.

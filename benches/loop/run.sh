@@ -31,6 +31,22 @@
 #  6. For the record, the same comparison against the linear loop with the blocks' gains (linear.awk: the fit's
 #     pump current at V0, the preset's Kvco, the filter of the netlist): linear_step_error_pct.
 #
+# --modulator sq (the bench loop_sq; benches/loop/run.sh --modulator sq [CORNER]): the same deck and steps with
+# the segmented quantizer (the issue "The segmented tone-free quantizer as a second modulator mode"): CTRL bit 6
+# written with the other CTRL bits (CTRL = 125), w4 = dout[58] = 1 (kc_div's DAC pulse of 4 VCO periods, twice
+# the DAC's full scale for a running sum E in (-2, +2) VCO periods). The start follows the quantizer's pipeline:
+# R0..R6 carry m = nint (logic/kc_segq.sv: R7 is modulated edge 0), so the reference meets R0..R6 at zero phase
+# error and the 20 ps step stands at R7; the E series is zero at R7. The band is kcsim's band search on the fit
+# in its default (MASH) mode: a band depends on the ring and the word, not on the modulator. Because the
+# quantizer's pattern is random (no period that divides the lock window, and E spans up to +-2 VCO periods, 490
+# ps at 4.1 GHz), the lock criterion and the loop figures are kcmeas loop's with the pattern taken out of every
+# cycle (--pattern: pe less E * Tvco, E from the logic's own m in the run, phase_e); the figures as measured are
+# printed beside them with the prefix raw_. The model's step comparison (steps 4 and 5) is not run in this mode:
+# the row of loop_sq is its lock at tt alone, and the model's own rows of the mode come from the model bench. The
+# linear loop's comparison (step 6) runs, for the record. The full fit is still made: kcsim's band search needs
+# its comparator and trim keys, which the fit's step subset leaves out (kcsim refuses a step-subset fit for
+# anything but --step). Run folder build/loop_sq/CORNER by hand.
+#
 # KC_BEHAVIOURAL=1 (or a list such as "ring pfd") swaps behavioural blocks from circuits/behavioural/ in for
 # the transistor ones: a development aid, refused under the sign-off command (no comparison is then made). The
 # divider and the filter are always the real ones. KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX: development
@@ -80,6 +96,9 @@ deck_band "$fitdir/fit.txt"
 deck_run "$cycles"
 deck_figures 20
 phase_e phase.csv phase_e.csv
+# the reset cycles R0..R(nreset - 1) carry m = nint (the logic's latency the deck's start assumes)
+awk -F, -v r=$nreset -v n=$nint 'NR > 1 && $1 < r && $5 != n { bad = 1 } END { exit bad }' phase_e.csv \
+  || fail "a reset cycle R0..R$((nreset - 1)) does not carry m = $nint (phase_e.csv): the logic's start is not the one the deck assumes"
 # the segmented quantizer's pattern is random: the lock criterion and figures on the phase less E * Tvco
 [ $modulator = mash ] || deck_figures 20 phase_e.csv
 

@@ -195,6 +195,9 @@ pairing each reference edge with the nearest divider edge, phase error pe = t(di
   the modulator's zero-mean pattern drops out), is within 200 ppm of the reference's;
 - no cycle's |pe| reaches 500 ps (no cycle slip).
 `locked = 1` when all three hold. `spe_mean_ps` is |mean pe| over the same window, in fractional mode.
+With the segmented quantizer (the bench loop_sq) the pattern is random and spans up to +-2 VCO periods, so it
+drops out of neither the half-window means nor the whole periods: the same three tests are made on pe less
+E * Tvco, E from the logic's own divide values in the run (kcmeas loop --pattern; benches/loop/run.sh).
 
 The model (model/README.md):
 
