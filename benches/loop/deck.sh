@@ -112,7 +112,7 @@ deck_setup() {
   # step starts at the first modulated edge, R$nreset.
   case ${modulator:-mash} in
     mash) ctrl=61 nreset=3 sq_note="" ;;
-    sq)   ctrl=125 nreset=7 sq_note=", the segmented quantizer (CTRL bit 6)" ;;
+    sq)   ctrl=125 nreset=11 sq_note=", the segmented quantizer (CTRL bit 6)" ;;
     *) fail "the modulator must be mash or sq, got '$modulator'" ;;
   esac
   # w4 (the DAC pulse's length, dout[58] = the sq field) from the logic when its output vector has it
