@@ -28,7 +28,8 @@
 // (kc_mash11), bit-identical to the logic before the segmented quantizer; sq = 1, the segmented quantizer
 // (kc_segq), whose y, NINT and E/2 take the MASH's places into m_q and the requantizer (the block
 // "divider domain: modulator path" below). The mode not in use is held in reset, and the segmented
-// quantizer's clock is gated off (kc_icg) while sq = 0, so none of its flops takes an edge in the MASH mode.
+// quantizer's flops take divo through its own clock gates (kc_icg in kc_segq, en = sq), off while sq = 0, so
+// none of them takes an edge in the MASH mode.
 // With sq = 1, R11 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R10 carry m = NINT, d = 0.
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
@@ -179,7 +180,7 @@ module kc_logic (
 
     // ---------------- divider domain: modulator path ----------------
     // The MASH 1-1 (sq = 0) or the segmented quantizer (sq = 1). The one not in use is held in reset
-    // (its outputs all 0); the segmented quantizer also takes its clock through a gate (kc_icg, en = sq,
+    // (its outputs all 0); the segmented quantizer also gates its own clock (eleven kc_icg inside, en = sq,
     // quasi-static: it changes only while EN = 0, and the quantizer is then in reset as well, so a gate's
     // edge that races a change clocks flops held in reset), so in the MASH mode none of its flops takes an
     // edge. The MASH keeps divo itself (no gate on its clock: its tree and timing as before); held in reset
@@ -200,19 +201,14 @@ module kc_logic (
     // the segmented quantizer: it takes wword (flops) for stage 0 and carries the word along its pipeline;
     // y_sq (-2..+3), nint_sq (the NINT of y_sq's sample) and E/2 in the MASH's form (e_sq; e_int_sq,
     // e_res_sq), all flops, for the step the next fall takes (kc_segq.sv)
-    logic               clk_sq;
     logic signed [2:0]  y_sq;
     logic        [4:0]  nint_sq;
     logic signed [16:0] e_sq;
     logic               e_int_sq;
     logic        [15:0] e_res_sq;
-    kc_icg u_sq_cg (
-        .clk (clk_div),
-        .en  (sq),
-        .gclk(clk_sq)
-    );
     kc_segq u_sq (
-        .clk  (clk_sq),
+        .clk  (clk_div),
+        .en   (sq),
         .rst_n(div_rst_n & sq),
         .word (wword),
         .y    (y_sq),
@@ -282,8 +278,21 @@ module kc_logic (
         .big      (rq_big)
     );
 
-    // m: the registered divide value (m = nint_c at once while in reset).
-    wire [4:0] m = div_rst_n ? m_q : nint_c;
+    // m: the registered divide value (m = nint_c at once while in reset). The select comes from a copy of the
+    // divider domain's reset synchroniser (u_div_rsync_m, the same inputs) that drives nothing else: m is
+    // launched on divo's fall and has half a period to the divider's rise, and in CI's flow its worst path
+    // was u_div_rsync.q's high-fanout net (a rebuffer of 47 ps) into this mux. The two copies can differ by a
+    // fall only when the release races a fall; m_q holds nint_c then anyway (in reset wword and the MASH's
+    // or the quantizer's y = 0 give m_q = nint_c from the second fall on, and the release needs two), so m is
+    // the same either way.
+    logic      div_rst_m;
+    kc_sync #(.W(1), .FALL(1'b1)) u_div_rsync_m (
+        .clk  (clk_div),
+        .rst_n(en_n),
+        .d    (~cfg_err),
+        .q    (div_rst_m)
+    );
+    wire [4:0] m = div_rst_m ? m_q : nint_c;
 
     // ---------------- divider domain: monitor for the reference domain ----------------
     logic [15:0] div_gray;
