@@ -20,7 +20,7 @@ halves' difference, read by a clocked comparator, integrates the uncancelled cha
    │     d[5:0],trim   │ 6-bit DAC │◄─csel      │cala    │calb        │ ckp/ckn
    │   ┌──────────────►└─────▲─────┘            ▼        ▼            ▼
    │   │                     │ en (2 VCO periods)   ┌───────────────┐     ┌─────────────┐
-   │   │                     └──────────────────────┤   comparator  │     │ MMD 11..21  │
+   │   │                     └──────────────────────┤   comparator  │     │ MMD 10..22  │
    │   │                                            └──────┬────────┘     │ TSPC front  │
    │   │          ┌────────── logic (SystemVerilog) ───────┴──┐  en ◄─────┤             │
    │   └──────────┤ MASH 1-1 → requantizer (6 b) → DAC code    │◄── div ───┴─────────────┘

@@ -284,6 +284,30 @@ noiseless; 4.8 ps largest step at tt and ss, 3 ps at ff, KLU; loop 30 cycles fro
 | compare: step_error_pct (linear loop), largest point error | 8.4% (11.5%), 3.42 ps | 12.3% (11.6%), 3.09 ps | 9.8% (17.4%), 4.00 ps |
 | operating-point reruns (aborts.txt, preset_ops.txt) | none | the first preset run's first kick (0.6/0.4 vdd) failed plain, with noopiter, with sparse and with sparse and noopiter; the next kick (1/0) converged under KLU (loop and compare) | the first preset run: plain and noopiter failed, sparse converged (loop and compare); the fit's PFD deck: sparse (model and compare) |
 
+### The whole loop with the segmented quantizer (bench loop_sq)
+
+The same deck with CTRL bit 6 set (benches/loop/run.sh --modulator sq; the issue "The segmented tone-free
+quantizer as a second modulator mode"): kc_div's w4 = 1 from the logic's dout[58], so the DAC's pulse is divo's,
+4 VCO periods; R0..R10 carry m = NINT (the quantizer's eight pipeline stages), so the reference meets each of
+them and the 20 ps step stands at R11, the first modulated edge; the lock figures on the phase less E * Tvco
+(kcmeas loop --pattern, E from the logic's own m in the run). One run at tt (schematic, 2026-12-21, by hand in a
+folder outside the tree, the fit of the same script's run just before it given as KC_FIT; the logic of the
+branch's commit bc561d7, whose m series kcsim reproduces unchanged with the later clock-gated logic):
+
+| | tt |
+|---|---|
+| band, V0, Kvco at V0 (preset) | 7, 0.337374 V, 9.34 GHz/V |
+| locked (on the phase less the pattern / as measured) | 1 / 1 |
+| spe_mean, drift, divider frequency error | 2.85 ps, 2.89 ps, +36.6 ppm |
+| largest phase error, less the pattern / as measured | 5.5 ps / 190.3 ps |
+| m over the 40 cycles, E | 15..17 (word 16.4), E in -1.0..+0.6 VCO periods |
+| five-cycle means of the phase less E Tvco from R11 (ps) | 22.0, 11.8, 5.9, 4.4, 1.1, 1.8, 4.6, 4.0 |
+| power: ring / divider / buffer / pump+DAC+bias / PFD+comparator = total (mW) | 1.174 / 0.024 / 0.179 / 0.190 / 0.040 = 1.608 |
+| steps / Newton iterations; CPU of the bench without its fit | 59,113 / 240,851; 2657 s (load average 7 to 8) |
+
+The model's step comparison is not made in this mode (the bench's header); the linear loop's, for the record:
+33.0% (largest point error 8.0 ps); the linear loop takes the DAC's cancellation as exact (linear.awk).
+
 ## The model against the transistors (model_agreement)
 
 The loop bench (benches/loop/run.sh) measures the blocks itself (the model bench's own block benches,
