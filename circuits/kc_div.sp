@@ -98,6 +98,18 @@
 *   w4's inverter 2 fins (static). Figures: below.
 *   No capacitors other than the wire loads {cw} on every local net.
 *
+* FIGURES (benches/div, schematic, 2026-12-21, runs by hand outside the tree; "before" is the block before
+* w4, with its NOR: at tt a run of the same sequence, at ss and ff the figures docs/wire2x-figures.md holds): tt the whole suite (KC_DIV_FMAX=0: the stepped fmax searches not run),
+* errors 0 in all nine sequences, nmin 10, nmax 22; ss and ff the MASH sequence at 4.8 GHz at the late end
+* (w4 = 0), 10..15 at 3.2 GHz at the late end and 17..22 at 4.8 GHz at the early end (w4 = 1), errors 0.
+*   w4 = 0, MASH sequence, late end (tt 4.1 GHz, ss and ff 4.8 GHz), before -> now: en high
+*     tt 1.99922 -> 1.99684, ss 2.00060 -> 1.99622, ff 1.99932 -> 1.99759 VCO periods (0.4 to 0.9 ps
+*     shorter: the added devices' drain capacitance on en slows its rise), en's rise after divo's 3.15 ->
+*     3.65, 4.91 -> 5.62, 1.95 -> 2.30 ps; divo high 4.02203 -> 4.02207, 4.04599 -> 4.04605, 4.01460 ->
+*     4.01464 periods; supply power 23.75 -> 23.77 (tt), 25.45 -> 25.47 (ss), 31.69 -> 31.72 uW (ff).
+*   w4 = 1, en high against divo's high time (VCO periods) and its rise after divo's: tt 4.023 / 4.017,
+*     2.8 ps (3.2 GHz), 4.035 / 4.026, 2.8 ps (4.8 GHz); ss 4.040 / 4.031, 4.1 ps (3.2 GHz), 4.060 /
+*     4.047, 4.0 ps (4.8 GHz); ff 4.014 / 4.010, 1.9 ps (3.2 GHz).
 * TRANSISTOR COUNT: 201 (input buffers 6, cell 1: 24, cell 2: 41, cell 3: 39, cell 4: 39,
 * shift register 38, a3/a4b inverters 4, divo inverter 2, w4 inverter 2, en AOI21 6).
 
