@@ -1,13 +1,21 @@
-* kc_div: multi-modulus divider 11..21 (8..31 by construction, 11..21 tested), TSPC front end,
-* retimed output and DAC pulse
+* kc_div: multi-modulus divider 10..22 (8..31 by construction, 10..22 tested), TSPC front end,
+* retimed output and DAC pulse of 2 or 4 VCO periods
 *
 * PORTS (order exact, docs/blocks.md)
 *   ckp ckn   VCO clock from kc_ring (op/on), near rail to rail or a ~0.7 V pp sine; ckp is the
 *             counting and retiming clock, ckn only sees an equal dummy input so the ring is loaded
 *             symmetrically.
-*   m0..m4    divide value N for the next output cycle, binary, m0 LSB (m4 = 16, m3 = 8).
+*   m0..m4    divide value N for the next output cycle, binary, m0 LSB (m4 = 16, m3 = 8). Used:
+*             10..22, the segmented quantizer's m = NINT + y (y in -2..3, NINT 12..19); the MASH 1-1
+*             uses 11..21.
+*   w4        the DAC pulse's length, a quasi-static configuration level from the logic (dout[58], the
+*             CTRL field sq): 0, en high for 2 VCO periods; 1, en = divo, 4 VCO periods. Added for the
+*             segmented quantizer, whose running sum E spans (-2, +2) VCO periods against the MASH's
+*             (-1, +1): the DAC keeps its 6 bits and its currents, and a pulse twice as long doubles its
+*             full scale (the issue "The segmented tone-free quantizer as a second modulator mode").
 *   divo      divider output: rises on a ckp edge (retimed), high for exactly 4 VCO periods.
-*   en        DAC pulse: rises with divo (same ckp edge), high for exactly 2 VCO periods.
+*   en        DAC pulse: rises with divo (same ckp edge), high for exactly 2 VCO periods (w4 = 0) or
+*             4 (w4 = 1, the same pulse as divo).
 *   vdd vss   supply (vdd_div budget line), ground.
 *
 * TOPOLOGY
@@ -34,11 +42,17 @@
 *   four-stage TSPC shift register on ck: r1 stores a1 = M3 . NOT a4, r2..r4 give a2..a4 = a1
 *   delayed 1..3 ck edges. The NOT a4 term cuts a1 to exactly 4 periods whatever the length of M3.
 *     divo = a1                         4 VCO periods, rises one ck edge after M3
-*     en   = a1 . NOT a3 = NOR(NOT a1, a3)   2 VCO periods, same rising ck edge
+*     en   = a1 . (NOT a3 + w4) = AOI21: NOT(NOT a1 + a3 . NOT w4)
+*            w4 = 0: 2 VCO periods, w4 = 1: 4 VCO periods (= divo), same rising ck edge
 *   Both rising edges come from the r1 flip-flop through one gate, so divo and en rise together,
 *   at a fixed delay after a ckp edge for every modulus, and no other flip-flop switches in that
 *   path on that edge (docs/failures/div-divo-skew-after-n11.md: an earlier NOR(NOT a1, a5)
-*   made divo 8 ps late after each N = 11). The shift register alternates polarity (each TSPC
+*   made divo 8 ps late after each N = 11). en's fall comes from a3's flip-flop (w4 = 0) or, with
+*   w4 = 1, from r1's, the flip-flop of divo's fall, again through one gate: with w4 = 1 en is
+*   divo's pulse, 4 periods exact by counting, with no other gate or flip-flop in either edge's
+*   path. The AOI21 keeps today's NOR stack for w4 = 0 (r1's output at the rail, a3 at en) and
+*   only adds devices in parallel or below: w4 = 0 leaves the 2-period pulse and its edges as
+*   they were but for the added devices' drain capacitance. The shift register alternates polarity (each TSPC
 *   stage stores the complement of its input node), which saves inverters.
 *
 * TIMING CONTRACT (docs/conventions.md) AND WHEN m IS READ
@@ -50,9 +64,13 @@
 *   which lies inside the window where the logic holds m stable: from E_(k-1) + 4 T + 300 ps
 *   (the latest change after divo's fall) to E_k + 4 T (divo's next fall). So the value present
 *   at divo's rising edge k sets the interval k -> k+1, as the contract asks. Tightest side: m3/m4
-*   read at E_k - 5 T, i.e. 2 T (+ three clock-to-output delays) after the latest m change
-*   following a shortest (N = 11) interval; at 4.8 GHz that is ~420 ps + ~60 ps against 300 ps.
-*   The bench proves both ends (earliest change right after divo falls, latest 300 ps later).
+*   read at E_k - 5 T, i.e. N - 9 periods (+ three clock-to-output delays) after the latest m
+*   change following an interval of N: for N = 11, 2 T, at 4.8 GHz ~420 ps + ~60 ps against
+*   300 ps; for N = 10, 1 T. The segmented quantizer gives N = 10 only at words below 13 (NINT =
+*   12, y = -2), i.e. at most 3.25 GHz, T >= 307 ps: ~310 ps + ~60 ps against 300 ps, and there
+*   the values 10..15 all hold m4 = 0, m3 = 1, so m3/m4 change after an N = 10 only at a word
+*   change to NINT = 13 (10 -> 16). The bench proves both ends (earliest change right after divo
+*   falls, latest 300 ps later), for N = 10 with 10 -> 16 at 3.2 GHz.
 *
 * INITIAL STATE
 *   None needed: every state of a 2/3 cell (Q1,Q2) reaches the counting loop within three of its
@@ -72,16 +90,33 @@
 *   ck buffer 3 then 8 fins: ck carries 24 gates of 2 fins (cell 1 and the shift register).
 *   Cell-output inverters o1, o2 4 fins (each clocks 3 flip-flops, 12 gates, plus the next
 *   cell's logic inputs), o3 3 fins (cell 4 runs at 1/8 rate), others 2 fins.
-*   divo inverter 3 fins; en NOR series pmos 4 fins, nmos 2 fins: edges of ~10 ps into a few fF.
+*   divo inverter 3 fins; en AOI21: series pmos 4 fins (r1's output, a3) as the NOR before it,
+*   w4b's pmos 2 fins (in parallel with a3's, only holds en high with w4 = 1: the smallest),
+*   r1's nmos 2 fins, a3's and w4b's series nmos 4 fins each (the pair pulls down about as one
+*   2-fin device, as the NOR's a3 nmos did, so en's fall with w4 = 0 keeps its speed; w4b's at the
+*   rail, a static gate, so that a3 switches a grounded stack): edges of ~10 ps into a few fF.
+*   w4's inverter 2 fins (static). Figures: below.
 *   No capacitors other than the wire loads {cw} on every local net.
 *
-* TRANSISTOR COUNT: 197 (input buffers 6, cell 1: 24, cell 2: 41, cell 3: 39, cell 4: 39,
-* shift register 38, a3/a4b inverters 4, divo inverter 2, en NOR 4).
+* FIGURES (benches/div, schematic, 2026-12-21, runs by hand outside the tree; "before" is the block before
+* w4, with its NOR: at tt a run of the same sequence, at ss and ff the figures docs/wire2x-figures.md holds): tt the whole suite (KC_DIV_FMAX=0: the stepped fmax searches not run),
+* errors 0 in all nine sequences, nmin 10, nmax 22; ss and ff the MASH sequence at 4.8 GHz at the late end
+* (w4 = 0), 10..15 at 3.2 GHz at the late end and 17..22 at 4.8 GHz at the early end (w4 = 1), errors 0.
+*   w4 = 0, MASH sequence, late end (tt 4.1 GHz, ss and ff 4.8 GHz), before -> now: en high
+*     tt 1.99922 -> 1.99684, ss 2.00060 -> 1.99622, ff 1.99932 -> 1.99759 VCO periods (0.4 to 0.9 ps
+*     shorter: the added devices' drain capacitance on en slows its rise), en's rise after divo's 3.15 ->
+*     3.65, 4.91 -> 5.62, 1.95 -> 2.30 ps; divo high 4.02203 -> 4.02207, 4.04599 -> 4.04605, 4.01460 ->
+*     4.01464 periods; supply power 23.75 -> 23.77 (tt), 25.45 -> 25.47 (ss), 31.69 -> 31.72 uW (ff).
+*   w4 = 1, en high against divo's high time (VCO periods) and its rise after divo's: tt 4.023 / 4.017,
+*     2.8 ps (3.2 GHz), 4.035 / 4.026, 2.8 ps (4.8 GHz); ss 4.040 / 4.031, 4.1 ps (3.2 GHz), 4.060 /
+*     4.047, 4.0 ps (4.8 GHz); ff 4.014 / 4.010, 1.9 ps (3.2 GHz).
+* TRANSISTOR COUNT: 201 (input buffers 6, cell 1: 24, cell 2: 41, cell 3: 39, cell 4: 39,
+* shift register 38, a3/a4b inverters 4, divo inverter 2, w4 inverter 2, en AOI21 6).
 
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 
-.subckt kc_div ckp ckn m0 m1 m2 m3 m4 divo en vdd vss
+.subckt kc_div ckp ckn m0 m1 m2 m3 m4 w4 divo en vdd vss
 
 *---------------- input buffers ----------------
 Nib1p ckpb ckp vdd vdd pmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
@@ -399,11 +434,23 @@ Na4n a4b r4_qb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * divo = a1 = NOT r1_qb (3-fin inverter)
 Ndop divo r1_qb vdd vdd pmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ndon divo r1_qb vss vss nmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
-* en = NOR(r1_qb, a3) = a1 . NOT a3 (a3 has always been low >= 1 period when a1 rises)
+* w4b = NOT w4 (a quasi-static configuration input: no timing path)
+Nw4ip w4b w4 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nw4in w4b w4 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+* en = AOI21: NOT(r1_qb + a3 . w4b) = a1 . (NOT a3 + w4)
+*   w4 = 0: a1 . NOT a3, 2 VCO periods (a3 has always been low >= 1 period when a1 rises)
+*   w4 = 1: a1 = divo, 4 VCO periods
+* pull-up: r1_qb's pmos at the rail, then a3's and w4b's pmos in parallel to en (with w4 = 0, today's NOR
+* stack with one more off device on en_m and en). Pull-down: r1_qb's nmos alone (en's fall with w4 = 1,
+* from a1's flip-flop as divo's), and a3's nmos on en above w4b's (the static one at the rail, so that en_n
+* sits at vss and a3 switches a grounded stack), 4 fins each so that the series pair drives about as
+* today's 2-fin a3 nmos (en's fall with w4 = 0)
 Nenp1 en_m r1_qb vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nenp2 en a3 en_m vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nenp3 en w4b en_m vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nenn1 en r1_qb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nenn2 en a3 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nenn2 en a3 en_n vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nenn3 en_n w4b vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Cw_r1_pu r1_pu vss {cw}
 Cw_r1_pd r1_pd vss {cw}
 Cw_r1_x r1_x vss {cw}
@@ -432,5 +479,7 @@ Cw_r4_s3 r4_s3 vss {cw}
 Cw_a3 a3 vss {cw}
 Cw_a4b a4b vss {cw}
 Cw_en_m en_m vss {cw}
+Cw_w4b w4b vss {cw}
+Cw_en_n en_n vss {cw}
 
 .ends kc_div
