@@ -306,7 +306,8 @@ branch's commit bc561d7, whose m series kcsim reproduces unchanged with the late
 | steps / Newton iterations; CPU of the bench without its fit | 59,113 / 240,851; 2657 s (load average 7 to 8) |
 
 The model's step comparison is not made in this mode (the bench's header); the linear loop's, for the record:
-33.0% (largest point error 8.0 ps); the linear loop takes the DAC's cancellation as exact (linear.awk).
+33.0% (largest point error 8.0 ps), as the MASH mode's 33.02% (8.54 ps) at tt in CI's run of f338cd8; the linear
+loop takes the DAC's cancellation as exact (linear.awk).
 
 ## The model against the transistors (model_agreement)
 
