@@ -31,7 +31,19 @@ module kc_divmon (
     logic [1:0]  ph_s;
     logic [7:0]  sbin, sbin_nx;
 
-    assign bin_nx  = bin + 16'd1;
+    // bin + 1 through the parallel-prefix adder (kc_add): in the stock flow a '+' became a ripple of half
+    // adders, and with the segmented quantizer's area (the larger die) this count missed the 1000 ps divo by
+    // 43 ps at the slow corner (global route's estimate, bin[15] and gray[12..13])
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        inc_co;  // the carry out of bin + 1 (the count wraps modulo 2^16)
+    /* verilator lint_on UNUSEDSIGNAL */
+    kc_add #(.W(16)) u_inc (
+        .a   (bin),
+        .b   (16'd0),
+        .cin (1'b1),
+        .s   (bin_nx),
+        .cout(inc_co)
+    );
     assign sbin_nx = sbin + {7'd0, sig};
 
     always_ff @(negedge clk or negedge rst_n) begin
