@@ -200,6 +200,21 @@ power_vectorless_mw 0.68588 mW; 7,919 cells, 921.5 / 2,215.2 um2; the bench's CP
 21.3 min (with the other benches on the machine). The register block's ref-side snapshot flops are not
 clock-gated (a next step for the stretch row, with kc_gaincal's).
 
+With the segmented quantizer (the issue "The segmented tone-free quantizer as a second modulator mode"; the
+flow of 909575c, `make flow` on this machine with other work running, 2 threads; the MASH mode's activity, as
+the row is defined): violations 0; slow corner setup **+0.01760** ns (the worst path u_div_rsync_m.q -> dout[3],
+m through the reset mux, launch clock 157.8 ps), hold +0.04172, recovery +0.31505, removal +0.08807; fast
+corner hold **+0.02785** ns, setup +0.22326, recovery +0.63212, removal +0.03185; power_mw **1.02258 mW** (from
+the activity, 36,138 of 36,138 pins; the replay 19,384 values of dout checked, 0 mismatches; sequential /
+combinational / clock 0.386 / 0.154 / 0.482 mW), power_vectorless_mw 1.58588; 11,197 cells, 1,326.7 / 3,190.3
+um2; the bench's CPU 56.63 core-minutes, wall 32.1 min (detailed routing 47 CPU-minutes). The power is 0.354
+mW above CI's run of f338cd8: the quantizer's 403 flops take divo in the MASH mode too (held in reset, their
+data constant, their clock pins and tree clocked: clock +0.196, sequential +0.136 mW), since a gate on their
+clock cost the m outputs' timing (above, "Clocks"); gating them without that is a next step (a gate whose tree
+CTS need not balance, or the outputs' flops on a tree of their own). Before it, in the same sequence: the
+quantizer in 4 stages missed by 0.43 ns at placement (failure note "The segmented quantizer's carry chain missed
+the 1000 ps divo at the slow corner by 0.43 ns"), and with one clock gate m missed by 0.10 ns after CTS.
+
 What moved the power (from the activity; the vectorless figure does not see the MASH's or the dither's
 toggling, so it moved the other way): the 123 gated flops and the 17-bit dither (sequential -0.049 mW)
 and the clock network (-0.010 mW) against more combinational power (+0.032 mW): 174 more hold buffers
