@@ -211,7 +211,10 @@ um2; the bench's CPU 56.63 core-minutes, wall 32.1 min (detailed routing 47 CPU-
 mW above CI's run of f338cd8: the quantizer's 403 flops take divo in the MASH mode too (held in reset, their
 data constant, their clock pins and tree clocked: clock +0.196, sequential +0.136 mW), since a gate on their
 clock cost the m outputs' timing (above, "Clocks"); gating them without that is a next step (a gate whose tree
-CTS need not balance, or the outputs' flops on a tree of their own). Before it, in the same sequence: the
+CTS need not balance, or the outputs' flops on a tree of their own). The same flow on 6f39713 (kc_divmon's count
+through kc_add; the logic as merged from this branch): violations 0, slow setup **+0.01736** ns, hold +0.04807,
+fast hold **+0.02807** ns, setup +0.22789; power_mw **1.00294 mW** (the replay 0 mismatches); 11,130 cells,
+1,318.9 / 3,185.0 um2; 56.87 core-minutes, wall 32.0 min. Before it, in the same sequence: the
 quantizer in 4 stages missed by 0.43 ns at placement (failure note "The segmented quantizer's carry chain missed
 the 1000 ps divo at the slow corner by 0.43 ns"), and with one clock gate m missed by 0.10 ns after CTS.
 
