@@ -13,3 +13,15 @@ bench_cpu() {
   [ -n "${cu:-}" ] || { echo "$1: bench_cpu could not read bash's times" >&2; return 1; }
   echo "$1: CPU ${cu} s user + ${cs} s system (children)" | tee "$2/bench_cpu.txt" >&2
 }
+
+# children_cpu: CC = the CPU seconds (user + system) of every child waited for so far (bash's times, in the
+# calling shell: a function of it, not a subshell), for a bench's or a script's CPU by part (the model bench's
+# fit and kcsim parts, make spurs' runs). Returns 1 with a message on stderr when the times cannot be read.
+children_cpu() {
+  local tf
+  tf=$(mktemp)
+  times > "$tf"
+  CC=$(sed -n 2p "$tf" | sed 's/m/ /g; s/s//g' | awk 'NF == 4 { printf "%.1f", $1 * 60 + $2 + $3 * 60 + $4 }')
+  rm -f "$tf"
+  [ -n "$CC" ] || { echo "children_cpu: could not read bash's times" >&2; return 1; }
+}

@@ -39,16 +39,9 @@ rm -f "$dir"/*.txt "$dir"/*.err "$dir"/cases.csv "$dir"/table.md "$dir"/pn_*.csv
 periods() { echo "--spur-periods ${KC_SPUR_PERIODS:-2097152} --spur-segment ${KC_SPUR_SEGMENT:-1048576}"; }
 common=(--fit "$fit" --dac-mismatch 0.05 --cal on --time-us 40 --spur-pump nominal,3sigma --spur-3sigma-ps "$shift_ps")
 
-# children_cpu: CC = the CPU seconds (user + system) of every child waited for so far (bash's times, this shell)
-children_cpu() {
-  local tf
-  tf=$(mktemp)
-  times > "$tf"
-  CC=$(sed -n 2p "$tf" | sed 's/m/ /g; s/s//g' | awk 'NF == 4 { printf "%.1f", $1 * 60 + $2 + $3 * 60 + $4 }')
-  rm -f "$tf"
-  [ -n "$CC" ] || fail "could not read bash's times"
-}
-children_cpu; cpu0=$CC
+# children_cpu (scripts/bench-cpu.sh): CC = the CPU seconds of every child waited for so far
+source "$root/scripts/bench-cpu.sh"
+children_cpu || fail "could not read bash's times"; cpu0=$CC
 # the runs: a part a job, at most KC_SPUR_JOBS at once (the longest, the segmented quantizer's, first)
 t0=$(date +%s)
 pids=() outs=()
@@ -72,7 +65,7 @@ for k in "${!pids[@]}"; do wait "${pids[$k]}" || bad="$bad ${outs[$k]}"; done
 [ -z "$bad" ] || fail "kcsim failed for:$bad ($(for b in $bad; do tail -n 1 "$b.err"; done))"
 "$kcsim" --spur-merge "$(IFS=,; echo "${outs[*]}")" > "$dir/worst.txt" || fail "kcsim --spur-merge failed"
 wall=$(( $(date +%s) - t0 ))
-children_cpu; cpu=$(awk -v a="$cpu0" -v b="$CC" 'BEGIN { printf "%.1f", b - a }')
+children_cpu || fail "could not read bash's times"; cpu=$(awk -v a="$cpu0" -v b="$CC" 'BEGIN { printf "%.1f", b - a }')
 
 # every case as CSV, in the set's order (mode, cancellation, then the parts' words)
 {
@@ -113,7 +106,7 @@ for m in mash sq; do
   "$kcsim" "${common[@]}" --spur-set "$dir/pn_word.txt" --spur-modes "$m" --spur-cancel on $(periods "$m") \
     --spur-csv "$dir/pn_$m.csv" > "$dir/pn_$m.txt" 2> "$dir/pn_$m.err" || fail "kcsim --spur-csv failed ($dir/pn_$m.err)"
 done
-children_cpu; cpu_all=$(awk -v a="$cpu0" -v b="$CC" 'BEGIN { printf "%.1f", b - a }')
+children_cpu || fail "could not read bash's times"; cpu_all=$(awk -v a="$cpu0" -v b="$CC" 'BEGIN { printf "%.1f", b - a }')
 echo "spurs ($corner): the set's CPU $cpu s (user + system, $jobs processes, $wall s wall); with the plot's runs $cpu_all s" | tee "$dir/cpu.txt" >&2
 fi
 for f in cases.csv worst.txt table.md pn_word.txt pn_mash.csv pn_sq.csv; do [ -s "$dir/$f" ] || fail "no $dir/$f"; done

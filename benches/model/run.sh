@@ -57,17 +57,9 @@ dir=${SIGNOFF_DIR:-$root/build/model/$corner}
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 
-# children_cpu: CC = the CPU seconds (user + system) of every child waited for so far (bash's times, in this
-# shell): the fit's part and kcsim's part of the bench's CPU, to stderr and DIR/bench_cpu_parts.txt at the end
-children_cpu() {
-  local tf
-  tf=$(mktemp)
-  times > "$tf"
-  CC=$(sed -n 2p "$tf" | sed 's/m/ /g; s/s//g' | awk 'NF == 4 { printf "%.1f", $1 * 60 + $2 + $3 * 60 + $4 }')
-  rm -f "$tf"
-  [ -n "$CC" ] || fail "could not read bash's times"
-}
-children_cpu; cpu_at_start=$CC
+# children_cpu (scripts/bench-cpu.sh): CC = the CPU seconds of every child waited for so far
+source "$root/scripts/bench-cpu.sh"
+children_cpu || fail "could not read bash's times"; cpu_at_start=$CC
 
 # KC_FIT_DONE=1 (by hand only, never under the sign-off command): the fit already in DIR, the model alone.
 # Otherwise the bench makes its own fit, every time: benches share no results and write no cache.
@@ -81,7 +73,7 @@ else
 fi
 fit=$dir/fit.txt
 [ -s "$fit" ] || fail "the fit wrote no $fit"
-children_cpu; cpu_at_fit=$CC
+children_cpu || fail "could not read bash's times"; cpu_at_fit=$CC
 
 # run_kcsim OUT ARGS...: kcsim on the fit, its figures in OUT; fatal on failure
 run_kcsim() {
@@ -184,7 +176,7 @@ done
 pool_wait
 "$kcsim" --spur-merge "$(IFS=,; echo "${spur_parts[*]}")" > "$dir/spur.txt" 2> "$dir/spur.txt.err" \
   || fail "kcsim --spur-merge failed: $(tail -n 1 "$dir/spur.txt.err")"
-children_cpu; cpu_at_kcsim=$CC
+children_cpu || fail "could not read bash's times"; cpu_at_kcsim=$CC
 # the rows; a row kcsim does not print is named, and the bench fails after printing the others
 missing=""
 row() {  # row NAME FILE FIGURE
@@ -264,6 +256,5 @@ awk -v c="model bench ($corner)" -v a="$cpu_at_start" -v f="$cpu_at_fit" -v k="$
   'BEGIN { printf "%s: CPU of the fit %.1f s, of kcsim %.1f s (KC_MODEL_JOBS %d)\n", c, f - a, k - f, j }' \
   | tee "$dir/bench_cpu_parts.txt" >&2
 # the CPU time of this bench and its children (fit and model)
-source "$root/scripts/bench-cpu.sh"
 bench_cpu "model bench ($corner)" "$dir"
 [ -z "$missing" ] || fail "kcsim printed no figure for the rows:$missing (see $dir/on.txt)"
