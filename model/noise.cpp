@@ -155,12 +155,21 @@ Crossing unity_crossing(const LoopGain& g) {
 }
 
 // ---- from the fit ------------------------------------------------------------------------------------------
+// The ring's and the pump's tables end at the control window's ends (0.28 and 0.42 V, benches/osc/window.sh). A
+// band search can leave the lock voltage a fraction of a mV outside (word 16.998 at ss in CI's run of 1f3ead5:
+// 0.279796 V in band 13, the spur set's cold start), where the closed loop already reads the tables on the end's
+// straight line (model/table.h). Within kTableMarginV of an end the noise estimate does the same; further out it
+// fails, naming the voltage.
+static bool beyond_table(const Table& t, double v) {
+  return v < t.xs().front() - kTableMarginV || v > t.xs().back() + kTableMarginV || !std::isfinite(v);
+}
+
 LoopGain loop_gain_from_fit(const FitMap& fit, int band, double vc_v, double n, double fref_hz) {
   if (band < 0 || band > 15) fail("loop: band " + std::to_string(band) + " is outside 0..15");
   const std::string fk = "ring_f_ghz_b" + std::to_string(band);
   LoopGain g;
   const Table ring(fit_values(fit, "ring_vc_v"), fit_values(fit, fk));
-  if (ring.outside(vc_v)) fail("loop: " + num(vc_v) + " V is outside the ring's table (" + fk + ")");
+  if (beyond_table(ring, vc_v)) fail("loop: " + num(vc_v) + " V is outside the ring's table (" + fk + ")");
   g.kvco_hz_v = 1e9 * ring.slope(vc_v);
   g.icp_a = pump_from_fit(fit, vc_v).icp_a();
   g.n = n;
@@ -177,7 +186,7 @@ PumpParams pump_from_fit(const FitMap& fit, double vc_v) {
   PumpParams p;
   const auto& v = fit_values(fit, "cp_vc_v");
   const Table up(v, fit_values(fit, "cp_iup_ua")), dn(v, fit_values(fit, "cp_idn_ua"));
-  if (up.outside(vc_v)) fail("pump: " + num(vc_v) + " V is outside the pump's table (cp_vc_v)");
+  if (beyond_table(up, vc_v)) fail("pump: " + num(vc_v) + " V is outside the pump's table (cp_vc_v)");
   p.iup_a = 1e-6 * up.at(vc_v);
   p.idn_a = 1e-6 * dn.at(vc_v);
   p.t_reset_s = 1e-12 * fit_value(fit, "pfd_reset_ps");

@@ -68,6 +68,9 @@ Crossing unity_crossing(const LoopGain& g);
 // model/table.h: Kvco = dT_b/dvc, the central difference at a table point): Kvco from ring_f_ghz_b<band>
 // against ring_vc_v, Icp = (Iup + Idn)/2 from the pump table at vc, the filter from lf_* (one half, corner
 // spread included), Td = 1/(2 fref) + div_delay_ps (0 if the key is absent).
+// A vc within kTableMarginV outside the tables' ends is read on the end's straight line (model/table.h), as the
+// closed loop reads it; further out both fail ("loop: ... outside the ring's table", "pump: ...").
+constexpr double kTableMarginV = 0.005;
 LoopGain loop_gain_from_fit(const FitMap& fit, int band, double vc_v, double n, double fref_hz);
 
 struct PumpParams {

@@ -521,6 +521,25 @@ void test_missing_and_nan() {
   throws([&] { integrate_powerlaw({1, 2, 3}, {1, std::nan(""), 1}); }, "not finite", "NaN in the integrator");
 }
 
+// The tables' margin (model/noise.h kTableMarginV): within 5 mV of an end the end's straight line (the slope
+// there), further out a failure naming the table; both ends, a voltage inside and outside in each order.
+void test_table_margin() {
+  const FitMap fm = read_fit_file(g_cases + "/fit_tt.txt");
+  const double lo = fm.at("ring_vc_v").front(), hi = fm.at("ring_vc_v").back();
+  const LoopGain a = loop_gain_from_fit(fm, 7, lo, 16.4, 250e6), b = loop_gain_from_fit(fm, 7, lo - 0.002, 16.4, 250e6);
+  near_rel(b.kvco_hz_v, a.kvco_hz_v, 1e-12, "table margin: 2 mV below the ring's table, the end's slope");
+  const LoopGain c = loop_gain_from_fit(fm, 7, hi, 16.4, 250e6), d = loop_gain_from_fit(fm, 7, hi + 0.004, 16.4, 250e6);
+  near_rel(d.kvco_hz_v, c.kvco_hz_v, 1e-12, "table margin: 4 mV above the ring's table, the end's slope");
+  check(std::fabs(a.kvco_hz_v - c.kvco_hz_v) > 1e-3 * a.kvco_hz_v, "table margin: the two ends' slopes differ (a real table)");
+  throws([&] { loop_gain_from_fit(fm, 7, lo - 0.006, 16.4, 250e6); }, "outside the ring's table", "6 mV below the ring's table");
+  throws([&] { loop_gain_from_fit(fm, 7, hi + 0.006, 16.4, 250e6); }, "outside the ring's table", "6 mV above the ring's table");
+  const double plo = fm.at("cp_vc_v").front();
+  near_rel(pump_from_fit(fm, plo - 0.003).iup_a, 1e-6 * fm.at("cp_iup_ua").front() - 0.003 * 1e-6 *
+           (fm.at("cp_iup_ua")[1] - fm.at("cp_iup_ua")[0]) / (fm.at("cp_vc_v")[1] - plo), 1e-9,
+           "table margin: the pump 3 mV below its table, on the end's straight line");
+  throws([&] { pump_from_fit(fm, plo - 0.02); }, "outside the pump's table", "20 mV below the pump's table");
+}
+
 void test_ref_spur() {
   // pe = 0, no DAC: the reset overlap's mismatch dI over tr: c1 = (2/T) dI |sin(w tr/2)/(w/2)|
   const double fref = 250e6, w = 2 * kPi * fref, tr = 100e-12, di = 1e-6, z = 100, kv = 7e9;
@@ -785,7 +804,7 @@ int main(int argc, char** argv) {
       {"loop", test_loop},
       {"Welch sine", test_welch_sine},       {"Welch white", test_welch_white},
       {"modulator path", test_modulator_path}, {"missing and NaN", test_missing_and_nan},
-      {"reference spur", test_ref_spur},     {"ring margin", test_ring_margin},     {"model series", test_series},
+      {"reference spur", test_ref_spur},     {"table margin", test_table_margin},     {"ring margin", test_ring_margin},     {"model series", test_series},
       {"DAC pulse", test_dac_pulse},     {"fixture budget", [&] { test_fixture_budget(csv); }},
   };
   for (auto& t : tests) {
