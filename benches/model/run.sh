@@ -48,6 +48,11 @@
 # for its own children: kcsim --jobs KC_MODEL_JOBS/2, model/forkpool.h); every run has its own fixed seeds and
 # the grid's results come back in its order, so the rows are those of the runs one after the other.
 set -euo pipefail
+# Under the sign-off command the transistor loop benches (loop, loop_sq: a fit, then one single-threaded transient
+# of 30 to 45 minutes) set the run's wall time; this bench yields the CPU to them (nice 10, inherited by its
+# children). A scheduling hint only: no deck, step or figure depends on it, and where renice is refused the bench
+# runs as before.
+[ -z "${SIGNOFF_DIR:-}" ] || renice -n 10 -p $$ > /dev/null 2>&1 || true
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 kcsim=${KCSIM:-$root/build/kcsim}
