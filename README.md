@@ -53,13 +53,13 @@ their reason and best figure.
 |---|---|---|---|---|
 | lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -0.30 ps, -2.8 ppm, worst pe 152 ps; 40 cycles from R3, band 7 from kcsim's search) | schematic | loop, tt |
 | lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.30, ss 0.14, ff -0.54 ps; bands 7 / 11 / 4, V0 0.3374 / 0.3241 / 0.3620 V) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 4.99 ps, ss 1.87 ps, ff 3.69 ps | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 4.71 ps, ss 1.75 ps, ff 3.68 ps (CI's run of 1f3ead5; 4.99 / 1.87 / 3.69 in f338cd8's: kc_div's en is 0.4-0.9 ps shorter with w4's gate, docs/blocks.md) | schematic | loop |
 | spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 5.05 ps, ss 6.31 ps, ff 4.32 ps (sigma 1.53 / 1.97 / 1.26 ps; without mismatch 0.89 / -0.05 / 0.97 ps) | schematic | pump |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 11.30 ps (the worst of each: spe_loop tt 4.99 + spe_pump ss 6.31) | schematic | loop + pump |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 11.02 ps (the worst of each: spe_loop tt 4.71 + spe_pump ss 6.31; CI's run of 1f3ead5) | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.254 mW (tt 1.608, ss 1.244; the buffer into 50 fF) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.236 / 0.201 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **0.669 mW, missed** (from the activity of a locked run at 16.4: kcsim's inputs replayed into the routed netlist, 25,280 of 25,280 pins annotated; vectorless 0.686 mW; flow/README.md, signoff/pending stretch-power-logic) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 2.922 mW (2.254 + 0.669) | schematic + extracted layout | loop + flow |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.003 mW, missed** (CI's run of 1f3ead5, the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 0.669 mW before it; signoff/pending stretch-power-logic) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.257 mW (2.254 + 1.003; CI's run of 1f3ead5) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.767 GHz, ss 5.651 GHz, ff 10.351 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.95% | schematic | osc |
@@ -68,12 +68,15 @@ their reason and best figure.
 | cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.39 dB, ss 10.17 dB, ff 12.84 dB; with the ring's noise 3 dB higher 11.52 / 9.04 / 11.97 dB | model | model |
 | lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 8.29 us, ss 9.37 us, ff 7.20 us (medians 4.96 us at each corner; none of 300 over 20 us; docs/calibration.md) | model | model |
 | cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 0.79%, ss 0.83%, ff 0.77%; after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.71 / 0.72 / 0.72%, locked | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | tt -63.5, ss -67.9, ff -61.5 / tt -91.6, ss -93.1, ff -52.3 dBc (ff: a detection bound, the issue "The segmented tone-free quantizer as a second modulator mode") | model | model |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 5.42%, ss 1.50%, ff 18.89% (linear loop: tt 33.02%, ss 12.04%, ff 43.19%); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 1.1 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -63.5, ss -67.9, ff -61.5 dBc / frac_spur **tt -30.21, ss -30.36, ff -29.85 dBc, missed**: the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 16.99, 15.99, the 3-sigma pump; docs/spurs.md; signoff/pending stretch-frac-spur). The earlier figures (-91.6 / -93.1 / -52.3 dBc) were one word and the nominal pump, at tt and ff detection bounds | model | model |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.44%, ss 1.82%, ff 19.28% (CI's run of 1f3ead5; 5.42 / 1.50 / 18.89% in f338cd8's); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 0.7 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.03389 ns (setup; hold +0.04475), fast +0.02953 ns (hold; setup +0.22550); divo 1000 ps at both corners, hold margin 30 ps (flow/README.md, flow/worst_paths.txt) | extracted layout | flow |
-| the segmented quantizer's rows (sq_lock_typical, lock_time_sq, jitter_sq, frac_spur_sq, frac_spur_sq_stretch) | the specification's | **open: not built yet** (signoff/pending; the issue "The segmented tone-free quantizer as a second modulator mode") | - | loop_sq, model |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01736 ns (setup, m through its reset mux; hold +0.04807), fast +0.02807 ns (hold; setup +0.22789); divo 1000 ps at both corners, hold margin 30 ps; the segmented quantizer in eight pipeline stages (CI's run of 1f3ead5; flow/README.md) | extracted layout | flow |
+| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (CI's run of 1f3ead5: loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.85 ps, drift 2.89 ps, +36.6 ppm, worst phase error 5.5 ps less the pattern E Tvco, 190.3 ps as measured; docs/loop.md) | schematic | loop_sq, tt |
+| lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 8.29 us, ff 6.11 us (calibration error 0.97 / 0.90 / 1.00%) | model | model |
+| jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.86 ps** (tt 1.77, ff 1.65; cancellation 29.8 / 30.5 / 30.7 dB); the issue's aim (no worse than the MASH's 1.52 / 1.38 / 1.27 ps) missed (signoff/pending sq-jitter-aim) | model | model |
+| frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -37.09, ss -37.46, ff -37.71 dBc, not met**: lines at 2.499 MHz (words 16.01, 16.01, 15.99, the 3-sigma pump); nominal pump about -51 dBc; the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | model |
 
 Bandwidth and phase margin at the lock point (model, bench model in CI's run of f338cd8; docs/loop.md, "The loop's gain over words
 and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 MHz / 59.0 deg, 16.4 6.13 MHz
@@ -82,14 +85,17 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) moved no row out of its limit on the design of
 an earlier issue; the sweep was not rerun on this issue's design.
 
-The table's figures are those of CI's run of f338cd8 (the release check below), the issue "A clock for a real
-clock tree". Against CI's run of 60ad653 (the issue before): the buffer now drives 50 fF (power_buffer 0.045 ->
-0.236 mW at ff, the duty's spread unchanged); the pump's, DAC's and bias's new sources moved spe_pump (6.12 /
-8.66 / 4.81 -> 5.05 / 6.31 / 4.32 ps) and spe_loop (1.12 / 5.13 / 1.45 -> 4.99 / 1.87 / 3.69 ps) and the
-model's fits; the logic's new register block, clock gates, 17-bit dither and background offset re-trim moved
-cal_error (1.41 / 0.89 / 1.01 -> 0.79 / 0.83 / 0.77%) and the fractional spur at tt (-53.0 -> -91.6 dBc) and
-left lock_time within 0.06 us; model_agreement at ff rose from 16.46 to 18.89% (signoff/pending
-model-agreement-aim). The oscillator's figures moved by at most 0.002 GHz and 0.02 points.
+The table's figures: the rows marked so, and the segmented quantizer's, are those of CI's run of 1f3ead5 (the
+issue "The segmented tone-free quantizer as a second modulator mode"), except the model bench at ss: in that run
+it stopped at the spur set (word 16.998 locked 0.2 mV below the ring's table, docs/failures/spur-set-lock-below-table.md),
+so its figures at ss (jitter, cancellation, lock_time, cal_error, ref_spur, frac_spur and the segmented
+quantizer's) are from `signoff sim signoff/kiloclock.toml model --corner ss` on a clean clone of efeaffb, the fix
+(its own fit, the sign-off command's environment), and equal to the MASH rows of f338cd8's run (jitter 1.517 ps,
+cancellation 10.17 dB, lock_time 9.37 us, cal_error 0.83%). The other rows keep CI's run of f338cd8's figures
+(the issue "A clock for a real clock tree"); in 1f3ead5's run the oscillator, duty and pump rows and the model's
+MASH rows at tt and ff printed the same figures to the digits shown (jitter tt 1.38, ff 1.27 ps; cancellation
+12.39 / 12.84 dB; lock_time 8.29 / 7.20 us; cal_error 0.79 / 0.77%), and lock_typical / lock_corners were 1 at
+every corner.
 
 The plots: the lock transient at tt (docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of
 bench loop at tt in CI's run of f338cd8, the same bench as `make loop CORNER=tt`); tuning curves by band
