@@ -126,34 +126,32 @@ which .ci/run installs from Debian's package iverilog when it is missing):
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's run of the final code of the issue "A clock for a real clock tree": `bash .ci/run` on a clean clone of
-f338cd8 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine). `make test`: 1213
-passed, 0 failed. `signoff run signoff/kiloclock.toml` ended, as printed:
-
-    SIGNOFF OPEN kiloclock (not signed off): 3 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt
-
-(`OPEN spec 20 of 24 items passed, 2409 s`: the four items that failed are the segmented quantizer's rows
-sq_lock_typical, lock_time_sq, jitter_sq and frac_spur_sq, not built yet and listed in signoff/pending, with the
-stretch row frac_spur_sq_stretch printed as not measured; `PASS goals 2 of 2` (static_phase_error_ps 11.297 ps,
-power_total_mw 2.9223 mW); `PASS faults 6 of 6 items passed, 718 s`, with circuit_cp_dn_source_half and
-logic_reach_gate_never regenerated on this issue's pump and requantizer). SIGNOFF OPEN is not a sign-off: it says
-that every failure stands in signoff/pending. **wall 3422 s (57.0 min), 220.52 core-minutes** (the budget: 60
-minutes on 8 cores, aim 30: this run is 3 minutes inside the budget and far over the aim; against 60ad653's 50.7
-min and 185.21 core-minutes, the loop bench at ff grew from 2149 to 2434 s of CPU with the 50 fF buffer, the
-flow from 24.2 to 31.5 core-minutes with the activity replay and the larger logic, the duty bench doubled with
-its 100 fF runs, the pump bench gained its saturation deck). The datasheet step printed that the committed page
-differed (448 lines: the figures of this issue); docs/datasheet.md is that run's page, committed after it with
-this README, flow/worst_paths.txt and pending's figures, documentation only.
+CI's run of the issue "The segmented tone-free quantizer as a second modulator mode": `bash .ci/run` on a clean
+clone of 1f3ead5 (env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine). `make
+test`: 1553 passed, 0 failed. `signoff run signoff/kiloclock.toml` ended `SIGNOFF FAIL kiloclock (not signed off):
+2 passed; failed: spec, faults`: `ERROR spec 17 of 24 items passed, 3772 s`, every error from one cause, the model
+bench at ss stopping in its spur set (word 16.998 locked 0.2 mV below the ring's table), which left its rows at ss
+without a value; `FAIL faults 5 of 6 items passed, 1339 s`, the sixth (circuit_cmp_inputs_swapped, whose row
+cal_error is the model bench's) failing for the same reason; `PASS goals 2 of 2` (static_phase_error_ps 11.02,
+power_total_mw 3.257). The fix (efeaffb, docs/failures/spur-set-lock-below-table.md) was checked with `signoff sim
+signoff/kiloclock.toml model --corner ss` on a clean clone of efeaffb (its own fit; every row printed, the binding
+ones met but frac_spur_sq, which stands in signoff/pending) and `make test` on 9c1b8e9 (1560 passed, 0 failed); CI
+was not run again on it. **wall 5676 s (94.6 min), 465.54 core-minutes**: over the budget of 60 minutes on 8
+cores (aim 30; signoff/pending ci-wall-time): the loop benches and loop_sq set it (their transients ran 40 to 45
+minutes after fits and presets that shared the first 23 minutes with every other bench), then the faults.
+docs/datasheet.md was not regenerated from this run (its model bench at ss gave no figures); it is still the
+page of CI's run of f338cd8.
 
 Every bench simulates what it reports: no bench reads another's results, nothing is cached, and every planted
-fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of f338cd8 (user +
+fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of 1f3ead5 (user +
 system of the bench and its children, from each bench's bench_cpu.txt, which .ci/run lists; tt / ss / ff, s):
-loop 1943 / 1916 / 2434 (its own fit, the preset, 40 cycles, the model's step), model 455 / 486 / 595 (its own
-fit, the noise runs, the start-up grid of 100 cold starts, the offset drift and ring-noise margin runs),
-oscillator 97 / 92 / 105, pump 149 / 140 / 166, duty 103 / 102 / 102, the flow 31.5 core-minutes; the faults'
-runs: the comparator fault's model benches 443 / 391 / 532, the pump fault's pump benches 108 / 83 / 148, the
-layout fault's oscillator benches 64 / 60 / 86, the three logic faults' rebuilds and logic benches (not listed by
-bench). The wall time is the loop bench at ff, then the faults.
+loop 2622 / 2488 / 3528 (its own fit, the preset, 40 cycles, the model's step), loop_sq 3235 at tt (its own fit,
+the preset and its twin over R0..R10, 40 cycles from R11), model 1510 / - / 1710 (its own fit 586 / - / 776 s;
+kcsim 923 / - / 933 s: the noise runs and the start-up grids in both modes, the spur set's 128 open-loop records,
+the offset drift and ring-noise margin runs; at ss it stopped), oscillator 111 / 107 / 126, pump 173 / 162 / 186,
+duty 120 / 122 / 120, the flow 60.9 core-minutes; the faults' runs: the comparator fault's model benches 1443 / - /
+1644, the pump fault's pump benches 153 / 156 / 161, the layout fault's oscillator benches 101 / 100 / 120, the
+three logic faults' rebuilds and logic benches (not listed by bench). The wall time is the loop benches (loop_sq and loop at ff), then the faults.
 
 ## Use
 
