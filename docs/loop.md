@@ -307,7 +307,11 @@ branch's commit bc561d7, whose m series kcsim reproduces unchanged with the late
 
 The model's step comparison is not made in this mode (the bench's header); the linear loop's, for the record:
 33.0% (largest point error 8.0 ps), as the MASH mode's 33.02% (8.54 ps) at tt in CI's run of f338cd8; the linear
-loop takes the DAC's cancellation as exact (linear.awk).
+loop takes the DAC's cancellation as exact (linear.awk). The MASH mode's bench on the same fit after kc_div's w4
+(tt, 2026-12-21, by hand, KC_FIT, w4 = 0 from the logic): locked 1, spe_mean 4.71 ps (CI's run of f338cd8:
+4.99), pe_max 151.5 ps (151.9), drift -0.21 ps (-0.30), -4.1 ppm (-2.8), power 1.608 mW (1.608), step_error_pct
+3.44% (5.42), linear 30.7% (33.0); the causes of these moves (en 0.6 ps shorter with w4 = 0, this run's fit, the
+model of the merged logic branch) were not separated.
 
 ## The model against the transistors (model_agreement)
 
