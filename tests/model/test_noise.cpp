@@ -21,38 +21,13 @@
 #include "noise_run.h"
 #include "spur.h"
 
+#include "checks.h"
+
 using namespace kc::noise;
 
 namespace {
-int g_pass = 0, g_fail = 0;
+using namespace kc_test;
 constexpr double kPi = 3.14159265358979323846;
-
-void check(bool ok, const std::string& what) {
-  if (ok) {
-    ++g_pass;
-  } else {
-    ++g_fail;
-    std::printf("FAIL: %s\n", what.c_str());
-  }
-}
-void near(double got, double want, double tol, const std::string& what) {
-  std::ostringstream s;
-  s << what << ": got " << got << ", want " << want << " +- " << tol;
-  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
-}
-void near_rel(double got, double want, double rel, const std::string& what) {
-  near(got, want, std::fabs(want) * rel, what);
-}
-// f() must throw std::runtime_error whose text contains `text`
-void throws(const std::function<void()>& f, const std::string& text, const std::string& what) {
-  try {
-    f();
-    check(false, what + ": did not throw");
-  } catch (const std::exception& e) {
-    const std::string m = e.what();
-    check(m.find(text) != std::string::npos, what + ": message \"" + m + "\" lacks \"" + text + "\"");
-  }
-}
 
 // The design's second-order core (docs/loop.md): Icp 100 uA, Kvco 6.9 GHz/V, N 16.4, R 750 Ohm, C1 170 pF.
 LoopGain second_order(double td) {
@@ -615,6 +590,21 @@ void test_series() {
 // Its noise by hand: the same codes on a pulse twice as long give twice the white part and four times the
 // flicker part; in the budget the DAC's variance exactly doubles without flicker, and the reference spur
 // spreads each DAC charge over the pulse's own length; a pulse other than 2 or 4 periods fails.
+// The fixture's inputs (noise_example.txt's keys, the design's loop): a MASH 1-1 sequence at 16.4 (open-loop
+// pattern, no loop run) with the pump's currents and overlap, cancellation off and on at an ideal DAC gain.
+NoiseInputs fixture_inputs(const LoopGain& g, double tvco) {
+  const auto e = mash11(26214, 9 * 16384);
+  NoiseInputs in;
+  in.loop = g;
+  in.fit = noise_fit_from(read_fit_file(g_cases + "/noise_example.txt"));
+  in.pump.iup_a = 100.2e-6;
+  in.pump.idn_a = 100.4e-6;
+  in.pump.t_reset_s = 91e-12;
+  in.off = series_from(e, tvco, 1.0, 0, false);
+  in.on = series_from(e, tvco, 1.0, 0, true);
+  return in;
+}
+
 void test_dac_pulse() {
   NoiseFit nf;
   nf.dac_in_a2_hz = 1e-23;
@@ -629,15 +619,7 @@ void test_dac_pulse() {
 
   const LoopGain g = design_loop();
   const double tvco = 1 / g.f0_hz();
-  const auto e = mash11(26214, 9 * 16384);
-  NoiseInputs in;
-  in.loop = g;
-  in.fit = noise_fit_from(read_fit_file(g_cases + "/noise_example.txt"));
-  in.pump.iup_a = 100.2e-6;
-  in.pump.idn_a = 100.4e-6;
-  in.pump.t_reset_s = 91e-12;
-  in.off = series_from(e, tvco, 1.0, 0, false);
-  in.on = series_from(e, tvco, 1.0, 0, true);
+  NoiseInputs in = fixture_inputs(g, tvco);
   NoiseInputs in4 = in;
   in4.on.dac_pulse_vco = 4;
   const Budget b2 = noise_budget(in), b4 = noise_budget(in4);
@@ -666,15 +648,8 @@ void test_fixture_budget(const std::string& csv) {
   // ideal calibration (DAC gain 1) and 5% mismatch left uncorrected, printed for the record
   const LoopGain g = design_loop();
   const double tvco = 1 / g.f0_hz();
-  const auto e = mash11(26214, 9 * 16384);
-  NoiseInputs in;
-  in.loop = g;
-  in.fit = noise_fit_from(read_fit_file(g_cases + "/noise_example.txt"));
-  in.pump.iup_a = 100.2e-6;
-  in.pump.idn_a = 100.4e-6;
-  in.pump.t_reset_s = 91e-12;
-  in.off = series_from(e, tvco, 1.0, 0, false);
-  in.on = series_from(e, tvco, 1.0, 0, true);
+  NoiseInputs in = fixture_inputs(g, tvco);
+  const auto e = mash11(26214, 9 * 16384);  // the fixture's sequence, for its own checks below
   in.power_mw = 0.43;
   const Budget b = noise_budget(in);
   check(b.fixture, "fixture budget is flagged as one");

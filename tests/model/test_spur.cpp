@@ -28,35 +28,14 @@
 #include "openloop.h"
 #include "spur.h"
 
+#include "checks.h"
+
 using namespace kc::noise;
 
 namespace {
-int g_pass = 0, g_fail = 0;
+using namespace kc_test;
 std::string g_cases = "tests/cases/model", g_kcsim = "build/kcsim";
 constexpr double kPi = 3.14159265358979323846;
-
-void check(bool ok, const std::string& what) {
-  if (ok) {
-    ++g_pass;
-  } else {
-    ++g_fail;
-    std::printf("FAIL: %s\n", what.c_str());
-  }
-}
-void near(double got, double want, double tol, const std::string& what) {
-  std::ostringstream s;
-  s << what << ": got " << got << ", want " << want << " +- " << tol;
-  check(std::isfinite(got) && std::fabs(got - want) <= tol, s.str());
-}
-void throws(const std::function<void()>& f, const std::string& text, const std::string& what) {
-  try {
-    f();
-    check(false, what + ": did not throw");
-  } catch (const std::exception& e) {
-    const std::string m = e.what();
-    check(m.find(text) != std::string::npos, what + ": message \"" + m + "\" lacks \"" + text + "\"");
-  }
-}
 
 // the Hann window's response: W(0) = 1, W(1/2) = (0.5 + 0.25 - 0.25/3)^2 (2/pi)^2 / 0.25 = 0.72051, symmetric
 void test_hann() {
