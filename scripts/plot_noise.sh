@@ -17,7 +17,7 @@
 #   --label TEXT names the run in the cold start's title (the command and its fit; the series CSV has no
 #        header for it). --out DIR puts the PNGs elsewhere (default docs/plots). Both inputs may be given at once.
 # The corner defaults to the one the CSV names ("corner X" in its run line), else "tt". Needs gnuplot
-# (Debian's gnuplot-nox). Small PNGs, 800 x 500.
+# (Debian's gnuplot-nox). Small PNGs, 800 x 500 (the cold start 800 x 560: four panels under its title).
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 pn="" series="" corner="" out="$root/docs/plots" fcw=16.4 label="" fit="" kargs=""
@@ -82,7 +82,7 @@ set ylabel "L(f) (dBc/Hz)"
 set grid
 set xrange [1e4:1.25e8]
 set yrange [-170:-70]
-set key bottom left font ",8"
+set key bottom center font ",8"   # below every curve from 100 kHz to 10 MHz (bottom left sat on the ring and filter lines at 10 kHz)
 plot "$pn" using 1:2 every ::1 with lines lw 2 lc rgb "#7b2fbe" title "ring (through 1/(1+L))", \
      "" using 1:3 every ::1 with lines lw 2 lc rgb "#009e73" title "filter resistors (4kTR)", \
      "" using 1:4 every ::1 with lines lw 2 lc rgb "#56b4e9" title "pump", \
@@ -113,7 +113,7 @@ if [ -n "$series" ]; then
   tmax=${marks##*|}; marks=${marks%|*}
   lab=$(printf '%s\n' "${label:-$(basename "$series")}" | fold -s -w 120 | sed 's/"/'"'"'/g' | awk 'NR > 1 { printf "\\n" } { printf "%s", $0 }')
   gnuplot <<END
-set terminal pngcairo size 800,500 font ",9" noenhanced
+set terminal pngcairo size 800,560 font ",9" noenhanced
 set output "$png"
 set datafile separator ","
 set multiplot layout 4,1 title "kiloclock-fracn cold start in the model (kcsim), corner $c: $marks\n$lab" font ",8"
@@ -121,18 +121,28 @@ set grid
 set lmargin 10
 set xrange [0:$tmax]
 set format x ""
+# whole-number ticks on band and trim (codes), few on vc and pe: each panel is about 100 pixels high
 set ylabel "band"
+set ytics 2
+set offsets 0, 0, 0.5, 0.5
 plot "$series" using (\$$ct/1e3):$cb every ::1 with steps lw 2 notitle
 set ylabel "vc (V)"
+set ytics 0.1
+set offsets 0, 0, 0, 0
 plot "$series" using (\$$ct/1e3):$cv every ::1 with lines lw 1 notitle
 set ylabel "DAC trim"
+set ytics 4
+set offsets 0, 0, 0.5, 0.5
 plot "$series" using (\$$ct/1e3):$ctr every ::1 with steps lw 2 notitle
 set format x "%g"
 set xlabel "time from the start (us)"
 set ylabel "pe (ps)"
+set ytics 200
+set offsets 0, 0, 0, 0
 set yrange [-300:300]
-plot "$series" using (\$$ct/1e3):$cpe every ::1 with dots lc rgb "gray" title "pe as measured", \
-     "" using (\$$ct/1e3):(\$$cl == 1 ? \$$cpe - \$$ce * $tvco_ps : NaN) every ::1 with lines lw 1 lc rgb "black" title "pe - E Tvco (locked)"
+set key top right horizontal opaque box font ",8"
+plot "$series" using (\$$ct/1e3):$cpe every ::1 with points pt 7 ps 0.15 lc rgb "gray60" title "pe as measured", \
+     "" using (\$$ct/1e3):(\$$cl == 1 ? \$$cpe - \$$ce * $tvco_ps : NaN) every ::1 with lines lw 1.5 lc rgb "black" title "pe - E Tvco (locked)"
 unset multiplot
 END
   echo "plot_noise: wrote $png"
