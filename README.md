@@ -97,14 +97,23 @@ MASH rows at tt and ff printed the same figures to the digits shown (jitter tt 1
 12.39 / 12.84 dB; lock_time 8.29 / 7.20 us; cal_error 0.79 / 0.77%), and lock_typical / lock_corners were 1 at
 every corner.
 
-The plots: the lock transient at tt (docs/plots/lock_transient_tt.png, scripts/plots.sh from the run folder of
-bench loop at tt in CI's run of f338cd8, the same bench as `make loop CORNER=tt`); tuning curves by band
-(docs/plots/tuning_{tt,ss,ff}.png, scripts/plot_tuning.sh from the oscillator bench's full mode, on the ring of
-an earlier issue with the buffer of that time, 10 fF; the oscillator's figures moved by at most 0.002 GHz since),
-phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control voltage, trim,
-offset code and phase against time; docs/plots/cold_start_{tt,ss}.png), both by scripts/plot_noise.sh from
-kcsim on the committed fits, which are those of the issue "The calibration at every start-up"'s design (the
-pump, DAC and buffer before this issue); these three were not redrawn for this issue.
+The plots (each one's title names its run):
+- the lock transient at tt (docs/plots/lock_transient_tt.png; schematic): scripts/plots.sh from the run
+  folder of bench loop at tt in CI's run of f338cd8, the same bench as `make loop CORNER=tt`. Not redrawn on
+  this design: that needs a loop run, which the issue "A sign-off that fits its time" left to another
+  helper's runs.
+- tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png; schematic): scripts/plot_tuning.sh from
+  `make osc-full CORNER=tt|ss|ff` (the oscillator bench's full mode), run here on commit c09a182,
+  2026-12-21 19:53 to 19:58 UTC; their band-0, band-15 and overlap figures are the results table's osc rows to
+  the digits shown.
+- phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control voltage, DAC
+  trim and phase error against time; docs/plots/cold_start_{tt,ss}.png), both model: `scripts/plot_noise.sh
+  --fit build/model/CORNER/fit.txt` (one kcsim run, `--fcw 16.4 --dac-mismatch 0.05 --cal on --noise`) on
+  fits made here by `benches/model/fit.sh build/model/CORNER CORNER` at commit 4e6c946 (the circuits of
+  c09a182), 2026-12-21 20:01 UTC (tt) and 20:03 UTC (ss). Their jitter (1.38 / 1.52 ps) and cancellation
+  (12.39 / 10.17 dB) are the results table's model rows to the digits shown. These fits are in build/, not
+  committed: tests/cases/model/fit_*.txt, which other tests and the logic bench read, are still the fits of
+  the issue "The calibration at every start-up"'s design.
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
@@ -126,34 +135,33 @@ which .ci/run installs from Debian's package iverilog when it is missing):
     make build && make loop CORNER=tt     # set-up (everything from source), then the main job: the whole loop on transistors
     make test                             # the tests, closing with "N passed, M failed"
 
-CI's runs of the issue "The segmented tone-free quantizer as a second modulator mode" (`bash .ci/run` on a clean
-clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine). Of 1f3ead5: `make test`
-1553 passed, 0 failed; `SIGNOFF FAIL` (spec 17 of 24 in 3772 s, faults 5 of 6 in 1339 s), every failure from one
-cause, the model bench at ss stopping in its spur set (word 16.998 locked 0.2 mV below the ring's table; fixed in
-efeaffb, docs/failures/spur-set-lock-below-table.md); wall 5676 s (94.6 min), 465.54 core-minutes. The landing run
-of 05b1a16 (by the project's landing, not by hand): passed, 5255 s (87.6 min). Its second stop cut the wall time
-(signoff/pending ci-wall-time: the parallel build and tests, the loop benches' step-subset fit, loop_sq's short twin,
-the flow on 4 threads, a slot for every run and the benches' nice levels). CI's run of 1ca1315 (stopped in its faults
-group): `make test` 1605 passed, 0 failed, build and tests 2.3 minutes; spec group 3501 s, 11 of 24 items passed and
-the rest without a value, since the osc, duty, pump and model benches, at nice 19 beside the loops and the flow, were
-stopped by time-outs set for free cores (raised in 287ec20; docs/failures/ci-loops-start-late.md); the loops at
-every corner and loop_sq locked with the figures of CI's run of 1f3ead5 to the digit (spe_loop 4.71 / 1.75 / 3.68 ps,
-model_agreement 3.44 / 1.82 / 19.28%, loop_sq spe 2.75 ps), and the flow gave the same layout and figures (slack slow
-+0.01736, fast +0.02807 ns, 0 violations, power_logic 1.003 mW) in 30.8 minutes. CI's run of 287ec20: `make test` 1605 passed, 0
-failed; `OPEN spec 23 of 24 items passed, 3227 s` (frac_spur_sq alone, in signoff/pending; every other row with the
-figures of the first stop's runs to the digit); `PASS goals 2 of 2`; `PASS faults 6 of 6 items passed, 904 s`;
-`SIGNOFF OPEN`; wall 4266 s (71.1 min), 505.76 core-minutes, over the 60-minute budget (signoff/pending ci-wall-time). docs/datasheet.md is still the page of CI's run of f338cd8.
+What they take on this 8-core machine, which other workers' runs share:
 
-Every bench simulates what it reports: no bench reads another's results, nothing is cached, and every planted
-fault's run simulates afresh (docs/failures/benches-shared-results.md). CPU by bench in the run of 1f3ead5 (user +
-system of the bench and its children, from each bench's bench_cpu.txt, which .ci/run lists; tt / ss / ff, s):
-loop 2622 / 2488 / 3528 (its own fit, the preset, 40 cycles, the model's step), loop_sq 3235 at tt (its own fit,
-the preset and its twin over R0..R10, 40 cycles from R11), model 1510 / - / 1710 (its own fit 586 / - / 776 s;
-kcsim 923 / - / 933 s: the noise runs and the start-up grids in both modes, the spur set's 128 open-loop records,
-the offset drift and ring-noise margin runs; at ss it stopped), oscillator 111 / 107 / 126, pump 173 / 162 / 186,
-duty 120 / 122 / 120, the flow 60.9 core-minutes; the faults' runs: the comparator fault's model benches 1443 / - /
-1644, the pump fault's pump benches 153 / 156 / 161, the layout fault's oscillator benches 101 / 100 / 120, the
-three logic faults' rebuilds and logic benches (not listed by bench). The wall time is the loop benches (loop_sq and loop at ff), then the faults.
+- `make build`: with `make -j2 build` (2 cores; run here, 2026-12-21, at a load of 7 to 13) 64.9 s wall,
+  110.8 s user + 7.8 s system on a clean clone of a6e95b7, and 76.2 s wall, 123.0 s user in a fresh worktree
+  of c09a182; plain `make build` runs one job at a time. On 8 cores, `make -j8 build` as CI builds: 31.9 to
+  57.6 s wall in ten clean-clone runs, 133 s serial unloaded (.ci/run's comment; two other workers' runs on
+  the machine). It prints the compiler's command lines, the last ones linking build/kcsim and the model's
+  tests (build/model/test_model, test_spur), and exits 0.
+- `make loop CORNER=tt`: not run for this page (the loops are another helper's runs here). The same script,
+  as the sign-off bench loop at tt, took 2622 s of CPU in CI's run of 1f3ead5, about 30 minutes of it the
+  transistor loop's one single-threaded transient; its fit has since become the step subset (468 -> 286 s of
+  CPU at tt, signoff/pending ci-wall-time). It prints the `name = number` lines under "Use" below, the last
+  ones `loop_steps` and `loop_iterations`, then four comment lines (`# five-cycle means from R3: ...` three
+  times, `# the band: ...; the fit: ...`), and on stderr `loop bench (tt): CPU U s user + S s system
+  (children)`.
+- `make test`: with `KC_TEST_JOBS=2 make test` (two suites at a time; run here after that build, at a load of
+  10 to 14) 160.8 s wall, 188.1 s user + 13.7 s system on the same clone, and 166.9 s wall, 198.7 s user in
+  the worktree. On 8 cores (`KC_TEST_JOBS` = nproc, as CI runs it): 48.4 to 95.2 s wall in seven clean-clone
+  runs, median 61.2 s, against 340 s one suite at a time at the same load and 247 s serial unloaded (.ci/run's
+  comment). It prints each suite's output whole, in the listed order, and closes with the last suite's block
+  (`== test runner (scripts/suite-runner.sh) (make runner-test)`, `bash tests/runner/test_runner.sh`, `32
+  passed, 0 failed`) and the total, `1605 passed, 0 failed` in both runs here (M must be 0).
+
+CI is `bash .ci/run` on a clean clone: `make -j8 build`, `make test`, then `signoff run` on
+signoff/kiloclock.toml, then the pending list and its wall and CPU time; only the sign-off run's last line,
+`SIGNOFF PASS`, is signed off. The sign-off command `signoff` is a tool the project needs, installed on this
+kind of machine (Sign-off, below). CI's runs so far, with their figures: docs/ci-runs.md.
 
 ## Use
 
@@ -186,9 +194,7 @@ path build count as one case each, passed when they exit 0; a suite that fails t
 line counts as a failure. The suites run side by side, at most `KC_TEST_JOBS` at once (nproc unless set;
 `KC_TEST_JOBS=1` runs them one after the other), each into its own file, and their outputs are printed whole in
 the listed order; `make logic-test` and `make cosim-smoke`, which share the logic bench's build, run one after
-the other (scripts/run-tests.sh says why the others are safe together). On this 8-core machine (clean clones, two other
-workers' runs on it): `make test` 48.4 to 95.2 s wall in seven runs (median 61.2), against 340 s one suite at a time
-at the same load (247 s unloaded); CI builds with `make -j8 build`, 31.9 to 57.6 s (133 s serial, unloaded).
+the other (scripts/run-tests.sh says why the others are safe together). What it takes: "Release check" above.
 
 `make loop` runs the sign-off bench loop's own script and deck (benches/loop/run.sh): the blocks' fit, the
 band from kcsim's band search on it, the preset, 40 reference cycles of the transistor loop, and kcsim on the
@@ -233,7 +239,8 @@ error less its own modulator pattern E Tvco (the same Verilated logic gives the 
 that they agree) is compared point by point: step_error_pct = 100 x rms over the cycles of
 (phi_transistor - phi_model) / 20 ps. A static offset, a slower or faster response or a wrong sign all show;
 the modulator's pattern and a mean cannot hide a difference. No bench reads another bench's results, and
-nothing is cached: each bench, and each planted fault's run, simulates what it reports.
+nothing is cached: each bench, and each planted fault's run, simulates what it reports
+(docs/failures/benches-shared-results.md).
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty` (block benches at
 CORNER=tt|ss|ff), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
@@ -275,6 +282,6 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
-| docs/ | the datasheet (docs/datasheet.md, generated), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
+| docs/ | the datasheet (docs/datasheet.md, generated), CI's runs and their figures (docs/ci-runs.md), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
 | scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh, its suites side by side through suite-runner.sh; make runner-test), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), the datasheet's generator (datasheet.sh), the token pool and job runner that bound the model fit's ngspice runs (jobpool.sh, KC_FIT_JOBS; make pool-test), the benches' nice level under the sign-off command (bench-nice.sh), each bench's CPU (bench-cpu.sh), plots |
 | .ci/run | CI: build, `make test`, the sign-off command on each configuration, then the pending list, wall and CPU time |

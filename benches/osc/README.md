@@ -108,7 +108,8 @@ new kc_buf has the same input inverters, so the ring's rows move by at most 0.04
 with a helper's two ngspice runs (6 periods a band, 1 dropped, 4 counted, split in three transients a voltage:
 benches/osc/window.sh); each row equals the default mode's of CI's run of 55e4f9e to the digits printed. The
 settling figure grows with one period dropped instead of three; it is the spread of the counted periods, not
-a row. docs/plots/tuning_CORNER.png were redrawn from these runs (scripts/plot_tuning.sh).
+a row. docs/plots/tuning_CORNER.png were redrawn from these runs (scripts/plot_tuning.sh), and since from
+fresh `make osc-full` runs on c09a182 (README.md, "The plots").
 CPU: bash `times` of the bench and its children (user + system; two ngspice runs side by side), on this
 8-core machine shared with other runs. The default mode (two transients) at ss with doubled wires took 97 s;
 the previous ring's default mode took 106 to 126 s (its table here before; the cause of the difference was
