@@ -83,7 +83,7 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 
 / 58.1 deg, 19.2 5.98 MHz / 58.3 deg; ss: 12.8 6.03 MHz / 55.3 deg, 16.4 5.81 MHz / 55.9 deg, 19.2 4.40 MHz /
 59.2 deg; ff: 12.8 4.47 MHz / 55.8 deg, 16.4 5.31 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) moved no row out of its limit on the design of
-an earlier issue; the sweep was not rerun on this issue's design.
+an earlier issue (docs/wire2x.md names its runs); the sweep has not been rerun since.
 
 The table's figures: the rows marked so, and the segmented quantizer's, are those of CI's run of 1f3ead5 (the
 issue "The segmented tone-free quantizer as a second modulator mode"), except the model bench at ss: in that run
@@ -97,7 +97,8 @@ MASH rows at tt and ff printed the same figures to the digits shown (jitter tt 1
 12.39 / 12.84 dB; lock_time 8.29 / 7.20 us; cal_error 0.79 / 0.77%), and lock_typical / lock_corners were 1 at
 every corner.
 
-The plots (each one's title names its run):
+The plots (each one's title names its run; drawn with gnuplot 6.0, Debian's gnuplot-nox, which the plot scripts
+name and which CI does not install):
 - the lock transient at tt (docs/plots/lock_transient_tt.png; schematic): scripts/plots.sh from the run
   folder of bench loop at tt in CI's run of f338cd8, the same bench as `make loop CORNER=tt`. Not redrawn on
   this design: that needs a loop run, which the issue "A sign-off that fits its time" left to another
