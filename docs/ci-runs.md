@@ -1,10 +1,11 @@
 # CI runs of kiloclock-fracn
 
 The history of CI's runs (`bash .ci/run` on a clean clone), under a heading for each issue, newest last. The
-paragraphs were README.md's "Release check" as they stood at commit c09a182, moved here unchanged (the issue "A
-sign-off that fits its time" moved them; README.md keeps the two commands, what they take and print). A figure
-here is that run's, on that commit's design: later runs are added below, not written over these. Where the
-README's results table takes a figure from one of these runs, it names the run.
+paragraphs were README.md's "Release check" as it stood at commit c09a182, moved here with every figure unchanged
+and split under headings (the issue "A sign-off that fits its time" moved them; README.md keeps the two commands,
+what they take and what they print); the paragraph on the build and the tests comes from README.md's "Use" and
+.ci/run's comment. A figure here is that run's, on that commit's design: later runs are added below, not written
+over these. Where the README's results table takes a figure from one of these runs, it names the run.
 
 "Wall" and "core-minutes" are the two lines .ci/run prints last (its wall time, and the user + system CPU time
 of its children).
