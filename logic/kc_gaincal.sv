@@ -36,7 +36,11 @@
 //         comparator's noise the bang-bang code wanders a few LSB about the balance, and its mean
 //         is the balance to a fraction of an LSB (oslen_lg < 2: the last code). Range -31..+31.
 //         Then, still with eq = 1 and the kept code, a vote of the comparator over 2^(oslen_lg-1)
-//         periods (the first evaluation after the code change skipped): bias = ups - downs. The
+//         evaluations, in 2^(oslen_lg-1) + 1 periods (the first evaluation after the code change
+//         skipped: it raced the change), so that the shift that scales it (bthr, below) is exact; it
+//         was one evaluation short, 2^(oslen_lg-1) - 1 against the shift's 2^(oslen_lg-1), until the
+//         issue "A sign-off that fits its time" (repair 8). oslen_lg >= 1 (kc_regs' cfg_err refuses 0,
+//         at which oslen_lg - 1 wraps): bias = ups - downs. The
 //         kept code leaves up to half an LSB (0.09 to 0.16 mV) plus the mean's own error, against a
 //         gain signal of about 0.1 mV per 1% at the end of a 128-period window; with the comparator's
 //         noise (0.36 to 0.48 mV rms) far above that residual the vote is linear in it, so every gain
@@ -89,7 +93,7 @@
 // and the comparator's offset does not ("The DAC gain calibration", section "The offset trim over
 // temperature"), so a code set at one temperature is off at another; and the bias vote, the offset's share
 // that every gain decision subtracts, is measured at the code then held: a re-trim renews both. A re-trim takes
-// D + 2^oslen_lg + 2^(oslen_lg-1) periods (400 at the reset: 1.6 us), at most 9% of 16 windows of 256.
+// D + 2^oslen_lg + 2^(oslen_lg-1) + 1 periods (401 at the reset: 1.6 us), at most 9% of 16 windows of 256.
 // cal_act: the trim output is the calibration's (from the start on); os_act: the offset code is.
 // The evaluations of the vote and of maj3 are the comparator's at the falls before the one that ends
 // the window (read at the window's last falls): all made with eq = 0 (needs M >= 4).
@@ -360,9 +364,11 @@ module kc_gaincal (
                         end else n <= n + 16'd1;
                     end
                     U_BIAS: begin  // the offset's vote at the kept code, eq = 1
+                        // evaluations at n = 1 .. 2^(oslen_lg-1): 2^(oslen_lg-1) of them, the count
+                        // bthr's shift assumes (the read at n = 0 raced the code's change)
                         eq <= 1'b1;
-                        if (n != 16'd0) vcnt <= vfin;  // the read at n = 0 raced the code's change
-                        if (n >= lim(oslen_lg - 4'd1)) begin
+                        if (n != 16'd0) vcnt <= vfin;
+                        if ({1'b0, n} >= (17'd1 << (oslen_lg - 4'd1))) begin
                             n      <= 16'd0;
                             phase  <= retrim ? P_TRACK : P_SRCH;
                             retrim <= 1'b0;

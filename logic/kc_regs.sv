@@ -24,15 +24,26 @@
 //     toggle wreq flips. The commit is refused (nothing changes, the staged FRAC stays staged, the
 //     sticky flag cerr rises) when the new word is outside 12.8..19.2, while the previous change is
 //     still in flight (wreq != the synchronised acknowledge), or while the loop is not running
-//     (run_s = 0: pll_en low or not yet seen here);
+//     (run_s = 0: pll_en low or not yet seen here, or cfg_err = 1: the configuration is bad, both other
+//     domains are held in reset, so no acknowledge could come back and a good word must not start the
+//     loop without EN being toggled; the issue "A sign-off that fits its time", repair 5);
 //   - a write to any other address is refused: nothing changes and the sticky flag werr rises.
-// A write to a read-only or reserved address (10..15) is refused and raises werr whatever EN is.
+// A write to a read-only or reserved address (10..15, ID included) is refused and raises werr whatever EN is.
 //
 // The word change handshake (kc_logic, logic/README.md "Clock-domain crossings"): wreq is synchronised
 // into the divider domain, which loads the word into its own registers and passes the toggle to the
 // reference domain, whose toggle comes back as wack through u_ack_sync. wreq is cleared while run_s = 0
 // (both other domains are then in reset or about to be). en_s is pll_en through a 2-flop synchroniser
-// on cfg_clk; run_s = EN & en_s. FRAC and NINT are stable from a commit until its acknowledge.
+// on cfg_clk; run_s = EN & en_s & ~cfg_err (STAT.run). cfg_err cannot change while EN = 1 (no
+// configuration write is taken then, and a commit is checked before it lands), so run_s = 1 means the
+// other domains are released. FRAC and NINT are stable from a commit until its acknowledge.
+//
+// rst_n: this domain's flops are cleared by the pin itself (no synchroniser here). The integrator's
+// requirement (docs/registers.md "rst_n and cfg_clk"): rst_n may fall at any time (asynchronous
+// assertion), but it must RISE synchronously to cfg_clk's rising edge, from a flop on cfg_clk (the SoC's
+// reset synchroniser of its cfg_clk domain), so that every flop of this block leaves reset at the same
+// edge; flow/constraint.sdc times that release (recovery and removal) against cfg_clk. The other domains'
+// clears take rst_n through their own synchronisers (kc_logic).
 //
 // The status (reference domain) comes in through a request/acknowledge handshake with a hold: this block
 // flips sreq; the reference domain (kc_logic) takes a snapshot of its status flops into the holding
@@ -58,7 +69,9 @@
 //          [6] lock [7] lol [8] cfg_err [9] busy [10] run_s [15:12] state
 //  10 LOOP (read) [3:0] band [8:4] trim [14:9] os code (signed, as OVR's)
 //  11 FSTG (read) [15:0] the staged FRAC
-//  12..15 reserved (read 0)
+//  12 ID   (read) [15:8] 0x4B, the block's code ('K') [7:0] 0x19, the register map's version (the design of
+//          the issue "A sign-off that fits its time", number 25): reset and value 0x4B19
+//  13..15 reserved (read 0)
 // A field named *_lg is a base-2 logarithm: the count is 2^field reference periods. The reset values of
 // registers 4..7 are the design's numbers, all in the localparam block below.
 //
@@ -66,9 +79,12 @@
 // hold = 0, eq = 0) when
 //   - the word N = NINT + FRAC/65536 is outside 12.8..19.2: in units of 2^-16, below 838860
 //     (floor(12.8 * 65536)) or above 1258292 (ceil(19.2 * 65536)), so 12.8 and 19.2 rounded
-//     either way are accepted; this also bounds NINT to 12..19, so m = NINT-1..NINT+2 stays in the
-//     divider's 11..21;
+//     either way are accepted; this also bounds NINT to 12..19, so m stays within the divider's 8..31:
+//     NINT-1..NINT+2 = 11..21 with the MASH 1-1 (sq = 0), NINT-2..NINT+3 = 10..22 with the segmented
+//     quantizer (sq = 1);
 //   - lol_bad = 0 or fail_n = 0 (a loss or a failure would be declared with no evidence);
+//   - oslen_lg = 0 (the offset trim's bias vote lasts 2^(oslen_lg-1) periods: at 0 the 4-bit
+//     oslen_lg - 1 wraps to 15, a vote of 16384 periods scaled as one of 1/2; kc_gaincal);
 //   - bwin_lg > 14 (the band counter is 16 bits and a divider at up to twice the reference would
 //     wrap it) or step0_lg > 4 (a first step beyond 16 leaves the 5-bit trim).
 // nint_c is NINT clamped to 12..19: what m carries while idle (equal to NINT for any good word).
@@ -143,7 +159,10 @@ module kc_regs (
     localparam logic [3:0]  TRIES_RST  = 4'd4;       // lock_fail after 4 attempts without lock (4 x 18.6 us = 74 us)
 
     localparam logic [3:0] A_FRAC = 4'd0, A_NINT = 4'd1, A_CTRL = 4'd2, A_OVR = 4'd3, A_SEQ = 4'd4, A_LD = 4'd5,
-                           A_CAL = 4'd6, A_SEQ2 = 4'd7, A_EN = 4'd8, A_STAT = 4'd9, A_LOOP = 4'd10, A_FSTG = 4'd11;
+                           A_CAL = 4'd6, A_SEQ2 = 4'd7, A_EN = 4'd8, A_STAT = 4'd9, A_LOOP = 4'd10, A_FSTG = 4'd11,
+                           A_ID = 4'd12;
+    // ID (address 12, read-only): the block's code 0x4B ('K') and the register map's version 0x19 (25)
+    localparam logic [15:0] ID_VAL = 16'h4B19;
 
     localparam logic [20:0] N_MIN = 21'd838860;   // floor(12.8 * 65536)
     localparam logic [20:0] N_MAX = 21'd1258292;  // ceil(19.2 * 65536)
@@ -153,13 +172,15 @@ module kc_regs (
 
     // pll_en seen here: only the word change uses it (a commit needs the loop running)
     logic en_s, run_s;
+    logic [20:0] word;
     kc_sync #(.W(1), .FALL(1'b0)) u_en_sync (
         .clk  (cfg_clk),
         .rst_n(rst_n),
         .d    (pll_en),
         .q    (en_s)
     );
-    assign run_s = en & en_s;
+    // the loop runs: EN, pll_en seen here and a good configuration (cfg_err holds the other domains in reset)
+    assign run_s = en & en_s & ~cfg_err;
 
     // ---- the word change while running: staging, commit, request/acknowledge toggles ----
     logic [15:0] frac_stg;
@@ -258,10 +279,9 @@ module kc_regs (
     assign tries       = r7[10:7];
     // r6[15]: reserved, stored and read back, drives nothing
 
-    logic [20:0] word;
     assign word   = {nint, frac};
     assign nint_c = (nint < 5'd12) ? 5'd12 : ((nint > 5'd19) ? 5'd19 : nint);
-    assign cfg_err = !word_ok(word) || (lol_bad == 4'd0) || (fail_n == 4'd0) ||
+    assign cfg_err = !word_ok(word) || (lol_bad == 4'd0) || (fail_n == 4'd0) || (oslen_lg == 4'd0) ||
                      (bwin_lg > 4'd14) || (step0_lg > 3'd4);
 
     // ---- status: the snapshot handshake and the sticky flags ----
@@ -348,6 +368,7 @@ module kc_regs (
                               s_lock_fail, cerr, werr, lol_f};
             A_LOOP: rd_mux = {1'b0, os_rd, trim_rd, band_rd};
             A_FSTG: rd_mux = frac_stg;
+            A_ID:   rd_mux = ID_VAL;
             default: rd_mux = 16'd0;
         endcase
     end

@@ -48,7 +48,8 @@ enum InBit { I_DIVO = 0, I_REF = 1, I_RSTN = 2, I_PLLEN = 3, I_CMPQ = 4, I_CFGCL
 constexpr int I_ADDR = 7, I_WDATA = 10, I_ADDR3 = 26;
 // register addresses (docs/registers.md)
 constexpr int R_FRAC = 0, R_NINT = 1, R_CTRL = 2, R_OVR = 3, R_SEQ = 4, R_LD = 5, R_CAL = 6, R_SEQ2 = 7, R_EN = 8,
-              R_STAT = 9, R_LOOP = 10, R_FSTG = 11;
+              R_STAT = 9, R_LOOP = 10, R_FSTG = 11, R_ID = 12;
+constexpr uint32_t ID_VALUE = 0x4B19;  // ID (12): the block's code 0x4B, the register map's version 0x19
 // STAT bits
 constexpr uint32_t S_LOLF = 1, S_WERR = 2, S_CERR = 4, S_LOCKFAIL = 8, S_CALFAIL = 16, S_CALDONE = 32, S_LOCK = 64,
                    S_LOL = 128, S_CFGERR = 256, S_BUSY = 512, S_RUN = 1024;
@@ -171,6 +172,9 @@ struct Plant {
     std::mt19937 rng{12345};
     std::normal_distribution<double> gauss{0.0, 1.0};
     std::function<void(Plant&)> on_ref_fall;  // test hook, after each falling edge of ref
+    // test hook at each rising edge of divo: the outputs the divider captured (sampled before the edge), the
+    // edge's E (2^-16 VCO periods) and whether the calibration path took this edge's charge (loop closed, eq = 0)
+    std::function<void(Plant&, const Out&, int64_t, bool)> on_div_rise;
     bool track_word = false;        // nint/frac from the logic's word in effect (a word change while running)
 
     explicit Plant(Dut& d) : u(d) {}
@@ -238,6 +242,7 @@ struct Plant {
             v += (o.csel() ? 1.0 : -1.0) * kv * (e + qd);
         }
         if (o.eq() || o.hold()) v = 0;
+        if (on_div_rise) on_div_rise(*this, o, e_this, closed && want_closed && !o.eq());
         if (modulated) e_num += (int64_t)m_cur * 65536 - ((int64_t)nint * 65536 + frac);
         // VCO and divider.
         double tvc = 4000.0 / word() * (1.0 + ferr);

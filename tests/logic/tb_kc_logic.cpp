@@ -1515,8 +1515,9 @@ void test_reg_readback(VerilatedContext* ctx) {
     if (b.read(R_EN) != 0) err.push_back("EN reset reads 1");
     if (b.read(R_STAT) & 0x0FFF & ~(uint32_t)S_RUN) err.push_back("STAT after reset " + hex(b.read(R_STAT)) + ", flags not 0");
     if (b.read(R_FSTG) != 26214) err.push_back("staged FRAC after reset " + std::to_string(b.read(R_FSTG)));
+    if ((uint32_t)b.read(R_ID) != ID_VALUE) err.push_back("ID (12) after reset " + hex(b.read(R_ID)) + ", not " + hex(ID_VALUE));
     if (b.out().w4() != 0) err.push_back("w4 (dout[58]) is 1 after reset (CTRL's sq resets to 0, the MASH 1-1)");
-    report("regs-readback-reset", err, "registers 0..8, STAT, FSTG at their reset values");
+    report("regs-readback-reset", err, "registers 0..8, STAT, FSTG, ID at their reset values");
 
     err.clear();
     for (const RegW& r : kRegs) b.write(r.addr, 0xFFFF);  // every bit, reserved ones too
@@ -1558,7 +1559,8 @@ void test_reg_readback(VerilatedContext* ctx) {
         if (b.read(R_STAT) & S_WERR) err.push_back("werr not cleared by writing one to STAT bit 1");
         b.write(a, 0x1234);
         if (!(b.read(R_STAT) & S_WERR)) err.push_back("a write to read-only/reserved address " + std::to_string(a) + " not flagged");
-        if (a >= 12 && b.read(a) != 0) err.push_back("reserved address " + std::to_string(a) + " reads non-zero");
+        if (a == R_ID && (uint32_t)b.read(a) != ID_VALUE) err.push_back("ID (12) reads " + hex(b.read(a)) + " after a write, not " + hex(ID_VALUE));
+        if (a >= 13 && b.read(a) != 0) err.push_back("reserved address " + std::to_string(a) + " reads non-zero");
     }
     for (const RegW& r : kRegs)
         if ((uint32_t)b.read(r.addr) != (r.val & r.mask)) err.push_back("a refused write changed register " + std::to_string(r.addr));
@@ -1566,7 +1568,7 @@ void test_reg_readback(VerilatedContext* ctx) {
     if (!(b.read(R_STAT) & S_WERR)) err.push_back("writing zero to STAT cleared werr");
     b.write(R_STAT, S_WERR);
     if (b.read(R_STAT) & S_WERR) err.push_back("werr not cleared");
-    report("regs-refused-readonly-flagged", err, "writes to 10..15 refused with werr, W1C clears it, zero bits do not");
+    report("regs-refused-readonly-flagged", err, "writes to 10..15 refused with werr (ID unchanged), W1C clears it, zero bits do not");
 }
 
 // The enable ordered with the writes: EN is written on cfg_clk, so the writes on the first cfg_clk edges after
@@ -1823,6 +1825,335 @@ void test_lock_fail(VerilatedContext* ctx) {
     }
 }
 
+
+// ---------------- The review of the issue "A sign-off that fits its time" (repairs 5 and 8) ----------------
+// Each test below names the slip it guards against. The slips were planted one at a time in a scratch copy of
+// logic/ (not committed; the runs are in the issue's report) and each test failed with its slip and passed
+// without it.
+
+// Repair 5: no commit while cfg_err = 1. With a bad configuration both other domains are held in reset, so a
+// commit could never be acknowledged (busy stuck at 1: a driver waiting for busy = 0 hangs) and a good word
+// would clear cfg_err and start the loop without EN being toggled (docs/registers.md: the configuration is
+// changed only with EN = 0). Two bad configurations, each enabled with pll_en = 1: (a) lol_bad = 0 (a tuning
+// field), then FRAC 13107 staged and NINT 18 written: the commit must be refused (cerr = 1), NINT and FRAC
+// unchanged, busy 0, run 0, cfg_err 1 and state 0 over 500 cycles; (b) the word 20.4 (out of range), then the
+// good word 16.4 committed: refused likewise, cfg_err stays 1, m stays clamp(20) = 19 and the state 0 (the
+// loop not started). (c), the control: the same steps with a good configuration are taken (busy, then the
+// acknowledge, NINT 18, state MANUAL). Guards: `commit` without cfg_err (the review's simulation).
+void test_commit_cfg_err(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        int bad;            // 0: the control
+        uint32_t ld, nint;  // register 5 and the starting NINT
+        uint32_t frac_new, nint_new;
+    } ts[] = {{"lol-bad-zero", 1, 0x4806, 16, 13107, 18}, {"word-20.4", 1, 0x4846, 20, 26214, 16}, {"control-good", 0, 0x4846, 16, 13107, 18}};
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        b.write(R_LD, t.ld);
+        b.write(R_NINT, t.nint);
+        b.write(R_FRAC, 26214);
+        b.write(R_CTRL, C_MANUAL | C_CANCEL | C_CAL);
+        if (b.out().cfg_err() != t.bad) err.push_back("cfg_err " + std::to_string(b.out().cfg_err()) + " before the enable");
+        b.enable();
+        b.set(I_PLLEN, 1);
+        b.cfg_idle(3);
+        for (int k = 0; k < 10; ++k) { cycle(b, err, "enabled"); b.cfg_idle(); }
+        uint32_t st0 = (uint32_t)b.read(R_STAT);
+        if (t.bad && (st0 & S_RUN)) err.push_back("STAT.run = 1 with cfg_err (the loop is held in reset)");
+        if (!t.bad && !(st0 & S_RUN)) err.push_back("STAT.run = 0 with a good configuration");
+        b.write(R_FRAC, t.frac_new);
+        b.write(R_NINT, t.nint_new);
+        uint32_t st = (uint32_t)b.read(R_STAT);
+        int busy_seen = 0, state_max = 0, m_bad = 0;
+        const int clamp = t.nint < 12 ? 12 : (t.nint > 19 ? 19 : (int)t.nint);
+        for (int k = 0; k < 500; ++k) {
+            Rec z = cycle(b, err, "after the commit");
+            b.cfg_idle();
+            state_max = std::max(state_max, b.out().state());
+            if (t.bad && z.m != clamp) ++m_bad;
+            if (k % 50 == 49) busy_seen += !!(b.read(R_STAT) & S_BUSY);
+        }
+        uint32_t st2 = (uint32_t)b.read(R_STAT);
+        int nint_rd = b.read(R_NINT), frac_rd = b.read(R_FRAC);
+        if (t.bad) {
+            if (!(st & S_CERR)) err.push_back("the commit with cfg_err = 1 raised no cerr");
+            if (st & S_BUSY) err.push_back("busy = 1 after the refused commit");
+            if (busy_seen) err.push_back("busy read 1 in " + std::to_string(busy_seen) + " of 10 reads over 500 cycles");
+            if (nint_rd != (int)t.nint || frac_rd != 26214)
+                err.push_back("NINT/FRAC read " + std::to_string(nint_rd) + "/" + std::to_string(frac_rd) + ", changed by a refused commit");
+            if (!(st2 & S_CFGERR) || !b.out().cfg_err()) err.push_back("cfg_err cleared by a commit while EN = 1");
+            if (state_max != 0) err.push_back("the loop started (state " + std::to_string(state_max) + ") without EN being toggled");
+            if (m_bad) err.push_back(std::to_string(m_bad) + " cycles with m != clamp(NINT) = " + std::to_string(clamp));
+        } else {
+            if (st & S_CERR) err.push_back("the control's commit was refused (cerr)");
+            if (!(st & S_BUSY)) err.push_back("the control's commit shows no busy");
+            if (st2 & S_BUSY) err.push_back("the control's busy did not fall");
+            if (nint_rd != (int)t.nint_new || frac_rd != (int)t.frac_new) err.push_back("the control's commit did not land");
+            if (state_max != 1) err.push_back("the control is not in MANUAL (state " + std::to_string(state_max) + ")");
+        }
+        char info[160];
+        snprintf(info, sizeof info, "STAT after the commit 0x%04X, after 500 cycles 0x%04X, NINT %d, state max %d", st, st2, nint_rd, state_max);
+        report(std::string("commit-cfg-err-") + t.name, err, info);
+    }
+}
+
+// A word committed and acknowledged, in manual mode at 16.4 (the plant-free lock-step driver): returns the Dut
+// with cfg_clk idle after the acknowledge is back (busy read 0). The commit is NINT 18 with FRAC 13107 staged.
+void commit_18_2(Dut& b, std::vector<std::string>& err) {
+    setup_manual(b, 16, 26214, 1, 8, 16);
+    b.set(I_PLLEN, 1);
+    b.cfg_idle(2);
+    for (int k = 0; k < 20; ++k) { cycle(b, err, "before the commit"); b.cfg_idle(); }
+    b.write(R_FRAC, 13107);
+    b.write(R_NINT, 18);
+}
+
+// Slip 8b, the acknowledge synchroniser cut to one stage (kc_regs u_ack_sync): busy = wreq != ack_s must fall
+// only after two cfg_clk edges have sampled the acknowledge. After a commit, cfg_clk stops while divo and ref
+// run 40 cycles (the divider takes the word, the reference domain flips its acknowledge: the word in effect
+// is 18.2). Then STAT is read at single cfg_clk edges: each read shows the state before its edge, so with
+// two stages the first two reads show busy = 1 (the first edge fills the first flop, the second the second)
+// and the third busy = 0; one stage shows 0 at the second read, three at the fourth.
+void test_ack_sync_two_stages(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    commit_18_2(b, err);
+    for (int k = 0; k < 40; ++k) cycle(b, err, "cfg_clk stopped");
+    if (b.word_in_effect() != ((18u << 16) | 13107u)) err.push_back("the divider domain did not take the word 18.2");
+    int r[4];
+    for (int& x : r) x = !!(b.read(R_STAT) & S_BUSY);
+    if (!(r[0] == 1 && r[1] == 1 && r[2] == 0 && r[3] == 0))
+        err.push_back("busy at reads 1..4 " + std::to_string(r[0]) + std::to_string(r[1]) + std::to_string(r[2]) + std::to_string(r[3]) +
+                      ", want 1100 (two synchroniser stages)");
+    char info[120];
+    snprintf(info, sizeof info, "busy at the reads after the acknowledge %d%d%d%d", r[0], r[1], r[2], r[3]);
+    report("regs-ack-sync-two-stages", err, info);
+}
+
+// Slip 8e, wreq not cleared when run_s falls (kc_regs): after an acknowledged commit (wreq = 1, the other
+// domains' toggles 1) the loop is stopped, by pll_en = 0 with EN = 1 and by EN = 0. The other domains' toggles
+// clear with their reset, so wreq must clear too: busy must read 0 while stopped, and after the restart a new
+// commit must be taken at once (a stale wreq would show as a change in flight: refused, cerr). With the slip
+// busy reads 1 while stopped and the restart replays the old change.
+void test_wreq_cleared_on_stop(VerilatedContext* ctx) {
+    for (int by_en : {0, 1}) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        commit_18_2(b, err);
+        int busy_done = 1;
+        for (int k = 0; k < 60 && busy_done; ++k) {
+            cycle(b, err, "acknowledge");
+            b.cfg_idle();
+            if (k > 10) busy_done = !!(b.read(R_STAT) & S_BUSY);
+        }
+        if (busy_done) err.push_back("the acknowledge did not come back");
+        if (by_en) b.disable(); else b.set(I_PLLEN, 0);
+        for (int k = 0; k < 6; ++k) { cycle(b, err, "stopped"); b.cfg_idle(); }
+        uint32_t st = (uint32_t)b.read(R_STAT);
+        if (st & S_BUSY) err.push_back("busy = 1 while stopped (wreq not cleared when run_s fell)");
+        if (st & S_RUN) err.push_back("run = 1 while stopped");
+        if (by_en) b.enable(); else b.set(I_PLLEN, 1);
+        b.cfg_idle(2);
+        for (int k = 0; k < 2; ++k) { cycle(b, err, "restarted"); b.cfg_idle(); }
+        b.write(R_STAT, S_CERR);
+        b.write(R_FRAC, 26214);
+        b.write(R_NINT, 17);
+        uint32_t st2 = (uint32_t)b.read(R_STAT);
+        if (st2 & S_CERR) err.push_back("a commit right after the restart was refused (a stale change in flight)");
+        if (b.read(R_NINT) != 17) err.push_back("NINT " + std::to_string(b.read(R_NINT)) + " after the commit of 17.4 at the restart");
+        char info[120];
+        snprintf(info, sizeof info, "STAT while stopped 0x%04X, after the new commit 0x%04X", st, st2);
+        report(std::string("regs-wreq-cleared-") + (by_en ? "EN-0" : "pll_en-0"), err, info);
+    }
+}
+
+// Slip 8d, cfg_err's boundaries: each tuning field's last good value and first bad one (docs/registers.md's
+// ranges): bwin_lg 14 good, 15 bad (the review planted the boundary at 14); step0_lg 4 / 5; oslen_lg 1 / 0
+// (refused since this issue: kc_gaincal's bias vote lasts 2^(oslen_lg-1) periods); fail_n 1 / 0; lol_bad 1 / 0.
+// A good value must also let the loop start (state leaves 0 with EN and pll_en).
+void test_cfg_err_bounds(VerilatedContext* ctx) {
+    struct F {
+        const char* name;
+        int addr;
+        uint32_t word;
+        int want;
+    } fs[] = {
+        {"bwin_lg-14", R_SEQ, 0x8308u | (14u << 4), 0}, {"bwin_lg-15", R_SEQ, 0x8308u | (15u << 4), 1},
+        {"step0_lg-4", R_SEQ2, 12u | (4u << 4) | (4u << 8), 0}, {"step0_lg-5", R_SEQ2, 12u | (5u << 4) | (4u << 8), 1},
+        {"oslen_lg-1", R_LD, 0x4046u | (1u << 8), 0}, {"oslen_lg-0", R_LD, 0x4046u, 1},
+        {"fail_n-1", R_CAL, (0x72B7u & ~0x0F00u) | (1u << 8), 0}, {"fail_n-0", R_CAL, 0x72B7u & ~0x0F00u, 1},
+        {"lol_bad-1", R_LD, 0x4816u, 0}, {"lol_bad-0", R_LD, 0x4806u, 1},
+    };
+    std::vector<std::string> err;
+    std::string seen;
+    for (const F& f : fs) {
+        Dut b(ctx);
+        b.write(f.addr, f.word);
+        int ce = b.out().cfg_err(), ce_rd = !!(b.read(R_STAT) & S_CFGERR);
+        b.enable();
+        b.set(I_PLLEN, 1);
+        int st = 0;
+        for (int k = 0; k < 6; ++k) {
+            cycle(b, err, f.name);
+            st = std::max(st, b.out().state());
+        }
+        if (ce != f.want || ce_rd != f.want) err.push_back(std::string(f.name) + ": cfg_err pin " + std::to_string(ce) + ", STAT " + std::to_string(ce_rd) + ", want " + std::to_string(f.want));
+        if ((st != 0) != (f.want == 0)) err.push_back(std::string(f.name) + ": state reached " + std::to_string(st));
+        seen += std::string(f.name) + "=" + std::to_string(ce) + " ";
+    }
+    report("cfg-err-bounds", err, seen);
+}
+
+// Slip 8c, a write-one-to-clear beating a new event at the same edge (kc_regs' sticky lol_f: a loss at the edge
+// of a clear must win). A loss of lock (a 1% frequency error, as in lol-sticky-and-cleared); cfg_clk stops
+// until the loss has been counted in the reference domain, then moves one edge at a time with 10 reference
+// periods between edges (so every crossing completes between two edges), each edge a read of STAT. The run is
+// deterministic and is replayed three times: (ref) reads only: the edge k at which lol_f is set (its read
+// shows it at edge k+1); (same) the W1C written at edge k instead of the read: lol_f must still be 1; (after)
+// the W1C at edge k+1: lol_f must be 0 (the clear works once the event is in). A clear that wins at the same
+// edge gives 0 in (same).
+std::vector<int> lolf_replay(VerilatedContext* ctx, int clear_at, std::vector<std::string>& err) {
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    p.u.write(2, C_CANCEL);
+    p.pll_en(1);
+    p.on_ref_fall = [&](Plant& q) { q.u.cfg_idle(); };
+    p.run_until(8e6);
+    if (!b.out().lock()) err.push_back("no lock before the disturbance");
+    p.ferr = 0.01;
+    bool lost = false;
+    p.on_ref_fall = [&](Plant& q) {
+        if (q.u.out().lol()) lost = true;
+        if (q.u.out().state() == 2) q.ferr = 0;
+    };
+    p.run_periods(400);
+    p.on_ref_fall = nullptr;
+    if (!lost) err.push_back("no loss of lock");
+    std::vector<int> lf;
+    for (int e = 0; e < 16; ++e) {
+        if (e == clear_at) {
+            b.write(R_STAT, S_LOLF);
+            lf.push_back(-1);
+        } else {
+            lf.push_back(!!(b.read(R_STAT) & S_LOLF));
+        }
+        p.run_periods(10);
+    }
+    return lf;
+}
+
+void test_w1c_same_edge(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    std::vector<int> ref = lolf_replay(ctx, -1, err);
+    int k = -1;  // the edge that set lol_f: the first read showing it is at edge k + 1
+    for (size_t e = 1; e < ref.size(); ++e)
+        if (ref[e] && !ref[e - 1]) { k = (int)e - 1; break; }
+    std::string trace;
+    for (int x : ref) trace += std::to_string(x);
+    if (k < 1 || k > 12 || ref[0]) err.push_back("the reference run's lol_f reads " + trace + ": no clean setting edge");
+    std::vector<int> same, after;
+    if (err.empty()) {
+        same = lolf_replay(ctx, k, err);
+        after = lolf_replay(ctx, k + 1, err);
+        for (int e = 0; e < k; ++e)
+            if (same[e] != ref[e] || after[e] != ref[e]) err.push_back("the replays differ from the reference before edge " + std::to_string(k));
+        if (same[k + 1] != 1 || same.back() != 1) err.push_back("a W1C at the edge of the loss cleared lol_f (the clear beat the event)");
+        if (after[k + 2] != 0 || after.back() != 0) err.push_back("a W1C at the edge after the loss did not clear lol_f");
+    }
+    std::string ts, ta;
+    for (int x : same) ts += x < 0 ? "W" : std::to_string(x);
+    for (int x : after) ta += x < 0 ? "W" : std::to_string(x);
+    char info[200];
+    snprintf(info, sizeof info, "lol_f set at edge %d; reads ref %s, W1C at it %s, W1C after it %s", k, trace.c_str(), ts.c_str(), ta.c_str());
+    report("regs-w1c-loses-to-event", err, info);
+}
+
+// Slip 8a, the reach test's gate at both ends (kc_gaincal's gate must be 1 only in a reach test at trim 0: at
+// trim 31 there is no stronger code, and a gated DAC there would weaken it further). Two runs with the reach
+// tests told apart by their length (register 6 = cal_word(2): tracking windows of 256 at most, tests of 512):
+// a DAC far too strong (g(0) = 1.10, tests at trim 0) and one far too weak (g(31) = 0.90, tests at 31). In the
+// tests' integration, on the divider edges with |E| >= 1/8 (a code of 7 or more, never 0 ungated), the DAC's
+// pulse must be dropped (d = 0) on one edge in 53 at trim 0 (within 20%) and on none at trim 31. The test-less
+// gate would pass every other check: at trim 31 a test asking up fails whatever the gate.
+void test_reach_gate_ends(VerilatedContext* ctx) {
+    struct T {
+        const char* name;
+        double g_end;
+        int trim_end;
+    } ts[] = {{"trim-0-gated", 1.10, 0}, {"trim-31-not-gated", 0.90, 31}};
+    for (const T& t : ts) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.g16 = t.g_end / (1.0 + p.tstep * (t.trim_end - 16));
+        p.offset_v = 1e-3;
+        p.noise_v = 0.05e-3;
+        long cur_big = 0, cur_drop = 0, big = 0, drop = 0, ntests = 0, run = 0, last_eq = 0;
+        p.on_div_rise = [&](Plant&, const Out& o, int64_t e, bool charged) {
+            if (charged && o.trim() == t.trim_end && std::llabs(e) >= 8192) {
+                ++cur_big;
+                cur_drop += o.d() == 0;
+            }
+        };
+        WinLog wl;
+        cal_run(p, wl, 30.0, cal_word(2), [&](Plant&, const Out& o) {
+            if (!o.eq() && o.lock()) ++run;
+            else {
+                if (o.eq() && !last_eq && run == 512) { big += cur_big; drop += cur_drop; ++ntests; }
+                if (o.eq() && !last_eq) cur_big = cur_drop = 0;
+                run = 0;
+            }
+            last_eq = o.eq();
+        });
+        const double frac = big ? (double)drop / big : 0;
+        if (ntests < 3 || big < 2000) err.push_back("only " + std::to_string(ntests) + " reach tests, " + std::to_string(big) + " edges at trim " + std::to_string(t.trim_end));
+        if (t.trim_end == 0 && (frac < 0.8 / 53 || frac > 1.2 / 53)) err.push_back("dropped share at trim 0 " + std::to_string(frac) + ", not 1/53");
+        if (t.trim_end == 31 && drop != 0) err.push_back(std::to_string(drop) + " pulses dropped in reach tests at trim 31 (the gate is for trim 0 only)");
+        char info[200];
+        snprintf(info, sizeof info, "%ld reach tests at trim %d, %ld edges with |E| >= 1/8, %ld dropped (1/%.1f)", ntests, t.trim_end, big, drop,
+                 drop ? (double)big / drop : 0.0);
+        report(std::string("cal-reach-gate-") + t.name, err, info);
+    }
+}
+
+// The bias vote's length (kc_gaincal, this issue's repair of item 8): every gain decision subtracts the offset's
+// share bias x (M/4) / 2^(oslen_lg-1), so the bias vote must take exactly 2^(oslen_lg-1) evaluations (it took
+// one less). A noise-free comparator left with a residual offset far above the gain signal (the plant's offset
+// trim LSB 2 mV, the offset 0.9 mV: the kept code leaves 0.9 or -1.1 mV) answers the same way at every
+// evaluation, in the bias vote and in every gain window alike, so the vote minus the offset's share is exactly 0
+// and no window is decisive: the trim must stay at its start (16) through the search and tracking. With
+// oslen_lg = 2 the bias vote has 2 evaluations: one short (1) scales to half the share, a margin of M/8 (16 of
+// the dead band's 11 at M = 128): decisive windows, the trim runs to an end. Run at oslen_lg 2 and, as a
+// control, at the reset (8), where one evaluation short is 1 in 128.
+void test_bias_vote_exact(VerilatedContext* ctx) {
+    for (int L : {2, 8}) {
+        std::vector<std::string> err;
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.g16 = 1.0;
+        p.noise_v = 0;
+        p.os_lsb_v = 2e-3;
+        p.offset_v = 0.9e-3;
+        p.u.write(R_LD, 0x4046u | ((uint32_t)L << 8));
+        WinLog wl;
+        int tmin = 16, tmax = 16, state_max = 0;
+        cal_run(p, wl, 25.0, 0, [&](Plant&, const Out& o) {
+            if (o.lock() && o.state() >= 7) { tmin = std::min(tmin, o.trim()); tmax = std::max(tmax, o.trim()); }
+            state_max = std::max(state_max, o.state());
+        });
+        if (state_max < 8) err.push_back("the calibration did not reach tracking (state max " + std::to_string(state_max) + ")");
+        if (wl.w.size() < 8) err.push_back("only " + std::to_string(wl.w.size()) + " gain windows");
+        if (tmin != 16 || tmax != 16) err.push_back("the trim moved (" + std::to_string(tmin) + ".." + std::to_string(tmax) + ") on the offset alone");
+        char info[160];
+        snprintf(info, sizeof info, "oslen_lg %d: %zu gain windows, trim %d..%d, offset code %d", L, wl.w.size(), tmin, tmax, b.out().os_val());
+        report("cal-bias-vote-exact-oslen-" + std::to_string(L), err, info);
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1874,6 +2205,13 @@ int main(int argc, char** argv) {
     test_status_readback(ctx.get());
     test_lol_sticky_clear(ctx.get());
     test_lock_fail(ctx.get());
+    test_commit_cfg_err(ctx.get());
+    test_ack_sync_two_stages(ctx.get());
+    test_wreq_cleared_on_stop(ctx.get());
+    test_cfg_err_bounds(ctx.get());
+    test_w1c_same_edge(ctx.get());
+    test_reach_gate_ends(ctx.get());
+    test_bias_vote_exact(ctx.get());
     printf("%d passed, %d failed\n", g_passed, g_failed);
     return g_failed ? 1 : 0;
 }
