@@ -113,19 +113,34 @@ set_output_delay -clock cfg_clk -min 0 $cfg_outputs
 # ---------------------------------------------------------------------------------------------------
 # Crossings (the logic's description, section "Clock-domain crossings"), each with its reason
 # ---------------------------------------------------------------------------------------------------
-# rst_n (din[2]) and pll_en (din[3]): asynchronous. Every path from them ends at an asynchronous clear
-# (the registers', and the reset synchronisers' u_div_rsync, u_ref_rsync, u_refp_rsync, u_regs.u_en_sync) or
-# at the D input of the word change's run synchroniser u_regs.u_en_sync (pll_en no longer gates the writes:
-# the register EN does, in the cfg_clk domain): assertion needs no clock and release is
-# synchronous to each domain through its own 2-flop synchroniser. They keep a bound rather than a full
-# false path: at most 1000 ps from the pin to every clear and to the synchroniser's D (clock latency
-# ignored; the input delay of 0 is only the paths' reference), and no hold or removal check (the
-# release is resampled by the synchronisers). A bound is stricter than the false path that the logic's
-# description's table of crossings allows.
-set async_inputs [get_ports {din[2] din[3]}]
+# pll_en (din[3]): asynchronous. Every path from it ends at an asynchronous clear (the reset synchronisers
+# u_div_rsync, u_div_rsync_m and u_ref_rsync, through en_n) or at the D input of the word change's run
+# synchroniser u_regs.u_en_sync (pll_en does not gate the writes: the register EN does, in the cfg_clk
+# domain): assertion needs no clock and release is synchronous to each domain through its own 2-flop
+# synchroniser. It keeps a bound rather than a full false path: at most 1000 ps from the pin to every clear
+# and to the synchroniser's D (clock latency ignored; the input delay of 0 is only the paths' reference), and
+# no hold or removal check (the release is resampled by the synchronisers). A bound is stricter than the
+# false path that the logic's description's table of crossings allows.
+set async_inputs [get_ports {din[3]}]
 set_input_delay -clock cfg_clk 0 $async_inputs
 set_max_delay -ignore_clock_latency -from $async_inputs 1000
 set_false_path -hold -from $async_inputs
+
+# rst_n (din[2]): the power-on reset. The cfg_clk domain (kc_regs) has no reset synchroniser of its own: the
+# integrator's requirement (docs/registers.md "rst_n and cfg_clk"; the issue "A sign-off that fits its time",
+# repair 6) is that rst_n may fall at any time but rises synchronously to cfg_clk's rising edge, from a flop of
+# the SoC's cfg_clk domain. It is timed so: an input launched on cfg_clk's rising edge like the bus's (valid at
+# most 20% of the period after the edge, unchanged for at least 50 ps after it), so that its release is a
+# recovery (setup) and removal (hold) check at every kc_regs flop's asynchronous clear, in the path group
+# "asynchronous" of flow/timing.tcl's figures. Its other ends are the clears of the other domains' reset
+# synchronisers (u_refp_rsync directly; u_div_rsync, u_div_rsync_m, u_ref_rsync through en_n): asynchronous
+# there, released through those synchronisers, so bounded like pll_en (1000 ps, latency ignored, no hold or
+# removal check), not timed against clk_div or clk_ref.
+set rst_input [get_ports {din[2]}]
+set_input_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] $rst_input
+set_input_delay -clock cfg_clk -min 50 $rst_input
+set_max_delay -ignore_clock_latency -from $rst_input -to [get_clocks {clk_div clk_ref}] 1000
+set_false_path -hold -from $rst_input -to [get_clocks {clk_div clk_ref}]
 
 # cfg_clk -> clk_div and clk_ref: every path between these clocks starts at a register field or at
 # cfg_err (kc_regs) and is quasi-static: the fields change only at cfg_clk edges where the register EN was 0,
@@ -144,7 +159,33 @@ set_false_path -hold -from $async_inputs
 # clock-to-clock false path covers exactly these paths (the outputs that mix register fields with
 # domain values, band, trim and os timed against clk_ref and m = nint + y against clk_div, have their
 # register part covered here too: static while the loop runs).
-set_false_path -from [get_clocks cfg_clk] -to [get_clocks {clk_div clk_ref}]
+# One set of paths is not quasi-static and is bounded instead (the issue "A sign-off that fits its time",
+# repair 7): the word's data, kc_regs' FRAC and NINT flops (u_regs.frac, u_regs.nint), into the divider domain
+# (wword's load mux, the MASH's x through wload, m's reset mux and cfg_err into the reset synchronisers'
+# D). A commit flips wreq and loads FRAC/NINT at the same cfg_clk edge; u_wreq_sync's first flop can take
+# the flip at the first divo fall after it, and wword (and the MASH's x, through wload) takes the word at the
+# second fall after that one. So the word must arrive within two divo periods of the commit, less the
+# synchronisers' and wword's setup and the skew between the two launches and the two captures (tens of ps):
+# a datapath-only maximum delay (latency ignored) of 1.5 divo periods, 1500 ps, leaves 400 ps of that. No hold
+# check (the data is stable from the commit to the acknowledge). Into clk_ref they stay false (they reach it
+# only through cfg_err, quasi-static: a commit keeps it 0). Every other cfg_clk register (all the registers of
+# the domain, found by all_registers, but the FRAC and NINT flops) keeps the false path to both clocks.
+set word_regs {}
+set other_cfg_regs {}
+foreach reg [all_registers -clock cfg_clk -cells] {
+  if { [regexp {^u_regs\.(frac|nint)\\?\[} [get_full_name $reg]] } {
+    lappend word_regs $reg
+  } else {
+    lappend other_cfg_regs $reg
+  }
+}
+if { [llength $word_regs] != 21 } {
+  error "constraint.sdc: [llength $word_regs] FRAC/NINT register cells found in kc_regs, not 21"
+}
+set_false_path -from [get_clocks cfg_clk] -to [get_clocks clk_ref]
+set_false_path -from $other_cfg_regs -to [get_clocks clk_div]
+set_max_delay -ignore_clock_latency -from $word_regs -to [get_clocks clk_div] [expr {1.5 * $clk_div_period}]
+set_false_path -hold -from $word_regs -to [get_clocks clk_div]
 
 # clk_div -> clk_ref, the divider cycle count: a 16-bit Gray code (kc_divmon) into the 16-bit 2-flop
 # synchroniser u_gray_sync on ref's falling edge. One bit changes per divider cycle, so the bus's bits

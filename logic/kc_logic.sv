@@ -113,6 +113,13 @@ module kc_logic (
     );
 
     // ---------------- reset synchronisers ----------------
+    // The cfg_clk domain (kc_regs) has none: it takes rst_n as it is, and the integrator releases rst_n
+    // synchronously to cfg_clk's rising edge (a flop of the SoC's cfg_clk domain; its assertion may come at any
+    // time). flow/constraint.sdc times that release as recovery and removal at every kc_regs flop
+    // (docs/registers.md "rst_n and cfg_clk"; the issue "A sign-off that fits its time", repair 6: a
+    // synchroniser here would take the first two cfg_clk edges after rst_n's rise, which the transistor
+    // loop's deck and kcsim use for their first writes). rst_n reaches the other domains only through their
+    // synchronisers (u_div_rsync, u_ref_rsync through en_n, and u_refp_rsync).
     // Each domain is cleared at once (asynchronously) by rst_n = 0, pll_en = 0 or EN = 0 (kc_regs' enable
     // bit, a cfg_clk flop), and leaves reset at the second active edge of its own clock after all three
     // are 1, provided the configuration is good (cfg_err = 0: quasi-static, ordered by the same
