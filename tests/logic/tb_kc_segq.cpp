@@ -11,16 +11,36 @@
 // carries, s_d = 2 c_{d+1} - c_d - x_0[d]) equal to t_d[n] - t_d[n-1]; t_d = 0 before and at the first
 // sample (Property 3) and y = 0, E = 0 until the first valid output; the running sum E = sum (y - FRAC/2^16)
 // (in 2^-16 VCO periods, t = sum 2^d t_d as well) with |E| < 2, e = floor(t/2) and e_int - e_res/65536 =
-// ceil(t/2)/65536; |mean(y) - FRAC/65536| < 2/N (|E| < 2 bounds the sum); the draws r_d of the 16 blocks
-// pairwise different sequences (at lags 0..16) and each uniform. Pooled over all cases, per block and
+// ceil(t/2)/65536; |mean(y) - FRAC/65536| < 2/N (|E| < 2 bounds the sum); the draws r_d of the 16 blocks, as
+// this bench reads them from the LFSR (bits d + 16 i, its own copy of the RTL's wiring), pairwise different
+// sequences (at lags 0..16) and each uniform. That reader shares the RTL's assumption: a random bit shared by
+// two blocks in both the RTL and the reader passed it (the review of the issue "A sign-off that fits its
+// time", item 8), so the independence of the blocks' draws is checked from the RTL's block states alone
+// (segq-blocks-independent, below), without the reader. Pooled over all cases, per block and
 // parity, the transition counts (t_d[n-1] -> t_d[n]) against the rows of A_o / A_e (equation 115) and the
-// counts of s_d against S_o / S_e (equation 117): every cell of probability 0 must be empty and every other
+// counts of s_d against S_o / S_e (equation 117), s_d taken from the datapath's carries (the s that built y),
+// not from the states: every cell of probability 0 must be empty and every other
 // count k of a row of n samples within 5 sigma, |k - n p| <= 5 sqrt(n p (1 - p)) + 1; a row of at least
 // 1600 samples (n p >= 100 for p = 1/16) is then tight enough that a probability off by a factor of 2 or a
 // swapped row fails (the bench's garbled cases: the checker run against a wrong matrix must fail).
+// What the S check adds: S_o / S_e are A_o / A_e relabelled (s = t[n] - t[n-1] given the row t[n-1]: the bench
+// checks that the two printed matrices agree so, segq-matrix-S-is-A-shifted), and the exact per-sample check
+// above already holds the carries' s equal to the states' difference, so the S counts are the A counts
+// relabelled: segq-matrix-S is a check of the datapath's s against equation 117 and of the printed matrices'
+// consistency, not a second statistical test of the draws.
+// The blocks' independence (segq-blocks-independent): over the pooled streams, for every pair of blocks (a, b)
+// at the same fall (lag 0) and with b one fall later (lag 1; a != b: a block's own next state is its next row, so
+// its consecutive choices are not testable this way), the
+// joint counts of their choices (the next state of each, within the rows t_d[n-1] and parities of both), a
+// chi-square test of independence per pair summed over the row pairs (each row pair's table with every
+// expected count >= 5; df = sum (k_a - 1)(k_b - 1)); z = (chi2 - df) / sqrt(2 df) must stay within 6 for all
+// 480 pair-lags, over the 23 pooled streams and one long stream of 400000 samples of its own (word 16 + 1/3). The checker's own power: two simulated blocks with the RTL's thresholds, drawing 4-bit
+// numbers that share one bit (the least significant, the weakest), over the same number of samples, must fail,
+// and independent ones must pass (segq-independence-checker).
 // A word change while running: E stays exact with the word that rode along with each sample.
 // Prints one line a test and, last, exactly "N passed, M failed"; exits non-zero on a failure.
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdint>
 #include <cstdio>
@@ -106,6 +126,12 @@ struct Pool {
     int64_t s[K][2][5][9] = {};  // block, parity, t[n-1]+2, s+4
     int map[K][2][5][16];        // the next state seen for (block, parity, t[n-1], r): -9 none yet
     int64_t map_bad = 0;         // a second, different next state for the same (block, parity, t[n-1], r)
+    // joint choices of block a at fall f and block b at fall f + lag (lag 0, 1): [a][b][lag][row_a][row_b][next_a][next_b],
+    // row = parity * 5 + t[n-1] + 2, next = t[n] + 2
+    std::vector<int64_t> joint = std::vector<int64_t>(static_cast<size_t>(K) * K * 2 * 10 * 10 * 5 * 5, 0);
+    static size_t ji(int a, int b, int lag, int ra, int rb, int na, int nb) {
+        return ((((((static_cast<size_t>(a) * K + b) * 2 + lag) * 10 + ra) * 10 + rb) * 5 + na) * 5) + nb;
+    }
     Pool() { for (auto& a : map) for (auto& b : a) for (auto& c : b) for (auto& v : c) v = -9; }
 };
 
@@ -207,6 +233,56 @@ Run simulate(const Case& cs, int falls) {
 
 inline int tget(uint64_t packed, int d) { return sx3(static_cast<int>((packed >> (3 * d)) & 7)); }
 
+// Chi-square test of independence summed over the row pairs: tab(ra, rb, na, nb) gives the joint counts of two
+// blocks' next states (na, nb: 0..4) within the row pair (ra, rb: 0..9). Each row pair's table enters with the
+// categories of nonzero margin, when every expected count (row margin x column margin / n) is >= 5; returns
+// z = (chi2 - df) / sqrt(2 df), df = sum (k_a - 1)(k_b - 1); 0 with df = 0 (nothing testable); df out.
+template <typename Tab>
+double indep_z(Tab tab, int& df_out) {
+    double chi2 = 0;
+    int df = 0;
+    for (int ra = 0; ra < 10; ++ra)
+        for (int rb = 0; rb < 10; ++rb) {
+            double ma[5] = {}, mb[5] = {}, n = 0;
+            for (int i = 0; i < 5; ++i)
+                for (int j = 0; j < 5; ++j) {
+                    const double c = static_cast<double>(tab(ra, rb, i, j));
+                    ma[i] += c; mb[j] += c; n += c;
+                }
+            if (n == 0) continue;
+            int ka = 0, kb = 0;
+            double emin = 1e300;
+            for (int i = 0; i < 5; ++i) if (ma[i] > 0) ++ka;
+            for (int j = 0; j < 5; ++j) if (mb[j] > 0) ++kb;
+            if (ka < 2 || kb < 2) continue;
+            for (int i = 0; i < 5; ++i)
+                for (int j = 0; j < 5; ++j)
+                    if (ma[i] > 0 && mb[j] > 0) emin = std::min(emin, ma[i] * mb[j] / n);
+            if (emin < 5) continue;
+            for (int i = 0; i < 5; ++i)
+                for (int j = 0; j < 5; ++j) {
+                    if (ma[i] == 0 || mb[j] == 0) continue;
+                    const double e = ma[i] * mb[j] / n, dd = static_cast<double>(tab(ra, rb, i, j)) - e;
+                    chi2 += dd * dd / e;
+                }
+            df += (ka - 1) * (kb - 1);
+        }
+    df_out = df;
+    return df ? (chi2 - df) / std::sqrt(2.0 * df) : 0.0;
+}
+
+// The RTL's draw-to-state thresholds (kc_segq nxt_e / nxt_o, as cumulative sixteenths of A_e / A_o in the
+// column order -2..+2): the next state for row t (-2..2), parity o, draw r (0..15).
+int next_by_threshold(int o, int t, int r) {
+    const Mat& A = o ? kAo : kAe;
+    int acc = 0;
+    for (int c = 0; c < 5; ++c) {
+        acc += A[t + 2][c];
+        if (r < acc) return c - 2;
+    }
+    return 2;
+}
+
 // one case: the exact checks; the pooled counts go into pool
 void run_case(const Case& cs, Pool& pool) {
     const int N = cs.n, F = N + NS + 1;
@@ -216,6 +292,10 @@ void run_case(const Case& cs, Pool& pool) {
     std::vector<int> ys(N + 1, 0);
     std::vector<int64_t> tsum(N + 1, 0);  // t = sum 2^d t_d after sample n
     int bad_parity = 0, bad_s = 0, bad_state0 = 0, bad_hold = 0;
+    // each block's choice at each fall (index f - 1): row = parity * 5 + t[n-1] + 2, next = t[n] + 2; -1: none
+    std::vector<std::array<int8_t, K>> crow(F), cnext(F);
+    for (auto& v : crow) v.fill(-1);
+    for (auto& v : cnext) v.fill(-1);
     for (int n = 1; n <= N; ++n) {
         const int w = run.word_in[n - 1];  // sample n entered stage 0 at fall n
         const int frac = w & 0xFFFF;
@@ -235,10 +315,12 @@ void run_case(const Case& cs, Pool& pool) {
             t += static_cast<int64_t>(tnew) << d;
             if (told >= -2 && told <= 2 && tnew >= -2 && tnew <= 2) {
                 pool.a[d][o][told + 2][tnew + 2]++;
+                crow[f - 1][d] = static_cast<int8_t>(o * 5 + told + 2);
+                cnext[f - 1][d] = static_cast<int8_t>(tnew + 2);
                 int& mp = pool.map[d][o][told + 2][run.r[f - 1][d]];
                 if (mp == -9) mp = tnew;
                 else if (mp != tnew) ++pool.map_bad;
-                if (s >= -4 && s <= 4) pool.s[d][o][told + 2][s + 4]++;
+                if (sdp >= -4 && sdp <= 4) pool.s[d][o][told + 2][sdp + 4]++;  // the datapath's s (carries)
             } else {
                 err.push_back(fmt("sample %.0f block %.0f: state %.0f -> %.0f outside -2..2", n, d, told, tnew));
             }
@@ -246,6 +328,17 @@ void run_case(const Case& cs, Pool& pool) {
         ys[n] = static_cast<int>(x);
         tsum[n] = t;
     }
+    // the joint choices for the independence test (block states only; no LFSR reader)
+    for (int f = 0; f < F; ++f)
+        for (int lag = 0; lag < 2 && f + lag < F; ++lag)
+            for (int a = 0; a < K; ++a) {
+                if (crow[f][a] < 0) continue;
+                for (int b = 0; b < K; ++b) {
+                    if (lag == 0 && a == b) continue;
+                    if (crow[f + lag][b] < 0) continue;
+                    pool.joint[Pool::ji(a, b, lag, crow[f][a], crow[f + lag][b], cnext[f][a], cnext[f + lag][b])]++;
+                }
+            }
     // Property 3: every block's state 0 until its stage's first sample
     for (int d = 0; d < K; ++d)
         for (int f = 1; f <= d / B; ++f)
@@ -337,6 +430,10 @@ int main(int argc, char** argv) {
                              fr(words[i]), s ? 0x5EED0000ull + 16 * i + s : 0, 10000});
             pooled.push_back(s != 0 || std::string(names[i]) == "16.4");
         }
+    // a long run for the blocks' independence (pooled: a stream of its own)
+    // (16 + 1/3: FRAC 21845 is odd, so block 0 runs on A_o, whose odd thresholds use every bit of its draw)
+    cases.push_back({"long-16+1/3-seed", 16, fr(16.0 + 1.0 / 3.0), 0x5EED2000ull, 400000});
+    pooled.push_back(1);
     Case chg{"word-change-16.4-to-13.001", 16, fr(16.4), 0, 10000};
     chg.nint2 = 13; chg.frac2 = fr(13.001); chg.change_at = 5001;
     chg.seed_lo = 0x5EED1000ull;
@@ -370,7 +467,73 @@ int main(int argc, char** argv) {
                 err.insert(err.end(), e1.begin(), e1.end());
             }
         if (seen != K * 2 * 5 - 2) err.push_back(fmt("%.0f rows seen, %.0f expected", seen, K * 2 * 5 - 2));
-        report("segq-matrix-S", err, fmt("%.0f rows", seen));
+        report("segq-matrix-S", err, fmt("%.0f rows (s from the datapath's carries)", seen));
+    }
+    // equation 117 as printed against 115: every S row is the A row of the same state shifted by it
+    {
+        std::vector<std::string> err;
+        for (int o = 0; o < 2; ++o)
+            for (int r = 0; r < 5; ++r)
+                for (int c = 0; c < 9; ++c) {
+                    const int tn = c - 4 + (r - 2);  // s = t[n] - t[n-1]
+                    const int want = (tn >= -2 && tn <= 2) ? (o ? kAo : kAe)[r][tn + 2] : 0;
+                    if ((o ? kSo : kSe)[r][c] != want) err.push_back(fmt("S row t=%+.0f s=%+.0f (parity %.0f) differs from A's", r - 2, c - 4, o));
+                }
+        report("segq-matrix-S-is-A-shifted", err, "the printed S_o / S_e are A_o / A_e relabelled by s = t[n] - t[n-1]");
+    }
+    // the blocks' independence from the block states alone (header)
+    int64_t joint_n = 0;
+    {
+        std::vector<std::string> err;
+        double zmax = 0, zsum = 0;
+        int tests = 0, dfmin = 1 << 30, worst_a = -1, worst_b = -1, worst_l = -1;
+        for (int lag = 0; lag < 2; ++lag)
+            for (int a = 0; a < K; ++a)
+                for (int b = 0; b < K; ++b) {
+                    if (a == b) continue;  // a block with itself: its next state is its next row (not testable so)
+                    int df = 0;
+                    const double z = indep_z([&](int ra, int rb, int i, int j) { return pool.joint[Pool::ji(a, b, lag, ra, rb, i, j)]; }, df);
+                    if (a == 0 && b == 1 && lag == 0)
+                        for (int ra = 0; ra < 10; ++ra) for (int rb = 0; rb < 10; ++rb) for (int i = 0; i < 5; ++i) for (int j = 0; j < 5; ++j)
+                            joint_n += pool.joint[Pool::ji(a, b, lag, ra, rb, i, j)];
+                    ++tests;
+                    zsum += z;
+                    dfmin = std::min(dfmin, df);
+                    if (std::fabs(z) > zmax) { zmax = std::fabs(z); worst_a = a; worst_b = b; worst_l = lag; }
+                    if (df < 20) err.push_back(fmt("blocks %.0f, %.0f lag %.0f: only %.0f degrees of freedom testable", a, b, lag, df));
+                    if (std::fabs(z) > 6) err.push_back(fmt("blocks %.0f, %.0f lag %.0f: z = %.1f (df %.0f): their choices are not independent", a, b, lag, z, df));
+                }
+        if (tests != 2 * K * (K - 1)) err.push_back(fmt("%.0f pair-lags tested, not %.0f", tests, 2 * K * (K - 1)));
+        report("segq-blocks-independent", err, fmt("%.0f pair-lags, %.0f samples a pair, min df %.0f, max |z| %.2f (blocks %.0f, ", tests, joint_n, dfmin, zmax, worst_a) +
+                                                   fmt("%.0f, lag %.0f), mean z %.2f", worst_b, worst_l, zsum / std::max(1, tests)));
+    }
+    // the independence checker's power: two simulated blocks with the RTL's thresholds, rows and parities drawn
+    // as the quantizer visits them (each block's next state becomes its row), over joint_n samples; their 4-bit
+    // draws independent (must pass) or sharing bit 0 (must fail) or bit 3 (must fail)
+    {
+        std::vector<std::string> err;
+        std::string info;
+        for (int share = -1; share < 4; share += (share < 0 ? 1 : 3)) {
+            std::vector<int64_t> tab(10 * 10 * 5 * 5, 0);
+            uint64_t z = 0xC0FFEEull + static_cast<uint64_t>(share + 1);
+            auto rnd = [&]() { z ^= z << 13; z ^= z >> 7; z ^= z << 17; return z; };
+            int ta = 0, tb = 0;
+            for (int64_t k = 0; k < joint_n; ++k) {
+                const uint64_t u = rnd();
+                const int oa = static_cast<int>(u & 1), ob = static_cast<int>((u >> 1) & 1);
+                int ra = static_cast<int>((u >> 8) & 15), rb = static_cast<int>((u >> 12) & 15);
+                if (share >= 0) rb = (rb & ~(1 << share)) | (ra & (1 << share));
+                const int na = next_by_threshold(oa, ta, ra), nb = next_by_threshold(ob, tb, rb);
+                tab[((static_cast<size_t>(oa * 5 + ta + 2) * 10 + (ob * 5 + tb + 2)) * 5 + (na + 2)) * 5 + (nb + 2)]++;
+                ta = na; tb = nb;
+            }
+            int df = 0;
+            const double zz = indep_z([&](int ra_, int rb_, int i, int j) { return tab[((static_cast<size_t>(ra_) * 10 + rb_) * 5 + i) * 5 + j]; }, df);
+            info += (share < 0 ? std::string("independent") : "bit " + std::to_string(share) + " shared") + fmt(" z %.1f (df %.0f); ", zz, df);
+            if (share < 0 && std::fabs(zz) > 6) err.push_back(fmt("independent draws failed: z %.1f", zz));
+            if (share >= 0 && std::fabs(zz) <= 6) err.push_back("a shared bit " + std::to_string(share) + fmt(" went unnoticed: z %.1f", zz));
+        }
+        report("segq-independence-checker", err, info);
     }
     // the draw-to-state map itself: for every (block, parity, state) row seen, the next state must be a
     // function of the 4-bit draw r, defined for all 16 values, and each next state must take exactly 16 p of
