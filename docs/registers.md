@@ -15,12 +15,38 @@ logic's description ("logic/: the kiloclock-fracn logic", section "Clock-domain 
 | cfg_wdata[15:0] | din[25:10] | write data |
 | cfg_rdata[15:0] | dout[57:42] | read data: a flop loaded at every rising edge of cfg_clk with the register at cfg_addr (so the data of the address presented before edge k is there after edge k); reads have no side effect |
 | pll_en | din[3] | hardware enable, asynchronous: with rst_n and the register EN, lets the loop run |
-| rst_n | din[2] | power-on reset, asynchronous, low: every register to its reset value, every domain into reset |
+| rst_n | din[2] | power-on reset, low: every register to its reset value, every domain into reset; asserted at any time, **released synchronously to cfg_clk** (below) |
 
 cfg_clk must run for a write, a read, a word change while running and for the status to follow; it may stop
 otherwise (the configuration then holds).
 
+### rst_n and cfg_clk: the integrator's requirements
+
+- **rst_n** may fall at any time (it clears every flop at once, no clock needed), but it must **rise
+  synchronously to cfg_clk's rising edge**: from a flop of the SoC's cfg_clk domain (its reset synchroniser),
+  valid at most 20% of the cfg_clk period after the edge and unchanged for at least 50 ps after it, the same
+  budget as cfg_we, cfg_addr and cfg_wdata. The register block (the cfg_clk domain) has no reset synchroniser
+  of its own: a two-flop one would swallow the first two cfg_clk edges after the release, which the transistor
+  loop's deck and the model use for their first writes (logic/kc_logic.sv, "reset synchronisers"). The flow
+  times the release as recovery and removal checks at every register flop (flow/constraint.sdc, rst_n); the
+  divider and reference domains take rst_n through their own two-flop synchronisers, so for them its release
+  may be asynchronous. The first write may come at the first cfg_clk edge after the release.
+- **cfg_clk**: rising edge, timed at 500 MHz (2000 ps, 50% duty; the project's assumption, the specification
+  is silent): any slower rate works, a faster one is not timed (the status crossing from ref is bounded by one
+  cfg_clk period). It may stop whenever no write, read, word change or status read is under way; it has no
+  required phase or ratio to ref or divo (every crossing is synchronised).
+- **pll_en**: asynchronous, either edge at any time (synchronised in every domain that uses it).
+
 ## The map
+
+Reset values as words (what a read returns after rst_n; the fields' reset values below):
+
+| addr | 0 FRAC | 1 NINT | 2 CTRL | 3 OVR | 4 SEQ | 5 LD | 6 CAL | 7 SEQ2 | 8 EN | 9 STAT | 10 LOOP | 11 FSTG | 12 ID | 13..15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reset | 0x6666 | 0x0010 | 0x0003 | 0x0108 | 0x8368 | 0x4846 | 0x72B7 | 0x043C | 0x0000 | 0x0000 | 0x0108 | 0x6666 | 0x4B19 | 0x0000 |
+
+(LOOP and STAT are read-only; after rst_n with EN = 0 LOOP shows OVR's band 8, trim 16, offset 0 and STAT all 0.
+tests/logic's regs-readback-reset reads every one of these back, make logic-test, run here.)
 
 | addr | name | bits | field | reset | access |
 |---|---|---|---|---|---|
@@ -53,11 +79,13 @@ otherwise (the configuration then holds).
 | | | 7 | lol: a loss of lock since the enable (the pin dout[37]) | 0 | read |
 | | | 8 | cfg_err (live, this domain) | 0 | read |
 | | | 9 | busy: a word change in flight (live) | 0 | read |
-| | | 10 | run: EN = 1 and pll_en seen high (live) | 0 | read |
+| | | 10 | run: EN = 1, pll_en seen high and cfg_err = 0 (live): the loop is released | 0 | read |
 | | | 15:12 | state (the sequencer's code, below) | 0 | read |
 | 10 | LOOP | 3:0 / 8:4 / 14:9 | band / trim / offset code (signed, as OVR's) in use | 8 / 16 / 0 | read |
 | 11 | FSTG | 15:0 | the staged FRAC (the last FRAC write) | 26214 | read |
-| 12..15 | | | reserved | 0 | read 0 |
+| 12 | ID | 15:8 | the block's code, 0x4B ('K') | 0x4B | read |
+| | | 7:0 | the register map's version, 0x19 (25: the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x19 | read |
+| 13..15 | | | reserved | 0 | read 0 |
 
 **CTRL.sq (bit 6), the modulator.** 0 (reset): the MASH 1-1, the logic as it was before the segmented quantizer
 (kcsim's per-period series identical to the byte). 1: the segmented quantizer of the issue "The segmented
@@ -66,14 +94,77 @@ over the words 12.8..19.2; the divider covers 8..31), a running sum E in (-2, +2
 DAC's 6 bits with its pulse twice as long (the pin w4 = dout[58] = sq: the divider holds the DAC's enable for 4
 VCO periods instead of 2), so the same trim calibrates. The first modulated divider edge comes 4 edges later
 than with the MASH (R11 instead of R3; the quantizer's pipeline of 8 stages). Like every CTRL bit it is written only while
-EN = 0; the mode not selected is held in reset (and the quantizer's clock gated off in the MASH mode).
+EN = 0; the mode not selected is held in reset (its flops keep their values; the quantizer's clock is not gated:
+its flops take divo in the MASH mode too, kc_segq.sv "Power" and flow/README.md "Clocks").
 
 Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
 (4 ns each). What each tuning field does is in the logic's description ("Registers", and the modules).
 
+## The fields that work together
+
+- **The calibration's on/off**: the gain calibration runs when cal_en = 1, trim_ovr_en = 0 and manual = 0
+  (cal_on). trim_ovr_en = 1 or manual = 1 turns it off whatever cal_en says: the trim is then trim_ovr for
+  good. os_ovr_en = 1 skips only the comparator's offset trim (the offset code is os_ovr; the gain
+  calibration still runs, its bias vote at that code). cancel_en = 0 (no cancellation) leaves the
+  calibration nothing to weigh: it holds its trim in state 9.
+- **trim_ovr and os_ovr are the calibration's start values**: with the calibration on, the gain search starts
+  from trim_ovr (16 at reset) and the offset trim from os_ovr (0); until each has started (and while the loop
+  is disabled) the pins carry those values. A start far from the balance costs search steps (step0_lg below).
+- **band_ovr**: the band while idle, and for good with band_ovr_en = 1 or manual = 1 (no search: SETTLE goes
+  straight to CLOSE). The search itself always starts at band 8.
+- **manual = 1** (the transistor loop bench's mode): no hold, no eq, no search, no calibration; band, trim
+  and offset code are band_ovr, trim_ovr and os_ovr from the write on; the lock detector runs.
+
+## The tuning fields: legal ranges, and the values that break the calibration
+
+"Refused": cfg_err = 1, the loop stays in reset (STAT.cfg_err, the pin dout[36]); a refused configuration is
+never half-run. "Run" says which values were simulated here; every other value is allowed but was not run.
+Times are in reference periods of 4 ns.
+
+| field | legal | refused | run | what breaks, or what to keep |
+|---|---|---|---|---|
+| FRAC, NINT | N = NINT + FRAC/65536 in 12.8..19.2 | outside | 12.8 .. 19.2 (the logic bench's words) | - |
+| settle_lg | 0..15 | - | 8 | the held halves and the bias need about 1 us to settle: below 8 (1.02 us) not run |
+| bwin_lg | 0..14 | 15 (the 16-bit count would wrap) | 6 (14 and 15 only for cfg_err) | one count is 2^-bwin_lg of the target: below 5 (3% a count, about half the smallest band step) the search may pick a band a step off |
+| bwait_lg | 0..15 | - | 3 | below 2 the first count after a band change still sees the old band |
+| lockk_lg | 0..15 | - | 8, 7 (logic bench reg4-lockk7) | lock after 2^lockk_lg good periods bounds the frequency error below 0.5 / 2^lockk_lg: small values lock early on a wrong frequency; must stay below close_lg |
+| lolwin_lg / lol_bad | 0..15 / 1..15 | lol_bad = 0 | 6 / 4 | lol_bad > 2^lolwin_lg never declares a loss |
+| oslen_lg | 1..15 | 0 (its bias vote's length 2^(oslen_lg-1) would wrap) | 8 (2 in a logic test) | 1: no averaging of the offset code (the last code) and a bias vote of one evaluation; a re-trim (os_refresh) lasts 2^dump_lg + 2^oslen_lg + 2^(oslen_lg-1) + 1 periods after every 16 tracking windows of up to 2^wint_lg, so with wint_lg 11 it holds the gain trim 27% of the time at oslen_lg 13 and 60% at 15 (1.2% at the reset 8) |
+| dump_lg | 0..15 | - | 4 | the dump must equalise the halves: below 4 (64 ns) not run |
+| win0_lg | 0..13 | - | 7 | **below 2 breaks the calibration**: kc_gaincal needs windows of M >= 4 periods (a vote over the last quarter); with fewer a decision is one evaluation against the offset's share rounded to 0 or -1 (biased one way), and the signal test (M/4 edges) passes on nothing; above 13 the reach tests' 2^(win0_lg+2) is capped at 2^15 |
+| wint_lg | 0..15 | - | 11, 8 (logic tests) | below win0_lg + 2 no tracking window is long enough to set cal_done by a held vote (a bracket still sets it) |
+| fail_n | 1..15 | 0 | 2, 3 | - |
+| os_refresh, maj3, vote | 0/1 | - | 1, 1, 1 (vote 0 with maj3 1 only in tests/logic's cal-noise-0.38mV-maj3, printed, not judged) | vote = 0 decides on one evaluation (maj3 = 0) or the majority of three, and every such decision moves the trim (the dead band applies to the vote only) |
+| close_lg | 0..15 | - | 12, 8 (logic test) | **close_lg <= lockk_lg never locks** (the CLOSE window ends before 2^lockk_lg good periods can pass): every attempt fails, lock_fail after tries |
+| step0_lg | 0..4 | 5..7 (a first step beyond 16 leaves the trim) | 3, 2 (logic bench reg7-step4) | the search reaches trim_ovr +- (2^(step0_lg+1) - 1): from 16 with 3 the whole 1..31; smaller values leave the rest to tracking (a step a window) |
+| tries | 0..15 | - | 4, 3, 0 | 0 retries for ever (no lock_fail) |
+| band_ovr, trim_ovr, os_ovr | 0..15, 0..31, -32..31 | - | the loop bench's presets | os_ovr -32 acts as -31 |
+
+The boundaries of the refusals (bwin_lg 14/15, step0_lg 4/5, oslen_lg 1/0, fail_n 1/0, lol_bad 1/0) are each
+checked by tests/logic's cfg-err-bounds (make logic-test, run here).
+
+## Times for a driver's time-outs
+
+| what | typical | worst | from |
+|---|---|---|---|
+| lock (STAT.lock) after the enable, cold start | 3.23..3.30 us (the 30 cold starts at the reset registers, words 12.8..19.2, tt/ss/ff fits) | 3.5 us, the logic bench's limit (3.23 us is the sequence's minimum: settle 256 + search 4 x (8 + 64) + 2 + lock 256 periods) | model: `make logic-bench` (benches/logic, the committed fits) run here on this design, 2026-12-21: lock_us of every case |
+| lock with the calibration within 2% (lock_time) | 4.96 us in most of those cold starts (4.39..7.20 us over them) | 9.37 us at ss (8.29 tt, 7.20 ff), none of 300 start-ups (seeds 1..20 x DAC mismatch -10..+10%) over 20 us | typical: the same logic bench run; worst: model, CI's run of 287ec20, the design before this issue (docs/calibration.md; with the bias vote one period longer, this issue's repair, the grid was not rerun) |
+| cal_done after the enable | as lock_time (cal_done is what lock_time waits for) | as above | as above |
+| lock_fail (the sequencer gives up) | - | tries x (settle + search + 2^close_lg) = 4 x 18.6 us = 74 us with the reset values | the logic's counts (tests/logic lock-fail-tries-3 checks them) |
+| busy after a commit | about 3 divo + 3 ref + 2 cfg_clk periods (about 30 ns at divo = ref = 4 ns, cfg_clk 2 ns) | 3 divo periods (at most 10 ns each while the loop searches) + 3 x 4 ns + 3 cfg_clk periods: under 50 ns + 3 cfg_clk periods | the handshake's synchronisers (logic/README.md "The word change while running"); tests/logic regs-ack-sync-two-stages |
+| relock after a word change | as the cold start's lock, less SETTLE's first period: about 3.2 us | as lock | the sequence (SETTLE, SEARCH, CLOSE) |
+
+Suggested time-outs: lock 100 us (past the sequencer's own 74 us, so that lock_fail answers first); cal_done
+20 us after the enable (the specification's lock_time limit; the model's worst is 9.37 us); busy 1 us with
+cfg_clk running (busy never rises on a refused commit: cerr does).
+
 Status bits 3..7, 15:12 and LOOP come from the reference domain through a snapshot handshake (below): they lag
-the pins by about 3 reference and 3 cfg_clk periods (tens of ns) and are always one consistent snapshot;
-bits 0..2, 8..10 are this domain's own.
+the pins by about 3 reference and 3 cfg_clk periods (tens of ns) and each read is one consistent snapshot;
+bits 0..2, 8..10 are this domain's own. **STAT and LOOP read one after the other may come from different
+snapshots**: the copy is renewed every few cfg_clk edges, so a read of STAT and then of LOOP can straddle a
+renewal (LOOP's band or trim newer than STAT's state). A driver that needs both from one instant reads STAT,
+LOOP, STAT again and keeps the pair when the two STAT reads agree (bits 3..7, 15:12), or reads them while the
+status is steady (state 8 with cal_done, or state 0).
 
 ## Rules
 
@@ -100,7 +191,10 @@ bits 0..2, 8..10 are this domain's own.
    (STAT.busy = 0) and the word lies in 12.8..19.2. FRAC and NINT take it at that edge, busy rises, the divider
    takes the word within about 3 divider cycles, the sequencer goes back to SETTLE (no lol) and searches, closes
    and locks again. Otherwise the commit is refused: nothing changes (the staged FRAC stays staged) and cerr
-   rises. cfg_err is never raised by a commit (the word is checked first).
+   rises. cfg_err is never raised by a commit (the word is checked first), and no commit is taken while
+   cfg_err = 1 (STAT.run = 0 then: both other domains are held in reset, so the change could never be
+   acknowledged, and a good word must not start the loop behind EN's back); to leave a bad configuration,
+   write EN = 0, fix it, and enable again.
 3. busy falls when the acknowledge is back (about 3 divider, 3 reference and 2 cfg_clk periods); only then is a
    next commit taken.
 
@@ -133,14 +227,14 @@ bits 0..2, 8..10 are this domain's own.
 | flag | where | set by | cleared by |
 |---|---|---|---|
 | lol_f | STAT 0 | each loss of lock (the lock detector's flag falling while locked, or in manual mode) | writing 1 to STAT bit 0 (a loss at the same edge wins) |
-| werr | STAT 1 | a write refused: 2..7 with EN = 1, or any write to 10..15 | writing 1 to STAT bit 1 |
-| cerr | STAT 2 | a NINT write with EN = 1 not committed: out of 12.8..19.2, a change in flight, or the loop not running | writing 1 to STAT bit 2 |
+| werr | STAT 1 | a write refused: 2..7 with EN = 1, or any write to 10..15 (ID included) | writing 1 to STAT bit 1 |
+| cerr | STAT 2 | a NINT write with EN = 1 not committed: out of 12.8..19.2, a change in flight, or the loop not running (pll_en low, or cfg_err = 1) | writing 1 to STAT bit 2 (an event at the same edge wins) |
 | lock_fail | STAT 3 | the sequencer giving up (state 10) | the disable (domain reset) |
 | cal_fail | STAT 4, pin dout[35] | fail_n failed reach tests in a row (the calibration's end of range) | the disable |
 | cal_done | STAT 5, pin dout[34] | the calibration's trim bracketed | a new lock after a freeze, cal_fail |
 | lock | STAT 6, pin dout[33] | the lock detector, in LOCKED (or manual) | loss of lock, disable |
 | lol | STAT 7, pin dout[37] | a loss of lock | the disable |
-| cfg_err | STAT 8, pin dout[36] | a word outside 12.8..19.2, lol_bad = 0, fail_n = 0, bwin_lg > 14 or step0_lg > 4 | a good configuration (written while EN = 0) |
+| cfg_err | STAT 8, pin dout[36] | a word outside 12.8..19.2, lol_bad = 0, fail_n = 0, oslen_lg = 0, bwin_lg > 14 or step0_lg > 4 | a good configuration (written while EN = 0; never by a commit) |
 
 ## The sequencer's state code (STAT 15:12, pins dout[41:38])
 
@@ -169,7 +263,14 @@ status follows through a disable as long as ref runs; with ref stopped it holds 
   commits (out of range, in flight, not running) with cerr and a CTRL write while running with werr; the status
   read back through the handshake against the pins over a cold start with the calibration (187 reads, none
   different); lol_f sticky, cleared by W1C and set again by a second loss; lock_fail after 3 attempts at the
-  counts' own period, its state held, cleared by disable and enable, and no FAIL with tries = 0.
+  counts' own period, its state held, cleared by disable and enable, and no FAIL with tries = 0. Since the issue
+  "A sign-off that fits its time": no commit while cfg_err = 1 (commit-cfg-err-*: cerr, nothing changes, busy 0,
+  the loop not started; a good control taken); the acknowledge's two synchroniser stages (regs-ack-sync-two-stages:
+  busy falls at the third cfg_clk edge after the acknowledge, not the second); wreq cleared when the loop stops
+  (regs-wreq-cleared-pll_en-0, -EN-0: busy 0 while stopped, a commit at once after the restart taken); a loss at
+  the edge of a W1C wins (regs-w1c-loses-to-event: the same run replayed with the W1C at that edge and the next);
+  every refusal's boundary (cfg-err-bounds); ID reads 0x4B19 after reset and after a refused write. Each of these
+  tests was shown to fail with its slip planted in a scratch copy of logic/ (the issue's report).
 - The logic bench around the model (benches/logic, make logic-bench): the cases regs-late-write,
   regs-readback, regs-status-calfail, lol-sticky, lol-cleared, lockfail, regs-refused-running (the comments in
   benches/logic/cases.txt give each one's reason and numbers).

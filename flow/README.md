@@ -101,6 +101,10 @@ is kept.
   from ref's fall is 41 ps at ff, 57 ps at tt, 83 ps at ss); captured on ref's rising edge.
 - cfg_we, cfg_addr, cfg_wdata (din[26:6]): against cfg_clk's rising edge, -max 400 ps (20% of the
   period), -min 50 ps (assumed of the SoC).
+- rst_n (din[2]): the same, against cfg_clk's rising edge, -max 400 ps, -min 50 ps: the integrator releases
+  it from a flop of the SoC's cfg_clk domain (docs/registers.md "rst_n and cfg_clk"; the register block has no
+  reset synchroniser), so its release is a recovery and removal check at every kc_regs flop (the issue "A
+  sign-off that fits its time", repair 6; before it rst_n was bounded like pll_en and its removal not checked).
 - m, d, sgn, csel, cselb (dout[13:0]): against divo's **rising** edge (the divider captures m there),
   -max 50 ps (the divider's and the DAC's setup budget), -min 0.
 - band, trim, eq, eqb, hold, holdb, os, oss, lock, cal_done, cal_fail, lol, state: against ref's rising
@@ -114,8 +118,11 @@ same nets at the logic's pins, so the logic's own clock tree is a real skew agai
 
 | from | to | what | constraint | why |
 |---|---|---|---|---|
-| rst_n, pll_en (din[2], din[3]) | every clear, u_regs.u_en_sync D | asynchronous reset and enable | set_max_delay -ignore_clock_latency 1000 from the ports; set_false_path -hold from them | assertion needs no clock; release is resampled by each domain's 2-flop synchroniser; a bound, stricter than a false path |
-| cfg_clk | clk_div, clk_ref | every register field and cfg_err; the enable EN into the reset synchronisers' clears; the word change's request toggle and FRAC/NINT into the word register wword; the status snapshot's request toggle into u_sreq_sync | set_false_path -from cfg_clk -to both | quasi-static: they change only at cfg_clk edges where the register EN was 0, with both domains in reset, which they leave through their own synchronisers two clocks after EN rises; the request toggles are levels into 2-flop synchronisers, flipped once per handshake; the word change is a toggle handshake (the toggle into a 2-flop synchroniser, the word stable from the commit to the acknowledge); every path between these clocks is one of these |
+| pll_en (din[3]) | the reset synchronisers' clears, u_regs.u_en_sync D | asynchronous enable | set_max_delay -ignore_clock_latency 1000 from the port; set_false_path -hold from it | assertion needs no clock; release is resampled by each domain's 2-flop synchroniser; a bound, stricter than a false path |
+| rst_n (din[2]) | kc_regs' clears (cfg_clk) | the power-on reset's release in the register block | input delay against cfg_clk (above): recovery and removal timed | the integrator's requirement: released synchronously to cfg_clk (no synchroniser in that domain) |
+| rst_n (din[2]) | clk_div, clk_ref: the reset synchronisers' clears (u_refp_rsync; through en_n u_div_rsync, u_div_rsync_m, u_ref_rsync) | the same reset into the other domains | set_max_delay -ignore_clock_latency 1000 -to clk_div, clk_ref (effective into clk_div; into clk_ref the cfg_clk false path below has the priority); set_false_path -hold | asynchronous there, released through those synchronisers |
+| cfg_clk | clk_div, clk_ref | every register field but FRAC and NINT, and cfg_err; the enable EN into the reset synchronisers' clears; the word change's request toggle; the status snapshot's request toggle into u_sreq_sync | set_false_path -from cfg_clk -to clk_ref; set_false_path -from every cfg_clk register (all_registers -clock cfg_clk) but FRAC and NINT's -to clk_div | quasi-static: they change only at cfg_clk edges where the register EN was 0, with both domains in reset, which they leave through their own synchronisers two clocks after EN rises; the request toggles are levels into 2-flop synchronisers, flipped once per handshake |
+| cfg_clk (u_regs.frac, u_regs.nint: 21 flops) | clk_div | the word into wword, the MASH's x (through wload), m's reset mux, cfg_err into the divider's reset synchronisers | set_max_delay -ignore_clock_latency of 1.5 divo periods (1500 ps); set_false_path -hold | a toggle handshake: the word changes with the request toggle's flip and must be in wword two divo falls after u_wreq_sync's first flop can take the flip; 1.5 periods leave 400 ps for the synchronisers' setup and the launches' and captures' skew (the issue "A sign-off that fits its time", repair 7; before it a false path) |
 | clk_div | clk_ref, u_gray_sync.s1 D | the 16-bit Gray count | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | one bit changes per divider cycle; the bits arrive within one divo period of each other (OpenSTA's -ignore_clock_latency is the datapath-only form) |
 | clk_div | clk_ref, u_ph_sync.s1 D | the phase sample | as the Gray bus | a level that changes at most once a divider cycle |
 | clk_div | clk_ref, u_wchg_sync.s1 D | the word change's load toggle | as the phase sample | a level that flips once per change (added with the word change while running; not yet through the flow) |
@@ -125,8 +132,8 @@ same nets at the logic's pins, so the logic's own clock tree is a real skew agai
 | ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; besides it the divider domain takes only the reach-test gate from ref |
 | comparator | clk_ref | cmp_q | input delay against ref's fall | a synchronous path (above) |
 
-The register fields that reach the outputs (band, trim, os while overridden, m = nint while idle) are
-covered by the cfg_clk false path too: static while the loop runs. check_setup is clean (no
+The register fields that reach the outputs (band, trim, os while overridden) are covered by the cfg_clk false
+path too: static while the loop runs; m = nint while idle comes from NINT's flops and is bounded with them. check_setup is clean (no
 unconstrained endpoint, every input with a delay).
 
 ## Derate and corners

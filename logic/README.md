@@ -12,7 +12,7 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the register block (docs/registers.md): eight configuration registers written while EN = 0, the enable EN, read data of every register and of the status (a snapshot handshake), the sticky flags lol_f, werr, cerr; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
-| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk OR NOT en latched while clk is high; the kit's ICGx1 on the inverted clock in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
+| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk AND en latched while clk is low; the kit's ICGx1 on the clock itself in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
 | kc_add.sv | kc_add | - | W-bit adder, a Kogge-Stone parallel-prefix carry network (the divider domain's sums, so that they settle in one divo period at the slow corner) |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
@@ -37,14 +37,18 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
   changed with pll_en = 1 (en_s and the change's acknowledge move only on its edges), for every write and read,
   and for the status read-back (the snapshot handshake moves on its edges).
 - **Clock gating** (kc_icg; the issue "A clock for a real clock tree", repair 3, power): three
-  gates on ref, gclk = ref OR NOT en latched while ref is high, so a gated flop takes a falling edge
-  exactly when en was 1 after the previous fall, as a flop with a synchronous enable would. Gated:
+  gates on ref, gclk = ref AND en latched while ref is low (an integrated clock gate's own function), so
+  gclk falls with ref exactly when en was 1 at ref's rise: a gated flop takes a falling edge exactly when en
+  was 1 after the previous fall, as a flop with a synchronous enable would (kc_icg.sv's header; its first
+  form, gclk = ref OR NOT en latched while ref was high, the ICG on the inverted clock, made the same edges
+  but put the gated flops' clock about 0.3 ns late in the stock flow). Gated:
   kc_band's 80 flops (en = run | run one period ago), kc_seq's 27 (en = 0 only while LOCKED holds and
   cal_run, cal_os_run equal cal_on), kc_lockdet's lock counter run, 16 (en = 0 from the second period
   of an unbroken lock). In each, a gated period is one whose next values all equal the present ones
   (argued in each module's header; kcsim's figures and series unchanged to the byte with and without
   the gates, at 16.4, 12.8, 19.2, a loss of lock and word changes). In the stock flow each gate is the
-  kit's ICGx1 on the inverted ref (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
+  kit's ICGx1 on ref itself, its enable timed by the cell's clock-gating checks against ref's rise
+  (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
   vote) is not gated here, and neither is the segmented quantizer (kc_segq, 411 flops, held in reset in
   the MASH mode): a gate on divo made the stock flow's CTS delay divo's ungated tree to the gated one's
   latency, which the outputs launched on divo's fall could not spare (flow/README.md, "Clocks").
@@ -53,7 +57,8 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 
 | from | to | signal | how | why it is safe |
 |---|---|---|---|---|
-| pin | every domain | rst_n, pll_en | asynchronous clear of each domain; release through a 2-flop synchroniser (kc_sync) in that domain: divo falling (u_div_rsync), ref falling (u_ref_rsync) | assertion needs no clock; release is synchronous to each domain |
+| pin | divo, ref | rst_n, pll_en | asynchronous clear of each domain; release through a 2-flop synchroniser (kc_sync) in that domain: divo falling (u_div_rsync, u_div_rsync_m), ref falling (u_ref_rsync; u_refp_rsync, rst_n alone, for the status side) | assertion needs no clock; release is synchronous to each domain |
+| pin | cfg_clk | rst_n | the asynchronous clear of every kc_regs flop, with **no synchroniser in this domain**: the integrator releases rst_n synchronously to cfg_clk's rising edge (a flop of the SoC's cfg_clk domain; docs/registers.md "rst_n and cfg_clk"); assertion at any time | assertion needs no clock; the release is a synchronous input, timed as recovery and removal at every kc_regs flop (flow/constraint.sdc: input delay on cfg_clk, at most 20% of its period, at least 50 ps). A 2-flop synchroniser here would take the first two cfg_clk edges after the release, which the transistor loop's deck and kcsim use for their first writes (the issue "A sign-off that fits its time", repair 6) |
 | pin | cfg_clk | pll_en | 2-flop synchroniser on cfg_clk rising (kc_regs u_en_sync, en_s): the word change's run_s = EN & en_s only | pll_en gates no write: the register EN does, in this domain |
 | cfg_clk | divo, ref | the enable EN (kc_regs en) | in en_n = rst_n & pll_en & EN, the asynchronous clear of the reset synchronisers u_div_rsync and u_ref_rsync | assertion needs no clock; the release is resampled by each domain's synchroniser |
 | cfg_clk | divo, ref | all register fields but FRAC and NINT, cfg_err | quasi-static: no synchroniser | they change only at cfg_clk edges where EN was 0, when both domains are held in reset by en_n; the domains leave reset only through their own synchronisers of en_n, two of their clocks after EN rises (cfg_err also enters those synchronisers' D inputs; a commit while running keeps cfg_err at 0, since an out-of-range word is refused) |
@@ -61,7 +66,7 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | ref | cfg_clk | the snapshot's acknowledge toggle sack_t (kc_logic, a flop on ref falling) | 2-flop synchroniser on cfg_clk rising (kc_regs u_sack_sync) | a toggle that flips once per snapshot |
 | ref | cfg_clk | the status snapshot snap (29 bits: state, lock, lol, cal_done, cal_fail, lock_fail, band/trim/offset results and their active flags, a 2-bit loss count; kc_logic flops on ref falling) | copied into kc_regs st_q at the cfg_clk edge where the synchronised sack equals sreq | data with a toggle handshake (a hold): loaded at the fall that flips sack_t, then stable until the next request has crossed, which comes only after the copy; copied two or more cfg_clk edges after the toggle reached u_sack_sync; no raw multi-bit reference-domain value is sampled |
 | cfg_clk | divo | word change request toggle wreq (kc_regs, a flop) | 2-flop synchroniser on divo falling (u_wreq_sync, reset with the divider domain) | a toggle: one change of level per commit, and no second commit until the acknowledge is back, so the level is stable for the synchroniser's whole latency; the divider domain acts on wreq_d != wld_t |
-| cfg_clk | divo | FRAC and NINT into the word register wword (kc_logic) | loaded by wword's load mux at the divo fall after u_wreq_sync's output toggled (and at every fall while the domain is in reset) | data with a toggle handshake: FRAC and NINT change at the commit, the same cfg_clk edge that flips wreq, and are then stable until the acknowledge (a second commit is refused meanwhile), while the load comes at least two divo falls after the flip; while running no other write reaches them; in reset the MASH is cleared and m is taken from nint_c, so a sample that races an idle write is overwritten at the next fall, and the two falls of the reset release load the word before the MASH's first step |
+| cfg_clk | divo | FRAC and NINT into the word register wword (kc_logic) | loaded by wword's load mux at the divo fall after u_wreq_sync's output toggled (and at every fall while the domain is in reset); timed by a datapath-only maximum delay of 1.5 divo periods (flow/constraint.sdc; the load comes two divo falls after u_wreq_sync's first flop can take the toggle) | data with a toggle handshake: FRAC and NINT change at the commit, the same cfg_clk edge that flips wreq, and are then stable until the acknowledge (a second commit is refused meanwhile), while the load comes at least two divo falls after the flip; while running no other write reaches them; in reset the MASH is cleared and m is taken from nint_c, so a sample that races an idle write is overwritten at the next fall, and the two falls of the reset release load the word before the MASH's first step |
 | divo | ref | the load toggle wld_t (kc_logic, a flop on divo falling) | 2-flop synchroniser on ref falling (u_wchg_sync); wchg = its output != wseen_t, one reference period | a toggle that flips once per change, after the divider domain took the word; either sample of an edge that races ref's fall is right (the change is seen one period later at worst) |
 | ref | cfg_clk | the acknowledge toggle wseen_t (kc_logic, a flop on ref falling) | 2-flop synchroniser on cfg_clk rising (kc_regs u_ack_sync); busy = wreq != ack_s | a toggle that flips once per change; until it is back, kc_regs refuses a commit, so the word is stable through both other domains' sampling |
 | cfg_clk | outputs | band, trim, os while overridden or idle, m = nint while idle | combinational from register flops | static while the loop runs |
@@ -73,8 +78,10 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | ref | divo | the calibration's reach-test gate (kc_gaincal gate) | 2-flop synchroniser on divo falling (u_gate_sync) into kc_requant | a level that changes once a window, at the start of its 16-period dump, so it has settled long before the window integrates; either value is harmless during the dump |
 
 For static timing: the quasi-static register paths and the reset release are false paths between
-domains, and so are the word change's request toggle and FRAC/NINT into wword (a toggle handshake:
-stable from the commit to the acknowledge); the Gray bus needs a maximum delay of one divo period
+domains, and so is the word change's request toggle; FRAC/NINT into the divider domain (wword, the MASH's
+x, m's reset mux) are bounded by a datapath-only maximum delay of 1.5 divo periods (the handshake needs them
+there within two: the issue "A sign-off that fits its time", repair 7); rst_n is an input synchronous to
+cfg_clk (recovery and removal at kc_regs' flops); the Gray bus needs a maximum delay of one divo period
 between its bits; the load toggle into u_wchg_sync and the acknowledge into u_ack_sync are
 single-bit levels bounded like the phase sample (flow/constraint.sdc); cmp_q is an input
 constrained to ref's falling edge plus the comparator's delay.
@@ -107,7 +114,9 @@ constrained to ref's falling edge plus the comparator's delay.
 4. cfg_clk: wseen_t comes back through u_ack_sync; "in flight" ends when ack_s = wreq. The whole
    round trip is about 3 divo + 3 ref + 2 cfg_clk periods.
 
-Refusals: a commit outside 12.8..19.2 or while in flight changes nothing (the running word, FRAC,
+Refusals: a commit outside 12.8..19.2, while in flight or while cfg_err = 1 (STAT.run = EN & en_s & ~cfg_err:
+with a bad configuration both other domains are held in reset, no acknowledge could come back, and a good
+word must not clear cfg_err and start the loop without EN being toggled) changes nothing (the running word, FRAC,
 NINT and the state stay; the staged FRAC stays staged); cfg_err is not raised (it would reset the
 loop). A refused commit raises the sticky flag cerr (STAT bit 2, write one to clear) and a taken one
 shows busy (STAT bit 9) until the acknowledge is back (docs/registers.md). Resets: every toggle clears with its domain's reset (wreq while en_s = 0), so a cold
@@ -180,12 +189,12 @@ all in one localparam block of kc_regs.sv; the model confirms or changes them.
 | 4 | 15:12 | lockk_lg | 8 | lock after 256 good periods in a row |
 | 5 | 3:0 | lolwin_lg | 6 | loss-of-lock block: 64 periods |
 | 5 | 7:4 | lol_bad | 4 | loss when the 4th bad period falls in one block |
-| 5 | 11:8 | oslen_lg | 8 | offset trim: 256 periods (128 steps; the code kept is the mean over the last 64), then the bias vote over 2^(oslen_lg-1) = 128 periods |
+| 5 | 11:8 | oslen_lg | 8 | offset trim: 256 periods (128 steps; the code kept is the mean over the last 64), then the bias vote of 2^(oslen_lg-1) = 128 evaluations (129 periods, the first evaluation skipped); 0 refused (cfg_err) |
 | 5 | 15:12 | dump_lg | 4 | dump (eq = 1) 16 periods before each window |
 | 6 | 3:0 | win0_lg | 7 | the search's windows 128 periods; tracking's first 2^(win0_lg+1) = 256; reach tests 2^(win0_lg+2) = 512 |
 | 6 | 7:4 | wint_lg | 11 | tracking's longest window 2048 periods |
 | 6 | 11:8 | fail_n | 2 | cal_fail after 2 failed reach tests in a row |
-| 6 | 12 | os_refresh | 1 | 1: the offset trim again (dump, steps, mean, bias vote; 400 periods) after every 16 tracking windows, the gain trim held meanwhile ("The DAC gain calibration", section "The offset trim over temperature"); 0: the offset code and bias of the start-up trim held for ever |
+| 6 | 12 | os_refresh | 1 | 1: the offset trim again (dump, steps, mean, bias vote; 401 periods) after every 16 tracking windows, the gain trim held meanwhile ("The DAC gain calibration", section "The offset trim over temperature"); 0: the offset code and bias of the start-up trim held for ever |
 | 6 | 13 | maj3 | 1 | with vote = 0: decision = majority of the window's last three evaluations (0: the last one) |
 | 6 | 14 | vote | 1 | decision = vote of the evaluations over the window's last quarter |
 | 7 | 3:0 | close_lg | 12 | no lock within 4096 periods (16.4 us) of closing: search again |
@@ -197,7 +206,7 @@ all in one localparam block of kc_regs.sv; the model confirms or changes them.
 below 838860 or above 1258292 in units of 2^-16 (floor(12.8 x 65536) and ceil(19.2 x 65536), so
 12.8 and 19.2 rounded either way are accepted; this also bounds NINT to 12..19, so m = NINT-1..
 NINT+2 stays within the divider's 11..21, and the segmented quantizer's NINT-2..NINT+3 within 10..22 of
-the divider's 8..31), or lol_bad = 0, fail_n = 0, bwin_lg > 14 (the 16-bit
+the divider's 8..31), or lol_bad = 0, fail_n = 0, oslen_lg = 0 (the bias vote's 2^(oslen_lg-1) would wrap), bwin_lg > 14 (the 16-bit
 band count would wrap) or step0_lg > 4. Defined behaviour: the sequencer refuses to start: both
 the divider and the reference domains stay in reset whatever pll_en does, state = 0 (IDLE),
 m = NINT clamped to 12..19, d = 0, sgn = 0, csel = 1, hold = 0, eq = 0, band/trim/os the
@@ -228,7 +237,7 @@ operating point may have moved). A word change while running (wchg, above) takes
 path from 3..9 back to SETTLE but with lol unchanged. band_ovr_en = 1: SETTLE goes straight to CLOSE. The cold start
 with the defaults and an ideal loop (the bench's plant): SETTLE 1.02 us, SEARCH 1.16 us (4 x (8 +
 64) periods + 2), CLOSE: lock 1.03 us after closing (256 periods plus the synchronisers; lock at
-3.24 us) while the offset trim runs from CLOSE's start (16 + 256 + 128 periods, 1.6 us, ends at
+3.24 us) while the offset trim runs from CLOSE's start (16 + 256 + 129 periods, 1.6 us, ends at
 about 3.8 us), gain search 2.3 us (4 windows of 16 + 128): the search ends about 6.1 us after
 pll_en, and tracking repairs what it left. These are the logic's own counts; the loop's settling
 comes on top (the model measures it).
@@ -275,7 +284,7 @@ header is the full description; in short (the reasons and the model's figures: d
 2. Offset trim (skipped with os_ovr_en): eq = 1 for a dump of 16 periods, then 128 bang-bang steps
    (one every second period: a code changed at ref fall k races the evaluation at fall k, so that
    decision is skipped), the code kept the mean of the codes after the last 64, rounded; then a bias
-   vote at the kept code (eq = 1) over 128 periods: bias = ups - downs. The kept code leaves up to
+   vote at the kept code (eq = 1) of 128 evaluations over 129 periods (the first after the code change skipped; one short of 128 until the issue "A sign-off that fits its time"): bias = ups - downs. The kept code leaves up to
    half an LSB (0.09 to 0.16 mV) plus the mean's error, against about 0.1 mV a 1% of gain error at the
    end of a 128-period window; with the comparator's noise (0.36 to 0.48 mV rms) the vote is linear
    in that residual, so every gain decision is taken against the offset's share of its own vote,
@@ -456,8 +465,11 @@ plant).
   search, lock detector and calibration against the event-driven plant of tests/logic/dut.h; the word
   change: a staged FRAC alone changes nothing, even across a restart; NINT commits and m follows the new
   word within 4 cycles; commits out of range and in flight are refused; after a change while
-  tracking the sequencer goes to SETTLE with lol = 0, finds the new band and relocks); last line
-  "N passed, M failed".
+  tracking the sequencer goes to SETTLE with lol = 0, finds the new band and relocks; since the issue "A
+  sign-off that fits its time", a test for each slip of its review: no commit while cfg_err = 1, the
+  acknowledge synchroniser's two stages, wreq cleared when the loop stops, a W1C losing to an event at the same
+  edge, cfg_err's boundaries, the reach test's gate at trim 0 only (none dropped at trim 31, 1 in 53 at 0), the
+  bias vote's exact count (cal-bias-vote-exact-oslen-2)); last line "N passed, M failed".
 - The register block (docs/registers.md, "What checks it"): tests/logic's regs-*, enable-ordered-*,
   status-readback-matches-pins, lol-sticky-and-cleared and lock-fail-tries-* tests, and the logic bench's
   register cases.
@@ -466,10 +478,14 @@ plant).
   12.8, 19.2, 16.4, 16) and 3 seeds, every sample rebuilt from the block states (Property 1, y, the datapath's
   s_d), E exact and below 2, e and e_int/e_res, |mean(y) - x| < 2/N, t_d = 0 at the first sample, y = E = 0
   before the first output, the blocks' draws distinct (lags 0..16) and uniform, a word change exact; pooled over
-  23 independent streams, the transition and sequence frequencies against A_o/A_e and S_o/S_e per block and
-  parity (5 sigma, rows of at least 1600 samples), the draw-to-state map exactly (16 p draws each), and the
-  checker against a swapped row, a halved probability and a zero cell must fail; "N passed, M failed", about
-  3 s. The sq-* cases of `make logic-test` check the mode through kc_logic (R0..R10, y in -2..+3, |E| < 2, csel,
+  23 independent streams and one long one (400000 samples at 16 + 1/3), the transition frequencies against
+  A_o/A_e per block and parity (5 sigma, rows of at least 1600 samples) and the datapath's s against S_o/S_e
+  (S is A relabelled by s = t[n] - t[n-1], checked on the printed matrices too: not a second statistical test),
+  the draw-to-state map exactly (16 p draws each), the blocks' independence from the block states alone (a
+  chi-square of every pair's choices at lags 0 and 1, |z| <= 6; a bit shared by two blocks in the RTL and the
+  bench's LFSR reader alike fails it: bit 0 of blocks 0/1 z 27, of 6/9 z 13, bit 3 of 5/12 z 6053, run here), and
+  the checkers against a swapped row, a halved probability, a zero cell and simulated blocks sharing a bit must
+  fail; "N passed, M failed", about 15 s. The sq-* cases of `make logic-test` check the mode through kc_logic (R0..R10, y in -2..+3, |E| < 2, csel,
   the code against 63 E/2, the requantizer's statistics, w4).
 - `make cosim-smoke`: benches/cosim, 20 cycles at 250 MHz in ngspice, manual mode with registers
   written through cfg_clk; m/d/sgn/csel at R0..R19 must equal the Verilator bench's for frac
