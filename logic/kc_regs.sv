@@ -84,7 +84,7 @@
 //     quantizer (sq = 1);
 //   - lol_bad = 0 or fail_n = 0 (a loss or a failure would be declared with no evidence);
 //   - oslen_lg = 0 (the offset trim's bias vote lasts 2^(oslen_lg-1) periods: at 0 the 4-bit
-//     oslen_lg - 1 wraps to 15, a vote of 16384 periods scaled as one of 1/2; kc_gaincal);
+//     oslen_lg - 1 wraps to 15: a vote of 32768 evaluations scaled as one of half an evaluation; kc_gaincal);
 //   - bwin_lg > 14 (the band counter is 16 bits and a divider at up to twice the reference would
 //     wrap it) or step0_lg > 4 (a first step beyond 16 leaves the 5-bit trim).
 // nint_c is NINT clamped to 12..19: what m carries while idle (equal to NINT for any good word).

@@ -1516,8 +1516,13 @@ void test_reg_readback(VerilatedContext* ctx) {
     if (b.read(R_STAT) & 0x0FFF & ~(uint32_t)S_RUN) err.push_back("STAT after reset " + hex(b.read(R_STAT)) + ", flags not 0");
     if (b.read(R_FSTG) != 26214) err.push_back("staged FRAC after reset " + std::to_string(b.read(R_FSTG)));
     if ((uint32_t)b.read(R_ID) != ID_VALUE) err.push_back("ID (12) after reset " + hex(b.read(R_ID)) + ", not " + hex(ID_VALUE));
+    // the whole words of docs/registers.md's reset table: STAT 0x0000, LOOP 0x0108 (OVR's band 8, trim 16, offset 0), 13..15 0
+    if (b.read(R_STAT) != 0) err.push_back("STAT after reset " + hex(b.read(R_STAT)) + ", not 0x0000");
+    if (b.read(R_LOOP) != 0x0108) err.push_back("LOOP after reset " + hex(b.read(R_LOOP)) + ", not 0x0108");
+    for (int a = 13; a <= 15; ++a)
+        if (b.read(a) != 0) err.push_back("reserved " + std::to_string(a) + " after reset " + hex(b.read(a)));
     if (b.out().w4() != 0) err.push_back("w4 (dout[58]) is 1 after reset (CTRL's sq resets to 0, the MASH 1-1)");
-    report("regs-readback-reset", err, "registers 0..8, STAT, FSTG, ID at their reset values");
+    report("regs-readback-reset", err, "registers 0..15 at their reset words (docs/registers.md)");
 
     err.clear();
     for (const RegW& r : kRegs) b.write(r.addr, 0xFFFF);  // every bit, reserved ones too

@@ -225,6 +225,21 @@ fast hold **+0.02807** ns, setup +0.22789; power_mw **1.00294 mW** (the replay 0
 quantizer in 4 stages missed by 0.43 ns at placement (failure note "The segmented quantizer's carry chain missed
 the 1000 ps divo at the slow corner by 0.43 ns"), and with one clock gate m missed by 0.10 ns after CTS.
 
+The flow of the issue "A sign-off that fits its time" (repairs 5 to 8: no commit while cfg_err, the bias vote's
+count, the ID register, rst_n timed as an input synchronous to cfg_clk, FRAC/NINT into the divider domain bounded
+by 1.5 divo periods instead of a false path): `FLOW_NUM_CORES=4 make flow` run here on c440eb9's logic and SDC
+(at 0de96b3, the later commits touching only tests, docs and one comment of logic/kc_regs.sv), 2026-12-21, on the
+shared machine; flow/worst_paths.txt is that run's. violations 0 (0 + 0); slow corner setup **+0.01687** ns (6f39713:
++0.01736), hold +0.04516, recovery +0.36055, removal +0.04516; fast corner hold **+0.02784** ns (+0.02807), setup
++0.22131, recovery +0.67812, removal +0.03275; power_mw **1.01857 mW** (1.00294; the activity 36,177 of 36,177
+pins, the replay 19,394 values of dout checked, 0 mismatches), power_vectorless_mw 2.26469; 11,243 cells (11,130),
+1,336.4 / 3,192.0 um2; the bench's CPU 41.01 core-minutes, wall 22.23 min. The new checks on that layout (an
+openroad session of this run's timing set-up with report_checks, run here): rst_n's removal at kc_regs' clears, the
+worst at u_regs.st_q[28] RESETN, +45.2 ps slow and +34.0 ps fast (the hold repair put four buffers on din[2]),
+its recovery there +1320.9 / +1458.0 ps; rst_n into u_div_rsync_m's clear 599.6 ps of its 1000 ps bound (slow);
+FRAC/NINT into the divider domain at most 632.7 ps (slow; u_regs.frac[1] -> u_mash.a1n[14] through the MASH's
+adder) and 302.1 ps (fast) of the 1500 ps bound.
+
 What moved the power (from the activity; the vectorless figure does not see the MASH's or the dither's
 toggling, so it moved the other way): the 123 gated flops and the 17-bit dither (sequential -0.049 mW)
 and the clock network (-0.010 mW) against more combinational power (+0.032 mW): 174 more hold buffers

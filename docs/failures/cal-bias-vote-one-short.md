@@ -4,7 +4,7 @@
 comparator's vote at the kept offset code, which every gain decision subtracts in proportion) took
 2^(oslen_lg-1) - 1 evaluations, but bthr scaled it as a vote of 2^(oslen_lg-1): the offset's share was
 under-subtracted by 1/2^(oslen_lg-1) (0.8% at the reset oslen_lg 8; half at oslen_lg 2). oslen_lg = 0 was not
-refused: its oslen_lg - 1 wraps to 15 (a vote of 16384 periods scaled as one of 1/2).
+refused: its oslen_lg - 1 wraps to 15 (a vote of 2^15 periods scaled as one of half an evaluation).
 
 **Cause:** the vote's end compared n with 2^(oslen_lg-1) - 1 while its first evaluation (n = 0, racing the code's
 change) is skipped.
