@@ -148,14 +148,14 @@ checked by tests/logic's cfg-err-bounds (make logic-test, run here).
 | what | typical | worst | from |
 |---|---|---|---|
 | lock (STAT.lock) after the enable, cold start | 3.23..3.30 us (the 30 cold starts at the reset registers, words 12.8..19.2, tt/ss/ff fits) | 3.5 us, the logic bench's limit (3.23 us is the sequence's minimum: settle 256 + search 4 x (8 + 64) + 2 + lock 256 periods) | model: `make logic-bench` (benches/logic, the committed fits) run here on this design, 2026-12-21: lock_us of every case |
-| lock with the calibration within 2% (lock_time) | 4.96 us in most of those cold starts (4.39..7.20 us over them) | 9.37 us at ss (8.29 tt, 7.20 ff), none of 300 start-ups (seeds 1..20 x DAC mismatch -10..+10%) over 20 us | typical: the same logic bench run; worst: model, CI's run of 287ec20, the design before this issue (docs/calibration.md; with the bias vote one period longer, this issue's repair, the grid was not rerun) |
+| lock with the calibration within 2% (lock_time) | median 4.96 us at tt and ff, 5.83 us at ss | 9.38 us at ss (7.20 tt, 7.20 ff), none of 300 start-ups (seeds 1..20 x DAC mismatch -10..+10%) over 20 us, none without cal_done | model: kcsim's start-up grid on the committed fits (`build/kcsim --fit tests/cases/model/fit_CORNER.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 --jobs 2`), run here on this design, 2026-12-21; the model bench's own fits in CI's run of 287ec20 (the design before this issue) gave 9.37 us at ss, medians 4.96 us (docs/calibration.md) |
 | cal_done after the enable | as lock_time (cal_done is what lock_time waits for) | as above | as above |
 | lock_fail (the sequencer gives up) | - | tries x (settle + search + 2^close_lg) = 4 x 18.6 us = 74 us with the reset values | the logic's counts (tests/logic lock-fail-tries-3 checks them) |
 | busy after a commit | about 3 divo + 3 ref + 2 cfg_clk periods (about 30 ns at divo = ref = 4 ns, cfg_clk 2 ns) | 3 divo periods (at most 10 ns each while the loop searches) + 3 x 4 ns + 3 cfg_clk periods: under 50 ns + 3 cfg_clk periods | the handshake's synchronisers (logic/README.md "The word change while running"); tests/logic regs-ack-sync-two-stages |
 | relock after a word change | as the cold start's lock, less SETTLE's first period: about 3.2 us | as lock | the sequence (SETTLE, SEARCH, CLOSE) |
 
 Suggested time-outs: lock 100 us (past the sequencer's own 74 us, so that lock_fail answers first); cal_done
-20 us after the enable (the specification's lock_time limit; the model's worst is 9.37 us); busy 1 us with
+20 us after the enable (the specification's lock_time limit; the model's worst is 9.38 us); busy 1 us with
 cfg_clk running (busy never rises on a refused commit: cerr does).
 
 Status bits 3..7, 15:12 and LOOP come from the reference domain through a snapshot handshake (below): they lag
@@ -292,3 +292,46 @@ status follows through a disable as long as ref runs; with ref stopped it holds 
   change of step_error_pct was not separated from that by a control run.
 - The flow was not run (flow/constraint.sdc was only parsed, by tclsh with stub commands that check every port
   named against the 27/58-bit vectors).
+
+## Runs of this change (the issue "A sign-off that fits its time", repairs 5 to 9)
+
+All run here on 2026-12-21 (the worktree of branch logicfix; every figure from the model or the logic's own
+benches unless it says the flow).
+
+- The five slips of the review, and this issue's own repairs, each planted one at a time in a scratch copy of
+  logic/ (not committed), each with the test that guards it (make logic-test's bench built from the copy):
+
+  | slip planted | test | with the slip | without |
+  |---|---|---|---|
+  | the reach test's gate at both ends (kc_gaincal: `at_lo` dropped) | cal-reach-gate-trim-31-not-gated | FAIL: 80 pulses of 4130 dropped at trim 31 | PASS: 0 dropped (at trim 0: 78 of 4132, 1 in 53.0) |
+  | the acknowledge synchroniser cut to one stage (u_ack_sync) | regs-ack-sync-two-stages | FAIL: busy 1000 at the reads, not 1100 | PASS |
+  | a W1C beating a new event at the same edge (lol_f's two lines swapped) | regs-w1c-loses-to-event | FAIL: the W1C at the loss's edge left lol_f 0 | PASS: lol_f 1 |
+  | cfg_err's boundary at bwin_lg 14 (`> 13`) | cfg-err-bounds | FAIL: bwin_lg 14 refused | PASS |
+  | the same boundary the other way (15 accepted) | cfg-err-bounds | FAIL: bwin_lg 15 accepted, the loop started | PASS |
+  | wreq not cleared when run_s falls | regs-wreq-cleared-pll_en-0, -EN-0 | FAIL: busy 1 while stopped, the commit at the restart refused | PASS |
+  | a commit taken while cfg_err = 1 (the old run_s) | commit-cfg-err-lol-bad-zero, -word-20.4 | FAIL: no cerr, busy 1, STAT.run 1; the good word started the loop (state 1) | PASS |
+  | the bias vote one evaluation short (the old end) | cal-bias-vote-exact-oslen-2 | FAIL: the trim ran 16..28 on the offset alone | PASS: 16 throughout |
+  | oslen_lg = 0 not refused | cfg-err-bounds | FAIL | PASS |
+
+  In tb_kc_segq (make segq-test), a random bit shared by two blocks, planted in kc_segq.sv and in the bench's
+  LFSR reader alike (the review's slip, which passed its 38 tests): segq-blocks-independent fails, bit 0 of blocks
+  0 and 1 with z = 27.1, bit 0 of 6 and 9 with z = 13.3, bit 3 of 5 and 12 with z = 6053 (the limit 6; without a
+  slip the largest |z| of the 480 pair-lags is 3.94).
+- make logic-test: 110 passed, 0 failed (98 tests before: 12 new). make segq-test: 42 passed, 0 failed (38 before).
+  make logic-lint: PASS. make logic-synth: PASS, 7788 generic cells.
+- make logic-bench (benches/logic, the committed fits): failures = 0, cases = 39, calfail_flag = 1,
+  listed_misses = 2 (the two checks of reach-lo-in, the one listed miss, as before). Cold-start lock_us 3.227 to
+  3.295 us over the 30 cases at the reset registers.
+- The planted faults: each of tests/faults/*.patch applies (`git apply --check`, all six), and each logic fault,
+  applied to a copy of this branch and built there (make build/kcsim), is caught by the whole logic bench:
+  logic_trim_step_sign failures = 87 (calfail_flag 0), logic_cal_nosig_ignored failures = 8 (int-16.0, int-15.0,
+  int-13.0, int-19.0: state 8 and cal_done 1), logic_reach_gate_never failures = 3 (reach-hi-in: cal_fail 1) (the
+  same counts as their patches' headers give).
+- kcsim's start-up grid on the committed fits (100 cold starts a corner, 40 us, the command in the time-out table
+  above), before (a clean copy of c09a182, this branch's base) and after (this design): lock_time_us tt 8.285 ->
+  7.201, ss 10.397 -> 9.377, ff 7.197 -> 7.201; medians 4.957 / 5.821 / 4.957 -> 4.961 / 5.825 / 4.961 us;
+  cal_error_pct tt 1.40681 -> 1.40681, ss 0.816935 -> 0.931488, ff 1.01339 -> 1.01339; no run over 20 us, none
+  without cal_done, no cal_fail, before or after. The change of the bias vote by one period moves every start-up's
+  calibration by a period and the vote's scale; the model bench (benches/model, its own fits) was not run.
+- The flow (`FLOW_NUM_CORES=4 make flow`, c440eb9's logic and SDC): violations 0, slack_slow_ns +0.01687,
+  slack_fast_ns +0.02784, power_mw 1.01857 (flow/README.md has the rest and the new checks' slacks).
