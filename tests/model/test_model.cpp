@@ -586,7 +586,12 @@ void test_osdrift_run() {
     rc = run_kcsim(ss + " --time-us 40 --cmp-drift-us 50 --cmp-drift-mv 1", out, err);
     check(rc == 2 && out.empty() && err.find("must lie in (0, --time-us)") != std::string::npos,
           "osdrift: a drift after the run's end is refused (" + err + ")");
-    // the step at ss (the fit's cmp_os_lsb_mv 0.316 mV): 2 mV is 6.3 codes; a factor of 2 or a sign would show
+    // the step at ss (the fit's cmp_os_lsb_mv 0.316 mV): 2 mV is 6.3 codes; a factor of 2 or a sign would show.
+    // Within 2 codes: each end code is a re-trim's rounded mean under the comparator's noise (+-1 code each); run
+    // here over seeds 1..8 (2026-12-21) the difference was -8 -6 -7 -7 -7 -6 -7 -6 codes with the bias vote of the
+    // issue "A sign-off that fits its time" and -7 -6 -6 -7 -7 -6 -7 -6 before it (the tolerance was 1.5, which
+    // seed 1's -8 missed after the vote's one more period moved the noise sequence); 2 still fails a factor of 2
+    // either way (-12.7, -3.2) and a sign
     const double lsb = 0.316129;
     rc = run_kcsim(ss + " --time-us 300", out, err);
     check(rc == 0, "osdrift: control run (" + err + ")");
@@ -594,7 +599,7 @@ void test_osdrift_run() {
     rc = run_kcsim(ss + " --time-us 300 --cmp-drift-us 20 --cmp-drift-mv 2", out, err);
     check(rc == 0, "osdrift: +2 mV at 20 us runs (" + err + ")");
     const double os1 = figure(out, "os");
-    check(std::fabs((os1 - os0) - (-2 / lsb)) <= 1.5, "osdrift: the re-trim moves the code by -2 mV / step = " +
+    check(std::fabs((os1 - os0) - (-2 / lsb)) <= 2.0, "osdrift: the re-trim moves the code by -2 mV / step = " +
                                                          std::to_string(-2 / lsb) + " (got " + std::to_string(os1 - os0) + ")");
     check(figure(out, "lock") == 1 && figure(out, "cal_done") == 1 && figure(out, "cal_error_pct") < 2,
           "osdrift: locked, calibrated and within 2% at the end after the move");
