@@ -135,7 +135,10 @@ set_false_path -hold -from $async_inputs
 # "asynchronous" of flow/timing.tcl's figures. Its other ends are the clears of the other domains' reset
 # synchronisers (u_refp_rsync directly; u_div_rsync, u_div_rsync_m, u_ref_rsync through en_n): asynchronous
 # there, released through those synchronisers, so bounded like pll_en (1000 ps, latency ignored, no hold or
-# removal check), not timed against clk_div or clk_ref.
+# removal check), not timed against clk_div or clk_ref. Into clk_ref the clock false path below (from cfg_clk,
+# the input delay's clock) takes priority over this bound (OpenSTA: a false path over a maximum delay), so there
+# the paths are false; into clk_div the bound holds (599.6 ps of 1000 at the slow corner in the flow run of the
+# issue "A sign-off that fits its time", flow/README.md).
 set rst_input [get_ports {din[2]}]
 set_input_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] $rst_input
 set_input_delay -clock cfg_clk -min 50 $rst_input

@@ -125,8 +125,8 @@ same nets at the logic's pins, so the logic's own clock tree is a real skew agai
 | cfg_clk (u_regs.frac, u_regs.nint: 21 flops) | clk_div | the word into wword, the MASH's x (through wload), m's reset mux, cfg_err into the divider's reset synchronisers | set_max_delay -ignore_clock_latency of 1.5 divo periods (1500 ps); set_false_path -hold | a toggle handshake: the word changes with the request toggle's flip and must be in wword two divo falls after u_wreq_sync's first flop can take the flip; 1.5 periods leave 400 ps for the synchronisers' setup and the launches' and captures' skew (the issue "A sign-off that fits its time", repair 7; before it a false path) |
 | clk_div | clk_ref, u_gray_sync.s1 D | the 16-bit Gray count | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | one bit changes per divider cycle; the bits arrive within one divo period of each other (OpenSTA's -ignore_clock_latency is the datapath-only form) |
 | clk_div | clk_ref, u_ph_sync.s1 D | the phase sample | as the Gray bus | a level that changes at most once a divider cycle |
-| clk_div | clk_ref, u_wchg_sync.s1 D | the word change's load toggle | as the phase sample | a level that flips once per change (added with the word change while running; not yet through the flow) |
-| clk_ref | cfg_clk | the word change's acknowledge toggle into u_regs.u_ack_sync; the status snapshot's acknowledge toggle into u_regs.u_sack_sync and the snapshot (snap) into the copy u_regs.st_q | set_max_delay -ignore_clock_latency of one cfg_clk period; set_false_path -hold | the only paths between these clocks; the toggles are levels that flip once per change or snapshot, the snapshot is data held stable by its handshake (the register block's status: not yet through the flow) |
+| clk_div | clk_ref, u_wchg_sync.s1 D | the word change's load toggle | as the phase sample | a level that flips once per change |
+| clk_ref | cfg_clk | the word change's acknowledge toggle into u_regs.u_ack_sync; the status snapshot's acknowledge toggle into u_regs.u_sack_sync and the snapshot (snap) into the copy u_regs.st_q | set_max_delay -ignore_clock_latency of one cfg_clk period; set_false_path -hold | the only paths between these clocks; the toggles are levels that flip once per change or snapshot, the snapshot is data held stable by its handshake |
 | clk_div | clk_ref, u_sgray_sync.s1 D | the calibration's 8-bit Gray signal count (kc_divmon sgray) | as the Gray bus | one bit changes per divider cycle at most |
 | clk_ref | clk_div, u_gate_sync.s1 D | the calibration's reach-test gate (kc_gaincal gate) | set_max_delay -ignore_clock_latency of one divo period; set_false_path -hold | a level that changes once a window, at the start of its 16-period dump |
 | ref (the pin) | u_divmon.ph_s[0] D | ref's level at divo's fall | set_false_path -from clk_ref -to that pin | an asynchronous sample, resolved by ph_s[1]; besides it the divider domain takes only the reach-test gate from ref |
