@@ -200,8 +200,9 @@ status is steady (state 8 with cal_done, or state 0).
 
 ## Order of operations
 
-1. **Power-up.** rst_n low, then high: every register at its reset value, EN = 0, both domains in reset
-   (state 0). band, trim and os carry the register values (OVR), m = NINT.
+1. **Power-up.** rst_n low, then high (released on a cfg_clk edge, above): every register at its reset value,
+   EN = 0, both domains in reset (state 0). band, trim and os carry the register values (OVR), m = NINT. A
+   driver may check the block first: ID (12) reads 0x4B19 (0 on a block older than this map).
 2. **Configure.** With EN = 0 write the fields (FRAC and NINT or their reset 16.4, CTRL, OVR, the tuning
    registers). Read them back if wanted; cfg_err (STAT bit 8, and the pin) must be 0.
 3. **Enable.** Write EN = 1, and have pll_en = 1 (before or after; both are needed). The sequencer starts
