@@ -15,12 +15,38 @@ logic's description ("logic/: the kiloclock-fracn logic", section "Clock-domain 
 | cfg_wdata[15:0] | din[25:10] | write data |
 | cfg_rdata[15:0] | dout[57:42] | read data: a flop loaded at every rising edge of cfg_clk with the register at cfg_addr (so the data of the address presented before edge k is there after edge k); reads have no side effect |
 | pll_en | din[3] | hardware enable, asynchronous: with rst_n and the register EN, lets the loop run |
-| rst_n | din[2] | power-on reset, asynchronous, low: every register to its reset value, every domain into reset |
+| rst_n | din[2] | power-on reset, low: every register to its reset value, every domain into reset; asserted at any time, **released synchronously to cfg_clk** (below) |
 
 cfg_clk must run for a write, a read, a word change while running and for the status to follow; it may stop
 otherwise (the configuration then holds).
 
+### rst_n and cfg_clk: the integrator's requirements
+
+- **rst_n** may fall at any time (it clears every flop at once, no clock needed), but it must **rise
+  synchronously to cfg_clk's rising edge**: from a flop of the SoC's cfg_clk domain (its reset synchroniser),
+  valid at most 20% of the cfg_clk period after the edge and unchanged for at least 50 ps after it, the same
+  budget as cfg_we, cfg_addr and cfg_wdata. The register block (the cfg_clk domain) has no reset synchroniser
+  of its own: a two-flop one would swallow the first two cfg_clk edges after the release, which the transistor
+  loop's deck and the model use for their first writes (logic/kc_logic.sv, "reset synchronisers"). The flow
+  times the release as recovery and removal checks at every register flop (flow/constraint.sdc, rst_n); the
+  divider and reference domains take rst_n through their own two-flop synchronisers, so for them its release
+  may be asynchronous. The first write may come at the first cfg_clk edge after the release.
+- **cfg_clk**: rising edge, timed at 500 MHz (2000 ps, 50% duty; the project's assumption, the specification
+  is silent): any slower rate works, a faster one is not timed (the status crossing from ref is bounded by one
+  cfg_clk period). It may stop whenever no write, read, word change or status read is under way; it has no
+  required phase or ratio to ref or divo (every crossing is synchronised).
+- **pll_en**: asynchronous, either edge at any time (synchronised in every domain that uses it).
+
 ## The map
+
+Reset values as words (what a read returns after rst_n; the fields' reset values below):
+
+| addr | 0 FRAC | 1 NINT | 2 CTRL | 3 OVR | 4 SEQ | 5 LD | 6 CAL | 7 SEQ2 | 8 EN | 9 STAT | 10 LOOP | 11 FSTG | 12 ID | 13..15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| reset | 0x6666 | 0x0010 | 0x0003 | 0x0108 | 0x8368 | 0x4846 | 0x72B7 | 0x043C | 0x0000 | 0x0000 | 0x0108 | 0x6666 | 0x4B19 | 0x0000 |
+
+(LOOP and STAT are read-only; after rst_n with EN = 0 LOOP shows OVR's band 8, trim 16, offset 0 and STAT all 0.
+tests/logic's regs-readback-reset reads every one of these back, make logic-test, run here.)
 
 | addr | name | bits | field | reset | access |
 |---|---|---|---|---|---|
@@ -53,11 +79,13 @@ otherwise (the configuration then holds).
 | | | 7 | lol: a loss of lock since the enable (the pin dout[37]) | 0 | read |
 | | | 8 | cfg_err (live, this domain) | 0 | read |
 | | | 9 | busy: a word change in flight (live) | 0 | read |
-| | | 10 | run: EN = 1 and pll_en seen high (live) | 0 | read |
+| | | 10 | run: EN = 1, pll_en seen high and cfg_err = 0 (live): the loop is released | 0 | read |
 | | | 15:12 | state (the sequencer's code, below) | 0 | read |
 | 10 | LOOP | 3:0 / 8:4 / 14:9 | band / trim / offset code (signed, as OVR's) in use | 8 / 16 / 0 | read |
 | 11 | FSTG | 15:0 | the staged FRAC (the last FRAC write) | 26214 | read |
-| 12..15 | | | reserved | 0 | read 0 |
+| 12 | ID | 15:8 | the block's code, 0x4B ('K') | 0x4B | read |
+| | | 7:0 | the register map's version, 0x19 (25: the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x19 | read |
+| 13..15 | | | reserved | 0 | read 0 |
 
 **CTRL.sq (bit 6), the modulator.** 0 (reset): the MASH 1-1, the logic as it was before the segmented quantizer
 (kcsim's per-period series identical to the byte). 1: the segmented quantizer of the issue "The segmented
@@ -66,14 +94,77 @@ over the words 12.8..19.2; the divider covers 8..31), a running sum E in (-2, +2
 DAC's 6 bits with its pulse twice as long (the pin w4 = dout[58] = sq: the divider holds the DAC's enable for 4
 VCO periods instead of 2), so the same trim calibrates. The first modulated divider edge comes 4 edges later
 than with the MASH (R11 instead of R3; the quantizer's pipeline of 8 stages). Like every CTRL bit it is written only while
-EN = 0; the mode not selected is held in reset (and the quantizer's clock gated off in the MASH mode).
+EN = 0; the mode not selected is held in reset (its flops keep their values; the quantizer's clock is not gated:
+its flops take divo in the MASH mode too, kc_segq.sv "Power" and flow/README.md "Clocks").
 
 Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
 (4 ns each). What each tuning field does is in the logic's description ("Registers", and the modules).
 
+## The fields that work together
+
+- **The calibration's on/off**: the gain calibration runs when cal_en = 1, trim_ovr_en = 0 and manual = 0
+  (cal_on). trim_ovr_en = 1 or manual = 1 turns it off whatever cal_en says: the trim is then trim_ovr for
+  good. os_ovr_en = 1 skips only the comparator's offset trim (the offset code is os_ovr; the gain
+  calibration still runs, its bias vote at that code). cancel_en = 0 (no cancellation) leaves the
+  calibration nothing to weigh: it holds its trim in state 9.
+- **trim_ovr and os_ovr are the calibration's start values**: with the calibration on, the gain search starts
+  from trim_ovr (16 at reset) and the offset trim from os_ovr (0); until each has started (and while the loop
+  is disabled) the pins carry those values. A start far from the balance costs search steps (step0_lg below).
+- **band_ovr**: the band while idle, and for good with band_ovr_en = 1 or manual = 1 (no search: SETTLE goes
+  straight to CLOSE). The search itself always starts at band 8.
+- **manual = 1** (the transistor loop bench's mode): no hold, no eq, no search, no calibration; band, trim
+  and offset code are band_ovr, trim_ovr and os_ovr from the write on; the lock detector runs.
+
+## The tuning fields: legal ranges, and the values that break the calibration
+
+"Refused": cfg_err = 1, the loop stays in reset (STAT.cfg_err, the pin dout[36]); a refused configuration is
+never half-run. "Run" says which values were simulated here; every other value is allowed but was not run.
+Times are in reference periods of 4 ns.
+
+| field | legal | refused | run | what breaks, or what to keep |
+|---|---|---|---|---|
+| FRAC, NINT | N = NINT + FRAC/65536 in 12.8..19.2 | outside | 12.8 .. 19.2 (the logic bench's words) | - |
+| settle_lg | 0..15 | - | 8 | the held halves and the bias need about 1 us to settle: below 8 (1.02 us) not run |
+| bwin_lg | 0..14 | 15 (the 16-bit count would wrap) | 6 (14 and 15 only for cfg_err) | one count is 2^-bwin_lg of the target: below 5 (3% a count, about half the smallest band step) the search may pick a band a step off |
+| bwait_lg | 0..15 | - | 3 | below 2 the first count after a band change still sees the old band |
+| lockk_lg | 0..15 | - | 8, 7 (logic bench reg4-lockk7) | lock after 2^lockk_lg good periods bounds the frequency error below 0.5 / 2^lockk_lg: small values lock early on a wrong frequency; must stay below close_lg |
+| lolwin_lg / lol_bad | 0..15 / 1..15 | lol_bad = 0 | 6 / 4 | lol_bad > 2^lolwin_lg never declares a loss |
+| oslen_lg | 1..15 | 0 (its bias vote's length 2^(oslen_lg-1) would wrap) | 8 (2 in a logic test) | 1: no averaging of the offset code (the last code) and a bias vote of one evaluation; a re-trim (os_refresh) lasts 2^dump_lg + 2^oslen_lg + 2^(oslen_lg-1) + 1 periods after every 16 tracking windows of up to 2^wint_lg, so with wint_lg 11 it holds the gain trim 27% of the time at oslen_lg 13 and 60% at 15 (1.2% at the reset 8) |
+| dump_lg | 0..15 | - | 4 | the dump must equalise the halves: below 4 (64 ns) not run |
+| win0_lg | 0..13 | - | 7 | **below 2 breaks the calibration**: kc_gaincal needs windows of M >= 4 periods (a vote over the last quarter); with fewer a decision is one evaluation against the offset's share rounded to 0 or -1 (biased one way), and the signal test (M/4 edges) passes on nothing; above 13 the reach tests' 2^(win0_lg+2) is capped at 2^15 |
+| wint_lg | 0..15 | - | 11, 8 (logic tests) | below win0_lg + 2 no tracking window is long enough to set cal_done by a held vote (a bracket still sets it) |
+| fail_n | 1..15 | 0 | 2, 3 | - |
+| os_refresh, maj3, vote | 0/1 | - | 1, 1, 1 (vote 0 with maj3 1 only in tests/logic's cal-noise-0.38mV-maj3, printed, not judged) | vote = 0 decides on one evaluation (maj3 = 0) or the majority of three, and every such decision moves the trim (the dead band applies to the vote only) |
+| close_lg | 0..15 | - | 12, 8 (logic test) | **close_lg <= lockk_lg never locks** (the CLOSE window ends before 2^lockk_lg good periods can pass): every attempt fails, lock_fail after tries |
+| step0_lg | 0..4 | 5..7 (a first step beyond 16 leaves the trim) | 3, 2 (logic bench reg7-step4) | the search reaches trim_ovr +- (2^(step0_lg+1) - 1): from 16 with 3 the whole 1..31; smaller values leave the rest to tracking (a step a window) |
+| tries | 0..15 | - | 4, 3, 0 | 0 retries for ever (no lock_fail) |
+| band_ovr, trim_ovr, os_ovr | 0..15, 0..31, -32..31 | - | the loop bench's presets | os_ovr -32 acts as -31 |
+
+The boundaries of the refusals (bwin_lg 14/15, step0_lg 4/5, oslen_lg 1/0, fail_n 1/0, lol_bad 1/0) are each
+checked by tests/logic's cfg-err-bounds (make logic-test, run here).
+
+## Times for a driver's time-outs
+
+| what | typical | worst | from |
+|---|---|---|---|
+| lock (STAT.lock) after the enable, cold start | 3.23..3.30 us (the 30 cold starts at the reset registers, words 12.8..19.2, tt/ss/ff fits) | 3.5 us, the logic bench's limit (3.23 us is the sequence's minimum: settle 256 + search 4 x (8 + 64) + 2 + lock 256 periods) | model: `make logic-bench` (benches/logic, the committed fits) run here on this design, 2026-12-21: lock_us of every case |
+| lock with the calibration within 2% (lock_time) | median 4.96 us at tt and ff, 5.83 us at ss | 9.38 us at ss (7.20 tt, 7.20 ff), none of 300 start-ups (seeds 1..20 x DAC mismatch -10..+10%) over 20 us, none without cal_done | model: kcsim's start-up grid on the committed fits (`build/kcsim --fit tests/cases/model/fit_CORNER.txt --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 --grid-mismatch -0.10,-0.05,0,0.05,0.10 --jobs 2`), run here on this design, 2026-12-21; the model bench's own fits in CI's run of 287ec20 (the design before this issue) gave 9.37 us at ss, medians 4.96 us (docs/calibration.md) |
+| cal_done after the enable | as lock_time (cal_done is what lock_time waits for) | as above | as above |
+| lock_fail (the sequencer gives up) | - | tries x (settle + search + 2^close_lg) = 4 x 18.6 us = 74 us with the reset values | the logic's counts (tests/logic lock-fail-tries-3 checks them) |
+| busy after a commit | about 3 divo + 3 ref + 2 cfg_clk periods (about 30 ns at divo = ref = 4 ns, cfg_clk 2 ns) | 3 divo periods (at most 10 ns each while the loop searches) + 3 x 4 ns + 3 cfg_clk periods: under 50 ns + 3 cfg_clk periods | the handshake's synchronisers (logic/README.md "The word change while running"); tests/logic regs-ack-sync-two-stages |
+| relock after a word change | as the cold start's lock, less SETTLE's first period: about 3.2 us | as lock | the sequence (SETTLE, SEARCH, CLOSE) |
+
+Suggested time-outs: lock 100 us (past the sequencer's own 74 us, so that lock_fail answers first); cal_done
+20 us after the enable (the specification's lock_time limit; the model's worst is 9.38 us); busy 1 us with
+cfg_clk running (busy never rises on a refused commit: cerr does).
+
 Status bits 3..7, 15:12 and LOOP come from the reference domain through a snapshot handshake (below): they lag
-the pins by about 3 reference and 3 cfg_clk periods (tens of ns) and are always one consistent snapshot;
-bits 0..2, 8..10 are this domain's own.
+the pins by about 3 reference and 3 cfg_clk periods (tens of ns) and each read is one consistent snapshot;
+bits 0..2, 8..10 are this domain's own. **STAT and LOOP read one after the other may come from different
+snapshots**: the copy is renewed every few cfg_clk edges, so a read of STAT and then of LOOP can straddle a
+renewal (LOOP's band or trim newer than STAT's state). A driver that needs both from one instant reads STAT,
+LOOP, STAT again and keeps the pair when the two STAT reads agree (bits 3..7, 15:12), or reads them while the
+status is steady (state 8 with cal_done, or state 0).
 
 ## Rules
 
@@ -100,14 +191,18 @@ bits 0..2, 8..10 are this domain's own.
    (STAT.busy = 0) and the word lies in 12.8..19.2. FRAC and NINT take it at that edge, busy rises, the divider
    takes the word within about 3 divider cycles, the sequencer goes back to SETTLE (no lol) and searches, closes
    and locks again. Otherwise the commit is refused: nothing changes (the staged FRAC stays staged) and cerr
-   rises. cfg_err is never raised by a commit (the word is checked first).
+   rises. cfg_err is never raised by a commit (the word is checked first), and no commit is taken while
+   cfg_err = 1 (STAT.run = 0 then: both other domains are held in reset, so the change could never be
+   acknowledged, and a good word must not start the loop behind EN's back); to leave a bad configuration,
+   write EN = 0, fix it, and enable again.
 3. busy falls when the acknowledge is back (about 3 divider, 3 reference and 2 cfg_clk periods); only then is a
    next commit taken.
 
 ## Order of operations
 
-1. **Power-up.** rst_n low, then high: every register at its reset value, EN = 0, both domains in reset
-   (state 0). band, trim and os carry the register values (OVR), m = NINT.
+1. **Power-up.** rst_n low, then high (released on a cfg_clk edge, above): every register at its reset value,
+   EN = 0, both domains in reset (state 0). band, trim and os carry the register values (OVR), m = NINT. A
+   driver may check the block first: ID (12) reads 0x4B19 (0 on a block older than this map).
 2. **Configure.** With EN = 0 write the fields (FRAC and NINT or their reset 16.4, CTRL, OVR, the tuning
    registers). Read them back if wanted; cfg_err (STAT bit 8, and the pin) must be 0.
 3. **Enable.** Write EN = 1, and have pll_en = 1 (before or after; both are needed). The sequencer starts
@@ -133,14 +228,14 @@ bits 0..2, 8..10 are this domain's own.
 | flag | where | set by | cleared by |
 |---|---|---|---|
 | lol_f | STAT 0 | each loss of lock (the lock detector's flag falling while locked, or in manual mode) | writing 1 to STAT bit 0 (a loss at the same edge wins) |
-| werr | STAT 1 | a write refused: 2..7 with EN = 1, or any write to 10..15 | writing 1 to STAT bit 1 |
-| cerr | STAT 2 | a NINT write with EN = 1 not committed: out of 12.8..19.2, a change in flight, or the loop not running | writing 1 to STAT bit 2 |
+| werr | STAT 1 | a write refused: 2..7 with EN = 1, or any write to 10..15 (ID included) | writing 1 to STAT bit 1 |
+| cerr | STAT 2 | a NINT write with EN = 1 not committed: out of 12.8..19.2, a change in flight, or the loop not running (pll_en low, or cfg_err = 1) | writing 1 to STAT bit 2 (an event at the same edge wins) |
 | lock_fail | STAT 3 | the sequencer giving up (state 10) | the disable (domain reset) |
 | cal_fail | STAT 4, pin dout[35] | fail_n failed reach tests in a row (the calibration's end of range) | the disable |
 | cal_done | STAT 5, pin dout[34] | the calibration's trim bracketed | a new lock after a freeze, cal_fail |
 | lock | STAT 6, pin dout[33] | the lock detector, in LOCKED (or manual) | loss of lock, disable |
 | lol | STAT 7, pin dout[37] | a loss of lock | the disable |
-| cfg_err | STAT 8, pin dout[36] | a word outside 12.8..19.2, lol_bad = 0, fail_n = 0, bwin_lg > 14 or step0_lg > 4 | a good configuration (written while EN = 0) |
+| cfg_err | STAT 8, pin dout[36] | a word outside 12.8..19.2, lol_bad = 0, fail_n = 0, oslen_lg = 0, bwin_lg > 14 or step0_lg > 4 | a good configuration (written while EN = 0; never by a commit) |
 
 ## The sequencer's state code (STAT 15:12, pins dout[41:38])
 
@@ -169,7 +264,14 @@ status follows through a disable as long as ref runs; with ref stopped it holds 
   commits (out of range, in flight, not running) with cerr and a CTRL write while running with werr; the status
   read back through the handshake against the pins over a cold start with the calibration (187 reads, none
   different); lol_f sticky, cleared by W1C and set again by a second loss; lock_fail after 3 attempts at the
-  counts' own period, its state held, cleared by disable and enable, and no FAIL with tries = 0.
+  counts' own period, its state held, cleared by disable and enable, and no FAIL with tries = 0. Since the issue
+  "A sign-off that fits its time": no commit while cfg_err = 1 (commit-cfg-err-*: cerr, nothing changes, busy 0,
+  the loop not started; a good control taken); the acknowledge's two synchroniser stages (regs-ack-sync-two-stages:
+  busy falls at the third cfg_clk edge after the acknowledge, not the second); wreq cleared when the loop stops
+  (regs-wreq-cleared-pll_en-0, -EN-0: busy 0 while stopped, a commit at once after the restart taken); a loss at
+  the edge of a W1C wins (regs-w1c-loses-to-event: the same run replayed with the W1C at that edge and the next);
+  every refusal's boundary (cfg-err-bounds); ID reads 0x4B19 after reset and after a refused write. Each of these
+  tests was shown to fail with its slip planted in a scratch copy of logic/ (the issue's report).
 - The logic bench around the model (benches/logic, make logic-bench): the cases regs-late-write,
   regs-readback, regs-status-calfail, lol-sticky, lol-cleared, lockfail, regs-refused-running (the comments in
   benches/logic/cases.txt give each one's reason and numbers).
@@ -191,3 +293,46 @@ status follows through a disable as long as ref runs; with ref stopped it holds 
   change of step_error_pct was not separated from that by a control run.
 - The flow was not run (flow/constraint.sdc was only parsed, by tclsh with stub commands that check every port
   named against the 27/58-bit vectors).
+
+## Runs of this change (the issue "A sign-off that fits its time", repairs 5 to 9)
+
+All run here on 2026-12-21 (the worktree of branch logicfix; every figure from the model or the logic's own
+benches unless it says the flow).
+
+- The five slips of the review, and this issue's own repairs, each planted one at a time in a scratch copy of
+  logic/ (not committed), each with the test that guards it (make logic-test's bench built from the copy):
+
+  | slip planted | test | with the slip | without |
+  |---|---|---|---|
+  | the reach test's gate at both ends (kc_gaincal: `at_lo` dropped) | cal-reach-gate-trim-31-not-gated | FAIL: 80 pulses of 4130 dropped at trim 31 | PASS: 0 dropped (at trim 0: 78 of 4132, 1 in 53.0) |
+  | the acknowledge synchroniser cut to one stage (u_ack_sync) | regs-ack-sync-two-stages | FAIL: busy 1000 at the reads, not 1100 | PASS |
+  | a W1C beating a new event at the same edge (lol_f's two lines swapped) | regs-w1c-loses-to-event | FAIL: the W1C at the loss's edge left lol_f 0 | PASS: lol_f 1 |
+  | cfg_err's boundary at bwin_lg 14 (`> 13`) | cfg-err-bounds | FAIL: bwin_lg 14 refused | PASS |
+  | the same boundary the other way (15 accepted) | cfg-err-bounds | FAIL: bwin_lg 15 accepted, the loop started | PASS |
+  | wreq not cleared when run_s falls | regs-wreq-cleared-pll_en-0, -EN-0 | FAIL: busy 1 while stopped, the commit at the restart refused | PASS |
+  | a commit taken while cfg_err = 1 (the old run_s) | commit-cfg-err-lol-bad-zero, -word-20.4 | FAIL: no cerr, busy 1, STAT.run 1; the good word started the loop (state 1) | PASS |
+  | the bias vote one evaluation short (the old end) | cal-bias-vote-exact-oslen-2 | FAIL: the trim ran 16..28 on the offset alone | PASS: 16 throughout |
+  | oslen_lg = 0 not refused | cfg-err-bounds | FAIL | PASS |
+
+  In tb_kc_segq (make segq-test), a random bit shared by two blocks, planted in kc_segq.sv and in the bench's
+  LFSR reader alike (the review's slip, which passed its 38 tests): segq-blocks-independent fails, bit 0 of blocks
+  0 and 1 with z = 27.1, bit 0 of 6 and 9 with z = 13.3, bit 3 of 5 and 12 with z = 6053 (the limit 6; without a
+  slip the largest |z| of the 480 pair-lags is 3.94).
+- make logic-test: 110 passed, 0 failed (98 tests before: 12 new). make segq-test: 42 passed, 0 failed (38 before).
+  make logic-lint: PASS. make logic-synth: PASS, 7788 generic cells.
+- make logic-bench (benches/logic, the committed fits): failures = 0, cases = 39, calfail_flag = 1,
+  listed_misses = 2 (the two checks of reach-lo-in, the one listed miss, as before). Cold-start lock_us 3.227 to
+  3.295 us over the 30 cases at the reset registers.
+- The planted faults: each of tests/faults/*.patch applies (`git apply --check`, all six), and each logic fault,
+  applied to a copy of this branch and built there (make build/kcsim), is caught by the whole logic bench:
+  logic_trim_step_sign failures = 87 (calfail_flag 0), logic_cal_nosig_ignored failures = 8 (int-16.0, int-15.0,
+  int-13.0, int-19.0: state 8 and cal_done 1), logic_reach_gate_never failures = 3 (reach-hi-in: cal_fail 1) (the
+  same counts as their patches' headers give).
+- kcsim's start-up grid on the committed fits (100 cold starts a corner, 40 us, the command in the time-out table
+  above), before (a clean copy of c09a182, this branch's base) and after (this design): lock_time_us tt 8.285 ->
+  7.201, ss 10.397 -> 9.377, ff 7.197 -> 7.201; medians 4.957 / 5.821 / 4.957 -> 4.961 / 5.825 / 4.961 us;
+  cal_error_pct tt 1.40681 -> 1.40681, ss 0.816935 -> 0.931488, ff 1.01339 -> 1.01339; no run over 20 us, none
+  without cal_done, no cal_fail, before or after. The change of the bias vote by one period moves every start-up's
+  calibration by a period and the vote's scale; the model bench (benches/model, its own fits) was not run.
+- The flow (`FLOW_NUM_CORES=4 make flow`, c440eb9's logic and SDC): violations 0, slack_slow_ns +0.01687,
+  slack_fast_ns +0.02784, power_mw 1.01857 (flow/README.md has the rest and the new checks' slacks).
