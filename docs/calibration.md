@@ -298,7 +298,9 @@ a gain signal of about 0.1 mV a 1% at 128 periods) while the bias vote stayed th
 
 **What os_refresh does now** (logic/kc_gaincal.sv; reset 1, logic/kc_regs.sv's OSREF_RST): after every 16 tracking
 windows the whole offset trim again, as at start-up: the dump (16 periods), 128 steps from the code held, the mean
-of the last 64, and the bias vote at the kept code (128 periods), 400 periods (1.6 us) in all, with the gain trim
+of the last 64, and the bias vote at the kept code (128 periods), 401 periods (1.6 us) in all (400 until the issue "A
+sign-off that fits its time", whose bias vote takes the 2^(oslen_lg-1) evaluations its threshold assumes, one more;
+the model runs of this section are of the logic before that change), with the gain trim
 held and the halves equalised; tracking then resumes with its window length and history as they were (a re-trim is
 phase OS, state 6, while LOCKED). Code and bias are renewed together. A loss of lock or a word change freezes it as
 before. With os_refresh = 0 the start-up trim is held for ever, as the old default did.
@@ -335,7 +337,7 @@ and cal_error_pct 1.407 / 0.886 / 1.013 at tt / ss / ff (the specification's 20 
 The start-up grid on the committed fits (100 cold starts a corner, 40 us) gives the same lock_time_us and
 cal_error_pct with os_refresh on as with it off, to every digit printed (tt 8.285 us / 1.407%, ss 9.309 us /
 0.886%, ff 7.197 us / 1.013%): the first re-trim comes about 100 us after pll_en, past the grid's 40 us.
-In steady tracking a re-trim costs 400 of every 16 x 2064 periods (1.2%; 9% while the windows are 256 periods).
+In steady tracking a re-trim costs 401 of every 16 x 2064 periods (1.2%; 9% while the windows are 256 periods).
 The logic bench (`make logic-bench`, 2026-12-21): failures = 0, cases = 32, listed_misses = 2 (the two checks of
 reach-lo-in, as before); the logic's own tests 80 passed, 0 failed, their state-code check now taking the
 re-trim's 6 and 8 after the first 8.
