@@ -46,7 +46,7 @@ const std::vector<double>& Fit::array(const std::string& key) const {
 Fit parse_fit(std::istream& in, const std::string& name) {
     Fit f;
     f.path = name;
-    bool step_subset = false;
+    bool step_subset = false, spur_subset = false;
     std::string line;
     int lineno = 0;
     while (std::getline(in, line)) {
@@ -60,6 +60,9 @@ Fit parse_fit(std::istream& in, const std::string& name) {
             // "# subset step": the fit bench's step subset (benches/model/fit.sh DIR CORNER step), measured
             // for step mode only: its comparator and trim-table keys may be absent (below)
             if (w == "subset" && c == "step") step_subset = true;
+            // "# subset spur": the spurs bench's subset (benches/model/fit.sh DIR CORNER spur): every key the model
+            // parses here, but no ring noise and no pump or DAC .noise keys; kcsim serves it for --spur-set only
+            if (w == "subset" && c == "spur") spur_subset = true;
             continue;
         }
         size_t hash = s.find('#');
@@ -179,6 +182,7 @@ Fit parse_fit(std::istream& in, const std::string& name) {
     if (f.cmp_delay_ps < 0 || f.cmp_noise_mv < 0)
         throw FitError("fit " + name + ": cmp_delay_ps and cmp_noise_mv must not be negative");
     if (step_subset) f.values["fit_subset_step"] = {1.0};
+    if (spur_subset) f.values["fit_subset_spur"] = {1.0};
 
     f.lf_rz_ohm = positive("lf_rz_ohm", sc("lf_rz_ohm"));
     f.lf_c1_pf = positive("lf_c1_pf", sc("lf_c1_pf"));

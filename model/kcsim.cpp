@@ -27,6 +27,7 @@
 #include <cstdlib>
 #include <cstring>
 #include <string>
+#include <algorithm>
 
 #include <iostream>
 #include <sstream>
@@ -100,6 +101,12 @@ const char* const kHelp[][2] = {
     {"--spur-part I/N", "only the words with index % N = I (0 <= I < N); prints the cases, not the worst"},
     {"--spur-csv F.csv", "each case's spectrum (L in dBc/Hz on log cells), lines and bound to F.csv"},
     {"--spur-merge L", "the worst over the spur_case lines of the files in the comma list L (no run)"},
+    {"--spur-long L", "with --spur-merge or --spur-select: the spur_case lines of long records (files, a comma list), "
+                      "each replacing the short case of its word, mode, cancellation and pump"},
+    {"--spur-select F", "the words of list F to run long next (benches/spurs/run.sh): those within --spur-margin-db of "
+                        "the worst of a group, over --spur-short's cases and --spur-long's (no run; one --spur-modes)"},
+    {"--spur-short L", "with --spur-select: the spur_case lines of the short records (files, a comma list)"},
+    {"--spur-margin-db X", "with --spur-select: the margin below the worst, dB > 0 (default 1)"},
     {"--grid-seeds A-B", "the start-up grid: cold starts at seeds A..B (with --grid-mismatch)"},
     {"--grid-mismatch L", "the start-up grid: DAC mismatches, a comma list of fractions in (-1, 1)"},
     {"--grid-csv F.csv", "the start-up grid: one line a run to F.csv"},
@@ -150,6 +157,9 @@ int main(int argc, char** argv) {
     std::string grid_seeds, grid_mm, grid_csv;  // the start-up grid (grid.h)
     kc::spur::SetConfig spur;                   // fractional spurs as lines (openloop.h)
     std::string spur_set, spur_merge;
+    std::string spur_select, spur_short, spur_long;  // the sign-off's set (--spur-select, --spur-long)
+    double spur_margin_db = 1.0;
+    bool spur_margin_given = false, spur_modes_given = false;
     bool spur_flag = false;
     int grid_jobs = 1;                          // its child processes (--jobs, forkpool.h)
     bool jobs_given = false;
@@ -271,6 +281,7 @@ int main(int argc, char** argv) {
                 if (!ok) die("flag " + a + ": unknown item '" + x + "'");
             }
             (a == "--spur-pump" ? spur.pumps : a == "--spur-modes" ? spur.modes : spur.cancels) = l;
+            if (a == "--spur-modes") spur_modes_given = true;
             spur_flag = true;
         }
         else if (a == "--spur-3sigma-ps") { spur.shift_3sigma_s = number(a, val()) * 1e-12; spur.shift_given = true; spur_flag = true; }
@@ -285,19 +296,71 @@ int main(int argc, char** argv) {
         }
         else if (a == "--spur-csv") { spur.spectrum_csv = val(); spur_flag = true; }
         else if (a == "--spur-merge") spur_merge = val();
+        else if (a == "--spur-long") spur_long = val();
+        else if (a == "--spur-select") spur_select = val();
+        else if (a == "--spur-short") spur_short = val();
+        else if (a == "--spur-margin-db") { spur_margin_db = number(a, val()); spur_margin_given = true; }
         else die("unknown flag '" + a + "'");
+    }
+    // the spur_case lines of the files in a comma list (FLAG names it in messages); an empty name is refused
+    auto read_case_files = [&](const std::string& list, const char* flag) {
+        std::vector<kc::spur::CaseLine> all;
+        if (list.empty() || list.front() == ',' || list.back() == ',' || list.find(",,") != std::string::npos)
+            die(std::string(flag) + ": an empty file name in the list");
+        std::stringstream ss(list);
+        std::string f;
+        while (std::getline(ss, f, ',')) {
+            const auto c = kc::spur::read_cases(f);
+            all.insert(all.end(), c.begin(), c.end());
+        }
+        return all;
+    };
+    if (!spur_short.empty() && spur_select.empty()) die("--spur-short needs --spur-select");
+    if (spur_margin_given && spur_select.empty()) die("--spur-margin-db needs --spur-select");
+    if (!spur_long.empty() && spur_merge.empty() && spur_select.empty()) die("--spur-long needs --spur-merge or --spur-select");
+    if (!spur_select.empty()) {  // the words to run long next: no run
+        if (!spur_merge.empty()) die("--spur-select takes no --spur-merge");
+        if (!spur_set.empty() || (spur_flag && !spur_modes_given))
+            die("--spur-select takes no run's --spur flag but --spur-modes");
+        if (!spur_modes_given || spur.modes.size() != 1) die("--spur-select needs one mode (--spur-modes mash or sq)");
+        if (spur_short.empty()) die("--spur-select needs --spur-short (the short records' case lines)");
+        try {
+            const auto words = kc::spur::read_word_set_text(spur_select);
+            const auto shorts = read_case_files(spur_short, "--spur-short");
+            const auto longs = spur_long.empty() ? std::vector<kc::spur::CaseLine>{} : read_case_files(spur_long, "--spur-long");
+            // every short case's word must be in the list (the list is the set they were run on)
+            for (const auto& c : shorts) {
+                bool in = false;
+                for (const auto& w : words) {
+                    int n = 0, fr = 0;
+                    kc::fcw_words(w.second, n, fr);
+                    if (n == c.nint && fr == c.frac) in = true;
+                }
+                if (!in) {
+                    char m[160];
+                    std::snprintf(m, sizeof m, "--spur-select: a short case of word %.9g (NINT %d, FRAC %d) is not in the list ",
+                                  c.word, c.nint, c.frac);
+                    die(m + spur_select);
+                }
+            }
+            const auto pick = kc::spur::select_long(shorts, longs, spur.modes[0], spur_margin_db);
+            std::printf("# the words of %s to run long next (kcsim --spur-select, mode %s, margin %g dB): %zu\n",
+                        spur_select.c_str(), spur.modes[0].c_str(), spur_margin_db, pick.size());
+            for (const auto& w : words) {
+                int n = 0, fr = 0;
+                kc::fcw_words(w.second, n, fr);
+                if (std::find(pick.begin(), pick.end(), std::make_pair(n, fr)) != pick.end()) std::printf("%s\n", w.first.c_str());
+            }
+        } catch (const std::exception& e) {
+            die(e.what());
+        }
+        return 0;
     }
     if (!spur_merge.empty()) {  // the worst over earlier parts' case lines: no run
         if (spur_flag) die("--spur-merge takes no other --spur flag");
-        std::vector<kc::spur::CaseLine> all;
-        std::stringstream ss(spur_merge);
-        std::string f;
         try {
-            while (std::getline(ss, f, ',')) {
-                if (f.empty()) die("--spur-merge: an empty file name in the list");
-                const auto c = kc::spur::read_cases(f);
-                all.insert(all.end(), c.begin(), c.end());
-            }
+            auto all = read_case_files(spur_merge, "--spur-merge");
+            if (!spur_long.empty()) all = kc::spur::replace_cases(all, read_case_files(spur_long, "--spur-long"));
             kc::spur::print_worst(stdout, all);
         } catch (const std::exception& e) {
             die(e.what());
@@ -321,6 +384,8 @@ int main(int argc, char** argv) {
             die(e.what());
         }
         if (sfit.has("fit_subset_step")) die("fit " + fit_path + " is the step subset: no spur set on it");
+        // the spur subset ("# subset spur", benches/model/fit.sh DIR CORNER spur: no ring noise bench, no pump or DAC
+        // .noise) serves the spur set, which reads none of those keys (its spectra are the modulator path's alone)
         try {
             const auto cases = kc::spur::run_set(sfit, cfg, spur, stdout);
             if (spur.parts == 1) kc::spur::print_worst(stdout, cases);
@@ -393,6 +458,8 @@ int main(int argc, char** argv) {
     const bool band_run = !cfg.step && !cfg.cal && cfg.dac_mismatch == 0 && !noise && grid_seeds.empty() &&
                           grid_mm.empty() && !cfg.readback && cfg.kick_us < 0 && !word_at_given && !drift_us_given &&
                           !cfg.cmp_offset_given && !cfg.cmp_noise_given && cfg.regs.empty();
+    if (fit.has("fit_subset_spur"))
+        die("fit " + fit_path + " is the spur subset (no ring noise, pump or DAC noise keys): it serves --spur-set only");
     if (fit.has("fit_subset_step") && !((cfg.step && cfg.trim == 16) || band_run) )
         die("fit " + fit_path + " is the step subset (no comparator, trim table or noise keys): it serves --step --trim 16 "
             "and a cold start with --cal off and no DAC mismatch only");

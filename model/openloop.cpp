@@ -216,9 +216,15 @@ CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, con
 
 // ---- the word set ------------------------------------------------------------------------------------------------
 std::vector<double> read_word_set(const std::string& path) {
+  std::vector<double> words;
+  for (const auto& w : read_word_set_text(path)) words.push_back(w.second);
+  return words;
+}
+
+std::vector<std::pair<std::string, double>> read_word_set_text(const std::string& path) {
   std::ifstream in(path);
   if (!in) fail("spur set " + path + ": cannot open");
-  std::vector<double> words;
+  std::vector<std::pair<std::string, double>> words;
   std::vector<std::pair<int, int>> seen;
   std::string line;
   int ln = 0;
@@ -242,7 +248,7 @@ std::vector<double> read_word_set(const std::string& path) {
         fail(where + tok + " is the same word (NINT " + std::to_string(nint) + ", FRAC " + std::to_string(frac) +
              ") as an earlier line");
     seen.emplace_back(nint, frac);
-    words.push_back(w);
+    words.emplace_back(tok, w);
   }
   if (words.empty()) fail("spur set " + path + ": no words");
   return words;
@@ -290,6 +296,79 @@ CaseLine worst_case(const std::vector<CaseLine>& cases, const std::string& mode,
     if (c.mode == mode && c.cancel == cancel && (!w || c.dbc > w->dbc)) w = &c;
   if (!w) fail("spur: no case of mode " + mode + " with cancellation " + cancel);
   return *w;
+}
+
+namespace {
+std::string case_key(const CaseLine& c) {
+  return std::to_string(c.nint) + ' ' + std::to_string(c.frac) + ' ' + c.mode + ' ' + c.cancel + ' ' + c.pump;
+}
+std::string case_what(const CaseLine& c) {
+  return "word " + num(c.word, "%.9g") + " (NINT " + std::to_string(c.nint) + ", FRAC " + std::to_string(c.frac) +
+         "), " + c.mode + ", cancellation " + c.cancel + ", pump " + c.pump;
+}
+}  // namespace
+
+std::vector<CaseLine> replace_cases(const std::vector<CaseLine>& shorts, const std::vector<CaseLine>& longs) {
+  std::vector<std::string> skeys, lkeys;
+  for (const CaseLine& c : shorts) {
+    const std::string k = case_key(c);
+    if (std::find(skeys.begin(), skeys.end(), k) != skeys.end()) fail("spur: two short cases of " + case_what(c));
+    skeys.push_back(k);
+  }
+  for (const CaseLine& c : longs) {
+    const std::string k = case_key(c);
+    if (std::find(lkeys.begin(), lkeys.end(), k) != lkeys.end()) fail("spur: two long cases of " + case_what(c));
+    if (std::find(skeys.begin(), skeys.end(), k) == skeys.end())
+      fail("spur: a long case with no short case of the same word, mode, cancellation and pump: " + case_what(c));
+    lkeys.push_back(k);
+  }
+  std::vector<CaseLine> out;
+  for (std::size_t i = 0; i < shorts.size(); ++i) {
+    const auto it = std::find(lkeys.begin(), lkeys.end(), skeys[i]);
+    out.push_back(it == lkeys.end() ? shorts[i] : longs[static_cast<std::size_t>(it - lkeys.begin())]);
+  }
+  return out;
+}
+
+std::vector<std::pair<int, int>> select_long(const std::vector<CaseLine>& shorts, const std::vector<CaseLine>& longs,
+                                             const std::string& mode, double margin_db) {
+  if (!(margin_db > 0) || !std::isfinite(margin_db)) fail("spur: the selection's margin must be a positive number of dB");
+  (void)replace_cases(shorts, longs);  // the checks: no long case without its short one, no key twice
+  std::vector<std::pair<int, int>> done;  // the words of the mode run long already
+  for (const CaseLine& c : longs)
+    if (c.mode == mode && std::find(done.begin(), done.end(), std::make_pair(c.nint, c.frac)) == done.end())
+      done.emplace_back(c.nint, c.frac);
+  std::vector<std::pair<std::string, std::string>> groups;  // (cancel, pump) of the mode's short cases
+  for (const CaseLine& c : shorts)
+    if (c.mode == mode && std::find(groups.begin(), groups.end(), std::make_pair(c.cancel, c.pump)) == groups.end())
+      groups.emplace_back(c.cancel, c.pump);
+  if (groups.empty()) fail("spur: no short case of mode " + mode + " to select from");
+  std::vector<std::pair<int, int>> pick;
+  for (const auto& g : groups) {
+    auto in_group = [&](const CaseLine& c) { return c.mode == mode && c.cancel == g.first && c.pump == g.second; };
+    double t = -1e300;
+    bool any_long = false;
+    for (const CaseLine& c : longs)
+      if (in_group(c)) { t = std::max(t, c.dbc); any_long = true; }
+    if (!any_long)
+      for (const CaseLine& c : shorts)
+        if (in_group(c)) t = std::max(t, c.dbc);
+    for (const CaseLine& c : shorts) {
+      if (!in_group(c) || c.dbc < t - margin_db) continue;
+      const auto w = std::make_pair(c.nint, c.frac);
+      if (std::find(done.begin(), done.end(), w) != done.end()) continue;
+      if (std::find(pick.begin(), pick.end(), w) == pick.end()) pick.push_back(w);
+    }
+  }
+  // in the order of the short cases (the word set's)
+  std::vector<std::pair<int, int>> ordered;
+  for (const CaseLine& c : shorts) {
+    const auto w = std::make_pair(c.nint, c.frac);
+    if (c.mode == mode && std::find(pick.begin(), pick.end(), w) != pick.end() &&
+        std::find(ordered.begin(), ordered.end(), w) == ordered.end())
+      ordered.push_back(w);
+  }
+  return ordered;
 }
 
 std::string figure_prefix(const std::string& mode, const std::string& cancel) {

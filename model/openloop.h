@@ -27,6 +27,7 @@
 #include <cstddef>
 #include <cstdio>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "fit.h"
@@ -108,6 +109,9 @@ CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, con
 // '#' starts a comment, blank lines skipped. Throws std::runtime_error "spur set FILE line L: ..." on a garbled
 // line, a word outside the range, an integer word, or the same (NINT, FRAC) twice; "no words" on an empty list.
 std::vector<double> read_word_set(const std::string& path);
+// The same list with each word's text as written (for a list made from it: a word is passed on as its text, so
+// that a cold start of the word sees the same --fcw as the full list's; kcsim --spur-select). Same checks.
+std::vector<std::pair<std::string, double>> read_word_set_text(const std::string& path);
 
 // One case of the set, as kcsim prints it (a "spur_case = " line):
 //   spur_case = WORD NINT FRAC MODE CANCEL PUMP KIND F_HZ DBC BOUND_DBC LINES PE0_PS
@@ -136,6 +140,21 @@ CaseLine worst_case(const std::vector<CaseLine>& cases, const std::string& mode,
 // on), frac_spur_off (mash, off), frac_spur_sq_off (sq, off).
 void print_worst(std::FILE* out, const std::vector<CaseLine>& cases);
 std::string figure_prefix(const std::string& mode, const std::string& cancel);
+
+// ---- the sign-off's set: short records, then long ones where the worst may stand (benches/spurs/run.sh) ----------
+// The cases of long records replace those of short records of the same word (NINT, FRAC), mode, cancellation and
+// pump case. Throws std::runtime_error "spur: ..." on a long case whose word, mode, cancellation and pump case has
+// no short case (the long runs are a subset of the short set), or two cases of the same key in either list.
+std::vector<CaseLine> replace_cases(const std::vector<CaseLine>& shorts, const std::vector<CaseLine>& longs);
+// The words of mode MODE to run long next, (NINT, FRAC) in the order of their first short case. Per group (MODE, a
+// cancellation, a pump case) of the short cases: T is the largest level of the group's long cases when the mode has
+// any word run long, else the largest of its short cases; every word not yet run long in MODE whose short case lies
+// at T - margin_db or above is selected. None selected: the figure of every group is that of the long records (if
+// a short record's level is never more than margin_db / 2 below the long record's: a line moves by about 0.1 dB
+// from 2^21 to 2^19 periods, a bound rises). Throws on margin_db <= 0, no short case of MODE, or a long case
+// without its short one (replace_cases).
+std::vector<std::pair<int, int>> select_long(const std::vector<CaseLine>& shorts, const std::vector<CaseLine>& longs,
+                                             const std::string& mode, double margin_db);
 
 // ---- the set as kcsim runs it (--spur-set) ---------------------------------------------------------------------
 struct SetConfig {
