@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
-# benches/model/fit.sh DIR [CORNER] [full|step]: the block benches of the model kcsim at one corner, and its
+# benches/model/fit.sh DIR [CORNER] [full|step|spur]: the block benches of the model kcsim at one corner, and its
 # fit file. SUBSET (the third argument, or KC_FIT_SUBSET; full unless given): step measures only what kcsim's
 # step mode reads (the compare bench's start: ring, pump, PFD, the DAC's code tables at trim 16, filter,
 # divider) and marks the fit "# subset step" (no comparator, trim table, .noise or ring noise; kcsim then
-# serves the fit for --step --trim 16 only).
+# serves the fit for --step --trim 16 only). spur (the spurs bench, benches/spurs/run.sh) measures everything
+# but the ring's noise bench and the pump's and DAC's .noise decks (the comparator's .noise, cmp_noise_mv, stays:
+# the calibration's cold start reads it) and marks the fit "# subset spur" (kcsim serves it for --spur-set only).
 #
 # Measures every analog block that the model describes, at the corner of the header it is given, in DIR, and
 # writes DIR/fit.txt: "name = value" lines (arrays space separated), the keys of the model's fit (model/
@@ -59,7 +61,7 @@ set -euo pipefail
 
 root=${KC_ROOT:-$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)}   # KC_ROOT: runs of a snapshot of this script
 here=$root/benches/model
-dir=${1:?usage: fit.sh DIR [CORNER] [full|step]}
+dir=${1:?usage: fit.sh DIR [CORNER] [full|step|spur]}
 corner=${SIGNOFF_CORNER:-${2:-tt}}
 subset=${3:-${KC_FIT_SUBSET:-full}}
 kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
@@ -70,7 +72,7 @@ fail() { echo "model fit ($corner): $*" >&2; [ -n "${errfile:-}" ] && echo "$*" 
 errfile=""
 missing=()
 
-case $subset in full|step) ;; *) fail "the subset must be full or step, got '$subset'" ;; esac
+case $subset in full|step|spur) ;; *) fail "the subset must be full, step or spur, got '$subset'" ;; esac
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_FIT_JOBS must be a whole number of at least 1, got '$jobs'"
 [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
 command -v ngspice >/dev/null || fail "ngspice is not on PATH"
@@ -1019,8 +1021,9 @@ bench_noise() {
   # circuit as in one deck of all five, while every .noise (its operating point and its sum over the
   # devices at each frequency) runs on a fifth of the devices (the single deck of all five cost 10.9 s at tt
   # and 23.5 s at ff on 2026-12-19)
-  local c
-  for c in u d s k; do
+  local c nz="u d s k"
+  [ "$subset" = spur ] && nz=""   # the spur subset: the comparator's deck alone (cmp_noise_mv)
+  for c in $nz; do
     {
       deck_head "noise_$c"
       echo "Vcp vdd_cp 0 {vdd}"
@@ -1074,13 +1077,19 @@ bench_noise() {
     echo ".endc"
     echo ".end"
   } > noise_cmp.sp
-  sim_all noise_u noise_d noise_s noise_k noise_cmp
-  awk '{ u += $1; s += $2 } END { print u, s }' noise_u.cpu noise_d.cpu noise_s.cpu noise_k.cpu noise_cmp.cpu > noise.cpu 2>/dev/null || true
-  for c in u d s k; do
+  # shellcheck disable=SC2086
+  sim_all $(for c in $nz; do printf 'noise_%s ' "$c"; done) noise_cmp
+  # shellcheck disable=SC2046
+  awk '{ u += $1; s += $2 } END { print u, s }' $(for c in $nz cmp; do printf 'noise_%s.cpu ' "$c"; done) > noise.cpu 2>/dev/null || true
+  for c in $nz; do
     meas "noise_$c.m" noisefit --spectrum "noise_$c.txt" --col onoise_spectrum --white "$fw"
   done
   meas noise_cmp.m noisefit --spectrum noise_cmp.txt --col onoise_spectrum --white 1e6:1e8 --corner off \
     --integrate 1e3:1e11 --gain-col inoise_spectrum
+  if [ "$subset" = spur ]; then
+    echo "cmp_noise_mv = $(awk -v r="$(fig noise_cmp.m rms_in)" 'BEGIN { printf "%.6g", r * 1e3 }')" > noise.fit
+    return 0
+  fi
   # the larger leg (pump) and the larger sign (DAC), with its own corner
   pick() {  # pick A B: the file whose psd is the larger
     awk -v a="$(fig "$1" psd)" -v b="$(fig "$2" psd)" -v fa="$1" -v fb="$2" 'BEGIN { print (a >= b ? fa : fb) }'
@@ -1157,6 +1166,7 @@ fi
 # reads another's output.
 if [ "$subset" = step ]; then queue="dac_code dac_vt pfd lf cp_dc"; rn=0
 else queue="dac_code cmp dac_vt pfd dac_trim noise lf cp_dc"; rn=1; fi
+[ "$subset" = spur ] && rn=0   # the spur subset: no ring noise bench (the spur set reads none of its keys)
 [ -f "$here/ring_noise.sh" ] || rn=0
 bench_ring_noise() {
   # the noise helper's bench with three of its constants set shorter (its own defaults: 3 periods between
@@ -1226,6 +1236,8 @@ parts="ring.fit cp_dc.fit pfd.fit dac.fit dac_code.fit lf.fit div.fit"
   echo "# made by benches/model/fit.sh on $(date -u '+%Y-%m-%d %H:%M UTC') at commit $commit from $src"
   [ "$subset" = step ] && printf '%s\n' "# subset step" \
     "# (the keys of kcsim's step mode only, ring and DAC voltages about the lock point; no comparator, trim table or noise keys)"
+  [ "$subset" = spur ] && printf '%s\n' "# subset spur" \
+    "# (the keys of kcsim's spur set only: no ring noise bench, no pump or DAC .noise keys)"
   cat dac_code.note
   [ -f dac_trim.note ] && [ "$subset" != step ] && cat dac_trim.note
   echo "vdd_v = $vdd"
@@ -1233,7 +1245,7 @@ parts="ring.fit cp_dc.fit pfd.fit dac.fit dac_code.fit lf.fit div.fit"
   echo "cspread = $cspread"
   cat $parts
 } > fit.part.txt
-if [ "$subset" != step ] && [ "$rn" = 0 ]; then
+if [ "$subset" = full ] && [ "$rn" = 0 ]; then
   echo "ring_pn_dbc_hz_1mhz ring_flicker_corner_hz ring_f_noise_ghz ring_isf_rms ring_isf_dc: no benches/model/ring_noise.sh yet" > ring_noise.missing
 fi
 # every value line must be "key = number ..."
