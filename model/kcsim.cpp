@@ -281,8 +281,8 @@ int main(int argc, char** argv) {
                 if (!ok) die("flag " + a + ": unknown item '" + x + "'");
             }
             (a == "--spur-pump" ? spur.pumps : a == "--spur-modes" ? spur.modes : spur.cancels) = l;
-            if (a == "--spur-modes") spur_modes_given = true;
-            spur_flag = true;
+            if (a == "--spur-modes") spur_modes_given = true;  // (--spur-select takes it: not a run's flag there)
+            else spur_flag = true;
         }
         else if (a == "--spur-3sigma-ps") { spur.shift_3sigma_s = number(a, val()) * 1e-12; spur.shift_given = true; spur_flag = true; }
         else if (a == "--spur-part") {
@@ -320,8 +320,7 @@ int main(int argc, char** argv) {
     if (!spur_long.empty() && spur_merge.empty() && spur_select.empty()) die("--spur-long needs --spur-merge or --spur-select");
     if (!spur_select.empty()) {  // the words to run long next: no run
         if (!spur_merge.empty()) die("--spur-select takes no --spur-merge");
-        if (!spur_set.empty() || (spur_flag && !spur_modes_given))
-            die("--spur-select takes no run's --spur flag but --spur-modes");
+        if (!spur_set.empty() || spur_flag) die("--spur-select takes no run's --spur flag but --spur-modes");
         if (!spur_modes_given || spur.modes.size() != 1) die("--spur-select needs one mode (--spur-modes mash or sq)");
         if (spur_short.empty()) die("--spur-select needs --spur-short (the short records' case lines)");
         try {
@@ -357,7 +356,7 @@ int main(int argc, char** argv) {
         return 0;
     }
     if (!spur_merge.empty()) {  // the worst over earlier parts' case lines: no run
-        if (spur_flag) die("--spur-merge takes no other --spur flag");
+        if (spur_flag || spur_modes_given) die("--spur-merge takes no other --spur flag");
         try {
             auto all = read_case_files(spur_merge, "--spur-merge");
             if (!spur_long.empty()) all = kc::spur::replace_cases(all, read_case_files(spur_long, "--spur-long"));
@@ -367,7 +366,7 @@ int main(int argc, char** argv) {
         }
         return 0;
     }
-    if (spur_flag && spur_set.empty()) die("the --spur-* flags need --spur-set F");
+    if ((spur_flag || spur_modes_given) && spur_set.empty()) die("the --spur-* flags need --spur-set F");
     if (!spur_set.empty()) {  // the word comes from the list: --fcw not needed
         if (fcw_given || cfg.step || noise || !grid_seeds.empty() || cfg.readback || cfg.kick_us >= 0 || word_at_given ||
             drift_us_given || !series.empty())

@@ -275,6 +275,13 @@ void test_record_path() {
   throws([&] { spur_case(bad, g, dac, 16, 0.35, p, sc); }, "outside -63..63", "a code out of range");
 }
 
+std::string fit_text_of(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::stringstream ss;
+  ss << in.rdbuf();
+  return ss.str();
+}
 std::string write_tmp(const std::string& name, const std::string& text) {
   const std::string p = "/tmp/test_spur_" + std::to_string(::getpid()) + "_" + name;
   std::ofstream(p) << text;
@@ -383,6 +390,80 @@ void test_cases_and_worst() {
   check(t.find("frac_spur_is_line = 1\n") != std::string::npos, "printed: a line");
   check(t.find("frac_spur_sq_dbc = -20.00\n") != std::string::npos, "printed: the segmented quantizer's");
   check(t.find("frac_spur_off_dbc") == std::string::npos, "printed: no cancellation-off figure without its cases");
+}
+
+// The sign-off's set (benches/spurs/run.sh): long records' cases in place of short ones (replace_cases) and the words
+// to run long next (select_long), known answers with unequal values in both orders, and the refusals.
+void test_select_long() {
+  using namespace kc::spur;
+  auto mk = [](double word, int nint, int frac, const char* mode, const char* pump, const char* kind, double dbc) {
+    CaseLine c;
+    c.word = word;
+    c.nint = nint;
+    c.frac = frac;
+    c.mode = mode;
+    c.cancel = "on";
+    c.pump = pump;
+    c.kind = kind;
+    c.f_hz = 2.5e6;
+    c.dbc = dbc;
+    c.bound_dbc = std::string(kind) == "bound" ? dbc : -66;
+    c.lines = 3;
+    return c;
+  };
+  // short records: 16.01 -30.1 (3sigma), 15.99 -30.9, 16.002 -31.5 (1.4 dB under), 16.4 a bound -65; nominal: 16.01
+  // -45.8, 16.002 -47.0 (1.2 under), 15.99 -51; sq 3sigma: 16.01 -37.9, 16.002 -37.0 (the worst, 0.9 above)
+  const std::vector<CaseLine> sh = {
+      mk(16.01, 16, 655, "mash", "3sigma", "line", -30.1),  mk(16.01, 16, 655, "mash", "nominal", "line", -45.8),
+      mk(16.4, 16, 26214, "mash", "3sigma", "bound", -65),  mk(16.4, 16, 26214, "mash", "nominal", "bound", -65),
+      mk(15.99, 15, 64881, "mash", "3sigma", "line", -30.9), mk(15.99, 15, 64881, "mash", "nominal", "line", -51),
+      mk(16.002, 16, 131, "mash", "3sigma", "line", -31.5), mk(16.002, 16, 131, "mash", "nominal", "line", -47.0),
+      mk(16.01, 16, 655, "sq", "3sigma", "line", -37.9),     mk(16.002, 16, 131, "sq", "3sigma", "line", -37.0),
+  };
+  typedef std::vector<std::pair<int, int>> W;
+  const W a = select_long(sh, {}, "mash", 1.0);
+  check(a == W{{16, 655}, {15, 64881}}, "select: within 1 dB of each group's worst, in the set's order (got " +
+                                             std::to_string(a.size()) + " words)");
+  const W a2 = select_long(sh, {}, "mash", 1.5);
+  check(a2 == W{{16, 655}, {15, 64881}, {16, 131}}, "select: a margin of 1.5 dB takes 16.002 (1.4 dB under) too");
+  std::vector<CaseLine> rev(sh.rbegin(), sh.rend());
+  const W ar = select_long(rev, {}, "mash", 1.0);
+  check(ar == W{{15, 64881}, {16, 655}}, "select: the cases in reverse order pick the same words (in that order)");
+  check(select_long(sh, {}, "sq", 1.0) == W{{16, 655}, {16, 131}}, "select: per mode (sq: both within 1 dB)");
+  // long records of the two words: 16.01 -30.2 and 15.99 -30.95 (3sigma): nothing left within 1 dB of -30.2, and
+  // the merge takes the long cases
+  const std::vector<CaseLine> lg = {
+      mk(16.01, 16, 655, "mash", "3sigma", "line", -30.2),  mk(16.01, 16, 655, "mash", "nominal", "line", -45.9),
+      mk(15.99, 15, 64881, "mash", "3sigma", "line", -30.95), mk(15.99, 15, 64881, "mash", "nominal", "line", -51.1)};
+  check(select_long(sh, lg, "mash", 1.0).empty(), "select: none left once the long records hold each group's worst");
+  const auto m = replace_cases(sh, lg);
+  check(m.size() == sh.size() && m[0].dbc == -30.2 && m[4].dbc == -30.95 && m[7].dbc == -47.0 && m[8].dbc == -37.9,
+        "replace: the long cases in place of their short ones, the others kept, in order");
+  check(worst_case(m, "mash", "on").dbc == -30.2, "replace: the worst is the long record's (-30.2, not the short -30.1)");
+  // a long record that falls: the worst group level drops to -40 (a bound at 2^19 that was no line), so every word
+  // within 1 dB of -40 that was not run long is picked next (16.4's -65 is not; the nominal group: 16.002 at -47.0
+  // against the long -45.9 of 16.01, 1.1 under)
+  std::vector<CaseLine> lg2 = lg;
+  lg2[0].dbc = -40;
+  lg2[2].dbc = -40;
+  check(select_long(sh, lg2, "mash", 1.0) == W{{16, 131}},
+        "select: a group whose long worst fell below the short cases picks those within the margin of it");
+  // a short bound that lies above every line is picked, whatever its kind
+  std::vector<CaseLine> sb;
+  for (const auto& c : sh)
+    if (c.pump == "3sigma") sb.push_back(c);
+  sb[1].dbc = sb[1].bound_dbc = -29;  // 16.4's bound, 1.1 dB above 16.01's line
+  check(select_long(sb, {}, "mash", 1.0) == W{{16, 26214}}, "select: a short bound above every line is picked");
+  // refusals
+  throws([&] { select_long(sh, {}, "mash", 0); }, "positive number", "select: a margin of 0 dB");
+  throws([&] { select_long(sh, {}, "mash", -1); }, "positive number", "select: a negative margin");
+  throws([&] { select_long({sh[8]}, {}, "mash", 1); }, "no short case of mode mash", "select: no case of the mode");
+  throws([&] { replace_cases(sh, {mk(17.5, 17, 32768, "mash", "3sigma", "line", -50)}); }, "no short case",
+         "replace: a long case of a word with no short one");
+  throws([&] { replace_cases(sh, {lg[0], lg[0]}); }, "two long cases", "replace: the same long case twice");
+  throws([&] { replace_cases({sh[0], sh[0]}, {}); }, "two short cases", "replace: the same short case twice");
+  throws([&] { select_long(sh, {mk(17.5, 17, 32768, "mash", "3sigma", "line", -50)}, "mash", 1); }, "no short case",
+         "select: a long case with no short one");
 }
 
 // The live logic on open loop after a cold start (fit_tt, word 16.4 and 16.002, both modes): the record's codes and
@@ -518,6 +599,26 @@ void test_cli() {
       {fit + " --spur-periods 100000", "need --spur-set"},
       {" --spur-merge " + write_tmp("cli_m.txt", "spur_case = 16.4 16 26214 mash on nominal line 1e5\n"), "garbled"},
       {" --spur-merge " + set + " --spur-pump nominal", "takes no other --spur flag"},
+      // the sign-off's set's selection (--spur-select) and the long records' merge (--spur-long)
+      {" --spur-select " + set + " --spur-short " + set, "needs one mode"},
+      {" --spur-select " + set + " --spur-modes mash,sq --spur-short " + set, "needs one mode"},
+      {" --spur-select " + set + " --spur-modes mash", "needs --spur-short"},
+      {" --spur-select " + set + " --spur-modes mash --spur-short " + set + " --spur-periods 524288", "no run's --spur flag"},
+      {" --spur-select " + set + " --spur-modes mash --spur-short " + write_tmp("cli_s1.txt", "spur_case = 16.4 16 26214 mash on nominal line 1e6 -50.000 -70.000 2 0.1\n") +
+           " --spur-margin-db 0", "positive number"},
+      {" --spur-select " + set + " --spur-modes mash --spur-short " + write_tmp("cli_s2.txt", "spur_case = 16.01 16 655 mash on nominal line 1e6 -50.000 -70.000 2 0.1\n"),
+       "not in the list"},
+      {" --spur-select " + set + " --spur-modes mash --spur-short " + set, "no spur_case lines"},
+      {" --spur-select " + set + " --spur-modes mash --spur-short ,", "an empty file name"},
+      {" --spur-short " + set, "needs --spur-select"},
+      {" --spur-margin-db 1", "needs --spur-select"},
+      {" --spur-long " + set, "needs --spur-merge or --spur-select"},
+      {" --spur-merge " + write_tmp("cli_m2.txt", "spur_case = 16.4 16 26214 mash on nominal line 1e6 -50.000 -70.000 2 0.1\n") +
+           " --spur-long " + write_tmp("cli_l2.txt", "spur_case = 16.01 16 655 mash on nominal line 1e6 -40.000 -70.000 2 0.1\n"),
+       "no short case"},
+      // a fit of the spur subset ("# subset spur": no ring or pump/DAC noise keys) serves --spur-set only
+      {" --fit " + write_tmp("cli_fit_spur.txt", "# subset spur\n" + fit_text_of(g_cases + "/fit_tt.txt")) + " --fcw 16.4",
+       "spur subset"},
   };
   for (const auto& c : cases) {
     std::string out, err;
@@ -534,6 +635,34 @@ void test_cli() {
   check(rc == 0 && out.find("frac_spur_dbc = -31.46\n") != std::string::npos &&
             out.find("frac_spur_worst_word = 16.002\n") != std::string::npos,
         "kcsim --spur-merge: the worst of the files (" + out + err + ")");
+  // --spur-long: the long case replaces the short one of its word (-31.46 at 16.002 -> -33.00: the worst is then
+  // the other word's -32.5), and a long case above every short one is the worst
+  const std::string cl2 = write_tmp("cli_ok2.txt",
+                                    "spur_case = 16.4 16 26214 mash on nominal line 2e6 -32.500 -73.000 1 0.3\n"
+                                    "spur_case = 16.002 16 131 mash on 3sigma line 499725.3 -31.460 -66.400 9 7.0\n");
+  const std::string lo = write_tmp("cli_long.txt", "spur_case = 16.002 16 131 mash on 3sigma line 499725.3 -33.000 -72.900 9 7.0\n");
+  const int rc2 = run_cmd(" --spur-merge " + cl2 + " --spur-long " + lo, out, err);
+  check(rc2 == 0 && out.find("frac_spur_dbc = -32.50\n") != std::string::npos &&
+            out.find("frac_spur_worst_word = 16.4\n") != std::string::npos && out.find("frac_spur_words = 2\n") != std::string::npos,
+        "kcsim --spur-merge --spur-long: the long case in place of the short (" + out + err + ")");
+  const std::string hi = write_tmp("cli_long2.txt", "spur_case = 16.002 16 131 mash on 3sigma line 499725.3 -30.000 -72.900 9 7.0\n");
+  const int rc3 = run_cmd(" --spur-merge " + cl2 + " --spur-long " + hi, out, err);
+  check(rc3 == 0 && out.find("frac_spur_dbc = -30.00\n") != std::string::npos &&
+            out.find("frac_spur_worst_word = 16.002\n") != std::string::npos,
+        "kcsim --spur-merge --spur-long: a long case above the short ones is the worst (" + out + err + ")");
+  // --spur-select: the words as the list writes them (15.00390625, not 15.0039062), those within the margin
+  const std::string wl = write_tmp("cli_words.txt", "# a list\n16.01\n15.00390625\n16.4\n");
+  const std::string sc = write_tmp("cli_short.txt",
+                                   "spur_case = 16.01 16 655 mash on 3sigma line 2499000 -30.500 -66.000 9 7.0\n"
+                                   "spur_case = 15.0039062 15 256 mash on 3sigma line 976000 -30.000 -66.000 9 7.0\n"
+                                   "spur_case = 16.4 16 26214 mash on 3sigma bound 2e6 -65.000 -65.000 0 0.3\n");
+  const int rc4 = run_cmd(" --spur-select " + wl + " --spur-modes mash --spur-short " + sc, out, err);
+  check(rc4 == 0 && out.find("\n16.01\n15.00390625\n") != std::string::npos && out.find("16.4") == std::string::npos &&
+            out.find(": 2\n") != std::string::npos,
+        "kcsim --spur-select: the two words within 1 dB, as the list writes them (" + out + err + ")");
+  const int rc5 = run_cmd(" --spur-select " + wl + " --spur-modes mash --spur-short " + sc + " --spur-margin-db 0.4", out, err);
+  check(rc5 == 0 && out.find("\n15.00390625\n") != std::string::npos && out.find("16.01") == std::string::npos,
+        "kcsim --spur-select: a margin of 0.4 dB leaves 16.01 (0.5 dB under) out (" + out + err + ")");
 }
 }  // namespace
 
@@ -553,7 +682,7 @@ int main(int argc, char** argv) {
       {"pump cases", test_pump_cases},     {"record to spectrum", test_record_path},
       {"word set", test_word_set},         {"case lines and the worst", test_cases_and_worst},
       {"live logic on open loop", test_live}, {"open against closed loop", test_open_vs_closed},
-      {"kcsim's spur flags", test_cli},
+      {"kcsim's spur flags", test_cli},    {"the sign-off set's selection", test_select_long},
   };
   for (const auto& t : tests) {
     try {
