@@ -38,7 +38,7 @@ tag_of() {
     loop:)              echo "schematic; step_error_pct and the model's figures beside it: model and schematic" ;;
     loop:*|loop_sq:*)   echo "schematic" ;;
     osc:*|duty:*|pump:*) echo "schematic" ;;
-    model:*)            echo "model" ;;
+    model:*|spurs:*)    echo "model" ;;
     logic:*)            echo "model (Verilated logic around kcsim)" ;;
     flow:*)             echo "extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF)" ;;
     *)                  die "bench '$1' has no source tag in scripts/datasheet.sh" ;;

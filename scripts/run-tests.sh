@@ -36,6 +36,7 @@ suite "model kcsim" model-test count
 suite "model noise and spurs" model-noise-test count
 suite "model fractional spurs as lines (tests/model/test_spur.cpp)" model-spur-test count
 suite "model bench's job pool (tests/model/test_pool.sh)" model-pool-test count
+suite "spurs bench's selection and merge (tests/model/test_spurs_bench.sh)" spurs-bench-test count
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
 suite "pump bench's saturation deck (benches/pump/sat_deck.sh)" sat-deck-test count
 suite "datasheet generator (scripts/datasheet.sh)" datasheet-test count

@@ -3,8 +3,8 @@
 #
 # Under the sign-off command it runs once a corner: it measures the blocks through $SIGNOFF_HEADER and
 # $SIGNOFF_NETLIST (benches/model/fit.sh, in $SIGNOFF_DIR), then runs the model kcsim on that fit and prints
-# the model's rows as "name = number":
-#   frac_spur_dbc frac_spur_sq_dbc   the largest fractional spur over the word set (below, "Fractional spurs as lines")
+# the model's rows as "name = number" (the fractional-spur set is the bench spurs', benches/spurs/run.sh; ref_spur_dbc
+# stays here):
 #   jitter_ps cancel_gain_db ref_spur_dbc   (word 16.4, a 5% DAC gain mismatch, calibration on,
 #       40 us: `build/kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise`; the noise
 #       estimate runs the cancellation on and off inside it)
@@ -95,10 +95,8 @@ run_kcsim() {
 # Under the sign-off command 8 (the machine's cores): the bench runs at nice 19, so in the spec group it takes only
 # what the transistor loop benches leave, and in the faults group, where the comparator's planted fault runs this
 # bench at three corners side by side and little else runs, the three fill the cores (CI's run of 1f3ead5: that
-# group took 22 minutes, the model benches' fits 10 of them at 4 slots each). The spur set's parts (--spur-part
-# I/P) and the grid's children change with it, never a figure: every case has its own fixed seeds and the merge
-# takes the same worst (kcsim --spur-part 0/4..3/4 and 0/8..7/8 on 8 words of the set at tt: the same 16
-# spur_case lines, byte for byte).
+# group took 22 minutes, the model benches' fits 10 of them at 4 slots each). The grid's children change with it,
+# never a figure: every run has its own fixed seeds and the grid's results come back in its order.
 pool_jobs=${KC_MODEL_JOBS:-${SIGNOFF_DIR:+8}}
 pool_jobs=${pool_jobs:-4}
 [[ "$pool_jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_MODEL_JOBS must be a whole number of at least 1, got '$pool_jobs'"
@@ -125,40 +123,10 @@ pool_wait() {
   [ -z "$bad" ] || fail "kcsim failed for:$bad (each one's message above; DIR/OUT.err in $dir)"
 }
 
-# Fractional spurs as lines (model/openloop.h; the issue "The segmented tone-free quantizer as a second modulator
-# mode", "Spurs as lines"): the word set tests/cases/model/spur_words.txt (64 words), each a cold start (5% DAC
-# mismatch, calibration on, cancellation on, 40 us) and then the logic on open loop for 2^21 periods (3 Welch
-# segments of 2^20 periods, 238 Hz bins) in both modes, both pump cases: nominal (the fit's currents) and 3sigma
-# (benches/model/spur_shift.sh: the static offset moved by the pump bench's worst seed). On the committed tt fit
-# every MASH bound lies at or below -72.3 dBc; the segmented quantizer's at -62.6 to -68.4 dBc (its running sum is
-# white where the MASH's is shaped: its in-band floor about 9 dB higher), and a bound of -70 dBc there needs 2^23
-# periods, four times the CPU (the SQ's logic costs about 2.5 us a period on open loop against the MASH's 1.1 us);
-# at tt the SQ's worst cases are lines 25 dB above their bounds, so the figure is a line either way (docs/spurs.md).
-# CPU of the set at tt (one process, 2026-12-21): 674.7 s (11.2 CPU-minutes), split over the pool's processes here.
-# The set in parts (kcsim --spur-part I/P, a pool job each), then the worst over them (kcsim --spur-merge):
-# frac_spur_dbc (MASH 1-1) and frac_spur_sq_dbc (the segmented quantizer) with _worst_word, _worst_frac, _worst_hz,
-# _worst_pump, _is_line, _words.
-source "$root/benches/model/spur_shift.sh"
-# KC_SPUR_SHIFT_PS: another shift in ps (a development aid and the job pool's test, by hand only)
-if [ -n "${KC_SPUR_SHIFT_PS:-}" ]; then
-  [ -z "${SIGNOFF_DIR:-}" ] || fail "KC_SPUR_SHIFT_PS is a development aid, refused under the sign-off command"
-  spur_shift=$KC_SPUR_SHIFT_PS
-else
-  spur_shift=$(spur_shift_ps "$corner") || fail "no 3-sigma pump shift for corner $corner"
-fi
-spur_modes=${KC_SPUR_MODES:-mash,sq}  # KC_SPUR_MODES: a development aid (by hand only)
-[ -z "${SIGNOFF_DIR:-}" ] || [ "$spur_modes" = mash,sq ] || fail "KC_SPUR_MODES is a development aid, refused under the sign-off command"
-spur_parts=()
-for m in $(echo "$spur_modes" | tr , ' '); do
-  case $m in mash|sq) sp="--spur-periods 2097152 --spur-segment 1048576" ;; *) fail "KC_SPUR_MODES: unknown mode '$m'" ;; esac
-  for ((i = 0; i < pool_jobs; i++)); do
-    # shellcheck disable=SC2086
-    pool_start 1 "spur_${m}_$i.txt" --spur-set "$root/tests/cases/model/spur_words.txt" --dac-mismatch 0.05 --cal on \
-      --time-us 40 --spur-modes "$m" --spur-cancel on --spur-pump nominal,3sigma --spur-3sigma-ps "$spur_shift" $sp \
-      --spur-part "$i/$pool_jobs"
-    spur_parts+=("$dir/spur_${m}_$i.txt")
-  done
-done
+# The fractional-spur set (64 words, both modes, both pump cases; the issue "The segmented tone-free quantizer as a
+# second modulator mode") ran here until the issue "A sign-off that fits its time": it is the bench spurs' now
+# (benches/spurs/run.sh, docs/spurs.md "The sign-off's set"), so the comparator fault's reruns of this bench, which
+# need only cal_error, do not run it again.
 # the longest first: the start-up grids (100 cold starts each), then the noise runs, the drift runs, the words.
 # Each run of the MASH 1-1 (the reset default) has its twin with the segmented quantizer (--modulator sq: CTRL
 # bit 6, the DAC's pulse of 4 VCO periods), but the drift runs.
@@ -187,8 +155,6 @@ for m in mash sq; do
   done
 done
 pool_wait
-"$kcsim" --spur-merge "$(IFS=,; echo "${spur_parts[*]}")" > "$dir/spur.txt" 2> "$dir/spur.txt.err" \
-  || fail "kcsim --spur-merge failed: $(tail -n 1 "$dir/spur.txt.err")"
 children_cpu || fail "could not read bash's times"; cpu_at_kcsim=$CC
 # the rows; a row kcsim does not print is named, and the bench fails after printing the others
 missing=""
@@ -198,12 +164,6 @@ row() {  # row NAME FILE FIGURE
   if [ -n "$v" ]; then echo "$1 = $v"; else missing="$missing $1"; fi
 }
 for r in jitter_ps cancel_gain_db ref_spur_dbc; do row "$r" on.txt "$r"; done
-# the spurs over the word set: each figure's comment (what it is: a line or a bound) and the figures
-grep '^# frac_spur' "$dir/spur.txt" || true
-for m in $(echo "$spur_modes" | tr , ' '); do
-  p=frac_spur; [ "$m" = sq ] && p=frac_spur_sq
-  for r in dbc worst_word worst_frac worst_hz worst_pump is_line words; do row "${p}_$r" spur.txt "${p}_$r"; done
-done
 for r in lock_time_us cal_error_pct lock_time_median_us lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch \
   cal_error_worst_seed cal_error_worst_mismatch cal_done_missing cal_fail_count grid_runs; do row "$r" grid.txt "$r"; done
 # the grid by mismatch (grid_mmK = the mismatch, then its worst and median lock time, count over 20 us, worst

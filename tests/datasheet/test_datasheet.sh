@@ -60,8 +60,15 @@ reason = "one corner"
 about = "second mode's lock"
 
 [[spec]]
+name = "frac_spur"
+figure = "spurs.frac_spur_dbc"
+max = -40
+unit = "dBc"
+about = "largest fractional spur"
+
+[[spec]]
 name = "sq_spur_stretch"
-figure = "model.sq_spur_dbc"
+figure = "spurs.sq_spur_dbc"
 max = -60
 unit = "dBc"
 stretch = true
@@ -87,7 +94,7 @@ export KC_PENDING=$t/pending
 # run FOLDER OSC_TT OSC_SS OSC_FF: a made-up run folder with every figure the goals need
 mkrun() {
   local d=$1; shift
-  mkdir -p "$d/spec"/{osc,loop,pump,model}/{tt,ss,ff} "$d/spec/flow/tt"
+  mkdir -p "$d/spec"/{osc,loop,pump,model,spurs}/{tt,ss,ff} "$d/spec/flow/tt"
   local i=0
   for c in tt ss ff; do
     i=$((i + 1))
@@ -95,6 +102,8 @@ mkrun() {
     printf 'spe_mean_ps = %s\npower_mw = %s\nlocked = 1\nstep_error_pct = 1%s\n' "$(( i * 2 )).5" "1.$i" "$i" > "$d/spec/loop/$c/command.log"
     printf 'spe_3sigma_ps = 3\n' > "$d/spec/pump/$c/command.log"
     printf 'jitter_ps = 1.%s\n' "$i" > "$d/spec/model/$c/command.log"
+    # the spur set's bench: tt -48, ss -45, ff -44 dBc (a max met by negative figures; the worst ff, margin 4)
+    printf '# frac_spur_dbc: a comment\nfrac_spur_dbc = -%s\n' "$(( 50 - i * 2 - (i == 2 ? 1 : 0) ))" > "$d/spec/spurs/$c/command.log"
   done
   printf 'power_mw = 0.05\nviolations = 0\ncpu_core_min = 27.1\n' > "$d/spec/flow/tt/command.log"
 }
@@ -119,6 +128,9 @@ r=$(row sq_lock "$t/a.md")
 [[ "$r" == *"| >= 1 | - | - | - | - | pending, not measured (signoff/pending: not built yet: bench loop_sq comes later) |"* ]]; ok $? "sq_lock: no figure, listed in pending under NAME:spec:ROW: printed pending with its reason (got '$r')"
 r=$(row sq_spur_stretch "$t/a.md")
 [[ "$r" == *"| <= -60 dBc (stretch) | - | - | - | - | pending, not measured (signoff/pending: not built yet (stretch): no sq_spur_dbc) |"* ]]; ok $? "sq_spur_stretch: a stretch row pending under its name with hyphens (got '$r')"
+r=$(row frac_spur "$t/a.md")
+[[ "$r" == *"| -48 | -45 | -44 | 4 dBc | model: spurs at tt, ss, ff |"* ]]; ok $? "frac_spur: read from the bench spurs, tagged model, margin from ff's -44 (got '$r')"
+! grep -q 'model: model at tt, ss, ff |' <<< "$r"; ok $? "frac_spur: not from the model bench"
 r=$(row jitter "$t/a.md")
 [[ "$r" == *"| - | 1.2 | - | 14.8 ps rms |"* ]]; ok $? "jitter: ss alone, margin 14.8 (got '$r')"
 [[ "$r" == *"model: model at ss"* ]]; ok $? "jitter: tagged model, run named (got '$r')"

@@ -24,6 +24,7 @@ cat > "$tmp/kcsim" <<'EOF'
 #!/usr/bin/env bash
 # the made-up kcsim: FAKE_FAIL, an extended regular expression: the runs whose arguments match it fail
 args="$*"
+echo "$args" >> "$FAKE_DIR/calls"
 touch "$FAKE_DIR/run/$$"
 ls "$FAKE_DIR/run" | wc -l >> "$FAKE_DIR/concurrency"
 case "$args" in
@@ -32,41 +33,21 @@ esac
 sleep "$t"
 rm -f "$FAKE_DIR/run/$$"
 if [ -n "${FAKE_FAIL:-}" ] && [[ $args =~ $FAKE_FAIL ]]; then echo "kcsim: a made-up failure" >&2; exit 2; fi
-# the spur set (model/openloop.h): a part prints a case line a word of its part (the same whatever the split), the
-# merge a checksum of every part's case lines (so the rows do not depend on the number of parts, and lack none)
-case "$args" in
-  *--spur-merge*)
-    files=$(printf '%s' "$args" | sed -E 's/.*--spur-merge ([^ ]*).*/\1/' | tr , ' ')
-    # shellcheck disable=SC2086
-    v=$(cat $files | grep '^spur_case' | sort | cksum | cut -d' ' -f1)
-    for n in frac_spur_dbc frac_spur_worst_word frac_spur_sq_dbc frac_spur_sq_worst_word; do echo "$n = $v"; done
-    for p in frac_spur frac_spur_sq; do for n in worst_frac worst_hz worst_pump is_line words; do echo "${p}_$n = $v"; done; done
-    exit 0 ;;
-  *--spur-set*)
-    set -- $args
-    while [ $# -gt 0 ]; do case $1 in --spur-set) f=$2 ;; --spur-modes) m=$2 ;; --spur-part) pt=$2 ;; esac; shift; done
-    grep -v '^ *#' "$f" | grep . | awk -v p="${pt%/*}" -v n="${pt#*/}" -v m="$m" \
-      '(NR - 1) % n == p { printf "spur_case = %s 16 1 %s on nominal line 1e6 -%d -80 1 0\n", $1, m, NR }'
-    exit 0 ;;
-esac
 # the figures do not depend on how the pool splits the work: the grid's own --jobs (tests/model/test_model.cpp,
-# the pool's tests), a part of a set (--spur-part I/P) and the merge of the parts (--spur-merge FILES)
-v=$(printf '%s' "$args" | sed -E 's/ --jobs [0-9]+//; s/ --spur-part [0-9]+\/[0-9]+//; s/^--spur-merge .*/merge/' | cksum | cut -d' ' -f1)
-for n in jitter_ps cancel_gain_db ref_spur_dbc frac_spur_dbc lock_time_us cal_error_pct lock_time_median_us \
+# the pool's tests)
+v=$(printf '%s' "$args" | sed -E 's/ --jobs [0-9]+//' | cksum | cut -d' ' -f1)
+for n in jitter_ps cancel_gain_db ref_spur_dbc lock_time_us cal_error_pct lock_time_median_us \
   lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch cal_error_worst_seed cal_error_worst_mismatch \
   cal_done_missing cal_fail_count grid_runs grid_mm0 grid_mm0_lock_worst_us jitter_ring3db_ps cancel_ring3db_db \
   ring_noise_margin_6db_db lock bandwidth_mhz phase_margin_deg band vc_lock_v kvco_ghz_per_v icp_ua jitter_off_ps \
   jitter_dac_ps jitter_pump_ps jitter_modulator_on_ps jitter_modulator_off_ps cancel_gain_modulator_db jitter_ideal_cal_ps; do
   echo "$n = $v"
 done
-for p in frac_spur frac_spur_sq; do
-  for n in dbc worst_word worst_frac worst_hz worst_pump is_line words; do echo "${p}_$n = $v"; done
-done
 EOF
 chmod +x "$tmp/kcsim"
 export FAKE_DIR=$tmp
 bench() {  # bench JOBS OUT ERR [FAKE_FAIL]
-  rm -f "$tmp/concurrency"
+  rm -f "$tmp/concurrency" "$tmp/calls"
   FAKE_FAIL=${4:-} KC_MODEL_JOBS=$1 KC_FIT_DONE=1 KCSIM=$tmp/kcsim SIGNOFF_DIR= SIGNOFF_CORNER= \
     bash "$broot/benches/model/run.sh" tt > "$2" 2> "$3"
 }
@@ -79,8 +60,10 @@ check "$([ -s "$tmp/o1" ] && cmp -s "$tmp/o1" "$tmp/o4" && echo 1)" "pool: the r
 check "$(grep -q '^jitter_ps = ' "$tmp/o4" && grep -q '^lock_time_us = ' "$tmp/o4" && grep -q '^jitter_sq_ps = ' "$tmp/o4" &&
   grep -q '^lock_time_sq_us = ' "$tmp/o4" && grep -q '^grid_sq_mm0_lock_worst_us = ' "$tmp/o4" && echo 1)" \
   "pool: the rows are there (jitter_ps, lock_time_us, jitter_sq_ps, lock_time_sq_us, grid_sq_mm0_lock_worst_us)"
-check "$(grep -q '^frac_spur_dbc = ' "$tmp/o4" && grep -q '^frac_spur_sq_dbc = ' "$tmp/o4" && grep -q '^frac_spur_sq_is_line = ' "$tmp/o4" && echo 1)" \
-  "pool: the spur set's rows are there, merged over the parts (frac_spur_dbc, frac_spur_sq_dbc, frac_spur_sq_is_line)"
+# the fractional-spur set is the bench spurs' (benches/spurs/run.sh): the model bench runs none of it and prints
+# none of its rows (ref_spur_dbc stays)
+check "$(! grep -q '^frac_spur' "$tmp/o4" && ! grep -q -- '--spur-' "$tmp/calls" && grep -q '^ref_spur_dbc = ' "$tmp/o4" && echo 1)" \
+  "pool: no spur set in the model bench (no frac_spur row, no --spur-* run), ref_spur_dbc still printed"
 # the segmented quantizer's runs are the MASH's with --modulator sq: their rows differ (another checksum)
 check "$([ "$(sed -n 's/^jitter_ps = //p' "$tmp/o4")" != "$(sed -n 's/^jitter_sq_ps = //p' "$tmp/o4")" ] && echo 1)" \
   "pool: jitter_sq_ps from the sq run, not the MASH's"
