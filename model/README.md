@@ -90,6 +90,10 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --spur-part I/N | only the words with index % N = I (0 <= I < N); prints the cases, not the worst |
 | --spur-csv F.csv | each case's spectrum (L in dBc/Hz on log cells), lines and bound to F.csv |
 | --spur-merge L | the worst over the spur_case lines of the files in the comma list L (no run) |
+| --spur-long L | with --spur-merge or --spur-select: the spur_case lines of long records (files, a comma list), each replacing the short case of its word, mode, cancellation and pump (a long case with no short one is an error) |
+| --spur-select F | the words of list F to run long next (the bench spurs, benches/spurs/run.sh): per group (mode, cancellation, pump) those not yet run long whose short case lies within --spur-margin-db of the group's worst (its long records' worst once the mode has any); printed as list F writes them, with a comment line; no run; with one --spur-modes and --spur-short, no other run flag |
+| --spur-short L | with --spur-select: the spur_case lines of the short records (files, a comma list; each word must be in F) |
+| --spur-margin-db X | with --spur-select: the margin below the worst, dB > 0 (default 1) |
 | -h, --help | this list; exit 0 |
 
 ## Files (one a block)
@@ -651,7 +655,10 @@ can be read by name (the noise keys). A fit with the comment line `# subset step
 subset) may leave out the cmp_* keys and dac_trim_ratio; kcsim serves such a fit for `--step --trim 16`
 and for the loop bench's band search (a cold start with `--cal off`, no DAC mismatch, no --noise, --grid-*,
 --reg, --readback, --kick-us, --word, --cmp-drift-us, --cmp-offset-mv or --cmp-noise-mv), in which the trim
-stays 16 and nothing reads the comparator, and refuses it for anything else; on such a fit trim_best, g_best and
+stays 16 and nothing reads the comparator, and refuses it for anything else. A fit with the comment line
+`# subset spur` (benches/model/fit.sh DIR CORNER spur, the spurs bench's: no ring noise and no pump or DAC .noise
+keys) is served for `--spur-set` only, which reads none of those keys (the modulator path's spectrum alone), and
+refused for anything else; on such a fit trim_best, g_best and
 trim_err (which read the trim table) are not printed. On the model bench's fit at tt (branch model-jobs, from
 05b1a16) the band search printed the same figures on the whole fit, on it with the comparator's offset, noise and
 delay moved to 7.5 mV, 3 mV and 80 ps, and on it less its 15 comparator, trim-table and noise keys; make
@@ -1138,8 +1145,11 @@ frac_spur_dbc (mash, on), frac_spur_sq_dbc (sq, on), frac_spur_off_dbc, frac_spu
 _worst_word, _worst_frac, _worst_hz, _worst_pump (0 nominal, 1 3sigma), _is_line (1 a line, 0 a bound) and
 _words: the largest of (the line's level where one stands, else the bound) over the words and pump cases; equal
 levels, the first. `--spur-part I/N` runs the words with index % N = I and prints only the cases;
-`--spur-merge F1,F2,...` prints the worst over the cases of those files; `--spur-csv F` writes each case's
-spectrum (L in dBc/Hz on 100 cells a decade), lines and bound.
+`--spur-merge F1,F2,...` prints the worst over the cases of those files (with `--spur-long G1,...` each long
+record's case in place of the short case of its word, mode, cancellation and pump); `--spur-select F --spur-modes M
+--spur-short F1,... [--spur-long G1,...] [--spur-margin-db X]` prints the words of F to run long next (the spurs
+bench's selection, docs/spurs.md "The sign-off's set"); `--spur-csv F` writes each case's spectrum (L in dBc/Hz on
+100 cells a decade), lines and bound.
 
 Checked (tests/model/test_spur.cpp, `make model-spur-test`): the window's response against its DFT; on a flat
 spectrum the bound is 18.74 F bin, a line 0.2 dB above it halfway between bins found (its level within 0.5 dB)

@@ -3,8 +3,13 @@
     benches/model/fit.sh DIR [CORNER]     every block at one corner -> DIR/fit.txt
     benches/model/fit.sh DIR CORNER step  the step subset (KC_FIT_SUBSET=step does the same): only what
                                           kcsim's step mode reads (by hand; no sign-off bench runs it)
+    benches/model/fit.sh DIR CORNER spur  the spur subset: every bench but the ring's noise bench and the
+                                          pump's and DAC's .noise decks (the comparator's stays); the bench
+                                          spurs' fit (benches/spurs/run.sh), served by kcsim for --spur-set only
     benches/model/run.sh [CORNER]         the command bench `model`: fit.sh, then kcsim, the model's rows
-                                          (KC_MODEL_JOBS kcsim processes at once, default 4; below)
+                                          (KC_MODEL_JOBS kcsim processes at once, default 4; below). The
+                                          fractional-spur set is no longer run here: it is the bench spurs'
+                                          (benches/spurs/README.md); ref_spur_dbc stays here
     benches/loop/run.sh [CORNER]          the command bench `loop`, the second bench of the same script: fit.sh
                                           in its own folder, then the transistor loop and the comparison
     make model CORNER=tt|ss|ff            fit.sh in build/model/CORNER, copied to build/model/fit.txt, then

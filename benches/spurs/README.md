@@ -1,0 +1,62 @@
+# benches/spurs: the command bench `spurs` (the fractional-spur set of the sign-off)
+
+    benches/spurs/run.sh [CORNER]     the bench: its own fit (benches/model/fit.sh DIR CORNER spur), the set, the rows
+    make spurs-bench CORNER=tt        the same by hand, in build/spurs-bench/CORNER
+    make spurs-bench-test             the bench around a made-up kcsim (tests/model/test_spurs_bench.sh; in make test)
+    make spurs CORNER=tt              the full set (scripts/spurs.sh): every word at 2^21 periods, cancellation on and
+                                      off, with the table and plots of docs/spurs.md; not a sign-off bench
+
+The issue "A sign-off that fits its time" took the set out of the model bench (which ran it at every corner, and
+again in the comparator fault's three reruns, for about 715 CPU-s a corner) and made it a bench of its own that
+finds the same worst case for less. Under the sign-off command it reads the corner's header and leaf netlist
+from $SIGNOFF_HEADER and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand it writes the header with
+scripts/header.sh and collects the leaves from circuits/. It reads no other bench's results and writes no cache.
+
+## What it runs
+
+1. **The fit, less what the set does not read.** `benches/model/fit.sh DIR CORNER spur`: the model bench's block
+   benches without the ring's noise bench (ring_noise.sh: its ISF kick runs and .noise, about 65 CPU-s of the
+   fit's 314 at tt) and without the pump's and DAC's .noise decks (about 3 CPU-s); the comparator's .noise deck
+   stays, since the calibration's cold start draws the comparator's noise (cmp_noise_mv). The fit is marked
+   `# subset spur` and kcsim serves it for `--spur-set` only (model/README.md): the set's spectra are the modulator
+   path's alone (model/openloop.h) and read no noise key.
+2. **Short records of every word.** The 64 words of tests/cases/model/spur_words.txt, both modes (MASH 1-1, the
+   segmented quantizer), cancellation on, both pump cases (nominal; 3sigma, benches/model/spur_shift.sh), each a
+   cold start (5% DAC gain mismatch, calibration on, 40 us) and then the logic on open loop for 2^19 periods
+   (2^18-period segments, 954 Hz bins).
+3. **Long records where the worst may stand.** `kcsim --spur-select` picks, in each group (mode, pump case), the
+   words whose short figure lies within 1 dB of the group's worst; those run again at 2^21 periods (2^20-period
+   segments: the full set's records, the same cold start and seeds, so the same case lines as `make spurs`); then
+   the selection again against the long records' worst (a long record that fell, say a short bound that was no
+   line, can leave other words within 1 dB of the new worst), until none is left (at most 4 rounds).
+4. **The figures.** `kcsim --spur-merge SHORT --spur-long LONG`: the worst over every case, each long record's case
+   in place of its word's short one.
+
+Why it finds the full set's worst: a line's level moves by about 0.1 dB from 2^21 to 2^19 periods and a bound
+rises by about 6.5 dB (the review's runs on the committed tt fit, and this bench's own runs, docs/spurs.md "The
+sign-off's set"), so a word's short figure is never much below its long one. If the short figure is never more
+than 0.5 dB below the long one, every word that could hold a group's worst at 2^21 lies within 1 dB of the short
+worst and is run long, and every word left short lies more than 1 dB under a long record's level: the group's
+figure is then that of the full set to the digit. docs/spurs.md shows it at every corner, mode and pump case on
+the same fit.
+
+## What it prints
+
+`frac_spur_dbc` (MASH 1-1) and `frac_spur_sq_dbc` (segmented quantizer), each with `_worst_word`, `_worst_frac`,
+`_worst_hz`, `_worst_pump` (0 nominal, 1 3sigma), `_is_line` (1 a line, 0 a bound), `_words` and a comment line;
+for the record `spurs_long_words_mash`, `spurs_long_words_sq` (words run long) and `spurs_rounds`. A figure that is
+a bound above -70 dBc fails the bench (no line found and records too short to place the level). The low-spur
+configuration's `frac_spur_lin_dbc` (a later issue) is not printed: the row frac_spur_lin stands in pending.
+Any failure of the fit or of kcsim, or a figure kcsim does not print, exits non-zero naming it. The bench's CPU
+(fit and kcsim, children included) goes to DIR/bench_cpu.txt (scripts/bench-cpu.sh; .ci/run lists it), its
+split (fit, short records, long records) to DIR/bench_cpu_parts.txt. Under the sign-off command it runs at nice
+19 (scripts/bench-nice.sh) with 8 processes (KC_SPUR_JOBS; 3 by hand) and 8 fit slots; which part runs where
+changes no figure (tests/model/test_spurs_bench.sh: the rows with 1 process and with 3 the same).
+
+By hand only (refused under the sign-off command): `KC_FIT_DONE=1` takes the fit already in DIR/fit.txt (so the
+set can run on the same fit as `make spurs SPUR_FIT=...`), `KC_SPUR_DIR` another run folder, `KC_SPUR_MARGIN_DB`
+another margin.
+
+## CPU
+
+See docs/spurs.md "The sign-off's set" for the runs (command, commit, date) and the CPU of each, per corner.
