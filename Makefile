@@ -14,7 +14,9 @@
 #   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)
-#   make spurs CORNER=tt  fractional spurs as lines over the word set, both modes (scripts/spurs.sh, docs/spurs.md)
+#   make spurs CORNER=tt  fractional spurs as lines over the word set, both modes (scripts/spurs.sh, docs/spurs.md):
+#                         the full set, every word at 2^21 periods
+#   make spurs-bench CORNER=tt  the sign-off's spur set by hand (benches/spurs/run.sh, mk/spurs.mk; the bench spurs)
 #   make flow             the logic through the kit's stock OpenROAD flow (asap7), timed at the slow and the fast
 #                         corner, its figures (flow/run.sh, flow/README.md; the command bench `flow`)
 #   make plot-flow        docs/plots/logic_routed.png from make flow's final GDS (klayout; not CI)
