@@ -68,7 +68,7 @@ their reason and best figure.
 | cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.39 dB, ss 10.17 dB, ff 12.84 dB; with the ring's noise 3 dB higher 11.52 / 9.04 / 11.97 dB | model | model |
 | lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 8.29 us, ss 9.37 us, ff 7.20 us (medians 4.96 us at each corner; none of 300 over 20 us; docs/calibration.md) | model | model |
 | cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 0.79%, ss 0.83%, ff 0.77%; after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.71 / 0.72 / 0.72%, locked | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -63.5, ss -67.9, ff -61.5 dBc / frac_spur **tt -30.21, ss -30.36, ff -29.85 dBc, missed**: the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 16.99, 15.99, the 3-sigma pump; docs/spurs.md; signoff/pending stretch-frac-spur). The earlier figures (-91.6 / -93.1 / -52.3 dBc) were one word and the nominal pump, at tt and ff detection bounds | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -63.5, ss -67.9, ff -61.5 dBc / frac_spur **tt -30.21, ss -30.36, ff -29.85 dBc, missed**: the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 16.99, 15.99, the 3-sigma pump; docs/spurs.md; signoff/pending stretch-frac-spur). The earlier figures (-91.6 / -93.1 / -52.3 dBc) were one word and the nominal pump, at tt and ff detection bounds | model | model (ref_spur), spurs (frac_spur) |
 | model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.44%, ss 1.82%, ff 19.28% (CI's run of 1f3ead5; 5.42 / 1.50 / 18.89% in f338cd8's); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 0.7 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
@@ -76,7 +76,7 @@ their reason and best figure.
 | sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (CI's run of 1f3ead5: loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.85 ps, drift 2.89 ps, +36.6 ppm, worst phase error 5.5 ps less the pattern E Tvco, 190.3 ps as measured; docs/loop.md) | schematic | loop_sq, tt |
 | lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 8.29 us, ff 6.11 us (calibration error 0.97 / 0.90 / 1.00%) | model | model |
 | jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.86 ps** (tt 1.77, ff 1.65; cancellation 29.8 / 30.5 / 30.7 dB); the issue's aim (no worse than the MASH's 1.52 / 1.38 / 1.27 ps) missed (signoff/pending sq-jitter-aim) | model | model |
-| frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -37.09, ss -37.46, ff -37.71 dBc, not met**: lines at 2.499 MHz (words 16.01, 16.01, 15.99, the 3-sigma pump); nominal pump about -51 dBc; the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | model |
+| frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -37.09, ss -37.46, ff -37.71 dBc, not met**: lines at 2.499 MHz (words 16.01, 16.01, 15.99, the 3-sigma pump); nominal pump about -51 dBc; the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | spurs |
 
 Bandwidth and phase margin at the lock point (model, bench model in CI's run of f338cd8; docs/loop.md, "The loop's gain over words
 and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 MHz / 59.0 deg, 16.4 6.13 MHz
@@ -178,7 +178,8 @@ tests/logic), the logic bench's case runner benches/logic/run.sh (`make logic-be
 tests/logic/test_bench.sh: a case that checks nothing fails), the d_cosim smoke deck (`make cosim-smoke`, benches/cosim), the logic's lint
 (`make logic-lint`, Verilator -Wall) and synthesis check (`make logic-synth`, Yosys), a build of the d_cosim
 library from a folder whose path has capital letters (`make logic-path-test`), and the model's tests (`make
-model-test`, `make model-noise-test` and `make model-spur-test`, tests/model), and the mismatch draws of the duty and pump
+model-test`, `make model-noise-test` and `make model-spur-test`, tests/model), the spurs bench's selection (`make spurs-bench-test`,
+tests/model/test_spurs_bench.sh), and the mismatch draws of the duty and pump
 benches (`make draws-test`, tests/mismatch), the readers of the stock flow's reports (`make flow-test`,
 tests/flow), the datasheet's generator (`make datasheet-test`, tests/datasheet), and the model fit's token pool
 (`make pool-test`, tests/pool: scripts/jobpool.sh), and the runner itself (`make runner-test`, tests/runner). The smoke deck, the lint, the synthesis check and the
@@ -247,7 +248,9 @@ blocks: a development aid, marked so, never signed off), `make flow` (the logic 
 OpenROAD flow for asap7, timed at the slow and the fast corner: flow/README.md; the sign-off bench flow),
 `make plot-flow` (docs/plots/logic_routed.png from its GDS), `make spurs` (fractional spurs as lines over the
 word set in both modulator modes, cancellation on and off, both pump cases, on the committed fit of CORNER: a table,
-docs/plots/spurs.png and docs/plots/spurs_pn.png; docs/spurs.md; about 24 CPU-minutes at tt, needs gnuplot), `make datasheet` (docs/datasheet.md from the last
+docs/plots/spurs.png and docs/plots/spurs_pn.png; docs/spurs.md; about 24 CPU-minutes at tt, needs gnuplot; the full set, every word at 2^21 periods), `make spurs-bench CORNER=...` (the
+sign-off bench spurs by hand: its own fit, every word at 2^19 periods and at 2^21 those within 1 dB of a worst;
+benches/spurs/README.md), `make datasheet` (docs/datasheet.md from the last
 sign-off run's bench outputs, running the sign-off command's benches first on a clean clone), `make signoff`, `make plots`, `make clean`,
 and by hand only (not CI): `make ring-noise-check` (the ring's noise estimate against injected noise of known
 density, "Noise estimates of kiloclock-fracn", section "The ISF route against injected noise"; about an hour of
