@@ -10,7 +10,7 @@
 # Benches (default all; a list on the command line or WIRE2X_BENCHES picks some):
 #   command benches, run as the sign-off command runs them (SIGNOFF_CORNER and SIGNOFF_DIR set, the header and
 #   the netlist made by the bench itself from scripts/header.sh and circuits/, as by hand):
-#     osc duty pump loop model      (the loop bench measures the blocks, runs the transistor loop and compares
+#     osc duty pump loop model spurs (the loop bench measures the blocks, runs the transistor loop and compares
 #                                    the model with it: step_error_pct)
 #   block benches, by hand: cmp (benches/cmp/run.sh), dac (benches/dac/run.sh), div (benches/div/run.sh
 #     suite with KC_DIV_FMAX=0: the interval tests at 4.1 GHz (tt) or 4.8 GHz (ss, ff), without the stepped
@@ -31,7 +31,7 @@ set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 out=${WIRE2X_OUT:-$root/build/wire2x}
 corners=${WIRE2X_CORNERS:-tt ss ff}
-benches=${*:-${WIRE2X_BENCHES:-loop model osc duty pump cmp dac div lf pfdcp}}
+benches=${*:-${WIRE2X_BENCHES:-loop model spurs osc duty pump cmp dac div lf pfdcp}}
 nj=$(nproc); jobs=${WIRE2X_JOBS:-$(( nj > 1 ? nj - 1 : 1 ))}
 kcmeas=$root/build/meas/kcmeas
 limits=$root/signoff/kiloclock.limits.toml
@@ -40,7 +40,7 @@ fail() { echo "wire2x: $*" >&2; exit 1; }
 [ -s "$root/build/spice/.spiceinit" ] || fail "no (or an empty) build/spice/.spiceinit: run 'make spiceinit' first"
 [ -f "$limits" ] || fail "no $limits"
 for b in $benches; do
-  case $b in osc|duty|pump|loop|model|cmp|dac|div|lf|pfdcp) ;; *) fail "unknown bench '$b'" ;; esac
+  case $b in osc|duty|pump|loop|model|spurs|cmp|dac|div|lf|pfdcp) ;; *) fail "unknown bench '$b'" ;; esac
 done
 
 # one BENCH CORNER SCALE: one run in its own folder; its figures filed when it exits 0
@@ -56,7 +56,7 @@ one() {
   local rc
   # each bench in a subshell whose children's CPU (bash's times) goes to DIR/cpu
   case $b in
-    osc|duty|pump|loop|model|cmp|lf)
+    osc|duty|pump|loop|model|spurs|cmp|lf)
       ( cd "$d" && SIGNOFF_CORNER=$c SIGNOFF_DIR=$d bash "$root/benches/$b/run.sh"; r=$?; times > "$d/times"; exit $r ) ;;
     dac)   ( bash "$root/benches/dac/run.sh" "$c" "$d" && cat "$d/figures.txt"; r=$?; times > "$d/times"; exit $r ) ;;
     div)   ( KC_DIV_FMAX=0 bash "$root/benches/div/run.sh" "$c" "$d" suite; r=$?; times > "$d/times"; exit $r ) ;;
