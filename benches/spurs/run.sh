@@ -22,14 +22,14 @@
 # open loop; model/openloop.h): the 64 words of tests/cases/model/spur_words.txt in both modes and both pump cases
 # (nominal; 3sigma, benches/model/spur_shift.sh), first as SHORT records of 2^19 periods (2^18-period segments),
 # then LONG records of 2^21 periods (2^20-period segments, the full set's, `make spurs`) for the words that
-# `kcsim --spur-select` picks: in each group (mode, pump case) every word whose short figure lies within 2.5 dB
+# `kcsim --spur-select` picks: in each group (mode, pump case) every word whose short figure lies within 3.5 dB
 # (KC_SPUR_MARGIN_DB, by hand only) of the group's worst (the worst of its long records, once there are any), until
 # no word is left to pick (at most 4 rounds). The figures are the worst over the cases, each long record's case in
 # place of its word's short one (kcsim --spur-merge --spur-long). A line moves by about 0.1 dB from 2^21 to 2^19
 # periods and a bound rises by about 6.5 dB (docs/spurs.md), so the worst of each group is one of its long records:
 # the full set's figure. (If a word's short figure lies at most E below its long one, a word missed can hold a worst
-# at most 2 E - 2.5 dB above the figure: none for E up to 1.25 dB, 0.5 dB for E = 1.5 dB; the largest E measured at
-# any word, mode, pump case and corner is in docs/spurs.md "The sign-off's set".) A figure that is a bound above -70 dBc fails the bench (records too short to place it).
+# at most 2 E - 3.5 dB above the figure: none for E up to 1.75 dB, 0.5 dB for E = 2 dB; the largest E measured at
+# any word, mode, pump case and corner, 1.88 dB, is in docs/spurs.md "The sign-off's set".) A figure that is a bound above -70 dBc fails the bench (records too short to place it).
 # The runs go side by side, at most KC_SPUR_JOBS processes (default 3 by hand, 8 under the sign-off command), a
 # part of the words (--spur-part I/N) a process; which part runs where changes no figure.
 # Any failure of the fit or of kcsim, or a figure kcsim does not print: exit non-zero, naming it.
@@ -58,8 +58,8 @@ children_cpu || fail "could not read bash's times"; cpu_at_start=$CC
 jobs=${KC_SPUR_JOBS:-${SIGNOFF_DIR:+8}}
 jobs=${jobs:-3}
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_SPUR_JOBS must be a whole number of at least 1, got '$jobs'"
-margin=${KC_SPUR_MARGIN_DB:-2.5}
-[ -z "${SIGNOFF_DIR:-}" ] || [ "$margin" = 2.5 ] || fail "KC_SPUR_MARGIN_DB is a development aid, refused under the sign-off command"
+margin=${KC_SPUR_MARGIN_DB:-3.5}
+[ -z "${SIGNOFF_DIR:-}" ] || [ "$margin" = 3.5 ] || fail "KC_SPUR_MARGIN_DB is a development aid, refused under the sign-off command"
 
 # ---- the fit: its own, every time (benches share no results and write no cache)
 fitmade=here

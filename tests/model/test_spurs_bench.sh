@@ -3,7 +3,7 @@
 # runs print case lines from a table of known levels by word, mode, pump case and record length (short 2^19, long
 # 2^21 periods), and which hands --spur-select and --spur-merge to the real build/kcsim (the selection and the merge
 # are the product's code). Known answers: the figure is the long records' worst where it differs from the short
-# records' worst, the words run long are those within 2.5 dB of a group's worst, a second round follows when a long
+# records' worst, the words run long are those within 3.5 dB of a group's worst, a second round follows when a long
 # record falls below the others' short ones; the rows the same with 1 process and with 3; a figure that is a bound
 # above -70 dBc fails the bench; a failing kcsim run fails it, naming the part; KC_SPUR_JOBS garbled, and
 # KC_SPUR_MARGIN_DB or KC_SPUR_DIR under the sign-off command, are refused. The bench runs on a copy of a
@@ -57,11 +57,11 @@ fig() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
 longcalls() { grep -c -- '--spur-periods 2097152' "$tmp/calls" 2>/dev/null || true; }
 
 # 1. known answers: the MASH's short worst 16.01 (-30.1), its long worst 15.99 (-30.0); the quantizer's long worst
-# 16.002 (-37.5); 16.002's MASH line 2.7 dB under the short worst is not run long
+# 16.002 (-37.5); 16.002's MASH line 3.7 dB under the short worst is not run long
 cat > "$tmp/levels" <<'EOF'
 16.01 mash 3sigma line -30.1 line -30.2
 15.99 mash 3sigma line -30.3 line -30.0
-16.002 mash 3sigma line -32.8 line -31.6
+16.002 mash 3sigma line -33.8 line -31.6
 16.01 mash nominal line -45.8 line -45.9
 16.01 sq 3sigma line -37.7 line -37.8
 16.002 sq 3sigma line -38.5 line -37.5
@@ -87,12 +87,12 @@ bench 1 "$tmp/o1" "$tmp/e1"; rc=$?
 check "$([ $rc = 0 ] && cmp -s "$tmp/o1" "$tmp/o3" && echo 1)" "parts: the rows with 1 process are those with 3 (exit $rc)"
 
 # 2. a long record that falls (the quantizer's 16.002: short -36.0, long -45.0) makes a second round for 16.01
-# (2.7 dB under the short worst, so not in the first)
+# (3.7 dB under the short worst, so not in the first)
 cat > "$tmp/levels2" <<'EOF'
 16.01 mash 3sigma line -30.1 line -30.2
 16.01 mash nominal line -45.8 line -45.9
 16.002 sq 3sigma bound -36.0 line -45.0
-16.01 sq 3sigma line -38.7 line -37.8
+16.01 sq 3sigma line -39.7 line -37.8
 16.002 sq nominal line -51.6 line -51.6
 EOF
 FAKE_LEVELS=$tmp/levels2 bench 3 "$tmp/o" "$tmp/e"; rc=$?

@@ -249,7 +249,7 @@ OpenROAD flow for asap7, timed at the slow and the fast corner: flow/README.md; 
 `make plot-flow` (docs/plots/logic_routed.png from its GDS), `make spurs` (fractional spurs as lines over the
 word set in both modulator modes, cancellation on and off, both pump cases, on the committed fit of CORNER: a table,
 docs/plots/spurs.png and docs/plots/spurs_pn.png; docs/spurs.md; about 24 CPU-minutes at tt, needs gnuplot; the full set, every word at 2^21 periods), `make spurs-bench CORNER=...` (the
-sign-off bench spurs by hand: its own fit, every word at 2^19 periods and at 2^21 those within 2.5 dB of a worst;
+sign-off bench spurs by hand: its own fit, every word at 2^19 periods and at 2^21 those within 3.5 dB of a worst;
 benches/spurs/README.md), `make datasheet` (docs/datasheet.md from the last
 sign-off run's bench outputs, running the sign-off command's benches first on a clean clone), `make signoff`, `make plots`, `make clean`,
 and by hand only (not CI): `make ring-noise-check` (the ring's noise estimate against injected noise of known

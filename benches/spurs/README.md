@@ -25,21 +25,23 @@ scripts/header.sh and collects the leaves from circuits/. It reads no other benc
    cold start (5% DAC gain mismatch, calibration on, 40 us) and then the logic on open loop for 2^19 periods
    (2^18-period segments, 954 Hz bins).
 3. **Long records where the worst may stand.** `kcsim --spur-select` picks, in each group (mode, pump case), the
-   words whose short figure lies within 2.5 dB of the group's worst; those run again at 2^21 periods (2^20-period
+   words whose short figure lies within 3.5 dB of the group's worst; those run again at 2^21 periods (2^20-period
    segments: the full set's records, the same cold start and seeds, so the same case lines as `make spurs`); then
    the selection again against the long records' worst (a long record that fell, say a short bound that was no
-   line, can leave other words within 2.5 dB of the new worst), until none is left (at most 4 rounds).
+   line, can leave other words within 3.5 dB of the new worst), until none is left (at most 4 rounds).
 4. **The figures.** `kcsim --spur-merge SHORT --spur-long LONG`: the worst over every case, each long record's case
    in place of its word's short one.
 
 Why it finds the full set's worst: a line's level moves by about 0.1 dB from 2^21 to 2^19 periods and a bound
 rises by about 6.5 dB (the review's runs on the committed tt fit, and this bench's own runs, docs/spurs.md "The
 sign-off's set"), so a word's short figure is never much below its long one. If the short figure is never more
-than E = 1.25 dB below the long one, every word that could hold a group's worst at 2^21 lies within 2.5 dB of the
-short worst and is run long, and every word left short lies more than 2.5 dB under a long record's level: the
-group's figure is then that of the full set to the digit (with a larger E a missed word can stand at most 2 E - 2.5
-dB above it: 0.5 dB for E = 1.5 dB). The largest E measured here is in docs/spurs.md. docs/spurs.md shows it at every corner, mode and pump case on
-the same fit.
+than E = 1.75 dB below the long one, every word that could hold a group's worst at 2^21 lies within 3.5 dB of the
+short worst and is run long, and every word left short lies more than 3.5 dB under a long record's level: the
+group's figure is then that of the full set to the digit (with a larger E a missed word can stand at most 2 E - 3.5
+dB above it: 0.5 dB for E = 2 dB). The largest E measured here, over every word, mode, pump case and corner, is
+1.88 dB (the segmented quantizer's nominal pump at ff, word 13.999: a line at 251.8 kHz a few dB over the short
+record's floor); at every corner, mode and pump case the set gave the full set's figure to the digit on the same
+fit (docs/spurs.md).
 
 ## What it prints
 
