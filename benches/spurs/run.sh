@@ -100,7 +100,7 @@ run_parts() {
 }
 csv() { local IFS=,; echo "$*"; }
 
-rm -f "$dir"/short_*.txt* "$dir"/long_*.txt* "$dir"/select_*.txt* "$dir"/spur.txt*
+rm -f "$dir"/short_*.txt* "$dir"/long[0-9]*_*.txt* "$dir"/select_*.txt* "$dir"/spur.txt*
 # ---- the short records: every word, both modes (the two modes' parts side by side: a process a part)
 short_files=()
 run_short() { run_parts short "$1" "$words" "${short[@]}"; }

@@ -86,6 +86,16 @@ check "$([ "$sel" = "15.99 16.01 " ] && echo 1)" "known: the MASH's first select
 bench 1 "$tmp/o1" "$tmp/e1"; rc=$?
 check "$([ $rc = 0 ] && cmp -s "$tmp/o1" "$tmp/o3" && echo 1)" "parts: the rows with 1 process are those with 3 (exit $rc)"
 
+# a run in a folder that holds an earlier run's files: the earlier long records are removed, not merged
+bench_keep() {  # the bench again in the same folder
+  KC_SPUR_JOBS=3 KC_FIT_DONE=1 KC_SPUR_DIR=$tmp/run KCSIM=$tmp/kcsim SIGNOFF_DIR= SIGNOFF_CORNER= \
+    bash benches/spurs/run.sh tt > "$1" 2> "$2"
+}
+printf 'spur_case = 16.4 16 26214 mash on 3sigma line 2499000 -10.000 -72.500 3 1.0\n' > "$tmp/run/long7_mash_0.txt"
+bench_keep "$tmp/ok" "$tmp/ek"; rc=$?
+check "$([ $rc = 0 ] && [ ! -e "$tmp/run/long7_mash_0.txt" ] && cmp -s "$tmp/ok" "$tmp/o1" && echo 1)" \
+  "rerun: an earlier run's long record in the folder is removed and changes no row (exit $rc)"
+
 # 2. a long record that falls (the quantizer's 16.002: short -36.0, long -45.0) makes a second round for 16.01
 # (3.7 dB under the short worst, so not in the first)
 cat > "$tmp/levels2" <<'EOF'
