@@ -130,10 +130,14 @@ mismatch of mean -1.41% and sample sigma 1.98% over the 20 seeds, |mean| + 3 sig
 
 Run: `make spurs CORNER=tt` at commit cc3a349 (2026-12-21 06:19-06:32 UTC, the committed fit
 tests/cases/model/fit_tt.txt, 5% DAC gain mismatch, calibration on, 2^21-period records in 2^20-period segments,
-KC_SPUR_JOBS=2): the set's CPU 1494.6 s (user + system, 2 processes, 785 s wall); with the plot's runs 1507.2 s. The model bench runs the cancellation-on half (its rows frac_spur_dbc and frac_spur_sq_dbc): alone in one process
+KC_SPUR_JOBS=2): the set's CPU 1494.6 s (user + system, 2 processes, 785 s wall); with the plot's runs 1507.2 s. The model bench ran the cancellation-on half (its rows frac_spur_dbc and frac_spur_sq_dbc) until the
+issue "A sign-off that fits its time": alone in one process
 (kcsim --spur-set with both modes, cancellation on, both pump cases; 2026-12-21 06:49-07:01 UTC) it took 638.4 s user +
-36.3 s system = 11.2 CPU-minutes at tt, 676 s wall, the same two figures; in the bench it is split over KC_MODEL_JOBS
-processes (the whole model bench at tt on the committed fit, KC_MODEL_JOBS=2: kcsim 834.0 CPU-s).
+36.3 s system = 11.2 CPU-minutes at tt, 676 s wall, the same two figures; in the bench it was split over KC_MODEL_JOBS
+processes (the whole model bench at tt on the committed fit, KC_MODEL_JOBS=2: kcsim 834.0 CPU-s). Those rows are the
+bench spurs' now, with a set that finds the same worst for less ("The sign-off's set", below). The tables and plots of
+this section are of the run above (the committed fit, commit cc3a349); the full sets on this issue's fits at every
+corner are in "The sign-off's set" and docs/spurs-full.md.
 
 | mode | cancellation | pump | the worst over the 64 words | the largest bound | cases whose figure is a line |
 |---|---|---|---|---|---|
@@ -332,6 +336,96 @@ The worst per mode and cancellation (kcsim --spur-merge):
     frac_spur_sq_off_is_line = 0
     frac_spur_sq_off_words = 64
 
+
+## The sign-off's set (the bench spurs)
+
+The issue "A sign-off that fits its time" moved the set out of the model bench, which ran it at every corner (about
+715 CPU-s a corner, the cancellation-on half of the table above) and again in each of the comparator fault's three
+reruns (which need only cal_error), into a bench of its own, benches/spurs/run.sh (benches/spurs/README.md), with a
+set that finds the same worst for less:
+
+- its own fit without what the set does not read: `benches/model/fit.sh DIR CORNER spur`, the model bench's block
+  benches less the ring's noise bench and the pump's and DAC's .noise decks (marked `# subset spur`; kcsim serves it
+  for --spur-set only). On the full fits below those were 64.9 + 2.8 s (tt), 63.2 + 2.2 s (ss) and 64.3 + 3.5 s (ff)
+  of the fit's 314.4, 298.0 and 401.0 CPU-s (the decks' own .cpu files; the rest: the ring's table 70 to 78 s, the
+  divider and the PFD's five decks 84 to 88 s, the DAC's code table 26 to 65 s, the comparator 30 to 49 s, the DAC
+  against voltage and trim 20 to 47 s);
+- every word at 2^19 periods (2^18-period segments), both modes, both pump cases;
+- at 2^21 periods (the full set's records) the words `kcsim --spur-select` picks: in each group (mode, pump case)
+  those whose short figure lies within 3.5 dB of the group's worst, repeated against the long records' worst until
+  none is left; the figure is the worst over the cases with each long record in place of its word's short one.
+
+**Why 3.5 dB.** A word's short figure is never far below its long one: a bound rises by about 6.5 dB from 2^21 to
+2^19 periods, and a line moves a little. Let E be the most a short figure lies below its long one. A word that the
+selection leaves short lies more than the margin D below the short worst, so its long figure lies more than D - E
+below it, and the short worst's own long figure lies at most E below it: a missed word can stand at most 2E - D above
+the bench's figure. Measured on the three fits below, over every word, mode and pump case (the short records of the
+bench against the full set's), E was 1.38 dB at tt (the segmented quantizer's nominal pump, 17.999), 1.28 dB at ss
+(the same case, 12.999) and 1.88 dB at ff (the same case, 13.999): lines at 251.8 kHz only a few dB above the short
+records' floor. At the words within 3 dB of each group's worst E was at most 0.03 dB (the MASH's 3-sigma case), 0.28
+(the MASH's nominal), 0.27 (the quantizer's 3-sigma) and 1.69 dB (the quantizer's nominal, ff). With D = 3.5 dB a
+missed word stands at most 2 x 1.88 - 3.5 = 0.26 dB above the figure; the first margins tried (1, then 1.5, then 2.5
+dB, each while these runs came in) gave the same figures on these fits but a weaker bound. At every corner 3.5 dB
+takes the 19 near-integer words of each mode (20 of the quantizer's at ss), the review's guess from the committed tt
+fit, now picked from each run's own records.
+
+**Runs.** One fit a corner made here for the comparison (`KC_FIT_JOBS=3 bash benches/model/fit.sh
+build/spurs-fit/CORNER CORNER full`, the circuits of c09a182, scripts/header.sh; 2026-12-21 19:53-19:55 UTC at tt,
+19:55-19:57 at ss, 20:02-20:04 at ff; CPU 314.4 / 298.0 / 401.0 s), and both sets on that same fit:
+
+- the full set: `SPUR_FIT=build/spurs-fit/CORNER/fit.txt KC_SPUR_JOBS=3 make spurs CORNER=CORNER` (scripts/spurs.sh:
+  every word at 2^21 periods, cancellation on and off, both modes, both pump cases; kcsim of c8fa41e, whose spur runs
+  are those of c09a182), 2026-12-21 20:04-20:12 UTC (tt), 20:13-20:21 (ss), 20:23-20:30 (ff); the set's CPU 1019.2 /
+  1054.1 / 1152.5 s (user + system, 3 processes; 426 / 443 / 411 s wall), about half of it the cancellation-on half
+  that the bench's rows read. Its tables by word: docs/spurs-full.md.
+- the sign-off's set: `KC_FIT_DONE=1 KC_SPUR_DIR=build/spurs-cmp/CORNER KC_SPUR_JOBS=3 bash benches/spurs/run.sh
+  CORNER` on a copy of the same fit, at commit b22c8fe (the margin of 3.5 dB), 2026-12-21 20:39-20:41 UTC (tt),
+  20:41-20:43 (ss), 20:43-20:44 (ff); CPU 262.1 / 253.1 / 239.9 s (user + system, 3 processes, no fit: the short
+  records 124.9 / 124.5 / 116.9 s, the long 137.1 / 128.5 / 122.9 s; 95 / 89 / 85 s wall), 19 + 19 words run long
+  at tt and ff, 19 + 20 at ss, in one round. That is 21 to 26% of the full set's CPU on the same machine (cancellation on and off; the bench's
+  rows read the cancellation-on half, which the model bench ran in about 715 CPU-s a corner in the review's CI run).
+
+Every long record's case line was the full set's for the same word, byte for byte (the same cold start, seeds and
+record), so where the worst is a long record the two sets agree to the digit.
+
+| corner | mode | pump | full set: the worst (all 64 words at 2^21) | full set: largest bound where a case is a bound | sign-off set: the worst (record) | sign-off set: largest bound where a case is a bound | sign-off minus full, dB | E at words within 3 dB of the worst |
+|---|---|---|---|---|---|---|---|---|
+| tt | MASH 1-1 | 3sigma | -30.21 dBc, a line at 2.499 MHz, word 16.99 | none | -30.21 dBc, a line at 2.499 MHz, word 16.99 (2^21) | -62.13 dBc | 0.00 | -0.02 |
+| tt | MASH 1-1 | nominal | -46.00 dBc, a line at 2.499 MHz, word 16.99 | none | -46.00 dBc, a line at 2.499 MHz, word 16.99 (2^21) | -66.58 dBc | 0.00 | -0.13 |
+| tt | segmented quantizer | 3sigma | -37.09 dBc, a line at 2.499 MHz, word 16.01 | -62.64 dBc | -37.09 dBc, a line at 2.499 MHz, word 16.01 (2^21) | -56.38 dBc | 0.00 | -0.27 |
+| tt | segmented quantizer | nominal | -50.59 dBc, a line at 2.499 MHz, word 16.01 | -65.78 dBc | -50.59 dBc, a line at 2.499 MHz, word 16.01 (2^21) | -59.26 dBc | 0.00 | -0.63 |
+| ss | MASH 1-1 | 3sigma | -30.36 dBc, a line at 2.499 MHz, word 16.99 | none | -30.36 dBc, a line at 2.499 MHz, word 16.99 (2^21) | -62.13 dBc | 0.00 | -0.02 |
+| ss | MASH 1-1 | nominal | -46.69 dBc, a line at 251.8 kHz, word 18.001 | -73.93 dBc | -46.69 dBc, a line at 251.8 kHz, word 18.001 (2^21) | -66.96 dBc | 0.00 | -0.13 |
+| ss | segmented quantizer | 3sigma | -37.46 dBc, a line at 2.499 MHz, word 16.01 | -62.88 dBc | -37.46 dBc, a line at 2.499 MHz, word 16.01 (2^21) | -56.65 dBc | 0.00 | -0.26 |
+| ss | segmented quantizer | nominal | -53.12 dBc, a line at 2.499 MHz, word 16.01 | -66.08 dBc | -53.12 dBc, a line at 2.499 MHz, word 16.01 (2^21) | -59.80 dBc | 0.00 | -1.28 |
+| ff | MASH 1-1 | 3sigma | -29.85 dBc, a line at 2.499 MHz, word 15.99 | none | -29.85 dBc, a line at 2.499 MHz, word 15.99 (2^21) | -60.59 dBc | 0.00 | -0.03 |
+| ff | MASH 1-1 | nominal | -51.91 dBc, a line at 2.499 MHz, word 16.99 | -73.01 dBc | -51.91 dBc, a line at 2.499 MHz, word 16.99 (2^21) | -65.96 dBc | 0.00 | -0.28 |
+| ff | segmented quantizer | 3sigma | -37.71 dBc, a line at 2.499 MHz, word 15.99 | -61.98 dBc | -37.71 dBc, a line at 2.499 MHz, word 15.99 (2^21) | -56.22 dBc | 0.00 | -0.17 |
+| ff | segmented quantizer | nominal | -53.58 dBc, a line at 2.499 MHz, word 16.99 | -65.07 dBc | -53.58 dBc, a line at 2.499 MHz, word 16.99 (2^21) | -58.60 dBc | 0.00 | -1.69 |
+
+At every corner, mode and pump case the sign-off set's worst is the full set's, to the digit, and a line: no
+figure of either set is a bound, so none rests on the bound (the MASH's bounds at 2^21 lie at -73.0 dBc and below
+where a case is a bound; the quantizer's at -66.1 to -62.0 dBc, above -70, which spur-bound-sq in signoff/pending
+records; the bench's short records' bounds, -56.2 to -66.6 dBc, decide no figure). The bench fails if a figure it prints is a
+bound above -70 dBc (tests/model/test_spurs_bench.sh). The figures are those of CI's model bench before (frac_spur
+tt -30.21, ss -30.36, ff -29.85 dBc; frac_spur_sq -37.09, -37.46, -37.71 dBc, signoff/pending), on fits made here.
+
+**The subset.** The bench with its own fit (`KC_SPUR_JOBS=3 bash benches/spurs/run.sh CORNER`, the spur subset in
+build/spurs-bench/CORNER, scripts/header.sh and circuits/; 2026-12-21 20:30-20:40 UTC, at commit b22c8fe, the tt
+run with the margin of 2.5 dB, which picks the same 19 + 19 words there): every key of the subset fit had the full
+fit's value byte for byte at all three corners (nine keys fewer: cp_in_a2_hz, cp_flicker_corner_hz, dac_in_a2_hz,
+dac_flicker_corner_hz and the ring's five noise keys), and the bench printed the same figures and companions as on
+the full fit. Its CPU (user + system, children included; bench_cpu_parts.txt):
+
+| corner | the fit (spur subset) | short records | long records | the bench | words run long (MASH + quantizer) |
+|---|---|---|---|---|---|
+| tt | 223.7 s | 135.3 s | 145.4 s | 504.6 s (8.4 CPU-minutes, 189 s wall) | 19 + 19 |
+| ss | 205.0 s | 125.1 s | 139.8 s | 470.1 s (7.8 CPU-minutes, 172 s wall) | 19 + 20 |
+| ff | 293.5 s | 128.2 s | 139.9 s | 561.8 s (9.4 CPU-minutes, 210 s wall) | 19 + 19 |
+
+against the model bench's set alone, 715 CPU-s a corner (the review), and its fit, shared with the rest of the
+model bench (314 to 401 CPU-s here). The set itself (short and long records) is 265 to 281 CPU-s, 37 to 39% of the
+715. SIGNOFF_SIM
 
 ## What the model leaves out
 
