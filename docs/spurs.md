@@ -425,7 +425,29 @@ the full fit. Its CPU (user + system, children included; bench_cpu_parts.txt):
 
 against the model bench's set alone, 715 CPU-s a corner (the review), and its fit, shared with the rest of the
 model bench (314 to 401 CPU-s here). The set itself (short and long records) is 265 to 281 CPU-s, 37 to 39% of the
-715. SIGNOFF_SIM
+715.
+
+**Under the sign-off command** (`KC_SPUR_JOBS=3 KC_FIT_JOBS=3 taskset -c 0-2 signoff sim signoff/kiloclock.toml
+spurs --corner tt` at commit c1c97b1, 2026-12-21 20:45-20:48 UTC; 3 processes in place of the bench's 8, this
+helper's share of the machine): frac_spur_dbc -30.21 dBc (a line at 2.499 MHz, word 16.99, the 3-sigma pump) and
+frac_spur_sq_dbc -37.09 dBc (2.499 MHz, 16.01, 3-sigma), every companion as by hand, 19 + 19 words run long in one
+round; the command read frac_spur and frac_spur_sq as missed (as signoff/pending has them) and frac_spur_lin as not
+measured (not built: a later issue; no line printed); the bench's CPU 389.7 s (the fit 168.5 s, the short records
+105.0, the long 116.1), 144 s wall.
+
+**The model bench without the set** (tt, 3 kcsim and fit slots, the same kcsim and kcmeas binaries, one run after
+the other, 2026-12-21 20:52-20:58 UTC): c09a182's benches/model/run.sh by hand 694.6 CPU-s (its fit 229.4, kcsim
+464.8, of which the spur set about 427), 235 s wall; this branch's (commit 4c1bc68) 263.9 CPU-s (the fit 225.5,
+kcsim 38.2), 91 s wall, every row but the spur set's with the same value, ref_spur_dbc -63.46 dBc among them.
+`signoff sim signoff/kiloclock.toml model --corner tt` (KC_MODEL_JOBS=3 KC_FIT_JOBS=3, taskset -c 0-2, commit
+4c1bc68, 20:48-20:50 UTC): every row met, no frac_spur row, 254.5 CPU-s (the fit 216.2, kcsim 38.1), 95 s wall.
+The review's CI run had the model bench at 1235 CPU-s at tt (its own machine load; not rerun here).
+
+So by hand at tt the spec group's two benches now take 504.6 + 263.9 = 768.5 CPU-s against the model bench's
+694.6 before: the spurs bench's own fit (224 s) costs more than its set saves (427 - 281 = 146 s) in the spec group,
++74 s a corner. The planted comparator fault's three reruns of the model bench no longer run the set: about 427 s
+less each by hand (in the review's CI run those three reruns took 1308 / 1315 / 1468 CPU-s, each with its set).
+Net about -1060 CPU-s a CI run on these figures (3 x 74 - 3 x 427), and the faults group's model benches end sooner (235 -> 91 s wall by hand).
 
 ## What the model leaves out
 

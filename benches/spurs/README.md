@@ -62,4 +62,9 @@ another margin.
 
 ## CPU
 
-See docs/spurs.md "The sign-off's set" for the runs (command, commit, date) and the CPU of each, per corner.
+By hand with its own fit (`KC_SPUR_JOBS=3 bash benches/spurs/run.sh CORNER`, commit b22c8fe, 2026-12-21; user +
+system, children included): tt 504.6 s (the fit 223.7, the short records 135.3, the long 145.4), ss 470.1 s,
+ff 561.8 s; under the sign-off command at tt (`signoff sim signoff/kiloclock.toml spurs --corner tt` with
+KC_SPUR_JOBS=3 KC_FIT_JOBS=3, commit c1c97b1) 389.7 s (the fit 168.5). The model bench ran the same rows for
+about 715 CPU-s a corner on top of its fit, and again in the comparator fault's three reruns. docs/spurs.md "The
+sign-off's set" has every run (command, commit, date) and the comparison with the full set on the same fit.
