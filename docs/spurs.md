@@ -376,19 +376,20 @@ build/spurs-fit/CORNER CORNER full`, the circuits of c09a182, scripts/header.sh;
 - the full set: `SPUR_FIT=build/spurs-fit/CORNER/fit.txt KC_SPUR_JOBS=3 make spurs CORNER=CORNER` (scripts/spurs.sh:
   every word at 2^21 periods, cancellation on and off, both modes, both pump cases; kcsim of c8fa41e, whose spur runs
   are those of c09a182), 2026-12-21 20:04-20:12 UTC (tt), 20:13-20:21 (ss), 20:23-20:30 (ff); the set's CPU 1019.2 /
-  1054.1 / 1152.5 s (user + system, 3 processes; 426 / 443 / 411 s wall), about half of it the cancellation-on half
-  that the bench's rows read. Its tables by word: docs/spurs-full.md.
+  1054.1 / 1152.5 s (user + system, 3 processes; 426 / 443 / 411 s wall; the bench's rows read its cancellation-on
+  cases). Its tables by word: docs/spurs-full.md.
 - the sign-off's set: `KC_FIT_DONE=1 KC_SPUR_DIR=build/spurs-cmp/CORNER KC_SPUR_JOBS=3 bash benches/spurs/run.sh
   CORNER` on a copy of the same fit, at commit b22c8fe (the margin of 3.5 dB), 2026-12-21 20:39-20:41 UTC (tt),
   20:41-20:43 (ss), 20:43-20:44 (ff); CPU 262.1 / 253.1 / 239.9 s (user + system, 3 processes, no fit: the short
   records 124.9 / 124.5 / 116.9 s, the long 137.1 / 128.5 / 122.9 s; 95 / 89 / 85 s wall), 19 + 19 words run long
-  at tt and ff, 19 + 20 at ss, in one round. That is 21 to 26% of the full set's CPU on the same machine (cancellation on and off; the bench's
-  rows read the cancellation-on half, which the model bench ran in about 715 CPU-s a corner in the review's CI run).
+  at tt and ff, 19 + 20 at ss, in one round. That is 21 to 26% of the full set's CPU on the same machine
+  (cancellation on and off), and at tt 61% of the model bench's own cancellation-on set of c09a182 by hand, about
+  427 CPU-s (below; the review's CI run: about 715 CPU-s a corner).
 
 Every long record's case line was the full set's for the same word, byte for byte (the same cold start, seeds and
 record), so where the worst is a long record the two sets agree to the digit.
 
-| corner | mode | pump | full set: the worst (all 64 words at 2^21) | full set: largest bound where a case is a bound | sign-off set: the worst (record) | sign-off set: largest bound where a case is a bound | sign-off minus full, dB | E at words within 3 dB of the worst |
+| corner | mode | pump | full set: the worst (all 64 words at 2^21) | full set: largest bound where a case is a bound | sign-off set: the worst (record) | sign-off set: largest bound where a case is a bound | sign-off minus full, dB | short minus long, the lowest at the words within 3 dB of the worst, dB |
 |---|---|---|---|---|---|---|---|---|
 | tt | MASH 1-1 | 3sigma | -30.21 dBc, a line at 2.499 MHz, word 16.99 | none | -30.21 dBc, a line at 2.499 MHz, word 16.99 (2^21) | -62.13 dBc | 0.00 | -0.02 |
 | tt | MASH 1-1 | nominal | -46.00 dBc, a line at 2.499 MHz, word 16.99 | none | -46.00 dBc, a line at 2.499 MHz, word 16.99 (2^21) | -66.58 dBc | 0.00 | -0.13 |
@@ -406,8 +407,8 @@ record), so where the worst is a long record the two sets agree to the digit.
 At every corner, mode and pump case the sign-off set's worst is the full set's, to the digit, and a line: no
 figure of either set is a bound, so none rests on the bound (the MASH's bounds at 2^21 lie at -73.0 dBc and below
 where a case is a bound; the quantizer's at -66.1 to -62.0 dBc, above -70, which spur-bound-sq in signoff/pending
-records; the bench's short records' bounds, -56.2 to -66.6 dBc, decide no figure). The bench fails if a figure it prints is a
-bound above -70 dBc (tests/model/test_spurs_bench.sh). The figures are those of CI's model bench before (frac_spur
+records; the bench's short records' bounds, -56.2 to -66.6 dBc, decide no figure). The bench fails if a figure it
+prints is a bound above -70 dBc (tests/model/test_spurs_bench.sh). The figures are those of CI's model bench before (frac_spur
 tt -30.21, ss -30.36, ff -29.85 dBc; frac_spur_sq -37.09, -37.46, -37.71 dBc, signoff/pending), on fits made here.
 
 **The subset.** The bench with its own fit (`KC_SPUR_JOBS=3 bash benches/spurs/run.sh CORNER`, the spur subset in
