@@ -377,7 +377,8 @@ build/spurs-fit/CORNER CORNER full`, the circuits of c09a182, scripts/header.sh;
   every word at 2^21 periods, cancellation on and off, both modes, both pump cases; kcsim of c8fa41e, whose spur runs
   are those of c09a182), 2026-12-21 20:04-20:12 UTC (tt), 20:13-20:21 (ss), 20:23-20:30 (ff); the set's CPU 1019.2 /
   1054.1 / 1152.5 s (user + system, 3 processes; 426 / 443 / 411 s wall; the bench's rows read its cancellation-on
-  cases). Its tables by word: docs/spurs-full.md.
+  cases). Its tables by word: docs/spurs-full.md. (make spurs also redraws docs/plots/spurs.png and spurs_pn.png;
+  the committed plots were put back to those of the run of cc3a349 that "Figures" above describes.)
 - the sign-off's set: `KC_FIT_DONE=1 KC_SPUR_DIR=build/spurs-cmp/CORNER KC_SPUR_JOBS=3 bash benches/spurs/run.sh
   CORNER` on a copy of the same fit, at commit b22c8fe (the margin of 3.5 dB), 2026-12-21 20:39-20:41 UTC (tt),
   20:41-20:43 (ss), 20:43-20:44 (ff); CPU 262.1 / 253.1 / 239.9 s (user + system, 3 processes, no fit: the short

@@ -942,7 +942,8 @@ calibrated): 0.524 ps against 0.497 ps (cancellation on), 4.38 ps against 4.25 p
   printed figure is the detection bound (the smallest line the search would have reported: model/spur.h
   spur_detection_bound_dbc, the threshold over the floor, the Hann window's ENBW and its scalloping loss; "Spurs
   as lines" below), said so in a comment line. This is the noise run's own figure (131072 periods, 7.63 kHz
-  bins); the model bench's frac_spur_dbc row comes from the word set ("Spurs as lines").
+  bins); the sign-off's frac_spur_dbc row is the bench spurs', from the word set ("Spurs as lines";
+  benches/spurs/README.md).
 - `frac_spur_max_dbc` = 10 log10(var_mod_on / 2): all of the modulator path's phase variance (cancellation
   on, 10 kHz..125 MHz) taken as one line, an upper bound on any fractional spur there. The line search can
   miss a comb whose lines are as dense as the bins (at 16.4, 26214/65536, the pattern repeats every 32768
