@@ -11,7 +11,8 @@
 # 300 to 500 core-minutes, whose longest chain (the transistor loop at ff: its fit, presets, twin and a transient of
 # about 40 CPU-minutes) sets its wall time. On 2 cores 300 core-minutes alone take 150 minutes, over CI's 120; no run
 # between 2 and 8 cores was made, so every such machine takes the small plan.
-# The small plan (about 105 CPU-minutes at the CPU of CI's runs on 8 cores, so about an hour on 2 cores): the
+# The small plan (about 85 CPU-minutes at the benches' CPU measured here on 8 cores on 2026-12-21: loop tt 1274 s,
+# spurs 470 to 562 s, model about 264 s, pump, osc and duty 100 to 170 s a corner; so 45 to 60 minutes on 2 cores): the
 # oscillator, duty, pump, model and spurs benches at tt, ss and ff, the logic bench (no corners) and the transistor
 # loop at tt. Left out: the loop at ss and ff and loop_sq (30 to 45 CPU-minutes each), the flow (about 50
 # core-minutes), the goals (they add figures of the whole spec group) and the planted faults (each reruns its row
