@@ -5,7 +5,8 @@
 #   make test             the project's own tests (scripts/run-tests.sh): measurement code, logic bench,
 #                         d_cosim smoke deck, logic lint and synthesis, the capital-letter path build, the
 #                         model's tests, the flow's report readers
-#   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff)
+#   make loop CORNER=tt   the whole loop on transistors in ngspice, logic co-simulated (tt, ss or ff); WORD=19.199
+#                         another word 12.8..19.2 (by hand: build/loop/CORNER-wWORD; the sign-off's is 16.4)
 #   make loop-behavioural the same loop with behavioural blocks: a development aid, never signed off
 #   make logic-bench      the logic's self-checking bench around the model kcsim (benches/logic; committed fits)
 #   make logic-bench-test the bench's case runner itself (tests/logic/test_bench.sh: a case that checks nothing
@@ -44,10 +45,10 @@ $(BUILD)/spice/.spiceinit: scripts/spiceinit.sh
 	bash scripts/spiceinit.sh > $@.part && mv $@.part $@ || { rm -f $@.part; exit 1; }
 
 loop: build spiceinit
-	bash benches/loop/run.sh $(CORNER)
+	bash benches/loop/run.sh $(if $(WORD),--word $(WORD)) $(CORNER)
 
 loop-behavioural: build spiceinit
-	KC_BEHAVIOURAL=1 bash benches/loop/run.sh $(CORNER)
+	KC_BEHAVIOURAL=1 bash benches/loop/run.sh $(if $(WORD),--word $(WORD)) $(CORNER)
 
 test:
 	bash scripts/run-tests.sh

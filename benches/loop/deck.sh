@@ -4,21 +4,23 @@
 #
 # Use: set corner (tt|ss|ff) and dir (the run folder, made and entered by deck_setup), then
 #   deck_setup            header, leaf netlist, the logic library copied into the folder
-#   deck_band FIT         the band: kcsim's band search on the bench's own fit at word 16.4 (KC_BAND by hand)
+#   deck_band FIT         the band: kcsim's band search on the bench's own fit at the word (KC_BAND by hand)
 #   deck_preset           the open-loop preset runs: V0 for the target frequency, the divider's edges, the snapshot
 #   deck_loop CYCLES      writes and runs loop.sp: the closed loop for CYCLES reference cycles from the
 #                         modulated edge R3 (20 ps phase step there), wave in loop.txt
 #   deck_figures WINDOW   kcmeas loop over the last WINDOW cycles (figures.txt, phase.csv)
 #
+# The word: $word (run.sh --word; 16.4 unless set, the sign-off's), 12.8..19.2: NINT and FRAC from it (deck_setup).
 # Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
 # kc_analog.sp; default circuits/), KC_LOGIC_SO (default build/logic/kc_logic.so), KC_BEHAVIOURAL, KC_BAND.
 # KC_TMAX sets the largest time step of the transients (by default 4.8p at tt and ss, 3p at ff: deck_setup).
 #
 # Steps, all counted, none timed:
 #  1. Preset. The band code is the one the logic's own band search picks in the model on this bench's fit
-#     (deck_band: kcsim's cold start at word 16.4, calibration off, trim 16, the band it locks in). Open-loop
-#     runs of the same ring, buffer and divider at two control voltages give the control voltage V0 for
-#     4.1 GHz by the secant rule (repeated to 30 ppm); the last of them, at V0, gives a divider edge and, 1.5 ns
+#     (deck_band: kcsim's cold start at the word, calibration off, trim 16, the band it locks in). Open-loop
+#     runs of the same ring, buffer and divider at two control voltages (0.33 V, then the fit's ring table's
+#     voltage for the target) give the control voltage V0 for word x 250 MHz (4.1 GHz at 16.4) by the secant
+#     rule (repeated to 30 ppm); the last of them, at V0, gives a divider edge and, 1.5 ns
 #     after it, a snapshot of every node of ring, buffer and divider, from which the loop starts; the loop's
 #     open-loop twin gives the divider's edges R0..R2 with every load of the loop (R3 extrapolated).
 #  The modulator (modulator=mash|sq, from run.sh --modulator): with sq, CTRL bit 6 and eleven reset cycles R0..R10
@@ -30,8 +32,10 @@
 #     edge that meets R3, the first modulated divider edge, comes pe0 = 20 ps before it, and from there the
 #     reference runs at 250 MHz. So the loop starts at R3 locked in frequency, the filter at rest, with a clean
 #     20 ps phase step (divider late).
-#  3. Figures: build/meas/kcmeas loop over the last cycles: locked (criterion in README.md), spe_mean_ps,
-#     phase_final_ps, the power of each budget line, and the phase-error series.
+#  3. Figures: build/meas/kcmeas loop over the last cycles: the phase-error series and the figures as measured
+#     (figures_raw.txt), then with the modulator's pattern E * Tvco taken out of every cycle (figures.txt, which
+#     the bench prints, the raw ones beside it as raw_): locked (criterion in README.md), spe_mean_ps,
+#     phase_final_ps, the power of each budget line.
 
 fail() { echo "${bench_name:-loop bench}: $*" >&2; exit 1; }
 
@@ -102,8 +106,18 @@ deck_setup() {
 
   # ---- the secant's two first control voltages (the band comes from deck_band)
   case $corner in tt|ss|ff) ;; *) fail "unknown corner $corner" ;; esac
-  va=0.33 vb=0.37 band=""
-  nint=16 frac=26214 trim=16           # 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz
+  # va: the first preset run's control voltage, fixed a corner (its operating point, from a kick, converged at
+  # 0.33 V at every corner: docs/failures/loop-step-2ps-op.md); the second, vb, from the fit's ring table
+  # (deck_preset). vb_old: the second run's fixed voltage before, used when the table cannot give one.
+  va=0.33 vb_old=0.37 band=""
+  # The word (run.sh --word, by hand; the sign-off's is 16.4): NINT = floor(word), FRAC = round(65536 (word -
+  # NINT)), as kcsim does (model/loop.cpp); 16.4 gives 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz.
+  word=${word:-16.4}
+  [[ $word =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "the word must be a number 12.8..19.2, got '$word'"
+  awk -v w=$word 'BEGIN { exit !(w >= 12.8 && w <= 19.2) }' || fail "the word must be 12.8..19.2 (3.2 to 4.8 GHz), got $word"
+  read -r nint frac < <(awk -v w=$word 'BEGIN { n = int(w); f = w - n; r = int(f * 65536 + 0.5)
+    if (r >= 65536) { n++; r -= 65536 }; print n, r }')
+  trim=16
   pe0=20e-12                           # the phase step the loop starts from (divider late), at R3
   # The modulator mode (run.sh --modulator; docs/registers.md, CTRL bit 6 sq): mash (the reset default) or sq,
   # the segmented quantizer. CTRL = cancel_en | manual | band, trim and os overrides (61), | 64 with sq. The
@@ -133,11 +147,12 @@ deck_setup() {
 }
 
 # deck_band FIT: the band the transistor loop starts in, from the logic's own band search in the model on this
-# bench's fit: kcsim's cold start at word 16.4 with the calibration off, trim 16 and no DAC mismatch (the
+# bench's fit: kcsim's cold start at the word with the calibration off, trim 16 and no DAC mismatch (the
 # deck's DAC state), 20 us; the band it locks in (band = ..., lock = 1) and its lock voltage vc_lock_v, printed
 # for the record beside the transistor run's V0. By hand KC_BAND sets the band instead (never signed off).
 deck_band() {
   local fit=$1 kcsim=$root/build/kcsim out
+  fit_file=$fit                        # the preset's first voltages read its ring table (deck_preset)
   if [ -n "${KC_BAND:-}" ]; then
     [[ $KC_BAND =~ ^([0-9]|1[0-5])$ ]] || fail "KC_BAND must be 0..15, got '$KC_BAND'"
     band=$KC_BAND band_from="KC_BAND (by hand)" band_vlock=""
@@ -352,7 +367,7 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
             # (m = nint, the preset band), started from $pre_ic (or, if empty, from a kick: first run only);
             # writes pre_NAME.txt (every vector), freq_ghz in pre_NAME.fig (but for snap), and sets pre_ic to
             # the run's last state for the next run
-  local name=$1 vc=$2 kick kicks=$ring_kicks ok=0
+  local name=$1 vc=$2 kick kicks=$ring_kicks ok=0 n
   [ "$corner" != ss ] || kicks=$ring_kicks_ss
   [ -z "$pre_ic" ] || kicks=state
   for kick in $kicks; do
@@ -380,6 +395,8 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
         echo "* the ring's outputs held apart at the operating point (kick $kick)"
         echo ".ic v(op)={${kick%:*}*vdd} v(on)={${kick#*:}*vdd}"
       fi
+      # every run after the first saves only what the chain reads of it (pre_save, below)
+      [ -z "$pre_save" ] || save_lines $pre_save
       echo ".options method=trap rshunt=1e10 klu"
       tran_line "$3"
       echo ".control"
@@ -407,15 +424,64 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
     || fail "kcmeas freq failed on $dir/pre_$name.txt"
   pre_ic=$(state_ic "pre_$name.txt" "")
   [ -n "$pre_ic" ] || fail "the preset run $name gave no node voltages"
+  # What the later runs save (.save; `wrdata all` then writes those alone): the nodes state_ic takes (every node of
+  # ring, buffer and divider, no device-internal '#' node; op, on, en, divo, out), from the first run's own
+  # header. op gives the frequency (kcmeas freq), divo the snapshot's edge. The first run writes every vector
+  # (932 at tt: the logic's bridged nodes, the config sources, the devices' internal nodes); a later run 155.
+  # The values of the saved vectors are the same to the digit (.save changes what is kept, not the solution:
+  # docs/loop.md, "Saving what is written").
+  if [ -z "$pre_save" ]; then
+    pre_save=$(head -n 1 "pre_$name.txt" | tr -s ' ' '\n' | awk '!/#/ && (/^x(ring|div|buf)\./ || $0 == "op" || $0 == "on" || $0 == "en" || $0 == "divo" || $0 == "out") { printf "%s ", $0 }')
+    for n in op divo; do [[ " $pre_save " == *" $n "* ]] || fail "the first preset run (pre_$name.txt) has no vector $n"; done
+  fi
+}
+# save_lines NAME...: .save lines for node voltages (v(NAME)) or, given as i(...), branch currents, ten a line
+save_lines() {
+  local n k=0 line=""
+  for n in "$@"; do
+    [[ $n == *\(* ]] || n="v($n)"
+    line="$line $n"; k=$((k + 1))
+    [ $((k % 10)) != 0 ] || { echo ".save$line"; line=""; }
+  done
+  [ -z "$line" ] || echo ".save$line"
 }
 edge_after() {  # edge_after WAVE TIME N [COLUMN]: the time of the Nth rising edge of divo (or COLUMN) after TIME
   "$kcmeas" edge --wave "$1" --sig "${4:-divo}" --vth "$vth" --after "$2" --nth "$3" | sed -n 's/^edge_s = //p'
 }
 figure() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
+# ring_tab f VC | v F_GHZ: the fit's ring table in the band (fit.txt's ring_vc_v and ring_f_ghz_b<band>, the ring's
+# f(V) at this corner), linear between its points: f at VC (the end segments extended), or the voltage where the
+# band gives F_GHZ (none outside the table: exit 1)
+ring_tab() {
+  [ -n "${fit_file:-}" ] && [ -s "$fit_file" ] || return 1
+  awk -v mode=$1 -v x=$2 -v key="ring_f_ghz_b$band" '
+    $1 == "ring_vc_v" && $2 == "=" { n = 0; for (i = 3; i <= NF; i++) v[++n] = $i + 0 }
+    $1 == key && $2 == "=" { m = 0; for (i = 3; i <= NF; i++) f[++m] = $i + 0 }
+    END {
+      if (n < 2 || m != n) exit 1
+      if (mode == "f") {
+        for (i = 1; i < n - 1 && x > v[i + 1]; i++);
+        printf "%.6f", f[i] + (x - v[i]) * (f[i + 1] - f[i]) / (v[i + 1] - v[i]); exit 0 }
+      for (i = 1; i < n; i++) if (f[i] <= x && x <= f[i + 1] && f[i + 1] > f[i]) {
+        printf "%.6f", v[i] + (x - f[i]) * (v[i + 1] - v[i]) / (f[i + 1] - f[i]); exit 0 }
+      exit 1 }' "$fit_file"
+}
+# pre_tstop VC SCALE: a preset run's length, 9 ns or more: the measurement (kcmeas freq --skip 16 --cycles 16) needs
+# 33 rising edges, which 9 ns holds only down to 3.67 GHz (at the review, copies of the deck at words 13.37 and
+# 12.8 stopped in their first run: "freq: 30 rising edges, need 33"); so at least 33 periods at 0.95 times the
+# frequency the run expects (the target's, or the ring table's at VC times SCALE where that is lower: the first
+# run's table frequency was 0.2% off its measured one at tt), in steps of 0.1 ns. At the sign-off's word 16.4
+# (4.1 GHz) every run stays 9 ns (down to 3.86 GHz expected); at 12.8 (3.2 GHz) 10.9 ns.
+pre_tstop() {
+  local ft=$(awk -v f=$ftarget 'BEGIN { printf "%.6f", f / 1e9 }') fv
+  fv=$(ring_tab f "$1") || fv=$ft
+  awk -v ft=$ft -v fv=$fv -v s=$2 'BEGIN { f = fv * s; if (f > ft || f <= 0) f = ft
+    t = 33 / (0.95 * f); t = int(t * 10 + 0.999999) / 10; if (t < 9) t = 9; printf "%gn", t }'
+}
 
 deck_preset() {
   local fa fb f0 log step best="" beste=1 last=""
-  pre_ic=""; : > preset_ops.txt; rm -f pre_*.fig pre_*.txt pre_*.kick*.log
+  pre_ic="" pre_save=""; : > preset_ops.txt; rm -f pre_*.fig pre_*.txt pre_*.kick*.log
   # Secant search on 9 ns runs until the ring is within 30 ppm of 4.1 GHz (at most six runs after the first two;
   # then the best of them if within 100 ppm). A frequency error left at the start is a frequency step for the
   # loop (200 ppm is 0.8 ps of phase a reference period, and a type-II loop swings by about 10 ps working it
@@ -423,15 +489,29 @@ deck_preset() {
   # over its last 16 periods: the band capacitors' switch nodes settle over some 10 ns of oscillation (from the
   # operating point the ring sped up by 1500 ppm within 9 ns at ss, 540 ppm at tt; docs/failures/
   # loop-ring-slow-settling.md), so the chain hands the loop a ring that has settled.
-  prerun a "$va" 9n; fa=$(figure freq_ghz pre_a.fig)
-  prerun b "$vb" 9n; fb=$(figure freq_ghz pre_b.fig)
-  log="f($va) = $fa GHz, f($vb) = $fb GHz"
+  # The first two voltages: va, fixed a corner (deck_setup: its operating point from a kick), then vb from the fit's
+  # ring table in the band (ring_vc_v, ring_f_ghz_b<band>: the ring's own f(V) at this corner, with its loads),
+  # where the table gives the target frequency once scaled to the first run's measured f(va) (the loop's ring,
+  # buffer and divider run 1 to 3% off the table's ring: a ratio, nearly the same at both voltages). Until this
+  # issue vb was a fixed 0.37 V, and the secant took two or three runs more from there (docs/loop.md). Where the
+  # table has no such point in the band (or no table), vb is 0.37 V as before, noted in the log.
+  local vbnote="" s
+  prerun a "$va" "$(pre_tstop "$va" 1)"; fa=$(figure freq_ghz pre_a.fig)
+  s=$(awk -v f=$fa -v t="$(ring_tab f "$va")" 'BEGIN { if (t + 0 <= 0) exit 1; printf "%.8f", f / t }') \
+    && vb=$(ring_tab v "$(awk -v ft=$ftarget -v s=$s 'BEGIN { printf "%.9f", ft / 1e9 / s }')") \
+    && awk -v a=$va -v b=$vb 'BEGIN { exit !(b > 0.1 && b < 0.6) }' \
+    && vbnote="vb from the ring table (band $band, scaled by f(va) measured / table = $s)" \
+    || { s=1 vb=$vb_old vbnote="vb = $vb_old V (fixed: the ring table gives no voltage for the target in band $band)"; }
+  # too near va for a secant's slope: 4 mV above it
+  vb=$(awk -v a=$va -v b=$vb 'BEGIN { d = b - a; if (d < 0) d = -d; printf "%.6f", d < 0.002 ? a + 0.004 : b }')
+  prerun b "$vb" "$(pre_tstop "$vb" "$s")"; fb=$(figure freq_ghz pre_b.fig)
+  log="f($va) = $fa GHz, f($vb) = $fb GHz ($vbnote)"
   for step in c d e f g h; do
     v0=$(awk -v a=$va -v b=$vb -v fa=$fa -v fb=$fb -v ft=$ftarget 'BEGIN {
       if (fb == fa) exit 1; v = b + (ft / 1e9 - fb) * (b - a) / (fb - fa); printf "%.6f", v }') \
       || fail "the ring's frequency does not move with its control voltage ($fa, $fb GHz)"
     awk -v v=$v0 'BEGIN { exit !(v > 0.1 && v < 0.6) }' || fail "the preset search left the control range: V0 = $v0 V ($log)"
-    prerun $step "$v0" 9n; f0=$(figure freq_ghz pre_$step.fig)
+    prerun $step "$v0" "$(pre_tstop "$v0" "$s")"; f0=$(figure freq_ghz pre_$step.fig)
     log="$log, f($v0) = $f0 GHz"
     err=$(awk -v f=$f0 -v ft=$ftarget 'BEGIN { e = f * 1e9 / ft - 1; printf "%.8f", e < 0 ? -e : e }')
     awk -v e=$err -v b=$beste 'BEGIN { exit !(e < b) }' && { best=$step beste=$err; }
@@ -541,8 +621,10 @@ deck_loop() {
       || fail "cannot make the open-loop twin of kc_analog (its xring line or .ends)"
   fi
   s=$(awk 'BEGIN { printf "%.9e", 30 * 6.283185307179586 * 250e6 }')   # the edge's slope, as tanh(30 sin) at its crossing
+  local wfile=loop.txt wvecs="v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd) v(m0) v(m1) v(m2) v(m3) v(m4)"
+  [ -z "$twin" ] || wfile=twin.txt wvecs="v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) v(xa.cala) v(xa.calb)"
   {
-    echo "* kiloclock-fracn whole loop${twin:+ (its open-loop twin: the ring at V0 from a source)}, corner $corner, fractional word 16.4, $cycles reference cycles from R$nreset${sq_note}"
+    echo "* kiloclock-fracn whole loop${twin:+ (its open-loop twin: the ring at V0 from a source)}, corner $corner, fractional word $word (NINT $nint, FRAC $frac), $cycles reference cycles from R$nreset${sq_note}"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $dir/$inst.sp"
@@ -586,6 +668,9 @@ deck_loop() {
     echo ".ic $snap_ic"
     # the transistor PFD's flip-flop nodes (kc_pfd's header); the behavioural PFD has none
     if grep -Eq '[[:space:]]yu[[:space:]]' "$netlist"; then echo ".ic v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"; fi
+    # only the vectors wrdata writes below are kept (the review's measurement at tt: CPU -7%, memory 87 -> 24 MB,
+    # loop.txt the same to the byte; docs/loop.md, "Saving what is written")
+    save_lines $wvecs
     echo ".options method=trap rshunt=1e10 klu"
     tran_line "$tstop"
     echo ".control"
@@ -594,11 +679,7 @@ deck_loop() {
     echo "option numdgt=12"
     echo "run"
     echo "rusage totiter traniter tranpoints trancuriters time"
-    if [ -z "$twin" ]; then
-      echo "wrdata $dir/loop.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd) v(m0) v(m1) v(m2) v(m3) v(m4)"
-    else
-      echo "wrdata $dir/twin.txt v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) v(xa.cala) v(xa.calb)"
-    fi
+    echo "wrdata $dir/$wfile $wvecs"
     echo ".endc"
     echo ".end"
   } > $deck

@@ -1,7 +1,9 @@
 #!/usr/bin/env bash
-# benches/loop/run.sh [CORNER]: the command bench `loop` of kiloclock-fracn: the whole loop in ngspice, every
-# analog block as transistors (kc_analog over the leaves in circuits/), the logic (logic/kc_logic.sv, Verilated)
-# co-simulated through XSPICE d_cosim, fractional word 16.4 (4.1 GHz from 250 MHz), from a clean 20 ps phase
+# benches/loop/run.sh [--modulator mash|sq] [--word W] [CORNER]: the command bench `loop` of kiloclock-fracn: the
+# whole loop in ngspice, every analog block as transistors (kc_analog over the leaves in circuits/), the logic
+# (logic/kc_logic.sv, Verilated) co-simulated through XSPICE d_cosim, fractional word 16.4 (4.1 GHz from 250 MHz;
+# by hand --word W, 12.8..19.2, e.g. make loop CORNER=ss WORD=19.199, in build/loop/CORNER-wW: never signed
+# off), from a clean 20 ps phase
 # step, and the model kcsim on the same step: the second bench of the script that measures the blocks
 # (benches/model/fit.sh, the model bench's own block benches), so that the comparison of model and transistors
 # is this bench's own. It reads no other bench's results and writes no cache: every run simulates all it
@@ -15,12 +17,15 @@
 #  1. The blocks measured at the corner: benches/model/fit.sh, its step subset, in DIR/fit (the same block
 #     benches, header and netlist as the model bench, less the comparator's, the DAC trim table's and the noise
 #     benches, which neither the band search nor the step reads: model/README.md "The fit"), DIR/fit/fit.txt.
-#  2. The band: kcsim's band search on that fit at word 16.4 (deck_band, benches/loop/deck.sh).
+#  2. The band: kcsim's band search on that fit at the word (deck_band, benches/loop/deck.sh).
 #  3. The corner's whole transistor deck (benches/loop/deck.sh): the preset runs in that band (V0 for 4.1 GHz by
-#     the secant rule), the open-loop twin, then the closed loop for KC_CYCLES reference cycles from R3, the
+#     the secant rule from 0.33 V and the fit's ring table's voltage), the open-loop twin, then the closed loop for KC_CYCLES reference cycles from R3, the
 #     first modulated divider edge (40 unless set: the specification's make loop "runs 40 reference cycles"),
 #     from a clean 20 ps phase step there. The lock figures and the power lines over the last 20 cycles
-#     (README.md's lock criterion, kcmeas loop).
+#     (README.md's lock criterion, kcmeas loop), in both modes on the phase less the modulator's pattern E * Tvco
+#     (kcmeas loop --pattern, E from the logic's own m in the run), the figures as measured beside them (raw_):
+#     the MASH's pattern drops out of the window only at a word whose pattern period divides it (16.4; at 19.199
+#     the review's run read 2662 ppm from the pattern alone: docs/loop.md, "The lock criterion").
 #  4. The model on the same start: build/kcsim --fit fit.txt --step, the same band, trim and word, the filter
 #     at rest (--dva-mv 0) at the model's own V0 (each run starts locked in frequency on its own ring, as the
 #     step asks; the model's V0 is printed beside the transistor's) and the reference meeting the reset cycles
@@ -64,8 +69,17 @@ set -euo pipefail
 bench_name="loop bench"
 source "$(dirname "${BASH_SOURCE[0]}")/deck.sh"
 
-modulator=mash
-if [ "${1:-}" = --modulator ]; then modulator=${2:-}; shift 2 || fail "--modulator needs mash or sq"; fi
+modulator=mash word=""
+while [ $# -gt 0 ]; do
+  case $1 in
+    --modulator) [ $# -ge 2 ] || fail "--modulator needs mash or sq"; modulator=$2; shift 2 ;;
+    --word) [ $# -ge 2 ] || fail "--word needs a word 12.8..19.2"; word=$2; shift 2 ;;
+    -*) fail "unknown option $1 (--modulator mash|sq, --word W)" ;;
+    *) break ;;
+  esac
+done
+# the word: 16.4 unless --word (by hand: make loop WORD=19.199); the sign-off's stays 16.4
+if [ -n "$word" ] && [ -n "${SIGNOFF_DIR:-}" ]; then fail "--word is never signed off (the sign-off's word is 16.4)"; fi
 case $modulator in mash) ;; sq) bench_name="loop_sq bench" ;; *) fail "--modulator must be mash or sq, got '$modulator'" ;; esac
 corner=${SIGNOFF_CORNER:-${1:-tt}}
 # Under the sign-off command the four loop benches (loop at tt, ss, ff and loop_sq at tt: each a fit, the preset
@@ -89,7 +103,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   dir=$SIGNOFF_DIR
 else
-  dir=${KC_RUNDIR:-$root/build/loop$([ $modulator = mash ] || echo _sq)/$corner${KC_BEHAVIOURAL:+-behavioural}}
+  dir=${KC_RUNDIR:-$root/build/loop$([ $modulator = mash ] || echo _sq)/$corner${word:+-w$word}${KC_BEHAVIOURAL:+-behavioural}}
 fi
 awk -v n=$cycles -v s=$step_cycles 'BEGIN { exit !(n >= s + 4 && n == int(n)) }' \
   || fail "KC_CYCLES must be a whole number of at least $((step_cycles + 4))"
@@ -125,8 +139,10 @@ phase_e phase.csv phase_e.csv
 # the reset cycles R0..R(nreset - 1) carry m = nint (the logic's latency the deck's start assumes)
 awk -F, -v r=$nreset -v n=$nint 'NR > 1 && $1 < r && $5 != n { bad = 1 } END { exit bad }' phase_e.csv \
   || fail "a reset cycle R0..R$((nreset - 1)) does not carry m = $nint (phase_e.csv): the logic's start is not the one the deck assumes"
-# the segmented quantizer's pattern is random: the lock criterion and figures on the phase less E * Tvco
-[ $modulator = mash ] || deck_figures 20 phase_e.csv
+# the lock criterion and figures on the phase less E * Tvco, in both modes (the figures as measured beside them,
+# raw_): the segmented quantizer's pattern is random, and the MASH's drops out of the window only at words whose
+# pattern period divides it (16.4: docs/loop.md, "The lock criterion")
+deck_figures 20 phase_e.csv
 
 # ---- 4 to 6. the model on the same step, compared over the step's first cycles (none with behavioural blocks)
 if [ -z "${KC_BEHAVIOURAL:-}" ]; then
@@ -156,7 +172,7 @@ if [ -z "${KC_BEHAVIOURAL:-}" ]; then
 fi
 
 cat figures.txt
-[ $modulator = mash ] || sed -n -E 's/^(locked|drift_ps|fdiv_err_ppm|pe_max_ps|phase_mean_ps) = /raw_\1 = /p' figures_raw.txt
+sed -n -E 's/^(locked|spe_mean_ps|drift_ps|fdiv_err_ppm|pe_max_ps|phase_mean_ps) = /raw_\1 = /p' figures_raw.txt
 if [ -z "${KC_BEHAVIOURAL:-}" ]; then
   [ $modulator = sq ] || cat step.txt
   sed -n 's/^step_error_pct = /linear_step_error_pct = /p; s/^step_max_err_ps = /linear_step_max_err_ps = /p' linear_step.txt

@@ -182,6 +182,79 @@ void test_loop() {
     fails({"loop", "--wave", rnd, "--pattern", g_tmp + "/skipk.csv"}, "loop --pattern: k skips a row", 1,
           "k is 2, not 1");
   }
+  // A word whose MASH pattern period does not divide the 20-period window: 19.199 (NINT 19, FRAC 13042, the
+  // bench's make loop WORD=19.199), the divide values of a MASH 1-1-1 of three 16-bit accumulators (c1 + (1 - z^-1)
+  // c2 + (1 - z^-1)^2 c3), E(k + 1) = E(k) + m(k) - N with E(0) = 0 (benches/loop/deck.sh's phase_e), the divider
+  // edges at the reference's + 20 ps + E Tvco. As measured the window's whole periods carry E(39) - E(19) = -0.98
+  // VCO periods: fdiv_err_ppm = -0.98 / (20 N) = -2552 ppm, locked = 0 (the review's word-19.199 run: 2662 ppm).
+  // With --pattern (the loop bench's criterion in both modes since the issue "A sign-off that fits its time")
+  // the loop's own phase is the 20 ps, locked. The same series with every VCO period 300 ppm long: fdiv_err_ppm
+  // +300 on the phase less the pattern, drift 10 x 1.2 ps, locked = 0; with --settle-ps 50 the frequency test
+  // alone unlocks it, with --ppm 400 as well it locks.
+  {
+    const int nint = 19, frac = 13042;
+    const double nfr = nint + frac / 65536.0, tvco = kTref / nfr;
+    std::vector<double> e(1, 0.0);
+    {
+      long a1 = 0, a2 = 0, a3 = 0, c2p = 0, c3p = 0, c3pp = 0;
+      for (int k = 0; k < 40; ++k) {
+        a1 += frac; const long c1 = a1 >> 16; a1 &= 65535;
+        a2 += a1;   const long c2 = a2 >> 16; a2 &= 65535;
+        a3 += a2;   const long c3 = a3 >> 16; a3 &= 65535;
+        const long y = c1 + (c2 - c2p) + (c3 - 2 * c3p + c3pp);
+        c2p = c2; c3pp = c3p; c3p = c3;
+        e.push_back(e.back() + nint + y - nfr);
+      }
+    }
+    auto series = [&](const std::string& name, double slow) {
+      std::vector<double> re, de;
+      for (int k = 0; k < 40; ++k) {
+        re.push_back(1e-9 + k * kTref);
+        de.push_back(1e-9 + 20e-12 + (k * nfr + e[k]) * tvco * (1 + slow));
+      }
+      const Pwl ref = clock_pwl(re, 2e-9, 20e-12, 0.7), div = clock_pwl(de, 0.98e-9, 20e-12, 0.7);
+      auto c = corners_of(ref);
+      auto d = corners_of(div);
+      c.insert(c.end(), d.begin(), d.end());
+      return write_wave(name, 1e-9 + 40 * kTref, 13e-12, c,
+                        {{"v(ref)", [ref](double t) { return pwl_at(ref, t); }},
+                         {"v(divo)", [div](double t) { return pwl_at(div, t); }}});
+    };
+    std::ostringstream t;
+    t << "k,t_ref_ns,pe_ps,E,m\n";
+    for (int k = 0; k < 40; ++k) t << k << "," << 1 + 4 * k << ",0," << e[k] << "," << nint << "\n";
+    write_text(g_tmp + "/mash19.csv", t.str());
+    const std::string pat = g_tmp + "/mash19.csv", w19 = series("mash19.txt", 0), w19s = series("mash19s.txt", 300e-6);
+    const double raw_ppm = (e[39] - e[19]) / (20 * nfr) * 1e6;
+    check(raw_ppm < -2000, "loop MASH 19.199: the series' own E(39) - E(19) is about -0.98 VCO periods");
+    r = kcmeas({"loop", "--wave", w19, "--window", "20", "--nfrac", std::to_string(nfr)});
+    check(r.status == 0, "loop MASH 19.199 as measured: status 0 (" + r.err + ")");
+    near(r.get("fdiv_err_ppm"), raw_ppm, 1.0, "loop MASH 19.199 as measured: fdiv_err_ppm = (E(39) - E(19)) / (20 N)");
+    near(r.get("locked"), 0, 0, "loop MASH 19.199 as measured: locked = 0 (the pattern's residue, not the loop)");
+    r = kcmeas({"loop", "--wave", w19, "--window", "20", "--nfrac", std::to_string(nfr), "--pattern", pat});
+    check(r.status == 0, "loop MASH 19.199 --pattern: status 0 (" + r.err + ")");
+    near(r.get("phase_mean_ps"), 20.0, 0.1, "loop MASH 19.199 --pattern: phase_mean_ps = 20");
+    near(r.get("pe_max_ps"), 20.0, 0.1, "loop MASH 19.199 --pattern: pe_max_ps = 20");
+    near(r.get("drift_ps"), 0.0, 0.05, "loop MASH 19.199 --pattern: drift_ps = 0");
+    near(r.get("fdiv_err_ppm"), 0.0, 1.0, "loop MASH 19.199 --pattern: fdiv_err_ppm = 0");
+    near(r.get("locked"), 1, 0, "loop MASH 19.199 --pattern: locked = 1");
+    r = kcmeas({"loop", "--wave", w19s, "--window", "20", "--nfrac", std::to_string(nfr), "--pattern", pat});
+    check(r.status == 0, "loop MASH 19.199 300 ppm slow --pattern: status 0 (" + r.err + ")");
+    near(r.get("fdiv_err_ppm"), 300.0, 1.0, "loop MASH 19.199 300 ppm slow --pattern: fdiv_err_ppm = +300");
+    near(r.get("drift_ps"), 10 * kTref * 300e-6 * 1e12, 0.05, "loop MASH 19.199 300 ppm slow --pattern: drift 12 ps");
+    near(r.get("locked"), 0, 0, "loop MASH 19.199 300 ppm slow --pattern: locked = 0");
+    r = kcmeas({"loop", "--wave", w19s, "--window", "20", "--nfrac", std::to_string(nfr), "--pattern", pat,
+                "--settle-ps", "50"});
+    near(r.get("locked"), 0, 0, "loop MASH 19.199 300 ppm slow --pattern, drift let through: the frequency test unlocks");
+    r = kcmeas({"loop", "--wave", w19s, "--window", "20", "--nfrac", std::to_string(nfr), "--pattern", pat,
+                "--settle-ps", "50", "--ppm", "400"});
+    near(r.get("locked"), 1, 0, "loop MASH 19.199 300 ppm slow --pattern, --ppm 400: locked");
+    write_text(g_tmp + "/mash19_cut.csv", "k,t_ref_ns,pe_ps,E,m\n0,1,0,0,19\n1,5,0\n");
+    fails({"loop", "--wave", w19, "--nfrac", std::to_string(nfr), "--pattern", g_tmp + "/mash19_cut.csv"},
+          "loop MASH 19.199 --pattern: a row cut short", 1, "mash19_cut.csv' line 3: 3 fields, the header has 5");
+    fails({"loop", "--wave", w19, "--nfrac", std::to_string(nfr), "--pattern", g_tmp + "/mash19_none.csv"},
+          "loop MASH 19.199 --pattern: a missing file", 1, "cannot open the pattern file");
+  }
   fails({"loop", "--wave", late, "--window", "40"}, "loop: no divider edge before a window of every cycle", 1,
         "loop: needs a divider edge before the window");
   fails({"loop", "--wave", late, "--window", "41"}, "loop: window longer than the run", 1,
