@@ -41,6 +41,14 @@ fail() { echo "${bench_name:-loop bench}: $*" >&2; exit 1; }
 
 deck_setup() {
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+  # The word (run.sh --word, by hand, checked before the run folder is made; the sign-off's is 16.4): NINT =
+  # floor(word), FRAC = round(65536 (word - NINT)), as kcsim does (model/loop.cpp); 16.4 gives 16 + 26214/65536
+  # = 16.39999 -> 4.0999985 GHz, 19.199 gives 19 + 13042/65536, 12.8 gives 12 + 52429/65536.
+  word=${word:-16.4}
+  [[ $word =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "the word must be a number 12.8..19.2, got '$word'"
+  awk -v w=$word 'BEGIN { exit !(w >= 12.8 && w <= 19.2) }' || fail "the word must be 12.8..19.2 (3.2 to 4.8 GHz), got $word"
+  read -r nint frac < <(awk -v w=$word 'BEGIN { n = int(w); f = w - n; r = int(f * 65536 + 0.5)
+    if (r >= 65536) { n++; r -= 65536 }; print n, r }')
   behavioural=${KC_BEHAVIOURAL:-}
   kcmeas=$root/build/meas/kcmeas
   circuits=${KC_CIRCUITS:-$root/circuits}
@@ -110,13 +118,6 @@ deck_setup() {
   # 0.33 V at every corner: docs/failures/loop-step-2ps-op.md); the second, vb, from the fit's ring table
   # (deck_preset). vb_old: the second run's fixed voltage before, used when the table cannot give one.
   va=0.33 vb_old=0.37 band=""
-  # The word (run.sh --word, by hand; the sign-off's is 16.4): NINT = floor(word), FRAC = round(65536 (word -
-  # NINT)), as kcsim does (model/loop.cpp); 16.4 gives 16 + 26214/65536 = 16.39999 -> 4.0999985 GHz.
-  word=${word:-16.4}
-  [[ $word =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "the word must be a number 12.8..19.2, got '$word'"
-  awk -v w=$word 'BEGIN { exit !(w >= 12.8 && w <= 19.2) }' || fail "the word must be 12.8..19.2 (3.2 to 4.8 GHz), got $word"
-  read -r nint frac < <(awk -v w=$word 'BEGIN { n = int(w); f = w - n; r = int(f * 65536 + 0.5)
-    if (r >= 65536) { n++; r -= 65536 }; print n, r }')
   trim=16
   pe0=20e-12                           # the phase step the loop starts from (divider late), at R3
   # The modulator mode (run.sh --modulator; docs/registers.md, CTRL bit 6 sq): mash (the reset default) or sq,
