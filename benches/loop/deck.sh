@@ -526,9 +526,14 @@ deck_preset() {
     fi
     va=$vb fa=$fb vb=$v0 fb=$f0
   done
-  # Kvco about V0 (both inputs together), for the record and the linear loop: the least-squares slope of the
-  # secant's runs from b on (all started from a ring that had run before; within about 10 mV of V0 but b)
-  kvco=$(for f in pre_[b-h].fig; do [ -f "$f" ] && echo "$(grep -o 'vc = [0-9.]*' "${f%.fig}.sp" | head -n 1 | cut -d' ' -f3) $(figure freq_ghz "$f")"; done \
+  # Kvco about V0 (both inputs together), for the record and the linear loop: the least-squares slope of every
+  # run of the search, a included. Until this issue it was the runs from b on (b at 0.37 V, 20 to 80 mV from V0,
+  # the others within about 10 mV of it); with b from the ring table every run from b on lies within about
+  # 0.2 mV of V0, where the run-to-run drift of the ring's frequency (20 to 50 ppm a run at tt: the ring still
+  # settling from run to run) is most of the spread (tt: 9.85 GHz/V over b..e against 9.34 from b = 0.37 V; a's
+  # own start from the operating point biases its frequency by a few hundred ppm at most, about 2% of its
+  # distance from V0 at tt; docs/loop.md, "The bench for less")
+  kvco=$(for f in pre_[a-h].fig; do [ -f "$f" ] && echo "$(grep -o 'vc = [0-9.]*' "${f%.fig}.sp" | head -n 1 | cut -d' ' -f3) $(figure freq_ghz "$f")"; done \
     | awk '{ n++; sx += $1; sy += $2; sxx += $1 * $1; sxy += $1 * $2 } END { if (n < 2) exit 1; printf "%.4f", (n * sxy - sx * sy) / (n * sxx - sx * sx) }') \
     || fail "too few preset runs for Kvco"
   # The loop starts from a snapshot of ring, buffer and divider taken mid-period, from the last search run

@@ -195,21 +195,26 @@ band from kcsim's band search on it, the preset, 40 reference cycles of the tran
 same step. It prints `name = number` lines: `locked`, `spe_mean_ps`, `phase_mean_ps`, `phase_final_ps`,
 the power of each budget line (`power_mw`, `ring_mw`, `divider_mw`, `buffer_mw`, `pump_dac_bias_mw`,
 `pfd_comparator_mw`), `step_error_pct` (the model against the transistors), the band and the preset it
-started from (`band`, `v0_v`, `pe_r3_ps`). Its run folder is build/loop/CORNER/ (deck, log, waveform text,
-phase series, the fit in fit/).
+started from (`band`, `v0_v`, `pe_r3_ps`), and the lock figures as measured beside them (`raw_locked`,
+`raw_spe_mean_ps`, `raw_drift_ps`, `raw_fdiv_err_ppm`, `raw_pe_max_ps`, `raw_phase_mean_ps`). Its run folder is
+build/loop/CORNER/ (deck, log, waveform text, phase series, the fit in fit/). `make loop CORNER=ss WORD=19.199`
+runs the same bench at another word, 12.8..19.2 (NINT and FRAC from it, the band from the bench's own band
+search at that word; run folder build/loop/CORNER-wWORD; refused under the sign-off command, whose word is 16.4).
 
-**Lock criterion** (build/meas/kcmeas loop, meas/README.md): over the last 20 reference cycles of the run,
-pairing each reference edge with the nearest divider edge, phase error pe = t(div) - t(ref):
-- the mean phase error of the second ten cycles differs from that of the first ten by less than 5 ps (the
-  phase has settled; ten cycles are two whole periods of the modulator's pattern at 16.4, so the
-  deterministic quantization pattern drops out of both means);
-- the mean divider frequency, over 20 whole divider periods ending at the window's last divider edge (so
-  the modulator's zero-mean pattern drops out), is within 200 ppm of the reference's;
-- no cycle's |pe| reaches 500 ps (no cycle slip).
-`locked = 1` when all three hold. `spe_mean_ps` is |mean pe| over the same window, in fractional mode.
-With the segmented quantizer (the bench loop_sq) the pattern is random and spans up to +-2 VCO periods, so it
-drops out of neither the half-window means nor the whole periods: the same three tests are made on pe less
-E * Tvco, E from the logic's own divide values in the run (kcmeas loop --pattern; benches/loop/run.sh).
+**Lock criterion** (build/meas/kcmeas loop --pattern, meas/README.md): over the last 20 reference cycles of
+the run, pairing each reference edge with the nearest divider edge, phase error pe = t(div) - t(ref), each taken
+less the modulator's pattern E * Tvco (E from the logic's own divide values m in the run, E = 0 at the first
+modulated edge; Tvco = 1 / (word x 250 MHz)), in both modulator modes:
+- the mean of the second ten cycles differs from that of the first ten by less than 5 ps (the phase has
+  settled);
+- the mean divider frequency, over 20 whole divider periods ending at the window's last divider edge, less
+  the pattern's (E(last) - E(first)) Tvco, is within 200 ppm of the reference's;
+- no cycle's |pe - E Tvco| reaches 500 ps (no cycle slip).
+`locked = 1` when all three hold. `spe_mean_ps` is |mean (pe - E Tvco)| over the same window, in fractional mode.
+The figures as measured (pe itself) are printed beside them as raw_. Until the issue "A sign-off that fits its
+time" the MASH mode's tests were on pe as measured, which holds only at words whose pattern period divides the
+window (16.4): at 19.199 a locked run read 2662 ppm from the pattern alone (docs/loop.md, "The lock criterion
+at any word").
 
 The model (model/README.md):
 

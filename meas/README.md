@@ -77,14 +77,18 @@ frequency is within `--ppm` (200 ppm) of the reference, and no cycle has a phase
 error of `--slip-ps` (500 ps) or more in magnitude. A cycle slip of more than
 half a reference period shows as a missing pair and a divider frequency error.
 
-`--pattern E.csv` (the loop bench in the segmented quantizer's mode): a CSV whose header names k, t_ref_ns
+`--pattern E.csv` (the loop bench in both modulator modes, its figures as measured beside them as raw_): a CSV
+whose header names k, t_ref_ns
 and E (other columns ignored), one row a paired cycle of the file in the order of `--series` (k = 0, 1, ...;
 each row's t_ref_ns within 1 ps of that cycle's reference edge, else an error, as a row count that differs
 from the paired cycles). Every pe is then taken less E * Tvco (Tvco = 1 / (nfrac * fref)) before any figure,
 and Tdiv less (E(last) - E(first)) * Tvco / window, E(first) the pattern at the paired cycle whose divider
 edge is the one `window` periods before the last (it must be paired). The figures then describe the loop's
 own phase: for a modulator whose pattern has no period dividing the window, the pattern would stay in the
-half-window means and in the whole periods. The series (`--series`) stays as measured.
+half-window means and in the whole periods (the segmented quantizer's random one; the MASH's at most words:
+at 19.199, FRAC 13042, E moves by about one VCO period over 20 whole periods, 2552 ppm in the known-answer
+test of tests/meas/test_meas.cpp, 2662 ppm in the review's transistor run). The series (`--series`) stays as
+measured.
 
 ### freq
 
