@@ -430,7 +430,7 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
   # header. op gives the frequency (kcmeas freq), divo the snapshot's edge. The first run writes every vector
   # (932 at tt: the logic's bridged nodes, the config sources, the devices' internal nodes); a later run 155.
   # The values of the saved vectors are the same to the digit (.save changes what is kept, not the solution:
-  # docs/loop.md, "Saving what is written").
+  # docs/loop.md, "The bench for less", saving what is written).
   if [ -z "$pre_save" ]; then
     pre_save=$(head -n 1 "pre_$name.txt" | tr -s ' ' '\n' | awk '!/#/ && (/^x(ring|div|buf)\./ || $0 == "op" || $0 == "on" || $0 == "en" || $0 == "divo" || $0 == "out") { printf "%s ", $0 }')
     for n in op divo; do [[ " $pre_save " == *" $n "* ]] || fail "the first preset run (pre_$name.txt) has no vector $n"; done
@@ -675,7 +675,7 @@ deck_loop() {
     # the transistor PFD's flip-flop nodes (kc_pfd's header); the behavioural PFD has none
     if grep -Eq '[[:space:]]yu[[:space:]]' "$netlist"; then echo ".ic v(xa.xpfd.yu)={vdd} v(xa.xpfd.yd)={vdd}"; fi
     # only the vectors wrdata writes below are kept (the review's measurement at tt: CPU -7%, memory 87 -> 24 MB,
-    # loop.txt the same to the byte; docs/loop.md, "Saving what is written")
+    # loop.txt the same to the byte; docs/loop.md, "The bench for less", saving what is written)
     save_lines $wvecs
     echo ".options method=trap rshunt=1e10 klu"
     tran_line "$tstop"

@@ -213,8 +213,8 @@ modulated edge; Tvco = 1 / (word x 250 MHz)), in both modulator modes:
 `locked = 1` when all three hold. `spe_mean_ps` is |mean (pe - E Tvco)| over the same window, in fractional mode.
 The figures as measured (pe itself) are printed beside them as raw_. Until the issue "A sign-off that fits its
 time" the MASH mode's tests were on pe as measured, which holds only at words whose pattern period divides the
-window (16.4): at 19.199 a locked run read 2662 ppm from the pattern alone (docs/loop.md, "The lock criterion
-at any word").
+window (16.4): at 19.199 a locked run read 2662 ppm from the pattern alone (docs/loop.md, "The bench for
+less, and its lock at any word").
 
 The model (model/README.md):
 
