@@ -20,8 +20,8 @@
 #  2. The band: kcsim's band search on that fit at the word (deck_band, benches/loop/deck.sh).
 #  3. The corner's whole transistor deck (benches/loop/deck.sh): the preset runs in that band (V0 for word x 250
 #     MHz by the secant rule from 0.33 V and the fit's ring table's voltage), the open-loop twin, then the closed
-#     loop for KC_CYCLES reference cycles from R3, the first modulated divider edge (40 unless set: the specification's make loop "runs 40 reference cycles"),
-#     from a clean 20 ps phase step there. The lock figures and the power lines over the last 20 cycles
+#     loop for KC_CYCLES reference cycles from R3, the first modulated divider edge (40 unless set: the
+#     specification's make loop "runs 40 reference cycles"), from a clean 20 ps phase step there. The lock figures and the power lines over the last 20 cycles
 #     (README.md's lock criterion, kcmeas loop), in both modes on the phase less the modulator's pattern E * Tvco
 #     (kcmeas loop --pattern, E from the logic's own m in the run), the figures as measured beside them (raw_):
 #     the MASH's pattern drops out of the window only at a word whose pattern period divides it (16.4; at 19.199
