@@ -14,6 +14,7 @@
 # Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
 # kc_analog.sp; default circuits/), KC_LOGIC_SO (default build/logic/kc_logic.so), KC_BEHAVIOURAL, KC_BAND.
 # KC_TMAX sets the largest time step of the transients (by default 4.8p at tt and ss, 3p at ff: deck_setup).
+# KC_PRESET_TABLE=1: the preset's second voltage from the ring table at 16.4 too (deck_preset; a trial of it).
 #
 # Steps, all counted, none timed:
 #  1. Preset. The band code is the one the logic's own band search picks in the model on this bench's fit
@@ -64,7 +65,7 @@ deck_setup() {
   case $corner in ff) tmax=${KC_TMAX:-3p} ;; *) tmax=${KC_TMAX:-4.8p} ;; esac
   if [ -n "${SIGNOFF_DIR:-}" ]; then
     [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
-    [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX) are never signed off"
+    [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}${KC_PRESET_TABLE:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX, KC_PRESET_TABLE) are never signed off"
   fi
   [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make build' first"
   [ -f "$logic_so" ] || fail "no $logic_so: run 'make build' first"
@@ -502,7 +503,6 @@ deck_preset() {
   # 0.37 V is far from V0 there (0.288 V at 12.8 at ss). Where the table has no such point in the band (or no
   # table), vb is 0.37 V, noted in the log.
   local vbnote="" s=1 vb_fixed
-  [ -z "${KC_PRESET_TABLE:-}" ] || [ -z "${SIGNOFF_DIR:-}" ] || fail "KC_PRESET_TABLE is never signed off"
   prerun a "$va" "$(pre_tstop "$va" 1)"; fa=$(figure freq_ghz pre_a.fig)
   vb_fixed=1
   if [ "$nint/$frac" = 16/26214 ] && [ -z "${KC_PRESET_TABLE:-}" ]; then
