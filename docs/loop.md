@@ -327,59 +327,73 @@ the bench's CPU 2442 s (3235 s under CI's load; its transient 1781 s against 205
 
 ### The bench for less, and its lock at any word (the issue "A sign-off that fits its time", parts 3 and 11)
 
-Schematic, noiseless ngspice transients, all run here on 2026-12-21 (this machine, other workers' runs beside
-them: load average 8 to 14, so CPU and wall times are loaded ones). "Before" is the branch start c09a182 (a
-worktree of it, `make loop CORNER=tt`); "after" is `make loop` on clean worktrees of this branch (commit
-2188c52 for tt, ff and loop_sq; 4c3f848 for the two runs at other words, whose deck differs from 2188c52's
-only in Kvco's runs, below). The fit's ngspice ran one at a time in every after run (KC_FIT_JOBS=1, two in the
-before run): a scheduling setting only (the fit's files are the same to the byte but their "made by" line).
+Schematic, noiseless ngspice transients, all run here on 2026-12-21 with `make loop` (this machine, other
+workers' runs beside them at a load average of 1 to 14, so CPU and wall times are loaded ones and differ from
+run to run by more than the changes below). "Before" is the branch start c09a182 (a worktree of it); "after"
+is a clean worktree of this branch at 536370f (its later commits change comments and where an override is
+refused, no deck). A trial in between (2188c52 for tt, ff and loop_sq, 4c3f848 for the two other words) took
+the preset's second voltage from the ring table at 16.4 too (below). The fit's ngspice ran one at a time in
+every after run (KC_FIT_JOBS=1; two in the before runs): a scheduling setting only (fit.txt the same to the
+byte but its "made by" line, tt and ff).
 
 **Saving what is written.** Every deck of the bench now carries `.save` lines for what its `wrdata` writes: the
-loop its 16 vectors, the open-loop twin its 8, and every preset run after the first the nodes the chain reads
-of it (the 149 nodes of ring, buffer and divider that the next run's and the loop's `.ic` take, with op, on,
-en, divo and out; the first run writes every vector, 932 at tt, and its header names them). Checked on short
-runs of the committed decks (tt, one at a time from each deck as the bench wrote it, tstop cut): the loop deck
-(4 ns, 1,187 steps) and the twin (2 ns, 606 steps) wrote the same file to the byte (cmp) with and without the
-`.save` lines, at 37.1 against 22.9 MB and 30.0 against 23.1 MB of peak memory; the first preset run's deck
-(0.5 ns) wrote the same values in every saved column (147 rows, 0 differing) and the same `.ic` line (cmp).
-The whole bench's largest resident set fell from 652.5 MB (before) to 151.4 MB (after, tt).
+loop its 16 vectors, the open-loop twin its 8, and every preset run after the first the nodes the chain reads of it
+(the 149 nodes of ring, buffer and divider that the next run's and the loop's `.ic` take, with op, on, en, divo and
+out; the first run writes every vector, 932 at tt, and its header names them). Checked on short runs of the decks
+as the bench wrote them (tt, tstop cut): the loop deck (4 ns, 1,187 steps) and the twin (2 ns, 606 steps) wrote the
+same file to the byte (cmp) with and without the `.save` lines, at 37.1 against 22.9 MB and 30.0 against 23.1 MB of
+peak memory; the first preset run's deck (0.5 ns) wrote the same values in every saved column (147 rows, 0
+differing) and the same `.ic` line (cmp). In the whole bench: the twin's twin.txt of the after runs at tt and ff
+equals the before runs' (cmp), and so do every preset run's frequency file (pre_*.fig); and so does the loop's
+whole loop.txt (tt 50,206 steps, ff 71,217: cmp), so every figure the deck gives is the same. The bench's largest
+resident set: 652.5 MB before and 151.4 MB after at tt, 964.0 and 215.7 MB at ff (/usr/bin/time of make loop). The
+CPU is not: the runs here met other loads (tt 1467 s before at a load average of about 13, 1041 s after at about 3;
+ff 1214 s before at about 1, 1361 s after at about 3), and the two short runs above ran side by side at 31.6 and
+31.1 s (loop) and 16.4 and 17.5 s (twin): the review's -7% on one reference cycle's deck run twice is not resolved
+here.
 
-**The secant's second voltage from the fit's ring table.** The first preset run stays at the fixed 0.33 V
-(its operating point from a kick: docs/failures/loop-step-2ps-op.md); the second is the voltage at which the
-fit's ring table (fit.txt's ring_vc_v and ring_f_ghz_b<band>, the ring's own f(V) at the corner, linear
-between its points) gives the target, once scaled by the first run's measured f(0.33 V) over the table's
-(0.9976 at tt, 1.0007 at ss, 0.9978 at ff), instead of a fixed 0.37 V. The second run then lands within 300
-ppm of the target (tt +288 ppm, ss -266 ppm, ff +154 ppm). Preset runs to the 30 ppm rule at word 16.4,
-before / after (tt from the two make loop runs; ss and ff from the preset step alone, the same deck code on
-the after runs' own ss and ff fits, `deck_setup; deck_band; deck_preset` of each tree):
+**The preset's second voltage.** The first preset run stays at the fixed 0.33 V (its operating point from a
+kick: docs/failures/loop-step-2ps-op.md). At the sign-off's word 16.4 the second stays the fixed 0.37 V, so
+that the sign-off's chain and figures stay those of before; at every other word (and at 16.4 with
+KC_PRESET_TABLE=1, by hand, never signed off) it is the voltage at which the fit's ring table (fit.txt's
+ring_vc_v and ring_f_ghz_b<band>, the ring's own f(V) at the corner, linear between its points) gives the
+target, once scaled by the first run's measured f(0.33 V) over the table's (0.9976 at tt, 1.0007 at ss, 0.9978
+at ff); a fixed 0.37 V is 82 mV from V0 at 12.8 at ss. The trial of the table's voltage at 16.4 (2188c52;
+tt from its make loop run, ss and ff from the preset step alone on the after runs' own ss and ff fits: `deck_setup;
+deck_band; deck_preset` of each tree, the same code): the second run landed within 300 ppm of the target (tt
++288, ss -266, ff +154 ppm), and
 
-| | tt | ss | ff |
+| trial at 16.4 | tt | ss | ff |
 |---|---|---|---|
-| preset runs, before / after | 4 / 5 | 5 / 3 | 5 / 4 |
-| V0, before / after | 0.337378 / 0.337385 V | 0.324067 / 0.324069 V | 0.361966 / 0.361962 V |
-| f(V0) less the target, before / after | -9.3 / +11.6 ppm | +0.5 / +13.4 ppm | -1.7 / -3.1 ppm |
-| Kvco, before / after | 9.34 / 8.89 GHz/V | 6.66 / 7.42 GHz/V | 9.22 / 8.21 GHz/V |
+| preset runs, fixed 0.37 V / table | 4 / 5 | 5 / 3 | 5 / 4 |
+| V0, fixed / table | 0.337378 / 0.337385 V | 0.324067 / 0.324069 V | 0.361966 / 0.361962 V |
+| f(V0) less the target, fixed / table | -9.3 / +11.6 ppm | +0.5 / +13.4 ppm | -1.7 / -3.1 ppm |
+| Kvco, fixed (runs from b on) / table (every run) | 9.34 / 8.89 GHz/V | 6.66 / 7.42 GHz/V | 9.22 / 8.21 GHz/V |
 
 So 14 runs became 12 over the three corners, not one fewer at each: near the target a run's reading scatters
-by up to about 40 ppm about the line of the ring's slope, the size of the 30 ppm rule itself (tt after: 0.337373,
-0.337393 and 0.337385 V read -49.6, +33.6 and +11.6 ppm; at about 2.2 ppm a uV the first lies some 40 ppm
-below the line through the other two; each run starts from the last state of the one before, and the ring
-still settles from run to run: docs/failures/loop-ring-slow-settling.md). Kvco, for the record and the linear loop only (no row reads it), is
-now the slope over every run of the search, the first included: with the second run near V0 the runs from it
-on lie within 0.2 mV of each other, and their slope was that drift's (9.85 GHz/V at tt); over the first run
-it is a chord from 0.33 V to V0 where it was one from V0 to 0.37 V, so it moved with the band's curvature
-(ss band 11's table: 7.24 GHz/V from 0.315 to 0.35 V, 5.72 from 0.35 to 0.385). The model's own Kvco at its V0
-(model_kvco_ghz_per_v, kcsim on the table) is printed beside it as before: 9.11 at tt.
+by up to about 40 ppm about the line of the ring's slope, the size of the 30 ppm rule itself (tt, table:
+0.337373, 0.337393 and 0.337385 V read -49.6, +33.6 and +11.6 ppm; at about 2.2 ppm a uV the first lies some 40
+ppm below the line through the other two; each run starts from the last state of the one before, and the ring
+still settles from run to run: docs/failures/loop-ring-slow-settling.md). The start moved with it, and with
+it every loop figure: at ff (make loop, 2188c52) step_error_pct (model_agreement) read 19.93% against 19.28%
+before (limit 20%; the transistor's phase at R3 27.259 against 27.255 ps, step_mean_err 3.76 against 3.60
+ps), spe_mean 3.81 ps as measured against 3.68, locked 1; at tt 2.53% against 3.44%, spe 4.63 ps as measured
+against 4.71. For about 25 s of CPU a run saved, the sign-off's start is not worth 0.65 points of
+model_agreement's 0.72 at ff, so 16.4 keeps the fixed voltage. Kvco, for the record and the linear loop only
+(no row reads it): with the table's voltage the runs from b on lie within 0.2 mV of each other and their slope
+was the scatter's (9.85 GHz/V at tt), so it is then the slope over every run, the first included (a chord from
+0.33 V to V0, where the fixed voltage's is one from V0 to 0.37 V: ss band 11's table has 7.24 GHz/V from 0.315
+to 0.35 V and 5.72 from 0.35 to 0.385); at 16.4 it is the runs' from b on, as before. The model's own Kvco at
+its V0 (model_kvco_ghz_per_v) is printed beside it as before.
 
 **The preset's window at any word.** Each preset run lasts at least 33 periods (kcmeas freq skips 16 rising
-edges and counts 16 periods) at 0.95 times the frequency it expects (the word's target, or the ring table's at
-its voltage where that is lower), never under 9 ns: 9 ns at 16.4 and 19.199 as before, 10.9 ns at 12.8
-(docs/failures/loop-preset-window-low-freq.md).
+edges and counts 16 periods) at 0.9 times the target and at 0.97 times the ring table's frequency at its
+voltage (the first run's, at 0.33 V, may lie below the target), never under 9 ns: 9 ns at 16.4 at every corner
+and at 19.199 as before, 11.5 ns at 12.8 (docs/failures/loop-preset-window-low-freq.md).
 
 **The fit's PFD decks** were already side by side in the fit's job pool (commit fa8cbc3, the issue "The
 segmented tone-free quantizer as a second modulator mode": sim_all on the five pfd_* decks after the div bench,
-whose edge they take): nothing changed here; the after runs' fit.txt at tt equals the before run's but for its
-"made by" line.
+whose edge they take); nothing changed here.
 
 **The lock criterion at any word.** The bench now judges lock on the phase less the modulator's pattern,
 pe - E * Tvco, in both modes (kcmeas loop --pattern, E from the logic's own m in the run: README.md, "Lock
@@ -391,71 +405,99 @@ meas-test (tests/meas/test_meas.cpp): a MASH 1-1-1 series at 19.199 (FRAC 13042)
 ppm and locked = 0 as measured and locked = 1 with the pattern; 300 ppm slow it reads +300 ppm and locked = 0
 with the pattern (the frequency test alone with the drift let through); a pattern file cut short or missing
 fails. The sign-off rows keep their figures' names: loop.locked, loop.spe_mean_ps (now |mean (pe - E Tvco)|),
-loop.step_error_pct and the power lines (the same window, the same integral). At 16.4 the pattern nearly drops
-out: on the before run's own wave (its loop.txt and phase_e.csv, kcmeas loop --pattern of this branch) spe_mean
-4.709 -> 4.665 ps (the window's mean E is 0.00018 VCO periods: FRAC 26214 is not 0.4 exactly), drift -0.206 ->
--0.221 ps, fdiv_err -4.14 -> -4.51 ppm, pe_max 151.5 -> 5.17 ps (the pattern is most of pe), locked 1 and the
-power the same.
+loop.step_error_pct (not from this window: unchanged) and the power lines (the same window, the same integral:
+unchanged). At 16.4 the pattern nearly drops out, and only the criterion's figures move (the tables below).
 
 **The word.** `make loop CORNER=ss WORD=19.199` (benches/loop/run.sh --word W; NINT = floor(W), FRAC =
 round(65536 (W - NINT)), as kcsim does; the band from the bench's own band search at that word; run folder
-build/loop/CORNER-wW; refused under the sign-off command, whose word stays 16.4). Both at ss, after, commit
-4c3f848:
+build/loop/CORNER-wW; refused under the sign-off command, whose word stays 16.4). Both at ss, after (536370f):
 
 | | 19.199 (NINT 19, FRAC 13042, 4.8 GHz) | 12.8 (NINT 12, FRAC 52429, 3.2 GHz) |
 |---|---|---|
-| band, band search's lock voltage, V0, Kvco (runs b on / every run) | 14, 0.315803 V, 0.316160 V, 8.13 / 7.86 GHz/V | 8, 0.287689 V, 0.288283 V, 5.83 / 6.42 GHz/V |
-| preset runs (lengths) | 4 (9 ns) | 4 (10.9 ns) |
-| locked (raw_locked) | 1 (0) | 1 (1) |
-| spe_mean, drift, fdiv_err (raw) | 1.16 ps, 0.43 ps, +6.0 ppm (7.27 ps, 2.50 ps, +2662.1 ppm) | 1.45 ps, 1.05 ps, +13.9 ppm (1.42 ps, 1.04 ps, +13.7 ppm) |
-| pe_max (raw) | 1.76 ps (133.0 ps) | 2.49 ps (252.3 ps) |
+| band; band search's lock voltage; V0, f(V0) less the target; Kvco (every run) | 14; 0.315803 V; 0.316160 V, +10.7 ppm; 7.86 GHz/V | 8; 0.287689 V; 0.288283 V, +1.1 ppm; 6.42 GHz/V |
+| preset runs (length each) | 4 (9 ns) | 4 (11.5 ns) |
+| locked (raw_locked) | **1** (0) | **1** (1) |
+| spe_mean, drift, fdiv_err (raw) | 1.155 ps, 0.428 ps, +5.99 ppm (7.270 ps, 2.501 ps, +2662.1 ppm) | 1.448 ps, 1.047 ps, +13.94 ppm (1.419 ps, 1.037 ps, +13.70 ppm) |
+| pe_max (raw) | 1.761 ps (133.03 ps) | 2.491 ps (252.32 ps) |
 | five-cycle means of pe - E Tvco from R3 (ps) | 18.0, 9.7, 3.7, 1.3, 0.9, 1.0, 1.3, 1.5 | 17.4, 8.7, 2.9, 1.1, 0.6, 1.2, 2.0, 2.0 |
-| step_error_pct (largest point error); linear loop | 3.29% (0.85 ps); 13.1% | 1.65% (0.68 ps); 12.9% |
+| step_error_pct (largest point error); linear loop | 3.29% (0.854 ps); 11.96% | 1.65% (0.684 ps); 15.76% |
 | power: ring / divider / buffer / pump+DAC+bias / PFD+comparator = total (mW) | 0.905 / 0.026 / 0.175 / 0.182 / 0.038 = 1.326 | 0.688 / 0.017 / 0.130 / 0.182 / 0.039 = 1.056 |
-| loop steps; bench CPU (user), wall | 49,236; 1353 s, 31.0 min | 42,825; 1210 s, 28.5 min |
+| loop steps; bench CPU (user + system), wall, largest resident set | 49,236; 1007.6 s, 16.8 min, 150.4 MB | 42,825; 875.1 s, 14.6 min, 175.3 MB |
+
+The trial's runs of the same words (4c3f848: 10.9 ns preset runs at 12.8, Kvco over the runs from b on) locked
+the same: at 19.199 every figure the same to the printed digit but Kvco (8.13 GHz/V) and the linear loop's
+(13.10%); at 12.8 within 0.0003 ps (spe 1.4476 ps, drift 1.0466 ps), Kvco 5.83 GHz/V.
 
 At 19.199 the raw figures are the review's held-out run's (2662 ppm, drift 2.51, pe_max 133 ps there) and the
 phase less E Tvco its (five-cycle means 18.0, 9.6, 3.6, 1.2, 0.8, 0.9, 1.2, 1.4 ps there). The model's
 comparison at other words runs on the fit made at 16.4's design constants (the div bench at 4.1 GHz, the DAC's
-pulse at 16.4's VCO period): for the record. Kvco in these two runs is the runs' from b on (4c3f848); over
-every run (2188c52's rule, the same preset runs) 7.86 and 6.42 GHz/V, and the linear loop's figures would move
-with it.
+pulse at 16.4's VCO period): for the record.
 
-**The sign-off's word at tt, before and after** (`make loop CORNER=tt`; before: c09a182, after: 2188c52; every
-figure the bench printed; the after run's figures are on the phase less E Tvco, its raw_ ones as measured):
+**The sign-off's word, before and after** (`make loop CORNER=tt` and `CORNER=ff`; every figure the bench
+printed; the after runs' figures are on the phase less E Tvco, their raw_ ones as measured):
 
-| figure | before | after |
-|---|---|---|
-| locked / raw_locked | 1 | 1 / 1 |
-| spe_mean_ps / raw_spe_mean_ps | 4.7093 | 4.5855 / 4.6295 |
-| phase_final_ps | 4.5382 | 4.0521 |
-| pe_rms_ps | 97.652 (the pattern in it) | 4.6152 |
-| pe_max_ps / raw_pe_max_ps | 151.545 | 5.3608 / 151.741 |
-| drift_ps / raw_drift_ps | -0.2063 | -0.6031 / -0.5882 |
-| fdiv_err_ppm / raw_fdiv_err_ppm | -4.138 | -3.338 / -2.966 |
-| fout_ghz | 4.1000154 | 4.1000122 |
-| power_mw (ring, divider, buffer, pump+DAC+bias, PFD+comparator) | 1.608242 (1.174078, 0.024179, 0.179295, 0.190212, 0.040477) | 1.608231 (1.174074, 0.024185, 0.179274, 0.190215, 0.040484) |
-| step_error_pct, step_max_err_ps (cycle) | 3.4353, 1.3953 (19) | 2.5345, 1.1027 (19) |
-| step_mean_err_ps; step_tr_first_ps, step_model_first_ps | 0.3837; 20.9269, 21.4248 | 0.1757; 20.6636, 21.4248 |
-| linear_step_error_pct, linear_step_max_err_ps | 30.676, 8.131 | 28.186, 7.822 |
-| model_v0_v, model_kvco_ghz_per_v, icp_ua | 0.336951, 9.10862, 100.070 | the same |
-| band, band_search_vc_lock_v | 7, 0.336951 | the same |
-| v0_v, f_preset_ghz, kvco_ghz_per_v | 0.337378, 4.0999603, 9.3384 | 0.337385, 4.1000462, 8.8948 |
-| cycles (paired; run), pe_r3_ps, start_charge_max_mv | 43; 40, 20.9269, 0.3634 | 43; 40, 20.6636, 0.3635 |
-| loop_steps, loop_iterations | 50,206, 205,571 | 50,189, 205,376 |
-| five-cycle means of pe - E Tvco from R3 (ps) | 18.7, 10.9, 6.3, 5.0, 4.6, 5.0, 4.6, 4.5 | 18.6, 10.9, 5.9, 4.7, 4.6, 5.2, 4.5, 4.1 |
-| preset runs; fit wall | 4; 116 s (2 slots) | 5; 323 s (1 slot) |
-| bench CPU (user + system), wall, largest resident set | 1467.2 s, 31.4 min, 652.5 MB | 1273.7 s, 23.1 min, 151.4 MB |
+| figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| phase_mean_ps | 4.709334889 | 4.665415848 | 3.68324933 | 3.639330289 |
+| spe_mean_ps | 4.709334889 | 4.665415848 | 3.68324933 | 3.639330289 |
+| phase_final_ps | 4.538232762 | 4.483147864 | 3.339237202 | 3.284152303 |
+| pe_rms_ps | 97.65203089 | 4.677336457 | 97.51272999 | 3.667460794 |
+| pe_max_ps | 151.5452512 | 5.16502603 | 150.3431034 | 4.741122363 |
+| drift_ps | -0.2063250524 | -0.2212128628 | -0.631249654 | -0.6461374644 |
+| fdiv_err_ppm | -4.13780616 | -4.510001421 | -17.2760926 | -17.64828786 |
+| fout_ghz | 4.100015439 | 4.100016965 | 4.100069307 | 4.100070833 |
+| locked | 1 | the same | 1 | the same |
+| cycles | 43 | the same | 43 | the same |
+| ring_mw | 1.174078346 | the same | 1.74575707 | the same |
+| divider_mw | 0.02417900728 | the same | 0.02761846268 | the same |
+| buffer_mw | 0.1792953837 | the same | 0.2358549347 | the same |
+| pump_dac_bias_mw | 0.1902123292 | the same | 0.2008564919 | the same |
+| pfd_comparator_mw | 0.04047738705 | the same | 0.04371483046 | the same |
+| power_mw | 1.608242453 | the same | 2.25380179 | the same |
+| step_cycles | 20 | the same | 20 | the same |
+| step_error_pct | 3.43528196 | the same | 19.27544431 | the same |
+| step_max_err_ps | 1.395297561 | the same | 5.98 | the same |
+| step_max_err_cycle | 19 | the same | 1 | the same |
+| step_mean_err_ps | 0.3836789024 | the same | 3.601998902 | the same |
+| step_tr_first_ps | 20.9269 | the same | 27.2548 | the same |
+| step_model_first_ps | 21.4248 | the same | 21.4538 | the same |
+| linear_step_error_pct | 30.67626137 | the same | 43.65966541 | the same |
+| linear_step_max_err_ps | 8.130802 | the same | 9.374114 | the same |
+| model_v0_v | 0.336951 | the same | 0.362313 | the same |
+| model_kvco_ghz_per_v | 9.10862 | the same | 9.19799 | the same |
+| icp_ua | 100.070 | the same | 100.113 | the same |
+| band | 7 | the same | 4 | the same |
+| band_search_vc_lock_v | 0.336951 | the same | 0.362313 | the same |
+| v0_v | 0.337378 | the same | 0.361966 | the same |
+| f_preset_ghz | 4.099960294 | the same | 4.099991526 | the same |
+| kvco_ghz_per_v | 9.3384 | the same | 9.2209 | the same |
+| cycles_run | 40 | the same | 40 | the same |
+| pe_r3_ps | 20.9269 | the same | 27.2548 | the same |
+| start_charge_max_mv | 0.3634 | the same | 0.4755 | the same |
+| loop_iterations | 205571 | the same | 270566 | the same |
+| loop_steps | 50206 | the same | 71217 | the same |
+| raw_phase_mean_ps | - | 4.709334889 | - | 3.68324933 |
+| raw_spe_mean_ps | - | 4.709334889 | - | 3.68324933 |
+| raw_pe_max_ps | - | 151.5452512 | - | 150.3431034 |
+| raw_drift_ps | - | -0.2063250524 | - | -0.631249654 |
+| raw_fdiv_err_ppm | - | -4.13780616 | - | -17.2760926 |
+| raw_locked | - | 1 | - | 1 |
 
-What moved and why: the preset chain (the second voltage from the table) ended at another V0 (+7 uV) and a
-snapshot from another run at another time point, so the loop started +21 ppm (+11.6 against -9.3 ppm) faster
-and its phase at R3 was 20.66 ps where it was 20.93; every loop figure moved with that start, within the
-start's own spread (raw_spe_mean -0.08 ps, raw_drift -0.38 ps, step_error_pct -0.90 points, with the same
-model run: step_model_first_ps 21.4248 in both). On top of that the criterion's figures are now on pe - E Tvco:
-spe_mean -0.044 ps on the same wave (above), pe_rms and pe_max without the pattern. The power lines moved by
-under 0.01%. Kvco moved from a chord above V0 to one below it (above), and the linear loop's figures with it.
-The CPU fell by 193 s (13%): the .save lines, and the loop's transient under a lighter load (the machine's
-load was not the same in the two runs, so the split is not measured here).
+The deck and the wave are the same to the byte, so the only figures that moved are the criterion's, now on pe -
+E Tvco: at both corners spe_mean and phase_mean by -0.0439 ps (the window's mean E, 0.00018 VCO periods: FRAC
+26214 is not 0.4 exactly, so the pattern's period-5 mean is not quite zero), drift by -0.015 ps, fdiv_err by
+-0.37 ppm, phase_final by -0.055 ps, and pe_rms and pe_max without the pattern (97.7 -> 4.68 ps and 151.5 -> 5.17
+ps at tt); locked stays 1 and the raw_ figures are the figures of before to the digit. The rows: loop.spe_mean_ps
+4.709 -> 4.665 ps at tt and 3.683 -> 3.639 at ff (ss not run at 16.4 here; the same -0.044 ps is expected there,
+the E series being the logic's at the same word and start), loop.locked 1, loop.step_error_pct and the power
+lines unchanged. The chain at ff, after: fit 189 s wall (one ngspice at a time), the five preset runs 111 s
+(ngspice's own times), the twin 67 s, the transient 982 s (71,217 steps), 22.7 min wall for the bench.
+
+The bench in the segmented quantizer's mode at tt (`bash benches/loop/run.sh --modulator sq tt`, the trial
+2188c52, whose table start it took: 3 preset runs, V0 0.337378 V): locked 1 (raw 1), spe_mean 2.70 ps (raw
+2.74), drift 2.78 ps, +35.1 ppm, pe_max 5.41 ps (raw 190.5), power 1.6076 mW, 59,125 steps; CPU 1033.6 s, wall
+17.2 min, largest resident set 151.7 MB (the run of 2026-12-21 above: spe 2.75 ps, drift 2.72 ps, +33.0 ppm,
+59,087 steps).
 
 ## The model against the transistors (model_agreement)
 
