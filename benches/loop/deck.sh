@@ -19,8 +19,8 @@
 # Steps, all counted, none timed:
 #  1. Preset. The band code is the one the logic's own band search picks in the model on this bench's fit
 #     (deck_band: kcsim's cold start at the word, calibration off, trim 16, the band it locks in). Open-loop
-#     runs of the same ring, buffer and divider at two control voltages (0.33 V, then the fit's ring table's
-#     voltage for the target) give the control voltage V0 for word x 250 MHz (4.1 GHz at 16.4) by the secant
+#     runs of the same ring, buffer and divider at two control voltages (0.33 V, then 0.37 V at 16.4 and the fit's
+#     ring table's voltage for the target at the other words) give the control voltage V0 for word x 250 MHz (4.1 GHz at 16.4) by the secant
 #     rule (repeated to 30 ppm); the last of them, at V0, gives a divider edge and, 1.5 ns
 #     after it, a snapshot of every node of ring, buffer and divider, from which the loop starts; the loop's
 #     open-loop twin gives the divider's edges R0..R2 with every load of the loop (R3 extrapolated).
@@ -154,7 +154,7 @@ deck_setup() {
 # for the record beside the transistor run's V0. By hand KC_BAND sets the band instead (never signed off).
 deck_band() {
   local fit=$1 kcsim=$root/build/kcsim out
-  fit_file=$fit                        # the preset's first voltages read its ring table (deck_preset)
+  fit_file=$fit                        # the preset reads its ring table (deck_preset, pre_tstop)
   if [ -n "${KC_BAND:-}" ]; then
     [[ $KC_BAND =~ ^([0-9]|1[0-5])$ ]] || fail "KC_BAND must be 0..15, got '$KC_BAND'"
     band=$KC_BAND band_from="KC_BAND (by hand)" band_vlock=""
@@ -367,7 +367,7 @@ tran_line() { echo ".tran 1p $1 0 $tmax"; }
 # ---- step 1: open-loop preset runs
 prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb = VC, the logic held in reset
             # (m = nint, the preset band), started from $pre_ic (or, if empty, from a kick: first run only);
-            # writes pre_NAME.txt (every vector), freq_ghz in pre_NAME.fig (but for snap), and sets pre_ic to
+            # writes pre_NAME.txt (every vector in the first run, the saved ones after), freq_ghz in pre_NAME.fig (but for snap), and sets pre_ic to
             # the run's last state for the next run
   local name=$1 vc=$2 kick kicks=$ring_kicks ok=0 n
   [ "$corner" != ss ] || kicks=$ring_kicks_ss

@@ -18,15 +18,15 @@
 #     benches, header and netlist as the model bench, less the comparator's, the DAC trim table's and the noise
 #     benches, which neither the band search nor the step reads: model/README.md "The fit"), DIR/fit/fit.txt.
 #  2. The band: kcsim's band search on that fit at the word (deck_band, benches/loop/deck.sh).
-#  3. The corner's whole transistor deck (benches/loop/deck.sh): the preset runs in that band (V0 for word x 250
-#     MHz by the secant rule from 0.33 V and the fit's ring table's voltage), the open-loop twin, then the closed
-#     loop for KC_CYCLES reference cycles from R3, the first modulated divider edge (40 unless set: the
-#     specification's make loop "runs 40 reference cycles"), from a clean 20 ps phase step there. The lock figures and the power lines over the last 20 cycles
-#     (README.md's lock criterion, kcmeas loop), in both modes on the phase less the modulator's pattern E * Tvco
-#     (kcmeas loop --pattern, E from the logic's own m in the run), the figures as measured beside them (raw_):
-#     the MASH's pattern drops out of the window only at a word whose pattern period divides it (16.4; at 19.199
-#     the review's run read 2662 ppm from the pattern alone: docs/loop.md, "The bench for less", its lock
-#     criterion at any word).
+#  3. The corner's whole transistor deck (benches/loop/deck.sh): the preset runs in that band (V0 for word x 250 MHz
+#     by the secant rule from 0.33 and 0.37 V, at other words 0.33 V and the fit's ring table's voltage), the
+#     open-loop twin, then the closed loop for KC_CYCLES reference cycles from R3, the first modulated divider edge
+#     (40 unless set: the specification's make loop "runs 40 reference cycles"), from a clean 20 ps phase step there.
+#     The lock figures and the power lines over the last 20 cycles (README.md's lock criterion, kcmeas loop), in both
+#     modes on the phase less the modulator's pattern E * Tvco (kcmeas loop --pattern, E from the logic's own m in the
+#     run), the figures as measured beside them (raw_): the MASH's pattern drops out of the window only at a word
+#     whose pattern period divides it (16.4; at 19.199 the review's run read 2662 ppm from the pattern alone:
+#     docs/loop.md, "The bench for less", its lock criterion at any word).
 #  4. The model on the same start: build/kcsim --fit fit.txt --step, the same band, trim and word, the filter
 #     at rest (--dva-mv 0) at the model's own V0 (each run starts locked in frequency on its own ring, as the
 #     step asks; the model's V0 is printed beside the transistor's) and the reference meeting the reset cycles

@@ -8,6 +8,8 @@ at words 13.37 (ff, band 2) and 12.8 (ss, band 8) stopped in their first preset 
 edges, which 9 ns holds only down to 3.67 GHz (and the first run, at the fixed 0.33 V, may run below the
 target).
 
-**Fix.** benches/loop/deck.sh (pre_tstop): each preset run is at least 33 periods long at 0.95 times the
-frequency it expects (the word's target, or the fit's ring table's frequency at the run's voltage where that is
-lower), in 0.1 ns steps, and never shorter than 9 ns: 9 ns at 16.4 as before, 10.9 ns at 12.8.
+**Fix.** benches/loop/deck.sh (pre_tstop): each preset run is at least 33 periods long at 0.9 times the word's
+target frequency and at 0.97 times the fit's ring table's frequency at the run's voltage (the first run, at the
+fixed 0.33 V, may lie below the target), in 0.1 ns steps, and never shorter than 9 ns: 9 ns at 16.4 at every
+corner as before, 11.5 ns at 12.8. `make loop CORNER=ss WORD=12.8` then locked (docs/loop.md, "The bench for
+less").
