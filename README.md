@@ -144,10 +144,10 @@ What they take on this 8-core machine, which other workers' runs share:
   57.6 s wall in ten clean-clone runs, 133 s serial unloaded (.ci/run's comment; two other workers' runs on
   the machine). It prints the compiler's command lines, the last ones linking build/kcsim and the model's
   tests (build/model/test_model, test_spur), and exits 0.
-- `make loop CORNER=tt`: not run for this page (the loops are another helper's runs here). The same script,
-  as the sign-off bench loop at tt, took 2622 s of CPU in CI's run of 1f3ead5, about 30 minutes of it the
-  transistor loop's one single-threaded transient; its fit has since become the step subset (468 -> 286 s of
-  CPU at tt, signoff/pending ci-wall-time). It prints the `name = number` lines under "Use" below, the last
+- `make loop CORNER=tt`: run here on a clean worktree of this design (2026-12-21, commit 536370f, the fit one
+  ngspice at a time, load 1 to 14): 17.3 minutes wall, 1041 s of CPU, 151 MB at most (docs/loop.md, "The bench
+  for less, and its lock at any word"); most of it is the transistor loop's one single-threaded transient. A
+  word by hand: `make loop CORNER=ss WORD=19.199` (16.8 minutes, locked = 1 there). It prints the `name = number` lines under "Use" below, the last
   ones `loop_steps` and `loop_iterations`, then four comment lines (`# five-cycle means from R3: ...` three
   times, `# the band: ...; the fit: ...`), and on stderr `loop bench (tt): CPU U s user + S s system
   (children)`.
@@ -162,7 +162,12 @@ What they take on this 8-core machine, which other workers' runs share:
 CI is `bash .ci/run` on a clean clone: `make -j8 build`, `make test`, then `signoff run` on
 signoff/kiloclock.toml, then the pending list and its wall and CPU time; only the sign-off run's last line,
 `SIGNOFF PASS`, is signed off. The sign-off command `signoff` is a tool the project needs, installed on this
-kind of machine (Sign-off, below). CI's runs so far, with their figures: docs/ci-runs.md.
+kind of machine (Sign-off, below). CI's runs so far, with their figures: docs/ci-runs.md. On a machine of fewer
+than 8 cores, where the whole sign-off cannot end within CI's 120 minutes, .ci/run says so at its start, makes the
+build and `make test`, runs the oscillator, duty, pump, model and spurs benches at every corner, the logic bench
+and the loop at tt with `signoff sim` (figures printed, not judged), names what it leaves out (the loop at ss and
+ff, loop_sq, the flow, the goals and the faults) and gives no SIGNOFF verdict (scripts/ci-plan.sh,
+scripts/ci-small.sh; `taskset -c 0,1 env KC_CI_PLAN_ONLY=1 bash .ci/run` prints that plan alone).
 
 ## Use
 
