@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
-# scripts/plots.sh [RUN_FOLDER]: draws docs/plots/lock_transient_tt.png from a loop run folder
-# (build/loop/tt unless given): the phase error at each reference edge and the two filter halves' voltages
+# scripts/plots.sh [RUN_FOLDER [LABEL]]: draws docs/plots/lock_transient_tt.png from a loop run folder
+# (build/loop/tt unless given; LABEL, a line naming the run, goes under the title): the phase error at each reference edge and the two filter halves' voltages
 # against reference cycles. Needs gnuplot (Debian's gnuplot-nox). The PNG is generated: this script and the
 # run folder named in its title are its sources.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 run=${1:-$root/build/loop/tt}
+label=${2:-make loop CORNER=tt}
 out=$root/docs/plots
 command -v gnuplot >/dev/null || { echo "plots: gnuplot is not installed (apt-get install gnuplot-nox)" >&2; exit 1; }
 for f in phase.csv loop.txt figures.txt; do
@@ -21,7 +22,7 @@ awk -v t0="$t0" 'NR > 1 && NR % 20 == 0 { printf "%.6f %.6f %.6f\n", ($1 * 1e9 -
 gnuplot <<END
 set terminal pngcairo size 900,600 font ",10" noenhanced
 set output "$out/lock_transient_$corner.png"
-set multiplot layout 2,1 title "kiloclock-fracn whole loop on transistors (schematic, noiseless ngspice), corner $corner, word 16.4\nlocked = $locked, |mean phase error| over the last 20 cycles = $spe ps (make loop CORNER=$corner)"
+set multiplot layout 2,1 title "kiloclock-fracn whole loop on transistors (schematic, noiseless ngspice), corner $corner, word 16.4\nlocked = $locked, |mean phase error less the pattern E Tvco| over the last 20 cycles = $spe ps\n$label"
 set grid
 set datafile separator ","
 set xrange [-1:*]

@@ -51,58 +51,50 @@ their reason and best figure.
 
 | specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (drift -0.30 ps, -2.8 ppm, worst pe 152 ps; 40 cycles from R3, band 7 from kcsim's search) | schematic | loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.30, ss 0.14, ff -0.54 ps; bands 7 / 11 / 4, V0 0.3374 / 0.3241 / 0.3620 V) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 4.71 ps, ss 1.75 ps, ff 3.68 ps (CI's run of 1f3ead5; 4.99 / 1.87 / 3.69 in f338cd8's: kc_div's en is 0.4-0.9 ps shorter with w4's gate, docs/blocks.md) | schematic | loop |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (on the phase less the modulator's pattern E Tvco, as measured beside it: drift -0.22 ps (raw -0.21), -4.5 ppm, worst 5.2 ps (raw 152 ps); 40 cycles from R3, band 7 from kcsim's search) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.22, ss 0.03, ff -0.65 ps; bands 7 / 11 / 4, V0 0.3374 / 0.3241 / 0.3620 V; the raw figures locked too) | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 4.67 ps, ss 1.70 ps, ff 3.64 ps (the mean of the phase less E Tvco; as measured 4.71 / 1.75 / 3.68 ps, the figures before the issue "A sign-off that fits its time" to the digit: FRAC 26214 is not 0.4 exactly, so the pattern's mean over the window is 0.00018 VCO periods, docs/loop.md) | schematic | loop |
 | spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 5.05 ps, ss 6.31 ps, ff 4.32 ps (sigma 1.53 / 1.97 / 1.26 ps; without mismatch 0.89 / -0.05 / 0.97 ps) | schematic | pump |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 11.02 ps (the worst of each: spe_loop tt 4.71 + spe_pump ss 6.31; CI's run of 1f3ead5) | schematic | loop + pump |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 10.97 ps (the worst of each: spe_loop tt 4.67 + spe_pump ss 6.31) | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.254 mW (tt 1.608, ss 1.244; the buffer into 50 fF) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.236 / 0.201 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.003 mW, missed** (CI's run of 1f3ead5, the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 0.669 mW before it; signoff/pending stretch-power-logic) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.257 mW (2.254 + 1.003; CI's run of 1f3ead5) | schematic + extracted layout | loop + flow |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.019 mW, missed** (the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 1.003 mW before this issue's logic repairs, 0.669 mW before the quantizer; signoff/pending stretch-power-logic) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.272 mW (2.254 + 1.019) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.767 GHz, ss 5.651 GHz, ff 10.351 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.95% | schematic | osc |
 | duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds, kc_buf into 50 fF | >= 46 / <= 54% | tt 49.59 / 50.61%, ss 49.37 / 50.50%, ff 49.76 / 50.75% (mean 50.10 / 49.93 / 50.26%); margin figures at 100 fF: 49.63 / 50.66, 49.29 / 50.44, 49.76 / 50.79%; buffer 0.197 / 0.173 / 0.252 mW at 50 fF | schematic | duty |
 | jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.52 ps** (tt 1.38, ff 1.27); with the ring's noise 3 dB higher (margin for excess channel noise) 1.75 ps at ss (tt 1.54, ff 1.41); estimate from .noise and the ISF | model | model |
 | cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.39 dB, ss 10.17 dB, ff 12.84 dB; with the ring's noise 3 dB higher 11.52 / 9.04 / 11.97 dB | model | model |
-| lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 8.29 us, ss 9.37 us, ff 7.20 us (medians 4.96 us at each corner; none of 300 over 20 us; docs/calibration.md) | model | model |
-| cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 0.79%, ss 0.83%, ff 0.77%; after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.71 / 0.72 / 0.72%, locked | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -63.5, ss -67.9, ff -61.5 dBc / frac_spur **tt -30.21, ss -30.36, ff -29.85 dBc, missed**: the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 16.99, 15.99, the 3-sigma pump; docs/spurs.md; signoff/pending stretch-frac-spur). The earlier figures (-91.6 / -93.1 / -52.3 dBc) were one word and the nominal pump, at tt and ff detection bounds | model | model (ref_spur), spurs (frac_spur) |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.44%, ss 1.82%, ff 19.28% (CI's run of 1f3ead5; 5.42 / 1.50 / 18.89% in f338cd8's); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 0.7 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
+| lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 7.20 us, ss 10.40 us, ff 7.20 us (medians 4.96 us at each corner; none of 300 over 20 us; 8.29 / 9.37 / 7.20 before the bias vote's count was corrected in this issue, docs/calibration.md) | model | model |
+| cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 0.76%, ss 0.83%, ff 1.14% (0.79 / 0.83 / 0.77% before the bias vote's count was corrected); after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.71 / 0.72 / 0.72%, locked | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -63.5, ss -67.9, ff -61.5 dBc (bench model) / frac_spur **tt -30.21, ss -30.36, ff -29.85 dBc, missed** (bench spurs): the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 16.99, 15.99, the 3-sigma pump; the same as the full set, make spurs, on the same fits: docs/spurs.md; signoff/pending stretch-frac-spur) | model | model, spurs |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.44%, ss 1.82%, ff 19.28% (the same to the digit as before this issue); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 0.7 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01736 ns (setup, m through its reset mux; hold +0.04807), fast +0.02807 ns (hold; setup +0.22789); divo 1000 ps at both corners, hold margin 30 ps; the segmented quantizer in eight pipeline stages (CI's run of 1f3ead5; flow/README.md) | extracted layout | flow |
-| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (CI's run of 1f3ead5: loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.85 ps, drift 2.89 ps, +36.6 ppm, worst phase error 5.5 ps less the pattern E Tvco, 190.3 ps as measured; docs/loop.md) | schematic | loop_sq, tt |
-| lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 8.29 us, ff 6.11 us (calibration error 0.97 / 0.90 / 1.00%) | model | model |
-| jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.86 ps** (tt 1.77, ff 1.65; cancellation 29.8 / 30.5 / 30.7 dB); the issue's aim (no worse than the MASH's 1.52 / 1.38 / 1.27 ps) missed (signoff/pending sq-jitter-aim) | model | model |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01687 ns (setup), fast +0.02784 ns (hold); rst_n timed on cfg_clk (removal +45.2 / +34.0 ps) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst) in this issue (flow/README.md) | extracted layout | flow |
+| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.75 ps, drift 2.72 ps, +33.0 ppm, worst phase error 5.3 ps less the pattern E Tvco, 190.3 ps as measured; docs/loop.md) | schematic | loop_sq, tt |
+| lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 7.20 us, ff 6.11 us (calibration error 0.97 / 0.90 / 1.12%) | model | model |
+| jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.86 ps** (tt 1.77, ff 1.65; cancellation 30.5 / 29.8 / 30.7 dB); the issue's aim (no worse than the MASH's 1.52 / 1.38 / 1.27 ps) missed (signoff/pending sq-jitter-aim) | model | model |
 | frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -37.09, ss -37.46, ff -37.71 dBc, not met**: lines at 2.499 MHz (words 16.01, 16.01, 15.99, the 3-sigma pump); nominal pump about -51 dBc; the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | spurs |
 
-Bandwidth and phase margin at the lock point (model, bench model in CI's run of f338cd8; docs/loop.md, "The loop's gain over words
+Bandwidth and phase margin at the lock point (model, bench model in CI's run of 698140d, the same to the digits shown as in f338cd8's; docs/loop.md, "The loop's gain over words
 and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 MHz / 59.0 deg, 16.4 6.13 MHz
 / 58.1 deg, 19.2 5.98 MHz / 58.3 deg; ss: 12.8 6.03 MHz / 55.3 deg, 16.4 5.81 MHz / 55.9 deg, 19.2 4.40 MHz /
 59.2 deg; ff: 12.8 4.47 MHz / 55.8 deg, 16.4 5.31 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) moved no row out of its limit on the design of
 an earlier issue (docs/wire2x.md names its runs); the sweep has not been rerun since.
 
-The table's figures: the rows marked so, and the segmented quantizer's, are those of CI's run of 1f3ead5 (the
-issue "The segmented tone-free quantizer as a second modulator mode"), except the model bench at ss: in that run
-it stopped at the spur set (word 16.998 locked 0.2 mV below the ring's table, docs/failures/spur-set-lock-below-table.md),
-so its figures at ss (jitter, cancellation, lock_time, cal_error, ref_spur, frac_spur and the segmented
-quantizer's) are from `signoff sim signoff/kiloclock.toml model --corner ss` on a clean clone of efeaffb, the fix
-(its own fit, the sign-off command's environment), and equal to the MASH rows of f338cd8's run (jitter 1.517 ps,
-cancellation 10.17 dB, lock_time 9.37 us, cal_error 0.83%). The other rows keep CI's run of f338cd8's figures
-(the issue "A clock for a real clock tree"); in 1f3ead5's run the oscillator, duty and pump rows and the model's
-MASH rows at tt and ff printed the same figures to the digits shown (jitter tt 1.38, ff 1.27 ps; cancellation
-12.39 / 12.84 dB; lock_time 8.29 / 7.20 us; cal_error 0.79 / 0.77%), and lock_typical / lock_corners were 1 at
-every corner.
+The table's figures are those of CI's run of 698140d (the issue "A sign-off that fits its time": `bash .ci/run` on
+a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, 2026-12-21),
+which ended SIGNOFF OPEN (spec 23 of 26 items: frac_spur_sq and the output gate's two rows, not built yet, all in
+signoff/pending; goals 2 of 2; faults 6 of 6) in 25.3 minutes and 182.3 core-minutes (docs/ci-runs.md). The rows
+whose figure moved against the runs before say so and why.
 
 The plots (each one's title names its run; drawn with gnuplot 6.0, Debian's gnuplot-nox, which the plot scripts
 name and which CI does not install):
 - the lock transient at tt (docs/plots/lock_transient_tt.png; schematic): scripts/plots.sh from the run
-  folder of bench loop at tt in CI's run of f338cd8, the same bench as `make loop CORNER=tt`. Not redrawn on
-  this design: that needs a loop run, which the issue "A sign-off that fits its time" left to another
-  helper's runs.
+  folder of bench loop at tt in CI's run of 698140d (2026-12-21), the same bench as `make loop CORNER=tt`.
 - tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png; schematic): scripts/plot_tuning.sh from
   `make osc-full CORNER=tt|ss|ff` (the oscillator bench's full mode), run here on commit c09a182,
   2026-12-21 19:53 to 19:58 UTC; their band-0, band-15 and overlap figures are the results table's osc rows to

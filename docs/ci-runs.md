@@ -56,3 +56,40 @@ alone, in signoff/pending; every other row with the figures of the first stop's 
 2 of 2`; `PASS faults 6 of 6 items passed, 904 s`; `SIGNOFF OPEN`; wall 4266 s (71.1 min), 505.76 core-minutes,
 over the 60-minute budget (signoff/pending ci-wall-time). docs/datasheet.md was then still the page of CI's run of
 f338cd8.
+
+## The issue "A sign-off that fits its time"
+
+### CI's run of 698140d
+
+`bash .ci/run` on a clean clone of 698140d (env -i with PATH only, HOME an empty folder, CI=true, no standard input,
+shared/ beside it read-only, this 8-core machine, nothing else running; 2026-12-21 21:44 to 22:10 UTC): `make test`
+1762 passed, 0 failed; `PASS lock 2 of 2`; `OPEN spec 23 of 26 items passed, 1232 s` (frac_spur_sq, out_gate_pulse
+and out_gate_quiet, all three in signoff/pending: the first not met, the gate's not built); `PASS goals 2 of 2`
+(static_phase_error_ps 10.974, power_total_mw 3.2724); `PASS faults 6 of 6 items passed, 236 s`; `SIGNOFF OPEN`;
+**wall 1518 s (25.3 min), 182.28 core-minutes**, within the issue's budget of 50 minutes and 300 core-minutes (aim
+30 minutes). The committed docs/datasheet.md was regenerated from this run's bench outputs (scripts/datasheet.sh;
+CI had printed that it differed by 235 lines).
+
+CPU by bench (user + system of the bench and its children, s, from each bench's bench_cpu.txt; tt / ss / ff): loop
+1016 / 953 / 1349 (its own fit, the preset runs, the twin, 40 cycles, the model's step), loop_sq 1124 at tt, model
+289 / 293 / 371 (its own fit and kcsim, without the spur set since this issue), spurs 445 / 444 / 524 (its own fit,
+the spur subset, and the sign-off's set), pump 72 / 67 / 79, osc 46 / 44 / 51, duty 50 / 50 / 51, the flow 26.51
+core-minutes; the faults' runs: the comparator fault's model benches 341 / 342 / 448, the pump fault's pump benches
+78 / 74 / 88, the layout fault's oscillator benches 54 / 52 / 58, the three logic faults' build (build/kcsim alone
+since this issue) and logic benches (not listed by bench). The critical path is the spec group (1232 s): its
+longest chain is the loop bench at ff, whose transient of 71,217 steps (tmax 3 ps) is the bench's largest part
+(alone on a quiet machine, a run of `make loop CORNER=ff` here the same afternoon: fit 189 s, five preset runs 111
+s, twin 67 s, transient 982 s; docs/loop.md); then the faults group (236 s).
+
+What changed against the runs above: the spur set left the model bench for a bench of its own, spurs, with a
+cheaper set that finds the full set's worst (docs/spurs.md "The sign-off's set"); the comparator fault's three
+model benches no longer run it (341 to 448 s against 1308 to 1468 s in the review's run); the loop bench saves only
+what its decks write (its largest resident set 652 -> 151 MB at tt); the logic faults remake build/kcsim alone on 4
+jobs. Much of the drop is the host, not the work: the benches that did not change ran in about 0.55 of the CPU the
+review's run of c09a182 gave them (osc 46 / 44 / 51 s against 83 / 77 / 91, duty 50 against 89 to 91, pump 70 / 65 /
+78 against 133 / 122 / 147, the flow 26.5 against 51 core-minutes); on a host as slow as that one, the same work would
+take about 1.8 times the CPU, near 330 core-minutes, and about 45 minutes of wall time. Not run: a CI of this
+commit on 2 cores; there .ci/run takes the small plan (scripts/ci-plan.sh), whose decision alone was run with
+`taskset -c 0,1 env KC_CI_PLAN_ONLY=1 bash .ci/run` (it printed the plan: 17 benches by signoff sim, the loop at
+ss and ff, loop_sq, the flow, the goals and the faults left out, no verdict), and whose bench runner is tested
+with a stand-in signoff (tests/ci/test_ci_small.sh).

@@ -32,41 +32,44 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 10.44 | 10.01 | 9.949 | 4.949 % | schematic: osc at tt, ss, ff |
 | duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.59 | 49.37 | 49.76 | 3.365 % | schematic: duty at tt, ss, ff |
 | duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.61 | 50.5 | 50.75 | 3.249 % | schematic: duty at tt, ss, ff |
-| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 4.988 | 1.871 | 3.69 | 20.01 ps | schematic: loop at tt, ss, ff |
+| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 4.665 | 1.703 | 3.639 | 20.33 ps | schematic: loop at tt, ss, ff |
 | spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 5.048 | 6.308 | 4.324 | 18.69 ps | schematic: pump at tt, ss, ff |
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
 | power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.254 | 5.746 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 0.6686 | - | - | -0.4686 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.019 | - | - | -0.8186 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.746 | 0.2542 mW | schematic: loop at ff |
-| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02759 | 0.5724 mW | schematic: loop at ff |
-| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2358 | 0.5642 mW | schematic: loop at ff |
-| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.2008 | 0.09916 mW | schematic: loop at ff |
+| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02762 | 0.5724 mW | schematic: loop at ff |
+| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2359 | 0.5641 mW | schematic: loop at ff |
+| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.2009 | 0.09914 mW | schematic: loop at ff |
 | power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04371 | 0.05629 mW | schematic: loop at ff |
 | jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.517 | - | 14.48 ps rms | model: model at ss |
-| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.39 | 10.17 | 12.84 | 4.167 dB | model: model at tt, ss, ff |
-| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 8.285 | 9.373 | 7.197 | 10.63 us | model: model at tt, ss, ff |
-| cal_error | DAC gain calibration error once settled | <= 2 % | 0.7904 | 0.8327 | 0.7704 | 1.167 % | model: model at tt, ss, ff |
+| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.39 | 10.17 | 12.84 | 4.168 dB | model: model at tt, ss, ff |
+| lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 7.201 | 10.4 | 7.201 | 9.599 us | model: model at tt, ss, ff |
+| cal_error | DAC gain calibration error once settled | <= 2 % | 0.7571 | 0.8327 | 1.142 | 0.8582 % | model: model at tt, ss, ff |
 | ref_spur | Reference spur | <= -35 dBc (stretch) | -63.46 | -67.9 | -61.5 | 26.5 dBc | model: model at tt, ss, ff |
-| frac_spur | Largest fractional spur | <= -40 dBc (stretch) | -91.61 | -93.07 | -52.34 | 12.34 dBc | model: model at tt, ss, ff |
-| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 5.422 | 1.502 | 18.89 | 1.106 % | model and schematic: loop at tt, ss, ff |
+| frac_spur | Largest fractional spur over the word set, 3-sigma pump mismatch, after calibration (MASH 1-1, the reset default) | <= -40 dBc (stretch) | -30.21 | -30.36 | -29.85 | -10.15 dBc | model: spurs at tt, ss, ff |
+| frac_spur_lin | Low-spur configuration with the MASH 1-1: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc (stretch) | - | - | - | - | pending, not measured (signoff/pending: stretch row frac_spur_lin (spurs.frac_spur_lin_dbc, at most -50 dBc) not built: the low-spur configuration (the pump and the DAC kept off their kinks, with the MASH 1-1) is the issue "A low-spur configuration"; the bench spurs does not print the figure until then) |
+| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 3.435 | 1.82 | 19.28 | 0.7246 % | model and schematic: loop at tt, ss, ff |
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.03389 | - | - | 0.03389 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02953 | - | - | 0.02953 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| sq_lock_typical | Transistor loop with the segmented quantizer reaches and holds lock at the typical corner (1 = locked) | >= 1 | - | - | - | - | pending, not measured (signoff/pending: not built yet: the segmented tone-free quantizer as a second modulator mode and its transistor bench loop_sq come with the issue "The segmented tone-free quantizer as a second modulator mode") |
-| lock_time_sq | Segmented quantizer: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no lock_time_sq_us (the issue "The segmented tone-free quantizer as a second modulator mode")) |
-| jitter_sq | Segmented quantizer: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no jitter_sq_ps (the issue "The segmented tone-free quantizer as a second modulator mode")) |
-| frac_spur_sq | Segmented quantizer: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc | - | - | - | - | pending, not measured (signoff/pending: not built yet: the model has no segmented-quantizer mode, so bench model prints no frac_spur_sq_dbc (the issue "The segmented tone-free quantizer as a second modulator mode")) |
-| frac_spur_sq_stretch | Segmented quantizer: largest fractional spur, stretch | <= -60 dBc (stretch) | - | - | - | - | pending, not measured (signoff/pending: not built yet (the stretch row frac_spur_sq_stretch, which gates nothing, so it is listed here and not under the sign-off key): the model has no segmented-quantizer mode, so bench model prints no frac_spur_sq_dbc (the issue "The segmented tone-free quantizer as a second modulator mode")) |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01687 | - | - | 0.01687 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02784 | - | - | 0.02784 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| sq_lock_typical | Transistor loop in the segmented quantizer's mode as the register map sets it reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop_sq at tt |
+| lock_time_sq | Segmented quantizer's mode as the register map sets it: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | 7.201 | 7.201 | 6.113 | 12.8 us | model: model at tt, ss, ff |
+| jitter_sq | Segmented quantizer's mode as the register map sets it: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.859 | - | 14.14 ps rms | model: model at ss |
+| frac_spur_sq | Segmented quantizer's mode as the register map sets it: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc | -37.09 | -37.46 | -37.71 | -12.91 dBc | model: spurs at tt, ss, ff |
+| frac_spur_sq_stretch | Segmented quantizer's mode as the register map sets it: largest fractional spur, stretch | <= -60 dBc (stretch) | -37.09 | -37.46 | -37.71 | -22.91 dBc | model: spurs at tt, ss, ff |
+| out_gate_pulse | Output gate: the shortest high or low output pulse over enable and disable at every phase of the clock at 4.8 GHz, as a share of the period | >= 45 % | - | - | - | - | pending, not measured (signoff/pending: not built: the output gate (bench gate, min_pulse_pct: the shortest output pulse over enable and disable at every phase at 4.8 GHz) is the issue "A clock an SoC can plug in"; kc_buf has no enable yet, so there is no bench gate) |
+| out_gate_quiet | Output gate: output edges while the gate is off | <= 0 | - | - | - | - | pending, not measured (signoff/pending: not built: the output gate (bench gate, edges_while_off) is the issue "A clock an SoC can plug in"; no bench gate yet) |
 
 ## Goals
 
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
-| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 10.04 | 8.179 | 8.014 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 2.922 | <= 8 mW |
+| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 9.713 | 8.011 | 7.964 | <= 25 ps |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.272 | <= 8 mW |
 
 ## Every figure of the run, by bench and corner
 
@@ -101,35 +104,35 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.03389 | - | - |
-| slack_fast_ns | 0.02953 | - | - |
-| power_mw | 0.6686 | - | - |
-| power_vectorless_mw | 0.6859 | - | - |
+| slack_slow_ns | 0.01687 | - | - |
+| slack_fast_ns | 0.02784 | - | - |
+| power_mw | 1.019 | - | - |
+| power_vectorless_mw | 2.265 | - | - |
 | activity_coverage_pct | 100 | - | - |
-| activity_pins_annotated | 2.528e+04 | - | - |
-| activity_pins | 2.528e+04 | - | - |
-| setup_slow_ns | 0.03389 | - | - |
-| hold_slow_ns | 0.04475 | - | - |
-| recovery_slow_ns | 0.5153 | - | - |
-| removal_slow_ns | 0.07981 | - | - |
-| setup_fast_ns | 0.2255 | - | - |
-| hold_fast_ns | 0.02953 | - | - |
-| recovery_fast_ns | 0.7562 | - | - |
-| removal_fast_ns | 0.03038 | - | - |
+| activity_pins_annotated | 3.618e+04 | - | - |
+| activity_pins | 3.618e+04 | - | - |
+| setup_slow_ns | 0.01687 | - | - |
+| hold_slow_ns | 0.04516 | - | - |
+| recovery_slow_ns | 0.3605 | - | - |
+| removal_slow_ns | 0.04516 | - | - |
+| setup_fast_ns | 0.2213 | - | - |
+| hold_fast_ns | 0.02784 | - | - |
+| recovery_fast_ns | 0.6781 | - | - |
+| removal_fast_ns | 0.03275 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 7919 | - | - |
-| instances | 2.211e+04 | - | - |
-| area_um2 | 921.5 | - | - |
-| die_um2 | 2215 | - | - |
-| power_leakage_uw | 0.646 | - | - |
-| activity_vectors | 1.939e+04 | - | - |
-| activity_dout_checked | 1.938e+04 | - | - |
+| cells | 1.124e+04 | - | - |
+| instances | 3.136e+04 | - | - |
+| area_um2 | 1336 | - | - |
+| die_um2 | 3192 | - | - |
+| power_leakage_uw | 0.9712 | - | - |
+| activity_vectors | 1.94e+04 | - | - |
+| activity_dout_checked | 1.939e+04 | - | - |
 | activity_dout_mismatches | 0 | - | - |
 | activity_window_us | 8.192 | - | - |
-| activity_window_start_us | 9.665 | - | - |
+| activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 12 | - | - |
+| activity_wall_s | 8.4 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
@@ -144,31 +147,37 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase_mean_ps | 4.988 | 1.871 | 3.69 |
-| spe_mean_ps | 4.988 | 1.871 | 3.69 |
-| phase_final_ps | 4.692 | 1.763 | 3.411 |
-| pe_rms_ps | 97.62 | 97.54 | 97.5 |
-| pe_max_ps | 151.9 | 148.6 | 150.3 |
-| drift_ps | -0.2984 | 0.1399 | -0.5447 |
-| fdiv_err_ppm | -2.787 | 5.646 | -15.03 |
+| phase_mean_ps | 4.665 | 1.703 | 3.639 |
+| spe_mean_ps | 4.665 | 1.703 | 3.639 |
+| phase_final_ps | 4.483 | 1.543 | 3.284 |
+| pe_rms_ps | 4.677 | 1.744 | 3.667 |
+| pe_max_ps | 5.165 | 2.324 | 4.741 |
+| drift_ps | -0.2212 | 0.03339 | -0.6461 |
+| fdiv_err_ppm | -4.51 | 2.895 | -17.65 |
 | fout_ghz | 4.1 | 4.1 | 4.1 |
 | locked | 1 | 1 | 1 |
 | cycles | 40 | 40 | 40 |
 | ring_mw | 1.174 | 0.849 | 1.746 |
-| divider_mw | 0.02416 | 0.02231 | 0.02759 |
-| buffer_mw | 0.1792 | 0.1524 | 0.2358 |
-| pump_dac_bias_mw | 0.1902 | 0.1824 | 0.2008 |
+| divider_mw | 0.02418 | 0.02233 | 0.02762 |
+| buffer_mw | 0.1793 | 0.1524 | 0.2359 |
+| pump_dac_bias_mw | 0.1902 | 0.1824 | 0.2009 |
 | pfd_comparator_mw | 0.04048 | 0.03838 | 0.04371 |
-| power_mw | 1.608 | 1.244 | 2.254 |
+| power_mw | 1.608 | 1.245 | 2.254 |
+| raw_phase_mean_ps | 4.709 | 1.746 | 3.683 |
+| raw_spe_mean_ps | 4.709 | 1.746 | 3.683 |
+| raw_pe_max_ps | 151.5 | 148.5 | 150.3 |
+| raw_drift_ps | -0.2063 | 0.04828 | -0.6312 |
+| raw_fdiv_err_ppm | -4.138 | 3.267 | -17.28 |
+| raw_locked | 1 | 1 | 1 |
 | step_cycles | 20 | 20 | 20 |
-| step_error_pct | 5.422 | 1.502 | 18.89 |
-| step_max_err_ps | 1.756 | 0.483 | 5.952 |
-| step_max_err_cycle | 14 | 2 | 1 |
-| step_mean_err_ps | 0.8188 | -0.2621 | 3.509 |
-| step_tr_first_ps | 21.1 | 20.27 | 27.25 |
+| step_error_pct | 3.435 | 1.82 | 19.28 |
+| step_max_err_ps | 1.395 | 0.5954 | 5.98 |
+| step_max_err_cycle | 19 | 5 | 1 |
+| step_mean_err_ps | 0.3837 | -0.3208 | 3.602 |
+| step_tr_first_ps | 20.93 | 20.27 | 27.25 |
 | step_model_first_ps | 21.42 | 20.69 | 21.45 |
-| linear_step_error_pct | 33.02 | 12.04 | 43.19 |
-| linear_step_max_err_ps | 8.542 | 4.117 | 9.31 |
+| linear_step_error_pct | 30.68 | 11.83 | 43.66 |
+| linear_step_max_err_ps | 8.131 | 4.133 | 9.374 |
 | model_v0_v | 0.337 | 0.3241 | 0.3623 |
 | model_kvco_ghz_per_v | 9.109 | 7.489 | 9.198 |
 | icp_ua | 100.1 | 100.2 | 100.1 |
@@ -176,63 +185,101 @@ what each one is.
 | band_search_vc_lock_v | 0.337 | 0.3241 | 0.3623 |
 | v0_v | 0.3374 | 0.3241 | 0.362 |
 | f_preset_ghz | 4.1 | 4.1 | 4.1 |
-| kvco_ghz_per_v | 9.337 | 6.663 | 9.22 |
-| pe_r3_ps | 21.1 | 20.27 | 27.25 |
-| start_charge_max_mv | 0.3634 | 0.455 | 0.4755 |
-| loop_iterations | 2.055e+05 | 1.854e+05 | 2.706e+05 |
-| loop_steps | 5.02e+04 | 4.724e+04 | 7.122e+04 |
+| kvco_ghz_per_v | 9.338 | 6.663 | 9.221 |
+| pe_r3_ps | 20.93 | 20.27 | 27.25 |
+| start_charge_max_mv | 0.3634 | 0.4549 | 0.4755 |
+| loop_iterations | 2.056e+05 | 1.855e+05 | 2.706e+05 |
+| loop_steps | 5.021e+04 | 4.725e+04 | 7.122e+04 |
+
+### loop_sq (schematic)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| phase_mean_ps | 2.755 | - | - |
+| spe_mean_ps | 2.755 | - | - |
+| phase_final_ps | 3.641 | - | - |
+| pe_rms_ps | 3.183 | - | - |
+| pe_max_ps | 5.269 | - | - |
+| drift_ps | 2.719 | - | - |
+| fdiv_err_ppm | 33.02 | - | - |
+| fout_ghz | 4.1 | - | - |
+| locked | 1 | - | - |
+| cycles | 40 | - | - |
+| ring_mw | 1.174 | - | - |
+| divider_mw | 0.02416 | - | - |
+| buffer_mw | 0.1793 | - | - |
+| pump_dac_bias_mw | 0.1898 | - | - |
+| pfd_comparator_mw | 0.04042 | - | - |
+| power_mw | 1.608 | - | - |
+| raw_phase_mean_ps | 2.799 | - | - |
+| raw_spe_mean_ps | 2.799 | - | - |
+| raw_pe_max_ps | 190.3 | - | - |
+| raw_drift_ps | 2.734 | - | - |
+| raw_fdiv_err_ppm | 33.39 | - | - |
+| raw_locked | 1 | - | - |
+| linear_step_error_pct | 32.98 | - | - |
+| linear_step_max_err_ps | 7.811 | - | - |
+| icp_ua | 100.1 | - | - |
+| band | 7 | - | - |
+| band_search_vc_lock_v | 0.337 | - | - |
+| v0_v | 0.3374 | - | - |
+| f_preset_ghz | 4.1 | - | - |
+| kvco_ghz_per_v | 9.336 | - | - |
+| pe_r11_ps | 25.47 | - | - |
+| start_charge_max_mv | 0.3635 | - | - |
+| loop_iterations | 2.405e+05 | - | - |
+| loop_steps | 5.909e+04 | - | - |
 
 ### model (model)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 1.381 | 1.517 | 1.267 |
+| jitter_ps | 1.382 | 1.517 | 1.267 |
 | cancel_gain_db | 12.39 | 10.17 | 12.84 |
 | ref_spur_dbc | -63.46 | -67.9 | -61.5 |
-| frac_spur_dbc | -91.61 | -93.07 | -52.34 |
-| lock_time_us | 8.285 | 9.373 | 7.197 |
-| cal_error_pct | 0.7904 | 0.8327 | 0.7704 |
-| lock_time_median_us | 4.957 | 4.957 | 4.957 |
+| lock_time_us | 7.201 | 10.4 | 7.201 |
+| cal_error_pct | 0.7571 | 0.8327 | 1.142 |
+| lock_time_median_us | 4.961 | 4.961 | 4.961 |
 | lock_time_over_20us | 0 | 0 | 0 |
-| lock_time_worst_seed | 17 | 16 | 5 |
-| lock_time_worst_mismatch | 0.1 | -0.05 | -0.1 |
-| cal_error_worst_seed | 1 | 5 | 5 |
-| cal_error_worst_mismatch | 0.05 | 0.05 | 0 |
+| lock_time_worst_seed | 16 | 18 | 5 |
+| lock_time_worst_mismatch | -0.1 | -0.05 | -0.1 |
+| cal_error_worst_seed | 12 | 5 | 15 |
+| cal_error_worst_mismatch | 0.1 | 0.05 | -0.05 |
 | cal_done_missing | 0 | 0 | 0 |
 | cal_fail_count | 0 | 0 | 0 |
 | grid_runs | 100 | 100 | 100 |
 | grid_mm0 | -0.1 | -0.1 | -0.1 |
-| grid_mm0_lock_worst_us | 7.197 | 7.197 | 7.197 |
-| grid_mm0_lock_median_us | 4.381 | 4.381 | 4.381 |
+| grid_mm0_lock_worst_us | 7.201 | 7.201 | 7.201 |
+| grid_mm0_lock_median_us | 4.385 | 4.385 | 4.385 |
 | grid_mm0_lock_over_20us | 0 | 0 | 0 |
-| grid_mm0_cal_worst_pct | 0.6288 | 0.7073 | 0.6727 |
+| grid_mm0_cal_worst_pct | 0.6288 | 0.7073 | 0.673 |
 | grid_mm1 | -0.05 | -0.05 | -0.05 |
-| grid_mm1_lock_worst_us | 7.197 | 9.373 | 7.197 |
-| grid_mm1_lock_median_us | 4.957 | 4.957 | 4.957 |
+| grid_mm1_lock_worst_us | 7.201 | 10.4 | 6.113 |
+| grid_mm1_lock_median_us | 4.961 | 4.961 | 4.961 |
 | grid_mm1_lock_over_20us | 0 | 0 | 0 |
-| grid_mm1_cal_worst_pct | 0.7375 | 0.7018 | 0.6367 |
+| grid_mm1_cal_worst_pct | 0.7375 | 0.6906 | 1.142 |
 | grid_mm2 | 0 | 0 | 0 |
-| grid_mm2_lock_worst_us | 7.197 | 8.285 | 7.197 |
-| grid_mm2_lock_median_us | 3.257 | 3.229 | 6.109 |
+| grid_mm2_lock_worst_us | 7.201 | 8.289 | 7.201 |
+| grid_mm2_lock_median_us | 3.257 | 3.229 | 6.113 |
 | grid_mm2_lock_over_20us | 0 | 0 | 0 |
-| grid_mm2_cal_worst_pct | 0.7441 | 0.7515 | 0.7704 |
+| grid_mm2_cal_worst_pct | 0.7441 | 0.7515 | 0.7708 |
 | grid_mm3 | 0.05 | 0.05 | 0.05 |
-| grid_mm3_lock_worst_us | 4.957 | 8.285 | 4.957 |
-| grid_mm3_lock_median_us | 4.957 | 4.957 | 4.957 |
+| grid_mm3_lock_worst_us | 4.961 | 8.289 | 4.961 |
+| grid_mm3_lock_median_us | 4.961 | 4.961 | 4.961 |
 | grid_mm3_lock_over_20us | 0 | 0 | 0 |
-| grid_mm3_cal_worst_pct | 0.7904 | 0.8327 | 0.7551 |
+| grid_mm3_cal_worst_pct | 0.7525 | 0.8327 | 0.7551 |
 | grid_mm4 | 0.1 | 0.1 | 0.1 |
-| grid_mm4_lock_worst_us | 8.285 | 9.309 | 7.197 |
-| grid_mm4_lock_median_us | 5.533 | 4.381 | 5.533 |
+| grid_mm4_lock_worst_us | 7.201 | 9.313 | 5.537 |
+| grid_mm4_lock_median_us | 5.537 | 4.385 | 5.537 |
 | grid_mm4_lock_over_20us | 0 | 0 | 0 |
-| grid_mm4_cal_worst_pct | 0.7571 | 0.7651 | 0.7597 |
-| jitter_ring3db_ps | 1.538 | 1.755 | 1.41 |
+| grid_mm4_cal_worst_pct | 0.7571 | 0.8161 | 0.7597 |
+| jitter_ring3db_ps | 1.538 | 1.754 | 1.41 |
 | cancel_ring3db_db | 11.52 | 9.043 | 11.97 |
 | ring_noise_margin_6db_db | 12.94 | 8.66 | 13.52 |
-| cal_error_osdrift_pct | 0.7112 | 0.7169 | 0.7225 |
+| cal_error_osdrift_pct | 0.7111 | 0.7169 | 0.7225 |
 | lock_osdrift | 1 | 1 | 1 |
-| lock_time_us_seed1_5pct | 4.957 | 4.957 | 4.957 |
-| cal_error_pct_seed1_5pct | 0.7904 | 0.7393 | 0.7445 |
+| lock_time_us_seed1_5pct | 4.961 | 4.961 | 4.961 |
+| cal_error_pct_seed1_5pct | 0.7525 | 0.7391 | 0.7444 |
 | bw_mhz_12p8 | 5.33 | 6.026 | 4.468 |
 | pm_deg_12p8 | 59.01 | 55.31 | 55.78 |
 | band_12p8 | 4 | 8 | 1 |
@@ -251,6 +298,72 @@ what each one is.
 | vc_lock_v_19p2 | 0.3464 | 0.3519 | 0.3597 |
 | kvco_ghz_per_v_19p2 | 10.37 | 6.392 | 11.29 |
 | icp_ua_19p2 | 100.1 | 100.2 | 100.1 |
+| lock_time_sq_us | 7.201 | 7.201 | 6.113 |
+| cal_error_sq_pct | 0.9702 | 0.9031 | 1.122 |
+| lock_time_median_sq_us | 4.961 | 4.961 | 4.961 |
+| lock_time_over_20us_sq | 0 | 0 | 0 |
+| lock_time_worst_seed_sq | 1 | 5 | 2 |
+| lock_time_worst_mismatch_sq | 0 | 0 | -0.1 |
+| cal_error_worst_seed_sq | 5 | 4 | 3 |
+| cal_error_worst_mismatch_sq | -0.05 | 0 | 0 |
+| cal_done_missing_sq | 0 | 0 | 0 |
+| cal_fail_count_sq | 0 | 0 | 0 |
+| grid_runs_sq | 100 | 100 | 100 |
+| grid_sq_mm0 | -0.1 | -0.1 | -0.1 |
+| grid_sq_mm0_lock_worst_us | 6.113 | 5.537 | 6.113 |
+| grid_sq_mm0_lock_median_us | 4.385 | 4.385 | 6.113 |
+| grid_sq_mm0_lock_over_20us | 0 | 0 | 0 |
+| grid_sq_mm0_cal_worst_pct | 0.6197 | 0.6598 | 0.8964 |
+| grid_sq_mm1 | -0.05 | -0.05 | -0.05 |
+| grid_sq_mm1_lock_worst_us | 6.113 | 4.961 | 6.113 |
+| grid_sq_mm1_lock_median_us | 4.961 | 4.961 | 4.961 |
+| grid_sq_mm1_lock_over_20us | 0 | 0 | 0 |
+| grid_sq_mm1_cal_worst_pct | 0.9702 | 0.8577 | 0.7463 |
+| grid_sq_mm2 | 0 | 0 | 0 |
+| grid_sq_mm2_lock_worst_us | 7.201 | 7.201 | 6.113 |
+| grid_sq_mm2_lock_median_us | 6.113 | 3.229 | 3.353 |
+| grid_sq_mm2_lock_over_20us | 0 | 0 | 0 |
+| grid_sq_mm2_cal_worst_pct | 0.9153 | 0.9031 | 1.122 |
+| grid_sq_mm3 | 0.05 | 0.05 | 0.05 |
+| grid_sq_mm3_lock_worst_us | 4.961 | 7.201 | 4.961 |
+| grid_sq_mm3_lock_median_us | 4.961 | 4.961 | 4.961 |
+| grid_sq_mm3_lock_over_20us | 0 | 0 | 0 |
+| grid_sq_mm3_cal_worst_pct | 0.7593 | 0.7554 | 0.7607 |
+| grid_sq_mm4 | 0.1 | 0.1 | 0.1 |
+| grid_sq_mm4_lock_worst_us | 6.113 | 7.201 | 5.537 |
+| grid_sq_mm4_lock_median_us | 5.537 | 5.249 | 5.537 |
+| grid_sq_mm4_lock_over_20us | 0 | 0 | 0 |
+| grid_sq_mm4_cal_worst_pct | 0.7591 | 0.7382 | 0.77 |
+| jitter_sq_ps | 1.773 | 1.859 | 1.652 |
+| jitter_off_sq_ps | 59.3 | 57.56 | 56.91 |
+| cancel_gain_sq_db | 30.49 | 29.82 | 30.74 |
+| ref_spur_sq_dbc | -57.48 | -61.41 | -55.55 |
+| jitter_dac_sq_ps | 0.6294 | 0.6092 | 0.6089 |
+| jitter_pump_sq_ps | 0.7545 | 0.7951 | 0.6832 |
+| jitter_modulator_on_sq_ps | 1.147 | 1.108 | 1.092 |
+| jitter_modulator_off_sq_ps | 59.29 | 57.55 | 56.9 |
+| cancel_gain_modulator_sq_db | 34.27 | 34.31 | 34.34 |
+| jitter_ideal_cal_sq_ps | 1.713 | 1.808 | 1.597 |
+| jitter_ring3db_sq_ps | 1.898 | 2.057 | 1.764 |
+| cancel_ring3db_sq_db | 29.9 | 28.94 | 30.18 |
+| bw_mhz_sq_12p8 | 5.33 | 6.026 | 4.468 |
+| pm_deg_sq_12p8 | 59.01 | 55.31 | 55.78 |
+| lock_sq_12p8 | 1 | 1 | 1 |
+| lock_time_sq_us_12p8 | 4.961 | 4.961 | 4.961 |
+| cal_error_sq_pct_12p8 | 0.7469 | 0.7326 | 0.6786 |
+| band_sq_12p8 | 4 | 8 | 1 |
+| bw_mhz_sq_16p4 | 6.129 | 5.811 | 5.31 |
+| pm_deg_sq_16p4 | 58.07 | 55.88 | 57.12 |
+| lock_sq_16p4 | 1 | 1 | 1 |
+| lock_time_sq_us_16p4 | 4.961 | 4.961 | 4.961 |
+| cal_error_sq_pct_16p4 | 0.7465 | 0.742 | 0.7607 |
+| band_sq_16p4 | 7 | 11 | 4 |
+| bw_mhz_sq_19p2 | 5.98 | 4.398 | 5.226 |
+| pm_deg_sq_19p2 | 58.27 | 59.17 | 57.03 |
+| lock_sq_19p2 | 1 | 1 | 1 |
+| lock_time_sq_us_19p2 | 4.961 | 4.961 | 4.961 |
+| cal_error_sq_pct_19p2 | 0.7356 | 0.6195 | 0.7369 |
+| band_sq_19p2 | 9 | 13 | 5 |
 | fit_vdd_v | 0.7 | 0.665 | 0.735 |
 | fit_rspread | 1 | 1.2 | 0.8 |
 | fit_cspread | 1 | 1.2 | 0.8 |
@@ -360,12 +473,12 @@ what each one is.
 | fit_pfd_vc_v_2 | 0.35 | 0.35 | 0.35 |
 | fit_pfd_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_pfd_vc_v_4 | 0.42 | 0.42 | 0.42 |
-| fit_pfd_offset_ps_0 | 4.877 | 2.21 | 4.886 |
-| fit_pfd_offset_ps_1 | 4.971 | 2.925 | 4.961 |
-| fit_pfd_offset_ps_2 | 5.075 | 3.544 | 5.039 |
-| fit_pfd_offset_ps_3 | 5.216 | 4.554 | 5.118 |
-| fit_pfd_offset_ps_4 | 5.426 | 6.266 | 5.201 |
-| fit_pfd_gain_fc_per_ps | 0.09744 | 0.09907 | 0.09579 |
+| fit_pfd_offset_ps_0 | 4.877 | 2.212 | 4.886 |
+| fit_pfd_offset_ps_1 | 4.972 | 2.927 | 4.96 |
+| fit_pfd_offset_ps_2 | 5.075 | 3.546 | 5.039 |
+| fit_pfd_offset_ps_3 | 5.216 | 4.556 | 5.118 |
+| fit_pfd_offset_ps_4 | 5.426 | 6.268 | 5.201 |
+| fit_pfd_gain_fc_per_ps | 0.09744 | 0.09908 | 0.09579 |
 | fit_dac_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_dac_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_dac_vc_v_2 | 0.35 | 0.35 | 0.35 |
@@ -518,7 +631,7 @@ what each one is.
 | fit_lf_eq_ohm | 165 | 246.6 | 108.5 |
 | fit_lf_hold_ohm | 1489 | 1868 | 1138 |
 | fit_vmid_v | 0.3533 | 0.3339 | 0.3722 |
-| fit_div_delay_ps | 40.01 | 52.52 | 31.09 |
+| fit_div_delay_ps | 40 | 52.51 | 31.08 |
 | fit_dac_trim_ratio_0 | 0.781 | 0.7871 | 0.7791 |
 | fit_dac_trim_ratio_1 | 0.7947 | 0.8003 | 0.7929 |
 | fit_dac_trim_ratio_2 | 0.8085 | 0.8138 | 0.8068 |
@@ -616,6 +729,28 @@ what each one is.
 | sat_min_mv | 10.2 | -60.8 | 10.83 |
 | sat_lock_mv | 10.57 | -23.82 | 11.08 |
 | sat_neg | 0 | 11 | 0 |
+
+### spurs (model)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| frac_spur_dbc | -30.21 | -30.36 | -29.85 |
+| frac_spur_worst_word | 16.99 | 16.99 | 15.99 |
+| frac_spur_worst_frac | 6.488e+04 | 6.488e+04 | 6.488e+04 |
+| frac_spur_worst_hz | 2.499e+06 | 2.499e+06 | 2.499e+06 |
+| frac_spur_worst_pump | 1 | 1 | 1 |
+| frac_spur_is_line | 1 | 1 | 1 |
+| frac_spur_words | 64 | 64 | 64 |
+| frac_spur_sq_dbc | -37.09 | -37.46 | -37.71 |
+| frac_spur_sq_worst_word | 16.01 | 16.01 | 15.99 |
+| frac_spur_sq_worst_frac | 655 | 655 | 6.488e+04 |
+| frac_spur_sq_worst_hz | 2.499e+06 | 2.499e+06 | 2.499e+06 |
+| frac_spur_sq_worst_pump | 1 | 1 | 1 |
+| frac_spur_sq_is_line | 1 | 1 | 1 |
+| frac_spur_sq_words | 64 | 64 | 64 |
+| spurs_long_words_mash | 19 | 19 | 19 |
+| spurs_long_words_sq | 19 | 20 | 19 |
+| spurs_rounds | 1 | 1 | 1 |
 
 ## Plots
 
