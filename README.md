@@ -148,8 +148,9 @@ What they take on this 8-core machine, which other workers' runs share:
   the worktree. On 8 cores (`KC_TEST_JOBS` = nproc, as CI runs it): 48.4 to 95.2 s wall in seven clean-clone
   runs, median 61.2 s, against 340 s one suite at a time at the same load and 247 s serial unloaded (.ci/run's
   comment). It prints each suite's output whole, in the listed order, and closes with the last suite's block
-  (`== test runner (scripts/suite-runner.sh) (make runner-test)`, `bash tests/runner/test_runner.sh`, `32
-  passed, 0 failed`) and the total, `1605 passed, 0 failed` in both runs here (M must be 0).
+  (`== CI's small plan (scripts/ci-small.sh) (make ci-small-test)`, `15 passed, 0 failed`) and the total:
+  `1605 passed, 0 failed` in both runs above (on c09a182's tests), `1762 passed, 0 failed` in CI's run of
+  698140d (this issue's tests added; M must be 0).
 
 CI is `bash .ci/run` on a clean clone: `make -j8 build`, `make test`, then `signoff run` on
 signoff/kiloclock.toml, then the pending list and its wall and CPU time; only the sign-off run's last line,
