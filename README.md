@@ -85,10 +85,11 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) moved no row out of its limit on the design of
 an earlier issue (docs/wire2x.md names its runs); the sweep has not been rerun since.
 
-The table's figures are those of CI's run of 698140d (the issue "A sign-off that fits its time": `bash .ci/run` on
+The table's figures are those of CI's run of 698140d, and the same in its run of 0e0725d (the issue "A sign-off that fits its time": `bash .ci/run` on
 a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, 2026-12-21),
 which ended SIGNOFF OPEN (spec 23 of 26 items: frac_spur_sq and the output gate's two rows, not built yet, all in
-signoff/pending; goals 2 of 2; faults 6 of 6) in 25.3 minutes and 182.3 core-minutes (docs/ci-runs.md). The rows
+signoff/pending; goals 2 of 2; faults 6 of 6) in 25.3 minutes and 182.3 core-minutes (0e0725d's: 23.5 minutes, 170.4
+core-minutes; docs/ci-runs.md). The rows
 whose figure moved against the runs before say so and why.
 
 The plots (each one's title names its run; drawn with gnuplot 6.0, Debian's gnuplot-nox, which the plot scripts

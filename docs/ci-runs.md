@@ -93,3 +93,16 @@ commit on 2 cores; there .ci/run takes the small plan (scripts/ci-plan.sh), whos
 `taskset -c 0,1 env KC_CI_PLAN_ONLY=1 bash .ci/run` (it printed the plan: 17 benches by signoff sim, the loop at
 ss and ff, loop_sq, the flow, the goals and the faults left out, no verdict), and whose bench runner is tested
 with a stand-in signoff (tests/ci/test_ci_small.sh).
+
+### CI's run of 0e0725d
+
+The final commit of the issue's code, the same benches as 698140d with the README, the pending list, the datasheet
+and the lock-transient plot renewed (`bash .ci/run` as above, 2026-12-21 22:12 to 22:36 UTC): `make test` 1762
+passed, 0 failed; `PASS lock 2 of 2`; `OPEN spec 23 of 26 items passed, 1149 s` (the same three items, in
+signoff/pending); `PASS goals 2 of 2`; `PASS faults 6 of 6 items passed, 214 s`; `SIGNOFF OPEN`; **wall 1411 s (23.5
+min), 170.39 core-minutes**. The datasheet it generated (every figure of every sign-off bench) differed from the one
+generated from 698140d's run in one line alone, the flow's activity_wall_s (8.5 against 8.4 s, a wall time), so every
+row's figure is 698140d's; docs/datasheet.md is now this run's. CPU by bench (s; tt / ss / ff): loop 954 / 897 / 1265,
+loop_sq 1033, model 278 / 278 / 352, spurs 423 / 422 / 494, pump 69 / 64 / 76, osc 44 / 42 / 48, duty 48 / 47 / 48,
+the flow 25.75 core-minutes; the comparator fault's model benches 299 / 300 / 387, the pump fault's pump benches
+68 / 64 / 77, the layout fault's oscillator benches 46 / 44 / 50.
