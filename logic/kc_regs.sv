@@ -69,8 +69,8 @@
 //          [6] lock [7] lol [8] cfg_err [9] busy [10] run_s [15:12] state
 //  10 LOOP (read) [3:0] band [8:4] trim [14:9] os code (signed, as OVR's)
 //  11 FSTG (read) [15:0] the staged FRAC
-//  12 ID   (read) [15:8] 0x4B, the block's code ('K') [7:0] 0x19, the register map's version (the design of
-//          the issue "A sign-off that fits its time", number 25): reset and value 0x4B19
+//  12 ID   (read) [15:8] 0x4B, the block's code ('K') [7:0] 0x19, the register map's version (the map of
+//          the issue "A sign-off that fits its time", the first with ID): reset and value 0x4B19
 //  13..15 reserved (read 0)
 // A field named *_lg is a base-2 logarithm: the count is 2^field reference periods. The reset values of
 // registers 4..7 are the design's numbers, all in the localparam block below.
@@ -161,7 +161,7 @@ module kc_regs (
     localparam logic [3:0] A_FRAC = 4'd0, A_NINT = 4'd1, A_CTRL = 4'd2, A_OVR = 4'd3, A_SEQ = 4'd4, A_LD = 4'd5,
                            A_CAL = 4'd6, A_SEQ2 = 4'd7, A_EN = 4'd8, A_STAT = 4'd9, A_LOOP = 4'd10, A_FSTG = 4'd11,
                            A_ID = 4'd12;
-    // ID (address 12, read-only): the block's code 0x4B ('K') and the register map's version 0x19 (25)
+    // ID (address 12, read-only): the block's code 0x4B ('K') and the register map's version 0x19
     localparam logic [15:0] ID_VAL = 16'h4B19;
 
     localparam logic [20:0] N_MIN = 21'd838860;   // floor(12.8 * 65536)

@@ -84,7 +84,7 @@ tests/logic's regs-readback-reset reads every one of these back, make logic-test
 | 10 | LOOP | 3:0 / 8:4 / 14:9 | band / trim / offset code (signed, as OVR's) in use | 8 / 16 / 0 | read |
 | 11 | FSTG | 15:0 | the staged FRAC (the last FRAC write) | 26214 | read |
 | 12 | ID | 15:8 | the block's code, 0x4B ('K') | 0x4B | read |
-| | | 7:0 | the register map's version, 0x19 (25: the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x19 | read |
+| | | 7:0 | the register map's version, 0x19 (the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x19 | read |
 | 13..15 | | | reserved | 0 | read 0 |
 
 **CTRL.sq (bit 6), the modulator.** 0 (reset): the MASH 1-1, the logic as it was before the segmented quantizer
