@@ -106,3 +106,12 @@ row's figure is 698140d's; docs/datasheet.md is now this run's. CPU by bench (s;
 loop_sq 1033, model 278 / 278 / 352, spurs 423 / 422 / 494, pump 69 / 64 / 76, osc 44 / 42 / 48, duty 48 / 47 / 48,
 the flow 25.75 core-minutes; the comparator fault's model benches 299 / 300 / 387, the pump fault's pump benches
 68 / 64 / 77, the layout fault's oscillator benches 46 / 44 / 50.
+
+### CI's run of ac94db7
+
+The last commit with a change outside the documentation (an RTL comment, the ID register's version; and the pending
+row gate-length-20n), `bash .ci/run` as above, 2026-12-21 22:37 to 23:03 UTC: `make test` 1762 passed, 0 failed;
+`PASS lock 2 of 2`; `OPEN spec 23 of 26 items passed, 1290 s` (the same three items, in signoff/pending); `PASS goals
+2 of 2`; `PASS faults 6 of 6 items passed, 208 s`; `SIGNOFF OPEN`; **wall 1553 s (25.9 min), 188.21 core-minutes**.
+Its datasheet differed from 0e0725d's in the one line activity_wall_s again (11.1 against 8.5 s); docs/datasheet.md
+is now this run's.

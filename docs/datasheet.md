@@ -132,7 +132,7 @@ what each one is.
 | activity_window_us | 8.192 | - | - |
 | activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 8.5 | - | - |
+| activity_wall_s | 11.1 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
