@@ -368,7 +368,7 @@ module kc_gaincal (
                         // bthr's shift assumes (the read at n = 0 raced the code's change)
                         eq <= 1'b1;
                         if (n != 16'd0) vcnt <= vfin;
-                        if ({1'b0, n} >= (17'd1 << (oslen_lg - 4'd1))) begin
+                        if (n > lim(oslen_lg - 4'd1)) begin
                             n      <= 16'd0;
                             phase  <= retrim ? P_TRACK : P_SRCH;
                             retrim <= 1'b0;
