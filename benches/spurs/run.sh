@@ -101,11 +101,9 @@ run_parts() {
 csv() { local IFS=,; echo "$*"; }
 
 rm -f "$dir"/short_*.txt* "$dir"/long[0-9]*_*.txt* "$dir"/select_*.txt* "$dir"/spur.txt*
-# ---- the short records: every word, both modes (the two modes' parts side by side: a process a part)
+# ---- the short records: every word, the modes one after the other, each over the pool's processes (a part a process)
 short_files=()
-run_short() { run_parts short "$1" "$words" "${short[@]}"; }
-# the modes one after the other, each over the pool's processes
-for m in mash sq; do run_short "$m"; short_files+=("${PARTS[@]}"); done
+for m in mash sq; do run_parts short "$m" "$words" "${short[@]}"; short_files+=("${PARTS[@]}"); done
 children_cpu || fail "could not read bash's times"; cpu_at_short=$CC
 
 # ---- the long records where the worst may stand: kcsim --spur-select a mode at a time, until none is left
