@@ -7,10 +7,11 @@
 #   left BENCH CORNER|- REASON       [--corner CORNER]` (figures printed, no verdict), and names what it leaves out
 #   left group:NAME - REASON         (every [[bench]] of CONFIG that is not run, each group `signoff sim` cannot run)
 #
-# Why 8: the whole sign-off was measured on this project's 8-core machine only (CI's runs, docs/ci-runs.md): about
-# 300 to 500 core-minutes, whose longest chain (the transistor loop at ff: its fit, presets, twin and a transient of
-# about 40 CPU-minutes) sets its wall time. On 2 cores 300 core-minutes alone take 150 minutes, over CI's 120; no run
-# between 2 and 8 cores was made, so every such machine takes the small plan.
+# Why 8: the whole sign-off was measured on this project's 8-core machine only (CI's runs, docs/ci-runs.md): 170 to
+# 190 core-minutes in the runs of the issue "A sign-off that fits its time", 370 to 500 on the slower hosts of the
+# runs before, whose longest chain (the transistor loop at ff: its fit, presets, twin and a transient of 16 to 40
+# CPU-minutes) sets its wall time. On 2 cores that is 85 to 250 minutes of CPU alone, against CI's 120, with no
+# margin on the faster host; no run between 2 and 8 cores was made, so every such machine takes the small plan.
 # The small plan (about 85 CPU-minutes at the benches' CPU measured here on 8 cores on 2026-12-21: loop tt 1274 s,
 # spurs 470 to 562 s, model about 264 s, pump, osc and duty 100 to 170 s a corner; so 45 to 60 minutes on 2 cores): the
 # oscillator, duty, pump, model and spurs benches at tt, ss and ff, the logic bench (no corners) and the transistor
