@@ -58,8 +58,8 @@ their reason and best figure.
 | goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 10.97 ps (the worst of each: spe_loop tt 4.67 + spe_pump ss 6.31) | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.254 mW (tt 1.608, ss 1.244; the buffer into 50 fF) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.236 / 0.201 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.019 mW, missed** (the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 1.003 mW before this issue's logic repairs, 0.669 mW before the quantizer; signoff/pending stretch-power-logic) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.272 mW (2.254 + 1.019) | schematic + extracted layout | loop + flow |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.006 mW, missed** (CI's run of 53401e2; the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 1.003 mW before this issue's logic repairs, 0.669 mW before the quantizer; signoff/pending stretch-power-logic) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.260 mW (2.254 + 1.006; CI's run of 53401e2) | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.767 GHz, ss 5.651 GHz, ff 10.351 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.95% | schematic | osc |
@@ -72,7 +72,7 @@ their reason and best figure.
 | model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.44%, ss 1.82%, ff 19.28% (the same to the digit as before this issue); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 0.7 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01687 ns (setup), fast +0.02784 ns (hold); rst_n timed on cfg_clk (removal +45.2 / +34.0 ps) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst) in this issue (flow/README.md) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01579 ns (setup), fast +0.02796 ns (hold) (CI's run of 53401e2, whose kc_gaincal states the bias vote's end through its lim() helper: the same logic, another synthesis and layout; +0.01687 / +0.02784 in 698140d's); rst_n timed on cfg_clk (removal +58.2 / +31.5 ps there) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst in the flow run of c440eb9, flow/README.md) | extracted layout | flow |
 | sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.75 ps, drift 2.72 ps, +33.0 ppm, worst phase error 5.3 ps less the pattern E Tvco, 190.3 ps as measured; docs/loop.md) | schematic | loop_sq, tt |
 | lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 7.20 us, ff 6.11 us (calibration error 0.97 / 0.90 / 1.12%) | model | model |
 | jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.86 ps** (tt 1.77, ff 1.65; cancellation 30.5 / 29.8 / 30.7 dB); the issue's aim (no worse than the MASH's 1.52 / 1.38 / 1.27 ps) missed (signoff/pending sq-jitter-aim) | model | model |
@@ -85,7 +85,8 @@ and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 
 +-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) moved no row out of its limit on the design of
 an earlier issue (docs/wire2x.md names its runs); the sweep has not been rerun since.
 
-The table's figures are those of CI's run of 698140d, and the same in its run of 0e0725d (the issue "A sign-off that fits its time": `bash .ci/run` on
+The table's figures are those of CI's run of 698140d, and the same in its runs of 0e0725d and ac94db7, but the flow's
+three rows, which name CI's run of 53401e2 (the issue "A sign-off that fits its time": `bash .ci/run` on
 a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, 2026-12-21),
 which ended SIGNOFF OPEN (spec 23 of 26 items: frac_spur_sq and the output gate's two rows, not built yet, all in
 signoff/pending; goals 2 of 2; faults 6 of 6) in 25.3 minutes and 182.3 core-minutes (0e0725d's: 23.5 minutes, 170.4

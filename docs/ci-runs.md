@@ -115,3 +115,15 @@ row gate-length-20n), `bash .ci/run` as above, 2026-12-21 22:37 to 23:03 UTC: `m
 2 of 2`; `PASS faults 6 of 6 items passed, 208 s`; `SIGNOFF OPEN`; **wall 1553 s (25.9 min), 188.21 core-minutes**.
 Its datasheet differed from 0e0725d's in the one line activity_wall_s again (11.1 against 8.5 s); docs/datasheet.md
 is now this run's.
+
+### CI's run of 53401e2
+
+After a last read of the change: kc_gaincal's bias vote ends at `n > lim(oslen_lg - 1)` (the module's own helper)
+where it had an inline 17-bit shift, the same condition at every oslen_lg; benches/spurs/run.sh without a one-use
+wrapper; .ci/run's and scripts/ci-plan.sh's reason texts. `bash .ci/run` as above, 2026-12-21 23:09 to 23:35 UTC:
+`make test` 1762 passed, 0 failed; `PASS lock 2 of 2`; `OPEN spec 23 of 26 items passed, 1268 s` (the same three
+items, in signoff/pending); `PASS goals 2 of 2` (static_phase_error_ps 10.974, power_total_mw 3.26); `PASS faults 6
+of 6 items passed, 250 s`; `SIGNOFF OPEN`; **wall 1575 s (26.2 min), 190.27 core-minutes**. The same logic gave
+another synthesis and layout (11,210 cells against 11,240), so the flow's figures moved: slack_slow +0.01579 ns
+(+0.01687 before), slack_fast +0.02796 (+0.02784), power_logic 1.00621 mW (1.01857), violations 0; every other figure
+of the datasheet as ac94db7's but activity_wall_s. docs/datasheet.md is now this run's.

@@ -37,7 +37,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
 | power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.254 | 5.746 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.019 | - | - | -0.8186 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.006 | - | - | -0.8062 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.746 | 0.2542 mW | schematic: loop at ff |
 | power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02762 | 0.5724 mW | schematic: loop at ff |
 | power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2359 | 0.5641 mW | schematic: loop at ff |
@@ -54,8 +54,8 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01687 | - | - | 0.01687 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02784 | - | - | 0.02784 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01579 | - | - | 0.01579 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02796 | - | - | 0.02796 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | sq_lock_typical | Transistor loop in the segmented quantizer's mode as the register map sets it reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop_sq at tt |
 | lock_time_sq | Segmented quantizer's mode as the register map sets it: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | 7.201 | 7.201 | 6.113 | 12.8 us | model: model at tt, ss, ff |
 | jitter_sq | Segmented quantizer's mode as the register map sets it: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.859 | - | 14.14 ps rms | model: model at ss |
@@ -69,7 +69,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
 | static_phase_error_ps | spe_loop + spe_pump (schematic)  | 9.713 | 8.011 | 7.964 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.272 | <= 8 mW |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.26 | <= 8 mW |
 
 ## Every figure of the run, by bench and corner
 
@@ -104,35 +104,35 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.01687 | - | - |
-| slack_fast_ns | 0.02784 | - | - |
-| power_mw | 1.019 | - | - |
-| power_vectorless_mw | 2.265 | - | - |
+| slack_slow_ns | 0.01579 | - | - |
+| slack_fast_ns | 0.02796 | - | - |
+| power_mw | 1.006 | - | - |
+| power_vectorless_mw | 2.129 | - | - |
 | activity_coverage_pct | 100 | - | - |
-| activity_pins_annotated | 3.618e+04 | - | - |
-| activity_pins | 3.618e+04 | - | - |
-| setup_slow_ns | 0.01687 | - | - |
-| hold_slow_ns | 0.04516 | - | - |
-| recovery_slow_ns | 0.3605 | - | - |
-| removal_slow_ns | 0.04516 | - | - |
-| setup_fast_ns | 0.2213 | - | - |
-| hold_fast_ns | 0.02784 | - | - |
-| recovery_fast_ns | 0.6781 | - | - |
-| removal_fast_ns | 0.03275 | - | - |
+| activity_pins_annotated | 3.62e+04 | - | - |
+| activity_pins | 3.62e+04 | - | - |
+| setup_slow_ns | 0.01579 | - | - |
+| hold_slow_ns | 0.03951 | - | - |
+| recovery_slow_ns | 0.3491 | - | - |
+| removal_slow_ns | 0.05822 | - | - |
+| setup_fast_ns | 0.2223 | - | - |
+| hold_fast_ns | 0.02796 | - | - |
+| recovery_fast_ns | 0.6642 | - | - |
+| removal_fast_ns | 0.03153 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 1.124e+04 | - | - |
-| instances | 3.136e+04 | - | - |
-| area_um2 | 1336 | - | - |
-| die_um2 | 3192 | - | - |
-| power_leakage_uw | 0.9712 | - | - |
+| cells | 1.121e+04 | - | - |
+| instances | 3.137e+04 | - | - |
+| area_um2 | 1328 | - | - |
+| die_um2 | 3200 | - | - |
+| power_leakage_uw | 0.9588 | - | - |
 | activity_vectors | 1.94e+04 | - | - |
 | activity_dout_checked | 1.939e+04 | - | - |
 | activity_dout_mismatches | 0 | - | - |
 | activity_window_us | 8.192 | - | - |
 | activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 11.1 | - | - |
+| activity_wall_s | 10.7 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
