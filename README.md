@@ -72,7 +72,7 @@ their reason and best figure.
 | model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.44%, ss 1.82%, ff 19.28% (the same to the digit as before this issue); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 0.7 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01579 ns (setup), fast +0.02796 ns (hold) (CI's run of 53401e2, whose kc_gaincal states the bias vote's end through its lim() helper: the same logic, another synthesis and layout; +0.01687 / +0.02784 in 698140d's); rst_n timed on cfg_clk (removal +58.2 / +31.5 ps there) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst in the flow run of c440eb9, flow/README.md) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01579 ns (setup), fast +0.02796 ns (hold) (CI's run of 53401e2, whose kc_gaincal states the bias vote's end through its lim() helper: the same logic, another synthesis and layout; +0.01687 / +0.02784 in 698140d's); rst_n timed on cfg_clk (the worst removal +58.2 / +31.5 ps there) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst in the flow run of c440eb9, flow/README.md) | extracted layout | flow |
 | sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.75 ps, drift 2.72 ps, +33.0 ppm, worst phase error 5.3 ps less the pattern E Tvco, 190.3 ps as measured; docs/loop.md) | schematic | loop_sq, tt |
 | lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 7.20 us, ff 6.11 us (calibration error 0.97 / 0.90 / 1.12%) | model | model |
 | jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.86 ps** (tt 1.77, ff 1.65; cancellation 30.5 / 29.8 / 30.7 dB); the issue's aim (no worse than the MASH's 1.52 / 1.38 / 1.27 ps) missed (signoff/pending sq-jitter-aim) | model | model |
