@@ -40,6 +40,10 @@
 
 fail() { echo "${bench_name:-loop bench}: $*" >&2; exit 1; }
 
+# kc_cp's nodes that float while the pump is idle (deck_setup checks them against the netlist; deck_preset starts
+# them where the pump leaves them between pulses)
+pump_float="us ud nd ns"
+
 deck_setup() {
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
   # The word (run.sh --word, by hand, checked before the run folder is made; the sign-off's is 16.4): NINT =
@@ -112,6 +116,19 @@ deck_setup() {
   # kc_analog (the level above the leaves, included by the loop deck itself) copied into the run folder at the
   # start, as the leaves are, so that an edit during the run cannot reach the deck
   cp "$circuits/kc_analog.sp" "$dir/kc_analog.sp"
+
+  # The pump's floating nodes (deck_preset, the pump's start): kc_cp's switched legs' nodes us, ud (up: between
+  # the switch and the source, between the source and the steered cascodes) and ns, nd (the same on the dn leg),
+  # which no device holds while the pump is idle. The behavioural pump has none; a kc_cp with some but not all of
+  # them (a redraw that renamed a node) fails here, so that no node is left at its operating point unnoticed.
+  local cp_nodes n found=0
+  cp_nodes=$(sed -n '/^\.subckt kc_cp /,/^\.ends/p' "$netlist" | awk '/^[NnMm]/ { for (i = 2; i <= 5; i++) print $i }' | sort -u)
+  pump_ic_nodes=""
+  for n in $pump_float; do
+    if grep -qx "$n" <<< "$cp_nodes"; then found=$((found + 1)); pump_ic_nodes="$pump_ic_nodes${pump_ic_nodes:+ }xa.xcp.$n"; fi
+  done
+  [ $found = 0 ] || [ $found = "$(wc -w <<< "$pump_float")" ] \
+    || fail "kc_cp has only $found of the pump's floating nodes ($pump_float): name the redrawn pump's nodes in pump_float (deck.sh)"
 
   # ---- the secant's two first control voltages (the band comes from deck_band)
   case $corner in tt|ss|ff) ;; *) fail "unknown corner $corner" ;; esac
@@ -607,7 +624,32 @@ deck_preset() {
       for (i = 1; i <= n; i++) { if (!(nm[i] in col)) exit 1; printf "%s%.6e", (i > 1 ? " " : ""), $col[nm[i]] - v0 }
       found = 1; exit }
     END { exit !found }' twin.txt) || fail "the twin run (twin.txt) has no filter nodes at $tcharge s"
-  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R$((ntwin - 1)) at ${redge[*]:0:ntwin} s (the loop's open-loop twin), $(if [ $ntwin = $nreset ]; then echo "R$nreset at ${redge[nreset]} s (R2 + (R2 - R1))"; else echo "R$ntwin..R$nreset at ${redge[*]:ntwin} s (R2 + (k - 2)(R2 - R1))"; fi); the first guess $guess; the start's charge on the filter nodes lfa lfb za zb cala calb at $tcharge s of the twin (V): $filt_dev" > preset.txt
+  # The pump's start (docs/failures/loop-start-pump-nodes-op.md). kc_cp's floating nodes (pump_float: us, ud, nd,
+  # ns) have no DC path while the pump is idle, so the operating point leaves them where rshunt and the devices'
+  # leakage put them: at ff (-40 C) us and ud at 0.03 and 0.01 V, where the pump holds them at about 0.56 and
+  # 0.48 V between pulses, and the loop's first up pulse (R0) charged ud through the source before its cascode
+  # conducted: it took 0.93 mV off lfa where the next reset cycles take 0.12 to 0.17 mV, and the phase at R3 was
+  # 5.8 ps later than the model's. The twin has run the pump in R0 and R1 (every load, the same logic), so each
+  # such node starts at its level in the twin at R2 - R0, as long before the twin's pulse at R2 as the loop's start
+  # is before its first pulse at R0, less the jump the logic's first outputs give it in the twin (its level at
+  # tcharge less its operating point: csel's rise couples the up cascode's gate into ud by about -85 mV at ff), as
+  # the filter's nodes are started less theirs: the pump stands at R0 as it stands between pulses, its first pulse
+  # like the ones after it.
+  pump_ic="" pump_tread=""
+  if [ -n "$pump_ic_nodes" ]; then
+    pump_tread=$(awk -v a=${redge[0]} -v c=${redge[ntwin - 1]} 'BEGIN { printf "%.6e", c - a }')
+    awk -v t=$pump_tread -v b=${redge[ntwin - 2]} -v c=${redge[ntwin - 1]} -v q=$tcharge 'BEGIN { exit !(t > b + 0.5e-9 && t < c - 0.1e-9 && t > q) }' \
+      || fail "the twin's pump state at R$((ntwin - 1)) - R0 ($pump_tread s) is not between R$((ntwin - 2))'s pulse and R$((ntwin - 1))"
+    pump_ic=$(awk -v tq=$tcharge -v tr=$pump_tread -v nodes="$pump_ic_nodes" '
+      NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; n = split(nodes, nm, " ")
+        for (j = 1; j <= n; j++) { c[j] = col["v(" nm[j] ")"]; if (!c[j]) exit 1 }; next }
+      NR == 2 { for (j = 1; j <= n; j++) vop[j] = $c[j] }
+      !dq && $1 + 0 >= tq + 0 { for (j = 1; j <= n; j++) vq[j] = $c[j]; dq = 1 }
+      !dr && $1 + 0 >= tr + 0 { for (j = 1; j <= n; j++) vr[j] = $c[j]; dr = 1 }
+      END { if (!dq || !dr) exit 1; for (j = 1; j <= n; j++) printf "%sv(%s)=%.6f", (j > 1 ? " " : ""), nm[j], vr[j] - (vq[j] - vop[j]) }' twin.txt) \
+      || fail "the twin run (twin.txt) has no pump nodes ($pump_ic_nodes) at 0, $tcharge and $pump_tread s"
+  fi
+  echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R$((ntwin - 1)) at ${redge[*]:0:ntwin} s (the loop's open-loop twin), $(if [ $ntwin = $nreset ]; then echo "R$nreset at ${redge[nreset]} s (R2 + (R2 - R1))"; else echo "R$ntwin..R$nreset at ${redge[*]:ntwin} s (R2 + (k - 2)(R2 - R1))"; fi); the first guess $guess; the start's charge on the filter nodes lfa lfb za zb cala calb at $tcharge s of the twin (V): $filt_dev; $(if [ -n "$pump_ic" ]; then echo "the pump's floating nodes from the twin at $pump_tread s (R$((ntwin - 1)) - R0) less their jump to $tcharge s: $pump_ic"; else echo "no floating pump nodes (a behavioural pump)"; fi)" > preset.txt
 }
 
 # ---- step 2: the loop
@@ -639,7 +681,7 @@ deck_loop() {
   fi
   s=$(awk 'BEGIN { printf "%.9e", 30 * 6.283185307179586 * 250e6 }')   # the edge's slope, as tanh(30 sin) at its crossing
   local wfile=loop.txt wvecs="v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) i(vs_ring) i(vs_div) i(vs_buf) i(vs_cp) i(vs_pfd) v(m0) v(m1) v(m2) v(m3) v(m4)"
-  [ -z "$twin" ] || wfile=twin.txt wvecs="v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) v(xa.cala) v(xa.calb)"
+  [ -z "$twin" ] || wfile=twin.txt wvecs="v(ref) v(divo) v(xa.lfa) v(xa.lfb) v(xa.xlf.za) v(xa.xlf.zb) v(xa.cala) v(xa.calb)$(for n in $pump_ic_nodes; do printf ' v(%s)' "$n"; done)"
   {
     echo "* kiloclock-fracn whole loop${twin:+ (its open-loop twin: the ring at V0 from a source)}, corner $corner, fractional word $word (NINT $nint, FRAC $frac), $cycles reference cycles from R$nreset${sq_note}"
     echo ".include $header"
@@ -677,6 +719,11 @@ deck_loop() {
       awk -v v0=$v0 -v d="$filt_dev" 'BEGIN { n = split(d, x, " "); split("xa.lfa xa.lfb xa.xlf.za xa.xlf.zb xa.cala xa.calb", nm, " ")
         if (n != 6) exit 1; printf ".ic"; for (i = 1; i <= 6; i++) printf " v(%s)=%.9f", nm[i], v0 - x[i]; printf "\n" }' \
         || fail "no start charge of the six filter nodes (deck_preset)"
+      if [ -n "$pump_ic" ]; then
+        echo "* the pump's floating nodes where the pump leaves them between pulses (the twin at $pump_tread s, R$((ntwin - 1)) - R0,"
+        echo "* less the jump the logic's first outputs give them there; deck_preset)"
+        echo ".ic $pump_ic"
+      fi
     else
       echo "* the filter at V0: both halves, their integrating nodes and their taps"
       echo ".ic v(xa.lfa)=$v0 v(xa.lfb)=$v0 v(xa.xlf.za)=$v0 v(xa.xlf.zb)=$v0 v(xa.cala)=$v0 v(xa.calb)=$v0"

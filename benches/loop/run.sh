@@ -194,6 +194,8 @@ echo "cycles = $cycles"
 echo "pe_r${nreset}_ps = $(awk -F, -v r=$nreset '$1 == r { print $3 }' phase_e.csv)"
 # the start's charge the loop's filter was started below V0 by (deck_preset: the twin's filter at 0.4 ns), largest node
 echo "start_charge_max_mv = $(awk -v d="$filt_dev" 'BEGIN { n = split(d, x, " "); m = 0; for (i = 1; i <= n; i++) { a = x[i] < 0 ? -x[i] : x[i]; if (a > m) m = a }; printf "%.4f", m * 1e3 }')"
+# the pump's floating nodes' start (deck_preset: the twin between its pulses, less the logic's first jump)
+[ -z "$pump_ic" ] || echo "# the pump's floating nodes at the loop's start (V): $pump_ic (the twin at $pump_tread s)"
 sed -n 's/^ *Transient timepoints *= *\([0-9]*\).*/loop_steps = \1/p; s/^ *Transient iterations *= *\([0-9]*\).*/loop_iterations = \1/p' loop.log | head -n 2
 echo "# five-cycle means from R$nreset: phase error (ps) $(five_cycle_means phase_e.csv pe)"
 echo "# five-cycle means from R$nreset: phase error less the modulator's pattern E * Tvco (ps) $(five_cycle_means phase_e.csv phi)"
