@@ -27,7 +27,9 @@
 #  The modulator (modulator=mash|sq, from run.sh --modulator): with sq, CTRL bit 6 and eleven reset cycles R0..R10
 #  in place of three (R11 is the first modulated edge: the segmented quantizer's pipeline); "R3" below is then
 #  R11, and the reference's edges at R3..R10 are extrapolated from the twin's R1 and R2 as R3 is (deck_setup, ntwin).
-#  2. The loop. Every filter node (both halves: lfa, za, cala and lfb, zb, calb) at V0; DAC trim 16 (nominal).
+#  2. The loop. Every filter node (both halves: lfa, za, cala and lfb, zb, calb) at V0 (less the jump the logic's
+#     first outputs give it); kc_cp's floating nodes (us, ud, nd, ns) where the pump holds them between pulses
+#     (the twin's, less the same jump: deck_preset, docs/failures/loop-start-pump-nodes-op.md); DAC trim 16 (nominal).
 #     The logic's reset cycles R0..R2 (m = nint, no cancellation yet) each meet a reference edge at the same
 #     instant (zero phase error, so no pump charge: docs/failures/loop-start-charge-on-c2.md); the reference
 #     edge that meets R3, the first modulated divider edge, comes pe0 = 20 ps before it, and from there the
@@ -499,6 +501,23 @@ pre_tstop() {
     t = int(t * 10 + 0.999999) / 10; if (t < 9) t = 9; printf "%gn", t }'
 }
 
+# pump_start_ic WAVE TQ TR "NODE...": .ic assignments v(NODE)=V for each node, V = its value at the wave's first time
+# point at or after TR, less (its value at the first point at or after TQ less its value at the first point, the
+# operating point); WAVE a wrdata file with a header of vector names (v(NODE) each). Fails (exit 1) on a missing
+# vector, an empty wave, a wave that ends before TQ or TR, or a value that is not a number. Its test:
+# tests/loop/test_pump_start.sh (make loop-start-test).
+pump_start_ic() {
+  awk -v tq="$2" -v tr="$3" -v nodes="$4" '
+    NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; n = split(nodes, nm, " "); if (n < 1) { bad = 1; exit }
+      for (j = 1; j <= n; j++) { c[j] = col["v(" nm[j] ")"]; if (!c[j]) { bad = 1; exit } }; next }
+    { for (j = 0; j <= n; j++) if ($(j ? c[j] : 1) !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) { bad = 1; exit } }
+    NR == 2 { for (j = 1; j <= n; j++) vop[j] = $c[j]; rows = 1 }
+    !dq && $1 + 0 >= tq + 0 { for (j = 1; j <= n; j++) vq[j] = $c[j]; dq = 1 }
+    !dr && $1 + 0 >= tr + 0 { for (j = 1; j <= n; j++) vr[j] = $c[j]; dr = 1 }
+    END { if (bad || !rows || !dq || !dr) exit 1
+      for (j = 1; j <= n; j++) printf "%sv(%s)=%.6f", (j > 1 ? " " : ""), nm[j], vr[j] - (vq[j] - vop[j]) }' "$1"
+}
+
 deck_preset() {
   local fa fb f0 log step best="" beste=1 last=""
   pre_ic="" pre_save=""; : > preset_ops.txt; rm -f pre_*.fig pre_*.txt pre_*.kick*.log
@@ -640,13 +659,7 @@ deck_preset() {
     pump_tread=$(awk -v a=${redge[0]} -v c=${redge[ntwin - 1]} 'BEGIN { printf "%.6e", c - a }')
     awk -v t=$pump_tread -v b=${redge[ntwin - 2]} -v c=${redge[ntwin - 1]} -v q=$tcharge 'BEGIN { exit !(t > b + 0.5e-9 && t < c - 0.1e-9 && t > q) }' \
       || fail "the twin's pump state at R$((ntwin - 1)) - R0 ($pump_tread s) is not between R$((ntwin - 2))'s pulse and R$((ntwin - 1))"
-    pump_ic=$(awk -v tq=$tcharge -v tr=$pump_tread -v nodes="$pump_ic_nodes" '
-      NR == 1 { for (i = 1; i <= NF; i++) col[$i] = i; n = split(nodes, nm, " ")
-        for (j = 1; j <= n; j++) { c[j] = col["v(" nm[j] ")"]; if (!c[j]) exit 1 }; next }
-      NR == 2 { for (j = 1; j <= n; j++) vop[j] = $c[j] }
-      !dq && $1 + 0 >= tq + 0 { for (j = 1; j <= n; j++) vq[j] = $c[j]; dq = 1 }
-      !dr && $1 + 0 >= tr + 0 { for (j = 1; j <= n; j++) vr[j] = $c[j]; dr = 1 }
-      END { if (!dq || !dr) exit 1; for (j = 1; j <= n; j++) printf "%sv(%s)=%.6f", (j > 1 ? " " : ""), nm[j], vr[j] - (vq[j] - vop[j]) }' twin.txt) \
+    pump_ic=$(pump_start_ic twin.txt $tcharge $pump_tread "$pump_ic_nodes") \
       || fail "the twin run (twin.txt) has no pump nodes ($pump_ic_nodes) at 0, $tcharge and $pump_tread s"
   fi
   echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R$((ntwin - 1)) at ${redge[*]:0:ntwin} s (the loop's open-loop twin), $(if [ $ntwin = $nreset ]; then echo "R$nreset at ${redge[nreset]} s (R2 + (R2 - R1))"; else echo "R$ntwin..R$nreset at ${redge[*]:ntwin} s (R2 + (k - 2)(R2 - R1))"; fi); the first guess $guess; the start's charge on the filter nodes lfa lfb za zb cala calb at $tcharge s of the twin (V): $filt_dev; $(if [ -n "$pump_ic" ]; then echo "the pump's floating nodes from the twin at $pump_tread s (R$((ntwin - 1)) - R0) less their jump to $tcharge s: $pump_ic"; else echo "no floating pump nodes (a behavioural pump)"; fi)" > preset.txt

@@ -49,3 +49,9 @@ ud, us) before R2 as .ic of the loop's operating point; a 0.5 ns run of the twin
 current into both halves (lfa and lfb +2.1 mV at 0.4 ns, rising 5.5 mV/ns), since those levels are not a state
 of the pump with every logic output at 0 V, as the operating point has them. Open: a start in which the pump has
 run before R0 (signoff/pending, model-agreement-aim).
+
+**Measured again (docs/failures/loop-start-pump-nodes-op.md):** the loop's own waveforms at ff (its deck with
+kc_cp's nodes saved) show the dn leg near its running state before R0 (nd 0.263 V against 0.252 V between later
+pulses) and the up leg at 0 V (ud -0.07 V against 0.48 V, us 0.03 against 0.56 V): the first up pulse, which
+has to charge ud before its cascode conducts, not the first dn pulse, took the 0.93 mV off lfa. The loop now
+starts those nodes where the twin holds them between pulses, less the logic's first jump (the fix there).
