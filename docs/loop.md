@@ -541,11 +541,43 @@ own fit):
 | locked, spe_mean, drift (last 20 of 40 cycles) | 1, 1.12 ps, 0.78 ps | 1, 5.13 ps, 1.48 ps | 1, 1.45 ps, 0.46 ps |
 
 Before the two fixes, the same corners and bands at 40 cycles gave 21.7 / 10.7 / 22.1% (compared over 40
-cycles); with the PFD fix alone 8.4 / 13.2 / 2.5% (the transistor series of before). At ff what is left is the
-pump's first dn pulse after the operating point (0.95 mV off lfa at R0, 0.05 mV at R1 and R2: kc_cp's floating
-dn nodes start at their DC levels and at -40 C nothing restores them between pulses), which the start charge
-of the logic's outputs used to offset; the issue's aim of 10% is missed there (signoff/pending,
-model-agreement-aim). The sign-off's own figures are CI's (README.md).
+cycles); with the PFD fix alone 8.4 / 13.2 / 2.5% (the transistor series of before). At ff what was left
+then was the pump's first pulse after the operating point (0.95 mV off lfa at R0, 0.05 mV at R1 and R2), which
+the start charge of the logic's outputs used to offset; it was put down to kc_cp's floating dn nodes, and the
+loop's own waveforms showed the up leg instead (below). The sign-off's own figures are CI's (README.md).
+
+### The pump's start (the issue "Every transistor on the kit's one 20 nm gate", repair 5)
+
+model_agreement at ff was 19.28% in CI's run of 53401e2 (limit 20%, the aim 10%): the phase less E Tvco stood
+3.0, 5.0 and 5.8 ps behind the model's at R1, R2 and R3. The loop deck of that run with kc_cp's nodes saved
+(scratch, docs/failures/loop-start-pump-nodes-op.md) showed the cause: at the operating point every logic output
+is at 0 V, both up cascodes are off, and at -40 C the up leg's nodes us and ud sit at about 0 V (rshunt against
+the off switch's leakage), where the running pump holds them at 0.56 and 0.48 V between pulses; the first up
+pulse (R0) spent itself charging ud before its cascode conducted, and lfa fell 0.93 mV across R0 (0.12 to
+0.17 mV at the later reset cycles). The dn leg started within 11 mV of its running level. The loop now starts
+kc_cp's floating nodes (us, ud, nd, ns) at the open-loop twin's levels at R2 - R0 (the twin has run the pump
+through R0 and R1), less the jump the logic's first outputs give them in the twin's first 0.4 ns, as the filter
+is started less its own (benches/loop/deck.sh, pump_start_ic; make loop-start-test). No extra cycle or run: the
+twin saves four more vectors. The same step, the same measure and limit; the model is unchanged.
+
+`signoff sim signoff/kiloclock.toml loop --corner CORNER` (schematic against model; run here, 2026-12-22; the
+commit named in each column; the figures before are CI's run of 53401e2, whose circuits these are):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| commit | 053df24 | 053df24 | d6d961a |
+| the pump's nodes at the start: us, ud, nd, ns | 0.516, 0.510, 0.354, 0.199 V | 0.498, 0.527, 0.329, 0.255 V | 0.578, 0.583, 0.338, 0.158 V |
+| phase at R0, R1, R2 / step at R3 (transistor; model's) | -0.06, +0.35, +0.91 / 21.36 ps (model 21.43; before -0.11, +0.12, +0.59 / 20.93) | +0.03, +0.20, +0.48 / 20.87 ps (model 20.69; before -0.10, -0.14, +0.00 / 20.27) | +0.02, +0.31, +0.83 / 21.46 ps (model 0.00, +0.37, +0.89 / 21.45; before +0.07, +3.38, +5.92 / 27.25) |
+| step_error_pct (before) | 3.91% (3.44%) | 0.47% (1.82%) | **4.34%** (19.28%) |
+| locked, spe_mean, drift | 1, 4.59 ps, -0.35 ps (before 4.67, -0.22) | 1, 1.75 ps, +0.03 ps (before 1.70, +0.03) | 1, 3.93 ps, -0.29 ps (before 3.64, -0.65) |
+| loop deck: steps, Newton iterations; the bench's CPU (this machine) | 50,258, 205,606; 1043 s (before 50,206, 205,571; 1040 s on CI's host) | 47,247, 185,448; 1077 s (before 47,252, 185,523; 975 s on CI's host) | 71,243, 270,801; 1495 s (before 71,217, 270,566; 1386 s on CI's host) |
+
+Every corner within the aim of 10% (tt 3.91, ss 0.47, ff 4.34%), the comparison unchanged. tt rose from 3.44 to
+3.91%: its step at R3 is now 0.07 ps from the model's (0.50 before), and its later cycles sit a little further
+from it. The loop deck's steps and iterations moved by under 0.1% (the twin saves four more vectors); the
+bench's CPU moved with the host and its load (ss 1077 s here against 975 s in CI, tt 1043 against 1040 s), not
+with the deck. The bench loop_sq (the same deck in the segmented quantizer's mode) takes the
+same start and was not run here.
 
 ### CI's CPU with the flow
 

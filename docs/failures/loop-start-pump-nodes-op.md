@@ -52,4 +52,16 @@ twin that starts from the operating point, is the same to 0.01 mV (lfa; lfb, za 
 The earlier trial of the twin's pump nodes as .ic (signoff/pending: "a steady current into both halves") was
 not seen here in either variant; its nd and ns without the jump moved the start charge (row three).
 
-**The bench (the fix):** BENCH_FIGURES
+**The bench (the fix):** `signoff sim signoff/kiloclock.toml loop --corner ff` on d6d961a (schematic against
+model, run here 2026-12-22; the loop's start as above, the pump's nodes at us 0.578, ud 0.583, nd 0.338,
+ns 0.158 V from the twin at 7.80 ns): the phase at R0, R1, R2 +0.02, +0.31, +0.83 ps and the step at R3 21.46 ps
+(the model's 0.00, +0.37, +0.89 and 21.45 ps), **step_error_pct 4.34%** (19.28% in CI's run of 53401e2, the same
+circuits), step_max_err_ps 1.50 (at cycle 18, 5.98 at cycle 1 before); locked 1, spe_mean 3.93 ps (3.64 before),
+drift -0.29 ps (-0.65), power 2.2538 mW (2.254); the loop deck 71,243 steps and 270,801 Newton iterations
+(71,217 and 270,566 before), the bench 1495 s of CPU on this machine (CI's 1386 s on its own host and load).
+The same command at tt and ss on 053df24 (the same deck; pump_start_ic factored out, its test added): tt
+step_error_pct 3.91% (3.44% before), the step at R3 21.36 ps against the model's 21.43 (20.93 before); ss 0.47%
+(1.82%), 20.87 against 20.69 ps (20.27). Every corner within the aim of 10% (docs/loop.md, "The pump's start").
+Not a circuit fix: in operation the pump fires up and dn every reference period, csel's toggles move both up
+cascodes' gates in opposite directions (their kicks on ud cancel), and these nodes return to the same levels
+each period; the state at 0 V is the operating point's, with the logic's outputs at 0 and rshunt on every node.
