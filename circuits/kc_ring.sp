@@ -117,124 +117,139 @@
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_ring vca vcb b0 b1 b2 b3 op on vdd vss
 .param aj=1.19e-15
-* stage 1 (inputs crossed from stage 4): main inverters, nmos rvt on the rail vsr, pmos lvt at vdd
-Nm1pn p1 on vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm1pp p1 on vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm1nn n1 op vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm1np n1 op vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+* stage 1 (inputs crossed from stage 4)
+Nm1pn p1 on vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm1pp p1 on vdd vdd pmos_lvt l=20n nfin=85 asej={85*aj} adej={85*aj}
+Nm1nn n1 op vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm1np n1 op vdd vdd pmos_lvt l=20n nfin=85 asej={85*aj} adej={85*aj}
 * stage 2
-Nm2pn p2 p1 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm2pp p2 p1 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm2nn n2 n1 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm2np n2 n1 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm2pn p2 p1 vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm2pp p2 p1 vdd vdd pmos_lvt l=20n nfin=85 asej={85*aj} adej={85*aj}
+Nm2nn n2 n1 vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm2np n2 n1 vdd vdd pmos_lvt l=20n nfin=85 asej={85*aj} adej={85*aj}
 * stage 3
-Nm3pn p3 p2 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm3pp p3 p2 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm3nn n3 n2 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm3np n3 n2 vdd vdd pmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-* stage 4 (pmos rvt: the outputs' edges, and with them the buffer's duty; see the header)
-Nm4pn op p3 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm4pp op p3 vdd vdd pmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm4nn on n3 vsr vss nmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nm4np on n3 vdd vdd pmos_rvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nm3pn p3 p2 vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm3pp p3 p2 vdd vdd pmos_lvt l=20n nfin=85 asej={85*aj} adej={85*aj}
+Nm3nn n3 n2 vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm3np n3 n2 vdd vdd pmos_lvt l=20n nfin=85 asej={85*aj} adej={85*aj}
+* stage 4 (pmos rvt: the outputs' edges)
+Nm4pn op p3 vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm4pp op p3 vdd vdd pmos_rvt l=20n nfin=85 asej={85*aj} adej={85*aj}
+Nm4nn on n3 vsr vss nmos_rvt l=20n nfin=94 asej={94*aj} adej={94*aj}
+Nm4np on n3 vdd vdd pmos_rvt l=20n nfin=85 asej={85*aj} adej={85*aj}
 * latches (weak cross-coupled inverters between the two outputs of each stage)
-Nl1an n1 p1 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl1ap n1 p1 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-Nl1bn p1 n1 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl1bp p1 n1 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-Nl2an n2 p2 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl2ap n2 p2 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-Nl2bn p2 n2 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl2bp p2 n2 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-Nl3an n3 p3 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl3ap n3 p3 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-Nl3bn p3 n3 vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl3bp p3 n3 vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-Nl4an on op vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl4ap on op vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-Nl4bn op on vsr vss nmos_rvt l=56n nfin=50 asej={50*aj} adej={50*aj}
-Nl4bp op on vdd vdd pmos_lvt l=56n nfin=60 asej={60*aj} adej={60*aj}
-* base footers of the shared nmos source rail vsr (always on)
-Nfx vsr vdd vss vss nmos_rvt l=56n nfin=56 asej={56*aj} adej={56*aj}
-Nfa vsr vca vss vss nmos_lvt l=56n nfin=30 asej={30*aj} adej={30*aj}
-Nfb vsr vcb vss vss nmos_lvt l=56n nfin=30 asej={30*aj} adej={30*aj}
-* band footer segments k = 0..3 (weight 2^k): vsr -- fixed and control footers -- f<k> -- switch (gate bs<k> = b<k>) -- vss
-Nfx0 vsr vdd f0 vss nmos_rvt l=56n nfin=4 asej={4*aj} adej={4*aj}
-Nfa0 vsr vca f0 vss nmos_lvt l=56n nfin=20 asej={20*aj} adej={20*aj}
-Nfb0 vsr vcb f0 vss nmos_lvt l=56n nfin=20 asej={20*aj} adej={20*aj}
+Nl1an n1 p1 vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl1ap n1 p1 vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl1bn p1 n1 vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl1bp p1 n1 vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl2an n2 p2 vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl2ap n2 p2 vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl2bn p2 n2 vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl2bp p2 n2 vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl3an n3 p3 vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl3ap n3 p3 vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl3bn p3 n3 vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl3bp p3 n3 vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl4an on op vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl4ap on op vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl4bn op on vsr vss nmos_rvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+Nl4bp op on vdd vdd pmos_lvt l=20n nfin=31 asej={31*aj} adej={31*aj}
+* base footers of the shared nmos source rail vsr (always on), 2-high (fixed) and 2-high (control) stacks
+Nfxa vsr vdd vsr_fx vss nmos_rvt l=20n nfin=66 asej={66*aj} adej={66*aj}
+Nfxb vsr_fx vdd vss vss nmos_rvt l=20n nfin=66 asej={66*aj} adej={66*aj}
+Nfaa vsr vca vsr_fa vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
+Nfab vsr_fa vca vss vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
+Nfba vsr vcb vsr_fb vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
+Nfbb vsr_fb vcb vss vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
+* band footer segments k = 0..3 (weight 2^k): vsr -- fixed and control stacks -- f<k> -- switch (gate bs<k> = b<k>) -- vss
+Nfx0a vsr vdd vsr_fx0 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nfx0b vsr_fx0 vdd f0 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nfa0a vsr vca vsr_fa0 vss nmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj}
+Nfa0b vsr_fa0 vca f0 vss nmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj}
+Nfb0a vsr vcb vsr_fb0 vss nmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj}
+Nfb0b vsr_fb0 vcb f0 vss nmos_lvt l=20n nfin=15 asej={15*aj} adej={15*aj}
 Nfs0 f0 bs0 vss vss nmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
-Nfx1 vsr vdd f1 vss nmos_rvt l=56n nfin=8 asej={8*aj} adej={8*aj}
-Nfa1 vsr vca f1 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Nfb1 vsr vcb f1 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
+Nfx1a vsr vdd vsr_fx1 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nfx1b vsr_fx1 vdd f1 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nfa1a vsr vca vsr_fa1 vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
+Nfa1b vsr_fa1 vca f1 vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
+Nfb1a vsr vcb vsr_fb1 vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
+Nfb1b vsr_fb1 vcb f1 vss nmos_lvt l=20n nfin=30 asej={30*aj} adej={30*aj}
 Nfs1 f1 bs1 vss vss nmos_rvt l=20n nfin=48 asej={48*aj} adej={48*aj}
-Nfx2 vsr vdd f2 vss nmos_rvt l=56n nfin=16 asej={16*aj} adej={16*aj}
-Nfa2 vsr vca f2 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Nfb2 vsr vcb f2 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
+Nfx2a vsr vdd vsr_fx2 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nfx2b vsr_fx2 vdd f2 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nfa2a vsr vca vsr_fa2 vss nmos_lvt l=20n nfin=60 asej={60*aj} adej={60*aj}
+Nfa2b vsr_fa2 vca f2 vss nmos_lvt l=20n nfin=60 asej={60*aj} adej={60*aj}
+Nfb2a vsr vcb vsr_fb2 vss nmos_lvt l=20n nfin=60 asej={60*aj} adej={60*aj}
+Nfb2b vsr_fb2 vcb f2 vss nmos_lvt l=20n nfin=60 asej={60*aj} adej={60*aj}
 Nfs2 f2 bs2 vss vss nmos_rvt l=20n nfin=96 asej={96*aj} adej={96*aj}
-Nfx3 vsr vdd f3 vss nmos_rvt l=56n nfin=32 asej={32*aj} adej={32*aj}
-Nfa3 vsr vca f3 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Nfb3 vsr vcb f3 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
+Nfx3a vsr vdd vsr_fx3 vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nfx3b vsr_fx3 vdd f3 vss nmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nfa3a vsr vca vsr_fa3 vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
+Nfa3b vsr_fa3 vca f3 vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
+Nfb3a vsr vcb vsr_fb3 vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
+Nfb3b vsr_fb3 vcb f3 vss nmos_lvt l=20n nfin=120 asej={120*aj} adej={120*aj}
 Nfs3 f3 bs3 vss vss nmos_rvt l=20n nfin=192 asej={192*aj} adej={192*aj}
 * band-bit inverters: bb<k> = not b<k> (the plate drivers), bs<k> = not bb<k> (the footer switches)
-Nib0n bb0 b0 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nib0p bb0 b0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nib0n bb0 b0 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nib0p bb0 b0 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nis0n bs0 bb0 vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nis0p bs0 bb0 vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nib1n bb1 b1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nib1p bb1 b1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nib1n bb1 b1 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nib1p bb1 b1 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nis1n bs1 bb1 vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nis1p bs1 bb1 vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nib2n bb2 b2 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nib2p bb2 b2 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Nib2n bb2 b2 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nib2p bb2 b2 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nis2n bs2 bb2 vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nis2p bs2 bb2 vdd vdd pmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-Nib3n bb3 b3 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nib3p bb3 b3 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nib3n bb3 b3 vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nib3p bb3 b3 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nis3n bs3 bb3 vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nis3p bs3 bb3 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 * band capacitors: per ring node and bit k, an nmos_lvt gate capacitor, gate on the node, drain and source on
 * the bit's plate y<k>
-Ncp10 y0 p1 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncp11 y1 p1 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncp12 y2 p1 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncp13 y3 p1 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
-Ncn10 y0 n1 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncn11 y1 n1 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncn12 y2 n1 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncn13 y3 n1 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
-Ncp20 y0 p2 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncp21 y1 p2 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncp22 y2 p2 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncp23 y3 p2 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
-Ncn20 y0 n2 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncn21 y1 n2 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncn22 y2 n2 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncn23 y3 n2 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
-Ncp30 y0 p3 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncp31 y1 p3 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncp32 y2 p3 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncp33 y3 p3 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
-Ncn30 y0 n3 y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncn31 y1 n3 y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncn32 y2 n3 y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncn33 y3 n3 y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
-Ncop0 y0 op y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncop1 y1 op y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncop2 y2 op y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncop3 y3 op y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
-Ncon0 y0 on y0 vss nmos_lvt l=56n nfin=40 asej={40*aj} adej={40*aj}
-Ncon1 y1 on y1 vss nmos_lvt l=56n nfin=80 asej={80*aj} adej={80*aj}
-Ncon2 y2 on y2 vss nmos_lvt l=56n nfin=160 asej={160*aj} adej={160*aj}
-Ncon3 y3 on y3 vss nmos_lvt l=56n nfin=320 asej={320*aj} adej={320*aj}
+Ncp10 y0 p1 y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncp11 y1 p1 y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncp12 y2 p1 y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncp13 y3 p1 y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
+Ncn10 y0 n1 y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncn11 y1 n1 y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncn12 y2 n1 y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncn13 y3 n1 y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
+Ncp20 y0 p2 y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncp21 y1 p2 y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncp22 y2 p2 y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncp23 y3 p2 y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
+Ncn20 y0 n2 y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncn21 y1 n2 y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncn22 y2 n2 y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncn23 y3 n2 y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
+Ncp30 y0 p3 y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncp31 y1 p3 y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncp32 y2 p3 y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncp33 y3 p3 y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
+Ncn30 y0 n3 y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncn31 y1 n3 y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncn32 y2 n3 y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncn33 y3 n3 y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
+Ncop0 y0 op y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncop1 y1 op y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncop2 y2 op y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncop3 y3 op y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
+Ncon0 y0 on y0 vss nmos_lvt l=20n nfin=124 asej={124*aj} adej={124*aj}
+Ncon1 y1 on y1 vss nmos_lvt l=20n nfin=248 asej={248*aj} adej={248*aj}
+Ncon2 y2 on y2 vss nmos_lvt l=20n nfin=496 asej={496*aj} adej={496*aj}
+Ncon3 y3 on y3 vss nmos_lvt l=20n nfin=992 asej={992*aj} adej={992*aj}
 * plate drivers (inverters on bb<k>): bit clear, plate at vss (capacitors on); bit set, plate at vdd (off)
-Nyn0 y0 bb0 vss vss nmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
-Nyp0 y0 bb0 vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nyn1 y1 bb1 vss vss nmos_rvt l=20n nfin=48 asej={48*aj} adej={48*aj}
-Nyp1 y1 bb1 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
-Nyn2 y2 bb2 vss vss nmos_rvt l=20n nfin=96 asej={96*aj} adej={96*aj}
-Nyp2 y2 bb2 vdd vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Nyn3 y3 bb3 vss vss nmos_rvt l=20n nfin=192 asej={192*aj} adej={192*aj}
-Nyp3 y3 bb3 vdd vdd pmos_rvt l=20n nfin=64 asej={64*aj} adej={64*aj}
+Nyn0 y0 bb0 vss vss nmos_rvt l=20n nfin=48 asej={48*aj} adej={48*aj}
+Nyp0 y0 bb0 vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nyn1 y1 bb1 vss vss nmos_rvt l=20n nfin=96 asej={96*aj} adej={96*aj}
+Nyp1 y1 bb1 vdd vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nyn2 y2 bb2 vss vss nmos_rvt l=20n nfin=192 asej={192*aj} adej={192*aj}
+Nyp2 y2 bb2 vdd vdd pmos_rvt l=20n nfin=64 asej={64*aj} adej={64*aj}
+Nyn3 y3 bb3 vss vss nmos_rvt l=20n nfin=384 asej={384*aj} adej={384*aj}
+Nyp3 y3 bb3 vdd vdd pmos_rvt l=20n nfin=128 asej={128*aj} adej={128*aj}
 * wire loads of every local net
 Cw_p1 p1 vss {cw}
 Cw_n1 n1 vss {cw}
@@ -259,4 +274,19 @@ Cw_y0 y0 vss {cw}
 Cw_y1 y1 vss {cw}
 Cw_y2 y2 vss {cw}
 Cw_y3 y3 vss {cw}
+Cw_vsr_fx vsr_fx vss {cw}
+Cw_vsr_fa vsr_fa vss {cw}
+Cw_vsr_fb vsr_fb vss {cw}
+Cw_vsr_fx0 vsr_fx0 vss {cw}
+Cw_vsr_fa0 vsr_fa0 vss {cw}
+Cw_vsr_fb0 vsr_fb0 vss {cw}
+Cw_vsr_fx1 vsr_fx1 vss {cw}
+Cw_vsr_fa1 vsr_fa1 vss {cw}
+Cw_vsr_fb1 vsr_fb1 vss {cw}
+Cw_vsr_fx2 vsr_fx2 vss {cw}
+Cw_vsr_fa2 vsr_fa2 vss {cw}
+Cw_vsr_fb2 vsr_fb2 vss {cw}
+Cw_vsr_fx3 vsr_fx3 vss {cw}
+Cw_vsr_fa3 vsr_fa3 vss {cw}
+Cw_vsr_fb3 vsr_fb3 vss {cw}
 .ends kc_ring

@@ -18,8 +18,8 @@
 # fit's ring table: the band whose frequency at VC is nearest 4.1 GHz) unless BAND is given; VC 0.35 V (the
 # control window's centre, benches/osc/window.sh) unless given.
 # Called with a corner (by hand: make ring-noise CORNER=tt): runs in build/model/ring_noise/CORNER, writes the
-# header with scripts/header.sh and collects circuits/*.sp; the band of the loop bench's table (tt 7, ss 10,
-# ff 4: the band nearest 4.1 GHz at 0.35 V in the oscillator bench's full runs) unless given.
+# header with scripts/header.sh and collects circuits/*.sp; the lock band near 4.1 GHz (tt 8, ss 11,
+# ff 6: the band nearest 4.1 GHz at 0.35 V in the oscillator bench's full runs of the 20 nm ring) unless given.
 #
 # Steps (ring, buffer, divider input stage and wire loads as in the oscillator bench, benches/osc/table.sh):
 #  1. pre: a free-running transient (RN_PRE_NS, 7 ns) at RN_TMAX_PS (1 ps: about 240 points a cycle); one
@@ -63,7 +63,7 @@ case $1 in
       for leaf in kc_ring kc_buf kc_div; do cat "$root/circuits/$leaf.sp" >> "$netlist"; done
     fi
     if [ -z "$band" ]; then
-      case $corner in tt) band=7 ;; ss) band=10 ;; ff) band=4 ;; esac
+      case $corner in tt) band=8 ;; ss) band=11 ;; ff) band=6 ;; esac
     fi
     dir=$top
     ;;
@@ -174,17 +174,20 @@ t0=$("$kcmeas" edge --wave pre.txt --sig 'v(xring.p1)' --vth "$half" --nth $((sk
 p_ring_uw=$(awk -v q="$(fig power.fig charge_fc)" -v t="$period_ps" -v v="$vdd" 'BEGIN { printf "%.4g", -q * 1e-15 / (t * 1e-12) * v * 1e6 }')
 
 # ---- 2. the frozen ring at each bias point: .noise per device, .ac for p1's capacitance
-# devices whose drain or source is p1 (all eight stage nodes act alike: mult 8) and those between vsr and a
-# rail (the footers: mult 1), from kc_ring's own lines in the netlist
+# devices whose drain or source is p1 (all eight stage nodes act alike: mult 8) and the footers (mult 1):
+# those between vsr, or a footer stack's internal node vsr_* (kc_ring's footers are series stacks of 20 nm
+# gates), and a node that is not a ring node, from kc_ring's own lines in the netlist
 devs=$(awk 'BEGIN { IGNORECASE = 1 }
   /^\.subckt +kc_ring( |$)/ { on = 1; next } on && /^\.ends/ { on = 0 }
   on && /^N/ { d = tolower($2); s = tolower($4); n = tolower($1)
-    ring = "^(p[1-4]|n[1-4]|op|on)$"
+    ring = "^(p[1-4]|n[1-4]|op|on)$"; foot = "^vsr(_[a-z0-9_]+)?$"
     if (d == "p1" || s == "p1") print n, d, s, 8
-    else if ((d == "vsr" && s !~ ring) || (s == "vsr" && d !~ ring)) print n, d, s, 1 }' "$netlist")
+    else if ((d ~ foot && s !~ ring) || (s ~ foot && d !~ ring)) print n, "vsr", "vss", 1 }' "$netlist")
 [ "$(wc -l <<< "$devs")" -ge 4 ] || fail "found too few of kc_ring's devices at p1 and vsr"
 # a rail has no ISF ('-'); so has a footer segment's own node f<k> (kc_ring: vsr -- footer -- f<k> -- switch
-# -- vss), which reaches vss through its switch (on: a few hundred Ohm; off: the device carries no current)
+# -- vss), which reaches vss through its switch (on: a few hundred Ohm; off: the device carries no current).
+# A footer is listed as between vsr and a rail whatever its own nodes: a stack's internal node vsr_* is not
+# held, and .noise gives each stacked device's noise as it reaches vsr's forcing source, so vsr's ISF weighs it
 node_of() { case $1 in vdd|vss|0|f[0-9]) echo "-" ;; *) echo "$1" ;; esac; }
 {
   echo "* ring noise: the ring frozen at $points bias points of its cycle (band $band, vc $vc V)"

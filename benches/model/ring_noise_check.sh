@@ -2,7 +2,7 @@
 # benches/model/ring_noise_check.sh [CORNER]: the ring's noise estimate checked against a known answer (by hand,
 # `make ring-noise-check`, not CI; "Noise estimates of kiloclock-fracn", The ISF route against injected noise).
 #
-# 1. benches/model/ring_noise.sh on the corner's lock band (tt 7, ss 10, ff 4; 0.35 V) in DIR/isf: the bench's own
+# 1. benches/model/ring_noise.sh on the corner's lock band (tt 8, ss 11, ff 6; 0.35 V) in DIR/isf: the bench's own
 #    ISF (isf.csv), qmax and period, and its deck of ring, buffer, divider input stage and loads (common.inc), used
 #    as it is below, so the check sees the same circuit.
 # 2. White current noise of a known one-sided density S injected into that ring in transient, three ways: into p1
@@ -36,7 +36,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 kcmeas=${KCMEAS:-$root/build/meas/kcmeas}
 fail() { echo "ring noise check: $*" >&2; exit 1; }
 corner=${1:-tt}
-case $corner in tt) band=7 ;; ss) band=10 ;; ff) band=4 ;; *) fail "corner must be tt, ss or ff, not '$corner'" ;; esac
+case $corner in tt) band=8 ;; ss) band=11 ;; ff) band=6 ;; *) fail "corner must be tt, ss or ff, not '$corner'" ;; esac
 [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"
 command -v ngspice >/dev/null || fail "ngspice is not on PATH"
 densities=${RNC_DENSITIES:-"8e-20 7.2e-19"}
