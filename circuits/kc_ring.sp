@@ -1,11 +1,13 @@
 * kc_ring: four-stage pseudo-differential CMOS ring VCO with split tuning and 4-bit bands that switch both
-* MOS capacitance and footer current (the ring's current follows the band, and so the corner)
+* MOS capacitance and footer current (the ring's current follows the band, and so the corner). Every
+* transistor at l=20n, the kit's one gate length (ASAP7 design rule manual, section 3.4, GATE.W.1); a longer
+* channel is a series stack of 20 nm gates, each its own instance.
 *
 * Ports (order is the contract of docs/blocks.md):
-*   vca, vcb  tuning inputs, two equal halves (gates of equal lvt nmos footers); the frequency follows
+*   vca, vcb  tuning inputs, two equal halves (gates of equal lvt nmos footer stacks); the frequency follows
 *             (vca+vcb)/2 to first order. Positive gain: higher vca/vcb, higher frequency.
 *             Control window 0.28 to 0.42 V (the project's design constant, benches/osc/window.sh).
-*   b0..b3    band code, full-swing logic on gates only (one inverter each, 1, 2, 4, 8 fins for b0..b3), b0
+*   b0..b3    band code, full-swing logic on gates only (one inverter each, 2, 4, 8, 16 fins for b0..b3), b0
 *             the LSB. Code 0 = lowest frequency, code 15 = highest: a set bit REMOVES its capacitors and
 *             ADDS its footer segment.
 *   op, on    last stage's outputs (p4, n4); drive kc_buf and kc_div. Their wire loads are the parent's.
@@ -15,12 +17,15 @@
 *   Stage k (k=1..4) is two main inverters, p(k-1)->pk and n(k-1)->nk, and a latch of two cross-coupled
 *   weak inverters between pk and nk that holds the two halves in antiphase. Stage 1 takes its inputs
 *   crossed from stage 4 (p1 = not on, n1 = not op): four inverting stages plus the swap make an odd
-*   differential inversion, so the ring oscillates differentially at f = 1/(8 td).
+*   differential inversion, so the ring oscillates differentially at f = 1/(8 td). Every stage and latch
+*   device is a single 20 nm gate (no stacks on the ring nodes; the reason under Sizes).
 *   All nmos sources of the stages (main and latch) go to a shared rail vsr; the pmos sources to vdd.
-*   vsr reaches vss through footers: a base set, always on (Nfx rvt, gate at vdd; Nfa, Nfb lvt, gates vca
-*   and vcb), and four band segments k = 0..3 of weight 2^k (Nfx<k> rvt at vdd and Nfa<k>, Nfb<k> lvt on
-*   vca, vcb, all from vsr to a node f<k>, and a switch Nfs<k> from f<k> to vss, gate bs<k> = b<k>). The
-*   pull-down is starved; the control acts through the footers' current; a set bit adds current.
+*   vsr reaches vss through footers, each a 2-high series stack of 20 nm gates (top device <name>a from vsr
+*   to the stack's node vsr_<name>, bottom device <name>b on to vss or f<k>; both gates on the same net): a
+*   base set, always on (Nfx rvt, gate at vdd; Nfa, Nfb lvt, gates vca and vcb), and four band segments
+*   k = 0..3 of weight 2^k (Nfx<k> rvt at vdd and Nfa<k>, Nfb<k> lvt on vca, vcb, all from vsr to a node
+*   f<k>, and a switch Nfs<k> from f<k> to vss, gate bs<k> = b<k>). The pull-down is starved; the control
+*   acts through the footers' current; a set bit adds current.
 *   Bands: on each of the 8 ring nodes, per bit k, a gate capacitor (nmos_lvt, gate on the node, drain and
 *   source on the bit's plate y<k>, shared by the 8 nodes), the plate driven by an inverter on bb<k> = not
 *   b<k>. Bit clear: plate at vss, the capacitors on (a node swings from vsr to vdd, across the device's
@@ -28,91 +33,95 @@
 *   driven in both states, so no node floats (docs/failures/ring-mos-cap-floating-plate-ff.md) and a
 *   plate's wire load never reaches a ring node. The 8 nodes' displacement currents into a shared plate
 *   are spread over the cycle (p and n in antiphase, the stages an eighth of a period apart), so they
-*   largely cancel (not measured on its own) and one driver a bit holds the plate: 8 drivers instead of
-*   one a node and bit (64), for the same tuning table within 2.3% (band 15 at 0.35 V, ss: 5.511 against
-*   5.644 GHz with a driver a node; the model's bandwidth at ss and ff within 0.33 MHz at every word;
-*   trials m10 / m9 of the fit's table in an exploration bench outside the tree, not kept; recorded in commit 137e86f).
-*   Why the band current: (1) a capacitor bank alone gives band steps that grow towards the top (the
-*     step is Cu over what is left), a current step shrinks towards the top (Iu over the current on):
-*     together they give steps of 5.7 to 10.8% a band over the whole code at every corner (oscillator
-*     bench's table, 0.35 V), where the capacitor bank alone left 4.9 to 17.6% at ss (the previous ring,
-*     the stored fit tests/cases/model/fit_ss.txt, 0.35 V); (2) the lock band sets the
-*     current: the band search picks a high band at ss (more current) and a low one at ff, so the power
-*     (and the noise) follow the corner: 0.90 mW at ss against 1.74 mW at ff at 4.1 GHz, where a fixed
-*     footer's ring fell 2.5 times from ff to ss; (3) the segments are control-rich (20 lvt fins on each
-*     input for 4 rvt fins at vdd, per unit), the base fixed-rich (56 rvt fins, 30 lvt on each input), so
-*     the gain relative to the frequency rises with the code: at ss, where the lock bands are high, the
-*     tuning grows, at ff (low bands) it shrinks, against the lvt control's steeper slope at -40 C
-*     (docs/failures/ring-current-bands-dilute-kvco.md: copies of the base as segments left ss with 8%
-*     of tuning over the window).
+*   largely cancel (not measured on its own) and one driver a bit holds the plate.
+*   Why the band current: a capacitor bank alone gives band steps that grow towards the top (the step is
+*     Cu over what is left), a current step shrinks towards the top (Iu over the current on): together
+*     they give steps of 6.5 to 9.8% a band over the whole code at every corner (the oscillator bench's
+*     full runs, 0.35 V, below); and the lock band sets the current: the band search picks a high band at
+*     ss (more current) and a low one at ff, so the power (and the noise) follow the corner. The segments
+*     are control-rich (15 lvt fins on each input for 4 rvt fins at vdd, per unit), the base fixed-rich
+*     (66 rvt fins, 30 lvt on each input), so the gain relative to the frequency rises with the code over
+*     the low bands, where ff locks, and stays near its top over the high bands, where ss locks
+*     (docs/failures/ring-current-bands-dilute-kvco.md: copies of the base as segments left ss without
+*     tuning); the base's control share sets the bottom bands' tuning and with it the worst overlap (bands
+*     0/1): docs/failures/ring-20n-redraw.md.
 *   Why MOS capacitors: an ideal capacitor carries cspread (1.2 at ss, 0.8 at ff), which makes the slow
 *     corner's bands heavier and the fast corner's lighter and widens the corner spread the bands must
-*     cover by 1.5 times at the low bands (docs/failures/ring-band-range-ff.md); the kit's gate capacitance
-*     moves the other way (nmos_lvt l=56n, 10 fins, gate at 0.6 V, source and drain at 0: 1.06 fF at ss,
-*     1.38 at tt, 1.88 at ff; a sizing run, .ac at 1 GHz), so the bands need less range.
+*     cover (docs/failures/ring-band-range-ff.md); the kit's gate capacitance moves the other way (nmos_lvt
+*     l=20n, gate at 0.6 V, source and drain at 0: 53.8 / 64.8 / 81.5 aF a fin at ss / tt / ff, .ac at
+*     1 GHz), so the bands need less range.
 *
-* Sizes and reasons:
-*   Main inverters nmos rvt nfin=160 / pmos lvt nfin=160, l=56n: 6.7 times the previous ring's nmos (24)
-*     to spend the ring's power budget on noise (the ring's phase noise falls as 1/P at a fixed frequency:
-*     0.90 mW at ss at 4.1 GHz, where the previous ring drew 0.14 mW); lengths near 3x minimum for
-*     flicker. The pmos is lvt: the pull-up is not starved, and with rvt at ss (hot, slow) it took a
-*     growing share of the period at the top of the window, so the tuning flattened there (trial m8 against
-*     m9: ss band 12's gain over 0.385-0.42 V 0.75 against 0.89 /V relative, the model's bandwidth at ss,
-*     word 19.2, 3.85 against 5.71 MHz; the same exploration bench). Stage 4's pmos (on op and on) is rvt: with lvt
-*     there the outputs rose much faster than they fell (only the pull-down is starved) and kc_buf's duty
-*     at 4.8 GHz moved from the previous ring's 48.9 / 49.5 / 49.4% to 48.0 / 48.6 / 47.5% (tt / ss / ff);
-*     with rvt it is 49.6 / 50.0 / 49.2% (bands 9 / 14 / 6), for 3% less frequency in a band (ring with the
-*     oscillator bench's loads at the band and voltage of 4.8 GHz, nominal devices; a development script outside the tree, not kept, recorded in commit 936c5e7;
-*     docs/failures/ring-output-edges-duty.md). The fin counts keep the
-*     buffer's and divider's inputs (13 fins) and
-*     the 0.15 fF wire loads on op/on small against a node's own load.
-*   Latch inverters nmos rvt 50 / pmos lvt 60, l=56n: about a third of the main inverters, as before:
+* Sizes and reasons (device figures: .op / .ac of single devices at each corner's header, a scratch deck
+* run here on 2026-12-22, not kept):
+*   Main inverters nmos rvt nfin=94 / pmos lvt nfin=85, single 20 nm gates: a 20 nm gate drives 1.4 to 1.8
+*     times the current of the 56 nm one of the ring before (nmos rvt 1.50 / 1.59 / 1.41, pmos lvt 1.71 /
+*     1.84 / 1.53 at tt / ss / ff, |Vgs| = vdd, |Vds| = 0.35 V) for about 0.6 times its input capacitance
+*     (77 against 125 aF a fin pair at tt): fewer fins (94 / 85 against 160 / 160) keep the stage's drive
+*     against the starved pull-down and leave the band capacitors most of a node's load. The ring's power,
+*     and with it the 1/f^2 phase noise (which falls as 1/P at a fixed frequency), is the footers' current,
+*     not the stage sizes. No stacks on the ring nodes: a 2-high stage would double the 32 stage devices
+*     and add 16 internal nodes switching at up to 10 GHz, the whole-loop transient's cost (CI's critical
+*     path), for the flicker of the stage devices, which the noise bench puts at a minor share of the 1/f^3
+*     corner (docs/noise.md, The ring's phase noise: the footers give most of it); the ring's jitter holds
+*     the 16 ps row by a factor of ten with these devices (the model's figures there). The pmos is lvt:
+*     the pull-up is not starved, and an rvt pull-up at ss (hot, slow) flattened the tuning at the top of
+*     the window (docs/failures/ring-output-edges-duty.md for stage 4). Stage 4's pmos (on op and on) is
+*     rvt, 85 fins: only the pull-down is starved, so with lvt there the outputs rose much faster than
+*     they fell and kc_buf's duty at 4.8 GHz moved off 50% (docs/failures/ring-output-edges-duty.md);
+*     the duty figures below are this ring's.
+*   Latch inverters nmos rvt 31 / pmos lvt 31, single 20 nm gates: about a third of the main inverters:
 *     strong enough to keep the halves in antiphase, weak enough not to stall the ring.
-*   Base footers Nfx rvt 56 fins (gate vdd), Nfa/Nfb lvt 30 fins each (gates vca/vcb), l=56n; segment k:
-*     Nfx<k> rvt 4 x 2^k, Nfa<k>/Nfb<k> lvt 20 x 2^k each, l=56n (code 15: 116 fixed fins, 330 on each
-*     input). lvt for the control: at 0.28-0.42 V an lvt gate is near threshold, where its current moves
-*     least with the corner (2.2 / 2.6 / 3.2 uA a fin at 0.35 V, Vds 0.12 V, ss / tt / ff); the base's
-*     share sets the bottom bands' gain and step: the worst overlap (bands 0/1, where the current step
-*     is largest) is 9.91 to 10.43%. Long l for flicker in the control path. Nfa(k) and Nfb(k) are in
-*     parallel, so the frequency depends on vca and vcb symmetrically.
-*   Segment switches Nfs<k> rvt l=20n, 24 x 2^k fins: at full gate drive a few hundred Ohm against the
-*     footers' kOhms (an estimate from the fin count, not measured), minimum length (no noise-critical current of their own: a degeneration in series).
-*   Band capacitors nmos_lvt l=56n, 40 x 2^k fins a node (40, 80, 160, 320): sized so that ff band 0
-*     reaches below 3.2 GHz at 0.28 V with margin and ss band 15 above 4.8 GHz at 0.42 V; lvt so that the
-*     capacitor is on over most of the node's swing; l=56n like the stage devices it loads.
-*   Plate drivers nmos rvt 24 x 2^k, pmos rvt 8 x 2^k, l=20n: they hold a plate against the residue of
-*     the 8 nodes' displacement currents (which nearly cancel) and switch it within a band slot.
-*   Band-bit inverters Nib<k> and Nis<k>: nfin = 2^k (1, 2, 4, 8), l=20n. They drive the plate drivers
-*     and the segment switches; 1-fin inverters left the 7->8 and 15->0 band changes unsettled within
-*     the model fit's 4-period slots, and the table non-monotonic (docs/failures/ring-band-bit-settling.md).
-*     Nis<k> keeps the footer switches' gates off the band pins.
-*   Every local net carries {cw}; op/on are ports and get theirs in the parent.
+*   Footers, every one a 2-high stack of 20 nm gates (each device its own instance and mismatch draw, the
+*     stack node vsr_<name> with its wire load): base Nfx rvt 66 fins (gate vdd), Nfa/Nfb lvt 30 fins
+*     each (gates vca/vcb); segment k: Nfx<k> rvt 4 x 2^k, Nfa<k>/Nfb<k> lvt 15 x 2^k each (code 15: 126
+*     fixed fins, 255 on each input). The stack is for the tuning path's flicker and output resistance
+*     (the footers are not RF nodes, so their stack nodes cost the transient little): a 2-high lvt stack
+*     at 0.35 V, Vds 0.12 V carries 2.54 / 2.21 / 3.05 uA a fin (tt / ss / ff), the 56 nm device of the
+*     ring before 2.55 / 2.19 / 3.17, a single 20 nm gate 4.95 / 4.27 / 6.00; the rvt stack at vdd 9.35 /
+*     6.31 / 13.09 uA a fin. lvt for the control: at 0.28-0.42 V an lvt gate is near threshold, where its
+*     current moves least with the corner. Nfa(k) and Nfb(k) are in parallel, so the frequency depends on
+*     vca and vcb symmetrically.
+*   Segment switches Nfs<k> rvt 24 x 2^k fins, single 20 nm gates: at full gate drive in triode, in
+*     series with their footers (no noise-critical current of their own).
+*   Band capacitors nmos_lvt 124 x 2^k fins a node (124, 248, 496, 992), single 20 nm gates: no long
+*     channel is needed for a capacitor; a 20 nm gate switches 42 aF a fin on top of a 22.6 aF residue
+*     (tt; 138 and 22.6 at 56 nm), so the bank has about 2.6 times the fins of the 56 nm one. Sized so that
+*     ff band 0 at 0.28 V is well below 3.2 GHz and ss band 15 at 0.42 V well above 4.8 GHz; the bank's
+*     residue is most of a node's load at band 15, so 10 fF more on each node (the planted fault
+*     tests/faults/layout_ring_band_array_routes.patch) moves ss band 15 at 0.42 V from 5.635 to 4.633 GHz.
+*     lvt so that the capacitor is on over most of the node's swing.
+*   Plate drivers nmos rvt 48 x 2^k, pmos rvt 16 x 2^k: they hold a plate against the residue of the 8
+*     nodes' displacement currents (which nearly cancel) and switch it within a band slot; twice the fins
+*     of the 56 nm ring's drivers for a bank of 2.6 times the fins.
+*   Band-bit inverters Nib<k> nfin = 2 x 2^k (2, 4, 8, 16; they drive the plate drivers) and Nis<k> nfin =
+*     2^k (they drive the segment switches); 1-fin inverters left band changes unsettled within the model
+*     fit's slots (docs/failures/ring-band-bit-settling.md). Nis<k> keeps the footer switches' gates off the
+*     band pins.
+*   Every local net carries {cw} (the footer stacks' nodes vsr_* too); op/on are ports and get theirs in
+*     the parent.
 *
-* Measured (schematic, ngspice, 2026-12-19):
-*   Oscillator bench, full mode (benches/osc/run.sh CORNER full, build/osc/CORNER-full), over 0.28-0.42 V:
-*     fmin (band 0, 0.28 V) 2.200 / 1.791 / 2.598 GHz, fmax (band 15, 0.42 V) 7.768 / 5.651 / 10.35 GHz,
-*     worst overlap 10.43 / 9.99 / 9.91% (bands 0/1) at tt / ss / ff; ss with KC_WIRESCALE=2: 1.788, 5.633
-*     GHz, 10.00%. Kvco at 0.35 V (both inputs): tt 3.24..11.90, ss 2.60..6.50, ff 3.77..17.16 GHz/V over the
-*     bands; Kvco/f 1.95..2.15 /V (tt, bands 3..9), 1.28..1.81 (ss, 6..14), 1.61..2.24 (ff, 1..7) over the
-*     bands that hold 3.2..4.8 GHz at 0.35 V (benches/osc/README.md gives every band).
-*   Ring supply power at about 4.1 GHz (ring with the oscillator bench's loads, band fixed, the mean over 6
-*     periods; the same development script): tt 1.17 mW (band 7, 0.336 V), ss 0.90 mW (band 10, 0.358 V), ff 1.74
-*     mW (band 4, 0.361 V); at 4.8 GHz: 1.31 / 0.90 / 1.92 mW (bands 9 / 14 / 6). kc_buf's duty there:
-*     49.4 / 50.0 / 49.1% at 4.1 GHz, 49.6 / 50.0 / 49.2% at 4.8 GHz (nominal devices).
-*   Loop bench (benches/loop/run.sh CORNER, build/loop/CORNER, word 16.4, 33 cycles): ss and ff on this ring
-*     locked in bands 10 / 4 (V0 0.358 / 0.362 V), ring_mw 0.901 / 1.745, power_mw 1.113 / 1.988, spe_mean
-*     4.15 / 3.63 ps, 12.0 / 20.6 CPU minutes; tt ran on the ring before stage 4's pmos became rvt (band 6,
-*     ring_mw 1.202, power_mw 1.427, spe_mean 3.73 ps, 14.0 CPU minutes), not on this one.
-*   Phase noise at 1 MHz (1/f^2, the ring noise bench inside the model fit, build/model/CORNER/ring_noise):
-*     -93.9 / -92.3 / -95.9 dBc/Hz, flicker corners 261 / 85 / 664 kHz; the model's ring jitter 0.68 / 0.87 /
-*     0.62 ps (docs/noise.md, The ring's phase noise).
-*   Gate capacitance on vca (and on vcb alike) at 0.35 V, the ring's DC operating point, .ac at 1 MHz
-*     (a scratch deck outside the tree, not kept; recorded in commit 936c5e7): 20.7 (band 0) .. 31.1 fF (band 15) at tt, 15.5 .. 25.0 at ss, 25.4 .. 39.6 at ff
-*     (the previous ring: 2.4 / 1.9 / 3.1 fF), at most 0.93% of a filter half's C2h (5.3 pF x cspread:
-*     4.24 pF at ff).
+* Measured (schematic, ngspice, 2026-12-22, on the device lines of commit dfb0408, which are this file's):
+*   Oscillator bench, full mode (benches/osc/run.sh CORNER full in a scratch folder, benches/osc/README.md
+*     gives the run), over 0.28-0.42 V: fmin (band 0, 0.28 V) 2.037 / 1.696 / 2.360 GHz, fmax (band 15,
+*     0.42 V) 7.607 / 5.635 / 10.22 GHz, worst overlap 9.10 / 8.80 / 8.33% (bands 0/1) at tt / ss / ff
+*     (rows: at most 3.2 GHz, at least 4.8 GHz, at least 5%). Kvco at 0.35 V (both inputs): tt 2.70..12.44,
+*     ss 2.22..6.93, ff 3.02..18.43 GHz/V over the bands; Kvco/f 1.89..2.08 /V (tt, bands 4..10), 1.38..1.74
+*     (ss, 7..14), 1.63..2.20 (ff, 2..8) over the bands nearest 3.2..4.8 GHz at 0.35 V.
+*   Duty bench (signoff sim signoff/kiloclock.toml duty --corner C; 4.8 GHz, 20 seeds, kc_buf into 50 fF):
+*     mean -/+ 3 sigma 49.57 / 50.76% (tt, band 10), 49.33 / 50.68% (ss, band 14), 49.76 / 50.96% (ff,
+*     band 8); into 100 fF 49.58 / 50.76, 49.21 / 50.55, 49.73 / 50.94% (rows: 46 to 54%).
+*   Model bench (signoff sim signoff/kiloclock.toml model --corner C, its own fit of this ring): the loop's
+*     bandwidth at words 12.8 / 16.4 / 19.2: tt 5.45 / 5.90 / 5.75 MHz (bands 5 / 8 / 10), ss 5.94 / 5.08
+*     / 5.34 MHz (8 / 11 / 14), ff 4.36 / 5.15 / 5.43 MHz (2 / 5 / 7): within +-25% of 5 MHz; jitter
+*     (10 kHz to 125 MHz) 1.39 / 1.51 / 1.26 ps, the ring's part 0.73 / 0.99 / 0.63 ps (tt / ss / ff).
+*   Phase noise (the ring noise bench inside the model's fit, build/model/CORNER/ring_noise, the band nearest
+*     4.1 GHz at 0.35 V: 8 / 11 / 6): 1/f^2 part at 1 MHz -93.7 / -91.7 / -95.5 dBc/Hz at 4.15 / 4.10 /
+*     4.22 GHz for 1.21 / 0.90 / 1.68 mW of ring power (FoM 165.2 / 164.4 / 165.8 dB), flicker corners
+*     432 / 216 / 818 kHz (docs/noise.md, The ring's phase noise).
 *
-* Transistor count: 32 (stages and latches) + 15 (footers) + 4 (segment switches) + 16 (bit inverters)
-*   + 32 (band capacitors) + 8 (plate drivers) = 107 (the previous ring: 75).
+* Transistor count: 32 (stages and latches, single gates) + 30 (15 footers, each a 2-high stack) + 4
+*   (segment switches) + 16 (bit inverters) + 32 (band capacitors) + 8 (plate drivers) = 122 (the 56 nm
+*   ring before: 107, of which 79 at l=56n).
 *
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_ring vca vcb b0 b1 b2 b3 op on vdd vss

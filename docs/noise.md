@@ -14,8 +14,8 @@ ring_pn_dbc_hz_1mhz, ring_flicker_corner_hz, ring_f_noise_ghz, ring_isf_rms and 
 figures.txt of its folder. The ring carries the oscillator bench's real loads (kc_buf with 10 fF, kc_div's
 input stage, the wire loads on op/on: the oscillator bench's README, The loads), runs free at a fixed band and control voltage
 (vca = vcb, ideal DC: the control path's noise is the pump's and the filter's, which the model adds), the lock
-point near 4.1 GHz: band 7 at tt, 10 at ss, 4 at ff, 0.35 V (the ring of the issue "Analog margins"; the
-previous ring's bands were 11, 14 and 4).
+point near 4.1 GHz: band 8 at tt, 11 at ss, 6 at ff, 0.35 V (the 20 nm ring of issue 26; the 56 nm ring of the
+issue "Analog margins" had 7, 10 and 4).
 
 ### Method: Hajimiri and Lee's linear time-variant model
 
@@ -50,7 +50,10 @@ sits between two nodes, so the bench works device by device:
    and pmos), and the footers between vsr and ground or a band segment's node f<k> (Nfx, Nfa, Nfb and each
    segment's Nfx<k>, Nfa<k>, Nfb<k>), all taken from kc_ring's own lines in the netlist. A segment's node
    f<k> counts as a rail (no ISF): it reaches vss through the segment's switch (on: a few hundred Ohm), and
-   an off segment carries no current. The frozen deck holds it at its transient value too.
+   an off segment carries no current. The frozen deck holds it at its transient value too. Each footer is
+   a 2-high stack of 20 nm gates (issue 26): both devices of a stack are counted, each between vsr and a
+   rail (the stack's own node vsr_<name> is not held, and .noise gives each device's noise as it reaches
+   vsr's forcing source through the stack, so vsr's ISF weighs it).
 3. **ISF from charge kicks, in one transient.** 30 kicks: 20 triangular current pulses of 2 ps into p1, at
    phases (j + 0.5)/20 of the cycle, 3 periods apart, then 10 into vsr; each of 1% of qmax (0.05 to 0.14 fC).
    The same deck with the pulses at zero current is the unkicked run (the same breakpoints, so the same step
@@ -94,57 +97,60 @@ sits between two nodes, so the bench works device by device:
 
 ### Figures
 
-The ring of the issue "Analog margins" (circuits/kc_ring.sp: 107 transistors, bands of MOS capacitance and
-footer current), from the model fit's runs of the noise bench (`KC_FIT_JOBS=2 bash benches/model/run.sh
-CORNER`, build/model/CORNER/ring_noise/figures.txt, 2026-12-19; the fit's settings: kicks 2 periods apart,
-a 2 ps maximum step, 5 kicks into vsr, benches/model/README.md, Choices; against the defaults these moved L
-by 0.1 to 0.2 dB on the previous ring):
+The 20 nm ring of issue 26 (circuits/kc_ring.sp: 122 transistors, every one at l=20n; single-gate stages, band
+capacitors of MOS capacitance and footer current, each footer a 2-high stack), from the model fit's runs of the
+noise bench (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 signoff sim signoff/kiloclock.toml model --corner C`, its run
+folder's ring_noise/figures.txt, on the device lines of commit dfb0408, 2026-12-22 00:40 to 00:54 UTC; the
+fit's settings: kicks 2 periods apart, a 2 ps maximum step, 5 kicks into vsr, benches/model/README.md,
+Choices); schematic, model inputs:
 
 | corner (band, 0.35 V) | f (GHz) | ring power (uW) | qmax (fC) | Gamma_rms / Gamma_dc (p1) | Gamma (vsr) | L(1 MHz), 1/f^2 (dBc/Hz) | 1/f^3 corner (kHz) | FoM (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 25 C (7) | 4.223 | 1222 | 44.6 | 0.331 / -0.205 | -0.323 | -93.9 | 261 | 165.5 |
-| ss, 125 C (10) | 4.056 | 883 | 33.0 | 0.273 / -0.130 | -0.221 | -92.3 | 85 | 165.0 |
-| ff, -40 C (4) | 3.997 | 1687 | 63.4 | 0.382 / -0.264 | -0.404 | -95.9 | 664 | 165.6 |
+| tt, 25 C (8) | 4.152 | 1209 | 43.0 | 0.325 / -0.193 | -0.324 | -93.7 | 432 | 165.2 |
+| ss, 125 C (11) | 4.099 | 901 | 33.4 | 0.290 / -0.134 | -0.247 | -91.7 | 216 | 164.4 |
+| ff, -40 C (6) | 4.222 | 1679 | 55.9 | 0.347 / -0.225 | -0.367 | -95.5 | 818 | 165.8 |
 
-CPU of the noise bench inside the fit: 71.0, 61.4 and 74.6 s (tt, ss, ff; the fit's ring_noise.cpu, user +
-system). The previous ring (75 transistors, `make ring-noise`, default settings): -86.5 / -83.6 / -89.3
-dBc/Hz at 223 / 141 / 362 uW (tt / ss / ff), corners 176 / 80 / 332 kHz: the new ring is 7.4, 8.7 and 6.6 dB
-quieter at 1 MHz for 5.5, 6.3 and 4.7 times the power, at the same figure of merit within 0.7 dB.
+CPU of the noise bench inside the fit: 62.7, 54.8 and 53.0 s (tt, ss, ff; the fit's ring_noise.cpu, user +
+system). The 56 nm ring before (107 transistors, 79 of them at l=56n; the same bench in the fits of
+2026-12-19): -93.9 / -92.3 / -95.9 dBc/Hz at 1222 / 883 / 1687 uW, corners 261 / 85 / 664 kHz, FoM 165.5 /
+165.0 / 165.6 dB: the 20 nm ring is within 0.6 dB at 1 MHz for the same power, and its flicker corner is 1.2
+to 2.5 times higher (the stages' 20 nm devices: their share of the 1/f^3 part rose).
 
-The shares of the 1/f^2 noise: the stage nodes' devices 62 to 79% (tt 68%, ss 79%, ff 62%), the footers
-through vsr 21 to 38%. The footers give 90% (tt), 65% (ss) and 97% (ff) of the 1/f^3 part, the fixed rvt
-footers (Nfx and the segments' Nfx<k>, gates at vdd) 84, 53 and 94% of it (from noise.csv and isf.csv of the
-runs: each footer's (Gamma_vsr x mean sqrt(K))^2 against the total). The corner, 85 to 664 kHz, lies inside
-the loop's 5 MHz bandwidth, where the loop suppresses the ring's noise; a longer fixed footer would lower it
-(not tried).
+The shares of the 1/f^2 noise: the stage nodes' devices 68% (tt), 78% (ss), 63% (ff), the footers through vsr
+the rest. The footers give 73% (tt) and 86% (ff) of the 1/f^3 part, the fixed rvt footers (Nfx and the
+segments' Nfx<k>, both devices of each stack) 66 and 83% of it (from noise.csv and isf.csv of the runs: each
+device's (mean of Gamma_eff sqrt(K))^2 against the total; the ss run's folder was overwritten by the next
+corner's run before this was read, so ss's split is not given). The corner, 216 to 818 kHz, lies inside the
+loop's 5 MHz bandwidth, where the loop suppresses the ring's noise; a 3-high fixed footer would lower it (not
+tried).
 
-Through the loop (the model, `kcsim --fit build/model/CORNER/fit.txt --fcw 16.4 --dac-mismatch 0.05 --cal on
---time-us 40 --noise`, as benches/model/run.sh runs it; its on.txt), integrated 10 kHz to 125 MHz:
+Through the loop (the model, `kcsim --fit FIT --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise`,
+as benches/model/run.sh runs it; its on.txt, the same runs), integrated 10 kHz to 125 MHz:
 
 | corner | jitter_ring_ps | jitter_modulator_off_ps | jitter_pump_ps | jitter_ps (cancellation on) | jitter_off_ps | cancel_gain_db |
 |---|---|---|---|---|---|---|
-| tt | 0.678 | 5.610 | 1.132 | 1.659 | 5.799 | 10.87 |
-| ss | 0.865 | 4.804 | 1.260 | 1.867 | 5.086 | 8.71 |
-| ff | 0.618 | 5.460 | 0.978 | 1.513 | 5.610 | 11.38 |
+| tt | 0.727 | 5.402 | 0.681 | 1.386 | 5.529 | 12.02 |
+| ss | 0.993 | 4.018 | 0.690 | 1.514 | 4.241 | 8.95 |
+| ff | 0.628 | 5.280 | 0.613 | 1.259 | 5.382 | 12.62 |
 
-The ring's jitter is at most 0.87 ps, under a fifth of the modulator's without cancellation (the aim was half),
-and the cancellation row (at least 6 dB) holds at every corner with 2.7 dB or more to spare; the previous ring
-gave 2.6 of 3.0 ps at ss and 3.6 dB. The pump is now the largest part with cancellation on.
+The ring's jitter is at most 0.99 ps (ss; 0.87 on the 56 nm ring), and the jitter row (at most 16 ps at ss)
+holds by a factor of ten; the cancellation row (at least 6 dB) holds at every corner with 2.9 dB or more to
+spare (ss 8.95 dB; 10.17 in CI's run of 698140d on the 56 nm ring: the ring's larger share at ss).
 
 ### Sanity checks
 
 - **Figure of merit.** FoM = -L(df) + 20 log10(f0/df) - 10 log10(P / 1 mW), with L the 1/f^2 part at 1 MHz
-  and P the ring's supply power alone: the table's last column, 165.0 to 165.6 dB (the previous ring's 164.3
-  to 166.0). The design review guessed
+  and P the ring's supply power alone: the table's last column, 164.4 to 165.8 dB (the 56 nm ring's 165.0
+  to 165.6). The design review guessed
   about 158 dB at 125 C (from a rough jitter estimate); the estimate here is about 6 dB better. Abidi's
   bound for rings of inverters ("Phase noise and jitter in CMOS ring oscillators", IEEE JSSC 2006),
-  L >= 7.33 (kT / P) (f0 / df)^2, is a FoM of about 165 dB at 300 K: this ring sits at that bound, so the
-  estimate is, if anything, optimistic (the parts left out above would raise the noise), not pessimistic.
+  L >= 7.33 (kT / P) (f0 / df)^2, is a FoM of 165.2 dB at 25 C (164.0 at 125 C, 166.3 at -40 C): this
+  ring sits at that bound (tt +0.0, ss +0.4, ff -0.5 dB), so the estimate is, if anything, optimistic (the parts left out above would raise the noise), not pessimistic.
 - **Closed form.** Hajimiri, Limotyrakis and Lee's estimate for a ring whose edges are set by the devices'
   thermal noise ("Jitter and phase noise in ring oscillators", IEEE JSSC 1999),
   L = (8 / (3 eta)) (kT / P) (Vdd / Vchar) (f0 / df)^2 with eta = 0.75 and Vdd / Vchar about 1.5 (gamma
-  2/3, about 0.3 V of overdrive), gives -94.9 dBc/Hz at tt, -92.6 at ss and -97.9 at ff for this ring's
-  power and frequency: the ISF estimate is 1.1, 0.3 and 2.0 dB noisier (the previous ring: 1.1 to 1.7 dB).
+  2/3, about 0.3 V of overdrive), gives -95.0 dBc/Hz at tt, -92.6 at ss and -97.4 at ff for this ring's
+  power and frequency: the ISF estimate is 1.4, 1.0 and 1.9 dB noisier (the 56 nm ring: 1.1, 0.3 and 2.0 dB).
 
 ## The ISF route against injected noise (benches/model/ring_noise_check.sh)
 
@@ -252,12 +258,13 @@ from 1 mV of |Vgs|; a few CPU-seconds):
 
 | device | |Vgs| 0.35 V | 0.45 V | 0.55 V | 0.60 V | 0.65 V | 0.70 V |
 |---|---|---|---|---|---|---|
-| nmos_rvt l = 56n, 160 fins (the ring's nmos) | 0.47 | 0.59 | 0.75 | 0.86 | 1.01 | 1.22 |
-| pmos_lvt l = 56n, 160 fins (the ring's pmos) | 0.57 | 0.61 | 0.73 | 0.83 | 0.97 | 1.18 |
+| nmos_rvt l = 56n, 160 fins (the 56 nm ring's nmos) | 0.47 | 0.59 | 0.75 | 0.86 | 1.01 | 1.22 |
+| pmos_lvt l = 56n, 160 fins (the 56 nm ring's pmos) | 0.57 | 0.61 | 0.73 | 0.83 | 0.97 | 1.18 |
 | nmos_lvt l = 56n, 160 fins | 0.56 | 0.72 | 0.95 | 1.12 | 1.35 | 1.68 |
 | nmos_rvt l = 20n, 8 fins | 0.53 | 0.77 | 1.04 | 1.19 | 1.36 | 1.56 |
 
-So the BSIM-CMG cards of this kit give the ring's devices a gamma of about 0.5 to 1.2 in saturation, near the
+(The 20 nm ring of issue 26 has nmos_rvt stage devices of the last row's kind, 0.53 to 1.56; gamma.sh was not
+rerun for its 20 nm pmos.) So the BSIM-CMG cards of this kit give the ring's devices a gamma of about 0.5 to 1.6 in saturation, near the
 long-channel 2/3 at the biases where a ring's edges draw most of their current's noise; the review's remark that
 published FinFET figures run from 1 to 2 is not checked here (no measured silicon is on this machine). If the
 real devices are noisier than the cards, the ring's phase noise rises by that ratio: hence the margin below.
@@ -271,12 +278,12 @@ the cancellation falls to the row's 6 dB (ring_noise_margin_6db_db, in closed fo
 
 | corner | jitter_ps / cancel_gain_db (as estimated) | jitter_ring3db_ps / cancel_ring3db_db (the ring +3 dB) | ring_noise_margin_6db_db | the run (model, on its own fit) |
 |---|---|---|---|---|
-| tt | 1.375 ps / 12.50 dB | 1.531 ps / 11.63 dB | +13.06 dB | `KC_FIT_JOBS=1 bash benches/model/run.sh tt`, 2026-12-21 00:22-00:29, CPU 410.8 + 8.0 s (the whole bench) |
-| ss | 1.505 ps / 10.31 dB | 1.743 ps / 9.17 dB | +8.82 dB | the same at ss, 00:10-00:16, CPU 358.1 + 7.1 s |
-| ff | 1.261 ps / 12.87 dB | 1.404 ps / 11.98 dB | +13.49 dB | the same at ff, 00:29-00:38, CPU 560.5 + 8.4 s |
+| tt | 1.386 ps / 12.02 dB | 1.565 ps / 11.04 dB | +11.91 dB | `KC_FIT_JOBS=2 KC_MODEL_JOBS=2 signoff sim signoff/kiloclock.toml model --corner tt` on the device lines of dfb0408, 2026-12-22 00:45-00:50 UTC, CPU 309.0 + 2.9 s (the whole bench) |
+| ss | 1.514 ps / 8.95 dB | 1.809 ps / 7.63 dB | +6.04 dB | the same at ss, 00:40-00:44, CPU 325.8 + 3.8 s |
+| ff | 1.259 ps / 12.62 dB | 1.406 ps / 11.72 dB | +13.06 dB | the same at ff, 00:50-00:54, CPU 366.8 + 3.7 s |
 
-At ss, the specification's corner for the jitter row, a ring 3 dB noisier than the cards say still gives 1.74 ps
-against the 16 ps row and 9.2 dB of cancellation against the 6 dB row; the cancellation falls under 6 dB only
-past a ring 8.8 dB noisier (gamma about 7.6 times the cards'). The review's run quoted 1.75 ps, 9.13 dB and about
-+8.5 dB at ss. These are model figures on the fits named, every noise figure an estimate from .noise and the ISF
+At ss, the specification's corner for the jitter row, a ring 3 dB noisier than the cards say still gives 1.81 ps
+against the 16 ps row and 7.6 dB of cancellation against the 6 dB row; the cancellation falls under 6 dB only
+past a ring 6.0 dB noisier (gamma about 4 times the cards'). The 56 nm ring gave 1.74 ps, 9.2 dB and +8.8 dB
+there (the runs of 2026-12-21 that this table held before issue 26). These are model figures on the fits named, every noise figure an estimate from .noise and the ISF
 (this page's first part).

@@ -81,72 +81,58 @@ voltages below and above, 0.315 and 0.385 V; both inputs together, so one half i
 min and max. Then `settle_ppm_max` and `points_per_cycle_min`, the worst over the transients, and the CPU
 time of the bench and its children (bash `times`, on stderr).
 
-## Results (schematic, noiseless; runs of 2026-12-19 on the ring of the issue "Analog margins")
+## Results (schematic, noiseless; runs of 2026-12-22 on the 20 nm ring of issue 26)
 
-The ring of circuits/kc_ring.sp (107 transistors: bands of MOS capacitance and footer current) over the
-control window 0.28 to 0.42 V. Full mode (`bash benches/osc/run.sh CORNER full`, build/osc/CORNER-full; 5
-transients) gives the sign-off rows too (the window's ends are the same runs' points). Rows: range_low (fmin
-at most 3.2 GHz), range_high (fmax at least 4.8 GHz), band_overlap (at least 5%):
+The ring of circuits/kc_ring.sp (122 transistors, every one at l=20n: single-gate stages and band
+capacitors, footers in 2-high stacks; its header) over the control window 0.28 to 0.42 V. Rows: range_low
+(fmin at most 3.2 GHz), range_high (fmax at least 4.8 GHz), band_overlap (at least 5%):
 
-| corner | fmin_ghz (band 0, 0.28 V) | fmax_ghz (band 15, 0.42 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU, full mode (s) |
+| corner | fmin_ghz (band 0, 0.28 V) | fmax_ghz (band 15, 0.42 V) | overlap_min_pct (pair) | settle_ppm_max | points a cycle (min) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 2.199 | 7.765 | 10.44 (0/1) | 848 | 55.0 | 207 |
-| ss | 1.790 | 5.649 | 10.01 (0/1) | 617 | 55.1 | 207 |
-| ff | 2.596 | 10.35 | 9.93 (0/1) | 1040 | 55.0 | 223 |
-| tt, before the CPU cut (13 periods a band, 3 dropped, 8 counted; one transient) | 2.200 | 7.768 | 10.43 (0/1) | 113 | 55.0 | 256 |
-| ss, before the CPU cut | 1.791 | 5.651 | 9.99 (0/1) | 118 | 55.1 | 263 |
-| ff, before the CPU cut | 2.598 | 10.35 | 9.91 (0/1) | 207 | 55.0 | 333 |
-| ss, KC_WIRESCALE=2 (default mode) | 1.788 | 5.633 | 10.00 (0/1) | | | 97 |
-| ss, kc_buf for 50 fF, 50 fF load (default mode, the issue "A clock for a real clock tree") | 1.790 | 5.651 | 10.01 (0/1) | 263 | 55.0 | 87 |
-| ff, kc_buf for 50 fF, 50 fF load (default mode, the issue "A clock for a real clock tree") | 2.596 | 10.35 | 9.95 (0/1) | 360 | 55.0 | 94 |
+| tt, full mode | 2.037 | 7.607 | 9.10 (0/1) | 437 | 55.0 | 137 |
+| ss, full mode | 1.696 | 5.635 | 8.80 (0/1) | 432 | 55.1 | 135 |
+| ff, full mode | 2.360 | 10.22 | 8.33 (0/1) | 530 | 55.0 | 144 |
+SIGNOFF_ROWS
+| ss, the planted fault layout_ring_band_array_routes (default mode, a patched netlist) | 1.521 | **4.633** | 9.07 (0/1) | | | |
+| the 56 nm ring before (107 transistors; full mode, c44cd7c, 2026-12-20): tt | 2.199 | 7.765 | 10.44 (0/1) | 848 | 55.0 | 207 |
+| the 56 nm ring before: ss | 1.790 | 5.649 | 10.01 (0/1) | 617 | 55.1 | 207 |
+| the 56 nm ring before: ff | 2.596 | 10.35 | 9.93 (0/1) | 1040 | 55.0 | 223 |
 
-The two lines of the issue "A clock for a real clock tree": `make osc CORNER=ss` and `make osc CORNER=ff` in the worktree of that issue's buffer repair
-(build/osc/CORNER, not kept; commit 2d9785c's circuits and benches, two cores shared with the loop bench): the
-new kc_buf has the same input inverters, so the ring's rows move by at most 0.04 points of overlap and 0.002 GHz
-(ss's fmax 17.7% above 4.8 GHz as before, ff's fmin 18.9% below 3.2 GHz, the worst overlap 9.95% at ff against
-5%); tt was not rerun. The first three lines: `make osc-full CORNER=tt` (and ss, ff) at c44cd7c, 2026-12-20, the three side by side
-with a helper's two ngspice runs (6 periods a band, 1 dropped, 4 counted, split in three transients a voltage:
-benches/osc/window.sh); each row equals the default mode's of CI's run of 55e4f9e to the digits printed. The
-settling figure grows with one period dropped instead of three; it is the spread of the counted periods, not
-a row. docs/plots/tuning_CORNER.png were redrawn from these runs (scripts/plot_tuning.sh), and since from
-fresh `make osc-full` runs on c09a182 (README.md, "The plots").
-CPU: bash `times` of the bench and its children (user + system; two ngspice runs side by side), on this
-8-core machine shared with other runs. The default mode (two transients) at ss with doubled wires took 97 s;
-the previous ring's default mode took 106 to 126 s (its table here before; the cause of the difference was
-not looked into). Margins: fmax 17.7% above 4.8 GHz at ss (17.4% with doubled wires: -0.3%; the band
-capacitors' plates are driven, so their wire loads do not reach a ring node), fmin 18.8% below 3.2 GHz at ff,
-the worst overlap 9.91% (ff, bands 0 and 1, where the current step is the largest). The band steps at the
-window's centre: 5.7 to 10.0% (ss), 6.6 to 10.3% (tt), 7.6 to 10.8% (ff), the largest at the bottom, near-
-geometric (the previous ring at ss: 4.9 to 17.6%, the largest at the top).
+The full-mode lines: `benches/osc/run.sh CORNER full` with OSC_JOBS=1 and SIGNOFF_DIR, SIGNOFF_HEADER and
+SIGNOFF_NETLIST set to a scratch folder (/tmp, not kept) holding scripts/header.sh's header and this
+kc_ring's device lines (byte for byte those of commit dfb0408, whose header was the 56 nm ring's) with
+kc_buf and kc_div, 2026-12-22 00:31 to 00:37 UTC, three runs side by side. The sign-off lines: `signoff sim
+signoff/kiloclock.toml osc --corner C` on the commit named there. The fault line: the same default run with
+the patch's 8 route capacitors (10 fF x wirescale x cspread on each ring node) added, 00:35 UTC: range_high
+catches it (4.633 against 4.8 GHz; 4.64 on the 56 nm ring). Margins: fmax 17.4% above 4.8 GHz at ss, fmin
+26.3% below 3.2 GHz at ff, the worst overlap 8.33% (ff, bands 0 and 1) against 5%. The band steps at the
+window's centre: 7.5 to 9.5% (tt), 6.5 to 9.6% (ss), 8.4 to 9.8% (ff).
 
 Kvco per band at 0.35 V (`kcmeas kvco`, the slope between 0.315 and 0.385 V, both inputs together; GHz/V) and
-the frequency at 0.35 V (GHz), band 0 .. 15:
+the frequency at 0.35 V (GHz), band 0 .. 15 (the full-mode runs above):
 
 | corner | | b0 | b1 | b2 | b3 | b4 | b5 | b6 | b7 | b8 | b9 | b10 | b11 | b12 | b13 | b14 | b15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | f | 2.369 | 2.613 | 2.863 | 3.118 | 3.381 | 3.652 | 3.931 | 4.222 | 4.524 | 4.840 | 5.171 | 5.519 | 5.887 | 6.278 | 6.695 | 7.141 |
-| tt | Kvco | 3.24 | 4.24 | 5.19 | 6.08 | 6.91 | 7.69 | 8.41 | 9.06 | 9.65 | 10.18 | 10.64 | 11.03 | 11.35 | 11.61 | 11.79 | 11.90 |
-| ss | f | 1.941 | 2.143 | 2.346 | 2.550 | 2.755 | 2.962 | 3.172 | 3.385 | 3.602 | 3.824 | 4.053 | 4.289 | 4.533 | 4.788 | 5.055 | 5.336 |
-| ss | Kvco | 2.60 | 3.32 | 3.96 | 4.52 | 5.00 | 5.40 | 5.73 | 5.99 | 6.19 | 6.33 | 6.43 | 6.49 | 6.50 | 6.49 | 6.45 | 6.38 |
-| ff | f | 2.779 | 3.065 | 3.363 | 3.673 | 3.998 | 4.338 | 4.696 | 5.075 | 5.477 | 5.906 | 6.364 | 6.858 | 7.392 | 7.972 | 8.607 | 9.308 |
-| ff | Kvco | 3.77 | 4.93 | 6.08 | 7.20 | 8.29 | 9.35 | 10.39 | 11.38 | 12.35 | 13.26 | 14.12 | 14.92 | 15.65 | 16.29 | 16.80 | 17.16 |
+| tt | f | 2.183 | 2.392 | 2.608 | 2.834 | 3.070 | 3.318 | 3.581 | 3.857 | 4.150 | 4.462 | 4.795 | 5.153 | 5.543 | 5.964 | 6.424 | 6.930 |
+| tt | Kvco | 2.70 | 3.50 | 4.28 | 5.05 | 5.81 | 6.54 | 7.27 | 7.97 | 8.64 | 9.27 | 9.88 | 10.47 | 11.02 | 11.54 | 12.02 | 12.44 |
+| ss | f | 1.827 | 2.001 | 2.180 | 2.364 | 2.552 | 2.746 | 2.950 | 3.159 | 3.376 | 3.604 | 3.843 | 4.095 | 4.364 | 4.648 | 4.953 | 5.281 |
+| ss | Kvco | 2.22 | 2.81 | 3.35 | 3.86 | 4.32 | 4.74 | 5.12 | 5.46 | 5.76 | 6.01 | 6.24 | 6.43 | 6.60 | 6.74 | 6.85 | 6.93 |
+| ff | f | 2.516 | 2.760 | 3.016 | 3.288 | 3.577 | 3.886 | 4.221 | 4.577 | 4.964 | 5.384 | 5.845 | 6.353 | 6.921 | 7.552 | 8.265 | 9.078 |
+| ff | Kvco | 3.02 | 3.97 | 4.91 | 5.87 | 6.84 | 7.83 | 8.85 | 9.87 | 10.92 | 11.98 | 13.05 | 14.13 | 15.23 | 16.33 | 17.41 | 18.43 |
 
-Kvco / f at 0.35 V over the bands that hold 3.2 to 4.8 GHz there: tt (bands 3..9) 1.95 to 2.15 /V, ss (6..14)
-1.28 to 1.81 /V, ff (1..7) 1.61 to 2.24 /V (the loop's bandwidth goes with Kvco / f: Kvco / N = (Kvco / f)
-fref). The band nearest each output frequency at vmid (about vdd / 2: 0.35, 0.3325, 0.3675 V) and the lock
-voltage in it, from these tables (linear between the table's points):
+Kvco / f at 0.35 V over the bands nearest 3.2 to 4.8 GHz there: tt (bands 4..10) 1.89 to 2.08 /V, ss (7..14)
+1.38 to 1.74 /V, ff (2..8) 1.63 to 2.20 /V (the 56 nm ring: tt 1.95 to 2.15, ss 1.28 to 1.81, ff 1.61 to
+2.24; the loop's bandwidth goes with Kvco / f: Kvco / N = (Kvco / f) fref). The band nearest each output
+frequency at vmid (about vdd / 2: 0.35, 0.3325, 0.3675 V) and the lock voltage in it, from these tables
+(linear between the table's points):
 
-| corner | 3.2 GHz: band, lock vc | 4.1 GHz | 4.8 GHz | half a band step / Kvco (worst) |
-|---|---|---|---|---|
-| tt | 3, 0.363 V | 7, 0.336 V | 9, 0.346 V | 22 mV |
-| ss | 7, 0.321 V | 11, 0.324 V | 14, 0.316 V | 19 mV |
-| ff | 1, 0.374 V | 4, 0.361 V | 6, 0.359 V | 29 mV |
+| corner | 3.2 GHz: band, lock vc | 4.1 GHz | 4.8 GHz |
+|---|---|---|---|
+| tt | 5, 0.331 V | 8, 0.344 V | 10, 0.351 V |
+| ss | 8, 0.321 V | 11, 0.351 V | 14, 0.330 V |
+| ff | 2, 0.384 V | 5, 0.375 V | 7, 0.371 V |
 
-So with the search at vmid the lock voltage stays within vmid +- 29 mV (0.30 to 0.40 V), inside the window,
-at every corner and word. The model (benches/model/run.sh CORNER on this ring, build/model/CORNER: w12p8.txt,
-on.txt, w19p2.txt) locked at words 12.8 / 16.4 / 19.2 in bands 4 / 7 / 9 at 0.323 / 0.337 / 0.346 V (tt),
-8 / 12 / 14 at 0.288 / 0.292 / 0.316 V (ss) and 1 / 4 / 6 at 0.375 / 0.362 / 0.360 V (ff): at ss one band above
-the table's choice at two words, 8 and 12 mV inside the window's low end. In kcsim's series (ss, word 16.4) the
-held filter voltage moved between 0.287 and 0.364 V during the search (hold = 1, vmid 0.334 V), so the search
-sees the ring up to about 7% away from its vmid frequency, a band step: that hold error, not the table, sets
-the worst lock voltage here. The tuning curves: scripts/plot_tuning.sh from these runs (not redrawn here).
+The model (`signoff sim signoff/kiloclock.toml model --corner C`, its own fit of this ring, 2026-12-22)
+locked at words 12.8 / 16.4 / 19.2 in bands 5 / 8 / 10 at 0.332 / 0.344 / 0.351 V (tt) and 8 / 11 / 14 at
+0.321 / 0.351 / 0.330 V (ss), the table's choices; MODEL_FF_LOCK. The tuning-curve plots
+(docs/plots/tuning_CORNER.png) are still those of the 56 nm ring (not redrawn here).
