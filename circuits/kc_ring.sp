@@ -106,7 +106,9 @@
 *     0.42 V) 7.607 / 5.635 / 10.22 GHz, worst overlap 9.10 / 8.80 / 8.33% (bands 0/1) at tt / ss / ff
 *     (rows: at most 3.2 GHz, at least 4.8 GHz, at least 5%). Kvco at 0.35 V (both inputs): tt 2.70..12.44,
 *     ss 2.22..6.93, ff 3.02..18.43 GHz/V over the bands; Kvco/f 1.89..2.08 /V (tt, bands 4..10), 1.38..1.74
-*     (ss, 7..14), 1.63..2.20 (ff, 2..8) over the bands nearest 3.2..4.8 GHz at 0.35 V.
+*     (ss, 7..14), 1.63..2.20 (ff, 2..8) over the bands nearest 3.2..4.8 GHz at 0.35 V. The sign-off runs
+*     (signoff sim signoff/kiloclock.toml osc --corner C, default mode) give the same three rows to every
+*     digit printed.
 *   Duty bench (signoff sim signoff/kiloclock.toml duty --corner C; 4.8 GHz, 20 seeds, kc_buf into 50 fF):
 *     mean -/+ 3 sigma 49.57 / 50.76% (tt, band 10), 49.33 / 50.68% (ss, band 14), 49.76 / 50.96% (ff,
 *     band 8); into 100 fF 49.58 / 50.76, 49.21 / 50.55, 49.73 / 50.94% (rows: 46 to 54%).
@@ -118,6 +120,9 @@
 *     4.1 GHz at 0.35 V: 8 / 11 / 6): 1/f^2 part at 1 MHz -93.7 / -91.7 / -95.5 dBc/Hz at 4.15 / 4.10 /
 *     4.22 GHz for 1.21 / 0.90 / 1.68 mW of ring power (FoM 165.2 / 164.4 / 165.8 dB), flicker corners
 *     432 / 216 / 818 kHz (docs/noise.md, The ring's phase noise).
+*   Loop bench at ff (signoff sim signoff/kiloclock.toml loop --corner ff, word 16.4, 40 cycles from R3, its
+*     own fit): locked in band 5 at V0 0.375 V, ring_mw 1.718 (the stretch budget 2.0 mW), spe 3.21 ps,
+*     model_agreement 17.83%; the transient 72,839 steps, the bench 1473 CPU-s with its fit.
 *
 * Transistor count: 32 (stages and latches, single gates) + 30 (15 footers, each a 2-high stack) + 4
 *   (segment switches) + 16 (bit inverters) + 32 (band capacitors) + 8 (plate drivers) = 122 (the 56 nm

@@ -92,8 +92,10 @@ capacitors, footers in 2-high stacks; its header) over the control window 0.28 t
 | tt, full mode | 2.037 | 7.607 | 9.10 (0/1) | 437 | 55.0 | 137 |
 | ss, full mode | 1.696 | 5.635 | 8.80 (0/1) | 432 | 55.1 | 135 |
 | ff, full mode | 2.360 | 10.22 | 8.33 (0/1) | 530 | 55.0 | 144 |
-SIGNOFF_ROWS
-| ss, the planted fault layout_ring_band_array_routes (default mode, a patched netlist) | 1.521 | **4.633** | 9.07 (0/1) | | | |
+| tt, `signoff sim signoff/kiloclock.toml osc --corner tt` (OSC_JOBS=1), 800f617, 01:08 UTC | 2.037 | 7.607 | 9.10 (0/1) | 437 | 55.0 | 54 |
+| ss, the same, 01:09 UTC | 1.696 | 5.635 | 8.80 (0/1) | 256 | 55.1 | 53 |
+| ff, the same, 01:10 UTC | 2.360 | 10.22 | 8.33 (0/1) | 530 | 55.0 | 58 |
+| ss, the planted fault layout_ring_band_array_routes: `signoff sim ... osc --corner ss` on a copy of 800f617 with the patch applied (OSC_JOBS=1), 01:10 UTC: range_high missed | 1.521 | **4.633** | 9.07 (0/1) | | | |
 | the 56 nm ring before (107 transistors; full mode, c44cd7c, 2026-12-20): tt | 2.199 | 7.765 | 10.44 (0/1) | 848 | 55.0 | 207 |
 | the 56 nm ring before: ss | 1.790 | 5.649 | 10.01 (0/1) | 617 | 55.1 | 207 |
 | the 56 nm ring before: ff | 2.596 | 10.35 | 9.93 (0/1) | 1040 | 55.0 | 223 |
@@ -104,7 +106,8 @@ kc_ring's device lines (byte for byte those of commit dfb0408, whose header was 
 kc_buf and kc_div, 2026-12-22 00:31 to 00:37 UTC, three runs side by side. The sign-off lines: `signoff sim
 signoff/kiloclock.toml osc --corner C` on the commit named there. The fault line: the same default run with
 the patch's 8 route capacitors (10 fF x wirescale x cspread on each ring node) added, 00:35 UTC: range_high
-catches it (4.633 against 4.8 GHz; 4.64 on the 56 nm ring). Margins: fmax 17.4% above 4.8 GHz at ss, fmin
+catches it (4.633 against 4.8 GHz; 4.64 on the 56 nm ring), and so did the sign-off command on the patched copy
+(the fault line of the table). Margins: fmax 17.4% above 4.8 GHz at ss, fmin
 26.3% below 3.2 GHz at ff, the worst overlap 8.33% (ff, bands 0 and 1) against 5%. The band steps at the
 window's centre: 7.5 to 9.5% (tt), 6.5 to 9.6% (ss), 8.4 to 9.8% (ff).
 
@@ -134,5 +137,6 @@ frequency at vmid (about vdd / 2: 0.35, 0.3325, 0.3675 V) and the lock voltage i
 
 The model (`signoff sim signoff/kiloclock.toml model --corner C`, its own fit of this ring, 2026-12-22)
 locked at words 12.8 / 16.4 / 19.2 in bands 5 / 8 / 10 at 0.332 / 0.344 / 0.351 V (tt) and 8 / 11 / 14 at
-0.321 / 0.351 / 0.330 V (ss), the table's choices; MODEL_FF_LOCK. The tuning-curve plots
+0.321 / 0.351 / 0.330 V (ss), the table's choices, and 2 / 5 / 7 at 0.384 / 0.375 / 0.371 V (ff), the table's too; the loop bench at ff
+(`signoff sim signoff/kiloclock.toml loop --corner ff`) locked in band 5 at 0.375 V. The tuning-curve plots
 (docs/plots/tuning_CORNER.png) are still those of the 56 nm ring (not redrawn here).
