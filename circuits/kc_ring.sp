@@ -119,7 +119,9 @@
 *   Phase noise (the ring noise bench inside the model's fit, build/model/CORNER/ring_noise, the band nearest
 *     4.1 GHz at 0.35 V: 8 / 11 / 6): 1/f^2 part at 1 MHz -93.7 / -91.7 / -95.5 dBc/Hz at 4.15 / 4.10 /
 *     4.22 GHz for 1.21 / 0.90 / 1.68 mW of ring power (FoM 165.2 / 164.4 / 165.8 dB), flicker corners
-*     432 / 216 / 818 kHz (docs/noise.md, The ring's phase noise).
+*     432 / 216 / 818 kHz (docs/noise.md, The ring's phase noise). make ring-noise-check at tt (band 8):
+*     the walk of injected white noise within 0.5 dB of the ISF's prediction for the same records in all six
+*     cases (docs/noise.md, The ISF route against injected noise).
 *   Loop bench at ff (signoff sim signoff/kiloclock.toml loop --corner ff, word 16.4, 40 cycles from R3, its
 *     own fit): locked in band 5 at V0 0.375 V, ring_mw 1.718 (the stretch budget 2.0 mW), spe 3.21 ps,
 *     model_agreement 17.83%; the transient 72,839 steps, the bench 1473 CPU-s with its fit.

@@ -157,7 +157,7 @@ spare (ss 8.95 dB; 10.17 in CI's run of 698140d on the 56 nm ring: the ring's la
 `make ring-noise-check` (by hand, not CI; `CORNER=tt`, the default; about 59 CPU-minutes, one ngspice deck at a time
 unless RNC_JOBS says more) checks the method above with a known answer: white current noise of a known density
 is injected into the ring in transient, and the accumulated jitter of p1's edges is set against what the ISF
-predicts for that density. Schematic, pre-layout, tt (0.7 V, 25 C), band 7 at 0.35 V, the deck of the noise bench
+predicts for that density. Schematic, pre-layout, tt (0.7 V, 25 C), band 8 at 0.35 V (band 7 on the 56 nm ring), the deck of the noise bench
 itself (ring, kc_buf with its load, kc_div's input stage, the wire loads: the bench's common.inc, used as it is).
 
 ### Method
@@ -199,57 +199,45 @@ itself (ring, kc_buf with its load, kc_div's input stage, the wire loads: the be
 
 ### Figures
 
-`RNC_JOBS=2 make ring-noise-check CORNER=tt` (benches/model/ring_noise_check.sh as committed), 2026-12-21
-01:04-01:36, 31.9 minutes wall, CPU 58.9 + 0.3 minutes (user + system, the whole check with its ISF run); an
-earlier run of the same settings (23:53-00:53, one deck at a time, 58.2 + 0.3 CPU-minutes, the script before its
-ratio_run_db line) printed the same figures to every digit. Figures in ps: the accumulated jitter
-over 100 cycles; nominal density S, and S as read back from the injected current (windows of one period, both
-seeds); "formula" is sqrt(100 c_pred) (kcmeas isfjit), "ISF on the runs' noise" the same estimator on the ISF's
-prediction for the very currents injected (kcmeas accjit --current); corr: measured against predicted increments
-over 16 cycles.
+The 20 nm ring of issue 26: `RNC_JOBS=2 make ring-noise-check CORNER=tt` (benches/model/ring_noise_check.sh as
+committed in dfb0408, the ring's device lines of that commit), 2026-12-22 00:56-01:24 UTC, 27.4 minutes wall, CPU
+47.4 + 0.1 minutes (user + system, the whole check with its ISF run), two decks at a time beside one loop bench.
+Figures in ps: the accumulated jitter over 100 cycles; nominal density S, and S as read back from the injected
+current (windows of one period, both seeds); "formula" is sqrt(100 c_pred) (kcmeas isfjit), "ISF on the runs'
+noise" the same estimator on the ISF's prediction for the very currents injected (kcmeas accjit --current); corr:
+measured against predicted increments over 16 cycles.
 
 | injected | S (A^2/Hz) | S read back | measured | formula | ratio (dB) | ISF on the runs' noise | ratio_run (dB) | corr |
 |---|---|---|---|---|---|---|---|---|
-| into p1 | 8e-20 | 8.55e-20 | 9.18 | 8.51 | +0.66 | 9.25 | -0.07 | 0.975 |
-| into vsr | 8e-20 | 8.55e-20 | 11.13 | 8.43 | +2.41 | 11.30 | -0.14 | 0.997 |
-| vsr to p1 | 8e-20 | 8.55e-20 | 6.04 | 7.33 | -1.68 | 5.86 | +0.27 | 0.975 |
-| into p1 | 7.2e-19 | 7.70e-19 | 26.20 | 25.52 | +0.23 | 26.21 | -0.00 | 0.954 |
-| into vsr | 7.2e-19 | 7.70e-19 | 32.72 | 25.30 | +2.23 | 33.67 | -0.25 | 0.991 |
-| vsr to p1 | 7.2e-19 | 7.70e-19 | 20.56 | 21.99 | -0.58 | 17.44 | +1.43 | 0.958 |
+| into p1 | 8e-20 | 8.89e-20 | 9.39 | 8.89 | +0.47 | 9.39 | +0.00 | 0.985 |
+| into vsr | 8e-20 | 8.89e-20 | 11.69 | 8.90 | +2.38 | 11.79 | -0.07 | 0.997 |
+| vsr to p1 | 8e-20 | 8.89e-20 | 7.95 | 7.91 | +0.04 | 7.87 | +0.08 | 0.990 |
+| into p1 | 7.2e-19 | 8.00e-19 | 27.27 | 26.66 | +0.19 | 27.72 | -0.14 | 0.972 |
+| into vsr | 7.2e-19 | 8.00e-19 | 34.32 | 26.69 | +2.19 | 35.15 | -0.21 | 0.993 |
+| vsr to p1 | 7.2e-19 | 8.00e-19 | 27.66 | 23.74 | +1.33 | 26.17 | +0.48 | 0.976 |
 
-The effective ISFs (the bench's, 4096 phases, the PWL's sinc^4 weighing): rms 0.328 (p1), 0.325 (vsr) and 0.282
-(p1 - vsr), qmax 44.69 fC, period 236.81 ps.
+The effective ISFs (the bench's, 4096 phases, the PWL's sinc^4 weighing): rms 0.321 (p1), 0.322 (vsr) and 0.286
+(p1 - vsr), qmax 43.01 fC, period 240.77 ps (4.153 GHz).
 
 What it shows:
 - **The ring answers its ISF.** Against the ISF applied to the very noise injected, the measured walk agrees within
-  0.3 dB in five of the six cases, at both densities (nine times apart: the response is linear in the density), and
-  the increments follow the prediction with a correlation of 0.95 to 0.997. The one case off by more is the source
-  between vsr and p1 at the higher density, +1.4 dB: there the current, 0.3 mA rms in each 4 ps sample, is drawn
-  from the rail that all eight stages' nmos share, a fifth of the ring's 1.7 mA; at the lower density the same
-  case agrees within 0.3 dB (why the rail at that current departs was not traced further). The correlation is
-  0.95 to 0.98 where Gamma varies over the cycle (p1, p1 - vsr) and 0.99 or more into vsr, whose ISF is nearly
-  flat: the ISF from 20 kicks into p1 (10 into vsr), joined linearly, leaves part of one record's walk
-  unexplained (not traced further), while the walk's size, which the estimate uses, comes out within 0.3 dB.
-- **The formula against the measured jitter: +2.4 to -1.7 dB, and that spread is the noise records', not the
-  ring's.** The ISF applied to the runs' own noise differs from the formula by +0.7 / +2.6 / -2.0 dB (p1 / vsr /
-  vsr to p1) at 8e-20 and +0.2 / +2.5 / -2.0 dB at 7.2e-19: nearly the same at both densities, because both use
-  the same two records, scaled (p1's, whose ISF varies over the cycle, moves more: the records meet its ISF at
-  phases that follow each run's own walk). Those two
-  records of 200 periods carry, at the scale of several periods, more charge than their density says (read back
-  over windows of 8 periods they show 1.1e-19 and 1.2e-19 A^2/Hz for the nominal 8e-20, where a window of one
-  period reads 8.3e-20 and 8.7e-20), and vsr's flat ISF takes exactly that slow part. With two runs of 200
-  periods the estimator's own spread (simulated on a pure random walk with such records: 25% one sigma on c,
-  about 1 dB) allows it. The review's claim of agreement within 1 dB in every case against the formula was not
-  reproduced with this many cycles; four times the records (about 4 CPU-hours) would halve the spread. Against the
-  ISF on the runs' own noise, which removes it, five cases of six are within 0.3 dB.
+  0.5 dB in all six cases (within 0.21 dB in five), at both densities (nine times apart: the response is linear in
+  the density), and the increments follow the prediction with a correlation of 0.97 to 0.997. The case furthest
+  off is again the source between vsr and p1 at the higher density, +0.48 dB (+1.43 dB on the 56 nm ring).
+- **The formula against the measured jitter: +0.0 to +2.4 dB, the noise records' spread, not the ring's**: the ISF
+  applied to the runs' own noise differs from the formula by nearly the same amounts (into vsr +2.4 / +2.4 dB at the
+  two densities), because both densities use the same two records, scaled; with two runs of 200 periods the
+  estimator's own spread is about 1 dB (25% one sigma on c, simulated on a pure random walk with such records).
+- The 56 nm ring's run of this check (2026-12-21, band 7, the runs before issue 26): ratio_run within 0.3 dB in
+  five cases of six and +1.43 dB in the sixth; ratio against the formula +2.4 to -1.7 dB.
 - So the ISF route of the noise bench (ring_pn_dbc_hz_1mhz, and the model's ring noise from it) is confirmed at tt
-  to a few tenths of a dB for white noise into a stage node and into the rail; ss and ff were not run.
+  on the 20 nm ring to within 0.5 dB for white noise into a stage node and into the rail; ss and ff were not run.
 
 ### The ring's figure of merit and the kit's channel noise
 
-The check's own run of the noise bench (tt, band 7, 0.35 V, the bench's default settings): L(1 MHz) = -93.67 dBc/Hz
-(the 1/f^2 part) at 4.2229 GHz for 1222 uW of ring power: FoM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW) =
-165.3 dB (the fit's settings gave 165.5 dB, above). Abidi's
+The check's own run of the noise bench (tt, band 8, 0.35 V, the bench's default settings, the 20 nm ring): L(1 MHz)
+= -93.55 dBc/Hz (the 1/f^2 part) at 4.1533 GHz for 1209 uW of ring power: FoM = -L + 20 log10(f0 / 1 MHz) - 10
+log10(P / 1 mW) = 165.1 dB (the fit's settings gave 165.2 dB, above; the 56 nm ring 165.3 dB in its check). Abidi's
 bound for rings of inverters ("Phase noise and jitter in CMOS ring oscillators", IEEE JSSC 2006, the section on the
 figure of merit), L >= 7.33 (kT / P) (f0 / df)^2, is -10 log10(7.33 kT / 1 mW) = 165.2 dB at 25 C: the ring sits at
 it. That bound takes the long-channel channel noise, gamma = 2/3. The kit's own, measured here (`bash
