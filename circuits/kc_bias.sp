@@ -3,8 +3,8 @@
 *
 * Ports
 *   iref   input: the SoC sources 10 uA into this pin (the IP's only reference current).
-*   ibcp   output: sinks 40 uA from kc_cp's ibias pin (a pmos diode there); 10 uA before the issue "A clock
-*          for a real clock tree" (kc_cp's header: the pump's B1 reference runs at 40 uA for matching).
+*   ibcp   output: sinks 40 uA from kc_cp's ibias pin (a pmos diode there; kc_cp's header: the pump's B1
+*          reference runs at 40 uA for matching).
 *   ibdac  output: sinks 10 uA from kc_dac's iref pin.
 *   ibcmp  output: sinks 10 uA from kc_cmp's ib pin.
 *   hold, holdb  from the logic (full swing, holdb = not hold): hold = 1 switches the vmid divider on.
@@ -15,43 +15,39 @@
 *   vss    ground.
 *
 * Topology
-*   A self-biased cascode nmos mirror. The reference pair is Nsr (current source) under Ncr
-*   (cascode); both gates sit at iref, which is the drain of Ncr, so one diode connection biases
-*   both and no second bias current is needed. Ncr runs at a far lower current density than Nsr
-*   (8x the fins at a quarter of the length), so its Vgs is about 0.15 V below Nsr's and Nsr keeps
-*   a drain-source voltage of about 0.15 V (tt): enough to be in saturation. Each output is the
-*   same pair (1:1), so the three outputs copy the reference with their source devices at the
-*   same drain voltage as the reference's; the cascode holds that drain voltage against the pin
-*   voltage each consumer presents (a pmos diode: vdd - |vgs|, 0.25 to 0.45 V over corners).
+*   A cascoded nmos mirror with resistor-degenerated sources, every transistor one 20 nm gate (the kit's only
+*   gate length, ASAP7 design rule GATE.W.1; no stacks). Reference: iref - Ncr (cascode, a diode: gate and drain
+*   at iref) - mr - Nsr (source, a diode: gate and drain at mr) - sr - Rsr - vss. Each output: pin - Nco (gate
+*   iref) - mo - Nso (gate mr) - so - Rso - vss. An output's cascode is the reference's cascode at the same
+*   current density, so mo sits where mr sits and the output source sees the reference source's drain voltage,
+*   which is its own Vgs: every source is in saturation by construction (Vds = Vgs of a diode), at any corner.
+*   The cascode holds mo against the pin voltage each consumer presents (a pmos diode: vdd - |vgs|; 0.37 to 0.47 V
+*   in the pump bench's saturation deck, every corner; the interface allows 0.25 to 0.45 V).
+*   The ratios: ibcp is 4:1 (Nso1 four times Nsr's fins over a quarter of Rsr, Nco1 four times Ncr's fins), ibdac
+*   and ibcmp 1:1 (Nso2, Nso3, Nco2, Nco3 of Nsr's and Ncr's sizes over Rsr's value). Every resistor is
+*   value*{rspread}, so the global spread moves every output alike and the ratios rest on the resistors' ratio.
 *
 * Sizes and why
-*   Nsr, Nso2, Nso3: nmos_rvt l=960n nfin=128, Nso1 four of them (512 fins: 40 uA for the pump); Ncr, Nco2,
-*     Nco3: nmos_slvt l=20n nfin=32, Nco1 128 fins (the issue "A clock for a
-*     real clock tree", repair 2: saturation margins). Before: nmos_lvt l=1280n 32 fins under nmos_lvt l=20n
-*     32 fins. That source ran at a high current density (Vdsat 0.35 V at ss, BSIM-CMG's vdssat) and sat
-*     below its saturation voltage at every corner (Vds - Vdsat -82 / -114 / -56 mV at tt / ss / ff, the pump
-*     bench's DC deck, benches/pump/sat_deck.sh, on the circuits of d2ad2c9), and the pump output's cascode
-*     Nco1 at its compliance edge at ss (-2 mV). In the self-biased pair Nsr's Vds is Vgs(Nsr) - Vgs(Ncr):
-*     a lower density lowers Nsr's Vdsat, rvt raises Vgs(Nsr) (the same Vdsat at 60 mV more Vgs) and an slvt
-*     cascode lowers Vgs(Ncr), so the difference covers Nsr's Vdsat with margin. Margins as built (scratch DC
-*     runs with the new kc_cp, control voltage 0.30 V; every output within 0.08 % of its 40 / 10 / 10 uA): sources
-*     +54 / +26 / +74 mV, cascodes +88 / +40 / +118 mV (Ncr), Nco1 (the pump's pin) +93 / +56 / +134 mV. Tried:
-*     64 fins l=640n lvt with the slvt cascodes -7 / -33 / +12 mV; 128 fins l=320n lvt -0.2 / -21 / +16 mV with
-*     the outputs 0.2 to 0.6 % off 10 uA (shorter, less output resistance); 64 fins l=640n rvt +58 / +31 /
-*     +77 mV. The area (nfin x L) is three times that of before (122880 against 40960 fin-nm) because the
-*     lower density raises gm / I (21.6 against 11.6 /V at tt, 16.6 against 8.7 at ss): the outputs' current
-*     mismatch, sigma_Vt x gm / I, stays about the same (an estimate: 0.66 % x 1.86 / sqrt(3) = 0.71 % at
-*     tt for the pump-to-DAC ratio's kc_bias part; the DAC mismatch bench's figures: docs/calibration.md).
-*     iref (the SoC's pin) sits at about 0.37 / 0.36 / 0.37 V (Vds of Nsr + Vgs of Ncr), 0.40 / 0.42 / 0.38 V
-*     before. rvt sources and slvt cascodes leak into nothing: every device here carries the reference.
-*   (Before this repair, from the issue "Analog margins": the outputs' mismatch sets the pump-to-DAC current
-*     ratio that the DAC's trim has to cover; at 4 fins, l=80n that ratio had 7.9 % sigma, 0.66 % at 32 fins
-*     l=1280n (benches/dac/mismatch.sh tt, 30 seeds, mismatch on kc_bias alone, 2026-12-19); a longer device
-*     alone (4 fins l=1280n) put iref at 0.77 V, above the supply; a smaller cascode (8 or 16 fins) left the
-*     output current 0.3-0.7 % lower at a 0.2 V pin.)
-*   Measured before this repair (first design, benches/pfdcp/pump_dc.sp, tt): 9.95 / 9.99 / 10.03 uA into a 0.25 / 0.35 / 0.45 V
-*   pin. As built (operating point, kc_bias alone, outputs at 0.32 / 0.35 / 0.40 V, 2026-12-19): 9.983 /
-*   9.990 / 9.999 uA at tt, 9.963 / 9.980 / 9.995 at ss, 9.988 / 9.994 / 10.000 at ff.
+*   Nsr, Nso2, Nso3: nmos_rvt l=20n nfin=2048, Nso1 nfin=8192; Rsr = Rso2 = Rso3 = 6 kOhm, Rso1 1.5 kOhm
+*     (I R = 60 mV at tt, 72 mV at ss). The outputs' current mismatch (the pump-to-DAC current ratio that the
+*     DAC's trim covers) is the source's sigma_Vt x gm/I / (1 + gm R): the fins give the area (2048 fins at 20 nm:
+*     sigma_Vt 0.33 mV by the design note "Mismatch and noise", section Mismatch) and the degeneration divides the
+*     offset's effect by 1 + gm R. That ratio's kc_bias part: 0.461 % sigma at tt (benches/dac/mismatch.sh tt, 30
+*     seeds, KC_MM_BLOCKS=kc_bias; 0.506 % with the sources before this issue, nmos_rvt l=960n nfin=128, the same
+*     bench and seeds). rvt, at about 5 nA a fin, for a Vgs that leaves iref below 0.45 V with the degeneration
+*     and the cascode's Vgs: iref (Vgs(Ncr) + Vgs(Nsr) + I R) 0.394 / 0.312 / 0.439 V at tt / ss / ff. 1024 fins
+*     put iref at 0.445 V at ff (5 kOhm), 8 kOhm at 0.469 V; lvt and slvt sources at these densities sat below
+*     their Vdsat (BSIM-CMG's vdssat at 125 C, 0.1 V or more, above the diode's Vgs).
+*   Ncr, Nco2, Nco3: nmos_slvt l=20n nfin=32, Nco1 nfin=128: the lowest Vgs of the kit's flavours at about
+*     0.3 uA a fin (iref's headroom), still above its own Vdsat as a diode (Ncr +17.6 mV at ss; 64 fins: the
+*     same margin but the ibdac output 0.36 % high at 0.48 V at ss; 128 fins: Ncr below its Vdsat).
+*   Outputs (operating points, kc_bias alone, 10 uA into iref, each output into a source at the pin voltage;
+*     scratch DC runs here, 2026-12-22, on this netlist): ibdac and ibcmp 9.987 / 9.996 / 10.000 / 10.004 /
+*     10.006 uA at tt for a pin at 0.30 / 0.35 / 0.40 / 0.45 / 0.48 V, 9.996 / 10.009 / 10.018 / 10.025 / 10.028
+*     at ss, 9.981 / 9.993 / 9.998 / 10.001 / 10.002 at ff; ibcp four times these within 0.01 %: every output
+*     within 0.3 % of nominal from 0.30 to 0.48 V at every corner (the sources before this issue: within 0.17 %).
+*   Saturation margins (Vds - Vdsat less 3 sigma of the device's own mismatch; the pump bench's saturation deck,
+*     benches/pump/README.md "Saturation margins", with the consumers' real pins): see that README's table.
 *
 * vmid (band-search hold)
 *   vdd - Nvp (pmos_rvt, gate holdb) - vt - Rv1 - vmid - Rv2 - vb - Nvn (nmos_rvt, gate hold) - vss.
@@ -71,27 +67,35 @@
 * Measured (benches/lf/run.sh CORNER, tt / ss / ff): vmid 0.353 / 0.334 / 0.372 V while on (vdd/2 = 0.350 /
 *   0.3325 / 0.3675 V), output resistance 573 / 715 / 450 Ohm, power while on 215 / 156 / 301 uW (the
 *   divider, during the band search only); off, vmid sits at 0.350 / 0.381 / 0.367 V on the keeper.
-*   Local nets mr, mo1..3, vt, vb carry the wire load cw. 10 transistors (unchanged). Port list unchanged;
-*   output currents 40 uA on ibcp (10 uA before), 10 uA on ibdac and ibcmp; vmid and its keeper unchanged.
+*   Local nets mr, mo1..3, sr, so1..3, vt, vb carry the wire load cw. 10 transistors, every one l=20n, no
+*   stacks (before this issue also 10, four of them l=960n); 4 resistors. Port list unchanged.
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_bias iref ibcp ibdac ibcmp hold holdb vmid vdd vss
-* reference: self-biased cascode, gate of both devices at iref
-Nsr  mr   iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
+* reference: cascode diode over source diode over the degeneration resistor
 Ncr  iref iref mr  vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-* output to the charge pump
-Nso1 mo1  iref vss vss nmos_rvt l=960n nfin=512 asej={512*aj} adej={512*aj}
+Nsr  mr   mr   sr  vss nmos_rvt l=20n nfin=2048 asej={2048*aj} adej={2048*aj}
+Rsr  sr   vss {6k*rspread}
+* output to the charge pump (4:1)
 Nco1 ibcp iref mo1 vss nmos_slvt l=20n nfin=128 asej={128*aj} adej={128*aj}
-* output to the DAC
-Nso2 mo2  iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
+Nso1 mo1  mr   so1 vss nmos_rvt l=20n nfin=8192 asej={8192*aj} adej={8192*aj}
+Rso1 so1  vss {1.5k*rspread}
+* output to the DAC (1:1)
 Nco2 ibdac iref mo2 vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-* output to the comparator
-Nso3 mo3  iref vss vss nmos_rvt l=960n nfin=128 asej={128*aj} adej={128*aj}
+Nso2 mo2  mr   so2 vss nmos_rvt l=20n nfin=2048 asej={2048*aj} adej={2048*aj}
+Rso2 so2  vss {6k*rspread}
+* output to the comparator (1:1)
 Nco3 ibcmp iref mo3 vss nmos_slvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nso3 mo3  mr   so3 vss nmos_rvt l=20n nfin=2048 asej={2048*aj} adej={2048*aj}
+Rso3 so3  vss {6k*rspread}
 Cw_mr  mr  vss {cw}
 Cw_mo1 mo1 vss {cw}
 Cw_mo2 mo2 vss {cw}
 Cw_mo3 mo3 vss {cw}
+Cw_sr  sr  vss {cw}
+Cw_so1 so1 vss {cw}
+Cw_so2 so2 vss {cw}
+Cw_so3 so3 vss {cw}
 * vmid divider, on only while hold = 1
 Nvp  vt   holdb vdd vdd pmos_rvt l=20n nfin=64 asej={64*aj} adej={64*aj}
 Rv1  vt   vmid {1k*rspread}

@@ -81,7 +81,7 @@ else
   [ -s "$SPICE_USERINIT_DIR/.spiceinit" ] || fail "no (or an empty) $SPICE_USERINIT_DIR/.spiceinit: run 'make spiceinit'"
 fi
 mkdir -p "$dir"; dir=$(cd "$dir" && pwd); cd "$dir"
-rm -rf seed_* nominal.* sat.* sat_devices.md cpu.txt solver_retries.txt stats.* figures.txt
+rm -rf seed_* nominal.* sat.* sat_seed_* sat_devices.md cpu.txt solver_retries.txt stats.* figures.txt
 
 if [ -n "${SIGNOFF_HEADER:-}" ]; then header=$SIGNOFF_HEADER
 else bash "$root/scripts/header.sh" "$corner" > header.sp; header=$dir/header.sp; fi
@@ -114,6 +114,18 @@ win_lo=0.28 win_hi=0.42
 case $corner in tt) vlock_sat=0.3370 ;; ss) vlock_sat=0.3243 ;; ff) vlock_sat=0.3620 ;; *) vlock_sat= ;; esac
 vlock_sat=${KC_PUMP_VLOCK:-$vlock_sat}
 [ -n "$vlock_sat" ] || fail "no lock voltage for corner $corner: set KC_PUMP_VLOCK"
+# The top of the window over which every source and cascode must hold 3 sigma of its own mismatch above Vdsat
+# (sat3_*; the raw figures sat_* stay over the whole window). At ss 0.37 V, not 0.42: at 0.665 V and 125 C the
+# kit's pmos Vdsat stays above about 0.11 V at any size, so the up stack (switch, source, cascode) needs about
+# 0.28 V with its margins and 0.42 V leaves 0.245 V (docs/failures/pump-headroom-ss.md); the ss lock voltages over
+# words 12.8 / 16.4 / 19.2 are 0.288 / 0.324 / 0.352 V (kcsim's band search on the ss fit, benches/pump/README.md),
+# 18 mV below 0.37 V. KC_PUMP_VTOP overrides it.
+case $corner in ss) vtop_sat=0.37 ;; *) vtop_sat=$win_hi ;; esac
+vtop_sat=${KC_PUMP_VTOP:-$vtop_sat}
+# KC_PUMP_SAT_SEEDS=N (by hand; 0, off, unless set): the saturation deck also on the first N seeds' netlists (the
+# draws of the spe figures), cases c1t16 and c0t16 over [win_lo, vtop_sat] and the lock voltage: sat_seed_* below
+sat_seeds=${KC_PUMP_SAT_SEEDS:-0}
+[[ "$sat_seeds" =~ ^[0-9]+$ ]] && [ "$sat_seeds" -le "$nseeds" ] || fail "KC_PUMP_SAT_SEEDS must be a whole number from 0 to the seeds ($nseeds)"
 
 # an instance line from the subcircuit's port list (a port that the map does not name is an error;
 # scripts/netlist.sh, shared with the model's fit)
@@ -230,14 +242,28 @@ done
 # the saturation margins: one DC deck, run beside the others
 sat_one() {
   rm -f sat.txt
-  bash "$here/sat_deck.sh" "$src" "$header" sat.sp "$dir/sat.txt" "$win_lo" "$win_hi" "$vlock_sat" 2> sat.deck.err \
+  bash "$here/sat_deck.sh" "$src" "$header" sat.sp "$dir/sat.txt" "$win_lo" "$win_hi" "$vlock_sat" "$vtop_sat" 2> sat.deck.err \
     || { echo "the saturation deck could not be written: $(head -n 1 sat.deck.err)" > sat.failed; return 1; }
   sim sat || return 1
-  "$kcmeas" sat --table sat.txt --vlo "$win_lo" --vhi "$win_hi" --vlock "$vlock_sat" --up kc_cp.npca --dn kc_cp.nnca \
-    --report sat_devices.md > sat.m 2> sat.m.err || { echo "kcmeas sat failed: $(head -n 1 sat.m.err)" > sat.failed; return 1; }
+  "$kcmeas" sat --table sat.txt --vlo "$win_lo" --vhi "$win_hi" --vtop "$vtop_sat" --vlock "$vlock_sat" --up kc_cp.npca \
+    --dn kc_cp.nnca --report sat_devices.md > sat.m 2> sat.m.err || { echo "kcmeas sat failed: $(head -n 1 sat.m.err)" > sat.failed; return 1; }
+}
+sat_seed() {  # sat_seed S: the saturation deck on seed S's netlist, the two csel cases over [win_lo, vtop_sat]
+  local b=sat_seed_$1
+  rm -f "$b.txt"
+  bash "$here/sat_deck.sh" "$dir/seed_$1.net.sp" "$header" "$b.sp" "$dir/$b.txt" "$win_lo" "$vtop_sat" "$vlock_sat" "$vtop_sat" \
+    "c1t16 c0t16" 2> "$b.deck.err" || { echo "the saturation deck of seed $1 could not be written: $(head -n 1 "$b.deck.err")" > "$b.failed"; return 1; }
+  sim "$b" || return 1
+  "$kcmeas" sat --table "$b.txt" --vlo "$win_lo" --vhi "$vtop_sat" --vlock "$vlock_sat" --up kc_cp.npca --dn kc_cp.nnca \
+    --report "${b}_devices.md" > "$b.m" 2> "$b.m.err" || { echo "kcmeas sat failed on seed $1: $(head -n 1 "$b.m.err")" > "$b.failed"; return 1; }
 }
 sat_one &
 n=1; if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
+for s in $(seq 1 "$sat_seeds"); do
+  [ "$sat_seeds" -gt 0 ] || break
+  sat_seed "$s" &
+  n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
+done
 run_one nominal "$src" "$nominal_dts" &
 n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 for s in $seeds; do
@@ -245,11 +271,12 @@ for s in $seeds; do
   n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 done
 wait
-for f in sat nominal $(printf 'seed_%s ' $seeds); do
+sat_seed_list=$( [ "$sat_seeds" -gt 0 ] && printf 'sat_seed_%s ' $(seq 1 "$sat_seeds") || true)
+for f in sat $sat_seed_list nominal $(printf 'seed_%s ' $seeds); do
   [ ! -f "$f.failed" ] || fail "$(cat "$f.failed")"
   [ -f "$f.m" ] || fail "no figures for $f"
 done
-cat sat.cpu nominal.cpu $(printf "seed_%s.cpu " $seeds) > cpu.txt
+cat sat.cpu $(for f in $sat_seed_list; do printf '%s.cpu ' "$f"; done) nominal.cpu $(printf "seed_%s.cpu " $seeds) > cpu.txt
 cpu=$(awk '{ s += $1 + $2 } END { printf "%.1f", s }' cpu.txt)
 
 # ---- nominal: offset, gain, reset, linearity through zero (charges a period from kcmeas windows)
@@ -294,6 +321,20 @@ spe3=$(awk -v lo="$(fig stats.m low)" -v hi="$(fig stats.m high)" 'BEGIN { a = l
            sat_min_mv_bias sat_lock_mv_bias sat_neg_bias sat_min_mv sat_lock_mv sat_neg; do
     echo "$k = $(fig sat.m $k)"
   done
+  echo "# against 3 sigma of each device's own mismatch (15 mV sqrt(20 nm / (nfin L))), over $win_lo .. $vtop_sat V"
+  for k in vtop_v sat3_min_mv_cp sat3_neg_cp sat3_min_mv_bias sat3_neg_bias sat3_min_mv_dac sat3_neg_dac sat3_min_mv sat3_neg; do
+    echo "$k = $(fig sat.m $k)"
+  done
+  if [ "$sat_seeds" -gt 0 ]; then
+    # over the seeds' draws (no 3 sigma taken off: each seed is a draw): the smallest margin of each block over
+    # the seeds, the seeds with a pump or bias device below its Vdsat
+    echo "# over seeds 1..$sat_seeds (their draws on kc_pfd, kc_cp, kc_bias), cases c1t16 and c0t16, $win_lo .. $vtop_sat V"
+    echo "sat_seeds = $sat_seeds"
+    for b in cp bias; do
+      echo "sat_seed_min_mv_$b = $(for f in $sat_seed_list; do fig "$f.m" "sat_min_mv_$b"; done | sort -g | head -n 1)"
+    done
+    echo "sat_seed_neg = $(for f in $sat_seed_list; do echo "$(fig "$f.m" sat_neg_cp) $(fig "$f.m" sat_neg_bias)"; done | awk '$1 + $2 > 0 { n++ } END { print n + 0 }')"
+  fi
   echo "cpu_s = $cpu"
 } > figures.txt
 cat figures.txt

@@ -1,7 +1,10 @@
 // test_sat: known-answer tests of `kcmeas sat` (meas/sub_sat.cpp), the saturation margins and the pump's
 // currents at the window's ends and the lock voltage. Usage: test_sat --kcmeas PATH/kcmeas. Last line
 // "N passed, M failed".
+#include <cmath>
+#include <sstream>
 #include <string>
+#include <vector>
 
 #include "testlib.h"
 
@@ -9,12 +12,13 @@ using namespace kct;
 
 namespace {
 
-// one row: case, mV, block, device, role, vds, vdsat, ids
+// one row: case, mV, block, device, role, vds, vdsat, ids, gm, gds, nfin, l (nm)
 std::string row(const std::string& cs, double mv, const std::string& b, const std::string& d, const std::string& role,
-                double vds, double vdsat, double ids, double gm = 1e-3, double gds = 1e-5) {
-  char s[256];
-  std::snprintf(s, sizeof s, "sat %s %.1f %s %s %s %.6g %.6g %.6g %.6g %.6g\n", cs.c_str(), mv, b.c_str(), d.c_str(),
-                role.c_str(), vds, vdsat, ids, gm, gds);
+                double vds, double vdsat, double ids, double gm = 1e-3, double gds = 1e-5, double nfin = 100,
+                double lnm = 20) {
+  char s[320];
+  std::snprintf(s, sizeof s, "sat %s %.1f %s %s %s %.6g %.6g %.6g %.6g %.6g %.0f %g\n", cs.c_str(), mv, b.c_str(),
+                d.c_str(), role.c_str(), vds, vdsat, ids, gm, gds, nfin, lnm);
   return s;
 }
 
@@ -67,6 +71,57 @@ void test_known() {
     const std::string rep = slurp(g_tmp + "/rep.md");
     check(rep.find("| kc_cp | npca | cascode | -55.0 | c0t16, 420.0 |") != std::string::npos,
           "sat: the report names the worst case and voltage" + tag);
+    // against 3 sigma (100 fins at 20 nm: sigma 1.5 mV, 4.5 mV at 3 sigma), vtop = vhi
+    near(r.get("sat3_mv_cp_npca"), -55 - 4.5, 1e-3, "sat: npca's margin less 3 sigma" + tag);
+    near(r.get("sat3_mv_cp_nnca"), 30 - 4.5, 1e-3, "sat: nnca's margin less 3 sigma" + tag);
+    near(r.get("sat3_min_mv_cp"), -59.5, 1e-3, "sat: pump's worst against 3 sigma" + tag);
+    near(r.get("sat3_neg_cp"), 1, 0, "sat: pump devices below 3 sigma" + tag);
+    near(r.get("sat3_min_mv_bias"), -34.5, 1e-3, "sat: bias's worst against 3 sigma" + tag);
+    near(r.get("sat3_neg"), 2, 0, "sat: devices below 3 sigma" + tag);
+    near(r.get("vtop_v"), 0.42, 1e-9, "sat: vtop defaults to vhi" + tag);
+    check(rep.find("| 100 | 20 | 1.50 | -59.5 | c0t16, 420.0 |") != std::string::npos,
+          "sat: the report gives nfin, l, sigma and the margin less 3 sigma" + tag);
+  }
+}
+
+// the worst against 3 sigma is not the worst raw margin: device a has +20 mV at 1 fin (sigma 15 mV: -25 at 3
+// sigma), device b +2 mV at 400 fins (sigma 0.75: -0.25); c a 60 nm device of 10 fins (sigma 15 sqrt(20/600) =
+// 2.7386 mV). The rows in both orders; then --vtop 0.35 leaves out b's low margin at 420 mV.
+std::string table3(bool swap) {
+  std::string t;
+  for (double v : {280.0, 350.0, 420.0}) {
+    std::string a = row("c1t16", v, "kc_cp", "npca", "cascode", 0.30, 0.28, 100e-6, 1e-3, 1e-5, 1, 20);
+    std::string b = row("c1t16", v, "kc_cp", "nnca", "cascode", v == 420 ? 0.102 : 0.150, 0.10, 100e-6, 1e-3, 1e-5, 400, 20);
+    std::string c = row("c1t16", v, "kc_bias", "nsr", "source", 0.15, 0.10, 10e-6, 1e-3, 1e-5, 10, 60);
+    t += swap ? c + b + a : a + b + c;
+  }
+  return t;
+}
+
+void test_sigma() {
+  for (int sw = 0; sw < 2; ++sw) {
+    const std::string f = g_tmp + "/sig" + std::to_string(sw) + ".txt";
+    write_text(f, table3(sw));
+    const std::string tag = sw ? " (rows in the other order)" : "";
+    std::vector<std::string> a = {"sat", "--table", f, "--vlo", "0.28", "--vhi", "0.42", "--vlock", "0.35", "--up",
+                                  "kc_cp.npca", "--dn", "kc_cp.nnca"};
+    Run r = kcmeas(a);
+    check(r.status == 0, "sat sigma: status 0" + tag + " " + r.err);
+    near(r.get("sat_min_mv_cp"), 2, 1e-3, "sat sigma: the raw worst is nnca's +2 mV" + tag);
+    near(r.get("sat3_mv_cp_npca"), 20 - 45, 1e-3, "sat sigma: npca +20 less 45 (1 fin)" + tag);
+    near(r.get("sat3_mv_cp_nnca"), 2 - 2.25, 1e-3, "sat sigma: nnca +2 less 2.25 (400 fins)" + tag);
+    near(r.get("sat3_min_mv_cp"), -25, 1e-3, "sat sigma: the worst against 3 sigma is npca's" + tag);
+    near(r.get("sat3_neg_cp"), 2, 0, "sat sigma: both pump devices below 3 sigma" + tag);
+    near(r.get("sat3_mv_bias_nsr"), 50 - 3 * 15 * std::sqrt(20.0 / 600), 1e-3, "sat sigma: a 60 nm device's sigma" + tag);
+    near(r.get("sat3_min_mv"), -25, 1e-3, "sat sigma: overall worst" + tag);
+    a.push_back("--vtop");
+    a.push_back("0.35");
+    Run t = kcmeas(a);
+    check(t.status == 0, "sat sigma --vtop: status 0" + tag + " " + t.err);
+    near(t.get("sat3_mv_cp_nnca"), 50 - 2.25, 1e-3, "sat sigma --vtop: 420 mV left out" + tag);
+    near(t.get("sat3_neg_cp"), 1, 0, "sat sigma --vtop: one pump device below 3 sigma" + tag);
+    near(t.get("sat_min_mv_cp"), 2, 1e-3, "sat sigma --vtop: the raw figures still over the whole window" + tag);
+    near(t.get("vtop_v"), 0.35, 1e-9, "sat sigma --vtop: printed" + tag);
   }
 }
 
@@ -85,14 +140,35 @@ void test_bad() {
   fails(args(g_tmp + "/empty.txt", "0.30"), "sat: no rows", 1, "holds no rows");
   write_text(g_tmp + "/dup.txt", table(false) + row("c1t16", 350, "kc_cp", "npca", "cascode", 0.1, 0.1, 1e-4));
   fails(args(g_tmp + "/dup.txt", "0.30"), "sat: repeated row", 1, "repeats");
-  write_text(g_tmp + "/short.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3\n");
+  write_text(g_tmp + "/short.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 100\n");
   fails(args(g_tmp + "/short.txt", "0.30"), "sat: short row", 1, "expected 'sat CASE");
-  write_text(g_tmp + "/garbled.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1x 1e-4 1e-3 1e-5\n");
+  write_text(g_tmp + "/old.txt", "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5\n");
+  fails(args(g_tmp + "/old.txt", "0.30"), "sat: a row without NFIN and L_NM", 1, "NFIN L_NM'");
+  write_text(g_tmp + "/garbled.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1x 1e-4 1e-3 1e-5 100 20\n");
   fails(args(g_tmp + "/garbled.txt", "0.30"), "sat: garbled number", 1, "garbled.txt line");
-  write_text(g_tmp + "/nan.txt", table(false) + "sat c1t16 350 kc_cp npsrc source nan 0.1 1e-4 1e-3 1e-5\n");
+  write_text(g_tmp + "/nan.txt", table(false) + "sat c1t16 350 kc_cp npsrc source nan 0.1 1e-4 1e-3 1e-5 100 20\n");
   fails(args(g_tmp + "/nan.txt", "0.30"), "sat: nan", 1, "nan.txt line");
-  write_text(g_tmp + "/role.txt", table(false) + "sat c1t16 350 kc_cp npsw switch 0.1 0.1 1e-4 1e-3 1e-5\n");
+  write_text(g_tmp + "/role.txt", table(false) + "sat c1t16 350 kc_cp npsw switch 0.1 0.1 1e-4 1e-3 1e-5 100 20\n");
   fails(args(g_tmp + "/role.txt", "0.30"), "sat: unknown role", 1, "neither source nor cascode");
+  write_text(g_tmp + "/fin0.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 0 20\n");
+  fails(args(g_tmp + "/fin0.txt", "0.30"), "sat: zero fins", 1, "not a whole number of fins");
+  write_text(g_tmp + "/finx.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 2.5 20\n");
+  fails(args(g_tmp + "/finx.txt", "0.30"), "sat: half a fin", 1, "not a whole number of fins");
+  write_text(g_tmp + "/len.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 100 -20\n");
+  fails(args(g_tmp + "/len.txt", "0.30"), "sat: a negative length", 1, "not a length above 0");
+  write_text(g_tmp + "/lenx.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 100 20n\n");
+  fails(args(g_tmp + "/lenx.txt", "0.30"), "sat: a garbled length", 1, "lenx.txt line");
+  // the same device with another nfin in one row
+  write_text(g_tmp + "/finchg.txt", table(false) + row("c1t0", 350, "kc_cp", "npca", "cascode", 0.1, 0.1, 1e-4, 1e-3, 1e-5, 50, 20));
+  fails(args(g_tmp + "/finchg.txt", "0.30"), "sat: nfin changes between rows", 1, "differs between its rows");
+  std::vector<std::string> vt = args(ok, "0.30");
+  vt.push_back("--vtop");
+  vt.push_back("0.28");
+  fails(vt, "sat: vtop at vlo", 2, "--vtop must be above --vlo");
+  vt.back() = "0.43";
+  fails(vt, "sat: vtop above vhi", 2, "at most --vhi");
+  vt.back() = "0.3x";
+  fails(vt, "sat: vtop garbled", 1, "--vtop: not a finite number");
   // a device with rows outside the window only
   write_text(g_tmp + "/outside.txt", table(false) + row("c1t16", 200, "kc_dac", "nu0p", "source", 0.2, 0.1, 1e-6));
   fails(args(g_tmp + "/outside.txt", "0.30"), "sat: a device with no row in the window", 1, "no row inside the window");
@@ -112,11 +188,14 @@ void test_bad() {
   while (p < s.size()) {
     size_t e = s.find('\n', p);
     std::string l = s.substr(p, e - p);
-    if (l.find(" nnca ") != std::string::npos) {
-      auto w = l.rfind(' ');
-      auto w2 = l.rfind(' ', w - 1);
-      auto w3 = l.rfind(' ', w2 - 1);
-      l = l.substr(0, w3 + 1) + "-" + l.substr(w3 + 1);
+    if (l.find(" nnca ") != std::string::npos) {  // IDS, the ninth field, made negative
+      std::istringstream is(l);
+      std::vector<std::string> w;
+      std::string x;
+      while (is >> x) w.push_back(x);
+      w[8] = "-" + w[8];
+      l.clear();
+      for (const auto& y : w) l += (l.empty() ? "" : " ") + y;
     }
     t += l + "\n";
     p = e + 1;
@@ -130,6 +209,7 @@ void test_bad() {
 int main(int argc, char** argv) {
   return test_main(argc, argv, "test_sat", [] {
     test_known();
+    test_sigma();
     test_bad();
   });
 }

@@ -29,9 +29,17 @@ longer covered it at ff (a second failure met on the way: the ratio's sigma 4.4 
 sources nmos_rvt 128 fins l=960n under slvt cascodes. kc_dac: units, references and the follower's tail rvt at
 l=100n with twice the fins, the cascode-bias diodes longer, the follower's pair 120 fins. Every current source and
 cascode of the three blocks is then in saturation over the whole window at tt and ff, and at ss every one but the
-up cascodes of the pump (saturated up to about 0.34 V) and of the DAC's pmos units (up to about 0.355 V), which
-hold the ss lock voltage (0.324 V at word 16.4 on this design's fit), and two wide-swing references' cascodes,
-the pump's Npcr1 and the DAC's Mpbc (about -37 and -24 mV at every control voltage): the wide-swing condition
-Vsg(source) >= Vds(source) + Vds(cascode) asks more than any pmos flavour of the kit gives at a low Vdsat at ss
-(Vsg - Vdsat 0.10 to 0.15 V for rvt against about 0.17 V needed). The pump bench prints the margins per block
-and corner (benches/pump/README.md, "Saturation margins").
+up cascodes of the pump (saturated up to 0.353 V, -60.8 mV at 0.42 V) and of the DAC's pmos units (up to 0.354 V at
+trim 31, -44.3 mV at 0.42 V), which hold the ss lock voltage (0.324 V at word 16.4 on this design's fit), and two
+wide-swing references' cascodes, the pump's Npcr1 and the DAC's Mpbc (-23.2 and -23.8 mV at every control
+voltage): the wide-swing condition Vsg(source) = Vds(source) + Vds(cascode) asks more than the pmos_rvt sources
+gave at a low Vdsat at ss. Figures: the pump bench's saturation deck, `make pump-mc CORNER=ss` on the circuits of
+c8cabf1 (benches/pump/README.md, "Saturation margins"; rerun here on 74721a4, 2026-12-22, the same to 0.1 mV).
+
+Fix of the issue "Every transistor on the kit's one 20 nm gate" (kc_cp and kc_bias only; kc_dac is redrawn
+separately): the pump's pmos sources and replicas pmos_sram at l=20n, the kit's highest-threshold pmos, whose Vsg
+at a given density and Vdsat is the highest, with the pmos cascodes at twice the fins (a lower Vdsat), so that
+Npcr1 holds its margin at ss (docs/failures/pump-bias-20n-redraw.md); and the window over which every source
+and cascode must hold 3 sigma of its own mismatch above Vdsat moved at ss to 0.28 .. 0.37 V (the pump bench's
+vtop_v; 18 mV above the highest ss lock voltage, 0.352 V at word 19.2), since at 0.42 V no sizes fit the up stack
+at ss. The up cascode at ss now crosses its Vdsat at about 0.385 V. Figures: benches/pump/README.md.
