@@ -21,8 +21,9 @@
 *   iref) - mo - Nso (gate mr) - so - Rso - vss. An output's cascode is the reference's cascode at the same
 *   current density, so mo sits where mr sits and the output source sees the reference source's drain voltage,
 *   which is its own Vgs: every source is in saturation by construction (Vds = Vgs of a diode), at any corner.
-*   The cascode holds mo against the pin voltage each consumer presents (a pmos diode: vdd - |vgs|; 0.37 to 0.47 V
-*   in the pump bench's saturation deck, every corner; the interface allows 0.25 to 0.45 V).
+*   The cascode holds mo against the pin voltage each consumer presents (a pmos diode: vdd - |vgs|; in the pump bench's
+*   saturation deck at tt / ss / ff ibcp 0.319 / 0.325 / 0.333 V (kc_cp's B1 pin, below its level shift), ibdac
+*   0.455 / 0.470 / 0.460 V, ibcmp 0.411 / 0.409 / 0.426 V; the interface allows 0.25 to 0.45 V).
 *   The ratios: ibcp is 4:1 (Nso1 four times Nsr's fins over a quarter of Rsr, Nco1 four times Ncr's fins), ibdac
 *   and ibcmp 1:1 (Nso2, Nso3, Nco2, Nco3 of Nsr's and Ncr's sizes over Rsr's value). Every resistor is
 *   value*{rspread}, so the global spread moves every output alike and the ratios rest on the resistors' ratio.

@@ -43,7 +43,19 @@ way, benches/model/fit.sh bench pfd). Sign: offset > 0 means the divider must la
   16.4 on this design's fits, `make model`; ff 0.3620 V: CI's run of 60ad653; KC_PUMP_VLOCK overrides it), in
   four cases: csel 1 and 0 at trim 16, trim 0 and trim 31 at csel 1. For every current source and cascode of
   the three blocks that carries current in the case: Vds - Vdsat (Vdsat is BSIM-CMG's vdssat; Vds source minus
-  drain for a pmos). `kcmeas sat` (meas/sub_sat.cpp, tests/meas/test_sat.cpp; the deck's generator has
+  drain for a pmos), with the device's nfin and l from its line; a stack of 20 nm gates would be listed by its
+  drain-end device, whose margin is the stack's (the devices below it need no Vdsat of their own; kc_cp and
+  kc_bias have no stacks). Against 3 sigma of each device's own mismatch (sigma_i = 15 mV * sqrt(20 nm / (nfin
+  * L)), the design note's rule): `sat3_mv_B_DEV` a device (kcmeas's output, sat.m), `sat3_min_mv_B` and
+  `sat3_neg_B` per block and over all (`sat3_min_mv`, `sat3_neg`) over the window 0.28 .. `vtop_v`: 0.42 V at tt
+  and ff, 0.37 V at ss (KC_PUMP_VTOP overrides it), because at ss (0.665 V, 125 C) no sizes fit the up stack
+  (switch, source, cascode, each pmos Vdsat above about 0.11 V) into the 0.245 V that 0.42 V leaves, and the ss
+  lock voltages over words 12.8 / 16.4 / 19.2 are 0.288 / 0.324 / 0.352 V, 18 mV and more below 0.37 V
+  (docs/failures/pump-headroom-ss.md); the deck adds 0.37 V as a point. By hand, KC_PUMP_SAT_SEEDS=N runs the
+  same deck (cases c1t16 and c0t16, 0.28 .. vtop) on the first N seeds' netlists, the draws of the spe figures,
+  and prints `sat_seed_min_mv_cp`, `sat_seed_min_mv_bias` (the smallest margin over the seeds; no 3 sigma taken
+  off, each seed is a draw) and `sat_seed_neg` (seeds with a pump or bias device below its Vdsat); off unless set
+  (20 seeds add about 200 s of CPU a corner). `kcmeas sat` (meas/sub_sat.cpp, tests/meas/test_sat.cpp; the deck's generator has
   tests/pump/test_sat_deck.sh, `make sat-deck-test`) prints `icp_up_ua_X`, `icp_dn_ua_X`, `icp_mis_pct_X` =
   200 (up - dn) / (up + dn) for X = vlo, vhi, vlock (the on-side cascodes' currents at csel 1, trim 16),
   `vlock_v`, and per block B (cp, dac, bias) `sat_min_mv_B` (the smallest margin over the window and the

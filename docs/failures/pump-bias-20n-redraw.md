@@ -44,3 +44,19 @@ sources (8192 for the 4:1 pump output) over 6 kOhm (1.5 kOhm) of degeneration, s
 iref 0.394 / 0.312 / 0.439 V at tt / ss / ff, every output within 0.3 % of nominal for a pin at 0.30 to
 0.48 V, the pump-to-DAC ratio's kc_bias part 0.461 % sigma at tt (0.506 % before; benches/dac/mismatch.sh tt,
 30 seeds, KC_MM_BLOCKS=kc_bias).
+
+Seen last (benches/dac/mismatch.sh ff, 30 seeds, the DAC's trim against the pump-to-DAC ratio): with the pmos
+sources at 0.75 of the l=60n fins (a quarter of the area) the ratio's sigma was 5.61 % with every block's
+mismatch, and the trim no longer covered it (margin_hi -5.04 %; 3.68 % and +2.85 % with the circuits before this
+issue, the same bench and seeds); kc_cp's part alone 4.99 % (2.31 % before). Cause: a quarter of the area,
+twice the sigma_Vt, on Npsr1 (which moves the whole pump against the DAC) and on the dn chain. The area cannot come
+back at the same density (a 20 nm device of more fins is a lower density), and at a lower density Vsg falls
+faster than Vdsat, so B1's condition failed again.
+
+Fix (final): the pmos sources at the l=60n design's area (three times its fins, pmos_sram), and B1's room from a
+level shift instead of density: a pmos_sram diode Npls (30 fins, about 6 uA) from vdd at the sources' gate line
+pg and Rls (20 kOhm) from pg to the ibias pin, so that Vsd(Npsr1) + Vsd(Npcr1) = Vsg(Npsr1) + I(Npls) Rls (about
+0.1 V more): at ss Npsr1 / Npcr1 +43.1 / +58.6 mV. The nmos sources nmos_sram at three times their l=60n fins (rvt
+left B2's nmos replica cascode Nncr2 -2.7 mV, the same wide-swing condition), B2 at 60 uA (6:10 of the dn leg),
+Npsr1 403 fins for the pump's 100 uA with Npls's share of the 40 uA. kc_cp's part of the ratio 2.70 % at ff (2.95 %
+with B2 at 30 uA); with every block's mismatch: benches/pump/README.md.

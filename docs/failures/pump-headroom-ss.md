@@ -38,8 +38,9 @@ c8cabf1 (benches/pump/README.md, "Saturation margins"; rerun here on 74721a4, 20
 
 Fix of the issue "Every transistor on the kit's one 20 nm gate" (kc_cp and kc_bias only; kc_dac is redrawn
 separately): the pump's pmos sources and replicas pmos_sram at l=20n, the kit's highest-threshold pmos, whose Vsg
-at a given density and Vdsat is the highest, with the pmos cascodes at twice the fins (a lower Vdsat), so that
-Npcr1 holds its margin at ss (docs/failures/pump-bias-20n-redraw.md); and the window over which every source
+at a given density and Vdsat is the highest, the pmos cascodes at twice the fins (a lower Vdsat), and a level
+shift of about 0.1 V between the sources' gate line and the ibias pin (Npls, Rls), so that Npcr1 holds its margin
+at ss (docs/failures/pump-bias-20n-redraw.md); and the window over which every source
 and cascode must hold 3 sigma of its own mismatch above Vdsat moved at ss to 0.28 .. 0.37 V (the pump bench's
 vtop_v; 18 mV above the highest ss lock voltage, 0.352 V at word 19.2), since at 0.42 V no sizes fit the up stack
-at ss. The up cascode at ss now crosses its Vdsat at about 0.385 V. Figures: benches/pump/README.md.
+at ss. The up cascode at ss now crosses its Vdsat at about 0.389 V (pump bench, saturation deck). Figures: benches/pump/README.md.
