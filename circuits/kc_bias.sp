@@ -47,8 +47,12 @@
 *     10.006 uA at tt for a pin at 0.30 / 0.35 / 0.40 / 0.45 / 0.48 V, 9.996 / 10.009 / 10.018 / 10.025 / 10.028
 *     at ss, 9.981 / 9.993 / 9.998 / 10.001 / 10.002 at ff; ibcp four times these within 0.01 %: every output
 *     within 0.3 % of nominal from 0.30 to 0.48 V at every corner (the sources before this issue: within 0.17 %).
-*   Saturation margins (Vds - Vdsat less 3 sigma of the device's own mismatch; the pump bench's saturation deck,
-*     benches/pump/README.md "Saturation margins", with the consumers' real pins): see that README's table.
+*   Saturation margins (Vds - Vdsat less 3 sigma of the device's own mismatch, the smallest over the control
+*     window and the deck's cases; the pump bench's saturation deck with the consumers' real pins, `KC_JOBS=1
+*     KC_PUMP_SAT_SEEDS=20 bash benches/pump/run.sh CORNER` on this netlist, 2026-12-22, benches/pump/README.md):
+*     +12.2 / +22.2 / +11.0 mV at tt / ss / ff (Nco1, the pump output's cascode, at tt and ff; Nsr at ss); every
+*     source +22.2 mV or more. Over the bench's 20 seeds (their draws, no 3 sigma taken off) the smallest margin
+*     +5.5 / +19.5 / +4.1 mV (Nco1), none below Vdsat.
 *
 * vmid (band-search hold)
 *   vdd - Nvp (pmos_rvt, gate holdb) - vt - Rv1 - vmid - Rv2 - vb - Nvn (nmos_rvt, gate hold) - vss.

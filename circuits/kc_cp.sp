@@ -108,8 +108,18 @@
 *   Every local net carries the wire load cw. 33 transistors, every one l=20n, no stacks (32 before this issue,
 *   9 of them at 25 to 60 nm); 4 resistors (Rls, Rs3, Rs4, Rp4; none before).
 *
-* Measured (schematic, ngspice; the pump bench, benches/pump/run.sh, and its saturation deck; figures and runs in
-*   benches/pump/README.md, "Saturation margins" and "Figures"): @@MEASURED@@
+* Measured (schematic, ngspice; `KC_JOBS=1 KC_PUMP_SAT_SEEDS=20 bash benches/pump/run.sh CORNER` on this netlist,
+*   2026-12-22; benches/pump/README.md, "The redraw at one 20 nm gate", has the runs and the figures before):
+*   every source and cascode at least 3 sigma of its own mismatch above Vdsat: the smallest margin less 3 sigma
+*   +43.6 mV at tt (Npca, 0.42 V), +15.9 mV at ss (Npca, 0.37 V), +59.2 mV at ff (Nnca, 0.28 V); over the 20
+*   seeds' draws the smallest raw margin +34.5 / +7.4 / +57.4 mV, none below Vdsat. At ss over the whole window
+*   the up cascodes are -28.5 mV at 0.42 V. Icp up / dn at the lock voltage 99.96 / 99.88, 99.06 / 99.07, 100.14
+*   / 100.09 uA at tt / ss / ff; up/dn mismatch at 0.28 / 0.42 V +0.31 / -0.25, +0.27 / -0.70, +0.40 / -0.18 %.
+*   spe_3sigma_ps (the row spe_pump) 5.90 / 8.07 / 7.72 ps. At ff the first pulses after the operating point
+*   are off the line (q_centre_ratio 0.792): pg, closed through Rls in B1's diode loop, has a high impedance and
+*   keeps a memory of the pulses for many periods (benches/pump/README.md; not repaired here).
+*   Static current 120 uA (B1 40, B2 60, B3 10, B4 10; 90 uA before this issue): pump power 86.5 / 81.8 uW at
+*   tt / ss (benches/pfdcp/run.sh CORNER, power_cp_uw, this netlist, 2026-12-22).
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cp up upb dn dnb csel cselb lfa lfb ibias vdd vss

@@ -113,6 +113,60 @@ no dead zone at the 35 ps overlap of ff either.
 
 Not run here: the sign-off command and CI (the lead runs them after the merge).
 
+## The redraw at one 20 nm gate (the issue "Every transistor on the kit's one 20 nm gate")
+
+kc_cp and kc_bias redrawn with every transistor at l=20n and no stacks (their headers; the history in
+docs/failures/pump-bias-20n-redraw.md). Devices: kc_cp 32 -> 33 transistors (9 of them at 25 to 60 nm before; one
+added, Npls, B1's level shift) and 0 -> 4 resistors; kc_bias 10 -> 10 transistors (4 of them l=960n before) and
+0 -> 4 resistors (the vmid divider's and keeper's 4 unchanged). Runs: `KC_JOBS=1 KC_PUMP_SAT_SEEDS=20
+KC_RUNDIR=build/fin-pump-CORNER bash benches/pump/run.sh CORNER` here on the circuits of this branch (commit
+e4a0be4's netlists, 2026-12-22; schematic, ngspice; run folders not kept); "before": `bash benches/pump/run.sh
+CORNER` on 74721a4 (main, the circuits of the issue before), 2026-12-22, its 3-sigma figures from the same
+`kcmeas sat` on its saturation rows with each device's nfin and l added (its deck has no 0.37 V point: at ss its
+figure over 0.28 .. 0.35 V and the lock voltage).
+
+| figure | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| spe_3sigma_ps (the row spe_pump, <= 25 ps) | 5.05 / 5.90 | 6.31 / 8.07 | 4.32 / 7.72 |
+| spe_mean_ps / spe_sigma_ps | +0.47 / 1.53, -1.16 / 1.58 | -0.39 / 1.97, -2.16 / 1.97 | +0.55 / 1.26, +2.21 / 1.84 |
+| spe_nominal_ps | +0.89 / -0.91 | -0.05 / -1.94 | +0.97 / +0.72 |
+| gain_fc_per_ps | 0.0973 / 0.0938 | 0.0995 / 0.0957 | 0.0960 / 0.1134 (see below) |
+| Icp up / dn at the lock voltage (uA) | 100.09 / 100.06 -> 99.96 / 99.88 | 100.30 / 100.27 -> 99.06 / 99.07 | 100.07 / 100.14 -> 100.14 / 100.09 |
+| up/dn mismatch at 0.28 / 0.42 V (%) | +0.29 / -0.36 -> +0.31 / -0.25 | +0.35 / -1.04 -> +0.27 / -0.70 | +0.35 / -0.36 -> +0.40 / -0.18 |
+| worst source or cascode less 3 sigma, kc_cp (mV) | +16.3 -> +43.6 (Npca, 0.42 V) | -28.5 (Npcr1; Npca -0.2 at 0.35 V; 3 below) -> +15.9 (Npca, 0.37 V) | +14.4 -> +59.2 (Nnca, 0.28 V) |
+| the same, kc_bias (mV) | +53.3 -> +12.2 (Nco1) | +25.5 -> +22.2 (Nsr) | +73.0 -> +11.0 (Nco1) |
+| the smallest raw margin over the 20 seeds, kc_cp / kc_bias (mV) | not run / +34.5, +5.5 | not run / +7.4, +19.5 | not run / +57.4, +4.1 |
+| devices below Vdsat over the seeds (seeds with one) | not run / 0 | not run / 0 | not run / 0 |
+| cpu_s (the ngspice runs; after: with the 20 seeds' saturation decks) | 72.2 / 340.0 | 57.2 / 298.2 | 88.2 / 464.2 |
+
+The window for the 3-sigma figures: 0.28 .. 0.42 V at tt and ff, 0.28 .. 0.37 V at ss (vtop_v). At ss over the
+whole window the up cascodes Npca / Npcb are -28.5 mV at 0.42 V (-60.8 before) and cross their Vdsat at about
+0.389 V (0.353 V before); every other pump and bias device holds its margin at 0.42 V at ss too (the up source
++29.7 mV). The raw figures before: benches/pump/README.md's table below (the issue "A clock for a real clock
+tree"); kc_dac's rows are the DAC helper's (kc_dac is redrawn separately) and are not part of this table.
+
+Not met, at ff: the nominal deck's first measured period (the divider 20 ps early) takes 2.91 fC against the
+line's 1.85, so q_centre_ratio is 0.792 (0.986 before) and gain_fc_per_ps 0.1134 is that period's slope, not the
+pump's (the periods after it: 0.090 to 0.095 fC/ps, as at tt and ss, whose ratios are 1.006 and 1.003). The cause
+is kc_cp's level shift: the sources' gate line pg is closed through Rls (20 kOhm) in B1's diode loop, so its
+impedance is some tens of kOhm where the ibias pin's 40 uA diode was before, and pg keeps a memory of the pulses
+for many periods (kc_bias's new mirror is not the cause: the new kc_cp with the old kc_bias gives 0.804, the old
+kc_cp with the new kc_bias 0.986; 4 pF on pg: 0.903, 10 pF on pg and 1 pF on ibias: 0.922 with the offset
+drifting; development runs with 2 seeds, not kept). The seeds' decks see the same first period, which is in
+spe_3sigma_ps at ff (7.72 ps, still inside 25 ps). The whole loop at ff (model_agreement, which the pending row
+model-agreement-aim ties to the pump's first pulses after the operating point) was not run on these netlists.
+
+The pump-to-DAC current ratio that the DAC's trim must cover (benches/dac/mismatch.sh ff, 30 seeds, a by-hand
+bench): kc_cp's part alone (KC_MM_BLOCKS=kc_cp) 2.31 % sigma before, 2.70 % after; kc_bias's part alone at tt
+0.506 % before, 0.461 % after (KC_MM_BLOCKS=kc_bias). With every block's mismatch at ff before: 3.68 % sigma, the
+trim's margins +7.76 / +2.85 %; after: not run on the final netlists (a trial with the pmos sources at a quarter of the area gave 5.61 % and a trim margin of -5.04 %, docs/failures/pump-bias-20n-redraw.md); to run: `make dac-mismatch CORNER=ff`.
+
+The whole loop at ss on these netlists (commit 55c5903's, the same bodies as now; `KC_FIT_JOBS=1 signoff sim
+signoff/kiloclock.toml loop --corner ss`, here, 2026-12-22, schematic and model, not a sign-off): locked 1, spe_mean
+0.24 ps, drift 0.04 ps, 3.0 ppm, band 11, V0 0.3241 V, model_agreement (step_error_pct) 4.24 %, power 1.265 mW of
+which pump + DAC + bias 0.202 mW (CI's run of 698140d at ss: spe 1.70 ps, model_agreement 1.82 %, power 1.244 mW);
+CPU 1096 s (children). Not run: the loop at tt and ff, the model bench, the sign-off command, CI.
+
 ## Saturation margins (the issue "A clock for a real clock tree", repair 2)
 
 Runs: `make pump-mc CORNER=tt|ss|ff` on the circuits of c8cabf1 (schematic, ngspice, 2026-12-21, run folders
