@@ -159,7 +159,18 @@ model-agreement-aim ties to the pump's first pulses after the operating point) w
 The pump-to-DAC current ratio that the DAC's trim must cover (benches/dac/mismatch.sh ff, 30 seeds, a by-hand
 bench): kc_cp's part alone (KC_MM_BLOCKS=kc_cp) 2.31 % sigma before, 2.70 % after; kc_bias's part alone at tt
 0.506 % before, 0.461 % after (KC_MM_BLOCKS=kc_bias). With every block's mismatch at ff before: 3.68 % sigma, the
-trim's margins +7.76 / +2.85 %; after: not run on the final netlists (a trial with the pmos sources at a quarter of the area gave 5.61 % and a trim margin of -5.04 %, docs/failures/pump-bias-20n-redraw.md); to run: `make dac-mismatch CORNER=ff`.
+trim's margins +7.76 / +2.85 %; after: 3.59 %, the trim's margins +8.35 / +2.68 % (`KC_JOBS=1 bash benches/dac/mismatch.sh ff` here on the final
+netlists, kc_dac as on main; a trial with the pmos sources at a quarter of the area gave 5.61 % and -5.04 %,
+docs/failures/pump-bias-20n-redraw.md).
+
+The pump's noise and the model at ss (model figures from schematic fits: `KC_FIT_JOBS=1 bash benches/model/fit.sh
+DIR ss` here on 74721a4's circuits and on the final netlists, 2026-12-22, then `build/kcsim --fit DIR/fit.txt
+--fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise`, fits in build/, not kept): the pump's output noise
+cp_in_a2_hz 5.02e-22 -> 3.25e-22 A^2/Hz, its flicker corner 13.0 -> 13.3 kHz; jitter_pump_ps 0.742 -> 0.600,
+jitter 1.517 -> 1.450 ps (estimates from .noise and the ISF), bandwidth 5.81 -> 5.75 MHz, cal_error 0.74 -> 0.67 %,
+band 11 both. The PFD and pump bench (`sh benches/pfdcp/run.sh CORNER`, final netlists): gain 0.0938 / 0.0951 /
+0.0914 fC/ps, static phase offset -1.56 / -2.13 / -1.37 ps, reset 47.7 / 68.0 / 34.9 ps, pump power (with kc_bias's
+pump share) 86.5 / 81.8 / 91.6 uW at tt / ss / ff.
 
 The whole loop at ss on these netlists (commit 55c5903's, the same bodies as now; `KC_FIT_JOBS=1 signoff sim
 signoff/kiloclock.toml loop --corner ss`, here, 2026-12-22, schematic and model, not a sign-off): locked 1, spe_mean
