@@ -116,8 +116,8 @@
 *   the up cascodes are -28.5 mV at 0.42 V. Icp up / dn at the lock voltage 99.96 / 99.88, 99.06 / 99.07, 100.14
 *   / 100.09 uA at tt / ss / ff; up/dn mismatch at 0.28 / 0.42 V +0.31 / -0.25, +0.27 / -0.70, +0.40 / -0.18 %.
 *   spe_3sigma_ps (the row spe_pump) 5.90 / 8.07 / 7.72 ps. At ff the first pulses after the operating point
-*   are off the line (q_centre_ratio 0.792): pg, closed through Rls in B1's diode loop, has a high impedance and
-*   keeps a memory of the pulses for many periods (benches/pump/README.md; not repaired here).
+*   are off the line (q_centre_ratio 0.792, 0.986 before this issue): the cause lies with the 1200-fin pmos
+*   sources or the level shift (Npls, Rls) and is not separated (benches/pump/README.md; not repaired here).
 *   Static current 120 uA (B1 40, B2 60, B3 10, B4 10; 90 uA before this issue): pump power 86.5 / 81.8 uW at
 *   tt / ss (benches/pfdcp/run.sh CORNER, power_cp_uw, this netlist, 2026-12-22).
 .param aj=1.19e-15

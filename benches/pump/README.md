@@ -147,12 +147,14 @@ tree"); kc_dac's rows are the DAC helper's (kc_dac is redrawn separately) and ar
 
 Not met, at ff: the nominal deck's first measured period (the divider 20 ps early) takes 2.91 fC against the
 line's 1.85, so q_centre_ratio is 0.792 (0.986 before) and gain_fc_per_ps 0.1134 is that period's slope, not the
-pump's (the periods after it: 0.090 to 0.095 fC/ps, as at tt and ss, whose ratios are 1.006 and 1.003). The cause
-is kc_cp's level shift: the sources' gate line pg is closed through Rls (20 kOhm) in B1's diode loop, so its
-impedance is some tens of kOhm where the ibias pin's 40 uA diode was before, and pg keeps a memory of the pulses
-for many periods (kc_bias's new mirror is not the cause: the new kc_cp with the old kc_bias gives 0.804, the old
-kc_cp with the new kc_bias 0.986; 4 pF on pg: 0.903, 10 pF on pg and 1 pF on ibias: 0.922 with the offset
-drifting; development runs with 2 seeds, not kept). The seeds' decks see the same first period, which is in
+pump's (the periods after it: 0.090 to 0.095 fC/ps, as at tt and ss, whose ratios are 1.006 and 1.003). Cause
+not separated. Not kc_bias's new mirror (the new kc_cp with the old kc_bias: 0.804; the old kc_cp with the new
+kc_bias: 0.986); not the dn source's size (720 fins rvt with 2x dn cascodes: 0.791; 180 fins: 0.803); not the
+decoupling of the sources' gate line pg (4 pF on pg: 0.903; 10 pF on pg and 1 pF on ibias: 0.922, the offset
+drifting; 1 pF across Rls: 0.807). A trial with the pmos sources at 300 fins and no level shift gave 0.990 (its
+pump-to-DAC ratio failed the trim, above), so the cause lies with the 1200-fin pmos sources or the level shift
+(Npls, Rls), whose memory of the first pulses after the operating point lasts more than one period at -40 C
+(development runs with 2 seeds, not kept). The seeds' decks see the same first period, which is in
 spe_3sigma_ps at ff (7.72 ps, still inside 25 ps). The whole loop at ff (model_agreement, which the pending row
 model-agreement-aim ties to the pump's first pulses after the operating point) was not run on these netlists.
 

@@ -60,3 +60,9 @@ pg and Rls (20 kOhm) from pg to the ibias pin, so that Vsd(Npsr1) + Vsd(Npcr1) =
 left B2's nmos replica cascode Nncr2 -2.7 mV, the same wide-swing condition), B2 at 60 uA (6:10 of the dn leg),
 Npsr1 403 fins for the pump's 100 uA with Npls's share of the 40 uA. kc_cp's part of the ratio 2.70 % at ff (2.95 %
 with B2 at 30 uA); with every block's mismatch: benches/pump/README.md.
+
+Seen, not fixed (the pump bench at ff, final netlists): the nominal deck's first measured period is 1.06 fC off
+the line of the others (q_centre_ratio 0.792 against 0.986 before this issue; tt 1.006, ss 1.003). Not kc_bias,
+not the dn source's size, not the gate line's decoupling; the trial with 300-fin pmos sources and no level shift
+was on the line (0.990). The cause lies with the 1200-fin pmos sources or the level shift and is open
+(benches/pump/README.md lists the trials).
