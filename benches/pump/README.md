@@ -43,7 +43,19 @@ way, benches/model/fit.sh bench pfd). Sign: offset > 0 means the divider must la
   16.4 on this design's fits, `make model`; ff 0.3620 V: CI's run of 60ad653; KC_PUMP_VLOCK overrides it), in
   four cases: csel 1 and 0 at trim 16, trim 0 and trim 31 at csel 1. For every current source and cascode of
   the three blocks that carries current in the case: Vds - Vdsat (Vdsat is BSIM-CMG's vdssat; Vds source minus
-  drain for a pmos). `kcmeas sat` (meas/sub_sat.cpp, tests/meas/test_sat.cpp; the deck's generator has
+  drain for a pmos), with the device's nfin and l from its line; a stack of 20 nm gates would be listed by its
+  drain-end device, whose margin is the stack's (the devices below it need no Vdsat of their own; kc_cp and
+  kc_bias have no stacks). Against 3 sigma of each device's own mismatch (sigma_i = 15 mV * sqrt(20 nm / (nfin
+  * L)), the design note's rule): `sat3_mv_B_DEV` a device (kcmeas's output, sat.m), `sat3_min_mv_B` and
+  `sat3_neg_B` per block and over all (`sat3_min_mv`, `sat3_neg`) over the window 0.28 .. `vtop_v`: 0.42 V at tt
+  and ff, 0.37 V at ss (KC_PUMP_VTOP overrides it), because at ss (0.665 V, 125 C) no sizes fit the up stack
+  (switch, source, cascode, each pmos Vdsat above about 0.11 V) into the 0.245 V that 0.42 V leaves, and the ss
+  lock voltages over words 12.8 / 16.4 / 19.2 are 0.288 / 0.324 / 0.352 V, 18 mV and more below 0.37 V
+  (docs/failures/pump-headroom-ss.md); the deck adds 0.37 V as a point. By hand, KC_PUMP_SAT_SEEDS=N runs the
+  same deck (cases c1t16 and c0t16, 0.28 .. vtop) on the first N seeds' netlists, the draws of the spe figures,
+  and prints `sat_seed_min_mv_cp`, `sat_seed_min_mv_bias` (the smallest margin over the seeds; no 3 sigma taken
+  off, each seed is a draw) and `sat_seed_neg` (seeds with a pump or bias device below its Vdsat); off unless set
+  (20 seeds add about 200 s of CPU a corner). `kcmeas sat` (meas/sub_sat.cpp, tests/meas/test_sat.cpp; the deck's generator has
   tests/pump/test_sat_deck.sh, `make sat-deck-test`) prints `icp_up_ua_X`, `icp_dn_ua_X`, `icp_mis_pct_X` =
   200 (up - dn) / (up + dn) for X = vlo, vhi, vlock (the on-side cascodes' currents at csel 1, trim 16),
   `vlock_v`, and per block B (cp, dac, bias) `sat_min_mv_B` (the smallest margin over the window and the
@@ -100,6 +112,73 @@ zero (the slope between -5 and +5 ps 0.0992, 0.0997, 0.0961 fC/ps against the li
 no dead zone at the 35 ps overlap of ff either.
 
 Not run here: the sign-off command and CI (the lead runs them after the merge).
+
+## The redraw at one 20 nm gate (the issue "Every transistor on the kit's one 20 nm gate")
+
+kc_cp and kc_bias redrawn with every transistor at l=20n and no stacks (their headers; the history in
+docs/failures/pump-bias-20n-redraw.md). Devices: kc_cp 32 -> 33 transistors (9 of them at 25 to 60 nm before; one
+added, Npls, B1's level shift) and 0 -> 4 resistors; kc_bias 10 -> 10 transistors (4 of them l=960n before) and
+0 -> 4 resistors (the vmid divider's and keeper's 4 unchanged). Runs: `KC_JOBS=1 KC_PUMP_SAT_SEEDS=20
+KC_RUNDIR=build/fin-pump-CORNER bash benches/pump/run.sh CORNER` here on the circuits of this branch (commit
+e4a0be4's netlists, 2026-12-22; schematic, ngspice; run folders not kept); "before": `bash benches/pump/run.sh
+CORNER` on 74721a4 (main, the circuits of the issue before), 2026-12-22, its 3-sigma figures from the same
+`kcmeas sat` on its saturation rows with each device's nfin and l added (its deck has no 0.37 V point: at ss its
+figure over 0.28 .. 0.35 V and the lock voltage).
+
+| figure | tt before / after | ss before / after | ff before / after |
+|---|---|---|---|
+| spe_3sigma_ps (the row spe_pump, <= 25 ps) | 5.05 / 5.90 | 6.31 / 8.07 | 4.32 / 7.72 |
+| spe_mean_ps / spe_sigma_ps | +0.47 / 1.53, -1.16 / 1.58 | -0.39 / 1.97, -2.16 / 1.97 | +0.55 / 1.26, +2.21 / 1.84 |
+| spe_nominal_ps | +0.89 / -0.91 | -0.05 / -1.94 | +0.97 / +0.72 |
+| gain_fc_per_ps | 0.0973 / 0.0938 | 0.0995 / 0.0957 | 0.0960 / 0.1134 (see below) |
+| Icp up / dn at the lock voltage (uA) | 100.09 / 100.06 -> 99.96 / 99.88 | 100.30 / 100.27 -> 99.06 / 99.07 | 100.07 / 100.14 -> 100.14 / 100.09 |
+| up/dn mismatch at 0.28 / 0.42 V (%) | +0.29 / -0.36 -> +0.31 / -0.25 | +0.35 / -1.04 -> +0.27 / -0.70 | +0.35 / -0.36 -> +0.40 / -0.18 |
+| worst source or cascode less 3 sigma, kc_cp (mV) | +16.3 -> +43.6 (Npca, 0.42 V) | -28.5 (Npcr1; Npca -0.2 at 0.35 V; 3 below) -> +15.9 (Npca, 0.37 V) | +14.4 -> +59.2 (Nnca, 0.28 V) |
+| the same, kc_bias (mV) | +53.3 -> +12.2 (Nco1) | +25.5 -> +22.2 (Nsr) | +73.0 -> +11.0 (Nco1) |
+| the smallest raw margin over the 20 seeds, kc_cp / kc_bias (mV) | not run / +34.5, +5.5 | not run / +7.4, +19.5 | not run / +57.4, +4.1 |
+| devices below Vdsat over the seeds (seeds with one) | not run / 0 | not run / 0 | not run / 0 |
+| cpu_s (the ngspice runs; after: with the 20 seeds' saturation decks) | 72.2 / 340.0 | 57.2 / 298.2 | 88.2 / 464.2 |
+
+The window for the 3-sigma figures: 0.28 .. 0.42 V at tt and ff, 0.28 .. 0.37 V at ss (vtop_v). At ss over the
+whole window the up cascodes Npca / Npcb are -28.5 mV at 0.42 V (-60.8 before) and cross their Vdsat at about
+0.389 V (0.353 V before); every other pump and bias device holds its margin at 0.42 V at ss too (the up source
++29.7 mV). The raw figures before: benches/pump/README.md's table below (the issue "A clock for a real clock
+tree"); kc_dac's rows are the DAC helper's (kc_dac is redrawn separately) and are not part of this table.
+
+Not met, at ff: the nominal deck's first measured period (the divider 20 ps early) takes 2.91 fC against the
+line's 1.85, so q_centre_ratio is 0.792 (0.986 before) and gain_fc_per_ps 0.1134 is that period's slope, not the
+pump's (the periods after it: 0.090 to 0.095 fC/ps, as at tt and ss, whose ratios are 1.006 and 1.003). Cause
+not separated. Not kc_bias's new mirror (the new kc_cp with the old kc_bias: 0.804; the old kc_cp with the new
+kc_bias: 0.986); not the dn source's size (720 fins rvt with 2x dn cascodes: 0.791; 180 fins: 0.803); not the
+decoupling of the sources' gate line pg (4 pF on pg: 0.903; 10 pF on pg and 1 pF on ibias: 0.922, the offset
+drifting; 1 pF across Rls: 0.807). A trial with the pmos sources at 300 fins and no level shift gave 0.990 (its
+pump-to-DAC ratio failed the trim, above), so the cause lies with the 1200-fin pmos sources or the level shift
+(Npls, Rls), whose memory of the first pulses after the operating point lasts more than one period at -40 C
+(development runs with 2 seeds, not kept). The seeds' decks see the same first period, which is in
+spe_3sigma_ps at ff (7.72 ps, still inside 25 ps). The whole loop at ff (model_agreement, which the pending row
+model-agreement-aim ties to the pump's first pulses after the operating point) was not run on these netlists.
+
+The pump-to-DAC current ratio that the DAC's trim must cover (benches/dac/mismatch.sh ff, 30 seeds, a by-hand
+bench): kc_cp's part alone (KC_MM_BLOCKS=kc_cp) 2.31 % sigma before, 2.70 % after; kc_bias's part alone at tt
+0.506 % before, 0.461 % after (KC_MM_BLOCKS=kc_bias). With every block's mismatch at ff before: 3.68 % sigma, the
+trim's margins +7.76 / +2.85 %; after: 3.59 %, the trim's margins +8.35 / +2.68 % (`KC_JOBS=1 bash benches/dac/mismatch.sh ff` here on the final
+netlists, kc_dac as on main; a trial with the pmos sources at a quarter of the area gave 5.61 % and -5.04 %,
+docs/failures/pump-bias-20n-redraw.md).
+
+The pump's noise and the model at ss (model figures from schematic fits: `KC_FIT_JOBS=1 bash benches/model/fit.sh
+DIR ss` here on 74721a4's circuits and on the final netlists, 2026-12-22, then `build/kcsim --fit DIR/fit.txt
+--fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise`, fits in build/, not kept): the pump's output noise
+cp_in_a2_hz 5.02e-22 -> 3.25e-22 A^2/Hz, its flicker corner 13.0 -> 13.3 kHz; jitter_pump_ps 0.742 -> 0.600,
+jitter 1.517 -> 1.450 ps (estimates from .noise and the ISF), bandwidth 5.81 -> 5.75 MHz, cal_error 0.74 -> 0.67 %,
+band 11 both. The PFD and pump bench (`sh benches/pfdcp/run.sh CORNER`, final netlists): gain 0.0938 / 0.0951 /
+0.0914 fC/ps, static phase offset -1.56 / -2.13 / -1.37 ps, reset 47.7 / 68.0 / 34.9 ps, pump power (with kc_bias's
+pump share) 86.5 / 81.8 / 91.6 uW at tt / ss / ff.
+
+The whole loop at ss on these netlists (commit 55c5903's, the same bodies as now; `KC_FIT_JOBS=1 signoff sim
+signoff/kiloclock.toml loop --corner ss`, here, 2026-12-22, schematic and model, not a sign-off): locked 1, spe_mean
+0.24 ps, drift 0.04 ps, 3.0 ppm, band 11, V0 0.3241 V, model_agreement (step_error_pct) 4.24 %, power 1.265 mW of
+which pump + DAC + bias 0.202 mW (CI's run of 698140d at ss: spe 1.70 ps, model_agreement 1.82 %, power 1.244 mW);
+CPU 1096 s (children). Not run: the loop at tt and ff, the model bench, the sign-off command, CI.
 
 ## Saturation margins (the issue "A clock for a real clock tree", repair 2)
 
