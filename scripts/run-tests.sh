@@ -46,6 +46,7 @@ suite "flow activity replay (tests/flow/test_replay.sh)" flow-replay-test count
 suite "test runner (scripts/suite-runner.sh)" runner-test count
 suite "CI's plan on the machine's cores (scripts/ci-plan.sh)" ci-plan-test count
 suite "CI's small plan (scripts/ci-small.sh)" ci-small-test count
+suite "every transistor at l=20n (scripts/check-gate-length.sh)" gate-length-test count
 # Lanes: suites that never run side by side (one after the other, in the order above, as one job).
 # logic-test and cosim-smoke: both need the logic bench build/logic/test/tb_kc_logic (not made by make build; two
 # makes would Verilate into the same --Mdir build/logic/test/obj at once), and logic-test's run rewrites
