@@ -21,14 +21,19 @@
 *
 * Topology.
 *  Preamplifier (gain and isolation): ib meets the diode-connected pmos Nmib; Nmtl mirrors it 1:4 into the
-*  tail tl (40 uA) of a pmos input pair Nmpa (inp) / Nmpb (inn), whose drains oa / ob are loaded by
-*  resistors Rla / Rlb to vss. A pmos pair keeps its gates at the filter's low common mode. Resistor loads
-*  give the most gain the headroom allows and add no threshold mismatch: the gain is gm*R = I*R/(n*VT),
-*  and I*R, the outputs' common mode, must stay near 0.15 V so the pair stays in saturation with the
-*  inputs at 0.20 V at ss (failure note "kc_cmp: the resistor-loaded preamp lost its gain at ss with the
-*  inputs at 0.20 V"): a gain of about 4 at every corner (R spreads with rspread, the common mode with it:
-*  0.12-0.18 V). The diode loads of the first cut had the pair's gm in weak inversion, so their threshold
-*  mismatch came in one to one (gain 2.85; 8.5 mV sigma in the design review).
+*  tail tl (40 uA) of a pmos input pair Nmpa (inp) / Nmpb (inn), whose drains ca / cb feed two common-gate
+*  pmos cascodes Nmka / Nmkb (gates at vss) into the outputs oa / ob, loaded by resistors Rla / Rlb to vss.
+*  A pmos pair keeps its gates at the filter's low common mode. Resistor loads give the most gain the
+*  headroom allows and add no threshold mismatch: the gain is gm*R = I*R/(n*VT), and I*R, the outputs'
+*  common mode, must stay near 0.15 V so the pair and its cascodes stay in saturation with the inputs at the
+*  window's low end at ss (failure note "kc_cmp: the resistor-loaded preamp lost its gain at ss with the
+*  inputs at 0.20 V"): a gain of about 4 to 5 at every corner (R spreads with rspread, the common mode with
+*  it). The cascodes hold the pair's drains still when each decision kicks oa / ob by about 0.1 V (the latch
+*  inputs' gate charge): without them the 20 nm pair's low output resistance let its tail follow, and both
+*  reached the taps through the pair's overlap capacitance (failure note "kc_cmp at l = 20n: the same gate
+*  area as many short fins kicked the taps four times harder"). The diode loads of the first cut had the
+*  pair's gm in weak inversion, so their threshold mismatch came in one to one (gain 2.85; 8.5 mV sigma in
+*  the design review).
 *  Offset trim: on each output five binary-weighted resistor legs to vss (Rta0..4 on oa, Rtb0..4 on ob),
 *  each through two series nmos switches, its magnitude bit os_k and then the side's sign (oss on the oa
 *  legs, its inverse ossb, from Nsi1/Nsi2, on the ob legs); Rma?/Rmb? (1 GOhm) hold each stack's middle
@@ -50,15 +55,28 @@
 *  reset by lb, held while both are low (reset phase), so q stays valid for the whole clock period.
 *
 * Sizes and reasons (offsets by the mismatch convention: sigma(Vt) = 15 mV * sqrt(1 fin * 20 nm / (nfin*L))).
-*  Nmib, Nmtl: pmos_lvt l = 60n (3x minimum, current source: output resistance and matching), 16 and 64
-*   fins (1:4, 40 uA tail): about 0.6 uA a fin keeps |Vds,sat| low, so the tail still conducts with the
-*   inputs at 0.5 V. 40 uA with 7.5 kOhm loads rather than 20 uA with 15 kOhm: the same gain, half the
-*   outputs' time constant (about 0.2 ns with the latch's input gates), so each decision's kick on oa/ob
+* Every transistor is one l = 20n gate, the kit's one gate length (ASAP7 GATE.W.1): no stacks. Matching comes
+* from fins, isolation from the cascodes.
+*  Nmib, Nmtl: pmos_rvt, 16 and 64 fins (1:4, 40 uA tail), about 0.6 uA a fin. rvt, not lvt: a 20 nm lvt
+*   diode's |Vgs| left the ib pin at 0.49 to 0.52 V, above the 0.25 to 0.45 V that kc_bias's sink is drawn
+*   for; with rvt the pin sits at 0.395 / 0.404 / 0.404 V (tt / ss / ff; operating point, 10 uA into ib).
+*   Their mismatch (3.75 / 1.9 mV) sets the tail current to some 10%, and with it the gain and the outputs'
+*   common mode, not the offset. The tail's |Vds| is 0.126 / 0.166 / 0.115 V at the window's top (0.42 V);
+*   its current falls by 12 / 10 / 14% from 0.28 to 0.42 V inputs (the 20 nm device's drain sensitivity),
+*   the gain with it (below). 40 uA with 7.5 kOhm loads rather than 20 uA with 15 kOhm: the same gain, half
+*   the outputs' time constant (about 0.2 ns with the latch's input gates), so each decision's kick on oa/ob
 *   has died out before the next one.
-*  Nmpa, Nmpb: pmos_slvt l = 96n, 192 fins: 15 mV * sqrt(20/(192*96)) = 0.49 mV each, 0.70 mV for the pair,
-*   the largest term of the offset. 0.1 uA a fin is deep weak inversion: the most gm per current and the
-*   lowest |Vgs| (the tail must fit between vdd and the common mode plus |Vgs| at 0.5 V inputs). Their gate
-*   capacitance (11 fF at inp, ac at tt) is about 1% of the taps' 1 pF.
+*  Nmpa, Nmpb: pmos_lvt 480 fins: 15 mV * sqrt(1/480) = 0.68 mV each, 0.97 mV for the pair, the largest term
+*   of the offset. 0.04 uA a fin is deep weak inversion: the most gm per current and a low |Vgs| (0.16 / 0.09 /
+*   0.21 V at 0.28 V inputs). Not 960 fins (0.48 mV): a fin's overlap capacitance does not shrink with the
+*   gate, and 960 fins had 27.7 fF at inp against 12.6 fF for 480 (ac at 1 GHz, tt; 10.4 fF for the former
+*   192 fins at 96 nm), about 1.3% of the taps' 1 pF, and twice the kick. lvt, not slvt: an slvt pair's tail
+*   sat 9 mV above 0.28 V inputs at ss and the pair left saturation.
+*  Nmka, Nmkb: pmos_rvt 32 fins, gates at vss: their sources ca / cb sit at one |Vgs| (0.31 / 0.27 / 0.33 V
+*   at tt / ss / ff), below the tail's lowest point and above the outputs; at ss with the inputs at 0.28 V
+*   (the tightest) the pair keeps |Vds| = 93 mV and each cascode 92 mV, about 2.7 VT at 125 C, both in
+*   weak-inversion saturation (operating point). rvt and few fins put ca that high; a cascode's own
+*   mismatch reaches the input divided by its intrinsic gain.
 *  Rla, Rlb 7.5 kOhm: 20 uA each, so the outputs sit at 0.15 V (times rspread).
 *  Trim legs Rt?0..Rt?4 = 945, 472.5, 236.25, 118.125, 59.0625 kOhm: the LSB leg adds 7.5k/945k = 0.8% to
 *   the load conductance, 0.8% of n*VT or about 0.24 mV at tt (0.19 at ff, 0.33 at ss, measured); 31 LSB
@@ -103,10 +121,12 @@
 .param aj=1.19e-15
 
 * ---- preamplifier ----
-Nmib  ib ib vdd vdd pmos_lvt l=60n nfin=16 asej={16*aj} adej={16*aj}
-Nmtl  tl ib vdd vdd pmos_lvt l=60n nfin=64 asej={64*aj} adej={64*aj}
-Nmpa  oa inp tl vdd pmos_slvt l=96n nfin=192 asej={192*aj} adej={192*aj}
-Nmpb  ob inn tl vdd pmos_slvt l=96n nfin=192 asej={192*aj} adej={192*aj}
+Nmib  ib ib vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nmtl  tl ib vdd vdd pmos_rvt l=20n nfin=64 asej={64*aj} adej={64*aj}
+Nmpa  ca inp tl vdd pmos_lvt l=20n nfin=480 asej={480*aj} adej={480*aj}
+Nmka  oa vss ca vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nmpb  cb inn tl vdd pmos_lvt l=20n nfin=480 asej={480*aj} adej={480*aj}
+Nmkb  ob vss cb vdd pmos_rvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Rla   oa vss {7.5k*rspread}
 Rlb   ob vss {7.5k*rspread}
 Coa   oa vss {6f*cspread}
@@ -116,55 +136,55 @@ Cob   ob vss {6f*cspread}
 * magnitude bit, then the side's sign: oss on the oa legs, ossb on the ob legs); Rm.. keep the mid-nodes defined
 Nsi1  ossb oss vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nsi2  ossb oss vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Rta0  oa ta0 {945k*rspread}
+Rta0  oa ta0 {800k*rspread}
 Nta0m ta0 os0 ma0 vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nta0s ma0 oss vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Rma0  ma0 vss {1g*rspread}
-Rta1  oa ta1 {472.5k*rspread}
+Rta1  oa ta1 {400k*rspread}
 Nta1m ta1 os1 ma1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nta1s ma1 oss vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Rma1  ma1 vss {1g*rspread}
-Rta2  oa ta2 {236.25k*rspread}
+Rta2  oa ta2 {200k*rspread}
 Nta2m ta2 os2 ma2 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Nta2s ma2 oss vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Rma2  ma2 vss {1g*rspread}
-Rta3  oa ta3 {118.125k*rspread}
+Rta3  oa ta3 {100k*rspread}
 Nta3m ta3 os3 ma3 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nta3s ma3 oss vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Rma3  ma3 vss {1g*rspread}
-Rta4  oa ta4 {59.0625k*rspread}
+Rta4  oa ta4 {50k*rspread}
 Nta4m ta4 os4 ma4 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Nta4s ma4 oss vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Rma4  ma4 vss {1g*rspread}
-Rtb0  ob tb0 {945k*rspread}
+Rtb0  ob tb0 {800k*rspread}
 Ntb0m tb0 os0 mb0 vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Ntb0s mb0 ossb vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Rmb0  mb0 vss {1g*rspread}
-Rtb1  ob tb1 {472.5k*rspread}
+Rtb1  ob tb1 {400k*rspread}
 Ntb1m tb1 os1 mb1 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Ntb1s mb1 ossb vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Rmb1  mb1 vss {1g*rspread}
-Rtb2  ob tb2 {236.25k*rspread}
+Rtb2  ob tb2 {200k*rspread}
 Ntb2m tb2 os2 mb2 vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ntb2s mb2 ossb vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Rmb2  mb2 vss {1g*rspread}
-Rtb3  ob tb3 {118.125k*rspread}
+Rtb3  ob tb3 {100k*rspread}
 Ntb3m tb3 os3 mb3 vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Ntb3s mb3 ossb vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Rmb3  mb3 vss {1g*rspread}
-Rtb4  ob tb4 {59.0625k*rspread}
+Rtb4  ob tb4 {50k*rspread}
 Ntb4m tb4 os4 mb4 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ntb4s mb4 ossb vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Rmb4  mb4 vss {1g*rspread}
 
 * ---- StrongARM latch, pmos input ----
 Nmt   x  clk vdd vdd pmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
-Nmi1  p1 oa x   vdd pmos_lvt l=60n nfin=64 asej={64*aj} adej={64*aj}
-Nmi2  p2 ob x   vdd pmos_lvt l=60n nfin=64 asej={64*aj} adej={64*aj}
-Nmc1  la lb p1  vdd pmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
-Nmc2  lb la p2  vdd pmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
-Nmn1  la lb vss vss nmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
-Nmn2  lb la vss vss nmos_lvt l=40n nfin=16 asej={16*aj} adej={16*aj}
+Nmi1  p1 oa x   vdd pmos_lvt l=20n nfin=192 asej={192*aj} adej={192*aj}
+Nmi2  p2 ob x   vdd pmos_lvt l=20n nfin=192 asej={192*aj} adej={192*aj}
+Nmc1  la lb p1  vdd pmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nmc2  lb la p2  vdd pmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nmn1  la lb vss vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
+Nmn2  lb la vss vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nmr1  la clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nmr2  lb clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nmr3  p1 clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
@@ -187,6 +207,8 @@ Nb4   nqb q   vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 
 * ---- wire load on every local net ----
 Cw_tl  tl  vss {cw}
+Cw_ca  ca  vss {cw}
+Cw_cb  cb  vss {cw}
 Cw_oa  oa  vss {cw}
 Cw_ob  ob  vss {cw}
 Cw_ossb ossb vss {cw}

@@ -35,7 +35,8 @@
 *
 * Sizes and why
 *   All rvt (less leakage on the dynamic node x, which floats for up to 2 ns; the PFD has
-*   speed to spare at 250 MHz), all l=20n except the keepers.
+*   speed to spare at 250 MHz), every device one l=20n gate (the kit's one gate length, ASAP7's
+*   GATE.W.1): no stacks.
 *   Mismatch sets the fin counts (the design note "Mismatch and noise: how the project applies the
 *   specification", section Mismatch): every offset in the ref or div path, the flip-flops or the
 *   drivers moves an edge and so the static phase offset directly. With the sizes of before (2-3 fins)
@@ -47,8 +48,13 @@
 *   Input buffers nfin 6 then 9: the second drives the clock gates of one flip-flop.
 *   Flip-flop: nfin=6 on x, 9 on the series pull-down of y (two in series, so y falls about as
 *   fast as a single 6-fin device), 6 on the q inverter, which drives the NAND, the driver
-*   inverter and the pass gate. Keeper 3 fins at l=40n: weak enough that the 9-fin series
-*   pull-down and the 6-fin Nu3p overpower it at once, strong enough to beat leakage at 125 C.
+*   inverter and the pass gate. Keepers Nukp/Nukn, Ndkp/Ndkn 2 fins at l=20n: weak enough that the
+*   9-fin series pull-down and the 6-fin Nu3p overpower them at once, strong enough to beat leakage at
+*   125 C. Two 20 nm fins carry 0.81 to 1.0 times the current that three 40 nm fins did (operating
+*   point, |Vgs| = vdd, |Vds| = vdd/2: pmos 50.5 / 30.9 / 80.9 uA against 52.5 / 30.7 / 91.2 uA,
+*   nmos 63.7 / 42.0 / 95.3 against 75.2 / 47.6 / 117.0 uA at tt / ss / ff), so the fight with the
+*   pull-down is no harder and no stack is needed; their mismatch (10.6 mV a device) only moves y's
+*   edge by the keeper's small share of the pull-down's current.
 *   NAND nfin=3; delay inverters Nr1, Nr2 nfin=2 l=20n; Nr5 nfin=6 drives the two x nodes. With no
 *   inverters between the NAND and Nr5 the overlap was 38 ps at tt and 28 ps at ff (no dead zone
 *   either, but less margin for the pump's current to settle); two l=20n inverters give 47 ps.
@@ -91,8 +97,8 @@ Nu2n  yu   cku  yau vss nmos_rvt l=20n nfin=9 asej={9*aj} adej={9*aj}
 Nu3n  yau  xu   vss vss nmos_rvt l=20n nfin=9 asej={9*aj} adej={9*aj}
 Nu5p  qu   yu   vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Nu5n  qu   yu   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nukp  yu   qu   vdd vdd pmos_rvt l=40n nfin=3 asej={3*aj} adej={3*aj}
-Nukn  yu   qu   vss vss nmos_rvt l=40n nfin=3 asej={3*aj} adej={3*aj}
+Nukp  yu   qu   vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nukn  yu   qu   vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- dn flip-flop (clock ckd)
 Nd1p  xad  rst  vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Nd2p  xd   ckd  xad vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
@@ -102,8 +108,8 @@ Nd2n  yd   ckd  yad vss nmos_rvt l=20n nfin=9 asej={9*aj} adej={9*aj}
 Nd3n  yad  xd   vss vss nmos_rvt l=20n nfin=9 asej={9*aj} adej={9*aj}
 Nd5p  qd   yd   vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Nd5n  qd   yd   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Ndkp  yd   qd   vdd vdd pmos_rvt l=40n nfin=3 asej={3*aj} adej={3*aj}
-Ndkn  yd   qd   vss vss nmos_rvt l=40n nfin=3 asej={3*aj} adej={3*aj}
+Ndkp  yd   qd   vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ndkn  yd   qd   vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * ---- reset: NAND(qu,qd) and an inverter chain (delay by transistors only)
 Nr0pa rb0  qu   vdd vdd pmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Nr0pb rb0  qd   vdd vdd pmos_rvt l=20n nfin=3 asej={3*aj} adej={3*aj}
