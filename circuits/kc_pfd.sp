@@ -22,11 +22,11 @@
 *     q = NOT y: rises on the rising edge of ck, falls after rst rises.
 *   Reset: rst = AND(qu, qd) through a NAND and three inverters (the delay is transistors only:
 *   two l=20n inverters, then the one that drives both x nodes). The overlap it makes
-*   (reset_pulse_ps: 47 ps at tt, 35 ps at ff, 67 ps at ss; 91 / 62 / 139 ps before the issue
-*   "Analog margins") is still long enough for the pump's up and dn currents to reach full value
-*   on the shortest pulse, so there is no dead zone: over -20 .. +20 ps the charge a period is a
-*   line through zero (the slope between -5 and +5 ps within 0.5 % of the line's at tt, 1.0 % at ff;
-*   benches/pump/run.sh, figures q_centre_ratio and q_fit_resid_max_fc). The overlap multiplies
+*   (reset_pulse_ps 45.8 / 65.7 / 33.2 ps at tt / ss / ff, below) is still long enough for the
+*   pump's up and dn currents to reach full value on the shortest pulse, so there is no dead zone:
+*   over -20 .. +20 ps the charge a period is a line through zero (the slope between -5 and +5 ps
+*   within 0.8 / 1.2 / 1.1 % of the line's; benches/pump/run.sh, figures q_centre_ratio and
+*   q_fit_resid_max_fc, below). The overlap multiplies
 *   every up/dn current mismatch into a static phase offset, so it is kept short: 50 ps, not 91.
 *   Output drivers: up = two inverters from qu; upb = a pass gate (always on) and one inverter
 *   from qu, so both paths have two stages and the edges cross together; two minimum
@@ -53,8 +53,8 @@
 *   125 C. Two 20 nm fins carry 0.81 to 1.0 times the current that three 40 nm fins did (operating
 *   point, |Vgs| = vdd, |Vds| = vdd/2: pmos 50.5 / 30.9 / 80.9 uA against 52.5 / 30.7 / 91.2 uA,
 *   nmos 63.7 / 42.0 / 95.3 against 75.2 / 47.6 / 117.0 uA at tt / ss / ff), so the fight with the
-*   pull-down is no harder and no stack is needed; their mismatch (10.6 mV a device) only moves y's
-*   edge by the keeper's small share of the pull-down's current.
+*   pull-down is no harder and no stack is needed; their mismatch (10.6 mV a device, 6.1 mV for
+*   the former 40 nm keepers) is among the pump bench's draws (spe_pump below).
 *   NAND nfin=3; delay inverters Nr1, Nr2 nfin=2 l=20n; Nr5 nfin=6 drives the two x nodes. With no
 *   inverters between the NAND and Nr5 the overlap was 38 ps at tt and 28 ps at ff (no dead zone
 *   either, but less margin for the pump's current to settle); two l=20n inverters give 47 ps.
@@ -68,13 +68,16 @@
 *   12 / 5 +0.8, 11 / 6 -1.1 ps (nominal, benches/pump/run.sh at tt with the redesigned pump).
 *   Cross-coupled keepers nfin=1: just enough to align the crossings without slowing the edges.
 *   Every local net carries the wire load cw. 62 transistors.
-*   Measured (schematic, ngspice, 2026-12-19; benches/pfdcp/pfdcp_gain.sp with kc_cp and kc_bias,
-*   development runs on the netlists of 5f9a4fe, not kept): reset_pulse_ps 48.4 / 68.6 / 35.4 at tt / ss / ff; skew
-*   up rising to upb falling +0.9 ps, dn rising to dnb falling -1.1 ps (tt); power at 250 MHz and
-*   dt = 0: 4.4 / 3.8 / 5.5 uW (2.9 uW at tt before the fins were tripled; budget about 60 uW).
-*   Static phase offset of PFD + pump without mismatch (benches/pump/run.sh, development runs on the netlists of 5f9a4fe):
-*   -1.54 / -2.94 / -0.87 ps; with draws on kc_pfd alone (20 seeds, tt, the pump of this issue)
-*   sigma 1.28 ps (a development run recorded in commit 4a28941, before the reset chain and the dn driver were settled).
+*   Measured (schematic, ngspice; run here on the devices of commit bc98723, 2026-12-22; tt / ss / ff):
+*   benches/pfdcp/run.sh CORNER (pfdcp_gain.sp with kc_cp and kc_bias): reset_pulse_ps 45.8 / 65.7 / 33.2
+*   (48.0 / 68.4 / 35.1 with the former 3-fin 40 nm keepers, the same bench); skew up rising to upb
+*   falling +0.36 / +1.21 / -0.14 ps, dn rising to dnb falling -0.72 / -1.61 / -0.21 ps; ref to up 33.0 /
+*   43.6 / 25.9 ps; gain 0.0972 / 0.0986 / 0.0959 fC/ps; static phase offset of PFD + pump 0.35 / -0.32 /
+*   0.64 ps; power at 250 MHz and dt = 0: 4.28 / 3.68 / 5.31 uW (budget about 60 uW); frequency detection
+*   (tt, div at 200 and 300 MHz): net charge +1350 / -1626 fC, the right sign.
+*   The pump bench (`signoff sim signoff/kiloclock.toml pump --corner C`, draws on every kc_pfd, kc_cp and
+*   kc_bias device, 20 seeds): spe_3sigma_ps 4.35 / 6.03 / 4.22 (sigma 1.41 / 1.87 / 1.18 ps; nominal
+*   0.38 / -0.08 / 1.13 ps); reset_ps 44.9 / 64.1 / 32.7; q_centre_ratio 1.008 / 1.012 / 1.011.
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_pfd ref div up upb dn dnb vdd vss
