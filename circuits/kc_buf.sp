@@ -16,8 +16,15 @@
 *   in's half: a threshold offset of one input inverter moves only half of the drive, and the ring's unequal
 *   rising and falling slopes act on the two halves in opposite senses, so the duty sits near 50% at every
 *   corner and load without trimming. Path A needs an odd and path B an even number of stages; path B has one
-*   stage more at a smaller fan-out, so that both output inverters switch together (their inputs xa2 and xb3
-*   cross vdd/2 within 4.4 ps at tt and 2.5 ps at ss, 50 fF) and fight little. With path B one stage shorter
+*   stage more at a smaller fan-out, so that both output inverters switch together and fight little: their
+*   inputs xa2 and xb3 cross vdd/2 within 4.4 ps at tt, 2.5 ps at ss and 6.4 ps at ff (50 fF). Path A leads on
+*   xa2's rising edge (out falling) by 4.4 / 2.5 / 6.4 ps at tt / ss / ff and trails on its falling edge (out
+*   rising) by 2.4 / -0.8 / 5.3 ps (the largest over 4 counted edges; 100 fF: 4.4 / 2.5 / 6.3 and 2.3 / -0.8
+*   / 5.1 ps). Measured here, schematic: the duty bench's nominal deck (benches/duty/run.sh CORNER, 2026-12-22,
+*   the buffer as of commit c45446c: band 9 / 13 / 6 at 0.3465 / 0.3520 / 0.3595 V, about 4.8 GHz) rerun
+*   with v(xbuf.xa2) and v(xbuf.xb3) written, their vdd/2 crossings after 0.2 ns paired edge by edge (a
+*   development script, not kept); the duty in the same runs 49.59 / 50.61, 49.37 / 50.50 and 49.76 / 50.75%
+*   (mean -/+ 3 sigma, 20 seeds, 50 fF). With path B one stage shorter
 *   instead (in -> xb -> out, a fan-out of 15 into its output inverter) the two halves switched apart: 13 to 14%
 *   more power (0.227 / 0.200 / 0.288 against 0.200 / 0.175 / 0.256 mW, tt / ss / ff), a fall time of 13.4
 *   against 7.5 ps at tt, and duty 50.3 to 50.8% at 50 fF and 50.9 to 51.3% at 100 fF (against 50.2 to 50.4

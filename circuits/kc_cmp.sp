@@ -4,8 +4,8 @@
 * Purpose. Once a reference period the gain calibration needs the sign of v(cala) - v(calb), the
 * differential-mode voltage that the mis-cancelled pump and DAC charge leaves on the two filter halves
 * over a window. Both taps sit at a common mode inside the control window (0.28 to 0.42 V,
-* benches/osc/window.sh; it was 0.20 to 0.50 V when the figures below were measured, so they cover it) and
-* differ by a fraction of a millivolt, and they are filter nodes: the comparator must not disturb them. The calibration needs the
+* benches/osc/window.sh; the figures below are measured at its ends and middle) and differ by a fraction
+* of a millivolt, and they are filter nodes: the comparator must not disturb them. The calibration needs the
 * comparator's offset at about 0.5 mV at 3 sigma: so the offset is made small by area (below), and the
 * rest is trimmed out by the logic (offset trim, in the background, with the halves equalised).
 *
@@ -78,44 +78,46 @@
 *   weak-inversion saturation (operating point). rvt and few fins put ca that high; a cascode's own
 *   mismatch reaches the input divided by its intrinsic gain.
 *  Rla, Rlb 7.5 kOhm: 20 uA each, so the outputs sit at 0.15 V (times rspread).
-*  Trim legs Rt?0..Rt?4 = 945, 472.5, 236.25, 118.125, 59.0625 kOhm: the LSB leg adds 7.5k/945k = 0.8% to
-*   the load conductance, 0.8% of n*VT or about 0.24 mV at tt (0.19 at ff, 0.33 at ss, measured); 31 LSB
-*   is the range. The step is larger than the 0.1-0.2 mV first aimed at because it scales with
-*   temperature: at ff (-40 C) with the inputs at 0.50 V the range must still cover 3 sigma (5.04 mV);
-*   the step at ss (0.33 mV) leaves at most 0.16 mV after trimming. Leg switches nmos_rvt l = 20n, 1, 2,
-*   4, 8, 16 fins (both of a stack): each stack's on-resistance is the same few percent of its leg's
+*  Trim legs Rt?0..Rt?4 = 800, 400, 200, 100, 50 kOhm: the LSB leg adds 7.5k/800k = 0.94% to the load
+*   conductance, which moves the output as an input difference of that share of n*VT over the preamp's gain
+*   would: about 0.24 mV at tt (0.32 at ss, 0.19 at ff, measured below); 31 LSB is the range. The legs are
+*   sized for that step (the cascoded preamp's higher gain would have shrunk it to 0.19 mV at tt with the
+*   former 945 kOhm LSB): it scales with temperature, so at ff (-40 C) the range must still cover the
+*   3-sigma offset, and the step at ss leaves at most half a step after trimming. Leg switches nmos_rvt,
+*   1, 2, 4, 8, 16 fins (both of a stack): each stack's on-resistance is the same few percent of its leg's
 *   resistor, so the weights stay binary.
-*  Nmt: pmos_rvt 24 fins; Nmi1/Nmi2 pmos_lvt 64 fins l = 60n: 1.08 mV each, 1.53 mV for the pair, divided
-*   by the preamp's gain of about 4; lvt inputs because the gates sit at 0.15 V. Nmc pmos_lvt 16 fins,
-*   Nmn nmos_lvt 16 fins, l = 40n (1.9 mV each): their mismatch reaches the input through the latch's input
-*   pair and the preamp's gain; a decision still takes 46-88 ps. Nmr1..Nmr4: nmos_rvt 2 fins, l = 20n:
-*   they clear the larger latch's nodes well inside the 2 ns reset half period.
+*  Nmt: pmos_rvt 24 fins; Nmi1/Nmi2 pmos_lvt 192 fins: 1.08 mV each (the fins x length of the former 64
+*   fins at 60 nm), 1.53 mV for the pair, divided by the preamp's gain of about 4.5; lvt inputs because the
+*   gates sit at 0.1 to 0.18 V. Nmc pmos_lvt 32 fins, Nmn nmos_lvt 32 fins (2.65 mV each, as the former 16
+*   fins at 40 nm): their mismatch reaches the input through the latch's input pair and the preamp's gain.
+*   Nmr1..Nmr4: nmos_rvt 2 fins: they clear the latch's nodes well inside the 2 ns reset half period.
 *  Coa, Cob 6 fF: they hold the preamp outputs still when the latch's clock edges kick them through the
 *   latch inputs' gate capacitance (failure note "kc_cmp: 19 mV kickback on the taps
 *   through 10 kOhm").
 *  Output inverters rvt 1 fin, NAND2 gates rvt 2 fins, l = 20n: they drive the logic's input.
 *
-* Measured (benches/cmp/run.sh CORNER, inputs at 0.35 V, tt / ss / ff; figures in build/cmp/CORNER):
-*   offset at trim 0, no mismatch: -0.004 / 0.004 / -0.004 mV (the binary search's resolution, 4 uV);
-*   polarity +1; trim step (the switching point's move per code, code 31 of either sign) 0.241 / 0.325 /
-*   0.187 mV, range +-7.47 / 10.06 / 5.79 mV; monotonic over all 63 codes, largest step error 0.23 / 0.28 /
-*   0.23 LSB (operating points); preamp gain 4.08 / 3.60 / 4.24; clk-to-q 63 / 88 / 46 ps at 1 mV (55 /
-*   78 / 41 ps at 10 mV); input-referred noise 0.39 / 0.47 / 0.35 mV rms (an estimate: the preamp's .noise
-*   over its gain); power 35.7 / 34.0 / 38.1 uW; on the real taps (20 kOhm, 1 pF) at vd = 0 the
-*   comparator leaves at most 0.04 uV of difference at its decisions and kicks their common mode by
-*   1.2-1.5 mV; a decision primed by a +-10 mV one moves the switching point by less than 4 uV.
-*   Inputs at 0.20 / 0.50 V: gain 3.17 / 2.74 at ss, 4.37 / 3.19 at ff; trim step 0.339 / 0.303 mV at ss,
-*   0.188 / 0.177 mV at ff; every trial decided right.
-*   Mismatch (benches/cmp/mismatch.sh, the convention's delvtrand on all 49 devices, seeds 1..30, trim 0;
-*   the 3-sigma figure is |mean| + 3 sigma of the 30 draws), at 0.35 V: tt mean 0.16 mV, sigma 1.11 mV,
-*   3 sigma 3.49 mV; ss 0.15 / 1.30 / 4.04 mV; ff 0.16 / 1.11 / 3.49 mV; at the window's ends, where the
-*   gain is lowest: ss at 0.20 V 0.13 / 1.46 / 4.49 mV, ff at 0.50 V 0.13 / 1.64 / 5.04 mV. All inside the
-*   trim's range at that corner and common mode (5.50 mV at ff, 0.50 V, the tightest). The first cut's
-*   8.5 mV sigma (design review) is now 1.1-1.6 mV. The trim legs were sized for that last case: with
-*   legs a third larger (step 0.14 mV at ff) the range at ff, 0.50 V was 4.24 mV, short of its 5.04 mV.
-*   Near the switching point (within about 0.03 mV) a mismatched comparator can alternate its decisions
-*   from one period to the next (seen at tt on draw 2 of an earlier cut): a limit cycle far below its noise.
-* Transistor count: 49. Every local net carries the wire load cw.
+* Measured (schematic; benches/cmp/run.sh CORNER with KC_CMP_CM="0.35 0.28 0.42", run here on the devices of
+* commit bc98723, 2026-12-22; tt / ss / ff at 0.35 V unless named):
+*   offset at trim 0, no mismatch: -0.004 / 0.004 / -0.004 mV (the binary search's resolution, 4 uV) at all
+*   three common modes; polarity +1; trim step (the switching point's move per code, code 31 of either
+*   sign) 0.237 / 0.318 / 0.185 mV, range +-7.35 / 9.85 / 5.75 mV (0.28 V: 7.41 / 10.58 / 5.75; 0.42 V:
+*   7.32 / 9.72 / 5.74); monotonic over all 63 codes at every corner and common mode, largest step error
+*   0.27 / 0.31 / 0.27 LSB (operating points); preamp gain 4.67 / 4.32 / 4.48 (0.28 V: 4.89 / 3.97 / 4.81;
+*   0.42 V: 4.36 / 4.18 / 4.13); clk-to-q 54 / 77 / 39 ps at 1 mV (50 / 71 / 37 ps at 10 mV);
+*   input-referred noise 0.33 / 0.38 / 0.31 mV rms (an estimate: the preamp's .noise over its gain; at most
+*   0.41 mV, ss at 0.28 V); power 35.2 / 35.1 / 35.7 uW (33.4 to 37.6 over the common modes).
+*   On the real taps (20 kOhm, 1 pF) at vd = 0 the comparator leaves at most 0.022 uV of difference at its
+*   decisions; tap_kick_cm_mv 2.97 / 2.55 / 3.43 mV (2.4 to 3.7 over the common modes) is the taps' largest
+*   common-mode excursion from 8 ns on, and is their settling from the deck's start (the pair's gate charge,
+*   20 kOhm x 1 pF): the swing of one period once settled, 40 to 44 ns of the same deck, is 0.25 mV peak to
+*   peak at tt (a development run of the bench's tap deck). Through 10 kOhm with no capacitor (kickback_mv,
+*   kickback_diff_mv): 35 / 52 / 25 mV and 6.6 / 5.6 / 4.7 mV.
+*   Model (kcsim's start-up grid of the model bench, 100 cold starts, on the committed fits tests/cases/model/
+*   fit_CORNER.txt with their five comparator keys replaced by the figures above; a development estimate, not
+*   the model bench): cal_error_pct 1.41 / 0.98 / 1.01, lock_time_us 7.2 / 7.2 / 7.2 (1.41 / 0.93 / 1.01 and
+*   7.2 / 9.4 / 7.2 with the long-device netlist's figures of the same bench on the same fits).
+* MISMATCH_PLACEHOLDER
+* Transistor count: 51, no stacks (every device one 20 nm gate). Every local net carries the wire load cw.
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss
 .param aj=1.19e-15
