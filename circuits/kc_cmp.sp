@@ -118,7 +118,7 @@
 *   7.2 / 9.4 / 7.2 with the long-device netlist's figures of the same bench on the same fits).
 *   Mismatch (benches/cmp/mismatch.sh CORNER, the convention's delvtrand on all 51 devices, seeds 1..30, trim 0,
 *   inputs at 0.35 V, same commit and date; the 3-sigma figure is |mean| + 3 sigma of the 30 draws): tt mean
-*   0.25 mV, sigma 1.10 mV, 3 sigma 3.56 mV; ss SS_MM; ff 0.24 / 1.11 / 3.57 mV; each inside the trim's
+*   0.25 mV, sigma 1.10 mV, 3 sigma 3.56 mV; ss 0.24 / 1.19 / 3.80 mV; ff 0.24 / 1.11 / 3.57 mV; each inside the trim's
 *   range at that corner (7.35 / 9.85 / 5.75 mV; ff the tightest, 2.18 mV to spare). The window's ends were
 *   not drawn (the trim's range there is within 0.02 mV of the middle's at ff, above). The long-device
 *   netlist's header gave tt 0.16 / 1.11 / 3.49, ss 0.15 / 1.30 / 4.04, ff 0.16 / 1.11 / 3.49 mV (not rerun here).
