@@ -58,10 +58,12 @@ xdac nmt2 source t31
 xdac nmt3 source t31
 xdac nmt4 source t16
 xdac nmnb source all
+xdac nmnx source all
 xdac nmnbc cascode all
 xdac nmnc source all
 xdac nmncc cascode all
 xdac nmpb source all
+xdac nmpx source all
 xdac nmpbc cascode all
 xdac nmib source all
 xdac nmnib source all
