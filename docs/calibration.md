@@ -197,6 +197,9 @@ blocks, the default KC_MM_BLOCKS; kc_bias and kc_dac only, the pump without mism
 | tt | kc_bias, kc_cp, kc_dac (saturation margins, c8cabf1) | 1.010 | 1.007 | 2.84% | 0.922 .. 1.093 | 0.871 .. 1.142 | 0.779 .. 1.205 | 9.2 / 6.3% | yes |
 | ss | kc_bias, kc_cp, kc_dac (saturation margins, c8cabf1) | 1.033 | 1.030 | 2.10% | 0.965 .. 1.095 | 0.870 .. 1.091 | 0.785 .. 1.197 | 8.5 / 10.6% | yes |
 | ff | kc_bias, kc_cp, kc_dac (saturation margins, c8cabf1) | 1.007 | 1.003 | 3.68% | 0.893 .. 1.114 | 0.855 .. 1.179 | 0.777 .. 1.208 | 7.8 / 2.8% | yes |
+| tt | kc_bias, kc_cp, kc_dac (l = 20n, 8f3ecad) | 1.048 | 1.044 | 3.01% | 0.950 .. 1.139 | 0.836 .. 1.108 | 0.784 .. 1.197 | 5.2 / 8.9% | yes |
+| ss | kc_bias, kc_cp, kc_dac (l = 20n, 8f3ecad) | 1.075 | 1.073 | 2.25% | 1.000 .. 1.145 | 0.832 .. 1.052 | 0.788 .. 1.192 | 4.4 / 14.0% | yes |
+| ff | kc_bias, kc_cp, kc_dac (l = 20n, 8f3ecad) | 1.030 | 1.027 | 3.91% | 0.907 .. 1.147 | 0.830 .. 1.161 | 0.784 .. 1.198 | 4.6 / 3.7% | yes |
 
 The last three rows are the merged design (the redesigned pump of the same issue, its sources at l = 120n:
 benches/dac/mismatch.sh at each corner on main after the merge, build/dac-mm/CORNER, 30 seeds, 2026-12-19):
@@ -207,6 +210,13 @@ the DAC's and the bias's sources sized for their saturation margins, commit c8ca
 2026-12-21, by hand, run folders not kept): the lower current densities raise gm / I, so the ratio's sigma grew
 by 0.2 to 0.3 points; the trim still covers every corner, the high end at ff now with 2.8% to spare (kc_cp's
 B1 reference runs at 40 uA for it: at 10 uA the ff cover was short by 0.15%, kc_cp's header).
+The last three rows are kc_dac redrawn with every transistor at l = 20n (the issue "Every transistor on the kit's
+one 20 nm gate"; kc_bias and kc_cp as on the branch's base 74721a4, which that issue redraws too): the same bench,
+30 seeds, KC_JOBS=1, 2026-12-22, in the dac26 worktree, run folders build/dac-mm/CORNER not kept. With the
+first 20 nm netlist (Mpi 138 fins) g came out 3% lower (ff: g nominal 0.974, sigma 3.92%, margins 9.4 / -3.1%:
+the high end not covered); Mpi at 130 fins raises the DAC's current by 6% and the trim covers every corner again,
+the high end at ff with 3.7% to spare. These rows hold until the redrawn kc_bias and kc_cp are merged, after which
+the bench must be run again.
 
 (kc_dac and kc_bias as committed in 30f62f9; seed 14 of the ss run with all three blocks failed its
 operating point under KLU and converged on the bench's rerun with the sparse solver and noopiter. The
