@@ -400,8 +400,8 @@ div_rise_ps() {
           printf "%.4f", (m % 2) ? r[int(m / 2)] : (r[m / 2 - 1] + r[m / 2]) / 2 }' div.txt
 }
 bench_pfd() {
-  # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; period 0 settles (not measured: pfdcp
-  # --skip KC_PFD_SKIP, 1), and the deck stops 0.1 ns after the last period's window (ref + 3 ns: pfdcp
+  # ref rises at 2 ns + k * 4 ns; the divider's edge at ref + dt_k; periods 0 and 1 settle (not measured: pfdcp
+  # --skip KC_PFD_SKIP, 2), and the deck stops 0.1 ns after the last period's window (ref + 3 ns: pfdcp
   # reads [ref - 1 ns, ref + 3 ns]). Until 2026-12-20 periods 0 and 1 settled ("0 0 -30 0 30 10", skip 2)
   # and the deck ran 1 ns past that window: 26 ns, 13009 time steps at tt against 21.1 ns now. On that tt
   # run's wave, period 1 (the second dt = 0) taken in as well (skip 1) moved the offset by 0.0036 ps
@@ -411,7 +411,12 @@ bench_pfd() {
   # operating point; the residual 0.0099 -> 0.0077 fC), pfd_reset_ps within 0.0004 ps; ref_spur_dbc -68.22
   # -> -68.23 (tt), -71.92 -> -71.91 (ss), -65.72 -> -65.76 (ff) with only the PFD's keys new. Dropping the
   # dt = 10 ps period instead (two settling periods, 21.1 ns) moved pfd_reset_ps by +0.19 ps at tt (its mean
-  # is over the dt values), so that period stays
+  # is over the dt values), so that period stays. Two settling periods again since the issue "Every transistor
+  # on the kit's one 20 nm gate": the 20 nm pump's 1200-fin up source starts near 0 V from the operating point
+  # and needed two periods at ff (the pump bench's nominal deck there: with one, the first measured period 1.3
+  # fC off the line of the others; benches/pump/run.sh). This bench at ff on the merged netlists of that issue
+  # (KC_FIT_ONLY="div pfd", 2026-12-22): pfd_offset_ps 3.251 .. 3.430 with one settling period, 3.000 .. 3.359
+  # with two; pfd_gain_fc_per_ps 0.09249 -> 0.09149; pfd_reset_ps within 0.002 ps
   #
   # The edges and the voltages are the loop's (docs/failures/fit-pfd-offset-edges.md). The static offset of
   # kc_pfd + kc_cp is a timing skew between the PFD's two inputs, so it depends on the shape of each edge, and
@@ -436,7 +441,7 @@ bench_pfd() {
   ref_tau=$(awk -v f=$fref 'BEGIN { printf "%.4f", 1e12 / (30 * 6.283185307179586 * f) }')
   div_tau=$(awk -v r=$rise 'BEGIN { printf "%.4f", r / 2.1972 }')
   echo "div rise $rise ps (tau $div_tau ps), ref tau $ref_tau ps" > pfd.edges
-  local dts="${KC_PFD_DTS:-0 -30 0 30 10}" k=0 dt div="0 0" ref="0 0"
+  local dts="${KC_PFD_DTS:-0 0 -30 0 30 10}" k=0 dt div="0 0" ref="0 0"
   for dt in $dts; do
     div="$div $(awk -v k=$k -v d=$dt -v v=$vdd 'BEGIN { r = 2 + 4 * k + d / 1000; printf "%.4f %s %.4f 0", r, v, r + 1 }')"
     ref="$ref $(awk -v k=$k -v v=$vdd 'BEGIN { r = 2 + 4 * k; printf "%.4f %s %.4f 0", r, v, r + 2 }')"
@@ -492,7 +497,7 @@ bench_pfd() {
   for vlf in $pvcs; do
     name=pfd_$i
     meas $name.m pfdcp --wave $name.txt --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
-      --fref $fref --skip "${KC_PFD_SKIP:-1}" --vth "$half"
+      --fref $fref --skip "${KC_PFD_SKIP:-2}" --vth "$half"
     offs="$offs $(fig $name.m offset_ps)"
     # the overlap and the gain: the deck at the lock point's voltage (the middle of the window)
     awk -v a=$vlf -v b=$vlock 'BEGIN { exit !(a + 0 == b + 0) }' && cp $name.m pfd.m

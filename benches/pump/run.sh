@@ -6,14 +6,20 @@
 # zero) is the zero crossing of a line fitted to the charge a period against the measured phase (kcmeas
 # pfdcp, the model fit's way: benches/model/fit.sh, bench pfd).
 #
-#   nominal  no mismatch: phases 0 (settling, not measured) then -20 -10 -5 0 5 10 20 ps; the offset, the
+#   nominal  no mismatch: phases 0, 0 (settling, not measured) then -20 -10 -5 0 5 10 20 ps; the offset, the
 #            gain, the up/dn overlap (reset) and the no-dead-zone check (kcmeas qlin on the charges a period:
 #            the slope between -5 and +5 ps against the line over +-20 ps)
 #   seed s   (s = 1 .. KC_PUMP_SEEDS, 20 unless set, at least 20 under the sign-off command): delvtrand on
 #            every transistor of kc_pfd, kc_cp and kc_bias (the design note "Mismatch and noise: how the
 #            project applies the specification", section Mismatch: sigma_i = 15 mV * sqrt(20 nm / (nfin * m
 #            * L)), keyed by seed and hierarchical name, xpfd.<dev>, xcp.<dev>, xbias.<dev>; benches/pump/
-#            scripts/mismatch-draws.sh, the comparator bench's generator); phases 0 (settling) then -20 0 20 ps
+#            scripts/mismatch-draws.sh, the comparator bench's generator); phases 0, 0 (settling) then -20 0 20 ps
+# Two settling periods (one until the issue "Every transistor on the kit's one 20 nm gate"): from the operating
+# point kc_cp's source-switched up leg (us, ud) starts near 0 V, since both up cascodes are off there, and the
+# first pulses charge it (docs/failures/loop-start-pump-nodes-op.md). With the 20 nm pump's 1200-fin up source
+# that took two periods at ff: with one, the first measured period (-20 ps) was 1.3 fC off the line of the others
+# (q_centre_ratio 0.766, the merged netlist of issue 26, ff, 2026-12-22); a second settling period was itself
+# still 1.2 fC off and the period after it 0.08 fC (q_centre_ratio 0.983; KC_PUMP_SEEDS=2 by hand, same day).
 # Prints "name = value": spe_mean_ps, spe_sigma_ps (sample, n - 1), spe_3sigma_ps (|mean| + 3 sigma over the
 # seeds), spe_min_ps, spe_max_ps, seeds; spe_nominal_ps, reset_ps, gain_fc_per_ps, q_fit_resid_max_fc,
 # q_centre_ratio (no dead zone: near 1), cpu_s (user + system of the ngspice runs). One line a seed on
@@ -211,7 +217,7 @@ sim() {  # sim NAME: ngspice, CPU in NAME.cpu; a KLU failure reruns once with th
 }
 pfdcp() {  # pfdcp NAME: the line fit of charge against measured phase
   "$kcmeas" pfdcp --wave "$1.txt" --ref 'v(ref)' --div 'v(div)' --current 'i(va)' --up 'v(up)' --dn 'v(dn)' \
-    --fref 250e6 --skip 1 --vth "$half" > "$1.m" 2> "$1.m.err" || { echo "kcmeas pfdcp failed on $1: $(head -n 1 "$1.m.err")" > "$1.failed"; return 1; }
+    --fref 250e6 --skip "$nskip" --vth "$half" > "$1.m" 2> "$1.m.err" || { echo "kcmeas pfdcp failed on $1: $(head -n 1 "$1.m.err")" > "$1.failed"; return 1; }
 }
 fig() { local v; v=$(sed -n "s/^$2 = //p" "$1" | head -n 1); [ -n "$v" ] || fail "no figure $2 in $dir/$1"; echo "$v"; }
 
@@ -233,8 +239,9 @@ run_one() {
 
 # ---- the seeds' netlists and decks, then every run, KC_JOBS at a time
 seeds=$(seq 1 "$nseeds")
-nominal_dts="0 -20 -10 -5 0 5 10 20"
-seed_dts="0 -20 0 20"
+nskip=2
+nominal_dts="0 0 -20 -10 -5 0 5 10 20"
+seed_dts="0 0 -20 0 20"
 # every draw before any run, so that a failed draw leaves no simulation behind
 for s in $seeds; do
   bash "$root/scripts/mismatch-draws.sh" "$src" "$s" "$dir/seed_$s.net.sp" $mmap || fail "the draw of seed $s failed"
@@ -280,11 +287,11 @@ cat sat.cpu $(for f in $sat_seed_list; do printf '%s.cpu ' "$f"; done) nominal.c
 cpu=$(awk '{ s += $1 + $2 } END { printf "%.1f", s }' cpu.txt)
 
 # ---- nominal: offset, gain, reset, linearity through zero (charges a period from kcmeas windows)
-bounds=$(awk -v n="$(wc -w <<< "$nominal_dts")" 'BEGIN { for (k = 1; k <= n; k++) printf "%s%.6e", (k > 1 ? "," : ""), (2 + 4 * k - 1) * 1e-9 }')
+bounds=$(awk -v n="$(wc -w <<< "$nominal_dts")" -v s="$nskip" 'BEGIN { for (k = s; k <= n; k++) printf "%s%.6e", (k > s ? "," : ""), (2 + 4 * k - 1) * 1e-9 }')
 "$kcmeas" windows --wave nominal.txt --col 'i(va)' --bounds "$bounds" --mode integral --scale 1e15 --name q > nominal.q 2> nominal.q.err \
   || fail "kcmeas windows failed on the nominal run: $(head -n 1 nominal.q.err)"
 qs=$(awk '/^q_[0-9]+ = / { printf "%s%s", (n++ ? "," : ""), $3 }' nominal.q)
-dtm=$(awk -v d="$nominal_dts" 'BEGIN { n = split(d, a, " "); for (i = 2; i <= n; i++) printf "%s%s", (i > 2 ? "," : ""), a[i] }')
+dtm=$(awk -v d="$nominal_dts" -v s="$nskip" 'BEGIN { n = split(d, a, " "); for (i = s + 1; i <= n; i++) printf "%s%s", (i > s + 1 ? "," : ""), a[i] }')
 "$kcmeas" qlin --dt "$dtm" --q "$qs" --name q > nominal.lin 2> nominal.lin.err || fail "kcmeas qlin failed on the nominal run: $(head -n 1 nominal.lin.err)"
 
 # ---- the seeds
