@@ -13,7 +13,7 @@
 # The word: $word (run.sh --word; 16.4 unless set, the sign-off's), 12.8..19.2: NINT and FRAC from it (deck_setup).
 # Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
 # kc_analog.sp; default circuits/), KC_LOGIC_SO (default build/logic/kc_logic.so), KC_BEHAVIOURAL, KC_BAND.
-# KC_TMAX sets the largest time step of the transients (by default 4.8p at tt and ss, 3p at ff: deck_setup).
+# KC_TMAX sets the largest time step of the transients (by default 4p at tt, 4.8p at ss, 3p at ff: deck_setup).
 # KC_PRESET_TABLE=1: the preset's second voltage from the ring table at 16.4 too (deck_preset; a trial of it).
 #
 # Steps, all counted, none timed:
@@ -68,7 +68,11 @@ deck_setup() {
   # (-40 C, the fastest edges) 4 and 4.5 ps stop with "timestep too small" inside the loop's transient (at 91 ns
   # and 13 ns); 3 ps ran once its twin's operating point was given noopiter (ngspice_op below;
   # docs/failures/loop-op-ff-noopiter.md). A run that stops so at a step above 2 ps is rerun once at 2 ps.
-  case $corner in ff) tmax=${KC_TMAX:-3p} ;; *) tmax=${KC_TMAX:-4.8p} ;; esac
+  # At tt 4 ps since the issue "Every transistor on the kit's one 20 nm gate": on its circuits the loop at tt
+  # stopped with "timestep too small" at 4.8 ps, at 120 ns under KLU and at 36 ns with the sparse solver (CI's
+  # run of 90e2ab1; the segmented quantizer's loop at tt under KLU too), and ran to its end at 4 ps with either
+  # solver (the same deck by hand, 54,8xx time points; docs/failures/loop-tt-timestep-20n.md).
+  case $corner in ff) tmax=${KC_TMAX:-3p} ;; tt) tmax=${KC_TMAX:-4p} ;; *) tmax=${KC_TMAX:-4.8p} ;; esac
   if [ -n "${SIGNOFF_DIR:-}" ]; then
     [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
     [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}${KC_PRESET_TABLE:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX, KC_PRESET_TABLE) are never signed off"
@@ -245,20 +249,26 @@ ngspice_op() {
 # aborts.txt; the failed log kept as NAME.klu.log).
 ngspice_run() {
   if grep -Eq '^\.options .* klu( |$)' "$1"; then
-    ( ngspice_run_once "$@" ) 2> "${1%.sp}.klu.err" && { rm -f "${1%.sp}.klu.err"; return 0; }
+    ( ngspice_run_once "$1" "$2" noretry ) 2> "${1%.sp}.klu.err" && { rm -f "${1%.sp}.klu.err"; return 0; }
     echo "$1: failed under KLU ($(head -n 1 "${1%.sp}.klu.err")); rerun with the sparse solver" >> aborts.txt
     mv "${1%.sp}.log" "${1%.sp}.klu.log" 2>/dev/null || true
     sed -i -E -e 's/^(\.options .*) klu( |$)/\1\2/' "$1"
   fi
-  ngspice_run_once "$@"
+  ngspice_run_once "$1" "$2"
 }
+# ngspice_run_once DECK TSTOP [noretry]: noretry (the KLU attempt) leaves the rerun at 2 ps to the sparse run
 ngspice_run_once() {
   local deck=$1 log=${1%.sp}.log
-  ngspice_op "$deck" "$log" || fail "ngspice failed on $deck (see $dir/$log)"
+  # ngspice may also exit non-zero after a transient's "timestep too small" (its .control block then finds no
+  # simulation to write: CI's run of 90e2ab1, the loop at tt, 2026-12-22): that run is an abort like the others
+  # and takes the rerun below; any other failure stops the bench.
+  if ! ngspice_op "$deck" "$log"; then
+    grep -Eiq 'timestep too small' "$log" && ! op_failed "$log" || fail "ngspice failed on $deck (see $dir/$log)"
+  fi
   if ! log_ok "$log" "$(secs "$2")"; then
     # once: a "timestep too small" at a largest step above 2 ps reruns the deck at 2 ps (noted in aborts.txt)
-    grep -Eiq 'timestep too small' "$log" && [ "$tmax" != 2p ] && grep -q "^\.tran 1p .* 0 $tmax\$" "$deck" \
-      || fail "ngspice aborted $deck (see $dir/$log)"
+    grep -Eiq 'timestep too small' "$log" && [ "$tmax" != 2p ] && [ "${3:-}" != noretry ] \
+      && grep -q "^\.tran 1p .* 0 $tmax\$" "$deck" || fail "ngspice aborted $deck (see $dir/$log)"
     echo "$deck: timestep too small at a largest step of $tmax; rerun at 2p" >> aborts.txt
     mv "$log" "${log%.log}.tmax$tmax.log"
     sed -i "s/^\(\.tran 1p .* 0 \)$tmax\$/\12p/" "$deck"

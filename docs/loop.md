@@ -199,7 +199,8 @@ now (benches/loop/deck.sh): the snapshot comes from the last secant run itself (
 run and no second run repeating it up to the snapshot), the twin stops just past R2 (R3 extrapolated), the
 loop bench runs 30 cycles from R3 instead of 34 (the figures are still over the last 20), and the largest
 time step is 4.8 ps at tt and ss (51 steps a 4.1 GHz period) and 3 ps at ff, where 2 ps was needed only for
-one snapshot's operating point (docs/failures/loop-op-ff-noopiter.md). The register writes at the start of
+one snapshot's operating point (docs/failures/loop-op-ff-noopiter.md); since the issue "Every transistor on the
+kit's one 20 nm gate" 4 ps at tt (docs/failures/loop-tt-timestep-20n.md; the table below is of the runs before). The register writes at the start of
 every deck were widened on the way (docs/failures/loop-register-write-missed.md: a 4.8 ps step passed over a
 4 ps write pulse). Development runs of the committed deck (schematic, noiseless; by hand, `bash
 benches/loop/run.sh CORNER` and `bash benches/compare/run.sh CORNER`, run folders outside the tree, not kept,
