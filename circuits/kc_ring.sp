@@ -124,7 +124,9 @@
 *     cases (docs/noise.md, The ISF route against injected noise).
 *   Loop bench at ff (signoff sim signoff/kiloclock.toml loop --corner ff, word 16.4, 40 cycles from R3, its
 *     own fit): locked in band 5 at V0 0.375 V, ring_mw 1.718 (the stretch budget 2.0 mW), spe 3.21 ps,
-*     model_agreement 17.83%; the transient 72,839 steps, the bench 1473 CPU-s with its fit.
+*     model_agreement 17.83%; the transient 72,839 steps, the bench 1473 CPU-s with its fit (the other blocks
+*     still at their lengths before the redraw). In CI's run of ca242a2 (every block at 20 nm, 2026-12-22): band
+*     5, V0 0.375 V, ring_mw 1.718, model_agreement 9.43%, 72,800 steps, the bench 1723 CPU-s.
 *
 * Transistor count: 32 (stages and latches, single gates) + 30 (15 footers, each a 2-high stack) + 4
 *   (segment switches) + 16 (bit inverters) + 32 (band capacitors) + 8 (plate drivers) = 122 (the 56 nm

@@ -8,7 +8,7 @@
 #   left group:NAME - REASON         (every [[bench]] of CONFIG that is not run, each group `signoff sim` cannot run)
 #
 # Why 8: the whole sign-off was measured on this project's 8-core machine only (CI's runs, docs/ci-runs.md): 170 to
-# 190 core-minutes in the runs of the issue "A sign-off that fits its time", 370 to 500 on the slower hosts of the
+# 190 core-minutes in the runs of the issue "A sign-off that fits its time" (252 in the 20 nm redraw's), 370 to 500 on the slower hosts of the
 # runs before, whose longest chain (the transistor loop at ff: its fit, presets, twin and a transient of 16 to 40
 # CPU-minutes) sets its wall time. On 2 cores that is 85 to 250 minutes of CPU alone, against CI's 120, with no
 # margin on the faster host; no run between 2 and 8 cores was made, so every such machine takes the small plan.

@@ -51,64 +51,72 @@ their reason and best figure.
 
 | specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (on the phase less the modulator's pattern E Tvco, as measured beside it: drift -0.22 ps (raw -0.21), -4.5 ppm, worst 5.2 ps (raw 152 ps); 40 cycles from R3, band 7 from kcsim's search) | schematic | loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.22, ss 0.03, ff -0.65 ps; bands 7 / 11 / 4, V0 0.3374 / 0.3241 / 0.3620 V; the raw figures locked too) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 4.67 ps, ss 1.70 ps, ff 3.64 ps (the mean of the phase less E Tvco; as measured 4.71 / 1.75 / 3.68 ps, the figures before the issue "A sign-off that fits its time" to the digit: FRAC 26214 is not 0.4 exactly, so the pattern's mean over the window is 0.00018 VCO periods, docs/loop.md) | schematic | loop |
-| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 5.05 ps, ss 6.31 ps, ff 4.32 ps (sigma 1.53 / 1.97 / 1.26 ps; without mismatch 0.89 / -0.05 / 0.97 ps) | schematic | pump |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 10.97 ps (the worst of each: spe_loop tt 4.67 + spe_pump ss 6.31) | schematic | loop + pump |
-| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.254 mW (tt 1.608, ss 1.244; the buffer into 50 fF) | schematic | loop, ff |
-| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.746 / 0.028 / 0.236 / 0.201 / 0.044 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.006 mW, missed** (CI's run of 53401e2; the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 1.003 mW before this issue's logic repairs, 0.669 mW before the quantizer; signoff/pending stretch-power-logic) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.260 mW (2.254 + 1.006; CI's run of 53401e2) | schematic + extracted layout | loop + flow |
-| range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.199 GHz, ss 1.790 GHz, ff 2.596 GHz | schematic | osc |
-| range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.767 GHz, ss 5.651 GHz, ff 10.351 GHz | schematic | osc |
-| band_overlap: worst adjacent pair over the window | >= 5% | tt 10.44%, ss 10.01%, ff 9.95% | schematic | osc |
-| duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds, kc_buf into 50 fF | >= 46 / <= 54% | tt 49.59 / 50.61%, ss 49.37 / 50.50%, ff 49.76 / 50.75% (mean 50.10 / 49.93 / 50.26%); margin figures at 100 fF: 49.63 / 50.66, 49.29 / 50.44, 49.76 / 50.79%; buffer 0.197 / 0.173 / 0.252 mW at 50 fF | schematic | duty |
-| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.52 ps** (tt 1.38, ff 1.27); with the ring's noise 3 dB higher (margin for excess channel noise) 1.75 ps at ss (tt 1.54, ff 1.41); estimate from .noise and the ISF | model | model |
-| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.39 dB, ss 10.17 dB, ff 12.84 dB; with the ring's noise 3 dB higher 11.52 / 9.04 / 11.97 dB | model | model |
-| lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 7.20 us, ss 10.40 us, ff 7.20 us (medians 4.96 us at each corner; none of 300 over 20 us; 8.29 / 9.37 / 7.20 before the bias vote's count was corrected in this issue, docs/calibration.md) | model | model |
-| cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 0.76%, ss 0.83%, ff 1.14% (0.79 / 0.83 / 0.77% before the bias vote's count was corrected); after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.71 / 0.72 / 0.72%, locked | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -63.5, ss -67.9, ff -61.5 dBc (bench model) / frac_spur **tt -30.21, ss -30.36, ff -29.85 dBc, missed** (bench spurs): the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 16.99, 15.99, the 3-sigma pump; the same as the full set, make spurs, on the same fits: docs/spurs.md; signoff/pending stretch-frac-spur) | model | model, spurs |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.44%, ss 1.82%, ff 19.28% (the same to the digit as before this issue); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; ff's margin 0.7 points, the aim of 10% missed at ff (signoff/pending, model-agreement-aim) | both | loop |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (on the phase less the modulator's pattern E Tvco, as measured beside it: drift -0.25 ps (raw -0.23), -1.8 ppm, worst phase error as measured 148 ps; 40 cycles from R3, band 8 from kcsim's search; the largest step 4 ps at tt since this issue, docs/failures/loop-tt-timestep-20n.md) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.25, ss -0.18, ff -0.46 ps; bands 8 / 11 / 5, V0 0.3446 / 0.3511 / 0.3750 V; the raw figures locked too) | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 1.37 ps, ss 1.14 ps, ff 2.16 ps (the mean of the phase less E Tvco; as measured 1.42 / 1.09 / 2.21 ps; 4.67 / 1.70 / 3.64 ps on the circuits before the issue "Every transistor on the kit's one 20 nm gate") | schematic | loop |
+| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 5.80 ps, ss 7.74 ps, ff 4.93 ps (sigma 1.46 / 1.87 / 1.28 ps; without mismatch -1.38 / -1.93 / -0.67 ps; two settling periods from the operating point since this issue; 5.05 / 6.31 / 4.32 ps before) | schematic | pump |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 9.91 ps (the worst of each: spe_loop ff 2.16 + spe_pump ss 7.74) | schematic | loop + pump |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.298 mW (tt 1.677, ss 1.343; the buffer into 50 fF) | schematic | loop, ff |
+| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.718 / 0.028 / 0.270 / 0.242 / 0.040 mW | schematic | loop, ff |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.006 mW, missed** (the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 0.669 mW before the quantizer; signoff/pending stretch-power-logic) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.305 mW (2.298 + 1.006) | schematic + extracted layout | loop + flow |
+| range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.037 GHz, ss 1.696 GHz, ff 2.360 GHz | schematic | osc |
+| range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.607 GHz, ss 5.635 GHz, ff 10.219 GHz | schematic | osc |
+| band_overlap: worst adjacent pair over the window | >= 5% | tt 9.10%, ss 8.80%, ff 8.33% (10.44 / 10.01 / 9.95% with the 56 nm ring before) | schematic | osc |
+| duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds, kc_buf into 50 fF | >= 46 / <= 54% | tt 49.57 / 50.76%, ss 49.33 / 50.68%, ff 49.76 / 50.96% (mean 50.16 / 50.01 / 50.36%); margin figures at 100 fF: 49.58 / 50.76, 49.21 / 50.55, 49.73 / 50.94%; buffer 0.208 / 0.177 / 0.286 mW at 50 fF | schematic | duty |
+| jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.45 ps** (tt 1.30, ff 1.18); with the ring's noise 3 dB higher (margin for excess channel noise) 1.76 ps at ss (tt 1.49, ff 1.33); estimate from .noise and the ISF | model | model |
+| cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.51 dB, ss 9.16 dB, ff 13.18 dB | model | model |
+| lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 6.11 us, ss 8.29 us, ff 6.11 us (medians 4.96 / 5.54 / 5.54 us; none of 300 over 20 us) | model | model |
+| cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 1.03%, ss 1.21%, ff 0.93% (0.76 / 0.83 / 1.14% before the 20 nm redraw); after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.73 / 0.74 / 0.70%, locked | model | model |
+| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -65.0, ss -70.4, ff -62.9 dBc (bench model) / frac_spur **tt -30.62, ss -30.84, ff -29.21 dBc, missed** (bench spurs): the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 15.01, 16.99, the 3-sigma pump; docs/spurs.md; signoff/pending stretch-frac-spur) | model | model, spurs |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 2.07%, ss 1.86%, ff 9.43% (19.28% at ff before this issue: kc_cp's up-leg nodes now start at the open-loop twin's levels between pulses, docs/failures/loop-start-pump-nodes-op.md); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; the project's aim of 10% met at every corner | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
 | slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01579 ns (setup), fast +0.02796 ns (hold) (CI's run of 53401e2, whose kc_gaincal states the bias vote's end through its lim() helper: the same logic, another synthesis and layout; +0.01687 / +0.02784 in 698140d's); rst_n timed on cfg_clk (the worst removal +58.2 / +31.5 ps there) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst in the flow run of c440eb9, flow/README.md) | extracted layout | flow |
-| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.75 ps, drift 2.72 ps, +33.0 ppm, worst phase error 5.3 ps less the pattern E Tvco, 190.3 ps as measured; docs/loop.md) | schematic | loop_sq, tt |
-| lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 7.20 us, ff 6.11 us (calibration error 0.97 / 0.90 / 1.12%) | model | model |
-| jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.86 ps** (tt 1.77, ff 1.65; cancellation 30.5 / 29.8 / 30.7 dB); the issue's aim (no worse than the MASH's 1.52 / 1.38 / 1.27 ps) missed (signoff/pending sq-jitter-aim) | model | model |
-| frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -37.09, ss -37.46, ff -37.71 dBc, not met**: lines at 2.499 MHz (words 16.01, 16.01, 15.99, the 3-sigma pump); nominal pump about -51 dBc; the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | spurs |
+| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.09 ps, drift 4.42 ps; docs/loop.md) | schematic | loop_sq, tt |
+| lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 7.20 us, ff 5.54 us (calibration error 1.06 / 1.14 / 1.16%) | model | model |
+| jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.77 ps** (tt 1.70, ff 1.56; cancellation 30.7 / 29.6 / 31.2 dB); the issue's aim (no worse than the MASH's 1.45 / 1.30 / 1.18 ps) missed (signoff/pending sq-jitter-aim) | model | model |
+| frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -38.12, ss -38.00, ff -36.33 dBc, not met**: lines at 2.499 MHz (words 16.99, 15.01, 16.99, the 3-sigma pump); the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | spurs |
 
-Bandwidth and phase margin at the lock point (model, bench model in CI's run of 698140d, the same to the digits shown as in f338cd8's; docs/loop.md, "The loop's gain over words
-and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.33 MHz / 59.0 deg, 16.4 6.13 MHz
-/ 58.1 deg, 19.2 5.98 MHz / 58.3 deg; ss: 12.8 6.03 MHz / 55.3 deg, 16.4 5.81 MHz / 55.9 deg, 19.2 4.40 MHz /
-59.2 deg; ff: 12.8 4.47 MHz / 55.8 deg, 16.4 5.31 MHz / 57.1 deg, 19.2 5.54 MHz / 57.3 deg: every one within
-+-25% of 5 MHz. Doubled wire loads (make wire2x, docs/wire2x.md) moved no row out of its limit on the design of
-an earlier issue (docs/wire2x.md names its runs); the sweep has not been rerun since.
+Bandwidth and phase margin at the lock point (model, bench model in CI's run of ca242a2; docs/loop.md, "The loop's
+gain over words and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.45 MHz / 58.9 deg,
+16.4 5.89 MHz / 58.4 deg, 19.2 5.74 MHz / 58.6 deg; ss: 12.8 5.88 MHz / 55.7 deg, 16.4 5.02 MHz / 57.9 deg, 19.2
+5.28 MHz / 57.2 deg; ff: 12.8 4.36 MHz / 55.5 deg, 16.4 5.15 MHz / 56.9 deg, 19.2 5.43 MHz / 57.2 deg: every one
+within +-25% of 5 MHz (3.75 to 6.25 MHz); in the segmented quantizer's mode ss at 19.2 is 3.87 MHz, 0.12 MHz inside.
+Doubled wire loads: make wire2x, docs/wire2x.md (rerun on the 20 nm circuits of the issue "Every transistor on the
+kit's one 20 nm gate", its runs named there).
 
-The table's figures are those of CI's run of 698140d, and the same in its runs of 0e0725d and ac94db7, but the flow's
-three rows, which name CI's run of 53401e2 (the issue "A sign-off that fits its time": `bash .ci/run` on
-a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, 2026-12-21),
-which ended SIGNOFF OPEN (spec 23 of 26 items: frac_spur_sq and the output gate's two rows, not built yet, all in
-signoff/pending; goals 2 of 2; faults 6 of 6) in 25.3 minutes and 182.3 core-minutes (0e0725d's: 23.5 minutes, 170.4
-core-minutes; docs/ci-runs.md). The rows
-whose figure moved against the runs before say so and why.
+The PLL's figure of merit (Gao, Klumperink, Geraedts and Nauta, "Jitter Analysis and a Benchmarking Figure-of-Merit
+for Phase-Locked Loops", IEEE TCAS-II, 2009: 10 log10((jitter / 1 s)^2 (power / 1 mW)), lower is better), from the
+model's jitter and the loop bench's analog power plus the flow's logic power, CI's run of ca242a2: tt -233.4 dB
+(1.303 ps, 2.683 mW), ss -233.1 dB (1.452 ps, 2.349 mW), ff -233.4 dB (1.177 ps, 3.304 mW); the analog power alone
+-235.5 / -235.5 / -235.0 dB. The jitter is an estimate (model), the power schematic and extracted layout.
+
+Every transistor of circuits/ is at l=20n, the kit's one gate length (ASAP7 design rule manual, section 3.4,
+GATE.W.1): 703 transistors, a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
+`make gate-length-test` (in make test) reads every device line of circuits/ and fails on any other length.
+
+The table's figures are those of CI's run of ca242a2 (the issue "Every transistor on the kit's one 20 nm gate":
+`bash .ci/run` on a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine,
+2026-12-22), which ended SIGNOFF OPEN (spec 23 of 26 items: frac_spur_sq and the output gate's two rows, not built
+yet; goals 2 of 2; faults 5 of 6: circuit_cmp_inputs_swapped is not caught as its row at tt and ff; all in
+signoff/pending) in 40.5 minutes and 252.0 core-minutes (docs/ci-runs.md). The rows whose figure moved against the
+runs before say so and why.
 
 The plots (each one's title names its run; drawn with gnuplot 6.0, Debian's gnuplot-nox, which the plot scripts
 name and which CI does not install):
 - the lock transient at tt (docs/plots/lock_transient_tt.png; schematic): scripts/plots.sh from the run
-  folder of bench loop at tt in CI's run of 698140d (2026-12-21), the same bench as `make loop CORNER=tt`.
+  folder of bench loop at tt in CI's run of ca242a2 (2026-12-22), the same bench as `make loop CORNER=tt`.
 - tuning curves by band (docs/plots/tuning_{tt,ss,ff}.png; schematic): scripts/plot_tuning.sh from
-  `make osc-full CORNER=tt|ss|ff` (the oscillator bench's full mode), run here on commit c09a182,
-  2026-12-21 19:53 to 19:58 UTC; their band-0, band-15 and overlap figures are the results table's osc rows to
-  the digits shown.
+  `make osc-full CORNER=tt|ss|ff` (the oscillator bench's full mode), run here on commit ca242a2, 2026-12-22.
 - phase noise by source (docs/plots/phase_noise_{tt,ss}.png) and a cold start (band, control voltage, DAC
   trim and phase error against time; docs/plots/cold_start_{tt,ss}.png), both model: `scripts/plot_noise.sh
-  --fit build/model/CORNER/fit.txt` (one kcsim run, `--fcw 16.4 --dac-mismatch 0.05 --cal on --noise`) on
-  fits made here by `benches/model/fit.sh build/model/CORNER CORNER` at commit 4e6c946 (the circuits of
-  c09a182), 2026-12-21 20:01 UTC (tt) and 20:03 UTC (ss). Their jitter (1.38 / 1.52 ps) and cancellation
-  (12.39 / 10.17 dB) are the results table's model rows to the digits shown. These fits are in build/, not
-  committed: tests/cases/model/fit_*.txt, which other tests and the logic bench read, are still the fits of
-  the issue "The calibration at every start-up"'s design.
+  --fit FIT` (one kcsim run, `--fcw 16.4 --dac-mismatch 0.05 --cal on --noise`) on the fits that bench model made
+  at tt and ss in CI's run of ca242a2. These fits are in build/, not committed: tests/cases/model/fit_*.txt,
+  which other tests and the logic bench read, are still the fits of the issue "The calibration at every
+  start-up"'s design.
+- docs/plots/spurs.png and spurs_pn.png (docs/spurs.md names their run) are of the circuits before the 20 nm
+  redraw, not redrawn.
 
 ![lock transient at tt](docs/plots/lock_transient_tt.png)
 
@@ -150,9 +158,11 @@ What they take on this 8-core machine, which other workers' runs share:
   the worktree. On 8 cores (`KC_TEST_JOBS` = nproc, as CI runs it): 48.4 to 95.2 s wall in seven clean-clone
   runs, median 61.2 s, against 340 s one suite at a time at the same load and 247 s serial unloaded (.ci/run's
   comment). It prints each suite's output whole, in the listed order, and closes with the last suite's block
-  (`== CI's small plan (scripts/ci-small.sh) (make ci-small-test)`, `15 passed, 0 failed`) and the total:
+  (`== every transistor at l=20n (scripts/check-gate-length.sh) (make gate-length-test)`, closing with its
+  `circuits/: gate length: 703 transistors in 17 files, 0 not at l=20n` and `53 passed, 0 failed`) and the total:
   `1605 passed, 0 failed` in both runs above (on c09a182's tests), `1762 passed, 0 failed` in CI's run of
-  698140d (this issue's tests added; M must be 0).
+  698140d, `1895 passed, 0 failed` in CI's run of ca242a2 (the gate-length test and the loop start's test added;
+  M must be 0).
 
 CI is `bash .ci/run` on a clean clone: `make -j8 build`, `make test`, then `signoff run` on
 signoff/kiloclock.toml, then the pending list and its wall and CPU time; only the sign-off run's last line,

@@ -127,3 +127,32 @@ of 6 items passed, 250 s`; `SIGNOFF OPEN`; **wall 1575 s (26.2 min), 190.27 core
 another synthesis and layout (11,210 cells against 11,240), so the flow's figures moved: slack_slow +0.01579 ns
 (+0.01687 before), slack_fast +0.02796 (+0.02784), power_logic 1.00621 mW (1.01857), violations 0; every other figure
 of the datasheet as ac94db7's but activity_wall_s. docs/datasheet.md is now this run's.
+
+## The issue "Every transistor on the kit's one 20 nm gate"
+
+CI's runs of this issue: `bash .ci/run` on a clean clone, env -i with PATH only, HOME empty, shared/ beside it
+read-only, this 8-core machine, 2026-12-22.
+
+### Run of 90e2ab1 (the merged 20 nm circuits)
+
+`make test` 1895 passed, 0 failed; `SIGNOFF FAIL`: spec 19 of 26 in 1848 s (the loop at tt stopped with "timestep
+too small" at a largest step of 4.8 ps, at 120 ns under KLU and at 36 ns with the sparse solver, so spe_loop,
+lock_typical, lock_corners and model_agreement had no tt figure; docs/failures/loop-tt-timestep-20n.md), goals 1 of
+2 (spe_loop unmeasured), faults 5 of 6 in 533 s (circuit_cmp_inputs_swapped: the model fit's comparator bench stops
+at tt and ff, signoff/pending); wall 2435 s (40.6 min), 218.72 core-minutes.
+
+### Run of ca242a2 (the loop at tt at 4 ps)
+
+`make test` 1895 passed, 0 failed; lock 2 of 2; spec OPEN, 23 of 26 in 1912 s (frac_spur_sq, out_gate_pulse,
+out_gate_quiet, all in signoff/pending); goals 2 of 2 (static_phase_error_ps 9.905 ps, power_total_mw 3.3047 mW);
+faults OPEN, 5 of 6 in 457 s (circuit_cmp_inputs_swapped in signoff/pending); `SIGNOFF OPEN`. **Wall 2428 s (40.5
+min), 252.03 core-minutes** (the budget 50 minutes and 300 core-minutes; the aim of 30 minutes missed by 10.5).
+
+CPU by bench (user + system of the bench and its children, s; tt / ss / ff): loop 1499 / 1223 / 1727 (before
+this issue, CI's run of 698140d: 1016 / 953 / 1349), loop_sq 1782 at tt (1124), model 435 / 375 / 472, spurs 631 /
+571 / 714, pump 120 / 113 / 106, osc 61 / 59 / 69, duty 63 / 63 / 67, the flow 33.0 core-minutes. The loop decks:
+703 transistors (683 before), transient time points 54,805 / 46,132 / 72,800 at tt / ss / ff (the tt loop at 4 ps
+since this issue; 71,217 at ff before). At tt both loops' KLU runs stopped early with "timestep too small" (loop at
+12.2 ns, 137 s of analysis; loop_sq at 31.8 ns, 212 s) and the bench's sparse rerun ran each to its end: that
+KLU attempt is the part of tt's rise that is not the smaller step. The spec group's 1912 s against 1268 s before is
+the two tt loops (the critical path now loop_sq at tt: its KLU attempt, then 64,605 time points at 4 ps).

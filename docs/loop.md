@@ -123,6 +123,27 @@ band high at words 12.8 and 16.4 and the loop locks low in the window (benches/o
 
 Before this issue (ring of 75 transistors, CI's run of 92378da): 4.25 to 5.85 MHz, 55.8 to 59.4 degrees.
 
+### On the 20 nm circuits (the issue "Every transistor on the kit's one 20 nm gate")
+
+The same figures from bench model in CI's run of ca242a2 (2026-12-22; every transistor at l=20n; model):
+
+| word | corner | band | lock voltage | Kvco (both inputs) | Icp | bandwidth | phase margin |
+|---|---|---|---|---|---|---|---|
+| 12.8 | tt | 5 | 0.332 V | 6.24 GHz/V | 99.90 uA | 5.45 MHz | 58.9 deg |
+| 16.4 | tt | 8 | 0.344 V | 8.73 GHz/V | 99.89 uA | 5.89 MHz | 58.4 deg |
+| 19.2 | tt | 10 | 0.351 V | 9.92 GHz/V | 99.89 uA | 5.74 MHz | 58.6 deg |
+| 12.8 | ss | 8 | 0.321 V | 6.00 GHz/V | 98.97 uA | 5.88 MHz | 55.7 deg |
+| 16.4 | ss | 11 | 0.351 V | 6.42 GHz/V | 98.84 uA | 5.02 MHz | 57.9 deg |
+| 19.2 | ss | 14 | 0.330 V | 7.96 GHz/V | 98.93 uA | 5.28 MHz | 57.2 deg |
+| 12.8 | ff | 2 | 0.384 V | 5.70 GHz/V | 100.1 uA | 4.36 MHz | 55.5 deg |
+| 16.4 | ff | 5 | 0.375 V | 8.88 GHz/V | 100.1 uA | 5.15 MHz | 56.9 deg |
+| 19.2 | ff | 7 | 0.371 V | 11.04 GHz/V | 100.1 uA | 5.43 MHz | 57.2 deg |
+
+Every bandwidth is inside +-25% of 5 MHz: 4.36 to 5.89 MHz, the phase margin 55.5 to 58.9 degrees. The
+segmented quantizer's mode (the same bench, its own band search) has ss at word 19.2 in band 13 at 3.87 MHz and
+60.0 degrees, 0.12 MHz inside the bound; every other word and corner as above. The lock voltages are inside the
+control window; the highest, ff at 12.8, 0.384 V.
+
 ## The whole loop
 
 Runs: `make loop CORNER=tt|ss|ff` (benches/loop/run.sh with its deck code benches/loop/deck.sh; the sign-off

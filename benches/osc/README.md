@@ -139,4 +139,5 @@ The model (`signoff sim signoff/kiloclock.toml model --corner C`, its own fit of
 locked at words 12.8 / 16.4 / 19.2 in bands 5 / 8 / 10 at 0.332 / 0.344 / 0.351 V (tt) and 8 / 11 / 14 at
 0.321 / 0.351 / 0.330 V (ss), the table's choices, and 2 / 5 / 7 at 0.384 / 0.375 / 0.371 V (ff), the table's too; the loop bench at ff
 (`signoff sim signoff/kiloclock.toml loop --corner ff`) locked in band 5 at 0.375 V. The tuning-curve plots
-(docs/plots/tuning_CORNER.png) are still those of the 56 nm ring (not redrawn here).
+(docs/plots/tuning_CORNER.png) are of the 20 nm ring: make osc-full and make plot-tuning at each corner on commit
+ca242a2, 2026-12-22.
