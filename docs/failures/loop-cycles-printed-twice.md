@@ -1,0 +1,16 @@
+# Loop bench: the figure `cycles` printed twice
+
+Block: benches/loop/run.sh (benches loop and loop_sq). Seen 2026-12-22, in make wire2x on the 20 nm circuits.
+
+Seen. `kcmeas margins` (make wire2x's tables) refused the loop bench's figures: "figure 'cycles' given twice".
+The bench prints `cycles = 43` among the phase measurement's figures (the cycles it read) and `cycles = 40` later
+(the run's cycles from R3, benches/loop/run.sh). The sign-off command takes a figure as printed and kept the last;
+no row reads it, so CI passed, and the datasheet shows 40.
+
+Cause. Two figures of one name from two sources, since the issue "Sign-off as the specification writes it" (the
+bench's own print of the run's cycles); make wire2x, the only reader that refuses a repeated name, had not run
+since the issue "Analog margins".
+
+Fix. Not made yet (found after this issue's last CI run): one of the two needs its own name. For make wire2x of
+2026-12-22 the first `cycles` line of each loop run's figures file was removed by hand before the tables were
+written (docs/wire2x.md). In signoff/pending as loop-cycles-twice.
