@@ -115,9 +115,11 @@
 *   seeds' draws the smallest raw margin +34.5 / +7.4 / +57.4 mV, none below Vdsat. At ss over the whole window
 *   the up cascodes are -28.5 mV at 0.42 V. Icp up / dn at the lock voltage 99.96 / 99.88, 99.06 / 99.07, 100.14
 *   / 100.09 uA at tt / ss / ff; up/dn mismatch at 0.28 / 0.42 V +0.31 / -0.25, +0.27 / -0.70, +0.40 / -0.18 %.
-*   spe_3sigma_ps (the row spe_pump) 5.90 / 8.07 / 7.72 ps. At ff the first pulses after the operating point
-*   are off the line (q_centre_ratio 0.792, 0.986 before this issue): the cause lies with the 1200-fin pmos
-*   sources or the level shift (Npls, Rls) and is not separated (benches/pump/README.md; not repaired here).
+*   spe_3sigma_ps (the row spe_pump) 5.90 / 8.07 / 7.72 ps with one settling period. At ff the first pulses
+*   after the operating point are off the line: from the operating point the up leg (us, ud) starts near 0 V,
+*   both up cascodes off, and the first pulses charge it (docs/failures/loop-start-pump-nodes-op.md); with the
+*   1200-fin up source that takes two periods at -40 C. The pump bench and the fit's PFD deck settle two periods
+*   since (q_centre_ratio 0.983 at ff); CI's run of ca242a2: spe_3sigma_ps 5.80 / 7.74 / 4.93 ps.
 *   Static current 120 uA (B1 40, B2 60, B3 10, B4 10; 90 uA before this issue): pump power 86.5 / 81.8 uW at
 *   tt / ss (benches/pfdcp/run.sh CORNER, power_cp_uw, this netlist, 2026-12-22).
 .param aj=1.19e-15

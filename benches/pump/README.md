@@ -145,7 +145,11 @@ whole window the up cascodes Npca / Npcb are -28.5 mV at 0.42 V (-60.8 before) a
 +29.7 mV). The raw figures before: benches/pump/README.md's table below (the issue "A clock for a real clock
 tree"); kc_dac's rows are the DAC helper's (kc_dac is redrawn separately) and are not part of this table.
 
-Not met, at ff: the nominal deck's first measured period (the divider 20 ps early) takes 2.91 fC against the
+Since fixed in the bench (benches/pump/run.sh, two settling periods from the operating point, commit 6f3b1ec;
+CI's run of ca242a2: q_centre_ratio 0.998 / 1.007 / 0.983, spe_3sigma_ps 5.80 / 7.74 / 4.93 ps at tt / ss / ff).
+The up leg's nodes start near 0 V at the operating point, as the loop bench found for model_agreement
+(docs/failures/loop-start-pump-nodes-op.md), and the 1200-fin up source takes two periods at -40 C to charge them.
+As it was seen with one settling period: at ff the nominal deck's first measured period (the divider 20 ps early) takes 2.91 fC against the
 line's 1.85, so q_centre_ratio is 0.792 (0.986 before) and gain_fc_per_ps 0.1134 is that period's slope, not the
 pump's (the periods after it: 0.090 to 0.095 fC/ps, as at tt and ss, whose ratios are 1.006 and 1.003). Cause
 not separated. Not kc_bias's new mirror (the new kc_cp with the old kc_bias: 0.804; the old kc_cp with the new

@@ -66,3 +66,9 @@ the line of the others (q_centre_ratio 0.792 against 0.986 before this issue; tt
 not the dn source's size, not the gate line's decoupling; the trial with 300-fin pmos sources and no level shift
 was on the line (0.990). The cause lies with the 1200-fin pmos sources or the level shift and is open
 (benches/pump/README.md lists the trials).
+
+Fixed after (commit 6f3b1ec): the pump bench and the model fit's PFD deck settle two periods from the operating
+point. The first period's error is the up leg's start near 0 V (both up cascodes off at the operating point), as
+docs/failures/loop-start-pump-nodes-op.md found in the loop; a second settling period was itself 1.2 fC off and
+the period after it 0.08 fC (KC_PUMP_SEEDS=2 by hand at ff, 2026-12-22); CI's run of ca242a2: q_centre_ratio
+0.998 / 1.007 / 0.983 at tt / ss / ff.
