@@ -267,7 +267,6 @@ sat_seed() {  # sat_seed S: the saturation deck on seed S's netlist, the two cse
 sat_one &
 n=1; if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 for s in $(seq 1 "$sat_seeds"); do
-  [ "$sat_seeds" -gt 0 ] || break
   sat_seed "$s" &
   n=$((n + 1)); if [ $n -ge "$jobs" ]; then wait -n || true; n=$((n - 1)); fi
 done

@@ -144,20 +144,22 @@ void test_bad() {
   fails(args(g_tmp + "/short.txt", "0.30"), "sat: short row", 1, "expected 'sat CASE");
   write_text(g_tmp + "/old.txt", "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5\n");
   fails(args(g_tmp + "/old.txt", "0.30"), "sat: a row without NFIN and L_NM", 1, "NFIN L_NM'");
-  write_text(g_tmp + "/garbled.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1x 1e-4 1e-3 1e-5 100 20\n");
-  fails(args(g_tmp + "/garbled.txt", "0.30"), "sat: garbled number", 1, "garbled.txt line");
-  write_text(g_tmp + "/nan.txt", table(false) + "sat c1t16 350 kc_cp npsrc source nan 0.1 1e-4 1e-3 1e-5 100 20\n");
-  fails(args(g_tmp + "/nan.txt", "0.30"), "sat: nan", 1, "nan.txt line");
-  write_text(g_tmp + "/role.txt", table(false) + "sat c1t16 350 kc_cp npsw switch 0.1 0.1 1e-4 1e-3 1e-5 100 20\n");
-  fails(args(g_tmp + "/role.txt", "0.30"), "sat: unknown role", 1, "neither source nor cascode");
-  write_text(g_tmp + "/fin0.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 0 20\n");
-  fails(args(g_tmp + "/fin0.txt", "0.30"), "sat: zero fins", 1, "not a whole number of fins");
-  write_text(g_tmp + "/finx.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 2.5 20\n");
-  fails(args(g_tmp + "/finx.txt", "0.30"), "sat: half a fin", 1, "not a whole number of fins");
-  write_text(g_tmp + "/len.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 100 -20\n");
-  fails(args(g_tmp + "/len.txt", "0.30"), "sat: a negative length", 1, "not a length above 0");
-  write_text(g_tmp + "/lenx.txt", table(false) + "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 100 20n\n");
-  fails(args(g_tmp + "/lenx.txt", "0.30"), "sat: a garbled length", 1, "lenx.txt line");
+  // one bad row after a good table: the file, the row, the case's name, the message it must give
+  struct BadRow { const char *file, *row, *name, *expect; };
+  const BadRow bad_rows[] = {
+      {"garbled", "sat c1t16 350 kc_cp npsrc source 0.1 0.1x 1e-4 1e-3 1e-5 100 20", "sat: garbled number", "garbled.txt line"},
+      {"nan", "sat c1t16 350 kc_cp npsrc source nan 0.1 1e-4 1e-3 1e-5 100 20", "sat: nan", "nan.txt line"},
+      {"role", "sat c1t16 350 kc_cp npsw switch 0.1 0.1 1e-4 1e-3 1e-5 100 20", "sat: unknown role", "neither source nor cascode"},
+      {"fin0", "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 0 20", "sat: zero fins", "not a whole number of fins"},
+      {"finx", "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 2.5 20", "sat: half a fin", "not a whole number of fins"},
+      {"len", "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 100 -20", "sat: a negative length", "not a length above 0"},
+      {"lenx", "sat c1t16 350 kc_cp npsrc source 0.1 0.1 1e-4 1e-3 1e-5 100 20n", "sat: a garbled length", "lenx.txt line"},
+  };
+  for (const BadRow& b : bad_rows) {
+    const std::string path = g_tmp + "/" + b.file + ".txt";
+    write_text(path, table(false) + b.row + "\n");
+    fails(args(path, "0.30"), b.name, 1, b.expect);
+  }
   // the same device with another nfin in one row
   write_text(g_tmp + "/finchg.txt", table(false) + row("c1t0", 350, "kc_cp", "npca", "cascode", 0.1, 0.1, 1e-4, 1e-3, 1e-5, 50, 20));
   fails(args(g_tmp + "/finchg.txt", "0.30"), "sat: nfin changes between rows", 1, "differs between its rows");
