@@ -104,9 +104,10 @@ set_output_delay -clock clk_ref -min 0 $ref_outputs
 # (dout[57:42]): the register block's read data, a flop on cfg_clk's rising edge, for the SoC's bus, which
 # takes it at the next rising edge: the same 20% of the period. w4 (dout[58]): CTRL's sq, a register flop
 # (cfg_clk domain) straight to kc_div's w4, quasi-static (written only while EN = 0, the divider domain then
-# in reset): timed with these, the same 20% of the cfg_clk period.
+# in reset): timed with these, the same 20% of the cfg_clk period. ls (dout[59]): CTRL's ls, the same kind (to
+# kc_pfd's ls).
 set cfg_outputs [get_ports {dout[36] dout[42] dout[43] dout[44] dout[45] dout[46] dout[47] dout[48] dout[49]
-  dout[50] dout[51] dout[52] dout[53] dout[54] dout[55] dout[56] dout[57] dout[58]}]
+  dout[50] dout[51] dout[52] dout[53] dout[54] dout[55] dout[56] dout[57] dout[58] dout[59]}]
 set_output_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] $cfg_outputs
 set_output_delay -clock cfg_clk -min 0 $cfg_outputs
 

@@ -14,7 +14,11 @@
 //   [36] cfg_err  [37] lol  [41:38] state  [57:42] cfg_rdata (read data, cfg_clk domain)
 //   [58] w4 (= CTRL's sq: kc_div holds the DAC's en for 4 VCO periods instead of 2, the DAC's full scale
 //   doubled for the segmented quantizer's running sum in (-2, +2))
-// The bits added for the register block (din[26], dout[57:42]) and w4 (dout[58]) sit above the old ones, so
+//   [59] ls (= CTRL's ls, bit 7: the low-spur configuration; kc_pfd stretches its dn pulse to the DAC's en,
+//   so that the loop settles with the divider edge 2 (MASH) or 4 (segmented quantizer) VCO periods less the
+//   PFD's reset overlap after the reference edge, and the pump never crosses its up/down kink; kc_divmon's
+//   phase window moves with it)
+// The bits added for the register block (din[26], dout[57:42]), w4 (dout[58]) and ls (dout[59]) sit above the old ones, so
 // every old bit keeps its place. The register map, the enable (register EN, ordered with the writes) and the status
 // read-back through a handshake: docs/registers.md and kc_regs.sv.
 // Clock domains: divider (divo, falling edges: modulator, requantizer, m, divider monitor),
@@ -36,7 +40,7 @@
 // logic/README.md ("The word change while running").
 module kc_logic (
     input  wire [26:0] din,
-    output wire [58:0] dout
+    output wire [59:0] dout
 );
     wire        clk_div   = din[0];
     wire        clk_ref   = din[1];
@@ -56,7 +60,7 @@ module kc_logic (
     logic        en_reg;          // kc_regs' EN
     logic [15:0] frac;
     logic [4:0]  nint_c;
-    logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en, sq;
+    logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en, sq, ls;
     logic [3:0]  band_ovr;
     logic [4:0]  trim_ovr;
     logic [5:0]  os_ovr;
@@ -89,6 +93,7 @@ module kc_logic (
         .trim_ovr_en(trim_ovr_en),
         .os_ovr_en  (os_ovr_en),
         .sq         (sq),
+        .ls         (ls),
         .band_ovr   (band_ovr),
         .trim_ovr   (trim_ovr),
         .os_ovr     (os_ovr),
@@ -305,6 +310,7 @@ module kc_logic (
         .clk   (clk_div),
         .rst_n (div_rst_n),
         .ref_in(clk_ref),
+        .ls    (ls),
         .sig   (rq_big),
         .gray  (div_gray),
         .sgray (sig_gray),
@@ -498,6 +504,6 @@ module kc_logic (
         end
     end
 
-    assign dout = {sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
+    assign dout = {ls, sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
                    trim, band, cselb, csel, sgn, d, m};
 endmodule

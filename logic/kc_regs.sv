@@ -55,9 +55,10 @@
 //
 //   0 FRAC[15:0]                                       reset 26214 (x = 0.4)
 //   1 NINT[4:0]                                        reset 16 (N = 16.4 with FRAC's reset)
-//   2 CTRL [0] cancel_en [1] cal_en [2] manual [3] band_ovr_en [4] trim_ovr_en [5] os_ovr_en [6] sq
-//                                                      reset 1, 1, 0, 0, 0, 0, 0 (sq = 0: the MASH 1-1;
-//                                                      1: the segmented quantizer kc_segq, dout[58] w4 = 1)
+//   2 CTRL [0] cancel_en [1] cal_en [2] manual [3] band_ovr_en [4] trim_ovr_en [5] os_ovr_en [6] sq [7] ls
+//                                                      reset 1, 1, 0, 0, 0, 0, 0, 0 (sq = 0: the MASH 1-1;
+//                                                      1: the segmented quantizer kc_segq, dout[58] w4 = 1;
+//                                                      ls = 1: the low-spur configuration, dout[59] = 1)
 //   3 OVR  [3:0] band_ovr [8:4] trim_ovr [14:9] os_ovr (two's complement, -32..31; -32 acts as -31)
 //                                                      reset 8, 16, 0
 //   4 SEQ  [3:0] settle_lg [7:4] bwin_lg [11:8] bwait_lg [15:12] lockk_lg
@@ -69,7 +70,8 @@
 //          [6] lock [7] lol [8] cfg_err [9] busy [10] run_s [15:12] state
 //  10 LOOP (read) [3:0] band [8:4] trim [14:9] os code (signed, as OVR's)
 //  11 FSTG (read) [15:0] the staged FRAC
-//  12 ID   (read) [15:8] 0x4B, the block's code ('K') [7:0] 0x19, the register map's version (the map of
+//  12 ID   (read) [15:8] 0x4B, the block's code ('K') [7:0] 0x1A, the register map's version (0x1A: CTRL's ls,
+//          the issue "A low-spur configuration"; 0x19 was the map of
 //          the issue "A sign-off that fits its time", the first with ID): reset and value 0x4B19
 //  13..15 reserved (read 0)
 // A field named *_lg is a base-2 logarithm: the count is 2^field reference periods. The reset values of
@@ -111,6 +113,7 @@ module kc_regs (
     output logic        trim_ovr_en,
     output logic        os_ovr_en,
     output logic        sq,       // CTRL[6]: the segmented quantizer in place of the MASH 1-1 (kc_logic)
+    output logic        ls,       // CTRL[7]: the low-spur configuration (kc_logic: dout[59], kc_divmon's window)
     output logic [3:0]  band_ovr,
     output logic [4:0]  trim_ovr,
     output logic [5:0]  os_ovr,
@@ -136,7 +139,7 @@ module kc_regs (
     // ---- Reset values: the design's numbers (one place) ----
     localparam logic [15:0] FRAC_RST   = 16'd26214;  // x = 0.4
     localparam logic [4:0]  NINT_RST   = 5'd16;      // N = 16.4, 4.1 GHz
-    localparam logic [6:0]  CTRL_RST   = 7'b000_0011; // cancel_en = 1, cal_en = 1, the rest 0 (sq = 0: MASH 1-1)
+    localparam logic [7:0]  CTRL_RST   = 8'b0000_0011; // cancel_en = 1, cal_en = 1, the rest 0 (sq = 0: MASH 1-1; ls = 0: the plain loop)
     localparam logic [3:0]  BAND_RST   = 4'd8;       // band override / start band
     localparam logic [4:0]  TRIM_RST   = 5'd16;      // nominal DAC gain
     localparam logic [5:0]  OS_RST     = 6'd0;       // comparator offset trim
@@ -161,8 +164,8 @@ module kc_regs (
     localparam logic [3:0] A_FRAC = 4'd0, A_NINT = 4'd1, A_CTRL = 4'd2, A_OVR = 4'd3, A_SEQ = 4'd4, A_LD = 4'd5,
                            A_CAL = 4'd6, A_SEQ2 = 4'd7, A_EN = 4'd8, A_STAT = 4'd9, A_LOOP = 4'd10, A_FSTG = 4'd11,
                            A_ID = 4'd12;
-    // ID (address 12, read-only): the block's code 0x4B ('K') and the register map's version 0x19
-    localparam logic [15:0] ID_VAL = 16'h4B19;
+    // ID (address 12, read-only): the block's code 0x4B ('K') and the register map's version 0x1A
+    localparam logic [15:0] ID_VAL = 16'h4B1A;
 
     localparam logic [20:0] N_MIN = 21'd838860;   // floor(12.8 * 65536)
     localparam logic [20:0] N_MAX = 21'd1258292;  // ceil(19.2 * 65536)
@@ -218,7 +221,7 @@ module kc_regs (
     end
 
     logic [4:0]  nint;
-    logic [6:0]  ctrl;
+    logic [7:0]  ctrl;
     logic [14:0] ovr;
     logic [15:0] r4, r5, r6;
     logic [10:0] r7;
@@ -237,7 +240,7 @@ module kc_regs (
             case (addr[2:0])
                 3'd0: frac <= wdata;
                 3'd1: nint <= wdata[4:0];
-                3'd2: ctrl <= wdata[6:0];
+                3'd2: ctrl <= wdata[7:0];
                 3'd3: ovr  <= wdata[14:0];
                 3'd4: r4   <= wdata;
                 3'd5: r5   <= wdata;
@@ -257,6 +260,7 @@ module kc_regs (
     assign trim_ovr_en = ctrl[4];
     assign os_ovr_en   = ctrl[5];
     assign sq          = ctrl[6];
+    assign ls          = ctrl[7];
     assign band_ovr    = ovr[3:0];
     assign trim_ovr    = ovr[8:4];
     assign os_ovr      = ovr[14:9];
@@ -357,7 +361,7 @@ module kc_regs (
         case (addr)
             A_FRAC: rd_mux = frac;
             A_NINT: rd_mux = {11'd0, nint};
-            A_CTRL: rd_mux = {9'd0, ctrl};
+            A_CTRL: rd_mux = {8'd0, ctrl};
             A_OVR:  rd_mux = {1'b0, ovr};
             A_SEQ:  rd_mux = r4;
             A_LD:   rd_mux = r5;

@@ -13,6 +13,7 @@
 //        [25] hold [26] holdb [31:27] os [32] oss [33] lock [34] cal_done [35] cal_fail [36] cfg_err
 //        [37] lol [41:38] state [57:42] cfg_rdata (the register map: docs/registers.md)
 //        [58] w4 (CTRL's sq: the segmented quantizer; the DAC's en 4 VCO periods instead of 2)
+//        [59] ls (CTRL's ls: the low-spur configuration; kc_pfd's dn stretched to the DAC's en)
 #pragma once
 #include <cstdint>
 #include <memory>
@@ -30,6 +31,7 @@ struct LogicOut {
     int state = 0;
     int rdata = 0;  // the register block's read data (full top)
     bool w4 = false;  // dout[58]: the DAC's pulse of 4 VCO periods (the segmented quantizer's mode, CTRL bit 6)
+    bool ls = false;  // dout[59]: the low-spur configuration (CTRL bit 7): the pump's dn on while the DAC's en is
 };
 
 class Logic {

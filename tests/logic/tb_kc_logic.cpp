@@ -1491,7 +1491,7 @@ void test_cal_off(VerilatedContext* ctx) {
 // each with every field off its reset value.
 struct RegW { int addr; uint32_t mask, val, rst; };
 const RegW kRegs[] = {
-    {R_FRAC, 0xFFFF, 40000, 26214}, {R_NINT, 0x1F, 13, 16}, {R_CTRL, 0x7F, 0x6D, 3},
+    {R_FRAC, 0xFFFF, 40000, 26214}, {R_NINT, 0x1F, 13, 16}, {R_CTRL, 0xFF, 0xED, 3},
     {R_OVR, 0x7FFF, (uint32_t)(5 | (19 << 4) | (61 << 9)), (uint32_t)(8 | (16 << 4))},
     {R_SEQ, 0xFFFF, 0x7539, 0x8368}, {R_LD, 0xFFFF, 0x3A57, 0x4846}, {R_CAL, 0xFFFF, 0xB3A6, 0x62B7},
     {R_SEQ2, 0x0F7F, 0x0A2B, 0x043C},
@@ -1522,6 +1522,7 @@ void test_reg_readback(VerilatedContext* ctx) {
     for (int a = 13; a <= 15; ++a)
         if (b.read(a) != 0) err.push_back("reserved " + std::to_string(a) + " after reset " + hex(b.read(a)));
     if (b.out().w4() != 0) err.push_back("w4 (dout[58]) is 1 after reset (CTRL's sq resets to 0, the MASH 1-1)");
+    if (b.out().ls() != 0) err.push_back("ls (dout[59]) is 1 after reset (CTRL's ls resets to 0, the plain loop)");
     report("regs-readback-reset", err, "registers 0..15 at their reset words (docs/registers.md)");
 
     err.clear();
@@ -1542,6 +1543,7 @@ void test_reg_readback(VerilatedContext* ctx) {
     }
     if (b.read(R_FSTG) != 40000) err.push_back("staged FRAC " + std::to_string(b.read(R_FSTG)) + ", not the last FRAC write 40000");
     if (b.out().w4() != 1) err.push_back("w4 (dout[58]) is not 1 with CTRL's sq (bit 6) written 1");
+    if (b.out().ls() != 1) err.push_back("ls (dout[59]) is not 1 with CTRL's ls (bit 7) written 1");
     // LOOP while idle: the register values (band, trim, os code) as on the pins
     int lp = b.read(R_LOOP);
     Out o = b.out();

@@ -43,7 +43,7 @@ Reset values as words (what a read returns after rst_n; the fields' reset values
 
 | addr | 0 FRAC | 1 NINT | 2 CTRL | 3 OVR | 4 SEQ | 5 LD | 6 CAL | 7 SEQ2 | 8 EN | 9 STAT | 10 LOOP | 11 FSTG | 12 ID | 13..15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| reset | 0x6666 | 0x0010 | 0x0003 | 0x0108 | 0x8368 | 0x4846 | 0x72B7 | 0x043C | 0x0000 | 0x0000 | 0x0108 | 0x6666 | 0x4B19 | 0x0000 |
+| reset | 0x6666 | 0x0010 | 0x0003 | 0x0108 | 0x8368 | 0x4846 | 0x72B7 | 0x043C | 0x0000 | 0x0000 | 0x0108 | 0x6666 | 0x4B1A | 0x0000 |
 
 (LOOP and STAT are read-only; after rst_n with EN = 0 LOOP shows OVR's band 8, trim 16, offset 0 and STAT all 0.
 tests/logic's regs-readback-reset reads every one of these back, make logic-test, run here.)
@@ -59,6 +59,7 @@ tests/logic's regs-readback-reset reads every one of these back, make logic-test
 | | | 4 | trim_ovr_en | 0 | |
 | | | 5 | os_ovr_en | 0 | |
 | | | 6 | sq: the modulator, 0 = MASH 1-1, 1 = the segmented quantizer (the logic's kc_segq: m = NINT - 2..NINT + 3, the DAC's pulse of 4 VCO periods, w4 = dout[58] = this bit) | 0 | |
+| | | 7 | ls: the low-spur configuration, 0 = the plain tri-state loop, 1 = the PFD's dn pulse stretched to the DAC's en (ls = dout[59]; below, "CTRL.ls") | 0 | |
 | 3 | OVR | 3:0 | band_ovr | 8 | rw while EN = 0 |
 | | | 8:4 | trim_ovr | 16 | |
 | | | 14:9 | os_ovr (two's complement; -32 acts as -31) | 0 | |
@@ -84,7 +85,7 @@ tests/logic's regs-readback-reset reads every one of these back, make logic-test
 | 10 | LOOP | 3:0 / 8:4 / 14:9 | band / trim / offset code (signed, as OVR's) in use | 8 / 16 / 0 | read |
 | 11 | FSTG | 15:0 | the staged FRAC (the last FRAC write) | 26214 | read |
 | 12 | ID | 15:8 | the block's code, 0x4B ('K') | 0x4B | read |
-| | | 7:0 | the register map's version, 0x19 (the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x19 | read |
+| | | 7:0 | the register map's version, 0x1A (CTRL's ls, the issue "A low-spur configuration"; 0x19 was the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x1A | read |
 | 13..15 | | | reserved | 0 | read 0 |
 
 **CTRL.sq (bit 6), the modulator.** 0 (reset): the MASH 1-1, the logic as it was before the segmented quantizer
@@ -96,6 +97,17 @@ VCO periods instead of 2), so the same trim calibrates. The first modulated divi
 than with the MASH (R11 instead of R3; the quantizer's pipeline of 8 stages). Like every CTRL bit it is written only while
 EN = 0; the mode not selected is held in reset (its flops keep their values; the quantizer's clock is not gated:
 its flops take divo in the MASH mode too, kc_segq.sv "Power" and flow/README.md "Clocks").
+
+**CTRL.ls (bit 7), the low-spur configuration.** 0 (reset): the plain tri-state loop, where every row of the
+specification but the segmented quantizer's is measured (static phase error among them). 1: kc_pfd holds its dn
+output high for as long as the DAC's en (2 VCO periods with the MASH 1-1, 4 with the segmented quantizer), so that
+each period the pump sinks a fixed charge I_dn x en and the loop settles where the up pulse makes it good: the
+divider's edge about 2 (MASH) or 4 (quantizer) VCO periods less the PFD's reset overlap after the reference's.
+The phase error then stays on one side of zero at every edge (the running sum adds at most +-1 or +-2 VCO
+periods), so the pump never crosses its up/down kink (docs/spurs.md). That static offset is intended and stated in
+the datasheet. The lock detector's phase window moves with it (kc_divmon: ref's level at divo's rising edge,
+0 .. 2 ns after the reference edge). The segmented quantizer's mode is specified with ls = 1: CTRL = 0x00C3 with
+the calibration (sq | ls | cal_en | cancel_en). Like every CTRL bit it is written only while EN = 0.
 
 Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
 (4 ns each). What each tuning field does is in the logic's description ("Registers", and the modules).

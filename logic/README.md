@@ -149,9 +149,10 @@ handshake recovers by itself). A commit needs run_s = EN & en_s; with EN = 1 and
 | | | | 41:38 | state (sequencer state code) |
 | | | | 57:42 | cfg_rdata (the register block's read data, cfg_clk domain) |
 | | | | 58 | w4 (CTRL's sq: kc_div holds the DAC's en for 4 VCO periods instead of 2) |
+| | | | 59 | ls (CTRL's ls: the low-spur configuration; kc_pfd's dn held for the DAC's en) |
 
-din[26] and dout[57:42] were added above the older bits for the register block, and dout[58] (w4) with the
-segmented quantizer, so every older bit
+din[26] and dout[57:42] were added above the older bits for the register block, dout[58] (w4) with the
+segmented quantizer and dout[59] (ls) with the low-spur configuration, so every older bit
 kept its place.
 
 The offset code is signed, -31..+31: oss = 1 and os = c for c > 0, oss = 0 and os = -c for
@@ -180,6 +181,7 @@ all in one localparam block of kc_regs.sv; the model confirms or changes them.
 | 2 | 4 | trim_ovr_en | 0 | trim = trim_ovr, no calibration |
 | 2 | 5 | os_ovr_en | 0 | offset code = os_ovr, no offset trim |
 | 2 | 6 | sq | 0 | 1: the segmented quantizer (kc_segq) in place of the MASH 1-1; w4 = dout[58] = 1 (below, "The segmented quantizer's mode") |
+| 2 | 7 | ls | 0 | 1: the low-spur configuration: ls = dout[59] = 1 (kc_pfd's dn held for the DAC's en), kc_divmon's phase window at divo's rising edge (docs/registers.md, "CTRL.ls") |
 | 3 | 3:0 | band_ovr | 8 | band while idle or overridden |
 | 3 | 8:4 | trim_ovr | 16 | trim while idle or overridden; the calibration's start |
 | 3 | 14:9 | os_ovr | 0 | signed offset code (-32 acts as -31); the offset trim's start |
@@ -376,7 +378,7 @@ mode is the logic as before to the bit (kcsim's series identical at 16.4, 12.8, 
 `make logic` builds `build/logic/kc_logic.so` with `ngspice vlnggen` (in build/logic/vl/; the
 name is vlnggen's own, from the `kc_logic.v` link to kc_logic.sv). It uses a copy of vlnggen's
 shim with 64-bit bit masks, because the stock shim's `1 << bit` cannot reach bits above 30 of a
-port (dout is 59 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
+port (dout is 60 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
 a bare `ngspice vlnggen`**. vlnggen finds the copy through `set sourcepath = ( ./shim ... )` in
 the build folder's .spiceinit: a path relative to the folder vlnggen runs in, because ngspice
 lowercases every word of that command and an absolute path with a capital letter would miss the
@@ -439,7 +441,7 @@ in mk/logic.mk (included by the top Makefile, so usable from mk/model.mk):
 | `LOGIC_VL_DIR` | `build/logic/vlcc` |
 
 Use: `#include "Vkc_logic.h"` and `"verilated.h"`; `VerilatedContext ctx; Vkc_logic top{&ctx};`
-`top.din` is a `uint32_t` (27 bits), `top.dout` a `uint64_t` (59 bits); set `din`, call
+`top.din` is a `uint32_t` (27 bits), `top.dout` a `uint64_t` (60 bits); set `din`, call
 `top.eval()` after every change of an input (one edge at a time: change one clock bit, eval).
 Power-on: the first `eval()` with din = 0 (rst_n = 0, pll_en = 0) applies every asynchronous reset
 (registers to their reset values, modulator, dither seed, csel = 1); then set rst_n = 1 and keep
