@@ -190,7 +190,7 @@ echo "band = $band"
 echo "v0_v = $v0"
 echo "f_preset_ghz = $fc"
 echo "kvco_ghz_per_v = $kvco"
-echo "cycles = $cycles"
+echo "run_cycles = $cycles"  # the run's cycles from R3 (kcmeas loop prints its own `cycles`, the cycles it read)
 echo "pe_r${nreset}_ps = $(awk -F, -v r=$nreset '$1 == r { print $3 }' phase_e.csv)"
 # the start's charge the loop's filter was started below V0 by (deck_preset: the twin's filter at 0.4 ns), largest node
 echo "start_charge_max_mv = $(awk -v d="$filt_dev" 'BEGIN { n = split(d, x, " "); m = 0; for (i = 1; i <= n; i++) { a = x[i] < 0 ? -x[i] : x[i]; if (a > m) m = a }; printf "%.4f", m * 1e3 }')"

@@ -11,6 +11,7 @@ Cause. Two figures of one name from two sources, since the issue "Sign-off as th
 bench's own print of the run's cycles); make wire2x, the only reader that refuses a repeated name, had not run
 since the issue "Analog margins".
 
-Fix. Not made yet (found after this issue's last CI run): one of the two needs its own name. For make wire2x of
-2026-12-22 the first `cycles` line of each loop run's figures file was removed by hand before the tables were
-written (docs/wire2x.md). In signoff/pending as loop-cycles-twice.
+Fix (the issue "A low-spur configuration"): the bench's own line is now `run_cycles` (the run's cycles from R3);
+`cycles` is kcmeas loop's alone (the cycles it read). No row reads either. For make wire2x of 2026-12-22, before the
+fix, the first `cycles` line of each loop run's figures file was removed by hand before the tables were written
+(docs/wire2x.md).
