@@ -190,6 +190,40 @@ pending_reason() {
   b=$(value flow - power_mw) || die "goal power_total_mw: no flow power_mw"
   echo "| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | $(fmt "$(awk -v a="$a" -v b="$b" 'BEGIN { print a + b }')") | <= 8 mW |"
   echo
+  # the low-spur configuration (CTRL bit 7, ls; docs/registers.md "CTRL.ls"): its intended static phase offset and
+  # what it costs and buys, beside the plain loop's figures (model: kcsim on the corner's fit)
+  echo "## The low-spur configuration (CTRL.ls)"
+  echo
+  echo "With CTRL bit 7 (ls) set, kc_pfd holds its dn output on for the DAC's en pulse (2 VCO periods with the"
+  echo "MASH 1-1, 4 with the segmented quantizer), so the loop settles with the divider's edge after the reference's"
+  echo "by about that pulse less the PFD's reset overlap, an **intended static phase offset**, and the phase error"
+  echo "stays on one side of zero at every edge, off the pump's up/down kink (docs/spurs.md). The segmented"
+  echo "quantizer's mode is specified with ls = 1 (its rows above); the reset default (ls = 0) is the plain loop,"
+  echo "where every other row is measured."
+  echo
+  echo "| figure | what | tt | ss | ff | source |"
+  echo "|---|---|---|---|---|---|"
+  lsrow() {  # lsrow BENCH FIGURE TEXT: a row of the figure at each corner, '-' where the bench printed none
+    local b=$1 n=$2 t=$3 c cells="" v
+    for c in $corners; do v=$(value "$b" "$c" "$n") && cells="$cells | $(fmt "$v")" || cells="$cells | -"; done
+    echo "| $n | $t$cells | $(tag_of "$b"): $b |"
+  }
+  lsrow model pe0_ps_sq "static phase offset with ls, the quantizer at 16.4 (ps; the mean phase error at lock)"
+  lsrow model pe0_ps_lin "static phase offset with ls, the MASH 1-1 at 16.4 (ps)"
+  lsrow spurs frac_spur_sq_dbc "largest fractional spur, the quantizer with ls (dBc, 3-sigma pump)"
+  lsrow spurs frac_spur_lin_dbc "largest fractional spur, the MASH 1-1 with ls (dBc, 3-sigma pump)"
+  lsrow spurs frac_spur_dbc "largest fractional spur, the MASH 1-1 plain (dBc, 3-sigma pump)"
+  lsrow model jitter_sq_ps "jitter, the quantizer with ls (ps rms, 16.4)"
+  lsrow model jitter_sq_plain_ps "jitter, the quantizer plain (ps rms, 16.4)"
+  lsrow model jitter_lin_ps "jitter, the MASH 1-1 with ls (ps rms, 16.4)"
+  lsrow model jitter_ps "jitter, the MASH 1-1 plain (ps rms, 16.4)"
+  lsrow model ref_spur_sq_dbc "reference spur, the quantizer with ls (dBc)"
+  lsrow model ref_spur_sq_plain_dbc "reference spur, the quantizer plain (dBc)"
+  lsrow model ref_spur_lin_dbc "reference spur, the MASH 1-1 with ls (dBc)"
+  lsrow model ref_spur_dbc "reference spur, the MASH 1-1 plain (dBc)"
+  lsrow model cal_error_lin_pct "calibration error, the MASH 1-1 with ls (%, 16.4, seed 1, 5% preset)"
+  lsrow model lock_time_lin_us "lock time, the MASH 1-1 with ls (us, 16.4, seed 1, 5% preset)"
+  echo
   echo "## Every figure of the run, by bench and corner"
   echo
   echo "Copied as printed (rounded to four significant digits at most); the benches' READMEs and docs/loop.md say"

@@ -101,7 +101,7 @@ mkrun() {
     printf 'noise line\nfmax_ghz = %s\n0m1.0s 0m0.1s\n' "${!i}" > "$d/spec/osc/$c/command.log"
     printf 'spe_mean_ps = %s\npower_mw = %s\nlocked = 1\nstep_error_pct = 1%s\n' "$(( i * 2 )).5" "1.$i" "$i" > "$d/spec/loop/$c/command.log"
     printf 'spe_3sigma_ps = 3\n' > "$d/spec/pump/$c/command.log"
-    printf 'jitter_ps = 1.%s\n' "$i" > "$d/spec/model/$c/command.log"
+    printf 'jitter_ps = 1.%s\npe0_ps_sq = 9%s0\n' "$i" "$i" > "$d/spec/model/$c/command.log"
     # the spur set's bench: tt -48, ss -45, ff -44 dBc (a max met by negative figures; the worst ff, margin 4)
     printf '# frac_spur_dbc: a comment\nfrac_spur_dbc = -%s\n' "$(( 50 - i * 2 - (i == 2 ? 1 : 0) ))" > "$d/spec/spurs/$c/command.log"
   done
@@ -135,6 +135,11 @@ r=$(row jitter "$t/a.md")
 [[ "$r" == *"| - | 1.2 | - | 14.8 ps rms |"* ]]; ok $? "jitter: ss alone, margin 14.8 (got '$r')"
 [[ "$r" == *"model: model at ss"* ]]; ok $? "jitter: tagged model, run named (got '$r')"
 [[ "$(row range_high "$t/a.md")" == *"schematic: osc at tt, ss, ff"* ]]; ok $? "range_high: tagged schematic"
+# the low-spur configuration's section: the model bench's pe0_ps_sq at each corner, a figure no bench printed as '-'
+r=$(row pe0_ps_sq "$t/a.md")
+[[ "$r" == *"| 910 | 920 | 930 | model: model |"* ]]; ok $? "low-spur section: pe0_ps_sq 910 / 920 / 930 from the model bench (got '$r')"
+r=$(row jitter_lin_ps "$t/a.md")
+[[ "$r" == *"| - | - | - | model: model |"* ]]; ok $? "low-spur section: a figure not printed shows '-' (got '$r')"
 r=$(row static_phase_error_ps "$t/a.md")
 [[ "$r" == *"| 5.5 | 7.5 | 9.5 |"* ]]; ok $? "goal static phase error: loop + pump per corner (got '$r')"
 r=$(row power_total_mw "$t/a.md")
