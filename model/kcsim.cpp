@@ -1,6 +1,6 @@
 // model/kcsim.cpp: build/kcsim, the command line of the model (model/README.md).
 //   build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on|off [--cancel on|off] [--modulator mash|sq]
-//               [--time-us T]
+//               [--lowspur on|off] [--time-us T]
 //               [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
 //               [--kick-us T --kick-mv X] (every filter node steps by X mV at T us after pll_en: loss of lock)
 //               [--word-at-us T --word X] (at T us after pll_en, 0 < T < --time-us, the model writes FRAC then NINT
@@ -55,6 +55,7 @@ const char* const kHelp[][2] = {
     {"--cal on|off", "the gain calibration after lock (register 2 bit 1; default on)"},
     {"--cancel on|off", "the DAC's cancellation of the modulator's error (register 2 bit 0; default on)"},
     {"--modulator mash|sq", "the modulator: the MASH 1-1 or the segmented quantizer (register 2 bit 6; default mash)"},
+    {"--lowspur on|off", "the low-spur configuration: the pump's dn held on for the DAC's en (register 2 bit 7; default off)"},
     {"--time-us T", "the run's length after pll_en, in (0, 10000] us (default 40)"},
     {"--seed N", "the seed of the comparator's noise (default 1)"},
     {"--cmp-offset-mv X", "the comparator's offset in mV in place of the fit's cmp_offset_mv"},
@@ -183,6 +184,7 @@ int main(int argc, char** argv) {
             else if (m == "sq") cfg.sq = true;
             else die("--modulator takes mash or sq, not '" + m + "'");
         }
+        else if (a == "--lowspur") cfg.ls = onoff(a, val());
         else if (a == "--time-us") cfg.time_us = number(a, val());
         else if (a == "--seed") { cfg.seed = static_cast<uint64_t>(integer(a, val())); seed_given = true; }
         else if (a == "--grid-seeds") grid_seeds = val();

@@ -76,6 +76,9 @@ private:
     int band_at_word_ = -1;
     // DAC pulse in flight: current into the half latched at en's rise
     bool en_ = false;
+    // the DAC's en pulse itself (kc_div's en: from divo's rise to the VCO edge Phi_k + 2, or + 4 with w4), high at
+    // every divider edge whatever the code; with the logic's ls the pump's dn current flows while it is high
+    bool en_pulse_ = false;
     double i_dac_ = 0;
     bool dac_half_a_ = true;
     int pending_code_ = 0;
@@ -147,11 +150,17 @@ void Sim::sync() {
     if (o.eq != filt_.eq() || o.hold != filt_.hold()) filt_.set_mode(o.eq, o.hold);
 }
 
+// The pump's current into the half csel selects. The up current flows while the PFD's up is set; the dn current
+// while the PFD's dn is set, or, with the logic's ls (CTRL bit 7, dout[59]: the low-spur configuration), while the
+// DAC's en pulse is high (kc_pfd's dn output held on for en):
+//     dn_pump = dn_PFD OR (ls AND en)
+// so that for pe > 0 a period's charge is I_up (pe + tr) - I_dn W (W = en's length, 2 or 4 VCO periods).
 double Sim::pump_current(bool& half_a) const {
     half_a = logic_.out().csel;  // csel = 1 steers into half a
-    if (!pfd_.up() && !pfd_.dn()) return 0.0;
+    const bool dn = pfd_.dn() || (logic_.out().ls && en_pulse_);
+    if (!pfd_.up() && !dn) return 0.0;
     double v = filt_.v(half_a ? SplitFilter::LFA : SplitFilter::LFB);
-    return pump_.current(pfd_.up(), pfd_.dn(), v);  // +I_up - I_dn at the half's voltage
+    return pump_.current(pfd_.up(), dn, v);  // +I_up - I_dn at the half's voltage
 }
 
 // Advance from t_ toward t_limit; stops early where the ring's phase reaches the divider's next count.
@@ -258,6 +267,7 @@ void Sim::on_event(int e) {
         double v = filt_.v(dac_half_a_ ? SplitFilter::LFA : SplitFilter::LFB);
         i_dac_ = dac_.current_into(code, sink, o.trim, v);
         en_ = code > 0;
+        en_pulse_ = true;  // kc_div's en rises with divo at every edge (the DAC's cells by the code)
         (sink ? hist_all_snk_ : hist_all_src_)[code]++;
         if (o.lock) (sink ? hist_snk_ : hist_src_)[code]++;
         div_t_.push_back(t_);
@@ -273,6 +283,7 @@ void Sim::on_event(int e) {
     case EN_OFF:
         tev_[EN_OFF] = kInf;
         en_ = false;
+        en_pulse_ = false;
         i_dac_ = 0;
         break;
     case DIVO_FALL: {
@@ -366,7 +377,7 @@ Result Sim::run() {
                       "the full 27/58-bit top; only --step runs with it";
             return r;
         }
-        write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0) | (cfg_.sq ? 64 : 0));  // manual = 0, no overrides
+        write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0) | (cfg_.sq ? 64 : 0) | (cfg_.ls ? 128 : 0));  // manual = 0, no overrides
         for (auto& w : cfg_.regs) write_setup(w.first, w.second);
         logic_.cfg_write(8, 1);  // EN = 1: the configuration closed (docs/registers.md); pll_en starts the loop
         for (auto& w : cfg_.late_writes) logic_.cfg_write(w.first, w.second);  // refused (EN = 1)
@@ -385,7 +396,7 @@ Result Sim::run() {
         const int band = cfg_.band;
         if (band < 0 || band > 15) { r.error = "step mode needs --band 0..15"; return r; }
         const int trim = std::clamp(cfg_.trim, 0, 31);
-        write_setup(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32 | (cfg_.sq ? 64 : 0));  // manual, overrides on, cal off
+        write_setup(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32 | (cfg_.sq ? 64 : 0) | (cfg_.ls ? 128 : 0));  // manual, overrides on, cal off
         write_setup(3, band | (trim << 4));                        // os_ovr = 0
         for (auto& w : cfg_.regs) write_setup(w.first, w.second);
         logic_.cfg_write(8, 1);  // EN = 1 (the earlier top has no EN: ignored there)
@@ -577,8 +588,9 @@ void Sim::read_back() {
 double Sim::gain(int trim, double v, bool locked_codes) const {
     long used = 0;
     for (int c = 1; c < 64; ++c) used += hist_snk_[c] + hist_src_[c];
-    if (!locked_codes || used == 0) return gain_ratio(dac_, pump_, hist_all_snk_, hist_all_src_, trim, v);
-    return gain_ratio(dac_, pump_, hist_snk_, hist_src_, trim, v);
+    const bool ls = logic_.out().ls;  // the low-spur configuration: the modulator's charge is I_up's at either sign
+    if (!locked_codes || used == 0) return gain_ratio(dac_, pump_, hist_all_snk_, hist_all_src_, trim, v, ls);
+    return gain_ratio(dac_, pump_, hist_snk_, hist_src_, trim, v, ls);
 }
 
 Figures Sim::figures(double t_end) {
@@ -595,6 +607,7 @@ Figures Sim::figures(double t_end) {
     f.lol = o.lol;
     f.state = o.state;
     f.w4 = o.w4;
+    f.ls = o.ls;
     const size_t n = s_.t_ref.size();
     const double fcw = nint_ + x_frac_;
     if (n == 0) return f;
@@ -796,10 +809,10 @@ void Sim::bench_figures(Figures& f) const {
 }  // namespace
 
 double gain_ratio(const Dac& dac, const Pump& pump, const std::array<long, 64>& n_snk,
-                  const std::array<long, 64>& n_src, int trim, double v) {
+                  const std::array<long, 64>& n_src, int trim, double v, bool ls) {
     long used = 0;
     for (int c = 1; c < 64; ++c) used += n_snk[c] + n_src[c];
-    const double iu = pump.i_up(v), id = pump.i_dn(v);
+    const double iu = pump.i_up(v), id = ls ? iu : pump.i_dn(v);  // ls: the up current's at either sign
     double num = 0, den = 0;
     for (int c = 1; c < 64; ++c) {
         double ns = used ? n_snk[c] : 1.0, nr = used ? n_src[c] : 1.0;

@@ -31,6 +31,8 @@ struct RunConfig {
     bool cal = true;             // CTRL cal_en
     bool cancel = true;          // CTRL cancel_en
     bool sq = false;             // CTRL sq (bit 6): the segmented quantizer in place of the MASH 1-1 (--modulator sq)
+    bool ls = false;             // CTRL ls (bit 7): the low-spur configuration (--lowspur on): the pump's dn current
+                                 // flows while the PFD's dn is set OR while the DAC's en is high (the logic's dout[59])
     double time_us = 40.0;       // run length after pll_en (cold start): long enough for "stays" (lock_time)
     uint64_t seed = 1;           // comparator noise
     bool cmp_offset_given = false;
@@ -105,6 +107,7 @@ struct Figures {
     bool lock = false, cal_done = false, cal_fail = false, cfg_err = false, lol = false;
     int state = 0;
     bool w4 = false;             // the logic's dout[58] at the run's end: the DAC's pulse of 4 VCO periods (not printed)
+    bool ls = false;             // the logic's dout[59] at the run's end: the low-spur configuration (not printed)
     double vc_lock_v = 0;        // time mean of the ring control over the last quarter
     double kvco_ghz_v = 0, icp_ua = 0, bandwidth_mhz = 0, phase_margin_deg = 0;
     double pe_mean_ps = 0, pe_rms_ps = 0;  // over the last quarter (pe - E*Tvco: the loop's own phase)
@@ -158,8 +161,11 @@ class Pump;
 // The DAC's gain ratio g at trim t and filter voltage v over a histogram of codes c = 1..63 (sinking,
 // sourcing; all ones if empty): g = sum_c [n_snk Q_snk + n_src Q_src] / sum_c [n_snk I_up + n_src I_dn] (c/63) Tvco,
 // Q = I(c, t, v) (1 + x) 2 Tvco (model/README.md, "The gain ratio g").
+// ls (the low-spur configuration): the phase error stays positive at every edge, so the modulator's charge of
+// either sign is the up current's, I_up E Tvco: the denominator takes I_up for both signs,
+// sum_c [n_snk + n_src] I_up (c/63) Tvco.
 double gain_ratio(const Dac& dac, const Pump& pump, const std::array<long, 64>& n_snk,
-                  const std::array<long, 64>& n_src, int trim, double v);
+                  const std::array<long, 64>& n_src, int trim, double v, bool ls = false);
 
 // Runs one scenario. Never throws for a bad scenario: returns ok = false with the reason.
 Result run_case(const Fit& fit, const RunConfig& cfg);

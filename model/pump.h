@@ -4,6 +4,8 @@
 //   I_up(v) = T_up(v) (cp_iup_ua at cp_vc_v), I_dn(v) = T_dn(v) (cp_idn_ua), read by model/table.h,
 //   v = the voltage of the half the pump is steered into (v(lfa) if csel = 1, else v(lfb)).
 //   Current into the selected half: +I_up while up is on, -I_dn while dn is on (both while the PFD resets).
+//   With the logic's ls (CTRL bit 7, the low-spur configuration) the pump's dn is on while the PFD's dn is set OR
+//   while the DAC's en pulse is high: dn_pump = dn_PFD OR (ls AND en) (model/loop.cpp, Sim::pump_current).
 //   The loop treats each pulse as rectangular: the current is taken at the half's voltage at the start of
 //   each interval between events (at most 1 ns long, model/loop.cpp).
 #pragma once

@@ -293,6 +293,15 @@ void test_gain_ratio() {
     kc::Dac d2(f, 0.0);
     check_near(kc::gain_ratio(d2, p, none, src, 16, 0.35), 2.0, 1e-12, "g: sourcing codes alone see the source table");
     check_near(kc::gain_ratio(d2, p, snk, none, 16, 0.35), 1.0, 1e-12, "g: sinking codes alone see the sink table");
+    // the low-spur configuration: the modulator's charge is the up current's at either sign. A pump of I_up 100,
+    // I_dn 50 uA: plain, the sourcing codes' g is against I_dn (the ideal DAC's charge is 100 uA's: g = 2); with
+    // ls against I_up (g = 1); the sinking codes' against I_up either way
+    for (int c = 0; c < 64; ++c) f.dac_code_src_fc[c] /= 2;  // the ideal DAC again (d reads f's tables)
+    for (auto& x : f.cp_idn_ua) x = 50;
+    kc::Pump p2(f);
+    check_near(kc::gain_ratio(d, p2, none, src, 16, 0.35), 2.0, 1e-12, "g: plain, sourcing codes against I_dn");
+    check_near(kc::gain_ratio(d, p2, none, src, 16, 0.35, true), 1.0, 1e-12, "g: ls, sourcing codes against I_up");
+    check_near(kc::gain_ratio(d, p2, snk, none, 16, 0.35, true), 1.0, 1e-12, "g: ls, sinking codes against I_up");
 }
 
 void test_comparator() {
@@ -715,6 +724,40 @@ void test_loop() {
     check(kr.ok && kr.fig.lol && kr.fig.lock && kr.fig.band == 11, "loop: a 100 mV kick loses lock (lol) and relocks");
 }
 
+// The low-spur configuration (CTRL bit 7, RunConfig::ls): the pump's dn current on while the PFD's dn is set OR
+// while the DAC's en is high. A cold start at 16.4 on the fixture (MASH 1-1, calibration off so that the trim stays
+// at 16) locks with the phase error's mean near W I_dn / I_up - tr + t_s (W = en's 2 VCO periods, tr the PFD's reset
+// overlap, t_s its timing skew; the pump's currents at the lock voltage): about +440 ps on this fixture, where the
+// plain loop's is its static offset of a few ps. A stretch of the wrong leg (up held for en) would settle near
+// -(W - tr), a stretch of 4 VCO periods near +930 ps: the tolerance (10 ps) tells each.
+void test_lowspur_loop() {
+    kc::Fit f = example();
+    kc::Pump pump(f);
+    kc::Pfd pfd(f, pump);
+    kc::RunConfig c;
+    c.fcw = 16.4; c.time_us = 20; c.cal = false;
+    kc::Result off = kc::run_case(f, c);
+    c.ls = true;
+    kc::Result on = kc::run_case(f, c);
+    check(off.ok && on.ok && off.fig.lock && on.fig.lock, "lowspur: the cold start locks with ls off and on");
+    if (!(off.ok && on.ok)) return;
+    check(!off.fig.ls && on.fig.ls, "lowspur: the logic's ls (dout[59]) follows CTRL bit 7");
+    const double tvco = 1 / (16.4 * 250e6), v = on.fig.vc_lock_v;
+    const double want = 2 * tvco * pump.i_dn(v) / pump.i_up(v) - pfd.t_rst() + pfd.skew(v);
+    check_near(on.fig.pe_mean_ps * 1e-12, want, 10e-12, "lowspur: the mean phase error W I_dn/I_up - tr + t_s");
+    check(on.fig.pe_mean_ps > 300, "lowspur: the phase error positive (the dn leg stretched, not up)");
+    check_near(off.fig.pe_mean_ps * 1e-12, f.pfd_offset_ps * 1e-12, 5e-12, "lowspur: ls off keeps the plain static offset");
+    // with ls every edge's phase error is positive: no edge crosses the pump's kink
+    size_t n = on.s.size(), neg = 0, cnt = 0;
+    for (size_t k = n - n / 4; k < n; ++k) if (!std::isnan(on.s.pe[k])) { ++cnt; if (on.s.pe[k] <= 0) ++neg; }
+    check(cnt > 1000 && neg == 0, "lowspur: no locked edge at pe <= 0 (" + std::to_string(neg) + " of " + std::to_string(cnt) + ")");
+    // the pump's charge a period: the dn leg's W I_dn every period, so the mean |q_pump| is near I_dn W against
+    // the plain loop's few fC
+    double qon = 0;
+    for (size_t k = n - n / 4; k < n; ++k) qon += on.s.q_pump[k];
+    check(std::fabs(qon) < 0.05 * (n / 4) * pump.i_dn(v) * 2 * tvco, "lowspur: the pump's mean charge still near zero (the loop holds it)");
+}
+
 // The logic bench's independent figures (model/benchfig.h), on hand-made inputs with known answers
 void test_benchfig() {
     namespace bf = kc::benchfig;
@@ -972,7 +1015,7 @@ int main(int argc, char** argv) {
         else if (a == "--kcsim") kcsim = argv[i + 1];
     }
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
-                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop,
+                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop, test_lowspur_loop,
                                       test_benchfig, test_loop_bench_figures, test_grid,
                                       test_word_change_run, test_osdrift_run, test_ring_noise_db, test_fork_map};
     for (auto& s : suites) {

@@ -9,7 +9,7 @@ README section, by their author); this page is the loop.
     make model-build          # build/kcsim and build/model/test_model
     make model-test           # unit tests, last line "N passed, M failed"
     build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--modulator mash|sq]
-                [--time-us T]
+                [--lowspur on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
                 [--kick-us T --kick-mv X] [--cmp-drift-us T --cmp-drift-mv X] [--word-at-us T --word X]
                 [--readback] [--late-write A=V]... [--write-at-us T:A=V]...
@@ -46,6 +46,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --dac-mismatch X | the DAC's preset gain mismatch, a fraction in (-1, 1) (default 0) |
 | --cal on\|off | the gain calibration after lock (register 2 bit 1; default on) |
 | --cancel on\|off | the DAC's cancellation of the modulator's error (register 2 bit 0; default on) |
+| --lowspur on\|off | the low-spur configuration (register 2 bit 7, written with the other CTRL bits at every register setup the model makes, cold start and step mode): the pump's dn held on for the DAC's en ("The equations", Pump); default off |
 | --time-us T | the run's length after pll_en, in (0, 10000] us (default 40) |
 | --seed N | the seed of the comparator's noise (default 1) |
 | --cmp-offset-mv X | the comparator's offset in mV in place of the fit's cmp_offset_mv |
@@ -148,7 +149,18 @@ Every equation is also written where it is coded.
   0.65 ps from the mismatch).
 - **Pump.** The current into the half that csel selects is +I_up(v) while up is on and -I_dn(v) while
   dn is on, with v that half's voltage. Both flow during the reset overlap. The current is taken at the
-  start of each interval, so pulses are rectangular.
+  start of each interval, so pulses are rectangular. The pump's dn is on while the PFD's dn is set OR,
+  with the logic's ls (CTRL bit 7, dout[59]: the low-spur configuration, `--lowspur on`), while the DAC's
+  en pulse is high (kc_div's en from divo's rise for 2 VCO periods, 4 with w4, at every divider edge
+  whatever the code: model/divider.h):
+
+      dn_pump = dn_PFD OR (ls AND en)
+
+  So with ls, for pe > 0 (the reference first) up lasts pe - t_s + t_rst and dn lasts W = en's length
+  (2 or 4 Tvco): q(pe) = I_up (pe - t_s + t_rst) - I_dn W, no kink, and the loop settles at
+  pe0 = W I_dn / I_up - t_rst + t_s (about +440 ps at 16.4 with the MASH, +930 ps with the quantizer). For
+  pe < 0 dn lasts max(|pe| + t_rst, W): flat, a zone the locked loop does not visit. ls = 0 leaves the
+  plain loop as it was (tests/model/test_model.cpp "lowspur").
 - **DAC.** I = Q_b(code, sink) * dac_trim_ratio[t] * r(v) * (1 + x) / T_b. Q_b is `dac_code_snk_fc` or
   `dac_code_src_fc`, taken at 0.35 V and trim 16, with the INL inside them. r(v) = T_lsb(v)/T_lsb(0.35 V)
   comes from `dac_lsb_*_fc` at `dac_vc_v`. T_b = dac_pulse_ps is the DAC bench's pulse, and x is
@@ -196,7 +208,10 @@ actually used, at the trim and the filter voltage v of each reference period:
   if the run never locked; codes 1..63 of both signs if it used none).
 - Q = I(c, t, v) (1 + x) 2 Tvco is the DAC's charge. It includes the trim and the preset mismatch x
   (`--dac-mismatch`), and the table's INL.
-- (c/63) Tvco I_pump is the pump's charge for the error E = c/63 that code c stands for.
+- (c/63) Tvco I_pump is the pump's charge for the error E = c/63 that code c stands for: I_up for a
+  sinking code (E > 0, the divider late), I_dn for a sourcing one. With ls (the low-spur configuration)
+  the phase error is positive at every edge, so the modulator's charge is the up current's at either
+  sign and I_pump = I_up for both (gain_ratio's `ls`).
 
 So g = 1 when the DAC cancels the pump's charge of the modulator's error exactly, for the codes that
 occur. It weights each code by how often it is used: the fixture's INL bow (+0.3 LSB at mid-scale)
