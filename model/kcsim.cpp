@@ -97,7 +97,10 @@ const char* const kHelp[][2] = {
     {"--spur-segment N", "Welch segment of the spur spectra, a power of two 4096..4194304 (default 1048576)"},
     {"--spur-pump L", "pump cases, a comma list of nominal, 3sigma (default nominal)"},
     {"--spur-3sigma-ps X", "the 3sigma case: the static phase offset's shift in ps that its up/down mismatch makes"},
-    {"--spur-modes L", "modulator modes of the set, a comma list of mash, sq (default mash)"},
+    {"--spur-modes L", "modes of the set, a comma list of mash (MASH 1-1, plain), sq (the quantizer in the low-spur "
+                       "configuration, as the register map sets it), lin (MASH 1-1 in ls), sq-plain (default mash)"},
+    {"--spur-ls-start M", "a development aid: plain runs the ls modes' cold starts with ls = 0 and the record in ls "
+                          "(default ls: the cold start in ls); never the sign-off's figure"},
     {"--spur-cancel L", "cancellation of the set, a comma list of on, off (default on)"},
     {"--spur-part I/N", "only the words with index % N = I (0 <= I < N); prints the cases, not the worst"},
     {"--spur-csv F.csv", "each case's spectrum (L in dBc/Hz on log cells), lines and bound to F.csv"},
@@ -279,7 +282,7 @@ int main(int argc, char** argv) {
             if (l.empty()) die("flag " + a + " needs a list");
             for (const auto& x : l) {
                 const bool ok = a == "--spur-pump" ? (x == "nominal" || x == "3sigma")
-                              : a == "--spur-modes" ? (x == "mash" || x == "sq") : (x == "on" || x == "off");
+                              : a == "--spur-modes" ? kc::spur::is_mode(x) : (x == "on" || x == "off");
                 if (!ok) die("flag " + a + ": unknown item '" + x + "'");
             }
             (a == "--spur-pump" ? spur.pumps : a == "--spur-modes" ? spur.modes : spur.cancels) = l;
@@ -297,6 +300,13 @@ int main(int argc, char** argv) {
             spur_flag = true;
         }
         else if (a == "--spur-csv") { spur.spectrum_csv = val(); spur_flag = true; }
+        else if (a == "--spur-ls-start") {
+            const std::string m = val();
+            if (m == "plain") spur.ls_plain_start = true;
+            else if (m == "ls") spur.ls_plain_start = false;
+            else die("--spur-ls-start takes ls or plain, not '" + m + "'");
+            spur_flag = true;
+        }
         else if (a == "--spur-merge") spur_merge = val();
         else if (a == "--spur-long") spur_long = val();
         else if (a == "--spur-select") spur_select = val();
@@ -323,7 +333,7 @@ int main(int argc, char** argv) {
     if (!spur_select.empty()) {  // the words to run long next: no run
         if (!spur_merge.empty()) die("--spur-select takes no --spur-merge");
         if (!spur_set.empty() || spur_flag) die("--spur-select takes no run's --spur flag but --spur-modes");
-        if (!spur_modes_given || spur.modes.size() != 1) die("--spur-select needs one mode (--spur-modes mash or sq)");
+        if (!spur_modes_given || spur.modes.size() != 1) die("--spur-select needs one mode (--spur-modes mash, sq, lin or sq-plain)");
         if (spur_short.empty()) die("--spur-select needs --spur-short (the short records' case lines)");
         try {
             const auto words = kc::spur::read_word_set_text(spur_select);

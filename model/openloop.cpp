@@ -40,6 +40,7 @@ OpenLoopRecord record_open_loop(Logic& logic, const OpenLoopStart& st, std::size
   r.m.resize(n);
   r.code.resize(n);
   r.w4.resize(n);
+  r.ls.resize(n);
   r.e.resize(n);
   std::vector<char> csel(n);
   const double x = st.nint + st.frac / 65536.0;
@@ -49,6 +50,7 @@ OpenLoopRecord record_open_loop(Logic& logic, const OpenLoopStart& st, std::size
     r.m[k] = o.m;
     r.code[k] = o.sgn ? o.d : -o.d;
     r.w4[k] = o.w4;  // dout[58]: the DAC pulse of 4 VCO periods
+    r.ls[k] = o.ls;  // dout[59]: the low-spur configuration
     r.e[k] = e;
     csel[k] = o.csel;
     e += o.m - x;
@@ -113,17 +115,17 @@ PumpCase pump_shifted(const PumpCase& nom, double shift_s, const std::string& na
   return c;
 }
 
-namespace {
-// the pump's charge of a period at phase error pe (model/openloop.h)
-inline double q_pump(double pe, double iup, double idn, double tr) {
-  return pe >= 0 ? iup * (pe + tr) - idn * tr : iup * tr - idn * (tr - pe);
+// the pump's charge of a period at phase error pe (model/openloop.h): the up leg on for pe + tr (pe >= 0) or tr, the
+// dn leg for tr (pe >= 0) or tr - pe, each dn length at least W (the held dn of the low-spur configuration; W = 0 plain)
+double q_pump_charge(double pe, double iup, double idn, double tr, double w) {
+  return pe >= 0 ? iup * (pe + tr) - idn * std::max(tr, w) : iup * tr - idn * std::max(tr - pe, w);
 }
-}  // namespace
 
 CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, const Dac& dac, int trim, double vc_v,
                      const PumpCase& pump, const SpectrumConfig& sc, bool keep) {
   const std::size_t n = rec.e.size();
-  if (n == 0 || rec.code.size() != n || rec.w4.size() != n) fail("spur: an empty or inconsistent record");
+  if (n == 0 || rec.code.size() != n || rec.w4.size() != n || (!rec.ls.empty() && rec.ls.size() != n))
+    fail("spur: an empty or inconsistent record");
   if (n < sc.nseg)
     fail("spur: the record has " + std::to_string(n) + " periods, fewer than one " + std::to_string(sc.nseg) +
          "-period segment");
@@ -147,18 +149,29 @@ CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, con
     sum_qd += qd[k];
   }
   const double iu = pump.iup_a, id = pump.idn_a, tr = pump.t_reset_s;
+  // the dn leg's held length of each period: the DAC's en with ls, 0 in the plain loop
+  std::vector<double> wd(n, 0.0);
+  long n_ls = 0;
+  for (std::size_t k = 0; k < n; ++k)
+    if (!rec.ls.empty() && rec.ls[k]) { wd[k] = (rec.w4[k] ? 4.0 : 2.0) * tvco; ++n_ls; }
+  if (n_ls != 0 && n_ls != static_cast<long>(n)) fail("spur: ls changes within the record (" + std::to_string(n_ls) + " of " + std::to_string(n) + " periods)");
+  out.ls = n_ls != 0;
   auto total = [&](double pe0) {
     double s = sum_qd;
-    for (std::size_t k = 0; k < n; ++k) s += q_pump(pe0 + tvco * (rec.e[k] - me), iu, id, tr);
+    for (std::size_t k = 0; k < n; ++k) s += q_pump_charge(pe0 + tvco * (rec.e[k] - me), iu, id, tr, wd[k]);
     return s;
   };
-  // pe0: the mean net charge zero. total() is piecewise linear and increasing in pe0 (slope I_up n_late + I_dn
-  // n_early): Newton steps kept inside a bracket, bisection where a step leaves it; within +-Tref/2
+  // pe0: the mean net charge zero. total() is piecewise linear and non-decreasing in pe0 (slope I_up n_late + I_dn
+  // n_early, where an early period's dn counts only once tr - pe passes its held W): Newton steps kept inside a
+  // bracket, bisection where the slope is zero (the flat part of ls) or a step leaves it; within +-Tref/2
   double lo = -0.5 / loop.fref_hz, hi = 0.5 / loop.fref_hz;
   if (!(total(lo) < 0 && total(hi) > 0)) fail("spur: no phase error within +-Tref/2 gives a zero mean charge");
   auto slope = [&](double pe0) {
     double d = 0;
-    for (std::size_t k = 0; k < n; ++k) d += pe0 + tvco * (rec.e[k] - me) >= 0 ? iu : id;
+    for (std::size_t k = 0; k < n; ++k) {
+      const double pe = pe0 + tvco * (rec.e[k] - me);
+      d += pe >= 0 ? iu : (tr - pe > wd[k] ? id : 0.0);
+    }
     return d;
   };
   double pe0 = 0;
@@ -166,7 +179,8 @@ CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, con
     const double f = total(pe0);
     if (f == 0) { lo = hi = pe0; break; }
     (f > 0 ? hi : lo) = pe0;
-    double nx = pe0 - f / slope(pe0);
+    const double d = slope(pe0);
+    double nx = d > 0 ? pe0 - f / d : 0.5 * (lo + hi);
     if (!(nx > lo && nx < hi)) nx = 0.5 * (lo + hi);
     if (std::fabs(nx - pe0) < 1e-19) { lo = hi = nx; break; }
     pe0 = nx;
@@ -181,16 +195,20 @@ CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, con
   for (std::size_t k = 0; k < n; ++k) {
     ps.e[k] = rec.e[k] - me;
     ps.pe_s[k] = out.pe0_s + tvco * ps.e[k];
-    ps.q_pump_c[k] = q_pump(ps.pe_s[k], iu, id, tr);
+    ps.q_pump_c[k] = q_pump_charge(ps.pe_s[k], iu, id, tr, wd[k]);
   }
+  // the loop's gain: the mean Icp in the plain loop (it crosses the kink), the up current's with ls (the slope of
+  // q_pump where the loop settles, every edge late): the linear answer, t_eq and G take it
+  noise::LoopGain lg = loop;
   noise::PumpParams pp;
   pp.iup_a = iu;
-  pp.idn_a = id;
+  pp.idn_a = out.ls ? iu : id;  // icp_a() = I_up with ls
   pp.t_reset_s = tr;
+  if (out.ls) lg.icp_a = iu;
   const std::vector<double> q = noise::modulator_charge(ps, pp);
   std::vector<double> t(n);
   for (std::size_t k = 0; k < n; ++k) {
-    t[k] = q[k] / loop.icp_a;
+    t[k] = q[k] / lg.icp_a;
     if (!std::isfinite(t[k])) fail("spur: the charge error of period " + std::to_string(k) + " is not finite");
   }
   const noise::Welch w = noise::welch(t, loop.fref_hz, sc.nseg, sc.overlap);
@@ -199,7 +217,7 @@ CaseResult spur_case(const OpenLoopRecord& rec, const noise::LoopGain& loop, con
   std::vector<double> s(w.psd.size());
   for (std::size_t k = 0; k < s.size(); ++k) {
     const double f = w.f_hz[k];
-    s[k] = f > 0 ? k0 * k0 * w.psd[k] * std::norm(noise::lowpass(loop, f)) : 0.0;
+    s[k] = f > 0 ? k0 * k0 * w.psd[k] * std::norm(noise::lowpass(lg, f)) : 0.0;
     if (!std::isfinite(s[k])) fail("spur: the spectrum is not finite at " + num(f) + " Hz");
   }
   noise::SpurSearch how;
@@ -270,7 +288,7 @@ CaseLine parse_case(const std::string& text) {
         c.bound_dbc >> c.lines >> c.pe0_ps) || (is >> extra))
     fail("spur case: garbled line '" + text + "'");
   if (c.kind != "line" && c.kind != "bound") fail("spur case: kind '" + c.kind + "' is neither line nor bound");
-  if (c.mode != "mash" && c.mode != "sq") fail("spur case: mode '" + c.mode + "' is neither mash nor sq");
+  if (!is_mode(c.mode)) fail("spur case: mode '" + c.mode + "' is none of mash, sq, lin, sq-plain");
   if (c.cancel != "on" && c.cancel != "off") fail("spur case: cancellation '" + c.cancel + "' is neither on nor off");
   for (double v : {c.word, c.f_hz, c.dbc, c.bound_dbc, c.pe0_ps})
     if (!std::isfinite(v)) fail("spur case: a figure is not finite in '" + text + "'");
@@ -372,12 +390,25 @@ std::vector<std::pair<int, int>> select_long(const std::vector<CaseLine>& shorts
 }
 
 std::string figure_prefix(const std::string& mode, const std::string& cancel) {
-  return std::string(mode == "sq" ? "frac_spur_sq" : "frac_spur") + (cancel == "off" ? "_off" : "");
+  const std::string p = mode == "sq" ? "frac_spur_sq" : mode == "lin" ? "frac_spur_lin" : mode == "sq-plain" ? "frac_spur_sq_plain" : "frac_spur";
+  return p + (cancel == "off" ? "_off" : "");
 }
 
+const std::vector<std::string>& mode_names() {
+  static const std::vector<std::string> m{"mash", "sq", "lin", "sq-plain"};
+  return m;
+}
+bool is_mode(const std::string& mode) {
+  const auto& m = mode_names();
+  return std::find(m.begin(), m.end(), mode) != m.end();
+}
+bool mode_sq(const std::string& mode) { return mode == "sq" || mode == "sq-plain"; }
+bool mode_ls(const std::string& mode) { return mode == "sq" || mode == "lin"; }
+
 void print_worst(std::FILE* out, const std::vector<CaseLine>& cases) {
-  for (const char* mode : {"mash", "sq"})
+  for (const std::string& ms : mode_names())
     for (const char* cancel : {"on", "off"}) {
+      const char* mode = ms.c_str();
       std::vector<std::pair<int, int>> words;
       std::vector<std::string> pumps;
       for (const CaseLine& c : cases) {
@@ -413,9 +444,9 @@ void print_worst(std::FILE* out, const std::vector<CaseLine>& cases) {
 namespace kc::spur {
 
 void apply_mode(RunConfig& cfg, const std::string& mode) {
-  if (mode == "mash") return;
-  if (mode != "sq") fail("spur set: unknown modulator '" + mode + "' (mash or sq)");
-  cfg.sq = true;  // CTRL bit 6, written with the model's CTRL (model/loop.cpp)
+  if (!is_mode(mode)) fail("spur set: unknown modulator mode '" + mode + "' (mash, sq, lin or sq-plain)");
+  cfg.sq = mode_sq(mode);  // CTRL bit 6, written with the model's CTRL (model/loop.cpp)
+  cfg.ls = mode_ls(mode);  // CTRL bit 7
 }
 
 namespace {
@@ -471,6 +502,8 @@ std::vector<CaseLine> run_set(const Fit& fit, const RunConfig& base, const SetCo
         c.record = true;
         c.progress = false;
         apply_mode(c, mode);
+        const bool ls = c.ls;
+        if (sc.ls_plain_start) c.ls = false;  // the development route: the plain loop's cold start (SetConfig)
         OpenLoopRecord rec;
         std::string err;
         bool got = false;
@@ -496,8 +529,13 @@ std::vector<CaseLine> run_set(const Fit& fit, const RunConfig& base, const SetCo
           fail("spur set: " + what + ": the open-loop record disagrees with E: " + std::to_string(rec.code_bad) +
                " codes, " + std::to_string(rec.csel_bad) + " csel of " + std::to_string(rec.e.size()) + " edges");
         const bool any_w4 = std::find(rec.w4.begin(), rec.w4.end(), 1) != rec.w4.end();
-        if (mode == "sq" && !any_w4) fail("spur set: " + what + ": the logic never set w4: it has no segmented quantizer");
-        if (mode == "mash" && any_w4) fail("spur set: " + what + ": w4 set in the MASH mode");
+        if (mode_sq(mode) && !any_w4) fail("spur set: " + what + ": the logic never set w4: it has no segmented quantizer");
+        if (!mode_sq(mode) && any_w4) fail("spur set: " + what + ": w4 set in the MASH mode");
+        const long n_ls = static_cast<long>(std::count(rec.ls.begin(), rec.ls.end(), 1));
+        if (n_ls != (c.ls ? static_cast<long>(rec.ls.size()) : 0))
+          fail("spur set: " + what + ": the logic's ls (dout[59]) is 1 at " + std::to_string(n_ls) + " of " +
+               std::to_string(rec.ls.size()) + " edges with CTRL's ls " + (c.ls ? "1" : "0"));
+        if (ls && !c.ls) std::fill(rec.ls.begin(), rec.ls.end(), 1);  // the development route: ls in the record
         const double word = rec.word();
         const noise::LoopGain loop = noise::loop_gain_from_fit(values, r.fig.band, r.fig.vc_lock_v, word, kFref);
         const PumpCase nom = pump_nominal(values, r.fig.vc_lock_v);
@@ -521,10 +559,11 @@ std::vector<CaseLine> run_set(const Fit& fit, const RunConfig& base, const SetCo
           if (out) {
             std::fprintf(out,
                          "# word %.9g (NINT %d, FRAC %d), %s, cancellation %s, pump %s (I_up %.4g uA, I_dn %.4g uA, "
-                         "overlap %.4g ps, static offset %.4g ps): %s; pe0 %.3f ps, band %d, vc %.4f V, trim %d; %s\n",
+                         "overlap %.4g ps, static offset %.4g ps): %s; pe0 %.3f ps, band %d, vc %.4f V, trim %d; %s%s\n",
                          c.fcw, rec.nint, rec.frac, mode.c_str(), cancel.c_str(), pname.c_str(), pc.iup_a * 1e6,
                          pc.idn_a * 1e6, pc.t_reset_s * 1e12, pc.offset_s * 1e12, cr.fig.describe().c_str(),
-                         cl.pe0_ps, r.fig.band, r.fig.vc_lock_v, r.fig.trim, cr.welch.c_str());
+                         cl.pe0_ps, r.fig.band, r.fig.vc_lock_v, r.fig.trim, cr.welch.c_str(),
+                         ls && !c.ls ? "; DEVELOPMENT ROUTE: the cold start with ls = 0, the record in ls (--spur-ls-start plain)" : "");
             std::fprintf(out, "spur_case = %s\n", format_case(cl).c_str());
             std::fflush(out);
           }

@@ -12,13 +12,18 @@
 // logic's E; the codes then checked against it: floor(63 E + u) with u in [0, 1), E/2 in place of E with w4)
 // The pump's charge of period k from the phase error the modulator alone makes,
 //     pe[k] = pe0 + Tvco (E[k] - mean E),
-//     q_pump(pe) = I_up (pe + tr) - I_dn tr  (pe >= 0),   I_up tr - I_dn (tr - pe)  (pe < 0)
+//     q_pump(pe) = I_up (pe + tr) - I_dn max(tr, W)  (pe >= 0),   I_up tr - I_dn max(tr - pe, W)  (pe < 0)
 // (the PFD's tri-state pulses with the reset overlap tr, model/pfd.h; the pump's currents at the lock voltage,
-// model/noise.h pump_from_fit), pe0 solved (Newton in a bracket; q is increasing in pe0) so that the mean charge with the
-// DAC's is zero, where the closed loop settles; the DAC's charge of period k
+// model/noise.h pump_from_fit; W = 0 in the plain loop, which gives I_up (pe + tr) - I_dn tr and I_up tr - I_dn (tr -
+// pe); W = (w4 ? 4 : 2) Tvco with ls[k], the low-spur configuration, where the pump's dn is held on for the DAC's en:
+// no kink at pe = 0, flat for -(W - tr) < pe < 0), pe0 solved (Newton in a bracket, bisection where the slope is zero
+// or a step leaves it; q is non-decreasing in pe0) so that the mean charge with the DAC's is zero, where the closed
+// loop settles (with ls about W I_dn / I_up - tr); the DAC's charge of period k
 //     q_dac[k] = I_dac(|code_k|, sgn_k, trim, vc) * (w4 ? 4 : 2) * Tvco      (model/dac.h; signed, sourced +)
 // then the modulator path's output spectrum as model/noise.h takes it: q_err = q_pump + q_dac - Icp (pe - E Tvco)
 // (modulator_charge), t_eq = q_err / Icp, Welch (Hann, 50% overlap), S_phi = (2 pi f0)^2 S_t |G|^2, and the
+// (with ls at every period the loop's gain is the up current's, the slope of q_pump where it settles: Icp = I_up there,
+// in the linear answer, t_eq and the loop's G)
 // line search of model/spur.h (spur_figure: the largest line, else the bound).
 // Left out by the open loop: the loop's response to its own residual (the ring's phase error that the residual
 // charge makes moves pe, and through the pump's nonlinearity folds again: a second-order term), the filter's
@@ -47,6 +52,8 @@ struct OpenLoopRecord {
   std::vector<int> m;        // the divide value of edge k
   std::vector<int> code;     // the DAC code of edge k, signed: + sinks (sgn = 1)
   std::vector<char> w4;      // the DAC pulse of 4 VCO periods (the segmented quantizer's)
+  std::vector<char> ls;      // the low-spur configuration (the logic's dout[59], CTRL bit 7): the pump's dn held on
+                             // for the DAC's en (empty: 0 at every period, the records made before it)
   std::vector<double> e;     // E of edge k, VCO periods (the logic's: the model's running sum plus e_offset)
   double e_offset = 0;       // the constant taken from csel (record_open_loop)
   long csel_bad = 0;         // edges with csel != (E >= 0)
@@ -59,6 +66,10 @@ struct OpenLoopRecord {
 // (start.rise_pending: rise and fall; start.divo_high: fall), then n times: record the outputs, divo up, divo down.
 // cancel: the run's cancel_en (for the code check). Throws std::runtime_error "open loop: ..." on n = 0.
 OpenLoopRecord record_open_loop(Logic& logic, const OpenLoopStart& start, std::size_t n, bool cancel);
+
+// The pump's charge of one period at phase error pe (equations above): W the dn leg's held length (0: the plain loop;
+// the DAC's en, (w4 ? 4 : 2) Tvco, with ls).
+double q_pump_charge(double pe, double iup, double idn, double tr, double w);
 
 // A pump case: the currents and the overlap the charges are made with.
 struct PumpCase {
@@ -90,6 +101,7 @@ struct CaseResult {
   std::string pump;
   noise::SpurFigure fig;
   double pe0_s = 0;            // the solved mean phase error
+  bool ls = false;             // the record in the low-spur configuration (its q_pump, the loop's gain I_up)
   double mean_e = 0;           // mean E over the record, VCO periods
   double var_mod_rad2 = 0;     // the modulator path's phase variance, f_lo .. f_hi
   std::string welch;           // Welch::describe()
@@ -168,10 +180,25 @@ struct SetConfig {
   SpectrumConfig spectrum;
   int part = 0, parts = 1;                  // words with index % parts == part
   std::string spectrum_csv;                 // each case's spectrum (log cells) and lines, for the plots
+  // A development aid (kcsim --spur-ls-start plain, by hand only): the ls modes' cold starts run with ls = 0 (the
+  // plain loop's band search, lock and calibration, the same mode and word), and the open-loop record then takes ls
+  // = 1 at every period in place of the logic's dout[59]. The route while the logic's lock detector cannot lock
+  // with ls at some words (docs/failures/ls-lock-count-race.md); never the sign-off's figure.
+  bool ls_plain_start = false;
 };
-// Modulator mode into the run's configuration: "mash" as the reset default; "sq" RunConfig::sq (CTRL bit 6, written
-// with the model's CTRL). Throws on another name.
+// Modulator mode into the run's configuration (CTRL bits 6 and 7, written with the model's CTRL):
+//   "mash"      the MASH 1-1, the plain loop (the reset default)
+//   "sq"        the segmented quantizer in the low-spur configuration (sq and ls: the mode as the register map
+//               sets it, docs/registers.md "CTRL.ls")
+//   "lin"       the MASH 1-1 in the low-spur configuration (ls)
+//   "sq-plain"  the segmented quantizer in the plain loop (sq alone; for the record)
+// Throws on another name.
 void apply_mode(RunConfig& cfg, const std::string& mode);
+// The mode's names, in the order print_worst prints them; is_mode says whether a name is one of them.
+const std::vector<std::string>& mode_names();
+bool is_mode(const std::string& mode);
+bool mode_sq(const std::string& mode);   // sq, sq-plain: the segmented quantizer
+bool mode_ls(const std::string& mode);   // sq, lin: the low-spur configuration
 // Runs each word of the part: a cold start (base's settings: --time-us, --dac-mismatch, --cal, --seed) in each mode
 // and cancellation, the open-loop record, each pump case; returns the case lines (and prints each with a comment
 // to out as it goes). Throws std::runtime_error "spur set: ..." on a run that fails, does not end locked (and

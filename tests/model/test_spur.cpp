@@ -275,6 +275,121 @@ void test_record_path() {
   throws([&] { spur_case(bad, g, dac, 16, 0.35, p, sc); }, "outside -63..63", "a code out of range");
 }
 
+// The low-spur configuration's charge (model/openloop.h q_pump_charge) on known numbers: I_up 90, I_dn 110 uA, tr 50
+// ps, W 500 ps. pe >= 0: I_up (pe + tr) - I_dn max(tr, W), slope I_up; -(W - tr) < pe < 0: flat at I_up tr - I_dn W;
+// further out I_up tr - I_dn (tr - pe); W = 0 the plain loop. Then pe0 and a known tone in a record in ls, a record
+// whose ls changes, and the mode names.
+void test_lowspur() {
+  using namespace kc::spur;
+  const double iu = 90e-6, id = 110e-6, tr = 50e-12, w = 500e-12;
+  near(q_pump_charge(100e-12, iu, id, tr, w), iu * 150e-12 - id * 500e-12, 1e-22, "ls charge at +100 ps");
+  near(q_pump_charge(200e-12, iu, id, tr, w) - q_pump_charge(100e-12, iu, id, tr, w), iu * 100e-12, 1e-22,
+       "ls charge: slope I_up for pe > 0 (not I_dn, not Icp)");
+  near(q_pump_charge(-100e-12, iu, id, tr, w), iu * tr - id * w, 1e-22, "ls charge: the flat part at -100 ps");
+  near(q_pump_charge(-300e-12, iu, id, tr, w), q_pump_charge(-100e-12, iu, id, tr, w), 1e-22, "ls charge: flat to -(W - tr)");
+  near(q_pump_charge(-600e-12, iu, id, tr, w), iu * tr - id * 650e-12, 1e-22, "ls charge: past the flat part, dn = tr - pe");
+  near(q_pump_charge(0, iu, id, tr, w), q_pump_charge(-1e-15, iu, id, tr, w), 1e-22, "ls charge: continuous at pe = 0");
+  near(q_pump_charge(100e-12, iu, id, tr, 0), iu * 150e-12 - id * tr, 1e-22, "W = 0: the plain loop, pe > 0");
+  near(q_pump_charge(-100e-12, iu, id, tr, 0), iu * tr - id * 150e-12, 1e-22, "W = 0: the plain loop, pe < 0");
+  // pe0 of a record in ls: a constant E, no DAC code: W I_dn / I_up - tr, W = 2 Tvco (MASH) or 4 Tvco (w4)
+  const kc::Fit fit = kc::read_fit(g_cases + "/fit_tt.txt");
+  const kc::Dac dac(fit, 0);
+  LoopGain g;
+  g.icp_a = 100e-6;
+  g.kvco_hz_v = 6.9e9;
+  g.n = 16.4;
+  g.fref_hz = 250e6;
+  g.delay_s = 2e-9;
+  g.lf = equivalent_filter(1500, 85e-12, 5.3e-12, 20e3, 1e-12);
+  OpenLoopRecord rec;
+  rec.nint = 16;
+  rec.frac = 26214;
+  const std::size_t n = 1 << 16;
+  const double amp = 0.01, fl = (300 + 0.5) * 250e6 / 16384;
+  for (std::size_t k = 0; k < n; ++k) {
+    rec.e.push_back(0.3 + amp * std::sin(2 * kPi * fl * k / 250e6));
+    rec.code.push_back(0);
+    rec.w4.push_back(0);
+    rec.ls.push_back(1);
+    rec.m.push_back(16);
+  }
+  SpectrumConfig sc;
+  sc.nseg = 16384;
+  PumpCase p;
+  p.name = "nominal";
+  p.iup_a = iu;
+  p.idn_a = id;
+  p.t_reset_s = tr;
+  const double tv = 1 / (16 + 26214 / 65536.0) / 250e6;
+  OpenLoopRecord flat = rec;
+  for (double& e : flat.e) e = 0.1;
+  near(spur_case(flat, g, dac, 16, 0.35, p, sc).pe0_s, 2 * tv * id / iu - tr, 1e-16, "ls record: pe0 = W I_dn/I_up - tr (W = 2 Tvco)");
+  for (char& x : flat.w4) x = 1;
+  near(spur_case(flat, g, dac, 16, 0.35, p, sc).pe0_s, 4 * tv * id / iu - tr, 1e-16, "ls record: pe0 with w4 (W = 4 Tvco)");
+  // the flat part: a pump so strong on dn that the loop would settle inside it is still solved (bisection); with
+  // W = 0 (ls off) the same record settles at the plain static offset
+  for (char& x : flat.ls) x = 0;
+  near(spur_case(flat, g, dac, 16, 0.35, p, sc).pe0_s, static_offset_s(iu, id, tr), 1e-16, "ls off: pe0 the plain static offset");
+  // a known tone in ls: q_err = I_up Tvco E, t_eq = q_err / I_up = Tvco E: the line 20 log10(pi A |G|) with the loop's
+  // gain at I_up, whatever I_dn is
+  LoopGain gu = g;
+  gu.icp_a = iu;
+  g.icp_a = 0.5 * (iu + id);
+  const CaseResult r = spur_case(rec, g, dac, 16, 0.35, p, sc);
+  check(r.ls && r.fig.is_line, "ls record: a line (" + r.fig.describe() + ")");
+  near(r.fig.f_hz, fl, 250e6 / 16384, "ls record: at the tone's frequency");
+  near(r.fig.dbc, 20 * std::log10(kPi * amp * std::abs(lowpass(gu, fl))), 0.5, "ls record: 20 log10(pi A |G(I_up)|) within 0.5 dB");
+  check(r.pe0_s > 0 && r.pe0_s + tv * (0.3 - amp - 0.3) > 0, "ls record: every edge's phase error positive");
+  OpenLoopRecord mixed = rec;
+  mixed.ls[100] = 0;
+  throws([&] { spur_case(mixed, g, dac, 16, 0.35, p, sc); }, "ls changes within the record", "a record whose ls changes fails");
+  // the modes
+  check(figure_prefix("sq", "on") == "frac_spur_sq" && figure_prefix("lin", "on") == "frac_spur_lin" &&
+            figure_prefix("mash", "on") == "frac_spur" && figure_prefix("sq-plain", "on") == "frac_spur_sq_plain",
+        "modes: the figures' names");
+  kc::RunConfig c;
+  apply_mode(c, "sq");
+  check(c.sq && c.ls, "mode sq: the quantizer in ls (CTRL bits 6 and 7)");
+  apply_mode(c, "lin");
+  check(!c.sq && c.ls, "mode lin: the MASH in ls");
+  apply_mode(c, "sq-plain");
+  check(c.sq && !c.ls, "mode sq-plain: the quantizer, plain");
+  apply_mode(c, "mash");
+  check(!c.sq && !c.ls, "mode mash: plain");
+  throws([&] { apply_mode(c, "lsq"); }, "unknown modulator mode 'lsq'", "a garbled mode name fails");
+  throws([&] { parse_case("16.4 16 26214 Lin on nominal line 1e6 -50.000 -70.000 2 0.1"); }, "mode 'Lin'",
+         "a case line of a garbled mode fails");
+  CaseLine l1 = parse_case("16.4 16 26214 lin on nominal line 1e6 -50.000 -70.000 2 0.1");
+  check(l1.mode == "lin", "a case line of mode lin parses");
+}
+
+// A cold start in lin (the MASH 1-1 in ls) at 16.4 on fit_tt, then the logic on open loop: ls = 1 at every edge of
+// the record, and the record's pe0 (nominal pump) near the closed loop's own mean phase error
+void test_lowspur_live() {
+  using namespace kc::spur;
+  const kc::Fit fit = kc::read_fit(g_cases + "/fit_tt.txt");
+  kc::RunConfig c;
+  c.fcw = 16.4;
+  c.dac_mismatch = 0.05;
+  c.progress = false;
+  apply_mode(c, "lin");
+  OpenLoopRecord rec;
+  c.at_end = [&](kc::Logic& lg, const kc::OpenLoopStart& st) { rec = record_open_loop(lg, st, 1 << 18, true); };
+  const kc::Result r = kc::run_case(fit, c);
+  check(r.ok && r.fig.lock && r.fig.cal_done && r.fig.ls, "lin: the cold start locks and calibrates in ls");
+  long nls = 0;
+  for (char x : rec.ls) nls += x;
+  check(rec.e.size() == (1u << 18) && nls == static_cast<long>(rec.e.size()), "lin: ls recorded at every edge");
+  const LoopGain g = loop_gain_from_fit(fit.values, r.fig.band, r.fig.vc_lock_v, rec.word(), 250e6);
+  const kc::Dac dac(fit, 0.05);
+  SpectrumConfig sc;
+  sc.nseg = 1 << 16;
+  const CaseResult cr = spur_case(rec, g, dac, r.fig.trim, r.fig.vc_lock_v, pump_nominal(fit.values, r.fig.vc_lock_v), sc);
+  std::printf("info: lin at 16.4: the record's pe0 %.2f ps, the closed loop's pe_mean %.2f ps; %s\n", cr.pe0_s * 1e12,
+              r.fig.pe_mean_ps, cr.fig.describe().c_str());
+  near(cr.pe0_s * 1e12, r.fig.pe_mean_ps, 10, "lin: the record's pe0 near the closed loop's mean phase error (ps)");
+}
+
 std::string fit_text_of(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw std::runtime_error("cannot read " + path);
@@ -591,6 +706,8 @@ void test_cli() {
       {fit + " --spur-set " + set + " --fcw 16.4", "runs its own cold starts"},
       {fit + " --spur-set " + set + " --spur-pump nominal,bogus", "unknown item 'bogus'"},
       {fit + " --spur-set " + set + " --spur-modes mash,", "an empty item"},
+      {fit + " --spur-set " + set + " --spur-modes mash,lowspur", "unknown item 'lowspur'"},
+      {fit + " --spur-set " + set + " --spur-ls-start none", "takes ls or plain"},
       {fit + " --spur-set " + set + " --spur-pump 3sigma", "needs its offset shift"},
       {fit + " --spur-set " + set + " --spur-segment 3000", "power of two"},
       {fit + " --spur-set " + set + " --spur-periods 70000 --spur-segment 131072", "shorter than one"},
@@ -683,6 +800,7 @@ int main(int argc, char** argv) {
       {"word set", test_word_set},         {"case lines and the worst", test_cases_and_worst},
       {"live logic on open loop", test_live}, {"open against closed loop", test_open_vs_closed},
       {"kcsim's spur flags", test_cli},    {"the sign-off set's selection", test_select_long},
+      {"the low-spur configuration's charge", test_lowspur}, {"lin on open loop", test_lowspur_live},
   };
   for (const auto& t : tests) {
     try {
