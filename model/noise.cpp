@@ -297,6 +297,23 @@ double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_late_s, doub
   return nf.cp_in_a2_hz * ((du + dd) + (du * du + dd * dd) * nf.cp_flicker_corner_hz / f_hz);
 }
 
+double pump_si_on(const NoiseFit& nf, double t_up_on_s, double t_dn_on_s, double fref_hz, double f_hz) {
+  const double du = t_up_on_s * fref_hz, dd = t_dn_on_s * fref_hz;  // each leg's duty
+  return nf.cp_in_a2_hz * ((du + dd) + (du * du + dd * dd) * nf.cp_flicker_corner_hz / f_hz);
+}
+
+std::pair<double, double> pump_on_times(const PeriodSeries& s, double tr) {
+  if (s.pe_s.empty()) fail("noise: the pump's duty needs the phase error sequence");
+  if (!(s.ls_dn_s >= 0) || !std::isfinite(s.ls_dn_s)) fail("noise: the held dn length must be finite and non-negative");
+  double up = 0, dn = 0;
+  for (double pe : s.pe_s) {
+    up += tr + std::max(pe, 0.0);
+    dn += std::max(tr + std::max(-pe, 0.0), s.ls_dn_s);  // the held dn of the low-spur configuration
+  }
+  const double n = static_cast<double>(s.pe_s.size());
+  return {up / n, dn / n};
+}
+
 double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double pulse_s,
               double fref_hz, double f_hz) {
   // on for its pulse (2 or 4 Tvco) a period, in proportion to the cells on; each side's flicker with its duty squared
@@ -388,7 +405,9 @@ struct ModSpec {
   std::vector<double> s;
 };
 ModSpec modulator_spectrum(const NoiseInputs& in, const PeriodSeries& ser, const std::string& name) {
-  const auto q = modulator_charge(ser, in.pump);
+  PumpParams pp = in.pump;
+  if (ser.ls_dn_s > 0) pp.idn_a = pp.iup_a;  // ls: the loop's linear answer at the up current's slope (icp_a() = I_up)
+  const auto q = modulator_charge(ser, pp);
   std::vector<double> t(q.size());
   const double icp = in.loop.icp_a;
   for (std::size_t k = 0; k < q.size(); ++k) {
@@ -459,12 +478,14 @@ Budget noise_budget(const NoiseInputs& in) {
     const double n = x.empty() ? 1.0 : static_cast<double>(x.size());
     return std::make_pair(p / n, m / n);
   };
-  const auto pe_on = halves(in.on.pe_s), pe_off = halves(in.off.pe_s);
   const auto code_on = halves(in.on.dac_code);  // + sinks, - sources
   const double fr = g.fref_hz;
   auto ring = [&](double f) { return s_ring(g, nf, f); };
-  auto pump_on = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_on.first, pe_on.second, fr, f), f); };
-  auto pump_off = [&](double f) { return s_current(g, pump_si(nf, in.pump, pe_off.first, pe_off.second, fr, f), f); };
+  // the legs' mean times on (pump_on_times: with ls the down leg's held W; the plain loop's tr + pe+- otherwise, the
+  // same as pump_si's duties)
+  const auto ton = pump_on_times(in.on, in.pump.t_reset_s), toff = pump_on_times(in.off, in.pump.t_reset_s);
+  auto pump_on = [&](double f) { return s_current(g, pump_si_on(nf, ton.first, ton.second, fr, f), f); };
+  auto pump_off = [&](double f) { return s_current(g, pump_si_on(nf, toff.first, toff.second, fr, f), f); };
   const double dac_pulse_s = in.on.dac_pulse_vco * in.on.tvco_s;  // 2 Tvco, or 4 Tvco with w4 = 1
   auto dac = [&](double f) {
     return s_current(g, dac_si(nf, code_on.first, code_on.second, in.dac_code_fs, dac_pulse_s, fr, f), f);
@@ -501,7 +522,7 @@ Budget noise_budget(const NoiseInputs& in) {
   // the reference spur from the run's per-period pulses (cancellation on); ref_spur spreads each DAC charge over
   // twice its VCO period argument (model/spur.h), so it takes half the DAC's pulse: the pulse's own length
   const RefSpur rs = ref_spur(in.on.pe_s, in.on.q_dac_c, in.pump.iup_a, in.pump.idn_a, in.pump.t_reset_s,
-                              dac_pulse_s / 2, fr, std::abs(filter_z(g.lf, fr)), g.kvco_hz_v);
+                              dac_pulse_s / 2, fr, std::abs(filter_z(g.lf, fr)), g.kvco_hz_v, in.on.ls_dn_s);
   b.ref_spur_dbc = rs.dbc;
   b.ref_spur_v1_v = rs.v1_v;
 

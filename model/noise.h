@@ -11,6 +11,7 @@
 #include <map>
 #include <ostream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "spur.h"
@@ -105,6 +106,9 @@ struct PeriodSeries {
   double dac_pulse_vco = 2;      // the DAC's pulse (kc_div's en), VCO periods: 2, or 4 with w4 = 1 (the segmented
                                  // quantizer's mode: its running sum spans -2..+2 periods, the DAC's full scale
                                  // doubled by a pulse twice as long); only 2 or 4
+  double ls_dn_s = 0;            // the low-spur configuration: the pump's dn leg held on for the DAC's en, W =
+                                 // dac_pulse_vco Tvco (s); 0 in the plain loop. Its noise duty (pump_si_on), the
+                                 // reference spur's down pulse, and the loop's gain I_up (noise_run) take it
 };
 
 // The modulator's charge error of period k, the source the loop answers: with the run's pump charge, the
@@ -123,6 +127,8 @@ std::vector<double> modulator_charge(const PeriodSeries& s, const PumpParams& p)
 //         S = 2 L_free |1/(1+L)|^2
 //  pump:  each leg's noise reaches the filter only while the leg is on: up for tr + pe+ (pe+ = max(pe, 0)),
 //         down for tr + pe- (pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref.
+//         With the low-spur configuration the down leg is on for max(tr + pe-, W) a period (W the DAC's en,
+//         PeriodSeries::ls_dn_s): d_dn = mean max(tr + pe-, W) fref, about W fref against tr fref (pump_si_on).
 //         A gate of duty d passes d of a white noise (its products with every harmonic of the gate fold
 //         down: sum of |c_m|^2 = d) but only d^2 of a noise slow against fref (the gate's mean, c_0 = d):
 //         S_i = in2 * ( (d_up + d_dn) + (d_up^2 + d_dn^2) * fc / f );  S = (2 pi N / Icp)^2 S_i |G|^2
@@ -151,6 +157,10 @@ double s_current(const LoopGain& g, double si_a2_hz, double f_hz);    // (2 pi N
 // mean_late_s = mean max(pe, 0), mean_early_s = mean max(-pe, 0)
 double pump_si(const NoiseFit& nf, const PumpParams& p, double mean_late_s, double mean_early_s, double fref_hz,
                double f_hz);
+// the same from the legs' mean times on a period: S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc / f), d = t fref
+double pump_si_on(const NoiseFit& nf, double t_up_on_s, double t_dn_on_s, double fref_hz, double f_hz);
+// the legs' mean times on over a series: up tr + pe+, down max(tr + pe-, W) (W = s.ls_dn_s, 0 plain)
+std::pair<double, double> pump_on_times(const PeriodSeries& s, double t_reset_s);
 // mean_sink_code = mean of the code when it sinks (else 0), mean_source_code likewise (magnitudes);
 // pulse_s = the DAC's pulse length Tp (2 Tvco, or 4 Tvco with w4 = 1)
 double dac_si(const NoiseFit& nf, double mean_sink_code, double mean_source_code, double code_fs, double pulse_s,

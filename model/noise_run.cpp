@@ -85,9 +85,17 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
     fail(std::string("the logic's w4 (dout[58]) is ") + (on.fig.w4 ? "1" : "0") + " in the cancellation-on run and " +
          (off.fig.w4 ? "1" : "0") + " in the off run, with the modulator " + (cfg_in.sq ? "sq" : "mash"));
   const double pulse_vco = on.fig.w4 ? 4 : 2;
+  // the low-spur configuration (dout[59], CTRL's ls): the pump's dn held on for the DAC's en, W = pulse_vco Tvco a
+  // period: the pump's noise duty, the reference spur's down pulse; and the loop's gain is the up current's (every
+  // edge late: the slope of the pump's charge where the loop settles)
+  if (on.fig.ls != cfg_in.ls || off.fig.ls != cfg_in.ls)
+    fail(std::string("the logic's ls (dout[59]) is ") + (on.fig.ls ? "1" : "0") + " in the cancellation-on run and " +
+         (off.fig.ls ? "1" : "0") + " in the off run, with --lowspur " + (cfg_in.ls ? "on" : "off"));
   in.on = period_series(on.s, f_on, need, tvco);
   in.off = period_series(off.s, f_off, need, tvco);
   in.on.dac_pulse_vco = in.off.dac_pulse_vco = pulse_vco;
+  in.on.ls_dn_s = in.off.ls_dn_s = cfg_in.ls ? pulse_vco * tvco : 0.0;
+  if (cfg_in.ls) in.loop.icp_a = in.pump.iup_a;
   in.max_bin_hz = n.max_bin_hz;
   in.temp_k = corner_temp_k(fit.corner.empty() ? "tt" : fit.corner);
   in.power_mw = n.power_mw;
@@ -110,10 +118,11 @@ NoiseRunResult noise_from_runs(const Fit& fit, const RunConfig& cfg_in, const No
     NoiseInputs id = in;
     id.on = period_series(on.s, f_on, need, tvco, true);
     id.on.dac_pulse_vco = pulse_vco;
+    id.on.ls_dn_s = in.on.ls_dn_s;
     out.budget_ideal = noise_budget(id);
   }
   std::ostringstream l;
-  l << "kcsim --fcw " << cfg_in.fcw << (cfg_in.sq ? " --modulator sq" : "") << " --dac-mismatch " << cfg_in.dac_mismatch << " --cal "
+  l << "kcsim --fcw " << cfg_in.fcw << (cfg_in.sq ? " --modulator sq" : "") << (cfg_in.ls ? " --lowspur on" : "") << " --dac-mismatch " << cfg_in.dac_mismatch << " --cal "
     << (cfg_in.cal ? "on" : "off") << " --seed " << cfg_in.seed << " (fit " << fit.path << ", corner "
     << (fit.corner.empty() ? "?" : fit.corner) << "): band " << band << ", vc " << vc << " V, " << need
     << " periods after lock from " << f_on << " (on) and " << f_off << " (off)";

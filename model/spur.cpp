@@ -195,11 +195,12 @@ std::vector<Spur> find_spurs(const std::vector<double>& f_hz, const std::vector<
 }
 
 RefSpur ref_spur(const std::vector<double>& pe_s, const std::vector<double>& q_dac_c, double iup_a, double idn_a,
-                 double t_reset_s, double tvco_s, double fref_hz, double z_fref_ohm, double kvco_hz_v) {
+                 double t_reset_s, double tvco_s, double fref_hz, double z_fref_ohm, double kvco_hz_v,
+                 double ls_dn_s) {
   if (pe_s.empty()) throw std::runtime_error("ref_spur: no periods");
   if (!q_dac_c.empty() && q_dac_c.size() != pe_s.size())
     throw std::runtime_error("ref_spur: DAC charge and phase error sequences differ in length");
-  for (double v : {iup_a, idn_a, t_reset_s, tvco_s, fref_hz, z_fref_ohm, kvco_hz_v})
+  for (double v : {iup_a, idn_a, t_reset_s, tvco_s, fref_hz, z_fref_ohm, kvco_hz_v, ls_dn_s})
     if (!std::isfinite(v) || v < 0) throw std::runtime_error("ref_spur: a parameter is negative or not finite");
   const double w = 2 * kPi * fref_hz;
   const std::complex<double> j(0, 1);
@@ -210,10 +211,10 @@ RefSpur ref_spur(const std::vector<double>& pe_s, const std::vector<double>& q_d
     const double pe = pe_s[k];
     if (!std::isfinite(pe)) throw std::runtime_error("ref_spur: phase error " + std::to_string(k) + " is not finite");
     std::complex<double> c;
-    if (pe >= 0)
-      c = iup_a * seg(0, pe + t_reset_s) - idn_a * seg(pe, pe + t_reset_s);
+    if (pe >= 0)  // the down pulse held for W = ls_dn_s with ls (0: the plain loop's tr)
+      c = iup_a * seg(0, pe + t_reset_s) - idn_a * seg(pe, pe + std::max(t_reset_s, ls_dn_s));
     else
-      c = iup_a * seg(0, t_reset_s) - idn_a * seg(pe, t_reset_s);
+      c = iup_a * seg(0, t_reset_s) - idn_a * seg(pe, std::max(t_reset_s, pe + ls_dn_s));
     if (!q_dac_c.empty()) c += (q_dac_c[k] / (2 * tvco_s)) * seg(pe, pe + 2 * tvco_s);
     acc += c;
   }

@@ -66,12 +66,14 @@ std::vector<Spur> find_spurs(const std::vector<double>& f_hz, const std::vector<
 //   pe >= 0: up on [0, pe + tr], down on [pe, pe + tr];  pe < 0: down on [pe, tr], up on [0, tr];
 //   the DAC: q_dac (signed, sourced positive) spread evenly over [pe, pe + 2 Tvco] (its enable is two
 //   VCO periods from the divider edge).
+//   With the low-spur configuration (ls_dn_s = W > 0, the DAC's en: the pump's dn held on for it) the down pulse
+//   is [pe, pe + max(tr, W)] (pe >= 0) or [pe, max(tr, pe + W)] (pe < 0); ls_dn_s = 0 the plain loop.
 struct RefSpur {
   double c1_a = 0, v1_v = 0, dbc = 0;
 };
 RefSpur ref_spur(const std::vector<double>& pe_s, const std::vector<double>& q_dac_c, double iup_a,
                  double idn_a, double t_reset_s, double tvco_s, double fref_hz, double z_fref_ohm,
-                 double kvco_hz_v);
+                 double kvco_hz_v, double ls_dn_s = 0);
 
 }  // namespace kc::noise
 

@@ -533,6 +533,41 @@ void test_ref_spur() {
   check(m.c1_a < 0.2 * 2 * fref * 100e-6 * 50e-12, "ref spur: +-50 ps alternate: much less than one-sided");
 }
 
+// The low-spur configuration's pump duty and reference spur: the down leg held on for W (PeriodSeries::ls_dn_s)
+void test_lowspur_pump() {
+  NoiseFit nf = plain_fit();
+  PeriodSeries s;
+  s.pe_s = {100e-12, -50e-12};
+  const double tr = 50e-12;
+  auto t0 = pump_on_times(s, tr);
+  near(t0.first, 100e-12, 1e-24, "pump times, plain: up tr + pe+ (150, 50 ps)");
+  near(t0.second, 75e-12, 1e-24, "pump times, plain: down tr + pe- (50, 100 ps)");
+  PumpParams p;
+  p.iup_a = p.idn_a = 100e-6;
+  p.t_reset_s = tr;
+  nf.cp_flicker_corner_hz = 1e6;
+  near_rel(pump_si_on(nf, t0.first, t0.second, 250e6, 3e5), pump_si(nf, p, 50e-12, 25e-12, 250e6, 3e5), 1e-12,
+           "pump_si_on with the plain times is pump_si");
+  s.ls_dn_s = 500e-12;
+  auto t1 = pump_on_times(s, tr);
+  near(t1.first, 100e-12, 1e-24, "pump times, ls: up unchanged");
+  near(t1.second, 500e-12, 1e-24, "pump times, ls: down held for W at both edges (max(tr + pe-, W))");
+  s.pe_s = {-600e-12};
+  near(pump_on_times(s, tr).second, 650e-12, 1e-24, "pump times, ls: down tr - pe past W");
+  // white in band with the duties: ls's down duty W fref in place of tr fref
+  nf.cp_flicker_corner_hz = 0;
+  near_rel(pump_si_on(nf, 100e-12, 500e-12, 250e6, 1e4), 2e-23 * (600e-12 * 250e6), 1e-12, "pump white: (d_up + d_dn) in2");
+  s.ls_dn_s = -1e-12;
+  throws([&] { pump_on_times(s, tr); }, "held dn length", "a negative held dn fails");
+  // the reference spur: tr = 0, pe = 0: no up pulse, a down pulse of W alone: c1 = 2 fref I 2 |sin(w W / 2)| / w
+  const double fref = 250e6, w = 2 * kPi * fref, W = 487.8e-12, z = 100, kv = 7e9;
+  const RefSpur r = ref_spur(std::vector<double>(8, 0.0), {}, 100e-6, 100e-6, 0, 243.9e-12, fref, z, kv, W);
+  near_rel(r.c1_a, 2 * fref * 100e-6 * 2 * std::fabs(std::sin(w * W / 2)) / w, 1e-9, "ref spur, ls: the held down pulse");
+  const RefSpur r0 = ref_spur(std::vector<double>(8, 30e-12), {}, 100e-6, 101e-6, 40e-12, 243.9e-12, fref, z, kv);
+  const RefSpur r1 = ref_spur(std::vector<double>(8, 30e-12), {}, 100e-6, 101e-6, 40e-12, 243.9e-12, fref, z, kv, 40e-12);
+  near_rel(r1.c1_a, r0.c1_a, 1e-12, "ref spur, ls with W = tr: the plain figure");
+}
+
 void test_series() {
   // the settled periods: lock (and cal_done) must hold from there to the end; a drop restarts the count
   kc::Series s;
@@ -779,7 +814,7 @@ int main(int argc, char** argv) {
       {"loop", test_loop},
       {"Welch sine", test_welch_sine},       {"Welch white", test_welch_white},
       {"modulator path", test_modulator_path}, {"missing and NaN", test_missing_and_nan},
-      {"reference spur", test_ref_spur},     {"table margin", test_table_margin},     {"ring margin", test_ring_margin},     {"model series", test_series},
+      {"reference spur", test_ref_spur},     {"low-spur pump", test_lowspur_pump},     {"table margin", test_table_margin},     {"ring margin", test_ring_margin},     {"model series", test_series},
       {"DAC pulse", test_dac_pulse},     {"fixture budget", [&] { test_fixture_budget(csv); }},
   };
   for (auto& t : tests) {

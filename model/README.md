@@ -897,7 +897,7 @@ One-sided phase spectra at the output, S_phi (rad^2/Hz); L(f) = S_phi / 2 (dBc/H
 |---|---|---|
 | ring | L_free(f) = 10^(pn/10) (1 MHz / f)^2 (f0 / f_noise)^2 (1 + f_flicker / f); S = 2 L_free abs(1/(1+L))^2 | ring_pn_dbc_hz_1mhz, ring_f_noise_ghz, ring_flicker_corner_hz (ISF and .noise) |
 | filter resistors | S_vc = 4 k T R abs(T_R)^2 + 4 k T Rc abs(T_Rc)^2 (T = v(lf) / e for a source in series with each resistor, nodal analysis); S = (Kvco / f)^2 S_vc abs(1/(1+L))^2 | lf_rz_ohm, lf_rc_ohm and the capacitors; T of the corner (tt 25 C, ss 125 C, ff -40 C) |
-| pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
+| pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; with ls (the low-spur configuration) the down leg is on for max(tr + pe-, W) a period (W the DAC's en, 2 or 4 Tvco), d_dn = mean max(tr + pe-, W) fref (pump_on_times, pump_si_on), and d_up = (tr + mean pe+) fref is then about (pe0 + tr) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 (with ls Icp is the up current, the loop's gain where it settles) | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe, the run's ls (dout[59]) |
 | DAC | on its pulse Tp a period (Tp = 2 Tvco; 4 Tvco with w4 = 1, the segmented quantizer's mode, taken from the runs' w4); white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = Tp fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
 | modulator | q_err[k] = q_pump[k] + q_dac[k] - Icp (pe[k] - E[k] Tvco): the period's whole charge in the run less the loop's linear answer to the ring's timing error (without the run's pump charge: I(E) E[k] Tvco + q_dac[k], Iup for E > 0, Idn for E < 0); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's pe, E, pump and DAC charge per period after lock |
 
@@ -1039,6 +1039,21 @@ on these runs, not a printed figure), gives slopes of -2.3% and +2.0% of Icp Tvc
 source/sink asymmetry of pump and DAC together (at ss the DAC's full scale is 24.4 fC sourced against 25.3 fC
 sunk, the pump 100.1 against 101.3 uA at the lock point), which one gain trim cannot take out and which is
 not shaped (abs(E) is white-like in band), plus the 6-bit requantization (about 0.007 of Icp Tvco rms).
+
+### The low-spur configuration (`--lowspur on`)
+
+With ls (CTRL bit 7; the runs' own dout[59], which must follow --lowspur, else the estimate fails) the pump's dn leg
+is held on for the DAC's en, W = 2 Tvco (MASH) or 4 Tvco (quantizer) every period, and the loop settles at pe0 =
+W I_dn / I_up - tr with every edge late. The estimate counts it where it acts:
+- the pump's noise duty: the up leg on for tr + pe (about pe0 + tr, the run's own pe), the down leg for
+  max(tr + pe-, W), about W (against tr each in the plain loop): white noise with d_up + d_dn, flicker with d_up^2 +
+  d_dn^2 (PeriodSeries::ls_dn_s, noise.h pump_on_times and pump_si_on);
+- the loop's gain: the up current (the slope of the pump's charge where it settles) in place of the mean Icp, in the
+  loop's transfer, the linear answer of the modulator's charge and its t_eq;
+- the reference spur: the down pulse [pe, pe + max(tr, W)] in place of [pe, pe + tr] (model/spur.h ref_spur).
+The modulator's own charge needs no change: the run's pump charge is the closed loop's, with the held dn in it. The
+linear loop's bandwidth_mhz and phase_margin_deg (model/linear.h) still take the mean Icp (within 0.1% of I_up at the
+fits' lock points). Figures: docs/spurs.md "The low-spur configuration".
 
 ### The segmented quantizer's mode (`--modulator sq`)
 
