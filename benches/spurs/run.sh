@@ -7,19 +7,25 @@
 # and $SIGNOFF_NETLIST (benches/model/fit.sh DIR CORNER spur, in $SIGNOFF_DIR: the fit less the ring's noise bench
 # and the pump's and DAC's .noise decks, which the spur set does not read; kcsim serves that subset for --spur-set
 # only), then runs the set with kcsim on that fit and prints, as "name = number":
-#   frac_spur_dbc      the MASH 1-1's largest fractional spur over the word set (cancellation on, both pump cases)
-#   frac_spur_sq_dbc   the same for the segmented quantizer (--modulator sq)
+#   frac_spur_dbc      the MASH 1-1's largest fractional spur over the word set (cancellation on, both pump cases),
+#                      the plain loop (mode mash)
+#   frac_spur_sq_dbc   the same for the segmented quantizer as the register map sets it: in the low-spur
+#                      configuration (CTRL sq and ls, mode sq; docs/registers.md "CTRL.ls")
+#   frac_spur_lin_dbc  the MASH 1-1 in the low-spur configuration (CTRL ls, mode lin)
 # each with _worst_word, _worst_frac, _worst_hz, _worst_pump (0 nominal, 1 3-sigma), _is_line (1 a line, 0 a bound),
-# _words, and a comment line saying what it is; and for the record spurs_long_words_mash and spurs_long_words_sq
-# (the words run long), spurs_rounds (the selection's rounds). frac_spur_lin_dbc (the low-spur configuration, a
-# later issue) is not printed: that row stands in pending.
+# _words, and a comment line saying what it is; and for the record spurs_long_words_MODE (the words run long in each
+# mode), spurs_rounds (the selection's rounds). By hand only, KC_SPUR_MODES (a space list of kcsim's --spur-modes
+# names, default "mash sq lin"; sq-plain, the quantizer in the plain loop, prints frac_spur_sq_plain_*) and
+# KC_SPUR_LS_START=plain (kcsim --spur-ls-start plain: the ls modes' cold starts with ls = 0 and the records in ls, a
+# development route while the logic's lock detector cannot lock with ls at every word,
+# docs/failures/ls-lock-count-race.md) are refused under the sign-off command.
 # By hand (benches/spurs/run.sh tt) it works in build/spurs-bench/CORNER (or KC_SPUR_DIR) with scripts/header.sh
 # and circuits/;
 # KC_FIT_DONE=1 (by hand only, never under the sign-off command) takes the fit already in DIR/fit.txt (a full fit
 # or the spur subset), so that the set can be run on the same fit as `make spurs` (docs/spurs.md).
 #
 # The set (every case a cold start: 5% DAC gain mismatch, calibration on, cancellation on, 40 us; then the logic on
-# open loop; model/openloop.h): the 64 words of tests/cases/model/spur_words.txt in both modes and both pump cases
+# open loop; model/openloop.h): the 64 words of tests/cases/model/spur_words.txt in each mode and both pump cases
 # (nominal; 3sigma, benches/model/spur_shift.sh), first as SHORT records of 2^19 periods (2^18-period segments),
 # then LONG records of 2^21 periods (2^20-period segments, the full set's, `make spurs`) for the words that
 # `kcsim --spur-select` picks: in each group (mode, pump case) every word whose short figure lies within 3.5 dB
@@ -60,6 +66,19 @@ jobs=${jobs:-3}
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_SPUR_JOBS must be a whole number of at least 1, got '$jobs'"
 margin=${KC_SPUR_MARGIN_DB:-3.5}
 [ -z "${SIGNOFF_DIR:-}" ] || [ "$margin" = 3.5 ] || fail "KC_SPUR_MARGIN_DB is a development aid, refused under the sign-off command"
+[ -z "${SIGNOFF_DIR:-}" ] || [ -z "${KC_SPUR_MODES:-}" ] || fail "KC_SPUR_MODES is for runs by hand, refused under the sign-off command"
+[ -z "${SIGNOFF_DIR:-}" ] || [ -z "${KC_SPUR_LS_START:-}" ] || fail "KC_SPUR_LS_START is a development aid, refused under the sign-off command"
+read -r -a modes <<< "${KC_SPUR_MODES:-mash sq lin}"
+[ "${#modes[@]}" -ge 1 ] || fail "KC_SPUR_MODES names no mode"
+for m in "${modes[@]}"; do
+  case $m in mash|sq|lin|sq-plain) ;; *) fail "KC_SPUR_MODES: unknown mode '$m' (mash, sq, lin or sq-plain)" ;; esac
+done
+lsstart=()
+case ${KC_SPUR_LS_START:-} in
+  '') ;;
+  plain) lsstart=(--spur-ls-start plain) ;;
+  *) fail "KC_SPUR_LS_START must be plain (or unset), got '${KC_SPUR_LS_START}'" ;;
+esac
 
 # ---- the fit: its own, every time (benches share no results and write no cache)
 fitmade=here
@@ -77,7 +96,7 @@ children_cpu || fail "could not read bash's times"; cpu_at_fit=$CC
 source "$root/benches/model/spur_shift.sh"
 shift_ps=$(spur_shift_ps "$corner") || fail "no 3-sigma pump shift for corner $corner"
 common=(--fit "$fit" --quiet --dac-mismatch 0.05 --cal on --time-us 40 --spur-cancel on --spur-pump nominal,3sigma
-  --spur-3sigma-ps "$shift_ps")
+  --spur-3sigma-ps "$shift_ps" "${lsstart[@]}")
 short=(--spur-periods 524288 --spur-segment 262144)
 long=(--spur-periods 2097152 --spur-segment 1048576)
 
@@ -103,16 +122,16 @@ csv() { local IFS=,; echo "$*"; }
 rm -f "$dir"/short_*.txt* "$dir"/long[0-9]*_*.txt* "$dir"/select_*.txt* "$dir"/spur.txt*
 # ---- the short records: every word, the modes one after the other, each over the pool's processes (a part a process)
 short_files=()
-for m in mash sq; do run_parts short "$m" "$words" "${short[@]}"; short_files+=("${PARTS[@]}"); done
+for m in "${modes[@]}"; do run_parts short "$m" "$words" "${short[@]}"; short_files+=("${PARTS[@]}"); done
 children_cpu || fail "could not read bash's times"; cpu_at_short=$CC
 
 # ---- the long records where the worst may stand: kcsim --spur-select a mode at a time, until none is left
-declare -A long_files=([mash]="" [sq]="")
-declare -A nlong=([mash]=0 [sq]=0)
+declare -A long_files=() nlong=()
+for m in "${modes[@]}"; do long_files[$m]=""; nlong[$m]=0; done
 rounds=0
 while :; do
   todo=0
-  for m in mash sq; do
+  for m in "${modes[@]}"; do
     sel=$dir/select_${m}_$rounds.txt
     mshort=$(csv $(printf '%s\n' "${short_files[@]}" | grep "/short_${m}_"))
     largs=(); [ -z "${long_files[$m]}" ] || largs=(--spur-long "${long_files[$m]}")
@@ -132,7 +151,8 @@ done
 children_cpu || fail "could not read bash's times"; cpu_at_long=$CC
 
 # ---- the worst: the short cases with the long ones in their place
-all_long=$(csv ${long_files[mash]//,/ } ${long_files[sq]//,/ })
+all_long=$(for m in "${modes[@]}"; do echo ${long_files[$m]//,/ }; done | xargs)
+all_long=$(csv $all_long)
 largs=(); [ -z "$all_long" ] || largs=(--spur-long "$all_long")
 "$kcsim" --spur-merge "$(csv "${short_files[@]}")" "${largs[@]}" > "$dir/spur.txt" 2> "$dir/spur.txt.err" \
   || fail "kcsim --spur-merge failed: $(tail -n 1 "$dir/spur.txt.err")"
@@ -145,15 +165,19 @@ row() {  # row NAME: the figure NAME of spur.txt
 }
 grep '^# frac_spur' "$dir/spur.txt" | grep -v '_off' || true
 bad70=""
-for p in frac_spur frac_spur_sq; do
+prefixes=()
+for m in "${modes[@]}"; do
+  case $m in mash) prefixes+=(frac_spur) ;; sq) prefixes+=(frac_spur_sq) ;; lin) prefixes+=(frac_spur_lin) ;; sq-plain) prefixes+=(frac_spur_sq_plain) ;; esac
+done
+for p in "${prefixes[@]}"; do
   for r in dbc worst_word worst_frac worst_hz worst_pump is_line words; do row "${p}_$r"; done
   v=$(sed -n "s/^${p}_dbc = //p" "$dir/spur.txt" | head -n 1); l=$(sed -n "s/^${p}_is_line = //p" "$dir/spur.txt" | head -n 1)
   if [ -n "$v" ] && [ "$l" = 0 ] && awk -v v="$v" 'BEGIN { exit !(v > -70) }'; then bad70="$bad70 ${p}_dbc=$v"; fi
 done
 echo "# the sign-off's set: 64 words at 2^19 periods, then at 2^21 the words within $margin dB of a group's worst ($rounds rounds)"
-echo "spurs_long_words_mash = ${nlong[mash]}"
-echo "spurs_long_words_sq = ${nlong[sq]}"
+for m in "${modes[@]}"; do echo "spurs_long_words_${m//-/_} = ${nlong[$m]}"; done
 echo "spurs_rounds = $rounds"
+[ "${#lsstart[@]}" = 0 ] || echo "# DEVELOPMENT ROUTE (KC_SPUR_LS_START=plain, by hand): the ls modes' cold starts with ls = 0, their records in ls"
 echo "# the fit: made $fitmade ($(sed -n 's/^# subset /subset /p' "$fit" | head -n 1 | grep . || echo full))"
 awk -v c="spurs bench ($corner)" -v a="$cpu_at_start" -v f="$cpu_at_fit" -v s="$cpu_at_short" -v l="$cpu_at_long" -v j="$jobs" \
   'BEGIN { printf "%s: CPU of the fit %.1f s, of the short records %.1f s, of the long records %.1f s (KC_SPUR_JOBS %d)\n", c, f - a, s - f, l - s, j }' \

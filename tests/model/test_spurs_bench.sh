@@ -6,7 +6,9 @@
 # records' worst, the words run long are those within 3.5 dB of a group's worst, a second round follows when a long
 # record falls below the others' short ones; the rows the same with 1 process and with 3; a figure that is a bound
 # above -70 dBc fails the bench; a failing kcsim run fails it, naming the part; KC_SPUR_JOBS garbled, and
-# KC_SPUR_MARGIN_DB or KC_SPUR_DIR under the sign-off command, are refused. The bench runs on a copy of a
+# KC_SPUR_MARGIN_DB, KC_SPUR_DIR, KC_SPUR_MODES or KC_SPUR_LS_START under the sign-off command, are refused; the modes
+# mash, sq (the quantizer in ls) and lin (the MASH in ls) each print their rows; KC_SPUR_MODES and KC_SPUR_LS_START=plain
+# by hand reach kcsim. The bench runs on a copy of a
 # committed fit with KC_FIT_DONE=1 in a scratch folder (nothing of the tree's build/ but build/kcsim is read).
 # Last line "N passed, M failed".
 #   bash tests/model/test_spurs_bench.sh [KCSIM]
@@ -66,6 +68,9 @@ cat > "$tmp/levels" <<'EOF'
 16.01 sq 3sigma line -37.7 line -37.8
 16.002 sq 3sigma line -38.5 line -37.5
 16.01 sq nominal line -51.6 line -51.6
+16.01 lin 3sigma line -48.2 line -48.4
+16.125 lin 3sigma line -47.3 line -47.5
+16.01 lin nominal line -60.1 line -60.2
 EOF
 export FAKE_LEVELS=$tmp/levels
 bench 3 "$tmp/o3" "$tmp/e3"; rc=$?
@@ -78,7 +83,10 @@ check "$([ "$(fig frac_spur_worst_pump "$tmp/o3")" = 1 ] && [ "$(fig frac_spur_i
   "known: the companions (3-sigma pump, a line, 64 words)"
 check "$([ "$(fig spurs_long_words_mash "$tmp/o3")" = 2 ] && [ "$(fig spurs_long_words_sq "$tmp/o3")" = 2 ] && [ "$(fig spurs_rounds "$tmp/o3")" = 1 ] && echo 1)" \
   "known: 2 + 2 words run long in one round (got $(fig spurs_long_words_mash "$tmp/o3") + $(fig spurs_long_words_sq "$tmp/o3"), $(fig spurs_rounds "$tmp/o3") rounds)"
-check "$(grep -q 'frac_spur_lin' "$tmp/o3" || grep -q '_off_dbc' "$tmp/o3" || echo 1)" "known: no frac_spur_lin and no cancellation-off figure"
+check "$([ "$(fig frac_spur_lin_dbc "$tmp/o3")" = -47.50 ] && [ "$(fig frac_spur_lin_worst_word "$tmp/o3")" = 16.125 ] && [ "$(fig spurs_long_words_lin "$tmp/o3")" = 2 ] && echo 1)" \
+  "known: frac_spur_lin_dbc (the MASH in ls) -47.50 at 16.125, 2 words run long (got $(fig frac_spur_lin_dbc "$tmp/o3") at $(fig frac_spur_lin_worst_word "$tmp/o3"), $(fig spurs_long_words_lin "$tmp/o3"))"
+check "$(grep -q '_off_dbc' "$tmp/o3" || grep -q 'frac_spur_sq_plain' "$tmp/o3" || echo 1)" "known: no cancellation-off and no sq-plain figure"
+check "$(grep -q -- '--spur-modes lin' "$tmp/calls" && ! grep -q -- '--spur-ls-start' "$tmp/calls" && echo 1)" "known: the lin mode runs, the cold starts in ls (no --spur-ls-start)"
 check "$(grep -q 'CPU of the fit .* of the short records .* of the long records' "$tmp/e3" && [ -s "$tmp/run/bench_cpu.txt" ] && echo 1)" \
   "known: the CPU split printed and bench_cpu.txt written"
 sel=$(grep -v '^#' "$tmp/run/select_mash_0.txt" | tr '\n' ' ')
@@ -143,6 +151,17 @@ for j in 0 x 2.5; do
 done
 SIGNOFF_DIR=$tmp/sd KC_SPUR_MARGIN_DB=2 KCSIM=$tmp/kcsim bash benches/spurs/run.sh tt > "$tmp/o" 2> "$tmp/e"; rc=$?
 check "$([ $rc != 0 ] && grep -q 'KC_SPUR_MARGIN_DB is a development aid' "$tmp/e" && echo 1)" "KC_SPUR_MARGIN_DB refused under the sign-off command"
+SIGNOFF_DIR=$tmp/sd KC_SPUR_LS_START=plain KCSIM=$tmp/kcsim bash benches/spurs/run.sh tt > "$tmp/o" 2> "$tmp/e"; rc=$?
+check "$([ $rc != 0 ] && grep -q 'KC_SPUR_LS_START is a development aid' "$tmp/e" && echo 1)" "KC_SPUR_LS_START refused under the sign-off command"
+SIGNOFF_DIR=$tmp/sd KC_SPUR_MODES=mash KCSIM=$tmp/kcsim bash benches/spurs/run.sh tt > "$tmp/o" 2> "$tmp/e"; rc=$?
+check "$([ $rc != 0 ] && grep -q 'KC_SPUR_MODES is for runs by hand' "$tmp/e" && echo 1)" "KC_SPUR_MODES refused under the sign-off command"
+KC_SPUR_MODES="mash lsq" bench 3 "$tmp/o" "$tmp/e"; rc=$?
+check "$([ $rc != 0 ] && grep -q "unknown mode 'lsq'" "$tmp/e" && echo 1)" "KC_SPUR_MODES with a garbled mode refused"
+KC_SPUR_LS_START=ls bench 3 "$tmp/o" "$tmp/e"; rc=$?
+check "$([ $rc != 0 ] && grep -q 'KC_SPUR_LS_START must be plain' "$tmp/e" && echo 1)" "KC_SPUR_LS_START garbled refused"
+KC_SPUR_LS_START=plain KC_SPUR_MODES="sq-plain lin" bench 3 "$tmp/o" "$tmp/e"; rc=$?
+check "$([ $rc = 0 ] && grep -q -- '--spur-ls-start plain' "$tmp/calls" && grep -q 'DEVELOPMENT ROUTE' "$tmp/o" && [ -n "$(fig frac_spur_sq_plain_dbc "$tmp/o")" ] && [ -n "$(fig frac_spur_lin_dbc "$tmp/o")" ] && [ -z "$(fig frac_spur_dbc "$tmp/o")" ] && echo 1)" \
+  "by hand: KC_SPUR_MODES and KC_SPUR_LS_START=plain reach kcsim, the rows of those modes alone, marked (exit $rc)"
 SIGNOFF_DIR=$tmp/sd KC_SPUR_DIR=$tmp/x KCSIM=$tmp/kcsim bash benches/spurs/run.sh tt > "$tmp/o" 2> "$tmp/e"; rc=$?
 check "$([ $rc != 0 ] && grep -q 'KC_SPUR_DIR is for runs by hand' "$tmp/e" && echo 1)" "KC_SPUR_DIR refused under the sign-off command"
 echo "$passed passed, $failed failed"
