@@ -443,6 +443,15 @@ void print_worst(std::FILE* out, const std::vector<CaseLine>& cases) {
 
 namespace kc::spur {
 
+int ls_case_trim(const Dac& dac, int trim, double ratio) {
+  if (!(ratio > 0) || !std::isfinite(ratio)) fail("spur: the pump case's up-current ratio must be positive");
+  const double r0 = dac.trim_ratio(trim);
+  int best = trim;
+  for (int t = 0; t < 32; ++t)
+    if (std::fabs(dac.trim_ratio(t) / r0 - ratio) < std::fabs(dac.trim_ratio(best) / r0 - ratio)) best = t;
+  return best;
+}
+
 void apply_mode(RunConfig& cfg, const std::string& mode) {
   if (!is_mode(mode)) fail("spur set: unknown modulator mode '" + mode + "' (mash, sq, lin or sq-plain)");
   cfg.sq = mode_sq(mode);  // CTRL bit 6, written with the model's CTRL (model/loop.cpp)
@@ -541,7 +550,11 @@ std::vector<CaseLine> run_set(const Fit& fit, const RunConfig& base, const SetCo
         const PumpCase nom = pump_nominal(values, r.fig.vc_lock_v);
         for (const auto& pname : sc.pumps) {
           const PumpCase pc = pname == "nominal" ? nom : pump_shifted(nom, sc.shift_3sigma_s, "3sigma");
-          const CaseResult cr = spur_case(rec, loop, dac, r.fig.trim, r.fig.vc_lock_v, pc, sc.spectrum, csv != nullptr);
+          // the trim: the calibrated one. With ls the calibration trims the DAC to the up current (every edge late),
+          // so a pump case whose I_up differs from the nominal's is taken at the trim the calibration would reach for
+          // it: ls_case_trim (the plain loop's cases keep the mean current, and the trim)
+          const int trim = ls ? ls_case_trim(dac, r.fig.trim, pc.iup_a / nom.iup_a) : r.fig.trim;
+          const CaseResult cr = spur_case(rec, loop, dac, trim, r.fig.vc_lock_v, pc, sc.spectrum, csv != nullptr);
           CaseLine cl;
           cl.word = c.fcw;
           cl.nint = rec.nint;
@@ -562,7 +575,7 @@ std::vector<CaseLine> run_set(const Fit& fit, const RunConfig& base, const SetCo
                          "overlap %.4g ps, static offset %.4g ps): %s; pe0 %.3f ps, band %d, vc %.4f V, trim %d; %s%s\n",
                          c.fcw, rec.nint, rec.frac, mode.c_str(), cancel.c_str(), pname.c_str(), pc.iup_a * 1e6,
                          pc.idn_a * 1e6, pc.t_reset_s * 1e12, pc.offset_s * 1e12, cr.fig.describe().c_str(),
-                         cl.pe0_ps, r.fig.band, r.fig.vc_lock_v, r.fig.trim, cr.welch.c_str(),
+                         cl.pe0_ps, r.fig.band, r.fig.vc_lock_v, trim, cr.welch.c_str(),
                          ls && !c.ls ? "; DEVELOPMENT ROUTE: the cold start with ls = 0, the record in ls (--spur-ls-start plain)" : "");
             std::fprintf(out, "spur_case = %s\n", format_case(cl).c_str());
             std::fflush(out);

@@ -186,6 +186,12 @@ struct SetConfig {
   // with ls at some words (docs/failures/ls-lock-count-race.md); never the sign-off's figure.
   bool ls_plain_start = false;
 };
+// The trim of a pump case in the low-spur configuration: the calibration trims the DAC to the up current there (every
+// edge late), so a case whose I_up is `ratio` times the nominal's (the calibrated run's) is taken at the trim t whose
+// dac_trim_ratio[t] / dac_trim_ratio[trim] is nearest ratio (the closed loop's residual kept; on equal distances the
+// lower trim). Throws on a ratio that is not positive.
+int ls_case_trim(const Dac& dac, int trim, double ratio);
+
 // Modulator mode into the run's configuration (CTRL bits 6 and 7, written with the model's CTRL):
 //   "mash"      the MASH 1-1, the plain loop (the reset default)
 //   "sq"        the segmented quantizer in the low-spur configuration (sq and ls: the mode as the register map

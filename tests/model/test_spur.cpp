@@ -343,6 +343,16 @@ void test_lowspur() {
   OpenLoopRecord mixed = rec;
   mixed.ls[100] = 0;
   throws([&] { spur_case(mixed, g, dac, 16, 0.35, p, sc); }, "ls changes within the record", "a record whose ls changes fails");
+  // the 3-sigma case's trim in ls: the trim whose ratio to the calibrated one is nearest I_up,case / I_up,nom
+  {
+    const kc::Dac d0(fit, 0);
+    check(ls_case_trim(d0, 12, 1.0) == 12, "ls trim: the nominal case keeps the calibrated trim");
+    const double up3 = d0.trim_ratio(15) / d0.trim_ratio(12);
+    check(ls_case_trim(d0, 12, up3 * 1.001) == 15, "ls trim: an up current 3 steps stronger takes trim 15");
+    check(ls_case_trim(d0, 12, 1 / up3) == 9, "ls trim: 3 steps weaker takes trim 9 (not 15: the sign)");
+    check(ls_case_trim(d0, 30, 1.5) == 31, "ls trim: held at the trim's end");
+    throws([&] { ls_case_trim(d0, 12, 0); }, "positive", "ls trim: a zero ratio fails");
+  }
   // the modes
   check(figure_prefix("sq", "on") == "frac_spur_sq" && figure_prefix("lin", "on") == "frac_spur_lin" &&
             figure_prefix("mash", "on") == "frac_spur" && figure_prefix("sq-plain", "on") == "frac_spur_sq_plain",

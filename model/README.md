@@ -86,7 +86,8 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --spur-segment N | Welch segment of the spur spectra, a power of two 4096..4194304 (default 1048576) |
 | --spur-pump L | pump cases, a comma list of nominal, 3sigma (default nominal) |
 | --spur-3sigma-ps X | the 3sigma case: the static phase offset's shift in ps that its up/down mismatch makes |
-| --spur-modes L | modulator modes of the set, a comma list of mash, sq (default mash) |
+| --spur-modes L | modes of the set, a comma list of mash (the MASH 1-1, plain loop), sq (the segmented quantizer in the low-spur configuration: CTRL sq and ls, as the register map sets the mode), lin (the MASH 1-1 in the low-spur configuration), sq-plain (the quantizer in the plain loop, for the record) (default mash) |
+| --spur-ls-start M | a development aid: plain runs the ls modes' cold starts with ls = 0 (the plain loop's lock and calibration) and takes ls = 1 in their records; ls (default) starts them in ls. Never a sign-off figure (docs/failures/ls-lock-count-race.md) |
 | --spur-cancel L | cancellation of the set, a comma list of on, off (default on) |
 | --spur-part I/N | only the words with index % N = I (0 <= I < N); prints the cases, not the worst |
 | --spur-csv F.csv | each case's spectrum (L in dBc/Hz on log cells), lines and bound to F.csv |
@@ -1151,16 +1152,19 @@ costs about 30 us a reference period. So `--spur-set F` runs for each word of th
 run's flags: --time-us, --dac-mismatch, --cal, --seed) in each mode (--spur-modes mash,sq) and cancellation
 (--spur-cancel on,off), and at its end (RunConfig::at_end) the same Verilated logic runs on with only its divider
 clock stepped (the reference domain frozen: trim, offset and band as calibrated), --spur-periods periods
-(default 2^21); each period's m, d, sgn, csel and w4 recorded. E[k+1] = E[k] + m_k - (NINT + FRAC/65536),
+(default 2^21); each period's m, d, sgn, csel, w4 and ls recorded (ls: the logic's dout[59]; it must follow the mode's CTRL ls at every edge, else the run fails). E[k+1] = E[k] + m_k - (NINT + FRAC/65536),
 anchored so that csel = (E >= 0) at every edge (the least multiple of 2^-16 that does it), and every code checked
 against it (floor(63 E / s + u) for a u in [0, 1), s = 2 with w4; 0 with cancellation off): a record that
 disagrees fails the run. Then, per pump case:
 
     pe[k] = pe0 + Tvco (E[k] - mean E)
-    q_pump(pe) = I_up (pe + tr) - I_dn tr (pe >= 0),  I_up tr - I_dn (tr - pe) (pe < 0)
+    q_pump(pe) = I_up (pe + tr) - I_dn max(tr, W) (pe >= 0),  I_up tr - I_dn max(tr - pe, W) (pe < 0)
+    W = 0 (the plain loop), (w4 ? 4 : 2) Tvco with ls[k] (the logic's dout[59]: the pump's dn held for the DAC's en)
     q_dac[k] = I_dac(|code|, sgn, trim, vc) (w4 ? 4 : 2) Tvco          (model/dac.h)
-    pe0: mean(q_pump + q_dac) = 0 (Newton in a bracket; q is increasing in pe0)
+    pe0: mean(q_pump + q_dac) = 0 (Newton in a bracket, bisection where the slope is zero: q is non-decreasing in
+         pe0, flat for -(W - tr) < pe < 0 with ls); with ls pe0 is about W I_dn / I_up - tr and every pe > 0
     q_err = q_pump + q_dac - Icp (pe - E Tvco),  t_eq = q_err / Icp,  S_phi = (2 pi f0)^2 S_t |G|^2
+    (with ls Icp = I_up: the loop's gain where it settles, every edge late)
 
 (model/noise.h modulator_charge and the modulator path of the noise estimate), Welch over --spur-segment
 (default 2^20: 238 Hz bins, 3 segments of the default record) and the search. Pump cases (--spur-pump nominal,3sigma): the fit's currents at the lock voltage;
@@ -1172,7 +1176,8 @@ Output: a comment and a line a case,
     spur_case = WORD NINT FRAC MODE CANCEL PUMP KIND F_HZ DBC BOUND_DBC LINES PE0_PS
 
 (KIND line or bound; DBC the line's level or the bound), and the worst over the set per mode and cancellation:
-frac_spur_dbc (mash, on), frac_spur_sq_dbc (sq, on), frac_spur_off_dbc, frac_spur_sq_off_dbc, each with
+frac_spur_dbc (mash, on), frac_spur_sq_dbc (sq, on: the quantizer in ls), frac_spur_lin_dbc (lin, on: the MASH in
+ls), frac_spur_sq_plain_dbc (sq-plain, on), and with cancellation off the same with _off (frac_spur_off_dbc, ...), each with
 _worst_word, _worst_frac, _worst_hz, _worst_pump (0 nominal, 1 3sigma), _is_line (1 a line, 0 a bound) and
 _words: the largest of (the line's level where one stands, else the bound) over the words and pump cases; equal
 levels, the first. `--spur-part I/N` runs the words with index % N = I and prints only the cases;
