@@ -205,6 +205,12 @@ set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_gray_sync.s1*/D
 # the Gray bus (one divo period, latency ignored), no hold check.
 set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_ph_sync.s1*/D}] $clk_div_period
 set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_ph_sync.s1*/D}]
+# The low-spur configuration's capture flops (kc_capr on ref's rising edge, u_gray_cap and u_ph_cap, in front of the
+# two synchronisers above when CTRL's ls is 1): the same bound and no hold check, for the same reasons.
+set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_gray_cap.q*/D}] $clk_div_period
+set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_gray_cap.q*/D}]
+set_max_delay -ignore_clock_latency -from [get_clocks clk_div] -to [get_pins {u_ph_cap.q*/D}] $clk_div_period
+set_false_path -hold -from [get_clocks clk_div] -to [get_pins {u_ph_cap.q*/D}]
 
 # clk_div -> clk_ref, the word change's load toggle (kc_logic wld_t): a level that flips once per change,
 # into the 2-flop synchroniser u_wchg_sync on ref's falling edge. Bounded like the phase sample (one divo

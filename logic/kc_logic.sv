@@ -318,18 +318,35 @@ module kc_logic (
     );
 
     // ---------------- crossings into the reference domain ----------------
-    logic [15:0] gray_s;
-    logic        ph_s;
-    kc_sync #(.W(16), .FALL(1'b1)) u_gray_sync (
+    // With ls (the low-spur configuration) the divider's fall, where the count and the phase sample change,
+    // lies 1.0 .. 3.1 ns after ref's rise and races the falling-edge synchronisers near 2 ns (the lock
+    // detector saw no 256 good periods in a row: docs/failures/ls-lock-count-race.md), so with ls both
+    // are first captured on ref's RISING edge (kc_capr), 0.9 ns or more from either divider fall; with
+    // ls = 0 the synchronisers take them straight, as before.
+    logic [15:0] gray_s, gray_c;
+    logic        ph_s, ph_c;
+    kc_capr #(.W(16)) u_gray_cap (
         .clk  (clk_ref),
         .rst_n(ref_rst_n),
         .d    (div_gray),
+        .q    (gray_c)
+    );
+    kc_capr #(.W(1)) u_ph_cap (
+        .clk  (clk_ref),
+        .rst_n(ref_rst_n),
+        .d    (div_ph),
+        .q    (ph_c)
+    );
+    kc_sync #(.W(16), .FALL(1'b1)) u_gray_sync (
+        .clk  (clk_ref),
+        .rst_n(ref_rst_n),
+        .d    (ls ? gray_c : div_gray),
         .q    (gray_s)
     );
     kc_sync #(.W(1), .FALL(1'b1)) u_ph_sync (
         .clk  (clk_ref),
         .rst_n(ref_rst_n),
-        .d    (div_ph),
+        .d    (ls ? ph_c : div_ph),
         .q    (ph_s)
     );
     // Gray to binary (combinational, in the reference domain, from the synchronised flops).
