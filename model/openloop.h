@@ -182,8 +182,9 @@ struct SetConfig {
   std::string spectrum_csv;                 // each case's spectrum (log cells) and lines, for the plots
   // A development aid (kcsim --spur-ls-start plain, by hand only): the ls modes' cold starts run with ls = 0 (the
   // plain loop's band search, lock and calibration, the same mode and word), and the open-loop record then takes ls
-  // = 1 at every period in place of the logic's dout[59]. The route while the logic's lock detector cannot lock
-  // with ls at some words (docs/failures/ls-lock-count-race.md); never the sign-off's figure.
+  // = 1 at every period in place of the logic's dout[59]. The only route while the logic of 1997eb8 could not lock
+  // with ls at some words (docs/failures/ls-lock-count-race.md, fixed by 07d8cc9); kept for comparison, never the
+  // sign-off's figure.
   bool ls_plain_start = false;
 };
 // The trim of a pump case in the low-spur configuration: the calibration trims the DAC to the up current there (every

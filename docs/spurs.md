@@ -451,6 +451,96 @@ So by hand at tt the spec group's two benches now take 504.6 + 263.9 = 768.5 CPU
 less each by hand (in the review's CI run those three reruns took 1308 / 1315 / 1468 CPU-s, each with its set).
 Net about -1060 CPU-s a CI run on these figures (3 x 74 - 3 x 427), and the faults group's model benches end sooner (235 -> 91 s wall by hand).
 
+## The low-spur configuration (CTRL bit 7, ls; the issue "A low-spur configuration")
+
+**The mechanism of the fix.** With ls = 1 kc_pfd holds its dn output on for as long as the DAC's en: the pump's dn
+current flows while the PFD's dn is set OR while en is high (en from divo's rise for W = 2 VCO periods with the MASH
+1-1, 4 with the segmented quantizer; model/README.md "The equations", Pump). A period's charge is then
+
+    q(pe) = I_up (pe + tr) - I_dn max(tr, W)          (pe >= 0)
+    q(pe) = I_up tr - I_dn max(tr - pe, W)            (pe < 0: flat for -(W - tr) < pe < 0)
+
+linear in pe with slope I_up wherever the locked loop goes: the loop settles at pe0 = W I_dn / I_up - tr (+ the PFD's
+skew t_s), about 440 ps with the MASH and 930 ps with the quantizer at 16.4, and pe = pe0 + Tvco E stays positive at
+every edge (E within (-1, 1) and (-2, 2) VCO periods: pe within [Tvco - tr, 3 Tvco - tr] and [2 Tvco - tr, 6 Tvco -
+tr]). The pump's up/down kink, which the plain loop crosses at nearly every other edge (above, "The mechanism"), is
+never crossed; an up/down mismatch only moves pe0. What remains is the DAC: its code-to-charge error (the measured
+INL) and the difference of its sinking and sourcing tables, which is a kink at E = 0 (the DAC's polarity, csel) that
+no offset of pe removes. The model's open-loop records take the held dn (model/openloop.h q_pump_charge, the loop's
+gain I_up) and, for the 3-sigma pump case, the trim the calibration reaches for that case's up current (with ls the
+calibration trims the DAC to I_up, every edge being late: model/openloop.h ls_case_trim; the plain loop's case keeps
+the mean current and the trim).
+
+**Figures (model).** The sign-off's set (benches/spurs/run.sh by hand, `KC_FIT_DONE=1 KC_SPUR_JOBS=4` on the
+committed fits tests/cases/model/fit_{tt,ss,ff}.txt, KCSIM a build of 07d8cc9, whose logic locks with ls; 64 words,
+2^19 periods and 2^21 for the words within 3.5 dB of a group's worst; 5% DAC mismatch, calibration on, run here
+2026-12-22). MASH plain and quantizer plain from the same bench with `KC_SPUR_MODES="mash sq lin sq-plain"` on the
+build of 00fb2b6 (logic of 1997eb8; the plain modes do not read ls, and the MASH's figures are the same to the digit
+in both runs). The worst line of each mode, pump case and corner (dBc, word, line frequency), all lines, none a bound:
+
+| corner | pump | MASH 1-1 plain (frac_spur) | MASH 1-1 in ls (frac_spur_lin) | quantizer plain | quantizer in ls (frac_spur_sq) |
+|---|---|---|---|---|---|
+| tt | nominal | -45.89, 16.01, 2.499 MHz | -49.40, 16.99, 2.499 MHz | -51.54, 16.002, 499.7 kHz | -53.28, 16.99, 2.499 MHz |
+| tt | 3sigma | **-30.19**, 16.01, 2.499 MHz | **-49.31**, 16.99, 2.499 MHz | **-37.78**, 16.01, 2.499 MHz | **-53.04**, 16.99, 2.499 MHz |
+| ss | nominal | -44.75, 18.001, 251.8 kHz | **-48.90**, 14.99, 2.499 MHz | -51.11, 18.001, 251.8 kHz | **-53.68**, 15.01, 2.499 MHz |
+| ss | 3sigma | **-30.72**, 18.001, 251.8 kHz | -48.92, 14.99, 2.499 MHz | **-37.97**, 18.001, 251.8 kHz | -53.79, 15.0039, 976.6 kHz |
+| ff | nominal | -48.07, 14.99, 2.499 MHz | **-58.36**, 15.99, 2.499 MHz | -51.54, 15.01, 2.499 MHz | -60.03, 19.001, 251.8 kHz |
+| ff | 3sigma | **-29.55**, 15.99, 2.499 MHz | -58.41, 15.99, 2.499 MHz | **-37.37**, 16.99, 2.499 MHz | **-59.95**, 19.001, 251.8 kHz |
+
+(bold: the figure, the worse of the two pump cases.) So frac_spur_sq (the quantizer in ls, as the register map sets
+the mode) is -53.04 / -53.68 / -59.95 dBc: the specification's -50 dBc met at every corner by 3.0 dB or more, the
+stretch -60 dBc not (by 7 dB at tt and ss, 0.05 dB at ff). frac_spur_lin (the MASH 1-1 in ls) -49.31 / -48.90 / -58.36
+dBc: the stretch -50 dBc missed at tt and ss by 0.7 and 1.1 dB. The plain MASH's frac_spur stays -30.19 / -30.72 /
+-29.55 dBc. pe0 over the set (the records' solved mean phase error): MASH in ls 369 .. 622 ps (tt), 350 .. 600 (ss),
+352 .. 594 (ff); quantizer in ls 785 .. 1296 (tt), 767 .. 1266 (ss), 738 .. 1222 ps (ff), the low words the largest.
+The closed loop's mean phase error agrees within 6 ps (model/README.md "The low-spur configuration": at tt 438.5 ps
+(MASH) and 923.9 ps (quantizer) at 16.4 against W I_dn / I_up - tr + t_s = 440.0 and 929.7 ps).
+The independent review's numpy model predicted, with an ideal DAC, no line above -62.6 dBc (quantizer) from 1.5 VCO
+periods of offset on, and with the DAC's sink/source difference -55.1 (quantizer) and -49.6 dBc (MASH): the model's
+figures with the DAC as fitted, -53.0 to -53.7 (quantizer, tt and ss) and -48.9 to -49.3 dBc (MASH), lie within
+2 dB of the latter.
+
+**How much the DAC's polarity kink costs (a development run, not a sign-off figure).** The same set with each fit's
+sourcing tables made equal to its sinking ones (dac_code_src_fc := dac_code_snk_fc, dac_lsb_src_fc :=
+dac_lsb_snk_fc; `KC_SPUR_MODES="sq lin"`, the same build, 2026-12-22), the worst over both pump cases:
+
+| corner | MASH in ls, DAC as fitted / tables equal | quantizer in ls, DAC as fitted / tables equal |
+|---|---|---|
+| tt | -49.31 / -57.34 (17.5, 62.5 MHz, 3sigma) | -53.04 / -57.03 (16.004, 3.998 MHz, 3sigma) |
+| ss | -48.90 / -56.32 (14.125, 15.63 MHz, 3sigma) | -53.68 / -54.67 (16.004, 3.998 MHz, nominal) |
+| ff | -58.36 / -58.92 (16.125, 15.63 MHz, nominal) | -59.95 / -56.69 (16.99, 2.499 MHz, nominal) |
+
+The polarity kink costs the MASH in ls 7.4 to 8.0 dB at tt and ss (its worst line then moves off the word's beat to
+the pattern's own frequencies, fref/16, fref/4) and the quantizer 1 to 4 dB; at ff the quantizer is 3.3 dB worse with
+the tables equal (another calibration, the trim and the INL's lines at 16.99 then the worst: the INL, not the
+polarity, sets the quantizer's figure there). What is left is the DAC's INL: a DAC of lower INL, or its sink and
+source matched, is the next step for the stretch rows.
+
+**The development route against the real one.** Before the logic of 07d8cc9 (the lock detector's count raced with
+ls, docs/failures/ls-lock-count-race.md) the ls modes were run with their cold starts at ls = 0 and the records in ls
+(`KC_SPUR_LS_START=plain`, kcsim `--spur-ls-start plain`, the build of 00fb2b6): frac_spur_sq -53.05 / -53.47 /
+-57.65 dBc and frac_spur_lin -49.66 / -49.20 / -58.73 dBc at tt / ss / ff, against -53.04 / -53.68 / -59.95 and
+-49.31 / -48.90 / -58.36 dBc with the cold starts in ls: within 0.4 dB but for the quantizer at ff (2.3 dB: the cold
+start in ls calibrates to another trim, whose line at 15.01 is lower). The route is kept by hand for comparison.
+
+**The bench's CPU.** The sets above by hand at 4 processes on the committed fits (no fit; user + system of kcsim,
+children included): the three modes of the bench (mash, sq, lin) 346.8 / 408.6 / 615.1 CPU-s at tt / ss / ff; the
+two modes before (mash, sq plain) 280.7 CPU-s at tt (the short and long records of benches/spurs/README.md's run of
+b22c8fe, 3 processes, its own fit; not rerun here). The long records grow
+most at ff, where the quantizer in ls has its worst lines within 3.5 dB of its bounds at most words (all 64 words run
+long there). Under the sign-off command with its own fit: below, "The sign-off's set" has the runs before this
+issue; the run after is in benches/spurs/README.md "CPU".
+
+**What the model leaves out here.** The held dn as the circuit will make it: the model ORs the PFD's dn and en
+exactly, with en's own edges (divo's rise and the VCO edge Phi + 2 or + 4, plus div_delay) and a rectangular current
+at the half's voltage at its start; the OR gate's delay, the dn switch's extra charge injection at en's two edges and
+the dn current's settling over a pulse of 0.5 to 1.3 ns are not in it (the circuits helper's transistor loop will
+show them). The 3-sigma case's trim in ls is the calibrated trim moved by the ratio of the up currents
+(ls_case_trim), not a calibration run with that pump. The open loop's other omissions (above) stand. Not met by the
+configuration (model/README.md "The low-spur configuration", docs/failures/ls-cal-window-boundary.md): with ls the
+quantizer's calibration settles late at 12.8 and 16.4, since its window boundary at ref's fall cuts the held dn and
+the DAC's pulse (up to 3.1 ns after the reference edge).
+
 ## What the model leaves out
 
 - Charge injection and clock feedthrough of the pump's and the DAC's switches, and the comparator's kickback on the

@@ -343,6 +343,54 @@ up to +-2 VCO periods), where the MASH 1-1's noise is second-order shaped and it
 DAC cancels E to the requantizer's LSB, 2/63 VCO period here against 1/63 (the noise figures: model/noise*.cpp's
 section).
 
+## The low-spur configuration (`--lowspur on`)
+
+`--lowspur on` sets CTRL bit 7 (ls) in the model's own CTRL write, with the other CTRL bits (cold start and step
+mode; RunConfig::ls): the logic's dout[59] = 1, and the pump's dn current flows while the PFD's dn is set OR while
+the DAC's en is high ("The equations", Pump), so the loop settles with every divider edge late by pe0 = W I_dn /
+I_up - tr + t_s (W = 2 Tvco with the MASH, 4 Tvco with the quantizer). `--lowspur off` (the default) leaves every
+figure and series of the plain loop to the byte (fit_tt 16.4 MASH and fit_ss 12.8 quantizer, kcsim's output and
+`--series` against main's build of 1997eb8, compared with cmp; `--noise` at fit_tt 16.4 likewise). g's truth takes
+I_up for both signs with ls ("The gain ratio g").
+
+Cold starts on the committed fits, 5% DAC mismatch, calibration on, 40 us (`build/kcsim --fit F --fcw W
+--modulator M --dac-mismatch 0.05 --cal on --lowspur off|on`, kcsim built here from 07d8cc9, whose logic captures
+the divider's count on ref's rising edge with ls; 2026-12-22). With the logic of 1997eb8 the MASH did not lock at
+12.8 and the quantizer at 16.4 (every corner) and 12.8 (tt, ss): docs/failures/ls-lock-count-race.md.
+
+| word | mode | corner | ls off: lock_time_us / cal_error_pct / trim (best) / band | ls on: lock_time_us / cal_error_pct / trim (best) / band | pe_mean_ps, ls on |
+|---|---|---|---|---|---|
+| 12.8 | mash | tt | 4.961 / 0.43 / 11 (12) / 4 | 4.961 / 0.99 / 13 (12) / 4 | 572.8 |
+| 12.8 | mash | ss | 4.961 / 0.68 / 10 (11) / 8 | 4.961 / 0.69 / 11 (11) / 8 | 546.8 |
+| 12.8 | mash | ff | 4.961 / 0.80 / 11 (12) / 1 | 4.961 / 0.60 / 11 (12) / 1 | 589.8 |
+| 12.8 | sq | tt | 4.961 / 0.76 / 11 (12) / 4 | 39.141 / 2.96 / 11 (12) / 3 | 1200.7 |
+| 12.8 | sq | ss | 4.961 / 0.73 / 10 (11) / 8 | 9.377 / 1.44 / 10 (11) / 8 | 1166.3 |
+| 12.8 | sq | ff | 4.961 / 0.65 / 11 (12) / 1 | 30.497 / 0.80 / 12 (12) / 1 | 1215.0 |
+| 16.4 | mash | tt | 4.961 / 1.41 / 12 (12) / 7 | 4.961 / 0.94 / 12 (12) / 6 | 438.5 |
+| 16.4 | mash | ss | 7.201 / 0.68 / 10 (11) / 12 | 4.961 / 1.20 / 12 (11) / 11 | 414.8 |
+| 16.4 | mash | ff | 4.961 / 0.80 / 11 (12) / 4 | 4.961 / 1.00 / 12 (12) / 4 | 451.4 |
+| 16.4 | sq | tt | 4.961 / 0.76 / 11 (12) / 7 | 15.777 / 0.81 / 11 (12) / 6 | 923.9 |
+| 16.4 | sq | ss | 4.961 / 0.66 / 11 (11) / 11 | 35.745 / 1.10 / 11 (11) / 11 | 896.9 |
+| 16.4 | sq | ff | 4.961 / 0.79 / 11 (12) / 4 | 1e+09 / 1.19 / 10 (12) / 4 | 934.1 |
+| 19.2 | mash | tt | 4.961 / 0.17 / 12 (12) / 9 | 4.961 / 1.02 / 13 (12) / 10 | 365.3 |
+| 19.2 | mash | ss | 4.961 / 0.67 / 11 (11) / 14 | 9.313 / 0.64 / 11 (11) / 13 | 346.4 |
+| 19.2 | mash | ff | 4.961 / 1.01 / 12 (12) / 6 | 4.961 / 0.70 / 11 (12) / 5 | 382.0 |
+| 19.2 | sq | tt | 4.961 / 0.80 / 11 (12) / 9 | 4.961 / 0.64 / 12 (12) / 10 | 782.4 |
+| 19.2 | sq | ss | 4.961 / 0.66 / 11 (11) / 14 | 4.961 / 0.71 / 10 (11) / 13 | 764.8 |
+| 19.2 | sq | ff | 4.961 / 0.77 / 11 (12) / 6 | 4.961 / 0.81 / 11 (12) / 5 | 801.7 |
+
+pe_mean_ps (ls on) is the closed loop's mean of pe - E Tvco: W I_dn/I_up - tr + t_s with the fit_tt pump at each run's
+lock voltage (a by-hand check, linear between the table's points) is 575.0 / 440.0 / 366.6 ps at 12.8 / 16.4 / 19.2
+with the MASH (the runs 572.8 / 438.5 / 365.3) and 1204.4 / 929.7 / 782.6 ps with the quantizer (1200.7 / 923.9 /
+782.4). The MASH in ls locks and calibrates
+as the plain loop does (within a trim step of the best). The quantizer in ls locks at every word but its calibration
+settles later at 12.8 and 16.4, and at ff 16.4 not within 40 us (lock_time_us 1e9: a trim two steps from the best
+at the end): its window boundary at ref's fall cuts the pump's held dn and the DAC's pulse, which end up to 3.1 ns
+after the reference edge (docs/failures/ls-cal-window-boundary.md, with the model's scratch runs: the comparator's
+sample moved alone changes nothing; the eq switches moved as well take most of it out). The band differs from the
+plain loop's by one at several words (the held dn sinks I_dn W fref on average during the band search, whose hold
+leaves the pump acting: the held control sits lower), the lock voltage still inside the window (0.288 .. 0.395 V).
+
 ## The register block's checks (`--readback`)
 
 With --readback (or either write flag) the model reads the eight configuration registers after the power-on

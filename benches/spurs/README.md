@@ -20,8 +20,10 @@ scripts/header.sh and collects the leaves from circuits/. It reads no other benc
    stays, since the calibration's cold start draws the comparator's noise (cmp_noise_mv). The fit is marked
    `# subset spur` and kcsim serves it for `--spur-set` only (model/README.md): the set's spectra are the modulator
    path's alone (model/openloop.h) and read no noise key.
-2. **Short records of every word.** The 64 words of tests/cases/model/spur_words.txt, both modes (MASH 1-1, the
-   segmented quantizer), cancellation on, both pump cases (nominal; 3sigma, benches/model/spur_shift.sh), each a
+2. **Short records of every word.** The 64 words of tests/cases/model/spur_words.txt, three modes (mash: the MASH 1-1
+   in the plain loop; sq: the segmented quantizer as the register map sets it, in the low-spur configuration, CTRL sq
+   and ls; lin: the MASH 1-1 in the low-spur configuration, CTRL ls; docs/spurs.md "The low-spur configuration"),
+   cancellation on, both pump cases (nominal; 3sigma, benches/model/spur_shift.sh), each a
    cold start (5% DAC gain mismatch, calibration on, 40 us) and then the logic on open loop for 2^19 periods
    (2^18-period segments, 954 Hz bins).
 3. **Long records where the worst may stand.** `kcsim --spur-select` picks, in each group (mode, pump case), the
@@ -45,11 +47,18 @@ fit (docs/spurs.md).
 
 ## What it prints
 
-`frac_spur_dbc` (MASH 1-1) and `frac_spur_sq_dbc` (segmented quantizer), each with `_worst_word`, `_worst_frac`,
-`_worst_hz`, `_worst_pump` (0 nominal, 1 3sigma), `_is_line` (1 a line, 0 a bound), `_words` and a comment line;
-for the record `spurs_long_words_mash`, `spurs_long_words_sq` (words run long) and `spurs_rounds`. A figure that is
-a bound above -70 dBc fails the bench (no line found and records too short to place the level). The low-spur
-configuration's `frac_spur_lin_dbc` (a later issue) is not printed: the row frac_spur_lin stands in pending.
+`frac_spur_dbc` (MASH 1-1, plain), `frac_spur_sq_dbc` (the segmented quantizer in ls) and `frac_spur_lin_dbc` (the
+MASH 1-1 in ls), each with `_worst_word`, `_worst_frac`, `_worst_hz`, `_worst_pump` (0 nominal, 1 3sigma),
+`_is_line` (1 a line, 0 a bound), `_words` and a comment line; for the record `spurs_long_words_mash`,
+`spurs_long_words_sq`, `spurs_long_words_lin` (words run long) and `spurs_rounds`. A figure that is a bound above -70
+dBc fails the bench (no line found and records too short to place the level).
+
+With the logic of 1997eb8 the ls cold starts did not lock at most of the quantizer's words and at the MASH's lowest
+(docs/failures/ls-lock-count-race.md, fixed in the logic by 07d8cc9); a case that ends unlocked or uncalibrated fails
+the bench, naming the word. By hand only
+(refused under the sign-off command): `KC_SPUR_LS_START=plain` runs the ls modes' cold starts with ls = 0 and their
+records in ls (`kcsim --spur-ls-start plain`, a development route, marked in the output), and `KC_SPUR_MODES` another
+list of modes (`sq-plain`, the quantizer in the plain loop, prints `frac_spur_sq_plain_*`).
 Any failure of the fit or of kcsim, or a figure kcsim does not print, exits non-zero naming it. The bench's CPU
 (fit and kcsim, children included) goes to DIR/bench_cpu.txt (scripts/bench-cpu.sh; .ci/run lists it), its
 split (fit, short records, long records) to DIR/bench_cpu_parts.txt. Under the sign-off command it runs at nice

@@ -27,10 +27,11 @@ rising edge, is met: the failing periods are the count's.) In the plain loop the
 well before 2 ns. The same sample time also bounds the comparator: with ls the DAC's pulse ends up to 3.1 ns after
 the reference edge (the quantizer at 3.2 GHz), after ref's fall where the comparator samples.
 
-**Fix:** for the logic (not made here: logic/ is not this task's). With ls, the count must move where no ls edge can
-race the reference domain's sample, for example the Gray count taken on divo's RISING edge (divo rises at t_ref +
-0.2 .. 1.83 ns with ls at every word, before the 2 ns sample; 0.17 ns to spare at 3.2 GHz with the quantizer), or
-the synchroniser's first flop on ref's RISING edge with ls (the falls at 1.0 .. 3.1 ns after it, 0.9 ns or more from
-either reference edge). Until then the model's spur set can only reach the ls modes by a development route
-(`kcsim --spur-ls-start plain`: the cold start with ls = 0, the record in ls; model/openloop.h), which is never a
-sign-off figure, and the sign-off bench spurs fails at the first ls case that does not lock.
+**Fix:** made in the logic by 07d8cc9 (committed on this branch by the maintainers, not by this task): with ls the
+Gray count and the phase sample are first captured on ref's RISING edge (kc_capr, u_gray_cap, u_ph_cap), then
+synchronised as before; ls = 0 as before. Rerun here on that logic (kcsim built from 07d8cc9, the same 36 cold starts,
+2026-12-22): every one locks and calibrates by its end; with ls off the figures and series are those of the logic
+before to the byte (fit_tt 16.4 MASH, fit_ss 12.8 quantizer, kcsim's output and --series compared). What remains is
+the calibration's (docs/failures/ls-cal-window-boundary.md). Before it, the model's spur set reached the ls modes only
+by a development route (`kcsim --spur-ls-start plain`: the cold start with ls = 0, the record in ls; model/openloop.h),
+kept for comparison and never a sign-off figure.
