@@ -53,7 +53,11 @@ public:
     Result run();
 
 private:
-    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, WRITE_AT, READ, CMP_DRIFT, NEV };
+    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, WRITE_AT, READ, CMP_DRIFT, LS_CUT, NEV };
+    // With ls the series' period ends 3.5 ns after its reference edge (LS_CUT) in place of ref's fall: the pump's held
+    // dn and the DAC's pulse end up to 3.1 ns after it (the quantizer at 3.2 GHz), and every pulse starts at or after
+    // the reference edge (every divider edge is late)
+    static constexpr double kLsCut = 3.5e-9;
     const Fit& fit_;
     const RunConfig& cfg_;
     Ring ring_;
@@ -94,6 +98,14 @@ private:
     double next_progress_ = 0;
 
     void sync();                 // logic outputs -> filter mode
+    void book_period() {         // closes the series' period: its charges and mean control voltage
+        if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
+            s_.q_pump.push_back(q_pump_acc_);
+            s_.q_dac.push_back(q_dac_acc_);
+            s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
+            q_pump_acc_ = q_dac_acc_ = ivr_acc_ = t_acc_ = 0;
+        }
+    }
     double pump_current(bool& half_a) const;
     void advance_to(double t_limit, bool& vco_hit);
     void on_vco();
@@ -219,6 +231,7 @@ void Sim::on_event(int e) {
         sync();
         if (pfd_.ref_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
         if (cfg_.readback) st_hist_[n_hist_++ % st_hist_.size()] = pin_status(logic_.out());
+        if (cfg_.record && cfg_.ls) tev_[LS_CUT] = t_ + kLsCut;
         if (cfg_.record) {
             const LogicOut& o = logic_.out();
             s_.t_ref.push_back(t_);
@@ -239,13 +252,8 @@ void Sim::on_event(int e) {
     case REF_FALL: {
         tev_[REF_FALL] = next_fall();
         // period k's charges: from the fall before its rising edge to the fall after it, so that every
-        // pulse of divider edge k (early or late by less than Tref/2) counts in period k
-        if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
-            s_.q_pump.push_back(q_pump_acc_);
-            s_.q_dac.push_back(q_dac_acc_);
-            s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
-            q_pump_acc_ = q_dac_acc_ = ivr_acc_ = t_acc_ = 0;
-        }
+        // pulse of divider edge k (early or late by less than Tref/2) counts in period k (with ls: LS_CUT)
+        if (!cfg_.ls) book_period();
         logic_.set_ref(false);
         sync();
         const LogicOut& o = logic_.out();
@@ -253,6 +261,10 @@ void Sim::on_event(int e) {
         tev_[CMP_OUT] = t_ + cmp_.delay();
         break;
     }
+    case LS_CUT:  // with ls: period k's charges from 0.5 ns before its reference edge to 3.5 ns after it
+        tev_[LS_CUT] = kInf;
+        book_period();
+        break;
     case CMP_OUT:
         tev_[CMP_OUT] = kInf;
         logic_.set_cmp_q(cmp_next_);

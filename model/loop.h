@@ -73,7 +73,9 @@ struct RunConfig {
 };
 
 // Per reference period k, centred on the reference's rising edge k: from the falling edge before it to the
-// falling edge after it, so that the pump's and DAC's pulses of divider edge k count in period k. Charges
+// falling edge after it, so that the pump's and DAC's pulses of divider edge k count in period k (with ls, the
+// low-spur configuration, from 0.5 ns before rising edge k to 3.5 ns after it: every pulse starts at or after the
+// reference edge there and the held dn and the DAC's pulse end up to 3.1 ns after it). Charges
 // are into the filter (positive: sourced), in coulombs; times in seconds.
 struct Series {
     std::vector<double> t_ref;   // rising edge k of the reference

@@ -756,6 +756,30 @@ void test_lowspur_loop() {
     double qon = 0;
     for (size_t k = n - n / 4; k < n; ++k) qon += on.s.q_pump[k];
     check(std::fabs(qon) < 0.05 * (n / 4) * pump.i_dn(v) * 2 * tvco, "lowspur: the pump's mean charge still near zero (the loop holds it)");
+    // each period's pump charge is its own up and held dn pulses: I_up (pe - t_s + tr) - I_dn W within 2 fC, in the
+    // MASH (W = 2 Tvco) and the quantizer (W = 4 Tvco: its pulses end up to 2.4 ns after the reference edge at 16.4,
+    // past ref's fall; the series' period then ends 3.5 ns after it: a period cut at the fall would be off by tens of fC)
+    c.sq = true;
+    kc::Result sq = kc::run_case(f, c);
+    check(sq.ok && sq.fig.lock && sq.fig.ls && sq.fig.w4, "lowspur: the quantizer in ls locks at 16.4");
+    for (const kc::Result* r : {&on, &sq}) {
+        if (!r->ok) continue;
+        const double w = (r == &sq ? 4 : 2) * tvco;
+        size_t m = r->s.size(), bad = 0, cnt2 = 0;
+        double worst = 0;
+        for (size_t k = m - m / 4; k < m; ++k) {
+            const double pe = r->s.pe[k];
+            if (std::isnan(pe)) continue;
+            const double vk = r->s.vc[k];
+            const double want_q = pump.i_up(vk) * (pe - pfd.skew(vk) + pfd.t_rst()) - pump.i_dn(vk) * w;
+            const double d = std::fabs(r->s.q_pump[k] - want_q);
+            worst = std::max(worst, d);
+            ++cnt2;
+            if (d > 2e-15) ++bad;
+        }
+        check(cnt2 > 1000 && bad == 0, std::string("lowspur: each period's pump charge I_up (pe - t_s + tr) - I_dn W (") +
+              (r == &sq ? "quantizer" : "MASH") + "; worst " + std::to_string(worst * 1e15) + " fC, " + std::to_string(bad) + " over 2 fC)");
+    }
 }
 
 // The logic bench's independent figures (model/benchfig.h), on hand-made inputs with known answers

@@ -1100,9 +1100,33 @@ W I_dn / I_up - tr with every edge late. The estimate counts it where it acts:
 - the loop's gain: the up current (the slope of the pump's charge where it settles) in place of the mean Icp, in the
   loop's transfer, the linear answer of the modulator's charge and its t_eq;
 - the reference spur: the down pulse [pe, pe + max(tr, W)] in place of [pe, pe + tr] (model/spur.h ref_spur).
-The modulator's own charge needs no change: the run's pump charge is the closed loop's, with the held dn in it. The
-linear loop's bandwidth_mhz and phase_margin_deg (model/linear.h) still take the mean Icp (within 0.1% of I_up at the
-fits' lock points). Figures: docs/spurs.md "The low-spur configuration".
+The modulator's own charge needs no change: the run's pump charge is the closed loop's, with the held dn in it; the
+series' period then runs from 0.5 ns before its reference edge to 3.5 ns after it (model/loop.h Series), since with
+the quantizer the pulses end up to 3.1 ns after the reference edge, past ref's fall where the plain loop's period ends
+(cut there, the quantizer's modulator part read 5.10 ps at tt, 16.4, against 1.35 ps). The linear loop's
+bandwidth_mhz and phase_margin_deg (model/linear.h) still take the mean Icp (within 0.1% of I_up at the fits' lock
+points).
+
+Figures on the committed fits (`build/kcsim --fit F --fcw 16.4 --dac-mismatch 0.05 --cal on --noise [--modulator sq]
+--lowspur off|on`, kcsim built here from the model of this branch on the logic of 07d8cc9, 2026-12-22; jitter in ps,
+10 kHz .. 125 MHz):
+
+| corner | mode | jitter_ps plain / ls | pump plain / ls | modulator on plain / ls | cancel_gain_db plain / ls | ref_spur_dbc plain / ls |
+|---|---|---|---|---|---|---|
+| tt | MASH | 1.377 / 2.049 | 0.717 / 1.678 | 0.527 / 0.532 | 12.41 / 9.21 | -68.2 / **-35.2** |
+| ss | MASH | 1.516 / 2.045 | 0.748 / 1.565 | 0.519 / 0.519 | 10.31 / 7.92 | -71.9 / **-38.8** |
+| ff | MASH | 1.265 / 1.983 | 0.652 / 1.657 | 0.506 / 0.516 | 12.84 / 9.33 | -65.7 / **-32.8** |
+| tt | quantizer | 1.784 / 2.943 | 0.780 / 2.376 | 1.173 / 1.349 | 30.43 / 26.18 | -60.5 / **-24.1** |
+| ss | quantizer | 1.833 / 2.822 | 0.791 / 2.215 | 1.087 / 1.228 | 29.90 / 26.30 | -64.3 / **-27.5** |
+| ff | quantizer | 1.659 / 2.918 | 0.717 / 2.335 | 1.109 / 1.435 | 30.70 / 25.90 | -58.1 / **-22.0** |
+
+The jitter in ls stays far inside the row's 16 ps; the pump's part grows 2.1 to 3.3 times (its down leg on for W, 2 or
+4 Tvco, against tr: white noise with the duty, its flicker with the duty squared). The reference spur is the cost that
+matters: with ls the up pulse [0, pe + tr] and the held down pulse [pe, pe + W] are each 0.4 to 1.3 ns of about 100 uA
+and no longer overlap, so their fundamentals at 250 MHz do not cancel: -35.2 / -38.8 / -32.8 dBc with the MASH
+(the ref_spur row's -35 dBc missed at tt, by 0.2 dB, and at ff) and -24.1 / -27.5 / -22.0 dBc with the quantizer, from
+-58 to -72 dBc in the plain loop (an estimate: the pulses' fundamental through the filter's |Z(fref)| and Kvco,
+model/spur.h ref_spur; the transistor loop would show it as the control's 250 MHz ripple).
 
 ### The segmented quantizer's mode (`--modulator sq`)
 
