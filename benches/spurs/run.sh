@@ -17,8 +17,8 @@
 # mode), spurs_rounds (the selection's rounds). By hand only, KC_SPUR_MODES (a space list of kcsim's --spur-modes
 # names, default "mash sq lin"; sq-plain, the quantizer in the plain loop, prints frac_spur_sq_plain_*) and
 # KC_SPUR_LS_START=plain (kcsim --spur-ls-start plain: the ls modes' cold starts with ls = 0 and the records in ls, a
-# development route while the logic's lock detector cannot lock with ls at every word,
-# docs/failures/ls-lock-count-race.md) are refused under the sign-off command.
+# development route, the only one while the logic of 1997eb8 could not lock with ls at every word,
+# docs/failures/ls-lock-count-race.md; kept for comparison) are refused under the sign-off command.
 # By hand (benches/spurs/run.sh tt) it works in build/spurs-bench/CORNER (or KC_SPUR_DIR) with scripts/header.sh
 # and circuits/;
 # KC_FIT_DONE=1 (by hand only, never under the sign-off command) takes the fit already in DIR/fit.txt (a full fit
