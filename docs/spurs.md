@@ -529,7 +529,10 @@ two modes before (mash, sq plain) 280.7 CPU-s at tt (the short and long records 
 b22c8fe, 3 processes, its own fit; not rerun here). The long records grow
 most at ff, where the quantizer in ls has its worst lines within 3.5 dB of its bounds at most words (all 64 words run
 long there). Under the sign-off command with its own fit: below, "The sign-off's set" has the runs before this
-issue; the run after is in benches/spurs/README.md "CPU".
+issue; `signoff sim signoff/kiloclock.toml spurs --corner tt` (KC_SPUR_JOBS=4 KC_FIT_JOBS=4, its own fit on the
+circuits of 1997eb8, 2026-12-22): 524.7 CPU-s before (a copy of 1997eb8) and 756.4 CPU-s after (this branch), with
+frac_spur_sq_dbc -56.28 dBc (16.002, 1.999 MHz, 3sigma) and frac_spur_lin_dbc -49.10 dBc (19.001, 251.8 kHz, nominal)
+on that fit, frac_spur_dbc -30.62 dBc in both (benches/spurs/README.md "CPU").
 
 **What the model leaves out here.** The held dn as the circuit will make it: the model ORs the PFD's dn and en
 exactly, with en's own edges (divo's rise and the VCO edge Phi + 2 or + 4, plus div_delay) and a rectangular current

@@ -391,6 +391,25 @@ sample moved alone changes nothing; the eq switches moved as well take most of i
 plain loop's by one at several words (the held dn sinks I_dn W fref on average during the band search, whose hold
 leaves the pump acting: the held control sits lower), the lock voltage still inside the window (0.288 .. 0.395 V).
 
+The start-up grid in ls (`build/kcsim --fit F --fcw 16.4 --modulator M --lowspur off|on --grid-seeds 1-20
+--grid-mismatch -0.10,-0.05,0,0.05,0.10 --jobs 4`, the committed fits, the build of 01c5e08 on 07d8cc9's logic,
+2026-12-22): the worst lock_time_us / cal_error_pct over 100 start-ups (runs over 20 us):
+
+| corner | MASH plain | MASH in ls | quantizer plain | quantizer in ls |
+|---|---|---|---|---|
+| tt | 7.20 / 1.41 (0) | **1e9** / 1.78 (20, all at +10%) | 7.20 / 0.89 (0) | **1e9** / 1.53 (18) |
+| ss | 9.38 / 0.93 (0) | **38.4** / 1.94 (2) | 7.20 / 0.91 (0) | **38.7** / 1.51 (19) |
+| ff | 7.20 / 1.01 (0) | 16.7 / 1.70 (0) | 6.11 / 1.01 (0) | **1e9** / **2.13** (59) |
+
+So in ls the rows lock_time (20 us) and cal_error (2%) would be missed by the model at 16.4. Two causes, seen here:
+the quantizer's window boundary (docs/failures/ls-cal-window-boundary.md), and for the MASH at tt (every seed at
++10%) a trim that toggles one step above the plain loop's: at seed 2, +10%, 100 us the calibration toggles trims 9
+and 10 (plain: 8 and 9), whose per-half residual charge (the series' q_pump + q_dac of the periods with code > 0, a
+by-hand check) is +0.0095 fC a period at trim 9 and -0.122 fC at trim 10, so the bang-bang balance lies just above
+trim 9, as it should; but the model's g reads 1.0053 and 1.0205 there (plain: 0.989 and 1.004), so trim 10's stretches
+break the 2% of lock_time_us's rule. g's truth with ls (I_up for both signs) reads about 0.6% above the per-half
+balance: not resolved here (a question for g's definition with ls before these rows are judged in ls).
+
 ## The register block's checks (`--readback`)
 
 With --readback (or either write flag) the model reads the eight configuration registers after the power-on

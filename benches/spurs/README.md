@@ -77,3 +77,13 @@ ff 561.8 s; under the sign-off command at tt (`signoff sim signoff/kiloclock.tom
 KC_SPUR_JOBS=3 KC_FIT_JOBS=3, commit c1c97b1) 389.7 s (the fit 168.5). The model bench ran the same rows for
 about 715 CPU-s a corner on top of its fit, and again in the comparator fault's three reruns. docs/spurs.md "The
 sign-off's set" has every run (command, commit, date) and the comparison with the full set on the same fit.
+
+With the low-spur modes (this issue, "A low-spur configuration"): `KC_SPUR_JOBS=4 KC_FIT_JOBS=4 signoff sim
+signoff/kiloclock.toml spurs --corner tt`, one after the other on this machine (2026-12-22, the fit its own on the
+circuits of 1997eb8): before (a copy of 1997eb8, modes mash and sq plain) 524.7 CPU-s (the fit 246.6, the short records
+118.1, the long 159.9), 3.1 minutes wall, frac_spur_dbc -30.62, frac_spur_sq_dbc -38.12 dBc; after (this branch at
+01c5e08's model and 07d8cc9's logic, modes mash, sq in ls, lin) 756.4 CPU-s (the fit 260.3, the short records 190.5,
+the long 305.5; 57 of the quantizer's words run long, its worst lines within 3.5 dB of its bounds), 6.1 minutes wall
+at a higher machine load: frac_spur_dbc -30.62, frac_spur_sq_dbc -56.28 dBc (16.002, 1.999 MHz, the 3-sigma pump: the
+row's -50 met, the stretch -60 not), frac_spur_lin_dbc -49.10 dBc (19.001, 251.8 kHz, nominal: the stretch -50
+missed by 0.9 dB). +231.7 CPU-s (+44%) a corner.
