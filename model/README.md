@@ -1127,7 +1127,7 @@ bandwidth_mhz and phase_margin_deg (model/linear.h) still take the mean Icp (wit
 points).
 
 Figures on the committed fits (`build/kcsim --fit F --fcw 16.4 --dac-mismatch 0.05 --cal on --noise [--modulator sq]
---lowspur off|on`, kcsim built here from the model of this branch on the logic of 07d8cc9, 2026-12-22; jitter in ps,
+--lowspur off|on`, kcsim built here from 01c5e08, on the logic of 07d8cc9, 2026-12-22; jitter in ps,
 10 kHz .. 125 MHz):
 
 | corner | mode | jitter_ps plain / ls | pump plain / ls | modulator on plain / ls | cancel_gain_db plain / ls | ref_spur_dbc plain / ls |
