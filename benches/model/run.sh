@@ -28,7 +28,11 @@
 #   band_TAG vc_lock_v_TAG kvco_ghz_per_v_TAG icp_ua_TAG   (the same runs: the band the logic's search chose,
 #       the filter's voltage at lock, the ring's gain there and the pump current, at each word; the lock
 #       voltage must sit inside the control window of benches/osc/window.sh)
-#   the segmented quantizer (--modulator sq: CTRL bit 6, the DAC's pulse of 4 VCO periods; the issue "The
+#   the segmented quantizer as the register map sets its mode (--modulator sq --lowspur on: CTRL bits 6 and 7, the
+#   DAC's pulse of 4 VCO periods and the pump's dn held for it; the issue "A low-spur configuration"), and the MASH
+#   1-1 in the low-spur configuration (--lowspur on), each row of the quantizer's with _lin for it (jitter_lin_ps,
+#   lock_time_lin_us, cal_error_lin_pct, ref_spur_lin_dbc, cancel_gain_lin_db ..., not judged); before that issue
+#   the quantizer ran in the plain loop (--modulator sq: CTRL bit 6, the DAC's pulse of 4 VCO periods; the issue "The
 #   segmented tone-free quantizer as a second modulator mode"), the same runs with it:
 #     lock_time_sq_us cal_error_sq_pct   the worst over the same start-up grid (grid_sq.txt, grid_sq.csv), with
 #       lock_time_median_sq_us and lock_time_over_20us_sq, lock_time_worst_seed_sq ... grid_runs_sq (the MASH's
@@ -128,30 +132,37 @@ pool_wait() {
 # (benches/spurs/run.sh, docs/spurs.md "The sign-off's set"), so the comparator fault's reruns of this bench, which
 # need only cal_error, do not run it again.
 # the longest first: the start-up grids (100 cold starts each), then the noise runs, the drift runs, the words.
-# Each run of the MASH 1-1 (the reset default) has its twin with the segmented quantizer (--modulator sq: CTRL
-# bit 6, the DAC's pulse of 4 VCO periods), but the drift runs.
+# Each run of the MASH 1-1 (the reset default) has its twins with the segmented quantizer as the register map sets
+# its mode (--modulator sq --lowspur on: CTRL bits 6 and 7, the DAC's pulse of 4 VCO periods, the pump's dn held for
+# it; docs/registers.md "CTRL.ls") and with the MASH 1-1 in the low-spur configuration (--lowspur on, rows _lin),
+# but the drift runs. margs MODE: kcsim's flags for the mode; msfx MODE: the rows' and files' suffix.
+margs() { case $1 in mash) echo "--modulator mash" ;; sq) echo "--modulator sq --lowspur on" ;; lin) echo "--modulator mash --lowspur on" ;; esac; }
+msfx() { case $1 in mash) echo "" ;; sq) echo _sq ;; lin) echo _lin ;; esac; }
 # the start-up grid: lock time and calibration error at every start-up, judged at their worst
-for m in mash sq; do
-  sfx=""; [ "$m" = sq ] && sfx=_sq
-  pool_start "$grid_jobs" "grid$sfx.txt" --modulator "$m" --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 \
+for m in mash sq lin; do
+  sfx=$(msfx "$m")
+  # shellcheck disable=SC2046
+  pool_start "$grid_jobs" "grid$sfx.txt" $(margs "$m") --fcw 16.4 --cal on --time-us 40 --grid-seeds 1-20 \
     --grid-mismatch -0.10,-0.05,0,0.05,0.10 --grid-csv "$dir/grid$sfx.csv" --jobs "$grid_jobs"
 done
 # 40 us after pll_en: lock_time_us needs the run to go on after lock and calibration (model/README.md)
 # --noise: kcsim's noise estimate (model/README.md), two more runs inside it, cancellation on and off: the
 # jitter, cancel_gain_db and the spurs
-for m in mash sq; do
-  sfx=""; [ "$m" = sq ] && sfx=_sq
-  pool_start 1 "on$sfx.txt" --modulator "$m" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
+for m in mash sq lin; do
+  sfx=$(msfx "$m")
+  # shellcheck disable=SC2046
+  pool_start 1 "on$sfx.txt" $(margs "$m") --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
 done
 # the comparator's offset moved while running (the trim over temperature): +-1.2 mV at 20 us on a 3-sigma part
 for d in up:1.2 dn:-1.2; do
   pool_start 1 "osdrift_${d%%:*}.txt" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 \
     --cmp-drift-us 20 --cmp-drift-mv "${d#*:}"
 done
-for m in mash sq; do
-  sfx=""; [ "$m" = sq ] && sfx=_sq
+for m in mash sq lin; do
+  sfx=$(msfx "$m")
   for w in 12.8 19.2; do
-    pool_start 1 "w${w/./p}$sfx.txt" --modulator "$m" --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40
+    # shellcheck disable=SC2046
+    pool_start 1 "w${w/./p}$sfx.txt" $(margs "$m") --fcw "$w" --dac-mismatch 0.05 --cal on --time-us 40
   done
 done
 pool_wait
@@ -196,29 +207,32 @@ for w in 12.8 16.4 19.2; do
   row "kvco_ghz_per_v_$tag" "$f" kvco_ghz_per_v
   row "icp_ua_$tag" "$f" icp_ua
 done
-# the segmented quantizer's rows: its start-up grid (lock_time_sq_us and cal_error_sq_pct, the worst over it, with
-# the same companions, _sq before the unit or at the end), its noise estimate at 16.4 (jitter_sq_ps,
-# cancel_gain_sq_db ...) and, for the record, its bandwidth and lock at 12.8, 16.4 and 19.2
-for r in lock_time:lock_time_sq_us cal_error:cal_error_sq_pct lock_time_median:lock_time_median_sq_us; do
-  row "${r#*:}" grid_sq.txt "${r%%:*}_${r#*_sq_}"
-done
-for r in lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch cal_error_worst_seed cal_error_worst_mismatch \
-  cal_done_missing cal_fail_count grid_runs; do row "${r}_sq" grid_sq.txt "$r"; done
-sed -n 's/^grid_mm\([0-9][0-9]*\)\(_[a-z0-9_]*\)\{0,1\} = /grid_sq_mm\1\2 = /p' "$dir/grid_sq.txt" | grep . || missing="$missing grid_sq_mm*"
-for r in jitter:jitter_sq_ps jitter_off:jitter_off_sq_ps cancel_gain:cancel_gain_sq_db ref_spur:ref_spur_sq_dbc \
-  jitter_dac:jitter_dac_sq_ps jitter_pump:jitter_pump_sq_ps jitter_modulator_on:jitter_modulator_on_sq_ps \
-  jitter_modulator_off:jitter_modulator_off_sq_ps cancel_gain_modulator:cancel_gain_modulator_sq_db \
-  jitter_ideal_cal:jitter_ideal_cal_sq_ps jitter_ring3db:jitter_ring3db_sq_ps cancel_ring3db:cancel_ring3db_sq_db; do
-  row "${r#*:}" on_sq.txt "${r%%:*}_${r##*_}"
-done
-for w in 12.8 16.4 19.2; do
-  tag=${w/./p}; f=w${tag}_sq.txt; [ "$w" = 16.4 ] && f=on_sq.txt
-  row "bw_mhz_sq_$tag" "$f" bandwidth_mhz
-  row "pm_deg_sq_$tag" "$f" phase_margin_deg
-  row "lock_sq_$tag" "$f" lock
-  row "lock_time_sq_us_$tag" "$f" lock_time_us
-  row "cal_error_sq_pct_$tag" "$f" cal_error_pct
-  row "band_sq_$tag" "$f" band
+# the segmented quantizer's rows (in the low-spur configuration, as the register map sets the mode) and the MASH
+# 1-1's in it (_lin): the start-up grid (lock_time_sq_us and cal_error_sq_pct, the worst over it, with the same
+# companions, _sq before the unit or at the end; _lin likewise), the noise estimate at 16.4 (jitter_sq_ps,
+# cancel_gain_sq_db ...; jitter_lin_ps ...) and, for the record, the bandwidth and lock at 12.8, 16.4 and 19.2
+for s in sq lin; do
+  for r in lock_time:lock_time_${s}_us cal_error:cal_error_${s}_pct lock_time_median:lock_time_median_${s}_us; do
+    row "${r#*:}" grid_$s.txt "${r%%:*}_${r#*_${s}_}"
+  done
+  for r in lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch cal_error_worst_seed cal_error_worst_mismatch \
+    cal_done_missing cal_fail_count grid_runs; do row "${r}_$s" grid_$s.txt "$r"; done
+  sed -n "s/^grid_mm\([0-9][0-9]*\)\(_[a-z0-9_]*\)\{0,1\} = /grid_${s}_mm\1\2 = /p" "$dir/grid_$s.txt" | grep . || missing="$missing grid_${s}_mm*"
+  for r in jitter:jitter_${s}_ps jitter_off:jitter_off_${s}_ps cancel_gain:cancel_gain_${s}_db ref_spur:ref_spur_${s}_dbc \
+    jitter_dac:jitter_dac_${s}_ps jitter_pump:jitter_pump_${s}_ps jitter_modulator_on:jitter_modulator_on_${s}_ps \
+    jitter_modulator_off:jitter_modulator_off_${s}_ps cancel_gain_modulator:cancel_gain_modulator_${s}_db \
+    jitter_ideal_cal:jitter_ideal_cal_${s}_ps jitter_ring3db:jitter_ring3db_${s}_ps cancel_ring3db:cancel_ring3db_${s}_db; do
+    row "${r#*:}" on_$s.txt "${r%%:*}_${r##*_}"
+  done
+  for w in 12.8 16.4 19.2; do
+    tag=${w/./p}; f=w${tag}_$s.txt; [ "$w" = 16.4 ] && f=on_$s.txt
+    row "bw_mhz_${s}_$tag" "$f" bandwidth_mhz
+    row "pm_deg_${s}_$tag" "$f" phase_margin_deg
+    row "lock_${s}_$tag" "$f" lock
+    row "lock_time_${s}_us_$tag" "$f" lock_time_us
+    row "cal_error_${s}_pct_$tag" "$f" cal_error_pct
+    row "band_${s}_$tag" "$f" band
+  done
 done
 echo "# the fit: made $fitmade"
 # the fit, key by key (comment lines left out)

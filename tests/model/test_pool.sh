@@ -67,6 +67,9 @@ check "$(! grep -q '^frac_spur' "$tmp/o4" && ! grep -q -- '--spur-' "$tmp/calls"
 # the segmented quantizer's runs are the MASH's with --modulator sq: their rows differ (another checksum)
 check "$([ "$(sed -n 's/^jitter_ps = //p' "$tmp/o4")" != "$(sed -n 's/^jitter_sq_ps = //p' "$tmp/o4")" ] && echo 1)" \
   "pool: jitter_sq_ps from the sq run, not the MASH's"
+j=$(sed -n 's/^jitter_ps = //p' "$tmp/o4"); js=$(sed -n 's/^jitter_sq_ps = //p' "$tmp/o4"); jl=$(sed -n 's/^jitter_lin_ps = //p' "$tmp/o4")
+check "$([ -n "$jl" ] && [ "$jl" != "$j" ] && [ "$jl" != "$js" ] && [ -n "$(sed -n 's/^lock_time_lin_us = //p' "$tmp/o4")" ] && echo 1)" \
+  "pool: the MASH in ls prints its rows (jitter_lin_ps, lock_time_lin_us) from its own run (another checksum)"
 check "$([ "$m1" = 1 ] && echo 1)" "pool: 1 job, one process at a time (at most $m1)"
 check "$([ -n "$m4" ] && [ "$m4" -le 4 ] && [ "$m4" -ge 2 ] && echo 1)" "pool: 4 jobs, 2 to 4 processes at once (at most $m4)"
 check "$(grep -q 'CPU of the fit 0.0 s, of kcsim' "$tmp/e4" && echo 1)" "pool: the CPU split printed"
@@ -75,7 +78,7 @@ bench 4 "$tmp/of" "$tmp/ef" '--cmp-drift-mv -1[.]2'; rc=$?
 check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: osdrift_dn.txt (' "$tmp/ef" && grep -q 'a made-up failure' "$tmp/ef" && echo 1)" \
   "pool: a failing run fails the bench, naming it, no rows (exit $rc: $(tail -n 1 "$tmp/ef"))"
 bench 4 "$tmp/of" "$tmp/ef" '--grid-seeds|--cmp-drift-mv 1[.]2'; rc=$?
-check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: grid.txt grid_sq.txt osdrift_up.txt (' "$tmp/ef" && echo 1)" \
+check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: grid.txt grid_sq.txt grid_lin.txt osdrift_up.txt (' "$tmp/ef" && echo 1)" \
   "pool: two failing runs, both named (exit $rc: $(tail -n 1 "$tmp/ef"))"
 bench 1 "$tmp/of" "$tmp/ef" '--modulator mash --fcw 19[.]2'; rc=$?
 check "$([ $rc != 0 ] && [ ! -s "$tmp/of" ] && grep -q 'kcsim failed for: w19p2.txt (' "$tmp/ef" && echo 1)" \
