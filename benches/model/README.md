@@ -520,3 +520,26 @@ model-pool-test`). The bench prints its CPU split to stderr and DIR/bench_cpu_pa
 fit (`KC_FIT_JOBS=2 KC_MODEL_JOBS=2 bash benches/model/run.sh tt`, the machine shared with other work): the
 fit 503.2 s of CPU (365 s of wall), kcsim 94.7 s (both modes; 47.8 s with the MASH's runs alone): the fit is
 84% of the bench's CPU. The segmented quantizer's rows: model/README.md, "The start-up grid".
+
+## The quantizer's rows in the low-spur configuration, and the MASH's (2026-12-22)
+
+The issue "A low-spur configuration": the segmented quantizer's runs take `--modulator sq --lowspur on` (CTRL sq and
+ls, the mode as the register map sets it, docs/registers.md "CTRL.ls"), and the MASH 1-1 in ls has the same runs
+(`--lowspur on`: a grid, a noise run, the words 12.8 and 19.2) and rows with _lin (jitter_lin_ps, lock_time_lin_us,
+cal_error_lin_pct, ref_spur_lin_dbc, cancel_gain_lin_db and the companions; not judged). Under the sign-off command at
+tt (`KC_MODEL_JOBS=4 KC_FIT_JOBS=4 signoff sim signoff/kiloclock.toml model --corner tt`, its own fit, 2026-12-22),
+before (a copy of 1997eb8) and after (this branch, f190e03, the logic of 07d8cc9):
+
+| figure | before (quantizer plain) | after (quantizer in ls) | MASH in ls (after) |
+|---|---|---|---|
+| lock_time_sq_us / _lin (the grid's worst, limit 20 us for _sq) | 7.201 (met) | **1e9, missed** (19 of 100 over 20 us, median 10.47) | 7.201 (none over 20 us) |
+| cal_error_sq_pct / _lin | (not printed here) | 1.31 | 1.12 |
+| jitter_sq_ps / _lin (limit 16 ps for _sq) | 1.696 | 2.611 (met) | 1.683 |
+| cancel_gain_sq_db / _lin | | 27.14 | 9.33 |
+| ref_spur_sq_dbc / _lin | | -24.25 | -36.50 |
+
+The rows of the MASH's plain loop are the same before and after (jitter 1.3032 ps, cancellation 12.512 dB, lock_time
+6.113 us, cal_error 1.033%, ref_spur -65.02 dBc). CPU: 351.1 s before (the fit 312.3, kcsim 38.6) and 386.8 s after
+(the fit 303.2, kcsim 83.1). Why lock_time_sq misses: the quantizer's calibration settles late with ls
+(docs/failures/ls-cal-window-boundary.md); the reference spur: the up and the held dn pulses no longer overlap
+(model/README.md "Noise and jitter", "The low-spur configuration").
