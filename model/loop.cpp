@@ -53,7 +53,11 @@ public:
     Result run();
 
 private:
-    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, WRITE_AT, READ, CMP_DRIFT, NEV };
+    enum Ev { REF_RISE, REF_FALL, DIVO_RISE, PFD_DIV, DIVO_FALL, EN_OFF, PFD_RESET, CMP_OUT, PLL_EN, KICK, WORD, CFG_TICK, WRITE_AT, READ, CMP_DRIFT, LS_CUT, NEV };
+    // With ls the series' period ends 3.5 ns after its reference edge (LS_CUT) in place of ref's fall: the pump's held
+    // dn and the DAC's pulse end up to 3.1 ns after it (the quantizer at 3.2 GHz), and every pulse starts at or after
+    // the reference edge (every divider edge is late)
+    static constexpr double kLsCut = 3.5e-9;
     const Fit& fit_;
     const RunConfig& cfg_;
     Ring ring_;
@@ -76,19 +80,13 @@ private:
     int band_at_word_ = -1;
     // DAC pulse in flight: current into the half latched at en's rise
     bool en_ = false;
+    // the DAC's en pulse itself (kc_div's en: from divo's rise to the VCO edge Phi_k + 2, or + 4 with w4), high at
+    // every divider edge whatever the code; with the logic's ls the pump's dn current flows while it is high
+    bool en_pulse_ = false;
     double i_dac_ = 0;
     bool dac_half_a_ = true;
     int pending_code_ = 0;
     bool cmp_next_ = false;
-    // the record's charges of the period that has its reference edge last in t_ref (pump, DAC, mean voltage)
-    void close_period_charges() {
-        if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
-            s_.q_pump.push_back(q_pump_acc_);
-            s_.q_dac.push_back(q_dac_acc_);
-            s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
-            q_pump_acc_ = q_dac_acc_ = ivr_acc_ = t_acc_ = 0;
-        }
-    }
     // the comparator's evaluation now: it samples cala - calb with the logic's offset code; q follows its delay later
     void cmp_sample() {
         const LogicOut& o = logic_.out();
@@ -106,6 +104,14 @@ private:
     double next_progress_ = 0;
 
     void sync();                 // logic outputs -> filter mode
+    void book_period() {         // closes the series' period: its charges and mean control voltage
+        if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
+            s_.q_pump.push_back(q_pump_acc_);
+            s_.q_dac.push_back(q_dac_acc_);
+            s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
+            q_pump_acc_ = q_dac_acc_ = ivr_acc_ = t_acc_ = 0;
+        }
+    }
     double pump_current(bool& half_a) const;
     void advance_to(double t_limit, bool& vco_hit);
     void on_vco();
@@ -162,11 +168,17 @@ void Sim::sync() {
     if (o.eq != filt_.eq() || o.hold != filt_.hold()) filt_.set_mode(o.eq, o.hold);
 }
 
+// The pump's current into the half csel selects. The up current flows while the PFD's up is set; the dn current
+// while the PFD's dn is set, or, with the logic's ls (CTRL bit 7, dout[59]: the low-spur configuration), while the
+// DAC's en pulse is high (kc_pfd's dn output held on for en):
+//     dn_pump = dn_PFD OR (ls AND en)
+// so that for pe > 0 a period's charge is I_up (pe + tr) - I_dn W (W = en's length, 2 or 4 VCO periods).
 double Sim::pump_current(bool& half_a) const {
     half_a = logic_.out().csel;  // csel = 1 steers into half a
-    if (!pfd_.up() && !pfd_.dn()) return 0.0;
+    const bool dn = pfd_.dn() || (logic_.out().ls && en_pulse_);
+    if (!pfd_.up() && !dn) return 0.0;
     double v = filt_.v(half_a ? SplitFilter::LFA : SplitFilter::LFB);
-    return pump_.current(pfd_.up(), pfd_.dn(), v);  // +I_up - I_dn at the half's voltage
+    return pump_.current(pfd_.up(), dn, v);  // +I_up - I_dn at the half's voltage
 }
 
 // Advance from t_ toward t_limit; stops early where the ring's phase reaches the divider's next count.
@@ -221,10 +233,6 @@ void Sim::on_event(int e) {
     switch (e) {
     case REF_RISE: {
         tev_[REF_RISE] = next_rise();
-        // with ls every pulse of divider edge k lies in [t_ref(k), t_ref(k) + 3.1 ns) (the divider's edge 0.2 to
-        // 1.9 ns after the reference's, its held dn and DAC pulses after it): period k's charges are those from
-        // its rising edge to the next, so they are closed here (in the plain loop at the fall below)
-        if (logic_.out().ls) close_period_charges();
         logic_.set_ref(true);
         sync();
         if (pfd_.ref_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
@@ -232,6 +240,7 @@ void Sim::on_event(int e) {
         // period's held dn pulse and DAC pulse (up to 3.1 ns after the rise) are over (kc_gaincal's header)
         if (logic_.out().ls) cmp_sample();
         if (cfg_.readback) st_hist_[n_hist_++ % st_hist_.size()] = pin_status(logic_.out());
+        if (cfg_.record && cfg_.ls) tev_[LS_CUT] = t_ + kLsCut;
         if (cfg_.record) {
             const LogicOut& o = logic_.out();
             s_.t_ref.push_back(t_);
@@ -252,13 +261,17 @@ void Sim::on_event(int e) {
     case REF_FALL: {
         tev_[REF_FALL] = next_fall();
         // period k's charges: from the fall before its rising edge to the fall after it, so that every
-        // pulse of divider edge k (early or late by less than Tref/2) counts in period k
-        if (!logic_.out().ls) close_period_charges();
+        // pulse of divider edge k (early or late by less than Tref/2) counts in period k (with ls: LS_CUT)
+        if (!cfg_.ls) book_period();
         logic_.set_ref(false);
         sync();
         if (!logic_.out().ls) cmp_sample();  // the plain loop: the comparator evaluates on ref's falling edge
         break;
     }
+    case LS_CUT:  // with ls: period k's charges from 0.5 ns before its reference edge to 3.5 ns after it
+        tev_[LS_CUT] = kInf;
+        book_period();
+        break;
     case CMP_OUT:
         tev_[CMP_OUT] = kInf;
         logic_.set_cmp_q(cmp_next_);
@@ -273,6 +286,7 @@ void Sim::on_event(int e) {
         double v = filt_.v(dac_half_a_ ? SplitFilter::LFA : SplitFilter::LFB);
         i_dac_ = dac_.current_into(code, sink, o.trim, v);
         en_ = code > 0;
+        en_pulse_ = true;  // kc_div's en rises with divo at every edge (the DAC's cells by the code)
         (sink ? hist_all_snk_ : hist_all_src_)[code]++;
         if (o.lock) (sink ? hist_snk_ : hist_src_)[code]++;
         div_t_.push_back(t_);
@@ -288,6 +302,7 @@ void Sim::on_event(int e) {
     case EN_OFF:
         tev_[EN_OFF] = kInf;
         en_ = false;
+        en_pulse_ = false;
         i_dac_ = 0;
         break;
     case DIVO_FALL: {
@@ -381,7 +396,7 @@ Result Sim::run() {
                       "the full 27/58-bit top; only --step runs with it";
             return r;
         }
-        write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0) | (cfg_.sq ? 64 : 0));  // manual = 0, no overrides
+        write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0) | (cfg_.sq ? 64 : 0) | (cfg_.ls ? 128 : 0));  // manual = 0, no overrides
         for (auto& w : cfg_.regs) write_setup(w.first, w.second);
         logic_.cfg_write(8, 1);  // EN = 1: the configuration closed (docs/registers.md); pll_en starts the loop
         for (auto& w : cfg_.late_writes) logic_.cfg_write(w.first, w.second);  // refused (EN = 1)
@@ -400,7 +415,7 @@ Result Sim::run() {
         const int band = cfg_.band;
         if (band < 0 || band > 15) { r.error = "step mode needs --band 0..15"; return r; }
         const int trim = std::clamp(cfg_.trim, 0, 31);
-        write_setup(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32 | (cfg_.sq ? 64 : 0));  // manual, overrides on, cal off
+        write_setup(2, (cfg_.cancel ? 1 : 0) | 4 | 8 | 16 | 32 | (cfg_.sq ? 64 : 0) | (cfg_.ls ? 128 : 0));  // manual, overrides on, cal off
         write_setup(3, band | (trim << 4));                        // os_ovr = 0
         for (auto& w : cfg_.regs) write_setup(w.first, w.second);
         logic_.cfg_write(8, 1);  // EN = 1 (the earlier top has no EN: ignored there)
@@ -592,8 +607,9 @@ void Sim::read_back() {
 double Sim::gain(int trim, double v, bool locked_codes) const {
     long used = 0;
     for (int c = 1; c < 64; ++c) used += hist_snk_[c] + hist_src_[c];
-    if (!locked_codes || used == 0) return gain_ratio(dac_, pump_, hist_all_snk_, hist_all_src_, trim, v);
-    return gain_ratio(dac_, pump_, hist_snk_, hist_src_, trim, v);
+    const bool ls = logic_.out().ls;  // the low-spur configuration: the modulator's charge is I_up's at either sign
+    if (!locked_codes || used == 0) return gain_ratio(dac_, pump_, hist_all_snk_, hist_all_src_, trim, v, ls);
+    return gain_ratio(dac_, pump_, hist_snk_, hist_src_, trim, v, ls);
 }
 
 Figures Sim::figures(double t_end) {
@@ -610,6 +626,7 @@ Figures Sim::figures(double t_end) {
     f.lol = o.lol;
     f.state = o.state;
     f.w4 = o.w4;
+    f.ls = o.ls;
     const size_t n = s_.t_ref.size();
     const double fcw = nint_ + x_frac_;
     if (n == 0) return f;
@@ -811,10 +828,10 @@ void Sim::bench_figures(Figures& f) const {
 }  // namespace
 
 double gain_ratio(const Dac& dac, const Pump& pump, const std::array<long, 64>& n_snk,
-                  const std::array<long, 64>& n_src, int trim, double v) {
+                  const std::array<long, 64>& n_src, int trim, double v, bool ls) {
     long used = 0;
     for (int c = 1; c < 64; ++c) used += n_snk[c] + n_src[c];
-    const double iu = pump.i_up(v), id = pump.i_dn(v);
+    const double iu = pump.i_up(v), id = ls ? iu : pump.i_dn(v);  // ls: the up current's at either sign
     double num = 0, den = 0;
     for (int c = 1; c < 64; ++c) {
         double ns = used ? n_snk[c] : 1.0, nr = used ? n_src[c] : 1.0;

@@ -9,7 +9,7 @@ README section, by their author); this page is the loop.
     make model-build          # build/kcsim and build/model/test_model
     make model-test           # unit tests, last line "N passed, M failed"
     build/kcsim [--fit F] --fcw 16.4 --dac-mismatch 0.05 --cal on [--cancel on|off] [--modulator mash|sq]
-                [--time-us T]
+                [--lowspur on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
                 [--kick-us T --kick-mv X] [--cmp-drift-us T --cmp-drift-mv X] [--word-at-us T --word X]
                 [--readback] [--late-write A=V]... [--write-at-us T:A=V]...
@@ -46,6 +46,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --dac-mismatch X | the DAC's preset gain mismatch, a fraction in (-1, 1) (default 0) |
 | --cal on\|off | the gain calibration after lock (register 2 bit 1; default on) |
 | --cancel on\|off | the DAC's cancellation of the modulator's error (register 2 bit 0; default on) |
+| --lowspur on\|off | the low-spur configuration (register 2 bit 7, written with the other CTRL bits at every register setup the model makes, cold start and step mode): the pump's dn held on for the DAC's en ("The equations", Pump); default off |
 | --time-us T | the run's length after pll_en, in (0, 10000] us (default 40) |
 | --seed N | the seed of the comparator's noise (default 1) |
 | --cmp-offset-mv X | the comparator's offset in mV in place of the fit's cmp_offset_mv |
@@ -85,7 +86,8 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --spur-segment N | Welch segment of the spur spectra, a power of two 4096..4194304 (default 1048576) |
 | --spur-pump L | pump cases, a comma list of nominal, 3sigma (default nominal) |
 | --spur-3sigma-ps X | the 3sigma case: the static phase offset's shift in ps that its up/down mismatch makes |
-| --spur-modes L | modulator modes of the set, a comma list of mash, sq (default mash) |
+| --spur-modes L | modes of the set, a comma list of mash (the MASH 1-1, plain loop), sq (the segmented quantizer in the low-spur configuration: CTRL sq and ls, as the register map sets the mode), lin (the MASH 1-1 in the low-spur configuration), sq-plain (the quantizer in the plain loop, for the record) (default mash) |
+| --spur-ls-start M | a development aid: plain runs the ls modes' cold starts with ls = 0 (the plain loop's lock and calibration) and takes ls = 1 in their records; ls (default) starts them in ls. Never a sign-off figure (docs/failures/ls-lock-count-race.md) |
 | --spur-cancel L | cancellation of the set, a comma list of on, off (default on) |
 | --spur-part I/N | only the words with index % N = I (0 <= I < N); prints the cases, not the worst |
 | --spur-csv F.csv | each case's spectrum (L in dBc/Hz on log cells), lines and bound to F.csv |
@@ -148,7 +150,18 @@ Every equation is also written where it is coded.
   0.65 ps from the mismatch).
 - **Pump.** The current into the half that csel selects is +I_up(v) while up is on and -I_dn(v) while
   dn is on, with v that half's voltage. Both flow during the reset overlap. The current is taken at the
-  start of each interval, so pulses are rectangular.
+  start of each interval, so pulses are rectangular. The pump's dn is on while the PFD's dn is set OR,
+  with the logic's ls (CTRL bit 7, dout[59]: the low-spur configuration, `--lowspur on`), while the DAC's
+  en pulse is high (kc_div's en from divo's rise for 2 VCO periods, 4 with w4, at every divider edge
+  whatever the code: model/divider.h):
+
+      dn_pump = dn_PFD OR (ls AND en)
+
+  So with ls, for pe > 0 (the reference first) up lasts pe - t_s + t_rst and dn lasts W = en's length
+  (2 or 4 Tvco): q(pe) = I_up (pe - t_s + t_rst) - I_dn W, no kink, and the loop settles at
+  pe0 = W I_dn / I_up - t_rst + t_s (about +440 ps at 16.4 with the MASH, +930 ps with the quantizer). For
+  pe < 0 dn lasts max(|pe| + t_rst, W): flat, a zone the locked loop does not visit. ls = 0 leaves the
+  plain loop as it was (tests/model/test_model.cpp "lowspur").
 - **DAC.** I = Q_b(code, sink) * dac_trim_ratio[t] * r(v) * (1 + x) / T_b. Q_b is `dac_code_snk_fc` or
   `dac_code_src_fc`, taken at 0.35 V and trim 16, with the INL inside them. r(v) = T_lsb(v)/T_lsb(0.35 V)
   comes from `dac_lsb_*_fc` at `dac_vc_v`. T_b = dac_pulse_ps is the DAC bench's pulse, and x is
@@ -198,7 +211,10 @@ actually used, at the trim and the filter voltage v of each reference period:
   if the run never locked; codes 1..63 of both signs if it used none).
 - Q = I(c, t, v) (1 + x) 2 Tvco is the DAC's charge. It includes the trim and the preset mismatch x
   (`--dac-mismatch`), and the table's INL.
-- (c/63) Tvco I_pump is the pump's charge for the error E = c/63 that code c stands for.
+- (c/63) Tvco I_pump is the pump's charge for the error E = c/63 that code c stands for: I_up for a
+  sinking code (E > 0, the divider late), I_dn for a sourcing one. With ls (the low-spur configuration)
+  the phase error is positive at every edge, so the modulator's charge is the up current's at either
+  sign and I_pump = I_up for both (gain_ratio's `ls`).
 
 So g = 1 when the DAC cancels the pump's charge of the modulator's error exactly, for the codes that
 occur. It weights each code by how often it is used: the fixture's INL bow (+0.3 LSB at mid-scale)
@@ -328,6 +344,73 @@ first-order shaped, so its running sum E, the divider's phase error the pump see
 up to +-2 VCO periods), where the MASH 1-1's noise is second-order shaped and its E first-order (+-1); the
 DAC cancels E to the requantizer's LSB, 2/63 VCO period here against 1/63 (the noise figures: model/noise*.cpp's
 section).
+
+## The low-spur configuration (`--lowspur on`)
+
+`--lowspur on` sets CTRL bit 7 (ls) in the model's own CTRL write, with the other CTRL bits (cold start and step
+mode; RunConfig::ls): the logic's dout[59] = 1, and the pump's dn current flows while the PFD's dn is set OR while
+the DAC's en is high ("The equations", Pump), so the loop settles with every divider edge late by pe0 = W I_dn /
+I_up - tr + t_s (W = 2 Tvco with the MASH, 4 Tvco with the quantizer). `--lowspur off` (the default) leaves every
+figure and series of the plain loop to the byte (fit_tt 16.4 MASH and fit_ss 12.8 quantizer, kcsim's output and
+`--series` against main's build of 1997eb8, compared with cmp; `--noise` at fit_tt 16.4 likewise). g's truth takes
+I_up for both signs with ls ("The gain ratio g").
+
+Cold starts on the committed fits, 5% DAC mismatch, calibration on, 40 us (`build/kcsim --fit F --fcw W
+--modulator M --dac-mismatch 0.05 --cal on --lowspur off|on`, kcsim built here from 07d8cc9, whose logic captures
+the divider's count on ref's rising edge with ls; 2026-12-22). With the logic of 1997eb8 the MASH did not lock at
+12.8 and the quantizer at 16.4 (every corner) and 12.8 (tt, ss): docs/failures/ls-lock-count-race.md.
+
+| word | mode | corner | ls off: lock_time_us / cal_error_pct / trim (best) / band | ls on: lock_time_us / cal_error_pct / trim (best) / band | pe_mean_ps, ls on |
+|---|---|---|---|---|---|
+| 12.8 | mash | tt | 4.961 / 0.43 / 11 (12) / 4 | 4.961 / 0.99 / 13 (12) / 4 | 572.8 |
+| 12.8 | mash | ss | 4.961 / 0.68 / 10 (11) / 8 | 4.961 / 0.69 / 11 (11) / 8 | 546.8 |
+| 12.8 | mash | ff | 4.961 / 0.80 / 11 (12) / 1 | 4.961 / 0.60 / 11 (12) / 1 | 589.8 |
+| 12.8 | sq | tt | 4.961 / 0.76 / 11 (12) / 4 | 39.141 / 2.96 / 11 (12) / 3 | 1200.7 |
+| 12.8 | sq | ss | 4.961 / 0.73 / 10 (11) / 8 | 9.377 / 1.44 / 10 (11) / 8 | 1166.3 |
+| 12.8 | sq | ff | 4.961 / 0.65 / 11 (12) / 1 | 30.497 / 0.80 / 12 (12) / 1 | 1215.0 |
+| 16.4 | mash | tt | 4.961 / 1.41 / 12 (12) / 7 | 4.961 / 0.94 / 12 (12) / 6 | 438.5 |
+| 16.4 | mash | ss | 7.201 / 0.68 / 10 (11) / 12 | 4.961 / 1.20 / 12 (11) / 11 | 414.8 |
+| 16.4 | mash | ff | 4.961 / 0.80 / 11 (12) / 4 | 4.961 / 1.00 / 12 (12) / 4 | 451.4 |
+| 16.4 | sq | tt | 4.961 / 0.76 / 11 (12) / 7 | 15.777 / 0.81 / 11 (12) / 6 | 923.9 |
+| 16.4 | sq | ss | 4.961 / 0.66 / 11 (11) / 11 | 35.745 / 1.10 / 11 (11) / 11 | 896.9 |
+| 16.4 | sq | ff | 4.961 / 0.79 / 11 (12) / 4 | 1e+09 / 1.19 / 10 (12) / 4 | 934.1 |
+| 19.2 | mash | tt | 4.961 / 0.17 / 12 (12) / 9 | 4.961 / 1.02 / 13 (12) / 10 | 365.3 |
+| 19.2 | mash | ss | 4.961 / 0.67 / 11 (11) / 14 | 9.313 / 0.64 / 11 (11) / 13 | 346.4 |
+| 19.2 | mash | ff | 4.961 / 1.01 / 12 (12) / 6 | 4.961 / 0.70 / 11 (12) / 5 | 382.0 |
+| 19.2 | sq | tt | 4.961 / 0.80 / 11 (12) / 9 | 4.961 / 0.64 / 12 (12) / 10 | 782.4 |
+| 19.2 | sq | ss | 4.961 / 0.66 / 11 (11) / 14 | 4.961 / 0.71 / 10 (11) / 13 | 764.8 |
+| 19.2 | sq | ff | 4.961 / 0.77 / 11 (12) / 6 | 4.961 / 0.81 / 11 (12) / 5 | 801.7 |
+
+pe_mean_ps (ls on) is the closed loop's mean of pe - E Tvco: W I_dn/I_up - tr + t_s with the fit_tt pump at each run's
+lock voltage (a by-hand check, linear between the table's points) is 575.0 / 440.0 / 366.6 ps at 12.8 / 16.4 / 19.2
+with the MASH (the runs 572.8 / 438.5 / 365.3) and 1204.4 / 929.7 / 782.6 ps with the quantizer (1200.7 / 923.9 /
+782.4). The MASH in ls locks and calibrates
+as the plain loop does (within a trim step of the best). The quantizer in ls locks at every word but its calibration
+settles later at 12.8 and 16.4, and at ff 16.4 not within 40 us (lock_time_us 1e9: a trim two steps from the best
+at the end): its window boundary at ref's fall cuts the pump's held dn and the DAC's pulse, which end up to 3.1 ns
+after the reference edge (docs/failures/ls-cal-window-boundary.md, with the model's scratch runs: the comparator's
+sample moved alone changes nothing; the eq switches moved as well take most of it out). The band differs from the
+plain loop's by one at several words (the held dn sinks I_dn W fref on average during the band search, whose hold
+leaves the pump acting: the held control sits lower), the lock voltage still inside the window (0.288 .. 0.395 V).
+
+The start-up grid in ls (`build/kcsim --fit F --fcw 16.4 --modulator M --lowspur off|on --grid-seeds 1-20
+--grid-mismatch -0.10,-0.05,0,0.05,0.10 --jobs 4`, the committed fits, the build of 01c5e08 on 07d8cc9's logic,
+2026-12-22): the worst lock_time_us / cal_error_pct over 100 start-ups (runs over 20 us):
+
+| corner | MASH plain | MASH in ls | quantizer plain | quantizer in ls |
+|---|---|---|---|---|
+| tt | 7.20 / 1.41 (0) | **1e9** / 1.78 (20, all at +10%) | 7.20 / 0.89 (0) | **1e9** / 1.53 (18) |
+| ss | 9.38 / 0.93 (0) | **38.4** / 1.94 (2) | 7.20 / 0.91 (0) | **38.7** / 1.51 (19) |
+| ff | 7.20 / 1.01 (0) | 16.7 / 1.70 (0) | 6.11 / 1.01 (0) | **1e9** / **2.13** (59) |
+
+So in ls the rows lock_time (20 us) and cal_error (2%) would be missed by the model at 16.4. Two causes, seen here:
+the quantizer's window boundary (docs/failures/ls-cal-window-boundary.md), and for the MASH at tt (every seed at
++10%) a trim that toggles one step above the plain loop's: at seed 2, +10%, 100 us the calibration toggles trims 9
+and 10 (plain: 8 and 9), whose per-half residual charge (the series' q_pump + q_dac of the periods with code > 0, a
+by-hand check) is +0.0095 fC a period at trim 9 and -0.122 fC at trim 10, so the bang-bang balance lies just above
+trim 9, as it should; but the model's g reads 1.0053 and 1.0205 there (plain: 0.989 and 1.004), so trim 10's stretches
+break the 2% of lock_time_us's rule. g's truth with ls (I_up for both signs) reads about 0.6% above the per-half
+balance: not resolved here (a question for g's definition with ls before these rows are judged in ls).
 
 ## The register block's checks (`--readback`)
 
@@ -884,7 +967,7 @@ One-sided phase spectra at the output, S_phi (rad^2/Hz); L(f) = S_phi / 2 (dBc/H
 |---|---|---|
 | ring | L_free(f) = 10^(pn/10) (1 MHz / f)^2 (f0 / f_noise)^2 (1 + f_flicker / f); S = 2 L_free abs(1/(1+L))^2 | ring_pn_dbc_hz_1mhz, ring_f_noise_ghz, ring_flicker_corner_hz (ISF and .noise) |
 | filter resistors | S_vc = 4 k T R abs(T_R)^2 + 4 k T Rc abs(T_Rc)^2 (T = v(lf) / e for a source in series with each resistor, nodal analysis); S = (Kvco / f)^2 S_vc abs(1/(1+L))^2 | lf_rz_ohm, lf_rc_ohm and the capacitors; T of the corner (tt 25 C, ss 125 C, ff -40 C) |
-| pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe |
+| pump | each leg's noise reaches the filter only while it is on: up for tr + pe+, down for tr + pe- (pe+ = max(pe, 0), pe- = max(-pe, 0)), duties d_up = (tr + mean pe+) fref, d_dn = (tr + mean pe-) fref; with ls (the low-spur configuration) the down leg is on for max(tr + pe-, W) a period (W the DAC's en, 2 or 4 Tvco), d_dn = mean max(tr + pe-, W) fref (pump_on_times, pump_si_on), and d_up = (tr + mean pe+) fref is then about (pe0 + tr) fref; S_i = in2 ((d_up + d_dn) + (d_up^2 + d_dn^2) fc/f); S = (2 pi N / Icp)^2 S_i abs(G)^2 (with ls Icp is the up current, the loop's gain where it settles) | cp_in_a2_hz (one leg on), cp_flicker_corner_hz, pfd_reset_ps, the run's pe, the run's ls (dout[59]) |
 | DAC | on its pulse Tp a period (Tp = 2 Tvco; 4 Tvco with w4 = 1, the segmented quantizer's mode, taken from the runs' w4); white noise in proportion to the cells on, flicker (taken as common to a side's cells: a shared bias) with each side's duty squared: d_snk = Tp fref mean(code+)/63, d_src likewise; S_i = in2_fs ((d_snk + d_src) + (d_snk^2 + d_src^2) fc/f); S likewise | dac_in_a2_hz (full scale), dac_flicker_corner_hz, the run's codes; none with cancellation off |
 | modulator | q_err[k] = q_pump[k] + q_dac[k] - Icp (pe[k] - E[k] Tvco): the period's whole charge in the run less the loop's linear answer to the ring's timing error (without the run's pump charge: I(E) E[k] Tvco + q_dac[k], Iup for E > 0, Idn for E < 0); t_eq[k] = q_err[k] / Icp; S_t = Welch PSD of t_eq at fs = fref; S = (2 pi f0)^2 S_t abs(G)^2 | the run's pe, E, pump and DAC charge per period after lock |
 
@@ -1027,6 +1110,45 @@ source/sink asymmetry of pump and DAC together (at ss the DAC's full scale is 24
 sunk, the pump 100.1 against 101.3 uA at the lock point), which one gain trim cannot take out and which is
 not shaped (abs(E) is white-like in band), plus the 6-bit requantization (about 0.007 of Icp Tvco rms).
 
+### The low-spur configuration (`--lowspur on`)
+
+With ls (CTRL bit 7; the runs' own dout[59], which must follow --lowspur, else the estimate fails) the pump's dn leg
+is held on for the DAC's en, W = 2 Tvco (MASH) or 4 Tvco (quantizer) every period, and the loop settles at pe0 =
+W I_dn / I_up - tr with every edge late. The estimate counts it where it acts:
+- the pump's noise duty: the up leg on for tr + pe (about pe0 + tr, the run's own pe), the down leg for
+  max(tr + pe-, W), about W (against tr each in the plain loop): white noise with d_up + d_dn, flicker with d_up^2 +
+  d_dn^2 (PeriodSeries::ls_dn_s, noise.h pump_on_times and pump_si_on);
+- the loop's gain: the up current (the slope of the pump's charge where it settles) in place of the mean Icp, in the
+  loop's transfer, the linear answer of the modulator's charge and its t_eq;
+- the reference spur: the down pulse [pe, pe + max(tr, W)] in place of [pe, pe + tr] (model/spur.h ref_spur).
+The modulator's own charge needs no change: the run's pump charge is the closed loop's, with the held dn in it; the
+series' period then runs from 0.5 ns before its reference edge to 3.5 ns after it (model/loop.h Series), since with
+the quantizer the pulses end up to 3.1 ns after the reference edge, past ref's fall where the plain loop's period ends
+(cut there, the quantizer's modulator part read 5.10 ps at tt, 16.4, against 1.35 ps). The linear loop's
+bandwidth_mhz and phase_margin_deg (model/linear.h) still take the mean Icp (within 0.1% of I_up at the fits' lock
+points).
+
+Figures on the committed fits (`build/kcsim --fit F --fcw 16.4 --dac-mismatch 0.05 --cal on --noise [--modulator sq]
+--lowspur off|on`, kcsim built here from 01c5e08, on the logic of 07d8cc9, 2026-12-22; jitter in ps,
+10 kHz .. 125 MHz):
+
+| corner | mode | jitter_ps plain / ls | pump plain / ls | modulator on plain / ls | cancel_gain_db plain / ls | ref_spur_dbc plain / ls |
+|---|---|---|---|---|---|---|
+| tt | MASH | 1.377 / 2.049 | 0.717 / 1.678 | 0.527 / 0.532 | 12.41 / 9.21 | -68.2 / **-35.2** |
+| ss | MASH | 1.516 / 2.045 | 0.748 / 1.565 | 0.519 / 0.519 | 10.31 / 7.92 | -71.9 / **-38.8** |
+| ff | MASH | 1.265 / 1.983 | 0.652 / 1.657 | 0.506 / 0.516 | 12.84 / 9.33 | -65.7 / **-32.8** |
+| tt | quantizer | 1.784 / 2.943 | 0.780 / 2.376 | 1.173 / 1.349 | 30.43 / 26.18 | -60.5 / **-24.1** |
+| ss | quantizer | 1.833 / 2.822 | 0.791 / 2.215 | 1.087 / 1.228 | 29.90 / 26.30 | -64.3 / **-27.5** |
+| ff | quantizer | 1.659 / 2.918 | 0.717 / 2.335 | 1.109 / 1.435 | 30.70 / 25.90 | -58.1 / **-22.0** |
+
+The jitter in ls stays far inside the row's 16 ps; the pump's part grows 2.1 to 3.3 times (its down leg on for W, 2 or
+4 Tvco, against tr: white noise with the duty, its flicker with the duty squared). The reference spur is the cost that
+matters: with ls the up pulse [0, pe + tr] and the held down pulse [pe, pe + W] are each 0.4 to 1.3 ns of about 100 uA
+and no longer overlap, so their fundamentals at 250 MHz do not cancel: -35.2 / -38.8 / -32.8 dBc with the MASH
+(the ref_spur row's -35 dBc missed at tt, by 0.2 dB, and at ff) and -24.1 / -27.5 / -22.0 dBc with the quantizer, from
+-58 to -72 dBc in the plain loop (an estimate: the pulses' fundamental through the filter's |Z(fref)| and Kvco,
+model/spur.h ref_spur; the transistor loop would show it as the control's 250 MHz ripple).
+
 ### The segmented quantizer's mode (`--modulator sq`)
 
 The same estimate, with the runs in the segmented quantizer's mode (CTRL bit 6; the issue "The segmented
@@ -1123,16 +1245,19 @@ costs about 30 us a reference period. So `--spur-set F` runs for each word of th
 run's flags: --time-us, --dac-mismatch, --cal, --seed) in each mode (--spur-modes mash,sq) and cancellation
 (--spur-cancel on,off), and at its end (RunConfig::at_end) the same Verilated logic runs on with only its divider
 clock stepped (the reference domain frozen: trim, offset and band as calibrated), --spur-periods periods
-(default 2^21); each period's m, d, sgn, csel and w4 recorded. E[k+1] = E[k] + m_k - (NINT + FRAC/65536),
+(default 2^21); each period's m, d, sgn, csel, w4 and ls recorded (ls: the logic's dout[59]; it must follow the mode's CTRL ls at every edge, else the run fails). E[k+1] = E[k] + m_k - (NINT + FRAC/65536),
 anchored so that csel = (E >= 0) at every edge (the least multiple of 2^-16 that does it), and every code checked
 against it (floor(63 E / s + u) for a u in [0, 1), s = 2 with w4; 0 with cancellation off): a record that
 disagrees fails the run. Then, per pump case:
 
     pe[k] = pe0 + Tvco (E[k] - mean E)
-    q_pump(pe) = I_up (pe + tr) - I_dn tr (pe >= 0),  I_up tr - I_dn (tr - pe) (pe < 0)
+    q_pump(pe) = I_up (pe + tr) - I_dn max(tr, W) (pe >= 0),  I_up tr - I_dn max(tr - pe, W) (pe < 0)
+    W = 0 (the plain loop), (w4 ? 4 : 2) Tvco with ls[k] (the logic's dout[59]: the pump's dn held for the DAC's en)
     q_dac[k] = I_dac(|code|, sgn, trim, vc) (w4 ? 4 : 2) Tvco          (model/dac.h)
-    pe0: mean(q_pump + q_dac) = 0 (Newton in a bracket; q is increasing in pe0)
+    pe0: mean(q_pump + q_dac) = 0 (Newton in a bracket, bisection where the slope is zero: q is non-decreasing in
+         pe0, flat for -(W - tr) < pe < 0 with ls); with ls pe0 is about W I_dn / I_up - tr and every pe > 0
     q_err = q_pump + q_dac - Icp (pe - E Tvco),  t_eq = q_err / Icp,  S_phi = (2 pi f0)^2 S_t |G|^2
+    (with ls Icp = I_up: the loop's gain where it settles, every edge late)
 
 (model/noise.h modulator_charge and the modulator path of the noise estimate), Welch over --spur-segment
 (default 2^20: 238 Hz bins, 3 segments of the default record) and the search. Pump cases (--spur-pump nominal,3sigma): the fit's currents at the lock voltage;
@@ -1144,7 +1269,8 @@ Output: a comment and a line a case,
     spur_case = WORD NINT FRAC MODE CANCEL PUMP KIND F_HZ DBC BOUND_DBC LINES PE0_PS
 
 (KIND line or bound; DBC the line's level or the bound), and the worst over the set per mode and cancellation:
-frac_spur_dbc (mash, on), frac_spur_sq_dbc (sq, on), frac_spur_off_dbc, frac_spur_sq_off_dbc, each with
+frac_spur_dbc (mash, on), frac_spur_sq_dbc (sq, on: the quantizer in ls), frac_spur_lin_dbc (lin, on: the MASH in
+ls), frac_spur_sq_plain_dbc (sq-plain, on), and with cancellation off the same with _off (frac_spur_off_dbc, ...), each with
 _worst_word, _worst_frac, _worst_hz, _worst_pump (0 nominal, 1 3sigma), _is_line (1 a line, 0 a bound) and
 _words: the largest of (the line's level where one stands, else the bound) over the words and pump cases; equal
 levels, the first. `--spur-part I/N` runs the words with index % N = I and prints only the cases;
