@@ -15,6 +15,14 @@
 // help: the source is clocked by the same ref). All other flops run on ref's FALLING edge and read
 // cmp_r, so trim, eq and os change half a period away from the PFD's rising edge, where the pump
 // and the DAC act. A decision read at fall k is the comparator's evaluation at fall k-1.
+// With ls (CTRL's ls, the low-spur configuration, quasi-static) the pump's held dn pulse and the DAC's pulse
+// end up to 3.1 ns after ref's rise (kc_divmon's header: t_div + 4 Tvco with t_div up to 6 Tvco - tr after
+// the reference edge, the quantizer at 3.2 GHz), after the fall where the comparator evaluated: it would
+// read cala - calb with part of that period's charge still to come, a part that moves with E. So with
+// ls = 1 the comparator evaluates on ref's RISING edge (kc_cmp's ls), 0.9 ns or more after the last pulse
+// of the period, and every flop here reads cmp_q itself (cmp_v), launched at the rise and held for a
+// period: at the next fall, 2 ns after the launch and 2 ns before the next change, again a synchronous
+// path with about 2 ns each side. A decision read at fall k is then the evaluation at the rise before it.
 // rst_n: the reference domain's reset (clears the calibration: it restarts after pll_en rises).
 //
 // Two enables from kc_seq (both 0 with the calibration off):
@@ -103,6 +111,7 @@ module kc_gaincal (
     input  logic       run_os,
     input  logic       run,
     input  logic       cmp_q,
+    input  logic       ls,
     input  logic [7:0] sig_cnt,
     input  logic       nosig_in,
     input  logic       os_skip,
@@ -132,11 +141,13 @@ module kc_gaincal (
     localparam logic [1:0] U_DUMP = 2'd0, U_STEP = 2'd1, U_INT = 2'd2, U_BIAS = 2'd3;
 
     // Comparator decision: sampled on ref's rising edge (see the header).
-    logic cmp_r;
+    logic cmp_r, cmp_v;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) cmp_r <= 1'b0;
         else        cmp_r <= cmp_q;
     end
+    // the decision every falling-edge flop reads: cmp_r, or with ls the comparator's q itself (see the header)
+    assign cmp_v = ls ? cmp_q : cmp_r;
 
     logic [1:0]  sub;
     logic [15:0] n;
@@ -180,7 +191,7 @@ module kc_gaincal (
     assign mlen   = 17'd1 << wlg;
     assign qstart = mlen - (mlen >> 2);
     assign in_q   = ({1'b0, n} >= qstart);
-    assign vfin   = vcnt + (cmp_r ? 16'sd1 : -16'sd1);
+    assign vfin   = vcnt + (cmp_v ? 16'sd1 : -16'sd1);
 
     // The offset's share of a window's vote: bias x (M/4) / 2^(oslen_lg-1) = bias x 2^(wlg-1-oslen_lg).
     logic signed [5:0]  bsh;
@@ -228,8 +239,8 @@ module kc_gaincal (
 
     // Decision at a window's end: q = 1 asks the trim up.
     logic up;
-    assign up = vote ? ((vmarg > 0) || ((vmarg == 0) && cmp_r))
-              : maj3 ? ((hist[1] & hist[0]) | (hist[1] & cmp_r) | (hist[0] & cmp_r)) : cmp_r;
+    assign up = vote ? ((vmarg > 0) || ((vmarg == 0) && cmp_v))
+              : maj3 ? ((hist[1] & hist[0]) | (hist[1] & cmp_v) | (hist[0] & cmp_v)) : cmp_v;
 
     // The signal of the window: edges with |E| >= 1/8 counted over its integration (this period's
     // included), against M/4.
@@ -257,7 +268,7 @@ module kc_gaincal (
 
     // Offset step against the decision, saturated to -31..+31.
     logic signed [5:0] os_mv;
-    assign os_mv = cmp_r ? ((os_code == -6'sd31) ? os_code : os_code - 6'sd1)
+    assign os_mv = cmp_v ? ((os_code == -6'sd31) ? os_code : os_code - 6'sd1)
                          : ((os_code ==  6'sd31) ? os_code : os_code + 6'sd1);
 
     // Mean of the offset codes over the second half of the steps (the steps at odd n with
@@ -378,7 +389,7 @@ module kc_gaincal (
                         end else n <= n + 16'd1;
                     end
                     default: begin  // U_INT: integrate, eq = 0
-                        hist <= {hist[0], cmp_r};
+                        hist <= {hist[0], cmp_v};
                         sacc <= sacc_nx;
                         if (in_q) vcnt <= vfin;
                         if (n == lim(wlg)) begin

@@ -442,6 +442,7 @@ module kc_logic (
         .run_os    (cal_os_run),
         .run       (cal_run),
         .cmp_q     (cmp_q),
+        .ls        (ls),
         .sig_cnt   (sig_cnt),
         .nosig_in  (~cancel_en),
         .os_skip   (os_ovr_en),

@@ -83,6 +83,12 @@ private:
     bool dac_half_a_ = true;
     int pending_code_ = 0;
     bool cmp_next_ = false;
+    // the comparator's evaluation now: it samples cala - calb with the logic's offset code; q follows its delay later
+    void cmp_sample() {
+        const LogicOut& o = logic_.out();
+        cmp_next_ = cmp_.decide(filt_.vd_cal(), o.os, o.oss);
+        tev_[CMP_OUT] = t_ + cmp_.delay();
+    }
     // modulator error of the next divider edge (running sum, model/README.md)
     double e_next_ = 0;
     // records
@@ -218,6 +224,9 @@ void Sim::on_event(int e) {
         logic_.set_ref(true);
         sync();
         if (pfd_.ref_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
+        // with ls (the low-spur configuration) the comparator evaluates here, on ref's rising edge, where the
+        // period's held dn pulse and DAC pulse (up to 3.1 ns after the rise) are over (kc_gaincal's header)
+        if (logic_.out().ls) cmp_sample();
         if (cfg_.readback) st_hist_[n_hist_++ % st_hist_.size()] = pin_status(logic_.out());
         if (cfg_.record) {
             const LogicOut& o = logic_.out();
@@ -248,9 +257,7 @@ void Sim::on_event(int e) {
         }
         logic_.set_ref(false);
         sync();
-        const LogicOut& o = logic_.out();
-        cmp_next_ = cmp_.decide(filt_.vd_cal(), o.os, o.oss);  // samples cala - calb now
-        tev_[CMP_OUT] = t_ + cmp_.delay();
+        if (!logic_.out().ls) cmp_sample();  // the plain loop: the comparator evaluates on ref's falling edge
         break;
     }
     case CMP_OUT:

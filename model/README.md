@@ -178,7 +178,9 @@ Every equation is also written where it is coded.
   Jacobi decomposition per switch state), the modes obey z(τ) = e^(-λτ) z(0) + b τ φ1(λτ), and vc and
   its integral are sums over the modes. This is exact for constant currents: charge is conserved to
   rounding.
-- **Comparator.** It samples vd = v(cala) - v(calb) at the reference's falling edge. q = [polarity
+- **Comparator.** It samples vd = v(cala) - v(calb) at the reference's falling edge, or with the logic's ls
+  (dout[59], the low-spur configuration) at its rising edge, where that period's held dn and DAC pulses are over
+  (kc_gaincal's header; the logic then reads q itself at the next fall). q = [polarity
   (vd + v_off + (oss ? +1 : -1) os cmp_os_lsb_mv + n) > 0], with v_off = cmp_offset_mv or
   `--cmp-offset-mv`, and n a seeded gaussian of cmp_noise_mv rms. q is set cmp_delay_ps later and held
   until the next decision.
