@@ -94,9 +94,11 @@ set_output_delay -clock clk_div -min 0 $div_outputs
 # band, trim, eq, eqb, hold, holdb, os, oss, lock, cal_done, cal_fail, lol, state (dout[35:14] and
 # dout[41:37]): launched on ref's falling edge, for the ring, the DAC, the loop filter, the comparator
 # and the SoC; they must settle before ref's next rising edge (the PFD's edge) with 200 ps to spare.
+# With CTRL's ls, eq and eqb come from a flop on ref's rising edge (kc_logic eq_r), timed here the same way;
+# ls (dout[59], kc_pfd's dn stretch) is CTRL's ls and not hold, hold's flop on ref's fall.
 set ref_outputs [get_ports {dout[14] dout[15] dout[16] dout[17] dout[18] dout[19] dout[20] dout[21]
   dout[22] dout[23] dout[24] dout[25] dout[26] dout[27] dout[28] dout[29] dout[30] dout[31] dout[32]
-  dout[33] dout[34] dout[35] dout[37] dout[38] dout[39] dout[40] dout[41]}]
+  dout[33] dout[34] dout[35] dout[37] dout[38] dout[39] dout[40] dout[41] dout[59]}]
 set_output_delay -clock clk_ref -max 200 $ref_outputs
 set_output_delay -clock clk_ref -min 0 $ref_outputs
 
@@ -104,10 +106,9 @@ set_output_delay -clock clk_ref -min 0 $ref_outputs
 # (dout[57:42]): the register block's read data, a flop on cfg_clk's rising edge, for the SoC's bus, which
 # takes it at the next rising edge: the same 20% of the period. w4 (dout[58]): CTRL's sq, a register flop
 # (cfg_clk domain) straight to kc_div's w4, quasi-static (written only while EN = 0, the divider domain then
-# in reset): timed with these, the same 20% of the cfg_clk period. ls (dout[59]): CTRL's ls, the same kind (to
-# kc_pfd's ls).
+# in reset): timed with these, the same 20% of the cfg_clk period.
 set cfg_outputs [get_ports {dout[36] dout[42] dout[43] dout[44] dout[45] dout[46] dout[47] dout[48] dout[49]
-  dout[50] dout[51] dout[52] dout[53] dout[54] dout[55] dout[56] dout[57] dout[58] dout[59]}]
+  dout[50] dout[51] dout[52] dout[53] dout[54] dout[55] dout[56] dout[57] dout[58]}]
 set_output_delay -clock cfg_clk -max [expr {0.2 * $cfg_clk_period}] $cfg_outputs
 set_output_delay -clock cfg_clk -min 0 $cfg_outputs
 

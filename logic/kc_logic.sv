@@ -14,7 +14,7 @@
 //   [36] cfg_err  [37] lol  [41:38] state  [57:42] cfg_rdata (read data, cfg_clk domain)
 //   [58] w4 (= CTRL's sq: kc_div holds the DAC's en for 4 VCO periods instead of 2, the DAC's full scale
 //   doubled for the segmented quantizer's running sum in (-2, +2))
-//   [59] ls (= CTRL's ls, bit 7: the low-spur configuration; kc_pfd stretches its dn pulse to the DAC's en,
+//   [59] ls (= CTRL's ls, bit 7, while hold = 0: the low-spur configuration; kc_pfd stretches its dn pulse to the DAC's en,
 //   so that the loop settles with the divider edge 2 (MASH) or 4 (segmented quantizer) VCO periods less the
 //   PFD's reset overlap after the reference edge, and the pump never crosses its up/down kink; kc_divmon's
 //   phase window moves with it)
@@ -480,7 +480,24 @@ module kc_logic (
     wire [4:0] os_neg = 5'd0 - os_t[4:0];
     wire [4:0] os  = os_t[5] ? ((os_t == 6'b100000) ? 5'd31 : os_neg) : os_t[4:0];
     wire       oss = ~os_t[5] & (os_t != 6'd0);
-    wire       eq  = eq_c & ~manual;
+    wire       eq_f = eq_c & ~manual;
+    // With ls the period's held dn pulse and the DAC's pulse run up to 3.1 ns after ref's rise, past the fall
+    // where eq_c changes: a dump that began or ended at the fall would split that period's charge (about
+    // 100 fC each way against a window's residual of a few hundred fC at 5% gain error) between the joined
+    // and the separate halves (the model's calibration wandered by up to 3 trim steps at 12.8 that way). So
+    // with ls eq is taken again on ref's rising edge (eq_r), where every pulse of the period is over and the
+    // next up pulse starts only after the PFD's delay (about 33 ps at tt); with ls = 0 eq is eq_f as before.
+    logic      eq_r;
+    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) eq_r <= 1'b0;
+        else            eq_r <= eq_f;
+    end
+    wire       eq  = ls ? eq_r : eq_f;
+    // the pin ls (dout[59], kc_pfd's dn stretch): CTRL's ls, but not while hold = 1: during the band search the
+    // halves are held at vmid, and the held dn pulses (I_dn W a divider cycle, about 25 uA on average) would
+    // pull them about 37 mV below it (through lf_hold_ohm), so that the search would weigh each band at another
+    // voltage than the plain loop's
+    wire       ls_pin = ls & ~hold;
 
     // ---------------- status for the register block: snapshot on request (reference side) ----------------
     // kc_regs flips sreq_t (cfg_clk); u_sreq_sync (2 flops on ref falling) passes it; at the fall where its
@@ -522,6 +539,6 @@ module kc_logic (
         end
     end
 
-    assign dout = {ls, sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
+    assign dout = {ls_pin, sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
                    trim, band, cselb, csel, sgn, d, m};
 endmodule
