@@ -83,6 +83,15 @@ private:
     bool dac_half_a_ = true;
     int pending_code_ = 0;
     bool cmp_next_ = false;
+    // the record's charges of the period that has its reference edge last in t_ref (pump, DAC, mean voltage)
+    void close_period_charges() {
+        if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
+            s_.q_pump.push_back(q_pump_acc_);
+            s_.q_dac.push_back(q_dac_acc_);
+            s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
+            q_pump_acc_ = q_dac_acc_ = ivr_acc_ = t_acc_ = 0;
+        }
+    }
     // the comparator's evaluation now: it samples cala - calb with the logic's offset code; q follows its delay later
     void cmp_sample() {
         const LogicOut& o = logic_.out();
@@ -221,6 +230,10 @@ void Sim::on_event(int e) {
     switch (e) {
     case REF_RISE: {
         tev_[REF_RISE] = next_rise();
+        // with ls every pulse of divider edge k lies in [t_ref(k), t_ref(k) + 3.1 ns) (the divider's edge 0.2 to
+        // 1.9 ns after the reference's, its held dn and DAC pulses after it): period k's charges are those from
+        // its rising edge to the next, so they are closed here (in the plain loop at the fall below)
+        if (logic_.out().ls) close_period_charges();
         logic_.set_ref(true);
         sync();
         if (pfd_.ref_edge(t_)) tev_[PFD_RESET] = pfd_.reset_time();
@@ -249,12 +262,7 @@ void Sim::on_event(int e) {
         tev_[REF_FALL] = next_fall();
         // period k's charges: from the fall before its rising edge to the fall after it, so that every
         // pulse of divider edge k (early or late by less than Tref/2) counts in period k
-        if (cfg_.record && s_.q_pump.size() < s_.t_ref.size()) {
-            s_.q_pump.push_back(q_pump_acc_);
-            s_.q_dac.push_back(q_dac_acc_);
-            s_.vc_avg.push_back(t_acc_ > 0 ? ivr_acc_ / t_acc_ : filt_.vr());
-            q_pump_acc_ = q_dac_acc_ = ivr_acc_ = t_acc_ = 0;
-        }
+        if (!logic_.out().ls) close_period_charges();
         logic_.set_ref(false);
         sync();
         if (!logic_.out().ls) cmp_sample();  // the plain loop: the comparator evaluates on ref's falling edge
