@@ -123,6 +123,7 @@ private:
     double next_fall() { return if_ < pre_fall_.size() ? pre_fall_[if_++] : per0_ + (jf_++ + 0.5) / kFref; }
     Figures figures(double t_end);
     std::array<long, 64> hist_snk_{}, hist_src_{}, hist_all_snk_{}, hist_all_src_{};
+    double g_scale_ = 1;  // with ls: the run's g over the tables' (above, where g is made)
     double gain(int trim, double v, bool locked_codes) const;
     double t_en_ = 0;
     double t_cal_fail_ = -1;
@@ -531,6 +532,33 @@ Result Sim::run() {
     }
     s_.g.resize(n);
     for (size_t k = 0; k < n; ++k) s_.g[k] = gain(s_.trim[k], s_.vc[k], true);
+    // With ls the tables' g misses what the run's charges show (docs/failures/ls-g-truth-at-vc.md): the up pulse,
+    // about pe0 long, runs before the divider's edge and speeds the ring up while it runs, so the edge comes
+    // earlier the larger E is (d(pe)/dE = 0.977 to 0.980 Tvco at 12.8, tt and ff), and it lifts its half while it
+    // runs (I_up falls with the voltage). So with ls the truth is the run's own: over the locked periods of the
+    // last quarter, g_run = -(slope of q_dac on E) / (slope of q_pump on E) (least squares: the DAC's charge
+    // against the pump's for the same E), and every period's g is the tables' times g_run over the tables' mean
+    // there. Fewer than 256 such periods: the tables' g as it is.
+    if (logic_.out().ls) {
+        const size_t q0 = n - std::max<size_t>(1, n / 4);
+        double se = 0, see = 0, sp = 0, sep = 0, sd = 0, sed = 0, sg = 0;
+        long m = 0;
+        for (size_t k = q0; k < n; ++k)
+            if (s_.lock[k] && std::isfinite(s_.E[k]) && k < s_.q_pump.size()) {
+                const double e = s_.E[k];
+                se += e; see += e * e; sp += s_.q_pump[k]; sep += e * s_.q_pump[k];
+                sd += s_.q_dac[k]; sed += e * s_.q_dac[k]; sg += s_.g[k]; ++m;
+            }
+        const double var = m ? see - se * se / m : 0;
+        if (m >= 256 && var > 0) {
+            const double b_pump = (sep - se * sp / m) / var, b_dac = (sed - se * sd / m) / var;
+            if (b_pump > 0 && sg > 0) {
+                const double c = (-b_dac / b_pump) / (sg / m);
+                for (size_t k = 0; k < n; ++k) s_.g[k] *= c;
+                g_scale_ = c;
+            }
+        }
+    }
     r.fig = [&] { Figures f = figures(t_end);
         if (cfg_.readback) {
             f.readback = true;
@@ -689,7 +717,7 @@ Figures Sim::figures(double t_end) {
     }
     double best = 1e9;
     for (int t = 0; t < 32; ++t) {
-        double g = gain(t, f.vc_lock_v, true);
+        double g = gain(t, f.vc_lock_v, true) * g_scale_;  // with ls the run's scale (where g is made)
         if (std::isnan(fit_.dac_trim_ratio[t])) f.trim_known = false;  // the step subset: trim 16 alone is known
         if (std::fabs(g - 1) < best) { best = std::fabs(g - 1); f.trim_best = t; f.g_best = g; }
     }

@@ -758,6 +758,34 @@ void test_lowspur_loop() {
     check(std::fabs(qon) < 0.05 * (n / 4) * pump.i_dn(v) * 2 * tvco, "lowspur: the pump's mean charge still near zero (the loop holds it)");
 }
 
+// With ls the gain ratio g is the run's own (model/loop.cpp, where g is made; docs/failures/ls-g-truth-at-vc.md): over
+// the locked periods of the last quarter, minus the slope of q_dac on E over the slope of q_pump on E. Computed here
+// again from the run's series, independently: the mean g there must be that ratio (a sign slip gives about -1, a
+// ratio upside down 1/g); and after the calibration from a 5% preset it must be within 2% of 1.
+void test_lowspur_gain_truth() {
+    kc::Fit f = example();
+    kc::RunConfig c;
+    c.fcw = 16.4; c.time_us = 40; c.cal = true; c.dac_mismatch = 0.05; c.ls = true;
+    kc::Result r = kc::run_case(f, c);
+    check(r.ok && r.fig.lock && r.fig.cal_done, "lowspur g: the cold start locks and calibrates");
+    if (!r.ok) return;
+    const auto& s = r.s;
+    const size_t n = s.t_ref.size(), q0 = n - std::max<size_t>(1, n / 4);
+    double se = 0, see = 0, sp = 0, sep = 0, sd = 0, sed = 0, sg = 0;
+    long m = 0;
+    for (size_t k = q0; k < n; ++k)
+        if (s.lock[k] && std::isfinite(s.E[k]) && k < s.q_pump.size()) {
+            const double e = s.E[k];
+            se += e; see += e * e; sp += s.q_pump[k]; sep += e * s.q_pump[k]; sd += s.q_dac[k]; sed += e * s.q_dac[k];
+            sg += s.g[k]; ++m;
+        }
+    check(m > 1000, "lowspur g: locked periods in the last quarter");
+    if (m <= 1000) return;
+    const double var = see - se * se / m, ratio = -((sed - se * sd / m) / var) / ((sep - se * sp / m) / var);
+    check_near(sg / m, ratio, 1e-9, "lowspur g: the mean g is the run's own DAC/pump charge ratio for E");
+    check_near(sg / m, 1.0, 0.02, "lowspur g: calibrated within 2%");
+}
+
 // The logic bench's independent figures (model/benchfig.h), on hand-made inputs with known answers
 void test_benchfig() {
     namespace bf = kc::benchfig;
@@ -1015,7 +1043,7 @@ int main(int argc, char** argv) {
         else if (a == "--kcsim") kcsim = argv[i + 1];
     }
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
-                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop, test_lowspur_loop,
+                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop, test_lowspur_loop, test_lowspur_gain_truth,
                                       test_benchfig, test_loop_bench_figures, test_grid,
                                       test_word_change_run, test_osdrift_run, test_ring_noise_db, test_fork_map};
     for (auto& s : suites) {
