@@ -36,6 +36,34 @@ std::vector<char> good_periods(const std::vector<double>& t_rise, const std::vec
     return good;
 }
 
+std::vector<char> good_periods_ls(const std::vector<double>& t_rise, const std::vector<double>& div_fall,
+                                  const std::vector<double>& div_rise, double tref, int ph_lag) {
+    std::vector<char> good(t_rise.size(), 0);
+    auto high = [&](double t) {  // ref high at t: the last reference rise at or before t is less than tref/2 earlier
+        auto it = std::upper_bound(t_rise.begin(), t_rise.end(), t);
+        if (it == t_rise.begin()) return false;
+        return t < *(it - 1) + 0.5 * tref;
+    };
+    auto rise_of = [&](double tf, double& tr) {  // the last divo rise at or before the fall tf
+        auto it = std::upper_bound(div_rise.begin(), div_rise.end(), tf);
+        if (it == div_rise.begin()) return false;
+        tr = *(it - 1);
+        return true;
+    };
+    size_t j = 0;
+    for (size_t k = 0; k < t_rise.size(); ++k) {
+        const double lo = t_rise[k] - tref, hi = t_rise[k];  // (lo, hi]
+        while (j < div_fall.size() && div_fall[j] <= lo) ++j;
+        size_t i = j;
+        while (i < div_fall.size() && div_fall[i] <= hi) ++i;
+        const long count = static_cast<long>(i) - static_cast<long>(j);
+        const long iph = static_cast<long>(i) - 1 - ph_lag;
+        double tr = 0;
+        good[k] = count == 1 && iph >= 0 && rise_of(div_fall[static_cast<size_t>(iph)], tr) && high(tr);
+    }
+    return good;
+}
+
 int run_ending(const std::vector<char>& good, long k_end, long k_first) {
     if (k_end < 0 || k_end >= static_cast<long>(good.size())) return 0;
     int run = 0;

@@ -22,6 +22,13 @@ double mean_freq_hz(double t0, double phi0, double t1, double phi1);
 // period.
 std::vector<char> good_periods(const std::vector<double>& t_rise, const std::vector<double>& div_fall, double tref,
                                int ph_lag);
+// The same rule with CTRL's ls (the low-spur configuration, kc_logic's capture flops on the reference's rising
+// edge and kc_divmon's phase sample at divo's rising edge): period k runs from rising edge k - 1 to rising edge k,
+// (t_rise[k] - tref, t_rise[k]]; it is GOOD when exactly one falling edge of divo lies in it and the reference was
+// high at the divo RISING edge of the cycle whose fall is ph_lag falls before the period's last (the last divo
+// rise at or before that fall; the window [t_ref, t_ref + Tref/2)). div_fall and div_rise in time order.
+std::vector<char> good_periods_ls(const std::vector<double>& t_rise, const std::vector<double>& div_fall,
+                                  const std::vector<double>& div_rise, double tref, int ph_lag);
 
 // The number of consecutive good periods ending at period k_end (0 if k_end is bad or out of range), not
 // counting any period below k_first (the lock detector's run starts no earlier than its clear is released).

@@ -759,7 +759,11 @@ void Sim::bench_figures(Figures& f) const {
         // Its phase flag is kc_divmon's second flop: the previous divider edge's (ph_lag 1).
         // So the last period it judged is kl - 4; after CLOSE is entered (state 4 first seen at rise kc, the
         // clear released at falling edge kc - 1), the first it judges is kc - 2.
-        const std::vector<char> good = benchfig::good_periods(s_.t_ref, div_fall_t_, tref, 1);
+        // With ls the count and the flag are captured at the reference's rising edges, with the same latency
+        // (kc_logic's u_gray_cap, u_ph_cap), and the flag is ref's level at divo's rise (benchfig::good_periods_ls).
+        const std::vector<char> good = cfg_.ls
+                                           ? benchfig::good_periods_ls(s_.t_ref, div_fall_t_, div_t_, tref, 1)
+                                           : benchfig::good_periods(s_.t_ref, div_fall_t_, tref, 1);
         f.lock_run = benchfig::run_ending(good, kl - 4, kc < 0 ? 0 : kc - 2);
     }
     // requantizer: E of each divider edge from R3 on (E = 0 there: the logic's contract), code - 63 E over the
@@ -824,7 +828,9 @@ void Sim::bench_figures(Figures& f) const {
             const long a0 = ks + wait - 2, a1 = ks + wait + W - 2;
             const int b = s_.band[static_cast<size_t>(ks)];
             if (a0 < 1 || a1 >= static_cast<long>(n) || b < 0 || b >= ring_.bands()) continue;
-            const double lo = s_.t_ref[static_cast<size_t>(a0 - 1)] + 0.5 * tref, hi = s_.t_ref[static_cast<size_t>(a1 - 1)] + 0.5 * tref;
+            // with ls the count is captured at the rise before each of those falls (kc_logic's u_gray_cap)
+            const double sh = cfg_.ls ? 0.0 : 0.5 * tref;
+            const double lo = s_.t_ref[static_cast<size_t>(a0 - 1)] + sh, hi = s_.t_ref[static_cast<size_t>(a1 - 1)] + sh;
             long cnt = 0;
             for (double tf : div_fall_t_) cnt += tf > lo && tf <= hi;
             fh[static_cast<size_t>(b)] = static_cast<double>(cnt) * fcw * kFref / static_cast<double>(W);

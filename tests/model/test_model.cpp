@@ -808,6 +808,21 @@ void test_benchfig() {
     std::vector<char> g1 = bf::good_periods(rise, fall, T, 1);
     std::vector<char> want1 = {0, 1, 0, 0, 1, 1, 1, 1};
     check(g1 == want1, "benchfig: good periods with kc_divmon's one-edge lag of the phase flag");
+    // with ls: period k is (4k - 4, 4k] ns and the flag is ref's level at the divo RISE of the flagged cycle.
+    // Rises (divo) 4 VCO periods (1 ns here) before each fall: period 1 (0, 4]: falls 1.0, 3.0 -> two: bad;
+    // 2 (4, 8]: none: bad; 3 (8, 12]: 8.5, 9.5: bad; 4 (12, 16]: 16.0 (its rise 15.0: ref low, 14..16) -> ph_lag 0
+    // bad; 5 (16, 20]: none; 6 (20, 24]: 21.0 (rise 20.0: high) good; 7 (24, 28]: 24.5 (rise 23.5: low), 27.0 two:
+    // bad. ph_lag 0: {0, 0, 0, 0, 0, 0, 1, 0}. The plain rule on the same edges marks 4 and 5 good, not 6's.
+    std::vector<double> drise;
+    for (double tf : fall) drise.push_back(tf - 1e-9);
+    std::vector<char> gl = bf::good_periods_ls(rise, fall, drise, T, 0);
+    std::vector<char> wantl = {0, 0, 0, 0, 0, 0, 1, 0};
+    check(gl == wantl, "benchfig: good periods with ls (windows between rises, the flag at divo's rise)");
+    // the fall in the reference's low half (6..8 ns) in both: period 2 of a second set, fall 6.5; its rise at 6.2
+    // (low) -> bad with ls; at 4.5 instead (high, 4..6) -> good: the flag is the rise's, not the fall's
+    std::vector<double> f2 = {6.5e-9}, r2a = {6.2e-9}, r2b = {4.5e-9};
+    check(bf::good_periods_ls(rise, f2, r2a, T, 0)[2] == 0 && bf::good_periods_ls(rise, f2, r2b, T, 0)[2] == 1,
+          "benchfig: with ls the flag is ref's level at divo's rise");
     check(bf::run_ending(g0, 6, 0) == 3 && bf::run_ending(g0, 6, 5) == 2 && bf::run_ending(g0, 7, 0) == 0 &&
           bf::run_ending(g0, 9, 0) == 0 && bf::run_ending(g0, -1, 0) == 0, "benchfig: run_ending (from k_first, bad end, out of range)");
     // requantizer: errors +0.25, -0.75, +0.5 -> bias 0, max 0.75; a +0.3 offset -> +0.3 (its sign), an edge
