@@ -782,6 +782,34 @@ void test_lowspur_loop() {
     }
 }
 
+// With ls the gain ratio g is the run's own (model/loop.cpp, where g is made; docs/failures/ls-g-truth-at-vc.md): over
+// the locked periods of the last quarter, minus the slope of q_dac on E over the slope of q_pump on E. Computed here
+// again from the run's series, independently: the mean g there must be that ratio (a sign slip gives about -1, a
+// ratio upside down 1/g); and after the calibration from a 5% preset it must be within 2% of 1.
+void test_lowspur_gain_truth() {
+    kc::Fit f = example();
+    kc::RunConfig c;
+    c.fcw = 16.4; c.time_us = 40; c.cal = true; c.dac_mismatch = 0.05; c.ls = true;
+    kc::Result r = kc::run_case(f, c);
+    check(r.ok && r.fig.lock && r.fig.cal_done, "lowspur g: the cold start locks and calibrates");
+    if (!r.ok) return;
+    const auto& s = r.s;
+    const size_t n = s.t_ref.size(), q0 = n - std::max<size_t>(1, n / 4);
+    double se = 0, see = 0, sp = 0, sep = 0, sd = 0, sed = 0, sg = 0;
+    long m = 0;
+    for (size_t k = q0; k < n; ++k)
+        if (s.lock[k] && std::isfinite(s.E[k]) && k < s.q_pump.size()) {
+            const double e = s.E[k];
+            se += e; see += e * e; sp += s.q_pump[k]; sep += e * s.q_pump[k]; sd += s.q_dac[k]; sed += e * s.q_dac[k];
+            sg += s.g[k]; ++m;
+        }
+    check(m > 1000, "lowspur g: locked periods in the last quarter");
+    if (m <= 1000) return;
+    const double var = see - se * se / m, ratio = -((sed - se * sd / m) / var) / ((sep - se * sp / m) / var);
+    check_near(sg / m, ratio, 1e-9, "lowspur g: the mean g is the run's own DAC/pump charge ratio for E");
+    check_near(sg / m, 1.0, 0.02, "lowspur g: calibrated within 2%");
+}
+
 // The logic bench's independent figures (model/benchfig.h), on hand-made inputs with known answers
 void test_benchfig() {
     namespace bf = kc::benchfig;
@@ -804,6 +832,21 @@ void test_benchfig() {
     std::vector<char> g1 = bf::good_periods(rise, fall, T, 1);
     std::vector<char> want1 = {0, 1, 0, 0, 1, 1, 1, 1};
     check(g1 == want1, "benchfig: good periods with kc_divmon's one-edge lag of the phase flag");
+    // with ls: period k is (4k - 4, 4k] ns and the flag is ref's level at the divo RISE of the flagged cycle.
+    // Rises (divo) 4 VCO periods (1 ns here) before each fall: period 1 (0, 4]: falls 1.0, 3.0 -> two: bad;
+    // 2 (4, 8]: none: bad; 3 (8, 12]: 8.5, 9.5: bad; 4 (12, 16]: 16.0 (its rise 15.0: ref low, 14..16) -> ph_lag 0
+    // bad; 5 (16, 20]: none; 6 (20, 24]: 21.0 (rise 20.0: high) good; 7 (24, 28]: 24.5 (rise 23.5: low), 27.0 two:
+    // bad. ph_lag 0: {0, 0, 0, 0, 0, 0, 1, 0}. The plain rule on the same edges marks 4 and 5 good, not 6's.
+    std::vector<double> drise;
+    for (double tf : fall) drise.push_back(tf - 1e-9);
+    std::vector<char> gl = bf::good_periods_ls(rise, fall, drise, T, 0);
+    std::vector<char> wantl = {0, 0, 0, 0, 0, 0, 1, 0};
+    check(gl == wantl, "benchfig: good periods with ls (windows between rises, the flag at divo's rise)");
+    // the fall in the reference's low half (6..8 ns) in both: period 2 of a second set, fall 6.5; its rise at 6.2
+    // (low) -> bad with ls; at 4.5 instead (high, 4..6) -> good: the flag is the rise's, not the fall's
+    std::vector<double> f2 = {6.5e-9}, r2a = {6.2e-9}, r2b = {4.5e-9};
+    check(bf::good_periods_ls(rise, f2, r2a, T, 0)[2] == 0 && bf::good_periods_ls(rise, f2, r2b, T, 0)[2] == 1,
+          "benchfig: with ls the flag is ref's level at divo's rise");
     check(bf::run_ending(g0, 6, 0) == 3 && bf::run_ending(g0, 6, 5) == 2 && bf::run_ending(g0, 7, 0) == 0 &&
           bf::run_ending(g0, 9, 0) == 0 && bf::run_ending(g0, -1, 0) == 0, "benchfig: run_ending (from k_first, bad end, out of range)");
     // requantizer: errors +0.25, -0.75, +0.5 -> bias 0, max 0.75; a +0.3 offset -> +0.3 (its sign), an edge
@@ -1039,7 +1082,7 @@ int main(int argc, char** argv) {
         else if (a == "--kcsim") kcsim = argv[i + 1];
     }
     std::function<void()> suites[] = {test_fit_reader, test_table_ring, test_filter, test_divider, test_pfd,
-                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop, test_lowspur_loop,
+                                      test_dac, test_gain_ratio, test_comparator, test_linear, test_cli, test_loop, test_lowspur_loop, test_lowspur_gain_truth,
                                       test_benchfig, test_loop_bench_figures, test_grid,
                                       test_word_change_run, test_osdrift_run, test_ring_noise_db, test_fork_map};
     for (auto& s : suites) {
