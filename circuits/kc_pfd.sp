@@ -80,7 +80,7 @@
 *   0.38 / -0.08 / 1.13 ps); reset_ps 44.9 / 64.1 / 32.7; q_centre_ratio 1.008 / 1.012 / 1.011.
 .param aj=1.19e-15
 .param cw={0.15f*wirescale*cspread}
-.subckt kc_pfd ref div up upb dn dnb vdd vss
+.subckt kc_pfd ref div up upb dn dnb en ls vdd vss
 * ---- input buffers
 Nbr1p refb ref  vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Nbr1n refb ref  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
@@ -124,32 +124,48 @@ Nr2p  rb2  r1   vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nr2n  rb2  r1   vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nr5p  rst  rb2  vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Nr5n  rst  rb2  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-* ---- up drivers: two inverters to up, pass gate + inverter to upb
-Nua1p ua1  qu   vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nua1n ua1  qu   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nua2p up   ua1  vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nua2n up   ua1  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nutgn ub1  vdd  qu  vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nutgp ub1  vss  qu  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nub2p upb  ub1  vdd vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nub2n upb  ub1  vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nuk1p up   upb  vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nuk1n up   upb  vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nuk2p upb  up   vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nuk2n upb  up   vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-* ---- dn drivers: two inverters to dn, pass gate + inverter to dnb
-Nda1p da1  qd   vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nda1n da1  qd   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nda2p dn   da1  vdd vdd pmos_rvt l=20n nfin=11 asej={11*aj} adej={11*aj}
-Nda2n dn   da1  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Ndtgn db1  vdd  qd  vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Ndtgp db1  vss  qd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Ndb2p dnb  db1  vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Ndb2n dnb  db1  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Ndk1p dn   dnb  vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Ndk1n dn   dnb  vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Ndk2p dnb  dn   vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Ndk2n dnb  dn   vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+* ---- the low-spur gate: g = en AND ls (NAND, then an inverter that drives the dn NORs' second inputs)
+Ngna1p gb   en   vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ngna2p gb   ls   vdd vdd pmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ngna1n gb   en   gn0 vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ngna2n gn0  ls   vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ngi1p  g    gb   vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Ngi1n  g    gb   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+* ---- up drivers: NOR(qu, vss) then an inverter to up, pass gate + NOR(ub1, vss) to upb (the dn drivers'
+*      gates, their second input tied to vss: the same stages, loads and delays as dn's)
+Nua1pa ua1s vss  vdd vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+Nua1pb ua1  qu   ua1s vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+Nua1n  ua1  qu   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nua1nb ua1  vss  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nua2p  up   ua1  vdd vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nua2n  up   ua1  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nutgn  ub1  vdd  qu  vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nutgp  ub1  vss  qu  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nub2pa ub2s vss  vdd vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nub2pb upb  ub1  ub2s vdd pmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Nub2n  upb  ub1  vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nub2nb upb  vss  vss vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nuk1p  up   upb  vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nuk1n  up   upb  vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nuk2p  upb  up   vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nuk2n  upb  up   vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+* ---- dn drivers: NOR(qd, g) then an inverter to dn = qd OR g, pass gate + NOR(db1, g) to dnb = NOT(qd OR g)
+Nda1pa da1s g    vdd vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+Nda1pb da1  qd   da1s vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+Nda1n  da1  qd   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nda1nb da1  g    vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Nda2p  dn   da1  vdd vdd pmos_rvt l=20n nfin=11 asej={11*aj} adej={11*aj}
+Nda2n  dn   da1  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Ndtgn  db1  vdd  qd  vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Ndtgp  db1  vss  qd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Ndb2pa db2s g    vdd vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+Ndb2pb dnb  db1  db2s vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+Ndb2n  dnb  db1  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Ndb2nb dnb  g    vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
+Ndk1p  dn   dnb  vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ndk1n  dn   dnb  vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ndk2p  dnb  dn   vdd vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ndk2n  dnb  dn   vss vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 * ---- wire loads on local nets
 Cw_refb refb vss {cw}
 Cw_cku  cku  vss {cw}
@@ -174,4 +190,11 @@ Cw_ua1  ua1  vss {cw}
 Cw_ub1  ub1  vss {cw}
 Cw_da1  da1  vss {cw}
 Cw_db1  db1  vss {cw}
+Cw_ua1s ua1s vss {cw}
+Cw_ub2s ub2s vss {cw}
+Cw_da1s da1s vss {cw}
+Cw_db2s db2s vss {cw}
+Cw_gb   gb   vss {cw}
+Cw_gn0  gn0  vss {cw}
+Cw_g    g    vss {cw}
 .ends kc_pfd

@@ -16,11 +16,11 @@
 *   write 1 data 0000000000000111, addr 0010;  write 2 data 0111101100110101, addr 0011;
 *   write 3 data 0000000000000001, addr 1000
 * Bit order: d_cosim element 0 of the input vector is din[26] (the MSB), the last is din[0];
-* element 0 of the output vector is dout[58], the last is dout[0] (see logic/README.md). dout[58] (w4,
-* CTRL's sq, 0 here: the MASH 1-1) and dout[57:42] (the register block's read data) go to digital nodes
-* w4, r15..r0 that nothing reads. d_cosim does not check the list's length against the library's ports: a
-* list one short shifts every output by a bit (a run with the 58-element list of the logic before w4 read
-* m = 8, 24 for 16, 17).
+* element 0 of the output vector is dout[59], the last is dout[0] (see logic/README.md). dout[59] (ls,
+* CTRL's low-spur bit, 0 here), dout[58] (w4, CTRL's sq, 0 here: the MASH 1-1) and dout[57:42] (the register
+* block's read data) go to digital nodes ls, w4, r15..r0 that nothing reads. d_cosim does not check the list's
+* length against the library's ports: a list one short shifts every output by a bit (a run with the 58-element
+* list of the logic before w4 read m = 8, 24 for 16, 17).
 * m, d, sgn, csel at each rising edge R0..R19 after pll_en rises are printed as "mK = value" ...,
 * to be compared with the Verilator bench (run.sh); unstable_edges counts edges where m or d
 * differ between 0.5 ns before and 0.9 ns after the edge (must be 0); band, trim, os, oss, state,
@@ -52,7 +52,7 @@ Alo lo pulldown
 Alogic [ dwc lo dwb dwb dwb dwb lo dwb dwb lo lo dwb dwb lo dwab dwa dwabc
 *      a2 a1   a0   we   cfg_clk cmp_q pll_en rst_n ref divo
 + lo dwab dwb dwe dcck lo dpllen drstn dref dclk ]
-+ [ w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++ [ ls w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 +   s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
 +   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
 .model kclogic d_cosim simulation="./kc_logic.so" delay=10p

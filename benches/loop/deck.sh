@@ -150,11 +150,15 @@ deck_setup() {
   # quantizer, whose pipeline of eight stages takes eight more divider steps to its first output (logic/README.md,
   # kc_segq's header: R11 is modulated edge 0). In both the reference meets every reset cycle's edge and the
   # step starts at the first modulated edge, R$nreset.
+  # With sq the loop runs in the low-spur configuration (CTRL bit 7 ls, docs/registers.md "CTRL.ls"): CTRL = 253
+  # (ls | 125), kc_pfd's dn held on while kc_div's DAC pulse en is high (kc_pfd's header), so the loop settles at a
+  # phase pe_ls (deck_ls_pe, below) with the reference first, not at pe ~ 0; the MASH's bench stays plain (ls = 0).
   case ${modulator:-mash} in
-    mash) ctrl=61 nreset=3 sq_note="" ;;
-    sq)   ctrl=125 nreset=11 sq_note=", the segmented quantizer (CTRL bit 6)" ;;
+    mash) ctrl=61 nreset=3 sq_note="" ls_on=0 ;;
+    sq)   ctrl=253 nreset=11 sq_note=", the segmented quantizer (CTRL bit 6) in the low-spur configuration (CTRL bit 7 ls)" ls_on=1 ;;
     *) fail "the modulator must be mash or sq, got '$modulator'" ;;
   esac
+  pe_ls=0                              # the low-spur operating phase (s), set by deck_ls_pe with ls = 1
   # The open-loop twin's own divider edges, in both modes: R0..R2 (ntwin = 3; the twin runs to 1.5 ns past R2);
   # R3..R$nreset are extrapolated, R(k) = R2 + (k - 2)(R2 - R1) (deck_preset). The twin's ring is held at V0 by a
   # source, so its divider edges are periodic: in CI's run of 1f3ead5 at tt (loop_sq, whose twin then ran to
@@ -163,9 +167,13 @@ deck_setup() {
   # twin of the same deck at tt (by hand, 2026-12-21): 11.7 ns, 3,398 steps, 91 s, and R0..R2 and the start's
   # charge the same to every printed digit as that long twin's (R11 0.12 ps later than its R10 + (R10 - R9)).
   ntwin=3
-  # w4 (the DAC pulse's length, dout[58] = the sq field) from the logic when its output vector has it
-  grep -Eq 'output +(wire|logic) +\[58:0\] +dout' "$root/logic/kc_logic.sv" && logic_w4=1 || logic_w4=0
+  # w4 (the DAC pulse's length, dout[58] = the sq field) and ls (dout[59], the low-spur bit) from the logic when its
+  # output vector has them: 59 bits ([58:0]) w4, 60 bits ([59:0]) ls and w4
+  logic_w4=0 logic_ls=0
+  if grep -Eq 'output +(wire|logic) +\[59:0\] +dout' "$root/logic/kc_logic.sv"; then logic_w4=1 logic_ls=1
+  elif grep -Eq 'output +(wire|logic) +\[58:0\] +dout' "$root/logic/kc_logic.sv"; then logic_w4=1; fi
   [ "${modulator:-mash}" = mash ] || [ $logic_w4 = 1 ] || fail "the logic has no w4 (dout[58]): no segmented quantizer mode"
+  [ "$ls_on" = 0 ] || [ $logic_ls = 1 ] || fail "the logic has no ls (dout[59]): no low-spur configuration"
   fref=250e6
   nfrac=$(awk -v n=$nint -v f=$frac 'BEGIN { printf "%.9f", n + f / 65536 }')
   ftarget=$(awk -v n=$nfrac -v r=$fref 'BEGIN { printf "%.9e", n * r }')
@@ -316,16 +324,17 @@ state_ic() {
 # and divider start exactly as in the loop.
 #
 # The logic's interface (logic/README.md): din[26:0] = cfg_addr[3] cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk
-# cmp_q pll_en rst_n ref divo, dout[58:0] = w4 cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
-# os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (w4, the CTRL field sq, to kc_div;
-# a logic of 58 outputs, before the segmented quantizer, leaves w4 at 0 V from a source; cfg_rdata, the register block's
+# cmp_q pll_en rst_n ref divo, dout[59:0] = ls w4 cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
+# os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (ls, CTRL bit 7, to kc_analog's ls
+# (kc_pfd); w4, the CTRL field sq, to kc_div; a logic of 59 outputs, before the low-spur bit, leaves ls at 0 V from
+# a source, and one of 58, before the segmented quantizer, w4 too; cfg_rdata, the register block's
 # read data, goes to digital nodes rd15..rd0 that nothing reads). rst_n rises at 3 ps (power-on reset: the
 # registers' reset values), then five register writes on cfg_clk (high from 30 + 80 i to 50 + 80 i ps, i = 0..4; data,
 # address and cfg_we held from 20 ps before its rise to 20 ps after its fall; every level lasts at least 20 ps,
 # four or more of the largest time step, so that no time step can pass over a pulse: with 4 ps pulses, a 4.8 ps
 # largest step missed a write at ss and left the logic out of manual mode, its hold switches on):
 # FRAC = frac, NINT = nint, CTRL = cancel_en | manual | band, trim and
-# os overrides (61: no calibration; 125 with sq, the segmented quantizer), OVR = band | trim << 4 (os 0), and last EN (address 8) = 1, the enable that
+# os overrides (61: no calibration; 253 with sq, the segmented quantizer in the low-spur configuration), OVR = band | trim << 4 (os 0), and last EN (address 8) = 1, the enable that
 # closes the configuration (docs/registers.md; ends at 370 ps, before pll_en's rise). So the logic holds
 # m = nint, d = 0, csel = 1, band and trim from the overrides, hold = 0, eq = 0 (manual mode) from about 0.35 ns on; pll_en then
 # rises where the old reset rose (300 ps before R0), and R0..R2 carry m = nint, R3 is modulated edge 0.
@@ -381,6 +390,8 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     echo "Ain [$ins] [$(for n in $ins; do printf 'l_%s ' "$n"; done)] lg_in"
     local lo=$logic_outs_new la=$logic_analog_new
     if [ $logic_w4 = 1 ]; then lo="w4 $lo" la="w4 $la"; else echo "Vw4 w4 0 0"; fi
+    # ls = dout[59], element 0 of the 60-bit list (a list one short shifts every bit: benches/cosim/smoke.cir)
+    if [ $logic_ls = 1 ]; then lo="ls $lo" la="ls $la"; else echo "Vls ls 0 0"; fi
     louts=$(for n in $lo; do printf 'l_%s ' "$n"; done)
     echo "Alogic [$(for n in $ins; do printf 'l_%s ' "$n"; done)] [$louts] lg_logic"
     echo "Aout [$(for n in $la; do printf 'l_%s ' "$n"; done)] [$la] lg_out"
@@ -623,6 +634,7 @@ deck_preset() {
   done
   local guess="${redge[*]}"
   rm -f pre_[a-h].txt                                  # every vector of every point: large, and used up
+  deck_ls_pe                                           # the low-spur operating phase (0 with ls = 0)
   deck_loop 0 twin
   # R0..R2 (R0..R(ntwin - 1)) from the twin, every interval nint VCO periods; R(k) = R2 + (k - 2)(R2 - R1) for
   # k = 3..nreset (with the MASH R3 alone: R2 + (R2 - R1))
@@ -667,12 +679,45 @@ deck_preset() {
   pump_ic="" pump_tread=""
   if [ -n "$pump_ic_nodes" ]; then
     pump_tread=$(awk -v a=${redge[0]} -v c=${redge[ntwin - 1]} 'BEGIN { printf "%.6e", c - a }')
-    awk -v t=$pump_tread -v b=${redge[ntwin - 2]} -v c=${redge[ntwin - 1]} -v q=$tcharge 'BEGIN { exit !(t > b + 0.5e-9 && t < c - 0.1e-9 && t > q) }' \
+    # (with ls = 1 the pump's pulse of R1 lasts until about R1 + W, kc_div's en, and R2's starts pe_ls before R2)
+    awk -v t=$pump_tread -v b=${redge[ntwin - 2]} -v c=${redge[ntwin - 1]} -v q=$tcharge -v w=$ls_w -v l=$pe_ls \
+      'BEGIN { m = w + 0.2e-9; if (m < 0.5e-9) m = 0.5e-9; exit !(t > b + m && t < c - 0.1e-9 - l && t > q) }' \
       || fail "the twin's pump state at R$((ntwin - 1)) - R0 ($pump_tread s) is not between R$((ntwin - 2))'s pulse and R$((ntwin - 1))"
     pump_ic=$(pump_start_ic twin.txt $tcharge $pump_tread "$pump_ic_nodes") \
       || fail "the twin run (twin.txt) has no pump nodes ($pump_ic_nodes) at 0, $tcharge and $pump_tread s"
   fi
   echo "preset: band $band, $log; V0 = $v0 V, f(V0) = $fc GHz, Kvco = $kvco GHz/V; snapshot at $tsnap s of the last search run (pre_$last); divider edges R0..R$((ntwin - 1)) at ${redge[*]:0:ntwin} s (the loop's open-loop twin), $(if [ $ntwin = $nreset ]; then echo "R$nreset at ${redge[nreset]} s (R2 + (R2 - R1))"; else echo "R$ntwin..R$nreset at ${redge[*]:ntwin} s (R2 + (k - 2)(R2 - R1))"; fi); the first guess $guess; the start's charge on the filter nodes lfa lfb za zb cala calb at $tcharge s of the twin (V): $filt_dev; $(if [ -n "$pump_ic" ]; then echo "the pump's floating nodes from the twin at $pump_tread s (R$((ntwin - 1)) - R0) less their jump to $tcharge s: $pump_ic"; else echo "no floating pump nodes (a behavioural pump)"; fi)" > preset.txt
+}
+
+# deck_ls_pe: with ls = 1 (the low-spur configuration, the bench loop_sq), the phase pe_ls (s) at which the loop
+# settles, reference first: kc_pfd's dn held for kc_div's en (W = 4 VCO periods with w4 = 1) makes the charge a
+# period I_up (pe + tr) - I_dn W, zero at pe_ls = W I_dn / I_up - tr (kc_pfd's header). From this bench's own fit:
+# the pump's up and dn currents at V0 (cp_vc_v, cp_iup_ua, cp_idn_ua, linear between the table's voltages) and the
+# PFD's reset overlap tr (pfd_reset_ps, the fit's plain-PFD deck at the lock point); W = 4 Tvco of the word (kc_div's
+# en with w4 = 1 lasts 4.02 VCO periods at tt: kc_div's header; the bench takes 4). The model's step mode in ls
+# (the model helper's kcsim --lowspur) was not on this branch: this formula stands in for it. The start puts
+# every reset cycle's reference edge pe_ls before its divider edge and R3's pe_ls + pe0 before it, so that the
+# loop meets its operating point in the reset cycles and the clean 20 ps step at R3 (deck_loop). ls_w is W (s), for
+# the pump start's window (deck_preset). Sets pe_ls = 0 and ls_w = 0 with ls = 0.
+deck_ls_pe() {
+  pe_ls=0 ls_w=0 ls_note=""
+  [ "$ls_on" = 1 ] || return 0
+  [ -n "${fit_file:-}" ] && [ -s "$fit_file" ] || fail "the low-spur start needs the bench's fit (deck_band)"
+  local fv out
+  fv() { sed -n "s/^$1 = //p" "$fit_file" | head -n 1; }
+  out=$(awk -v vs="$(fv cp_vc_v)" -v up="$(fv cp_iup_ua)" -v dn="$(fv cp_idn_ua)" -v tr="$(fv pfd_reset_ps)" -v v=$v0 \
+            -v nf=$nfrac -v fr=$fref 'BEGIN {
+    n = split(vs, x, " "); if (split(up, u, " ") != n || split(dn, d, " ") != n || n < 2 || tr !~ /^[-+0-9.eE]+$/) exit 1
+    for (i = 1; i < n && x[i + 1] < v; i++); if (v < x[1]) i = 1; if (i >= n) i = n - 1
+    a = (v - x[i]) / (x[i + 1] - x[i]); iu = u[i] + a * (u[i + 1] - u[i]); id = d[i] + a * (d[i + 1] - d[i])
+    if (!(iu > 0 && id > 0 && tr > 0)) exit 1
+    w = 4 / (nf * fr); p = w * id / iu - tr * 1e-12
+    if (!(p > 0 && p < 2e-9)) exit 1
+    printf "%.6e %.6e %.4f %.4f %.3f", p, w, iu, id, tr }') \
+    || fail "no low-spur operating phase from the fit (cp_vc_v, cp_iup_ua, cp_idn_ua, pfd_reset_ps in $fit_file)"
+  read -r pe_ls ls_w ls_iu ls_id ls_tr <<< "$out"
+  ls_note="pe_ls = W I_dn / I_up - tr = $(awk -v w=$ls_w 'BEGIN { printf "%.2f", w * 1e12 }') ps x $ls_id / $ls_iu uA - $ls_tr ps = $(awk -v p=$pe_ls 'BEGIN { printf "%.2f", p * 1e12 }') ps (the fit at V0 = $v0 V)"
+  echo "$ls_note" > ls_pe.txt
 }
 
 # ---- step 2: the loop
@@ -690,9 +735,11 @@ deck_loop() {
   local cycles=$1 twin=${2:-} n s deck=loop.sp inst=kc_analog pre=""
   local k pulses=""
   trst=$(awk -v t=${redge[0]} 'BEGIN { printf "%.6e", t - 300e-12 }')
-  tref3=$(awk -v t=${redge[nreset]} -v p=$pe0 'BEGIN { printf "%.6e", t - p }')
-  awk -v r=$trst -v a=${redge[0]} 'BEGIN { exit !(r > 0.3e-9 && a > 1e-9) }' \
-    || fail "no room for the reset and the first reference edge before R0 (R0 ${redge[0]} s)"
+  # the reference meets each reset cycle's divider edge pe_ls before it (0 in the plain loop, the low-spur operating
+  # phase with ls = 1: deck_ls_pe), and R3's pe_ls + pe0 before it
+  tref3=$(awk -v t=${redge[nreset]} -v p=$pe0 -v l=$pe_ls 'BEGIN { printf "%.6e", t - p - l }')
+  awk -v r=$trst -v a=${redge[0]} -v l=$pe_ls 'BEGIN { exit !(r > 0.3e-9 && a > 1e-9 && a - l > 0.5e-9) }' \
+    || fail "no room for the reset and the first reference edge before R0 (R0 ${redge[0]} s, the reference pe_ls = $pe_ls s before it)"
   tstop=$(awk -v t=$tref3 -v n=$cycles 'BEGIN { printf "%.6e", t + n * 4e-9 - 0.5e-9 }')
   if [ "$twin" = twin ]; then
     deck=twin.sp inst=kc_analog_twin pre="vtw vtw "
@@ -716,11 +763,18 @@ deck_loop() {
     for n in ring div buf cp pfd; do echo "Vs_$n vdd_$n 0 {vdd}"; done
     echo "* the SoC's 10 uA bias current, drawn from the pump's line"
     echo "Iiref vdd_cp iref 10u"
+    local rk rks=""
     for ((k = 0; k < nreset; k++)); do
-      pulses="$pulses${pulses:+ + }tanh($s*(time - ${redge[k]})) - tanh($s*(time - ${redge[k]} - 2n))"
+      rk=$(awk -v t=${redge[k]} -v l=$pe_ls 'BEGIN { printf "%.6e", t - l }'); rks="$rks${rks:+ }$rk"
+      pulses="$pulses${pulses:+ + }tanh($s*(time - $rk)) - tanh($s*(time - $rk - 2n))"
     done
-    echo "* the reference clock from the SoC: rising through vdd/2 at $(for ((k = 0; k < nreset; k++)); do printf '%sR%d' "$([ $k = 0 ] || echo ', ')" $k; done) (${redge[*]:0:nreset} s: zero phase error in the"
-    echo "* reset cycles), then at $tref3 s + k * 4 ns (250 MHz, 20 ps before R$nreset); smooth edges, no corners"
+    if [ "$ls_on" = 1 ]; then
+      echo "* the reference clock from the SoC: rising through vdd/2 pe_ls = $pe_ls s before $(for ((k = 0; k < nreset; k++)); do printf '%sR%d' "$([ $k = 0 ] || echo ', ')" $k; done) (at $rks s: the"
+      echo "* low-spur operating phase in the reset cycles), then at $tref3 s + k * 4 ns (250 MHz, pe_ls + 20 ps before R$nreset); smooth edges"
+    else
+      echo "* the reference clock from the SoC: rising through vdd/2 at $(for ((k = 0; k < nreset; k++)); do printf '%sR%d' "$([ $k = 0 ] || echo ', ')" $k; done) (${redge[*]:0:nreset} s: zero phase error in the"
+      echo "* reset cycles), then at $tref3 s + k * 4 ns (250 MHz, 20 ps before R$nreset); smooth edges, no corners"
+    fi
     echo "Bref ref 0 V = (time < $tref3 - 1n ? {vdd}*0.5*($pulses) : {vdd}*0.5*(1 + tanh(30*sin(6.283185307179586*250e6*(time - $tref3)))))"
     # kc_analog's ports (docs/blocks.md): with the filter's switches and the comparator's trim (eq, eqb, hold,
     # holdb, os0..os4, oss) when its subcircuit has them, all from the logic (manual mode: eq = 0, hold = 0, os 0)
@@ -729,6 +783,12 @@ deck_loop() {
       [ "$logic_if" = new ] || fail "kc_analog has the switch and trim ports: the logic must be the new one (KC_LOGIC_IF)"
       ctl="eq eqb hold holdb os0 os1 os2 os3 os4 oss"
     fi
+    # ls (the low-spur configuration, kc_analog's port after oss) from the logic's dout[59] when kc_analog has it
+    if grep -qw ls <<< "$(sed -n '/^\.subckt kc_analog/,/^[^+.]/p' "$dir/kc_analog.sp")"; then
+      [ -n "$ctl" ] || fail "kc_analog has ls but not the switch and trim ports before it"
+      ctl="$ctl ls"
+    fi
+    [ "$ls_on" = 0 ] || [[ " $ctl " == *" ls "* ]] || fail "the low-spur configuration needs kc_analog's port ls"
     echo "xa ${pre}ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
     echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
     echo "Cload out 0 50f"
@@ -789,6 +849,10 @@ deck_run() {  # deck_run CYCLES: the preset, then the loop
 deck_figures() {  # deck_figures WINDOW [PATTERN]
   local out=figures.txt opt=(--series phase.csv)
   if [ -n "${2:-}" ]; then mv figures.txt figures_raw.txt; opt=(--pattern "$2"); fi
+  # With ls = 1 the loop holds pe - E Tvco at about pe_ls (deck_ls_pe; 930 ps or so at 4.1 GHz), not at 0: the
+  # no-slip test's 500 ps band is then taken above pe_ls, |pe - E Tvco| < pe_ls + 500 ps (kcmeas loop --slip-ps);
+  # the settling and frequency tests do not see a static offset
+  [ "$ls_on" = 0 ] || opt+=(--slip-ps "$(awk -v p=$pe_ls 'BEGIN { printf "%.1f", p * 1e12 + 500 }')")
   "$kcmeas" loop --wave loop.txt --ref 'v(ref)' --div 'v(divo)' --vth "$vth" \
     --fref $fref --nfrac "$nfrac" --window "$1" --vdd "$vdd" \
     --supply ring='i(vs_ring)' --supply divider='i(vs_div)' --supply buffer='i(vs_buf)' \

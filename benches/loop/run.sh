@@ -168,7 +168,11 @@ if [ -z "${KC_BEHAVIOURAL:-}" ]; then
     -v c2=$(awk -v c="$(fitv lf_c2_pf)" 'BEGIN { print c * 1e-12 }') -v rc=$(fitv lf_rc_ohm) \
     -v cc=$(awk -v c="$(fitv lf_cc_pf)" 'BEGIN { print c * 1e-12 }') -v fref=$fref -v nfrac=$nfrac -v pe0=$pe0 \
     -v n=$step_cycles e_tr.csv | { echo "k,t_ref_ns,pe_ps,E"; cat; } > linear.csv
-  "$kcmeas" step --tr phase_e.csv --model linear.csv --tr-first $nreset --model-first 0 --cycles "$step_cycles" --step-ps 20 \
+  # with ls = 1 the transistor's series less the low-spur operating phase pe_ls the start was set at (deck_ls_pe),
+  # so that the linear loop's step from 0 compares with the step about pe_ls
+  awk -F, -v l=$pe_ls 'BEGIN { OFS = "," } NR == 1 { for (i = 1; i <= NF; i++) if ($i == "pe_ps") c = i; print; next }
+    { $c = sprintf("%.4f", $c - l * 1e12); print }' phase_e.csv > phase_e_lin.csv
+  "$kcmeas" step --tr phase_e_lin.csv --model linear.csv --tr-first $nreset --model-first 0 --cycles "$step_cycles" --step-ps 20 \
     --nfrac "$nfrac" --fref $fref > linear_step.txt || fail "kcmeas step failed on the linear loop"
 fi
 
@@ -184,6 +188,16 @@ if [ -z "${KC_BEHAVIOURAL:-}" ]; then
     echo "# the model's step comparison: not run in the segmented quantizer's mode (the header)"
   fi
   echo "icp_ua = $(awk -v i=$icp 'BEGIN { printf "%.3f", i * 1e6 }')"
+fi
+if [ "$ls_on" = 1 ]; then
+  # the low-spur configuration: the operating phase the start was set at (deck_ls_pe, from the fit), and the phase
+  # error as measured (pe itself) over the lock window's last 20 cycles, which must stay above 0 at every edge
+  echo "ls = 1"
+  echo "ls_pe_start_ps = $(awk -v p=$pe_ls 'BEGIN { printf "%.2f", p * 1e12 }')"
+  awk -F, 'NR > 1 { pe[++n] = $3 } END { if (n < 20) exit 1; lo = pe[n]; hi = pe[n]
+    for (i = n - 19; i <= n; i++) { if (pe[i] < lo) lo = pe[i]; if (pe[i] > hi) hi = pe[i] }
+    printf "ls_raw_pe_min_ps = %.2f\nls_raw_pe_max_ps = %.2f\n", lo, hi }' phase_e.csv || fail "phase_e.csv has fewer than 20 cycles"
+  echo "# $ls_note"
 fi
 echo "band = $band"
 [ -z "$band_vlock" ] || echo "band_search_vc_lock_v = $band_vlock"

@@ -473,7 +473,7 @@ bench_pfd() {
       echo "* both filter halves at $vlf V"
       echo "Va lfa 0 $vlf"
       echo "Vb lfb 0 $vlf"
-      xinst xp kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd_pfd vss=0"
+      xinst xp kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb en=0 ls=0 vdd=vdd_pfd vss=0"
       xinst xc kc_cp "up=up upb=upb dn=dn dnb=dnb csel=csel cselb=cselb lfa=lfa lfb=lfb ibias=ibcp vdd=vdd_cp vss=0"
       for n in up upb dn dnb; do echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"; done
       # the PFD's flip-flops start in their reset state (kc_pfd's header; benches/pfdcp does the same)

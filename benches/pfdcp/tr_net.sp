@@ -21,7 +21,7 @@ Vcs  csel  0 {vdd}
 Vcsb cselb 0 0
 Va lfa 0 0.35
 Vb lfb 0 0.35
-Xp ref div up upb dn dnb vdd_pfd 0 kc_pfd
+Xp ref div up upb dn dnb 0 0 vdd_pfd 0 kc_pfd
 Xc up upb dn dnb csel cselb lfa lfb ibcp vdd_cp 0 kc_cp
 * The PFD's flip-flops are latches (q held by a keeper), so the operating point has several
 * solutions (up or dn may power up high) and Newton failed to find one at ff. The bench starts

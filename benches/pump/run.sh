@@ -177,7 +177,7 @@ deck() {  # deck NAME NETLIST "DTS": ref rises at 2 + 4k ns, the divider at ref 
     echo "Vcsb cselb 0 0"
     echo "Va lfa 0 $vlock"
     echo "Vb lfb 0 $vlock"
-    xinst xpfd kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd_pfd vss=0" "$net"
+    xinst xpfd kc_pfd "ref=ref div=div up=up upb=upb dn=dn dnb=dnb en=0 ls=0 vdd=vdd_pfd vss=0" "$net"
     xinst xcp kc_cp "up=up upb=upb dn=dn dnb=dnb csel=csel cselb=cselb lfa=lfa lfb=lfb ibias=ibcp vdd=vdd_cp vss=0" "$net"
     # the PFD's flip-flops start in their reset state (kc_pfd's header)
     if awk 'BEGIN{IGNORECASE=1} /^\.subckt +kc_pfd/{on=1} on&&/^\.ends/{on=0} on&&/ yu /{f=1} END{exit !f}' "$net"; then

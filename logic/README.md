@@ -388,13 +388,13 @@ with rst_n = 0 applies every asynchronous reset (without it a domain whose reset
 sees an edge and its flops start at 0, not at their reset values).
 
 The vector elements in SPICE go **MSB first**: element 0 of the input list is din[26], the last
-is din[0]; element 0 of the output list is dout[58], the last is dout[0] (d_cosim does not check the
+is din[0]; element 0 of the output list is dout[59], the last is dout[0] (d_cosim does not check the
 list's length: a list one element short shifts every output by a bit). From
 benches/cosim/smoke.cir:
 
 ```
 Alogic [ a3 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  a2 a1 a0  we cfgclk cmpq pllen rstn ref divo ]
-+ [ w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++ [ ls w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 +   s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
 +   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
 .model kclogic d_cosim simulation="./kc_logic.so" delay=10p
@@ -412,7 +412,9 @@ FRAC and NINT at 16.4 needs only those three writes.
 
 - The presets are registers now: write OVR (addr 3: band_ovr [3:0], trim_ovr [8:4], os_ovr [14:9])
   first, then CTRL (addr 2: manual = 1 with cancel_en = 1: 5; with the segmented quantizer, sq = 1: 69,
-  and the deck's output list carries w4 = dout[58] to kc_div), and NINT/FRAC only for a word
+  and the deck's output list carries w4 = dout[58] to kc_div; with the low-spur configuration, ls = 1 (bit 7):
+  133 with the MASH, 197 with sq (the loop deck writes 253 = 125 | 128, with the band, trim and os overrides),
+  and the list's first element ls = dout[59] goes to kc_analog's ls), and NINT/FRAC only for a word
   other than 16.4 (their reset values), and last EN (addr 8) = 1, the enable (without it the
   sequencer stays in IDLE whatever pll_en does). band and trim follow the OVR write at once (one cfg_clk
   edge plus d_cosim's delay), so writes early in the run (for example cfg_clk edges 50 ps apart
