@@ -4,7 +4,10 @@
 *   ref       250 MHz reference (rising edge significant).
 *   div       divider output (rising edge significant; high for 4 VCO periods, about 1 ns).
 *   up, upb   up pulse (high while div lags ref) and its complement, crossing mid-rail together.
-*   dn, dnb   dn pulse (high while ref lags div) and its complement.
+*   dn, dnb   dn pulse (high while ref lags div, and with ls = 1 also while en is high) and its complement.
+*   en        kc_div's DAC pulse (rises with div's rising edge, high W = 2 VCO periods, 4 with w4 = 1).
+*   ls        the low-spur configuration (the logic's dout[59], CTRL bit 7; quasi-static): 1 holds dn on while en
+*             is high, 0 the plain tri-state PFD (en then does nothing). Benches of the plain PFD tie both low.
 *   vdd       vdd_pfd supply line; vss ground.
 *   Sign: E = t(div) - t(ref) > 0 (divider late) gives an up pulse E wider than the dn pulse.
 *
@@ -28,10 +31,26 @@
 *   within 0.8 / 1.2 / 1.1 % of the line's; benches/pump/run.sh, figures q_centre_ratio and
 *   q_fit_resid_max_fc, below). The overlap multiplies
 *   every up/dn current mismatch into a static phase offset, so it is kept short: 50 ps, not 91.
-*   Output drivers: up = two inverters from qu; upb = a pass gate (always on) and one inverter
-*   from qu, so both paths have two stages and the edges cross together; two minimum
-*   cross-coupled inverters (Nuk1/Nuk2) between up and upb pull the crossings onto each other.
-*   dn / dnb the same from qd.
+*   Output drivers: dn = NOR(qd, g) then an inverter, so dn = qd OR g; dnb = a pass gate (always on)
+*   from qd, then NOR(db1, g), so dnb = NOT(qd OR g): both paths have two stages and the edges cross
+*   together; two minimum cross-coupled inverters (Ndk1/Ndk2) between dn and dnb pull the crossings
+*   onto each other. up / upb the same from qu through the same gates with their second input tied to
+*   vss (its pmos always on, its nmos always off), so that at ls = 0 up and dn see the same stages,
+*   stacks, loads and delays.
+*   The low-spur gate: g = en AND ls (a NAND and an inverter), into the dn NORs' second inputs.
+*
+* The low-spur configuration (ls = 1; docs/registers.md "CTRL.ls")
+*   dn_out = qd OR (en AND ls), dnb its complement; the flip-flops and the reset are those of the plain
+*   PFD (rst = AND(qu, qd) as before), only the dn drivers are held on for en. For pe = t(div) - t(ref)
+*   > 0 (the reference first) the up pulse is pe + tr (tr the reset overlap) and dn lasts W from div's
+*   edge (en, W > tr), so the charge a period is
+*       Q(pe) = I_up (pe + tr) - I_dn W,
+*   a line in pe of slope I_up with no kink, zero at pe0 = W I_dn / I_up - tr (about 4 Tvco - tr = 930 ps
+*   at 4.1 GHz with the segmented quantizer's W = 4 Tvco, 2 Tvco - tr = 440 ps with the MASH's 2 Tvco).
+*   The loop settles there, and pe = pe0 + E Tvco (E in (-2, 2) for the quantizer, (-1, 1) for the MASH)
+*   stays above 0 at every edge: the pump never meets the plain PFD's up/dn kink at pe = 0. For pe < 0
+*   the dn pulse is max(|pe| + tr, W): Q flat at I_up tr - I_dn W out to |pe| = W - tr, a zone the locked
+*   loop never visits. The static offset pe0 is intended (the datasheet states it).
 *
 * Sizes and why
 *   All rvt (less leakage on the dynamic node x, which floats for up to 2 ns; the PFD has
@@ -59,15 +78,22 @@
 *   inverters between the NAND and Nr5 the overlap was 38 ps at tt and 28 ps at ff (no dead zone
 *   either, but less margin for the pump's current to settle); two l=20n inverters give 47 ps.
 *   Drivers: upb drives the pump's up switch (60 fins) and up its half-size dummy (30 fins); dn
-*   drives the dn switch (60 fins) and dnb its dummy (30 fins). The inverters that drive a
+*   drives the dn switch (60 fins) and dnb its dummy (30 fins). The stages that drive a
 *   switch have 8 fins and those that drive a dummy 6; the first stages (6 fins) and the pass
-*   gates (6 fins) make the two paths' delays match. The dn driver (Nda2p 11 fins, Nda2n 6 fins)
+*   gates (6 fins) make the two paths' delays match. Since the low-spur configuration the first stage
+*   of up and dn and the second of upb and dnb are NORs: each keeps the nmos of the inverter it replaced
+*   (6 or 8 fins, a second nmos of the same size in parallel for the second input) and has two pmos in
+*   series of twice the inverter's pmos fins (12 + 12, 16 + 16 on upb), so that its pull-up is as strong
+*   as the inverter's was; the second input's pmos sits at vdd, the signal's at the output. The NORs'
+*   larger pmos load qu, qd and ub1, db1 more (qu and qd alike): ref to up 33.3 -> 36.4 ps at tt (below).
+*   g: NAND(en, ls) 2 fins (a small load on kc_div's en, which drives the DAC), its inverter 6 fins
+*   into the two NORs' g inputs (36 fins of gate). The dn driver (Nda2p 11 fins, Nda2n 6 fins)
 *   is skewed against the up switch's (Nub2n / Nub2p 8 / 8): a pmos pulls up more weakly than an
 *   nmos pulls down, so with 8 / 8 on dn the dn switch turned on later and off earlier than the
 *   up switch and the static phase offset was -8.5 ps at tt; 8 / 8 gave -5.4, 10 / 6 -1.7,
 *   12 / 5 +0.8, 11 / 6 -1.1 ps (nominal, benches/pump/run.sh at tt with the redesigned pump).
 *   Cross-coupled keepers nfin=1: just enough to align the crossings without slowing the edges.
-*   Every local net carries the wire load cw. 62 transistors.
+*   Every local net carries the wire load cw. 76 transistors (62 before the low-spur configuration).
 *   Measured (schematic, ngspice; run here on the devices of commit bc98723, 2026-12-22; tt / ss / ff):
 *   benches/pfdcp/run.sh CORNER (pfdcp_gain.sp with kc_cp and kc_bias): reset_pulse_ps 45.8 / 65.7 / 33.2
 *   (48.0 / 68.4 / 35.1 with the former 3-fin 40 nm keepers, the same bench); skew up rising to upb

@@ -4,7 +4,7 @@
 #   cross-check reads its integrals with build/meas/kcmeas charge, built first
 CORNER ?= tt
 PUMP_BENCHES ?= default
-PUMP_DEPS := benches/pfdcp/run.sh benches/pfdcp/pump_dc.sp benches/pfdcp/pfdcp_gain.sp \
+PUMP_DEPS := benches/pfdcp/run.sh benches/pfdcp/ls.sh benches/pfdcp/pump_dc.sp benches/pfdcp/pfdcp_gain.sp \
              benches/pfdcp/pfdcp_q.sp benches/pfdcp/tr_net.sp benches/pfdcp/csel_inj.sp benches/pfdcp/pfdcp_freq.sp \
              circuits/kc_pfd.sp circuits/kc_cp.sp circuits/kc_bias.sp
 
@@ -27,3 +27,9 @@ pump-mc: $(PUMP_MC_DEPS) meas spiceinit
 .PHONY: sat-deck-test
 sat-deck-test:
 	bash tests/pump/test_sat_deck.sh
+
+# make pfdcp-ls-test: the tests of the low-spur check's figures (benches/pfdcp/ls.sh, ls_figures: known lines through
+#   kcmeas qlin, the worst width in both orders, inputs that must fail; tests/pfdcp/test_ls_figures.sh); part of make test
+.PHONY: pfdcp-ls-test
+pfdcp-ls-test:
+	bash tests/pfdcp/test_ls_figures.sh

@@ -34,7 +34,10 @@
 #     instant (zero phase error, so no pump charge: docs/failures/loop-start-charge-on-c2.md); the reference
 #     edge that meets R3, the first modulated divider edge, comes pe0 = 20 ps before it, and from there the
 #     reference runs at 250 MHz. So the loop starts at R3 locked in frequency, the filter at rest, with a clean
-#     20 ps phase step (divider late).
+#     20 ps phase step (divider late). With ls = 1 (loop_sq: the low-spur configuration) every one of those
+#     reference edges comes pe_ls earlier (deck_ls_pe: the loop's operating phase there, where the charge a period
+#     I_up (pe + tr) - I_dn W is zero), so the reset cycles meet the loop at its operating point and R3 (R11) at
+#     pe_ls + 20 ps.
 #  3. Figures: build/meas/kcmeas loop over the last cycles: the phase-error series and the figures as measured
 #     (figures_raw.txt), then with the modulator's pattern E * Tvco taken out of every cycle (figures.txt, which
 #     the bench prints, the raw ones beside it as raw_): locked (criterion in README.md), spe_mean_ps,

@@ -13,7 +13,10 @@
 #   gain  : pfdcp_gain.sp (gain, static phase offset, reset pulse, skew, power)
 #   sweep : pfdcp_q.sp at dt in {-300,-100,-30,-10,0,10,30,100,300} ps, each also read by
 #           build/meas/kcmeas charge (cross-check of the ngspice integral)
-#   all   : dc csel freq gain sweep (default at tt); ss and ff default to dc csel gain
+#   ls    : the low-spur configuration (benches/pfdcp/ls.sh): kc_pfd's en shaped as kc_div's DAC pulse, ls = 1,
+#           the charge a period against pe = 0 .. 7.5 VCO periods at 4.1 GHz for W = 4 and 2 VCO periods, and the
+#           plain PFD (ls = 0) over the same phases: ls_gain_ratio*, ls_pe0_ps_w4/_w2, ls_resid_max_fc*
+#   all   : dc csel freq gain sweep ls (default at tt); ss and ff default to dc csel gain ls
 # Environment: WIRESCALE (default 1), KCMEAS (default ROOT/build/meas/kcmeas), PUMP_OUT (the run folder,
 # default ROOT/build/pump/CORNER).
 set -eu
@@ -25,13 +28,13 @@ WIRESCALE=${WIRESCALE:-1}
 KCMEAS=${KCMEAS:-$ROOT/build/meas/kcmeas}
 export PDK_ROOT
 case "$CORNER" in
-  tt) DEFAULT="dc csel freq gain sweep" ;;
-  ss|ff) DEFAULT="dc csel gain" ;;
+  tt) DEFAULT="dc csel freq gain sweep ls" ;;
+  ss|ff) DEFAULT="dc csel gain ls" ;;
   *) echo "run.sh: unknown corner $CORNER" >&2; exit 2 ;;
 esac
 WHAT=${2:-default}
 [ "$WHAT" = default ] && WHAT=$DEFAULT
-[ "$WHAT" = all ] && WHAT="dc csel freq gain sweep"
+[ "$WHAT" = all ] && WHAT="dc csel freq gain sweep ls"
 OUT=${PUMP_OUT:-$ROOT/build/pump/$CORNER}
 mkdir -p "$OUT"
 cd "$OUT"
@@ -84,6 +87,10 @@ for w in $WHAT; do
           echo "run.sh: $KCMEAS not built; sweep figures from ngspice .meas only" >&2
         fi
       done ;;
+    ls)
+      # bash (ls.sh's functions), in this run folder: header.sp and .spiceinit as the other decks'
+      bash -c '. "$1/ls.sh" && ls_run "$2" "$3"' ls "$HERE" "$ROOT" "$KCMEAS" > ls.fig || { echo "run.sh: the ls check failed" >&2; exit 1; }
+      cat ls.fig >> results.txt ;;
     *) echo "run.sh: unknown bench $w" >&2; exit 2 ;;
   esac
 done
