@@ -94,7 +94,30 @@
 *   12 / 5 +0.8, 11 / 6 -1.1 ps (nominal, benches/pump/run.sh at tt with the redesigned pump).
 *   Cross-coupled keepers nfin=1: just enough to align the crossings without slowing the edges.
 *   Every local net carries the wire load cw. 76 transistors (62 before the low-spur configuration).
-*   Measured (schematic, ngspice; run here on the devices of commit bc98723, 2026-12-22; tt / ss / ff):
+*   Measured with the low-spur gates (schematic, ngspice; run here on branch lscirc27, commits fa7a084 and 57e962a,
+*   2026-12-22; before = main 1997eb8, the same benches, same day):
+*   benches/pfdcp/run.sh tt gain (ls = 0, en = 0): offset_ps -1.607 -> -0.716, reset_pulse_ps 45.50 -> 45.79, skew
+*   up rising to upb falling -0.03 -> +0.88 ps, dn rising to dnb falling -0.45 -> +0.16 ps, ref to up 33.33 -> 36.41
+*   ps, q_per_ps_fc 0.09378 -> 0.09387, power_pfd_uw 4.29 -> 4.59; freq (tt, after): +1325 / -1620 fC, the right sign.
+*   The pump bench (`signoff sim signoff/kiloclock.toml pump --corner C`, 20 seeds, draws on every kc_pfd, kc_cp and
+*   kc_bias device, the 14 new ones included; KC_JOBS=1), spe_3sigma_ps after: tt / ss / ff 4.51 / 5.46 / 4.58 ps
+*   (before: CI's run of ca242a2 5.80 / 7.74 / 4.93; tt run here on 1997eb8 5.802, the same), sigma 1.41 / 1.75 /
+*   1.31 ps (1.46 / 1.87 / 1.28), nominal -0.39 / -0.25 / -0.78 ps (-1.38 / -1.93 / -0.67): the static phase offset
+*   at ls = 0 moved by +1.0 / +1.7 / -0.1 ps, towards zero at tt and ss (not separated; the NORs are the same on up
+*   and dn, and the dn driver's skew of 11 / 6 fins was set against the inverters before them);
+*   reset_ps 44.94 / 64.17 / 32.87 (tt before 44.77), gain 0.0949 / 0.0963 / 0.0907 fC/ps, q_centre_ratio 0.998 /
+*   1.013 / 1.011 (tt before 0.998): no dead zone.
+*   The low-spur check (benches/pfdcp/run.sh C ls, benches/pfdcp/ls.sh: en shaped as kc_div's, ls = 1, pe = 0 ..
+*   7.5 VCO periods at 4.1 GHz; tt / ss / ff): slope against the plain PFD's over the same phases, ls_gain_ratio_w4
+*   0.9929 / 1.0016 / 0.9695 and ls_gain_ratio_w2 0.9999 / 1.0020 / 0.9882 (ff's W = 4 Tvco misses the 2%:
+*   docs/failures/ls-slope-ff-dn-charge.md); the zero crossing ls_pe0_ps_w4 932.5 / 904.6 / 970.1 (W = 975.6 ps)
+*   and ls_pe0_ps_w2 437.6 / 417.5 / 451.8 (W = 487.8 ps); largest residual from the line ls_resid_max_fc_w4
+*   0.76 / 0.56 / 1.61 fC, w2 0.75 / 0.50 / 1.28 fC, against the plain PFD's own line over the same up pulses
+*   1.12 / 0.66 / 1.80 fC (the pump's up current settles over the pulse: the plain slope runs from 0.089 to 0.100
+*   fC/ps over 0 .. 1.83 ns at ff); slope at the centre over the line's 0.994 / 0.998 / 0.990 (w4). The loop bench
+*   loop_sq's start estimate W I_dn / I_up - tr from its fit at tt: 932.30 ps (deck_ls_pe), 0.2 ps from this check.
+*   Measured before the low-spur configuration (schematic, ngspice; run here on the devices of commit bc98723,
+*   2026-12-22; tt / ss / ff):
 *   benches/pfdcp/run.sh CORNER (pfdcp_gain.sp with kc_cp and kc_bias): reset_pulse_ps 45.8 / 65.7 / 33.2
 *   (48.0 / 68.4 / 35.1 with the former 3-fin 40 nm keepers, the same bench); skew up rising to upb
 *   falling +0.36 / +1.21 / -0.14 ps, dn rising to dnb falling -0.72 / -1.61 / -0.21 ps; ref to up 33.0 /

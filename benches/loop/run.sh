@@ -40,10 +40,17 @@
 #
 # --modulator sq (the bench loop_sq; benches/loop/run.sh --modulator sq [CORNER]): the same deck and steps with
 # the segmented quantizer (the issue "The segmented tone-free quantizer as a second modulator mode"): CTRL bit 6
-# written with the other CTRL bits (CTRL = 125), w4 = dout[58] = 1 (kc_div's DAC pulse of 4 VCO periods, twice
-# the DAC's full scale for a running sum E in (-2, +2) VCO periods). The start follows the quantizer's pipeline:
-# R0..R10 carry m = nint (logic/kc_segq.sv: R11 is modulated edge 0), so the reference meets R0..R10 at zero phase
-# error and the 20 ps step stands at R11; the E series is zero at R11. The open-loop twin runs as far as the
+# written with the other CTRL bits, and since the issue "A low-spur configuration" CTRL bit 7 ls too (CTRL = 253,
+# was 125): the quantizer's mode is specified in the low-spur configuration (docs/registers.md, "CTRL.ls"), ls =
+# dout[59] = 1 to kc_analog's ls, kc_pfd's dn held on while kc_div's en is high; w4 = dout[58] = 1 (kc_div's DAC
+# pulse of 4 VCO periods, twice the DAC's full scale for a running sum E in (-2, +2) VCO periods). The start follows
+# the quantizer's pipeline: R0..R10 carry m = nint (logic/kc_segq.sv: R11 is modulated edge 0), so the reference
+# meets R0..R10 at the loop's low-spur operating phase pe_ls (about 930 ps, the reference first: deck.sh,
+# deck_ls_pe, W I_dn / I_up - tr from this bench's fit) and the 20 ps step stands at R11 on top of it (pe_ls + 20
+# ps); the E series is zero at R11. The no-slip test of the lock criterion takes its 500 ps above pe_ls (kcmeas
+# loop --slip-ps pe_ls + 500); the bench prints ls = 1, ls_pe_start_ps and the phase as measured over the lock
+# window, ls_raw_pe_min_ps (above 0 at every edge: the pump never crosses its kink) and ls_raw_pe_max_ps; the
+# linear loop's comparison (step 6) takes the series less pe_ls. The open-loop twin runs as far as the
 # MASH's (to 1.5 ns past R2) and R3..R11 are extrapolated from its R1 and R2 (deck.sh, deck_setup's ntwin: in CI's
 # run of 1f3ead5 at tt, whose twin ran to R10, within 0.16 ps of the twin's own R3..R10; the twin's 42.9 ns, 464 s
 # of CPU, are now 11.7 ns, 91 s; the bench at tt on this change: locked, spe_mean 2.75 ps against CI's 2.85,

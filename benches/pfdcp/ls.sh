@@ -58,7 +58,11 @@ ls_deck() {
     echo "Cw_ls ls 0 {0.15f*wirescale*cspread}"
     echo "* the PFD's flip-flops in reset at the operating point (tr_net.sp)"
     echo ".ic v(xp.yu)={vdd} v(xp.yd)={vdd}"
-    echo ".options method=trap"
+    # 1 GOhm from every node to ground and a start for kc_bias's reference node, as the pump bench's decks carry
+    # (benches/pump/run.sh): without them the operating point of the ls = 0 deck failed at ff (-40 C; gmin and
+    # source stepping, "singular matrix" at the PFD's keeper and kc_cp's nodes, iref nan), run here 2026-12-22
+    echo ".nodeset v(iref)=0.4"
+    echo ".options method=trap rshunt=1e9"
     # 2 ps largest step: the pulses are 45 ps to 2.8 ns wide, the figures charges (a slope and a crossing)
     echo ".tran 1p $((2 + 4 * n))n 0 2p"
     echo ".control"
