@@ -347,6 +347,31 @@ charge the same to every printed digit; the loop's phase at R3..R11 moved by -0.
 cycles drift to about 5 ps late on their own: 1.18 to 5.02 ps at R3..R10, 25.47 ps at R11 against 25.23);
 the bench's CPU 2442 s (3235 s under CI's load; its transient 1781 s against 2050 s).
 
+### loop_sq in the low-spur configuration (the issue "A low-spur configuration")
+
+Since this issue the bench loop_sq writes CTRL = 253 (ls | 125): kc_pfd's dn is held on while kc_div's en is high
+(kc_pfd's header), so the loop settles with the reference first, at pe_ls = W I_dn / I_up - tr (W = 4 Tvco); the
+deck puts every reset cycle's reference edge pe_ls before its divider edge and R11's pe_ls + 20 ps before it
+(benches/loop/deck.sh, deck_ls_pe, from the bench's own fit at V0; the model's ls step mode was not on the branch),
+and the no-slip test takes its 500 ps above pe_ls. One run at tt (schematic, `signoff sim signoff/kiloclock.toml
+loop_sq --corner tt`, branch lscirc27 at f6f6fac, 2026-12-22, run here):
+
+| | tt |
+|---|---|
+| band, V0, Kvco at V0 (preset) | 8, 0.344587 V, 8.95 GHz/V |
+| pe_ls (start, from the fit: 975.61 ps x 99.972 / 99.809 uA - 44.909 ps) | 932.30 ps (the ls check at tt, benches/pfdcp ls: 932.5 ps) |
+| pe at R11 (pe_ls + the step) | 952.76 ps |
+| locked (on the phase less the pattern / as measured) | **0 / 0**: drift 5.88 ps against 5 ps (docs/failures/loop-sq-ls-drift.md) |
+| mean of pe - E Tvco, divider frequency error | 940.24 ps, +49.3 ppm |
+| largest pe - E Tvco / pe as measured over the window | 947.6 ps / 752.5 .. 1085.5 ps (above 0 at every edge) |
+| five-cycle means of pe - E Tvco from R11 (ps) | 954.1, 948.5, 944.4, 945.2, 936.1, 938.5, 945.8, 940.5 |
+| power: ring / divider / buffer / pump+DAC+bias / PFD+comparator = total (mW) | 1.190 / 0.024 / 0.193 / 0.244 / 0.040 = 1.691 |
+| linear loop, for the record (the series less pe_ls) | 59.6% (largest point error 18.4 ps) |
+| steps / Newton iterations; CPU of the bench | 64,066 / 252,596; 1288 s |
+
+The same deck with every reference edge 7.9 ps earlier (by hand, build/loop_sq_var_tt): drift 6.25 ps, pe at R10
+930.6 ps against 930.4, so the start's estimate does not set the result (the reset cycles are closed-loop).
+
 ### The bench for less, and its lock at any word (the issue "A sign-off that fits its time", parts 3 and 11)
 
 Schematic, noiseless ngspice transients, all run here on 2026-12-21 with `make loop` (this machine, other
