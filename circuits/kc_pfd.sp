@@ -203,7 +203,7 @@ Nda1pa da1s g    vdd vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
 Nda1pb da1  qd   da1s vdd pmos_rvt l=20n nfin=12 asej={12*aj} adej={12*aj}
 Nda1n  da1  qd   vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Nda1nb da1  g    vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
-Nda2p  dn   da1  vdd vdd pmos_rvt l=20n nfin=11 asej={11*aj} adej={11*aj}
+Nda2p  dn   da1  vdd vdd pmos_rvt l=20n nfin=10 asej={10*aj} adej={10*aj}
 Nda2n  dn   da1  vss vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Ndtgn  db1  vdd  qd  vss nmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
 Ndtgp  db1  vss  qd  vdd pmos_rvt l=20n nfin=6 asej={6*aj} adej={6*aj}
