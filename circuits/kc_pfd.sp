@@ -87,15 +87,18 @@
 *   as the inverter's was; the second input's pmos sits at vdd, the signal's at the output. The NORs'
 *   larger pmos load qu, qd and ub1, db1 more (qu and qd alike): ref to up 33.3 -> 36.4 ps at tt (below).
 *   g: NAND(en, ls) 2 fins (a small load on kc_div's en, which drives the DAC), its inverter 6 fins
-*   into the two NORs' g inputs (36 fins of gate). The dn driver (Nda2p 11 fins, Nda2n 6 fins)
+*   into the two NORs' g inputs (36 fins of gate). The dn driver (Nda2p 10 fins, Nda2n 6 fins)
 *   is skewed against the up switch's (Nub2n / Nub2p 8 / 8): a pmos pulls up more weakly than an
 *   nmos pulls down, so with 8 / 8 on dn the dn switch turned on later and off earlier than the
 *   up switch and the static phase offset was -8.5 ps at tt; 8 / 8 gave -5.4, 10 / 6 -1.7,
-*   12 / 5 +0.8, 11 / 6 -1.1 ps (nominal, benches/pump/run.sh at tt with the redesigned pump).
+*   12 / 5 +0.8, 11 / 6 -1.1 ps (nominal, benches/pump/run.sh at tt with the redesigned pump). 11 / 6 until
+*   the low-spur configuration; behind the NORs 11 / 6 moved the offset (pfdcp gain at tt, offset_ps) from -1.607
+*   to -0.716 ps, and 10 / 6 puts it back at -1.312 (9 / 6: -1.984), so 10 / 6 (below).
 *   Cross-coupled keepers nfin=1: just enough to align the crossings without slowing the edges.
 *   Every local net carries the wire load cw. 76 transistors (62 before the low-spur configuration).
-*   Measured with the low-spur gates (schematic, ngspice; run here on branch lscirc27, commits fa7a084 and 57e962a,
-*   2026-12-22; before = main 1997eb8, the same benches, same day):
+*   Measured with the low-spur gates (schematic, ngspice; run here on branch lscirc27, 2026-12-22; before = main
+*   1997eb8, the same benches, same day). With Nda2p at 11 fins (commits fa7a084 .. 08ab560; the paragraph after
+*   this one gives what was rerun at 10 fins, 34c43e1):
 *   benches/pfdcp/run.sh tt gain (ls = 0, en = 0): offset_ps -1.607 -> -0.716, reset_pulse_ps 45.50 -> 45.79, skew
 *   up rising to upb falling -0.03 -> +0.88 ps, dn rising to dnb falling -0.45 -> +0.16 ps, ref to up 33.33 -> 36.41
 *   ps, q_per_ps_fc 0.09378 -> 0.09387, power_pfd_uw 4.29 -> 4.59; freq (tt, after): +1325 / -1620 fC, the right sign.
@@ -116,6 +119,11 @@
 *   1.12 / 0.66 / 1.80 fC (the pump's up current settles over the pulse: the plain slope runs from 0.089 to 0.100
 *   fC/ps over 0 .. 1.83 ns at ff); slope at the centre over the line's 0.994 / 0.998 / 0.990 (w4). The loop bench
 *   loop_sq's start estimate W I_dn / I_up - tr from its fit at tt: 932.30 ps (deck_ls_pe), 0.2 ps from this check.
+*   Rerun at Nda2p 10 fins (34c43e1, tt): pfdcp gain offset_ps -1.312 (main -1.607), reset_pulse_ps 45.79, skews
+*   +0.88 / +0.08 ps, ref to up 36.41 ps, q_per_ps_fc 0.09387; the pump bench spe_3sigma_ps 5.12 (main 5.80), sigma
+*   1.40, nominal -1.00 ps (main -1.38), reset_ps 44.89, gain 0.0948 fC/ps, q_centre_ratio 1.000; the ls check
+*   ls_gain_ratio_w4 / _w2 0.9929 / 0.9999, ls_pe0_ps_w4 / _w2 931.97 / 437.03, ls_resid_max_fc 0.756. Not rerun at
+*   10 fins: ss and ff (pump bench, ls check), loop_sq.
 *   Measured before the low-spur configuration (schematic, ngspice; run here on the devices of commit bc98723,
 *   2026-12-22; tt / ss / ff):
 *   benches/pfdcp/run.sh CORNER (pfdcp_gain.sp with kc_cp and kc_bias): reset_pulse_ps 45.8 / 65.7 / 33.2

@@ -13,7 +13,10 @@ kink); R11 at 952.8 ps (pe_ls + 20 ps). The five-cycle means of pe - E Tvco from
 
 **Cause (as far as read here, not separated):** pe - E Tvco follows the running sum of E (it rises over cycles 28
 to 33, where E sums to -2.2, and stays flat over cycles 20 to 27, where it sums to +0.4): a charge a cycle in
-proportion to E that the DAC's cancellation (manual mode, trim 16, no calibration) leaves. The start is not it: a
+proportion to E that the DAC's cancellation (manual mode, trim 16, no calibration) leaves, or an effect of E within
+the period (with ls = 1 the up pulse, pe0 + E Tvco long, runs before each divider edge while the ring's control
+carries it). The DAC's trim does not set it: the same deck with trim 18 (OVR written so, by hand,
+build/loop_sq_trim18_tt) gave drift 6.36 ps, +70.7 ppm (a trim-14 copy was stopped for CPU). The start is not it: a
 copy of the same deck with every reference edge 7.9 ps earlier (pe_ls 940.2 ps, the run's own mean; by hand,
 build/loop_sq_var_tt) gave drift 6.25 ps: the reset cycles R0..R10 are closed-loop, and the loop's own ripple (the up
 pulse runs some 930 ps before each divider edge, the dn pulse W after it) took both starts to 930.5 ps at R10.
