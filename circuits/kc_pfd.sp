@@ -122,8 +122,10 @@
 *   Rerun at Nda2p 10 fins (34c43e1, tt): pfdcp gain offset_ps -1.312 (main -1.607), reset_pulse_ps 45.79, skews
 *   +0.88 / +0.08 ps, ref to up 36.41 ps, q_per_ps_fc 0.09387; the pump bench spe_3sigma_ps 5.12 (main 5.80), sigma
 *   1.40, nominal -1.00 ps (main -1.38), reset_ps 44.89, gain 0.0948 fC/ps, q_centre_ratio 1.000; the ls check
-*   ls_gain_ratio_w4 / _w2 0.9929 / 0.9999, ls_pe0_ps_w4 / _w2 931.97 / 437.03, ls_resid_max_fc 0.756. Not rerun at
-*   10 fins: ss and ff (pump bench, ls check), loop_sq.
+*   ls_gain_ratio_w4 / _w2 0.9929 / 0.9999, ls_pe0_ps_w4 / _w2 931.97 / 437.03, ls_resid_max_fc 0.756. The plain
+*   loop (`signoff sim signoff/kiloclock.toml loop --corner tt`, ls = 0) at 10 fins: locked 1, spe_mean_ps 1.98
+*   (CI's run of ca242a2: 1.37; 2.71 at 11 fins), drift -0.24 ps (-0.25), raw pe_max 148.3 ps (148), power 1.677
+*   mW (1.677), step_error_pct 2.37% (2.07). Not rerun at 10 fins: ss and ff (pump bench, ls check), loop_sq.
 *   Measured before the low-spur configuration (schematic, ngspice; run here on the devices of commit bc98723,
 *   2026-12-22; tt / ss / ff):
 *   benches/pfdcp/run.sh CORNER (pfdcp_gain.sp with kc_cp and kc_bias): reset_pulse_ps 45.8 / 65.7 / 33.2
