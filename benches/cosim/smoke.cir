@@ -17,10 +17,10 @@
 *   write 3 data 0000000000000001, addr 1000
 * Bit order: d_cosim element 0 of the input vector is din[26] (the MSB), the last is din[0];
 * element 0 of the output vector is dout[59], the last is dout[0] (see logic/README.md). dout[59] (ls,
-* CTRL's ls, 0 here: the plain loop), dout[58] (w4, CTRL's sq, 0 here: the MASH 1-1) and dout[57:42] (the
-* register block's read data) go to digital nodes ls, w4, r15..r0 that nothing reads. d_cosim does not check the list's length against the library's ports: a
-* list one short shifts every output by a bit (a run with the 58-element list of the logic before w4 read
-* m = 8, 24 for 16, 17).
+* CTRL's low-spur bit, 0 here), dout[58] (w4, CTRL's sq, 0 here: the MASH 1-1) and dout[57:42] (the register
+* block's read data) go to digital nodes ls, w4, r15..r0 that nothing reads. d_cosim does not check the list's
+* length against the library's ports: a list one short shifts every output by a bit (a run with the 58-element
+* list of the logic before w4 read m = 8, 24 for 16, 17).
 * m, d, sgn, csel at each rising edge R0..R19 after pll_en rises are printed as "mK = value" ...,
 * to be compared with the Verilator bench (run.sh); unstable_edges counts edges where m or d
 * differ between 0.5 ns before and 0.9 ns after the edge (must be 0); band, trim, os, oss, state,

@@ -40,10 +40,17 @@
 #
 # --modulator sq (the bench loop_sq; benches/loop/run.sh --modulator sq [CORNER]): the same deck and steps with
 # the segmented quantizer (the issue "The segmented tone-free quantizer as a second modulator mode"): CTRL bit 6
-# written with the other CTRL bits (CTRL = 125), w4 = dout[58] = 1 (kc_div's DAC pulse of 4 VCO periods, twice
-# the DAC's full scale for a running sum E in (-2, +2) VCO periods). The start follows the quantizer's pipeline:
-# R0..R10 carry m = nint (logic/kc_segq.sv: R11 is modulated edge 0), so the reference meets R0..R10 at zero phase
-# error and the 20 ps step stands at R11; the E series is zero at R11. The open-loop twin runs as far as the
+# written with the other CTRL bits, and since the issue "A low-spur configuration" CTRL bit 7 ls too (CTRL = 253,
+# was 125): the quantizer's mode is specified in the low-spur configuration (docs/registers.md, "CTRL.ls"), ls =
+# dout[59] = 1 to kc_analog's ls, kc_pfd's dn held on while kc_div's en is high; w4 = dout[58] = 1 (kc_div's DAC
+# pulse of 4 VCO periods, twice the DAC's full scale for a running sum E in (-2, +2) VCO periods). The start follows
+# the quantizer's pipeline: R0..R10 carry m = nint (logic/kc_segq.sv: R11 is modulated edge 0), so the reference
+# meets R0..R10 at the loop's low-spur operating phase pe_ls (about 930 ps, the reference first: deck.sh,
+# deck_ls_pe, W I_dn / I_up - tr from this bench's fit) and the 20 ps step stands at R11 on top of it (pe_ls + 20
+# ps); the E series is zero at R11. The no-slip test of the lock criterion takes its 500 ps above pe_ls (kcmeas
+# loop --slip-ps pe_ls + 500); the bench prints ls = 1, ls_pe_start_ps and the phase as measured over the lock
+# window, ls_raw_pe_min_ps (above 0 at every edge: the pump never crosses its kink) and ls_raw_pe_max_ps; the
+# linear loop's comparison (step 6) takes the series less pe_ls. The open-loop twin runs as far as the
 # MASH's (to 1.5 ns past R2) and R3..R11 are extrapolated from its R1 and R2 (deck.sh, deck_setup's ntwin: in CI's
 # run of 1f3ead5 at tt, whose twin ran to R10, within 0.16 ps of the twin's own R3..R10; the twin's 42.9 ns, 464 s
 # of CPU, are now 11.7 ns, 91 s; the bench at tt on this change: locked, spe_mean 2.75 ps against CI's 2.85,
@@ -168,7 +175,11 @@ if [ -z "${KC_BEHAVIOURAL:-}" ]; then
     -v c2=$(awk -v c="$(fitv lf_c2_pf)" 'BEGIN { print c * 1e-12 }') -v rc=$(fitv lf_rc_ohm) \
     -v cc=$(awk -v c="$(fitv lf_cc_pf)" 'BEGIN { print c * 1e-12 }') -v fref=$fref -v nfrac=$nfrac -v pe0=$pe0 \
     -v n=$step_cycles e_tr.csv | { echo "k,t_ref_ns,pe_ps,E"; cat; } > linear.csv
-  "$kcmeas" step --tr phase_e.csv --model linear.csv --tr-first $nreset --model-first 0 --cycles "$step_cycles" --step-ps 20 \
+  # with ls = 1 the transistor's series less the low-spur operating phase pe_ls the start was set at (deck_ls_pe),
+  # so that the linear loop's step from 0 compares with the step about pe_ls
+  awk -F, -v l=$pe_ls 'BEGIN { OFS = "," } NR == 1 { for (i = 1; i <= NF; i++) if ($i == "pe_ps") c = i; print; next }
+    { $c = sprintf("%.4f", $c - l * 1e12); print }' phase_e.csv > phase_e_lin.csv
+  "$kcmeas" step --tr phase_e_lin.csv --model linear.csv --tr-first $nreset --model-first 0 --cycles "$step_cycles" --step-ps 20 \
     --nfrac "$nfrac" --fref $fref > linear_step.txt || fail "kcmeas step failed on the linear loop"
 fi
 
@@ -184,6 +195,16 @@ if [ -z "${KC_BEHAVIOURAL:-}" ]; then
     echo "# the model's step comparison: not run in the segmented quantizer's mode (the header)"
   fi
   echo "icp_ua = $(awk -v i=$icp 'BEGIN { printf "%.3f", i * 1e6 }')"
+fi
+if [ "$ls_on" = 1 ]; then
+  # the low-spur configuration: the operating phase the start was set at (deck_ls_pe, from the fit), and the phase
+  # error as measured (pe itself) over the lock window's last 20 cycles, which must stay above 0 at every edge
+  echo "ls = 1"
+  echo "ls_pe_start_ps = $(awk -v p=$pe_ls 'BEGIN { printf "%.2f", p * 1e12 }')"
+  awk -F, 'NR > 1 { pe[++n] = $3 } END { if (n < 20) exit 1; lo = pe[n]; hi = pe[n]
+    for (i = n - 19; i <= n; i++) { if (pe[i] < lo) lo = pe[i]; if (pe[i] > hi) hi = pe[i] }
+    printf "ls_raw_pe_min_ps = %.2f\nls_raw_pe_max_ps = %.2f\n", lo, hi }' phase_e.csv || fail "phase_e.csv has fewer than 20 cycles"
+  echo "# $ls_note"
 fi
 echo "band = $band"
 [ -z "$band_vlock" ] || echo "band_search_vc_lock_v = $band_vlock"
