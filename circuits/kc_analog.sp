@@ -30,7 +30,8 @@
 * filter half lfa or lfb (csel) -> kc_lf -> ring tuning inputs vca = lfa, vcb = lfb -> kc_ring -> op/on -> kc_div (divo, en) and kc_buf (out).
 * The DAC (kc_dac) adds its pulse (en, two VCO periods, or four with w4 = 1) into the same filter half.
 * The comparator (kc_cmp) reads the filter's taps cala/calb on the falling edge of ref, mid reference
-* period, when the pump and DAC pulses of that period are over. kc_bias's vmid (about vdd/2, on only while hold = 1) feeds
+* period, when the pump and DAC pulses of that period are over; with ls = 1 (whose held dn and DAC pulses run
+* past that edge) on ref's rising edge instead (kc_cmp's header). kc_bias's vmid (about vdd/2, on only while hold = 1) feeds
 * kc_lf's hold gates. kc_lf's switch bulks and kc_bias's divider are on vdd_cp; kc_cmp on vdd_pfd.
 *
 * Every net owned here carries the wire load {cw} (0.15 fF a net, times wirescale and cspread); en, which runs
@@ -44,7 +45,7 @@ xdac d0 d1 d2 d3 d4 d5 sgn en t0 t1 t2 t3 t4 csel cselb lfa lfb ibdac vdd_cp vss
 xlf lfa lfb cala calb eq eqb hold holdb vmid vdd_cp vss kc_lf
 xring lfa lfb b0 b1 b2 b3 op on vdd_ring vss kc_ring
 xdiv op on m0 m1 m2 m3 m4 w4 divo en vdd_div vss kc_div
-xcmp ref cala calb q ibcmp os0 os1 os2 os3 os4 oss vdd_pfd vss kc_cmp
+xcmp ref cala calb q ibcmp os0 os1 os2 os3 os4 oss ls vdd_pfd vss kc_cmp
 xbias iref ibcp ibdac ibcmp hold holdb vmid vdd_cp vss kc_bias
 xbuf op on out vdd_buf vss kc_buf
 * wire loads of the nets this level owns

@@ -9,14 +9,22 @@
 * comparator's offset at about 0.5 mV at 3 sigma: so the offset is made small by area (below), and the
 * rest is trimmed out by the logic (offset trim, in the background, with the halves equalised).
 *
-* Ports: clk  250 MHz reference (logic); evaluates on its falling edge, resets while it is high
+* Ports: clk  250 MHz reference (logic). With ls = 0 it evaluates on clk's falling edge and resets while clk
+*             is high; with ls = 1 it evaluates on clk's rising edge and resets while clk is low
 *        inp  filter tap a (cala); inn  filter tap b (calb)
-*        q    decision, 1 when v(inp) > v(inn) (plus the trim); set shortly after clk falls, held until
-*             the next fall
+*        q    decision, 1 when v(inp) > v(inn) (plus the trim); set shortly after the deciding edge (clk's
+*             fall with ls = 0, its rise with ls = 1), held until the next deciding edge
 *        ib   bias: kc_bias sinks 10 uA from this pin
 *        os0..os4  trim magnitude (os0 the LSB), oss trim sign, from the logic (full swing, static while
 *             deciding). Raising the code with oss = 1 acts as a positive input offset (q = 1 more likely),
 *             with oss = 0 as a negative one.
+*        ls   the low-spur configuration from the logic (dout[59], CTRL bit 7 ls AND NOT hold; full swing,
+*             quasi-static): 1 moves the decision to ref's rising edge. With ls = 1 kc_pfd holds dn on for the
+*             DAC's en pulse, so the period's held dn pulse and the DAC's pulse run until up to 3.1 ns after
+*             ref's rising edge (3.2 GHz, the segmented quantizer), past ref's falling edge (2 ns), where the
+*             comparator decides with ls = 0; at the next rising edge every pulse of the period has been over
+*             for 0.9 ns or more. The logic reads q accordingly (kc_gaincal takes cmp_q at the falling edge
+*             2 ns after the deciding rise with ls = 1), and so does the model (its sample at ref's rise).
 *        vdd vss  supply (vdd_pfd line) and ground
 *
 * Topology.
@@ -45,14 +53,21 @@
 *  contract's sign). The step is a ratio of ideal resistors (matched) times n*VT: it grows with
 *  temperature (largest at ss, 125 C) and keeps its binary weights at every corner; the range compresses
 *  by about a tenth at code 31 (the loaded side's gain falls), monotonic throughout.
-*  Latch: a pmos-input StrongARM. Nmt (gate clk) is the tail; Nmi1 (gate oa) / Nmi2 (gate ob) the inputs;
+*  Clock path: the latch's clock is ck = clk XOR ls, a transmission-gate XOR: Nxl1/Nxl2 make lsb = NOT ls,
+*  Nxc1/Nxc2 clkb = NOT clk, and two transmission gates drive ck, Nxan/Nxap (on while ls = 0) from clk and
+*  Nxbn/Nxbp (on while ls = 1) from clkb. With ls = 0, ck is clk through one conducting gate (a few ps, the
+*  deciding edge as before); with ls = 1, ck is clk inverted: high (reset) while ref is low, falling (deciding)
+*  at ref's rise. The clock path touches only the latch's clock gates (Nmt, Nmr1..Nmr4): the preamplifier,
+*  and through it the inputs' kickback, is as before.
+*  Latch: a pmos-input StrongARM. Nmt (gate ck) is the tail; Nmi1 (gate oa) / Nmi2 (gate ob) the inputs;
 *  Nmc1/Nmc2 (pmos) and Nmn1/Nmn2 (nmos) the cross-coupled inverters with outputs la / lb; Nmr1..Nmr4 (gate
-*  clk) pull la, lb, p1, p2 to vss while clk is high, so no decision is remembered into the next one. When
-*  clk falls, the side with the lower input (more current) rises first: la = 1 when oa < ob, that is when
+*  ck) pull la, lb, p1, p2 to vss while ck is high, so no decision is remembered into the next one. When
+*  ck falls, the side with the lower input (more current) rises first: la = 1 when oa < ob, that is when
 *  v(inp) > v(inn). The pmos input suits the preamp's output common mode of about 0.15 V.
 *  Output: la and lb each drive one equal inverter (Ni1..Ni4: the same light load on both latch outputs,
 *  whatever q holds), then an SR latch of two NAND2 gates, q = nand(lan, qb), qb = nand(lbn, q): set by la,
-*  reset by lb, held while both are low (reset phase), so q stays valid for the whole clock period.
+*  reset by lb, held while both are low (ck high, reset phase), so q stays valid from one deciding edge to
+*  the next: with ls = 1 it is set shortly after ref's rise and does not change at ref's fall.
 *
 * Sizes and reasons (offsets by the mismatch convention: sigma(Vt) = 15 mV * sqrt(1 fin * 20 nm / (nfin*L))).
 * Every transistor is one l = 20n gate, the kit's one gate length (ASAP7 GATE.W.1): no stacks. Matching comes
@@ -95,6 +110,12 @@
 *   latch inputs' gate capacitance (failure note "kc_cmp: 19 mV kickback on the taps
 *   through 10 kOhm").
 *  Output inverters rvt 1 fin, NAND2 gates rvt 2 fins, l = 20n: they drive the logic's input.
+*  Clock path, all rvt, l = 20n: Nxc1/Nxc2 8 fins each, Nxan/Nxap/Nxbn/Nxbp 8 fins each, Nxl1/Nxl2 1 fin.
+*   ck drives what clk drove before, Nmt (24 fins) and Nmr1..Nmr4 (2 fins each), plus the gates' diffusions;
+*   with 8 fins a transmission gate passes clk with 2 to 5 ps of delay and ck's edges stay near the
+*   source's (10-90%: 16.7 ps rising, 17.6 ps falling at tt against the bench clock's 16 ps), and the 8-fin
+*   inverter, through the other gate, gives ck 13 to 16 ps edges with ls = 1 (tt; development deck, the
+*   bench's 20 ps clock). ls is static: its inverter has one fin.
 *
 * Measured (schematic; benches/cmp/run.sh CORNER with KC_CMP_CM="0.35 0.28 0.42", run here on the devices of
 * commit bc98723, 2026-12-22; tt / ss / ff at 0.35 V unless named):
@@ -127,9 +148,9 @@
 *   0.186 mV), against the +-1.2 mV the model bench's cal_error_osdrift_pct runs assume.
 *   Near the switching point (within about 0.03 mV) a mismatched comparator can alternate its decisions
 *   from one period to the next (seen at tt on draw 2 of an earlier cut): a limit cycle far below its noise.
-* Transistor count: 51, no stacks (every device one 20 nm gate). Every local net carries the wire load cw.
+* Transistor count: 59 (51 before the clock path), no stacks (every device one 20 nm gate). Every local net carries the wire load cw.
 .param cw={0.15f*wirescale*cspread}
-.subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss
+.subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss ls vdd vss
 .param aj=1.19e-15
 
 * ---- preamplifier ----
@@ -189,18 +210,29 @@ Ntb4m tb4 os4 mb4 vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Ntb4s mb4 ossb vss vss nmos_rvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Rmb4  mb4 vss {1g*rspread}
 
+* ---- the latch's clock: ck = clk XOR ls, a transmission-gate XOR (lsb = NOT ls, clkb = NOT clk; the gate
+* Nxan/Nxap passes clk while ls = 0, Nxbn/Nxbp passes clkb while ls = 1)
+Nxl1  lsb  ls   vdd  vdd pmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nxl2  lsb  ls   vss  vss nmos_rvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nxc1  clkb clk  vdd  vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nxc2  clkb clk  vss  vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nxan  ck   lsb  clk  vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nxap  ck   ls   clk  vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nxbn  ck   ls   clkb vss nmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+Nxbp  ck   lsb  clkb vdd pmos_rvt l=20n nfin=8 asej={8*aj} adej={8*aj}
+
 * ---- StrongARM latch, pmos input ----
-Nmt   x  clk vdd vdd pmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Nmt   x  ck  vdd vdd pmos_rvt l=20n nfin=24 asej={24*aj} adej={24*aj}
 Nmi1  p1 oa x   vdd pmos_lvt l=20n nfin=192 asej={192*aj} adej={192*aj}
 Nmi2  p2 ob x   vdd pmos_lvt l=20n nfin=192 asej={192*aj} adej={192*aj}
 Nmc1  la lb p1  vdd pmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nmc2  lb la p2  vdd pmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nmn1  la lb vss vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
 Nmn2  lb la vss vss nmos_lvt l=20n nfin=32 asej={32*aj} adej={32*aj}
-Nmr1  la clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nmr2  lb clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nmr3  p1 clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nmr4  p2 clk vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nmr1  la ck  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nmr2  lb ck  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nmr3  p1 ck  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nmr4  p2 ck  vss vss nmos_rvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 
 * ---- output: la, lb buffered by equal inverters (the same light load on both latch outputs, whatever q
 * holds), then an SR latch of two NAND2 gates: q = nand(lan, qb), qb = nand(lbn, q)
@@ -245,6 +277,9 @@ Cw_mb2 mb2 vss {cw}
 Cw_mb3 mb3 vss {cw}
 Cw_mb4 mb4 vss {cw}
 Cw_x   x   vss {cw}
+Cw_ck  ck  vss {cw}
+Cw_clkb clkb vss {cw}
+Cw_lsb lsb vss {cw}
 Cw_p1  p1  vss {cw}
 Cw_p2  p2  vss {cw}
 Cw_la  la  vss {cw}

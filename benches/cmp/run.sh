@@ -9,7 +9,8 @@
 # CORNER=tt) it writes the header with scripts/header.sh, takes kc_cmp from circuits/ (or $KC_CIRCUITS, a
 # development folder) and works in build/cmp/CORNER. KC_CMP_CM lists the input common modes (default 0.35;
 # the first one gives the unsuffixed figures, the others are suffixed _cmNN). KC_CMP_SEGMENTS=offset runs only
-# the trim-0 offset search (the mismatch bench's use), with the polarity from KC_CMP_POLARITY (default +1).
+# the trim-0 offset search (the mismatch bench's use), with the polarity from KC_CMP_POLARITY (default +1);
+# KC_CMP_SEGMENTS=ls only the deciding-edge check (below), which the default (all) runs last.
 # KC_CMP_NETLIST, when set, is included instead of the netlist (the mismatch bench's copy with delvtrand on
 # every device).
 #
@@ -43,6 +44,10 @@
 #   kickback_mv, kickback_diff_mv  the largest excursion of each input (and of their difference) from its
 #                   source, driven through 10 kOhm with no capacitor (harsher than the taps' 1 pF), from 1.5 ns
 #                   to 4.4 ns after the input steps of trials 1 and 2 (so around both clock edges of each).
+#   cmp_edge_delay_ps_ls1, _ls0 and the others of benches/cmp/ls.sh (at the first common mode): the deciding
+#                   edge, ls = 1 (clk's rise) and ls = 0 (its fall): every q edge at +-1 mV from it, none at
+#                   the other clock edge, q held as decided; cmp_ls_delay_minus_plain_ps. Every other deck
+#                   of this bench ties kc_cmp's ls low (the plain configuration).
 #
 # The binary search (sar.sp, run after the polarity is known): the inputs are vcm +- vs/2, vs a bench
 # capacitor charged by a bench current source once a period, 1.0-1.5 ns after the deciding edge (q then
@@ -80,12 +85,12 @@ else
   netlist=$dir/netlist.sp; cp "$cdir/kc_cmp.sp" "$netlist"
 fi
 [ -f "$netlist" ] || fail "no netlist $netlist"
-grep -Eqi '^\.subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss *$' "$netlist" \
-  || fail "the netlist has no kc_cmp with the ports clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss"
+grep -Eqi '^\.subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss ls vdd vss *$' "$netlist" \
+  || fail "the netlist has no kc_cmp with the ports clk inp inn q ib os0 os1 os2 os3 os4 oss ls vdd vss"
 
 cms=${KC_CMP_CM:-0.35}
 segments=${KC_CMP_SEGMENTS:-all}
-case $segments in all|offset) ;; *) fail "KC_CMP_SEGMENTS must be all or offset, not '$segments'" ;; esac
+case $segments in all|offset|ls) ;; *) fail "KC_CMP_SEGMENTS must be all, offset or ls, not '$segments'" ;; esac
 nsar=13; s0=16e-3
 
 common() {   # $1 = vcm
@@ -139,7 +144,8 @@ run_deck() {   # $1 = deck name
 
 : > figures.txt
 first=1
-for cm in $cms; do
+cms_loop=$cms; [ "$segments" = ls ] && cms_loop=""
+for cm in $cms_loop; do
   sfx=""; [ $first = 1 ] || sfx="_cm${cm#0.}"
   tag=cm${cm#0.}
   pol=${KC_CMP_POLARITY:-1}
@@ -161,7 +167,7 @@ Vsp sp 0 PWL(0 {vcm+5m} 4.49n {vcm+5m} 4.51n {vcm-5m} 8.49n {vcm-5m} 8.51n {vcm+
 Vsn sn 0 PWL(0 {vcm-5m} 4.49n {vcm-5m} 4.51n {vcm+5m} 8.49n {vcm+5m} 8.51n {vcm-5m} 12.49n {vcm-5m} 12.51n {vcm-0.5m} 16.49n {vcm-0.5m} 16.51n {vcm+0.5m} 20.49n {vcm+0.5m} 20.51n {vcm-0.5m} 24.49n {vcm-0.5m} 24.51n {vcm+0.5m})
 Rsp sp inp 10k
 Rsn sn inn 10k
-Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
+Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss 0 vdd 0 kc_cmp
 .control
 set noaskquit
 tran 1p 32.2n 0 2p
@@ -227,7 +233,7 @@ Cs vs 0 1p
 Bs 0 vs I = v(g) * (v(q) > {vdd}/2 ? -($pol) : ($pol)) * $s0 * pow(0.5, v(kk)) * 1p / 0.49n
 Bp inp 0 V = {vcm} + v(vs)/2
 Bn inn 0 V = {vcm} - v(vs)/2
-Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
+Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss 0 vdd 0 kc_cmp
 .ic v(vs)=0
 .control
 set noaskquit
@@ -287,7 +293,7 @@ Rca z inp 20k
 Rcb z inn 20k
 Cca inp 0 1p
 Ccb inn 0 1p
-Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
+Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss 0 vdd 0 kc_cmp
 .ic v(inp)=$cm v(inn)=$cm
 .control
 set noaskquit
@@ -333,7 +339,7 @@ Cs vs 0 1p
 Bs 0 vs I = v(g) * (v(q) > {vdd}/2 ? -($pol) : ($pol)) * $s0 * pow(0.5, v(kk)) * 1p / 0.49n
 Bp inp 0 V = $cm + (v(vs) + v(pr)*v(sg))/2
 Bn inn 0 V = $cm - (v(vs) + v(pr)*v(sg))/2
-Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
+Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss 0 vdd 0 kc_cmp
 .ic v(vs)=0
 .control
 set noaskquit
@@ -363,7 +369,7 @@ Vos2 os2 0 0
 Vos3 os3 0 0
 Vos4 os4 0 0
 Voss oss 0 0
-Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
+Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss 0 vdd 0 kc_cmp
 .control
 set noaskquit
 alter vid dc = 1m
@@ -405,7 +411,7 @@ Vos2 os2 0 0
 Vos3 os3 0 0
 Vos4 os4 0 0
 Voss oss 0 {vdd}
-Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss vdd 0 kc_cmp
+Xcmp clk inp inn q ib os0 os1 os2 os3 os4 oss 0 vdd 0 kc_cmp
 .control
 set noaskquit
 op
@@ -459,6 +465,13 @@ E
   fi
   first=0
 done
+# ---------------- ls: the deciding edge with ls = 1 and ls = 0 (benches/cmp/ls.sh), at the first common mode
+if [ "$segments" = all ] || [ "$segments" = ls ]; then
+  . "$here/ls.sh"
+  cmpls_run "$header" "$netlist" "${cms%% *}" "$vdd" "${KCMEAS:-$root/build/meas/kcmeas}" > ls.fig \
+    || fail "the deciding-edge check failed (benches/cmp/ls.sh; decks cmp_ls1, cmp_ls0 in $dir)"
+  cat ls.fig >> figures.txt
+fi
 if [ "$segments" = all ]; then
   for k in cmp_offset_mv cmp_polarity cmp_os_lsb_mv cmp_delay_ps cmp_noise_mv; do
     grep -q "^$k = " figures.txt || fail "no figure $k"

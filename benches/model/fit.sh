@@ -944,7 +944,7 @@ cmp_deck() {  # cmp_deck NAME "LO:HI ..." STEP_MV [nodelay|delay] [soft]: one st
     echo "Rsn sn inn 10k"
     for bit in 0 1 2 3 4; do echo "Bos$bit os$bit 0 $(smooth 9.1 "${os[$bit]}")"; done
     echo "Boss oss 0 $(smooth 9.1 "$oss")"
-    xinst xcmp kc_cmp "clk=clk inp=inp inn=inn q=q ib=ibcmp os0=os0 os1=os1 os2=os2 os3=os3 os4=os4 oss=oss vdd=vdd_pfd vss=0"
+    xinst xcmp kc_cmp "clk=clk inp=inp inn=inn q=q ib=ibcmp os0=os0 os1=os1 os2=os2 os3=os3 os4=os4 oss=oss ls=0 vdd=vdd_pfd vss=0"
     echo "Cq q 0 1f"
     # 5 ps at most: with 10 ps the solver stops (timestep too small) at ib's diode-connected node
     echo ".tran 1p ${tstop}n 0 ${KC_CMP_TMAX:-$tmax_bias}"
@@ -1074,7 +1074,7 @@ bench_noise() {
     echo "Vidac_c ibdac_c 0 $vlock"
     echo "Vsn sn 0 $vlock"
     echo "Vdm sp sn dc 0 ac 1"
-    xinst xcmp kc_cmp "clk=vdd_pfd inp=sp inn=sn q=q ib=ibcmp_c os0=0 os1=0 os2=0 os3=0 os4=0 oss=0 vdd=vdd_pfd vss=0"
+    xinst xcmp kc_cmp "clk=vdd_pfd inp=sp inn=sn q=q ib=ibcmp_c os0=0 os1=0 os2=0 os3=0 os4=0 oss=0 ls=0 vdd=vdd_pfd vss=0"
     control_head
     echo "noise v(xcmp.$cmp_oa, xcmp.$cmp_ob) Vdm dec 10 1k 1e11"
     echo "setplot noise1"

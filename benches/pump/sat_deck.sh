@@ -89,7 +89,7 @@ declare -A map=(
   [xcp]="up=vdd_cp upb=0 dn=vdd_cp dnb=0 csel=csel cselb=cselb lfa=lfa lfb=lfb ibias=ibcp vdd=vdd_cp vss=0"
   [xbias]="iref=iref ibcp=ibcp ibdac=ibdac ibcmp=ibcmp hold=0 holdb=vdd_cp vmid=vmid vdd=vdd_cp vss=0"
   [xdac]="d0=0 d1=0 d2=0 d3=0 d4=0 d5=0 sgn=0 en=0 t0=t0 t1=t1 t2=t2 t3=t3 t4=t4 csel=csel cselb=cselb lfa=lfa lfb=lfb iref=ibdac vdd=vdd_cp vss=0"
-  [xcmp]="clk=0 inp=vcm inn=vcm q=cq ib=ibcmp os0=0 os1=0 os2=0 os3=0 os4=vdd_cp oss=0 vdd=vdd_cp vss=0"
+  [xcmp]="clk=0 inp=vcm inn=vcm q=cq ib=ibcmp os0=0 os1=0 os2=0 os3=0 os4=vdd_cp oss=0 ls=0 vdd=vdd_cp vss=0"
 )
 # every device's drain, source, type, nfin and l (nm) as top-level node names, one awk pass a subcircuit:
 # "INST DEV DRAIN SOURCE p|n NFIN L_NM" (NFIN or L_NM "?" when the line has no plain nfin=N or l=Ln)

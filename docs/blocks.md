@@ -12,7 +12,7 @@ reason.
 | kc_lf | lfa lfb cala calb eq eqb hold holdb vmid vdd vss | two equal halves of the second-order filter; cala/calb filtered taps. Added: eq/eqb (integrate-and-dump: transmission gates short za-zb, lfa-lfb and cala-calb, the differential mode only, so the calibration reads one window's charge and not the whole history), hold/holdb and vmid (transmission gates tie lfa, za, lfb, zb to vmid while the band search runs with the loop open), vdd (the vdd_cp line, for the pmos gates' bulks) |
 | kc_ring | vca vcb b0 b1 b2 b3 op on vdd vss | four-stage differential ring; band code 0 lowest frequency, 15 highest |
 | kc_div | ckp ckn m0 m1 m2 m3 m4 w4 divo en vdd vss | added: en, the DAC pulse (2 VCO periods from divo's retimed rising edge), which needs the VCO clock that only the divider has; w4 (the issue "The segmented tone-free quantizer as a second modulator mode"), the pulse's length from the logic's dout[58] (the CTRL field sq): with w4 = 1 en = divo, 4 VCO periods, because the segmented quantizer's running sum spans (-2, +2) VCO periods against the MASH's (-1, +1) and a pulse twice as long doubles the 6-bit DAC's full scale with the same currents and trim; the modulus range used is 10..22 with it (11..21 with the MASH) |
-| kc_cmp | clk inp inn q ib os0 os1 os2 os3 os4 oss vdd vss | added: ib, a 10 uA bias from kc_bias for the preamplifier that keeps the latch's kickback off the filter taps; os0..os4 and oss, a 5-bit magnitude and sign offset trim (binary resistor legs on the preamp's outputs; raising the code with oss = 1 acts as a positive input offset), because the calibration needs the comparator's offset at about 0.5 mV at 3 sigma and area alone does not get there |
+| kc_cmp | clk inp inn q ib os0 os1 os2 os3 os4 oss ls vdd vss | added: ib, a 10 uA bias from kc_bias for the preamplifier that keeps the latch's kickback off the filter taps; os0..os4 and oss, a 5-bit magnitude and sign offset trim (binary resistor legs on the preamp's outputs; raising the code with oss = 1 acts as a positive input offset), because the calibration needs the comparator's offset at about 0.5 mV at 3 sigma and area alone does not get there; ls, the logic's dout[59]: with ls = 1 the comparator decides on clk's rising edge (its latch clock is clk XOR ls), after the held dn and DAC pulses that run past ref's falling edge |
 | kc_bias | iref ibcp ibdac ibcmp hold holdb vmid vdd vss | iref: 10 uA sourced by the SoC into the pin. Added: hold/holdb and vmid, a resistor divider at about vdd/2 switched on only while hold = 1 (the band search's mid-window voltage for kc_lf's hold gates), with a 2 x 2 MOhm keeper that holds vmid inside the window while it is off |
 | kc_buf | ip in out vdd vss | to full-swing CMOS for a clock-tree root: designed for a **50 fF** load on out (a large root buffer's input and about 100 um of wire; 10 fF before the issue "A clock for a real clock tree"), which every bench that loads out uses (plus one wire load); the duty bench also runs 100 fF as a margin. 0.435 fF on each of ip and in at tt. Figures (schematic, the duty bench at 4.8 GHz over 20 mismatch seeds, runs of the issue "A clock for a real clock tree" recorded in benches/duty/README.md, Results at 50 and 100 fF): duty mean -/+ 3 sigma 49.59 to 50.61% (tt), 49.37 to 50.50% (ss), 49.76 to 50.75% (ff) at 50 fF and 49.63 to 50.66, 49.29 to 50.44, 49.76 to 50.79% at 100 fF; 20 to 80% edges 7 to 11 ps at 50 fF, rail to rail at both loads; supply power 0.197 / 0.173 / 0.252 mW at 50 fF (0.313 / 0.279 / 0.372 mW at 100 fF), tt / ss / ff |
 | kc_analog | ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 eq eqb hold holdb os0 os1 os2 os3 os4 oss ls divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd vss | hierarchy only. Added: eq eqb hold holdb os0..os4 oss, the logic's controls of kc_lf, kc_bias and kc_cmp (above); w4, the logic's dout[58] to kc_div (above); ls, the logic's dout[59] to kc_pfd, with kc_div's en also to kc_pfd |
