@@ -15,6 +15,16 @@ dac:
 cmp:
 	KC_CMP_CM="$(CMP_CM)" benches/cmp/run.sh $(CORNER)
 
+# make cmp-ls CORNER=tt|ss|ff -> build/cmp/ls/$(CORNER)/figures.txt: the deciding-edge check alone (the cmp bench's
+#   segment ls, benches/cmp/ls.sh: ls = 1 decides on clk's rise, ls = 0 on its fall; make cmp runs it last too)
+# make cmp-ls-test: the tests of that check's figures (tests/cmp/test_ls_figures.sh); part of make test
+.PHONY: cmp-ls cmp-ls-test
+cmp-ls:
+	KC_CMP_SEGMENTS=ls KC_CMP_CM="$(CMP_CM)" KC_CMP_DIR=$(CURDIR)/build/cmp/ls/$(CORNER) benches/cmp/run.sh $(CORNER)
+
+cmp-ls-test:
+	bash tests/cmp/test_ls_figures.sh
+
 # make cmp-drift -> build/cmp/drift: a code trimmed at 25 C held at 125 and -40 C (benches/cmp/drift.sh; by hand)
 .PHONY: cmp-drift
 cmp-drift:

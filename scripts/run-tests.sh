@@ -40,6 +40,7 @@ suite "spurs bench's selection and merge (tests/model/test_spurs_bench.sh)" spur
 suite "mismatch draws (scripts/mismatch-draws.sh)" draws-test count
 suite "pump bench's saturation deck (benches/pump/sat_deck.sh)" sat-deck-test count
 suite "the low-spur check's figures (benches/pfdcp/ls.sh, ls_figures)" pfdcp-ls-test count
+suite "the comparator's deciding edge (benches/cmp/ls.sh, cmpls_figures)" cmp-ls-test count
 suite "loop bench's pump start (benches/loop/deck.sh, pump_start_ic)" loop-start-test count
 suite "datasheet generator (scripts/datasheet.sh)" datasheet-test count
 suite "job pool (scripts/jobpool.sh)" pool-test count
