@@ -148,6 +148,32 @@
 *   0.186 mV), against the +-1.2 mV the model bench's cal_error_osdrift_pct runs assume.
 *   Near the switching point (within about 0.03 mV) a mismatched comparator can alternate its decisions
 *   from one period to the next (seen at tt on draw 2 of an earlier cut): a limit cycle far below its noise.
+*   The figures above are of the circuit before the clock path (ls); not rerun at 0.28 and 0.42 V since, nor
+*   the mismatch bench (its draws now cover 59 devices) and the drift bench.
+* Measured with the clock path (schematic, inputs at 0.35 V, run here 2026-12-22; before: f6f6fac, the circuit
+* without ls, with that commit's benches; after: e064dae; tt / ss / ff):
+*   The cmp bench (benches/cmp/run.sh CORNER, ls tied low), before -> after: offset -0.00391 / 0.00391 / -0.00391
+*   mV both; trim step 0.23696 -> 0.23683 / 0.31786 -> 0.31773 / 0.18542 -> 0.18529 mV; preamp gain, the 63 codes'
+*   operating points, cmp_noise_mv (0.32840 / 0.37698 / 0.31381) and tap_kick_diff_uv (0.022 / 0.013 / 0.016)
+*   the same to every printed digit; kickback_diff_mv 6.6132 -> 6.5577 / 5.5527 -> 5.4964 / 4.7246 -> 4.6835,
+*   kickback_mv 34.87 -> 34.74 / 52.09 -> 51.55 / 24.89 -> 24.97; power 35.19 -> 35.26 / 35.07 -> 35.15 /
+*   35.74 -> 35.82 uW; cmp_memory_mv at tt (KC_CMP_MEMORY=1) -0.00391 both. clk-to-q moved: cmp_delay_ps
+*   54.11 -> 57.86 / 77.04 -> 82.32 / 39.42 -> 42.05 ps (10 mV: 50.20 -> 53.97 / 71.16 -> 76.45 / 36.92 ->
+*   39.57), the transmission gate's delay in the clock path (failure note "kc_cmp: the clock path's XOR (ls)
+*   adds 3 to 5 ps to clk-to-q in the plain configuration").
+*   The model fit's comparator keys (benches/model/fit.sh DIR CORNER spur with KC_FIT_ONLY="cmp noise", as the
+*   model bench runs those two benches), before -> after: cmp_offset_mv 0 -> 0 (all three), cmp_polarity 1,
+*   cmp_noise_mv 0.330193 / 0.378635 -> 0.378636 / 0.315524, cmp_os_lsb_mv 0.232258 -> 0.235484 (tt: the
+*   staircase's fine threshold at code -31 moved from 7.2 to 7.4 mV, two of its 0.1 mV levels; the cmp bench's
+*   binary search put that switching point at 7.35 mV both times) / 0.306452 both / 0.183871 both;
+*   cmp_delay_ps 47.83 -> 51.81 / 69.77 -> 71.86 / 33.94 -> 37.72 ps.
+*   The deciding edge (benches/cmp/ls.sh, the cmp bench's segment ls; kc_cmp alone, clk 250 MHz with 20 ps
+*   edges, +-1 mV of either sign through 10 kOhm, trim 0): with ls = 1 every q edge comes 51.28 to 63.08 /
+*   72.17 to 88.90 / 37.40 to 45.57 ps after clk's rise (six edges, three of each direction), none at clk's
+*   fall, q as decided 0.5 ns after the rise, 0.5 ns after the fall and 50 ps before the next rise; with
+*   ls = 0 the same from clk's fall, 46.49 to 57.94 / 65.62 to 82.48 / 33.98 to 42.11 ps, none at the rise.
+*   The worst edge with ls = 1 from the rise against ls = 0 from the fall: +5.14 / +6.42 / +3.46 ps (clkb's
+*   inverter before its transmission gate).
 * Transistor count: 59 (51 before the clock path), no stacks (every device one 20 nm gate). Every local net carries the wire load cw.
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_cmp clk inp inn q ib os0 os1 os2 os3 os4 oss ls vdd vss

@@ -13,8 +13,9 @@
 #     ls = 1, fall for ls = 0, --max 200 ps): a q edge at the other clock edge lies 2 ns after the latest deciding
 #     edge, so kcmeas refuses it; the check wants 6 edges (the trials' toggles) and the earliest at 20 ps or more;
 #   - q's level 0.5 ns after D_k, 0.5 ns after the other clock edge (D_k + 2.5 ns) and 50 ps before D_k + 4 ns
-#     (ngspice meas at each time): every one must be the trial's decision (q = 1 for vd > 0; polarity +1, the cmp
-#     bench's own measurement of it), so q holds from one deciding edge to the next.
+#     (ngspice meas at each time): every one must be the trial's decision (q = 1 for vd > 0 with polarity +1, for
+#     vd < 0 with -1: the polarity the cmp bench measured before, or KC_CMP_POLARITY), so q holds from one
+#     deciding edge to the next.
 # Figures (suffix _ls1 for ls = 1, _ls0 for ls = 0): cmp_edge_delay_ps (the worst q edge from its deciding edge at
 # |vd| = 1 mV), cmp_edge_delay_min_ps, cmp_edge_count, cmp_edge_levels_ok (1: every level as decided); then
 # cmp_ls_delay_minus_plain_ps = cmp_edge_delay_ps_ls1 - cmp_edge_delay_ps_ls0.
@@ -81,13 +82,14 @@ cmpls_deck() {
   } > "$name.sp"
 }
 
-# cmpls_figures KCMEAS WAVE LOG LS VDD SFX: the figures of one deck from its wave (time, v(clk), v(q)) and the
+# cmpls_figures KCMEAS WAVE LOG LS VDD SFX [POL]: the figures of one deck from its wave (time, v(clk), v(q)) and the
 # levels in its log ("qa1 = V", qb, qc for trials 1..8); exit 1 with the reason on stderr, nothing printed, when
 # kcmeas delay refuses (a q edge more than 200 ps after its deciding edge, none there, a missing or garbled wave),
 # the edges are not the trials' six, the earliest is under 20 ps, or a level is missing, garbled or not the
-# trial's decision.
+# trial's decision (POL +1, the default, or -1: q = 1 for vd < 0).
 cmpls_figures() {
-  local kcmeas=$1 wave=$2 log=$3 ls=$4 vdd=$5 sfx=$6 edge d from want mx mn c
+  local kcmeas=$1 wave=$2 log=$3 ls=$4 vdd=$5 sfx=$6 pol=${7:-1} edge d from want mx mn c
+  case $pol in 1|-1) ;; *) echo "ls.sh: the polarity must be 1 or -1, not '$pol'" >&2; return 1 ;; esac
   case $ls in 1) edge=rise ;; 0) edge=fall ;; *) echo "ls.sh: ls must be 0 or 1, not '$ls'" >&2; return 1 ;; esac
   [[ "$vdd" =~ ^0?\.[0-9]+$ ]] || { echo "ls.sh: vdd '$vdd' is not a number of volts below 1" >&2; return 1; }
   [ -f "$log" ] || { echo "ls.sh: no log $log" >&2; return 1; }
@@ -97,7 +99,7 @@ cmpls_figures() {
     || { echo "ls.sh: ls = $ls, q's edges from clk's ${edge}s: $d" >&2; return 1; }
   want=$(cmpls_edges "$cmpls_trials")
   mx=$(sed -n 's/^delay_max_ps = //p' <<< "$d"); mn=$(sed -n 's/^delay_min_ps = //p' <<< "$d"); c=$(sed -n 's/^count = //p' <<< "$d")
-  awk -v mx="$mx" -v mn="$mn" -v c="$c" -v w=$want -v l=$ls -v vdd=$vdd -v sfx="$sfx" -v tr="$cmpls_trials" '
+  awk -v mx="$mx" -v mn="$mn" -v c="$c" -v pol=$pol -v w=$want -v l=$ls -v vdd=$vdd -v sfx="$sfx" -v tr="$cmpls_trials" '
     function num(x) { return x ~ /^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$/ }
     /^q[abc][0-9]+ *= / { v = $0; sub(/^[^=]*= */, "", v); sub(/[ \t].*$/, "", v); k = $1; sub(/ .*/, "", k); lvl[k] = v }
     END {
@@ -108,17 +110,17 @@ cmpls_figures() {
       for (k = 2; k <= n; k++) for (j = 1; j <= 3; j++) {
         key = substr("abc", j, 1) (k - 1)
         if (!(("q" key) in lvl) || !num(lvl["q" key])) { print "ls.sh: ls = " l ": no level q" key " in the log" > "/dev/stderr"; exit 1 }
-        if ((lvl["q" key] + 0 > vdd / 2) != (t[k] + 0 > 0)) {
+        if ((lvl["q" key] + 0 > vdd / 2) != ((t[k] + 0 > 0) == (pol > 0))) {
           printf "ls.sh: ls = %d: q%s = %s V, against the decision of trial %d (%s mV)\n", l, key, lvl["q" key], k - 1, t[k] > "/dev/stderr"; exit 1 }
       }
       printf "cmp_edge_delay_ps%s = %.2f\ncmp_edge_delay_min_ps%s = %.2f\ncmp_edge_count%s = %d\ncmp_edge_levels_ok%s = 1\n", sfx, mx, sfx, mn, sfx, c, sfx
     }' "$log"
 }
 
-# cmpls_run HEADER NETLIST VCM VDD KCMEAS: both decks in the current folder and their figures on stdout. A failed
+# cmpls_run HEADER NETLIST VCM VDD KCMEAS [POL]: both decks in the current folder and their figures on stdout. A failed
 # or aborted ngspice run (ASAP7 may abort with exit code 0: the log is read) or a refused figure: exit 1.
 cmpls_run() {
-  local header=$1 netlist=$2 vcm=$3 vdd=$4 kcmeas=$5 ls out d1 d0
+  local header=$1 netlist=$2 vcm=$3 vdd=$4 kcmeas=$5 pol=${6:-1} ls out d1 d0
   [ -x "$kcmeas" ] || { echo "ls.sh: no $kcmeas (make meas)" >&2; return 1; }
   for ls in 1 0; do
     cmpls_deck "cmp_ls$ls" $ls "$vcm" "$header" "$netlist"
@@ -126,7 +128,7 @@ cmpls_run() {
     if cat "cmp_ls$ls.log" "cmp_ls$ls.err" | grep -Eiq "error|aborted|timestep too small|no convergence"; then
       echo "ls.sh: cmp_ls$ls reports a failure: $(cat "cmp_ls$ls.log" "cmp_ls$ls.err" | grep -Ei "error|aborted|timestep too small|no convergence" | head -n 1)" >&2; return 1
     fi
-    out=$(cmpls_figures "$kcmeas" "cmp_ls$ls.txt" "cmp_ls$ls.log" $ls "$vdd" "_ls$ls") || return 1
+    out=$(cmpls_figures "$kcmeas" "cmp_ls$ls.txt" "cmp_ls$ls.log" $ls "$vdd" "_ls$ls" "$pol") || return 1
     echo "$out"
     eval "d$ls=\$(sed -n 's/^cmp_edge_delay_ps_ls$ls = //p' <<< \"\$out\")"
   done

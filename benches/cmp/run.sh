@@ -468,7 +468,8 @@ done
 # ---------------- ls: the deciding edge with ls = 1 and ls = 0 (benches/cmp/ls.sh), at the first common mode
 if [ "$segments" = all ] || [ "$segments" = ls ]; then
   . "$here/ls.sh"
-  cmpls_run "$header" "$netlist" "${cms%% *}" "$vdd" "${KCMEAS:-$root/build/meas/kcmeas}" > ls.fig \
+  # (the polarity the dyn deck measured at the last common mode, or KC_CMP_POLARITY with the segment alone)
+  cmpls_run "$header" "$netlist" "${cms%% *}" "$vdd" "${KCMEAS:-$root/build/meas/kcmeas}" "${pol:-${KC_CMP_POLARITY:-1}}" > ls.fig \
     || fail "the deciding-edge check failed (benches/cmp/ls.sh; decks cmp_ls1, cmp_ls0 in $dir)"
   cat ls.fig >> figures.txt
 fi

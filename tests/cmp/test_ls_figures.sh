@@ -95,6 +95,14 @@ cp "$t/a.log" "$t/r.log"; sed 1d "$t/a.txt" > "$t/r.txt"
 fails_with "q's edges" "a wave without its header" r 1
 cp "$t/a.log" "$t/s.log"; sed 's/v(q)/v(x)/' "$t/a.txt" > "$t/s.txt"
 fails_with "q's edges" "a wave without v(q)" s 1
+# polarity -1: q inverted (wave and levels) is as decided with -1 and against it with +1
+awk 'NR == 1 { print; next } { printf "%s %s %.6e\n", $1, $2, 0.7 - $3 }' "$t/a.txt" > "$t/v.txt"
+awk '{ printf "%s = %.6e\n", $1, 0.7 - $3 }' "$t/a.log" > "$t/v.log"
+out=$(cmpls_figures "$kcmeas" "$t/v.txt" "$t/v.log" 1 $vdd "" -1); ok $? "polarity -1, q inverted: runs"
+near "$(fig cmp_edge_delay_ps "$out")" 60 0.05 && near "$(fig cmp_edge_delay_min_ps "$out")" 40 0.05; ok $? "polarity -1: worst 60, earliest 40 ps (q's falling edges now 40 ps)"
+err=$(cmpls_figures "$kcmeas" "$t/v.txt" "$t/v.log" 1 $vdd "" 1 2>&1 >/dev/null); [ $? != 0 ] && [[ "$err" == *"against the decision"* ]]; ok $? "q inverted read with polarity +1 must fail ($err)"
+err=$(cmpls_figures "$kcmeas" "$t/a.txt" "$t/a.log" 1 $vdd "" -1 2>&1 >/dev/null); [ $? != 0 ] && [[ "$err" == *"against the decision"* ]]; ok $? "q as drawn read with polarity -1 must fail ($err)"
+err=$(cmpls_figures "$kcmeas" "$t/a.txt" "$t/a.log" 1 $vdd "" 0 2>&1 >/dev/null); [ $? != 0 ] && [[ "$err" == *"polarity must be 1 or -1"* ]]; ok $? "polarity 0 must fail ($err)"
 fails_with "ls must be 0 or 1" "ls = 2" a 2
 fails_with "not a number of volts" "a garbled vdd" a 1 0.7x
 

@@ -279,7 +279,8 @@ and by hand only (not CI): `make ring-noise-check` (the ring's noise estimate ag
 density, "Noise estimates of kiloclock-fracn", section "The ISF route against injected noise"; about an hour of
 CPU; its noise is a seeded PWL current because ngspice's trnoise, which the issue names, cannot be seeded here),
 `make cmp-drift` (the comparator's offset trim over temperature, "The DAC gain calibration", section "The offset
-trim over temperature").
+trim over temperature"), `make cmp-ls CORNER=tt|ss|ff` (the comparator's deciding edge with ls = 1 and 0,
+benches/cmp/ls.sh; also the last segment of `make cmp`).
 
 ## Sign-off
 
