@@ -71,6 +71,11 @@ set_load 2 [all_outputs]
 # at the port, which is where the comparator's clock is.
 set_input_delay -clock clk_ref -clock_fall -max 200 [get_ports {din[4]}]
 set_input_delay -clock clk_ref -clock_fall -min 20 [get_ports {din[4]}]
+# With CTRL's ls (the low-spur configuration) the comparator evaluates on ref's RISING edge (kc_cmp's ls; its q 37
+# to 89 ps after the rise, the cmp bench's ls check) and kc_gaincal's falling-edge flops take q itself (cmp_v), half a
+# period later: the same 200 ps, launched from the rise, for the setup checks (-add_delay keeps the fall's launch
+# too); the hold checks keep the fall's 20 ps (with ls the rising-edge flop cmp_r is not read).
+set_input_delay -clock clk_ref -max 200 -add_delay [get_ports {din[4]}]
 
 # cfg_we, cfg_addr, cfg_wdata (din[25:6], and din[26], the address's bit 3): from the SoC, launched on
 # cfg_clk's rising edge (assumed: valid at most 20% of the period after the edge, unchanged for at least 50 ps

@@ -70,10 +70,10 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | divo | ref | the load toggle wld_t (kc_logic, a flop on divo falling) | 2-flop synchroniser on ref falling (u_wchg_sync); wchg = its output != wseen_t, one reference period | a toggle that flips once per change, after the divider domain took the word; either sample of an edge that races ref's fall is right (the change is seen one period later at worst) |
 | ref | cfg_clk | the acknowledge toggle wseen_t (kc_logic, a flop on ref falling) | 2-flop synchroniser on cfg_clk rising (kc_regs u_ack_sync); busy = wreq != ack_s | a toggle that flips once per change; until it is back, kc_regs refuses a commit, so the word is stable through both other domains' sampling |
 | cfg_clk | outputs | band, trim, os while overridden or idle, m = nint while idle | combinational from register flops | static while the loop runs |
-| divo | ref | divider cycle count (16 bits) | Gray code, a flop output in divo's domain (kc_divmon), 16-bit 2-flop synchroniser on ref falling (u_gray_sync), Gray to binary in ref's domain | one bit changes per divider cycle, cycles are at least 2 ns apart, so every sample is the count just before or just after the edge it races |
+| divo | ref | divider cycle count (16 bits) | Gray code, a flop output in divo's domain (kc_divmon), 16-bit 2-flop synchroniser on ref falling (u_gray_sync), Gray to binary in ref's domain; with CTRL's ls first captured on ref's rising edge (kc_capr u_gray_cap; the phase sample likewise, u_ph_cap), since the divider's fall then lies 1.0 .. 3.1 ns after the rise | one bit changes per divider cycle, cycles are at least 2 ns apart, so every sample is the count just before or just after the edge it races |
 | pin ref | divo | ref's level at divo's fall (phase sample) | sampled by a flop on divo falling and resolved by a second (kc_divmon) | the first flop may go metastable only when ref's edge is near divo's fall, at the border of the phase window, where either answer is right |
 | divo | ref | the phase sample | 2-flop synchroniser on ref falling (u_ph_sync) | a level that changes at most once a divider cycle; either value is right near a change |
-| comparator | ref | cmp_q | one flop on ref's **rising** edge (cmp_r) | the comparator is clocked by ref and evaluates on its falling edge, q held until the next fall: sampled 2 ns after the launch and 2 ns before the next change, a synchronous path (comparator delay must stay below 2 ns minus setup) |
+| comparator | ref | cmp_q | one flop on ref's **rising** edge (cmp_r); with CTRL's ls kc_gaincal's falling-edge flops read cmp_q itself (cmp_v) | the comparator is clocked by ref and evaluates on its falling edge, q held until the next fall: sampled 2 ns after the launch and 2 ns before the next change, a synchronous path (comparator delay must stay below 2 ns minus setup); with ls it evaluates on ref's rising edge (kc_cmp's ls) and is read at the next fall, again 2 ns after the launch and 2 ns before the next change |
 | divo | ref | the calibration's signal count (8 bits: divider cycles whose edge had \|E\| >= 1/8) | Gray code, a flop output in divo's domain (kc_divmon sgray, from kc_requant's flop big), 8-bit 2-flop synchroniser on ref falling (u_sgray_sync), Gray to binary in ref's domain | as the cycle count: one bit changes per divider cycle at most; the calibration takes differences modulo 256 once a reference period, at most a few counts apart |
 | ref | divo | the calibration's reach-test gate (kc_gaincal gate) | 2-flop synchroniser on divo falling (u_gate_sync) into kc_requant | a level that changes once a window, at the start of its 16-period dump, so it has settled long before the window integrates; either value is harmless during the dump |
 
