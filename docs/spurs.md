@@ -539,10 +539,60 @@ exactly, with en's own edges (divo's rise and the VCO edge Phi + 2 or + 4, plus 
 at the half's voltage at its start; the OR gate's delay, the dn switch's extra charge injection at en's two edges and
 the dn current's settling over a pulse of 0.5 to 1.3 ns are not in it (the circuits helper's transistor loop will
 show them). The 3-sigma case's trim in ls is the calibrated trim moved by the ratio of the up currents
-(ls_case_trim), not a calibration run with that pump. The open loop's other omissions (above) stand. Not met by the
-configuration (model/README.md "The low-spur configuration", docs/failures/ls-cal-window-boundary.md): with ls the
-quantizer's calibration settles late at 12.8 and 16.4, since its window boundary at ref's fall cuts the held dn and
-the DAC's pulse (up to 3.1 ns after the reference edge).
+(ls_case_trim), not a calibration run with that pump. The open loop's other omissions (above) stand.
+
+**What moves with the offset (logic, comparator, model).** With ls the divider's edge sits 0.2 to 1.9 ns after the
+reference's and its held dn and DAC pulses end up to 3.1 ns after it (the quantizer at 3.2 GHz), so whatever sampled
+or switched near the reference's fall (2 ns) moves:
+- the lock detector's phase window: ref's level at divo's rising edge, [t_ref, t_ref + 2 ns) (kc_divmon), holding the
+  quantizer's span with 0.37 ns (4.8 GHz) or more below it and 0.17 ns (3.2 GHz) above it;
+- the divider count and the phase sample into the reference domain: captured on ref's rising edge first (kc_capr),
+  since the divider's fall raced the falling-edge synchronisers and no 256 good periods came
+  (docs/failures/ls-lock-count-race.md; the planted fault logic_ls_capture_edge puts that register back on the fall);
+- the comparator's evaluation: on ref's rising edge (kc_cmp's ls, a transmission-gate XOR on the latch's clock), read
+  by kc_gaincal at the next fall; and the dump's eq, retimed to ref's rising edge: a dump that began or ended at the
+  fall split that period's charge (about 100 fC each way) between the joined and the separate halves, and the model's
+  trim wandered by up to 3 steps at 12.8;
+- the band search: the pin ls is CTRL's ls and not hold, so the held halves are not pulled about 37 mV below vmid;
+- the model's gain ratio g: the run's own (docs/failures/ls-g-truth-at-vc.md): the up pulse, about pe0 long, speeds
+  the ring before the divider's edge, so d(pe)/dE is 0.977 to 0.980 Tvco, and the tables' g at vc read 1 to 2.5%
+  off what the calibration, rightly, settles to.
+After these (kcsim on the committed fits, main at 9c5db10, 2026-12-22): the quantizer in ls locks and calibrates at
+12.8, 16.4 and 19.2 at every corner in 4.96 to 7.20 us (cal_error_pct 0.71 to 0.84 %), and the start-up grid at 16.4
+(100 cold starts) gives lock_time_us worst 7.20 / 9.38 / 19.17 (quantizer) and 7.20 / 10.40 / 7.20 (MASH in ls) at
+tt / ss / ff, cal_error_pct worst 1.19 / 1.12 / 1.51 and 1.15 / 1.29 / 1.18 %. At ff 3 of the quantizer's 100 runs
+make one tracking excursion to a trim 2.4% strong near 18 us: the row's 20 us holds with 0.8 us to spare there.
+
+**What it costs (model, the committed fits, 16.4, 5% DAC mismatch, calibration on, main at 9c5db10, 2026-12-22).**
+
+| corner | jitter ps: MASH plain / in ls | quantizer plain / in ls | reference spur dBc: MASH plain / in ls | quantizer plain / in ls |
+|---|---|---|---|---|
+| tt | 1.377 / 2.049 | 1.784 / 2.942 | -68.2 / -35.2 | -60.5 / -24.1 |
+| ss | 1.516 / 2.060 | 1.833 / 2.825 | -71.9 / -38.6 | -64.3 / -27.5 |
+| ff | 1.265 / 1.983 | 1.659 / 2.917 | -65.7 / -32.8 | -58.1 / -22.2 |
+
+The jitter grows by the pump's noise: its sources deliver noise while they are switched to the filter, about
+pe0 + tr (up) and W (dn) a period against about tr each in the plain loop (jitter_pump_ps 0.72 -> 1.68 (MASH) and
+0.78 -> 2.38 ps (quantizer) at tt). The reference spur grows because the up pulse (about pe0, 0.4 to 1.3 ns, the
+reference first) and the held dn pulse (W, after the divider's edge) no longer overlap: each period the filter
+sees a doublet of about +-I_cp pe0 (about 100 fC with the quantizer), where the plain loop's pulses overlap but for
+the part E Tvco. Neither is a row of the specification in this mode (jitter_sq's 16 ps is met with 13 ps to spare;
+the reference-spur row, -35 dBc, reads the plain MASH loop, -65.7 to -71.9 dBc); both miss the issue's aims and
+stand in signoff/pending (ls-ref-spur, ls-jitter-aim).
+
+**Routes not built (read for this, not run in transistors).** (1) Overlap the held dn with the up pulse: the PFD's
+divider input taken from kc_div's retiming shift register k VCO periods after divo (a2 or a3, kc_div's header), the
+held dn still from divo's rise for W: the dn pulse then starts k Tvco before the PFD's edge and the doublet shrinks
+from about +-I_cp (W - tr) to +-I_cp ((W - k Tvco) - tr), -12 dB with k = 2 for the quantizer (W = 4 Tvco) by the
+charge and the spacing together; its cost is the lock detector's phase window, which would have to sample ref at the
+PFD's edge (a second divider-domain clock into the logic), since divo then leads ref at the quantizer's lowest E.
+(2) A held dn of 2 VCO periods in the quantizer's mode (kc_div's 2-period en beside the DAC's 4-period one): the
+model's open-loop set at the three corners gave the same frac_spur_sq (-52.2 / -53.0 / -55.2 dBc at short records,
+against -52.2 / -53.2 / -55.1 with W = 4 Tvco; a development run with the record's W set to 2 Tvco, 2026-12-22), and
+the doublet would be about half, but the phase error then reaches -tr at E near -2 and the lock window [t_ref, t_ref
++ 2 ns) fails those edges. (3) A bleed current gated by a one-shot of about 1 ns from ref's rise, added in parallel
+with the dn leg (an OR into the dn switch would meet the PFD's own dn at the operating point and flatten the slope).
+(4) A larger C2 (the ripple's capacitor), at the cost of the loop's third pole.
 
 ## What the model leaves out
 

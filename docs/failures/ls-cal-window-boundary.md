@@ -30,8 +30,11 @@ hold switches each acting 1.4 ns after ref's fall, that is at t_ref + 3.4 ns), 1
 So the comparator's sample alone is not it (moved alone it changes nothing at ff); the window's boundary (eq) is
 most of it; ff 12.8, where the pulses end latest, is still slow with both moved by 1.4 ns.
 
-**Fix:** not made (the logic and the comparator's clocking are not this task's): the lead decides whether the
-calibration's window boundary (eq and the trim) and the comparator's sample move later with ls, for example to
-ref's rising edge (t_ref + 4 ns, after every ls pulse at every word) or by a delayed ref. The rows lock_time_sq and
-cal_error (the quantizer in ls, as the register map sets it) would need the grid rerun then (benches/model/run.sh;
-not switched to ls here).
+**Fix (the issue "A low-spur configuration", main at 9c5db10):** with ls the comparator evaluates on ref's rising
+edge (kc_cmp's ls; kc_gaincal reads its q itself at the next fall) and eq is retimed to ref's rising edge
+(kc_logic eq_r), where every ls pulse of the period is over (0.9 ns or more); the trim still changes at the fall
+(one DAC pulse a window split between two trims: about 1.4% of one period's DAC charge). The rest of the ff gap was
+the figure, not the calibration: the model's g read the pump's charge for E as I_up(vc) E Tvco, which with ls misses
+it by 1 to 2.5% (docs/failures/ls-g-truth-at-vc.md; g is now the run's own). After both: every cold start above
+locks and calibrates in 4.96 to 7.20 us (cal_error_pct 0.71 to 0.84%), and the start-up grid at 16.4 gives
+lock_time_us worst 7.20 / 9.38 / 19.17 us at tt / ss / ff (kcsim on the committed fits, 2026-12-22).
