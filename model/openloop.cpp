@@ -456,6 +456,10 @@ void apply_mode(RunConfig& cfg, const std::string& mode) {
   if (!is_mode(mode)) fail("spur set: unknown modulator mode '" + mode + "' (mash, sq, lin or sq-plain)");
   cfg.sq = mode_sq(mode);  // CTRL bit 6, written with the model's CTRL (model/loop.cpp)
   cfg.ls = mode_ls(mode);  // CTRL bit 7
+  // the quantizer's mode as the register map sets it (docs/registers.md "CTRL.ls"): CAL = kSqModeCal (win0_lg = 8),
+  // unless the run writes register 6 itself
+  if (mode == "sq" && std::none_of(cfg.regs.begin(), cfg.regs.end(), [](const std::pair<int, int>& w) { return w.first == 6; }))
+    cfg.regs.push_back({6, kSqModeCal});
 }
 
 namespace {

@@ -45,6 +45,12 @@ class Dac;
 }
 
 namespace kc::spur {
+// The CAL register (address 6) the register map sets for the segmented quantizer's mode in the low-spur configuration
+// (docs/registers.md "CTRL.ls"): the reset value 0x72B7 with win0_lg = 8 (the search's windows 256 periods): with ls
+// the halves carry each period's doublet of about +-100 fC, whose tail at the comparator's sample adds to its noise, and
+// with 128-period windows 3 of 100 cold starts at ff made a tracking excursion of 2.4% near 18 us (kcsim's start-up
+// grid at 16.4 on the committed fits, 2026-12-22: lock_time_us worst 19.17 us at ff with 0x72B7, 8.16 with 0x72B8).
+constexpr int kSqModeCal = 0x72B8;
 
 // One record of the logic on open loop, a period an entry.
 struct OpenLoopRecord {

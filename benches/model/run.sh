@@ -28,8 +28,10 @@
 #   band_TAG vc_lock_v_TAG kvco_ghz_per_v_TAG icp_ua_TAG   (the same runs: the band the logic's search chose,
 #       the filter's voltage at lock, the ring's gain there and the pump current, at each word; the lock
 #       voltage must sit inside the control window of benches/osc/window.sh)
-#   the segmented quantizer as the register map sets its mode (--modulator sq --lowspur on: CTRL bits 6 and 7, the
-#   DAC's pulse of 4 VCO periods and the pump's dn held for it; the issue "A low-spur configuration"), and the MASH
+#   the segmented quantizer as the register map sets its mode (--modulator sq --lowspur on --reg 6=29368: CTRL bits 6
+#   and 7, the DAC's pulse of 4 VCO periods and the pump's dn held for it, and CAL = 0x72B8, win0_lg 8, the
+#   calibration's search windows 256 periods: docs/registers.md "CTRL.ls", model/openloop.h kSqModeCal; the issue
+#   "A low-spur configuration"), and the MASH
 #   1-1 in the low-spur configuration (--lowspur on), each row of the quantizer's with _lin for it (jitter_lin_ps,
 #   lock_time_lin_us, cal_error_lin_pct, ref_spur_lin_dbc, cancel_gain_lin_db ..., not judged); before that issue
 #   the quantizer ran in the plain loop (--modulator sq: CTRL bit 6, the DAC's pulse of 4 VCO periods; the issue "The
@@ -43,6 +45,9 @@
 #       jitter_ring3db_sq_ps cancel_ring3db_sq_db (not judged)
 #     bw_mhz_sq_TAG pm_deg_sq_TAG lock_sq_TAG lock_time_sq_us_TAG cal_error_sq_pct_TAG band_sq_TAG at 12.8, 16.4
 #       and 19.2 (one run each, seed 1, +5%; for the record)
+#   jitter_sq_plain_ps cancel_gain_sq_plain_db ref_spur_sq_plain_dbc   the quantizer's noise estimate at 16.4 with
+#       ls = 0 (on_sq_plain.txt), the configuration's cost (not judged); pe0_ps_sq pe0_ps_lin   the configuration's
+#       intended static phase offset, the mean phase error at lock of on_sq.txt and on_lin.txt (not judged)
 #   fit_KEY = value for every key of the fit it used (arrays element by element, fit_KEY_I), not judged.
 # By hand (benches/model/run.sh tt) it works in build/model/CORNER with scripts/header.sh and circuits/.
 # Any failure of the fit or of kcsim, or a row kcsim does not print: exit non-zero, naming it.
@@ -136,7 +141,7 @@ pool_wait() {
 # its mode (--modulator sq --lowspur on: CTRL bits 6 and 7, the DAC's pulse of 4 VCO periods, the pump's dn held for
 # it; docs/registers.md "CTRL.ls") and with the MASH 1-1 in the low-spur configuration (--lowspur on, rows _lin),
 # but the drift runs. margs MODE: kcsim's flags for the mode; msfx MODE: the rows' and files' suffix.
-margs() { case $1 in mash) echo "--modulator mash" ;; sq) echo "--modulator sq --lowspur on" ;; lin) echo "--modulator mash --lowspur on" ;; esac; }
+margs() { case $1 in mash) echo "--modulator mash" ;; sq) echo "--modulator sq --lowspur on --reg 6=29368" ;; lin) echo "--modulator mash --lowspur on" ;; esac; }
 msfx() { case $1 in mash) echo "" ;; sq) echo _sq ;; lin) echo _lin ;; esac; }
 # the start-up grid: lock time and calibration error at every start-up, judged at their worst
 for m in mash sq lin; do
@@ -153,6 +158,8 @@ for m in mash sq lin; do
   # shellcheck disable=SC2046
   pool_start 1 "on$sfx.txt" $(margs "$m") --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
 done
+# the quantizer in the plain loop (ls = 0), for the configuration's cost (not judged)
+pool_start 1 "on_sq_plain.txt" --modulator sq --lowspur off --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 40 --noise
 # the comparator's offset moved while running (the trim over temperature): +-1.2 mV at 20 us on a 3-sigma part
 for d in up:1.2 dn:-1.2; do
   pool_start 1 "osdrift_${d%%:*}.txt" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 400 --cmp-offset-mv 4 \
@@ -234,6 +241,13 @@ for s in sq lin; do
     row "band_${s}_$tag" "$f" band
   done
 done
+# the quantizer with ls = 0 (the configuration's cost), and the configuration's intended static phase offset (the
+# mean phase error at lock of the noise runs at 16.4, kcsim's pe_mean_ps), for the datasheet (not judged)
+for r in jitter_ps:jitter_sq_plain_ps cancel_gain_db:cancel_gain_sq_plain_db ref_spur_dbc:ref_spur_sq_plain_dbc; do
+  row "${r#*:}" on_sq_plain.txt "${r%%:*}"
+done
+row pe0_ps_sq on_sq.txt pe_mean_ps
+row pe0_ps_lin on_lin.txt pe_mean_ps
 echo "# the fit: made $fitmade"
 # the fit, key by key (comment lines left out)
 awk '!/^#/ && NF >= 3 && $2 == "=" { if (NF == 3) printf "fit_%s = %s\n", $1, $3;

@@ -40,7 +40,8 @@ for n in jitter_ps cancel_gain_db ref_spur_dbc lock_time_us cal_error_pct lock_t
   lock_time_over_20us lock_time_worst_seed lock_time_worst_mismatch cal_error_worst_seed cal_error_worst_mismatch \
   cal_done_missing cal_fail_count grid_runs grid_mm0 grid_mm0_lock_worst_us jitter_ring3db_ps cancel_ring3db_db \
   ring_noise_margin_6db_db lock bandwidth_mhz phase_margin_deg band vc_lock_v kvco_ghz_per_v icp_ua jitter_off_ps \
-  jitter_dac_ps jitter_pump_ps jitter_modulator_on_ps jitter_modulator_off_ps cancel_gain_modulator_db jitter_ideal_cal_ps; do
+  jitter_dac_ps jitter_pump_ps jitter_modulator_on_ps jitter_modulator_off_ps cancel_gain_modulator_db jitter_ideal_cal_ps \
+  pe_mean_ps; do
   echo "$n = $v"
 done
 EOF

@@ -367,6 +367,22 @@ void test_lowspur() {
   apply_mode(c, "mash");
   check(!c.sq && !c.ls, "mode mash: plain");
   throws([&] { apply_mode(c, "lsq"); }, "unknown modulator mode 'lsq'", "a garbled mode name fails");
+  // the quantizer's mode writes CAL (register 6) as the register map sets it, once, and never over the run's own
+  {
+    auto n6 = [](const kc::RunConfig& r) { long n = 0; for (auto& w : r.regs) n += w.first == 6; return n; };
+    auto v6 = [](const kc::RunConfig& r) { for (auto& w : r.regs) if (w.first == 6) return w.second; return -1; };
+    kc::RunConfig q, m, own;
+    apply_mode(q, "sq");
+    apply_mode(q, "sq");
+    check(n6(q) == 1 && v6(q) == 0x72B8, "mode sq: CAL = 0x72B8 (win0_lg 8) written once");
+    apply_mode(m, "lin");
+    apply_mode(m, "mash");
+    apply_mode(m, "sq-plain");
+    check(n6(m) == 0, "modes lin, mash, sq-plain: CAL at its reset value (no write)");
+    own.regs.push_back({6, 0x72B7});
+    apply_mode(own, "sq");
+    check(n6(own) == 1 && v6(own) == 0x72B7, "mode sq: the run's own CAL write kept");
+  }
   throws([&] { parse_case("16.4 16 26214 Lin on nominal line 1e6 -50.000 -70.000 2 0.1"); }, "mode 'Lin'",
          "a case line of a garbled mode fails");
   CaseLine l1 = parse_case("16.4 16 26214 lin on nominal line 1e6 -50.000 -70.000 2 0.1");

@@ -93,7 +93,7 @@ model's jitter and the loop bench's analog power plus the flow's logic power, CI
 -235.5 / -235.5 / -235.0 dB. The jitter is an estimate (model), the power schematic and extracted layout.
 
 Every transistor of circuits/ is at l=20n, the kit's one gate length (ASAP7 design rule manual, section 3.4,
-GATE.W.1): 703 transistors, a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
+GATE.W.1): 725 transistors (703 before the issue "A low-spur configuration", whose kc_pfd gates and kc_cmp clock XOR added 22), a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
 `make gate-length-test` (in make test) reads every device line of circuits/ and fails on any other length.
 
 The table's figures are those of CI's run of ca242a2 (the issue "Every transistor on the kit's one 20 nm gate":
@@ -159,7 +159,7 @@ What they take on this 8-core machine, which other workers' runs share:
   runs, median 61.2 s, against 340 s one suite at a time at the same load and 247 s serial unloaded (.ci/run's
   comment). It prints each suite's output whole, in the listed order, and closes with the last suite's block
   (`== every transistor at l=20n (scripts/check-gate-length.sh) (make gate-length-test)`, closing with its
-  `circuits/: gate length: 703 transistors in 17 files, 0 not at l=20n` and `53 passed, 0 failed`) and the total:
+  `circuits/: gate length: 725 transistors in 17 files, 0 not at l=20n` and `53 passed, 0 failed`) and the total:
   `1605 passed, 0 failed` in both runs above (on c09a182's tests), `1762 passed, 0 failed` in CI's run of
   698140d, `1895 passed, 0 failed` in CI's run of ca242a2 (the gate-length test and the loop start's test added;
   M must be 0).

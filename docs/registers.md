@@ -106,8 +106,18 @@ divider's edge about 2 (MASH) or 4 (quantizer) VCO periods less the PFD's reset 
 The phase error then stays on one side of zero at every edge (the running sum adds at most +-1 or +-2 VCO
 periods), so the pump never crosses its up/down kink (docs/spurs.md). That static offset is intended and stated in
 the datasheet. The lock detector's phase window moves with it (kc_divmon: ref's level at divo's rising edge,
-0 .. 2 ns after the reference edge). The segmented quantizer's mode is specified with ls = 1: CTRL = 0x00C3 with
-the calibration (sq | ls | cal_en | cancel_en). Like every CTRL bit it is written only while EN = 0.
+0 .. 2 ns after the reference edge); the divider count and that phase sample cross into the reference domain
+through capture flops on ref's rising edge, the comparator evaluates on ref's rising edge (kc_cmp's ls) and eq
+changes there, since the period's held dn and DAC pulses run until up to 3.1 ns after the reference edge, past its
+falling edge (logic/README.md, crossings; kc_gaincal's header). The pin ls (dout[59]) is CTRL's ls while hold = 0
+(the band search weighs the bands at the plain loop's held voltage). **The segmented quantizer's mode is specified
+with ls = 1 and CAL's win0_lg = 8:** CTRL = 0x00C3 with the calibration (sq | ls | cal_en | cancel_en) and CAL =
+0x72B8 (the reset value but win0_lg 8: the search's windows 256 periods, tracking's from 512): with ls each period
+leaves a doublet of about +-100 fC on the selected half, and with the reset's 128-period windows 3 of 100 cold starts
+at ff made a tracking excursion of 2.4% near 18 us (kcsim's start-up grid at 16.4, the committed fits, 2026-12-22:
+lock_time_us worst 19.17 us with 0x72B7, 8.16 us with 0x72B8 at ff; 8.16 / 7.07 us at tt / ss). The model bench and
+the spurs bench run the mode so (benches/model/run.sh, model/openloop.h kSqModeCal). Like every CTRL bit, ls is
+written only while EN = 0.
 
 Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
 (4 ns each). What each tuning field does is in the logic's description ("Registers", and the modules).
