@@ -203,6 +203,23 @@ deck_band() {
   [ "$(sed -n 's/^lock = //p' "$out" | head -n 1)" = 1 ] || fail "kcsim's band search did not lock (see $out)"
   [[ $band =~ ^([0-9]|1[0-5])$ ]] || fail "kcsim's band search gave no band 0..15 (see $out)"
   band_from="kcsim's band search on this bench's fit (band_search.txt)"
+  [ "$ls_on" = 1 ] || return 0
+  # The low-spur configuration: the DAC's trim preset where the background calibration would take it (the deck runs
+  # in manual mode, no calibration). With ls the pump's charge for E is I_up times d(pe)/dE, about 2% below
+  # I_up E Tvco (docs/failures/ls-g-truth-at-vc.md), and kc_dac's trim 16 is some 3% strong against the pump at
+  # the corners (kc_dac's header, benches/dac/mismatch.sh): at trim 16 the uncancelled residue of the quantizer's
+  # white running sum wandered the phase by 5.88 ps over the lock window's two halves (docs/failures/
+  # loop-sq-ls-drift.md). kcsim on this bench's fit in the quantizer's mode with ls, the calibration off (trim 16),
+  # prints the run's own g at trim 16 (g_final: the DAC's charge for E over the pump's, from the run's charges); the
+  # trim's ratios are kc_dac's fin ratios, (218 + 4 t) / 282 of trim 16's (kc_dac's header, exact by construction),
+  # so the preset is the t nearest 282 / g - 218 over 4 (clamped to 0..31).
+  out=$dir/ls_trim.txt
+  "$kcsim" --fit "$fit" --fcw "$nfrac" --modulator sq --lowspur on --cal off --time-us 20 --quiet > "$out" \
+    2> "$dir/ls_trim.err" || fail "kcsim's run for the trim preset failed on $fit: $(tail -n 1 "$dir/ls_trim.err")"
+  [ "$(sed -n 's/^lock = //p' "$out" | head -n 1)" = 1 ] || fail "kcsim's run for the trim preset did not lock (see $out)"
+  ls_g16=$(sed -n 's/^g_final = //p' "$out" | head -n 1)
+  awk -v g="$ls_g16" 'BEGIN { exit !(g > 0.8 && g < 1.25) }' || fail "kcsim's g at trim 16 is '$ls_g16' (see $out): not 0.8..1.25"
+  trim=$(awk -v g="$ls_g16" 'BEGIN { t = (282 / g - 218) / 4; t = int(t + 0.5); if (t < 0) t = 0; if (t > 31) t = 31; print t }')
 }
 
 bit() { echo $(( ($1 >> $2) & 1 )); }

@@ -201,6 +201,8 @@ if [ "$ls_on" = 1 ]; then
   # error as measured (pe itself) over the lock window's last 20 cycles, which must stay above 0 at every edge
   echo "ls = 1"
   echo "ls_pe_start_ps = $(awk -v p=$pe_ls 'BEGIN { printf "%.2f", p * 1e12 }')"
+  echo "ls_g_trim16 = $ls_g16"
+  echo "ls_trim = $trim"
   awk -F, 'NR > 1 { pe[++n] = $3 } END { if (n < 20) exit 1; lo = pe[n]; hi = pe[n]
     for (i = n - 19; i <= n; i++) { if (pe[i] < lo) lo = pe[i]; if (pe[i] > hi) hi = pe[i] }
     printf "ls_raw_pe_min_ps = %.2f\nls_raw_pe_max_ps = %.2f\n", lo, hi }' phase_e.csv || fail "phase_e.csv has fewer than 20 cycles"

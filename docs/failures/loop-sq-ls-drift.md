@@ -21,6 +21,13 @@ copy of the same deck with every reference edge 7.9 ps earlier (pe_ls 940.2 ps, 
 build/loop_sq_var_tt) gave drift 6.25 ps: the reset cycles R0..R10 are closed-loop, and the loop's own ripple (the up
 pulse runs some 930 ps before each divider edge, the dn pulse W after it) took both starts to 930.5 ps at R10.
 
-**Fix:** not made. For the lead: the settling test's 5 ps against the segmented quantizer's uncancelled residue
-(the row's bench needs ls = 1 by the register map's specification), or the DAC's trim for ls = 1, or more cycles; a
-kcsim --lowspur step on the same start would tell whether the model shows the same wander.
+**Fix (main, the issue "A low-spur configuration"):** the cause was the DAC's trim after all, but downwards: trim 16
+is about 4% strong against the pump in ls (the DAC's full scale about 3% above Icp/2 at trim 16, kc_dac's header,
+and the pump's charge for E about 2% below I_up E Tvco with ls: docs/failures/ls-g-truth-at-vc.md), so the by-hand
+trim 18 above made it worse. The deck now presets the trim where the calibration would take it (benches/loop/deck.sh
+deck_band): kcsim on the bench's own fit in the quantizer's mode with ls and the calibration off prints the run's g
+at trim 16 (g_final, 1.0441 at tt), and kc_dac's trim ratios (218 + 4 t) / 282 of trim 16's give t = 13 (g 1.000).
+`signoff sim signoff/kiloclock.toml loop_sq --corner tt` (a clean copy of main with the branches of this issue and the
+preset, run here 2026-12-22): **locked = 1**, drift 4.88 ps (limit 5), pe - E Tvco 940.95 ps, pe as measured 752.2 ..
+1086.4 ps, ls_trim 13. The margin on the settling test stays thin (0.12 ps): the rest of the drift is the quantizer's
+white running sum's uncancelled part (requantization and INL), as in the plain loop's 4.42 ps.
