@@ -73,7 +73,7 @@ their reason and best figure.
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
 | slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01579 ns (setup), fast +0.02796 ns (hold) (CI's run of 53401e2, whose kc_gaincal states the bias vote's end through its lim() helper: the same logic, another synthesis and layout; +0.01687 / +0.02784 in 698140d's); rst_n timed on cfg_clk (the worst removal +58.2 / +31.5 ps there) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst in the flow run of c440eb9, flow/README.md) | extracted layout | flow |
-| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.09 ps, drift 4.42 ps; docs/loop.md), with the plain PFD; in the low-spur configuration (CTRL = 253, since the issue "A low-spur configuration") **0**: drift 5.88 ps against 5 ps, at pe - E Tvco = 940 ps (`signoff sim ... loop_sq --corner tt` on branch lscirc27, run there; docs/failures/loop-sq-ls-drift.md) | schematic | loop_sq, tt |
+| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.09 ps, drift 4.42 ps; docs/loop.md), with the plain PFD; in the low-spur configuration (CTRL = 253, since the issue "A low-spur configuration") **1**: drift 4.88 ps against 5 ps with the DAC's trim preset at 13 (at trim 16: 0, drift 5.88 ps), at pe - E Tvco = 941 ps (`signoff sim ... loop_sq --corner tt`, run here; docs/loop.md, docs/failures/loop-sq-ls-drift.md) | schematic | loop_sq, tt |
 | lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 7.20 us, ff 5.54 us (calibration error 1.06 / 1.14 / 1.16%) | model | model |
 | jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.77 ps** (tt 1.70, ff 1.56; cancellation 30.7 / 29.6 / 31.2 dB); the issue's aim (no worse than the MASH's 1.45 / 1.30 / 1.18 ps) missed (signoff/pending sq-jitter-aim) | model | model |
 | frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -38.12, ss -38.00, ff -36.33 dBc, not met**: lines at 2.499 MHz (words 16.99, 15.01, 16.99, the 3-sigma pump); the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | spurs |

@@ -372,6 +372,16 @@ loop_sq --corner tt`, branch lscirc27 at f6f6fac, 2026-12-22, run here):
 The same deck with every reference edge 7.9 ps earlier (by hand, build/loop_sq_var_tt): drift 6.25 ps, pe at R10
 930.6 ps against 930.4, so the start's estimate does not set the result (the reset cycles are closed-loop).
 
+With the DAC's trim preset where the calibration would take it (the deck's deck_band since this run: kcsim's run g
+at trim 16 on the bench's own fit in the quantizer's mode with ls, g16 = 1.0441 at tt, and kc_dac's trim ratios
+(218 + 4 t) / 282 give trim 13; docs/failures/loop-sq-ls-drift.md), the same bench at tt (a clean copy of main with
+the issue's branches and the preset, 2026-12-22, run here): **locked 1 / 1**, drift 4.88 ps (limit 5), mean of
+pe - E Tvco 940.95 ps, divider frequency error +14.8 ppm, pe as measured 752.2 .. 1086.4 ps, power 1.687 mW, the
+linear loop for the record 60.3% (18.8 ps); 64,063 steps, the transient 840 s. The settling test's margin is
+0.12 ps: what drifts is the quantizer's uncancelled white residue (requantization and the DAC's INL), as in the
+plain loop's 4.42 ps. (The linear loop's figure compares the transistor's step about pe_ls with a linear loop
+that has no held dn: not a row, kept for the record.)
+
 ### The bench for less, and its lock at any word (the issue "A sign-off that fits its time", parts 3 and 11)
 
 Schematic, noiseless ngspice transients, all run here on 2026-12-21 with `make loop` (this machine, other
