@@ -456,7 +456,11 @@ bench_pfd() {
   for vlf in $pvcs; do
     name=pfd_$i
     {
-      deck_head pfd
+      # 1 GOhm from every node (as the DAC's and comparator's decks): with kc_pfd's ls gates (the issue "A low-spur
+      # configuration") the operating point of kc_pfd + kc_cp + kc_bias failed at ff at 0.315 .. 0.385 V (gmin and
+      # source stepping, "singular matrix" at kc_cp's nodes, iref); with the shunts it converges (run here,
+      # 2026-12-22; docs/failures/fit-pfd-ff-op-ls-gates.md); 0.35 nA at 0.35 V against the pump's 100 uA
+      deck_head pfd "$shunt"
       echo "Vpf vdd_pfd 0 {vdd}"
       echo "Vcp vdd_cp 0 {vdd}"
       echo "Vsoc vsoc 0 {vdd}"
