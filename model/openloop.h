@@ -46,11 +46,13 @@ class Dac;
 
 namespace kc::spur {
 // The CAL register (address 6) the register map sets for the segmented quantizer's mode in the low-spur configuration
-// (docs/registers.md "CTRL.ls"): the reset value 0x72B7 with win0_lg = 8 (the search's windows 256 periods): with ls
-// the halves carry each period's doublet of about +-100 fC, whose tail at the comparator's sample adds to its noise, and
-// with 128-period windows 3 of 100 cold starts at ff made a tracking excursion of 2.4% near 18 us (kcsim's start-up
-// grid at 16.4 on the committed fits, 2026-12-22: lock_time_us worst 19.17 us at ff with 0x72B7, 8.16 with 0x72B8).
-constexpr int kSqModeCal = 0x72B8;
+// (docs/registers.md "CTRL.ls"): the reset value 0x72B7 with win0_lg = 9 (the search's windows 512 periods, tracking's
+// from 1024): with ls the halves carry each period's doublet of about +-100 fC, whose tail at the comparator's sample
+// moves the sampled difference by about 0.05 mV rms from period to period (0.003 mV in the plain loop; kcsim --series,
+// ff, 16.4), and with shorter windows tracking excursions of 2.4% came at ff: kcsim's start-up grid at 16.4 (100 cold
+// starts), lock_time_us worst on the committed ff fit 19.17 us (0x72B7), 8.16 (0x72B8), 12.26 (0x72B9), and on the
+// ff fit of a sign-off run of main (2026-12-22) 29.28 us with 0x72B8 (3 runs above 20 us), 10.15 with 0x72B9.
+constexpr int kSqModeCal = 0x72B9;
 
 // One record of the logic on open loop, a period an entry.
 struct OpenLoopRecord {

@@ -28,9 +28,9 @@
 #   band_TAG vc_lock_v_TAG kvco_ghz_per_v_TAG icp_ua_TAG   (the same runs: the band the logic's search chose,
 #       the filter's voltage at lock, the ring's gain there and the pump current, at each word; the lock
 #       voltage must sit inside the control window of benches/osc/window.sh)
-#   the segmented quantizer as the register map sets its mode (--modulator sq --lowspur on --reg 6=29368: CTRL bits 6
-#   and 7, the DAC's pulse of 4 VCO periods and the pump's dn held for it, and CAL = 0x72B8, win0_lg 8, the
-#   calibration's search windows 256 periods: docs/registers.md "CTRL.ls", model/openloop.h kSqModeCal; the issue
+#   the segmented quantizer as the register map sets its mode (--modulator sq --lowspur on --reg 6=29369: CTRL bits 6
+#   and 7, the DAC's pulse of 4 VCO periods and the pump's dn held for it, and CAL = 0x72B9, win0_lg 9, the
+#   calibration's search windows 512 periods: docs/registers.md "CTRL.ls", model/openloop.h kSqModeCal; the issue
 #   "A low-spur configuration"), and the MASH
 #   1-1 in the low-spur configuration (--lowspur on), each row of the quantizer's with _lin for it (jitter_lin_ps,
 #   lock_time_lin_us, cal_error_lin_pct, ref_spur_lin_dbc, cancel_gain_lin_db ..., not judged); before that issue
@@ -141,7 +141,7 @@ pool_wait() {
 # its mode (--modulator sq --lowspur on: CTRL bits 6 and 7, the DAC's pulse of 4 VCO periods, the pump's dn held for
 # it; docs/registers.md "CTRL.ls") and with the MASH 1-1 in the low-spur configuration (--lowspur on, rows _lin),
 # but the drift runs. margs MODE: kcsim's flags for the mode; msfx MODE: the rows' and files' suffix.
-margs() { case $1 in mash) echo "--modulator mash" ;; sq) echo "--modulator sq --lowspur on --reg 6=29368" ;; lin) echo "--modulator mash --lowspur on" ;; esac; }
+margs() { case $1 in mash) echo "--modulator mash" ;; sq) echo "--modulator sq --lowspur on --reg 6=29369" ;; lin) echo "--modulator mash --lowspur on" ;; esac; }
 msfx() { case $1 in mash) echo "" ;; sq) echo _sq ;; lin) echo _lin ;; esac; }
 # the start-up grid: lock time and calibration error at every start-up, judged at their worst
 for m in mash sq lin; do

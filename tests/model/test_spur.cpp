@@ -374,7 +374,7 @@ void test_lowspur() {
     kc::RunConfig q, m, own;
     apply_mode(q, "sq");
     apply_mode(q, "sq");
-    check(n6(q) == 1 && v6(q) == 0x72B8, "mode sq: CAL = 0x72B8 (win0_lg 8) written once");
+    check(n6(q) == 1 && v6(q) == 0x72B9, "mode sq: CAL = 0x72B9 (win0_lg 9) written once");
     apply_mode(m, "lin");
     apply_mode(m, "mash");
     apply_mode(m, "sq-plain");

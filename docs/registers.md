@@ -111,12 +111,15 @@ through capture flops on ref's rising edge, the comparator evaluates on ref's ri
 changes there, since the period's held dn and DAC pulses run until up to 3.1 ns after the reference edge, past its
 falling edge (logic/README.md, crossings; kc_gaincal's header). The pin ls (dout[59]) is CTRL's ls while hold = 0
 (the band search weighs the bands at the plain loop's held voltage). **The segmented quantizer's mode is specified
-with ls = 1 and CAL's win0_lg = 8:** CTRL = 0x00C3 with the calibration (sq | ls | cal_en | cancel_en) and CAL =
-0x72B8 (the reset value but win0_lg 8: the search's windows 256 periods, tracking's from 512): with ls each period
-leaves a doublet of about +-100 fC on the selected half, and with the reset's 128-period windows 3 of 100 cold starts
-at ff made a tracking excursion of 2.4% near 18 us (kcsim's start-up grid at 16.4, the committed fits, 2026-12-22:
-lock_time_us worst 19.17 us with 0x72B7, 8.16 us with 0x72B8 at ff; 8.16 / 7.07 us at tt / ss). The model bench and
-the spurs bench run the mode so (benches/model/run.sh, model/openloop.h kSqModeCal). Like every CTRL bit, ls is
+with ls = 1 and CAL's win0_lg = 9:** CTRL = 0x00C3 with the calibration (sq | ls | cal_en | cancel_en) and CAL =
+0x72B9 (the reset value but win0_lg 9: the search's windows 512 periods, tracking's from 1024, reach tests 2048):
+with ls each period leaves a doublet of about +-100 fC on the selected half, whose tail at the comparator's sample
+moves the sampled difference by about 0.05 mV rms from period to period (0.003 mV in the plain loop), and with
+shorter windows the tracking made excursions of 2.4% at ff (kcsim's start-up grid at 16.4, 100 cold starts:
+lock_time_us worst 19.17 us with 0x72B7 and 8.16 with 0x72B8 on the committed ff fit, but 29.28 us with 0x72B8 on
+the ff fit of a sign-off run, three runs above 20 us; with 0x72B9 12.26 / 10.15 / 12.26 us at tt / ss / ff on the
+committed fits and 10.15 us on that ff fit, none of them a trim excursion; 2026-12-22). The model bench and the
+spurs bench run the mode so (benches/model/run.sh, model/openloop.h kSqModeCal). Like every CTRL bit, ls is
 written only while EN = 0.
 
 Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
