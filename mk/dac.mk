@@ -30,3 +30,24 @@ dac-window:
 
 dac-mismatch:
 	bash benches/dac/mismatch.sh $(CORNER)
+
+# make dac-bits CORNER=tt|ss|ff -> build/dac-bits/$(CORNER)/weights.txt: the DAC's bit weights (each bit alone,
+#   sourced and sunk, DC, trim 16, 0.35 V) over seeds 1..20 of mismatch draws and the nominal deck
+#   (benches/dac/bits.sh; a by-hand bench, not in CI)
+# make dac-bits-spurs CORNER=tt -> build/dac-bits-spurs/$(CORNER)/summary.txt: the spur set of the low-spur
+#   configuration (sq, lin; both pump cases; short records) on the fit with each seed's bit weights
+#   (benches/dac/bits_spurs.sh; needs make dac-bits at the same corner first; by hand, about 2 CPU-minutes a seed)
+# make dac-bits-test: the tests of the weights and the fit's perturbation (tests/dac/test_bits.sh); make
+#   dac-bits-spurs-test: those of the spur runs' summary (tests/dac/test_bits_spurs.sh); both in make test
+.PHONY: dac-bits dac-bits-spurs dac-bits-test dac-bits-spurs-test
+dac-bits:
+	bash benches/dac/bits.sh $(CORNER)
+
+dac-bits-spurs: build/kcsim
+	bash benches/dac/bits_spurs.sh $(CORNER) build/dac-bits/$(CORNER)/weights.txt
+
+dac-bits-test:
+	bash tests/dac/test_bits.sh
+
+dac-bits-spurs-test:
+	bash tests/dac/test_bits_spurs.sh
