@@ -18,6 +18,11 @@
 #   w_SIGN_maxdev_pct_I        the largest |w_I - w_SIGN_nom_I| over the seeds, in %, and _seed_I its seed (the
 #                              first seed in the input's order at a tie)
 #   sup63_SIGN_nom_pct, sup63_SIGN_mean_pct
+#   inl_SIGN_median_lsb, inl_SIGN_max_lsb, inl_SIGN_max_seed   over the seeds, the random part's INL: for each seed
+#                              the largest over codes c of |sum_i d_i(c) 2^i (w_i - w_i,nominal)| (in LSB; d_i(c)
+#                              bit i of c: what scripts/dac-perturb-fit.sh adds to a fit's table), its median, the
+#                              largest and its seed (the first in the input's order at a tie); also a line
+#                              "inl SEED SIGN MAX_LSB CODE" a seed and sign after the w lines
 # Fails (non-zero, a message naming the line) on a line that does not parse (field count, RUN, SIGN, a number),
 # a bit current (I(2^i) - I(0)) that is not positive, a run and sign given twice, a run with one sign only, no
 # nominal run, fewer than two seeds, a missing or empty file.
@@ -59,6 +64,18 @@ LC_ALL=C awk '
     }
     if (!("nominal" in isrun)) { print "bit weights: no nominal run" > "/dev/stderr"; exit 1 }
     if (ns < 2) { print "bit weights: fewer than two seeds (" ns ")" > "/dev/stderr"; exit 1 }
+    for (g = 1; g <= 2; g++) {
+      sg = g == 1 ? "src" : "snk"; nk = "nominal" SUBSEP sg
+      for (j = 1; j <= ns; j++) {
+        r = seedlist[j]; best = -1
+        for (c = 1; c < 64; c++) {
+          e = 0; for (b = 0; b < 6; b++) if (int(c / 2^b) % 2) e += 2^b * (W[r SUBSEP sg, b] - W[nk, b])
+          if (e < 0) e = -e
+          if (e > best + 1e-12) { best = e; bc = c }
+        }
+        IM[sg, j] = best; printf "inl %s %s %.4f %d\n", r, sg, best, bc
+      }
+    }
     printf "bits_seeds = %d\n", ns
     for (g = 1; g <= 2; g++) {
       sg = g == 1 ? "src" : "snk"; nk = "nominal" SUBSEP sg
@@ -67,6 +84,10 @@ LC_ALL=C awk '
       m = s / ns
       printf "lsb_%s_nom_ua = %.6f\nlsb_%s_mean_ua = %.6f\nlsb_%s_sigma_pct = %.4f\n", sg, L[nk], sg, m, sg, 100 * sqrt((q - s * s / ns) / (ns - 1)) / m
       printf "sup63_%s_nom_pct = %.4f\nsup63_%s_mean_pct = %.4f\n", sg, S[nk], sg, su / ns
+      mx = -1; for (j = 1; j <= ns; j++) { V[j] = IM[sg, j]; if (IM[sg, j] > mx) { mx = IM[sg, j]; mxs = seedlist[j] } }
+      for (a1 = 1; a1 < ns; a1++) for (a2 = a1 + 1; a2 <= ns; a2++) if (V[a2] < V[a1]) { tv = V[a1]; V[a1] = V[a2]; V[a2] = tv }
+      med = ns % 2 ? V[(ns + 1) / 2] : (V[ns / 2] + V[ns / 2 + 1]) / 2
+      printf "inl_%s_median_lsb = %.4f\ninl_%s_max_lsb = %.4f\ninl_%s_max_seed = %s\n", sg, med, sg, mx, sg, mxs
       for (b = 0; b < 6; b++) {
         s = 0; q = 0; md = -1
         for (j = 1; j <= ns; j++) {

@@ -13,6 +13,8 @@
 # runs: the worst line a run, mode and pump case, and over the seeds the median, the worst seed and the seeds above
 # -50 dBc, against the nominal run; each run's worst over both pumps must equal kcsim's merge (else it fails).
 #
+# KC_BITS_SIGN_GAIN=1: the fits are made with scripts/dac-perturb-fit.sh --sign-gain (each seed's source-to-sink
+# gain mismatch too, besides its bit weights; beyond the weights alone).
 # Settings: KC_BITS_FIT (default tests/cases/model/fit_CORNER.txt), KC_JOBS (default 2), KC_BITS_DIR (default
 # build/dac-bits-spurs/CORNER), KC_BITS_WORDS, KC_BITS_MODES. A run folder a run: DIR/run_nominal, DIR/run_S
 # (fit.txt, part_I.txt, err_I.txt, cpu_I.txt, merge.txt). Prints the summary (also DIR/summary.txt); any failed
@@ -36,6 +38,8 @@ kcsim=$root/build/kcsim
 [ -x "$kcsim" ] || fail "no $kcsim (make build)"
 for f in "$fit" "$words"; do [ -f "$f" ] || fail "no $f"; done
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_JOBS must be a positive whole number"
+pflag=""
+case ${KC_BITS_SIGN_GAIN:-0} in 1) pflag=--sign-gain ;; 0) ;; *) fail "KC_BITS_SIGN_GAIN must be 0 or 1";; esac
 mkdir -p "$dir"; dir=$(cd "$dir" && pwd)
 run_set() {  # run_set RUN FIT
   local d=$dir/run_$1 i parts=""
@@ -58,7 +62,7 @@ run_set() {  # run_set RUN FIT
 run_set nominal "$fit"
 for s in $seeds; do
   mkdir -p "$dir/run_$s"
-  bash "$root/scripts/dac-perturb-fit.sh" "$fit" "$wts" "$s" "$dir/run_$s/fit.txt" || fail "perturbing the fit for seed $s"
+  bash "$root/scripts/dac-perturb-fit.sh" $pflag "$fit" "$wts" "$s" "$dir/run_$s/fit.txt" || fail "perturbing the fit for seed $s"
   run_set "$s" "$dir/run_$s/fit.txt"
 done
 bash "$here/bits_spurs_summary.sh" "$dir" $seeds > "$dir/summary.txt" || fail "bits_spurs_summary.sh failed on $dir"

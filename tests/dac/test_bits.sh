@@ -49,6 +49,12 @@ near "$(key "$t/w.txt" lsb_src_sigma_pct)" 0 1e-4; ok $? "LSB sigma 0 (equal LSB
 { grep '^nominal' "$t/c.txt"; grep '^2 ' "$t/c.txt"; grep '^1 ' "$t/c.txt"; } > "$t/c2.txt"
 bash "$bw" "$t/c2.txt" > "$t/w2.txt"
 [ "$(key "$t/w2.txt" w_src_maxdev_seed_0)" = 2 ] && [ "$(key "$t/w2.txt" w_src_maxdev_seed_1)" = 2 ] && near "$(key "$t/w2.txt" w_src_maxdev_pct_1)" 5 1e-4; ok $? "maxdev in the other order: seed 2 again (bits 0 and 1)"
+# the random part's INL: seed 1 src dw (+0.1, -0.025): codes 1, 2, 3 at +0.1, -0.05, +0.05 LSB, the largest 0.1 at
+# code 1; seed 2 src dw (-0.2, +0.05): 0.2 at code 1; the largest over the seeds seed 2's, in both orders
+grep -q '^inl 1 src 0.1000 1$' "$t/w.txt" && grep -q '^inl 2 src 0.2000 1$' "$t/w.txt"; ok $? "inl lines: seed 1 0.1 LSB, seed 2 0.2 LSB, at code 1"
+grep -q '^inl 1 snk 0.2000 1$' "$t/w.txt" && grep -q '^inl 2 snk 0.0000 ' "$t/w.txt"; ok $? "inl lines of the sink: its own weights (seed 1 dw0 +0.2, seed 2 none)"
+near "$(key "$t/w.txt" inl_src_max_lsb)" 0.2 1e-6 && [ "$(key "$t/w.txt" inl_src_max_seed)" = 2 ] && near "$(key "$t/w.txt" inl_src_median_lsb)" 0.15 1e-6; ok $? "inl_src: max 0.2 (seed 2), median 0.15"
+[ "$(key "$t/w2.txt" inl_src_max_seed)" = 2 ]; ok $? "inl_src's seed in the other order: 2"
 # a comment and a blank line are skipped
 { echo "# a comment"; echo; cat "$t/c.txt"; } > "$t/c3.txt"; bash "$bw" "$t/c3.txt" > "$t/w3.txt"; cmp -s "$t/w.txt" "$t/w3.txt"; ok $? "comments and blank lines skipped"
 # failures
@@ -96,6 +102,16 @@ awk 'NR == FNR { if ($1 == "dac_code_src_fc") for (i = 3; i <= NF; i++) a[i] = $
 if [ -x "$root/build/kcsim" ]; then
   "$root/build/kcsim" --fit "$t/fit_tt5.txt" --fcw 16.4 --time-us 1 > /dev/null 2> "$t/k.err"; ok $? "kcsim reads the written fit ($(head -c 200 "$t/k.err"))"
 else ok 1 "kcsim reads the written fit: no build/kcsim (make build first)"; fi
+# --sign-gain: seed 7 with the nominal weights and LSBs 0.84 / 0.76 against 0.8 / 0.8: r_src = 1.05 / rho, r_snk =
+# 0.95 / rho, rho = sqrt(1.05 x 0.95); without the flag the LSBs are not read (the tables as they were)
+{ cat "$t/wts.txt"; echo "w 7 src 0.84 1 1 1 1 1 1 0"; echo "w 7 snk 0.76 1 1 1 1 1 1 0"; } > "$t/wts7.txt"
+bash "$pf" --sign-gain "$t/fit.txt" "$t/wts7.txt" 7 "$t/fit7.txt"; ok $? "perturb --sign-gain: runs"
+rs=$(awk 'BEGIN { printf "%.10f", 1.05 / sqrt(1.05 * 0.95) }'); rk=$(awk 'BEGIN { printf "%.10f", 0.95 / sqrt(1.05 * 0.95) }')
+near "$(tab "$t/fit7.txt" dac_code_src_fc 63)" "$(awk -v r="$rs" 'BEGIN { printf "%.10f", 25.21 * r }')" 1e-8 && near "$(tab "$t/fit7.txt" dac_code_snk_fc 63)" "$(awk -v r="$rk" 'BEGIN { printf "%.10f", 31.5 * r }')" 1e-8; ok $? "perturb --sign-gain: src x $rs, snk x $rk (code 63)"
+near "$(tab "$t/fit7.txt" dac_code_src_fc 1)" "$(awk -v r="$rs" 'BEGIN { printf "%.10f", 0.41 * r }')" 1e-8 && near "$(tab "$t/fit7.txt" dac_code_snk_fc 1)" "$(awk -v r="$rk" 'BEGIN { printf "%.10f", 0.5 * r }')" 1e-8; ok $? "perturb --sign-gain: each sign its own ratio (code 1)"
+bash "$pf" --sign-gain "$t/fit.txt" "$t/wts7.txt" 3 "$t/fit3g.txt" && cmp -s <(grep '^dac_code' "$t/fit3.txt") <(grep '^dac_code' "$t/fit3g.txt"); ok $? "perturb --sign-gain with the nominal LSBs: the weights' tables alone"
+bash "$pf" "$t/fit.txt" "$t/wts7.txt" 7 "$t/fit7n.txt" && cmp -s <(grep '^dac_code' "$t/fit.txt") <(grep '^dac_code' "$t/fit7n.txt"); ok $? "perturb without --sign-gain: the LSBs are not read"
+tail -n 1 "$t/fit7.txt" | grep -q 'dac-perturb-fit.sh --sign-gain)'; ok $? "perturb --sign-gain: named in the closing comment"
 fails_pf() {  # fails_pf TEXT WHAT ARGS...
   local text=$1 what=$2 err; shift 2
   if err=$(bash "$pf" "$@" 2>&1 >/dev/null); then ok 1 "$what: accepted"; return; fi
@@ -114,6 +130,8 @@ grep -v '^dac_code_snk_fc' "$t/fit.txt" > "$t/f1.txt"; fails_pf "no dac_code_src
 [ ! -e "$t/o.txt" ] && [ ! -e "$t/o.txt.part" ]; ok $? "perturb: a failed run leaves no output"
 cp "$t/fit.txt" "$t/same.txt"; fails_pf "OUT is FIT" "perturb: OUT equal to FIT" "$t/same.txt" "$t/wts.txt" 3 "$t/same.txt"
 fails_pf "whole number" "perturb: a garbled seed" "$t/fit.txt" "$t/wts.txt" 3x "$t/o.txt"
+sed 's/^w 3 src 0.8 /w 3 src 0 /' "$t/wts.txt" > "$t/w1.txt"; fails_pf "I_lsb is not positive" "perturb: a zero LSB" "$t/fit.txt" "$t/w1.txt" 3 "$t/o.txt"
+fails_pf "usage" "perturb: an unknown flag" --sign "$t/fit.txt" "$t/wts.txt" 3 "$t/o.txt"
 
 echo "$pass passed, $failn failed"
 [ "$failn" = 0 ]
