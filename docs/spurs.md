@@ -474,3 +474,173 @@ Net about -1060 CPU-s a CI run on these figures (3 x 74 - 3 x 427), and the faul
   mean part (the dither itself, (u - 127.5)/256 LSB) is a comb of lines 1.907 kHz apart, by hand each about -82 dBc
   (MASH: 1/12 LSB^2 of Tvco/63 over 65535 lines, in band) or -76 dBc (SQ, an LSB twice as long); the search finds
   many of them (the "lines" counts of the cases), none the worst.
+
+## The DAC's unit mismatch
+
+In the low-spur configuration (CTRL bit 7, ls; kcsim --lowspur on, the spur-set modes sq and lin) the pump is held
+off its up/down kink, and the lines that are left come from the DAC's code-to-charge error. The committed fits'
+code tables (dac_code_src_fc, dac_code_snk_fc) are those of NOMINAL devices: the fit's DAC bench has no mismatch
+draws. The units are 40-fin rvt devices in weak inversion (kc_dac's header: 2.4 mV of threshold sigma a unit), where
+a millivolt of threshold is several percent of the current, so the random bit weights of a real part may be far
+larger than the nominal table's errors. This section measures them (schematic) and what they do to the lines
+(model). It redesigns nothing.
+
+**Method.**
+1. The bit weights (schematic, DC): benches/dac/bits.sh CORNER (make dac-bits), a sibling of benches/dac/mismatch.sh
+   with its deck (10 uA into kc_bias's iref, kc_bias's ibdac into kc_dac, both filter halves held at 0.35 V, csel 1),
+   its draws (scripts/mismatch-draws.sh on every transistor of kc_bias, kc_cp and kc_dac: seed s draws what seed s
+   of mismatch.sh draws) and its solver fallback; the pump idle, en held high, trim 16. Sixteen operating points a
+   seed: codes 0, 1, 2, 4, 8, 16, 32 and 63 sourced, then sunk. Bit i's current is I_i = I(2^i) - I(0) (code 0's
+   current, about -0.01 uA at tt, the dumped array's leakage, taken off), and benches/dac/bit_weights.sh gives
+   w_i = I_i / (2^i I_lsb), I_lsb = sum_i 2^i I_i / sum_i 4^i (each seed's own least-squares LSB over the six bits,
+   so that a common gain error, which the trim takes out, is not in the weights), each sign on its own, and the
+   random part's INL, max over codes c of |sum_i d_i(c) 2^i (w_i - w_i,nominal)| in LSB.
+2. The lines (model): scripts/dac-perturb-fit.sh FIT WEIGHTS SEED writes a copy of the fit with
+   q'(c) = q(c) + L sum_i d_i(c) 2^i (w_i,seed - w_i,nominal) for each table with its own sign's weights (L the
+   table's own least-squares LSB over its bits), so the nominal table's own INL and dynamic errors stay and the seed's
+   static weight errors are added. benches/dac/bits_spurs.sh (make dac-bits-spurs) runs on that fit, for the
+   unperturbed fit and each seed, the spur set of the low-spur configuration: `kcsim --spur-set
+   tests/cases/model/spur_words.txt --spur-modes sq,lin --spur-pump nominal,3sigma --spur-3sigma-ps 3.389
+   --spur-periods 524288 --spur-segment 262144 --dac-mismatch 0.05 --cal on --seed 1 --time-us 40 --spur-part I/2`
+   (2 processes, the short records of the bench spurs, no long records; 3.389 ps from benches/model/spur_shift.sh),
+   then `kcsim --spur-merge`; benches/dac/bits_spurs_summary.sh gives each run's worst by mode and pump case and,
+   over the seeds, the median, the worst seed and the seeds above -50 dBc (each run's worst over both pumps checked
+   against kcsim's merge).
+   Tests: tests/dac/test_bits.sh (make dac-bits-test) and tests/dac/test_bits_spurs.sh (make dac-bits-spurs-test),
+   both in make test.
+
+**Runs.** All run here on 2026-12-22 on the circuits and model of 23f7c2d (branch dacmm27), with the scripts as
+committed in 3f5638c (bit_weights.sh's INL lines added in d18771f, which rewrote each weights.txt from the same
+currents.txt with the same w lines): `bash benches/dac/bits.sh tt|ss|ff` (seeds 1..20, KC_JOBS=2; 06:40-06:43 UTC at
+tt, 06:43-06:45 at ss, 06:45-06:47 at ff; 239 / 178 / 295 s user; at ss seed 1's operating point failed under KLU and
+ran with the sparse solver and noopiter, the bench's fallback), then `bash benches/dac/bits_spurs.sh tt
+build/dac-bits/tt/weights.txt` on tests/cases/model/fit_tt.txt (21 runs, 06:47-07:10 UTC, 2708 CPU-s, about 129
+CPU-s a run with both modes, 1374 s wall).
+
+**The weights (schematic).** The nominal deck's weights, in % from 1, and the sample sigma of w_i over the 20 seeds,
+in %; the sigma of the seeds' LSB; the random part's INL, median / largest over the seeds (LSB):
+
+| corner | sign | nominal w0..w5 - 1 (%) | sigma of w0 .. w5 over 20 seeds (%) | LSB sigma (%) | random INL median / max (LSB) |
+|---|---|---|---|---|---|
+| tt | src | -0.35 -0.16 -0.06 -0.02 0.00 0.00 | 9.21 5.20 4.57 2.76 1.72 0.44 | 3.43 | 0.53 / 1.02 (seed 5) |
+| tt | snk | +0.19 +0.09 +0.04 +0.02 +0.01 0.00 | 10.05 5.41 3.89 4.21 2.11 0.65 | 2.83 | 0.68 / 1.20 (seed 15) |
+| ss | src | -0.31 -0.13 -0.05 -0.01 +0.01 0.00 | 6.75 3.83 3.37 2.04 1.26 0.33 | 2.56 | 0.39 / 0.75 (seed 5) |
+| ss | snk | +0.19 +0.09 +0.05 +0.02 +0.01 0.00 | 7.44 4.02 2.88 3.08 1.56 0.48 | 2.13 | 0.49 / 0.88 (seed 15) |
+| ff | src | -0.37 -0.17 -0.07 -0.02 0.00 0.00 | 11.97 6.72 5.90 3.56 2.23 0.58 | 4.43 | 0.68 / 1.33 (seed 5) |
+| ff | snk | +0.19 +0.09 +0.04 +0.02 0.00 0.00 | 13.00 6.96 5.02 5.47 2.72 0.84 | 3.65 | 0.89 / 1.56 (seed 15) |
+
+The nominal static weights are within 0.4% (the fit's tables, transient charges, have bits 0..2 about 1.1 / 0.8 /
+0.6% low at tt: that part is dynamic, and stays in the perturbed tables). The random ones are 20 to 30 times larger:
+sigma_i sqrt(2^i) for bits 0..3 is 7.4 to 11.9% at tt, the unit's own sigma (bits 4 and 5 carry most of the
+least-squares LSB, so their weights' sigma is compressed); it follows kT/q as weak inversion has it: 0.73 of tt's at
+ss (125 C) and 1.3 times at ff (-40 C). Code 63 stays within 0.04% of the sum of its bits alone at every corner, so
+the weights are additive. The seeds' source-to-sink LSB ratio against the nominal deck's has a sigma of 3.27 / 2.42 /
+4.21% at tt / ss / ff (tt: 0.927 .. 1.056, seeds 20 and 15); the one trim of both arrays does not take it out. The
+random INL, a median of 0.5 to 0.7 LSB at tt and up to 1.2 LSB, compares with the DAC bench's INL of the nominal
+devices, 0.21 LSB at tt (kc_dac's header).
+
+**The lines (model, tt).** The worst over the 64 words (short records) of each run, in dBc, and its word; every
+figure is a line, the seeds' worst 10.6 to 27.6 dB (sq) and 20.4 to 32.6 dB (lin) above their cases' bounds:
+
+| seed | random INL src / snk (LSB) | src/snk LSB ratio vs nominal | sq, 3-sigma pump | sq, nominal pump | lin, 3-sigma pump | lin, nominal pump |
+|---|---|---|---|---|---|---|
+| nominal tables | - | 1 | -52.23 (16.99) | -52.43 (16.99) | -49.23 (16.99) | -49.32 (16.99) |
+| 1 | 0.32 / 1.04 | 0.996 | -35.56 (16.99) | -35.66 (16.99) | -36.80 (15.01) | -36.89 (15.01) |
+| 2 | 0.53 / 0.71 | 1.033 | -34.56 (15.0039) | -34.63 (15.0039) | -39.85 (16.998) | -39.95 (16.998) |
+| 3 | 0.52 / 0.35 | 1.000 | -38.78 (16.99) | -38.89 (16.99) | -44.03 (16.99) | -44.12 (16.99) |
+| 4 | 0.31 / 0.81 | 0.970 | -35.24 (15.99) | -35.30 (15.99) | -40.03 (16.004) | -40.12 (16.004) |
+| 5 | 1.02 / 0.70 | 1.008 | -31.56 (15.99) | -31.64 (16.01) | -35.12 (15.01) | -35.20 (15.01) |
+| 6 | 0.29 / 0.78 | 1.008 | -36.38 (16.004) | -36.50 (16.004) | -41.37 (16.002) | -41.46 (16.002) |
+| 7 | 0.94 / 0.84 | 1.022 | -37.70 (16.004) | -37.81 (16.004) | -34.38 (15.01) | -34.45 (15.01) |
+| 8 | 0.31 / 0.19 | 0.983 | -49.24 (16.004) | -49.20 (16.004) | -45.07 (16.99) | -45.16 (16.99) |
+| 9 | 0.48 / 0.52 | 0.944 | -40.06 (15.99) | -40.19 (15.99) | -46.60 (15.0039) | -46.67 (15.0039) |
+| 10 | 0.66 / 0.48 | 0.950 | -33.90 (14.99) | -34.01 (14.99) | -40.17 (16.99) | -40.26 (16.99) |
+| 11 | 0.58 / 0.58 | 0.978 | -36.29 (15.99) | -36.39 (15.99) | -43.95 (16.004) | -44.05 (16.004) |
+| 12 | 0.32 / 1.01 | 0.998 | -39.93 (15.01) | -40.01 (15.01) | -36.81 (15.99) | -36.90 (15.99) |
+| 13 | 0.18 / 0.66 | 0.950 | -37.44 (16.004) | -37.56 (16.004) | -40.88 (16.99) | -40.97 (16.99) |
+| 14 | 0.66 / 0.93 | 1.033 | -36.24 (15.99) | -36.31 (15.01) | -35.83 (15.01) | -35.92 (15.01) |
+| 15 | 0.20 / 1.20 | 1.056 | -32.09 (15.0039) | -32.17 (15.0039) | -37.13 (15.01) | -37.21 (15.01) |
+| 16 | 0.42 / 0.47 | 0.999 | -40.62 (16.99) | -40.75 (16.99) | -44.63 (16.99) | -44.72 (16.99) |
+| 17 | 0.58 / 0.40 | 0.999 | -32.90 (15.0039) | -32.98 (15.0039) | -39.29 (16.998) | -39.38 (16.998) |
+| 18 | 0.77 / 0.60 | 0.973 | -31.64 (15.01) | -31.74 (15.01) | -36.85 (15.0039) | -36.96 (15.0039) |
+| 19 | 0.58 / 0.47 | 0.984 | -35.01 (16.99) | -35.11 (16.99) | -41.63 (15.0039) | -41.70 (15.0039) |
+| 20 | 0.95 / 0.89 | 0.927 | -42.37 (15.0039) | -42.47 (15.0039) | -35.73 (15.01) | -35.81 (15.01) |
+
+(15.0039 is 15.00390625.) Over the 20 seeds (the sign gain ratio in the third column is not in these fits: the
+weights alone, as the method says):
+
+| mode | pump | nominal tables | median | worst seed | best seed | seeds above -50 dBc |
+|---|---|---|---|---|---|---|
+| sq | 3sigma (the row's case) | -52.23 | -36.26 | -31.56 (seed 5, 15.99, 2.499 MHz) | -49.24 (seed 8) | 20 of 20 |
+| sq | nominal | -52.43 | -36.35 | -31.64 (seed 5, 16.01) | -49.20 (seed 8) | 20 of 20 |
+| lin | 3sigma | -49.23 | -39.94 | -34.38 (seed 7, 15.01, 2.499 MHz) | -46.60 (seed 9) | 20 of 20 |
+| lin | nominal | -49.32 | -40.03 | -34.45 (seed 7, 15.01) | -46.67 (seed 9) | 20 of 20 |
+
+Every seed's worst is a line at 1.95 to 3.0 MHz, inside the loop's bandwidth: the beat of words 0.01 from an integer
+(2.499 MHz) or a harmonic of a slower one (15.0039: the 2nd and 3rd of 976.6 kHz; 16.004: the 2nd and 3rd of 999.5
+kHz; 16.002 and 16.998: the 4th of 499.7 kHz), above the nominal tables' figure (sq 3.0 to 20.7 dB, lin 2.6 to 14.9 dB), and the pump case moves it by at most 0.13 dB: in the low-spur configuration the DAC's random
+weights set the lines, not the pump.
+
+**Which errors lead (model, tt; a check on two seeds).** The same set on fits with only one sign's weights of the
+seed (the other sign's nominal) and with both seeds' deviations halved, made by a scratch awk over weights.txt into
+pseudo-seeds (1000 + s: the source's, 2000 + s: the sink's, 3000 + s: half; build/ only, not kept), `KC_BITS_DIR=...
+bash benches/dac/bits_spurs.sh tt WEIGHTS 1005 2005 3005 1006 2006 3006`, 07:10-07:17 UTC, 879 CPU-s (the
+unperturbed run again -52.23 / -49.23, the same to the digit):
+
+| seed | both signs (above) sq / lin | source's weights only | sink's weights only | both, halved |
+|---|---|---|---|---|
+| 5 | -31.56 / -35.12 | -38.71 / -38.69 | -32.02 / -37.76 | -37.14 / -41.13 |
+| 6 | -36.38 / -41.37 | -42.70 / -48.68 | -37.98 / -40.30 | -41.73 / -46.86 |
+
+Halving the deviations takes 5.4 to 6.0 dB off the worst line: the lines scale about as the weight errors do (6 dB
+for a factor of 2; a little less where the nominal table's own error, which stays, adds to them). In both seeds the
+sink array's errors set most of the line, though seed 5's largest INL is the source's (1.02 against 0.70 LSB): the
+INL's worst code is no measure of the line, which depends on the codes the record visits.
+
+**What the figures mean.** The row frac_spur_sq (at most -50 dBc; the stretch -60) names the 3-sigma pump and the
+quantizer as the register map sets it, that is in the low-spur configuration; the bench spurs takes the DAC from the
+fit, at its nominal devices. On the committed tt fit that gives -52.23 dBc here (short records), 2.2 dB inside the
+row and 7.8 dB outside the stretch. But no seed of the 20 meets the row with its own bit weights (best -49.24, median
+-36.26, worst -31.56 dBc), and in this configuration the pump case no longer matters (0.13 dB): the row's figure
+takes the pump at the worst of 20 seeds and the DAC at none, so it understates what a part shows by 3 to 21 dB. The
+same holds for the stretch row frac_spur_lin (-50 dBc): -49.23 dBc on the nominal tables (missed by 0.8 dB), -46.60
+to -34.38 dBc over the seeds. A figure that takes the DAC as the row takes the pump would be the set on a fit with
+a DAC seed's weights (its worst of 20 here: -31.56 dBc for sq, -34.38 for lin), which the bench does not make; the
+rows' figures and the bench are left as they are here (the lead's decision, signoff/pending). Since the lines scale
+with the weight errors, the worst of 20 seeds needs them 8.3 times smaller for -50 dBc (18.4 dB) and 26 times for
+-60 dBc, the median seed 4.9 and 15 times; and the nominal tables' own -52.2 dBc stays beside them, so for the row
+the random part's line has to stand near -54 dBc (adding in power) to -63 dBc (in phase), about 13 to 36 times
+below the worst seed's. These are model estimates from short records (2^19 periods) at tt only. The fit's nominal tables
+are of its own circuits (tests/cases/model/fit_tt.txt: benches/model/fit.sh at 442f42c, 2026-12-19, before kc_dac's
+20 nm redraw), the weights of this branch's kc_dac (20 nm units of the same gate area, so the same 2.4 mV a unit):
+the perturbation adds today's random part to that fit's nominal part. The source-to-sink gain ratio of each seed is
+not in the figures above (the next paragraph).
+
+**Routes (not built).** The issue asks that the unit mismatch be kept out of the lines, by thermometer cells with
+dynamic element matching or by an INL shown small enough. Each route, with what it costs in this DAC:
+- Thermometer MSB cells with data-weighted averaging (DWA). The upper bits as unary cells (bits 3..5: 7 cells of 8
+  units; or bits 2..5: 15 cells of 4) used in rotation, so that the cells' mismatch becomes first-order shaped
+  (in band it falls as |1 - z^-1| = 2 sin(pi f / 250 MHz): 0.063, -24 dB, at 2.5 MHz); the binary LSBs keep their
+  static errors (at tt bits 0..2 are 0.09 / 0.10 / 0.18 LSB of sigma, about 0.23 LSB at code 7; bits 0 and 1 alone
+  0.14 LSB at code 3, against the 0.5 to 0.7 LSB median of the whole DAC now), so by hand (not run) 3 MSB cells buy
+  about 7 to 9 dB and 4 about 12 dB, not the 18 dB the worst seed needs: the LSB cells would have to be larger too.
+  Costs: per array 7 or 15 switch pairs with their drivers in place of 3 or 4 binary ones (more switched-node and
+  gate capacitance on the dump node, whose residual sets the nominal INL now: kc_dac's header), a thermometer
+  decoder and a DWA pointer (an accumulator modulo the cell count and a rotator) per sign in kc_logic, settled
+  between pulses; and first-order DWA has tones of its own at some input levels, so the spur set must be run on
+  it: the mode's whole point is no lines. It does not touch the source-to-sink gain.
+- Larger units. The sigma falls as 1/sqrt(fins): the worst seed's 8.3 times needs about 69 times the fins (40 to
+  about 2800 a unit; 2 x 63 units: about 350k fins against 5040), the median seed's 4.9 times 24 times (960 a unit).
+  In weak inversion the saturation voltage does not grow with width, so the headroom stays, but each unit's
+  switched node and the dump node's load grow with it, and with them the dynamic INL that sets the nominal tables'
+  -52.2 dBc (kc_dac's header: the INL is the switched nodes' charge against the dump node's residual); Cdmp and the
+  follower would have to follow. A longer channel (a series stack of 20 nm gates, each its own draw) is the same
+  area arithmetic.
+- Degenerated units. A source resistor a unit with gm R = 3 divides the threshold's share by about 4 (12 dB), as
+  kc_dac's trim mirror does (1.38 Mohm / nfin); in weak inversion gm = I / (n kT/q), so gm R = 3 costs I R = 3 n kT/q,
+  about 100 mV at 25 C and 130 mV at 125 C, against the pmos budget at ss of 0.245 V with 8.4 mV left (kc_dac's
+  header): it does not fit unless the window's top or the DAC's supply moves, and it buys 12 of the 18 dB. The
+  resistors in these decks are ideal (value x rspread; no resistor model or mismatch on this kit), so the gain
+  could not be measured here: a degenerated unit's own mismatch would then be its resistor's, not in the decks.
+None of them is built or run; each needs the bit weights (benches/dac/bits.sh) and the spur set with the weights
+(benches/dac/bits_spurs.sh) again on its own netlist and fit.
