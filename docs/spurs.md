@@ -529,12 +529,14 @@ in %; the sigma of the seeds' LSB; the random part's INL, median / largest over 
 | ff | src | -0.37 -0.17 -0.07 -0.02 0.00 0.00 | 11.97 6.72 5.90 3.56 2.23 0.58 | 4.43 | 0.68 / 1.33 (seed 5) |
 | ff | snk | +0.19 +0.09 +0.04 +0.02 0.00 0.00 | 13.00 6.96 5.02 5.47 2.72 0.84 | 3.65 | 0.89 / 1.56 (seed 15) |
 
-The nominal static weights are within 0.4% (the fit's tables, transient charges, have bits 0..2 about 1.1 / 0.8 /
-0.6% low at tt: that part is dynamic, and stays in the perturbed tables). The random ones are 20 to 30 times larger:
+The nominal static weights are within 0.4% (the fit's tables, transient charges on the fit's own circuits, have bits
+0..2 about 1.1 / 0.8 / 0.6% low at tt: that part stays in the perturbed tables). The random ones are about 8 times the
+fit's nominal errors (bit 0: a sigma of 9.2% against 1.1%) and 25 times the static nominal ones:
 sigma_i sqrt(2^i) for bits 0..3 is 7.4 to 11.9% at tt, the unit's own sigma (bits 4 and 5 carry most of the
 least-squares LSB, so their weights' sigma is compressed); it follows kT/q as weak inversion has it: 0.73 of tt's at
 ss (125 C) and 1.3 times at ff (-40 C). Code 63 stays within 0.04% of the sum of its bits alone at every corner, so
-the weights are additive. The seeds' source-to-sink LSB ratio against the nominal deck's has a sigma of 3.27 / 2.42 /
+the weights are additive. The seeds' source-to-sink LSB ratio against the nominal deck's (I_lsb of the w lines, by a scratch awk over
+weights.txt) has a sigma of 3.27 / 2.42 /
 4.21% at tt / ss / ff (tt: 0.927 .. 1.056, seeds 20 and 15); the one trim of both arrays does not take it out. The
 random INL, a median of 0.5 to 0.7 LSB at tt and up to 1.2 LSB, compares with the DAC bench's INL of the nominal
 devices, 0.21 LSB at tt (kc_dac's header).
@@ -614,7 +616,32 @@ below the worst seed's. These are model estimates from short records (2^19 perio
 are of its own circuits (tests/cases/model/fit_tt.txt: benches/model/fit.sh at 442f42c, 2026-12-19, before kc_dac's
 20 nm redraw), the weights of this branch's kc_dac (20 nm units of the same gate area, so the same 2.4 mV a unit):
 the perturbation adds today's random part to that fit's nominal part. The source-to-sink gain ratio of each seed is
-not in the figures above (the next paragraph).
+not in the figures above (the next paragraph has it).
+
+**With each seed's source-to-sink gain as well (model, tt).** The one trim scales both arrays, so a seed's
+source-to-sink LSB ratio (sigma 3.27% at tt, above) stays in the part: a gain step at E = 0, a kink of the DAC's
+own. `KC_BITS_SIGN_GAIN=1 KC_BITS_DIR=build/dac-bits-spurs/tt-signgain bash benches/dac/bits_spurs.sh tt
+build/dac-bits/tt/weights.txt` (scripts/dac-perturb-fit.sh --sign-gain: each table also scaled by its sign's LSB
+against the nominal deck's over the geometric mean of the two, so the common gain stays; 07:17-07:39 UTC, 2591
+CPU-s, 1298 s wall; the same seeds and set):
+
+| mode, 3-sigma pump | nominal tables | median | worst seed | best seed | above -50 dBc |
+|---|---|---|---|---|---|
+| sq, weights alone (above) | -52.23 | -36.26 | -31.56 (seed 5) | -49.24 (seed 8) | 20 of 20 |
+| sq, weights and sign gain | -52.23 | -36.35 | -31.47 (seed 5) | -46.66 (seed 8) | 20 of 20 |
+| lin, weights alone (above) | -49.23 | -39.94 | -34.38 (seed 7) | -46.60 (seed 9) | 20 of 20 |
+| lin, weights and sign gain | -49.23 | -36.63 | -29.85 (seed 20) | -44.35 (seed 16) | 20 of 20 |
+
+By seed (sq / lin, dBc, the worst's word): 1 -35.38 / -36.34; 2 -34.64 / -39.87; 3 -38.81 / -44.12; 4 -36.02 /
+-37.51; 5 -31.47 / -35.23; 6 -36.38 / -40.99; 7 -37.69 / -33.92; 8 -46.66 / -38.72; 9 -38.32 / -31.82 (15.99);
+10 -32.68 / -31.59 (16.99); 11 -37.62 / -43.56; 12 -39.92 / -36.77; 13 -37.03 / -32.93; 14 -36.31 / -34.27;
+15 -32.51 / -34.05; 16 -40.61 / -44.35; 17 -32.90 / -39.29; 18 -31.62 / -36.48; 19 -34.45 / -39.48; 20 -37.47 /
+-29.85 (15.99); every one a line. The sign gain moves the quantizer's median by 0.1 dB but the MASH's (lin) by 3.3
+dB, and most where the ratio is far from 1 (seeds 9, 10, 20: 0.944, 0.950, 0.927; lin -46.60 -> -31.82, -40.17 ->
+-31.59, -35.73 -> -29.85); why the MASH's lines are the more sensitive to a
+gain step at E = 0 was not studied here. So besides the bit weights a DAC that keeps its lines out needs the source and sink arrays matched, or trimmed
+each on its own (a second trim and a calibration of the sign's gain, which the split-filter loop does not give
+now), for lin in particular.
 
 **Routes (not built).** The issue asks that the unit mismatch be kept out of the lines, by thermometer cells with
 dynamic element matching or by an INL shown small enough. Each route, with what it costs in this DAC:
@@ -642,5 +669,5 @@ dynamic element matching or by an INL shown small enough. Each route, with what 
   header): it does not fit unless the window's top or the DAC's supply moves, and it buys 12 of the 18 dB. The
   resistors in these decks are ideal (value x rspread; no resistor model or mismatch on this kit), so the gain
   could not be measured here: a degenerated unit's own mismatch would then be its resistor's, not in the decks.
-None of them is built or run; each needs the bit weights (benches/dac/bits.sh) and the spur set with the weights
+None of them touches the source-to-sink gain; none is built or run; each needs the bit weights (benches/dac/bits.sh) and the spur set with the weights
 (benches/dac/bits_spurs.sh) again on its own netlist and fit.
