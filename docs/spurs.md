@@ -599,6 +599,22 @@ for a factor of 2; a little less where the nominal table's own error, which stay
 sink array's errors set most of the line, though seed 5's largest INL is the source's (1.02 against 0.70 LSB): the
 INL's worst code is no measure of the line, which depends on the codes the record visits.
 
+**At ss and ff (model, seeds 1..5 only).** The same set on the committed ss and ff fits with those corners' weights
+(`KC_BITS_DIR=build/dac-bits-spurs/CORNER bash benches/dac/bits_spurs.sh CORNER build/dac-bits/CORNER/weights.txt 1 2
+3 4 5`, the 3-sigma shifts 5.123 / -2.971 ps; ff 07:39-07:45 UTC, 768 CPU-s; ss 07:45-07:52, 744 CPU-s; the weights alone, no
+sign gain), the worst line with the 3-sigma pump, sq / lin (dBc):
+
+| corner | nominal tables | seed 1 | seed 2 | seed 3 | seed 4 | seed 5 |
+|---|---|---|---|---|---|---|
+| tt (above) | -52.23 / -49.23 | -35.56 / -36.80 | -34.56 / -39.85 | -38.78 / -44.03 | -35.24 / -40.03 | -31.56 / -35.12 |
+| ss | -53.19 / -49.27 | -38.08 / -39.61 | -37.43 / -42.87 | -41.34 / -45.54 | -38.40 / -43.25 | -34.64 / -38.41 |
+| ff | -56.04 / -58.23 | -33.65 / -34.33 | -31.69 / -37.03 | -36.84 / -42.57 | -31.80 / -37.24 | -28.80 / -32.12 |
+
+(ff's nominal-tables sq figure over both pumps is -55.14, its nominal pump's.) Seed for seed the lines follow the
+weights' sigma: 1.5 to 3.3 dB below tt's at ss (the sigma 0.73 times tt's: -2.7 dB) and 1.5 to 3.4 dB above at ff
+(1.3 times: +2.3 dB), so ff, the best corner on the nominal tables, is the worst with the random weights; every one of
+these 10 seed cases is above -50 dBc too. Only five seeds a corner: no median or worst over 20 is claimed there.
+
 **What the figures mean.** The row frac_spur_sq (at most -50 dBc; the stretch -60) names the 3-sigma pump and the
 quantizer as the register map sets it, that is in the low-spur configuration; the bench spurs takes the DAC from the
 fit, at its nominal devices. On the committed tt fit that gives -52.23 dBc here (short records), 2.2 dB inside the
@@ -612,8 +628,8 @@ rows' figures and the bench are left as they are here (the lead's decision, sign
 with the weight errors, the worst of 20 seeds needs them 8.3 times smaller for -50 dBc (18.4 dB) and 26 times for
 -60 dBc, the median seed 4.9 and 15 times; and the nominal tables' own -52.2 dBc stays beside them, so for the row
 the random part's line has to stand near -54 dBc (adding in power) to -63 dBc (in phase), about 13 to 36 times
-below the worst seed's. These are model estimates from short records (2^19 periods) at tt only. The fit's nominal tables
-are of its own circuits (tests/cases/model/fit_tt.txt: benches/model/fit.sh at 442f42c, 2026-12-19, before kc_dac's
+below the worst seed's. These are model estimates from short records (2^19 periods), over 20 seeds at tt only. The
+fit's nominal tables are of its own circuits (tests/cases/model/fit_tt.txt: benches/model/fit.sh at 442f42c, 2026-12-19, before kc_dac's
 20 nm redraw), the weights of this branch's kc_dac (20 nm units of the same gate area, so the same 2.4 mV a unit):
 the perturbation adds today's random part to that fit's nominal part. The source-to-sink gain ratio of each seed is
 not in the figures above (the next paragraph has it).
@@ -632,14 +648,14 @@ CPU-s, 1298 s wall; the same seeds and set):
 | lin, weights alone (above) | -49.23 | -39.94 | -34.38 (seed 7) | -46.60 (seed 9) | 20 of 20 |
 | lin, weights and sign gain | -49.23 | -36.63 | -29.85 (seed 20) | -44.35 (seed 16) | 20 of 20 |
 
-By seed (sq / lin, dBc, the worst's word): 1 -35.38 / -36.34; 2 -34.64 / -39.87; 3 -38.81 / -44.12; 4 -36.02 /
+By seed (sq / lin, dBc; the worst's word where named): 1 -35.38 / -36.34; 2 -34.64 / -39.87; 3 -38.81 / -44.12; 4 -36.02 /
 -37.51; 5 -31.47 / -35.23; 6 -36.38 / -40.99; 7 -37.69 / -33.92; 8 -46.66 / -38.72; 9 -38.32 / -31.82 (15.99);
 10 -32.68 / -31.59 (16.99); 11 -37.62 / -43.56; 12 -39.92 / -36.77; 13 -37.03 / -32.93; 14 -36.31 / -34.27;
 15 -32.51 / -34.05; 16 -40.61 / -44.35; 17 -32.90 / -39.29; 18 -31.62 / -36.48; 19 -34.45 / -39.48; 20 -37.47 /
 -29.85 (15.99); every one a line. The sign gain moves the quantizer's median by 0.1 dB but the MASH's (lin) by 3.3
 dB, and most where the ratio is far from 1 (seeds 9, 10, 20: 0.944, 0.950, 0.927; lin -46.60 -> -31.82, -40.17 ->
--31.59, -35.73 -> -29.85); why the MASH's lines are the more sensitive to a
-gain step at E = 0 was not studied here. So besides the bit weights a DAC that keeps its lines out needs the source and sink arrays matched, or trimmed
+-31.59, -35.73 -> -29.85); why the MASH's lines are the more sensitive to a gain step at E = 0 was not studied
+here. So besides the bit weights a DAC that keeps its lines out needs the source and sink arrays matched, or trimmed
 each on its own (a second trim and a calibration of the sign's gain, which the split-filter loop does not give
 now), for lin in particular.
 

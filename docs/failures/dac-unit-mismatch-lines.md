@@ -8,7 +8,8 @@ scripts/dac-perturb-fit.sh; benches/dac/bits_spurs.sh) every seed is above -50 d
 worst -31.56 dBc (seed 5), best -49.24; lin median -39.94, worst -34.38 (seed 7), best -46.60; the 3-sigma pump
 case and the nominal one within 0.13 dB of each other. With each seed's source-to-sink gain ratio (sigma 3.27% at
 tt, which the one trim of both arrays does not take out) added as well: sq median -36.35, worst -31.47 dBc; lin
-median -36.63, worst -29.85 dBc (seed 20, ratio 0.927).
+median -36.63, worst -29.85 dBc (seed 20, ratio 0.927). Seeds 1..5 at ss and ff (weights alone): every case above
+-50 dBc too, ff 1.5 to 3.4 dB above tt seed for seed (sq seed 5: -28.80 dBc).
 
 **Cause:** the DAC's units are 40-fin rvt devices in weak inversion, where the 2.4 mV threshold sigma of a unit is
 7 to 12% of its current (measured: the sigma of bit i's weight times sqrt(2^i), bits 0..3, 7.4 to 11.9% at tt,
