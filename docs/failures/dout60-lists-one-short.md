@@ -15,3 +15,6 @@ w4 change: m = 8, 24 for 16, 17). The deck's width test matched one width exactl
 the widths apart ([59:0]: ls and w4, [58:0]: w4 alone) and puts ls first, to kc_analog's new port ls (a source at
 0 V for a logic without it); logic/README.md's "MSB first" lines name dout[59]. `make cosim-smoke` passes
 (run here, same library).
+
+(Two more notes of the same failure, from the model helper's and the DAC-mismatch helper's worktrees, which met the
+smoke deck before this fix reached them, were folded into this one when the branches were merged, 2026-12-22.)
