@@ -75,7 +75,10 @@ deck_setup() {
   # stopped with "timestep too small" at 4.8 ps, at 120 ns under KLU and at 36 ns with the sparse solver (CI's
   # run of 90e2ab1; the segmented quantizer's loop at tt under KLU too), and ran to its end at 4 ps with either
   # solver (the same deck by hand, 54,8xx time points; docs/failures/loop-tt-timestep-20n.md).
-  case $corner in ff) tmax=${KC_TMAX:-3p} ;; tt) tmax=${KC_TMAX:-4p} ;; *) tmax=${KC_TMAX:-4.8p} ;; esac
+  # At ff 2 ps since the issue "A low-spur configuration": on its circuits (kc_pfd's ls gates, kc_cmp's clock XOR) the
+  # plain loop at ff stopped with "timestep too small" at 158.2 ns at 3 ps under both KLU and the sparse solver (CI's
+  # run of aa17e04: 1120 and 1002 s of transient lost before the 2 ps rerun; docs/failures/loop-ff-3ps-ls-circuits.md).
+  case $corner in ff) tmax=${KC_TMAX:-2p} ;; tt) tmax=${KC_TMAX:-4p} ;; *) tmax=${KC_TMAX:-4.8p} ;; esac
   if [ -n "${SIGNOFF_DIR:-}" ]; then
     [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
     [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}${KC_PRESET_TABLE:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX, KC_PRESET_TABLE) are never signed off"
@@ -838,7 +841,11 @@ deck_loop() {
     # only the vectors wrdata writes below are kept (the review's measurement at tt: CPU -7%, memory 87 -> 24 MB,
     # loop.txt the same to the byte; docs/loop.md, "The bench for less", saving what is written)
     save_lines $wvecs
-    echo ".options method=trap rshunt=1e10 klu"
+    # the sparse solver (no klu) since the issue "A low-spur configuration": in CI's run of aa17e04 the loop's deck
+    # under KLU stopped with "timestep too small" at tt (40 ns) and at ff (158 ns) and was rerun with the sparse
+    # solver both times (370 and 1120 s of transient lost), and the quantizer's twin at tt; sparse ran at ss and in
+    # every rerun (docs/failures/loop-ff-3ps-ls-circuits.md)
+    echo ".options method=trap rshunt=1e10"
     tran_line "$tstop"
     echo ".control"
     echo "set wr_singlescale"
