@@ -254,3 +254,7 @@ set_false_path -hold -from [get_clocks clk_ref] -to [get_pins {u_gate_sync.s1*/D
 # the border of the phase window, where either answer is right. Besides it the divider domain takes only
 # the reach-test gate (above) from the reference domain.
 set_false_path -from [get_clocks clk_ref] -to [get_pins {u_divmon.ph_s[0]*/D}]
+# With CTRL's ls the phase window's sample is ref's level at divo's RISING edge (u_divmon.ph_r, the issue "A low-spur
+# configuration"), the same kind of asynchronous sample, resolved by ph_s before the lock detector reads it: in CI's
+# run of 107f67e without this line its hold check failed (-0.096 ns slow, -0.060 ns fast), the only violations.
+set_false_path -from [get_clocks clk_ref] -to [get_pins {u_divmon.ph_r*/D}]

@@ -305,6 +305,14 @@ ngspice_run_once() {
     sed -i "s/^\(\.tran 1p .* 0 \)$tmax\$/\12p/" "$deck"
     ngspice_op "$deck" "$log" || fail "ngspice failed on $deck (see $dir/$log)"
     log_ok "$log" "$(secs "$2")" || fail "ngspice aborted $deck at 2p too (see $dir/$log)"
+    # the loop's start is placed on the twin's divider edges, so the loop runs at the twin's step: a twin rerun at
+    # 2 ps takes the loop's deck (written after it) to 2 ps too. In CI's run of 107f67e the twin at tt reran at 2 ps
+    # and the loop ran at 4 ps: R3's step was 32.8 ps instead of 20 and step_error_pct 24.5% (2.2% the run before,
+    # twin and loop both at 4 ps; docs/failures/loop-twin-step-mismatch.md)
+    if [ "$deck" = twin.sp ]; then
+      tmax=2p
+      echo "twin.sp at 2p: the loop's deck at 2p too" >> aborts.txt
+    fi
   fi
 }
 

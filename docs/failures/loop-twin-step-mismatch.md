@@ -1,0 +1,14 @@
+# The loop's start off by 12 ps when its twin reran at 2 ps and the loop ran at 4 ps
+
+**Seen (CI's run of 107f67e, 2026-12-22, the loop bench at tt):** model_agreement failed, step_error_pct 24.5%
+(limit 20; 2.2% in the run before, 2.1% in CI's run of ca242a2); pe_r3_ps 32.8 ps where the deck places a clean
+20 ps step (20.99 the run before). aborts.txt: "twin.sp: timestep too small at a largest step of 4p; rerun at 2p".
+
+**Cause:** the deck places the reference's edges on the open-loop twin's divider edges (R0..R2, extrapolated to R3),
+and the twin ran at 2 ps while the loop's deck ran at 4 ps: the ring's edges differ by about 12 ps between the two
+steps over the twin's span, so the loop started 12 ps further from its lock point than the model's step assumes.
+Before 107f67e the twin ran under KLU at 4 ps (it had stopped under the sparse solver only since that commit's
+change to sparse for the loop's and the twin's decks: docs/failures/loop-ff-3ps-ls-circuits.md).
+
+**Fix:** a twin rerun at 2 ps takes the loop's deck to 2 ps too (benches/loop/deck.sh, ngspice_run_once), so twin and
+loop always share the step; noted in aborts.txt.
