@@ -221,8 +221,8 @@ pending_reason() {
   lsrow model ref_spur_sq_plain_dbc "reference spur, the quantizer plain (dBc)"
   lsrow model ref_spur_lin_dbc "reference spur, the MASH 1-1 with ls (dBc)"
   lsrow model ref_spur_dbc "reference spur, the MASH 1-1 plain (dBc)"
-  lsrow model cal_error_lin_pct "calibration error, the MASH 1-1 with ls (%, 16.4, seed 1, 5% preset)"
-  lsrow model lock_time_lin_us "lock time, the MASH 1-1 with ls (us, 16.4, seed 1, 5% preset)"
+  lsrow model cal_error_lin_pct "calibration error, the MASH 1-1 with ls (%, the worst over the start-up grid at 16.4)"
+  lsrow model lock_time_lin_us "lock time, the MASH 1-1 with ls (us, the worst over the start-up grid at 16.4)"
   echo
   echo "## Every figure of the run, by bench and corner"
   echo
