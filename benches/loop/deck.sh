@@ -305,14 +305,6 @@ ngspice_run_once() {
     sed -i "s/^\(\.tran 1p .* 0 \)$tmax\$/\12p/" "$deck"
     ngspice_op "$deck" "$log" || fail "ngspice failed on $deck (see $dir/$log)"
     log_ok "$log" "$(secs "$2")" || fail "ngspice aborted $deck at 2p too (see $dir/$log)"
-    # the loop's start is placed on the twin's divider edges, so the loop runs at the twin's step: a twin rerun at
-    # 2 ps takes the loop's deck (written after it) to 2 ps too. In CI's run of 107f67e the twin at tt reran at 2 ps
-    # and the loop ran at 4 ps: R3's step was 32.8 ps instead of 20 and step_error_pct 24.5% (2.2% the run before,
-    # twin and loop both at 4 ps; docs/failures/loop-twin-step-mismatch.md)
-    if [ "$deck" = twin.sp ]; then
-      tmax=2p
-      echo "twin.sp at 2p: the loop's deck at 2p too" >> aborts.txt
-    fi
   fi
 }
 
@@ -849,11 +841,13 @@ deck_loop() {
     # only the vectors wrdata writes below are kept (the review's measurement at tt: CPU -7%, memory 87 -> 24 MB,
     # loop.txt the same to the byte; docs/loop.md, "The bench for less", saving what is written)
     save_lines $wvecs
-    # the sparse solver (no klu) since the issue "A low-spur configuration": in CI's run of aa17e04 the loop's deck
-    # under KLU stopped with "timestep too small" at tt (40 ns) and at ff (158 ns) and was rerun with the sparse
-    # solver both times (370 and 1120 s of transient lost), and the quantizer's twin at tt; sparse ran at ss and in
-    # every rerun (docs/failures/loop-ff-3ps-ls-circuits.md)
-    echo ".options method=trap rshunt=1e10"
+    # the loop's deck with the sparse solver (no klu) since the issue "A low-spur configuration": in CI's run of
+    # aa17e04 it stopped under KLU with "timestep too small" at tt (40 ns) and at ff (158 ns) and was rerun with the
+    # sparse solver both times (370 and 1120 s of transient lost; docs/failures/loop-ff-3ps-ls-circuits.md). The twin
+    # keeps KLU first (the sparse rerun after it): with the sparse solver alone the twin at tt stopped at 4 ps and
+    # reran at 2 ps, and a loop started on a 2 ps twin's edges is not the 4 ps loop's start (CI's runs of 107f67e and
+    # cbd56ba: docs/failures/loop-twin-step-mismatch.md); the presets, twin and loop must share one step.
+    if [ "$twin" = twin ]; then echo ".options method=trap rshunt=1e10 klu"; else echo ".options method=trap rshunt=1e10"; fi
     tran_line "$tstop"
     echo ".control"
     echo "set wr_singlescale"

@@ -156,3 +156,32 @@ since this issue; 71,217 at ff before). At tt both loops' KLU runs stopped early
 12.2 ns, 137 s of analysis; loop_sq at 31.8 ns, 212 s) and the bench's sparse rerun ran each to its end: that
 KLU attempt is the part of tt's rise that is not the smaller step. The spec group's 1912 s against 1268 s before is
 the two tt loops (the critical path now loop_sq at tt: its KLU attempt, then 64,605 time points at 4 ps).
+
+## The issue "A low-spur configuration"
+
+CI's runs of this issue: `bash .ci/run` on a clean clone, env -i with PATH only, HOME empty, shared/ beside it
+read-only, this 8-core machine, 2026-12-22.
+
+### Run of aa17e04 (the merged configuration), stopped by hand
+
+`make test` 2134 passed, 0 failed; lock 2 of 2; the spec group's benches all ended but the loop at ff, which stopped
+with "timestep too small" at 158.2 ns at 3 ps under KLU (1120 s of transient) and then with the sparse solver (1002
+s), and was in its 2 ps rerun when the run was stopped by hand at 43 minutes, so that the deck's fix (the sparse
+solver and 2 ps at ff from the start, docs/failures/loop-ff-3ps-ls-circuits.md) could be run instead. No verdict; its
+figures are not used. Of what it had printed: loop_sq at tt locked 1; lock_time_sq_us 12.26 / 12.26 / 10.15 us;
+frac_spur_sq_dbc -56.28 / -55.40 / -57.61 dBc; the logic bench failures 0.
+
+### Run of 107f67e
+
+`make test` 2134 passed, 0 failed; lock 2 of 2; **spec FAIL**, 21 of 26 in 1483 s: model_agreement 24.49% at tt
+(the loop's twin reran at 2 ps and the loop ran at 4 ps: R3's step 32.8 ps instead of 20; fixed in cbd56ba,
+docs/failures/loop-twin-step-mismatch.md), slack_slow -0.096 ns and slack_fast -0.060 ns (the hold check of
+u_divmon.ph_r, the ls phase window's asynchronous sample of ref, the only violation; its false path added in
+cbd56ba), out_gate_pulse and out_gate_quiet (not built, signoff/pending); goals 2 of 2; faults OPEN, 6 of 7 in 299 s
+(the new logic_ls_capture_edge caught by the logic bench; circuit_cmp_inputs_swapped as before, signoff/pending);
+`SIGNOFF FAIL`. Wall 1829 s (30.5 min), 207.20 core-minutes. The figures it printed for the configuration (model on
+each corner's own fit): frac_spur_sq_dbc -56.28 / -55.40 / -57.61 dBc, frac_spur_lin_dbc -49.10 / -51.56 / -47.59,
+frac_spur_dbc -30.65 / -30.86 / -29.24; lock_time_sq_us 12.26 / 12.26 / 10.15 us; jitter_sq_ps 2.414 / 2.447 /
+2.534 (plain 1.696 / 1.767 / 1.559); jitter_lin_ps 1.683 / 1.799 / 1.655 (the MASH plain 1.303 / 1.452 / 1.177);
+ref_spur_sq_dbc -25.70 / -28.64 / -22.12 (plain -58.41 / -63.17 / -56.36), ref_spur_lin_dbc -36.49 / -39.90 / -32.93
+(plain -64.70 / -69.64 / -62.77); pe0_ps_sq 932.6 / 912.0 / 943.9 ps, pe0_ps_lin 448.8 / 427.9 / 460.4 ps.
