@@ -185,3 +185,12 @@ frac_spur_dbc -30.65 / -30.86 / -29.24; lock_time_sq_us 12.26 / 12.26 / 10.15 us
 2.534 (plain 1.696 / 1.767 / 1.559); jitter_lin_ps 1.683 / 1.799 / 1.655 (the MASH plain 1.303 / 1.452 / 1.177);
 ref_spur_sq_dbc -25.70 / -28.64 / -22.12 (plain -58.41 / -63.17 / -56.36), ref_spur_lin_dbc -36.49 / -39.90 / -32.93
 (plain -64.70 / -69.64 / -62.77); pe0_ps_sq 932.6 / 912.0 / 943.9 ps, pe0_ps_lin 448.8 / 427.9 / 460.4 ps.
+
+### Run of cbd56ba
+
+`make test` 2134 passed, 0 failed; lock 2 of 2; **spec FAIL**, 21 of 26 in 1792 s: lock_typical, lock_corners and
+model_agreement at tt (the loop at tt ran at 2 ps after its twin's rerun at 2 ps, on presets at 4 ps: not locked,
+fdiv_err_ppm 131, step_error_pct 90.0%; docs/failures/loop-twin-step-mismatch.md, fixed in 2a2245c), out_gate_pulse
+and out_gate_quiet (not built); the flow's slack met (slow +0.0263 ns, fast +0.0289 ns, with ph_r's false path);
+goals 2 of 2; faults OPEN, 6 of 7 in 367 s; `SIGNOFF FAIL`. Wall 2208 s (36.8 min), 239.04 core-minutes. loop_sq at
+tt locked 1 (drift 4.88 ps), the loop at ss and ff locked (step_error_pct 2.19 / 7.35%).
