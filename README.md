@@ -51,15 +51,15 @@ their reason and best figure.
 
 | specification row | limit | figure | from | bench (CI) |
 |---|---|---|---|---|
-| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (on the phase less the modulator's pattern E Tvco, as measured beside it: drift -0.25 ps (raw -0.23), -1.8 ppm, worst phase error as measured 148 ps; 40 cycles from R3, band 8 from kcsim's search; the largest step 4 ps at tt since this issue, docs/failures/loop-tt-timestep-20n.md) | schematic | loop, tt |
-| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.25, ss -0.18, ff -0.46 ps; bands 8 / 11 / 5, V0 0.3446 / 0.3511 / 0.3750 V; the raw figures locked too) | schematic | loop |
-| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 1.37 ps, ss 1.14 ps, ff 2.16 ps (the mean of the phase less E Tvco; as measured 1.42 / 1.09 / 2.21 ps; 4.67 / 1.70 / 3.64 ps on the circuits before the issue "Every transistor on the kit's one 20 nm gate") | schematic | loop |
-| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 5.80 ps, ss 7.74 ps, ff 4.93 ps (sigma 1.46 / 1.87 / 1.28 ps; without mismatch -1.38 / -1.93 / -0.67 ps; two settling periods from the operating point since this issue; 5.05 / 6.31 / 4.32 ps before) | schematic | pump |
-| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 9.91 ps (the worst of each: spe_loop ff 2.16 + spe_pump ss 7.74) | schematic | loop + pump |
-| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.298 mW (tt 1.677, ss 1.343; the buffer into 50 fF) | schematic | loop, ff |
-| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.718 / 0.028 / 0.270 / 0.242 / 0.040 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.006 mW, missed** (the MASH mode's activity at 16.4: the segmented quantizer's 403 flops take every divo edge, held in reset; 0.669 mW before the quantizer; signoff/pending stretch-power-logic) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.305 mW (2.298 + 1.006) | schematic + extracted layout | loop + flow |
+| lock_typical: transistor loop reaches and holds lock, tt | locked = 1 | **1** (on the phase less the modulator's pattern E Tvco, as measured beside it: drift -0.19 ps, +0.1 ppm; 40 cycles from R3, band 8 from kcsim's search; the loop's deck on the sparse solver since the issue "A low-spur configuration", docs/failures/loop-ff-3ps-ls-circuits.md) | schematic | loop, tt |
+| lock_corners: the same at every corner | 1 | tt 1, ss 1, ff 1 (drift tt -0.19, ss -0.20, ff -0.34 ps; ff at a largest step of 2 ps since the issue "A low-spur configuration") | schematic | loop |
+| spe_loop: static phase error, closed-loop mean, fractional mode | <= 25 ps | tt 1.94 ps, ss 0.10 ps, ff 1.90 ps (the mean of the phase less E Tvco; 1.37 / 1.14 / 2.16 ps before kc_pfd's ls gates, CI's run of ca242a2) | schematic | loop |
+| spe_pump: PFD and pump static offset, mean's size + 3 sigma over 20 seeds | <= 25 ps | tt 5.12 ps, ss 6.29 ps, ff 5.05 ps (5.80 / 7.74 / 4.93 ps before kc_pfd's ls gates and its dn driver at 10 fins) | schematic | pump |
+| goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | 7.06 ps at tt (spe_loop 1.94 + spe_pump 5.12; ss 6.39, ff 6.95: the datasheet's goals) | schematic | loop + pump |
+| power_analog: all analog blocks at lock, ff | <= 8 mW | 2.299 mW (the buffer into 50 fF) | schematic | loop, ff |
+| budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.717 / 0.028 / 0.271 / 0.242 / 0.041 mW | schematic | loop, ff |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries (the row names tt: one flow run) | <= 0.2 mW | **1.038 mW, missed** (the segmented quantizer's 403 flops take every divo edge, held in reset; signoff/pending stretch-power-logic) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.337 (2.299 + 1.038) mW | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.037 GHz, ss 1.696 GHz, ff 2.360 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.607 GHz, ss 5.635 GHz, ff 10.219 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 9.10%, ss 8.80%, ff 8.33% (10.44 / 10.01 / 9.95% with the 56 nm ring before) | schematic | osc |
@@ -68,15 +68,15 @@ their reason and best figure.
 | cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.51 dB, ss 9.16 dB, ff 13.18 dB | model | model |
 | lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 6.11 us, ss 8.29 us, ff 6.11 us (medians 4.96 / 5.54 / 5.54 us; none of 300 over 20 us) | model | model |
 | cal_error: calibration error once settled, the worst over the same 100 start-ups | <= 2% | tt 1.03%, ss 1.21%, ff 0.93% (0.76 / 0.83 / 1.14% before the 20 nm redraw); after the comparator's offset moves by 1.2 mV while running (its drift from 25 to 125 C on a 3-sigma part), with the background re-trim: 0.73 / 0.74 / 0.70%, locked | model | model |
-| ref_spur / frac_spur (stretch) | -35 / -40 dBc | ref_spur tt -65.0, ss -70.4, ff -62.9 dBc (bench model) / frac_spur **tt -30.62, ss -30.84, ff -29.21 dBc, missed** (bench spurs): the largest over 64 words and two pump cases (nominal, the pump bench's worst seed), each a line at 2.499 MHz (words 16.99, 15.01, 16.99, the 3-sigma pump; docs/spurs.md; signoff/pending stretch-frac-spur) | model | model, spurs |
-| model_agreement: 20 ps phase step, point by point | <= 20% | tt 2.07%, ss 1.86%, ff 9.43% (19.28% at ff before this issue: kc_cp's up-leg nodes now start at the open-loop twin's levels between pulses, docs/failures/loop-start-pump-nodes-op.md); the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit; the project's aim of 10% met at every corner | both | loop |
-| logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 39 cases (the register block's among them, docs/registers.md) / 1 (one more case, reach-lo-in, a listed miss: cal_fail at the DAC-weak end with the residual inside the row; signoff/pending cal-fail-weak-end) | model | logic |
+| ref_spur / frac_spur / frac_spur_lin (stretch) | -35 / -40 / -50 dBc | ref_spur tt -64.7, ss -69.6, ff -62.8 dBc (bench model, the plain MASH loop) / frac_spur **tt -30.65, ss -30.86, ff -29.24 dBc, missed** (the plain MASH 1-1: the pump's up/down kink) / frac_spur_lin (the MASH 1-1 in the low-spur configuration) **tt -49.10, ss -51.56, ff -47.59 dBc, missed at tt and ff** (the DAC's sink/source kink; signoff/pending stretch-frac-spur, stretch-frac-spur-lin; docs/spurs.md) | model | model, spurs |
+| model_agreement: 20 ps phase step, point by point | <= 20% | tt 2.18%, ss 1.91%, ff 7.20%; the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit | both | loop |
+| logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 47 cases (eight of them in the low-spur configuration since the issue "A low-spur configuration") / 1 (one more case, reach-lo-in, a listed miss; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.01579 ns (setup), fast +0.02796 ns (hold) (CI's run of 53401e2, whose kc_gaincal states the bias vote's end through its lim() helper: the same logic, another synthesis and layout; +0.01687 / +0.02784 in 698140d's); rst_n timed on cfg_clk (the worst removal +58.2 / +31.5 ps there) and FRAC/NINT bounded at 1.5 divo periods (632.7 ps worst in the flow run of c440eb9, flow/README.md) | extracted layout | flow |
-| sq_lock_typical: the transistor loop with the segmented quantizer, tt | locked = 1 | **1** (loop_sq, 40 cycles from R11, the quantizer's first output; spe 2.09 ps, drift 4.42 ps; docs/loop.md), with the plain PFD; in the low-spur configuration (CTRL = 253, since the issue "A low-spur configuration") **1**: drift 4.88 ps against 5 ps with the DAC's trim preset at 13 (at trim 16: 0, drift 5.88 ps), at pe - E Tvco = 941 ps (`signoff sim ... loop_sq --corner tt`, run here; docs/loop.md, docs/failures/loop-sq-ls-drift.md) | schematic | loop_sq, tt |
-| lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer, the worst over 100 start-ups a corner | <= 20 us | tt 7.20 us, ss 7.20 us, ff 5.54 us (calibration error 1.06 / 1.14 / 1.16%) | model | model |
-| jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer | <= 16 ps rms | ss **1.77 ps** (tt 1.70, ff 1.56; cancellation 30.7 / 29.6 / 31.2 dB); the issue's aim (no worse than the MASH's 1.45 / 1.30 / 1.18 ps) missed (signoff/pending sq-jitter-aim) | model | model |
-| frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration | <= -50 / -60 dBc | **tt -38.12, ss -38.00, ff -36.33 dBc, not met**: lines at 2.499 MHz (words 16.99, 15.01, 16.99, the 3-sigma pump); the pump's up/down kink and the DAC's INL are beyond the quantizer's order-3 guarantee (docs/spurs.md, docs/failures/sq-spurs-pump-kink.md; signoff/pending kiloclock:spec:frac_spur_sq) | model | spurs |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.0263 ns, fast +0.0289 ns (the low-spur configuration's capture flops and ph_r constrained, flow/constraint.sdc) | extracted layout | flow |
+| sq_lock_typical: the transistor loop with the segmented quantizer as the register map sets its mode (the low-spur configuration, CTRL = 253), tt | locked = 1 | **1** (loop_sq, 40 cycles from R11; pe - E Tvco 940.9 ps, the configuration's offset; drift 4.55 ps against 5 with the DAC's trim preset at 13 where the calibration would take it, 5.88 ps at trim 16; docs/loop.md) | schematic | loop_sq, tt |
+| lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer as the register map sets its mode (CTRL 0x00C3, CAL 0x72B9), the worst over 100 start-ups a corner | <= 20 us | tt 12.26 us, ss 12.26 us, ff 10.15 us (CAL's search windows 512 periods in the mode: docs/registers.md "CTRL.ls") | model | model |
+| jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer as the register map sets its mode | <= 16 ps rms | ss **2.45 ps** (tt 2.41, ff 2.53; plain 1.77 / 1.70 / 1.56: the configuration's pump noise); the aims missed (signoff/pending sq-jitter-aim, ls-jitter-aim) | model | model |
+| frac_spur_sq / frac_spur_sq_stretch: largest fractional spur over 64 words, 3-sigma pump, after calibration, the quantizer as the register map sets its mode | <= -50 / -60 dBc | **tt -56.28, ss -55.40, ff -57.61 dBc: met** (-38.12 / -38.00 / -36.33 dBc in the plain loop); the stretch -60 missed (the DAC's INL); with the DAC's own random unit mismatch the lines are far higher, -29 to -49 dBc (signoff/pending frac-spur-dac-mismatch; docs/spurs.md) | model | spurs |
 
 Bandwidth and phase margin at the lock point (model, bench model in CI's run of ca242a2; docs/loop.md, "The loop's
 gain over words and corners", with the band, lock voltage, Kvco and Icp at each): tt: 12.8 5.45 MHz / 58.9 deg,
@@ -96,7 +96,7 @@ Every transistor of circuits/ is at l=20n, the kit's one gate length (ASAP7 desi
 GATE.W.1): 725 transistors (703 before the issue "A low-spur configuration", whose kc_pfd gates and kc_cmp clock XOR added 22), a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
 `make gate-length-test` (in make test) reads every device line of circuits/ and fails on any other length.
 
-The table's figures are those of CI's run of ca242a2 (the issue "Every transistor on the kit's one 20 nm gate":
+The table's figures are those of CI's run of 2a2245c (the issue "A low-spur configuration"; the earlier runs in docs/ci-runs.md); before it, of CI's run of ca242a2 (the issue "Every transistor on the kit's one 20 nm gate":
 `bash .ci/run` on a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine,
 2026-12-22), which ended SIGNOFF OPEN (spec 23 of 26 items: frac_spur_sq and the output gate's two rows, not built
 yet; goals 2 of 2; faults 5 of 6: circuit_cmp_inputs_swapped is not caught as its row at tt and ff; all in

@@ -32,35 +32,35 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 9.097 | 8.804 | 8.331 | 3.331 % | schematic: osc at tt, ss, ff |
 | duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.57 | 49.33 | 49.76 | 3.332 % | schematic: duty at tt, ss, ff |
 | duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.76 | 50.68 | 50.96 | 3.035 % | schematic: duty at tt, ss, ff |
-| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 1.371 | 1.136 | 2.163 | 22.84 ps | schematic: loop at tt, ss, ff |
-| spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 5.802 | 7.742 | 4.934 | 17.26 ps | schematic: pump at tt, ss, ff |
+| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 1.939 | 0.1012 | 1.902 | 23.06 ps | schematic: loop at tt, ss, ff |
+| spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 5.116 | 6.287 | 5.045 | 18.71 ps | schematic: pump at tt, ss, ff |
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
-| power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.298 | 5.702 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.006 | - | - | -0.8062 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.718 | 0.2818 mW | schematic: loop at ff |
-| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02758 | 0.5724 mW | schematic: loop at ff |
-| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2704 | 0.5296 mW | schematic: loop at ff |
-| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.2418 | 0.05823 mW | schematic: loop at ff |
-| power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04045 | 0.05955 mW | schematic: loop at ff |
+| power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.299 | 5.701 mW | schematic: loop at ff |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.038 | - | - | -0.8384 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.717 | 0.2827 mW | schematic: loop at ff |
+| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02762 | 0.5724 mW | schematic: loop at ff |
+| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2711 | 0.5289 mW | schematic: loop at ff |
+| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.2418 | 0.05825 mW | schematic: loop at ff |
+| power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04094 | 0.05906 mW | schematic: loop at ff |
 | jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.452 | - | 14.55 ps rms | model: model at ss |
 | cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.51 | 9.16 | 13.18 | 3.16 dB | model: model at tt, ss, ff |
 | lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 6.113 | 8.289 | 6.113 | 11.71 us | model: model at tt, ss, ff |
 | cal_error | DAC gain calibration error once settled | <= 2 % | 1.033 | 1.207 | 0.9302 | 0.7934 % | model: model at tt, ss, ff |
-| ref_spur | Reference spur | <= -35 dBc (stretch) | -65.02 | -70.39 | -62.86 | 27.86 dBc | model: model at tt, ss, ff |
-| frac_spur | Largest fractional spur over the word set, 3-sigma pump mismatch, after calibration (MASH 1-1, the reset default) | <= -40 dBc (stretch) | -30.62 | -30.84 | -29.21 | -10.79 dBc | model: spurs at tt, ss, ff |
-| frac_spur_lin | Low-spur configuration with the MASH 1-1: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc (stretch) | - | - | - | - | pending, not measured (signoff/pending: stretch row frac_spur_lin (spurs.frac_spur_lin_dbc, at most -50 dBc) not built: the low-spur configuration (the pump and the DAC kept off their kinks, with the MASH 1-1) is the issue "A low-spur configuration"; the bench spurs does not print the figure until then) |
-| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 2.074 | 1.86 | 9.427 | 10.57 % | model and schematic: loop at tt, ss, ff |
+| ref_spur | Reference spur | <= -35 dBc (stretch) | -64.7 | -69.64 | -62.77 | 27.77 dBc | model: model at tt, ss, ff |
+| frac_spur | Largest fractional spur over the word set, 3-sigma pump mismatch, after calibration (MASH 1-1, the reset default) | <= -40 dBc (stretch) | -30.65 | -30.86 | -29.24 | -10.76 dBc | model: spurs at tt, ss, ff |
+| frac_spur_lin | Low-spur configuration with the MASH 1-1: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc (stretch) | -49.1 | -51.56 | -47.59 | -2.41 dBc | model: spurs at tt, ss, ff |
+| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 2.176 | 1.91 | 7.196 | 12.8 % | model and schematic: loop at tt, ss, ff |
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.01579 | - | - | 0.01579 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02796 | - | - | 0.02796 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.02627 | - | - | 0.02627 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.0289 | - | - | 0.0289 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | sq_lock_typical | Transistor loop in the segmented quantizer's mode as the register map sets it reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop_sq at tt |
-| lock_time_sq | Segmented quantizer's mode as the register map sets it: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | 7.201 | 7.201 | 5.537 | 12.8 us | model: model at tt, ss, ff |
-| jitter_sq | Segmented quantizer's mode as the register map sets it: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.767 | - | 14.23 ps rms | model: model at ss |
-| frac_spur_sq | Segmented quantizer's mode as the register map sets it: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc | -38.12 | -38 | -36.33 | -13.67 dBc | model: spurs at tt, ss, ff |
-| frac_spur_sq_stretch | Segmented quantizer's mode as the register map sets it: largest fractional spur, stretch | <= -60 dBc (stretch) | -38.12 | -38 | -36.33 | -23.67 dBc | model: spurs at tt, ss, ff |
+| lock_time_sq | Segmented quantizer's mode as the register map sets it: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | 12.26 | 12.26 | 10.14 | 7.743 us | model: model at tt, ss, ff |
+| jitter_sq | Segmented quantizer's mode as the register map sets it: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 2.447 | - | 13.55 ps rms | model: model at ss |
+| frac_spur_sq | Segmented quantizer's mode as the register map sets it: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc | -56.28 | -55.4 | -57.61 | 5.4 dBc | model: spurs at tt, ss, ff |
+| frac_spur_sq_stretch | Segmented quantizer's mode as the register map sets it: largest fractional spur, stretch | <= -60 dBc (stretch) | -56.28 | -55.4 | -57.61 | -4.6 dBc | model: spurs at tt, ss, ff |
 | out_gate_pulse | Output gate: the shortest high or low output pulse over enable and disable at every phase of the clock at 4.8 GHz, as a share of the period | >= 45 % | - | - | - | - | pending, not measured (signoff/pending: not built: the output gate (bench gate, min_pulse_pct: the shortest output pulse over enable and disable at every phase at 4.8 GHz) is the issue "A clock an SoC can plug in"; kc_buf has no enable yet, so there is no bench gate) |
 | out_gate_quiet | Output gate: output edges while the gate is off | <= 0 | - | - | - | - | pending, not measured (signoff/pending: not built: the output gate (bench gate, edges_while_off) is the issue "A clock an SoC can plug in"; no bench gate yet) |
 
@@ -68,8 +68,35 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
-| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.173 | 8.878 | 7.097 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.305 | <= 8 mW |
+| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.055 | 6.388 | 6.948 | <= 25 ps |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.337 | <= 8 mW |
+
+## The low-spur configuration (CTRL.ls)
+
+With CTRL bit 7 (ls) set, kc_pfd holds its dn output on for the DAC's en pulse (2 VCO periods with the
+MASH 1-1, 4 with the segmented quantizer), so the loop settles with the divider's edge after the reference's
+by about that pulse less the PFD's reset overlap, an **intended static phase offset**, and the phase error
+stays on one side of zero at every edge, off the pump's up/down kink (docs/spurs.md). The segmented
+quantizer's mode is specified with ls = 1 (its rows above); the reset default (ls = 0) is the plain loop,
+where every other row is measured.
+
+| figure | what | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| pe0_ps_sq | static phase offset with ls, the quantizer at 16.4 (ps; the mean phase error at lock) | 932.6 | 912 | 943.9 | model: model |
+| pe0_ps_lin | static phase offset with ls, the MASH 1-1 at 16.4 (ps) | 448.8 | 427.9 | 460.4 | model: model |
+| frac_spur_sq_dbc | largest fractional spur, the quantizer with ls (dBc, 3-sigma pump) | -56.28 | -55.4 | -57.61 | model: spurs |
+| frac_spur_lin_dbc | largest fractional spur, the MASH 1-1 with ls (dBc, 3-sigma pump) | -49.1 | -51.56 | -47.59 | model: spurs |
+| frac_spur_dbc | largest fractional spur, the MASH 1-1 plain (dBc, 3-sigma pump) | -30.65 | -30.86 | -29.24 | model: spurs |
+| jitter_sq_ps | jitter, the quantizer with ls (ps rms, 16.4) | 2.414 | 2.447 | 2.534 | model: model |
+| jitter_sq_plain_ps | jitter, the quantizer plain (ps rms, 16.4) | 1.696 | 1.767 | 1.559 | model: model |
+| jitter_lin_ps | jitter, the MASH 1-1 with ls (ps rms, 16.4) | 1.683 | 1.799 | 1.655 | model: model |
+| jitter_ps | jitter, the MASH 1-1 plain (ps rms, 16.4) | 1.303 | 1.452 | 1.177 | model: model |
+| ref_spur_sq_dbc | reference spur, the quantizer with ls (dBc) | -25.7 | -28.64 | -22.12 | model: model |
+| ref_spur_sq_plain_dbc | reference spur, the quantizer plain (dBc) | -58.41 | -63.17 | -56.36 | model: model |
+| ref_spur_lin_dbc | reference spur, the MASH 1-1 with ls (dBc) | -36.49 | -39.9 | -32.93 | model: model |
+| ref_spur_dbc | reference spur, the MASH 1-1 plain (dBc) | -64.7 | -69.64 | -62.77 | model: model |
+| cal_error_lin_pct | calibration error, the MASH 1-1 with ls (%, the worst over the start-up grid at 16.4) | 0.7671 | 0.9081 | 0.7817 | model: model |
+| lock_time_lin_us | lock time, the MASH 1-1 with ls (us, the worst over the start-up grid at 16.4) | 7.201 | 8.289 | 7.201 | model: model |
 
 ## Every figure of the run, by bench and corner
 
@@ -104,42 +131,42 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.01579 | - | - |
-| slack_fast_ns | 0.02796 | - | - |
-| power_mw | 1.006 | - | - |
-| power_vectorless_mw | 2.129 | - | - |
+| slack_slow_ns | 0.02627 | - | - |
+| slack_fast_ns | 0.0289 | - | - |
+| power_mw | 1.038 | - | - |
+| power_vectorless_mw | 2.401 | - | - |
 | activity_coverage_pct | 100 | - | - |
-| activity_pins_annotated | 3.62e+04 | - | - |
-| activity_pins | 3.62e+04 | - | - |
-| setup_slow_ns | 0.01579 | - | - |
-| hold_slow_ns | 0.03951 | - | - |
-| recovery_slow_ns | 0.3491 | - | - |
-| removal_slow_ns | 0.05822 | - | - |
-| setup_fast_ns | 0.2223 | - | - |
-| hold_fast_ns | 0.02796 | - | - |
-| recovery_fast_ns | 0.6642 | - | - |
-| removal_fast_ns | 0.03153 | - | - |
+| activity_pins_annotated | 3.64e+04 | - | - |
+| activity_pins | 3.64e+04 | - | - |
+| setup_slow_ns | 0.02627 | - | - |
+| hold_slow_ns | 0.04192 | - | - |
+| recovery_slow_ns | 0.2613 | - | - |
+| removal_slow_ns | 0.05216 | - | - |
+| setup_fast_ns | 0.2307 | - | - |
+| hold_fast_ns | 0.0289 | - | - |
+| recovery_fast_ns | 0.389 | - | - |
+| removal_fast_ns | 0.03065 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 1.121e+04 | - | - |
-| instances | 3.137e+04 | - | - |
-| area_um2 | 1328 | - | - |
-| die_um2 | 3200 | - | - |
-| power_leakage_uw | 0.9588 | - | - |
+| cells | 1.136e+04 | - | - |
+| instances | 3.16e+04 | - | - |
+| area_um2 | 1345 | - | - |
+| die_um2 | 3206 | - | - |
+| power_leakage_uw | 0.9785 | - | - |
 | activity_vectors | 1.94e+04 | - | - |
 | activity_dout_checked | 1.939e+04 | - | - |
 | activity_dout_mismatches | 0 | - | - |
 | activity_window_us | 8.192 | - | - |
 | activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 14.8 | - | - |
+| activity_wall_s | 8.9 | - | - |
 
 ### logic (model (Verilated logic around kcsim))
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | failures | 0 | - | - |
-| cases | 39 | - | - |
+| cases | 47 | - | - |
 | calfail_flag | 1 | - | - |
 | listed_misses | 2 | - | - |
 
@@ -147,88 +174,96 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase_mean_ps | 1.371 | -1.136 | 2.163 |
-| spe_mean_ps | 1.371 | 1.136 | 2.163 |
-| phase_final_ps | 1.134 | -1.381 | 1.938 |
-| pe_rms_ps | 1.478 | 1.203 | 2.252 |
-| pe_max_ps | 2.357 | 1.807 | 3.017 |
-| drift_ps | -0.2477 | -0.176 | -0.4578 |
-| fdiv_err_ppm | -1.844 | -5.482 | -11.73 |
+| phase_mean_ps | 1.939 | -0.1012 | 1.902 |
+| spe_mean_ps | 1.939 | 0.1012 | 1.902 |
+| phase_final_ps | 1.761 | -0.3314 | 1.74 |
+| pe_rms_ps | 2.013 | 0.3827 | 2 |
+| pe_max_ps | 2.95 | 0.7456 | 2.784 |
+| drift_ps | -0.1861 | -0.205 | -0.337 |
+| fdiv_err_ppm | 0.1453 | -6.182 | -9.066 |
 | fout_ghz | 4.1 | 4.1 | 4.1 |
 | locked | 1 | 1 | 1 |
-| cycles | 40 | 40 | 40 |
-| ring_mw | 1.19 | 0.9027 | 1.718 |
-| divider_mw | 0.02424 | 0.02234 | 0.02758 |
-| buffer_mw | 0.1933 | 0.1572 | 0.2704 |
-| pump_dac_bias_mw | 0.2297 | 0.2216 | 0.2418 |
-| pfd_comparator_mw | 0.0397 | 0.03894 | 0.04045 |
-| power_mw | 1.677 | 1.343 | 2.298 |
-| raw_phase_mean_ps | 1.415 | -1.092 | 2.207 |
-| raw_spe_mean_ps | 1.415 | 1.092 | 2.207 |
-| raw_pe_max_ps | 147.7 | 147.1 | 148.2 |
-| raw_drift_ps | -0.2328 | -0.1611 | -0.4429 |
-| raw_fdiv_err_ppm | -1.472 | -5.11 | -11.36 |
+| cycles | 43 | 43 | 43 |
+| ring_mw | 1.19 | 0.9027 | 1.717 |
+| divider_mw | 0.02428 | 0.02238 | 0.02762 |
+| buffer_mw | 0.1933 | 0.1572 | 0.2711 |
+| pump_dac_bias_mw | 0.2296 | 0.2216 | 0.2418 |
+| pfd_comparator_mw | 0.04007 | 0.0393 | 0.04094 |
+| power_mw | 1.677 | 1.343 | 2.299 |
+| raw_phase_mean_ps | 1.983 | -0.05724 | 1.946 |
+| raw_spe_mean_ps | 1.983 | 0.05724 | 1.946 |
+| raw_pe_max_ps | 148.2 | 146.2 | 147.8 |
+| raw_drift_ps | -0.1712 | -0.1901 | -0.3221 |
+| raw_fdiv_err_ppm | 0.5175 | -5.81 | -8.694 |
 | raw_locked | 1 | 1 | 1 |
 | step_cycles | 20 | 20 | 20 |
-| step_error_pct | 2.074 | 1.86 | 9.427 |
-| step_max_err_ps | 0.9011 | 0.6457 | 2.658 |
-| step_max_err_cycle | 6 | 11 | 13 |
-| step_mean_err_ps | 0.0001339 | -0.306 | 1.816 |
-| step_tr_first_ps | 20.86 | 20.35 | 22.64 |
-| step_model_first_ps | 20.89 | 20.33 | 20.91 |
-| linear_step_error_pct | 16.23 | 3.809 | 26.01 |
-| linear_step_max_err_ps | 5.132 | 1.863 | 7.391 |
+| step_error_pct | 2.176 | 1.91 | 7.196 |
+| step_max_err_ps | 0.9976 | 0.7024 | 1.973 |
+| step_max_err_cycle | 6 | 6 | 13 |
+| step_mean_err_ps | -0.08407 | -0.3291 | 1.36 |
+| step_tr_first_ps | 20.99 | 20.54 | 22.53 |
+| step_model_first_ps | 21.02 | 20.53 | 20.94 |
+| linear_step_error_pct | 18.08 | 6.96 | 24.36 |
+| linear_step_max_err_ps | 5.61 | 2.935 | 7.019 |
 | model_v0_v | 0.3444 | 0.3509 | 0.3751 |
-| model_kvco_ghz_per_v | 8.73 | 6.416 | 8.881 |
+| model_kvco_ghz_per_v | 8.731 | 6.416 | 8.881 |
 | icp_ua | 99.89 | 98.84 | 100.1 |
 | band | 8 | 11 | 5 |
 | band_search_vc_lock_v | 0.3444 | 0.3509 | 0.3751 |
-| v0_v | 0.3446 | 0.3511 | 0.375 |
+| v0_v | 0.3446 | 0.3511 | 0.3748 |
 | f_preset_ghz | 4.1 | 4.1 | 4.1 |
-| kvco_ghz_per_v | 8.95 | 6.127 | 8.778 |
-| pe_r3_ps | 20.86 | 20.35 | 22.64 |
-| start_charge_max_mv | 0.2724 | 0.4645 | 0.2651 |
-| loop_iterations | 2.162e+05 | 1.807e+05 | 2.8e+05 |
-| loop_steps | 5.48e+04 | 4.613e+04 | 7.28e+04 |
+| kvco_ghz_per_v | 8.95 | 6.127 | 8.794 |
+| run_cycles | 40 | 40 | 40 |
+| pe_r3_ps | 20.99 | 20.54 | 22.53 |
+| start_charge_max_mv | 0.2725 | 0.4645 | 0.2661 |
+| loop_iterations | 2.161e+05 | 1.806e+05 | 3.375e+05 |
+| loop_steps | 5.482e+04 | 4.614e+04 | 9.474e+04 |
 
 ### loop_sq (schematic)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase_mean_ps | -2.087 | - | - |
-| spe_mean_ps | 2.087 | - | - |
-| phase_final_ps | -0.4493 | - | - |
-| pe_rms_ps | 3.738 | - | - |
-| pe_max_ps | 6.965 | - | - |
-| drift_ps | 4.425 | - | - |
-| fdiv_err_ppm | 100.8 | - | - |
+| phase_mean_ps | 940.9 | - | - |
+| spe_mean_ps | 940.9 | - | - |
+| phase_final_ps | 940.7 | - | - |
+| pe_rms_ps | 940.9 | - | - |
+| pe_max_ps | 947.3 | - | - |
+| drift_ps | 4.554 | - | - |
+| fdiv_err_ppm | 5.806 | - | - |
 | fout_ghz | 4.1 | - | - |
 | locked | 1 | - | - |
-| cycles | 40 | - | - |
+| cycles | 51 | - | - |
 | ring_mw | 1.19 | - | - |
-| divider_mw | 0.02421 | - | - |
-| buffer_mw | 0.1933 | - | - |
-| pump_dac_bias_mw | 0.2291 | - | - |
-| pfd_comparator_mw | 0.03964 | - | - |
-| power_mw | 1.676 | - | - |
-| raw_phase_mean_ps | -2.043 | - | - |
-| raw_spe_mean_ps | 2.043 | - | - |
-| raw_pe_max_ps | 193.9 | - | - |
-| raw_drift_ps | 4.44 | - | - |
-| raw_fdiv_err_ppm | 101.2 | - | - |
+| divider_mw | 0.02422 | - | - |
+| buffer_mw | 0.1927 | - | - |
+| pump_dac_bias_mw | 0.2389 | - | - |
+| pfd_comparator_mw | 0.04081 | - | - |
+| power_mw | 1.687 | - | - |
+| raw_phase_mean_ps | 941 | - | - |
+| raw_spe_mean_ps | 941 | - | - |
+| raw_pe_max_ps | 1086 | - | - |
+| raw_drift_ps | 4.569 | - | - |
+| raw_fdiv_err_ppm | 6.178 | - | - |
 | raw_locked | 1 | - | - |
-| linear_step_error_pct | 14.47 | - | - |
-| linear_step_max_err_ps | 4.064 | - | - |
+| linear_step_error_pct | 61.19 | - | - |
+| linear_step_max_err_ps | 19.12 | - | - |
 | icp_ua | 99.89 | - | - |
+| ls | 1 | - | - |
+| ls_pe_start_ps | 932.4 | - | - |
+| ls_g_trim16 | 1.044 | - | - |
+| ls_trim | 13 | - | - |
+| ls_raw_pe_min_ps | 752.2 | - | - |
+| ls_raw_pe_max_ps | 1086 | - | - |
 | band | 8 | - | - |
 | band_search_vc_lock_v | 0.3444 | - | - |
 | v0_v | 0.3446 | - | - |
 | f_preset_ghz | 4.1 | - | - |
-| kvco_ghz_per_v | 8.951 | - | - |
-| pe_r11_ps | 23.02 | - | - |
-| start_charge_max_mv | 0.2721 | - | - |
-| loop_iterations | 2.54e+05 | - | - |
-| loop_steps | 6.46e+04 | - | - |
+| kvco_ghz_per_v | 8.949 | - | - |
+| run_cycles | 40 | - | - |
+| pe_r11_ps | 952 | - | - |
+| start_charge_max_mv | 0.2718 | - | - |
+| loop_iterations | 2.53e+05 | - | - |
+| loop_steps | 6.402e+04 | - | - |
 
 ### model (model)
 
@@ -236,7 +271,7 @@ what each one is.
 |---|---|---|---|
 | jitter_ps | 1.303 | 1.452 | 1.177 |
 | cancel_gain_db | 12.51 | 9.16 | 13.18 |
-| ref_spur_dbc | -65.02 | -70.39 | -62.86 |
+| ref_spur_dbc | -64.7 | -69.64 | -62.77 |
 | lock_time_us | 6.113 | 8.289 | 6.113 |
 | cal_error_pct | 1.033 | 1.207 | 0.9302 |
 | lock_time_median_us | 4.961 | 5.537 | 5.537 |
@@ -274,9 +309,9 @@ what each one is.
 | grid_mm4_lock_over_20us | 0 | 0 | 0 |
 | grid_mm4_cal_worst_pct | 0.86 | 1.198 | 0.8668 |
 | jitter_ring3db_ps | 1.492 | 1.76 | 1.334 |
-| cancel_ring3db_db | 11.41 | 7.729 | 12.15 |
+| cancel_ring3db_db | 11.41 | 7.728 | 12.15 |
 | ring_noise_margin_6db_db | 12.01 | 6.05 | 13.18 |
-| cal_error_osdrift_pct | 0.7261 | 0.7391 | 0.7022 |
+| cal_error_osdrift_pct | 0.7293 | 0.7391 | 0.7022 |
 | lock_osdrift | 1 | 1 | 1 |
 | lock_time_us_seed1_5pct | 5.537 | 4.385 | 5.537 |
 | cal_error_pct_seed1_5pct | 0.6503 | 0.3519 | 0.755 |
@@ -298,72 +333,143 @@ what each one is.
 | vc_lock_v_19p2 | 0.3506 | 0.33 | 0.371 |
 | kvco_ghz_per_v_19p2 | 9.92 | 7.959 | 11.04 |
 | icp_ua_19p2 | 99.89 | 98.93 | 100.1 |
-| lock_time_sq_us | 7.201 | 7.201 | 5.537 |
-| cal_error_sq_pct | 1.064 | 1.137 | 1.162 |
-| lock_time_median_sq_us | 4.961 | 5.537 | 5.537 |
+| lock_time_sq_us | 12.26 | 12.26 | 10.14 |
+| cal_error_sq_pct | 0.8837 | 0.8478 | 0.7729 |
+| lock_time_median_sq_us | 10.14 | 10.14 | 10.14 |
 | lock_time_over_20us_sq | 0 | 0 | 0 |
-| lock_time_worst_seed_sq | 2 | 6 | 1 |
-| lock_time_worst_mismatch_sq | -0.05 | 0.1 | -0.1 |
-| cal_error_worst_seed_sq | 6 | 7 | 5 |
-| cal_error_worst_mismatch_sq | 0.1 | 0.05 | 0.1 |
+| lock_time_worst_seed_sq | 1 | 1 | 1 |
+| lock_time_worst_mismatch_sq | -0.05 | 0.1 | -0.05 |
+| cal_error_worst_seed_sq | 1 | 5 | 1 |
+| cal_error_worst_mismatch_sq | 0.1 | 0.1 | 0.1 |
 | cal_done_missing_sq | 0 | 0 | 0 |
 | cal_fail_count_sq | 0 | 0 | 0 |
 | grid_runs_sq | 100 | 100 | 100 |
 | grid_sq_mm0 | -0.1 | -0.1 | -0.1 |
-| grid_sq_mm0_lock_worst_us | 4.961 | 6.113 | 5.537 |
-| grid_sq_mm0_lock_median_us | 4.961 | 4.961 | 5.537 |
+| grid_sq_mm0_lock_worst_us | 8.033 | 10.14 | 8.033 |
+| grid_sq_mm0_lock_median_us | 8.033 | 10.14 | 8.033 |
 | grid_sq_mm0_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm0_cal_worst_pct | 0.7006 | 0.6148 | 0.9285 |
+| grid_sq_mm0_cal_worst_pct | 0.5966 | 0.6551 | 0.5685 |
 | grid_sq_mm1 | -0.05 | -0.05 | -0.05 |
-| grid_sq_mm1_lock_worst_us | 7.201 | 6.113 | 5.537 |
-| grid_sq_mm1_lock_median_us | 5.537 | 5.537 | 5.537 |
+| grid_sq_mm1_lock_worst_us | 12.26 | 10.14 | 10.14 |
+| grid_sq_mm1_lock_median_us | 12.26 | 10.14 | 10.14 |
 | grid_sq_mm1_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm1_cal_worst_pct | 0.6644 | 0.7712 | 0.6973 |
+| grid_sq_mm1_cal_worst_pct | 0.7014 | 0.7824 | 0.529 |
 | grid_sq_mm2 | 0 | 0 | 0 |
-| grid_sq_mm2_lock_worst_us | 4.961 | 6.113 | 5.537 |
-| grid_sq_mm2_lock_median_us | 4.961 | 5.537 | 5.537 |
+| grid_sq_mm2_lock_worst_us | 12.26 | 10.14 | 8.033 |
+| grid_sq_mm2_lock_median_us | 12.26 | 10.14 | 8.033 |
 | grid_sq_mm2_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm2_cal_worst_pct | 0.7268 | 0.6716 | 0.7464 |
+| grid_sq_mm2_cal_worst_pct | 0.7162 | 0.754 | 0.5744 |
 | grid_sq_mm3 | 0.05 | 0.05 | 0.05 |
-| grid_sq_mm3_lock_worst_us | 5.537 | 5.537 | 5.537 |
-| grid_sq_mm3_lock_median_us | 4.385 | 5.537 | 5.537 |
+| grid_sq_mm3_lock_worst_us | 10.14 | 10.14 | 10.14 |
+| grid_sq_mm3_lock_median_us | 10.14 | 10.14 | 10.14 |
 | grid_sq_mm3_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm3_cal_worst_pct | 0.9706 | 1.137 | 0.7353 |
+| grid_sq_mm3_cal_worst_pct | 0.5973 | 0.6621 | 0.7369 |
 | grid_sq_mm4 | 0.1 | 0.1 | 0.1 |
-| grid_sq_mm4_lock_worst_us | 5.537 | 7.201 | 5.537 |
-| grid_sq_mm4_lock_median_us | 5.537 | 4.961 | 5.537 |
+| grid_sq_mm4_lock_worst_us | 10.14 | 12.26 | 10.14 |
+| grid_sq_mm4_lock_median_us | 10.14 | 12.26 | 10.14 |
 | grid_sq_mm4_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm4_cal_worst_pct | 1.064 | 0.9085 | 1.162 |
-| jitter_sq_ps | 1.696 | 1.767 | 1.559 |
-| jitter_off_sq_ps | 58.2 | 53.33 | 56.24 |
-| cancel_gain_sq_db | 30.71 | 29.59 | 31.15 |
-| ref_spur_sq_dbc | -58.59 | -63.6 | -56.41 |
-| jitter_dac_sq_ps | 0.5418 | 0.5141 | 0.5164 |
-| jitter_pump_sq_ps | 0.591 | 0.593 | 0.5382 |
-| jitter_modulator_on_sq_ps | 1.147 | 1.064 | 1.083 |
-| jitter_modulator_off_sq_ps | 58.19 | 53.32 | 56.24 |
-| cancel_gain_modulator_sq_db | 34.11 | 34 | 34.31 |
-| jitter_ideal_cal_sq_ps | 1.623 | 1.704 | 1.5 |
-| jitter_ring3db_sq_ps | 1.845 | 2.028 | 1.68 |
-| cancel_ring3db_sq_db | 29.98 | 28.4 | 30.5 |
-| bw_mhz_sq_12p8 | 5.446 | 5.877 | 4.356 |
-| pm_deg_sq_12p8 | 58.9 | 55.71 | 55.51 |
+| grid_sq_mm4_cal_worst_pct | 0.8837 | 0.8478 | 0.7729 |
+| jitter_sq_ps | 2.414 | 2.447 | 2.534 |
+| jitter_off_sq_ps | 54.95 | 54.16 | 57.18 |
+| cancel_gain_sq_db | 27.15 | 26.9 | 27.07 |
+| ref_spur_sq_dbc | -25.7 | -28.64 | -22.12 |
+| jitter_dac_sq_ps | 0.5027 | 0.5164 | 0.5164 |
+| jitter_pump_sq_ps | 1.704 | 1.697 | 1.779 |
+| jitter_modulator_on_sq_ps | 1.319 | 1.212 | 1.512 |
+| jitter_modulator_off_sq_ps | 54.92 | 54.12 | 57.15 |
+| cancel_gain_modulator_sq_db | 32.39 | 33 | 31.55 |
+| jitter_ideal_cal_sq_ps | 2.338 | 2.378 | 2.462 |
+| jitter_ring3db_sq_ps | 2.535 | 2.64 | 2.611 |
+| cancel_ring3db_sq_db | 26.72 | 26.24 | 26.81 |
+| bw_mhz_sq_12p8 | 5.527 | 5.796 | 4.356 |
+| pm_deg_sq_12p8 | 58.81 | 55.92 | 55.51 |
 | lock_sq_12p8 | 1 | 1 | 1 |
-| lock_time_sq_us_12p8 | 5.537 | 5.537 | 5.537 |
-| cal_error_sq_pct_12p8 | 0.4853 | 0.3746 | 0.465 |
-| band_sq_12p8 | 5 | 8 | 2 |
-| bw_mhz_sq_16p4 | 5.893 | 5.018 | 5.152 |
-| pm_deg_sq_16p4 | 58.39 | 57.87 | 56.94 |
+| lock_time_sq_us_12p8 | 12.26 | 10.14 | 10.14 |
+| cal_error_sq_pct_12p8 | 0.701 | 0.8716 | 0.6876 |
+| band_sq_12p8 | 4 | 9 | 2 |
+| bw_mhz_sq_16p4 | 5.174 | 5.018 | 5.152 |
+| pm_deg_sq_16p4 | 59.14 | 57.87 | 56.94 |
 | lock_sq_16p4 | 1 | 1 | 1 |
-| lock_time_sq_us_16p4 | 5.537 | 5.537 | 5.537 |
-| cal_error_sq_pct_16p4 | 0.3259 | 0.316 | 0.6501 |
-| band_sq_16p4 | 8 | 11 | 5 |
-| bw_mhz_sq_19p2 | 5.736 | 3.87 | 5.428 |
-| pm_deg_sq_19p2 | 58.58 | 59.99 | 57.24 |
+| lock_time_sq_us_16p4 | 10.14 | 10.14 | 10.14 |
+| cal_error_sq_pct_16p4 | 0.5973 | 0.6621 | 0.7228 |
+| band_sq_16p4 | 9 | 11 | 5 |
+| bw_mhz_sq_19p2 | 5.645 | 5.619 | 5.428 |
+| pm_deg_sq_19p2 | 58.69 | 56.39 | 57.24 |
 | lock_sq_19p2 | 1 | 1 | 1 |
-| lock_time_sq_us_19p2 | 5.537 | 4.385 | 5.537 |
-| cal_error_sq_pct_19p2 | 0.3751 | 0.1336 | 0.6394 |
-| band_sq_19p2 | 10 | 13 | 7 |
+| lock_time_sq_us_19p2 | 10.14 | 10.14 | 10.14 |
+| cal_error_sq_pct_19p2 | 0.4726 | 0.07449 | 0.6738 |
+| band_sq_19p2 | 11 | 15 | 7 |
+| lock_time_lin_us | 7.201 | 8.289 | 7.201 |
+| cal_error_lin_pct | 0.7671 | 0.9081 | 0.7817 |
+| lock_time_median_lin_us | 5.537 | 4.961 | 5.537 |
+| lock_time_over_20us_lin | 0 | 0 | 0 |
+| lock_time_worst_seed_lin | 16 | 3 | 11 |
+| lock_time_worst_mismatch_lin | -0.05 | -0.1 | -0.05 |
+| cal_error_worst_seed_lin | 20 | 10 | 8 |
+| cal_error_worst_mismatch_lin | 0.05 | 0 | 0.1 |
+| cal_done_missing_lin | 0 | 0 | 0 |
+| cal_fail_count_lin | 0 | 0 | 0 |
+| grid_runs_lin | 100 | 100 | 100 |
+| grid_lin_mm0 | -0.1 | -0.1 | -0.1 |
+| grid_lin_mm0_lock_worst_us | 6.113 | 8.289 | 5.537 |
+| grid_lin_mm0_lock_median_us | 4.961 | 4.961 | 5.537 |
+| grid_lin_mm0_lock_over_20us | 0 | 0 | 0 |
+| grid_lin_mm0_cal_worst_pct | 0.6115 | 0.6719 | 0.6071 |
+| grid_lin_mm1 | -0.05 | -0.05 | -0.05 |
+| grid_lin_mm1_lock_worst_us | 7.201 | 8.289 | 7.201 |
+| grid_lin_mm1_lock_median_us | 5.537 | 3.229 | 5.537 |
+| grid_lin_mm1_lock_over_20us | 0 | 0 | 0 |
+| grid_lin_mm1_cal_worst_pct | 0.7063 | 0.6579 | 0.6998 |
+| grid_lin_mm2 | 0 | 0 | 0 |
+| grid_lin_mm2_lock_worst_us | 4.961 | 7.201 | 6.113 |
+| grid_lin_mm2_lock_median_us | 4.961 | 4.961 | 5.537 |
+| grid_lin_mm2_lock_over_20us | 0 | 0 | 0 |
+| grid_lin_mm2_cal_worst_pct | 0.7335 | 0.9081 | 0.7357 |
+| grid_lin_mm3 | 0.05 | 0.05 | 0.05 |
+| grid_lin_mm3_lock_worst_us | 6.113 | 8.289 | 4.961 |
+| grid_lin_mm3_lock_median_us | 5.537 | 4.385 | 4.961 |
+| grid_lin_mm3_lock_over_20us | 0 | 0 | 0 |
+| grid_lin_mm3_cal_worst_pct | 0.7671 | 0.785 | 0.7228 |
+| grid_lin_mm4 | 0.1 | 0.1 | 0.1 |
+| grid_lin_mm4_lock_worst_us | 7.201 | 7.201 | 7.201 |
+| grid_lin_mm4_lock_median_us | 5.537 | 4.961 | 5.249 |
+| grid_lin_mm4_lock_over_20us | 0 | 0 | 0 |
+| grid_lin_mm4_cal_worst_pct | 0.7553 | 0.8286 | 0.7817 |
+| jitter_lin_ps | 1.683 | 1.799 | 1.655 |
+| jitter_off_lin_ps | 4.927 | 4.339 | 5.56 |
+| cancel_gain_lin_db | 9.331 | 7.646 | 10.52 |
+| ref_spur_lin_dbc | -36.49 | -39.9 | -32.93 |
+| jitter_dac_lin_ps | 0.4279 | 0.4344 | 0.4366 |
+| jitter_pump_lin_ps | 1.216 | 1.196 | 1.261 |
+| jitter_modulator_on_lin_ps | 0.4937 | 0.4936 | 0.5076 |
+| jitter_modulator_off_lin_ps | 4.677 | 4.003 | 5.35 |
+| cancel_gain_modulator_lin_db | 19.53 | 18.18 | 20.46 |
+| jitter_ideal_cal_lin_ps | 1.683 | 1.798 | 1.655 |
+| jitter_ring3db_lin_ps | 1.851 | 2.056 | 1.77 |
+| cancel_ring3db_lin_db | 8.609 | 6.71 | 9.996 |
+| bw_mhz_lin_12p8 | 5.527 | 5.796 | 4.356 |
+| pm_deg_lin_12p8 | 58.81 | 55.92 | 55.51 |
+| lock_lin_12p8 | 1 | 1 | 1 |
+| lock_time_lin_us_12p8 | 5.537 | 4.385 | 4.961 |
+| cal_error_lin_pct_12p8 | 0.7313 | 0.7836 | 0.7186 |
+| band_lin_12p8 | 4 | 9 | 2 |
+| bw_mhz_lin_16p4 | 5.176 | 5.018 | 5.152 |
+| pm_deg_lin_16p4 | 59.14 | 57.87 | 56.94 |
+| lock_lin_16p4 | 1 | 1 | 1 |
+| lock_time_lin_us_16p4 | 5.537 | 4.385 | 4.961 |
+| cal_error_lin_pct_16p4 | 0.7596 | 0.732 | 0.7083 |
+| band_lin_16p4 | 9 | 11 | 5 |
+| bw_mhz_lin_19p2 | 5.647 | 5.619 | 5.428 |
+| pm_deg_lin_19p2 | 58.68 | 56.39 | 57.24 |
+| lock_lin_19p2 | 1 | 1 | 1 |
+| lock_time_lin_us_19p2 | 5.537 | 4.385 | 7.201 |
+| cal_error_lin_pct_19p2 | 0.7487 | 0.7371 | 0.6928 |
+| band_lin_19p2 | 11 | 15 | 7 |
+| jitter_sq_plain_ps | 1.696 | 1.767 | 1.559 |
+| cancel_gain_sq_plain_db | 30.71 | 29.59 | 31.14 |
+| ref_spur_sq_plain_dbc | -58.41 | -63.17 | -56.36 |
+| pe0_ps_sq | 932.6 | 912 | 943.9 |
+| pe0_ps_lin | 448.8 | 427.9 | 460.4 |
 | fit_vdd_v | 0.7 | 0.665 | 0.735 |
 | fit_rspread | 1 | 1.2 | 0.8 |
 | fit_cspread | 1 | 1.2 | 0.8 |
@@ -467,18 +573,18 @@ what each one is.
 | fit_cp_idn_ua_2 | 99.98 | 98.84 | 100.2 |
 | fit_cp_idn_ua_3 | 99.98 | 98.89 | 100.2 |
 | fit_cp_idn_ua_4 | 99.5 | 98.85 | 100.2 |
-| fit_pfd_reset_ps | 44.68 | 63.84 | 32.81 |
+| fit_pfd_reset_ps | 44.84 | 63.96 | 32.96 |
 | fit_pfd_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_pfd_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_pfd_vc_v_2 | 0.35 | 0.35 | 0.35 |
 | fit_pfd_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_pfd_vc_v_4 | 0.42 | 0.42 | 0.42 |
-| fit_pfd_offset_ps_0 | 2.907 | -0.05141 | 2.999 |
-| fit_pfd_offset_ps_1 | 3.105 | 0.8341 | 3.125 |
-| fit_pfd_offset_ps_2 | 3.302 | 1.675 | 3.21 |
-| fit_pfd_offset_ps_3 | 3.547 | 2.738 | 3.28 |
-| fit_pfd_offset_ps_4 | 3.952 | 4.579 | 3.359 |
-| fit_pfd_gain_fc_per_ps | 0.0942 | 0.0955 | 0.09149 |
+| fit_pfd_offset_ps_0 | 3.374 | 1.02 | 3.763 |
+| fit_pfd_offset_ps_1 | 3.582 | 1.911 | 3.432 |
+| fit_pfd_offset_ps_2 | 3.787 | 2.763 | 3.342 |
+| fit_pfd_offset_ps_3 | 4.038 | 3.837 | 3.424 |
+| fit_pfd_offset_ps_4 | 4.448 | 5.685 | 3.51 |
+| fit_pfd_gain_fc_per_ps | 0.09469 | 0.09587 | 0.09172 |
 | fit_dac_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_dac_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_dac_vc_v_2 | 0.35 | 0.35 | 0.35 |
@@ -664,10 +770,10 @@ what each one is.
 | fit_dac_trim_ratio_29 | 1.166 | 1.162 | 1.167 |
 | fit_dac_trim_ratio_30 | 1.179 | 1.174 | 1.179 |
 | fit_dac_trim_ratio_31 | 1.191 | 1.186 | 1.192 |
-| fit_cmp_offset_mv | 0 | 0 | 0 |
+| fit_cmp_offset_mv | 2.25e-13 | 0 | 0 |
 | fit_cmp_polarity | 1 | 1 | 1 |
-| fit_cmp_delay_ps | 47.83 | 69.77 | 33.94 |
-| fit_cmp_os_lsb_mv | 0.2323 | 0.3065 | 0.1839 |
+| fit_cmp_delay_ps | 51.81 | 71.86 | 37.72 |
+| fit_cmp_os_lsb_mv | 0.2355 | 0.3065 | 0.1839 |
 | fit_cp_in_a2_hz | 3.267e-22 | 3.25e-22 | 3.307e-22 |
 | fit_cp_flicker_corner_hz | 1.049e+04 | 1.327e+04 | 7539 |
 | fit_dac_in_a2_hz | 2.449e-22 | 2.592e-22 | 2.398e-22 |
@@ -696,21 +802,21 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| spe_mean_ps | -1.423 | -2.148 | -1.087 |
-| spe_sigma_ps | 1.46 | 1.865 | 1.282 |
-| spe_3sigma_ps | 5.802 | 7.742 | 4.934 |
-| spe_min_ps | -3.249 | -4.627 | -2.773 |
-| spe_max_ps | 2.849 | 3.361 | 2.594 |
+| spe_mean_ps | -0.9027 | -1.041 | -1.146 |
+| spe_sigma_ps | 1.405 | 1.748 | 1.3 |
+| spe_3sigma_ps | 5.116 | 6.287 | 5.045 |
+| spe_min_ps | -3.193 | -4.335 | -3.239 |
+| spe_max_ps | 2.621 | 3.466 | 1.53 |
 | seeds | 20 | 20 | 20 |
-| spe_nominal_ps | -1.376 | -1.93 | -0.6658 |
-| reset_ps | 44.77 | 63.96 | 32.54 |
-| gain_fc_per_ps | 0.09418 | 0.09587 | 0.09101 |
-| q_fit_resid_max_fc | 0.01252 | 0.008879 | 0.03284 |
-| q_centre_ratio | 0.9976 | 1.007 | 0.9828 |
+| spe_nominal_ps | -0.9965 | -1.069 | -1.274 |
+| reset_ps | 44.89 | 64.09 | 32.84 |
+| gain_fc_per_ps | 0.09482 | 0.09627 | 0.0908 |
+| q_fit_resid_max_fc | 0.01705 | 0.0119 | 0.01118 |
+| q_centre_ratio | 0.9996 | 1.013 | 1.013 |
 | vlock_v | 0.337 | 0.3243 | 0.362 |
 | icp_up_ua_vlo | 100.1 | 99.17 | 100.4 |
 | icp_dn_ua_vlo | 99.77 | 98.91 | 99.96 |
-| icp_mis_pct_vlo | 0.3087 | 0.2663 | 0.4 |
+| icp_mis_pct_vlo | 0.3087 | 0.2664 | 0.4 |
 | icp_up_ua_vhi | 99.75 | 98.57 | 99.98 |
 | icp_dn_ua_vhi | 100 | 99.27 | 100.2 |
 | icp_mis_pct_vhi | -0.2461 | -0.7023 | -0.1802 |
@@ -743,23 +849,31 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| frac_spur_dbc | -30.62 | -30.84 | -29.21 |
+| frac_spur_dbc | -30.65 | -30.86 | -29.24 |
 | frac_spur_worst_word | 16.99 | 15.01 | 16.99 |
 | frac_spur_worst_frac | 6.488e+04 | 655 | 6.488e+04 |
 | frac_spur_worst_hz | 2.499e+06 | 2.499e+06 | 2.499e+06 |
 | frac_spur_worst_pump | 1 | 1 | 1 |
 | frac_spur_is_line | 1 | 1 | 1 |
 | frac_spur_words | 64 | 64 | 64 |
-| frac_spur_sq_dbc | -38.12 | -38 | -36.33 |
-| frac_spur_sq_worst_word | 16.99 | 15.01 | 16.99 |
-| frac_spur_sq_worst_frac | 6.488e+04 | 655 | 6.488e+04 |
-| frac_spur_sq_worst_hz | 2.499e+06 | 2.499e+06 | 2.499e+06 |
-| frac_spur_sq_worst_pump | 1 | 1 | 1 |
+| frac_spur_sq_dbc | -56.28 | -55.4 | -57.61 |
+| frac_spur_sq_worst_word | 16 | 18 | 16.99 |
+| frac_spur_sq_worst_frac | 131 | 66 | 6.488e+04 |
+| frac_spur_sq_worst_hz | 1.999e+06 | 1.007e+06 | 2.499e+06 |
+| frac_spur_sq_worst_pump | 1 | 1 | 0 |
 | frac_spur_sq_is_line | 1 | 1 | 1 |
 | frac_spur_sq_words | 64 | 64 | 64 |
+| frac_spur_lin_dbc | -49.1 | -51.56 | -47.59 |
+| frac_spur_lin_worst_word | 19 | 19 | 16.99 |
+| frac_spur_lin_worst_frac | 66 | 66 | 6.488e+04 |
+| frac_spur_lin_worst_hz | 2.518e+05 | 2.518e+05 | 2.499e+06 |
+| frac_spur_lin_worst_pump | 0 | 0 | 0 |
+| frac_spur_lin_is_line | 1 | 1 | 1 |
+| frac_spur_lin_words | 64 | 64 | 64 |
 | spurs_long_words_mash | 19 | 21 | 19 |
-| spurs_long_words_sq | 27 | 24 | 36 |
-| spurs_rounds | 1 | 1 | 2 |
+| spurs_long_words_sq | 45 | 28 | 63 |
+| spurs_long_words_lin | 3 | 7 | 10 |
+| spurs_rounds | 2 | 2 | 2 |
 
 ## Plots
 
