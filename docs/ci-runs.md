@@ -194,3 +194,16 @@ fdiv_err_ppm 131, step_error_pct 90.0%; docs/failures/loop-twin-step-mismatch.md
 and out_gate_quiet (not built); the flow's slack met (slow +0.0263 ns, fast +0.0289 ns, with ph_r's false path);
 goals 2 of 2; faults OPEN, 6 of 7 in 367 s; `SIGNOFF FAIL`. Wall 2208 s (36.8 min), 239.04 core-minutes. loop_sq at
 tt locked 1 (drift 4.88 ps), the loop at ss and ff locked (step_error_pct 2.19 / 7.35%).
+
+### Run of 2a2245c (the twin on KLU first, the loop's deck sparse)
+
+`make test` 2134 passed, 0 failed; lock 2 of 2; spec OPEN, 24 of 26 in 1430 s (out_gate_pulse and out_gate_quiet,
+not built, in signoff/pending); goals 2 of 2 (static_phase_error_ps 7.055 / 6.388 / 6.948 ps, power_total_mw 3.337
+mW); faults OPEN, 6 of 7 in 297 s (the new logic_ls_capture_edge caught; circuit_cmp_inputs_swapped in
+signoff/pending as before); `SIGNOFF OPEN`. **Wall 1775 s (29.6 min), 204.44 core-minutes**: the aim of 30 minutes
+met (40.5 min and 252.03 core-minutes in CI's run of ca242a2; the loop's decks on the sparse solver from the start
+and no transient run twice at tt). The loops: tt / ss / ff locked, spe_mean_ps 1.94 / 0.10 / 1.90, step_error_pct
+2.18 / 1.91 / 7.20%; loop_sq at tt locked (drift 4.55 ps, the DAC's trim preset 13); frac_spur_sq_dbc -56.28 /
+-55.40 / -57.61 dBc (met), frac_spur_lin_dbc -49.10 / -51.56 / -47.59, frac_spur_dbc -30.65 / -30.86 / -29.24;
+lock_time_sq_us 12.26 / 12.26 / 10.15 us; jitter_sq_ps 2.414 / 2.447 / 2.534 ps; the flow's slack +0.0263 / +0.0289
+ns, power_logic 1.038 mW. docs/datasheet.md is this run's.
