@@ -13,55 +13,47 @@ double mean_freq_hz(double t0, double phi0, double t1, double phi1) {
     return (phi1 - phi0) / (t1 - t0);
 }
 
-std::vector<char> good_periods(const std::vector<double>& t_rise, const std::vector<double>& div_fall, double tref,
-                               int ph_lag) {
+namespace {
+// The lock detector's rule, both forms: period k's window (t_rise[k] + lo_off, t_rise[k] + hi_off]; GOOD when exactly
+// one divo fall lies in it and flag_ok(the fall ph_lag falls before the window's last) holds
+template <typename Flag>
+std::vector<char> good_scan(const std::vector<double>& t_rise, const std::vector<double>& div_fall, double lo_off,
+                            double hi_off, int ph_lag, Flag flag_ok) {
     std::vector<char> good(t_rise.size(), 0);
-    // a divo fall in the high half of the reference: ref is high there (the last rise at or before it is less
-    // than tref/2 earlier)
-    auto high = [&](double tf) {
-        auto it = std::upper_bound(t_rise.begin(), t_rise.end(), tf);
-        if (it == t_rise.begin()) return false;
-        return tf < *(it - 1) + 0.5 * tref;
-    };
     size_t j = 0;
     for (size_t k = 0; k < t_rise.size(); ++k) {
-        const double lo = t_rise[k] - 0.5 * tref, hi = t_rise[k] + 0.5 * tref;  // (lo, hi]
+        const double lo = t_rise[k] + lo_off, hi = t_rise[k] + hi_off;  // (lo, hi]
         while (j < div_fall.size() && div_fall[j] <= lo) ++j;
         size_t i = j;
         while (i < div_fall.size() && div_fall[i] <= hi) ++i;
         const long count = static_cast<long>(i) - static_cast<long>(j);  // falls in (lo, hi]; i - 1 the last
         const long iph = static_cast<long>(i) - 1 - ph_lag;              // the fall whose phase flag is used
-        good[k] = count == 1 && iph >= 0 && high(div_fall[static_cast<size_t>(iph)]);
+        good[k] = count == 1 && iph >= 0 && flag_ok(div_fall[static_cast<size_t>(iph)]);
     }
     return good;
+}
+// ref high at t: the last reference rise at or before t is less than tref/2 earlier
+bool ref_high(const std::vector<double>& t_rise, double tref, double t) {
+    auto it = std::upper_bound(t_rise.begin(), t_rise.end(), t);
+    if (it == t_rise.begin()) return false;
+    return t < *(it - 1) + 0.5 * tref;
+}
+}  // namespace
+
+std::vector<char> good_periods(const std::vector<double>& t_rise, const std::vector<double>& div_fall, double tref,
+                               int ph_lag) {
+    // the flag: ref high at the divo fall itself
+    return good_scan(t_rise, div_fall, -0.5 * tref, 0.5 * tref, ph_lag,
+                     [&](double tf) { return ref_high(t_rise, tref, tf); });
 }
 
 std::vector<char> good_periods_ls(const std::vector<double>& t_rise, const std::vector<double>& div_fall,
                                   const std::vector<double>& div_rise, double tref, int ph_lag) {
-    std::vector<char> good(t_rise.size(), 0);
-    auto high = [&](double t) {  // ref high at t: the last reference rise at or before t is less than tref/2 earlier
-        auto it = std::upper_bound(t_rise.begin(), t_rise.end(), t);
-        if (it == t_rise.begin()) return false;
-        return t < *(it - 1) + 0.5 * tref;
-    };
-    auto rise_of = [&](double tf, double& tr) {  // the last divo rise at or before the fall tf
+    // the flag: ref high at the last divo rise at or before the fall
+    return good_scan(t_rise, div_fall, -tref, 0.0, ph_lag, [&](double tf) {
         auto it = std::upper_bound(div_rise.begin(), div_rise.end(), tf);
-        if (it == div_rise.begin()) return false;
-        tr = *(it - 1);
-        return true;
-    };
-    size_t j = 0;
-    for (size_t k = 0; k < t_rise.size(); ++k) {
-        const double lo = t_rise[k] - tref, hi = t_rise[k];  // (lo, hi]
-        while (j < div_fall.size() && div_fall[j] <= lo) ++j;
-        size_t i = j;
-        while (i < div_fall.size() && div_fall[i] <= hi) ++i;
-        const long count = static_cast<long>(i) - static_cast<long>(j);
-        const long iph = static_cast<long>(i) - 1 - ph_lag;
-        double tr = 0;
-        good[k] = count == 1 && iph >= 0 && rise_of(div_fall[static_cast<size_t>(iph)], tr) && high(tr);
-    }
-    return good;
+        return it != div_rise.begin() && ref_high(t_rise, tref, *(it - 1));
+    });
 }
 
 int run_ending(const std::vector<char>& good, long k_end, long k_first) {
