@@ -20,6 +20,10 @@
 *   ls                 the low-spur configuration from the logic (dout[59], CTRL bit 7 ls; quasi-static): 1 holds
 *                      kc_pfd's dn (and dnb) on while kc_div's DAC pulse en is high (kc_pfd's header), 0 leaves
 *                      the plain tri-state PFD
+*   oe                 the output enable from the logic (dout[60], a reference-domain flop: the issue "A clock an
+*                      SoC can plug in"), a full-swing level asynchronous to the ring, to kc_buf's en: kc_buf
+*                      synchronises it to the ring's own clock, and its output out stays low while oe is low and
+*                      starts and stops with no runt pulse (kc_buf's header)
 *   divo               divider output, to the logic (its clock) and to the PFD
 *   q                  calibration comparator output, to the logic
 *   out                the IP's clock output (full-swing CMOS, kc_buf)
@@ -27,7 +31,7 @@
 *                      filter's switch bulks; vdd_pfd feeds PFD and comparator); vss common
 *
 * Signal path: ref and divo -> kc_pfd (with kc_div's en and ls: dn = qd OR (en AND ls)) -> up/dn -> kc_cp ->
-* filter half lfa or lfb (csel) -> kc_lf -> ring tuning inputs vca = lfa, vcb = lfb -> kc_ring -> op/on -> kc_div (divo, en) and kc_buf (out).
+* filter half lfa or lfb (csel) -> kc_lf -> ring tuning inputs vca = lfa, vcb = lfb -> kc_ring -> op/on -> kc_div (divo, en) and kc_buf (out, gated by oe).
 * The DAC (kc_dac) adds its pulse (en, two VCO periods, or four with w4 = 1) into the same filter half.
 * The comparator (kc_cmp) reads the filter's taps cala/calb on the falling edge of ref, mid reference
 * period, when the pump and DAC pulses of that period are over; with ls = 1 (whose held dn and DAC pulses run
@@ -38,7 +42,7 @@
 * from kc_div to kc_dac and, since the low-spur configuration, to kc_pfd too, carries one for each branch.
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_analog ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ eq eqb hold holdb os0 os1 os2 os3 os4 oss ls divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd vss
++ eq eqb hold holdb os0 os1 os2 os3 os4 oss ls oe divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd vss
 xpfd ref divo up upb dn dnb en ls vdd_pfd vss kc_pfd
 xcp up upb dn dnb csel cselb lfa lfb ibcp vdd_cp vss kc_cp
 xdac d0 d1 d2 d3 d4 d5 sgn en t0 t1 t2 t3 t4 csel cselb lfa lfb ibdac vdd_cp vss kc_dac
@@ -47,7 +51,7 @@ xring lfa lfb b0 b1 b2 b3 op on vdd_ring vss kc_ring
 xdiv op on m0 m1 m2 m3 m4 w4 divo en vdd_div vss kc_div
 xcmp ref cala calb q ibcmp os0 os1 os2 os3 os4 oss ls vdd_pfd vss kc_cmp
 xbias iref ibcp ibdac ibcmp hold holdb vmid vdd_cp vss kc_bias
-xbuf op on out vdd_buf vss kc_buf
+xbuf op on oe out vdd_buf vss kc_buf
 * wire loads of the nets this level owns
 Cw_up up vss {cw}
 Cw_upb upb vss {cw}

@@ -64,29 +64,139 @@
 * Transistor count: 14.
 *
 .param cw={0.15f*wirescale*cspread}
-.subckt kc_buf ip in out vdd vss
+.subckt kc_buf ip in en out vdd vss
 .param aj=1.19e-15
-* input inverters
+* input inverters (unchanged: the ring's load)
 Ni1n xa ip vss vss nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ni1p xa ip vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ni2n xb in vss vss nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ni2p xb in vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
-* path A: xa -> xa2 -> out
-Na2n xa2 xa vss vss nmos_slvt l=20n nfin=12 asej={12*aj} adej={12*aj}
+* path A: xa -> NAND(xa, ga) -> xa2 -> out; ga = 0 holds xa2 high (out low)
+Na2n xa2 xa sa vss nmos_slvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Na2g sa ga vss vss nmos_slvt l=20n nfin=24 asej={24*aj} adej={24*aj}
 Na2p xa2 xa vdd vdd pmos_slvt l=20n nfin=15 asej={15*aj} adej={15*aj}
+Na2h xa2 ga vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Na3n out xa2 vss vss nmos_slvt l=20n nfin=46 asej={46*aj} adej={46*aj}
 Na3p out xa2 vdd vdd pmos_slvt l=20n nfin=56 asej={56*aj} adej={56*aj}
-* path B: xb -> xb2 -> xb3 -> out
+* path B: xb -> NOR(xb, gn) -> xb2 -> xb3 -> out; gn = 1 holds xb2 low (xb3 high, out low)
 Nb2n xb2 xb vss vss nmos_slvt l=20n nfin=8 asej={8*aj} adej={8*aj}
-Nb2p xb2 xb vdd vdd pmos_slvt l=20n nfin=10 asej={10*aj} adej={10*aj}
+Nb2h xb2 gn vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nb2p xb2 xb sb vdd pmos_slvt l=20n nfin=20 asej={20*aj} adej={20*aj}
+Nb2g sb gn vdd vdd pmos_slvt l=20n nfin=20 asej={20*aj} adej={20*aj}
 Nb3n xb3 xb2 vss vss nmos_slvt l=20n nfin=20 asej={20*aj} adej={20*aj}
 Nb3p xb3 xb2 vdd vdd pmos_slvt l=20n nfin=26 asej={26*aj} adej={26*aj}
 Nb4n out xb3 vss vss nmos_slvt l=20n nfin=46 asej={46*aj} adej={46*aj}
 Nb4p out xb3 vdd vdd pmos_slvt l=20n nfin=56 asej={56*aj} adej={56*aj}
+* the ring's own clock: ckl = not xa (high while out is low), ckh = not xb (high while out is high)
+Nkln ckl xa vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nklp ckl xa vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nkhn ckh xb vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nkhp ckh xb vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+* synchroniser: two flops on ckl's rising edge (the start of out's low half), each cleared by clr
+* F1: d = en, q = q1
+N1t1n m1 ckh en vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1t1p m1 ckl en vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1a1n mb1 m1 s1x vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1a2n s1x clrb vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1a1p mb1 m1 vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1a2p mb1 clrb vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1fin mf1 mb1 vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N1fip mf1 mb1 vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N1t2n m1 ckl mf1 vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N1t2p m1 ckh mf1 vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N1t3n s1 ckl mb1 vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1t3p s1 ckh mb1 vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1o1p q1x s1 vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1o2p q1 clr q1x vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1o1n q1 s1 vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1o2n q1 clr vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N1gin sf1 q1 vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N1gip sf1 q1 vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N1t4n s1 ckh sf1 vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N1t4p s1 ckl sf1 vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+* F2: d = q1, q = g
+N2t1n m2 ckh q1 vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2t1p m2 ckl q1 vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2a1n mb2 m2 s2x vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2a2n s2x clrb vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2a1p mb2 m2 vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2a2p mb2 clrb vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2fin mf2 mb2 vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N2fip mf2 mb2 vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N2t2n m2 ckl mf2 vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N2t2p m2 ckh mf2 vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N2t3n s2 ckl mb2 vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2t3p s2 ckh mb2 vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2o1p gx s2 vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2o2p g clr gx vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2o1n g s2 vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2o2n g clr vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+N2gin sf2 g vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N2gip sf2 g vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N2t4n s2 ckh sf2 vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+N2t4p s2 ckl sf2 vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+* the gate's drivers: gn = not g (the NOR), ga = g (the NAND)
+Ngnn gn g vss vss nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj}
+Ngnp gn g vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Ngan ga gn vss vss nmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Ngap ga gn vdd vdd pmos_slvt l=20n nfin=5 asej={5*aj} adej={5*aj}
+* the clock-alive detector: k is charged once a period (ckl low while ckhd, ckh four inversions late, is still
+* low: the start of out's high half) and leaks to vss through Rk, so it is low only while the ring stands still
+* (at power-up, before the ring's first swings); kk = k through two inverters (no coupling from clr onto k)
+Nkd1n ckhx ckh vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd1p ckhx ckh vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd2n ckhy ckhx vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd2p ckhy ckhx vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd3n ckhz ckhy vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd3p ckhz ckhy vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd4n ckhd ckhz vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd4p ckhd ckhz vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkc1 kx ckl vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nkc2 k ckhd kx vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nkcap vss k vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
+Rk k vss {4000k*rspread}
+Nki1n kb k vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nki1p kb k vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nki2n kk kb vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nki2p kk kb vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+* clr = not (en or kk): the flops are cleared while en is low and the ring stands still
+Ncl1p clx en vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ncl2p clr kk clx vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Ncl1n clr en vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Ncl2n clr kk vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nclbn clrb clr vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nclbp clrb clr vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 * wire loads of every local net
 Cw_xa xa vss {cw}
 Cw_xb xb vss {cw}
 Cw_xa2 xa2 vss {cw}
 Cw_xb2 xb2 vss {cw}
 Cw_xb3 xb3 vss {cw}
+Cw_en en vss {cw}
+Cw_ckl ckl vss {cw}
+Cw_ckh ckh vss {cw}
+Cw_m1 m1 vss {cw}
+Cw_mb1 mb1 vss {cw}
+Cw_mf1 mf1 vss {cw}
+Cw_s1 s1 vss {cw}
+Cw_sf1 sf1 vss {cw}
+Cw_q1 q1 vss {cw}
+Cw_m2 m2 vss {cw}
+Cw_mb2 mb2 vss {cw}
+Cw_mf2 mf2 vss {cw}
+Cw_s2 s2 vss {cw}
+Cw_sf2 sf2 vss {cw}
+Cw_g g vss {cw}
+Cw_gn gn vss {cw}
+Cw_ga ga vss {cw}
+Cw_ckhx ckhx vss {cw}
+Cw_ckhy ckhy vss {cw}
+Cw_ckhz ckhz vss {cw}
+Cw_ckhd ckhd vss {cw}
+Cw_k k vss {cw}
+Cw_kx kx vss {cw}
+Cw_kb kb vss {cw}
+Cw_kk kk vss {cw}
+Cw_clr clr vss {cw}
+Cw_clrb clrb vss {cw}
 .ends kc_buf

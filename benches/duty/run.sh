@@ -133,11 +133,13 @@ Vs_buf vdd_buf 0 {vdd}
 Vs_div vdd_div 0 {vdd}
 Vvca vca 0 $vc
 Vvcb vcb 0 $vc
+* kc_buf's enable tied on (the logic level, vdd): the duty bench measures a running output
+Voe oe 0 {vdd}
 END
   for k in 0 1 2 3; do echo "Vb$k b$k 0 $( [ "$(bit "$band" $k)" = 1 ] && echo '{vdd}' || echo 0 )"; done
   cat <<END
 xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
-xbuf op on out vdd_buf 0 kc_buf
+xbuf op on oe out vdd_buf 0 kc_buf
 xdiv op on vdd_div 0 kc_div_front
 Cw_op op 0 {0.15f*wirescale*cspread}
 Cw_on on 0 {0.15f*wirescale*cspread}
@@ -155,124 +157,14 @@ wrdata $dir/$name.txt $vecs
 END
 }
 
-# ngrun NAME: ngspice on NAME.sp (log NAME.log; CPU user + sys appended to cpu.txt). Fails on a non-zero exit,
-# an error or abort in the log (ASAP7 aborts with exit code 0), or no data. Reruns, each noted in reruns.txt:
-# an operating point that fails, with .options noopiter; a KLU deck that still fails, with the sparse solver;
-# a "timestep too small" at a largest step above 2 ps, at 2 ps.
-ngrun_once() {
-  local n=$1 t
-  t=$( { TIMEFORMAT='%U %S'; time ngspice -b "$n.sp" > "$n.log" 2>&1; } 2>&1 ) || { echo "$n $t" >> cpu.txt; return 1; }
-  echo "$n $t" >> cpu.txt
-  ! grep -Eiq 'aborted|timestep too small|^error|no convergence|source stepping failed|unknown model|unable to find|could not find' "$n.log" || return 1
-  grep -q 'No. of Data Rows' "$n.log" && [ -s "$n.txt" ]
-}
-ngrun() {
-  local n=$1 try
-  for try in plain noopiter sparse step2; do
-    case $try in
-      plain) ;;
-      noopiter) grep -Eq 'Transient op failed|initial timepoint|iteration limit' "$n.log" || continue
-                sed -i 's/^\(\.options .*\)$/\1 noopiter/' "$n.sp" ;;
-      sparse) grep -Eq '^\.options .* klu( |$)' "$n.sp" || continue
-              sed -i -E 's/^(\.options .*) klu( |$)/\1\2/' "$n.sp" ;;
-      step2) grep -Eiq 'timestep too small' "$n.log" && grep -q "^tran 1p .* 0 $tmax\$" "$n.sp" && [ "$tmax" != 2p ] || continue
-             sed -i "s/^\(tran 1p .* 0 \)$tmax\$/\12p/" "$n.sp" ;;
-    esac
-    [ $try = plain ] || { echo "$n: rerun ($try)" >> reruns.txt; mv "$n.log" "$n.$try-before.log"; }
-    rm -f "$n.txt"
-    ngrun_once "$n" && return 0
-  done
-  echo "duty bench: ngspice failed on $dir/$n.sp (see $dir/$n.log)" >&2
-  return 1
-}
-
-# state_ic WAVE: .ic assignments for every node of ring, buffer and divider stage and the nets between them at
-# the last time point of a wrdata file written with `all`
-state_ic() {
-  awk 'NR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; next } { for (i = 1; i <= NF; i++) last[i] = $i }
-    END { for (i = 2; i <= NF; i++) { n = name[i]; if (n ~ /#/) continue
-            if (n ~ /^x(ring|buf|div)\./ || n == "op" || n == "on" || n == "out") printf "v(%s)=%s ", n, last[i] } }' "$1"
-}
-# freq_last WAVE N: kcmeas freq on v(out) over the last N periods of the file (fewer if it holds fewer)
-freq_last() {
-  local e n=$2
-  e=$("$kcmeas" edge --wave "$1" --sig out --vth "$vth" --nth 1 | sed -n 's/^edges = //p') || return 1
-  [ -n "$e" ] && [ "$e" -ge 3 ] || { echo "duty bench: fewer than 3 rising edges at out in $1" >&2; return 1; }
-  [ $((e - 1)) -ge "$n" ] || n=$((e - 1))
-  "$kcmeas" freq --wave "$1" --sig out --vth "$vth" --skip $((e - 1 - n)) --cycles "$n"
-}
-fig() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
+# the runner (ngrun, reruns noted in reruns.txt), the state and frequency helpers and the search (step 1):
+# scripts/ring-search.sh, shared with the gate bench
+bench_label="duty bench"
+source "$root/scripts/ring-search.sh"
 
 # ---- step 1: the search
-ic="" nrun=0 log=""
-declare -A fband
-search_run() {  # search_run BAND VC -> sets f (GHz) and ic (the run's last state)
-  local band=$1 vc=$2 name kick t
-  nrun=$((nrun + 1)); name=$(printf 'search%02d' $nrun)
-  if [ -z "$ic" ]; then
-    # the first run: the ring's outputs held apart at the operating point, kicks tried in a fixed order
-    for kick in 1:0 0.6:0.4 0.7:0.3; do
-      deck "$name" "$netlist" "$band" "$vc" "$first_ns" "v(op)={${kick%:*}*vdd} v(on)={${kick#*:}*vdd}" all > "$name.sp"
-      ngrun "$name" 2> "$name.err" && { rm -f "$name.err"; echo "$name: started from kick $kick" >> reruns.txt; break; }
-      mv "$name.log" "$name.kick${kick/:/_}.log"
-    done
-    [ -f "$name.err" ] && fail "no kick started the ring (see $dir/$name.kick*.log)"
-  else
-    deck "$name" "$netlist" "$band" "$vc" "$search_ns" "$ic" all > "$name.sp"
-    ngrun "$name" || fail "the search run $name failed"
-  fi
-  freq_last "$name.txt" 5 > "$name.fig" || fail "kcmeas freq failed on $dir/$name.txt"
-  f=$(fig freq_ghz "$name.fig")
-  ic=$(state_ic "$name.txt")
-  [ -n "$ic" ] || fail "the search run $name gave no node voltages"
-  log="$log band $band, $vc V: $f GHz;"
-  echo "$name band=$band vc=$vc f_ghz=$f" >> search.txt
-  last=$name last_band=$band last_vc=$vc
-}
 : > search.txt; : > reruns.txt
-# the lowest band whose frequency at the window's centre reaches ftarget (15 if none does): a bisection
-blo=0 bhi=15
-search_run 15 "$vmid"; fband[15]=$f
-if awk -v f="$f" -v t=$ftarget 'BEGIN { exit !(f >= t) }'; then
-  while [ $((bhi - blo)) -gt 0 ]; do
-    b=$(( (blo + bhi) / 2 ))
-    search_run $b "$vmid"; fband[$b]=$f
-    if awk -v f="$f" -v t=$ftarget 'BEGIN { exit !(f >= t) }'; then bhi=$b; else blo=$((b + 1)); fi
-  done
-fi
-band=$bhi
-# of that band and the one below, the one whose centre frequency is nearer ftarget (in ratio)
-if [ "$band" -gt 0 ] && awk -v f="${fband[$band]}" -v t=$ftarget 'BEGIN { exit !(f >= t) }'; then
-  b=$((band - 1))
-  [ -n "${fband[$b]:-}" ] || { search_run $b "$vmid"; fband[$b]=$f; }
-  band=$(awk -v fa="${fband[$b]}" -v fb="${fband[$band]}" -v t=$ftarget -v a=$b -v b=$band \
-    'BEGIN { ea = log(t / fa); eb = log(fb / t); print (ea < eb) ? a : b }')
-fi
-# the band's run at the centre (again unless the last run was it: the state then holds this band)
-[ "$last_band" = "$band" ] && [ "$last_vc" = "$vmid" ] || search_run "$band" "$vmid"
-va=$vmid fa=$f
-# the secant rule on vc inside the window; the second point 30 mV toward the target
-vb=$(awk -v f="$fa" -v t=$ftarget 'BEGIN { printf "%.4f", (f < t) ? 0.38 : 0.32 }')
-search_run "$band" "$vb"; fb=$f
-v0=$vb f0=$fb at_target=0
-for step in 1 2 3 4 5; do
-  if awk -v f="$f0" -v t=$ftarget -v e=$ftol 'BEGIN { d = f / t - 1; exit !(d < e && d > -e) }'; then at_target=1; break; fi
-  v0=$(awk -v a="$va" -v b="$vb" -v fa="$fa" -v fb="$fb" -v t=$ftarget -v lo=$vlo -v hi=$vhi 'BEGIN {
-    if (fb == fa) exit 1; v = b + (t - fb) * (b - a) / (fb - fa)
-    if (v < lo) v = lo; if (v > hi) v = hi; printf "%.4f", v }') \
-    || fail "the ring's frequency does not move with its control voltage ($log)"
-  if [ "$v0" = "$vb" ]; then break; fi     # pinned at the window's end, already run there
-  search_run "$band" "$v0"; f0=$f
-  va=$vb fa=$fb vb=$v0 fb=$f0
-done
-if [ $at_target = 0 ]; then
-  awk -v f="$f0" -v t=$ftarget -v e=$ftol 'BEGIN { d = f / t - 1; exit !(d < e && d > -e) }' && at_target=1
-fi
-[ $at_target = 1 ] || echo "duty bench: 4.8 GHz not reached inside the control window at $corner: band $band at $v0 V runs at $f0 GHz ($log)" >&2
-# the run the nominal and the seeds start from is the last search run, at (band, v0)
-grep -q "vca = vcb = $v0 V" "$last.sp" && grep -q "band $band," "$last.sp" || fail "the last search run is not at band $band, $v0 V"
-start_ic=$ic
-fest=$f0
+ring_search "$ftarget"
 
 # ---- steps 2 and 3: nominal and seeds, the same deck length: skip + cycles + 2 periods at the search's frequency
 tstop=$(awk -v f="$fest" -v n=$((skip + cycles + 2)) 'BEGIN { printf "%.4f", n / f }')

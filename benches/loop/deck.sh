@@ -449,7 +449,9 @@ prerun() {  # prerun NAME VC TSTOP [snap]: ring, buffer and divider at vca = vcb
       logic_block never v_lo v_lo
       echo "xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring"
       echo "xdiv op on m0 m1 m2 m3 m4 w4 divo en vdd_div 0 kc_div"
-      echo "xbuf op on out vdd_buf 0 kc_buf"
+      echo "* kc_buf's enable tied on (the logic level): the loop's figures are those of a running output"
+      echo "Voe oe 0 {vdd}"
+      echo "xbuf op on oe out vdd_buf 0 kc_buf"
       echo "Cload out 0 50f"
       echo "Cw_op op 0 {0.15f*wirescale*cspread}"
       echo "Cw_on on 0 {0.15f*wirescale*cspread}"
@@ -812,8 +814,17 @@ deck_loop() {
       ctl="$ctl ls"
     fi
     [ "$ls_on" = 0 ] || [[ " $ctl " == *" ls "* ]] || fail "the low-spur configuration needs kc_analog's port ls"
+    # oe (the output enable, kc_analog's port after ls, to kc_buf's en) when kc_analog has it: tied on, so the
+    # loop runs with the output gate on from its start (the snapshot's buffer state is the preset run's, oe on)
+    local oe=""
+    if grep -qw oe <<< "$(sed -n '/^\.subckt kc_analog/,/^[^+.]/p' "$dir/kc_analog.sp")"; then
+      [[ " $ctl " == *" ls "* ]] || fail "kc_analog has oe but not ls before it"
+      oe="oe "
+      echo "* oe: tied on; the logic's pin dout[60] is connected at the merge"
+      echo "Voe oe 0 {vdd}"
+    fi
     echo "xa ${pre}ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
-    echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
+    echo "+ $ctl${ctl:+ }${oe}divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
     echo "Cload out 0 50f"
     for n in m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4 $ctl divo q out; do
       echo "Cw_$n $n 0 {0.15f*wirescale*cspread}"

@@ -135,7 +135,9 @@ Vb1 b1 0 $(bit 1)
 Vb2 b2 0 $(bit 2)
 Vb3 b3 0 $(bit 3)
 xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
-xbuf op on out vdd_buf 0 kc_buf
+* kc_buf's enable tied on (the logic level, vdd): the ring's loads as in operation, the output running
+Voe oe 0 {vdd}
+xbuf op on oe out vdd_buf 0 kc_buf
 xdiv op on vdd_div 0 kc_div_front
 Cw_op op 0 {0.15f*wirescale*cspread}
 Cw_on on 0 {0.15f*wirescale*cspread}

@@ -114,7 +114,9 @@ Vs_div vdd_div 0 {vdd}
 Vvca vca 0 $vc
 Vvcb vcb 0 $vc
 xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
-xbuf op on out vdd_buf 0 kc_buf
+* kc_buf's enable tied on (the logic level, vdd): the loads as in operation, the output running
+Voe oe 0 {vdd}
+xbuf op on oe out vdd_buf 0 kc_buf
 $divload
 Cw_op op 0 {0.15f*wirescale*cspread}
 Cw_on on 0 {0.15f*wirescale*cspread}
