@@ -1,4 +1,11 @@
-// sub_gate.cpp: kcmeas gate, the output gate's figures from one transient of a gated clock and its enable.
+// sub_gate.cpp: kcmeas gate, the output gate's figures from one transient of a gated clock and its enable; and
+// kcmeas quiet, the edges of a signal that must not move (the gated output while its enable is low throughout).
+//
+//   kcmeas quiet --wave F [--sig v(out)] [--vth 0.35] [--hyst V]
+//
+// quiet: edges (rising and falling vth crossings with hysteresis, wave.h, over the whole record), max_v and
+// min_v (the signal's extremes: a glitch that does not cross vth shows there). Errors: a missing file or
+// column, a garbled file.
 //
 //   kcmeas gate --wave F [--out v(out)] [--en v(en)] [--vth 0.35] [--hyst V] [--off-bound 4]
 //
@@ -203,6 +210,22 @@ kc::Figures run_gate(int argc, char** argv) {
           {"en_rises", static_cast<double>(nr)},
           {"en_falls", static_cast<double>(nf)}};
 }
+
+kc::Figures run_quiet(int argc, char** argv) {
+  const kc::Opts o = kc::parse_opts(argc, argv, {"wave", "sig", "vth", "hyst"}, {});
+  const std::string sig = o.str("sig", "v(out)");
+  const double vth = o.num("vth", 0.35);
+  const double hyst = o.has("hyst") ? o.num("hyst", 0) : kc::default_hyst(vth);
+  if (!(vth > 0) || !(hyst >= 0)) throw kc::Usage("--vth must be positive and --hyst not negative");
+  const kc::Wave w = kc::read_wave(o.str("wave", "", true));
+  const auto& v = w.col(sig);
+  const size_t n = kc::rising_edges(w.time(), v, vth, hyst).size() + kc::falling_edges(w.time(), v, vth, hyst).size();
+  return {{"edges", static_cast<double>(n)},
+          {"max_v", *std::max_element(v.begin(), v.end())},
+          {"min_v", *std::min_element(v.begin(), v.end())}};
+}
+
+const kc::Subcommand reg_quiet("quiet", "quiet --wave F [--sig v(out)] [--vth 0.35] [--hyst V]", run_quiet);
 
 const kc::Subcommand reg("gate",
                          "gate --wave F [--out v(out)] [--en v(en)] [--vth 0.35] [--hyst V] [--off-bound 4]",

@@ -224,6 +224,29 @@ void test_bad() {
   fails({"gate"}, "gate: no --wave", 2, "missing --wave");
 }
 
+void test_quiet_sub() {
+  // kcmeas quiet: a flat low line, one pulse (2 edges), a glitch below vth (no edge, its height in max_v)
+  const Pwl flat{{0.0, 0.0}, {1e-9, 0.0}};
+  const Pwl one{{0.0, 0.0}, {0.3e-9, 0.0}, {0.31e-9, vdd}, {0.5e-9, vdd}, {0.51e-9, 0.0}, {1e-9, 0.0}};
+  const Pwl glitch{{0.0, 0.0}, {0.3e-9, 0.0}, {0.32e-9, 0.3}, {0.34e-9, 0.0}, {1e-9, 0.0}};
+  const std::string f = write_wave("q.txt", 1e-9, 20e-12, corners_of(one),
+                                   {{"v(a)", [flat](double x) { return pwl_at(flat, x); }},
+                                    {"v(b)", [one](double x) { return pwl_at(one, x); }},
+                                    {"v(c)", [glitch](double x) { return pwl_at(glitch, x); }}});
+  const Run a = kcmeas({"quiet", "--wave", f, "--sig", "v(a)"});
+  check(a.status == 0, "quiet: status 0 " + a.err);
+  near(a.get("edges"), 0, 0, "quiet: flat line, no edge");
+  near(a.get("max_v"), 0, 1e-12, "quiet: flat line, max 0");
+  near(kcmeas({"quiet", "--wave", f, "--sig", "v(b)"}).get("edges"), 2, 0, "quiet: one pulse, 2 edges");
+  const Run c = kcmeas({"quiet", "--wave", f, "--sig", "v(c)"});
+  near(c.get("edges"), 0, 0, "quiet: a glitch to 0.3 V is no edge at vth 0.35");
+  near(c.get("max_v"), 0.3, 1e-9, "quiet: the glitch's height in max_v");
+  near(kcmeas({"quiet", "--wave", f, "--sig", "v(c)", "--vth", "0.2", "--hyst", "0.05"}).get("edges"), 2, 0,
+       "quiet: the same glitch at vth 0.2: 2 edges");
+  fails({"quiet", "--wave", f, "--sig", "v(z)"}, "quiet: missing column", 1, "v(z)");
+  fails({"quiet", "--wave", g_tmp + "/none.txt"}, "quiet: missing file", 1, "cannot open");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -232,5 +255,6 @@ int main(int argc, char** argv) {
     test_runts();
     test_quiet();
     test_bad();
+    test_quiet_sub();
   });
 }
