@@ -72,8 +72,8 @@ Ni1p xa ip vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ni2n xb in vss vss nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ni2p xb in vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 * path A: xa -> NAND(xa, ga) -> xa2 -> out; ga = 0 holds xa2 high (out low)
-Na2n xa2 xa sa vss nmos_slvt l=20n nfin=24 asej={24*aj} adej={24*aj}
-Na2g sa ga vss vss nmos_slvt l=20n nfin=24 asej={24*aj} adej={24*aj}
+Na2n xa2 xa sa vss nmos_slvt l=20n nfin=16 asej={16*aj} adej={16*aj}
+Na2g sa ga vss vss nmos_slvt l=20n nfin=16 asej={16*aj} adej={16*aj}
 Na2p xa2 xa vdd vdd pmos_slvt l=20n nfin=15 asej={15*aj} adej={15*aj}
 Na2h xa2 ga vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Na3n out xa2 vss vss nmos_slvt l=20n nfin=46 asej={46*aj} adej={46*aj}
@@ -81,8 +81,8 @@ Na3p out xa2 vdd vdd pmos_slvt l=20n nfin=56 asej={56*aj} adej={56*aj}
 * path B: xb -> NOR(xb, gn) -> xb2 -> xb3 -> out; gn = 1 holds xb2 low (xb3 high, out low)
 Nb2n xb2 xb vss vss nmos_slvt l=20n nfin=8 asej={8*aj} adej={8*aj}
 Nb2h xb2 gn vss vss nmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nb2p xb2 xb sb vdd pmos_slvt l=20n nfin=20 asej={20*aj} adej={20*aj}
-Nb2g sb gn vdd vdd pmos_slvt l=20n nfin=20 asej={20*aj} adej={20*aj}
+Nb2p xb2 xb sb vdd pmos_slvt l=20n nfin=14 asej={14*aj} adej={14*aj}
+Nb2g sb gn vdd vdd pmos_slvt l=20n nfin=14 asej={14*aj} adej={14*aj}
 Nb3n xb3 xb2 vss vss nmos_slvt l=20n nfin=20 asej={20*aj} adej={20*aj}
 Nb3p xb3 xb2 vdd vdd pmos_slvt l=20n nfin=26 asej={26*aj} adej={26*aj}
 Nb4n out xb3 vss vss nmos_slvt l=20n nfin=46 asej={46*aj} adej={46*aj}
