@@ -1,7 +1,11 @@
 * kc_buf: output buffer, differential ring output to one full-swing CMOS clock for a clock-tree root
 *
-* Ports (order is the contract of docs/blocks.md; unchanged):
+* Ports (order is the contract of docs/blocks.md; en added by the issue "A clock an SoC can plug in"):
 *   ip, in   the ring's differential outputs (kc_ring op/on), on gates only
+*   en       the output enable: a full-swing logic level from the logic's pin oe (dout[60], through kc_analog's
+*            oe), asynchronous to the ring. While en is low out stays low, without an edge; en's changes take
+*            effect 1.6 to 2.6 ring periods later, only in out's low half, so out starts and stops with whole
+*            pulses (the output gate, below). Every bench that needs a running output ties en to vdd and says so
 *   out      full-swing CMOS clock, in phase with in (out = not ip). Designed for 50 fF (the input of a large
 *            clock-tree root buffer and about 100 um of wire, the issue "A clock for a real clock tree", repair 1); every bench loads it with
 *            50 fF plus one wire load; the duty bench also runs it at 100 fF as a margin
@@ -35,17 +39,73 @@
 *   ss output swung only part of the supply (duty mean 41.2%, mean - 3 sigma 38.0%; the duty bench of this
 *   issue on that buffer; docs/failures/buf-sized-for-bench-load.md).
 *
-* Sizes and reasons (all l=20n slvt, the kit's fastest flavour: its edges set the duty's sensitivity to each
+* The output gate (the issue "A clock an SoC can plug in"; figures: the gate bench, benches/gate/run.sh, below):
+*   Topology. The input inverters Ni1/Ni2 are unchanged (the ring's load). Each path's second stage becomes a
+*   gate with the synchronised enable, so that both halves stop at the same level, out low:
+*     path A: Na2 is NAND(xa, ga): ga = 0 holds xa2 high, Na3 holds out low;
+*     path B: Nb2 is NOR(xb, gn), gn = not ga: gn = 1 holds xb2 low, xb3 high, Nb4 holds out low.
+*   xa = not ip and xb = ip, so in out's low half xa is low (the NAND's output is high whatever ga is) and xb is
+*   high (the NOR's output is low whatever gn is): ga and gn may change there and nowhere else, the classic clock
+*   gate. The ring's own clock: ckl = not xa (high in out's low half) and ckh = not xb (its complement), from
+*   two 2/2-fin inverters on xa and xb (one each, so the two halves see the same extra load). The synchroniser:
+*   two flops (F1: d = en, q1; F2: d = q1, g), each a static transmission-gate master-slave pair clocked by
+*   ckl/ckh, both taking their input on ckl's rise, the start of out's low half; g drives gn and ga through two
+*   inverters, which settle within the low half (F2's clock-to-q and two inversions, about 30 to 45 ps of the
+*   104 ps half period at 4.8 GHz). F1 resolves a metastable sample over one whole period before F2 takes it, so
+*   that en reaches the gate only through two flops, at both edges. Latency: en's change reaches the gate at
+*   the second or third start of a low half, 1.6 to 2.6 periods (measured, below).
+*   Power-up: the flops' first state is made safe by a clear, clr = not (en or kk), on both flops (F1's and F2's
+*   masters through their NANDs' clrb, their outputs through their NORs' clr). kk is the ring's clock-alive
+*   detector: k is charged at the start of each of out's high halves through Nkc1/Nkc2 (ckl low while ckhd,
+*   ckh four inversions late, is still low: about 30 ps) and leaks to vss through Rk (4 Mohm x rspread, about
+*   0.5 fF: a time constant near 1 ns, several periods at 3.2 GHz), then two inverters (kb, kk) that keep clr's
+*   swing off k. While the ring stands still (at power-up, and in the bench's operating point before its kick) k
+*   is low, so clr = not en: with en low both flops are held at 0 and out cannot move whatever state the
+*   flops would have taken. Once the ring runs k is high and clr = 0: the clear never acts while the ring runs,
+*   so a disable always goes through both flops (a clear that acted on every en fall would cut a high pulse at
+*   any phase). The detector must not drop out while the ring runs: k's lowest level between charges is
+*   0.55 V at tt, 4.8 GHz (vdd 0.7 V) with Rk at 2 Mohm (a development run by a scratch deck outside the tree,
+*   not kept), so Rk was doubled to 4 Mohm for margin at ff and 3.2 GHz. Sizes: NAND nmos (xa and ga devices)
+*   16 + 16 fins in series and NOR pmos 14 + 14 (the former Na2's 12 and Nb2's 10 pull the other way): their
+*   sizes re-centre the duty (below); the NAND's ga pmos and the NOR's gn nmos only hold their node while off (2
+*   fins). Flops 2-fin forward devices and 1-fin keepers (a 4.8 GHz clock with 104 ps half periods; at 7.6 to
+*   10.2 GHz, the band search's top, en is low and the clear and the flops hold 0). gn 3/4 and ga 4/5 fins
+*   (fan-out about 4 into the NAND's and NOR's gate devices). No ideal element: the clear is made of devices
+*   and one resistor (R x rspread, as kc_bias's).
+*   Tried first: the gate's stacks at the former stages' drive (NAND nmos 24 + 24, NOR pmos 20 + 20): the duty
+*   bench's nominal at tt rose 50.18 -> 51.68% (duty_low / high 51.05 / 52.31%; the larger xa load slows the
+*   input inverter's fall); the duty bench's tt nominal deck with the stacks swapped (a development script
+*   outside the tree, not kept): NAND / NOR 16 / 16 50.45, 12 / 20 50.41, 16 / 12 49.83, 20 / 12 50.26,
+*   20 / 16 50.86, 16 / 14 50.15% (kept). A first clock-alive detector with pmos_sram charging devices and an
+*   off nmos as its leak charged k to only 0.2 V in 1.5 ns and was kicked below 0 by clr's swing through the
+*   NOR's gate (k on the NOR directly); it gave way to the slvt charging pair, Rk and the two inverters
+*   (docs/failures/buf-gate-clear-detector.md).
+*   Figures (schematic; the gate bench, `bash benches/gate/run.sh CORNER` in the worktree of the issue's branch,
+*   2026-12-22, build/gate/CORNER, not kept; 16 phases of en's rise and of its fall a sweep, the phases measured
+*   from the waveform, largest gap 6.26 to 6.37% of a period): min_pulse_pct at 4.8 GHz (the shortest high or low
+*   pulse of out over the sweep) tt TT_MP, ss 49.81, ff 49.48% (that is the duty itself: no pulse was cut); at
+*   3.2 GHz tt TT_MP32, ss 49.90, ff 49.20%; edges while off 0 at every corner (the sweeps after 4 periods of
+*   latency, the power-up from the kick with en low, every search run and the band search's top, band 15 at
+*   0.42 V: TT_TOP / 5.64 / 10.18 GHz, with en low); on latency 1.60 to 2.61 periods, off latency (to the last
+*   edge) at most 2.04 periods; stops low every time. Buffer power at 4.8 GHz, gate on: TT_PW / 0.190 / 0.296 mW
+*   (tt / ss / ff; 0.208 / 0.177 / 0.286 mW before the gate, the duty bench of main's f335331 run here).
+*   Duty (the duty bench, en tied on, 20 seeds, 50 fF; before = main's f335331, after = this buffer, run here
+*   2026-12-22): duty_low / duty_high tt 49.57 / 50.76 -> 49.53 / 50.76%, ss 49.33 / 50.68 -> 49.16 / 50.55%,
+*   ff 49.76 / 50.96 -> 49.81 / 51.03%; the same band and control voltage at each corner (10 / 0.3505 V, 14 /
+*   0.3298 V, 8 / 0.3341 V): the ring's load did not move.
+*
+* Sizes and reasons of the clock path (all l=20n slvt, the kit's fastest flavour: its edges set the duty's sensitivity to each
 * device's threshold; against rvt at the same sizes the sum of squares of the duty sensitivities fell from 0.327
 * to 0.257 %/sigma, issue "Analog margins"). Fins nmos / pmos; a fan-out is the next stage's fins over this one's:
 *   Input inverters Ni1, Ni2 3 / 4: unchanged, because the ring's design allows 20% over the former rvt 3/4
 *     (0.381 fF): 0.435 fF on each ring output at tt (0.386 ss, 0.512 ff; charge over a full swing / vdd, the
 *     other input swinging the other way, 40 ps ramps, out at 50 fF; the same figures as with the 10 fF sizing,
 *     the larger second stages add no measurable Miller charge), +14%. One fin more (4/4 or 3/5) would be +31%.
-*   Path A: Na2 12 / 15 (27 fins, fan-out 3.9 from 7), Na3 46 / 56 (102 fins, fan-out 3.8), which drives half
+*   Path A: Na2 12 / 15 (27 fins, fan-out 3.9 from 7; since the output gate a NAND, nmos 16 + 16 in series),
+*     Na3 46 / 56 (102 fins, fan-out 3.8), which drives half
 *     of out's 50 fF (about 400 fins' worth of gate at the 0.062 fF a fin of the input stage's figure: 3.9).
 *     Three stages for a path effort of 25 fF / 0.435 fF = 57 is the fan-out-of-4 taper.
-*   Path B: Nb2 8 / 10 (18 fins, 2.6), Nb3 20 / 26 (46, 2.6), Nb4 46 / 56 (102, 2.2), the same output inverter
+*   Path B: Nb2 8 / 10 (18 fins, 2.6; since the output gate a NOR, pmos 14 + 14 in series), Nb3 20 / 26 (46, 2.6), Nb4 46 / 56 (102, 2.2), the same output inverter
 *     as A's: four stages over the same effort, at about 2.5 a stage, so that B's delay matches A's (above).
 *   Output inverters' pmos 56 (first tried 60: duty 50.29 / 50.19 / 50.43% at tt / ss / ff, 50 fF): four fins
 *     fewer centre the nominal over the corners and both loads, 50.12 / 49.93 / 50.26% at 50 fF and
@@ -61,7 +121,8 @@
 *     load's charge included) 0.197 / 0.173 / 0.252 mW at 50 fF, 0.313 / 0.279 / 0.372 mW at 100 fF (tt / ss /
 *     ff), against the 0.8 mW budget line at ff; about 0.13 mW of ff's is the load's own C vdd^2 f.
 *
-* Transistor count: 14.
+* Transistor count: 87 (14 before the output gate: +2 each for the NAND and the NOR, 4 clock inverters, 40 in
+* the two flops, 4 gate drivers, 15 in the clock-alive detector and 6 in the clear; and one resistor, Rk).
 *
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_buf ip in en out vdd vss

@@ -10,9 +10,11 @@
 //   kcmeas gate --wave F [--out v(out)] [--en v(en)] [--vth 0.35] [--hyst V] [--off-bound 4]
 //
 // F: a wrdata file with the gated clock (--out) and the enable that gates it (--en), both full-swing levels
-// crossing vth (default hysteresis, wave.h). The record must start with the enable low (the gate off) and hold
-// at least one whole enable pulse (a rise, then a fall) and the off stretch after it. Edges are vth crossings
-// with hysteresis (wave.h); the enable's rises R_k and falls F_k must alternate, R_0 first.
+// crossing vth. The record must start with the enable low (the gate off) and hold at least one whole enable
+// pulse (a rise, then a fall) and the off stretch after it. The enable's edges are vth crossings with
+// hysteresis (--hyst, default wave.h's); its rises R_k and falls F_k must alternate, R_0 first. out's edges
+// are every crossing of vth, with no hysteresis: a runt that crosses vth with a small swing (which hysteresis
+// would pass over, or count as one edge without its other) is a pulse of its width above (below) vth.
 //
 // Figures, in print order:
 //   period_ps          the clock's period T: the median interval between consecutive rising edges of out that
@@ -31,9 +33,9 @@
 //   off_latency_max_periods   over every fall F_k: (the last edge of out before the off window's end) - F_k, in
 //                      periods (below 0 if that edge came before F_k)
 //   stops_high         off windows whose last edge of out is a rise (the output stopped high, not low)
-//   phase_gap_rise_pct, phase_gap_fall_pct   the enable's edges' phases against the clock: for R_k, against the
-//                      first rising edge of out after it inside [R_k, F_k]; for F_k, against the last rising edge
-//                      of out inside [R_k, F_k] before it; phase = frac((t_en - t_out) / T). The largest gap
+//   phase_gap_rise_pct, phase_gap_fall_pct   the enable's edges' phases against the clock: R_k's and F_k's, each
+//                      against the last rising edge of out inside [R_k, F_k] (a whole pulse's edge, on the clock's
+//                      own grid, even where a runt came first); phase = frac((t_en - t_out) / T). The largest gap
 //                      between neighbouring phases around the circle, in % of a period (100 with one edge): a
 //                      sweep that did not cover the period shows a large gap
 //   en_rises, en_falls the enable's pulses counted
@@ -41,7 +43,7 @@
 // polarity), no whole enable pulse or no rise before a fall, the off stretch after a fall shorter than
 // off_bound + 1 periods, fewer than 3 clock periods inside the on windows, an enable pulse after which out
 // makes no edge inside its on window (it never starts), out edges within the last period before an off
-// window's end (it never stops), out's rising and falling edges not alternating, off_bound < 1.
+// window's end (it never stops), off_bound < 1.
 #include <algorithm>
 #include <cmath>
 #include <string>
@@ -104,14 +106,17 @@ kc::Figures run_gate(int argc, char** argv) {
   auto on_end = [&](size_t k) { return k < nf ? ef[k] : tend; };
   auto off_end = [&](size_t k) { return k + 1 < nr ? er[k + 1] : tend; };
 
-  // out's edges, merged; they must alternate
-  const auto ur = kc::rising_edges(t, out, vth, hyst), uf = kc::falling_edges(t, out, vth, hyst);
+  // out's edges: every crossing of vth (no hysteresis, so that a runt that crosses vth with a small swing is a
+  // pulse, however short), alternating by construction
   std::vector<Edge> e;
-  for (double x : ur) e.push_back({x, true});
-  for (double x : uf) e.push_back({x, false});
-  std::sort(e.begin(), e.end(), [](const Edge& a, const Edge& b) { return a.t < b.t; });
-  for (size_t i = 1; i < e.size(); ++i)
-    if (e[i].rise == e[i - 1].rise) throw kc::MeasError("gate: " + oname + "'s rising and falling edges do not alternate");
+  std::vector<double> ur;
+  for (size_t i = 1; i < t.size(); ++i) {
+    const bool a = out[i - 1] > vth, b = out[i] > vth;
+    if (a == b) continue;
+    const double x = t[i - 1] + (vth - out[i - 1]) * (t[i] - t[i - 1]) / (out[i] - out[i - 1]);
+    e.push_back({x, b});
+    if (b) ur.push_back(x);
+  }
 
   // the period: rising-edge intervals inside one on window
   std::vector<double> iv;
@@ -161,13 +166,12 @@ kc::Figures run_gate(int argc, char** argv) {
     const double lat = (first->t - er[k]) / T;
     on_max = std::max(on_max, lat);
     on_min = std::min(on_min, lat);
-    const double* r0 = nullptr;
+    // the phase against the last rising edge of out inside the on window: a whole pulse's edge of the clock's
+    // own grid even when the gate let a runt through at R_k
+    const double* rl = nullptr;
     for (const double& x : ur)
-      if (x > er[k] && x <= on_end(k)) {
-        r0 = &x;
-        break;
-      }
-    if (r0) ph_r.push_back(frac((er[k] - *r0) / T));
+      if (x > er[k] && x <= on_end(k)) rl = &x;
+    if (rl) ph_r.push_back(frac((er[k] - *rl) / T));
   }
   for (size_t k = 0; k < nf; ++k) {
     const double q0 = ef[k] + bound * T, wend = off_end(k);

@@ -145,6 +145,26 @@ void test_runts() {
   near(rb.get("min_pulse_pct"), 20, 1e-3, "gate runts, low one last: min 20 %");
   near(rb.get("min_low_pct"), 20, 1e-3, "gate runts, low one last: min low 20 %");
   near(rb.get("min_high_pct"), 30, 1e-3, "gate runts, low one last: min high 30 %");
+  // a runt of small swing: a pulse that rises only to 0.40 V (above vth 0.35, below vth + the default
+  // hysteresis) for 0.1 T at 0.35 V, after a passed pulse's low half: a pulse of 10 %, not an error
+  Sig g = make();
+  const double tg = g.out[20].second + 0.2 * T;
+  Pwl gp = pulses_pwl(g.out);
+  std::vector<std::pair<double, double>> ep;
+  for (size_t k = 0; k < g.en_r.size(); ++k) ep.push_back({g.en_r[k], g.en_f[k]});
+  const Pwl e = pulses_pwl(ep);
+  // the glitch: 0 -> 0.40 V over 0.1 T, back over 0.1 T: above 0.35 V for 0.025 T (12.5 % of its 0.2 T base)
+  const Pwl gl{{tg, 0.0}, {tg + 0.1 * T, 0.40}, {tg + 0.2 * T, 0.0}};
+  std::vector<double> cs = corners_of(e);
+  for (double x : corners_of(gp)) cs.push_back(x);
+  for (double x : corners_of(gl)) cs.push_back(x);
+  const std::string gf = write_wave("runt_small.txt", g.tend, 50e-12, cs,
+                                    {{"v(out)", [gp, gl](double x) { return pwl_at(gp, x) + pwl_at(gl, x); }},
+                                     {"v(en)", [e](double x) { return pwl_at(e, x); }}});
+  const Run rg = gate(gf);
+  check(rg.status == 0, "gate small-swing runt: status 0, not an error " + rg.err);
+  near(rg.get("min_high_pct"), 100 * 0.2 * (0.05 / 0.40) , 1e-3, "gate small-swing runt: above vth for 2.5 % of T");
+  near(rg.get("min_pulse_pct"), 2.5, 1e-3, "gate small-swing runt: min pulse 2.5 %");
   // a 35 % high and a 25 % high runt in both orders: the smaller wins wherever it stands
   Sig c = make(), d = make();
   c.out[3].second = c.out[3].first + 0.35 * T;
