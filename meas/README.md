@@ -200,3 +200,26 @@ sigma, `high` = mean + k sigma, `min`, `max`, `seed_min`, `seed_max` (the first 
 tie). Errors (status 1): a missing file or column, an empty file, a header not starting with `seed`, a row with
 the wrong field count, a non-number (nan included), a seed that is not an integer or repeats, fewer than 2 rows;
 status 2 for `--k` not positive or a missing option.
+
+### gate and quiet
+
+```
+kcmeas gate --wave F [--out v(out)] [--en v(en)] [--vth 0.35] [--hyst V] [--off-bound 4]
+kcmeas quiet --wave F [--sig v(out)] [--vth 0.35] [--hyst V]
+```
+
+(meas/sub_gate.cpp; tests/meas/test_gate.cpp.) The output gate's figures (the gate bench, benches/gate) from one
+transient of the gated clock and its enable, which must start low. The enable's edges with hysteresis; out's
+edges every crossing of vth with none, so that a runt of small swing is a pulse of its width. `period_ps` (the
+median rising-edge interval inside the on windows), `min_pulse_pct` (the shortest interval between two edges of
+out, high or low, over the record, in % of the period; the off stretches count, and are long), `min_high_pct`,
+`min_low_pct`, `edges_while_off` (out's edges before the first rise, and from off_bound periods after each fall
+to the next rise), `edges_before_on`, `on_latency_max_periods` / `on_latency_min_periods` (the first edge after
+each rise), `off_latency_max_periods` (the last edge before each off window's end, from the fall), `stops_high`,
+`phase_gap_rise_pct` / `phase_gap_fall_pct` (the largest gap between the enable's edges' phases against the last
+whole rising edge of its on window, around the period), `en_rises`, `en_falls`. Errors (status 1): a missing file
+or column, a garbled file, the enable starting high (a swapped polarity), no whole enable pulse, rises and falls
+out of order, an off stretch shorter than off_bound + 1 periods, fewer than 3 periods inside the on windows, an
+output that never starts after a rise or never stops after a fall (an edge within the last period of the off
+window); status 2 for off_bound below 1. `quiet`: `edges` (crossings both ways, with hysteresis), `max_v`,
+`min_v` of one column (the gated output with its enable low throughout).
