@@ -56,16 +56,20 @@
 *   the second or third start of a low half, 1.6 to 2.6 periods (measured, below).
 *   Power-up: the flops' first state is made safe by a clear, clr = not (en or kk), on both flops (F1's and F2's
 *   masters through their NANDs' clrb, their outputs through their NORs' clr). kk is the ring's clock-alive
-*   detector: k is charged at the start of each of out's high halves through Nkc1/Nkc2 (ckl low while ckhd,
-*   ckh four inversions late, is still low: about 30 ps) and leaks to vss through Rk (4 Mohm x rspread, about
+*   detector: k is charged at the start of each of out's high halves through Nkc1/Nkc2 (ckl already low while
+*   ckd, ckl five inversions late, is still low: the five 1-fin inverters' delay, a window taken from one clock
+*   so that no skew between ckl and ckh can close it) and leaks to vss through Rk (4 Mohm x rspread, about
 *   0.5 fF: a time constant near 1 ns, several periods at 3.2 GHz), then two inverters (kb, kk) that keep clr's
 *   swing off k. While the ring stands still (at power-up, and in the bench's operating point before its kick) k
 *   is low, so clr = not en: with en low both flops are held at 0 and out cannot move whatever state the
 *   flops would have taken. Once the ring runs k is high and clr = 0: the clear never acts while the ring runs,
 *   so a disable always goes through both flops (a clear that acted on every en fall would cut a high pulse at
-*   any phase). The detector must not drop out while the ring runs: k's lowest level between charges is
-*   0.55 V at tt, 4.8 GHz (vdd 0.7 V) with Rk at 2 Mohm (a development run by a scratch deck outside the tree,
-*   not kept), so Rk was doubled to 4 Mohm for margin at ff and 3.2 GHz. Sizes: NAND nmos (xa and ga devices)
+*   any phase). The detector must not drop out while the ring runs: k between charges stays at 0.61 to 0.80 V at
+*   ff at 3.2 GHz (vdd 0.735 V; the gate bench's ff 3.2 GHz sweep deck from its own start state, 5 ns with v(k)
+*   written, a development run outside the tree, not kept), kk at 0.733 V or more and clr at 19 mV or less. The
+*   window from ckh (four inversions of ckh against ckl, the first form) closed at ff, where ckh leads ckl by
+*   about 15 ps: k then rose only by charge sharing, to 0.40 to 0.47 V, 30 mV above kb's threshold
+*   (docs/failures/buf-gate-clear-detector.md). Sizes: NAND nmos (xa and ga devices)
 *   16 + 16 fins in series and NOR pmos 14 + 14 (the former Na2's 12 and Nb2's 10 pull the other way): their
 *   sizes re-centre the duty (below); the NAND's ga pmos and the NOR's gn nmos only hold their node while off (2
 *   fins). Flops 2-fin forward devices and 1-fin keepers (a 4.8 GHz clock with 104 ps half periods; at 7.6 to
@@ -121,8 +125,9 @@
 *     load's charge included) 0.197 / 0.173 / 0.252 mW at 50 fF, 0.313 / 0.279 / 0.372 mW at 100 fF (tt / ss /
 *     ff), against the 0.8 mW budget line at ff; about 0.13 mW of ff's is the load's own C vdd^2 f.
 *
-* Transistor count: 87 (14 before the output gate: +2 each for the NAND and the NOR, 4 clock inverters, 40 in
-* the two flops, 4 gate drivers, 15 in the clock-alive detector and 6 in the clear; and one resistor, Rk).
+* Transistor count: 89 (14 before the output gate: +2 each for the NAND and the NOR, 4 in the two clock
+* inverters, 40 in the two flops, 4 in the gate drivers, 17 in the clock-alive detector and 6 in the clear; and
+* one resistor, Rk).
 *
 .param cw={0.15f*wirescale*cspread}
 .subckt kc_buf ip in en out vdd vss
@@ -201,19 +206,23 @@ Ngnn gn g vss vss nmos_slvt l=20n nfin=3 asej={3*aj} adej={3*aj}
 Ngnp gn g vdd vdd pmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ngan ga gn vss vss nmos_slvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Ngap ga gn vdd vdd pmos_slvt l=20n nfin=5 asej={5*aj} adej={5*aj}
-* the clock-alive detector: k is charged once a period (ckl low while ckhd, ckh four inversions late, is still
-* low: the start of out's high half) and leaks to vss through Rk, so it is low only while the ring stands still
-* (at power-up, before the ring's first swings); kk = k through two inverters (no coupling from clr onto k)
-Nkd1n ckhx ckh vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nkd1p ckhx ckh vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nkd2n ckhy ckhx vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nkd2p ckhy ckhx vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nkd3n ckhz ckhy vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nkd3p ckhz ckhy vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nkd4n ckhd ckhz vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
-Nkd4p ckhd ckhz vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+* the clock-alive detector: k is charged once a period, through Nkc1 and Nkc2 while ckl is already low and ckd,
+* ckl five inversions late, still low (the start of out's high half: about the five inverters' delay, from one
+* clock, so that no skew between ckl and ckh can close the window), and leaks to vss through Rk, so it is low only
+* while the ring stands still (at power-up, before the ring's first swings); kk = k through two inverters (no
+* coupling from clr onto k)
+Nkd1n cd1 ckl vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd1p cd1 ckl vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd2n cd2 cd1 vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd2p cd2 cd1 vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd3n cd3 cd2 vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd3p cd3 cd2 vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd4n cd4 cd3 vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd4p cd4 cd3 vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd5n ckd cd4 vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
+Nkd5p ckd cd4 vdd vdd pmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
 Nkc1 kx ckl vdd vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
-Nkc2 k ckhd kx vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
+Nkc2 k ckd kx vdd pmos_slvt l=20n nfin=2 asej={2*aj} adej={2*aj}
 Nkcap vss k vss vss nmos_rvt l=20n nfin=4 asej={4*aj} adej={4*aj}
 Rk k vss {4000k*rspread}
 Nki1n kb k vss vss nmos_slvt l=20n nfin=1 asej={1*aj} adej={1*aj}
@@ -250,10 +259,11 @@ Cw_sf2 sf2 vss {cw}
 Cw_g g vss {cw}
 Cw_gn gn vss {cw}
 Cw_ga ga vss {cw}
-Cw_ckhx ckhx vss {cw}
-Cw_ckhy ckhy vss {cw}
-Cw_ckhz ckhz vss {cw}
-Cw_ckhd ckhd vss {cw}
+Cw_cd1 cd1 vss {cw}
+Cw_cd2 cd2 vss {cw}
+Cw_cd3 cd3 vss {cw}
+Cw_cd4 cd4 vss {cw}
+Cw_ckd ckd vss {cw}
 Cw_k k vss {cw}
 Cw_kx kx vss {cw}
 Cw_kb kb vss {cw}

@@ -49,7 +49,7 @@ has "planted_40n.sp: 4 transistors, 1 not at l=20n"; ok $? "planted: the file's 
 mkdir -p "$t/copy"; cp "$root/circuits/kc_buf.sp" "$root/circuits/kc_div.sp" "$t/copy/"
 run "$t/copy"
 [ $rc = 0 ]; ok $? "copy of kc_buf, kc_div: exit $rc, not 0 ($out)"
-has "kc_buf.sp: 87 transistors, 0 not at l=20n"; ok $? "copy: kc_buf's 87 transistors read ($out)"
+has "kc_buf.sp: 89 transistors, 0 not at l=20n"; ok $? "copy: kc_buf's 89 transistors read ($out)"
 has "kc_div.sp: 201 transistors, 0 not at l=20n"; ok $? "copy: kc_div's 201 transistors read ($out)"
 ln=$(grep -n '^Na3n ' "$t/copy/kc_buf.sp" | cut -d: -f1)
 sed -i "${ln}s/ l=20n / l=40n /" "$t/copy/kc_buf.sp"

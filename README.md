@@ -93,7 +93,7 @@ model's jitter and the loop bench's analog power plus the flow's logic power, CI
 -235.5 / -235.5 / -235.0 dB. The jitter is an estimate (model), the power schematic and extracted layout.
 
 Every transistor of circuits/ is at l=20n, the kit's one gate length (ASAP7 design rule manual, section 3.4,
-GATE.W.1): 725 transistors (703 before the issue "A low-spur configuration", whose kc_pfd gates and kc_cmp clock XOR added 22), a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
+GATE.W.1): 800 transistors (725 before the issue "A clock an SoC can plug in", whose output gate in kc_buf added 75; 703 before the issue "A low-spur configuration", whose kc_pfd gates and kc_cmp clock XOR added 22), a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
 `make gate-length-test` (in make test) reads every device line of circuits/ and fails on any other length.
 
 The table's figures are those of CI's run of 2a2245c (the issue "A low-spur configuration"; the earlier runs in docs/ci-runs.md); before it, of CI's run of ca242a2 (the issue "Every transistor on the kit's one 20 nm gate":
@@ -259,8 +259,8 @@ the modulator's pattern and a mean cannot hide a difference. No bench reads anot
 nothing is cached: each bench, and each planted fault's run, simulates what it reports
 (docs/failures/benches-shared-results.md).
 
-Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty` (block benches at
-CORNER=tt|ss|ff), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
+Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty`, `make gate` (block
+benches at CORNER=tt|ss|ff; gate: kc_buf's output gate, benches/gate/README.md), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
 pump), `make dac-window` (the DAC's source and sink LSB over the control window), `make dac-mismatch` (the
 pump-to-DAC ratio over 30 mismatch seeds against the trim's range, docs/calibration.md), `make wire2x` (every
 bench at every corner with the wire loads as estimated and doubled, the rows compared: docs/wire2x.md; a long

@@ -19,3 +19,16 @@ the pair's off current whatever the ring's phase, a 4-fin nmos as k's capacitanc
 between k and the NOR. In the same scratch deck with Rk at 2 Mohm k then rose to 0.55 V within 0.5 ns and stayed
 between 0.55 and 0.72 V while the ring ran, clr 0; Rk was then doubled for margin at ff and 3.2 GHz. The gate
 bench at every corner (benches/gate/README.md) found no edge while off, at power-up and at the band search's top.
+
+Seen again (the gate bench's ff deck at 3.2 GHz, band 3 at 0.3332 V, from its own start state, 5 ns with v(k)
+written, a development run outside the tree, not kept; the bench's rows were met): with Rk at 4 Mohm k stood
+at only 0.40 to 0.47 V (vdd 0.735 V), about 30 mV above the threshold of kb, its inverter. Its waveform: ckh
+rose about 15 ps before ckl fell (xa, with the NAND's 31 fins and a clock inverter on it, switches later than
+xb), and ckhd, ckh four inversions late, rose 12 ps after ckh: the window in which both charging devices
+conduct (ckl low, ckhd low) never opened, and k was charged only by the charge that kx shares with it each
+period.
+
+Cause: a window made from two clocks (ckl and a delayed ckh) is as wide as the delay less their skew.
+
+Fix: the window from ckl alone, ckd = ckl through five inverters (ckl low and ckd still low, for five
+inverter delays after ckl's fall); with it k stays at 0.61 to 0.80 V in the same deck.
