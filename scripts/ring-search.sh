@@ -1,6 +1,16 @@
-# scripts/ring-search.sh: the open-loop benches' ngspice runner and their search for the ring's operating point
-# (band and control voltage for a target frequency), sourced by benches/duty/run.sh and benches/gate/run.sh (one
-# search, not two copies). It defines functions only; the caller sets, before calling them:
+# scripts/ring-search.sh: the open-loop benches' set-up, deck, ngspice runner and search for the ring's operating
+# point (band and control voltage for a target frequency), sourced by benches/duty/run.sh and benches/gate/run.sh
+# (one copy, not two). It defines functions only.
+# openloop_setup (root, corner, dir and fail set; cwd = dir): the corner header (header: $SIGNOFF_HEADER, or
+#   scripts/header.sh CORNER into header.sp), vdd and vth (vdd / 2) from it, the leaf blocks' netlist
+#   (netlist = dir/leaves.sp: a copy of $SIGNOFF_NETLIST, or circuits/kc_ring.sp, kc_buf.sp and kc_div.sp), each
+#   of the three checked in it, kc_div's input stage (div_front.sp, benches/osc/div_front.sh); cpu.txt emptied.
+# openloop_deck NAME NETLIST BAND VC TSTOP_NS IC VECTORS LOAD EN NOTE: the open-loop deck on stdout: kc_ring at
+#   vca = vcb = VC and band BAND, kc_buf into LOAD plus one wire load, its enable en from the source value EN (a
+#   DC value or a PWL) with the comment NOTE, kc_div's input stage, wire loads on op and on, each block on its own
+#   supply, .ic IC, trap and KLU, the largest step tmax, wrdata of VECTORS into dir/NAME.txt (bench_script names
+#   the bench in the title line).
+# Before calling the rest, the caller sets:
 #   bench_label  the bench's name in messages ("duty bench"); fail MESSAGE, the caller's error exit
 #   kcmeas vth dir tmax       kcmeas's path, the threshold (vdd / 2), the run folder (cwd), the largest step
 #   vlo vhi vmid ftol search_ns first_ns   the control window, the search's tolerance and run lengths
@@ -19,6 +29,73 @@
 # band whose frequency reaches FTARGET, then of it and the band below, the one nearer FTARGET; then the secant
 # rule on vca = vcb inside the control window to ftol of FTARGET. If the window's end is reached first, the bench
 # runs at that end and says so on stderr (at_target = 0).
+
+openloop_setup() {
+  local leaf
+  if [ -n "${SIGNOFF_HEADER:-}" ]; then
+    header=$SIGNOFF_HEADER
+  else
+    bash "$root/scripts/header.sh" "$corner" > header.sp || fail "no header for corner $corner"
+    header=$dir/header.sp
+  fi
+  vdd=$(sed -n 's/^\.param vdd *= *\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
+  [ -n "$vdd" ] || fail "the header $header sets no vdd"
+  vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+  # the netlist of the leaf blocks: ring, buffer, divider (a copy in the run folder: the duty bench's seeds rewrite copies)
+  netlist=$dir/leaves.sp
+  if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+    cp "$SIGNOFF_NETLIST" "$netlist"
+  else
+    : > "$netlist"
+    for leaf in kc_ring kc_buf kc_div; do
+      [ -f "$root/circuits/$leaf.sp" ] || fail "no $root/circuits/$leaf.sp"
+      cat "$root/circuits/$leaf.sp" >> "$netlist"
+    done
+  fi
+  for leaf in kc_ring kc_buf kc_div; do
+    grep -Eiq "^\.subckt +$leaf( |$)" "$netlist" || fail "the netlist holds no $leaf"
+  done
+  bash "$root/benches/osc/div_front.sh" "$netlist" > div_front.sp || fail "no input stage of kc_div in the netlist"
+  : > cpu.txt
+}
+
+openloop_deck() {
+  local name=$1 net=$2 band=$3 vc=$4 tstop=$5 ic=$6 vecs=$7 load=$8 en=$9 note=${10} k
+  cat <<END
+* kiloclock-fracn $bench_label: $name, corner $corner, band $band, vca = vcb = $vc V, load $load ($bench_script)
+.include $header
+.include $net
+.include $dir/div_front.sp
+.param wirescale=${KC_WIRESCALE:-1}
+* supplies, one a budget line
+Vs_ring vdd_ring 0 {vdd}
+Vs_buf vdd_buf 0 {vdd}
+Vs_div vdd_div 0 {vdd}
+Vvca vca 0 $vc
+Vvcb vcb 0 $vc
+* $note
+Ven en 0 $en
+END
+  for k in 0 1 2 3; do echo "Vb$k b$k 0 $( [ $(( (band >> k) & 1 )) = 1 ] && echo '{vdd}' || echo 0 )"; done
+  cat <<END
+xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
+xbuf op on en out vdd_buf 0 kc_buf
+xdiv op on vdd_div 0 kc_div_front
+Cw_op op 0 {0.15f*wirescale*cspread}
+Cw_on on 0 {0.15f*wirescale*cspread}
+Cload out 0 {$load+0.15f*wirescale*cspread}
+.ic $ic
+.options method=trap klu
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 1p ${tstop}n 0 $tmax
+wrdata $dir/$name.txt $vecs
+.endc
+.end
+END
+}
 
 # ngrun NAME: ngspice on NAME.sp (log NAME.log; CPU user + sys appended to cpu.txt). Fails on a non-zero exit,
 # an error or abort in the log (ASAP7 aborts with exit code 0), or no data. Reruns, each noted in reruns.txt:

@@ -90,77 +90,16 @@ rm -f search[0-9]* nominal.* nominal.ok nominal_100f.* figures.txt spread.fig sp
   power_nominal*.fig seeds.csv search.txt reruns.txt cpu.txt div_front.sp leaves.sp
 rm -rf seeds
 
-# ---- header: models, temperature, vdd, rspread, cspread
-if [ -n "${SIGNOFF_HEADER:-}" ]; then
-  header=$SIGNOFF_HEADER
-else
-  bash "$root/scripts/header.sh" "$corner" > header.sp || fail "no header for corner $corner"
-  header=$dir/header.sp
-fi
-vdd=$(sed -n 's/^\.param vdd *= *\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
-[ -n "$vdd" ] || fail "the header $header sets no vdd"
-vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-# ---- netlist of the leaf blocks: ring, buffer, divider (a copy in the run folder: the seeds rewrite copies)
-netlist=$dir/leaves.sp
-if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  cp "$SIGNOFF_NETLIST" "$netlist"
-else
-  : > "$netlist"
-  for leaf in kc_ring kc_buf kc_div; do
-    [ -f "$root/circuits/$leaf.sp" ] || fail "no $root/circuits/$leaf.sp"
-    cat "$root/circuits/$leaf.sp" >> "$netlist"
-  done
-fi
-for leaf in kc_ring kc_buf kc_div; do
-  grep -Eiq "^\.subckt +$leaf( |$)" "$netlist" || fail "the netlist holds no $leaf"
-done
-bash "$root/benches/osc/div_front.sh" "$netlist" > div_front.sp || fail "no input stage of kc_div in the netlist"
-: > cpu.txt
-
-bit() { echo $(( ($1 >> $2) & 1 )); }
+# ---- header, netlist (ring, buffer, divider), kc_div's input stage, the deck and the runner: scripts/ring-search.sh,
+# shared with the gate bench; so are the search (step 1) and its helpers
+bench_label="duty bench" bench_script=benches/duty/run.sh
+source "$root/scripts/ring-search.sh"
+openloop_setup
 
 deck() {  # deck NAME NETLIST BAND VC TSTOP_NS IC VECTORS [LOAD]: the open-loop deck on stdout (LOAD: $cload)
-  local name=$1 net=$2 band=$3 vc=$4 tstop=$5 ic=$6 vecs=$7 load=${8:-$cload} k
-  cat <<END
-* kiloclock-fracn duty bench: $name, corner $corner, band $band, vca = vcb = $vc V, load $load (benches/duty/run.sh)
-.include $header
-.include $net
-.include $dir/div_front.sp
-.param wirescale=${KC_WIRESCALE:-1}
-* supplies, one a budget line
-Vs_ring vdd_ring 0 {vdd}
-Vs_buf vdd_buf 0 {vdd}
-Vs_div vdd_div 0 {vdd}
-Vvca vca 0 $vc
-Vvcb vcb 0 $vc
-* kc_buf's enable tied on (the logic level, vdd): the duty bench measures a running output
-Voe oe 0 {vdd}
-END
-  for k in 0 1 2 3; do echo "Vb$k b$k 0 $( [ "$(bit "$band" $k)" = 1 ] && echo '{vdd}' || echo 0 )"; done
-  cat <<END
-xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
-xbuf op on oe out vdd_buf 0 kc_buf
-xdiv op on vdd_div 0 kc_div_front
-Cw_op op 0 {0.15f*wirescale*cspread}
-Cw_on on 0 {0.15f*wirescale*cspread}
-Cload out 0 {$load+0.15f*wirescale*cspread}
-.ic $ic
-.options method=trap klu
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran 1p ${tstop}n 0 $tmax
-wrdata $dir/$name.txt $vecs
-.endc
-.end
-END
+  openloop_deck "$1" "$2" "$3" "$4" "$5" "$6" "$7" "${8:-$cload}" "{vdd}" \
+    "kc_buf's enable tied on (the logic level, vdd): the duty bench measures a running output"
 }
-
-# the runner (ngrun, reruns noted in reruns.txt), the state and frequency helpers and the search (step 1):
-# scripts/ring-search.sh, shared with the gate bench
-bench_label="duty bench"
-source "$root/scripts/ring-search.sh"
 
 # ---- step 1: the search
 : > search.txt; : > reruns.txt

@@ -78,74 +78,18 @@ cd "$dir"
 rm -f s48_[0-9]* s32_[0-9]* top.* sweep48.* sweep32.* power48.* power.fig quiet_*.fig figures.txt search.txt \
   reruns.txt cpu.txt div_front.sp leaves.sp bench_cpu.txt
 
-# ---- header and netlist
-if [ -n "${SIGNOFF_HEADER:-}" ]; then
-  header=$SIGNOFF_HEADER
-else
-  bash "$root/scripts/header.sh" "$corner" > header.sp || fail "no header for corner $corner"
-  header=$dir/header.sp
-fi
-vdd=$(sed -n 's/^\.param vdd *= *\([0-9.]*\).*/\1/p' "$header" | tail -n 1)
-[ -n "$vdd" ] || fail "the header $header sets no vdd"
-vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-netlist=$dir/leaves.sp
-if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-  cp "$SIGNOFF_NETLIST" "$netlist"
-else
-  : > "$netlist"
-  for leaf in kc_ring kc_buf kc_div; do
-    [ -f "$root/circuits/$leaf.sp" ] || fail "no $root/circuits/$leaf.sp"
-    cat "$root/circuits/$leaf.sp" >> "$netlist"
-  done
-fi
-for leaf in kc_ring kc_buf kc_div; do
-  grep -Eiq "^\.subckt +$leaf( |$)" "$netlist" || fail "the netlist holds no $leaf"
-done
+# ---- header, netlist (ring, buffer, divider), kc_div's input stage, the deck and the runner: scripts/ring-search.sh,
+# shared with the duty bench; so are the search and its helpers
+bench_script=benches/gate/run.sh
+source "$root/scripts/ring-search.sh"
+openloop_setup
 grep -Eiq '^\.subckt +kc_buf +ip +in +en +out +vdd +vss *$' "$netlist" || fail "kc_buf's ports are not 'ip in en out vdd vss'"
-bash "$root/benches/osc/div_front.sh" "$netlist" > div_front.sp || fail "no input stage of kc_div in the netlist"
-: > cpu.txt
 
-bit() { echo $(( ($1 >> $2) & 1 )); }
 en_src="0"   # the enable's source value: 0 (low throughout) unless a run sets a PWL
 deck() {  # deck NAME NETLIST BAND VC TSTOP_NS IC VECTORS: the open-loop deck on stdout (en from $en_src)
-  local name=$1 net=$2 band=$3 vc=$4 tstop=$5 ic=$6 vecs=$7 k
-  cat <<END
-* kiloclock-fracn gate bench: $name, corner $corner, band $band, vca = vcb = $vc V, load $cload (benches/gate/run.sh)
-.include $header
-.include $net
-.include $dir/div_front.sp
-.param wirescale=${KC_WIRESCALE:-1}
-* supplies, one a budget line
-Vs_ring vdd_ring 0 {vdd}
-Vs_buf vdd_buf 0 {vdd}
-Vs_div vdd_div 0 {vdd}
-Vvca vca 0 $vc
-Vvcb vcb 0 $vc
-* the enable: the bench's stimulus, standing for the logic's pin oe
-Ven en 0 $en_src
-END
-  for k in 0 1 2 3; do echo "Vb$k b$k 0 $( [ "$(bit "$band" $k)" = 1 ] && echo '{vdd}' || echo 0 )"; done
-  cat <<END
-xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
-xbuf op on en out vdd_buf 0 kc_buf
-xdiv op on vdd_div 0 kc_div_front
-Cw_op op 0 {0.15f*wirescale*cspread}
-Cw_on on 0 {0.15f*wirescale*cspread}
-Cload out 0 {$cload+0.15f*wirescale*cspread}
-.ic $ic
-.options method=trap klu
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran 1p ${tstop}n 0 $tmax
-wrdata $dir/$name.txt $vecs
-.endc
-.end
-END
+  openloop_deck "$1" "$2" "$3" "$4" "$5" "$6" "$7" "$cload" "$en_src" \
+    "the enable: the bench's stimulus, standing for the logic's pin oe"
 }
-source "$root/scripts/ring-search.sh"
-fig() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
 
 # quiet NAME [COLUMN]: the edges of out (column out, as `wrdata all` names it, unless given) in NAME.txt (en low
 # throughout) -> quiet_NAME.fig

@@ -25,7 +25,8 @@ unknown model flavour stops it with exit status 1 ("no kick started the ring").
 ## The deck
 
 Open loop, as the oscillator bench's table (benches/osc/table.sh): kc_ring with vca = vcb = vc, its band pins
-held by DC sources (bench stimuli at the block's boundary); kc_buf on op/on, its output loaded with **50 fF**
+held by DC sources (bench stimuli at the block's boundary); kc_buf on op/on, its enable en tied on (vdd: since
+the issue "A clock an SoC can plug in" kc_buf gates its output; the gate bench, benches/gate, measures the gate), its output loaded with **50 fF**
 plus one wire load (0.15 fF x wirescale x cspread; a clock-tree root buffer's input and about 100 um of wire,
 the load kc_buf is designed for; 10 fF before the issue "A clock for a real clock tree"), and in a second set of runs with 100 fF plus the wire
 load, the margin; kc_div's input stage on op/on, extracted from the netlist's own kc_div by
@@ -38,7 +39,8 @@ solver, a "timestep too small" at 2 ps. The duty is `kcmeas freq`'s duty_pct on 
 ## The steps (all counted, none timed)
 
 1. **The operating point for 4.8 GHz, found at every run** (no table of codes, so a new kc_ring with the same
-   ports runs unchanged). Open-loop transients, each started from the last time point of the run before (the
+   ports runs unchanged; since the issue "A clock an SoC can plug in" in scripts/ring-search.sh, which the gate
+   bench shares, moved there unchanged). Open-loop transients, each started from the last time point of the run before (the
    first from a kick: op and on held apart at the operating point, kicks 1:0, 0.6:0.4, 0.7:0.3 times vdd, 3 ns;
    the others 1.5 ns), the frequency over the last 5 periods: band 15 at the control window's centre (0.35 V);
    if it reaches 4.8 GHz, a bisection over the code for the lowest band that does (4 runs), then of it and the
