@@ -84,19 +84,20 @@
 *   off nmos as its leak charged k to only 0.2 V in 1.5 ns and was kicked below 0 by clr's swing through the
 *   NOR's gate (k on the NOR directly); it gave way to the slvt charging pair, Rk and the two inverters
 *   (docs/failures/buf-gate-clear-detector.md).
-*   Figures (schematic; the gate bench, `bash benches/gate/run.sh CORNER` in the worktree of the issue's branch,
-*   2026-12-22, build/gate/CORNER, not kept; 16 phases of en's rise and of its fall a sweep, the phases measured
-*   from the waveform, largest gap 6.26 to 6.37% of a period): min_pulse_pct at 4.8 GHz (the shortest high or low
-*   pulse of out over the sweep) tt TT_MP, ss 49.81, ff 49.48% (that is the duty itself: no pulse was cut); at
-*   3.2 GHz tt TT_MP32, ss 49.90, ff 49.20%; edges while off 0 at every corner (the sweeps after 4 periods of
-*   latency, the power-up from the kick with en low, every search run and the band search's top, band 15 at
-*   0.42 V: TT_TOP / 5.64 / 10.18 GHz, with en low); on latency 1.60 to 2.61 periods, off latency (to the last
-*   edge) at most 2.04 periods; stops low every time. Buffer power at 4.8 GHz, gate on: TT_PW / 0.190 / 0.296 mW
-*   (tt / ss / ff; 0.208 / 0.177 / 0.286 mW before the gate, the duty bench of main's f335331 run here).
-*   Duty (the duty bench, en tied on, 20 seeds, 50 fF; before = main's f335331, after = this buffer, run here
-*   2026-12-22): duty_low / duty_high tt 49.57 / 50.76 -> 49.53 / 50.76%, ss 49.33 / 50.68 -> 49.16 / 50.55%,
-*   ff 49.76 / 50.96 -> 49.81 / 51.03%; the same band and control voltage at each corner (10 / 0.3505 V, 14 /
-*   0.3298 V, 8 / 0.3341 V): the ring's load did not move.
+*   Figures (schematic; the gate bench under the sign-off command, `signoff sim signoff/kiloclock.toml gate
+*   --corner C` on the branch gate28 at b1f4f14, run here 2026-12-22; benches/gate/README.md, Results): 16 phases
+*   of en's rise and of its fall a sweep, measured from the waveform (largest gap 6.26 to 6.34% of a period);
+*   min_pulse_pct at 4.8 GHz (the shortest high or low pulse of out over the sweep) tt 49.79, ss 49.82, ff 49.47%
+*   (the output's own duty: no pulse was cut); at 3.2 GHz 49.62 / 49.90 / 49.20%; edges while off 0 at every
+*   corner (the sweeps after 4 periods of latency, the power-up from the kick with en low, every search run and
+*   the band search's top, band 15 at 0.42 V: 7.60 / 5.64 / 10.18 GHz, with en low: out at most 0.54 mV); on
+*   latency 1.58 to 2.61 periods, off latency (to the last edge) at most 2.05 periods; out stops low every time.
+*   Buffer power at 4.8 GHz, gate on: 0.220 / 0.191 / 0.297 mW (tt / ss / ff; the duty bench's 0.208 / 0.177 /
+*   0.286 mW before the gate, main's f335331 run here; 0.220 / 0.191 / 0.298 mW with it).
+*   Duty (the duty bench, en tied on, 20 seeds, 50 fF; before = main's f335331, after = this buffer at
+*   b1f4f14, run here 2026-12-22): duty_low / duty_high tt 49.57 / 50.76 -> 49.53 / 50.76%, ss 49.33 / 50.68 ->
+*   49.16 / 50.55%, ff 49.76 / 50.96 -> 49.81 / 51.03%; the same band and control voltage at each corner (10 /
+*   0.3505 V, 14 / 0.3298 V, 8 / 0.3341 V): the ring's load did not move.
 *
 * Sizes and reasons of the clock path (all l=20n slvt, the kit's fastest flavour: its edges set the duty's sensitivity to each
 * device's threshold; against rvt at the same sizes the sum of squares of the duty sensitivities fell from 0.327

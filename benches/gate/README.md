@@ -54,16 +54,30 @@ top_max_v. The ngspice CPU of every run in cpu.txt and on stderr, the bench's in
 
 ## Results (schematic, ngspice)
 
-`signoff sim signoff/kiloclock.toml gate --corner C` on the issue's branch (commit named in the report of the
-issue "A clock an SoC can plug in"), run here 2026-12-22, run folders /tmp (not kept); rows met at every corner:
+`signoff sim signoff/kiloclock.toml gate --corner C` on the branch gate28 at commit b1f4f14 (the issue "A clock
+an SoC can plug in"), run here 2026-12-22 (tt and ss side by side, then ff beside the fault's run), run folders
+in /tmp (not kept); both rows met at every corner ("met on the schematic": out_gate_pulse 49.79 / 49.82 / 49.47 %
+against 45 %, out_gate_quiet 0 / 0 / 0). Latencies in periods of the clock; on: from en's rise to out's first
+edge; off: from en's fall to out's last edge; the phase gaps are of the rises (the falls' within 0.01 point).
 
-RESULTS_TABLE
+| corner | band, vctrl (V), freq_ghz | min_pulse_pct (high / low) | min_pulse_pct_3g2 (high / low) | edges_while_off (sweep, 3.2 GHz sweep, power-up, search, top) | on latency (periods) | off latency (periods) | phase gaps 4.8 / 3.2 GHz (%) | 3.2 GHz: band, vctrl, freq | top (band 15, 0.42 V) | buf_power_mw | bench CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10, 0.3505, 4.8002 | **49.79** (50.09 / 49.79) | 49.62 (50.28 / 49.62) | **0** (0, 0, 0, 0, 0) | 1.61 to 2.55; 3.2 GHz 1.60 to 2.54 | 2.05; 2.05 | 6.32 / 6.31 | 5, 0.3308, 3.1964 | 7.597 GHz, out at most 0.29 mV | 0.2201 | 142.8 |
+| ss | 14, 0.3298, 4.8038 | **49.82** (49.82 / 50.10) | 49.90 (50.07 / 49.90) | **0** (0, 0, 0, 0, 0) | 1.67 to 2.61; 3.2 GHz 1.65 to 2.58 | 2.04; 2.02 | 6.30 / 6.26 | 7, 0.3570, 3.1988 | 5.636 GHz, out at most 0.54 mV | 0.1905 | 141.9 |
+| ff | 8, 0.3341, 4.7927 | **49.47** (50.36 / 49.47) | 49.20 (50.68 / 49.20) | **0** (0, 0, 0, 0, 0) | 1.60 to 2.54; 3.2 GHz 1.58 to 2.52 | 2.04; 2.03 | 6.34 / 6.31 | 3, 0.3332, 3.1952 | 10.181 GHz, out at most 0.39 mV | 0.2973 | 156.1 |
 
 The shortest pulse is the output's own duty at every corner: no enable or disable phase cut a pulse (the min of
 high and low pulses is within 0.8 points of 50 %, as the duty bench's nominal). Latencies: the first edge after
 en's rise 1.6 to 2.6 periods (two flops on the start of out's low half, and up to one period for en's phase),
 the last edge after its fall at most 2.05 periods; out stops low every time (stops_high 0).
 
-The planted fault tests/faults/circuit_gate_sync_bypassed.patch (the gate's drivers on en itself): FAULT_RESULT
+The planted fault tests/faults/circuit_gate_sync_bypassed.patch (the gate's drivers on en itself), applied to a
+clone of b1f4f14 (`git apply`, then `make meas` and `signoff sim signoff/kiloclock.toml gate --corner tt` there, run
+here 2026-12-22): "row out_gate_pulse, missed on the schematic: 10.29624 % (at least 45) at tt"; min_pulse_pct_3g2
+1.29 %, on latency 0.67 periods at most (the gate follows en at once); out_gate_quiet still met (0: with en low
+the gate is off either way). So the row catches it.
 
-CPU: CPU_LINE
+CPU: the bench's children (bash `times`: ngspice, kcmeas, gawk), user + sys, 19 to 20 ngspice runs (16 to 17 of
+them search runs), one after the other: 142.8 s (tt), 141.9 s (ss), 156.1 s (ff) in the runs above, on a machine
+shared with other workers; the fault's run 149.3 s at tt. About 2.4 to 2.6 CPU-minutes a corner, inside the 3 of
+the brief. The sweeps are the largest part (4.8 GHz: 33.6 ns, 3.2 GHz: 50 ns of transient at 3 ps steps).
