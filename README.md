@@ -159,7 +159,7 @@ What they take on this 8-core machine, which other workers' runs share:
   runs, median 61.2 s, against 340 s one suite at a time at the same load and 247 s serial unloaded (.ci/run's
   comment). It prints each suite's output whole, in the listed order, and closes with the last suite's block
   (`== every transistor at l=20n (scripts/check-gate-length.sh) (make gate-length-test)`, closing with its
-  `circuits/: gate length: 725 transistors in 17 files, 0 not at l=20n` and `53 passed, 0 failed`) and the total:
+  `circuits/: gate length: 800 transistors in 17 files, 0 not at l=20n` since the issue "A clock an SoC can plug in", 725 before, and `53 passed, 0 failed`) and the total:
   `1605 passed, 0 failed` in both runs above (on c09a182's tests), `1762 passed, 0 failed` in CI's run of
   698140d, `1895 passed, 0 failed` in CI's run of ca242a2 (the gate-length test and the loop start's test added;
   M must be 0).
