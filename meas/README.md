@@ -187,6 +187,25 @@ non-number or non-finite number, a role other than source and cascode, a repeate
 device with no row in the window or at vlock, no row of --up or --dn at vlo, vhi or vlock in the case, a pump
 current that is not positive; status 2 for a missing option or vlo not below vhi.
 
+### drive
+
+```
+kcmeas drive --wave F --sig COLUMN --vdd V [--skip 1] [--cycles 2] [--hyst V] [--supply NAME=COLUMN ...]
+```
+
+(meas/sub_drive.cpp; tests/meas/test_drive.cpp.) A clock at the far end of a route (the drive-table bench,
+benches/route). The window runs from rising edge skip+1 to rising edge skip+cycles+1 of COLUMN at vth = vdd / 2.
+Prints kcmeas freq's `freq_ghz`, `period_ps`, `duty_pct` on those edges (the same code), `vmin_v` / `vmax_v`
+(the lowest and highest sample in the window), `swing_v`, `rise_ps` / `fall_ps` (20-80% of the window's own
+swing, vmin + 0.2 and 0.8 swing, from the last crossing of the first level before each counted edge at vth to
+the first crossing of the second after it; the mean over the `cycles` rising and falling edges of the window)
+and `rise_max_ps` / `fall_max_ps` (their largest); for each `--supply NAME=COLUMN` (a current column, ngspice's
+sign) `NAME_avg_ma` = - integral / span and `NAME_peak_ma` = - the most negative sample, in mA, both positive
+while the source delivers. Errors (status 1): a missing file or column, a garbled wave, fewer than
+skip + cycles + 1 rising edges (a swing that never crosses vdd / 2 included), a 20% or 80% crossing not in the
+record; status 2 for a missing option, vdd not positive, cycles < 1, skip < 0, a --supply not NAME=COLUMN or
+a NAME twice.
+
 ### spread
 
 ```
