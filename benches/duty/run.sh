@@ -67,7 +67,7 @@ search_ns=1.5                # length of each search run after the first (ns)
 first_ns=3                   # the first run, from a kick
 jobs=2                       # ngspice runs side by side (seeds)
 if [ -n "${SIGNOFF_DIR:-}" ]; then
-  [ -z "${DUTY_SEEDS:-}${DUTY_SKIP:-}${DUTY_CYCLES:-}${KC_TMAX:-}" ] || fail "DUTY_SEEDS, DUTY_SKIP, DUTY_CYCLES and KC_TMAX are development overrides, never signed off"
+  [ -z "${DUTY_SEEDS:-}${DUTY_SKIP:-}${DUTY_CYCLES:-}${KC_TMAX:-}${KC_DUTY_OP_ONLY:-}" ] || fail "DUTY_SEEDS, DUTY_SKIP, DUTY_CYCLES, KC_TMAX and KC_DUTY_OP_ONLY are development overrides, never signed off"
 fi
 awk -v n="$nseeds" 'BEGIN { exit !(n >= 20 && n == int(n)) }' || fail "DUTY_SEEDS must be a whole number of at least 20"
 # the largest time step: 3 ps (69 points a 4.8 GHz period); a run stopped by "timestep too small" reruns at 2 ps
@@ -87,7 +87,7 @@ dir=$(cd "$dir" && pwd)
 cd "$dir"
 # this bench's own files from an earlier run in the same folder (never the header or netlist the command gives)
 rm -f search[0-9]* nominal.* nominal.ok nominal_100f.* figures.txt spread.fig spread_100f.fig power.fig \
-  power_nominal*.fig seeds.csv search.txt reruns.txt cpu.txt div_front.sp leaves.sp
+  power_nominal*.fig seeds.csv search.txt reruns.txt cpu.txt div_front.sp leaves.sp op.txt op_ic.txt
 rm -rf seeds
 
 # ---- header: models, temperature, vdd, rspread, cspread
@@ -273,6 +273,14 @@ fi
 grep -q "vca = vcb = $v0 V" "$last.sp" && grep -q "band $band," "$last.sp" || fail "the last search run is not at band $band, $v0 V"
 start_ic=$ic
 fest=$f0
+# KC_DUTY_OP_ONLY=1 (by hand, for the benches built on this deck: benches/route/run.sh): stop here and leave the
+# operating point in op.txt (band, vctrl, freq_ghz, at_target, and deck = the last search run's deck, which
+# holds the ring, kc_buf and the divider's stage as this bench builds them) and its last state in op_ic.txt
+if [ "${KC_DUTY_OP_ONLY:-}" = 1 ]; then
+  printf 'band = %s\nvctrl = %s\nfreq_ghz = %s\nat_target = %s\ndeck = %s\n' "$band" "$v0" "$fest" "$at_target" "$dir/$last.sp" > op.txt
+  printf '%s\n' "$start_ic" > op_ic.txt
+  exit 0
+fi
 
 # ---- steps 2 and 3: nominal and seeds, the same deck length: skip + cycles + 2 periods at the search's frequency
 tstop=$(awk -v f="$fest" -v n=$((skip + cycles + 2)) 'BEGIN { printf "%.4f", n / f }')

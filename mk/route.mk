@@ -1,0 +1,11 @@
+# mk/route.mk: the drive table (benches/route/run.sh), included by the Makefile. By hand only, not in CI or the
+# sign-off (benches/route/README.md gives its CPU).
+#   make drive-table CORNER=tt|ss|ff      one corner: build/route/CORNER/ (table.csv, table.md, figures.txt)
+#   make drive-table CORNERS="tt ss ff"   every corner, one after the other
+CORNER ?= tt
+CORNERS ?= $(CORNER)
+
+.PHONY: drive-table
+
+drive-table: meas spiceinit
+	@set -e; for c in $(CORNERS); do bash benches/route/run.sh $$c; done
