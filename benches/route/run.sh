@@ -29,9 +29,13 @@
 #  4. At longest_m6_um: SEEDS (20) mismatch seeds, the duty bench's draws (scripts/mismatch-draws.sh on kc_ring
 #     and kc_buf of the same netlist) in the same deck: kcmeas spread, mean -/+ 3 sigma (the duty rows' figures)
 #     at the far end. SEEDS=0 leaves it out (said in the output).
+#  5. Every supply's average and peak current (vdd_ring, vdd_div, vdd_buf, vdd_cp, vdd_pfd, each an ideal source)
+#     in a short open-loop run of the whole kc_analog at this run's band and vctrl: benches/route/supplies.sh
+#     (its header says what the deck holds); figures sup_*. SUPPLIES=0 leaves it out.
 # Output (RUNDIR, default build/route/CORNER): table.csv (one row a wire and length), table.md, figures.txt and on
 # stdout `name = number` lines: freq_ghz, band, vctrl, at_target, vdd, longest_m6_um, longest_clk_um (for each
-# wire in WIRES), seeds_duty_low_pct, seeds_duty_high_pct, seeds_duty_mean_pct, seeds_duty_sigma_pct, and the
+# wire in WIRES), seeds_duty_low_pct, seeds_duty_high_pct, seeds_duty_mean_pct, seeds_duty_sigma_pct, the
+# supplies' sup_NAME_avg_ma and sup_NAME_peak_ma, and the
 # ngspice CPU (user + sys, every run of this bench and of the search) on stderr and in cpu.txt.
 # Any failed ngspice run or measurement other than a far end with no clock stops it with a non-zero exit status.
 set -euo pipefail
@@ -83,7 +87,7 @@ dir=${KC_RUNDIR:-$root/build/route/$corner}
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 cd "$dir"
-rm -rf op seeds w_* table.csv table.md figures.txt cpu.txt rows.txt
+rm -rf op seeds supplies w_* table.csv table.md figures.txt cpu.txt rows.txt supplies.fig seeds.csv seeds*.fig
 : > cpu.txt
 
 # ---- step 1: the duty bench's search (its own folder)
@@ -238,6 +242,13 @@ if [ "$nseeds" -gt 0 ] && [ -n "$Lm" ] && [ "$Lm" != none ]; then
   "$kcmeas" spread --table seeds.csv --column vmax_v --k 3 > seeds_vmax.fig || fail "kcmeas spread failed (vmax)"
 fi
 
+# ---- step 5: every supply's current in a short open-loop run of kc_analog at this search's band and vctrl
+if [ "${SUPPLIES:-1}" = 1 ]; then
+  bash "$root/benches/route/supplies.sh" "$corner" "$band" "$vctrl" "$dir/supplies" > supplies.fig \
+    || fail "the supplies run failed (see $dir/supplies)"
+  cat supplies/cpu.txt >> cpu.txt
+fi
+
 # ---- output
 {
   echo "corner = $corner"
@@ -259,13 +270,14 @@ fi
   else
     echo "# no seeds run (SEEDS=$nseeds, longest m6 route: ${longest[m6]:-not run})"
   fi
+  if [ -s supplies.fig ]; then cat supplies.fig; else echo "# no supplies run (SUPPLIES=0)"; fi
 } > figures.txt
 sort -t, -k1,1 -k2,2g table.csv > rows.txt
 {
   echo "| wire | L (um) | far vmin / vmax (V) | far rise / fall 20-80% (ps) | far duty (%) | near rise / fall (ps) | vdd_buf avg / peak (mA) | holds |"
   echo "|---|---|---|---|---|---|---|---|"
   tail -n +2 table.csv | sort -t, -k1,1r -k2,2g | awk -F, '{
-    far = ($7 == "no clock") ? "no clock at vdd/2" : sprintf("%.1f / %.1f", $7, $8)
+    far = ($7 == "no clock") ? "no edge at vdd/2 +- 70 mV" : sprintf("%.1f / %.1f", $7, $8)
     duty = ($7 == "no clock") ? "-" : sprintf("%.2f", $9)
     cur = ($14 == "") ? "-" : sprintf("%.3f / %.2f", $14, $15)
     printf "| %s | %g | %.3f / %.3f | %s | %s | %.1f / %.1f | %s | %s%s |\n", $1, $2, $5, $6, far, duty, $11, $12, cur, ($21 == 1) ? "yes" : "no", ($20 == 1 || $7 == "no clock") ? "" : " (unsettled)" }'
