@@ -85,10 +85,19 @@ grep -q 'No. of Data Rows' supplies.log && [ -s supplies.txt ] || fail "no data 
 "$kcmeas" drive --wave supplies.txt --sig "v(ref)" --vdd "$vdd" --skip 1 --cycles 2 \
   --supply ring='i(vs_ring)' --supply div='i(vs_div)' --supply buf='i(vs_buf)' --supply cp='i(vs_cp)' \
   --supply pfd='i(vs_pfd)' > supplies.fig || fail "kcmeas drive failed on $dir/supplies.txt"
-"$kcmeas" freq --wave supplies.txt --sig "v(out)" --vth "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --skip 20 --cycles 20 > supplies_out.fig \
+"$kcmeas" freq --wave supplies.txt --sig "v(out)" --vth "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --skip 30 --cycles 20 > supplies_out.fig \
   || fail "no clock at out in $dir/supplies.txt"
-"$kcmeas" freq --wave supplies.txt --sig "v(divo)" --vth "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" --skip 1 --cycles 2 > supplies_divo.fig \
+# divo over its last two whole periods (its first edges, before about 4 ns, are the divider's start from an
+# unset state: at ss its first periods were 0.4 to 1.3 ns)
+vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+ne=$("$kcmeas" edge --wave supplies.txt --sig "v(divo)" --vth "$vth" --nth 1 | sed -n 's/^edges = //p') \
   || fail "no divider output in $dir/supplies.txt"
+[ -n "$ne" ] && [ "$ne" -ge 4 ] || fail "fewer than 4 rising edges of divo in $dir/supplies.txt"
+"$kcmeas" freq --wave supplies.txt --sig "v(divo)" --vth "$vth" --skip $((ne - 3)) --cycles 2 > supplies_divo.fig \
+  || fail "no divider output in $dir/supplies.txt"
+# the supplies' window (5 to 13 ns) must see the divider dividing by 19: its last periods within 2% of 19 ring periods
+awk -v fd="$(sed -n 's/^freq_ghz = //p' supplies_divo.fig)" -v fo="$(sed -n 's/^freq_ghz = //p' supplies_out.fig)" \
+  'BEGIN { r = fo / fd / 19; exit !(r > 0.98 && r < 1.02) }' || fail "divo is not out / 19 in $dir/supplies.txt"
 for s in ring div buf cp pfd; do
   for k in avg peak; do echo "sup_${s}_${k}_ma = $(sed -n "s/^${s}_${k}_ma = //p" supplies.fig)"; done
 done
