@@ -107,12 +107,12 @@ again once it lands). The operating point is each run's own search (all at_targe
 **The longest route at which the duty rows and a rail-to-rail swing hold at every corner: 34 um of M6 (ss; it
 fails at 37.5 um there), or 6 um of wire at the stock flow's clock-net RC (ss; it fails at 9.3 um).** tt and ff
 reach 46.9 and 59.4 um of M6, 9.3 and 12.5 um at the clock-net RC. The swing sets the limit everywhere: the duty
-stays within 49.5 to 50.7% at every length where the far end still crosses vdd / 2 (the wire is symmetric), and
+stays within 49.4 to 50.7% at every length where the far end still crosses vdd / 2 (the wire is symmetric), and
 at the longest routes the 20 seeds keep the duty rows with more than 2.9 points to spare (ss: mean - 3 sigma
 48.95%) and keep the swing criterion in every seed. At 100 um of M6 the far end swings only 0.16 to 0.50 V at
 ss (0.14 to 0.56 V at tt) with 54 ps edges: a route that long needs a repeater (or the root buffer) within the
 longest route above. The route shields the buffer: its peak current falls from 2.44 / 3.46 / 4.57 mA (ss / tt /
-ff, 50 fF at the pin) to 1.6 / 2.2 / 3.4 mA behind 50 um of M6, while the average rises with the wire's charge.
+ff, 50 fF at the pin) to 1.6 / 2.2 / 3.5 mA behind 50 um of M6, while the average rises with the wire's charge.
 
 The review's figures (100 um of M6 at ss: edges 69 / 68 ps, swing 0.079 to 0.583 V) were not reproduced: this
 bench reads a narrower swing there (0.162 to 0.499 V, 54.5 ps of its own swing; rspread and cspread 1.2 at ss on
