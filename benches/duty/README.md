@@ -76,7 +76,9 @@ duty_sigma_100f_pct, duty_low_100f_pct, duty_high_100f_pct, freq_100f_ghz, duty_
 buf_power_100f_mw. In the run folder: seeds.csv (seed, duty and frequency at 50 fF, then at 100 fF),
 search.txt, figures.txt, cpu.txt (user and sys of every ngspice run).
 DUTY_SEEDS (20 at least), DUTY_SKIP, DUTY_CYCLES and KC_TMAX are development overrides, refused under the
-sign-off command.
+sign-off command. KC_DUTY_OP_ONLY=1 (also refused there) stops the bench after its search and leaves the
+operating point in op.txt (band, vctrl, freq_ghz, at_target, deck: the last search run's deck) and its last state
+in op_ic.txt: the drive-table bench (benches/route/run.sh) builds on it, so that its deck is this bench's.
 
 ## Results at 50 and 100 fF (schematic, ngspice; runs of 2026-12-20, seeds 1..20, the issue "A clock for a real clock tree")
 

@@ -11,12 +11,13 @@ far end crossed vdd / 2; 20 seeds at the longest M6 route: mean - 3 sigma 48.95%
 
 Cause: kc_buf (output inverters 46 / 56 fins, edges of 8 to 11 ps into 50 fF at its pin) was sized for a lumped
 50 fF; the wire puts its resistance in series with that load. At 100 um of M6 the wire is 1.19 kohm (1.42 kohm
-at ss) in series with 50 fF plus 17.6 fF of its own, a time constant of some 60 to 80 ps against a 104 ps half
+at ss) in series with 50 fF plus 17.6 fF of its own (21.1 fF at ss), about 70 ps at tt and 86 ps at ss for R times the load and half
+the wire's C, against a 104 ps half
 period at 4.8 GHz, so the far end cannot settle to a rail within a half period. No output stage at the pin can
 fix that: the wire's own RC sets it.
 
-Fix: none in the circuit (a larger kc_buf would not help much: the wire's resistance, not the driver's, sets
-the far end's time constant beyond some 30 um). The integration guide ("Integrating kiloclock-fracn into a
+Fix: none in the circuit (a larger kc_buf would shorten only the driver's share of the time constant, not the
+wire's own; not tried here). The integration guide ("Integrating kiloclock-fracn into a
 system-on-chip", section "The output's drive table") gives the table and the longest route at which the duty
 rows and a rail-to-rail swing hold at every corner: place the clock-tree root buffer (or a repeater) within
 34 um of M6-class wire, or 6 um at the clock-net RC, of the pin.
