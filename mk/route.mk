@@ -9,3 +9,10 @@ CORNERS ?= $(CORNER)
 
 drive-table: meas spiceinit
 	@set -e; for c in $(CORNERS); do bash benches/route/run.sh $$c; done
+
+# make route-table-test: the drive table's assembly (benches/route/table.sh) on the committed runs of
+# tests/cases/route, its failures on a missing run, row or figure, and the refusals under the sign-off command
+# (tests/route/test_table.sh; no simulation); part of make test
+.PHONY: route-table-test
+route-table-test:
+	bash tests/route/test_table.sh

@@ -48,6 +48,7 @@ suite "flow report readers (tests/flow)" flow-test count
 suite "flow activity replay (tests/flow/test_replay.sh)" flow-replay-test count
 suite "test runner (scripts/suite-runner.sh)" runner-test count
 suite "CI's plan on the machine's cores (scripts/ci-plan.sh)" ci-plan-test count
+suite "drive table's assembly (benches/route/table.sh)" route-table-test count
 suite "CI's small plan (scripts/ci-small.sh)" ci-small-test count
 suite "every transistor at l=20n (scripts/check-gate-length.sh)" gate-length-test count
 suite "DAC bit weights and the fit's perturbation (tests/dac/test_bits.sh)" dac-bits-test count

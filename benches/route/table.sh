@@ -14,6 +14,8 @@ for c in $corners; do
 done
 fig() { sed -n "s/^$1 = //p" "$2" | head -n 1; }
 need() { local v; v=$(fig "$1" "$2"); [ -n "$v" ] || fail "no $1 in $2"; echo "$v"; }
+# the whole table is made first and printed only when every row and figure was found
+body() {
 for wire in m6 clk; do
   c0=$(set -- $corners; echo "$1")
   rc=$(awk -F, -v w=$wire '$1 == w { printf "%.4g ohm/um, %.4g fF/um", $3, $4; exit }' "$dir/$c0/table.csv")
@@ -37,8 +39,14 @@ echo "| corner | vdd (V) | band, vctrl (V), freq (GHz) | longest m6 route (um) |
 echo "|---|---|---|---|---|---|---|"
 for c in $corners; do
   f=$dir/$c/figures.txt
-  printf '| %s | %s | %s, %s, %.4f | %s | %s | %.2f, %.3f, %.2f / %.2f | %.3f / %.3f |\n' "$c" "$(need vdd $f)" "$(need band $f)" "$(need vctrl $f)" \
-    "$(need freq_ghz $f)" "$(need longest_m6_um $f)" "$(need longest_clk_um $f)" "$(need seeds_duty_mean_pct $f)" \
-    "$(need seeds_duty_sigma_pct $f)" "$(need seeds_duty_low_pct $f)" "$(need seeds_duty_high_pct $f)" \
-    "$(need seeds_vmin_max_v $f)" "$(need seeds_vmax_min_v $f)"
+  vals=()
+  for k in vdd band vctrl freq_ghz longest_m6_um longest_clk_um seeds_duty_mean_pct seeds_duty_sigma_pct \
+           seeds_duty_low_pct seeds_duty_high_pct seeds_vmin_max_v seeds_vmax_min_v; do
+    v=$(need "$k" "$f") || exit 1
+    vals+=("$v")
+  done
+  printf '| %s | %s | %s, %s, %.4f | %s | %s | %.2f, %.3f, %.2f / %.2f | %.3f / %.3f |\n' "$c" "${vals[@]}"
 done
+}
+out=$(body) || exit 1
+printf '%s\n' "$out"
