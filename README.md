@@ -302,6 +302,6 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
-| docs/ | the datasheet (docs/datasheet.md, generated), CI's runs and their figures (docs/ci-runs.md), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
+| docs/ | the datasheet (docs/datasheet.md, generated), CI's runs and their figures (docs/ci-runs.md), the SoC integrator's guide (docs/integration.md), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
 | scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh, its suites side by side through suite-runner.sh; make runner-test), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), the datasheet's generator (datasheet.sh), the token pool and job runner that bound the model fit's ngspice runs (jobpool.sh, KC_FIT_JOBS; make pool-test), the benches' nice level under the sign-off command (bench-nice.sh), each bench's CPU (bench-cpu.sh), plots |
 | .ci/run | CI: build, `make test`, the sign-off command on each configuration, then the pending list, wall and CPU time |
