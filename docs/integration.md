@@ -125,7 +125,8 @@ buffer loads it with the wire's resistance and capacitance; the table gives the 
 Schematic (ngspice), `make drive-table CORNER=C` (benches/route/run.sh; benches/route/README.md gives every
 step), runs here of commit e81525e at tt, ss and ff on 2026-12-22, on main's circuits at f335331, **kc_buf
 before the output gate's enable lands** (the gate keeps the output inverters unchanged; the table should be run
-again with it). The ring at 4.8 GHz (the duty bench's own search, each run); the wire as 10 pi segments with
+again with it: a trial at tt with the gate's kc_buf gave the same longest M6 route, 46.9 um, and far-end figures
+within 0.2 ps and 0.03 points of the rows below; "benches/route: the drive table", section "Results"). The ring at 4.8 GHz (the duty bench's own search, each run); the wire as 10 pi segments with
 the 50 fF at its far end, R and C per um from the stock flow's asap7 platform (its setRC.tcl): the M6 layer row
 (11.86 ohm/um, 0.1761 fF/um) and the clock-net row `set_wire_rc -clock` (51.4 ohm/um, 0.1445 fF/um), both times
 the corner's rspread and cspread (1.2 at ss, 0.8 at ff). Edges are 20-80% of the far end's own swing; the duty

@@ -139,5 +139,16 @@ CPU (cpu.txt, ngspice user + sys, one run at a time): 153.5 s at tt (46 runs), 1
 About 3.7 minutes of wall time a corner on this shared machine. Cheap enough for CI at one corner; it is not in
 CI, because no row of the specification reads it (the lead decides).
 
+**With the output gate** (a trial, not kept): a scratch clone of this branch merged with the gate branch as
+committed at 08ab04e (kc_buf with its enable `en`, the duty bench on scripts/ring-search.sh; the one conflict,
+in benches/duty/run.sh, resolved by putting the KC_DUTY_OP_ONLY block right after `ring_search "$ftarget"`),
+`LENGTHS="0 50" WIRES=m6 SEEDS=0 bash benches/route/run.sh tt` there (2026-12-22, 117.8 s ngspice CPU): the
+deck took kc_buf's new port from the duty bench's deck (`Voe oe 0 {vdd}`, `xbuf op on oe out ...`) with no edit
+here, and supplies.sh's map gave kc_analog's new oe port the logic level. Band 10 at 0.3505 V as above; the far
+end at 0 / 25 / 50 um: vmin / vmax -0.006 / 0.703, 0.002 / 0.697, 0.038 / 0.660 V, edges 8.7 / 8.2, 25.7 / 25.2,
+41.2 / 41.2 ps, duty 50.16, 49.97, 49.95%; the longest m6 route 46.9 um, as without the gate; vdd_buf 0.313 /
+3.37 mA at 0 um (0.297 / 3.46 without it). The supplies run: vdd_buf 0.314 / 3.70 mA, every other supply within
+0.01 mA of the table's.
+
 What was not done: the route's wire is the platform's R and C per um with no via, coupling or inductance; the
 seeds ran at the longest m6 route only (not at the clock-net one); the supplies run is open loop.
