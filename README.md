@@ -260,7 +260,7 @@ nothing is cached: each bench, and each planted fault's run, simulates what it r
 (docs/failures/benches-shared-results.md).
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty`, `make gate` (block
-benches at CORNER=tt|ss|ff; gate: kc_buf's output gate, benches/gate/README.md), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
+benches at CORNER=tt|ss|ff; gate: kc_buf's output gate, benches/gate/README.md), `make drive-table CORNER=tt|ss|ff` (the output into 0 to 200 um of wire with 50 fF at its end, the longest route that keeps the duty rows and a rail-to-rail swing, every supply's current: benches/route/README.md; by hand, about 2.5 CPU-minutes a corner; the integration guide, docs/integration.md, holds its table), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
 pump), `make dac-window` (the DAC's source and sink LSB over the control window), `make dac-mismatch` (the
 pump-to-DAC ratio over 30 mismatch seeds against the trim's range, docs/calibration.md), `make wire2x` (every
 bench at every corner with the wire loads as estimated and doubled, the rows compared: docs/wire2x.md; a long
@@ -302,6 +302,6 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
-| docs/ | the datasheet (docs/datasheet.md, generated), CI's runs and their figures (docs/ci-runs.md), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
+| docs/ | the datasheet (docs/datasheet.md, generated), CI's runs and their figures (docs/ci-runs.md), the SoC integrator's guide (docs/integration.md), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |
 | scripts/ | corner header, ngspice start-up file, the test runner (run-tests.sh, its suites side by side through suite-runner.sh; make runner-test), the mismatch draws (mismatch-draws.sh), make wire2x (wire2x.sh), the datasheet's generator (datasheet.sh), the token pool and job runner that bound the model fit's ngspice runs (jobpool.sh, KC_FIT_JOBS; make pool-test), the benches' nice level under the sign-off command (bench-nice.sh), each bench's CPU (bench-cpu.sh), plots |
 | .ci/run | CI: build, `make test`, the sign-off command on each configuration, then the pending list, wall and CPU time |
