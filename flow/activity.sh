@@ -1,8 +1,13 @@
 #!/usr/bin/env bash
-# flow/activity.sh NETLIST DIR: the activity of the routed logic in a locked run, for the power
+# flow/activity.sh NETLIST DIR MODE: the activity of the routed logic in a locked run, for the power
 # (flow/README.md, "Power"; run by flow/run.sh in its own run folder, nothing shared with other benches).
+# MODE is the modulator mode (no default; anything else fails):
+#   mash  the MASH 1-1 (CTRL's reset modes, calibration on), 30 us;
+#   sq    the segmented quantizer as the register map sets its mode (docs/registers.md "CTRL.ls": CTRL sq | ls
+#         with the calibration, CAL = 0x72B9, kcsim --modulator sq --lowspur on --reg 6=29369), 34 us (its
+#         calibration's longer windows: cal_done at 20.6 us on the tt fit, and the window below needs 8.5 us more).
 #   1. the model kcsim (build/kcsim, the Verilated logic/*.sv) on the committed tt fit
-#      (tests/cases/model/fit_tt.txt) at word 16.4, calibration on, 5% DAC mismatch, 30 us, with
+#      (tests/cases/model/fit_tt.txt) at word 16.4, calibration on, 5% DAC mismatch, in MODE, with
 #      KC_DIN_TRACE: every input change of the logic and the dout that followed (DIR/din_trace.txt);
 #   2. Icarus Verilog: that trace replayed into NETLIST (the flow's 6_final.v) with the kit's
 #      combinational cell models (the platform's verilog/stdcell, TT files) and flow/sim_cells.v for the
@@ -16,8 +21,13 @@
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 fail() { echo "flow activity: FAIL: $*" >&2; exit 1; }
-[ $# -eq 2 ] || fail "usage: flow/activity.sh NETLIST DIR"
-netlist=$1 dir=$2
+[ $# -eq 3 ] || fail "usage: flow/activity.sh NETLIST DIR mash|sq"
+netlist=$1 dir=$2 mode=$3
+case $mode in
+  mash) modeargs=(--time-us 30) ;;
+  sq) modeargs=(--time-us 34 --modulator sq --lowspur on --reg 6=29369) ;;
+  *) fail "the mode is mash or sq, not '$mode'" ;;
+esac
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 kcsim=${KCSIM:-$root/build/kcsim}
 fit=$root/tests/cases/model/fit_tt.txt
@@ -39,7 +49,7 @@ mkdir -p "$dir"
 rm -f "$dir/din_trace.txt" "$dir/activity.vcd" "$dir/replay.vvp"
 t0=$(date +%s.%N)
 
-KC_DIN_TRACE=$dir/din_trace.txt "$kcsim" --fit "$fit" --fcw 16.4 --dac-mismatch 0.05 --cal on --time-us 30 --quiet \
+KC_DIN_TRACE=$dir/din_trace.txt "$kcsim" --fit "$fit" --fcw 16.4 --dac-mismatch 0.05 --cal on "${modeargs[@]}" --quiet \
   > "$dir/kcsim.txt" 2> "$dir/kcsim.err" || fail "kcsim (see $dir/kcsim.err)"
 [ -s "$dir/din_trace.txt" ] || fail "kcsim wrote no trace"
 grep -qx 'lock = 1' "$dir/kcsim.txt" || fail "the traced run did not end locked ($dir/kcsim.txt)"

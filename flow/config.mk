@@ -40,6 +40,15 @@ export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export PLACE_DENSITY          = 0.50
 
+# Clock tree: the stock arguments (-sink_clustering_enable -repair_clock_nets) and -no_insertion_delay, so that
+# CTS does not balance the clock gates' trees (the two modulators' on divo, the reference domain's) against their
+# clocks' ungated trees with delay buffers in front of the ungated ones: with a gate on the segmented quantizer
+# alone that latency balancing put 92 ps in front of divo's ungated tree, which the outputs m, d, sgn, csel
+# launched on divo's fall could not spare (failure note "The segmented quantizer's clock gate delayed divo's tree
+# by 92 ps"). The gated flops' clock then arrives later than the ungated ones': the paths between them are timed
+# as they are (setup from a gated launch, hold into a gated capture) and repaired by the stock flow's repairs.
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
 # CPU levers (none touches a constraint): no metrics reports (report_checks per stage), no last-gasp
 # repair, no IR-drop analysis at the end (the figures come from flow/timing.tcl).
 export SKIP_REPORT_METRICS    = 1

@@ -155,8 +155,18 @@ proc need_figure { d name where } {
 # summary SLOW FAST DRC: the bench's figure lines from the two corners' figure dicts and the DRC count:
 #   violations = DRC violations + unrouted nets
 #   slack_slow_ns, slack_fast_ns = min(setup, hold) worst slack at that corner
-#   power_mw (fast corner, a locked run's activity), power_vectorless_mw, the activity's coverage, then
-#   the corners' setup/hold/recovery/removal, cells, instances, area.
+#   power_mw (fast corner, a locked run's activity: the worse of the two modulator modes, worse_power), then
+#   power_logic_mash_mw and power_logic_sq_mw, power_vectorless_mw, each activity's coverage, then the
+#   corners' setup/hold/recovery/removal, cells, instances, area.
+# worse_power MASH SQ: the larger of the two modes' powers in mW (each a positive number, else an error).
+proc worse_power { mash sq } {
+  foreach { what v } [list "the MASH mode's" $mash "the quantizer mode's" $sq] {
+    if { ![string is double -strict $v] || $v <= 0 } {
+      error "worse_power: $what power '$v' is not a positive number"
+    }
+  }
+  return [expr { max($mash, $sq) }]
+}
 proc summary { slow fast drc } {
   if { ![string is integer -strict $drc] || $drc < 0 } {
     error "summary: DRC count '$drc' is not a count"
@@ -169,11 +179,17 @@ proc summary { slow fast drc } {
     set h [need_figure $d hold_${c}_ns "the $c corner"]
     lappend lines [slack_figure slack_${c}_ns [expr { min($s, $h) }]]
   }
-  lappend lines [figure power_mw [need_figure $fast power_mw "the fast corner"] 5]
+  set pm [need_figure $fast power_logic_mash_mw "the fast corner"]
+  set ps [need_figure $fast power_logic_sq_mw "the fast corner"]
+  lappend lines [figure power_mw [worse_power $pm $ps] 5]
+  lappend lines [figure power_logic_mash_mw $pm 5]
+  lappend lines [figure power_logic_sq_mw $ps 5]
   lappend lines [figure power_vectorless_mw [need_figure $fast power_vectorless_mw "the fast corner"] 5]
-  lappend lines [figure activity_coverage_pct [need_figure $fast activity_coverage_pct "the fast corner"] 2]
-  foreach k { activity_pins_annotated activity_pins } {
-    lappend lines [figure $k [need_figure $fast $k "the fast corner"]]
+  foreach m { "" _sq } {
+    lappend lines [figure activity${m}_coverage_pct [need_figure $fast activity${m}_coverage_pct "the fast corner"] 2]
+    foreach k { pins_annotated pins } {
+      lappend lines [figure activity${m}_$k [need_figure $fast activity${m}_$k "the fast corner"]]
+    }
   }
   foreach { c d } [list slow $slow fast $fast] {
     foreach k { setup hold recovery removal } {
@@ -188,6 +204,7 @@ proc summary { slow fast drc } {
   lappend lines [figure area_um2 [need_figure $fast area_um2 "the fast corner"] 2]
   lappend lines [figure die_um2 [need_figure $fast die_um2 "the fast corner"] 2]
   lappend lines [figure power_leakage_uw [need_figure $fast power_leakage_uw "the fast corner"] 4]
+  lappend lines [figure power_leakage_sq_uw [need_figure $fast power_leakage_sq_uw "the fast corner"] 4]
   return $lines
 }
 

@@ -7,7 +7,10 @@
 #   slack_slow_ns   min(worst setup, worst hold) slack at the slow corner (WC libraries), 5% derate
 #   slack_fast_ns   the same at the fast corner (BC libraries)
 #   power_mw        the routed logic in operation at the fast corner under a locked run's activity (the
-#                   model kcsim at 16.4 replayed into the routed netlist, flow/activity.sh; timing.tcl)
+#                   model kcsim at 16.4 replayed into the routed netlist, flow/activity.sh; timing.tcl), the
+#                   worse of the two modulator modes' figures (the row power_logic reads it):
+#   power_logic_mash_mw, power_logic_sq_mw  the same in the MASH 1-1's mode and in the segmented quantizer's
+#                   (CTRL sq | ls, CAL 0x72B9: docs/registers.md), each from its own locked run
 #   power_vectorless_mw  the same with the timer's vectorless activity (the figure before the issue "A
 #                   clock for a real clock tree"), activity_coverage_pct the share of pins annotated
 # and more (setup/hold/recovery/removal by corner, cells, area, CPU and wall time), and the corners' worst
@@ -50,18 +53,25 @@ for f in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" "
   [ -f "$f" ] || fail "the flow wrote no $f"
 done
 
-# The activity of the routed netlist in a locked run (kcsim's trace replayed, a VCD in this run's folder).
+# The activity of the routed netlist in a locked run of each modulator mode (kcsim's trace replayed, a VCD in
+# this run's folder): the MASH 1-1 in activity/, the segmented quantizer in activity_sq/ (its figure lines
+# renamed activity_sq_*).
 [ -f "$results/6_final.v" ] || fail "the flow wrote no $results/6_final.v"
-echo "flow bench: activity (kcsim at 16.4 replayed into the routed netlist), in $dir/activity" >&2
-FLOW_HOME=$flow_home bash "$root/flow/activity.sh" "$results/6_final.v" "$dir/activity" > "$dir/activity.txt" \
+echo "flow bench: activity (kcsim at 16.4 replayed into the routed netlist, MASH mode), in $dir/activity" >&2
+FLOW_HOME=$flow_home bash "$root/flow/activity.sh" "$results/6_final.v" "$dir/activity" mash > "$dir/activity.txt" \
   || fail "the activity (flow/activity.sh; $dir/activity)"
+echo "flow bench: activity (the same, the segmented quantizer's mode), in $dir/activity_sq" >&2
+FLOW_HOME=$flow_home bash "$root/flow/activity.sh" "$results/6_final.v" "$dir/activity_sq" sq > "$dir/activity_sq.raw" \
+  || fail "the activity (flow/activity.sh; $dir/activity_sq)"
+sed 's/^activity_/activity_sq_/' "$dir/activity_sq.raw" > "$dir/activity_sq.txt"
+[ "$(grep -c '^activity_sq_' "$dir/activity_sq.txt")" -ge 7 ] || fail "the quantizer's activity printed too few figures"
 
 for corner in slow fast; do
   libs=$(var "$(tr a-z A-Z <<< "$corner")_LIB_FILES")
   echo "flow bench: timing at the $corner corner, log $dir/timing_$corner.log" >&2
   FLOW_CORNER=$corner FLOW_LIBS=$libs FLOW_RESULTS=$results FLOW_SDC=$root/flow/constraint.sdc \
     FLOW_FIGS=$dir/figures_$corner.txt FLOW_PLATFORM_DIR=$platform FLOW_PATHS=$dir/paths_$corner.txt \
-    FLOW_VCD=$dir/activity/activity.vcd \
+    FLOW_VCD=$dir/activity/activity.vcd FLOW_VCD_SQ=$dir/activity_sq/activity.vcd \
     openroad -no_init -threads 1 -exit "$root/flow/timing.tcl" > "$dir/timing_$corner.log" 2>&1 \
     || { tail -n 20 "$dir/timing_$corner.log" >&2; fail "timing at the $corner corner (log $dir/timing_$corner.log)"; }
   ! grep -n '^\[ERROR' "$dir/timing_$corner.log" >&2 || fail "errors in $dir/timing_$corner.log"
@@ -74,7 +84,7 @@ times > "$dir/times.txt"
 FLOW_WALL_S=$((SECONDS - start)) tclsh "$root/flow/summary.tcl" "$dir/figures_slow.txt" "$dir/figures_fast.txt" \
   "$reports/5_route_drc.rpt" "$logs" "$dir/times.txt" > "$dir/figures.txt" 2> "$dir/steps.txt" \
   || { cat "$dir/steps.txt" >&2; fail "the figures (flow/summary.tcl)"; }
-cat "$dir/activity.txt" >> "$dir/figures.txt"
+cat "$dir/activity.txt" "$dir/activity_sq.txt" >> "$dir/figures.txt"
 cat "$dir/steps.txt" >&2
 # The corners' worst paths with the figures, one text file (copied by hand to flow/worst_paths.txt).
 commit=$(git -C "$root" rev-parse --short HEAD 2> /dev/null || echo unknown)

@@ -7,10 +7,11 @@
 # corner's figures, one "name = number" a line, to FLOW_FIGS:
 #   setup_CORNER_ns, hold_CORNER_ns   worst setup (recovery included) and hold (removal included) slack
 #   recovery_CORNER_ns, removal_CORNER_ns   worst slack of the asynchronous checks alone
-# and, at the fast corner, the power in operation (power_mw from a locked run's activity, and
+# and, at the fast corner, the power in operation (power_logic_mash_mw and power_logic_sq_mw from a locked run's activity in each modulator mode, and
 # power_vectorless_mw, below). FLOW_PATHS names a text file for the corner's worst paths (the
-# committed summary flow/worst_paths.txt is run.sh's join of both corners'); FLOW_VCD (the fast corner
-# only) the activity of the routed netlist in a locked run (flow/activity.sh). Any error exits non-zero.
+# committed summary flow/worst_paths.txt is run.sh's join of both corners'); FLOW_VCD and FLOW_VCD_SQ (the
+# fast corner only) the activity of the routed netlist in a locked run of the MASH mode and of the segmented
+# quantizer's mode (flow/activity.sh). Any error exits non-zero.
 source [file join [file dirname [info script]] figures.tcl]
 
 proc need_env { name } {
@@ -141,32 +142,44 @@ if { $corner eq "fast" } {
   set pv [design_power_w vectorless]
   lappend figs [figure power_vectorless_mw [expr { [lindex $pv 3] * 1e3 }] 5]
 
-  # 2. From a locked run's activity (power_mw): the VCD of the routed netlist's every net and cell pin,
-  # replayed from the model kcsim at word 16.4 over 2048 reference periods after lock and calibration
-  # (flow/activity.sh). Its activities replace the vectorless ones on every pin they name; the coverage
-  # is the share of the netlist's pins that got one (report_activity_annotation).
-  set vcd [need_env FLOW_VCD]
-  if { ![file isfile $vcd] } {
-    error "timing.tcl: no activity file $vcd"
+  # 2. From a locked run's activity, in each modulator mode: the VCD of the routed netlist's every net and
+  # cell pin, replayed from the model kcsim at word 16.4 over 2048 reference periods after lock and
+  # calibration (flow/activity.sh): FLOW_VCD the MASH 1-1's mode (power_logic_mash_mw), FLOW_VCD_SQ the
+  # segmented quantizer's (power_logic_sq_mw; flow/summary.tcl prints the worse as power_mw, the row's
+  # figure). A VCD's activities replace the vectorless ones on every pin it names; the coverage is the share
+  # of the netlist's pins that got one (report_activity_annotation). The quantizer's VCD is read second and
+  # must name every pin, so that no activity of the first run is left on a pin it does not name.
+  proc activity_power { mode vcd } {
+    upvar figs figs
+    if { ![file isfile $vcd] } {
+      error "timing.tcl: no activity file $vcd ($mode mode)"
+    }
+    read_vcd -scope kc_replay_tb/dut $vcd
+    sta::redirect_string_begin
+    report_activity_annotation
+    set ann [activity_annotation [sta::redirect_string_end]]
+    set n_ann [dict get $ann annotated]
+    set n_all [expr { $n_ann + [dict get $ann unannotated] }]
+    puts "timing.tcl: activity ($mode mode) from $vcd on $n_ann of $n_all pins"
+    if { $n_ann == 0 } {
+      error "timing.tcl: the VCD $vcd named no pin of the netlist"
+    }
+    set sfx [expr { $mode eq "mash" ? "" : "_$mode" }]
+    lappend figs [figure activity${sfx}_pins_annotated $n_ann]
+    lappend figs [figure activity${sfx}_pins $n_all]
+    lappend figs [figure activity${sfx}_coverage_pct [expr { 100.0 * $n_ann / $n_all }] 2]
+    puts "timing.tcl: power, from the locked run's activity ($mode mode)"
+    report_power
+    set p [design_power_w "the $mode mode's activity"]
+    lappend figs [figure power_logic_${mode}_mw [expr { [lindex $p 3] * 1e3 }] 5]
+    lappend figs [figure power_leakage${sfx}_uw [expr { [lindex $p 2] * 1e6 }] 4]
+    return [list $n_ann $n_all]
   }
-  read_vcd -scope kc_replay_tb/dut $vcd
-  sta::redirect_string_begin
-  report_activity_annotation
-  set ann [activity_annotation [sta::redirect_string_end]]
-  set n_ann [dict get $ann annotated]
-  set n_all [expr { $n_ann + [dict get $ann unannotated] }]
-  puts "timing.tcl: activity from $vcd on $n_ann of $n_all pins"
-  if { $n_ann == 0 } {
-    error "timing.tcl: the VCD $vcd named no pin of the netlist"
+  activity_power mash [need_env FLOW_VCD]
+  lassign [activity_power sq [need_env FLOW_VCD_SQ]] n_ann_sq n_all_sq
+  if { $n_ann_sq != $n_all_sq } {
+    error "timing.tcl: the quantizer's VCD named $n_ann_sq of $n_all_sq pins (the MASH mode's activity would stay on the others)"
   }
-  lappend figs [figure activity_pins_annotated $n_ann]
-  lappend figs [figure activity_pins $n_all]
-  lappend figs [figure activity_coverage_pct [expr { 100.0 * $n_ann / $n_all }] 2]
-  puts "timing.tcl: power, from the locked run's activity"
-  report_power
-  set p [design_power_w "the activity's"]
-  lappend figs [figure power_mw [expr { [lindex $p 3] * 1e3 }] 5]
-  lappend figs [figure power_leakage_uw [expr { [lindex $p 2] * 1e6 }] 4]
 
   # Cells and area from the database: standard cells that carry logic (fillers, decaps and tap cells
   # are not counted), their area in um2, and all instances.

@@ -287,176 +287,312 @@ module kc_gaincal (
     assign os_rnd    = (os_sum_nx + ((20'sd1 <<< avg_sh) >>> 1)) >>> avg_sh;
     assign os_avg    = os_rnd[5:0];
 
+    // The next values (the calibration's rules, unchanged), then the flops in four groups by their clock
+    // (the issue "A clock an SoC can plug in": power). Only sig_prev and run_d (and cmp_r, above) take every
+    // edge of ref; the other groups take their clock through kc_icg, each with an enable that is 1 at every
+    // fall where one of its flops can change (a superset of the rules' conditions below, read off them), so
+    // the next values are those of ungated flops, to the bit. No enable reads cmp_v (with ls the comparator's
+    // q itself, launched at ref's rise) or sig_cnt's difference: an enable is latched by the rise before the
+    // fall it opens, from flops launched at the fall before.
+    //   main  sub, n, hist, vcnt, sacc, eq, gate: en (the phase's enable), or while they are not yet at the
+    //         values a phase whose enable is 0 gives them (eq = 0, sub = DUMP, n = vcnt = sacc = 0, gate = 0)
+    //   dec   the decisions (phase, trim, step_lg, tidx, nfail, test, last_up, last_ok, cal_done, cal_fail,
+    //         rcnt, retrim, nosig, cal_act, os_act): only in phase P_OFF, in U_BIAS, at a window's last
+    //         integration period (U_INT and n = 2^wlg - 1) and at a new lock (run rising)
+    //   os    os_code, os_sum, bias: only in phase P_OFF, in U_STEP and U_BIAS, or while os_sum != 0 (a
+    //         phase's enable dropping clears it)
+    // So in tracking, once the offset trim is done, the main group alone takes every fall, the decision group
+    // one fall a window and the offset group only during the background re-trim; with both enables 0 (not
+    // LOCKED or CLOSE, the calibration off, a word change's relock) only sig_prev, run_d and cmp_r are clocked.
+    logic [1:0] phase_nq;
+    logic [1:0] sub_nq;
+    logic [15:0] n_nq;
+    logic [4:0] trim_nq;
+    logic [5:0] os_code_nq;
+    logic eq_nq;
+    logic cal_act_nq;
+    logic os_act_nq;
+    logic [2:0] step_lg_nq;
+    logic [2:0] tidx_nq;
+    logic [1:0] hist_nq;
+    logic signed [15:0] vcnt_nq;
+    logic signed [19:0] os_sum_nq;
+    logic signed [15:0] bias_nq;
+    logic [3:0] rcnt_nq;
+    logic retrim_nq;
+    logic [3:0] nfail_nq;
+    logic test_nq;
+    logic last_up_nq;
+    logic last_ok_nq;
+    logic run_d_nq;
+    logic [7:0] sig_prev_nq;
+    logic [15:0] sacc_nq;
+    logic nosig_nq;
+    logic gate_nq;
+    logic cal_done_nq;
+    logic cal_fail_nq;
+    always_comb begin
+        phase_nq = phase;
+        sub_nq = sub;
+        n_nq = n;
+        trim_nq = trim;
+        os_code_nq = os_code;
+        eq_nq = eq;
+        cal_act_nq = cal_act;
+        os_act_nq = os_act;
+        step_lg_nq = step_lg;
+        tidx_nq = tidx;
+        hist_nq = hist;
+        vcnt_nq = vcnt;
+        os_sum_nq = os_sum;
+        bias_nq = bias;
+        rcnt_nq = rcnt;
+        retrim_nq = retrim;
+        nfail_nq = nfail;
+        test_nq = test;
+        last_up_nq = last_up;
+        last_ok_nq = last_ok;
+        run_d_nq = run_d;
+        sig_prev_nq = sig_prev;
+        sacc_nq = sacc;
+        nosig_nq = nosig;
+        gate_nq = gate;
+        cal_done_nq = cal_done;
+        cal_fail_nq = cal_fail;
+        sig_prev_nq = sig_cnt;
+        run_d_nq    = run;
+        if (!en) begin
+            eq_nq     = 1'b0;
+            sub_nq    = U_DUMP;
+            n_nq      = 16'd0;
+            vcnt_nq   = 16'sd0;
+            sacc_nq   = 16'd0;
+            os_sum_nq = 20'sd0;
+            gate_nq   = 1'b0;
+        end else if (phase == P_OFF) begin
+            phase_nq   = os_skip ? P_SRCH : P_OS;
+            trim_nq    = trim_init;
+            os_code_nq = (os_init == 6'b100000) ? -6'sd31 : os_init;
+            cal_act_nq = 1'b1;
+            os_act_nq  = !os_skip;
+            step_lg_nq = step0_lg;
+            tidx_nq    = 3'd0;
+            sub_nq     = U_DUMP;
+            n_nq       = 16'd0;
+            eq_nq      = !os_skip;  // the offset trim's dump begins; with it skipped, SEARCH waits for run
+        end else begin
+            // a new lock after a freeze: the operating point may have moved (a word change, a
+            // loss of lock), so tracking starts again from its short windows and cal_done waits
+            // for a new bracket
+            if ((phase == P_TRACK || retrim) && run && !run_d) begin
+                tidx_nq     = 3'd0;
+                last_ok_nq  = 1'b0;
+                cal_done_nq = 1'b0;
+            end
+            case (sub)
+                U_DUMP: begin
+                    eq_nq   = 1'b1;
+                    sacc_nq = 16'd0;
+                    gate_nq = test && at_lo && (phase == P_TRACK);
+                    if (n == lim(dump_lg)) begin
+                        n_nq = 16'd0;
+                        if (phase == P_OS) begin
+                            sub_nq = U_STEP;
+                        end else begin
+                            sub_nq = U_INT;
+                            eq_nq  = 1'b0;
+                        end
+                    end else n_nq = n + 16'd1;
+                end
+                U_STEP: begin  // offset trim, eq = 1
+                    eq_nq = 1'b1;
+                    if (n[0]) os_code_nq = os_mv;
+                    if (n[0] && os_avg_on && n_hi) os_sum_nq = os_sum_nx;
+                    if (n == lim(oslen_lg)) begin
+                        n_nq      = 16'd0;
+                        sub_nq    = U_BIAS;
+                        os_sum_nq = 20'sd0;
+                        vcnt_nq   = 16'sd0;
+                        if (os_avg_on) os_code_nq = os_avg;
+                    end else n_nq = n + 16'd1;
+                end
+                U_BIAS: begin  // the offset's vote at the kept code, eq = 1
+                    // evaluations at n = 1 .. 2^(oslen_lg-1): 2^(oslen_lg-1) of them, the count
+                    // bthr's shift assumes (the read at n = 0 raced the code's change)
+                    eq_nq = 1'b1;
+                    if (n != 16'd0) vcnt_nq = vfin;
+                    if (n > lim(oslen_lg - 4'd1)) begin
+                        n_nq      = 16'd0;
+                        phase_nq  = retrim ? P_TRACK : P_SRCH;
+                        retrim_nq = 1'b0;
+                        sub_nq    = U_DUMP;
+                        vcnt_nq  = 16'sd0;
+                        bias_nq  = (n != 16'd0) ? vfin : vcnt;
+                    end else n_nq = n + 16'd1;
+                end
+                default: begin  // U_INT: integrate, eq = 0
+                    hist_nq = {hist[0], cmp_v};
+                    sacc_nq = sacc_nx;
+                    if (in_q) vcnt_nq = vfin;
+                    if (n == lim(wlg)) begin
+                        n_nq    = 16'd0;
+                        vcnt_nq = 16'sd0;
+                        sub_nq  = U_DUMP;
+                        eq_nq   = 1'b1;
+                        nosig_nq = !has_sig;
+                        // the background re-trim (os_refresh): after every 16 tracking windows
+                        if (phase == P_TRACK) begin
+                            rcnt_nq = rcnt + 4'd1;
+                            if (os_refresh && !os_skip && rcnt == RT_N1) begin
+                                phase_nq  = P_OS;
+                                retrim_nq = 1'b1;
+                                rcnt_nq   = 4'd0;
+                            end
+                        end
+                        if (!has_sig) begin
+                            // nothing to correlate: no move, nothing advances
+                        end else if (phase == P_SRCH) begin
+                            if (decisive) trim_nq = trim_mv;
+                            if (step_lg == 3'd0) begin
+                                phase_nq   = P_TRACK;
+                                tidx_nq    = 3'd0;
+                                last_up_nq = up;
+                                last_ok_nq = decisive;
+                            end else begin
+                                step_lg_nq = step_lg - 3'd1;
+                            end
+                        end else if (test) begin
+                            if (beyond) begin  // the reach test failed
+                                if (nfail + 4'd1 >= fail_n) begin
+                                    cal_fail_nq = 1'b1;
+                                    cal_done_nq = 1'b0;
+                                end
+                                if (nfail != 4'hF) nfail_nq = nfail + 4'd1;
+                            end else begin
+                                nfail_nq = 4'd0;
+                                test_nq  = 1'b0;
+                                if (at_lo && !cal_fail) cal_done_nq = 1'b1;
+                            end
+                        end else begin
+                            // a vote inside the dead band holds the trim and doubles the
+                            // next window; a decisive one moves it and keeps the length
+                            if (!decisive) begin
+                                if (tidx != 3'd7) tidx_nq = tidx + 3'd1;
+                                // held in a window that would have seen a step: done
+                                if (wlg >= win0_lg + 4'd2 && !cal_fail) cal_done_nq = 1'b1;
+                            end else begin
+                                if (beyond) begin
+                                    test_nq = 1'b1;
+                                end else begin
+                                    trim_nq  = trim_mv;
+                                    nfail_nq = 4'd0;
+                                    if (last_ok && (up != last_up) && !cal_fail) cal_done_nq = 1'b1;
+                                end
+                                last_up_nq = up;
+                                last_ok_nq = 1'b1;
+                            end
+                        end
+                    end else begin
+                        eq_nq = 1'b0;
+                        n_nq  = n + 16'd1;
+                    end
+                end
+            endcase
+        end
+    end
+
+    logic frozen, en_main, en_dec, en_os, gclk_main, gclk_dec, gclk_os;
+    assign frozen  = !eq && (sub == U_DUMP) && (n == 16'd0) && (vcnt == 16'sd0) && (sacc == 16'd0) && !gate;
+    assign en_main = en || !frozen;
+    assign en_dec  = (phase == P_OFF) || (sub == U_BIAS) || ((sub == U_INT) && (n == lim(wlg))) || (run && !run_d);
+    assign en_os   = (phase == P_OFF) || (sub == U_STEP) || (sub == U_BIAS) || (os_sum != 20'sd0);
+    kc_icg u_cg_main (
+        .clk (clk),
+        .en  (en_main),
+        .gclk(gclk_main)
+    );
+    kc_icg u_cg_dec (
+        .clk (clk),
+        .en  (en_dec),
+        .gclk(gclk_dec)
+    );
+    kc_icg u_cg_os (
+        .clk (clk),
+        .en  (en_os),
+        .gclk(gclk_os)
+    );
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            sig_prev <= 8'd0;
+            run_d    <= 1'b0;
+        end else begin
+            sig_prev <= sig_prev_nq;
+            run_d    <= run_d_nq;
+        end
+    end
+    always_ff @(negedge gclk_main or negedge rst_n) begin
+        if (!rst_n) begin
+            sub  <= U_DUMP;
+            n    <= 16'd0;
+            hist <= 2'b00;
+            vcnt <= 16'sd0;
+            sacc <= 16'd0;
+            eq   <= 1'b0;
+            gate <= 1'b0;
+        end else begin
+            sub  <= sub_nq;
+            n    <= n_nq;
+            hist <= hist_nq;
+            vcnt <= vcnt_nq;
+            sacc <= sacc_nq;
+            eq   <= eq_nq;
+            gate <= gate_nq;
+        end
+    end
+    always_ff @(negedge gclk_dec or negedge rst_n) begin
+        if (!rst_n) begin
             phase    <= P_OFF;
-            sub      <= U_DUMP;
-            n        <= 16'd0;
             trim     <= 5'd16;
-            os_code  <= 6'd0;
-            eq       <= 1'b0;
-            cal_act  <= 1'b0;
-            os_act   <= 1'b0;
             step_lg  <= 3'd0;
             tidx     <= 3'd0;
-            hist     <= 2'b00;
-            vcnt     <= 16'sd0;
-            os_sum   <= 20'sd0;
-            bias     <= 16'sd0;
-            rcnt     <= 4'd0;
-            retrim   <= 1'b0;
             nfail    <= 4'd0;
             test     <= 1'b0;
             last_up  <= 1'b0;
             last_ok  <= 1'b0;
-            run_d    <= 1'b0;
-            sig_prev <= 8'd0;
-            sacc     <= 16'd0;
-            nosig    <= 1'b0;
-            gate     <= 1'b0;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
+            rcnt     <= 4'd0;
+            retrim   <= 1'b0;
+            nosig    <= 1'b0;
+            cal_act  <= 1'b0;
+            os_act   <= 1'b0;
         end else begin
-            sig_prev <= sig_cnt;
-            run_d    <= run;
-            if (!en) begin
-                eq     <= 1'b0;
-                sub    <= U_DUMP;
-                n      <= 16'd0;
-                vcnt   <= 16'sd0;
-                sacc   <= 16'd0;
-                os_sum <= 20'sd0;
-                gate   <= 1'b0;
-            end else if (phase == P_OFF) begin
-                phase   <= os_skip ? P_SRCH : P_OS;
-                trim    <= trim_init;
-                os_code <= (os_init == 6'b100000) ? -6'sd31 : os_init;
-                cal_act <= 1'b1;
-                os_act  <= !os_skip;
-                step_lg <= step0_lg;
-                tidx    <= 3'd0;
-                sub     <= U_DUMP;
-                n       <= 16'd0;
-                eq      <= !os_skip;  // the offset trim's dump begins; with it skipped, SEARCH waits for run
-            end else begin
-                // a new lock after a freeze: the operating point may have moved (a word change, a
-                // loss of lock), so tracking starts again from its short windows and cal_done waits
-                // for a new bracket
-                if ((phase == P_TRACK || retrim) && run && !run_d) begin
-                    tidx     <= 3'd0;
-                    last_ok  <= 1'b0;
-                    cal_done <= 1'b0;
-                end
-                case (sub)
-                    U_DUMP: begin
-                        eq   <= 1'b1;
-                        sacc <= 16'd0;
-                        gate <= test && at_lo && (phase == P_TRACK);
-                        if (n == lim(dump_lg)) begin
-                            n <= 16'd0;
-                            if (phase == P_OS) begin
-                                sub <= U_STEP;
-                            end else begin
-                                sub <= U_INT;
-                                eq  <= 1'b0;
-                            end
-                        end else n <= n + 16'd1;
-                    end
-                    U_STEP: begin  // offset trim, eq = 1
-                        eq <= 1'b1;
-                        if (n[0]) os_code <= os_mv;
-                        if (n[0] && os_avg_on && n_hi) os_sum <= os_sum_nx;
-                        if (n == lim(oslen_lg)) begin
-                            n      <= 16'd0;
-                            sub    <= U_BIAS;
-                            os_sum <= 20'sd0;
-                            vcnt   <= 16'sd0;
-                            if (os_avg_on) os_code <= os_avg;
-                        end else n <= n + 16'd1;
-                    end
-                    U_BIAS: begin  // the offset's vote at the kept code, eq = 1
-                        // evaluations at n = 1 .. 2^(oslen_lg-1): 2^(oslen_lg-1) of them, the count
-                        // bthr's shift assumes (the read at n = 0 raced the code's change)
-                        eq <= 1'b1;
-                        if (n != 16'd0) vcnt <= vfin;
-                        if (n > lim(oslen_lg - 4'd1)) begin
-                            n      <= 16'd0;
-                            phase  <= retrim ? P_TRACK : P_SRCH;
-                            retrim <= 1'b0;
-                            sub    <= U_DUMP;
-                            vcnt  <= 16'sd0;
-                            bias  <= (n != 16'd0) ? vfin : vcnt;
-                        end else n <= n + 16'd1;
-                    end
-                    default: begin  // U_INT: integrate, eq = 0
-                        hist <= {hist[0], cmp_v};
-                        sacc <= sacc_nx;
-                        if (in_q) vcnt <= vfin;
-                        if (n == lim(wlg)) begin
-                            n    <= 16'd0;
-                            vcnt <= 16'sd0;
-                            sub  <= U_DUMP;
-                            eq   <= 1'b1;
-                            nosig <= !has_sig;
-                            // the background re-trim (os_refresh): after every 16 tracking windows
-                            if (phase == P_TRACK) begin
-                                rcnt <= rcnt + 4'd1;
-                                if (os_refresh && !os_skip && rcnt == RT_N1) begin
-                                    phase  <= P_OS;
-                                    retrim <= 1'b1;
-                                    rcnt   <= 4'd0;
-                                end
-                            end
-                            if (!has_sig) begin
-                                // nothing to correlate: no move, nothing advances
-                            end else if (phase == P_SRCH) begin
-                                if (decisive) trim <= trim_mv;
-                                if (step_lg == 3'd0) begin
-                                    phase   <= P_TRACK;
-                                    tidx    <= 3'd0;
-                                    last_up <= up;
-                                    last_ok <= decisive;
-                                end else begin
-                                    step_lg <= step_lg - 3'd1;
-                                end
-                            end else if (test) begin
-                                if (beyond) begin  // the reach test failed
-                                    if (nfail + 4'd1 >= fail_n) begin
-                                        cal_fail <= 1'b1;
-                                        cal_done <= 1'b0;
-                                    end
-                                    if (nfail != 4'hF) nfail <= nfail + 4'd1;
-                                end else begin
-                                    nfail <= 4'd0;
-                                    test  <= 1'b0;
-                                    if (at_lo && !cal_fail) cal_done <= 1'b1;
-                                end
-                            end else begin
-                                // a vote inside the dead band holds the trim and doubles the
-                                // next window; a decisive one moves it and keeps the length
-                                if (!decisive) begin
-                                    if (tidx != 3'd7) tidx <= tidx + 3'd1;
-                                    // held in a window that would have seen a step: done
-                                    if (wlg >= win0_lg + 4'd2 && !cal_fail) cal_done <= 1'b1;
-                                end else begin
-                                    if (beyond) begin
-                                        test <= 1'b1;
-                                    end else begin
-                                        trim  <= trim_mv;
-                                        nfail <= 4'd0;
-                                        if (last_ok && (up != last_up) && !cal_fail) cal_done <= 1'b1;
-                                    end
-                                    last_up <= up;
-                                    last_ok <= 1'b1;
-                                end
-                            end
-                        end else begin
-                            eq <= 1'b0;
-                            n  <= n + 16'd1;
-                        end
-                    end
-                endcase
-            end
+            phase    <= phase_nq;
+            trim     <= trim_nq;
+            step_lg  <= step_lg_nq;
+            tidx     <= tidx_nq;
+            nfail    <= nfail_nq;
+            test     <= test_nq;
+            last_up  <= last_up_nq;
+            last_ok  <= last_ok_nq;
+            cal_done <= cal_done_nq;
+            cal_fail <= cal_fail_nq;
+            rcnt     <= rcnt_nq;
+            retrim   <= retrim_nq;
+            nosig    <= nosig_nq;
+            cal_act  <= cal_act_nq;
+            os_act   <= os_act_nq;
+        end
+    end
+    always_ff @(negedge gclk_os or negedge rst_n) begin
+        if (!rst_n) begin
+            os_code <= 6'd0;
+            os_sum  <= 20'sd0;
+            bias    <= 16'sd0;
+        end else begin
+            os_code <= os_code_nq;
+            os_sum  <= os_sum_nq;
+            bias    <= bias_nq;
         end
     end
 endmodule

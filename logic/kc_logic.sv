@@ -31,8 +31,8 @@
 // Modulator select (CTRL bit 6, sq; quasi-static like every CTRL bit): sq = 0 (reset), the MASH 1-1
 // (kc_mash11), bit-identical to the logic before the segmented quantizer; sq = 1, the segmented quantizer
 // (kc_segq), whose y, NINT and E/2 take the MASH's places into m_q and the requantizer (the block
-// "divider domain: modulator path" below). The mode not in use is held in reset, and the segmented
-// quantizer's flops keep their values in the MASH mode (held in reset; not clock-gated: kc_segq.sv, "Power").
+// "divider domain: modulator path" below). The mode not in use is held in reset and its clock is gated off
+// (kc_icg: the quantizer's clock runs only with sq = 1, the MASH's only with sq = 0; kc_segq.sv, "Power").
 // With sq = 1, R11 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R10 carry m = NINT, d = 0.
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
@@ -191,15 +191,34 @@ module kc_logic (
 
     // ---------------- divider domain: modulator path ----------------
     // The MASH 1-1 (sq = 0) or the segmented quantizer (sq = 1). The one not in use is held in reset
-    // (its outputs all 0; its flops keep their values, but at a word change: the MASH's a1n and the
-    // quantizer's word flops load the word in reset), so neither toggles in the other's mode. Neither is
-    // clock-gated (kc_segq.sv, "Power": a gate on the quantizer made CTS delay divo's ungated tree).
+    // (its outputs all 0) and its clock is gated off (the issue "A clock an SoC can plug in": power), so
+    // neither toggles, nor takes a clock edge, in the other's mode. Each gate is kc_icg with en = the mode
+    // bit (CTRL's sq, a cfg_clk flop written only while EN = 0, with the divider domain in reset). Exact:
+    // in its own mode a block's clock takes every fall, as ungated; in the other mode its outputs are not
+    // selected. The flops without a reset (the MASH's a1n and c1n, the quantizer's word flops) load the word
+    // at every fall in reset; with the clock gated in the other mode they keep a stale word, and they load the
+    // word in effect again at the reset synchroniser's falls after EN rises (the release takes two falls, the
+    // gate is open from the first: en is latched while divo is low), before the block leaves reset: the
+    // same values as ungated from the release on. In the flow each gate is the kit's ICGx1 and CTS does not
+    // balance the gated trees' latency against divo's ungated tree (flow/config.mk CTS_ARGS
+    // -no_insertion_delay; failure note "The segmented quantizer's clock gate delayed divo's tree by 92 ps").
+    logic gclk_mash, gclk_sq;
+    kc_icg u_mash_cg (
+        .clk (clk_div),
+        .en  (~sq),
+        .gclk(gclk_mash)
+    );
+    kc_icg u_sq_cg (
+        .clk (clk_div),
+        .en  (sq),
+        .gclk(gclk_sq)
+    );
     logic signed [2:0]  y_nx;
     logic signed [16:0] e_nx;
     logic               e_int;
     logic        [15:0] e_res;
     kc_mash11 u_mash (
-        .clk  (clk_div),
+        .clk  (gclk_mash),
         .rst_n(div_rst_n & ~sq),
         .x_nx (wload ? frac : wword[15:0]),  // wword[15:0]'s next value
         .y_nx (y_nx),
@@ -216,7 +235,7 @@ module kc_logic (
     logic               e_int_sq;
     logic        [15:0] e_res_sq;
     kc_segq u_sq (
-        .clk  (clk_div),
+        .clk  (gclk_sq),
         .rst_n(div_rst_n & sq),
         .word (wword),
         .y    (y_sq),
@@ -524,7 +543,16 @@ module kc_logic (
         .d    (sreq_t),
         .q    (sreq_s)
     );
-    always_ff @(negedge clk_ref or negedge refp_rst_n) begin
+    // snap, sack_t and lol_n change only at a snapshot (sreq_s != sack_t) or a loss of lock (lol_ev), so they
+    // take their clock through kc_icg with exactly that enable (values after the last fall, as the next fall
+    // uses them; the issue "A clock an SoC can plug in": power); the synchronisers stay on ref itself.
+    logic gclk_snap;
+    kc_icg u_snap_cg (
+        .clk (clk_ref),
+        .en  ((sreq_s != sack_t) | lol_ev),
+        .gclk(gclk_snap)
+    );
+    always_ff @(negedge gclk_snap or negedge refp_rst_n) begin
         if (!refp_rst_n) begin
             lol_n  <= 2'd0;
             sack_t <= 1'b0;

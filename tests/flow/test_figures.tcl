@@ -88,7 +88,7 @@ raises "annotation: no pin at all fails" { activity_annotation "vcd 0\nunannotat
 set slow [read_figures [file join $cases figs_slow.txt]]
 set fast [read_figures [file join $cases figs_fast.txt]]
 equal "read_figures: value" { dict get $slow hold_slow_ns } -0.0150
-equal "read_figures: blank line skipped" { dict size $fast } 15
+equal "read_figures: blank line skipped" { dict size $fast } 20
 raises "read_figures: garbled line fails" { read_figures [file join $cases figs_garbled.txt] } "*not 'name = number'*"
 raises "read_figures: empty file fails" { read_figures [file join $cases drc_clean.rpt] } "*no figure*"
 raises "read_figures: missing file fails" { read_figures [file join $cases no_such.txt] } "*no figure file*"
@@ -107,7 +107,26 @@ equal "summary: violations = DRC 3 + unrouted 2" { line_value $lines violations 
 equal "summary: power_mw" { line_value $lines power_mw } 0.05321
 equal "summary: the four figures lead" { lrange [lmap l [lrange $lines 0 3] { lindex $l 0 }] 0 3 } \
   {violations slack_slow_ns slack_fast_ns power_mw}
-equal "summary: power_vectorless_mw after power_mw" { line_value $lines power_vectorless_mw } 0.04100
+equal "summary: power_vectorless_mw" { line_value $lines power_vectorless_mw } 0.04100
+# power_mw is the worse of the two modulator modes' (figs_fast.txt: MASH 0.05321, quantizer 0.04877), both printed
+equal "summary: power_logic_mash_mw" { line_value $lines power_logic_mash_mw } 0.05321
+equal "summary: power_logic_sq_mw" { line_value $lines power_logic_sq_mw } 0.04877
+equal "summary: the quantizer's coverage" { line_value $lines activity_sq_coverage_pct } 100.00
+equal "summary: the quantizer's pins annotated" { line_value $lines activity_sq_pins_annotated } 21000
+equal "summary: the quantizer's leakage" { line_value $lines power_leakage_sq_uw } 0.1250
+set fast_sq [dict replace $fast power_logic_sq_mw 0.31250]
+equal "summary: power_mw is the quantizer's when it is the larger" { line_value [summary $slow $fast_sq 0] power_mw } 0.31250
+equal "worse_power: MASH larger" { worse_power 0.5 0.25 } 0.5
+equal "worse_power: quantizer larger" { worse_power 0.25 0.5 } 0.5
+raises "worse_power: a missing mode fails" { worse_power 0.5 "" } "*quantizer mode's power*"
+raises "worse_power: text fails" { worse_power n/a 0.5 } "*MASH mode's power*"
+raises "worse_power: zero fails" { worse_power 0.5 0 } "*not a positive number*"
+raises "summary: a fast corner without the quantizer's power fails" {
+  summary $slow [dict remove $fast power_logic_sq_mw] 0 } "*no figure power_logic_sq_mw*"
+raises "summary: a fast corner without the MASH mode's power fails" {
+  summary $slow [dict remove $fast power_logic_mash_mw] 0 } "*no figure power_logic_mash_mw*"
+raises "summary: a fast corner without the quantizer's coverage fails" {
+  summary $slow [dict remove $fast activity_sq_coverage_pct] 0 } "*no figure activity_sq_coverage_pct*"
 equal "summary: the activity's coverage" { line_value $lines activity_coverage_pct } 95.24
 equal "summary: pins annotated" { line_value $lines activity_pins_annotated } 20000
 raises "summary: a fast corner without the vectorless power fails" {
