@@ -21,6 +21,14 @@ export SDC_FILE               = $(FLOW_SRC_DIR)/constraint.sdc
 # (failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple adders").
 export VERILOG_DEFINES        = -D OPENROAD_CLKGATE -D KC_ASAP7_CELLS
 
+# No full or half adder cells (the platform's ADDER_MAP_FILE, yosys extract_fa into FAx1 and HAxp5): the kit's
+# liberty gives their SN output a timing arc from their own CON output, so the timer counts SN among the loads of
+# CON's net, and a hold buffer in front of those loads stops the flow (OpenROAD's ODB-1200 "InsertBufferBeforeLoads:
+# Load pin '..../SN' is not connected to net"; failure note "The MASH's clock gate made m_q miss setup, and the CTS
+# hold repair stopped on ODB-1200"). The adders are left to ABC; the divider domain's prefix adders are
+# kit cells anyway (KC_ASAP7_CELLS below).
+export ADDER_MAP_FILE         =
+
 # Synthesis maps to the slow (WC) libraries; repair and timing see both corners ('signoff help
 # closing', asap7 and "Every kit"): slow = the kit's WC NLDM libraries, fast = its BC ones.
 export CORNER                 = WC

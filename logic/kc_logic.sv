@@ -31,8 +31,8 @@
 // Modulator select (CTRL bit 6, sq; quasi-static like every CTRL bit): sq = 0 (reset), the MASH 1-1
 // (kc_mash11), bit-identical to the logic before the segmented quantizer; sq = 1, the segmented quantizer
 // (kc_segq), whose y, NINT and E/2 take the MASH's places into m_q and the requantizer (the block
-// "divider domain: modulator path" below). The mode not in use is held in reset and its clock is gated off
-// (kc_icg: the quantizer's clock runs only with sq = 1, the MASH's only with sq = 0; kc_segq.sv, "Power").
+// "divider domain: modulator path" below). The mode not in use is held in reset; the quantizer's clock is
+// gated off in the MASH mode (kc_icg, en = sq; kc_segq.sv, "Power"), the MASH's is not (the block below).
 // With sq = 1, R11 is modulated edge 0 (the quantizer's pipeline, kc_segq.sv), R0..R10 carry m = NINT, d = 0.
 // Word change while running (kc_regs commits {NINT, staged FRAC} on a NINT write): a toggle handshake
 // cfg_clk -> divo (the divider domain's word register wword, which the MASH and m read) -> ref (the
@@ -191,23 +191,21 @@ module kc_logic (
 
     // ---------------- divider domain: modulator path ----------------
     // The MASH 1-1 (sq = 0) or the segmented quantizer (sq = 1). The one not in use is held in reset
-    // (its outputs all 0) and its clock is gated off (the issue "A clock an SoC can plug in": power), so
-    // neither toggles, nor takes a clock edge, in the other's mode. Each gate is kc_icg with en = the mode
-    // bit (CTRL's sq, a cfg_clk flop written only while EN = 0, with the divider domain in reset). Exact:
-    // in its own mode a block's clock takes every fall, as ungated; in the other mode its outputs are not
-    // selected. The flops without a reset (the MASH's a1n and c1n, the quantizer's word flops) load the word
-    // at every fall in reset; with the clock gated in the other mode they keep a stale word, and they load the
-    // word in effect again at the reset synchroniser's falls after EN rises (the release takes two falls, the
-    // gate is open from the first: en is latched while divo is low), before the block leaves reset: the
-    // same values as ungated from the release on. In the flow each gate is the kit's ICGx1 and CTS does not
-    // balance the gated trees' latency against divo's ungated tree (flow/config.mk CTS_ARGS
-    // -no_insertion_delay; failure note "The segmented quantizer's clock gate delayed divo's tree by 92 ps").
-    logic gclk_mash, gclk_sq;
-    kc_icg u_mash_cg (
-        .clk (clk_div),
-        .en  (~sq),
-        .gclk(gclk_mash)
-    );
+    // (its outputs all 0), so neither toggles in the other's mode. The quantizer's clock is gated off in the
+    // MASH mode (the issue "A clock an SoC can plug in": power): kc_icg with en = sq (CTRL's sq, a cfg_clk flop
+    // written only while EN = 0, with the divider domain in reset). Exact: with sq = 1 its clock takes every
+    // fall, as ungated; with sq = 0 its outputs are not selected. Its word flops (no reset) load the word at
+    // every fall in reset; gated in the MASH mode they keep a stale word, and load the word in effect again at
+    // the reset synchroniser's falls after EN rises (the release takes two falls and the gate is open from the
+    // first: en is latched while divo is low), before the quantizer leaves reset: the same values as ungated
+    // from the release on. In the flow the gate is the kit's ICGx1 and CTS does not balance the gated tree's
+    // latency against divo's ungated tree (flow/config.mk CTS_ARGS -no_insertion_delay; failure note "The
+    // segmented quantizer's clock gate delayed divo's tree by 92 ps"): the quantizer's flops take divo about
+    // 0.2 ns after the ungated ones, which its paths into m_q and the requantizer (about 80 ps of slack or more
+    // at the slow corner after CTS) absorb. The MASH is not gated (its 50 flops take divo in the quantizer's
+    // mode too): its path into m_q had 89 ps at the slow corner and a gate's 137 ps of latency made it miss by
+    // 34 ps after CTS (failure note "The MASH's clock gate made m_q miss setup").
+    logic gclk_sq;
     kc_icg u_sq_cg (
         .clk (clk_div),
         .en  (sq),
@@ -218,7 +216,7 @@ module kc_logic (
     logic               e_int;
     logic        [15:0] e_res;
     kc_mash11 u_mash (
-        .clk  (gclk_mash),
+        .clk  (clk_div),
         .rst_n(div_rst_n & ~sq),
         .x_nx (wload ? frac : wword[15:0]),  // wword[15:0]'s next value
         .y_nx (y_nx),
