@@ -1,6 +1,7 @@
 // kc_icg: clock gate for a domain clocked on the FALLING edge (the reference domain's blocks that
 // idle once locked: kc_band, kc_seq, kc_lockdet's lock counter; the issue "A clock for a real clock
-// tree", repair 3: power).
+// tree", repair 3: power; since the issue "A clock an SoC can plug in" also kc_gaincal's three groups, the
+// status snapshot and, on divo, the segmented quantizer in the MASH mode).
 //   gclk = clk & en_l, en_l = en latched while clk is low (an integrated clock gate's own function).
 // The gated flops take gclk's falling edge. gclk rises with clk only when en_l = 1, and en_l holds
 // through the high phase; so gclk falls with clk exactly when en was 1 at clk's rise, that is, after

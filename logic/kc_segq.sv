@@ -96,13 +96,15 @@
 // of at least 8 bits each (128 flops, and a short period each). Reset: the seed SEED (nonzero; a nonzero
 // state never steps to zero).
 //
-// Power: kc_logic holds this block in reset while sq = 0, so in the MASH mode its flops keep their values
-// (their clock pins still take divo's edges). Not clock-gated: a gate (kc_icg, en = sq) made the stock
-// flow's CTS balance the gated tree's latency against divo's ungated tree by delay buffers in front of the
-// ungated one (92 ps for one gate of 403 sinks, 5 buffers for eleven gates of 64 or fewer, whose root net
-// to the gates took three levels of its own), which the outputs launched on divo's fall (m, d, sgn, csel:
-// half a period to the divider's rise) could not spare (failure note "The segmented quantizer's clock gate
-// delayed divo's tree by 92 ps").
+// Power: kc_logic holds this block in reset while sq = 0 and gates its clock off (kc_icg u_sq_cg, en = sq; the
+// issue "A clock an SoC can plug in"), so in the MASH mode its flops neither toggle nor take divo's edges. In the
+// stock flow CTS leaves the gated tree's latency unbalanced (flow/config.mk CTS_ARGS -no_insertion_delay): this
+// block's flops take divo about 0.2 ns after the ungated ones, which its paths into kc_logic's m_q and the
+// requantizer absorb; before, with CTS balancing the latency, a gate here put delay buffers (92 ps) in front of
+// divo's ungated tree, which the outputs launched on divo's fall (m, d, sgn, csel: half a period to the
+// divider's rise) could not spare (failure note "The segmented quantizer's clock gate delayed divo's tree by
+// 92 ps"). The word flops (no reset) keep a stale word while gated and load the word in effect at the reset's
+// falls after EN rises (kc_logic's block "divider domain: modulator path").
 // Reset (asynchronous, active low): states, carries, valid bits, y, the accumulators to 0, the LFSR to
 // SEED. The word flops have no reset: while rst_n = 0 they load the word at every fall (as kc_mash11's
 // a1n), so the first valid sample's word is there when the valid bits rise.

@@ -95,8 +95,9 @@ over the words 12.8..19.2; the divider covers 8..31), a running sum E in (-2, +2
 DAC's 6 bits with its pulse twice as long (the pin w4 = dout[58] = sq: the divider holds the DAC's enable for 4
 VCO periods instead of 2), so the same trim calibrates. The first modulated divider edge comes 4 edges later
 than with the MASH (R11 instead of R3; the quantizer's pipeline of 8 stages). Like every CTRL bit it is written only while
-EN = 0; the mode not selected is held in reset (its flops keep their values; the quantizer's clock is not gated:
-its flops take divo in the MASH mode too, kc_segq.sv "Power" and flow/README.md "Clocks").
+EN = 0; the mode not selected is held in reset (its flops keep their values). In the MASH mode the quantizer's
+clock is gated off (a clock gate with en = sq; the issue "A clock an SoC can plug in"); in the quantizer's mode
+the MASH's 50 flops still take divo (kc_segq.sv "Power", flow/README.md "Clocks").
 
 **CTRL.ls (bit 7), the low-spur configuration.** 0 (reset): the plain tri-state loop, where every row of the
 specification but the segmented quantizer's is measured (static phase error among them). 1: kc_pfd holds its dn

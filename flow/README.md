@@ -14,7 +14,7 @@ folder.
 | pre_final.tcl | the final step's hook: clock buffers renamed without raw brackets, so the SPEF reads back whole |
 | run.sh | the bench: the flow, activity.sh, timing.tcl at each corner, summary.tcl; figures on stdout, the worst paths in the run folder's worst_paths.txt |
 | timing.tcl | one corner in one openroad session: slack, the corner's worst paths, and at the fast corner power (from the activity and vectorless), cells, area, opens |
-| activity.sh | the activity of the routed netlist in a locked run: kcsim's input trace at 16.4 replayed by Icarus into 6_final.v, a VCD (below, "Power") |
+| activity.sh | the activity of the routed netlist in a locked run of one modulator mode (mash or sq): kcsim's input trace at 16.4 replayed by Icarus into 6_final.v, a VCD (below, "Power") |
 | replay_tb.v | the replay's testbench: din at the trace's times, dout checked against the Verilated logic's at every change, the VCD's window |
 | sim_cells.v | behavioural models of the kit's sequential cells for the replay (non-blocking: no race on a zero-delay clock tree) |
 | clkgate_blackbox.v | the flow's OPENROAD_CLKGATE as a black box, for make logic-synth alone |
@@ -45,6 +45,13 @@ since the flow's ABC maps every adder, even one written as a prefix network, int
 script has no delay target; failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple
 adders"), and -D OPENROAD_CLKGATE makes the logic's clock gates (logic/kc_icg.sv, the flow's
 OPENROAD_CLKGATE) the kit's ICGx1.
+
+Since the issue "A clock an SoC can plug in": CTS_ARGS adds -no_insertion_delay to the stock arguments, so that CTS
+does not balance the clock gates' trees against their clocks' ungated trees (below, "Clocks"), and ADDER_MAP_FILE is
+empty: no FAx1 or HAxp5 cells, whose SN output has timing arcs from their own CON output in the kit's liberty, so
+that a hold buffer on a CON net stopped the CTS hold repair (ODB-1200; failure note "The MASH's clock gate made m_q
+miss setup, and the CTS hold repair stopped on ODB-1200"); the adders are ABC's, the divider domain's prefix adders
+kit cells as before.
 
 CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
 SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), pin
@@ -83,13 +90,21 @@ is kept.
   kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
   ICGx1 on ref itself, the gated flops on the falling edge of its output); each gate's enable is timed by
   the cell's clock-gating setup and hold arcs against ref's rise (OpenSTA: "clock gating-check end-point").
-- The segmented quantizer's flops (kc_segq, 403 after synthesis) take divo ungated (held in reset in the MASH
-  mode, their values constant there). A gate (en = CTRL's sq) was tried: the stock CTS balances a gated
-  tree's latency against the ungated tree of the same clock by delay buffers in front of the ungated one,
-  3 (92 ps) for one gate of 403 sinks, 5 for eleven gates of 64 or fewer (whose root net to the gates took
-  three levels of its own), and with CTS's -delay_buffer_derate 0 still 3; the outputs launched on divo's
-  fall, with half a period to the divider's rise, could not spare them (failure note "The segmented
-  quantizer's clock gate delayed divo's tree by 92 ps").
+- Since the issue "A clock an SoC can plug in" more gates, each the kit's ICGx1 on the clock itself, its enable
+  timed by the cell's clock-gating checks: on ref kc_gaincal's three groups (u_cal.u_cg_main, u_cg_dec,
+  u_cg_os) and the status snapshot (u_snap_cg); on divo the segmented quantizer (u_sq_cg, en = CTRL's sq, a
+  cfg_clk flop: covered by the cfg_clk false path), whose clock is off in the MASH mode. The stock CTS would
+  balance a gated tree's latency against the ungated tree of the same clock by delay buffers in front of the
+  ungated one: 3 (92 ps) for the quantizer's gate, 5 for eleven gates of 64 or fewer, and with CTS's
+  -delay_buffer_derate 0 still 3, which the outputs launched on divo's fall, with half a period to the divider's
+  rise, could not spare (failure note "The segmented quantizer's clock gate delayed divo's tree by 92 ps"). So
+  CTS runs with -no_insertion_delay (no latency balancing, flow/config.mk): the gated flops take their clock
+  after the gate and its own tree, at the slow corner after CTS (placement parasitics) the quantizer's about 0.2
+  ns and kc_gaincal's groups about 0.14 ns after their domain's ungated flops; the paths out of them are timed
+  with that skew (the quantizer into m_q and the requantizer kept about +80 ps), the ungated launches into them
+  became hold violations that the stock hold repair fills (491 hold buffers after CTS in a probe flow). The MASH
+  is not gated: its path into m_q lost the gate's 137 ps and missed by 34.8 ps after CTS (failure note "The
+  MASH's clock gate made m_q miss setup, and the CTS hold repair stopped on ODB-1200").
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
@@ -149,9 +164,15 @@ one set of rules, no RC corner). Setup includes recovery and hold includes remov
 At the fast corner, from the routed netlist and its SPEF (report_power), at the clocks in operation:
 divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Two figures:
 
-- **power_mw** (the sign-off row power_logic): under the activity of a locked run. flow/activity.sh runs
-  the model kcsim (build/kcsim, the Verilated logic) on the committed tt fit at word 16.4, calibration on,
-  5% DAC mismatch, 30 us, with KC_DIN_TRACE set (model/logic.h): every input change of the logic and the
+- **power_mw** (the sign-off row power_logic): under the activity of a locked run, the worse of the two
+  modulator modes (since the issue "A clock an SoC can plug in"; figures.tcl worse_power), both printed:
+  **power_logic_mash_mw** (the MASH 1-1, CTRL's reset modes) and **power_logic_sq_mw** (the segmented
+  quantizer as the register map sets its mode: CTRL sq | ls with the calibration, CAL 0x72B9, docs/registers.md
+  "CTRL.ls"), each from its own run and VCD (activity/ and activity_sq/ in the run folder; the quantizer's
+  figure lines activity_sq_*, its coverage activity_sq_coverage_pct, its leakage power_leakage_sq_uw).
+  flow/activity.sh runs the model kcsim (build/kcsim, the Verilated logic) on the committed tt fit at word
+  16.4, calibration on, 5% DAC mismatch, 30 us (the quantizer's mode 34 us: its calibration's windows are
+  longer, cal_done at 20.6 us), with KC_DIN_TRACE set (model/logic.h): every input change of the logic and the
   dout that followed. Icarus replays those inputs into the routed netlist 6_final.v (flow/replay_tb.v;
   the kit's combinational cell models from the platform's verilog/stdcell, flow/sim_cells.v for the
   sequential ones), checks the netlist's dout against the Verilated dout at every change (a mismatch
@@ -159,7 +180,9 @@ divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Two
   netlist's own lock and cal_done are both 1, for 2048 reference periods (8.192 us; one tracking window
   of the calibration). timing.tcl reads that VCD (read_vcd -scope kc_replay_tb/dut) and prints the
   annotation's coverage (report_activity_annotation: activity_pins_annotated of activity_pins,
-  activity_coverage_pct); the clock pins keep the clocks' own activity. The VCD and the trace are build
+  activity_coverage_pct); the clock pins keep the clocks' own activity. The quantizer's VCD is read second,
+  in the same session, and must annotate every pin (else the MASH run's activity would stay on those it does
+  not name): timing.tcl fails otherwise. The VCD and the trace are build
   products of the run (never committed). Why a gate-level replay and not the Verilated logic's own VCD:
   read_vcd annotates pins, and neither an RTL VCD nor the netlist's nets alone name them (failure note
   "a VCD of the netlist's nets annotated 68 pins of 21,510"); the replay annotates every pin. The replay is

@@ -12,7 +12,7 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 |---|---|---|---|
 | kc_logic.sv | kc_logic | all | top: the vectors, the reset synchronisers, the crossings (the word change's handshake and the divider domain's word register among them), the output selection |
 | kc_regs.sv | kc_regs | cfg_clk rising | the register block (docs/registers.md): eight configuration registers written while EN = 0, the enable EN, read data of every register and of the status (a snapshot handshake), the sticky flags lol_f, werr, cerr; while running the word change (FRAC staged, NINT commits, the request toggle); cfg_err |
-| kc_icg.sv | kc_icg | ref falling | clock gate (gclk = clk AND en latched while clk is low; the kit's ICGx1 on the clock itself in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked: 123 flops |
+| kc_icg.sv | kc_icg | ref or divo falling | clock gate (gclk = clk AND en latched while clk is low; the kit's ICGx1 on the clock itself in the stock flow) for kc_band, kc_seq and kc_lockdet's lock counter, idle once locked (123 flops), for three groups of kc_gaincal and the status snapshot (on ref), and for the segmented quantizer in the MASH mode (on divo) |
 | kc_add.sv | kc_add | - | W-bit adder, a Kogge-Stone parallel-prefix carry network (the divider domain's sums, so that they settle in one divo period at the slow corner) |
 | kc_sync.sv | kc_sync | parameter | 2-flop synchroniser, W bits, on the rising or falling edge, asynchronous clear |
 | kc_mash11.sv | kc_mash11 | divo falling | second-order MASH 1-1, y in -1..+2, and E for the edge that uses y (also as its two flops, E = e_int - e_res/65536, for the requantizer) |
@@ -48,10 +48,21 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
   (argued in each module's header; kcsim's figures and series unchanged to the byte with and without
   the gates, at 16.4, 12.8, 19.2, a loss of lock and word changes). In the stock flow each gate is the
   kit's ICGx1 on ref itself, its enable timed by the cell's clock-gating checks against ref's rise
-  (flow/README.md, "Clocks"). kc_gaincal (offset trim and the bias
-  vote) is not gated here, and neither is the segmented quantizer (kc_segq, 411 flops, held in reset in
-  the MASH mode): a gate on divo made the stock flow's CTS delay divo's ungated tree to the gated one's
-  latency, which the outputs launched on divo's fall could not spare (flow/README.md, "Clocks").
+  (flow/README.md, "Clocks").
+  Since the issue "A clock an SoC can plug in" (power): kc_gaincal's flops in three gated groups (kc_gaincal.sv,
+  the block above its flops: main, sub, n, hist, vcnt, sacc, eq, gate, en = the phase's enable or not yet at the
+  values a frozen phase gives them; dec, the 15 decision flops, en = phase P_OFF, U_BIAS, a window's last
+  integration period or run rising; os, os_code, os_sum, bias, en = P_OFF, U_STEP, U_BIAS or os_sum != 0), with
+  sig_prev, run_d and cmp_r on ref itself; the status snapshot (snap, sack_t, lol_n in kc_logic, en = a snapshot
+  due or lol_ev), its synchronisers on ref; and on divo the segmented quantizer (en = sq, CTRL's mode bit, written
+  only while EN = 0), whose clock is off in the MASH mode. No enable reads the comparator's decision (launched at
+  ref's rise, with ls the pin itself). Each enable is a superset of its flops' change conditions, so the next
+  values are those of ungated flops: kcsim's din/dout trace (every input change and the dout after it) is the
+  same to the byte with and without these gates at 16.4 in both modes (30 and 34 us), at a word change in both
+  modes, a loss of lock, the calibration off, the read-back checks, and the 47 cases of the logic bench (their
+  figure lines; run here 2026-12-22). The MASH (50 flops) is not gated: in the stock flow, where CTS does not
+  balance the gated trees' latency (flow/config.mk), a gate on it made its long path into m_q miss setup
+  (failure note "The MASH's clock gate made m_q miss setup, and the CTS hold repair stopped on ODB-1200").
 
 ## Clock-domain crossings
 
@@ -366,9 +377,9 @@ DAC's pulse of 4 VCO periods (w4 = dout[58]; kc_div counts it) doubles its charg
 balances the MASH's cancellation balances this one (the model's calibration lands on the same trim, +-1, at
 every corner and word it ran). csel = (E >= 0) exactly; big (the calibration's signal count) is |E/2| >= 1/8,
 |E| >= 1/4. The mode not selected is held in reset: the MASH's clear is div_rst_n & ~sq, the quantizer's
-div_rst_n & sq, so in the MASH mode the quantizer's 411 flops keep their values (their clock pins still take
-divo: not clock-gated, flow/README.md "Clocks"), and in the SQ mode the MASH's do; the MASH's clock tree is
-as before. m's reset mux takes its select from its own copy of the reset synchroniser (u_div_rsync_m), off
+div_rst_n & sq, so in the MASH mode the quantizer's 411 flops keep their values, their clock gated off (kc_icg,
+en = sq; since the issue "A clock an SoC can plug in"), and in the SQ mode the MASH's keep theirs (the MASH's
+clock is not gated: its tree is as before). m's reset mux takes its select from its own copy of the reset synchroniser (u_div_rsync_m), off
 the domain reset's high-fanout net (m has half a divo period to the pin). The MASH
 mode is the logic as before to the bit (kcsim's series identical at 16.4, 12.8, 19.2). Ranges: m in 10..22
 (NINT - 2..NINT + 3; N = 10 only below 13), E in (-2, +2) VCO periods.
