@@ -55,7 +55,11 @@ export PLACE_DENSITY          = 0.50
 # launched on divo's fall could not spare (failure note "The segmented quantizer's clock gate delayed divo's tree
 # by 92 ps"). The gated flops' clock then arrives later than the ungated ones': the paths between them are timed
 # as they are (setup from a gated launch, hold into a gated capture) and repaired by the stock flow's repairs.
-export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+# Clock buffers: BUFx8 alone and no dummy loads (-dont_use_dummy_load), where CTS chose BUFx24 and BUFx16f and
+# added 72 dummy loads: a probe on the same placement (CTS alone, placement parasitics, the activity of both modes)
+# gave 0.50 / 1.01 mW against 0.61 / 1.17 mW (MASH / quantizer), the worst setup before repair 17 ps lower.
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+                                -buf_list BUFx8_ASAP7_75t_R
 
 # CPU levers (none touches a constraint): no metrics reports (report_checks per stage), no last-gasp
 # repair, no IR-drop analysis at the end (the figures come from flow/timing.tcl).
