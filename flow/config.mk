@@ -55,11 +55,14 @@ export PLACE_DENSITY          = 0.50
 # launched on divo's fall could not spare (failure note "The segmented quantizer's clock gate delayed divo's tree
 # by 92 ps"). The gated flops' clock then arrives later than the ungated ones': the paths between them are timed
 # as they are (setup from a gated launch, hold into a gated capture) and repaired by the stock flow's repairs.
-# Clock buffers: BUFx8 alone and no dummy loads (-dont_use_dummy_load), where CTS chose BUFx24 and BUFx16f and
-# added 72 dummy loads: a probe on the same placement (CTS alone, placement parasitics, the activity of both modes)
-# gave 0.50 / 1.01 mW against 0.61 / 1.17 mW (MASH / quantizer), the worst setup before repair 17 ps lower.
+# Clock buffers: BUFx12f alone and no dummy loads (-dont_use_dummy_load), where CTS chose BUFx24 and BUFx16f and
+# added 72 dummy loads. Probes on one placement (CTS alone, placement parasitics, the slow corner's worst setup
+# before repair; the power at the fast corner from both modes' activity, MASH / quantizer): the stock buffers
+# -90.6 ps, 0.611 / 1.167 mW; no dummy loads -89.2 ps, 0.594 / 1.126; BUFx8 -107.1 ps, 0.501 / 1.011; BUFx12f
+# -69.4 ps, 0.549 / 1.046 mW. A whole flow with BUFx8 ended at slack_slow_ns +0.00395 (0.524 / 1.050 mW), with the
+# stock buffers at +0.02014 (0.631 / 1.200 mW): flow/README.md "Figures".
 export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
-                                -buf_list BUFx8_ASAP7_75t_R
+                                -buf_list BUFx12f_ASAP7_75t_R
 
 # CPU levers (none touches a constraint): no metrics reports (report_checks per stage), no last-gasp
 # repair, no IR-drop analysis at the end (the figures come from flow/timing.tcl).
