@@ -59,8 +59,8 @@ export PLACE_DENSITY          = 0.50
 # added 72 dummy loads. Probes on one placement (CTS alone, placement parasitics, the slow corner's worst setup
 # before repair; the power at the fast corner from both modes' activity, MASH / quantizer): the stock buffers
 # -90.6 ps, 0.611 / 1.167 mW; no dummy loads -89.2 ps, 0.594 / 1.126; BUFx8 -107.1 ps, 0.501 / 1.011; BUFx12f
-# -69.4 ps, 0.549 / 1.046 mW. A whole flow with BUFx8 ended at slack_slow_ns +0.00395 (0.524 / 1.050 mW), with the
-# stock buffers at +0.02014 (0.631 / 1.200 mW): flow/README.md "Figures".
+# -69.4 ps, 0.549 / 1.046 mW. Whole flows (flow/README.md "Figures"): BUFx12f slack_slow_ns +0.02969, 0.572 / 1.082 mW;
+# BUFx8 +0.00395, 0.524 / 1.050 mW; the stock buffers +0.02014, 0.631 / 1.200 mW.
 export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
                                 -buf_list BUFx12f_ASAP7_75t_R
 
