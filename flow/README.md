@@ -14,7 +14,7 @@ folder.
 | pre_final.tcl | the final step's hook: clock buffers renamed without raw brackets, so the SPEF reads back whole |
 | run.sh | the bench: the flow, activity.sh, timing.tcl at each corner, summary.tcl; figures on stdout, the worst paths in the run folder's worst_paths.txt |
 | timing.tcl | one corner in one openroad session: slack, the corner's worst paths, and at the fast corner power (from the activity and vectorless), cells, area, opens |
-| activity.sh | the activity of the routed netlist in a locked run: kcsim's input trace at 16.4 replayed by Icarus into 6_final.v, a VCD (below, "Power") |
+| activity.sh | the activity of the routed netlist in a locked run of one modulator mode (mash or sq): kcsim's input trace at 16.4 replayed by Icarus into 6_final.v, a VCD (below, "Power") |
 | replay_tb.v | the replay's testbench: din at the trace's times, dout checked against the Verilated logic's at every change, the VCD's window |
 | sim_cells.v | behavioural models of the kit's sequential cells for the replay (non-blocking: no race on a zero-delay clock tree) |
 | clkgate_blackbox.v | the flow's OPENROAD_CLKGATE as a black box, for make logic-synth alone |
@@ -45,6 +45,13 @@ since the flow's ABC maps every adder, even one written as a prefix network, int
 script has no delay target; failure note "with divo at 1 GHz the slow corner missed by 0.16 ns on ripple
 adders"), and -D OPENROAD_CLKGATE makes the logic's clock gates (logic/kc_icg.sv, the flow's
 OPENROAD_CLKGATE) the kit's ICGx1.
+
+Since the issue "A clock an SoC can plug in": CTS_ARGS adds -no_insertion_delay to the stock arguments, so that CTS
+does not balance the clock gates' trees against their clocks' ungated trees (below, "Clocks"), and ADDER_MAP_FILE is
+empty: no FAx1 or HAxp5 cells, whose SN output has timing arcs from their own CON output in the kit's liberty, so
+that a hold buffer on a CON net stopped the CTS hold repair (ODB-1200; failure note "The MASH's clock gate made m_q
+miss setup, and the CTS hold repair stopped on ODB-1200"); the adders are ABC's, the divider domain's prefix adders
+kit cells as before.
 
 CPU levers, none of which touches a constraint: SKIP_REPORT_METRICS = 1 (no report_checks at each step),
 SKIP_LAST_GASP = 1, no IR-drop analysis at the end (PWR_NETS_VOLTAGES and GND_NETS_VOLTAGES empty), pin
@@ -83,13 +90,21 @@ is kept.
   kc_band, kc_seq and kc_lockdet's lock counter (123 flops) take it through three clock gates (the kit's
   ICGx1 on ref itself, the gated flops on the falling edge of its output); each gate's enable is timed by
   the cell's clock-gating setup and hold arcs against ref's rise (OpenSTA: "clock gating-check end-point").
-- The segmented quantizer's flops (kc_segq, 403 after synthesis) take divo ungated (held in reset in the MASH
-  mode, their values constant there). A gate (en = CTRL's sq) was tried: the stock CTS balances a gated
-  tree's latency against the ungated tree of the same clock by delay buffers in front of the ungated one,
-  3 (92 ps) for one gate of 403 sinks, 5 for eleven gates of 64 or fewer (whose root net to the gates took
-  three levels of its own), and with CTS's -delay_buffer_derate 0 still 3; the outputs launched on divo's
-  fall, with half a period to the divider's rise, could not spare them (failure note "The segmented
-  quantizer's clock gate delayed divo's tree by 92 ps").
+- Since the issue "A clock an SoC can plug in" more gates, each the kit's ICGx1 on the clock itself, its enable
+  timed by the cell's clock-gating checks: on ref kc_gaincal's three groups (u_cal.u_cg_main, u_cg_dec,
+  u_cg_os) and the status snapshot (u_snap_cg); on divo the segmented quantizer (u_sq_cg, en = CTRL's sq, a
+  cfg_clk flop: covered by the cfg_clk false path), whose clock is off in the MASH mode. The stock CTS would
+  balance a gated tree's latency against the ungated tree of the same clock by delay buffers in front of the
+  ungated one: 3 (92 ps) for the quantizer's gate, 5 for eleven gates of 64 or fewer, and with CTS's
+  -delay_buffer_derate 0 still 3, which the outputs launched on divo's fall, with half a period to the divider's
+  rise, could not spare (failure note "The segmented quantizer's clock gate delayed divo's tree by 92 ps"). So
+  CTS runs with -no_insertion_delay (no latency balancing, flow/config.mk): the gated flops take their clock
+  after the gate and its own tree, at the slow corner after CTS (placement parasitics) the quantizer's about 0.2
+  ns and kc_gaincal's groups about 0.14 ns after their domain's ungated flops; the paths out of them are timed
+  with that skew (the quantizer into m_q and the requantizer kept about +80 ps), the ungated launches into them
+  became hold violations that the stock hold repair fills (491 hold buffers after CTS in a probe flow). The MASH
+  is not gated: its path into m_q lost the gate's 137 ps and missed by 34.8 ps after CTS (failure note "The
+  MASH's clock gate made m_q miss setup, and the CTS hold repair stopped on ODB-1200").
 - **cfg_clk** on din[5], 2000 ps (500 MHz): the SoC's register clock; the specification is silent on its
   rate and this is the project's assumption. Stopped in operation.
 - Uncertainty 10 ps on every clock, setup and hold. Clocks propagated (the built tree) in timing.tcl.
@@ -149,9 +164,15 @@ one set of rules, no RC corner). Setup includes recovery and hold includes remov
 At the fast corner, from the routed netlist and its SPEF (report_power), at the clocks in operation:
 divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Two figures:
 
-- **power_mw** (the sign-off row power_logic): under the activity of a locked run. flow/activity.sh runs
-  the model kcsim (build/kcsim, the Verilated logic) on the committed tt fit at word 16.4, calibration on,
-  5% DAC mismatch, 30 us, with KC_DIN_TRACE set (model/logic.h): every input change of the logic and the
+- **power_mw** (the sign-off row power_logic): under the activity of a locked run, the worse of the two
+  modulator modes (since the issue "A clock an SoC can plug in"; figures.tcl worse_power), both printed:
+  **power_logic_mash_mw** (the MASH 1-1, CTRL's reset modes) and **power_logic_sq_mw** (the segmented
+  quantizer as the register map sets its mode: CTRL sq | ls with the calibration, CAL 0x72B9, docs/registers.md
+  "CTRL.ls"), each from its own run and VCD (activity/ and activity_sq/ in the run folder; the quantizer's
+  figure lines activity_sq_*, its coverage activity_sq_coverage_pct, its leakage power_leakage_sq_uw).
+  flow/activity.sh runs the model kcsim (build/kcsim, the Verilated logic) on the committed tt fit at word
+  16.4, calibration on, 5% DAC mismatch, 30 us (the quantizer's mode 34 us: its calibration's windows are
+  longer, cal_done at 20.6 us), with KC_DIN_TRACE set (model/logic.h): every input change of the logic and the
   dout that followed. Icarus replays those inputs into the routed netlist 6_final.v (flow/replay_tb.v;
   the kit's combinational cell models from the platform's verilog/stdcell, flow/sim_cells.v for the
   sequential ones), checks the netlist's dout against the Verilated dout at every change (a mismatch
@@ -159,7 +180,9 @@ divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Two
   netlist's own lock and cal_done are both 1, for 2048 reference periods (8.192 us; one tracking window
   of the calibration). timing.tcl reads that VCD (read_vcd -scope kc_replay_tb/dut) and prints the
   annotation's coverage (report_activity_annotation: activity_pins_annotated of activity_pins,
-  activity_coverage_pct); the clock pins keep the clocks' own activity. The VCD and the trace are build
+  activity_coverage_pct); the clock pins keep the clocks' own activity. The quantizer's VCD is read second,
+  in the same session, and must annotate every pin (else the MASH run's activity would stay on those it does
+  not name): timing.tcl fails otherwise. The VCD and the trace are build
   products of the run (never committed). Why a gate-level replay and not the Verilated logic's own VCD:
   read_vcd annotates pins, and neither an RTL VCD nor the netlist's nets alone name them (failure note
   "a VCD of the netlist's nets annotated 68 pins of 21,510"); the replay annotates every pin. The replay is
@@ -170,6 +193,48 @@ divo at 250 MHz (4.1 GHz / 16.4), ref at 250 MHz, cfg_clk stopped (deleted). Two
   static inputs (the MASH, the dither's LFSR) get no activity this way, so it under-reads.
 
 ## Figures
+
+The issue "A clock an SoC can plug in" (clock gates on the segmented quantizer, kc_gaincal's three groups and the
+status snapshot; CTS without latency balancing; no full or half adder cells; the power in each modulator mode):
+`FLOW_NUM_CORES=3 make flow` run here, 2026-12-22, on the shared 8-core machine (3 threads), one run folder a run;
+the last column's run wrote flow/worst_paths.txt. Before: CI's run of 2a2245c (the bench flow under the sign-off
+command, 4 threads), its routed layout's power in the quantizer's mode added here (that layout, its SPEF and
+flow/activity.sh's sq replay of it, timed by a session of timing.tcl's power set-up; the replay 31,155 values of dout
+checked, 0 mismatches). The three runs of this issue differ in flow/config.mk's CTS buffers alone.
+
+| figure | before (CI, 2a2245c) | stock CTS buffers (a6ca8a7) | BUFx8, no dummy loads (d6cdf29) | **BUFx12f, no dummy loads (7c8a490)** |
+|---|---|---|---|---|
+| violations (DRC + unrouted) | 0 | 0 | 0 | 0 |
+| slack_slow_ns (min setup, hold), slow corner | +0.02627 | +0.02014 (setup) | +0.00395 (setup) | **+0.02969 (setup)** |
+| setup / hold / recovery / removal, slow | (CI's run) | +0.02014 / +0.04408 / +0.31335 / +0.05783 | +0.00395 / +0.03718 / +0.31151 / +0.03780 | +0.02969 / +0.03927 / +0.30698 / +0.04953 |
+| slack_fast_ns, fast corner | +0.02890 | +0.02864 (hold) | +0.02835 (hold) | **+0.02659 (hold)** |
+| setup / hold / recovery / removal, fast | (CI's run) | +0.22637 / +0.02864 / +0.40612 / +0.03354 | +0.22566 / +0.02835 / +0.40867 / +0.02919 | +0.22982 / +0.02659 / +0.40130 / +0.03433 |
+| power_logic_mash_mw, MASH mode's activity | 1.03839 | 0.63067 | 0.52426 | **0.57154** |
+| power_logic_sq_mw, the quantizer's mode (CTRL sq, ls, CAL 0x72B9) | 1.24613 (added here) | 1.20040 | 1.05040 | **1.08197** |
+| power_mw (the row power_logic: the worse mode) | 1.03839 (the MASH mode alone then) | 1.20040 | 1.05040 | **1.08197** |
+| activity coverage, both modes | 100% | 40,151 of 40,151 pins, both | 40,005 of 40,005, both | 39,911 of 39,911, both |
+| the replays: values of dout checked, mismatches (MASH / quantizer) | 19,394, 0 / 31,155, 0 | 19,394, 0 / 31,155, 0 | 19,394, 0 / 31,155, 0 | 19,394, 0 / 31,155, 0 |
+| cells / cell area | 11,362 / 1,345.06 um2 | 12,131 / 1,451.58 um2 | 12,058 / 1,418.75 um2 | 12,011 / 1,423.27 um2 |
+| the bench's CPU, wall | 28.07 core-minutes, 12.02 min | 33.49 core-minutes, 13.58 min | 35.58 core-minutes, 14.37 min | 41.11 core-minutes, 16.90 min (the machine busier) |
+
+Where the power went (MASH mode, by instance-name group, report_power's per-instance figures summed; before: CI's
+routed layout; after: the CTS database of a probe flow with the stock buffers, placement parasitics, the same
+activity, so the split, not the total, is the figure): the quantizer's flops 0.172 -> 0.000 mW, the clock trees
+0.396 -> 0.21 mW (the quantizer's subtree stopped), kc_gaincal's flops 0.060 -> 0.032 mW, the unnamed
+combinational cells 0.204 -> 0.160 mW; the MASH 0.079, the requantizer 0.043, the divider monitor 0.025, the lock
+detector 0.018, the cycle count's synchroniser 0.014 mW unchanged. In the quantizer's mode the quantizer itself
+takes about 0.28 mW in its flops, 0.15 mW in its gated clock tree and most of the 0.34 mW of unnamed
+combinational cells (its LFSR steps 64 bits a clock, its 16 blocks and pipeline switch every period), and the
+MASH's 50 ungated flops 0.024 mW. The clock buffers: CTS chose BUFx24 and BUFx16f and 72 dummy loads; BUFx12f
+alone took 0.059 mW in the MASH mode and 0.118 mW in the quantizer's off the stock buffers' flow (96 BUFx12f against 21 BUFx24 and 8 BUFx16f), and kept more setup slack than BUFx8.
+
+The worst paths of 7c8a490's layout (flow/worst_paths.txt): slow setup u_regs.nint[4] -> dout[1] (m through the
+reset mux, the FRAC/NINT bound; CI's run: u_div_rsync_m.q -> dout[0], +16.9 ps then), slow hold din[12] ->
+u_regs.ovr[2], fast hold u_gray_sync.q[3] -> u_band.c0[3] (a gated flop, its clock late). 453 hold buffers in the
+final netlist. In the first run of this issue (5e77279, the MASH gated too, the stock buffers) the flow stopped in
+CTS's hold repair (failure note "The MASH's clock gate made m_q miss setup, and the CTS hold repair stopped on
+ODB-1200"); a probe flow to CTS on a6ca8a7 before its run confirmed the fix (setup -3.8 ps after CTS's repair, met
+after routing).
 
 From flow/run.sh (the bench as `make flow` runs it, 2 threads, on the shared 8-core machine) at commit
 eee9caa, the issue "A clock for a real clock tree" (its figure lines, the corners' worst paths and every
@@ -324,8 +389,18 @@ padding) took 34.9 core-minutes.
 - **Three corners.** The sign-off row power_logic (flow.power_mw) names no corners, so a sign-off run, and
   `signoff sim` without --corner, runs this no_corners bench at tt, ss and ff: three full flows in
   parallel. The bench was checked with `signoff sim signoff/kiloclock.toml flow --corner tt -j 2`.
-- **Power** 0.629 mW from the activity is above the stretch row's 0.2 mW (above, "Figures"); kc_gaincal's
-  flops (the offset trim, the bias vote) are not gated, nor the word register (static between changes).
+- **Power** 1.08197 mW (the quantizer's mode; the MASH mode 0.57154 mW) from the activity is above the stretch row's
+  0.2 mW and the issue's 0.35 mW at worst (above, "Figures"). Left: in the quantizer's mode the quantizer itself
+  (its 403 flops, its LFSR stepping 64 bits a clock, its gated tree: about 0.6 mW, the probe's split above); in both modes the ungated
+  trees of divo and ref and the flops that take every edge in operation (the MASH, the requantizer, the divider
+  monitor, the cycle count's synchroniser, kc_lockdet, kc_gaincal's main group while it tracks), and the hold
+  buffers behind the gated trees (about 450: the gated flops take their clock 0.14 to 0.2 ns late). Not gated: the
+  MASH in the quantizer's mode (its gate cost m_q's setup, failure note "The MASH's clock gate made m_q miss setup,
+  and the CTS hold repair stopped on ODB-1200"), the word register (static between changes; its path into the MASH's
+  adder and m_q's sum is as tight), kc_gaincal's main group while it tracks (it runs every period). Not tried:
+  m_q's sum from the MASH taken a stage earlier (so that a gated MASH's path into m_q has the skew to spare), the
+  quantizer's LFSR stepped fewer bits a clock, the hold buffers' count (a skew target for CTS), the power at other
+  words than 16.4.
 - **divo's period**: both corners at 1000 ps since the issue "A clock for a real clock tree"; the slow
   corner's worst setup path is m through the reset mux's select, +25 ps (flow/worst_paths.txt).
 - The asynchronous inputs have a 1000 ps bound instead of the full false path of the logic's table.
