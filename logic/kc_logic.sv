@@ -18,8 +18,10 @@
 //   so that the loop settles with the divider edge 2 (MASH) or 4 (segmented quantizer) VCO periods less the
 //   PFD's reset overlap after the reference edge, and the pump never crosses its up/down kink; kc_divmon's
 //   phase window moves with it)
-// The bits added for the register block (din[26], dout[57:42]), w4 (dout[58]) and ls (dout[59]) sit above the old ones, so
-// every old bit keeps its place. The register map, the enable (register EN, ordered with the writes) and the status
+//   [60] oe (the output enable to the analog macro, kc_analog's port oe after ls, wired to kc_buf's en; a
+//   reference-domain flop on ref's fall, 0 in the domain's reset; the block "the output enable" below)
+// The bits added for the register block (din[26], dout[57:42]), w4 (dout[58]), ls (dout[59]) and oe (dout[60]) sit above
+// the old ones, so every old bit keeps its place. The register map, the enable (register EN, ordered with the writes) and the status
 // read-back through a handshake: docs/registers.md and kc_regs.sv.
 // Clock domains: divider (divo, falling edges: modulator, requantizer, m, divider monitor),
 // reference (ref, falling edges: sequencer, band search, lock detector, calibration; cmp_q sampled
@@ -40,7 +42,7 @@
 // logic/README.md ("The word change while running").
 module kc_logic (
     input  wire [26:0] din,
-    output wire [59:0] dout
+    output wire [60:0] dout
 );
     wire        clk_div   = din[0];
     wire        clk_ref   = din[1];
@@ -58,6 +60,7 @@ module kc_logic (
     logic [28:0] snap;            // status snapshot (reference domain, block below)
     logic [15:0] cfg_rdata;
     logic        en_reg;          // kc_regs' EN
+    logic        oe_off_r, oe_on_r; // kc_regs' EN[1] oe_off, EN[2] oe_on (cfg_clk flops; the output enable below)
     logic [15:0] frac;
     logic [4:0]  nint_c;
     logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en, sq, ls;
@@ -79,6 +82,8 @@ module kc_logic (
         .wdata      (cfg_wdata),
         .rdata      (cfg_rdata),
         .en         (en_reg),
+        .oe_off     (oe_off_r),
+        .oe_on      (oe_on_r),
         .wack       (wack_t),
         .wreq       (wreq_t),
         .sack       (sack_t),
@@ -376,7 +381,7 @@ module kc_logic (
     wire cal_on = cal_en & ~trim_ovr_en & ~manual;
 
     logic [3:0] state;
-    logic       hold, band_run, ld_clr, cal_run, cal_os_run, lock, lol, lol_ev, lock_fail;
+    logic       hold, band_run, ld_clr, cal_run, cal_os_run, lock, lock_d, lol, lol_ev, lock_fail;
     logic       band_done, band_act, ld_lock, ld_loss;
     logic [3:0] band_s;
     logic [1:0] cal_phase;
@@ -406,6 +411,7 @@ module kc_logic (
         .cal_run    (cal_run),
         .cal_os_run (cal_os_run),
         .lock       (lock),
+        .lock_d     (lock_d),
         .lol        (lol),
         .lol_ev     (lol_ev),
         .lock_fail  (lock_fail)
@@ -539,6 +545,56 @@ module kc_logic (
         end
     end
 
-    assign dout = {ls_pin, sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
+    // ---------------- the output enable: the pin oe (dout[60]) ----------------
+    // oe gates the clock output (kc_buf's en, which synchronises it to the ring's own clock in transistors, so
+    // the pin may change at any time and the output still starts and stops without a runt). The mode is
+    // register EN's two bits (kc_regs, cfg_clk flops, written at any time): oe_off = 1, the output off (wins);
+    // oe_on = 1, the output on while the reference domain runs, locked or not (the transistor loop bench's
+    // setting, EN = 0x0005, so that its figures stay as they were); both 0 (reset), auto: oe = the sequencer's
+    // lock flag in the same period (oe_q takes lock's own next value, kc_seq's lock_d, at the same fall as
+    // lock). So in auto the clock is off from the enable until lock, and off again at a loss of lock, during a
+    // word change's relock (SETTLE, SEARCH, CLOSE) and in FAIL; in MANUAL oe follows the lock detector's flag as
+    // kc_seq gives it. Why the clock stops during a word change: the sequencer goes back to SETTLE and runs
+    // the band search, which steps the ring through other bands at other frequencies (up to the band table's
+    // ends, beyond 3.2..4.8 GHz) and leaves the loop open while it counts; a clock passed on then would not be
+    // the word's frequency, so it is held off until the new word has locked.
+    // oe_q is cleared with the reference domain (ref_rst_n: rst_n, pll_en, EN = 0, cfg_err), asynchronously:
+    // a disable stops the output at once, wherever ref is.
+    // The crossing (cfg_clk -> ref): the pair {oe_on, oe_off} through a 2-flop synchroniser per bit on ref's
+    // fall (u_oe_sync), reset by rst_n alone (u_refp_rsync, like the status side), so that the mode has crossed
+    // while the domain is held in reset and oe_on gives 1 from the first fall after its release. Both bits
+    // change at one cfg_clk edge, but each bit's synchroniser may resolve a change that races ref's fall one
+    // period later than the other: the synchronised pair can then be for one period a code that was never
+    // written (11 -> 00 passing 10: the clock on for a period while unlocked). So a pair is taken (oem_q) only
+    // when two successive synchronised samples agree (oem_s == oem_d): a mixed pair lasts one sample, since
+    // each bit's output changes once per write, at the sample after the write or the one after that; two
+    // equal successive samples are a pair that EN held, provided the bits are not rewritten at two ref falls in
+    // a row (writes to EN's oe bits at least two ref periods, 8 ns, apart: docs/registers.md). The pin's mode
+    // is the pair being taken at this fall (oem_nx), so a write reaches the pin at the fourth ref fall after
+    // its cfg_clk edge (the fifth when the edge races a fall). oe_q's inputs are all reference-domain flops (kc_seq's, kc_lockdet's, oem_*).
+    logic [1:0] oem_s, oem_d, oem_q, oem_nx;  // {oe_on, oe_off}: synchronised, the sample before, taken
+    logic       oe_q;
+    kc_sync #(.W(2), .FALL(1'b1)) u_oe_sync (
+        .clk  (clk_ref),
+        .rst_n(refp_rst_n),
+        .d    ({oe_on_r, oe_off_r}),
+        .q    (oem_s)
+    );
+    assign oem_nx = (oem_s == oem_d) ? oem_s : oem_q;
+    always_ff @(negedge clk_ref or negedge refp_rst_n) begin
+        if (!refp_rst_n) begin
+            oem_d <= 2'b00;
+            oem_q <= 2'b00;
+        end else begin
+            oem_d <= oem_s;
+            oem_q <= oem_nx;
+        end
+    end
+    always_ff @(negedge clk_ref or negedge ref_rst_n) begin
+        if (!ref_rst_n) oe_q <= 1'b0;
+        else            oe_q <= oem_nx[0] ? 1'b0 : (oem_nx[1] | lock_d);
+    end
+
+    assign dout = {oe_q, ls_pin, sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
                    trim, band, cselb, csel, sgn, d, m};
 endmodule

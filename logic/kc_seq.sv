@@ -38,6 +38,9 @@
 // with the new word: the divider took it before wchg rises).
 // Outputs hold, band_run, ld_clr, cal_run, cal_os_run, lock, lol_ev, lock_fail are flops loaded with the decode of the next state,
 // so they change together with the state, glitch-free.
+// lock_d (combinational): the value lock takes at the next fall, for kc_logic's output enable flop oe (an
+// ungated flop on the same fall), so that oe in auto equals lock in every period. In a gated period (below)
+// lock_d = lock = 1 (st = st_nx = LOCKED), so the gate makes no difference to it.
 module kc_seq (
     input  logic       clk,
     input  logic       rst_n,
@@ -60,6 +63,7 @@ module kc_seq (
     output logic       cal_run,
     output logic       cal_os_run,
     output logic       lock,
+    output logic       lock_d,
     output logic       lol,
     output logic       lol_ev,
     output logic       lock_fail
@@ -146,6 +150,8 @@ module kc_seq (
         .gclk(gclk)
     );
 
+    assign lock_d = (st_nx == S_MANUAL) ? ld_lock : (st_nx == S_LOCKED);
+
     always_ff @(negedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             st       <= S_IDLE;
@@ -172,7 +178,7 @@ module kc_seq (
             ld_clr   <= !((st_nx == S_MANUAL) || (st_nx == S_CLOSE) || (st_nx == S_LOCKED));
             cal_run  <= (st_nx == S_LOCKED) && cal_on;
             cal_os_run <= ((st_nx == S_CLOSE) || (st_nx == S_LOCKED)) && cal_on;
-            lock     <= (st_nx == S_MANUAL) ? ld_lock : (st_nx == S_LOCKED);
+            lock     <= lock_d;
         end
     end
 

@@ -15,7 +15,7 @@
 namespace kc {
 
 namespace {
-// dout is 64-bit wide in the full top (60 bits) and 32-bit in the earlier top (23 bits)
+// dout is 64-bit wide in the full top (61 bits) and 32-bit in the earlier top (23 bits)
 using DoutT = std::remove_reference_t<decltype(std::declval<Vkc_logic>().dout)>;
 constexpr bool kNewTop = sizeof(DoutT) == 8;
 
@@ -131,6 +131,7 @@ void Logic::eval() {
         out_.rdata = bits(o, 42, 16);
         out_.w4 = bits(o, 58, 1);
         out_.ls = bits(o, 59, 1);
+        out_.oe = bits(o, 60, 1);
     } else {
         int os = (regs_[3] >> 9) & 0x3F;  // os_ovr, signed 6-bit
         if (os & 0x20) os -= 64;

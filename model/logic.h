@@ -2,7 +2,7 @@
 //
 // The model drives the SAME logic as the transistor loop (logic/*.sv through Verilator). Two tops are
 // handled, told apart by the width of dout at compile time:
-//   the full top:    din[26:0], dout[58:0] (registers, sequencer, band search, lock, calibration)
+//   the full top:    din[26:0], dout[60:0] (registers, sequencer, band search, lock, calibration)
 //   the earlier top:    din[33:0], dout[22:0] (modulator only; presets on pins, rst_n): only manual runs
 //                       (step mode) work with it; the wrapper maps pll_en to rst_n and the registers'
 //                       band/trim/nint/frac/cancel_en to the preset pins.
@@ -14,6 +14,7 @@
 //        [37] lol [41:38] state [57:42] cfg_rdata (the register map: docs/registers.md)
 //        [58] w4 (CTRL's sq: the segmented quantizer; the DAC's en 4 VCO periods instead of 2)
 //        [59] ls (CTRL's ls: the low-spur configuration; kc_pfd's dn stretched to the DAC's en)
+//        [60] oe (the output enable to kc_buf: register EN's oe_off/oe_on, or in auto the sequencer's lock)
 #pragma once
 #include <cstdint>
 #include <memory>
@@ -32,6 +33,7 @@ struct LogicOut {
     int rdata = 0;  // the register block's read data (full top)
     bool w4 = false;  // dout[58]: the DAC's pulse of 4 VCO periods (the segmented quantizer's mode, CTRL bit 6)
     bool ls = false;  // dout[59]: the low-spur configuration (CTRL bit 7): the pump's dn on while the DAC's en is
+    bool oe = false;  // dout[60]: the output enable (0 in the earlier top, which has none; and in a top of 60 bits)
 };
 
 class Logic {

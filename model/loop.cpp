@@ -253,6 +253,7 @@ void Sim::on_event(int e) {
             s_.os.push_back(o.oss ? o.os : -o.os);
             s_.state.push_back(o.state);
             s_.lock.push_back(o.lock);
+            s_.oe.push_back(o.oe);
             s_.cal_done.push_back(o.cal_done);
             s_.eq.push_back(o.eq);
             s_.hold.push_back(o.hold);
@@ -755,6 +756,15 @@ void Sim::bench_figures(Figures& f) const {
         if (kc < 0 && s_.state[k] == 4) kc = static_cast<long>(k);  // CLOSE: the lock detector's clear released
         if (s_.lock[k]) { kl = static_cast<long>(k); break; }
     }
+    // the output enable (dout[60]): its first rise after pll_en by lock_us's rule, its falls, and the periods
+    // where it differs from lock (in auto, EN's oe bits 0, oe is the sequencer's lock of the same period)
+    for (size_t k = 0; k < n && k < s_.oe.size(); ++k) {
+        if (s_.t_ref[k] < t_en_) continue;
+        if (s_.oe[k] && f.oe_us >= 1e9) f.oe_us = (s_.t_ref[k] - 0.5 * tref - t_en_) * 1e6;
+        if (k > 0 && s_.t_ref[k - 1] >= t_en_ && s_.oe[k - 1] && !s_.oe[k]) ++f.oe_falls;
+        if (s_.oe[k] != s_.lock[k]) ++f.oe_lock_diff;
+    }
+    f.oe = logic_.out().oe;
     if (kl >= 0) {
         f.lock_us = (s_.t_ref[static_cast<size_t>(kl)] - 0.5 * tref - t_en_) * 1e6;
         // The lock detector's pipeline (kc_logic, kc_lockdet, kc_seq): the count it judges at falling edge j is
@@ -904,6 +914,10 @@ void print_figures(const Figures& f, bool step, FILE* out) {
         p("fout_ghz", f.fout_ghz);
         p("fout_err_ppm", f.fout_err_ppm);
         p("lock_us", f.lock_us);
+        p("oe_us", f.oe_us);
+        p("oe_falls", f.oe_falls);
+        p("oe_lock_diff", f.oe_lock_diff);
+        p("oe", f.oe);
         p("lock_run", f.lock_run);
         p("rq_bias_lsb", f.rq_bias_lsb);
         p("rq_err_max_lsb", f.rq_err_max_lsb);

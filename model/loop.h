@@ -90,6 +90,7 @@ struct Series {
     std::vector<double> g;       // the DAC's gain ratio g at that trim and vc (model/README.md)
     std::vector<int> band, trim, os, state;  // os signed (oss ? + : -)
     std::vector<char> lock, cal_done, eq, hold;
+    std::vector<char> oe;        // the logic's output enable (dout[60]) after the last fall
     size_t size() const { return t_ref.size(); }
 };
 
@@ -121,6 +122,10 @@ struct Figures {
     // model/benchfig.h): computed from the model's own ring phase, edges and fit, not the logic's flags
     double fout_ghz = 0, fout_err_ppm = 0;   // the ring's mean frequency over the last quarter; against N fref
     double lock_us = 1e9;                    // pll_en to lock's first rise (1e9: never)
+    double oe_us = 1e9;                      // pll_en to the output enable's first rise (oe, dout[60]; lock_us's rule)
+    int oe_falls = 0;                        // the output enable's falls (1 -> 0) after pll_en, period by period
+    int oe_lock_diff = 0;                    // periods after pll_en with oe != lock (0 in auto, EN's oe bits 0)
+    bool oe = false;                         // oe at the run's end
     int lock_run = 0;                        // good periods in a row (the model's judgement) before lock rose
     double rq_bias_lsb = 0, rq_err_max_lsb = 0;  // requantizer: mean and max |code - 63 E| while locked
     long rq_edges = 0;

@@ -1,7 +1,7 @@
 // Drive and read kc_logic's two vectors (kiloclock-fracn logic bench), and an event-driven plant
 // around it for the sequencer, band search, lock detector and calibration checks.
 //
-// Dut: the bit map of logic/README.md (din[26:0], dout[59:0]), register writes and reads through
+// Dut: the bit map of logic/README.md (din[26:0], dout[60:0]), register writes and reads through
 // cfg_clk, the enable (register EN), the power-on reset (the first evaluation with rst_n = 0, then
 // rst_n = 1), idle cfg_clk cycles.
 //
@@ -49,7 +49,7 @@ constexpr int I_ADDR = 7, I_WDATA = 10, I_ADDR3 = 26;
 // register addresses (docs/registers.md)
 constexpr int R_FRAC = 0, R_NINT = 1, R_CTRL = 2, R_OVR = 3, R_SEQ = 4, R_LD = 5, R_CAL = 6, R_SEQ2 = 7, R_EN = 8,
               R_STAT = 9, R_LOOP = 10, R_FSTG = 11, R_ID = 12;
-constexpr uint32_t ID_VALUE = 0x4B1A;  // ID (12): the block's code 0x4B, the register map's version 0x1A
+constexpr uint32_t ID_VALUE = 0x4B1B;  // ID (12): the block's code 0x4B, the register map's version 0x1B
 // STAT bits
 constexpr uint32_t S_LOLF = 1, S_WERR = 2, S_CERR = 4, S_LOCKFAIL = 8, S_CALFAIL = 16, S_CALDONE = 32, S_LOCK = 64,
                    S_LOL = 128, S_CFGERR = 256, S_BUSY = 512, S_RUN = 1024;
@@ -80,6 +80,7 @@ struct Out {
     int rdata() const { return f(42, 16); }
     int w4() const { return f(58, 1); }  // CTRL's sq: the DAC's pulse of 4 VCO periods
     int ls() const { return f(59, 1); }  // CTRL's ls: the low-spur configuration
+    int oe() const { return f(60, 1); }  // the output enable (EN's oe_off/oe_on; in auto the sequencer's lock)
 };
 
 class Dut {

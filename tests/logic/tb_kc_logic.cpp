@@ -2161,6 +2161,348 @@ void test_bias_vote_exact(VerilatedContext* ctx) {
     }
 }
 
+// ---------------- The output enable (the issue "A clock an SoC can plug in"): the pin oe = dout[60] ----------------
+// kc_logic's oe: a reference-domain flop, 0 in the domain's reset; in auto (EN's oe_off = oe_on = 0) the sequencer's
+// lock of the same period; EN's oe_off = 1 forces 0, oe_on = 1 (oe_off = 0) gives 1 while the domain runs. Each check
+// below runs against the plant and looks at the pin after every falling edge of ref (the only edge it changes on, but
+// for the domain's asynchronous reset, checked right after the write or the pin that causes it).
+constexpr uint32_t EN_ON = 1, EN_OEOFF = 2, EN_OEON = 4;
+
+// Tracks oe against lock at every fall: the falls with oe != lock, oe's first rise, lock's first rise, oe's falls.
+struct OeTrack {
+    int64_t diff = 0, f_oe = -1, f_lock = -1, oe_falls = 0, lock_falls = 0, f_oe_fall = -1, f_lock_fall = -1;
+    int last_oe = 0, last_lock = 0;
+    void fall(const Plant& q) {
+        Out o = q.u.out();
+        if (o.oe() != o.lock()) ++diff;
+        if (o.oe() && f_oe < 0) f_oe = q.n_ref_fall;
+        if (o.lock() && f_lock < 0) f_lock = q.n_ref_fall;
+        if (last_oe && !o.oe()) { ++oe_falls; if (f_oe_fall < 0) f_oe_fall = q.n_ref_fall; }
+        if (last_lock && !o.lock()) { ++lock_falls; if (f_lock_fall < 0) f_lock_fall = q.n_ref_fall; }
+        last_oe = o.oe();
+        last_lock = o.lock();
+    }
+};
+
+void cold_config(Plant& p, uint32_t en_word) {
+    p.u.write(R_NINT, (uint32_t)p.nint);
+    p.u.write(R_FRAC, p.frac);
+    p.u.write(R_CTRL, C_CANCEL | C_CAL);
+    p.u.write(R_EN, en_word);  // EN last (the configuration closed), then pll_en (Plant::pll_en writes no second EN)
+}
+
+// Auto, cold start, then a loss of lock: oe is 0 from the enable until lock, rises at the same fall as lock (0 ref
+// periods after it; the issue allows a stated number, here 0), equals lock at every fall, falls at the same fall as
+// lock at the loss and comes back with the relock.
+void test_oe_auto_cold_and_loss(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    if (b.out().oe()) err.push_back("oe = 1 after power-on");
+    cold_config(p, EN_ON);
+    if (b.out().oe()) err.push_back("oe = 1 after EN = 1 with pll_en low");
+    p.pll_en(1);
+    const int64_t f0 = p.n_ref_fall;
+    OeTrack tr;
+    int oe_before_lock = 0;
+    p.on_ref_fall = [&](Plant& q) {
+        tr.fall(q);
+        if (tr.f_lock < 0 && q.u.out().oe()) oe_before_lock++;
+    };
+    p.run_until(12e6);
+    const int64_t f_oe_up = tr.f_oe, f_lock_up = tr.f_lock;
+    if (tr.f_lock < 0) err.push_back("no lock in 12 us");
+    if (oe_before_lock) err.push_back("oe = 1 at " + std::to_string(oe_before_lock) + " falls before lock");
+    if (tr.f_oe != tr.f_lock) err.push_back("oe rose at fall " + std::to_string(tr.f_oe - f0) + ", lock at " + std::to_string(tr.f_lock - f0) +
+                                            " (0 periods apart stated)");
+    if (!b.out().oe()) err.push_back("oe = 0 at 12 us while locked");
+    // the loss: a 1% frequency error until the sequencer is back in SETTLE
+    p.ferr = 0.01;
+    int s_seen2 = 0;
+    p.on_ref_fall = [&](Plant& q) {
+        tr.fall(q);
+        if (q.u.out().state() == 2 && !s_seen2) { s_seen2 = 1; q.ferr = 0; }
+    };
+    p.run_until(p.t + 15e6);
+    if (!s_seen2) err.push_back("no loss of lock (the sequencer never went back to SETTLE)");
+    if (tr.lock_falls != 1 || tr.oe_falls != 1) err.push_back("lock fell " + std::to_string(tr.lock_falls) + " times, oe " +
+                                                              std::to_string(tr.oe_falls) + " times (1 each expected)");
+    if (tr.f_oe_fall != tr.f_lock_fall) err.push_back("oe fell at fall " + std::to_string(tr.f_oe_fall) + ", lock at " + std::to_string(tr.f_lock_fall));
+    if (tr.diff) err.push_back("oe != lock at " + std::to_string(tr.diff) + " falls");
+    if (!b.out().oe() || !b.out().lock()) err.push_back("no oe after the relock");
+    char info[200];
+    snprintf(info, sizeof info, "lock and oe rose at ref fall %lld and %lld after pll_en; loss: both fell at fall %lld; oe != lock at %lld falls",
+             (long long)(f_lock_up - f0), (long long)(f_oe_up - f0), (long long)tr.f_lock_fall, (long long)tr.diff);
+    report("oe-auto-cold-start-and-loss", err, info);
+}
+
+// Auto, a word change while locked (16.0 -> 18.2): oe falls with lock when the sequencer goes back to SETTLE
+// (within 8 ref periods of the NINT write), stays 0 through the band search (the ring at other bands' frequencies)
+// and comes back with the relock; oe = lock at every fall.
+void test_oe_word_change(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    p.nint = 16; p.frac = 0;
+    cold_config(p, EN_ON);
+    p.pll_en(1);
+    OeTrack tr;
+    p.on_ref_fall = [&](Plant& q) { tr.fall(q); };
+    p.run_until(12e6);
+    if (!b.out().oe() || !b.out().lock()) err.push_back("not locked with oe before the change");
+    b.cfg_idle(2);
+    p.track_word = true;
+    b.write(R_FRAC, 13107);
+    b.write(R_NINT, 18);
+    const int64_t fw = p.n_ref_fall;
+    int oe_in_search = 0;
+    p.on_ref_fall = [&](Plant& q) {
+        q.u.cfg_idle();
+        tr.fall(q);
+        const int s = q.u.out().state();
+        if ((s == 2 || s == 3 || s == 4) && q.u.out().oe()) oe_in_search++;
+    };
+    p.run_until(p.t + 20e6);
+    if (tr.oe_falls != 1) err.push_back("oe fell " + std::to_string(tr.oe_falls) + " times at the change (1 expected)");
+    else if (tr.f_oe_fall - fw > 8) err.push_back("oe fell " + std::to_string(tr.f_oe_fall - fw) + " periods after the write (more than 8)");
+    if (oe_in_search) err.push_back("oe = 1 at " + std::to_string(oe_in_search) + " falls in SETTLE, SEARCH or CLOSE");
+    if (tr.diff) err.push_back("oe != lock at " + std::to_string(tr.diff) + " falls");
+    if (!b.out().oe() || !b.out().lock()) err.push_back("no oe after the relock at 18.2");
+    if (p.nint != 18) err.push_back("the word did not change");
+    report("oe-auto-word-change", err, "oe fell " + std::to_string(tr.f_oe_fall - fw) + " ref periods after the NINT write, back with the relock");
+}
+
+// Disable and its siblings: with oe = 1 (locked, auto; and forced on), EN = 0, pll_en = 0 and rst_n = 0 each put oe to
+// 0 at once (the domain's asynchronous reset: no ref edge between the write or the pin and the check).
+void test_oe_disable(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    const char* how[] = {"EN=0", "pll_en=0", "rst_n=0"};
+    for (int forced = 0; forced < 2; ++forced)
+        for (int k = 0; k < 3; ++k) {
+            Dut b(ctx);
+            Plant p(b);
+            p.fband_ghz = table(2.9, 1.06);
+            cold_config(p, forced ? (EN_ON | EN_OEON) : EN_ON);
+            p.pll_en(1);
+            p.run_until(12e6);
+            const std::string w = std::string(how[k]) + (forced ? " (oe_on)" : " (auto)");
+            if (!b.out().oe()) { err.push_back(w + ": oe = 0 before the disable"); continue; }
+            if (k == 0) b.write(R_EN, forced ? EN_OEON : 0);
+            else if (k == 1) b.set(I_PLLEN, 0);
+            else b.set(I_RSTN, 0);
+            if (b.out().oe()) err.push_back(w + ": oe still 1 right after it");
+            p.on_ref_fall = [&](Plant& q) { if (q.u.out().oe()) err.push_back(w + ": oe = 1 at a fall after it"); };
+            p.run_periods(50);
+            p.on_ref_fall = nullptr;
+        }
+    report("oe-disable-clears-at-once", err, "EN = 0, pll_en = 0 and rst_n = 0, in auto and with oe_on: oe 0 before any ref edge, for 50 periods");
+}
+
+// Forced off while locked: EN = 0x0003 puts oe to 0 within 5 ref falls (the synchroniser, the agreement of two
+// samples: the fourth fall, the fifth when the write races one) while lock stays 1; EN = 0x0001 (auto) gives it back
+// within 5; EN = 0x0007 (both) is off again (oe_off wins). EN's read-back follows each write.
+void test_oe_forced_off(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    cold_config(p, EN_ON);
+    p.pll_en(1);
+    p.run_until(12e6);
+    if (!b.out().oe() || !b.out().lock()) err.push_back("not locked with oe");
+    struct St { uint32_t en; int want; } st[] = {{EN_ON | EN_OEOFF, 0}, {EN_ON, 1}, {EN_ON | EN_OEOFF | EN_OEON, 0}, {EN_ON | EN_OEON, 1}};
+    std::string info;
+    for (const St& s : st) {
+        b.write(R_EN, s.en);
+        if ((uint32_t)b.read(R_EN) != s.en) err.push_back("EN reads " + hex(b.read(R_EN)) + " after writing " + hex(s.en));
+        int64_t f_at = -1, falls = 0, lock_lost = 0, wrong_after = 0;
+        p.on_ref_fall = [&](Plant& q) {
+            ++falls;
+            Out o = q.u.out();
+            if (!o.lock()) lock_lost++;
+            if (f_at < 0 && o.oe() == s.want) f_at = falls;
+            else if (f_at >= 0 && o.oe() != s.want) wrong_after++;
+        };
+        p.run_periods(40);
+        p.on_ref_fall = nullptr;
+        if (f_at < 0 || f_at > 5) err.push_back("EN " + hex(s.en) + ": oe = " + std::to_string(s.want) + " at fall " + std::to_string(f_at) + " (within 5)");
+        if (f_at >= 0 && f_at < 4) err.push_back("EN " + hex(s.en) + ": oe moved at fall " + std::to_string(f_at) + ", before the crossing's 4");
+        if (wrong_after) err.push_back("EN " + hex(s.en) + ": oe left " + std::to_string(s.want) + " afterwards");
+        if (lock_lost) err.push_back("EN " + hex(s.en) + ": lock lost");
+        info += hex(s.en) + " -> oe " + std::to_string(s.want) + " at fall " + std::to_string(f_at) + "; ";
+    }
+    report("oe-forced-off-while-locked", err, info);
+}
+
+// Forced on: EN = 0x0005, ref running for 6 periods, then pll_en: oe = 1 from the first fall after the domain leaves
+// reset (the third after pll_en, its synchroniser's two and one; the mode crossed while the domain was in reset), at every fall through SETTLE, SEARCH and CLOSE (before lock); and with a
+// loop that never closes (allow_close = false) through repeated searches for 20 us. Then auto (0x0001) while locked:
+// oe stays 1 (lock = 1). With a bad configuration (cfg_err: lol_bad = 0), oe_on gives 0 (the domain in reset).
+void test_oe_forced_on(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    std::string info;
+    for (int close = 1; close >= 0; --close) {
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        p.allow_close = close;
+        cold_config(p, EN_ON | EN_OEON);
+        p.run_periods(6);  // ref runs before pll_en (rst_n's status-side synchroniser, the mode's crossing)
+        if (b.out().oe()) err.push_back("oe = 1 with pll_en low");
+        p.pll_en(1);
+        int64_t falls = 0, f_first = -1, zero_after = 0, states = 0, f_lock = -1;
+        p.on_ref_fall = [&](Plant& q) {
+            ++falls;
+            Out o = q.u.out();
+            if (o.state() != 0) states |= 1 << o.state();
+            if (o.lock() && f_lock < 0) f_lock = falls;
+            if (o.oe() && f_first < 0) f_first = falls;
+            else if (f_first >= 0 && !o.oe()) zero_after++;
+        };
+        p.run_until(close ? 12e6 : 20e6);
+        p.on_ref_fall = nullptr;
+        const std::string w = close ? "locking" : "never closed";
+        if (f_first != 3) err.push_back(w + ": oe's first 1 at fall " + std::to_string(f_first) + " after pll_en, not 3");
+        if (zero_after) err.push_back(w + ": oe = 0 at " + std::to_string(zero_after) + " falls after its first 1");
+        if ((states & 0x1C) != 0x1C) err.push_back(w + ": SETTLE, SEARCH and CLOSE not all seen");
+        if (close && f_lock < 0) err.push_back("no lock");
+        if (!close && f_lock >= 0) err.push_back("locked with the loop open");
+        if (close) {
+            b.write(R_EN, EN_ON);
+            p.on_ref_fall = [&](Plant& q) { if (!q.u.out().oe()) zero_after++; };
+            p.run_periods(20);
+            p.on_ref_fall = nullptr;
+            if (zero_after) err.push_back("oe_on -> auto while locked: oe dropped at " + std::to_string(zero_after) + " falls");
+        }
+        info += w + ": oe from fall " + std::to_string(f_first) + (close ? ", lock at fall " + std::to_string(f_lock) : "") + "; ";
+    }
+    {
+        Dut b(ctx);
+        Plant p(b);
+        p.fband_ghz = table(2.9, 1.06);
+        b.write(R_LD, 0x4806);  // lol_bad = 0: cfg_err
+        cold_config(p, EN_ON | EN_OEON);
+        p.pll_en(1);
+        int ones = 0;
+        p.on_ref_fall = [&](Plant& q) { ones += q.u.out().oe(); };
+        p.run_periods(200);
+        if (!b.out().cfg_err()) err.push_back("cfg_err not set by lol_bad = 0");
+        if (ones) err.push_back("oe_on with cfg_err: oe = 1 at " + std::to_string(ones) + " falls");
+    }
+    report("oe-forced-on-before-lock", err, info + "cfg_err: oe 0");
+}
+
+// The crossing: 11 -> 00 while unlocked must never show oe = 1. (a) 0x0007 -> 0x0001 at one cfg_clk edge, the write
+// placed after a ref fall and at 1/4, 1/2, 3/4 of the period; (b) the race's effect on the synchronised pair,
+// reproduced exactly: 10 present at one sampling fall only (EN 0x0005 written after fall k, 0x0001 after fall k+1: the
+// synchronisers' first stage takes 10 at fall k+1 and 00 at fall k+2, as a bit that resolved a period late would
+// give), which a crossing without the agreement filter passes as oe = 1 for one period; (c) the control: 10 held for
+// 3 periods gives oe = 1 (the test can see a 1). The loop never closes (allow_close = false): unlocked throughout.
+void test_oe_crossing_11_00(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    p.fband_ghz = table(2.9, 1.06);
+    p.allow_close = false;
+    cold_config(p, EN_ON | EN_OEOFF | EN_OEON);
+    p.pll_en(1);
+    int ones = 0;
+    p.on_ref_fall = [&](Plant& q) { ones += q.u.out().oe(); };
+    p.run_periods(300);
+    auto step = [&](double frac_of_period) { p.run_until(p.tref_f + 4000.0 * frac_of_period); };  // after the next fall
+    int n_a = 0, n_b = 0;
+    for (double ph : {0.01, 0.25, 0.5, 0.75}) {
+        step(ph);
+        b.write(R_EN, EN_ON | EN_OEOFF | EN_OEON);
+        p.run_periods(10);
+        b.write(R_EN, EN_ON);
+        p.run_periods(10);
+        ++n_a;
+    }
+    if (ones) err.push_back("(a) 11 -> 00 at one edge: oe = 1 at " + std::to_string(ones) + " falls while unlocked");
+    ones = 0;
+    for (int rep = 0; rep < 4; ++rep) {
+        b.write(R_EN, EN_ON | EN_OEOFF | EN_OEON);
+        p.run_periods(10);
+        // right after a fall (the hook's place): 10, then after the next fall 00
+        int k = 0;
+        p.on_ref_fall = [&](Plant& q) {
+            ones += q.u.out().oe();
+            if (k == 0) q.u.write(R_EN, EN_ON | EN_OEON);
+            else if (k == 1) q.u.write(R_EN, EN_ON);
+            ++k;
+        };
+        p.run_periods(2);
+        p.on_ref_fall = [&](Plant& q) { ones += q.u.out().oe(); };
+        p.run_periods(10);
+        ++n_b;
+    }
+    if (ones) err.push_back("(b) 10 for one sample between 11 and 00: oe = 1 at " + std::to_string(ones) + " falls while unlocked");
+    ones = 0;
+    b.write(R_EN, EN_ON | EN_OEOFF | EN_OEON);
+    p.run_periods(10);
+    b.write(R_EN, EN_ON | EN_OEON);
+    p.run_periods(3);
+    b.write(R_EN, EN_ON);
+    p.run_periods(10);
+    p.on_ref_fall = nullptr;
+    if (ones < 1) err.push_back("(c) control: 10 held for 3 periods never gave oe = 1 (the check cannot see a 1)");
+    if (b.out().lock()) err.push_back("locked: the checks need the loop unlocked");
+    report("oe-crossing-11-00-unlocked", err, std::to_string(n_a) + " writes 11 -> 00 and " + std::to_string(n_b) +
+           " single-sample 10s: oe 0 throughout; control 10 for 3 periods: oe 1 at " + std::to_string(ones) + " falls");
+}
+
+// MANUAL (the transistor loop bench's mode), auto: oe = the lock detector's flag as kc_seq gives it, at every fall,
+// through a lock and a loss (a 1% frequency error).
+void test_oe_manual(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    Plant p(b);
+    setup_manual(b, 16, 26214, 1, 8, 16);
+    p.pll_en(1);
+    OeTrack tr;
+    p.on_ref_fall = [&](Plant& q) { tr.fall(q); };
+    p.run_periods(1000);
+    if (!b.out().lock() || !b.out().oe()) err.push_back("no lock with oe in MANUAL");
+    p.ferr = 0.01;
+    p.run_periods(300);
+    p.ferr = 0;
+    p.run_periods(50);
+    if (b.out().oe()) err.push_back("oe still 1 after the loss in MANUAL");
+    if (tr.oe_falls < 1) err.push_back("oe never fell");
+    if (tr.diff) err.push_back("oe != lock at " + std::to_string(tr.diff) + " falls in MANUAL");
+    if (b.out().state() != 1) err.push_back("not MANUAL");
+    report("oe-manual-follows-lock", err, "lock at fall " + std::to_string(tr.f_lock) + ", oe at " + std::to_string(tr.f_oe) +
+           ", oe fell " + std::to_string(tr.oe_falls) + " times");
+}
+
+// EN's read-back with the new bits: reset 0; each of 0x0002, 0x0004, 0x0006, 0x0007 reads back; 0xFFFF reads 0x0007
+// (bits 15:3 read 0); written while running (EN = 1, pll_en = 1): taken with no werr; the ID is 0x4B1B.
+void test_en_oe_readback(VerilatedContext* ctx) {
+    std::vector<std::string> err;
+    Dut b(ctx);
+    if (b.read(R_EN) != 0) err.push_back("EN after reset " + hex(b.read(R_EN)));
+    for (uint32_t v : {0x0002u, 0x0004u, 0x0006u, 0x0007u, 0x0003u, 0x0005u, 0x0000u}) {
+        b.write(R_EN, v);
+        if ((uint32_t)b.read(R_EN) != v) err.push_back("EN written " + hex(v) + " reads " + hex(b.read(R_EN)));
+    }
+    b.write(R_EN, 0xFFFF);
+    if (b.read(R_EN) != 0x0007) err.push_back("EN written 0xFFFF reads " + hex(b.read(R_EN)) + ", not 0x0007");
+    b.write(R_EN, 0);
+    b.write(R_EN, 1);
+    b.set(I_PLLEN, 1);
+    b.cfg_idle(3);
+    for (uint32_t v : {0x0003u, 0x0005u, 0x0007u, 0x0001u}) {
+        b.write(R_EN, v);
+        if ((uint32_t)b.read(R_EN) != v) err.push_back("running: EN written " + hex(v) + " reads " + hex(b.read(R_EN)));
+    }
+    if (b.read(R_STAT) & S_WERR) err.push_back("a write of EN's oe bits while running raised werr");
+    if ((uint32_t)b.read(R_ID) != 0x4B1Bu) err.push_back("ID " + hex(b.read(R_ID)) + ", not 0x4B1B");
+    report("regs-en-oe-readback", err, "EN's bits 0..2 read back (reset 0, 15:3 read 0), written while running; ID 0x4B1B");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -2219,6 +2561,14 @@ int main(int argc, char** argv) {
     test_w1c_same_edge(ctx.get());
     test_reach_gate_ends(ctx.get());
     test_bias_vote_exact(ctx.get());
+    test_en_oe_readback(ctx.get());
+    test_oe_auto_cold_and_loss(ctx.get());
+    test_oe_word_change(ctx.get());
+    test_oe_disable(ctx.get());
+    test_oe_forced_off(ctx.get());
+    test_oe_forced_on(ctx.get());
+    test_oe_crossing_11_00(ctx.get());
+    test_oe_manual(ctx.get());
     printf("%d passed, %d failed\n", g_passed, g_failed);
     return g_failed ? 1 : 0;
 }
