@@ -7,7 +7,7 @@
 //               of the word X, 12.8..19.2, while pll_en = 1: a word change while running; both or neither; not with
 //               --step or --noise; adds word_change_us, word_new, relock_us, relock_lock_us, band_before_change,
 //               band_after_change, word_in_effect_nint, word_in_effect_frac to the figures)
-//               [--readback] [--late-write A=V]... [--write-at-us T:A=V]... (the register block: docs/registers.md;
+//               [--oe auto|on|off] [--readback] [--late-write A=V]... [--write-at-us T:A=V]... (the register block: docs/registers.md;
 //               model/README.md "The register block's checks"; adds rb_bad, st_bad, lol_flag, werr, cerr, lock_fail,
 //               lock_fail_us, rd_* to the figures)
 //   build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
@@ -71,6 +71,9 @@ const char* const kHelp[][2] = {
     {"--word-at-us T", "a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word)"},
     {"--word X", "the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step "
                  "or --noise); adds relock_us and relock_lock_us to the figures"},
+    {"--oe auto|on|off", "register EN's output enable bits written with the enable (cold start): auto (EN = 1, the "
+                         "default: oe = lock), on (EN = 5, oe_on) or off (EN = 3, oe_off); figures oe_us, oe_falls, "
+                         "oe_lock_diff, oe"},
     {"--readback", "the register block's checks: cfg_clk at 50 MHz from pll_en, every register and the status read "
                    "back 100 ns before the end (figures rb_bad, st_bad, lol_flag, werr, cerr, lock_fail, rd_*)"},
     {"--late-write A=V", "a write (address 0..15) on the cfg_clk edge after the enable, one an edge, in order; "
@@ -215,6 +218,13 @@ int main(int argc, char** argv) {
             cfg.regs.emplace_back(static_cast<int>(ad), static_cast<int>(v));
         }
         else if (a == "--readback") cfg.readback = true;
+        else if (a == "--oe") {
+            const std::string m = val();
+            if (m == "auto") cfg.oe_mode = 0;
+            else if (m == "on") cfg.oe_mode = 1;
+            else if (m == "off") cfg.oe_mode = 2;
+            else die("flag --oe: auto, on or off, not '" + m + "'");
+        }
         else if (a == "--late-write" || a == "--write-at-us") {
             std::string w = val();
             double t = 0;

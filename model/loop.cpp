@@ -400,7 +400,9 @@ Result Sim::run() {
         }
         write_setup(2, (cfg_.cancel ? 1 : 0) | (cfg_.cal ? 2 : 0) | (cfg_.sq ? 64 : 0) | (cfg_.ls ? 128 : 0));  // manual = 0, no overrides
         for (auto& w : cfg_.regs) write_setup(w.first, w.second);
-        logic_.cfg_write(8, 1);  // EN = 1: the configuration closed (docs/registers.md); pll_en starts the loop
+        // EN = 1: the configuration closed (docs/registers.md); pll_en starts the loop. With --oe on / off, EN's
+        // oe_on (bit 2) or oe_off (bit 1) in the same write (the output enable pin, dout[60])
+        logic_.cfg_write(8, 1 | (cfg_.oe_mode == 1 ? 4 : 0) | (cfg_.oe_mode == 2 ? 2 : 0));
         for (auto& w : cfg_.late_writes) logic_.cfg_write(w.first, w.second);  // refused (EN = 1)
         sync();
         filt_.set_all(cfg_.v_start);

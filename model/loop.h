@@ -53,6 +53,9 @@ struct RunConfig {
     // written on the cfg_clk edges right after the enable (EN = 1), one an edge, before pll_en rises; writes_at
     // are written at their time (us after pll_en) while running. Either implies readback.
     bool readback = false;
+    // EN's output enable bits written with the enable (kcsim --oe): 0 auto (EN = 1), 1 oe_on (EN = 5), 2 oe_off
+    // (EN = 3); the model's figures oe_us, oe_falls, oe_lock_diff and oe read the pin, nothing else uses it
+    int oe_mode = 0;
     std::vector<std::pair<int, int>> late_writes;
     struct TimedWrite { double t_us; int addr, value; };
     std::vector<TimedWrite> writes_at;

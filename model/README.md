@@ -12,7 +12,7 @@ README section, by their author); this page is the loop.
                 [--lowspur on|off] [--time-us T]
                 [--seed N] [--cmp-offset-mv X] [--cmp-noise-mv X] [--v-start V] [--reg A=V]... [--series F.csv]
                 [--kick-us T --kick-mv X] [--cmp-drift-us T --cmp-drift-mv X] [--word-at-us T --word X]
-                [--readback] [--late-write A=V]... [--write-at-us T:A=V]...
+                [--oe auto|on|off] [--readback] [--late-write A=V]... [--write-at-us T:A=V]...
                 [--noise] [--pn-csv F.csv] [--noise-keys F] [--power-mw X] [--noise-periods N] [--ring-noise-db X]
     build/kcsim --fit F --step --fcw 16.39999 --band B --trim 16 --cycles N [--step-ps 20] [--dva-mv X]
                 [--v0 V] --series out.csv
@@ -60,6 +60,7 @@ each a copy of a committed case with one line changed, its first line saying whi
 | --cmp-drift-mv X | the move of the comparator's offset in mV (a drift of the trimmed offset while running: "The DAC gain calibration", section "The offset trim over temperature") |
 | --word-at-us T | a word change while running: the time after pll_en, in (0, --time-us), of the write (needs --word) |
 | --word X | the new word, 12.8..19.2, written as FRAC then NINT at --word-at-us (needs --word-at-us; not with --step or --noise); adds relock_us and relock_lock_us to the figures |
+| --oe auto\|on\|off | register EN's output enable bits written with the enable, cold start only: auto (EN = 1, the default: oe = lock), on (EN = 5, bit 2 oe_on) or off (EN = 3, bit 1 oe_off); a later change through --write-at-us T:8=V |
 | --readback | the register block's checks (below, "The register block's checks"): cfg_clk at 50 MHz from pll_en, every register and the status read back 100 ns before the end; not with --step or --noise |
 | --late-write A=V | a write (address 0..15) on the cfg_clk edge after the enable, one an edge, in order; repeatable; the block must refuse it; implies --readback |
 | --write-at-us T:A=V | a write (address 0..15) at T us after pll_en, 0 < T < --time-us - 0.2, while running; repeatable; implies --readback |
@@ -249,6 +250,13 @@ against them:
   fits 0.2 ppm at most: the ring's phase at a reference edge is off its ideal by under 2 VCO periods.
 - `lock_us`: pll_en to lock's first rise (lock changes at the reference's falling edge, half a period before
   the rise where the series records it; 1e9: never).
+- The output enable, the logic's pin oe (dout[60], the issue "A clock an SoC can plug in"; docs/registers.md
+  "The output enable"), recorded at each reference rise like lock: `oe_us`, pll_en to oe's first rise by
+  lock_us's rule (1e9: never); `oe_falls`, its falls (1 -> 0) after pll_en; `oe_lock_diff`, the recorded
+  periods after pll_en with oe != lock (0 in auto, where oe is the sequencer's lock of the same period); `oe`,
+  the pin at the run's end. The model reads the pin and nothing else uses it (the model has no output
+  buffer). In auto on tt's committed fit at 16.4 (run here, kcsim of this branch): oe_us = lock_us = 3.255,
+  oe_lock_diff 0; with `--oe on` oe_us = 0.011 (the domain's release), with `--oe off` 1e9.
 - `lock_run`: the good periods in a row, judged by the model, that the lock detector's count covered when
   lock first rose. A reference period (falling edge to falling edge) is good when exactly one divo falling
   edge lies in it and the reference was high at the divo fall before it (the phase window
