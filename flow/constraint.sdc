@@ -100,10 +100,13 @@ set_output_delay -clock clk_div -min 0 $div_outputs
 # dout[41:37]): launched on ref's falling edge, for the ring, the DAC, the loop filter, the comparator
 # and the SoC; they must settle before ref's next rising edge (the PFD's edge) with 200 ps to spare.
 # With CTRL's ls, eq and eqb come from a flop on ref's rising edge (kc_logic eq_r), timed here the same way;
-# ls (dout[59], kc_pfd's dn stretch) is CTRL's ls and not hold, hold's flop on ref's fall.
+# ls (dout[59], kc_pfd's dn stretch) is CTRL's ls and not hold, hold's flop on ref's fall. oe (dout[60], the
+# output enable to kc_buf's en, the issue "A clock an SoC can plug in") is a flop on ref's fall (kc_logic oe_q),
+# timed the same way: kc_buf synchronises it to the ring's own clock, so no edge of ref bounds it in the
+# analog part; the 200 ps before ref's rise only keeps its wire short, like the other outputs'.
 set ref_outputs [get_ports {dout[14] dout[15] dout[16] dout[17] dout[18] dout[19] dout[20] dout[21]
   dout[22] dout[23] dout[24] dout[25] dout[26] dout[27] dout[28] dout[29] dout[30] dout[31] dout[32]
-  dout[33] dout[34] dout[35] dout[37] dout[38] dout[39] dout[40] dout[41] dout[59]}]
+  dout[33] dout[34] dout[35] dout[37] dout[38] dout[39] dout[40] dout[41] dout[59] dout[60]}]
 set_output_delay -clock clk_ref -max 200 $ref_outputs
 set_output_delay -clock clk_ref -min 0 $ref_outputs
 
@@ -180,19 +183,49 @@ set_false_path -hold -from $rst_input -to [get_clocks {clk_div clk_ref}]
 # check (the data is stable from the commit to the acknowledge). Into clk_ref they stay false (they reach it
 # only through cfg_err, quasi-static: a commit keeps it 0). Every other cfg_clk register (all the registers of
 # the domain, found by all_registers, but the FRAC and NINT flops) keeps the false path to both clocks.
+# The output enable's mode (the issue "A clock an SoC can plug in"): register EN's oe_off and oe_on (u_regs.oe_off,
+# u_regs.oe_on), written at any time, cross into the reference domain through the 2-bit 2-flop synchroniser
+# u_oe_sync on ref's fall, whose pair is taken only when two successive samples agree (kc_logic, "the output
+# enable"). The filter's argument needs the two bits to reach the synchroniser's first flops within one ref period
+# of each other (a mixed pair then lasts one sample); so these two flops are not in the false path: a datapath-only
+# maximum delay of one cfg_clk period (2000 ps, half a ref period), latency ignored, bounds each bit's path and so
+# their skew, with no hold check (an asynchronous sample). OpenSTA lets a clock-to-clock false path win over any
+# maximum delay (tried here on two kit flops: -reset_path does not lift it), so the false path into clk_ref is
+# given by startpoints: every cfg_clk register but these two, and the input ports timed against cfg_clk (rst_n,
+# pll_en and the bus: their paths into clk_ref stay false, as with the clock-to-clock form before). The oe flops
+# reach clk_ref only at u_oe_sync's first stage (and cfg_clk itself through the read mux, timed there).
+# Run here before a flow run (the stock flow's synthesis alone, 1_2_yosys.v of this branch, OpenSTA with the slow
+# corner's libraries and ideal clocks, 2026-12-22): every setup and hold endpoint's slack the same to the digit
+# with this file as with the clock-to-clock form, but the two u_oe_sync first-stage D pins (now max_delay, 1844.6 ps
+# of slack, 117 and 118 ps arrival) and dout[60] (new, clk_ref); no hold path from the oe flops.
 set word_regs {}
 set other_cfg_regs {}
+set oe_regs {}
+set ref_false_regs {}
 foreach reg [all_registers -clock cfg_clk -cells] {
-  if { [regexp {^u_regs\.(frac|nint)\\?\[} [get_full_name $reg]] } {
+  set name [get_full_name $reg]
+  if { [regexp {^u_regs\.(frac|nint)\\?\[} $name] } {
     lappend word_regs $reg
+    lappend ref_false_regs $reg
+  } elseif { [regexp {^u_regs\.oe_(off|on)} $name] } {
+    lappend other_cfg_regs $reg
+    lappend oe_regs $reg
   } else {
     lappend other_cfg_regs $reg
+    lappend ref_false_regs $reg
   }
 }
 if { [llength $word_regs] != 21 } {
   error "constraint.sdc: [llength $word_regs] FRAC/NINT register cells found in kc_regs, not 21"
 }
-set_false_path -from [get_clocks cfg_clk] -to [get_clocks clk_ref]
+if { [llength $oe_regs] != 2 } {
+  error "constraint.sdc: [llength $oe_regs] oe_off/oe_on register cells found in kc_regs, not 2"
+}
+set_false_path -from $ref_false_regs -to [get_clocks clk_ref]
+set_false_path -from [get_ports {din[2] din[3] din[6] din[7] din[8] din[9] din[10] din[11] din[12] din[13] din[14]
+  din[15] din[16] din[17] din[18] din[19] din[20] din[21] din[22] din[23] din[24] din[25] din[26]}] -to [get_clocks clk_ref]
+set_max_delay -ignore_clock_latency -from $oe_regs -to [get_clocks clk_ref] $cfg_clk_period
+set_false_path -hold -from $oe_regs -to [get_clocks clk_ref]
 set_false_path -from $other_cfg_regs -to [get_clocks clk_div]
 set_max_delay -ignore_clock_latency -from $word_regs -to [get_clocks clk_div] [expr {1.5 * $clk_div_period}]
 set_false_path -hold -from $word_regs -to [get_clocks clk_div]

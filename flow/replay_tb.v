@@ -15,7 +15,7 @@
 `timescale 1ps/1fs
 module kc_replay_tb;
     reg  [26:0] din;
-    wire [59:0] dout;
+    wire [60:0] dout;  // kc_logic's 61 bits (dout[60] oe since the issue "A clock an SoC can plug in")
     kc_logic dut (.din(din), .dout(dout));
 
     reg [1023:0] trace_path, vcd_path;
@@ -23,7 +23,7 @@ module kc_replay_tb;
     integer fd, r, nvec, nbad, nchk;
     real t, t_first_bad;
     reg [63:0] dv, ov;
-    reg [59:0] want;
+    reg [60:0] want;
     reg started, ended, reset_seen;
     integer nref_lock, nref_win;
     real t_win0, t_win1;
@@ -77,7 +77,7 @@ module kc_replay_tb;
                        started ? "ended" : "began", nvec);
             end
             if (r != 3) $fatal(1, "replay: garbled trace line %0d", nvec + 1);
-            if (dv[63:27] != 0 || ov[63:60] != 0) $fatal(1, "replay: line %0d: din or dout out of range", nvec + 1);
+            if (dv[63:27] != 0 || ov[63:61] != 0) $fatal(1, "replay: line %0d: din or dout out of range", nvec + 1);
             if (t < 0) $fatal(1, "replay: line %0d: negative time", nvec + 1);
             if (t > $realtime) #(t - $realtime);
             else if (nvec > 0) #0.001;
@@ -90,7 +90,7 @@ module kc_replay_tb;
             end
             din = dv[26:0];
             if (din[2] === 1'b0) reset_seen = 1;
-            want = ov[59:0];
+            want = ov[60:0];
             nvec = nvec + 1;
         end
     end

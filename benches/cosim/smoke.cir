@@ -7,20 +7,22 @@
 * (din[25:10]) from PWL sources through the adc_bridge:
 *   write 1 at 1.5 ns: CTRL (addr 2) = 7: cancel_en = 1, cal_en = 1, manual = 1
 *   write 2 at 3.0 ns: OVR (addr 3) = 31541: band_ovr = 5, trim_ovr = 19, os_ovr = -3 (111101)
-*   write 3 at 4.0 ns: EN (addr 8) = 1: the enable, which closes the configuration (docs/registers.md)
+*   write 3 at 4.0 ns: EN (addr 8) = 5: the enable, which closes the configuration (docs/registers.md), with
+*     bit 2 oe_on: the output enable oe (dout[60]) on while the reference domain runs (the loop deck's EN)
 * FRAC and NINT keep their reset values (26214, 16: x = 0.4). pll_en (din[3]) rises at 4.5 ns, in
 * the low phase of divo; cmp_q (din[4]) = 0.
 * The bits that are 1 in a write come from window sources: wA (1.0..2.0 ns, write 1 only),
 * wB (2.5..3.5 ns, write 2 only), wAB (1.0..3.5 ns, writes 1 and 2), wC (3.7..4.3 ns, write 3 only),
 * wABC (1.0..4.3 ns, all three); bits 0 in all are pulled down.
 *   write 1 data 0000000000000111, addr 0010;  write 2 data 0111101100110101, addr 0011;
-*   write 3 data 0000000000000001, addr 1000
+*   write 3 data 0000000000000101, addr 1000
 * Bit order: d_cosim element 0 of the input vector is din[26] (the MSB), the last is din[0];
-* element 0 of the output vector is dout[59], the last is dout[0] (see logic/README.md). dout[59] (ls,
+* element 0 of the output vector is dout[60], the last is dout[0] (see logic/README.md). dout[60] (oe, the
+* output enable) is read at 4.4 ns (before pll_en: 0) and at 80 ns (1: oe_on, the domain running). dout[59] (ls,
 * CTRL's low-spur bit, 0 here), dout[58] (w4, CTRL's sq, 0 here: the MASH 1-1) and dout[57:42] (the register
 * block's read data) go to digital nodes ls, w4, r15..r0 that nothing reads. d_cosim does not check the list's
 * length against the library's ports: a list one short shifts every output by a bit (a run with the 58-element
-* list of the logic before w4 read m = 8, 24 for 16, 17).
+* list of the logic before w4 read m = 8, 24 for 16, 17; docs/failures/dout60-lists-one-short.md).
 * m, d, sgn, csel at each rising edge R0..R19 after pll_en rises are printed as "mK = value" ...,
 * to be compared with the Verilator bench (run.sh); unstable_edges counts edges where m or d
 * differ between 0.5 ns before and 0.9 ns after the edge (must be 0); band, trim, os, oss, state,
@@ -49,18 +51,18 @@ Alo lo pulldown
 * din[26] addr 3 | din[25:10] data 15..0 | din[9:7] addr 2..0 | din[6] we | din[5] cfg_clk |
 * din[4] cmp_q | din[3] pll_en | din[2] rst_n | din[1] ref | din[0] divo
 *      a3  d15 d14 d13 d12 d11 d10 d9  d8  d7 d6 d5  d4  d3 d2   d1  d0
-Alogic [ dwc lo dwb dwb dwb dwb lo dwb dwb lo lo dwb dwb lo dwab dwa dwabc
+Alogic [ dwc lo dwb dwb dwb dwb lo dwb dwb lo lo dwb dwb lo dwabc dwa dwabc
 *      a2 a1   a0   we   cfg_clk cmp_q pll_en rst_n ref divo
 + lo dwab dwb dwe dcck lo dpllen drstn dref dclk ]
-+ [ ls w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++ [ oe ls w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 +   s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
 +   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
 .model kclogic d_cosim simulation="./kc_logic.so" delay=10p
 
 Adac [m0 m1 m2 m3 m4 d0 d1 d2 d3 d4 d5 sgn csel b0 b1 b2 b3 t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 oss
-+ s0 s1 s2 s3 hold eq cerr]
++ s0 s1 s2 s3 hold eq cerr oe]
 + [am0 am1 am2 am3 am4 ad0 ad1 ad2 ad3 ad4 ad5 asgn acsel ab0 ab1 ab2 ab3 at0 at1 at2 at3 at4
-+ ao0 ao1 ao2 ao3 ao4 aoss as0 as1 as2 as3 ahold aeq acerr] dacb
++ ao0 ao1 ao2 ao3 ao4 aoss as0 as1 as2 as3 ahold aeq acerr aoe] dacb
 .model dacb dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=20p t_fall=20p)
 
 * bench-only read-out of the codes as numbers
@@ -113,6 +115,8 @@ meas tran statev find v(sval) at=80n
 meas tran holdv find v(ahold) at=80n
 meas tran eqv find v(aeq) at=80n
 meas tran cerrv find v(acerr) at=80n
+meas tran oev find v(aoe) at=80n
+meas tran oepv find v(aoe) at=4.4n
 let br = floor(bandv + 0.5)
 let tr = floor(trimv + 0.5)
 let orr = floor(osv + 0.5)
@@ -121,6 +125,8 @@ let sr = floor(statev + 0.5)
 let hr = floor(holdv / 0.7 + 0.5)
 let er = floor(eqv / 0.7 + 0.5)
 let cr = floor(cerrv / 0.7 + 0.5)
+let oer = floor(oev / 0.7 + 0.5)
+let oepr = floor(oepv / 0.7 + 0.5)
 echo "band = $&br"
 echo "trim = $&tr"
 echo "os = $&orr"
@@ -129,6 +135,8 @@ echo "state = $&sr"
 echo "hold = $&hr"
 echo "eq = $&er"
 echo "cfg_err = $&cr"
+echo "oe_pre = $&oepr"
+echo "oe = $&oer"
 quit
 .endc
 .end

@@ -173,10 +173,12 @@ deck_setup() {
   # twin of the same deck at tt (by hand, 2026-12-21): 11.7 ns, 3,398 steps, 91 s, and R0..R2 and the start's
   # charge the same to every printed digit as that long twin's (R11 0.12 ps later than its R10 + (R10 - R9)).
   ntwin=3
-  # w4 (the DAC pulse's length, dout[58] = the sq field) and ls (dout[59], the low-spur bit) from the logic when its
-  # output vector has them: 59 bits ([58:0]) w4, 60 bits ([59:0]) ls and w4
-  logic_w4=0 logic_ls=0
-  if grep -Eq 'output +(wire|logic) +\[59:0\] +dout' "$root/logic/kc_logic.sv"; then logic_w4=1 logic_ls=1
+  # w4 (the DAC pulse's length, dout[58] = the sq field), ls (dout[59], the low-spur bit) and oe (dout[60], the
+  # output enable) from the logic when its output vector has them: 59 bits ([58:0]) w4, 60 bits ([59:0]) ls and w4,
+  # 61 bits ([60:0]) oe, ls and w4
+  logic_w4=0 logic_ls=0 logic_oe=0
+  if grep -Eq 'output +(wire|logic) +\[60:0\] +dout' "$root/logic/kc_logic.sv"; then logic_w4=1 logic_ls=1 logic_oe=1
+  elif grep -Eq 'output +(wire|logic) +\[59:0\] +dout' "$root/logic/kc_logic.sv"; then logic_w4=1 logic_ls=1
   elif grep -Eq 'output +(wire|logic) +\[58:0\] +dout' "$root/logic/kc_logic.sv"; then logic_w4=1; fi
   [ "${modulator:-mash}" = mash ] || [ $logic_w4 = 1 ] || fail "the logic has no w4 (dout[58]): no segmented quantizer mode"
   [ "$ls_on" = 0 ] || [ $logic_ls = 1 ] || fail "the logic has no ls (dout[59]): no low-spur configuration"
@@ -347,8 +349,10 @@ state_ic() {
 # and divider start exactly as in the loop.
 #
 # The logic's interface (logic/README.md): din[26:0] = cfg_addr[3] cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk
-# cmp_q pll_en rst_n ref divo, dout[59:0] = ls w4 cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
-# os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (ls, CTRL bit 7, to kc_analog's ls
+# cmp_q pll_en rst_n ref divo, dout[60:0] = oe ls w4 cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
+# os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (oe, the output enable, to the analog
+# node oe_l, for kc_analog's port oe after ls, which the merge of the issue "A clock an SoC can plug in" connects to
+# it; ls, CTRL bit 7, to kc_analog's ls
 # (kc_pfd); w4, the CTRL field sq, to kc_div; a logic of 59 outputs, before the low-spur bit, leaves ls at 0 V from
 # a source, and one of 58, before the segmented quantizer, w4 too; cfg_rdata, the register block's
 # read data, goes to digital nodes rd15..rd0 that nothing reads). rst_n rises at 3 ps (power-on reset: the
@@ -358,7 +362,9 @@ state_ic() {
 # largest step missed a write at ss and left the logic out of manual mode, its hold switches on):
 # FRAC = frac, NINT = nint, CTRL = cancel_en | manual | band, trim and
 # os overrides (61: no calibration; 253 with sq, the segmented quantizer in the low-spur configuration), OVR = band | trim << 4 (os 0), and last EN (address 8) = 1, the enable that
-# closes the configuration (docs/registers.md; ends at 370 ps, before pll_en's rise). So the logic holds
+# closes the configuration (docs/registers.md; ends at 370 ps, before pll_en's rise); with a logic that has oe
+# (dout[60]) EN = 5, the enable with bit 2 oe_on: the output gate on while the loop runs, from the reference
+# domain's release on, locked or not, so that the loop's figures are those of a gate that is on from the start. So the logic holds
 # m = nint, d = 0, csel = 1, band and trim from the overrides, hold = 0, eq = 0 (manual mode) from about 0.35 ns on; pll_en then
 # rises where the old reset rose (300 ps before R0), and R0..R2 carry m = nint, R3 is modulated edge 0.
 # The sources are B sources with steps in time (no PWL corners, which met XSPICE events before:
@@ -389,8 +395,10 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     echo "Aout [$louts] [$outs] lg_out"
   else
     # the register writes: (address, data) in order, cfg_clk high from 30 + 80 i to 50 + 80 i ps; the last is
-    # EN = 1 (address 8)
-    local addr=(0 1 2 3 8) data=("$frac" "$nint" $ctrl $((band | (trim << 4))) 1) i w bits expr
+    # EN (address 8) = 1, or 5 (bit 2 oe_on: the output enable forced on) with a logic that has oe
+    local en_word=1
+    [ $logic_oe = 0 ] || en_word=5
+    local addr=(0 1 2 3 8) data=("$frac" "$nint" $ctrl $((band | (trim << 4))) $en_word) i w bits expr
     win() { echo "(time > $(( 10 + 80 * $1 ))p && time < $(( 70 + 80 * $1 ))p)"; }
     bitsrc() {  # bitsrc NODE VALUES_BIT: a B source high in the windows of the writes whose value has that bit
       expr=""
@@ -415,6 +423,10 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     if [ $logic_w4 = 1 ]; then lo="w4 $lo" la="w4 $la"; else echo "Vw4 w4 0 0"; fi
     # ls = dout[59], element 0 of the 60-bit list (a list one short shifts every bit: benches/cosim/smoke.cir)
     if [ $logic_ls = 1 ]; then lo="ls $lo" la="ls $la"; else echo "Vls ls 0 0"; fi
+    # oe = dout[60], element 0 of the 61-bit list, to the analog node oe_l through the output bridge. kc_analog's
+    # port oe (after ls; kc_buf's en) is connected to oe_l by the lead at the merge of the issue "A clock an SoC can
+    # plug in" (another helper adds that port); until then nothing reads oe_l.
+    if [ $logic_oe = 1 ]; then lo="oe_l $lo" la="oe_l $la"; fi
     louts=$(for n in $lo; do printf 'l_%s ' "$n"; done)
     echo "Alogic [$(for n in $ins; do printf 'l_%s ' "$n"; done)] [$louts] lg_logic"
     echo "Aout [$(for n in $la; do printf 'l_%s ' "$n"; done)] [$la] lg_out"
@@ -812,6 +824,9 @@ deck_loop() {
       ctl="$ctl ls"
     fi
     [ "$ls_on" = 0 ] || [[ " $ctl " == *" ls "* ]] || fail "the low-spur configuration needs kc_analog's port ls"
+    # oe (kc_analog's port after ls, kc_buf's en): the logic's output enable is the node oe_l (logic_block, dout[60],
+    # on from the domain's release with EN = 5); the merge of the issue "A clock an SoC can plug in" connects
+    # kc_analog's oe to oe_l here (this branch does not: kc_analog has no port oe on it)
     echo "xa ${pre}ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
     echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
     echo "Cload out 0 50f"

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # tests/flow/test_replay.sh: tests of the flow's replay testbench (flow/replay_tb.v) on a stub kc_logic
-# (dout = {din[6:0], din, din[25:0]}, 60 bits as kc_logic's, so dout[33] and dout[34], the lock and cal_done the window waits for, are
+# (dout = {din[7:0], din, din[25:0]}, 61 bits as kc_logic's, so dout[33] and dout[34], the lock and cal_done the window waits for, are
 # din[7] and din[8]): a good trace replays with 0 mismatches and a window of the periods asked for; a
 # wrong dout, a garbled line and a trace that ends before the window each fail. Last line
 # "N passed, M failed" (make flow-replay-test).
@@ -11,8 +11,8 @@ mkdir -p "$dir"
 passed=0 failed=0
 ok() { if [ "$2" = 0 ]; then passed=$((passed + 1)); echo "PASS $1"; else failed=$((failed + 1)); echo "FAIL $1"; fi; }
 cat > "$dir/stub.v" <<'V'
-module kc_logic (input [26:0] din, output [59:0] dout);
-    assign dout = {din[6:0], din, din[25:0]};
+module kc_logic (input [26:0] din, output [60:0] dout);
+    assign dout = {din[7:0], din, din[25:0]};
 endmodule
 V
 if ! iverilog -g2005 -o "$dir/tb.vvp" -s kc_replay_tb "$root/flow/replay_tb.v" "$dir/stub.v" > "$dir/iverilog.log" 2>&1; then
@@ -25,7 +25,7 @@ trace() {
   : > "$f"
   emit() {
     n=$((n + 1))
-    local o=$(( ((d & 0x3F) << 53) | (d << 26) | (d & 0x3FFFFFF) ))
+    local o=$(( ((d & 0xFF) << 53) | (d << 26) | (d & 0x3FFFFFF) ))
     [ "$n" = "$bad" ] && o=$((o ^ 1))
     if [ "$n" = "$bad" ] && [ "$garble" = 1 ]; then echo "garbled line" >> "$f"; else printf '%d.000 %x %x\n' "$t" "$d" "$o" >> "$f"; fi
   }
