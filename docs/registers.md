@@ -43,9 +43,10 @@ Reset values as words (what a read returns after rst_n; the fields' reset values
 
 | addr | 0 FRAC | 1 NINT | 2 CTRL | 3 OVR | 4 SEQ | 5 LD | 6 CAL | 7 SEQ2 | 8 EN | 9 STAT | 10 LOOP | 11 FSTG | 12 ID | 13..15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| reset | 0x6666 | 0x0010 | 0x0003 | 0x0108 | 0x8368 | 0x4846 | 0x72B7 | 0x043C | 0x0000 | 0x0000 | 0x0108 | 0x6666 | 0x4B1A | 0x0000 |
+| reset | 0x6666 | 0x0010 | 0x0003 | 0x0108 | 0x8368 | 0x4846 | 0x72B7 | 0x043C | 0x0000 | 0x0000 | 0x0108 | 0x6666 | 0x4B1B | 0x0000 |
 
-(LOOP and STAT are read-only; after rst_n with EN = 0 LOOP shows OVR's band 8, trim 16, offset 0 and STAT all 0.
+(LOOP and STAT are read-only; after rst_n with EN = 0 LOOP shows OVR's band 8, trim 16, offset 0 and STAT all 0;
+EN's three bits, en, oe_off and oe_on, all reset to 0: the output enable in auto.
 tests/logic's regs-readback-reset reads every one of these back, make logic-test, run here.)
 
 | addr | name | bits | field | reset | access |
@@ -72,6 +73,9 @@ tests/logic's regs-readback-reset reads every one of these back, make logic-test
 | | | 6:4 | step0_lg | 3 | |
 | | | 11:8 | tries: attempts without lock before lock_fail (0: no limit) | 4 | |
 | 8 | EN | 0 | the enable | 0 | rw at any time |
+| | | 1 | oe_off: the output enable oe (dout[60]) forced off; wins over oe_on (below, "The output enable") | 0 | rw at any time |
+| | | 2 | oe_on: oe forced on while the loop runs (the reference domain out of reset), locked or not: the transistor loop bench's setting, EN = 0x0005 | 0 | rw at any time |
+| | | 15:3 | read 0, a write ignored | 0 | |
 | 9 | STAT | 0 | lol_f: a loss of lock since the last clear | 0 | read; write one to clear |
 | | | 1 | werr: a write refused | 0 | read; write one to clear |
 | | | 2 | cerr: a word commit refused | 0 | read; write one to clear |
@@ -85,7 +89,7 @@ tests/logic's regs-readback-reset reads every one of these back, make logic-test
 | 10 | LOOP | 3:0 / 8:4 / 14:9 | band / trim / offset code (signed, as OVR's) in use | 8 / 16 / 0 | read |
 | 11 | FSTG | 15:0 | the staged FRAC (the last FRAC write) | 26214 | read |
 | 12 | ID | 15:8 | the block's code, 0x4B ('K') | 0x4B | read |
-| | | 7:0 | the register map's version, 0x1A (CTRL's ls, the issue "A low-spur configuration"; 0x19 was the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x1A | read |
+| | | 7:0 | the register map's version, 0x1B (EN's oe_off and oe_on, the issue "A clock an SoC can plug in"; 0x1A: CTRL's ls, the issue "A low-spur configuration"; 0x19 was the map of the issue "A sign-off that fits its time", the first with ID; before it address 12 read 0) | 0x1B | read |
 | 13..15 | | | reserved | 0 | read 0 |
 
 **CTRL.sq (bit 6), the modulator.** 0 (reset): the MASH 1-1, the logic as it was before the segmented quantizer
@@ -121,6 +125,37 @@ the ff fit of a sign-off run, three runs above 20 us; with 0x72B9 12.26 / 10.15 
 committed fits and 10.15 us on that ff fit, none of them a trim excursion; 2026-12-22). The model bench and the
 spurs bench run the mode so (benches/model/run.sh, model/openloop.h kSqModeCal). Like every CTRL bit, ls is
 written only while EN = 0.
+
+**The output enable (EN bits 1 and 2; the pin oe = dout[60]).** The pin oe gates the clock output: it goes to
+the analog macro's port oe, kc_buf's enable, which synchronises it to the ring's own clock in transistors, so the
+output starts and stops on whole cycles, without a runt, wherever the pin changes. The pin itself is a flop of the
+reference domain on ref's falling edge (kc_logic oe_q), so it never glitches, and it is 0 whenever that domain is
+in reset: from power-up, at rst_n = 0, pll_en = 0, EN = 0 (the disable) and while cfg_err = 1, each of which
+clears it at once (asynchronously). While the domain runs:
+- **auto** (oe_off = oe_on = 0, the reset): oe is the sequencer's lock flag of the same reference period (the
+  flop takes lock's own next value at the same fall; in the logic's bench they rise and fall at the same fall,
+  0 periods apart). So the clock is off from the enable until lock, off again at a loss of lock (the sequencer
+  goes back to SETTLE), at a word change's relock (SETTLE, SEARCH and CLOSE, until the new word locks), and in
+  FAIL; in MANUAL it follows the lock detector's flag as the sequencer gives it. **Why the clock stops during
+  a word change:** the sequencer runs the band search again, which steps the ring through other bands, at
+  frequencies up to the band table's ends (beyond 3.2..4.8 GHz), with the loop open while each band is counted;
+  a clock passed on then would not be the word's, so it is held off until the new word has locked (about 3.2 us,
+  the lock's time above).
+- **oe_on = 1, oe_off = 0**: oe = 1 from the first ref fall after the domain leaves reset, locked or not,
+  through the band search (the transistor loop bench's setting, EN = 0x0005, so that its figures are those of a
+  gate that is on from its start).
+- **oe_off = 1**: oe = 0 (whatever oe_on says, and locked or not).
+
+The two bits are written at any time (with en, in the same write) and cross into the reference domain through a
+2-flop synchroniser a bit (kc_logic u_oe_sync, reset by rst_n alone so that the mode has crossed by the time the
+domain leaves reset, as long as ref runs); a pair is taken only when two successive synchronised samples agree,
+so a write that races a ref fall, which one bit's synchroniser may see a period later than the other's, never
+shows as a code that was not written (11 -> 00 passing 10 would start the clock for a period while unlocked).
+A write reaches the pin at the fourth ref fall after its cfg_clk edge (the fifth when it races a fall: 12 to
+20 ns). The requirement on the driver: **change EN's oe bits no more often than once every two ref periods
+(8 ns)**; two changes at two ref falls in a row can pass a mixed pair. The flow bounds the two bits' paths to the
+synchroniser to one cfg_clk period (flow/constraint.sdc), so that they arrive within half a ref period of each
+other.
 
 Bits not listed read 0 and ignore a write. A field named *_lg is a base-2 logarithm: 2^field reference periods
 (4 ns each). What each tuning field does is in the logic's description ("Registers", and the modules).
@@ -226,14 +261,18 @@ status is steady (state 8 with cal_done, or state 0).
 ## Order of operations
 
 1. **Power-up.** rst_n low, then high (released on a cfg_clk edge, above): every register at its reset value,
-   EN = 0, both domains in reset (state 0). band, trim and os carry the register values (OVR), m = NINT. A
-   driver may check the block first: ID (12) reads 0x4B19 (0 on a block older than this map).
+   EN = 0, both domains in reset (state 0). band, trim and os carry the register values (OVR), m = NINT, the
+   output enable oe = 0. A driver may check the block first: ID (12) reads 0x4B1B (0x4B19 or 0x4B1A on the older
+   maps, 0 on a block older than 0x19).
 2. **Configure.** With EN = 0 write the fields (FRAC and NINT or their reset 16.4, CTRL, OVR, the tuning
    registers). Read them back if wanted; cfg_err (STAT bit 8, and the pin) must be 0.
-3. **Enable.** Write EN = 1, and have pll_en = 1 (before or after; both are needed). The sequencer starts
+3. **Enable.** Write EN = 1 (auto output enable; 0x0005 to have the clock on through the search, 0x0003 to
+   keep it off), and have pll_en = 1 (before or after; both are needed). The sequencer starts
    (state 2 SETTLE, 3 SEARCH, 4 CLOSE, then 5..9 locked). Any configuration write from the next edge on is
    refused and raises werr. Clear werr/cerr/lol_f if the software wants a clean start (write 7 to STAT).
-4. **Run.** Poll STAT: lock (6), cal_done (5); state 8 is calibration tracking, the normal locked state.
+4. **Run.** Poll STAT: lock (6), cal_done (5); state 8 is calibration tracking, the normal locked state. In
+   auto the clock output runs from lock on (the pin oe with lock); EN's oe bits may be changed at any time
+   (EN = 0x0003 stops the clock, 0x0001 gives it back to auto), keeping bit 0 at 1.
 5. **Word change.** FRAC, then NINT, as above; wait for busy = 0 (and lock again) before the next.
 6. **Loss of lock.** The sequencer searches and locks again by itself; lol_f (STAT bit 0) rises and stays
    until cleared: write 1 to STAT bit 0. A loss that comes after the clear raises it again. STAT.lol (bit 7, and
@@ -245,7 +284,7 @@ status is steady (state 8 with cal_done, or state 0).
    change does not restart it. Recover: disable, check or change the configuration, enable again (a new cold
    start; lock_fail falls with the disable). tries = 0 retries for ever (the old behaviour, no flag).
 8. **Disable.** Write EN = 0 (or pull pll_en low; only EN = 0 reopens the configuration). Both domains go
-   to reset at once: state 0, lock, lol, cal_done, cal_fail, lock_fail fall (the status shows it after the
+   to reset at once: state 0, lock, lol, cal_done, cal_fail, lock_fail and the output enable oe fall (the status shows it after the
    handshake, while ref runs). From the next cfg_clk edge the configuration is writable again.
 
 ## The flags
@@ -295,12 +334,16 @@ status follows through a disable as long as ref runs; with ref stopped it holds 
   busy falls at the third cfg_clk edge after the acknowledge, not the second); wreq cleared when the loop stops
   (regs-wreq-cleared-pll_en-0, -EN-0: busy 0 while stopped, a commit at once after the restart taken); a loss at
   the edge of a W1C wins (regs-w1c-loses-to-event: the same run replayed with the W1C at that edge and the next);
-  every refusal's boundary (cfg-err-bounds); ID reads 0x4B19 after reset and after a refused write. Each of these
+  every refusal's boundary (cfg-err-bounds); ID reads its value (0x4B1B since the issue "A clock an SoC can plug
+  in") after reset and after a refused write. The output enable (since that issue): regs-en-oe-readback and
+  the oe-* tests (below, "Runs of this change (the issue "A clock an SoC can plug in")"). Each of these
   tests was shown to fail with its slip planted in a scratch copy of logic/ (the issue's report).
 - The logic bench around the model (benches/logic, make logic-bench): the cases regs-late-write,
   regs-readback, regs-status-calfail, lol-sticky, lol-cleared, lockfail, regs-refused-running (the comments in
   benches/logic/cases.txt give each one's reason and numbers).
-- make cosim-smoke: the d_cosim library with the enable written through cfg_clk (state MANUAL only through it).
+- make cosim-smoke: the d_cosim library with the enable written through cfg_clk (state MANUAL only through it), and
+  EN's oe_on (the pin oe 0 before pll_en, 1 at 80 ns).
+- The logic bench's oe checks (cold-12.8, cold-16.4, cold-19.2, lol-recover, word-16.4-18.2 and the oe-* cases).
 
 ## Runs of this change (the issue "A clock for a real clock tree", repair 4)
 

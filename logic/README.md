@@ -19,7 +19,7 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | kc_segq.sv | kc_segq | divo falling (held in reset while sq = 0) | the segmented quantizer (CTRL bit 6, sq): 16 one-bit blocks on FRAC with the state matrices of the dissertation's Chapter 2, Section IV, a 127-bit LFSR stepped 64 a clock (4 bits a block, none shared), 8 pipeline stages of 2 blocks with the word riding along; y in -2..+3 with its NINT, and E/2 in the MASH's form (E in (-2, +2)) for the requantizer; R11 is modulated edge 0 |
 | kc_requant.sv | kc_requant | divo falling | floor(63 E + an 8-bit dither below the integer cut) from the MASH's flops in one three-operand sum; a 17-bit LFSR stepped 8 a clock; d, sgn, csel, cselb |
 | kc_divmon.sv | kc_divmon | divo falling | Gray-coded count of divider cycles; ref's level at divo's fall (phase sample) |
-| kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol, the lock-failure state (FAIL, lock_fail) after SEQ2.tries attempts |
+| kc_seq.sv | kc_seq | ref falling | start-up sequencer, state code, hold, lock, lol, the lock-failure state (FAIL, lock_fail) after SEQ2.tries attempts; lock_d (lock's next value) for kc_logic's output enable |
 | kc_band.sv | kc_band | ref falling | band search (binary, then the closer of two neighbours) |
 | kc_lockdet.sv | kc_lockdet | ref falling | lock after K good periods in a row, loss after L bad in a block |
 | kc_gaincal.sv | kc_gaincal | ref falling (cmp_q sampled on ref rising) | comparator offset trim, then gain windows: binary search and tracking; cal_done, cal_fail |
@@ -70,6 +70,8 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | divo | ref | the load toggle wld_t (kc_logic, a flop on divo falling) | 2-flop synchroniser on ref falling (u_wchg_sync); wchg = its output != wseen_t, one reference period | a toggle that flips once per change, after the divider domain took the word; either sample of an edge that races ref's fall is right (the change is seen one period later at worst) |
 | ref | cfg_clk | the acknowledge toggle wseen_t (kc_logic, a flop on ref falling) | 2-flop synchroniser on cfg_clk rising (kc_regs u_ack_sync); busy = wreq != ack_s | a toggle that flips once per change; until it is back, kc_regs refuses a commit, so the word is stable through both other domains' sampling |
 | cfg_clk | outputs | band, trim, os while overridden or idle, m = nint while idle | combinational from register flops | static while the loop runs |
+| cfg_clk | ref | EN's oe_off and oe_on (kc_regs flops, written at any time) | 2-flop synchroniser a bit on ref falling (u_oe_sync, reset by rst_n alone through u_refp_rsync), then a pair taken only when two successive samples agree (oem_d, oem_q); the pin oe_q on ref falling | each bit's synchronised output changes once a write, at one of two successive samples, so a mixed pair lasts one sample and is never taken; needs the bits' paths within a ref period of each other (flow/constraint.sdc: 2000 ps each) and changes at least two ref periods apart (docs/registers.md) |
+| ref | analog | the pin oe (dout[60], oe_q) | kc_buf synchronises it to the ring's clock (transistors) | a flop output: no glitch; asynchronous clear at a disable |
 | divo | ref | divider cycle count (16 bits) | Gray code, a flop output in divo's domain (kc_divmon), 16-bit 2-flop synchroniser on ref falling (u_gray_sync), Gray to binary in ref's domain; with CTRL's ls first captured on ref's rising edge (kc_capr u_gray_cap; the phase sample likewise, u_ph_cap), since the divider's fall then lies 1.0 .. 3.1 ns after the rise | one bit changes per divider cycle, cycles are at least 2 ns apart, so every sample is the count just before or just after the edge it races |
 | pin ref | divo | ref's level at divo's fall (phase sample) | sampled by a flop on divo falling and resolved by a second (kc_divmon) | the first flop may go metastable only when ref's edge is near divo's fall, at the border of the phase window, where either answer is right |
 | divo | ref | the phase sample | 2-flop synchroniser on ref falling (u_ph_sync) | a level that changes at most once a divider cycle; either value is right near a change |
@@ -150,10 +152,38 @@ handshake recovers by itself). A commit needs run_s = EN & en_s; with EN = 1 and
 | | | | 57:42 | cfg_rdata (the register block's read data, cfg_clk domain) |
 | | | | 58 | w4 (CTRL's sq: kc_div holds the DAC's en for 4 VCO periods instead of 2) |
 | | | | 59 | ls (CTRL's ls: the low-spur configuration; kc_pfd's dn held for the DAC's en) |
+| | | | 60 | oe (the output enable: kc_analog's port oe, kc_buf's en; "The output enable" below) |
 
 din[26] and dout[57:42] were added above the older bits for the register block, dout[58] (w4) with the
-segmented quantizer and dout[59] (ls) with the low-spur configuration, so every older bit
-kept its place.
+segmented quantizer, dout[59] (ls) with the low-spur configuration and dout[60] (oe) with the output enable
+(the issue "A clock an SoC can plug in"), so every older bit kept its place.
+
+## The output enable (the pin oe = dout[60])
+
+oe gates the clock output: it goes to kc_analog's port oe (placed after ls), kc_buf's enable, which synchronises
+it to the ring's own clock in transistors, so the pin may change at any time and the output still starts and stops
+on whole cycles. In the logic (kc_logic.sv, block "the output enable"):
+
+- **The pin** is a flop on ref's falling edge (oe_q), cleared asynchronously with the reference domain
+  (ref_rst_n: rst_n, pll_en or EN low, cfg_err): 0 from power-up, at a disable, at once. Its D: oe_off ? 0 :
+  (oe_on | lock_d), with lock_d kc_seq's own next value of lock (a new output of kc_seq: the flop lock's D), so
+  in auto oe equals lock in every period, rising and falling at the same fall (tests/logic oe-auto-*). kc_seq's
+  clock gate makes no difference to lock_d (in a gated period lock_d = lock = 1); oe_q is not gated (one flop).
+- **The mode**, register EN's oe_off (bit 1, wins) and oe_on (bit 2) (docs/registers.md "The output enable"):
+  auto (both 0) oe = lock (off until lock, at a loss of lock, at a word change's relock, in FAIL; in MANUAL the
+  lock detector's flag); oe_on: 1 while the domain runs; oe_off: 0.
+- **Why the clock stops during a word change**: the sequencer's new band search steps the ring through other bands
+  at other frequencies, the loop open while each is counted; the clock waits for the new word's lock.
+- **The crossing** (cfg_clk -> ref): the pair {oe_on, oe_off} through u_oe_sync (2 flops a bit on ref's fall,
+  reset by rst_n alone through u_refp_rsync, like the status side, so the mode has crossed while the domain is
+  held in reset), then the agreement filter: oem_d is the previous synchronised sample, and the pair in use oem_q
+  takes oem_s only when oem_s == oem_d. Both bits change at one cfg_clk edge; each bit's synchroniser shows the
+  change at the sample after the edge or the one after that, so a mixed pair (neither the old nor the new code,
+  e.g. 10 between 11 and 00) lasts one sample at most and is never taken. The pin's mode is the pair taken at the
+  same fall (oem_nx), so a write reaches the pin at the fourth ref fall after its edge (the fifth when it races
+  one). The argument needs the two bits' paths within one ref period of each other (flow/constraint.sdc bounds each
+  to one cfg_clk period) and the oe bits not changed at two ref falls in a row (docs/registers.md: at least two ref
+  periods between changes).
 
 The offset code is signed, -31..+31: oss = 1 and os = c for c > 0, oss = 0 and os = -c for
 c <= 0 (raising the code with oss = 1 acts as a positive input offset of the comparator).
@@ -203,6 +233,8 @@ all in one localparam block of kc_regs.sv; the model confirms or changes them.
 | 7 | 6:4 | step0_lg | 3 | binary search steps 8, 4, 2, 1 |
 | 7 | 11:8 | tries | 4 | lock_fail (state 10) after 4 attempts in a row without lock (0: no limit) |
 | 8 | 0 | en | 0 | the enable (docs/registers.md) |
+| 8 | 1 | oe_off | 0 | the output enable oe (dout[60]) forced off (wins); written at any time |
+| 8 | 2 | oe_on | 0 | oe forced on while the reference domain runs; written at any time (the loop bench's EN = 5) |
 
 **cfg_err** (dout[36]) = 1 when the word N = NINT + FRAC/65536 is outside 12.8..19.2, that is
 below 838860 or above 1258292 in units of 2^-16 (floor(12.8 x 65536) and ceil(19.2 x 65536), so
@@ -378,7 +410,7 @@ mode is the logic as before to the bit (kcsim's series identical at 16.4, 12.8, 
 `make logic` builds `build/logic/kc_logic.so` with `ngspice vlnggen` (in build/logic/vl/; the
 name is vlnggen's own, from the `kc_logic.v` link to kc_logic.sv). It uses a copy of vlnggen's
 shim with 64-bit bit masks, because the stock shim's `1 << bit` cannot reach bits above 30 of a
-port (dout is 60 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
+port (dout is 61 bits; docs/failures/vlnggen-shim-int-shift.md): **do not build the library with
 a bare `ngspice vlnggen`**. vlnggen finds the copy through `set sourcepath = ( ./shim ... )` in
 the build folder's .spiceinit: a path relative to the folder vlnggen runs in, because ngspice
 lowercases every word of that command and an absolute path with a capital letter would miss the
@@ -388,13 +420,13 @@ with rst_n = 0 applies every asynchronous reset (without it a domain whose reset
 sees an edge and its flops start at 0, not at their reset values).
 
 The vector elements in SPICE go **MSB first**: element 0 of the input list is din[26], the last
-is din[0]; element 0 of the output list is dout[59], the last is dout[0] (d_cosim does not check the
+is din[0]; element 0 of the output list is dout[60], the last is dout[0] (d_cosim does not check the
 list's length: a list one element short shifts every output by a bit). From
 benches/cosim/smoke.cir:
 
 ```
 Alogic [ a3 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0  a2 a1 a0  we cfgclk cmpq pllen rstn ref divo ]
-+ [ ls w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
++ [ oe ls w4 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 +   s3 s2 s1 s0 lol cerr cfail cdone lock oss o4 o3 o2 o1 o0 holdb hold eqb eq
 +   t4 t3 t2 t1 t0 b3 b2 b1 b0 cselb csel sgn d5 d4 d3 d2 d1 d0 m4 m3 m2 m1 m0 ] kclogic
 .model kclogic d_cosim simulation="./kc_logic.so" delay=10p
@@ -405,7 +437,7 @@ rise_delay=10p fall_delay=10p)` and leave through `dac_bridge(out_low=0 out_high
 t_rise=20p t_fall=20p)`; XSPICE's default 1 ns delays must not be left in). `simulation=` is a
 path relative to ngspice's working directory. A register write in a deck: PWL sources on
 cfg_wdata, cfg_addr and cfg_we (through the adc_bridge) valid around a cfg_clk rising edge, all
-while EN = 0; the smoke deck writes CTRL (manual), OVR and then EN = 1 that way. A deck that keeps
+while EN = 0; the smoke deck writes CTRL (manual), OVR and then EN = 5 (the enable with oe_on) that way. A deck that keeps
 FRAC and NINT at 16.4 needs only those three writes.
 
 ## For the transistor loop bench (manual mode)
@@ -414,8 +446,10 @@ FRAC and NINT at 16.4 needs only those three writes.
   first, then CTRL (addr 2: manual = 1 with cancel_en = 1: 5; with the segmented quantizer, sq = 1: 69,
   and the deck's output list carries w4 = dout[58] to kc_div; with the low-spur configuration, ls = 1 (bit 7):
   133 with the MASH, 197 with sq (the loop deck writes 253 = 125 | 128, with the band, trim and os overrides),
-  and the list's first element ls = dout[59] goes to kc_analog's ls), and NINT/FRAC only for a word
-  other than 16.4 (their reset values), and last EN (addr 8) = 1, the enable (without it the
+  and the list's element ls = dout[59] goes to kc_analog's ls; the first element, oe = dout[60], goes to the node
+  oe_l, for kc_analog's port oe), and NINT/FRAC only for a word
+  other than 16.4 (their reset values), and last EN (addr 8) = 5, the enable with oe_on (the output gate on from
+  the start; 1 without the gate, where the clock output would wait for lock) (without the enable the
   sequencer stays in IDLE whatever pll_en does). band and trim follow the OVR write at once (one cfg_clk
   edge plus d_cosim's delay), so writes early in the run (for example cfg_clk edges 50 ps apart
   from 50 ps on) give the ring its preset band within a few hundred ps; before the first write the
@@ -443,7 +477,7 @@ in mk/logic.mk (included by the top Makefile, so usable from mk/model.mk):
 | `LOGIC_VL_DIR` | `build/logic/vlcc` |
 
 Use: `#include "Vkc_logic.h"` and `"verilated.h"`; `VerilatedContext ctx; Vkc_logic top{&ctx};`
-`top.din` is a `uint32_t` (27 bits), `top.dout` a `uint64_t` (60 bits); set `din`, call
+`top.din` is a `uint32_t` (27 bits), `top.dout` a `uint64_t` (61 bits); set `din`, call
 `top.eval()` after every change of an input (one edge at a time: change one clock bit, eval).
 Power-on: the first `eval()` with din = 0 (rst_n = 0, pll_en = 0) applies every asynchronous reset
 (registers to their reset values, modulator, dither seed, csel = 1); then set rst_n = 1 and keep
@@ -473,7 +507,12 @@ plant).
   sign-off that fits its time", a test for each slip of its review: no commit while cfg_err = 1, the
   acknowledge synchroniser's two stages, wreq cleared when the loop stops, a W1C losing to an event at the same
   edge, cfg_err's boundaries, the reach test's gate at trim 0 only (none dropped at trim 31, 1 in 53 at 0), the
-  bias vote's exact count (cal-bias-vote-exact-oslen-2)); last line "N passed, M failed".
+  bias vote's exact count (cal-bias-vote-exact-oslen-2)); since the issue "A clock an SoC can plug in", the
+  output enable (regs-en-oe-readback; oe-auto-cold-start-and-loss: oe 0 until lock, rising and falling with
+  lock at the same fall, oe = lock at every fall; oe-auto-word-change; oe-disable-clears-at-once: EN = 0,
+  pll_en = 0, rst_n = 0 in auto and forced on; oe-forced-off-while-locked; oe-forced-on-before-lock, with
+  cfg_err; oe-crossing-11-00-unlocked: 11 -> 00 at one edge and a single-sample 10 between them, with a
+  control that 10 held 3 periods shows; oe-manual-follows-lock); last line "N passed, M failed".
 - The register block (docs/registers.md, "What checks it"): tests/logic's regs-*, enable-ordered-*,
   status-readback-matches-pins, lol-sticky-and-cleared and lock-fail-tries-* tests, and the logic bench's
   register cases.
