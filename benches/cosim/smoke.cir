@@ -18,7 +18,12 @@
 *   write 3 data 0000000000000101, addr 1000
 * Bit order: d_cosim element 0 of the input vector is din[26] (the MSB), the last is din[0];
 * element 0 of the output vector is dout[60], the last is dout[0] (see logic/README.md). dout[60] (oe, the
-* output enable) is read at 4.4 ns (before pll_en: 0) and at 80 ns (1: oe_on, the domain running). dout[59] (ls,
+* output enable) is read at 4.4 ns (before pll_en: 0) and at 80 ns (1: oe_on, the domain running), and its first
+* rise is timed, printed as the whole ns: here ref starts with rst_n, so the mode's crossing waits for the status
+* side's reset release (u_refp_rsync, the second ref fall after rst_n, 7.5 ns); its synchroniser then takes EN's
+* bits at 11.5 and 15.5 ns, the agreement filter's second sample at 19.5 and the pin at 23.5 ns (oe_rise_ns = 23),
+* later than the domain's release (the second fall after pll_en, 11.5 ns). With ref running before pll_en the
+* pin rises at the third ref fall after pll_en (tests/logic oe-forced-on-before-lock). dout[59] (ls,
 * CTRL's low-spur bit, 0 here), dout[58] (w4, CTRL's sq, 0 here: the MASH 1-1) and dout[57:42] (the register
 * block's read data) go to digital nodes ls, w4, r15..r0 that nothing reads. d_cosim does not check the list's
 * length against the library's ports: a list one short shifts every output by a bit (a run with the 58-element
@@ -117,6 +122,7 @@ meas tran eqv find v(aeq) at=80n
 meas tran cerrv find v(acerr) at=80n
 meas tran oev find v(aoe) at=80n
 meas tran oepv find v(aoe) at=4.4n
+meas tran oerise when v(aoe)=0.35 rise=1
 let br = floor(bandv + 0.5)
 let tr = floor(trimv + 0.5)
 let orr = floor(osv + 0.5)
@@ -127,6 +133,7 @@ let er = floor(eqv / 0.7 + 0.5)
 let cr = floor(cerrv / 0.7 + 0.5)
 let oer = floor(oev / 0.7 + 0.5)
 let oepr = floor(oepv / 0.7 + 0.5)
+let oerr = floor(oerise * 1e9)
 echo "band = $&br"
 echo "trim = $&tr"
 echo "os = $&orr"
@@ -137,6 +144,7 @@ echo "eq = $&er"
 echo "cfg_err = $&cr"
 echo "oe_pre = $&oepr"
 echo "oe = $&oer"
+echo "oe_rise_ns = $&oerr"
 quit
 .endc
 .end

@@ -425,7 +425,11 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     if [ $logic_ls = 1 ]; then lo="ls $lo" la="ls $la"; else echo "Vls ls 0 0"; fi
     # oe = dout[60], element 0 of the 61-bit list, to the analog node oe_l through the output bridge. kc_analog's
     # port oe (after ls; kc_buf's en) is connected to oe_l by the lead at the merge of the issue "A clock an SoC can
-    # plug in" (another helper adds that port); until then nothing reads oe_l.
+    # plug in" (another helper adds that port); until then nothing reads oe_l. oe_l is 0 until the reference
+    # domain has run a few periods: by the logic's counts (not measured in this deck) the status side leaves reset
+    # at the second ref fall after rst_n, the mode's synchroniser and its agreement filter take three more, so with
+    # EN = 5 oe_l rises at the sixth ref fall of the run (about 24 ns, between R5 and R6 at 16.4), and it stays 0 in
+    # the preset runs and the twin (pll_en never rises there).
     if [ $logic_oe = 1 ]; then lo="oe_l $lo" la="oe_l $la"; fi
     louts=$(for n in $lo; do printf 'l_%s ' "$n"; done)
     echo "Alogic [$(for n in $ins; do printf 'l_%s ' "$n"; done)] [$louts] lg_logic"
