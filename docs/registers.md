@@ -404,3 +404,39 @@ benches unless it says the flow).
   calibration by a period and the vote's scale; the model bench (benches/model, its own fits) was not run.
 - The flow (`FLOW_NUM_CORES=4 make flow`, c440eb9's logic and SDC): violations 0, slack_slow_ns +0.01687,
   slack_fast_ns +0.02784, power_mw 1.01857 (flow/README.md has the rest and the new checks' slacks).
+
+## Runs of this change (the issue "A clock an SoC can plug in": EN's oe_off and oe_on, the pin oe = dout[60])
+
+All run here on 2026-12-22 in the worktree of branch oe28 (from main f335331); figures from the logic's own
+benches and the model unless they say otherwise.
+
+- make logic-test: 118 passed, 0 failed (110 before: the 8 new tests regs-en-oe-readback, oe-auto-cold-start-and-loss
+  (lock and oe both rise at ref fall 811 after pll_en, both fall at the same fall at the loss; oe != lock at 0
+  falls), oe-auto-word-change (oe falls 5 ref periods after the NINT write, back with the relock),
+  oe-disable-clears-at-once, oe-forced-off-while-locked (each EN write reaches the pin at the fourth ref fall),
+  oe-forced-on-before-lock (oe from the third fall after pll_en, 810 falls before lock; 0 with cfg_err),
+  oe-crossing-11-00-unlocked, oe-manual-follows-lock). Each slip below planted one at a time in kc_logic.sv (the
+  worktree's file, restored after each run), with the tests that then failed:
+
+  | slip planted | tests failed with it |
+  |---|---|
+  | no agreement filter (the pair straight from the synchroniser) | oe-crossing-11-00-unlocked ((b): oe = 1 at 4 falls while unlocked), oe-forced-off-while-locked (the pin a fall early) |
+  | oe from lock (a period late) instead of lock's next value | oe-auto-cold-start-and-loss (812 against 811), oe-auto-word-change, oe-manual-follows-lock |
+  | oe_on winning over oe_off | oe-forced-off-while-locked (0x0007 left oe at 1), oe-crossing-11-00-unlocked |
+  | the two bits swapped into the synchroniser | regs-en-oe-readback passes (the register is right) but oe-disable-clears-at-once, oe-forced-off-while-locked, oe-forced-on-before-lock, oe-crossing-11-00-unlocked fail |
+
+  A pin cleared only synchronously (no asynchronous clear at the disable) could not be planted: verilator -Wall
+  refuses the build (SYNCASYNCNET), so make logic-lint guards it.
+- make logic-bench (benches/logic, the committed fits): failures = 0, cases = 51 (47 before: oe-on, oe-off,
+  oe-off-at-10, oe-disable-at-10 new; the oe checks added to cold-12.8, cold-16.4, cold-19.2, lol-recover and
+  word-16.4-18.2), calfail_flag = 1, listed_misses = 2 (reach-lo-in, as before). kcsim at 16.4 on tt's committed
+  fit: lock_us = oe_us = 3.255, oe_lock_diff 0; `--oe on` oe_us 0.011; `--oe off` oe_us 1e9; a loss of lock
+  (lol-recover) and a word change (word-16.4-18.2) each give oe_falls 1.
+- make cosim-smoke: PASS, with EN = 5 (oe_pre 0 before pll_en, oe 1 at 80 ns, its first rise at 23.5 ns:
+  oe_rise_ns = 23; benches/cosim/smoke.cir says why).
+- make logic-lint: PASS. make logic-synth: PASS, 7937 generic cells (7914 on main's logic, the same command on
+  a copy of main's logic/: six flops and their muxes added).
+- flow/constraint.sdc: not run through the flow; timed pre-layout on the stock flow's synthesis of this branch
+  (its 1_2_yosys.v, the slow corner's libraries, ideal clocks, OpenSTA): every endpoint's setup and hold slack the
+  same under main's and this file but the two u_oe_sync first-stage D pins (now bounded, 1844.6 ps of slack) and
+  dout[60] (new, clk_ref, 1659 ps); docs/failures/sdc-clock-false-path-wins-over-max-delay.md.
