@@ -440,3 +440,15 @@ benches and the model unless they say otherwise.
   (its 1_2_yosys.v, the slow corner's libraries, ideal clocks, OpenSTA): every endpoint's setup and hold slack the
   same under main's and this file but the two u_oe_sync first-stage D pins (now bounded, 1844.6 ps of slack) and
   dout[60] (new, clk_ref, 1659 ps); docs/failures/sdc-clock-false-path-wins-over-max-delay.md.
+- The transistor loop deck (schematic), by hand, briefly, on one core: `KC_TMAX=2p KC_FIT=tests/cases/model/fit_tt.txt
+  KC_CYCLES=24 bash benches/loop/run.sh tt` (the committed tt fit in place of the bench's own, 24 cycles in place
+  of 40), on this branch (EN = 5, dout[60] to the node oe_l, which nothing reads yet) and, as the control, on a
+  copy of main f335331 with the same command: spe_mean_ps 5.433 / 5.450 (this branch / main), phase_final_ps
+  2.214 / 2.235, drift_ps -5.474 / -5.464, fdiv_err_ppm -181.26 / -181.04, pe_max_ps 14.955 / 14.961,
+  step_error_pct 30.86 / 30.94, step_tr_first_ps 21.016 / 21.016, buffer_mw 0.188276 / 0.188277, power_mw 1.742732
+  / 1.742732, band 7 and v0_v 0.379001 both; locked = 0 in both (the short run's drift of 5.5 ps is above the
+  criterion's 5 ps: 24 cycles leave the step's settling in the window; the bench's 40 cycles were not run). The
+  deck's fifth write and its extra output move the transient's steps (56656 against 56649), hence the 0.02 ps.
+  At the bench's own largest step at tt (4 ps) this branch's deck ran through (spe_mean_ps 5.143, step_error_pct
+  29.67) while main's aborted at 4 ps and reran its loop at 2 ps after a preset and twin at 4 ps (pe_r3_ps 8.83, a
+  start that does not meet the 20 ps step: not a comparison).
