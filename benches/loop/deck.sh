@@ -828,9 +828,6 @@ deck_loop() {
       ctl="$ctl ls"
     fi
     [ "$ls_on" = 0 ] || [[ " $ctl " == *" ls "* ]] || fail "the low-spur configuration needs kc_analog's port ls"
-    # oe (kc_analog's port after ls, kc_buf's en): the logic's output enable is the node oe_l (logic_block, dout[60],
-    # on from the domain's release with EN = 5); the merge of the issue "A clock an SoC can plug in" connects
-    # kc_analog's oe to oe_l here (this branch does not: kc_analog has no port oe on it)
     echo "xa ${pre}ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
     echo "+ $ctl${ctl:+ }divo q out vdd_ring vdd_div vdd_buf vdd_cp vdd_pfd 0 $inst"
     echo "Cload out 0 50f"
