@@ -58,6 +58,9 @@ module kc_logic (
     logic [28:0] snap;            // status snapshot (reference domain, block below)
     logic [15:0] cfg_rdata;
     logic        en_reg;          // kc_regs' EN
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic        oe_off_sb, oe_on_sb;  // stand-in for branch oe28: EN's oe bits, not used here yet
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [15:0] frac;
     logic [4:0]  nint_c;
     logic        cancel_en, cal_en, manual, band_ovr_en, trim_ovr_en, os_ovr_en, sq, ls;
@@ -79,6 +82,8 @@ module kc_logic (
         .wdata      (cfg_wdata),
         .rdata      (cfg_rdata),
         .en         (en_reg),
+        .oe_off     (oe_off_sb),
+        .oe_on      (oe_on_sb),
         .wack       (wack_t),
         .wreq       (wreq_t),
         .sack       (sack_t),

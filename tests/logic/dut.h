@@ -49,7 +49,7 @@ constexpr int I_ADDR = 7, I_WDATA = 10, I_ADDR3 = 26;
 // register addresses (docs/registers.md)
 constexpr int R_FRAC = 0, R_NINT = 1, R_CTRL = 2, R_OVR = 3, R_SEQ = 4, R_LD = 5, R_CAL = 6, R_SEQ2 = 7, R_EN = 8,
               R_STAT = 9, R_LOOP = 10, R_FSTG = 11, R_ID = 12;
-constexpr uint32_t ID_VALUE = 0x4B1A;  // ID (12): the block's code 0x4B, the register map's version 0x1A
+constexpr uint32_t ID_VALUE = 0x4B1B;  // ID (12): the block's code 0x4B, the register map's version 0x1A
 // STAT bits
 constexpr uint32_t S_LOLF = 1, S_WERR = 2, S_CERR = 4, S_LOCKFAIL = 8, S_CALFAIL = 16, S_CALDONE = 32, S_LOCK = 64,
                    S_LOL = 128, S_CFGERR = 256, S_BUSY = 512, S_RUN = 1024;
