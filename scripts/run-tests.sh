@@ -9,7 +9,7 @@
 # as before (scripts/suite-runner.sh; its test: make runner-test, tests/runner/test_runner.sh).
 # Why side by side is safe: every suite writes only its own folders (build/meas/test_*, build/logic/segq,
 # build/logic/PathTest, build/logic/yosys.log, build/logic-bench-test, build/run/logic/cosim, build/flow-test,
-# build/model/test_noise and build/model's test_model scratch files) or a fresh mktemp folder, uses no port,
+# build/model/test_noise, build/views and build/model's test_model scratch files) or a fresh mktemp folder, uses no port,
 # and reads what make build made (build/kcsim, build/meas/kcmeas, build/logic/kc_logic.so, build/logic/vlcc,
 # build/model/test_model, build/model/test_spur) without writing it. The one shared thing is in the lane below
 # (make -n on each suite after make build: build/logic/test/tb_kc_logic is the only file that two suites would make).
@@ -52,6 +52,7 @@ suite "CI's small plan (scripts/ci-small.sh)" ci-small-test count
 suite "every transistor at l=20n (scripts/check-gate-length.sh)" gate-length-test count
 suite "DAC bit weights and the fit's perturbation (tests/dac/test_bits.sh)" dac-bits-test count
 suite "DAC bit weights' spur runs, the summary (tests/dac/test_bits_spurs.sh)" dac-bits-spurs-test count
+suite "the behavioural model against kcsim (tests/views/test_beh.sh)" beh-test count
 # Lanes: suites that never run side by side (one after the other, in the order above, as one job).
 # logic-test and cosim-smoke: both need the logic bench build/logic/test/tb_kc_logic (not made by make build; two
 # makes would Verilate into the same --Mdir build/logic/test/obj at once), and logic-test's run rewrites
