@@ -17,7 +17,7 @@
 // same en_n (asynchronously); the next write lands one cfg_clk period later.
 //
 // Writes while EN = 1:
-//   - EN (8) is always written (the disable);
+//   - EN (8) is always written (the disable, and the output enable's oe_off and oe_on);
 //   - STAT (9) is always written: write one to clear its sticky flags lol_f [0], werr [1], cerr [2];
 //   - FRAC (0) goes into the staging register frac_stg only (every FRAC write also loads frac_stg);
 //   - NINT (1) COMMITS the word {wdata[4:0], frac_stg}: NINT and FRAC take it at once and the request
@@ -65,14 +65,20 @@
 //   5 LD   [3:0] lolwin_lg [7:4] lol_bad [11:8] oslen_lg [15:12] dump_lg
 //   6 CAL  [3:0] win0_lg [7:4] wint_lg [11:8] fail_n [12] os_refresh [13] maj3 [14] vote [15] spare
 //   7 SEQ2 [3:0] close_lg [6:4] step0_lg [11:8] tries (lock attempts before lock_fail; 0: for ever)
-//   8 EN   [0] en                                      reset 0
+//   8 EN   [0] en [1] oe_off [2] oe_on                 reset 0, 0, 0 (written at any time; [15:3] read 0)
+//          oe_off = 1: the output enable pin oe (kc_logic, dout[60]) forced to 0 (wins over oe_on);
+//          oe_on = 1 (and oe_off = 0): oe = 1 while the reference domain runs, lock or not (the
+//          transistor loop bench's setting, EN = 0x0005); both 0: auto, oe = the sequencer's lock flag.
+//          The two bits cross into the reference domain through kc_logic's filtered synchroniser
+//          (kc_logic.sv, "the output enable"); only bit 0 takes part in en_n.
 //   9 STAT (read; W1C [2:0]) [0] lol_f [1] werr [2] cerr [3] lock_fail [4] cal_fail [5] cal_done
 //          [6] lock [7] lol [8] cfg_err [9] busy [10] run_s [15:12] state
 //  10 LOOP (read) [3:0] band [8:4] trim [14:9] os code (signed, as OVR's)
 //  11 FSTG (read) [15:0] the staged FRAC
-//  12 ID   (read) [15:8] 0x4B, the block's code ('K') [7:0] 0x1A, the register map's version (0x1A: CTRL's ls,
-//          the issue "A low-spur configuration"; 0x19 was the map of
-//          the issue "A sign-off that fits its time", the first with ID): reset and value 0x4B19
+//  12 ID   (read) [15:8] 0x4B, the block's code ('K') [7:0] 0x1B, the register map's version (0x1B: EN's
+//          oe_off and oe_on, the issue "A clock an SoC can plug in"; 0x1A: CTRL's ls, the issue "A low-spur
+//          configuration"; 0x19 was the map of the issue "A sign-off that fits its time", the first with ID):
+//          reset and value 0x4B1B
 //  13..15 reserved (read 0)
 // A field named *_lg is a base-2 logarithm: the count is 2^field reference periods. The reset values of
 // registers 4..7 are the design's numbers, all in the localparam block below.
@@ -99,6 +105,8 @@ module kc_regs (
     input  logic [15:0] wdata,
     output logic [15:0] rdata,    // read data (flop), the register at addr at the last rising edge
     output logic        en,       // EN (flop): with rst_n and pll_en, lets the other domains leave reset
+    output logic        oe_off,   // EN[1] (flop): the output enable forced off (kc_logic's oe crossing; wins)
+    output logic        oe_on,    // EN[2] (flop): the output enable forced on while the reference domain runs
     input  logic        wack,     // word change acknowledge toggle (reference domain), asynchronous
     output logic        wreq,     // word change request toggle (flop, cfg_clk domain)
     input  logic        sack,     // status snapshot acknowledge toggle (reference domain), asynchronous
@@ -164,8 +172,8 @@ module kc_regs (
     localparam logic [3:0] A_FRAC = 4'd0, A_NINT = 4'd1, A_CTRL = 4'd2, A_OVR = 4'd3, A_SEQ = 4'd4, A_LD = 4'd5,
                            A_CAL = 4'd6, A_SEQ2 = 4'd7, A_EN = 4'd8, A_STAT = 4'd9, A_LOOP = 4'd10, A_FSTG = 4'd11,
                            A_ID = 4'd12;
-    // ID (address 12, read-only): the block's code 0x4B ('K') and the register map's version 0x1A
-    localparam logic [15:0] ID_VAL = 16'h4B1A;
+    // ID (address 12, read-only): the block's code 0x4B ('K') and the register map's version 0x1B
+    localparam logic [15:0] ID_VAL = 16'h4B1B;
 
     localparam logic [20:0] N_MIN = 21'd838860;   // floor(12.8 * 65536)
     localparam logic [20:0] N_MAX = 21'd1258292;  // ceil(19.2 * 65536)
@@ -212,11 +220,18 @@ module kc_regs (
             frac_stg <= FRAC_RST;
             wreq     <= 1'b0;
             en       <= 1'b0;
+            oe_off   <= 1'b0;
+            oe_on    <= 1'b0;
         end else begin
             if (we && addr == A_FRAC) frac_stg <= wdata;
             if (!run_s)      wreq <= 1'b0;
             else if (commit) wreq <= ~wreq;
-            if (we && addr == A_EN) en <= wdata[0];
+            // EN is written at any time: en, and the output enable's two bits (one write sets all three)
+            if (we && addr == A_EN) begin
+                en     <= wdata[0];
+                oe_off <= wdata[1];
+                oe_on  <= wdata[2];
+            end
         end
     end
 
@@ -367,7 +382,7 @@ module kc_regs (
             A_LD:   rd_mux = r5;
             A_CAL:  rd_mux = r6;
             A_SEQ2: rd_mux = {4'd0, r7[10:7], 1'b0, r7[6:0]};
-            A_EN:   rd_mux = {15'd0, en};
+            A_EN:   rd_mux = {13'd0, oe_on, oe_off, en};
             A_STAT: rd_mux = {s_state, 1'b0, run_s, busy, cfg_err, s_lol, s_lock, s_cal_done, s_cal_fail,
                               s_lock_fail, cerr, werr, lol_f};
             A_LOOP: rd_mux = {1'b0, os_rd, trim_rd, band_rd};
