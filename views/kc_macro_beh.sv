@@ -33,8 +33,8 @@
 // rising edge), N = NINT + FRAC/65536 of the word in effect (the committed word once it reaches the
 // divider); every edge is scheduled at its exact real time (no accumulated rounding), to 1 fs. The gate:
 // oe = ~oe_off & (oe_on | lock) in the released reference domain, 0 in its reset (EN's bits 1 and 2,
-// common28's interface; the two bits cross into the reference domain through a 2-flop synchroniser on ref's
-// falling edge here, as any asynchronous cfg_clk flop would), then through two flops on the ring's own
+// common28's interface; the two bits cross into the reference domain as branch oe28's kc_logic crosses them:
+// a 2-flop synchroniser on ref's fall and a two-sample agreement filter), then through two flops on the ring's own
 // falling edge (kc_buf's synchroniser) to an AND with the ring: the output starts and stops on whole
 // periods, never a short pulse, and has no edge while that synchronised enable is 0.
 // Not modelled: loss of lock (lol and STAT.lol_f stay 0: no analog disturbance), cal_fail (0), the band
@@ -214,16 +214,30 @@ module kc_macro_beh #(
     assign lol      = 1'b0;
 
     // ---------------- the output enable: a reference-domain flop (issue 28's dout[60]) ----------------
-    logic [1:0] oeb_s;  // {oe_on, oe_off} synchronised to ref's fall
-    kc_sync #(.W(2), .FALL(1'b1)) u_oe_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d({oe_on, oe_off}), .q(oeb_s));
+    // As kc_logic of branch oe28 (5a4b842) writes it: {oe_on, oe_off} through a 2-flop synchroniser on ref's fall
+    // (reset by rst_n alone), a pair taken only when two successive samples agree, and oe = 0 in the domain's
+    // reset, else ~oe_off & (oe_on | lock's value at this fall).
+    logic [1:0] oem_s, oem_d, oem_q, oem_nx;  // {oe_on, oe_off}: synchronised, the sample before, taken
+    logic       refp_rst_n;
+    kc_sync #(.W(1), .FALL(1'b1)) u_refp_rsync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(refp_rst_n));
+    kc_sync #(.W(2), .FALL(1'b1)) u_oe_sync (.clk(ref_clk), .rst_n(refp_rst_n), .d({oe_on, oe_off}), .q(oem_s));
+    assign oem_nx = (oem_s == oem_d) ? oem_s : oem_q;
+    always_ff @(negedge ref_clk or negedge refp_rst_n) begin
+        if (!refp_rst_n) begin
+            oem_d <= 2'b00;
+            oem_q <= 2'b00;
+        end else begin
+            oem_d <= oem_s;
+            oem_q <= oem_nx;
+        end
+    end
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) oe <= 1'b0;
-        else            oe <= ~oeb_s[0] & (oeb_s[1] | lock_nx);
+        else            oe <= oem_nx[0] ? 1'b0 : (oem_nx[1] | lock_nx);
     end
 
     // ---------------- the status snapshot (kc_logic's reference side, reset by rst_n alone) ----------------
-    logic refp_rst_n, sreq_s;
-    kc_sync #(.W(1), .FALL(1'b1)) u_refp_rsync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(refp_rst_n));
+    logic sreq_s;
     kc_sync #(.W(1), .FALL(1'b1)) u_sreq_sync (.clk(ref_clk), .rst_n(refp_rst_n), .d(sreq_t), .q(sreq_s));
     always_ff @(negedge ref_clk or negedge refp_rst_n) begin
         if (!refp_rst_n) begin
@@ -257,7 +271,9 @@ module kc_macro_beh #(
             if (!(n_div >= 12.0 && n_div <= 20.0)) n_div = real'(nint_c) + real'(frac) / 65536.0;  // before the first load
             if (!(n_div >= 12.0 && n_div <= 20.0)) n_div = 16.4;
             t_next = t_next + t_ref_per / (2.0 * n_div);
+            /* verilator lint_off ZERODLY */  // a half period, never 0 (at least 104 ps)
             #(t_next - $realtime);
+            /* verilator lint_on ZERODLY */
             ring = ~ring;
         end
     end
