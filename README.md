@@ -299,6 +299,7 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | model/ | the C++ model kcsim around the Verilated logic, one file a block (model/README.md) |
 | benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh (by hand) or takes the sign-off command's; no bench reads another's results |
 | meas/ | the measurement tool kcmeas (C++): its first subcommands in kcmeas.cpp, each later one in a file of its own (meas/README.md) |
+| views/ | the integrator's views: kc_macro_beh.sv, a behavioural model of the macro for SoC simulation (kc_regs itself, the sequencer's times from kcsim, the output clock behind oe; views/README.md; `make beh-params`, `make beh-test`) |
 | tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
