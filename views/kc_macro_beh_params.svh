@@ -2,7 +2,7 @@
 // The per-corner times of views/kc_macro_beh.sv, in reference periods, from kcsim (the C++ model, not
 // the transistors) on the committed fits tests/cases/model/fit_{tt,ss,ff}.txt at the reset registers
 // (word 16.4), DAC mismatch 0, seed 1: cold start (--time-us 20) and a word change 16.4 -> 18.2 at 16 us
-// (--time-us 40). Made on commit 92da32e's tree, 2026-12-22. What each count is: the script's header.
+// (--time-us 40). Made on commit 8dafb66's tree, 2026-12-22. What each count is: the script's header.
 // TT: kcsim lock_us 3.255, cal_done_us 11.425, fout_ghz 4.1, relock_lock_us 3.293 (16.4 -> 18.2)
 localparam int TT_SEARCH_EXTRA = 3;
 localparam int TT_LOCK_EXTRA   = 8;

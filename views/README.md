@@ -100,8 +100,8 @@ for Verilator's ZERODLY (it is a half period, never 0).
 ## Its parameters: the run that made them
 
 `make beh-params` (scripts/beh-params.sh, build/kcsim of this branch, the committed fits tests/cases/model/fit_{tt,ss,
-ff}.txt), run here on 2026-12-22 on the tree of commit 92da32e (kcsim is main's f335331 code; the stand-in kc_regs
-change of that commit does not touch kcsim's logic build, which was made before it): kcsim's cold start
+ff}.txt), run here on 2026-12-22, first on the tree of commit 92da32e and again on that of 8dafb66 (kcsim rebuilt with
+branch oe28's kc_regs): every count the same, only the header's commit changed: kcsim's cold start
 `--fcw 16.4 --cal on --seed 1 --time-us 20` and word change `--time-us 40 --word-at-us 16 --word 18.2`, their
 per-period series. Figures from the model (kcsim), none from the transistors:
 
@@ -156,6 +156,15 @@ bench 0.15 s, kcsim 0.3 s). Figures, model (views/) against kcsim (model/):
 | ff | 3.2710 / 3.271 | 8.2870 / 8.289 | 3.2395 / 3.237 | 23.5310 / 23.525 | 4.099998471 / 4.1 | 4.549999236 / 4.55 |
 
 N x 250 MHz is 4.099998474 and 4.549999237 GHz (FRAC 26214 and 13107): the model's clock is within 0.001 ppm of it.
+
+**Other words, by hand (not in make test; tt, run here 2026-12-22 on 8dafb66's tree: the bench with +nint/+frac,
+kcsim at the same words, compare_beh.sh).** 12.8 -> 19.2: lock 3.2550 us against kcsim's 3.271, cal_done 11.423
+against 11.425, relock 3.2955 against 3.237 (out of the 0.05 us tolerance by 0.009 us), cal_done after the relock
+23.587 against 21.413 us (2.17 us later in the model); 19.2 -> 12.8: lock 3.2550 against 3.227, relock 3.2955
+against 3.281, cal_done after the relock 23.587 against 21.457 us (2.13 us later); every other check passed. So the
+cold start's times hold over the word range to 0.03 us, the relock's lock to 0.06 us, but cal_done's rise after a
+word change is the 16.4 -> 18.2 run's (RECAL) at any word: at these two it came about 2.1 us later in the model
+than in kcsim (a later cal_done, the side a driver's time-out can take).
 
 ## Registries
 
