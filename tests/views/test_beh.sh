@@ -13,6 +13,8 @@
 #   - kcsim's cold output garbled (tests/cases/views/kcsim_cold_garbled.txt: lock_us not a number), missing,
 #     empty, or with lock_us given twice (tests/cases/views/kcsim_cold_twice.txt);
 #   - the bench's output cut short (no beh_end_us), and with its lock and cal_done events swapped;
+#   - the bench's output with a runt in the high phase (the low whole), in the low phase (the high whole), and
+#     with an edge while oe was 0;
 #   - a planted wrong word: the bench run with FRAC 26314 (16.40152 in place of 16.39999, +93 ppm) against kcsim
 #     at 16.4 (fout-vs-kcsim and fout-vs-ref-over-n must fail);
 #   - the model built for a corner that is not one (KC_BEH_CORNER="nokit") must not build;
@@ -87,6 +89,13 @@ if [ -n "$first" ]; then
              else if (f[1] == "event" && f[3] == "cal_done" && f[4] == 1 && f[2] == tc) s = "event " tl " cal_done 1"
              print s } }' "$B" > "$d/beh_swapped.txt"
     expect_fail bench-order-swapped order-lock-then-cal-done "$d/beh_swapped.txt" "$K" "$W" "$R" 16 26214 18 13107
+    # a runt in either phase (the other one whole), and an edge while oe was 0
+    sed 's/^beh_min_high_ps = .*/beh_min_high_ps = 60.000/' "$B" > "$d/beh_runt_high.txt"
+    expect_fail runt-high gate-whole-periods "$d/beh_runt_high.txt" "$K" "$W" "$R" 16 26214 18 13107
+    sed 's/^beh_min_low_ps = .*/beh_min_low_ps = 60.000/' "$B" > "$d/beh_runt_low.txt"
+    expect_fail runt-low gate-whole-periods "$d/beh_runt_low.txt" "$K" "$W" "$R" 16 26214 18 13107
+    sed 's/^beh_bad_edges = .*/beh_bad_edges = 1/' "$B" > "$d/beh_edge_off.txt"
+    expect_fail edge-while-off gate-no-edge-while-off "$d/beh_edge_off.txt" "$K" "$W" "$R" 16 26214 18 13107
     "$d/obj/tb_beh" +frac=26314 > "$d/beh_wrong_word.txt" 2>&1
     expect_fail wrong-word-vs-kcsim fout-vs-kcsim "$d/beh_wrong_word.txt" "$K" "$W" "$R" 16 26214 18 13107
     expect_fail wrong-word-vs-ref fout-vs-ref-over-n "$d/beh_wrong_word.txt" "$K" "$W" "$R" 16 26214 18 13107

@@ -132,7 +132,8 @@ change, the disable) and compares (tests/views/compare_beh.sh):
 
 The checks' own tests (each must make the comparison fail, with the named check FAIL): kcsim's cold output garbled
 (tests/cases/views/kcsim_cold_garbled.txt), with lock_us given twice (kcsim_cold_twice.txt), missing, empty; the
-bench's output cut short, and with its lock and cal_done events swapped; a planted wrong word (the bench run with
+bench's output cut short, and with its lock and cal_done events swapped; a runt of 60 ps in the high phase
+with the low whole, and in the low phase with the high whole; an edge while oe was 0; a planted wrong word (the bench run with
 FRAC 26314, 16.40152, against kcsim at 16.4: +93 ppm; fout-vs-kcsim and fout-vs-ref-over-n both fail); the model
 built for the corner "nokit" (must not build); the comparison called with the wrong number of arguments.
 
