@@ -144,10 +144,10 @@ is current (a change of kcsim or of a committed fit that moves a time by more th
 `make beh-params` and commit the new file), and, independently of kcsim's times, the frequency, the gate and the
 status order. No other word and no other register setting was compared with kcsim.
 
-### Runs (run here, 2026-12-22, commit a21725b)
+### Runs (run here, 2026-12-22, commit 35a9868; the same figures at a21725b, before the gate checks' own tests)
 
-`BEH_CORNERS="tt ss ff" bash tests/views/test_beh.sh`: 91 passed, 0 failed (about 20 s of CPU, three builds).
-`make beh-test` (tt alone): 37 passed, 0 failed (about 9 s wall: the Verilator build 6 s on one compiler job, the
+`BEH_CORNERS="tt ss ff" bash tests/views/test_beh.sh`: 94 passed, 0 failed (about 20 s of CPU, three builds).
+`make beh-test` (tt alone): 40 passed, 0 failed (about 9 s wall: the Verilator build 6 s on one compiler job, the
 bench 0.15 s, kcsim 0.3 s). Figures, model (views/) against kcsim (model/):
 
 | corner | lock_us | cal_done_us | relock_lock_us | cal_done after the relock (us from pll_en) | f at 16.4 (GHz) | f at 18.2 (GHz) |
