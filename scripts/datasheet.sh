@@ -37,7 +37,7 @@ tag_of() {
     loop:step_error_pct|loop:step_max_err_ps|loop:linear_step_*|loop:model_*) echo "model and schematic" ;;
     loop:)              echo "schematic; step_error_pct and the model's figures beside it: model and schematic" ;;
     loop:*|loop_sq:*)   echo "schematic" ;;
-    osc:*|duty:*|pump:*) echo "schematic" ;;
+    osc:*|duty:*|pump:*|gate:*) echo "schematic" ;;
     model:*|spurs:*)    echo "model" ;;
     logic:*)            echo "model (Verilated logic around kcsim)" ;;
     flow:*)             echo "extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF)" ;;
@@ -223,6 +223,39 @@ pending_reason() {
   lsrow model ref_spur_dbc "reference spur, the MASH 1-1 plain (dBc)"
   lsrow model cal_error_lin_pct "calibration error, the MASH 1-1 with ls (%, the worst over the start-up grid at 16.4)"
   lsrow model lock_time_lin_us "lock time, the MASH 1-1 with ls (us, the worst over the start-up grid at 16.4)"
+  echo
+  # the output gate (kc_buf's enable; docs/registers.md "The output enable") and what the integrator meets at the pin
+  echo "## The output gate and the output's load"
+  echo
+  echo "The output stays low until the logic's pin oe rises (register EN bits 2:1 = 00, auto: on while the sequencer"
+  echo "reports lock; bit 1 forces it off, bit 2 on), and kc_buf synchronises oe to the ring's own clock in two flops,"
+  echo "so it starts and stops on whole pulses. The gate bench sweeps oe's rise and fall over 16 phases of the period"
+  echo "at 4.8 and 3.2 GHz, and counts the output's edges while off, at power-up, through the band search's runs"
+  echo "and at band 15's top frequency. The output's far end behind a route (wire and 50 fF, every corner, the"
+  echo "longest route that keeps the duty rows and a rail-to-rail swing) is the integration guide's table"
+  echo "(\"Integrating kiloclock-fracn into a system-on-chip\", section \"The output's drive table\"; schematic,"
+  echo "\`make drive-table\`, not a bench of this run)."
+  echo
+  echo "| figure | what | tt | ss | ff | source |"
+  echo "|---|---|---|---|---|---|"
+  lsrow gate min_pulse_pct "shortest output pulse over enable and disable at 16 phases, 4.8 GHz (% of the period)"
+  lsrow gate min_pulse_pct_3g2 "the same at 3.2 GHz (%)"
+  lsrow gate edges_while_off "output edges while off (sweeps, power-up, band search, band 15's top)"
+  lsrow gate on_latency_max_periods "oe's rise to the first output edge, the worst (ring periods, 4.8 GHz)"
+  lsrow gate off_latency_max_periods "oe's fall to the output's last edge, the worst (ring periods, 4.8 GHz)"
+  lsrow gate top_freq_ghz "band 15's top frequency, where the gated output was checked quiet (GHz)"
+  lsrow gate buf_power_mw "the buffer's supply power with the gate on, 4.8 GHz, 50 fF (mW)"
+  echo
+  echo "The logic's power in each modulator mode (the row power_logic reads the worse; extracted layout):"
+  echo
+  echo "| figure | what | value | source |"
+  echo "|---|---|---|---|"
+  for n in power_logic_mash_mw power_logic_sq_mw; do
+    v=$(value flow - "$n") && v=$(fmt "$v") || v="-"
+    case $n in *mash*) t="the MASH 1-1's mode, a locked run's activity at 16.4 (mW)" ;;
+               *) t="the segmented quantizer's mode (CTRL 0x00C3, CAL 0x72B9), a locked run's activity at 16.4 (mW)" ;; esac
+    echo "| $n | $t | $v | $(tag_of flow): flow |"
+  done
   echo
   echo "## Every figure of the run, by bench and corner"
   echo

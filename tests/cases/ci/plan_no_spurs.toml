@@ -30,6 +30,10 @@ name = "duty"
 command = "true"
 
 [[bench]]
+name = "gate"
+command = "true"
+
+[[bench]]
 name = "logic"
 command = "true"
 

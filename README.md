@@ -260,7 +260,7 @@ nothing is cached: each bench, and each planted fault's run, simulates what it r
 (docs/failures/benches-shared-results.md).
 
 Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty`, `make gate` (block
-benches at CORNER=tt|ss|ff; gate: kc_buf's output gate, benches/gate/README.md), `make drive-table CORNER=tt|ss|ff` (the output into 0 to 200 um of wire with 50 fF at its end, the longest route that keeps the duty rows and a rail-to-rail swing, every supply's current: benches/route/README.md; by hand, about 2.5 CPU-minutes a corner; the integration guide, docs/integration.md, holds its table), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
+benches at CORNER=tt|ss|ff; gate: kc_buf's output gate, benches/gate/README.md), `make drive-table CORNER=tt|ss|ff` (the output into 0 to 200 um of wire with 50 fF at its end, the longest route that keeps the duty rows and a rail-to-rail swing, every supply's current: benches/route/README.md; by hand, about 5 CPU-minutes a corner; the integration guide, docs/integration.md, holds its table), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
 pump), `make dac-window` (the DAC's source and sink LSB over the control window), `make dac-mismatch` (the
 pump-to-DAC ratio over 30 mismatch seeds against the trim's range, docs/calibration.md), `make wire2x` (every
 bench at every corner with the wire loads as estimated and doubled, the rows compared: docs/wire2x.md; a long

@@ -41,32 +41,32 @@ divider), vdd_buf (the output buffer and its load), vdd_cp (pump, DAC, bias and 
 vdd_pfd (PFD and comparator), all at the corner's vdd (0.7 V tt, 0.665 V ss, 0.735 V ff). Their currents, each
 from an ideal source (schematic; `make drive-table CORNER=C`, step 5, benches/route/supplies.sh: the whole
 kc_analog open loop near 4.8 GHz, the divider at 19, the DAC at its full code, out into 50 fF at the pin;
-average and peak over two reference periods; runs here of commit e81525e, 2026-12-22):
+average and peak over two reference periods; runs here of commit ce56ff3, kc_buf with its output gate on, 2026-12-22):
 
 | supply | tt avg / peak (mA) | ss avg / peak (mA) | ff avg / peak (mA) |
 |---|---|---|---|
-| vdd_ring | 1.905 / 2.22 | 1.331 / 1.41 | 2.415 / 3.06 |
-| vdd_div | 0.040 / 0.26 | 0.037 / 0.18 | 0.044 / 0.44 |
-| vdd_buf | 0.298 / 3.72 | 0.260 / 2.40 | 0.394 / 4.60 |
+| vdd_ring | 1.905 / 2.23 | 1.331 / 1.41 | 2.415 / 3.06 |
+| vdd_div | 0.040 / 0.26 | 0.037 / 0.17 | 0.044 / 0.43 |
+| vdd_buf | 0.316 / 3.69 | 0.280 / 2.35 | 0.411 / 4.55 |
 | vdd_cp | 0.341 / 0.97 | 0.316 / 0.66 | 0.340 / 1.28 |
-| vdd_pfd | 0.057 / 0.62 | 0.060 / 0.42 | 0.057 / 0.91 |
+| vdd_pfd | 0.057 / 0.62 | 0.060 / 0.42 | 0.057 / 0.90 |
 
 The loop is open in that run, so the pump's pulses are as long as the walking phase makes them: vdd_cp's
 average is not the locked loop's (its peak is the blocks' own). vdd_buf's peak depends on the route: with the
-50 fF at the pin the drive-table runs read 2.44 / 3.46 / 4.57 mA (ss / tt / ff), behind 50 um of M6 wire
-1.58 / 2.22 / 3.50 mA (the table below), since the wire's resistance spreads the load's charge.
+50 fF at the pin the drive-table runs read 2.38 / 3.38 / 4.55 mA (ss / tt / ff), behind 50 um of M6 wire
+1.59 / 2.23 / 3.51 mA (the table below), since the wire's resistance spreads the load's charge.
 
 **Decoupling**, local to each supply, from C >= I_peak x t_edge / dV with the fast corner's peaks above (the
-largest), t_edge = 11 ps (the slowest 20-80% edge of kc_buf at its own pin, 11.1 ps at ss; the other blocks'
+largest), t_edge = 11.5 ps (the slowest 20-80% edge of kc_buf at its own pin, 11.5 ps at ss; the other blocks'
 internal edges were not measured and are taken as no longer) and an allowed droop dV = 35 mV (5% of 0.7 V):
 
 | supply | I_peak (mA, ff) | C at dV = 35 mV (pF) | C at dV = 10 mV (pF) |
 |---|---|---|---|
-| vdd_buf | 4.60 | 1.45 | 5.1 |
-| vdd_ring | 3.06 | 0.96 | 3.4 |
-| vdd_cp | 1.28 | 0.40 | 1.4 |
-| vdd_pfd | 0.91 | 0.29 | 1.0 |
-| vdd_div | 0.44 | 0.14 | 0.5 |
+| vdd_buf | 4.55 | 1.49 | 5.2 |
+| vdd_ring | 3.06 | 1.01 | 3.5 |
+| vdd_cp | 1.28 | 0.42 | 1.5 |
+| vdd_pfd | 0.90 | 0.30 | 1.0 |
+| vdd_div | 0.43 | 0.14 | 0.5 |
 
 These are the charge of one switching event held to the droop, on an ideal supply otherwise: the supply
 network's own resistance and inductance, and the ring's frequency pushing by its supply (a droop on vdd_ring is
@@ -122,69 +122,105 @@ figures are the model's, from the logic bench and kcsim's start-up grid):
 
 kc_buf is sized for 50 fF at its pin: a clock-tree root buffer beside the PLL. A route between the pin and that
 buffer loads it with the wire's resistance and capacitance; the table gives the far end of such a route.
-Schematic (ngspice), `make drive-table CORNER=C` (benches/route/run.sh; benches/route/README.md gives every
-step), runs here of commit e81525e at tt, ss and ff on 2026-12-22, on main's circuits at f335331, **kc_buf
-before the output gate's enable lands** (the gate keeps the output inverters unchanged; the table should be run
-again with it: a trial at tt with the gate's kc_buf gave the same longest M6 route, 46.9 um, and far-end figures
-within 0.2 ps and 0.03 points of the rows below; "benches/route: the drive table", section "Results"). The ring at 4.8 GHz (the duty bench's own search, each run); the wire as 10 pi segments with
-the 50 fF at its far end, R and C per um from the stock flow's asap7 platform (its setRC.tcl): the M6 layer row
-(11.86 ohm/um, 0.1761 fF/um) and the clock-net row `set_wire_rc -clock` (51.4 ohm/um, 0.1445 fF/um), both times
-the corner's rspread and cspread (1.2 at ss, 0.8 at ff). Edges are 20-80% of the far end's own swing; the duty
-at vdd / 2. A row holds when the duty is inside the duty rows' 46 to 54% and the swing is rail to rail (the
-lowest sample within 5% of vdd of ground, the highest within 5% of vdd of vdd) and settled.
+Schematic (ngspice), `make drive-table CORNERS="tt ss ff"` (benches/route/run.sh; "benches/route: the drive table"
+gives every step), runs here of commit ce56ff3 at tt, ss and ff on 2026-12-22, kc_buf with its output gate on
+(the tables below are the output of `bash benches/route/table.sh build/route` on those runs). The ring at 4.8 GHz
+(the duty bench's own search, each run); the wire as 10 pi segments with the 50 fF at its far end, R and C per um
+from the stock flow's asap7 platform (its setRC.tcl): the M6 layer row (m6 below) and the clock-net row
+`set_wire_rc -clock` (clk below), both times the corner's rspread and cspread (1.2 at ss, 0.8 at ff). Edges are
+20-80% of the far end's own swing; the duty at vdd / 2. A row holds when the duty is inside the duty rows' 46 to
+54% and the swing is rail to rail (the lowest sample within 5% of vdd of ground, the highest within 5% of vdd of
+vdd) and settled. The last table: the longest route of each wire (a bisection to 5 um between the grid's
+lengths) and, at the longest M6 route, 20 mismatch seeds (the duty bench's draws on ring and buffer) giving the
+duty as the duty rows count it. The same runs before the gate (commit e81525e, main's kc_buf of f335331) gave
+the same longest routes (46.9 / 34.4 / 59.4 um of M6, 9.3 / 6.2 / 12.5 um of clock net) far-end edges within
+0.4 ps and far-end duties within 0.2 points.
 
-M6 wire:
+**m6** (11.86 ohm/um, 0.1761 fF/um, times rspread and cspread), 10 pi segments, 50 fF at the far end:
 
-| L (um) | corner | far vmin / vmax (V) | far rise / fall (ps) | far duty (%) | vdd_buf avg / peak (mA) | holds |
+| L (um) | corner | far vmin / vmax (V) | far rise / fall 20-80% of its swing (ps) | far duty (%) | vdd_buf avg / peak (mA) | holds |
 |---|---|---|---|---|---|---|
-| 0 | tt | -0.005 / 0.704 | 8.5 / 8.1 | 50.18 | 0.297 / 3.46 | yes |
-| 0 | ss | -0.004 / 0.668 | 11.1 / 10.1 | 50.01 | 0.266 / 2.44 | yes |
-| 0 | ff | -0.005 / 0.739 | 8.4 / 8.1 | 50.39 | 0.390 / 4.57 | yes |
-| 25 | tt | 0.002 / 0.697 | 25.6 / 25.1 | 49.99 | 0.335 / 2.32 | yes |
-| 25 | ss | 0.008 / 0.655 | 31.5 / 30.5 | 49.70 | 0.292 / 1.70 | yes |
-| 25 | ff | -0.000 / 0.735 | 20.6 / 20.3 | 50.24 | 0.444 / 3.60 | yes |
-| 50 | tt | 0.038 / 0.660 | 41.2 / 41.2 | 49.98 | 0.335 / 2.22 | no |
-| 50 | ss | 0.059 / 0.601 | 46.1 / 45.9 | 49.61 | 0.283 / 1.58 | no |
-| 50 | ff | 0.020 / 0.715 | 35.0 / 34.9 | 50.27 | 0.456 / 3.50 | yes |
-| 100 | tt | 0.138 / 0.561 | 53.1 / 53.1 | 49.97 | 0.305 / 2.18 | no |
-| 100 | ss | 0.162 / 0.499 | 54.5 / 54.6 | 49.46 | 0.249 / 1.55 | no |
-| 100 | ff | 0.106 / 0.630 | 49.8 / 49.7 | 50.36 | 0.436 / 3.43 | no |
-| 150 | tt | 0.205 / 0.494 | 55.3 / 55.2 | 49.98 | 0.283 / 2.18 | no |
-| 150 | ss | 0.221 / 0.440 | no edge at vdd/2 +- 70 mV | - | - | no |
-| 150 | ff | 0.178 / 0.558 | 54.2 / 53.9 | 50.48 | 0.413 / 3.43 | no |
-| 200 | tt | 0.247 / 0.453 | 54.7 / 54.6 | 49.98 | 0.271 / 2.18 | no |
-| 200 | ss | 0.257 / 0.406 | no edge at vdd/2 +- 70 mV | - | - | no |
-| 200 | ff | 0.228 / 0.511 | 55.2 / 54.7 | 50.65 | 0.397 / 3.43 | no |
+| 0 | tt | -0.006 / 0.703 | 8.7 / 8.2 | 50.16 | 0.314 / 3.38 | yes |
+| 0 | ss | -0.004 / 0.668 | 11.5 / 10.3 | 49.87 | 0.287 / 2.38 | yes |
+| 0 | ff | -0.005 / 0.740 | 8.3 / 8.1 | 50.45 | 0.406 / 4.55 | yes |
+| 25 | tt | 0.002 / 0.697 | 25.7 / 25.2 | 49.97 | 0.352 / 2.37 | yes |
+| 25 | ss | 0.008 / 0.654 | 31.6 / 30.5 | 49.56 | 0.314 / 1.71 | yes |
+| 25 | ff | -0.000 / 0.735 | 20.7 / 20.3 | 50.26 | 0.460 / 3.62 | yes |
+| 50 | tt | 0.038 / 0.660 | 41.2 / 41.2 | 49.96 | 0.352 / 2.23 | no |
+| 50 | ss | 0.059 / 0.600 | 45.9 / 45.8 | 49.47 | 0.305 / 1.59 | no |
+| 50 | ff | 0.020 / 0.715 | 35.1 / 35.0 | 50.29 | 0.472 / 3.51 | yes |
+| 100 | tt | 0.138 / 0.560 | 53.0 / 53.1 | 49.95 | 0.322 / 2.19 | no |
+| 100 | ss | 0.162 / 0.498 | 54.3 / 54.6 | 49.26 | 0.271 / 1.55 | no |
+| 100 | ff | 0.106 / 0.629 | 49.9 / 49.7 | 50.38 | 0.453 / 3.45 | no |
+| 150 | tt | 0.205 / 0.494 | 55.2 / 55.2 | 49.95 | 0.300 / 2.20 | no |
+| 150 | ss | 0.221 / 0.439 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 150 | ff | 0.178 / 0.558 | 54.2 / 53.9 | 50.50 | 0.429 / 3.44 | no |
+| 200 | tt | 0.247 / 0.452 | 54.6 / 54.6 | 49.96 | 0.289 / 2.21 | no |
+| 200 | ss | 0.256 / 0.405 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 200 | ff | 0.227 / 0.511 | 55.2 / 54.7 | 50.65 | 0.414 / 3.46 | no |
 
-Wire at the stock flow's clock-net RC:
+**clk** (51.4 ohm/um, 0.1445 fF/um, times rspread and cspread), 10 pi segments, 50 fF at the far end:
 
-| L (um) | corner | far vmin / vmax (V) | far rise / fall (ps) | far duty (%) | vdd_buf avg / peak (mA) | holds |
+| L (um) | corner | far vmin / vmax (V) | far rise / fall 20-80% of its swing (ps) | far duty (%) | vdd_buf avg / peak (mA) | holds |
 |---|---|---|---|---|---|---|
-| 0 | tt, ss, ff | as the M6 table's 0 um rows | | | | yes |
-| 25 | tt | 0.133 / 0.565 | 53.5 / 53.5 | 50.02 | 0.278 / 2.04 | no |
-| 25 | ss | 0.154 / 0.507 | 55.2 / 55.4 | 49.61 | 0.221 / 1.37 | no |
-| 25 | ff | 0.105 / 0.630 | 50.1 / 49.9 | 50.39 | 0.412 / 3.33 | no |
-| 50 | tt | 0.230 / 0.470 | 57.6 / 57.5 | 50.10 | 0.236 / 2.04 | no |
-| 50 | ss | 0.237 / 0.426 | no edge at vdd/2 +- 70 mV | - | - | no |
-| 50 | ff | 0.214 / 0.524 | 56.6 / 56.1 | 50.65 | 0.366 / 3.32 | no |
-| 100 to 200 | tt, ss, ff | 0.29 to 0.35 / 0.36 to 0.45 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 0 | tt | -0.006 / 0.703 | 8.7 / 8.2 | 50.16 | 0.314 / 3.38 | yes |
+| 0 | ss | -0.004 / 0.668 | 11.5 / 10.3 | 49.87 | 0.287 / 2.38 | yes |
+| 0 | ff | -0.005 / 0.740 | 8.3 / 8.1 | 50.45 | 0.406 / 4.55 | yes |
+| 25 | tt | 0.133 / 0.565 | 53.4 / 53.5 | 50.00 | 0.295 / 2.04 | no |
+| 25 | ss | 0.154 / 0.506 | 55.0 / 55.4 | 49.43 | 0.244 / 1.36 | no |
+| 25 | ff | 0.105 / 0.630 | 50.1 / 49.9 | 50.40 | 0.429 / 3.33 | no |
+| 50 | tt | 0.230 / 0.470 | 57.6 / 57.5 | 50.07 | 0.253 / 2.04 | no |
+| 50 | ss | 0.237 / 0.425 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 50 | ff | 0.214 / 0.524 | 56.6 / 56.1 | 50.67 | 0.383 / 3.35 | no |
+| 100 | tt | 0.291 / 0.406 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 100 | ss | 0.291 / 0.381 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 100 | ff | 0.293 / 0.448 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 150 | tt | 0.299 / 0.378 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 150 | ss | 0.319 / 0.384 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 150 | ff | 0.324 / 0.425 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 200 | tt | 0.288 / 0.355 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 200 | ss | 0.345 / 0.406 | no edge at vdd/2 +- 70 mV | - | - | no |
+| 200 | ff | 0.345 / 0.424 | no edge at vdd/2 +- 70 mV | - | - | no |
 
-The longest route (a bisection to 5 um between the grid's lengths; at that length 20 mismatch seeds, the duty
-bench's draws on ring and buffer, give the duty as the duty rows count it):
-
-| corner | longest M6 route (um) | longest clock-net route (um) | far-end duty at the longest M6 route, 20 seeds: mean, sigma, mean -/+ 3 sigma (%) | the seeds' highest vmin / lowest vmax (V) |
-|---|---|---|---|---|
-| tt | 46.9 | 9.3 | 49.97, 0.213, 49.33 / 50.61 | 0.033 / 0.665 |
-| ss | 34.4 | 6.2 | 49.66, 0.240, 48.95 / 50.38 | 0.024 / 0.636 |
-| ff | 59.4 | 12.5 | 50.27, 0.210, 49.64 / 50.90 | 0.035 / 0.700 |
+| corner | vdd (V) | band, vctrl (V), freq (GHz) | longest m6 route (um) | longest clock-net route (um) | far-end duty at the longest m6 route, 20 seeds: mean, sigma, mean -/+ 3 sigma (%) | the seeds' highest vmin / lowest vmax at that route (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.7 | 10, 0.3505, 4.8002 | 46.9 | 9.3 | 49.95, 0.219, 49.30 / 50.61 | 0.033 / 0.665 |
+| ss | 0.665 | 14, 0.3298, 4.8037 | 34.4 | 6.2 | 49.52, 0.247, 48.78 / 50.26 | 0.024 / 0.636 |
+| ff | 0.735 | 8, 0.3341, 4.7920 | 59.4 | 12.5 | 50.28, 0.213, 49.65 / 50.92 | 0.035 / 0.700 |
 
 **At every corner the duty rows and a rail-to-rail swing hold up to 34 um of M6-class wire, or 6 um at the
 stock flow's clock-net RC, into the 50 fF (the slow corner sets both).** Place the root buffer (or a repeater)
-within that distance of the pin. The swing is what runs out: the duty stays at 49.4 to 50.7% wherever the far
+within that distance of the pin. The swing is what runs out: the duty stays at 49.3 to 50.7% wherever the far
 end still crosses vdd / 2. At 100 um of M6 the far end swings only 0.16 to 0.50 V at ss; from 150 um on it no
 longer crosses vdd / 2 +- 70 mV there (no clock at all), while at tt and ff a shrinking swing remains to 200 um.
 
 ## The behavioural model
 
-A behavioural view of the IP for the SoC's own simulations: views/README.md (written by another part of this
-issue; the lead completes this section).
+A SystemVerilog view of the macro's digital pins for the SoC's own simulations: views/kc_macro_beh.sv, its
+guide "views/: the integrator's views" (how to run it, its tolerances, the runs that made its parameters). Built
+and run here with Verilator 5.046 (`--binary --timing`) only; no other simulator was tried.
+
+What it models:
+- **The register block is the design's own** (logic/kc_regs.sv, instantiated, not copied): the map, the reset
+  values, ID 0x4B1B, werr / cerr / cfg_err and the word commit behave as in the logic.
+- **The sequencer, behaviourally**: SETTLE, SEARCH and CLOSE last their register fields' counts plus a few
+  reference periods a corner taken from kcsim on the committed fits at the reset registers (word 16.4; the relock
+  from 16.4 to 18.2), the corner chosen by the parameter `CORNER` (tt / ss / ff). Lock comes at 3.255 / 3.319 /
+  3.271 us and cal_done at 11.42 / 13.54 / 8.29 us after the enable; the view's test (make beh-test, in make
+  test: tests/views/test_beh.sh) holds them within 0.05 us of kcsim's figures at the same word and corner.
+  The parameters are generated (`make beh-params`, scripts/beh-params.sh, views/kc_macro_beh_params.svh says so).
+- **The output clock**: T_ref / N from the measured reference period and the committed word (4.099998 GHz at
+  16.4, within 1 ppm of N x 250 MHz and 10 ppm of kcsim's), 50% duty, gated as the IP's is: oe = not oe_off and
+  (oe_on or lock) through a two-flop synchroniser on the output clock, so it starts and stops on whole periods,
+  off from the enable until lock and through a word change's relock with EN's oe bits at 0.
+- The test drives the documented sequence (rst_n, configuration, EN, lock, a word change, a refused write,
+  oe forced off and on, a disable) and checks the status order (cfg_err never, lock then cal_done, oe after
+  lock, werr on the refused write, state 0 after the disable) against kcsim's.
+
+What it does not model: a loss of lock (lol stays 0), cal_fail, the calibration's band, trim and offset results
+(LOOP reads the override values), the band search's frequencies (with oe_on the target frequency shows at once),
+jitter, spurs, the duty's error, the output's drive (the table above) and power. Times at other words, register
+values or DAC mismatches are the 16.4 figures: at 12.8 <-> 19.2 (runs by hand at tt) the cold lock came within
+0.03 us of kcsim and the relock 0.059 us off, and cal_done after a word change about 2 us later than kcsim's.
+After any change to the committed fits or to kcsim, `make beh-params` must be run again (the test fails until
+it is).
