@@ -135,8 +135,12 @@ Vb1 b1 0 $(bit 1)
 Vb2 b2 0 $(bit 2)
 Vb3 b3 0 $(bit 3)
 xring vca vcb b0 b1 b2 b3 op on vdd_ring 0 kc_ring
-* kc_buf's enable tied on (the logic level, vdd): the ring's loads as in operation, the output running
-Voe oe 0 {vdd}
+* kc_buf's enable tied off (0 V): the ring sees the same load (the buffer's input inverters and the gates they
+* drive do not depend on en), and with en low the gate's flops are held cleared (clr = not (en or kk); kk is 0 at
+* every frozen point, since the clock-alive detector charges only on a clock edge), so every frozen operating point
+* below has one solution. With en tied on the flops' held latches are bistable at a frozen clock, and the frozen
+* points' operating point at ff failed (NaN on every node; the model bench at ff, main at eec13a7, 2026-12-22).
+Voe oe 0 0
 xbuf op on oe out vdd_buf 0 kc_buf
 xdiv op on vdd_div 0 kc_div_front
 Cw_op op 0 {0.15f*wirescale*cspread}
