@@ -158,6 +158,15 @@ was tt 7, ss 10, ff 4: docs/failures/loop-band-from-a-table.md). It runs 40 refe
 before), judges lock over the last 20 and compares kcsim's run of the same step over the first 20
 (step_error_pct, "The model against the transistors" below).
 
+**The output gate in the loop deck** (the issue "A clock an SoC can plug in"): kc_analog's port oe (kc_buf's enable)
+is tied on by a source at the logic level in every run of the bench (the preset runs, the twin and the loop), so the
+buffer runs from the start as it did before the gate, and the lock figures are those of a running output. The
+logic's own pin oe (dout[60]) is bridged to a node oe_l that nothing reads: with the logic's pin wired to the
+gate instead, the output would be off in the preset runs and the twin (pll_en never rises there) and in the loop
+until about 24 ns, so the preset snapshot, the twin's edges and the step would see a different buffer load
+history. The gate's own figures are the gate bench's (benches/gate/README.md). The deck's EN write is 5
+(oe_on with the enable), as a driver forcing the output on would write it.
+
 The start is a clean 20 ps phase step (design review item 4): ring, buffer and divider start from the state
 of an open-loop run at V0 (a chain of secant runs, each from the last state of the one before: an operating
 point with the ring's outputs held apart converged only at some control voltages, docs/failures/
