@@ -351,8 +351,8 @@ state_ic() {
 # The logic's interface (logic/README.md): din[26:0] = cfg_addr[3] cfg_wdata[15:0] cfg_addr[2:0] cfg_we cfg_clk
 # cmp_q pll_en rst_n ref divo, dout[60:0] = oe ls w4 cfg_rdata[15:0] state[3:0] lol cfg_err cal_fail cal_done lock oss
 # os[4:0] holdb hold eqb eq trim[4:0] band[3:0] cselb csel sgn d[5:0] m[4:0] (oe, the output enable, to the analog
-# node oe_l, for kc_analog's port oe after ls, which the merge of the issue "A clock an SoC can plug in" connects to
-# it; ls, CTRL bit 7, to kc_analog's ls
+# node oe_l, which nothing reads: kc_analog's port oe is tied on in this deck, docs/loop.md "The whole loop";
+# ls, CTRL bit 7, to kc_analog's ls
 # (kc_pfd); w4, the CTRL field sq, to kc_div; a logic of 59 outputs, before the low-spur bit, leaves ls at 0 V from
 # a source, and one of 58, before the segmented quantizer, w4 too; cfg_rdata, the register block's
 # read data, goes to digital nodes rd15..rd0 that nothing reads). rst_n rises at 3 ps (power-on reset: the
@@ -423,9 +423,9 @@ logic_block() {  # logic_block PLL_EN_TIME|never REF_NODE|v_lo CMP_NODE|v_lo
     if [ $logic_w4 = 1 ]; then lo="w4 $lo" la="w4 $la"; else echo "Vw4 w4 0 0"; fi
     # ls = dout[59], element 0 of the 60-bit list (a list one short shifts every bit: benches/cosim/smoke.cir)
     if [ $logic_ls = 1 ]; then lo="ls $lo" la="ls $la"; else echo "Vls ls 0 0"; fi
-    # oe = dout[60], element 0 of the 61-bit list, to the analog node oe_l through the output bridge. kc_analog's
-    # port oe (after ls; kc_buf's en) is connected to oe_l by the lead at the merge of the issue "A clock an SoC can
-    # plug in" (another helper adds that port); until then nothing reads oe_l. oe_l is 0 until the reference
+    # oe = dout[60], element 0 of the 61-bit list, to the analog node oe_l through the output bridge. Nothing reads
+    # oe_l: kc_analog's port oe (after ls; kc_buf's en) is tied on by a source in every run of this bench, so that
+    # the buffer runs from the start as before the gate (docs/loop.md "The whole loop"). oe_l is 0 until the reference
     # domain has run a few periods: by the logic's counts (not measured in this deck) the status side leaves reset
     # at the second ref fall after rst_n, the mode's synchroniser and its agreement filter take three more, so with
     # EN = 5 oe_l rises at the sixth ref fall of the run (about 24 ns, between R5 and R6 at 16.4), and it stays 0 in
@@ -836,7 +836,7 @@ deck_loop() {
     if grep -qw oe <<< "$(sed -n '/^\.subckt kc_analog/,/^[^+.]/p' "$dir/kc_analog.sp")"; then
       [[ " $ctl " == *" ls "* ]] || fail "kc_analog has oe but not ls before it"
       oe="oe "
-      echo "* oe: tied on; the logic's pin dout[60] is connected at the merge"
+      echo "* oe: kc_buf's enable tied on (the logic level) in every run of the bench: the output runs from the start"
       echo "Voe oe 0 {vdd}"
     fi
     echo "xa ${pre}ref iref m0 m1 m2 m3 m4 w4 d0 d1 d2 d3 d4 d5 sgn csel cselb b0 b1 b2 b3 t0 t1 t2 t3 t4"
