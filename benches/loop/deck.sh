@@ -13,7 +13,8 @@
 # The word: $word (run.sh --word; 16.4 unless set, the sign-off's), 12.8..19.2: NINT and FRAC from it (deck_setup).
 # Development overrides (refused under the sign-off command): KC_CIRCUITS (a folder of leaf .sp files and
 # kc_analog.sp; default circuits/), KC_LOGIC_SO (default build/logic/kc_logic.so), KC_BEHAVIOURAL, KC_BAND.
-# KC_TMAX sets the largest time step of the transients (by default 4p at tt, 4.8p at ss, 3p at ff: deck_setup).
+# KC_TMAX sets the largest time step of the transients (by default 2p at tt (4p for the segmented quantizer's loop),
+# 4.8p at ss, 2p at ff: deck_setup).
 # KC_PRESET_TABLE=1: the preset's second voltage from the ring table at 16.4 too (deck_preset; a trial of it).
 #
 # Steps, all counted, none timed:
@@ -78,7 +79,17 @@ deck_setup() {
   # At ff 2 ps since the issue "A low-spur configuration": on its circuits (kc_pfd's ls gates, kc_cmp's clock XOR) the
   # plain loop at ff stopped with "timestep too small" at 158.2 ns at 3 ps under both KLU and the sparse solver (CI's
   # run of aa17e04: 1120 and 1002 s of transient lost before the 2 ps rerun; docs/failures/loop-ff-3ps-ls-circuits.md).
-  case $corner in ff) tmax=${KC_TMAX:-2p} ;; tt) tmax=${KC_TMAX:-4p} ;; *) tmax=${KC_TMAX:-4.8p} ;; esac
+  # The plain loop at tt at 2 ps since the issue "A clock an SoC can plug in": with kc_buf's output gate (its two
+  # flops and clock-alive detector) the plain loop's deck at tt stopped with "timestep too small" at 8.35 ns at 4 ps
+  # (CI's run of b9e673d), and its rerun at 2 ps after presets and a twin at 4 ps started the loop off its lock point
+  # (step_error_pct 96.7%, fdiv_err_ppm 120: the failure of docs/failures/loop-twin-step-mismatch.md again;
+  # docs/failures/loop-tt-4ps-gate.md). So presets, twin and loop run at 2 ps there from the start; the segmented
+  # quantizer's loop at tt ran to its end at 4 ps in the same CI run and keeps it.
+  case $corner:${modulator:-mash} in
+    ff:*|tt:mash) tmax=${KC_TMAX:-2p} ;;
+    tt:*) tmax=${KC_TMAX:-4p} ;;
+    *) tmax=${KC_TMAX:-4.8p} ;;
+  esac
   if [ -n "${SIGNOFF_DIR:-}" ]; then
     [ -z "$behavioural" ] || fail "behavioural blocks are never signed off"
     [ -z "${KC_CIRCUITS:-}${KC_LOGIC_SO:-}${KC_BAND:-}${KC_TMAX:-}${KC_PRESET_TABLE:-}" ] || fail "development overrides (KC_CIRCUITS, KC_LOGIC_SO, KC_BAND, KC_TMAX, KC_PRESET_TABLE) are never signed off"
