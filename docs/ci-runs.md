@@ -207,3 +207,37 @@ and no transient run twice at tt). The loops: tt / ss / ff locked, spe_mean_ps 1
 -55.40 / -57.61 dBc (met), frac_spur_lin_dbc -49.10 / -51.56 / -47.59, frac_spur_dbc -30.65 / -30.86 / -29.24;
 lock_time_sq_us 12.26 / 12.26 / 10.15 us; jitter_sq_ps 2.414 / 2.447 / 2.534 ps; the flow's slack +0.0263 / +0.0289
 ns, power_logic 1.038 mW. docs/datasheet.md is this run's.
+
+## The issue "A clock an SoC can plug in"
+
+Each `bash .ci/run` on a clean clone (env -i with PATH only, an empty HOME, CI=true, shared/ beside it read-only,
+this 8-core machine, 2026-12-22).
+
+### Run of b9e673d (the merged output gate, output enable, clock gates, behavioural model)
+
+`make test` 2336 passed, 0 failed; lock 2 of 2; **spec FAIL**, 25 of 26 in 1975 s: model_agreement 96.74% at tt
+(the plain loop's deck at tt stopped with "timestep too small" at 8.35 ns at 4 ps, with kc_buf's output gate in
+it, and its rerun at 2 ps started from presets and a twin at 4 ps: spe_mean_ps 9.82, fdiv_err_ppm 120, locked 1;
+docs/failures/loop-tt-4ps-gate.md, fixed in fb24692). **out_gate_pulse and out_gate_quiet met at every corner**
+(min_pulse_pct 49.79 / 49.82 / 49.47%, edges_while_off 0 / 0 / 0 at tt / ss / ff); goals 2 of 2
+(static_phase_error_ps 16.11 at tt, from that loop's offset; power_total_mw 3.385); faults OPEN, 7 of 8 in 457 s
+(the new circuit_gate_sync_bypassed caught by out_gate_pulse at every corner, min_pulse_pct 11.61 / 12.59 / 10.30%;
+circuit_cmp_inputs_swapped in signoff/pending as before); `SIGNOFF FAIL`. **Wall 2484 s (41.4 min), 276.27
+core-minutes**, against 29.6 min and 204.44 in CI's run of 2a2245c: the loops' decks with the gate's 75 transistors
+(bench CPU loop tt 1833 s with its lost 4 ps run, ss 1184, ff 1971, loop_sq 1481 s, against 1071 / 949 / 1570 /
+1193 s), the gate bench (470 s over three corners) and its fault (450 s), the flow in two modes (33.7 CPU-minutes).
+The flow: slack slow +0.0312 ns, fast +0.0270 ns, power_logic 1.078 mW (the quantizer's mode; the MASH mode 0.565
+mW). loop_sq at tt locked; ss and ff loops locked (step_error_pct 2.68 / 6.75%).
+
+### Run of fb24692 (the plain loop at tt at 2 ps from the start)
+
+`make test` 2336 passed, 0 failed; lock 2 of 2; **spec PASS, 26 of 26 in 1856 s** (out_gate_pulse 49.79 / 49.82 /
+49.47%, out_gate_quiet 0 / 0 / 0 at tt / ss / ff; at 3.2 GHz min_pulse_pct_3g2 49.62 / 49.90 / 49.20%); goals 2 of 2
+(static_phase_error_ps 8.73, the worst corner of each row: spe_loop 2.45 at tt + spe_pump 6.29 at ss; power_total_mw
+3.385); faults OPEN, 7 of 8 in 438 s (circuit_gate_sync_bypassed caught by out_gate_pulse; circuit_cmp_inputs_swapped
+in signoff/pending as before); `SIGNOFF OPEN`, exit 0. **Wall 2343 s (39.0 min), 259.04 core-minutes**: inside the
+50 minutes and 300 core-minutes, not the aim of 30 minutes (the causes under the run of b9e673d; the loop at tt
+1662 s of bench CPU against 1833 s with its lost 4 ps run; ss 1073, ff 1855, loop_sq 1361 s). The loops: tt / ss / ff locked, spe_mean_ps 2.45 / 0.12 / 1.72,
+drift -0.26 / -0.22 / -0.37 ps, step_error_pct 3.33 / 2.68 / 6.75%; loop_sq at tt locked (pe 941.3 ps, drift 4.58
+ps); the flow's slack +0.0312 / +0.0270 ns, power_logic 1.078 mW (the quantizer's mode; the MASH mode 0.565 mW);
+frac_spur_sq_dbc -56.28 / -55.38 / -57.61 dBc (met). docs/datasheet.md and README's results table are this run's.

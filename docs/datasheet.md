@@ -27,49 +27,49 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 
 | row | what | limit | tt | ss | ff | margin | source (run: bench at corner) |
 |---|---|---|---|---|---|---|---|
-| range_low | Output range: lowest frequency of the lowest band reaches 3.2 GHz | <= 3.2 GHz | 2.037 | 1.696 | 2.36 | 0.8398 GHz | schematic: osc at tt, ss, ff |
-| range_high | Output range: highest frequency of the highest band reaches 4.8 GHz | >= 4.8 GHz | 7.607 | 5.635 | 10.22 | 0.8349 GHz | schematic: osc at tt, ss, ff |
-| band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 9.097 | 8.804 | 8.331 | 3.331 % | schematic: osc at tt, ss, ff |
-| duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.57 | 49.33 | 49.76 | 3.332 % | schematic: duty at tt, ss, ff |
-| duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.76 | 50.68 | 50.96 | 3.035 % | schematic: duty at tt, ss, ff |
-| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 1.939 | 0.1012 | 1.902 | 23.06 ps | schematic: loop at tt, ss, ff |
+| range_low | Output range: lowest frequency of the lowest band reaches 3.2 GHz | <= 3.2 GHz | 2.037 | 1.696 | 2.36 | 0.8396 GHz | schematic: osc at tt, ss, ff |
+| range_high | Output range: highest frequency of the highest band reaches 4.8 GHz | >= 4.8 GHz | 7.607 | 5.635 | 10.22 | 0.8351 GHz | schematic: osc at tt, ss, ff |
+| band_overlap | Adjacent bands overlap by at least 5% (worst pair) | >= 5 % | 9.115 | 8.841 | 8.32 | 3.32 % | schematic: osc at tt, ss, ff |
+| duty_low | Output duty cycle at 4.8 GHz, mean - 3 sigma of mismatch | >= 46 % | 49.53 | 49.16 | 49.81 | 3.16 % | schematic: duty at tt, ss, ff |
+| duty_high | Output duty cycle at 4.8 GHz, mean + 3 sigma of mismatch | <= 54 % | 50.76 | 50.55 | 51.03 | 2.968 % | schematic: duty at tt, ss, ff |
+| spe_loop | Static phase error: magnitude of the closed-loop mean in fractional mode (transistor loop) | <= 25 ps | 2.447 | 0.1158 | 1.718 | 22.55 ps | schematic: loop at tt, ss, ff |
 | spe_pump | Static phase error: 3 sigma of pump mismatch, as phase offset | <= 25 ps | 5.116 | 6.287 | 5.045 | 18.71 ps | schematic: pump at tt, ss, ff |
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
-| power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.299 | 5.701 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.038 | - | - | -0.8384 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.307 | 5.693 mW | schematic: loop at ff |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.078 | - | - | -0.8779 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.717 | 0.2827 mW | schematic: loop at ff |
-| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.02762 | 0.5724 mW | schematic: loop at ff |
-| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2711 | 0.5289 mW | schematic: loop at ff |
-| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.2418 | 0.05825 mW | schematic: loop at ff |
+| power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.0277 | 0.5723 mW | schematic: loop at ff |
+| power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2794 | 0.5206 mW | schematic: loop at ff |
+| power_pump_dac_bias | Budget: charge pump, DAC and bias | <= 0.3 mW (stretch) | - | - | 0.2417 | 0.05825 mW | schematic: loop at ff |
 | power_pfd_comparator | Budget: PFD and comparator | <= 0.1 mW (stretch) | - | - | 0.04094 | 0.05906 mW | schematic: loop at ff |
 | jitter | Integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 1.452 | - | 14.55 ps rms | model: model at ss |
-| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.51 | 9.16 | 13.18 | 3.16 dB | model: model at tt, ss, ff |
+| cancellation | Integrated jitter, cancellation off minus on, preset 5% DAC gain mismatch, after calibration | >= 6 dB | 12.52 | 9.146 | 13.18 | 3.146 dB | model: model at tt, ss, ff |
 | lock_time | From enable to lock with DAC gain calibration settled within 2% | <= 20 us | 6.113 | 8.289 | 6.113 | 11.71 us | model: model at tt, ss, ff |
-| cal_error | DAC gain calibration error once settled | <= 2 % | 1.033 | 1.207 | 0.9302 | 0.7934 % | model: model at tt, ss, ff |
-| ref_spur | Reference spur | <= -35 dBc (stretch) | -64.7 | -69.64 | -62.77 | 27.77 dBc | model: model at tt, ss, ff |
+| cal_error | DAC gain calibration error once settled | <= 2 % | 1.033 | 1.206 | 0.9307 | 0.7936 % | model: model at tt, ss, ff |
+| ref_spur | Reference spur | <= -35 dBc (stretch) | -64.69 | -69.66 | -62.77 | 27.77 dBc | model: model at tt, ss, ff |
 | frac_spur | Largest fractional spur over the word set, 3-sigma pump mismatch, after calibration (MASH 1-1, the reset default) | <= -40 dBc (stretch) | -30.65 | -30.86 | -29.24 | -10.76 dBc | model: spurs at tt, ss, ff |
-| frac_spur_lin | Low-spur configuration with the MASH 1-1: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc (stretch) | -49.1 | -51.56 | -47.59 | -2.41 dBc | model: spurs at tt, ss, ff |
-| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 2.176 | 1.91 | 7.196 | 12.8 % | model and schematic: loop at tt, ss, ff |
+| frac_spur_lin | Low-spur configuration with the MASH 1-1: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc (stretch) | -49.1 | -51.55 | -47.59 | -2.41 dBc | model: spurs at tt, ss, ff |
+| model_agreement | Model and transistor loop agree on the response to a 20 ps phase step | <= 20 % | 3.326 | 2.682 | 6.753 | 13.25 % | model and schematic: loop at tt, ss, ff |
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.02627 | - | - | 0.02627 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.0289 | - | - | 0.0289 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.03123 | - | - | 0.03123 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02701 | - | - | 0.02701 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | sq_lock_typical | Transistor loop in the segmented quantizer's mode as the register map sets it reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop_sq at tt |
 | lock_time_sq | Segmented quantizer's mode as the register map sets it: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | 12.26 | 12.26 | 10.14 | 7.743 us | model: model at tt, ss, ff |
-| jitter_sq | Segmented quantizer's mode as the register map sets it: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 2.447 | - | 13.55 ps rms | model: model at ss |
-| frac_spur_sq | Segmented quantizer's mode as the register map sets it: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc | -56.28 | -55.4 | -57.61 | 5.4 dBc | model: spurs at tt, ss, ff |
-| frac_spur_sq_stretch | Segmented quantizer's mode as the register map sets it: largest fractional spur, stretch | <= -60 dBc (stretch) | -56.28 | -55.4 | -57.61 | -4.6 dBc | model: spurs at tt, ss, ff |
-| out_gate_pulse | Output gate: the shortest high or low output pulse over enable and disable at every phase of the clock at 4.8 GHz, as a share of the period | >= 45 % | - | - | - | - | pending, not measured (signoff/pending: not built: the output gate (bench gate, min_pulse_pct: the shortest output pulse over enable and disable at every phase at 4.8 GHz) is the issue "A clock an SoC can plug in"; kc_buf has no enable yet, so there is no bench gate) |
-| out_gate_quiet | Output gate: output edges while the gate is off | <= 0 | - | - | - | - | pending, not measured (signoff/pending: not built: the output gate (bench gate, edges_while_off) is the issue "A clock an SoC can plug in"; no bench gate yet) |
+| jitter_sq | Segmented quantizer's mode as the register map sets it: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 2.446 | - | 13.55 ps rms | model: model at ss |
+| frac_spur_sq | Segmented quantizer's mode as the register map sets it: largest fractional spur over the word set, 3-sigma pump mismatch, after calibration | <= -50 dBc | -56.28 | -55.38 | -57.61 | 5.38 dBc | model: spurs at tt, ss, ff |
+| frac_spur_sq_stretch | Segmented quantizer's mode as the register map sets it: largest fractional spur, stretch | <= -60 dBc (stretch) | -56.28 | -55.38 | -57.61 | -4.62 dBc | model: spurs at tt, ss, ff |
+| out_gate_pulse | Output gate: the shortest high or low output pulse over enable and disable at every phase of the clock at 4.8 GHz, as a share of the period | >= 45 % | 49.79 | 49.82 | 49.47 | 4.474 % | schematic: gate at tt, ss, ff |
+| out_gate_quiet | Output gate: output edges while the gate is off | <= 0 | 0 | 0 | 0 | 0 | schematic: gate at tt, ss, ff |
 
 ## Goals
 
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
-| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.055 | 6.388 | 6.948 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.337 | <= 8 mW |
+| static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.563 | 6.402 | 6.764 | <= 25 ps |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.385 | <= 8 mW |
 
 ## The low-spur configuration (CTRL.ls)
 
@@ -84,19 +84,47 @@ where every other row is measured.
 |---|---|---|---|---|---|
 | pe0_ps_sq | static phase offset with ls, the quantizer at 16.4 (ps; the mean phase error at lock) | 932.6 | 912 | 943.9 | model: model |
 | pe0_ps_lin | static phase offset with ls, the MASH 1-1 at 16.4 (ps) | 448.8 | 427.9 | 460.4 | model: model |
-| frac_spur_sq_dbc | largest fractional spur, the quantizer with ls (dBc, 3-sigma pump) | -56.28 | -55.4 | -57.61 | model: spurs |
-| frac_spur_lin_dbc | largest fractional spur, the MASH 1-1 with ls (dBc, 3-sigma pump) | -49.1 | -51.56 | -47.59 | model: spurs |
+| frac_spur_sq_dbc | largest fractional spur, the quantizer with ls (dBc, 3-sigma pump) | -56.28 | -55.38 | -57.61 | model: spurs |
+| frac_spur_lin_dbc | largest fractional spur, the MASH 1-1 with ls (dBc, 3-sigma pump) | -49.1 | -51.55 | -47.59 | model: spurs |
 | frac_spur_dbc | largest fractional spur, the MASH 1-1 plain (dBc, 3-sigma pump) | -30.65 | -30.86 | -29.24 | model: spurs |
-| jitter_sq_ps | jitter, the quantizer with ls (ps rms, 16.4) | 2.414 | 2.447 | 2.534 | model: model |
-| jitter_sq_plain_ps | jitter, the quantizer plain (ps rms, 16.4) | 1.696 | 1.767 | 1.559 | model: model |
+| jitter_sq_ps | jitter, the quantizer with ls (ps rms, 16.4) | 2.413 | 2.446 | 2.534 | model: model |
+| jitter_sq_plain_ps | jitter, the quantizer plain (ps rms, 16.4) | 1.697 | 1.767 | 1.559 | model: model |
 | jitter_lin_ps | jitter, the MASH 1-1 with ls (ps rms, 16.4) | 1.683 | 1.799 | 1.655 | model: model |
-| jitter_ps | jitter, the MASH 1-1 plain (ps rms, 16.4) | 1.303 | 1.452 | 1.177 | model: model |
-| ref_spur_sq_dbc | reference spur, the quantizer with ls (dBc) | -25.7 | -28.64 | -22.12 | model: model |
-| ref_spur_sq_plain_dbc | reference spur, the quantizer plain (dBc) | -58.41 | -63.17 | -56.36 | model: model |
-| ref_spur_lin_dbc | reference spur, the MASH 1-1 with ls (dBc) | -36.49 | -39.9 | -32.93 | model: model |
-| ref_spur_dbc | reference spur, the MASH 1-1 plain (dBc) | -64.7 | -69.64 | -62.77 | model: model |
-| cal_error_lin_pct | calibration error, the MASH 1-1 with ls (%, the worst over the start-up grid at 16.4) | 0.7671 | 0.9081 | 0.7817 | model: model |
+| jitter_ps | jitter, the MASH 1-1 plain (ps rms, 16.4) | 1.304 | 1.452 | 1.177 | model: model |
+| ref_spur_sq_dbc | reference spur, the quantizer with ls (dBc) | -25.7 | -28.65 | -22.12 | model: model |
+| ref_spur_sq_plain_dbc | reference spur, the quantizer plain (dBc) | -58.4 | -63.18 | -56.36 | model: model |
+| ref_spur_lin_dbc | reference spur, the MASH 1-1 with ls (dBc) | -36.49 | -39.92 | -32.93 | model: model |
+| ref_spur_dbc | reference spur, the MASH 1-1 plain (dBc) | -64.69 | -69.66 | -62.77 | model: model |
+| cal_error_lin_pct | calibration error, the MASH 1-1 with ls (%, the worst over the start-up grid at 16.4) | 0.7671 | 0.9181 | 0.7816 | model: model |
 | lock_time_lin_us | lock time, the MASH 1-1 with ls (us, the worst over the start-up grid at 16.4) | 7.201 | 8.289 | 7.201 | model: model |
+
+## The output gate and the output's load
+
+The output stays low until the logic's pin oe rises (register EN bits 2:1 = 00, auto: on while the sequencer
+reports lock; bit 1 forces it off, bit 2 on), and kc_buf synchronises oe to the ring's own clock in two flops,
+so it starts and stops on whole pulses. The gate bench sweeps oe's rise and fall over 16 phases of the period
+at 4.8 and 3.2 GHz, and counts the output's edges while off, at power-up, through the band search's runs
+and at band 15's top frequency. The output's far end behind a route (wire and 50 fF, every corner, the
+longest route that keeps the duty rows and a rail-to-rail swing) is the integration guide's table
+("Integrating kiloclock-fracn into a system-on-chip", section "The output's drive table"; schematic,
+`make drive-table`, not a bench of this run).
+
+| figure | what | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| min_pulse_pct | shortest output pulse over enable and disable at 16 phases, 4.8 GHz (% of the period) | 49.79 | 49.82 | 49.47 | schematic: gate |
+| min_pulse_pct_3g2 | the same at 3.2 GHz (%) | 49.62 | 49.9 | 49.2 | schematic: gate |
+| edges_while_off | output edges while off (sweeps, power-up, band search, band 15's top) | 0 | 0 | 0 | schematic: gate |
+| on_latency_max_periods | oe's rise to the first output edge, the worst (ring periods, 4.8 GHz) | 2.546 | 2.607 | 2.536 | schematic: gate |
+| off_latency_max_periods | oe's fall to the output's last edge, the worst (ring periods, 4.8 GHz) | 2.05 | 2.04 | 2.037 | schematic: gate |
+| top_freq_ghz | band 15's top frequency, where the gated output was checked quiet (GHz) | 7.597 | 5.636 | 10.18 | schematic: gate |
+| buf_power_mw | the buffer's supply power with the gate on, 4.8 GHz, 50 fF (mW) | 0.2201 | 0.1905 | 0.2973 | schematic: gate |
+
+The logic's power in each modulator mode (the row power_logic reads the worse; extracted layout):
+
+| figure | what | value | source |
+|---|---|---|---|
+| power_logic_mash_mw | the MASH 1-1's mode, a locked run's activity at 16.4 (mW) | 0.5653 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
+| power_logic_sq_mw | the segmented quantizer's mode (CTRL 0x00C3, CAL 0x72B9), a locked run's activity at 16.4 (mW) | 1.078 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
 
 ## Every figure of the run, by bench and corner
 
@@ -107,66 +135,124 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| duty_mean_pct | 50.16 | 50.01 | 50.36 |
-| duty_sigma_pct | 0.1981 | 0.2247 | 0.2013 |
-| duty_low_pct | 49.57 | 49.33 | 49.76 |
-| duty_high_pct | 50.76 | 50.68 | 50.96 |
+| duty_mean_pct | 50.15 | 49.85 | 50.42 |
+| duty_sigma_pct | 0.2059 | 0.2318 | 0.2036 |
+| duty_low_pct | 49.53 | 49.16 | 49.81 |
+| duty_high_pct | 50.76 | 50.55 | 51.03 |
 | seeds | 20 | 20 | 20 |
 | freq_ghz | 4.8 | 4.804 | 4.793 |
 | band | 10 | 14 | 8 |
 | vctrl | 0.3505 | 0.3298 | 0.3341 |
 | at_target | 1 | 1 | 1 |
-| duty_nominal_pct | 50.18 | 50.01 | 50.45 |
-| buf_power_mw | 0.208 | 0.1773 | 0.2863 |
-| duty_mean_100f_pct | 50.17 | 49.88 | 50.34 |
-| duty_sigma_100f_pct | 0.1962 | 0.2236 | 0.2003 |
-| duty_low_100f_pct | 49.58 | 49.21 | 49.73 |
-| duty_high_100f_pct | 50.76 | 50.55 | 50.94 |
-| freq_100f_ghz | 4.8 | 4.804 | 4.792 |
-| duty_nominal_100f_pct | 50.18 | 49.89 | 50.34 |
-| buf_power_100f_mw | 0.3202 | 0.2813 | 0.3972 |
+| duty_nominal_pct | 50.16 | 49.87 | 50.5 |
+| buf_power_mw | 0.22 | 0.1906 | 0.2983 |
+| duty_mean_100f_pct | 50.07 | 49.63 | 50.34 |
+| duty_sigma_100f_pct | 0.2024 | 0.2299 | 0.2058 |
+| duty_low_100f_pct | 49.46 | 48.94 | 49.72 |
+| duty_high_100f_pct | 50.68 | 50.32 | 50.95 |
+| freq_100f_ghz | 4.801 | 4.804 | 4.792 |
+| duty_nominal_100f_pct | 50.08 | 49.64 | 50.35 |
+| buf_power_100f_mw | 0.332 | 0.2941 | 0.4097 |
 
 ### flow (extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF))
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.02627 | - | - |
-| slack_fast_ns | 0.0289 | - | - |
-| power_mw | 1.038 | - | - |
-| power_vectorless_mw | 2.401 | - | - |
+| slack_slow_ns | 0.03123 | - | - |
+| slack_fast_ns | 0.02701 | - | - |
+| power_mw | 1.078 | - | - |
+| power_logic_mash_mw | 0.5653 | - | - |
+| power_logic_sq_mw | 1.078 | - | - |
+| power_vectorless_mw | 2.183 | - | - |
 | activity_coverage_pct | 100 | - | - |
-| activity_pins_annotated | 3.64e+04 | - | - |
-| activity_pins | 3.64e+04 | - | - |
-| setup_slow_ns | 0.02627 | - | - |
-| hold_slow_ns | 0.04192 | - | - |
-| recovery_slow_ns | 0.2613 | - | - |
-| removal_slow_ns | 0.05216 | - | - |
-| setup_fast_ns | 0.2307 | - | - |
-| hold_fast_ns | 0.0289 | - | - |
-| recovery_fast_ns | 0.389 | - | - |
-| removal_fast_ns | 0.03065 | - | - |
+| activity_pins_annotated | 4.033e+04 | - | - |
+| activity_pins | 4.033e+04 | - | - |
+| activity_sq_coverage_pct | 100 | - | - |
+| activity_sq_pins_annotated | 4.033e+04 | - | - |
+| activity_sq_pins | 4.033e+04 | - | - |
+| setup_slow_ns | 0.03123 | - | - |
+| hold_slow_ns | 0.04102 | - | - |
+| recovery_slow_ns | 0.2375 | - | - |
+| removal_slow_ns | 0.05664 | - | - |
+| setup_fast_ns | 0.2397 | - | - |
+| hold_fast_ns | 0.02701 | - | - |
+| recovery_fast_ns | 0.372 | - | - |
+| removal_fast_ns | 0.03636 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 1.136e+04 | - | - |
-| instances | 3.16e+04 | - | - |
-| area_um2 | 1345 | - | - |
-| die_um2 | 3206 | - | - |
-| power_leakage_uw | 0.9785 | - | - |
+| cells | 1.218e+04 | - | - |
+| instances | 3.408e+04 | - | - |
+| area_um2 | 1437 | - | - |
+| die_um2 | 3518 | - | - |
+| power_leakage_uw | 1.058 | - | - |
+| power_leakage_sq_uw | 1.03 | - | - |
 | activity_vectors | 1.94e+04 | - | - |
 | activity_dout_checked | 1.939e+04 | - | - |
 | activity_dout_mismatches | 0 | - | - |
 | activity_window_us | 8.192 | - | - |
 | activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 8.9 | - | - |
+| activity_wall_s | 7.5 | - | - |
+| activity_sq_vectors | 3.116e+04 | - | - |
+| activity_sq_dout_checked | 3.116e+04 | - | - |
+| activity_sq_dout_mismatches | 0 | - | - |
+| activity_sq_window_us | 8.192 | - | - |
+| activity_sq_window_start_us | 20.93 | - | - |
+| activity_sq_ref_periods | 2048 | - | - |
+| activity_sq_wall_s | 21.4 | - | - |
+
+### gate (schematic)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| min_pulse_pct | 49.79 | 49.82 | 49.47 |
+| edges_while_off | 0 | 0 | 0 |
+| on_latency_max_periods | 2.546 | 2.607 | 2.536 |
+| off_latency_max_periods | 2.05 | 2.04 | 2.037 |
+| phase_gap_rise_pct | 6.322 | 6.302 | 6.338 |
+| phase_gap_fall_pct | 6.322 | 6.302 | 6.341 |
+| edges_sweep | 0 | 0 | 0 |
+| edges_3g2_sweep | 0 | 0 | 0 |
+| edges_powerup | 0 | 0 | 0 |
+| edges_search | 0 | 0 | 0 |
+| edges_top | 0 | 0 | 0 |
+| min_high_pct | 50.09 | 49.82 | 50.36 |
+| min_low_pct | 49.79 | 50.1 | 49.47 |
+| on_latency_min_periods | 1.608 | 1.669 | 1.6 |
+| stops_high | 0 | 0 | 0 |
+| period_ps | 208.3 | 208.2 | 208.7 |
+| en_pulses | 16 | 16 | 16 |
+| min_pulse_pct_3g2 | 49.62 | 49.9 | 49.2 |
+| min_high_pct_3g2 | 50.28 | 50.07 | 50.68 |
+| min_low_pct_3g2 | 49.62 | 49.9 | 49.2 |
+| edges_while_off_3g2 | 0 | 0 | 0 |
+| on_latency_max_periods_3g2 | 2.542 | 2.582 | 2.521 |
+| on_latency_min_periods_3g2 | 1.604 | 1.645 | 1.584 |
+| off_latency_max_periods_3g2 | 2.047 | 2.02 | 2.03 |
+| phase_gap_rise_pct_3g2 | 6.313 | 6.264 | 6.313 |
+| phase_gap_fall_pct_3g2 | 6.31 | 6.266 | 6.313 |
+| stops_high_3g2 | 0 | 0 | 0 |
+| period_ps_3g2 | 312.8 | 312.6 | 312.9 |
+| en_pulses_3g2 | 16 | 16 | 16 |
+| buf_power_mw | 0.2201 | 0.1905 | 0.2973 |
+| freq_ghz | 4.8 | 4.804 | 4.793 |
+| band | 10 | 14 | 8 |
+| vctrl | 0.3505 | 0.3298 | 0.3341 |
+| at_target | 1 | 1 | 1 |
+| freq_3g2_ghz | 3.196 | 3.199 | 3.195 |
+| band_3g2 | 5 | 7 | 3 |
+| vctrl_3g2 | 0.3308 | 0.357 | 0.3332 |
+| at_target_3g2 | 1 | 1 | 1 |
+| top_freq_ghz | 7.597 | 5.636 | 10.18 |
+| top_max_v | 0.0002929 | 0.0005369 | 0.0003879 |
 
 ### logic (model (Verilated logic around kcsim))
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | failures | 0 | - | - |
-| cases | 47 | - | - |
+| cases | 51 | - | - |
 | calfail_flag | 1 | - | - |
 | listed_misses | 2 | - | - |
 
@@ -174,106 +260,106 @@ what each one is.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase_mean_ps | 1.939 | -0.1012 | 1.902 |
-| spe_mean_ps | 1.939 | 0.1012 | 1.902 |
-| phase_final_ps | 1.761 | -0.3314 | 1.74 |
-| pe_rms_ps | 2.013 | 0.3827 | 2 |
-| pe_max_ps | 2.95 | 0.7456 | 2.784 |
-| drift_ps | -0.1861 | -0.205 | -0.337 |
-| fdiv_err_ppm | 0.1453 | -6.182 | -9.066 |
+| phase_mean_ps | 2.447 | -0.1158 | 1.718 |
+| spe_mean_ps | 2.447 | 0.1158 | 1.718 |
+| phase_final_ps | 2.189 | -0.3674 | 1.541 |
+| pe_rms_ps | 2.508 | 0.4169 | 1.823 |
+| pe_max_ps | 3.455 | 0.8286 | 2.561 |
+| drift_ps | -0.2631 | -0.2196 | -0.3652 |
+| fdiv_err_ppm | -1.684 | -5.208 | -9.228 |
 | fout_ghz | 4.1 | 4.1 | 4.1 |
 | locked | 1 | 1 | 1 |
 | cycles | 43 | 43 | 43 |
-| ring_mw | 1.19 | 0.9027 | 1.717 |
-| divider_mw | 0.02428 | 0.02238 | 0.02762 |
-| buffer_mw | 0.1933 | 0.1572 | 0.2711 |
-| pump_dac_bias_mw | 0.2296 | 0.2216 | 0.2418 |
-| pfd_comparator_mw | 0.04007 | 0.0393 | 0.04094 |
-| power_mw | 1.677 | 1.343 | 2.299 |
-| raw_phase_mean_ps | 1.983 | -0.05724 | 1.946 |
-| raw_spe_mean_ps | 1.983 | 0.05724 | 1.946 |
-| raw_pe_max_ps | 148.2 | 146.2 | 147.8 |
-| raw_drift_ps | -0.1712 | -0.1901 | -0.3221 |
-| raw_fdiv_err_ppm | 0.5175 | -5.81 | -8.694 |
+| ring_mw | 1.189 | 0.9027 | 1.717 |
+| divider_mw | 0.02422 | 0.02239 | 0.0277 |
+| buffer_mw | 0.2009 | 0.1684 | 0.2794 |
+| pump_dac_bias_mw | 0.2296 | 0.2216 | 0.2417 |
+| pfd_comparator_mw | 0.04012 | 0.0393 | 0.04094 |
+| power_mw | 1.684 | 1.354 | 2.307 |
+| raw_phase_mean_ps | 2.491 | -0.07191 | 1.762 |
+| raw_spe_mean_ps | 2.491 | 0.07191 | 1.762 |
+| raw_pe_max_ps | 148.8 | 146.3 | 147.7 |
+| raw_drift_ps | -0.2483 | -0.2047 | -0.3503 |
+| raw_fdiv_err_ppm | -1.312 | -4.836 | -8.856 |
 | raw_locked | 1 | 1 | 1 |
 | step_cycles | 20 | 20 | 20 |
-| step_error_pct | 2.176 | 1.91 | 7.196 |
-| step_max_err_ps | 0.9976 | 0.7024 | 1.973 |
-| step_max_err_cycle | 6 | 6 | 13 |
-| step_mean_err_ps | -0.08407 | -0.3291 | 1.36 |
-| step_tr_first_ps | 20.99 | 20.54 | 22.53 |
+| step_error_pct | 3.326 | 2.682 | 6.753 |
+| step_max_err_ps | 1.247 | 0.8656 | 1.827 |
+| step_max_err_cycle | 18 | 6 | 13 |
+| step_mean_err_ps | 0.4192 | -0.4789 | 1.268 |
+| step_tr_first_ps | 20.96 | 20.55 | 22.54 |
 | step_model_first_ps | 21.02 | 20.53 | 20.94 |
-| linear_step_error_pct | 18.08 | 6.96 | 24.36 |
-| linear_step_max_err_ps | 5.61 | 2.935 | 7.019 |
-| model_v0_v | 0.3444 | 0.3509 | 0.3751 |
-| model_kvco_ghz_per_v | 8.731 | 6.416 | 8.881 |
+| linear_step_error_pct | 20.8 | 6.388 | 23.81 |
+| linear_step_max_err_ps | 6.199 | 2.855 | 6.807 |
+| model_v0_v | 0.3444 | 0.3508 | 0.3752 |
+| model_kvco_ghz_per_v | 8.74 | 6.404 | 8.882 |
 | icp_ua | 99.89 | 98.84 | 100.1 |
 | band | 8 | 11 | 5 |
-| band_search_vc_lock_v | 0.3444 | 0.3509 | 0.3751 |
-| v0_v | 0.3446 | 0.3511 | 0.3748 |
+| band_search_vc_lock_v | 0.3444 | 0.3508 | 0.3752 |
+| v0_v | 0.3441 | 0.351 | 0.3748 |
 | f_preset_ghz | 4.1 | 4.1 | 4.1 |
-| kvco_ghz_per_v | 8.95 | 6.127 | 8.794 |
+| kvco_ghz_per_v | 8.975 | 6.132 | 8.79 |
 | run_cycles | 40 | 40 | 40 |
-| pe_r3_ps | 20.99 | 20.54 | 22.53 |
-| start_charge_max_mv | 0.2725 | 0.4645 | 0.2661 |
-| loop_iterations | 2.161e+05 | 1.806e+05 | 3.375e+05 |
-| loop_steps | 5.482e+04 | 4.614e+04 | 9.474e+04 |
+| pe_r3_ps | 20.96 | 20.55 | 22.54 |
+| start_charge_max_mv | 0.2728 | 0.4648 | 0.2661 |
+| loop_iterations | 3.127e+05 | 1.793e+05 | 3.443e+05 |
+| loop_steps | 8.827e+04 | 4.538e+04 | 9.536e+04 |
 
 ### loop_sq (schematic)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| phase_mean_ps | 940.9 | - | - |
-| spe_mean_ps | 940.9 | - | - |
-| phase_final_ps | 940.7 | - | - |
-| pe_rms_ps | 940.9 | - | - |
-| pe_max_ps | 947.3 | - | - |
-| drift_ps | 4.554 | - | - |
-| fdiv_err_ppm | 5.806 | - | - |
+| phase_mean_ps | 941.3 | - | - |
+| spe_mean_ps | 941.3 | - | - |
+| phase_final_ps | 941.1 | - | - |
+| pe_rms_ps | 941.3 | - | - |
+| pe_max_ps | 947.6 | - | - |
+| drift_ps | 4.579 | - | - |
+| fdiv_err_ppm | 4.459 | - | - |
 | fout_ghz | 4.1 | - | - |
 | locked | 1 | - | - |
 | cycles | 51 | - | - |
 | ring_mw | 1.19 | - | - |
-| divider_mw | 0.02422 | - | - |
-| buffer_mw | 0.1927 | - | - |
+| divider_mw | 0.02424 | - | - |
+| buffer_mw | 0.2024 | - | - |
 | pump_dac_bias_mw | 0.2389 | - | - |
 | pfd_comparator_mw | 0.04081 | - | - |
-| power_mw | 1.687 | - | - |
-| raw_phase_mean_ps | 941 | - | - |
-| raw_spe_mean_ps | 941 | - | - |
-| raw_pe_max_ps | 1086 | - | - |
-| raw_drift_ps | 4.569 | - | - |
-| raw_fdiv_err_ppm | 6.178 | - | - |
+| power_mw | 1.696 | - | - |
+| raw_phase_mean_ps | 941.3 | - | - |
+| raw_spe_mean_ps | 941.3 | - | - |
+| raw_pe_max_ps | 1087 | - | - |
+| raw_drift_ps | 4.594 | - | - |
+| raw_fdiv_err_ppm | 4.831 | - | - |
 | raw_locked | 1 | - | - |
-| linear_step_error_pct | 61.19 | - | - |
-| linear_step_max_err_ps | 19.12 | - | - |
+| linear_step_error_pct | 63.49 | - | - |
+| linear_step_max_err_ps | 19.57 | - | - |
 | icp_ua | 99.89 | - | - |
 | ls | 1 | - | - |
 | ls_pe_start_ps | 932.4 | - | - |
 | ls_g_trim16 | 1.044 | - | - |
 | ls_trim | 13 | - | - |
-| ls_raw_pe_min_ps | 752.2 | - | - |
-| ls_raw_pe_max_ps | 1086 | - | - |
+| ls_raw_pe_min_ps | 752.5 | - | - |
+| ls_raw_pe_max_ps | 1087 | - | - |
 | band | 8 | - | - |
 | band_search_vc_lock_v | 0.3444 | - | - |
 | v0_v | 0.3446 | - | - |
 | f_preset_ghz | 4.1 | - | - |
 | kvco_ghz_per_v | 8.949 | - | - |
 | run_cycles | 40 | - | - |
-| pe_r11_ps | 952 | - | - |
-| start_charge_max_mv | 0.2718 | - | - |
-| loop_iterations | 2.53e+05 | - | - |
-| loop_steps | 6.402e+04 | - | - |
+| pe_r11_ps | 952.7 | - | - |
+| start_charge_max_mv | 0.2715 | - | - |
+| loop_iterations | 2.501e+05 | - | - |
+| loop_steps | 6.31e+04 | - | - |
 
 ### model (model)
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| jitter_ps | 1.303 | 1.452 | 1.177 |
-| cancel_gain_db | 12.51 | 9.16 | 13.18 |
-| ref_spur_dbc | -64.7 | -69.64 | -62.77 |
+| jitter_ps | 1.304 | 1.452 | 1.177 |
+| cancel_gain_db | 12.52 | 9.146 | 13.18 |
+| ref_spur_dbc | -64.69 | -69.66 | -62.77 |
 | lock_time_us | 6.113 | 8.289 | 6.113 |
-| cal_error_pct | 1.033 | 1.207 | 0.9302 |
+| cal_error_pct | 1.033 | 1.206 | 0.9307 |
 | lock_time_median_us | 4.961 | 5.537 | 5.537 |
 | lock_time_over_20us | 0 | 0 | 0 |
 | lock_time_worst_seed | 16 | 18 | 16 |
@@ -287,54 +373,54 @@ what each one is.
 | grid_mm0_lock_worst_us | 5.537 | 8.289 | 6.113 |
 | grid_mm0_lock_median_us | 4.961 | 4.961 | 5.537 |
 | grid_mm0_lock_over_20us | 0 | 0 | 0 |
-| grid_mm0_cal_worst_pct | 1.033 | 0.6133 | 0.6534 |
+| grid_mm0_cal_worst_pct | 1.033 | 0.6134 | 0.6533 |
 | grid_mm1 | -0.05 | -0.05 | -0.05 |
 | grid_mm1_lock_worst_us | 5.537 | 7.201 | 6.113 |
 | grid_mm1_lock_median_us | 5.537 | 5.825 | 5.537 |
 | grid_mm1_lock_over_20us | 0 | 0 | 0 |
-| grid_mm1_cal_worst_pct | 0.6622 | 0.6731 | 0.8478 |
+| grid_mm1_cal_worst_pct | 0.6622 | 0.673 | 0.8483 |
 | grid_mm2 | 0 | 0 | 0 |
 | grid_mm2_lock_worst_us | 4.961 | 8.289 | 5.537 |
 | grid_mm2_lock_median_us | 4.961 | 6.113 | 5.537 |
 | grid_mm2_lock_over_20us | 0 | 0 | 0 |
-| grid_mm2_cal_worst_pct | 0.77 | 0.6747 | 0.9302 |
+| grid_mm2_cal_worst_pct | 0.77 | 0.6746 | 0.9307 |
 | grid_mm3 | 0.05 | 0.05 | 0.05 |
 | grid_mm3_lock_worst_us | 5.537 | 5.537 | 6.113 |
 | grid_mm3_lock_median_us | 5.537 | 4.385 | 5.537 |
 | grid_mm3_lock_over_20us | 0 | 0 | 0 |
-| grid_mm3_cal_worst_pct | 0.7638 | 1.207 | 0.7589 |
+| grid_mm3_cal_worst_pct | 0.7638 | 1.206 | 0.7588 |
 | grid_mm4 | 0.1 | 0.1 | 0.1 |
 | grid_mm4_lock_worst_us | 6.113 | 7.201 | 5.537 |
 | grid_mm4_lock_median_us | 5.537 | 4.961 | 4.385 |
 | grid_mm4_lock_over_20us | 0 | 0 | 0 |
-| grid_mm4_cal_worst_pct | 0.86 | 1.198 | 0.8668 |
-| jitter_ring3db_ps | 1.492 | 1.76 | 1.334 |
-| cancel_ring3db_db | 11.41 | 7.728 | 12.15 |
-| ring_noise_margin_6db_db | 12.01 | 6.05 | 13.18 |
+| grid_mm4_cal_worst_pct | 0.86 | 1.199 | 0.8667 |
+| jitter_ring3db_ps | 1.492 | 1.761 | 1.334 |
+| cancel_ring3db_db | 11.42 | 7.713 | 12.15 |
+| ring_noise_margin_6db_db | 12.03 | 6.03 | 13.18 |
 | cal_error_osdrift_pct | 0.7293 | 0.7391 | 0.7022 |
 | lock_osdrift | 1 | 1 | 1 |
 | lock_time_us_seed1_5pct | 5.537 | 4.385 | 5.537 |
-| cal_error_pct_seed1_5pct | 0.6503 | 0.3519 | 0.755 |
-| bw_mhz_12p8 | 5.446 | 5.877 | 4.356 |
-| pm_deg_12p8 | 58.9 | 55.71 | 55.51 |
+| cal_error_pct_seed1_5pct | 0.6503 | 0.3521 | 0.7549 |
+| bw_mhz_12p8 | 5.437 | 5.884 | 4.381 |
+| pm_deg_12p8 | 58.91 | 55.69 | 55.58 |
 | band_12p8 | 5 | 8 | 2 |
-| vc_lock_v_12p8 | 0.3318 | 0.321 | 0.3838 |
-| kvco_ghz_per_v_12p8 | 6.242 | 5.997 | 5.703 |
+| vc_lock_v_12p8 | 0.3318 | 0.3211 | 0.3836 |
+| kvco_ghz_per_v_12p8 | 6.23 | 6.005 | 5.742 |
 | icp_ua_12p8 | 99.9 | 98.97 | 100.1 |
-| bw_mhz_16p4 | 5.893 | 5.018 | 5.152 |
-| pm_deg_16p4 | 58.39 | 57.87 | 56.94 |
+| bw_mhz_16p4 | 5.899 | 5.01 | 5.152 |
+| pm_deg_16p4 | 58.38 | 57.89 | 56.94 |
 | band_16p4 | 8 | 11 | 5 |
-| vc_lock_v_16p4 | 0.3444 | 0.3509 | 0.3751 |
-| kvco_ghz_per_v_16p4 | 8.731 | 6.42 | 8.88 |
+| vc_lock_v_16p4 | 0.3444 | 0.3508 | 0.3752 |
+| kvco_ghz_per_v_16p4 | 8.741 | 6.408 | 8.881 |
 | icp_ua_16p4 | 99.89 | 98.84 | 100.1 |
-| bw_mhz_19p2 | 5.736 | 5.281 | 5.428 |
-| pm_deg_19p2 | 58.58 | 57.24 | 57.24 |
+| bw_mhz_19p2 | 5.732 | 5.275 | 5.416 |
+| pm_deg_19p2 | 58.59 | 57.26 | 57.23 |
 | band_19p2 | 10 | 14 | 7 |
-| vc_lock_v_19p2 | 0.3506 | 0.33 | 0.371 |
-| kvco_ghz_per_v_19p2 | 9.92 | 7.959 | 11.04 |
+| vc_lock_v_19p2 | 0.3505 | 0.33 | 0.3709 |
+| kvco_ghz_per_v_19p2 | 9.911 | 7.948 | 11.01 |
 | icp_ua_19p2 | 99.89 | 98.93 | 100.1 |
 | lock_time_sq_us | 12.26 | 12.26 | 10.14 |
-| cal_error_sq_pct | 0.8837 | 0.8478 | 0.7729 |
+| cal_error_sq_pct | 0.8838 | 0.8483 | 0.7729 |
 | lock_time_median_sq_us | 10.14 | 10.14 | 10.14 |
 | lock_time_over_20us_sq | 0 | 0 | 0 |
 | lock_time_worst_seed_sq | 1 | 1 | 1 |
@@ -348,65 +434,65 @@ what each one is.
 | grid_sq_mm0_lock_worst_us | 8.033 | 10.14 | 8.033 |
 | grid_sq_mm0_lock_median_us | 8.033 | 10.14 | 8.033 |
 | grid_sq_mm0_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm0_cal_worst_pct | 0.5966 | 0.6551 | 0.5685 |
+| grid_sq_mm0_cal_worst_pct | 0.5966 | 0.6549 | 0.5685 |
 | grid_sq_mm1 | -0.05 | -0.05 | -0.05 |
 | grid_sq_mm1_lock_worst_us | 12.26 | 10.14 | 10.14 |
 | grid_sq_mm1_lock_median_us | 12.26 | 10.14 | 10.14 |
 | grid_sq_mm1_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm1_cal_worst_pct | 0.7014 | 0.7824 | 0.529 |
+| grid_sq_mm1_cal_worst_pct | 0.7014 | 0.7813 | 0.529 |
 | grid_sq_mm2 | 0 | 0 | 0 |
 | grid_sq_mm2_lock_worst_us | 12.26 | 10.14 | 8.033 |
 | grid_sq_mm2_lock_median_us | 12.26 | 10.14 | 8.033 |
 | grid_sq_mm2_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm2_cal_worst_pct | 0.7162 | 0.754 | 0.5744 |
+| grid_sq_mm2_cal_worst_pct | 0.7162 | 0.7538 | 0.5744 |
 | grid_sq_mm3 | 0.05 | 0.05 | 0.05 |
 | grid_sq_mm3_lock_worst_us | 10.14 | 10.14 | 10.14 |
 | grid_sq_mm3_lock_median_us | 10.14 | 10.14 | 10.14 |
 | grid_sq_mm3_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm3_cal_worst_pct | 0.5973 | 0.6621 | 0.7369 |
+| grid_sq_mm3_cal_worst_pct | 0.5973 | 0.6619 | 0.7371 |
 | grid_sq_mm4 | 0.1 | 0.1 | 0.1 |
 | grid_sq_mm4_lock_worst_us | 10.14 | 12.26 | 10.14 |
 | grid_sq_mm4_lock_median_us | 10.14 | 12.26 | 10.14 |
 | grid_sq_mm4_lock_over_20us | 0 | 0 | 0 |
-| grid_sq_mm4_cal_worst_pct | 0.8837 | 0.8478 | 0.7729 |
-| jitter_sq_ps | 2.414 | 2.447 | 2.534 |
-| jitter_off_sq_ps | 54.95 | 54.16 | 57.18 |
+| grid_sq_mm4_cal_worst_pct | 0.8838 | 0.8483 | 0.7729 |
+| jitter_sq_ps | 2.413 | 2.446 | 2.534 |
+| jitter_off_sq_ps | 54.94 | 54.14 | 57.18 |
 | cancel_gain_sq_db | 27.15 | 26.9 | 27.07 |
-| ref_spur_sq_dbc | -25.7 | -28.64 | -22.12 |
-| jitter_dac_sq_ps | 0.5027 | 0.5164 | 0.5164 |
-| jitter_pump_sq_ps | 1.704 | 1.697 | 1.779 |
-| jitter_modulator_on_sq_ps | 1.319 | 1.212 | 1.512 |
-| jitter_modulator_off_sq_ps | 54.92 | 54.12 | 57.15 |
+| ref_spur_sq_dbc | -25.7 | -28.65 | -22.12 |
+| jitter_dac_sq_ps | 0.5026 | 0.5162 | 0.5164 |
+| jitter_pump_sq_ps | 1.703 | 1.696 | 1.779 |
+| jitter_modulator_on_sq_ps | 1.319 | 1.211 | 1.513 |
+| jitter_modulator_off_sq_ps | 54.9 | 54.1 | 57.15 |
 | cancel_gain_modulator_sq_db | 32.39 | 33 | 31.55 |
-| jitter_ideal_cal_sq_ps | 2.338 | 2.378 | 2.462 |
+| jitter_ideal_cal_sq_ps | 2.338 | 2.377 | 2.462 |
 | jitter_ring3db_sq_ps | 2.535 | 2.64 | 2.611 |
 | cancel_ring3db_sq_db | 26.72 | 26.24 | 26.81 |
-| bw_mhz_sq_12p8 | 5.527 | 5.796 | 4.356 |
-| pm_deg_sq_12p8 | 58.81 | 55.92 | 55.51 |
+| bw_mhz_sq_12p8 | 5.53 | 5.794 | 4.381 |
+| pm_deg_sq_12p8 | 58.81 | 55.93 | 55.58 |
 | lock_sq_12p8 | 1 | 1 | 1 |
 | lock_time_sq_us_12p8 | 12.26 | 10.14 | 10.14 |
-| cal_error_sq_pct_12p8 | 0.701 | 0.8716 | 0.6876 |
+| cal_error_sq_pct_12p8 | 0.7007 | 0.8716 | 0.687 |
 | band_sq_12p8 | 4 | 9 | 2 |
-| bw_mhz_sq_16p4 | 5.174 | 5.018 | 5.152 |
-| pm_deg_sq_16p4 | 59.14 | 57.87 | 56.94 |
+| bw_mhz_sq_16p4 | 5.171 | 5.009 | 5.152 |
+| pm_deg_sq_16p4 | 59.14 | 57.89 | 56.94 |
 | lock_sq_16p4 | 1 | 1 | 1 |
 | lock_time_sq_us_16p4 | 10.14 | 10.14 | 10.14 |
-| cal_error_sq_pct_16p4 | 0.5973 | 0.6621 | 0.7228 |
+| cal_error_sq_pct_16p4 | 0.5973 | 0.6619 | 0.7228 |
 | band_sq_16p4 | 9 | 11 | 5 |
-| bw_mhz_sq_19p2 | 5.645 | 5.619 | 5.428 |
-| pm_deg_sq_19p2 | 58.69 | 56.39 | 57.24 |
+| bw_mhz_sq_19p2 | 5.648 | 5.59 | 5.416 |
+| pm_deg_sq_19p2 | 58.68 | 56.47 | 57.23 |
 | lock_sq_19p2 | 1 | 1 | 1 |
 | lock_time_sq_us_19p2 | 10.14 | 10.14 | 10.14 |
-| cal_error_sq_pct_19p2 | 0.4726 | 0.07449 | 0.6738 |
+| cal_error_sq_pct_19p2 | 0.4729 | 0.07534 | 0.6736 |
 | band_sq_19p2 | 11 | 15 | 7 |
 | lock_time_lin_us | 7.201 | 8.289 | 7.201 |
-| cal_error_lin_pct | 0.7671 | 0.9081 | 0.7817 |
+| cal_error_lin_pct | 0.7671 | 0.9181 | 0.7816 |
 | lock_time_median_lin_us | 5.537 | 4.961 | 5.537 |
 | lock_time_over_20us_lin | 0 | 0 | 0 |
 | lock_time_worst_seed_lin | 16 | 3 | 11 |
 | lock_time_worst_mismatch_lin | -0.05 | -0.1 | -0.05 |
-| cal_error_worst_seed_lin | 20 | 10 | 8 |
-| cal_error_worst_mismatch_lin | 0.05 | 0 | 0.1 |
+| cal_error_worst_seed_lin | 20 | 6 | 8 |
+| cal_error_worst_mismatch_lin | 0.05 | -0.1 | 0.1 |
 | cal_done_missing_lin | 0 | 0 | 0 |
 | cal_fail_count_lin | 0 | 0 | 0 |
 | grid_runs_lin | 100 | 100 | 100 |
@@ -414,60 +500,60 @@ what each one is.
 | grid_lin_mm0_lock_worst_us | 6.113 | 8.289 | 5.537 |
 | grid_lin_mm0_lock_median_us | 4.961 | 4.961 | 5.537 |
 | grid_lin_mm0_lock_over_20us | 0 | 0 | 0 |
-| grid_lin_mm0_cal_worst_pct | 0.6115 | 0.6719 | 0.6071 |
+| grid_lin_mm0_cal_worst_pct | 0.6115 | 0.9181 | 0.6072 |
 | grid_lin_mm1 | -0.05 | -0.05 | -0.05 |
 | grid_lin_mm1_lock_worst_us | 7.201 | 8.289 | 7.201 |
 | grid_lin_mm1_lock_median_us | 5.537 | 3.229 | 5.537 |
 | grid_lin_mm1_lock_over_20us | 0 | 0 | 0 |
-| grid_lin_mm1_cal_worst_pct | 0.7063 | 0.6579 | 0.6998 |
+| grid_lin_mm1_cal_worst_pct | 0.7064 | 0.6578 | 0.6997 |
 | grid_lin_mm2 | 0 | 0 | 0 |
 | grid_lin_mm2_lock_worst_us | 4.961 | 7.201 | 6.113 |
 | grid_lin_mm2_lock_median_us | 4.961 | 4.961 | 5.537 |
 | grid_lin_mm2_lock_over_20us | 0 | 0 | 0 |
-| grid_lin_mm2_cal_worst_pct | 0.7335 | 0.9081 | 0.7357 |
+| grid_lin_mm2_cal_worst_pct | 0.7335 | 0.9076 | 0.7355 |
 | grid_lin_mm3 | 0.05 | 0.05 | 0.05 |
 | grid_lin_mm3_lock_worst_us | 6.113 | 8.289 | 4.961 |
 | grid_lin_mm3_lock_median_us | 5.537 | 4.385 | 4.961 |
 | grid_lin_mm3_lock_over_20us | 0 | 0 | 0 |
-| grid_lin_mm3_cal_worst_pct | 0.7671 | 0.785 | 0.7228 |
+| grid_lin_mm3_cal_worst_pct | 0.7671 | 0.7851 | 0.7229 |
 | grid_lin_mm4 | 0.1 | 0.1 | 0.1 |
 | grid_lin_mm4_lock_worst_us | 7.201 | 7.201 | 7.201 |
 | grid_lin_mm4_lock_median_us | 5.537 | 4.961 | 5.249 |
 | grid_lin_mm4_lock_over_20us | 0 | 0 | 0 |
-| grid_lin_mm4_cal_worst_pct | 0.7553 | 0.8286 | 0.7817 |
+| grid_lin_mm4_cal_worst_pct | 0.7552 | 0.8288 | 0.7816 |
 | jitter_lin_ps | 1.683 | 1.799 | 1.655 |
-| jitter_off_lin_ps | 4.927 | 4.339 | 5.56 |
-| cancel_gain_lin_db | 9.331 | 7.646 | 10.52 |
-| ref_spur_lin_dbc | -36.49 | -39.9 | -32.93 |
-| jitter_dac_lin_ps | 0.4279 | 0.4344 | 0.4366 |
-| jitter_pump_lin_ps | 1.216 | 1.196 | 1.261 |
-| jitter_modulator_on_lin_ps | 0.4937 | 0.4936 | 0.5076 |
-| jitter_modulator_off_lin_ps | 4.677 | 4.003 | 5.35 |
-| cancel_gain_modulator_lin_db | 19.53 | 18.18 | 20.46 |
+| jitter_off_lin_ps | 4.924 | 4.332 | 5.56 |
+| cancel_gain_lin_db | 9.328 | 7.636 | 10.52 |
+| ref_spur_lin_dbc | -36.49 | -39.92 | -32.93 |
+| jitter_dac_lin_ps | 0.4278 | 0.4341 | 0.4367 |
+| jitter_pump_lin_ps | 1.215 | 1.195 | 1.261 |
+| jitter_modulator_on_lin_ps | 0.4936 | 0.4932 | 0.5076 |
+| jitter_modulator_off_lin_ps | 4.674 | 3.995 | 5.35 |
+| cancel_gain_modulator_lin_db | 19.53 | 18.17 | 20.46 |
 | jitter_ideal_cal_lin_ps | 1.683 | 1.798 | 1.655 |
 | jitter_ring3db_lin_ps | 1.851 | 2.056 | 1.77 |
-| cancel_ring3db_lin_db | 8.609 | 6.71 | 9.996 |
-| bw_mhz_lin_12p8 | 5.527 | 5.796 | 4.356 |
-| pm_deg_lin_12p8 | 58.81 | 55.92 | 55.51 |
+| cancel_ring3db_lin_db | 8.605 | 6.698 | 9.997 |
+| bw_mhz_lin_12p8 | 5.53 | 5.794 | 4.381 |
+| pm_deg_lin_12p8 | 58.81 | 55.93 | 55.58 |
 | lock_lin_12p8 | 1 | 1 | 1 |
 | lock_time_lin_us_12p8 | 5.537 | 4.385 | 4.961 |
 | cal_error_lin_pct_12p8 | 0.7313 | 0.7836 | 0.7186 |
 | band_lin_12p8 | 4 | 9 | 2 |
-| bw_mhz_lin_16p4 | 5.176 | 5.018 | 5.152 |
-| pm_deg_lin_16p4 | 59.14 | 57.87 | 56.94 |
+| bw_mhz_lin_16p4 | 5.173 | 5.01 | 5.152 |
+| pm_deg_lin_16p4 | 59.14 | 57.89 | 56.94 |
 | lock_lin_16p4 | 1 | 1 | 1 |
 | lock_time_lin_us_16p4 | 5.537 | 4.385 | 4.961 |
-| cal_error_lin_pct_16p4 | 0.7596 | 0.732 | 0.7083 |
+| cal_error_lin_pct_16p4 | 0.7595 | 0.732 | 0.7083 |
 | band_lin_16p4 | 9 | 11 | 5 |
-| bw_mhz_lin_19p2 | 5.647 | 5.619 | 5.428 |
-| pm_deg_lin_19p2 | 58.68 | 56.39 | 57.24 |
+| bw_mhz_lin_19p2 | 5.65 | 5.59 | 5.416 |
+| pm_deg_lin_19p2 | 58.68 | 56.47 | 57.23 |
 | lock_lin_19p2 | 1 | 1 | 1 |
 | lock_time_lin_us_19p2 | 5.537 | 4.385 | 7.201 |
-| cal_error_lin_pct_19p2 | 0.7487 | 0.7371 | 0.6928 |
+| cal_error_lin_pct_19p2 | 0.7488 | 0.7375 | 0.6931 |
 | band_lin_19p2 | 11 | 15 | 7 |
-| jitter_sq_plain_ps | 1.696 | 1.767 | 1.559 |
-| cancel_gain_sq_plain_db | 30.71 | 29.59 | 31.14 |
-| ref_spur_sq_plain_dbc | -58.41 | -63.17 | -56.36 |
+| jitter_sq_plain_ps | 1.697 | 1.767 | 1.559 |
+| cancel_gain_sq_plain_db | 30.71 | 29.59 | 31.15 |
+| ref_spur_sq_plain_dbc | -58.4 | -63.18 | -56.36 |
 | pe0_ps_sq | 932.6 | 912 | 943.9 |
 | pe0_ps_lin | 448.8 | 427.9 | 460.4 |
 | fit_vdd_v | 0.7 | 0.665 | 0.735 |
@@ -478,86 +564,86 @@ what each one is.
 | fit_ring_vc_v_2 | 0.35 | 0.35 | 0.35 |
 | fit_ring_vc_v_3 | 0.385 | 0.385 | 0.385 |
 | fit_ring_vc_v_4 | 0.42 | 0.42 | 0.42 |
-| fit_ring_f_ghz_b0_0 | 2.038 | 1.697 | 2.365 |
-| fit_ring_f_ghz_b0_1 | 2.099 | 1.755 | 2.429 |
-| fit_ring_f_ghz_b0_2 | 2.186 | 1.828 | 2.526 |
-| fit_ring_f_ghz_b0_3 | 2.29 | 1.91 | 2.648 |
-| fit_ring_f_ghz_b0_4 | 2.405 | 1.996 | 2.791 |
-| fit_ring_f_ghz_b1_0 | 2.2 | 1.833 | 2.555 |
+| fit_ring_f_ghz_b0_0 | 2.038 | 1.697 | 2.367 |
+| fit_ring_f_ghz_b0_1 | 2.101 | 1.755 | 2.431 |
+| fit_ring_f_ghz_b0_2 | 2.186 | 1.828 | 2.528 |
+| fit_ring_f_ghz_b0_3 | 2.292 | 1.912 | 2.656 |
+| fit_ring_f_ghz_b0_4 | 2.407 | 1.997 | 2.797 |
+| fit_ring_f_ghz_b1_0 | 2.2 | 1.833 | 2.556 |
 | fit_ring_f_ghz_b1_1 | 2.28 | 1.908 | 2.636 |
-| fit_ring_f_ghz_b1_2 | 2.391 | 2.002 | 2.759 |
-| fit_ring_f_ghz_b1_3 | 2.526 | 2.104 | 2.912 |
+| fit_ring_f_ghz_b1_2 | 2.392 | 2.001 | 2.759 |
+| fit_ring_f_ghz_b1_3 | 2.525 | 2.104 | 2.914 |
 | fit_ring_f_ghz_b1_4 | 2.667 | 2.207 | 3.086 |
 | fit_ring_f_ghz_b2_0 | 2.37 | 1.974 | 2.763 |
-| fit_ring_f_ghz_b2_1 | 2.47 | 2.067 | 2.864 |
-| fit_ring_f_ghz_b2_2 | 2.608 | 2.18 | 3.016 |
-| fit_ring_f_ghz_b2_3 | 2.771 | 2.302 | 3.207 |
-| fit_ring_f_ghz_b2_4 | 2.938 | 2.418 | 3.415 |
-| fit_ring_f_ghz_b3_0 | 2.55 | 2.122 | 2.985 |
-| fit_ring_f_ghz_b3_1 | 2.67 | 2.232 | 3.104 |
+| fit_ring_f_ghz_b2_1 | 2.471 | 2.067 | 2.864 |
+| fit_ring_f_ghz_b2_2 | 2.608 | 2.18 | 3.015 |
+| fit_ring_f_ghz_b2_3 | 2.77 | 2.302 | 3.208 |
+| fit_ring_f_ghz_b2_4 | 2.939 | 2.418 | 3.417 |
+| fit_ring_f_ghz_b3_0 | 2.55 | 2.122 | 2.983 |
+| fit_ring_f_ghz_b3_1 | 2.67 | 2.232 | 3.105 |
 | fit_ring_f_ghz_b3_2 | 2.834 | 2.363 | 3.288 |
-| fit_ring_f_ghz_b3_3 | 3.024 | 2.501 | 3.515 |
-| fit_ring_f_ghz_b3_4 | 3.216 | 2.629 | 3.76 |
-| fit_ring_f_ghz_b4_0 | 2.74 | 2.275 | 3.22 |
-| fit_ring_f_ghz_b4_1 | 2.88 | 2.402 | 3.363 |
+| fit_ring_f_ghz_b3_3 | 3.024 | 2.502 | 3.516 |
+| fit_ring_f_ghz_b3_4 | 3.215 | 2.629 | 3.761 |
+| fit_ring_f_ghz_b4_0 | 2.74 | 2.275 | 3.221 |
+| fit_ring_f_ghz_b4_1 | 2.881 | 2.402 | 3.363 |
 | fit_ring_f_ghz_b4_2 | 3.07 | 2.552 | 3.577 |
-| fit_ring_f_ghz_b4_3 | 3.287 | 2.704 | 3.842 |
-| fit_ring_f_ghz_b4_4 | 3.498 | 2.84 | 4.122 |
-| fit_ring_f_ghz_b5_0 | 2.94 | 2.436 | 3.475 |
-| fit_ring_f_ghz_b5_1 | 3.101 | 2.579 | 3.638 |
-| fit_ring_f_ghz_b5_2 | 3.317 | 2.746 | 3.886 |
-| fit_ring_f_ghz_b5_3 | 3.559 | 2.911 | 4.188 |
-| fit_ring_f_ghz_b5_4 | 3.788 | 3.053 | 4.5 |
-| fit_ring_f_ghz_b6_0 | 3.157 | 2.606 | 3.752 |
-| fit_ring_f_ghz_b6_1 | 3.339 | 2.766 | 3.94 |
-| fit_ring_f_ghz_b6_2 | 3.581 | 2.949 | 4.22 |
+| fit_ring_f_ghz_b4_3 | 3.287 | 2.704 | 3.841 |
+| fit_ring_f_ghz_b4_4 | 3.497 | 2.84 | 4.121 |
+| fit_ring_f_ghz_b5_0 | 2.941 | 2.436 | 3.475 |
+| fit_ring_f_ghz_b5_1 | 3.102 | 2.579 | 3.639 |
+| fit_ring_f_ghz_b5_2 | 3.317 | 2.746 | 3.885 |
+| fit_ring_f_ghz_b5_3 | 3.561 | 2.911 | 4.187 |
+| fit_ring_f_ghz_b5_4 | 3.788 | 3.052 | 4.499 |
+| fit_ring_f_ghz_b6_0 | 3.157 | 2.606 | 3.754 |
+| fit_ring_f_ghz_b6_1 | 3.339 | 2.767 | 3.94 |
+| fit_ring_f_ghz_b6_2 | 3.581 | 2.95 | 4.22 |
 | fit_ring_f_ghz_b6_3 | 3.848 | 3.125 | 4.559 |
-| fit_ring_f_ghz_b6_4 | 4.089 | 3.271 | 4.902 |
-| fit_ring_f_ghz_b7_0 | 3.385 | 2.784 | 4.052 |
-| fit_ring_f_ghz_b7_1 | 3.588 | 2.96 | 4.263 |
-| fit_ring_f_ghz_b7_2 | 3.857 | 3.158 | 4.577 |
+| fit_ring_f_ghz_b6_4 | 4.09 | 3.27 | 4.902 |
+| fit_ring_f_ghz_b7_0 | 3.386 | 2.784 | 4.051 |
+| fit_ring_f_ghz_b7_1 | 3.589 | 2.961 | 4.262 |
+| fit_ring_f_ghz_b7_2 | 3.857 | 3.158 | 4.578 |
 | fit_ring_f_ghz_b7_3 | 4.146 | 3.343 | 4.953 |
-| fit_ring_f_ghz_b7_4 | 4.399 | 3.491 | 5.323 |
-| fit_ring_f_ghz_b8_0 | 3.63 | 2.971 | 4.376 |
-| fit_ring_f_ghz_b8_1 | 3.855 | 3.165 | 4.613 |
-| fit_ring_f_ghz_b8_2 | 4.149 | 3.376 | 4.964 |
+| fit_ring_f_ghz_b7_4 | 4.399 | 3.491 | 5.324 |
+| fit_ring_f_ghz_b8_0 | 3.631 | 2.972 | 4.378 |
+| fit_ring_f_ghz_b8_1 | 3.855 | 3.164 | 4.614 |
+| fit_ring_f_ghz_b8_2 | 4.149 | 3.375 | 4.963 |
 | fit_ring_f_ghz_b8_3 | 4.459 | 3.567 | 5.377 |
-| fit_ring_f_ghz_b8_4 | 4.719 | 3.716 | 5.771 |
-| fit_ring_f_ghz_b9_0 | 3.893 | 3.171 | 4.736 |
+| fit_ring_f_ghz_b8_4 | 4.72 | 3.716 | 5.771 |
+| fit_ring_f_ghz_b9_0 | 3.894 | 3.171 | 4.735 |
 | fit_ring_f_ghz_b9_1 | 4.141 | 3.379 | 4.997 |
-| fit_ring_f_ghz_b9_2 | 4.461 | 3.604 | 5.384 |
-| fit_ring_f_ghz_b9_3 | 4.791 | 3.8 | 5.834 |
-| fit_ring_f_ghz_b9_4 | 5.057 | 3.951 | 6.252 |
-| fit_ring_f_ghz_b10_0 | 4.178 | 3.383 | 5.132 |
-| fit_ring_f_ghz_b10_1 | 4.448 | 3.606 | 5.419 |
-| fit_ring_f_ghz_b10_2 | 4.794 | 3.842 | 5.844 |
-| fit_ring_f_ghz_b10_3 | 5.14 | 4.043 | 6.332 |
-| fit_ring_f_ghz_b10_4 | 5.41 | 4.194 | 6.768 |
-| fit_ring_f_ghz_b11_0 | 4.487 | 3.609 | 5.57 |
-| fit_ring_f_ghz_b11_1 | 4.781 | 3.847 | 5.887 |
-| fit_ring_f_ghz_b11_2 | 5.152 | 4.094 | 6.351 |
-| fit_ring_f_ghz_b11_3 | 5.513 | 4.298 | 6.877 |
-| fit_ring_f_ghz_b11_4 | 5.787 | 4.448 | 7.327 |
-| fit_ring_f_ghz_b12_0 | 4.828 | 3.853 | 6.066 |
-| fit_ring_f_ghz_b12_1 | 5.145 | 4.106 | 6.413 |
-| fit_ring_f_ghz_b12_2 | 5.541 | 4.362 | 6.917 |
-| fit_ring_f_ghz_b12_3 | 5.915 | 4.568 | 7.477 |
-| fit_ring_f_ghz_b12_4 | 6.19 | 4.717 | 7.94 |
+| fit_ring_f_ghz_b9_2 | 4.461 | 3.604 | 5.385 |
+| fit_ring_f_ghz_b9_3 | 4.79 | 3.8 | 5.835 |
+| fit_ring_f_ghz_b9_4 | 5.056 | 3.951 | 6.253 |
+| fit_ring_f_ghz_b10_0 | 4.179 | 3.383 | 5.13 |
+| fit_ring_f_ghz_b10_1 | 4.449 | 3.606 | 5.42 |
+| fit_ring_f_ghz_b10_2 | 4.795 | 3.842 | 5.845 |
+| fit_ring_f_ghz_b10_3 | 5.14 | 4.043 | 6.331 |
+| fit_ring_f_ghz_b10_4 | 5.41 | 4.194 | 6.767 |
+| fit_ring_f_ghz_b11_0 | 4.488 | 3.608 | 5.57 |
+| fit_ring_f_ghz_b11_1 | 4.782 | 3.848 | 5.887 |
+| fit_ring_f_ghz_b11_2 | 5.153 | 4.095 | 6.35 |
+| fit_ring_f_ghz_b11_3 | 5.515 | 4.298 | 6.878 |
+| fit_ring_f_ghz_b11_4 | 5.787 | 4.449 | 7.327 |
+| fit_ring_f_ghz_b12_0 | 4.828 | 3.853 | 6.065 |
+| fit_ring_f_ghz_b12_1 | 5.145 | 4.107 | 6.414 |
+| fit_ring_f_ghz_b12_2 | 5.54 | 4.362 | 6.917 |
+| fit_ring_f_ghz_b12_3 | 5.915 | 4.568 | 7.476 |
+| fit_ring_f_ghz_b12_4 | 6.189 | 4.717 | 7.94 |
 | fit_ring_f_ghz_b13_0 | 5.201 | 4.116 | 6.624 |
-| fit_ring_f_ghz_b13_1 | 5.543 | 4.384 | 7.002 |
+| fit_ring_f_ghz_b13_1 | 5.543 | 4.384 | 7.004 |
 | fit_ring_f_ghz_b13_2 | 5.963 | 4.647 | 7.551 |
-| fit_ring_f_ghz_b13_3 | 6.349 | 4.855 | 8.144 |
+| fit_ring_f_ghz_b13_3 | 6.349 | 4.855 | 8.145 |
 | fit_ring_f_ghz_b13_4 | 6.624 | 5.003 | 8.618 |
-| fit_ring_f_ghz_b14_0 | 5.612 | 4.4 | 7.258 |
-| fit_ring_f_ghz_b14_1 | 5.978 | 4.68 | 7.671 |
-| fit_ring_f_ghz_b14_2 | 6.421 | 4.95 | 8.259 |
-| fit_ring_f_ghz_b14_3 | 6.817 | 5.159 | 8.885 |
-| fit_ring_f_ghz_b14_4 | 7.091 | 5.306 | 9.363 |
-| fit_ring_f_ghz_b15_0 | 6.071 | 4.708 | 7.994 |
-| fit_ring_f_ghz_b15_1 | 6.461 | 5.003 | 8.442 |
-| fit_ring_f_ghz_b15_2 | 6.926 | 5.279 | 9.07 |
-| fit_ring_f_ghz_b15_3 | 7.331 | 5.487 | 9.728 |
-| fit_ring_f_ghz_b15_4 | 7.604 | 5.632 | 10.21 |
+| fit_ring_f_ghz_b14_0 | 5.613 | 4.399 | 7.26 |
+| fit_ring_f_ghz_b14_1 | 5.977 | 4.681 | 7.671 |
+| fit_ring_f_ghz_b14_2 | 6.42 | 4.95 | 8.26 |
+| fit_ring_f_ghz_b14_3 | 6.816 | 5.159 | 8.883 |
+| fit_ring_f_ghz_b14_4 | 7.09 | 5.306 | 9.361 |
+| fit_ring_f_ghz_b15_0 | 6.071 | 4.708 | 7.993 |
+| fit_ring_f_ghz_b15_1 | 6.46 | 5.002 | 8.441 |
+| fit_ring_f_ghz_b15_2 | 6.926 | 5.278 | 9.069 |
+| fit_ring_f_ghz_b15_3 | 7.33 | 5.487 | 9.724 |
+| fit_ring_f_ghz_b15_4 | 7.602 | 5.633 | 10.21 |
 | fit_cp_vc_v_0 | 0.28 | 0.28 | 0.28 |
 | fit_cp_vc_v_1 | 0.315 | 0.315 | 0.315 |
 | fit_cp_vc_v_2 | 0.35 | 0.35 | 0.35 |
@@ -779,11 +865,11 @@ what each one is.
 | fit_dac_in_a2_hz | 2.449e-22 | 2.592e-22 | 2.398e-22 |
 | fit_dac_flicker_corner_hz | 1451 | 1709 | 1057 |
 | fit_cmp_noise_mv | 0.3302 | 0.3786 | 0.3155 |
-| fit_ring_pn_dbc_hz_1mhz | -93.66 | -91.67 | -95.5 |
-| fit_ring_flicker_corner_hz | 4.318e+05 | 2.155e+05 | 8.18e+05 |
+| fit_ring_pn_dbc_hz_1mhz | -93.66 | -91.67 | -95.51 |
+| fit_ring_flicker_corner_hz | 4.318e+05 | 2.156e+05 | 8.189e+05 |
 | fit_ring_f_noise_ghz | 4.152 | 4.099 | 4.222 |
-| fit_ring_isf_rms | 0.3252 | 0.2904 | 0.3468 |
-| fit_ring_isf_dc | -0.1933 | -0.134 | -0.2253 |
+| fit_ring_isf_rms | 0.3253 | 0.2904 | 0.3469 |
+| fit_ring_isf_dc | -0.1933 | -0.134 | -0.2252 |
 
 ### osc (schematic)
 
@@ -792,10 +878,10 @@ what each one is.
 | bands | 16 | 16 | 16 |
 | fmin_ghz | 2.037 | 1.696 | 2.36 |
 | fmax_ghz | 7.607 | 5.635 | 10.22 |
-| overlap_min_pct | 9.097 | 8.804 | 8.331 |
+| overlap_min_pct | 9.115 | 8.841 | 8.32 |
 | worst_pair | 0 | 0 | 0 |
 | monotonic | 1 | 1 | 1 |
-| settle_ppm_max | 437.4 | 256 | 530.2 |
+| settle_ppm_max | 565.8 | 434.9 | 350.4 |
 | points_per_cycle_min | 55.03 | 55.06 | 54.97 |
 
 ### pump (schematic)
@@ -856,14 +942,14 @@ what each one is.
 | frac_spur_worst_pump | 1 | 1 | 1 |
 | frac_spur_is_line | 1 | 1 | 1 |
 | frac_spur_words | 64 | 64 | 64 |
-| frac_spur_sq_dbc | -56.28 | -55.4 | -57.61 |
-| frac_spur_sq_worst_word | 16 | 18 | 16.99 |
+| frac_spur_sq_dbc | -56.28 | -55.38 | -57.61 |
+| frac_spur_sq_worst_word | 16 | 13 | 16.99 |
 | frac_spur_sq_worst_frac | 131 | 66 | 6.488e+04 |
 | frac_spur_sq_worst_hz | 1.999e+06 | 1.007e+06 | 2.499e+06 |
 | frac_spur_sq_worst_pump | 1 | 1 | 0 |
 | frac_spur_sq_is_line | 1 | 1 | 1 |
 | frac_spur_sq_words | 64 | 64 | 64 |
-| frac_spur_lin_dbc | -49.1 | -51.56 | -47.59 |
+| frac_spur_lin_dbc | -49.1 | -51.55 | -47.59 |
 | frac_spur_lin_worst_word | 19 | 19 | 16.99 |
 | frac_spur_lin_worst_frac | 66 | 66 | 6.488e+04 |
 | frac_spur_lin_worst_hz | 2.518e+05 | 2.518e+05 | 2.499e+06 |
@@ -872,7 +958,7 @@ what each one is.
 | frac_spur_lin_words | 64 | 64 | 64 |
 | spurs_long_words_mash | 19 | 21 | 19 |
 | spurs_long_words_sq | 45 | 28 | 63 |
-| spurs_long_words_lin | 3 | 7 | 10 |
+| spurs_long_words_lin | 3 | 8 | 9 |
 | spurs_rounds | 2 | 2 | 2 |
 
 ## Plots
