@@ -10,7 +10,7 @@ not a sign-off bench (about 2.5 CPU-minutes a corner on one core, below). Its he
 2. **The route**: the duty bench's last search deck rewritten in five named lines (title, `.ic`, stop time,
    `wrdata`, and its one load line `Cload out 0 {50f+...}`, each of which must match exactly once): kc_ring with
    its real loads, kc_buf and the divider's input stage stay as the duty bench writes them, so a port that
-   kc_buf gains (the output gate's `en`, another part of this issue) reaches this bench through the duty bench's
+   kc_buf gains (the output gate's `en`, the issue "A clock an SoC can plug in") reaches this bench through the duty bench's
    deck with no edit here. out keeps its local wire load (0.15 fF x wirescale x cspread); then L um of wire as 10
    pi segments (R = r L / 10 x rspread, C = c L / 10 x cspread, half at each end of a segment); the 50 fF (a
    clock-tree root buffer's input, fixed, as the duty bench's) at the far end. 12 periods from the search's
