@@ -101,7 +101,7 @@ set_output_delay -clock clk_div -min 0 $div_outputs
 # and the SoC; they must settle before ref's next rising edge (the PFD's edge) with 200 ps to spare.
 # With CTRL's ls, eq and eqb come from a flop on ref's rising edge (kc_logic eq_r), timed here the same way;
 # ls (dout[59], kc_pfd's dn stretch) is CTRL's ls and not hold, hold's flop on ref's fall. oe (dout[60], the
-# output enable to kc_buf's en, the issue "A clock an SoC can plug in") is a flop on ref's fall (kc_logic oe_q),
+# output enable to kc_buf's en, the issue "A clock an SoC can plug in") is a flop on ref's fall (kc_oe's oe_q in kc_logic's u_oe),
 # timed the same way: kc_buf synchronises it to the ring's own clock, so no edge of ref bounds it in the
 # analog part; the 200 ps before ref's rise only keeps its wire short, like the other outputs'.
 set ref_outputs [get_ports {dout[14] dout[15] dout[16] dout[17] dout[18] dout[19] dout[20] dout[21]
@@ -185,7 +185,7 @@ set_false_path -hold -from $rst_input -to [get_clocks {clk_div clk_ref}]
 # the domain, found by all_registers, but the FRAC and NINT flops) keeps the false path to both clocks.
 # The output enable's mode (the issue "A clock an SoC can plug in"): register EN's oe_off and oe_on (u_regs.oe_off,
 # u_regs.oe_on), written at any time, cross into the reference domain through the 2-bit 2-flop synchroniser
-# u_oe_sync on ref's fall, whose pair is taken only when two successive samples agree (kc_logic, "the output
+# u_oe.u_oe_sync on ref's fall, whose pair is taken only when two successive samples agree (kc_oe, "the output
 # enable"). The filter's argument needs the two bits to reach the synchroniser's first flops within one ref period
 # of each other (a mixed pair then lasts one sample); so these two flops are not in the false path: a datapath-only
 # maximum delay of one cfg_clk period (2000 ps, half a ref period), latency ignored, bounds each bit's path and so
@@ -193,7 +193,7 @@ set_false_path -hold -from $rst_input -to [get_clocks {clk_div clk_ref}]
 # maximum delay (tried here on two kit flops: -reset_path does not lift it), so the false path into clk_ref is
 # given by startpoints: every cfg_clk register but these two, and the input ports timed against cfg_clk (rst_n,
 # pll_en and the bus: their paths into clk_ref stay false, as with the clock-to-clock form before). The oe flops
-# reach clk_ref only at u_oe_sync's first stage (and cfg_clk itself through the read mux, timed there).
+# reach clk_ref only at u_oe.u_oe_sync's first stage (and cfg_clk itself through the read mux, timed there).
 # Run here before a flow run (the stock flow's synthesis alone, 1_2_yosys.v of this branch, OpenSTA with the slow
 # corner's libraries and ideal clocks, 2026-12-22): every setup and hold endpoint's slack the same to the digit
 # with this file as with the clock-to-clock form, but the two u_oe_sync first-stage D pins (now max_delay, 1844.6 ps

@@ -584,42 +584,18 @@ module kc_logic (
     // the band search, which steps the ring through other bands at other frequencies (up to the band table's
     // ends, beyond 3.2..4.8 GHz) and leaves the loop open while it counts; a clock passed on then would not be
     // the word's frequency, so it is held off until the new word has locked.
-    // oe_q is cleared with the reference domain (ref_rst_n: rst_n, pll_en, EN = 0, cfg_err), asynchronously:
-    // a disable stops the output at once, wherever ref is.
-    // The crossing (cfg_clk -> ref): the pair {oe_on, oe_off} through a 2-flop synchroniser per bit on ref's
-    // fall (u_oe_sync), reset by rst_n alone (u_refp_rsync, like the status side), so that the mode has crossed
-    // while the domain is held in reset and oe_on gives 1 from the first fall after its release. Both bits
-    // change at one cfg_clk edge, but each bit's synchroniser may resolve a change that races ref's fall one
-    // period later than the other: the synchronised pair can then be for one period a code that was never
-    // written (11 -> 00 passing 10: the clock on for a period while unlocked). So a pair is taken (oem_q) only
-    // when two successive synchronised samples agree (oem_s == oem_d): a mixed pair lasts one sample, since
-    // each bit's output changes once per write, at the sample after the write or the one after that; two
-    // equal successive samples are a pair that EN held, provided the bits are not rewritten at two ref falls in
-    // a row (writes to EN's oe bits at least two ref periods, 8 ns, apart: docs/registers.md). The pin's mode
-    // is the pair being taken at this fall (oem_nx), so a write reaches the pin at the fourth ref fall after
-    // its cfg_clk edge (the fifth when the edge races a fall). oe_q's inputs are all reference-domain flops (kc_seq's, kc_lockdet's, oem_*).
-    logic [1:0] oem_s, oem_d, oem_q, oem_nx;  // {oe_on, oe_off}: synchronised, the sample before, taken
-    logic       oe_q;
-    kc_sync #(.W(2), .FALL(1'b1)) u_oe_sync (
-        .clk  (clk_ref),
-        .rst_n(refp_rst_n),
-        .d    ({oe_on_r, oe_off_r}),
-        .q    (oem_s)
+    // The pin, its clear and the mode's crossing (cfg_clk -> ref: a synchroniser per bit and a pair taken only when
+    // two successive samples agree, so 11 -> 00 never shows 10): kc_oe, which the behavioural model instantiates too.
+    logic oe_q;
+    kc_oe u_oe (
+        .clk       (clk_ref),
+        .mode_rst_n(refp_rst_n),
+        .rst_n     (ref_rst_n),
+        .oe_on     (oe_on_r),
+        .oe_off    (oe_off_r),
+        .lock_nx   (lock_d),
+        .oe_q      (oe_q)
     );
-    assign oem_nx = (oem_s == oem_d) ? oem_s : oem_q;
-    always_ff @(negedge clk_ref or negedge refp_rst_n) begin
-        if (!refp_rst_n) begin
-            oem_d <= 2'b00;
-            oem_q <= 2'b00;
-        end else begin
-            oem_d <= oem_s;
-            oem_q <= oem_nx;
-        end
-    end
-    always_ff @(negedge clk_ref or negedge ref_rst_n) begin
-        if (!ref_rst_n) oe_q <= 1'b0;
-        else            oe_q <= oem_nx[0] ? 1'b0 : (oem_nx[1] | lock_d);
-    end
 
     assign dout = {oe_q, ls_pin, sq, cfg_rdata, state, lol, cfg_err, cal_fail, cal_done, lock, oss, os, ~hold, hold, ~eq, eq,
                    trim, band, cselb, csel, sgn, d, m};

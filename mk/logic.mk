@@ -13,7 +13,7 @@ LOGIC_MK    := $(abspath $(lastword $(MAKEFILE_LIST)))
 LOGIC_ROOT  := $(abspath $(dir $(LOGIC_MK))/..)
 LOGIC_BUILD := $(LOGIC_ROOT)/build/logic
 # Every module but the top, then the top (kc_logic.sv) last.
-LOGIC_MODS  := kc_icg kc_add kc_sync kc_capr kc_regs kc_mash11 kc_segq kc_requant kc_divmon kc_seq kc_band kc_lockdet kc_gaincal
+LOGIC_MODS  := kc_icg kc_add kc_sync kc_oe kc_capr kc_regs kc_mash11 kc_segq kc_requant kc_divmon kc_seq kc_band kc_lockdet kc_gaincal
 LOGIC_SV    := $(foreach m,$(LOGIC_MODS),$(LOGIC_ROOT)/logic/$(m).sv) $(LOGIC_ROOT)/logic/kc_logic.sv
 VERILATOR   ?= verilator
 NGSPICE     ?= ngspice

@@ -213,28 +213,13 @@ module kc_macro_beh #(
     assign cal_fail = 1'b0;
     assign lol      = 1'b0;
 
-    // ---------------- the output enable: a reference-domain flop (issue 28's dout[60]) ----------------
-    // As kc_logic of branch oe28 (5a4b842) writes it: {oe_on, oe_off} through a 2-flop synchroniser on ref's fall
-    // (reset by rst_n alone), a pair taken only when two successive samples agree, and oe = 0 in the domain's
-    // reset, else ~oe_off & (oe_on | lock's value at this fall).
-    logic [1:0] oem_s, oem_d, oem_q, oem_nx;  // {oe_on, oe_off}: synchronised, the sample before, taken
+    // ---------------- the output enable: the design's own kc_oe (logic/kc_oe.sv, as kc_logic's u_oe) ----------------
+    // {oe_on, oe_off} through a 2-flop synchroniser on ref's fall (reset by rst_n alone), a pair taken only when two
+    // successive samples agree, and oe = 0 in the domain's reset, else ~oe_off & (oe_on | lock's value at this fall).
     logic       refp_rst_n;
     kc_sync #(.W(1), .FALL(1'b1)) u_refp_rsync (.clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(refp_rst_n));
-    kc_sync #(.W(2), .FALL(1'b1)) u_oe_sync (.clk(ref_clk), .rst_n(refp_rst_n), .d({oe_on, oe_off}), .q(oem_s));
-    assign oem_nx = (oem_s == oem_d) ? oem_s : oem_q;
-    always_ff @(negedge ref_clk or negedge refp_rst_n) begin
-        if (!refp_rst_n) begin
-            oem_d <= 2'b00;
-            oem_q <= 2'b00;
-        end else begin
-            oem_d <= oem_s;
-            oem_q <= oem_nx;
-        end
-    end
-    always_ff @(negedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n) oe <= 1'b0;
-        else            oe <= oem_nx[0] ? 1'b0 : (oem_nx[1] | lock_nx);
-    end
+    kc_oe u_oe (.clk(ref_clk), .mode_rst_n(refp_rst_n), .rst_n(ref_rst_n), .oe_on(oe_on), .oe_off(oe_off),
+                .lock_nx(lock_nx), .oe_q(oe));
 
     // ---------------- the status snapshot (kc_logic's reference side, reset by rst_n alone) ----------------
     logic sreq_s;

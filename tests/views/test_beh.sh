@@ -33,7 +33,7 @@ t_bad() { echo "test $1: FAIL${2:+ ($2)}"; fail=$((fail + 1)); }
 
 vbuild() {  # DIR CORNER
     verilator --binary --timing --sched-zero-delay -j 1 --Mdir "$1/obj" --top-module tb_beh -Iviews \
-        "+define+KC_BEH_CORNER=\"$2\"" views/kc_macro_beh.sv logic/kc_sync.sv logic/kc_regs.sv tests/views/tb_beh.sv \
+        "+define+KC_BEH_CORNER=\"$2\"" views/kc_macro_beh.sv logic/kc_sync.sv logic/kc_oe.sv logic/kc_regs.sv tests/views/tb_beh.sv \
         -o tb_beh > "$1/build.log" 2>&1
 }
 kc_runs() {  # DIR FIT

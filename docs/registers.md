@@ -130,7 +130,7 @@ written only while EN = 0.
 **The output enable (EN bits 1 and 2; the pin oe = dout[60]).** The pin oe gates the clock output: it goes to
 the analog macro's port oe, kc_buf's enable, which synchronises it to the ring's own clock in transistors, so the
 output starts and stops on whole cycles, without a runt, wherever the pin changes. The pin itself is a flop of the
-reference domain on ref's falling edge (kc_logic oe_q), so it never glitches, and it is 0 whenever that domain is
+reference domain on ref's falling edge (kc_oe's oe_q, kc_logic's u_oe), so it never glitches, and it is 0 whenever that domain is
 in reset: from power-up, at rst_n = 0, pll_en = 0, EN = 0 (the disable) and while cfg_err = 1, each of which
 clears it at once (asynchronously). While the domain runs:
 - **auto** (oe_off = oe_on = 0, the reset): oe is the sequencer's lock flag of the same reference period (the
@@ -148,7 +148,7 @@ clears it at once (asynchronously). While the domain runs:
 - **oe_off = 1**: oe = 0 (whatever oe_on says, and locked or not).
 
 The two bits are written at any time (with en, in the same write) and cross into the reference domain through a
-2-flop synchroniser a bit (kc_logic u_oe_sync, reset by rst_n alone so that the mode has crossed by the time the
+2-flop synchroniser a bit (kc_oe's u_oe_sync, reset by rst_n alone so that the mode has crossed by the time the
 domain leaves reset, as long as ref runs); a pair is taken only when two successive synchronised samples agree,
 so a write that races a ref fall, which one bit's synchroniser may see a period later than the other's, never
 shows as a code that was not written (11 -> 00 passing 10 would start the clock for a period while unlocked).

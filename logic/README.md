@@ -81,8 +81,8 @@ One module a file; no initial blocks, no delays; `verilator -Wall` clean; yosys 
 | divo | ref | the load toggle wld_t (kc_logic, a flop on divo falling) | 2-flop synchroniser on ref falling (u_wchg_sync); wchg = its output != wseen_t, one reference period | a toggle that flips once per change, after the divider domain took the word; either sample of an edge that races ref's fall is right (the change is seen one period later at worst) |
 | ref | cfg_clk | the acknowledge toggle wseen_t (kc_logic, a flop on ref falling) | 2-flop synchroniser on cfg_clk rising (kc_regs u_ack_sync); busy = wreq != ack_s | a toggle that flips once per change; until it is back, kc_regs refuses a commit, so the word is stable through both other domains' sampling |
 | cfg_clk | outputs | band, trim, os while overridden or idle, m = nint while idle | combinational from register flops | static while the loop runs |
-| cfg_clk | ref | EN's oe_off and oe_on (kc_regs flops, written at any time) | 2-flop synchroniser a bit on ref falling (u_oe_sync, reset by rst_n alone through u_refp_rsync), then a pair taken only when two successive samples agree (oem_d, oem_q); the pin oe_q on ref falling | each bit's synchronised output changes once a write, at one of two successive samples, so a mixed pair lasts one sample and is never taken; needs the bits' paths within a ref period of each other (flow/constraint.sdc: 2000 ps each) and changes at least two ref periods apart (docs/registers.md) |
-| ref | analog | the pin oe (dout[60], oe_q) | kc_buf synchronises it to the ring's clock (transistors) | a flop output: no glitch; asynchronous clear at a disable |
+| cfg_clk | ref | EN's oe_off and oe_on (kc_regs flops, written at any time) | 2-flop synchroniser a bit on ref falling (kc_oe's u_oe_sync, reset by rst_n alone through u_refp_rsync), then a pair taken only when two successive samples agree (oem_d, oem_q); the pin oe_q on ref falling | each bit's synchronised output changes once a write, at one of two successive samples, so a mixed pair lasts one sample and is never taken; needs the bits' paths within a ref period of each other (flow/constraint.sdc: 2000 ps each) and changes at least two ref periods apart (docs/registers.md) |
+| ref | analog | the pin oe (dout[60], kc_oe's oe_q) | kc_buf synchronises it to the ring's clock (transistors) | a flop output: no glitch; asynchronous clear at a disable |
 | divo | ref | divider cycle count (16 bits) | Gray code, a flop output in divo's domain (kc_divmon), 16-bit 2-flop synchroniser on ref falling (u_gray_sync), Gray to binary in ref's domain; with CTRL's ls first captured on ref's rising edge (kc_capr u_gray_cap; the phase sample likewise, u_ph_cap), since the divider's fall then lies 1.0 .. 3.1 ns after the rise | one bit changes per divider cycle, cycles are at least 2 ns apart, so every sample is the count just before or just after the edge it races |
 | pin ref | divo | ref's level at divo's fall (phase sample) | sampled by a flop on divo falling and resolved by a second (kc_divmon) | the first flop may go metastable only when ref's edge is near divo's fall, at the border of the phase window, where either answer is right |
 | divo | ref | the phase sample | 2-flop synchroniser on ref falling (u_ph_sync) | a level that changes at most once a divider cycle; either value is right near a change |
@@ -173,7 +173,8 @@ segmented quantizer, dout[59] (ls) with the low-spur configuration and dout[60] 
 
 oe gates the clock output: it goes to kc_analog's port oe (placed after ls), kc_buf's enable, which synchronises
 it to the ring's own clock in transistors, so the pin may change at any time and the output still starts and stops
-on whole cycles. In the logic (kc_logic.sv, block "the output enable"):
+on whole cycles. In the logic (kc_oe.sv, kc_logic's instance u_oe, block "the output enable"; the behavioural model
+views/kc_macro_beh.sv instantiates the same module):
 
 - **The pin** is a flop on ref's falling edge (oe_q), cleared asynchronously with the reference domain
   (ref_rst_n: rst_n, pll_en or EN low, cfg_err): 0 from power-up, at a disable, at once. Its D: oe_off ? 0 :
@@ -185,7 +186,7 @@ on whole cycles. In the logic (kc_logic.sv, block "the output enable"):
   lock detector's flag); oe_on: 1 while the domain runs; oe_off: 0.
 - **Why the clock stops during a word change**: the sequencer's new band search steps the ring through other bands
   at other frequencies, the loop open while each is counted; the clock waits for the new word's lock.
-- **The crossing** (cfg_clk -> ref): the pair {oe_on, oe_off} through u_oe_sync (2 flops a bit on ref's fall,
+- **The crossing** (cfg_clk -> ref): the pair {oe_on, oe_off} through kc_oe's u_oe_sync (2 flops a bit on ref's fall,
   reset by rst_n alone through u_refp_rsync, like the status side, so the mode has crossed while the domain is
   held in reset), then the agreement filter: oem_d is the previous synchronised sample, and the pair in use oem_q
   takes oem_s only when oem_s == oem_d. Both bits change at one cfg_clk edge; each bit's synchroniser shows the

@@ -83,7 +83,7 @@ The analog pins (supplies, the loop filter, the divider's output, the test pins)
 
 ## Use
 
-    verilator --binary --timing -Iviews views/kc_macro_beh.sv logic/kc_sync.sv logic/kc_regs.sv YOUR_BENCH.sv \
+    verilator --binary --timing -Iviews views/kc_macro_beh.sv logic/kc_sync.sv logic/kc_oe.sv logic/kc_regs.sv YOUR_BENCH.sv \
         --top-module YOUR_TOP [+define+KC_BEH_CORNER=\"ss\"]
 
 The corner is the parameter CORNER ("tt", "ss" or "ff", default "tt", or the define KC_BEH_CORNER); any other value
