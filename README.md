@@ -58,8 +58,8 @@ their reason and best figure.
 | goal static_phase_error_ps = spe_loop + spe_pump | <= 25 ps | tt 7.56, ss 6.40, ff 6.76 ps (the datasheet's goals, corner by corner); the sign-off's figure 8.73 ps, the worst corner of each row (spe_loop tt + spe_pump ss) | schematic | loop + pump |
 | power_analog: all analog blocks at lock, ff | <= 8 mW | 2.307 mW (the buffer into 50 fF, its output gate on) | schematic | loop, ff |
 | budget (stretch): ring / divider / buffer / pump+DAC+bias / PFD+comparator, ff | 2.0 / 0.6 / 0.8 / 0.3 / 0.1 mW | 1.717 / 0.028 / 0.279 / 0.242 / 0.041 mW | schematic | loop, ff |
-| power_logic (stretch): the routed logic in operation, fast corner's libraries, the worse of the two modulator modes (the row names tt: one flow run) | <= 0.2 mW | **1.078 mW, missed** (the segmented quantizer's mode; the MASH mode 0.565 mW, since the issue "A clock an SoC can plug in" clock-gated; 1.038 mW in the MASH mode before it; signoff/pending stretch-power-logic) | extracted layout | flow |
-| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.385 (2.307 + 1.078) mW | schematic + extracted layout | loop + flow |
+| power_logic (stretch): the routed logic in operation, fast corner's libraries, the worse of the two modulator modes (the row names tt: one flow run) | <= 0.2 mW | **1.062 mW, missed** (the segmented quantizer's mode; the MASH mode 0.550 mW, since the issue "A clock an SoC can plug in" clock-gated; 1.038 mW in the MASH mode before it; signoff/pending stretch-power-logic) | extracted layout | flow |
+| goal power_total_mw = power_analog + power_logic | <= 8 mW | 3.370 (2.307 + 1.062) mW | schematic + extracted layout | loop + flow |
 | range_low: band 0 at the window's low end (0.28 V) | <= 3.2 GHz | tt 2.037 GHz, ss 1.696 GHz, ff 2.360 GHz | schematic | osc |
 | range_high: band 15 at the window's high end (0.42 V) | >= 4.8 GHz | tt 7.607 GHz, ss 5.635 GHz, ff 10.219 GHz | schematic | osc |
 | band_overlap: worst adjacent pair over the window | >= 5% | tt 9.11%, ss 8.84%, ff 8.32% | schematic | osc |
@@ -74,7 +74,7 @@ their reason and best figure.
 | model_agreement: 20 ps phase step, point by point | <= 20% | tt 3.33%, ss 2.68%, ff 6.75%; the step's first 20 cycles from R3 of the loop bench's own transistor run and kcsim on its own fit | both | loop |
 | logic_failures / logic_calfail, tt | 0 / 1 | 0 failed checks in 51 cases (four output-enable cases since the issue "A clock an SoC can plug in") / 1 (one more case, reach-lo-in, a listed miss; signoff/pending cal-fail-weak-end) | model | logic |
 | flow_violations: the routed logic's DRC violations and unrouted nets | 0 | 0 (0 + 0) | extracted layout | flow |
-| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.0312 ns, fast +0.0270 ns (clock gates on the quantizer, kc_gaincal and the snapshot, CTS without latency balancing: flow/README.md) | extracted layout | flow |
+| slack_slow / slack_fast: worst setup and hold slack, 5% derate, one corner's libraries at a time | >= 0 / >= 0 ns | slow +0.0327 ns, fast +0.0284 ns (clock gates on the quantizer, kc_gaincal and the snapshot, CTS without latency balancing: flow/README.md) | extracted layout | flow |
 | sq_lock_typical: the transistor loop with the segmented quantizer as the register map sets its mode (the low-spur configuration, CTRL = 253), tt | locked = 1 | **1** (loop_sq, 40 cycles from R11; pe - E Tvco 941.3 ps, the configuration's offset; drift 4.58 ps against 5 with the DAC's trim preset at 13; docs/loop.md) | schematic | loop_sq, tt |
 | lock_time_sq: enable to lock with the calibration within 2%, segmented quantizer as the register map sets its mode (CTRL 0x00C3, CAL 0x72B9), the worst over 100 start-ups a corner | <= 20 us | tt 12.26 us, ss 12.26 us, ff 10.14 us | model | model |
 | jitter_sq, 10 kHz to 125 MHz, ss, segmented quantizer as the register map sets its mode | <= 16 ps rms | ss **2.45 ps** (tt 2.41, ff 2.53; plain 1.70 / 1.77 / 1.56); the aims missed (signoff/pending sq-jitter-aim, ls-jitter-aim) | model | model |
@@ -98,10 +98,10 @@ Every transistor of circuits/ is at l=20n, the kit's one gate length (ASAP7 desi
 GATE.W.1): 800 transistors (725 before the issue "A clock an SoC can plug in", whose output gate in kc_buf added 75; 703 before the issue "A low-spur configuration", whose kc_pfd gates and kc_cmp clock XOR added 22), a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
 `make gate-length-test` (in make test) reads every device line of circuits/ and fails on any other length.
 
-The table's figures are those of CI's run of fb24692 (the issue "A clock an SoC can plug in": `bash .ci/run` on a
+The table's figures are those of CI's run of 16f3286 (the issue "A clock an SoC can plug in": `bash .ci/run` on a
 clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, 2026-12-22), which
 ended SIGNOFF OPEN (spec 26 of 26 items, the output gate's two rows among them; goals 2 of 2; faults 7 of 8:
-circuit_cmp_inputs_swapped is not caught as its row at tt and ff, in signoff/pending) in 39.0 minutes and 259.0
+circuit_cmp_inputs_swapped is not caught as its row at tt and ff, in signoff/pending) in 38.5 minutes and 261.9
 core-minutes, against the aim of 30 minutes (docs/ci-runs.md says why). The runs before it (CI's runs of 2a2245c,
 the issue "A low-spur configuration", and ca242a2, the issue "Every transistor on the kit's one 20 nm gate") are
 in docs/ci-runs.md; the rows whose figure moved against them say so and why.

@@ -241,3 +241,13 @@ in signoff/pending as before); `SIGNOFF OPEN`, exit 0. **Wall 2343 s (39.0 min),
 drift -0.26 / -0.22 / -0.37 ps, step_error_pct 3.33 / 2.68 / 6.75%; loop_sq at tt locked (pe 941.3 ps, drift 4.58
 ps); the flow's slack +0.0312 / +0.0270 ns, power_logic 1.078 mW (the quantizer's mode; the MASH mode 0.565 mW);
 frac_spur_sq_dbc -56.28 / -55.38 / -57.61 dBc (met). docs/datasheet.md and README's results table are this run's.
+
+### Run of 16f3286 (the output enable as one module, kc_oe, shared with the behavioural model)
+
+`make test` 2336 passed, 0 failed; lock 2 of 2; **spec PASS, 26 of 26 in 1805 s**; goals 2 of 2 (static_phase_error_ps
+8.73, power_total_mw 3.370); faults OPEN, 7 of 8 in 454 s (as in fb24692's); `SIGNOFF OPEN`, exit 0. **Wall 2307 s (38.5
+min), 261.87 core-minutes.** Every analog figure as in fb24692's run (the loops' spe_mean_ps, step_error_pct, the gate's
+min_pulse_pct the same to the digit); the flow's layout moved with the logic's hierarchy: slack slow +0.0327 ns, fast
++0.0284 ns, power_logic 1.062 mW (the quantizer's mode; the MASH mode 0.550 mW), flow CPU 32.6 minutes. Bench CPU: loop
+tt 1653 s, ss 1087, ff 1837, loop_sq 1372 s; the critical path is the loop at ff (its fit, presets, twin and a 2 ps
+transient). docs/datasheet.md and README's results table are this run's.

@@ -37,7 +37,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | lock_typical | Transistor loop reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop at tt |
 | lock_corners | Transistor loop reaches and holds lock at every corner (1 = locked) | >= 1 | 1 | 1 | 1 | 0 | schematic: loop at tt, ss, ff |
 | power_analog | Power of every analog block at lock, fast corner | <= 8 mW | - | - | 2.307 | 5.693 mW | schematic: loop at ff |
-| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.078 | - | - | -0.8779 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| power_logic | Logic power from the routed netlist (budget 0.2 mW) | <= 0.2 mW (stretch) | 1.062 | - | - | -0.8624 mW | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | power_ring | Budget: ring oscillator | <= 2.0 mW (stretch) | - | - | 1.717 | 0.2827 mW | schematic: loop at ff |
 | power_divider | Budget: divider | <= 0.6 mW (stretch) | - | - | 0.0277 | 0.5723 mW | schematic: loop at ff |
 | power_buffer | Budget: output buffer | <= 0.8 mW (stretch) | - | - | 0.2794 | 0.5206 mW | schematic: loop at ff |
@@ -54,8 +54,8 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | logic_failures | Self-checking logic bench: failed checks | <= 0 | 0 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | logic_calfail | Calibration failure flag raised when the DAC range cannot reach the pump gain (1 = raised) | >= 1 | 1 | - | - | 0 | model (Verilated logic around kcsim): logic at tt |
 | flow_violations | Routed logic: DRC and routing violations | <= 0 | 0 | - | - | 0 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.03123 | - | - | 0.03123 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
-| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02701 | - | - | 0.02701 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_slow | Worst setup and hold slack at the slow corner with 5% derate | >= 0 ns | 0.03266 | - | - | 0.03266 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
+| slack_fast | Worst setup and hold slack at the fast corner with 5% derate | >= 0 ns | 0.02835 | - | - | 0.02835 ns | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow at tt |
 | sq_lock_typical | Transistor loop in the segmented quantizer's mode as the register map sets it reaches and holds lock at the typical corner (1 = locked) | >= 1 | 1 | - | - | 0 | schematic: loop_sq at tt |
 | lock_time_sq | Segmented quantizer's mode as the register map sets it: from enable to lock with DAC gain calibration settled within 2% | <= 20 us | 12.26 | 12.26 | 10.14 | 7.743 us | model: model at tt, ss, ff |
 | jitter_sq | Segmented quantizer's mode as the register map sets it: integrated jitter 10 kHz to 125 MHz, estimate from .noise and the impulse sensitivity function | <= 16 ps rms | - | 2.446 | - | 13.55 ps rms | model: model at ss |
@@ -69,7 +69,7 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | goal | formula | tt | ss | ff | bound |
 |---|---|---|---|---|---|
 | static_phase_error_ps | spe_loop + spe_pump (schematic)  | 7.563 | 6.402 | 6.764 | <= 25 ps |
-| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.385 | <= 8 mW |
+| power_total_mw | power_analog at ff (schematic) + power_logic (extracted layout) | - | - | 3.37 | <= 8 mW |
 
 ## The low-spur configuration (CTRL.ls)
 
@@ -123,8 +123,8 @@ The logic's power in each modulator mode (the row power_logic reads the worse; e
 
 | figure | what | value | source |
 |---|---|---|---|
-| power_logic_mash_mw | the MASH 1-1's mode, a locked run's activity at 16.4 (mW) | 0.5653 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
-| power_logic_sq_mw | the segmented quantizer's mode (CTRL 0x00C3, CAL 0x72B9), a locked run's activity at 16.4 (mW) | 1.078 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
+| power_logic_mash_mw | the MASH 1-1's mode, a locked run's activity at 16.4 (mW) | 0.5504 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
+| power_logic_sq_mw | the segmented quantizer's mode (CTRL 0x00C3, CAL 0x72B9), a locked run's activity at 16.4 (mW) | 1.062 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
 
 ## Every figure of the run, by bench and corner
 
@@ -159,48 +159,48 @@ what each one is.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | violations | 0 | - | - |
-| slack_slow_ns | 0.03123 | - | - |
-| slack_fast_ns | 0.02701 | - | - |
-| power_mw | 1.078 | - | - |
-| power_logic_mash_mw | 0.5653 | - | - |
-| power_logic_sq_mw | 1.078 | - | - |
-| power_vectorless_mw | 2.183 | - | - |
+| slack_slow_ns | 0.03266 | - | - |
+| slack_fast_ns | 0.02835 | - | - |
+| power_mw | 1.062 | - | - |
+| power_logic_mash_mw | 0.5504 | - | - |
+| power_logic_sq_mw | 1.062 | - | - |
+| power_vectorless_mw | 1.94 | - | - |
 | activity_coverage_pct | 100 | - | - |
-| activity_pins_annotated | 4.033e+04 | - | - |
-| activity_pins | 4.033e+04 | - | - |
+| activity_pins_annotated | 3.958e+04 | - | - |
+| activity_pins | 3.958e+04 | - | - |
 | activity_sq_coverage_pct | 100 | - | - |
-| activity_sq_pins_annotated | 4.033e+04 | - | - |
-| activity_sq_pins | 4.033e+04 | - | - |
-| setup_slow_ns | 0.03123 | - | - |
-| hold_slow_ns | 0.04102 | - | - |
-| recovery_slow_ns | 0.2375 | - | - |
-| removal_slow_ns | 0.05664 | - | - |
-| setup_fast_ns | 0.2397 | - | - |
-| hold_fast_ns | 0.02701 | - | - |
-| recovery_fast_ns | 0.372 | - | - |
-| removal_fast_ns | 0.03636 | - | - |
+| activity_sq_pins_annotated | 3.958e+04 | - | - |
+| activity_sq_pins | 3.958e+04 | - | - |
+| setup_slow_ns | 0.03266 | - | - |
+| hold_slow_ns | 0.03714 | - | - |
+| recovery_slow_ns | 0.265 | - | - |
+| removal_slow_ns | 0.04673 | - | - |
+| setup_fast_ns | 0.2296 | - | - |
+| hold_fast_ns | 0.02835 | - | - |
+| recovery_fast_ns | 0.386 | - | - |
+| removal_fast_ns | 0.03373 | - | - |
 | drc_violations | 0 | - | - |
 | unrouted_nets | 0 | - | - |
-| cells | 1.218e+04 | - | - |
-| instances | 3.408e+04 | - | - |
-| area_um2 | 1437 | - | - |
-| die_um2 | 3518 | - | - |
-| power_leakage_uw | 1.058 | - | - |
-| power_leakage_sq_uw | 1.03 | - | - |
+| cells | 1.197e+04 | - | - |
+| instances | 3.358e+04 | - | - |
+| area_um2 | 1419 | - | - |
+| die_um2 | 3466 | - | - |
+| power_leakage_uw | 1.05 | - | - |
+| power_leakage_sq_uw | 1.02 | - | - |
 | activity_vectors | 1.94e+04 | - | - |
 | activity_dout_checked | 1.939e+04 | - | - |
 | activity_dout_mismatches | 0 | - | - |
 | activity_window_us | 8.192 | - | - |
 | activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 7.5 | - | - |
+| activity_wall_s | 8 | - | - |
 | activity_sq_vectors | 3.116e+04 | - | - |
 | activity_sq_dout_checked | 3.116e+04 | - | - |
 | activity_sq_dout_mismatches | 0 | - | - |
 | activity_sq_window_us | 8.192 | - | - |
 | activity_sq_window_start_us | 20.93 | - | - |
 | activity_sq_ref_periods | 2048 | - | - |
-| activity_sq_wall_s | 21.4 | - | - |
+| activity_sq_wall_s | 20 | - | - |
 
 ### gate (schematic)
 
