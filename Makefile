@@ -12,6 +12,8 @@
 #   make logic-bench-test the bench's case runner itself (tests/logic/test_bench.sh: a case that checks nothing
 #                         fails; a wrong check fails; last line "N passed, M failed")
 #   make pump-mc CORNER=tt the pump mismatch bench (static phase offset at 3 sigma, benches/pump)
+#   make powerup CORNER=tt the whole analog macro powered up from 0 V with no kick (benches/powerup; the row
+#                         powerup_start); make powerup-sweep: its ramps of 0.1 to 20 ns at every corner (by hand)
 #   make calfail          the logic bench's case whose DAC range cannot reach the pump gain: cal_fail must rise
 #   make signoff          the sign-off command on every configuration in signoff/
 #   make plots            the committed PNGs (needs gnuplot)

@@ -21,12 +21,14 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 run=${1:-$root/build/signoff/kiloclock}
 out=${2:-$root/docs/datasheet.md}
 limits=${KC_LIMITS:-$root/signoff/kiloclock.limits.toml}
+config=${KC_CONFIG:-$root/signoff/kiloclock.toml}   # the project's own rows (its [[spec]] tables), beside the locked ones
 pending=${KC_PENDING:-$root/signoff/pending}
 plots=${KC_PLOTS:-$root/docs/plots}   # where the committed PNGs are checked for (the page links docs/plots)
 corners="tt ss ff"
 
 die() { echo "datasheet: $*" >&2; exit 1; }
 [ -f "$limits" ] || die "no limits file $limits"
+[ -f "$config" ] || die "no configuration $config"
 [ -d "$run/spec" ] || die "no $run/spec: run the sign-off command first (make signoff, or CI)"
 
 # ---- where a bench's figures come from (the project's benches, signoff/kiloclock.toml): tag_of BENCH [FIGURE];
@@ -37,7 +39,7 @@ tag_of() {
     loop:step_error_pct|loop:step_max_err_ps|loop:linear_step_*|loop:model_*) echo "model and schematic" ;;
     loop:)              echo "schematic; step_error_pct and the model's figures beside it: model and schematic" ;;
     loop:*|loop_sq:*)   echo "schematic" ;;
-    osc:*|duty:*|pump:*|gate:*) echo "schematic" ;;
+    osc:*|duty:*|pump:*|gate:*|powerup:*) echo "schematic" ;;
     model:*|spurs:*)    echo "model" ;;
     logic:*)            echo "model (Verilated logic around kcsim)" ;;
     flow:*)             echo "extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF)" ;;
@@ -47,7 +49,7 @@ tag_of() {
 
 # ---- every figure of the run: TSV bench, corner, name, value ('-' for a bench with no corner)
 figs=$(mktemp)
-trap 'rm -f "$figs" "$figs.rows" "$out.tmp"' EXIT
+trap 'rm -f "$figs" "$figs.rows" "$figs.own" "$out.tmp"' EXIT
 found=0
 for bdir in "$run"/spec/*/; do
   bench=$(basename "$bdir")
@@ -72,9 +74,11 @@ done
 [ "$found" = 1 ] || die "no bench output (command.log) under $run/spec"
 for bench in $(cut -f1 "$figs" | sort -u); do tag_of "$bench" >/dev/null || exit 1; done
 
-# ---- the limits' rows: name, figure, min, max, unit, corners, stretch, about (TOML's [[spec]] tables), one a
-# line, split by the ASCII unit separator (\037)
-awk '
+# ---- the rows of a TOML file: name, figure, min, max, unit, corners, stretch, about (its [[spec]] tables), one a
+# line, split by the ASCII unit separator (\037): rows_of FILE. The locked limits' rows, then the project's own
+# (the configuration's)
+rows_of() {
+  awk '
   function flush() { if (inrow) printf "%s\037%s\037%s\037%s\037%s\037%s\037%s\037%s\n", n, f, mn, mx, u, cs, st, ab; inrow = 0 }
   function val(s) { sub(/^[^=]*=[ \t]*/, "", s); gsub(/^"|"$/, "", s); return s }
   /^\[\[spec\]\]/ { flush(); inrow = 1; n = f = u = ab = ""; mn = mx = "-"; cs = "tt ss ff"; st = "no"; next }
@@ -88,8 +92,11 @@ awk '
   inrow && /^stretch[ \t]*=[ \t]*true/ { st = "yes" }
   inrow && /^corners[ \t]*=/ { s = $0; sub(/^[^[]*\[/, "", s); sub(/\].*/, "", s); gsub(/[" ]/, "", s); gsub(/,/, " ", s); cs = s }
   END { flush() }
-' "$limits" > "$figs.rows"
+' "$1"
+}
+rows_of "$limits" > "$figs.rows"
 [ -s "$figs.rows" ] || die "no [[spec]] row in $limits"
+rows_of "$config" > "$figs.own"
 
 # value BENCH CORNER NAME: the figure, from the corner's output or the bench's only one
 value() {
@@ -108,6 +115,41 @@ pending_reason() {
       if ((n == 3 && p[2] == "spec" && p[3] == r) || (st == "yes" && n == 1 && k == h)) {
         sub(/^[^ \t]+[ \t]+/, ""); print; found = 1; exit } }
     END { exit !found }' "$pending"
+}
+
+# row_table ROWS: the table of the rows of ROWS (rows_of's lines), one a line with its figure at each corner it names,
+# the worst corner's margin and its source; a row with no figure that signoff/pending lists is printed as pending
+row_table() {
+  echo "| row | what | limit | tt | ss | ff | margin | source (run: bench at corner) |"
+  echo "|---|---|---|---|---|---|---|---|"
+  # fields split on the unit separator (a tab is white space to read, which would merge an empty unit away)
+  while IFS=$'\037' read -r name figure mn mx unit rcorners stretch about; do
+    bench=${figure%%.*} fname=${figure#*.}
+    limit=""
+    [ "$mn" != "-" ] && limit=">= $mn"
+    [ "$mx" != "-" ] && limit="${limit:+$limit, }<= $mx"
+    limit="$limit${unit:+ $unit}"
+    [ "$stretch" = yes ] && limit="$limit (stretch)"
+    if ! awk -F'\t' -v b="$bench" -v n="$fname" '$1 == b && $3 == n { hit = 1 } END { exit !hit }' "$figs" \
+      && why=$(pending_reason "$name" "$stretch"); then
+      echo "| $name | $about | $limit | - | - | - | - | pending, not measured (signoff/pending: ${why//|//}) |"
+      continue
+    fi
+    tag=$(tag_of "$bench" "$fname")
+    cells="" worst=""
+    for c in $corners; do
+      if [[ " $rcorners " == *" $c "* ]]; then
+        v=$(value "$bench" "$c" "$fname") || die "row $name: no '$fname = ...' in bench $bench's output at $c"
+        cells="$cells | $(fmt "$v")"
+        worst=$(awk -v w="$worst" -v v="$v" -v mn="$mn" -v mx="$mx" 'BEGIN {
+          m = ""; if (mn != "-") m = v - mn; if (mx != "-") { k = mx - v; if (m == "" || k < m) m = k }
+          if (w == "" || m < w) print m; else print w }')
+      else
+        cells="$cells | -"
+      fi
+    done
+    echo "| $name | $about | $limit$cells | $(fmt "$worst")${unit:+ $unit} | $tag: $bench at ${rcorners// /, } |"
+  done < "$1"
 }
 
 {
@@ -143,36 +185,16 @@ pending_reason() {
   echo
   echo "## The specification's rows"
   echo
-  echo "| row | what | limit | tt | ss | ff | margin | source (run: bench at corner) |"
-  echo "|---|---|---|---|---|---|---|---|"
-  # fields split on the unit separator (a tab is white space to read, which would merge an empty unit away)
-  while IFS=$'\037' read -r name figure mn mx unit rcorners stretch about; do
-    bench=${figure%%.*} fname=${figure#*.}
-    limit=""
-    [ "$mn" != "-" ] && limit=">= $mn"
-    [ "$mx" != "-" ] && limit="${limit:+$limit, }<= $mx"
-    limit="$limit${unit:+ $unit}"
-    [ "$stretch" = yes ] && limit="$limit (stretch)"
-    if ! awk -F'\t' -v b="$bench" -v n="$fname" '$1 == b && $3 == n { hit = 1 } END { exit !hit }' "$figs" \
-      && why=$(pending_reason "$name" "$stretch"); then
-      echo "| $name | $about | $limit | - | - | - | - | pending, not measured (signoff/pending: ${why//|//}) |"
-      continue
-    fi
-    tag=$(tag_of "$bench" "$fname")
-    cells="" worst=""
-    for c in $corners; do
-      if [[ " $rcorners " == *" $c "* ]]; then
-        v=$(value "$bench" "$c" "$fname") || die "row $name: no '$fname = ...' in bench $bench's output at $c"
-        cells="$cells | $(fmt "$v")"
-        worst=$(awk -v w="$worst" -v v="$v" -v mn="$mn" -v mx="$mx" 'BEGIN {
-          m = ""; if (mn != "-") m = v - mn; if (mx != "-") { k = mx - v; if (m == "" || k < m) m = k }
-          if (w == "" || m < w) print m; else print w }')
-      else
-        cells="$cells | -"
-      fi
-    done
-    echo "| $name | $about | $limit$cells | $(fmt "$worst")${unit:+ $unit} | $tag: $bench at ${rcorners// /, } |"
-  done < "$figs.rows"
+  row_table "$figs.rows"
+  if [ -s "$figs.own" ]; then
+    echo
+    echo "## The project's own rows"
+    echo
+    echo "Rows of the project's configuration (signoff/kiloclock.toml), not of the locked limits; the sign-off command"
+    echo "judges them as it judges the specification's."
+    echo
+    row_table "$figs.own"
+  fi
   echo
   echo "## Goals"
   echo
@@ -256,6 +278,38 @@ pending_reason() {
                *) t="the segmented quantizer's mode (CTRL 0x00C3, CAL 0x72B9), a locked run's activity at 16.4 (mW)" ;; esac
     echo "| $n | $t | $v | $(tag_of flow): flow |"
   done
+  echo
+  # the power-up (the bench powerup): the integration guide's supply ramp, with this run's figure for it
+  echo "## Power-up"
+  echo
+  ramp=$(value powerup tt ramp_ns) || die "power-up: no powerup ramp_ns at tt"
+  for c in $corners; do
+    [ "$(value powerup "$c" ramp_ns)" = "$ramp" ] || die "power-up: the powerup bench's ramp_ns differs between corners"
+  done
+  echo "Each analog supply, vdd_ring above all, must rise from 0 to its vdd in no less than $ramp ns. After a faster"
+  echo "ramp the ring can latch stopped, each stage's two outputs equal, and nothing in the IP restarts it."
+  echo "(Schematic: the bench powerup of this run at tt, ss and ff, the whole analog macro from 0 V with no kick,"
+  echo "every supply, iref and the logic's reset-value outputs ramped together in $ramp ns, nominal devices and"
+  echo "mismatch seeds, at ss and ff at both ends of -40..125 C; the integration guide's \"Supplies and decoupling\".)"
+  bad=0
+  for c in $corners; do
+    v=$(value powerup "$c" stopped_runs) || die "power-up: no powerup stopped_runs at $c"
+    [ "$v" = 0 ] || bad=1
+  done
+  if [ $bad = 1 ]; then
+    echo
+    echo "**In this run the ring did not start in every run at $ramp ns (stopped_runs below): the ramp above is not"
+    echo "shown by this run.**"
+  fi
+  echo
+  echo "| figure | what | tt | ss | ff | source |"
+  echo "|---|---|---|---|---|---|"
+  lsrow powerup stopped_runs "runs at the ramp above whose ring does not oscillate at the end"
+  lsrow powerup runs "runs at the ramp above (conditions x draws)"
+  lsrow powerup start_ns_max "the latest start of the ring over those runs, from the ramp's start (ns)"
+  lsrow powerup listed_misses "runs at the fast ramp whose ring latched stopped (a listed miss)"
+  lsrow powerup fast_runs "runs at the fast ramp"
+  lsrow powerup fast_ramp_ns "the fast ramp (ns)"
   echo
   echo "## Every figure of the run, by bench and corner"
   echo

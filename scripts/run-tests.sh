@@ -54,6 +54,7 @@ suite "every transistor at l=20n (scripts/check-gate-length.sh)" gate-length-tes
 suite "DAC bit weights and the fit's perturbation (tests/dac/test_bits.sh)" dac-bits-test count
 suite "DAC bit weights' spur runs, the summary (tests/dac/test_bits_spurs.sh)" dac-bits-spurs-test count
 suite "the behavioural model against kcsim (tests/views/test_beh.sh)" beh-test count
+suite "power-up bench's figures (benches/powerup/summary.sh)" powerup-test count
 # Lanes: suites that never run side by side (one after the other, in the order above, as one job).
 # logic-test and cosim-smoke: both need the logic bench build/logic/test/tb_kc_logic (not made by make build; two
 # makes would Verilate into the same --Mdir build/logic/test/obj at once), and logic-test's run rewrites

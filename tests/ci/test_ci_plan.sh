@@ -22,14 +22,14 @@ check "7 cores (below the boundary): the small plan" '[ $rc = 0 ] && [ "$(head -
 
 out=$(bash $plan 2 $full); rc=$?
 check "2 cores: exit 0, the small plan" '[ $rc = 0 ] && [ "$(head -n 1 <<< "$out")" = "mode small" ]'
-for b in osc duty gate pump model spurs; do
+for b in osc duty gate powerup pump model spurs; do
   for c in tt ss ff; do
     check "2 cores: runs $b at $c" 'grep -qx "run $b $c" <<< "$out"'
   done
 done
 check "2 cores: runs the logic bench (no corners)" 'grep -qx "run logic -" <<< "$out"'
 check "2 cores: runs the loop at tt" 'grep -qx "run loop tt" <<< "$out"'
-check "2 cores: 20 runs in all" '[ "$(grep -c "^run " <<< "$out")" = 20 ]'
+check "2 cores: 23 runs in all" '[ "$(grep -c "^run " <<< "$out")" = 23 ]'
 for c in ss ff; do
   check "2 cores: the loop at $c is left out, not run" 'grep -q "^left loop $c " <<< "$out" && ! grep -qx "run loop $c" <<< "$out"'
 done

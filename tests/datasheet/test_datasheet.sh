@@ -5,6 +5,9 @@
 # worst at either end of the corner list, a corner a row does not name left out, the goals' sums; and inputs that
 # must fail: a missing run folder, a row's figure missing, a garbled figure line, a bench with no source tag.
 # A row with no figure that signoff/pending lists (KC_PENDING) is printed as pending; one it does not list fails.
+# The project's own rows (a configuration's [[spec]] tables, KC_CONFIG) in their own section, and the power-up
+# section: its ramp sentence with the run's ramp_ns, a warning when a corner counted stopped runs, and failures on
+# a missing power-up output or ramps that differ between corners.
 # Last line "N passed, M failed"; exit status non-zero on any failure.
 set -uo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
@@ -83,6 +86,21 @@ corners = ["ss"]
 about = "jitter at ss"
 EOF
 
+# the project's own configuration: one row of its own (the power-up bench's)
+cat > "$t/config.toml" <<'EOF'
+include = "signoff/kiloclock.limits.toml"
+[[bench]]
+name = "powerup"
+command = "bash benches/powerup/run.sh"
+
+[[spec]]
+name = "powerup_start"
+figure = "powerup.stopped_runs"
+max = 0
+about = "power-up runs that do not start"
+EOF
+export KC_CONFIG=$t/config.toml
+
 # the pending list: the two rows of the second mode not built (the stretch one under its name with hyphens)
 cat > "$t/pending" <<'EOF'
 # a comment line
@@ -94,13 +112,16 @@ export KC_PENDING=$t/pending
 # run FOLDER OSC_TT OSC_SS OSC_FF: a made-up run folder with every figure the goals need
 mkrun() {
   local d=$1; shift
-  mkdir -p "$d/spec"/{osc,loop,pump,model,spurs}/{tt,ss,ff} "$d/spec/flow/tt"
+  mkdir -p "$d/spec"/{osc,loop,pump,model,spurs,powerup}/{tt,ss,ff} "$d/spec/flow/tt"
   local i=0
   for c in tt ss ff; do
     i=$((i + 1))
     printf 'noise line\nfmax_ghz = %s\n0m1.0s 0m0.1s\n' "${!i}" > "$d/spec/osc/$c/command.log"
     printf 'spe_mean_ps = %s\npower_mw = %s\nlocked = 1\nstep_error_pct = 1%s\n' "$(( i * 2 )).5" "1.$i" "$i" > "$d/spec/loop/$c/command.log"
     printf 'spe_3sigma_ps = 3\n' > "$d/spec/pump/$c/command.log"
+    # the power-up bench: 5 runs at tt, 10 at ss and ff, none stopped, the row's ramp 5 ns
+    printf 'run 25 C, ramp 5 ns, seed 0: running\nstopped_runs = 0\nruns = %s\nstart_ns_max = 4.%s\nramp_ns = 5\nlisted_misses = 1\nfast_runs = 2\nfast_ramp_ns = 0.1\n' \
+      "$(( i == 1 ? 5 : 10 ))" "$i" > "$d/spec/powerup/$c/command.log"
     printf 'jitter_ps = 1.%s\npe0_ps_sq = 9%s0\n' "$i" "$i" > "$d/spec/model/$c/command.log"
     # the spur set's bench: tt -48, ss -45, ff -44 dBc (a max met by negative figures; the worst ff, margin 4)
     printf '# frac_spur_dbc: a comment\nfrac_spur_dbc = -%s\n' "$(( 50 - i * 2 - (i == 2 ? 1 : 0) ))" > "$d/spec/spurs/$c/command.log"
@@ -148,6 +169,19 @@ grep -q '^| fmax_ghz | 7 | 5 | 10 |$' "$t/a.md"; ok $? "every figure: osc fmax_g
 ! grep -q '0m1.0s' "$t/a.md"; ok $? "a line that is not 'name = number' is not a figure"
 ! grep -q 'cpu_core_min' "$t/a.md"; ok $? "a bench's own CPU time is not a figure of the IP"
 
+# the project's own row, in its own section after the specification's, and the power-up section's ramp from the run
+r=$(row powerup_start "$t/a.md")
+[[ "$r" == *"| <= 0 | 0 | 0 | 0 | 0 | schematic: powerup at tt, ss, ff |"* ]]; ok $? "powerup_start: the project's own row with its figures (got '$r')"
+[ "$(grep -n '^## The project.s own rows' "$t/a.md" | cut -d: -f1)" -gt "$(grep -n '^## The specification.s rows' "$t/a.md" | cut -d: -f1)" ]; ok $? "the project's own rows after the specification's"
+grep -q "must rise from 0 to its vdd in no less than 5 ns. After a faster" "$t/a.md"; ok $? "power-up: the ramp sentence with the run's 5 ns"
+! grep -q "did not start in every run" "$t/a.md"; ok $? "power-up: no warning when no run stopped"
+r=$(row runs "$t/a.md")
+[[ "$r" == *"| 5 | 10 | 10 | schematic: powerup |"* ]]; ok $? "power-up: runs 5 / 10 / 10 by corner (got '$r')"
+mkrun "$t/p" 7.0 5.0 10.0; sed -i 's/^stopped_runs = 0/stopped_runs = 2/' "$t/p/spec/powerup/ss/command.log"
+KC_LIMITS=$t/limits.toml bash "$ds" "$t/p" "$t/p.md" >/dev/null 2>&1; ok $? "a run with stopped power-up runs: runs"
+grep -q "did not start in every run at 5 ns" "$t/p.md"; ok $? "power-up: the warning when a corner counted stopped runs"
+[[ "$(row powerup_start "$t/p.md")" == *"| 0 | 2 | 0 | -2 |"* ]]; ok $? "powerup_start: ss's 2 stopped runs, margin -2"
+
 # 2. the worst at the other end of the corner list: range_high worst at tt (4.9: margin 0.1)
 mkrun "$t/b" 4.9 6.0 10.0
 KC_LIMITS=$t/limits.toml bash "$ds" "$t/b" "$t/b.md" >/dev/null 2>&1
@@ -172,6 +206,12 @@ mkrun "$t/g" 7.0 5.0 10.0; mkdir -p "$t/g/spec/nobench/tt"; printf 'x = 1\n' > "
 fails "a bench with no source tag" "bench 'nobench' has no source tag" "$t/g"
 mkrun "$t/h" 7.0 5.0 10.0; rm "$t/h/spec/flow/tt/command.log"
 fails "no logic power for the goal" "goal power_total_mw: no flow power_mw" "$t/h"
+mkrun "$t/k" 7.0 5.0 10.0; rm -r "$t/k/spec/powerup"
+fails "no power-up bench output" "row powerup_start: no 'stopped_runs = ...' in bench powerup's output at tt" "$t/k"
+mkrun "$t/m" 7.0 5.0 10.0; sed -i '/^ramp_ns = /d' "$t/m/spec/powerup/tt/command.log"
+fails "no power-up ramp" "power-up: no powerup ramp_ns at tt" "$t/m"
+mkrun "$t/l" 7.0 5.0 10.0; sed -i 's/^ramp_ns = 5/ramp_ns = 2/' "$t/l/spec/powerup/ff/command.log"
+fails "power-up ramps that differ" "ramp_ns differs between corners" "$t/l"
 mkrun "$t/i" 7.0 5.0 10.0; rm "$t/plots/logic_routed.png"
 fails "a plot missing" "no $t/plots/logic_routed.png" "$t/i"
 : > "$t/plots/logic_routed.png"

@@ -39,6 +39,10 @@ name = "gate"
 command = "true"
 
 [[bench]]
+name = "powerup"
+command = "true"
+
+[[bench]]
 name = "logic"
 command = "true"
 

@@ -262,8 +262,11 @@ the modulator's pattern and a mean cannot hide a difference. No bench reads anot
 nothing is cached: each bench, and each planted fault's run, simulates what it reports
 (docs/failures/benches-shared-results.md).
 
-Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty`, `make gate` (block
-benches at CORNER=tt|ss|ff; gate: kc_buf's output gate, benches/gate/README.md), `make drive-table CORNER=tt|ss|ff` (the output into 0 to 200 um of wire with 50 fF at its end, the longest route that keeps the duty rows and a rail-to-rail swing, every supply's current: benches/route/README.md; by hand, about 5 CPU-minutes a corner; the integration guide, docs/integration.md, holds its table), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
+Other targets: `make osc`, `make div`, `make pump`, `make dac`, `make cmp`, `make duty`, `make gate`, `make powerup` (block
+benches at CORNER=tt|ss|ff; gate: kc_buf's output gate, benches/gate/README.md; powerup: the whole analog macro
+powered up from 0 V with no kick, benches/powerup/README.md), `make powerup-sweep` (the power-up at ramps of 0.1
+to 20 ns, nominal devices and 8 seeds, every corner: the sweep that gives the integration guide's shortest supply
+ramp; about 300 CPU-minutes, by hand, not in CI), `make drive-table CORNER=tt|ss|ff` (the output into 0 to 200 um of wire with 50 fF at its end, the longest route that keeps the duty rows and a rail-to-rail swing, every supply's current: benches/route/README.md; by hand, about 5 CPU-minutes a corner; the integration guide, docs/integration.md, holds its table), `make pump-mc` (the PFD and pump's static offset over 20 mismatch seeds, the sign-off bench
 pump), `make dac-window` (the DAC's source and sink LSB over the control window), `make dac-mismatch` (the
 pump-to-DAC ratio over 30 mismatch seeds against the trim's range, docs/calibration.md), `make wire2x` (every
 bench at every corner with the wire loads as estimated and doubled, the rows compared: docs/wire2x.md; a long
@@ -303,7 +306,7 @@ means every failure stands in signoff/pending, the one list of what is not met o
 | benches/ | ngspice decks and their run scripts, one folder a bench; each bench with transistors writes its corner header with scripts/header.sh (by hand) or takes the sign-off command's; no bench reads another's results |
 | meas/ | the measurement tool kcmeas (C++): its first subcommands in kcmeas.cpp, each later one in a file of its own (meas/README.md) |
 | views/ | the integrator's views: kc_macro_beh.sv, a behavioural model of the macro for SoC simulation (kc_regs itself, the sequencer's times from kcsim, the output clock behind oe; views/README.md; `make beh-params`, `make beh-test`) |
-| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
+| tests/ | tests/meas (kcmeas, one program a subcommand file), tests/logic (the logic bench), tests/model (the model), tests/mismatch (the mismatch draws), tests/flow (the flow's report readers), tests/datasheet (the datasheet's generator), tests/powerup (the power-up bench's figures); tests/cases/ their inputs, written here; tests/faults/ the planted faults' patches (four: logic, two circuit, one layout wire-load slip) |
 | mk/ | one Makefile fragment a part, included by the top Makefile |
 | signoff/ | the sign-off configuration, the locked limits (a copy), the pending list |
 | docs/ | the datasheet (docs/datasheet.md, generated), CI's runs and their figures (docs/ci-runs.md), the SoC integrator's guide (docs/integration.md), conventions, blocks as built, the loop's design numbers (docs/loop.md), failure notes (docs/failures/), the committed plots (docs/plots/) |

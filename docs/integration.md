@@ -38,7 +38,20 @@ of the kiloclock-fracn datasheet.
 
 Five analog supplies, one a budget line of the specification's power rows: vdd_ring (the ring), vdd_div (the
 divider), vdd_buf (the output buffer and its load), vdd_cp (pump, DAC, bias and the filter's switch bulks),
-vdd_pfd (PFD and comparator), all at the corner's vdd (0.7 V tt, 0.665 V ss, 0.735 V ff). Their currents, each
+vdd_pfd (PFD and comparator), all at the corner's vdd (0.7 V tt, 0.665 V ss, 0.735 V ff).
+
+**The supply ramp.** Each analog supply, vdd_ring above all, must rise from 0 to its vdd in no less than 4 ns.
+After a faster ramp the ring can latch stopped, each stage's two outputs equal, and nothing in the IP restarts it.
+The figure is the shortest ramp of the power-up case that started the ring at every corner and seed (schematic:
+the whole kc_analog from 0 V with no kick and no initial condition, every analog supply, iref and the logic's
+reset-value outputs ramped together, ref running, out into 50 fF; nominal devices and mismatch seeds 1..8 on every
+transistor; tt at 25 C, ss and ff at -40 and 125 C; ramps of 0.1 to 20 ns; `make powerup-sweep`, run here on
+2026-12-23 on the circuits of commit 3800798; benches/powerup/README.md). At 3 ns the ring latched on nominal
+devices at ss and at ff, 125 C; at 0.1 ns on 10 of the 45 draws. The sign-off's bench powerup holds the 4 ns
+ramp at every corner, nominal devices and seeds 1..4 (the row powerup_start). The output gate kept out low
+through every one of these power-ups (oe = 0): no edge reached the pin, whether the ring started or not.
+
+The analog supplies' currents, each
 from an ideal source (schematic; `make drive-table CORNER=C`, step 5, benches/route/supplies.sh: the whole
 kc_analog open loop near 4.8 GHz, the divider at 19, the DAC at its full code, out into 50 fF at the pin;
 average and peak over two reference periods; runs here of commit ce56ff3, kc_buf with its output gate on, 2026-12-22):
@@ -94,7 +107,10 @@ From the register block's sections "Order of operations", "Rules" and "Times for
 figures are the model's, from the logic bench and kcsim's start-up grid):
 
 1. **Power-up**: supplies up, ref running, iref flowing; rst_n low, then released on a cfg_clk edge. Every
-   register at its reset value, EN = 0, both other domains in reset. The output is off (oe = 0).
+   register at its reset value, EN = 0, both other domains in reset. The output is off (oe = 0). Each analog
+   supply, vdd_ring above all, must rise from 0 to its vdd in no less than 4 ns. After a faster ramp the ring
+   can latch stopped, each stage's two outputs equal, and nothing in the IP restarts it ("Supplies and
+   decoupling" above gives the run).
 2. **Configure** with EN = 0: FRAC and NINT (the word, 12.8..19.2; 16.4 at reset), CTRL, the tuning registers;
    cfg_err must read 0. ID (address 12) reads the register map's version.
 3. **Enable**: write EN bit 0 = 1 and hold pll_en = 1 (before or after; both are needed). The sequencer settles,

@@ -206,6 +206,22 @@ skip + cycles + 1 rising edges (a swing that never crosses vdd / 2 included), a 
 record; status 2 for a missing option, vdd not positive, cycles < 1, skip < 0, a --supply not NAME=COLUMN or
 a NAME twice.
 
+### running
+
+```
+kcmeas running --wave F --p COLUMN --n COLUMN --window S [--hyst 0.1] [--min-edges 3]
+```
+
+(meas/sub_running.cpp; tests/meas/test_running.cpp; the power-up bench, benches/powerup.) Whether a
+pseudo-differential ring runs at the end of a record. d = p - n; its rising edges are upward crossings of 0,
+re-armed only below -hyst (so a ring latched with p = n, or a wobble smaller than hyst, gives none). The window is
+the record's last S seconds. `running` (1 with at least min_edges edges in the window), `edges_window`, `freq_ghz`
+((edges - 1) over the window's first to last edge; 0 with fewer than 2), `swing_v` (max - min of d in the window),
+`start_ns` (the first edge of the last unbroken train: back from the last edge while each interval is at most
+twice the window's median; -1 with fewer than 2 edges in the window), `edges_total`, `p_end_v`, `n_end_v` (the
+last sample). Errors (status 1): a missing file or column, a garbled file, a window longer than the record;
+status 2 for a window or hysteresis not positive, min_edges below 2, a missing option.
+
 ### spread
 
 ```
