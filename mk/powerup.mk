@@ -11,6 +11,9 @@ CORNER ?= tt
 POWERUP_SWEEP_RAMPS ?= 0.1 0.2 0.5 1 2 3 4 5 10 20
 POWERUP_SWEEP_SEEDS ?= 8
 POWERUP_SWEEP_JOBS ?= 2
+# the sweep's runs: RAMP + 5 ns, the ring read over the last 2 ns (the bench's are 2.5 and 1.5: benches/powerup/run.sh)
+POWERUP_SWEEP_SETTLE ?= 5
+POWERUP_SWEEP_WINDOW ?= 2
 
 .PHONY: powerup powerup-sweep powerup-test
 
@@ -20,6 +23,7 @@ powerup: meas spiceinit
 powerup-sweep: meas spiceinit
 	@rc=0; for c in tt ss ff; do mkdir -p $(BUILD)/powerup-sweep/$$c; \
 	  POWERUP_RAMPS="$(POWERUP_SWEEP_RAMPS)" POWERUP_SEEDS=$(POWERUP_SWEEP_SEEDS) KC_JOBS=$(POWERUP_SWEEP_JOBS) \
+	    POWERUP_SETTLE=$(POWERUP_SWEEP_SETTLE) POWERUP_WINDOW=$(POWERUP_SWEEP_WINDOW) \
 	    KC_RUNDIR=$(BUILD)/powerup-sweep/$$c bash benches/powerup/run.sh $$c > $(BUILD)/powerup-sweep/$$c.txt & done; \
 	for c in tt ss ff; do wait -n || rc=1; done; \
 	for c in tt ss ff; do echo "== $$c"; cat $(BUILD)/powerup-sweep/$$c.txt; done; exit $$rc

@@ -12,9 +12,9 @@
 # runs before, whose longest chain (the transistor loop at ff: its fit, presets, twin and a transient of 16 to 40
 # CPU-minutes) sets its wall time. On 2 cores that is 85 to 250 minutes of CPU alone, against CI's 120, with no
 # margin on the faster host; no run between 2 and 8 cores was made, so every such machine takes the small plan.
-# The small plan (about 111 CPU-minutes at the benches' CPU measured here on 8 cores on 2026-12-21 to -23: loop tt 1274 s,
-# spurs 470 to 562 s, model about 264 s, pump, osc, duty and gate 100 to 170 s a corner, powerup about 210 s at tt and
-# 450 at ss and ff; so 60 to 75 minutes on 2 cores): the
+# The small plan (about 105 CPU-minutes at the benches' CPU measured here on 8 cores on 2026-12-21 to -23: loop tt 1274 s,
+# spurs 470 to 562 s, model about 264 s, pump, osc, duty and gate 100 to 170 s a corner, powerup about 140 s at tt and
+# 260 to 310 s at ss and ff; so 55 to 70 minutes on 2 cores): the
 # oscillator, duty, output gate (142 to 156 s a corner in its runs here of 2026-12-22), power-up, pump, model and spurs benches
 # at tt, ss and ff, the logic bench (no corners) and the transistor loop at tt. Left out: the loop at ss and ff and loop_sq (30 to 45 CPU-minutes each), the flow (about 50
 # core-minutes), the goals (they add figures of the whole spec group) and the planted faults (each reruns its row

@@ -290,7 +290,8 @@ row_table() {
   echo "ramp the ring can latch stopped, each stage's two outputs equal, and nothing in the IP restarts it."
   echo "(Schematic: the bench powerup of this run at tt, ss and ff, the whole analog macro from 0 V with no kick,"
   echo "every supply, iref and the logic's reset-value outputs ramped together in $ramp ns, nominal devices and"
-  echo "mismatch seeds, at ss and ff at both ends of -40..125 C; the integration guide's \"Supplies and decoupling\".)"
+  echo "mismatch seeds, at ss and ff at both ends of -40..125 C; \"Integrating kiloclock-fracn into a system-on-chip\","
+  echo "section \"Supplies and decoupling\", gives the sweep over ramps that sets the figure.)"
   bad=0
   for c in $corners; do
     v=$(value powerup "$c" stopped_runs) || die "power-up: no powerup stopped_runs at $c"

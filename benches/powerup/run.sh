@@ -25,8 +25,11 @@
 #  - the ramps: ramp_ns (the row's, the integration guide's "no less than" figure) at every draw, and the fast
 #    ramp fast_ns (0.1 ns) at nominal devices and seed 1, a listed miss (the ring can latch stopped there; its
 #    runs are printed as MISS (listed) and counted in listed_misses, never in stopped_runs).
-# Each run lasts RAMP + settle_ns (5 ns); kcmeas running reads the ring's differential output op - on over the
-# last window_ns (2 ns): running when it makes at least 3 rising crossings of 0 with 0.1 V hysteresis there.
+# Each run lasts RAMP + settle_ns (2.5 ns); kcmeas running reads the ring's differential output op - on over the
+# last window_ns (1.5 ns, from 1 ns after the ramp's end): running when it makes at least 3 rising crossings of 0
+# with 0.1 V hysteresis there. Why these lengths (the sweep, README.md): in its 450 runs of RAMP + 5 ns every ring
+# that ran had started within 0.55 ns of the ramp's end and ran on to the end, and every ring that ended stopped
+# had made no edge at all; at its slowest, 2.65 GHz, 1.5 ns holds about 4 periods (3 edges are needed).
 # kcmeas quiet counts out's edges over the run (the output gate is off: oe = 0).
 #
 # Prints (name = number; benches/powerup/summary.sh): stopped_runs (runs at ramp_ns whose ring does not run at
@@ -39,7 +42,8 @@
 # corner parameters from $SIGNOFF_HEADER, the leaf blocks from $SIGNOFF_NETLIST, run folder $SIGNOFF_DIR. By hand
 # (make powerup CORNER=tt) it writes the header with scripts/header.sh and collects circuits/*.sp itself, in
 # build/powerup/CORNER (or KC_RUNDIR). Development overrides, refused under the sign-off command: POWERUP_RAMPS
-# (a list of ramps in ns, each run at every draw: the sweep, make powerup-sweep), POWERUP_SEEDS, KC_JOBS, KC_TMAX.
+# (a list of ramps in ns, each run at every draw: the sweep, make powerup-sweep), POWERUP_SEEDS, POWERUP_SETTLE and
+# POWERUP_WINDOW (ns; the sweep's 5 and 2), KC_JOBS, KC_TMAX.
 set -euo pipefail
 # Under the sign-off command this bench yields the CPU to the transistor loop benches (nice 19: scripts/bench-nice.sh).
 source "$(dirname "${BASH_SOURCE[0]}")/../../scripts/bench-nice.sh"
@@ -54,8 +58,8 @@ fail() { echo "power-up bench: $*" >&2; exit 1; }
 ramp_ns=4                    # the row's ramp (ns): the integration guide's shortest supply ramp (make powerup-sweep, README.md)
 fast_ns=0.1                  # the listed miss's ramp (ns)
 fast_seeds="0 1"             # its draws
-settle_ns=5                  # the run after the ramp (ns)
-window_ns=2                  # the window at the end that kcmeas running reads (ns)
+settle_ns=${POWERUP_SETTLE:-2.5}   # the run after the ramp (ns)
+window_ns=${POWERUP_WINDOW:-1.5}   # the window at the end that kcmeas running reads (ns)
 cload=50f                    # out's load (plus one wire load), as the duty and gate benches
 tref=1.13                    # ref's first edge (ns)
 nseeds=${POWERUP_SEEDS:-4}   # mismatch seeds 1..nseeds (0: nominal devices, always run)
@@ -63,11 +67,13 @@ ramps=${POWERUP_RAMPS:-}     # the sweep: every ramp at every draw (empty: ramp_
 jobs=${KC_JOBS:-2}           # ngspice runs side by side
 tmax=${KC_TMAX:-3p}          # the largest time step (the duty and gate benches'); "timestep too small" reruns at 2 ps
 if [ -n "${SIGNOFF_DIR:-}" ]; then
-  [ -z "${POWERUP_RAMPS:-}${POWERUP_SEEDS:-}${KC_JOBS:-}${KC_TMAX:-}" ] \
-    || fail "POWERUP_RAMPS, POWERUP_SEEDS, KC_JOBS and KC_TMAX are development overrides, never signed off"
+  [ -z "${POWERUP_RAMPS:-}${POWERUP_SEEDS:-}${POWERUP_SETTLE:-}${POWERUP_WINDOW:-}${KC_JOBS:-}${KC_TMAX:-}" ] \
+    || fail "POWERUP_RAMPS, POWERUP_SEEDS, POWERUP_SETTLE, POWERUP_WINDOW, KC_JOBS and KC_TMAX are development overrides, never signed off"
 fi
 [[ "$nseeds" =~ ^[0-9]+$ ]] || fail "POWERUP_SEEDS must be a whole number"
 [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "KC_JOBS must be a whole number of at least 1"
+awk -v s="$settle_ns" -v w="$window_ns" 'BEGIN { exit !(s + 0 == s && w + 0 == w && w > 0 && s > w) }' \
+  || fail "POWERUP_SETTLE and POWERUP_WINDOW must be numbers of ns, the window shorter than the run after the ramp"
 for r in $ramps; do awk -v r="$r" 'BEGIN { exit !(r + 0 == r && r > 0) }' || fail "POWERUP_RAMPS: '$r' is not a ramp in ns"; done
 
 [ -x "$kcmeas" ] || fail "no $kcmeas: run 'make meas' first"

@@ -76,7 +76,7 @@ o=$(bash "$sum" "$table" 2> /dev/null); s=$?
 [ $s = 2 ] && [ -z "$o" ] && ok || bad "summary with one argument: status $s, want 2 (usage)"
 
 # 4. the bench refuses its development overrides under the sign-off command (before any simulation)
-for v in POWERUP_RAMPS=1 POWERUP_SEEDS=2 KC_JOBS=3 KC_TMAX=2p; do
+for v in POWERUP_RAMPS=1 POWERUP_SEEDS=2 POWERUP_SETTLE=5 POWERUP_WINDOW=2 KC_JOBS=3 KC_TMAX=2p; do
   o=$(env SIGNOFF_DIR="$tmp/so" SIGNOFF_CORNER=tt "$v" bash "$root/benches/powerup/run.sh" 2>&1); s=$?
   [ $s != 0 ] && grep -qF "development overrides, never signed off" <<< "$o" && ok || bad "run.sh with $v under the sign-off command: status $s ($o)"
 done

@@ -12,8 +12,9 @@ as its cells): the corner from SIGNOFF_CORNER, the header from $SIGNOFF_HEADER, 
 $SIGNOFF_NETLIST, kc_analog (the level above them) from circuits/kc_analog.sp, the run folder $SIGNOFF_DIR. By
 hand: `make powerup CORNER=tt` (build/powerup/CORNER, or KC_RUNDIR), which writes the header with
 scripts/header.sh and collects circuits/*.sp. Development overrides, refused under the sign-off command:
-POWERUP_RAMPS (a list of ramps, each run at every draw), POWERUP_SEEDS, KC_JOBS (runs side by side, 2), KC_TMAX
-(the largest step, 3 ps). `make powerup-sweep` is the sweep below. Any failed ngspice run or measurement stops
+POWERUP_RAMPS (a list of ramps, each run at every draw), POWERUP_SEEDS, POWERUP_SETTLE and POWERUP_WINDOW (the
+run's length after the ramp and the window read at its end, ns), KC_JOBS (runs side by side, 2), KC_TMAX (the
+largest step, 3 ps). `make powerup-sweep` is the sweep below. Any failed ngspice run or measurement stops
 the bench with a non-zero exit, never a skip.
 
 ## The deck
@@ -42,9 +43,13 @@ the bench with a non-zero exit, never a skip.
 - The listed miss: the ramp of 0.1 ns at nominal devices and seed 1, at each condition. The ring is known to
   latch stopped there (the sweep below); its runs print MISS (listed) (or PASS (listed miss, now passing)) and
   count in listed_misses, never in stopped_runs: they do not fail the bench or the row.
-- Each run lasts RAMP + 5 ns. `kcmeas running` (meas/README.md) reads the ring's differential output
-  op - on over the last 2 ns: the ring runs when it crosses 0 upward at least 3 times there, with 0.1 V of
-  hysteresis; `kcmeas quiet` counts out's edges over the whole run.
+- Each run lasts RAMP + 2.5 ns. `kcmeas running` (meas/README.md) reads the ring's differential output
+  op - on over the last 1.5 ns (from 1 ns after the ramp's end): the ring runs when it crosses 0 upward at least
+  3 times there, with 0.1 V of hysteresis; `kcmeas quiet` counts out's edges over the whole run. The lengths come
+  from the sweep below, whose runs were twice as long after the ramp (5 ns, read over the last 2 ns): in its 450
+  runs every ring that ran had started within 0.55 ns of the ramp's end and ran on to the end, and each of the 31
+  that ended stopped had made no edge at all; at the slowest end frequency, 2.65 GHz, 1.5 ns holds about 4
+  periods.
 
 ## Prints
 
@@ -57,8 +62,9 @@ fast_runs, fast_ramp_ns. runs.csv holds every run; cpu.txt the ngspice CPU of ea
 ## Results (schematic, ngspice)
 
 **The sweep that gives the ramp** (`make powerup-sweep`'s cases: every ramp at nominal devices and seeds 1..8 at
-every condition, 450 runs; run here on 2026-12-23 on the circuits of commit 3800798, with this bench, in two parts,
-the ramps 0.1 to 5 ns and then 3, 4, 10 and 20 ns; 294 CPU-minutes). Stopped runs of 9 draws, the stopped
+every condition, 450 runs of RAMP + 5 ns read over their last 2 ns, as the target sets POWERUP_SETTLE and
+POWERUP_WINDOW; run here on 2026-12-23 on the circuits of commit 3800798, with this bench, in two parts, the ramps
+0.1 to 5 ns and then 3, 4, 10 and 20 ns; 294 CPU-minutes). Stopped runs of 9 draws, the stopped
 seeds in brackets (0: nominal devices):
 
 | condition | 0.1 ns | 0.2 ns | 0.5 ns | 1 ns | 2 ns | 3 ns | 4 ns | 5 ns | 10 ns | 20 ns |
@@ -76,7 +82,7 @@ the ring's two halves, which on nominal devices only the unequal loads of op and
 4 ns the margin is small: nominal devices at 125 C latched at 3 ns at ss and ff.
 
 Where the ring started, it started at most 0.55 ns after the ramp's end (ss, -40 C, 0.1 ns, nominal devices), and
-ran at 2.65 GHz (ss, 125 C) to 3.78 GHz (ff, -40 C) at the end (band 8, the filter still near 0 V). Where it did
+ran at 2.65 GHz (ss, 125 C) to 4.23 GHz (ff, -40 C) at the end (band 8, the filter still near 0 V). Where it did
 not, op and on ended equal: 0.302 V at tt, 0.304 V at ss, 0.357 V at ff, 125 C. The whole stopped state of one
 such run (ss, 125 C, nominal devices, 3 ns ramp, the same deck with the stage nodes written, at 8 ns; a
 development run, not kept): p1 = n1 = 0.633 V, p2 = n2 = 0.304 V, p3 = n3 = 0.633 V, op = on = 0.304 V, vsr
@@ -84,10 +90,13 @@ development run, not kept): p1 = n1 = 0.633 V, p2 = n2 = 0.304 V, p3 = n3 = 0.63
 latch that docs/failures/ring-latch-fast-supply-ramp.md describes. out made no edge in any of the 450 runs (the
 output gate off, oe = 0).
 
-**The bench as signed off** (`signoff sim signoff/kiloclock.toml powerup --corner tt`, run here 2026-12-23 on
-the same circuits, a development run): stopped_runs 0 of 5 (every start between 3.01 and 3.33 ns, 3.397 to
-3.408 GHz at the end), listed_misses 1 of 2 (nominal devices latched at 0.1 ns, op = on = 0.302 V; seed 1
-started), out_edges 0; 7 ngspice runs, 212 CPU-s. CI's figures at every corner are in the README's results.
+**The bench as signed off**, by hand on the same circuits (2026-12-23, development runs: `signoff sim
+signoff/kiloclock.toml powerup --corner ss`, `bash benches/powerup/run.sh tt` and `... ff`, at the run lengths
+above): stopped_runs 0 of 5 at tt, 0 of 10 at ss and at ff; the latest start 3.333 / 3.850 / 3.335 ns (tt / ss /
+ff, from t = 0; the ramp ends at 4 ns), the lowest end frequency 3.397 / 2.646 / 3.780 GHz; listed_misses 1 of 2
+at tt (nominal devices latched at 0.1 ns, op = on = 0.302 V; seed 1 started), 2 of 4 at ss and ff (both draws at
+125 C; both at -40 C started); out_edges 0. CPU 138 / 261 / 309 s (7, 14 and 14 ngspice runs, two side by side).
+CI's figures at every corner are in the README's results.
 
-CPU per run (the sweep's means, one core each, 8 runs side by side): 22 to 24 s at 0.1 ns, 34 to 37 s at 4 ns,
-87 to 96 s at 20 ns. The bench at ss and ff, 14 runs, about 7.5 CPU-minutes; at tt, 7 runs, about 3.5.
+CPU per run in the sweep (its means, one core each, 8 runs side by side, runs of RAMP + 5 ns): 22 to 24 s at
+0.1 ns, 34 to 37 s at 4 ns, 87 to 96 s at 20 ns.
