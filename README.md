@@ -66,6 +66,7 @@ their reason and best figure.
 | duty_low / duty_high at 4.8 GHz, mean -/+ 3 sigma over 20 seeds, kc_buf into 50 fF | >= 46 / <= 54% | tt 49.53 / 50.76%, ss 49.16 / 50.55%, ff 49.81 / 51.03% (mean 50.15 / 49.85 / 50.42%); margin figures at 100 fF: 49.46 / 50.68, 48.94 / 50.32, 49.72 / 50.95%; buffer 0.220 / 0.191 / 0.298 mW at 50 fF (the output gate on) | schematic | duty |
 | out_gate_pulse: the shortest output pulse over enable and disable at 16 phases of the period, 4.8 GHz | >= 45% | tt 49.79%, ss 49.82%, ff 49.47% (3.2 GHz: 49.62 / 49.90 / 49.20%; the output's own duty: no enable or disable cut a pulse; on within 2.55 / 2.61 / 2.54 periods, off within 2.05 / 2.04 / 2.04; buffer 0.220 / 0.191 / 0.297 mW) | schematic | gate |
 | out_gate_quiet: output edges while the gate is off (sweeps at 4.8 and 3.2 GHz, power-up, the band search's runs, band 15's top) | <= 0 | tt 0, ss 0, ff 0 (band 15's top 7.60 / 5.64 / 10.18 GHz) | schematic | gate |
+| powerup_start (the project's own row, signoff/kiloclock.toml): the whole analog macro powered up from 0 V with no kick, every supply ramped in 4 ns (the integration guide's shortest ramp), tt 25 C, ss and ff at -40 and 125 C, nominal devices and 4 seeds: runs whose ring does not run at the end | <= 0 | tt 0 of 5, ss 0 of 10, ff 0 of 10 (the latest start 3.33 / 3.85 / 3.34 ns from t = 0; out made no edge); the listed miss at 0.1 ns: the ring latched stopped on 1 of 2 / 2 of 4 / 2 of 4 draws (every 125 C draw and tt's nominal; signoff/pending powerup-fast-ramp; the sweep of 0.1 to 20 ns, benches/powerup/README.md) | schematic | powerup |
 | jitter, 10 kHz to 125 MHz, ss | <= 16 ps rms | ss **1.45 ps** (tt 1.30, ff 1.18); with the ring's noise 3 dB higher (margin for excess channel noise) 1.76 ps at ss (tt 1.49, ff 1.33); estimate from .noise and the ISF | model | model |
 | cancellation: jitter off minus on, 5% DAC mismatch, after calibration | >= 6 dB | tt 12.52 dB, ss 9.15 dB, ff 13.18 dB | model | model |
 | lock_time: enable to lock with the calibration within 2%, the worst over 100 start-ups a corner (seeds 1..20 x DAC mismatch -10..+10%) | <= 20 us | tt 6.11 us, ss 8.29 us, ff 6.11 us (medians 4.96 / 5.54 / 5.54 us) | model | model |
@@ -98,11 +99,12 @@ Every transistor of circuits/ is at l=20n, the kit's one gate length (ASAP7 desi
 GATE.W.1): 800 transistors (725 before the issue "A clock an SoC can plug in", whose output gate in kc_buf added 75; 703 before the issue "A low-spur configuration", whose kc_pfd gates and kc_cmp clock XOR added 22), a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
 `make gate-length-test` (in make test) reads every device line of circuits/ and fails on any other length.
 
-The table's figures are those of CI's run of 16f3286 (the issue "A clock an SoC can plug in": `bash .ci/run` on a
-clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core machine, 2026-12-22), which
-ended SIGNOFF OPEN (spec 26 of 26 items, the output gate's two rows among them; goals 2 of 2; faults 7 of 8:
-circuit_cmp_inputs_swapped is not caught as its row at tt and ff, in signoff/pending) in 38.5 minutes and 261.9
-core-minutes, against the aim of 30 minutes (docs/ci-runs.md says why). The runs before it (CI's runs of 2a2245c,
+The table's figures are those of CI's run of 069c2da (the issue "The ring can latch stopped after a fast supply
+ramp": `bash .ci/run` on a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core
+machine, 2026-12-23), which ended SIGNOFF OPEN (spec 27 of 27 items, the power-up row among them; goals 2 of 2;
+faults 7 of 8: circuit_cmp_inputs_swapped is not caught as its row at tt and ff, in signoff/pending) in 38.5 minutes
+and 271.1 core-minutes, against the aim of 30 minutes (docs/ci-runs.md says why); every figure of the rows before
+the power-up row is the same as in CI's run of 16f3286 (the issue "A clock an SoC can plug in"). The runs before it (CI's runs of 2a2245c,
 the issue "A low-spur configuration", and ca242a2, the issue "Every transistor on the kit's one 20 nm gate") are
 in docs/ci-runs.md; the rows whose figure moved against them say so and why.
 

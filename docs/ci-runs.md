@@ -251,3 +251,31 @@ min_pulse_pct the same to the digit); the flow's layout moved with the logic's h
 +0.0284 ns, power_logic 1.062 mW (the quantizer's mode; the MASH mode 0.550 mW), flow CPU 32.6 minutes. Bench CPU: loop
 tt 1653 s, ss 1087, ff 1837, loop_sq 1372 s; the critical path is the loop at ff (its fit, presets, twin and a 2 ps
 transient). docs/datasheet.md and README's results table are this run's.
+
+## The issue "The ring can latch stopped after a fast supply ramp"
+
+Each `bash .ci/run` on a clean clone (env -i with PATH only, an empty HOME, CI=true, shared/ beside it read-only,
+this 8-core machine, 2026-12-23).
+
+### Run of b31b202 (the power-up bench, its row powerup_start)
+
+`make test` 2437 passed, 0 failed; lock 2 of 2; **spec PASS, 27 of 27 in 1896 s** (powerup_start met: stopped_runs
+0 / 0 / 0 at tt / ss / ff, listed_misses 1 / 2 / 2 at 0.1 ns); goals 2 of 2 (static_phase_error_ps 8.73,
+power_total_mw 3.370); faults OPEN, 7 of 8 in 459 s (circuit_cmp_inputs_swapped as before); `SIGNOFF OPEN`, exit 0.
+**Wall 2417 s (40.3 min), 296.82 core-minutes**: inside the limits, but 3 core-minutes short of the 300. The power-up
+bench, runs of RAMP + 5 ns, took 254 / 457 / 489 s of ngspice CPU at tt / ss / ff, and the loops more than in
+CI's run of 16f3286 under the heavier load (loop tt 1762, ss 1179, ff 1978, loop_sq 1457 s of bench CPU against
+1653 / 1087 / 1837 / 1372). Mended in 069c2da: runs of RAMP + 2.5 ns, read over their last 1.5 ns.
+
+### Run of 069c2da (the power-up bench's shorter runs)
+
+`make test` 2439 passed, 0 failed; lock 2 of 2; **spec PASS, 27 of 27 in 1752 s**: powerup_start stopped_runs 0 / 0 / 0
+(runs 5 / 10 / 10; start_ns_max 3.3325 / 3.8504 / 3.3352 ns, the same as in b31b202's run; freq_end_min_ghz 3.397 /
+2.646 / 3.780; out_edges 0), listed_misses 1 of 2 / 2 of 4 / 2 of 4 at 0.1 ns (every 125 C draw and tt's nominal
+latched; every -40 C draw started); goals 2 of 2 (static_phase_error_ps 8.73, power_total_mw 3.370); faults OPEN, 7
+of 8 in 494 s (as before); `SIGNOFF OPEN`, exit 0. **Wall 2308 s (38.5 min), 271.14 core-minutes** (16f3286's 2307
+s and 261.87): the power-up bench 152 / 292 / 306 s of ngspice CPU. Every other figure as in 16f3286's run: the
+loops tt / ss / ff locked, spe_mean_ps 2.45 / 0.12 / 1.72, step_error_pct 3.33 / 2.68 / 6.75%; loop_sq at tt locked
+(drift 4.58 ps); the flow's slack +0.0327 / +0.0284 ns, power_logic 1.062 mW (the MASH mode 0.550 mW). Bench CPU:
+loop tt 1632 s, ss 1089, ff 1807, loop_sq 1291 s; spurs 698 / 594 / 835 s; model 472 / 402 / 524 s; the critical
+path is the loop at ff. docs/datasheet.md and README's results table are this run's.

@@ -64,6 +64,15 @@ calibrated in the background through a split loop filter (docs/blocks.md, docs/l
 | out_gate_pulse | Output gate: the shortest high or low output pulse over enable and disable at every phase of the clock at 4.8 GHz, as a share of the period | >= 45 % | 49.79 | 49.82 | 49.47 | 4.474 % | schematic: gate at tt, ss, ff |
 | out_gate_quiet | Output gate: output edges while the gate is off | <= 0 | 0 | 0 | 0 | 0 | schematic: gate at tt, ss, ff |
 
+## The project's own rows
+
+Rows of the project's configuration (signoff/kiloclock.toml), not of the locked limits; the sign-off command
+judges them as it judges the specification's.
+
+| row | what | limit | tt | ss | ff | margin | source (run: bench at corner) |
+|---|---|---|---|---|---|---|---|
+| powerup_start | Power-up of the whole analog macro from 0 V, no kick, supplies ramped in the integration guide's shortest ramp, at every corner (and at ss and ff the other end of -40..125 C), nominal devices and 4 mismatch seeds: runs whose ring does not oscillate at the end | <= 0 | 0 | 0 | 0 | 0 | schematic: powerup at tt, ss, ff |
+
 ## Goals
 
 | goal | formula | tt | ss | ff | bound |
@@ -125,6 +134,24 @@ The logic's power in each modulator mode (the row power_logic reads the worse; e
 |---|---|---|---|
 | power_logic_mash_mw | the MASH 1-1's mode, a locked run's activity at 16.4 (mW) | 0.5504 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
 | power_logic_sq_mw | the segmented quantizer's mode (CTRL 0x00C3, CAL 0x72B9), a locked run's activity at 16.4 (mW) | 1.062 | extracted layout (the logic routed by the stock OpenROAD flow, its OpenRCX SPEF): flow |
+
+## Power-up
+
+Each analog supply, vdd_ring above all, must rise from 0 to its vdd in no less than 4 ns. After a faster
+ramp the ring can latch stopped, each stage's two outputs equal, and nothing in the IP restarts it.
+(Schematic: the bench powerup of this run at tt, ss and ff, the whole analog macro from 0 V with no kick,
+every supply, iref and the logic's reset-value outputs ramped together in 4 ns, nominal devices and
+mismatch seeds, at ss and ff at both ends of -40..125 C; "Integrating kiloclock-fracn into a system-on-chip",
+section "Supplies and decoupling", gives the sweep over ramps that sets the figure.)
+
+| figure | what | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| stopped_runs | runs at the ramp above whose ring does not oscillate at the end | 0 | 0 | 0 | schematic: powerup |
+| runs | runs at the ramp above (conditions x draws) | 5 | 10 | 10 | schematic: powerup |
+| start_ns_max | the latest start of the ring over those runs, from the ramp's start (ns) | 3.333 | 3.85 | 3.335 | schematic: powerup |
+| listed_misses | runs at the fast ramp whose ring latched stopped (a listed miss) | 1 | 2 | 2 | schematic: powerup |
+| fast_runs | runs at the fast ramp | 2 | 4 | 4 | schematic: powerup |
+| fast_ramp_ns | the fast ramp (ns) | 0.1 | 0.1 | 0.1 | schematic: powerup |
 
 ## Every figure of the run, by bench and corner
 
@@ -193,14 +220,14 @@ what each one is.
 | activity_window_us | 8.192 | - | - |
 | activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 8 | - | - |
+| activity_wall_s | 6.4 | - | - |
 | activity_sq_vectors | 3.116e+04 | - | - |
 | activity_sq_dout_checked | 3.116e+04 | - | - |
 | activity_sq_dout_mismatches | 0 | - | - |
 | activity_sq_window_us | 8.192 | - | - |
 | activity_sq_window_start_us | 20.93 | - | - |
 | activity_sq_ref_periods | 2048 | - | - |
-| activity_sq_wall_s | 20 | - | - |
+| activity_sq_wall_s | 13.1 | - | - |
 
 ### gate (schematic)
 
@@ -883,6 +910,20 @@ what each one is.
 | monotonic | 1 | 1 | 1 |
 | settle_ppm_max | 565.8 | 434.9 | 350.4 |
 | points_per_cycle_min | 55.03 | 55.06 | 54.97 |
+
+### powerup (schematic)
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| stopped_runs | 0 | 0 | 0 |
+| runs | 5 | 10 | 10 |
+| start_ns_max | 3.333 | 3.85 | 3.335 |
+| freq_end_min_ghz | 3.397 | 2.646 | 3.78 |
+| out_edges | 0 | 0 | 0 |
+| ramp_ns | 4 | 4 | 4 |
+| listed_misses | 1 | 2 | 2 |
+| fast_runs | 2 | 4 | 4 |
+| fast_ramp_ns | 0.1 | 0.1 | 0.1 |
 
 ### pump (schematic)
 
