@@ -16,6 +16,10 @@
 # command's key NAME:spec:ROW, or, for a stretch row (which the command does not let stand under its key), under
 # the key ROW with its underscores written as hyphens: such a row with no figure is printed as pending, with the
 # pending file's reason.
+# The project's own rows (the [[spec]] tables of the configuration, signoff/kiloclock.toml, or KC_CONFIG) follow in
+# a table of their own, read the same way. The power-up section quotes the integration guide's supply ramp with the
+# ramp the bench powerup printed in this run (ramp_ns, the same at every corner, or the script stops), and says so
+# when a corner of the run counted stopped runs there.
 set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 run=${1:-$root/build/signoff/kiloclock}
