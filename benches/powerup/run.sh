@@ -184,23 +184,23 @@ END
 }
 
 vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-# one_run TEMP RAMP SEED: its draws (seed > 0), the deck, ngspice, the two measurements -> runs/NAME.fig
+# each seed's draws once (they depend on the seed alone), read by every run of that seed: runs/netlist_sSEED.sp
+for s in $(seq 1 "$nseeds"); do
+  bash "$root/scripts/mismatch-draws.sh" leaves.sp "$s" "runs/netlist_s$s.sp" $mmap || fail "the draws of seed $s failed"
+done
+# one_run TEMP RAMP SEED: the deck on the seed's netlist (leaves.sp for seed 0), ngspice, the two measurements ->
+# runs/NAME.run (kcmeas running), runs/NAME.quiet (kcmeas quiet) and runs/NAME.ok when all of it succeeded
 one_run() {
   local temp=$1 ramp=$2 seed=$3 name net
   name=runs/t${temp}_r${ramp}_s${seed}
   net=$dir/leaves.sp
-  if [ "$seed" != 0 ]; then
-    bash "$root/scripts/mismatch-draws.sh" leaves.sp "$seed" "runs/netlist_t${temp}_r${ramp}_s$seed.sp" $mmap \
-      || { echo "power-up bench: the draws of seed $seed failed" >&2; return 1; }
-    net=$dir/runs/netlist_t${temp}_r${ramp}_s$seed.sp
-  fi
+  [ "$seed" = 0 ] || net=$dir/runs/netlist_s$seed.sp
   deck "$name" "$net" "$temp" "$ramp" > "$name.sp"
   ngrun "$name" || return 1
   "$kcmeas" running --wave "$name.txt" --p 'v(xa.op)' --n 'v(xa.on)' --window "${window_ns}e-9" > "$name.run" \
     || { echo "power-up bench: kcmeas running failed on $dir/$name.txt" >&2; return 1; }
   "$kcmeas" quiet --wave "$name.txt" --sig 'v(out)' --vth "$vth" > "$name.quiet" \
     || { echo "power-up bench: kcmeas quiet failed on $dir/$name.txt" >&2; return 1; }
-  [ "$seed" = 0 ] || rm -f "$net"
   touch "$name.ok"
 }
 
@@ -220,6 +220,7 @@ for c in "${cases[@]}"; do
   one_run ${c% *} &
 done
 wait
+rm -f runs/netlist_s*.sp
 
 # ---- the table and the figures
 echo "temp_c,ramp_ns,seed,kind,running,edges_window,freq_ghz,swing_v,start_ns,p_end_v,n_end_v,out_edges" > runs.csv
