@@ -99,11 +99,12 @@ Every transistor of circuits/ is at l=20n, the kit's one gate length (ASAP7 desi
 GATE.W.1): 800 transistors (725 before the issue "A clock an SoC can plug in", whose output gate in kc_buf added 75; 703 before the issue "A low-spur configuration", whose kc_pfd gates and kc_cmp clock XOR added 22), a longer channel only as a series stack of 20 nm gates (the ring's 15 footers, 2-high);
 `make gate-length-test` (in make test) reads every device line of circuits/ and fails on any other length.
 
-The table's figures are those of CI's run of 069c2da (the issue "The ring can latch stopped after a fast supply
-ramp": `bash .ci/run` on a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only, this 8-core
-machine, 2026-12-23), which ended SIGNOFF OPEN (spec 27 of 27 items, the power-up row among them; goals 2 of 2;
-faults 7 of 8: circuit_cmp_inputs_swapped is not caught as its row at tt and ff, in signoff/pending) in 38.5 minutes
-and 271.1 core-minutes, against the aim of 30 minutes (docs/ci-runs.md says why); every figure of the rows before
+The table's figures are those of CI's runs of 069c2da and 2b592ef (the issue "The ring can latch stopped after a
+fast supply ramp": `bash .ci/run` on a clean clone, env -i with PATH only, HOME empty, shared/ beside it read-only,
+this 8-core machine, 2026-12-23; the same figures in both), which ended SIGNOFF OPEN (spec 27 of 27 items, the
+power-up row among them; goals 2 of 2; faults 7 of 8: circuit_cmp_inputs_swapped is not caught as its row at tt and
+ff, in signoff/pending) in 38.5 and 40.9 minutes and 271.1 and 292.6 core-minutes, against the aim of 30 minutes
+and the limit of 300 core-minutes (docs/ci-runs.md says why); every figure of the rows before
 the power-up row is the same as in CI's run of 16f3286 (the issue "A clock an SoC can plug in"). The runs before it (CI's runs of 2a2245c,
 the issue "A low-spur configuration", and ca242a2, the issue "Every transistor on the kit's one 20 nm gate") are
 in docs/ci-runs.md; the rows whose figure moved against them say so and why.

@@ -279,3 +279,15 @@ loops tt / ss / ff locked, spe_mean_ps 2.45 / 0.12 / 1.72, step_error_pct 3.33 /
 (drift 4.58 ps); the flow's slack +0.0327 / +0.0284 ns, power_logic 1.062 mW (the MASH mode 0.550 mW). Bench CPU:
 loop tt 1632 s, ss 1089, ff 1807, loop_sq 1291 s; spurs 698 / 594 / 835 s; model 472 / 402 / 524 s; the critical
 path is the loop at ff. docs/datasheet.md and README's results table are this run's.
+
+### Run of 2b592ef (each seed's draws made once; the same netlists)
+
+`make test` 2439 passed, 0 failed; lock 2 of 2; **spec PASS, 27 of 27 in 1894 s**, every figure as in 069c2da's run
+(powerup_start stopped_runs 0 / 0 / 0, start_ns_max 3.3325 / 3.8504 / 3.3352 ns, listed_misses 1 / 2 / 2; the loops'
+spe_mean_ps 2.45 / 0.12 / 1.72, step_error_pct 3.33 / 2.68 / 6.75%; the flow's slack +0.0327 / +0.0284 ns, power_logic
+1.062 mW); goals 2 of 2; faults OPEN, 7 of 8 in 487 s (as before); `SIGNOFF OPEN`, exit 0. **Wall 2453 s (40.9 min),
+292.56 core-minutes**, against 271.14 for the same work in 069c2da's run: every bench took about 8% more CPU (loop tt
+1791 s against 1632, ff 1961 against 1807, spurs ff 915 against 835, the power-up bench 172 / 311 / 329 s against
+152 / 292 / 306 s), the host slower in this run. So the same tree has read 271 to 293 core-minutes in two runs an
+hour apart: inside the 300, with 7 to 29 core-minutes to spare. docs/datasheet.md is this run's (it differs from
+069c2da's in the flow's activity wall times alone).

@@ -220,14 +220,14 @@ what each one is.
 | activity_window_us | 8.192 | - | - |
 | activity_window_start_us | 9.669 | - | - |
 | activity_ref_periods | 2048 | - | - |
-| activity_wall_s | 6.4 | - | - |
+| activity_wall_s | 6 | - | - |
 | activity_sq_vectors | 3.116e+04 | - | - |
 | activity_sq_dout_checked | 3.116e+04 | - | - |
 | activity_sq_dout_mismatches | 0 | - | - |
 | activity_sq_window_us | 8.192 | - | - |
 | activity_sq_window_start_us | 20.93 | - | - |
 | activity_sq_ref_periods | 2048 | - | - |
-| activity_sq_wall_s | 13.1 | - | - |
+| activity_sq_wall_s | 14.1 | - | - |
 
 ### gate (schematic)
 
